@@ -1,0 +1,540 @@
+#include "app/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include "sim/cache.h"
+#include "sim/deck.h"
+
+namespace fs = std::filesystem;
+
+namespace racorr::app {
+
+namespace {
+
+using sim::ps;
+
+struct EdgeResult {
+  bool ok = false;
+  double delay = 0, slew = 0, charge = 0;
+  std::string problem;
+};
+
+struct Spec {
+  std::string tag;
+  double slew = 0;  // seconds, the table index
+  double load = 0;  // farads
+  size_t output = 0;
+  double window = 0;
+  double max_step = 0;
+  std::string method = "trap";
+  bool charge = false;
+};
+
+class Run {
+ public:
+  Run(const kit::Kit& kit, const kit::Cell& cell, const kit::Corner& corner, const kit::Header& header,
+      const Settings& settings, const Limits& limits, CornerReport& report)
+      : kit_(kit), cell_(cell), corner_(corner), header_(header), settings_(settings), limits_(limits), report_(report),
+        cache_(settings.cache_dir) {
+    const kit::Flavour& flavour = kit::find_flavour(cell.flavour);
+    folder_ = settings.build_dir + "/run/" + cell.flavour + "/" + corner.name + "/" + cell.name;
+    fs::create_directories(folder_);
+    netlist_ = kit::extract_cell(kit.netlist_path(flavour), cell.name);
+    netlist_file_ = fs::absolute(folder_ + "/cell.sp").string();
+    std::ofstream(netlist_file_) << netlist_.text;
+    model_file_ = kit.model_path(corner.process);
+
+    if (header.input_threshold_rise != header.input_threshold_fall || header.slew_lower_rise != header.slew_lower_fall ||
+        header.slew_upper_rise != header.slew_upper_fall)
+      throw kit::KitError(cell.name + ": rise and fall thresholds differ, which the stimulus does not handle yet");
+
+    outputs_ = cell.outputs();
+    for (size_t k = 0; k < outputs_.size(); ++k) {
+      size_t first = edges_.size();
+      for (auto& edge : sim::plan_edges(cell, outputs_[k])) edges_.push_back(edge);
+      output_span_.push_back({first, edges_.size()});
+    }
+    waveforms_ = sim::input_waveforms(cell, edges_);
+  }
+
+  double vdd() const { return corner_.vdd; }
+
+  double ramp(double slew) const {
+    return slew * header_.slew_derate / ((header_.slew_upper_rise - header_.slew_lower_rise) / 100.0);
+  }
+
+  const std::vector<std::string>& outputs() const { return outputs_; }
+  const std::vector<sim::Edge>& edges() const { return edges_; }
+  std::pair<size_t, size_t> span(size_t output) const { return output_span_[output]; }
+
+  std::string transient(const Spec& spec) const {
+    std::ostringstream measures;
+    auto [first, last] = output_span_[spec.output];
+    const std::string& out = outputs_[spec.output];
+    double in_level = vdd() * header_.input_threshold_rise / 100.0;
+    double lower = vdd() * header_.slew_lower_rise / 100.0, upper = vdd() * header_.slew_upper_rise / 100.0;
+    for (size_t k = first; k < last; ++k) {
+      const sim::Edge& edge = edges_[k];
+      std::string name = "m_" + spec.tag + "_e" + std::to_string(k);
+      double start = (k + 0.5) * spec.window, end = (k + 1) * spec.window;
+      double out_level = vdd() * (edge.output_rises ? header_.output_threshold_rise : header_.output_threshold_fall) / 100.0;
+      std::string in_dir = edge.related_rises ? "rise" : "fall";
+      std::string out_dir = edge.output_rises ? "rise" : "fall";
+      std::string td = " td=" + ps(start);
+      measures << "meas tran " << name << "_d trig v(" << edge.related << ") val=" << sim::number(in_level) << " " << in_dir
+               << "=1" << td << " targ v(" << out << ") val=" << sim::number(out_level) << " " << out_dir << "=1" << td << "\n";
+      double from = edge.output_rises ? lower : upper, to = edge.output_rises ? upper : lower;
+      measures << "meas tran " << name << "_s trig v(" << out << ") val=" << sim::number(from) << " " << out_dir << "=1"
+               << td << " targ v(" << out << ") val=" << sim::number(to) << " " << out_dir << "=1" << td << "\n";
+      measures << "meas tran " << name << "_v0 find v(" << out << ") at=" << ps(start) << "\n";
+      measures << "meas tran " << name << "_v1 find v(" << out << ") at=" << ps(end - spec.window * 1e-3) << "\n";
+      if (spec.charge)
+        measures << "meas tran " << name << "_q integ i(V" << edge.related << ") from=" << ps(start) << " to=" << ps(end)
+                 << "\n";
+    }
+    std::string loads;
+    for (size_t k = 0; k < outputs_.size(); ++k)
+      loads += "alterparam load_" + outputs_[k] + "=" + (k == spec.output ? sim::ff(spec.load) : "0") + "\n";
+    if (!loads.empty()) loads.pop_back();
+    std::string text = sim::fill(point_template(), {
+        {"tag", spec.tag},
+        {"slew", ps(spec.slew)},
+        {"load", sim::ff(spec.load)},
+        {"output", out},
+        {"ramp", ps(ramp(spec.slew))},
+        {"window", ps(spec.window)},
+        {"load_changes", loads},
+        {"method", spec.method},
+        {"max_step", ps(spec.max_step)},
+        {"stop", ps(last * spec.window)},
+        {"measures", measures.str()},
+    }, "point.sp");
+    return text;
+  }
+
+  std::vector<EdgeResult> read(const Spec& spec, const sim::Measurements& found) const {
+    std::vector<EdgeResult> results;
+    auto [first, last] = output_span_[spec.output];
+    double band = limits_.settle_band * vdd();
+    for (size_t k = first; k < last; ++k) {
+      const sim::Edge& edge = edges_[k];
+      std::string name = "m_" + spec.tag + "_e" + std::to_string(k);
+      EdgeResult result;
+      auto value = [&](const std::string& suffix, double& into) {
+        auto item = found.values.find(name + suffix);
+        if (item == found.values.end()) return false;
+        into = item->second;
+        return true;
+      };
+      double v0 = 0, v1 = 0;
+      double start_rail = edge.output_rises ? 0 : vdd(), end_rail = edge.output_rises ? vdd() : 0;
+      if (!value("_v0", v0) || !value("_v1", v1))
+        result.problem = "no level reading (transient failed)";
+      else if (std::abs(v0 - start_rail) > band)
+        result.problem = "output not settled before the edge (" + sim::number(v0) + " V)";
+      else if (std::abs(v1 - end_rail) > band)
+        result.problem = "output not settled by the window end (" + sim::number(v1) + " V)";
+      else if (!value("_d", result.delay))
+        result.problem = "delay measurement failed";
+      else if (!value("_s", result.slew))
+        result.problem = "slew measurement failed";
+      else if (spec.charge && !value("_q", result.charge))
+        result.problem = "charge measurement failed";
+      else if (!(result.slew > 0))
+        result.problem = "slew is not positive";
+      else
+        result.ok = true;
+      result.slew *= header_.slew_derate;
+      results.push_back(result);
+    }
+    return results;
+  }
+
+  std::string leakage_block() const {
+    std::vector<std::string> inputs = cell_.inputs();
+    std::ostringstream text;
+    text << "* leakage, one operating point an input vector\n";
+    for (unsigned vector = 0; vector < (1u << inputs.size()); ++vector) {
+      for (size_t i = 0; i < inputs.size(); ++i)
+        text << "alter V" << inputs[i] << " dc=" << (((vector >> i) & 1u) ? sim::number(vdd()) : "0") << "\n";
+      text << "op\n"
+           << "let m_leak_" << vector << " = -i(VDD)\n"
+           << "print m_leak_" << vector << "\n"
+           << "destroy all\n";
+    }
+    return text.str();
+  }
+
+  sim::Measurements session(const std::string& name, const std::vector<Spec>& specs, bool leakage) {
+    std::string points;
+    for (const auto& spec : specs) points += transient(spec);
+    std::string sources, loads, load_parameters, saved = "i(VDD)";
+    for (const auto& input : cell_.inputs()) {
+      sources += "V" + input + " " + input + " 0 DC 0 " + waveforms_.at(input) + "\n";
+      saved += " v(" + input + ") i(V" + input + ")";
+    }
+    for (const auto& output : outputs_) {
+      loads += "CL" + output + " " + output + " 0 {load_" + output + "}\n";
+      load_parameters += " load_" + output + "=0";
+      saved += " v(" + output + ")";
+    }
+    std::string ports;
+    for (const auto& port : netlist_.ports) ports += (ports.empty() ? "" : " ") + port;
+    std::string deck = sim::fill(sim::read_template(settings_.decks_dir, "arcs.sp"), {
+        {"cell", cell_.name},
+        {"corner", corner_.name},
+        {"model_file", model_file_},
+        {"netlist_file", netlist_file_},
+        {"vdd", sim::number(vdd())},
+        {"load_parameters", load_parameters.substr(1)},
+        {"temperature", sim::number(corner_.temperature)},
+        {"input_sources", sources},
+        {"ports", ports},
+        {"loads", loads},
+        {"saved", saved},
+        {"points", points},
+        {"leakage", leakage ? leakage_block() : ""},
+    }, "arcs.sp");
+
+    std::string key = sim::deck_key(deck, {model_file_, netlist_file_}, kit_.osdi_path(), sim::ngspice_version());
+    if (auto cached = cache_.load(key)) {
+      ++report_.cached_sessions;
+      return *cached;
+    }
+    sim::Session run = sim::run_ngspice(folder_, name + ".sp", deck, kit_.osdi_path());
+    ++report_.sessions;
+    report_.seconds += run.seconds;
+    report_.peak_kilobytes = std::max(report_.peak_kilobytes, run.peak_kilobytes);
+    if (run.exit_code != 0) {
+      report_.notes.push_back(name + ": ngspice exited with " + std::to_string(run.exit_code) + " (" + run.log_path + ")");
+      return run.measurements;
+    }
+    cache_.store(key, run.measurements);
+    return run.measurements;
+  }
+
+  std::string deck_path(const std::string& name) const { return folder_ + "/" + name + ".sp"; }
+
+ private:
+  const std::string& point_template() const {
+    if (point_text_.empty()) point_text_ = sim::read_template(settings_.decks_dir, "point.sp");
+    return point_text_;
+  }
+
+  const kit::Kit& kit_;
+  const kit::Cell& cell_;
+  const kit::Corner& corner_;
+  const kit::Header& header_;
+  const Settings& settings_;
+  const Limits& limits_;
+  CornerReport& report_;
+  sim::Cache cache_;
+  std::string folder_, netlist_file_, model_file_;
+  kit::CellNetlist netlist_;
+  std::vector<std::string> outputs_;
+  std::vector<sim::Edge> edges_;
+  std::vector<std::pair<size_t, size_t>> output_span_;
+  std::map<std::string, std::string> waveforms_;
+  mutable std::string point_text_;
+};
+
+std::string point_tag(size_t i, size_t j, size_t output) {
+  return "p" + std::to_string(i) + "x" + std::to_string(j) + "o" + std::to_string(output);
+}
+
+bool all_ok(const std::vector<EdgeResult>& results) {
+  return std::all_of(results.begin(), results.end(), [](const EdgeResult& r) { return r.ok; });
+}
+
+}  // namespace
+
+FlavourThreshold extract_threshold(const kit::Kit& kit, const kit::Flavour& flavour, double nominal,
+                                   const Settings& settings) {
+  std::string folder = settings.build_dir + "/run/" + flavour.code + "/threshold";
+  std::string deck = sim::fill(sim::read_template(settings.decks_dir, "threshold.sp"), {
+      {"nmos", "nmos_" + flavour.model_suffix},
+      {"pmos", "pmos_" + flavour.model_suffix},
+      {"vds", sim::number(nominal)},
+      {"model_file", kit.model_path(kit::Process::TT)},
+      {"temperature", "25"},
+      {"length", "2e-08"},
+      {"current", "1e-07"},
+  }, "threshold.sp");
+  sim::Session run = sim::run_ngspice(folder, "threshold.sp", deck, kit.osdi_path());
+  auto value = [&](const char* name) {
+    auto found = run.measurements.values.find(name);
+    if (run.exit_code != 0 || found == run.measurements.values.end())
+      throw kit::KitError("threshold sweep of flavour " + flavour.code + " gave no " + name + " (" + run.log_path + ")");
+    return std::abs(found->second);
+  };
+  FlavourThreshold result;
+  result.nmos = value("m_vtn");
+  result.pmos = value("m_vtp");
+  return result;
+}
+
+TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, const kit::Corner& corner,
+                                   const kit::Header& header, const Settings& settings, const Limits& limits) {
+  TypicalResult result;
+  CornerReport& report = result.report;
+  report.cell = cell.name;
+  report.corner = corner.name;
+  Run run(kit, cell, corner, header, settings, limits, report);
+
+  // AXES
+  std::vector<double> slews, loads;
+  for (const auto& output : run.outputs()) {
+    for (const auto& group : cell.pin(output).timing) {
+      if (slews.empty()) {
+        slews = group.slew_index;
+        loads = group.load_index;
+      } else if (group.slew_index != slews || group.load_index != loads) {
+        throw kit::KitError(cell.name + ": timing groups with different index grids are not handled yet");
+      }
+    }
+  }
+  double time_unit = header.seconds_per_time_unit, load_unit = header.farads_per_load_unit;
+  auto slew_s = [&](size_t i) { return slews[i] * time_unit; };
+  auto load_f = [&](size_t j) { return loads[j] * load_unit; };
+
+  // SCOUT
+  // The four corners of the grid size every window by bilinear interpolation of their response
+  // times; the windows double until each corner edge settles.
+  const std::vector<size_t> corner_rows = {0, slews.size() - 1}, corner_columns = {0, loads.size() - 1};
+  model::Table response({slew_s(0), slew_s(slews.size() - 1)}, {load_f(0), load_f(loads.size() - 1)});
+  double scout_window = 2 * (run.ramp(slew_s(slews.size() - 1)) + 50e-12);
+  bool settled = false;
+  int doubling = 0;
+  for (; doubling <= limits.window_doublings && !settled; ++doubling, scout_window *= 2) {
+    std::vector<Spec> specs;
+    for (size_t a = 0; a < 2; ++a)
+      for (size_t b = 0; b < 2; ++b)
+        for (size_t k = 0; k < run.outputs().size(); ++k)
+          specs.push_back({"sc" + std::to_string(doubling) + "r" + std::to_string(a) + "c" + std::to_string(b) + "o" +
+                               std::to_string(k),
+                           slew_s(corner_rows[a]), load_f(corner_columns[b]), k, scout_window, scout_window / 500, "trap",
+                           false});
+    sim::Measurements found = run.session("scout" + std::to_string(doubling), specs, false);
+    settled = true;
+    for (auto& row : response.values) std::fill(row.begin(), row.end(), 0.0);
+    size_t index = 0;
+    for (size_t a = 0; a < 2; ++a)
+      for (size_t b = 0; b < 2; ++b)
+        for (size_t k = 0; k < run.outputs().size(); ++k)
+          for (const auto& edge : run.read(specs[index++], found)) {
+            if (!edge.ok) settled = false;
+            response.values[a][b] = std::max(response.values[a][b], std::abs(edge.delay) + edge.slew);
+          }
+  }
+  if (!settled) {
+    report.failures.push_back("scout: no window up to " + std::to_string(limits.window_doublings) +
+                              " doublings settles every edge (" +
+                              run.deck_path("scout" + std::to_string(doubling - 1)) + ")");
+    return result;
+  }
+  auto window_for = [&](double slew, double load) {
+    return 2 * (run.ramp(slew) + 2 * std::max(response.at(slew, load), 10e-12));
+  };
+
+  // TIMESTEP RULE
+  // The coarsest step whose every delay and slew lies within a tenth of the arc bound of a 1 ps run.
+  {
+    size_t i = slews.size() / 2, j = loads.size() / 2;
+    const std::vector<double> steps = {1e-12, 2e-12, 5e-12, 10e-12, 20e-12, 50e-12, 100e-12, 200e-12, 500e-12, 1e-9, 2e-9};
+    std::vector<Spec> specs;
+    double point_window = window_for(slew_s(i), load_f(j));
+    for (size_t s = 0; s < steps.size() && steps[s] <= point_window / 20; ++s)
+      for (size_t k = 0; k < run.outputs().size(); ++k)
+        specs.push_back({"ts" + std::to_string(s) + "o" + std::to_string(k), slew_s(i), load_f(j), k, point_window,
+                         steps[s], "trap", false});
+    sim::Measurements found = run.session("timestep", specs, false);
+    size_t outputs = run.outputs().size();
+    std::vector<std::vector<EdgeResult>> reference;
+    for (size_t k = 0; k < outputs; ++k) {
+      reference.push_back(run.read(specs[k], found));
+      if (!all_ok(reference.back())) {
+        report.failures.push_back("timestep: the 1 ps reference run failed (" + run.deck_path("timestep") + ")");
+        return result;
+      }
+    }
+    report.max_step = steps[0];
+    for (size_t s = 1; s * outputs < specs.size(); ++s) {
+      bool within = true;
+      for (size_t k = 0; k < outputs; ++k) {
+        std::vector<EdgeResult> trial = run.read(specs[s * outputs + k], found);
+        for (size_t e = 0; e < trial.size(); ++e) {
+          const EdgeResult& base = reference[k][e];
+          auto tolerance = [&](double value) {
+            return limits.step_tolerance_share * std::max(2e-12, 0.05 * std::abs(value));
+          };
+          if (!trial[e].ok || std::abs(trial[e].delay - base.delay) > tolerance(base.delay) ||
+              std::abs(trial[e].slew - base.slew) > tolerance(base.slew))
+            within = false;
+        }
+      }
+      if (!within) break;
+      report.max_step = steps[s];
+    }
+  }
+
+  // GRID RUN
+  size_t charge_row = 0;
+  for (size_t i = 1; i < slews.size(); ++i)
+    if (std::abs(slews[i] * time_unit - 20e-12) < std::abs(slews[charge_row] * time_unit - 20e-12)) charge_row = i;
+
+  std::map<std::string, std::vector<EdgeResult>> results;
+  auto run_rows = [&](size_t first_row, const std::string& name, bool leakage, sim::Measurements* leak_found) {
+    std::vector<Spec> pending;
+    for (size_t i = first_row; i < slews.size(); ++i)
+      for (size_t j = 0; j < loads.size(); ++j)
+        for (size_t k = 0; k < run.outputs().size(); ++k)
+          pending.push_back({point_tag(i, j, k), slew_s(i), load_f(j), k, window_for(slew_s(i), load_f(j)), report.max_step, "trap",
+                             i == charge_row && j == 0});
+    for (int rung = 0; rung <= limits.retry_rungs && !pending.empty(); ++rung) {
+      std::string session_name = name + (rung ? "_retry" + std::to_string(rung) : "");
+      // RETRY LADDER
+      // Gear with twice the window, then half the step with four times the window.
+      for (auto& spec : pending) {
+        if (rung >= 1) spec.method = "gear";
+        if (rung >= 1) spec.window *= 2;
+        if (rung >= 2) spec.max_step /= 2;
+      }
+      sim::Measurements found = run.session(session_name, pending, leakage && rung == 0);
+      if (leakage && rung == 0 && leak_found) *leak_found = found;
+      std::vector<Spec> failed;
+      for (const auto& spec : pending) {
+        std::vector<EdgeResult> edges = run.read(spec, found);
+        results[spec.tag] = edges;
+        if (!all_ok(edges)) failed.push_back(spec);
+      }
+      pending = failed;
+    }
+    for (const auto& spec : pending) {
+      const std::vector<EdgeResult>& edges = results[spec.tag];
+      auto [first, last] = run.span(spec.output);
+      for (size_t e = 0; e < edges.size(); ++e)
+        if (!edges[e].ok)
+          report.failures.push_back("slew " + ps(spec.slew) + " load " + sim::ff(spec.load) + ": " +
+                                    sim::describe(run.edges()[first + e]) + ": " + edges[e].problem + " (" +
+                                    run.deck_path(name + "_retry" + std::to_string(limits.retry_rungs)) + ")");
+      (void)last;
+    }
+  };
+  sim::Measurements leak_found;
+  run_rows(0, "grid", true, &leak_found);
+
+  // SLEW EXTENSION
+  // Below nominal supply the output slews outgrow the kit axis, so doubling points are added
+  // until the axis covers the largest output slew.
+  if (corner.vdd < header.nom_voltage - 1e-9) {
+    for (int extension = 0; extension < limits.slew_extensions; ++extension) {
+      double largest = 0;
+      for (const auto& [tag, edges] : results)
+        for (const auto& edge : edges)
+          if (edge.ok) largest = std::max(largest, edge.slew);
+      if (largest <= slew_s(slews.size() - 1)) break;
+      slews.push_back(2 * slews.back());
+      run_rows(slews.size() - 1, "extend" + std::to_string(extension), false, nullptr);
+    }
+    double largest = 0;
+    for (const auto& [tag, edges] : results)
+      for (const auto& edge : edges)
+        if (edge.ok) largest = std::max(largest, edge.slew);
+    if (largest > slew_s(slews.size() - 1))
+      report.failures.push_back("slew axis: " + std::to_string(limits.slew_extensions) +
+                                " doublings do not cover the largest output slew " + ps(largest));
+  }
+  report.slew_axis = slews;
+  if (!report.failures.empty()) return result;
+
+  // ASSEMBLE
+  liberty::CellData& data = result.cell;
+  data.name = cell.name;
+  data.area = cell.area;
+  std::map<std::string, std::vector<double>> rise_charge, fall_charge;
+  for (size_t k = 0; k < run.outputs().size(); ++k) {
+    auto [first, last] = run.span(k);
+    const std::vector<EdgeResult>& charged = results.at(point_tag(charge_row, 0, k));
+    for (size_t e = first; e < last; ++e) {
+      const sim::Edge& edge = run.edges()[e];
+      double capacitance = std::abs(charged[e - first].charge) / corner.vdd / load_unit;
+      (edge.related_rises ? rise_charge : fall_charge)[edge.related].push_back(capacitance);
+    }
+  }
+  auto mean = [](const std::vector<double>& values) {
+    double sum = 0;
+    for (double value : values) sum += value;
+    return values.empty() ? 0.0 : sum / values.size();
+  };
+  for (const auto& pin : cell.pins) {
+    liberty::PinData out;
+    out.name = pin.name;
+    out.direction = pin.direction;
+    out.function = pin.function;
+    if (pin.direction == "input") {
+      if (rise_charge[pin.name].empty() || fall_charge[pin.name].empty())
+        throw kit::KitError(cell.name + ": input " + pin.name + " drives no timing arc, so it has no capacitance run");
+      out.rise_capacitance = mean(rise_charge[pin.name]);
+      out.fall_capacitance = mean(fall_charge[pin.name]);
+      data.pins.push_back(out);
+      continue;
+    }
+    size_t k = std::find(run.outputs().begin(), run.outputs().end(), pin.name) - run.outputs().begin();
+    auto [first, last] = run.span(k);
+    out.max_capacitance = loads.back();
+    for (size_t group = 0; group < pin.timing.size(); ++group) {
+      liberty::TimingData timing;
+      timing.group = pin.timing[group];
+      for (bool rising : {true, false}) {
+        std::vector<size_t> members;
+        for (size_t e = first; e < last; ++e)
+          if (run.edges()[e].group == group && run.edges()[e].output_rises == rising) members.push_back(e);
+        if (members.empty()) continue;
+        model::Table delay(slews, loads), transition(slews, loads);
+        for (size_t i = 0; i < slews.size(); ++i)
+          for (size_t j = 0; j < loads.size(); ++j) {
+            const std::vector<EdgeResult>& edges = results.at(point_tag(i, j, k));
+            std::vector<double> delays;
+            for (size_t e : members) delays.push_back(edges[e - first].delay);
+            size_t pick = members[sim::slowest(delays)] - first;
+            delay.values[i][j] = edges[pick].delay / time_unit;
+            transition.values[i][j] = edges[pick].slew / time_unit;
+          }
+        if (rising) {
+          timing.has_rise = true;
+          timing.cell_rise = delay;
+          timing.rise_transition = transition;
+        } else {
+          timing.has_fall = true;
+          timing.cell_fall = delay;
+          timing.fall_transition = transition;
+        }
+      }
+      out.timing.push_back(timing);
+    }
+    data.pins.push_back(out);
+  }
+
+  // LEAKAGE
+  std::vector<std::string> inputs = cell.inputs();
+  for (unsigned vector = 0; vector < (1u << inputs.size()); ++vector) {
+    auto found = leak_found.values.find("m_leak_" + std::to_string(vector));
+    if (found == leak_found.values.end()) {
+      report.failures.push_back("leakage vector " + std::to_string(vector) + " has no reading");
+      return result;
+    }
+    std::string when;
+    for (size_t i = 0; i < inputs.size(); ++i)
+      when += (i ? " * " : "") + std::string(((vector >> i) & 1u) ? "" : "!") + inputs[i];
+    data.leakage.push_back({"(" + when + ")", std::abs(found->second) * corner.vdd / header.watts_per_leakage_unit});
+  }
+  result.complete = true;
+  return result;
+}
+
+}  // namespace racorr::app

@@ -1,0 +1,61 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "kit/kit.h"
+#include "kit/netlist.h"
+#include "kit/supply.h"
+#include "liberty/writer.h"
+#include "sim/ngspice.h"
+#include "sim/stimulus.h"
+
+namespace racorr::app {
+
+struct Settings {
+  std::string decks_dir = "decks";
+  std::string build_dir = "build";
+  std::string cache_dir = "build/cache";
+};
+
+// Fixed counts of the method; none of them is a time.
+struct Limits {
+  int window_doublings = 12;        // scout runs
+  int slew_extensions = 8;          // doubling points past the last kit slew
+  int retry_rungs = 2;              // gear with twice the window, then half the step
+  double settle_band = 0.1;         // share of the supply
+  double step_tolerance_share = 0.1;  // of max(2 ps, 5 %) against the 1 ps run
+};
+
+struct FlavourThreshold {
+  double nmos = 0, pmos = 0;  // magnitudes, volts
+  double threshold() const { return nmos > pmos ? nmos : pmos; }
+};
+
+// Constant-current rule (100 nA a fin) on one-fin devices at |Vds| = nominal, 25 C, TT.
+FlavourThreshold extract_threshold(const kit::Kit& kit, const kit::Flavour& flavour, double nominal,
+                                   const Settings& settings);
+
+struct CornerReport {
+  std::string cell;
+  std::string corner;
+  double max_step = 0;  // seconds, from the timestep rule
+  double seconds = 0;
+  long peak_kilobytes = 0;
+  int sessions = 0;
+  int cached_sessions = 0;
+  std::vector<double> slew_axis;  // library units, after extension
+  std::vector<std::string> failures;
+  std::vector<std::string> notes;
+};
+
+struct TypicalResult {
+  bool complete = false;
+  liberty::CellData cell;
+  CornerReport report;
+};
+
+TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, const kit::Corner& corner,
+                                   const kit::Header& header, const Settings& settings, const Limits& limits = {});
+
+}  // namespace racorr::app

@@ -1,0 +1,19 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "kit/supply.h"
+
+namespace racorr::app {
+
+struct CornerLibrary {
+  kit::Corner corner;
+  std::string lib_path;  // relative to the project root
+};
+
+// The corners and cells of one flavour, as an include for signoff/racorr.toml.
+std::string signoff_corners(const std::string& flavour, const std::vector<CornerLibrary>& libraries,
+                            const std::vector<std::string>& cells);
+
+}  // namespace racorr::app

@@ -1,0 +1,31 @@
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "sim/ngspice.h"
+
+namespace racorr::sim {
+
+std::string sha256_hex(const std::string& data);
+std::string file_text(const std::string& path);
+
+// Deck text, every file it includes, the OSDI binary and the ngspice version.
+std::string deck_key(const std::string& deck_text, const std::vector<std::string>& included_files,
+                     const std::string& osdi_path, const std::string& version);
+
+// One file a key, written whole and renamed into place, so an entry is complete or absent.
+class Cache {
+ public:
+  explicit Cache(std::string folder) : folder_(std::move(folder)) {}
+
+  std::optional<Measurements> load(const std::string& key) const;
+  void store(const std::string& key, const Measurements& measurements) const;
+  std::string path(const std::string& key) const { return folder_ + "/" + key + ".meas"; }
+
+ private:
+  std::string folder_;
+};
+
+}  // namespace racorr::sim
