@@ -172,6 +172,8 @@ int characterise(const std::vector<std::string>& arguments) {
   for (const auto& crash : crashes) std::cerr << "racorr char: " << crash.name << ": " << crash.message << "\n";
 
   // LIBRARIES
+  std::ofstream table(settings.build_dir + "/report/char.tsv");
+  table << "cell\tcorner\tstatus\tmax_step_ps\tslew_axis_ps\tsessions\tcached_sessions\tngspice_seconds\tpeak_mb\n";
   report << "| cell | corner | status | max step (ps) | slew axis (ps) | sessions (cached) | ngspice s | peak MB |\n"
          << "|---|---|---|---|---|---|---|---|\n";
   int missing = static_cast<int>(crashes.size());
@@ -194,6 +196,10 @@ int characterise(const std::vector<std::string>& arguments) {
                << " | " << sim::number(item.max_step * 1e12) << " | " << axis << " | " << item.sessions << " ("
                << item.cached_sessions << ") | " << sim::number(item.seconds) << " | "
                << sim::number(item.peak_kilobytes / 1024.0) << " |\n";
+        table << job.cell->name << "\t" << corner.name << "\t" << (job.result.complete ? "written" : "left_out") << "\t"
+              << sim::number(item.max_step * 1e12) << "\t" << axis << "\t" << item.sessions << "\t"
+              << item.cached_sessions << "\t" << sim::number(item.seconds) << "\t"
+              << sim::number(item.peak_kilobytes / 1024.0) << "\n";
         if (job.result.complete) {
           library.cells.push_back(job.result.cell);
           if (std::find(written_cells.begin(), written_cells.end(), job.cell->name) == written_cells.end())

@@ -52,12 +52,12 @@ class Parser {
   }
 
   NodePtr parse_or() {
-    NodePtr node = parse_xor();
+    NodePtr node = parse_and();
     for (;;) {
       skip();
       if (pos_ < text_.size() && (text_[pos_] == '+' || text_[pos_] == '|')) {
         ++pos_;
-        node = make(Expression::Node::Or, node, parse_xor());
+        node = make(Expression::Node::Or, node, parse_and());
       } else {
         return node;
       }
@@ -65,27 +65,28 @@ class Parser {
   }
 
   NodePtr parse_xor() {
-    NodePtr node = parse_and();
+    NodePtr node = parse_unary();
     for (;;) {
       skip();
       if (pos_ < text_.size() && text_[pos_] == '^') {
         ++pos_;
-        node = make(Expression::Node::Xor, node, parse_and());
+        node = make(Expression::Node::Xor, node, parse_unary());
       } else {
         return node;
       }
     }
   }
 
+  // Liberty binds inversion first, then XOR, then AND, then OR.
   NodePtr parse_and() {
-    NodePtr node = parse_unary();
+    NodePtr node = parse_xor();
     for (;;) {
       skip();
       if (pos_ < text_.size() && (text_[pos_] == '*' || text_[pos_] == '&')) {
         ++pos_;
-        node = make(Expression::Node::And, node, parse_unary());
+        node = make(Expression::Node::And, node, parse_xor());
       } else if (starts_operand()) {
-        node = make(Expression::Node::And, node, parse_unary());
+        node = make(Expression::Node::And, node, parse_xor());
       } else {
         return node;
       }

@@ -14,6 +14,7 @@ struct Token {
   enum Kind { Word, String, Punct, End } kind;
   std::string text;
   int line;
+  int logical_line = 0;  // does not count backslash continuations
 };
 
 class Lexer {
@@ -25,6 +26,17 @@ class Lexer {
   }
 
   Token next() {
+    Token token = scan();
+    token.logical_line = logical_line_;
+    return token;
+  }
+
+  [[noreturn]] void fail(const std::string& message, int line) const {
+    throw ParseError(source_ + ":" + std::to_string(line) + ": " + message);
+  }
+
+ private:
+  Token scan() {
     skip_space();
     if (pos_ >= text_.size()) return {Token::End, "", line_};
     char c = text_[pos_];
@@ -40,11 +52,6 @@ class Lexer {
     return {Token::Word, text_.substr(start, pos_ - start), line_};
   }
 
-  [[noreturn]] void fail(const std::string& message, int line) const {
-    throw ParseError(source_ + ":" + std::to_string(line) + ": " + message);
-  }
-
- private:
   static bool is_punct(char c) {
     return c == '(' || c == ')' || c == '{' || c == '}' || c == ':' || c == ';' || c == ',';
   }
@@ -58,11 +65,17 @@ class Lexer {
       char c = text_[pos_];
       if (c == '\n') {
         ++line_;
+        ++logical_line_;
         ++pos_;
       } else if (std::isspace(static_cast<unsigned char>(c))) {
         ++pos_;
       } else if (c == '\\' && pos_ + 1 < text_.size() && (text_[pos_ + 1] == '\n' || text_[pos_ + 1] == '\r')) {
         ++pos_;
+        while (pos_ < text_.size() && text_[pos_] == '\r') ++pos_;
+        if (pos_ < text_.size() && text_[pos_] == '\n') {
+          ++line_;
+          ++pos_;
+        }
       } else if (starts_comment() && text_[pos_ + 1] == '*') {
         size_t end = text_.find("*/", pos_ + 2);
         if (end == std::string::npos) fail("unterminated comment", line_);
@@ -100,6 +113,7 @@ class Lexer {
   std::string text_;
   size_t pos_ = 0;
   int line_ = 1;
+  int logical_line_ = 1;
 };
 
 class Parser {
@@ -169,12 +183,12 @@ class Parser {
       }
       Token name = expect_word("attribute or group");
       if (at(":")) {
-        int line = current_.line;
+        int line = current_.logical_line;
         advance();
         Attribute attribute{name.text, {}, false, name.line};
         std::string value;
         bool have = false;
-        while (!at(";") && !at("}") && current_.kind != Token::End && current_.line == line) {
+        while (!at(";") && !at("}") && current_.kind != Token::End && current_.logical_line == line) {
           if (have) value += ' ';
           value += current_.text;
           have = true;

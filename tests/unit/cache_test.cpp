@@ -1,1 +1,96 @@
 #include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+#include "sim/cache.h"
+
+namespace fs = std::filesystem;
+namespace sim = racorr::sim;
+
+namespace {
+
+template <typename Call>
+std::string message_of(Call call) {
+  try {
+    call();
+  } catch (const sim::SimulationError& error) {
+    return error.what();
+  }
+  return "(no throw)";
+}
+
+std::string fresh_folder(const std::string& name) {
+  fs::path folder = fs::path(testing::TempDir()) / ("racorr_cache_" + name);
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder.string();
+}
+
+void write(const std::string& path, const std::string& text) { std::ofstream(path) << text; }
+
+}  // namespace
+
+// DIGEST
+
+TEST(Cache, Sha256KnownDigest) {
+  EXPECT_EQ(sim::sha256_hex("abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+}
+
+TEST(Cache, DeckKeyFollowsIncludedFilesAndVersion) {
+  std::string folder = fresh_folder("key");
+  std::string model = folder + "/model.pm";
+  std::string osdi = folder + "/model.osdi";
+  write(model, ".model nmos_lvt nmos level=72\n");
+  write(osdi, "osdi stand-in\n");
+
+  std::string deck = ".include model.pm\n.end\n";
+  std::string first = sim::deck_key(deck, {model}, osdi, "ngspice-45");
+  EXPECT_EQ(first.size(), 64u);
+  EXPECT_EQ(sim::deck_key(deck, {model}, osdi, "ngspice-45"), first);
+  EXPECT_NE(sim::deck_key(deck, {model}, osdi, "ngspice-44"), first);
+  EXPECT_NE(sim::deck_key(deck + "* changed\n", {model}, osdi, "ngspice-45"), first);
+
+  write(model, ".model nmos_lvt nmos level=72 tox=1n\n");
+  EXPECT_NE(sim::deck_key(deck, {model}, osdi, "ngspice-45"), first);
+}
+
+// STORE AND LOAD
+
+TEST(Cache, StoreThenLoadRoundTrips) {
+  sim::Cache cache(fresh_folder("round_trip"));
+  sim::Measurements stored;
+  stored.values = {{"m_a_d", 1.0 / 3.0 * 1e-10}, {"m_b_s", -2.5e-11}};
+  stored.failed = {"m_c_q"};
+  cache.store("abc123", stored);
+
+  std::optional<sim::Measurements> loaded = cache.load("abc123");
+  ASSERT_TRUE(loaded.has_value());
+  EXPECT_EQ(loaded->values, stored.values);
+  EXPECT_EQ(loaded->failed, stored.failed);
+  EXPECT_FALSE(fs::exists(cache.path("abc123") + ".part"));
+}
+
+TEST(Cache, AbsentKeyGivesNothing) {
+  sim::Cache cache(fresh_folder("absent"));
+  EXPECT_FALSE(cache.load("0123abcd").has_value());
+}
+
+// GARBLED ENTRIES
+
+TEST(Cache, GarbledLineThrowsNamingFile) {
+  sim::Cache cache(fresh_folder("garbled"));
+  write(cache.path("bad"), "racorr-cache 1\nvalue m_a_d\nend\n");
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, cache.path("bad"), message_of([&] { cache.load("bad"); }));
+  write(cache.path("header"), "racorr-cache 2\nend\n");
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, cache.path("header"), message_of([&] { cache.load("header"); }));
+}
+
+TEST(Cache, MissingEndLineThrows) {
+  sim::Cache cache(fresh_folder("truncated"));
+  write(cache.path("cut"), "racorr-cache 1\nvalue m_a_d 1e-11\n");
+  std::string message = message_of([&] { cache.load("cut"); });
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, cache.path("cut"), message);
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "no end line", message);
+}

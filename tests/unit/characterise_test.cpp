@@ -1,1 +1,293 @@
 #include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <memory>
+#include <regex>
+#include <sstream>
+
+#include "app/characterise.h"
+#include "kit/liberty_reader.h"
+#include "kit/netlist.h"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+using racorr::app::FlavourThreshold;
+using racorr::app::Settings;
+using racorr::app::TypicalResult;
+using racorr::kit::Corner;
+using racorr::kit::Process;
+
+const char* kCell = "NOR3xp33_ASAP7_75t_L";
+
+std::string make_temp_folder(const std::string& name) {
+  std::string pattern = (fs::temp_directory_path() / ("racorr_" + name + "_XXXXXX")).string();
+  if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a temporary folder");
+  return pattern;
+}
+
+Settings make_settings(const std::string& folder) {
+  Settings settings;
+  settings.decks_dir = RACORR_SOURCE_DIR "/decks";
+  settings.build_dir = folder;
+  settings.cache_dir = folder + "/cache";
+  return settings;
+}
+
+std::string read_text(const std::string& path) {
+  std::ifstream input(path);
+  std::ostringstream text;
+  text << input.rdbuf();
+  return text.str();
+}
+
+// THRESHOLD
+
+TEST(CharacteriseTest, ThresholdPicksTheLargerInBothOrders) {
+  EXPECT_DOUBLE_EQ((FlavourThreshold{0.2, 0.1}.threshold()), 0.2);
+  EXPECT_DOUBLE_EQ((FlavourThreshold{0.1, 0.2}.threshold()), 0.2);
+  EXPECT_DOUBLE_EQ((FlavourThreshold{0.15, 0.15}.threshold()), 0.15);
+}
+
+TEST(CharacteriseTest, ExtractThresholdOfFlavourL) {
+  std::string folder = make_temp_folder("threshold");
+  racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
+  FlavourThreshold found =
+      racorr::app::extract_threshold(kit, racorr::kit::find_flavour("L"), 0.7, make_settings(folder));
+  EXPECT_GT(found.nmos, 0.1);
+  EXPECT_LT(found.nmos, 0.3);
+  EXPECT_GT(found.pmos, 0.1);
+  EXPECT_LT(found.pmos, 0.3);
+  EXPECT_DOUBLE_EQ(found.threshold(), std::max(found.nmos, found.pmos));
+  fs::remove_all(folder);
+}
+
+TEST(CharacteriseTest, ExtractThresholdWithoutDecksFails) {
+  std::string folder = make_temp_folder("threshold");
+  racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
+  Settings settings = make_settings(folder);
+  settings.decks_dir = folder + "/missing";
+  EXPECT_ANY_THROW(racorr::app::extract_threshold(kit, racorr::kit::find_flavour("L"), 0.7, settings));
+  fs::remove_all(folder);
+}
+
+// TYPICAL CORNER
+
+// One characterisation of NOR3 at the nominal corner takes over half a minute, so the suite
+// runs it once and every test below reads the shared result.
+class CharacteriseNor3Test : public ::testing::Test {
+ protected:
+  static void SetUpTestSuite() {
+    folder_ = make_temp_folder("nor3");
+    try {
+      kit_ = std::make_unique<racorr::kit::Kit>(racorr::kit::Kit::open("asap7"));
+      racorr::kit::Cell cell = kit_->cell(kCell);
+      racorr::kit::Header header = kit_->header(racorr::kit::find_flavour("L"), Process::TT);
+      Corner corner{"tt_0p70v_25c", Process::TT, 0.7, 25, 1, true};
+      result_ = racorr::app::characterise_typical(*kit_, cell, corner, header, make_settings(folder_));
+    } catch (const std::exception& error) {
+      error_ = error.what();
+    }
+  }
+
+  static void TearDownTestSuite() {
+    fs::remove_all(folder_);
+    kit_.reset();
+  }
+
+  void SetUp() override { ASSERT_TRUE(error_.empty()) << error_; }
+
+  static const racorr::liberty::PinData& output() {
+    for (const auto& pin : result_.cell.pins)
+      if (pin.name == "Y") return pin;
+    throw std::runtime_error("no pin Y in the result");
+  }
+
+  static const racorr::liberty::TimingData& timing_of(const std::string& related) {
+    for (const auto& timing : output().timing)
+      if (timing.group.related_pin == related) return timing;
+    throw std::runtime_error("no timing group for " + related);
+  }
+
+  static std::string folder_;
+  static std::string error_;
+  static std::unique_ptr<racorr::kit::Kit> kit_;
+  static TypicalResult result_;
+};
+
+std::string CharacteriseNor3Test::folder_;
+std::string CharacteriseNor3Test::error_;
+std::unique_ptr<racorr::kit::Kit> CharacteriseNor3Test::kit_;
+TypicalResult CharacteriseNor3Test::result_;
+
+TEST_F(CharacteriseNor3Test, ResultIsComplete) {
+  std::string failures;
+  for (const auto& failure : result_.report.failures) failures += failure + "\n";
+  ASSERT_TRUE(result_.complete) << failures;
+  EXPECT_TRUE(result_.report.failures.empty()) << failures;
+  EXPECT_EQ(result_.cell.name, kCell);
+  ASSERT_EQ(result_.cell.pins.size(), 4u);
+  ASSERT_EQ(output().timing.size(), 3u);
+  for (const auto& timing : output().timing) {
+    EXPECT_TRUE(timing.has_rise) << timing.group.related_pin;
+    EXPECT_TRUE(timing.has_fall) << timing.group.related_pin;
+  }
+}
+
+TEST_F(CharacteriseNor3Test, EveryTableEntryIsFinite) {
+  ASSERT_TRUE(result_.complete);
+  for (const auto& timing : output().timing)
+    for (const auto* table : {&timing.cell_rise, &timing.rise_transition, &timing.cell_fall, &timing.fall_transition}) {
+      EXPECT_NO_THROW(table->check()) << timing.group.related_pin;
+      EXPECT_EQ(table->index_1.size(), 7u);
+      EXPECT_EQ(table->index_2.size(), 7u);
+      for (const auto& row : table->values)
+        for (double value : row) {
+          EXPECT_TRUE(std::isfinite(value)) << timing.group.related_pin;
+          EXPECT_GT(value, 0) << timing.group.related_pin;
+        }
+    }
+  for (const auto& pin : result_.cell.pins) {
+    if (pin.direction != "input") continue;
+    EXPECT_GT(pin.rise_capacitance, 0) << pin.name;
+    EXPECT_GT(pin.fall_capacitance, 0) << pin.name;
+    EXPECT_LT(pin.rise_capacitance, 5) << pin.name;
+  }
+}
+
+TEST_F(CharacteriseNor3Test, RiseExceedsFallAtTheLargestLoad) {
+  ASSERT_TRUE(result_.complete);
+  for (const auto& timing : output().timing)
+    for (size_t i = 0; i < timing.cell_rise.values.size(); ++i) {
+      EXPECT_GT(timing.cell_rise.values[i].back(), timing.cell_fall.values[i].back())
+          << timing.group.related_pin << " row " << i;
+      EXPECT_GT(timing.rise_transition.values[i].back(), timing.fall_transition.values[i].back())
+          << timing.group.related_pin << " row " << i;
+    }
+}
+
+TEST_F(CharacteriseNor3Test, LeakageLargestWithAllInputsLow) {
+  ASSERT_TRUE(result_.complete);
+  const auto& leakage = result_.cell.leakage;
+  ASSERT_EQ(leakage.size(), 8u);
+  auto largest = std::max_element(leakage.begin(), leakage.end(),
+                                  [](const auto& left, const auto& right) { return left.power < right.power; });
+  EXPECT_EQ(largest->when, "(!A * !B * !C)");
+  for (const auto& state : leakage) {
+    EXPECT_GT(state.power, 0) << state.when;
+    if (&state == &*largest) continue;
+    EXPECT_LT(state.power, largest->power) << state.when;
+  }
+}
+
+TEST_F(CharacteriseNor3Test, MaxStepIsACandidate) {
+  ASSERT_TRUE(result_.complete);
+  const std::vector<double> steps = {1e-12, 2e-12, 5e-12, 10e-12, 20e-12};
+  double step = result_.report.max_step;
+  auto matches = [&](double candidate) { return std::abs(step - candidate) < 1e-18; };
+  EXPECT_TRUE(std::any_of(steps.begin(), steps.end(), matches)) << step;
+  EXPECT_LE(step, 20e-12 * (1 + 1e-9));
+}
+
+TEST_F(CharacteriseNor3Test, CellMissingFromTheNetlistFails) {
+  racorr::kit::Cell cell = kit_->cell(kCell);
+  cell.name = "NOR3xp99_ASAP7_75t_L";
+  racorr::kit::Header header = kit_->header(racorr::kit::find_flavour("L"), Process::TT);
+  Corner corner{"tt_0p70v_25c", Process::TT, 0.7, 25, 1, true};
+  EXPECT_ANY_THROW(racorr::app::characterise_typical(*kit_, cell, corner, header, make_settings(folder_ + "/missing")));
+}
+
+// HAND DECK
+
+struct HandRun {
+  std::map<std::string, double> values;
+  std::string log;
+};
+
+// A on a straight ramp whose 10-90 % time is 20 ps (a full ramp of 25 ps) from 100 ps, B and C
+// low, 2.88 fF on Y, then the operating point with every input low.
+HandRun run_hand_deck(const racorr::kit::Kit& kit, const std::string& folder) {
+  fs::create_directories(folder);
+  racorr::kit::CellNetlist netlist = racorr::kit::extract_cell(kit.netlist_path(racorr::kit::find_flavour("L")), kCell);
+  std::ofstream(folder + "/cell.sp") << netlist.text;
+  std::ofstream(folder + "/.spiceinit") << "osdi " << std::getenv("PDK_ROOT") << "/asap7/models/osdi/bsimcmg.osdi\n";
+
+  std::string ports;
+  for (const auto& port : netlist.ports) ports += " " + port;
+  std::ofstream(folder + "/hand.sp") << "* NOR3 A fall by hand\n"
+                                     << ".include " << kit.model_path(Process::TT) << "\n"
+                                     << ".include cell.sp\n"
+                                     << ".temp 25\n"
+                                     << "VDD VDD 0 0.7\n"
+                                     << "VSS VSS 0 0\n"
+                                     << "VA A 0 PWL(0 0 100p 0 125p 0.7)\n"
+                                     << "VB B 0 0\n"
+                                     << "VC C 0 0\n"
+                                     << "X0" << ports << " " << kCell << "\n"
+                                     << "CL Y 0 2.88f\n"
+                                     << ".control\n"
+                                     << "tran 0.1p 600p\n"
+                                     << "meas tran hand_delay trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 fall=1\n"
+                                     << "meas tran hand_slew trig v(Y) val=0.63 fall=1 targ v(Y) val=0.07 fall=1\n"
+                                     << "op\n"
+                                     << "let hand_leakage = -i(VDD)\n"
+                                     << "print hand_leakage\n"
+                                     << "quit\n"
+                                     << ".endc\n"
+                                     << ".end\n";
+  HandRun run;
+  int status = std::system(("cd '" + folder + "' && ngspice -b hand.sp > hand.log 2>&1").c_str());
+  run.log = read_text(folder + "/hand.log");
+  if (status != 0) return run;
+  for (const char* name : {"hand_delay", "hand_slew", "hand_leakage"}) {
+    std::smatch match;
+    if (std::regex_search(run.log, match, std::regex(std::string(name) + R"(\s*=\s*([-+0-9.eE]+))")))
+      run.values[name] = std::stod(match[1].str());
+  }
+  return run;
+}
+
+TEST_F(CharacteriseNor3Test, FallDelayAndSlewMatchAHandDeck) {
+  ASSERT_TRUE(result_.complete);
+  const racorr::liberty::TimingData& timing = timing_of("A");
+  ASSERT_DOUBLE_EQ(timing.cell_fall.index_1.at(2), 20);
+  ASSERT_DOUBLE_EQ(timing.cell_fall.index_2.at(3), 2.88);
+  HandRun hand = run_hand_deck(*kit_, folder_ + "/hand");
+  ASSERT_EQ(hand.values.count("hand_delay"), 1u) << hand.log;
+  ASSERT_EQ(hand.values.count("hand_slew"), 1u) << hand.log;
+
+  double delay = hand.values["hand_delay"] / 1e-12, slew = hand.values["hand_slew"] / 1e-12;
+  EXPECT_GT(delay, 1);
+  EXPECT_NEAR(timing.cell_fall.values[2][3], delay, std::max(0.02 * delay, 0.3)) << "hand " << delay << " ps";
+  EXPECT_NEAR(timing.fall_transition.values[2][3], slew, std::max(0.02 * slew, 0.3)) << "hand " << slew << " ps";
+
+  ASSERT_EQ(hand.values.count("hand_leakage"), 1u) << hand.log;
+  double leakage = hand.values["hand_leakage"] * 0.7 / 1e-12;
+  const racorr::liberty::LeakageState& low = result_.cell.leakage.at(0);
+  ASSERT_EQ(low.when, "(!A * !B * !C)");
+  EXPECT_NEAR(low.power, leakage, 0.02 * leakage) << "hand " << leakage << " pW";
+}
+
+TEST_F(CharacteriseNor3Test, CapacitanceNearTheShippedLiberty) {
+  ASSERT_TRUE(result_.complete);
+  racorr::liberty::Group shipped =
+      racorr::liberty::read_file(kit_->liberty_path("SIMPLE", racorr::kit::find_flavour("L"), Process::TT));
+  const racorr::liberty::Group* cell = shipped.child("cell", kCell);
+  ASSERT_NE(cell, nullptr);
+  for (const auto& pin : result_.cell.pins) {
+    if (pin.direction != "input") continue;
+    const racorr::liberty::Group* reference = cell->child("pin", pin.name);
+    ASSERT_NE(reference, nullptr) << pin.name;
+    double rise = reference->number("rise_capacitance"), fall = reference->number("fall_capacitance");
+    EXPECT_NEAR(pin.rise_capacitance, rise, 0.25 * rise) << pin.name;
+    EXPECT_NEAR(pin.fall_capacitance, fall, 0.25 * fall) << pin.name;
+  }
+}
+
+}  // namespace

@@ -1,1 +1,90 @@
 #include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+
+#include "sim/ngspice.h"
+
+namespace fs = std::filesystem;
+namespace sim = racorr::sim;
+
+namespace {
+
+template <typename Call>
+std::string message_of(Call call) {
+  try {
+    call();
+  } catch (const sim::SimulationError& error) {
+    return error.what();
+  }
+  return "(no throw)";
+}
+
+const char* kCapturedLog = R"(Circuit: nor3 arcs
+
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+i(vdd) = -5e-10
+m_a_d               =  2.040228e-11 targ=  1.3e-10 trig=  1.1e-10
+
+ meas tran m_b_q integ i(va) from=300p to=500p failed!
+m_c = failed
+)";
+
+}  // namespace
+
+// LOG PARSING
+
+TEST(Ngspice, ParsesValuesAndFailures) {
+  sim::Measurements result = sim::parse_measurements(kCapturedLog, "arcs.sp.log");
+  ASSERT_EQ(result.values.size(), 1u);
+  EXPECT_DOUBLE_EQ(result.values.at("m_a_d"), 2.040228e-11);
+  EXPECT_EQ(result.failed, (std::set<std::string>{"m_b_q", "m_c"}));
+}
+
+TEST(Ngspice, OtherLinesIgnored) {
+  sim::Measurements result =
+      sim::parse_measurements("i(vdd) = -5e-10\nDoing analysis at TEMP = 25\nvalue = 3\n", "arcs.sp.log");
+  EXPECT_TRUE(result.values.empty());
+  EXPECT_TRUE(result.failed.empty());
+}
+
+TEST(Ngspice, NameReportedTwiceThrowsNamingSourceAndLine) {
+  std::string log = "m_a_d = 1e-11\ni(vdd) = 0\nm_a_d = 2e-11\n";
+  std::string message = message_of([&] { sim::parse_measurements(log, "arcs.sp.log"); });
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "arcs.sp.log:3:", message);
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "m_a_d", message);
+}
+
+// REAL RUN
+
+TEST(Ngspice, RcDelayMatchesHandValue) {
+  const char* pdk_root = std::getenv("PDK_ROOT");
+  ASSERT_NE(pdk_root, nullptr);
+  std::string osdi = std::string(pdk_root) + "/asap7/models/osdi/bsimcmg.osdi";
+  fs::path folder = fs::path(testing::TempDir()) / "racorr_ngspice_rc";
+  fs::remove_all(folder);
+
+  double resistance = 1e3, capacitance = 1e-12;
+  std::string deck =
+      "racorr rc delay\n"
+      "VIN in 0 PWL(0 0 10p 0 11p 1)\n"
+      "R1 in out 1k\n"
+      "C1 out 0 1p\n"
+      ".control\n"
+      "tran 0.5p 5n\n"
+      "meas tran m_delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1\n"
+      "quit\n"
+      ".endc\n"
+      ".end\n";
+  sim::Session session = sim::run_ngspice(folder.string(), "rc.sp", deck, osdi);
+  EXPECT_EQ(session.exit_code, 0);
+  EXPECT_TRUE(session.errors.empty());
+  ASSERT_EQ(session.measurements.values.count("m_delay"), 1u);
+
+  double hand = resistance * capacitance * std::log(2.0);
+  EXPECT_NEAR(session.measurements.values.at("m_delay"), hand, 0.02 * hand);
+}
+
+TEST(Ngspice, VersionNamesNgspice) { EXPECT_EQ(sim::ngspice_version().rfind("ngspice-", 0), 0u); }

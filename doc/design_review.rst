@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each row is a failing case that they showed, the fix taken, and the test or run that now covers it. Where the part is not built yet, the row names its line in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - NOR3xp33 fall at TT, 25 C near threshold: a pole fitted to sampled shifts moves the late point by about 1.8 T between seeds against a bound of 0.05 T.
+     - serious
+     - Sensitivities by central differences on the typical netlist, ``A`` and ``mu`` fitted to a deterministic sweep at -3 to +3 sigma; Monte Carlo only for the mean and sigma.
+     - pending: ``project:view:late``, ``project:check:seed-pair``
+   * - DR-2
+     - The alpha = 1 late point at low supply is about three times too slow, and a seed-against-seed check cannot see it.
+     - serious
+     - Every early and late value is played back against ngspice at plus and minus 3 sigma on unseen points.
+     - pending: ``project:verb:verify``
+   * - DR-3
+     - Early and late libraries exchanged: both seed runs agree, and nothing else reads the files.
+     - serious
+     - One entry of each early and late table against its written ``A``, ``mu`` and ``sigma``, the ordering check, and the play-back by file name.
+     - pending: ``project:fault:early-late-exchanged``
+   * - DR-4
+     - Chain Monte Carlo keyed by cell and device gives every stage the same die, so the chain sigma is about twice too large.
+     - serious
+     - Shifts keyed by seed, instance path, device and sample; a chain seed that no other run uses.
+     - pending: ``project:verb:path``
+   * - DR-5
+     - The aged late view counts the aging shift twice (1.75 T0 or 1.93 T0 against 1.43 T0).
+     - serious
+     - Aged late and early views use the fresh model with the aged effective shift applied once in the CDF.
+     - pending: ``project:view:aged``
+   * - DR-6
+     - NOR3xp33 (L) NMOS sigma changes by 22 % depending on whether BUFx4 (L) is listed.
+     - serious
+     - The sigma reference is a three-fin device of each flavour and polarity taken from the kit.
+     - pending: ``project:view:mean``
+   * - DR-7
+     - The first CI sample needed 88 minutes on two cores.
+     - serious
+     - Time budgeted by edges, the coarsest time step within a tenth of the arc bound of a 1 ps run, faults that rebuild only what their check reads. Windows are sized from the response at the four grid corners, which cut the NOR3xp33 session at 0.70 V from 142 s to 32 s.
+     - ``tests/check.sh`` timed on this machine and under ``taskset -c 0,1`` (closing note of the run); the chosen step is in ``build/report/char.md``
+   * - DR-8
+     - Every transient of a session stays in memory (13.5 GB for 200 FAx1 samples).
+     - serious
+     - Only the measured nodes are saved and each plot is destroyed after its measurements; the pool holds back sessions below 4 GB free.
+     - ``decks/point.sp`` ends each point with ``destroy all``; peak memory per session in ``build/report/char.md``. The 200-sample FAx1 figure waits for ``project:view:mean``
+   * - DR-9
+     - Flavours have different supply grids, so one configuration cannot hold NOR3xp33 (L) and INVx1 (R).
+     - serious
+     - Each flavour is a variant of ``signoff/racorr.toml`` whose corners are in a generated ``signoff/corners_<flavour>.toml``.
+     - CI runs ``signoff run signoff/racorr.toml -D flavour=L`` and fails when the committed corners file differs from the one just written
+   * - DR-10
+     - The NMOS aging patch test failed on a clean copy because fall moved by -5.3 % at one fit point.
+     - medium
+     - The test reads a named point (20 ps, 2.88 fF) and compares the rise change with four times the fall change.
+     - pending: ``project:fault:nmos-aging``
+   * - DR-11
+     - Two of the three fall-out estimates were equal by algebra.
+     - medium
+     - All three estimates are judged against the fresh late value as written.
+     - pending: ``project:verb:fallout``
+   * - DR-12
+     - One FAx1 or AOI22xp5 session of 1,849 transients takes about 67 minutes at 0.09 s an edge.
+     - medium
+     - Longest sessions start first; the CI sample holds single-stage cells only.
+     - pending: ``project:cells:FAx1_ASAP7_75t_SL`` (session times of the full list)
+
+Second review
+-------------
+
+These cases were found by reading the plan, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At a slow input and light load the NMOS and PMOS sensitivities cancel, so weights normalised by their sum diverge and a common ratio hides a 15 ps late error.
+     - serious
+     - To be built with the statistical views: the shift is normalised by the root-sum-square of ``B_k sigma_k``, and the slowest-slew, lightest-load entry is always played back.
+     - pending: ``project:check:slow-light-point``
+   * - 2
+     - A valid negative delay (slow ramp, early switching point) was counted as a failed point and dropped the corner.
+     - serious
+     - The typical view accepts a negative delay when the output has settled before the edge and completes its transition within the window. Mean and 3-sigma corrections are to be signed additions.
+     - typical: ``characterise.cpp`` measures from the edge start and checks both levels; statistics pending: ``project:check:negative-delay-statistics``
+   * - 3
+     - One transient with one load on both FAx1 outputs loads CON while SN is measured.
+     - serious
+     - Each output gets its own transient with only that output loaded; the other output is unloaded.
+     - by construction in ``characterise.cpp``; no FAx1 run yet: ``project:cells:FAx1_ASAP7_75t_SL``
+   * - 4
+     - With no time unit in the power law, 10 years as ``t = 10`` gives a shift 17.8 times too small.
+     - serious
+     - To be built with ``age``: ``t`` in seconds, ``--years`` converted, units of every ``nbti.toml`` key stated, one shift and one lifetime against a hand calculation.
+     - pending: ``project:verb:age``

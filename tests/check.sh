@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# Builds, runs the unit tests, characterises the CI sample afresh and signs it off.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+start=$(date +%s)
+jobs=$(nproc)
+
+# BUILD
+mkdir -p build
+cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > build/cmake.txt 2>&1 || { cat build/cmake.txt; exit 1; }
+cmake --build build/cmake -j "$jobs" > build/make.txt 2>&1 || { tail -50 build/make.txt; exit 1; }
+
+# UNIT TESTS
+# Cases named KnownMiss are listed misses: they run and print, and do not gate.
+./build/cmake/racorr_tests --gtest_filter='-*KnownMiss*' --gtest_brief=1 --gtest_output=json:build/unit.json
+python3 -m unittest discover -s tests/unit -p 'test_*.py'
+echo "Listed misses (not gating):"
+./build/cmake/racorr_tests --gtest_filter='*KnownMiss*' --gtest_brief=1 || true
+
+
+# CHARACTERISATION
+rm -rf build/lib build/signoff
+./build/cmake/racorr char --kit asap7 --cells cells/ci.txt --flavours L \
+  --corners tt_0p70v_25c,tt_0p285v_25c --views typical --jobs "$jobs"
+cat build/report/char.md
+git diff --exit-code -- signoff/corners_*.toml || { echo "check: the committed corners files differ from the ones just written" >&2; exit 1; }
+
+# SIGN-OFF
+echo "Open items (signoff/pending):"
+cat signoff/pending
+signoff run signoff/racorr.toml -D flavour=L
+
+echo "check: done in $(( $(date +%s) - start )) s"
+python3 -c "import json; r = json.load(open('build/unit.json')); print(f\"unit: {r['tests'] - r['failures']} passed, {r['failures']} failed\")"

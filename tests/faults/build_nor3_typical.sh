@@ -1,0 +1,7 @@
+#!/usr/bin/env bash
+# Remakes only the NOR3xp33 (L) typical view at tt_0p70v_25c in a planted copy.
+set -euo pipefail
+cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > build/fault.log 2>&1
+cmake --build build/fault --target racorr -j "$(nproc)" >> build/fault.log 2>&1
+./build/fault/racorr char --cells tests/cases/cells_nor3.txt --flavours L --corners tt_0p70v_25c \
+  --views typical --jobs 1 --signoff-dir build/fault/signoff >> build/fault.log 2>&1

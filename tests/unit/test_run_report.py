@@ -1,0 +1,43 @@
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
+import run_report
+
+
+def report_of(items):
+    return {"checks": {"arcs": {"items": items}}}
+
+
+def arc(name, table, reference):
+    return {"name": name, "status": "pass", "table_ps": table, "ngspice_ps": [reference, reference]}
+
+
+class WorstArcs(unittest.TestCase):
+    def test_larger_share_wins_in_both_orders(self):
+        small = arc("X/tt/delay/A-Y/rise", 101.0, 100.0)
+        large = arc("X/tt/delay/A-Y/fall", 104.0, 100.0)
+        for items in ([small, large], [large, small]):
+            share, error, percent, item = run_report.worst_arcs(report_of(items))[("X", "tt")]
+            self.assertEqual(item, "delay/A-Y/fall")
+            self.assertAlmostEqual(error, 4.0)
+            self.assertAlmostEqual(percent, 4.0)
+            self.assertAlmostEqual(share, 0.8)
+
+    def test_two_picosecond_floor(self):
+        # 1.5 ps on 10 ps is 15 %, but against the 2 ps floor it is a share of 0.75
+        share, _, percent, _ = run_report.worst_arcs(report_of([arc("X/tt/slew/A-Y/rise", 11.5, 10.0)]))[("X", "tt")]
+        self.assertAlmostEqual(share, 0.75)
+        self.assertAlmostEqual(percent, 15.0)
+
+    def test_items_without_tables_are_passed_over(self):
+        self.assertEqual(run_report.worst_arcs(report_of([{"name": "X/tt/leakage/mean", "status": "pass"}])), {})
+
+    def test_garbled_report_fails(self):
+        with self.assertRaises(KeyError):
+            run_report.worst_arcs({"checks": {}})
+
+
+if __name__ == "__main__":
+    unittest.main()

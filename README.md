@@ -1,0 +1,51 @@
+# racorr
+
+racorr characterises ASAP7 standard cells from the nominal supply down to the device threshold and writes NLDM Liberty that OpenSTA and Yosys read. Every table entry comes from our own ngspice runs of the kit's extracted cell netlists through `bsimcmg.osdi` and the kit's `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm`. The project then measures how far static timing with those libraries can be trusted against transistor-level Monte Carlo, fresh and after NBTI aging.
+
+This release writes the typical view. The statistical views (mean, early, late), aging, fall-out, paths and `racorr verify` are listed in `signoff/pending` until they are built.
+
+## Commands
+
+Build, then run the main job on the first cell list:
+
+```
+cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmake -j
+./build/cmake/racorr char --kit asap7 --cells cells/nt.txt --flavours R,L,SL --vdd-steps 6 --temp 25,75,125 --mc 200 --seed 11
+```
+
+Run every test, the CI characterisation and the sign-off:
+
+```
+bash tests/check.sh
+```
+
+`.ci/run` installs the Debian packages and then calls `tests/check.sh`.
+
+## How a cell is characterised
+
+- The cell name is checked against the flavour's `.sp` netlist and its shipped Liberty. The shipped header gives the nominal voltage, thresholds, slew derate, units and each cell's pins, function and timing groups (`related_pin`, `timing_sense`, `timing_type`, `when`). No value table of the kit is read.
+- The cell and its `PM_` parasitic subcircuits are pulled out of the kit netlist. Devices are renamed from `M` to `N` for the OSDI model, `W` is dropped, and every gate gets a series source that is 0 V in the typical view.
+- Each flavour's threshold comes from our own DC sweep of one-fin devices at |Vds| = nominal, 25 C, TT, by the constant-current rule (100 nA a fin). `--vdd-steps` supplies run from each process's nominal down to it, rounded to 5 mV, and the kit's FF 0.77 V 0 C and SS 0.63 V 100 C points are added.
+- One ngspice session runs per cell and corner in its own folder under `build/run`, single threaded. The deck templates are in `decks/`. Each transient walks every timing group: the related pin rises and falls under each side state that its `when` allows and that sensitises it, and the slowest side state is written. Only the measured output is loaded.
+- The maximum time step is the coarsest whose delays and slews lie within a tenth of the arc bound of a 1 ps run at the middle grid point, and is recorded in the run report. Below nominal supply the slew axis gains doubling points until it covers the largest output slew.
+- Failed points are retried with Gear integration and a longer window, then with half the step. A point that still fails is never defaulted: the cell is left out of that corner's library and named in `build/report/char.md`.
+- Sessions are cached under `build/cache` by a SHA-256 of the deck text, the included files, the OSDI binary and the ngspice version.
+
+| output | contents |
+|---|---|
+| `build/lib/<flavour>/typical/<corner>.lib` | typical view, one library a flavour and corner |
+| `build/report/char.md` | threshold, corners, time step, slew axis, sessions, time and memory of every cell and corner |
+| `signoff/corners_<flavour>.toml` | the corners and cells that `signoff` judges, written by `racorr char` |
+
+Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_25c`).
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 with OSDI | every simulation |
+| `signoff` | the project's sign-off; `signoff run signoff/racorr.toml -D flavour=L` judges the written libraries |
+| OpenSTA (`sta`), Yosys | read the written Liberty in the unit tests |
+| CMake, g++, Boost.Program_options, Boost.Math, Boost.Random, Eigen, toml++, GoogleTest, zlib, OpenSSL | build, from Debian packages |
+
+Only a `signoff` run whose last line is SIGNOFF PASS is signed off. Items that are not met yet stand in `signoff/pending` with their reasons, and CI prints that list.
