@@ -29,6 +29,9 @@ git diff --exit-code -- signoff/corners_*.toml || { echo "check: the committed c
 echo "Open items (signoff/pending):"
 cat signoff/pending
 signoff run signoff/racorr.toml -D flavour=L
+python3 tools/run_report.py --char build/report/char.tsv --signoff build/signoff/racorr-L/report.json \
+  --command "bash tests/check.sh" --commit "$(git rev-parse --short HEAD)" > build/report/run.md
+cat build/report/run.md
 
 echo "check: done in $(( $(date +%s) - start )) s"
 python3 -c "import json; r = json.load(open('build/unit.json')); print(f\"unit: {r['tests'] - r['failures']} passed, {r['failures']} failed\")"
