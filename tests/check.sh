@@ -20,16 +20,20 @@ echo "Listed misses (not gating):"
 
 # CHARACTERISATION
 rm -rf build/lib build/signoff
-./build/cmake/racorr char --kit asap7 --cells cells/ci.txt --flavours L \
-  --corners tt_0p70v_25c,tt_0p285v_25c --views typical --jobs "$jobs"
+# The second-lowest TT step at 25 C is tt_0p285v_25c for L and tt_0p335v_25c for R.
+./build/cmake/racorr char --kit asap7 --cells cells/ci.txt --flavours L,R \
+  --corners tt_0p70v_25c,tt_0p285v_25c,tt_0p335v_25c,ff_0p77v_0c,ss_0p63v_100c --views typical --jobs "$jobs"
 cat build/report/char.md
 git diff --exit-code -- signoff/corners_*.toml || { echo "check: the committed corners files differ from the ones just written" >&2; exit 1; }
 
 # SIGN-OFF
 echo "Open items (signoff/pending):"
 cat signoff/pending
-signoff run signoff/racorr.toml -D flavour=L
-python3 tools/run_report.py --char build/report/char.tsv --signoff build/signoff/racorr-L/report.json \
+for flavour in L R; do
+  signoff run signoff/racorr.toml -D flavour=$flavour
+done
+python3 tools/run_report.py --char build/report/char.tsv \
+  --signoff build/signoff/racorr-L/report.json build/signoff/racorr-R/report.json \
   --command "bash tests/check.sh" --commit "$(git rev-parse --short HEAD)" > build/report/run.md
 cat build/report/run.md
 

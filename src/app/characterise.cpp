@@ -341,6 +341,8 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     return 2 * (run.ramp(slew) + 2 * std::max(response.at(slew, load), 10e-12));
   };
 
+  auto tolerance = [&](double value) { return limits.step_tolerance_share * std::max(2e-12, 0.05 * std::abs(value)); };
+
   // TIMESTEP RULE
   // The coarsest step whose every delay and slew lies within a tenth of the arc bound of a 1 ps run.
   {
@@ -369,9 +371,6 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
         std::vector<EdgeResult> trial = run.read(specs[s * outputs + k], found);
         for (size_t e = 0; e < trial.size(); ++e) {
           const EdgeResult& base = reference[k][e];
-          auto tolerance = [&](double value) {
-            return limits.step_tolerance_share * std::max(2e-12, 0.05 * std::abs(value));
-          };
           if (!trial[e].ok || std::abs(trial[e].delay - base.delay) > tolerance(base.delay) ||
               std::abs(trial[e].slew - base.slew) > tolerance(base.slew))
             within = false;
@@ -381,6 +380,43 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
       report.max_step = steps[s];
     }
   }
+
+  // STEP SCALING
+  // Slower points take a step scaled by their response time against the rule's point, up to a
+  // cap. The cap halves until the slowest point agrees with a run at the rule's own step.
+  double reference_response = response.at(slew_s(slews.size() / 2), load_f(loads.size() / 2));
+  double cap = reference_response > 0 ? limits.step_scale_cap : 1.0;
+  auto step_for = [&](double slew, double load) {
+    return report.max_step * std::clamp(response.at(slew, load) / reference_response, 1.0, cap);
+  };
+  for (int halving = 0;; ++halving) {
+    size_t i = slews.size() - 1, j = loads.size() - 1;
+    if (step_for(slew_s(i), load_f(j)) <= report.max_step * (1 + 1e-9)) break;
+    std::vector<Spec> specs;
+    for (size_t k = 0; k < run.outputs().size(); ++k) {
+      specs.push_back({"vb" + std::to_string(halving) + "o" + std::to_string(k), slew_s(i), load_f(j), k,
+                       window_for(slew_s(i), load_f(j)), report.max_step, "trap", false});
+      specs.push_back({"vs" + std::to_string(halving) + "o" + std::to_string(k), slew_s(i), load_f(j), k,
+                       window_for(slew_s(i), load_f(j)), step_for(slew_s(i), load_f(j)), "trap", false});
+    }
+    sim::Measurements found = run.session("stepscale" + std::to_string(halving), specs, false);
+    bool within = true;
+    for (size_t n = 0; n < specs.size(); n += 2) {
+      std::vector<EdgeResult> base = run.read(specs[n], found), trial = run.read(specs[n + 1], found);
+      for (size_t e = 0; e < base.size(); ++e)
+        if (!base[e].ok || !trial[e].ok ||
+            std::abs(trial[e].delay - base[e].delay) > tolerance(base[e].delay) ||
+            std::abs(trial[e].slew - base[e].slew) > tolerance(base[e].slew))
+          within = false;
+    }
+    if (within) break;
+    if (halving >= limits.step_scale_halvings) {
+      cap = 1;
+      break;
+    }
+    cap /= 2;
+  }
+  report.step_scale_cap = cap;
 
   // GRID RUN
   size_t charge_row = 0;
@@ -393,7 +429,8 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     for (size_t i = first_row; i < slews.size(); ++i)
       for (size_t j = 0; j < loads.size(); ++j)
         for (size_t k = 0; k < run.outputs().size(); ++k)
-          pending.push_back({point_tag(i, j, k), slew_s(i), load_f(j), k, window_for(slew_s(i), load_f(j)), report.max_step, "trap",
+          pending.push_back({point_tag(i, j, k), slew_s(i), load_f(j), k, window_for(slew_s(i), load_f(j)),
+                             step_for(slew_s(i), load_f(j)), "trap",
                              i == charge_row && j == 0});
     for (int rung = 0; rung <= limits.retry_rungs && !pending.empty(); ++rung) {
       std::string session_name = name + (rung ? "_retry" + std::to_string(rung) : "");

@@ -25,6 +25,8 @@ struct Limits {
   int retry_rungs = 2;              // gear with twice the window, then half the step
   double settle_band = 0.1;         // share of the supply
   double step_tolerance_share = 0.1;  // of max(2 ps, 5 %) against the 1 ps run
+  double step_scale_cap = 16;         // largest step as a multiple of the rule's step
+  int step_scale_halvings = 4;        // then no scaling at all
 };
 
 struct FlavourThreshold {
@@ -39,7 +41,8 @@ FlavourThreshold extract_threshold(const kit::Kit& kit, const kit::Flavour& flav
 struct CornerReport {
   std::string cell;
   std::string corner;
-  double max_step = 0;  // seconds, from the timestep rule
+  double max_step = 0;        // seconds, from the timestep rule
+  double step_scale_cap = 1;  // slower points take up to this multiple of max_step
   double seconds = 0;
   long peak_kilobytes = 0;
   int sessions = 0;

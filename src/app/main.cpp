@@ -173,9 +173,9 @@ int characterise(const std::vector<std::string>& arguments) {
 
   // LIBRARIES
   std::ofstream table(settings.build_dir + "/report/char.tsv");
-  table << "cell\tcorner\tstatus\tmax_step_ps\tslew_axis_ps\tsessions\tcached_sessions\tngspice_seconds\tpeak_mb\n";
-  report << "| cell | corner | status | max step (ps) | slew axis (ps) | sessions (cached) | ngspice s | peak MB |\n"
-         << "|---|---|---|---|---|---|---|---|\n";
+  table << "cell\tcorner\tstatus\tmax_step_ps\tstep_cap\tslew_axis_ps\tsessions\tcached_sessions\tngspice_seconds\tpeak_mb\n";
+  report << "| cell | corner | status | max step (ps) | step cap | slew axis (ps) | sessions (cached) | ngspice s | peak MB |\n"
+         << "|---|---|---|---|---|---|---|---|---|\n";
   int missing = static_cast<int>(crashes.size());
   for (const auto& [code, corners] : flavour_corners) {
     std::vector<app::CornerLibrary> libraries;
@@ -193,11 +193,11 @@ int characterise(const std::vector<std::string>& arguments) {
         std::string axis;
         for (double slew : item.slew_axis) axis += (axis.empty() ? "" : " ") + sim::number(slew);
         report << "| " << job.cell->name << " | " << corner.name << " | " << (job.result.complete ? "written" : "left out")
-               << " | " << sim::number(item.max_step * 1e12) << " | " << axis << " | " << item.sessions << " ("
+               << " | " << sim::number(item.max_step * 1e12) << " | " << sim::number(item.step_scale_cap) << " | " << axis << " | " << item.sessions << " ("
                << item.cached_sessions << ") | " << sim::number(item.seconds) << " | "
                << sim::number(item.peak_kilobytes / 1024.0) << " |\n";
         table << job.cell->name << "\t" << corner.name << "\t" << (job.result.complete ? "written" : "left_out") << "\t"
-              << sim::number(item.max_step * 1e12) << "\t" << axis << "\t" << item.sessions << "\t"
+              << sim::number(item.max_step * 1e12) << "\t" << sim::number(item.step_scale_cap) << "\t" << axis << "\t" << item.sessions << "\t"
               << item.cached_sessions << "\t" << sim::number(item.seconds) << "\t"
               << sim::number(item.peak_kilobytes / 1024.0) << "\n";
         if (job.result.complete) {
