@@ -33,6 +33,7 @@ struct Spec {
   double max_step = 0;
   std::string method = "trap";
   bool charge = false;
+  size_t edge_limit = 0;  // measure only the output's first edges, and stop there; 0 for all
 };
 
 class Run {
@@ -72,9 +73,15 @@ class Run {
   const std::vector<sim::Edge>& edges() const { return edges_; }
   std::pair<size_t, size_t> span(size_t output) const { return output_span_[output]; }
 
+  std::pair<size_t, size_t> measured(const Spec& spec) const {
+    auto [first, last] = output_span_[spec.output];
+    if (spec.edge_limit) last = std::min(last, first + spec.edge_limit);
+    return {first, last};
+  }
+
   std::string transient(const Spec& spec) const {
     std::ostringstream measures;
-    auto [first, last] = output_span_[spec.output];
+    auto [first, last] = measured(spec);
     const std::string& out = outputs_[spec.output];
     double in_level = vdd() * header_.input_threshold_rise / 100.0;
     double lower = vdd() * header_.slew_lower_rise / 100.0, upper = vdd() * header_.slew_upper_rise / 100.0;
@@ -119,7 +126,7 @@ class Run {
 
   std::vector<EdgeResult> read(const Spec& spec, const sim::Measurements& found) const {
     std::vector<EdgeResult> results;
-    auto [first, last] = output_span_[spec.output];
+    auto [first, last] = measured(spec);
     double band = limits_.settle_band * vdd();
     for (size_t k = first; k < last; ++k) {
       const sim::Edge& edge = edges_[k];
@@ -243,6 +250,10 @@ class Run {
   mutable std::string point_text_;
 };
 
+// The step rule and its scaling check read the first rise and fall of each output only, because
+// a 1 ps run through every edge of AOI22xp5 near threshold would take hours.
+constexpr size_t kRuleEdges = 2;
+
 std::string point_tag(size_t i, size_t j, size_t output) {
   return "p" + std::to_string(i) + "x" + std::to_string(j) + "o" + std::to_string(output);
 }
@@ -252,6 +263,19 @@ bool all_ok(const std::vector<EdgeResult>& results) {
 }
 
 }  // namespace
+
+std::vector<double> slew_extension(double last_index, double largest_slew, int limit) {
+  if (!(last_index > 0)) throw std::invalid_argument("the last slew index is not positive");
+  std::vector<double> points;
+  for (double point = last_index; point < largest_slew;) {
+    point *= 2;
+    points.push_back(point);
+    if (static_cast<int>(points.size()) > limit)
+      throw std::runtime_error(std::to_string(limit) + " doubling points past " + sim::number(last_index) +
+                               " do not cover the largest output slew " + sim::number(largest_slew));
+  }
+  return points;
+}
 
 FlavourThreshold extract_threshold(const kit::Kit& kit, const kit::Flavour& flavour, double nominal,
                                    const Settings& settings) {
@@ -353,7 +377,7 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     for (size_t s = 0; s < steps.size() && steps[s] <= point_window / 20; ++s)
       for (size_t k = 0; k < run.outputs().size(); ++k)
         specs.push_back({"ts" + std::to_string(s) + "o" + std::to_string(k), slew_s(i), load_f(j), k, point_window,
-                         steps[s], "trap", false});
+                         steps[s], "trap", false, kRuleEdges});
     sim::Measurements found = run.session("timestep", specs, false);
     size_t outputs = run.outputs().size();
     std::vector<std::vector<EdgeResult>> reference;
@@ -395,9 +419,9 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     std::vector<Spec> specs;
     for (size_t k = 0; k < run.outputs().size(); ++k) {
       specs.push_back({"vb" + std::to_string(halving) + "o" + std::to_string(k), slew_s(i), load_f(j), k,
-                       window_for(slew_s(i), load_f(j)), report.max_step, "trap", false});
+                       window_for(slew_s(i), load_f(j)), report.max_step, "trap", false, kRuleEdges});
       specs.push_back({"vs" + std::to_string(halving) + "o" + std::to_string(k), slew_s(i), load_f(j), k,
-                       window_for(slew_s(i), load_f(j)), step_for(slew_s(i), load_f(j)), "trap", false});
+                       window_for(slew_s(i), load_f(j)), step_for(slew_s(i), load_f(j)), "trap", false, kRuleEdges});
     }
     sim::Measurements found = run.session("stepscale" + std::to_string(halving), specs, false);
     bool within = true;
@@ -467,24 +491,27 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
 
   // SLEW EXTENSION
   // Below nominal supply the output slews outgrow the kit axis, so doubling points are added
-  // until the axis covers the largest output slew.
+  // until the axis covers the largest output slew, checked again after each new row.
   if (corner.vdd < header.nom_voltage - 1e-9) {
-    for (int extension = 0; extension < limits.slew_extensions; ++extension) {
+    int added = 0;
+    for (;;) {
       double largest = 0;
       for (const auto& [tag, edges] : results)
         for (const auto& edge : edges)
-          if (edge.ok) largest = std::max(largest, edge.slew);
-      if (largest <= slew_s(slews.size() - 1)) break;
-      slews.push_back(2 * slews.back());
-      run_rows(slews.size() - 1, "extend" + std::to_string(extension), false, nullptr);
+          if (edge.ok) largest = std::max(largest, edge.slew / time_unit);
+      std::vector<double> points;
+      try {
+        points = slew_extension(slews.back(), largest, limits.slew_extensions - added);
+      } catch (const std::exception& error) {
+        report.failures.push_back(std::string("slew axis: ") + error.what());
+        break;
+      }
+      if (points.empty()) break;
+      size_t first_new = slews.size();
+      slews.insert(slews.end(), points.begin(), points.end());
+      run_rows(first_new, "extend" + std::to_string(added), false, nullptr);
+      added += static_cast<int>(points.size());
     }
-    double largest = 0;
-    for (const auto& [tag, edges] : results)
-      for (const auto& edge : edges)
-        if (edge.ok) largest = std::max(largest, edge.slew);
-    if (largest > slew_s(slews.size() - 1))
-      report.failures.push_back("slew axis: " + std::to_string(limits.slew_extensions) +
-                                " doublings do not cover the largest output slew " + ps(largest));
   }
   report.slew_axis = slews;
   if (!report.failures.empty()) return result;

@@ -29,6 +29,10 @@ struct Limits {
   int step_scale_halvings = 4;        // then no scaling at all
 };
 
+// Doubling points past the last slew index until one covers the largest output slew (same
+// unit); more than `limit` points is an error.
+std::vector<double> slew_extension(double last_index, double largest_slew, int limit);
+
 struct FlavourThreshold {
   double nmos = 0, pmos = 0;  // magnitudes, volts
   double threshold() const { return nmos > pmos ? nmos : pmos; }

@@ -291,3 +291,25 @@ TEST_F(CharacteriseNor3Test, CapacitanceNearTheShippedLiberty) {
 }
 
 }  // namespace
+
+// SLEW AXIS EXTENSION
+
+TEST(SlewExtension, AxisThatCoversNeedsNoPoint) {
+  EXPECT_TRUE(racorr::app::slew_extension(320, 320, 8).empty());
+  EXPECT_TRUE(racorr::app::slew_extension(320, 100, 8).empty());
+}
+
+TEST(SlewExtension, JustPastTheLastPointDoubles) {
+  EXPECT_EQ(racorr::app::slew_extension(320, 320.5, 8), (std::vector<double>{640}));
+  EXPECT_EQ(racorr::app::slew_extension(320, 641, 8), (std::vector<double>{640, 1280}));
+}
+
+TEST(SlewExtension, JustPastTheLimitFails) {
+  EXPECT_EQ(racorr::app::slew_extension(320, 641, 2).size(), 2u);
+  EXPECT_THROW(racorr::app::slew_extension(320, 641, 1), std::runtime_error);
+  EXPECT_THROW(racorr::app::slew_extension(320, 320.5, 0), std::runtime_error);
+}
+
+TEST(SlewExtension, GarbledAxisFails) {
+  EXPECT_THROW(racorr::app::slew_extension(0, 10, 8), std::invalid_argument);
+}
