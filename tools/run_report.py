@@ -5,57 +5,155 @@ import json
 import sys
 
 
+def arc_error(item):
+    table = float(item["table_ps"])
+    reference = float(item["ngspice_ps"][0])
+    error = table - reference
+    return abs(error) / max(0.05 * abs(reference), 2.0), error, 100.0 * error / reference
+
+
+def arc_items(report):
+    for item in report["checks"]["arcs"]["items"]:
+        if "table_ps" in item and item.get("ngspice_ps"):
+            cell, corner, rest = item["name"].split("/", 2)
+            yield cell, corner, rest, item
+
+
 def worst_arcs(report):
     worst = {}
-    for item in report["checks"]["arcs"]["items"]:
-        if "table_ps" not in item or not item.get("ngspice_ps"):
-            continue
-        cell, corner = item["name"].split("/")[:2]
-        table = float(item["table_ps"])
-        reference = float(item["ngspice_ps"][0])
-        error = table - reference
-        share = abs(error) / max(0.05 * abs(reference), 2.0)
+    for cell, corner, rest, item in arc_items(report):
+        share, error, percent = arc_error(item)
         key = (cell, corner)
         if key not in worst or share > worst[key][0]:
-            worst[key] = (share, error, 100.0 * error / reference, item["name"].split("/", 2)[2])
+            worst[key] = (share, error, percent, rest)
     return worst
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--char", required=True, help="build/report/char.tsv")
-    parser.add_argument("--signoff", required=True, nargs="+", help="report.json of each signoff run")
-    parser.add_argument("--command", required=True)
-    parser.add_argument("--commit", required=True)
-    arguments = parser.parse_args()
+def arc_kinds(rows):
+    kinds = {}
+    for row in rows:
+        key = (row["cell"], row["related_pin"] + "-" + row["output"])
+        kind = "conditional" if row["when"] else ("non-unate" if row["timing_sense"] == "non_unate" else "unate")
+        order = ["unate", "non-unate", "conditional"]
+        if key not in kinds or order.index(kind) > order.index(kinds[key]):
+            kinds[key] = kind
+    return kinds
 
-    worst, medians, verdicts = {}, {}, []
-    for path in arguments.signoff:
-        with open(path) as handle:
-            report = json.load(handle)
-        verdicts.append(f"{report['name']}: {report['verdict']}")
-        worst.update(worst_arcs(report))
-        for name, value in report.get("figures", {}).items():
-            if name.startswith("kit_median_error_"):
-                medians[name[len("kit_median_error_"):].rsplit("_", 2)[0]] = (value, name.rsplit("_", 2)[1])
 
-    with open(arguments.char) as handle:
+def read_tsv(path):
+    with open(path) as handle:
         rows = list(csv.DictReader(handle, delimiter="\t"))
     if not rows:
-        sys.exit("run_report: " + arguments.char + " holds no row")
+        sys.exit("run_report: " + path + " holds no row")
+    return rows
 
-    print(f"Run: `{arguments.command}` at commit {arguments.commit}.")
-    print("Sign-off: " + "; ".join(verdicts) + ".\n")
-    print("| cell | corner | worst arc item | error (ps) | error (%) | kit median (%) | max step (ps) | session (s) | peak (MB) |")
-    print("|---|---|---|---|---|---|---|---|---|")
+
+def load_reports(paths):
+    reports = []
+    for path in paths:
+        with open(path) as handle:
+            reports.append(json.load(handle))
+    return reports
+
+
+def medians_of(reports):
+    medians = {}
+    for report in reports:
+        for name, value in report.get("figures", {}).items():
+            if name.startswith("kit_median_error_"):
+                corner, kind, _ = name[len("kit_median_error_"):].rsplit("_", 2)
+                medians[(report["name"], corner)] = (value, kind)
+    return medians
+
+
+def per_cell(arguments, reports, rows):
+    worst, medians = {}, {}
+    for report in reports:
+        worst.update(worst_arcs(report))
+        for (name, corner), value in medians_of([report]).items():
+            medians[corner] = value
+    print("| cell | corner | worst arc item | error (ps) | error (%) | kit median (%) | max step (ps) | step cap | session (s) | peak (MB) |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
     for row in rows:
+        if row["status"] != "written":
+            print(f"| {row['cell']} | {row['corner']} | left out | | | | | | {float(row['ngspice_seconds']):.1f} | {float(row['peak_mb']):.1f} |")
+            continue
         key = (row["cell"], row["corner"])
         if key not in worst:
             sys.exit(f"run_report: signoff judged no arc of {key[0]} at {key[1]}")
         share, error, percent, item = worst[key]
         median = f"{medians[row['corner']][0]:.2f} ({medians[row['corner']][1]})" if row["corner"] in medians else "no kit table"
         print(f"| {row['cell']} | {row['corner']} | {item} | {error:+.2f} | {percent:+.2f} | {median} | "
-              f"{row['max_step_ps']} | {float(row['ngspice_seconds']):.1f} | {float(row['peak_mb']):.1f} |")
+              f"{row['max_step_ps']} | {row['step_cap']} | {float(row['ngspice_seconds']):.1f} | {float(row['peak_mb']):.1f} |")
+
+
+def summary(arguments, reports, rows):
+    kinds = arc_kinds(read_tsv(arguments.arcs))
+    kit_corners = set(arguments.kit_corners.split(","))
+    groups = {}
+    for report in reports:
+        for cell, corner, rest, item in arc_items(report):
+            arc = rest.split("/")[1]
+            kind = kinds.get((cell, arc))
+            if kind is None:
+                sys.exit(f"run_report: arc {arc} of {cell} is not in {arguments.arcs}")
+            share, error, percent = arc_error(item)
+            for column in ("all", corner if corner in kit_corners else None):
+                if column is None:
+                    continue
+                key = (cell, kind, column)
+                if key not in groups or share > groups[key][0]:
+                    groups[key] = (share, error, percent, corner, rest)
+
+    columns = ["all"] + sorted(kit_corners)
+    print("| cell | arc type | " + " | ".join(f"worst at {c}" for c in columns) + " |")
+    print("|---|---|" + "---|" * len(columns))
+    for cell, kind in sorted({(k[0], k[1]) for k in groups}):
+        cells = []
+        for column in columns:
+            if (cell, kind, column) not in groups:
+                cells.append("not judged")
+                continue
+            share, error, percent, corner, rest = groups[(cell, kind, column)]
+            where = f" ({corner}, {rest})" if column == "all" else f" ({rest})"
+            cells.append(f"{percent:+.2f} % / {error:+.2f} ps{where}")
+        print(f"| {cell} | {kind} | " + " | ".join(cells) + " |")
+
+    print()
+    print("| configuration | corner | kit median (%) |")
+    print("|---|---|---|")
+    for (name, corner), (value, kind) in sorted(medians_of(reports).items()):
+        print(f"| {name} | {corner} | {value:.2f} ({kind}) |")
+
+    print()
+    print("| cell | corners written | corners left out | ngspice total (s) | longest session (s) | peak (MB) |")
+    print("|---|---|---|---|---|---|")
+    for cell in sorted({row["cell"] for row in rows}):
+        mine = [row for row in rows if row["cell"] == cell]
+        written = sum(row["status"] == "written" for row in mine)
+        longest = max(mine, key=lambda row: float(row["ngspice_seconds"]))
+        print(f"| {cell} | {written} | {len(mine) - written} | {sum(float(r['ngspice_seconds']) for r in mine):.0f} | "
+              f"{float(longest['ngspice_seconds']):.0f} ({longest['corner']}) | {max(float(r['peak_mb']) for r in mine):.0f} |")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--char", required=True, help="char.tsv of the run")
+    parser.add_argument("--signoff", required=True, nargs="+", help="report.json of each signoff run")
+    parser.add_argument("--command", required=True)
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--arcs", help="arcs.tsv of the run; with it, the summary by arc type is printed")
+    parser.add_argument("--kit-corners", default="tt_0p70v_25c,ff_0p77v_0c,ss_0p63v_100c")
+    arguments = parser.parse_args()
+
+    reports = load_reports(arguments.signoff)
+    rows = read_tsv(arguments.char)
+    print(f"Run: `{arguments.command}` at commit {arguments.commit}.")
+    print("Sign-off: " + "; ".join(f"{r['name']}: {r['verdict']}" for r in reports) + ".\n")
+    if arguments.arcs:
+        summary(arguments, reports, rows)
+    else:
+        per_cell(arguments, reports, rows)
 
 
 if __name__ == "__main__":

@@ -172,6 +172,13 @@ int characterise(const std::vector<std::string>& arguments) {
   for (const auto& crash : crashes) std::cerr << "racorr char: " << crash.name << ": " << crash.message << "\n";
 
   // LIBRARIES
+  std::ofstream arcs(settings.build_dir + "/report/arcs.tsv");
+  arcs << "cell\toutput\trelated_pin\ttiming_sense\ttiming_type\twhen\n";
+  for (const auto& cell : cells)
+    for (const auto& pin : cell.pins)
+      for (const auto& group : pin.timing)
+        arcs << cell.name << "\t" << pin.name << "\t" << group.related_pin << "\t" << group.timing_sense << "\t"
+             << group.timing_type << "\t" << group.when << "\n";
   std::ofstream table(settings.build_dir + "/report/char.tsv");
   table << "cell\tcorner\tstatus\tmax_step_ps\tstep_cap\tslew_axis_ps\tsessions\tcached_sessions\tngspice_seconds\tpeak_mb\n";
   report << "| cell | corner | status | max step (ps) | step cap | slew axis (ps) | sessions (cached) | ngspice s | peak MB |\n"

@@ -39,5 +39,24 @@ class WorstArcs(unittest.TestCase):
             run_report.worst_arcs({"checks": {}})
 
 
+
+class ArcKinds(unittest.TestCase):
+    def rows(self, *groups):
+        return [{"cell": "X", "output": "Y", "related_pin": pin, "timing_sense": sense, "when": when}
+                for pin, sense, when in groups]
+
+    def test_conditional_outranks_in_both_orders(self):
+        plain = ("A", "positive_unate", "")
+        conditional = ("A", "positive_unate", "(B)")
+        for groups in ((plain, conditional), (conditional, plain)):
+            self.assertEqual(run_report.arc_kinds(self.rows(*groups))[("X", "A-Y")], "conditional")
+
+    def test_non_unate_outranks_unate_in_both_orders(self):
+        unate = ("A", "negative_unate", "")
+        non_unate = ("A", "non_unate", "")
+        for groups in ((unate, non_unate), (non_unate, unate)):
+            self.assertEqual(run_report.arc_kinds(self.rows(*groups))[("X", "A-Y")], "non-unate")
+
+
 if __name__ == "__main__":
     unittest.main()

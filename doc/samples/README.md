@@ -2,7 +2,7 @@
 
 These libraries are written by `racorr char` in the CI run of `tests/check.sh` and are not edited by hand. The `rebuilt` check of `signoff run` compares each with the one just built, within 1 % or 0.5 ps, so a change of the method that moves a table shows up as a failed item until the samples are written again.
 
-| file | cells | corner |
+| folder | cells | corners |
 |---|---|---|
-| `L/typical/tt_0p70v_25c.lib` | NOR3xp33_ASAP7_75t_L | TT, 0.70 V, 25 C |
-| `L/typical/tt_0p285v_25c.lib` | NOR3xp33_ASAP7_75t_L | TT, 0.285 V, 25 C (second-lowest supply step) |
+| `L/typical/` | NOR3xp33_ASAP7_75t_L | tt_0p70v_25c, tt_0p285v_25c (second-lowest TT step), ff_0p77v_0c, ss_0p63v_100c |
+| `R/typical/` | INVx1_ASAP7_75t_R, NOR2xp33_ASAP7_75t_R | tt_0p70v_25c, tt_0p335v_25c (second-lowest TT step), ff_0p77v_0c, ss_0p63v_100c |
