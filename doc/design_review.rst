@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR-7
      - The first CI sample needed 88 minutes on two cores.
      - serious
-     - Time budgeted by edges, the coarsest time step within a tenth of the arc bound of a 1 ps run, faults that rebuild only what their check reads. Windows are sized from the response at the four grid corners, which cut the NOR3xp33 session at 0.70 V from 142 s to 32 s.
+     - Time budgeted by edges, the coarsest time step within a tenth of the arc bound of a 1 ps run, faults that rebuild only what their check reads. Windows are sized from the response at the four grid corners, which cut the NOR3xp33 session at 0.70 V from 142 s to 32 s. Slower points take a step scaled by their response time, checked at the slowest point, and the 1 ps reference reads one rise and fall an output, because a 1 ps run through all 48 AOI22xp5 edges near threshold does not end in useful time.
      - ``tests/check.sh`` timed on this machine and under ``taskset -c 0,1`` (closing note of the run); the chosen step is in ``build/report/char.md``
    * - DR-8
      - Every transient of a session stays in memory (13.5 GB for 200 FAx1 samples).
