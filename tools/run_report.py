@@ -66,12 +66,15 @@ def medians_of(reports):
     return medians
 
 
+def flavour_of(cell):
+    return cell.rsplit("_", 1)[1]
+
+
 def per_cell(arguments, reports, rows):
-    worst, medians = {}, {}
+    worst = {}
     for report in reports:
         worst.update(worst_arcs(report))
-        for (name, corner), value in medians_of([report]).items():
-            medians[corner] = value
+    medians = {(name.rsplit("-", 1)[1], corner): value for (name, corner), value in medians_of(reports).items()}
     print("| cell | corner | worst arc item | error (ps) | error (%) | kit median (%) | max step (ps) | step cap | session (s) | peak (MB) |")
     print("|---|---|---|---|---|---|---|---|---|---|")
     for row in rows:
@@ -82,7 +85,8 @@ def per_cell(arguments, reports, rows):
         if key not in worst:
             sys.exit(f"run_report: signoff judged no arc of {key[0]} at {key[1]}")
         share, error, percent, item = worst[key]
-        median = f"{medians[row['corner']][0]:.2f} ({medians[row['corner']][1]})" if row["corner"] in medians else "no kit table"
+        flavour = (flavour_of(row["cell"]), row["corner"])
+        median = f"{medians[flavour][0]:.2f} ({medians[flavour][1]})" if flavour in medians else "no kit table"
         print(f"| {row['cell']} | {row['corner']} | {item} | {error:+.2f} | {percent:+.2f} | {median} | "
               f"{row['max_step_ps']} | {row['step_cap']} | {float(row['ngspice_seconds']):.1f} | {float(row['peak_mb']):.1f} |")
 

@@ -57,8 +57,15 @@ class Run {
     outputs_ = cell.outputs();
     for (size_t k = 0; k < outputs_.size(); ++k) {
       size_t first = edges_.size();
-      for (auto& edge : sim::plan_edges(cell, outputs_[k])) edges_.push_back(edge);
+      std::vector<size_t> skipped;
+      for (auto& edge : sim::plan_edges(cell, outputs_[k], &skipped)) edges_.push_back(edge);
       output_span_.push_back({first, edges_.size()});
+      for (size_t group : skipped) {
+        const kit::TimingGroup& timing = cell.pin(outputs_[k]).timing[group];
+        report.notes.push_back("left out: " + outputs_[k] + " group with related_pin " + timing.related_pin + " (" +
+                               timing.timing_type + (timing.when.empty() ? "" : ", when " + timing.when) +
+                               "), because that pin is an output");
+      }
     }
     waveforms_ = sim::input_waveforms(cell, edges_);
   }
@@ -579,7 +586,7 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
           timing.fall_transition = transition;
         }
       }
-      out.timing.push_back(timing);
+      if (timing.has_rise || timing.has_fall) out.timing.push_back(timing);
     }
     data.pins.push_back(out);
   }

@@ -1,12 +1,13 @@
 #include "sim/stimulus.h"
 
+#include <algorithm>
 #include <stdexcept>
 
 #include "kit/boolean.h"
 
 namespace racorr::sim {
 
-std::vector<Edge> plan_edges(const kit::Cell& cell, const std::string& output) {
+std::vector<Edge> plan_edges(const kit::Cell& cell, const std::string& output, std::vector<size_t>* skipped) {
   const kit::Pin& pin = cell.pin(output);
   if (pin.function.empty()) throw kit::KitError("cell " + cell.name + " pin " + output + " has no function");
   kit::Expression function(pin.function);
@@ -15,6 +16,16 @@ std::vector<Edge> plan_edges(const kit::Cell& cell, const std::string& output) {
 
   for (size_t group = 0; group < pin.timing.size(); ++group) {
     const kit::TimingGroup& timing = pin.timing[group];
+    std::vector<std::string> outputs = cell.outputs();
+    bool from_output = timing.related_pin != output &&
+                       std::find(outputs.begin(), outputs.end(), timing.related_pin) != outputs.end();
+    if (from_output && skipped) {
+      skipped->push_back(group);
+      continue;
+    }
+    if (from_output)
+      throw kit::KitError("cell " + cell.name + " pin " + output + ": related_pin " + timing.related_pin +
+                          " is an output, which the stimulus does not drive");
     if (timing.timing_type != "combinational")
       throw kit::KitError("cell " + cell.name + " pin " + output + ": timing_type " + timing.timing_type + " is not built yet");
     kit::Expression when;

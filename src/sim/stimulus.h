@@ -20,8 +20,10 @@ struct Edge {
 
 // Every timing group of the output: its related pin rises and falls under each side state that
 // its when allows and that sensitises it. A state whose output moves against the kit's
-// timing_sense is an error.
-std::vector<Edge> plan_edges(const kit::Cell& cell, const std::string& output);
+// timing_sense is an error. A group whose related pin is another output (FAx1's CON to SN) is
+// an error unless `skipped` is given, which then receives its index.
+std::vector<Edge> plan_edges(const kit::Cell& cell, const std::string& output,
+                             std::vector<size_t>* skipped = nullptr);
 
 std::string describe(const Edge& edge);  // "A rise, B=0 C=1 -> Y fall"
 
