@@ -283,3 +283,17 @@ TEST(StimulusTest, SlowestOfNothingThrows) {
 }
 
 }  // namespace
+
+TEST(StimulusTest, GroupRelatedToAnotherOutputIsSkippedOnlyWhenAsked) {
+  Cell cell = make_cell("HALF", {"A", "B"}, "(A ^ B)",
+                        {group("A", "non_unate"), group("CO", "negative_unate", "(A * B)", "combinational_fall"),
+                         group("B", "non_unate")});
+  cell.pins.push_back(Pin{"CO", "output", "(A * B)", {group("A", "positive_unate"), group("B", "positive_unate")}});
+  EXPECT_THROW(plan_edges(cell, "Y"), KitError);
+
+  std::vector<size_t> skipped;
+  std::vector<Edge> edges = plan_edges(cell, "Y", &skipped);
+  EXPECT_EQ(skipped, (std::vector<size_t>{1}));
+  EXPECT_EQ(edges.size(), 8u);
+  for (const auto& edge : edges) EXPECT_NE(edge.group, 1u);
+}

@@ -58,5 +58,15 @@ class ArcKinds(unittest.TestCase):
             self.assertEqual(run_report.arc_kinds(self.rows(*groups))[("X", "A-Y")], "non-unate")
 
 
+
+class Medians(unittest.TestCase):
+    def test_each_configuration_keeps_its_own(self):
+        reports = [{"name": "racorr-L", "figures": {"kit_median_error_tt_0p70v_25c_plain_pct": 1.5}},
+                   {"name": "racorr-R", "figures": {"kit_median_error_tt_0p70v_25c_plain_pct": 2.5}}]
+        medians = run_report.medians_of(reports)
+        self.assertEqual(medians[("racorr-L", "tt_0p70v_25c")], (1.5, "plain"))
+        self.assertEqual(medians[("racorr-R", "tt_0p70v_25c")], (2.5, "plain"))
+
+
 if __name__ == "__main__":
     unittest.main()
