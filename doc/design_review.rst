@@ -40,8 +40,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - DR-6
      - NOR3xp33 (L) NMOS sigma changes by 22 % depending on whether BUFx4 (L) is listed.
      - serious
-     - The sigma reference is a three-fin device of each flavour and polarity taken from the kit.
-     - pending: ``project:view:mean``
+     - The sigma reference is the widest device of the kit's netlist for the flavour (three fins in R, L and SL), per polarity, by our own sweep of its gate-series source.
+     - ``DeviceSigma.ReferenceIsTheWidestKitDevice`` and ``DeviceSigma.SweepAgreesWithItsOwnDataAndDoesNotDependOnTheCellList``; the sigmas are printed in ``build/report/char.md``. Their use waits for ``project:view:mean``
    * - DR-7
      - The first CI sample needed 88 minutes on two cores.
      - serious

@@ -271,6 +271,39 @@ bool all_ok(const std::vector<EdgeResult>& results) {
 
 }  // namespace
 
+double DeviceSigma::of(char polarity, int fins) const {
+  if (fins <= 0 || reference_fins <= 0) throw std::invalid_argument("device sigma: fins must be positive");
+  double reference = polarity == 'n' ? nmos : polarity == 'p' ? pmos : -1;
+  if (reference < 0) throw std::invalid_argument(std::string("device sigma: polarity '") + polarity + "' is not n or p");
+  return reference * std::sqrt(static_cast<double>(reference_fins) / fins);
+}
+
+DeviceSigma extract_sigma(const kit::Kit& kit, const kit::Flavour& flavour, double nominal, const Settings& settings) {
+  DeviceSigma sigma;
+  sigma.reference_fins = kit::widest_device_fins(kit.netlist_path(flavour));
+  std::string folder = settings.build_dir + "/run/" + flavour.code + "/sigma";
+  std::string deck = sim::fill(sim::read_template(settings.decks_dir, "sigma.sp"), {
+      {"nmos", "nmos_" + flavour.model_suffix},
+      {"pmos", "pmos_" + flavour.model_suffix},
+      {"vdd", sim::number(nominal)},
+      {"model_file", kit.model_path(kit::Process::TT)},
+      {"temperature", "25"},
+      {"length", "2e-08"},
+      {"fins", std::to_string(sigma.reference_fins)},
+      {"loss", "0.1"},
+  }, "sigma.sp");
+  sim::Session run = sim::run_ngspice(folder, "sigma.sp", deck, kit.osdi_path());
+  auto shift = [&](const char* name) {
+    auto found = run.measurements.values.find(name);
+    if (run.exit_code != 0 || found == run.measurements.values.end() || !(found->second > 0))
+      throw kit::KitError("sigma sweep of flavour " + flavour.code + " gave no " + name + " (" + run.log_path + ")");
+    return found->second / 3;
+  };
+  sigma.nmos = shift("m_shift_n");
+  sigma.pmos = shift("m_shift_p");
+  return sigma;
+}
+
 std::vector<double> slew_extension(double last_index, double largest_slew, int limit) {
   if (!(last_index > 0)) throw std::invalid_argument("the last slew index is not positive");
   std::vector<double> points;

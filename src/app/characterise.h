@@ -42,6 +42,17 @@ struct FlavourThreshold {
 FlavourThreshold extract_threshold(const kit::Kit& kit, const kit::Flavour& flavour, double nominal,
                                    const Settings& settings);
 
+// One sigma of the local threshold shift of the kit's widest device (NBTI-Aware Statistical Circuit
+// Delay Assessment, section "Effect of NBTI Aging On Statistical Circuit Delay": it loses 10 % of
+// its saturation current at 3 sigma). Narrower devices scale by the square root of the fin ratio.
+struct DeviceSigma {
+  double nmos = 0, pmos = 0;  // volts, at the reference fins
+  int reference_fins = 0;
+  double of(char polarity, int fins) const;
+};
+
+DeviceSigma extract_sigma(const kit::Kit& kit, const kit::Flavour& flavour, double nominal, const Settings& settings);
+
 struct CornerReport {
   std::string cell;
   std::string corner;

@@ -133,6 +133,10 @@ int characterise(const std::vector<std::string>& arguments) {
     }
     app::FlavourThreshold threshold = app::extract_threshold(kit, flavour, headers[code][kit::Process::TT].nom_voltage, settings);
     std::vector<kit::Corner> grid = kit::corner_grid(nominals, threshold.threshold(), values["vdd-steps"].as<int>(), temperatures);
+    app::DeviceSigma sigma = app::extract_sigma(kit, flavour, headers[code][kit::Process::TT].nom_voltage, settings);
+    report << "Flavour " << code << ": local threshold sigma of the " << sigma.reference_fins << "-fin reference device "
+           << sim::number(sigma.nmos * 1e3) << " mV (NMOS), " << sim::number(sigma.pmos * 1e3)
+           << " mV (PMOS); not used until the statistical views are built.\n\n";
     report << "Flavour " << code << ": threshold " << sim::number(threshold.threshold()) << " V (NMOS "
            << sim::number(threshold.nmos) << " V, PMOS " << sim::number(threshold.pmos) << " V), " << grid.size()
            << " corners.\n\n";

@@ -1,6 +1,8 @@
 #include "kit/netlist.h"
 
+#include <algorithm>
 #include <cctype>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
@@ -131,6 +133,21 @@ CellNetlist extract_cell(const std::string& netlist_path, const std::string& cel
   if (result.devices.empty()) throw KitError(netlist_path + ": " + cell + " has no device");
   result.text = text.str();
   return result;
+}
+
+int widest_device_fins(const std::string& netlist_path) {
+  std::ifstream input(netlist_path);
+  if (!input) throw KitError(netlist_path + ": cannot open");
+  int widest = 0;
+  std::string line;
+  while (std::getline(input, line)) {
+    if (line.empty() || (line[0] != 'M' && line[0] != 'm')) continue;
+    size_t at = lower(line).find(" nfin=");
+    if (at == std::string::npos) continue;
+    widest = std::max(widest, std::atoi(line.c_str() + at + 6));
+  }
+  if (widest <= 0) throw KitError(netlist_path + ": no device line with nfin");
+  return widest;
 }
 
 }  // namespace racorr::kit

@@ -26,4 +26,7 @@ struct CellNetlist {
 // A positive source value always weakens its device.
 CellNetlist extract_cell(const std::string& netlist_path, const std::string& cell);
 
+// The most fins on any device line of the kit netlist.
+int widest_device_fins(const std::string& netlist_path);
+
 }  // namespace racorr::kit

@@ -13,6 +13,7 @@
 #include "app/characterise.h"
 #include "kit/liberty_reader.h"
 #include "kit/netlist.h"
+#include "kit/supply.h"
 
 namespace fs = std::filesystem;
 
@@ -75,6 +76,53 @@ TEST(CharacteriseTest, ExtractThresholdWithoutDecksFails) {
   settings.decks_dir = folder + "/missing";
   EXPECT_ANY_THROW(racorr::app::extract_threshold(kit, racorr::kit::find_flavour("L"), 0.7, settings));
   fs::remove_all(folder);
+}
+
+// DEVICE SIGMA
+
+TEST(DeviceSigma, ScalesBySquareRootOfFinRatio) {
+  racorr::app::DeviceSigma sigma{0.015, 0.012, 3};
+  EXPECT_DOUBLE_EQ(sigma.of('n', 3), 0.015);
+  EXPECT_NEAR(sigma.of('n', 1), 0.015 * 1.7320508, 1e-7);
+  EXPECT_NEAR(sigma.of('p', 2), 0.012 * 1.2247449, 1e-7);
+  EXPECT_THROW(sigma.of('x', 3), std::invalid_argument);
+  EXPECT_THROW(sigma.of('n', 0), std::invalid_argument);
+}
+
+TEST(DeviceSigma, ReferenceIsTheWidestKitDevice) {
+  racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
+  for (const char* code : {"R", "L", "SL"})
+    EXPECT_EQ(racorr::kit::widest_device_fins(kit.netlist_path(racorr::kit::find_flavour(code))), 3) << code;
+  EXPECT_THROW(racorr::kit::widest_device_fins("missing.sp"), racorr::kit::KitError);
+}
+
+// The sweep file is read a second way: the 10 % loss crossing interpolated here must match
+// ngspice's own measurement, and the cell list plays no part in either.
+TEST(DeviceSigma, SweepAgreesWithItsOwnDataAndDoesNotDependOnTheCellList) {
+  std::string first = make_temp_folder("sigma"), second = make_temp_folder("sigma");
+  racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
+  const racorr::kit::Flavour& flavour = racorr::kit::find_flavour("L");
+  racorr::app::DeviceSigma sigma = racorr::app::extract_sigma(kit, flavour, 0.7, make_settings(first));
+  racorr::app::DeviceSigma again = racorr::app::extract_sigma(kit, flavour, 0.7, make_settings(second));
+  EXPECT_DOUBLE_EQ(sigma.nmos, again.nmos);
+  EXPECT_DOUBLE_EQ(sigma.pmos, again.pmos);
+  EXPECT_GT(sigma.nmos, 0.005);
+  EXPECT_LT(sigma.nmos, 0.03);
+
+  for (const auto& [file, value] : {std::make_pair("sigma_n.txt", sigma.nmos), std::make_pair("sigma_p.txt", sigma.pmos)}) {
+    std::ifstream input(first + "/run/L/sigma/" + file);
+    ASSERT_TRUE(input) << file;
+    std::vector<double> shift, lost;
+    double a, b;
+    while (input >> a >> b) {
+      shift.push_back(a);
+      lost.push_back(b);
+    }
+    double crossing = racorr::kit::constant_current_crossing(shift, lost, 0.1);
+    EXPECT_NEAR(crossing / 3, value, 1e-4) << file;
+  }
+  fs::remove_all(first);
+  fs::remove_all(second);
 }
 
 // TYPICAL CORNER
