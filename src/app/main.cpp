@@ -56,6 +56,7 @@ int characterise(const std::vector<std::string>& arguments) {
       ("corners", po::value<std::string>()->default_value(""), "only these corners (names, comma separated)")
       ("views", po::value<std::string>()->default_value("typical,mean,early,late"), "views to write")
       ("list-corners", "print the corner grid and stop")
+      ("leave-out", po::value<std::string>()->default_value(""), "file of 'CELL CORNER reason' lines not to characterise")
       ("decks", po::value<std::string>()->default_value("decks"), "deck templates")
       ("build", po::value<std::string>()->default_value("build"), "build folder")
       ("signoff-dir", po::value<std::string>()->default_value("signoff"), "where corners_<flavour>.toml goes");
@@ -102,6 +103,22 @@ int characterise(const std::vector<std::string>& arguments) {
       throw std::runtime_error("--temp: '" + item + "' is not a temperature");
     }
   }
+  std::map<std::pair<std::string, std::string>, std::string> left_out;
+  if (!values["leave-out"].as<std::string>().empty()) {
+    std::string path = values["leave-out"].as<std::string>();
+    std::ifstream input(path);
+    if (!input) throw std::runtime_error("--leave-out: cannot open " + path);
+    std::string line;
+    for (int number = 1; std::getline(input, line); ++number) {
+      if (line.find('#') != std::string::npos) line.erase(line.find('#'));
+      std::istringstream words(line);
+      std::string cell, corner, reason;
+      if (!(words >> cell)) continue;
+      if (!(words >> corner) || !std::getline(words >> std::ws, reason) || reason.empty())
+        throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'CELL CORNER reason'");
+      left_out[{cell, corner}] = reason;
+    }
+  }
   std::set<std::string> wanted_corners;
   for (const auto& name : split_list(values["corners"].as<std::string>())) wanted_corners.insert(name);
 
@@ -145,7 +162,13 @@ int characterise(const std::vector<std::string>& arguments) {
       if (!wanted_corners.empty() && !wanted_corners.count(corner.name)) continue;
       corners_found.insert(corner.name);
       flavour_corners[code].push_back(corner);
-      for (const kit::Cell* cell : members) jobs.push_back({cell, corner, {}});
+      for (const kit::Cell* cell : members) {
+        auto reason = left_out.find({cell->name, corner.name});
+        if (reason != left_out.end())
+          report << "- " << cell->name << " at " << corner.name << " is left out: " << reason->second << "\n";
+        else
+          jobs.push_back({cell, corner, {}});
+      }
     }
   }
   if (values.count("list-corners")) return 0;
