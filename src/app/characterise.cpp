@@ -499,9 +499,10 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     for (int rung = 0; rung <= limits.retry_rungs && !pending.empty(); ++rung) {
       std::string session_name = name + (rung ? "_retry" + std::to_string(rung) : "");
       // RETRY LADDER
-      // Gear with twice the window, then half the step with four times the window.
+      // Gear with twice the window, then half the step. The looser absolute current tolerance
+      // clears the "timestep too small" stops that FAx1's gate nodes hit at 1e-12 A.
       for (auto& spec : pending) {
-        if (rung >= 1) spec.method = "gear";
+        if (rung >= 1) spec.method = "gear abstol=1e-10 chgtol=1e-16";
         if (rung >= 1) spec.window *= 2;
         if (rung >= 2) spec.max_step /= 2;
       }
