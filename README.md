@@ -19,7 +19,14 @@ Run every test, the CI characterisation and the sign-off:
 bash tests/check.sh
 ```
 
-`.ci/run` installs the Debian packages and then calls `tests/check.sh`.
+`.ci/run` installs the Debian packages and then calls `tests/check.sh`. The CI sample is `cells/ci.txt` (NOR3xp33 in L, INVx1 and NOR2xp33 in R) at the nominal TT corner, the second-lowest TT supply step at 25 C and the kit's FF 0.77 V 0 C and SS 0.63 V 100 C points, and each flavour is signed off as a variant:
+
+```
+signoff run signoff/racorr.toml -D flavour=L
+signoff run signoff/racorr.toml -D flavour=R
+```
+
+A run of the whole list writes its corners files elsewhere (`--signoff-dir build/full/signoff`) and is judged with `-D corners_dir=build/full/signoff`. Cell and corner pairs that are not run are named with their reasons in a `--leave-out` file, such as `cells/leave_out_full.txt`.
 
 ## How a cell is characterised
 
