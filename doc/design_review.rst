@@ -107,3 +107,38 @@ These cases were found by reading the plan, without simulation.
      - serious
      - To be built with ``age``: ``t`` in seconds, ``--years`` converted, units of every ``nbti.toml`` key stated, one shift and one lifetime against a hand calculation.
      - pending: ``project:verb:age``
+
+Review of the changed plan
+--------------------------
+
+The characterisation as built differs from the plan: a cell and corner runs as a sequence of short sessions (scouts, step rule, step scaling, grid, extension rows, retries), windows and steps scale with each point's response, and each output of a multi-output cell has its own transient. These changes were reviewed in the same way, with short ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - FAx1 at TT 0.70 V: SN is measured with CON unloaded and the six CON to SN groups were dropped, but CON drives the SN stage directly. A to SN (A rising in 20 ps, B=1, CI=0, SN 5.76 fF) is 46.3 ps with CON at 0 F and 303 ps with CON at 46.08 fF, so a library without those groups reads SN up to 257 ps early.
+     - serious
+     - A cell with a group related to another output is not written until such groups are characterised.
+     - ``CharacteriseTest.OutputRelatedGroupsKeepTheCellOut``; pending: ``project:cells:FAx1_ASAP7_75t_SL``
+   * - 2
+     - At SS 0.63 V 100 C the corner is the SS library's own nominal, so the slew axis was not extended, yet NOR3xp33 (L) writes output slews up to 798 ps. At 800 ps input slew and 23.04 fF the table extrapolated 368.1 ps against 347.0 ps from ngspice (+6.1 %).
+     - medium
+     - The slew axis is extended at every corner whose output slews pass the last index, nominal ones included.
+     - ``CharacteriseNor3Test.SlewAxisCoversTheLargestOutputSlew`` (NOR3xp33 at TT 0.70 V reaches 490 ps); slew axes in ``build/report/char.md``
+   * - 3
+     - The second retry rung doubled the window again, so it ran at four times the window.
+     - minor
+     - The first rung doubles the window and the second only halves the step.
+     - ``grid_retry2.sp`` stop times in any run folder
+   * - 4
+     - All outputs share one input sequence, so the SN transients of FAx1 also run through the 24 CON windows, and the step rule for SN pays 13 times what the edge limit saves.
+     - minor
+     - Open. It costs time only and no written cell has two outputs now; per-output input sequences are to come with the CON to SN groups.
+     - pending: ``project:cells:FAx1_ASAP7_75t_SL``

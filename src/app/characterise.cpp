@@ -62,15 +62,18 @@ class Run {
       output_span_.push_back({first, edges_.size()});
       for (size_t group : skipped) {
         const kit::TimingGroup& timing = cell.pin(outputs_[k]).timing[group];
-        report.notes.push_back("left out: " + outputs_[k] + " group with related_pin " + timing.related_pin + " (" +
-                               timing.timing_type + (timing.when.empty() ? "" : ", when " + timing.when) +
-                               "), because that pin is an output");
+        unbuilt_.push_back(outputs_[k] + " group with related_pin " + timing.related_pin + " (" + timing.timing_type +
+                           (timing.when.empty() ? "" : ", when " + timing.when) + ")");
       }
     }
     waveforms_ = sim::input_waveforms(cell, edges_);
   }
 
   double vdd() const { return corner_.vdd; }
+
+  // Groups related to another output. They carry the load of that output into this one, so a
+  // library without them reads the second output early, and the cell is not written.
+  const std::vector<std::string>& unbuilt() const { return unbuilt_; }
 
   double ramp(double slew) const {
     return slew * header_.slew_derate / ((header_.slew_upper_rise - header_.slew_lower_rise) / 100.0);
@@ -253,6 +256,7 @@ class Run {
   std::vector<std::string> outputs_;
   std::vector<sim::Edge> edges_;
   std::vector<std::pair<size_t, size_t>> output_span_;
+  std::vector<std::string> unbuilt_;
   std::map<std::string, std::string> waveforms_;
   mutable std::string point_text_;
 };
@@ -349,6 +353,11 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
   report.cell = cell.name;
   report.corner = corner.name;
   Run run(kit, cell, corner, header, settings, limits, report);
+  if (!run.unbuilt().empty()) {
+    for (const auto& group : run.unbuilt())
+      report.failures.push_back("not built: " + group + ", whose related pin is an output");
+    return result;
+  }
 
   // AXES
   std::vector<double> slews, loads;
@@ -502,9 +511,11 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
       // Gear with twice the window, then half the step. The looser absolute current tolerance
       // clears the "timestep too small" stops that FAx1's gate nodes hit at 1e-12 A.
       for (auto& spec : pending) {
-        if (rung >= 1) spec.method = "gear abstol=1e-10 chgtol=1e-16";
-        if (rung >= 1) spec.window *= 2;
-        if (rung >= 2) spec.max_step /= 2;
+        if (rung == 1) {
+          spec.method = "gear abstol=1e-10 chgtol=1e-16";
+          spec.window *= 2;
+        }
+        if (rung == 2) spec.max_step /= 2;
       }
       sim::Measurements found = run.session(session_name, pending, leakage && rung == 0);
       if (leakage && rung == 0 && leak_found) *leak_found = found;
@@ -531,9 +542,10 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
   run_rows(0, "grid", true, &leak_found);
 
   // SLEW EXTENSION
-  // Below nominal supply the output slews outgrow the kit axis, so doubling points are added
-  // until the axis covers the largest output slew, checked again after each new row.
-  if (corner.vdd < header.nom_voltage - 1e-9) {
+  // Where the output slews outgrow the kit axis (below nominal supply, and at the heavy loads of
+  // the small cells at every corner), doubling points are added until the axis covers the largest
+  // output slew, checked again after each new row.
+  {
     int added = 0;
     for (;;) {
       double largest = 0;

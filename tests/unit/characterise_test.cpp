@@ -125,6 +125,22 @@ TEST(DeviceSigma, SweepAgreesWithItsOwnDataAndDoesNotDependOnTheCellList) {
   fs::remove_all(second);
 }
 
+// CELLS THAT ARE NOT WRITTEN
+
+TEST(CharacteriseTest, OutputRelatedGroupsKeepTheCellOut) {
+  std::string folder = make_temp_folder("fa");
+  racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
+  racorr::kit::Cell cell = kit.cell("FAx1_ASAP7_75t_SL");
+  racorr::kit::Header header = kit.header(racorr::kit::find_flavour("SL"), Process::TT);
+  Corner corner{"tt_0p70v_25c", Process::TT, 0.7, 25, 1, true};
+  TypicalResult result = racorr::app::characterise_typical(kit, cell, corner, header, make_settings(folder));
+  EXPECT_FALSE(result.complete);
+  ASSERT_FALSE(result.report.failures.empty());
+  EXPECT_NE(result.report.failures.front().find("related_pin CON"), std::string::npos) << result.report.failures.front();
+  EXPECT_EQ(result.report.sessions, 0);
+  fs::remove_all(folder);
+}
+
 // TYPICAL CORNER
 
 // One characterisation of NOR3 at the nominal corner takes over half a minute, so the suite
@@ -188,12 +204,28 @@ TEST_F(CharacteriseNor3Test, ResultIsComplete) {
   }
 }
 
+// NOR3xp33 rises in about 490 ps at 23.04 fF even at nominal supply, past the kit's last
+// slew index of 320 ps
+TEST_F(CharacteriseNor3Test, SlewAxisCoversTheLargestOutputSlew) {
+  ASSERT_TRUE(result_.complete);
+  double largest = 0, last = 0;
+  for (const auto& timing : output().timing)
+    for (const auto* table : {&timing.rise_transition, &timing.fall_transition}) {
+      last = table->index_1.back();
+      for (const auto& row : table->values)
+        for (double value : row) largest = std::max(largest, value);
+    }
+  EXPECT_GT(largest, 320);
+  EXPECT_GE(last, largest);
+  EXPECT_EQ(result_.report.slew_axis.back(), last);
+}
+
 TEST_F(CharacteriseNor3Test, EveryTableEntryIsFinite) {
   ASSERT_TRUE(result_.complete);
   for (const auto& timing : output().timing)
     for (const auto* table : {&timing.cell_rise, &timing.rise_transition, &timing.cell_fall, &timing.fall_transition}) {
       EXPECT_NO_THROW(table->check()) << timing.group.related_pin;
-      EXPECT_EQ(table->index_1.size(), 7u);
+      EXPECT_GE(table->index_1.size(), 7u);
       EXPECT_EQ(table->index_2.size(), 7u);
       for (const auto& row : table->values)
         for (double value : row) {
