@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <map>
 #include <set>
 #include <string>
@@ -13,12 +15,7 @@ namespace {
 
 template <typename Call>
 std::string message_of(Call call) {
-  try {
-    call();
-  } catch (const ExpressionError& error) {
-    return error.what();
-  }
-  return "(no throw)";
+  return racorr::support::message_of<ExpressionError>(call);
 }
 
 bool at(const Expression& expression, bool a, bool b, bool c = false) {

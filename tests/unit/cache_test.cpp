@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <filesystem>
 #include <fstream>
 #include <string>
@@ -13,20 +15,10 @@ namespace {
 
 template <typename Call>
 std::string message_of(Call call) {
-  try {
-    call();
-  } catch (const sim::SimulationError& error) {
-    return error.what();
-  }
-  return "(no throw)";
+  return racorr::support::message_of<sim::SimulationError>(call);
 }
 
-std::string fresh_folder(const std::string& name) {
-  fs::path folder = fs::path(testing::TempDir()) / ("racorr_cache_" + name);
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder.string();
-}
+std::string fresh_folder(const std::string& name) { return racorr::support::temp_folder("cache_" + name); }
 
 void write(const std::string& path, const std::string& text) { std::ofstream(path) << text; }
 

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
@@ -27,11 +29,7 @@ using racorr::kit::Process;
 
 const char* kCell = "NOR3xp33_ASAP7_75t_L";
 
-std::string make_temp_folder(const std::string& name) {
-  std::string pattern = (fs::temp_directory_path() / ("racorr_" + name + "_XXXXXX")).string();
-  if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a temporary folder");
-  return pattern;
-}
+std::string make_temp_folder(const std::string& name) { return racorr::support::temp_folder(name); }
 
 Settings make_settings(const std::string& folder) {
   Settings settings;

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <map>
 #include <string>
 
@@ -11,12 +13,7 @@ namespace {
 
 template <typename Call>
 std::string message_of(Call call) {
-  try {
-    call();
-  } catch (const sim::DeckError& error) {
-    return error.what();
-  }
-  return "(no throw)";
+  return racorr::support::message_of<sim::DeckError>(call);
 }
 
 }  // namespace

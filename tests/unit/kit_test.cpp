@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -17,12 +19,7 @@ namespace {
 
 template <typename Call>
 std::string message_of(Call call) {
-  try {
-    call();
-  } catch (const kit::KitError& error) {
-    return error.what();
-  }
-  return "(no throw)";
+  return racorr::support::message_of<kit::KitError>(call);
 }
 
 std::string environment(const char* name) {
@@ -35,12 +32,7 @@ const kit::Kit& asap7() {
   return opened;
 }
 
-std::string fresh_folder(const std::string& name) {
-  fs::path folder = fs::path(testing::TempDir()) / ("racorr_kit_" + name);
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder.string();
-}
+std::string fresh_folder(const std::string& name) { return racorr::support::temp_folder("kit_" + name); }
 
 std::string cell_list(const std::string& name) {
   return std::string(RACORR_SOURCE_DIR) + "/tests/cases/cell_list/" + name;

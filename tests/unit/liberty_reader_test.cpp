@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <cstdlib>
 #include <filesystem>
 #include <sstream>
@@ -11,15 +13,7 @@ namespace liberty = racorr::liberty;
 
 namespace {
 
-template <typename Error, typename Call>
-std::string message_of(Call call) {
-  try {
-    call();
-  } catch (const Error& error) {
-    return error.what();
-  }
-  return "(no throw)";
-}
+using racorr::support::message_of;
 
 liberty::Group parse_text(const std::string& text, const std::string& source = "inline.lib") {
   std::istringstream stream(text);

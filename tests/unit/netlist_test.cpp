@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <algorithm>
 #include <cstdlib>
 #include <sstream>
@@ -15,12 +17,7 @@ namespace {
 
 template <typename Call>
 std::string message_of(Call call) {
-  try {
-    call();
-  } catch (const kit::KitError& error) {
-    return error.what();
-  }
-  return "(no throw)";
+  return racorr::support::message_of<kit::KitError>(call);
 }
 
 std::string kit_netlist() {

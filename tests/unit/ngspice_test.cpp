@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -14,12 +16,7 @@ namespace {
 
 template <typename Call>
 std::string message_of(Call call) {
-  try {
-    call();
-  } catch (const sim::SimulationError& error) {
-    return error.what();
-  }
-  return "(no throw)";
+  return racorr::support::message_of<sim::SimulationError>(call);
 }
 
 const char* kCapturedLog = R"(Circuit: nor3 arcs

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <filesystem>
 #include <fstream>
 #include <string>
@@ -17,12 +19,7 @@ namespace {
 
 template <typename Call>
 std::string message_of(Call call) {
-  try {
-    call();
-  } catch (const kit::KitError& error) {
-    return error.what();
-  }
-  return "(no throw)";
+  return racorr::support::message_of<kit::KitError>(call);
 }
 
 const kit::Corner* find_corner(const std::vector<kit::Corner>& corners, const std::string& name) {

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <sys/wait.h>
 
 #include <cmath>
@@ -98,11 +100,7 @@ void expect_table(const Group& timing, const std::string& kind, const Table& wri
     expect_same_numbers(racorr::liberty::parse_numbers(values->values[i], kind), written.values[i], kind);
 }
 
-std::string make_temp_folder() {
-  std::string pattern = (fs::temp_directory_path() / "racorr_writer_XXXXXX").string();
-  if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a temporary folder");
-  return pattern;
-}
+std::string make_temp_folder() { return racorr::support::temp_folder("writer"); }
 
 struct ToolRun {
   int exit_code = -1;

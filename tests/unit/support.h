@@ -1,0 +1,29 @@
+#pragma once
+
+#include <stdlib.h>
+
+#include <filesystem>
+#include <stdexcept>
+#include <string>
+
+namespace racorr::support {
+
+// The message of the Error that call throws, or "(no throw)"; any other exception escapes.
+template <typename Error, typename Call>
+std::string message_of(Call call) {
+  try {
+    call();
+  } catch (const Error& error) {
+    return error.what();
+  }
+  return "(no throw)";
+}
+
+// A new, empty folder under the system's temporary folder.
+inline std::string temp_folder(const std::string& name) {
+  std::string pattern = (std::filesystem::temp_directory_path() / ("racorr_" + name + "_XXXXXX")).string();
+  if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a temporary folder for " + name);
+  return pattern;
+}
+
+}  // namespace racorr::support
