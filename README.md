@@ -26,7 +26,7 @@ signoff run signoff/racorr.toml -D flavour=L
 signoff run signoff/racorr.toml -D flavour=R
 ```
 
-A run of the whole list writes its corners files elsewhere (`--signoff-dir build/full/signoff`) and is judged with `-D corners_dir=build/full/signoff`. Cell and corner pairs that are not run are named with their reasons in a `--leave-out` file, such as `cells/leave_out_full.txt`.
+A run of the whole list (`tools/full_run.sh`) writes its corners files elsewhere (`--signoff-dir build/full/signoff`) and is judged with `-D corners_dir=build/full/signoff`. Cell and corner pairs that are not to be run are named with their reasons in a `--leave-out` file, one `CELL CORNER reason` a line.
 
 ## How a cell is characterised
 
