@@ -36,10 +36,10 @@ library (racorr_R_typical_ff_0p77v_0c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (delay_template_7x7_1) {
+  lu_table_template (delay_template_8x7_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   cell (INVx1_ASAP7_75t_R) {
@@ -177,8 +177,8 @@ library (racorr_R_typical_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        cell_rise (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "7.27831, 10.0728, 15.6967, 26.8618, 49.0101, 93.6539, 182.72", \
@@ -187,11 +187,12 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "12.8886, 16.7052, 23.1484, 34.4977, 56.8566, 101.419, 190.381", \
             "16.3883, 21.4496, 29.535, 42.6907, 65.4793, 110.105, 199.183", \
             "20.7727, 27.6753, 38.4852, 55.1947, 81.8104, 127.419, 216.631", \
-            "25.9844, 35.4181, 50.1546, 72.5502, 106.542, 160.07, 251.342" \
+            "25.9844, 35.4181, 50.1546, 72.5502, 106.542, 160.07, 251.342", \
+            "31.1633, 44.1498, 64.3922, 95.029, 140.703, 209.262, 316.63" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "10.2731, 16.3989, 28.5865, 53.0647, 102.018, 199.955, 395.787", \
@@ -200,11 +201,12 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "15.5132, 20.8192, 31.7045, 54.7899, 102.563, 199.901, 395.812", \
             "21.1661, 27.2105, 38.3394, 59.9433, 105.865, 201.192, 395.797", \
             "30.7529, 37.9434, 50.5834, 73.2251, 116.519, 208.076, 398.33", \
-            "45.8236, 55.2373, 70.8764, 97.2997, 143.04, 229.739, 412.236" \
+            "45.8236, 55.2373, 70.8764, 97.2997, 143.04, 229.739, 412.236", \
+            "70.1041, 82.7834, 103.378, 136.521, 190.484, 282.714, 455.845" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        cell_fall (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "7.50005, 10.1373, 15.3456, 25.6623, 46.1321, 87.2883, 169.538", \
@@ -213,11 +215,12 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "15.5899, 19.2827, 25.227, 35.6148, 56.227, 97.2925, 179.19", \
             "21.1682, 26.2343, 34.3641, 46.8814, 67.6763, 108.812, 190.891", \
             "28.8837, 35.7901, 47.0001, 64.2474, 90.0767, 131.807, 213.984", \
-            "39.8287, 49.1551, 64.3476, 88.1134, 123.835, 176.417, 260.057" \
+            "39.8287, 49.1551, 64.3476, 88.1134, 123.835, 176.417, 260.057", \
+            "55.7874, 68.3361, 88.8006, 120.986, 170.123, 242.911, 349.053" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        fall_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "9.89713, 15.155, 25.7777, 47.1101, 89.8658, 175.459, 346.523", \
@@ -226,7 +229,8 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "16.2673, 20.7474, 29.851, 49.2901, 90.4012, 175.471, 346.459", \
             "22.6858, 28.4378, 38.0845, 56.1534, 94.8718, 176.664, 346.537", \
             "32.5865, 40.1892, 52.5765, 72.7853, 108.975, 186.044, 349.38", \
-            "48.2989, 58.5461, 75.0431, 100.978, 142.23, 214.819, 367.954" \
+            "48.2989, 58.5461, 75.0431, 100.978, 142.23, 214.819, 367.954", \
+            "73.7078, 87.7832, 110.066, 144.546, 197.651, 280.96, 426.411" \
           );
         }
       }
@@ -234,8 +238,8 @@ library (racorr_R_typical_ff_0p77v_0c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        cell_rise (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "7.13331, 9.98243, 15.6418, 26.8263, 49.0271, 93.582, 182.637", \
@@ -244,11 +248,12 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "14.0891, 18.4123, 25.0975, 36.3507, 58.6969, 103.196, 191.928", \
             "18.305, 24.2823, 33.4871, 47.2477, 69.7644, 114.321, 203.226", \
             "23.68, 31.7999, 44.5212, 63.5835, 91.5425, 136.587, 225.55", \
-            "30.4138, 41.3127, 58.5468, 84.8791, 123.728, 180.128, 270.19" \
+            "30.4138, 41.3127, 58.5468, 84.8791, 123.728, 180.128, 270.19", \
+            "38.3934, 53.0804, 76.2564, 111.889, 165.527, 244.001, 357.297" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        rise_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "10.2884, 16.3885, 28.591, 53.0636, 102.017, 199.954, 395.789", \
@@ -257,11 +262,12 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "17.7777, 22.6795, 33.0274, 55.3066, 102.504, 199.955, 395.783", \
             "23.7111, 30.7664, 42.0402, 62.7208, 107.129, 201.1, 395.679", \
             "33.5143, 42.5734, 57.1179, 80.5051, 122.199, 210.712, 398.304", \
-            "49.0231, 61.0138, 80.1227, 110.079, 157.43, 241.083, 417.7" \
+            "49.0231, 61.0138, 80.1227, 110.079, 157.43, 241.083, 417.7", \
+            "74.5503, 90.5708, 115.978, 155.309, 215.942, 310.935, 478.888" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        cell_fall (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "6.92468, 9.62051, 14.8798, 25.2329, 45.74, 86.8844, 169.133", \
@@ -270,11 +276,12 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "14.0306, 18.1198, 24.4394, 34.9545, 55.6632, 96.8102, 178.761", \
             "18.7245, 24.3453, 33.033, 46.0206, 67.0034, 108.252, 190.412", \
             "25.1838, 32.8704, 44.8464, 62.7909, 89.1699, 131.131, 213.418", \
-            "34.0508, 44.546, 60.9161, 85.7267, 122.285, 175.466, 259.367" \
+            "34.0508, 44.546, 60.9161, 85.7267, 122.285, 175.466, 259.367", \
+            "46.2011, 60.5385, 82.9094, 116.855, 167.425, 241.239, 348.06" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
+        fall_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "8.3401, 13.6673, 24.3539, 45.7204, 88.4675, 174.01, 345.054", \
@@ -283,7 +290,8 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "15.0074, 19.4935, 28.4519, 47.8244, 88.9254, 174.02, 345.016", \
             "21.0994, 27.0632, 36.9069, 54.7726, 93.3053, 175.2, 345.028", \
             "30.6284, 38.5069, 51.201, 71.558, 107.619, 184.508, 347.77", \
-            "45.9639, 56.6167, 73.4703, 99.6944, 141.09, 213.332, 366.471" \
+            "45.9639, 56.6167, 73.4703, 99.6944, 141.09, 213.332, 366.471", \
+            "71.0355, 85.8034, 108.489, 143.269, 196.657, 279.775, 425.006" \
           );
         }
       }
