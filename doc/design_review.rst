@@ -137,6 +137,11 @@ The characterisation as built differs from the plan: a cell and corner runs as a
      - minor
      - The first rung doubles the window and the second only halves the step.
      - ``grid_retry2.sp`` stop times in any run folder
+   * - 5
+     - Found by signoff in CI, not by the review: the step rule's step, checked at the middle grid point, was used unchanged at faster points. NOR2xp33 (R) at SS 0.63 V 100 C took 10 ps steps for a 24 ps fall slew and wrote 26.9 ps at 30 ps and 0.54 fF against 24.46 ps from ngspice (+10 %).
+     - serious
+     - Faster points take the rule's step scaled down by their response time, to a sixteenth and not below 0.5 ps. The same point now reads 24.72 ps against 24.46 ps.
+     - ``signoff run signoff/racorr.toml -D flavour=R`` in CI (item ``NOR2xp33_ASAP7_75t_R/ss_0p63v_100c/slew/B-Y/fall/between``)
    * - 4
      - All outputs share one input sequence, so the SN transients of FAx1 also run through the 24 CON windows, and the step rule for SN pays 13 times what the edge limit saves.
      - minor

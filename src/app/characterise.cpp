@@ -455,16 +455,20 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
   }
 
   // STEP SCALING
-  // Slower points take a step scaled by their response time against the rule's point, up to a
-  // cap. The cap halves until the slowest point agrees with a run at the rule's own step.
+  // Every point takes the rule's step scaled by its response time against the rule's point.
+  // Faster points go down to a sixteenth (not below 0.5 ps), because the rule's step at the middle
+  // point gave NOR2xp33 at SS a 10 % slew error at 30 ps and 0.54 fF. Slower points go up to a cap,
+  // which halves until the slowest point agrees with a run at the rule's own step.
   double reference_response = response.at(slew_s(slews.size() / 2), load_f(loads.size() / 2));
   double cap = reference_response > 0 ? limits.step_scale_cap : 1.0;
   auto step_for = [&](double slew, double load) {
-    return report.max_step * std::clamp(response.at(slew, load) / reference_response, 1.0, cap);
+    double ratio = reference_response > 0 ? response.at(slew, load) / reference_response : 1.0;
+    double step = report.max_step * std::clamp(ratio, 1.0 / limits.step_scale_cap, cap);
+    return std::max(step, std::min(report.max_step, limits.smallest_step));
   };
   for (int halving = 0;; ++halving) {
     size_t i = slews.size() - 1, j = loads.size() - 1;
-    if (step_for(slew_s(i), load_f(j)) <= report.max_step * (1 + 1e-9)) break;
+    if (step_for(slew_s(i), load_f(j)) <= report.max_step * (1 + 1e-9)) break;  // no point runs coarser
     std::vector<Spec> specs;
     for (size_t k = 0; k < run.outputs().size(); ++k) {
       specs.push_back({"vb" + std::to_string(halving) + "o" + std::to_string(k), slew_s(i), load_f(j), k,

@@ -25,7 +25,8 @@ struct Limits {
   int retry_rungs = 2;              // gear with twice the window, then half the step
   double settle_band = 0.1;         // share of the supply
   double step_tolerance_share = 0.1;  // of max(2 ps, 5 %) against the 1 ps run
-  double step_scale_cap = 16;         // largest step as a multiple of the rule's step
+  double step_scale_cap = 16;         // largest step as a multiple of the rule's step, smallest as a fraction
+  double smallest_step = 0.5e-12;     // seconds
   int step_scale_halvings = 4;        // then no scaling at all
 };
 
