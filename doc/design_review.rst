@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each row is a failing case that they showed, the fix taken, and the test or run that now covers it. Where the part is not built yet, the row names its line in ``signoff/pending``.
+Each row is a failing case found against the plan before design work, by reviewers who had only the requirements and the plan, with the fix taken and the test or run that now covers it. Where the part is not built yet, the row names its line in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ These cases were found by reading the plan, without simulation.
 Review of the changed plan
 --------------------------
 
-The characterisation as built differs from the plan: a cell and corner runs as a sequence of short sessions (scouts, step rule, step scaling, grid, extension rows, retries), windows and steps scale with each point's response, and each output of a multi-output cell has its own transient. These changes were reviewed in the same way, with short ngspice runs.
+The characterisation as built differs from the plan: a cell and corner runs as a sequence of short sessions (scouts, step rule, step scaling, grid, extension rows, retries), windows and steps scale with each point's response, and each output of a multi-output cell has its own transient. The same hunt for failing cases was run on these changes, with short ngspice runs, by a reviewer who had no part in them.
 
 .. list-table::
    :header-rows: 1

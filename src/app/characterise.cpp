@@ -275,6 +275,22 @@ bool all_ok(const std::vector<EdgeResult>& results) {
 
 }  // namespace
 
+namespace {
+
+// The device decks sweep one NMOS and one PMOS of the flavour at TT, 25 C, with the kit's gate length.
+sim::Session device_sweep(const kit::Kit& kit, const kit::Flavour& flavour, const Settings& settings,
+                          const std::string& name, std::map<std::string, std::string> values) {
+  values["nmos"] = "nmos_" + flavour.model_suffix;
+  values["pmos"] = "pmos_" + flavour.model_suffix;
+  values["model_file"] = kit.model_path(kit::Process::TT);
+  values["temperature"] = "25";
+  values["length"] = "2e-08";
+  std::string deck = sim::fill(sim::read_template(settings.decks_dir, name + ".sp"), values, name + ".sp");
+  return sim::run_ngspice(settings.build_dir + "/run/" + flavour.code + "/" + name, name + ".sp", deck, kit.osdi_path());
+}
+
+}  // namespace
+
 double DeviceSigma::of(char polarity, int fins) const {
   if (fins <= 0 || reference_fins <= 0) throw std::invalid_argument("device sigma: fins must be positive");
   double reference = polarity == 'n' ? nmos : polarity == 'p' ? pmos : -1;
@@ -285,18 +301,10 @@ double DeviceSigma::of(char polarity, int fins) const {
 DeviceSigma extract_sigma(const kit::Kit& kit, const kit::Flavour& flavour, double nominal, const Settings& settings) {
   DeviceSigma sigma;
   sigma.reference_fins = kit::widest_device_fins(kit.netlist_path(flavour));
-  std::string folder = settings.build_dir + "/run/" + flavour.code + "/sigma";
-  std::string deck = sim::fill(sim::read_template(settings.decks_dir, "sigma.sp"), {
-      {"nmos", "nmos_" + flavour.model_suffix},
-      {"pmos", "pmos_" + flavour.model_suffix},
-      {"vdd", sim::number(nominal)},
-      {"model_file", kit.model_path(kit::Process::TT)},
-      {"temperature", "25"},
-      {"length", "2e-08"},
-      {"fins", std::to_string(sigma.reference_fins)},
-      {"loss", "0.1"},
-  }, "sigma.sp");
-  sim::Session run = sim::run_ngspice(folder, "sigma.sp", deck, kit.osdi_path());
+  sim::Session run = device_sweep(kit, flavour, settings, "sigma",
+                                  {{"vdd", sim::number(nominal)},
+                                   {"fins", std::to_string(sigma.reference_fins)},
+                                   {"loss", "0.1"}});
   auto shift = [&](const char* name) {
     auto found = run.measurements.values.find(name);
     if (run.exit_code != 0 || found == run.measurements.values.end() || !(found->second > 0))
@@ -323,17 +331,8 @@ std::vector<double> slew_extension(double last_index, double largest_slew, int l
 
 FlavourThreshold extract_threshold(const kit::Kit& kit, const kit::Flavour& flavour, double nominal,
                                    const Settings& settings) {
-  std::string folder = settings.build_dir + "/run/" + flavour.code + "/threshold";
-  std::string deck = sim::fill(sim::read_template(settings.decks_dir, "threshold.sp"), {
-      {"nmos", "nmos_" + flavour.model_suffix},
-      {"pmos", "pmos_" + flavour.model_suffix},
-      {"vds", sim::number(nominal)},
-      {"model_file", kit.model_path(kit::Process::TT)},
-      {"temperature", "25"},
-      {"length", "2e-08"},
-      {"current", "1e-07"},
-  }, "threshold.sp");
-  sim::Session run = sim::run_ngspice(folder, "threshold.sp", deck, kit.osdi_path());
+  sim::Session run =
+      device_sweep(kit, flavour, settings, "threshold", {{"vds", sim::number(nominal)}, {"current", "1e-07"}});
   auto value = [&](const char* name) {
     auto found = run.measurements.values.find(name);
     if (run.exit_code != 0 || found == run.measurements.values.end())
