@@ -5,9 +5,15 @@ import json
 import sys
 
 
+# A group without `when` is simulated under every side state it allows: its delay is held to the
+# slowest of them, and its slew to the nearest value of their range.
 def arc_error(item):
     table = float(item["table_ps"])
-    reference = float(item["ngspice_ps"][0])
+    simulated = [float(value) for value in item["ngspice_ps"]]
+    if "/delay/" in "/" + item["name"].split("/", 2)[2]:
+        reference = max(simulated)
+    else:
+        reference = min(max(table, min(simulated)), max(simulated))
     error = table - reference
     return abs(error) / max(0.05 * abs(reference), 2.0), error, 100.0 * error / reference
 
@@ -29,15 +35,21 @@ def worst_arcs(report):
     return worst
 
 
+# Signoff names a group with `when` as A1-Y@(A2&B1&!B2) and one without as A1-Y.
 def arc_kinds(rows):
     kinds = {}
     for row in rows:
-        key = (row["cell"], row["related_pin"] + "-" + row["output"])
-        kind = "conditional" if row["when"] else ("non-unate" if row["timing_sense"] == "non_unate" else "unate")
-        order = ["unate", "non-unate", "conditional"]
-        if key not in kinds or order.index(kind) > order.index(kinds[key]):
-            kinds[key] = kind
+        if row["when"]:
+            continue
+        kinds[(row["cell"], row["related_pin"] + "-" + row["output"])] = (
+            "non-unate" if row["timing_sense"] == "non_unate" else "unate")
     return kinds
+
+
+def arc_kind(kinds, cell, arc):
+    if "@" in arc:
+        return "conditional"
+    return kinds.get((cell, arc))
 
 
 def read_tsv(path):
@@ -98,7 +110,7 @@ def summary(arguments, reports, rows):
     for report in reports:
         for cell, corner, rest, item in arc_items(report):
             arc = rest.split("/")[1]
-            kind = kinds.get((cell, arc))
+            kind = arc_kind(kinds, cell, arc)
             if kind is None:
                 sys.exit(f"run_report: arc {arc} of {cell} is not in {arguments.arcs}")
             share, error, percent = arc_error(item)

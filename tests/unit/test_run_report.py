@@ -45,18 +45,29 @@ class ArcKinds(unittest.TestCase):
         return [{"cell": "X", "output": "Y", "related_pin": pin, "timing_sense": sense, "when": when}
                 for pin, sense, when in groups]
 
-    def test_conditional_outranks_in_both_orders(self):
-        plain = ("A", "positive_unate", "")
-        conditional = ("A", "positive_unate", "(B)")
-        for groups in ((plain, conditional), (conditional, plain)):
-            self.assertEqual(run_report.arc_kinds(self.rows(*groups))[("X", "A-Y")], "conditional")
+    def test_kinds_by_sense_and_when(self):
+        kinds = run_report.arc_kinds(self.rows(("A", "negative_unate", ""), ("A", "negative_unate", "(B)"),
+                                               ("B", "non_unate", "")))
+        self.assertEqual(run_report.arc_kind(kinds, "X", "A-Y"), "unate")
+        self.assertEqual(run_report.arc_kind(kinds, "X", "B-Y"), "non-unate")
+        self.assertEqual(run_report.arc_kind(kinds, "X", "A-Y@(B)"), "conditional")
+        self.assertIsNone(run_report.arc_kind(kinds, "X", "C-Y"))
 
-    def test_non_unate_outranks_unate_in_both_orders(self):
-        unate = ("A", "negative_unate", "")
-        non_unate = ("A", "non_unate", "")
-        for groups in ((unate, non_unate), (non_unate, unate)):
-            self.assertEqual(run_report.arc_kinds(self.rows(*groups))[("X", "A-Y")], "non-unate")
 
+class RangeOfSideStates(unittest.TestCase):
+    def item(self, kind, table, values):
+        return {"name": f"X/tt/{kind}/A-Y/rise", "table_ps": table, "ngspice_ps": values}
+
+    def test_delay_is_held_to_the_slowest_in_both_orders(self):
+        for values in ([100.0, 120.0], [120.0, 100.0]):
+            _, error, _ = run_report.arc_error(self.item("delay", 118.0, values))
+            self.assertAlmostEqual(error, -2.0)
+
+    def test_slew_inside_the_range_has_no_error(self):
+        _, error, _ = run_report.arc_error(self.item("slew", 110.0, [100.0, 120.0]))
+        self.assertAlmostEqual(error, 0.0)
+        _, error, _ = run_report.arc_error(self.item("slew", 95.0, [120.0, 100.0]))
+        self.assertAlmostEqual(error, -5.0)
 
 
 class Medians(unittest.TestCase):
