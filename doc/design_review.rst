@@ -142,6 +142,11 @@ The characterisation as built differs from the plan: a cell and corner runs as a
      - serious
      - Faster points take the rule's step scaled down by their response time, to a sixteenth and not below 0.5 ps. The same point now reads 24.72 ps against 24.46 ps.
      - ``signoff run signoff/racorr.toml -D flavour=R`` in CI (item ``NOR2xp33_ASAP7_75t_R/ss_0p63v_100c/slew/B-Y/fall/between``)
+   * - 6
+     - Found by the full run, not by the review: with trapezoidal integration some MAJx2 (R) sessions at SS 0.475 V and 0.555 V crept forward in femtosecond steps (a grid run stuck near 48 ps, a 1 ps reference run near 190 ps) for over 20 minutes without ngspice's "timestep too small" stop, so the retry ladder never started and the run had no end.
+     - serious
+     - Open. Sessions that ran past 15 minutes in that run were stopped from outside, and their cell and corner are not written. Gear as the first method (signoff's own choice) or a count of steps checked from the control script is to be built.
+     - pending: ``project:method:trap-stall``
    * - 4
      - All outputs share one input sequence, so the SN transients of FAx1 also run through the 24 CON windows, and the step rule for SN pays 13 times what the edge limit saves.
      - minor
