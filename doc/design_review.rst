@@ -71,7 +71,7 @@ Each row is a failing case found against the plan before design work, by reviewe
      - One FAx1 or AOI22xp5 session of 1,849 transients takes about 67 minutes at 0.09 s an edge.
      - medium
      - Longest sessions start first; the CI sample holds single-stage cells only.
-     - pending: ``project:cells:FAx1_ASAP7_75t_SL`` (session times of the full list)
+     - A single-cell run of AOI22xp5 (L) at tt_0p70v_25c took 224 s of ngspice with a 66 MB peak. The full first-list run kept no session times (``project:corners:full-run``), and FAx1 is not built (``project:cells:FAx1_ASAP7_75t_SL``)
 
 Second review
 -------------
@@ -147,6 +147,11 @@ The characterisation as built differs from the plan: a cell and corner runs as a
      - serious
      - Open. Sessions that ran past 15 minutes in that run were stopped from outside, and their cell and corner are not written. Gear as the first method (signoff's own choice) or a count of steps checked from the control script is to be built.
      - pending: ``project:method:trap-stall``
+   * - 7
+     - Found by signoff on the full run: ngspice printed a supply current of 1.04e39 A for one input vector of INVx1 (R) at SS 0.475 V 125 C, an operating point that did not converge, and the library took it as 4.9e50 pW of leakage.
+     - serious
+     - A leakage current of 1 mA or more fails the cell at that corner instead of being written.
+     - ``LeakagePlausible.JustPastTheCeilingFails``; the rerun of that job from the cache leaves INVx1 out with the reading
    * - 4
      - All outputs share one input sequence, so the SN transients of FAx1 also run through the 24 CON windows, and the step rule for SN pays 13 times what the edge limit saves.
      - minor

@@ -316,6 +316,8 @@ DeviceSigma extract_sigma(const kit::Kit& kit, const kit::Flavour& flavour, doub
   return sigma;
 }
 
+bool leakage_plausible(double amps, double ceiling) { return std::isfinite(amps) && std::abs(amps) < ceiling; }
+
 std::vector<double> slew_extension(double last_index, double largest_slew, int limit) {
   if (!(last_index > 0)) throw std::invalid_argument("the last slew index is not positive");
   std::vector<double> points;
@@ -646,6 +648,11 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     auto found = leak_found.values.find("m_leak_" + std::to_string(vector));
     if (found == leak_found.values.end()) {
       report.failures.push_back("leakage vector " + std::to_string(vector) + " has no reading");
+      return result;
+    }
+    if (!leakage_plausible(found->second, limits.leakage_ceiling)) {
+      report.failures.push_back("leakage vector " + std::to_string(vector) + " reads " + sim::number(found->second) +
+                                " A, past the " + sim::number(limits.leakage_ceiling) + " A ceiling");
       return result;
     }
     std::string when;

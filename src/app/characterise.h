@@ -27,8 +27,13 @@ struct Limits {
   double step_tolerance_share = 0.1;  // of max(2 ps, 5 %) against the 1 ps run
   double step_scale_cap = 16;         // largest step as a multiple of the rule's step, smallest as a fraction
   double smallest_step = 0.5e-12;     // seconds
+  double leakage_ceiling = 1e-3;      // amps; a larger supply current at an operating point did not converge
   int step_scale_halvings = 4;        // then no scaling at all
 };
+
+// A leakage reading is taken only below the ceiling, because ngspice prints a value even where
+// its operating point did not converge (4.9e50 pW was once read for INVx1).
+bool leakage_plausible(double amps, double ceiling);
 
 // Doubling points past the last slew index until one covers the largest output slew (same
 // unit); more than `limit` points is an error.

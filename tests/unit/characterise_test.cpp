@@ -370,6 +370,17 @@ TEST_F(CharacteriseNor3Test, CapacitanceNearTheShippedLiberty) {
 
 }  // namespace
 
+// LEAKAGE READING
+
+TEST(LeakagePlausible, JustPastTheCeilingFails) {
+  EXPECT_TRUE(racorr::app::leakage_plausible(0.999e-3, 1e-3));
+  EXPECT_TRUE(racorr::app::leakage_plausible(-0.999e-3, 1e-3));
+  EXPECT_FALSE(racorr::app::leakage_plausible(1.001e-3, 1e-3));
+  EXPECT_FALSE(racorr::app::leakage_plausible(-1.001e-3, 1e-3));
+  EXPECT_FALSE(racorr::app::leakage_plausible(7e38, 1e-3));
+  EXPECT_FALSE(racorr::app::leakage_plausible(std::nan(""), 1e-3));
+}
+
 // SLEW AXIS EXTENSION
 
 TEST(SlewExtension, AxisThatCoversNeedsNoPoint) {

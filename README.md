@@ -2,7 +2,7 @@
 
 racorr characterises ASAP7 standard cells from the nominal supply down to the device threshold and writes NLDM Liberty that OpenSTA and Yosys read. Every table entry comes from our own ngspice runs of the kit's extracted cell netlists through `bsimcmg.osdi` and the kit's `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm`. The project then measures how far static timing with those libraries can be trusted against transistor-level Monte Carlo, fresh and after NBTI aging.
 
-This release writes the typical view. The statistical views (mean, early, late), aging, fall-out, paths and `racorr verify` are listed in `signoff/pending` until they are built.
+This release writes the typical view. CI characterises and signs off NOR3xp33 (L), INVx1 and NOR2xp33 (R) at four corners (`doc/reports/typical_nor3_ci.md` has the first of these runs), and one run of the whole first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written yet. The statistical views (mean, early, late), aging, fall-out, paths and `racorr verify` are listed in `signoff/pending` until they are built.
 
 ## Commands
 

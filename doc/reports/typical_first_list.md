@@ -50,7 +50,7 @@ The arcs items that failed, each a miss of this run:
 | INVx1_ASAP7_75t_R/ss_0p475v_125c/leakage/(A) | 4.924e50 pW | 1330 pW |
 | MAJx2_ASAP7_75t_R/ff_0p56v_25c/leakage/(!A&!B&!C) | 153 pW | 108.1 pW (factor 1.42) |
 
-The leakage reading of 4.9e50 pW is an operating point that did not converge and was taken as a value; the leakage step has no plausibility check yet.
+The leakage reading of 4.9e50 pW is an operating point that did not converge and was taken as a value. A later commit adds a ceiling of 1 mA on the leakage current; rerun from the cache, INVx1 at ss_0p475v_125c is then left out with a reading of 1.04e39 A.
 
 ## Worst arc error by cell and arc type
 
