@@ -54,6 +54,6 @@ Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_2
 | `signoff` | the project's sign-off; `signoff run signoff/racorr.toml -D flavour=L` judges the written libraries |
 | OpenSTA (`sta`), Yosys | read the written Liberty in the unit tests |
 | CMake, g++, Boost.Program_options, GoogleTest, zlib (kit Liberty), OpenSSL (SHA-256 of the cache) | build, from Debian packages |
-| Boost.Math, Boost.Random, Eigen, toml++ | installed and linked now for the statistical views and aging, which are not built yet |
+| Boost.Math, Boost.Random, Eigen, toml++ | installed by CI for the statistical views and aging, which are not built yet |
 
 Only a `signoff` run whose last line is SIGNOFF PASS is signed off. Items that are not met yet stand in `signoff/pending` with their reasons, and CI prints that list.
