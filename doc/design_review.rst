@@ -145,8 +145,8 @@ The characterisation as built differs from the plan: a cell and corner runs as a
    * - 6
      - Found by the full run, not by the review: with trapezoidal integration some MAJx2 (R) sessions at SS 0.475 V and 0.555 V crept forward in femtosecond steps (a grid run stuck near 48 ps, a 1 ps reference run near 190 ps) for over 20 minutes without ngspice's "timestep too small" stop, so the retry ladder never started and the run had no end.
      - serious
-     - Open. Sessions that ran past 15 minutes in that run were stopped from outside, and their cell and corner are not written. Gear as the first method (signoff's own choice) or a count of steps checked from the control script is to be built.
-     - pending: ``project:method:trap-stall``
+     - Gear is now the first method (signoff's own choice); the stalled MAJx2 scout deck ends in 17 s with it. The full run predates the change, so its stalled cell and corner pairs are not written.
+     - CI sample signed off with Gear at every point; the full run's stalled pairs stay on ``signoff/pending``
    * - 7
      - Found by signoff on the full run: ngspice printed a supply current of 1.04e39 A for one input vector of INVx1 (R) at SS 0.475 V 125 C, an operating point that did not converge, and the library took it as 4.9e50 pW of leakage.
      - serious

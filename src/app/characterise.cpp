@@ -24,6 +24,10 @@ struct EdgeResult {
   std::string problem;
 };
 
+// Gear from the start, because trapezoidal integration crept forward in femtosecond steps for
+// over 20 minutes in MAJx2 at SS 0.555 V without ever stopping, where Gear ends in 17 s.
+constexpr const char* kFirstMethod = "gear";
+
 struct Spec {
   std::string tag;
   double slew = 0;  // seconds, the table index
@@ -31,7 +35,7 @@ struct Spec {
   size_t output = 0;
   double window = 0;
   double max_step = 0;
-  std::string method = "trap";
+  std::string method = kFirstMethod;
   bool charge = false;
   size_t edge_limit = 0;  // measure only the output's first edges, and stop there; 0 for all
 };
@@ -391,7 +395,7 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
         for (size_t k = 0; k < run.outputs().size(); ++k)
           specs.push_back({"sc" + std::to_string(doubling) + "r" + std::to_string(a) + "c" + std::to_string(b) + "o" +
                                std::to_string(k),
-                           slew_s(corner_rows[a]), load_f(corner_columns[b]), k, scout_window, scout_window / 500, "trap",
+                           slew_s(corner_rows[a]), load_f(corner_columns[b]), k, scout_window, scout_window / 500, kFirstMethod,
                            false});
     sim::Measurements found = run.session("scout" + std::to_string(doubling), specs, false);
     settled = true;
@@ -427,7 +431,7 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     for (size_t s = 0; s < steps.size() && steps[s] <= point_window / 20; ++s)
       for (size_t k = 0; k < run.outputs().size(); ++k)
         specs.push_back({"ts" + std::to_string(s) + "o" + std::to_string(k), slew_s(i), load_f(j), k, point_window,
-                         steps[s], "trap", false, kRuleEdges});
+                         steps[s], kFirstMethod, false, kRuleEdges});
     sim::Measurements found = run.session("timestep", specs, false);
     size_t outputs = run.outputs().size();
     std::vector<std::vector<EdgeResult>> reference;
@@ -473,9 +477,9 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     std::vector<Spec> specs;
     for (size_t k = 0; k < run.outputs().size(); ++k) {
       specs.push_back({"vb" + std::to_string(halving) + "o" + std::to_string(k), slew_s(i), load_f(j), k,
-                       window_for(slew_s(i), load_f(j)), report.max_step, "trap", false, kRuleEdges});
+                       window_for(slew_s(i), load_f(j)), report.max_step, kFirstMethod, false, kRuleEdges});
       specs.push_back({"vs" + std::to_string(halving) + "o" + std::to_string(k), slew_s(i), load_f(j), k,
-                       window_for(slew_s(i), load_f(j)), step_for(slew_s(i), load_f(j)), "trap", false, kRuleEdges});
+                       window_for(slew_s(i), load_f(j)), step_for(slew_s(i), load_f(j)), kFirstMethod, false, kRuleEdges});
     }
     sim::Measurements found = run.session("stepscale" + std::to_string(halving), specs, false);
     bool within = true;
@@ -508,13 +512,13 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
       for (size_t j = 0; j < loads.size(); ++j)
         for (size_t k = 0; k < run.outputs().size(); ++k)
           pending.push_back({point_tag(i, j, k), slew_s(i), load_f(j), k, window_for(slew_s(i), load_f(j)),
-                             step_for(slew_s(i), load_f(j)), "trap",
+                             step_for(slew_s(i), load_f(j)), kFirstMethod,
                              i == charge_row && j == 0});
     for (int rung = 0; rung <= limits.retry_rungs && !pending.empty(); ++rung) {
       std::string session_name = name + (rung ? "_retry" + std::to_string(rung) : "");
       // RETRY LADDER
-      // Gear with twice the window, then half the step. The looser absolute current tolerance
-      // clears the "timestep too small" stops that FAx1's gate nodes hit at 1e-12 A.
+      // A looser absolute current tolerance with twice the window, then half the step. The
+      // tolerance clears the "timestep too small" stops that FAx1's gate nodes hit at 1e-12 A.
       for (auto& spec : pending) {
         if (rung == 1) {
           spec.method = "gear abstol=1e-10 chgtol=1e-16";

@@ -22,7 +22,7 @@ struct Settings {
 struct Limits {
   int window_doublings = 12;        // scout runs
   int slew_extensions = 8;          // doubling points past the last kit slew
-  int retry_rungs = 2;              // gear with twice the window, then half the step
+  int retry_rungs = 2;              // looser abstol with twice the window, then half the step
   double settle_band = 0.1;         // share of the supply
   double step_tolerance_share = 0.1;  // of max(2 ps, 5 %) against the 1 ps run
   double step_scale_cap = 16;         // largest step as a multiple of the rule's step, smallest as a fraction

@@ -35,7 +35,7 @@ A run of the whole list (`tools/full_run.sh`) writes its corners files elsewhere
 - Each flavour's threshold comes from our own DC sweep of one-fin devices at |Vds| = nominal, 25 C, TT, by the constant-current rule (100 nA a fin). `--vdd-steps` supplies run from each process's nominal down to it, rounded to 5 mV, and the kit's FF 0.77 V 0 C and SS 0.63 V 100 C points are added.
 - A cell and corner runs in its own folder under `build/run`, single threaded, as a short sequence of ngspice sessions that each load the models once: scouts at the four grid corners that size the windows, the time-step rule, the whole grid, then any slew-extension rows and retries. The deck templates are in `decks/`. Each transient walks every timing group: the related pin rises and falls under each side state that its `when` allows and that sensitises it, and the slowest side state is written. Only the measured output is loaded.
 - The maximum time step is the coarsest whose delays and slews lie within a tenth of the arc bound (5 % or 2 ps) of a 1 ps run at the middle grid point, read on the first rise and fall of each output. Every other point takes that step scaled by its response time against the middle point's, from a sixteenth (not below 0.5 ps) up to 16 times; the scaled step is run at the slowest grid point against the rule's own step, and the cap halves until the two agree. Both figures are recorded in the run report. Wherever the output slews pass the last kit index (below nominal supply, and at the heavy loads of the small cells at every corner) the slew axis gains doubling points until it covers the largest output slew.
-- Failed points are retried with Gear integration, an absolute current tolerance of 1e-10 A and twice the window, then also with half the step. A point that still fails is never defaulted: the cell is left out of that corner's library and named in `build/report/char.md`.
+- Every transient integrates with Gear, because trapezoidal integration could creep forward in femtosecond steps without ever stopping. Failed points are retried with an absolute current tolerance of 1e-10 A and twice the window, then also with half the step. A point that still fails is never defaulted: the cell is left out of that corner's library and named in `build/report/char.md`.
 - Sessions are cached under `build/cache` by a SHA-256 of the deck text, the included files, the OSDI binary and the ngspice version.
 
 | output | contents |
