@@ -101,56 +101,56 @@ library (racorr_L_typical_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.07928, 9.50854, 14.2225, 23.4681, 41.7323, 78.2069, 151.081", \
-            "8.07967, 10.4502, 15.1478, 24.4094, 42.7237, 79.1461, 152.109", \
-            "10.0421, 12.7088, 17.2969, 26.479, 44.7883, 81.2509, 154.051", \
-            "12.9652, 16.1576, 21.6934, 31.0345, 49.1871, 85.5584, 158.37", \
-            "17.7472, 21.6216, 28.3456, 39.6899, 58.5132, 94.5807, 167.162", \
-            "25.5956, 30.4797, 38.7677, 52.6614, 75.7061, 113.493, 185.38", \
-            "38.6092, 44.9885, 55.6209, 72.9252, 101.268, 147.737, 223.368", \
-            "60.8026, 69.2657, 83.2586, 105.631, 141.159, 198.441, 291.785" \
+            "7.07513, 9.49825, 14.1898, 23.3759, 41.6109, 78.0763, 150.942", \
+            "8.07754, 10.4462, 15.1328, 24.3448, 42.5329, 78.8755, 152.109", \
+            "10.0445, 12.7125, 17.2939, 26.4566, 44.672, 81.2748, 153.56", \
+            "12.965, 16.1585, 21.6988, 31.0327, 49.1506, 85.3416, 157.983", \
+            "17.7451, 21.6203, 28.3444, 39.6963, 58.514, 94.5119, 167.011", \
+            "25.5877, 30.4755, 38.7616, 52.6609, 75.7152, 113.498, 185.347", \
+            "38.5932, 44.9785, 55.6027, 72.9162, 101.256, 147.753, 223.386", \
+            "60.7623, 69.2436, 83.2209, 105.613, 141.146, 198.439, 291.798" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.5193, 17.7925, 28.31, 49.3029, 91.317, 175.33, 343.33", \
-            "13.287, 18.1962, 28.3715, 49.2982, 91.3174, 175.341, 343.308", \
-            "15.2918, 19.9721, 29.6498, 49.7654, 91.2933, 175.344, 343.293", \
-            "19.6268, 24.0535, 33.3091, 52.6131, 92.6784, 175.363, 343.288", \
-            "24.1582, 30.2675, 41.4255, 59.9397, 98.4663, 178.408, 343.49", \
-            "33.7845, 40.4352, 52.6059, 74.7382, 113.132, 190.24, 349.622", \
-            "51.6197, 59.4056, 73.2474, 97.7387, 141.669, 219.536, 373.46", \
-            "83.8328, 93.5044, 110.363, 138.863, 188.087, 275.735, 431.806" \
+            "12.5154, 17.7884, 28.3084, 49.303, 91.308, 175.305, 343.307", \
+            "13.2905, 18.1995, 28.3722, 49.2877, 91.3092, 175.317, 343.255", \
+            "15.3055, 19.9828, 29.6597, 49.7799, 91.2815, 175.321, 343.257", \
+            "19.6454, 24.0828, 33.3332, 52.6398, 92.7095, 175.354, 343.255", \
+            "24.186, 30.3056, 41.472, 59.9984, 98.5211, 178.475, 343.485", \
+            "33.8627, 40.485, 52.6716, 74.8272, 113.264, 190.317, 349.672", \
+            "51.6965, 59.5314, 73.3457, 97.8682, 141.849, 219.759, 373.543", \
+            "84.002, 93.5773, 110.605, 139.11, 188.396, 275.944, 431.929" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "4.51255, 5.71424, 8.03374, 12.5912, 21.5771, 39.5991, 75.5481", \
-            "5.47591, 6.779, 9.11574, 13.6906, 22.7182, 40.6143, 76.4872", \
-            "6.55341, 8.31173, 11.1983, 15.9057, 24.9535, 42.9301, 78.8126", \
-            "7.71251, 10.0414, 13.8603, 19.9016, 29.4539, 47.4347, 83.3808", \
-            "8.60659, 11.7437, 16.8633, 24.8927, 37.283, 56.5577, 92.5046", \
-            "8.40434, 12.6449, 19.568, 30.3877, 46.9055, 72.0207, 110.72", \
-            "5.23171, 10.9726, 20.3454, 35.036, 57.3733, 90.9444, 141.512", \
-            "-4.79453, 2.94417, 15.6439, 35.5052, 65.8594, 111.353, 179.034" \
+            "4.50766, 5.69833, 7.98486, 12.4791, 21.4185, 39.4442, 75.3858", \
+            "5.47773, 6.77761, 9.0986, 13.6181, 22.5066, 40.3334, 76.5214", \
+            "6.55133, 8.31006, 11.1982, 15.8813, 24.8309, 42.5236, 78.3035", \
+            "7.70465, 10.0395, 13.8551, 19.8959, 29.4148, 47.2043, 82.9882", \
+            "8.60045, 11.7361, 16.8469, 24.8805, 37.2669, 56.4874, 92.3554", \
+            "8.38691, 12.6297, 19.558, 30.3704, 46.8793, 71.9859, 110.698", \
+            "5.21854, 10.9607, 20.3281, 35.0158, 57.3355, 90.8922, 141.499", \
+            "-4.79586, 2.92186, 15.577, 35.4614, 65.8022, 111.307, 179.013" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.03736, 7.33992, 12.1034, 21.7484, 40.9786, 79.6087, 156.55", \
-            "5.95478, 8.11587, 12.5569, 21.8846, 41.0168, 79.5046, 156.629", \
-            "8.16368, 10.3022, 14.3738, 23.2203, 41.6323, 79.5436, 156.466", \
-            "11.6943, 14.2868, 18.9537, 27.1324, 44.4265, 81.1056, 156.565", \
-            "18.1819, 21.3147, 26.7331, 36.1609, 52.7251, 87.136, 159.628", \
-            "29.5942, 33.7859, 40.5486, 51.6741, 70.6575, 104.021, 172.046", \
-            "49.3876, 55.2705, 64.7339, 79.1046, 101.766, 139.858, 206.135", \
-            "84.4997, 93.0065, 106.349, 126.356, 156.045, 201.667, 277.568" \
+            "5.05251, 7.35444, 12.1141, 21.764, 41.0276, 79.681, 156.589", \
+            "5.97292, 8.13938, 12.5995, 21.947, 41.041, 79.5933, 156.628", \
+            "8.20573, 10.3515, 14.4203, 23.2921, 41.7569, 79.5984, 156.541", \
+            "11.74, 14.3483, 19.0346, 27.2128, 44.6268, 81.3945, 156.691", \
+            "18.2332, 21.3751, 26.821, 36.2957, 52.9248, 87.4516, 159.852", \
+            "29.6729, 33.8799, 40.6584, 51.8277, 70.9203, 104.384, 172.177", \
+            "49.4653, 55.4483, 64.8624, 79.2738, 102.059, 140.319, 206.384", \
+            "84.8928, 93.2139, 106.571, 126.649, 156.441, 202.018, 277.812" \
           );
         }
       }
@@ -162,56 +162,56 @@ library (racorr_L_typical_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.9846, 10.376, 15.0552, 24.3026, 42.5227, 79.0125, 151.9", \
-            "8.70568, 11.0842, 15.7717, 25.0161, 43.389, 79.7805, 152.719", \
-            "9.98555, 12.6563, 17.327, 26.5418, 44.8784, 81.4411, 154.271", \
-            "12.1517, 15.1013, 20.4288, 29.907, 48.1472, 84.6203, 157.456", \
-            "16.0739, 19.5168, 25.5816, 36.2555, 55.1787, 91.4205, 164.094", \
-            "22.472, 26.8063, 34.1809, 46.6396, 68.065, 105.786, 177.934", \
-            "32.6614, 38.3361, 47.8522, 63.3695, 88.7646, 131.742, 206.981", \
-            "49.225, 56.7775, 69.3797, 89.6153, 121.614, 173.008, 259.11" \
+            "7.98151, 10.3645, 15.0133, 24.1923, 42.381, 78.8681, 151.752", \
+            "8.7118, 11.0875, 15.7688, 24.9704, 43.1826, 79.5101, 152.623", \
+            "9.99193, 12.6648, 17.3353, 26.5419, 44.8189, 81.4528, 153.852", \
+            "12.1524, 15.1056, 20.4402, 29.9223, 48.1529, 84.4994, 157.195", \
+            "16.0706, 19.5152, 25.586, 36.2718, 55.2098, 91.4314, 164.052", \
+            "22.4652, 26.7977, 34.1767, 46.6438, 68.0923, 105.853, 177.965", \
+            "32.6419, 38.3187, 47.8427, 63.3585, 88.7725, 131.793, 207.036", \
+            "49.19, 56.7463, 69.3444, 89.591, 121.593, 173.017, 259.143" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.6209, 17.8296, 28.3124, 49.3061, 91.3061, 175.339, 343.33", \
-            "13.2226, 18.2305, 28.4179, 49.3148, 91.3024, 175.34, 343.29", \
-            "14.8692, 19.6086, 29.5052, 49.843, 91.3126, 175.344, 343.298", \
-            "18.7195, 23.2261, 32.4016, 51.9971, 92.5586, 175.479, 343.282", \
-            "24.0811, 29.3001, 39.4078, 57.9563, 96.9339, 177.907, 343.663", \
-            "34.4147, 39.971, 50.6039, 70.9265, 108.929, 186.75, 348.434", \
-            "53.236, 59.7338, 71.5653, 93.1722, 134.045, 210.732, 366.317", \
-            "87.9988, 95.492, 109.607, 134.422, 178.572, 260.253, 413.7" \
+            "12.6165, 17.8212, 28.298, 49.2849, 91.2918, 175.316, 343.309", \
+            "13.2242, 18.2317, 28.4133, 49.3044, 91.2898, 175.316, 343.292", \
+            "14.8782, 19.6189, 29.5225, 49.8652, 91.3055, 175.29, 343.265", \
+            "18.7411, 23.2557, 32.4302, 52.0392, 92.6226, 175.474, 343.269", \
+            "24.1056, 29.3299, 39.4662, 58.019, 97.0333, 178.053, 343.693", \
+            "34.4507, 40.0355, 50.6584, 71.0026, 109.075, 186.98, 348.553", \
+            "53.3533, 59.7901, 71.6291, 93.302, 134.244, 210.996, 366.451", \
+            "87.9646, 95.4375, 109.628, 134.686, 178.835, 260.457, 413.84" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.05043, 6.2291, 8.53327, 13.0649, 22.0716, 40.0946, 76.1035", \
-            "6.09979, 7.30436, 9.62528, 14.1701, 23.1912, 41.1285, 77.0918", \
-            "7.49471, 9.08371, 11.787, 16.4139, 25.4513, 43.4232, 79.3273", \
-            "9.1597, 11.2389, 14.7819, 20.5619, 29.9693, 47.9566, 83.9115", \
-            "10.927, 13.6815, 18.3507, 25.9558, 38.0107, 57.1107, 93.0572", \
-            "12.3194, 15.981, 22.187, 32.2876, 48.1734, 72.831, 111.319", \
-            "12.212, 17.0863, 25.3442, 38.7966, 59.9625, 92.5305, 142.462", \
-            "8.20099, 14.6881, 25.6345, 43.5666, 71.7386, 115.184, 181.198" \
+            "5.0433, 6.2116, 8.48396, 12.9538, 21.9235, 39.9541, 75.9567", \
+            "6.10113, 7.30044, 9.60669, 14.0955, 22.9805, 40.8332, 77.0472", \
+            "7.49283, 9.08133, 11.7874, 16.3881, 25.3255, 43.0262, 78.8214", \
+            "9.15514, 11.2345, 14.7769, 20.5573, 29.9307, 47.7104, 83.5174", \
+            "10.9182, 13.6767, 18.3441, 25.9443, 37.9968, 57.0389, 92.9071", \
+            "12.302, 15.9622, 22.1759, 32.2662, 48.1538, 72.7954, 111.291", \
+            "12.1889, 17.0493, 25.3344, 38.767, 59.8945, 92.4831, 142.451", \
+            "8.16006, 14.6118, 25.6089, 43.4923, 71.6874, 115.138, 181.178" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.18054, 8.50146, 13.2497, 22.9328, 42.3163, 81.0343, 158.463", \
-            "7.06058, 9.23904, 13.764, 23.1723, 42.3403, 81.0189, 158.455", \
-            "9.35845, 11.3913, 15.5464, 24.3964, 42.9391, 81.1099, 158.399", \
-            "13.238, 15.6707, 20.1783, 28.4124, 45.889, 82.5878, 158.529", \
-            "20.2172, 23.1029, 28.2498, 37.5021, 54.1207, 88.6257, 161.62", \
-            "32.5548, 36.3565, 42.7211, 53.4247, 72.2296, 105.404, 174.083", \
-            "54.4164, 59.7313, 68.2476, 81.8646, 103.719, 141.463, 208.025", \
-            "93.6135, 101.239, 113.395, 131.859, 160.02, 204.263, 279.726" \
+            "6.19956, 8.52385, 13.2645, 22.9626, 42.3486, 81.1089, 158.504", \
+            "7.08248, 9.26751, 13.8101, 23.2305, 42.3809, 81.0666, 158.45", \
+            "9.40057, 11.4363, 15.5893, 24.4711, 43.0682, 81.2245, 158.413", \
+            "13.2823, 15.7229, 20.258, 28.4928, 46.0447, 82.881, 158.609", \
+            "20.2681, 23.1786, 28.3448, 37.6418, 54.3072, 88.9329, 161.826", \
+            "32.6081, 36.4448, 42.821, 53.5837, 72.4827, 105.88, 174.309", \
+            "54.5616, 59.8117, 68.3981, 82.0499, 104.168, 141.903, 208.277", \
+            "94.0272, 101.532, 113.612, 132.184, 160.376, 204.588, 279.956" \
           );
         }
       }
@@ -223,56 +223,56 @@ library (racorr_L_typical_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.21914, 10.616, 15.3042, 24.5657, 42.7509, 79.2722, 152.165", \
-            "8.7542, 11.1409, 15.8419, 25.1109, 43.5008, 79.8121, 152.736", \
-            "9.5665, 12.1223, 16.8204, 26.0653, 44.4295, 81.2536, 154.182", \
-            "10.8793, 13.5964, 18.6717, 28.1132, 46.376, 82.8947, 155.795", \
-            "13.3517, 16.4364, 21.9585, 32.0302, 50.7842, 86.9729, 159.663", \
-            "17.3003, 21.1148, 27.6745, 38.9309, 58.99, 96.2409, 168.196", \
-            "22.9478, 27.9037, 36.2848, 50.078, 72.981, 113.061, 187.131", \
-            "30.8181, 37.3582, 48.3914, 66.2631, 94.7601, 141.091, 221.204" \
+            "8.21855, 10.6067, 15.2609, 24.4311, 42.5837, 79.0868, 151.978", \
+            "8.76252, 11.1486, 15.845, 25.0637, 43.2595, 79.531, 152.762", \
+            "9.57733, 12.1369, 16.838, 26.0837, 44.3965, 80.9646, 153.712", \
+            "10.8863, 13.6079, 18.6916, 28.1448, 46.4202, 82.8694, 155.635", \
+            "13.3519, 16.4399, 21.9684, 32.0586, 50.8411, 87.0519, 159.705", \
+            "17.2974, 21.1127, 27.6758, 38.9459, 59.0387, 96.3347, 168.268", \
+            "22.9394, 27.8966, 36.2785, 50.0795, 73.0009, 113.149, 187.207", \
+            "30.7983, 37.343, 48.3728, 66.2523, 94.7607, 141.126, 221.255" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.6127, 17.831, 28.3131, 49.3108, 91.2997, 175.34, 343.328", \
-            "12.988, 18.0688, 28.3742, 49.3132, 91.2992, 175.339, 343.254", \
-            "14.1336, 19.022, 29.1173, 49.695, 91.3276, 175.344, 343.295", \
-            "17.1831, 21.8801, 31.2723, 51.2466, 92.2868, 175.524, 343.317", \
-            "22.9822, 27.6389, 37.1562, 56.0118, 95.5196, 177.399, 343.721", \
-            "34.3897, 39.1196, 48.5378, 67.5665, 105.457, 184.189, 347.485", \
-            "55.5938, 60.739, 70.8349, 90.1108, 128.34, 204.377, 361.4", \
-            "97.7412, 102.071, 112.733, 133.837, 173.072, 249.625, 401.591" \
+            "12.6084, 17.8203, 28.2946, 49.2853, 91.2854, 175.317, 343.308", \
+            "12.9885, 18.0654, 28.3637, 49.3042, 91.2877, 175.316, 343.261", \
+            "14.1435, 19.0305, 29.1274, 49.7057, 91.3163, 175.257, 343.261", \
+            "17.1959, 21.9036, 31.3003, 51.2872, 92.3504, 175.551, 343.298", \
+            "23.0108, 27.6602, 37.2304, 56.0778, 95.6274, 177.57, 343.761", \
+            "34.4234, 39.1507, 48.6008, 67.6433, 105.612, 184.482, 347.611", \
+            "55.5647, 60.8206, 70.9062, 90.2117, 128.475, 204.68, 361.548", \
+            "97.5704, 102.066, 112.711, 133.868, 173.24, 249.803, 401.734" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.35729, 6.59088, 8.94839, 13.549, 22.5951, 40.6388, 76.6818", \
-            "6.454, 7.67823, 10.0467, 14.6443, 23.6963, 41.6874, 77.5329", \
-            "8.11442, 9.63942, 12.274, 16.8998, 25.9738, 43.9596, 79.8659", \
-            "10.1842, 12.1522, 15.5483, 21.175, 30.5191, 48.5242, 84.4629", \
-            "12.7025, 15.2347, 19.6288, 26.9511, 38.7364, 57.6985, 93.6262", \
-            "15.6279, 18.8997, 24.5777, 34.0752, 49.4279, 73.6725, 111.941", \
-            "18.7927, 22.9973, 30.365, 42.6489, 62.5804, 94.1542, 143.456", \
-            "21.6975, 27.173, 36.5894, 52.4987, 78.3528, 119.39, 183.535" \
+            "5.3463, 6.56854, 8.89551, 13.4343, 22.4551, 40.51, 76.5488", \
+            "6.4535, 7.67166, 10.0247, 14.5626, 23.4839, 41.3914, 77.5368", \
+            "8.109, 9.63782, 12.272, 16.8718, 25.8452, 43.5526, 79.3617", \
+            "10.1802, 12.1482, 15.5409, 21.1708, 30.477, 48.2766, 84.0667", \
+            "12.6938, 15.227, 19.6201, 26.9416, 38.7244, 57.6255, 93.4751", \
+            "15.6261, 18.8848, 24.5634, 34.054, 49.402, 73.646, 111.913", \
+            "18.769, 22.9853, 30.3215, 42.618, 62.577, 94.111, 143.446", \
+            "21.6924, 27.0737, 36.5486, 52.4439, 78.3012, 119.346, 183.517" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.43502, 9.76908, 14.4353, 24.1089, 43.4552, 82.0495, 159.551", \
-            "8.31228, 10.4779, 15.0029, 24.315, 43.4288, 82.1838, 159.575", \
-            "10.6394, 12.6356, 16.789, 25.6395, 44.1588, 82.2333, 159.535", \
-            "14.8125, 17.1322, 21.4521, 29.576, 47.0515, 83.6533, 159.681", \
-            "22.2914, 25.0095, 29.9571, 38.8862, 55.3052, 89.8897, 162.786", \
-            "35.7813, 39.2091, 45.1095, 55.4034, 73.6442, 106.702, 175.259", \
-            "60.3316, 64.9466, 72.5731, 85.1154, 106.173, 143.079, 209.266", \
-            "105.733, 112.152, 122.582, 139.174, 164.953, 207.502, 281.451" \
+            "7.45211, 9.79008, 14.4649, 24.1327, 43.4994, 82.1268, 159.594", \
+            "8.33087, 10.5058, 15.0481, 24.3685, 43.4842, 82.2448, 159.548", \
+            "10.6793, 12.6671, 16.8559, 25.7167, 44.2964, 82.3646, 159.56", \
+            "14.8536, 17.1876, 21.5278, 29.6533, 47.2113, 83.9468, 159.769", \
+            "22.3467, 25.0751, 30.0406, 39.016, 55.4803, 90.2033, 162.996", \
+            "35.8846, 39.2949, 45.2101, 55.5328, 73.8569, 107.187, 175.488", \
+            "60.5147, 65.1284, 72.7626, 85.2987, 106.333, 143.57, 209.51", \
+            "105.845, 112.443, 122.959, 139.394, 165.284, 207.843, 281.67" \
           );
         }
       }
@@ -281,25 +281,25 @@ library (racorr_L_typical_ff_0p77v_0c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.585317;
-      rise_capacitance : 0.585175;
-      fall_capacitance : 0.585458;
+      capacitance : 0.585031;
+      rise_capacitance : 0.585305;
+      fall_capacitance : 0.584757;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.532731;
-      rise_capacitance : 0.532312;
-      fall_capacitance : 0.533149;
+      capacitance : 0.532501;
+      rise_capacitance : 0.532142;
+      fall_capacitance : 0.532861;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.545097;
-      rise_capacitance : 0.544095;
-      fall_capacitance : 0.546099;
+      capacitance : 0.545392;
+      rise_capacitance : 0.544974;
+      fall_capacitance : 0.545809;
     }
   }
 }

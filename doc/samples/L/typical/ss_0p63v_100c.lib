@@ -101,60 +101,60 @@ library (racorr_L_typical_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.0587, 20.6748, 31.6156, 53.1775, 96.0725, 181.822, 353.223", \
-            "15.6846, 21.3124, 32.3199, 53.9791, 96.9416, 182.604, 354.034", \
-            "17.5421, 23.0579, 34.0156, 55.7091, 98.7448, 184.481, 355.747", \
-            "21.4395, 27.2831, 38.0069, 59.535, 102.534, 188.32, 359.545", \
-            "26.7551, 34.0722, 46.6032, 68.0011, 110.626, 196.213, 367.471", \
-            "34.7137, 43.7548, 59.2349, 84.9755, 128.043, 212.845, 383.577", \
-            "46.6128, 58.032, 77.3638, 109.437, 161.764, 248.125, 417.274", \
-            "64.4623, 79.2618, 103.97, 144.304, 209.757, 315.35, 488.326", \
-            "91.749, 111.221, 143.478, 195.36, 278, 410.349, 622.526" \
+            "15.057, 20.6657, 31.5827, 53.0975, 95.9556, 181.754, 353.105", \
+            "15.6829, 21.3072, 32.3008, 53.9069, 96.7448, 182.353, 353.873", \
+            "17.542, 23.0566, 34.0083, 55.6756, 98.6072, 184.084, 355.211", \
+            "21.4416, 27.2846, 38.0064, 59.5245, 102.473, 188.06, 358.804", \
+            "26.7557, 34.0736, 46.6078, 68.0019, 110.609, 196.103, 366.965", \
+            "34.7132, 43.7547, 59.2362, 84.9812, 128.046, 212.814, 383.363", \
+            "46.6093, 58.0322, 77.3649, 109.439, 161.773, 248.133, 417.217", \
+            "64.4575, 79.2613, 103.965, 144.301, 209.76, 315.366, 488.344", \
+            "91.7414, 111.21, 143.472, 195.348, 277.997, 410.353, 622.555" \
           );
         }
         rise_transition (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "26.745, 38.8161, 62.9616, 111.266, 207.891, 401.14, 787.658", \
-            "26.705, 38.8045, 62.9613, 111.26, 207.891, 401.144, 787.643", \
-            "28.1475, 39.5107, 62.9707, 111.264, 207.884, 401.145, 787.657", \
-            "32.4825, 43.2126, 65.5547, 112.002, 207.891, 401.137, 787.657", \
-            "42.3195, 52.0845, 73.3123, 117.63, 210.03, 401.138, 787.646", \
-            "53.9141, 67.4412, 91.0296, 133.416, 221.788, 406.097, 787.638", \
-            "75.9606, 91.3479, 118.959, 167.712, 253.549, 430.059, 798.145", \
-            "115.386, 133.945, 166.315, 222.464, 320.133, 493.691, 846.673", \
-            "186.384, 209.127, 248.989, 316, 429.539, 625.365, 973.986" \
+            "26.7482, 38.816, 62.961, 111.265, 207.888, 401.138, 787.646", \
+            "26.704, 38.8055, 62.9625, 111.262, 207.887, 401.138, 787.622", \
+            "28.1508, 39.5127, 62.9735, 111.264, 207.88, 401.138, 787.645", \
+            "32.4896, 43.2189, 65.5609, 112.009, 207.888, 401.128, 787.643", \
+            "42.3317, 52.0949, 73.3237, 117.634, 210.049, 401.134, 787.627", \
+            "53.9257, 67.4558, 91.0577, 133.443, 221.817, 406.13, 787.633", \
+            "75.9903, 91.4004, 118.993, 167.766, 253.594, 430.127, 798.207", \
+            "115.433, 134.005, 166.335, 222.525, 320.219, 493.791, 846.772", \
+            "186.444, 209.212, 249.033, 316.098, 429.703, 625.514, 974.192" \
           );
         }
         cell_fall (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.63277, 9.94627, 14.4492, 23.3219, 40.9845, 76.4705, 147.217", \
-            "8.90611, 11.2397, 15.7756, 24.6944, 42.3807, 77.6467, 148.529", \
-            "11.4337, 13.8907, 18.445, 27.3997, 45.1375, 80.4367, 150.913", \
-            "14.7596, 18.2586, 23.8011, 32.8489, 50.618, 85.992, 156.512", \
-            "18.91, 23.785, 31.5416, 43.338, 61.6492, 97.0364, 167.674", \
-            "23.8226, 30.5782, 41.3894, 57.8859, 82.3076, 119.243, 189.845", \
-            "29.0205, 38.3259, 53.3013, 76.2964, 110.427, 160.171, 234.405", \
-            "33.1987, 45.9049, 66.4899, 98.3444, 145.954, 215.455, 315.885", \
-            "33.2694, 50.4896, 78.5518, 122.258, 188.198, 285.172, 425.477" \
+            "7.62002, 9.91656, 14.3756, 23.1604, 40.7796, 76.1922, 147.028", \
+            "8.9017, 11.2279, 15.7405, 24.5811, 42.0858, 77.2715, 148.072", \
+            "11.433, 13.887, 18.4309, 27.345, 44.9429, 79.8906, 150.183", \
+            "14.7588, 18.2564, 23.798, 32.8276, 50.5254, 85.6272, 155.447", \
+            "18.9061, 23.7816, 31.5373, 43.3311, 61.6133, 96.865, 166.966", \
+            "23.8172, 30.5746, 41.3814, 57.8777, 82.2957, 119.178, 189.514", \
+            "29.0196, 38.3207, 53.2978, 76.2847, 110.409, 160.141, 234.28", \
+            "33.1864, 45.8926, 66.4799, 98.3298, 145.935, 215.422, 315.821", \
+            "33.2491, 50.4657, 78.5123, 122.248, 188.165, 285.132, 425.405" \
           );
         }
         fall_transition (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.09633, 13.6696, 22.8387, 41.1642, 77.7824, 151.031, 297.702", \
-            "9.35654, 13.743, 22.8419, 41.1539, 77.8194, 151.05, 297.66", \
-            "11.1961, 15.1872, 23.6282, 41.3409, 77.8005, 151.13, 297.588", \
-            "16.1229, 19.7976, 27.315, 43.7232, 78.6015, 151.08, 297.748", \
-            "24.4659, 29.2192, 37.3745, 52.0554, 84.2705, 153.151, 297.644", \
-            "39.1011, 45.2978, 55.5009, 72.3723, 101.794, 165.342, 302.676", \
-            "64.4414, 73.0914, 86.7333, 108.1, 142.465, 201.324, 327.744", \
-            "108.515, 120.981, 140.379, 169.427, 213.387, 282.731, 400.698", \
-            "186.762, 204.755, 232.92, 274.501, 334.649, 423.981, 563.474" \
+            "9.09943, 13.6793, 22.8455, 41.175, 77.8155, 151.18, 297.787", \
+            "9.36635, 13.7553, 22.8509, 41.1563, 77.842, 151.108, 297.84", \
+            "11.2108, 15.2027, 23.6544, 41.3701, 77.8222, 151.172, 297.699", \
+            "16.1502, 19.8234, 27.344, 43.7658, 78.6727, 151.123, 297.833", \
+            "24.4969, 29.2394, 37.4199, 52.1022, 84.3601, 153.391, 297.731", \
+            "39.145, 45.3261, 55.559, 72.4551, 101.894, 165.516, 302.934", \
+            "64.5006, 73.1257, 86.7822, 108.185, 142.614, 201.512, 328.098", \
+            "108.564, 121.081, 140.459, 169.486, 213.531, 283.044, 401.073", \
+            "186.872, 204.863, 232.981, 274.601, 334.861, 424.273, 563.918" \
           );
         }
       }
@@ -166,60 +166,60 @@ library (racorr_L_typical_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "16.5877, 22.1028, 32.9548, 54.4606, 97.3342, 183.036, 354.425", \
-            "17.311, 22.8613, 33.7726, 55.3559, 98.3194, 183.891, 355.364", \
-            "18.6972, 24.2221, 35.1527, 56.7872, 99.7756, 185.616, 356.723", \
-            "21.3193, 27.2351, 38.05, 59.6302, 102.632, 188.424, 359.758", \
-            "25.1219, 31.984, 44.2282, 65.922, 108.691, 194.358, 365.698", \
-            "31.4526, 39.5955, 53.8295, 78.5413, 121.958, 206.991, 377.88", \
-            "40.7449, 50.9648, 68.401, 97.7354, 147.523, 234.251, 403.738", \
-            "53.5656, 66.8341, 89.1534, 125.716, 185.566, 285.657, 459.004", \
-            "70.888, 88.39, 117.642, 164.886, 240.118, 361.202, 562.006" \
+            "16.5826, 22.0881, 32.9154, 54.375, 97.2073, 182.972, 354.321", \
+            "17.3109, 22.8577, 33.7538, 55.2825, 98.0921, 183.595, 355.204", \
+            "18.6997, 24.2236, 35.1521, 56.7707, 99.6708, 185.19, 356.186", \
+            "21.3225, 27.2406, 38.0541, 59.6309, 102.605, 188.258, 359.168", \
+            "25.1227, 31.9869, 44.2352, 65.9301, 108.695, 194.314, 365.374", \
+            "31.4521, 39.5961, 53.8329, 78.5514, 121.974, 207, 377.793", \
+            "40.7414, 50.9631, 68.4008, 97.7407, 147.54, 234.283, 403.76", \
+            "53.5631, 66.8334, 89.1474, 125.714, 185.575, 285.69, 459.067", \
+            "70.8792, 88.3744, 117.633, 164.883, 240.118, 361.218, 562.066" \
           );
         }
         rise_transition (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "26.7614, 38.8205, 62.9622, 111.267, 207.881, 401.144, 787.66", \
-            "26.7874, 38.8243, 62.9618, 111.267, 207.873, 401.142, 787.656", \
-            "27.8423, 39.4159, 63.0293, 111.267, 207.879, 401.141, 787.657", \
-            "31.4152, 42.3808, 65.1817, 112.077, 207.894, 401.136, 787.657", \
-            "40.4097, 50.3794, 71.6196, 116.631, 209.997, 401.129, 787.66", \
-            "53.3387, 65.3516, 87.9582, 129.989, 219.48, 405.666, 787.793", \
-            "76.4966, 89.9495, 114.881, 160.873, 246.396, 425.038, 797.005", \
-            "117.713, 133.651, 162.338, 213.695, 306.626, 479.111, 836.18", \
-            "193.317, 211.768, 246.222, 306.478, 411.154, 598.165, 944.345" \
+            "26.7588, 38.8145, 62.9586, 111.265, 207.878, 401.135, 787.639", \
+            "26.7831, 38.8195, 62.9564, 111.264, 207.871, 401.134, 787.603", \
+            "27.8446, 39.4162, 63.03, 111.258, 207.876, 401.133, 787.643", \
+            "31.4177, 42.3877, 65.1913, 112.086, 207.887, 401.125, 787.642", \
+            "40.4187, 50.3871, 71.6318, 116.657, 210.025, 401.126, 787.643", \
+            "53.3646, 65.3744, 87.9804, 130.009, 219.528, 405.723, 787.78", \
+            "76.5091, 89.9583, 114.905, 160.926, 246.451, 425.13, 797.144", \
+            "117.722, 133.655, 162.399, 213.759, 306.7, 479.23, 836.355", \
+            "193.285, 211.766, 246.332, 306.549, 411.226, 598.309, 944.566" \
           );
         }
         cell_fall (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.24356, 10.5283, 15.0143, 23.8874, 41.5774, 76.9869, 147.842", \
-            "9.52919, 11.8339, 16.3466, 25.2489, 42.9191, 78.2149, 149.063", \
-            "12.1674, 14.5111, 19.0371, 27.9668, 45.6816, 80.9825, 151.509", \
-            "16.0163, 19.2317, 24.4827, 33.4508, 51.1877, 86.5537, 157.044", \
-            "20.9928, 25.4441, 32.7421, 44.1338, 62.2684, 97.6282, 168.274", \
-            "27.2961, 33.4038, 43.4868, 59.3006, 83.1946, 119.903, 190.485", \
-            "35.0405, 43.3408, 57.1535, 78.9803, 112.13, 161.17, 235.121", \
-            "44.1373, 55.3251, 74.0363, 103.885, 149.605, 217.606, 317.058", \
-            "54.0572, 68.969, 94.0743, 134.42, 196.865, 290.61, 428.423" \
+            "8.22955, 10.4991, 14.9412, 23.7361, 41.372, 76.7971, 147.673", \
+            "9.52398, 11.8206, 16.3094, 25.1327, 42.6278, 77.8496, 148.68", \
+            "12.1667, 14.5071, 19.0215, 27.911, 45.4854, 80.4345, 150.778", \
+            "16.0137, 19.2302, 24.48, 33.4288, 51.0937, 86.1867, 156.024", \
+            "20.99, 25.4421, 32.7383, 44.1239, 62.2318, 97.4595, 167.564", \
+            "27.2941, 33.399, 43.4822, 59.2914, 83.18, 119.837, 190.154", \
+            "35.0309, 43.3391, 57.1506, 78.9723, 112.112, 161.141, 234.994", \
+            "44.1321, 55.3041, 74.0176, 103.87, 149.58, 217.576, 316.998", \
+            "54.0363, 68.9566, 94.0511, 134.394, 196.822, 290.569, 428.357" \
           );
         }
         fall_transition (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.7731, 15.3743, 24.5814, 42.9579, 79.7541, 153.211, 300.137", \
-            "11.0935, 15.5231, 24.5921, 42.9601, 79.743, 153.249, 300.216", \
-            "12.906, 16.9582, 25.473, 43.233, 79.7593, 153.282, 300.186", \
-            "17.927, 21.547, 29.2044, 45.6876, 80.6551, 153.285, 300.302", \
-            "26.8308, 31.3619, 39.2364, 54.0068, 86.3271, 155.502, 300.268", \
-            "42.3088, 48.1169, 57.9522, 74.4691, 103.877, 167.664, 305.19", \
-            "69.2261, 77.1947, 90.1243, 110.88, 144.723, 203.65, 330.519", \
-            "116.535, 127.992, 146.011, 173.71, 216.604, 285.413, 403.279", \
-            "201.618, 218.045, 244.02, 283.06, 340.618, 427.841, 566.394" \
+            "10.7812, 15.3837, 24.5902, 42.9625, 79.7768, 153.258, 300.212", \
+            "11.1063, 15.5391, 24.6047, 42.9854, 79.7748, 153.294, 300.305", \
+            "12.9169, 16.9783, 25.4965, 43.2655, 79.7879, 153.334, 300.273", \
+            "17.9473, 21.5723, 29.2328, 45.7378, 80.728, 153.334, 300.396", \
+            "26.8627, 31.3846, 39.2848, 54.0773, 86.4163, 155.583, 300.359", \
+            "42.337, 48.1488, 57.9954, 74.5492, 103.97, 167.835, 305.451", \
+            "69.2777, 77.2171, 90.1585, 110.991, 144.877, 203.845, 330.867", \
+            "116.641, 128.047, 146.105, 173.828, 216.768, 285.698, 403.644", \
+            "201.815, 218.176, 244.114, 283.171, 340.859, 428.14, 567.01" \
           );
         }
       }
@@ -231,60 +231,60 @@ library (racorr_L_typical_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "17.1313, 22.6684, 33.5558, 55.1051, 97.9653, 183.713, 355.09", \
-            "17.8718, 23.4449, 34.3912, 56.0196, 99.0351, 184.503, 356.036", \
-            "19.065, 24.6221, 35.5928, 57.2752, 100.32, 186.194, 357.159", \
-            "20.9292, 26.7534, 37.6217, 59.2707, 102.329, 188.18, 359.743", \
-            "23.1703, 29.6794, 41.6127, 63.389, 106.228, 191.949, 363.356", \
-            "26.8734, 34.3549, 47.7049, 71.6547, 115.122, 200.155, 371.084", \
-            "32.1372, 41.3313, 57.1886, 84.4301, 132.365, 218.971, 388.23", \
-            "37.6578, 49.5097, 69.5889, 102.808, 158.207, 254.219, 427.061", \
-            "41.0498, 56.6036, 82.8222, 125.436, 193.849, 305.845, 498.154" \
+            "17.1257, 22.6507, 33.5012, 54.9838, 97.7905, 183.627, 354.966", \
+            "17.8734, 23.444, 34.3758, 55.9366, 98.732, 184.138, 355.971", \
+            "19.0687, 24.6264, 35.5972, 57.2679, 100.209, 185.683, 356.547", \
+            "20.9353, 26.7599, 37.6297, 59.2806, 102.328, 188.055, 359", \
+            "23.1743, 29.6861, 41.6227, 63.4024, 106.247, 191.957, 363.18", \
+            "26.8749, 34.3575, 47.7109, 71.6689, 115.146, 200.19, 371.085", \
+            "32.1371, 41.3321, 57.1921, 84.4395, 132.388, 219.018, 388.299", \
+            "37.6565, 49.5101, 69.5909, 102.813, 158.225, 254.264, 427.154", \
+            "41.0451, 56.6051, 82.8179, 125.434, 193.86, 305.877, 498.235" \
           );
         }
         rise_transition (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "26.7624, 38.8193, 62.9589, 111.266, 207.873, 401.143, 787.645", \
-            "26.7781, 38.8237, 62.9615, 111.258, 207.883, 401.137, 787.658", \
-            "27.3941, 39.136, 62.9991, 111.268, 207.887, 401.134, 787.656", \
-            "29.9736, 41.2594, 64.4865, 111.851, 207.892, 401.138, 787.657", \
-            "37.456, 47.8507, 69.5879, 115.416, 209.643, 401.23, 787.658", \
-            "51.1478, 62.2458, 84.0929, 126.779, 217.488, 405.216, 788.051", \
-            "75.8371, 87.8567, 110.896, 155.243, 241.112, 421.71, 796.446", \
-            "120.405, 134.034, 159.683, 207.224, 296.941, 469.449, 830.034", \
-            "206.698, 219.988, 248.592, 302.39, 399.498, 580.114, 925.874" \
+            "26.759, 38.8117, 62.9528, 111.266, 207.871, 401.13, 787.633", \
+            "26.7738, 38.8179, 62.9548, 111.258, 207.879, 401.129, 787.589", \
+            "27.3931, 39.1346, 62.996, 111.261, 207.883, 401.128, 787.642", \
+            "29.9787, 41.2599, 64.4882, 111.854, 207.888, 401.128, 787.643", \
+            "37.4603, 47.8579, 69.6017, 115.426, 209.662, 401.226, 787.646", \
+            "51.156, 62.2714, 84.1104, 126.809, 217.534, 405.269, 788.074", \
+            "75.8693, 87.8669, 110.925, 155.284, 241.182, 421.813, 796.569", \
+            "120.438, 134.057, 159.688, 207.288, 297.017, 469.58, 830.221", \
+            "206.662, 219.99, 248.651, 302.392, 399.564, 580.258, 926.127" \
           );
         }
         cell_fall (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.62582, 10.9986, 15.5815, 24.5443, 42.2974, 77.7693, 148.644", \
-            "9.91612, 12.2989, 16.9, 25.8877, 43.6249, 78.9695, 149.831", \
-            "12.6287, 14.9927, 19.6025, 28.6058, 46.38, 81.7104, 152.284", \
-            "16.8936, 19.9905, 25.1057, 34.1078, 51.8901, 87.29, 157.799", \
-            "22.5328, 26.7706, 33.8121, 44.9415, 63.001, 98.3797, 169.04", \
-            "30.0061, 35.735, 45.3497, 60.6848, 84.1645, 120.705, 191.279", \
-            "40.0956, 47.7303, 60.683, 81.5672, 113.868, 162.3, 235.987", \
-            "54.1708, 64.2076, 81.3892, 109.436, 153.346, 219.876, 318.385", \
-            "74.6852, 87.7632, 110.289, 147.402, 206.205, 296.492, 431.656" \
+            "8.61023, 10.968, 15.5107, 24.4018, 42.1187, 77.5966, 148.494", \
+            "9.90915, 12.2845, 16.8612, 25.7715, 43.3296, 78.6131, 149.464", \
+            "12.6273, 14.9873, 19.5863, 28.5486, 46.1776, 81.1625, 151.552", \
+            "16.8929, 19.9869, 25.1025, 34.0848, 51.7946, 86.9207, 156.775", \
+            "22.5288, 26.766, 33.8082, 44.9354, 62.9636, 98.2147, 168.327", \
+            "30.0035, 35.7298, 45.3438, 60.677, 84.1508, 120.64, 190.947", \
+            "40.0918, 47.7213, 60.6699, 81.5584, 113.852, 162.273, 235.861", \
+            "54.1611, 64.2058, 81.3858, 109.42, 153.325, 219.842, 318.328", \
+            "74.6617, 87.7499, 110.274, 147.364, 206.186, 296.452, 431.598" \
           );
         }
         fall_transition (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.4379, 17.0597, 26.2607, 44.6448, 81.4175, 154.944, 301.893", \
-            "12.777, 17.224, 26.2618, 44.6639, 81.4227, 154.988, 301.88", \
-            "14.5731, 18.676, 27.2133, 44.9556, 81.4012, 154.947, 301.99", \
-            "19.6349, 23.2481, 30.962, 47.4636, 82.3982, 155.001, 302.029", \
-            "29.037, 33.3917, 41.0192, 55.8057, 88.1446, 157.307, 302.049", \
-            "45.3616, 50.8536, 60.3045, 76.4303, 105.745, 169.459, 306.885", \
-            "74.0632, 81.3918, 93.5806, 113.631, 146.91, 205.576, 332.394", \
-            "125.445, 135.655, 152.267, 178.365, 219.931, 287.715, 405.06", \
-            "219.722, 234.162, 257.447, 293.337, 347.607, 432.227, 569.06" \
+            "12.4407, 17.0682, 26.2755, 44.6645, 81.44, 154.987, 302.006", \
+            "12.7829, 17.2358, 26.2801, 44.6839, 81.44, 155.032, 301.966", \
+            "14.5863, 18.6915, 27.2361, 44.9868, 81.4323, 155.007, 302.079", \
+            "19.657, 23.2635, 30.9889, 47.5132, 82.4732, 155.056, 302.13", \
+            "29.0739, 33.4108, 41.0666, 55.8529, 88.2361, 157.43, 302.145", \
+            "45.3855, 50.8779, 60.3633, 76.5071, 105.84, 169.638, 307.181", \
+            "74.1053, 81.4218, 93.6101, 113.735, 147.055, 205.766, 332.739", \
+            "125.538, 135.79, 152.349, 178.436, 220.088, 287.976, 405.418", \
+            "219.884, 234.286, 257.641, 293.452, 347.755, 432.505, 569.616" \
           );
         }
       }
@@ -293,25 +293,25 @@ library (racorr_L_typical_ss_0p63v_100c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.492347;
-      rise_capacitance : 0.492349;
-      fall_capacitance : 0.492344;
+      capacitance : 0.492767;
+      rise_capacitance : 0.492713;
+      fall_capacitance : 0.492821;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.445202;
-      rise_capacitance : 0.444392;
-      fall_capacitance : 0.446013;
+      capacitance : 0.445399;
+      rise_capacitance : 0.444462;
+      fall_capacitance : 0.446337;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.457279;
-      rise_capacitance : 0.455895;
-      fall_capacitance : 0.458662;
+      capacitance : 0.457247;
+      rise_capacitance : 0.455971;
+      fall_capacitance : 0.458522;
     }
   }
 }

@@ -101,68 +101,68 @@ library (racorr_L_typical_tt_0p285v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "107.896, 146.808, 224.233, 378.847, 687.896, 1305.84, 2541.65", \
-            "108.331, 147.261, 224.748, 379.134, 688.52, 1306.5, 2542.34", \
-            "110.341, 149.576, 227.164, 381.363, 690.04, 1308.78, 2544.67", \
-            "115.756, 155.377, 233.393, 388.129, 696.256, 1312.85, 2550.46", \
-            "127.978, 167.923, 246.425, 401.75, 710.809, 1326.88, 2559.51", \
-            "154.311, 194.293, 273.109, 428.977, 738.75, 1356.32, 2588.38", \
-            "209.718, 249.268, 327.89, 483.981, 794.309, 1412.78, 2647.33", \
-            "306.756, 358.612, 440.243, 595.694, 906.006, 1525.06, 2760.93", \
-            "446.494, 527.847, 648.437, 822.834, 1131.64, 1750.22, 2986.6", \
-            "633.198, 764.966, 956.897, 1222.57, 1588.18, 2203.72, 3438.69", \
-            "859.463, 1070.63, 1380.83, 1805.63, 2367.19, 3117.96, 4348.01" \
+            "108.013, 146.842, 224.249, 378.785, 687.857, 1305.82, 2541.66", \
+            "108.391, 147.379, 224.792, 379.167, 688.044, 1306.27, 2542.14", \
+            "110.363, 149.616, 227.244, 381.704, 690.103, 1307.22, 2543.93", \
+            "115.761, 155.386, 233.416, 388.212, 696.666, 1313.03, 2546.58", \
+            "127.977, 167.924, 246.43, 401.769, 710.843, 1327.41, 2559.76", \
+            "154.311, 194.291, 273.108, 428.982, 738.746, 1356.34, 2589.23", \
+            "209.717, 249.266, 327.888, 483.98, 794.301, 1412.79, 2647.42", \
+            "306.763, 358.618, 440.239, 595.69, 906.006, 1525.04, 2760.93", \
+            "446.509, 527.855, 648.452, 822.833, 1131.64, 1750.21, 2986.57", \
+            "633.196, 764.974, 956.916, 1222.57, 1588.22, 2203.72, 3438.69", \
+            "859.483, 1070.68, 1380.89, 1805.66, 2367.25, 3118, 4347.98" \
           );
         }
         rise_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "143.656, 213.717, 353.822, 634.023, 1194.38, 2314.95, 4556.13", \
-            "143.665, 213.728, 353.824, 634.044, 1194.32, 2314.96, 4556.28", \
-            "143.661, 213.718, 353.831, 634.03, 1194.36, 2315.08, 4556.39", \
-            "143.654, 213.738, 353.835, 634.046, 1194.37, 2314.96, 4556.52", \
-            "143.655, 213.737, 353.826, 634.02, 1194.32, 2314.97, 4556.32", \
-            "145.044, 213.681, 353.833, 634.006, 1194.41, 2315.05, 4556.18", \
-            "166.346, 227.786, 358.866, 634.043, 1194.44, 2315.16, 4556.47", \
-            "240.781, 288.833, 401.611, 654.166, 1195.87, 2315.01, 4556.62", \
-            "395.627, 451.595, 545.547, 756.088, 1247.81, 2321.52, 4556.51", \
-            "673.918, 754.731, 876.078, 1066.99, 1469.21, 2437.43, 4572.89", \
-            "1135.8, 1274.78, 1466.03, 1726.18, 2112.44, 2898.9, 4818.32" \
+            "143.652, 213.721, 353.819, 633.991, 1194.33, 2314.94, 4556.21", \
+            "143.652, 213.718, 353.827, 634.004, 1194.33, 2314.97, 4556.24", \
+            "143.651, 213.721, 353.823, 634.004, 1194.33, 2314.95, 4556.29", \
+            "143.653, 213.722, 353.822, 633.998, 1194.32, 2314.94, 4556.26", \
+            "143.654, 213.722, 353.829, 634.002, 1194.34, 2314.98, 4556.26", \
+            "145.01, 213.655, 353.832, 634.008, 1194.32, 2314.98, 4556.28", \
+            "166.298, 227.723, 358.814, 633.982, 1194.32, 2315, 4556.24", \
+            "240.729, 288.754, 401.535, 654.015, 1195.77, 2315.01, 4556.27", \
+            "395.503, 451.482, 545.537, 755.948, 1247.73, 2321.04, 4556.27", \
+            "673.772, 754.549, 875.987, 1066.73, 1469.24, 2437.19, 4572.39", \
+            "1135.75, 1274.56, 1465.94, 1726.19, 2112.32, 2898.35, 4817.24" \
           );
         }
         cell_fall (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "39.2065, 53.2395, 80.5947, 135.549, 245.095, 464.18, 902.234", \
-            "41.787, 55.3541, 82.7553, 137.029, 247.275, 466.357, 904.43", \
-            "46.2832, 60.2002, 87.4984, 141.077, 249.69, 470.511, 908.639", \
-            "55.1441, 69.2504, 96.8405, 151.48, 259.575, 474.757, 916.766", \
-            "72.9387, 87.2512, 115.145, 170.064, 278.803, 496.14, 924.691", \
-            "109.054, 123.447, 151.579, 206.861, 316.226, 533.457, 967.981", \
-            "178.377, 196.408, 224.774, 280.32, 390.236, 608.782, 1043.33", \
-            "290.539, 323.183, 367.877, 427.648, 537.847, 756.972, 1193.61", \
-            "464.046, 523.933, 605.113, 707.473, 833.483, 1052.94, 1490.49", \
-            "721.301, 829.686, 977.706, 1163.34, 1384.33, 1645.28, 2083.2", \
-            "1089.34, 1276.55, 1539.66, 1875.86, 2276.19, 2737.03, 3268.81" \
+            "39.4589, 53.0057, 80.3498, 134.874, 244.763, 463.838, 901.948", \
+            "41.7907, 55.5597, 82.7223, 136.736, 245.728, 465.662, 903.778", \
+            "46.2838, 60.2044, 87.5988, 142.039, 250.559, 467.249, 907.261", \
+            "55.1444, 69.26, 96.8819, 151.512, 259.893, 477.455, 910.036", \
+            "72.9352, 87.2466, 115.139, 170.07, 279.086, 496.018, 930.789", \
+            "109.048, 123.443, 151.57, 206.849, 316.339, 534.132, 968.234", \
+            "178.388, 196.406, 224.771, 280.305, 390.234, 608.779, 1043.87", \
+            "290.55, 323.199, 367.911, 427.631, 537.832, 757, 1193.55", \
+            "464.095, 523.985, 605.17, 707.515, 833.487, 1052.91, 1490.49", \
+            "721.334, 829.737, 977.832, 1163.42, 1384.46, 1645.25, 2083.09", \
+            "1089.33, 1276.56, 1539.79, 1876.04, 2276.37, 2737.17, 3268.78" \
           );
         }
         fall_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "49.7614, 74.9287, 125.136, 225.725, 426.777, 828.966, 1633.22", \
-            "49.7932, 74.8696, 125.19, 225.673, 426.822, 828.992, 1633.26", \
-            "49.7978, 74.9265, 125.142, 225.744, 426.731, 828.999, 1633.31", \
-            "49.8037, 74.8926, 125.103, 225.686, 426.743, 828.865, 1633.31", \
-            "49.7986, 74.9076, 125.193, 225.694, 426.785, 828.827, 1633.16", \
-            "55.3664, 77.7225, 125.591, 225.696, 426.842, 828.959, 1632.95", \
-            "83.7885, 99.7748, 139.523, 230.46, 426.772, 829.053, 1633.3", \
-            "159.622, 173.2, 197.754, 268.358, 442.36, 830.151, 1633.46", \
-            "307.308, 329.003, 357.997, 401.245, 530.737, 869.177, 1636.55", \
-            "576.073, 619.519, 671.214, 732.389, 813.754, 1057.08, 1723.47", \
-            "1027.03, 1124.76, 1238.69, 1357.78, 1483.62, 1641.81, 2113.59" \
+            "49.7582, 74.8723, 125.126, 225.593, 426.548, 828.461, 1632.29", \
+            "49.7586, 74.8822, 125.112, 225.599, 426.549, 828.492, 1632.32", \
+            "49.7617, 74.8721, 125.123, 225.587, 426.601, 828.461, 1632.38", \
+            "49.7643, 74.8789, 125.129, 225.59, 426.526, 828.562, 1632.26", \
+            "49.7689, 74.8857, 125.107, 225.586, 426.545, 828.446, 1632.49", \
+            "55.2798, 77.6053, 125.581, 225.601, 426.585, 828.496, 1632.27", \
+            "83.6877, 99.6768, 139.295, 230.138, 426.625, 828.58, 1632.4", \
+            "159.527, 173.147, 197.542, 268.189, 442.127, 829.147, 1632.3", \
+            "307.243, 328.78, 357.91, 401.036, 530.086, 868.11, 1634.68", \
+            "575.894, 619.291, 671.11, 732.066, 813.239, 1056.71, 1721.07", \
+            "1026.96, 1124.37, 1238.44, 1357.32, 1483, 1640.53, 2111.14" \
           );
         }
       }
@@ -174,68 +174,68 @@ library (racorr_L_typical_tt_0p285v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "108.86, 147.999, 225.755, 380.694, 690.227, 1308.4, 2544.31", \
-            "110.251, 149.25, 226.975, 381.517, 691.447, 1309.64, 2545.59", \
-            "113.688, 152.857, 230.562, 384.971, 693.848, 1312.87, 2548.81", \
-            "120.95, 160.279, 238.204, 393.087, 701.465, 1318.07, 2555.81", \
-            "135.828, 175.295, 253.437, 408.614, 717.686, 1334.06, 2565.51", \
-            "164.625, 204.141, 282.472, 438.006, 747.729, 1365.8, 2597", \
-            "221.003, 260.435, 338.749, 494.417, 804.378, 1422.62, 2658.14", \
-            "322.014, 370.118, 450.82, 606.535, 916.681, 1535.38, 2771.05", \
-            "473.604, 547.022, 659.102, 830.489, 1140.95, 1760.03, 2996.41", \
-            "676.057, 799.514, 978.92, 1229.46, 1588.71, 2208.92, 3445.99", \
-            "917.614, 1124.22, 1424.38, 1830.39, 2365.59, 3103.71, 4344.6" \
+            "108.986, 147.995, 225.735, 380.625, 690.022, 1308.06, 2543.86", \
+            "110.288, 149.352, 226.958, 381.511, 690.565, 1309.04, 2544.86", \
+            "113.704, 152.879, 230.605, 385.24, 693.717, 1310.76, 2547.61", \
+            "120.954, 160.282, 238.208, 393.103, 701.748, 1318.32, 2551.57", \
+            "135.83, 175.297, 253.444, 408.639, 717.722, 1334.29, 2566.98", \
+            "164.628, 204.144, 282.472, 438.006, 747.646, 1365.23, 2597.97", \
+            "221.007, 260.438, 338.75, 494.418, 804.366, 1422.63, 2657.34", \
+            "322.028, 370.129, 450.821, 606.532, 916.673, 1535.36, 2771.03", \
+            "473.616, 547.032, 659.118, 830.485, 1140.94, 1760.02, 2996.38", \
+            "676.101, 799.541, 978.955, 1229.49, 1588.73, 2208.91, 3445.98", \
+            "917.697, 1124.21, 1424.43, 1830.45, 2365.66, 3103.77, 4344.57" \
           );
         }
         rise_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "143.666, 213.735, 353.848, 634.049, 1194.42, 2315.04, 4555.95", \
-            "143.663, 213.737, 353.853, 634.01, 1194.38, 2314.99, 4555.83", \
-            "143.656, 213.725, 353.853, 634.016, 1194.42, 2315.05, 4556.28", \
-            "143.653, 213.719, 353.85, 634.024, 1194.42, 2315.01, 4556.42", \
-            "143.667, 213.741, 353.847, 634.029, 1194.42, 2315.1, 4556.14", \
-            "143.818, 213.741, 353.861, 634.035, 1194.38, 2315.03, 4556.32", \
-            "155.86, 221.358, 356.368, 634.05, 1194.33, 2315.11, 4556.28", \
-            "206.673, 263.163, 385.764, 647.374, 1195.24, 2315.11, 4556.64", \
-            "334.612, 394.103, 498.275, 726.093, 1234.1, 2319.35, 4556.34", \
-            "596.245, 671.243, 790.046, 989.088, 1417.02, 2411.86, 4569.07", \
-            "1077.85, 1193.78, 1359.29, 1598.05, 1983.98, 2806.71, 4770.57" \
+            "143.652, 213.718, 353.827, 634.001, 1194.34, 2314.96, 4556.19", \
+            "143.652, 213.72, 353.825, 633.99, 1194.34, 2314.94, 4556.22", \
+            "143.653, 213.718, 353.826, 633.998, 1194.34, 2314.96, 4556.28", \
+            "143.653, 213.722, 353.823, 633.997, 1194.34, 2314.97, 4556.22", \
+            "143.653, 213.724, 353.825, 633.996, 1194.34, 2314.95, 4556.21", \
+            "143.811, 213.726, 353.831, 633.996, 1194.33, 2314.97, 4556.23", \
+            "155.807, 221.314, 356.327, 633.995, 1194.32, 2314.96, 4556.29", \
+            "206.594, 263.106, 385.692, 647.255, 1195.04, 2314.96, 4556.21", \
+            "334.525, 393.978, 498.136, 725.948, 1234.08, 2319.28, 4556.32", \
+            "596.194, 671.083, 789.856, 988.952, 1417.03, 2411.86, 4568.7", \
+            "1077.61, 1193.39, 1359.06, 1597.7, 1983.5, 2806.09, 4770.07" \
           );
         }
         cell_fall (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "40.9461, 55.0776, 82.6039, 137.738, 247.5, 466.751, 905.026", \
-            "43.5065, 57.1332, 84.6517, 139.1, 249.491, 468.744, 907.018", \
-            "48.0434, 61.9574, 89.3219, 143.005, 251.763, 472.732, 911.01", \
-            "57.0431, 71.0763, 98.6711, 153.387, 261.568, 476.862, 918.994", \
-            "75.0712, 89.2458, 117.063, 171.999, 280.797, 497.924, 926.842", \
-            "111.438, 125.712, 153.71, 208.918, 318.299, 535.564, 970.148", \
-            "182.412, 199.085, 227.209, 282.609, 392.449, 610.97, 1045.54", \
-            "299.424, 329.304, 371.603, 430.244, 540.318, 759.341, 1195.91", \
-            "482.487, 536.93, 613.222, 711.984, 836.27, 1055.54, 1492.96", \
-            "757.247, 855.66, 994.38, 1172.99, 1389.51, 1648.21, 2085.92", \
-            "1153.64, 1324.77, 1572.01, 1895.35, 2286.88, 2742.73, 3271.88" \
+            "41.2119, 54.8682, 82.3664, 137.07, 247.136, 466.373, 904.628", \
+            "43.519, 57.3574, 84.6389, 138.777, 247.933, 468.023, 906.279", \
+            "48.0479, 61.9701, 89.4452, 143.943, 252.607, 469.406, 909.58", \
+            "57.0433, 71.0784, 98.7144, 153.428, 261.898, 479.504, 912.163", \
+            "75.0694, 89.2442, 117.064, 172.015, 281.1, 498.077, 932.871", \
+            "111.436, 125.709, 153.709, 208.921, 318.414, 536.247, 970.382", \
+            "182.414, 199.099, 227.202, 282.612, 392.463, 610.998, 1046.1", \
+            "299.428, 329.32, 371.63, 430.246, 540.298, 759.363, 1195.89", \
+            "482.526, 536.949, 613.263, 712.078, 836.269, 1055.54, 1492.99", \
+            "757.272, 855.676, 994.444, 1173.09, 1389.68, 1648.18, 2085.83", \
+            "1153.74, 1324.9, 1572.06, 1895.39, 2287.08, 2742.82, 3271.84" \
           );
         }
         fall_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "54.099, 79.4255, 129.972, 230.727, 432.238, 834.968, 1639.95", \
-            "54.0778, 79.3935, 129.899, 230.805, 432.284, 834.993, 1639.96", \
-            "54.0873, 79.4141, 129.976, 230.762, 432.076, 835.027, 1639.99", \
-            "54.0974, 79.418, 129.975, 230.788, 432.38, 834.749, 1640", \
-            "54.0857, 79.3852, 129.933, 230.784, 432.162, 834.996, 1639.67", \
-            "59.5803, 82.452, 130.75, 230.819, 432.244, 834.876, 1639.79", \
-            "86.6801, 103.999, 144.523, 236.034, 432.094, 835.014, 1639.84", \
-            "161.354, 175.67, 201.989, 274.149, 448.243, 836.382, 1640.07", \
-            "307.955, 330.611, 360.847, 405.712, 536.953, 875.913, 1643.59", \
-            "576.296, 619.95, 673.09, 735.436, 817.971, 1063.34, 1730.8", \
-            "1031.96, 1126.87, 1240.02, 1360.01, 1487.53, 1647.06, 2120.68" \
+            "54.0646, 79.3697, 129.889, 230.708, 432.141, 834.554, 1638.95", \
+            "54.0633, 79.3817, 129.896, 230.706, 432.142, 834.517, 1638.9", \
+            "54.0582, 79.3756, 129.9, 230.722, 432.073, 834.6, 1638.93", \
+            "54.0625, 79.3709, 129.898, 230.723, 432.143, 834.563, 1639.06", \
+            "54.0892, 79.3959, 129.888, 230.729, 432.144, 834.569, 1639.13", \
+            "59.519, 82.3508, 130.542, 230.73, 432.125, 834.526, 1638.97", \
+            "86.5889, 103.886, 144.459, 235.659, 432.1, 834.552, 1638.95", \
+            "161.328, 175.604, 201.751, 273.798, 448.265, 835.358, 1639.02", \
+            "307.829, 330.443, 360.703, 405.385, 536.318, 874.702, 1641.53", \
+            "576.068, 619.815, 672.814, 735.259, 817.983, 1063.36, 1728.44", \
+            "1031.59, 1126.43, 1239.74, 1359.58, 1486.64, 1645.74, 2118.49" \
           );
         }
       }
@@ -247,68 +247,68 @@ library (racorr_L_typical_tt_0p285v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "107.663, 147.121, 225.16, 380.49, 690.623, 1309.41, 2546.18", \
-            "110.025, 149.141, 227.152, 381.802, 692.581, 1311.37, 2548.09", \
-            "114.316, 153.703, 231.659, 386.164, 695.304, 1315.32, 2551.81", \
-            "122.856, 162.399, 240.593, 395.826, 704.452, 1320.26, 2559.96", \
-            "139.152, 178.869, 257.394, 413.031, 722.803, 1338.69, 2568.03", \
-            "169.199, 208.963, 287.677, 443.726, 754.178, 1373.4, 2602.2", \
-            "225.478, 265.111, 343.786, 499.996, 810.66, 1429.76, 2667.01", \
-            "326.218, 372.085, 452.25, 608.352, 919.082, 1538.46, 2774.77", \
-            "482.399, 548.245, 653.44, 822.699, 1133.43, 1752.94, 2989.72", \
-            "697.817, 807.752, 970.393, 1205.51, 1559.98, 2180.66, 3417.84", \
-            "948.456, 1141.3, 1419.88, 1796.08, 2301.76, 3030.83, 4273.24" \
+            "107.894, 146.962, 224.892, 379.998, 690.049, 1308.56, 2544.67", \
+            "110.059, 149.314, 227.089, 381.767, 691.109, 1310.35, 2546.49", \
+            "114.327, 153.716, 231.722, 386.735, 695.665, 1312.6, 2550.29", \
+            "122.867, 162.413, 240.638, 395.893, 704.767, 1321.81, 2553.71", \
+            "139.16, 178.872, 257.376, 413.013, 722.529, 1339.15, 2571.63", \
+            "169.208, 208.97, 287.678, 443.721, 753.953, 1372, 2604.88", \
+            "225.489, 265.12, 343.791, 499.997, 810.639, 1429.7, 2665", \
+            "326.241, 372.098, 452.261, 608.354, 919.077, 1538.45, 2774.76", \
+            "482.434, 548.271, 653.461, 822.707, 1133.43, 1752.93, 2989.69", \
+            "697.869, 807.808, 970.417, 1205.53, 1560, 2180.64, 3417.8", \
+            "948.502, 1141.39, 1419.92, 1796.19, 2301.78, 3030.86, 4273.2" \
           );
         }
         rise_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "143.652, 213.721, 353.84, 634.046, 1194.46, 2315.17, 4556.52", \
-            "143.66, 213.737, 353.852, 634.001, 1194.43, 2315.13, 4556.42", \
-            "143.665, 213.726, 353.848, 634.034, 1194.41, 2314.97, 4555.86", \
-            "143.662, 213.739, 353.832, 634.01, 1194.42, 2315.06, 4556.5", \
-            "143.656, 213.743, 353.832, 634.039, 1194.41, 2315.14, 4556.17", \
-            "143.71, 213.724, 353.862, 634.055, 1194.43, 2315.13, 4556.42", \
-            "150.949, 218.128, 355.069, 634.051, 1194.43, 2314.98, 4556.28", \
-            "187.784, 248.496, 376.475, 643.538, 1194.86, 2315.15, 4556.63", \
-            "291.418, 353.924, 466.545, 706.642, 1226.64, 2319.22, 4556.46", \
-            "519.789, 595.059, 718.414, 932.345, 1382.31, 2399.87, 4569.62", \
-            "988.395, 1094.26, 1250.18, 1486.02, 1889.64, 2747.64, 4750.72" \
+            "143.653, 213.722, 353.823, 633.997, 1194.34, 2314.97, 4556.18", \
+            "143.653, 213.719, 353.826, 633.99, 1194.34, 2314.95, 4556.21", \
+            "143.651, 213.722, 353.823, 634.004, 1194.33, 2314.98, 4556.26", \
+            "143.653, 213.723, 353.826, 634.002, 1194.33, 2314.99, 4556.19", \
+            "143.655, 213.724, 353.825, 633.992, 1194.33, 2314.99, 4556.26", \
+            "143.684, 213.726, 353.826, 634.001, 1194.34, 2314.97, 4556.2", \
+            "150.919, 218.101, 355.024, 633.998, 1194.34, 2315, 4556.27", \
+            "187.716, 248.425, 376.404, 643.433, 1194.73, 2314.97, 4556.25", \
+            "291.326, 353.824, 466.453, 706.573, 1226.58, 2318.83, 4556.29", \
+            "519.58, 594.883, 718.391, 932.266, 1382.32, 2399.37, 4568.93", \
+            "988.153, 1093.86, 1249.85, 1485.62, 1889.05, 2746.95, 4749.65" \
           );
         }
         cell_fall (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "43.0165, 57.4831, 85.4067, 140.939, 251.049, 470.619, 909.148", \
-            "45.4891, 59.4293, 87.3047, 142.151, 252.879, 472.448, 910.973", \
-            "49.9714, 64.1767, 91.8903, 145.918, 255.006, 476.278, 914.806", \
-            "58.9975, 73.2874, 101.197, 156.242, 264.721, 480.284, 922.664", \
-            "77.1415, 91.53, 119.621, 174.853, 283.949, 501.324, 930.433", \
-            "113.706, 128.147, 156.38, 211.846, 321.493, 538.969, 973.764", \
-            "186.078, 201.861, 230.039, 285.672, 395.705, 614.425, 1049.17", \
-            "307.333, 335.263, 375.637, 433.486, 543.73, 762.919, 1199.6", \
-            "498.768, 549.181, 621.597, 717.239, 839.875, 1059.23, 1496.74", \
-            "788.905, 879.842, 1011.04, 1183.54, 1395.74, 1652.1, 2089.86", \
-            "1210.98, 1369.72, 1603.71, 1915.54, 2299.01, 2749.6, 3276.03" \
+            "43.315, 57.2968, 85.1694, 140.268, 250.7, 470.236, 908.743", \
+            "45.5205, 59.6806, 87.3233, 141.806, 251.31, 471.71, 910.216", \
+            "49.9827, 64.2018, 92.0312, 146.862, 255.817, 472.886, 913.336", \
+            "58.9998, 73.29, 101.247, 156.299, 265.058, 482.871, 915.721", \
+            "77.1415, 91.5298, 119.624, 174.877, 284.254, 501.447, 936.381", \
+            "113.706, 128.145, 156.377, 211.844, 321.594, 539.669, 973.948", \
+            "186.081, 201.861, 230.038, 285.663, 395.73, 614.473, 1049.74", \
+            "307.362, 335.279, 375.681, 433.474, 543.713, 762.921, 1199.59", \
+            "498.812, 549.229, 621.636, 717.289, 839.851, 1059.25, 1496.8", \
+            "788.973, 879.889, 1011.09, 1183.54, 1395.81, 1652.07, 2089.78", \
+            "1211.01, 1369.86, 1603.82, 1915.67, 2299.13, 2749.61, 3275.99" \
           );
         }
         fall_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "57.9064, 83.3118, 133.947, 235.053, 436.624, 839.589, 1645.03", \
-            "57.8833, 83.2773, 133.968, 235.041, 436.546, 839.639, 1645.06", \
-            "57.8629, 83.2833, 133.926, 235.031, 436.75, 839.724, 1645.11", \
-            "57.8359, 83.2984, 133.954, 235.056, 436.801, 839.279, 1645.17", \
-            "57.7631, 83.2325, 133.989, 235.066, 436.691, 839.859, 1644.63", \
-            "62.5128, 85.8421, 134.589, 235.094, 436.632, 839.461, 1645.12", \
-            "87.5053, 105.945, 147.744, 239.791, 436.842, 839.651, 1644.86", \
-            "159.618, 174.678, 202.757, 276.91, 452.382, 841.088, 1645.17", \
-            "302.928, 326.714, 358.646, 405.774, 539.563, 880.043, 1648.75", \
-            "568.666, 612.864, 667.713, 732.451, 818.063, 1066.76, 1735.52", \
-            "1026.55, 1119.26, 1232.32, 1353.96, 1484.19, 1646.49, 2123.51" \
+            "57.861, 83.2488, 133.884, 234.895, 436.55, 839.418, 1644.28", \
+            "57.8607, 83.2592, 133.89, 234.902, 436.545, 839.411, 1644.25", \
+            "57.8605, 83.2543, 133.887, 234.919, 436.604, 839.41, 1644.17", \
+            "57.8479, 83.2506, 133.876, 234.923, 436.553, 839.303, 1644.33", \
+            "57.737, 83.2369, 133.906, 234.931, 436.569, 839.426, 1644.24", \
+            "62.4379, 85.7823, 134.405, 234.954, 436.603, 839.418, 1644.29", \
+            "87.4144, 105.823, 147.522, 239.585, 436.669, 839.358, 1644.2", \
+            "159.531, 174.542, 202.627, 276.565, 452.302, 840.074, 1644.33", \
+            "302.791, 326.563, 358.419, 405.422, 538.978, 878.925, 1646.72", \
+            "568.439, 612.675, 667.452, 732.167, 817.425, 1066.24, 1733.14", \
+            "1026.11, 1118.87, 1231.89, 1353.56, 1483.46, 1645.48, 2121.8" \
           );
         }
       }
@@ -317,25 +317,25 @@ library (racorr_L_typical_tt_0p285v_25c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.431253;
-      rise_capacitance : 0.431025;
-      fall_capacitance : 0.431481;
+      capacitance : 0.431949;
+      rise_capacitance : 0.431793;
+      fall_capacitance : 0.432105;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.374733;
-      rise_capacitance : 0.372112;
-      fall_capacitance : 0.377354;
+      capacitance : 0.376635;
+      rise_capacitance : 0.375147;
+      fall_capacitance : 0.378123;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.384756;
-      rise_capacitance : 0.383705;
-      fall_capacitance : 0.385807;
+      capacitance : 0.385926;
+      rise_capacitance : 0.384716;
+      fall_capacitance : 0.387137;
     }
   }
 }

@@ -101,56 +101,56 @@ library (racorr_L_typical_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.89167, 13.4456, 20.3486, 33.8933, 60.7637, 114.476, 221.824", \
-            "10.7764, 14.3035, 21.227, 34.8433, 61.7811, 115.418, 222.765", \
-            "13.026, 16.4382, 23.2742, 36.8758, 63.8675, 117.567, 224.887", \
-            "16.3746, 20.6609, 27.8712, 41.301, 68.2094, 121.934, 229.145", \
-            "21.4299, 26.7417, 35.813, 50.7683, 77.3794, 130.893, 238.043", \
-            "29.3174, 35.9425, 47.2587, 66.0636, 96.4591, 149.57, 256.24", \
-            "41.8281, 50.3251, 64.6029, 88.1459, 126.519, 187.826, 293.916", \
-            "62.0552, 73.2187, 91.7266, 121.65, 169.824, 247.399, 370.56" \
+            "9.88726, 13.4335, 20.3098, 33.7942, 60.6382, 114.333, 221.704", \
+            "10.7744, 14.2979, 21.2063, 34.7671, 61.5649, 115.132, 222.462", \
+            "13.0275, 16.437, 23.2678, 36.8429, 63.7257, 117.138, 224.888", \
+            "16.3751, 20.663, 27.8721, 41.2929, 68.1539, 121.673, 228.303", \
+            "21.4295, 26.7417, 35.8145, 50.7753, 77.3672, 130.791, 237.527", \
+            "29.3146, 35.9432, 47.2577, 66.0653, 96.4738, 149.549, 256.039", \
+            "41.8222, 50.3221, 64.5959, 88.1438, 126.518, 187.852, 293.875", \
+            "62.031, 73.1996, 91.7186, 121.642, 169.817, 247.399, 370.61" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "17.1635, 24.697, 39.7565, 69.8836, 130.129, 250.648, 491.644", \
-            "17.443, 24.7066, 39.7487, 69.8764, 130.139, 250.624, 491.714", \
-            "19.3189, 26.1706, 40.4067, 69.8816, 130.147, 250.643, 491.622", \
-            "23.6771, 30.1178, 43.6485, 71.8552, 130.477, 250.623, 491.64", \
-            "30.0162, 38.3539, 51.6098, 78.6214, 134.736, 251.571, 491.677", \
-            "39.7244, 49.0739, 65.8618, 94.4205, 148.492, 260.567, 493.911", \
-            "57.4718, 68.3476, 87.5793, 121.476, 179.743, 288.348, 512.18", \
-            "88.6419, 102.127, 125.268, 164.689, 233.014, 350.13, 567.867" \
+            "17.1632, 24.6987, 39.7582, 69.8833, 130.122, 250.642, 491.625", \
+            "17.4448, 24.7069, 39.7468, 69.8779, 130.131, 250.613, 491.698", \
+            "19.3252, 26.1767, 40.413, 69.884, 130.144, 250.621, 491.616", \
+            "23.6894, 30.1379, 43.66, 71.871, 130.49, 250.642, 491.643", \
+            "30.0367, 38.3768, 51.6383, 78.6489, 134.768, 251.613, 491.646", \
+            "39.7655, 49.1004, 65.9048, 94.4839, 148.542, 260.64, 493.998", \
+            "57.5304, 68.4053, 87.6679, 121.547, 179.887, 288.46, 512.326", \
+            "88.7445, 102.265, 125.42, 164.881, 233.163, 350.365, 568.091" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.70837, 7.33132, 10.4717, 16.6383, 28.8701, 53.4123, 102.48", \
-            "6.89891, 8.52836, 11.6963, 17.8976, 30.1679, 54.5652, 103.636", \
-            "8.68915, 10.7945, 14.165, 20.402, 32.7109, 57.1652, 105.32", \
-            "10.8086, 13.6759, 18.2948, 25.4395, 37.789, 62.3127, 111.136", \
-            "13.2013, 17.1055, 23.4113, 33.1795, 47.9141, 72.5745, 121.463", \
-            "15.4164, 20.7524, 29.3809, 42.7336, 62.8669, 92.8144, 142.147", \
-            "16.2674, 23.5721, 35.3878, 53.7189, 81.3079, 122.221, 182.599", \
-            "13.1344, 23.075, 39.2368, 64.3464, 102.261, 158.39, 240.904" \
+            "5.69982, 7.30923, 10.4095, 16.4995, 28.6823, 53.2268, 102.323", \
+            "6.89705, 8.52091, 11.6698, 17.8035, 29.9066, 54.2279, 103.277", \
+            "8.68759, 10.7933, 14.1566, 20.3616, 32.545, 56.67, 105.32", \
+            "10.8051, 13.6723, 18.2913, 25.4315, 37.7177, 62.0147, 110.163", \
+            "13.1944, 17.099, 23.4045, 33.1689, 47.9013, 72.4451, 120.871", \
+            "15.4077, 20.7497, 29.373, 42.7227, 62.8478, 92.785, 141.892", \
+            "16.2589, 23.5589, 35.3752, 53.7053, 81.2797, 122.179, 182.535", \
+            "13.105, 23.0689, 39.2139, 64.3187, 102.226, 158.342, 240.812" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.42448, 9.60769, 16.0134, 28.8028, 54.3596, 105.577, 207.902", \
-            "7.12103, 10.0548, 16.1883, 28.7853, 54.3799, 105.508, 207.945", \
-            "9.35925, 11.9612, 17.5927, 29.5849, 54.4774, 105.524, 207.936", \
-            "13.3662, 16.5249, 21.9267, 32.9142, 56.5455, 106.168, 207.793", \
-            "20.167, 24.0663, 30.7268, 42.01, 63.6945, 110.481, 209.269", \
-            "31.972, 37.0511, 45.4484, 59.2404, 82.222, 125.427, 218.334", \
-            "52.1217, 59.2655, 70.6009, 88.1046, 116.377, 162.773, 248.91", \
-            "86.8022, 97.1207, 113.298, 137.384, 173.57, 230.661, 323.649" \
+            "6.43236, 9.61888, 16.0249, 28.8193, 54.4068, 105.651, 208.042", \
+            "7.13842, 10.0737, 16.1954, 28.8012, 54.406, 105.594, 208.087", \
+            "9.38757, 11.983, 17.6294, 29.6412, 54.5591, 105.571, 207.94", \
+            "13.3977, 16.5656, 21.9575, 32.9743, 56.6658, 106.3, 207.876", \
+            "20.225, 24.1231, 30.7917, 42.1258, 63.8222, 110.729, 209.58", \
+            "32.0188, 37.144, 45.5238, 59.3382, 82.4291, 125.693, 218.833", \
+            "52.1871, 59.3519, 70.6899, 88.2627, 116.601, 163.176, 249.446", \
+            "86.9994, 97.3096, 113.452, 137.591, 173.87, 231.113, 324.554" \
           );
         }
       }
@@ -162,56 +162,56 @@ library (racorr_L_typical_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.0157, 14.5021, 21.3391, 34.8569, 61.7122, 115.425, 222.783", \
-            "11.8002, 15.2938, 22.1685, 35.7434, 62.7372, 116.309, 223.732", \
-            "13.4478, 16.916, 23.7725, 37.3644, 64.3469, 118.179, 225.487", \
-            "15.7963, 19.9205, 27.2465, 40.7616, 67.7254, 121.505, 228.886", \
-            "19.8129, 24.6371, 33.1261, 47.9672, 74.8394, 128.467, 235.788", \
-            "26.4027, 32.3067, 42.4687, 59.7878, 89.5065, 143.112, 250.054", \
-            "36.5671, 44.1703, 56.9726, 78.1187, 113.24, 172.755, 279.692", \
-            "52.1847, 62.2261, 78.9721, 105.997, 149.347, 220.196, 339.326" \
+            "11.0091, 14.4854, 21.2921, 34.7554, 61.5669, 115.293, 222.675", \
+            "11.8011, 15.2926, 22.1569, 35.6753, 62.4824, 115.991, 223.389", \
+            "13.4519, 16.92, 23.7741, 37.3516, 64.251, 117.742, 225.487", \
+            "15.799, 19.9257, 27.2548, 40.767, 67.7064, 121.346, 228.144", \
+            "19.812, 24.638, 33.1315, 47.9823, 74.8519, 128.437, 235.451", \
+            "26.3992, 32.3044, 42.469, 59.7956, 89.5326, 143.138, 249.995", \
+            "36.5597, 44.1659, 56.9671, 78.1176, 113.253, 172.804, 279.748", \
+            "52.1668, 62.2163, 78.9516, 105.981, 149.344, 220.221, 339.425" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "17.1901, 24.7024, 39.7553, 69.8697, 130.145, 250.622, 491.655", \
-            "17.3925, 24.758, 39.7639, 69.8828, 130.145, 250.65, 491.692", \
-            "18.8662, 25.9195, 40.3942, 69.9298, 130.143, 250.658, 491.723", \
-            "22.6798, 29.1229, 42.9142, 71.5945, 130.585, 250.637, 491.648", \
-            "29.1361, 36.4962, 49.6805, 76.9036, 133.985, 251.742, 491.664", \
-            "39.5464, 47.5803, 62.7377, 90.4347, 144.832, 258.649, 493.867", \
-            "57.9503, 67.1783, 84.0925, 115.071, 171.601, 280.637, 508.062", \
-            "90.1592, 101.508, 121.667, 156.838, 219.686, 333.49, 552.088" \
+            "17.183, 24.6924, 39.7438, 69.8643, 130.139, 250.615, 491.637", \
+            "17.3913, 24.7562, 39.7568, 69.8719, 130.138, 250.633, 491.681", \
+            "18.8701, 25.9264, 40.4021, 69.9281, 130.134, 250.638, 491.722", \
+            "22.6935, 29.1372, 42.9314, 71.621, 130.607, 250.647, 491.648", \
+            "29.1561, 36.5209, 49.7125, 76.9403, 134.049, 251.812, 491.65", \
+            "39.5641, 47.6414, 62.78, 90.5053, 144.909, 258.786, 494.026", \
+            "57.9984, 67.2488, 84.1638, 115.14, 171.771, 280.802, 508.345", \
+            "90.2966, 101.637, 121.768, 156.912, 219.866, 333.773, 552.414" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.26484, 7.86049, 10.9793, 17.1334, 29.3781, 53.9312, 103.042", \
-            "7.46387, 9.07387, 12.2129, 18.3908, 30.6577, 55.0663, 104.178", \
-            "9.54262, 11.4695, 14.7178, 20.9179, 33.2149, 57.6737, 106.143", \
-            "12.1685, 14.7724, 19.1017, 26.0011, 38.3286, 62.8287, 111.688", \
-            "15.3519, 18.8666, 24.7395, 34.0971, 48.5281, 73.1226, 122.029", \
-            "18.939, 23.6806, 31.619, 44.311, 63.9089, 93.4744, 142.744", \
-            "22.3608, 28.7417, 39.4589, 56.6525, 83.2208, 123.395, 183.332", \
-            "24.167, 32.7358, 47.1654, 70.3873, 106.368, 160.883, 242.352" \
+            "6.25441, 7.83627, 10.9187, 16.9956, 29.2037, 53.7613, 102.901", \
+            "7.46108, 9.06519, 12.1843, 18.2947, 30.3981, 54.732, 103.834", \
+            "9.54116, 11.4681, 14.7085, 20.8758, 33.047, 57.1772, 106.144", \
+            "12.165, 14.7682, 19.0973, 25.9909, 38.2561, 62.5298, 110.713", \
+            "15.3473, 18.862, 24.7333, 34.0876, 48.5155, 72.9933, 121.421", \
+            "18.9327, 23.6753, 31.6103, 44.2991, 63.8883, 93.4464, 142.49", \
+            "22.3423, 28.7274, 39.4504, 56.6356, 83.1953, 123.354, 183.271", \
+            "24.1541, 32.7163, 47.1561, 70.3478, 106.333, 160.835, 242.262" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.70097, 10.888, 17.2967, 30.1229, 55.8162, 107.174, 209.848", \
-            "8.36794, 11.3456, 17.514, 30.1488, 55.8402, 107.112, 209.935", \
-            "10.5095, 13.21, 18.934, 30.9841, 56.001, 107.219, 209.999", \
-            "14.8545, 17.8594, 23.2275, 34.269, 58.0204, 107.804, 209.918", \
-            "22.1102, 25.7978, 32.2416, 43.4058, 65.2534, 112.235, 211.218", \
-            "34.6082, 39.3498, 47.3964, 60.9256, 83.6762, 127.105, 220.557", \
-            "56.1896, 62.7598, 73.3423, 90.3791, 118.151, 164.285, 251.031", \
-            "93.7495, 103.277, 118.253, 141.09, 176.356, 232.527, 325.603" \
+            "7.71331, 10.8994, 17.3007, 30.1517, 55.8466, 107.251, 209.984", \
+            "8.38257, 11.3697, 17.5445, 30.1763, 55.8809, 107.162, 210.079", \
+            "10.5311, 13.2336, 18.9739, 31.0394, 56.0665, 107.28, 210.002", \
+            "14.8876, 17.901, 23.2747, 34.3432, 58.1433, 107.97, 210.017", \
+            "22.1502, 25.847, 32.3069, 43.5209, 65.3831, 112.486, 211.535", \
+            "34.6601, 39.4192, 47.465, 61.0401, 83.9021, 127.371, 221.055", \
+            "56.267, 62.8523, 73.4691, 90.5178, 118.419, 164.679, 251.563", \
+            "94.0331, 103.462, 118.406, 141.288, 176.608, 233.095, 326.486" \
           );
         }
       }
@@ -223,56 +223,56 @@ library (racorr_L_typical_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.3522, 14.8485, 21.7061, 35.2615, 62.0637, 115.876, 223.26", \
-            "12.0553, 15.5602, 22.4511, 36.0515, 63.085, 116.551, 224.016", \
-            "13.308, 16.7865, 23.664, 37.2867, 64.3236, 118.208, 225.613", \
-            "14.8895, 18.8061, 26.041, 39.5863, 66.5951, 120.45, 228.339", \
-            "17.4869, 21.8898, 29.8624, 44.3834, 71.3487, 125.037, 232.42", \
-            "21.8244, 27.0759, 36.2371, 52.3332, 81.2917, 134.965, 241.872", \
-            "28.1996, 34.899, 46.2403, 65.183, 97.5887, 155.37, 262.297", \
-            "36.7203, 45.5509, 60.3345, 84.3083, 123.12, 188.289, 303.69" \
+            "11.3491, 14.8339, 21.6495, 35.1099, 61.8771, 115.675, 223.084", \
+            "12.0584, 15.5629, 22.4435, 35.9795, 62.7656, 116.189, 223.606", \
+            "13.313, 16.7935, 23.6725, 37.2893, 64.2367, 117.71, 225.613", \
+            "14.8957, 18.8148, 26.0533, 39.6036, 66.6094, 120.356, 227.245", \
+            "17.4892, 21.8952, 29.8731, 44.4048, 71.3801, 125.07, 232.27", \
+            "21.8236, 27.0769, 36.2419, 52.3492, 81.3284, 135.023, 241.922", \
+            "28.1951, 34.896, 46.2397, 65.1904, 97.6187, 155.439, 262.41", \
+            "36.7092, 45.5436, 60.323, 84.3061, 123.133, 188.342, 303.83" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "17.1932, 24.705, 39.7588, 69.8774, 130.146, 250.634, 491.663", \
-            "17.2859, 24.7334, 39.7607, 69.8843, 130.143, 250.655, 491.683", \
-            "18.2873, 25.4932, 40.1742, 69.9117, 130.144, 250.658, 491.642", \
-            "21.1805, 27.8344, 41.9822, 71.1544, 130.507, 250.664, 491.664", \
-            "27.0667, 34.0209, 47.4477, 75.1947, 133.133, 251.61, 491.734", \
-            "38.1464, 45.2627, 59.3203, 86.8179, 141.744, 257.166, 493.923", \
-            "57.7526, 65.6922, 80.7343, 109.498, 164.881, 274.908, 505.2", \
-            "93.065, 102.285, 119.629, 151.049, 209.424, 320.846, 541.207" \
+            "17.1839, 24.6936, 39.7462, 69.8635, 130.14, 250.62, 491.649", \
+            "17.2827, 24.731, 39.7542, 69.8744, 130.138, 250.638, 491.675", \
+            "18.2894, 25.4948, 40.1744, 69.9065, 130.136, 250.638, 491.637", \
+            "21.1919, 27.8485, 41.9945, 71.1735, 130.523, 250.663, 491.67", \
+            "27.0833, 34.0427, 47.4805, 75.2331, 133.194, 251.68, 491.715", \
+            "38.1806, 45.3068, 59.3658, 86.8793, 141.829, 257.311, 494.101", \
+            "57.7905, 65.7481, 80.7685, 109.572, 165.065, 275.09, 505.515", \
+            "93.0569, 102.318, 119.671, 151.172, 209.537, 321.086, 541.62" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.60631, 8.26234, 11.4508, 17.6766, 29.9676, 54.5552, 103.689", \
-            "7.82167, 9.4825, 12.6903, 18.9297, 31.23, 55.69, 104.807", \
-            "10.1106, 11.9717, 15.2073, 21.4653, 33.7958, 58.2792, 106.487", \
-            "13.141, 15.626, 19.8092, 26.5732, 38.9329, 63.4379, 112.315", \
-            "16.9836, 20.2894, 25.9013, 34.9865, 49.1859, 73.7546, 122.682", \
-            "21.7947, 26.1551, 33.6166, 45.8185, 64.9655, 94.2103, 143.41", \
-            "27.712, 33.4483, 43.297, 59.5061, 85.1649, 124.642, 184.141", \
-            "34.8372, 42.3158, 55.2524, 76.6291, 110.704, 163.564, 243.908" \
+            "6.59279, 8.23529, 11.3856, 17.5404, 29.805, 54.3993, 103.562", \
+            "7.81663, 9.47132, 12.6586, 18.8275, 30.9689, 55.3467, 104.473", \
+            "10.1089, 11.9706, 15.1962, 21.4201, 33.625, 57.781, 106.487", \
+            "13.1382, 15.6222, 19.8047, 26.5609, 38.8594, 63.1377, 111.34", \
+            "16.9789, 20.2838, 25.8958, 34.977, 49.1724, 73.6243, 122.062", \
+            "21.7844, 26.151, 33.6073, 45.8072, 64.9472, 94.1835, 143.154", \
+            "27.7106, 33.4241, 43.2781, 59.485, 85.1354, 124.604, 184.082", \
+            "34.7953, 42.3061, 55.2325, 76.6075, 110.675, 163.501, 243.824" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.02834, 12.1669, 18.5906, 31.4124, 57.0819, 108.343, 211.025", \
-            "9.67975, 12.6691, 18.8276, 31.4168, 57.041, 108.42, 211.141", \
-            "11.7787, 14.5008, 20.2549, 32.233, 57.2741, 108.464, 211.345", \
-            "16.3533, 19.2533, 24.5352, 35.6132, 59.3043, 109.002, 211.204", \
-            "24.0276, 27.5415, 33.775, 44.6702, 66.5757, 113.51, 212.4", \
-            "37.3276, 41.7537, 49.4517, 62.5958, 85.0412, 128.331, 221.903", \
-            "60.6528, 66.6242, 76.5408, 92.8221, 120.009, 165.532, 252.322", \
-            "102.342, 110.734, 124.342, 145.587, 179.315, 234.511, 326.928" \
+            "9.03827, 12.1775, 18.6032, 31.4364, 57.1208, 108.418, 211.16", \
+            "9.69552, 12.6887, 18.8575, 31.442, 57.0975, 108.48, 211.288", \
+            "11.7892, 14.5296, 20.2949, 32.2923, 57.3485, 108.541, 211.346", \
+            "16.3839, 19.295, 24.5775, 35.6882, 59.4249, 109.198, 211.32", \
+            "24.0609, 27.5878, 33.8389, 44.782, 66.7073, 113.765, 212.727", \
+            "37.3624, 41.8178, 49.5252, 62.7092, 85.2738, 128.599, 222.406", \
+            "60.7568, 66.7043, 76.6373, 92.9605, 120.163, 165.938, 252.858", \
+            "102.446, 110.911, 124.498, 145.734, 179.544, 234.878, 327.796" \
           );
         }
       }
@@ -281,25 +281,25 @@ library (racorr_L_typical_tt_0p70v_25c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.528855;
-      rise_capacitance : 0.529126;
-      fall_capacitance : 0.528584;
+      capacitance : 0.528599;
+      rise_capacitance : 0.528643;
+      fall_capacitance : 0.528556;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.47761;
-      rise_capacitance : 0.476796;
-      fall_capacitance : 0.478424;
+      capacitance : 0.477126;
+      rise_capacitance : 0.476427;
+      fall_capacitance : 0.477824;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.490071;
-      rise_capacitance : 0.489126;
-      fall_capacitance : 0.491016;
+      capacitance : 0.489355;
+      rise_capacitance : 0.488389;
+      fall_capacitance : 0.490321;
     }
   }
 }

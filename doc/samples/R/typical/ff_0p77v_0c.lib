@@ -77,52 +77,52 @@ library (racorr_R_typical_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "4.93424, 6.93621, 10.8397, 18.5246, 33.779, 64.5492, 126.006", \
-            "6.3813, 8.37286, 12.2973, 20.0247, 35.3326, 65.8385, 127.328", \
-            "8.60883, 11.2016, 15.2516, 23.0127, 38.3918, 68.9582, 129.947", \
-            "11.7414, 15.3796, 20.8024, 29.0134, 44.443, 75.1434, 136.233", \
-            "16.0527, 21.1929, 28.8645, 39.9906, 56.5163, 87.3224, 148.641", \
-            "22.0741, 29.1905, 40.005, 55.7887, 78.3514, 111.513, 173.066", \
-            "30.7053, 40.4281, 55.3537, 77.5773, 109.624, 155.073, 221.561" \
+            "4.92318, 6.91859, 10.781, 18.3575, 33.5855, 64.3325, 125.812", \
+            "6.38085, 8.36625, 12.2708, 19.9162, 35.0126, 65.4477, 126.893", \
+            "8.60772, 11.2017, 15.2437, 22.965, 38.1899, 68.3421, 129.161", \
+            "11.7408, 15.3786, 20.8018, 29.0009, 44.352, 74.7469, 134.99", \
+            "16.051, 21.1908, 28.8586, 39.9875, 56.496, 87.1381, 147.823", \
+            "22.0694, 29.1878, 39.9987, 55.7796, 78.3433, 111.467, 172.688", \
+            "30.6932, 40.4073, 55.3422, 77.5643, 109.607, 155.056, 221.471" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.15142, 10.3363, 18.9442, 36.1692, 70.5692, 139.486, 277.186", \
-            "7.01549, 10.8849, 19.111, 36.1478, 70.6086, 139.442, 277.277", \
-            "9.34775, 12.7799, 20.4006, 36.7228, 70.5954, 139.466, 277.234", \
-            "13.2428, 17.4266, 24.379, 39.4703, 71.9098, 139.618, 277.18", \
-            "19.0206, 24.6533, 33.3657, 47.6007, 77.7089, 142.217, 277.552", \
-            "27.752, 35.5242, 47.3787, 65.1776, 93.9328, 154.047, 283.346", \
-            "41.537, 52.1621, 68.5835, 92.9233, 128.996, 186.844, 307.108" \
+            "6.16057, 10.3308, 18.9428, 36.1641, 70.5715, 139.478, 277.145", \
+            "7.03066, 10.8899, 19.124, 36.1464, 70.6022, 139.436, 277.261", \
+            "9.3747, 12.802, 20.4358, 36.7541, 70.6027, 139.458, 277.21", \
+            "13.2788, 17.464, 24.4097, 39.5213, 71.9806, 139.679, 277.194", \
+            "19.0401, 24.693, 33.4443, 47.6748, 77.8195, 142.362, 277.673", \
+            "27.8281, 35.6422, 47.4952, 65.3298, 94.1015, 154.259, 283.737", \
+            "41.6906, 52.3319, 68.7558, 93.1011, 129.249, 187.174, 307.609" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "4.60052, 6.38274, 9.86002, 16.7206, 30.3531, 57.8123, 112.724", \
-            "5.90827, 7.74079, 11.2456, 18.1386, 31.8115, 59.0772, 113.963", \
-            "7.74146, 10.2391, 14.0342, 20.9655, 34.7006, 62.0131, 116.521", \
-            "10.1675, 13.6626, 18.8833, 26.6222, 40.421, 67.8387, 122.429", \
-            "13.2117, 18.1075, 25.4538, 36.1601, 51.7938, 79.3323, 134.104", \
-            "16.8088, 23.6121, 33.9096, 49.0193, 70.7072, 102.13, 157.139", \
-            "20.6048, 29.9974, 44.3011, 65.4625, 96.0918, 139.796, 202.821" \
+            "4.58981, 6.36591, 9.80361, 16.5617, 30.1643, 57.6367, 112.576", \
+            "5.90569, 7.73346, 11.2195, 18.0353, 31.5117, 58.6998, 113.601", \
+            "7.73753, 10.2364, 14.0243, 20.9183, 34.5102, 61.4272, 115.764", \
+            "10.1629, 13.6587, 18.876, 26.6057, 40.3307, 67.461, 121.25", \
+            "13.2053, 18.1023, 25.4441, 36.1445, 51.7675, 79.149, 133.326", \
+            "16.799, 23.6, 33.8974, 48.9979, 70.6778, 102.071, 156.758", \
+            "20.5897, 29.9794, 44.2797, 65.436, 96.0464, 139.712, 202.692" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "5.1774, 8.59722, 15.7551, 30.0927, 58.7855, 116.048, 230.783", \
-            "6.05365, 9.23091, 16.0136, 30.1055, 58.7894, 116.141, 230.698", \
-            "8.30691, 11.2048, 17.4302, 30.7928, 58.8604, 116.182, 230.8", \
-            "11.6857, 15.4143, 21.5, 33.889, 60.4867, 116.33, 230.912", \
-            "17.0896, 21.9476, 29.6593, 42.1522, 66.7534, 119.876, 231.483", \
-            "25.7045, 32.2477, 42.4304, 58.1433, 83.4231, 132.543, 238.46", \
-            "39.7761, 48.8636, 62.6195, 83.37, 115.108, 165.959, 263.81" \
+            "5.19787, 8.6146, 15.7649, 30.1155, 58.8155, 116.097, 230.959", \
+            "6.07289, 9.24894, 16.0428, 30.1224, 58.8253, 116.204, 231.048", \
+            "8.33617, 11.2323, 17.4586, 30.86, 58.9257, 116.243, 230.935", \
+            "11.7059, 15.4443, 21.5465, 33.9577, 60.6078, 116.466, 231.029", \
+            "17.1243, 21.9889, 29.7405, 42.2758, 66.8982, 120.124, 231.747", \
+            "25.814, 32.3753, 42.5454, 58.2938, 83.6842, 132.832, 238.953", \
+            "39.9012, 49.0087, 62.808, 83.6405, 115.528, 166.547, 264.438" \
           );
         }
       }
@@ -131,9 +131,9 @@ library (racorr_R_typical_ff_0p77v_0c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.677777;
-      rise_capacitance : 0.677549;
-      fall_capacitance : 0.678005;
+      capacitance : 0.677795;
+      rise_capacitance : 0.677587;
+      fall_capacitance : 0.678003;
     }
   }
   cell (NOR2xp33_ASAP7_75t_R) {
@@ -181,56 +181,56 @@ library (racorr_R_typical_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.27859, 10.1206, 15.7352, 26.927, 49.0101, 93.6539, 182.72", \
-            "8.36416, 11.2208, 16.8583, 28.0491, 50.3666, 94.5359, 183.737", \
-            "10.2312, 13.3372, 18.9995, 30.2104, 52.5146, 97.0881, 185.491", \
-            "12.877, 16.6922, 23.137, 34.4977, 56.8566, 101.419, 190.381", \
-            "16.395, 21.4496, 29.5328, 42.6907, 65.4793, 110.105, 199.183", \
-            "20.7781, 27.6819, 38.4873, 55.1947, 81.8104, 127.419, 216.631", \
-            "25.9845, 35.4181, 50.1546, 72.5502, 106.542, 160.07, 251.342", \
-            "31.1633, 44.1498, 64.3922, 95.029, 140.703, 209.262, 316.63" \
+            "7.27381, 10.1073, 15.676, 26.7449, 48.799, 93.4302, 182.52", \
+            "8.36635, 11.2208, 16.8467, 27.9612, 50.0342, 94.1469, 183.313", \
+            "10.2333, 13.3403, 18.9997, 30.1923, 52.3777, 96.4721, 184.782", \
+            "12.8769, 16.6936, 23.1423, 34.4979, 56.8208, 101.171, 189.31", \
+            "16.3924, 21.4473, 29.5334, 42.6986, 65.4799, 110.031, 198.675", \
+            "20.7704, 27.6733, 38.4805, 55.1949, 81.824, 127.42, 216.481", \
+            "25.97, 35.3998, 50.1411, 72.5394, 106.538, 160.094, 251.344", \
+            "31.1306, 44.1066, 64.3727, 95.0087, 140.68, 209.253, 316.679" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.2431, 16.3506, 28.5826, 53.0638, 102.018, 199.955, 395.787", \
-            "10.6342, 16.5523, 28.6029, 53.066, 101.995, 199.946, 395.808", \
-            "11.956, 17.5894, 29.2916, 53.2652, 102.03, 199.923, 395.806", \
-            "15.3338, 20.7047, 31.6675, 54.7899, 102.563, 199.901, 395.812", \
-            "21.0386, 27.1253, 38.3067, 59.9433, 105.865, 201.192, 395.797", \
-            "30.6469, 37.8921, 50.6018, 73.2251, 116.519, 208.076, 398.33", \
-            "45.8504, 55.2373, 70.8764, 97.2997, 143.04, 229.739, 412.236", \
-            "70.1041, 82.7834, 103.378, 136.521, 190.484, 282.714, 455.845" \
+            "10.2416, 16.347, 28.5765, 53.0563, 102.021, 199.954, 395.788", \
+            "10.6394, 16.5564, 28.6037, 53.0643, 101.999, 199.949, 395.804", \
+            "11.9657, 17.6056, 29.3102, 53.2831, 102.026, 199.941, 395.805", \
+            "15.3507, 20.7307, 31.6956, 54.8369, 102.619, 199.887, 395.816", \
+            "21.0748, 27.1574, 38.352, 60.0014, 105.969, 201.329, 395.804", \
+            "30.7168, 37.9348, 50.6608, 73.3391, 116.646, 208.292, 398.611", \
+            "45.9049, 55.3159, 71.0078, 97.4181, 143.216, 229.984, 412.668", \
+            "70.271, 83.0138, 103.57, 136.713, 190.778, 283.098, 456.464" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.56617, 10.2104, 15.4004, 25.6818, 46.1321, 87.2883, 169.538", \
-            "8.9006, 11.5628, 16.7845, 27.1029, 47.622, 88.5669, 170.776", \
-            "11.591, 14.34, 19.5779, 29.935, 50.5064, 91.4821, 173.28", \
-            "15.6152, 19.3023, 25.2276, 35.6148, 56.227, 97.2925, 179.19", \
-            "21.1784, 26.2507, 34.3721, 46.8814, 67.6763, 108.812, 190.891", \
-            "28.8898, 35.8002, 46.9934, 64.2474, 90.0767, 131.807, 213.984", \
-            "39.8286, 49.1551, 64.3476, 88.1134, 123.835, 176.417, 260.057", \
-            "55.7874, 68.3361, 88.8006, 120.986, 170.123, 242.911, 349.053" \
+            "7.55244, 10.1878, 15.3346, 25.5148, 45.9345, 87.0984, 169.369", \
+            "8.89566, 11.5529, 16.7519, 26.9894, 47.3012, 88.1784, 170.375", \
+            "11.59, 14.3371, 19.5643, 29.8815, 50.2989, 90.8642, 172.598", \
+            "15.613, 19.2999, 25.2252, 35.5932, 56.1286, 96.8977, 177.98", \
+            "21.176, 26.2465, 34.3664, 46.8768, 67.6368, 108.626, 190.117", \
+            "28.8798, 35.7929, 46.986, 64.2369, 90.0654, 131.732, 213.606", \
+            "39.8232, 49.1406, 64.3388, 88.097, 123.814, 176.389, 259.9", \
+            "55.7882, 68.3255, 88.7766, 120.978, 170.102, 242.866, 348.987" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.72292, 15.0499, 25.7316, 47.1296, 89.8658, 175.459, 346.523", \
-            "10.1688, 15.2615, 25.7516, 47.1273, 89.9054, 175.42, 346.558", \
-            "11.9125, 16.6317, 26.5677, 47.2892, 89.8867, 175.403, 346.522", \
-            "16.0385, 20.6122, 29.7812, 49.2901, 90.4012, 175.471, 346.459", \
-            "22.4844, 28.2916, 38.0363, 56.1534, 94.8718, 176.664, 346.537", \
-            "32.4927, 40.1154, 52.5913, 72.7853, 108.975, 186.044, 349.38", \
-            "48.2859, 58.5461, 75.0431, 100.978, 142.23, 214.819, 367.954", \
-            "73.7078, 87.7832, 110.066, 144.546, 197.651, 280.96, 426.411" \
+            "9.7296, 15.0545, 25.7392, 47.1414, 89.8916, 175.499, 346.6", \
+            "10.1818, 15.2726, 25.76, 47.1356, 89.9184, 175.471, 346.634", \
+            "11.9244, 16.6477, 26.5914, 47.3226, 89.9152, 175.419, 346.611", \
+            "16.063, 20.6376, 29.8096, 49.3352, 90.4535, 175.515, 346.577", \
+            "22.5247, 28.3328, 38.0779, 56.2095, 94.9637, 176.824, 346.597", \
+            "32.5696, 40.1903, 52.6809, 72.8837, 109.077, 186.232, 349.673", \
+            "48.4076, 58.6511, 75.1553, 101.168, 142.46, 215.048, 368.382", \
+            "74.0526, 88.0733, 110.278, 144.764, 197.978, 281.377, 426.887" \
           );
         }
       }
@@ -242,56 +242,56 @@ library (racorr_R_typical_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.1529, 10.0457, 15.6892, 26.8435, 49.0271, 93.582, 182.637", \
-            "8.40138, 11.3072, 16.9888, 28.193, 50.4357, 94.7848, 183.845", \
-            "10.8346, 13.9629, 19.6479, 30.891, 53.19, 97.6, 186.302", \
-            "14.0932, 18.4137, 25.097, 36.3507, 58.6969, 103.196, 191.928", \
-            "18.3235, 24.293, 33.4895, 47.2477, 69.7644, 114.321, 203.226", \
-            "23.6889, 31.8087, 44.5226, 63.5835, 91.5425, 136.587, 225.55", \
-            "30.4165, 41.3127, 58.5468, 84.8791, 123.728, 180.128, 270.19", \
-            "38.3934, 53.0804, 76.2564, 111.889, 165.527, 244.001, 357.297" \
+            "7.14263, 10.027, 15.6323, 26.6939, 48.8513, 93.4005, 182.478", \
+            "8.39796, 11.2992, 16.9602, 28.0881, 50.135, 94.4178, 183.464", \
+            "10.8343, 13.9607, 19.6362, 30.841, 52.993, 97.0193, 185.559", \
+            "14.0914, 18.4119, 25.0965, 36.3311, 58.6057, 102.823, 190.801", \
+            "18.3187, 24.2896, 33.4859, 47.2463, 69.7289, 114.142, 202.479", \
+            "23.685, 31.8022, 44.5183, 63.5736, 91.537, 136.517, 225.185", \
+            "30.4035, 41.3065, 58.5427, 84.865, 123.712, 180.116, 270.042", \
+            "38.375, 53.0741, 76.2367, 111.875, 165.502, 243.966, 357.266" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.2302, 16.3493, 28.5808, 53.0619, 102.017, 199.954, 395.789", \
-            "10.7575, 16.5391, 28.5892, 53.0629, 101.998, 199.941, 395.808", \
-            "12.8493, 18.1254, 29.4333, 53.1722, 102.033, 199.907, 395.799", \
-            "17.5427, 22.5947, 32.968, 55.3066, 102.504, 199.955, 395.783", \
-            "23.6391, 30.6561, 41.9699, 62.7208, 107.129, 201.1, 395.679", \
-            "33.3919, 42.4989, 57.1121, 80.5051, 122.199, 210.712, 398.304", \
-            "49.0444, 61.0138, 80.1227, 110.079, 157.43, 241.083, 417.7", \
-            "74.5503, 90.5708, 115.978, 155.309, 215.942, 310.935, 478.888" \
+            "10.2303, 16.3489, 28.5787, 53.0564, 102.02, 199.953, 395.788", \
+            "10.763, 16.544, 28.5888, 53.0643, 101.996, 199.946, 395.805", \
+            "12.8565, 18.1365, 29.4471, 53.1789, 102.032, 199.925, 395.802", \
+            "17.5599, 22.6137, 32.9842, 55.3316, 102.528, 199.945, 395.804", \
+            "23.6533, 30.6834, 42.0107, 62.7532, 107.185, 201.147, 395.69", \
+            "33.4616, 42.5648, 57.1788, 80.622, 122.272, 210.832, 398.506", \
+            "49.1386, 61.1226, 80.2685, 110.204, 157.605, 241.223, 417.972", \
+            "74.743, 90.808, 116.198, 155.607, 216.262, 311.249, 479.229" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.929, 9.65519, 14.9105, 25.2438, 45.74, 86.8844, 169.133", \
-            "8.17699, 10.9202, 16.2308, 26.6219, 47.2028, 88.1275, 170.388", \
-            "10.6223, 13.596, 18.9284, 29.3802, 50.0219, 91.0536, 172.896", \
-            "14.0356, 18.1215, 24.4394, 34.9545, 55.6632, 96.8102, 178.761", \
-            "18.7361, 24.3584, 33.0336, 46.0206, 67.0034, 108.252, 190.412", \
-            "25.1888, 32.8722, 44.843, 62.7909, 89.1699, 131.131, 213.418", \
-            "34.0518, 44.546, 60.9161, 85.7267, 122.285, 175.466, 259.367", \
-            "46.2011, 60.5385, 82.9094, 116.855, 167.425, 241.239, 348.06" \
+            "6.91974, 9.63795, 14.8524, 25.0895, 45.5466, 86.6716, 168.944", \
+            "8.17395, 10.913, 16.2028, 26.5178, 46.8857, 87.754, 169.977", \
+            "10.6215, 13.5938, 18.9172, 29.3313, 49.8241, 90.4497, 172.14", \
+            "14.0332, 18.119, 24.4382, 34.9349, 55.5713, 96.4302, 177.575", \
+            "18.7345, 24.3539, 33.0277, 46.0158, 66.9667, 108.07, 189.647", \
+            "25.1807, 32.8655, 44.8362, 62.7881, 89.1588, 131.058, 213.045", \
+            "34.041, 44.5262, 60.9111, 85.7099, 122.266, 175.439, 259.212", \
+            "46.1643, 60.5205, 82.8858, 116.837, 167.384, 241.195, 347.994" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.29994, 13.6356, 24.3186, 45.7019, 88.4675, 174.01, 345.054", \
-            "8.73313, 13.7798, 24.3335, 45.7078, 88.4393, 173.993, 345.074", \
-            "10.6474, 15.226, 25.0766, 45.8178, 88.4802, 173.94, 345.057", \
-            "14.7878, 19.4017, 28.3753, 47.8244, 88.9254, 174.02, 345.016", \
-            "20.9073, 26.9456, 36.8676, 54.7726, 93.3053, 175.2, 345.028", \
-            "30.5362, 38.4646, 51.2234, 71.558, 107.619, 184.508, 347.77", \
-            "45.9937, 56.6167, 73.4703, 99.6944, 141.09, 213.332, 366.471", \
-            "71.0355, 85.8034, 108.489, 143.269, 196.657, 279.775, 425.006" \
+            "8.30494, 13.6399, 24.327, 45.7055, 88.4908, 174.048, 345.135", \
+            "8.74301, 13.7887, 24.3401, 45.7212, 88.459, 174.039, 345.147", \
+            "10.6586, 15.2353, 25.0958, 45.8382, 88.5032, 174.005, 345.143", \
+            "14.8112, 19.4298, 28.4023, 47.8674, 88.9779, 174.057, 345.123", \
+            "20.9536, 26.9911, 36.9246, 54.8274, 93.399, 175.306, 345.081", \
+            "30.6028, 38.5437, 51.3021, 71.7386, 107.721, 184.694, 348.058", \
+            "46.0493, 56.7398, 73.585, 99.8312, 141.305, 213.559, 366.839", \
+            "71.3194, 85.9338, 108.652, 143.525, 197.031, 280.226, 425.481" \
           );
         }
       }
@@ -300,17 +300,17 @@ library (racorr_R_typical_ff_0p77v_0c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.357486;
-      rise_capacitance : 0.356844;
-      fall_capacitance : 0.358129;
+      capacitance : 0.357109;
+      rise_capacitance : 0.356623;
+      fall_capacitance : 0.357595;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.387584;
-      rise_capacitance : 0.387601;
-      fall_capacitance : 0.387568;
+      capacitance : 0.387193;
+      rise_capacitance : 0.387303;
+      fall_capacitance : 0.387083;
     }
   }
 }

@@ -77,60 +77,60 @@ library (racorr_R_typical_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "9.973, 14.8879, 24.5431, 43.7121, 81.9665, 158.763, 312.219", \
-            "11.4256, 16.3748, 26.0816, 45.3126, 83.5879, 160.09, 313.642", \
-            "14.4835, 19.4277, 29.174, 48.4649, 86.8351, 163.353, 316.329", \
-            "19.9298, 25.6881, 35.4354, 54.7698, 93.221, 169.89, 322.874", \
-            "27.1293, 35.7005, 47.9821, 67.4508, 105.953, 182.738, 335.994", \
-            "36.1611, 48.823, 67.0542, 92.4477, 131.471, 208.332, 361.762", \
-            "46.9342, 65.1347, 91.9547, 129.651, 181.342, 259.534, 413.078", \
-            "59.0436, 84.4348, 122.758, 178.067, 254.795, 359.109, 515.641", \
-            "70.9737, 105.769, 159.034, 237.823, 350.208, 505.03, 714.617" \
+            "9.95644, 14.8644, 24.4715, 43.5202, 81.7571, 158.526, 312.008", \
+            "11.4184, 16.3628, 26.0415, 45.177, 83.2151, 159.669, 313.161", \
+            "14.4814, 19.4223, 29.154, 48.3909, 86.5797, 162.615, 315.485", \
+            "19.9291, 25.6873, 35.4269, 54.7336, 93.0803, 169.388, 321.435", \
+            "27.1279, 35.6991, 47.9808, 67.4359, 105.885, 182.461, 334.995", \
+            "36.1586, 48.822, 67.0504, 92.4446, 131.444, 208.197, 361.209", \
+            "46.9301, 65.1327, 91.9465, 129.644, 181.336, 259.48, 412.807", \
+            "59.0376, 84.433, 122.754, 178.056, 254.777, 359.093, 515.532", \
+            "70.9525, 105.744, 159.019, 237.818, 350.192, 504.998, 714.586" \
           );
         }
         rise_transition (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.4708, 24.9737, 45.9918, 88.035, 172.109, 340.288, 676.544", \
-            "14.5101, 24.9777, 45.9978, 88.0334, 172.109, 340.271, 676.628", \
-            "16.0124, 25.6692, 46.059, 88.0317, 172.119, 340.29, 676.601", \
-            "20.8716, 29.3699, 48.1931, 88.4553, 172.107, 340.295, 676.536", \
-            "31.2067, 39.662, 56.2744, 93.3868, 173.357, 340.287, 676.637", \
-            "46.4774, 59.0082, 77.2158, 110.181, 183.9, 343.204, 676.647", \
-            "69.1972, 87.6835, 114.391, 152.141, 218.022, 364.852, 682.838", \
-            "103.746, 130.502, 169.786, 225.023, 301.845, 433.809, 726.961", \
-            "158.375, 196.152, 252.69, 333.716, 446.159, 601.135, 865.313" \
+            "14.4713, 24.9739, 45.9907, 88.032, 172.113, 340.293, 676.606", \
+            "14.5126, 24.9783, 45.998, 88.0359, 172.103, 340.278, 676.633", \
+            "16.0188, 25.6743, 46.0635, 88.0313, 172.123, 340.291, 676.615", \
+            "20.8791, 29.3733, 48.2039, 88.4678, 172.111, 340.3, 676.569", \
+            "31.2244, 39.6773, 56.2909, 93.4064, 173.389, 340.293, 676.636", \
+            "46.495, 59.0405, 77.2587, 110.216, 183.944, 343.266, 676.651", \
+            "69.2586, 87.7521, 114.423, 152.178, 218.058, 364.938, 682.967", \
+            "103.884, 130.621, 169.857, 225.065, 301.956, 433.866, 727.149", \
+            "158.62, 196.468, 252.921, 333.889, 446.398, 601.458, 865.585" \
           );
         }
         cell_fall (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "8.41476, 12.266, 19.839, 34.8757, 64.9861, 125.264, 245.862", \
-            "9.97947, 13.8677, 21.4857, 36.579, 66.6182, 126.628, 247.368", \
-            "13.2126, 17.118, 24.7765, 39.9235, 70.0574, 130.106, 250.117", \
-            "18.6478, 23.6307, 31.4117, 46.6017, 76.8032, 137.008, 257.06", \
-            "26.3699, 33.723, 44.2874, 60.0071, 90.2495, 150.554, 270.901", \
-            "37.2572, 48.1015, 63.7114, 85.5348, 117.207, 177.555, 298.048", \
-            "52.5284, 68.3357, 91.334, 123.595, 167.989, 231.599, 352.159", \
-            "74.0997, 96.7434, 130.177, 177.68, 243.31, 332.889, 460.368", \
-            "105.094, 137.006, 184.765, 253.703, 350.273, 482.731, 662.673" \
+            "8.39619, 12.2403, 19.7617, 34.6819, 64.6632, 125.022, 245.656", \
+            "9.97116, 13.8546, 21.4425, 36.4364, 66.2204, 126.191, 246.873", \
+            "13.2094, 17.1116, 24.7545, 39.8456, 69.7864, 129.329, 249.242", \
+            "18.6455, 23.6275, 31.401, 46.562, 76.6537, 136.477, 255.533", \
+            "26.3675, 33.7198, 44.2811, 59.9882, 90.1746, 150.261, 269.856", \
+            "37.2507, 48.0944, 63.7026, 85.522, 117.171, 177.408, 297.483", \
+            "52.5235, 68.3235, 91.3241, 123.576, 167.966, 231.528, 351.863", \
+            "74.0887, 96.7278, 130.169, 177.651, 243.29, 332.845, 460.224", \
+            "105.062, 136.975, 184.733, 253.662, 350.244, 482.654, 662.568" \
           );
         }
         fall_transition (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.4058, 17.9648, 33.0906, 63.3422, 123.883, 244.914, 487", \
-            "10.5168, 17.9637, 33.0859, 63.3471, 123.856, 244.934, 486.992", \
-            "11.9401, 18.7383, 33.2413, 63.3593, 123.877, 244.919, 487.034", \
-            "16.4134, 22.2518, 35.4707, 64.0253, 123.884, 244.934, 487", \
-            "24.7928, 31.5626, 43.1549, 69.0638, 125.642, 244.909, 487.046", \
-            "38.25, 47.5997, 61.7644, 85.0916, 136.337, 248.975, 486.909", \
-            "59.932, 73.4271, 93.1518, 122.184, 168.964, 271.005, 495.54", \
-            "94.8499, 114.917, 143.586, 184.206, 243.121, 336.927, 540.47", \
-            "151.914, 181.844, 224.451, 283.712, 366.391, 484.861, 672.702" \
+            "10.4115, 17.969, 33.0954, 63.352, 123.906, 244.959, 487.111", \
+            "10.5255, 17.9676, 33.0939, 63.3625, 123.889, 244.975, 487.072", \
+            "11.9508, 18.7492, 33.253, 63.372, 123.903, 244.938, 487.113", \
+            "16.4291, 22.2666, 35.4897, 64.0507, 123.906, 244.982, 487.112", \
+            "24.8126, 31.599, 43.179, 69.1071, 125.71, 244.949, 487.132", \
+            "38.3019, 47.6447, 61.8298, 85.1405, 136.41, 249.09, 487.095", \
+            "59.9947, 73.4989, 93.24, 122.304, 169.13, 271.157, 495.765", \
+            "94.9367, 115.037, 143.676, 184.368, 243.277, 337.069, 540.808", \
+            "152.131, 182.099, 224.739, 283.891, 366.589, 485.344, 673.14" \
           );
         }
       }
@@ -139,9 +139,9 @@ library (racorr_R_typical_ss_0p63v_100c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.573651;
-      rise_capacitance : 0.573629;
-      fall_capacitance : 0.573673;
+      capacitance : 0.574036;
+      rise_capacitance : 0.573994;
+      fall_capacitance : 0.574078;
     }
   }
   cell (NOR2xp33_ASAP7_75t_R) {
@@ -189,60 +189,60 @@ library (racorr_R_typical_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.8299, 23.0001, 37.3032, 65.9079, 123.045, 237.255, 465.296", \
-            "17.2253, 24.4097, 38.7622, 67.2997, 124.449, 238.661, 466.698", \
-            "19.5922, 26.8508, 41.2567, 69.4497, 127.112, 241.04, 469.061", \
-            "23.8975, 31.3071, 45.7231, 74.3581, 131.892, 245.499, 474.69", \
-            "29.7453, 39.0502, 54.506, 83.2895, 140.312, 254.987, 483.809", \
-            "36.5768, 49.1345, 68.9895, 100.867, 158.29, 272.166, 500.196", \
-            "42.9738, 60.5179, 87.5255, 128.738, 193.501, 308.157, 536.237", \
-            "46.3413, 70.5901, 108.202, 164.376, 248.296, 378.715, 607.89", \
-            "39.4989, 72.9245, 125.223, 203.335, 318.056, 487.584, 749.148" \
+            "15.8434, 22.972, 37.1649, 65.6779, 122.826, 236.999, 465.294", \
+            "17.2205, 24.4029, 38.5921, 66.8272, 123.782, 238.098, 466.397", \
+            "19.5753, 26.8377, 41.1606, 69.5035, 126.577, 241.009, 468.184", \
+            "23.8914, 31.2812, 45.7036, 74.2659, 130.917, 244.11, 472.995", \
+            "29.7397, 39.038, 54.5044, 83.2145, 140.207, 253.535, 479.864", \
+            "36.5847, 49.1279, 68.9774, 100.86, 158.143, 271.992, 498.443", \
+            "43.0025, 60.5144, 87.5402, 128.732, 193.464, 307.929, 535.489", \
+            "46.3661, 70.6489, 108.177, 164.347, 248.301, 378.697, 607.617", \
+            "39.6474, 73.0964, 125.275, 203.491, 318.142, 487.586, 749.228" \
           );
         }
         rise_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "24.5848, 39.9808, 70.67, 132.046, 254.841, 500.442, 990.992", \
-            "24.6299, 39.9837, 70.6399, 131.973, 254.934, 500.545, 990.98", \
-            "25.1263, 40.1156, 70.5828, 132.034, 254.555, 500.671, 990.928", \
-            "27.8076, 42.178, 71.6444, 132.16, 254.788, 500.143, 991.008", \
-            "35.931, 48.7241, 76.5646, 135.046, 255.73, 500.467, 990.835", \
-            "50.6967, 65.3256, 91.6492, 145.922, 261.621, 502.819, 990.575", \
-            "75.7735, 93.7386, 123.87, 177.371, 284.857, 515.048, 993.958", \
-            "114.382, 139.231, 177.643, 241.676, 348.531, 562.756, 1020.22", \
-            "176.441, 209.471, 261.087, 345.207, 475.03, 688.141, 1115.05" \
+            "24.578, 39.9144, 70.5757, 131.955, 254.658, 500.079, 990.918", \
+            "24.5886, 39.9207, 70.5906, 131.956, 254.671, 500.018, 990.877", \
+            "25.079, 40.0593, 70.6054, 131.957, 254.671, 500.093, 990.729", \
+            "27.7351, 42.0284, 71.5805, 131.969, 254.606, 500.084, 990.481", \
+            "35.8319, 48.6711, 76.421, 134.798, 255.223, 500.058, 990.926", \
+            "50.6569, 65.2432, 91.2579, 145.706, 261.382, 501.538, 990.584", \
+            "75.5583, 93.4595, 124.034, 176.746, 284.26, 514.619, 994.216", \
+            "114.108, 138.283, 177.443, 240.725, 347.678, 561.875, 1020.92", \
+            "174.769, 208.074, 261.369, 343.526, 473.767, 689.13, 1116.14" \
           );
         }
         cell_fall (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.9771, 19.664, 31.0622, 53.744, 99.0597, 189.63, 370.35", \
-            "15.5765, 21.2923, 32.5716, 54.9063, 100.51, 191.082, 371.805", \
-            "18.813, 24.5994, 35.9186, 57.3291, 103.242, 194.03, 374.763", \
-            "25.4118, 31.2397, 42.668, 65.1957, 109.753, 197.154, 380.785", \
-            "36.4923, 44.0898, 56.1276, 78.7793, 123.699, 212.659, 393.163", \
-            "52.7785, 63.8402, 80.8173, 105.867, 150.905, 240.669, 421.173", \
-            "77.192, 93.0334, 117.521, 153.615, 205.359, 295.312, 476.009", \
-            "114.582, 136.997, 172.02, 224.24, 298.895, 404.327, 584.8", \
-            "174.432, 205.626, 254.834, 329.25, 437.265, 589.794, 802.506" \
+            "13.9847, 19.6331, 30.8141, 53.3743, 98.7245, 189.206, 369.947", \
+            "15.5761, 21.2926, 32.4958, 54.749, 99.6754, 190.397, 371.331", \
+            "18.8055, 24.5889, 35.9158, 58.2244, 102.687, 192.29, 373.769", \
+            "25.4101, 31.226, 42.6425, 65.1566, 109.669, 198.534, 379.38", \
+            "36.4847, 44.1173, 56.1104, 78.7306, 123.603, 212.52, 390.223", \
+            "52.8184, 63.8707, 80.8037, 105.861, 150.923, 240.465, 418.33", \
+            "77.1953, 93.0331, 117.575, 153.687, 205.326, 295.262, 474.24", \
+            "114.739, 137.061, 172.07, 224.265, 299.073, 404.255, 583.962", \
+            "174.826, 205.837, 254.97, 329.197, 437.24, 589.78, 802.149" \
           );
         }
         fall_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.7575, 31.0915, 53.9564, 99.1894, 190.08, 371.774, 733.991", \
-            "19.8088, 31.1653, 53.9694, 99.3806, 190.253, 371.933, 733.996", \
-            "20.4711, 31.4468, 53.9594, 99.7709, 189.855, 372.168, 733.996", \
-            "23.5912, 33.6843, 55.0346, 99.5806, 190.171, 372.65, 733.927", \
-            "32.3837, 41.4662, 60.8707, 102.864, 191.102, 371.533, 733.209", \
-            "48.5016, 59.4278, 77.5824, 114.654, 198.391, 374.239, 734.011", \
-            "73.5722, 88.9279, 112.678, 149.293, 224.298, 388.918, 735.679", \
-            "113.571, 135.242, 169.058, 218.983, 294.278, 440.295, 763.861", \
-            "178.945, 209.663, 258.514, 327.61, 430.853, 579.902, 871.889" \
+            "19.7443, 31.1156, 53.8311, 99.1737, 189.974, 371.392, 733.781", \
+            "19.7566, 31.109, 53.8343, 99.1619, 189.959, 371.357, 734.119", \
+            "20.3427, 31.2772, 53.8206, 99.1811, 189.925, 371.398, 734.003", \
+            "23.4956, 33.5066, 54.8156, 99.2838, 189.921, 371.371, 733.175", \
+            "32.3739, 41.1933, 60.4785, 102.179, 190.355, 371.44, 734.135", \
+            "48.1718, 59.1571, 77.0755, 114.639, 197.013, 372.584, 734.123", \
+            "73.1684, 88.4404, 112.106, 148.927, 222.955, 386.605, 736.522", \
+            "112.724, 134.506, 167.876, 217.789, 293.021, 439.818, 766.333", \
+            "176.941, 208.5, 256.242, 326.298, 428.493, 580.036, 873.085" \
           );
         }
       }
@@ -254,60 +254,60 @@ library (racorr_R_typical_ss_0p63v_100c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.8585, 23.0937, 37.4294, 66.0307, 123.147, 237.349, 465.377", \
-            "17.0227, 24.3177, 38.6464, 67.2363, 124.333, 238.545, 466.567", \
-            "19.4997, 26.8416, 41.2451, 69.5315, 126.722, 240.978, 468.996", \
-            "24.7198, 32.1027, 46.567, 75.1566, 131.909, 246.146, 474.013", \
-            "31.7875, 41.8816, 57.3435, 85.9916, 142.965, 256.26, 484.293", \
-            "40.0661, 54.3795, 75.9571, 107.807, 164.952, 278.583, 506.463", \
-            "48.4917, 68.5129, 99.0833, 143.951, 208.827, 322.837, 550.682", \
-            "54.5187, 82.0307, 124.738, 188.293, 279.903, 410.784, 638.75", \
-            "52.3321, 89.6609, 148.206, 236.85, 366.688, 551.901, 814.835" \
+            "15.8784, 23.0763, 37.3003, 65.816, 122.952, 237.108, 465.393", \
+            "17.015, 24.3034, 38.5588, 66.8816, 123.801, 238.051, 466.342", \
+            "19.4829, 26.8355, 41.2242, 69.5944, 126.751, 239.838, 468.29", \
+            "24.7174, 32.076, 46.5268, 75.1008, 131.649, 244.617, 474.202", \
+            "31.7844, 41.8732, 57.3115, 85.9636, 142.849, 255.842, 481.646", \
+            "40.0927, 54.3823, 75.9709, 107.806, 164.829, 278.326, 504.154", \
+            "48.4906, 68.5146, 99.1345, 143.999, 208.781, 322.599, 549.323", \
+            "54.5872, 82.037, 124.754, 188.393, 280.001, 410.748, 638.15", \
+            "52.6356, 89.8826, 148.386, 236.888, 366.69, 551.867, 814.682" \
           );
         }
         rise_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "24.5901, 39.9792, 70.6596, 132.041, 254.837, 500.433, 990.992", \
-            "24.6311, 39.9839, 70.6314, 131.985, 254.938, 500.544, 990.975", \
-            "25.3197, 40.0655, 70.5817, 132.03, 254.826, 500.672, 990.926", \
-            "29.42, 43.0237, 71.7732, 132.076, 254.787, 500.893, 991.006", \
-            "40.2877, 52.0827, 78.4853, 135.735, 255.527, 500.397, 990.816", \
-            "56.5181, 72.3824, 97.7713, 149.785, 263.485, 502.665, 990.686", \
-            "81.7822, 102.982, 136.363, 188.632, 292.859, 518.946, 992.756", \
-            "120.941, 150.451, 195.403, 263.932, 370.939, 577.892, 1024.97", \
-            "184.801, 223.83, 285.226, 379.354, 518.728, 732.494, 1145.92" \
+            "24.5912, 39.9275, 70.5781, 131.955, 254.66, 500.079, 990.919", \
+            "24.5928, 39.9272, 70.5967, 131.958, 254.67, 500.016, 990.876", \
+            "25.2382, 40.0196, 70.6073, 131.96, 254.573, 500.093, 990.733", \
+            "29.3139, 42.8613, 71.6998, 131.913, 254.634, 500.09, 990.487", \
+            "40.2245, 51.9921, 78.3808, 135.234, 255.015, 499.98, 990.944", \
+            "56.4405, 72.318, 97.4588, 149.531, 262.51, 501.179, 990.804", \
+            "81.3779, 102.653, 135.956, 188.184, 291.993, 517.026, 993.189", \
+            "120.331, 149.512, 194.553, 263.41, 369.623, 576.466, 1025.86", \
+            "182.217, 222.575, 284.859, 378.671, 518.397, 731.89, 1146.66" \
           );
         }
         cell_fall (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.4013, 19.1652, 30.5958, 53.2863, 98.6016, 189.169, 369.863", \
-            "14.8682, 20.7039, 32.0811, 54.6929, 100.094, 190.673, 371.395", \
-            "17.9189, 23.8491, 35.3318, 56.8805, 102.844, 193.628, 374.371", \
-            "24.3256, 30.2954, 41.9093, 64.5896, 109.253, 196.438, 380.401", \
-            "34.4004, 42.6866, 55.1483, 77.9771, 123.075, 212.177, 392.751", \
-            "49.2359, 61.2456, 79.1018, 104.86, 150.112, 240.033, 420.655", \
-            "71.4368, 88.6562, 114.596, 151.807, 204.328, 294.507, 475.361", \
-            "105.501, 129.815, 166.956, 220.977, 296.946, 403.265, 583.953", \
-            "159.365, 193.301, 245.738, 323.055, 433.436, 587.715, 801.409" \
+            "13.3878, 19.1134, 30.3418, 52.9331, 98.2269, 188.705, 369.636", \
+            "14.8575, 20.7025, 32.0025, 54.3317, 99.3008, 189.964, 370.9", \
+            "17.9194, 23.8509, 35.3128, 57.7383, 102.337, 191.959, 373.373", \
+            "24.3181, 30.2995, 41.8755, 64.5439, 109.179, 198.138, 378.959", \
+            "34.4033, 42.7016, 55.1319, 77.9447, 122.973, 212.022, 389.829", \
+            "49.2745, 61.2882, 79.1492, 104.85, 150.113, 239.831, 417.832", \
+            "71.4999, 88.7252, 114.6, 151.84, 204.29, 294.435, 473.609", \
+            "105.519, 129.942, 167.049, 220.961, 297.115, 403.195, 583.123", \
+            "159.342, 193.579, 246.01, 323.297, 433.583, 587.638, 801.034" \
           );
         }
         fall_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "17.3614, 28.7721, 51.3528, 96.8003, 187.602, 369.212, 731.215", \
-            "17.3724, 28.7545, 51.462, 96.6422, 187.732, 369.346, 731.233", \
-            "17.8417, 28.7874, 51.5078, 97.1386, 187.416, 369.541, 731.215", \
-            "21.2321, 31.0203, 52.4746, 96.8779, 187.377, 370.236, 731.198", \
-            "30.4483, 38.8924, 57.9792, 100.158, 188.139, 368.633, 730.507", \
-            "45.8515, 57.1405, 75.0161, 112.203, 195.44, 371.179, 731.24", \
-            "69.9271, 85.9898, 110.274, 147.374, 221.579, 385.796, 732.626", \
-            "109.205, 132.145, 165.356, 216.565, 291.656, 437.154, 760.564", \
-            "173.348, 205.753, 254.34, 324.239, 428.424, 577.456, 868.92" \
+            "17.3552, 28.688, 51.3197, 96.6897, 187.34, 368.681, 731.362", \
+            "17.3481, 28.6765, 51.3142, 96.6722, 187.368, 368.618, 731.318", \
+            "17.7942, 28.7124, 51.3573, 96.6715, 187.361, 368.713, 731.174", \
+            "21.0834, 30.9226, 52.1655, 96.6355, 187.367, 368.721, 730.412", \
+            "30.3532, 38.8267, 57.7538, 99.4576, 187.725, 368.739, 731.41", \
+            "45.5731, 56.8309, 74.6769, 111.743, 194.046, 369.843, 731.414", \
+            "69.7171, 85.4758, 109.561, 146.632, 220.217, 383.671, 733.693", \
+            "108.45, 130.959, 165.046, 215.28, 290.508, 436.906, 763.308", \
+            "171.194, 204.128, 252.974, 323.702, 426.077, 577.846, 870.539" \
           );
         }
       }
@@ -316,17 +316,17 @@ library (racorr_R_typical_ss_0p63v_100c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.310028;
-      rise_capacitance : 0.309065;
-      fall_capacitance : 0.31099;
+      capacitance : 0.31007;
+      rise_capacitance : 0.309384;
+      fall_capacitance : 0.310756;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.336487;
-      rise_capacitance : 0.336373;
-      fall_capacitance : 0.336602;
+      capacitance : 0.336666;
+      rise_capacitance : 0.336627;
+      fall_capacitance : 0.336705;
     }
   }
 }

@@ -77,68 +77,68 @@ library (racorr_R_typical_tt_0p335v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "62.735, 97.3734, 166.269, 304.728, 581.048, 1133.67, 2238.87", \
-            "65.1842, 99.7552, 168.264, 306.756, 583.092, 1135.71, 2240.92", \
-            "69.8066, 104.509, 173.409, 310.14, 585.308, 1139.81, 2245.01", \
-            "79.0325, 113.909, 183.063, 320.863, 595.6, 1144.57, 2253.23", \
-            "97.5757, 132.646, 202.014, 340.056, 615.529, 1163.93, 2262.54", \
-            "135.012, 170.239, 239.832, 378.175, 654.096, 1204.71, 2302.18", \
-            "210.613, 245.817, 315.565, 454.176, 730.47, 1282.02, 2382.97", \
-            "353.348, 397.729, 467.481, 606.21, 882.827, 1434.98, 2537.76", \
-            "589.473, 669.821, 770.072, 910.808, 1187.48, 1740.13, 2844.14", \
-            "967.304, 1116.36, 1297.95, 1513.07, 1797.49, 2350.01, 3454.7", \
-            "1545.79, 1826.1, 2162.3, 2551.4, 2997.68, 3570.78, 4675.1" \
+            "62.8704, 97.3668, 166.035, 304.019, 580.708, 1133.32, 2238.52", \
+            "65.1988, 99.771, 168.66, 305.849, 581.578, 1135.01, 2240.22", \
+            "69.8127, 104.521, 173.494, 311.191, 585.931, 1136.66, 2243.61", \
+            "79.0327, 113.913, 183.073, 320.921, 596.038, 1145.94, 2246.83", \
+            "97.5753, 132.651, 202.026, 340.09, 615.575, 1165.63, 2265.89", \
+            "135.01, 170.237, 239.837, 378.193, 654.129, 1204.74, 2304.75", \
+            "210.608, 245.817, 315.56, 454.172, 730.482, 1282.05, 2383.55", \
+            "353.379, 397.755, 467.475, 606.201, 882.821, 1435.08, 2538.11", \
+            "589.468, 669.835, 770.132, 910.801, 1187.47, 1740.12, 2844.22", \
+            "967.412, 1116.45, 1298.03, 1513.06, 1797.45, 2350.02, 3454.71", \
+            "1546.06, 1826.38, 2162.52, 2551.46, 2997.88, 3570.78, 4675.13" \
           );
         }
         rise_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "86.8186, 150.402, 277.534, 531.849, 1040.4, 2057.46, 4091.77", \
-            "86.8194, 150.403, 277.528, 531.874, 1040.49, 2057.68, 4091.7", \
-            "86.814, 150.39, 277.546, 531.879, 1040.52, 2057.77, 4092.25", \
-            "86.8129, 150.405, 277.562, 531.841, 1040.49, 2057.8, 4092.34", \
-            "86.8361, 150.395, 277.559, 531.837, 1040.5, 2057.79, 4092.35", \
-            "87.3398, 150.427, 277.566, 531.881, 1040.5, 2057.77, 4092.31", \
-            "100.927, 156.96, 278.374, 531.886, 1040.41, 2057.79, 4092.27", \
-            "155.842, 197.637, 301.531, 536.771, 1040.6, 2057.59, 4092.25", \
-            "292.504, 329.078, 399.52, 594.609, 1055.75, 2057.95, 4092.08", \
-            "565.393, 616.993, 685.238, 809.193, 1184.19, 2094.5, 4092.61", \
-            "1101.17, 1182.04, 1278.52, 1404.12, 1633.4, 2364.34, 4173.01" \
+            "86.814, 150.383, 277.536, 531.822, 1040.4, 2057.55, 4091.88", \
+            "86.815, 150.388, 277.536, 531.831, 1040.39, 2057.57, 4091.86", \
+            "86.8134, 150.388, 277.536, 531.829, 1040.4, 2057.56, 4091.92", \
+            "86.8142, 150.391, 277.529, 531.831, 1040.41, 2057.56, 4091.9", \
+            "86.8182, 150.387, 277.531, 531.829, 1040.4, 2057.56, 4091.89", \
+            "87.3105, 150.398, 277.545, 531.825, 1040.41, 2057.62, 4091.88", \
+            "100.857, 156.883, 278.239, 531.841, 1040.44, 2057.63, 4091.91", \
+            "155.705, 197.519, 301.344, 536.689, 1040.46, 2057.64, 4091.97", \
+            "292.397, 328.97, 399.247, 594.507, 1055.35, 2057.68, 4091.89", \
+            "564.909, 616.795, 684.698, 808.902, 1183.57, 2093.91, 4092", \
+            "1100.63, 1181.14, 1277.92, 1403.04, 1632.3, 2363.26, 4171.67" \
           );
         }
         cell_fall (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "59.5336, 92.0843, 156.811, 287.044, 546.858, 1066.48, 2105.69", \
-            "62.1173, 94.5903, 158.832, 288.342, 548.948, 1068.57, 2107.78", \
-            "66.928, 99.5455, 164.274, 292.545, 551.361, 1072.76, 2111.98", \
-            "76.5368, 109.351, 174.356, 303.9, 561.134, 1077.38, 2120.39", \
-            "95.852, 128.889, 194.132, 323.888, 582.791, 1098.11, 2129.39", \
-            "134.861, 168.089, 233.601, 363.687, 623.05, 1140.41, 2171.98", \
-            "213.654, 246.903, 312.62, 443.034, 702.82, 1221.19, 2255.52", \
-            "366.281, 405.4, 471.087, 601.7, 861.871, 1380.92, 2417.31", \
-            "627.154, 699.691, 788.493, 919.506, 1179.86, 1699.57, 2737.4", \
-            "1058.48, 1196.98, 1362.03, 1553.16, 1816.35, 2336.21, 3374.91", \
-            "1747.47, 2014.48, 2328.74, 2684.01, 3081.64, 3610.09, 4648.92" \
+            "59.6841, 92.1133, 156.583, 286.299, 546.516, 1066.14, 2105.35", \
+            "62.1313, 94.6072, 159.365, 288.213, 547.359, 1067.87, 2107.09", \
+            "66.9339, 99.5583, 164.376, 293.831, 552.052, 1069.47, 2110.56", \
+            "76.5381, 109.357, 174.372, 303.948, 562.501, 1079.52, 2113.66", \
+            "95.8546, 128.896, 194.157, 323.936, 582.845, 1099.73, 2134.37", \
+            "134.863, 168.092, 233.613, 363.724, 623.106, 1140.47, 2174.1", \
+            "213.652, 246.903, 312.619, 443.037, 702.828, 1221.24, 2256.35", \
+            "366.293, 405.401, 471.084, 601.7, 861.886, 1381.09, 2417.84", \
+            "627.162, 699.743, 788.544, 919.496, 1179.87, 1699.59, 2737.55", \
+            "1058.59, 1197.01, 1362.15, 1553.29, 1816.34, 2336.22, 3374.99", \
+            "1747.67, 2014.74, 2329.04, 2684.17, 3081.82, 3610.05, 4648.94" \
           );
         }
         fall_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "79.0847, 137.057, 252.952, 484.789, 948.382, 1875.64, 3730.14", \
-            "79.0921, 137.054, 252.936, 484.815, 948.462, 1875.69, 3730.12", \
-            "79.099, 137.053, 252.968, 484.814, 948.499, 1875.79, 3730.41", \
-            "79.0872, 137.059, 252.985, 484.76, 948.502, 1875.85, 3730.43", \
-            "79.1108, 137.042, 252.987, 484.797, 948.464, 1875.87, 3730.55", \
-            "79.2221, 137.083, 253, 484.786, 948.361, 1875.82, 3730.59", \
-            "89.4106, 141.186, 253.164, 484.778, 948.536, 1875.67, 3730.49", \
-            "136.468, 174.677, 270.273, 487.159, 948.549, 1875.94, 3730.06", \
-            "263.445, 290.973, 353.546, 532.788, 957.43, 1875.99, 3730.62", \
-            "523.056, 562.101, 611.308, 717.712, 1060, 1898.8, 3730.41", \
-            "1040.15, 1103.64, 1173.46, 1258.69, 1449.67, 2116.14, 3781.66" \
+            "79.0868, 137.039, 252.948, 484.756, 948.396, 1875.66, 3730.18", \
+            "79.0858, 137.041, 252.95, 484.755, 948.396, 1875.67, 3730.19", \
+            "79.0865, 137.041, 252.945, 484.76, 948.381, 1875.67, 3730.2", \
+            "79.0862, 137.041, 252.952, 484.767, 948.369, 1875.64, 3730.2", \
+            "79.0893, 137.046, 252.95, 484.768, 948.386, 1875.63, 3730.15", \
+            "79.1912, 137.053, 252.946, 484.773, 948.41, 1875.68, 3730.12", \
+            "89.3941, 141.132, 253.097, 484.783, 948.392, 1875.61, 3730.14", \
+            "136.295, 174.574, 270.184, 487.111, 948.41, 1875.67, 3730.22", \
+            "263.153, 290.881, 353.286, 532.47, 956.922, 1875.67, 3730.19", \
+            "522.739, 561.854, 610.839, 717.041, 1059.73, 1897.64, 3730.34", \
+            "1039.9, 1102.96, 1172.55, 1258.15, 1448.86, 2116.29, 3779.63" \
           );
         }
       }
@@ -147,9 +147,9 @@ library (racorr_R_typical_tt_0p335v_25c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.512331;
-      rise_capacitance : 0.513451;
-      fall_capacitance : 0.511212;
+      capacitance : 0.512764;
+      rise_capacitance : 0.512737;
+      fall_capacitance : 0.512791;
     }
   }
   cell (NOR2xp33_ASAP7_75t_R) {
@@ -197,72 +197,72 @@ library (racorr_R_typical_tt_0p335v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "107.423, 162.808, 273.127, 494.225, 935.696, 1818.25, 3582.97", \
-            "109.839, 165.079, 275.267, 495.693, 937.817, 1820.35, 3585.05", \
-            "114.629, 170.008, 280.279, 499.913, 940.673, 1824.67, 3589.33", \
-            "124.153, 179.633, 290.182, 510.736, 950.384, 1830.52, 3598.22", \
-            "143.115, 198.702, 309.361, 530.144, 970.843, 1850.35, 3608.09", \
-            "179.336, 235.071, 345.96, 567.074, 1008.6, 1889.7, 3646.44", \
-            "248.895, 304.709, 415.728, 636.983, 1078.61, 1960.89, 3726.01", \
-            "385.085, 441.986, 553.173, 774.604, 1216.45, 2099.02, 3862.51", \
-            "623.653, 704.31, 826.53, 1048.48, 1490.68, 2373.61, 4138", \
-            "1012.81, 1147.51, 1333.43, 1594.11, 2037.74, 2921.47, 4686.6", \
-            "1609.61, 1856.04, 2176.55, 2584.03, 3126.68, 4015.02, 5781.83", \
-            "2444.05, 2913.37, 3506.85, 4220.01, 5079.74, 6189.63, 7968.42" \
+            "107.164, 162.453, 272.639, 493.598, 934.879, 1817.22, 3581.82", \
+            "109.59, 164.731, 274.485, 494.833, 936.79, 1819.17, 3583.77", \
+            "114.439, 169.624, 279.483, 498.67, 939.392, 1823.18, 3587.81", \
+            "124.041, 179.393, 289.659, 509.678, 948.529, 1827.94, 3593.57", \
+            "143.067, 198.582, 309.05, 529.321, 968.636, 1846.36, 3606.45", \
+            "179.329, 235.043, 345.846, 566.589, 1006.74, 1885.02, 3649.2", \
+            "248.886, 304.688, 415.669, 636.796, 1077.92, 1958.09, 3722.59", \
+            "385.073, 441.967, 553.13, 774.486, 1216.06, 2097.57, 3862.35", \
+            "623.61, 704.279, 826.497, 1048.4, 1490.45, 2372.84, 4137.9", \
+            "1012.72, 1147.43, 1333.34, 1594.04, 2037.59, 2921.14, 4686.59", \
+            "1609.47, 1855.94, 2176.41, 2583.9, 3126.59, 4014.89, 5781.86", \
+            "2443.85, 2913.16, 3506.68, 4219.89, 5079.75, 6189.67, 7968.52" \
           );
         }
         rise_transition (delay_template_12x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "150.963, 248.685, 444.132, 834.995, 1616.75, 3180.18, 6307", \
-            "150.962, 248.693, 444.111, 835.009, 1616.74, 3180.09, 6305.93", \
-            "150.962, 248.685, 444.129, 834.962, 1616.75, 3180.17, 6306.46", \
-            "150.963, 248.696, 444.139, 835.012, 1616.73, 3180.17, 6306.86", \
-            "150.957, 248.698, 444.143, 834.971, 1616.69, 3180.1, 6307.1", \
-            "150.967, 248.686, 444.148, 835.028, 1616.71, 3180.12, 6306.92", \
-            "154.562, 249.594, 444.148, 835.032, 1616.76, 3180.12, 6307.01", \
-            "182.799, 269.302, 452.403, 835.296, 1616.69, 3180.13, 6306.98", \
-            "278.959, 352.517, 511.224, 864.166, 1619.73, 3180.32, 6307.06", \
-            "491.897, 579.466, 716.973, 1008.01, 1693.09, 3190.02, 6307.36", \
-            "934.659, 1053.6, 1216.05, 1469.18, 2012.81, 3355, 6332.24", \
-            "1838.55, 2020.85, 2238.99, 2526.67, 2991.71, 4030.64, 6682" \
+            "150.974, 248.715, 444.173, 835.057, 1616.88, 3180.36, 6306.98", \
+            "150.974, 248.713, 444.174, 835.061, 1616.88, 3180.39, 6306.99", \
+            "150.976, 248.717, 444.163, 835.051, 1616.88, 3180.44, 6307", \
+            "150.981, 248.707, 444.176, 835.081, 1616.84, 3180.39, 6306.98", \
+            "150.983, 248.704, 444.179, 835.046, 1616.8, 3180.37, 6307.06", \
+            "150.992, 248.726, 444.188, 835.094, 1616.86, 3180.41, 6307.04", \
+            "154.595, 249.638, 444.195, 835.091, 1616.91, 3180.45, 6307.06", \
+            "182.875, 269.426, 452.55, 835.395, 1616.91, 3180.52, 6307", \
+            "279.087, 352.666, 511.421, 864.383, 1619.87, 3180.51, 6306.96", \
+            "492.125, 579.692, 717.321, 1008.43, 1693.41, 3190.27, 6307.04", \
+            "935.083, 1053.92, 1216.47, 1469.77, 2013.31, 3355.15, 6331.51", \
+            "1839.35, 2021.88, 2239.82, 2527.25, 2992.1, 4030.18, 6680.56" \
           );
         }
         cell_fall (delay_template_12x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "102.661, 151.828, 249.473, 445.072, 835.207, 1614.92, 3173.91", \
-            "104.951, 154.078, 251.335, 446.177, 837.081, 1616.8, 3175.8", \
-            "109.671, 158.878, 256.396, 450.046, 839.24, 1620.81, 3179.82", \
-            "119.227, 168.612, 266.539, 461.338, 849.194, 1625.09, 3188.09", \
-            "138.505, 188.102, 286.26, 481.436, 870.507, 1646.75, 3196.54", \
-            "177.393, 227.229, 325.676, 521.192, 910.766, 1687.85, 3241.32", \
-            "255.892, 305.868, 404.587, 600.462, 990.608, 1768.84, 3322.02", \
-            "414.109, 464.03, 562.849, 759.014, 1149.59, 1928.88, 3485.13", \
-            "714.7, 780.664, 880.381, 1076.57, 1467.46, 2247.41, 3805.26", \
-            "1226.15, 1348.21, 1505.94, 1712.87, 2103.63, 2883.9, 4442.63", \
-            "2073.79, 2304.37, 2597.84, 2949.41, 3377.46, 4157.34, 5716.41", \
-            "3436.72, 3873.55, 4428.65, 5084.36, 5831.78, 6706.16, 8264.36" \
+            "102.397, 151.492, 249.075, 444.684, 834.821, 1614.54, 3173.53", \
+            "104.707, 153.663, 250.575, 445.375, 836.298, 1616.02, 3175.01", \
+            "109.477, 158.5, 255.567, 448.577, 837.674, 1619.25, 3178.25", \
+            "119.094, 168.335, 265.927, 460.135, 847.043, 1624.75, 3182.03", \
+            "138.416, 187.92, 285.814, 480.364, 867.835, 1642.85, 3194.86", \
+            "177.336, 227.112, 325.394, 520.41, 908.651, 1684.03, 3242.41", \
+            "255.852, 305.792, 404.407, 599.974, 989.181, 1764.85, 3323.95", \
+            "414.076, 463.974, 562.726, 758.697, 1148.65, 1926.16, 3485.26", \
+            "714.65, 780.626, 880.291, 1076.36, 1466.88, 2245.76, 3805.17", \
+            "1226.1, 1348.12, 1505.82, 1712.7, 2103.24, 2883.08, 4442.7", \
+            "2073.65, 2304.2, 2597.73, 2949.3, 3377.15, 4156.99, 5716.55", \
+            "3436.56, 3873.44, 4428.35, 5084.09, 5831.7, 6706.2, 8264.66" \
           );
         }
         fall_transition (delay_template_12x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "141.547, 229.017, 403.518, 751.957, 1447.93, 2839.15, 5620.68", \
-            "141.544, 229.015, 403.5, 751.967, 1448.08, 2839.5, 5620.81", \
-            "141.544, 229.018, 403.525, 751.952, 1448.12, 2839.5, 5621.42", \
-            "141.553, 229.003, 403.511, 751.927, 1448.13, 2839.58, 5621.41", \
-            "141.558, 229.019, 403.513, 751.974, 1448.09, 2839.66, 5621.62", \
-            "141.553, 229.008, 403.517, 751.979, 1448.12, 2839.62, 5621.8", \
-            "143.616, 229.104, 403.541, 751.943, 1448.09, 2839.53, 5621.79", \
-            "171.391, 245.442, 407.414, 751.964, 1448.15, 2839.53, 5621.45", \
-            "277.067, 327.742, 459.588, 769.064, 1448.17, 2839.48, 5621.73", \
-            "535.156, 581.11, 658.346, 896.1, 1495.35, 2839.91, 5621.74", \
-            "1049.25, 1120.33, 1205.62, 1332.98, 1774.31, 2949.08, 5623.21", \
-            "2036.6, 2171.52, 2311.65, 2466.41, 2691.2, 3533.52, 5857.67" \
+            "141.559, 229.037, 403.568, 752.036, 1448.25, 2839.88, 5621.53", \
+            "141.559, 229.027, 403.566, 752.036, 1448.24, 2839.87, 5621.53", \
+            "141.563, 229.037, 403.547, 752.005, 1448.25, 2839.83, 5621.53", \
+            "141.575, 229.045, 403.57, 752.002, 1448.26, 2839.84, 5621.52", \
+            "141.574, 229.034, 403.555, 752.044, 1448.22, 2839.88, 5621.42", \
+            "141.588, 229.047, 403.572, 752.054, 1448.25, 2839.82, 5621.44", \
+            "143.654, 229.144, 403.59, 752.007, 1448.27, 2839.84, 5621.53", \
+            "171.448, 245.48, 407.591, 752.092, 1448.32, 2839.83, 5621.53", \
+            "277.206, 327.916, 459.749, 769.244, 1448.38, 2839.98, 5621.53", \
+            "535.437, 581.514, 658.62, 896.304, 1495.38, 2840.12, 5621.53", \
+            "1049.55, 1120.78, 1205.94, 1333.57, 1774.89, 2949.39, 5622.35", \
+            "2037, 2171.93, 2312.67, 2467.08, 2691.19, 3532.64, 5856.15" \
           );
         }
       }
@@ -274,72 +274,72 @@ library (racorr_R_typical_tt_0p335v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "115.76, 171.053, 281.363, 502.016, 943.135, 1825.32, 3589.67", \
-            "116.833, 172.055, 282.243, 502.61, 944.088, 1826.28, 3590.51", \
-            "120.466, 175.84, 286.051, 505.746, 946.299, 1829.6, 3593.95", \
-            "128.427, 184.021, 294.491, 514.798, 954.148, 1834.51, 3601.43", \
-            "144.696, 200.591, 311.338, 531.972, 972.459, 1851.21, 3611.17", \
-            "177.721, 233.955, 345.051, 566.033, 1007.01, 1887.8, 3645.49", \
-            "244.836, 301.239, 412.674, 634.026, 1075.43, 1957.06, 3718.46", \
-            "379.339, 437.222, 548.616, 770.218, 1212, 2094.24, 3857.2", \
-            "606.872, 696.643, 822.476, 1043.56, 1485.36, 2367.93, 4131.83", \
-            "965.362, 1119.11, 1323.8, 1593.13, 2033.55, 2915.66, 4679.83", \
-            "1501.3, 1776.62, 2130.58, 2573.14, 3133.18, 4013.57, 5776.29", \
-            "2238.6, 2741.04, 3376.73, 4144.84, 5068.69, 6212.23, 7973.66" \
+            "115.78, 171.07, 281.374, 502.017, 943.143, 1825.33, 3589.67", \
+            "116.727, 171.929, 281.99, 502.378, 943.828, 1826.03, 3590.37", \
+            "120.345, 175.578, 285.479, 504.776, 945.312, 1828.62, 3592.97", \
+            "128.354, 183.846, 294.042, 513.744, 952.164, 1832, 3597.13", \
+            "144.655, 200.493, 311.061, 531.165, 970.309, 1847.4, 3609.36", \
+            "177.694, 233.899, 344.897, 565.552, 1005.48, 1883.4, 3647.38", \
+            "244.817, 301.203, 412.585, 633.759, 1074.55, 1954.09, 3718.07", \
+            "379.319, 437.196, 548.558, 770.061, 1211.5, 2092.53, 3856.96", \
+            "606.843, 696.618, 822.433, 1043.46, 1485.07, 2367.02, 4131.74", \
+            "965.342, 1119.07, 1323.75, 1593.04, 2033.36, 2915.24, 4679.83", \
+            "1501.22, 1776.55, 2130.46, 2572.99, 3132.99, 4013.4, 5776.35", \
+            "2238.67, 2740.97, 3376.5, 4144.74, 5068.65, 6212.35, 7973.77" \
           );
         }
         rise_transition (delay_template_12x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "150.964, 248.689, 444.134, 834.972, 1616.67, 3180.08, 6306.78", \
-            "150.962, 248.693, 444.135, 834.974, 1616.73, 3180.16, 6307.2", \
-            "150.954, 248.682, 444.134, 835.017, 1616.72, 3180.23, 6307.1", \
-            "150.963, 248.689, 444.142, 834.991, 1616.69, 3180.18, 6307.21", \
-            "150.967, 248.68, 444.121, 835.001, 1616.69, 3180.1, 6307.1", \
-            "150.964, 248.701, 444.146, 835.026, 1616.68, 3180.1, 6306.93", \
-            "157.347, 250.422, 444.143, 835.029, 1616.71, 3180.15, 6306.95", \
-            "200.031, 279.875, 456.902, 835.526, 1616.77, 3180.17, 6307.07", \
-            "331.087, 393.214, 536.5, 875.631, 1621.17, 3180.32, 6307.15", \
-            "601.709, 678.679, 797.493, 1059.12, 1717.61, 3194.21, 6307.31", \
-            "1138.23, 1242.04, 1390.82, 1618.02, 2110.52, 3403.76, 6340.3", \
-            "2159.76, 2331.29, 2542.27, 2828.05, 3264.98, 4217.29, 6777.41" \
+            "150.978, 248.708, 444.148, 835.031, 1616.82, 3180.4, 6307", \
+            "150.979, 248.7, 444.15, 835.043, 1616.82, 3180.34, 6306.99", \
+            "150.968, 248.713, 444.154, 835.081, 1616.81, 3180.37, 6306.96", \
+            "150.981, 248.714, 444.165, 835.036, 1616.81, 3180.32, 6307.01", \
+            "150.973, 248.722, 444.174, 835.057, 1616.82, 3180.39, 6307.06", \
+            "150.988, 248.729, 444.182, 835.093, 1616.84, 3180.39, 6307.03", \
+            "157.396, 250.469, 444.183, 835.106, 1616.89, 3180.4, 6307.06", \
+            "200.099, 279.982, 457.008, 835.728, 1616.85, 3180.47, 6306.96", \
+            "331.278, 393.35, 536.594, 875.908, 1621.56, 3180.43, 6307.01", \
+            "601.897, 678.932, 797.769, 1059.42, 1717.85, 3194.19, 6307.06", \
+            "1138.44, 1242.45, 1391.41, 1618.61, 2111.23, 3403.71, 6339.91", \
+            "2160.51, 2332, 2542.99, 2828.95, 3265.64, 4217.08, 6776.19" \
           );
         }
         cell_fall (delay_template_12x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "101.508, 150.394, 247.646, 442.821, 832.559, 1611.94, 3170.69", \
-            "103.989, 152.816, 249.897, 444.34, 834.848, 1614.24, 3173", \
-            "108.737, 157.866, 255.168, 448.548, 837.395, 1618.6, 3177.37", \
-            "118.041, 167.524, 265.333, 460.026, 847.555, 1623.17, 3185.87", \
-            "136.735, 186.661, 284.883, 479.936, 868.828, 1644.92, 3194.51", \
-            "174.785, 225.121, 323.874, 519.458, 908.947, 1685.92, 3239.31", \
-            "252.432, 302.871, 402.073, 598.266, 988.519, 1766.74, 3319.88", \
-            "410.045, 460.169, 559.407, 756.078, 1147.02, 1926.48, 3482.79", \
-            "705.647, 775.365, 876.076, 1072.68, 1464.13, 2244.52, 3802.62", \
-            "1204.75, 1335.31, 1498.95, 1708.11, 2099.34, 2880.23, 4439.49", \
-            "2026.08, 2275, 2581.63, 2941.12, 3372.28, 4152.71, 5712.5", \
-            "3335.8, 3810.3, 4393.11, 5065.69, 5822.47, 6700.67, 8259.46" \
+            "101.277, 150.106, 247.316, 442.495, 832.237, 1611.63, 3170.39", \
+            "103.762, 152.583, 249.27, 443.701, 834.202, 1613.6, 3172.37", \
+            "108.552, 157.525, 254.476, 447.36, 836.115, 1617.29, 3176.07", \
+            "117.918, 167.271, 264.792, 458.934, 845.485, 1624.04, 3180.29", \
+            "136.65, 186.491, 284.467, 478.963, 866.44, 1641.53, 3193.39", \
+            "174.729, 225.011, 323.609, 518.713, 906.902, 1680.82, 3240.68", \
+            "252.392, 302.795, 401.9, 597.792, 987.129, 1762.86, 3320.86", \
+            "410.014, 460.112, 559.287, 755.766, 1146.1, 1923.81, 3482.96", \
+            "705.628, 775.319, 875.982, 1072.47, 1463.55, 2242.89, 3802.56", \
+            "1204.73, 1335.2, 1498.89, 1707.93, 2098.95, 2879.44, 4439.59", \
+            "2026, 2275.08, 2581.54, 2940.91, 3371.98, 4152.38, 5712.67", \
+            "3335.61, 3810.09, 4392.8, 5065.77, 5822.59, 6700.72, 8259.82" \
           );
         }
         fall_transition (delay_template_12x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "132.779, 219.683, 393.498, 741.121, 1436.21, 2826.53, 5607.34", \
-            "132.78, 219.695, 393.514, 741.128, 1436.41, 2826.8, 5607.23", \
-            "132.78, 219.693, 393.524, 741.165, 1436.42, 2827, 5607.91", \
-            "132.781, 219.686, 393.512, 741.183, 1436.49, 2826.96, 5608.14", \
-            "132.783, 219.688, 393.524, 741.142, 1436.5, 2827.13, 5608.04", \
-            "132.776, 219.693, 393.507, 741.14, 1436.42, 2827.14, 5608.34", \
-            "134.151, 219.707, 393.522, 741.197, 1436.46, 2827.01, 5608.38", \
-            "161.254, 234.506, 396.51, 741.209, 1436.43, 2827.11, 5608.15", \
-            "268.405, 316.49, 447.094, 756.64, 1436.45, 2827.08, 5608.36", \
-            "525.567, 570.713, 645.838, 882.227, 1481.74, 2827.25, 5608.39", \
-            "1042.24, 1109.62, 1193.29, 1319.69, 1758.96, 2934.61, 5609.55", \
-            "2036.66, 2164.85, 2299.86, 2452.42, 2676.76, 3517.11, 5841.67" \
+            "132.794, 219.717, 393.56, 741.219, 1436.56, 2827.3, 5608.17", \
+            "132.795, 219.706, 393.543, 741.212, 1436.53, 2827.28, 5608.16", \
+            "132.797, 219.715, 393.553, 741.246, 1436.55, 2827.21, 5608.16", \
+            "132.794, 219.718, 393.545, 741.251, 1436.61, 2827.2, 5608.17", \
+            "132.79, 219.718, 393.552, 741.204, 1436.63, 2827.38, 5608.12", \
+            "132.812, 219.732, 393.541, 741.213, 1436.54, 2827.36, 5608.14", \
+            "134.196, 219.744, 393.569, 741.276, 1436.55, 2827.23, 5608.16", \
+            "161.327, 234.575, 396.583, 741.273, 1436.65, 2827.24, 5608.16", \
+            "268.563, 316.627, 447.24, 756.871, 1436.72, 2827.41, 5608.16", \
+            "525.714, 571.045, 646.183, 882.433, 1482, 2827.38, 5608.15", \
+            "1042.6, 1110.18, 1193.81, 1320.07, 1759.67, 2934.45, 5608.71", \
+            "2037.1, 2165.7, 2300.78, 2453.66, 2676.46, 3516.54, 5840.48" \
           );
         }
       }
@@ -348,16 +348,16 @@ library (racorr_R_typical_tt_0p335v_25c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.270727;
-      rise_capacitance : 0.270332;
-      fall_capacitance : 0.271123;
+      capacitance : 0.270819;
+      rise_capacitance : 0.270325;
+      fall_capacitance : 0.271313;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.30529;
-      rise_capacitance : 0.30526;
+      capacitance : 0.305221;
+      rise_capacitance : 0.305122;
       fall_capacitance : 0.305319;
     }
   }

@@ -77,56 +77,56 @@ library (racorr_R_typical_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.75217, 9.77004, 15.6683, 27.3208, 50.5377, 97.2833, 190.627", \
-            "8.27111, 11.2969, 17.2335, 28.9451, 52.2148, 98.6136, 192.088", \
-            "11.2793, 14.4408, 20.3863, 32.1505, 55.5089, 101.993, 194.769", \
-            "15.6587, 20.1652, 26.7766, 38.5733, 61.9982, 108.632, 201.54", \
-            "21.6629, 28.2937, 37.8516, 51.447, 74.9429, 121.677, 214.858", \
-            "29.6371, 39.3344, 53.425, 73.1712, 100.783, 147.678, 241.004", \
-            "40.185, 53.971, 74.4903, 103.596, 143.786, 199.446, 293.134", \
-            "54.244, 73.372, 102.393, 144.684, 203.898, 284.989, 396.757" \
+            "6.73726, 9.74902, 15.5997, 27.136, 50.3274, 97.0472, 190.413", \
+            "8.26551, 11.2871, 17.1978, 28.8204, 51.8561, 98.1887, 191.612", \
+            "11.2785, 14.4377, 20.3703, 32.086, 55.2673, 101.288, 193.933", \
+            "15.6574, 20.164, 26.7724, 38.5443, 61.8727, 108.146, 200.131", \
+            "21.6605, 28.2904, 37.8477, 51.4417, 74.8763, 121.425, 213.871", \
+            "29.6352, 39.3293, 53.4197, 73.1632, 100.775, 147.57, 240.49", \
+            "40.1729, 53.9686, 74.475, 103.585, 143.771, 199.432, 292.9", \
+            "54.2271, 73.3669, 102.379, 144.654, 203.873, 284.95, 396.723" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "8.85886, 15.2444, 28.0286, 53.5898, 104.706, 206.902, 411.327", \
-            "9.32285, 15.3871, 28.0289, 53.5924, 104.715, 206.919, 411.379", \
-            "11.2914, 16.7779, 28.66, 53.6256, 104.695, 206.96, 411.309", \
-            "16.2355, 21.1046, 31.8105, 55.2753, 104.969, 206.917, 411.408", \
-            "23.8589, 30.5299, 40.788, 61.9713, 108.571, 207.548, 411.476", \
-            "35.2836, 44.9431, 59.071, 80.1317, 122.325, 215.095, 412.76", \
-            "52.2953, 66.4346, 86.9678, 116.128, 158.845, 243.016, 428.481", \
-            "78.3275, 98.4857, 128.367, 170.807, 230.132, 316.26, 484.324" \
+            "8.861, 15.2466, 28.0305, 53.5933, 104.705, 206.915, 411.35", \
+            "9.33191, 15.3944, 28.0289, 53.5929, 104.719, 206.914, 411.403", \
+            "11.3033, 16.7902, 28.6748, 53.6399, 104.691, 206.961, 411.34", \
+            "16.2524, 21.1229, 31.8345, 55.3071, 104.996, 206.94, 411.393", \
+            "23.8801, 30.5657, 40.8255, 62.0144, 108.647, 207.599, 411.503", \
+            "35.3444, 44.977, 59.1222, 80.223, 122.414, 215.231, 412.874", \
+            "52.4212, 66.5252, 87.0515, 116.242, 159.027, 243.213, 428.796", \
+            "78.5769, 98.7556, 128.636, 171.086, 230.453, 316.709, 484.779" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.02513, 8.55216, 13.497, 23.2855, 42.7777, 82.0843, 160.578", \
-            "7.51256, 10.0608, 15.0433, 24.8806, 44.4251, 83.4051, 161.997", \
-            "10.249, 13.1362, 18.1425, 28.0256, 47.6486, 86.6787, 164.658", \
-            "14.0929, 18.2515, 24.3572, 34.3099, 53.9949, 93.1761, 171.235", \
-            "19.35, 25.3942, 34.1836, 46.7333, 66.651, 105.92, 184.212", \
-            "26.317, 35.0726, 47.8758, 66.0013, 91.4737, 131.33, 209.76", \
-            "35.2915, 47.8316, 66.3587, 92.7566, 129.594, 180.956, 260.672", \
-            "46.4262, 64.1606, 90.6254, 128.812, 182.484, 256.785, 359.857" \
+            "6.01014, 8.53123, 13.429, 23.1028, 42.5705, 81.8629, 160.403", \
+            "7.50618, 10.0509, 15.0083, 24.7577, 44.0763, 82.991, 161.544", \
+            "10.2457, 13.1323, 18.1261, 27.9623, 47.412, 86.0032, 163.828", \
+            "14.0898, 18.2469, 24.351, 34.2794, 53.8722, 92.7082, 169.848", \
+            "19.3454, 25.3861, 34.1754, 46.7203, 66.5881, 105.675, 183.272", \
+            "26.3101, 35.0639, 47.8644, 65.985, 91.4464, 131.215, 209.27", \
+            "35.2821, 47.8108, 66.3339, 92.7356, 129.557, 180.899, 260.423", \
+            "46.3991, 64.1265, 90.5801, 128.777, 182.436, 256.708, 359.743" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.90147, 11.8701, 21.8183, 41.7302, 81.5302, 161.144, 320.293", \
-            "7.45689, 12.0974, 21.8273, 41.7361, 81.5567, 161.111, 320.422", \
-            "9.42096, 13.5746, 22.6642, 41.8526, 81.5427, 161.195, 320.3", \
-            "13.6458, 17.8822, 25.9693, 43.8532, 81.9735, 161.102, 320.422", \
-            "20.2183, 25.869, 34.7753, 50.8769, 86.2862, 162.278, 320.438", \
-            "30.6377, 38.4595, 50.292, 68.4703, 100.68, 171.254, 322.856", \
-            "47.0695, 58.306, 74.8386, 99.1581, 135.939, 200.407, 341.004", \
-            "73.4468, 89.6799, 113.506, 147.577, 196.896, 270.76, 399.85" \
+            "6.91068, 11.875, 21.8302, 41.7498, 81.5541, 161.211, 320.434", \
+            "7.47294, 12.1082, 21.8374, 41.7523, 81.5884, 161.156, 320.545", \
+            "9.43751, 13.5925, 22.69, 41.8788, 81.5686, 161.244, 320.452", \
+            "13.6707, 17.9153, 26.0029, 43.9089, 82.0418, 161.171, 320.499", \
+            "20.2572, 25.8968, 34.8361, 50.9375, 86.4296, 162.453, 320.59", \
+            "30.6954, 38.5173, 50.372, 68.5996, 100.803, 171.479, 323.178", \
+            "47.2199, 58.4267, 74.9789, 99.3251, 136.195, 200.676, 341.512", \
+            "73.5588, 89.8979, 113.638, 147.863, 197.261, 271.33, 400.373" \
           );
         }
       }
@@ -135,9 +135,9 @@ library (racorr_R_typical_tt_0p70v_25c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.615049;
-      rise_capacitance : 0.615029;
-      fall_capacitance : 0.61507;
+      capacitance : 0.614929;
+      rise_capacitance : 0.614851;
+      fall_capacitance : 0.615007;
     }
   }
   cell (NOR2xp33_ASAP7_75t_R) {
@@ -185,60 +185,60 @@ library (racorr_R_typical_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.3548, 14.7168, 23.3461, 40.5418, 74.7944, 143.622, 281.114", \
-            "11.6207, 16.0037, 24.6766, 41.9211, 76.3903, 144.682, 282.435", \
-            "13.9916, 18.3886, 27.0867, 44.3595, 78.7832, 147.628, 284.268", \
-            "17.7878, 22.9106, 31.7919, 49.1099, 83.5765, 152.33, 289.794", \
-            "23.0292, 29.6798, 40.4741, 58.5259, 93.0733, 161.909, 299.373", \
-            "29.5449, 38.8506, 53.202, 75.5234, 111.964, 180.967, 318.536", \
-            "36.9584, 50.125, 70.2317, 100.162, 145.61, 218.839, 356.708", \
-            "44.4638, 62.8187, 91.0829, 132.967, 194.104, 285.81, 432.6", \
-            "48.9549, 74.4391, 113.947, 172.851, 258.469, 382.065, 566.25" \
+            "10.3441, 14.695, 23.281, 40.3832, 74.571, 143.414, 280.924", \
+            "11.6207, 16.0011, 24.6562, 41.8143, 75.9822, 144.237, 281.93", \
+            "13.994, 18.389, 27.0831, 44.3308, 78.6042, 146.878, 283.453", \
+            "17.7887, 22.9124, 31.7923, 49.1018, 83.5221, 152.017, 288.505", \
+            "23.0281, 29.6792, 40.4759, 58.5266, 93.0568, 161.794, 298.765", \
+            "29.5397, 38.8476, 53.2002, 75.5249, 111.966, 180.935, 318.303", \
+            "36.9464, 50.115, 70.2229, 100.154, 145.612, 218.839, 356.641", \
+            "44.4419, 62.8058, 91.0683, 132.956, 194.09, 285.813, 432.614", \
+            "48.9172, 74.41, 113.89, 172.822, 258.443, 382.039, 566.254" \
           );
         }
         rise_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.9765, 24.1754, 42.5752, 79.3771, 152.978, 300.16, 594.59", \
-            "15.052, 24.1785, 42.5737, 79.3695, 152.986, 300.179, 594.529", \
-            "16.0495, 24.8128, 42.7708, 79.3686, 152.973, 300.198, 594.577", \
-            "19.1769, 27.2972, 44.4845, 80.097, 152.987, 300.196, 594.609", \
-            "25.9868, 34.4251, 50.213, 84.0289, 154.785, 300.256, 594.635", \
-            "37.5996, 47.4125, 64.6827, 96.2813, 163.196, 304.174, 594.743", \
-            "56.3517, 68.9671, 89.904, 125.208, 188.536, 321.666, 602.978", \
-            "84.8643, 102.314, 130.153, 174.151, 246.093, 373.023, 638.721", \
-            "129.49, 153.961, 192.519, 251.656, 342.273, 487.607, 741.864" \
+            "14.9717, 24.1735, 42.5742, 79.3793, 152.98, 300.169, 594.616", \
+            "15.0522, 24.1763, 42.5727, 79.3685, 152.989, 300.185, 594.552", \
+            "16.0548, 24.8196, 42.7761, 79.3685, 152.976, 300.201, 594.589", \
+            "19.1858, 27.3109, 44.5023, 80.1185, 152.99, 300.202, 594.614", \
+            "25.9948, 34.4329, 50.2412, 84.0674, 154.838, 300.276, 594.648", \
+            "37.6346, 47.459, 64.7176, 96.3298, 163.278, 304.297, 594.813", \
+            "56.3973, 68.9997, 89.9437, 125.305, 188.651, 321.846, 603.219", \
+            "85.0514, 102.467, 130.326, 174.317, 246.226, 373.253, 639.04", \
+            "129.824, 154.235, 192.796, 251.851, 342.547, 487.935, 742.275" \
           );
         }
         cell_fall (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.93074, 13.6917, 21.0971, 35.7897, 65.0671, 123.968, 241.636", \
-            "11.406, 15.1952, 22.6387, 37.3824, 66.7188, 125.26, 243.009", \
-            "14.454, 18.2596, 25.7367, 40.5265, 69.9445, 128.568, 245.662", \
-            "20.0496, 24.4609, 31.9927, 46.817, 76.2933, 135.058, 252.269", \
-            "28.156, 34.4116, 44.1477, 59.4524, 88.9647, 147.807, 265.267", \
-            "39.6836, 48.6073, 62.5124, 83.229, 114.357, 173.248, 290.817", \
-            "56.2323, 68.7993, 88.6155, 118.27, 161.194, 224.163, 341.786", \
-            "80.6137, 98.0543, 125.83, 168.014, 229.513, 317.013, 443.75", \
-            "117.757, 141.743, 180.161, 239.106, 326.44, 451.837, 628.599" \
+            "9.9129, 13.6636, 21.0196, 35.6005, 64.8564, 123.749, 241.43", \
+            "11.3982, 15.1812, 22.5965, 37.2464, 66.3471, 124.831, 242.55", \
+            "14.4515, 18.2532, 25.7165, 40.456, 69.6987, 127.863, 244.808", \
+            "20.0457, 24.4587, 31.9839, 46.7835, 76.1664, 134.588, 250.886", \
+            "28.1558, 34.4087, 44.1434, 59.4381, 88.9043, 147.564, 264.347", \
+            "39.6835, 48.6021, 62.5046, 83.2212, 114.332, 173.133, 290.343", \
+            "56.2192, 68.791, 88.5999, 118.259, 161.176, 224.12, 341.558", \
+            "80.5894, 98.0337, 125.824, 167.987, 229.493, 316.975, 443.654", \
+            "117.702, 141.736, 180.121, 239.082, 326.389, 451.785, 628.504" \
           );
         }
         fall_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.1109, 20.5525, 35.4361, 65.188, 124.713, 243.67, 481.622", \
-            "13.2308, 20.562, 35.4311, 65.1909, 124.697, 243.703, 481.547", \
-            "14.4874, 21.3398, 35.6421, 65.2006, 124.714, 243.71, 481.637", \
-            "18.4509, 24.6207, 37.8738, 66.0165, 124.691, 243.7, 481.688", \
-            "26.3637, 33.1634, 45.2067, 71.1243, 126.799, 243.723, 481.595", \
-            "38.6065, 47.7016, 62.2576, 86.559, 137.78, 248.514, 481.803", \
-            "57.4645, 70.1688, 89.8965, 120.261, 169.328, 271.02, 491.835", \
-            "86.7848, 104.759, 132.443, 173.98, 236.191, 334.784, 537.788", \
-            "133.339, 159.042, 198.313, 256.684, 342.005, 467.973, 665.734" \
+            "13.1144, 20.5544, 35.4408, 65.1929, 124.732, 243.713, 481.711", \
+            "13.2389, 20.5673, 35.4347, 65.204, 124.724, 243.74, 481.636", \
+            "14.4975, 21.3501, 35.6551, 65.2116, 124.734, 243.753, 481.71", \
+            "18.4616, 24.6393, 37.8947, 66.0485, 124.714, 243.738, 481.763", \
+            "26.3952, 33.1901, 45.2367, 71.1689, 126.858, 243.777, 481.669", \
+            "38.6617, 47.7447, 62.2989, 86.6171, 137.861, 248.634, 481.922", \
+            "57.5269, 70.2334, 90.0141, 120.364, 169.442, 271.206, 492.091", \
+            "86.8979, 104.925, 132.661, 174.193, 236.375, 335.017, 538.099", \
+            "133.537, 159.234, 198.621, 256.869, 342.385, 468.411, 666.249" \
           );
         }
       }
@@ -250,60 +250,60 @@ library (racorr_R_typical_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.263, 14.6888, 23.3619, 40.5532, 74.8288, 143.613, 281.092", \
-            "11.5171, 15.9816, 24.7134, 41.9705, 76.3005, 144.837, 282.35", \
-            "14.2356, 18.6941, 27.4635, 44.7846, 79.1939, 147.793, 284.86", \
-            "18.8552, 24.2733, 33.0939, 50.4467, 84.9291, 153.642, 290.78", \
-            "24.8733, 32.5038, 44.0383, 61.909, 96.4252, 165.233, 302.564", \
-            "32.3172, 43.1666, 59.5644, 83.5094, 119.558, 188.383, 325.836", \
-            "41.0128, 56.1335, 79.3877, 113.535, 162.41, 234.862, 372.279", \
-            "50.3407, 71.0335, 103.289, 151.606, 221.39, 320.192, 465.463", \
-            "58.1979, 86.342, 130.423, 197.319, 295.929, 437.037, 635.738" \
+            "10.2506, 14.6667, 23.2977, 40.3968, 74.6477, 143.421, 280.915", \
+            "11.5118, 15.9712, 24.6787, 41.8528, 75.976, 144.449, 281.94", \
+            "14.234, 18.6897, 27.4473, 44.7246, 78.9741, 147.163, 284.072", \
+            "18.8538, 24.2728, 33.0877, 50.4192, 84.819, 153.222, 289.537", \
+            "24.8697, 32.5012, 44.0364, 61.8987, 96.3749, 165.02, 301.733", \
+            "32.3151, 43.1601, 59.5572, 83.5049, 119.539, 188.286, 325.417", \
+            "41.0074, 56.1287, 79.3766, 113.523, 162.4, 234.823, 372.086", \
+            "50.3225, 71.0152, 103.284, 151.603, 221.371, 320.17, 465.395", \
+            "58.1666, 86.3333, 130.418, 197.305, 295.909, 437.002, 635.694" \
           );
         }
         rise_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.975, 24.1757, 42.5754, 79.3771, 152.978, 300.157, 594.592", \
-            "15.014, 24.1733, 42.573, 79.3707, 152.986, 300.183, 594.526", \
-            "16.5494, 24.986, 42.7192, 79.3771, 152.962, 300.199, 594.588", \
-            "21.1886, 28.7058, 45.1207, 80.0817, 152.961, 300.176, 594.62", \
-            "29.7006, 38.4059, 53.1609, 85.5256, 154.957, 300.186, 594.613", \
-            "42.0384, 53.5289, 71.8144, 102.09, 166.347, 304.668, 594.644", \
-            "60.9621, 76.708, 101.067, 138.542, 199.948, 328.167, 604.098", \
-            "90.2113, 112.014, 145.632, 196.064, 272.003, 395.71, 651.71", \
-            "136.954, 166.979, 213.466, 283.126, 385.914, 539.022, 787.186" \
+            "14.9762, 24.1759, 42.5755, 79.3792, 152.981, 300.169, 594.616", \
+            "15.0162, 24.172, 42.575, 79.37, 152.989, 300.189, 594.552", \
+            "16.5544, 24.9907, 42.7263, 79.3783, 152.968, 300.203, 594.604", \
+            "21.1993, 28.7173, 45.1313, 80.0987, 152.964, 300.183, 594.629", \
+            "29.7211, 38.4288, 53.1738, 85.5515, 154.991, 300.191, 594.626", \
+            "42.0776, 53.5519, 71.8543, 102.125, 166.395, 304.744, 594.655", \
+            "61.039, 76.7718, 101.142, 138.604, 200.028, 328.293, 604.242", \
+            "90.425, 112.151, 145.734, 196.179, 272.117, 395.87, 651.899", \
+            "137.154, 167.252, 213.766, 283.485, 386.208, 539.329, 787.524" \
           );
         }
         cell_fall (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.3256, 13.1642, 20.6227, 35.3511, 64.6764, 123.551, 241.196", \
-            "10.6936, 14.5841, 22.1142, 36.9141, 66.2946, 124.884, 242.624", \
-            "13.6268, 17.5233, 25.1123, 39.9965, 69.4783, 128.15, 245.292", \
-            "18.686, 23.5188, 31.2319, 46.178, 75.7586, 134.589, 251.844", \
-            "25.8738, 32.7366, 43.0514, 58.6739, 88.319, 147.265, 264.8", \
-            "36.0757, 45.8644, 60.6039, 82.027, 113.565, 172.591, 290.278", \
-            "50.6547, 64.4663, 85.4927, 116.2, 159.932, 223.351, 341.131", \
-            "71.8441, 91.1519, 120.775, 164.553, 227.314, 315.699, 442.926", \
-            "103.294, 130.124, 171.498, 233.101, 322.538, 449.458, 627.233" \
+            "9.31203, 13.1404, 20.5521, 35.1745, 64.4615, 123.311, 240.993", \
+            "10.6877, 14.5726, 22.0772, 36.7892, 65.9441, 124.473, 242.153", \
+            "13.6248, 17.5181, 25.094, 39.9313, 69.2433, 127.467, 244.465", \
+            "18.6846, 23.5173, 31.2241, 46.1464, 75.6358, 134.13, 250.491", \
+            "25.8718, 32.7343, 43.0467, 58.6603, 88.2605, 147.026, 263.887", \
+            "36.0705, 45.8568, 60.5973, 82.0172, 113.54, 172.478, 289.808", \
+            "50.646, 64.4644, 85.4847, 116.183, 159.915, 223.312, 340.905", \
+            "71.8186, 91.129, 120.759, 164.532, 227.28, 315.661, 442.832", \
+            "103.24, 130.098, 171.459, 233.095, 322.514, 449.409, 627.147" \
           );
         }
         fall_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.4625, 18.895, 33.7649, 63.5046, 122.974, 241.884, 479.757", \
-            "11.4879, 18.8944, 33.7595, 63.5027, 122.986, 241.919, 479.769", \
-            "12.8408, 19.5913, 33.897, 63.4982, 122.974, 241.95, 479.805", \
-            "17.0976, 23.0088, 36.0839, 64.2018, 122.989, 241.907, 479.879", \
-            "24.8026, 31.7817, 43.5963, 69.3041, 124.991, 241.959, 479.746", \
-            "36.5915, 45.9885, 60.7861, 84.9259, 135.932, 246.653, 479.946", \
-            "54.8997, 68.0393, 88.1617, 118.757, 167.657, 269.165, 489.895", \
-            "83.6674, 102.281, 130.457, 172.356, 234.682, 333.173, 535.873", \
-            "129.801, 156.451, 196.369, 255.131, 340.699, 466.511, 664.06" \
+            "11.4677, 18.8994, 33.7706, 63.5163, 122.993, 241.92, 479.875", \
+            "11.4943, 18.8997, 33.7639, 63.512, 123.006, 241.956, 479.832", \
+            "12.8502, 19.6045, 33.9103, 63.511, 122.991, 241.988, 479.878", \
+            "17.1166, 23.0206, 36.1058, 64.2263, 123.011, 241.943, 479.952", \
+            "24.8371, 31.8148, 43.6268, 69.3404, 125.048, 242.001, 479.818", \
+            "36.6446, 46.0498, 60.8188, 84.9842, 136.012, 246.773, 480.066", \
+            "54.9722, 68.1015, 88.2654, 118.884, 167.773, 269.262, 490.151", \
+            "83.8306, 102.409, 130.649, 172.489, 234.933, 333.409, 536.196", \
+            "130.011, 156.785, 196.784, 255.463, 340.942, 466.868, 664.476" \
           );
         }
       }
@@ -312,17 +312,17 @@ library (racorr_R_typical_tt_0p70v_25c) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.326635;
-      rise_capacitance : 0.325956;
-      fall_capacitance : 0.327314;
+      capacitance : 0.326943;
+      rise_capacitance : 0.326384;
+      fall_capacitance : 0.327501;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.356178;
-      rise_capacitance : 0.356177;
-      fall_capacitance : 0.356179;
+      capacitance : 0.356496;
+      rise_capacitance : 0.356509;
+      fall_capacitance : 0.356484;
     }
   }
 }
