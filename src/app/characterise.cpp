@@ -419,7 +419,15 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     return 2 * (run.ramp(slew) + 2 * std::max(response.at(slew, load), 10e-12));
   };
 
-  auto tolerance = [&](double value) { return limits.step_tolerance_share * std::max(2e-12, 0.05 * std::abs(value)); };
+  // Every edge of the trial within a tenth of the arc bound (5 % or 2 ps) of the base run.
+  auto agrees = [&](const std::vector<EdgeResult>& base, const std::vector<EdgeResult>& trial) {
+    auto tolerance = [&](double value) { return limits.step_tolerance_share * std::max(2e-12, 0.05 * std::abs(value)); };
+    for (size_t e = 0; e < base.size(); ++e)
+      if (!base[e].ok || !trial[e].ok || std::abs(trial[e].delay - base[e].delay) > tolerance(base[e].delay) ||
+          std::abs(trial[e].slew - base[e].slew) > tolerance(base[e].slew))
+        return false;
+    return true;
+  };
 
   // TIMESTEP RULE
   // The coarsest step whose every delay and slew lies within a tenth of the arc bound of a 1 ps run.
@@ -445,15 +453,8 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     report.max_step = steps[0];
     for (size_t s = 1; s * outputs < specs.size(); ++s) {
       bool within = true;
-      for (size_t k = 0; k < outputs; ++k) {
-        std::vector<EdgeResult> trial = run.read(specs[s * outputs + k], found);
-        for (size_t e = 0; e < trial.size(); ++e) {
-          const EdgeResult& base = reference[k][e];
-          if (!trial[e].ok || std::abs(trial[e].delay - base.delay) > tolerance(base.delay) ||
-              std::abs(trial[e].slew - base.slew) > tolerance(base.slew))
-            within = false;
-        }
-      }
+      for (size_t k = 0; k < outputs; ++k)
+        if (!agrees(reference[k], run.read(specs[s * outputs + k], found))) within = false;
       if (!within) break;
       report.max_step = steps[s];
     }
@@ -483,14 +484,8 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     }
     sim::Measurements found = run.session("stepscale" + std::to_string(halving), specs, false);
     bool within = true;
-    for (size_t n = 0; n < specs.size(); n += 2) {
-      std::vector<EdgeResult> base = run.read(specs[n], found), trial = run.read(specs[n + 1], found);
-      for (size_t e = 0; e < base.size(); ++e)
-        if (!base[e].ok || !trial[e].ok ||
-            std::abs(trial[e].delay - base[e].delay) > tolerance(base[e].delay) ||
-            std::abs(trial[e].slew - base[e].slew) > tolerance(base[e].slew))
-          within = false;
-    }
+    for (size_t n = 0; n < specs.size(); n += 2)
+      if (!agrees(run.read(specs[n], found), run.read(specs[n + 1], found))) within = false;
     if (within) break;
     if (halving >= limits.step_scale_halvings) {
       cap = 1;
@@ -538,13 +533,12 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     }
     for (const auto& spec : pending) {
       const std::vector<EdgeResult>& edges = results[spec.tag];
-      auto [first, last] = run.span(spec.output);
+      size_t first = run.span(spec.output).first;
       for (size_t e = 0; e < edges.size(); ++e)
         if (!edges[e].ok)
           report.failures.push_back("slew " + ps(spec.slew) + " load " + sim::ff(spec.load) + ": " +
                                     sim::describe(run.edges()[first + e]) + ": " + edges[e].problem + " (" +
                                     run.deck_path(name + "_retry" + std::to_string(limits.retry_rungs)) + ")");
-      (void)last;
     }
   };
   sim::Measurements leak_found;
