@@ -155,5 +155,57 @@ The characterisation as built differs from the plan: a cell and corner runs as a
    * - 4
      - All outputs share one input sequence, so the SN transients of FAx1 also run through the 24 CON windows, and the step rule for SN pays 13 times what the edge limit saves.
      - minor
-     - Open. It costs time only and no written cell has two outputs now; per-output input sequences are to come with the CON to SN groups.
+     - Each output now has its own sequence of edges and input waveforms, run in its own deck. A single-output cell keeps one sequence and the same deck text.
+     - ``ArcSession.EachOutputRunsItsOwnSequence``; the CI sample's sessions all come from the cache of the run before the change, so their decks are unchanged
+
+Reviews of the two-output plan
+------------------------------
+
+FAx1 times SN from its CON output. Two plans for carrying those groups into the library were each read by a reviewer who had no part in them, with short ngspice, OpenSTA and Yosys runs of FAx1 (SL) at TT 0.70 V 25 C. The first plan forced CON at the port with a source and wrote the kit's seven CON to SN groups. The second wrote the SN groups over a third index, the CON load (``related_output_pin``). Neither is built, and FAx1 stays out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OpenSTA reads every group whose related pin is an output with Warning 1212 (timing group from output port), and signoff's liberty check fails on it. signoff's arcs check does not simulate those groups.
+     - serious
+     - No group related to an output is written.
+     - a probe library with placeholder tables through ``signoff run --only liberty,arcs``; ``CharacteriseTest.OutputRelatedGroupsKeepTheCellOut``
+   * - 2
+     - Forcing CON under the kit's ``when`` states measures states the inputs never reach, with two devices of the SN stage in parallel. SN rise at 20 ps and 5.76 fF is 31.2 to 31.8 ps there against 39.2 to 41.1 ps in the states a CON edge really happens in, so static timing is 4.8 to 5.2 % optimistic.
+     - serious
+     - The forced plan was dropped.
+     - none, not built
+   * - 3
+     - One ngspice session a sequence departs from one session per cell and corner. ngspice 45 does accept ``alter @VA[pwl] = [...]`` between transients, which would keep one session.
+     - serious
+     - Listed with the cost of each extra session.
+     - pending: ``project:method:sessions``
+   * - 4
+     - OpenSTA 3.1 looks up a three-index table at a CON load of 0 fF whatever CON carries (``report_dcalc`` shows ``related_out_total_output_net_capacitance = 0``), so with CON at 46.08 fF it gives 19.5 ps at SN against 250.9 ps from ngspice. signoff does load CON along the third index, so it would pass the table and hide this.
+     - serious
+     - The third index was dropped.
      - pending: ``project:cells:FAx1_ASAP7_75t_SL``
+   * - 5
+     - Yosys's ``abc -liberty`` aborts on an assertion in ``sclLiberty.c`` for any three-index table, while ``read_liberty`` and ``stat -liberty`` accept it.
+     - serious
+     - As case 4.
+     - pending: ``project:cells:FAx1_ASAP7_75t_SL``
+   * - 6
+     - A library without a buffer makes Yosys's ``abc`` crash (seen with INVx1, NAND2xp5, NOR2xp33 and XNOR2xp5), and one with a single cell class is refused.
+     - serious
+     - To come with the Yosys mapping of every written library.
+     - pending: ``project:check:yosys-map``
+   * - 7
+     - At TT 0.12 V 125 C, SN stays 24.2 % off its rail in state 111 and 10.2 to 10.4 % off in states 100, 010 and 001, so the settle check fails those arcs.
+     - medium
+     - None yet. FAx1 is not characterised at any corner.
+     - pending: ``project:cells:FAx1_ASAP7_75t_SL``
+
+Without either form, SN is read with CON unloaded, which is how signoff's arcs check runs a two-index SN table. A rise to SN with B high and CI low, at 20 ps and SN 0.72 fF, is 19.05 ps with CON unloaded and 250.9 ps with CON at 46.08 fF, so FAx1 is left out rather than written early.

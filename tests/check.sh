@@ -17,6 +17,9 @@ python3 -m unittest discover -s tests/unit -p 'test_*.py'
 echo "Listed misses (not gating):"
 ./build/cmake/racorr_tests --gtest_filter='*KnownMiss*' --gtest_brief=1 || true
 
+# STA REGRESSION
+bash tcl/regression.sh
+
 
 # CHARACTERISATION
 rm -rf build/lib build/signoff

@@ -23,9 +23,6 @@ double round_to(double value, double step);
 // N supplies evenly spaced from nominal down to the threshold, both included, rounded to 5 mV.
 std::vector<double> supply_grid(double nominal, double threshold, int steps);
 
-// Gate voltage at which the drain current first reaches target, by linear interpolation.
-double constant_current_crossing(const std::vector<double>& gate, const std::vector<double>& current, double target);
-
 struct ProcessNominal {
   Process process;
   double vdd;          // nom_voltage of the shipped header

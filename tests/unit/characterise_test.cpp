@@ -7,12 +7,14 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <map>
 #include <memory>
 #include <regex>
 #include <sstream>
 
 #include "app/characterise.h"
+#include "sim/device_sweep.h"
 #include "kit/liberty_reader.h"
 #include "kit/netlist.h"
 #include "kit/supply.h"
@@ -21,7 +23,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-using racorr::app::FlavourThreshold;
+using racorr::sim::FlavourThreshold;
 using racorr::app::Settings;
 using racorr::app::TypicalResult;
 using racorr::kit::Corner;
@@ -58,7 +60,7 @@ TEST(CharacteriseTest, ExtractThresholdOfFlavourL) {
   std::string folder = make_temp_folder("threshold");
   racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
   FlavourThreshold found =
-      racorr::app::extract_threshold(kit, racorr::kit::find_flavour("L"), 0.7, make_settings(folder));
+      racorr::sim::extract_threshold(kit, racorr::kit::find_flavour("L"), 0.7, make_settings(folder));
   EXPECT_GT(found.nmos, 0.1);
   EXPECT_LT(found.nmos, 0.3);
   EXPECT_GT(found.pmos, 0.1);
@@ -72,14 +74,14 @@ TEST(CharacteriseTest, ExtractThresholdWithoutDecksFails) {
   racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
   Settings settings = make_settings(folder);
   settings.decks_dir = folder + "/missing";
-  EXPECT_ANY_THROW(racorr::app::extract_threshold(kit, racorr::kit::find_flavour("L"), 0.7, settings));
+  EXPECT_ANY_THROW(racorr::sim::extract_threshold(kit, racorr::kit::find_flavour("L"), 0.7, settings));
   fs::remove_all(folder);
 }
 
 // DEVICE SIGMA
 
 TEST(DeviceSigma, ScalesBySquareRootOfFinRatio) {
-  racorr::app::DeviceSigma sigma{0.015, 0.012, 3};
+  racorr::sim::DeviceSigma sigma{0.015, 0.012, 3};
   EXPECT_DOUBLE_EQ(sigma.of('n', 3), 0.015);
   EXPECT_NEAR(sigma.of('n', 1), 0.015 * 1.7320508, 1e-7);
   EXPECT_NEAR(sigma.of('p', 2), 0.012 * 1.2247449, 1e-7);
@@ -100,8 +102,8 @@ TEST(DeviceSigma, SweepAgreesWithItsOwnDataAndDoesNotDependOnTheCellList) {
   std::string first = make_temp_folder("sigma"), second = make_temp_folder("sigma");
   racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
   const racorr::kit::Flavour& flavour = racorr::kit::find_flavour("L");
-  racorr::app::DeviceSigma sigma = racorr::app::extract_sigma(kit, flavour, 0.7, make_settings(first));
-  racorr::app::DeviceSigma again = racorr::app::extract_sigma(kit, flavour, 0.7, make_settings(second));
+  racorr::sim::DeviceSigma sigma = racorr::sim::extract_sigma(kit, flavour, 0.7, make_settings(first));
+  racorr::sim::DeviceSigma again = racorr::sim::extract_sigma(kit, flavour, 0.7, make_settings(second));
   EXPECT_DOUBLE_EQ(sigma.nmos, again.nmos);
   EXPECT_DOUBLE_EQ(sigma.pmos, again.pmos);
   EXPECT_GT(sigma.nmos, 0.005);
@@ -116,7 +118,7 @@ TEST(DeviceSigma, SweepAgreesWithItsOwnDataAndDoesNotDependOnTheCellList) {
       shift.push_back(a);
       lost.push_back(b);
     }
-    double crossing = racorr::kit::constant_current_crossing(shift, lost, 0.1);
+    double crossing = racorr::sim::constant_current_crossing(shift, lost, 0.1);
     EXPECT_NEAR(crossing / 3, value, 1e-4) << file;
   }
   fs::remove_all(first);
@@ -136,6 +138,55 @@ TEST(CharacteriseTest, OutputRelatedGroupsKeepTheCellOut) {
   ASSERT_FALSE(result.report.failures.empty());
   EXPECT_NE(result.report.failures.front().find("related_pin CON"), std::string::npos) << result.report.failures.front();
   EXPECT_EQ(result.report.sessions, 0);
+  fs::remove_all(folder);
+}
+
+// The reason the cell is kept out: SN waits for CON, so an SN table taken with CON unloaded, the
+// only one that OpenSTA reads without a warning, is early whenever CON carries a load.
+double full_adder_sum_delay(const racorr::kit::Kit& kit, const std::string& folder, const std::string& carry_load) {
+  fs::create_directories(folder);
+  const char* cell = "FAx1_ASAP7_75t_SL";
+  racorr::kit::CellNetlist netlist = racorr::kit::extract_cell(kit.netlist_path(racorr::kit::find_flavour("SL")), cell);
+  std::ofstream(folder + "/cell.sp") << netlist.text;
+  std::ofstream(folder + "/.spiceinit") << "set num_threads=1\nosdi " << kit.osdi_path() << "\n";
+  std::string ports;
+  for (const auto& port : netlist.ports) ports += " " + port;
+  std::ofstream(folder + "/sum.sp") << "* FAx1 A rise to SN with B high and CI low\n"
+                                    << ".include " << kit.model_path(Process::TT) << "\n"
+                                    << ".include cell.sp\n"
+                                    << ".temp 25\n"
+                                    << "VDD VDD 0 0.7\n"
+                                    << "VSS VSS 0 0\n"
+                                    << "VA A 0 PWL(0 0 100p 0 125p 0.7)\n"
+                                    << "VB B 0 0.7\n"
+                                    << "VCI CI 0 0\n"
+                                    << "X0" << ports << " " << cell << "\n"
+                                    << "CCON CON 0 " << carry_load << "\n"
+                                    << "CSN SN 0 0.72f\n"
+                                    << ".control\n"
+                                    << "option method=gear\n"
+                                    << "tran 1p 1n 0 1p\n"
+                                    << "meas tran sum_delay trig v(A) val=0.35 rise=1 targ v(SN) val=0.35 cross=1\n"
+                                    << "quit\n"
+                                    << ".endc\n"
+                                    << ".end\n";
+  int status = std::system(("cd '" + folder + "' && ngspice -b sum.sp > sum.log 2>&1").c_str());
+  std::string log = read_text(folder + "/sum.log");
+  std::smatch match;
+  if (status != 0 || !std::regex_search(log, match, std::regex(R"(sum_delay\s*=\s*([-+0-9.eE]+))")))
+    throw std::runtime_error("FAx1 sum run failed: " + log.substr(0, 400));
+  return std::stod(match[1].str());
+}
+
+TEST(CharacteriseTest, FullAdderSumWaitsForTheCarryLoad) {
+  std::string folder = make_temp_folder("fa_sum");
+  racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
+  double unloaded = full_adder_sum_delay(kit, folder + "/unloaded", "0");
+  double loaded = full_adder_sum_delay(kit, folder + "/loaded", "46.08f");
+  std::cout << "FAx1 A rise to SN at TT 0.70 V 25 C, 20 ps, SN 0.72 fF: " << unloaded * 1e12 << " ps with CON unloaded, "
+            << loaded * 1e12 << " ps with CON at 46.08 fF\n";
+  EXPECT_GT(unloaded, 0);
+  EXPECT_GT(loaded, 4 * unloaded);
   fs::remove_all(folder);
 }
 

@@ -185,3 +185,35 @@ TEST(CellList, GarbledListsThrowNamingFileAndLine) {
   std::string absent = cell_list("absent.txt");
   EXPECT_PRED_FORMAT2(testing::IsSubstring, absent, message_of([&] { kit::read_cell_list(absent); }));
 }
+
+// LEAVE-OUT FILES
+
+namespace {
+
+std::string leave_out(const std::string& name) {
+  return std::string(RACORR_SOURCE_DIR) + "/tests/cases/leave_out/" + name;
+}
+
+}  // namespace
+
+TEST(LeaveOut, PairsWithReasonsAndComments) {
+  std::vector<kit::LeaveOut> entries = kit::read_leave_out(leave_out("good.txt"));
+  ASSERT_EQ(entries.size(), 2u);
+  EXPECT_EQ(entries[0].cell, "FAx1_ASAP7_75t_SL");
+  EXPECT_EQ(entries[0].corner, "tt_0p12v_125c");
+  EXPECT_EQ(entries[0].reason, "SN does not settle within 10 % of its rail");
+  EXPECT_EQ(entries[0].line, 2);
+  EXPECT_EQ(entries[1].reason, "points failed after the retry ladder");
+  EXPECT_EQ(entries[1].line, 4);
+}
+
+TEST(LeaveOut, GarbledFilesThrowNamingFileAndLine) {
+  for (const auto& [name, line] : {std::make_pair("no_reason.txt", ":1:"), std::make_pair("no_corner.txt", ":1:"),
+                                   std::make_pair("twice.txt", ":3:")}) {
+    std::string path = leave_out(name);
+    std::string message = message_of([&] { kit::read_leave_out(path); });
+    EXPECT_PRED_FORMAT2(testing::IsSubstring, path + line, message);
+  }
+  std::string absent = leave_out("absent.txt");
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, absent, message_of([&] { kit::read_leave_out(absent); }));
+}

@@ -8,12 +8,14 @@
 #include <vector>
 
 #include "app/characterise.h"
+#include "sim/device_sweep.h"
 #include "kit/kit.h"
 #include "kit/supply.h"
 
 namespace fs = std::filesystem;
 namespace kit = racorr::kit;
 namespace app = racorr::app;
+namespace sim = racorr::sim;
 
 namespace {
 
@@ -68,17 +70,17 @@ TEST(Supply, CornerNames) {
 TEST(Supply, ConstantCurrentCrossing) {
   std::vector<double> gate = {0, 0.1, 0.2, 0.3};
   std::vector<double> current = {0, 50e-9, 150e-9, 300e-9};
-  EXPECT_NEAR(kit::constant_current_crossing(gate, current, 100e-9), 0.15, 1e-12);
-  EXPECT_NEAR(kit::constant_current_crossing(gate, current, 300e-9), 0.3, 1e-12);
-  EXPECT_NEAR(kit::constant_current_crossing({0, 0.1, 0.2, 0.3}, {0, 200e-9, 50e-9, 150e-9}, 100e-9), 0.05, 1e-12);
-  EXPECT_NEAR(kit::constant_current_crossing({0, 0.1, 0.2, 0.3}, {0, 50e-9, 50e-9, 150e-9}, 100e-9), 0.25, 1e-12);
+  EXPECT_NEAR(sim::constant_current_crossing(gate, current, 100e-9), 0.15, 1e-12);
+  EXPECT_NEAR(sim::constant_current_crossing(gate, current, 300e-9), 0.3, 1e-12);
+  EXPECT_NEAR(sim::constant_current_crossing({0, 0.1, 0.2, 0.3}, {0, 200e-9, 50e-9, 150e-9}, 100e-9), 0.05, 1e-12);
+  EXPECT_NEAR(sim::constant_current_crossing({0, 0.1, 0.2, 0.3}, {0, 50e-9, 50e-9, 150e-9}, 100e-9), 0.25, 1e-12);
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "never reaches",
-                      message_of([&] { kit::constant_current_crossing(gate, current, 400e-9); }));
+                      message_of([&] { sim::constant_current_crossing(gate, current, 400e-9); }));
 }
 
 TEST(Supply, FlavourThresholdTakesGreater) {
-  EXPECT_DOUBLE_EQ((app::FlavourThreshold{0.20, 0.15}.threshold()), 0.20);
-  EXPECT_DOUBLE_EQ((app::FlavourThreshold{0.15, 0.20}.threshold()), 0.20);
+  EXPECT_DOUBLE_EQ((sim::FlavourThreshold{0.20, 0.15}.threshold()), 0.20);
+  EXPECT_DOUBLE_EQ((sim::FlavourThreshold{0.15, 0.20}.threshold()), 0.20);
 }
 
 TEST(Supply, ThresholdDeckAgreesWithSweep) {
@@ -89,7 +91,7 @@ TEST(Supply, ThresholdDeckAgreesWithSweep) {
   settings.cache_dir = (build / "cache").string();
   settings.decks_dir = std::string(RACORR_SOURCE_DIR) + "/decks";
   kit::Kit asap7 = kit::Kit::open("asap7");
-  app::FlavourThreshold threshold = app::extract_threshold(asap7, kit::find_flavour("L"), 0.7, settings);
+  sim::FlavourThreshold threshold = sim::extract_threshold(asap7, kit::find_flavour("L"), 0.7, settings);
 
   // NMOS sweep
   std::ifstream nmos_sweep(build / "run/L/threshold/sweep_n.txt");
@@ -101,7 +103,7 @@ TEST(Supply, ThresholdDeckAgreesWithSweep) {
     current.push_back(amperes);
   }
   ASSERT_GT(gate.size(), 100u);
-  EXPECT_NEAR(threshold.nmos, kit::constant_current_crossing(gate, current, 100e-9), 1e-3);
+  EXPECT_NEAR(threshold.nmos, sim::constant_current_crossing(gate, current, 100e-9), 1e-3);
   EXPECT_GT(threshold.nmos, 0.1);
   EXPECT_LT(threshold.nmos, 0.3);
 
@@ -116,7 +118,7 @@ TEST(Supply, ThresholdDeckAgreesWithSweep) {
     current.push_back(amperes);
   }
   ASSERT_GT(gate.size(), 100u);
-  EXPECT_NEAR(threshold.pmos, kit::constant_current_crossing(gate, current, 100e-9), 1e-3);
+  EXPECT_NEAR(threshold.pmos, sim::constant_current_crossing(gate, current, 100e-9), 1e-3);
   EXPECT_GT(threshold.pmos, 0.1);
   EXPECT_LT(threshold.pmos, 0.3);
 }

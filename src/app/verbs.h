@@ -1,0 +1,10 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace racorr::app {
+
+int run_char(const std::vector<std::string>& arguments);
+
+}  // namespace racorr::app

@@ -1,0 +1,261 @@
+#include "sim/arc_session.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "sim/deck.h"
+
+namespace fs = std::filesystem;
+
+namespace racorr::sim {
+
+std::string point_tag(size_t slew_index, size_t load_index, size_t sequence) {
+  return "p" + std::to_string(slew_index) + "x" + std::to_string(load_index) + "o" + std::to_string(sequence);
+}
+
+std::string measure_name(const std::string& tag, size_t edge) { return "m_" + tag + "_e" + std::to_string(edge); }
+
+bool all_ok(const std::vector<EdgeResult>& results) {
+  return std::all_of(results.begin(), results.end(), [](const EdgeResult& result) { return result.ok; });
+}
+
+bool steps_agree(const std::vector<EdgeResult>& base, const std::vector<EdgeResult>& trial, double share) {
+  if (base.size() != trial.size()) return false;
+  auto tolerance = [&](double value) { return share * std::max(2e-12, 0.05 * std::abs(value)); };
+  for (size_t e = 0; e < base.size(); ++e)
+    if (!base[e].ok || !trial[e].ok || std::abs(trial[e].delay - base[e].delay) > tolerance(base[e].delay) ||
+        std::abs(trial[e].slew - base[e].slew) > tolerance(base[e].slew))
+      return false;
+  return true;
+}
+
+double scaled_step(double rule_step, double response_ratio, double cap, const Limits& limits) {
+  double step = rule_step * std::clamp(response_ratio, 1.0 / limits.step_scale_cap, cap);
+  return std::max(step, std::min(rule_step, limits.smallest_step));
+}
+
+ArcSession::ArcSession(const kit::Kit& kit, const kit::Cell& cell, const kit::Corner& corner, const kit::Header& header,
+                       const Settings& settings, const Limits& limits, CornerReport& report)
+    : kit_(kit), cell_(cell), corner_(corner), header_(header), settings_(settings), limits_(limits), report_(report),
+      cache_(settings.cache_dir) {
+  const kit::Flavour& flavour = kit::find_flavour(cell.flavour);
+  folder_ = settings.build_dir + "/run/" + cell.flavour + "/" + corner.name + "/" + cell.name;
+  fs::create_directories(folder_);
+  netlist_ = kit::extract_cell(kit.netlist_path(flavour), cell.name);
+  netlist_file_ = fs::absolute(folder_ + "/cell.sp").string();
+  std::ofstream(netlist_file_) << netlist_.text;
+  model_file_ = kit.model_path(corner.process);
+
+  if (header.input_threshold_rise != header.input_threshold_fall || header.slew_lower_rise != header.slew_lower_fall ||
+      header.slew_upper_rise != header.slew_upper_fall)
+    throw kit::KitError(cell.name + ": rise and fall thresholds differ, which the stimulus does not handle yet");
+
+  // SEQUENCES
+  // One an output, each with its own input waveforms and only that output loaded. A group timed
+  // from another output (FAx1's SN from CON) is not built, because OpenSTA warns on a timing group
+  // from an output port and ignores the load of a related_output_pin, so the cell is kept out.
+  outputs_ = cell.outputs();
+  for (size_t k = 0; k < outputs_.size(); ++k) {
+    std::vector<size_t> skipped;
+    std::vector<Edge> planned = plan_edges(cell, outputs_[k], &skipped);
+    for (size_t group : skipped) {
+      const kit::TimingGroup& timing = cell.pin(outputs_[k]).timing[group];
+      unbuilt_.push_back(outputs_[k] + " group with related_pin " + timing.related_pin + " (" + timing.timing_type +
+                         (timing.when.empty() ? "" : ", when " + timing.when) + ")");
+    }
+    Sequence sequence;
+    sequence.output = k;
+    sequence.first = edges_.size();
+    edges_.insert(edges_.end(), planned.begin(), planned.end());
+    sequence.last = edges_.size();
+    sequence.waveforms = input_waveforms(cell, planned);
+    sequences_.push_back(sequence);
+  }
+}
+
+double ArcSession::ramp(double slew) const {
+  return slew * header_.slew_derate / ((header_.slew_upper_rise - header_.slew_lower_rise) / 100.0);
+}
+
+std::pair<size_t, size_t> ArcSession::measured(const PointSpec& spec) const {
+  const Sequence& sequence = sequences_[spec.sequence];
+  size_t last = sequence.last;
+  if (spec.edge_limit) last = std::min(last, sequence.first + spec.edge_limit);
+  return {sequence.first, last};
+}
+
+std::string ArcSession::transient(const PointSpec& spec) const {
+  std::ostringstream measures;
+  auto [first, last] = measured(spec);
+  const Sequence& sequence = sequences_[spec.sequence];
+  const std::string& out = outputs_[sequence.output];
+  double in_level = vdd() * header_.input_threshold_rise / 100.0;
+  double lower = vdd() * header_.slew_lower_rise / 100.0, upper = vdd() * header_.slew_upper_rise / 100.0;
+  for (size_t k = first; k < last; ++k) {
+    const Edge& edge = edges_[k];
+    std::string name = measure_name(spec.tag, k);
+    double start = (k - first + 0.5) * spec.window, end = (k - first + 1) * spec.window;
+    double out_level = vdd() * (edge.output_rises ? header_.output_threshold_rise : header_.output_threshold_fall) / 100.0;
+    std::string in_dir = edge.related_rises ? "rise" : "fall";
+    std::string out_dir = edge.output_rises ? "rise" : "fall";
+    std::string td = " td=" + ps(start);
+    measures << "meas tran " << name << "_d trig v(" << edge.related << ") val=" << number(in_level) << " " << in_dir
+             << "=1" << td << " targ v(" << out << ") val=" << number(out_level) << " " << out_dir << "=1" << td << "\n";
+    double from = edge.output_rises ? lower : upper, to = edge.output_rises ? upper : lower;
+    measures << "meas tran " << name << "_s trig v(" << out << ") val=" << number(from) << " " << out_dir << "=1"
+             << td << " targ v(" << out << ") val=" << number(to) << " " << out_dir << "=1" << td << "\n";
+    measures << "meas tran " << name << "_v0 find v(" << out << ") at=" << ps(start) << "\n";
+    measures << "meas tran " << name << "_v1 find v(" << out << ") at=" << ps(end - spec.window * limits_.end_reading_share) << "\n";
+    if (spec.charge)
+      measures << "meas tran " << name << "_q integ i(V" << edge.related << ") from=" << ps(start) << " to=" << ps(end)
+               << "\n";
+  }
+  std::string loads;
+  for (size_t k = 0; k < outputs_.size(); ++k)
+    loads += "alterparam load_" + outputs_[k] + "=" + (k == sequence.output ? ff(spec.load) : "0") + "\n";
+  if (!loads.empty()) loads.pop_back();
+  std::string text = fill(point_template(), {
+      {"tag", spec.tag},
+      {"slew", ps(spec.slew)},
+      {"load", ff(spec.load)},
+      {"output", out},
+      {"ramp", ps(ramp(spec.slew))},
+      {"window", ps(spec.window)},
+      {"load_changes", loads},
+      {"method", spec.method},
+      {"max_step", ps(spec.max_step)},
+      {"stop", ps((last - first) * spec.window)},
+      {"measures", measures.str()},
+  }, "point.sp");
+  return text;
+}
+
+std::vector<EdgeResult> ArcSession::read(const PointSpec& spec, const Measurements& found) const {
+  std::vector<EdgeResult> results;
+  auto [first, last] = measured(spec);
+  double band = limits_.settle_band * vdd();
+  for (size_t k = first; k < last; ++k) {
+    const Edge& edge = edges_[k];
+    std::string name = measure_name(spec.tag, k);
+    EdgeResult result;
+    auto value = [&](const std::string& suffix, double& into) {
+      auto item = found.values.find(name + suffix);
+      if (item == found.values.end()) return false;
+      into = item->second;
+      return true;
+    };
+    double v0 = 0, v1 = 0;
+    double start_rail = edge.output_rises ? 0 : vdd(), end_rail = edge.output_rises ? vdd() : 0;
+    if (!value("_v0", v0) || !value("_v1", v1))
+      result.problem = "no level reading (transient failed)";
+    else if (std::abs(v0 - start_rail) > band)
+      result.problem = "output not settled before the edge (" + number(v0) + " V)";
+    else if (std::abs(v1 - end_rail) > band)
+      result.problem = "output not settled by the window end (" + number(v1) + " V)";
+    else if (!value("_d", result.delay))
+      result.problem = "delay measurement failed";
+    else if (!value("_s", result.slew))
+      result.problem = "slew measurement failed";
+    else if (spec.charge && !value("_q", result.charge))
+      result.problem = "charge measurement failed";
+    else if (!(result.slew > 0))
+      result.problem = "slew is not positive";
+    else
+      result.ok = true;
+    result.slew *= header_.slew_derate;
+    results.push_back(result);
+  }
+  return results;
+}
+
+std::string ArcSession::leakage_block() const {
+  std::vector<std::string> inputs = cell_.inputs();
+  std::ostringstream text;
+  text << "* leakage, one operating point an input vector\n";
+  for (unsigned vector = 0; vector < (1u << inputs.size()); ++vector) {
+    for (size_t i = 0; i < inputs.size(); ++i)
+      text << "alter V" << inputs[i] << " dc=" << (((vector >> i) & 1u) ? number(vdd()) : "0") << "\n";
+    text << "op\n"
+         << "let m_leak_" << vector << " = -i(VDD)\n"
+         << "print m_leak_" << vector << "\n"
+         << "destroy all\n";
+  }
+  return text.str();
+}
+
+Measurements ArcSession::session(const std::string& name, const std::vector<PointSpec>& specs, bool leakage) {
+  if (outputs_.size() == 1) return output_session(name, 0, specs, leakage);
+  Measurements merged;
+  for (size_t k = 0; k < outputs_.size(); ++k) {
+    std::vector<PointSpec> members;
+    for (const auto& spec : specs)
+      if (spec.sequence == k) members.push_back(spec);
+    if (members.empty() && !(leakage && k == 0)) continue;
+    Measurements found = output_session(name + "_" + outputs_[k], k, members, leakage && k == 0);
+    merged.values.insert(found.values.begin(), found.values.end());
+    merged.failed.insert(found.failed.begin(), found.failed.end());
+  }
+  return merged;
+}
+
+Measurements ArcSession::output_session(const std::string& name, size_t output, const std::vector<PointSpec>& specs,
+                                         bool leakage) {
+  const Sequence& sequence = sequences_[output];
+  std::string points;
+  for (const auto& spec : specs) points += transient(spec);
+  std::string sources, loads, load_parameters, saved = "i(VDD)";
+  for (const auto& input : cell_.inputs()) {
+    sources += "V" + input + " " + input + " 0 DC 0 " + sequence.waveforms.at(input) + "\n";
+    saved += " v(" + input + ") i(V" + input + ")";
+  }
+
+  for (const auto& output : outputs_) {
+    loads += "CL" + output + " " + output + " 0 {load_" + output + "}\n";
+    load_parameters += " load_" + output + "=0";
+    saved += " v(" + output + ")";
+  }
+  std::string ports;
+  for (const auto& port : netlist_.ports) ports += (ports.empty() ? "" : " ") + port;
+  std::string deck = fill(read_template(settings_.decks_dir, "arcs.sp"), {
+      {"cell", cell_.name},
+      {"corner", corner_.name},
+      {"model_file", model_file_},
+      {"netlist_file", netlist_file_},
+      {"vdd", number(vdd())},
+      {"load_parameters", load_parameters.substr(1)},
+      {"temperature", number(corner_.temperature)},
+      {"input_sources", sources},
+      {"ports", ports},
+      {"loads", loads},
+      {"saved", saved},
+      {"points", points},
+      {"leakage", leakage ? leakage_block() : ""},
+  }, "arcs.sp");
+
+  std::string key = deck_key(deck, {model_file_, netlist_file_}, kit_.osdi_path(), ngspice_version());
+  if (auto cached = cache_.load(key)) {
+    ++report_.cached_sessions;
+    return *cached;
+  }
+  Session run = run_ngspice(folder_, name + ".sp", deck, kit_.osdi_path());
+  ++report_.sessions;
+  report_.seconds += run.seconds;
+  report_.peak_kilobytes = std::max(report_.peak_kilobytes, run.peak_kilobytes);
+  if (run.exit_code != 0) {
+    report_.notes.push_back(name + ": ngspice exited with " + std::to_string(run.exit_code) + " (" + run.log_path + ")");
+    return run.measurements;
+  }
+  cache_.store(key, run.measurements);
+  return run.measurements;
+}
+
+const std::string& ArcSession::point_template() const {
+  if (point_text_.empty()) point_text_ = read_template(settings_.decks_dir, "point.sp");
+  return point_text_;
+}
+
+}  // namespace racorr::sim
