@@ -1,4 +1,4 @@
-* racorr sigma reference: three-fin {{nmos}} and {{pmos}} at |Vgs| = |Vds| = {{vdd}} V
+* racorr sigma reference: {{fins}}-fin {{nmos}} and {{pmos}} at |Vgs| = |Vds| = {{vdd}} V
 .include {{model_file}}
 .temp {{temperature}}
 

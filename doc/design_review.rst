@@ -126,17 +126,22 @@ The characterisation as built differs from the plan: a cell and corner runs as a
      - FAx1 at TT 0.70 V: SN is measured with CON unloaded and the six CON to SN groups were dropped, but CON drives the SN stage directly. A to SN (A rising in 20 ps, B=1, CI=0, SN 5.76 fF) is 46.3 ps with CON at 0 F and 303 ps with CON at 46.08 fF, so a library without those groups reads SN up to 257 ps early.
      - serious
      - A cell with a group related to another output is not written until such groups are characterised.
-     - ``CharacteriseTest.OutputRelatedGroupsKeepTheCellOut``; pending: ``project:cells:FAx1_ASAP7_75t_SL``
+     - ``Characterise.OutputRelatedGroupsKeepTheCellOut``; pending: ``project:cells:FAx1_ASAP7_75t_SL``
    * - 2
      - At SS 0.63 V 100 C the corner is the SS library's own nominal, so the slew axis was not extended, yet NOR3xp33 (L) writes output slews up to 798 ps. At 800 ps input slew and 23.04 fF the table extrapolated 368.1 ps against 347.0 ps from ngspice (+6.1 %).
      - medium
      - The slew axis is extended at every corner whose output slews pass the last index, nominal ones included.
-     - ``CharacteriseNor3Test.SlewAxisCoversTheLargestOutputSlew`` (NOR3xp33 at TT 0.70 V reaches 490 ps); slew axes in ``build/report/char.md``
+     - ``CharacteriseNor3.SlewAxisCoversTheLargestOutputSlew`` (NOR3xp33 at TT 0.70 V reaches 490 ps); slew axes in ``build/report/char.md``
    * - 3
      - The second retry rung doubled the window again, so it ran at four times the window.
      - minor
      - The first rung doubles the window and the second only halves the step.
      - ``grid_retry2.sp`` stop times in any run folder
+   * - 4
+     - All outputs share one input sequence, so the SN transients of FAx1 also run through the 24 CON windows, and the step rule for SN pays 13 times what the edge limit saves.
+     - minor
+     - Each output now has its own sequence of edges and input waveforms, run in its own deck. A single-output cell keeps one sequence and the same deck text.
+     - ``ArcSession.EachOutputRunsItsOwnSequence``; the CI sample's sessions all come from the cache of the run before the change, so their decks are unchanged
    * - 5
      - Found by signoff in CI, not by the review: the step rule's step, checked at the middle grid point, was used unchanged at faster points. NOR2xp33 (R) at SS 0.63 V 100 C took 10 ps steps for a 24 ps fall slew and wrote 26.9 ps at 30 ps and 0.54 fF against 24.46 ps from ngspice (+10 %).
      - serious
@@ -152,11 +157,7 @@ The characterisation as built differs from the plan: a cell and corner runs as a
      - serious
      - A leakage current of 1 mA or more fails the cell at that corner instead of being written.
      - ``LeakagePlausible.JustPastTheCeilingFails``; the rerun of that job from the cache leaves INVx1 out with the reading
-   * - 4
-     - All outputs share one input sequence, so the SN transients of FAx1 also run through the 24 CON windows, and the step rule for SN pays 13 times what the edge limit saves.
-     - minor
-     - Each output now has its own sequence of edges and input waveforms, run in its own deck. A single-output cell keeps one sequence and the same deck text.
-     - ``ArcSession.EachOutputRunsItsOwnSequence``; the CI sample's sessions all come from the cache of the run before the change, so their decks are unchanged
+
 
 Reviews of the two-output plan
 ------------------------------
@@ -176,7 +177,7 @@ FAx1 times SN from its CON output. Two plans for carrying those groups into the 
      - OpenSTA reads every group whose related pin is an output with Warning 1212 (timing group from output port), and signoff's liberty check fails on it. signoff's arcs check does not simulate those groups.
      - serious
      - No group related to an output is written.
-     - a probe library with placeholder tables through ``signoff run --only liberty,arcs``; ``CharacteriseTest.OutputRelatedGroupsKeepTheCellOut``
+     - a probe library with placeholder tables through ``signoff run --only liberty,arcs``; ``Characterise.OutputRelatedGroupsKeepTheCellOut``
    * - 2
      - Forcing CON under the kit's ``when`` states measures states the inputs never reach, with two devices of the SN stage in parallel. SN rise at 20 ps and 5.76 fF is 31.2 to 31.8 ps there against 39.2 to 41.1 ps in the states a CON edge really happens in, so static timing is 4.8 to 5.2 % optimistic.
      - serious

@@ -52,6 +52,17 @@ def arc_kind(kinds, cell, arc):
     return kinds.get((cell, arc))
 
 
+# Time of a cell and corner: its sessions run now and those taken from the cache with their
+# recorded cost. Entries cached before the cost was kept are counted apart.
+def session_seconds(row):
+    return float(row["ngspice_seconds"]) + float(row.get("cached_seconds") or 0)
+
+
+def untimed(row):
+    count = int(row.get("untimed_sessions") or 0)
+    return f" ({count} untimed)" if count else ""
+
+
 def read_tsv(path):
     with open(path) as handle:
         rows = list(csv.DictReader(handle, delimiter="\t"))
@@ -91,7 +102,7 @@ def per_cell(arguments, reports, rows):
     print("|---|---|---|---|---|---|---|---|---|---|")
     for row in rows:
         if row["status"] != "written":
-            print(f"| {row['cell']} | {row['corner']} | left out | | | | | | {float(row['ngspice_seconds']):.1f} | {float(row['peak_mb']):.1f} |")
+            print(f"| {row['cell']} | {row['corner']} | left out | | | | | | {session_seconds(row):.1f}{untimed(row)} | {float(row['peak_mb']):.1f} |")
             continue
         key = (row["cell"], row["corner"])
         if key not in worst:
@@ -100,7 +111,7 @@ def per_cell(arguments, reports, rows):
         flavour = (flavour_of(row["cell"]), row["corner"])
         median = f"{medians[flavour][0]:.2f} ({medians[flavour][1]})" if flavour in medians else "no kit table"
         print(f"| {row['cell']} | {row['corner']} | {item} | {error:+.2f} | {percent:+.2f} | {median} | "
-              f"{row['max_step_ps']} | {row['step_cap']} | {float(row['ngspice_seconds']):.1f} | {float(row['peak_mb']):.1f} |")
+              f"{row['max_step_ps']} | {row['step_cap']} | {session_seconds(row):.1f}{untimed(row)} | {float(row['peak_mb']):.1f} |")
 
 
 def summary(arguments, reports, rows):
@@ -147,9 +158,11 @@ def summary(arguments, reports, rows):
     for cell in sorted({row["cell"] for row in rows}):
         mine = [row for row in rows if row["cell"] == cell]
         written = sum(row["status"] == "written" for row in mine)
-        longest = max(mine, key=lambda row: float(row["ngspice_seconds"]))
-        print(f"| {cell} | {written} | {len(mine) - written} | {sum(float(r['ngspice_seconds']) for r in mine):.0f} | "
-              f"{float(longest['ngspice_seconds']):.0f} ({longest['corner']}) | {max(float(r['peak_mb']) for r in mine):.0f} |")
+        longest = max(mine, key=session_seconds)
+        missing = sum(int(r.get("untimed_sessions") or 0) for r in mine)
+        print(f"| {cell} | {written} | {len(mine) - written} | {sum(session_seconds(r) for r in mine):.0f}"
+              f"{f' ({missing} untimed)' if missing else ''} | "
+              f"{session_seconds(longest):.0f} ({longest['corner']}) | {max(float(r['peak_mb']) for r in mine):.0f} |")
 
 
 def main():

@@ -168,6 +168,8 @@ int run_char(const std::vector<std::string>& arguments) {
   std::vector<sim::Job> pool_jobs;
   std::mutex print;
   for (auto& job : jobs) {
+    // Timing groups over the supply, because a session's length grows with its edges and with
+    // the delays of a low supply.
     double cost = 0;
     for (const auto& output : job.cell->outputs()) cost += job.cell->pin(output).timing.size();
     cost *= 1.0 / std::max(0.05, job.corner.vdd);
@@ -180,7 +182,8 @@ int run_char(const std::vector<std::string>& arguments) {
                                      << sim::number(job.result.report.seconds) << " s\n";
                          }});
   }
-  std::vector<sim::JobFailure> crashes = sim::run_pool(std::move(pool_jobs), values["jobs"].as<int>(), 4L << 20);
+  std::vector<sim::JobFailure> crashes =
+      sim::run_pool(std::move(pool_jobs), values["jobs"].as<int>(), Limits{}.memory_reserve_kilobytes);
   for (const auto& crash : crashes) std::cerr << "racorr char: " << crash.name << ": " << crash.message << "\n";
 
   // LIBRARIES

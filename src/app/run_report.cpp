@@ -17,7 +17,8 @@ RunReport::RunReport(const std::string& folder, const std::vector<std::string>& 
   markdown_ << "# racorr char run\n\nCommand: racorr char";
   for (const auto& argument : arguments) markdown_ << " " << argument;
   markdown_ << "\n\n" << std::flush;
-  table_ << "cell\tcorner\tstatus\tmax_step_ps\tstep_cap\tslew_axis_ps\tsessions\tcached_sessions\tngspice_seconds\tpeak_mb\n"
+  table_ << "cell\tcorner\tstatus\tmax_step_ps\tstep_cap\tslew_axis_ps\tsessions\tcached_sessions\tngspice_seconds\tpeak_mb"
+            "\tcached_seconds\tuntimed_sessions\n"
          << std::flush;
 }
 
@@ -39,7 +40,8 @@ void RunReport::left_out(const std::string& cell, const std::string& corner, con
 void RunReport::table_header() {
   if (rows_started_) return;
   rows_started_ = true;
-  markdown_ << "\n| cell | corner | status | max step (ps) | step cap | slew axis (ps) | sessions (cached) | ngspice s | peak MB |\n"
+  markdown_ << "\n| cell | corner | status | max step (ps) | step cap | slew axis (ps) | sessions (cached) | ngspice s (cached) "
+               "| peak MB |\n"
             << "|---|---|---|---|---|---|---|---|---|\n";
 }
 
@@ -50,13 +52,15 @@ void RunReport::row(const std::string& cell, const std::string& corner, const Ty
   for (double slew : item.slew_axis) axis += (axis.empty() ? "" : " ") + sim::number(slew);
   markdown_ << "| " << cell << " | " << corner << " | " << (result.complete ? "written" : "left out") << " | "
             << sim::number(item.max_step * 1e12) << " | " << sim::number(item.step_scale_cap) << " | " << axis << " | "
-            << item.sessions << " (" << item.cached_sessions << ") | " << sim::number(item.seconds) << " | "
-            << sim::number(item.peak_kilobytes / 1024.0) << " |\n"
+            << item.sessions << " (" << item.cached_sessions << ") | " << sim::number(item.seconds) << " ("
+            << sim::number(item.cached_seconds) << (item.untimed_sessions ? ", " + std::to_string(item.untimed_sessions) + " untimed" : "")
+            << ") | " << sim::number(item.peak_kilobytes / 1024.0) << " |\n"
             << std::flush;
   table_ << cell << "\t" << corner << "\t" << (result.complete ? "written" : "left_out") << "\t"
          << sim::number(item.max_step * 1e12) << "\t" << sim::number(item.step_scale_cap) << "\t" << axis << "\t"
          << item.sessions << "\t" << item.cached_sessions << "\t" << sim::number(item.seconds) << "\t"
-         << sim::number(item.peak_kilobytes / 1024.0) << "\n"
+         << sim::number(item.peak_kilobytes / 1024.0) << "\t" << sim::number(item.cached_seconds) << "\t"
+         << item.untimed_sessions << "\n"
          << std::flush;
 }
 

@@ -1,14 +1,12 @@
 #include "kit/kit.h"
 
-#include <zlib.h>
-
 #include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <regex>
 
-#include "kit/liberty_reader.h"
+#include "liberty/reader.h"
 
 namespace fs = std::filesystem;
 
@@ -19,15 +17,11 @@ namespace {
 const char* kFamilies[] = {"SIMPLE", "INVBUF", "AO", "OA"};
 
 std::string read_text(const std::string& path) {
-  gzFile file = gzopen(path.c_str(), "rb");
-  if (!file) throw KitError(path + ": cannot open");
-  std::string text;
-  char buffer[1 << 16];
-  int count;
-  while ((count = gzread(file, buffer, sizeof buffer)) > 0) text.append(buffer, count);
-  gzclose(file);
-  if (count < 0) throw KitError(path + ": read error");
-  return text;
+  try {
+    return liberty::read_text(path);
+  } catch (const liberty::ParseError& error) {
+    throw KitError(error.what());
+  }
 }
 
 double unit_scale(const std::string& text, const std::string& base, const std::string& where) {

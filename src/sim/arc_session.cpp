@@ -237,8 +237,15 @@ Measurements ArcSession::output_session(const std::string& name, size_t output, 
   }, "arcs.sp");
 
   std::string key = deck_key(deck, {model_file_, netlist_file_}, kit_.osdi_path(), ngspice_version());
-  if (auto cached = cache_.load(key)) {
+  SessionCost cost;
+  if (auto cached = cache_.load(key, &cost)) {
     ++report_.cached_sessions;
+    if (cost.known()) {
+      report_.cached_seconds += cost.seconds;
+      report_.peak_kilobytes = std::max(report_.peak_kilobytes, cost.peak_kilobytes);
+    } else {
+      ++report_.untimed_sessions;
+    }
     return *cached;
   }
   Session run = run_ngspice(folder_, name + ".sp", deck, kit_.osdi_path());
@@ -249,7 +256,7 @@ Measurements ArcSession::output_session(const std::string& name, size_t output, 
     report_.notes.push_back(name + ": ngspice exited with " + std::to_string(run.exit_code) + " (" + run.log_path + ")");
     return run.measurements;
   }
-  cache_.store(key, run.measurements);
+  cache_.store(key, run.measurements, {run.seconds, run.peak_kilobytes});
   return run.measurements;
 }
 

@@ -52,10 +52,12 @@ struct CornerReport {
   std::string corner;
   double max_step = 0;        // seconds, from the timestep rule
   double step_scale_cap = 1;  // slower points take up to this multiple of max_step
-  double seconds = 0;
-  long peak_kilobytes = 0;
+  double seconds = 0;         // ngspice sessions run now
+  double cached_seconds = 0;  // recorded with the cached sessions
+  long peak_kilobytes = 0;    // of every session, run now or cached
   int sessions = 0;
   int cached_sessions = 0;
+  int untimed_sessions = 0;  // cached before their cost was recorded
   std::vector<double> slew_axis;  // library units, after extension
   std::vector<std::string> failures;
   std::vector<std::string> notes;

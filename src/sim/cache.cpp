@@ -42,7 +42,7 @@ std::string deck_key(const std::string& deck_text, const std::vector<std::string
   return sha256_hex(material);
 }
 
-std::optional<Measurements> Cache::load(const std::string& key) const {
+std::optional<Measurements> Cache::load(const std::string& key, SessionCost* cost) const {
   std::ifstream input(path(key));
   if (!input) return std::nullopt;
   Measurements result;
@@ -61,6 +61,14 @@ std::optional<Measurements> Cache::load(const std::string& key) const {
       result.failed.insert(name);
       continue;
     }
+    if (kind == "cost") {
+      SessionCost found;
+      std::istringstream numbers(line.substr(4));
+      if (!(numbers >> found.seconds >> found.peak_kilobytes) || !found.known())
+        throw SimulationError(path(key) + ": garbled line '" + line + "'");
+      if (cost) *cost = found;
+      continue;
+    }
     double value;
     if (kind != "value" || name.empty() || !(words >> value)) throw SimulationError(path(key) + ": garbled line '" + line + "'");
     result.values[name] = value;
@@ -69,7 +77,7 @@ std::optional<Measurements> Cache::load(const std::string& key) const {
   return result;
 }
 
-void Cache::store(const std::string& key, const Measurements& measurements) const {
+void Cache::store(const std::string& key, const Measurements& measurements, const SessionCost& cost) const {
   fs::create_directories(folder_);
   std::string temporary = path(key) + ".part";
   {
@@ -78,6 +86,7 @@ void Cache::store(const std::string& key, const Measurements& measurements) cons
     output << "racorr-cache 1\n";
     for (const auto& [name, value] : measurements.values) output << "value " << name << " " << value << "\n";
     for (const auto& name : measurements.failed) output << "failed " << name << "\n";
+    if (cost.known()) output << "cost " << cost.seconds << " " << cost.peak_kilobytes << "\n";
     output << "end\n";
     if (!output) throw SimulationError(temporary + ": cannot write");
   }

@@ -3,14 +3,14 @@
 #include <algorithm>
 #include <stdexcept>
 
-#include "kit/boolean.h"
+#include "liberty/boolean.h"
 
 namespace racorr::sim {
 
 std::vector<Edge> plan_edges(const kit::Cell& cell, const std::string& output, std::vector<size_t>* skipped) {
   const kit::Pin& pin = cell.pin(output);
   if (pin.function.empty()) throw kit::KitError("cell " + cell.name + " pin " + output + " has no function");
-  kit::Expression function(pin.function);
+  liberty::Expression function(pin.function);
   std::vector<std::string> inputs = cell.inputs();
   std::vector<Edge> edges;
 
@@ -28,8 +28,8 @@ std::vector<Edge> plan_edges(const kit::Cell& cell, const std::string& output, s
                           " is an output, which the stimulus does not drive");
     if (timing.timing_type != "combinational")
       throw kit::KitError("cell " + cell.name + " pin " + output + ": timing_type " + timing.timing_type + " is not built yet");
-    kit::Expression when;
-    if (!timing.when.empty()) when = kit::Expression(timing.when);
+    liberty::Expression when;
+    if (!timing.when.empty()) when = liberty::Expression(timing.when);
 
     std::vector<std::string> others;
     for (const auto& name : inputs)

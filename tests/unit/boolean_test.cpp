@@ -6,17 +6,14 @@
 #include <set>
 #include <string>
 
-#include "kit/boolean.h"
+#include "liberty/boolean.h"
 
-using racorr::kit::Expression;
-using racorr::kit::ExpressionError;
+using racorr::liberty::Expression;
+using racorr::liberty::ExpressionError;
 
 namespace {
 
-template <typename Call>
-std::string message_of(Call call) {
-  return racorr::support::message_of<ExpressionError>(call);
-}
+using racorr::support::message_of;
 
 bool at(const Expression& expression, bool a, bool b, bool c = false) {
   return expression.evaluate({{"A", a}, {"B", b}, {"C", c}});
@@ -90,13 +87,13 @@ TEST(Boolean, Variables) {
 // GARBLED INPUT
 
 TEST(Boolean, GarbledExpressionsThrow) {
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "(A *", message_of([] { Expression("(A *"); }));
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "A )", message_of([] { Expression("A )"); }));
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "empty", message_of([] { Expression(""); }));
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "3B", message_of([] { Expression("3B"); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "(A *", message_of<ExpressionError>([] { Expression("(A *"); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "A )", message_of<ExpressionError>([] { Expression("A )"); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "empty", message_of<ExpressionError>([] { Expression(""); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "3B", message_of<ExpressionError>([] { Expression("3B"); }));
 }
 
 TEST(Boolean, MissingPinValueThrows) {
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "C",
-                      message_of([] { Expression("A * C").evaluate({{"A", true}}); }));
+                      message_of<ExpressionError>([] { Expression("A * C").evaluate({{"A", true}}); }));
 }

@@ -13,10 +13,7 @@ namespace sim = racorr::sim;
 
 namespace {
 
-template <typename Call>
-std::string message_of(Call call) {
-  return racorr::support::message_of<sim::SimulationError>(call);
-}
+using racorr::support::message_of;
 
 std::string fresh_folder(const std::string& name) { return racorr::support::temp_folder("cache_" + name); }
 
@@ -74,15 +71,44 @@ TEST(Cache, AbsentKeyGivesNothing) {
 TEST(Cache, GarbledLineThrowsNamingFile) {
   sim::Cache cache(fresh_folder("garbled"));
   write(cache.path("bad"), "racorr-cache 1\nvalue m_a_d\nend\n");
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, cache.path("bad"), message_of([&] { cache.load("bad"); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, cache.path("bad"),
+                      message_of<sim::SimulationError>([&] { cache.load("bad"); }));
   write(cache.path("header"), "racorr-cache 2\nend\n");
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, cache.path("header"), message_of([&] { cache.load("header"); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, cache.path("header"),
+                      message_of<sim::SimulationError>([&] { cache.load("header"); }));
 }
 
 TEST(Cache, MissingEndLineThrows) {
   sim::Cache cache(fresh_folder("truncated"));
   write(cache.path("cut"), "racorr-cache 1\nvalue m_a_d 1e-11\n");
-  std::string message = message_of([&] { cache.load("cut"); });
+  std::string message = message_of<sim::SimulationError>([&] { cache.load("cut"); });
   EXPECT_PRED_FORMAT2(testing::IsSubstring, cache.path("cut"), message);
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "no end line", message);
+}
+
+// SESSION COST
+
+TEST(Cache, CostOfTheRunIsKeptWithItsEntry) {
+  sim::Cache cache(fresh_folder("cost"));
+  sim::Measurements stored;
+  stored.values = {{"m_a_d", 1e-11}};
+  cache.store("timed", stored, {12.5, 65536});
+  cache.store("untimed", stored);
+  sim::SessionCost cost;
+  ASSERT_TRUE(cache.load("timed", &cost).has_value());
+  EXPECT_DOUBLE_EQ(cost.seconds, 12.5);
+  EXPECT_EQ(cost.peak_kilobytes, 65536);
+  sim::SessionCost none;
+  ASSERT_TRUE(cache.load("untimed", &none).has_value());
+  EXPECT_FALSE(none.known());
+}
+
+TEST(Cache, GarbledCostThrowsNamingFile) {
+  sim::Cache cache(fresh_folder("garbled_cost"));
+  write(cache.path("cost"), "racorr-cache 1\nvalue m_a_d 1e-11\ncost fast 10\nend\n");
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, cache.path("cost"),
+                      message_of<sim::SimulationError>([&] { cache.load("cost"); }));
+  write(cache.path("negative"), "racorr-cache 1\nvalue m_a_d 1e-11\ncost -1 10\nend\n");
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "garbled",
+                      message_of<sim::SimulationError>([&] { cache.load("negative"); }));
 }

@@ -14,10 +14,11 @@
 #include <sstream>
 
 #include "app/characterise.h"
-#include "sim/device_sweep.h"
-#include "kit/liberty_reader.h"
 #include "kit/netlist.h"
 #include "kit/supply.h"
+#include "liberty/reader.h"
+#include "sim/deck.h"
+#include "sim/device_sweep.h"
 
 namespace fs = std::filesystem;
 
@@ -28,6 +29,7 @@ using racorr::app::Settings;
 using racorr::app::TypicalResult;
 using racorr::kit::Corner;
 using racorr::kit::Process;
+using racorr::support::message_of;
 
 const char* kCell = "NOR3xp33_ASAP7_75t_L";
 
@@ -50,13 +52,13 @@ std::string read_text(const std::string& path) {
 
 // THRESHOLD
 
-TEST(CharacteriseTest, ThresholdPicksTheLargerInBothOrders) {
+TEST(Characterise, ThresholdPicksTheLargerInBothOrders) {
   EXPECT_DOUBLE_EQ((FlavourThreshold{0.2, 0.1}.threshold()), 0.2);
   EXPECT_DOUBLE_EQ((FlavourThreshold{0.1, 0.2}.threshold()), 0.2);
   EXPECT_DOUBLE_EQ((FlavourThreshold{0.15, 0.15}.threshold()), 0.15);
 }
 
-TEST(CharacteriseTest, ExtractThresholdOfFlavourL) {
+TEST(Characterise, ExtractThresholdOfFlavourL) {
   std::string folder = make_temp_folder("threshold");
   racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
   FlavourThreshold found =
@@ -69,12 +71,15 @@ TEST(CharacteriseTest, ExtractThresholdOfFlavourL) {
   fs::remove_all(folder);
 }
 
-TEST(CharacteriseTest, ExtractThresholdWithoutDecksFails) {
+TEST(Characterise, ExtractThresholdWithoutDecksFails) {
   std::string folder = make_temp_folder("threshold");
   racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
   Settings settings = make_settings(folder);
   settings.decks_dir = folder + "/missing";
-  EXPECT_ANY_THROW(racorr::sim::extract_threshold(kit, racorr::kit::find_flavour("L"), 0.7, settings));
+  std::string message = message_of<racorr::sim::DeckError>(
+      [&] { racorr::sim::extract_threshold(kit, racorr::kit::find_flavour("L"), 0.7, settings); });
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, settings.decks_dir + "/threshold.sp", message);
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "cannot open", message);
   fs::remove_all(folder);
 }
 
@@ -127,7 +132,7 @@ TEST(DeviceSigma, SweepAgreesWithItsOwnDataAndDoesNotDependOnTheCellList) {
 
 // CELLS THAT ARE NOT WRITTEN
 
-TEST(CharacteriseTest, OutputRelatedGroupsKeepTheCellOut) {
+TEST(Characterise, OutputRelatedGroupsKeepTheCellOut) {
   std::string folder = make_temp_folder("fa");
   racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
   racorr::kit::Cell cell = kit.cell("FAx1_ASAP7_75t_SL");
@@ -178,7 +183,7 @@ double full_adder_sum_delay(const racorr::kit::Kit& kit, const std::string& fold
   return std::stod(match[1].str());
 }
 
-TEST(CharacteriseTest, FullAdderSumWaitsForTheCarryLoad) {
+TEST(Characterise, FullAdderSumWaitsForTheCarryLoad) {
   std::string folder = make_temp_folder("fa_sum");
   racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
   double unloaded = full_adder_sum_delay(kit, folder + "/unloaded", "0");
@@ -194,7 +199,7 @@ TEST(CharacteriseTest, FullAdderSumWaitsForTheCarryLoad) {
 
 // One characterisation of NOR3 at the nominal corner takes over half a minute, so the suite
 // runs it once and every test below reads the shared result.
-class CharacteriseNor3Test : public ::testing::Test {
+class CharacteriseNor3 : public ::testing::Test {
  protected:
   static void SetUpTestSuite() {
     folder_ = make_temp_folder("nor3");
@@ -234,12 +239,12 @@ class CharacteriseNor3Test : public ::testing::Test {
   static TypicalResult result_;
 };
 
-std::string CharacteriseNor3Test::folder_;
-std::string CharacteriseNor3Test::error_;
-std::unique_ptr<racorr::kit::Kit> CharacteriseNor3Test::kit_;
-TypicalResult CharacteriseNor3Test::result_;
+std::string CharacteriseNor3::folder_;
+std::string CharacteriseNor3::error_;
+std::unique_ptr<racorr::kit::Kit> CharacteriseNor3::kit_;
+TypicalResult CharacteriseNor3::result_;
 
-TEST_F(CharacteriseNor3Test, ResultIsComplete) {
+TEST_F(CharacteriseNor3, ResultIsComplete) {
   std::string failures;
   for (const auto& failure : result_.report.failures) failures += failure + "\n";
   ASSERT_TRUE(result_.complete) << failures;
@@ -255,7 +260,7 @@ TEST_F(CharacteriseNor3Test, ResultIsComplete) {
 
 // NOR3xp33 rises in about 490 ps at 23.04 fF even at nominal supply, past the kit's last
 // slew index of 320 ps
-TEST_F(CharacteriseNor3Test, SlewAxisCoversTheLargestOutputSlew) {
+TEST_F(CharacteriseNor3, SlewAxisCoversTheLargestOutputSlew) {
   ASSERT_TRUE(result_.complete);
   double largest = 0, last = 0;
   for (const auto& timing : output().timing)
@@ -269,7 +274,7 @@ TEST_F(CharacteriseNor3Test, SlewAxisCoversTheLargestOutputSlew) {
   EXPECT_EQ(result_.report.slew_axis.back(), last);
 }
 
-TEST_F(CharacteriseNor3Test, EveryTableEntryIsFinite) {
+TEST_F(CharacteriseNor3, EveryTableEntryIsFinite) {
   ASSERT_TRUE(result_.complete);
   for (const auto& timing : output().timing)
     for (const auto* table : {&timing.cell_rise, &timing.rise_transition, &timing.cell_fall, &timing.fall_transition}) {
@@ -290,7 +295,7 @@ TEST_F(CharacteriseNor3Test, EveryTableEntryIsFinite) {
   }
 }
 
-TEST_F(CharacteriseNor3Test, RiseExceedsFallAtTheLargestLoad) {
+TEST_F(CharacteriseNor3, RiseExceedsFallAtTheLargestLoad) {
   ASSERT_TRUE(result_.complete);
   for (const auto& timing : output().timing)
     for (size_t i = 0; i < timing.cell_rise.values.size(); ++i) {
@@ -301,7 +306,7 @@ TEST_F(CharacteriseNor3Test, RiseExceedsFallAtTheLargestLoad) {
     }
 }
 
-TEST_F(CharacteriseNor3Test, LeakageLargestWithAllInputsLow) {
+TEST_F(CharacteriseNor3, LeakageLargestWithAllInputsLow) {
   ASSERT_TRUE(result_.complete);
   const auto& leakage = result_.cell.leakage;
   ASSERT_EQ(leakage.size(), 8u);
@@ -315,7 +320,7 @@ TEST_F(CharacteriseNor3Test, LeakageLargestWithAllInputsLow) {
   }
 }
 
-TEST_F(CharacteriseNor3Test, MaxStepIsACandidate) {
+TEST_F(CharacteriseNor3, MaxStepIsACandidate) {
   ASSERT_TRUE(result_.complete);
   const std::vector<double> steps = {1e-12, 2e-12, 5e-12, 10e-12, 20e-12};
   double step = result_.report.max_step;
@@ -324,12 +329,15 @@ TEST_F(CharacteriseNor3Test, MaxStepIsACandidate) {
   EXPECT_LE(step, 20e-12 * (1 + 1e-9));
 }
 
-TEST_F(CharacteriseNor3Test, CellMissingFromTheNetlistFails) {
+TEST_F(CharacteriseNor3, CellMissingFromTheNetlistFails) {
   racorr::kit::Cell cell = kit_->cell(kCell);
   cell.name = "NOR3xp99_ASAP7_75t_L";
   racorr::kit::Header header = kit_->header(racorr::kit::find_flavour("L"), Process::TT);
   Corner corner{"tt_0p70v_25c", Process::TT, 0.7, 25, 1, true};
-  EXPECT_ANY_THROW(racorr::app::characterise_typical(*kit_, cell, corner, header, make_settings(folder_ + "/missing")));
+  Settings settings = make_settings(folder_ + "/missing");
+  std::string message = message_of<racorr::kit::KitError>(
+      [&] { racorr::app::characterise_typical(*kit_, cell, corner, header, settings); });
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "no subcircuit NOR3xp99_ASAP7_75t_L", message);
 }
 
 // HAND DECK
@@ -382,7 +390,7 @@ HandRun run_hand_deck(const racorr::kit::Kit& kit, const std::string& folder) {
   return run;
 }
 
-TEST_F(CharacteriseNor3Test, FallDelayAndSlewMatchAHandDeck) {
+TEST_F(CharacteriseNor3, FallDelayAndSlewMatchAHandDeck) {
   ASSERT_TRUE(result_.complete);
   const racorr::liberty::TimingData& timing = timing_of("A");
   ASSERT_DOUBLE_EQ(timing.cell_fall.index_1.at(2), 20);
@@ -403,7 +411,7 @@ TEST_F(CharacteriseNor3Test, FallDelayAndSlewMatchAHandDeck) {
   EXPECT_NEAR(low.power, leakage, 0.02 * leakage) << "hand " << leakage << " pW";
 }
 
-TEST_F(CharacteriseNor3Test, CapacitanceNearTheShippedLiberty) {
+TEST_F(CharacteriseNor3, CapacitanceNearTheShippedLiberty) {
   ASSERT_TRUE(result_.complete);
   racorr::liberty::Group shipped =
       racorr::liberty::read_file(kit_->liberty_path("SIMPLE", racorr::kit::find_flavour("L"), Process::TT));

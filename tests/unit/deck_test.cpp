@@ -8,15 +8,7 @@
 #include "sim/deck.h"
 
 namespace sim = racorr::sim;
-
-namespace {
-
-template <typename Call>
-std::string message_of(Call call) {
-  return racorr::support::message_of<sim::DeckError>(call);
-}
-
-}  // namespace
+using racorr::support::message_of;
 
 // FILL
 
@@ -28,19 +20,21 @@ TEST(Deck, FillReplacesEveryKey) {
 }
 
 TEST(Deck, MissingValueThrowsNamingKeyAndSource) {
-  std::string message = message_of([] { sim::fill("C1 y 0 {{load}}\n", {}, "point.sp"); });
+  std::string message = message_of<sim::DeckError>([] { sim::fill("C1 y 0 {{load}}\n", {}, "point.sp"); });
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "point.sp", message);
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "{{load}}", message);
 }
 
 TEST(Deck, UnusedValueThrows) {
-  std::string message = message_of([] { sim::fill("C1 y 0 {{load}}\n", {{"load", "1f"}, {"slew", "5p"}}, "point.sp"); });
+  std::string message = message_of<sim::DeckError>([] {
+    sim::fill("C1 y 0 {{load}}\n", {{"load", "1f"}, {"slew", "5p"}}, "point.sp");
+  });
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "point.sp", message);
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "'slew'", message);
 }
 
 TEST(Deck, UnclosedBracesThrow) {
-  std::string message = message_of([] { sim::fill("C1 y 0 {{load\n", {{"load", "1f"}}, "point.sp"); });
+  std::string message = message_of<sim::DeckError>([] { sim::fill("C1 y 0 {{load\n", {{"load", "1f"}}, "point.sp"); });
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "point.sp", message);
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "not closed", message);
 }
@@ -61,5 +55,5 @@ TEST(Deck, ReadTemplate) {
   std::string decks = std::string(RACORR_SOURCE_DIR) + "/decks";
   EXPECT_NE(sim::read_template(decks, "threshold.sp").find("{{vds}}"), std::string::npos);
   EXPECT_PRED_FORMAT2(testing::IsSubstring, decks + "/absent.sp",
-                      message_of([&] { sim::read_template(decks, "absent.sp"); }));
+                      message_of<sim::DeckError>([&] { sim::read_template(decks, "absent.sp"); }));
 }

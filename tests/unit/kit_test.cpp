@@ -17,10 +17,7 @@ namespace kit = racorr::kit;
 
 namespace {
 
-template <typename Call>
-std::string message_of(Call call) {
-  return racorr::support::message_of<kit::KitError>(call);
-}
+using racorr::support::message_of;
 
 std::string environment(const char* name) {
   const char* value = std::getenv(name);
@@ -61,7 +58,8 @@ class ScopedVariable {
 // OPEN
 
 TEST(Kit, UnknownKitThrowsNamingIt) {
-  std::string message = message_of([] { kit::Kit("nokit", environment("PDK_ROOT"), environment("FLOW_HOME")); });
+  std::string message =
+      message_of<kit::KitError>([] { kit::Kit("nokit", environment("PDK_ROOT"), environment("FLOW_HOME")); });
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "nokit", message);
 }
 
@@ -69,11 +67,11 @@ TEST(Kit, EmptyPdkRootThrowsNamingIt) {
   std::string empty = fresh_folder("empty_pdk");
   {
     ScopedVariable pdk_root("PDK_ROOT", empty);
-    EXPECT_PRED_FORMAT2(testing::IsSubstring, "PDK_ROOT", message_of([] { kit::Kit::open("asap7"); }));
+    EXPECT_PRED_FORMAT2(testing::IsSubstring, "PDK_ROOT", message_of<kit::KitError>([] { kit::Kit::open("asap7"); }));
   }
   {
     ScopedVariable pdk_root("PDK_ROOT", "");
-    EXPECT_PRED_FORMAT2(testing::IsSubstring, "PDK_ROOT", message_of([] { kit::Kit::open("asap7"); }));
+    EXPECT_PRED_FORMAT2(testing::IsSubstring, "PDK_ROOT", message_of<kit::KitError>([] { kit::Kit::open("asap7"); }));
   }
   EXPECT_NO_THROW(kit::Kit::open("asap7"));
 }
@@ -122,11 +120,11 @@ TEST(Kit, Nor3FromShippedLiberty) {
 
 TEST(Kit, BadCellNamesThrow) {
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "NOR9xp33_ASAP7_75t_L",
-                      message_of([] { asap7().cell("NOR9xp33_ASAP7_75t_L"); }));
+                      message_of<kit::KitError>([] { asap7().cell("NOR9xp33_ASAP7_75t_L"); }));
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "flavour suffix 'X'",
-                      message_of([] { asap7().cell("NOR3xp33_ASAP7_75t_X"); }));
+                      message_of<kit::KitError>([] { asap7().cell("NOR3xp33_ASAP7_75t_X"); }));
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "NOR3xp33' has no _ASAP7_75t_",
-                      message_of([] { asap7().cell("NOR3xp33"); }));
+                      message_of<kit::KitError>([] { asap7().cell("NOR3xp33"); }));
 }
 
 // HEADERS
@@ -155,8 +153,8 @@ TEST(Kit, FastAndSlowHeaders) {
 }
 
 TEST(Kit, UnknownFlavourAndProcessThrow) {
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "'X'", message_of([] { kit::find_flavour("X"); }));
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "'xx'", message_of([] { kit::parse_process("xx"); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "'X'", message_of<kit::KitError>([] { kit::find_flavour("X"); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "'xx'", message_of<kit::KitError>([] { kit::parse_process("xx"); }));
   EXPECT_EQ(kit::parse_process("SS"), kit::Process::SS);
   EXPECT_EQ(kit::find_flavour("SL").threshold_class, "SLVT");
 }
@@ -174,16 +172,18 @@ TEST(CellList, CommentsAndBlankLinesSkipped) {
 
 TEST(CellList, GarbledListsThrowNamingFileAndLine) {
   std::string two_words = cell_list("two_words.txt");
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, two_words + ":2:", message_of([&] { kit::read_cell_list(two_words); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, two_words + ":2:",
+                      message_of<kit::KitError>([&] { kit::read_cell_list(two_words); }));
   std::string duplicate = cell_list("duplicate.txt");
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, duplicate + ":3:", message_of([&] { kit::read_cell_list(duplicate); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, duplicate + ":3:",
+                      message_of<kit::KitError>([&] { kit::read_cell_list(duplicate); }));
   std::string bad_character = cell_list("bad_character.txt");
   EXPECT_PRED_FORMAT2(testing::IsSubstring, bad_character + ":1:",
-                      message_of([&] { kit::read_cell_list(bad_character); }));
+                      message_of<kit::KitError>([&] { kit::read_cell_list(bad_character); }));
   std::string empty = cell_list("empty.txt");
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, empty, message_of([&] { kit::read_cell_list(empty); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, empty, message_of<kit::KitError>([&] { kit::read_cell_list(empty); }));
   std::string absent = cell_list("absent.txt");
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, absent, message_of([&] { kit::read_cell_list(absent); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, absent, message_of<kit::KitError>([&] { kit::read_cell_list(absent); }));
 }
 
 // LEAVE-OUT FILES
@@ -211,9 +211,9 @@ TEST(LeaveOut, GarbledFilesThrowNamingFileAndLine) {
   for (const auto& [name, line] : {std::make_pair("no_reason.txt", ":1:"), std::make_pair("no_corner.txt", ":1:"),
                                    std::make_pair("twice.txt", ":3:")}) {
     std::string path = leave_out(name);
-    std::string message = message_of([&] { kit::read_leave_out(path); });
+    std::string message = message_of<kit::KitError>([&] { kit::read_leave_out(path); });
     EXPECT_PRED_FORMAT2(testing::IsSubstring, path + line, message);
   }
   std::string absent = leave_out("absent.txt");
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, absent, message_of([&] { kit::read_leave_out(absent); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, absent, message_of<kit::KitError>([&] { kit::read_leave_out(absent); }));
 }

@@ -7,7 +7,7 @@
 #include <sstream>
 #include <string>
 
-#include "kit/liberty_reader.h"
+#include "liberty/reader.h"
 
 namespace liberty = racorr::liberty;
 
@@ -147,6 +147,21 @@ TEST(LibertyReader, GarbledFileNamesFileAndLine) {
 TEST(LibertyReader, MissingFileNamesPath) {
   std::string path = std::string(RACORR_SOURCE_DIR) + "/tests/cases/liberty/absent.lib";
   EXPECT_PRED_FORMAT2(testing::IsSubstring, path, message_of<liberty::ParseError>([&] { liberty::read_file(path); }));
+}
+
+// GZIP
+
+// small_cut.lib.gz holds the first 94 of the 188 bytes of a gzip of small.lib, made with
+//   gzip -9n < small.lib | head -c 94 > small_cut.lib.gz
+TEST(LibertyReader, TruncatedGzipNamesFile) {
+  std::string folder = std::string(RACORR_SOURCE_DIR) + "/tests/cases/liberty/";
+  ASSERT_EQ(liberty::read_file(folder + "small.lib").name(), "small");
+
+  std::string path = folder + "small_cut.lib.gz";
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, path + ": read error",
+                      message_of<liberty::ParseError>([&] { liberty::read_text(path); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, path + ": read error",
+                      message_of<liberty::ParseError>([&] { liberty::read_file(path); }));
 }
 
 // SHIPPED KIT

@@ -15,10 +15,7 @@ namespace kit = racorr::kit;
 
 namespace {
 
-template <typename Call>
-std::string message_of(Call call) {
-  return racorr::support::message_of<kit::KitError>(call);
-}
+using racorr::support::message_of;
 
 std::string kit_netlist() {
   const char* pdk_root = std::getenv("PDK_ROOT");
@@ -105,19 +102,22 @@ TEST(Netlist, GateSourcesWeakenBothPolarities) {
 
 TEST(Netlist, MissingCellThrowsNamingIt) {
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "NOR9xp33_ASAP7_75t_L",
-                      message_of([] { kit::extract_cell(kit_netlist(), "NOR9xp33_ASAP7_75t_L"); }));
+                      message_of<kit::KitError>([] { kit::extract_cell(kit_netlist(), "NOR9xp33_ASAP7_75t_L"); }));
   std::string absent = case_netlist("absent.sp");
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, absent, message_of([&] { kit::extract_cell(absent, "TINY"); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, absent,
+                      message_of<kit::KitError>([&] { kit::extract_cell(absent, "TINY"); }));
 }
 
 TEST(Netlist, GarbledNetlistsThrowNamingFileAndLine) {
   std::string short_device = case_netlist("short_device.sp");
   EXPECT_PRED_FORMAT2(testing::IsSubstring, short_device + ":3:",
-                      message_of([&] { kit::extract_cell(short_device, "TINY"); }));
+                      message_of<kit::KitError>([&] { kit::extract_cell(short_device, "TINY"); }));
   std::string no_fins = case_netlist("no_fins.sp");
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, no_fins + ":4:", message_of([&] { kit::extract_cell(no_fins, "TINY"); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, no_fins + ":4:",
+                      message_of<kit::KitError>([&] { kit::extract_cell(no_fins, "TINY"); }));
   std::string unclosed = case_netlist("unclosed.sp");
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, unclosed, message_of([&] { kit::extract_cell(unclosed, "TINY"); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, unclosed,
+                      message_of<kit::KitError>([&] { kit::extract_cell(unclosed, "TINY"); }));
 }
 
 TEST(Netlist, ContinuationLinesJoin) {

@@ -5,6 +5,9 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <regex>
 #include <string>
 
 #include "sim/ngspice.h"
@@ -14,10 +17,7 @@ namespace sim = racorr::sim;
 
 namespace {
 
-template <typename Call>
-std::string message_of(Call call) {
-  return racorr::support::message_of<sim::SimulationError>(call);
-}
+using racorr::support::message_of;
 
 const char* kCapturedLog = R"(Circuit: nor3 arcs
 
@@ -49,7 +49,7 @@ TEST(Ngspice, OtherLinesIgnored) {
 
 TEST(Ngspice, NameReportedTwiceThrowsNamingSourceAndLine) {
   std::string log = "m_a_d = 1e-11\ni(vdd) = 0\nm_a_d = 2e-11\n";
-  std::string message = message_of([&] { sim::parse_measurements(log, "arcs.sp.log"); });
+  std::string message = message_of<sim::SimulationError>([&] { sim::parse_measurements(log, "arcs.sp.log"); });
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "arcs.sp.log:3:", message);
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "m_a_d", message);
 }
@@ -84,4 +84,33 @@ TEST(Ngspice, RcDelayMatchesHandValue) {
   EXPECT_NEAR(session.measurements.values.at("m_delay"), hand, 0.02 * hand);
 }
 
-TEST(Ngspice, VersionNamesNgspice) { EXPECT_EQ(sim::ngspice_version().rfind("ngspice-", 0), 0u); }
+// VERSION
+
+TEST(Ngspice, VersionHasAReleaseNumber) {
+  std::string version = sim::ngspice_version();
+  EXPECT_TRUE(std::regex_match(version, std::regex("ngspice-[0-9][0-9A-Za-z.+-]*"))) << version;
+}
+
+// A stand-in ngspice, alone on PATH, prints a banner without a version. The threadsafe style
+// starts the child as a new process, so a version cached by an earlier test is not returned.
+TEST(Ngspice, GarbledVersionOutputThrows) {
+  fs::path folder = fs::path(testing::TempDir()) / "racorr_ngspice_version";
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  std::ofstream(folder / "ngspice") << "#!/bin/sh\n: > " << (folder / "ran").string()
+                                    << "\necho '** NGSPICE : Circuit level simulation program'\n";
+  fs::permissions(folder / "ngspice", fs::perms::owner_all);
+
+  std::string style = GTEST_FLAG_GET(death_test_style);
+  GTEST_FLAG_SET(death_test_style, "threadsafe");
+  EXPECT_EXIT(
+      {
+        setenv("PATH", folder.c_str(), 1);
+        std::cerr << message_of<sim::SimulationError>([] { sim::ngspice_version(); });
+        std::exit(0);
+      },
+      testing::ExitedWithCode(0), "no version found");
+  GTEST_FLAG_SET(death_test_style, style);
+  EXPECT_TRUE(fs::exists(folder / "ran"));
+  fs::remove_all(folder);
+}

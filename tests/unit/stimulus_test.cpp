@@ -89,7 +89,7 @@ void expect_rising_times(const std::vector<Point>& points, const std::string& te
 
 // PLAN EDGES
 
-TEST(StimulusTest, Nor3PlansOneRiseAndFallAPin) {
+TEST(Stimulus, Nor3PlansOneRiseAndFallAPin) {
   std::vector<Edge> edges = plan_edges(nor3(), "Y");
   ASSERT_EQ(edges.size(), 6u);
   const std::vector<std::string> related = {"A", "A", "B", "B", "C", "C"};
@@ -107,7 +107,7 @@ TEST(StimulusTest, Nor3PlansOneRiseAndFallAPin) {
   }
 }
 
-TEST(StimulusTest, Nor3Describe) {
+TEST(Stimulus, Nor3Describe) {
   std::vector<Edge> edges = plan_edges(nor3(), "Y");
   ASSERT_EQ(edges.size(), 6u);
   EXPECT_EQ(describe(edges[0]), "A rise, B=0 C=0 -> Y fall");
@@ -116,7 +116,7 @@ TEST(StimulusTest, Nor3Describe) {
   EXPECT_EQ(describe(edges[4]), "C rise, A=0 B=0 -> Y fall");
 }
 
-TEST(StimulusTest, Nand2RiseWithOtherInputHighFallsOutput) {
+TEST(Stimulus, Nand2RiseWithOtherInputHighFallsOutput) {
   Cell cell = make_cell("NAND2", {"A", "B"}, "(!A + !B)", {group("A", "negative_unate"), group("B", "negative_unate")});
   std::vector<Edge> edges = plan_edges(cell, "Y");
   ASSERT_EQ(edges.size(), 4u);
@@ -127,7 +127,7 @@ TEST(StimulusTest, Nand2RiseWithOtherInputHighFallsOutput) {
   EXPECT_EQ(describe(edges[1]), "A fall, B=1 -> Y rise");
 }
 
-TEST(StimulusTest, Xor2OutputDirectionFollowsSideState) {
+TEST(Stimulus, Xor2OutputDirectionFollowsSideState) {
   std::vector<Edge> edges = plan_edges(xor2(), "Y");
   ASSERT_EQ(edges.size(), 8u);
   for (const std::string pin : {"A", "B"}) {
@@ -146,7 +146,7 @@ TEST(StimulusTest, Xor2OutputDirectionFollowsSideState) {
   }
 }
 
-TEST(StimulusTest, WhenRestrictsSideStates) {
+TEST(Stimulus, WhenRestrictsSideStates) {
   Cell cell = make_cell("XOR3", {"A", "B", "C"}, "(A ^ B ^ C)", {group("A", "non_unate", "(B * !C)")});
   std::vector<Edge> edges = plan_edges(cell, "Y");
   ASSERT_EQ(edges.size(), 2u);
@@ -158,40 +158,40 @@ TEST(StimulusTest, WhenRestrictsSideStates) {
   EXPECT_EQ(describe(edges[1]), "A fall, B=1 C=0 -> Y rise");
 }
 
-TEST(StimulusTest, SenseAgainstFunctionThrows) {
+TEST(Stimulus, SenseAgainstFunctionThrows) {
   Cell cell = make_cell("NOR3", {"A", "B", "C"}, "(!A * !B * !C)", {group("A", "positive_unate")});
   EXPECT_THROW(plan_edges(cell, "Y"), KitError);
 }
 
-TEST(StimulusTest, UnsatisfiableWhenThrows) {
+TEST(Stimulus, UnsatisfiableWhenThrows) {
   Cell cell = make_cell("XOR3", {"A", "B", "C"}, "(A ^ B ^ C)", {group("A", "non_unate", "(B * !B)")});
   EXPECT_THROW(plan_edges(cell, "Y"), KitError);
 }
 
-TEST(StimulusTest, InsensitiveRelatedPinThrows) {
+TEST(Stimulus, InsensitiveRelatedPinThrows) {
   Cell cell = make_cell("AND2", {"A", "B"}, "(A)", {group("B", "positive_unate")});
   EXPECT_THROW(plan_edges(cell, "Y"), KitError);
 }
 
-TEST(StimulusTest, RelatedPinNotAnInputThrows) {
+TEST(Stimulus, RelatedPinNotAnInputThrows) {
   Cell output = make_cell("NOR3", {"A", "B", "C"}, "(!A * !B * !C)", {group("Y", "negative_unate")});
   EXPECT_THROW(plan_edges(output, "Y"), KitError);
   Cell missing = make_cell("NOR3", {"A", "B", "C"}, "(!A * !B * !C)", {group("D", "negative_unate")});
   EXPECT_THROW(plan_edges(missing, "Y"), KitError);
 }
 
-TEST(StimulusTest, SequentialTimingTypeThrows) {
+TEST(Stimulus, SequentialTimingTypeThrows) {
   Cell cell = make_cell("NOR3", {"A", "B", "C"}, "(!A * !B * !C)", {group("A", "negative_unate", "", "rising_edge")});
   EXPECT_THROW(plan_edges(cell, "Y"), KitError);
 }
 
-TEST(StimulusTest, MissingOutputOrFunctionThrows) {
+TEST(Stimulus, MissingOutputOrFunctionThrows) {
   EXPECT_THROW(plan_edges(nor3(), "Z"), KitError);
   Cell cell = make_cell("NOR3", {"A", "B", "C"}, "", {group("A", "negative_unate")});
   EXPECT_THROW(plan_edges(cell, "Y"), KitError);
 }
 
-TEST(StimulusTest, GarbledFunctionOrWhenThrows) {
+TEST(Stimulus, GarbledFunctionOrWhenThrows) {
   Cell function = make_cell("NOR3", {"A", "B", "C"}, "(!A * !B *", {group("A", "negative_unate")});
   EXPECT_THROW(plan_edges(function, "Y"), std::runtime_error);
   Cell when = make_cell("XOR3", {"A", "B", "C"}, "(A ^ B ^ C)", {group("A", "non_unate", "(B * )")});
@@ -200,7 +200,7 @@ TEST(StimulusTest, GarbledFunctionOrWhenThrows) {
 
 // INPUT WAVEFORMS
 
-TEST(StimulusTest, Nor3WaveformTerms) {
+TEST(Stimulus, Nor3WaveformTerms) {
   std::map<std::string, std::string> waveforms = input_waveforms(nor3(), plan_edges(nor3(), "Y"));
   ASSERT_EQ(waveforms.size(), 3u);
   const std::string& a = waveforms.at("A");
@@ -210,7 +210,7 @@ TEST(StimulusTest, Nor3WaveformTerms) {
   EXPECT_EQ(b.rfind("PWL(0 0 {2.5*win} 0 {2.5*win+ramp} {vdd}", 0), 0u) << b;
 }
 
-TEST(StimulusTest, Nor3WaveformLevels) {
+TEST(Stimulus, Nor3WaveformLevels) {
   std::map<std::string, std::string> waveforms = input_waveforms(nor3(), plan_edges(nor3(), "Y"));
   std::vector<Point> a = read_pwl(waveforms.at("A"));
   std::vector<Point> b = read_pwl(waveforms.at("B"));
@@ -228,7 +228,7 @@ TEST(StimulusTest, Nor3WaveformLevels) {
   EXPECT_FALSE(level_at(b, 3.7));
 }
 
-TEST(StimulusTest, WaveformTimesRiseStrictly) {
+TEST(Stimulus, WaveformTimesRiseStrictly) {
   for (const Cell& cell : {nor3(), xor2()}) {
     std::map<std::string, std::string> waveforms = input_waveforms(cell, plan_edges(cell, "Y"));
     for (const auto& [input, text] : waveforms) {
@@ -240,7 +240,7 @@ TEST(StimulusTest, WaveformTimesRiseStrictly) {
   }
 }
 
-TEST(StimulusTest, WaveformsSetEveryEdgeState) {
+TEST(Stimulus, WaveformsSetEveryEdgeState) {
   for (const Cell& cell : {nor3(), xor2()}) {
     std::vector<Edge> edges = plan_edges(cell, "Y");
     std::map<std::string, std::string> waveforms = input_waveforms(cell, edges);
@@ -259,13 +259,13 @@ TEST(StimulusTest, WaveformsSetEveryEdgeState) {
   }
 }
 
-TEST(StimulusTest, WaveformsNeedEdges) {
+TEST(Stimulus, WaveformsNeedEdges) {
   EXPECT_THROW(input_waveforms(nor3(), {}), std::invalid_argument);
 }
 
 // SLOWEST
 
-TEST(StimulusTest, SlowestPicksTheLargestInBothOrders) {
+TEST(Stimulus, SlowestPicksTheLargestInBothOrders) {
   EXPECT_EQ(slowest({1, 3}), 1u);
   EXPECT_EQ(slowest({3, 1}), 0u);
   EXPECT_EQ(slowest({2, 5, 4}), 1u);
@@ -273,18 +273,18 @@ TEST(StimulusTest, SlowestPicksTheLargestInBothOrders) {
   EXPECT_EQ(slowest({7}), 0u);
 }
 
-TEST(StimulusTest, SlowestTieGoesToTheFirst) {
+TEST(Stimulus, SlowestTieGoesToTheFirst) {
   EXPECT_EQ(slowest({2, 2}), 0u);
   EXPECT_EQ(slowest({1, 4, 4}), 1u);
 }
 
-TEST(StimulusTest, SlowestOfNothingThrows) {
+TEST(Stimulus, SlowestOfNothingThrows) {
   EXPECT_THROW(slowest({}), std::invalid_argument);
 }
 
 }  // namespace
 
-TEST(StimulusTest, GroupRelatedToAnotherOutputIsSkippedOnlyWhenAsked) {
+TEST(Stimulus, GroupRelatedToAnotherOutputIsSkippedOnlyWhenAsked) {
   Cell cell = make_cell("HALF", {"A", "B"}, "(A ^ B)",
                         {group("A", "non_unate"), group("CO", "negative_unate", "(A * B)", "combinational_fall"),
                          group("B", "non_unate")});

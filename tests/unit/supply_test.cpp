@@ -19,10 +19,7 @@ namespace sim = racorr::sim;
 
 namespace {
 
-template <typename Call>
-std::string message_of(Call call) {
-  return racorr::support::message_of<kit::KitError>(call);
-}
+using racorr::support::message_of;
 
 const kit::Corner* find_corner(const std::vector<kit::Corner>& corners, const std::string& name) {
   for (const auto& corner : corners)
@@ -42,7 +39,8 @@ TEST(Supply, GridMatchesHandCalculation) {
 }
 
 TEST(Supply, GridLimits) {
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "at least 2", message_of([] { kit::supply_grid(0.70, 0.18, 1); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "at least 2",
+                      message_of<kit::KitError>([] { kit::supply_grid(0.70, 0.18, 1); }));
   std::vector<double> two = kit::supply_grid(0.70, 0.18, 2);
   ASSERT_EQ(two.size(), 2u);
   EXPECT_NEAR(two[0], 0.70, 1e-9);
@@ -52,7 +50,8 @@ TEST(Supply, GridLimits) {
   EXPECT_THROW(kit::supply_grid(0.70, 0.75, 6), kit::KitError);
   EXPECT_THROW(kit::supply_grid(0.70, 0.0, 6), kit::KitError);
   EXPECT_EQ(kit::supply_grid(0.70, 0.69, 2).size(), 2u);
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "collapse", message_of([] { kit::supply_grid(0.70, 0.69, 6); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "collapse",
+                      message_of<kit::KitError>([] { kit::supply_grid(0.70, 0.69, 6); }));
 }
 
 // CORNER NAMES
@@ -75,7 +74,7 @@ TEST(Supply, ConstantCurrentCrossing) {
   EXPECT_NEAR(sim::constant_current_crossing({0, 0.1, 0.2, 0.3}, {0, 200e-9, 50e-9, 150e-9}, 100e-9), 0.05, 1e-12);
   EXPECT_NEAR(sim::constant_current_crossing({0, 0.1, 0.2, 0.3}, {0, 50e-9, 50e-9, 150e-9}, 100e-9), 0.25, 1e-12);
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "never reaches",
-                      message_of([&] { sim::constant_current_crossing(gate, current, 400e-9); }));
+                      message_of<kit::KitError>([&] { sim::constant_current_crossing(gate, current, 400e-9); }));
 }
 
 TEST(Supply, FlavourThresholdTakesGreater) {

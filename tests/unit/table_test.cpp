@@ -20,7 +20,7 @@ Table corner_table() {
 
 // FIND INTERVAL
 
-TEST(TableTest, FindIntervalOnGridPoints) {
+TEST(Table, FindIntervalOnGridPoints) {
   const std::vector<double> axis = {5, 10, 20, 40};
   EXPECT_EQ(find_interval(axis, 5), 0u);
   EXPECT_EQ(find_interval(axis, 10), 1u);
@@ -28,14 +28,14 @@ TEST(TableTest, FindIntervalOnGridPoints) {
   EXPECT_EQ(find_interval(axis, 40), 2u);
 }
 
-TEST(TableTest, FindIntervalBetweenPoints) {
+TEST(Table, FindIntervalBetweenPoints) {
   const std::vector<double> axis = {5, 10, 20, 40};
   EXPECT_EQ(find_interval(axis, 7), 0u);
   EXPECT_EQ(find_interval(axis, 15), 1u);
   EXPECT_EQ(find_interval(axis, 39.9), 2u);
 }
 
-TEST(TableTest, FindIntervalClampsOutsideTheAxis) {
+TEST(Table, FindIntervalClampsOutsideTheAxis) {
   const std::vector<double> axis = {5, 10, 20, 40};
   EXPECT_EQ(find_interval(axis, 1), 0u);
   EXPECT_EQ(find_interval(axis, -100), 0u);
@@ -43,7 +43,7 @@ TEST(TableTest, FindIntervalClampsOutsideTheAxis) {
   EXPECT_EQ(find_interval(axis, 1e6), 2u);
 }
 
-TEST(TableTest, FindIntervalNeedsTwoPoints) {
+TEST(Table, FindIntervalNeedsTwoPoints) {
   EXPECT_THROW(find_interval({5}, 5), std::invalid_argument);
   EXPECT_THROW(find_interval({}, 5), std::invalid_argument);
   EXPECT_EQ(find_interval({5, 10}, 100), 0u);
@@ -51,14 +51,14 @@ TEST(TableTest, FindIntervalNeedsTwoPoints) {
 
 // INTERPOLATION
 
-TEST(TableTest, AtGridPointsGivesTheValues) {
+TEST(Table, AtGridPointsGivesTheValues) {
   Table table = corner_table();
   for (size_t i = 0; i < 3; ++i)
     for (size_t j = 0; j < 3; ++j)
       EXPECT_DOUBLE_EQ(table.at(table.index_1[i], table.index_2[j]), table.values[i][j]) << i << "," << j;
 }
 
-TEST(TableTest, AtFirstIntervalOffGridInBothAxes) {
+TEST(Table, AtFirstIntervalOffGridInBothAxes) {
   Table table = corner_table();
   // slew 7 is 0.4 of [5,10], load 1.5 is 0.5 of [1,2]
   double at_slew_5 = 10 + 0.5 * (13 - 10);
@@ -68,7 +68,7 @@ TEST(TableTest, AtFirstIntervalOffGridInBothAxes) {
   EXPECT_NEAR(table.at(7, 1.5), hand, 1e-12);
 }
 
-TEST(TableTest, AtLastIntervalOffGridInBothAxes) {
+TEST(Table, AtLastIntervalOffGridInBothAxes) {
   Table table = corner_table();
   // slew 12.5 is 0.25 of [10,20], load 3.5 is 0.75 of [2,4]
   double at_slew_10 = 16 + 0.75 * (25 - 16);
@@ -78,18 +78,18 @@ TEST(TableTest, AtLastIntervalOffGridInBothAxes) {
   EXPECT_NEAR(table.at(12.5, 3.5), hand, 1e-12);
 }
 
-TEST(TableTest, AtCentreOfLastCell) {
+TEST(Table, AtCentreOfLastCell) {
   Table table = corner_table();
   EXPECT_NEAR(table.at(15, 3), (16 + 23 + 25 + 37) / 4.0, 1e-12);
 }
 
-TEST(TableTest, AtOneAxisOffGridOnly) {
+TEST(Table, AtOneAxisOffGridOnly) {
   Table table = corner_table();
   EXPECT_NEAR(table.at(15, 2), 16 + 0.5 * (23 - 16), 1e-12);
   EXPECT_NEAR(table.at(10, 3), 16 + 0.5 * (25 - 16), 1e-12);
 }
 
-TEST(TableTest, AtBeyondLastPointExtrapolatesLinearly) {
+TEST(Table, AtBeyondLastPointExtrapolatesLinearly) {
   Table table = corner_table();
   // slew 25 is 1.5 of [10,20], load 5 is 1.5 of [2,4]
   double at_slew_10 = 16 + 1.5 * (25 - 16);
@@ -99,7 +99,7 @@ TEST(TableTest, AtBeyondLastPointExtrapolatesLinearly) {
   EXPECT_NEAR(table.at(25, 5), hand, 1e-12);
 }
 
-TEST(TableTest, AtBelowFirstPointExtrapolatesLinearly) {
+TEST(Table, AtBelowFirstPointExtrapolatesLinearly) {
   Table table = corner_table();
   // slew 2.5 is -0.5 of [5,10], load 0.5 is -0.5 of [1,2]
   double at_slew_5 = 10 - 0.5 * (13 - 10);
@@ -111,18 +111,18 @@ TEST(TableTest, AtBelowFirstPointExtrapolatesLinearly) {
 
 // CHECK
 
-TEST(TableTest, CheckAcceptsAGoodTable) {
+TEST(Table, CheckAcceptsAGoodTable) {
   EXPECT_NO_THROW(corner_table().check());
   Table smallest({5, 10}, {1, 2});
   smallest.values = {{1, 2}, {3, 4}};
   EXPECT_NO_THROW(smallest.check());
 }
 
-TEST(TableTest, CheckRejectsAnUnfilledTable) {
+TEST(Table, CheckRejectsAnUnfilledTable) {
   EXPECT_THROW(Table({5, 10}, {1, 2}).check(), std::invalid_argument);
 }
 
-TEST(TableTest, CheckRejectsAFallingAxis) {
+TEST(Table, CheckRejectsAFallingAxis) {
   Table slews = corner_table();
   slews.index_1 = {5, 20, 10};
   EXPECT_THROW(slews.check(), std::invalid_argument);
@@ -136,7 +136,7 @@ TEST(TableTest, CheckRejectsAFallingAxis) {
   EXPECT_THROW(flat.check(), std::invalid_argument);
 }
 
-TEST(TableTest, CheckRejectsAShapeMismatch) {
+TEST(Table, CheckRejectsAShapeMismatch) {
   Table rows = corner_table();
   rows.values.pop_back();
   EXPECT_THROW(rows.check(), std::invalid_argument);
@@ -146,7 +146,7 @@ TEST(TableTest, CheckRejectsAShapeMismatch) {
   EXPECT_THROW(columns.check(), std::invalid_argument);
 }
 
-TEST(TableTest, CheckRejectsValuesThatAreNotFinite) {
+TEST(Table, CheckRejectsValuesThatAreNotFinite) {
   Table nan = corner_table();
   nan.values[2][1] = std::nan("");
   EXPECT_THROW(nan.check(), std::invalid_argument);
@@ -156,7 +156,7 @@ TEST(TableTest, CheckRejectsValuesThatAreNotFinite) {
   EXPECT_THROW(infinite.check(), std::invalid_argument);
 }
 
-TEST(TableTest, CheckRejectsOneAxisPoint) {
+TEST(Table, CheckRejectsOneAxisPoint) {
   Table slews({5}, {1, 2});
   slews.values = {{1, 2}};
   EXPECT_THROW(slews.check(), std::invalid_argument);

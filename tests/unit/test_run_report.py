@@ -79,5 +79,24 @@ class Medians(unittest.TestCase):
         self.assertEqual(medians[("racorr-R", "tt_0p70v_25c")], (2.5, "plain"))
 
 
+class SessionCost(unittest.TestCase):
+    def row(self, run, cached, untimed):
+        return {"ngspice_seconds": str(run), "cached_seconds": str(cached), "untimed_sessions": str(untimed)}
+
+    def test_cached_cost_adds_to_the_run(self):
+        self.assertAlmostEqual(run_report.session_seconds(self.row(2.5, 40, 0)), 42.5)
+        self.assertEqual(run_report.untimed(self.row(2.5, 40, 0)), "")
+        self.assertEqual(run_report.untimed(self.row(0, 0, 3)), " (3 untimed)")
+
+    def test_longest_in_both_orders(self):
+        short, long = self.row(10, 5, 0), self.row(1, 20, 0)
+        self.assertIs(max([short, long], key=run_report.session_seconds), long)
+        self.assertIs(max([long, short], key=run_report.session_seconds), long)
+
+    def test_garbled_cost_fails(self):
+        with self.assertRaises(ValueError):
+            run_report.session_seconds(self.row("many", 0, 0))
+
+
 if __name__ == "__main__":
     unittest.main()

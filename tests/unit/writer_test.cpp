@@ -13,7 +13,7 @@
 #include <toml++/toml.hpp>
 
 #include "app/signoff_corners.h"
-#include "kit/liberty_reader.h"
+#include "liberty/reader.h"
 #include "liberty/writer.h"
 
 namespace fs = std::filesystem;
@@ -121,7 +121,7 @@ ToolRun run_tool(const std::string& command) {
 
 // WRITE AND READ BACK
 
-TEST(WriterTest, HeaderReadsBack) {
+TEST(Writer, HeaderReadsBack) {
   Group library = parse_text(write_library(make_library()));
   EXPECT_EQ(library.type, "library");
   EXPECT_EQ(library.name(), "racorr_writer_test");
@@ -135,7 +135,7 @@ TEST(WriterTest, HeaderReadsBack) {
   EXPECT_EQ(load->values, (std::vector<std::string>{"1", "ff"}));
 }
 
-TEST(WriterTest, SupplyReadsBack) {
+TEST(Writer, SupplyReadsBack) {
   Group library = parse_text(write_library(make_library()));
   bool found_vdd = false;
   for (const auto& attribute : library.attributes) {
@@ -154,7 +154,7 @@ TEST(WriterTest, SupplyReadsBack) {
   EXPECT_EQ(library.value("default_operating_conditions"), conditions.front()->name());
 }
 
-TEST(WriterTest, ThresholdsReadBack) {
+TEST(Writer, ThresholdsReadBack) {
   Group library = parse_text(write_library(make_library()));
   for (const char* name : {"input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                            "output_threshold_pct_fall"})
@@ -166,7 +166,7 @@ TEST(WriterTest, ThresholdsReadBack) {
   EXPECT_DOUBLE_EQ(library.number("slew_derate_from_library"), 1);
 }
 
-TEST(WriterTest, TablesReadBack) {
+TEST(Writer, TablesReadBack) {
   LibraryData data = make_library();
   Group library = parse_text(write_library(data));
   const Group* cell = library.child("cell", "AND2x2_RACORR");
@@ -182,7 +182,7 @@ TEST(WriterTest, TablesReadBack) {
   expect_table(*timing.front(), "fall_transition", written.fall_transition);
 }
 
-TEST(WriterTest, TimingGroupReadsBack) {
+TEST(Writer, TimingGroupReadsBack) {
   Group library = parse_text(write_library(make_library()));
   const Group* pin = library.child("cell", "AND2x2_RACORR")->child("pin", "Y");
   ASSERT_NE(pin, nullptr);
@@ -197,7 +197,7 @@ TEST(WriterTest, TimingGroupReadsBack) {
   EXPECT_EQ(timing.value("sdf_cond"), "B");
 }
 
-TEST(WriterTest, TemplateMatchesTable) {
+TEST(Writer, TemplateMatchesTable) {
   LibraryData data = make_library();
   Group library = parse_text(write_library(data));
   const Group& timing = *library.child("cell", "AND2x2_RACORR")->child("pin", "Y")->children("timing").at(0);
@@ -212,7 +212,7 @@ TEST(WriterTest, TemplateMatchesTable) {
   }
 }
 
-TEST(WriterTest, LeakageIsTheMeanOfTheStates) {
+TEST(Writer, LeakageIsTheMeanOfTheStates) {
   Group library = parse_text(write_library(make_library()));
   const Group* cell = library.child("cell", "AND2x2_RACORR");
   ASSERT_NE(cell, nullptr);
@@ -224,7 +224,7 @@ TEST(WriterTest, LeakageIsTheMeanOfTheStates) {
   EXPECT_EQ(states[3]->value("related_pg_pin"), "VDD");
 }
 
-TEST(WriterTest, CapacitanceIsTheMeanOfRiseAndFall) {
+TEST(Writer, CapacitanceIsTheMeanOfRiseAndFall) {
   Group library = parse_text(write_library(make_library()));
   const Group* cell = library.child("cell", "AND2x2_RACORR");
   const Group* a = cell->child("pin", "A");
@@ -241,19 +241,19 @@ TEST(WriterTest, CapacitanceIsTheMeanOfRiseAndFall) {
 
 // REFUSALS
 
-TEST(WriterTest, NanValueThrows) {
+TEST(Writer, NanValueThrows) {
   LibraryData library = make_library();
   library.cells[0].pins[2].timing[0].fall_transition.values[2][1] = std::nan("");
   EXPECT_THROW(write_library(library), std::invalid_argument);
 }
 
-TEST(WriterTest, MissingLeakageThrows) {
+TEST(Writer, MissingLeakageThrows) {
   LibraryData library = make_library();
   library.cells[0].leakage.clear();
   EXPECT_THROW(write_library(library), std::invalid_argument);
 }
 
-TEST(WriterTest, GarbledTextFailsToParse) {
+TEST(Writer, GarbledTextFailsToParse) {
   std::string text = write_library(make_library());
   std::string cut = text.substr(0, text.size() / 2);
   EXPECT_THROW(parse_text(cut), racorr::liberty::ParseError);
@@ -261,7 +261,7 @@ TEST(WriterTest, GarbledTextFailsToParse) {
 
 // OTHER READERS
 
-TEST(WriterTest, OpenStaReadsWithoutWarning) {
+TEST(Writer, OpenStaReadsWithoutWarning) {
   std::string folder = make_temp_folder();
   std::string lib = folder + "/written.lib", script = folder + "/read.tcl";
   std::ofstream(lib) << write_library(make_library());
@@ -277,7 +277,7 @@ TEST(WriterTest, OpenStaReadsWithoutWarning) {
   fs::remove_all(folder);
 }
 
-TEST(WriterTest, YosysReadsIt) {
+TEST(Writer, YosysReadsIt) {
   std::string folder = make_temp_folder();
   std::string lib = folder + "/written.lib";
   std::ofstream(lib) << write_library(make_library());
@@ -289,7 +289,7 @@ TEST(WriterTest, YosysReadsIt) {
 
 // SIGNOFF CORNERS
 
-TEST(WriterTest, SignoffCornersListsCellsAndCorners) {
+TEST(Writer, SignoffCornersListsCellsAndCorners) {
   using racorr::kit::Corner;
   using racorr::kit::Process;
   std::vector<racorr::app::CornerLibrary> libraries = {

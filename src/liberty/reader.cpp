@@ -1,4 +1,4 @@
-#include "kit/liberty_reader.h"
+#include "liberty/reader.h"
 
 #include <zlib.h>
 
@@ -284,18 +284,27 @@ Group parse(std::istream& input, const std::string& source) {
   return parser.top();
 }
 
-Group read_file(const std::string& path) {
+std::string read_text(const std::string& path) {
   gzFile file = gzopen(path.c_str(), "rb");
   if (!file) throw ParseError(path + ": cannot open");
   std::string text;
   char buffer[1 << 16];
   int count;
   while ((count = gzread(file, buffer, sizeof buffer)) > 0) text.append(buffer, count);
-  int status = 0;
-  gzerror(file, &status);
-  gzclose(file);
-  if (count < 0 || (status != Z_OK && status != Z_STREAM_END)) throw ParseError(path + ": read error");
-  std::istringstream stream(text);
+
+  // A stream cut short ends gzread with 0 rather than -1, and only gzerror reports it. zlib puts
+  // the path in front of its own message, and that copy is dropped.
+  int status = Z_OK;
+  std::string reason = gzerror(file, &status);
+  if (reason.rfind(path + ": ", 0) == 0) reason.erase(0, path.size() + 2);
+  int closed = gzclose(file);
+  if (count < 0 || status != Z_OK) throw ParseError(path + ": read error (" + reason + ")");
+  if (closed != Z_OK) throw ParseError(path + ": read error (" + zError(closed) + ")");
+  return text;
+}
+
+Group read_file(const std::string& path) {
+  std::istringstream stream(read_text(path));
   return parse(stream, path);
 }
 

@@ -37,6 +37,9 @@ struct Group {
 std::vector<double> parse_numbers(const std::string& text, const std::string& where);
 
 Group parse(std::istream& input, const std::string& source);
-Group read_file(const std::string& path);  // plain or gzip
+
+// Plain or gzip. A truncated or corrupt gzip file throws rather than giving a short text.
+std::string read_text(const std::string& path);
+Group read_file(const std::string& path);
 
 }  // namespace racorr::liberty

@@ -1,9 +1,9 @@
-#include "kit/boolean.h"
+#include "liberty/boolean.h"
 
 #include <cctype>
 #include <vector>
 
-namespace racorr::kit {
+namespace racorr::liberty {
 
 struct Expression::Node {
   enum Kind { Variable, Constant, Not, And, Or, Xor } kind;
@@ -184,4 +184,4 @@ std::set<std::string> Expression::variables() const {
   return names;
 }
 
-}  // namespace racorr::kit
+}  // namespace racorr::liberty

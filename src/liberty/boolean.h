@@ -6,7 +6,7 @@
 #include <stdexcept>
 #include <string>
 
-namespace racorr::kit {
+namespace racorr::liberty {
 
 struct ExpressionError : std::runtime_error {
   using std::runtime_error::runtime_error;
@@ -30,4 +30,4 @@ class Expression {
   std::shared_ptr<const Node> root_;
 };
 
-}  // namespace racorr::kit
+}  // namespace racorr::liberty

@@ -46,6 +46,23 @@ A run of the whole list (`tools/full_run.sh`) writes its corners files elsewhere
 
 Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_25c`).
 
+## Layout
+
+| folder | contents |
+|---|---|
+| `src/app/` | the command line (`main.cpp`), one file a verb (`char.cpp`), the typical-view method (`characterise.cpp`), the run report and the signoff corners file |
+| `src/kit/` | kit reader, cell list and leave-out files, netlist extraction, supply grid |
+| `src/sim/` | arc session (deck text, measure names, reading, cache), device sweeps, stimulus, ngspice runner, pool, cache |
+| `src/liberty/` | Liberty reader, Boolean expression parser, Liberty writer |
+| `src/model/` | NLDM table and its interpolation |
+| `decks/` | SPICE deck templates (`arcs.sp` and `point.sp` for the cell, `threshold.sp` and `sigma.sp` for the device sweeps) |
+| `tcl/` | OpenSTA scripts and their golden `.ok` outputs, with `regression.sh` |
+| `cells/` | the first cell list (`nt.txt`) and the CI sample (`ci.txt`) |
+| `signoff/` | signoff configurations, the corners files written by `racorr char`, the faults files and `pending` |
+| `tests/` | `check.sh` (CI), GoogleTest and Python units in `unit/`, our own inputs in `cases/`, planted faults in `faults/` |
+| `tools/` | the full-run script and the run report |
+| `doc/` | `design_review.rst`, short reports that name the run behind each figure, Liberty samples |
+
 ## Tools
 
 | tool | use |

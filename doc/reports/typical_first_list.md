@@ -8,7 +8,7 @@ The run did not finish inside one session, and its numbers come from three passe
 - a second `racorr char` on the light cells (INVx1, NAND2xp5, NOR2xp33, BUFx4, NOR3xp33) on two more cores, stopped at the same time;
 - a third `racorr char` with `--jobs 8` and a `--leave-out` file for FAx1 and the stalled sessions, stopped after 22 minutes;
 - an assembly `racorr char` with a `--leave-out` file that names every cell and corner pair not finished by then, which wrote the libraries from the cache;
-- `signoff run signoff/racorr.toml -D flavour=F -D corners_dir=build/full/signoff --only lock,liberty,logic,arcs,reference` for R, L and SL. Rebuilt and faults were not run on these libraries, because both read the CI sample.
+- `signoff run signoff/racorr.toml -D flavour=R -D corners_dir=build/full/signoff --only lock,liberty,logic,arcs,reference`, and the same with `-D flavour=L` and `-D flavour=SL`. Rebuilt and faults were not run on these libraries, because both read the CI sample.
 
 Session times and peak memory of this run were not kept, because the libraries were written by the assembly pass from the cache. The CI sample's figures are in `typical_nor3_ci.md` and in CI's `build/report/char.md`.
 

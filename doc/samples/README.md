@@ -1,6 +1,6 @@
 # Liberty samples
 
-These libraries are written by `racorr char` in the CI run of `tests/check.sh` and are not edited by hand. The `rebuilt` check of `signoff run` compares each with the one just built, within 1 % or 0.5 ps, so a change of the method that moves a table shows up as a failed item until the samples are written again.
+These libraries are written by `racorr char` in the CI run of `tests/check.sh` and are not edited by hand. The committed files were written at commit 9193113, the first with Gear integration at every point, and the CI runs since then have passed the `rebuilt` check against them. The `rebuilt` check of `signoff run` compares each with the one just built, within 1 % or 0.5 ps, so a change of the method that moves a table shows up as a failed item until the samples are written again.
 
 | folder | cells | corners |
 |---|---|---|
