@@ -201,8 +201,8 @@ FAx1 times SN from its CON output. Two plans for carrying those groups into the 
    * - 6
      - A library without a buffer makes Yosys's ``abc`` crash (seen with INVx1, NAND2xp5, NOR2xp33 and XNOR2xp5), and one with a single cell class is refused.
      - serious
-     - To come with the Yosys mapping of every written library.
-     - pending: ``project:check:yosys-map``
+     - Every flavour of the cell lists holds a buffer (HB1xp67 in R and L, BUFx4 in SL) beside INVx1, NAND2xp5 and NOR2xp33, so every written library has at least three cell classes and a buffer.
+     - ``tools/yosys_map.sh`` on every typical library in CI, with ``test_yosys_map.py`` for a library of two classes, a garbled and a missing one
    * - 7
      - At TT 0.12 V 125 C, SN stays 24.2 % off its rail in state 111 and 10.2 to 10.4 % off in states 100, 010 and 001, so the settle check fails those arcs.
      - medium

@@ -25,9 +25,14 @@ bash tcl/regression.sh
 rm -rf build/lib build/signoff
 # The second-lowest TT step at 25 C is tt_0p285v_25c for L and tt_0p335v_25c for R.
 ./build/cmake/racorr char --kit asap7 --cells cells/ci.txt --flavours L,R \
-  --corners tt_0p70v_25c,tt_0p285v_25c,tt_0p335v_25c,ff_0p77v_0c,ss_0p63v_100c --views typical --jobs "$jobs"
+  --corners tt_0p70v_25c,tt_0p285v_25c,tt_0p335v_25c,ff_0p77v_0c,ss_0p63v_100c --views typical --jobs "$jobs" \
+  --signoff-dir signoff
 cat build/report/char.md
 git diff --exit-code -- signoff/corners_*.toml || { echo "check: the committed corners files differ from the ones just written" >&2; exit 1; }
+
+# YOSYS MAPPING
+echo "Yosys mapping of tests/cases/yosys/small_adder.v:"
+bash tools/yosys_map.sh tests/cases/yosys/small_adder.v build/lib/*/typical/*.lib
 
 # SIGN-OFF
 echo "Open items (signoff/pending):"

@@ -1,15 +1,16 @@
-#include <boost/program_options.hpp>
-
 #include <algorithm>
+#include <chrono>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
 #include <mutex>
+#include <regex>
 #include <set>
-#include <sstream>
 #include <thread>
 
+#include "app/char_options.h"
 #include "app/characterise.h"
 #include "app/run_report.h"
 #include "app/signoff_corners.h"
@@ -23,211 +24,245 @@
 #include "sim/pool.h"
 
 namespace fs = std::filesystem;
-namespace po = boost::program_options;
 
 namespace racorr::app {
 
 namespace {
 
-std::vector<std::string> split_list(const std::string& text) {
-  std::vector<std::string> items;
-  std::stringstream stream(text);
-  std::string item;
-  while (std::getline(stream, item, ','))
-    if (!item.empty()) items.push_back(item);
-  return items;
-}
-
 struct Job {
   const kit::Cell* cell;
   kit::Corner corner;
+  double cost = 0;
   TypicalResult result;
 };
+
+// One flavour's corners, each written as soon as its last job ends.
+struct FlavourRun {
+  std::map<kit::Process, kit::Header> headers;
+  std::vector<kit::Corner> corners;
+  std::map<std::string, int> outstanding;  // jobs not ended, by corner
+  std::map<std::string, std::string> libraries;  // written library path, by corner
+  std::vector<std::string> written_cells;
+};
+
+std::string minutes(double seconds) {
+  return seconds < 90 ? sim::number(std::round(seconds)) + " s" : sim::number(std::round(seconds / 60)) + " min";
+}
 
 }  // namespace
 
 int run_char(const std::vector<std::string>& arguments) {
-  po::options_description options("racorr char");
-  options.add_options()
-      ("help", "this text")
-      ("kit", po::value<std::string>()->default_value("asap7"), "process kit")
-      ("cells", po::value<std::string>()->required(), "cell list, one full name a line")
-      ("flavours", po::value<std::string>()->default_value("R,L,SL"), "threshold flavours to characterise")
-      ("vdd-steps", po::value<int>()->default_value(6), "supplies from nominal down to the threshold")
-      ("temp", po::value<std::string>()->default_value("25,75,125"), "temperatures, C")
-      ("mc", po::value<int>()->default_value(200), "Monte Carlo samples a fit point")
-      ("seed", po::value<unsigned long>()->default_value(11), "Monte Carlo seed")
-      ("jobs", po::value<int>()->default_value(static_cast<int>(std::max(1u, std::thread::hardware_concurrency()))),
-       "ngspice sessions at once")
-      ("corners", po::value<std::string>()->default_value(""), "only these corners (names, comma separated)")
-      ("views", po::value<std::string>()->default_value("typical,mean,early,late"), "views to write")
-      ("list-corners", "print the corner grid and stop")
-      ("leave-out", po::value<std::string>()->default_value(""), "file of 'CELL CORNER reason' lines not to characterise")
-      ("decks", po::value<std::string>()->default_value("decks"), "deck templates")
-      ("build", po::value<std::string>()->default_value("build"), "build folder")
-      ("signoff-dir", po::value<std::string>()->default_value("signoff"), "where corners_<flavour>.toml goes");
-  po::variables_map values;
-  po::store(po::command_line_parser(arguments).options(options).run(), values);
-  if (values.count("help")) {
-    std::cout << options;
+  CharOptions options = parse_char_options(arguments, static_cast<int>(std::max(1u, std::thread::hardware_concurrency())));
+  if (options.help) {
+    std::cout << options.help_text;
     return 0;
   }
-  po::notify(values);
 
-  // VIEWS
-  bool typical = false;
-  for (const auto& view : split_list(values["views"].as<std::string>())) {
-    if (view == "typical")
-      typical = true;
-    else if (view == "mean" || view == "early" || view == "late")
-      std::cout << "view " << view << ": not built yet, so it is not written (signoff/pending)\n";
-    else
-      throw std::runtime_error("--views: '" + view + "' is not typical, mean, early or late");
-  }
-  if (values["mc"].as<int>() < 0) throw std::runtime_error("--mc must not be negative");
-  std::cout << "Monte Carlo (--mc " << values["mc"].as<int>() << ", --seed " << values["seed"].as<unsigned long>()
-            << "): the statistical views are not built yet, so no sample is run\n";
-
-  // KIT AND CELLS
-  kit::Kit kit = kit::Kit::open(values["kit"].as<std::string>());
-  std::string list_path = values["cells"].as<std::string>();
-  std::vector<std::string> flavour_codes = split_list(values["flavours"].as<std::string>());
-  for (const auto& code : flavour_codes) kit::find_flavour(code);
+  // CELLS AND FILES
+  kit::Kit kit = kit::Kit::open(options.kit);
   std::vector<kit::Cell> cells;
-  for (const auto& entry : kit::read_cell_list(list_path)) {
+  for (const auto& entry : kit::read_cell_list(options.cells)) {
+    std::string where = options.cells + ":" + std::to_string(entry.line) + ": ";
     try {
       cells.push_back(kit.cell(entry.name));
     } catch (const kit::KitError& error) {
-      throw kit::KitError(list_path + ":" + std::to_string(entry.line) + ": " + error.what());
+      throw kit::KitError(where + error.what());
     }
-  }
-  std::vector<double> temperatures;
-  for (const auto& item : split_list(values["temp"].as<std::string>())) {
-    try {
-      temperatures.push_back(std::stod(item));
-    } catch (const std::exception&) {
-      throw std::runtime_error("--temp: '" + item + "' is not a temperature");
-    }
+    if (std::find(options.flavours.begin(), options.flavours.end(), cells.back().flavour) == options.flavours.end())
+      throw OptionError(where + entry.name + " is of flavour " + cells.back().flavour + ", which --flavours leaves out");
   }
   std::map<std::pair<std::string, std::string>, std::string> left_out;
-  if (!values["leave-out"].as<std::string>().empty())
-    for (const auto& entry : kit::read_leave_out(values["leave-out"].as<std::string>()))
-      left_out[{entry.cell, entry.corner}] = entry.reason;
-  std::set<std::string> wanted_corners;
-  for (const auto& name : split_list(values["corners"].as<std::string>())) wanted_corners.insert(name);
+  if (!options.leave_out.empty())
+    for (const auto& entry : kit::read_leave_out(options.leave_out)) left_out[{entry.cell, entry.corner}] = entry.reason;
+  static const std::regex corner_pattern("(tt|ff|ss)_[0-9]+p[0-9]+v_m?[0-9]+c");
+  for (const auto& name : options.corners)
+    if (!std::regex_match(name, corner_pattern)) throw OptionError("--corners: '" + name + "' is not a corner name");
+
+  for (const auto& view : options.unbuilt_views)
+    std::cout << "view " << view << ": not built yet, so it is not written (signoff/pending)" << std::endl;
+  std::cout << "Monte Carlo (--mc " << options.samples << ", --seed " << options.seed
+            << "): the statistical views are not built yet, so no sample is run" << std::endl;
 
   Settings settings;
-  settings.decks_dir = values["decks"].as<std::string>();
-  settings.build_dir = values["build"].as<std::string>();
+  settings.decks_dir = options.decks;
+  settings.build_dir = options.build;
   settings.cache_dir = settings.build_dir + "/cache";
   RunReport report(settings.build_dir + "/report", arguments);
 
+  // Cells that cannot be characterised are named once, here, and get no job.
+  std::set<std::string> unbuildable;
+  for (const auto& cell : cells) {
+    std::vector<std::string> groups = groups_from_outputs(cell);
+    if (groups.empty()) continue;
+    unbuildable.insert(cell.name);
+    std::string reason = "not characterised: " + std::to_string(groups.size()) +
+                         " timing groups are related to an output (" + groups.front() + ", ...), see signoff/pending";
+    std::cout << cell.name << ": " << reason << std::endl;
+    report.unbuilt(cell.name, reason);
+  }
+
+  // CORNERS AND JOBS
   std::vector<Job> jobs;
-  std::map<std::string, std::map<kit::Process, kit::Header>> headers;
-  std::map<std::string, std::vector<kit::Corner>> flavour_corners;
+  std::map<std::string, FlavourRun> flavours;
   std::set<std::string> corners_found;
-  for (const auto& code : flavour_codes) {
+  for (const auto& code : options.flavours) {
     const kit::Flavour& flavour = kit::find_flavour(code);
     std::vector<const kit::Cell*> members;
     for (const auto& cell : cells)
       if (cell.flavour == code) members.push_back(&cell);
     if (members.empty()) continue;
 
+    FlavourRun& run = flavours[code];
     std::vector<kit::ProcessNominal> nominals;
     for (auto process : {kit::Process::TT, kit::Process::FF, kit::Process::SS}) {
-      headers[code][process] = kit.header(flavour, process);
-      nominals.push_back({process, headers[code][process].nom_voltage, headers[code][process].nom_temperature});
+      run.headers[process] = kit.header(flavour, process);
+      nominals.push_back({process, run.headers[process].nom_voltage, run.headers[process].nom_temperature});
     }
-    sim::FlavourThreshold threshold = sim::extract_threshold(kit, flavour, headers[code][kit::Process::TT].nom_voltage, settings);
-    std::vector<kit::Corner> grid = kit::corner_grid(nominals, threshold.threshold(), values["vdd-steps"].as<int>(), temperatures);
-    sim::DeviceSigma sigma = sim::extract_sigma(kit, flavour, headers[code][kit::Process::TT].nom_voltage, settings);
+    double nominal = run.headers[kit::Process::TT].nom_voltage;
+    sim::FlavourThreshold threshold = sim::extract_threshold(kit, flavour, nominal, settings);
+    std::vector<kit::Corner> grid = kit::corner_grid(nominals, threshold.threshold(), options.vdd_steps, options.temperatures);
+    sim::DeviceSigma sigma = sim::extract_sigma(kit, flavour, nominal, settings);
     report.flavour(code, threshold, sigma, grid.size());
     for (const auto& corner : grid) {
-      if (values.count("list-corners")) std::cout << code << " " << corner.name << (corner.kit_corner ? " (kit)" : "") << "\n";
-      if (!wanted_corners.empty() && !wanted_corners.count(corner.name)) continue;
+      if (options.list_corners) std::cout << code << " " << corner.name << (corner.kit_corner ? " (kit)" : "") << "\n";
+      if (!options.corners.empty() && !options.corners.count(corner.name)) continue;
       corners_found.insert(corner.name);
-      flavour_corners[code].push_back(corner);
+      run.corners.push_back(corner);
       for (const kit::Cell* cell : members) {
         auto reason = left_out.find({cell->name, corner.name});
-        if (reason != left_out.end())
+        if (reason != left_out.end()) {
           report.left_out(cell->name, corner.name, reason->second);
-        else
-          jobs.push_back({cell, corner, {}});
+        } else if (!unbuildable.count(cell->name)) {
+          // Timing groups over the supply, because a session's length grows with its edges and
+          // with the delays of a low supply.
+          double cost = 0;
+          for (const auto& output : cell->outputs()) cost += cell->pin(output).timing.size();
+          jobs.push_back({cell, corner, cost / std::max(0.05, corner.vdd), {}});
+          ++run.outstanding[corner.name];
+        }
       }
     }
   }
-  if (values.count("list-corners")) return 0;
-  for (const auto& name : wanted_corners)
-    if (!corners_found.count(name)) throw std::runtime_error("--corners: " + name + " is not in the corner grid (see --list-corners)");
-  if (!typical) {
-    std::cout << "no view that is built was asked for; nothing to do\n";
+  if (options.list_corners) return 0;
+  for (const auto& name : options.corners)
+    if (!corners_found.count(name)) throw OptionError("--corners: " + name + " is not in the corner grid (see --list-corners)");
+  if (!options.typical) {
+    std::cout << "no view that is built was asked for; nothing to do" << std::endl;
     return 0;
   }
-
-  // SESSIONS
-  std::vector<sim::Job> pool_jobs;
-  std::mutex print;
-  for (auto& job : jobs) {
-    // Timing groups over the supply, because a session's length grows with its edges and with
-    // the delays of a low supply.
-    double cost = 0;
-    for (const auto& output : job.cell->outputs()) cost += job.cell->pin(output).timing.size();
-    cost *= 1.0 / std::max(0.05, job.corner.vdd);
-    pool_jobs.push_back({job.cell->name + "@" + job.corner.name, cost, [&job, &headers, &kit, &settings, &print]() {
-                           job.result = characterise_typical(kit, *job.cell, job.corner,
-                                                                  headers[job.cell->flavour][job.corner.process], settings);
-                           std::lock_guard<std::mutex> guard(print);
-                           std::cout << job.cell->name << " " << job.corner.name << ": "
-                                     << (job.result.complete ? "done" : "FAILED") << " in "
-                                     << sim::number(job.result.report.seconds) << " s\n";
-                         }});
-  }
-  std::vector<sim::JobFailure> crashes =
-      sim::run_pool(std::move(pool_jobs), values["jobs"].as<int>(), Limits{}.memory_reserve_kilobytes);
-  for (const auto& crash : crashes) std::cerr << "racorr char: " << crash.name << ": " << crash.message << "\n";
+  write_arc_list(settings.build_dir + "/report/arcs.tsv", cells);
 
   // LIBRARIES
-  write_arc_list(settings.build_dir + "/report/arcs.tsv", cells);
-  int missing = static_cast<int>(crashes.size());
-  for (const auto& [code, corners] : flavour_corners) {
-    std::vector<CornerLibrary> libraries;
-    std::vector<std::string> written_cells;
-    for (const auto& corner : corners) {
-      liberty::LibraryData library;
-      library.name = "racorr_" + code + "_typical_" + corner.name;
-      library.comment = "typical view written by racorr char from its own ngspice runs";
-      library.header = headers[code][corner.process];
-      library.voltage = corner.vdd;
-      library.temperature = corner.temperature;
-      for (auto& job : jobs) {
-        if (job.cell->flavour != code || job.corner.name != corner.name) continue;
-        report.row(job.cell->name, corner.name, job.result);
-        if (job.result.complete) {
-          library.cells.push_back(job.result.cell);
-          if (std::find(written_cells.begin(), written_cells.end(), job.cell->name) == written_cells.end())
-            written_cells.push_back(job.cell->name);
-        } else {
-          ++missing;
-        }
-      }
-      if (library.cells.empty()) continue;
+  // A corner is written when its last job ends, with the corners file of its flavour, so a run
+  // that is stopped keeps every corner it finished and a rerun takes the rest from the cache.
+  auto write_corners_file = [&](const std::string& code) {
+    FlavourRun& run = flavours[code];
+    std::vector<CornerLibrary> written;
+    for (const auto& item : run.corners)
+      if (run.libraries.count(item.name)) written.push_back({item, run.libraries[item.name]});
+    fs::create_directories(options.signoff_dir);
+    std::ofstream(options.signoff_dir + "/corners_" + code + ".toml") << signoff_corners(code, written, run.written_cells);
+  };
+  auto write_corner = [&](const std::string& code, const kit::Corner& corner) {
+    FlavourRun& run = flavours[code];
+    liberty::LibraryData library;
+    library.name = "racorr_" + code + "_typical_" + corner.name;
+    library.comment = "typical view written by racorr char from its own ngspice runs";
+    library.header = run.headers[corner.process];
+    library.voltage = corner.vdd;
+    library.temperature = corner.temperature;
+    for (const auto& job : jobs) {
+      if (job.cell->flavour != code || job.corner.name != corner.name) continue;
+      report.row(job.cell->name, corner.name, job.result);
+      if (!job.result.complete) continue;
+      library.cells.push_back(job.result.cell);
+      if (std::find(run.written_cells.begin(), run.written_cells.end(), job.cell->name) == run.written_cells.end())
+        run.written_cells.push_back(job.cell->name);
+    }
+    if (!library.cells.empty()) {
       std::string path = settings.build_dir + "/lib/" + code + "/typical/" + corner.name + ".lib";
       fs::create_directories(fs::path(path).parent_path());
       std::ofstream(path) << liberty::write_library(library);
-      libraries.push_back({corner, path});
+      run.libraries[corner.name] = path;
     }
-    fs::create_directories(values["signoff-dir"].as<std::string>());
-    std::ofstream(values["signoff-dir"].as<std::string>() + "/corners_" + code + ".toml")
-        << signoff_corners(code, libraries, written_cells);
+    write_corners_file(code);
+  };
+
+  // SESSIONS
+  double remaining_cost = 0, simulated_cost = 0;
+  for (const auto& job : jobs) remaining_cost += job.cost;
+  size_t ended = 0;
+  auto start = std::chrono::steady_clock::now();
+  std::mutex lock;
+
+  // Corners run whole, the costliest first, and the costliest cell first within a corner, so
+  // that libraries appear while the run goes rather than all at its end.
+  std::map<std::string, double> corner_cost;
+  double largest = 0;
+  for (const auto& job : jobs) {
+    corner_cost[job.cell->flavour + "/" + job.corner.name] += job.cost;
+    largest = std::max(largest, job.cost);
   }
+  std::vector<std::pair<double, std::string>> ranking;
+  for (const auto& [name, cost] : corner_cost) ranking.push_back({cost, name});
+  std::sort(ranking.begin(), ranking.end());
+  std::map<std::string, size_t> rank;
+  for (size_t k = 0; k < ranking.size(); ++k) rank[ranking[k].second] = k;
+
+  std::vector<sim::Job> pool_jobs;
+  for (auto& job : jobs) {
+    double order = rank[job.cell->flavour + "/" + job.corner.name] * (largest + 1) + job.cost;
+    pool_jobs.push_back({job.cell->name + "@" + job.corner.name, order, [&, &job = job]() {
+                           job.result = characterise_typical(kit, *job.cell, job.corner,
+                                                             flavours[job.cell->flavour].headers[job.corner.process],
+                                                             settings);
+                           std::lock_guard<std::mutex> guard(lock);
+                           ++ended;
+                           remaining_cost -= job.cost;
+                           const CornerReport& item = job.result.report;
+                           // Only jobs that ran a session tell the pace; a job taken whole from the
+                           // cache ends at once.
+                           if (item.sessions > 0) simulated_cost += job.cost;
+                           double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+                           std::cout << "[" << ended << " of " << jobs.size() << "] " << job.cell->name << " "
+                                     << job.corner.name << ": " << (job.result.complete ? "written" : "left out");
+                           if (!item.failures.empty()) std::cout << " (" << item.failures.front() << ")";
+                           std::cout << " in " << minutes(item.seconds + item.cached_seconds);
+                           if (item.cached_sessions)
+                             std::cout << " (" << item.cached_sessions << " sessions from the cache"
+                                       << (item.untimed_sessions ? ", " + std::to_string(item.untimed_sessions) + " untimed" : "")
+                                       << ")";
+                           if (ended < jobs.size() && simulated_cost > 0)
+                             std::cout << ", about " << minutes(elapsed * remaining_cost / simulated_cost) << " left";
+                           std::cout << std::endl;
+                           if (--flavours[job.cell->flavour].outstanding[job.corner.name] == 0)
+                             write_corner(job.cell->flavour, job.corner);
+                         }});
+  }
+  std::vector<sim::JobFailure> crashes =
+      sim::run_pool(std::move(pool_jobs), options.jobs, Limits{}.memory_reserve_kilobytes);
+  for (const auto& crash : crashes) std::cerr << "racorr char: " << crash.name << ": " << crash.message << std::endl;
+
+  // Corners whose jobs crashed are written with what they have.
+  for (auto& [code, run] : flavours) {
+    for (const auto& corner : run.corners)
+      if (run.outstanding[corner.name] > 0) write_corner(code, corner);
+    write_corners_file(code);
+  }
+
+  // REPORT
+  int missing = static_cast<int>(crashes.size());
   std::vector<std::pair<std::string, const TypicalResult*>> outcomes;
-  for (const auto& job : jobs) outcomes.push_back({job.cell->name + " at " + job.corner.name, &job.result});
+  for (const auto& job : jobs) {
+    outcomes.push_back({job.cell->name + " at " + job.corner.name, &job.result});
+    if (!job.result.complete) ++missing;
+  }
   std::vector<std::string> crash_lines;
   for (const auto& crash : crashes) crash_lines.push_back(crash.name + ": " + crash.message);
   report.close(outcomes, crash_lines);
-  std::cout << "report: " << report.path() << "\n";
+  std::cout << "report: " << report.path() << std::endl;
   if (missing) {
-    std::cerr << "racorr char: " << missing << " cell and corner pairs were not written; see the report\n";
+    std::cerr << "racorr char: " << missing << " cell and corner pairs were not written; see the report" << std::endl;
     return 1;
   }
   return 0;

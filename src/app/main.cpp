@@ -2,9 +2,21 @@
 #include <string>
 #include <vector>
 
+#include "app/char_options.h"
 #include "app/verbs.h"
 
 namespace {
+
+const char* kUsage =
+    "usage: racorr VERB [options]    racorr VERB --help    racorr --version\n"
+    "\n"
+    "  char      typical Liberty of a cell list over supplies, temperatures and the kit corners\n"
+    "  age       NBTI-aged views (not built yet)\n"
+    "  fallout   aged fall-out against the fresh late point (not built yet)\n"
+    "  path      cell chains timed in OpenSTA against chain Monte Carlo (not built yet)\n"
+    "  verify    the project's own accuracy checks (not built yet)\n"
+    "\n"
+    "The kit is read from $PDK_ROOT/asap7 and the flow platform from $FLOW_HOME/platforms/asap7.\n";
 
 int not_built(const std::string& verb) {
   std::cerr << "racorr " << verb << ": this verb is not built yet (signoff/pending lists it)\n";
@@ -15,16 +27,32 @@ int not_built(const std::string& verb) {
 
 int main(int argc, char** argv) {
   std::vector<std::string> arguments(argv + 1, argv + argc);
-  if (arguments.empty() || arguments[0] == "--help" || arguments[0] == "help") {
-    std::cout << "usage: racorr char|age|fallout|path|verify [options]\n";
-    return arguments.empty() ? 2 : 0;
+  if (arguments.empty()) {
+    std::cerr << kUsage;
+    return 2;
   }
   std::string verb = arguments[0];
   arguments.erase(arguments.begin());
+  if (verb == "--help" || verb == "-h" || verb == "help") {
+    if (verb == "help" && !arguments.empty()) {
+      verb = arguments[0];
+      arguments = {"--help"};
+    } else {
+      std::cout << kUsage;
+      return 0;
+    }
+  }
+  if (verb == "--version") {
+    std::cout << "racorr " << RACORR_VERSION << "\n";
+    return 0;
+  }
   try {
     if (verb == "char") return racorr::app::run_char(arguments);
     if (verb == "age" || verb == "fallout" || verb == "path" || verb == "verify") return not_built(verb);
-    std::cerr << "racorr: unknown verb '" << verb << "'\n";
+    std::cerr << "racorr: unknown verb '" << verb << "'\n\n" << kUsage;
+    return 2;
+  } catch (const racorr::app::OptionError& error) {
+    std::cerr << "racorr " << verb << ": " << error.what() << "\n(racorr " << verb << " --help lists the options)\n";
     return 2;
   } catch (const std::exception& error) {
     std::cerr << "racorr " << verb << ": " << error.what() << "\n";

@@ -37,6 +37,10 @@ void RunReport::left_out(const std::string& cell, const std::string& corner, con
   markdown_ << "- " << cell << " at " << corner << " is left out: " << reason << "\n" << std::flush;
 }
 
+void RunReport::unbuilt(const std::string& cell, const std::string& reason) {
+  markdown_ << "- " << cell << " at every corner: " << reason << "\n" << std::flush;
+}
+
 void RunReport::table_header() {
   if (rows_started_) return;
   rows_started_ = true;

@@ -20,6 +20,7 @@ class RunReport {
   void flavour(const std::string& code, const sim::FlavourThreshold& threshold, const sim::DeviceSigma& sigma,
                size_t corners);
   void left_out(const std::string& cell, const std::string& corner, const std::string& reason);
+  void unbuilt(const std::string& cell, const std::string& reason);  // at every corner
   void row(const std::string& cell, const std::string& corner, const TypicalResult& result);
   // Failures and notes of every job, then crashes of the pool.
   void close(const std::vector<std::pair<std::string, const TypicalResult*>>& results,

@@ -8,7 +8,7 @@ namespace racorr::sim {
 
 struct Job {
   std::string name;
-  double cost = 0;  // a relative estimate of the job's length; the largest start first
+  double cost = 0;  // the order of the jobs: the largest start first
   std::function<void()> work;
 };
 

@@ -36,6 +36,18 @@ library (racorr_L_typical_ff_0p77v_0c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
+  lu_table_template (delay_template_7x7_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (delay_template_7x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
   cell (NOR3xp33_ASAP7_75t_L) {
     area : 0.0729;
     cell_leakage_power : 122.872;
@@ -300,6 +312,540 @@ library (racorr_L_typical_ff_0p77v_0c) {
       capacitance : 0.545392;
       rise_capacitance : 0.544974;
       fall_capacitance : 0.545809;
+    }
+  }
+  cell (INVx1_ASAP7_75t_L) {
+    area : 0.04374;
+    cell_leakage_power : 174.29;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      value : 186.02;
+      when : "(!A)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 162.56;
+      when : "(A)";
+      related_pg_pin : VDD;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 46.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "4.23761, 5.96101, 9.32383, 15.9395, 29.2017, 55.8881, 109.32", \
+            "5.36041, 7.18379, 10.5601, 17.2161, 30.3825, 56.8614, 110.22", \
+            "6.92506, 9.29943, 13.0792, 19.7567, 33.0055, 59.2681, 112.18", \
+            "9.26473, 12.3062, 17.1864, 24.8531, 38.1441, 64.5737, 117.03", \
+            "12.8091, 16.7572, 23.0472, 32.9587, 48.3799, 74.8903, 127.614", \
+            "18.2255, 23.4664, 31.6906, 44.5179, 64.5043, 95.4262, 148.466", \
+            "26.7033, 33.7512, 44.7147, 61.5291, 87.4449, 127.595, 189.527" \
+          );
+        }
+        rise_transition (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "5.70766, 9.32588, 16.8519, 32.1511, 62.7697, 124.022, 246.422", \
+            "6.7289, 10.1074, 17.298, 32.2462, 62.7509, 123.994, 246.478", \
+            "9.08305, 12.2275, 18.9448, 33.2437, 63.072, 123.975, 246.433", \
+            "12.4336, 16.5062, 23.2098, 36.6548, 65.2031, 124.661, 246.498", \
+            "18.1958, 23.1264, 31.404, 45.1629, 72.0813, 128.964, 248.012", \
+            "28.1634, 34.3495, 44.5029, 61.3311, 89.1769, 142.714, 256.88", \
+            "45.763, 53.8012, 66.6269, 87.3204, 121.133, 177.066, 284.17" \
+          );
+        }
+        cell_fall (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "3.92434, 5.47555, 8.48826, 14.4322, 26.3837, 50.3935, 98.485", \
+            "4.78996, 6.56869, 9.60684, 15.5839, 27.4256, 51.298, 99.2881", \
+            "5.80375, 8.1332, 11.8069, 17.8729, 29.7826, 53.4189, 101.123", \
+            "6.98519, 10.018, 14.8157, 22.2526, 34.394, 58.1705, 105.4", \
+            "8.13108, 12.1335, 18.4311, 28.1817, 43.1508, 67.4265, 114.902", \
+            "8.72217, 14.0421, 22.3748, 35.2322, 54.9153, 84.9444, 133.54", \
+            "7.59206, 14.6622, 25.7789, 42.8422, 68.8228, 108.377, 168.538" \
+          );
+        }
+        fall_transition (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "4.90063, 7.89274, 14.1659, 27.0577, 52.8637, 104.47, 207.659", \
+            "6.02035, 8.76869, 14.7641, 27.2057, 52.8497, 104.465, 207.675", \
+            "8.19362, 11.1038, 16.587, 28.4422, 53.2852, 104.453, 207.685", \
+            "11.6091, 15.13, 21.2153, 32.2699, 55.8884, 105.418, 207.698", \
+            "17.6345, 21.868, 29.0613, 41.2675, 63.5829, 110.657, 209.924", \
+            "28.0791, 33.6342, 42.4324, 56.94, 81.556, 126.112, 220.504", \
+            "46.4378, 53.9368, 65.5779, 83.4959, 112.709, 162.046, 251.245" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.705919;
+      rise_capacitance : 0.705855;
+      fall_capacitance : 0.705984;
+    }
+  }
+  cell (NAND2xp5_ASAP7_75t_L) {
+    area : 0.05832;
+    cell_leakage_power : 165.186;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      value : 78.785;
+      when : "(!A * !B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 185.933;
+      when : "(A * !B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 179.28;
+      when : "(!A * B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 216.746;
+      when : "(A * B)";
+      related_pg_pin : VDD;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "(!A) + (!B)";
+      max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.02422, 6.31692, 8.83729, 13.7825, 23.7424, 43.7348, 83.7254", \
+            "6.26393, 7.5557, 10.0853, 15.0776, 24.93, 44.7668, 84.6141", \
+            "8.15414, 9.80639, 12.6397, 17.6442, 27.558, 47.2337, 86.894", \
+            "11.0739, 13.1396, 16.7232, 22.6871, 32.7491, 52.5095, 92.1707", \
+            "15.7607, 18.3596, 22.8578, 30.4199, 42.7145, 62.998, 102.68", \
+            "23.4836, 26.8642, 32.5907, 42.1047, 57.7156, 82.7314, 123.444", \
+            "36.5846, 41.0284, 48.5419, 60.7775, 80.4799, 112.252, 162.69" \
+          );
+        }
+        rise_transition (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.65857, 9.39908, 15.0163, 26.4682, 49.4002, 95.2472, 186.949", \
+            "7.57393, 10.1586, 15.5384, 26.6769, 49.4119, 95.2866, 187.003", \
+            "9.88693, 12.2278, 17.2261, 27.8492, 50.0259, 95.2796, 186.984", \
+            "13.5976, 16.4973, 21.6225, 31.4524, 52.5902, 96.6994, 186.967", \
+            "19.8651, 23.4043, 29.5535, 40.2674, 59.9966, 101.993, 189.378", \
+            "30.938, 35.3011, 42.8094, 55.5941, 77.54, 117.214, 200.215", \
+            "50.6922, 56.3068, 65.9375, 81.5595, 107.831, 151.713, 230.183" \
+          );
+        }
+        cell_fall (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "4.40117, 5.70747, 8.23801, 13.2326, 23.2069, 43.2938, 83.2507", \
+            "4.8154, 6.27397, 8.84479, 13.8825, 23.8644, 43.8309, 84.1513", \
+            "5.27234, 6.9439, 9.88793, 15.1107, 25.1543, 45.0786, 85.0261", \
+            "5.644, 7.73667, 11.2387, 17.1901, 27.6664, 47.6666, 87.5389", \
+            "5.42372, 8.14953, 12.634, 19.865, 31.8462, 52.7954, 92.7308", \
+            "3.60306, 7.18746, 13.0699, 22.4258, 37.1516, 61.1865, 102.957", \
+            "-2.13525, 2.61537, 10.4155, 22.823, 42.0074, 71.7526, 119.839" \
+          );
+        }
+        fall_transition (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.828, 8.54772, 14.0735, 25.3598, 47.9396, 93.1271, 183.454", \
+            "6.53464, 9.13323, 14.5505, 25.591, 47.9665, 93.1164, 183.401", \
+            "8.29266, 10.8781, 15.8674, 26.5178, 48.6259, 93.2962, 183.474", \
+            "11.4286, 14.0822, 19.292, 29.3469, 50.572, 94.5393, 183.633", \
+            "17.7035, 20.4587, 25.7644, 36.1512, 56.3528, 98.548, 185.886", \
+            "28.5773, 32.0129, 38.1875, 49.0984, 69.8739, 110.643, 193.841", \
+            "47.679, 52.2078, 60.0613, 73.217, 95.4548, 136.833, 217.356" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "4.42507, 5.77667, 8.36797, 13.3896, 23.3711, 43.3909, 83.3657", \
+            "5.53686, 6.96273, 9.55217, 14.6224, 24.5473, 44.4124, 84.3191", \
+            "7.06527, 8.92606, 12.0011, 17.0964, 27.0964, 46.8536, 86.5587", \
+            "9.43432, 11.7901, 15.695, 21.9704, 32.2114, 52.0386, 91.7866", \
+            "13.1105, 16.1754, 21.1755, 29.2197, 41.9248, 62.4337, 102.203", \
+            "18.8192, 22.9134, 29.5107, 39.9079, 56.266, 81.8389, 122.84", \
+            "27.9096, 33.4244, 42.2835, 56.1091, 77.3382, 110.346, 161.618" \
+          );
+        }
+        rise_transition (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.36009, 8.08758, 13.7483, 25.2197, 48.1222, 93.9633, 185.602", \
+            "6.36081, 8.86826, 14.2266, 25.3354, 48.1219, 93.9453, 185.677", \
+            "8.73922, 11.0762, 15.9684, 26.5239, 48.6634, 93.9318, 185.703", \
+            "12.081, 15.2181, 20.507, 30.2053, 51.2053, 95.2942, 185.697", \
+            "18.0054, 21.7348, 28.1873, 39.2065, 58.8199, 100.702, 187.986", \
+            "28.4471, 33.1214, 41.0794, 54.3251, 76.457, 116.015, 198.864", \
+            "46.7462, 53.1273, 63.2776, 79.7092, 106.466, 150.917, 229.147" \
+          );
+        }
+        cell_fall (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "4.33199, 5.65669, 8.20863, 13.2072, 23.1976, 43.2135, 83.2672", \
+            "5.1672, 6.68073, 9.25211, 14.2795, 24.2087, 44.118, 84.0998", \
+            "6.0552, 8.0275, 11.2683, 16.4532, 26.4076, 46.2143, 86.0154", \
+            "7.10059, 9.62024, 13.7627, 20.3809, 30.8611, 50.7154, 90.4978", \
+            "8.05804, 11.3158, 16.6817, 25.2269, 38.6318, 59.6452, 99.5385", \
+            "8.31694, 12.6037, 19.6301, 30.7533, 48.1454, 75.1388, 117.373", \
+            "6.60313, 12.237, 21.5004, 36.1538, 58.8525, 94.0113, 148.231" \
+          );
+        }
+        fall_transition (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.89549, 8.55114, 14.0556, 25.363, 47.9432, 93.1315, 183.453", \
+            "7.06201, 9.48725, 14.6928, 25.5572, 47.9488, 93.1005, 183.404", \
+            "9.50518, 11.9415, 16.7237, 27.008, 48.608, 93.1352, 183.491", \
+            "12.5532, 15.748, 21.5638, 31.1589, 51.6163, 94.7246, 183.51", \
+            "18.5432, 22.1594, 28.6292, 40.0747, 60.1003, 100.848, 186.534", \
+            "29.2815, 33.9359, 41.6128, 54.5345, 77.391, 117.971, 199.048", \
+            "48.6019, 54.7129, 64.4728, 80.4279, 106.56, 151.664, 232.384" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.561608;
+      rise_capacitance : 0.566239;
+      fall_capacitance : 0.556978;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.591522;
+      rise_capacitance : 0.591316;
+      fall_capacitance : 0.591729;
+    }
+  }
+  cell (NOR2xp33_ASAP7_75t_L) {
+    area : 0.05832;
+    cell_leakage_power : 90.8654;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      value : 124.393;
+      when : "(!A * !B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 103.208;
+      when : "(A * !B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 108.723;
+      when : "(!A * B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 27.137;
+      when : "(A * B)";
+      related_pg_pin : VDD;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "(!A * !B)";
+      max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.05946, 8.43365, 13.0948, 22.3473, 40.7798, 77.9336, 152.21", \
+            "6.83016, 9.21273, 13.9117, 23.2008, 41.6364, 78.5473, 152.759", \
+            "7.8768, 10.6292, 15.4804, 24.8061, 43.3364, 80.8125, 154.812", \
+            "9.3992, 12.6359, 18.2367, 28.0051, 46.5873, 83.5532, 157.24", \
+            "11.4618, 15.4906, 22.1946, 33.5051, 53.085, 90.129, 163.955", \
+            "13.8588, 19.1189, 27.6312, 41.3394, 64.0828, 103.249, 177.178", \
+            "15.9058, 22.9559, 34.23, 51.8545, 79.6476, 125.282, 203.594", \
+            "16.1024, 25.608, 40.8064, 64.3026, 100.261, 156.268, 247.681" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.12386, 14.3681, 25.0185, 46.3515, 89.0203, 174.403, 345.064", \
+            "9.74251, 14.8251, 25.2265, 46.37, 89.0125, 174.384, 345.135", \
+            "11.4548, 16.1821, 26.2233, 46.9412, 89.0891, 174.363, 345.016", \
+            "14.9091, 19.8254, 29.1441, 49.0467, 90.3695, 174.644, 345.142", \
+            "21.1878, 26.3427, 36.2417, 55.0943, 94.7383, 177.175, 345.773", \
+            "32.4972, 38.3717, 49.0209, 69.0161, 107.047, 186.133, 350.708", \
+            "52.1894, 59.6489, 72.3207, 94.2724, 134.572, 210.948, 368.666", \
+            "87.6797, 96.9667, 113.382, 139.928, 184.745, 265.9, 418.876" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.54587, 8.84892, 13.359, 22.2987, 40.2101, 76.154, 148.082", \
+            "7.62984, 9.93822, 14.4773, 23.4313, 41.2471, 77.0368, 148.888", \
+            "9.57001, 12.1845, 16.7467, 25.741, 43.5967, 79.1668, 150.837", \
+            "12.2303, 15.532, 21.0982, 30.3663, 48.2524, 83.9117, 154.998", \
+            "16.01, 20.1724, 27.2351, 38.8227, 57.6099, 93.3107, 164.503", \
+            "21.4867, 26.8066, 35.7554, 50.4684, 74.1908, 112.065, 183.396", \
+            "29.5746, 36.4837, 48.0076, 66.7123, 96.8436, 144.889, 220.995", \
+            "41.8745, 50.9124, 65.9221, 90.1217, 128.507, 189.535, 286.275" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.01831, 13.7282, 23.3102, 42.5209, 80.9568, 157.733, 311.403", \
+            "9.77737, 14.2523, 23.5166, 42.5332, 80.9604, 157.779, 311.319", \
+            "11.8869, 16.0276, 24.8154, 43.151, 80.9313, 157.797, 311.474", \
+            "16.0609, 20.5019, 28.6636, 45.9861, 82.385, 157.966, 311.386", \
+            "23.0164, 28.1857, 37.3957, 53.9668, 88.4202, 161.006, 311.945", \
+            "35.2711, 41.5379, 52.2985, 71.1089, 104.619, 173.188, 318.07", \
+            "56.9344, 65.0866, 78.4087, 100.436, 138.503, 205.681, 342.687", \
+            "95.8263, 106.867, 124.506, 152.083, 196.883, 273.336, 408.407" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.97286, 8.38278, 13.0726, 22.3156, 40.8149, 77.9398, 152.206", \
+            "7.07232, 9.46867, 14.181, 23.4563, 41.8578, 78.827, 153.03", \
+            "8.75267, 11.6978, 16.4791, 25.7924, 44.2544, 80.9796, 155.7", \
+            "11.0374, 14.75, 20.8068, 30.5135, 49.0066, 85.8452, 159.223", \
+            "14.2851, 19.0025, 26.7251, 39.0583, 58.5792, 95.4312, 169.004", \
+            "18.7746, 24.9391, 34.8553, 50.6579, 75.5712, 114.72, 188.317", \
+            "24.8142, 33.0346, 46.0847, 66.5022, 98.5152, 148.608, 226.971", \
+            "32.8169, 43.8289, 61.2879, 88.2939, 129.763, 194.231, 294.672" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.09238, 14.358, 25.0218, 46.3539, 89.0198, 174.403, 345.064", \
+            "10.0096, 14.9246, 25.1803, 46.367, 89.0096, 174.375, 345.132", \
+            "12.3768, 16.9002, 26.5992, 46.9418, 89.049, 174.356, 345.147", \
+            "16.4296, 21.7159, 30.6706, 49.9777, 90.4551, 174.474, 345.098", \
+            "22.5616, 28.7735, 39.6796, 58.2214, 96.7273, 177.569, 345.378", \
+            "33.8384, 41.1317, 53.679, 75.4835, 113.312, 190.243, 351.801", \
+            "53.6622, 63.0686, 78.2938, 103.731, 147.312, 223.233, 377.156", \
+            "88.8301, 101.326, 121.277, 152.685, 203.851, 290.969, 443.663" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.97247, 8.35037, 12.9324, 21.9182, 39.8577, 75.7826, 147.717", \
+            "6.99054, 9.36317, 13.9801, 23.0184, 40.8878, 76.7007, 148.549", \
+            "8.58848, 11.4573, 16.1594, 25.2458, 43.1828, 78.812, 150.713", \
+            "10.7036, 14.3425, 20.2643, 29.7644, 47.7599, 83.4947, 154.644", \
+            "13.5709, 18.2449, 25.8253, 37.885, 56.9861, 92.8105, 164.089", \
+            "17.2454, 23.3985, 33.2466, 48.7683, 73.1353, 111.397, 182.875", \
+            "21.6611, 29.856, 42.898, 63.1796, 94.6566, 143.625, 220.275", \
+            "26.4353, 37.4365, 54.8702, 81.8205, 123.024, 186.391, 284.623" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.45539, 12.2468, 21.8405, 41.0515, 79.4361, 156.226, 309.824", \
+            "8.27306, 12.7009, 21.9472, 41.0501, 79.457, 156.225, 309.828", \
+            "10.5084, 14.538, 23.2459, 41.559, 79.4681, 156.255, 309.936", \
+            "14.3866, 19.0594, 27.1624, 44.4348, 80.8173, 156.404, 309.798", \
+            "20.9322, 26.3667, 35.8686, 52.4481, 86.8044, 159.454, 310.338", \
+            "32.4983, 39.1835, 50.3547, 69.5453, 103.112, 171.663, 316.456", \
+            "52.451, 61.4688, 75.5712, 98.3845, 137.008, 204.387, 341.069", \
+            "87.8025, 100.046, 119.133, 148.391, 194.297, 271.984, 407.195" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.373567;
+      rise_capacitance : 0.37307;
+      fall_capacitance : 0.374064;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.401141;
+      rise_capacitance : 0.401222;
+      fall_capacitance : 0.40106;
+    }
+  }
+  cell (HB1xp67_ASAP7_75t_L) {
+    area : 0.05832;
+    cell_leakage_power : 175.078;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      value : 171.926;
+      when : "(!A)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 178.229;
+      when : "(A)";
+      related_pg_pin : VDD;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.95064, 11.4633, 14.19, 19.3102, 29.3569, 49.5151, 89.8602", \
+            "10.9983, 12.5009, 15.2303, 20.3821, 30.461, 50.457, 90.322", \
+            "12.7893, 14.3077, 17.0349, 22.1748, 32.2293, 52.1317, 91.767", \
+            "15.0479, 16.5953, 19.362, 24.5522, 34.6679, 54.7079, 94.4984", \
+            "17.8699, 19.4926, 22.3093, 27.4834, 37.579, 57.6833, 97.6438", \
+            "20.9747, 22.7409, 25.7374, 31.0151, 41.1171, 61.1796, 101.245", \
+            "23.5102, 25.4798, 28.8066, 34.4222, 44.7223, 64.9984, 105.172" \
+          );
+        }
+        rise_transition (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.15232, 8.80407, 14.2385, 25.3814, 47.9738, 93.4494, 184.699", \
+            "6.17611, 8.8272, 14.2546, 25.3844, 47.9592, 93.4572, 184.667", \
+            "6.55608, 9.13319, 14.4682, 25.4994, 48.0253, 93.4973, 184.656", \
+            "7.15111, 9.69065, 14.9826, 25.8664, 48.257, 93.616, 184.706", \
+            "8.21768, 10.7018, 15.739, 26.4231, 48.6299, 93.8564, 184.895", \
+            "10.0613, 12.5577, 17.4134, 27.693, 49.4549, 94.3796, 185.207", \
+            "13.0948, 15.6151, 20.4488, 30.3692, 51.6374, 95.9163, 186.313" \
+          );
+        }
+        cell_fall (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.2053, 11.6867, 14.2622, 18.9534, 28.0122, 46.176, 82.5705", \
+            "11.3928, 12.868, 15.4504, 20.178, 29.2865, 47.3422, 83.3719", \
+            "13.64, 15.1256, 17.7134, 22.4348, 31.5216, 49.4568, 85.2014", \
+            "16.9035, 18.4657, 21.1536, 25.9775, 35.123, 53.1694, 88.9638", \
+            "21.7964, 23.452, 26.2508, 31.1372, 40.334, 58.469, 94.507", \
+            "29.2455, 31.0524, 34.0701, 39.1679, 48.4345, 66.5286, 102.655", \
+            "40.6524, 42.6804, 46.0633, 51.6328, 61.2882, 79.6086, 115.761" \
+          );
+        }
+        fall_transition (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.68687, 7.95144, 12.513, 21.814, 40.7586, 79.0567, 156.105", \
+            "5.70473, 7.97258, 12.5173, 21.8264, 40.7619, 79.0799, 156.08", \
+            "6.07464, 8.27827, 12.7399, 21.9502, 40.8366, 79.0851, 156.053", \
+            "6.82511, 9.00957, 13.4123, 22.4587, 41.1539, 79.2841, 156.157", \
+            "7.95874, 10.1005, 14.3694, 23.1936, 41.683, 79.6221, 156.421", \
+            "9.87183, 11.9974, 16.1652, 24.6723, 42.687, 80.2406, 156.698", \
+            "13.1135, 15.2372, 19.3593, 27.635, 45.1272, 81.8975, 157.802" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.344106;
+      rise_capacitance : 0.343955;
+      fall_capacitance : 0.344258;
     }
   }
 }

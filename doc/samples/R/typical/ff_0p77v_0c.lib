@@ -36,7 +36,13 @@ library (racorr_R_typical_ff_0p77v_0c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (delay_template_8x7_1) {
+  lu_table_template (delay_template_7x7_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
+  lu_table_template (delay_template_8x7_2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
@@ -136,6 +142,175 @@ library (racorr_R_typical_ff_0p77v_0c) {
       fall_capacitance : 0.678003;
     }
   }
+  cell (NAND2xp5_ASAP7_75t_R) {
+    area : 0.05832;
+    cell_leakage_power : 29.238;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      value : 30.4635;
+      when : "(!A * !B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 37.1165;
+      when : "(A * !B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 32.2143;
+      when : "(!A * B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 17.1576;
+      when : "(A * B)";
+      related_pg_pin : VDD;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "(!A) + (!B)";
+      max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.79048, 7.27852, 10.1699, 15.8401, 27.2563, 50.2997, 96.382", \
+            "7.23973, 8.73762, 11.6697, 17.4033, 28.7168, 51.4691, 97.2483", \
+            "9.8347, 11.6388, 14.6659, 20.4571, 31.8832, 54.4597, 100.161", \
+            "13.5607, 16.0543, 20.1161, 26.5059, 38.0396, 60.8094, 106.57", \
+            "18.8773, 22.3418, 28.0236, 36.8429, 50.1806, 73.1463, 119.113", \
+            "26.637, 31.3756, 39.2463, 51.6146, 70.1376, 97.4606, 143.612", \
+            "38.5292, 44.9064, 55.5522, 72.5657, 98.5475, 136.641, 192.002" \
+          );
+        }
+        rise_transition (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.04597, 10.1879, 16.638, 29.5219, 55.3507, 107.002, 210.154", \
+            "7.73353, 10.7136, 16.8857, 29.5559, 55.333, 106.983, 210.167", \
+            "9.84936, 12.5224, 18.2599, 30.3124, 55.55, 106.975, 210.101", \
+            "13.8678, 16.9637, 22.2784, 33.495, 57.4543, 107.453, 210.164", \
+            "19.7651, 23.9925, 30.8099, 41.8912, 64.0399, 111.54, 211.083", \
+            "28.7226, 34.4608, 43.773, 58.409, 81.3124, 125.064, 219.277", \
+            "42.4559, 50.3318, 63.118, 83.1416, 113.386, 159.495, 246.69" \
+          );
+        }
+        cell_fall (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.36149, 6.89547, 9.87635, 15.7641, 27.5165, 51.607, 98.8377", \
+            "6.27897, 7.8499, 10.8817, 16.8405, 28.5828, 52.9422, 99.7353", \
+            "7.54407, 9.42279, 12.747, 18.7687, 30.6501, 54.1392, 101.462", \
+            "9.30392, 11.708, 15.6909, 22.4536, 34.537, 58.2216, 105.615", \
+            "11.2282, 14.5819, 19.8891, 28.2174, 41.8848, 66.0362, 113.632", \
+            "12.8186, 17.5417, 24.9641, 36.2032, 53.2848, 80.7903, 129.127", \
+            "13.2713, 19.7599, 30.0659, 45.6836, 68.8271, 103.459, 158.579" \
+          );
+        }
+        fall_transition (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.27994, 9.44773, 15.8201, 28.609, 54.1902, 105.279, 207.514", \
+            "6.77993, 9.84386, 16.0562, 28.6064, 54.1916, 105.248, 207.535", \
+            "8.32596, 11.0814, 16.9932, 29.3152, 54.4616, 105.357, 207.491", \
+            "10.8882, 14.0172, 19.8672, 31.4352, 55.8719, 106.073, 207.502", \
+            "15.7891, 19.2899, 25.6586, 37.478, 60.4021, 108.99, 208.63", \
+            "24.6168, 28.765, 36.0014, 49.0192, 72.6466, 118.516, 214.402", \
+            "38.832, 44.5309, 53.7929, 69.3013, 95.6356, 142.801, 233.457" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.11906, 6.67677, 9.64599, 15.3971, 26.8456, 49.8899, 95.9948", \
+            "6.52532, 8.06588, 11.0711, 16.8997, 28.2788, 51.1002, 96.9182", \
+            "8.71212, 10.7682, 13.9857, 19.868, 31.3754, 54.0233, 99.7763", \
+            "11.8187, 14.6698, 19.1099, 25.8178, 37.4333, 60.2951, 106.128", \
+            "16.2284, 20.2043, 26.425, 35.7418, 49.4686, 72.5573, 118.59", \
+            "22.6483, 28.0846, 36.7369, 49.8275, 68.9574, 96.7229, 143.011", \
+            "32.242, 39.6561, 51.5018, 69.6614, 96.5794, 135.39, 191.239" \
+          );
+        }
+        rise_transition (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.8162, 9.01241, 15.4561, 28.3652, 54.178, 105.794, 208.94", \
+            "6.62762, 9.53068, 15.6684, 28.3361, 54.1796, 105.797, 208.94", \
+            "9.00058, 11.4764, 17.0892, 29.1324, 54.2385, 105.801, 208.852", \
+            "12.808, 16.0882, 21.3184, 32.2938, 56.1933, 106.122, 208.923", \
+            "18.3885, 22.7865, 29.8641, 40.9922, 62.8922, 110.285, 209.811", \
+            "26.9913, 33.0355, 42.6544, 57.444, 80.3505, 123.923, 218.003", \
+            "40.6626, 48.856, 61.8399, 82.1634, 112.571, 158.606, 245.464" \
+          );
+        }
+        cell_fall (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.16655, 6.73069, 9.74738, 15.6444, 27.4562, 51.2372, 98.7649", \
+            "6.4116, 7.98515, 11.0454, 17.0104, 28.7404, 52.2939, 99.7565", \
+            "8.107, 10.281, 13.676, 19.7008, 31.539, 54.9328, 102.241", \
+            "10.2743, 13.2635, 17.9404, 25.0577, 36.9889, 60.5794, 107.881", \
+            "12.8582, 16.9484, 23.4212, 33.2235, 47.7449, 71.6048, 119.074", \
+            "15.6503, 21.2177, 30.08, 43.6486, 63.7428, 93.0987, 141.021", \
+            "17.993, 25.5661, 37.6233, 56.2178, 84.056, 124.82, 183.925" \
+          );
+        }
+        fall_transition (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.29945, 9.42856, 15.8126, 28.6143, 54.1925, 105.346, 207.512", \
+            "7.1917, 10.0435, 16.0886, 28.5935, 54.1902, 105.348, 207.535", \
+            "9.65029, 12.1072, 17.6346, 29.5063, 54.307, 105.353, 207.459", \
+            "12.7575, 16.2999, 21.9922, 32.9101, 56.3418, 105.85, 207.469", \
+            "17.9305, 22.2706, 29.5586, 41.6479, 63.5035, 110.226, 208.571", \
+            "26.5484, 32.1679, 41.3442, 56.2417, 80.6794, 124.731, 217.403", \
+            "40.7617, 48.3631, 60.3913, 79.4317, 109.737, 158.623, 246.425" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.534691;
+      rise_capacitance : 0.54047;
+      fall_capacitance : 0.528912;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.568058;
+      rise_capacitance : 0.567945;
+      fall_capacitance : 0.56817;
+    }
+  }
   cell (NOR2xp33_ASAP7_75t_R) {
     area : 0.05832;
     cell_leakage_power : 11.1612;
@@ -177,7 +352,7 @@ library (racorr_R_typical_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_8x7_1) {
+        cell_rise (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -191,7 +366,7 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "31.1306, 44.1066, 64.3727, 95.0087, 140.68, 209.253, 316.679" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -205,7 +380,7 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "70.271, 83.0138, 103.57, 136.713, 190.778, 283.098, 456.464" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -219,7 +394,7 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "55.7882, 68.3255, 88.7766, 120.978, 170.102, 242.866, 348.987" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -238,7 +413,7 @@ library (racorr_R_typical_ff_0p77v_0c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_8x7_1) {
+        cell_rise (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -252,7 +427,7 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "38.375, 53.0741, 76.2367, 111.875, 165.502, 243.966, 357.266" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -266,7 +441,7 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "74.743, 90.808, 116.198, 155.607, 216.262, 311.249, 479.229" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -280,7 +455,7 @@ library (racorr_R_typical_ff_0p77v_0c) {
             "46.1643, 60.5205, 82.8858, 116.837, 167.384, 241.195, 347.994" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -311,6 +486,100 @@ library (racorr_R_typical_ff_0p77v_0c) {
       capacitance : 0.387193;
       rise_capacitance : 0.387303;
       fall_capacitance : 0.387083;
+    }
+  }
+  cell (HB1xp67_ASAP7_75t_R) {
+    area : 0.05832;
+    cell_leakage_power : 25.5613;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      value : 22.0598;
+      when : "(!A)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 29.0629;
+      when : "(A)";
+      related_pg_pin : VDD;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.7711, 13.512, 16.6139, 22.4459, 34.0784, 57.552, 103.805", \
+            "13.1018, 14.8461, 17.985, 23.8879, 35.4571, 58.5338, 104.471", \
+            "15.702, 17.4424, 20.5679, 26.4499, 37.8892, 60.507, 106.125", \
+            "19.5802, 21.3862, 24.5997, 30.5851, 42.168, 65.0985, 110.674", \
+            "24.7816, 26.6794, 29.9504, 35.9658, 47.6888, 70.8153, 116.822", \
+            "31.441, 33.5598, 37.0098, 43.0842, 54.7113, 77.9056, 123.942", \
+            "39.4914, 41.9707, 45.8339, 52.1791, 63.8723, 86.9752, 132.923" \
+          );
+        }
+        rise_transition (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.87905, 9.90124, 16.0847, 28.6835, 54.1502, 105.379, 208.075", \
+            "6.88433, 9.9303, 16.0804, 28.6807, 54.1619, 105.425, 208.1", \
+            "7.05021, 10.0254, 16.1798, 28.7252, 54.1636, 105.434, 208.099", \
+            "7.76162, 10.7124, 16.6881, 29.124, 54.4183, 105.482, 208.137", \
+            "8.99825, 11.7203, 17.5318, 29.8135, 54.9412, 105.946, 208.376", \
+            "11.0449, 13.6801, 19.0061, 30.8312, 55.5904, 106.551, 208.552", \
+            "14.1994, 17.0939, 22.0244, 33.1539, 57.1305, 107.373, 209.064" \
+          );
+        }
+        cell_fall (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "12.2007, 13.881, 16.7791, 22.0681, 32.4615, 53.5211, 94.9932", \
+            "13.6136, 15.3041, 18.2447, 23.6111, 33.9962, 54.7502, 95.8643", \
+            "16.4765, 18.1713, 21.1236, 26.5031, 36.8033, 57.0631, 97.8157", \
+            "21.0928, 22.8808, 25.9374, 31.4016, 41.8018, 62.2316, 102.867", \
+            "27.5616, 29.4941, 32.698, 38.3101, 48.8888, 69.6154, 110.745", \
+            "36.4996, 38.6656, 42.1484, 47.9605, 58.563, 79.3657, 120.592", \
+            "48.9881, 51.5033, 55.4219, 61.6694, 72.4996, 93.2526, 134.391" \
+          );
+        }
+        fall_transition (delay_template_7x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.30768, 8.90619, 14.032, 24.4875, 45.6133, 88.3049, 173.937", \
+            "6.34698, 8.89968, 14.0274, 24.4818, 45.5914, 88.329, 173.879", \
+            "6.45199, 9.01719, 14.1358, 24.5419, 45.6664, 88.3892, 174.016", \
+            "7.28776, 9.77314, 14.7296, 24.9424, 45.8608, 88.4068, 174.072", \
+            "8.66128, 11.0922, 15.8763, 25.8937, 46.6611, 89.1801, 174.299", \
+            "10.8058, 13.1844, 17.7857, 27.3754, 47.6955, 89.7921, 174.758", \
+            "13.8577, 16.5147, 21.0639, 30.1611, 49.54, 90.9792, 175.316" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.334399;
+      rise_capacitance : 0.334775;
+      fall_capacitance : 0.334022;
     }
   }
 }

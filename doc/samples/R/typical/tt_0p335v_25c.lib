@@ -36,7 +36,13 @@ library (racorr_R_typical_tt_0p335v_25c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (delay_template_12x7_1) {
+  lu_table_template (delay_template_11x7_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
+  lu_table_template (delay_template_12x7_2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
@@ -152,6 +158,207 @@ library (racorr_R_typical_tt_0p335v_25c) {
       fall_capacitance : 0.512791;
     }
   }
+  cell (NAND2xp5_ASAP7_75t_R) {
+    area : 0.05832;
+    cell_leakage_power : 8.79766;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      value : 3.96085;
+      when : "(!A * !B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 8.15021;
+      when : "(A * !B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 7.84553;
+      when : "(!A * B)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 15.234;
+      when : "(A * B)";
+      related_pg_pin : VDD;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "(!A) + (!B)";
+      max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "66.5945, 92.7931, 144.685, 248.468, 456.499, 871.318, 1700.52", \
+            "68.9264, 95.111, 146.96, 250.133, 457.128, 872.869, 1702.07", \
+            "73.5009, 99.8149, 151.916, 255.429, 461.759, 874.126, 1705.33", \
+            "82.7064, 109.155, 161.404, 265.134, 471.416, 884.305, 1707.88", \
+            "101.245, 127.849, 180.307, 284.27, 491.104, 903.108, 1725.91", \
+            "138.661, 165.395, 218.054, 322.307, 529.631, 942.924, 1766.99", \
+            "214.182, 240.94, 293.721, 398.217, 605.936, 1019.87, 1845.95", \
+            "359.19, 392.538, 445.612, 550.194, 758.193, 1172.77, 2000.04", \
+            "601.383, 661.353, 743.615, 854.827, 1062.82, 1477.73, 2306", \
+            "992.24, 1102.58, 1251.51, 1439.41, 1672.95, 2087.68, 2916.41", \
+            "1598.73, 1804.24, 2079.3, 2420.56, 2826.51, 3308.83, 4137.01" \
+          );
+        }
+        rise_transition (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "88.5983, 136.646, 232.488, 423.783, 805.882, 1569.4, 3095.85", \
+            "88.6005, 136.644, 232.483, 423.792, 805.887, 1569.42, 3095.88", \
+            "88.599, 136.65, 232.494, 423.792, 805.888, 1569.4, 3095.93", \
+            "88.5965, 136.65, 232.493, 423.796, 805.884, 1569.46, 3095.89", \
+            "88.6011, 136.65, 232.495, 423.8, 805.858, 1569.47, 3095.84", \
+            "88.8413, 136.665, 232.503, 423.807, 805.888, 1569.46, 3095.93", \
+            "100.528, 143.354, 234.093, 423.797, 805.909, 1569.48, 3095.98", \
+            "151.676, 184.357, 261.044, 433.468, 805.945, 1569.43, 3095.91", \
+            "283.555, 314.826, 366.5, 504.091, 835.589, 1570.21, 3096", \
+            "546.373, 592.855, 654.28, 743.098, 995.565, 1641.54, 3099", \
+            "1060.27, 1136.42, 1229.18, 1344.51, 1505.11, 1981.83, 3254.78" \
+          );
+        }
+        cell_fall (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "85.4412, 119.848, 188.362, 325.83, 601.676, 1152.92, 2255.64", \
+            "87.9601, 122.322, 190.842, 327.748, 602.667, 1154.83, 2257.59", \
+            "92.8106, 127.313, 196.078, 333.406, 607.936, 1157.03, 2261.59", \
+            "102.493, 137.144, 206.064, 343.577, 618.098, 1168.17, 2265.66", \
+            "121.959, 156.794, 225.979, 363.808, 638.869, 1187.73, 2287.89", \
+            "160.358, 195.338, 264.746, 402.888, 678.385, 1228.45, 2325.43", \
+            "234.251, 269.264, 338.813, 477.204, 753.166, 1304.17, 2404.38", \
+            "378.049, 414.948, 484.602, 623.188, 899.444, 1450.92, 2552.54", \
+            "629.516, 687.161, 773.593, 913.801, 1190.45, 1742.42, 2844.97", \
+            "1043.73, 1146.76, 1290.33, 1484.76, 1771.31, 2324.09, 3427.52", \
+            "1690.24, 1887.35, 2151.39, 2484.14, 2902.64, 3485.77, 4590.81" \
+          );
+        }
+        fall_transition (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "104.786, 164.561, 284.095, 523.144, 1001.27, 1957.49, 3869.93", \
+            "104.788, 164.556, 284.095, 523.151, 1001.27, 1957.49, 3869.93", \
+            "104.788, 164.561, 284.088, 523.149, 1001.25, 1957.49, 3869.92", \
+            "104.787, 164.561, 284.089, 523.157, 1001.25, 1957.47, 3869.93", \
+            "104.79, 164.562, 284.093, 523.143, 1001.24, 1957.43, 3869.91", \
+            "104.794, 164.572, 284.103, 523.154, 1001.27, 1957.47, 3869.93", \
+            "107.157, 165.307, 284.114, 523.175, 1001.27, 1957.49, 3869.94", \
+            "131.827, 184.117, 294.175, 524.88, 1001.31, 1957.46, 3869.97", \
+            "216.905, 266.018, 357.312, 562.817, 1011.41, 1957.55, 3869.99", \
+            "405.06, 471.741, 566.676, 726.325, 1110.95, 1988.61, 3870.07", \
+            "804.68, 906.484, 1034.35, 1202.58, 1484.56, 2215.36, 3945.56" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "65.8326, 91.8976, 143.549, 246.996, 454.634, 869.11, 1698.01", \
+            "68.2181, 94.3127, 145.987, 248.931, 455.588, 870.936, 1699.84", \
+            "72.7325, 99.038, 150.99, 254.322, 460.456, 872.523, 1703.34", \
+            "81.6925, 108.258, 160.435, 263.986, 470.111, 882.859, 1706.19", \
+            "99.8103, 126.648, 179.162, 283.011, 489.669, 901.565, 1724.32", \
+            "136.742, 163.731, 216.567, 320.833, 528.041, 941.192, 1765.21", \
+            "211.907, 238.783, 291.745, 396.381, 604.111, 1017.96, 1843.94", \
+            "354.482, 389.677, 443.142, 547.853, 755.986, 1170.6, 1997.85", \
+            "589.873, 653.985, 739.448, 851.993, 1060.1, 1475.18, 2303.55", \
+            "966.099, 1085.47, 1241.49, 1434.06, 1669.75, 2084.61, 2913.56", \
+            "1542.43, 1766.86, 2056.98, 2408.32, 2820.2, 3305.28, 4133.65" \
+          );
+        }
+        rise_transition (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "83.0117, 130.696, 226.054, 416.765, 798.205, 1561.08, 3086.84", \
+            "83.0171, 130.696, 226.049, 416.778, 798.192, 1561.1, 3086.86", \
+            "83.0174, 130.691, 226.057, 416.777, 798.206, 1561.08, 3086.87", \
+            "83.0181, 130.696, 226.056, 416.756, 798.216, 1561.05, 3086.86", \
+            "83.0206, 130.702, 226.055, 416.771, 798.223, 1561.11, 3086.76", \
+            "83.0274, 130.697, 226.065, 416.774, 798.224, 1561.12, 3086.78", \
+            "94.3586, 136.588, 227.13, 416.786, 798.202, 1561.06, 3086.88", \
+            "146.41, 177.497, 253.241, 425.482, 798.207, 1561.13, 3086.75", \
+            "277.961, 308.684, 358.882, 495.236, 826.668, 1561.74, 3086.95", \
+            "542.001, 586.318, 646.84, 734.78, 985.869, 1631.84, 3089.6", \
+            "1060.71, 1132.35, 1221.76, 1335.96, 1495.95, 1971.31, 3243.98" \
+          );
+        }
+        cell_fall (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "89.3275, 123.98, 192.974, 330.858, 606.69, 1158.16, 2261.07", \
+            "90.5676, 125.217, 194.098, 331.591, 607.057, 1159.03, 2261.94", \
+            "94.3858, 129.234, 198.288, 335.867, 610.562, 1160.4, 2264.83", \
+            "102.575, 137.733, 207.063, 344.868, 619.642, 1169.1, 2267.75", \
+            "119.43, 154.954, 224.683, 362.874, 638.138, 1187.35, 2286.36", \
+            "154.057, 189.86, 260.019, 398.694, 674.55, 1224.84, 2323.26", \
+            "224.982, 260.764, 331.179, 470.323, 746.767, 1297.91, 2398.2", \
+            "364.231, 404.603, 474.779, 614.091, 891.021, 1442.93, 2544.65", \
+            "599.04, 666.894, 761.665, 903.164, 1180.07, 1732.46, 2835.28", \
+            "977.776, 1099.22, 1261.58, 1471.29, 1760.13, 2312.09, 3415.37", \
+            "1562.62, 1787.35, 2080.57, 2443.23, 2887.81, 3474.15, 4576.17" \
+          );
+        }
+        fall_transition (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "104.787, 164.555, 284.09, 523.143, 1001.24, 1957.46, 3869.92", \
+            "104.788, 164.558, 284.093, 523.138, 1001.25, 1957.49, 3869.93", \
+            "104.788, 164.561, 284.089, 523.153, 1001.25, 1957.48, 3869.93", \
+            "104.785, 164.562, 284.094, 523.155, 1001.24, 1957.46, 3869.93", \
+            "104.788, 164.562, 284.1, 523.154, 1001.24, 1957.43, 3869.92", \
+            "104.796, 164.565, 284.101, 523.163, 1001.25, 1957.5, 3869.94", \
+            "112.246, 167.711, 284.127, 523.169, 1001.27, 1957.51, 3869.95", \
+            "155.692, 200.29, 302.758, 527.238, 1001.31, 1957.52, 3869.95", \
+            "278.038, 316.914, 391.175, 580.988, 1017.21, 1957.53, 3870", \
+            "530.091, 579.985, 654.878, 785.958, 1143.75, 1999.99, 3869.93", \
+            "1031.49, 1105.42, 1203.83, 1344.29, 1584.82, 2273.36, 3967.08" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.392464;
+      rise_capacitance : 0.402304;
+      fall_capacitance : 0.382624;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.429127;
+      rise_capacitance : 0.429167;
+      fall_capacitance : 0.429087;
+    }
+  }
   cell (NOR2xp33_ASAP7_75t_R) {
     area : 0.05832;
     cell_leakage_power : 5.9746;
@@ -193,7 +400,7 @@ library (racorr_R_typical_tt_0p335v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_12x7_1) {
+        cell_rise (delay_template_12x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -211,7 +418,7 @@ library (racorr_R_typical_tt_0p335v_25c) {
             "2443.85, 2913.16, 3506.68, 4219.89, 5079.75, 6189.67, 7968.52" \
           );
         }
-        rise_transition (delay_template_12x7_1) {
+        rise_transition (delay_template_12x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -229,7 +436,7 @@ library (racorr_R_typical_tt_0p335v_25c) {
             "1839.35, 2021.88, 2239.82, 2527.25, 2992.1, 4030.18, 6680.56" \
           );
         }
-        cell_fall (delay_template_12x7_1) {
+        cell_fall (delay_template_12x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -247,7 +454,7 @@ library (racorr_R_typical_tt_0p335v_25c) {
             "3436.56, 3873.44, 4428.35, 5084.09, 5831.7, 6706.2, 8264.66" \
           );
         }
-        fall_transition (delay_template_12x7_1) {
+        fall_transition (delay_template_12x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -270,7 +477,7 @@ library (racorr_R_typical_tt_0p335v_25c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_12x7_1) {
+        cell_rise (delay_template_12x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -288,7 +495,7 @@ library (racorr_R_typical_tt_0p335v_25c) {
             "2238.67, 2740.97, 3376.5, 4144.74, 5068.65, 6212.35, 7973.77" \
           );
         }
-        rise_transition (delay_template_12x7_1) {
+        rise_transition (delay_template_12x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -306,7 +513,7 @@ library (racorr_R_typical_tt_0p335v_25c) {
             "2160.51, 2332, 2542.99, 2828.95, 3265.64, 4217.08, 6776.19" \
           );
         }
-        cell_fall (delay_template_12x7_1) {
+        cell_fall (delay_template_12x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -324,7 +531,7 @@ library (racorr_R_typical_tt_0p335v_25c) {
             "3335.61, 3810.09, 4392.8, 5065.77, 5822.59, 6700.72, 8259.82" \
           );
         }
-        fall_transition (delay_template_12x7_1) {
+        fall_transition (delay_template_12x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -359,6 +566,116 @@ library (racorr_R_typical_tt_0p335v_25c) {
       capacitance : 0.305221;
       rise_capacitance : 0.305122;
       fall_capacitance : 0.305319;
+    }
+  }
+  cell (HB1xp67_ASAP7_75t_R) {
+    area : 0.05832;
+    cell_leakage_power : 9.82595;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
+    leakage_power () {
+      value : 10.3591;
+      when : "(!A)";
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      value : 9.29276;
+      when : "(A)";
+      related_pg_pin : VDD;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "192.888, 221.322, 274.988, 379.05, 587.101, 1001.68, 1830.46", \
+            "195.376, 223.684, 277.32, 380.853, 587.42, 1003.25, 1832.02", \
+            "200.227, 228.597, 282.236, 386.463, 593.25, 1006.57, 1835.19", \
+            "209.748, 238.188, 291.908, 396.341, 603.046, 1014.9, 1843.04", \
+            "228.875, 257.306, 311.1, 415.723, 622.683, 1034.73, 1857.59", \
+            "267.475, 295.828, 349.595, 454.403, 661.813, 1074.95, 1899.08", \
+            "345.424, 373.655, 427.357, 532.288, 740.086, 1153.95, 1980.34", \
+            "502.878, 531.046, 584.726, 689.74, 897.88, 1312.67, 2140.95", \
+            "811.918, 839.989, 893.474, 998.419, 1206.68, 1621.8, 2450.45", \
+            "1352.21, 1383.08, 1437.69, 1541.92, 1747.99, 2161.64, 2990.57", \
+            "2244.75, 2285.08, 2347.2, 2454.19, 2659.78, 3070.1, 3893.67" \
+          );
+        }
+        rise_transition (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "99.1073, 145.746, 239.88, 429.628, 810.546, 1573.13, 3098.54", \
+            "99.1153, 145.743, 239.879, 429.633, 810.557, 1573.15, 3098.51", \
+            "99.1173, 145.74, 239.881, 429.632, 810.57, 1573.14, 3098.49", \
+            "99.1185, 145.74, 239.878, 429.629, 810.567, 1573.12, 3098.5", \
+            "99.1254, 145.745, 239.872, 429.611, 810.556, 1573.13, 3098.55", \
+            "99.1456, 145.775, 239.887, 429.61, 810.542, 1573.17, 3098.58", \
+            "99.2404, 145.852, 239.923, 429.639, 810.564, 1573.12, 3098.58", \
+            "99.4233, 145.971, 240.022, 429.672, 810.591, 1573.18, 3098.51", \
+            "104.109, 149.053, 241.526, 430.048, 810.621, 1573.15, 3098.52", \
+            "139.894, 179.034, 263.091, 441.837, 815.565, 1574.87, 3098.74", \
+            "229.899, 261.837, 332.872, 494.165, 847.056, 1589, 3105.28" \
+          );
+        }
+        cell_fall (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "209.659, 237.457, 288.914, 387.498, 583.553, 973.494, 1752.35", \
+            "212.057, 239.796, 291.13, 389.231, 583.937, 975.04, 1753.89", \
+            "216.732, 244.548, 295.898, 394.55, 589.338, 977.954, 1756.99", \
+            "225.888, 253.789, 305.276, 404.094, 598.811, 986.294, 1763.97", \
+            "244.241, 272.149, 323.755, 422.784, 617.76, 1005.63, 1778.91", \
+            "281.25, 309.079, 360.708, 459.971, 655.354, 1043.96, 1819.29", \
+            "355.92, 383.635, 435.246, 534.707, 730.509, 1119.8, 1896.25", \
+            "506.757, 534.439, 586.067, 685.665, 881.838, 1271.84, 2050.04", \
+            "799.652, 827.624, 879.144, 978.703, 1175.12, 1565.87, 2345.65", \
+            "1296.63, 1328.09, 1382.29, 1482.65, 1677.71, 2066.09, 2845.21", \
+            "2096.14, 2136.31, 2198.19, 2303, 2499.45, 2886.79, 3660.49" \
+          );
+        }
+        fall_transition (delay_template_11x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "103.171, 146.421, 232.633, 405.584, 752.731, 1447.96, 2838.7", \
+            "103.161, 146.419, 232.638, 405.594, 752.724, 1447.93, 2838.68", \
+            "103.168, 146.412, 232.637, 405.591, 752.699, 1447.94, 2838.62", \
+            "103.158, 146.402, 232.631, 405.589, 752.714, 1447.97, 2838.67", \
+            "103.167, 146.403, 232.627, 405.586, 752.731, 1447.97, 2838.71", \
+            "103.199, 146.445, 232.633, 405.594, 752.739, 1447.93, 2838.69", \
+            "103.302, 146.542, 232.697, 405.589, 752.747, 1447.99, 2838.7", \
+            "103.536, 146.718, 232.805, 405.618, 752.721, 1447.98, 2838.68", \
+            "110.047, 151.408, 235.613, 406.771, 752.891, 1448.04, 2838.75", \
+            "147.766, 185.293, 262.933, 424.834, 762.185, 1451.96, 2839.64", \
+            "235.423, 266.95, 334.787, 483.515, 804.009, 1474.64, 2851.27" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.278121;
+      rise_capacitance : 0.27808;
+      fall_capacitance : 0.278161;
     }
   }
 }

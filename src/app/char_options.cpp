@@ -1,0 +1,141 @@
+#include "app/char_options.h"
+
+#include <boost/program_options.hpp>
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <sstream>
+
+#include "kit/kit.h"
+
+namespace po = boost::program_options;
+
+namespace racorr::app {
+
+namespace {
+
+std::vector<std::string> split_list(const std::string& text) {
+  std::vector<std::string> items;
+  std::stringstream stream(text);
+  std::string item;
+  while (std::getline(stream, item, ','))
+    if (!item.empty()) items.push_back(item);
+  return items;
+}
+
+po::options_description describe_options(int default_jobs) {
+  po::options_description options(
+      "racorr char: typical NLDM Liberty of ASAP7 cells from nominal supply down to the device threshold.\n"
+      "The kit is read from $PDK_ROOT/asap7 (netlists, model cards, bsimcmg.osdi) and its shipped Liberty\n"
+      "from $FLOW_HOME/platforms/asap7/lib/NLDM. Options");
+  options.add_options()
+      ("help,h", "this text")
+      ("kit", po::value<std::string>()->default_value("asap7"), "process kit")
+      ("cells", po::value<std::string>(), "cell list, one full name a line (required)")
+      ("flavours", po::value<std::string>()->default_value("R,L,SL"), "threshold flavours to characterise")
+      ("vdd-steps", po::value<int>()->default_value(6), "supplies from nominal down to the threshold, at least 2")
+      ("temp", po::value<std::string>()->default_value("25,75,125"), "temperatures, C, from -40 to 125")
+      ("mc", po::value<int>()->default_value(200), "Monte Carlo samples a fit point")
+      ("seed", po::value<std::string>()->default_value("11"), "Monte Carlo seed, a non-negative integer")
+      ("jobs", po::value<int>()->default_value(default_jobs), "ngspice sessions at once, at least 1")
+      ("corners", po::value<std::string>()->default_value(""), "only these corners (names, comma separated)")
+      ("views", po::value<std::string>()->default_value("typical,mean,early,late"), "views to write")
+      ("list-corners", "print the corner grid and stop")
+      ("leave-out", po::value<std::string>()->default_value(""), "file of 'CELL CORNER reason' lines not to characterise")
+      ("decks", po::value<std::string>()->default_value("decks"), "deck templates")
+      ("build", po::value<std::string>()->default_value("build"), "build folder")
+      ("signoff-dir", po::value<std::string>(),
+       "where corners_<flavour>.toml goes (default <build>/signoff; CI and the sample refresh give signoff)");
+  return options;
+}
+
+}  // namespace
+
+double parse_temperature(const std::string& text) {
+  errno = 0;
+  char* end = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || end != text.c_str() + text.size() || errno != 0 || !std::isfinite(value))
+    throw OptionError("--temp: '" + text + "' is not a temperature in C");
+  if (value < kLowestTemperature || value > kHighestTemperature)
+    throw OptionError("--temp: " + text + " C lies outside " + std::to_string(static_cast<int>(kLowestTemperature)) +
+                      " to " + std::to_string(static_cast<int>(kHighestTemperature)) + " C");
+  return value;
+}
+
+long long parse_seed(const std::string& text) {
+  errno = 0;
+  char* end = nullptr;
+  long long value = std::strtoll(text.c_str(), &end, 10);
+  if (text.empty() || end != text.c_str() + text.size() || errno != 0)
+    throw OptionError("--seed: '" + text + "' is not an integer");
+  if (value < 0) throw OptionError("--seed: " + text + " is negative");
+  return value;
+}
+
+CharOptions parse_char_options(const std::vector<std::string>& arguments, int default_jobs) {
+  po::options_description options = describe_options(default_jobs);
+  po::variables_map values;
+  try {
+    po::store(po::command_line_parser(arguments).options(options).run(), values);
+    po::notify(values);
+  } catch (const po::error& error) {
+    throw OptionError(error.what());
+  }
+  CharOptions result;
+  if (values.count("help")) {
+    std::ostringstream text;
+    text << options;
+    result.help = true;
+    result.help_text = text.str();
+    return result;
+  }
+
+  if (!values.count("cells")) throw OptionError("--cells: a cell list is required");
+  result.cells = values["cells"].as<std::string>();
+  result.kit = values["kit"].as<std::string>();
+  result.flavours = split_list(values["flavours"].as<std::string>());
+  if (result.flavours.empty()) throw OptionError("--flavours: no flavour given");
+  for (const auto& code : result.flavours) {
+    try {
+      kit::find_flavour(code);
+    } catch (const kit::KitError& error) {
+      throw OptionError(std::string("--flavours: ") + error.what());
+    }
+  }
+
+  result.vdd_steps = values["vdd-steps"].as<int>();
+  if (result.vdd_steps < 2 || result.vdd_steps > kMostSupplySteps)
+    throw OptionError("--vdd-steps: " + std::to_string(result.vdd_steps) + " is not from 2 to " +
+                      std::to_string(kMostSupplySteps) + " (nominal and threshold are both steps)");
+
+  result.temperatures.clear();
+  for (const auto& item : split_list(values["temp"].as<std::string>())) result.temperatures.push_back(parse_temperature(item));
+  if (result.temperatures.empty()) throw OptionError("--temp: no temperature given");
+
+  result.samples = values["mc"].as<int>();
+  if (result.samples < 0) throw OptionError("--mc: " + std::to_string(result.samples) + " is negative");
+  result.seed = parse_seed(values["seed"].as<std::string>());
+  result.jobs = values["jobs"].as<int>();
+  if (result.jobs < 1) throw OptionError("--jobs: " + std::to_string(result.jobs) + " is less than 1");
+
+  for (const auto& name : split_list(values["corners"].as<std::string>())) result.corners.insert(name);
+  result.typical = false;
+  for (const auto& view : split_list(values["views"].as<std::string>())) {
+    if (view == "typical")
+      result.typical = true;
+    else if (view == "mean" || view == "early" || view == "late")
+      result.unbuilt_views.push_back(view);
+    else
+      throw OptionError("--views: '" + view + "' is not typical, mean, early or late");
+  }
+  result.list_corners = values.count("list-corners") > 0;
+  result.leave_out = values["leave-out"].as<std::string>();
+  result.decks = values["decks"].as<std::string>();
+  result.build = values["build"].as<std::string>();
+  result.signoff_dir = values.count("signoff-dir") ? values["signoff-dir"].as<std::string>() : result.build + "/signoff";
+  return result;
+}
+
+}  // namespace racorr::app

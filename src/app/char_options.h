@@ -1,0 +1,48 @@
+#pragma once
+
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace racorr::app {
+
+struct OptionError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// The options of racorr char, every one checked before any simulation starts.
+struct CharOptions {
+  std::string kit = "asap7";
+  std::string cells;
+  std::vector<std::string> flavours = {"R", "L", "SL"};
+  int vdd_steps = 6;
+  std::vector<double> temperatures = {25, 75, 125};
+  int samples = 200;
+  long long seed = 11;
+  int jobs = 1;
+  std::set<std::string> corners;  // empty for every corner of the grid
+  bool typical = true;
+  std::vector<std::string> unbuilt_views;  // asked for and not built yet
+  bool list_corners = false;
+  std::string leave_out;
+  std::string decks = "decks";
+  std::string build = "build";
+  std::string signoff_dir;  // where corners_<flavour>.toml goes; <build>/signoff unless given
+  bool help = false;
+  std::string help_text;
+};
+
+// Bounds of the options. The model cards state no temperature range of their own (tnom = 25 C),
+// so racorr holds temperatures to the usual range of a characterised library.
+constexpr double kLowestTemperature = -40;   // C
+constexpr double kHighestTemperature = 125;  // C
+constexpr int kMostSupplySteps = 50;
+
+// Throws OptionError naming the option and the value.
+CharOptions parse_char_options(const std::vector<std::string>& arguments, int default_jobs);
+
+double parse_temperature(const std::string& text);  // whole text a number within the range
+long long parse_seed(const std::string& text);      // a non-negative integer
+
+}  // namespace racorr::app

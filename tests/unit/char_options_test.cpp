@@ -1,0 +1,91 @@
+#include <gtest/gtest.h>
+
+#include "support.h"
+
+#include <filesystem>
+
+#include "app/char_options.h"
+#include "app/verbs.h"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+using racorr::app::CharOptions;
+using racorr::app::OptionError;
+using racorr::app::parse_char_options;
+using racorr::support::message_of;
+
+CharOptions parse(std::vector<std::string> extra) {
+  std::vector<std::string> arguments = {"--cells", "cells/ci.txt"};
+  arguments.insert(arguments.end(), extra.begin(), extra.end());
+  return parse_char_options(arguments, 4);
+}
+
+std::string refusal(std::vector<std::string> extra) {
+  return message_of<OptionError>([&] { parse(extra); });
+}
+
+// ACCEPTED
+
+TEST(CharOptions, DefaultsAndLimitsAccepted) {
+  CharOptions options = parse({});
+  EXPECT_EQ(options.jobs, 4);
+  EXPECT_EQ(options.signoff_dir, "build/signoff");
+  EXPECT_EQ(options.seed, 11);
+  options = parse({"--temp", "-40,125", "--seed", "0", "--jobs", "1", "--vdd-steps", "2", "--build", "b"});
+  EXPECT_EQ(options.temperatures, (std::vector<double>{-40, 125}));
+  EXPECT_EQ(options.vdd_steps, 2);
+  EXPECT_EQ(options.signoff_dir, "b/signoff");
+  EXPECT_EQ(parse({"--signoff-dir", "signoff"}).signoff_dir, "signoff");
+}
+
+// REFUSED JUST PAST EACH LIMIT
+
+TEST(CharOptions, TemperatureJustOutsideTheRangeFails) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "125.5 C lies outside", refusal({"--temp", "25,125.5"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "-40.5 C lies outside", refusal({"--temp", "-40.5"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "1e9", refusal({"--temp", "1e9"}));
+}
+
+TEST(CharOptions, GarbledTemperatureFails) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "'25C' is not a temperature", refusal({"--temp", "25C,75"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "no temperature", refusal({"--temp", ","}));
+}
+
+TEST(CharOptions, NegativeSeedFails) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--seed: -1 is negative", refusal({"--seed", "-1"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "'11x' is not an integer", refusal({"--seed", "11x"}));
+}
+
+TEST(CharOptions, NoJobFails) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--jobs: 0 is less than 1", refusal({"--jobs", "0"}));
+}
+
+TEST(CharOptions, SupplyStepsJustPastTheLimitsFail) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--vdd-steps: 1 is not from 2", refusal({"--vdd-steps", "1"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--vdd-steps: 51 is not from 2", refusal({"--vdd-steps", "51"}));
+}
+
+TEST(CharOptions, UnknownFlavourViewAndOptionFail) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--flavours", refusal({"--flavours", "R,XL"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "'fast' is not typical", refusal({"--views", "typical,fast"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "unrecognised", refusal({"--speed", "2"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--cells",
+                      message_of<OptionError>([] { parse_char_options({"--jobs", "2"}, 4); }));
+}
+
+// CELL LIST AGAINST FLAVOURS
+
+TEST(CharOptions, CellOutsideTheFlavoursFailsNamingTheLine) {
+  std::string folder = racorr::support::temp_folder("flavours");
+  std::string list = std::string(RACORR_SOURCE_DIR) + "/tests/cases/cell_list/other_flavour.txt";
+  std::string message = message_of<OptionError>([&] {
+    racorr::app::run_char({"--cells", list, "--flavours", "L", "--build", folder + "/build"});
+  });
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, list + ":3: INVx1_ASAP7_75t_R is of flavour R", message);
+  EXPECT_FALSE(fs::exists(folder + "/build")) << "nothing may be written before the options are checked";
+  fs::remove_all(folder);
+}
+
+}  // namespace

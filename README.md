@@ -2,7 +2,27 @@
 
 racorr characterises ASAP7 standard cells from the nominal supply down to the device threshold and writes NLDM Liberty that OpenSTA and Yosys read. Every table entry comes from our own ngspice runs of the kit's extracted cell netlists through `bsimcmg.osdi` and the kit's `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm`. The project then measures how far static timing with those libraries can be trusted against transistor-level Monte Carlo, fresh and after NBTI aging.
 
-This release writes the typical view. CI characterises and signs off NOR3xp33 (L), INVx1 and NOR2xp33 (R) at four corners (`doc/reports/typical_nor3_ci.md` has the first of these runs), and one run of the whole first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written yet. The statistical views (mean, early, late), aging, fall-out, paths and `racorr verify` are listed in `signoff/pending` until they are built.
+This release writes the typical view. CI characterises and signs off NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour (`doc/reports/ci_sample.md` has the latest run), and one run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). The statistical views (mean, early, late), aging, fall-out, paths and `racorr verify` are listed in `signoff/pending` until they are built.
+
+## Set-up
+
+racorr builds and runs on Debian 13 with these packages, which `.ci/run` installs when they are missing:
+
+```
+apt-get install cmake make g++ pkg-config libboost-program-options-dev libboost-math-dev libboost-random-dev \
+  libeigen3-dev libtomlplusplus-dev libgtest-dev zlib1g-dev libssl-dev rsync patch python3 git
+```
+
+ngspice 45 (with OSDI), OpenSTA (`sta`), Yosys and `signoff` must be on `PATH`. Two variables name the kit and the flow:
+
+| variable | what racorr reads under it |
+|---|---|
+| `PDK_ROOT` | `asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp` (cell netlists), `asap7/models/ngspice/7nm_{TT,FF,SS}.pm` (model cards), `asap7/models/osdi/bsimcmg.osdi` (BSIM-CMG) |
+| `FLOW_HOME` | `platforms/asap7/lib/NLDM/*.lib.gz` (the shipped Liberty, of which only the header, pins, functions and timing groups are read) |
+
+The kit ships the compiled model and its Verilog-A source (`asap7/bsimcmg/bsimcmg.va`). Where the binary is missing, `openvaf bsimcmg.va -o bsimcmg.osdi` in a copy of that folder compiles one (17 s on this machine), and `asap7/models/osdi/` must then hold it. The cache key holds the binary's hash, so a new binary reruns every session. racorr writes `osdi <path>` into the `.spiceinit` of every run folder, so nothing is needed in `HOME`.
+
+The main job runs one ngspice session at a time per job (`--jobs`, default the number of cores) and prints one line per finished cell and corner, with the time left. Its cost on this machine is in `doc/reports/typical_first_list.md`. Each corner's libraries and report rows are written as soon as its cells are done, so a run that is stopped keeps what it finished, and the same command run again takes every finished session from `build/cache` and does the rest.
 
 ## Commands
 
@@ -19,14 +39,14 @@ Run every test, the CI characterisation and the sign-off:
 bash tests/check.sh
 ```
 
-`.ci/run` installs the Debian packages and then calls `tests/check.sh`. The CI sample is `cells/ci.txt` (NOR3xp33 in L, INVx1 and NOR2xp33 in R) at the nominal TT corner, the second-lowest TT supply step at 25 C and the kit's FF 0.77 V 0 C and SS 0.63 V 100 C points, and each flavour is signed off as a variant:
+`.ci/run` installs the Debian packages and then calls `tests/check.sh`. The CI sample is `cells/ci.txt` at the nominal TT corner, the second-lowest TT supply step at 25 C and the kit's FF 0.77 V 0 C and SS 0.63 V 100 C points, and each flavour is signed off as a variant:
 
 ```
 signoff run signoff/racorr.toml -D flavour=L
 signoff run signoff/racorr.toml -D flavour=R
 ```
 
-A run of the whole list (`tools/full_run.sh`) writes its corners files elsewhere (`--signoff-dir build/full/signoff`) and is judged with `-D corners_dir=build/full/signoff`. Cell and corner pairs that are not to be run are named with their reasons in a `--leave-out` file, one `CELL CORNER reason` a line.
+A normal run writes the corners files that signoff reads under its build folder (`build/signoff/corners_<flavour>.toml`). Only CI and the refresh of the committed samples write `signoff/corners_*.toml`, with `--signoff-dir signoff`. A run of the whole list (`tools/full_run.sh`) is judged with `-D corners_dir=build/full/signoff`. Cell and corner pairs that are not to be run are named with their reasons in a `--leave-out` file, one `CELL CORNER reason` a line.
 
 ## How a cell is characterised
 
@@ -42,7 +62,7 @@ A run of the whole list (`tools/full_run.sh`) writes its corners files elsewhere
 |---|---|
 | `build/lib/<flavour>/typical/<corner>.lib` | typical view, one library a flavour and corner |
 | `build/report/char.md` | threshold, corners, time step, slew axis, sessions, time and memory of every cell and corner |
-| `signoff/corners_<flavour>.toml` | the corners and cells that `signoff` judges, written by `racorr char` |
+| `build/signoff/corners_<flavour>.toml` | the corners and cells that `signoff` judges, written by `racorr char` (`signoff/` with `--signoff-dir signoff`) |
 
 Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_25c`).
 
