@@ -146,16 +146,24 @@ TEST(Characterise, OutputRelatedGroupsKeepTheCellOut) {
   fs::remove_all(folder);
 }
 
-// The reason the cell is kept out: SN waits for CON, so an SN table taken with CON unloaded, the
-// only one that OpenSTA reads without a warning, is early whenever CON carries a load.
-double full_adder_sum_delay(const racorr::kit::Kit& kit, const std::string& folder, const std::string& carry_load) {
+// The cell's netlist and a .spiceinit that loads the OSDI model, in a new folder; gives the
+// ports in subcircuit order for the instance line.
+std::string write_hand_cell(const racorr::kit::Kit& kit, const std::string& folder, const std::string& flavour,
+                            const std::string& cell) {
   fs::create_directories(folder);
-  const char* cell = "FAx1_ASAP7_75t_SL";
-  racorr::kit::CellNetlist netlist = racorr::kit::extract_cell(kit.netlist_path(racorr::kit::find_flavour("SL")), cell);
+  racorr::kit::CellNetlist netlist = racorr::kit::extract_cell(kit.netlist_path(racorr::kit::find_flavour(flavour)), cell);
   std::ofstream(folder + "/cell.sp") << netlist.text;
   std::ofstream(folder + "/.spiceinit") << "set num_threads=1\nosdi " << kit.osdi_path() << "\n";
   std::string ports;
   for (const auto& port : netlist.ports) ports += " " + port;
+  return ports;
+}
+
+// The reason the cell is kept out: SN waits for CON, so an SN table taken with CON unloaded, the
+// only one that OpenSTA reads without a warning, is early whenever CON carries a load.
+double full_adder_sum_delay(const racorr::kit::Kit& kit, const std::string& folder, const std::string& carry_load) {
+  const char* cell = "FAx1_ASAP7_75t_SL";
+  std::string ports = write_hand_cell(kit, folder, "SL", cell);
   std::ofstream(folder + "/sum.sp") << "* FAx1 A rise to SN with B high and CI low\n"
                                     << ".include " << kit.model_path(Process::TT) << "\n"
                                     << ".include cell.sp\n"
@@ -350,13 +358,7 @@ struct HandRun {
 // A on a straight ramp whose 10-90 % time is 20 ps (a full ramp of 25 ps) from 100 ps, B and C
 // low, 2.88 fF on Y, then the operating point with every input low.
 HandRun run_hand_deck(const racorr::kit::Kit& kit, const std::string& folder) {
-  fs::create_directories(folder);
-  racorr::kit::CellNetlist netlist = racorr::kit::extract_cell(kit.netlist_path(racorr::kit::find_flavour("L")), kCell);
-  std::ofstream(folder + "/cell.sp") << netlist.text;
-  std::ofstream(folder + "/.spiceinit") << "osdi " << std::getenv("PDK_ROOT") << "/asap7/models/osdi/bsimcmg.osdi\n";
-
-  std::string ports;
-  for (const auto& port : netlist.ports) ports += " " + port;
+  std::string ports = write_hand_cell(kit, folder, "L", kCell);
   std::ofstream(folder + "/hand.sp") << "* NOR3 A fall by hand\n"
                                      << ".include " << kit.model_path(Process::TT) << "\n"
                                      << ".include cell.sp\n"
