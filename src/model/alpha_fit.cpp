@@ -1,0 +1,178 @@
+#include "model/alpha_fit.h"
+
+#include "model/table.h"
+
+#include <Eigen/Dense>
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <string>
+
+namespace racorr::model {
+
+namespace {
+
+void check_finite(const std::vector<double>& values, const char* what) {
+  for (double value : values)
+    if (!std::isfinite(value)) throw FitError(std::string(what) + " holds a value that is not finite");
+}
+
+struct LinearPart {
+  double delay = 0, slope = 0, squares = 0;
+};
+
+// Least squares of d + p g(x) with g(x) = x / (1 - k x), for one bend k.
+LinearPart solve_linear(const std::vector<double>& shifts, const std::vector<double>& delays, double bend) {
+  Eigen::MatrixXd basis(shifts.size(), 2);
+  Eigen::VectorXd target(shifts.size());
+  for (size_t i = 0; i < shifts.size(); ++i) {
+    basis(i, 0) = 1;
+    basis(i, 1) = shifts[i] / (1 - bend * shifts[i]);
+    target(i) = delays[i];
+  }
+  Eigen::Vector2d solution = basis.colPivHouseholderQr().solve(target);
+  LinearPart part{solution(0), solution(1), (basis * solution - target).squaredNorm()};
+  return part;
+}
+
+}  // namespace
+
+std::vector<double> EffectiveShift::direction(double s, const std::vector<double>& device_sigmas,
+                                              const std::vector<double>& sensitivities) const {
+  if (device_sigmas.size() != sensitivities.size()) throw FitError("direction: one sigma a sensitivity is needed");
+  std::vector<double> shifts(sensitivities.size(), 0.0);
+  if (!has_spread()) return shifts;
+  for (size_t k = 0; k < shifts.size(); ++k)
+    shifts[k] = s * sensitivities[k] * device_sigmas[k] * device_sigmas[k] / spread;
+  return shifts;
+}
+
+EffectiveShift effective_shift(const std::vector<double>& sensitivities, const std::vector<double>& device_sigmas) {
+  if (sensitivities.size() != device_sigmas.size() || sensitivities.empty())
+    throw FitError("effective shift: " + std::to_string(sensitivities.size()) + " sensitivities for " +
+                   std::to_string(device_sigmas.size()) + " device sigmas");
+  check_finite(sensitivities, "sensitivities");
+  check_finite(device_sigmas, "device sigmas");
+  EffectiveShift result;
+  double total = 0, squares = 0;
+  for (size_t k = 0; k < sensitivities.size(); ++k) {
+    if (!(device_sigmas[k] >= 0)) throw FitError("effective shift: a device sigma is negative");
+    total += std::abs(sensitivities[k]);
+    squares += sensitivities[k] * sensitivities[k] * device_sigmas[k] * device_sigmas[k];
+  }
+  result.weights.assign(sensitivities.size(), 0.0);
+  if (total == 0) return result;
+  for (size_t k = 0; k < sensitivities.size(); ++k) result.weights[k] = sensitivities[k] / total;
+  result.spread = std::sqrt(squares);
+  result.sigma = result.spread / total;
+  return result;
+}
+
+double AlphaFit::at(double shift) const {
+  double denominator = 1 - bend * shift;
+  if (!(denominator > 0)) throw FitError("the model has its pole within a shift of " + std::to_string(shift) + " V");
+  return delay + slope * shift / denominator;
+}
+
+double AlphaFit::t0() const {
+  if (linear()) throw FitError("a linear response has no pole, so t0 is not defined");
+  return delay - slope / bend;
+}
+
+double AlphaFit::a() const {
+  if (linear()) throw FitError("a linear response has no pole, so A is not defined");
+  return slope / (bend * bend);
+}
+
+double AlphaFit::mu(double vgs) const {
+  if (linear()) throw FitError("a linear response has no pole, so mu is not defined");
+  return vgs - 1 / bend;
+}
+
+AlphaFit fit_alpha(const std::vector<double>& shifts, const std::vector<double>& delays) {
+  if (shifts.size() != delays.size() || shifts.size() < 3)
+    throw FitError("fit: " + std::to_string(shifts.size()) + " shifts and " + std::to_string(delays.size()) +
+                   " delays, where at least three pairs are needed");
+  check_finite(shifts, "shifts");
+  check_finite(delays, "delays");
+  double lowest = *std::min_element(shifts.begin(), shifts.end());
+  double highest = *std::max_element(shifts.begin(), shifts.end());
+  if (!(lowest < 0 && highest > 0)) throw FitError("fit: the sweep must hold shifts of both signs");
+
+  // BEND SEARCH
+  // The bend lies between 1/lowest and 1/highest, so every sweep point stays on the near side of
+  // the pole. A coarse scan in a share of either limit finds the basin, and a golden section
+  // refines it.
+  const double closest = 0.999;  // share of the way to a limit
+  auto bend_at = [&](double share) { return share >= 0 ? share / highest : -share / lowest; };
+  auto squares = [&](double share) { return solve_linear(shifts, delays, bend_at(share)).squares; };
+  const int scan = 400;
+  double best = 0, best_squares = squares(0);
+  for (int i = -scan; i <= scan; ++i) {
+    double share = closest * std::copysign(1 - std::pow(1 - std::abs(i) / double(scan), 2), i);
+    double value = squares(share);
+    if (value < best_squares) {
+      best = share;
+      best_squares = value;
+    }
+  }
+  double step = 2.0 / scan;
+  double left = std::max(-closest, best - step), right = std::min(closest, best + step);
+  const double golden = (std::sqrt(5.0) - 1) / 2;
+  for (int i = 0; i < 100; ++i) {
+    double first = right - golden * (right - left), second = left + golden * (right - left);
+    if (squares(first) < squares(second))
+      right = second;
+    else
+      left = first;
+  }
+  double share = (left + right) / 2;
+  if (squares(share) > best_squares) share = best;
+
+  AlphaFit fit;
+  fit.bend = std::abs(share) < 1e-12 ? 0 : bend_at(share);
+  LinearPart part = solve_linear(shifts, delays, fit.bend);
+  fit.delay = part.delay;
+  fit.slope = part.slope;
+  fit.residual = std::sqrt(part.squares / shifts.size());
+  return fit;
+}
+
+double late_addition(const AlphaFit& fit, double sigma) { return fit.at(3 * sigma) - fit.delay; }
+
+double early_addition(const AlphaFit& fit, double sigma) { return fit.at(-3 * sigma) - fit.delay; }
+
+double fit_point_error(const AlphaFit& fit, double sigma, double run_early, double run_late) {
+  auto share = [](double model, double run) { return std::abs(model - run) / std::max(0.05 * std::abs(run), 2e-12); };
+  return std::max(share(fit.at(-3 * sigma), run_early), share(fit.at(3 * sigma), run_late));
+}
+
+std::vector<std::vector<double>> spread_additions(const std::vector<size_t>& fit_rows,
+                                                  const std::vector<size_t>& fit_columns,
+                                                  const std::vector<std::vector<double>>& shares,
+                                                  const std::vector<std::vector<double>>& ramp_delays) {
+  Table table(std::vector<double>(fit_rows.begin(), fit_rows.end()),
+              std::vector<double>(fit_columns.begin(), fit_columns.end()));
+  table.values = shares;
+  try {
+    table.check();
+  } catch (const std::invalid_argument& error) {
+    throw FitError(std::string("shares at the fit points: ") + error.what());
+  }
+  if (ramp_delays.empty() || fit_rows.back() >= ramp_delays.size() || fit_columns.back() >= ramp_delays.front().size() ||
+      fit_rows.front() != 0 || fit_columns.front() != 0 || fit_rows.back() + 1 != ramp_delays.size() ||
+      fit_columns.back() + 1 != ramp_delays.front().size())
+    throw FitError("the fit points must hold the first and last row and column of the grid");
+  std::vector<std::vector<double>> additions(ramp_delays.size());
+  for (size_t i = 0; i < ramp_delays.size(); ++i) {
+    if (ramp_delays[i].size() != ramp_delays.front().size()) throw FitError("the grid's rows differ in length");
+    for (size_t j = 0; j < ramp_delays[i].size(); ++j) {
+      if (!(ramp_delays[i][j] > 0)) throw FitError("a delay from the ramp start is not positive");
+      additions[i].push_back(table.at(double(i), double(j)) * ramp_delays[i][j]);
+    }
+  }
+  return additions;
+}
+
+}  // namespace racorr::model

@@ -1,0 +1,203 @@
+#include <gtest/gtest.h>
+
+#include "support.h"
+
+#include <cmath>
+
+#include "model/alpha_fit.h"
+
+namespace {
+
+using racorr::model::AlphaFit;
+using racorr::model::FitError;
+using racorr::support::message_of;
+
+// The sweep at s = -3 to +3 of a planted T = t0 + A / (u - x), sigma 20 mV.
+struct Planted {
+  double t0 = 25e-12, a = 4e-12, u = 0.2, sigma = 0.02;
+  std::vector<double> shifts, delays;
+  Planted() {
+    for (int s = -3; s <= 3; ++s) {
+      shifts.push_back(s * sigma);
+      delays.push_back(t0 + a / (u - s * sigma));
+    }
+  }
+};
+
+// EFFECTIVE SHIFT
+
+TEST(AlphaFit, CancellingSensitivitiesKeepTheShiftFinite) {
+  // An inverter at a slow ramp and a light load: the NMOS and PMOS terms cancel.
+  racorr::model::EffectiveShift shift = racorr::model::effective_shift({0.29e-9, -0.29e-9}, {0.0125, 0.0125});
+  EXPECT_DOUBLE_EQ(shift.weights[0], 0.5);
+  EXPECT_DOUBLE_EQ(shift.weights[1], -0.5);
+  // S = 0.29 ns/V * 12.5 mV * sqrt 2, over 0.58 ns/V
+  EXPECT_NEAR(shift.spread, 0.29e-9 * 0.0125 * std::sqrt(2.0), 1e-18);
+  EXPECT_NEAR(shift.sigma, 0.0125 / std::sqrt(2.0), 1e-12);
+  EXPECT_LE(shift.sigma, 0.0125);
+}
+
+TEST(AlphaFit, DirectionGivesSSigmasOfShiftAndSTimesSOfDelay) {
+  std::vector<double> sensitivities = {0.5e-9, -0.2e-9, 0.1e-9}, sigmas = {0.015, 0.012, 0.02};
+  racorr::model::EffectiveShift shift = racorr::model::effective_shift(sensitivities, sigmas);
+  std::vector<double> step = shift.direction(2, sigmas, sensitivities);
+  double change = 0, x = 0;
+  for (size_t k = 0; k < step.size(); ++k) {
+    change += sensitivities[k] * step[k];
+    x += shift.weights[k] * step[k];
+  }
+  EXPECT_NEAR(change, 2 * shift.spread, 1e-21);
+  EXPECT_NEAR(x, 2 * shift.sigma, 1e-12);
+}
+
+TEST(AlphaFit, NoSensitivityHasNoSpread) {
+  racorr::model::EffectiveShift shift = racorr::model::effective_shift({0, 0}, {0.01, 0.01});
+  EXPECT_FALSE(shift.has_spread());
+  EXPECT_EQ(shift.direction(3, {0.01, 0.01}, {0, 0}), (std::vector<double>{0, 0}));
+}
+
+TEST(AlphaFit, GarbledSensitivitiesFail) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "1 sensitivities for 2",
+                      message_of<FitError>([] { racorr::model::effective_shift({1e-9}, {0.01, 0.01}); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "not finite",
+                      message_of<FitError>([] { racorr::model::effective_shift({NAN, 1e-9}, {0.01, 0.01}); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "negative",
+                      message_of<FitError>([] { racorr::model::effective_shift({1e-9, 1e-9}, {-0.01, 0.01}); }));
+}
+
+// FIT
+
+TEST(AlphaFit, RecoversAPlantedModel) {
+  Planted planted;
+  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
+  EXPECT_NEAR(fit.t0(), planted.t0, 1e-15);
+  EXPECT_NEAR(fit.a(), planted.a, 1e-15);
+  EXPECT_NEAR(fit.mu(0.7), 0.7 - planted.u, 1e-5);
+  EXPECT_LT(fit.residual, 1e-15);
+}
+
+// Hand calculation: A / (u - 3 sigma) - A / u = 4 ps V / 0.14 V - 4 ps V / 0.2 V = 8.571 ps late,
+// and 4 / 0.26 - 20 = -4.615 ps early.
+TEST(AlphaFit, AdditionsMatchAHandCalculation) {
+  Planted planted;
+  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
+  EXPECT_NEAR(racorr::model::late_addition(fit, planted.sigma), 8.5714e-12, 1e-15);
+  EXPECT_NEAR(racorr::model::early_addition(fit, planted.sigma), -4.6154e-12, 1e-15);
+  EXPECT_NEAR(fit.at(0.06), 53.5714e-12, 1e-15);
+}
+
+TEST(AlphaFit, LinearResponseHasNoPole) {
+  std::vector<double> shifts, delays;
+  for (int s = -3; s <= 3; ++s) {
+    shifts.push_back(s * 0.01);
+    delays.push_back(40e-12 + 15.2e-12 * s);
+  }
+  AlphaFit fit = racorr::model::fit_alpha(shifts, delays);
+  EXPECT_NEAR(racorr::model::late_addition(fit, 0.01), 45.6e-12, 0.05e-12);
+  EXPECT_NEAR(racorr::model::early_addition(fit, 0.01), -45.6e-12, 0.05e-12);
+}
+
+// A table delay below zero is a value like any other: the additions do not change when every
+// delay of the sweep moves by the same amount.
+TEST(AlphaFit, NegativeDelaysGiveTheSameAdditions) {
+  Planted planted;
+  std::vector<double> lowered = planted.delays;
+  for (double& delay : lowered) delay -= 60e-12;
+  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
+  AlphaFit moved = racorr::model::fit_alpha(planted.shifts, lowered);
+  EXPECT_LT(moved.delay, 0);
+  EXPECT_NEAR(racorr::model::late_addition(moved, planted.sigma), racorr::model::late_addition(fit, planted.sigma), 1e-16);
+  EXPECT_NEAR(racorr::model::early_addition(moved, planted.sigma), racorr::model::early_addition(fit, planted.sigma), 1e-16);
+}
+
+TEST(AlphaFit, PoleWithinThreeSigmaHasNoLatePoint) {
+  Planted planted;
+  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
+  EXPECT_NO_THROW(racorr::model::late_addition(fit, 0.066));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "pole", message_of<FitError>([&] { racorr::model::late_addition(fit, 0.0667); }));
+}
+
+TEST(AlphaFit, GarbledSweepFails) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "at least three",
+                      message_of<FitError>([] { racorr::model::fit_alpha({-0.01, 0.01}, {1e-11, 2e-11}); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "not finite",
+                      message_of<FitError>([] { racorr::model::fit_alpha({-0.01, 0, 0.01}, {1e-11, NAN, 2e-11}); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "both signs",
+                      message_of<FitError>([] { racorr::model::fit_alpha({0, 0.01, 0.02}, {1e-11, 2e-11, 3e-11}); }));
+}
+
+// FIT POINT JUDGEMENT
+
+TEST(AlphaFit, FitPointJustInsideAndPastItsBound) {
+  Planted planted;
+  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
+  double late = fit.at(0.06), early = fit.at(-0.06);
+  EXPECT_LT(racorr::model::fit_point_error(fit, planted.sigma, early, late * 1.049), 1);
+  EXPECT_GT(racorr::model::fit_point_error(fit, planted.sigma, early, late * 1.06), 1);
+  EXPECT_LT(racorr::model::fit_point_error(fit, planted.sigma, early - 1.9e-12, late), 1);
+  EXPECT_GT(racorr::model::fit_point_error(fit, planted.sigma, early - 2.1e-12, late), 1);
+}
+
+// A sweep whose +3 sigma run sits well above the model of the other six points is caught, in
+// either end of the sweep.
+TEST(AlphaFit, PlantedSweepThatDisagreesIsCaught) {
+  Planted planted;
+  std::vector<double> shifts(planted.shifts.begin(), planted.shifts.end() - 1);
+  std::vector<double> delays(planted.delays.begin(), planted.delays.end() - 1);
+  AlphaFit fit = racorr::model::fit_alpha(shifts, delays);
+  double run_late = planted.delays.back() * 1.3, run_early = planted.delays.front();
+  EXPECT_GT(racorr::model::fit_point_error(fit, planted.sigma, run_early, run_late), 1);
+  EXPECT_GT(racorr::model::fit_point_error(fit, planted.sigma, run_early * 0.7, planted.delays.back()), 1);
+}
+
+}  // namespace
+
+// ADDITIONS BETWEEN FIT POINTS
+
+namespace {
+
+// Fit points at rows 0, 2, 4 and columns 0, 3, 6 of a 5 by 7 grid; every share differs.
+const std::vector<size_t> kRows = {0, 2, 4}, kColumns = {0, 3, 6};
+const std::vector<std::vector<double>> kShares = {{0.10, 0.12, 0.15}, {0.20, 0.26, 0.33}, {0.40, 0.47, 0.61}};
+
+std::vector<std::vector<double>> ramp_delays(double value) {
+  return std::vector<std::vector<double>>(5, std::vector<double>(7, value));
+}
+
+}  // namespace
+
+TEST(AlphaFit, AdditionOnAFitPointIsItsShareOfTPrime) {
+  auto additions = racorr::model::spread_additions(kRows, kColumns, kShares, ramp_delays(100e-12));
+  EXPECT_NEAR(additions[2][3], 26e-12, 1e-18);
+  EXPECT_NEAR(additions[4][6], 61e-12, 1e-18);
+}
+
+// Row 1 lies halfway between rows 0 and 2, column 1 a third of the way from column 0 to 3:
+// (1 - 1/3) (0.10 + 0.20) / 2 + (1/3) (0.12 + 0.26) / 2 = 0.1 + 0.0633 = 0.16333.
+TEST(AlphaFit, AdditionOffTheFitPointsInBothAxes) {
+  auto additions = racorr::model::spread_additions(kRows, kColumns, kShares, ramp_delays(100e-12));
+  EXPECT_NEAR(additions[1][1], 16.3333e-12, 1e-16);
+}
+
+// Row 3 lies halfway between rows 2 and 4, and column 5 two thirds of the way from column 3 to 6,
+// the last interval of both axes: 0.5 (0.26 / 3 + 0.33 * 2 / 3) + 0.5 (0.47 / 3 + 0.61 * 2 / 3) = 0.435.
+TEST(AlphaFit, AdditionInTheLastIntervalOfBothAxes) {
+  auto delays = ramp_delays(100e-12);
+  delays[3][5] = 40e-12;
+  auto additions = racorr::model::spread_additions(kRows, kColumns, kShares, delays);
+  EXPECT_NEAR(additions[3][5], 0.435 * 40e-12, 1e-17);
+}
+
+TEST(AlphaFit, AdditionsNeedTheGridCornersAndPositiveTPrime) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "first and last", message_of<FitError>([] {
+                        racorr::model::spread_additions({0, 2, 3}, kColumns, kShares, ramp_delays(1e-11));
+                      }));
+  auto delays = ramp_delays(1e-11);
+  delays[1][1] = -5e-12;
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "not positive", message_of<FitError>([&] {
+                        racorr::model::spread_additions(kRows, kColumns, kShares, delays);
+                      }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "fit points", message_of<FitError>([] {
+                        racorr::model::spread_additions(kRows, kColumns, {{0.1, 0.2}, {0.3, 0.4}}, ramp_delays(1e-11));
+                      }));
+}
