@@ -148,6 +148,39 @@ double fit_point_error(const AlphaFit& fit, double sigma, double run_early, doub
   return std::max(share(fit.at(-3 * sigma), run_early), share(fit.at(3 * sigma), run_late));
 }
 
+namespace {
+
+// The shift at which the fit gives `delay`, or infinity past the fit's asymptote.
+double shift_of(const AlphaFit& fit, double sigma, double delay) {
+  if (!(fit.slope > 0)) throw FitError("the fit's slope is not positive, so its delay does not rise with the shift");
+  if (!(sigma > 0)) throw FitError("the effective sigma is not positive");
+  double rise = delay - fit.delay;
+  double denominator = fit.slope + fit.bend * rise;
+  if (!(denominator > 0)) return std::numeric_limits<double>::infinity();
+  return rise / denominator;
+}
+
+}  // namespace
+
+double delay_cdf(const AlphaFit& fit, double sigma, double aged, double delay) {
+  double shift = shift_of(fit, sigma, delay);
+  if (std::isinf(shift)) return 1;
+  return 0.5 * (1 + std::erf((shift - aged) / (sigma * std::sqrt(2.0))));
+}
+
+double delay_pdf(const AlphaFit& fit, double sigma, double aged, double delay) {
+  double shift = shift_of(fit, sigma, delay);
+  if (std::isinf(shift)) return 0;
+  double denominator = fit.slope + fit.bend * (delay - fit.delay);
+  double z = (shift - aged) / sigma;
+  return std::exp(-0.5 * z * z) / (sigma * std::sqrt(2 * M_PI)) * fit.slope / (denominator * denominator);
+}
+
+double delay_quantile(const AlphaFit& fit, double sigma, double aged, double sigmas) {
+  if (!(sigma > 0)) throw FitError("the effective sigma is not positive");
+  return fit.at(aged + sigmas * sigma);
+}
+
 std::vector<std::vector<double>> spread_additions(const std::vector<size_t>& fit_rows,
                                                   const std::vector<size_t>& fit_columns,
                                                   const std::vector<std::vector<double>>& shares,

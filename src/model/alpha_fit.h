@@ -55,6 +55,14 @@ double early_addition(const AlphaFit& fit, double sigma);
 // max(5 %, 2 ps). Gives the larger error as a share of its bound (above 1 misses).
 double fit_point_error(const AlphaFit& fit, double sigma, double run_early, double run_late);
 
+// The closed-form distribution of the delay, NBTI-Aware Statistical Circuit Delay Assessment,
+// equations 14 and 15 with T - t0 in place of T: the shift x is normal with mean `aged` (0 when
+// fresh) and the fit's sigma, and T(x) rises with x. Both throw where the fit's slope is not
+// positive, because the effective shift is defined to slow the arc.
+double delay_cdf(const AlphaFit& fit, double sigma, double aged, double delay);
+double delay_pdf(const AlphaFit& fit, double sigma, double aged, double delay);
+double delay_quantile(const AlphaFit& fit, double sigma, double aged, double sigmas);  // T(aged + sigmas sigma)
+
 // An addition known at the fit points (rows and columns of the grid, in index order) as a share of
 // T', the delay from the start of the input ramp, is interpolated bilinearly in index space and
 // multiplied by T' at every grid point, so a delay near or below zero keeps a finite addition.

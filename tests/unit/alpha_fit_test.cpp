@@ -201,3 +201,49 @@ TEST(AlphaFit, AdditionsNeedTheGridCornersAndPositiveTPrime) {
                         racorr::model::spread_additions(kRows, kColumns, {{0.1, 0.2}, {0.3, 0.4}}, ramp_delays(1e-11));
                       }));
 }
+
+// DISTRIBUTION
+
+TEST(AlphaFit, CdfAtOneSigmaIsPhiOfOne) {
+  Planted planted;
+  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
+  double at_one_sigma = planted.t0 + planted.a / (planted.u - planted.sigma);
+  EXPECT_NEAR(racorr::model::delay_cdf(fit, planted.sigma, 0, at_one_sigma), 0.841345, 1e-5);
+  // Aged by one sigma, the same delay is the median.
+  EXPECT_NEAR(racorr::model::delay_cdf(fit, planted.sigma, planted.sigma, at_one_sigma), 0.5, 1e-5);
+  // An aged shift moves the distribution to later delays, never earlier.
+  EXPECT_LT(racorr::model::delay_cdf(fit, planted.sigma, 0.01, at_one_sigma),
+            racorr::model::delay_cdf(fit, planted.sigma, 0, at_one_sigma));
+}
+
+TEST(AlphaFit, PdfIntegratesToTheCdf) {
+  Planted planted;
+  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
+  double low = racorr::model::delay_quantile(fit, planted.sigma, 0, -2);
+  double high = racorr::model::delay_quantile(fit, planted.sigma, 0, 2);
+  double sum = 0;
+  const int steps = 4000;
+  for (int i = 0; i < steps; ++i) {
+    double delay = low + (i + 0.5) * (high - low) / steps;
+    sum += racorr::model::delay_pdf(fit, planted.sigma, 0, delay) * (high - low) / steps;
+  }
+  EXPECT_NEAR(sum, 0.9545, 1e-4);
+}
+
+TEST(AlphaFit, LateQuantileIsTheLateAddition) {
+  Planted planted;
+  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
+  EXPECT_NEAR(racorr::model::delay_quantile(fit, planted.sigma, 0, 3) - fit.delay,
+              racorr::model::late_addition(fit, planted.sigma), 1e-18);
+  EXPECT_NEAR(racorr::model::delay_cdf(fit, planted.sigma, 0, racorr::model::delay_quantile(fit, planted.sigma, 0, 3)),
+              0.998650, 1e-6);
+}
+
+TEST(AlphaFit, DistributionOfAFallingFitFails) {
+  AlphaFit fit;
+  fit.delay = 1e-11;
+  fit.slope = -1e-10;
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "slope", message_of<FitError>([&] { racorr::model::delay_cdf(fit, 0.01, 0, 1e-11); }));
+  fit.slope = 1e-10;
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "sigma", message_of<FitError>([&] { racorr::model::delay_pdf(fit, 0, 0, 1e-11); }));
+}
