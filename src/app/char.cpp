@@ -92,7 +92,7 @@ int run_char(const std::vector<std::string>& arguments) {
   // Cells that cannot be characterised are named once, here, and get no job.
   std::set<std::string> unbuildable;
   for (const auto& cell : cells) {
-    std::vector<std::string> groups = groups_from_outputs(cell);
+    std::vector<std::string> groups = sim::groups_from_outputs(cell);
     if (groups.empty()) continue;
     unbuildable.insert(cell.name);
     std::string reason = "not characterised: " + std::to_string(groups.size()) +

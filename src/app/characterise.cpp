@@ -20,20 +20,6 @@ constexpr size_t kRuleEdges = 2;
 
 }  // namespace
 
-std::vector<std::string> groups_from_outputs(const kit::Cell& cell) {
-  std::vector<std::string> groups;
-  for (const auto& output : cell.outputs()) {
-    std::vector<size_t> skipped;
-    sim::plan_edges(cell, output, &skipped);
-    for (size_t group : skipped) {
-      const kit::TimingGroup& timing = cell.pin(output).timing[group];
-      groups.push_back(output + " from " + timing.related_pin + " (" + timing.timing_type +
-                       (timing.when.empty() ? "" : ", when " + timing.when) + ")");
-    }
-  }
-  return groups;
-}
-
 bool leakage_plausible(double amps, double ceiling) { return std::isfinite(amps) && std::abs(amps) < ceiling; }
 
 std::vector<double> slew_extension(double last_index, double largest_slew, int limit) {
@@ -59,7 +45,7 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
   size_t sequences = run.sequences().size();
   if (!run.unbuilt().empty()) {
     for (const auto& group : run.unbuilt())
-      report.failures.push_back("not built: " + group + ", whose related pin is an output");
+      report.failures.push_back("not built: " + group + ", a timing group related to an output");
     return result;
   }
 

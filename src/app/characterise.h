@@ -7,6 +7,7 @@
 #include "kit/supply.h"
 #include "liberty/writer.h"
 #include "sim/arc_session.h"
+#include "sim/stimulus.h"
 
 namespace racorr::app {
 
@@ -21,10 +22,6 @@ bool leakage_plausible(double amps, double ceiling);
 // Doubling points past the last slew index until one covers the largest output slew (same
 // unit); more than `limit` points is an error.
 std::vector<double> slew_extension(double last_index, double largest_slew, int limit);
-
-// Timing groups of the cell whose related pin is another output, named for the report. Such a
-// cell is not characterised, because OpenSTA warns on a timing group from an output port.
-std::vector<std::string> groups_from_outputs(const kit::Cell& cell);
 
 struct TypicalResult {
   bool complete = false;

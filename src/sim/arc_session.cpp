@@ -4,7 +4,6 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
-#include <set>
 #include <sstream>
 
 #include "sim/deck.h"
@@ -55,18 +54,12 @@ ArcSession::ArcSession(const kit::Kit& kit, const kit::Cell& cell, const kit::Co
     throw kit::KitError(cell.name + ": rise and fall thresholds differ, which the stimulus does not handle yet");
 
   // SEQUENCES
-  // One an output, each with its own input waveforms and only that output loaded. A group timed
-  // from another output (FAx1's SN from CON) is not built, because OpenSTA warns on a timing group
-  // from an output port and ignores the load of a related_output_pin, so the cell is kept out.
+  // One an output, each with its own input waveforms and only that output loaded.
+  unbuilt_ = groups_from_outputs(cell);
   outputs_ = cell.outputs();
   for (size_t k = 0; k < outputs_.size(); ++k) {
     std::vector<size_t> skipped;
     std::vector<Edge> planned = plan_edges(cell, outputs_[k], &skipped);
-    for (size_t group : skipped) {
-      const kit::TimingGroup& timing = cell.pin(outputs_[k]).timing[group];
-      unbuilt_.push_back(outputs_[k] + " group with related_pin " + timing.related_pin + " (" + timing.timing_type +
-                         (timing.when.empty() ? "" : ", when " + timing.when) + ")");
-    }
     Sequence sequence;
     sequence.output = k;
     sequence.first = edges_.size();

@@ -75,6 +75,20 @@ std::vector<Edge> plan_edges(const kit::Cell& cell, const std::string& output, s
   return edges;
 }
 
+std::vector<std::string> groups_from_outputs(const kit::Cell& cell) {
+  std::vector<std::string> groups;
+  for (const auto& output : cell.outputs()) {
+    std::vector<size_t> skipped;
+    plan_edges(cell, output, &skipped);
+    for (size_t group : skipped) {
+      const kit::TimingGroup& timing = cell.pin(output).timing[group];
+      groups.push_back(output + " from " + timing.related_pin + " (" + timing.timing_type +
+                       (timing.when.empty() ? "" : ", when " + timing.when) + ")");
+    }
+  }
+  return groups;
+}
+
 std::string describe(const Edge& edge) {
   std::string text = edge.related + (edge.related_rises ? " rise" : " fall");
   if (!edge.side.empty()) text += ",";

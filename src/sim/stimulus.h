@@ -25,6 +25,11 @@ struct Edge {
 std::vector<Edge> plan_edges(const kit::Cell& cell, const std::string& output,
                              std::vector<size_t>* skipped = nullptr);
 
+// Timing groups of the cell whose related pin is another output, named for the report. Such a
+// cell is not characterised, because OpenSTA warns on a timing group from an output port and
+// ignores the load of a related_output_pin.
+std::vector<std::string> groups_from_outputs(const kit::Cell& cell);
+
 std::string describe(const Edge& edge);  // "A rise, B=0 C=1 -> Y fall"
 
 // PWL text for every input: edge k has its window from k*win, the side pins and the related

@@ -141,7 +141,7 @@ TEST(Characterise, OutputRelatedGroupsKeepTheCellOut) {
   TypicalResult result = racorr::app::characterise_typical(kit, cell, corner, header, make_settings(folder));
   EXPECT_FALSE(result.complete);
   ASSERT_FALSE(result.report.failures.empty());
-  EXPECT_NE(result.report.failures.front().find("related_pin CON"), std::string::npos) << result.report.failures.front();
+  EXPECT_NE(result.report.failures.front().find("SN from CON"), std::string::npos) << result.report.failures.front();
   EXPECT_EQ(result.report.sessions, 0);
   fs::remove_all(folder);
 }
