@@ -1,5 +1,6 @@
 #include "app/run_report.h"
 
+#include <cstdio>
 #include <filesystem>
 
 #include "sim/deck.h"
@@ -7,6 +8,16 @@
 namespace fs = std::filesystem;
 
 namespace racorr::app {
+
+namespace {
+
+std::string one_decimal(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.1f", value);
+  return text;
+}
+
+}  // namespace
 
 RunReport::RunReport(const std::string& folder, const std::vector<std::string>& arguments)
     : markdown_path_(folder + "/char.md") {
@@ -56,9 +67,10 @@ void RunReport::row(const std::string& cell, const std::string& corner, const Ty
   for (double slew : item.slew_axis) axis += (axis.empty() ? "" : " ") + sim::number(slew);
   markdown_ << "| " << cell << " | " << corner << " | " << (result.complete ? "written" : "left out") << " | "
             << sim::number(item.max_step * 1e12) << " | " << sim::number(item.step_scale_cap) << " | " << axis << " | "
-            << item.sessions << " (" << item.cached_sessions << ") | " << sim::number(item.seconds) << " ("
-            << sim::number(item.cached_seconds) << (item.untimed_sessions ? ", " + std::to_string(item.untimed_sessions) + " untimed" : "")
-            << ") | " << sim::number(item.peak_kilobytes / 1024.0) << " |\n"
+            << item.sessions << " (" << item.cached_sessions << ") | " << one_decimal(item.seconds) << " ("
+            << one_decimal(item.cached_seconds)
+            << (item.untimed_sessions ? ", " + std::to_string(item.untimed_sessions) + " untimed" : "") << ") | "
+            << one_decimal(item.peak_kilobytes / 1024.0) << " |\n"
             << std::flush;
   table_ << cell << "\t" << corner << "\t" << (result.complete ? "written" : "left_out") << "\t"
          << sim::number(item.max_step * 1e12) << "\t" << sim::number(item.step_scale_cap) << "\t" << axis << "\t"
