@@ -53,7 +53,7 @@ A normal run writes the corners files that signoff reads under its build folder 
 - The cell name is checked against the flavour's `.sp` netlist and its shipped Liberty. The shipped header gives the nominal voltage, thresholds, slew derate, units and each cell's pins, function and timing groups (`related_pin`, `timing_sense`, `timing_type`, `when`). No value table of the kit is read.
 - The cell and its `PM_` parasitic subcircuits are pulled out of the kit netlist. Devices are renamed from `M` to `N` for the OSDI model, `W` is dropped, and every gate gets a series source that is 0 V in the typical view.
 - Each flavour's threshold comes from our own DC sweep of one-fin devices at |Vds| = nominal, 25 C, TT, by the constant-current rule (100 nA a fin). `--vdd-steps` supplies run from each process's nominal down to it, rounded to 5 mV, and the kit's FF 0.77 V 0 C and SS 0.63 V 100 C points are added.
-- A cell and corner runs in its own folder under `build/run`, single threaded, as a short sequence of ngspice sessions that each load the models once: scouts at the four grid corners that size the windows, the time-step rule, the whole grid, then any slew-extension rows and retries. The deck templates are in `decks/`. Each transient walks every timing group: the related pin rises and falls under each side state that its `when` allows and that sensitises it, and the slowest side state is written. Only the measured output is loaded.
+- A cell and corner runs in its own folder under `build/run`, single threaded, as a short sequence of ngspice sessions that each load the models once: scouts at the four grid corners that size the windows, the time-step rule, the whole grid, then any slew-extension rows and retries. The deck templates are in `decks/`. Each output has its own sequence of edges: the related pin rises and falls under each side state that its `when` allows and that sensitises it, and the slowest side state is written. Only the measured output is loaded, and a cell with two outputs runs one deck an output. A cell with a timing group whose related pin is another output (FAx1) is not characterised, and the run names it once at its start.
 - The maximum time step is the coarsest whose delays and slews lie within a tenth of the arc bound (5 % or 2 ps) of a 1 ps run at the middle grid point, read on the first rise and fall of each output. Every other point takes that step scaled by its response time against the middle point's, from a sixteenth (not below 0.5 ps) up to 16 times; the scaled step is run at the slowest grid point against the rule's own step, and the cap halves until the two agree. Both figures are recorded in the run report. Wherever the output slews pass the last kit index (below nominal supply, and at the heavy loads of the small cells at every corner) the slew axis gains doubling points until it covers the largest output slew.
 - Every transient integrates with Gear, because trapezoidal integration could creep forward in femtosecond steps without ever stopping. Failed points are retried with an absolute current tolerance of 1e-10 A and twice the window, then also with half the step. A point that still fails is never defaulted: the cell is left out of that corner's library and named in `build/report/char.md`.
 - Sessions are cached under `build/cache` by a SHA-256 of the deck text, the included files, the OSDI binary and the ngspice version.
@@ -64,7 +64,7 @@ A normal run writes the corners files that signoff reads under its build folder 
 | `build/report/char.md` | threshold, corners, time step, slew axis, sessions, time and memory of every cell and corner |
 | `build/signoff/corners_<flavour>.toml` | the corners and cells that `signoff` judges, written by `racorr char` (`signoff/` with `--signoff-dir signoff`) |
 
-Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_25c`).
+Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_25c`). Every option is checked before any simulation starts: `--temp` from -40 to 125 C (the model cards state no range of their own), `--vdd-steps` from 2 to 50, `--jobs` at least 1, `--seed` a non-negative integer, and every cell of the list within `--flavours`. `racorr --help`, `racorr char --help` and `racorr --version` print the usage, the options and the version.
 
 ## Layout
 
@@ -74,7 +74,7 @@ Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_2
 | `src/kit/` | kit reader, cell list and leave-out files, netlist extraction, supply grid |
 | `src/sim/` | arc session (deck text, measure names, reading, cache), device sweeps, stimulus, ngspice runner, pool, cache |
 | `src/liberty/` | Liberty reader, Boolean expression parser, Liberty writer |
-| `src/model/` | NLDM table and its interpolation |
+| `src/model/` | NLDM table and its interpolation; the effective shift, the alpha = 1 fit, its distribution and the additions of the statistical views, which no verb runs yet |
 | `decks/` | SPICE deck templates (`arcs.sp` and `point.sp` for the cell, `threshold.sp` and `sigma.sp` for the device sweeps) |
 | `tcl/` | OpenSTA scripts and their golden `.ok` outputs, with `regression.sh` |
 | `cells/` | the first cell list (`nt.txt`) and the CI sample (`ci.txt`) |
