@@ -177,7 +177,7 @@ FAx1 times SN from its CON output. Two plans for carrying those groups into the 
      - OpenSTA reads every group whose related pin is an output with Warning 1212 (timing group from output port), and signoff's liberty check fails on it. signoff's arcs check does not simulate those groups.
      - serious
      - No group related to an output is written.
-     - a probe library with placeholder tables through ``signoff run --only liberty,arcs``; ``Characterise.OutputRelatedGroupsKeepTheCellOut``
+     - a probe library whose tables held one constant value, through ``signoff run --only liberty,arcs``; ``Characterise.OutputRelatedGroupsKeepTheCellOut``
    * - 2
      - Forcing CON under the kit's ``when`` states measures states the inputs never reach, with two devices of the SN stage in parallel. SN rise at 20 ps and 5.76 fF is 31.2 to 31.8 ps there against 39.2 to 41.1 ps in the states a CON edge really happens in, so static timing is 4.8 to 5.2 % optimistic.
      - serious
