@@ -71,7 +71,7 @@ Each row is a failing case found against the plan before design work, by reviewe
      - One FAx1 or AOI22xp5 session of 1,849 transients takes about 67 minutes at 0.09 s an edge.
      - medium
      - Longest sessions start first; the CI sample holds single-stage cells only.
-     - A single-cell run of AOI22xp5 (L) at tt_0p70v_25c took 224 s of ngspice with a 66 MB peak. The full first-list run kept no session times (``project:corners:full-run``), and FAx1 is not built (``project:cells:FAx1_ASAP7_75t_SL``)
+     - The full first-list run (``doc/reports/typical_first_list.md``): the longest AOI22xp5 (L) cell and corner, ss_0p18v_125c, took 1163 s of ngspice with a peak of 208 MB, on a machine shared past its cores. That run is not complete (``project:corners:full-run``), and FAx1 is not built (``project:cells:FAx1_ASAP7_75t_SL``)
 
 Second review
 -------------

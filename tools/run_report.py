@@ -153,7 +153,7 @@ def summary(arguments, reports, rows):
         print(f"| {name} | {corner} | {value:.2f} ({kind}) |")
 
     print()
-    print("| cell | corners written | corners left out | ngspice total (s) | longest session (s) | peak (MB) |")
+    print("| cell | corners written | corners left out | ngspice total (s) | longest cell and corner (s) | peak (MB) |")
     print("|---|---|---|---|---|---|")
     for cell in sorted({row["cell"] for row in rows}):
         mine = [row for row in rows if row["cell"] == cell]
