@@ -6,6 +6,8 @@
 #include <stdexcept>
 #include <string>
 
+#include "sim/arc_session.h"
+
 namespace racorr::support {
 
 // The message of the Error that call throws, or "(no throw)"; any other exception escapes.
@@ -17,6 +19,15 @@ std::string message_of(Call call) {
     return error.what();
   }
   return "(no throw)";
+}
+
+// Settings that read the source tree's decks and build under folder.
+inline racorr::sim::Settings settings_in(const std::string& folder) {
+  racorr::sim::Settings settings;
+  settings.decks_dir = RACORR_SOURCE_DIR "/decks";
+  settings.build_dir = folder;
+  settings.cache_dir = folder + "/cache";
+  return settings;
 }
 
 // A new, empty folder under the system's temporary folder.
