@@ -46,7 +46,7 @@ Each row is a failing case found against the plan before design work, by reviewe
      - The first CI sample needed 88 minutes on two cores.
      - serious
      - Time budgeted by edges, the coarsest time step within a tenth of the arc bound of a 1 ps run, faults that rebuild only what their check reads. Windows are sized from the response at the four grid corners. Slower points take a step scaled by their response time, checked at the slowest point, and the 1 ps reference reads one rise and fall an output, because a 1 ps run through all 48 AOI22xp5 edges near threshold does not end in useful time.
-     - ``tests/check.sh`` timed on this machine and under ``taskset -c 0,1`` (closing note of each run). The run at commit 0047688 took 644 s with the machine shared, and its longest cell and corner was NOR3xp33 (L) at tt_0p285v_25c with 157 s of ngspice (``doc/reports/ci_sample.md``, which also holds the chosen step of each cell and corner)
+     - ``tests/check.sh`` timed on this machine and under ``taskset -c 0,1`` (closing note of each run). The run at commit c4c22cc took 453 s on an idle machine, and its longest cell and corner was NOR3xp33 (L) at tt_0p285v_25c with 100.2 s of ngspice (``doc/reports/ci_sample.md``, which also holds the chosen step of each cell and corner)
    * - DR-8
      - Every transient of a session stays in memory (13.5 GB for 200 FAx1 samples).
      - serious
