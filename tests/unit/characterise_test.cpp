@@ -58,34 +58,28 @@ TEST(Characterise, OutputRelatedGroupsKeepTheCellOut) {
   fs::remove_all(folder);
 }
 
-// The cell's netlist and a .spiceinit that loads the OSDI model, in a new folder; gives the
-// ports in subcircuit order for the instance line.
-std::string write_hand_cell(const racorr::kit::Kit& kit, const std::string& folder, const std::string& flavour,
-                            const std::string& cell) {
+// The cell's netlist and a .spiceinit that loads the OSDI model, in a new folder, and the opening
+// lines of a hand deck at TT 0.70 V 25 C: the cell and A on a straight ramp whose 10-90 % time is
+// 20 ps (a full ramp of 25 ps) from 100 ps.
+std::string hand_deck_head(const racorr::kit::Kit& kit, const std::string& folder, const std::string& flavour,
+                           const std::string& cell, const std::string& title) {
   fs::create_directories(folder);
   racorr::kit::CellNetlist netlist = racorr::kit::extract_cell(kit.netlist_path(racorr::kit::find_flavour(flavour)), cell);
   std::ofstream(folder + "/cell.sp") << netlist.text;
   std::ofstream(folder + "/.spiceinit") << "set num_threads=1\nosdi " << kit.osdi_path() << "\n";
   std::string ports;
   for (const auto& port : netlist.ports) ports += " " + port;
-  return ports;
+  return "* " + title + "\n.include " + kit.model_path(Process::TT) + "\n.include cell.sp\n.temp 25\n" +
+         "VDD VDD 0 0.7\nVSS VSS 0 0\nVA A 0 PWL(0 0 100p 0 125p 0.7)\nX0" + ports + " " + cell + "\n";
 }
 
 // The reason the cell is kept out: SN waits for CON, so an SN table taken with CON unloaded, the
 // only one that OpenSTA reads without a warning, is early whenever CON carries a load.
 double full_adder_sum_delay(const racorr::kit::Kit& kit, const std::string& folder, const std::string& carry_load) {
-  const char* cell = "FAx1_ASAP7_75t_SL";
-  std::string ports = write_hand_cell(kit, folder, "SL", cell);
-  std::ofstream(folder + "/sum.sp") << "* FAx1 A rise to SN with B high and CI low\n"
-                                    << ".include " << kit.model_path(Process::TT) << "\n"
-                                    << ".include cell.sp\n"
-                                    << ".temp 25\n"
-                                    << "VDD VDD 0 0.7\n"
-                                    << "VSS VSS 0 0\n"
-                                    << "VA A 0 PWL(0 0 100p 0 125p 0.7)\n"
+  std::string head = hand_deck_head(kit, folder, "SL", "FAx1_ASAP7_75t_SL", "FAx1 A rise to SN with B high and CI low");
+  std::ofstream(folder + "/sum.sp") << head
                                     << "VB B 0 0.7\n"
                                     << "VCI CI 0 0\n"
-                                    << "X0" << ports << " " << cell << "\n"
                                     << "CCON CON 0 " << carry_load << "\n"
                                     << "CSN SN 0 0.72f\n"
                                     << ".control\n"
@@ -267,20 +261,12 @@ struct HandRun {
   std::string log;
 };
 
-// A on a straight ramp whose 10-90 % time is 20 ps (a full ramp of 25 ps) from 100 ps, B and C
-// low, 2.88 fF on Y, then the operating point with every input low.
+// A rising with B and C low and 2.88 fF on Y, then the operating point with every input low.
 HandRun run_hand_deck(const racorr::kit::Kit& kit, const std::string& folder) {
-  std::string ports = write_hand_cell(kit, folder, "L", kCell);
-  std::ofstream(folder + "/hand.sp") << "* NOR3 A fall by hand\n"
-                                     << ".include " << kit.model_path(Process::TT) << "\n"
-                                     << ".include cell.sp\n"
-                                     << ".temp 25\n"
-                                     << "VDD VDD 0 0.7\n"
-                                     << "VSS VSS 0 0\n"
-                                     << "VA A 0 PWL(0 0 100p 0 125p 0.7)\n"
+  std::string head = hand_deck_head(kit, folder, "L", kCell, "NOR3 A fall by hand");
+  std::ofstream(folder + "/hand.sp") << head
                                      << "VB B 0 0\n"
                                      << "VC C 0 0\n"
-                                     << "X0" << ports << " " << kCell << "\n"
                                      << "CL Y 0 2.88f\n"
                                      << ".control\n"
                                      << "tran 0.1p 600p\n"
