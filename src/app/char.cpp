@@ -71,9 +71,10 @@ int run_char(const std::vector<std::string>& arguments) {
     if (std::find(options.flavours.begin(), options.flavours.end(), cells.back().flavour) == options.flavours.end())
       throw OptionError(where + entry.name + " is of flavour " + cells.back().flavour + ", which --flavours leaves out");
   }
+  std::vector<kit::LeaveOut> leave_out;
+  if (!options.leave_out.empty()) leave_out = kit::read_leave_out(options.leave_out);
   std::map<std::pair<std::string, std::string>, std::string> left_out;
-  if (!options.leave_out.empty())
-    for (const auto& entry : kit::read_leave_out(options.leave_out)) left_out[{entry.cell, entry.corner}] = entry.reason;
+  for (const auto& entry : leave_out) left_out[{entry.cell, entry.corner}] = entry.reason;
   static const std::regex corner_pattern("(tt|ff|ss)_[0-9]+p[0-9]+v_m?[0-9]+c");
   for (const auto& name : options.corners)
     if (!std::regex_match(name, corner_pattern)) throw OptionError("--corners: '" + name + "' is not a corner name");
@@ -105,6 +106,7 @@ int run_char(const std::vector<std::string>& arguments) {
   std::vector<Job> jobs;
   std::map<std::string, FlavourRun> flavours;
   std::set<std::string> corners_found;
+  std::set<std::pair<std::string, std::string>> pairs;  // every cell of the list at every corner of its grid
   for (const auto& code : options.flavours) {
     const kit::Flavour& flavour = kit::find_flavour(code);
     std::vector<const kit::Cell*> members;
@@ -124,6 +126,7 @@ int run_char(const std::vector<std::string>& arguments) {
     sim::DeviceSigma sigma = sim::extract_sigma(kit, flavour, nominal, settings);
     report.flavour(code, threshold, sigma, grid.size());
     for (const auto& corner : grid) {
+      for (const kit::Cell* cell : members) pairs.insert({cell->name, corner.name});
       if (options.list_corners) std::cout << code << " " << corner.name << (corner.kit_corner ? " (kit)" : "") << "\n";
       if (!options.corners.empty() && !options.corners.count(corner.name)) continue;
       corners_found.insert(corner.name);
@@ -143,6 +146,10 @@ int run_char(const std::vector<std::string>& arguments) {
       }
     }
   }
+  for (const auto& entry : leave_out)
+    if (!pairs.count({entry.cell, entry.corner}))
+      throw OptionError(options.leave_out + ":" + std::to_string(entry.line) + ": " + entry.cell + " at " + entry.corner +
+                        " is not a cell of the list at a corner of its grid");
   if (options.list_corners) return 0;
   for (const auto& name : options.corners)
     if (!corners_found.count(name)) throw OptionError("--corners: " + name + " is not in the corner grid (see --list-corners)");

@@ -89,3 +89,17 @@ TEST(CharOptions, CellOutsideTheFlavoursFailsNamingTheLine) {
 }
 
 }  // namespace
+
+// LEAVE-OUT FILE AGAINST THE GRID
+
+TEST(CharOptions, LeaveOutPairOutsideTheGridFailsNamingTheLine) {
+  std::string folder = racorr::support::temp_folder("leave_out");
+  std::string list = std::string(RACORR_SOURCE_DIR) + "/tests/cases/cells_nor3.txt";
+  std::string file = std::string(RACORR_SOURCE_DIR) + "/tests/cases/leave_out/outside_grid.txt";
+  std::string message = message_of<OptionError>([&] {
+    racorr::app::run_char({"--cells", list, "--flavours", "L", "--leave-out", file, "--list-corners", "--build",
+                           folder + "/build", "--decks", std::string(RACORR_SOURCE_DIR) + "/decks"});
+  });
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, file + ":2: NOR3xp33_ASAP7_75t_L at tt_0p69v_25c", message);
+  fs::remove_all(folder);
+}

@@ -46,7 +46,7 @@ signoff run signoff/racorr.toml -D flavour=L
 signoff run signoff/racorr.toml -D flavour=R
 ```
 
-A normal run writes the corners files that signoff reads under its build folder (`build/signoff/corners_<flavour>.toml`). Only CI and the refresh of the committed samples write `signoff/corners_*.toml`, with `--signoff-dir signoff`. A run of the whole list (`tools/full_run.sh`) is judged with `-D corners_dir=build/full/signoff`. Cell and corner pairs that are not to be run are named with their reasons in a `--leave-out` file, one `CELL CORNER reason` a line.
+A normal run writes the corners files that signoff reads under its build folder (`build/signoff/corners_<flavour>.toml`). Only CI and the refresh of the committed samples write `signoff/corners_*.toml`, with `--signoff-dir signoff`. A run of the whole list (`tools/full_run.sh`) is judged with `-D corners_dir=build/full/signoff`. Cell and corner pairs that are not to be run are named with their reasons in a `--leave-out` file, one `CELL CORNER reason` a line; a pair that is not a cell of the list at a corner of its grid is an error naming its line.
 
 ## How a cell is characterised
 
