@@ -3,7 +3,7 @@ alterparam ramp={{ramp}}
 alterparam win={{window}}
 {{load_changes}}
 reset
-option method={{method}}
+{{shifts}}option method={{method}}
 tran {{max_step}} {{stop}} 0 {{max_step}}
 {{measures}}
 destroy all

@@ -43,7 +43,34 @@ struct FlavourRun {
   std::map<std::string, int> outstanding;  // jobs not ended, by corner
   std::map<std::string, std::string> libraries;  // written library path, by corner
   std::vector<std::string> written_cells;
+  sim::DeviceSigma sigma;
 };
+
+void write_model_files(const std::string& build, const std::string& flavour, const std::string& corner,
+                       const std::string& cell, const StatisticalResult& statistics) {
+  std::string folder = build + "/model/" + flavour + "/" + corner;
+  fs::create_directories(folder);
+  std::ofstream(folder + "/" + cell + ".csv") << statistics.model_csv;
+  std::ofstream(folder + "/" + cell + ".playback.csv") << statistics.playback_csv;
+}
+
+std::string views_header() {
+  return "flavour\tcell\tcorner\tarc\tspread\tt0\ta\tmu\tsigma\theadroom\tfit_early\tfit_late\tplayback_early\t"
+         "playback_late\tearly\tlate\tngspice_seconds\tpeak_mb\n";
+}
+
+void views_report(const std::string& build, const std::string& flavour, const Job& job) {
+  std::ofstream out(build + "/report/views.tsv", std::ios::app);
+  const CornerReport& cost = job.result.report;
+  for (const auto& item : job.result.statistics.summaries) {
+    out << flavour << "\t" << job.cell->name << "\t" << job.corner.name << "\t" << item.arc << "\t"
+        << (item.has_spread ? "yes" : "no") << "\t" << item.t0 << "\t" << item.a << "\t" << item.mu << "\t"
+        << item.sigma << "\t" << item.headroom << "\t" << item.fit_error[0] << "\t" << item.fit_error[1] << "\t"
+        << item.playback_error[0] << "\t" << item.playback_error[1];
+    for (int side : {0, 1}) out << "\t" << (item.problem[side].empty() ? "written" : "left out: " + item.problem[side]);
+    out << "\t" << cost.seconds + cost.cached_seconds << "\t" << cost.peak_kilobytes / 1024.0 << "\n";
+  }
+}
 
 std::string minutes(double seconds) {
   return seconds < 90 ? sim::number(std::round(seconds)) + " s" : sim::number(std::round(seconds / 60)) + " min";
@@ -124,6 +151,7 @@ int run_char(const std::vector<std::string>& arguments) {
     sim::FlavourThreshold threshold = sim::extract_threshold(kit, flavour, nominal, settings);
     std::vector<kit::Corner> grid = kit::corner_grid(nominals, threshold.threshold(), options.vdd_steps, options.temperatures);
     sim::DeviceSigma sigma = sim::extract_sigma(kit, flavour, nominal, settings);
+    run.sigma = sigma;
     report.flavour(code, threshold, sigma, grid.size());
     for (const auto& corner : grid) {
       for (const kit::Cell* cell : members) pairs.insert({cell->name, corner.name});
@@ -192,6 +220,25 @@ int run_char(const std::vector<std::string>& arguments) {
       std::ofstream(path) << liberty::write_library(library);
       run.libraries[corner.name] = path;
     }
+    for (const char* view : {"early", "late"}) {
+      if (!(std::string(view) == "early" ? options.early : options.late)) continue;
+      liberty::LibraryData statistical = library;
+      statistical.name = "racorr_" + code + "_" + view + "_" + corner.name;
+      statistical.comment = std::string(view) +
+                            " view (3 sigma of the local threshold shift) written by racorr char from its own ngspice runs";
+      statistical.defines = model_attribute_names();
+      statistical.cells.clear();
+      for (const auto& job : jobs) {
+        if (job.cell->flavour != code || job.corner.name != corner.name || !job.result.complete ||
+            !job.result.statistics.complete)
+          continue;
+        statistical.cells.push_back(std::string(view) == "early" ? job.result.statistics.early : job.result.statistics.late);
+      }
+      if (statistical.cells.empty()) continue;
+      std::string path = settings.build_dir + "/lib/" + code + "/" + view + "/" + corner.name + ".lib";
+      fs::create_directories(fs::path(path).parent_path());
+      std::ofstream(path) << liberty::write_library(statistical);
+    }
     write_corners_file(code);
   };
 
@@ -216,14 +263,26 @@ int run_char(const std::vector<std::string>& arguments) {
   std::map<std::string, size_t> rank;
   for (size_t k = 0; k < ranking.size(); ++k) rank[ranking[k].second] = k;
 
+  const bool statistical = options.early || options.late;
+  if (statistical) {
+    fs::create_directories(settings.build_dir + "/report");
+    std::ofstream(settings.build_dir + "/report/views.tsv") << views_header();
+  }
   std::vector<sim::Job> pool_jobs;
   for (auto& job : jobs) {
     double order = rank[job.cell->flavour + "/" + job.corner.name] * (largest + 1) + job.cost;
     pool_jobs.push_back({job.cell->name + "@" + job.corner.name, order, [&, &job = job]() {
+                           FlavourRun& flavour = flavours[job.cell->flavour];
                            job.result = characterise_typical(kit, *job.cell, job.corner,
-                                                             flavours[job.cell->flavour].headers[job.corner.process],
-                                                             settings);
+                                                             flavour.headers[job.corner.process], settings, Limits{},
+                                                             statistical ? &flavour.sigma : nullptr);
+                           if (statistical && job.result.complete && job.result.statistics.complete)
+                             write_model_files(settings.build_dir, job.cell->flavour, job.corner.name, job.cell->name,
+                                               job.result.statistics);
                            std::lock_guard<std::mutex> guard(lock);
+                           for (const auto& line : job.result.statistics.left_out)
+                             std::cout << job.cell->name << " " << job.corner.name << ": left out of " << line << std::endl;
+                           if (statistical) views_report(settings.build_dir, job.cell->flavour, job);
                            ++ended;
                            remaining_cost -= job.cost;
                            const CornerReport& item = job.result.report;

@@ -125,11 +125,17 @@ CharOptions parse_char_options(const std::vector<std::string>& arguments, int de
   for (const auto& view : split_list(values["views"].as<std::string>())) {
     if (view == "typical")
       result.typical = true;
-    else if (view == "mean" || view == "early" || view == "late")
+    else if (view == "early")
+      result.early = true;
+    else if (view == "late")
+      result.late = true;
+    else if (view == "mean")
       result.unbuilt_views.push_back(view);
     else
       throw OptionError("--views: '" + view + "' is not typical, mean, early or late");
   }
+  if ((result.early || result.late) && !result.typical)
+    throw OptionError("--views: early and late are written as additions to the typical view, so typical must be listed");
   result.list_corners = values.count("list-corners") > 0;
   result.leave_out = values["leave-out"].as<std::string>();
   result.decks = values["decks"].as<std::string>();

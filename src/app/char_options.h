@@ -23,6 +23,7 @@ struct CharOptions {
   int jobs = 1;
   std::set<std::string> corners;  // empty for every corner of the grid
   bool typical = true;
+  bool early = false, late = false;
   std::vector<std::string> unbuilt_views;  // asked for and not built yet
   bool list_corners = false;
   std::string leave_out;

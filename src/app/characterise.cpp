@@ -36,7 +36,8 @@ std::vector<double> slew_extension(double last_index, double largest_slew, int l
 }
 
 TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, const kit::Corner& corner,
-                                   const kit::Header& header, const Settings& settings, const Limits& limits) {
+                                   const kit::Header& header, const Settings& settings, const Limits& limits,
+                                   const sim::DeviceSigma* sigma) {
   TypicalResult result;
   CornerReport& report = result.report;
   report.cell = cell.name;
@@ -178,6 +179,7 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
       charge_row = i;
 
   std::map<std::string, std::vector<EdgeResult>> results;
+  std::map<std::string, PointSpec> used;
   auto run_rows = [&](size_t first_row, const std::string& name, bool leakage, sim::Measurements* leak_found) {
     std::vector<PointSpec> pending;
     for (size_t i = first_row; i < slews.size(); ++i)
@@ -204,7 +206,10 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
       for (const auto& spec : pending) {
         std::vector<EdgeResult> edges = run.read(spec, found);
         results[spec.tag] = edges;
-        if (!sim::all_ok(edges)) failed.push_back(spec);
+        if (!sim::all_ok(edges))
+          failed.push_back(spec);
+        else
+          used[spec.tag] = spec;
       }
       pending = failed;
     }
@@ -336,6 +341,15 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
     data.leakage.push_back({"(" + when + ")", std::abs(found->second) * corner.vdd / header.watts_per_leakage_unit});
   }
   result.complete = true;
+
+  // STATISTICAL VIEWS
+  if (sigma) {
+    GridRun grid{run, cell, corner, header, slews, loads,
+                 [&](double slew, double load) { return window_for(slew, load); },
+                 [&](double slew, double load) { return step_for(slew, load); },
+                 used, results, data};
+    result.statistics = characterise_statistics(grid, *sigma, limits, report);
+  }
   return result;
 }
 

@@ -5,6 +5,7 @@
 
 #include "kit/kit.h"
 #include "kit/supply.h"
+#include "app/statistical.h"
 #include "liberty/writer.h"
 #include "sim/arc_session.h"
 #include "sim/stimulus.h"
@@ -27,9 +28,11 @@ struct TypicalResult {
   bool complete = false;
   liberty::CellData cell;
   CornerReport report;
+  StatisticalResult statistics;  // made only where a device sigma is given
 };
 
 TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, const kit::Corner& corner,
-                                   const kit::Header& header, const Settings& settings, const Limits& limits = {});
+                                   const kit::Header& header, const Settings& settings, const Limits& limits = {},
+                                   const sim::DeviceSigma* sigma = nullptr);
 
 }  // namespace racorr::app

@@ -1,5 +1,6 @@
 #include "liberty/writer.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
@@ -8,11 +9,21 @@
 
 namespace racorr::liberty {
 
-namespace {
-
-std::string format(double value) {
+std::string format_value(double value) {
   char buffer[64];
   std::snprintf(buffer, sizeof buffer, "%.6g", std::abs(value) < 1e-300 ? 0.0 : value);
+  return buffer;
+}
+
+namespace {
+
+std::string format(double value) { return format_value(value); }
+
+// Model attributes carry more digits than the tables, so the reference entry can be recomputed
+// from them to the tables' own precision.
+std::string format_attribute(double value) {
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, "%.10g", std::abs(value) < 1e-300 ? 0.0 : value);
   return buffer;
 }
 
@@ -116,6 +127,11 @@ std::string write_library(const LibraryData& library) {
         if (!timing.group.when.empty())
           cells << "        when : \"" << timing.group.when << "\";\n"
                 << "        sdf_cond : \"" << timing.group.when << "\";\n";
+        for (const auto& [name, value] : timing.attributes) {
+          if (std::find(library.defines.begin(), library.defines.end(), name) == library.defines.end())
+            throw std::invalid_argument("attribute " + name + " of cell " + cell.name + " is not declared");
+          cells << "        " << name << " : " << format_attribute(value) << ";\n";
+        }
         if (timing.has_rise) {
           write_table(cells, "cell_rise", timing.cell_rise, templates);
           write_table(cells, "rise_transition", timing.rise_transition, templates);
@@ -136,7 +152,9 @@ std::string write_library(const LibraryData& library) {
   std::string pvt = pvt_name(library.voltage, library.temperature);
   out << "library (" << library.name << ") {\n"
       << "  comment : \"" << library.comment << "\";\n"
-      << "  delay_model : table_lookup;\n"
+      << "  delay_model : table_lookup;\n";
+  for (const auto& name : library.defines) out << "  define (" << name << ", timing, float);\n";
+  out
       << "  capacitive_load_unit (" << header.capacitive_load_unit << ");\n"
       << "  current_unit : \"" << header.current_unit << "\";\n"
       << "  leakage_power_unit : \"" << header.leakage_power_unit << "\";\n"

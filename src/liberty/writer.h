@@ -12,6 +12,7 @@ struct TimingData {
   kit::TimingGroup group;
   bool has_rise = false, has_fall = false;
   model::Table cell_rise, rise_transition, cell_fall, fall_transition;  // in library time units
+  std::vector<std::pair<std::string, double>> attributes;  // user attributes, each declared in defines
 };
 
 struct PinData {
@@ -42,7 +43,11 @@ struct LibraryData {
   double voltage = 0;
   double temperature = 0;
   std::vector<CellData> cells;
+  std::vector<std::string> defines;  // float attributes of timing groups
 };
+
+// A table value as the library prints it (six significant digits).
+std::string format_value(double value);
 
 std::string write_library(const LibraryData& library);
 

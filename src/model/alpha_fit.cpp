@@ -90,28 +90,23 @@ double AlphaFit::mu(double vgs) const {
   return vgs - 1 / bend;
 }
 
-AlphaFit fit_alpha(const std::vector<double>& shifts, const std::vector<double>& delays) {
-  if (shifts.size() != delays.size() || shifts.size() < 3)
-    throw FitError("fit: " + std::to_string(shifts.size()) + " shifts and " + std::to_string(delays.size()) +
-                   " delays, where at least three pairs are needed");
-  check_finite(shifts, "shifts");
-  check_finite(delays, "delays");
+namespace {
+
+// The bend lies between 1/lowest and 1/highest, so every sweep point stays on the near side of
+// the pole. A coarse scan in a share of either limit finds the basin, and a golden section
+// refines it. Gives the bend.
+template <class Squares>
+double search_bend(const std::vector<double>& shifts, Squares squares) {
   double lowest = *std::min_element(shifts.begin(), shifts.end());
   double highest = *std::max_element(shifts.begin(), shifts.end());
   if (!(lowest < 0 && highest > 0)) throw FitError("fit: the sweep must hold shifts of both signs");
-
-  // BEND SEARCH
-  // The bend lies between 1/lowest and 1/highest, so every sweep point stays on the near side of
-  // the pole. A coarse scan in a share of either limit finds the basin, and a golden section
-  // refines it.
   const double closest = 0.999;  // share of the way to a limit
   auto bend_at = [&](double share) { return share >= 0 ? share / highest : -share / lowest; };
-  auto squares = [&](double share) { return solve_linear(shifts, delays, bend_at(share)).squares; };
   const int scan = 400;
-  double best = 0, best_squares = squares(0);
+  double best = 0, best_squares = squares(bend_at(0));
   for (int i = -scan; i <= scan; ++i) {
     double share = closest * std::copysign(1 - std::pow(1 - std::abs(i) / double(scan), 2), i);
-    double value = squares(share);
+    double value = squares(bend_at(share));
     if (value < best_squares) {
       best = share;
       best_squares = value;
@@ -122,16 +117,30 @@ AlphaFit fit_alpha(const std::vector<double>& shifts, const std::vector<double>&
   const double golden = (std::sqrt(5.0) - 1) / 2;
   for (int i = 0; i < 100; ++i) {
     double first = right - golden * (right - left), second = left + golden * (right - left);
-    if (squares(first) < squares(second))
+    if (squares(bend_at(first)) < squares(bend_at(second)))
       right = second;
     else
       left = first;
   }
   double share = (left + right) / 2;
-  if (squares(share) > best_squares) share = best;
+  if (squares(bend_at(share)) > best_squares) share = best;
+  return std::abs(share) < 1e-12 ? 0 : bend_at(share);
+}
 
+void check_sweep(const std::vector<double>& shifts, const std::vector<double>& delays) {
+  if (shifts.size() != delays.size() || shifts.size() < 3)
+    throw FitError("fit: " + std::to_string(shifts.size()) + " shifts and " + std::to_string(delays.size()) +
+                   " delays, where at least three pairs are needed");
+  check_finite(shifts, "shifts");
+  check_finite(delays, "delays");
+}
+
+}  // namespace
+
+AlphaFit fit_alpha(const std::vector<double>& shifts, const std::vector<double>& delays) {
+  check_sweep(shifts, delays);
   AlphaFit fit;
-  fit.bend = std::abs(share) < 1e-12 ? 0 : bend_at(share);
+  fit.bend = search_bend(shifts, [&](double bend) { return solve_linear(shifts, delays, bend).squares; });
   LinearPart part = solve_linear(shifts, delays, fit.bend);
   fit.delay = part.delay;
   fit.slope = part.slope;
@@ -139,13 +148,57 @@ AlphaFit fit_alpha(const std::vector<double>& shifts, const std::vector<double>&
   return fit;
 }
 
+AlphaFit fit_alpha_anchored(const std::vector<double>& shifts, const std::vector<double>& delays,
+                            const std::vector<double>& bounds) {
+  check_sweep(shifts, delays);
+  if (bounds.size() != shifts.size()) throw FitError("fit: one bound a sweep point is needed");
+  check_finite(bounds, "bounds");
+  size_t anchor = shifts.size();
+  for (size_t i = 0; i < shifts.size(); ++i) {
+    if (!(bounds[i] > 0)) throw FitError("fit: a bound is not positive");
+    if (shifts[i] == 0) {
+      if (anchor != shifts.size()) throw FitError("fit: the sweep holds two points at zero shift");
+      anchor = i;
+    }
+  }
+  if (anchor == shifts.size()) throw FitError("fit: the sweep holds no point at zero shift");
+  const double delay = delays[anchor];
+
+  // Slope for one bend by weighted least squares, each residual in units of its own bound.
+  auto solve = [&](double bend, double* squares) {
+    Eigen::VectorXd basis(shifts.size()), target(shifts.size());
+    for (size_t i = 0; i < shifts.size(); ++i) {
+      basis(i) = shifts[i] / (1 - bend * shifts[i]) / bounds[i];
+      target(i) = (delays[i] - delay) / bounds[i];
+    }
+    double slope = basis.squaredNorm() > 0 ? basis.dot(target) / basis.squaredNorm() : 0;
+    if (squares) *squares = (basis * slope - target).squaredNorm();
+    return slope;
+  };
+  AlphaFit fit;
+  fit.delay = delay;
+  fit.bend = search_bend(shifts, [&](double bend) {
+    double squares = 0;
+    solve(bend, &squares);
+    return squares;
+  });
+  fit.slope = solve(fit.bend, nullptr);
+  double squares = 0;
+  for (size_t i = 0; i < shifts.size(); ++i) squares += std::pow(fit.at(shifts[i]) - delays[i], 2);
+  fit.residual = std::sqrt(squares / shifts.size());
+  return fit;
+}
+
 double late_addition(const AlphaFit& fit, double sigma) { return fit.at(3 * sigma) - fit.delay; }
 
 double early_addition(const AlphaFit& fit, double sigma) { return fit.at(-3 * sigma) - fit.delay; }
 
-double fit_point_error(const AlphaFit& fit, double sigma, double run_early, double run_late) {
-  auto share = [](double model, double run) { return std::abs(model - run) / std::max(0.05 * std::abs(run), 2e-12); };
-  return std::max(share(fit.at(-3 * sigma), run_early), share(fit.at(3 * sigma), run_late));
+double side_error(const AlphaFit& fit, double sigma, double sigmas, double run, double offset) {
+  return std::abs(fit.at(sigmas * sigma) - run) / std::max(0.05 * std::abs(run - offset), 2e-12);
+}
+
+double fit_point_error(const AlphaFit& fit, double sigma, double run_early, double run_late, double offset) {
+  return std::max(side_error(fit, sigma, -3, run_early, offset), side_error(fit, sigma, 3, run_late, offset));
 }
 
 namespace {

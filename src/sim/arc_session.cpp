@@ -119,11 +119,41 @@ std::string ArcSession::transient(const PointSpec& spec) const {
       {"ramp", ps(ramp(spec.slew))},
       {"window", ps(spec.window)},
       {"load_changes", loads},
+      {"shifts", shift_changes(spec, last - first)},
       {"method", spec.method},
       {"max_step", ps(spec.max_step)},
       {"stop", ps((last - first) * spec.window)},
       {"measures", measures.str()},
   }, "point.sp");
+  return text;
+}
+
+// Each gate source steps to its next window's value just after the window starts, half a window
+// before that window's input edge, so the cell settles at its new shift before it switches.
+std::string ArcSession::shift_changes(const PointSpec& spec, size_t windows) const {
+  if (spec.shifts.empty()) return "";
+  if (spec.shifts.size() != windows)
+    throw std::invalid_argument(spec.tag + ": " + std::to_string(spec.shifts.size()) + " shift rows for " +
+                                std::to_string(windows) + " edge windows");
+  const auto& devices = netlist_.devices;
+  std::string text;
+  for (size_t k = 0; k < devices.size(); ++k) {
+    bool moved = false;
+    for (const auto& row : spec.shifts) {
+      if (row.size() != devices.size())
+        throw std::invalid_argument(spec.tag + ": a shift row holds " + std::to_string(row.size()) + " values for " +
+                                    std::to_string(devices.size()) + " devices");
+      if (row[k] != 0) moved = true;
+    }
+    if (!moved) continue;
+    std::string source = devices[k].gate_source;
+    std::transform(source.begin(), source.end(), source.begin(), [](unsigned char c) { return std::tolower(c); });
+    std::string points = "0 " + number(spec.shifts[0][k]);
+    for (size_t w = 1; w < windows; ++w)
+      points += " " + ps(w * spec.window) + " " + number(spec.shifts[w - 1][k]) + " " +
+                ps((w + 0.01) * spec.window) + " " + number(spec.shifts[w][k]);
+    text += "alter @v.x0." + source + "[pwl] = [ " + points + " ]\n";
+  }
   return text;
 }
 

@@ -25,7 +25,8 @@ struct Settings {
 struct Limits {
   int window_doublings = 12;          // scout runs
   int slew_extensions = 8;            // doubling points past the last kit slew
-  int retry_rungs = 2;                // looser abstol with twice the window, then half the step
+  int retry_rungs = 2;
+  int fit_refinements = 2;            // rounds that add fit rows and columns where the play-back misses                // looser abstol with twice the window, then half the step
   int step_scale_halvings = 4;        // then no scaling at all
   double settle_band = 0.1;           // share of the supply
   double step_tolerance_share = 0.1;  // of max(2 ps, 5 %) against the 1 ps run
@@ -84,6 +85,9 @@ struct PointSpec {
   std::string method = kFirstMethod;
   bool charge = false;
   size_t edge_limit = 0;  // measure only the sequence's first edges, and stop there; 0 for all
+  // Gate source values in volts, shifts[window][device], a row for each edge window of the
+  // sequence; empty leaves every source at 0 V.
+  std::vector<std::vector<double>> shifts{};
 };
 
 std::string point_tag(size_t slew_index, size_t load_index, size_t sequence);
@@ -116,6 +120,7 @@ class ArcSession {
   const std::vector<std::string>& outputs() const { return outputs_; }
   const std::vector<Edge>& edges() const { return edges_; }
   const std::vector<Sequence>& sequences() const { return sequences_; }
+  const std::vector<kit::Device>& devices() const { return netlist_.devices; }
   // Groups timed from another output, which keep the cell out of the library.
   const std::vector<std::string>& unbuilt() const { return unbuilt_; }
 
@@ -134,6 +139,7 @@ class ArcSession {
   Measurements output_session(const std::string& name, size_t output, const std::vector<PointSpec>& specs,
                               bool leakage);
   std::string leakage_block() const;
+  std::string shift_changes(const PointSpec& spec, size_t windows) const;
   const std::string& point_template() const;
 
   const kit::Kit& kit_;

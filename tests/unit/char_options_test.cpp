@@ -75,6 +75,22 @@ TEST(CharOptions, UnknownFlavourViewAndOptionFail) {
                       message_of<OptionError>([] { parse_char_options({"--jobs", "2"}, 4); }));
 }
 
+TEST(CharOptions, EarlyAndLateAreBuiltAndMeanIsNot) {
+  CharOptions options = parse({"--views", "typical,early,late,mean"});
+  EXPECT_TRUE(options.typical);
+  EXPECT_TRUE(options.early);
+  EXPECT_TRUE(options.late);
+  EXPECT_EQ(options.unbuilt_views, (std::vector<std::string>{"mean"}));
+  CharOptions typical = parse({"--views", "typical"});
+  EXPECT_FALSE(typical.early);
+  EXPECT_FALSE(typical.late);
+}
+
+TEST(CharOptions, EarlyWithoutTypicalFails) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "typical must be listed", refusal({"--views", "early"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "typical must be listed", refusal({"--views", "late,mean"}));
+}
+
 // CELL LIST AGAINST FLAVOURS
 
 TEST(CharOptions, CellOutsideTheFlavoursFailsNamingTheLine) {

@@ -40,6 +40,16 @@ TEST(Ngspice, ParsesValuesAndFailures) {
   EXPECT_EQ(result.failed, (std::set<std::string>{"m_b_q", "m_c"}));
 }
 
+// A delay whose transitions complete is a value whatever its sign: a slow ramp into a light load
+// can switch the output before the input reaches its threshold (DR-20).
+TEST(Ngspice, NegativeResultIsAValue) {
+  sim::Measurements result = sim::parse_measurements(
+      "m_p3x0o0sdn3_e0_d       = -2.282416e-11 targ=  1.101e-10 trig=  1.329e-10\n", "sweep.sp.log");
+  ASSERT_EQ(result.values.count("m_p3x0o0sdn3_e0_d"), 1u);
+  EXPECT_DOUBLE_EQ(result.values.at("m_p3x0o0sdn3_e0_d"), -2.282416e-11);
+  EXPECT_TRUE(result.failed.empty());
+}
+
 TEST(Ngspice, OtherLinesIgnored) {
   sim::Measurements result =
       sim::parse_measurements("i(vdd) = -5e-10\nDoing analysis at TEMP = 25\nvalue = 3\n", "arcs.sp.log");

@@ -1,0 +1,9 @@
+#!/usr/bin/env bash
+# Remakes the typical, early and late views of the R cells of the CI sample at tt_0p70v_25c in a
+# planted copy, in a build folder of their own.
+set -euo pipefail
+cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > build/fault.log 2>&1
+cmake --build build/fault --target racorr -j "$(nproc)" >> build/fault.log 2>&1
+./build/fault/racorr char --cells tests/cases/cells_views_R.txt --flavours R --corners tt_0p70v_25c \
+  --views typical,early,late --jobs "$(nproc)" --build build/fault-views \
+  --signoff-dir build/fault-views/signoff >> build/fault.log 2>&1

@@ -1,0 +1,409 @@
+#include <gtest/gtest.h>
+
+#include "support.h"
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <memory>
+#include <regex>
+#include <sstream>
+
+#include "app/characterise.h"
+#include "app/statistical.h"
+#include "kit/kit.h"
+#include "kit/netlist.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+#include "model/alpha_fit.h"
+#include "sim/device_sweep.h"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+using racorr::app::bound_share;
+using racorr::app::fit_indices;
+using racorr::app::playback_points;
+using racorr::model::AlphaFit;
+using racorr::model::FitError;
+using racorr::support::message_of;
+
+// FIT AND PLAY-BACK POINTS
+
+TEST(StatisticalPoints, FitIndicesHoldBothEndsAndTheMiddle) {
+  EXPECT_EQ(fit_indices(7), (std::vector<size_t>{0, 3, 6}));
+  EXPECT_EQ(fit_indices(12), (std::vector<size_t>{0, 5, 11}));
+  EXPECT_EQ(fit_indices(3), (std::vector<size_t>{0, 1, 2}));
+  EXPECT_THROW(fit_indices(2), std::invalid_argument);
+}
+
+TEST(StatisticalPoints, PlaybackPointsOnTheKitGrid) {
+  std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320}, loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
+  auto points = playback_points(slews, loads);
+  ASSERT_EQ(points.size(), 5u);
+  EXPECT_EQ(points[0].name, "unseen1");
+  EXPECT_DOUBLE_EQ(points[0].slew, 10);
+  EXPECT_DOUBLE_EQ(points[0].load, 1.44);
+  EXPECT_DOUBLE_EQ(points[1].slew, 80);
+  EXPECT_DOUBLE_EQ(points[1].load, 11.52);
+  EXPECT_DOUBLE_EQ(points[2].slew, 15);
+  EXPECT_DOUBLE_EQ(points[2].load, 2.16);
+  // The last interval of both axes.
+  EXPECT_DOUBLE_EQ(points[3].slew, 240);
+  EXPECT_DOUBLE_EQ(points[3].load, 34.56);
+  // Next to the slowest-slew, lightest-load corner.
+  EXPECT_DOUBLE_EQ(points[4].slew, 320);
+  EXPECT_DOUBLE_EQ(points[4].load, 1.44);
+}
+
+// On an extended axis of 12 slews the middle fit row is 5, so the unseen rows are 2 and 8.
+TEST(StatisticalPoints, PlaybackPointsAvoidTheFitRows) {
+  std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240};
+  std::vector<double> loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
+  auto points = playback_points(slews, loads);
+  EXPECT_DOUBLE_EQ(points[0].slew, 20);
+  EXPECT_DOUBLE_EQ(points[1].slew, 1280);
+  EXPECT_DOUBLE_EQ(points[3].slew, 7680);
+  EXPECT_DOUBLE_EQ(points[4].slew, 10240);
+  for (const auto& point : points) EXPECT_TRUE(point.slew != 5 && point.slew != 160) << point.name;
+  EXPECT_THROW(playback_points({5, 10, 20, 40}, loads), std::invalid_argument);
+}
+
+// BOUND
+
+TEST(StatisticalBound, JustInsideAndPastFivePercent) {
+  EXPECT_LT(bound_share(104.9, 100, 1e-12), 1);
+  EXPECT_GT(bound_share(105.1, 100, 1e-12), 1);
+  EXPECT_LT(bound_share(95.1, 100, 1e-12), 1);
+  EXPECT_GT(bound_share(94.9, 100, 1e-12), 1);
+}
+
+TEST(StatisticalBound, JustInsideAndPastTwoPicoseconds) {
+  EXPECT_LT(bound_share(11.9, 10, 1e-12), 1);
+  EXPECT_GT(bound_share(12.1, 10, 1e-12), 1);
+  EXPECT_GT(bound_share(-12.1, -10, 1e-12), 1);
+  // The same 2 ps in a library whose time unit is 1 ns.
+  EXPECT_LT(bound_share(0.0119, 0.010, 1e-9), 1);
+  EXPECT_GT(bound_share(0.0121, 0.010, 1e-9), 1);
+}
+
+TEST(StatisticalBound, AttributeNamesAreUniqueAndComplete) {
+  auto names = racorr::app::model_attribute_names();
+  ASSERT_EQ(names.size(), 16u);
+  std::set<std::string> unique(names.begin(), names.end());
+  EXPECT_EQ(unique.size(), 16u);
+  EXPECT_TRUE(unique.count("racorr_cell_rise_t0"));
+  EXPECT_TRUE(unique.count("racorr_fall_transition_sigma"));
+}
+
+// ANCHORED FIT
+
+struct Planted {
+  double t0 = 30e-12, a = 4e-12, u = 0.2, sigma = 0.02;  // u = Vgs - mu
+  std::vector<double> shifts, delays, bounds;
+  Planted() {
+    for (int s = -3; s <= 3; ++s) {
+      shifts.push_back(s * sigma);
+      delays.push_back(t0 + a / (u - s * sigma));
+      bounds.push_back(std::max(0.05 * delays.back(), 2e-12));
+    }
+  }
+};
+
+TEST(AnchoredFit, RecoversAPlantedModel) {
+  Planted planted;
+  AlphaFit fit = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, planted.bounds);
+  EXPECT_DOUBLE_EQ(fit.delay, planted.delays[3]);
+  EXPECT_NEAR(fit.t0(), planted.t0, 1e-15);
+  EXPECT_NEAR(fit.a(), planted.a, 1e-15);
+  EXPECT_NEAR(fit.mu(0.7), 0.7 - planted.u, 1e-5);
+}
+
+// Hand calculation of the +3 sigma point: 30 ps + 4 ps V / (0.2 - 0.06) V = 58.571 ps, and the
+// late addition over the 50 ps at zero shift is 8.571 ps.
+TEST(AnchoredFit, ThreeSigmaPointMatchesAHandCalculation) {
+  Planted planted;
+  AlphaFit fit = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, planted.bounds);
+  EXPECT_NEAR(fit.at(0.06), 58.5714e-12, 1e-16);
+  EXPECT_NEAR(racorr::model::late_addition(fit, planted.sigma), 8.5714e-12, 1e-16);
+}
+
+// The point at zero shift is held even where it sits off the curve of the others.
+TEST(AnchoredFit, HoldsThePointAtZeroShift) {
+  Planted planted;
+  planted.delays[3] += 1e-12;
+  AlphaFit fit = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, planted.bounds);
+  EXPECT_DOUBLE_EQ(fit.at(0), planted.delays[3]);
+}
+
+// A point with a wide bound pulls the fit less than one with a narrow bound.
+TEST(AnchoredFit, ResidualsCountInUnitsOfTheirBound) {
+  Planted planted;
+  planted.delays[0] += 3e-12;
+  std::vector<double> narrow = planted.bounds, wide = planted.bounds;
+  wide[0] *= 100;
+  AlphaFit pulled = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, narrow);
+  AlphaFit loose = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, wide);
+  EXPECT_LT(std::abs(loose.at(-0.06) - (planted.delays[0] - 3e-12)), std::abs(pulled.at(-0.06) - (planted.delays[0] - 3e-12)));
+  EXPECT_GT(std::abs(loose.at(-0.06) - planted.delays[0]), std::abs(pulled.at(-0.06) - planted.delays[0]));
+}
+
+TEST(AnchoredFit, GarbledSweepFails) {
+  Planted planted;
+  std::vector<double> no_zero = planted.shifts;
+  no_zero[3] = 0.001;
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "no point at zero shift", message_of<FitError>([&] {
+                        racorr::model::fit_alpha_anchored(no_zero, planted.delays, planted.bounds);
+                      }));
+  std::vector<double> short_bounds(planted.bounds.begin(), planted.bounds.end() - 1);
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "one bound a sweep point", message_of<FitError>([&] {
+                        racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, short_bounds);
+                      }));
+  std::vector<double> zero_bound = planted.bounds;
+  zero_bound[2] = 0;
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "not positive", message_of<FitError>([&] {
+                        racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, zero_bound);
+                      }));
+}
+
+// The bound of a fit point is taken on the table value, not on the delay from the ramp start: a
+// 10 ps table delay behind a 25 ps ramp offset is held to 2 ps, not to 5 % of 35 ps.
+TEST(AnchoredFit, SideErrorTakesTheBoundOnTheTableValue) {
+  Planted planted;
+  AlphaFit fit = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, planted.bounds);
+  double late = fit.at(0.06);
+  EXPECT_LT(racorr::model::side_error(fit, planted.sigma, 3, late + 1.9e-12, late - 10e-12), 1);
+  EXPECT_GT(racorr::model::side_error(fit, planted.sigma, 3, late + 2.1e-12, late - 10e-12), 1);
+  EXPECT_LT(racorr::model::side_error(fit, planted.sigma, 3, late + 2.9e-12, 0), 1);
+}
+
+// LIBERTY ATTRIBUTES
+
+racorr::liberty::LibraryData attribute_library() {
+  racorr::liberty::LibraryData library;
+  library.name = "racorr_attribute_test";
+  library.header.time_unit = "1ps";
+  library.header.capacitive_load_unit = "1,ff";
+  library.voltage = 0.7;
+  library.temperature = 25;
+  racorr::liberty::CellData cell;
+  cell.name = "INVx1_ASAP7_75t_R";
+  cell.leakage.push_back({"(A)", 1});
+  racorr::liberty::PinData y{"Y", "output", "(!A)", 0, 0, 46.08, {}};
+  racorr::liberty::TimingData timing;
+  timing.group.related_pin = "A";
+  timing.group.timing_sense = "negative_unate";
+  timing.group.timing_type = "combinational";
+  timing.has_rise = true;
+  timing.cell_rise = racorr::model::Table({5, 10}, {0.72, 1.44});
+  timing.cell_rise.values = {{1, 2}, {3, 4}};
+  timing.rise_transition = timing.cell_rise;
+  timing.attributes.push_back({"racorr_cell_rise_a", 19.50123456789});
+  y.timing.push_back(timing);
+  cell.pins.push_back(y);
+  library.cells.push_back(cell);
+  return library;
+}
+
+TEST(StatisticalLiberty, DeclaredAttributeReadsBackWithTenDigits) {
+  auto library = attribute_library();
+  library.defines = racorr::app::model_attribute_names();
+  std::string text = racorr::liberty::write_library(library);
+  EXPECT_NE(text.find("define (racorr_cell_rise_a, timing, float);"), std::string::npos);
+  std::istringstream input(text);
+  racorr::liberty::Group root = racorr::liberty::parse(input, "attribute test");
+  const auto* timing = root.children("cell").front()->children("pin").front()->children("timing").front();
+  EXPECT_EQ(timing->value("racorr_cell_rise_a"), "19.50123457");
+}
+
+TEST(StatisticalLiberty, UndeclaredAttributeFails) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "racorr_cell_rise_a", message_of<std::invalid_argument>([] {
+                        racorr::liberty::write_library(attribute_library());
+                      }));
+}
+
+// GATE SOURCES
+
+TEST(StatisticalDeck, EachWindowCarriesItsOwnShift) {
+  std::string folder = racorr::support::temp_folder("shifts");
+  racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
+  racorr::kit::Cell cell = kit.cell("INVx1_ASAP7_75t_R");
+  racorr::kit::Header header = kit.header(racorr::kit::find_flavour("R"), racorr::kit::Process::TT);
+  racorr::kit::Corner corner{"tt_0p70v_25c", racorr::kit::Process::TT, 0.7, 25, 1, true};
+  racorr::sim::Settings settings = racorr::support::settings_in(folder);
+  racorr::sim::Limits limits;
+  racorr::sim::CornerReport report;
+  racorr::sim::ArcSession session(kit, cell, corner, header, settings, limits, report);
+  ASSERT_EQ(session.devices().size(), 2u);
+  ASSERT_EQ(session.sequences().front().last, 2u);
+
+  racorr::sim::PointSpec spec{"t", 20e-12, 5.76e-15, 0, 100e-12, 1e-12};
+  std::string typical = session.transient(spec);
+  EXPECT_EQ(typical.find("alter @"), std::string::npos);
+  EXPECT_NE(typical.find("reset\noption method=gear\n"), std::string::npos) << typical;
+
+  // Device 0 steps from +10 mV to -5 mV at the second window; device 1 stays at 0 V.
+  spec.shifts = {{0.01, 0}, {-0.005, 0}};
+  std::string shifted = session.transient(spec);
+  std::string source = session.devices()[0].gate_source;
+  for (auto& c : source) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  EXPECT_NE(shifted.find("alter @v.x0." + source + "[pwl] = [ 0 0.01 100p 0.01 101p -0.005 ]"), std::string::npos)
+      << shifted;
+  EXPECT_EQ(shifted.find("[pwl]", shifted.find("[pwl]") + 1), std::string::npos) << shifted;
+
+  spec.shifts = {{0.01, 0}};
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "1 shift rows for 2 edge windows",
+                      message_of<std::invalid_argument>([&] { session.transient(spec); }));
+  spec.shifts = {{0.01}, {0.01}};
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "1 values for 2 devices",
+                      message_of<std::invalid_argument>([&] { session.transient(spec); }));
+  fs::remove_all(folder);
+}
+
+// INVERTER AT TT 0.70 V 25 C
+
+class StatisticalInverter : public testing::Test {
+ protected:
+  static void SetUpTestSuite() {
+    try {
+      folder_ = racorr::support::temp_folder("statistical");
+      kit_ = std::make_unique<racorr::kit::Kit>(racorr::kit::Kit::open("asap7"));
+      cell_ = std::make_unique<racorr::kit::Cell>(kit_->cell("INVx1_ASAP7_75t_R"));
+      const auto& flavour = racorr::kit::find_flavour("R");
+      header_ = kit_->header(flavour, racorr::kit::Process::TT);
+      racorr::sim::Settings settings = racorr::support::settings_in(folder_);
+      sigma_ = racorr::sim::extract_sigma(*kit_, flavour, 0.7, settings);
+      racorr::kit::Corner corner{"tt_0p70v_25c", racorr::kit::Process::TT, 0.7, 25, 1, true};
+      result_ = racorr::app::characterise_typical(*kit_, *cell_, corner, header_, settings, {}, &sigma_);
+    } catch (const std::exception& error) {
+      error_ = error.what();
+    }
+  }
+
+  static void TearDownTestSuite() {
+    fs::remove_all(folder_);
+    cell_.reset();
+    kit_.reset();
+  }
+
+  void SetUp() override { ASSERT_TRUE(error_.empty()) << error_; }
+
+  static const racorr::liberty::TimingData& timing(const racorr::liberty::CellData& cell) {
+    for (const auto& pin : cell.pins)
+      if (pin.name == "Y" && !pin.timing.empty()) return pin.timing.front();
+    throw std::runtime_error("no timing group on Y");
+  }
+
+  static double attribute(const racorr::liberty::TimingData& timing, const std::string& name) {
+    for (const auto& [key, value] : timing.attributes)
+      if (key == name) return value;
+    throw std::runtime_error("no attribute " + name);
+  }
+
+  static std::string folder_, error_;
+  static std::unique_ptr<racorr::kit::Kit> kit_;
+  static std::unique_ptr<racorr::kit::Cell> cell_;
+  static racorr::kit::Header header_;
+  static racorr::sim::DeviceSigma sigma_;
+  static racorr::app::TypicalResult result_;
+};
+
+std::string StatisticalInverter::folder_, StatisticalInverter::error_;
+std::unique_ptr<racorr::kit::Kit> StatisticalInverter::kit_;
+std::unique_ptr<racorr::kit::Cell> StatisticalInverter::cell_;
+racorr::kit::Header StatisticalInverter::header_;
+racorr::sim::DeviceSigma StatisticalInverter::sigma_;
+racorr::app::TypicalResult StatisticalInverter::result_;
+
+TEST_F(StatisticalInverter, BothViewsAreWrittenWithEveryAttribute) {
+  ASSERT_TRUE(result_.complete);
+  ASSERT_TRUE(result_.statistics.complete);
+  std::string left;
+  for (const auto& line : result_.statistics.left_out) left += line + "\n";
+  EXPECT_TRUE(result_.statistics.left_out.empty()) << left;
+  EXPECT_EQ(timing(result_.statistics.late).attributes.size(), 16u);
+  EXPECT_EQ(timing(result_.statistics.early).attributes.size(), 16u);
+  EXPECT_NE(result_.statistics.model_csv.find("cdf,Y,A,,cell_rise,"), std::string::npos);
+  EXPECT_EQ(std::count(result_.statistics.playback_csv.begin(), result_.statistics.playback_csv.end(), '\n'), 21);
+}
+
+TEST_F(StatisticalInverter, EarlyBelowTypicalBelowLateAtEveryEntry) {
+  const auto& typical = timing(result_.cell);
+  const auto& early = timing(result_.statistics.early);
+  const auto& late = timing(result_.statistics.late);
+  auto check = [](const racorr::model::Table& low, const racorr::model::Table& mid, const racorr::model::Table& high) {
+    for (size_t i = 0; i < mid.values.size(); ++i)
+      for (size_t j = 0; j < mid.values[i].size(); ++j) {
+        EXPECT_LT(low.values[i][j], mid.values[i][j]) << i << " " << j;
+        EXPECT_LT(mid.values[i][j], high.values[i][j]) << i << " " << j;
+      }
+  };
+  check(early.cell_rise, typical.cell_rise, late.cell_rise);
+  check(early.cell_fall, typical.cell_fall, late.cell_fall);
+  check(early.rise_transition, typical.rise_transition, late.rise_transition);
+  check(early.fall_transition, typical.fall_transition, late.fall_transition);
+}
+
+// The reference entry of the late table against the written typical entry plus the addition from
+// the attributes, A / (Vgs - mu - 3 sigma) - A / (Vgs - mu).
+TEST_F(StatisticalInverter, ReferenceEntryFollowsTheAttributes) {
+  const auto& typical = timing(result_.cell);
+  const auto& late = timing(result_.statistics.late);
+  const auto& early = timing(result_.statistics.early);
+  size_t i = (typical.cell_rise.index_1.size() - 1) / 2, j = (typical.cell_rise.index_2.size() - 1) / 2;
+  double a = attribute(late, "racorr_cell_rise_a"), mu = attribute(late, "racorr_cell_rise_mu");
+  double sigma = attribute(late, "racorr_cell_rise_sigma");
+  EXPECT_NEAR(late.cell_rise.values[i][j], typical.cell_rise.values[i][j] + a / (0.7 - mu - 3 * sigma) - a / (0.7 - mu), 1e-9);
+  EXPECT_NEAR(early.cell_rise.values[i][j], typical.cell_rise.values[i][j] + a / (0.7 - mu + 3 * sigma) - a / (0.7 - mu), 1e-9);
+}
+
+// A second simulation: the inverter's rise is set by its PMOS (weight above 0.99 at the
+// reference point), so a hand deck with that PMOS alone 3 sigma slower must give the late rise
+// delay at the reference entry. A factor of 2 in sigma or the fall edge in its place is several
+// picoseconds off.
+TEST_F(StatisticalInverter, LateRiseMatchesAHandDeckAtThreeSigma) {
+  const auto& typical = timing(result_.cell);
+  const auto& late = timing(result_.statistics.late);
+  size_t i = (typical.cell_rise.index_1.size() - 1) / 2, j = (typical.cell_rise.index_2.size() - 1) / 2;
+  double slew = typical.cell_rise.index_1[i], load = typical.cell_rise.index_2[j];
+
+  std::string folder = folder_ + "/hand";
+  fs::create_directories(folder);
+  racorr::kit::CellNetlist netlist =
+      racorr::kit::extract_cell(kit_->netlist_path(racorr::kit::find_flavour("R")), "INVx1_ASAP7_75t_R");
+  const racorr::kit::Device* pmos = nullptr;
+  for (const auto& device : netlist.devices)
+    if (device.polarity == 'p') pmos = &device;
+  ASSERT_NE(pmos, nullptr);
+  double shift = 3 * sigma_.of('p', pmos->fins);
+  std::string text = netlist.text;
+  std::regex source_line("\n(" + pmos->gate_source + " \\S+ \\S+) 0\n");
+  ASSERT_TRUE(std::regex_search(text, source_line)) << text;
+  text = std::regex_replace(text, source_line, "\n$1 " + std::to_string(shift) + "\n");
+  std::ofstream(folder + "/cell.sp") << text;
+  std::ofstream(folder + "/.spiceinit") << "set num_threads=1\nosdi " << kit_->osdi_path() << "\n";
+  std::string ports;
+  for (const auto& port : netlist.ports) ports += " " + port;
+  double ramp = slew / 0.8 * header_.slew_derate;  // full ramp of a 10 to 90 % slew
+  std::ofstream(folder + "/hand.sp") << "* INVx1 A fall, PMOS 3 sigma slow, by hand\n"
+                                     << ".include " << kit_->model_path(racorr::kit::Process::TT) << "\n"
+                                     << ".include cell.sp\n.temp 25\nVDD VDD 0 0.7\nVSS VSS 0 0\n"
+                                     << "VA A 0 PWL(0 0.7 300p 0.7 " << 300 + ramp << "p 0)\n"
+                                     << "X0" << ports << " INVx1_ASAP7_75t_R\nCL Y 0 " << load << "f\n"
+                                     << ".control\noption method=gear\ntran 0.1p 1n 0 0.1p\n"
+                                     << "meas tran hand_delay trig v(A) val=0.35 fall=1 targ v(Y) val=0.35 rise=1\n"
+                                     << "quit\n.endc\n.end\n";
+  int status = std::system(("cd '" + folder + "' && ngspice -b hand.sp > hand.log 2>&1").c_str());
+  std::ifstream log_file(folder + "/hand.log");
+  std::string log((std::istreambuf_iterator<char>(log_file)), std::istreambuf_iterator<char>());
+  std::smatch match;
+  ASSERT_TRUE(status == 0 && std::regex_search(log, match, std::regex(R"(hand_delay\s*=\s*([-+0-9.eE]+))"))) << log;
+  double hand = std::stod(match[1].str()) / 1e-12;
+  double written = late.cell_rise.values[i][j], base = typical.cell_rise.values[i][j];
+  EXPECT_GT(written - base, 1.0) << "the late addition is too small to tell a factor of 2";
+  EXPECT_NEAR(written, hand, std::max(0.02 * hand, 0.5)) << "typical " << base << " ps";
+}
+
+}  // namespace
