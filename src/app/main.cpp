@@ -14,7 +14,7 @@ const char* kUsage =
     "  age       NBTI-aged views (not built yet)\n"
     "  fallout   aged fall-out against the fresh late point (not built yet)\n"
     "  path      cell chains timed in OpenSTA against chain Monte Carlo (not built yet)\n"
-    "  verify    the project's own accuracy checks (not built yet)\n"
+    "  verify    checks of the early and late views (ordering, reference entry, play-back, OpenSTA, Yosys)\n"
     "\n"
     "The kit is read from $PDK_ROOT/asap7 and the flow platform from $FLOW_HOME/platforms/asap7.\n";
 
@@ -48,7 +48,8 @@ int main(int argc, char** argv) {
   }
   try {
     if (verb == "char") return racorr::app::run_char(arguments);
-    if (verb == "age" || verb == "fallout" || verb == "path" || verb == "verify") return not_built(verb);
+    if (verb == "verify") return racorr::app::run_verify(arguments);
+    if (verb == "age" || verb == "fallout" || verb == "path") return not_built(verb);
     std::cerr << "racorr: unknown verb '" << verb << "'\n\n" << kUsage;
     return 2;
   } catch (const racorr::app::OptionError& error) {

@@ -1,0 +1,710 @@
+#include "app/verify_checks.h"
+
+#include <fcntl.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <tuple>
+
+#include "liberty/reader.h"
+
+namespace fs = std::filesystem;
+
+namespace racorr::app {
+
+const std::vector<std::string> kTableKinds = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+const std::vector<std::string> kFitParameters = {"t0", "a", "mu", "sigma"};
+const std::vector<std::string> kPlaybackPoints = {"unseen1", "unseen2", "offgrid1", "offgrid_last", "next_to_corner"};
+
+namespace {
+
+const char* kPlaybackHeader = "pin,related_pin,when,table,point,slew,load,minus3,zero,plus3";
+
+std::string format(double value, int digits = 6) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.*g", digits, value);
+  return text;
+}
+
+std::string trim(const std::string& text) {
+  size_t first = text.find_first_not_of(" \t\r\n");
+  if (first == std::string::npos) return {};
+  size_t last = text.find_last_not_of(" \t\r\n");
+  return text.substr(first, last - first + 1);
+}
+
+std::string join(const std::vector<std::string>& items, const std::string& separator) {
+  std::string text;
+  for (size_t k = 0; k < items.size(); ++k) text += (k ? separator : "") + items[k];
+  return text;
+}
+
+bool contains(const std::vector<std::string>& items, const std::string& item) {
+  return std::find(items.begin(), items.end(), item) != items.end();
+}
+
+// One library time unit in picoseconds, from "1ps", "10ps", "1ns" and the like.
+double picoseconds_of(const std::string& time_unit, const std::string& where) {
+  static const std::regex pattern(R"(\s*([0-9]*\.?[0-9]+)\s*(fs|ps|ns|us)\s*)");
+  std::smatch match;
+  if (!std::regex_match(time_unit, match, pattern)) throw VerifyError(where + ": time_unit '" + time_unit + "' is not understood");
+  double scale = match[2] == "fs" ? 1e-3 : match[2] == "ps" ? 1 : match[2] == "ns" ? 1e3 : 1e6;
+  return std::stod(match[1]) * scale;
+}
+
+std::vector<double> axis_of(const liberty::Group& table, const liberty::Group& library, const std::string& name,
+                            const std::string& where) {
+  const liberty::Attribute* found = table.find(name);
+  if (!found) {
+    const liberty::Group* pattern = library.child("lu_table_template", table.name());
+    if (pattern) found = pattern->find(name);
+  }
+  if (!found) throw VerifyError(where + ": no " + name);
+  return liberty::parse_numbers(join(found->values, ","), where + " " + name);
+}
+
+model::Table table_of(const liberty::Group& group, const liberty::Group& library, const std::string& where) {
+  model::Table table(axis_of(group, library, "index_1", where), axis_of(group, library, "index_2", where));
+  const liberty::Attribute* values = group.find("values");
+  if (!values) throw VerifyError(where + ": no values");
+  table.values.clear();
+  for (const auto& row : values->values) table.values.push_back(liberty::parse_numbers(row, where + " values"));
+  try {
+    table.check();
+  } catch (const std::invalid_argument& error) {
+    throw VerifyError(where + ": " + error.what());
+  }
+  return table;
+}
+
+std::string entry(const std::string& kind, size_t i, size_t j) {
+  return kind + "[" + std::to_string(i) + "][" + std::to_string(j) + "]";
+}
+
+bool same_axes(const model::Table& one, const model::Table& other) {
+  return one.index_1 == other.index_1 && one.index_2 == other.index_2;
+}
+
+// Splits one CSV line. A field in double quotes may hold commas and doubled quotes.
+std::vector<std::string> split_csv(const std::string& line, std::string& problem) {
+  std::vector<std::string> fields;
+  std::string field;
+  size_t k = 0;
+  while (true) {
+    field.clear();
+    if (k < line.size() && line[k] == '"') {
+      ++k;
+      while (true) {
+        if (k >= line.size()) {
+          problem = "a quoted field is not closed";
+          return {};
+        }
+        if (line[k] == '"') {
+          if (k + 1 < line.size() && line[k + 1] == '"') {
+            field += '"';
+            k += 2;
+            continue;
+          }
+          ++k;
+          break;
+        }
+        field += line[k++];
+      }
+      if (k < line.size() && line[k] != ',') {
+        problem = "text after a closing quote";
+        return {};
+      }
+    } else {
+      while (k < line.size() && line[k] != ',') field += line[k++];
+    }
+    fields.push_back(field);
+    if (k >= line.size()) break;
+    ++k;
+  }
+  return fields;
+}
+
+bool parse_number(const std::string& text, double& value) {
+  if (text.empty()) return false;
+  errno = 0;
+  char* end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return end == text.c_str() + text.size() && errno == 0 && std::isfinite(value);
+}
+
+// TOOL RUNS
+
+bool on_path(const std::string& name) {
+  const char* path = std::getenv("PATH");
+  if (!path) return false;
+  std::stringstream folders(path);
+  std::string folder;
+  while (std::getline(folders, folder, ':')) {
+    if (folder.empty()) folder = ".";
+    std::string candidate = folder + "/" + name;
+    if (access(candidate.c_str(), X_OK) == 0 && fs::is_regular_file(candidate)) return true;
+  }
+  return false;
+}
+
+struct ToolRun {
+  int status = 0;
+  std::vector<std::string> lines;
+};
+
+// Runs command with stdout and stderr in log.
+ToolRun run_tool(const std::vector<std::string>& command, const std::string& log) {
+  std::vector<char*> argv;
+  for (const auto& word : command) argv.push_back(const_cast<char*>(word.c_str()));
+  argv.push_back(nullptr);
+  pid_t child = fork();
+  if (child < 0) throw VerifyError("fork failed for " + command.front());
+  if (child == 0) {
+    int out = open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (out < 0) _exit(126);
+    dup2(out, 1);
+    dup2(out, 2);
+    int null = open("/dev/null", O_RDONLY);
+    if (null >= 0) dup2(null, 0);
+    // Yosys's abc can hang where TERM is unset and TMPDIR is long.
+    setenv("TMPDIR", "/tmp", 1);
+    execvp(argv[0], argv.data());
+    _exit(127);
+  }
+  int status = 0;
+  if (waitpid(child, &status, 0) < 0) throw VerifyError("wait failed for " + command.front());
+  ToolRun run;
+  run.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+  std::ifstream text(log);
+  std::string line;
+  while (std::getline(text, line)) run.lines.push_back(line);
+  return run;
+}
+
+}  // namespace
+
+std::string fit_attribute(const std::string& table, const std::string& parameter) {
+  return "racorr_" + table + "_" + parameter;
+}
+
+// ARCS AND LIBRARIES
+
+bool Arc::operator<(const Arc& other) const {
+  return std::tie(cell, pin, related_pin, when) < std::tie(other.cell, other.pin, other.related_pin, other.when);
+}
+
+bool Arc::operator==(const Arc& other) const {
+  return std::tie(cell, pin, related_pin, when) == std::tie(other.cell, other.pin, other.related_pin, other.when);
+}
+
+std::string Arc::label() const {
+  return cell + " pin " + pin + " related_pin " + related_pin + " when \"" + when + "\"";
+}
+
+const TimingTables* LibraryView::find(const Arc& arc) const {
+  auto found = groups.find(arc);
+  return found == groups.end() ? nullptr : &found->second;
+}
+
+bool LibraryView::has_cell(const std::string& name) const { return contains(cells, name); }
+
+LibraryView parse_library(std::istream& input, const std::string& path) {
+  liberty::Group library = liberty::parse(input, path);
+  if (library.type != "library") throw VerifyError(path + ": the top group is " + library.type + ", not library");
+
+  LibraryView view;
+  view.path = path;
+  fs::path location(path);
+  view.corner = location.stem().string();
+  view.view = location.parent_path().filename().string();
+  view.flavour = location.parent_path().parent_path().filename().string();
+
+  // HEADER
+  view.supply = library.number("nom_voltage");
+  for (const auto& attribute : library.attributes) {
+    if (attribute.name != "voltage_map" || attribute.values.size() != 2 || trim(attribute.values[0]) != "VDD") continue;
+    double mapped = liberty::parse_numbers(attribute.values[1], path + ":" + std::to_string(attribute.line) + " voltage_map").front();
+    if (std::abs(mapped - view.supply) > 1e-9)
+      throw VerifyError(path + ":" + std::to_string(attribute.line) + ": voltage_map VDD " + format(mapped) +
+                        " differs from nom_voltage " + format(view.supply));
+  }
+  view.picoseconds = picoseconds_of(library.value("time_unit", "1ps"), path);
+  for (const auto& attribute : library.attributes)
+    if (attribute.name == "define" && attribute.values.size() == 3 && trim(attribute.values[1]) == "timing" &&
+        trim(attribute.values[2]) == "float")
+      view.defines.insert(trim(attribute.values[0]));
+
+  // TIMING GROUPS
+  for (const liberty::Group* cell : library.children("cell")) {
+    view.cells.push_back(cell->name());
+    for (const liberty::Group* pin : cell->children("pin")) {
+      for (const liberty::Group* timing : pin->children("timing")) {
+        TimingTables group;
+        group.arc = {cell->name(), pin->name(), timing->value("related_pin"), timing->value("when")};
+        group.line = timing->line;
+        std::string where = path + ":" + std::to_string(timing->line) + ": " + group.arc.label();
+        for (const auto& kind : kTableKinds) {
+          std::vector<const liberty::Group*> tables = timing->children(kind);
+          if (tables.size() > 1) throw VerifyError(where + ": " + std::to_string(tables.size()) + " " + kind + " tables");
+          if (tables.size() == 1) group.tables[kind] = table_of(*tables.front(), library, where + " " + kind);
+        }
+        for (const auto& attribute : timing->attributes) {
+          if (attribute.name.rfind("racorr_", 0) != 0) continue;
+          std::vector<double> values = liberty::parse_numbers(join(attribute.values, ","), where + " " + attribute.name);
+          if (values.size() != 1 || !std::isfinite(values.front()))
+            throw VerifyError(where + ": " + attribute.name + " is not one finite number");
+          group.attributes[attribute.name] = values.front();
+        }
+        if (view.groups.count(group.arc))
+          throw VerifyError(where + ": the library holds this timing group twice (line " +
+                            std::to_string(view.groups[group.arc].line) + ")");
+        view.groups[group.arc] = std::move(group);
+      }
+    }
+  }
+  return view;
+}
+
+LibraryView read_library(const std::string& path) {
+  std::istringstream text(liberty::read_text(path));
+  return parse_library(text, path);
+}
+
+std::string typical_path(const std::string& statistical_path) {
+  fs::path path(statistical_path);
+  return (path.parent_path().parent_path() / "typical" / path.filename()).string();
+}
+
+double print_precision(double value) {
+  double size = std::abs(value);
+  if (size == 0 || !std::isfinite(size)) return 0;
+  int exponent = static_cast<int>(std::floor(std::log10(size)));
+  if (size >= std::pow(10.0, exponent + 1)) ++exponent;
+  if (size < std::pow(10.0, exponent)) --exponent;
+  return 0.5 * std::pow(10.0, exponent - 5);
+}
+
+// ORDERING
+
+CheckResult check_ordering(const LibraryView* typical, const LibraryView& library, const LibraryView* other,
+                           const std::string& expected_typical_path) {
+  if (library.view != "early" && library.view != "late")
+    throw VerifyError(library.path + ": view '" + library.view + "' is neither early nor late");
+  bool early = library.view == "early";
+  CheckResult result;
+  std::string head = "verify: miss: ordering: " + library.path + ": ";
+  if (!typical) {
+    result.misses.push_back(head + "no typical library read from " + expected_typical_path);
+    return result;
+  }
+  if (std::abs(typical->supply - library.supply) > 1e-9)
+    result.misses.push_back(head + "nom_voltage " + format(library.supply) + " differs from " + format(typical->supply) +
+                            " of the typical library");
+  if (typical->picoseconds != library.picoseconds)
+    result.misses.push_back(head + "time unit differs from the typical library's");
+
+  // CELLS AND GROUPS
+  for (const auto& cell : library.cells)
+    if (!typical->has_cell(cell)) result.misses.push_back(head + "cell " + cell + " is not in the typical library");
+  for (const auto& cell : typical->cells)
+    if (!library.has_cell(cell))
+      result.notes.push_back("verify: note: " + library.path + ": cell " + cell + " of the typical library is left out");
+  for (const auto& [arc, group] : typical->groups)
+    if (library.has_cell(arc.cell) && !library.find(arc))
+      result.notes.push_back("verify: note: " + library.path + ": " + arc.label() + " of the typical library is left out");
+
+  // ENTRIES
+  for (const auto& [arc, group] : library.groups) {
+    const TimingTables* base = typical->find(arc);
+    if (!base) {
+      result.misses.push_back(head + arc.label() + ": not in the typical library");
+      continue;
+    }
+    const TimingTables* opposite = other ? other->find(arc) : nullptr;
+    for (const auto& kind : kTableKinds) {
+      auto mine = group.tables.find(kind);
+      auto reference = base->tables.find(kind);
+      bool here = mine != group.tables.end(), there = reference != base->tables.end();
+      if (!here && !there) continue;
+      if (!there) {
+        result.misses.push_back(head + arc.label() + " " + kind + ": not in the typical library");
+        continue;
+      }
+      if (!here) {
+        result.misses.push_back(head + arc.label() + " " + kind + ": in the typical library but not in this one");
+        continue;
+      }
+      const model::Table& table = mine->second;
+      const model::Table& middle = reference->second;
+      if (!same_axes(table, middle)) {
+        result.misses.push_back(head + arc.label() + " " + kind + ": axes differ from the typical library's");
+        continue;
+      }
+      const model::Table* third = nullptr;
+      if (opposite) {
+        auto found = opposite->tables.find(kind);
+        if (found != opposite->tables.end() && same_axes(found->second, table)) third = &found->second;
+      }
+      auto sigma = group.attributes.find(fit_attribute(kind, "sigma"));
+      bool no_spread = sigma != group.attributes.end() && sigma->second == 0;
+      std::string spread = sigma == group.attributes.end() ? "no sigma written" : "sigma " + format(sigma->second, 10);
+
+      for (size_t i = 0; i < table.index_1.size(); ++i) {
+        for (size_t j = 0; j < table.index_2.size(); ++j) {
+          ++result.checked;
+          double value = table.values[i][j], centre = middle.values[i][j];
+          bool ordered = early ? value < centre : value > centre;
+          if (ordered || (no_spread && value == centre)) continue;
+          std::string opposite_value = third ? format(third->values[i][j]) : "-";
+          std::string early_value = early ? format(value) : opposite_value;
+          std::string late_value = early ? opposite_value : format(value);
+          result.misses.push_back(head + arc.label() + " " + entry(kind, i, j) + ": early " + early_value + ", typical " +
+                                  format(centre) + ", late " + late_value + " (" + spread + ")");
+        }
+      }
+    }
+  }
+  return result;
+}
+
+// REFERENCE ENTRY
+
+double reference_addition(double a, double mu, double sigma, double supply, bool late) {
+  if (sigma == 0) return 0;
+  double base = supply - mu;
+  double shifted = late ? base - 3 * sigma : base + 3 * sigma;
+  // The model holds only where the pole stays outside the 3-sigma range on that side.
+  if (base == 0 || shifted == 0 || (base > 0) != (shifted > 0))
+    throw VerifyError(std::string("Vgs - mu is ") + format(base, 10) + " V and Vgs - mu " + (late ? "- " : "+ ") +
+                      "3 sigma is " + format(shifted, 10) + " V, so the pole lies within 3 sigma");
+  return a / shifted - a / base;
+}
+
+CheckResult check_reference(const LibraryView* typical, const LibraryView& library,
+                            const std::string& expected_typical_path) {
+  if (library.view != "early" && library.view != "late")
+    throw VerifyError(library.path + ": view '" + library.view + "' is neither early nor late");
+  bool late = library.view == "late";
+  CheckResult result;
+  std::string head = "verify: miss: reference entry: " + library.path + ": ";
+  if (!typical) {
+    result.misses.push_back(head + "no typical library read from " + expected_typical_path);
+    return result;
+  }
+
+  std::vector<std::string> undeclared;
+  for (const auto& kind : kTableKinds)
+    for (const auto& parameter : kFitParameters)
+      if (!library.defines.count(fit_attribute(kind, parameter))) undeclared.push_back(fit_attribute(kind, parameter));
+  if (!undeclared.empty())
+    result.misses.push_back(head + "no define (NAME, timing, float) for " + join(undeclared, ", "));
+
+  for (const auto& [arc, group] : library.groups) {
+    const TimingTables* base = typical->find(arc);
+    for (const auto& [kind, table] : group.tables) {
+      ++result.checked;
+      std::string where = head + arc.label() + " " + kind;
+      std::vector<std::string> absent;
+      std::map<std::string, double> fit;
+      for (const auto& parameter : kFitParameters) {
+        auto found = group.attributes.find(fit_attribute(kind, parameter));
+        if (found == group.attributes.end())
+          absent.push_back(fit_attribute(kind, parameter));
+        else
+          fit[parameter] = found->second;
+      }
+      if (!absent.empty()) {
+        result.misses.push_back(where + ": no " + join(absent, ", "));
+        continue;
+      }
+      const model::Table* middle = nullptr;
+      if (base && base->tables.count(kind)) middle = &base->tables.at(kind);
+      if (!middle) {
+        result.misses.push_back(where + ": not in the typical library");
+        continue;
+      }
+      if (!same_axes(table, *middle)) {
+        result.misses.push_back(where + ": axes differ from the typical library's");
+        continue;
+      }
+
+      size_t i = (table.index_1.size() - 1) / 2, j = (table.index_2.size() - 1) / 2;
+      double addition = 0;
+      try {
+        addition = reference_addition(fit["a"], fit["mu"], fit["sigma"], library.supply, late);
+      } catch (const VerifyError& error) {
+        result.misses.push_back(where + ": " + error.what());
+        continue;
+      }
+      double centre = middle->values[i][j], written = table.values[i][j];
+      double expected = centre + addition;
+      double tolerance =
+          print_precision(centre) + print_precision(written) + 1e-9 * std::max(std::abs(expected), std::abs(written));
+      if (std::abs(written - expected) > tolerance)
+        result.misses.push_back(head + arc.label() + " " + entry(kind, i, j) + ": expected " + format(expected, 10) +
+                                " (typical " + format(centre) + ", addition " + format(addition, 10) + "), written " +
+                                format(written) + ", off by " + format(std::abs(written - expected), 4) + " against " +
+                                format(tolerance, 4));
+    }
+  }
+  return result;
+}
+
+// PLAY-BACK
+
+std::string playback_path(const std::string& build, const std::string& flavour, const std::string& corner,
+                          const std::string& cell) {
+  return (fs::path(build) / "model" / flavour / corner / (cell + ".playback.csv")).string();
+}
+
+PlaybackFile parse_playback(std::istream& input, const std::string& path, const std::string& cell) {
+  PlaybackFile file;
+  file.path = path;
+  file.found = true;
+  std::string line;
+  int number = 0;
+  if (!std::getline(input, line)) {
+    file.problems.push_back(path + ": empty file");
+    return file;
+  }
+  ++number;
+  if (!line.empty() && line.back() == '\r') line.pop_back();
+  if (line != kPlaybackHeader) {
+    file.problems.push_back(path + ":1: header is '" + line + "' where '" + kPlaybackHeader + "' is expected");
+    return file;
+  }
+
+  while (std::getline(input, line)) {
+    ++number;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (trim(line).empty()) continue;
+    std::string where = path + ":" + std::to_string(number) + ": ";
+    std::string problem;
+    std::vector<std::string> fields = split_csv(line, problem);
+    if (!problem.empty()) {
+      file.problems.push_back(where + problem);
+      continue;
+    }
+    if (fields.size() != 10) {
+      file.problems.push_back(where + std::to_string(fields.size()) + " fields where 10 are expected");
+      continue;
+    }
+    PlaybackRow row;
+    row.line = number;
+    row.arc = {cell, fields[0], fields[1], fields[2]};
+    row.table = fields[3];
+    row.point = fields[4];
+    if (row.arc.pin.empty() || row.arc.related_pin.empty()) {
+      file.problems.push_back(where + "pin or related_pin is empty");
+      continue;
+    }
+    if (!contains(kTableKinds, row.table)) {
+      file.problems.push_back(where + "'" + row.table + "' is not a table kind");
+      continue;
+    }
+    if (!contains(kPlaybackPoints, row.point)) {
+      file.problems.push_back(where + "'" + row.point + "' is not a play-back point");
+      continue;
+    }
+    static const char* columns[] = {"slew", "load", "minus3", "zero", "plus3"};
+    double* targets[] = {&row.slew, &row.load, &row.minus3, &row.zero, &row.plus3};
+    bool good = true;
+    for (size_t k = 0; k < 5 && good; ++k) {
+      if (!parse_number(trim(fields[5 + k]), *targets[k])) {
+        file.problems.push_back(where + columns[k] + " '" + fields[5 + k] + "' is not a finite number");
+        good = false;
+      }
+    }
+    if (good) file.rows.push_back(row);
+  }
+  return file;
+}
+
+PlaybackFile read_playback(const std::string& path, const std::string& cell) {
+  PlaybackFile file;
+  file.path = path;
+  if (!fs::exists(path)) return file;
+  std::ifstream input(path);
+  if (!input) {
+    file.found = true;
+    file.problems.push_back(path + ": cannot open");
+    return file;
+  }
+  return parse_playback(input, path, cell);
+}
+
+double playback_error(double written, double run, double picoseconds) {
+  return std::abs(written - run) / std::max(0.05 * std::abs(run), 2.0 / picoseconds);
+}
+
+CheckResult check_playback(const LibraryView& library, const std::map<std::string, PlaybackFile>& files,
+                           const LibraryView* typical) {
+  if (library.view != "early" && library.view != "late")
+    throw VerifyError(library.path + ": view '" + library.view + "' is neither early nor late");
+  bool early = library.view == "early";
+  CheckResult result;
+  std::string head = "verify: miss: play-back: ";
+
+  for (const auto& cell : library.cells) {
+    auto found = files.find(cell);
+    if (found == files.end() || !found->second.found) {
+      result.misses.push_back(head + library.path + ": cell " + cell + " has no play-back file" +
+                              (found == files.end() ? std::string() : " " + found->second.path));
+      continue;
+    }
+    const PlaybackFile& file = found->second;
+    for (const auto& problem : file.problems) result.misses.push_back(head + problem);
+
+    std::map<std::tuple<Arc, std::string, std::string>, int> seen;  // line of each group, table and point
+    std::set<Arc> left_out;
+    for (const auto& row : file.rows) {
+      std::string where = head + file.path + ":" + std::to_string(row.line) + ": ";
+      const TimingTables* group = library.find(row.arc);
+      if (!group) {
+        if (typical && typical->find(row.arc)) {
+          if (left_out.insert(row.arc).second)
+            result.notes.push_back("verify: note: " + file.path + ": " + row.arc.label() + " is left out of " +
+                                   library.path + ", so its rows are not checked there");
+        } else {
+          result.misses.push_back(where + row.arc.label() + " is not a timing group of " + library.path);
+        }
+        continue;
+      }
+      auto table = group->tables.find(row.table);
+      if (table == group->tables.end()) {
+        result.misses.push_back(where + row.arc.label() + " holds no " + row.table + " in " + library.path);
+        continue;
+      }
+      auto key = std::make_tuple(row.arc, row.table, row.point);
+      if (seen.count(key)) {
+        result.misses.push_back(where + "repeats line " + std::to_string(seen[key]));
+        continue;
+      }
+      seen[key] = row.line;
+
+      ++result.checked;
+      double written = table->second.at(row.slew, row.load);
+      double run = early ? row.minus3 : row.plus3;
+      double error = playback_error(written, run, library.picoseconds);
+      std::string name = row.arc.label() + " " + row.table + " " + row.point;
+      if (error > result.worst) {
+        result.worst = error;
+        result.worst_where = name + " (" + library.view + ")";
+      }
+      if (error > 1)
+        result.misses.push_back(head + library.path + ": " + name + " at slew " + format(row.slew) + ", load " +
+                                format(row.load) + ": written " + format(written) + ", run " + format(run) + ", error " +
+                                format(error, 4) + " of the bound");
+    }
+
+    // Every point of every table of the cell must have been played back.
+    for (const auto& [arc, group] : library.groups) {
+      if (arc.cell != cell) continue;
+      for (const auto& [kind, table] : group.tables) {
+        std::vector<std::string> absent;
+        for (const auto& point : kPlaybackPoints)
+          if (!seen.count(std::make_tuple(arc, kind, point))) absent.push_back(point);
+        if (!absent.empty())
+          result.misses.push_back(head + library.path + ": " + arc.label() + " " + kind + ": no row for " +
+                                  join(absent, ", ") + " in " + file.path);
+      }
+    }
+  }
+  return result;
+}
+
+// TOOLS
+
+CheckResult check_opensta(const std::string& library, const std::string& folder) {
+  CheckResult result;
+  result.checked = 1;
+  std::string head = "verify: miss: opensta: " + library + ": ";
+  if (!on_path("sta")) {
+    result.misses.push_back("verify: miss: opensta: sta is not on PATH");
+    result.summary = "not run";
+    return result;
+  }
+  if (!fs::is_regular_file(library)) {
+    result.misses.push_back(head + "no such file");
+    result.summary = "not run";
+    return result;
+  }
+
+  std::string script = (fs::path(folder) / "read_liberty.tcl").string();
+  std::ofstream(script) << "read_liberty {" << fs::absolute(library).string() << "}\n";
+  ToolRun run = run_tool({"sta", "-no_init", "-no_splash", "-exit", script}, (fs::path(folder) / "sta.log").string());
+  for (const auto& line : run.lines)
+    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
+      result.misses.push_back(head + line);
+  if (run.status != 0) result.misses.push_back(head + "sta exited with status " + std::to_string(run.status));
+  result.summary = result.misses.empty() ? "read with no warning" : "not read cleanly";
+  return result;
+}
+
+CheckResult check_yosys(const std::string& design, const std::string& library, const std::string& folder) {
+  CheckResult result;
+  result.checked = 1;
+  result.summary = "not mapped";
+  std::string head = "verify: miss: yosys: " + library + ": ";
+  if (!on_path("yosys")) {
+    result.misses.push_back("verify: miss: yosys: yosys is not on PATH");
+    return result;
+  }
+  if (!fs::is_regular_file(design)) {
+    result.misses.push_back(head + "design " + design + " does not exist");
+    return result;
+  }
+  if (!fs::is_regular_file(library)) {
+    result.misses.push_back(head + "no such file");
+    return result;
+  }
+
+  std::string liberty = fs::absolute(library).string();
+  std::string script = "read_verilog " + fs::absolute(design).string() + "; synth -top " + fs::path(design).stem().string() +
+                       "; abc -liberty " + liberty + "; opt_clean; stat -liberty " + liberty;
+  ToolRun run = run_tool({"yosys", "-p", script}, (fs::path(folder) / "yosys.log").string());
+  if (run.status != 0) {
+    int shown = 0;
+    for (const auto& line : run.lines)
+      if ((line.find("ERROR") != std::string::npos || line.find("error") != std::string::npos) && shown++ < 5)
+        result.misses.push_back(head + line);
+    result.misses.push_back(head + "yosys exited with status " + std::to_string(run.status));
+    return result;
+  }
+
+  // abc's scorr prints this note on every combinational design, and it is the only line let through.
+  static const std::regex warning("ERROR|^Warning|Warning:");
+  for (const auto& line : run.lines)
+    if (std::regex_search(line, warning) && line.find("ABC: Warning: The network is combinational") == std::string::npos)
+      result.misses.push_back(head + line);
+  if (!result.misses.empty()) return result;
+
+  static const std::regex total(R"(^ +([0-9]+) +([0-9.]+) +cells$)");
+  static const std::regex used(R"(^ +([0-9]+) +[0-9.]+ +([A-Za-z0-9]+_ASAP7_75t_[A-Z]+)$)");
+  std::string count;
+  std::map<std::string, std::string> cells;
+  std::smatch match;
+  for (const auto& line : run.lines) {
+    if (std::regex_match(line, match, total)) count = match[1].str() + " cells, area " + match[2].str();
+    if (std::regex_match(line, match, used)) cells[match[2].str()] = match[1].str();
+  }
+  if (count.empty()) {
+    result.misses.push_back(head + "no cell count in the stat report");
+    return result;
+  }
+  std::vector<std::string> listed;
+  for (const auto& [name, number] : cells) listed.push_back(name + " " + number);
+  result.summary = count + (listed.empty() ? "" : " (" + join(listed, ", ") + ")");
+  return result;
+}
+
+}  // namespace racorr::app

@@ -1,0 +1,679 @@
+#include <gtest/gtest.h>
+
+#include "support.h"
+
+#include <stdlib.h>
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include "app/char_options.h"
+#include "app/verify.h"
+#include "app/verify_checks.h"
+#include "liberty/reader.h"
+
+namespace fs = std::filesystem;
+
+using racorr::app::Arc;
+using racorr::app::CheckResult;
+using racorr::app::LibraryView;
+using racorr::app::OptionError;
+using racorr::app::PlaybackFile;
+using racorr::app::PlaybackRow;
+using racorr::app::VerifyError;
+using racorr::app::VerifyOptions;
+using racorr::support::message_of;
+using racorr::support::temp_folder;
+
+namespace {
+
+// The case in tests/cases/verify/good holds INVx1_ASAP7_75t_L (L) at tt_0p70v_25c, one timing
+// group Y from A, 3x3 tables on slews 5, 10, 20 ps and loads 0.5, 1, 2 fF. Early is 0.9 and late
+// 1.15 times typical at every entry. Every table is fitted with mu = 0.325 V and sigma = 0.025 V
+// at Vgs = 0.7 V, so Vgs - mu = 0.375 V, Vgs - mu - 3 sigma = 0.3 V and Vgs - mu + 3 sigma = 0.45 V.
+// The late addition is a (1/0.3 - 1/0.375) = 2a/3 and the early one a (1/0.45 - 1/0.375) = -4a/9.
+// a is chosen so that these are 0.15 and -0.1 of the typical reference entry [1][1]:
+//
+//   table            typical [1][1]   a (ps V)   late addition   early addition   t0 = typical - a/0.375
+//   cell_rise        20               4.5        +3              -2               8
+//   rise_transition  10               2.25       +1.5            -1               4
+//   cell_fall        40               9          +6              -4               16
+//   fall_transition  30               6.75       +4.5            -3               12
+const std::string kCase = RACORR_SOURCE_DIR "/tests/cases/verify/";
+const std::string kGood = kCase + "good/";
+const std::string kLibraries = kGood + "lib/L/";
+const std::string kPlayback = kGood + "model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.playback.csv";
+const Arc kArc = {"INVx1_ASAP7_75t_L", "Y", "A", ""};
+
+std::string text_of(const std::string& path) {
+  std::ifstream file(path);
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+// The case library of one view, read as if it stood at another view's path.
+LibraryView load(const std::string& content_view, const std::string& path_view) {
+  std::istringstream text(text_of(kLibraries + content_view + "/tt_0p70v_25c.lib"));
+  return racorr::app::parse_library(text, "case/lib/L/" + path_view + "/tt_0p70v_25c.lib");
+}
+
+LibraryView load(const std::string& view) { return load(view, view); }
+
+double& value(LibraryView& library, const std::string& kind, size_t i, size_t j) {
+  return library.groups.at(kArc).tables.at(kind).values[i][j];
+}
+
+double& attribute(LibraryView& library, const std::string& kind, const std::string& parameter) {
+  return library.groups.at(kArc).attributes.at(racorr::app::fit_attribute(kind, parameter));
+}
+
+std::map<std::string, PlaybackFile> case_files() {
+  return {{kArc.cell, racorr::app::read_playback(kPlayback, kArc.cell)}};
+}
+
+// One play-back file of the given rows for the case cell.
+std::map<std::string, PlaybackFile> files_of(const std::string& rows) {
+  std::istringstream text("pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n" + rows);
+  return {{kArc.cell, racorr::app::parse_playback(text, "rows.csv", kArc.cell)}};
+}
+
+bool begins(const std::string& text, const std::string& head) { return text.rfind(head, 0) == 0; }
+
+// A copy of the good case under a new temporary folder, given as the build folder.
+std::string copy_case(const std::string& name) {
+  std::string folder = temp_folder("verify_" + name);
+  fs::copy(kGood, folder, fs::copy_options::recursive);
+  return folder;
+}
+
+struct Outcome {
+  int status = -1;
+  std::string output;
+};
+
+Outcome run_checks(const std::string& build) {
+  VerifyOptions options;
+  options.build = build;
+  options.tools = false;
+  std::ostringstream output;
+  Outcome outcome;
+  outcome.status = racorr::app::verify(options, output);
+  outcome.output = output.str();
+  return outcome;
+}
+
+}  // namespace
+
+// LIBRARIES
+
+TEST(VerifyLibrary, ReadsTheCaseLibrary) {
+  LibraryView early = racorr::app::read_library(kLibraries + "early/tt_0p70v_25c.lib");
+  EXPECT_EQ(early.flavour, "L");
+  EXPECT_EQ(early.view, "early");
+  EXPECT_EQ(early.corner, "tt_0p70v_25c");
+  EXPECT_DOUBLE_EQ(early.supply, 0.7);
+  EXPECT_DOUBLE_EQ(early.picoseconds, 1);
+  EXPECT_EQ(early.defines.size(), 16u);
+  EXPECT_EQ(early.cells, std::vector<std::string>{"INVx1_ASAP7_75t_L"});
+  ASSERT_EQ(early.groups.size(), 1u);
+  EXPECT_EQ(early.groups.at(kArc).tables.size(), 4u);
+  EXPECT_DOUBLE_EQ(value(early, "cell_rise", 1, 1), 18);
+  EXPECT_DOUBLE_EQ(value(early, "cell_fall", 2, 0), 32.4);
+  EXPECT_DOUBLE_EQ(attribute(early, "cell_fall", "a"), 9);
+  EXPECT_DOUBLE_EQ(attribute(early, "fall_transition", "t0"), 12);
+}
+
+TEST(VerifyLibrary, MissingLibraryThrowsNamingIt) {
+  std::string path = kCase + "absent.lib";
+  EXPECT_NE(message_of<racorr::liberty::ParseError>([&] { racorr::app::read_library(path); }).find(path),
+            std::string::npos);
+}
+
+TEST(VerifyLibrary, SupplyDisagreeingWithVoltageMapThrows) {
+  std::string text = text_of(kLibraries + "early/tt_0p70v_25c.lib");
+  text.replace(text.find("voltage_map (VDD, 0.7)"), 22, "voltage_map (VDD, 0.65)");
+  std::istringstream stream(text);
+  std::string message = message_of<VerifyError>([&] { racorr::app::parse_library(stream, "case/lib/L/early/x.lib"); });
+  EXPECT_NE(message.find("voltage_map VDD 0.65 differs from nom_voltage 0.7"), std::string::npos) << message;
+}
+
+TEST(VerifyLibrary, TimeUnitInNanoseconds) {
+  std::string text = text_of(kLibraries + "late/tt_0p70v_25c.lib");
+  text.replace(text.find("\"1ps\""), 5, "\"1ns\"");
+  std::istringstream stream(text);
+  EXPECT_DOUBLE_EQ(racorr::app::parse_library(stream, "case/lib/L/late/x.lib").picoseconds, 1000);
+}
+
+TEST(VerifyLibrary, TypicalPathOfTheSameFlavourAndCorner) {
+  EXPECT_EQ(racorr::app::typical_path("build/lib/SL/late/ss_0p63v_100c.lib"), "build/lib/SL/typical/ss_0p63v_100c.lib");
+}
+
+TEST(VerifyLibrary, PrintPrecisionIsHalfTheSixthDigit) {
+  EXPECT_DOUBLE_EQ(racorr::app::print_precision(20), 5e-5);
+  EXPECT_DOUBLE_EQ(racorr::app::print_precision(23), 5e-5);
+  EXPECT_DOUBLE_EQ(racorr::app::print_precision(9.99999), 5e-6);
+  EXPECT_DOUBLE_EQ(racorr::app::print_precision(10), 5e-5);
+  EXPECT_DOUBLE_EQ(racorr::app::print_precision(-0.0123456), 5e-8);
+  EXPECT_DOUBLE_EQ(racorr::app::print_precision(123456), 0.5);
+  EXPECT_DOUBLE_EQ(racorr::app::print_precision(1e6), 5);
+  EXPECT_EQ(racorr::app::print_precision(0), 0);
+}
+
+// ORDERING
+
+TEST(VerifyOrdering, CaseLibrariesPass) {
+  LibraryView typical = load("typical"), early = load("early"), late = load("late");
+  for (const LibraryView* library : {&early, &late}) {
+    CheckResult result = racorr::app::check_ordering(&typical, *library, library == &early ? &late : &early, "t.lib");
+    EXPECT_EQ(result.checked, 36u) << library->view;
+    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+    EXPECT_TRUE(result.notes.empty());
+  }
+}
+
+TEST(VerifyOrdering, ExchangedLibrariesFailAtEveryEntry) {
+  LibraryView typical = load("typical");
+  LibraryView early = load("late", "early"), late = load("early", "late");
+  CheckResult as_early = racorr::app::check_ordering(&typical, early, &late, "t.lib");
+  CheckResult as_late = racorr::app::check_ordering(&typical, late, &early, "t.lib");
+  EXPECT_EQ(as_early.misses.size(), 36u);
+  EXPECT_EQ(as_late.misses.size(), 36u);
+  EXPECT_EQ(as_early.misses.front(),
+            "verify: miss: ordering: case/lib/L/early/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+            "cell_rise[0][0]: early 11.5, typical 10, late 9 (sigma 0.025)");
+  EXPECT_EQ(as_late.misses.back(),
+            "verify: miss: ordering: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+            "fall_transition[2][2]: early 59.8, typical 52, late 46.8 (sigma 0.025)");
+}
+
+TEST(VerifyOrdering, OneEntryOutOfOrderInEitherView) {
+  LibraryView typical = load("typical"), early = load("early"), late = load("late");
+  value(early, "cell_fall", 2, 0) = 36.0001;  // typical 36
+  CheckResult result = racorr::app::check_ordering(&typical, early, &late, "t.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_fall[2][0]: early 36.0001, typical 36, late 41.4"), std::string::npos)
+      << result.misses[0];
+
+  early = load("early");
+  value(late, "rise_transition", 0, 2) = 11.9999;  // typical 12
+  result = racorr::app::check_ordering(&typical, late, &early, "t.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("rise_transition[0][2]: early 10.8, typical 12, late 11.9999"), std::string::npos)
+      << result.misses[0];
+}
+
+TEST(VerifyOrdering, EqualToTypicalPassesOnlyWithoutSpread) {
+  LibraryView typical = load("typical");
+  for (const std::string view : {"early", "late"}) {
+    LibraryView library = load(view);
+    value(library, "cell_rise", 0, 1) = 14;  // typical 14
+    attribute(library, "cell_rise", "sigma") = 0;
+    EXPECT_TRUE(racorr::app::check_ordering(&typical, library, nullptr, "t.lib").misses.empty()) << view;
+
+    attribute(library, "cell_rise", "sigma") = 0.025;
+    CheckResult result = racorr::app::check_ordering(&typical, library, nullptr, "t.lib");
+    ASSERT_EQ(result.misses.size(), 1u) << view;
+    EXPECT_NE(result.misses[0].find("cell_rise[0][1]:"), std::string::npos) << result.misses[0];
+    EXPECT_NE(result.misses[0].find("typical 14, late " + std::string(view == "late" ? "14" : "-")), std::string::npos)
+        << result.misses[0];
+  }
+}
+
+TEST(VerifyOrdering, SigmaZeroDoesNotExcuseTheWrongSide) {
+  LibraryView typical = load("typical"), early = load("early");
+  value(early, "cell_rise", 0, 1) = 14.5;  // typical 14
+  attribute(early, "cell_rise", "sigma") = 0;
+  EXPECT_EQ(racorr::app::check_ordering(&typical, early, nullptr, "t.lib").misses.size(), 1u);
+}
+
+TEST(VerifyOrdering, NoTypicalLibraryFails) {
+  LibraryView early = load("early");
+  CheckResult result = racorr::app::check_ordering(nullptr, early, nullptr, "build/lib/L/typical/tt_0p70v_25c.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_EQ(result.misses[0], "verify: miss: ordering: case/lib/L/early/tt_0p70v_25c.lib: no typical library read from "
+                              "build/lib/L/typical/tt_0p70v_25c.lib");
+}
+
+TEST(VerifyOrdering, GroupOutsideTypicalFailsAndGroupLeftOutIsANote) {
+  LibraryView typical = load("typical"), late = load("late");
+  Arc other = kArc;
+  other.when = "B";
+  auto node = late.groups.extract(kArc);
+  node.key() = other;
+  late.groups.insert(std::move(node));
+  CheckResult result = racorr::app::check_ordering(&typical, late, nullptr, "t.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_EQ(result.misses[0], "verify: miss: ordering: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y "
+                              "related_pin A when \"B\": not in the typical library");
+  ASSERT_EQ(result.notes.size(), 1u);
+  EXPECT_TRUE(begins(result.notes[0], "verify: note: ")) << result.notes[0];
+}
+
+TEST(VerifyOrdering, AxesThatDifferFail) {
+  LibraryView typical = load("typical"), late = load("late");
+  late.groups.at(kArc).tables.at("cell_fall").index_2[2] = 2.5;
+  CheckResult result = racorr::app::check_ordering(&typical, late, nullptr, "t.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_fall: axes differ"), std::string::npos) << result.misses[0];
+}
+
+// REFERENCE ENTRY
+
+TEST(VerifyReference, AdditionsByHand) {
+  EXPECT_NEAR(racorr::app::reference_addition(4.5, 0.325, 0.025, 0.7, true), 3, 1e-12);
+  EXPECT_NEAR(racorr::app::reference_addition(4.5, 0.325, 0.025, 0.7, false), -2, 1e-12);
+  EXPECT_NEAR(racorr::app::reference_addition(9, 0.325, 0.025, 0.7, true), 6, 1e-12);
+  EXPECT_NEAR(racorr::app::reference_addition(9, 0.325, 0.025, 0.7, false), -4, 1e-12);
+  EXPECT_EQ(racorr::app::reference_addition(9, 0.325, 0, 0.7, true), 0);
+}
+
+TEST(VerifyReference, PoleWithinThreeSigmaThrows) {
+  // Vgs - mu = 0.06 V and 3 sigma = 0.075 V
+  EXPECT_THROW(racorr::app::reference_addition(4.5, 0.64, 0.025, 0.7, true), VerifyError);
+  EXPECT_NO_THROW(racorr::app::reference_addition(4.5, 0.64, 0.025, 0.7, false));
+}
+
+TEST(VerifyReference, CaseLibrariesPass) {
+  LibraryView typical = load("typical");
+  for (const std::string view : {"early", "late"}) {
+    CheckResult result = racorr::app::check_reference(&typical, load(view), "t.lib");
+    EXPECT_EQ(result.checked, 4u) << view;
+    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  }
+}
+
+TEST(VerifyReference, ExchangedLibrariesFail) {
+  LibraryView typical = load("typical");
+  CheckResult as_late = racorr::app::check_reference(&typical, load("early", "late"), "t.lib");
+  CheckResult as_early = racorr::app::check_reference(&typical, load("late", "early"), "t.lib");
+  ASSERT_EQ(as_late.misses.size(), 4u);
+  ASSERT_EQ(as_early.misses.size(), 4u);
+  EXPECT_EQ(as_late.misses[0],
+            "verify: miss: reference entry: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y related_pin A "
+            "when \"\" cell_fall[1][1]: expected 46 (typical 40, addition 6), written 36, off by 10 against 0.0001");
+  EXPECT_NE(as_early.misses[0].find("cell_fall[1][1]: expected 36 (typical 40, addition -4), written 46"), std::string::npos)
+      << as_early.misses[0];
+}
+
+TEST(VerifyReference, JustInsideAndJustPastPrintPrecision) {
+  // Typical 20 and late 23 are each good to 5e-5, so the bound is 1e-4 + 23e-9.
+  LibraryView typical = load("typical"), late = load("late");
+  value(late, "cell_rise", 1, 1) = 23 + 0.95e-4;
+  EXPECT_TRUE(racorr::app::check_reference(&typical, late, "t.lib").misses.empty());
+  value(late, "cell_rise", 1, 1) = 23 + 1.05e-4;
+  CheckResult result = racorr::app::check_reference(&typical, late, "t.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_rise[1][1]: expected 23 (typical 20, addition 3), written 23.0001"), std::string::npos)
+      << result.misses[0];
+
+  // Early 18 likewise, below the expected value
+  LibraryView early = load("early");
+  value(early, "cell_rise", 1, 1) = 18 - 0.95e-4;
+  EXPECT_TRUE(racorr::app::check_reference(&typical, early, "t.lib").misses.empty());
+  value(early, "cell_rise", 1, 1) = 18 - 1.05e-4;
+  EXPECT_EQ(racorr::app::check_reference(&typical, early, "t.lib").misses.size(), 1u);
+}
+
+TEST(VerifyReference, OnlyTheReferenceEntryIsCompared) {
+  LibraryView typical = load("typical"), late = load("late");
+  value(late, "cell_rise", 2, 2) = 50;
+  EXPECT_TRUE(racorr::app::check_reference(&typical, late, "t.lib").misses.empty());
+}
+
+TEST(VerifyReference, MissingAttributeOrDefineFails) {
+  LibraryView typical = load("typical"), late = load("late");
+  late.groups.at(kArc).attributes.erase("racorr_cell_fall_mu");
+  CheckResult result = racorr::app::check_reference(&typical, late, "t.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_fall: no racorr_cell_fall_mu"), std::string::npos) << result.misses[0];
+
+  late = load("late");
+  late.defines.erase("racorr_rise_transition_sigma");
+  result = racorr::app::check_reference(&typical, late, "t.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("no define (NAME, timing, float) for racorr_rise_transition_sigma"), std::string::npos)
+      << result.misses[0];
+}
+
+TEST(VerifyReference, PoleFails) {
+  LibraryView typical = load("typical"), late = load("late");
+  attribute(late, "cell_rise", "mu") = 0.64;
+  CheckResult result = racorr::app::check_reference(&typical, late, "t.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("pole lies within 3 sigma"), std::string::npos) << result.misses[0];
+}
+
+// PLAY-BACK
+
+TEST(VerifyPlayback, ErrorAgainstFivePercentOrTwoPicoseconds) {
+  EXPECT_NEAR(racorr::app::playback_error(104.999, 100, 1), 0.9998, 1e-12);
+  EXPECT_NEAR(racorr::app::playback_error(105.001, 100, 1), 1.0002, 1e-12);
+  EXPECT_NEAR(racorr::app::playback_error(94.999, 100, 1), 1.0002, 1e-12);
+  // 5 % of 10 ps is 0.5 ps, so 2 ps bounds
+  EXPECT_NEAR(racorr::app::playback_error(11.99, 10, 1), 0.995, 1e-12);
+  EXPECT_NEAR(racorr::app::playback_error(12.01, 10, 1), 1.005, 1e-12);
+  // 2 ps is 0.002 ns
+  EXPECT_NEAR(racorr::app::playback_error(0.01201, 0.01, 1000), 1.005, 1e-9);
+}
+
+TEST(VerifyPlayback, CaseFilePasses) {
+  for (const std::string view : {"early", "late"}) {
+    LibraryView library = load(view);
+    CheckResult result = racorr::app::check_playback(library, case_files(), nullptr);
+    EXPECT_EQ(result.checked, 20u) << view;
+    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+    EXPECT_GT(result.worst, 0.05) << view;
+    EXPECT_LT(result.worst, 0.5) << view;
+  }
+}
+
+TEST(VerifyPlayback, OffGridInTheLastIntervalOfBothAxes) {
+  // Slew 17.5 is 0.75 of [10, 20] and load 1.5 is 0.5 of [1, 2]. Late cell_fall:
+  // at slew 10, 46 + 0.5 (65.55 - 46) = 55.775; at slew 20, 59.8 + 0.5 (86.25 - 59.8) = 73.025;
+  // 55.775 + 0.75 (73.025 - 55.775) = 68.7125. Early is 0.9 of typical 59.75, 53.775.
+  auto files = files_of("Y,A,,cell_fall,offgrid_last,17.5,1.5,52,59.75,70\n");
+  LibraryView late = load("late"), early = load("early");
+  CheckResult result = racorr::app::check_playback(late, files, nullptr);
+  EXPECT_NEAR(result.worst, (70 - 68.7125) / (0.05 * 70), 1e-9);
+  EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall offgrid_last (late)");
+
+  // 5 % of 52 ps is 2.6 ps
+  result = racorr::app::check_playback(early, files, nullptr);
+  EXPECT_NEAR(result.worst, (53.775 - 52) / 2.6, 1e-9);
+  EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall offgrid_last (early)");
+}
+
+TEST(VerifyPlayback, JustInsideAndJustPastFivePercent) {
+  // Late cell_fall[2][2] is 86.25 ps: against a run of 82.2 ps the error is 4.05 of 4.11 ps, and
+  // against 82.1 ps it is 4.15 of 4.105 ps.
+  LibraryView late = load("late");
+  CheckResult inside = racorr::app::check_playback(late, files_of("Y,A,,cell_fall,unseen1,20,2,0,0,82.2\n"), nullptr);
+  EXPECT_NEAR(inside.worst, 4.05 / 4.11, 1e-9);
+  EXPECT_EQ(inside.misses.size(), 4u);  // one for each table, naming its points without a row
+  CheckResult past = racorr::app::check_playback(late, files_of("Y,A,,cell_fall,unseen1,20,2,0,0,82.1\n"), nullptr);
+  EXPECT_NEAR(past.worst, 4.15 / 4.105, 1e-9);
+  ASSERT_EQ(past.misses.size(), 5u);
+  EXPECT_EQ(past.misses[0], "verify: miss: play-back: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y "
+                            "related_pin A when \"\" cell_fall unseen1 at slew 20, load 2: written 86.25, run 82.1, "
+                            "error 1.011 of the bound");
+}
+
+TEST(VerifyPlayback, JustPastTwoPicosecondsOnASmallValue) {
+  // Early rise_transition[0][0] is 5.4 ps, and 5 % of the run is below 0.5 ps.
+  LibraryView early = load("early");
+  CheckResult inside =
+      racorr::app::check_playback(early, files_of("Y,A,,rise_transition,unseen1,5,0.5,7.35,0,0\n"), nullptr);
+  EXPECT_NEAR(inside.worst, 1.95 / 2, 1e-9);
+  CheckResult past =
+      racorr::app::check_playback(early, files_of("Y,A,,rise_transition,unseen1,5,0.5,7.45,0,0\n"), nullptr);
+  EXPECT_NEAR(past.worst, 2.05 / 2, 1e-9);
+  EXPECT_EQ(past.misses.size(), inside.misses.size() + 1);
+}
+
+TEST(VerifyPlayback, WorstIsPickedInEitherOrder) {
+  // Late cell_rise[1][1] is 23 ps and cell_fall[1][1] 46 ps. A run of 22.5 ps misses by 0.5 of
+  // 2 ps, and one of 44 ps by 2 of 2.2 ps (5 %).
+  LibraryView late = load("late");
+  const std::string small = "Y,A,,cell_rise,unseen2,10,1,0,0,22.5\n";
+  const std::string large = "Y,A,,cell_fall,unseen2,10,1,0,0,44\n";
+  for (const std::string& rows : {small + large, large + small}) {
+    CheckResult result = racorr::app::check_playback(late, files_of(rows), nullptr);
+    EXPECT_NEAR(result.worst, 2 / 2.2, 1e-12);
+    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall unseen2 (late)");
+  }
+}
+
+TEST(VerifyPlayback, MissingFileFails) {
+  PlaybackFile absent = racorr::app::read_playback(kCase + "absent.playback.csv", kArc.cell);
+  EXPECT_FALSE(absent.found);
+  CheckResult result = racorr::app::check_playback(load("late"), {{kArc.cell, absent}}, nullptr);
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_EQ(result.misses[0], "verify: miss: play-back: case/lib/L/late/tt_0p70v_25c.lib: cell INVx1_ASAP7_75t_L has "
+                              "no play-back file " + kCase + "absent.playback.csv");
+  EXPECT_EQ(racorr::app::check_playback(load("late"), {}, nullptr).misses.size(), 1u);
+}
+
+TEST(VerifyPlayback, GarbledRowFails) {
+  std::string path = kCase + "garbled.playback.csv";
+  PlaybackFile file = racorr::app::read_playback(path, kArc.cell);
+  ASSERT_EQ(file.problems.size(), 1u);
+  EXPECT_EQ(file.rows.size(), 19u);
+  CheckResult result = racorr::app::check_playback(load("early"), {{kArc.cell, file}}, nullptr);
+  ASSERT_EQ(result.misses.size(), 2u);
+  EXPECT_EQ(result.misses[0], "verify: miss: play-back: " + path + ":15: minus3 '54.58x16' is not a finite number");
+  EXPECT_NE(result.misses[1].find("cell_fall: no row for offgrid_last"), std::string::npos) << result.misses[1];
+}
+
+TEST(VerifyPlayback, GarbledFormsAreNamed) {
+  auto problem = [](const std::string& text) {
+    std::istringstream stream(text);
+    PlaybackFile file = racorr::app::parse_playback(stream, "p.csv", kArc.cell);
+    return file.problems.empty() ? std::string("(none)") : file.problems.front();
+  };
+  const std::string header = "pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n";
+  EXPECT_EQ(problem(""), "p.csv: empty file");
+  EXPECT_EQ(problem("pin,related_pin,table\n").substr(0, 16), "p.csv:1: header ");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,1,2\n"), "p.csv:2: 9 fields where 10 are expected");
+  EXPECT_EQ(problem(header + "Y,A,,cell_ris,unseen1,5,0.5,1,2,3\n"), "p.csv:2: 'cell_ris' is not a table kind");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,corner,5,0.5,1,2,3\n"), "p.csv:2: 'corner' is not a play-back point");
+  EXPECT_EQ(problem(header + "Y,A,\"B,1,cell_rise,unseen1,5,0.5,1,2,3\n"), "p.csv:2: a quoted field is not closed");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,nan,1,2,3\n"), "p.csv:2: load 'nan' is not a finite number");
+  EXPECT_EQ(problem(header + "\n\nY,A,,cell_rise,unseen1,5,0.5,1,2,3\n"), "(none)");
+}
+
+TEST(VerifyPlayback, QuotedConditionHoldsItsComma) {
+  std::istringstream stream(
+      "pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n"
+      "Y,A,\"(B, \"\"C\"\")\",cell_rise,unseen1,5,0.5,1,2,3\n");
+  PlaybackFile file = racorr::app::parse_playback(stream, "p.csv", kArc.cell);
+  ASSERT_EQ(file.rows.size(), 1u) << file.problems.front();
+  EXPECT_EQ(file.rows[0].arc.when, "(B, \"C\")");
+  EXPECT_DOUBLE_EQ(file.rows[0].plus3, 3);
+}
+
+TEST(VerifyPlayback, RowOfAnotherGroupFails) {
+  CheckResult result = racorr::app::check_playback(load("late"), files_of("Y,B,,cell_rise,unseen1,5,0.5,1,2,3\n"), nullptr);
+  EXPECT_EQ(result.checked, 0u);
+  EXPECT_EQ(result.misses[0], "verify: miss: play-back: rows.csv:2: INVx1_ASAP7_75t_L pin Y related_pin B when \"\" is "
+                              "not a timing group of case/lib/L/late/tt_0p70v_25c.lib");
+}
+
+TEST(VerifyPlayback, RowOfAGroupLeftOutIsANote) {
+  LibraryView typical = load("typical"), late = load("late");
+  late.groups.clear();
+  CheckResult result = racorr::app::check_playback(late, case_files(), &typical);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.notes.size(), 1u);
+}
+
+TEST(VerifyPlayback, RepeatedRowFails) {
+  std::string rows = "Y,A,,cell_rise,unseen1,7.5,0.75,13,14,16\n";
+  CheckResult result = racorr::app::check_playback(load("late"), files_of(rows + rows), nullptr);
+  EXPECT_EQ(result.checked, 1u);
+  EXPECT_EQ(result.misses[0], "verify: miss: play-back: rows.csv:3: repeats line 2");
+}
+
+// TOOLS
+
+TEST(VerifyTools, OpenstaReadsTheCaseLibrary) {
+  std::string folder = temp_folder("verify_sta");
+  CheckResult result = racorr::app::check_opensta(kLibraries + "late/tt_0p70v_25c.lib", folder);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.summary, "read with no warning");
+  fs::remove_all(folder);
+}
+
+TEST(VerifyTools, OpenstaGarbledLibraryFails) {
+  std::string folder = temp_folder("verify_sta");
+  std::string library = RACORR_SOURCE_DIR "/tests/cases/liberty/garbled.lib";
+  CheckResult result = racorr::app::check_opensta(library, folder);
+  ASSERT_FALSE(result.misses.empty());
+  EXPECT_TRUE(begins(result.misses[0], "verify: miss: opensta: " + library + ": ")) << result.misses[0];
+  fs::remove_all(folder);
+}
+
+TEST(VerifyTools, YosysMapsTheSample) {
+  std::string folder = temp_folder("verify_yosys");
+  CheckResult result = racorr::app::check_yosys(RACORR_SOURCE_DIR "/tests/cases/yosys/small_adder.v",
+                                                RACORR_SOURCE_DIR "/doc/samples/R/typical/tt_0p70v_25c.lib", folder);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_NE(result.summary.find(" cells, area "), std::string::npos) << result.summary;
+  EXPECT_NE(result.summary.find("NAND2xp5_ASAP7_75t_R "), std::string::npos) << result.summary;
+  fs::remove_all(folder);
+}
+
+TEST(VerifyTools, YosysFailsOnALibraryOfOneCell) {
+  std::string folder = temp_folder("verify_yosys");
+  CheckResult result = racorr::app::check_yosys(RACORR_SOURCE_DIR "/tests/cases/yosys/small_adder.v",
+                                                kLibraries + "late/tt_0p70v_25c.lib", folder);
+  ASSERT_FALSE(result.misses.empty());
+  EXPECT_TRUE(begins(result.misses.back(), "verify: miss: yosys: ")) << result.misses.back();
+  fs::remove_all(folder);
+}
+
+TEST(VerifyTools, ToolsOffThePathFail) {
+  std::string folder = temp_folder("verify_path");
+  std::string saved = getenv("PATH") ? getenv("PATH") : "";
+  setenv("PATH", folder.c_str(), 1);
+  CheckResult sta = racorr::app::check_opensta(kLibraries + "late/tt_0p70v_25c.lib", folder);
+  CheckResult yosys = racorr::app::check_yosys(RACORR_SOURCE_DIR "/tests/cases/yosys/small_adder.v",
+                                               kLibraries + "late/tt_0p70v_25c.lib", folder);
+  setenv("PATH", saved.c_str(), 1);
+  EXPECT_EQ(sta.misses, std::vector<std::string>{"verify: miss: opensta: sta is not on PATH"});
+  EXPECT_EQ(yosys.misses, std::vector<std::string>{"verify: miss: yosys: yosys is not on PATH"});
+  fs::remove_all(folder);
+}
+
+// OPTIONS
+
+TEST(VerifyCommandLine, DefaultsAndFlags) {
+  VerifyOptions options = racorr::app::parse_verify_options({"--build", "elsewhere", "--no-tools"});
+  EXPECT_EQ(options.build, "elsewhere");
+  EXPECT_FALSE(options.tools);
+  EXPECT_EQ(options.design, "tests/cases/yosys/small_adder.v");
+  EXPECT_TRUE(racorr::app::parse_verify_options({"--help"}).help);
+}
+
+TEST(VerifyCommandLine, BadOptionsAreNamed) {
+  EXPECT_NE(message_of<OptionError>([] { racorr::app::parse_verify_options({"--bild", "x"}); }).find("bild"),
+            std::string::npos);
+  EXPECT_NE(message_of<OptionError>([] { racorr::app::parse_verify_options({"--build"}); }).find("build"),
+            std::string::npos);
+  EXPECT_EQ(message_of<OptionError>([] { racorr::app::parse_verify_options({"--design", "absent.v"}); }),
+            "--design: absent.v does not exist");
+  EXPECT_NE(message_of<OptionError>([] { racorr::app::parse_verify_options({"stray"}); }), "(no throw)");
+}
+
+// WHOLE RUN
+
+TEST(Verify, CaseBuildPasses) {
+  std::string build = copy_case("pass");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 0) << outcome.output;
+  EXPECT_NE(outcome.output.find("ordering: " + build + "/lib/L/early/tt_0p70v_25c.lib: 36 entries, 0 misses"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("reference entry: " + build + "/lib/L/late/tt_0p70v_25c.lib: 4 tables, 0 misses"),
+            std::string::npos);
+  EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/late/tt_0p70v_25c.lib: 20 rows, worst "),
+            std::string::npos);
+  EXPECT_NE(outcome.output.find("opensta: skipped (--no-tools)"), std::string::npos);
+  EXPECT_NE(outcome.output.find("yosys: skipped (--no-tools)"), std::string::npos);
+  EXPECT_TRUE(begins(outcome.output.substr(outcome.output.rfind("racorr verify:")), "racorr verify: pass (2 libraries)"));
+  std::string report = text_of(build + "/report/verify.md");
+  EXPECT_NE(report.find("## Play-back"), std::string::npos);
+  EXPECT_NE(report.find("racorr verify: pass (2 libraries)"), std::string::npos);
+  fs::remove_all(build);
+}
+
+TEST(Verify, ExchangedLibrariesFail) {
+  std::string build = copy_case("exchanged");
+  fs::rename(build + "/lib/L/early/tt_0p70v_25c.lib", build + "/lib/L/early/held.lib");
+  fs::rename(build + "/lib/L/late/tt_0p70v_25c.lib", build + "/lib/L/early/tt_0p70v_25c.lib");
+  fs::rename(build + "/lib/L/early/held.lib", build + "/lib/L/late/tt_0p70v_25c.lib");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  // 36 ordering, 4 reference and 18 play-back misses in each library. The rise_transition rows at
+  // unseen1 and offgrid1 stay within 2 ps of the other view.
+  EXPECT_NE(outcome.output.find("ordering: " + build + "/lib/L/early/tt_0p70v_25c.lib: 36 entries, 36 misses"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/early/tt_0p70v_25c.lib: 20 rows, worst "),
+            std::string::npos);
+  EXPECT_NE(outcome.output.find("racorr verify: 116 misses"), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("verify: miss: reference entry: " + build + "/lib/L/early/tt_0p70v_25c.lib"),
+            std::string::npos);
+  fs::remove_all(build);
+}
+
+TEST(Verify, MissingLibraryFails) {
+  std::string build = copy_case("missing");
+  fs::remove(build + "/lib/L/late/tt_0p70v_25c.lib");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: library: " + build + "/lib/L/early/tt_0p70v_25c.lib: no late library " +
+                                build + "/lib/L/late/tt_0p70v_25c.lib"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 1 miss\n"), std::string::npos) << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(Verify, EarlyWithoutItsTypicalFails) {
+  std::string build = copy_case("typical");
+  fs::remove(build + "/lib/L/typical/tt_0p70v_25c.lib");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: ordering: " + build + "/lib/L/early/tt_0p70v_25c.lib: no typical library"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 4 misses"), std::string::npos) << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(Verify, MissingPlaybackFileFails) {
+  std::string build = copy_case("playback");
+  fs::remove(build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.playback.csv");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("cell INVx1_ASAP7_75t_L has no play-back file"), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 2 misses"), std::string::npos) << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(Verify, GarbledRowFails) {
+  std::string build = copy_case("garbled_row");
+  fs::copy_file(kCase + "garbled.playback.csv", build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.playback.csv",
+                fs::copy_options::overwrite_existing);
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("INVx1_ASAP7_75t_L.playback.csv:15: minus3 '54.58x16' is not a finite number"),
+            std::string::npos)
+      << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(Verify, GarbledLibraryFails) {
+  std::string build = copy_case("garbled_library");
+  fs::copy_file(RACORR_SOURCE_DIR "/tests/cases/liberty/garbled.lib", build + "/lib/L/late/tt_0p70v_25c.lib",
+                fs::copy_options::overwrite_existing);
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: library: " + build + "/lib/L/late/tt_0p70v_25c.lib:"), std::string::npos)
+      << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(Verify, NoLibraryIsAnError) {
+  std::string build = temp_folder("verify_empty");
+  VerifyOptions options;
+  options.build = build;
+  options.tools = false;
+  std::ostringstream output;
+  std::string message = message_of<VerifyError>([&] { racorr::app::verify(options, output); });
+  EXPECT_NE(message.find("no early or late library under " + build + "/lib"), std::string::npos) << message;
+  fs::remove_all(build);
+}
