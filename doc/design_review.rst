@@ -16,17 +16,17 @@ Each row is a failing case found against the plan before design work, by reviewe
      - NOR3xp33 fall at TT, 25 C near threshold: a pole fitted to sampled shifts moves the late point by about 1.8 T between seeds against a bound of 0.05 T.
      - serious
      - Sensitivities by central differences on the typical netlist, ``A`` and ``mu`` fitted to a deterministic sweep at -3 to +3 sigma; Monte Carlo only for the mean and sigma.
-     - pending: ``project:view:late``, ``project:check:seed-pair``
+     - The early and late views carry no seed (``doc/statistical_views.md``, ``doc/reports/views_ci.md``); the seed pair waits for ``project:check:seed-pair``
    * - DR-2
      - The alpha = 1 late point at low supply is about three times too slow, and a seed-against-seed check cannot see it.
      - serious
      - Every early and late value is played back against ngspice at plus and minus 3 sigma on unseen points.
-     - pending: ``project:verb:verify``
+     - ``racorr verify`` in CI on every early and late library of the sample, and ``VerifyPlayback.JustInsideAndJustPastFivePercent``, whose planted wrong value fails
    * - DR-3
      - Early and late libraries exchanged: both seed runs agree, and nothing else reads the files.
      - serious
      - One entry of each early and late table against its written ``A``, ``mu`` and ``sigma``, the ordering check, and the play-back by file name.
-     - pending: ``project:fault:early-late-exchanged``
+     - ``[[fault]] early_late_exchanged`` in ``signoff/faults_R.toml``, run by ``signoff run`` in CI; ``VerifyOrdering.ExchangedLibrariesFailAtEveryEntry`` and ``Verify.ExchangedLibrariesFail``
    * - DR-4
      - Chain Monte Carlo keyed by cell and device gives every stage the same die, so the chain sigma is about twice too large.
      - serious
@@ -82,31 +82,71 @@ These cases were found by reading the plan, without simulation.
    :header-rows: 1
    :widths: 8 34 8 28 22
 
-   * - Case
+   * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - 1
-     - At a slow input and light load the NMOS and PMOS sensitivities cancel, so weights normalised by their sum diverge and a common ratio hides a 15 ps late error.
+   * - DR-13
+     - At a slow input and light load the NMOS and PMOS sensitivities cancel, so weights normalised by their sum diverge and one mu and sigma per arc gives a late value 0.75 ps above typical where the device sigma moves it by about 15 ps.
      - serious
-     - To be built with the statistical views: the shift is normalised by the root-sum-square of ``B_k sigma_k``, and the slowest-slew, lightest-load entry is always played back.
-     - pending: ``project:check:slow-light-point``
-   * - 2
-     - A valid negative delay (slow ramp, early switching point) was counted as a failed point and dropped the corner.
+     - ``w_k = B_k / sum |B_j|``, and ``A``, ``mu`` and sigma are fitted at every fit point. The four table corners are fit points, and the grid point next to the slowest-slew, lightest-load corner is always played back.
+     - ``AlphaFit.CancellingSensitivitiesKeepTheShiftFinite``; the ``next_to_corner`` play-back point of every early and late table in CI (``racorr verify``, ``doc/reports/views_ci.md``)
+   * - DR-14
+     - A valid negative delay (slow ramp, early switching point) was counted as a failed point and dropped the corner, and a ratio near zero delay diverges.
      - serious
-     - The typical view accepts a negative delay when the output has settled before the edge and completes its transition within the window. Mean and 3-sigma corrections are to be signed additions.
-     - typical: ``characterise.cpp`` measures from the edge start and checks both levels; statistics pending: ``project:check:negative-delay-statistics``
-   * - 3
+     - A negative delay is accepted when both transitions complete. Every fit uses ``T'`` from the ramp start, and every view is the typical table plus a signed addition.
+     - typical: NOR3xp33 (L) at ff_0p77v_0c writes negative delays and passes signoff; statistics: ``AlphaFit.AdditionOnANegativeTypicalDelay`` and ``AlphaFit.NegativeDelaysGiveTheSameAdditions``
+   * - DR-15
      - One transient with one load on both FAx1 outputs loads CON while SN is measured.
      - serious
      - Each output gets its own transient with only that output loaded; the other output is unloaded.
-     - by construction in ``characterise.cpp``; no FAx1 run yet: ``project:cells:FAx1_ASAP7_75t_SL``
-   * - 4
+     - by construction in ``arc_session.cpp`` (``ArcSession.EachOutputRunsItsOwnSequence``); FAx1 is not written: ``project:cells:FAx1_ASAP7_75t_SL``
+   * - DR-16
      - With no time unit in the power law, 10 years as ``t = 10`` gives a shift 17.8 times too small.
      - serious
      - To be built with ``age``: ``t`` in seconds, ``--years`` converted, units of every ``nbti.toml`` key stated, one shift and one lifetime against a hand calculation.
      - pending: ``project:verb:age``
+
+Review of the revised statistical method
+----------------------------------------
+
+One reviewer read the revised method against the specification, with short ngspice probes of NOR3xp33 (L) at TT 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-17
+     - The two-parameter fit misses its own 3-sigma runs (NOR3xp33 (L) A fall at 0.285 V, 5120 ps, 0.72 fF: early 458 ps against 243 ps), and fit points were never played back.
+     - serious
+     - ``T' = t0 + A / (Vgs - mu - x)`` in the delay, slope and curvature form, and every fit point judged against its own runs at ``s = -3`` and ``+3``. As built the fit also holds the typical value and weights each residual by its bound (``doc/statistical_views.md``).
+     - ``AlphaFit.PlantedSweepThatDisagreesIsCaught``, ``AnchoredFit.SideErrorTakesTheBoundOnTheTableValue``; the fit-point errors of every table of the CI sample in ``doc/reports/views_ci.md``
+   * - DR-18
+     - The plain sample sigma of 200 samples near threshold has a standard error of about 11 %, so a correct NOR3xp33 fails the seed pair in about 68 % of pairs.
+     - serious
+     - The cell sigma uses the sweep's response as a control variate for the variance.
+     - pending: ``project:check:seed-pair``
+   * - DR-19
+     - The CI budget priced an edge at a seventh of its measured cost and left out the verify Monte Carlo.
+     - serious
+     - Budget in full transients at the measured cost, directions carried per edge window so one transient serves every edge, the kit corners counted, the critical path named.
+     - ``StatisticalDeck.EachWindowCarriesItsOwnShift``; CI time and longest session in the closing note, and the transients of every cell and corner against the plan's count in ``doc/reports/views_ci.md``
+   * - DR-20
+     - The session rules still marked a negative delay failed, so the sweep of NOR3xp33 (L) A fall at 0.70 V, 640 ps, 0.72 fF (-7.6 and -22.8 ps at ``s = -2`` and ``-3``) would drop the nominal corner.
+     - medium
+     - A delay whose transitions complete is a value whatever its sign.
+     - ``Ngspice.NegativeResultIsAValue``; the early view of NOR3xp33 (L) at tt_0p70v_25c in CI
+   * - DR-21
+     - The exchange check recomputed ``A / (Vgs - mu - 3 sigma)`` without the 25 ps ramp offset and failed the correct library (99.85 ps against 74.80 ps).
+     - medium
+     - At the reference entry only, late is compared with the typical entry plus ``A / (Vgs - mu - 3 sigma) - A / (Vgs - mu)``, and early likewise, to print precision.
+     - ``VerifyReference.CaseLibrariesPass``, ``VerifyReference.ExchangedLibrariesFail``, ``StatisticalInverter.ReferenceEntryFollowsTheAttributes``, and the ``early_late_exchanged`` fault
 
 Review of the changed plan
 --------------------------

@@ -56,7 +56,7 @@ void write_model_files(const std::string& build, const std::string& flavour, con
 
 std::string views_header() {
   return "flavour\tcell\tcorner\tarc\tspread\tt0\ta\tmu\tsigma\theadroom\tfit_early\tfit_late\tplayback_early\t"
-         "playback_late\tearly\tlate\tngspice_seconds\tpeak_mb\n";
+         "playback_late\tearly\tlate\tngspice_seconds\tpeak_mb\tdevices\ttransients\tfit_grid\n";
 }
 
 void views_report(const std::string& build, const std::string& flavour, const Job& job) {
@@ -68,7 +68,10 @@ void views_report(const std::string& build, const std::string& flavour, const Jo
         << item.sigma << "\t" << item.headroom << "\t" << item.fit_error[0] << "\t" << item.fit_error[1] << "\t"
         << item.playback_error[0] << "\t" << item.playback_error[1];
     for (int side : {0, 1}) out << "\t" << (item.problem[side].empty() ? "written" : "left out: " + item.problem[side]);
-    out << "\t" << cost.seconds + cost.cached_seconds << "\t" << cost.peak_kilobytes / 1024.0 << "\n";
+    const StatisticalResult& statistics = job.result.statistics;
+    out << "\t" << cost.seconds + cost.cached_seconds << "\t" << cost.peak_kilobytes / 1024.0 << "\t"
+        << statistics.devices << "\t" << statistics.transients << "\t" << statistics.fit_rows.size() << "x"
+        << statistics.fit_columns.size() << "\n";
   }
 }
 

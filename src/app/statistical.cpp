@@ -31,6 +31,7 @@ struct ArcTable {
 struct EdgeSpread {
   std::vector<double> first, second;  // B_k and D_k, seconds per volt and per volt squared
   model::EffectiveShift shift;
+  std::string problem;  // why the edge has no sensitivities here; empty where it has
 };
 
 struct FitPoint {
@@ -56,10 +57,16 @@ double value_of(const EdgeResult& edge, bool slew) { return slew ? edge.slew : e
 class Runner {
  public:
   Runner(sim::ArcSession& run, const sim::Limits& limits) : run_(run), limits_(limits) {}
+  size_t transients() const { return transients_; }
+  std::string problem(const std::string& tag) const {
+    auto found = problems_.find(tag);
+    return found == problems_.end() ? std::string() : ": " + found->second;
+  }
 
   // The specs in one session, failed points again through the ladder of the typical run.
   std::map<std::string, std::vector<EdgeResult>> operator()(const std::string& name, std::vector<PointSpec> pending,
                                                             std::set<std::string>& failed) {
+    std::map<std::string, std::string> last_problem;
     std::map<std::string, std::vector<EdgeResult>> results;
     for (int rung = 0; rung <= limits_.retry_rungs && !pending.empty(); ++rung) {
       for (auto& spec : pending) {
@@ -69,21 +76,35 @@ class Runner {
         }
         if (rung == 2) spec.max_step /= 2;
       }
+      transients_ += pending.size();
       sim::Measurements found = run_.session(name + (rung ? "_retry" + std::to_string(rung) : ""), pending, false);
       std::vector<PointSpec> again;
       for (const auto& spec : pending) {
         results[spec.tag] = run_.read(spec, found);
-        if (!sim::all_ok(results[spec.tag])) again.push_back(spec);
+        if (sim::all_ok(results[spec.tag])) continue;
+        again.push_back(spec);
+        const auto& edges = results[spec.tag];
+        for (size_t e = 0; e < edges.size(); ++e)
+          if (!edges[e].ok) {
+            last_problem[spec.tag] = "edge " + std::to_string(e) + ": " + edges[e].problem + " (" +
+                                     run_.deck_path(name + (rung ? "_retry" + std::to_string(rung) : "")) + ")";
+            break;
+          }
       }
       pending = again;
     }
-    for (const auto& spec : pending) failed.insert(spec.tag);
+    for (const auto& spec : pending) {
+      failed.insert(spec.tag);
+      problems_[spec.tag] = last_problem[spec.tag];
+    }
     return results;
   }
 
  private:
   sim::ArcSession& run_;
   const sim::Limits& limits_;
+  size_t transients_ = 0;
+  std::map<std::string, std::string> problems_;
 };
 
 }  // namespace
@@ -193,20 +214,30 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
         specs.push_back(spec);
       }
   };
+  // An edge that failed in one run keeps the other edges of that transient, because each edge
+  // has its own window and its own settling checks.
   auto spreads_of = [&](const PointSpec& base, const std::vector<EdgeResult>& centre,
                         const std::map<std::string, std::vector<EdgeResult>>& found) {
     std::vector<std::vector<EdgeSpread>> spreads(2, std::vector<EdgeSpread>(centre.size()));
     for (int slew = 0; slew < 2; ++slew)
       for (size_t e = 0; e < centre.size(); ++e) {
         EdgeSpread& spread = spreads[slew][e];
-        for (size_t k = 0; k < device_count; ++k) {
+        if (!centre[e].ok) spread.problem = "the run with no shift failed" + runner.problem(base.tag);
+        for (size_t k = 0; k < device_count && spread.problem.empty(); ++k) {
+          for (const char* sign : {"p", "m"}) {
+            std::string tag = base.tag + "k" + std::to_string(k) + sign;
+            if (!found.at(tag)[e].ok)
+              spread.problem = "the run of " + devices[k].name + " at " + (*sign == 'p' ? "+" : "-") +
+                               "1 sigma failed: " + found.at(tag)[e].problem;
+          }
+          if (!spread.problem.empty()) break;
           double plus = value_of(found.at(base.tag + "k" + std::to_string(k) + "p")[e], slew);
           double minus = value_of(found.at(base.tag + "k" + std::to_string(k) + "m")[e], slew);
           double s = device_sigma[k];
           spread.first.push_back((plus - minus) / (2 * s));
           spread.second.push_back((plus - 2 * value_of(centre[e], slew) + minus) / (s * s));
         }
-        spread.shift = model::effective_shift(spread.first, device_sigma);
+        if (spread.problem.empty()) spread.shift = model::effective_shift(spread.first, device_sigma);
       }
     return spreads;
   };
@@ -219,7 +250,8 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
         spec.tag = base.tag + (slew ? "t" : "d") + tags[v];
         spec.charge = false;
         for (const auto& spread : spreads[slew])
-          spec.shifts.push_back(spread.shift.direction(values[v], device_sigma, spread.first));
+          spec.shifts.push_back(spread.problem.empty() ? spread.shift.direction(values[v], device_sigma, spread.first)
+                                                       : std::vector<double>(device_count, 0.0));
         specs.push_back(spec);
       }
   };
@@ -238,11 +270,6 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
     std::map<std::string, std::vector<std::vector<EdgeSpread>>> spreads;
     specs.clear();
     for (const auto& base : bases) {
-      bool complete = true;
-      for (size_t k = 0; k < device_count; ++k)
-        for (const char* sign : {"p", "m"})
-          if (failed.count(base.tag + "k" + std::to_string(k) + sign)) complete = false;
-      if (!complete) continue;
       spreads[base.tag] = spreads_of(base, grid.results.at(base.tag), found);
       directed_specs(base, spreads[base.tag], kSweep, kSweepTags, specs);
     }
@@ -260,17 +287,18 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
         double shift = table.slew ? 0 : offset(grid.slews[i] * unit);
         point.value = value_of(centre[point.edge], table.slew);
         point.scale = point.value + shift;
-        if (!spreads.count(tag)) {
-          point.problem = "a sensitivity run failed";
+        point.spread = spreads.at(tag)[table.slew][point.edge];
+        if (!point.spread.problem.empty()) {
+          point.problem = point.spread.problem;
           continue;
         }
-        point.spread = spreads.at(tag)[table.slew][point.edge];
         if (!point.spread.shift.has_spread()) continue;
         std::vector<double> shifts, values, bounds;
         for (size_t v = 0; v < kSweep.size(); ++v) {
           std::string run_tag = tag + (table.slew ? "t" : "d") + kSweepTags[v];
-          if (failed.count(run_tag)) {
-            point.problem = "the sweep run at s = " + sim::number(kSweep[v]) + " failed";
+          const EdgeResult& run_edge = swept.at(run_tag)[point.edge];
+          if (!run_edge.ok) {
+            point.problem = "the sweep run at s = " + sim::number(kSweep[v]) + " failed: " + run_edge.problem;
             break;
           }
           if (v == 3) {
@@ -384,11 +412,6 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
   const std::vector<double> ends = {-3, 3};
   const char* const end_tags[] = {"n3", "p3"};
   for (const auto& base : playback_bases) {
-    bool complete = !failed.count(base.tag);
-    for (size_t k = 0; k < device_count; ++k)
-      for (const char* sign : {"p", "m"})
-        if (failed.count(base.tag + "k" + std::to_string(k) + sign)) complete = false;
-    if (!complete) continue;
     playback_spreads[base.tag] = spreads_of(base, played.at(base.tag), played);
     directed_specs(base, playback_spreads[base.tag], ends, end_tags, specs);
   }
@@ -398,6 +421,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
   struct PlaybackValue {
     bool ok = false;
     double zero = 0, run[2] = {0, 0};
+    std::string problem;
   };
   std::vector<std::vector<PlaybackValue>> playback(tables.size(), std::vector<PlaybackValue>(points.size()));
   std::ostringstream playback_csv;
@@ -408,9 +432,19 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
     for (size_t p = 0; p < points.size(); ++p) {
       std::string tag = "b" + std::to_string(p) + "o" + std::to_string(table.sequence);
       std::string prefix = tag + (table.slew ? "t" : "d");
-      if (!playback_spreads.count(tag) || failed.count(prefix + "n3") || failed.count(prefix + "p3")) continue;
       PlaybackValue& value = playback[t][p];
-      size_t edge = picked(table, played.at(tag));
+      const std::vector<EdgeResult>& zero_run = played.at(tag);
+      for (size_t e : table.members)
+        if (!zero_run[e].ok && value.problem.empty()) value.problem = ": the run with no shift failed: " + zero_run[e].problem;
+      if (!value.problem.empty()) continue;
+      size_t edge = picked(table, zero_run);
+      const EdgeSpread& spread = playback_spreads.at(tag)[table.slew][edge];
+      if (!spread.problem.empty()) value.problem = ": " + spread.problem;
+      for (const char* end : {"n3", "p3"})
+        if (value.problem.empty() && !ended.at(prefix + end)[edge].ok)
+          value.problem = std::string(": the run at ") + (end[0] == 'n' ? "-" : "+") + "3 sigma failed: " +
+                          ended.at(prefix + end)[edge].problem;
+      if (!value.problem.empty()) continue;
       value.ok = true;
       value.zero = value_of(played.at(tag)[edge], table.slew) / unit;
       value.run[kEarly] = value_of(ended.at(prefix + "n3")[edge], table.slew) / unit;
@@ -463,7 +497,8 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
         for (size_t p = 0; p < points.size(); ++p) {
           const PlaybackValue& value = playback[t][p];
           if (!value.ok) {
-            if (table_problem[t][side].empty()) table_problem[t][side] = "a play-back run at " + points[p].name + " failed";
+            if (table_problem[t][side].empty())
+              table_problem[t][side] = "a play-back run at " + points[p].name + " failed" + value.problem;
             continue;
           }
           if (view_tables[t][side].values.empty()) continue;
@@ -498,6 +533,8 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
   }
   result.fit_rows = rows;
   result.fit_columns = columns;
+  result.devices = device_count;
+  result.transients = runner.transients();
 
   // ASSEMBLE
   // A timing group with any table missing in a view is left out of that view.

@@ -65,6 +65,8 @@ struct StatisticalResult {
   std::vector<ViewSummary> summaries;
   std::vector<std::string> left_out;  // "late: Y A cell_rise: reason", each a pending row
   std::vector<size_t> fit_rows, fit_columns;  // grid indices of the fit points, after refinement
+  size_t devices = 0;
+  size_t transients = 0;  // shifted and play-back transients, retries included, run or cached
 };
 
 // Sensitivities, sweeps and the alpha = 1 fit at every fit point, the early and late tables,

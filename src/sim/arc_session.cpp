@@ -129,7 +129,10 @@ std::string ArcSession::transient(const PointSpec& spec) const {
 }
 
 // Each gate source steps to its next window's value just after the window starts, half a window
-// before that window's input edge, so the cell settles at its new shift before it switches.
+// before that window's input edge, so the cell settles at its new shift before it switches. The
+// first step also comes after the start, because the operating point takes the sources at 0 V and
+// a source that starts the transient elsewhere stopped INVx1 (L) at FF 0.77 V with "timestep too
+// small".
 std::string ArcSession::shift_changes(const PointSpec& spec, size_t windows) const {
   if (spec.shifts.empty()) return "";
   if (spec.shifts.size() != windows)
@@ -148,7 +151,7 @@ std::string ArcSession::shift_changes(const PointSpec& spec, size_t windows) con
     if (!moved) continue;
     std::string source = devices[k].gate_source;
     std::transform(source.begin(), source.end(), source.begin(), [](unsigned char c) { return std::tolower(c); });
-    std::string points = "0 " + number(spec.shifts[0][k]);
+    std::string points = "0 0 " + ps(0.005 * spec.window) + " " + number(spec.shifts[0][k]);
     for (size_t w = 1; w < windows; ++w)
       points += " " + ps(w * spec.window) + " " + number(spec.shifts[w - 1][k]) + " " +
                 ps((w + 0.01) * spec.window) + " " + number(spec.shifts[w][k]);

@@ -188,6 +188,16 @@ TEST(AlphaFit, AdditionInTheLastIntervalOfBothAxes) {
   EXPECT_NEAR(additions[3][5], 0.435 * 40e-12, 1e-17);
 }
 
+// DR-14: a typical delay of -13 ps behind a 25 ps ramp offset has a T' of 12 ps, so at the fit
+// point of share 0.26 the late entry is -13 + 0.26 * 12 = -9.88 ps, finite and above typical.
+TEST(AlphaFit, AdditionOnANegativeTypicalDelay) {
+  auto delays = ramp_delays(100e-12);
+  delays[2][3] = -13e-12 + 25e-12;
+  auto additions = racorr::model::spread_additions(kRows, kColumns, kShares, delays);
+  EXPECT_NEAR(-13e-12 + additions[2][3], -9.88e-12, 1e-18);
+  EXPECT_GT(additions[2][3], 0);
+}
+
 TEST(AlphaFit, AdditionsNeedTheGridCornersAndPositiveTPrime) {
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "first and last", message_of<FitError>([] {
                         racorr::model::spread_additions({0, 2, 3}, kColumns, kShares, ramp_delays(1e-11));

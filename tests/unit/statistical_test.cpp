@@ -244,12 +244,12 @@ TEST(StatisticalDeck, EachWindowCarriesItsOwnShift) {
   EXPECT_EQ(typical.find("alter @"), std::string::npos);
   EXPECT_NE(typical.find("reset\noption method=gear\n"), std::string::npos) << typical;
 
-  // Device 0 steps from +10 mV to -5 mV at the second window; device 1 stays at 0 V.
+  // Device 0 steps to +10 mV after the start and to -5 mV at the second window; device 1 stays at 0 V.
   spec.shifts = {{0.01, 0}, {-0.005, 0}};
   std::string shifted = session.transient(spec);
   std::string source = session.devices()[0].gate_source;
   for (auto& c : source) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  EXPECT_NE(shifted.find("alter @v.x0." + source + "[pwl] = [ 0 0.01 100p 0.01 101p -0.005 ]"), std::string::npos)
+  EXPECT_NE(shifted.find("alter @v.x0." + source + "[pwl] = [ 0 0 0.5p 0.01 100p 0.01 101p -0.005 ]"), std::string::npos)
       << shifted;
   EXPECT_EQ(shifted.find("[pwl]", shifted.find("[pwl]") + 1), std::string::npos) << shifted;
 

@@ -1,0 +1,47 @@
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
+import views_report
+
+HEADER = ("flavour\tcell\tcorner\tarc\tspread\tt0\ta\tmu\tsigma\theadroom\tfit_early\tfit_late\tplayback_early\t"
+          "playback_late\tearly\tlate\tngspice_seconds\tpeak_mb\tdevices\ttransients\tfit_grid\n")
+
+
+def row(arc, playback_late, late="written"):
+    return (f"R\tINVx1_ASAP7_75t_R\ttt_0p70v_25c\t{arc}\tyes\t17.46\t19.5\t0.2768\t0.0105\t0.39\t0.01\t0.02\t0.5\t"
+            f"{playback_late}\twritten\t{late}\t40\t70\t2\t92\t3x3\n")
+
+
+def write(text):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".tsv", delete=False)
+    handle.write(text)
+    handle.close()
+    return handle.name
+
+
+class ViewsReport(unittest.TestCase):
+    def test_plan_count_for_nor3(self):
+        # 18 * 6 + 108 + 5 * (2 * 6 + 4) = 296
+        self.assertEqual(views_report.plan_transients(6), 296)
+
+    def test_worst_play_back_in_both_orders(self):
+        small, large = row("Y A cell_rise", 0.4), row("Y A cell_fall", 0.9)
+        for text in (HEADER + small + large, HEADER + large + small):
+            rows = views_report.read_views(write(text))
+            self.assertEqual(views_report.worst(rows, "playback_late")["arc"], "Y A cell_fall")
+
+    def test_left_out_table_is_listed_with_its_reason(self):
+        rows = views_report.read_views(write(HEADER + row("Y A cell_rise", 1.2, "left out: play-back at unseen1")))
+        text = views_report.render(rows, "bash tests/check.sh", "abc1234")
+        self.assertIn("- INVx1_ASAP7_75t_R tt_0p70v_25c Y A cell_rise, late: play-back at unseen1", text)
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(ValueError):
+            views_report.read_views(write(HEADER.replace("\tfit_grid", "") + row("Y A cell_rise", 0.5)))
+
+
+if __name__ == "__main__":
+    unittest.main()

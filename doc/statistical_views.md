@@ -1,0 +1,65 @@
+# Early and late views
+
+The early and late views are the typical tables plus a signed addition, taken from the alpha = 1 model of NBTI-Aware Statistical Circuit Delay Assessment (equation 11) fitted at a few fit points of each table and spread over the grid as a share of `T'`. `racorr char --views typical,early,late` builds them in the same run folder as the typical view, after the typical grid, and `racorr verify` checks what was written. This note describes the method as built. Where it departs from `architecture.md` it says so, and the review of those departures is in `doc/design_review.rst`.
+
+## Gate sources and runs
+
+Every device of the extracted cell has a source in series with its gate, at 0 V in the typical view. A shifted point changes these sources with `alter @v.x0.<source>[pwl] = [...]` after `reset`, so the deck of a typical point keeps its text and its cache entry. Edge `e` of a sequence has its window from `e * win`, and each source steps to the value of window `e` at `(e + 0.01) * win`, half a window before that window's input edge. One transient therefore carries every edge of the sequence, each with its own shift vector.
+
+A shifted run takes the window, time step and method with which the typical run of the same grid point passed, so its zero-shift value is the typical value. Play-back points off the grid take the window and step of the typical rules at their own slew and load. Failed shifted runs go through the same retry ladder as the typical grid, and a run that still fails leaves the arcs of its sequence out of both views.
+
+## Sensitivities, effective shift and sweep
+
+The fit points are the first, middle and last index of each axis, the extended slew axis included, so the four table corners are always fit points. The middle one is the reference point. At each fit point every device is run at plus and minus its own sigma in every window (two transients a device and output). Central differences give `B_k` and `D_k` of every delay and every slew of every edge.
+
+Device sigma comes from the flavour's three-fin reference and scales by the square root of the fin ratio (`DeviceSigma`). For each delay and each slew of each edge, `w_k = B_k / sum |B_j|`, `sigma = S / sum |B_j|` and the direction of the sweep, `s B_k sigma_k^2 / S`, follow `architecture.md`. The sweep runs `s` = -3, -2, -1, +1, +2 and +3 as two transients a value of `s` and output: one with every window on the direction of its edge's delay, one on the direction of its edge's slew.
+
+A table of a timing group without `when` reads, at each point, the edge of the side state whose typical delay is the largest there, as the typical view does.
+
+## Fit
+
+At each fit point and table the seven points `x = s sigma` against `T'` are fitted with `T' = d + p x / (1 - k x)`, which is `t0 + A / (Vgs - mu - x)` with `k = 1 / (Vgs - mu)`, `A = p / k^2` and `t0 = d - p / k`. Two things differ from the plan's plain least squares:
+
+- `d` is held at the typical `T'` of the fit point, so the written value at a fit point is the model itself. With `d` free, the fit's offset at `x = 0` adds to the error of `typical + addition` at plus and minus 3 sigma.
+- Each residual counts in units of its own bound, `max(5 %, 2 ps)` of its table value, because that is the bound each written value is judged against. With equal weights the slow end of a near-threshold sweep pulls the fit and the fast end misses.
+
+INVx1 (R) at tt_0p335v_25c, A fall at 5 ps and 5.76 fF, shows both. Its sweep reads 142.0, 176.2, 223.2, 289.4, 384.2, 522.3 and 726.4 ps (`T'`). The free, equally weighted fit gave an early value 1.24 bounds off its own -3 sigma run, and the anchored, weighted fit 0.24.
+
+Every fit point is judged against its own runs at `s = -3` and `+3` with the play-back bound. A fit point misses when that error passes 1, when the pole lies within 3 sigma on that side, or when the fitted slope is not positive (the sweep does not rise with the shift that is defined to slow it). A miss leaves the table out of that view.
+
+## Additions
+
+At a fit point the late and early additions are `T'(+3 sigma) - T'(0)` and `T'(-3 sigma) - T'(0)` of the fit. Their share of `T'` at the fit points is interpolated bilinearly in index space and multiplied by the `T'` of each grid point. For slews `T'` is the slew itself. A negative typical delay keeps a finite addition, because `T'` is measured from the start of the input ramp.
+
+## Play-back and refinement
+
+Each table is played back at five points, placed by the first fit grid:
+
+| point | slew index | load index |
+|---|---|---|
+| `unseen1` | between the first and middle fit rows | between the first and middle fit columns |
+| `unseen2` | between the middle and last fit rows | between the middle and last fit columns |
+| `offgrid1` | midway past `unseen1` | midway past `unseen1` |
+| `offgrid_last` | midway in the last interval | midway in the last interval |
+| `next_to_corner` | the last (slowest slew) | the second (next to the lightest load) |
+
+At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, and then at plus and minus 3 sigma along that point's own directions (four transients an output). The written early and late tables, interpolated as static timing does, must agree with the runs within 5 % or 2 ps.
+
+Where a point misses, the fit interval around it gains a fit row and a fit column, at the grid index nearest the point other than its own, so the point stays unseen. The new fit points get their own sensitivities and sweeps, the views are rebuilt and every point is judged again, for at most two rounds (`Limits::fit_refinements`). A table that still misses is left out of that view.
+
+## What is written
+
+A timing group with any table left out of a view is left out of that view whole, and `racorr char` prints one line for each table with its reason and figure.
+
+| output | contents |
+|---|---|
+| `build/lib/<flavour>/{early,late}/<corner>.lib` | the views, with `define (racorr_<table>_<t0, a, mu, sigma>, timing, float)` and the values of the reference point in every timing group (`t0` in the library's time unit and from the ramp start, `a` in volts times that unit, `mu` and `sigma` in volts) |
+| `build/model/<flavour>/<corner>/<cell>.csv` | per table and fit point: the typical value and `T'`, `B_k`, `D_k` and `w_k` of every device, sigma, the sweep, the fit, its additions and errors, and the PDF and CDF of the reference point at 64 points from -3 to +3 sigma |
+| `build/model/<flavour>/<corner>/<cell>.playback.csv` | the ngspice values at every play-back point (-3 sigma, 0, +3 sigma) |
+| `build/report/views.tsv` | per table at the reference point: `t0`, `A`, `mu`, sigma, `Vgs - mu - 3 sigma`, the worst fit-point and play-back errors of each view, and the session time of the cell and corner |
+
+`racorr verify` reads these files. It requires early < typical < late at every entry (equality only where the table's sigma is 0), compares the reference entry with the typical entry plus `A / (Vgs - mu -+ 3 sigma) - A / (Vgs - mu)` from the written attributes to print precision, repeats the play-back from the written libraries and the play-back files, and runs OpenSTA and Yosys on every early and late library. signoff re-simulates the nominal netlist, so it cannot judge these tables, and `signoff/pending` holds the two views as `tool:` rows that name `racorr verify`.
+
+## Cost
+
+A cell with `K` devices and one output runs `9 (2 K + 12)` transients at the first fit points and `5 (2 K + 5)` at the play-back points, and each refinement round adds `2 K + 12` transients a new fit point. The plan budgets `18 K + 108` and `5 (2 K + 4)`.
