@@ -6,6 +6,7 @@
 #include <iostream>
 #include <map>
 #include <mutex>
+#include <optional>
 #include <regex>
 #include <set>
 #include <thread>
@@ -118,7 +119,9 @@ int run_char(const std::vector<std::string>& arguments) {
   settings.decks_dir = options.decks;
   settings.build_dir = options.build;
   settings.cache_dir = settings.build_dir + "/cache";
-  RunReport report(settings.build_dir + "/report", arguments);
+  // Listing the corners writes no report, so a listing never truncates the report of a run.
+  std::optional<RunReport> report;
+  if (!options.list_corners) report.emplace(settings.build_dir + "/report", arguments);
 
   // Cells that cannot be characterised are named once, here, and get no job.
   std::set<std::string> unbuildable;
@@ -129,7 +132,7 @@ int run_char(const std::vector<std::string>& arguments) {
     std::string reason = "not characterised: " + std::to_string(groups.size()) +
                          " timing groups are related to an output (" + groups.front() + ", ...), see signoff/pending";
     std::cout << cell.name << ": " << reason << std::endl;
-    report.unbuilt(cell.name, reason);
+    if (report) report->unbuilt(cell.name, reason);
   }
 
   // CORNERS AND JOBS
@@ -155,7 +158,7 @@ int run_char(const std::vector<std::string>& arguments) {
     std::vector<kit::Corner> grid = kit::corner_grid(nominals, threshold.threshold(), options.vdd_steps, options.temperatures);
     sim::DeviceSigma sigma = sim::extract_sigma(kit, flavour, nominal, settings);
     run.sigma = sigma;
-    report.flavour(code, threshold, sigma, grid.size());
+    if (report) report->flavour(code, threshold, sigma, grid.size());
     for (const auto& corner : grid) {
       for (const kit::Cell* cell : members) pairs.insert({cell->name, corner.name});
       if (options.list_corners) std::cout << code << " " << corner.name << (corner.kit_corner ? " (kit)" : "") << "\n";
@@ -165,7 +168,7 @@ int run_char(const std::vector<std::string>& arguments) {
       for (const kit::Cell* cell : members) {
         auto reason = left_out.find({cell->name, corner.name});
         if (reason != left_out.end()) {
-          report.left_out(cell->name, corner.name, reason->second);
+          if (report) report->left_out(cell->name, corner.name, reason->second);
         } else if (!unbuildable.count(cell->name)) {
           // Timing groups over the supply, because a session's length grows with its edges and
           // with the delays of a low supply.
@@ -211,7 +214,7 @@ int run_char(const std::vector<std::string>& arguments) {
     library.temperature = corner.temperature;
     for (const auto& job : jobs) {
       if (job.cell->flavour != code || job.corner.name != corner.name) continue;
-      report.row(job.cell->name, corner.name, job.result);
+      report->row(job.cell->name, corner.name, job.result);
       if (!job.result.complete) continue;
       library.cells.push_back(job.result.cell);
       if (std::find(run.written_cells.begin(), run.written_cells.end(), job.cell->name) == run.written_cells.end())
@@ -328,8 +331,8 @@ int run_char(const std::vector<std::string>& arguments) {
   }
   std::vector<std::string> crash_lines;
   for (const auto& crash : crashes) crash_lines.push_back(crash.name + ": " + crash.message);
-  report.close(outcomes, crash_lines);
-  std::cout << "report: " << report.path() << std::endl;
+  report->close(outcomes, crash_lines);
+  std::cout << "report: " << report->path() << std::endl;
   if (missing) {
     std::cerr << "racorr char: " << missing << " cell and corner pairs were not written; see the report" << std::endl;
     return 1;

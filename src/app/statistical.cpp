@@ -93,6 +93,44 @@ class Runner {
       }
       pending = again;
     }
+    // WINDOW DOUBLINGS
+    // A shift of 3 sigma near threshold can slow an edge past twice its typical window, so a run
+    // whose output has not settled by the window end doubles its window again, up to the scouts'
+    // count of doublings.
+    for (int doubling = 2; doubling <= limits_.window_doublings && !pending.empty(); ++doubling) {
+      std::vector<PointSpec> unsettled;
+      for (auto spec : pending) {
+        bool late = false;
+        for (const auto& edge : results[spec.tag])
+          if (!edge.ok && edge.problem.rfind("output not settled by the window end", 0) == 0) late = true;
+        if (!late) continue;
+        spec.window *= 2;
+        unsettled.push_back(spec);
+      }
+      if (unsettled.empty()) break;
+      std::string session_name = name + "_window" + std::to_string(doubling);
+      transients_ += unsettled.size();
+      sim::Measurements found = run_.session(session_name, unsettled, false);
+      std::vector<PointSpec> again;
+      for (const auto& spec : unsettled) {
+        results[spec.tag] = run_.read(spec, found);
+        if (!sim::all_ok(results[spec.tag])) {
+          again.push_back(spec);
+          last_problem[spec.tag] = "still failing with " + std::to_string(1 << doubling) + " times the window (" +
+                                   run_.deck_path(session_name) + ")";
+        }
+      }
+      std::set<std::string> settled;
+      for (const auto& spec : unsettled)
+        if (sim::all_ok(results[spec.tag])) settled.insert(spec.tag);
+      std::vector<PointSpec> remaining;
+      for (const auto& spec : pending)
+        if (!settled.count(spec.tag)) remaining.push_back(spec);
+      for (auto& spec : remaining)
+        for (const auto& doubled : again)
+          if (doubled.tag == spec.tag) spec = doubled;
+      pending = remaining;
+    }
     for (const auto& spec : pending) {
       failed.insert(spec.tag);
       problems_[spec.tag] = last_problem[spec.tag];
@@ -319,7 +357,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
           continue;
         }
         if (!(point.fit.slope > 0)) {
-          point.problem = "the sweep does not rise with the shift (slope " + sim::number(point.fit.slope * unit) + ")";
+          point.problem = "the sweep does not rise with the shift (slope " + sim::number(point.fit.slope / unit) + " per volt)";
           continue;
         }
         for (int side : {kEarly, kLate}) {
@@ -458,28 +496,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
   }
   result.playback_csv = playback_csv.str();
 
-  // JUDGEMENT AND REFINEMENT
-  // Where a play-back point misses, the fit interval around it gains a row and a column of fit
-  // points, at the grid index nearest the point other than its own, so the point stays unseen.
-  auto interval_point = [](const std::vector<size_t>& fitted, const std::vector<double>& axis, double value,
-                           std::set<size_t>& added) {
-    double position = 0;  // fractional grid index of the value
-    for (size_t i = 0; i + 1 < axis.size(); ++i)
-      if (value >= axis[i] && value <= axis[i + 1]) position = i + (value - axis[i]) / (axis[i + 1] - axis[i]);
-    size_t a = 0;
-    while (a + 2 < fitted.size() && position >= fitted[a + 1]) ++a;
-    size_t best = 0;
-    double distance = 1e9;
-    for (size_t index = fitted[a] + 1; index < fitted[a + 1]; ++index) {
-      if (std::abs(index - position) < 1e-9) continue;
-      double gap = std::abs(index - position);
-      if (gap < distance - 1e-9 || (std::abs(gap - distance) < 1e-9 && index > best)) {
-        best = index;
-        distance = gap;
-      }
-    }
-    if (distance < 1e9) added.insert(best);
-  };
+  // JUDGEMENT
   std::vector<size_t> rows = fit_indices(grid.slews.size()), columns = fit_indices(grid.loads.size());
   reference_row = rows[1];
   reference_column = columns[1];
@@ -487,50 +504,26 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
   for (size_t i : rows)
     for (size_t j : columns) first.push_back({i, j});
   fit_at(first, "");
+  build_views(rows, columns);
   std::vector<std::vector<double>> playback_error(tables.size(), std::vector<double>(2, 0.0));
-  for (int round = 0;; ++round) {
-    build_views(rows, columns);
-    std::set<size_t> new_rows, new_columns;
-    for (size_t t = 0; t < tables.size(); ++t)
-      for (int side : {kEarly, kLate}) {
-        playback_error[t][side] = 0;
-        for (size_t p = 0; p < points.size(); ++p) {
-          const PlaybackValue& value = playback[t][p];
-          if (!value.ok) {
-            if (table_problem[t][side].empty())
-              table_problem[t][side] = "a play-back run at " + points[p].name + " failed" + value.problem;
-            continue;
-          }
-          if (view_tables[t][side].values.empty()) continue;
-          double written = view_tables[t][side].at(points[p].slew, points[p].load);
-          double error = bound_share(written, value.run[side], unit);
-          playback_error[t][side] = std::max(playback_error[t][side], error);
-          if (error <= 1) continue;
+  for (size_t t = 0; t < tables.size(); ++t)
+    for (int side : {kEarly, kLate})
+      for (size_t p = 0; p < points.size(); ++p) {
+        const PlaybackValue& value = playback[t][p];
+        if (!value.ok) {
           if (table_problem[t][side].empty())
-            table_problem[t][side] = "play-back at " + points[p].name + " (" + sim::number(points[p].slew) + ", " +
-                                     sim::number(points[p].load) + "): " + sim::number(written) + " against " +
-                                     sim::number(value.run[side]) + " (" + sim::number(error) + " of the bound, " +
-                                     std::to_string(rows.size()) + " by " + std::to_string(columns.size()) + " fit points)";
-          interval_point(rows, grid.slews, points[p].slew, new_rows);
-          interval_point(columns, grid.loads, points[p].load, new_columns);
+            table_problem[t][side] = "a play-back run at " + points[p].name + " failed" + value.problem;
+          continue;
         }
+        if (view_tables[t][side].values.empty()) continue;
+        double written = view_tables[t][side].at(points[p].slew, points[p].load);
+        double error = bound_share(written, value.run[side], unit);
+        playback_error[t][side] = std::max(playback_error[t][side], error);
+        if (error > 1 && table_problem[t][side].empty())
+          table_problem[t][side] = "play-back at " + points[p].name + " (" + sim::number(points[p].slew) + ", " +
+                                   sim::number(points[p].load) + "): " + sim::number(written) + " against " +
+                                   sim::number(value.run[side]) + " (" + sim::number(error) + " of the bound)";
       }
-    for (size_t i : rows) new_rows.erase(i);
-    for (size_t j : columns) new_columns.erase(j);
-    if (round >= limits.fit_refinements || (new_rows.empty() && new_columns.empty())) break;
-    std::vector<size_t> wider_rows = rows, wider_columns = columns;
-    wider_rows.insert(wider_rows.end(), new_rows.begin(), new_rows.end());
-    wider_columns.insert(wider_columns.end(), new_columns.begin(), new_columns.end());
-    std::sort(wider_rows.begin(), wider_rows.end());
-    std::sort(wider_columns.begin(), wider_columns.end());
-    std::vector<GridPoint> added;
-    for (size_t i : wider_rows)
-      for (size_t j : wider_columns)
-        if (!fits.count({i, j})) added.push_back({i, j});
-    fit_at(added, "_refine" + std::to_string(round + 1));
-    rows = wider_rows;
-    columns = wider_columns;
-  }
   result.fit_rows = rows;
   result.fit_columns = columns;
   result.devices = device_count;

@@ -3,6 +3,8 @@
 #include "support.h"
 
 #include <filesystem>
+#include <fstream>
+#include <iterator>
 
 #include "app/char_options.h"
 #include "app/verbs.h"
@@ -117,5 +119,24 @@ TEST(CharOptions, LeaveOutPairOutsideTheGridFailsNamingTheLine) {
                            folder + "/build", "--decks", std::string(RACORR_SOURCE_DIR) + "/decks"});
   });
   EXPECT_PRED_FORMAT2(testing::IsSubstring, file + ":2: NOR3xp33_ASAP7_75t_L at tt_0p69v_25c", message);
+  fs::remove_all(folder);
+}
+
+// A corner listing writes no report, so it never truncates the report of a run in the same folder.
+TEST(CharOptions, ListingCornersKeepsTheReport) {
+  std::string folder = racorr::support::temp_folder("listing");
+  fs::create_directories(folder + "/build/report");
+  std::ofstream(folder + "/build/report/char.md") << "a run's report\n";
+  std::string list = std::string(RACORR_SOURCE_DIR) + "/tests/cases/cells_nor3.txt";
+  testing::internal::CaptureStdout();
+  int status = racorr::app::run_char({"--cells", list, "--flavours", "L", "--list-corners", "--build", folder + "/build",
+                                      "--decks", std::string(RACORR_SOURCE_DIR) + "/decks"});
+  std::string listing = testing::internal::GetCapturedStdout();
+  EXPECT_EQ(status, 0);
+  EXPECT_NE(listing.find("L tt_0p70v_25c (kit)"), std::string::npos) << listing;
+  std::ifstream report(folder + "/build/report/char.md");
+  std::string text((std::istreambuf_iterator<char>(report)), std::istreambuf_iterator<char>());
+  EXPECT_EQ(text, "a run's report\n");
+  EXPECT_FALSE(fs::exists(folder + "/build/report/char.tsv"));
   fs::remove_all(folder);
 }

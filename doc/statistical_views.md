@@ -6,7 +6,7 @@ The early and late views are the typical tables plus a signed addition, taken fr
 
 Every device of the extracted cell has a source in series with its gate, at 0 V in the typical view. A shifted point changes these sources with `alter @v.x0.<source>[pwl] = [...]` after `reset`, so the deck of a typical point keeps its text and its cache entry. Edge `e` of a sequence has its window from `e * win`, and each source steps to the value of window `e` at `(e + 0.01) * win`, half a window before that window's input edge. One transient therefore carries every edge of the sequence, each with its own shift vector.
 
-A shifted run takes the window, time step and method with which the typical run of the same grid point passed, so its zero-shift value is the typical value. Play-back points off the grid take the window and step of the typical rules at their own slew and load. Failed shifted runs go through the same retry ladder as the typical grid, and a run that still fails leaves the arcs of its sequence out of both views.
+A shifted run takes the window, time step and method with which the typical run of the same grid point passed, so its zero-shift value is the typical value. Play-back points off the grid take the window and step of the typical rules at their own slew and load. Failed shifted runs go through the same retry ladder as the typical grid. Each edge has its own window and settling checks, so an edge that still fails leaves out only the tables that read it, with the reason. At the near-threshold corners this happens where the output no longer settles within 10 % of its rail at 3 sigma (NOR2xp33 (L) at tt_0p285v_25c ends a fall at 0.045 V, 16 % of the supply, at +3 sigma along the delay direction of A, because the weakened NMOS fights the strengthened PMOS).
 
 ## Sensitivities, effective shift and sweep
 
