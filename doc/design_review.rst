@@ -250,3 +250,68 @@ FAx1 times SN from its CON output. Two plans for carrying those groups into the 
      - pending: ``project:cells:FAx1_ASAP7_75t_SL``
 
 Without either form, SN is read with CON unloaded, which is how signoff's arcs check runs a two-index SN table. A rise to SN with B high and CI low, at 20 ps and SN 0.72 fF, is 19.05 ps with CON unloaded and 250.9 ps with CON at 46.08 fF, so FAx1 is left out rather than written early.
+
+Review of the early and late views as built
+-------------------------------------------
+
+The early and late views depart from the plan in their fit (the typical value held, residuals weighted by their bound), in leaving out a whole timing group when one of its tables misses, and in the per-window gate sources. The method (``doc/statistical_views.md``) was read against the specification by a reviewer who had no part in it, with ``racorr char`` runs at the near-threshold corners, hand-written ngspice decks and ``racorr verify`` on a copy of a CI build. The review came after the build, not before it, and it read the build with fit-point refinement, which has since been taken out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The early and late libraries of the near-threshold CI corners held no timing group, and ``racorr verify`` printed 0 entries and ended with a pass.
+     - serious
+     - verify fails on every group or cell left out of a view that ``signoff/pending`` does not name (``project:views:<cell>/<corner>``).
+     - ``racorr verify`` in CI and its unit tests (``Verify*``); the rows in ``signoff/pending``
+   * - 2
+     - After a round of refinement the five play-back points of INVx1 (R) at tt_0p335v_25c passed (worst 0.68 of the bound) while direct 3-sigma runs at 52 other unseen grid points gave 28 misses in 208 values (cell_fall late at 640 ps, 1.44 fF: 624.98 against 548.38 ps, 2.79 bounds), because the new fit rows sat beside the play-back points. Without refinement the same probe gave a worst of 0.48 at INVx1 (L) tt_0p70v_25c and 0.90 at NOR3xp33 (L) ss_0p63v_100c.
+     - serious
+     - Refinement was taken out, so the five play-back points are placed before any fit and are never refined towards.
+     - pending: ``project:method:fit-refinement``
+   * - 3
+     - A slew response that is flat within its bound fits a slope of the wrong sign by noise (INVx1 (R) tt_0p335v_25c A rise_transition at 5120 ps, 5.76 fF: 1420.87 to 1405.71 ps over the sweep, slope -0.77 ps/V), and the whole group leaves both views.
+     - serious
+     - Not fixed: the closed-form distribution needs a response that rises with the shift, and additions clipped to zero would break the strict ordering. The table is left out and listed with its figure; the message now prints the slope in library units a volt.
+     - pending: ``project:views:*`` rows with the slope
+   * - 4
+     - Shifted runs had one window doubling, so NOR2xp33 (L) at tt_0p285v_25c lost every table: at +3 sigma A's fall ends at 0.034 V with twice the window and settles (721.49 ps) only with four times.
+     - serious
+     - A shifted run whose output has not settled doubles its window again, up to the scouts' twelve doublings.
+     - the NOR2xp33 (L) rows of ``doc/reports/views_ci.md``
+   * - 5
+     - Two refinement rounds could turn play-back points into fit points, and a miss at the last slew row added a row that changes nothing on it.
+     - medium
+     - As case 2.
+     - as case 2
+   * - 6
+     - Refinement added fit points at which tables that had passed then missed (NAND2xp5 (R) tt_0p335v_25c rise_transition early at 320 ps, 0.36 fF: 80.79 against 86.47 ps), and being cell-wide it dropped both groups.
+     - medium
+     - As case 2.
+     - as case 2
+   * - 7
+     - verify did not judge the fit points again, so a fault in ``side_error`` would pass CI.
+     - medium
+     - verify compares the written early and late entries at every fit point with the 3-sigma sweep runs of the model file.
+     - ``racorr verify`` in CI and its unit tests
+   * - 8
+     - Refinement cost: NAND2xp5 (R) near threshold took 6 minutes against 171 s, and NOR3xp33 (L) could gain 45 fit points and about 31 minutes.
+     - medium
+     - As case 2.
+     - CI time in the closing note
+   * - 9
+     - The ordering check compares the printed values strictly, so an addition below half a unit of the sixth digit fails a correct table. The closest CI margin was 326.412 against 326.486 ps. Where curvature dominates, a late value can lie above typical while its +3 sigma run lies below it (INVx1 (R) tt_0p335v_25c, 5120 ps, 0.72 fF: run 23.5 ps below typical, written 1.15 ps above), and only the bound hides it.
+     - minor
+     - Not changed: the ordering stays strict, so such an entry is a listed miss.
+     - none
+   * - 10
+     - Found while probing, not a case of the method: ``racorr char --list-corners`` without ``--build`` truncated the report of a run in progress in the same build folder.
+     - medium
+     - A corner listing writes no report.
+     - ``CharOptions.ListingCornersKeepsTheReport``

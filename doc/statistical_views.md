@@ -6,7 +6,7 @@ The early and late views are the typical tables plus a signed addition, taken fr
 
 Every device of the extracted cell has a source in series with its gate, at 0 V in the typical view. A shifted point changes these sources with `alter @v.x0.<source>[pwl] = [...]` after `reset`, so the deck of a typical point keeps its text and its cache entry. Edge `e` of a sequence has its window from `e * win`, and each source steps to the value of window `e` at `(e + 0.01) * win`, half a window before that window's input edge. One transient therefore carries every edge of the sequence, each with its own shift vector.
 
-A shifted run takes the window, time step and method with which the typical run of the same grid point passed, so its zero-shift value is the typical value. Play-back points off the grid take the window and step of the typical rules at their own slew and load. Failed shifted runs go through the same retry ladder as the typical grid. Each edge has its own window and settling checks, so an edge that still fails leaves out only the tables that read it, with the reason. At the near-threshold corners this happens where the output no longer settles within 10 % of its rail at 3 sigma (NOR2xp33 (L) at tt_0p285v_25c ends a fall at 0.045 V, 16 % of the supply, at +3 sigma along the delay direction of A, because the weakened NMOS fights the strengthened PMOS).
+A shifted run takes the window, time step and method with which the typical run of the same grid point passed, so its zero-shift value is the typical value. Play-back points off the grid take the window and step of the typical rules at their own slew and load. Failed shifted runs go through the same retry ladder as the typical grid, and a run whose output has not settled by the window end then doubles its window again, up to the twelve doublings of the scouts, because 3 sigma near threshold can slow an edge to several times its typical response. Each edge has its own window and settling checks, so an edge that still fails leaves out only the tables that read it, with the reason. At the near-threshold corners this happens where the output no longer settles within 10 % of its rail at 3 sigma (NOR2xp33 (L) at tt_0p285v_25c ends a fall at 0.045 V, 16 % of the supply, at +3 sigma along the delay direction of A, because the weakened NMOS fights the strengthened PMOS).
 
 ## Sensitivities, effective shift and sweep
 
@@ -31,9 +31,9 @@ Every fit point is judged against its own runs at `s = -3` and `+3` with the pla
 
 At a fit point the late and early additions are `T'(+3 sigma) - T'(0)` and `T'(-3 sigma) - T'(0)` of the fit. Their share of `T'` at the fit points is interpolated bilinearly in index space and multiplied by the `T'` of each grid point. For slews `T'` is the slew itself. A negative typical delay keeps a finite addition, because `T'` is measured from the start of the input ramp.
 
-## Play-back and refinement
+## Play-back
 
-Each table is played back at five points, placed by the first fit grid:
+Each table is played back at five points, placed by the fit grid before any table is fitted:
 
 | point | slew index | load index |
 |---|---|---|
@@ -43,9 +43,9 @@ Each table is played back at five points, placed by the first fit grid:
 | `offgrid_last` | midway in the last interval | midway in the last interval |
 | `next_to_corner` | the last (slowest slew) | the second (next to the lightest load) |
 
-At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, and then at plus and minus 3 sigma along that point's own directions (four transients an output). The written early and late tables, interpolated as static timing does, must agree with the runs within 5 % or 2 ps.
+At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, and then at plus and minus 3 sigma along that point's own directions (four transients an output). The written early and late tables, interpolated as static timing does, must agree with the runs within 5 % or 2 ps. A table that misses is left out of that view.
 
-Where a point misses, the fit interval around it gains a fit row and a fit column, at the grid index nearest the point other than its own, so the point stays unseen. The new fit points get their own sensitivities and sweeps, the views are rebuilt and every point is judged again, for at most two rounds (`Limits::fit_refinements`). A table that still misses is left out of that view.
+The plan lets an interval whose play-back misses gain a fit point. That was built and then taken out after its review: new fit rows placed beside the play-back points made those points pass while other unseen points of the same tables missed by up to 2.8 bounds, two rounds could turn play-back points into fit points, and refining every table of a cell dropped tables that had passed. `signoff/pending` holds it as `project:method:fit-refinement`.
 
 ## What is written
 
@@ -62,4 +62,4 @@ A timing group with any table left out of a view is left out of that view whole,
 
 ## Cost
 
-A cell with `K` devices and one output runs `9 (2 K + 12)` transients at the first fit points and `5 (2 K + 5)` at the play-back points, and each refinement round adds `2 K + 12` transients a new fit point. The plan budgets `18 K + 108` and `5 (2 K + 4)`.
+A cell with `K` devices and one output runs `9 (2 K + 12)` transients at the fit points and `5 (2 K + 5)` at the play-back points, before retries and window doublings. The plan budgets `18 K + 108` and `5 (2 K + 4)`.
