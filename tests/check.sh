@@ -35,7 +35,7 @@ echo "Yosys mapping of tests/cases/yosys/small_adder.v:"
 bash tools/yosys_map.sh tests/cases/yosys/small_adder.v build/lib/*/typical/*.lib
 
 # EARLY AND LATE VIEWS
-# Ordering, reference entries, play-back, OpenSTA and Yosys on every early and late library.
+# Ordering, left-out groups, reference entries, fit points, play-back, OpenSTA and Yosys on every early and late library.
 python3 tools/views_report.py --views build/report/views.tsv --command "bash tests/check.sh" \
   --commit "$(git rev-parse --short HEAD)" > build/report/views.md
 ./build/cmake/racorr verify --build build

@@ -32,18 +32,25 @@ struct Located {
 struct LibraryChecks {
   Located library;
   bool read = false;
-  CheckResult ordering, reference, playback, opensta, yosys;
+  CheckResult ordering, left_out, reference, playback, fit_points, opensta, yosys;
+
+  std::vector<const CheckResult*> all() const {
+    return {&ordering, &left_out, &reference, &playback, &fit_points, &opensta, &yosys};
+  }
 };
 
 po::options_description describe_options() {
   po::options_description options(
       "racorr verify: checks every early and late library under <build>/lib against its typical library,\n"
-      "its fit attributes and its play-back runs, and reads it with OpenSTA and Yosys. Options");
+      "the pending list, its fit attributes, its fit points and its play-back runs, and reads it with\n"
+      "OpenSTA and Yosys. Options");
   options.add_options()
       ("help,h", "this text")
       ("build", po::value<std::string>()->default_value("build"), "build folder that racorr char wrote")
       ("design", po::value<std::string>()->default_value("tests/cases/yosys/small_adder.v"),
        "Verilog design that Yosys maps with each library")
+      ("pending", po::value<std::string>()->default_value("signoff/pending"),
+       "pending list, which must hold project:views:<cell>/<corner> for every cell and timing group left out")
       ("no-tools", "skip OpenSTA and Yosys (unit tests only)");
   return options;
 }
@@ -104,8 +111,8 @@ void print(std::ostream& out, const std::string& line, const CheckResult& result
   for (const auto& note : result.notes) out << note << "\n";
 }
 
-std::string playback_figures(const CheckResult& result) {
-  std::string text = plural(result.checked, "row", "rows");
+std::string worst_figures(const CheckResult& result, const std::string& one, const std::string& many) {
+  std::string text = plural(result.checked, one, many);
   if (result.worst >= 0) text += ", worst " + share(result.worst) + " of the bound at " + result.worst_where;
   return text;
 }
@@ -115,20 +122,26 @@ void write_report(const std::string& path, const VerifyOptions& options, const s
   fs::create_directories(fs::path(path).parent_path());
   std::ofstream report(path);
   if (!report) throw VerifyError("cannot write " + path);
-  report << "# racorr verify\n\nCommand: racorr verify --build " << options.build;
+  report << "# racorr verify\n\nCommand: racorr verify --build " << options.build << " --pending " << options.pending;
   if (options.tools)
     report << " --design " << options.design;
   else
     report << " --no-tools";
   report << "\n\nEvery early and late library under `" << options.build
-         << "/lib` is checked against the typical library of its flavour and corner, against the fit attributes "
-            "of its own timing groups and against the play-back runs under `"
+         << "/lib` is checked against the typical library of its flavour and corner, against `" << options.pending
+         << "` for what it leaves out, against the fit attributes of its own timing groups, and against the fit "
+            "points and play-back runs under `"
          << options.build << "/model`.\n";
 
   auto misses = [](const CheckResult& result) { return std::to_string(result.misses.size()); };
   report << "\n## Ordering\n\n| library | entries | misses |\n|---|---|---|\n";
   for (const auto& item : checks)
     if (item.read) report << "| " << item.library.path << " | " << item.ordering.checked << " | " << misses(item.ordering) << " |\n";
+  report << "\n## Left out\n\n| library | groups left out | not listed | misses |\n|---|---|---|---|\n";
+  for (const auto& item : checks)
+    if (item.read)
+      report << "| " << item.library.path << " | " << item.left_out.checked << " | " << item.left_out.unlisted << " | "
+             << misses(item.left_out) << " |\n";
   report << "\n## Reference entry\n\n| library | tables | misses |\n|---|---|---|\n";
   for (const auto& item : checks)
     if (item.read)
@@ -139,6 +152,13 @@ void write_report(const std::string& path, const VerifyOptions& options, const s
       report << "| " << item.library.path << " | " << item.playback.checked << " | "
              << (item.playback.worst >= 0 ? share(item.playback.worst) : "-") << " | "
              << cell_text(item.playback.worst_where) << " | " << misses(item.playback) << " |\n";
+  report << "\n## Fit points\n\n| library | points | worst error (share of the bound) | where | misses |\n"
+            "|---|---|---|---|---|\n";
+  for (const auto& item : checks)
+    if (item.read)
+      report << "| " << item.library.path << " | " << item.fit_points.checked << " | "
+             << (item.fit_points.worst >= 0 ? share(item.fit_points.worst) : "-") << " | "
+             << cell_text(item.fit_points.worst_where) << " | " << misses(item.fit_points) << " |\n";
   if (options.tools) {
     report << "\n## OpenSTA\n\n| library | result | misses |\n|---|---|---|\n";
     for (const auto& item : checks)
@@ -152,8 +172,7 @@ void write_report(const std::string& path, const VerifyOptions& options, const s
 
   std::vector<std::string> all = library_misses;
   for (const auto& item : checks)
-    for (const CheckResult* result : {&item.ordering, &item.reference, &item.playback, &item.opensta, &item.yosys})
-      all.insert(all.end(), result->misses.begin(), result->misses.end());
+    for (const CheckResult* result : item.all()) all.insert(all.end(), result->misses.begin(), result->misses.end());
   if (!all.empty()) {
     report << "\n## Misses\n\n";
     for (const auto& line : all) report << "- " << line << "\n";
@@ -183,6 +202,8 @@ VerifyOptions parse_verify_options(const std::vector<std::string>& arguments) {
   result.build = values["build"].as<std::string>();
   if (result.build.empty()) throw OptionError("--build: no folder given");
   result.design = values["design"].as<std::string>();
+  result.pending = values["pending"].as<std::string>();
+  if (result.pending.empty()) throw OptionError("--pending: no file given");
   result.tools = !values.count("no-tools");
   if (result.tools && !fs::is_regular_file(result.design))
     throw OptionError("--design: " + result.design + " does not exist");
@@ -215,6 +236,13 @@ int verify(const VerifyOptions& options, std::ostream& out) {
     }
     return slot.get();
   };
+
+  // The pending list is read once. Without it no left-out table can be shown to be listed.
+  PendingList pending = read_pending(options.pending);
+  if (!pending.read) {
+    library_misses.push_back("verify: miss: left out: cannot read the pending list " + options.pending);
+    out << library_misses.back() << "\n";
+  }
 
   std::map<std::pair<std::string, std::string>, std::map<std::string, std::string>> pairs;  // path by view
   for (const auto& item : located) pairs[{item.flavour, item.corner}][item.view] = item.path;
@@ -249,6 +277,11 @@ int verify(const VerifyOptions& options, std::ostream& out) {
 
       result.ordering = check_ordering(typical, *library, other, typical_file);
       print(out, "ordering: " + item.path + ": " + plural(result.ordering.checked, "entry", "entries"), result.ordering);
+      result.left_out = check_left_out(typical, *library, pending, typical_file);
+      out << "left out: " << item.path << ": " << plural(result.left_out.checked, "group", "groups") << " left out, "
+          << result.left_out.unlisted << " not listed\n";
+      for (const auto& miss : result.left_out.misses) out << miss << "\n";
+      for (const auto& note : result.left_out.notes) out << note << "\n";
       result.reference = check_reference(typical, *library, typical_file);
       print(out, "reference entry: " + item.path + ": " + plural(result.reference.checked, "table", "tables"),
             result.reference);
@@ -257,7 +290,14 @@ int verify(const VerifyOptions& options, std::ostream& out) {
       for (const auto& cell : library->cells)
         files[cell] = read_playback(playback_path(options.build, item.flavour, item.corner, cell), cell);
       result.playback = check_playback(*library, files, typical);
-      print(out, "play-back: " + item.path + ": " + playback_figures(result.playback), result.playback);
+      print(out, "play-back: " + item.path + ": " + worst_figures(result.playback, "row", "rows"), result.playback);
+
+      std::map<std::string, ModelFile> models;
+      for (const auto& cell : library->cells)
+        models[cell] = read_model(model_path(options.build, item.flavour, item.corner, cell), cell);
+      result.fit_points = check_fit_points(*library, models, typical);
+      print(out, "fit point: " + item.path + ": " + worst_figures(result.fit_points, "point", "points"),
+            result.fit_points);
     }
 
     if (options.tools) {
@@ -274,8 +314,7 @@ int verify(const VerifyOptions& options, std::ostream& out) {
   // RESULT
   size_t total = library_misses.size();
   for (const auto& item : checks)
-    for (const CheckResult* result : {&item.ordering, &item.reference, &item.playback, &item.opensta, &item.yosys})
-      total += result->misses.size();
+    for (const CheckResult* result : item.all()) total += result->misses.size();
   std::string result_line = total == 0 ? "racorr verify: pass (" + plural(located.size(), "library", "libraries") + ")"
                                        : "racorr verify: " + plural(total, "miss", "misses");
   std::string report = (fs::path(options.build) / "report" / "verify.md").string();

@@ -9,6 +9,7 @@ namespace racorr::app {
 struct VerifyOptions {
   std::string build = "build";
   std::string design = "tests/cases/yosys/small_adder.v";
+  std::string pending = "signoff/pending";  // every table left out of a view stands here
   bool tools = true;  // OpenSTA and Yosys, off only in the unit tests
   bool help = false;
   std::string help_text;

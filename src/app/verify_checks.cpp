@@ -28,6 +28,8 @@ const std::vector<std::string> kPlaybackPoints = {"unseen1", "unseen2", "offgrid
 namespace {
 
 const char* kPlaybackHeader = "pin,related_pin,when,table,point,slew,load,minus3,zero,plus3";
+const char* kModelHeader = "record,pin,related_pin,when,table,slew,load,key,value";
+const std::vector<std::string> kModelRecords = {"fit", "sensitivity", "sweep", "pdf", "cdf"};
 
 std::string format(double value, int digits = 6) {
   char text[64];
@@ -139,6 +141,22 @@ bool parse_number(const std::string& text, double& value) {
   char* end = nullptr;
   value = std::strtod(text.c_str(), &end);
   return end == text.c_str() + text.size() && errno == 0 && std::isfinite(value);
+}
+
+// Like parse_number, but inf and nan pass. Rows that no check reads may hold them, for example
+// the weights of a point without spread.
+bool parse_any_number(const std::string& text, double& value) {
+  if (text.empty()) return false;
+  char* end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return end == text.c_str() + text.size();
+}
+
+// The index of the axis value that prints as value does, with %.6g.
+std::optional<size_t> axis_slot(const std::vector<double>& axis, double value) {
+  for (size_t k = 0; k < axis.size(); ++k)
+    if (format(axis[k]) == format(value)) return k;
+  return std::nullopt;
 }
 
 // TOOL RUNS
@@ -315,12 +333,6 @@ CheckResult check_ordering(const LibraryView* typical, const LibraryView& librar
   // CELLS AND GROUPS
   for (const auto& cell : library.cells)
     if (!typical->has_cell(cell)) result.misses.push_back(head + "cell " + cell + " is not in the typical library");
-  for (const auto& cell : typical->cells)
-    if (!library.has_cell(cell))
-      result.notes.push_back("verify: note: " + library.path + ": cell " + cell + " of the typical library is left out");
-  for (const auto& [arc, group] : typical->groups)
-    if (library.has_cell(arc.cell) && !library.find(arc))
-      result.notes.push_back("verify: note: " + library.path + ": " + arc.label() + " of the typical library is left out");
 
   // ENTRIES
   for (const auto& [arc, group] : library.groups) {
@@ -456,6 +468,69 @@ CheckResult check_reference(const LibraryView* typical, const LibraryView& libra
                                 format(tolerance, 4));
     }
   }
+  return result;
+}
+
+// LEFT OUT
+
+PendingList parse_pending(std::istream& input, const std::string& path) {
+  PendingList list;
+  list.path = path;
+  list.read = true;
+  std::string line;
+  while (std::getline(input, line)) {
+    std::istringstream words(line);
+    std::string key;
+    if (!(words >> key) || key.front() == '#') continue;
+    list.keys.insert(key);
+  }
+  return list;
+}
+
+PendingList read_pending(const std::string& path) {
+  PendingList list;
+  list.path = path;
+  std::error_code error;
+  if (!fs::is_regular_file(path, error)) return list;
+  std::ifstream input(path);
+  if (!input) return list;
+  list = parse_pending(input, path);
+  if (input.bad()) list.read = false;
+  return list;
+}
+
+std::string pending_key(const std::string& cell, const std::string& corner) {
+  return "project:views:" + cell + "/" + corner;
+}
+
+CheckResult check_left_out(const LibraryView* typical, const LibraryView& library, const PendingList& pending,
+                           const std::string& expected_typical_path) {
+  CheckResult result;
+  std::string head = "verify: miss: left out: " + library.path + ": ";
+  if (!typical) {
+    result.misses.push_back(head + "no typical library read from " + expected_typical_path);
+    return result;
+  }
+
+  auto judge = [&](const std::string& cell, const std::string& what, size_t groups) {
+    std::string key = pending_key(cell, library.corner);
+    result.checked += groups;
+    if (pending.read && pending.keys.count(key)) {
+      result.notes.push_back("verify: note: " + library.path + ": " + what + " of the typical library is left out");
+      return;
+    }
+    result.unlisted += groups;
+    result.misses.push_back(head + what + " is not on " + pending.path + " (key " + key + ")");
+  };
+  for (const auto& cell : typical->cells) {
+    if (library.has_cell(cell)) continue;
+    size_t groups = 0;
+    for (const auto& [arc, group] : typical->groups)
+      if (arc.cell == cell) ++groups;
+    judge(cell, "cell " + cell, groups);
+  }
+  for (const auto& [arc, group] : typical->groups)
+    if (library.has_cell(arc.cell) && !library.find(arc)) judge(arc.cell, arc.label(), 1);
   return result;
 }
 
@@ -617,6 +692,223 @@ CheckResult check_playback(const LibraryView& library, const std::map<std::strin
           result.misses.push_back(head + library.path + ": " + arc.label() + " " + kind + ": no row for " +
                                   join(absent, ", ") + " in " + file.path);
       }
+    }
+  }
+  return result;
+}
+
+// FIT POINTS
+
+std::string model_path(const std::string& build, const std::string& flavour, const std::string& corner,
+                       const std::string& cell) {
+  return (fs::path(build) / "model" / flavour / corner / (cell + ".csv")).string();
+}
+
+ModelFile parse_model(std::istream& input, const std::string& path, const std::string& cell) {
+  ModelFile file;
+  file.path = path;
+  file.found = true;
+  std::string line;
+  int number = 0;
+  if (!std::getline(input, line)) {
+    file.problems.push_back(path + ": empty file");
+    return file;
+  }
+  ++number;
+  if (!line.empty() && line.back() == '\r') line.pop_back();
+  if (line != kModelHeader) {
+    file.problems.push_back(path + ":1: header is '" + line + "' where '" + kModelHeader + "' is expected");
+    return file;
+  }
+
+  std::map<std::tuple<Arc, std::string, std::string, std::string>, size_t> found;  // point by group, table, slew, load
+  std::map<std::pair<size_t, std::string>, int> read;                             // line of each row a check reads
+  while (std::getline(input, line)) {
+    ++number;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (trim(line).empty()) continue;
+    std::string where = path + ":" + std::to_string(number) + ": ";
+    std::string problem;
+    std::vector<std::string> fields = split_csv(line, problem);
+    if (!problem.empty()) {
+      file.problems.push_back(where + problem);
+      continue;
+    }
+    if (fields.size() != 9) {
+      file.problems.push_back(where + std::to_string(fields.size()) + " fields where 9 are expected");
+      continue;
+    }
+    const std::string& record = fields[0];
+    Arc arc = {cell, fields[1], fields[2], fields[3]};
+    const std::string& table = fields[4];
+    const std::string& key = fields[7];
+    if (!contains(kModelRecords, record)) {
+      file.problems.push_back(where + "'" + record + "' is not a record kind");
+      continue;
+    }
+    if (arc.pin.empty() || arc.related_pin.empty()) {
+      file.problems.push_back(where + "pin or related_pin is empty");
+      continue;
+    }
+    if (!contains(kTableKinds, table)) {
+      file.problems.push_back(where + "'" + table + "' is not a table kind");
+      continue;
+    }
+    double slew = 0, load = 0, value = 0;
+    if (!parse_number(trim(fields[5]), slew)) {
+      file.problems.push_back(where + "slew '" + fields[5] + "' is not a finite number");
+      continue;
+    }
+    if (!parse_number(trim(fields[6]), load)) {
+      file.problems.push_back(where + "load '" + fields[6] + "' is not a finite number");
+      continue;
+    }
+    if (key.empty()) {
+      file.problems.push_back(where + "key is empty");
+      continue;
+    }
+    std::string name = record + " " + key;
+    bool used = name == "fit typical" || name == "fit ramp_delay" || name == "sweep s-3" || name == "sweep s3";
+    bool good = used ? parse_number(trim(fields[8]), value) : parse_any_number(trim(fields[8]), value);
+    if (!good) {
+      file.problems.push_back(where + name + " '" + fields[8] + "' is not a" + (used ? " finite" : "") + " number");
+      continue;
+    }
+
+    auto point_key = std::make_tuple(arc, table, format(slew), format(load));
+    auto slot = found.find(point_key);
+    if (slot == found.end()) {
+      slot = found.emplace(point_key, file.points.size()).first;
+      FitPointRows point;
+      point.line = number;
+      point.arc = arc;
+      point.table = table;
+      point.slew = slew;
+      point.load = load;
+      file.points.push_back(point);
+    }
+    FitPointRows& point = file.points[slot->second];
+    if (record == "sweep") point.swept = true;
+    if (!used) continue;
+    auto earlier = read.find({slot->second, name});
+    if (earlier != read.end()) {
+      file.problems.push_back(where + name + " repeats line " + std::to_string(earlier->second));
+      continue;
+    }
+    read[{slot->second, name}] = number;
+    if (name == "fit typical") point.typical = value;
+    if (name == "fit ramp_delay") point.ramp_delay = value;
+    if (name == "sweep s-3") point.minus3 = value;
+    if (name == "sweep s3") point.plus3 = value;
+  }
+  return file;
+}
+
+ModelFile read_model(const std::string& path, const std::string& cell) {
+  ModelFile file;
+  file.path = path;
+  if (!fs::exists(path)) return file;
+  std::ifstream input(path);
+  if (!input) {
+    file.found = true;
+    file.problems.push_back(path + ": cannot open");
+    return file;
+  }
+  return parse_model(input, path, cell);
+}
+
+CheckResult check_fit_points(const LibraryView& library, const std::map<std::string, ModelFile>& files,
+                             const LibraryView* typical) {
+  if (library.view != "early" && library.view != "late")
+    throw VerifyError(library.path + ": view '" + library.view + "' is neither early nor late");
+  bool early = library.view == "early";
+  CheckResult result;
+  std::string head = "verify: miss: fit point: ";
+
+  for (const auto& cell : library.cells) {
+    auto found = files.find(cell);
+    if (found == files.end() || !found->second.found) {
+      result.misses.push_back(head + library.path + ": cell " + cell + " has no model file" +
+                              (found == files.end() ? std::string() : " " + found->second.path));
+      continue;
+    }
+    const ModelFile& file = found->second;
+    for (const auto& problem : file.problems) result.misses.push_back(head + problem);
+
+    std::set<std::pair<Arc, std::string>> covered;
+    std::set<Arc> left_out;
+    for (const auto& point : file.points) {
+      std::string where = head + file.path + ":" + std::to_string(point.line) + ": ";
+      std::string name = point.arc.label() + " " + point.table;
+      std::string at = " at slew " + format(point.slew) + ", load " + format(point.load);
+
+      // GROUP AND AXES
+      // A group left out of this view still has its axes checked against the typical library.
+      const TimingTables* group = library.find(point.arc);
+      const TimingTables* base = typical ? typical->find(point.arc) : nullptr;
+      if (!group && !base) {
+        result.misses.push_back(where + point.arc.label() + " is not a timing group of " + library.path);
+        continue;
+      }
+      const LibraryView& holder = group ? library : *typical;
+      const TimingTables& tables = group ? *group : *base;
+      auto table = tables.tables.find(point.table);
+      if (table == tables.tables.end()) {
+        result.misses.push_back(where + point.arc.label() + " holds no " + point.table + " in " + holder.path);
+        continue;
+      }
+      std::optional<size_t> row = axis_slot(table->second.index_1, point.slew);
+      std::optional<size_t> column = axis_slot(table->second.index_2, point.load);
+      if (!row)
+        result.misses.push_back(where + name + ": slew " + format(point.slew) + " is not on index_1 of " + holder.path);
+      if (!column)
+        result.misses.push_back(where + name + ": load " + format(point.load) + " is not on index_2 of " + holder.path);
+      if (!row || !column) continue;
+      if (!group) {
+        if (left_out.insert(point.arc).second)
+          result.notes.push_back("verify: note: " + file.path + ": " + point.arc.label() + " is left out of " +
+                                 library.path + ", so its fit points are not judged there");
+        continue;
+      }
+      covered.insert({point.arc, point.table});
+
+      // ROWS
+      std::vector<std::string> absent;
+      if (!point.typical) absent.push_back("fit typical");
+      if (!point.ramp_delay) absent.push_back("fit ramp_delay");
+      if (point.swept && !point.minus3) absent.push_back("sweep s-3");
+      if (point.swept && !point.plus3) absent.push_back("sweep s3");
+      if (!absent.empty()) {
+        result.misses.push_back(where + name + at + ": no " + join(absent, ", "));
+        continue;
+      }
+      if (!point.swept) {
+        result.notes.push_back("verify: note: " + file.path + ":" + std::to_string(point.line) + ": " + name + at +
+                               " has no sweep rows (no spread, or a run that failed), so it is not judged");
+        continue;
+      }
+
+      // JUDGEMENT
+      ++result.checked;
+      double offset = *point.ramp_delay - *point.typical;
+      double run = (early ? *point.minus3 : *point.plus3) - offset;
+      double written = table->second.values[*row][*column];
+      double error = playback_error(written, run, library.picoseconds);
+      if (error > result.worst) {
+        result.worst = error;
+        result.worst_where = name + at + " (" + library.view + ")";
+      }
+      if (error > 1)
+        result.misses.push_back(head + library.path + ": " + name + at + ": written " + format(written) + ", run " +
+                                format(run) + ", error " + format(error, 4) + " of the bound");
+    }
+
+    for (const auto& [arc, group] : library.groups) {
+      if (arc.cell != cell) continue;
+      for (const auto& [kind, table] : group.tables)
+        if (!covered.count({arc, kind}))
+          result.misses.push_back(head + library.path + ": " + arc.label() + " " + kind + ": no fit point in " +
+                                  file.path);
     }
   }
   return result;

@@ -2,6 +2,7 @@
 
 #include <istream>
 #include <map>
+#include <optional>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -72,6 +73,7 @@ struct CheckResult {
   double worst = -1;                // play-back error as a share of its bound, -1 before any row
   std::string worst_where;
   std::string summary;              // figures of the tool checks
+  size_t unlisted = 0;              // groups left out and not on the pending list
 };
 
 // ORDERING
@@ -86,6 +88,26 @@ CheckResult check_ordering(const LibraryView* typical, const LibraryView& librar
 double reference_addition(double a, double mu, double sigma, double supply, bool late);
 CheckResult check_reference(const LibraryView* typical, const LibraryView& library,
                             const std::string& expected_typical_path);
+
+// LEFT OUT
+
+// Keys of the pending list. A row is a line whose first word is its key, and empty lines and
+// lines beginning with # are not rows.
+struct PendingList {
+  std::string path;
+  bool read = false;
+  std::set<std::string> keys;
+};
+
+PendingList parse_pending(std::istream& input, const std::string& path);
+PendingList read_pending(const std::string& path);  // read is false where the file cannot be read
+std::string pending_key(const std::string& cell, const std::string& corner);  // project:views:<cell>/<corner>
+
+// Every cell and timing group of the typical library that library leaves out must have a row of
+// its cell and corner on the pending list. Those listed are notes and the others misses. checked
+// counts the groups left out, cells left out whole included, and unlisted those without a row.
+CheckResult check_left_out(const LibraryView* typical, const LibraryView& library, const PendingList& pending,
+                           const std::string& expected_typical_path);
 
 // PLAY-BACK
 
@@ -116,6 +138,37 @@ double playback_error(double written, double run, double picoseconds);
 // leaves out is a note where the typical library holds the group, and a miss otherwise.
 CheckResult check_playback(const LibraryView& library, const std::map<std::string, PlaybackFile>& files,
                            const LibraryView* typical);
+
+// FIT POINTS
+
+// The rows of one fit point of one table in a model file, values in library units.
+struct FitPointRows {
+  int line = 0;  // first row of the point
+  Arc arc;
+  std::string table;
+  double slew = 0, load = 0;
+  std::optional<double> typical, ramp_delay, minus3, plus3;
+  bool swept = false;  // any sweep row
+};
+
+struct ModelFile {
+  std::string path;
+  bool found = false;
+  std::vector<FitPointRows> points;   // in the order of their first rows
+  std::vector<std::string> problems;  // garbled rows and a bad header, each naming its line
+};
+
+ModelFile parse_model(std::istream& input, const std::string& path, const std::string& cell);
+ModelFile read_model(const std::string& path, const std::string& cell);  // found is false where absent
+std::string model_path(const std::string& build, const std::string& flavour, const std::string& corner,
+                       const std::string& cell);
+
+// The written entry at each fit point against the run at -3 sigma (early) or +3 sigma (late),
+// which is the sweep's T' less the ramp offset (ramp_delay - typical), with the play-back bound.
+// files holds the model file of each cell, by cell name. A point of a timing group that the
+// library leaves out, or a point without sweep rows, is a note.
+CheckResult check_fit_points(const LibraryView& library, const std::map<std::string, ModelFile>& files,
+                             const LibraryView* typical);
 
 // TOOLS
 // Each runs in folder and fails where the tool is not on PATH.

@@ -18,8 +18,11 @@ namespace fs = std::filesystem;
 
 using racorr::app::Arc;
 using racorr::app::CheckResult;
+using racorr::app::FitPointRows;
 using racorr::app::LibraryView;
+using racorr::app::ModelFile;
 using racorr::app::OptionError;
+using racorr::app::PendingList;
 using racorr::app::PlaybackFile;
 using racorr::app::PlaybackRow;
 using racorr::app::VerifyError;
@@ -45,6 +48,21 @@ const std::string kCase = RACORR_SOURCE_DIR "/tests/cases/verify/";
 const std::string kGood = kCase + "good/";
 const std::string kLibraries = kGood + "lib/L/";
 const std::string kPlayback = kGood + "model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.playback.csv";
+const std::string kPending = kCase + "pending";
+
+// The model file of the case, good/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.csv, holds all nine grid
+// points of each table as fit points. typical is the typical entry, ramp_delay adds the ramp offset,
+// which is 0.625 of the slew for cell_rise and cell_fall (the full ramp is slew / 0.8, and the input
+// crosses 50 % halfway) and 0 for the transitions. Each sweep was computed by hand from the written
+// entries:
+//
+//   s-3 = early + offset + 0.2 ps      s3 = late + offset - 0.2 ps      s0 = ramp_delay
+//
+// so the run at -3 sigma is early + 0.2 ps and the one at +3 sigma late - 0.2 ps, an error of 0.1
+// of the 2 ps bound up to 40 ps and less above. s-2, s-1, s1 and s2 lie on straight lines between
+// s-3, s0 and s3, and no check reads them. For example cell_fall at slew 20, load 2 has typical 75,
+// ramp_delay 75 + 12.5 = 87.5, early 67.5 so s-3 = 80.2, and late 86.25 so s3 = 98.55.
+const std::string kModel = kGood + "model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.csv";
 const Arc kArc = {"INVx1_ASAP7_75t_L", "Y", "A", ""};
 
 std::string text_of(const std::string& path) {
@@ -74,6 +92,26 @@ std::map<std::string, PlaybackFile> case_files() {
   return {{kArc.cell, racorr::app::read_playback(kPlayback, kArc.cell)}};
 }
 
+std::map<std::string, ModelFile> case_models() { return {{kArc.cell, racorr::app::read_model(kModel, kArc.cell)}}; }
+
+// One model file of the given rows for the case cell.
+std::map<std::string, ModelFile> models_of(const std::string& rows) {
+  std::istringstream text("record,pin,related_pin,when,table,slew,load,key,value\n" + rows);
+  return {{kArc.cell, racorr::app::parse_model(text, "model.csv", kArc.cell)}};
+}
+
+// The rows of one fit point of one file.
+FitPointRows& point_of(std::map<std::string, ModelFile>& files, const std::string& table, double slew, double load) {
+  for (auto& point : files.at(kArc.cell).points)
+    if (point.table == table && point.slew == slew && point.load == load) return point;
+  throw std::runtime_error("no fit point " + table + " at " + std::to_string(slew) + ", " + std::to_string(load));
+}
+
+PendingList pending_of(const std::string& text) {
+  std::istringstream stream(text);
+  return racorr::app::parse_pending(stream, "p");
+}
+
 // One play-back file of the given rows for the case cell.
 std::map<std::string, PlaybackFile> files_of(const std::string& rows) {
   std::istringstream text("pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n" + rows);
@@ -94,10 +132,11 @@ struct Outcome {
   std::string output;
 };
 
-Outcome run_checks(const std::string& build) {
+Outcome run_checks(const std::string& build, const std::string& pending = kPending) {
   VerifyOptions options;
   options.build = build;
   options.tools = false;
+  options.pending = pending;
   std::ostringstream output;
   Outcome outcome;
   outcome.status = racorr::app::verify(options, output);
@@ -237,7 +276,7 @@ TEST(VerifyOrdering, NoTypicalLibraryFails) {
                               "build/lib/L/typical/tt_0p70v_25c.lib");
 }
 
-TEST(VerifyOrdering, GroupOutsideTypicalFailsAndGroupLeftOutIsANote) {
+TEST(VerifyOrdering, GroupOutsideTypicalFails) {
   LibraryView typical = load("typical"), late = load("late");
   Arc other = kArc;
   other.when = "B";
@@ -248,8 +287,7 @@ TEST(VerifyOrdering, GroupOutsideTypicalFailsAndGroupLeftOutIsANote) {
   ASSERT_EQ(result.misses.size(), 1u);
   EXPECT_EQ(result.misses[0], "verify: miss: ordering: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y "
                               "related_pin A when \"B\": not in the typical library");
-  ASSERT_EQ(result.notes.size(), 1u);
-  EXPECT_TRUE(begins(result.notes[0], "verify: note: ")) << result.notes[0];
+  EXPECT_TRUE(result.notes.empty());  // the group left out is judged by check_left_out
 }
 
 TEST(VerifyOrdering, AxesThatDifferFail) {
@@ -258,6 +296,86 @@ TEST(VerifyOrdering, AxesThatDifferFail) {
   CheckResult result = racorr::app::check_ordering(&typical, late, nullptr, "t.lib");
   ASSERT_EQ(result.misses.size(), 1u);
   EXPECT_NE(result.misses[0].find("cell_fall: axes differ"), std::string::npos) << result.misses[0];
+}
+
+// LEFT OUT
+
+TEST(VerifyLeftOut, PendingRowsAreFirstWords) {
+  PendingList list = racorr::app::read_pending(kPending);
+  EXPECT_TRUE(list.read);
+  EXPECT_EQ(list.keys, (std::set<std::string>{"project:views:INVx1_ASAP7_75t_L/tt_0p70v_25c",
+                                              "project:views:NAND2xp5_ASAP7_75t_L/tt_0p285v_25c", "project:verb:verify"}));
+  EXPECT_EQ(racorr::app::pending_key("INVx1_ASAP7_75t_R", "tt_0p335v_25c"), "project:views:INVx1_ASAP7_75t_R/tt_0p335v_25c");
+}
+
+TEST(VerifyLeftOut, NothingLeftOutPasses) {
+  LibraryView typical = load("typical");
+  for (const std::string view : {"early", "late"}) {
+    CheckResult result = racorr::app::check_left_out(&typical, load(view), pending_of(""), "t.lib");
+    EXPECT_EQ(result.checked, 0u);
+    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+    EXPECT_TRUE(result.notes.empty());
+  }
+}
+
+TEST(VerifyLeftOut, ListedGroupPasses) {
+  LibraryView typical = load("typical"), late = load("late");
+  late.groups.clear();
+  CheckResult result = racorr::app::check_left_out(&typical, late, racorr::app::read_pending(kPending), "t.lib");
+  EXPECT_EQ(result.checked, 1u);
+  EXPECT_EQ(result.unlisted, 0u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin "
+                                                   "Y related_pin A when \"\" of the typical library is left out"});
+}
+
+TEST(VerifyLeftOut, UnlistedGroupFails) {
+  // The case list holds the corner only in a comment, and another cell at another corner.
+  std::string text = text_of(kPending);
+  text.replace(text.find("project:views:INVx1_ASAP7_75t_L/tt_0p70v_25c"), 14, "project:cells:");
+  LibraryView typical = load("typical"), early = load("early");
+  early.groups.clear();
+  CheckResult result = racorr::app::check_left_out(&typical, early, pending_of(text), "t.lib");
+  EXPECT_EQ(result.checked, 1u);
+  EXPECT_EQ(result.unlisted, 1u);
+  EXPECT_TRUE(result.notes.empty());
+  EXPECT_EQ(result.misses, std::vector<std::string>{
+                               "verify: miss: left out: case/lib/L/early/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y "
+                               "related_pin A when \"\" is not on p (key project:views:INVx1_ASAP7_75t_L/tt_0p70v_25c)"});
+}
+
+TEST(VerifyLeftOut, CellLeftOutWhole) {
+  LibraryView typical = load("typical"), late = load("late");
+  late.groups.clear();
+  late.cells.clear();
+  CheckResult listed = racorr::app::check_left_out(&typical, late, racorr::app::read_pending(kPending), "t.lib");
+  EXPECT_TRUE(listed.misses.empty()) << listed.misses.front();
+  EXPECT_EQ(listed.notes, std::vector<std::string>{"verify: note: case/lib/L/late/tt_0p70v_25c.lib: cell "
+                                                   "INVx1_ASAP7_75t_L of the typical library is left out"});
+  CheckResult unlisted = racorr::app::check_left_out(&typical, late, pending_of("# nothing\n"), "t.lib");
+  EXPECT_EQ(unlisted.checked, 1u);
+  EXPECT_EQ(unlisted.unlisted, 1u);
+  EXPECT_EQ(unlisted.misses, std::vector<std::string>{
+                                 "verify: miss: left out: case/lib/L/late/tt_0p70v_25c.lib: cell INVx1_ASAP7_75t_L is "
+                                 "not on p (key project:views:INVx1_ASAP7_75t_L/tt_0p70v_25c)"});
+}
+
+TEST(VerifyLeftOut, UnreadablePendingFileFails) {
+  std::string folder = temp_folder("verify_pending");
+  for (const std::string& path : {folder + "/absent", folder}) {
+    PendingList list = racorr::app::read_pending(path);
+    EXPECT_FALSE(list.read) << path;
+    LibraryView typical = load("typical"), late = load("late");
+    late.groups.clear();
+    EXPECT_EQ(racorr::app::check_left_out(&typical, late, list, "t.lib").misses.size(), 1u) << path;
+  }
+  fs::remove_all(folder);
+}
+
+TEST(VerifyLeftOut, NoTypicalLibraryFails) {
+  CheckResult result = racorr::app::check_left_out(nullptr, load("late"), pending_of(""), "t.lib");
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: left out: case/lib/L/late/tt_0p70v_25c.lib: no "
+                                                    "typical library read from t.lib"});
 }
 
 // REFERENCE ENTRY
@@ -496,6 +614,225 @@ TEST(VerifyPlayback, RepeatedRowFails) {
   EXPECT_EQ(result.misses[0], "verify: miss: play-back: rows.csv:3: repeats line 2");
 }
 
+// FIT POINTS
+
+TEST(VerifyFitPoints, ReadsTheCaseFile) {
+  ModelFile file = racorr::app::read_model(kModel, kArc.cell);
+  EXPECT_TRUE(file.found);
+  EXPECT_TRUE(file.problems.empty()) << file.problems.front();
+  ASSERT_EQ(file.points.size(), 36u);
+  std::map<std::string, ModelFile> files = case_models();
+  const FitPointRows& point = point_of(files, "cell_fall", 20, 2);
+  EXPECT_EQ(point.arc, kArc);
+  EXPECT_TRUE(point.swept);
+  EXPECT_DOUBLE_EQ(*point.typical, 75);
+  EXPECT_DOUBLE_EQ(*point.ramp_delay, 87.5);
+  EXPECT_DOUBLE_EQ(*point.minus3, 80.2);
+  EXPECT_DOUBLE_EQ(*point.plus3, 98.55);
+}
+
+TEST(VerifyFitPoints, CaseFilePasses) {
+  for (const std::string view : {"early", "late"}) {
+    CheckResult result = racorr::app::check_fit_points(load(view), case_models(), nullptr);
+    EXPECT_EQ(result.checked, 36u) << view;
+    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+    EXPECT_TRUE(result.notes.empty()) << result.notes.front();
+    EXPECT_NEAR(result.worst, 0.1, 1e-9) << view;
+  }
+}
+
+TEST(VerifyFitPoints, JustInsideAndJustPastFivePercent) {
+  // Late cell_fall[2][2] is 86.25 ps and its ramp offset 12.5 ps. s3 = 94.7 ps is a run of 82.2 ps,
+  // 4.05 off against 4.11 ps, and s3 = 94.6 ps a run of 82.1 ps, 4.15 off against 4.105 ps.
+  LibraryView late = load("late");
+  std::map<std::string, ModelFile> files = case_models();
+  point_of(files, "cell_fall", 20, 2).plus3 = 94.7;
+  CheckResult inside = racorr::app::check_fit_points(late, files, nullptr);
+  EXPECT_NEAR(inside.worst, 4.05 / 4.11, 1e-9);
+  EXPECT_EQ(inside.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall at slew 20, load 2 (late)");
+  EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
+
+  point_of(files, "cell_fall", 20, 2).plus3 = 94.6;
+  CheckResult past = racorr::app::check_fit_points(late, files, nullptr);
+  EXPECT_NEAR(past.worst, 4.15 / 4.105, 1e-9);
+  EXPECT_EQ(past.misses, std::vector<std::string>{
+                             "verify: miss: fit point: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y "
+                             "related_pin A when \"\" cell_fall at slew 20, load 2: written 86.25, run 82.1, error 1.011 "
+                             "of the bound"});
+}
+
+TEST(VerifyFitPoints, JustPastTwoPicosecondsOnASmallValue) {
+  // Early rise_transition[0][0] is 5.4 ps with no ramp offset, and 5 % of the run is below 0.5 ps.
+  LibraryView early = load("early");
+  std::map<std::string, ModelFile> files = case_models();
+  point_of(files, "rise_transition", 5, 0.5).minus3 = 7.35;
+  CheckResult inside = racorr::app::check_fit_points(early, files, nullptr);
+  EXPECT_NEAR(inside.worst, 1.95 / 2, 1e-9);
+  EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
+  point_of(files, "rise_transition", 5, 0.5).minus3 = 7.45;
+  CheckResult past = racorr::app::check_fit_points(early, files, nullptr);
+  EXPECT_NEAR(past.worst, 2.05 / 2, 1e-9);
+  ASSERT_EQ(past.misses.size(), 1u);
+  EXPECT_NE(past.misses[0].find("rise_transition at slew 5, load 0.5: written 5.4, run 7.45, error 1.025"),
+            std::string::npos)
+      << past.misses[0];
+
+  // Early cell_rise[0][0] is 9 ps and ramp_delay 13.125 ps at typical 10 ps, so s-3 = 14.175 ps is
+  // a run of 11.05 ps, which misses only once the ramp offset is taken off.
+  files = case_models();
+  point_of(files, "cell_rise", 5, 0.5).minus3 = 14.175;
+  past = racorr::app::check_fit_points(early, files, nullptr);
+  EXPECT_NEAR(past.worst, 2.05 / 2, 1e-9);
+  ASSERT_EQ(past.misses.size(), 1u);
+  EXPECT_NE(past.misses[0].find("cell_rise at slew 5, load 0.5: written 9, run 11.05, error 1.025"), std::string::npos)
+      << past.misses[0];
+}
+
+TEST(VerifyFitPoints, WorstIsPickedInEitherOrder) {
+  // Late cell_rise[1][1] is 23 ps at ramp offset 6.25 ps, and s3 = 28.25 ps is a run of 22 ps, 1
+  // off against 2 ps. Late cell_fall[1][1] is 46 ps, and s3 = 50.35 ps is a run of 44.1 ps, 1.9
+  // off against 2.205 ps.
+  LibraryView late = load("late");
+  const std::string small =
+      "fit,Y,A,,cell_rise,10,1,typical,20\nfit,Y,A,,cell_rise,10,1,ramp_delay,26.25\n"
+      "sweep,Y,A,,cell_rise,10,1,s-3,24.25\nsweep,Y,A,,cell_rise,10,1,s3,28.25\n";
+  const std::string large =
+      "fit,Y,A,,cell_fall,10,1,typical,40\nfit,Y,A,,cell_fall,10,1,ramp_delay,46.25\n"
+      "sweep,Y,A,,cell_fall,10,1,s-3,42.25\nsweep,Y,A,,cell_fall,10,1,s3,50.35\n";
+  for (const std::string& rows : {small + large, large + small}) {
+    CheckResult result = racorr::app::check_fit_points(late, models_of(rows), nullptr);
+    EXPECT_EQ(result.checked, 2u);
+    EXPECT_NEAR(result.worst, 1.9 / 2.205, 1e-9);
+    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall at slew 10, load 1 (late)");
+    EXPECT_EQ(result.misses.size(), 2u);  // rise_transition and fall_transition have no fit point
+  }
+}
+
+TEST(VerifyFitPoints, ExchangedLibrariesFail) {
+  // Late is 1.15 and early 0.9 times typical, and each run lies 0.2 ps inside its own view, so it
+  // is 0.25 typical - 0.2 ps off the other view's entry. That stays within 2 ps up to a typical
+  // 8.8 ps (rise_transition 6, 7 and 8 ps) in either view.
+  LibraryView typical = load("typical");
+  CheckResult as_early = racorr::app::check_fit_points(load("late", "early"), case_models(), &typical);
+  CheckResult as_late = racorr::app::check_fit_points(load("early", "late"), case_models(), &typical);
+  EXPECT_EQ(as_early.checked, 36u);
+  EXPECT_EQ(as_early.misses.size(), 33u);
+  EXPECT_EQ(as_late.misses.size(), 33u);
+  EXPECT_EQ(as_late.misses[0],
+            "verify: miss: fit point: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+            "cell_rise at slew 5, load 0.5: written 9, run 11.3, error 1.15 of the bound");
+}
+
+TEST(VerifyFitPoints, PointWithoutSweepIsANote) {
+  LibraryView early = load("early");
+  std::map<std::string, ModelFile> files =
+      models_of("fit,Y,A,,cell_fall,5,0.5,typical,22\nfit,Y,A,,cell_fall,5,0.5,ramp_delay,25.125\n"
+                "sensitivity,Y,A,,cell_fall,5,0.5,MN0_weight,nan\nfit,Y,A,,cell_fall,5,0.5,sigma,0\n");
+  ASSERT_TRUE(files.at(kArc.cell).problems.empty()) << files.at(kArc.cell).problems.front();
+  CheckResult result = racorr::app::check_fit_points(early, files, nullptr);
+  EXPECT_EQ(result.checked, 0u);
+  EXPECT_EQ(result.worst, -1);
+  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: model.csv:2: INVx1_ASAP7_75t_L pin Y related_pin A when "
+                                                   "\"\" cell_fall at slew 5, load 0.5 has no sweep rows (no spread, or "
+                                                   "a run that failed), so it is not judged"});
+  EXPECT_EQ(result.misses.size(), 3u);  // the other three tables have no fit point
+}
+
+TEST(VerifyFitPoints, GroupLeftOutIsANote) {
+  LibraryView typical = load("typical"), late = load("late");
+  late.groups.clear();
+  CheckResult result = racorr::app::check_fit_points(late, case_models(), &typical);
+  EXPECT_EQ(result.checked, 0u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: " + kModel + ": INVx1_ASAP7_75t_L pin Y related_pin A "
+                                                   "when \"\" is left out of case/lib/L/late/tt_0p70v_25c.lib, so its "
+                                                   "fit points are not judged there"});
+
+  // Without the typical library the group is not known to be left out.
+  EXPECT_EQ(racorr::app::check_fit_points(late, case_models(), nullptr).misses.size(), 36u);
+}
+
+TEST(VerifyFitPoints, MissingModelFileFails) {
+  ModelFile absent = racorr::app::read_model(kCase + "absent.csv", kArc.cell);
+  EXPECT_FALSE(absent.found);
+  CheckResult result = racorr::app::check_fit_points(load("early"), {{kArc.cell, absent}}, nullptr);
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: fit point: case/lib/L/early/tt_0p70v_25c.lib: cell "
+                                                    "INVx1_ASAP7_75t_L has no model file " + kCase + "absent.csv"});
+  EXPECT_EQ(racorr::app::check_fit_points(load("early"), {}, nullptr).misses.size(), 1u);
+}
+
+TEST(VerifyFitPoints, GarbledLineFails) {
+  // Line 321 is the s1 row of cell_fall at slew 20, load 2, which no check reads.
+  std::string path = kCase + "garbled.csv";
+  ModelFile file = racorr::app::read_model(path, kArc.cell);
+  EXPECT_EQ(file.points.size(), 36u);
+  CheckResult result = racorr::app::check_fit_points(load("late"), {{kArc.cell, file}}, nullptr);
+  EXPECT_EQ(result.checked, 36u);
+  EXPECT_EQ(result.misses,
+            std::vector<std::string>{"verify: miss: fit point: " + path + ":321: sweep s1 '91.18x33' is not a number"});
+}
+
+TEST(VerifyFitPoints, GarbledFormsAreNamed) {
+  auto problem = [](const std::string& text) {
+    std::istringstream stream(text);
+    ModelFile file = racorr::app::parse_model(stream, "m.csv", kArc.cell);
+    return file.problems.empty() ? std::string("(none)") : file.problems.front();
+  };
+  const std::string header = "record,pin,related_pin,when,table,slew,load,key,value\n";
+  EXPECT_EQ(problem(""), "m.csv: empty file");
+  EXPECT_EQ(problem("pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n").substr(0, 16), "m.csv:1: header ");
+  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,0.5,typical\n"), "m.csv:2: 8 fields where 9 are expected");
+  EXPECT_EQ(problem(header + "fits,Y,A,,cell_rise,5,0.5,typical,10\n"), "m.csv:2: 'fits' is not a record kind");
+  EXPECT_EQ(problem(header + "fit,,A,,cell_rise,5,0.5,typical,10\n"), "m.csv:2: pin or related_pin is empty");
+  EXPECT_EQ(problem(header + "fit,Y,A,,cell_ris,5,0.5,typical,10\n"), "m.csv:2: 'cell_ris' is not a table kind");
+  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5p,0.5,typical,10\n"), "m.csv:2: slew '5p' is not a finite number");
+  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,inf,typical,10\n"), "m.csv:2: load 'inf' is not a finite number");
+  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,0.5,,10\n"), "m.csv:2: key is empty");
+  EXPECT_EQ(problem(header + "sweep,Y,A,,cell_rise,5,0.5,s3,nan\n"), "m.csv:2: sweep s3 'nan' is not a finite number");
+  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,0.5,headroom,-\n"), "m.csv:2: fit headroom '-' is not a number");
+  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,0.5,headroom,inf\n\n"), "(none)");
+  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,0.5,typical,10\nfit,Y,A,,cell_rise,5.0,0.50,typical,10\n"),
+            "m.csv:3: fit typical repeats line 2");
+}
+
+TEST(VerifyFitPoints, MissingRowsOfAJudgedPointFail) {
+  LibraryView late = load("late");
+  CheckResult result = racorr::app::check_fit_points(
+      late, models_of("fit,Y,A,,cell_rise,5,0.5,ramp_delay,13.125\nsweep,Y,A,,cell_rise,5,0.5,s-3,12.325\n"), nullptr);
+  ASSERT_FALSE(result.misses.empty());
+  EXPECT_EQ(result.misses[0], "verify: miss: fit point: model.csv:2: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+                              "cell_rise at slew 5, load 0.5: no fit typical, sweep s3");
+  EXPECT_EQ(result.checked, 0u);
+}
+
+TEST(VerifyFitPoints, GridValueOffTheAxesFails) {
+  // 7.5 ps lies between the slews 5 and 10, and 0.5000001 fF prints as the load 0.5.
+  LibraryView early = load("early");
+  const std::string rows =
+      "fit,Y,A,,cell_rise,7.5,0.5,typical,11.5\nfit,Y,A,,cell_rise,7.5,0.5,ramp_delay,16.1875\n"
+      "sweep,Y,A,,cell_rise,7.5,0.5,s-3,14.7875\nsweep,Y,A,,cell_rise,7.5,0.5,s3,18.1875\n"
+      "fit,Y,A,,cell_rise,5,0.5000001,typical,10\nfit,Y,A,,cell_rise,5,0.5000001,ramp_delay,13.125\n"
+      "sweep,Y,A,,cell_rise,5,0.5000001,s-3,12.325\nsweep,Y,A,,cell_rise,5,0.5000001,s3,14.425\n";
+  CheckResult result = racorr::app::check_fit_points(early, models_of(rows), nullptr);
+  EXPECT_EQ(result.checked, 1u);
+  ASSERT_FALSE(result.misses.empty());
+  EXPECT_EQ(result.misses[0], "verify: miss: fit point: model.csv:2: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+                              "cell_rise: slew 7.5 is not on index_1 of case/lib/L/early/tt_0p70v_25c.lib");
+  EXPECT_EQ(result.misses.size(), 4u);  // and three tables with no fit point
+
+  result = racorr::app::check_fit_points(early, models_of("fit,Y,A,,fall_transition,20,3,typical,60\n"), nullptr);
+  EXPECT_NE(result.misses[0].find("fall_transition: load 3 is not on index_2 of case/lib/L/early/tt_0p70v_25c.lib"),
+            std::string::npos)
+      << result.misses[0];
+}
+
+TEST(VerifyFitPoints, RowOfAnotherGroupFails) {
+  CheckResult result =
+      racorr::app::check_fit_points(load("late"), models_of("fit,Y,B,,cell_rise,5,0.5,typical,10\n"), nullptr);
+  EXPECT_EQ(result.misses[0], "verify: miss: fit point: model.csv:2: INVx1_ASAP7_75t_L pin Y related_pin B when \"\" is "
+                              "not a timing group of case/lib/L/late/tt_0p70v_25c.lib");
+}
+
 // TOOLS
 
 TEST(VerifyTools, OpenstaReadsTheCaseLibrary) {
@@ -554,6 +891,8 @@ TEST(VerifyCommandLine, DefaultsAndFlags) {
   EXPECT_EQ(options.build, "elsewhere");
   EXPECT_FALSE(options.tools);
   EXPECT_EQ(options.design, "tests/cases/yosys/small_adder.v");
+  EXPECT_EQ(options.pending, "signoff/pending");
+  EXPECT_EQ(racorr::app::parse_verify_options({"--no-tools", "--pending", "other/pending"}).pending, "other/pending");
   EXPECT_TRUE(racorr::app::parse_verify_options({"--help"}).help);
 }
 
@@ -564,6 +903,8 @@ TEST(VerifyCommandLine, BadOptionsAreNamed) {
             std::string::npos);
   EXPECT_EQ(message_of<OptionError>([] { racorr::app::parse_verify_options({"--design", "absent.v"}); }),
             "--design: absent.v does not exist");
+  EXPECT_EQ(message_of<OptionError>([] { racorr::app::parse_verify_options({"--no-tools", "--pending", ""}); }),
+            "--pending: no file given");
   EXPECT_NE(message_of<OptionError>([] { racorr::app::parse_verify_options({"stray"}); }), "(no throw)");
 }
 
@@ -580,11 +921,19 @@ TEST(Verify, CaseBuildPasses) {
             std::string::npos);
   EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/late/tt_0p70v_25c.lib: 20 rows, worst "),
             std::string::npos);
+  EXPECT_NE(outcome.output.find("left out: " + build + "/lib/L/early/tt_0p70v_25c.lib: 0 groups left out, 0 not listed\n"),
+            std::string::npos);
+  EXPECT_NE(outcome.output.find("fit point: " + build + "/lib/L/late/tt_0p70v_25c.lib: 36 points, worst 0.1 of the "
+                                "bound at INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "),
+            std::string::npos);
   EXPECT_NE(outcome.output.find("opensta: skipped (--no-tools)"), std::string::npos);
   EXPECT_NE(outcome.output.find("yosys: skipped (--no-tools)"), std::string::npos);
   EXPECT_TRUE(begins(outcome.output.substr(outcome.output.rfind("racorr verify:")), "racorr verify: pass (2 libraries)"));
   std::string report = text_of(build + "/report/verify.md");
   EXPECT_NE(report.find("## Play-back"), std::string::npos);
+  EXPECT_NE(report.find("## Left out"), std::string::npos);
+  EXPECT_NE(report.find("## Fit points"), std::string::npos);
+  EXPECT_NE(report.find("--pending " + kPending), std::string::npos);
   EXPECT_NE(report.find("racorr verify: pass (2 libraries)"), std::string::npos);
   fs::remove_all(build);
 }
@@ -597,13 +946,16 @@ TEST(Verify, ExchangedLibrariesFail) {
   Outcome outcome = run_checks(build);
   EXPECT_EQ(outcome.status, 1);
   // 36 ordering, 4 reference and 18 play-back misses in each library. The rise_transition rows at
-  // unseen1 and offgrid1 stay within 2 ps of the other view.
+  // unseen1 and offgrid1 stay within 2 ps of the other view. The fit points miss 33 times in each
+  // (VerifyFitPoints.ExchangedLibrariesFail).
   EXPECT_NE(outcome.output.find("ordering: " + build + "/lib/L/early/tt_0p70v_25c.lib: 36 entries, 36 misses"),
             std::string::npos)
       << outcome.output;
   EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/early/tt_0p70v_25c.lib: 20 rows, worst "),
             std::string::npos);
-  EXPECT_NE(outcome.output.find("racorr verify: 116 misses"), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("fit point: " + build + "/lib/L/early/tt_0p70v_25c.lib: 36 points, worst "),
+            std::string::npos);
+  EXPECT_NE(outcome.output.find("racorr verify: 182 misses"), std::string::npos) << outcome.output;
   EXPECT_NE(outcome.output.find("verify: miss: reference entry: " + build + "/lib/L/early/tt_0p70v_25c.lib"),
             std::string::npos);
   fs::remove_all(build);
@@ -630,7 +982,8 @@ TEST(Verify, EarlyWithoutItsTypicalFails) {
   EXPECT_NE(outcome.output.find("verify: miss: ordering: " + build + "/lib/L/early/tt_0p70v_25c.lib: no typical library"),
             std::string::npos)
       << outcome.output;
-  EXPECT_NE(outcome.output.find("racorr verify: 4 misses"), std::string::npos) << outcome.output;
+  // Ordering, left out and reference entry each miss in both libraries.
+  EXPECT_NE(outcome.output.find("racorr verify: 6 misses"), std::string::npos) << outcome.output;
   fs::remove_all(build);
 }
 
@@ -675,5 +1028,86 @@ TEST(Verify, NoLibraryIsAnError) {
   std::ostringstream output;
   std::string message = message_of<VerifyError>([&] { racorr::app::verify(options, output); });
   EXPECT_NE(message.find("no early or late library under " + build + "/lib"), std::string::npos) << message;
+  fs::remove_all(build);
+}
+
+// The case build with the timing group taken out of the late library.
+std::string case_without_late_group(const std::string& name) {
+  std::string build = copy_case(name);
+  std::string path = build + "/lib/L/late/tt_0p70v_25c.lib";
+  std::string text = text_of(path);
+  size_t begin = text.find("      timing () {");
+  size_t end = text.find("\n      }\n", begin);
+  text.erase(begin, end + 9 - begin);
+  std::ofstream(path) << text;
+  return build;
+}
+
+TEST(Verify, LeftOutGroupListedPasses) {
+  std::string build = case_without_late_group("listed");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 0) << outcome.output;
+  std::string late = build + "/lib/L/late/tt_0p70v_25c.lib";
+  EXPECT_NE(outcome.output.find("left out: " + late + ": 1 group left out, 0 not listed\n"), std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("verify: note: " + late + ": INVx1_ASAP7_75t_L pin Y related_pin A when \"\" of the "
+                                "typical library is left out"),
+            std::string::npos);
+  EXPECT_NE(outcome.output.find("fit point: " + late + ": 0 points, 0 misses"), std::string::npos);
+  fs::remove_all(build);
+}
+
+TEST(Verify, LeftOutGroupNotListedFails) {
+  std::string build = case_without_late_group("unlisted");
+  std::string pending = build + "/pending";
+  std::ofstream(pending) << "# nothing is listed\n";
+  Outcome outcome = run_checks(build, pending);
+  EXPECT_EQ(outcome.status, 1);
+  std::string late = build + "/lib/L/late/tt_0p70v_25c.lib";
+  EXPECT_NE(outcome.output.find("left out: " + late + ": 1 group left out, 1 not listed\n"), std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("verify: miss: left out: " + late + ": INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+                                "is not on " + pending + " (key project:views:INVx1_ASAP7_75t_L/tt_0p70v_25c)"),
+            std::string::npos);
+  EXPECT_NE(outcome.output.find("racorr verify: 1 miss\n"), std::string::npos) << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(Verify, UnreadablePendingFileFails) {
+  std::string build = copy_case("no_pending");
+  Outcome outcome = run_checks(build, build + "/absent");
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: left out: cannot read the pending list " + build + "/absent"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 1 miss\n"), std::string::npos) << outcome.output;
+  EXPECT_NE(text_of(build + "/report/verify.md").find("cannot read the pending list"), std::string::npos);
+  fs::remove_all(build);
+}
+
+TEST(Verify, MissingModelFileFails) {
+  std::string build = copy_case("model");
+  fs::remove(build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.csv");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: fit point: " + build + "/lib/L/late/tt_0p70v_25c.lib: cell "
+                                "INVx1_ASAP7_75t_L has no model file " + build +
+                                "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.csv"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 2 misses"), std::string::npos) << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(Verify, GarbledModelLineFails) {
+  std::string build = copy_case("garbled_model");
+  fs::copy_file(kCase + "garbled.csv", build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.csv",
+                fs::copy_options::overwrite_existing);
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("INVx1_ASAP7_75t_L.csv:321: sweep s1 '91.18x33' is not a number"), std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 2 misses"), std::string::npos) << outcome.output;
+  EXPECT_NE(text_of(build + "/report/verify.md").find("## Fit points"), std::string::npos);
   fs::remove_all(build);
 }

@@ -33,7 +33,7 @@ cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmak
 ./build/cmake/racorr char --kit asap7 --cells cells/nt.txt --flavours R,L,SL --vdd-steps 6 --temp 25,75,125 --mc 200 --seed 11
 ```
 
-Check the early and late views that a run wrote (ordering, reference entries, play-back, OpenSTA and Yosys), which ends with `racorr verify: pass` or a count of misses and exits 1 on any:
+Check the early and late views that a run wrote (ordering, left-out groups on `signoff/pending`, reference entries, fit points, play-back, OpenSTA and Yosys), which ends with `racorr verify: pass` or a count of misses and exits 1 on any:
 
 ```
 ./build/cmake/racorr verify --build build

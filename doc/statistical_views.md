@@ -58,7 +58,11 @@ A timing group with any table left out of a view is left out of that view whole,
 | `build/model/<flavour>/<corner>/<cell>.playback.csv` | the ngspice values at every play-back point (-3 sigma, 0, +3 sigma) |
 | `build/report/views.tsv` | per table at the reference point: `t0`, `A`, `mu`, sigma, `Vgs - mu - 3 sigma`, the worst fit-point and play-back errors of each view, and the session time of the cell and corner |
 
-`racorr verify` reads these files. It requires early < typical < late at every entry (equality only where the table's sigma is 0), compares the reference entry with the typical entry plus `A / (Vgs - mu -+ 3 sigma) - A / (Vgs - mu)` from the written attributes to print precision, repeats the play-back from the written libraries and the play-back files, and runs OpenSTA and Yosys on every early and late library. signoff re-simulates the nominal netlist, so it cannot judge these tables, and `signoff/pending` holds the two views as `tool:` rows that name `racorr verify`.
+`racorr verify` reads these files. It requires early < typical < late at every entry (equality only where the table's sigma is 0), compares the reference entry with the typical entry plus `A / (Vgs - mu -+ 3 sigma) - A / (Vgs - mu)` from the written attributes to print precision, judges every fit point again, repeats the play-back from the written libraries and the play-back files, and runs OpenSTA and Yosys on every early and late library.
+
+At a fit point the ngspice value at -3 sigma is the sweep's `s-3` less the ramp offset (`ramp_delay - typical`), and likewise `s3` at +3 sigma. The written early and late entries must agree with them within the play-back bound. A fit point without sweep rows (no spread, or a run that failed) is not judged, and neither is a point of a group left out of that view.
+
+Every cell and timing group of the typical library that a view leaves out must stand on `signoff/pending` under the key `project:views:<cell>/<corner>`, with its measured error, or verify fails (`--pending` names another list). signoff re-simulates the nominal netlist, so it cannot judge these tables, and `signoff/pending` holds the two views as `tool:` rows that name `racorr verify`.
 
 ## Cost
 
