@@ -2,6 +2,7 @@
 # Remakes the typical, early and late views of the R cells of the CI sample at tt_0p70v_25c in a
 # planted copy, in a build folder of their own.
 set -euo pipefail
+mkdir -p build
 cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > build/fault.log 2>&1
 cmake --build build/fault --target racorr -j "$(nproc)" >> build/fault.log 2>&1
 ./build/fault/racorr char --cells tests/cases/cells_views_R.txt --flavours R --corners tt_0p70v_25c \
