@@ -45,3 +45,23 @@ class ViewsReport(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
+import views_pending
+
+
+class ViewsPending(unittest.TestCase):
+    def test_one_row_a_cell_and_corner_with_each_table(self):
+        text = (HEADER + row("Y A cell_rise", 1.2, "left out: play-back at unseen1 (20, 1.44): 193.1 against 204.0 "
+                                                  "(1.06838355 of the bound, 3 by 3 fit points)")
+                + row("Y A cell_fall", 0.5))
+        lines = views_pending.rows_of(views_report.read_views(write(text)), "abc1234")
+        self.assertEqual(len(lines), 1)
+        self.assertTrue(lines[0].startswith("project:views:INVx1_ASAP7_75t_R/tt_0p70v_25c "))
+        self.assertIn("late Y A cell_rise (play-back at unseen1 1.07 bounds)", lines[0])
+        self.assertNotIn("cell_fall", lines[0])
+
+    def test_nothing_left_out_gives_no_row(self):
+        rows = views_report.read_views(write(HEADER + row("Y A cell_rise", 0.5)))
+        self.assertEqual(views_pending.rows_of(rows, "abc1234"), [])

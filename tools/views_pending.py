@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+
+import views_report
+
+
+# One pending row a cell and corner, naming every table left out of a view with the figure that
+# kept it out, shortened to its reason and error.
+def short_reason(text):
+    reason = text[len("left out: "):]
+    share = re.search(r"\(([0-9.]+) of the bound", reason)
+    if reason.startswith("play-back at "):
+        point = reason.split(" ")[2]
+        return f"play-back at {point} {float(share.group(1)):.2f} bounds"
+    if reason.startswith("fit point at "):
+        where = reason[len("fit point at "):].split(" misses")[0]
+        side = "-3" if "-3 sigma" in reason else "+3"
+        return f"fit point {where} {float(share.group(1)):.2f} bounds at {side} sigma"
+    if reason.startswith("the sweep does not rise"):
+        return "sweep does not rise with the shift"
+    if reason.startswith("the sweep run at s = "):
+        value = reason[len("the sweep run at s = "):].split(" ")[0]
+        return f"sweep run at s = {value} not settled" if "not settled" in reason else f"sweep run at s = {value} failed"
+    if reason.startswith("no finite"):
+        return reason.split(" (")[0]
+    return reason.split(":")[0]
+
+
+def rows_of(rows, commit):
+    by_pair = {}
+    for row in rows:
+        for side in ("early", "late"):
+            if row[side] != "written":
+                by_pair.setdefault((row["cell"], row["corner"]), []).append(
+                    f"{side} {row['arc']} ({short_reason(row[side])})")
+    lines = []
+    for (cell, corner), items in sorted(by_pair.items()):
+        key = f"project:views:{cell}/{corner}"
+        lines.append(f"{key:<58}left out by racorr char on the CI sample at {commit} (build/report/views.tsv): " + "; ".join(items))
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="signoff/pending rows for the tables left out of the early and late views.")
+    parser.add_argument("--views", required=True, help="views.tsv written by racorr char")
+    parser.add_argument("--commit", required=True)
+    arguments = parser.parse_args()
+    try:
+        rows = views_report.read_views(arguments.views)
+    except (OSError, ValueError) as error:
+        print(f"views pending: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(rows_of(rows, arguments.commit)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
