@@ -152,32 +152,21 @@ std::vector<size_t> fit_indices(size_t n) {
   return {0, (n - 1) / 2, n - 1};
 }
 
-std::vector<size_t> refined_indices(size_t n) {
-  std::vector<size_t> first = fit_indices(n);
-  std::set<size_t> indices(first.begin(), first.end());
-  indices.insert((first[0] + first[1]) / 2);
-  indices.insert((first[1] + first[2]) / 2);
-  return std::vector<size_t>(indices.begin(), indices.end());
-}
-
 std::vector<PlaybackPoint> playback_points(const std::vector<double>& slews, const std::vector<double>& loads) {
   if (slews.size() < 7 || loads.size() < 7) throw std::invalid_argument("play-back needs seven points on each axis");
-  // An index strictly inside (from, to) that is neither end nor the interval's midpoint, so the
-  // point stays unseen after refinement.
-  auto unseen = [](size_t from, size_t to) {
-    size_t middle = (from + to) / 2;
-    return middle + 1 < to ? middle + 1 : middle - 1;
-  };
+  // The grid points farthest from the fit points are the midpoints of the fit intervals.
   std::vector<size_t> rows = fit_indices(slews.size()), columns = fit_indices(loads.size());
-  size_t i1 = unseen(rows[0], rows[1]), j1 = unseen(columns[0], columns[1]);
-  size_t i2 = unseen(rows[1], rows[2]), j2 = unseen(columns[1], columns[2]);
+  size_t i1 = (rows[0] + rows[1]) / 2, i2 = (rows[1] + rows[2]) / 2;
+  size_t j1 = (columns[0] + columns[1]) / 2, j2 = (columns[1] + columns[2]) / 2;
   size_t n = slews.size(), m = loads.size();
   return {
       {"unseen1", slews[i1], loads[j1]},
       {"unseen2", slews[i2], loads[j2]},
+      {"unseen3", slews[i1], loads[j2]},
+      {"unseen4", slews[i2], loads[j1]},
       {"offgrid1", 0.5 * (slews[i1] + slews[i1 + 1]), 0.5 * (loads[j1] + loads[j1 + 1])},
       {"offgrid_last", 0.5 * (slews[n - 2] + slews[n - 1]), 0.5 * (loads[m - 2] + loads[m - 1])},
-      {"next_to_corner", slews[n - 2], loads[0]},
+      {"next_to_corner", slews[n - 1], loads[1]},
   };
 }
 
@@ -440,16 +429,6 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
     }
   };
 
-  auto fits_complete = [&](size_t t, const std::vector<size_t>& rows, const std::vector<size_t>& columns) {
-    for (size_t i : rows)
-      for (size_t j : columns) {
-        const FitPoint& point = fits.at({i, j})[t];
-        if (!point.problem.empty() || !point.side_problem[kEarly].empty() || !point.side_problem[kLate].empty())
-          return false;
-      }
-    return true;
-  };
-
   // PLAY-BACK RUNS
   // At each point its own sensitivities, then plus and minus 3 sigma along its own directions.
   std::vector<PlaybackPoint> points = playback_points(grid.slews, grid.loads);
@@ -517,9 +496,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
 
   // JUDGEMENT
   std::vector<std::vector<double>> playback_error(tables.size(), std::vector<double>(2, 0.0));
-  std::vector<bool> playback_missed(tables.size(), false);
-  auto judge = [&](size_t t, const std::string& grid_name) {
-    playback_missed[t] = false;
+  auto judge = [&](size_t t) {
     for (int side : {kEarly, kLate}) {
       playback_error[t][side] = 0;
       for (size_t p = 0; p < points.size(); ++p) {
@@ -533,13 +510,10 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
         double written = view_tables[t][side].at(points[p].slew, points[p].load);
         double error = bound_share(written, value.run[side], unit);
         playback_error[t][side] = std::max(playback_error[t][side], error);
-        if (error <= 1) continue;
-        playback_missed[t] = true;
-        if (table_problem[t][side].empty())
+        if (error > 1 && table_problem[t][side].empty())
           table_problem[t][side] = "play-back at " + points[p].name + " (" + sim::number(points[p].slew) + ", " +
                                    sim::number(points[p].load) + "): " + sim::number(written) + " against " +
-                                   sim::number(value.run[side]) + " (" + sim::number(error) + " of the bound, " +
-                                   grid_name + " fit points)";
+                                   sim::number(value.run[side]) + " (" + sim::number(error) + " of the bound)";
       }
     }
   };
@@ -553,35 +527,13 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
     return points;
   };
   fit_at(product(rows, columns), "");
-  std::vector<std::vector<size_t>> table_rows(tables.size(), rows), table_columns(tables.size(), columns);
   for (size_t t = 0; t < tables.size(); ++t) {
     build_view(t, rows, columns);
-    judge(t, "3 by 3");
+    judge(t);
   }
 
-  // REFINEMENT
-  // A table that misses only at its play-back points gains the midpoint of every fit interval on
-  // both axes, once. The play-back points avoid those midpoints, so they stay unseen, and a table
-  // that passed keeps its first fit points.
-  std::vector<size_t> refined_rows = refined_indices(grid.slews.size()), refined_columns = refined_indices(grid.loads.size());
-  std::vector<size_t> refined;
-  for (size_t t = 0; t < tables.size(); ++t)
-    if (playback_missed[t] && fits_complete(t, rows, columns)) refined.push_back(t);
-  if (!refined.empty()) {
-    std::vector<GridPoint> added;
-    for (const auto& point : product(refined_rows, refined_columns))
-      if (!fits.count(point)) added.push_back(point);
-    fit_at(added, "_refined");
-    for (size_t t : refined) {
-      table_rows[t] = refined_rows;
-      table_columns[t] = refined_columns;
-      build_view(t, refined_rows, refined_columns);
-      judge(t, "5 by 5");
-    }
-  }
-  result.refined_tables = refined.size();
-  result.fit_rows = refined.empty() ? rows : refined_rows;
-  result.fit_columns = refined.empty() ? columns : refined_columns;
+  result.fit_rows = rows;
+  result.fit_columns = columns;
   result.devices = device_count;
   result.transients = runner.transients();
 
@@ -636,13 +588,11 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
     const liberty::TimingData& timing = grid.typical.pins[table.pin].timing[table.timing];
     std::string head = csv_text(grid.typical.pins[table.pin].name) + "," + csv_text(timing.group.related_pin) + "," +
                        csv_text(timing.group.when) + "," + table.kind + ",";
-    const std::vector<size_t>& own_rows = table_rows[t];
-    const std::vector<size_t>& own_columns = table_columns[t];
-    for (size_t a = 0; a < own_rows.size(); ++a)
-      for (size_t b = 0; b < own_columns.size(); ++b) {
-        const FitPoint& point = fits.at({own_rows[a], own_columns[b]})[t];
-        std::string where = head + liberty::format_value(grid.slews[own_rows[a]]) + "," +
-                            liberty::format_value(grid.loads[own_columns[b]]) + ",";
+    for (size_t a = 0; a < rows.size(); ++a)
+      for (size_t b = 0; b < columns.size(); ++b) {
+        const FitPoint& point = fits.at({rows[a], columns[b]})[t];
+        std::string where = head + liberty::format_value(grid.slews[rows[a]]) + "," +
+                            liberty::format_value(grid.loads[columns[b]]) + ",";
         auto row = [&](const std::string& record, const std::string& key, double value) {
           model_csv << record << "," << where << key << "," << liberty::format_value(value) << "\n";
         };
@@ -673,7 +623,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
           row("fit", std::string(kSideNames[side]) + "_error", point.error[side]);
         }
         // The closed-form distribution at the reference point, 64 points from -3 to +3 sigma.
-        if (own_rows[a] == reference_row && own_columns[b] == reference_column && point.side_problem[kEarly].empty() && point.side_problem[kLate].empty()) {
+        if (rows[a] == reference_row && columns[b] == reference_column && point.side_problem[kEarly].empty() && point.side_problem[kLate].empty()) {
           double sigma_x = point.spread.shift.sigma;
           double low = point.fit.at(-3 * sigma_x), high = point.fit.at(3 * sigma_x);
           double ramp_shift = point.scale - point.value;
@@ -698,8 +648,8 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
       summary.headroom = vdd - summary.mu - 3 * summary.sigma;
     }
     for (int side : {kEarly, kLate}) {
-      for (size_t i : table_rows[t])
-        for (size_t j : table_columns[t])
+      for (size_t i : rows)
+        for (size_t j : columns)
           summary.fit_error[side] = std::max(summary.fit_error[side], fits.at({i, j})[t].error[side]);
       summary.playback_error[side] = playback_error[t][side];
       summary.problem[side] = table_problem[t][side];

@@ -30,12 +30,10 @@ struct GridRun {
 
 // First, middle and last index of an axis of n points; the middle one is the reference.
 std::vector<size_t> fit_indices(size_t n);
-// Those with the midpoint of each of their two intervals added, for a table whose play-back missed.
-std::vector<size_t> refined_indices(size_t n);
 
-// Play-back points of a grid, in library units: two unseen grid points, an off-grid point, an
-// off-grid point in the last interval of both axes, and the grid point next to the slowest-slew,
-// lightest-load corner. None lies on a fit index, first or refined.
+// Play-back points of a grid, in library units: the four unseen grid points at the midpoints of the
+// fit intervals, an off-grid point, an off-grid point in the last interval of both axes, and the
+// grid point next to the slowest-slew, lightest-load corner.
 struct PlaybackPoint {
   std::string name;
   double slew = 0, load = 0;
@@ -66,8 +64,7 @@ struct StatisticalResult {
   std::string playback_csv;  // the ngspice values at the play-back points
   std::vector<ViewSummary> summaries;
   std::vector<std::string> left_out;  // "late: Y A cell_rise: reason", each a pending row
-  std::vector<size_t> fit_rows, fit_columns;  // grid indices of the fit points, refined where any table was
-  size_t refined_tables = 0;
+  std::vector<size_t> fit_rows, fit_columns;  // grid indices of the fit points
   size_t devices = 0;
   size_t transients = 0;  // shifted and play-back transients, retries included, run or cached
 };

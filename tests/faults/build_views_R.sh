@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Remakes the typical, early and late views of the R cells of the CI sample at tt_0p70v_25c in a
-# planted copy, in a build folder of their own.
+# copy of the project, clean or planted, in a build folder of their own.
 set -euo pipefail
 mkdir -p build
 cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > build/fault.log 2>&1

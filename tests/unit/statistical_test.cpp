@@ -41,53 +41,54 @@ TEST(StatisticalPoints, FitIndicesHoldBothEndsAndTheMiddle) {
   EXPECT_THROW(fit_indices(2), std::invalid_argument);
 }
 
-TEST(StatisticalPoints, RefinedIndicesAddTheIntervalMidpoints) {
-  EXPECT_EQ(racorr::app::refined_indices(7), (std::vector<size_t>{0, 1, 3, 4, 6}));
-  EXPECT_EQ(racorr::app::refined_indices(12), (std::vector<size_t>{0, 2, 5, 8, 11}));
-  EXPECT_THROW(racorr::app::refined_indices(2), std::invalid_argument);
-}
-
 TEST(StatisticalPoints, PlaybackPointsOnTheKitGrid) {
   std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320}, loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
   auto points = playback_points(slews, loads);
-  ASSERT_EQ(points.size(), 5u);
+  ASSERT_EQ(points.size(), 7u);
+  // The midpoints of the fit intervals 0-3 and 3-6 are rows and columns 1 and 4.
   EXPECT_EQ(points[0].name, "unseen1");
-  EXPECT_DOUBLE_EQ(points[0].slew, 20);
-  EXPECT_DOUBLE_EQ(points[0].load, 2.88);
-  EXPECT_DOUBLE_EQ(points[1].slew, 160);
-  EXPECT_DOUBLE_EQ(points[1].load, 23.04);
-  EXPECT_DOUBLE_EQ(points[2].slew, 30);
-  EXPECT_DOUBLE_EQ(points[2].load, 4.32);
+  EXPECT_DOUBLE_EQ(points[0].slew, 10);
+  EXPECT_DOUBLE_EQ(points[0].load, 1.44);
+  EXPECT_DOUBLE_EQ(points[1].slew, 80);
+  EXPECT_DOUBLE_EQ(points[1].load, 11.52);
+  EXPECT_DOUBLE_EQ(points[2].slew, 10);
+  EXPECT_DOUBLE_EQ(points[2].load, 11.52);
+  EXPECT_DOUBLE_EQ(points[3].slew, 80);
+  EXPECT_DOUBLE_EQ(points[3].load, 1.44);
+  EXPECT_DOUBLE_EQ(points[4].slew, 15);
+  EXPECT_DOUBLE_EQ(points[4].load, 2.16);
   // The last interval of both axes.
-  EXPECT_DOUBLE_EQ(points[3].slew, 240);
-  EXPECT_DOUBLE_EQ(points[3].load, 34.56);
+  EXPECT_EQ(points[5].name, "offgrid_last");
+  EXPECT_DOUBLE_EQ(points[5].slew, 240);
+  EXPECT_DOUBLE_EQ(points[5].load, 34.56);
   // Next to the slowest-slew, lightest-load corner.
-  EXPECT_DOUBLE_EQ(points[4].slew, 160);
-  EXPECT_DOUBLE_EQ(points[4].load, 0.72);
+  EXPECT_EQ(points[6].name, "next_to_corner");
+  EXPECT_DOUBLE_EQ(points[6].slew, 320);
+  EXPECT_DOUBLE_EQ(points[6].load, 1.44);
 }
 
-// On an extended axis of 12 slews the fit rows are 0, 5 and 11 and the refined ones add 2 and 8,
-// so the unseen rows are 3 and 9. No play-back point lies on a fit row or column, first or refined.
-TEST(StatisticalPoints, PlaybackPointsAvoidTheFitRows) {
+// On an extended axis of 12 slews the fit rows are 0, 5 and 11, so the unseen rows are 2 and 8.
+// No play-back grid point lies on a fit point.
+TEST(StatisticalPoints, PlaybackPointsAvoidTheFitPoints) {
+  std::vector<double> loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
   for (size_t n : {7, 8, 9, 12, 15}) {
-    std::vector<double> slews, loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
+    std::vector<double> slews;
     for (size_t i = 0; i < n; ++i) slews.push_back(5 * std::pow(2.0, double(i)));
-    auto refined_rows = racorr::app::refined_indices(n), refined_columns = racorr::app::refined_indices(7);
+    auto rows = fit_indices(n), columns = fit_indices(7);
     for (const auto& point : playback_points(slews, loads)) {
       if (point.name.rfind("offgrid", 0) == 0) continue;
       size_t i = std::find(slews.begin(), slews.end(), point.slew) - slews.begin();
       size_t j = std::find(loads.begin(), loads.end(), point.load) - loads.begin();
       ASSERT_LT(i, n) << point.name;
       ASSERT_LT(j, 7u) << point.name;
-      bool on_row = std::count(refined_rows.begin(), refined_rows.end(), i) > 0;
-      bool on_column = std::count(refined_columns.begin(), refined_columns.end(), j) > 0;
+      bool on_row = std::count(rows.begin(), rows.end(), i) > 0;
+      bool on_column = std::count(columns.begin(), columns.end(), j) > 0;
       EXPECT_FALSE(on_row && on_column) << n << " slews: " << point.name << " lies on a fit point";
-      if (point.name != "next_to_corner") EXPECT_FALSE(on_row) << n << " slews: " << point.name;
     }
   }
-  std::vector<double> loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
-  EXPECT_DOUBLE_EQ(playback_points({5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240}, loads)[0].slew, 40);
-  EXPECT_DOUBLE_EQ(playback_points({5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240}, loads)[1].slew, 2560);
+  std::vector<double> twelve = {5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240};
+  EXPECT_DOUBLE_EQ(playback_points(twelve, loads)[0].slew, 20);
+  EXPECT_DOUBLE_EQ(playback_points(twelve, loads)[1].slew, 1280);
   EXPECT_THROW(playback_points({5, 10, 20, 40, 80, 160}, loads), std::invalid_argument);
 }
 
@@ -346,7 +347,7 @@ TEST_F(StatisticalInverter, BothViewsAreWrittenWithEveryAttribute) {
   EXPECT_EQ(timing(result_.statistics.late).attributes.size(), 16u);
   EXPECT_EQ(timing(result_.statistics.early).attributes.size(), 16u);
   EXPECT_NE(result_.statistics.model_csv.find("cdf,Y,A,,cell_rise,"), std::string::npos);
-  EXPECT_EQ(std::count(result_.statistics.playback_csv.begin(), result_.statistics.playback_csv.end(), '\n'), 21);
+  EXPECT_EQ(std::count(result_.statistics.playback_csv.begin(), result_.statistics.playback_csv.end(), '\n'), 29);
 }
 
 TEST_F(StatisticalInverter, EarlyBelowTypicalBelowLateAtEveryEntry) {
