@@ -273,7 +273,7 @@ The early and late views depart from the plan in their fit (the typical value he
    * - 2
      - After a round of refinement the five play-back points of INVx1 (R) at tt_0p335v_25c passed (worst 0.68 of the bound) while direct 3-sigma runs at 52 other unseen grid points gave 28 misses in 208 values (cell_fall late at 640 ps, 1.44 fF: 624.98 against 548.38 ps, 2.79 bounds), because the new fit rows sat beside the play-back points. Without refinement the same probe gave a worst of 0.48 at INVx1 (L) tt_0p70v_25c and 0.90 at NOR3xp33 (L) ss_0p63v_100c.
      - serious
-     - Refinement was taken out, so the five play-back points are placed before any fit and are never refined towards.
+     - This form of refinement was taken out; the second form and its review follow in the next section.
      - pending: ``project:method:fit-refinement``
    * - 3
      - A slew response that is flat within its bound fits a slope of the wrong sign by noise (INVx1 (R) tt_0p335v_25c A rise_transition at 5120 ps, 5.76 fF: 1420.87 to 1405.71 ps over the sweep, slope -0.77 ps/V), and the whole group leaves both views.
@@ -315,3 +315,48 @@ The early and late views depart from the plan in their fit (the typical value he
      - medium
      - A corner listing writes no report.
      - ``CharOptions.ListingCornersKeepsTheReport``
+
+Review of the per-table refinement
+----------------------------------
+
+After the first review, a table that missed only at its play-back points gained the midpoint of every fit interval (3 by 3 to 5 by 5 fit points), and the play-back points were moved off those midpoints. A second reviewer with no part in either change read it with the specification, the plan and the first review, and probed the CI sample's build and two near-threshold cells with extra 3-sigma runs of the same code. This review also came after the build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A wrong table was written and passed: NOR2xp33 (L) at ss_0p63v_100c passed its five play-back points (worst 0.92 of the bound), while 3-sigma runs at its 54 other unseen grid points gave 53 misses in 864 values, the worst A fall_transition late at 320 ps, 2.88 fF (166.12 written against 144.02 ps, 3.07 bounds). Moving the play-back off the interval midpoints had taken it away from the points farthest from any fit point.
+     - serious
+     - Refinement was taken out. The play-back visits the eight grid midpoints of the 3 by 3 fit lattice (cell centres and the midpoints on the middle fit row and column), which include 320 ps, 2.88 fF there, with the off-grid point, the last interval and the point next to the slow, light corner.
+     - ``StatisticalPoints.PlaybackPointsOnTheKitGrid``; ``racorr verify`` in CI. The other unseen grid points are still not all visited (``doc/statistical_views.md``)
+   * - 2
+     - Refined tables passed their five points and missed elsewhere (INVx1 (R) tt_0p335v_25c cell_fall late at 1280 ps, 2.88 fF: 1179.84 against 1041.83 ps, 2.65 bounds), and on 11 or 12 slews the refined rows left intervals of three rows unvisited.
+     - serious
+     - As case 1.
+     - pending: ``project:method:fit-refinement``
+   * - 3
+     - Refinement wrote no group at the near-threshold CI corners while taking about half of their session time (148 of 304 s for NAND2xp5 (R)).
+     - medium
+     - As case 1.
+     - CI time in the closing note
+   * - 4
+     - The early and late sides were refined together, so a side that missed at a fit point kept the other side from being refined.
+     - medium
+     - As case 1.
+     - none
+   * - 5
+     - ``views.tsv`` printed the cell's fit grid for every table.
+     - minor
+     - With no refinement every table has the 3 by 3 grid.
+     - none
+   * - 6
+     - The pending row and the first review's case 2 still said that no interval gains a fit point, and ``racorr verify --pending /dev/null`` counts an empty file as unreadable.
+     - minor
+     - The pending row now names both forms and their figures. The empty-file case is not changed: CI always passes ``signoff/pending``.
+     - ``signoff/pending``

@@ -154,7 +154,8 @@ std::vector<size_t> fit_indices(size_t n) {
 
 std::vector<PlaybackPoint> playback_points(const std::vector<double>& slews, const std::vector<double>& loads) {
   if (slews.size() < 7 || loads.size() < 7) throw std::invalid_argument("play-back needs seven points on each axis");
-  // The grid points farthest from the fit points are the midpoints of the fit intervals.
+  // The grid points farthest from the fit points: the centres of the four fit cells, and the
+  // midpoints of the fit intervals on the middle fit row and column.
   std::vector<size_t> rows = fit_indices(slews.size()), columns = fit_indices(loads.size());
   size_t i1 = (rows[0] + rows[1]) / 2, i2 = (rows[1] + rows[2]) / 2;
   size_t j1 = (columns[0] + columns[1]) / 2, j2 = (columns[1] + columns[2]) / 2;
@@ -164,6 +165,10 @@ std::vector<PlaybackPoint> playback_points(const std::vector<double>& slews, con
       {"unseen2", slews[i2], loads[j2]},
       {"unseen3", slews[i1], loads[j2]},
       {"unseen4", slews[i2], loads[j1]},
+      {"unseen5", slews[i1], loads[columns[1]]},
+      {"unseen6", slews[i2], loads[columns[1]]},
+      {"unseen7", slews[rows[1]], loads[j1]},
+      {"unseen8", slews[rows[1]], loads[j2]},
       {"offgrid1", 0.5 * (slews[i1] + slews[i1 + 1]), 0.5 * (loads[j1] + loads[j1 + 1])},
       {"offgrid_last", 0.5 * (slews[n - 2] + slews[n - 1]), 0.5 * (loads[m - 2] + loads[m - 1])},
       {"next_to_corner", slews[n - 1], loads[1]},

@@ -31,9 +31,9 @@ struct GridRun {
 // First, middle and last index of an axis of n points; the middle one is the reference.
 std::vector<size_t> fit_indices(size_t n);
 
-// Play-back points of a grid, in library units: the four unseen grid points at the midpoints of the
-// fit intervals, an off-grid point, an off-grid point in the last interval of both axes, and the
-// grid point next to the slowest-slew, lightest-load corner.
+// Play-back points of a grid, in library units: eight unseen grid points at the midpoints of the fit
+// intervals, an off-grid point, an off-grid point in the last interval of both axes, and the grid
+// point next to the slowest-slew, lightest-load corner.
 struct PlaybackPoint {
   std::string name;
   double slew = 0, load = 0;

@@ -23,8 +23,8 @@ namespace racorr::app {
 
 const std::vector<std::string> kTableKinds = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
 const std::vector<std::string> kFitParameters = {"t0", "a", "mu", "sigma"};
-const std::vector<std::string> kPlaybackPoints = {"unseen1", "unseen2", "unseen3", "unseen4", "offgrid1", "offgrid_last",
-                                                   "next_to_corner"};
+const std::vector<std::string> kPlaybackPoints = {"unseen1", "unseen2", "unseen3", "unseen4", "unseen5", "unseen6",
+                                                   "unseen7", "unseen8", "offgrid1", "offgrid_last", "next_to_corner"};
 
 namespace {
 

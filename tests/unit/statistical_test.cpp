@@ -44,7 +44,7 @@ TEST(StatisticalPoints, FitIndicesHoldBothEndsAndTheMiddle) {
 TEST(StatisticalPoints, PlaybackPointsOnTheKitGrid) {
   std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320}, loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
   auto points = playback_points(slews, loads);
-  ASSERT_EQ(points.size(), 7u);
+  ASSERT_EQ(points.size(), 11u);
   // The midpoints of the fit intervals 0-3 and 3-6 are rows and columns 1 and 4.
   EXPECT_EQ(points[0].name, "unseen1");
   EXPECT_DOUBLE_EQ(points[0].slew, 10);
@@ -55,16 +55,25 @@ TEST(StatisticalPoints, PlaybackPointsOnTheKitGrid) {
   EXPECT_DOUBLE_EQ(points[2].load, 11.52);
   EXPECT_DOUBLE_EQ(points[3].slew, 80);
   EXPECT_DOUBLE_EQ(points[3].load, 1.44);
-  EXPECT_DOUBLE_EQ(points[4].slew, 15);
-  EXPECT_DOUBLE_EQ(points[4].load, 2.16);
-  // The last interval of both axes.
-  EXPECT_EQ(points[5].name, "offgrid_last");
-  EXPECT_DOUBLE_EQ(points[5].slew, 240);
-  EXPECT_DOUBLE_EQ(points[5].load, 34.56);
-  // Next to the slowest-slew, lightest-load corner.
-  EXPECT_EQ(points[6].name, "next_to_corner");
-  EXPECT_DOUBLE_EQ(points[6].slew, 320);
+  // The midpoints on the middle fit column (load index 3) and row (slew index 3).
+  EXPECT_DOUBLE_EQ(points[4].slew, 10);
+  EXPECT_DOUBLE_EQ(points[4].load, 5.76);
+  EXPECT_DOUBLE_EQ(points[5].slew, 80);
+  EXPECT_DOUBLE_EQ(points[5].load, 5.76);
+  EXPECT_DOUBLE_EQ(points[6].slew, 40);
   EXPECT_DOUBLE_EQ(points[6].load, 1.44);
+  EXPECT_DOUBLE_EQ(points[7].slew, 40);
+  EXPECT_DOUBLE_EQ(points[7].load, 11.52);
+  EXPECT_DOUBLE_EQ(points[8].slew, 15);
+  EXPECT_DOUBLE_EQ(points[8].load, 2.16);
+  // The last interval of both axes.
+  EXPECT_EQ(points[9].name, "offgrid_last");
+  EXPECT_DOUBLE_EQ(points[9].slew, 240);
+  EXPECT_DOUBLE_EQ(points[9].load, 34.56);
+  // Next to the slowest-slew, lightest-load corner.
+  EXPECT_EQ(points[10].name, "next_to_corner");
+  EXPECT_DOUBLE_EQ(points[10].slew, 320);
+  EXPECT_DOUBLE_EQ(points[10].load, 1.44);
 }
 
 // On an extended axis of 12 slews the fit rows are 0, 5 and 11, so the unseen rows are 2 and 8.
@@ -347,7 +356,7 @@ TEST_F(StatisticalInverter, BothViewsAreWrittenWithEveryAttribute) {
   EXPECT_EQ(timing(result_.statistics.late).attributes.size(), 16u);
   EXPECT_EQ(timing(result_.statistics.early).attributes.size(), 16u);
   EXPECT_NE(result_.statistics.model_csv.find("cdf,Y,A,,cell_rise,"), std::string::npos);
-  EXPECT_EQ(std::count(result_.statistics.playback_csv.begin(), result_.statistics.playback_csv.end(), '\n'), 29);
+  EXPECT_EQ(std::count(result_.statistics.playback_csv.begin(), result_.statistics.playback_csv.end(), '\n'), 45);
 }
 
 TEST_F(StatisticalInverter, EarlyBelowTypicalBelowLateAtEveryEntry) {

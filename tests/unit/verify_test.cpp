@@ -481,7 +481,7 @@ TEST(VerifyPlayback, CaseFilePasses) {
   for (const std::string view : {"early", "late"}) {
     LibraryView library = load(view);
     CheckResult result = racorr::app::check_playback(library, case_files(), nullptr);
-    EXPECT_EQ(result.checked, 28u) << view;
+    EXPECT_EQ(result.checked, 44u) << view;
     EXPECT_TRUE(result.misses.empty()) << result.misses.front();
     EXPECT_GT(result.worst, 0.05) << view;
     EXPECT_LT(result.worst, 0.5) << view;
@@ -558,7 +558,7 @@ TEST(VerifyPlayback, GarbledRowFails) {
   std::string path = kCase + "garbled.playback.csv";
   PlaybackFile file = racorr::app::read_playback(path, kArc.cell);
   ASSERT_EQ(file.problems.size(), 1u);
-  EXPECT_EQ(file.rows.size(), 27u);
+  EXPECT_EQ(file.rows.size(), 43u);
   CheckResult result = racorr::app::check_playback(load("early"), {{kArc.cell, file}}, nullptr);
   ASSERT_EQ(result.misses.size(), 2u);
   EXPECT_EQ(result.misses[0], "verify: miss: play-back: " + path + ":15: minus3 '54.58x16' is not a finite number");
@@ -919,7 +919,7 @@ TEST(Verify, CaseBuildPasses) {
       << outcome.output;
   EXPECT_NE(outcome.output.find("reference entry: " + build + "/lib/L/late/tt_0p70v_25c.lib: 4 tables, 0 misses"),
             std::string::npos);
-  EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/late/tt_0p70v_25c.lib: 28 rows, worst "),
+  EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/late/tt_0p70v_25c.lib: 44 rows, worst "),
             std::string::npos);
   EXPECT_NE(outcome.output.find("left out: " + build + "/lib/L/early/tt_0p70v_25c.lib: 0 groups left out, 0 not listed\n"),
             std::string::npos);
@@ -945,17 +945,17 @@ TEST(Verify, ExchangedLibrariesFail) {
   fs::rename(build + "/lib/L/early/held.lib", build + "/lib/L/late/tt_0p70v_25c.lib");
   Outcome outcome = run_checks(build);
   EXPECT_EQ(outcome.status, 1);
-  // 36 ordering, 4 reference and 26 play-back misses in each library. The rise_transition rows at
+  // 36 ordering, 4 reference and 42 play-back misses in each library. The rise_transition rows at
   // unseen1 and offgrid1 stay within 2 ps of the other view. The fit points miss 33 times in each
   // (VerifyFitPoints.ExchangedLibrariesFail).
   EXPECT_NE(outcome.output.find("ordering: " + build + "/lib/L/early/tt_0p70v_25c.lib: 36 entries, 36 misses"),
             std::string::npos)
       << outcome.output;
-  EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/early/tt_0p70v_25c.lib: 28 rows, worst "),
+  EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/early/tt_0p70v_25c.lib: 44 rows, worst "),
             std::string::npos);
   EXPECT_NE(outcome.output.find("fit point: " + build + "/lib/L/early/tt_0p70v_25c.lib: 36 points, worst "),
             std::string::npos);
-  EXPECT_NE(outcome.output.find("racorr verify: 198 misses"), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 230 misses"), std::string::npos) << outcome.output;
   EXPECT_NE(outcome.output.find("verify: miss: reference entry: " + build + "/lib/L/early/tt_0p70v_25c.lib"),
             std::string::npos);
   fs::remove_all(build);

@@ -31,21 +31,22 @@ Every fit point is judged against its own runs at `s = -3` and `+3` with the pla
 
 At a fit point the late and early additions are `T'(+3 sigma) - T'(0)` and `T'(-3 sigma) - T'(0)` of the fit. Their share of `T'` at the fit points is interpolated bilinearly in index space and multiplied by the `T'` of each grid point. For slews `T'` is the slew itself. A negative typical delay keeps a finite addition, because `T'` is measured from the start of the input ramp.
 
-## Play-back and refinement
+## Play-back
 
-Each table is played back at five points, placed by the first fit grid before any table is fitted. None lies on a first or refined fit point:
+Each table is played back at eleven points, placed by the fit grid before any table is fitted:
 
 | point | slew index | load index |
 |---|---|---|
-| `unseen1` | one past the midpoint of the first and middle fit rows | likewise between the first and middle fit columns |
-| `unseen2` | one past the midpoint of the middle and last fit rows | likewise between the middle and last fit columns |
+| `unseen1` to `unseen4` | midpoints of the two fit intervals of the slew axis | midpoints of the two fit intervals of the load axis (the four combinations) |
+| `unseen5`, `unseen6` | the two slew midpoints | the middle fit column |
+| `unseen7`, `unseen8` | the middle fit row | the two load midpoints |
 | `offgrid1` | midway between `unseen1` and the next row | midway between `unseen1` and the next column |
 | `offgrid_last` | midway in the last interval | midway in the last interval |
-| `next_to_corner` | the second last (next to the slowest slew) | the first (lightest load) |
+| `next_to_corner` | the last (slowest slew) | the second (next to the lightest load) |
 
-On the kit's seven loads and a slew axis of seven points these are grid indices (2, 2), (5, 5), (2.5, 2.5), (5.5, 5.5) and (5, 0). At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, and then at plus and minus 3 sigma along that point's own directions (four transients an output). The written early and late tables, interpolated as static timing does, must agree with the runs within 5 % or 2 ps.
+The eight unseen points are the grid points farthest from the fit points, where bilinear spreading of the additions errs most. On the kit's seven loads and a slew axis of seven points they are rows 1 and 4 by columns 1 and 4, then (1, 3), (4, 3), (3, 1) and (3, 4). At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, and then at plus and minus 3 sigma along that point's own directions (four transients an output). The written early and late tables, interpolated as static timing does, must agree with the runs within 5 % or 2 ps. A table that misses is left out of that view. The specification asks for two unseen grid points; the other six were added after the second review of this method found a table 3.07 bounds off at a midpoint on a fit column (NOR2xp33 (L) ss_0p63v_100c A fall_transition late at 320 ps, 2.88 fF) that the first placement did not visit.
 
-A table that misses only at its play-back points (every first fit point passed its own runs) gains the midpoint of each fit interval on both axes, once, so its fit grid grows from 3 by 3 to 5 by 5 points (indices 0, 1, 3, 4 and 6 of a seven-point axis). The new fit points get their own sensitivities and sweeps, the table is rebuilt from all 25 and judged again at the same five play-back points, and it is left out of the view if it still misses. A table that passed keeps its first fit points. A first build refined only the interval around the missed point, next to it, and its review found that the play-back points then passed while other unseen points missed by up to 2.8 bounds (`doc/design_review.rst`). The rule now never places a fit point by the play-back points, and the play-back points are fixed before the first fit.
+The plan lets an interval whose play-back misses gain a fit point. Two forms of that were built and taken out after their reviews (`doc/design_review.rst`). Refining the interval beside the missed point made the play-back points pass while other unseen points missed by up to 2.8 bounds. Refining every interval of a table that missed, with the play-back points moved off the new fit points, took the play-back away from the interval midpoints, and a table 3.07 bounds off at its 3 by 3 midpoint was written. `signoff/pending` holds the refinement as `project:method:fit-refinement`. The eleven points still do not bound the error at every grid point: the second review's direct 3-sigma runs at the 54 other unseen grid points of NOR2xp33 (L) at ss_0p63v_100c gave 53 misses in 864 values for tables that had passed the five points of that build, and the present set visits only some of those grid points.
 
 ## What is written
 
@@ -66,4 +67,4 @@ Every cell and timing group of the typical library that a view leaves out must s
 
 ## Cost
 
-A cell with `K` devices and one output runs `9 (2 K + 12)` transients at the first fit points, `16 (2 K + 12)` more where a table is refined, and `5 (2 K + 5)` at the play-back points, before retries and window doublings. The plan budgets `18 K + 108` and `5 (2 K + 4)`.
+A cell with `K` devices and one output runs `9 (2 K + 12)` transients at the fit points and `11 (2 K + 5)` at the play-back points, before retries and window doublings. The plan budgets `18 K + 108` and `5 (2 K + 4)`.
