@@ -116,83 +116,6 @@ library (racorr_L_early_ff_0p77v_0c) {
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
       timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 6.103112897;
-        racorr_cell_rise_a : 28.9186799;
-        racorr_cell_rise_mu : 0.1908109862;
-        racorr_cell_rise_sigma : 0.01011983325;
-        racorr_rise_transition_t0 : 33.35123161;
-        racorr_rise_transition_a : 5.670889449;
-        racorr_rise_transition_mu : 0.4759976948;
-        racorr_rise_transition_sigma : 0.00755912968;
-        racorr_cell_fall_t0 : -227.1346503;
-        racorr_cell_fall_a : 1125.186766;
-        racorr_cell_fall_mu : -3.366251022;
-        racorr_cell_fall_sigma : 0.01641682053;
-        racorr_fall_transition_t0 : 26.91826006;
-        racorr_fall_transition_a : 0.01755898305;
-        racorr_fall_transition_mu : 0.7103830278;
-        racorr_fall_transition_sigma : 0.01236977427;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.61204, 8.8769, 13.2713, 21.8688, 38.9858, 73.1646, 141.344", \
-            "7.37802, 9.60942, 14.0334, 22.7323, 39.8297, 73.9279, 142.476", \
-            "8.86657, 11.4263, 15.8108, 24.5654, 41.6905, 76.0465, 143.703", \
-            "10.8515, 14.0221, 19.4505, 28.5459, 45.5259, 79.4509, 147.391", \
-            "13.5771, 17.4773, 24.1006, 35.1674, 52.8329, 86.6771, 154.841", \
-            "17.1258, 22.153, 30.4091, 44.0202, 65.9063, 101.745, 169.862", \
-            "21.1207, 27.8976, 38.6774, 55.8016, 83.3942, 128.322, 201.176", \
-            "24.3233, 33.7393, 48.3124, 70.8168, 107.183, 164.505, 256.761" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "12.1628, 17.233, 27.3381, 47.4626, 87.8174, 168.445, 329.565", \
-            "12.9739, 17.7063, 27.5107, 47.6301, 88.0451, 168.679, 329.532", \
-            "15.0073, 19.5239, 28.8752, 48.2896, 88.2449, 168.905, 329.552", \
-            "19.348, 23.6291, 32.5819, 51.2586, 89.8554, 169.159, 329.568", \
-            "23.1526, 29.1789, 40.1604, 58.4338, 95.6575, 172.754, 331.448", \
-            "31.4815, 38.2374, 50.5271, 72.8882, 110.167, 184.84, 339.107", \
-            "46.635, 55.1347, 69.6929, 95.3482, 138.214, 214.154, 364.061", \
-            "73.4599, 84.95, 104.091, 135.551, 183.892, 269.81, 423.052" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "4.07322, 5.17875, 7.30877, 11.4988, 19.8453, 36.6612, 70.1529", \
-            "4.69679, 5.9142, 8.08618, 12.3138, 20.6144, 37.261, 71.0494", \
-            "5.09847, 6.7771, 9.51403, 13.9379, 22.3109, 38.8626, 72.3497", \
-            "4.89431, 7.19942, 10.8953, 16.695, 25.6489, 42.3582, 75.9662", \
-            "3.32722, 6.43142, 11.3746, 19.0546, 30.7265, 48.8105, 82.499", \
-            "-1.80598, 2.40332, 9.09057, 19.3794, 35.028, 58.7311, 95.222", \
-            "-14.9128, -9.22156, -0.215169, 13.6739, 35.0945, 67.0257, 114.977", \
-            "-45.1671, -37.588, -25.535, -6.91541, 22.87, 66.8121, 131.606" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "4.93765, 7.12132, 11.6215, 20.6839, 38.9809, 75.6859, 148.698", \
-            "5.85373, 7.93757, 12.2261, 21.1905, 39.4212, 76.0542, 148.881", \
-            "8.06476, 10.1663, 14.1521, 22.8423, 40.5438, 76.5108, 148.944", \
-            "11.5709, 14.1907, 18.8905, 27.0998, 43.7953, 78.6991, 149.233", \
-            "17.3381, 20.5102, 25.9671, 35.4534, 51.4593, 84.6381, 153.993", \
-            "27.1871, 31.5104, 38.3775, 49.6374, 68.3143, 101.125, 167.75", \
-            "43.6056, 49.9361, 59.6498, 74.4131, 97.3851, 136.07, 203.336", \
-            "71.8918, 81.1998, 95.4209, 116.471, 147.859, 196.09, 276.749" \
-          );
-        }
-      }
-      timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -647,160 +570,6 @@ library (racorr_L_early_ff_0p77v_0c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -39.69408638;
-        racorr_cell_rise_a : 93.26915422;
-        racorr_cell_rise_mu : -0.2361484658;
-        racorr_cell_rise_sigma : 0.01219268349;
-        racorr_rise_transition_t0 : 32.5051003;
-        racorr_rise_transition_a : 4.519018819;
-        racorr_rise_transition_mu : 0.4968095001;
-        racorr_rise_transition_sigma : 0.01279155735;
-        racorr_cell_fall_t0 : -0.5933272755;
-        racorr_cell_fall_a : 43.33094059;
-        racorr_cell_fall_mu : -0.004324900899;
-        racorr_cell_fall_sigma : 0.02351436665;
-        racorr_fall_transition_t0 : 39.02276916;
-        racorr_fall_transition_a : 1.391774295;
-        racorr_fall_transition_mu : 0.5701269332;
-        racorr_fall_transition_sigma : 0.02114862443;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.5383, 7.73178, 12.0453, 20.5979, 37.6289, 71.8662, 140.103", \
-            "5.98367, 8.20422, 12.5865, 21.2501, 38.3205, 72.4203, 140.792", \
-            "6.39568, 9.01662, 13.6125, 22.4262, 39.6108, 74.3128, 142.668", \
-            "6.62462, 9.84253, 15.3059, 24.7533, 41.9912, 76.2741, 144.5", \
-            "6.13, 10.19, 16.7711, 27.7172, 45.9055, 80.3226, 148.91", \
-            "3.28799, 8.67787, 17.1064, 30.4177, 51.7618, 88.4312, 157.575", \
-            "-5.45428, 1.91627, 13.1959, 30.3875, 57.1266, 100.615, 174.887", \
-            "-27.5984, -17.4133, -2.01349, 21.0306, 57.2502, 112.458, 201.349" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.77365, 13.6862, 23.7618, 43.8944, 84.2366, 164.967, 326.268", \
-            "9.45776, 14.2305, 24.0533, 43.9166, 84.2388, 164.928, 326.213", \
-            "11.232, 15.7411, 25.2468, 44.7245, 84.4767, 165.07, 326.104", \
-            "14.7649, 19.5398, 28.3289, 47.0093, 85.8586, 165.5, 326.226", \
-            "20.2741, 25.5214, 35.1642, 53.5359, 91.0602, 169.123, 327.771", \
-            "30.0086, 36.5317, 47.4771, 67.9786, 104.078, 178.961, 333.409", \
-            "45.3286, 53.8927, 67.4224, 90.5996, 130.925, 204.022, 354.451", \
-            "71.3415, 82.9017, 101.594, 131.128, 179.854, 258.686, 407.235" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.72442, 7.8213, 11.9298, 20.0721, 36.3772, 69.0732, 134.446", \
-            "6.37736, 8.4975, 12.6583, 20.8633, 37.0908, 69.6665, 135.007", \
-            "7.46158, 9.90918, 14.1492, 22.4731, 38.7408, 71.1303, 136.336", \
-            "8.47636, 11.6672, 16.9554, 25.6939, 41.9805, 74.4528, 139.144", \
-            "9.24255, 13.2853, 19.9927, 30.8823, 47.9647, 80.4317, 145.176", \
-            "8.82617, 14.0064, 22.496, 36.2641, 57.8791, 92.3671, 157.288", \
-            "5.26155, 11.9513, 22.817, 40.1995, 67.8557, 111.813, 181.358", \
-            "-5.66955, 2.87472, 16.7801, 38.9477, 74.7763, 131.219, 220.273" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.54679, 12.85, 21.7766, 39.646, 75.4912, 147.123, 290.53", \
-            "9.4832, 13.6273, 22.2167, 39.6964, 75.4925, 147.167, 290.466", \
-            "11.6376, 15.5977, 23.8424, 40.9248, 76.0381, 147.742, 290.611", \
-            "15.8705, 20.3011, 28.0003, 44.3083, 77.987, 148.459, 290.527", \
-            "21.9192, 27.3528, 36.4812, 52.9221, 85.744, 153.75, 293.272", \
-            "32.3268, 39.4899, 50.9509, 70.9504, 103.871, 168.002, 301.298", \
-            "48.8926, 58.1579, 72.8483, 96.8827, 136.333, 201.035, 332.577", \
-            "76.7553, 89.3834, 110.055, 141.66, 192.119, 269.173, 405.846" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 0.740212888;
-        racorr_cell_rise_a : 36.65410802;
-        racorr_cell_rise_mu : 0.1008033301;
-        racorr_cell_rise_sigma : 0.0138901986;
-        racorr_rise_transition_t0 : 35.53101752;
-        racorr_rise_transition_a : 3.719359665;
-        racorr_rise_transition_mu : 0.5125464723;
-        racorr_rise_transition_sigma : 0.01140711674;
-        racorr_cell_fall_t0 : -1.400156462;
-        racorr_cell_fall_a : 44.62110692;
-        racorr_cell_fall_mu : -0.02447092144;
-        racorr_cell_fall_sigma : 0.0236348627;
-        racorr_fall_transition_t0 : 37.87523549;
-        racorr_fall_transition_a : 1.434395031;
-        racorr_fall_transition_mu : 0.5513263708;
-        racorr_fall_transition_sigma : 0.0230258456;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.45263, 7.66829, 11.9875, 20.4864, 37.5579, 71.7505, 140.001", \
-            "6.22842, 8.45271, 12.8342, 21.4597, 38.4737, 72.5757, 140.828", \
-            "7.27545, 10.0722, 14.5997, 23.3982, 40.4766, 74.3794, 143.145", \
-            "8.31041, 11.9784, 17.8852, 27.3027, 44.3601, 78.3373, 145.834", \
-            "8.94982, 13.6726, 21.2401, 33.2041, 51.2482, 85.3529, 153.437", \
-            "8.04716, 14.3497, 24.1755, 39.5646, 62.8862, 99.5036, 168.284", \
-            "2.863, 11.5323, 24.6998, 44.7743, 75.535, 123.357, 197.986", \
-            "-12.614, -0.45907, 17.647, 44.627, 86.4741, 150.258, 248.625" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.76955, 13.7646, 23.8422, 43.8989, 84.2602, 164.99, 326.266", \
-            "9.73088, 14.4157, 24.1641, 44.2057, 84.6253, 165.325, 326.307", \
-            "12.1271, 16.4461, 25.7063, 45.0518, 85.0377, 165.668, 326.299", \
-            "16.224, 21.2892, 29.8492, 48.2827, 86.7613, 166.142, 326.229", \
-            "21.4627, 27.51, 38.1273, 56.2227, 93.0341, 170.106, 329.53", \
-            "30.9654, 38.3272, 50.9165, 72.8609, 109.287, 183.335, 338.753", \
-            "47.1639, 57.2379, 73.2983, 100.084, 142.469, 216.406, 366.483", \
-            "74.858, 89.4996, 112.042, 147.253, 197.691, 283.735, 435.009" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.23954, 7.39903, 11.5637, 19.7249, 36.0556, 68.7334, 134.109", \
-            "5.81836, 7.99204, 12.2179, 20.4897, 36.766, 69.3608, 134.69", \
-            "6.55354, 9.23558, 13.6095, 22.0294, 38.3704, 70.8099, 136.212", \
-            "6.974, 10.5007, 16.1525, 25.1626, 41.5456, 74.079, 138.807", \
-            "6.71287, 11.2644, 18.4937, 29.8791, 47.2587, 79.8506, 144.698", \
-            "4.19595, 10.2048, 19.5835, 34.1653, 56.4388, 91.3746, 156.571", \
-            "-3.76785, 4.21449, 16.5704, 35.4868, 64.6162, 109.718, 180.18", \
-            "-23.9436, -13.389, 2.90623, 27.7174, 66.8176, 126.203, 217.655" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.09799, 11.5813, 20.514, 38.2955, 74.1101, 145.765, 289.105", \
-            "8.00093, 12.1829, 20.8789, 38.7279, 74.6893, 146.315, 289.109", \
-            "10.3209, 14.1421, 22.3947, 39.6471, 75.2595, 146.892, 289.21", \
-            "14.3462, 18.7986, 26.4953, 42.8601, 77.1065, 147.583, 289.081", \
-            "19.9855, 25.2156, 34.3589, 50.3229, 82.9585, 151.786, 294.239", \
-            "29.6498, 36.2983, 47.3527, 66.3739, 98.7102, 164.833, 304.786", \
-            "45.6286, 55.1001, 69.7412, 93.398, 131.379, 197.953, 333.606", \
-            "72.6571, 86.6817, 107.854, 140.115, 186.628, 265.68, 404.391" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;

@@ -653,160 +653,6 @@ library (racorr_L_early_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -12.97179597;
-        racorr_cell_rise_a : 44.1283841;
-        racorr_cell_rise_mu : 0.1236956288;
-        racorr_cell_rise_sigma : 0.01188595575;
-        racorr_rise_transition_t0 : 33.59592172;
-        racorr_rise_transition_a : 9.178275893;
-        racorr_rise_transition_mu : 0.4314412767;
-        racorr_rise_transition_sigma : 0.01244396821;
-        racorr_cell_fall_t0 : 11.28276731;
-        racorr_cell_fall_a : 27.6762259;
-        racorr_cell_fall_mu : 0.1725553287;
-        racorr_cell_fall_sigma : 0.02428234466;
-        racorr_fall_transition_t0 : 40.82063345;
-        racorr_fall_transition_a : 4.038842674;
-        racorr_fall_transition_mu : 0.4694739837;
-        racorr_fall_transition_sigma : 0.02321511321;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.53801, 10.6779, 16.863, 29.1324, 53.7056, 103.029, 201.274", \
-            "8.08288, 11.2652, 17.5615, 30.0094, 54.6501, 103.751, 202.129", \
-            "8.95287, 12.3552, 18.7577, 31.4537, 56.2138, 105.371, 204.294", \
-            "9.65483, 13.8985, 21.1363, 34.1379, 58.955, 108.244, 206.162", \
-            "9.59434, 14.9215, 23.6728, 38.2763, 63.2952, 112.949, 211.81", \
-            "7.27942, 14.2653, 25.3553, 43.1459, 71.7014, 122.219, 222.364", \
-            "-1.00519, 8.56402, 23.3004, 46.0317, 81.71, 140.132, 242.924", \
-            "-23.3926, -9.88019, 10.4389, 40.8867, 88.4942, 162.452, 282.579" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "11.7677, 18.8346, 33.0256, 61.3665, 118.05, 231.502, 458.247", \
-            "12.3074, 19.1354, 33.151, 61.3626, 118.05, 231.486, 458.342", \
-            "13.9208, 20.5201, 34.1535, 61.8099, 118.249, 231.654, 458.341", \
-            "17.9758, 24.0694, 36.9122, 63.601, 118.852, 231.837, 458.333", \
-            "24.4005, 31.5593, 44.2367, 69.7871, 123.371, 234.37, 459.005", \
-            "35.6799, 44.3528, 58.731, 84.9207, 135.246, 242.374, 461.912", \
-            "52.8114, 63.8805, 81.5269, 112.581, 165.333, 267.232, 480.632", \
-            "81.0752, 96.4086, 120.505, 160, 221.582, 326.534, 529.177" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.05256, 9.79213, 15.1687, 25.8198, 47.2176, 90.0997, 175.666", \
-            "7.76372, 10.5457, 16.0165, 26.8249, 48.1798, 90.9314, 176.533", \
-            "9.25097, 12.1273, 17.6923, 28.7076, 50.1425, 92.7242, 177.924", \
-            "11.0619, 14.9146, 21.1355, 32.3874, 53.8362, 96.4826, 181.18", \
-            "12.6124, 17.6766, 25.9025, 38.8232, 60.3176, 103.274, 188.835", \
-            "13.0431, 19.6492, 30.4156, 47.4868, 73.2012, 116.66, 203.262", \
-            "10.2892, 18.9362, 32.9482, 55.2203, 90.0521, 143.184, 231.575", \
-            "-0.218933, 11.0901, 29.3841, 58.2828, 105.648, 178.145, 287.738" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.4307, 16.1705, 27.6638, 50.6428, 96.6568, 188.742, 372.867", \
-            "11.1947, 16.7471, 28.1603, 51.1766, 97.347, 189.414, 372.861", \
-            "13.2992, 18.5033, 29.3992, 51.8493, 98.0616, 190.063, 372.838", \
-            "18.214, 22.9907, 33.0449, 54.2758, 99.13, 190.772, 372.874", \
-            "24.9268, 30.9646, 41.3315, 61.6853, 104.789, 194.874, 379.52", \
-            "35.9407, 43.8088, 57.0837, 79.4824, 120.13, 206.731, 388.375", \
-            "54.2505, 65.192, 82.8657, 112.029, 156.14, 238.269, 413.298", \
-            "85.1276, 101.518, 126.61, 165.966, 221.079, 311.482, 478.016" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 9.719154022;
-        racorr_cell_rise_a : 25.45086236;
-        racorr_cell_rise_mu : 0.2442471857;
-        racorr_cell_rise_sigma : 0.01355662215;
-        racorr_rise_transition_t0 : 37.49134576;
-        racorr_rise_transition_a : 7.731609278;
-        racorr_rise_transition_mu : 0.4477769282;
-        racorr_rise_transition_sigma : 0.01187644637;
-        racorr_cell_fall_t0 : 11.18830378;
-        racorr_cell_fall_a : 27.6260881;
-        racorr_cell_fall_mu : 0.1687506949;
-        racorr_cell_fall_sigma : 0.02429594841;
-        racorr_fall_transition_t0 : 39.77233774;
-        racorr_fall_transition_a : 4.049292433;
-        racorr_fall_transition_mu : 0.4582307344;
-        racorr_fall_transition_sigma : 0.02446933181;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.34731, 10.5288, 16.7342, 28.9744, 53.5714, 102.798, 201.028", \
-            "8.08896, 11.3026, 17.6135, 30.0382, 54.6107, 103.762, 201.994", \
-            "9.64534, 13.0014, 19.3903, 32.0416, 56.7229, 105.703, 204.38", \
-            "11.2865, 15.8782, 23.1105, 35.9877, 60.6899, 109.754, 207.129", \
-            "12.3289, 18.3711, 27.9781, 42.8376, 67.6004, 117.077, 215.679", \
-            "11.6558, 19.6958, 32.4087, 52.174, 81.5271, 131.665, 231.714", \
-            "6.16235, 17.2356, 34.2879, 60.5529, 100.45, 160.884, 263.212", \
-            "-11.1396, 4.69729, 28.3476, 63.8168, 118.512, 201.495, 326.424" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "11.7541, 18.8377, 33.0263, 61.3667, 118.052, 231.501, 458.233", \
-            "12.5134, 19.1968, 33.2237, 61.3651, 118.048, 231.478, 458.343", \
-            "14.661, 21.0554, 34.3776, 61.9074, 118.347, 231.734, 458.351", \
-            "19.8181, 25.7579, 38.1684, 64.351, 118.962, 232.065, 458.315", \
-            "26.5006, 34.7097, 47.4144, 72.3982, 124.911, 234.95, 459.574", \
-            "38.1883, 48.1443, 64.4002, 91.1501, 141.052, 245.737, 462.635", \
-            "55.758, 68.9496, 89.6533, 124.129, 177.973, 278.174, 487.276", \
-            "85.0831, 103.95, 131.964, 176.969, 244.192, 351.68, 552.276" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.6151, 9.42145, 14.846, 25.5085, 46.9255, 89.7993, 175.396", \
-            "7.23527, 10.0872, 15.6311, 26.4915, 47.8901, 90.6786, 176.27", \
-            "8.51586, 11.553, 17.2069, 28.3187, 49.8202, 92.4512, 177.646", \
-            "9.73413, 13.9462, 20.5163, 31.9165, 53.4629, 96.1725, 180.89", \
-            "10.3684, 15.9268, 24.6688, 38.0697, 59.7122, 102.779, 188.443", \
-            "9.08734, 16.4798, 28.042, 45.8348, 72.1277, 115.854, 202.712", \
-            "2.81235, 12.7454, 28.1463, 51.6911, 87.6579, 141.709, 230.752", \
-            "-15.093, -1.70319, 18.9481, 50.2641, 100.139, 174.774, 286.242" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.89147, 14.6437, 26.1515, 49.1631, 95.216, 187.265, 371.346", \
-            "9.57817, 15.1329, 26.6471, 49.6976, 95.8652, 187.921, 371.277", \
-            "11.7917, 16.9184, 27.805, 50.2653, 96.5422, 188.55, 371.224", \
-            "16.7689, 21.5588, 31.4843, 52.62, 97.565, 189.174, 371.235", \
-            "23.2344, 29.5128, 40.0086, 60.081, 103.166, 193.312, 377.835", \
-            "33.9875, 42.1462, 55.6937, 78.1956, 118.632, 205.191, 386.616", \
-            "51.8121, 63.2305, 81.2965, 110.609, 155.137, 236.975, 411.614", \
-            "81.4818, 98.4137, 124.299, 164.264, 220.057, 310.699, 476.548" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;

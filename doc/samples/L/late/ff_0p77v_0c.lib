@@ -46,13 +46,7 @@ library (racorr_L_late_ff_0p77v_0c) {
     voltage : 0.77;
   }
   default_operating_conditions : PVT_0P77V_0C;
-  lu_table_template (delay_template_8x7_0) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_7x7_1) {
+  lu_table_template (delay_template_7x7_0) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -115,237 +109,6 @@ library (racorr_L_late_ff_0p77v_0c) {
       related_ground_pin : VSS;
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 6.103112897;
-        racorr_cell_rise_a : 28.9186799;
-        racorr_cell_rise_mu : 0.1908109862;
-        racorr_cell_rise_sigma : 0.01011983325;
-        racorr_rise_transition_t0 : 33.35123161;
-        racorr_rise_transition_a : 5.670889449;
-        racorr_rise_transition_mu : 0.4759976948;
-        racorr_rise_transition_sigma : 0.00755912968;
-        racorr_cell_fall_t0 : -227.1346503;
-        racorr_cell_fall_a : 1125.186766;
-        racorr_cell_fall_mu : -3.366251022;
-        racorr_cell_fall_sigma : 0.01641682053;
-        racorr_fall_transition_t0 : 26.91826006;
-        racorr_fall_transition_a : 0.01755898305;
-        racorr_fall_transition_mu : 0.7103830278;
-        racorr_fall_transition_sigma : 0.01236977427;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.63561, 10.2488, 15.2973, 25.1904, 44.7753, 84.0043, 162.539", \
-            "8.86886, 11.4064, 16.4113, 26.244, 45.7432, 84.7952, 163.712", \
-            "11.296, 14.1136, 18.9512, 28.6258, 48.1527, 87.4714, 165.396", \
-            "15.0833, 18.3658, 24.1019, 33.7947, 53.2997, 92.2509, 170.661", \
-            "21.9312, 25.8673, 32.795, 44.5682, 64.7873, 103.371, 181.073", \
-            "34.1011, 38.9528, 47.3864, 61.7197, 86.1996, 126.306, 202.56", \
-            "56.1979, 62.285, 72.8569, 90.4821, 119.791, 168.16, 247.029", \
-            "97.523, 105.055, 118.425, 140.696, 175.444, 232.773, 327.332" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "12.9701, 18.4825, 29.4892, 51.4921, 95.4578, 183.456, 359.63", \
-            "13.7226, 18.8354, 29.4327, 51.2499, 95.1826, 183.212, 359.609", \
-            "15.7444, 20.5995, 30.6396, 51.533, 94.8773, 182.959, 359.645", \
-            "20.1337, 24.7277, 34.2899, 54.252, 96.0808, 182.737, 359.677", \
-            "26.1607, 32.392, 43.7961, 62.5924, 102.768, 186.144, 358.199", \
-            "38.5508, 44.9752, 57.0632, 79.0058, 118.909, 198.66, 362.9", \
-            "61.7897, 68.6384, 81.4661, 104.568, 149.874, 229.582, 385.804", \
-            "105.173, 111.829, 125.874, 150.387, 200.324, 288.518, 443.944" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.01556, 6.3297, 8.83555, 13.7521, 23.5118, 43.2326, 82.6636", \
-            "6.34281, 7.76013, 10.2816, 15.1823, 24.8721, 44.3296, 83.914", \
-            "8.09417, 9.95988, 13.0366, 18.0346, 27.7884, 47.0673, 86.106", \
-            "10.5893, 12.9527, 16.8889, 23.174, 33.5607, 52.9349, 91.9019", \
-            "13.9715, 17.1393, 22.4211, 30.8149, 44.2928, 65.1947, 104.175", \
-            "18.6952, 22.9805, 30.1623, 41.5158, 59.339, 86.4619, 128.293", \
-            "25.4443, 31.2721, 41.0397, 56.573, 80.2767, 116.075, 170.182", \
-            "35.5183, 43.4801, 56.8488, 78.121, 109.34, 156.799, 227.926" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.27211, 7.73933, 12.8555, 23.2891, 43.8965, 85.2411, 167.492", \
-            "6.23519, 8.52053, 13.2262, 23.1028, 43.4318, 84.6749, 167.503", \
-            "8.56971, 10.7792, 14.9724, 24.1133, 43.702, 84.208, 167.38", \
-            "12.266, 14.8622, 19.5453, 27.6984, 46.1848, 85.6251, 167.509", \
-            "19.8454, 22.9414, 28.3802, 37.8562, 55.4366, 91.9927, 168.867", \
-            "33.5909, 37.6317, 44.2948, 55.3592, 75.1762, 109.8, 179.709", \
-            "58.1542, 63.6658, 72.6942, 86.6691, 109.465, 147.592, 212.803", \
-            "103.508, 110.52, 122.776, 141.649, 169.755, 212.478, 282.938" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -14.85169888;
-        racorr_cell_rise_a : 51.39295467;
-        racorr_cell_rise_mu : 0.03343687487;
-        racorr_cell_rise_sigma : 0.009121851355;
-        racorr_rise_transition_t0 : 37.16204883;
-        racorr_rise_transition_a : 3.299174049;
-        racorr_rise_transition_mu : 0.5482394532;
-        racorr_rise_transition_sigma : 0.00826405007;
-        racorr_cell_fall_t0 : -214.5141846;
-        racorr_cell_fall_a : 1023.117509;
-        racorr_cell_fall_mu : -3.163986184;
-        racorr_cell_fall_sigma : 0.0163637175;
-        racorr_fall_transition_t0 : 27.87626763;
-        racorr_fall_transition_a : 0.04726077391;
-        racorr_fall_transition_mu : 0.6933466998;
-        racorr_fall_transition_sigma : 0.01124894281;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.50922, 11.076, 16.0647, 25.9186, 45.4257, 84.6585, 163.265", \
-            "9.47573, 12.0155, 17.0019, 26.7959, 46.2844, 85.2584, 163.952", \
-            "11.2201, 14.0317, 18.9474, 28.6403, 48.1772, 87.4126, 165.21", \
-            "14.3127, 17.3156, 22.8059, 32.6146, 52.1347, 91.052, 169.083", \
-            "20.2519, 23.706, 29.9161, 40.9555, 61.2072, 99.8776, 177.416", \
-            "30.8445, 35.0989, 42.5645, 55.3776, 78.1069, 118.122, 194.537", \
-            "49.7551, 55.1557, 64.6311, 80.4312, 106.72, 151.527, 230.157", \
-            "84.5403, 91.3816, 103.589, 123.909, 155.354, 207.029, 294.727" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "13.0303, 18.4746, 29.4451, 51.4737, 95.4413, 183.467, 359.629", \
-            "13.5682, 18.8007, 29.4478, 51.3555, 95.2708, 183.313, 359.641", \
-            "15.1644, 20.1242, 30.4753, 51.7996, 95.1189, 183.132, 359.642", \
-            "18.9746, 23.7278, 33.3428, 53.9118, 96.3202, 183.17, 359.676", \
-            "26.3447, 31.7123, 42.2119, 61.3787, 102.153, 186.529, 358.286", \
-            "40.4218, 45.7268, 56.2812, 76.6708, 116.229, 196.583, 361.491", \
-            "66.8919, 71.9326, 82.5469, 102.796, 144.773, 222.624, 378.096", \
-            "117.361, 120.634, 130.879, 151.343, 195.156, 275.786, 424.782" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.63094, 6.9171, 9.4032, 14.2852, 24.0774, 43.7955, 83.2604", \
-            "7.04698, 8.3502, 10.8492, 15.7079, 25.3926, 44.8725, 84.4657", \
-            "9.11663, 10.7944, 13.6706, 18.5747, 28.3156, 47.602, 86.6537", \
-            "12.0876, 14.1798, 17.8282, 23.8436, 34.0825, 53.4565, 92.4669", \
-            "16.3028, 19.0721, 23.8849, 31.8233, 44.9633, 65.7008, 104.722", \
-            "22.5129, 26.1875, 32.6136, 43.2028, 60.4138, 87.1059, 128.804", \
-            "32.0192, 36.9363, 45.5678, 59.7693, 82.3331, 117.26, 170.905", \
-            "47.3388, 54.0294, 65.6815, 84.8417, 114.103, 159.753, 229.587" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.52255, 9.01654, 14.1069, 24.5517, 45.272, 86.694, 169.391", \
-            "7.43558, 9.73559, 14.5166, 24.434, 44.8124, 86.1687, 169.304", \
-            "9.84816, 11.9305, 16.1944, 25.3133, 45.037, 85.8555, 169.235", \
-            "13.8849, 16.2877, 20.7942, 28.9778, 47.6128, 87.1158, 169.415", \
-            "22.1693, 24.9969, 30.1332, 39.439, 57.0634, 93.7141, 171.013", \
-            "37.246, 40.8538, 47.0912, 57.7882, 77.3714, 111.855, 182.224", \
-            "64.9646, 69.5913, 77.724, 91.0087, 112.933, 150.289, 215.37", \
-            "116.509, 122.451, 133.264, 150.678, 176.549, 217.224, 286.309" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "C";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -36.22505719;
-        racorr_cell_rise_a : 78.1222316;
-        racorr_cell_rise_mu : -0.1041450034;
-        racorr_cell_rise_sigma : 0.008718657757;
-        racorr_rise_transition_t0 : 31.52222854;
-        racorr_rise_transition_a : 5.714786779;
-        racorr_rise_transition_mu : 0.4808633262;
-        racorr_rise_transition_sigma : 0.008613905782;
-        racorr_cell_fall_t0 : -183.03041;
-        racorr_cell_fall_a : 788.6051314;
-        racorr_cell_fall_mu : -2.670666649;
-        racorr_cell_fall_sigma : 0.01630434674;
-        racorr_fall_transition_t0 : 29.18163665;
-        racorr_fall_transition_a : 0.02459520008;
-        racorr_fall_transition_mu : 0.7178521216;
-        racorr_fall_transition_sigma : 0.009721678822;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.74232, 11.3123, 16.3014, 26.1341, 45.596, 84.842, 163.472", \
-            "9.53455, 12.0843, 17.0853, 26.8953, 46.3655, 85.2766, 164.087", \
-            "10.8286, 13.521, 18.4715, 28.2128, 47.7857, 86.9423, 165.072", \
-            "13.1087, 15.8694, 21.1044, 30.9014, 50.4484, 89.4421, 167.46", \
-            "17.5498, 20.6377, 26.2938, 36.7377, 56.8035, 95.4438, 172.987", \
-            "25.5778, 29.3225, 35.9722, 47.5846, 68.8755, 108.415, 184.689", \
-            "39.6431, 44.3944, 52.7845, 66.9162, 90.6305, 132.51, 210.084", \
-            "64.9417, 71.0169, 81.8828, 100.045, 128.059, 174.745, 256.638" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "13.0279, 18.4784, 29.4428, 51.4653, 95.424, 183.459, 359.63", \
-            "13.4171, 18.7163, 29.4717, 51.3798, 95.2974, 183.336, 359.592", \
-            "14.6063, 19.6992, 30.2211, 51.692, 95.1983, 183.154, 359.605", \
-            "17.754, 22.6537, 32.4282, 53.2271, 96.1459, 183.341, 359.655", \
-            "26.0287, 30.7986, 40.796, 60.4562, 102.01, 187.41, 358.916", \
-            "42.3358, 46.6942, 56.1584, 75.6474, 115.37, 196.743, 361.697", \
-            "73.8208, 77.3575, 86.1679, 104.517, 143.641, 220.543, 374.911", \
-            "139.258, 137.903, 143.703, 160.485, 198.133, 271.921, 415.151" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.00397, 7.33844, 9.87172, 14.8088, 24.6578, 44.4029, 83.9047", \
-            "7.4713, 8.78278, 11.3186, 16.2109, 25.9367, 45.4786, 85.0014", \
-            "9.81141, 11.4133, 14.1991, 19.0863, 28.8699, 48.1695, 87.2484", \
-            "13.1737, 15.142, 18.6257, 24.4762, 34.6525, 54.0612, 93.0777", \
-            "18.0916, 20.6149, 25.1274, 32.7592, 45.6352, 66.254, 105.305", \
-            "25.6978, 28.944, 34.7928, 44.7287, 61.4311, 87.7809, 129.351", \
-            "38.0455, 42.3015, 49.9305, 62.9129, 84.4076, 118.413, 171.65", \
-            "59.2739, 64.9282, 75.032, 92.1096, 119.322, 162.897, 231.338" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.8542, 10.3695, 15.3966, 25.8134, 46.5209, 87.8164, 170.621", \
-            "8.76497, 11.0569, 15.8427, 25.6639, 46.0193, 87.4626, 170.491", \
-            "11.216, 13.2464, 17.5503, 26.6598, 46.3845, 87.1093, 170.421", \
-            "15.5727, 17.8579, 22.1648, 30.2518, 48.9098, 88.2927, 170.563", \
-            "24.7617, 27.3652, 32.2813, 41.273, 58.6867, 95.4118, 172.399", \
-            "41.9038, 44.94, 50.6166, 60.8367, 79.7368, 114.017, 183.879", \
-            "74.2756, 77.893, 84.7379, 96.6582, 117.118, 153.575, 217.46", \
-            "136.228, 140.364, 148.729, 163.207, 185.655, 223.568, 289.577" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -466,7 +229,7 @@ library (racorr_L_late_ff_0p77v_0c) {
         racorr_fall_transition_a : 0.6256084012;
         racorr_fall_transition_mu : 0.5664823492;
         racorr_fall_transition_sigma : 0.01343212804;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -479,7 +242,7 @@ library (racorr_L_late_ff_0p77v_0c) {
             "53.8719, 58.3875, 66.1813, 79.0115, 99.6267, 133.051, 186.247" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -492,7 +255,7 @@ library (racorr_L_late_ff_0p77v_0c) {
             "63.4415, 67.6177, 75.8449, 89.6853, 116.282, 160.378, 238.437" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -505,7 +268,7 @@ library (racorr_L_late_ff_0p77v_0c) {
             "15.2245, 19.9555, 27.9699, 40.9326, 60.3676, 90.9, 140.645" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -539,7 +302,7 @@ library (racorr_L_late_ff_0p77v_0c) {
         racorr_fall_transition_a : 0.39469197;
         racorr_fall_transition_mu : 0.5823164679;
         racorr_fall_transition_sigma : 0.0100076277;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -552,7 +315,7 @@ library (racorr_L_late_ff_0p77v_0c) {
             "45.5913, 51.2255, 60.4401, 74.9633, 97.0132, 131.532, 185.337" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -565,7 +328,7 @@ library (racorr_L_late_ff_0p77v_0c) {
             "57.4087, 62.6263, 71.4721, 86.1023, 113.404, 158.483, 237.19" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -578,7 +341,7 @@ library (racorr_L_late_ff_0p77v_0c) {
             "23.5829, 29.095, 38.4841, 53.6105, 76.7568, 112.95, 169.007" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -647,160 +410,6 @@ library (racorr_L_late_ff_0p77v_0c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -39.69408638;
-        racorr_cell_rise_a : 93.26915422;
-        racorr_cell_rise_mu : -0.2361484658;
-        racorr_cell_rise_sigma : 0.01219268349;
-        racorr_rise_transition_t0 : 32.5051003;
-        racorr_rise_transition_a : 4.519018819;
-        racorr_rise_transition_mu : 0.4968095001;
-        racorr_rise_transition_sigma : 0.01279155735;
-        racorr_cell_fall_t0 : -0.5933272755;
-        racorr_cell_fall_a : 43.33094059;
-        racorr_cell_fall_mu : -0.004324900899;
-        racorr_cell_fall_sigma : 0.02351436665;
-        racorr_fall_transition_t0 : 39.02276916;
-        racorr_fall_transition_a : 1.391774295;
-        racorr_fall_transition_mu : 0.5701269332;
-        racorr_fall_transition_sigma : 0.02114862443;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.64018, 9.24831, 14.3555, 24.512, 44.731, 85.6346, 167.746", \
-            "7.73858, 10.334, 15.4356, 25.517, 45.6752, 86.1823, 167.982", \
-            "9.41874, 12.3536, 17.5351, 27.5038, 47.7303, 88.7508, 170.113", \
-            "12.2162, 15.5184, 21.3188, 31.5023, 51.8161, 92.2489, 173.126", \
-            "16.8515, 20.9081, 27.8078, 39.5826, 60.9614, 101.344, 181.855", \
-            "24.5037, 29.7033, 38.3802, 52.5875, 77.1721, 119.502, 199.395", \
-            "37.3438, 44.1345, 55.4716, 73.6106, 102.897, 151.269, 234.528", \
-            "59.8319, 68.6472, 83.6329, 107.569, 143.536, 200.67, 295.053" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.58078, 15.2565, 26.6363, 49.4799, 95.1093, 186.401, 368.938", \
-            "10.1447, 15.6154, 26.745, 49.4803, 95.1223, 186.389, 368.965", \
-            "11.9781, 16.8133, 27.5358, 49.8092, 94.966, 186.131, 368.831", \
-            "15.6559, 20.3151, 30.3072, 51.7501, 96.0893, 186.197, 368.959", \
-            "23.8855, 28.693, 38.6663, 57.5502, 99.6481, 187.694, 368.912", \
-            "39.1446, 44.271, 53.6233, 71.3651, 111.367, 195.922, 373.444", \
-            "71.2435, 75.8629, 86.0859, 104.534, 144.557, 224.269, 387.876", \
-            "133.768, 134.775, 145.899, 165.626, 204.703, 285.499, 435.371" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.63893, 10.2798, 15.4355, 25.6659, 46.1166, 87.2652, 169.857", \
-            "9.18563, 11.8066, 16.9385, 27.0543, 47.327, 88.1929, 170.591", \
-            "12.0232, 14.9326, 20.008, 30.012, 50.3123, 90.8766, 173.014", \
-            "16.3338, 19.879, 25.9053, 35.9754, 56.4145, 97.1487, 178.696", \
-            "23.2715, 27.7332, 35.3822, 47.9914, 69.4794, 110.132, 191.198", \
-            "34.825, 40.5324, 50.2394, 66.2889, 93.2086, 136.073, 216.625", \
-            "54.7312, 62.1986, 74.7672, 95.2658, 128.919, 182.5, 267.325", \
-            "90.2005, 100.168, 116.756, 143.532, 185.021, 251.372, 356.857" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.91299, 15.2165, 25.8286, 47.0992, 89.6493, 174.639, 344.719", \
-            "10.3616, 15.4183, 25.7465, 47.12, 89.6557, 174.729, 344.772", \
-            "12.4748, 16.781, 26.5045, 46.997, 89.1183, 174.244, 344.895", \
-            "16.6897, 20.752, 29.8477, 49.2244, 90.2048, 173.926, 344.747", \
-            "25.7465, 30.4318, 39.8026, 56.6131, 94.0129, 174.146, 343.132", \
-            "42.2579, 47.6514, 56.8703, 73.0753, 107.924, 183.959, 347.591", \
-            "73.9082, 80.4158, 91.6915, 110.81, 147.805, 218.967, 363.946", \
-            "133.982, 141.477, 155.806, 179.293, 217.109, 291.649, 421.174" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 0.740212888;
-        racorr_cell_rise_a : 36.65410802;
-        racorr_cell_rise_mu : 0.1008033301;
-        racorr_cell_rise_sigma : 0.0138901986;
-        racorr_rise_transition_t0 : 35.53101752;
-        racorr_rise_transition_a : 3.719359665;
-        racorr_rise_transition_mu : 0.5125464723;
-        racorr_rise_transition_sigma : 0.01140711674;
-        racorr_cell_fall_t0 : -1.400156462;
-        racorr_cell_fall_a : 44.62110692;
-        racorr_cell_fall_mu : -0.02447092144;
-        racorr_cell_fall_sigma : 0.0236348627;
-        racorr_fall_transition_t0 : 37.87523549;
-        racorr_fall_transition_a : 1.434395031;
-        racorr_fall_transition_mu : 0.5513263708;
-        racorr_fall_transition_sigma : 0.0230258456;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.60441, 9.26358, 14.4277, 24.6252, 44.9516, 85.8437, 167.873", \
-            "8.02685, 10.651, 15.7908, 25.9031, 46.0664, 86.7053, 168.596", \
-            "10.3228, 13.4861, 18.6213, 28.6238, 48.8414, 89.178, 171.609", \
-            "13.7803, 17.6351, 23.9698, 34.1507, 54.495, 95.0235, 176.069", \
-            "19.6493, 24.4868, 32.5191, 45.4308, 66.8535, 107.19, 187.731", \
-            "29.5562, 35.7311, 45.9112, 62.3473, 89.3093, 131.663, 211.258", \
-            "46.8692, 54.7712, 67.8508, 88.788, 122.484, 175.437, 258.409", \
-            "78.4499, 88.2892, 105.072, 132.073, 173.382, 238.807, 341.696" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.53486, 15.1469, 26.5538, 49.4833, 95.0792, 186.371, 368.936", \
-            "10.3882, 15.5984, 26.5012, 49.1388, 94.6085, 185.888, 368.997", \
-            "12.7108, 17.4974, 27.7613, 49.385, 94.1903, 185.415, 369.003", \
-            "16.6948, 22.2704, 31.7418, 52.1924, 95.2103, 185.087, 368.939", \
-            "24.8917, 31.3792, 42.7684, 62.0132, 102.834, 188.426, 365.806", \
-            "40.2812, 47.5309, 60.1612, 81.9705, 121.663, 201.934, 369.113", \
-            "68.5551, 76.9818, 91.1087, 114.804, 159.724, 237.021, 391.967", \
-            "121.223, 130.268, 146.332, 172.162, 223.18, 309.031, 456.676" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.94077, 9.66906, 14.9138, 25.2207, 45.701, 86.8311, 169.452", \
-            "8.42621, 11.1237, 16.3487, 26.572, 46.9024, 87.7977, 170.215", \
-            "10.9172, 14.107, 19.3343, 29.434, 49.8229, 90.458, 172.882", \
-            "14.7174, 18.609, 24.9932, 35.2681, 55.8289, 96.6552, 178.304", \
-            "20.8294, 25.815, 33.9897, 47.0621, 68.882, 109.656, 190.793", \
-            "30.8387, 37.3929, 48.0206, 64.8867, 92.4368, 135.626, 216.185", \
-            "47.7503, 56.4938, 70.6076, 92.7268, 127.591, 181.863, 266.833", \
-            "77.3765, 89.2158, 108.218, 137.805, 181.637, 249.683, 355.69" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.26158, 13.5664, 24.1854, 45.4432, 87.9355, 172.943, 342.984", \
-            "8.96877, 13.8111, 23.9384, 44.9105, 87.275, 172.276, 343.008", \
-            "11.1395, 15.513, 24.9681, 44.9296, 86.6034, 171.641, 343.148", \
-            "14.9046, 19.95, 28.7228, 47.4637, 87.3784, 171.137, 343.015", \
-            "23.3919, 29.2006, 39.364, 57.0332, 94.4109, 173.46, 337.661", \
-            "38.966, 45.7756, 57.2763, 76.9641, 112.813, 185.648, 338.249", \
-            "67.1645, 75.5445, 88.9821, 110.774, 150.78, 219.737, 358.016", \
-            "119.589, 129.034, 145.04, 169.935, 215.079, 290.679, 419.619" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -866,7 +475,7 @@ library (racorr_L_late_ff_0p77v_0c) {
         racorr_fall_transition_a : 1.647452751;
         racorr_fall_transition_mu : 0.502569956;
         racorr_fall_transition_sigma : 0.01635939786;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -879,7 +488,7 @@ library (racorr_L_late_ff_0p77v_0c) {
             "51.9508, 53.7098, 56.985, 62.8127, 72.2893, 92.6069, 134.384" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -892,7 +501,7 @@ library (racorr_L_late_ff_0p77v_0c) {
             "13.8334, 16.539, 21.7151, 32.3337, 55.2275, 103.049, 201.07" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -905,7 +514,7 @@ library (racorr_L_late_ff_0p77v_0c) {
             "67.5837, 69.4506, 72.8133, 78.5859, 87.661, 106.103, 143.73" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \

@@ -50,15 +50,9 @@ library (racorr_L_late_tt_0p70v_25c) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_8x7_1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (delay_template_7x7_2) {
+  lu_table_template (delay_template_7x7_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -121,160 +115,6 @@ library (racorr_L_late_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 14.32655172;
-        racorr_cell_rise_a : 20.69121942;
-        racorr_cell_rise_mu : 0.3018341853;
-        racorr_cell_rise_sigma : 0.009808618588;
-        racorr_rise_transition_t0 : 38.47947428;
-        racorr_rise_transition_a : 8.320137822;
-        racorr_rise_transition_mu : 0.450831007;
-        racorr_rise_transition_sigma : 0.007914186663;
-        racorr_cell_fall_t0 : -74.89231716;
-        racorr_cell_fall_a : 213.5091387;
-        racorr_cell_fall_mu : -1.003659988;
-        racorr_cell_fall_sigma : 0.01692852256;
-        racorr_fall_transition_t0 : 29.1417274;
-        racorr_fall_transition_a : 0.6126295176;
-        racorr_fall_transition_mu : 0.5401535503;
-        racorr_fall_transition_sigma : 0.01626415228;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.8155, 14.6889, 22.1915, 36.9239, 66.1727, 124.767, 242.13", \
-            "11.9243, 15.7531, 23.2406, 37.9404, 67.066, 125.433, 242.731", \
-            "14.655, 18.3418, 25.6961, 40.2949, 69.476, 127.628, 245.397", \
-            "18.856, 23.4405, 31.1338, 45.4399, 74.6521, 132.961, 249.622", \
-            "26.1788, 31.8036, 41.4296, 57.3161, 86.1346, 143.946, 259.58", \
-            "38.7567, 45.6081, 57.4441, 77.2337, 109.817, 166.662, 280.688", \
-            "61.0577, 69.4042, 83.8893, 108.199, 148.392, 212.821, 324.381", \
-            "101.799, 111.702, 129.413, 159.175, 207.464, 286.363, 412.455" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "18.0277, 26.0157, 41.9957, 74.0228, 137.972, 266.038, 522.365", \
-            "18.2133, 25.892, 41.809, 73.7771, 137.683, 265.718, 522.432", \
-            "20.0545, 27.2923, 42.3322, 73.5436, 137.398, 265.436, 522.334", \
-            "24.434, 31.2609, 45.5416, 75.3879, 137.464, 265.168, 522.354", \
-            "31.9553, 40.525, 54.1212, 81.8096, 140.917, 264.462, 519.426", \
-            "43.5956, 52.7678, 69.4022, 97.4546, 154.158, 272.154, 518.968", \
-            "64.9383, 74.795, 92.7572, 124.306, 185.282, 299.216, 535.169", \
-            "103.051, 113.731, 133.326, 167.181, 238.334, 361.016, 590.034" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.48102, 8.32053, 11.8349, 18.7312, 32.469, 60.2359, 116.001", \
-            "8.08619, 9.91017, 13.4198, 20.2392, 33.8397, 61.2616, 116.839", \
-            "10.6448, 12.9173, 16.5556, 23.28, 36.9826, 64.1556, 119.214", \
-            "14.1816, 17.0877, 21.8558, 29.2821, 43.2524, 70.7283, 125.305", \
-            "19.3936, 23.3536, 29.8884, 40.1091, 56.8099, 84.5114, 138.999", \
-            "27.1671, 32.5964, 41.576, 55.6448, 78.114, 111.476, 166.119", \
-            "39.1156, 46.5866, 58.9877, 78.4752, 108.422, 152.901, 218.577", \
-            "58.335, 68.7181, 85.9079, 112.944, 152.069, 210.693, 297.383" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.09315, 10.6083, 17.6752, 31.791, 60.0143, 116.535, 229.462", \
-            "7.6686, 10.8605, 17.5224, 31.2714, 59.386, 115.869, 229.534", \
-            "9.81767, 12.6223, 18.7027, 31.6692, 58.9239, 115.24, 229.394", \
-            "13.6302, 17.0393, 22.8321, 34.6582, 60.5458, 115.428, 229.345", \
-            "21.3939, 25.5384, 32.6254, 44.6716, 68.0786, 118.806, 226.18", \
-            "35.1639, 40.4406, 49.1327, 63.4799, 87.7796, 133.237, 230.897", \
-            "59.4233, 66.4046, 77.6881, 95.25, 123.962, 170.86, 257.193", \
-            "102.581, 111.8, 126.921, 149.772, 184.537, 239.009, 326.82" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -6.837020639;
-        racorr_cell_rise_a : 37.38347274;
-        racorr_cell_rise_mu : 0.1851047902;
-        racorr_cell_rise_sigma : 0.008758240824;
-        racorr_rise_transition_t0 : 40.04667952;
-        racorr_rise_transition_a : 7.290082715;
-        racorr_rise_transition_mu : 0.4691134054;
-        racorr_rise_transition_sigma : 0.008298566658;
-        racorr_cell_fall_t0 : -38.02851516;
-        racorr_cell_fall_a : 106.0337794;
-        racorr_cell_fall_mu : -0.4911314726;
-        racorr_cell_fall_sigma : 0.01686890518;
-        racorr_fall_transition_t0 : 30.62870868;
-        racorr_fall_transition_a : 0.4880007857;
-        racorr_fall_transition_mu : 0.5686210308;
-        racorr_fall_transition_sigma : 0.0145578164;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "11.8638, 15.6593, 23.0709, 37.7493, 66.9126, 125.504, 242.959", \
-            "12.919, 16.7025, 24.1159, 38.714, 67.7953, 126.029, 243.354", \
-            "15.0967, 18.8096, 26.1346, 40.6378, 69.7743, 127.901, 245.49", \
-            "18.4441, 22.7564, 30.452, 44.6712, 73.8832, 132.16, 248.689", \
-            "24.6944, 29.6829, 38.5554, 54.1453, 83.216, 141.121, 256.91", \
-            "35.8844, 41.8532, 52.3426, 70.4117, 102.299, 159.739, 274.213", \
-            "55.5192, 62.9068, 75.819, 97.5778, 134.466, 197.212, 310.076", \
-            "90.715, 99.8116, 116.033, 143.174, 186.746, 259.084, 381.747" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "18.042, 26.0062, 41.9865, 74.0317, 138.023, 266.029, 522.331", \
-            "18.1066, 25.9097, 41.8265, 73.8914, 137.838, 265.872, 522.382", \
-            "19.479, 26.9629, 42.3289, 73.8024, 137.649, 265.702, 522.431", \
-            "23.2246, 30.1093, 44.7913, 75.437, 137.965, 265.535, 522.355", \
-            "31.2037, 38.8803, 52.6448, 81.0461, 141.394, 265.972, 520.003", \
-            "44.1951, 52.2078, 67.4664, 95.3425, 152.626, 272.52, 520.149", \
-            "67.5029, 75.7956, 91.7647, 121.304, 180.654, 294.815, 532.79", \
-            "109.322, 117.729, 134.672, 165.325, 230.898, 349.372, 576.332" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.14174, 8.94681, 12.4357, 19.3042, 33.0718, 60.8472, 116.628", \
-            "8.74925, 10.5467, 14.019, 20.8059, 34.4076, 61.8363, 117.439", \
-            "11.5975, 13.677, 17.1851, 23.8758, 37.5635, 64.7327, 120.109", \
-            "15.6081, 18.2512, 22.7364, 29.9408, 43.8808, 71.3155, 125.89", \
-            "21.5926, 25.1638, 31.2693, 41.1005, 57.4671, 85.0874, 139.556", \
-            "30.6474, 35.4794, 43.7698, 57.1902, 79.0991, 112.073, 166.681", \
-            "44.8935, 51.4571, 62.7545, 81.0858, 110.03, 153.829, 219.195", \
-            "68.416, 77.4181, 92.8808, 117.951, 155.298, 212.545, 298.588" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.47785, 11.9933, 19.0585, 33.2528, 61.5885, 118.274, 231.559", \
-            "8.99406, 12.2506, 18.9831, 32.7872, 61.0153, 117.582, 231.634", \
-            "11.0237, 13.9559, 20.1576, 33.218, 60.6048, 117.118, 231.519", \
-            "15.1944, 18.4682, 24.2702, 36.1928, 62.214, 117.273, 231.506", \
-            "23.6086, 27.5575, 34.4555, 46.4298, 70.0047, 120.87, 228.116", \
-            "38.5102, 43.3872, 51.7482, 65.9122, 89.8895, 135.383, 233.091", \
-            "65.0627, 71.3466, 81.8426, 98.9176, 126.949, 173.123, 259.24", \
-            "112.986, 121.012, 134.711, 156.233, 189.45, 242.336, 328.635" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -348,7 +188,7 @@ library (racorr_L_late_tt_0p70v_25c) {
         racorr_fall_transition_a : 1.332576201;
         racorr_fall_transition_mu : 0.5060549117;
         racorr_fall_transition_sigma : 0.01395534491;
-        cell_rise (delay_template_8x7_1) {
+        cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -362,7 +202,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "80.2128, 92.8927, 113.113, 144.378, 191.684, 263.635, 371" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -376,7 +216,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "92.2532, 105.021, 125.367, 156.743, 214.962, 305.408, 459.057" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -390,7 +230,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "50.9517, 63.8958, 84.3656, 115.759, 161.321, 229.553, 330.595" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -472,7 +312,7 @@ library (racorr_L_late_tt_0p70v_25c) {
         racorr_fall_transition_a : 1.3104445;
         racorr_fall_transition_mu : 0.5166369997;
         racorr_fall_transition_sigma : 0.01211321736;
-        cell_rise (delay_template_7x7_2) {
+        cell_rise (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -485,7 +325,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "60.2403, 66.8313, 77.9485, 96.1703, 124.813, 169.442, 237.217" \
           );
         }
-        rise_transition (delay_template_7x7_2) {
+        rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -498,7 +338,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "60.5994, 67.0441, 78.6564, 97.6988, 135.379, 196.562, 320.002" \
           );
         }
-        cell_fall (delay_template_7x7_2) {
+        cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -511,7 +351,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "25.7309, 32.1595, 42.8749, 59.8217, 84.6838, 123.687, 188.036" \
           );
         }
-        fall_transition (delay_template_7x7_2) {
+        fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -545,7 +385,7 @@ library (racorr_L_late_tt_0p70v_25c) {
         racorr_fall_transition_a : 1.265270579;
         racorr_fall_transition_mu : 0.5067770629;
         racorr_fall_transition_sigma : 0.009750800305;
-        cell_rise (delay_template_7x7_2) {
+        cell_rise (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -558,7 +398,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "53.3735, 61.087, 73.5764, 93.1638, 122.896, 168.274, 236.377" \
           );
         }
-        rise_transition (delay_template_7x7_2) {
+        rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -571,7 +411,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "56.4298, 63.9131, 76.5011, 96.5155, 134.448, 195.626, 318.203" \
           );
         }
-        cell_fall (delay_template_7x7_2) {
+        cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -584,7 +424,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "32.3681, 39.8308, 52.2014, 71.8312, 101.188, 146.112, 213.706" \
           );
         }
-        fall_transition (delay_template_7x7_2) {
+        fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -653,160 +493,6 @@ library (racorr_L_late_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -12.97179597;
-        racorr_cell_rise_a : 44.1283841;
-        racorr_cell_rise_mu : 0.1236956288;
-        racorr_cell_rise_sigma : 0.01188595575;
-        racorr_rise_transition_t0 : 33.59592172;
-        racorr_rise_transition_a : 9.178275893;
-        racorr_rise_transition_mu : 0.4314412767;
-        racorr_rise_transition_sigma : 0.01244396821;
-        racorr_cell_fall_t0 : 11.28276731;
-        racorr_cell_fall_a : 27.6762259;
-        racorr_cell_fall_mu : 0.1725553287;
-        racorr_cell_fall_sigma : 0.02428234466;
-        racorr_fall_transition_t0 : 40.82063345;
-        racorr_fall_transition_a : 4.038842674;
-        racorr_fall_transition_mu : 0.4694739837;
-        racorr_fall_transition_sigma : 0.02321511321;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.23753, 13.1349, 20.7979, 36.0992, 66.5042, 127.921, 251.116", \
-            "10.5082, 14.3926, 22.0367, 37.1664, 67.4685, 128.358, 251.52", \
-            "12.7963, 16.807, 24.3546, 39.3217, 69.6747, 130.474, 254.209", \
-            "16.2124, 20.8871, 28.9889, 43.6497, 74.1891, 135.204, 257.826", \
-            "21.8369, 27.5797, 37.2754, 53.6721, 84.3077, 144.983, 266.207", \
-            "31.084, 38.3212, 50.337, 70.0817, 104.24, 164.629, 284.315", \
-            "46.4781, 55.7662, 71.1231, 95.7655, 136.244, 203.09, 321.189", \
-            "72.8708, 84.6697, 104.54, 136.264, 185.061, 263.332, 392.713" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "13.5989, 21.9355, 38.6045, 71.9972, 138.76, 272.269, 539.253", \
-            "13.8638, 22.0001, 38.5035, 71.9989, 138.747, 272.218, 539.281", \
-            "15.0862, 22.8276, 38.8441, 71.8716, 138.626, 272.062, 539.254", \
-            "18.7393, 25.9082, 41.1102, 73.2897, 138.979, 271.923, 539.22", \
-            "26.7374, 34.1245, 48.5162, 77.6465, 141.191, 271.579, 538.535", \
-            "41.0111, 48.1703, 63.4415, 91.2234, 151.487, 277.468, 540.464", \
-            "69.2244, 77.1289, 93.8193, 123.288, 178.779, 297.294, 550.097", \
-            "120.42, 128.817, 147.364, 178.505, 231.294, 353.008, 592.448" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.0272, 13.7997, 21.1761, 35.8544, 65.1345, 124.142, 242.617", \
-            "11.7218, 15.4798, 22.8108, 37.294, 66.2715, 124.787, 243.153", \
-            "15.1797, 18.9572, 26.2087, 40.5258, 69.5073, 127.629, 245.437", \
-            "20.5344, 25.3294, 33.0936, 47.1635, 76.3941, 134.773, 252.241", \
-            "29.2891, 35.5941, 45.8775, 62.0589, 91.1881, 148.982, 264.481", \
-            "43.569, 51.7871, 65.2588, 86.6813, 120.574, 177.603, 290.924", \
-            "67.8552, 78.5905, 96.1251, 124.115, 167.545, 233.924, 344.501", \
-            "110.709, 124.704, 147.582, 183.934, 237.523, 321.285, 449.022" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "13.3618, 20.7428, 35.5344, 65.1402, 124.29, 242.629, 479.18", \
-            "13.3317, 20.3339, 34.8577, 64.5788, 123.587, 241.934, 479.144", \
-            "14.7073, 21.2544, 35.0646, 64.19, 122.915, 241.208, 479.085", \
-            "18.6797, 24.9699, 37.9706, 65.9252, 122.68, 240.56, 479.102", \
-            "28.2367, 35.6925, 48.4746, 73.6032, 126.638, 238.537, 470.57", \
-            "44.8001, 53.5064, 68.3088, 93.1799, 141.786, 245.662, 464.687", \
-            "74.1779, 84.2419, 101.139, 129.058, 180.004, 274.89, 477.177", \
-            "127.345, 138.607, 157.558, 187.905, 248.978, 348.904, 532.527" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 9.719154022;
-        racorr_cell_rise_a : 25.45086236;
-        racorr_cell_rise_mu : 0.2442471857;
-        racorr_cell_rise_sigma : 0.01355662215;
-        racorr_rise_transition_t0 : 37.49134576;
-        racorr_rise_transition_a : 7.731609278;
-        racorr_rise_transition_mu : 0.4477769282;
-        racorr_rise_transition_sigma : 0.01187644637;
-        racorr_cell_fall_t0 : 11.18830378;
-        racorr_cell_fall_a : 27.6260881;
-        racorr_cell_fall_mu : 0.1687506949;
-        racorr_cell_fall_sigma : 0.02429594841;
-        racorr_fall_transition_t0 : 39.77233774;
-        racorr_fall_transition_a : 4.049292433;
-        racorr_fall_transition_mu : 0.4582307344;
-        racorr_fall_transition_sigma : 0.02446933181;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.20665, 13.1703, 20.896, 36.2246, 66.7506, 128.121, 251.193", \
-            "10.6197, 14.5676, 22.2806, 37.4843, 67.8072, 128.906, 252.053", \
-            "13.5305, 17.5551, 25.1846, 40.2737, 70.6633, 131.488, 255.364", \
-            "17.6141, 22.8741, 31.1895, 46.0343, 76.6374, 137.755, 260.472", \
-            "24.4298, 31.1979, 42.1016, 59.0558, 89.489, 150.097, 271.261", \
-            "35.5817, 44.155, 58.1638, 80.2934, 115.318, 175.103, 294.361", \
-            "54.5694, 65.324, 83.0433, 111.361, 156.383, 224.911, 341.38", \
-            "88.2955, 101.288, 123.394, 159.063, 215.05, 302.162, 434.571" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "13.598, 21.9379, 38.6043, 71.9976, 138.758, 272.271, 539.262", \
-            "13.8405, 21.9205, 38.4556, 71.9997, 138.743, 272.206, 539.284", \
-            "15.8831, 23.1688, 38.7592, 71.5134, 138.562, 271.984, 539.284", \
-            "21.0261, 27.3076, 41.9145, 73.1877, 138.751, 271.85, 539.232", \
-            "28.5721, 36.2398, 50.7771, 79.5217, 141.11, 270.29, 538.393", \
-            "41.8178, 49.5054, 67.2567, 96.6826, 154.325, 277.623, 539.654", \
-            "68.2241, 78.1279, 97.6256, 129.758, 191.042, 306.349, 550.595", \
-            "115.893, 129.131, 149.639, 182.33, 257.216, 377.569, 604.45" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.33481, 13.2027, 20.6648, 35.429, 64.7321, 123.729, 242.258", \
-            "10.9539, 14.8089, 22.2465, 36.8282, 65.8538, 124.412, 242.775", \
-            "14.2374, 18.2072, 25.5554, 39.9681, 69.0208, 127.195, 245.007", \
-            "19.0676, 24.2383, 32.3445, 46.4597, 75.7981, 134.247, 251.757", \
-            "27.0628, 33.8686, 44.6647, 61.2746, 90.5539, 148.44, 263.968", \
-            "40.1161, 49.1068, 63.3577, 85.4366, 119.902, 177.058, 290.356", \
-            "62.1158, 74.0484, 92.9233, 122.097, 166.466, 233.369, 343.852", \
-            "100.549, 116.304, 141.338, 179.948, 235.354, 320.172, 448.084" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "11.3972, 18.7838, 33.569, 63.1524, 122.318, 240.585, 477.114", \
-            "11.3618, 18.3178, 32.9123, 62.6277, 121.587, 239.884, 477.008", \
-            "12.9337, 19.3187, 33.0417, 62.1431, 120.892, 239.149, 476.924", \
-            "16.9889, 23.2119, 35.993, 63.8235, 120.623, 238.408, 476.922", \
-            "25.6819, 33.3904, 46.3272, 71.1949, 124.086, 236.018, 468.291", \
-            "40.8754, 50.0522, 65.3089, 90.5375, 138.829, 242.714, 462.28", \
-            "67.6407, 78.743, 96.5275, 125.147, 176.653, 271.586, 474.802", \
-            "115.244, 128.399, 149.413, 181.638, 243.838, 344.998, 530.277" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -872,7 +558,7 @@ library (racorr_L_late_tt_0p70v_25c) {
         racorr_fall_transition_a : 3.400276596;
         racorr_fall_transition_mu : 0.4186671425;
         racorr_fall_transition_sigma : 0.01723830703;
-        cell_rise (delay_template_7x7_2) {
+        cell_rise (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -885,7 +571,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "67.8388, 70.3837, 74.9397, 83.1142, 97.2018, 127.016, 187.916" \
           );
         }
-        rise_transition (delay_template_7x7_2) {
+        rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -898,7 +584,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "17.1186, 21.0426, 28.5584, 44.3584, 78.039, 148.627, 292.513" \
           );
         }
-        cell_fall (delay_template_7x7_2) {
+        cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -911,7 +597,7 @@ library (racorr_L_late_tt_0p70v_25c) {
             "79.1921, 81.7744, 86.2543, 93.9019, 106.421, 131.857, 183.557" \
           );
         }
-        fall_transition (delay_template_7x7_2) {
+        fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \

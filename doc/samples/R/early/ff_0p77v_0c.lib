@@ -478,14 +478,14 @@ library (racorr_R_early_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.0215, 13.9109, 23.7906, 43.5844, 83.1933, 162.391, 320.649", \
-            "9.73172, 14.3676, 24.0306, 43.5997, 83.1804, 162.312, 320.62", \
-            "11.5663, 16.0759, 25.3042, 44.3666, 83.5827, 162.673, 320.652", \
-            "15.8081, 20.4428, 28.925, 46.8728, 84.4909, 163.171, 320.674", \
-            "22.266, 28.0251, 37.2446, 54.3597, 90.7195, 166.678, 322.313", \
-            "32.3382, 39.6968, 51.9384, 71.7242, 106.517, 177.958, 326.807", \
-            "47.9113, 58.1592, 74.3647, 99.888, 139.496, 207.987, 351.859", \
-            "73.0603, 87.6775, 109.512, 143.403, 194.384, 275.401, 416.506" \
+            "9.0215, 13.9454, 23.8201, 43.5844, 83.1264, 162.325, 320.649", \
+            "9.63393, 14.3839, 24.1484, 43.9804, 83.6629, 162.802, 320.696", \
+            "11.509, 15.9369, 25.2469, 44.5577, 84.1716, 163.257, 320.69", \
+            "15.8081, 20.0759, 28.66, 46.8728, 85.1903, 163.849, 320.674", \
+            "22.1812, 27.669, 36.8744, 53.9733, 90.4782, 167.155, 325.062", \
+            "32.093, 39.4009, 51.3824, 70.7223, 105.12, 178.242, 332.354", \
+            "47.729, 57.7212, 73.8258, 99.1926, 138.852, 208.354, 354.78", \
+            "73.0603, 87.0106, 109.094, 143.403, 195.133, 275.933, 416.506" \
           );
         }
       }

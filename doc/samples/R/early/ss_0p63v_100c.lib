@@ -58,12 +58,6 @@ library (racorr_R_early_ss_0p63v_100c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_9x7_2) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
     cell_leakage_power : 536.74;
@@ -428,168 +422,6 @@ library (racorr_R_early_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -11.36491285;
-        racorr_cell_rise_a : 59.93977401;
-        racorr_cell_rise_mu : 0.2154196302;
-        racorr_cell_rise_sigma : 0.009247081715;
-        racorr_rise_transition_t0 : 41.342688;
-        racorr_rise_transition_a : 22.04303521;
-        racorr_rise_transition_mu : 0.394133638;
-        racorr_rise_transition_sigma : 0.009572879335;
-        racorr_cell_fall_t0 : 36.35745254;
-        racorr_cell_fall_a : 32.18746864;
-        racorr_cell_fall_mu : 0.2815494707;
-        racorr_cell_fall_sigma : 0.01926478712;
-        racorr_fall_transition_t0 : 51.22158899;
-        racorr_fall_transition_a : 9.874957999;
-        racorr_fall_transition_mu : 0.4362107835;
-        racorr_fall_transition_sigma : 0.01895214048;
-        cell_rise (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "14.343, 20.7335, 33.4398, 58.857, 110.042, 212.059, 415.536", \
-            "15.38, 21.8668, 34.6885, 60.1501, 111.371, 213.78, 417.433", \
-            "17.0818, 23.7028, 36.7794, 62.6478, 114.145, 216.881, 419.653", \
-            "20.124, 26.9673, 40.313, 66.7381, 117.924, 219.666, 424.027", \
-            "23.6495, 32.4842, 47.1016, 74.1468, 125.508, 227.282, 429.156", \
-            "25.4128, 37.409, 56.2414, 86.366, 138.16, 241.244, 445.837", \
-            "21.8093, 38.7459, 64.5642, 103.666, 162.956, 267.892, 476.568", \
-            "5.01795, 28.9795, 65.2665, 119.006, 197.949, 320.301, 534.749", \
-            "-42.6814, -8.54896, 42.9506, 118.762, 231.154, 395.961, 649.267" \
-          );
-        }
-        rise_transition (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "22.592, 36.6361, 64.6855, 120.767, 233.013, 457.467, 906.271", \
-            "22.9597, 37.0611, 65.1539, 121.083, 233.43, 457.812, 906.242", \
-            "23.7828, 37.6104, 65.6224, 121.398, 233.835, 458.281, 906.116", \
-            "26.7054, 39.9005, 66.9898, 121.724, 234.181, 458.673, 905.898", \
-            "35.0232, 46.7179, 72.0122, 124.654, 235.155, 459.049, 906.315", \
-            "49.6158, 62.9144, 86.6188, 136.093, 243.047, 464.268, 912.846", \
-            "74.1578, 90.5382, 118.579, 166.724, 266.733, 480.339, 923.062", \
-            "112.224, 134.574, 170.856, 229.308, 329.192, 528.772, 954.91", \
-            "172.235, 203.416, 253.458, 330.419, 452.597, 653.834, 1051.68" \
-          );
-        }
-        cell_fall (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "11.5538, 16.229, 25.483, 44.0756, 81.6561, 156.396, 305.185", \
-            "12.6999, 17.5053, 26.9462, 45.6628, 83.1985, 158.512, 307.617", \
-            "15.0022, 19.9366, 29.6515, 48.7945, 86.155, 160.812, 310.462", \
-            "19.8047, 24.8519, 34.8272, 54.5444, 91.9619, 166.062, 315.065", \
-            "27.7582, 34.5835, 45.3199, 65.5891, 102.865, 176.6, 322.342", \
-            "37.1566, 47.0265, 62.1641, 84.5759, 122.099, 197.447, 346.891", \
-            "48.3477, 62.4748, 84.3897, 116.653, 160.622, 237.875, 392.351", \
-            "60.3547, 80.2527, 111.489, 158.08, 225.175, 319.491, 480.565", \
-            "70.2886, 97.942, 141.771, 207.997, 312.124, 457.866, 660.022" \
-          );
-        }
-        fall_transition (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "16.851, 26.5606, 45.9589, 84.6855, 162.187, 317.001, 626.185", \
-            "17.5364, 27.3489, 46.8703, 85.4926, 163.215, 317.981, 626.443", \
-            "18.7515, 28.2949, 47.767, 86.3265, 164.227, 319.026, 626.314", \
-            "22.4604, 31.1669, 49.5754, 87.234, 165.264, 320.013, 625.577", \
-            "32.0534, 39.3681, 55.7178, 90.6197, 166.684, 321.082, 626.365", \
-            "47.8002, 57.0909, 72.286, 104.396, 177.091, 330.524, 642.611", \
-            "72.7637, 86.181, 106.998, 139.16, 205.589, 351.733, 661.019", \
-            "112.347, 132.332, 163.01, 208.684, 277.004, 410.124, 704.743", \
-            "176.736, 207.084, 253.061, 320.413, 415.025, 554.033, 822.249" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 20.83682438;
-        racorr_cell_rise_a : 40.31000403;
-        racorr_cell_rise_mu : 0.2798642448;
-        racorr_cell_rise_sigma : 0.0102962181;
-        racorr_rise_transition_t0 : 51.53596347;
-        racorr_rise_transition_a : 18.21691153;
-        racorr_rise_transition_mu : 0.412348295;
-        racorr_rise_transition_sigma : 0.009271059429;
-        racorr_cell_fall_t0 : 36.04436206;
-        racorr_cell_fall_a : 32.34532524;
-        racorr_cell_fall_mu : 0.2780389513;
-        racorr_cell_fall_sigma : 0.01930479273;
-        racorr_fall_transition_t0 : 49.49937222;
-        racorr_fall_transition_a : 9.996907035;
-        racorr_fall_transition_mu : 0.4298947626;
-        racorr_fall_transition_sigma : 0.01937661879;
-        cell_rise (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "14.2161, 20.6622, 33.3871, 58.821, 109.946, 211.916, 415.466", \
-            "15.0739, 21.6542, 34.5267, 60.0614, 111.2, 213.492, 417.117", \
-            "16.9436, 23.6383, 36.7561, 62.612, 114.131, 215.566, 419.366", \
-            "20.971, 27.7466, 41.0657, 67.4082, 118.435, 219.852, 424.604", \
-            "25.952, 35.4031, 49.8497, 76.6306, 127.792, 229.076, 430.102", \
-            "29.1833, 42.6774, 62.9908, 92.9044, 144.434, 247.185, 451.22", \
-            "27.5102, 46.7081, 75.8044, 118.278, 177.737, 282.3, 490.664", \
-            "13.224, 40.2898, 81.6077, 142.595, 229.087, 352.447, 566.571", \
-            "-30.5387, 8.01351, 66.3973, 153.003, 280.582, 461.685, 718.425" \
-          );
-        }
-        rise_transition (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "22.6097, 36.6544, 64.694, 120.77, 233.017, 457.47, 906.269", \
-            "22.9367, 37.0553, 65.1948, 121.255, 233.648, 458.023, 906.232", \
-            "23.8729, 37.5431, 65.6886, 121.74, 234.181, 458.704, 906.102", \
-            "28.1162, 40.6396, 67.1963, 122.18, 234.858, 459.311, 905.878", \
-            "39.1136, 49.8195, 73.9948, 125.75, 235.832, 459.82, 906.298", \
-            "55.0818, 69.5905, 92.4538, 139.812, 244.484, 464.926, 915.497", \
-            "79.7073, 99.1997, 129.6, 176.919, 273.858, 483.756, 927.05", \
-            "118.287, 145.092, 186.353, 248.993, 349.091, 543.974, 967.201", \
-            "179.768, 216.901, 274.163, 359.888, 493.001, 696.483, 1091.89" \
-          );
-        }
-        cell_fall (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "11.0991, 15.8394, 25.1263, 43.7138, 81.2325, 155.923, 304.734", \
-            "12.1213, 17.0372, 26.5571, 45.3222, 82.8854, 158.114, 307.113", \
-            "14.2492, 19.3157, 29.1512, 48.3983, 85.8732, 160.523, 310.033", \
-            "18.8102, 24.0212, 34.1592, 54.0464, 91.5737, 165.742, 314.664", \
-            "25.7344, 33.218, 44.4193, 64.9594, 102.38, 176.225, 322.016", \
-            "33.6453, 44.4701, 60.5453, 83.6648, 121.376, 196.885, 346.447", \
-            "42.5326, 58.0498, 81.3175, 114.775, 159.52, 237.016, 391.748", \
-            "50.5756, 72.5944, 105.953, 154.349, 222.816, 318.144, 479.7", \
-            "53.1626, 84.1002, 131.27, 200.635, 307.236, 454.914, 658.747" \
-          );
-        }
-        fall_transition (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "14.8179, 24.4883, 43.7969, 82.4974, 159.831, 314.526, 623.893", \
-            "15.3909, 25.1971, 44.6514, 83.2972, 160.909, 315.508, 623.86", \
-            "16.3805, 25.9482, 45.5488, 84.1113, 161.955, 316.627, 623.74", \
-            "20.112, 28.7205, 47.139, 84.8944, 163.014, 317.671, 623.094", \
-            "29.9678, 37.0346, 53.1558, 88.2118, 164.381, 318.723, 623.949", \
-            "45.1184, 54.7528, 69.9606, 101.715, 174.368, 328.025, 640.185", \
-            "69.2112, 83.1699, 104.445, 136.892, 202.939, 348.95, 658.464", \
-            "107.958, 128.682, 160.055, 206.003, 274.382, 407.229, 701.983", \
-            "170.883, 202.535, 249.487, 317.303, 412.203, 551.638, 819.918" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;

@@ -58,12 +58,6 @@ library (racorr_R_late_ff_0p77v_0c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_8x7_2) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
     cell_leakage_power : 25.0799;
@@ -412,83 +406,6 @@ library (racorr_R_late_ff_0p77v_0c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 11.42082672;
-        racorr_cell_rise_a : 24.2156816;
-        racorr_cell_rise_mu : 0.2848152991;
-        racorr_cell_rise_sigma : 0.01087773201;
-        racorr_rise_transition_t0 : 36.96211287;
-        racorr_rise_transition_a : 3.781824729;
-        racorr_rise_transition_mu : 0.5641248667;
-        racorr_rise_transition_sigma : 0.009315065553;
-        racorr_cell_fall_t0 : 11.13395369;
-        racorr_cell_fall_a : 28.4718895;
-        racorr_cell_fall_mu : 0.1865707159;
-        racorr_cell_fall_sigma : 0.01918888031;
-        racorr_fall_transition_t0 : 36.59034129;
-        racorr_fall_transition_a : 2.478989518;
-        racorr_fall_transition_mu : 0.5501748852;
-        racorr_fall_transition_sigma : 0.01918033985;
-        cell_rise (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.8124, 10.9763, 17.1163, 29.26, 53.4875, 102.314, 200.201", \
-            "9.33477, 12.4974, 18.6453, 30.7298, 54.7618, 103.194, 200.976", \
-            "12.2969, 15.6644, 21.7603, 33.7798, 57.8994, 106.002, 203.212", \
-            "16.4916, 21.0381, 28.0817, 39.9301, 64.2718, 112.648, 209.35", \
-            "22.8057, 29.0449, 38.6905, 53.1466, 77.6631, 125.937, 222.035", \
-            "32.3371, 40.702, 53.9258, 73.8242, 103.942, 152.33, 247.609", \
-            "47.506, 58.4487, 76.0847, 103.284, 144.19, 203.629, 298.459", \
-            "72.7894, 86.8526, 109.861, 145.993, 200.424, 280.579, 396.612" \
-          );
-        }
-        rise_transition (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.8455, 17.3731, 30.4409, 56.6468, 108.965, 213.647, 423.054", \
-            "11.2682, 17.4063, 30.2271, 56.3806, 108.587, 213.292, 423.067", \
-            "13.2903, 18.8909, 30.9036, 56.227, 108.273, 212.924, 423.059", \
-            "17.9206, 23.3165, 34.3566, 58.2167, 108.446, 212.597, 423.056", \
-            "24.4058, 31.8903, 43.979, 66.1652, 113.2, 212.786, 419.276", \
-            "34.9035, 44.5906, 60.1577, 85.1853, 128.939, 221.889, 418.577", \
-            "51.8099, 64.5365, 84.8712, 116.688, 165.947, 252.567, 435.16", \
-            "79.6489, 96.6298, 123.47, 165.108, 227.363, 324.199, 494.507" \
-          );
-        }
-        cell_fall (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.93147, 11.0477, 17.0131, 28.7552, 52.098, 99.1788, 193.716", \
-            "9.58948, 12.7014, 18.6785, 30.3296, 53.4689, 100.112, 194.478", \
-            "12.8309, 16.1496, 22.0695, 33.6287, 56.8783, 103.179, 196.9", \
-            "17.6621, 22.0727, 28.908, 40.2772, 63.8281, 110.494, 203.74", \
-            "25.1798, 31.2715, 40.6913, 54.8075, 78.6557, 125.19, 217.607", \
-            "37.0194, 45.4055, 58.4782, 78.0896, 107.581, 154.345, 245.658", \
-            "56.3629, 67.9338, 85.9786, 113.26, 152.832, 210.455, 301.315", \
-            "89.0754, 105.224, 130.192, 167.931, 219.756, 296.177, 407.23" \
-          );
-        }
-        fall_transition (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.21447, 15.1419, 27.0203, 50.7931, 98.3211, 193.343, 383.32", \
-            "9.41809, 14.9675, 26.6226, 50.3871, 97.7404, 192.799, 383.343", \
-            "11.1373, 16.1627, 27.0239, 50.0917, 97.2437, 192.228, 383.348", \
-            "14.998, 20.1342, 30.1033, 51.866, 97.2168, 191.751, 383.334", \
-            "21.6216, 28.2297, 39.1364, 58.8798, 100.915, 190.564, 377.383", \
-            "32.168, 40.6839, 54.3756, 76.3506, 115.084, 198.07, 374.682", \
-            "49.2918, 60.4373, 77.994, 105.289, 149.252, 225.905, 388.623", \
-            "77.7155, 92.3619, 115.163, 149.99, 205.724, 292.33, 443.465" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;

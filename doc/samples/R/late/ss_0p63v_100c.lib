@@ -46,22 +46,10 @@ library (racorr_R_late_ss_0p63v_100c) {
     voltage : 0.63;
   }
   default_operating_conditions : PVT_0P63V_100C;
-  lu_table_template (delay_template_9x7_0) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-  }
-  lu_table_template (delay_template_8x7_1) {
+  lu_table_template (delay_template_8x7_0) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_9x7_2) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   cell (INVx1_ASAP7_75t_R) {
@@ -91,87 +79,6 @@ library (racorr_R_late_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 28.31582323;
-        racorr_cell_rise_a : 36.74766604;
-        racorr_cell_rise_mu : 0.2176613791;
-        racorr_cell_rise_sigma : 0.01052968666;
-        racorr_rise_transition_t0 : 49.84654182;
-        racorr_rise_transition_a : 9.033108258;
-        racorr_rise_transition_mu : 0.4226275032;
-        racorr_rise_transition_sigma : 0.01053920273;
-        racorr_cell_fall_t0 : 28.06751846;
-        racorr_cell_fall_a : 34.74849515;
-        racorr_cell_fall_mu : 0.2058274074;
-        racorr_cell_fall_sigma : 0.0111872299;
-        racorr_fall_transition_t0 : 47.48032651;
-        racorr_fall_transition_a : 3.516331987;
-        racorr_fall_transition_mu : 0.4674083869;
-        racorr_fall_transition_sigma : 0.01118869732;
-        cell_rise (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "11.1419, 16.6627, 27.4881, 49.0548, 92.0737, 178.64, 352.129", \
-            "12.8925, 18.4099, 29.1941, 50.563, 93.1215, 179.037, 352.362", \
-            "16.5382, 22.0108, 32.734, 53.9202, 96.4796, 181.708, 354.234", \
-            "23.0306, 29.319, 39.9146, 60.8638, 103.602, 189.086, 360.775", \
-            "31.897, 41.0304, 54.113, 74.8298, 118.09, 204.227, 376.948", \
-            "44.7847, 58.2537, 77.641, 104.649, 148.534, 234.168, 404.881", \
-            "62.9492, 82.2448, 110.692, 150.701, 207.797, 293.895, 462.083", \
-            "89.5143, 116.264, 156.745, 215.247, 297.295, 408.838, 576.077", \
-            "130.101, 166.315, 222.156, 305.066, 419.757, 578.295, 793.118" \
-          );
-        }
-        rise_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "16.0364, 27.6864, 51.0074, 97.6754, 190.981, 377.625, 750.89", \
-            "15.743, 27.2488, 50.4606, 97.1152, 190.234, 376.879, 750.909", \
-            "17.0026, 27.5533, 49.9766, 96.5457, 189.518, 376.161, 750.88", \
-            "21.6736, 31.0027, 51.7174, 96.457, 188.768, 375.441, 750.818", \
-            "31.6829, 41.1752, 59.7148, 101.243, 189.429, 374.702, 750.882", \
-            "47.7926, 61.656, 81.9478, 118.713, 199.159, 373.589, 740.229", \
-            "72.1074, 92.2141, 121.353, 162.873, 233.957, 392.51, 736.368", \
-            "109.531, 138.118, 180.122, 239.351, 321.016, 461.1, 772.537", \
-            "169.339, 209.03, 268.173, 352.809, 470.203, 631.524, 905.964" \
-          );
-        }
-        cell_fall (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "9.49191, 13.8803, 22.4705, 39.5962, 73.7605, 142.76, 281.14", \
-            "11.4013, 15.7968, 24.3515, 41.2808, 74.9967, 143.238, 281.381", \
-            "15.2976, 19.6724, 28.172, 44.9226, 78.6736, 146.209, 283.276", \
-            "21.8875, 27.3403, 35.8241, 52.3222, 86.3011, 154.129, 290.243", \
-            "31.5101, 39.2641, 50.4197, 67.0269, 101.642, 170.21, 307.415", \
-            "46.6568, 58.1084, 74.6224, 97.7277, 134.111, 202.434, 338.196", \
-            "70.1309, 86.8412, 111.221, 145.446, 195.269, 266.402, 400.112", \
-            "107.711, 131.701, 167.226, 217.73, 288.577, 385.181, 522.532", \
-            "170.328, 204.251, 255.132, 328.66, 426.847, 562.199, 746.569" \
-          );
-        }
-        fall_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "11.6407, 20.1046, 37.0547, 70.9804, 138.82, 274.435, 545.707", \
-            "11.4735, 19.7093, 36.529, 70.3744, 137.997, 273.658, 545.665", \
-            "12.6925, 20.1557, 36.1781, 69.767, 137.208, 272.821, 545.712", \
-            "16.9888, 23.4489, 38.0496, 69.8898, 136.405, 272.074, 545.712", \
-            "24.9631, 32.5843, 45.6098, 74.7333, 137.574, 271.242, 545.737", \
-            "38.7225, 49.086, 64.8916, 90.9972, 147.136, 271.128, 534.984", \
-            "60.9484, 75.6538, 97.2252, 129.173, 179.766, 290.031, 533.605", \
-            "96.9126, 118.303, 148.843, 192.395, 254.744, 354.171, 570.194", \
-            "156.045, 187.099, 231.298, 292.666, 378.097, 500.811, 694.914" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -239,7 +146,7 @@ library (racorr_R_late_ss_0p63v_100c) {
         racorr_fall_transition_a : 7.939892745;
         racorr_fall_transition_mu : 0.4242807347;
         racorr_fall_transition_sigma : 0.008539269585;
-        cell_rise (delay_template_8x7_1) {
+        cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -253,7 +160,7 @@ library (racorr_R_late_ss_0p63v_100c) {
             "109.697, 128.369, 158.788, 205.74, 272.914, 367.316, 499.915" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -267,7 +174,7 @@ library (racorr_R_late_ss_0p63v_100c) {
             "111.702, 132.024, 163.923, 210.903, 284.073, 395.547, 631.191" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -281,7 +188,7 @@ library (racorr_R_late_ss_0p63v_100c) {
             "91.4918, 108.308, 134.591, 173.415, 226.85, 305.677, 430.59" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -316,7 +223,7 @@ library (racorr_R_late_ss_0p63v_100c) {
         racorr_fall_transition_a : 5.308174335;
         racorr_fall_transition_mu : 0.4587158047;
         racorr_fall_transition_sigma : 0.008241259871;
-        cell_rise (delay_template_8x7_1) {
+        cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -330,7 +237,7 @@ library (racorr_R_late_ss_0p63v_100c) {
             "99.2226, 119.861, 152.419, 201.34, 270.108, 365.581, 498.671" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -344,7 +251,7 @@ library (racorr_R_late_ss_0p63v_100c) {
             "107.346, 128.408, 161.122, 208.93, 282.28, 393.248, 628.369" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -358,7 +265,7 @@ library (racorr_R_late_ss_0p63v_100c) {
             "97.1261, 115.796, 145.312, 189.678, 252.377, 341.438, 467.997" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -428,168 +335,6 @@ library (racorr_R_late_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -11.36491285;
-        racorr_cell_rise_a : 59.93977401;
-        racorr_cell_rise_mu : 0.2154196302;
-        racorr_cell_rise_sigma : 0.009247081715;
-        racorr_rise_transition_t0 : 41.342688;
-        racorr_rise_transition_a : 22.04303521;
-        racorr_rise_transition_mu : 0.394133638;
-        racorr_rise_transition_sigma : 0.009572879335;
-        racorr_cell_fall_t0 : 36.35745254;
-        racorr_cell_fall_a : 32.18746864;
-        racorr_cell_fall_mu : 0.2815494707;
-        racorr_cell_fall_sigma : 0.01926478712;
-        racorr_fall_transition_t0 : 51.22158899;
-        racorr_fall_transition_a : 9.874957999;
-        racorr_fall_transition_mu : 0.4362107835;
-        racorr_fall_transition_sigma : 0.01895214048;
-        cell_rise (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "17.6619, 25.7236, 41.7983, 74.2488, 138.897, 268.364, 527.898", \
-            "19.3674, 27.4256, 43.3341, 75.0765, 139.209, 268.493, 527.911", \
-            "22.3683, 30.4483, 46.3385, 77.8023, 141.831, 270.964, 529.061", \
-            "27.9338, 36.0628, 51.8717, 83.1518, 146.622, 274.233, 534.32", \
-            "35.9822, 45.9949, 62.6539, 93.5826, 157.662, 285.62, 543.258", \
-            "47.9548, 61.3704, 82.6548, 116.887, 181.024, 308.257, 562.081", \
-            "64.4366, 82.9326, 111.665, 155.606, 227.11, 353.274, 603.915", \
-            "87.9518, 113.014, 152.318, 211.589, 301.711, 441.817, 687.957", \
-            "122.038, 155.144, 208.385, 289.461, 406.762, 581.378, 852.143" \
-          );
-        }
-        rise_transition (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "27.0151, 43.9442, 77.8285, 145.754, 281.407, 552.837, 1095.92", \
-            "26.6236, 43.4868, 77.3597, 145.476, 281.062, 552.42, 1095.88", \
-            "26.7435, 43.1717, 76.8907, 145.198, 280.704, 552.152, 1095.72", \
-            "29.1212, 44.8049, 77.4606, 144.933, 280.274, 551.79, 1095.45", \
-            "37.0352, 51.3202, 82.1735, 147.755, 280.594, 551.411, 1095.95", \
-            "53.1509, 69.2786, 98.0539, 158.395, 285.158, 549.106, 1088.38", \
-            "80.4607, 99.9339, 133.171, 190.543, 307.718, 559.388, 1085.15", \
-            "123.298, 148.889, 190.372, 257.342, 373.437, 606.345, 1106.89", \
-            "191.579, 225.577, 280.203, 364.137, 504.869, 738.262, 1202.02" \
-          );
-        }
-        cell_fall (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "17.7194, 24.9275, 39.1971, 68.1409, 125.965, 241.82, 474.282", \
-            "19.7239, 26.909, 40.9348, 68.8819, 125.579, 241.016, 473.379", \
-            "23.8703, 31.0869, 45.0475, 72.5122, 128.216, 241.696, 474.536", \
-            "32.142, 39.4619, 53.4257, 80.6952, 136.432, 248.852, 481.072", \
-            "45.5912, 55.2004, 69.9281, 97.0982, 154.125, 267.373, 496.792", \
-            "69.1938, 82.9978, 103.637, 133.827, 190.971, 302.891, 525.679", \
-            "107.414, 126.932, 156.43, 199.318, 263.445, 373.395, 590.298", \
-            "171.811, 198.633, 239.812, 300.541, 387.978, 510.55, 718.919", \
-            "284.726, 320.109, 375.743, 459.451, 574.527, 737.893, 965.862" \
-          );
-        }
-        fall_transition (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "24.403, 38.4595, 66.5396, 122.593, 234.759, 458.795, 906.174", \
-            "23.2984, 37.2003, 65.2655, 121.858, 233.813, 457.828, 906.516", \
-            "22.8364, 36.1437, 63.9712, 121.16, 232.845, 456.953, 906.299", \
-            "25.044, 37.3726, 63.8525, 120.564, 231.914, 455.995, 905.202", \
-            "32.6722, 44.2897, 69.0131, 123.337, 231.514, 455.154, 906.312", \
-            "48.692, 62.882, 85.9493, 133.818, 232.667, 445.107, 887.06", \
-            "74.0745, 92.93, 122.099, 167.918, 255.445, 449.978, 870.658", \
-            "114.298, 139.693, 178.479, 236.901, 325.392, 498.399, 885.817", \
-            "179.693, 213.996, 265.766, 341.953, 460.725, 639.47, 986.335" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 20.83682438;
-        racorr_cell_rise_a : 40.31000403;
-        racorr_cell_rise_mu : 0.2798642448;
-        racorr_cell_rise_sigma : 0.0102962181;
-        racorr_rise_transition_t0 : 51.53596347;
-        racorr_rise_transition_a : 18.21691153;
-        racorr_rise_transition_mu : 0.412348295;
-        racorr_rise_transition_sigma : 0.009271059429;
-        racorr_cell_fall_t0 : 36.04436206;
-        racorr_cell_fall_a : 32.34532524;
-        racorr_cell_fall_mu : 0.2780389513;
-        racorr_cell_fall_sigma : 0.01930479273;
-        racorr_fall_transition_t0 : 49.49937222;
-        racorr_fall_transition_a : 9.996907035;
-        racorr_fall_transition_mu : 0.4298947626;
-        racorr_fall_transition_sigma : 0.01937661879;
-        cell_rise (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "17.9432, 26.0911, 42.2107, 74.632, 139.34, 268.837, 528.257", \
-            "19.3396, 27.5241, 43.528, 75.3933, 139.574, 268.873, 528.277", \
-            "22.3994, 30.6023, 46.6144, 78.2063, 142.427, 270.183, 529.797", \
-            "28.817, 36.9908, 52.9472, 84.4517, 147.921, 275.446, 536.506", \
-            "37.814, 48.8978, 65.8098, 97.1027, 161.204, 289.005, 546.338", \
-            "51.2712, 66.8106, 90.262, 124.83, 188.777, 315.755, 569.062", \
-            "69.8263, 91.2167, 124.032, 172.179, 243.803, 369.336, 619.152", \
-            "96.3768, 124.741, 169.49, 236.591, 335.03, 475.554, 720.103", \
-            "136.191, 172.316, 231.153, 321.82, 455.558, 647.083, 919.144" \
-          );
-        }
-        rise_transition (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "27.0176, 43.9447, 77.8164, 145.744, 281.396, 552.824, 1095.91", \
-            "26.6066, 43.4517, 77.2793, 145.291, 280.819, 552.174, 1095.85", \
-            "26.8814, 43.0585, 76.7333, 144.838, 280.124, 551.677, 1095.68", \
-            "30.7306, 45.5871, 77.3544, 144.331, 279.603, 551.092, 1095.39", \
-            "41.4934, 54.657, 83.9432, 147.496, 279.433, 550.39, 1095.88", \
-            "59.0399, 76.5626, 104.411, 162.087, 285.528, 546.984, 1085.04", \
-            "86.3068, 109.442, 145.704, 202.724, 315.24, 559.405, 1076.93", \
-            "129.365, 160.512, 208.574, 281.996, 396.07, 618.282, 1101.29", \
-            "198.541, 240.606, 305.492, 402.85, 551.305, 778.079, 1218.6" \
-          );
-        }
-        cell_fall (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "16.9054, 24.2069, 38.543, 67.5682, 125.285, 241.053, 473.557", \
-            "18.7977, 26.1337, 40.278, 68.3364, 125.053, 240.351, 472.582", \
-            "22.7966, 30.175, 44.2836, 71.8751, 127.714, 241.174, 473.863", \
-            "30.9257, 38.3978, 52.5024, 79.8891, 135.746, 248.259, 480.449", \
-            "43.4878, 53.7249, 68.8191, 96.045, 153.243, 266.66, 496.292", \
-            "65.6085, 80.3199, 101.825, 132.535, 189.911, 302.051, 525.054", \
-            "101.694, 122.531, 153.283, 197.166, 262.2, 372.384, 589.512", \
-            "162.645, 191.506, 234.72, 297.033, 385.9, 509.388, 717.877", \
-            "269.471, 308.097, 367.056, 453.807, 571.104, 735.804, 964.455" \
-          );
-        }
-        fall_transition (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "21.3873, 35.368, 63.296, 119.304, 231.18, 455.007, 902.707", \
-            "20.3795, 34.1852, 62.0627, 118.6, 230.333, 454.057, 902.636", \
-            "19.8787, 33.0582, 60.8873, 117.917, 229.441, 453.302, 902.441", \
-            "22.3389, 34.3429, 60.5987, 117.192, 228.566, 452.439, 901.485", \
-            "30.4127, 41.5391, 65.71, 119.912, 228.119, 451.588, 902.7", \
-            "46.0369, 60.3579, 83.1859, 130.273, 228.937, 441.514, 883.381", \
-            "70.9994, 90.1138, 119.436, 165.107, 252.027, 446.17, 866.749", \
-            "111.335, 137.043, 175.991, 233.83, 322.198, 494.581, 881.567", \
-            "177.156, 212.019, 263.725, 338.699, 457.488, 636.275, 982.411" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -655,7 +400,7 @@ library (racorr_R_late_ss_0p63v_100c) {
         racorr_fall_transition_a : 8.924254417;
         racorr_fall_transition_mu : 0.3977655884;
         racorr_fall_transition_sigma : 0.01280823081;
-        cell_rise (delay_template_8x7_1) {
+        cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -669,7 +414,7 @@ library (racorr_R_late_ss_0p63v_100c) {
             "176.243, 182.253, 191.798, 207.985, 236.762, 296.841, 419.375" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -683,7 +428,7 @@ library (racorr_R_late_ss_0p63v_100c) {
             "37.0897, 44.0132, 57.3389, 86.9206, 153.195, 293.542, 581.891" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -697,7 +442,7 @@ library (racorr_R_late_ss_0p63v_100c) {
             "158.545, 164.251, 173.348, 187.941, 212.23, 260.225, 357.317" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
