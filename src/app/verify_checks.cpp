@@ -537,6 +537,27 @@ CheckResult check_left_out(const LibraryView* typical, const LibraryView& librar
 
 // PLAY-BACK
 
+namespace {
+
+// The first line of a model or play-back file; false, with the problem, where it is missing or not
+// the header expected.
+bool read_header(std::istream& input, const std::string& path, const std::string& header,
+                 std::vector<std::string>& problems) {
+  std::string line;
+  if (!std::getline(input, line)) {
+    problems.push_back(path + ": empty file");
+    return false;
+  }
+  if (!line.empty() && line.back() == '\r') line.pop_back();
+  if (line != header) {
+    problems.push_back(path + ":1: header is '" + line + "' where '" + header + "' is expected");
+    return false;
+  }
+  return true;
+}
+
+}  // namespace
+
 std::string playback_path(const std::string& build, const std::string& flavour, const std::string& corner,
                           const std::string& cell) {
   return (fs::path(build) / "model" / flavour / corner / (cell + ".playback.csv")).string();
@@ -547,17 +568,8 @@ PlaybackFile parse_playback(std::istream& input, const std::string& path, const 
   file.path = path;
   file.found = true;
   std::string line;
-  int number = 0;
-  if (!std::getline(input, line)) {
-    file.problems.push_back(path + ": empty file");
-    return file;
-  }
-  ++number;
-  if (!line.empty() && line.back() == '\r') line.pop_back();
-  if (line != kPlaybackHeader) {
-    file.problems.push_back(path + ":1: header is '" + line + "' where '" + kPlaybackHeader + "' is expected");
-    return file;
-  }
+  int number = 1;
+  if (!read_header(input, path, kPlaybackHeader, file.problems)) return file;
 
   while (std::getline(input, line)) {
     ++number;
@@ -710,17 +722,8 @@ ModelFile parse_model(std::istream& input, const std::string& path, const std::s
   file.path = path;
   file.found = true;
   std::string line;
-  int number = 0;
-  if (!std::getline(input, line)) {
-    file.problems.push_back(path + ": empty file");
-    return file;
-  }
-  ++number;
-  if (!line.empty() && line.back() == '\r') line.pop_back();
-  if (line != kModelHeader) {
-    file.problems.push_back(path + ":1: header is '" + line + "' where '" + kModelHeader + "' is expected");
-    return file;
-  }
+  int number = 1;
+  if (!read_header(input, path, kModelHeader, file.problems)) return file;
 
   std::map<std::tuple<Arc, std::string, std::string, std::string>, size_t> found;  // point by group, table, slew, load
   std::map<std::pair<size_t, std::string>, int> read;                             // line of each row a check reads
