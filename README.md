@@ -90,7 +90,7 @@ Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_2
 | `cells/` | the first cell list (`nt.txt`) and the CI sample (`ci.txt`) |
 | `signoff/` | signoff configurations, the corners files written by `racorr char`, the faults files and `pending` |
 | `tests/` | `check.sh` (CI), GoogleTest and Python units in `unit/`, our own inputs in `cases/`, planted faults in `faults/` |
-| `tools/` | the full-run script and the run report |
+| `tools/` | the full-run script, the run report, the report of the early and late views and the pending rows of the tables they leave out |
 | `doc/` | `design_review.rst`, short reports that name the run behind each figure, Liberty samples |
 
 ## Tools

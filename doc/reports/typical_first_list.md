@@ -13,6 +13,8 @@ Every session ran with the deck text of commit 46e9419: the last pass, at that c
 - `signoff run signoff/racorr.toml -D flavour=F -D corners_dir=build/full/signoff --only lock,liberty,logic,arcs,reference` for F = R, L and SL. Rebuilt and faults read the CI sample, so they were not run here.
 - `tools/run_report.py` made the tables below from the run's `char.tsv`, `arcs.tsv` and the three `report.json` files.
 
+A further pass in a later session, the same command with `--jobs 5` and no `--leave-out`, ran for about 1 h 25 min beside other work. It took the 357 finished pairs from the cache and finished five XOR2xp5 (R) pairs (ss_0p325v at 25, 75 and 125 C, ff_0p245v_75c and ss_0p245v_125c) in 5 to 46 minutes each, and was stopped with 86 pairs not reached. Those five pairs are in the cache, and the tables and sign-off below do not include them.
+
 The sessions cached by the first pass carry no cost, so 145 sessions of AOI22xp5 are counted as untimed, and that cell's total is short by their time. The times of the other cells are whole, but on a machine loaded past its cores. Together the timed sessions took 20.5 core-hours.
 
 ## Coverage
