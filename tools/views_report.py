@@ -43,7 +43,7 @@ def render(rows, command, commit):
 
     out.append("## Model at the reference point\n")
     out.append("Errors are shares of the bound, max(5 %, 2 ps); above 1 misses. The fit-point error is the worst over "
-               "the fit points, the play-back error the worst over the five play-back points, of the tables as written "
+               "the fit points, the play-back error the worst over the eleven play-back points, of the tables as written "
                "by `racorr char`.\n")
     out.append("| cell | corner | table | t0 (ps) | A (V ps) | mu (V) | sigma (mV) | Vgs - mu - 3 sigma (V) | fit early | "
                "fit late | play-back early | play-back late | early | late |")
