@@ -348,7 +348,7 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
                  [&](double slew, double load) { return window_for(slew, load); },
                  [&](double slew, double load) { return step_for(slew, load); },
                  used, results, data};
-    result.statistics = characterise_statistics(grid, *sigma, limits, report);
+    result.statistics = characterise_statistics(grid, *sigma, limits);
   }
   return result;
 }

@@ -188,7 +188,7 @@ std::vector<std::string> model_attribute_names() {
 }
 
 StatisticalResult characterise_statistics(const GridRun& grid, const sim::DeviceSigma& sigma,
-                                          const sim::Limits& limits, sim::CornerReport& report) {
+                                          const sim::Limits& limits) {
   StatisticalResult result;
   sim::ArcSession& run = grid.run;
   const double unit = grid.header.seconds_per_time_unit, load_unit = grid.header.farads_per_load_unit;
@@ -216,6 +216,9 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
       while (g < groups.size() && !(groups[g].related_pin == written.related_pin && groups[g].when == written.when &&
                                     groups[g].timing_type == written.timing_type))
         ++g;
+      if (g == groups.size())
+        throw kit::KitError(grid.cell.name + ": the written group of " + pin.name + " from " + written.related_pin +
+                            " is not a timing group of the kit cell");
       for (bool rising : {true, false}) {
         ArcTable table;
         table.pin = p;
@@ -663,7 +666,6 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
   }
   result.model_csv = model_csv.str();
   result.complete = true;
-  (void)report;
   return result;
 }
 

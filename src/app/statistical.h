@@ -72,6 +72,6 @@ struct StatisticalResult {
 // Sensitivities, sweeps and the alpha = 1 fit at every fit point, the early and late tables,
 // and the play-back of both at the five points of every arc.
 StatisticalResult characterise_statistics(const GridRun& grid, const sim::DeviceSigma& sigma,
-                                          const sim::Limits& limits, sim::CornerReport& report);
+                                          const sim::Limits& limits);
 
 }  // namespace racorr::app
