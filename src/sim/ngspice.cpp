@@ -2,10 +2,12 @@
 
 #include <fcntl.h>
 #include <sys/resource.h>
+#include <sys/prctl.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
 #include <chrono>
+#include <csignal>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -62,9 +64,12 @@ Session run_ngspice(const std::string& folder, const std::string& deck_name, con
   Session session;
   session.log_path = folder + "/" + deck_name + ".log";
   auto start = std::chrono::steady_clock::now();
+  pid_t parent = getpid();
   pid_t child = fork();
   if (child < 0) throw SimulationError("fork failed for " + folder);
   if (child == 0) {
+    // A session ends with racorr, so a stopped run leaves no ngspice behind.
+    if (prctl(PR_SET_PDEATHSIG, SIGKILL) != 0 || getppid() != parent) _exit(125);
     if (chdir(folder.c_str()) != 0) _exit(126);
     int log = open((deck_name + ".log").c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
     if (log < 0) _exit(126);

@@ -2,6 +2,11 @@
 
 #include "support.h"
 
+#include <signal.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <chrono>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -10,6 +15,7 @@
 #include <regex>
 #include <string>
 
+#include "kit/kit.h"
 #include "sim/ngspice.h"
 
 namespace fs = std::filesystem;
@@ -124,3 +130,53 @@ TEST(Ngspice, GarbledVersionOutputThrows) {
   EXPECT_TRUE(fs::exists(folder / "ran"));
   fs::remove_all(folder);
 }
+
+// SESSION LIFETIME
+
+namespace {
+
+// Processes named ngspice whose working folder is folder.
+int ngspice_in(const std::string& folder) {
+  int count = 0;
+  for (const auto& entry : fs::directory_iterator("/proc")) {
+    std::string pid = entry.path().filename().string();
+    if (pid.find_first_not_of("0123456789") != std::string::npos) continue;
+    std::ifstream comm(entry.path() / "comm");
+    std::string name;
+    std::getline(comm, name);
+    std::error_code error;
+    fs::path cwd = fs::read_symlink(entry.path() / "cwd", error);
+    if (!error && name == "ngspice" && cwd == fs::path(folder)) ++count;
+  }
+  return count;
+}
+
+}  // namespace
+
+// A runner that is killed takes its ngspice session with it, so a stopped run leaves no session
+// behind on the machine.
+TEST(Ngspice, SessionEndsWithItsRunner) {
+  std::string folder = fs::canonical(racorr::support::temp_folder("lifetime")).string();
+  std::string osdi = racorr::kit::Kit::open("asap7").osdi_path();
+  std::string deck = "* a control loop that runs for minutes\nV1 a 0 1\nR1 a 0 1k\n.control\nlet i = 0\n"
+                     "while i < 1e9\nlet i = i + 1\nend\nquit\n.endc\n.end\n";
+  pid_t runner = fork();
+  ASSERT_GE(runner, 0);
+  if (runner == 0) {
+    try {
+      sim::run_ngspice(folder, "spin.sp", deck, osdi);
+    } catch (...) {
+    }
+    _exit(0);
+  }
+  auto deadline = std::chrono::steady_clock::now() + std::chrono::seconds(20);
+  while (ngspice_in(folder) == 0 && std::chrono::steady_clock::now() < deadline) usleep(100000);
+  ASSERT_EQ(ngspice_in(folder), 1) << "the session never started";
+  kill(runner, SIGKILL);
+  waitpid(runner, nullptr, 0);
+  deadline = std::chrono::steady_clock::now() + std::chrono::seconds(10);
+  while (ngspice_in(folder) > 0 && std::chrono::steady_clock::now() < deadline) usleep(100000);
+  EXPECT_EQ(ngspice_in(folder), 0) << "ngspice outlived its runner";
+  fs::remove_all(folder);
+}
+
