@@ -1,0 +1,165 @@
+#include "model/monte_carlo.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include <boost/random/mersenne_twister.hpp>
+#include <boost/random/normal_distribution.hpp>
+
+#include "sim/cache.h"
+
+namespace racorr::model {
+
+double device_shift(long long seed, const std::string& path, const std::string& device, size_t sample, double sigma) {
+  if (path.empty() || device.empty()) throw std::invalid_argument("a shift needs an instance path and a device name");
+  std::string key = "racorr shift\n" + std::to_string(seed) + "\n" + path + "\n" + device + "\n" + std::to_string(sample);
+  uint64_t engine_seed = std::stoull(sim::sha256_hex(key).substr(0, 16), nullptr, 16);
+  boost::random::mt19937_64 engine(engine_seed);
+  boost::random::normal_distribution<double> normal(0.0, 1.0);
+  return sigma * normal(engine);
+}
+
+double quadratic_variate(const std::vector<double>& first, const std::vector<double>& second,
+                         const std::vector<double>& device_sigmas, const std::vector<double>& shifts) {
+  if (first.size() != shifts.size() || second.size() != shifts.size() || device_sigmas.size() != shifts.size())
+    throw std::invalid_argument("the control variate needs one sensitivity and sigma a device");
+  double sum = 0;
+  for (size_t k = 0; k < shifts.size(); ++k)
+    sum += first[k] * shifts[k] + second[k] * (shifts[k] * shifts[k] - device_sigmas[k] * device_sigmas[k]) / 2;
+  return sum;
+}
+
+SweepResponse::SweepResponse(std::vector<double> steps, std::vector<double> values)
+    : steps_(std::move(steps)), values_(std::move(values)) {
+  if (steps_.size() < 2 || steps_.size() != values_.size())
+    throw std::invalid_argument("a sweep response needs two or more points, one value each");
+  for (size_t n = 1; n < steps_.size(); ++n)
+    if (!(steps_[n] > steps_[n - 1])) throw std::invalid_argument("the steps of a sweep response must rise");
+  for (double value : values_)
+    if (!std::isfinite(value)) throw std::invalid_argument("a sweep response holds a value that is not finite");
+}
+
+double SweepResponse::at(double s) const {
+  size_t n = 1;
+  while (n + 1 < steps_.size() && s > steps_[n]) ++n;
+  double share = (s - steps_[n - 1]) / (steps_[n] - steps_[n - 1]);
+  return values_[n - 1] + share * (values_[n] - values_[n - 1]);
+}
+
+namespace {
+
+// Eight-point Gauss-Legendre rule on [-1, 1].
+const double kNodes[] = {-0.9602898564975363, -0.7966664774136267, -0.5255324099163290, -0.1834346424956498,
+                         0.1834346424956498,  0.5255324099163290,  0.7966664774136267,  0.9602898564975363};
+const double kWeights[] = {0.1012285362903763, 0.2223810344533745, 0.3137066458778873, 0.3626837833783620,
+                           0.3626837833783620, 0.3137066458778873, 0.2223810344533745, 0.1012285362903763};
+
+// Integral of f(s) times the standard normal density, on unit intervals from -12 to 12. The
+// sweep's steps are whole numbers, so the rule never spans a kink.
+template <typename F>
+double normal_integral(F f) {
+  const double density = 1 / std::sqrt(2 * M_PI);
+  double sum = 0;
+  for (int left = -12; left < 12; ++left)
+    for (int n = 0; n < 8; ++n) {
+      double s = left + 0.5 + 0.5 * kNodes[n];
+      sum += 0.5 * kWeights[n] * f(s) * density * std::exp(-0.5 * s * s);
+    }
+  return sum;
+}
+
+double mean_of(const std::vector<double>& values) {
+  double sum = 0;
+  for (double value : values) sum += value;
+  return sum / values.size();
+}
+
+double covariance(const std::vector<double>& a, const std::vector<double>& b) {
+  double mean_a = mean_of(a), mean_b = mean_of(b), sum = 0;
+  for (size_t i = 0; i < a.size(); ++i) sum += (a[i] - mean_a) * (b[i] - mean_b);
+  return sum / (a.size() - 1);
+}
+
+}  // namespace
+
+double SweepResponse::mean() const {
+  return normal_integral([&](double s) { return at(s); });
+}
+
+double SweepResponse::variance() const {
+  double mean_value = mean();
+  return normal_integral([&](double s) { return (at(s) - mean_value) * (at(s) - mean_value); });
+}
+
+SampleStatistics sample_statistics(const std::vector<double>& values, const std::vector<double>& variates,
+                                   const std::vector<double>& responses, double response_variance) {
+  if (values.size() < 2) throw std::invalid_argument("statistics need two or more samples");
+  if (variates.size() != values.size() || responses.size() != values.size())
+    throw std::invalid_argument("statistics need one control variate and one response a sample");
+  for (size_t i = 0; i < values.size(); ++i)
+    if (!std::isfinite(values[i]) || !std::isfinite(variates[i]) || !std::isfinite(responses[i]))
+      throw std::invalid_argument("sample " + std::to_string(i) + " holds a value that is not finite");
+  SampleStatistics result;
+  result.count = values.size();
+  result.plain_mean = mean_of(values);
+  result.plain_sigma = std::sqrt(covariance(values, values));
+  std::vector<double> residual;
+  for (size_t i = 0; i < values.size(); ++i) residual.push_back(values[i] - variates[i]);
+  result.cv_mean = mean_of(residual);
+  result.cv_mean_error = std::sqrt(covariance(residual, residual) / values.size());
+  double variance = covariance(values, values) - covariance(responses, responses) + response_variance;
+  if (variance > 0) {
+    result.has_cv_sigma = true;
+    result.cv_sigma = std::sqrt(variance);
+  }
+  return result;
+}
+
+bool failures_within_limit(size_t failed, size_t samples) { return failed * 200 <= samples; }
+
+size_t sized_count(double standard_error, double target, size_t measured, size_t limit) {
+  if (!(target > 0)) throw std::invalid_argument("a sample count needs a positive target error");
+  if (measured > limit) throw std::invalid_argument("more samples measured than the limit allows");
+  double wanted = std::ceil(measured * (standard_error / target) * (standard_error / target));
+  if (!(wanted < static_cast<double>(limit))) return limit;
+  return std::max(measured, static_cast<size_t>(wanted));
+}
+
+size_t sized_count(const std::vector<double>& standard_errors, const std::vector<double>& targets, size_t measured,
+                   size_t limit) {
+  if (standard_errors.size() != targets.size()) throw std::invalid_argument("a sample count needs a target an error");
+  size_t count = measured;
+  for (size_t n = 0; n < targets.size(); ++n) count = std::max(count, sized_count(standard_errors[n], targets[n], measured, limit));
+  return count;
+}
+
+Histogram histogram(const std::vector<double>& values, double centre, double spread) {
+  if (!(spread >= 0) || !std::isfinite(centre)) throw std::invalid_argument("histogram edges need a finite centre and spread");
+  Histogram result;
+  if (spread == 0) {
+    result.edges.assign(2, centre);
+    result.counts.assign(1, 0);
+    for (double value : values) {
+      if (value < centre) ++result.below;
+      else if (value > centre) ++result.above;
+      else ++result.counts[0];
+    }
+    return result;
+  }
+  for (int n = -24; n <= 24; ++n) result.edges.push_back(centre + n * spread / 4);
+  result.counts.assign(48, 0);
+  for (double value : values) {
+    if (value < result.edges.front()) {
+      ++result.below;
+    } else if (value >= result.edges.back()) {
+      ++result.above;
+    } else {
+      size_t bin = static_cast<size_t>(std::upper_bound(result.edges.begin(), result.edges.end(), value) - result.edges.begin()) - 1;
+      ++result.counts[std::min<size_t>(bin, 47)];
+    }
+  }
+  return result;
+}
+
+}  // namespace racorr::model

@@ -1,0 +1,64 @@
+#pragma once
+
+#include <cstddef>
+#include <string>
+#include <vector>
+
+namespace racorr::model {
+
+// Shift of one device in one sample, volts: one draw of normal(0, sigma) from an mt19937_64 of its
+// own, keyed by seed, instance path, device and sample. The corner is not in the key, so sample i
+// is the same die at every corner.
+double device_shift(long long seed, const std::string& path, const std::string& device, size_t sample, double sigma);
+
+// Quadratic control variate of one sample, zero mean over the dies:
+// Q = sum_k B_k dVt_k + sum_k D_k (dVt_k^2 - sigma_k^2) / 2.
+double quadratic_variate(const std::vector<double>& first, const std::vector<double>& second,
+                         const std::vector<double>& device_sigmas, const std::vector<double>& shifts);
+
+// The sweep along the most probable direction joined by straight lines in s = x / sigma, and
+// continued past its ends by its end segments.
+class SweepResponse {
+ public:
+  SweepResponse(std::vector<double> steps, std::vector<double> values);  // steps in s, rising
+  double at(double s) const;
+  double variance() const;  // over a standard normal s, by quadrature
+  double mean() const;
+
+ private:
+  std::vector<double> steps_, values_;
+};
+
+struct SampleStatistics {
+  size_t count = 0;
+  double plain_mean = 0, plain_sigma = 0;
+  double cv_mean = 0, cv_mean_error = 0;  // control-variate mean and its standard error
+  bool has_cv_sigma = false;
+  double cv_sigma = 0;
+};
+
+// Plain and control-variate statistics of the values T_i, with Q_i the quadratic variate and g_i
+// the sweep response of each sample and `response_variance` the exact variance of g.
+SampleStatistics sample_statistics(const std::vector<double>& values, const std::vector<double>& variates,
+                                   const std::vector<double>& responses, double response_variance);
+
+// Failed samples are tolerated up to 1 in 200 of the samples.
+bool failures_within_limit(size_t failed, size_t samples);
+
+// Samples needed to bring a standard error measured on `measured` samples to `target`, at least
+// `measured` and at most `limit`.
+size_t sized_count(double standard_error, double target, size_t measured, size_t limit);
+// The largest count over the tables of a point, each with its own standard error and target.
+size_t sized_count(const std::vector<double>& standard_errors, const std::vector<double>& targets, size_t measured,
+                   size_t limit);
+
+// Bins of fixed edges from centre - 6 spread to centre + 6 spread in steps of spread / 4, with the
+// values below and above counted apart. A spread of 0 gives one bin at the centre.
+struct Histogram {
+  std::vector<double> edges;
+  std::vector<size_t> counts;
+  size_t below = 0, above = 0;
+};
+Histogram histogram(const std::vector<double>& values, double centre, double spread);
+
+}  // namespace racorr::model

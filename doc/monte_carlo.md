@@ -1,0 +1,75 @@
+# Monte Carlo, the mean view and the seed pair
+
+The mean view is the typical table plus the second-order mean addition of the sensitivities, spread over the grid as the early and late additions are (`doc/statistical_views.md`). Monte Carlo serves three things beside it: the cell sigma and the sample distribution at the reference point, the check of the mean tables at unseen points, and the seed pair. `racorr char --views typical,mean,early,late --mc 200 --seed 11` runs all of it in the session of each cell and corner, after the fits of the early and late views, and `racorr verify` judges what was written. This note gives the method as planned for the CI sample. Where it departs from `architecture.md` it says so.
+
+## Dies
+
+The shift of device `k` in sample `i` is drawn from its own Boost.Random `mt19937_64`, seeded by the first eight bytes of the SHA-256 of `seed`, the instance path, the device name and `i`, with one draw of `normal_distribution(0, sigma_k)`. Nothing of the corner enters the key, so sample `i` is the same die at every corner, fresh and aged. A characterised cell has the instance path `X0`. A stream per device and sample costs one engine seeding a draw, which is small beside a transient, and a device added to a cell leaves every other device's shifts as they were.
+
+| seed | used by | default |
+|---|---|---|
+| `--seed` | the samples at the reference point, the cell sigma and the histograms | 11 |
+| `--pair-seed` | the second run at the reference point of the corners in `--pair-corners` | 12 |
+| `--check-seed` | the mean check at unseen and off-grid points | 13 |
+
+The three must differ, and a run that gives two equal seeds stops before any simulation with an error naming both options.
+
+## Samples
+
+A sample is one transient an output at the reference point (the middle fit point), with every window of the sequence carrying the same shifts, so all arcs of an output share the die and the run. It takes the window, step and method with which the typical run of that grid point passed. A failed sample goes through the retry ladder and the window doublings of the shifted runs, and is then counted. A sample counts as failed when any run of it failed. A cell whose failed samples at a corner are more than 1 in 200 of the samples (more than 1 of 200) is left out of the mean view at that corner, with the failing deck named.
+
+Each table reads, in every sample, the edge that the typical run picks at the reference point (the side state with the largest typical delay where the group has no `when`), so sample and model describe the same edge.
+
+## Statistics at the reference point
+
+For each table, with `T_i` the sample's value, `dVt_ik` its shifts, `B_k` and `D_k` the reference point's sensitivities and `w_k` and `sigma` the weights and sigma of its effective shift:
+
+| figure | estimate |
+|---|---|
+| plain mean, plain sigma | sample mean and sample standard deviation of `T_i` |
+| control-variate mean | `mean_i(T_i - Q_i)` with `Q_i = sum_k B_k dVt_ik + sum_k D_k (dVt_ik^2 - sigma_k^2) / 2`, and its standard error `sd(T - Q) / sqrt(N)` |
+| control-variate sigma | `sqrt(s^2(T) - s^2(g) + Var(g))`, with `g` the sweep's response at `x_i = sum_k w_k dVt_ik` |
+| model mean | `T + sum_k D_k sigma_k^2 / 2` |
+| model sigma | `S = sqrt(sum_k B_k^2 sigma_k^2)` |
+
+`g` is the sweep of the reference point itself, the seven runs at `s` = -3 to +3, joined by straight lines in `s = x / sigma` and continued past plus and minus 3 by its end segments. The plan names the sweep's response without its form. A straight-line join is used, not the fitted `t0 + A / (Vgs - mu - x)`, because that model has a pole at finite `x`, so its variance over a normal `x` is infinite, and near threshold the pole is within 0.02 to 0.05 V of 3 sigma. `Var(g)` is integrated over the standard normal with eight-point Gauss-Legendre rules on each unit interval of `s` from -12 to 12, which is exact to rounding for a function that is straight between integer `s`. The estimate adds to the sample variance of `T` the exact variance of `g` less its sample variance, which is the plan's sum of `Var(g)`, the sample variance of `T - g` and twice the sample covariance of `g` with `T - g`. Where that sum is not positive the table has no cell sigma, and the figure is reported as missing.
+
+## Mean view
+
+At each fit point the mean addition is `sum_k D_k sigma_k^2 / 2` of that point, its share of `T'` is spread bilinearly in index space and multiplied by `T'` of each grid point, as for the early and late additions. The mean addition needs the sensitivities only, not the fit, so a table whose alpha = 1 fit misses can still have a mean table. A table is left out of the mean view where a sensitivity run at a fit point failed, where its mean check misses or is undecided, or where the cell's failed samples pass 1 in 200. A timing group with any table left out is left out whole, and stands on `signoff/pending` with its figure. The mean libraries go to `build/lib/<flavour>/mean/<corner>.lib`, and carry no model attributes, because `t0`, `A`, `mu` and `sigma` belong to the early and late views.
+
+## Mean check
+
+The plan gives this check to `racorr verify`, with Monte Carlo on a new seed. As with the play-back of the early and late views, `racorr char` runs it in the cell's own session and writes the values, and `racorr verify` reads the written mean libraries against them, so verify starts no ngspice session.
+
+Each table is checked at two unseen grid points and two off-grid points of the play-back set: `unseen1` and `unseen2` (grid points at the midpoints of the fit intervals of both axes), `offgrid1`, and `offgrid_last` in the last interval of both axes. At each point the samples of `--check-seed` run with the typical window and step of that point, and the control variate `Q` uses the sensitivities that the play-back already ran there, so it costs no extra runs.
+
+The sample count is sized from the control-variate standard error. A first 25 samples run at each point. For each table the count that brings the standard error to a quarter of the bound, `max(5 %, 2 ps)` of the control-variate mean, is `25 (se / (bound / 4))^2`, and the point runs up to the largest of these over its tables, at most 200. The count and the standard error are reported. A table whose standard error is still above a quarter of the bound at 200 samples has an undecided check, which leaves it out of the mean view. A table misses where the written mean table, interpolated as static timing does, differs from the control-variate mean by more than the bound at any of the four points.
+
+## Seed pair
+
+At every corner in `--pair-corners` the samples at the reference point run again with `--pair-seed`. For each table the control-variate sigma and late minus the control-variate mean of the two seeds must agree within 15 % of the seed-11 control-variate sigma. The late value is deterministic, so the second figure's difference is that of the two control-variate means, and it is reported where the fit of the late view has no value at the reference point too. CI runs the pair at the near-threshold corner of each flavour of its sample (`tt_0p285v_25c` for L, `tt_0p335v_25c` for R), for every cell of the sample.
+
+## Histograms and files
+
+Each table's samples at the reference point are counted into bins of fixed edges, set before any sample runs: from `T - 6 S` to `T + 6 S` in steps of `S / 4` (48 bins), with the counts below and above reported as two more bins, where `T` is the typical value and `S` the model sigma. An arc with no spread has one bin at `T`. The fall-out step uses the same edges for the aged samples.
+
+| file under `build/model/<flavour>/<corner>/` | columns |
+|---|---|
+| `<cell>.samples.csv` | `role,seed,sample,pin,related_pin,when,table,value,shift,variate,response` |
+| `<cell>.mc.csv` | `role,seed,pin,related_pin,when,table,samples,failed,typical,plain_mean,plain_sigma,cv_mean,cv_mean_error,cv_sigma,model_mean,model_sigma,late` |
+| `<cell>.histogram.csv` | `role,seed,pin,related_pin,when,table,bin,low,high,count` |
+| `<cell>.meancheck.csv` | `pin,related_pin,when,table,point,slew,load,samples,failed,plain_mean,cv_mean,cv_mean_error` |
+
+`role` is `reference` for `--seed` and `pair` for `--pair-seed`. Times are in the library's time unit, shifts in volts and slews and loads in library units. `samples` counts the samples that ran, `failed` those of them that failed. A figure that has no value (`cv_sigma` where its estimate is not positive, `late` where the late fit has no value at the reference point) is an empty field. The bins of a histogram are numbered from 0, with `below` and `above` for the two outer counts.
+
+## Checks in racorr verify
+
+- Every entry of a mean library lies strictly between the early and late entries where both views hold that table.
+- Every table of a mean library agrees with its control-variate mean at the four check points within `max(5 %, 2 ps)`, read from `<cell>.meancheck.csv`.
+- At every corner of the run that holds a second seed, both figures of every table agree within 15 % of sigma. A run with mean libraries and no second seed fails this check.
+- A cell in a mean library has no more than 1 in 200 failed samples in any of its runs (`<cell>.mc.csv` and `<cell>.meancheck.csv`).
+- A timing group left out of a mean library stands on `signoff/pending` under `project:views:<cell>/<corner>`.
+- OpenSTA and Yosys read every mean library.
+
+Signoff judges the mean libraries at the kit's three corners: `racorr char` writes each of them into the flavour's corners file as a corner of its own (`<corner>_mean`, the same process, supply and temperature), so the arcs and reference checks re-simulate and compare them like the typical ones in the same run. The mean libraries below nominal stand in `signoff/pending` as a `tool:` row, with `racorr verify` standing in.
