@@ -360,3 +360,63 @@ After the first review, a table that missed only at its play-back points gained 
      - minor
      - The pending row now names both forms and their figures. The empty-file case is not changed: CI always passes ``signoff/pending``.
      - ``signoff/pending``
+
+Review of the Monte Carlo plan
+------------------------------
+
+The plan of the Monte Carlo runs, the mean view, its check and the seed pair (``doc/monte_carlo.md`` in its first form) was read against the specification by a reviewer who had no part in it, before it was built into ``racorr char``. The reviewer simulated the plan's estimators in Python on responses taken from the sweeps, sensitivities and play-back runs of the CI build at 42c4d85, and ran one ngspice deck of NOR2xp33 (L) at tt_0p285v_25c with N0 shifted from 0 to 6 sigma along the A fall direction at the reference point (160 ps, 2.88 fF), which reproduced that build's sweep. The pass rates below are from those simulations, not from runs of the built method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The control-variate sigma with a straight-line ``g`` that stops at plus 3 sigma takes its noise from the samples past 3 sigma, where NOR2xp33 (L) A fall at tt_0p285v_25c reads 5112 ps at +4 and 12694 ps at +5 against 3324 and 4484 ps from the straight continuation. The four fall tables of that cell (kurtosis about 54) pass the seed pair in about 92 % of pairs each, and the whole near-threshold sample in about 69 %. NOR3xp33 passes in about 97 %.
+     - serious
+     - The reference point's sweep runs on to -4, +4 and +5 sigma, and ``g`` joins the runs in ``log T'``. The reviewer's further fix, a surrogate from per-device exponential fits for arcs of several devices, is not built.
+     - ``MonteCarlo.LogarithmicSweepOfAnExponentialIsLognormal``; the seed pair in CI at both near-threshold corners (``doc/reports/monte_carlo_ci.md``)
+   * - 2
+     - The second-order mean addition falls short near threshold (NOR2xp33 (L) A fall at the reference point: 388.8 ps against 376.0 ps, 0.66 of the bound; 0.79 to 0.98 of the bound at the four check points). NOR3xp33 (L) A fall_transition at 640 ps, 0.72 fF is 1.05 bounds off by the spreading between fit points, at a point that the four check points never visit.
+     - serious
+     - Every mean table is also played back at the eleven play-back points against the typical run plus that point's own second-order addition, with no seed and no extra run. The addition stays second order, as the specification asks, so near-threshold tables that miss are left out and listed. The reviewer's form, the mean of the sweep's response plus the second-order part off its direction, is not built.
+     - ``racorr verify`` (mean play-back and mean check) in CI; the left-out tables in ``signoff/pending``
+   * - 3
+     - Sizing from a pilot of 25 samples stops at 25 in the median case for NOR3xp33 near threshold with a true standard error 1.2 times the target, so a table 1.2 bounds off passes in 8 to 9 % of runs. NOR2xp33 (L) needs 150 to 450 samples at three of the four points. The first code sized once and never checked the standard error again.
+     - serious
+     - The count is sized again after each round of samples, for up to four rounds and 200 samples, and a check whose standard error is above a quarter of the bound at its last count is undecided, which leaves the table out. The pilot stays at 25.
+     - ``MonteCarlo.SampleCountFromTheStandardError``, ``MonteCarlo.SampleCountTakesTheLargestTableInEitherOrder``; the counts of each point in ``doc/reports/monte_carlo_ci.md``
+   * - 4
+     - A table left out of the mean view, or one whose check is undecided, leaves CI green, as the early and late tables of the near-threshold corners already do.
+     - serious
+     - Not taken as proposed. The project's rule is that a table whose model misses is left out of the written library and listed by name with its figure until it passes, and that the accuracy check on what is written fails CI. ``racorr verify`` fails on any written mean table that misses or is undecided, and on any left-out group that ``signoff/pending`` does not name.
+     - ``racorr verify`` in CI; ``signoff/pending``
+   * - 5
+     - One failed sample of 25 to 40 at a check point leaves the table out, and dropping failed samples, which are the slowest dies, biases the mean and sigma low.
+     - medium
+     - The rule of 1 in 200 of the samples run is kept. Failed samples are counted and reported with every figure. Carrying an unsettled sample as censored is not built.
+     - ``MonteCarlo.FailedSamplesJustPastOneIn200``; the failed counts in ``<cell>.mc.csv`` and ``<cell>.meancheck.csv``
+   * - 6
+     - Histogram edges of equal width about ``T`` (plus and minus 6 model sigmas) run from -599 to 1244 ps for NOR2xp33 (L) A fall near threshold, so 19 bins can never fill, and the whole region past the late point (2163 ps) falls in the overflow.
+     - medium
+     - The edges are the response ``g`` at ``s`` = -6 to +6 in steps of 1/4, fixed before any sample runs.
+     - ``MonteCarlo.HistogramEdgesFollowTheSweep``
+   * - 7
+     - At the kit corners the mean addition is below 2 ps at almost every fit point (at most 3.7 ps), so signoff's arc items on the ``<corner>_mean`` corners would pass an addition that was doubled, zero or of the wrong sign. A cell missing from a mean library would fail signoff unless it is listed.
+     - medium
+     - The corners are kept for the Liberty read, the arcs against the netlist and the kit median, and ``doc/monte_carlo.md`` and the pending row state that they do not judge the mean addition. A missing cell stands in ``signoff/pending`` as ``racorr-<flavour>:liberty:<cell>/<corner>_mean/present``.
+     - ``racorr verify`` (mean check, mean play-back) judges the addition
+   * - 8
+     - The shift key held no cell name, so the device ``N0`` of every cell took the same shift in sample ``i``, and the seed pairs of different cells were not independent evidence. The seeds that must differ leave out the chain seed.
+     - minor
+     - The cell name is in the key. The chain seed is added with the chain Monte Carlo.
+     - ``MonteCarlo.TwoInstancePathsDrawDifferentShifts``; pending: ``project:verb:path``
+   * - 9
+     - Cost: NOR3xp33 (L) near threshold gains 200 + 200 + 4 times 25 to 200 transients, about 9 to 22 minutes, and NOR2xp33 (L) about 18 minutes at the cap, so CI grows to about 36 to 47 minutes before chains, aging and fall-out.
+     - minor
+     - Measured in CI.
+     - closing note and ``doc/reports/monte_carlo_ci.md``

@@ -25,8 +25,8 @@ bash tcl/regression.sh
 rm -rf build/lib build/signoff build/model
 # The second-lowest TT step at 25 C is tt_0p285v_25c for L and tt_0p335v_25c for R.
 ./build/cmake/racorr char --kit asap7 --cells cells/ci.txt --flavours L,R \
-  --corners tt_0p70v_25c,tt_0p285v_25c,tt_0p335v_25c,ff_0p77v_0c,ss_0p63v_100c --views typical,early,late --jobs "$jobs" \
-  --signoff-dir signoff
+  --corners tt_0p70v_25c,tt_0p285v_25c,tt_0p335v_25c,ff_0p77v_0c,ss_0p63v_100c --views typical,mean,early,late \
+  --mc 200 --seed 11 --pair-corners tt_0p285v_25c,tt_0p335v_25c --jobs "$jobs" --signoff-dir signoff
 cat build/report/char.md
 git diff --exit-code -- signoff/corners_*.toml || { echo "check: the committed corners files differ from the ones just written" >&2; exit 1; }
 
@@ -34,10 +34,14 @@ git diff --exit-code -- signoff/corners_*.toml || { echo "check: the committed c
 echo "Yosys mapping of tests/cases/yosys/small_adder.v:"
 bash tools/yosys_map.sh tests/cases/yosys/small_adder.v build/lib/*/typical/*.lib
 
-# EARLY AND LATE VIEWS
-# Ordering, left-out groups, reference entries, fit points, play-back, OpenSTA and Yosys on every early and late library.
+# STATISTICAL VIEWS
+# Ordering, left-out groups, reference entries, fit points, play-back, the mean check, the seed pair,
+# OpenSTA and Yosys on every mean, early and late library.
 python3 tools/views_report.py --views build/report/views.tsv --command "bash tests/check.sh" \
   --commit "$(git rev-parse --short HEAD)" > build/report/views.md
+python3 tools/monte_carlo_report.py --views build/report/views.tsv --command "bash tests/check.sh" \
+  --commit "$(git rev-parse --short HEAD)" > build/report/monte_carlo.md
+cat build/report/monte_carlo.md
 ./build/cmake/racorr verify --build build
 
 # SIGN-OFF

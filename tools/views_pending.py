@@ -25,14 +25,23 @@ def short_reason(text):
         return f"sweep run at s = {value} not settled" if "not settled" in reason else f"sweep run at s = {value} failed"
     if reason.startswith("no finite"):
         return reason.split(" (")[0]
+    for kind in ("mean play-back at ", "mean check at "):
+        if reason.startswith(kind):
+            point = reason[len(kind):].split(" ")[0]
+            return f"{kind}{point} {float(share.group(1)):.2f} bounds"
+    if reason.startswith("the mean check at ") and " is undecided" in reason:
+        point = reason[len("the mean check at "):].split(" ")[0]
+        return f"mean check at {point} undecided"
+    if " failed, more than 1 in 200" in reason:
+        return reason.split(" failed, more than")[0] + " failed"
     return reason.split(":")[0]
 
 
 def rows_of(rows, commit):
     by_pair = {}
     for row in rows:
-        for side in ("early", "late"):
-            if row[side] != "written":
+        for side in ("early", "late", "mean"):
+            if row.get(side, "not asked") not in ("written", "not asked"):
                 by_pair.setdefault((row["cell"], row["corner"]), []).append(
                     f"{side} {row['arc']} ({short_reason(row[side])})")
     lines = []
@@ -43,7 +52,7 @@ def rows_of(rows, commit):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="signoff/pending rows for the tables left out of the early and late views.")
+    parser = argparse.ArgumentParser(description="signoff/pending rows for the tables left out of the mean, early and late views.")
     parser.add_argument("--views", required=True, help="views.tsv written by racorr char")
     parser.add_argument("--commit", required=True)
     arguments = parser.parse_args()

@@ -43,6 +43,7 @@ struct FlavourRun {
   std::vector<kit::Corner> corners;
   std::map<std::string, int> outstanding;  // jobs not ended, by corner
   std::map<std::string, std::string> libraries;  // written library path, by corner
+  std::map<std::string, std::string> mean_libraries;
   std::vector<std::string> written_cells;
   sim::DeviceSigma sigma;
 };
@@ -53,11 +54,19 @@ void write_model_files(const std::string& build, const std::string& flavour, con
   fs::create_directories(folder);
   std::ofstream(folder + "/" + cell + ".csv") << statistics.model_csv;
   std::ofstream(folder + "/" + cell + ".playback.csv") << statistics.playback_csv;
+  if (!statistics.has_mean) return;
+  std::ofstream(folder + "/" + cell + ".samples.csv") << statistics.samples_csv;
+  std::ofstream(folder + "/" + cell + ".mc.csv") << statistics.monte_carlo_csv;
+  std::ofstream(folder + "/" + cell + ".histogram.csv") << statistics.histogram_csv;
+  std::ofstream(folder + "/" + cell + ".meancheck.csv") << statistics.mean_check_csv;
+  std::ofstream(folder + "/" + cell + ".meanplayback.csv") << statistics.mean_playback_csv;
 }
 
 std::string views_header() {
   return "flavour\tcell\tcorner\tarc\tspread\tt0\ta\tmu\tsigma\theadroom\tfit_early\tfit_late\tplayback_early\t"
-         "playback_late\tearly\tlate\tngspice_seconds\tpeak_mb\tdevices\ttransients\tfit_grid\n";
+         "playback_late\tearly\tlate\tngspice_seconds\tpeak_mb\tdevices\ttransients\tfit_grid\tsamples\tfailed\t"
+         "plain_mean\tplain_sigma\tcv_mean\tcv_mean_error\tcv_sigma\tmodel_mean\tmodel_sigma\tlate_value\t"
+         "pair_cv_mean\tpair_cv_sigma\tmean_check\tmean_check_samples\tmean_playback\tmean\n";
 }
 
 void views_report(const std::string& build, const std::string& flavour, const Job& job) {
@@ -72,7 +81,20 @@ void views_report(const std::string& build, const std::string& flavour, const Jo
     const StatisticalResult& statistics = job.result.statistics;
     out << "\t" << cost.seconds + cost.cached_seconds << "\t" << cost.peak_kilobytes / 1024.0 << "\t"
         << statistics.devices << "\t" << statistics.transients << "\t" << statistics.fit_rows.size() << "x"
-        << statistics.fit_columns.size() << "\n";
+        << statistics.fit_columns.size();
+    auto optional = [](bool has, double value) { return has ? sim::number(value) : std::string("none"); };
+    if (!item.has_samples) {
+      out << "\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone";
+    } else {
+      out << "\t" << item.samples << "\t" << item.failed << "\t" << item.plain_mean << "\t" << item.plain_sigma << "\t"
+          << item.cv_mean << "\t" << item.cv_mean_error << "\t" << optional(item.has_cv_sigma, item.cv_sigma) << "\t"
+          << item.model_mean << "\t" << item.model_sigma << "\t" << optional(item.has_late, item.late) << "\t"
+          << optional(item.has_pair, item.pair_cv_mean) << "\t" << optional(item.has_pair_cv_sigma, item.pair_cv_sigma)
+          << "\t" << item.mean_check_error << "\t" << item.mean_check_least << "-" << item.mean_check_most << "\t"
+          << item.mean_playback_error;
+    }
+    out << "\t" << (!statistics.has_mean ? "not asked" : item.mean_problem.empty() ? "written" : "left out: " + item.mean_problem)
+        << "\n";
   }
 }
 
@@ -110,10 +132,8 @@ int run_char(const std::vector<std::string>& arguments) {
   for (const auto& name : options.corners)
     if (!std::regex_match(name, corner_pattern)) throw OptionError("--corners: '" + name + "' is not a corner name");
 
-  for (const auto& view : options.unbuilt_views)
-    std::cout << "view " << view << ": not built yet, so it is not written (signoff/pending)" << std::endl;
-  std::cout << "Monte Carlo (--mc " << options.samples << ", --seed " << options.seed
-            << "): the statistical views are not built yet, so no sample is run" << std::endl;
+  for (const auto& name : options.pair_corners)
+    if (!std::regex_match(name, corner_pattern)) throw OptionError("--pair-corners: '" + name + "' is not a corner name");
 
   Settings settings;
   settings.decks_dir = options.decks;
@@ -187,6 +207,8 @@ int run_char(const std::vector<std::string>& arguments) {
   if (options.list_corners) return 0;
   for (const auto& name : options.corners)
     if (!corners_found.count(name)) throw OptionError("--corners: " + name + " is not in the corner grid (see --list-corners)");
+  for (const auto& name : options.pair_corners)
+    if (!corners_found.count(name)) throw OptionError("--pair-corners: " + name + " is not a corner of this run");
   if (!options.typical) {
     std::cout << "no view that is built was asked for; nothing to do" << std::endl;
     return 0;
@@ -201,6 +223,11 @@ int run_char(const std::vector<std::string>& arguments) {
     std::vector<CornerLibrary> written;
     for (const auto& item : run.corners)
       if (run.libraries.count(item.name)) written.push_back({item, run.libraries[item.name]});
+    // Signoff judges the mean view at the kit's corners only, because below nominal it differs
+    // from the nominal netlist by more than the arc bound.
+    for (const auto& item : run.corners)
+      if (item.kit_corner && run.mean_libraries.count(item.name))
+        written.push_back({item, run.mean_libraries[item.name], "mean"});
     fs::create_directories(options.signoff_dir);
     std::ofstream(options.signoff_dir + "/corners_" + code + ".toml") << signoff_corners(code, written, run.written_cells);
   };
@@ -226,24 +253,28 @@ int run_char(const std::vector<std::string>& arguments) {
       std::ofstream(path) << liberty::write_library(library);
       run.libraries[corner.name] = path;
     }
-    for (const char* view : {"early", "late"}) {
-      if (!(std::string(view) == "early" ? options.early : options.late)) continue;
+    for (const std::string view : {"mean", "early", "late"}) {
+      if (!(view == "mean" ? options.mean : view == "early" ? options.early : options.late)) continue;
       liberty::LibraryData statistical = library;
       statistical.name = "racorr_" + code + "_" + view + "_" + corner.name;
-      statistical.comment = std::string(view) +
-                            " view (3 sigma of the local threshold shift) written by racorr char from its own ngspice runs";
-      statistical.defines = model_attribute_names();
+      statistical.comment = view == "mean" ? "mean view (typical plus the second-order mean addition of the local "
+                                             "threshold shift) written by racorr char from its own ngspice runs"
+                                           : view + " view (3 sigma of the local threshold shift) written by racorr char "
+                                                    "from its own ngspice runs";
+      if (view != "mean") statistical.defines = model_attribute_names();
       statistical.cells.clear();
       for (const auto& job : jobs) {
         if (job.cell->flavour != code || job.corner.name != corner.name || !job.result.complete ||
             !job.result.statistics.complete)
           continue;
-        statistical.cells.push_back(std::string(view) == "early" ? job.result.statistics.early : job.result.statistics.late);
+        const StatisticalResult& views = job.result.statistics;
+        statistical.cells.push_back(view == "mean" ? views.mean : view == "early" ? views.early : views.late);
       }
       if (statistical.cells.empty()) continue;
       std::string path = settings.build_dir + "/lib/" + code + "/" + view + "/" + corner.name + ".lib";
       fs::create_directories(fs::path(path).parent_path());
       std::ofstream(path) << liberty::write_library(statistical);
+      if (view == "mean") run.mean_libraries[corner.name] = path;
     }
     write_corners_file(code);
   };
@@ -269,7 +300,7 @@ int run_char(const std::vector<std::string>& arguments) {
   std::map<std::string, size_t> rank;
   for (size_t k = 0; k < ranking.size(); ++k) rank[ranking[k].second] = k;
 
-  const bool statistical = options.early || options.late;
+  const bool statistical = options.early || options.late || options.mean;
   if (statistical) {
     fs::create_directories(settings.build_dir + "/report");
     std::ofstream(settings.build_dir + "/report/views.tsv") << views_header();
@@ -279,9 +310,16 @@ int run_char(const std::vector<std::string>& arguments) {
     double order = rank[job.cell->flavour + "/" + job.corner.name] * (largest + 1) + job.cost;
     pool_jobs.push_back({job.cell->name + "@" + job.corner.name, order, [&, &job = job]() {
                            FlavourRun& flavour = flavours[job.cell->flavour];
+                           MonteCarloSettings monte_carlo;
+                           monte_carlo.samples = static_cast<size_t>(options.samples);
+                           monte_carlo.seed = options.seed;
+                           monte_carlo.pair_seed = options.pair_seed;
+                           monte_carlo.check_seed = options.check_seed;
+                           monte_carlo.pair = options.pair_corners.count(job.corner.name) > 0;
                            job.result = characterise_typical(kit, *job.cell, job.corner,
                                                              flavour.headers[job.corner.process], settings, Limits{},
-                                                             statistical ? &flavour.sigma : nullptr);
+                                                             statistical ? &flavour.sigma : nullptr,
+                                                             options.mean ? &monte_carlo : nullptr);
                            if (statistical && job.result.complete && job.result.statistics.complete)
                              write_model_files(settings.build_dir, job.cell->flavour, job.corner.name, job.cell->name,
                                                job.result.statistics);

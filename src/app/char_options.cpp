@@ -36,8 +36,11 @@ po::options_description describe_options(int default_jobs) {
       ("flavours", po::value<std::string>()->default_value("R,L,SL"), "threshold flavours to characterise")
       ("vdd-steps", po::value<int>()->default_value(6), "supplies from nominal down to the threshold, at least 2")
       ("temp", po::value<std::string>()->default_value("25,75,125"), "temperatures, C, from -40 to 125")
-      ("mc", po::value<int>()->default_value(200), "Monte Carlo samples a fit point")
+      ("mc", po::value<int>()->default_value(200), "Monte Carlo samples at the reference point of each cell and corner")
       ("seed", po::value<std::string>()->default_value("11"), "Monte Carlo seed, a non-negative integer")
+      ("pair-seed", po::value<std::string>()->default_value("12"), "second seed of the seed pair")
+      ("pair-corners", po::value<std::string>()->default_value(""), "corners that run the second seed too")
+      ("check-seed", po::value<std::string>()->default_value("13"), "seed of the mean check at unseen points")
       ("jobs", po::value<int>()->default_value(default_jobs), "ngspice sessions at once, at least 1")
       ("corners", po::value<std::string>()->default_value(""), "only these corners (names, comma separated)")
       ("views", po::value<std::string>()->default_value("typical,mean,early,late"), "views to write")
@@ -64,13 +67,13 @@ double parse_temperature(const std::string& text) {
   return value;
 }
 
-long long parse_seed(const std::string& text) {
+long long parse_seed(const std::string& text, const std::string& option) {
   errno = 0;
   char* end = nullptr;
   long long value = std::strtoll(text.c_str(), &end, 10);
   if (text.empty() || end != text.c_str() + text.size() || errno != 0)
-    throw OptionError("--seed: '" + text + "' is not an integer");
-  if (value < 0) throw OptionError("--seed: " + text + " is negative");
+    throw OptionError(option + ": '" + text + "' is not an integer");
+  if (value < 0) throw OptionError(option + ": " + text + " is negative");
   return value;
 }
 
@@ -116,7 +119,14 @@ CharOptions parse_char_options(const std::vector<std::string>& arguments, int de
 
   result.samples = values["mc"].as<int>();
   if (result.samples < 0) throw OptionError("--mc: " + std::to_string(result.samples) + " is negative");
-  result.seed = parse_seed(values["seed"].as<std::string>());
+  result.seed = parse_seed(values["seed"].as<std::string>(), "--seed");
+  result.pair_seed = parse_seed(values["pair-seed"].as<std::string>(), "--pair-seed");
+  result.check_seed = parse_seed(values["check-seed"].as<std::string>(), "--check-seed");
+  if (result.pair_seed == result.seed) throw OptionError("--pair-seed: " + std::to_string(result.seed) + " is --seed too");
+  if (result.check_seed == result.seed) throw OptionError("--check-seed: " + std::to_string(result.seed) + " is --seed too");
+  if (result.check_seed == result.pair_seed)
+    throw OptionError("--check-seed: " + std::to_string(result.pair_seed) + " is --pair-seed too");
+  for (const auto& name : split_list(values["pair-corners"].as<std::string>())) result.pair_corners.insert(name);
   result.jobs = values["jobs"].as<int>();
   if (result.jobs < 1) throw OptionError("--jobs: " + std::to_string(result.jobs) + " is less than 1");
 
@@ -130,12 +140,16 @@ CharOptions parse_char_options(const std::vector<std::string>& arguments, int de
     else if (view == "late")
       result.late = true;
     else if (view == "mean")
-      result.unbuilt_views.push_back(view);
+      result.mean = true;
     else
       throw OptionError("--views: '" + view + "' is not typical, mean, early or late");
   }
-  if ((result.early || result.late) && !result.typical)
-    throw OptionError("--views: early and late are written as additions to the typical view, so typical must be listed");
+  if ((result.early || result.late || result.mean) && !result.typical)
+    throw OptionError("--views: mean, early and late are written as additions to the typical view, so typical must be listed");
+  if (result.mean && result.samples < 2)
+    throw OptionError("--mc: the mean view needs two or more samples, and " + std::to_string(result.samples) + " were given");
+  if (!result.pair_corners.empty() && !result.mean)
+    throw OptionError("--pair-corners: the seed pair is run with the mean view, which --views leaves out");
   result.list_corners = values.count("list-corners") > 0;
   result.leave_out = values["leave-out"].as<std::string>();
   result.decks = values["decks"].as<std::string>();

@@ -20,11 +20,12 @@ struct CharOptions {
   std::vector<double> temperatures = {25, 75, 125};
   int samples = 200;
   long long seed = 11;
+  long long pair_seed = 12, check_seed = 13;
+  std::set<std::string> pair_corners;
   int jobs = 1;
   std::set<std::string> corners;  // empty for every corner of the grid
   bool typical = true;
-  bool early = false, late = false;
-  std::vector<std::string> unbuilt_views;  // asked for and not built yet
+  bool mean = false, early = false, late = false;
   bool list_corners = false;
   std::string leave_out;
   std::string decks = "decks";
@@ -44,6 +45,6 @@ constexpr int kMostSupplySteps = 50;
 CharOptions parse_char_options(const std::vector<std::string>& arguments, int default_jobs);
 
 double parse_temperature(const std::string& text);  // whole text a number within the range
-long long parse_seed(const std::string& text);      // a non-negative integer
+long long parse_seed(const std::string& text, const std::string& option);  // a non-negative integer
 
 }  // namespace racorr::app

@@ -37,7 +37,7 @@ std::vector<double> slew_extension(double last_index, double largest_slew, int l
 
 TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, const kit::Corner& corner,
                                    const kit::Header& header, const Settings& settings, const Limits& limits,
-                                   const sim::DeviceSigma* sigma) {
+                                   const sim::DeviceSigma* sigma, const MonteCarloSettings* monte_carlo) {
   TypicalResult result;
   CornerReport& report = result.report;
   report.cell = cell.name;
@@ -348,7 +348,7 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
                  [&](double slew, double load) { return window_for(slew, load); },
                  [&](double slew, double load) { return step_for(slew, load); },
                  used, results, data};
-    result.statistics = characterise_statistics(grid, *sigma, limits);
+    result.statistics = characterise_statistics(grid, *sigma, limits, monte_carlo);
   }
   return result;
 }

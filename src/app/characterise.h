@@ -33,6 +33,7 @@ struct TypicalResult {
 
 TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, const kit::Corner& corner,
                                    const kit::Header& header, const Settings& settings, const Limits& limits = {},
-                                   const sim::DeviceSigma* sigma = nullptr);
+                                   const sim::DeviceSigma* sigma = nullptr,
+                                   const MonteCarloSettings* monte_carlo = nullptr);
 
 }  // namespace racorr::app

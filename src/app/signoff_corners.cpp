@@ -15,7 +15,7 @@ std::string signoff_corners(const std::string& flavour, const std::vector<Corner
   out << "]\n";
   for (const auto& item : libraries) {
     out << "\n[[corner]]\n"
-        << "name = \"" << item.corner.name << "\"\n"
+        << "name = \"" << item.corner.name << (item.view == "typical" ? "" : "_" + item.view) << "\"\n"
         << "process = \"" << kit::process_name(item.corner.process) << "\"\n"
         << "vdd = " << sim::number(item.corner.vdd) << "\n"
         << "temp = " << sim::number(item.corner.temperature) << "\n"

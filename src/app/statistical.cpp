@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -147,6 +148,32 @@ class Runner {
 
 }  // namespace
 
+const std::vector<std::string> kMeanCheckPoints = {"unseen1", "unseen2", "offgrid1", "offgrid_last"};
+
+PointSpec sample_spec(const PointSpec& base, const std::string& cell, const std::vector<kit::Device>& devices,
+                      const std::vector<double>& device_sigmas, long long seed, const std::string& path, size_t sample,
+                      size_t windows) {
+  if (devices.size() != device_sigmas.size()) throw std::invalid_argument("a die needs one sigma a device");
+  PointSpec spec = base;
+  spec.tag = base.tag + "r" + std::to_string(seed) + "s" + std::to_string(sample);
+  spec.charge = false;
+  std::vector<double> shifts;
+  for (size_t k = 0; k < devices.size(); ++k)
+    shifts.push_back(model::device_shift(seed, path, cell, devices[k].name, sample, device_sigmas[k]));
+  spec.shifts.assign(windows, shifts);
+  return spec;
+}
+
+void record_mean_check(ViewSummary& summary, double error, size_t samples) {
+  summary.mean_check_least = summary.mean_check_least ? std::min(summary.mean_check_least, samples) : samples;
+  summary.mean_check_most = std::max(summary.mean_check_most, samples);
+  summary.mean_check_error = std::max(summary.mean_check_error, error);
+}
+
+void record_mean_playback(ViewSummary& summary, double error) {
+  summary.mean_playback_error = std::max(summary.mean_playback_error, error);
+}
+
 std::vector<size_t> fit_indices(size_t n) {
   if (n < 3) throw std::invalid_argument("an axis of " + std::to_string(n) + " points has no middle fit point");
   return {0, (n - 1) / 2, n - 1};
@@ -188,7 +215,7 @@ std::vector<std::string> model_attribute_names() {
 }
 
 StatisticalResult characterise_statistics(const GridRun& grid, const sim::DeviceSigma& sigma,
-                                          const sim::Limits& limits) {
+                                          const sim::Limits& limits, const MonteCarloSettings* monte_carlo) {
   StatisticalResult result;
   sim::ArcSession& run = grid.run;
   const double unit = grid.header.seconds_per_time_unit, load_unit = grid.header.farads_per_load_unit;
@@ -304,6 +331,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
   // Sensitivities and the sweep at each new grid point, then the fit of every table there.
   using GridPoint = std::pair<size_t, size_t>;
   std::map<GridPoint, std::vector<FitPoint>> fits;
+  std::map<std::string, std::vector<std::vector<EdgeSpread>>> fit_spreads;  // by base tag, [slew][edge]
   std::set<std::string> failed;
   auto fit_at = [&](const std::vector<GridPoint>& points, const std::string& suffix) {
     std::vector<PointSpec> bases, specs;
@@ -315,6 +343,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
     specs.clear();
     for (const auto& base : bases) {
       spreads[base.tag] = spreads_of(base, grid.results.at(base.tag), found);
+      fit_spreads[base.tag] = spreads[base.tag];
       directed_specs(base, spreads[base.tag], kSweep, kSweepTags, specs);
     }
     auto swept = runner("sweep" + suffix, specs, failed);
@@ -540,6 +569,386 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
     judge(t);
   }
 
+
+  // MEAN VIEW
+  // The second-order mean addition of each fit point, spread as a share of T' like the others.
+  auto mean_addition = [&](const EdgeSpread& spread) {
+    if (!spread.shift.has_spread()) return 0.0;
+    double sum = 0;
+    for (size_t k = 0; k < device_count; ++k) sum += spread.second[k] * device_sigma[k] * device_sigma[k] / 2;
+    return sum;
+  };
+  std::vector<model::Table> mean_tables(tables.size());
+  std::vector<std::string> mean_problem(tables.size());
+  std::vector<ViewSummary> mc_summary(tables.size());
+  std::ostringstream samples_csv, monte_carlo_csv, histogram_csv, mean_check_csv, mean_playback_csv;
+  auto arc_fields = [&](const ArcTable& table) {
+    const liberty::TimingData& timing = grid.typical.pins[table.pin].timing[table.timing];
+    return csv_text(grid.typical.pins[table.pin].name) + "," + csv_text(timing.group.related_pin) + "," +
+           csv_text(timing.group.when) + "," + table.kind;
+  };
+  if (monte_carlo) {
+    for (size_t t = 0; t < tables.size(); ++t) {
+      const ArcTable& table = tables[t];
+      const liberty::TimingData& timing = grid.typical.pins[table.pin].timing[table.timing];
+      const model::Table& typical = table.slew ? (table.rising ? timing.rise_transition : timing.fall_transition)
+                                               : (table.rising ? timing.cell_rise : timing.cell_fall);
+      std::vector<std::vector<double>> scales(typical.values.size()), shares(rows.size(), std::vector<double>(columns.size()));
+      for (size_t i = 0; i < typical.values.size(); ++i)
+        for (size_t j = 0; j < typical.values[i].size(); ++j)
+          scales[i].push_back(typical.values[i][j] * unit + (table.slew ? 0 : offset(grid.slews[i] * unit)));
+      for (size_t a = 0; a < rows.size() && mean_problem[t].empty(); ++a)
+        for (size_t b = 0; b < columns.size() && mean_problem[t].empty(); ++b) {
+          const FitPoint& point = fits.at({rows[a], columns[b]})[t];
+          if (!point.spread.problem.empty())
+            mean_problem[t] = point.spread.problem;
+          else
+            shares[a][b] = mean_addition(point.spread) / point.scale;
+        }
+      if (!mean_problem[t].empty()) continue;
+      try {
+        std::vector<std::vector<double>> additions = model::spread_additions(rows, columns, shares, scales);
+        mean_tables[t] = typical;
+        for (size_t i = 0; i < typical.values.size(); ++i)
+          for (size_t j = 0; j < typical.values[i].size(); ++j) mean_tables[t].values[i][j] += additions[i][j] / unit;
+      } catch (const model::FitError& error) {
+        mean_problem[t] = std::string("additions: ") + error.what();
+      }
+    }
+
+    // SAMPLES
+    // Sample i of a point is failed where any of its transients failed after the ladder.
+    auto run_samples = [&](const std::vector<PointSpec>& bases, long long seed, size_t first, size_t last,
+                           const std::string& name, std::map<std::string, std::vector<EdgeResult>>& results,
+                           std::vector<bool>& sample_failed) {
+      std::vector<PointSpec> specs;
+      for (size_t i = first; i < last; ++i)
+        for (const auto& base : bases)
+          specs.push_back(sample_spec(base, grid.cell.name, devices, device_sigma, seed, "X0", i, windows(base.sequence)));
+      auto found = runner(name, specs, failed);
+      sample_failed.resize(last, false);
+      for (const auto& spec : specs) {
+        results[spec.tag] = found.at(spec.tag);
+        if (failed.count(spec.tag)) sample_failed[std::stoul(spec.tag.substr(spec.tag.rfind('s') + 1))] = true;
+      }
+    };
+    auto die = [&](long long seed, size_t sample) {
+      std::vector<double> shifts;
+      for (size_t k = 0; k < device_count; ++k)
+        shifts.push_back(model::device_shift(seed, "X0", grid.cell.name, devices[k].name, sample, device_sigma[k]));
+      return shifts;
+    };
+    auto failed_count = [](const std::vector<bool>& sample_failed) {
+      return static_cast<size_t>(std::count(sample_failed.begin(), sample_failed.end(), true));
+    };
+    // The statistics of one table over the good samples of a point, with the edge and spread of
+    // that point; response is null where the point has no sweep.
+    struct TableSamples {
+      std::vector<double> values, shifts, variates, responses;
+      model::SampleStatistics statistics;
+      bool ok = false;
+    };
+    auto table_samples = [&](const std::string& base_tag, size_t edge, bool slew, const EdgeSpread& spread,
+                             const model::SweepResponse* response, long long seed, size_t count,
+                             const std::map<std::string, std::vector<EdgeResult>>& results,
+                             const std::vector<bool>& sample_failed) {
+      TableSamples samples;
+      double total = 0;
+      for (double b : spread.first) total += std::abs(b);
+      for (size_t i = 0; i < count; ++i) {
+        if (sample_failed[i]) continue;
+        std::vector<double> shifts = die(seed, i);
+        double x = 0;
+        for (size_t k = 0; k < device_count; ++k) x += spread.shift.weights.empty() ? 0 : spread.shift.weights[k] * shifts[k];
+        const EdgeResult& edge_result = results.at(base_tag + "r" + std::to_string(seed) + "s" + std::to_string(i))[edge];
+        samples.values.push_back(value_of(edge_result, slew));
+        samples.shifts.push_back(x);
+        samples.variates.push_back(model::quadratic_variate(spread.first, spread.second, device_sigma, shifts));
+        samples.responses.push_back(response && spread.shift.sigma > 0 ? response->at(x / spread.shift.sigma) : 0);
+      }
+      if (samples.values.size() < 2) return samples;
+      samples.statistics = model::sample_statistics(samples.values, samples.variates, samples.responses,
+                                                    response ? response->variance() : 0);
+      samples.ok = true;
+      return samples;
+    };
+
+    // REFERENCE POINT
+    // The sweep of the reference point runs on to -4, +4 and +5 sigma, so that the response that
+    // serves the cell sigma follows the tail where a near-threshold delay grows by a factor per sigma.
+    std::vector<PointSpec> reference_bases, extension_specs;
+    for (size_t k = 0; k < sequences; ++k) reference_bases.push_back(grid.used.at(sim::point_tag(reference_row, reference_column, k)));
+    const std::vector<double> extension = {-4, 4, 5};
+    const char* const extension_tags[] = {"n4", "p4", "p5"};
+    for (const auto& base : reference_bases) directed_specs(base, fit_spreads.at(base.tag), extension, extension_tags, extension_specs);
+    auto extended = runner("sweep_reference", extension_specs, failed);
+    std::vector<std::optional<model::SweepResponse>> responses(tables.size());
+    std::vector<std::vector<double>> response_edges(tables.size());
+    for (size_t t = 0; t < tables.size(); ++t) {
+      const ArcTable& table = tables[t];
+      const FitPoint& reference = fits.at({reference_row, reference_column})[t];
+      if (!reference.spread.problem.empty()) continue;
+      double ramp_shift = reference.scale - reference.value;
+      std::string tag = sim::point_tag(reference_row, reference_column, table.sequence) + (table.slew ? "t" : "d");
+      if (!reference.spread.shift.has_spread()) {
+        response_edges[t] = model::histogram_edges(nullptr, reference.value, 0);
+      } else if (reference.sweep.size() == 7) {
+        std::map<double, double> nodes;
+        for (size_t v = 0; v < 7; ++v) nodes[v - 3.0] = reference.sweep[v];
+        for (size_t v = 0; v < extension.size(); ++v) {
+          const EdgeResult& run_edge = extended.at(tag + extension_tags[v])[reference.edge];
+          if (run_edge.ok) nodes[extension[v]] = value_of(run_edge, table.slew) + ramp_shift;
+        }
+        std::vector<double> steps, values;
+        for (const auto& [step, value] : nodes) {
+          steps.push_back(step);
+          values.push_back(value);
+        }
+        try {
+          responses[t].emplace(steps, values, ramp_shift);
+        } catch (const std::invalid_argument&) {
+          responses[t].reset();
+        }
+      }
+      if (reference.spread.shift.has_spread())
+        response_edges[t] = model::histogram_edges(responses[t] ? &*responses[t] : nullptr, reference.value,
+                                                   reference.spread.shift.spread);
+    }
+    struct Role {
+      std::string name;
+      long long seed;
+    };
+    std::vector<Role> roles = {{"reference", monte_carlo->seed}};
+    if (monte_carlo->pair) roles.push_back({"pair", monte_carlo->pair_seed});
+    samples_csv << "role,seed,sample,pin,related_pin,when,table,value,shift,variate,response\n";
+    monte_carlo_csv << "role,seed,pin,related_pin,when,table,samples,failed,typical,plain_mean,plain_sigma,cv_mean,"
+                       "cv_mean_error,cv_sigma,model_mean,model_sigma,late\n";
+    histogram_csv << "role,seed,pin,related_pin,when,table,bin,low,high,count\n";
+    auto number = [&](double seconds) { return liberty::format_value(seconds / unit); };
+    for (const Role& role : roles) {
+      std::map<std::string, std::vector<EdgeResult>> results;
+      std::vector<bool> sample_failed;
+      run_samples(reference_bases, role.seed, 0, monte_carlo->samples, "monte_carlo_" + role.name, results, sample_failed);
+      size_t bad = failed_count(sample_failed);
+      for (size_t t = 0; t < tables.size(); ++t) {
+        const ArcTable& table = tables[t];
+        const FitPoint& reference = fits.at({reference_row, reference_column})[t];
+        ViewSummary& summary = mc_summary[t];
+        if (!reference.spread.problem.empty()) continue;
+        std::optional<model::SweepResponse> response = responses[t];
+        if (!response && !reference.spread.shift.has_spread())
+          response.emplace(std::vector<double>{-1, 1}, std::vector<double>{reference.value, reference.value}, 0,
+                           model::SweepResponse::Join::linear);
+        std::string base_tag = sim::point_tag(reference_row, reference_column, table.sequence);
+        TableSamples samples = table_samples(base_tag, reference.edge, table.slew, reference.spread,
+                                             response ? &*response : nullptr, role.seed, monte_carlo->samples, results,
+                                             sample_failed);
+        if (!samples.ok) continue;
+        const model::SampleStatistics& statistics = samples.statistics;
+        bool has_cv_sigma = statistics.has_cv_sigma && response;
+        double late = reference.value + reference.addition[kLate];
+        bool has_late = reference.fitted && reference.side_problem[kLate].empty() && reference.problem.empty();
+        if (!reference.spread.shift.has_spread()) {
+          late = reference.value;
+          has_late = true;
+        }
+        double model_mean = reference.value + mean_addition(reference.spread);
+        if (role.name == "reference") {
+          summary.has_samples = true;
+          summary.samples = monte_carlo->samples;
+          summary.failed = bad;
+          summary.plain_mean = statistics.plain_mean / unit;
+          summary.plain_sigma = statistics.plain_sigma / unit;
+          summary.cv_mean = statistics.cv_mean / unit;
+          summary.cv_mean_error = statistics.cv_mean_error / unit;
+          summary.has_cv_sigma = has_cv_sigma;
+          summary.cv_sigma = has_cv_sigma ? statistics.cv_sigma / unit : 0;
+          summary.model_mean = model_mean / unit;
+          summary.model_sigma = reference.spread.shift.spread / unit;
+          summary.has_late = has_late;
+          summary.late = late / unit;
+        } else {
+          summary.has_pair = true;
+          summary.pair_cv_mean = statistics.cv_mean / unit;
+          summary.has_pair_cv_sigma = has_cv_sigma;
+          summary.pair_cv_sigma = has_cv_sigma ? statistics.cv_sigma / unit : 0;
+        }
+        std::string head = role.name + "," + std::to_string(role.seed) + ",";
+        monte_carlo_csv << head << arc_fields(table) << "," << monte_carlo->samples << "," << bad << ","
+                        << number(reference.value) << "," << number(statistics.plain_mean) << ","
+                        << number(statistics.plain_sigma) << "," << number(statistics.cv_mean) << ","
+                        << number(statistics.cv_mean_error) << "," << (has_cv_sigma ? number(statistics.cv_sigma) : "")
+                        << "," << number(model_mean) << "," << number(reference.spread.shift.spread) << ","
+                        << (has_late ? number(late) : "") << "\n";
+        size_t n = 0;
+        for (size_t i = 0; i < monte_carlo->samples; ++i) {
+          if (sample_failed[i]) continue;
+          samples_csv << head << i << "," << arc_fields(table) << "," << number(samples.values[n]) << ","
+                      << liberty::format_value(samples.shifts[n]) << "," << number(samples.variates[n]) << ","
+                      << number(samples.responses[n]) << "\n";
+          ++n;
+        }
+        model::Histogram bins = model::histogram(samples.values, response_edges[t]);
+        histogram_csv << head << arc_fields(table) << ",below,," << number(bins.edges.front()) << "," << bins.below << "\n";
+        for (size_t b = 0; b < bins.counts.size(); ++b)
+          histogram_csv << head << arc_fields(table) << "," << b << "," << number(bins.edges[b]) << ","
+                        << number(bins.edges[b + 1]) << "," << bins.counts[b] << "\n";
+        histogram_csv << head << arc_fields(table) << ",above," << number(bins.edges.back()) << ",," << bins.above << "\n";
+      }
+      if (role.name == "reference" && !model::failures_within_limit(bad, monte_carlo->samples))
+        for (size_t t = 0; t < tables.size(); ++t)
+          if (mean_problem[t].empty())
+            mean_problem[t] = std::to_string(bad) + " of " + std::to_string(monte_carlo->samples) +
+                              " samples at the reference point failed, more than 1 in 200" +
+                              runner.problem(reference_bases.front().tag + "r" + std::to_string(role.seed) + "s0");
+    }
+
+    // MEAN CHECK
+    // A pilot of samples at each check point, then as many as the worst standard error asks for.
+    mean_check_csv << "pin,related_pin,when,table,point,slew,load,samples,failed,plain_mean,cv_mean,cv_mean_error\n";
+    std::vector<std::vector<std::string>> check_problem(tables.size());
+    for (const std::string& point_name : kMeanCheckPoints) {
+      size_t p = std::find_if(points.begin(), points.end(), [&](const PlaybackPoint& point) { return point.name == point_name; }) -
+                 points.begin();
+      std::vector<PointSpec> bases;
+      for (size_t k = 0; k < sequences; ++k)
+        for (const auto& base : playback_bases)
+          if (base.tag == "b" + std::to_string(p) + "o" + std::to_string(k)) bases.push_back(base);
+      std::map<std::string, std::vector<EdgeResult>> results;
+      std::vector<bool> sample_failed;
+      size_t pilot = std::min(monte_carlo->check_pilot, monte_carlo->check_limit);
+      run_samples(bases, monte_carlo->check_seed, 0, pilot, "mean_check_" + point_name, results, sample_failed);
+      // The edge and spread of each table at this point, from its play-back runs.
+      struct CheckTable {
+        bool usable = false;
+        std::string tag, problem;
+        size_t edge = 0;
+      };
+      std::vector<CheckTable> check(tables.size());
+      for (size_t t = 0; t < tables.size(); ++t) {
+        const ArcTable& table = tables[t];
+        CheckTable& item = check[t];
+        item.tag = "b" + std::to_string(p) + "o" + std::to_string(table.sequence);
+        const std::vector<EdgeResult>& zero_run = played.at(item.tag);
+        for (size_t e : table.members)
+          if (!zero_run[e].ok && item.problem.empty()) item.problem = "the run with no shift failed: " + zero_run[e].problem;
+        if (!item.problem.empty()) continue;
+        item.edge = picked(table, zero_run);
+        const EdgeSpread& spread = playback_spreads.at(item.tag)[table.slew][item.edge];
+        if (!spread.problem.empty()) {
+          item.problem = spread.problem;
+          continue;
+        }
+        item.usable = true;
+      }
+      auto statistics_of = [&](size_t t, size_t count) {
+        const CheckTable& item = check[t];
+        const EdgeSpread& spread = playback_spreads.at(item.tag)[tables[t].slew][item.edge];
+        return table_samples(item.tag, item.edge, tables[t].slew, spread, nullptr, monte_carlo->check_seed, count,
+                             results, sample_failed);
+      };
+      // The standard error of a heavy tail is itself noisy, so the count is sized again after each
+      // round of samples until every table is within its target or the limit is reached.
+      size_t count = pilot;
+      for (int round = 1; round <= monte_carlo->check_rounds; ++round) {
+        std::vector<double> errors, targets;
+        for (size_t t = 0; t < tables.size(); ++t) {
+          if (!check[t].usable) continue;
+          TableSamples samples = statistics_of(t, count);
+          if (!samples.ok) continue;
+          errors.push_back(samples.statistics.cv_mean_error);
+          targets.push_back(std::max(0.05 * std::abs(samples.statistics.cv_mean), 2e-12) / 4);
+        }
+        size_t wanted = model::sized_count(errors, targets, count, monte_carlo->check_limit);
+        if (wanted <= count) break;
+        run_samples(bases, monte_carlo->check_seed, count, wanted, "mean_check_" + point_name + "_round" + std::to_string(round),
+                    results, sample_failed);
+        count = wanted;
+      }
+      size_t bad = failed_count(sample_failed);
+      for (size_t t = 0; t < tables.size(); ++t) {
+        const ArcTable& table = tables[t];
+        ViewSummary& summary = mc_summary[t];
+        std::string where = point_name + " (" + sim::number(points[p].slew) + ", " + sim::number(points[p].load) + ")";
+        if (!check[t].usable) {
+          check_problem[t].push_back("the mean check at " + where + " has no control variate: " + check[t].problem);
+          continue;
+        }
+        TableSamples samples = statistics_of(t, count);
+        if (!samples.ok) {
+          check_problem[t].push_back("the mean check at " + where + " has fewer than two good samples");
+          continue;
+        }
+        const model::SampleStatistics& statistics = samples.statistics;
+        mean_check_csv << arc_fields(table) << "," << point_name << "," << liberty::format_value(points[p].slew) << ","
+                       << liberty::format_value(points[p].load) << "," << count << "," << bad << ","
+                       << number(statistics.plain_mean) << "," << number(statistics.cv_mean) << ","
+                       << number(statistics.cv_mean_error) << "\n";
+        record_mean_check(summary, -1, count);
+        double bound = std::max(0.05 * std::abs(statistics.cv_mean), 2e-12);
+        if (!model::failures_within_limit(bad, count)) {
+          check_problem[t].push_back(std::to_string(bad) + " of " + std::to_string(count) + " mean-check samples at " +
+                                     where + " failed, more than 1 in 200");
+          continue;
+        }
+        if (statistics.cv_mean_error > bound / 4) {
+          check_problem[t].push_back("the mean check at " + where + " is undecided: its standard error is " +
+                                     sim::number(statistics.cv_mean_error / bound) + " of the bound at " +
+                                     std::to_string(count) + " samples");
+          continue;
+        }
+        if (mean_tables[t].values.empty()) continue;
+        double written = mean_tables[t].at(points[p].slew, points[p].load);
+        double error = bound_share(written, statistics.cv_mean / unit, unit);
+        record_mean_check(summary, error, count);
+        if (error > 1)
+          check_problem[t].push_back("mean check at " + where + ": " + sim::number(written) + " against " +
+                                     sim::number(statistics.cv_mean / unit) + " (" + sim::number(error) +
+                                     " of the bound, " + std::to_string(count) + " samples)");
+      }
+    }
+    // MEAN PLAY-BACK
+    // At every play-back point the written mean table against the typical run plus the mean
+    // addition of that point's own sensitivities, which judges the spreading between fit points
+    // with no seed.
+    mean_playback_csv << "pin,related_pin,when,table,point,slew,load,typical,model_mean\n";
+    for (size_t t = 0; t < tables.size(); ++t) {
+      const ArcTable& table = tables[t];
+      for (size_t p = 0; p < points.size(); ++p) {
+        std::string tag = "b" + std::to_string(p) + "o" + std::to_string(table.sequence);
+        const std::vector<EdgeResult>& zero_run = played.at(tag);
+        std::string where = points[p].name + " (" + sim::number(points[p].slew) + ", " + sim::number(points[p].load) + ")";
+        bool ok = true;
+        for (size_t e : table.members) ok = ok && zero_run[e].ok;
+        if (!ok) {
+          check_problem[t].push_back("the mean play-back run at " + where + " failed");
+          continue;
+        }
+        size_t edge = picked(table, zero_run);
+        const EdgeSpread& spread = playback_spreads.at(tag)[table.slew][edge];
+        if (!spread.problem.empty()) {
+          check_problem[t].push_back("the mean play-back at " + where + " has no sensitivities: " + spread.problem);
+          continue;
+        }
+        double typical_value = value_of(zero_run[edge], table.slew), model_mean = typical_value + mean_addition(spread);
+        mean_playback_csv << arc_fields(table) << "," << points[p].name << "," << liberty::format_value(points[p].slew)
+                          << "," << liberty::format_value(points[p].load) << "," << number(typical_value) << ","
+                          << number(model_mean) << "\n";
+        if (mean_tables[t].values.empty()) continue;
+        double written = mean_tables[t].at(points[p].slew, points[p].load);
+        double error = bound_share(written, model_mean / unit, unit);
+        record_mean_playback(mc_summary[t], error);
+        if (error > 1)
+          check_problem[t].push_back("mean play-back at " + where + ": " + sim::number(written) + " against " +
+                                     sim::number(model_mean / unit) + " (" + sim::number(error) + " of the bound)");
+      }
+    }
+    for (size_t t = 0; t < tables.size(); ++t) {
+      if (mean_problem[t].empty() && !check_problem[t].empty()) mean_problem[t] = check_problem[t].front();
+      mc_summary[t].mean_problem = mean_problem[t];
+    }
+  }
+
   result.fit_rows = rows;
   result.fit_columns = columns;
   result.devices = device_count;
@@ -588,6 +997,36 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
       }
       view.pins[p].timing = kept;
     }
+  }
+
+  if (monte_carlo) {
+    result.has_mean = true;
+    result.mean = grid.typical;
+    for (size_t p = 0; p < result.mean.pins.size(); ++p) {
+      std::vector<liberty::TimingData> kept;
+      for (size_t g = 0; g < result.mean.pins[p].timing.size(); ++g) {
+        liberty::TimingData timing = result.mean.pins[p].timing[g];
+        bool whole = true;
+        for (size_t t : by_group[{p, g}]) {
+          const ArcTable& table = tables[t];
+          if (!mean_problem[t].empty()) {
+            whole = false;
+            result.left_out.push_back("mean: " + table.name + ": " + mean_problem[t]);
+            continue;
+          }
+          model::Table& target = table.slew ? (table.rising ? timing.rise_transition : timing.fall_transition)
+                                            : (table.rising ? timing.cell_rise : timing.cell_fall);
+          target = mean_tables[t];
+        }
+        if (whole) kept.push_back(timing);
+      }
+      result.mean.pins[p].timing = kept;
+    }
+    result.samples_csv = samples_csv.str();
+    result.monte_carlo_csv = monte_carlo_csv.str();
+    result.histogram_csv = histogram_csv.str();
+    result.mean_check_csv = mean_check_csv.str();
+    result.mean_playback_csv = mean_playback_csv.str();
   }
 
   // MODEL FILE AND SUMMARY
@@ -644,7 +1083,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
         }
       }
 
-    ViewSummary summary;
+    ViewSummary summary = mc_summary[t];
     summary.arc = table.name;
     const FitPoint& reference = fits.at({reference_row, reference_column})[t];
     summary.has_spread = reference.spread.shift.has_spread();

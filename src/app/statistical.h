@@ -8,6 +8,7 @@
 #include "kit/kit.h"
 #include "liberty/writer.h"
 #include "model/alpha_fit.h"
+#include "model/monte_carlo.h"
 #include "model/table.h"
 #include "sim/arc_session.h"
 #include "sim/device_sweep.h"
@@ -43,6 +44,24 @@ std::vector<PlaybackPoint> playback_points(const std::vector<double>& slews, con
 // Error of a written value against its run as a share of max(5 %, 2 ps); above 1 misses.
 double bound_share(double written, double run, double seconds_per_unit);
 
+// Seeds and counts of the Monte Carlo runs of a cell and corner.
+struct MonteCarloSettings {
+  size_t samples = 200;  // at the reference point
+  long long seed = 11, pair_seed = 12, check_seed = 13;
+  bool pair = false;  // run the second seed at this corner
+  size_t check_pilot = 25, check_limit = 200;
+  int check_rounds = 4;  // sizings of a check point from its standard error
+};
+
+// Play-back points that also check the mean view: two unseen grid points and two off-grid points,
+// one in the last interval of both axes.
+extern const std::vector<std::string> kMeanCheckPoints;
+
+// Sample `sample` of one die at a point: every window of the sequence carries the same shifts.
+sim::PointSpec sample_spec(const sim::PointSpec& base, const std::string& cell, const std::vector<kit::Device>& devices,
+                           const std::vector<double>& device_sigmas, long long seed, const std::string& path,
+                           size_t sample, size_t windows);
+
 // User attributes of a timing group, declared with define in the early and late libraries.
 std::vector<std::string> model_attribute_names();
 
@@ -55,13 +74,32 @@ struct ViewSummary {
   double fit_error[2] = {0, 0};             // worst over the fit points, early and late, share of the bound
   double playback_error[2] = {0, 0};        // worst over the play-back points
   std::string problem[2];                   // why the arc is left out of early, late; empty where written
+
+  // Monte Carlo at the reference point, library time units; a figure without its flag has no value.
+  bool has_samples = false, has_cv_sigma = false, has_late = false;
+  size_t samples = 0, failed = 0;
+  double plain_mean = 0, plain_sigma = 0, cv_mean = 0, cv_mean_error = 0, cv_sigma = 0;
+  double model_mean = 0, model_sigma = 0, late = 0;
+  bool has_pair = false, has_pair_cv_sigma = false;
+  double pair_cv_mean = 0, pair_cv_sigma = 0;
+  double mean_check_error = 0;                     // worst over the check points, share of the bound
+  double mean_playback_error = 0;                  // worst over the play-back points
+  size_t mean_check_least = 0, mean_check_most = 0;  // samples a check point
+  std::string mean_problem;                        // why the table is left out of the mean view
 };
+
+// Folds one check point into a table's summary: the worst error, and the least and largest sample
+// counts. An error below 0 records the count only.
+void record_mean_check(ViewSummary& summary, double error, size_t samples);
+void record_mean_playback(ViewSummary& summary, double error);
 
 struct StatisticalResult {
   bool complete = false;     // every run needed was made
-  liberty::CellData early, late;
+  liberty::CellData early, late, mean;
+  bool has_mean = false;
   std::string model_csv;     // t0, A, mu, sigma, sensitivities, sweep, PDF and CDF
   std::string playback_csv;  // the ngspice values at the play-back points
+  std::string samples_csv, monte_carlo_csv, histogram_csv, mean_check_csv, mean_playback_csv;
   std::vector<ViewSummary> summaries;
   std::vector<std::string> left_out;  // "late: Y A cell_rise: reason", each a pending row
   std::vector<size_t> fit_rows, fit_columns;  // grid indices of the fit points
@@ -70,8 +108,9 @@ struct StatisticalResult {
 };
 
 // Sensitivities, sweeps and the alpha = 1 fit at every fit point, the early and late tables,
-// and the play-back of both at the five points of every arc.
+// and the play-back of both at the eleven points of every arc.
+// With Monte Carlo settings, the samples at the reference point, the mean view and its check too.
 StatisticalResult characterise_statistics(const GridRun& grid, const sim::DeviceSigma& sigma,
-                                          const sim::Limits& limits);
+                                          const sim::Limits& limits, const MonteCarloSettings* monte_carlo = nullptr);
 
 }  // namespace racorr::app

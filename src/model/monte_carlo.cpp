@@ -11,9 +11,12 @@
 
 namespace racorr::model {
 
-double device_shift(long long seed, const std::string& path, const std::string& device, size_t sample, double sigma) {
-  if (path.empty() || device.empty()) throw std::invalid_argument("a shift needs an instance path and a device name");
-  std::string key = "racorr shift\n" + std::to_string(seed) + "\n" + path + "\n" + device + "\n" + std::to_string(sample);
+double device_shift(long long seed, const std::string& path, const std::string& cell, const std::string& device,
+                    size_t sample, double sigma) {
+  if (path.empty() || cell.empty() || device.empty())
+    throw std::invalid_argument("a shift needs an instance path, a cell and a device name");
+  std::string key = "racorr shift\n" + std::to_string(seed) + "\n" + path + "\n" + cell + "\n" + device + "\n" +
+                    std::to_string(sample);
   uint64_t engine_seed = std::stoull(sim::sha256_hex(key).substr(0, 16), nullptr, 16);
   boost::random::mt19937_64 engine(engine_seed);
   boost::random::normal_distribution<double> normal(0.0, 1.0);
@@ -30,21 +33,31 @@ double quadratic_variate(const std::vector<double>& first, const std::vector<dou
   return sum;
 }
 
-SweepResponse::SweepResponse(std::vector<double> steps, std::vector<double> values)
-    : steps_(std::move(steps)), values_(std::move(values)) {
+SweepResponse::SweepResponse(std::vector<double> steps, std::vector<double> ramp_delays, double offset, Join join)
+    : steps_(std::move(steps)), values_(std::move(ramp_delays)), offset_(offset), join_(join) {
   if (steps_.size() < 2 || steps_.size() != values_.size())
     throw std::invalid_argument("a sweep response needs two or more points, one value each");
-  for (size_t n = 1; n < steps_.size(); ++n)
-    if (!(steps_[n] > steps_[n - 1])) throw std::invalid_argument("the steps of a sweep response must rise");
-  for (double value : values_)
+  for (size_t n = 0; n < steps_.size(); ++n) {
+    if (n && !(steps_[n] > steps_[n - 1])) throw std::invalid_argument("the steps of a sweep response must rise");
+    if (steps_[n] != std::round(steps_[n]) || std::abs(steps_[n]) > 12)
+      throw std::invalid_argument("the steps of a sweep response must be whole numbers of sigma within 12");
+  }
+  if (!std::isfinite(offset_)) throw std::invalid_argument("a sweep response has an offset that is not finite");
+  for (double& value : values_) {
     if (!std::isfinite(value)) throw std::invalid_argument("a sweep response holds a value that is not finite");
+    if (join_ == Join::logarithmic) {
+      if (!(value > 0)) throw std::invalid_argument("a logarithmic sweep response needs delays from the ramp start above 0");
+      value = std::log(value);
+    }
+  }
 }
 
 double SweepResponse::at(double s) const {
   size_t n = 1;
   while (n + 1 < steps_.size() && s > steps_[n]) ++n;
   double share = (s - steps_[n - 1]) / (steps_[n] - steps_[n - 1]);
-  return values_[n - 1] + share * (values_[n] - values_[n - 1]);
+  double joined = values_[n - 1] + share * (values_[n] - values_[n - 1]);
+  return (join_ == Join::logarithmic ? std::exp(joined) : joined) - offset_;
 }
 
 namespace {
@@ -56,7 +69,8 @@ const double kWeights[] = {0.1012285362903763, 0.2223810344533745, 0.31370664587
                            0.3626837833783620, 0.3137066458778873, 0.2223810344533745, 0.1012285362903763};
 
 // Integral of f(s) times the standard normal density, on unit intervals from -12 to 12. The
-// sweep's steps are whole numbers, so the rule never spans a kink.
+// sweep's steps are whole numbers, so the rule never spans a kink, and past 12 the density is
+// below 1e-31.
 template <typename F>
 double normal_integral(F f) {
   const double density = 1 / std::sqrt(2 * M_PI);
@@ -134,29 +148,47 @@ size_t sized_count(const std::vector<double>& standard_errors, const std::vector
   return count;
 }
 
-Histogram histogram(const std::vector<double>& values, double centre, double spread) {
-  if (!(spread >= 0) || !std::isfinite(centre)) throw std::invalid_argument("histogram edges need a finite centre and spread");
+std::vector<double> histogram_edges(const SweepResponse* response, double typical, double model_sigma) {
+  if (!std::isfinite(typical) || !(model_sigma >= 0)) throw std::invalid_argument("histogram edges need a finite typical value and sigma");
+  if (model_sigma == 0) return {typical, typical};
+  std::vector<double> edges;
+  if (response) {
+    for (int n = -24; n <= 24; ++n) edges.push_back(response->at(n / 4.0));
+    bool rising = true;
+    for (size_t n = 1; n < edges.size(); ++n) rising = rising && edges[n] > edges[n - 1];
+    if (rising) return edges;
+    edges.clear();
+  }
+  for (int n = -24; n <= 24; ++n) edges.push_back(typical + n * model_sigma / 4);
+  return edges;
+}
+
+Histogram histogram(const std::vector<double>& values, const std::vector<double>& edges) {
+  if (edges.size() < 2) throw std::invalid_argument("a histogram needs two or more edges");
+  for (size_t n = 1; n < edges.size(); ++n)
+    if (!(edges[n] >= edges[n - 1])) throw std::invalid_argument("histogram edges must not fall");
   Histogram result;
-  if (spread == 0) {
-    result.edges.assign(2, centre);
-    result.counts.assign(1, 0);
+  result.edges = edges;
+  result.counts.assign(edges.size() - 1, 0);
+  // One bin of no width, for an arc with no spread, holds the values equal to its edge.
+  if (edges.size() == 2 && edges[0] == edges[1]) {
     for (double value : values) {
-      if (value < centre) ++result.below;
-      else if (value > centre) ++result.above;
+      if (value < edges[0]) ++result.below;
+      else if (value > edges[0]) ++result.above;
       else ++result.counts[0];
     }
     return result;
   }
-  for (int n = -24; n <= 24; ++n) result.edges.push_back(centre + n * spread / 4);
-  result.counts.assign(48, 0);
+  for (double value : values)
+    if (!std::isfinite(value)) throw std::invalid_argument("a histogram value is not finite");
   for (double value : values) {
-    if (value < result.edges.front()) {
+    if (value < edges.front()) {
       ++result.below;
-    } else if (value >= result.edges.back()) {
+    } else if (value >= edges.back()) {
       ++result.above;
     } else {
-      size_t bin = static_cast<size_t>(std::upper_bound(result.edges.begin(), result.edges.end(), value) - result.edges.begin()) - 1;
-      ++result.counts[std::min<size_t>(bin, 47)];
+      size_t bin = static_cast<size_t>(std::upper_bound(edges.begin(), edges.end(), value) - edges.begin()) - 1;
+      ++result.counts[std::min(bin, result.counts.size() - 1)];
     }
   }
   return result;

@@ -7,26 +7,33 @@
 namespace racorr::model {
 
 // Shift of one device in one sample, volts: one draw of normal(0, sigma) from an mt19937_64 of its
-// own, keyed by seed, instance path, device and sample. The corner is not in the key, so sample i
-// is the same die at every corner.
-double device_shift(long long seed, const std::string& path, const std::string& device, size_t sample, double sigma);
+// own, keyed by seed, instance path, cell, device and sample. The corner is not in the key, so
+// sample i is the same die at every corner.
+double device_shift(long long seed, const std::string& path, const std::string& cell, const std::string& device,
+                    size_t sample, double sigma);
 
 // Quadratic control variate of one sample, zero mean over the dies:
 // Q = sum_k B_k dVt_k + sum_k D_k (dVt_k^2 - sigma_k^2) / 2.
 double quadratic_variate(const std::vector<double>& first, const std::vector<double>& second,
                          const std::vector<double>& device_sigmas, const std::vector<double>& shifts);
 
-// The sweep along the most probable direction joined by straight lines in s = x / sigma, and
-// continued past its ends by its end segments.
+// The sweep along the most probable direction against s = x / sigma. Delays from the ramp start
+// (T') are joined by straight lines in log T', and continued past the ends by the end segments,
+// because near threshold T' grows by a factor per sigma; the table value is T' less `offset`.
+// A straight join in T' itself is the linear form.
 class SweepResponse {
  public:
-  SweepResponse(std::vector<double> steps, std::vector<double> values);  // steps in s, rising
+  enum class Join { logarithmic, linear };
+  SweepResponse(std::vector<double> steps, std::vector<double> ramp_delays, double offset = 0,
+                Join join = Join::logarithmic);  // steps in s, rising, on whole numbers
   double at(double s) const;
   double variance() const;  // over a standard normal s, by quadrature
   double mean() const;
 
  private:
   std::vector<double> steps_, values_;
+  double offset_;
+  Join join_;
 };
 
 struct SampleStatistics {
@@ -52,13 +59,17 @@ size_t sized_count(double standard_error, double target, size_t measured, size_t
 size_t sized_count(const std::vector<double>& standard_errors, const std::vector<double>& targets, size_t measured,
                    size_t limit);
 
-// Bins of fixed edges from centre - 6 spread to centre + 6 spread in steps of spread / 4, with the
-// values below and above counted apart. A spread of 0 gives one bin at the centre.
+// Histogram edges fixed before any sample: the response at s = -6 to +6 in steps of 1/4, or, where
+// that does not rise, the typical value plus -6 to +6 model sigmas in the same steps. A model sigma
+// of 0 gives one bin at the typical value.
+std::vector<double> histogram_edges(const SweepResponse* response, double typical, double model_sigma);
+
+// Values in [edge n, edge n + 1) count in bin n, and those outside the edges below and above.
 struct Histogram {
   std::vector<double> edges;
   std::vector<size_t> counts;
   size_t below = 0, above = 0;
 };
-Histogram histogram(const std::vector<double>& values, double centre, double spread);
+Histogram histogram(const std::vector<double>& values, const std::vector<double>& edges);
 
 }  // namespace racorr::model

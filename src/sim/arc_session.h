@@ -25,8 +25,7 @@ struct Settings {
 struct Limits {
   int window_doublings = 12;          // scout runs
   int slew_extensions = 8;            // doubling points past the last kit slew
-  int retry_rungs = 2;
-  int fit_refinements = 2;            // rounds that add fit rows and columns where the play-back misses                // looser abstol with twice the window, then half the step
+  int retry_rungs = 2;                // looser abstol with twice the window, then half the step
   int step_scale_halvings = 4;        // then no scaling at all
   double settle_band = 0.1;           // share of the supply
   double step_tolerance_share = 0.1;  // of max(2 ps, 5 %) against the 1 ps run

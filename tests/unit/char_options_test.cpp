@@ -77,15 +77,38 @@ TEST(CharOptions, UnknownFlavourViewAndOptionFail) {
                       message_of<OptionError>([] { parse_char_options({"--jobs", "2"}, 4); }));
 }
 
-TEST(CharOptions, EarlyAndLateAreBuiltAndMeanIsNot) {
+TEST(CharOptions, EveryViewIsBuilt) {
   CharOptions options = parse({"--views", "typical,early,late,mean"});
   EXPECT_TRUE(options.typical);
   EXPECT_TRUE(options.early);
   EXPECT_TRUE(options.late);
-  EXPECT_EQ(options.unbuilt_views, (std::vector<std::string>{"mean"}));
+  EXPECT_TRUE(options.mean);
   CharOptions typical = parse({"--views", "typical"});
   EXPECT_FALSE(typical.early);
   EXPECT_FALSE(typical.late);
+  EXPECT_FALSE(typical.mean);
+}
+
+TEST(CharOptions, SeedsDefaultApartAndEqualSeedsFail) {
+  CharOptions options = parse({"--views", "typical,mean", "--pair-corners", "tt_0p285v_25c,tt_0p335v_25c"});
+  EXPECT_EQ(options.seed, 11);
+  EXPECT_EQ(options.pair_seed, 12);
+  EXPECT_EQ(options.check_seed, 13);
+  EXPECT_EQ(options.pair_corners, (std::set<std::string>{"tt_0p285v_25c", "tt_0p335v_25c"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--pair-seed: 11 is --seed too", refusal({"--pair-seed", "11"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--check-seed: 11 is --seed too", refusal({"--check-seed", "11"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--check-seed: 12 is --pair-seed too", refusal({"--check-seed", "12"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--pair-seed: -1 is negative", refusal({"--pair-seed", "-1"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--check-seed: '1e3' is not an integer", refusal({"--check-seed", "1e3"}));
+}
+
+TEST(CharOptions, MeanViewNeedsTwoSamplesAndThePairNeedsTheMeanView) {
+  EXPECT_EQ(parse({"--views", "typical,mean", "--mc", "2"}).samples, 2);
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--mc: the mean view needs two or more samples",
+                      refusal({"--views", "typical,mean", "--mc", "1"}));
+  EXPECT_EQ(parse({"--views", "typical", "--mc", "0"}).samples, 0);
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--pair-corners: the seed pair is run with the mean view",
+                      refusal({"--views", "typical,early,late", "--pair-corners", "tt_0p285v_25c"}));
 }
 
 TEST(CharOptions, EarlyWithoutTypicalFails) {

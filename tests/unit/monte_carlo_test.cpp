@@ -11,24 +11,25 @@ using namespace racorr::model;
 // DIES
 
 TEST(MonteCarlo, TwoInstancePathsDrawDifferentShifts) {
-  double first = device_shift(11, "X0", "MM1", 0, 0.02);
-  double second = device_shift(11, "X1", "MM1", 0, 0.02);
+  double first = device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM1", 0, 0.02);
+  double second = device_shift(11, "X1", "INVx1_ASAP7_75t_R", "MM1", 0, 0.02);
   EXPECT_NE(first, second);
-  EXPECT_NE(device_shift(11, "X0", "MM1", 0, 0.02), device_shift(11, "X0", "MM2", 0, 0.02));
-  EXPECT_NE(device_shift(11, "X0", "MM1", 0, 0.02), device_shift(11, "X0", "MM1", 1, 0.02));
-  EXPECT_NE(device_shift(11, "X0", "MM1", 0, 0.02), device_shift(12, "X0", "MM1", 0, 0.02));
+  EXPECT_NE(device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM1", 0, 0.02), device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM2", 0, 0.02));
+  EXPECT_NE(device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM1", 0, 0.02), device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM1", 1, 0.02));
+  EXPECT_NE(device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM1", 0, 0.02), device_shift(12, "X0", "INVx1_ASAP7_75t_R", "MM1", 0, 0.02));
+  EXPECT_NE(device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM1", 0, 0.02), device_shift(11, "X0", "INVx1_ASAP7_75t_L", "MM1", 0, 0.02));
 }
 
 TEST(MonteCarlo, OneKeyAlwaysDrawsTheSameShift) {
-  EXPECT_EQ(device_shift(11, "X0", "MM1", 7, 0.02), device_shift(11, "X0", "MM1", 7, 0.02));
-  EXPECT_DOUBLE_EQ(device_shift(11, "X0", "MM1", 7, 0.04), 2 * device_shift(11, "X0", "MM1", 7, 0.02));
+  EXPECT_EQ(device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM1", 7, 0.02), device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM1", 7, 0.02));
+  EXPECT_DOUBLE_EQ(device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM1", 7, 0.04), 2 * device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM1", 7, 0.02));
 }
 
 TEST(MonteCarlo, ShiftsAreNormalWithTheirSigma) {
   const int count = 20000;
   double sum = 0, squares = 0;
   for (int i = 0; i < count; ++i) {
-    double shift = device_shift(11, "X0", "MM3", i, 0.015);
+    double shift = device_shift(11, "X0", "INVx1_ASAP7_75t_R", "MM3", i, 0.015);
     sum += shift;
     squares += shift * shift;
   }
@@ -37,9 +38,10 @@ TEST(MonteCarlo, ShiftsAreNormalWithTheirSigma) {
   EXPECT_NEAR(sigma, 0.015, 0.015 * 0.03);
 }
 
-TEST(MonteCarlo, AShiftNeedsAPathAndADevice) {
-  EXPECT_THROW(device_shift(11, "", "MM1", 0, 0.02), std::invalid_argument);
-  EXPECT_THROW(device_shift(11, "X0", "", 0, 0.02), std::invalid_argument);
+TEST(MonteCarlo, AShiftNeedsAPathACellAndADevice) {
+  EXPECT_THROW(device_shift(11, "", "INVx1_ASAP7_75t_R", "MM1", 0, 0.02), std::invalid_argument);
+  EXPECT_THROW(device_shift(11, "X0", "", "MM1", 0, 0.02), std::invalid_argument);
+  EXPECT_THROW(device_shift(11, "X0", "INVx1_ASAP7_75t_R", "", 0, 0.02), std::invalid_argument);
 }
 
 // CONTROL VARIATES
@@ -50,7 +52,7 @@ TEST(MonteCarlo, ControlVariateMeanOfAPlantedQuadraticIsTheHandValue) {
   std::vector<double> first = {2e-10, -1e-10}, second = {4e-9, 1e-9}, sigmas = {0.01, 0.02};
   std::vector<double> values, variates, responses;
   for (size_t i = 0; i < 5; ++i) {
-    std::vector<double> shifts = {device_shift(5, "X0", "MM1", i, sigmas[0]), device_shift(5, "X0", "MM2", i, sigmas[1])};
+    std::vector<double> shifts = {device_shift(5, "X0", "INVx1_ASAP7_75t_R", "MM1", i, sigmas[0]), device_shift(5, "X0", "INVx1_ASAP7_75t_R", "MM2", i, sigmas[1])};
     double value = 100e-12;
     for (size_t k = 0; k < 2; ++k) value += first[k] * shifts[k] + second[k] * shifts[k] * shifts[k] / 2;
     values.push_back(value);
@@ -67,10 +69,10 @@ TEST(MonteCarlo, ControlVariateMeanOfAPlantedQuadraticIsTheHandValue) {
 // Where every sample lies on the sweep response, the sample variances of T and g cancel and the
 // control-variate sigma is the exact sigma of g.
 TEST(MonteCarlo, ControlVariateSigmaOfAPlantedResponseIsItsExactSigma) {
-  SweepResponse response({-3, -2, -1, 0, 1, 2, 3}, {3, 2, 1, 0, 1, 2, 3});  // |s|
+  SweepResponse response({-3, -2, -1, 0, 1, 2, 3}, {3, 2, 1, 0, 1, 2, 3}, 0, SweepResponse::Join::linear);  // |s|
   std::vector<double> values, variates, responses;
   for (size_t i = 0; i < 12; ++i) {
-    double s = device_shift(3, "X0", "MM1", i, 1.0);
+    double s = device_shift(3, "X0", "INVx1_ASAP7_75t_R", "MM1", i, 1.0);
     values.push_back(response.at(s));
     variates.push_back(0);
     responses.push_back(response.at(s));
@@ -82,12 +84,27 @@ TEST(MonteCarlo, ControlVariateSigmaOfAPlantedResponseIsItsExactSigma) {
 }
 
 TEST(MonteCarlo, StraightSweepHasTheVarianceOfItsSlope) {
-  SweepResponse response({-3, -2, -1, 0, 1, 2, 3}, {94, 96, 98, 100, 102, 104, 106});
+  SweepResponse response({-3, -2, -1, 0, 1, 2, 3}, {94, 96, 98, 100, 102, 104, 106}, 0, SweepResponse::Join::linear);
   EXPECT_NEAR(response.variance(), 4, 1e-9);
   EXPECT_NEAR(response.mean(), 100, 1e-9);
   EXPECT_DOUBLE_EQ(response.at(4.5), 109);
   EXPECT_DOUBLE_EQ(response.at(-3.5), 93);
   EXPECT_DOUBLE_EQ(response.at(0.25), 100.5);
+}
+
+// T' = exp(a + b s) is lognormal over a normal s, with mean exp(a + b^2 / 2) and variance
+// exp(2 a + b^2) (exp(b^2) - 1); the join in log T' is exact for it.
+TEST(MonteCarlo, LogarithmicSweepOfAnExponentialIsLognormal) {
+  const double a = std::log(300.0), b = 0.9, offset = 25;
+  std::vector<double> steps = {-4, -3, -2, -1, 0, 1, 2, 3, 4, 5}, ramp_delays;
+  for (double s : steps) ramp_delays.push_back(std::exp(a + b * s));
+  SweepResponse response(steps, ramp_delays, offset);
+  EXPECT_NEAR(response.mean(), std::exp(a + b * b / 2) - offset, 1e-6 * std::exp(a));
+  EXPECT_NEAR(response.variance(), std::exp(2 * a + b * b) * (std::exp(b * b) - 1), 1e-6 * std::exp(2 * a));
+  EXPECT_NEAR(response.at(7), std::exp(a + 7 * b) - offset, 1e-9 * std::exp(a + 7 * b));
+  EXPECT_NEAR(response.at(-4.5), std::exp(a - 4.5 * b) - offset, 1e-9);
+  EXPECT_THROW(SweepResponse({0, 1}, {0.0, 1.0}), std::invalid_argument);
+  EXPECT_THROW(SweepResponse({0, 0.5}, {1.0, 2.0}), std::invalid_argument);
 }
 
 // On a large planted sample the control-variate figures agree with the plain ones: the delay is
@@ -101,11 +118,11 @@ TEST(MonteCarlo, ControlVariatesAgreeWithPlainStatisticsOnALargeSample) {
   // The sweep runs along the direction of both devices; its response is read at x_i = w . dVt.
   double spread = std::sqrt(b1 * b1 + b2 * b2) * sigma, total = std::abs(b1) + std::abs(b2);
   for (double s : steps) sweep.push_back(delay(s * b1 * sigma * sigma / spread, s * b2 * sigma * sigma / spread));
-  SweepResponse response(steps, sweep);
+  SweepResponse response(steps, sweep, 0, SweepResponse::Join::linear);
   double effective_sigma = spread / total;
   std::vector<double> values, variates, responses;
   for (size_t i = 0; i < 40000; ++i) {
-    double x = device_shift(21, "X0", "MM1", i, sigma), y = device_shift(21, "X0", "MM2", i, sigma);
+    double x = device_shift(21, "X0", "INVx1_ASAP7_75t_R", "MM1", i, sigma), y = device_shift(21, "X0", "INVx1_ASAP7_75t_R", "MM2", i, sigma);
     values.push_back(delay(x, y));
     variates.push_back(quadratic_variate({b1, b2}, {d1, 0}, {sigma, sigma}, {x, y}));
     responses.push_back(response.at((b1 * x + b2 * y) / total / effective_sigma));
@@ -123,6 +140,7 @@ TEST(MonteCarlo, StatisticsRefuseGarbledSamples) {
   EXPECT_THROW(sample_statistics({1.0, 2.0}, {0.0}, {0.0, 0.0}, 0), std::invalid_argument);
   EXPECT_THROW(sample_statistics({1.0, NAN}, {0.0, 0.0}, {0.0, 0.0}, 0), std::invalid_argument);
   EXPECT_THROW(SweepResponse({0, 0, 1}, {1, 2, 3}), std::invalid_argument);
+  EXPECT_THROW(SweepResponse({0, 13}, {1, 2}), std::invalid_argument);
   EXPECT_THROW(SweepResponse({0, 1}, {1, INFINITY}), std::invalid_argument);
   EXPECT_THROW(SweepResponse({0, 1, 2}, {1, 2}), std::invalid_argument);
 }
@@ -163,24 +181,40 @@ TEST(MonteCarlo, SampleCountTakesTheLargestTableInEitherOrder) {
 
 // HISTOGRAMS
 
-TEST(MonteCarlo, HistogramEdgesAreFixedBySpread) {
-  Histogram bins = histogram({100, 100.24, 100.25, 94, 106, 93.99, 106.01}, 100, 1);
-  ASSERT_EQ(bins.edges.size(), 49u);
-  EXPECT_DOUBLE_EQ(bins.edges.front(), 94);
-  EXPECT_DOUBLE_EQ(bins.edges.back(), 106);
+TEST(MonteCarlo, HistogramCountsByFixedEdges) {
+  std::vector<double> edges = histogram_edges(nullptr, 100, 1);
+  ASSERT_EQ(edges.size(), 49u);
+  EXPECT_DOUBLE_EQ(edges.front(), 94);
+  EXPECT_DOUBLE_EQ(edges.back(), 106);
+  Histogram bins = histogram({100, 100.24, 100.25, 94, 106, 93.99, 106.01}, edges);
   EXPECT_EQ(bins.counts[24], 2u);  // [100, 100.25)
   EXPECT_EQ(bins.counts[25], 1u);  // an edge value goes to the bin above it
   EXPECT_EQ(bins.counts[0], 1u);
   EXPECT_EQ(bins.below, 1u);
   EXPECT_EQ(bins.above, 2u);  // 106 is the last edge, so it is above the last bin
+  EXPECT_THROW(histogram({NAN}, edges), std::invalid_argument);
+  EXPECT_THROW(histogram({1}, {2, 1}), std::invalid_argument);
+}
+
+TEST(MonteCarlo, HistogramEdgesFollowTheSweep) {
+  SweepResponse response({-3, -2, -1, 0, 1, 2, 3}, {50, 60, 75, 100, 140, 200, 300}, 10);
+  std::vector<double> edges = histogram_edges(&response, 90, 30);
+  ASSERT_EQ(edges.size(), 49u);
+  EXPECT_NEAR(edges[24], 90, 1e-9);       // s = 0
+  EXPECT_NEAR(edges[28], 130, 1e-9);      // s = 1
+  EXPECT_NEAR(edges[36], 290, 1e-9);      // s = 3
+  EXPECT_NEAR(edges[48], 300 * 1.5 * 1.5 * 1.5 - 10, 1e-6);  // s = 6 on the last segment's ratio
+  // A sweep that does not rise gives the edges of the model sigma.
+  SweepResponse falling({-1, 0, 1}, {100, 100, 90}, 0);
+  EXPECT_DOUBLE_EQ(histogram_edges(&falling, 100, 4).front(), 76);
 }
 
 TEST(MonteCarlo, HistogramOfNoSpreadHasOneBin) {
-  Histogram bins = histogram({5, 5, 4, 6}, 5, 0);
+  Histogram bins = histogram({5, 5, 4, 6}, histogram_edges(nullptr, 5, 0));
   EXPECT_EQ(bins.counts, (std::vector<size_t>{2}));
   EXPECT_EQ(bins.below, 1u);
   EXPECT_EQ(bins.above, 1u);
-  EXPECT_THROW(histogram({1}, 0, -1), std::invalid_argument);
+  EXPECT_THROW(histogram_edges(nullptr, 0, -1), std::invalid_argument);
 }
 
 }  // namespace

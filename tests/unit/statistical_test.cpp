@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <memory>
 #include <set>
 #include <regex>
@@ -254,6 +255,23 @@ TEST(StatisticalLiberty, UndeclaredAttributeFails) {
                       }));
 }
 
+// MEAN CHECK SUMMARY
+
+TEST(StatisticalMeanSummary, WorstErrorAndCountsInEitherOrder) {
+  for (bool reversed : {false, true}) {
+    racorr::app::ViewSummary summary;
+    std::vector<std::pair<double, size_t>> points = {{0.4, 25}, {0.9, 120}, {0.2, 50}};
+    if (reversed) std::reverse(points.begin(), points.end());
+    for (const auto& [error, samples] : points) racorr::app::record_mean_check(summary, error, samples);
+    EXPECT_DOUBLE_EQ(summary.mean_check_error, 0.9);
+    EXPECT_EQ(summary.mean_check_least, 25u);
+    EXPECT_EQ(summary.mean_check_most, 120u);
+    racorr::app::ViewSummary playback;
+    for (double error : {reversed ? 1.3 : 0.7, reversed ? 0.7 : 1.3}) racorr::app::record_mean_playback(playback, error);
+    EXPECT_DOUBLE_EQ(playback.mean_playback_error, 1.3);
+  }
+}
+
 // GATE SOURCES
 
 TEST(StatisticalDeck, EachWindowCarriesItsOwnShift) {
@@ -292,6 +310,50 @@ TEST(StatisticalDeck, EachWindowCarriesItsOwnShift) {
   fs::remove_all(folder);
 }
 
+// DIES
+
+// Sample i is the same die at every corner, and another instance path is another die.
+TEST(StatisticalDeck, ASampleIsOneDieAtEveryCorner) {
+  std::string folder = racorr::support::temp_folder("dies");
+  racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
+  racorr::kit::Cell cell = kit.cell("NOR3xp33_ASAP7_75t_L");
+  const auto& flavour = racorr::kit::find_flavour("L");
+  racorr::sim::Settings settings = racorr::support::settings_in(folder);
+  racorr::sim::Limits limits;
+  racorr::sim::CornerReport report;
+  racorr::kit::Corner nominal{"tt_0p70v_25c", racorr::kit::Process::TT, 0.7, 25, 1, true};
+  racorr::kit::Corner slow{"ss_0p63v_100c", racorr::kit::Process::SS, 0.63, 100, 1, true};
+  racorr::sim::ArcSession first(kit, cell, nominal, kit.header(flavour, racorr::kit::Process::TT), settings, limits, report);
+  racorr::sim::ArcSession second(kit, cell, slow, kit.header(flavour, racorr::kit::Process::SS), settings, limits, report);
+  std::vector<double> sigmas;
+  for (const auto& device : first.devices()) sigmas.push_back(device.polarity == 'p' ? 0.02 : 0.015);
+  size_t windows = first.sequences().front().last;
+  racorr::sim::PointSpec at_nominal{"p3x3o0", 40e-12, 2.88e-15, 0, 1e-9, 1e-12};
+  racorr::sim::PointSpec at_slow{"p3x3o0", 80e-12, 5.76e-15, 0, 2e-9, 2e-12};
+
+  auto one = racorr::app::sample_spec(at_nominal, cell.name, first.devices(), sigmas, 11, "X0", 17, windows);
+  auto other = racorr::app::sample_spec(at_slow, cell.name, second.devices(), sigmas, 11, "X0", 17, windows);
+  ASSERT_EQ(one.shifts.size(), windows);
+  EXPECT_EQ(one.shifts, other.shifts);
+  EXPECT_EQ(one.shifts.front(), one.shifts.back());
+  auto alters = [](const std::string& text) {
+    std::string lines;
+    std::istringstream stream(text);
+    for (std::string line; std::getline(stream, line);)
+      if (line.rfind("alter @", 0) == 0) lines += line.substr(0, line.find("[pwl]")) + line.substr(line.rfind(' ', line.size() - 3)) + "\n";
+    return lines;
+  };
+  EXPECT_FALSE(alters(first.transient(one)).empty());
+  EXPECT_EQ(alters(first.transient(one)), alters(second.transient(other)));
+
+  auto next_stage = racorr::app::sample_spec(at_nominal, cell.name, first.devices(), sigmas, 11, "X1", 17, windows);
+  for (size_t k = 0; k < sigmas.size(); ++k) EXPECT_NE(one.shifts[0][k], next_stage.shifts[0][k]) << k;
+  auto next_sample = racorr::app::sample_spec(at_nominal, cell.name, first.devices(), sigmas, 11, "X0", 18, windows);
+  EXPECT_NE(one.shifts[0], next_sample.shifts[0]);
+  EXPECT_NE(one.tag, next_sample.tag);
+  fs::remove_all(folder);
+}
+
 // INVERTER AT TT 0.70 V 25 C
 
 class StatisticalInverter : public testing::Test {
@@ -306,7 +368,11 @@ class StatisticalInverter : public testing::Test {
       racorr::sim::Settings settings = racorr::support::settings_in(folder_);
       sigma_ = racorr::sim::extract_sigma(*kit_, flavour, 0.7, settings);
       racorr::kit::Corner corner{"tt_0p70v_25c", racorr::kit::Process::TT, 0.7, 25, 1, true};
-      result_ = racorr::app::characterise_typical(*kit_, *cell_, corner, header_, settings, {}, &sigma_);
+      monte_carlo_.samples = 20;
+      monte_carlo_.pair = true;
+      monte_carlo_.check_pilot = 10;
+      monte_carlo_.check_limit = 40;
+      result_ = racorr::app::characterise_typical(*kit_, *cell_, corner, header_, settings, {}, &sigma_, &monte_carlo_);
     } catch (const std::exception& error) {
       error_ = error.what();
     }
@@ -338,6 +404,7 @@ class StatisticalInverter : public testing::Test {
   static racorr::kit::Header header_;
   static racorr::sim::DeviceSigma sigma_;
   static racorr::app::TypicalResult result_;
+  static racorr::app::MonteCarloSettings monte_carlo_;
 };
 
 std::string StatisticalInverter::folder_, StatisticalInverter::error_;
@@ -346,6 +413,7 @@ std::unique_ptr<racorr::kit::Cell> StatisticalInverter::cell_;
 racorr::kit::Header StatisticalInverter::header_;
 racorr::sim::DeviceSigma StatisticalInverter::sigma_;
 racorr::app::TypicalResult StatisticalInverter::result_;
+racorr::app::MonteCarloSettings StatisticalInverter::monte_carlo_;
 
 TEST_F(StatisticalInverter, BothViewsAreWrittenWithEveryAttribute) {
   ASSERT_TRUE(result_.complete);
@@ -434,6 +502,136 @@ TEST_F(StatisticalInverter, LateRiseMatchesAHandDeckAtThreeSigma) {
   double written = late.cell_rise.values[i][j], base = typical.cell_rise.values[i][j];
   EXPECT_GT(written - base, 1.0) << "the late addition is too small to tell a factor of 2";
   EXPECT_NEAR(written, hand, std::max(0.02 * hand, 0.5)) << "typical " << base << " ps";
+}
+
+
+TEST_F(StatisticalInverter, MeanViewLiesBetweenEarlyAndLate) {
+  ASSERT_TRUE(result_.statistics.has_mean);
+  const auto& mean = timing(result_.statistics.mean);
+  const auto& early = timing(result_.statistics.early);
+  const auto& late = timing(result_.statistics.late);
+  EXPECT_TRUE(mean.attributes.empty());
+  auto check = [](const racorr::model::Table& low, const racorr::model::Table& mid, const racorr::model::Table& high) {
+    ASSERT_FALSE(mid.values.empty());
+    for (size_t i = 0; i < mid.values.size(); ++i)
+      for (size_t j = 0; j < mid.values[i].size(); ++j) {
+        EXPECT_LT(low.values[i][j], mid.values[i][j]) << i << " " << j;
+        EXPECT_LT(mid.values[i][j], high.values[i][j]) << i << " " << j;
+      }
+  };
+  check(early.cell_rise, mean.cell_rise, late.cell_rise);
+  check(early.cell_fall, mean.cell_fall, late.cell_fall);
+  check(early.rise_transition, mean.rise_transition, late.rise_transition);
+  check(early.fall_transition, mean.fall_transition, late.fall_transition);
+}
+
+// Two estimates of one mean: the sensitivities' second-order model and the control-variate
+// Monte Carlo mean of the samples agree at nominal supply, where the delay is nearly quadratic.
+TEST_F(StatisticalInverter, ModelMeanAgreesWithTheControlVariateMean) {
+  size_t summaries = 0;
+  for (const auto& summary : result_.statistics.summaries) {
+    ASSERT_TRUE(summary.has_samples) << summary.arc;
+    ASSERT_TRUE(summary.has_cv_sigma) << summary.arc;
+    ASSERT_TRUE(summary.has_pair) << summary.arc;
+    EXPECT_EQ(summary.samples, 20u);
+    EXPECT_NEAR(summary.cv_mean, summary.model_mean, std::max(0.005 * summary.model_mean, 0.05)) << summary.arc;
+    EXPECT_NEAR(summary.cv_sigma, summary.model_sigma, 0.1 * summary.model_sigma) << summary.arc;
+    EXPECT_NEAR(summary.pair_cv_sigma, summary.cv_sigma, 0.15 * summary.cv_sigma) << summary.arc;
+    EXPECT_GE(summary.mean_check_least, 10u);
+    EXPECT_LE(summary.mean_check_most, 40u);
+    EXPECT_TRUE(summary.mean_problem.empty()) << summary.arc << ": " << summary.mean_problem;
+    ++summaries;
+  }
+  EXPECT_EQ(summaries, 4u);
+  EXPECT_EQ(std::count(result_.statistics.mean_check_csv.begin(), result_.statistics.mean_check_csv.end(), '\n'), 17);
+  EXPECT_EQ(std::count(result_.statistics.monte_carlo_csv.begin(), result_.statistics.monte_carlo_csv.end(), '\n'), 9);
+}
+
+TEST_F(StatisticalInverter, HistogramsHoldEverySample) {
+  std::istringstream rows(result_.statistics.histogram_csv);
+  std::string line;
+  std::getline(rows, line);
+  ASSERT_EQ(line, "role,seed,pin,related_pin,when,table,bin,low,high,count");
+  std::map<std::string, long> counts;
+  while (std::getline(rows, line)) {
+    std::vector<std::string> fields;
+    std::istringstream cells(line);
+    for (std::string field; std::getline(cells, field, ',');) fields.push_back(field);
+    if (line.back() == ',') fields.push_back("");
+    ASSERT_EQ(fields.size(), 10u) << line;
+    counts[fields[0] + " " + fields[1] + " " + fields[5]] += std::stol(fields[9]);
+  }
+  EXPECT_EQ(counts.size(), 8u);
+  for (const auto& [key, count] : counts) EXPECT_EQ(count, 20) << key;
+}
+
+// A second simulation of one die: a hand deck with both gate sources at the shifts of the sample
+// gives the delay that the sample's run recorded. The sample is the one of the first 20 whose
+// shift on the edge's own device is largest, so a swapped device or a sign or factor of 2 on the
+// shift is picoseconds off.
+TEST_F(StatisticalInverter, SampleMatchesAHandDeck) {
+  const auto& typical = timing(result_.cell);
+  size_t i = (typical.cell_rise.index_1.size() - 1) / 2, j = (typical.cell_rise.index_2.size() - 1) / 2;
+  double slew = typical.cell_rise.index_1[i], load = typical.cell_rise.index_2[j];
+  racorr::kit::CellNetlist netlist =
+      racorr::kit::extract_cell(kit_->netlist_path(racorr::kit::find_flavour("R")), "INVx1_ASAP7_75t_R");
+  ASSERT_EQ(netlist.devices.size(), 2u);
+  auto shifts_of = [&](size_t sample) {
+    std::vector<double> shifts;
+    for (const auto& device : netlist.devices)
+      shifts.push_back(racorr::model::device_shift(11, "X0", "INVx1_ASAP7_75t_R", device.name, sample,
+                                                   sigma_.of(device.polarity, device.fins)));
+    return shifts;
+  };
+  auto recorded = [&](size_t sample, const std::string& table) {
+    std::istringstream rows(result_.statistics.samples_csv);
+    std::string prefix = "reference,11," + std::to_string(sample) + ",Y,A,," + table + ",";
+    for (std::string line; std::getline(rows, line);)
+      if (line.rfind(prefix, 0) == 0) return std::stod(line.substr(prefix.size()));
+    throw std::runtime_error("no sample row " + prefix);
+  };
+  auto hand = [&](const std::vector<double>& shifts, bool rise) {
+    std::string folder = folder_ + "/hand_sample";
+    fs::create_directories(folder);
+    std::string text = netlist.text;
+    for (size_t k = 0; k < shifts.size(); ++k) {
+      std::regex source_line("\n(" + netlist.devices[k].gate_source + " \\S+ \\S+) 0\n");
+      if (!std::regex_search(text, source_line)) throw std::runtime_error("no source line " + netlist.devices[k].gate_source);
+      text = std::regex_replace(text, source_line, "\n$1 " + std::to_string(shifts[k]) + "\n");
+    }
+    std::ofstream(folder + "/cell.sp") << text;
+    std::ofstream(folder + "/.spiceinit") << "set num_threads=1\nosdi " << kit_->osdi_path() << "\n";
+    std::string ports;
+    for (const auto& port : netlist.ports) ports += " " + port;
+    double ramp = slew / 0.8 * header_.slew_derate;
+    std::string from = rise ? "0.7" : "0", to = rise ? "0" : "0.7";
+    std::ofstream(folder + "/hand.sp") << "* INVx1 one die, by hand\n"
+                                       << ".include " << kit_->model_path(racorr::kit::Process::TT) << "\n"
+                                       << ".include cell.sp\n.temp 25\nVDD VDD 0 0.7\nVSS VSS 0 0\n"
+                                       << "VA A 0 PWL(0 " << from << " 300p " << from << " " << 300 + ramp << "p " << to << ")\n"
+                                       << "X0" << ports << " INVx1_ASAP7_75t_R\nCL Y 0 " << load << "f\n"
+                                       << ".control\noption method=gear\ntran 0.1p 1n 0 0.1p\n"
+                                       << "meas tran hand_delay trig v(A) val=0.35 " << (rise ? "fall" : "rise")
+                                       << "=1 targ v(Y) val=0.35 " << (rise ? "rise" : "fall") << "=1\nquit\n.endc\n.end\n";
+    int status = std::system(("cd '" + folder + "' && ngspice -b hand.sp > hand.log 2>&1").c_str());
+    std::ifstream log_file(folder + "/hand.log");
+    std::string log((std::istreambuf_iterator<char>(log_file)), std::istreambuf_iterator<char>());
+    std::smatch match;
+    if (status != 0 || !std::regex_search(log, match, std::regex(R"(hand_delay\s*=\s*([-+0-9.eE]+))")))
+      throw std::runtime_error("hand deck failed: " + log);
+    return std::stod(match[1].str()) / 1e-12;
+  };
+  for (bool rise : {true, false}) {
+    char polarity = rise ? 'p' : 'n';
+    size_t device = netlist.devices[0].polarity == polarity ? 0 : 1, chosen = 0;
+    for (size_t sample = 1; sample < 20; ++sample)
+      if (std::abs(shifts_of(sample)[device]) > std::abs(shifts_of(chosen)[device])) chosen = sample;
+    std::string table = rise ? "cell_rise" : "cell_fall";
+    double base = rise ? typical.cell_rise.values[i][j] : typical.cell_fall.values[i][j];
+    double from_deck = hand(shifts_of(chosen), rise), from_run = recorded(chosen, table);
+    EXPECT_GT(std::abs(from_deck - base), 1.0) << table << ": the sample is too close to typical to tell a sign";
+    EXPECT_NEAR(from_run, from_deck, std::max(0.02 * from_deck, 0.5)) << table << " sample " << chosen;
+  }
 }
 
 }  // namespace

@@ -65,3 +65,24 @@ class ViewsPending(unittest.TestCase):
     def test_nothing_left_out_gives_no_row(self):
         rows = views_report.read_views(write(HEADER + row("Y A cell_rise", 0.5)))
         self.assertEqual(views_pending.rows_of(rows, "abc1234"), [])
+
+
+class MeanPending(unittest.TestCase):
+    def test_mean_tables_left_out_are_listed_with_their_figure(self):
+        mean_header = HEADER.rstrip("\n") + "\tmean\n"
+        text = (mean_header
+                + row("Y A cell_rise", 0.5).rstrip("\n") + "\tleft out: mean check at unseen2 (160, 11.52): 101.2 "
+                  "against 96.1 (1.0614 of the bound, 50 samples)\n"
+                + row("Y A cell_fall", 0.5).rstrip("\n") + "\tleft out: the mean check at offgrid1 (15, 2.16) is "
+                  "undecided: its standard error is 0.31 of the bound at 200 samples\n"
+                + row("Y A rise_transition", 0.5).rstrip("\n") + "\twritten\n")
+        lines = views_pending.rows_of(views_report.read_views(write(text)), "abc1234")
+        self.assertEqual(len(lines), 1)
+        self.assertIn("mean Y A cell_rise (mean check at unseen2 1.06 bounds)", lines[0])
+        self.assertIn("mean Y A cell_fall (mean check at offgrid1 undecided)", lines[0])
+        self.assertNotIn("rise_transition", lines[0])
+
+    def test_run_without_mean_view_gives_no_mean_row(self):
+        mean_header = HEADER.rstrip("\n") + "\tmean\n"
+        text = mean_header + row("Y A cell_rise", 0.5).rstrip("\n") + "\tnot asked\n"
+        self.assertEqual(views_pending.rows_of(views_report.read_views(write(text)), "abc1234"), [])

@@ -1,10 +1,10 @@
 # Monte Carlo, the mean view and the seed pair
 
-The mean view is the typical table plus the second-order mean addition of the sensitivities, spread over the grid as the early and late additions are (`doc/statistical_views.md`). Monte Carlo serves three things beside it: the cell sigma and the sample distribution at the reference point, the check of the mean tables at unseen points, and the seed pair. `racorr char --views typical,mean,early,late --mc 200 --seed 11` runs all of it in the session of each cell and corner, after the fits of the early and late views, and `racorr verify` judges what was written. This note gives the method as planned for the CI sample. Where it departs from `architecture.md` it says so.
+The mean view is the typical table plus the second-order mean addition of the sensitivities, spread over the grid as the early and late additions are (`doc/statistical_views.md`). Monte Carlo serves three things beside it: the cell sigma and the sample distribution at the reference point, the check of the mean tables at unseen points, and the seed pair. `racorr char --views typical,mean,early,late --mc 200 --seed 11` runs all of it in the session of each cell and corner, after the fits of the early and late views, and `racorr verify` judges what was written. This note gives the method as built. Where it departs from `architecture.md` it says so, and the review of the plan before it was built is in `doc/design_review.rst` ("Review of the Monte Carlo plan").
 
 ## Dies
 
-The shift of device `k` in sample `i` is drawn from its own Boost.Random `mt19937_64`, seeded by the first eight bytes of the SHA-256 of `seed`, the instance path, the device name and `i`, with one draw of `normal_distribution(0, sigma_k)`. Nothing of the corner enters the key, so sample `i` is the same die at every corner, fresh and aged. A characterised cell has the instance path `X0`. A stream per device and sample costs one engine seeding a draw, which is small beside a transient, and a device added to a cell leaves every other device's shifts as they were.
+The shift of device `k` in sample `i` is drawn from its own Boost.Random `mt19937_64`, seeded by the first eight bytes (as a big-endian number) of the SHA-256 of the text `racorr shift`, `seed`, the instance path, the cell name, the device name and `i`, one to a line, with one draw of `normal_distribution(0, 1)` times `sigma_k`. Nothing of the corner enters the key, so sample `i` is the same die at every corner, fresh and aged. A characterised cell has the instance path `X0`. The plan's key has no cell name, and without it the device `N0` of every cell would take the same shift in sample `i`, so the seed pairs of different cells would not be independent. A stream per device and sample costs one engine seeding a draw, which is small beside a transient.
 
 | seed | used by | default |
 |---|---|---|
@@ -12,11 +12,11 @@ The shift of device `k` in sample `i` is drawn from its own Boost.Random `mt1993
 | `--pair-seed` | the second run at the reference point of the corners in `--pair-corners` | 12 |
 | `--check-seed` | the mean check at unseen and off-grid points | 13 |
 
-The three must differ, and a run that gives two equal seeds stops before any simulation with an error naming both options.
+The three must differ, and a run that gives two equal seeds stops before any simulation with an error naming both options. The chain Monte Carlo will need a fourth seed, apart from these three.
 
 ## Samples
 
-A sample is one transient an output at the reference point (the middle fit point), with every window of the sequence carrying the same shifts, so all arcs of an output share the die and the run. It takes the window, step and method with which the typical run of that grid point passed. A failed sample goes through the retry ladder and the window doublings of the shifted runs, and is then counted. A sample counts as failed when any run of it failed. A cell whose failed samples at a corner are more than 1 in 200 of the samples (more than 1 of 200) is left out of the mean view at that corner, with the failing deck named.
+A sample is one transient an output at the reference point (the middle fit point), with every window of the sequence carrying the same shifts, so all arcs of an output share the die and the run. It takes the window, step and method with which the typical run of that grid point passed. A failed sample goes through the retry ladder and the window doublings of the shifted runs, and is then counted. A sample counts as failed when any run of it failed. A cell whose failed samples at the reference point are more than 1 in 200 of the samples run (more than 1 of 200) is left out of the mean view at that corner, with the failing deck named, and so is a table whose check point has more than 1 in 200 of its samples failed. The statistics are taken over the other samples. A failed sample is most likely one of the slowest dies, so the count is reported with every figure.
 
 Each table reads, in every sample, the edge that the typical run picks at the reference point (the side state with the largest typical delay where the group has no `when`), so sample and model describe the same edge.
 
@@ -32,11 +32,13 @@ For each table, with `T_i` the sample's value, `dVt_ik` its shifts, `B_k` and `D
 | model mean | `T + sum_k D_k sigma_k^2 / 2` |
 | model sigma | `S = sqrt(sum_k B_k^2 sigma_k^2)` |
 
-`g` is the sweep of the reference point itself, the seven runs at `s` = -3 to +3, joined by straight lines in `s = x / sigma` and continued past plus and minus 3 by its end segments. The plan names the sweep's response without its form. A straight-line join is used, not the fitted `t0 + A / (Vgs - mu - x)`, because that model has a pole at finite `x`, so its variance over a normal `x` is infinite, and near threshold the pole is within 0.02 to 0.05 V of 3 sigma. `Var(g)` is integrated over the standard normal with eight-point Gauss-Legendre rules on each unit interval of `s` from -12 to 12, which is exact to rounding for a function that is straight between integer `s`. The estimate adds to the sample variance of `T` the exact variance of `g` less its sample variance, which is the plan's sum of `Var(g)`, the sample variance of `T - g` and twice the sample covariance of `g` with `T - g`. Where that sum is not positive the table has no cell sigma, and the figure is reported as missing.
+`g` is the sweep of the reference point itself, the seven runs at `s` = -3 to +3 and three more at -4, +4 and +5 that only the reference point runs (three transients a direction and output). The runs are joined by straight lines in `log T'` against `s = x / sigma`, and continued past the ends by the end segments. The plan names the sweep's response without its form. The fitted `t0 + A / (Vgs - mu - x)` is not used, because it has a pole at finite `x`, so its variance over a normal `x` is infinite, and near threshold the pole is within 0.02 to 0.05 V of 3 sigma. A straight join in `T'` that stops at plus 3 was the first plan, and its review found that the seed pair then rests on the samples past 3 sigma, where NOR2xp33 (L) at tt_0p285v_25c slows by a factor of about 2.5 a sigma (5112 ps at +4 and 12694 ps at +5 against 3324 and 4484 ps from a straight continuation), so the pair of that cell would fail in about one run in five. A sweep run that fails past 3 sigma leaves its node out. `Var(g)` is integrated over the standard normal with eight-point Gauss-Legendre rules on each unit interval of `s` from -12 to 12, so no rule spans a node. The estimate adds to the sample variance of `T` the exact variance of `g` less its sample variance, which is the plan's sum of `Var(g)`, the sample variance of `T - g` and twice the sample covariance of `g` with `T - g`. Where that sum is not positive the table has no cell sigma, and the figure is reported as missing.
 
 ## Mean view
 
-At each fit point the mean addition is `sum_k D_k sigma_k^2 / 2` of that point, its share of `T'` is spread bilinearly in index space and multiplied by `T'` of each grid point, as for the early and late additions. The mean addition needs the sensitivities only, not the fit, so a table whose alpha = 1 fit misses can still have a mean table. A table is left out of the mean view where a sensitivity run at a fit point failed, where its mean check misses or is undecided, or where the cell's failed samples pass 1 in 200. A timing group with any table left out is left out whole, and stands on `signoff/pending` with its figure. The mean libraries go to `build/lib/<flavour>/mean/<corner>.lib`, and carry no model attributes, because `t0`, `A`, `mu` and `sigma` belong to the early and late views.
+At each fit point the mean addition is `sum_k D_k sigma_k^2 / 2` of that point, its share of `T'` is spread bilinearly in index space and multiplied by `T'` of each grid point, as for the early and late additions. The mean addition needs the sensitivities only, not the fit, so a table whose alpha = 1 fit misses can still have a mean table. Near threshold the second-order addition falls short of the true mean where the delay grows by a factor per sigma: the review of the plan estimated 388.8 ps against 376.0 ps (0.66 of the bound) for NOR2xp33 (L) A fall at the reference point of tt_0p285v_25c. Such a table misses its check and is left out.
+
+Every mean table is played back at the eleven play-back points of the early and late views, against the typical run there plus the mean addition of that point's own sensitivities, which the play-back has already run. This judges the spreading between fit points with no seed, at points that the four check points do not visit, and costs no run. A table is left out of the mean view where a sensitivity run at a fit point failed, where its mean play-back or mean check misses or is undecided, or where the cell's failed samples pass 1 in 200. A timing group with any table left out is left out whole, and stands on `signoff/pending` with its figure. The mean libraries go to `build/lib/<flavour>/mean/<corner>.lib`, and carry no model attributes, because `t0`, `A`, `mu` and `sigma` belong to the early and late views.
 
 ## Mean check
 
@@ -44,7 +46,7 @@ The plan gives this check to `racorr verify`, with Monte Carlo on a new seed. As
 
 Each table is checked at two unseen grid points and two off-grid points of the play-back set: `unseen1` and `unseen2` (grid points at the midpoints of the fit intervals of both axes), `offgrid1`, and `offgrid_last` in the last interval of both axes. At each point the samples of `--check-seed` run with the typical window and step of that point, and the control variate `Q` uses the sensitivities that the play-back already ran there, so it costs no extra runs.
 
-The sample count is sized from the control-variate standard error. A first 25 samples run at each point. For each table the count that brings the standard error to a quarter of the bound, `max(5 %, 2 ps)` of the control-variate mean, is `25 (se / (bound / 4))^2`, and the point runs up to the largest of these over its tables, at most 200. The count and the standard error are reported. A table whose standard error is still above a quarter of the bound at 200 samples has an undecided check, which leaves it out of the mean view. A table misses where the written mean table, interpolated as static timing does, differs from the control-variate mean by more than the bound at any of the four points.
+The sample count is sized from the control-variate standard error. A first 25 samples run at each point. For each table the count that brings the standard error to a quarter of the bound, `max(5 %, 2 ps)` of the control-variate mean, is `n (se / (bound / 4))^2` with `n` the samples run so far, and the point runs up to the largest of these over its tables, at most 200. Because the standard error of a heavy tail is itself noisy at 25 samples, the count is sized again after each round, for at most four rounds. The count and the standard error are reported. A table whose standard error is still above a quarter of the bound at the last count has an undecided check, which leaves it out of the mean view. A table misses where the written mean table, interpolated as static timing does, differs from the control-variate mean by more than the bound at any of the four points.
 
 ## Seed pair
 
@@ -52,7 +54,7 @@ At every corner in `--pair-corners` the samples at the reference point run again
 
 ## Histograms and files
 
-Each table's samples at the reference point are counted into bins of fixed edges, set before any sample runs: from `T - 6 S` to `T + 6 S` in steps of `S / 4` (48 bins), with the counts below and above reported as two more bins, where `T` is the typical value and `S` the model sigma. An arc with no spread has one bin at `T`. The fall-out step uses the same edges for the aged samples.
+Each table's samples at the reference point are counted into 48 bins whose edges are set before any sample runs: the response `g` at `s` = -6 to +6 in steps of 1/4, with the counts below and above reported as two more bins. Edges of equal width about `T` (plus and minus 6 model sigmas) would leave the lower bins empty and put the whole tail past the late point into the overflow near threshold. Where `g` does not rise over that range the edges are `T - 6 S` to `T + 6 S` in steps of `S / 4`, with `T` the typical value and `S` the model sigma. An arc with no spread has one bin at `T`. The fall-out step uses the same edges for the aged samples.
 
 | file under `build/model/<flavour>/<corner>/` | columns |
 |---|---|
@@ -60,16 +62,17 @@ Each table's samples at the reference point are counted into bins of fixed edges
 | `<cell>.mc.csv` | `role,seed,pin,related_pin,when,table,samples,failed,typical,plain_mean,plain_sigma,cv_mean,cv_mean_error,cv_sigma,model_mean,model_sigma,late` |
 | `<cell>.histogram.csv` | `role,seed,pin,related_pin,when,table,bin,low,high,count` |
 | `<cell>.meancheck.csv` | `pin,related_pin,when,table,point,slew,load,samples,failed,plain_mean,cv_mean,cv_mean_error` |
+| `<cell>.meanplayback.csv` | `pin,related_pin,when,table,point,slew,load,typical,model_mean` |
 
 `role` is `reference` for `--seed` and `pair` for `--pair-seed`. Times are in the library's time unit, shifts in volts and slews and loads in library units. `samples` counts the samples that ran, `failed` those of them that failed. A figure that has no value (`cv_sigma` where its estimate is not positive, `late` where the late fit has no value at the reference point) is an empty field. The bins of a histogram are numbered from 0, with `below` and `above` for the two outer counts.
 
 ## Checks in racorr verify
 
 - Every entry of a mean library lies strictly between the early and late entries where both views hold that table.
-- Every table of a mean library agrees with its control-variate mean at the four check points within `max(5 %, 2 ps)`, read from `<cell>.meancheck.csv`.
+- Every table of a mean library agrees with its control-variate mean at the four check points within `max(5 %, 2 ps)`, read from `<cell>.meancheck.csv`, and with the model mean at the eleven play-back points, read from `<cell>.meanplayback.csv`.
 - At every corner of the run that holds a second seed, both figures of every table agree within 15 % of sigma. A run with mean libraries and no second seed fails this check.
 - A cell in a mean library has no more than 1 in 200 failed samples in any of its runs (`<cell>.mc.csv` and `<cell>.meancheck.csv`).
 - A timing group left out of a mean library stands on `signoff/pending` under `project:views:<cell>/<corner>`.
 - OpenSTA and Yosys read every mean library.
 
-Signoff judges the mean libraries at the kit's three corners: `racorr char` writes each of them into the flavour's corners file as a corner of its own (`<corner>_mean`, the same process, supply and temperature), so the arcs and reference checks re-simulate and compare them like the typical ones in the same run. The mean libraries below nominal stand in `signoff/pending` as a `tool:` row, with `racorr verify` standing in.
+Signoff reads the mean libraries at the kit's three corners: `racorr char` writes each of them into the flavour's corners file as a corner of its own (`<corner>_mean`, the same process, supply and temperature), so the Liberty, arcs and reference checks take them in the same run as the typical ones. Signoff simulates the nominal netlist, and at these corners the mean addition is below 2 ps at almost every fit point (at most 3.7 ps, 1.9 %, in the CI sample), so its arc items there would also pass a mean addition that was doubled, zero or of the wrong sign. They show that the mean library reads and stays near the kit, and the mean itself is judged by `racorr verify`. The mean libraries below nominal stand in `signoff/pending` as a `tool:` row, with `racorr verify` standing in.
