@@ -33,17 +33,21 @@ struct LibraryChecks {
   Located library;
   bool read = false;
   CheckResult ordering, left_out, reference, playback, fit_points, opensta, yosys;
+  CheckResult mean_ordering, mean_points, failed_samples, seed_pair;
 
+  bool mean() const { return library.view == "mean"; }
   std::vector<const CheckResult*> all() const {
-    return {&ordering, &left_out, &reference, &playback, &fit_points, &opensta, &yosys};
+    return {&ordering, &left_out,      &reference,   &playback,       &fit_points, &opensta,
+            &yosys,    &mean_ordering, &mean_points, &failed_samples, &seed_pair};
   }
 };
 
 po::options_description describe_options() {
   po::options_description options(
       "racorr verify: checks every early and late library under <build>/lib against its typical library,\n"
-      "the pending list, its fit attributes, its fit points and its play-back runs, and reads it with\n"
-      "OpenSTA and Yosys. Options");
+      "the pending list, its fit attributes, its fit points and its play-back runs, every mean library\n"
+      "against its typical, early and late libraries, the pending list and its Monte Carlo runs, and\n"
+      "reads each with OpenSTA and Yosys. Options");
   options.add_options()
       ("help,h", "this text")
       ("build", po::value<std::string>()->default_value("build"), "build folder that racorr char wrote")
@@ -77,7 +81,7 @@ std::vector<Located> find_libraries(const std::string& build) {
   if (!fs::is_directory(root)) return found;
   for (const auto& flavour : fs::directory_iterator(root)) {
     if (!flavour.is_directory()) continue;
-    for (const char* view : {"early", "late"}) {
+    for (const char* view : {"early", "late", "mean"}) {
       fs::path folder = flavour.path() / view;
       if (!fs::is_directory(folder)) continue;
       for (const auto& file : fs::directory_iterator(folder))
@@ -111,14 +115,18 @@ void print(std::ostream& out, const std::string& line, const CheckResult& result
   for (const auto& note : result.notes) out << note << "\n";
 }
 
-std::string worst_figures(const CheckResult& result, const std::string& one, const std::string& many) {
+std::string worst_figures(const CheckResult& result, const std::string& one, const std::string& many,
+                          const std::string& limit = "the bound") {
   std::string text = plural(result.checked, one, many);
-  if (result.worst >= 0) text += ", worst " + share(result.worst) + " of the bound at " + result.worst_where;
+  if (result.worst >= 0) text += ", worst " + share(result.worst) + " of " + limit + " at " + result.worst_where;
   return text;
 }
 
+std::string worst_cell(const CheckResult& result) { return result.worst >= 0 ? share(result.worst) : "-"; }
+
 void write_report(const std::string& path, const VerifyOptions& options, const std::vector<LibraryChecks>& checks,
-                  const std::vector<std::string>& library_misses, const std::string& result_line) {
+                  const CheckResult& pair_present, const std::vector<std::string>& library_misses,
+                  const std::string& result_line) {
   fs::create_directories(fs::path(path).parent_path());
   std::ofstream report(path);
   if (!report) throw VerifyError("cannot write " + path);
@@ -131,12 +139,18 @@ void write_report(const std::string& path, const VerifyOptions& options, const s
          << "/lib` is checked against the typical library of its flavour and corner, against `" << options.pending
          << "` for what it leaves out, against the fit attributes of its own timing groups, and against the fit "
             "points and play-back runs under `"
+         << options.build << "/model`. Every mean library is checked against the typical, early and late libraries "
+            "of its flavour and corner, against the same list, and against the mean check points and Monte Carlo "
+            "runs under `"
          << options.build << "/model`.\n";
+  bool any_mean = std::any_of(checks.begin(), checks.end(), [](const LibraryChecks& item) { return item.mean(); });
+  auto statistical = [](const LibraryChecks& item) { return item.read && !item.mean(); };
+  auto mean = [](const LibraryChecks& item) { return item.read && item.mean(); };
 
   auto misses = [](const CheckResult& result) { return std::to_string(result.misses.size()); };
   report << "\n## Ordering\n\n| library | entries | misses |\n|---|---|---|\n";
   for (const auto& item : checks)
-    if (item.read) report << "| " << item.library.path << " | " << item.ordering.checked << " | " << misses(item.ordering) << " |\n";
+    if (statistical(item)) report << "| " << item.library.path << " | " << item.ordering.checked << " | " << misses(item.ordering) << " |\n";
   report << "\n## Left out\n\n| library | groups left out | not listed | misses |\n|---|---|---|---|\n";
   for (const auto& item : checks)
     if (item.read)
@@ -144,21 +158,54 @@ void write_report(const std::string& path, const VerifyOptions& options, const s
              << misses(item.left_out) << " |\n";
   report << "\n## Reference entry\n\n| library | tables | misses |\n|---|---|---|\n";
   for (const auto& item : checks)
-    if (item.read)
+    if (statistical(item))
       report << "| " << item.library.path << " | " << item.reference.checked << " | " << misses(item.reference) << " |\n";
   report << "\n## Play-back\n\n| library | rows | worst error (share of the bound) | where | misses |\n|---|---|---|---|---|\n";
   for (const auto& item : checks)
-    if (item.read)
-      report << "| " << item.library.path << " | " << item.playback.checked << " | "
-             << (item.playback.worst >= 0 ? share(item.playback.worst) : "-") << " | "
+    if (statistical(item))
+      report << "| " << item.library.path << " | " << item.playback.checked << " | " << worst_cell(item.playback) << " | "
              << cell_text(item.playback.worst_where) << " | " << misses(item.playback) << " |\n";
   report << "\n## Fit points\n\n| library | points | worst error (share of the bound) | where | misses |\n"
             "|---|---|---|---|---|\n";
   for (const auto& item : checks)
-    if (item.read)
-      report << "| " << item.library.path << " | " << item.fit_points.checked << " | "
-             << (item.fit_points.worst >= 0 ? share(item.fit_points.worst) : "-") << " | "
-             << cell_text(item.fit_points.worst_where) << " | " << misses(item.fit_points) << " |\n";
+    if (statistical(item))
+      report << "| " << item.library.path << " | " << item.fit_points.checked << " | " << worst_cell(item.fit_points)
+             << " | " << cell_text(item.fit_points.worst_where) << " | " << misses(item.fit_points) << " |\n";
+
+  // MEAN VIEW
+  if (!any_mean) {
+    report << "\n## Mean view\n\nNo mean library under `" << options.build << "/lib`.\n";
+  } else {
+    report << "\n## Mean ordering\n\n| library | entries | misses |\n|---|---|---|\n";
+    for (const auto& item : checks)
+      if (mean(item))
+        report << "| " << item.library.path << " | " << item.mean_ordering.checked << " | " << misses(item.mean_ordering)
+               << " |\n";
+    report << "\n## Mean check points\n\n| library | rows | worst error (share of the bound) | where | samples | misses "
+              "|\n|---|---|---|---|---|---|\n";
+    for (const auto& item : checks)
+      if (mean(item))
+        report << "| " << item.library.path << " | " << item.mean_points.checked << " | " << worst_cell(item.mean_points)
+               << " | " << cell_text(item.mean_points.worst_where) << " | "
+               << (item.mean_points.checked ? std::to_string(item.mean_points.least_samples) + " to " +
+                                                  std::to_string(item.mean_points.largest_samples)
+                                            : std::string("-"))
+               << " | " << misses(item.mean_points) << " |\n";
+    report << "\n## Failed samples\n\n| library | rows | worst (share of 1 in 200) | where | misses |\n"
+              "|---|---|---|---|---|\n";
+    for (const auto& item : checks)
+      if (mean(item))
+        report << "| " << item.library.path << " | " << item.failed_samples.checked << " | "
+               << worst_cell(item.failed_samples) << " | " << cell_text(item.failed_samples.worst_where) << " | "
+               << misses(item.failed_samples) << " |\n";
+    report << "\n## Seed pair\n\nCorners with a seed pair: " << pair_present.summary
+           << ".\n\n| library | tables | worst difference (share of 0.15 sigma) | where | misses |\n"
+              "|---|---|---|---|---|\n";
+    for (const auto& item : checks)
+      if (mean(item))
+        report << "| " << item.library.path << " | " << item.seed_pair.checked << " | " << worst_cell(item.seed_pair)
+               << " | " << cell_text(item.seed_pair.worst_where) << " | " << misses(item.seed_pair) << " |\n";
+  }
   if (options.tools) {
     report << "\n## OpenSTA\n\n| library | result | misses |\n|---|---|---|\n";
     for (const auto& item : checks)
@@ -173,6 +220,7 @@ void write_report(const std::string& path, const VerifyOptions& options, const s
   std::vector<std::string> all = library_misses;
   for (const auto& item : checks)
     for (const CheckResult* result : item.all()) all.insert(all.end(), result->misses.begin(), result->misses.end());
+  all.insert(all.end(), pair_present.misses.begin(), pair_present.misses.end());
   if (!all.empty()) {
     report << "\n## Misses\n\n";
     for (const auto& line : all) report << "- " << line << "\n";
@@ -213,10 +261,12 @@ VerifyOptions parse_verify_options(const std::vector<std::string>& arguments) {
 int verify(const VerifyOptions& options, std::ostream& out) {
   std::vector<Located> located = find_libraries(options.build);
   if (located.empty())
-    throw VerifyError("no early or late library under " + (fs::path(options.build) / "lib").string() +
-                      " (expected <flavour>/early/<corner>.lib and <flavour>/late/<corner>.lib)");
-  out << "libraries: " << plural(located.size(), "early or late library", "early and late libraries") << " under "
-      << (fs::path(options.build) / "lib").string() << "\n";
+    throw VerifyError("no early, late or mean library under " + (fs::path(options.build) / "lib").string() +
+                      " (expected <flavour>/<view>/<corner>.lib)");
+  size_t means = std::count_if(located.begin(), located.end(), [](const Located& item) { return item.view == "mean"; });
+  out << "libraries: " << plural(located.size() - means, "early or late library", "early and late libraries") << " and "
+      << plural(means, "mean library", "mean libraries") << " under " << (fs::path(options.build) / "lib").string()
+      << "\n";
 
   // LIBRARIES
   std::vector<std::string> library_misses;
@@ -264,11 +314,50 @@ int verify(const VerifyOptions& options, std::ostream& out) {
         << "yosys: skipped (--no-tools)\n";
   }
   std::vector<LibraryChecks> checks;
+  std::vector<std::string> pair_corners;
   for (const auto& item : located) {
     LibraryChecks result;
     result.library = item;
     const LibraryView* library = load(item.path);
-    if (library) {
+    if (library && item.view == "mean") {
+      result.read = true;
+      std::string typical_file = typical_path(item.path);
+      const LibraryView* typical = load(typical_file);
+      const auto& siblings = pairs[{item.flavour, item.corner}];
+      const LibraryView* early = siblings.count("early") ? load(siblings.at("early")) : nullptr;
+      const LibraryView* late = siblings.count("late") ? load(siblings.at("late")) : nullptr;
+
+      result.mean_ordering = check_mean_ordering(typical, *library, early, late, typical_file);
+      print(out, "mean ordering: " + item.path + ": " + plural(result.mean_ordering.checked, "entry", "entries"),
+            result.mean_ordering);
+      result.left_out = check_left_out(typical, *library, pending, typical_file);
+      out << "left out: " << item.path << ": " << plural(result.left_out.checked, "group", "groups") << " left out, "
+          << result.left_out.unlisted << " not listed\n";
+      for (const auto& miss : result.left_out.misses) out << miss << "\n";
+      for (const auto& note : result.left_out.notes) out << note << "\n";
+
+      std::map<std::string, MonteCarloFile> runs;
+      std::map<std::string, MeanCheckFile> mean_checks;
+      for (const auto& cell : library->cells) {
+        runs[cell] = read_monte_carlo(monte_carlo_path(options.build, item.flavour, item.corner, cell), cell);
+        mean_checks[cell] = read_mean_check(mean_check_path(options.build, item.flavour, item.corner, cell), cell);
+      }
+      result.mean_points = check_mean_points(*library, mean_checks, typical);
+      std::string counts = result.mean_points.checked ? ", " + result.mean_points.summary : "";
+      print(out, "mean check: " + item.path + ": " + worst_figures(result.mean_points, "row", "rows") + counts,
+            result.mean_points);
+      result.failed_samples = check_failed_samples(*library, runs, mean_checks);
+      print(out, "failed samples: " + item.path + ": " + worst_figures(result.failed_samples, "row", "rows", "1 in 200"),
+            result.failed_samples);
+      result.seed_pair = check_seed_pair(*library, runs);
+      print(out, "seed pair: " + item.path + ": " + worst_figures(result.seed_pair, "table", "tables", "0.15 sigma"),
+            result.seed_pair);
+      bool paired = std::any_of(runs.begin(), runs.end(), [](const auto& run) {
+        return std::any_of(run.second.rows.begin(), run.second.rows.end(),
+                           [](const MonteCarloRow& row) { return row.role == "pair"; });
+      });
+      if (paired) pair_corners.push_back(item.flavour + "/" + item.corner);
+    } else if (library) {
       result.read = true;
       std::string typical_file = typical_path(item.path);
       const LibraryView* typical = load(typical_file);
@@ -311,14 +400,17 @@ int verify(const VerifyOptions& options, std::ostream& out) {
     checks.push_back(std::move(result));
   }
 
+  CheckResult pair_present = check_pair_present(means, pair_corners);
+  if (means > 0) print(out, "seed pair: build: corners with a pair: " + pair_present.summary, pair_present);
+
   // RESULT
-  size_t total = library_misses.size();
+  size_t total = library_misses.size() + pair_present.misses.size();
   for (const auto& item : checks)
     for (const CheckResult* result : item.all()) total += result->misses.size();
   std::string result_line = total == 0 ? "racorr verify: pass (" + plural(located.size(), "library", "libraries") + ")"
                                        : "racorr verify: " + plural(total, "miss", "misses");
   std::string report = (fs::path(options.build) / "report" / "verify.md").string();
-  write_report(report, options, checks, library_misses, result_line);
+  write_report(report, options, checks, pair_present, library_misses, result_line);
   out << "report: " << report << "\n" << result_line << std::endl;
   return total == 0 ? 0 : 1;
 }

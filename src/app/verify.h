@@ -18,7 +18,7 @@ struct VerifyOptions {
 // Throws OptionError naming the option.
 VerifyOptions parse_verify_options(const std::vector<std::string>& arguments);
 
-// Checks every early and late library under <build>/lib, prints to out and writes
+// Checks every early, late and mean library under <build>/lib, prints to out and writes
 // <build>/report/verify.md. Gives 0 where nothing misses and 1 otherwise, and throws where no
 // library is found.
 int verify(const VerifyOptions& options, std::ostream& out);

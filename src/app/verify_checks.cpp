@@ -16,6 +16,7 @@
 #include <tuple>
 
 #include "liberty/reader.h"
+#include "model/monte_carlo.h"
 
 namespace fs = std::filesystem;
 
@@ -298,9 +299,11 @@ LibraryView read_library(const std::string& path) {
   return parse_library(text, path);
 }
 
-std::string typical_path(const std::string& statistical_path) {
-  fs::path path(statistical_path);
-  return (path.parent_path().parent_path() / "typical" / path.filename()).string();
+std::string typical_path(const std::string& statistical_path) { return view_path(statistical_path, "typical"); }
+
+std::string view_path(const std::string& library_path, const std::string& view) {
+  fs::path path(library_path);
+  return (path.parent_path().parent_path() / view / path.filename()).string();
 }
 
 double print_precision(double value) {
@@ -915,6 +918,591 @@ CheckResult check_fit_points(const LibraryView& library, const std::map<std::str
                                   file.path);
     }
   }
+  return result;
+}
+
+// MEAN VIEW
+
+const std::vector<std::string> kMeanCheckPoints = {"unseen1", "unseen2", "offgrid1", "offgrid_last"};
+
+namespace {
+
+const char* kMonteCarloHeader =
+    "role,seed,pin,related_pin,when,table,samples,failed,typical,plain_mean,plain_sigma,cv_mean,cv_mean_error,"
+    "cv_sigma,model_mean,model_sigma,late";
+const char* kMeanCheckHeader = "pin,related_pin,when,table,point,slew,load,samples,failed,plain_mean,cv_mean,cv_mean_error";
+const std::vector<std::string> kRoles = {"reference", "pair"};
+
+std::vector<std::string> columns_of(const std::string& header) {
+  std::string problem;
+  return split_csv(header, problem);
+}
+
+// Reads the fields of one row by column, keeping the first problem. Later reads of a row with a
+// problem give zero and add nothing.
+class RowReader {
+ public:
+  RowReader(const std::vector<std::string>& fields, const std::vector<std::string>& columns, std::string where)
+      : fields_(fields), columns_(columns), where_(std::move(where)) {}
+
+  const std::string& text(size_t k) const { return fields_[k]; }
+
+  double number(size_t k) {
+    double value = 0;
+    if (good() && !parse_number(trim(fields_[k]), value)) fail(k, "is not a finite number");
+    return value;
+  }
+
+  std::optional<double> optional_number(size_t k) {
+    if (trim(fields_[k]).empty()) return std::nullopt;
+    return number(k);
+  }
+
+  double not_negative(size_t k) {
+    double value = number(k);
+    if (good() && value < 0) fail(k, "is negative");
+    return value;
+  }
+
+  // Digits only, so a count or a seed.
+  size_t count(size_t k) {
+    std::string digits = trim(fields_[k]);
+    if (!good()) return 0;
+    if (digits.empty() || digits.find_first_not_of("0123456789") != std::string::npos || digits.size() > 18) {
+      fail(k, "is not a count");
+      return 0;
+    }
+    return static_cast<size_t>(std::stoull(digits));
+  }
+
+  void problem(const std::string& text) {
+    if (good()) problem_ = where_ + text;
+  }
+
+  bool good() const { return problem_.empty(); }
+  const std::string& first_problem() const { return problem_; }
+
+ private:
+  void fail(size_t k, const std::string& reason) { problem(columns_[k] + " '" + fields_[k] + "' " + reason); }
+
+  const std::vector<std::string>& fields_;
+  const std::vector<std::string>& columns_;
+  std::string where_;
+  std::string problem_;
+};
+
+// The rows of a mean file after its header, each split and of the header's width. A row that is
+// not goes to problems. Returns false where the header is missing or not the one expected.
+template <typename ReadRow>
+bool read_rows(std::istream& input, const std::string& path, const std::string& header,
+               std::vector<std::string>& problems, ReadRow read_row) {
+  if (!read_header(input, path, header, problems)) return false;
+  std::vector<std::string> columns = columns_of(header);
+  std::string line;
+  int number = 1;
+  while (std::getline(input, line)) {
+    ++number;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (trim(line).empty()) continue;
+    std::string where = path + ":" + std::to_string(number) + ": ";
+    std::string problem;
+    std::vector<std::string> fields = split_csv(line, problem);
+    if (!problem.empty()) {
+      problems.push_back(where + problem);
+      continue;
+    }
+    if (fields.size() != columns.size()) {
+      problems.push_back(where + std::to_string(fields.size()) + (fields.size() == 1 ? " field" : " fields") +
+                         " where " + std::to_string(columns.size()) + " are expected");
+      continue;
+    }
+    RowReader reader(fields, columns, where);
+    read_row(reader, number);
+    if (!reader.good()) problems.push_back(reader.first_problem());
+  }
+  return true;
+}
+
+void check_arc_fields(RowReader& reader, const Arc& arc, const std::string& table) {
+  if (arc.pin.empty() || arc.related_pin.empty()) reader.problem("pin or related_pin is empty");
+  if (!contains(kTableKinds, table)) reader.problem("'" + table + "' is not a table kind");
+}
+
+void check_counts(RowReader& reader, size_t samples, size_t failed) {
+  if (samples == 0) reader.problem("samples is 0");
+  if (failed > samples)
+    reader.problem("failed " + std::to_string(failed) + " is more than samples " + std::to_string(samples));
+}
+
+std::string spread_of(const TimingTables* group, const std::string& kind) {
+  if (!group) return "-";
+  auto sigma = group->attributes.find(fit_attribute(kind, "sigma"));
+  return sigma == group->attributes.end() ? "no sigma written" : format(sigma->second, 10);
+}
+
+bool no_spread(const TimingTables* group, const std::string& kind) {
+  if (!group) return false;
+  auto sigma = group->attributes.find(fit_attribute(kind, "sigma"));
+  return sigma != group->attributes.end() && sigma->second == 0;
+}
+
+std::string samples_range(const CheckResult& result) {
+  if (result.checked == 0) return "no rows";
+  return "samples " + std::to_string(result.least_samples) + " to " + std::to_string(result.largest_samples);
+}
+
+}  // namespace
+
+// MEAN ORDERING
+
+CheckResult check_mean_ordering(const LibraryView* typical, const LibraryView& mean, const LibraryView* early,
+                                const LibraryView* late, const std::string& expected_typical_path) {
+  CheckResult result;
+  std::string head = "verify: miss: mean ordering: " + mean.path + ": ";
+  if (!typical) {
+    result.misses.push_back(head + "no typical library read from " + expected_typical_path);
+    return result;
+  }
+  if (std::abs(typical->supply - mean.supply) > 1e-9)
+    result.misses.push_back(head + "nom_voltage " + format(mean.supply) + " differs from " + format(typical->supply) +
+                            " of the typical library");
+  if (typical->picoseconds != mean.picoseconds) result.misses.push_back(head + "time unit differs from the typical library's");
+
+  // BOUNDS
+  // A bound in another time unit would compare numbers of different sizes, so it is not used.
+  std::map<std::string, const LibraryView*> bounds = {{"early", early}, {"late", late}};
+  for (auto& [view, bound] : bounds) {
+    if (!bound) {
+      result.notes.push_back("verify: note: " + mean.path + ": no " + view + " library read from " +
+                             view_path(mean.path, view) + ", so the mean entries are not bounded " +
+                             (view == "early" ? "below" : "above"));
+    } else if (bound->picoseconds != mean.picoseconds) {
+      result.misses.push_back(head + "time unit differs from the " + view + " library's");
+      bound = nullptr;
+    }
+  }
+
+  for (const auto& cell : mean.cells)
+    if (!typical->has_cell(cell)) result.misses.push_back(head + "cell " + cell + " is not in the typical library");
+
+  // ENTRIES
+  for (const auto& [arc, group] : mean.groups) {
+    const TimingTables* base = typical->find(arc);
+    if (!base) {
+      result.misses.push_back(head + arc.label() + ": not in the typical library");
+      continue;
+    }
+    std::vector<std::string> attributes;
+    for (const auto& [name, number] : group.attributes) attributes.push_back(name);
+    if (!attributes.empty())
+      result.misses.push_back(head + arc.label() + ": holds " + join(attributes, ", ") +
+                              ", which belong to the early and late views");
+
+    const TimingTables* lower = bounds["early"] ? bounds["early"]->find(arc) : nullptr;
+    const TimingTables* upper = bounds["late"] ? bounds["late"]->find(arc) : nullptr;
+    for (const auto& kind : kTableKinds) {
+      auto mine = group.tables.find(kind);
+      auto reference = base->tables.find(kind);
+      bool here = mine != group.tables.end(), there = reference != base->tables.end();
+      if (!here && !there) continue;
+      if (!there) {
+        result.misses.push_back(head + arc.label() + " " + kind + ": not in the typical library");
+        continue;
+      }
+      if (!here) {
+        result.misses.push_back(head + arc.label() + " " + kind + ": in the typical library but not in this one");
+        continue;
+      }
+      const model::Table& table = mine->second;
+      if (!same_axes(table, reference->second)) {
+        result.misses.push_back(head + arc.label() + " " + kind + ": axes differ from the typical library's");
+        continue;
+      }
+
+      auto bound_table = [&](const TimingTables* holder, const std::string& view) -> const model::Table* {
+        if (!holder) return nullptr;
+        auto found = holder->tables.find(kind);
+        if (found == holder->tables.end()) return nullptr;
+        if (!same_axes(found->second, table)) {
+          result.misses.push_back(head + arc.label() + " " + kind + ": axes differ from the " + view + " library's");
+          return nullptr;
+        }
+        return &found->second;
+      };
+      const model::Table* below = bound_table(lower, "early");
+      const model::Table* above = bound_table(upper, "late");
+      if (!below && !above) continue;
+      bool flat_below = no_spread(lower, kind), flat_above = no_spread(upper, kind);
+
+      for (size_t i = 0; i < table.index_1.size(); ++i) {
+        for (size_t j = 0; j < table.index_2.size(); ++j) {
+          ++result.checked;
+          double value = table.values[i][j];
+          bool good_below = !below || value > below->values[i][j] || (flat_below && value == below->values[i][j]);
+          bool good_above = !above || value < above->values[i][j] || (flat_above && value == above->values[i][j]);
+          if (good_below && good_above) continue;
+          result.misses.push_back(head + arc.label() + " " + entry(kind, i, j) + ": early " +
+                                  (below ? format(below->values[i][j]) : "-") + ", mean " + format(value) + ", late " +
+                                  (above ? format(above->values[i][j]) : "-") + " (early sigma " +
+                                  spread_of(lower, kind) + ", late sigma " + spread_of(upper, kind) + ")");
+        }
+      }
+    }
+  }
+  return result;
+}
+
+// MONTE CARLO FILES
+
+std::string monte_carlo_path(const std::string& build, const std::string& flavour, const std::string& corner,
+                             const std::string& cell) {
+  return (fs::path(build) / "model" / flavour / corner / (cell + ".mc.csv")).string();
+}
+
+std::string mean_check_path(const std::string& build, const std::string& flavour, const std::string& corner,
+                            const std::string& cell) {
+  return (fs::path(build) / "model" / flavour / corner / (cell + ".meancheck.csv")).string();
+}
+
+MonteCarloFile parse_monte_carlo(std::istream& input, const std::string& path, const std::string& cell) {
+  MonteCarloFile file;
+  file.path = path;
+  file.found = true;
+  std::map<std::tuple<std::string, Arc, std::string>, int> seen;  // line of each role, group and table
+  read_rows(input, path, kMonteCarloHeader, file.problems, [&](RowReader& reader, int number) {
+    MonteCarloRow row;
+    row.line = number;
+    row.role = reader.text(0);
+    row.arc = {cell, reader.text(2), reader.text(3), reader.text(4)};
+    row.table = reader.text(5);
+    if (!contains(kRoles, row.role)) reader.problem("'" + row.role + "' is not a role (reference or pair)");
+    check_arc_fields(reader, row.arc, row.table);
+    row.seed = static_cast<long long>(reader.count(1));
+    row.samples = reader.count(6);
+    row.failed = reader.count(7);
+    row.typical = reader.number(8);
+    row.plain_mean = reader.number(9);
+    row.plain_sigma = reader.not_negative(10);
+    row.cv_mean = reader.number(11);
+    row.cv_mean_error = reader.not_negative(12);
+    row.cv_sigma = reader.optional_number(13);
+    if (row.cv_sigma && !(*row.cv_sigma > 0) && reader.good())
+      reader.problem("cv_sigma '" + reader.text(13) + "' is not positive, where an estimate that is not is left empty");
+    row.model_mean = reader.number(14);
+    row.model_sigma = reader.not_negative(15);
+    row.late = reader.optional_number(16);
+    check_counts(reader, row.samples, row.failed);
+    if (!reader.good()) return;
+    auto key = std::make_tuple(row.role, row.arc, row.table);
+    if (seen.count(key)) {
+      reader.problem("repeats line " + std::to_string(seen[key]));
+      return;
+    }
+    seen[key] = number;
+    file.rows.push_back(row);
+  });
+  return file;
+}
+
+MonteCarloFile read_monte_carlo(const std::string& path, const std::string& cell) {
+  MonteCarloFile file;
+  file.path = path;
+  if (!fs::exists(path)) return file;
+  std::ifstream input(path);
+  if (!input) {
+    file.found = true;
+    file.problems.push_back(path + ": cannot open");
+    return file;
+  }
+  return parse_monte_carlo(input, path, cell);
+}
+
+MeanCheckFile parse_mean_check(std::istream& input, const std::string& path, const std::string& cell) {
+  MeanCheckFile file;
+  file.path = path;
+  file.found = true;
+  std::map<std::tuple<Arc, std::string, std::string>, int> seen;  // line of each group, table and point
+  read_rows(input, path, kMeanCheckHeader, file.problems, [&](RowReader& reader, int number) {
+    MeanCheckRow row;
+    row.line = number;
+    row.arc = {cell, reader.text(0), reader.text(1), reader.text(2)};
+    row.table = reader.text(3);
+    row.point = reader.text(4);
+    check_arc_fields(reader, row.arc, row.table);
+    if (!contains(kMeanCheckPoints, row.point)) reader.problem("'" + row.point + "' is not a mean check point");
+    row.slew = reader.number(5);
+    row.load = reader.number(6);
+    row.samples = reader.count(7);
+    row.failed = reader.count(8);
+    row.plain_mean = reader.number(9);
+    row.cv_mean = reader.number(10);
+    row.cv_mean_error = reader.not_negative(11);
+    check_counts(reader, row.samples, row.failed);
+    if (!reader.good()) return;
+    auto key = std::make_tuple(row.arc, row.table, row.point);
+    if (seen.count(key)) {
+      reader.problem("repeats line " + std::to_string(seen[key]));
+      return;
+    }
+    seen[key] = number;
+    file.rows.push_back(row);
+  });
+  return file;
+}
+
+MeanCheckFile read_mean_check(const std::string& path, const std::string& cell) {
+  MeanCheckFile file;
+  file.path = path;
+  if (!fs::exists(path)) return file;
+  std::ifstream input(path);
+  if (!input) {
+    file.found = true;
+    file.problems.push_back(path + ": cannot open");
+    return file;
+  }
+  return parse_mean_check(input, path, cell);
+}
+
+// MEAN CHECK POINTS
+
+CheckResult check_mean_points(const LibraryView& mean, const std::map<std::string, MeanCheckFile>& files,
+                              const LibraryView* typical) {
+  CheckResult result;
+  std::string head = "verify: miss: mean check: ";
+
+  for (const auto& cell : mean.cells) {
+    auto found = files.find(cell);
+    if (found == files.end() || !found->second.found) {
+      result.misses.push_back(head + mean.path + ": cell " + cell + " has no mean check file" +
+                              (found == files.end() ? std::string() : " " + found->second.path));
+      continue;
+    }
+    const MeanCheckFile& file = found->second;
+    for (const auto& problem : file.problems) result.misses.push_back(head + problem);
+
+    std::set<std::tuple<Arc, std::string, std::string>> seen;
+    std::set<Arc> left_out;
+    for (const auto& row : file.rows) {
+      std::string where = head + file.path + ":" + std::to_string(row.line) + ": ";
+      const TimingTables* group = mean.find(row.arc);
+      if (!group) {
+        if (typical && typical->find(row.arc)) {
+          if (left_out.insert(row.arc).second)
+            result.notes.push_back("verify: note: " + file.path + ": " + row.arc.label() + " is left out of " +
+                                   mean.path + ", so its mean check rows are not judged there");
+        } else {
+          result.misses.push_back(where + row.arc.label() + " is not a timing group of " + mean.path);
+        }
+        continue;
+      }
+      auto table = group->tables.find(row.table);
+      if (table == group->tables.end()) {
+        result.misses.push_back(where + row.arc.label() + " holds no " + row.table + " in " + mean.path);
+        continue;
+      }
+      seen.insert({row.arc, row.table, row.point});
+
+      // JUDGEMENT
+      ++result.checked;
+      if (result.checked == 1 || row.samples < result.least_samples) result.least_samples = row.samples;
+      if (row.samples > result.largest_samples) result.largest_samples = row.samples;
+      double written = table->second.at(row.slew, row.load);
+      double error = playback_error(written, row.cv_mean, mean.picoseconds);
+      double bound = std::max(0.05 * std::abs(row.cv_mean), 2.0 / mean.picoseconds);
+      std::string name = row.arc.label() + " " + row.table + " " + row.point;
+      std::string at = " at slew " + format(row.slew) + ", load " + format(row.load);
+      if (error > result.worst) {
+        result.worst = error;
+        result.worst_where = name;
+      }
+      if (error > 1)
+        result.misses.push_back(head + mean.path + ": " + name + at + ": written " + format(written) +
+                                ", control-variate mean " + format(row.cv_mean) + ", error " + format(error, 4) +
+                                " of the bound");
+      if (row.cv_mean_error > bound / 4)
+        result.misses.push_back(head + mean.path + ": " + name + at + ": undecided, standard error " +
+                                format(row.cv_mean_error, 4) + " above a quarter of the bound " + format(bound / 4, 4) +
+                                " after " + std::to_string(row.samples) + " samples");
+    }
+
+    for (const auto& [arc, group] : mean.groups) {
+      if (arc.cell != cell) continue;
+      for (const auto& [kind, table] : group.tables) {
+        std::vector<std::string> absent;
+        for (const auto& point : kMeanCheckPoints)
+          if (!seen.count(std::make_tuple(arc, kind, point))) absent.push_back(point);
+        if (!absent.empty())
+          result.misses.push_back(head + mean.path + ": " + arc.label() + " " + kind + ": no row for " +
+                                  join(absent, ", ") + " in " + file.path);
+      }
+    }
+  }
+  result.summary = samples_range(result);
+  return result;
+}
+
+// FAILED SAMPLES
+
+CheckResult check_failed_samples(const LibraryView& mean, const std::map<std::string, MonteCarloFile>& runs,
+                                 const std::map<std::string, MeanCheckFile>& checks) {
+  CheckResult result;
+  std::string head = "verify: miss: failed samples: ";
+  auto judge = [&](const std::string& path, int line, const std::string& name, size_t failed, size_t samples) {
+    ++result.checked;
+    double share = 200.0 * static_cast<double>(failed) / static_cast<double>(samples);
+    if (share > result.worst) {
+      result.worst = share;
+      result.worst_where = name;
+    }
+    if (!model::failures_within_limit(failed, samples))
+      result.misses.push_back(head + path + ":" + std::to_string(line) + ": " + name + ": " + std::to_string(failed) +
+                              " of " + std::to_string(samples) + " samples failed, more than 1 in 200");
+  };
+
+  for (const auto& cell : mean.cells) {
+    // REFERENCE RUNS
+    auto run = runs.find(cell);
+    if (run == runs.end() || !run->second.found) {
+      result.misses.push_back(head + mean.path + ": cell " + cell + " has no Monte Carlo file" +
+                              (run == runs.end() ? std::string() : " " + run->second.path));
+    } else {
+      const MonteCarloFile& file = run->second;
+      for (const auto& problem : file.problems) result.misses.push_back(head + problem);
+      std::set<std::pair<Arc, std::string>> covered;
+      for (const auto& row : file.rows) {
+        if (row.role != "reference") continue;
+        covered.insert({row.arc, row.table});
+        judge(file.path, row.line, row.arc.label() + " " + row.table + " reference", row.failed, row.samples);
+      }
+      for (const auto& [arc, group] : mean.groups) {
+        if (arc.cell != cell) continue;
+        for (const auto& [kind, table] : group.tables)
+          if (!covered.count({arc, kind}))
+            result.misses.push_back(head + mean.path + ": " + arc.label() + " " + kind + ": no reference row in " +
+                                    file.path);
+      }
+    }
+
+    // MEAN CHECK RUNS
+    auto check = checks.find(cell);
+    if (check == checks.end() || !check->second.found) {
+      result.misses.push_back(head + mean.path + ": cell " + cell + " has no mean check file" +
+                              (check == checks.end() ? std::string() : " " + check->second.path));
+      continue;
+    }
+    for (const auto& problem : check->second.problems) result.misses.push_back(head + problem);
+    for (const auto& row : check->second.rows)
+      judge(check->second.path, row.line, row.arc.label() + " " + row.table + " " + row.point, row.failed, row.samples);
+  }
+  return result;
+}
+
+// SEED PAIR
+
+CheckResult check_seed_pair(const LibraryView& mean, const std::map<std::string, MonteCarloFile>& runs) {
+  CheckResult result;
+  std::string head = "verify: miss: seed pair: ";
+  bool paired = false;
+
+  for (const auto& cell : mean.cells) {
+    auto found = runs.find(cell);
+    if (found == runs.end() || !found->second.found) {
+      result.misses.push_back(head + mean.path + ": cell " + cell + " has no Monte Carlo file" +
+                              (found == runs.end() ? std::string() : " " + found->second.path));
+      continue;
+    }
+    const MonteCarloFile& file = found->second;
+    for (const auto& problem : file.problems) result.misses.push_back(head + problem);
+
+    std::map<std::pair<Arc, std::string>, const MonteCarloRow*> reference, pair;
+    for (const auto& row : file.rows) (row.role == "pair" ? pair : reference)[{row.arc, row.table}] = &row;
+    if (pair.empty()) continue;
+    paired = true;
+    for (const auto& [key, row] : pair)
+      if (!reference.count(key))
+        result.misses.push_back(head + file.path + ":" + std::to_string(row->line) + ": " + key.first.label() + " " +
+                                key.second + ": a pair row and no reference row");
+
+    for (const auto& [key, first] : reference) {
+      std::string name = key.first.label() + " " + key.second;
+      std::string where = head + file.path + ":" + std::to_string(first->line) + ": " + name + ": ";
+      auto match = pair.find(key);
+      if (match == pair.end()) {
+        result.misses.push_back(where + "a reference row and no pair row, where the file holds pair rows");
+        continue;
+      }
+      const MonteCarloRow& second = *match->second;
+      std::string seeds = " (seed " + std::to_string(first->seed) + ") and ";
+      std::string line = " (seed " + std::to_string(second.seed) + ", line " + std::to_string(second.line) + ")";
+      ++result.checked;
+
+      if (second.seed == first->seed) {
+        result.misses.push_back(where + "the pair row (line " + std::to_string(second.line) + ") holds the reference seed " +
+                                std::to_string(first->seed));
+        continue;
+      }
+
+      // The late value comes from the fit, not the samples, so it must not differ between seeds.
+      bool late_agrees = first->late.has_value() == second.late.has_value() &&
+                         (!first->late || std::abs(*first->late - *second.late) <=
+                                              print_precision(*first->late) + print_precision(*second.late));
+      if (!late_agrees) {
+        result.misses.push_back(where + "late " + (first->late ? format(*first->late) : "empty") + seeds +
+                                (second.late ? format(*second.late) : "empty") + line + " differ");
+        continue;
+      }
+
+      double difference = std::abs(second.cv_mean - first->cv_mean);
+      if (first->model_sigma == 0) {
+        if (difference <= print_precision(first->cv_mean) + print_precision(second.cv_mean)) {
+          result.notes.push_back("verify: note: " + file.path + ":" + std::to_string(first->line) + ": " + name +
+                                 " has no spread, and both control-variate means are " + format(first->cv_mean));
+        } else {
+          result.misses.push_back(where + "no spread, and control-variate means " + format(first->cv_mean) + seeds +
+                                  format(second.cv_mean) + line + " differ");
+        }
+        continue;
+      }
+      if (!first->cv_sigma || !second.cv_sigma) {
+        result.misses.push_back(where + "no control-variate sigma in the " +
+                                (!first->cv_sigma ? std::string("reference row") : "pair row (line " +
+                                                                                      std::to_string(second.line) + ")"));
+        continue;
+      }
+
+      // JUDGEMENT
+      double sigma = *first->cv_sigma;
+      double limit = 0.15 * sigma;
+      double sigma_difference = std::abs(*second.cv_sigma - sigma);
+      double share = std::max(sigma_difference, difference) / limit;
+      if (share > result.worst) {
+        result.worst = share;
+        result.worst_where = name;
+      }
+      std::string against = " against 0.15 sigma " + format(limit, 4);
+      if (sigma_difference > limit)
+        result.misses.push_back(where + "control-variate sigma " + format(sigma) + seeds + format(*second.cv_sigma) +
+                                line + " differ by " + format(sigma_difference, 4) + against);
+      if (difference > limit) {
+        std::string figure = first->late ? "late - control-variate mean " : "control-variate mean (no late value) ";
+        double one = first->late ? *first->late - first->cv_mean : first->cv_mean;
+        double other = first->late ? *first->late - second.cv_mean : second.cv_mean;
+        result.misses.push_back(where + figure + format(one) + seeds + format(other) + line + " differ by " +
+                                format(difference, 4) + against);
+      }
+    }
+  }
+  if (!paired) result.notes.push_back("verify: note: " + mean.path + ": no seed pair at this corner");
+  return result;
+}
+
+CheckResult check_pair_present(size_t mean_libraries, const std::vector<std::string>& pair_corners) {
+  CheckResult result;
+  result.checked = pair_corners.size();
+  result.summary = pair_corners.empty() ? "none" : join(pair_corners, ", ");
+  if (mean_libraries > 0 && pair_corners.empty())
+    result.misses.push_back("verify: miss: seed pair: no seed pair in the build, which holds " +
+                            std::to_string(mean_libraries) + (mean_libraries == 1 ? " mean library" : " mean libraries"));
   return result;
 }
 

@@ -60,6 +60,7 @@ LibraryView read_library(const std::string& path);
 LibraryView parse_library(std::istream& input, const std::string& path);
 
 std::string typical_path(const std::string& statistical_path);  // same flavour and corner
+std::string view_path(const std::string& library_path, const std::string& view);  // same flavour and corner
 
 // Half a unit of the sixth significant digit, the rounding of a value written with %.6g.
 double print_precision(double value);
@@ -70,10 +71,11 @@ struct CheckResult {
   size_t checked = 0;               // entries, tables or rows, by check
   std::vector<std::string> misses;  // whole lines, each beginning "verify: miss: "
   std::vector<std::string> notes;
-  double worst = -1;                // play-back error as a share of its bound, -1 before any row
+  double worst = -1;                // largest error as a share of its limit, -1 before any row
   std::string worst_where;
-  std::string summary;              // figures of the tool checks
+  std::string summary;              // figures of the tool and mean checks
   size_t unlisted = 0;              // groups left out and not on the pending list
+  size_t least_samples = 0, largest_samples = 0;  // mean check rows, 0 before any row
 };
 
 // ORDERING
@@ -169,6 +171,90 @@ std::string model_path(const std::string& build, const std::string& flavour, con
 // library leaves out, or a point without sweep rows, is a note.
 CheckResult check_fit_points(const LibraryView& library, const std::map<std::string, ModelFile>& files,
                              const LibraryView* typical);
+
+// MEAN VIEW
+
+extern const std::vector<std::string> kMeanCheckPoints;  // unseen1, unseen2, offgrid1, offgrid_last
+
+// Early below mean below late at every entry, where the early and late libraries of the flavour
+// and corner hold the timing group. Equality passes only where that view's sigma attribute of the
+// table is 0. An early or late library that is absent is a note, and a missing typical library a
+// miss. The mean library must match the typical library's cells, groups and axes, and carries no
+// racorr_ attribute.
+CheckResult check_mean_ordering(const LibraryView* typical, const LibraryView& mean, const LibraryView* early,
+                                const LibraryView* late, const std::string& expected_typical_path);
+
+// One row of <cell>.mc.csv, times in library units.
+struct MonteCarloRow {
+  int line = 0;
+  std::string role;  // reference or pair
+  long long seed = 0;
+  Arc arc;
+  std::string table;
+  size_t samples = 0, failed = 0;  // samples that ran, and those of them that failed
+  double typical = 0, plain_mean = 0, plain_sigma = 0, cv_mean = 0, cv_mean_error = 0;
+  std::optional<double> cv_sigma;  // empty where the estimate is not positive
+  double model_mean = 0, model_sigma = 0;
+  std::optional<double> late;      // empty where the late fit has no value at the reference point
+};
+
+struct MonteCarloFile {
+  std::string path;
+  bool found = false;
+  std::vector<MonteCarloRow> rows;
+  std::vector<std::string> problems;  // garbled rows and a bad header, each naming its line
+};
+
+MonteCarloFile parse_monte_carlo(std::istream& input, const std::string& path, const std::string& cell);
+MonteCarloFile read_monte_carlo(const std::string& path, const std::string& cell);  // found is false where absent
+std::string monte_carlo_path(const std::string& build, const std::string& flavour, const std::string& corner,
+                             const std::string& cell);  // <cell>.mc.csv
+
+// One row of <cell>.meancheck.csv, slew and load and times in library units.
+struct MeanCheckRow {
+  int line = 0;
+  Arc arc;
+  std::string table, point;
+  double slew = 0, load = 0;
+  size_t samples = 0, failed = 0;
+  double plain_mean = 0, cv_mean = 0, cv_mean_error = 0;
+};
+
+struct MeanCheckFile {
+  std::string path;
+  bool found = false;
+  std::vector<MeanCheckRow> rows;
+  std::vector<std::string> problems;
+};
+
+MeanCheckFile parse_mean_check(std::istream& input, const std::string& path, const std::string& cell);
+MeanCheckFile read_mean_check(const std::string& path, const std::string& cell);  // found is false where absent
+std::string mean_check_path(const std::string& build, const std::string& flavour, const std::string& corner,
+                            const std::string& cell);
+
+// The written mean table at each check point against its control-variate mean, with the play-back
+// bound. A row whose standard error is above a quarter of the bound is undecided and misses. Every
+// table of the library needs a row at each of the four points. A row of a group that the library
+// leaves out is a note where the typical library holds the group, and a miss otherwise.
+CheckResult check_mean_points(const LibraryView& mean, const std::map<std::string, MeanCheckFile>& files,
+                              const LibraryView* typical);
+
+// No reference row of a cell's mc file and no row of its mean check file may have more than 1 in
+// 200 of its samples failed. Every table of the library needs a reference row. worst is the
+// largest failed share as a share of that limit.
+CheckResult check_failed_samples(const LibraryView& mean, const std::map<std::string, MonteCarloFile>& runs,
+                                 const std::map<std::string, MeanCheckFile>& checks);
+
+// The reference and pair rows of each table, where a cell's mc file holds pair rows, must agree
+// in control-variate sigma and in late minus control-variate mean within 15 % of the reference
+// sigma, and run on different seeds with the same late value. A table without spread passes with
+// a note where both means agree to print precision. worst is the larger difference as a share of
+// that limit.
+CheckResult check_seed_pair(const LibraryView& mean, const std::map<std::string, MonteCarloFile>& runs);
+
+// The build fails where it holds a mean library and no seed pair. pair_corners names each
+// <flavour>/<corner> with a pair row.
+CheckResult check_pair_present(size_t mean_libraries, const std::vector<std::string>& pair_corners);
 
 // TOOLS
 // Each runs in folder and fails where the tool is not on PATH.

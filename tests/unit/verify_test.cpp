@@ -5,7 +5,9 @@
 #include <stdlib.h>
 
 #include <filesystem>
+#include <cstdio>
 #include <fstream>
+#include <regex>
 #include <sstream>
 #include <string>
 
@@ -20,7 +22,10 @@ using racorr::app::Arc;
 using racorr::app::CheckResult;
 using racorr::app::FitPointRows;
 using racorr::app::LibraryView;
+using racorr::app::MeanCheckFile;
 using racorr::app::ModelFile;
+using racorr::app::MonteCarloFile;
+using racorr::app::MonteCarloRow;
 using racorr::app::OptionError;
 using racorr::app::PendingList;
 using racorr::app::PlaybackFile;
@@ -833,11 +838,791 @@ TEST(VerifyFitPoints, RowOfAnotherGroupFails) {
                               "not a timing group of case/lib/L/late/tt_0p70v_25c.lib");
 }
 
+// MEAN VIEW
+
+namespace {
+
+// The mean case library is the typical case library with every entry 1.02 times typical, which
+// lies between early (0.9 times) and late (1.15 times). For example cell_fall [1][1] is 40.8 and
+// [2][2] is 76.5, and rise_transition [0][0] is 6.12.
+const std::string kMeanPath = "case/lib/L/mean/tt_0p70v_25c.lib";
+const std::string kMonteCarloHeader =
+    "role,seed,pin,related_pin,when,table,samples,failed,typical,plain_mean,plain_sigma,cv_mean,cv_mean_error,"
+    "cv_sigma,model_mean,model_sigma,late\n";
+const std::string kMeanCheckHeader =
+    "pin,related_pin,when,table,point,slew,load,samples,failed,plain_mean,cv_mean,cv_mean_error\n";
+
+std::string number_text(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.10g", value);
+  return text;
+}
+
+std::string mean_text() {
+  static const std::regex row(R"row(^(\s*)"([0-9., ]+)"(.*)$)row");
+  std::istringstream lines(text_of(kLibraries + "typical/tt_0p70v_25c.lib"));
+  std::ostringstream result;
+  std::string line;
+  std::smatch match;
+  while (std::getline(lines, line)) {
+    if (std::regex_match(line, match, row)) {
+      std::istringstream numbers(match[2].str());
+      std::string number, scaled;
+      while (std::getline(numbers, number, ','))
+        scaled += (scaled.empty() ? "" : ", ") + number_text(1.02 * std::stod(number));
+      line = match[1].str() + "\"" + scaled + "\"" + match[3].str();
+    }
+    result << line << "\n";
+  }
+  return result.str();
+}
+
+LibraryView load_mean() {
+  std::istringstream text(mean_text());
+  return racorr::app::parse_library(text, kMeanPath);
+}
+
+// Reference rows at seed 11 and pair rows at seed 12. The differences are 1/3 of 0.15 sigma for
+// cell_rise, rise_transition and fall_transition and 2/3 for cell_fall, whose reference row has
+// 1 of 200 samples failed, the most allowed.
+const std::string kReferenceRows =
+    "reference,11,Y,A,,cell_rise,200,0,20,20.45,1.03,20.4,0.01,1,20.4,1,23\n"
+    "reference,11,Y,A,,rise_transition,200,0,10,10.22,0.51,10.2,0.005,0.5,10.2,0.5,11.5\n"
+    "reference,11,Y,A,,cell_fall,200,1,40,40.85,2.04,40.8,0.02,2,40.8,2,46\n"
+    "reference,11,Y,A,,fall_transition,200,0,30,30.65,1.52,30.6,0.015,1.5,30.6,1.5,34.5\n";
+const std::string kPairRows =
+    "pair,12,Y,A,,cell_rise,200,0,20,20.5,1.06,20.45,0.01,1.05,20.4,1,23\n"
+    "pair,12,Y,A,,rise_transition,200,0,10,10.18,0.49,10.175,0.005,0.475,10.2,0.5,11.5\n"
+    "pair,12,Y,A,,cell_fall,200,0,40,40.95,2.22,40.9,0.02,2.2,40.8,2,46\n"
+    "pair,12,Y,A,,fall_transition,200,0,30,30.58,1.44,30.525,0.015,1.425,30.6,1.5,34.5\n";
+
+std::map<std::string, MonteCarloFile> runs_of(const std::string& rows) {
+  std::istringstream text(kMonteCarloHeader + rows);
+  return {{kArc.cell, racorr::app::parse_monte_carlo(text, "mc.csv", kArc.cell)}};
+}
+
+std::map<std::string, MeanCheckFile> checks_of(const std::string& rows) {
+  std::istringstream text(kMeanCheckHeader + rows);
+  return {{kArc.cell, racorr::app::parse_mean_check(text, "check.csv", kArc.cell)}};
+}
+
+struct CheckPoint {
+  std::string name;
+  double slew, load;
+  size_t samples;
+};
+const std::vector<CheckPoint> kCheckPoints = {
+    {"unseen1", 7.5, 0.75, 25}, {"unseen2", 15, 1.5, 60}, {"offgrid1", 6, 0.6, 100}, {"offgrid_last", 17.5, 1.5, 200}};
+
+// Every table at the four points, with a control-variate mean 1 % above the written mean and a
+// standard error of 0.1 ps.
+std::string check_rows() {
+  LibraryView mean = load_mean();
+  std::string rows;
+  for (const auto& kind : racorr::app::kTableKinds) {
+    for (const auto& at : kCheckPoints) {
+      double written = mean.groups.at(kArc).tables.at(kind).at(at.slew, at.load);
+      rows += "Y,A,," + kind + "," + at.name + "," + number_text(at.slew) + "," + number_text(at.load) + "," +
+              std::to_string(at.samples) + ",0," + number_text(1.01 * written) + "," + number_text(1.01 * written) +
+              ",0.1\n";
+    }
+  }
+  return rows;
+}
+
+// The lines of text that do not begin with head.
+std::string without(const std::string& text, const std::string& head) {
+  std::istringstream lines(text);
+  std::string kept;
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind(head, 0) != 0) kept += line + "\n";
+  return kept;
+}
+
+// The case rows less those of the given table and points.
+std::string check_rows_without(const std::string& table, const std::vector<std::string>& points) {
+  std::string rows = check_rows();
+  for (const auto& point : points) rows = without(rows, "Y,A,," + table + "," + point + ",");
+  return rows;
+}
+
+// One row of a mean check file.
+std::string check_row(const std::string& table, const std::string& point, double slew, double load, double cv_mean,
+                      double error = 0.1, size_t samples = 100, size_t failed = 0) {
+  return "Y,A,," + table + "," + point + "," + number_text(slew) + "," + number_text(load) + "," +
+         std::to_string(samples) + "," + std::to_string(failed) + "," + number_text(cv_mean) + "," +
+         number_text(cv_mean) + "," + number_text(error) + "\n";
+}
+
+// One row of a Monte Carlo file of the cell_fall table, whose typical entry is 40 ps.
+std::string run_row(const std::string& role, long long seed, double cv_mean, const std::string& cv_sigma,
+                    double model_sigma = 2, const std::string& late = "46", size_t samples = 200, size_t failed = 0) {
+  return role + "," + std::to_string(seed) + ",Y,A,,cell_fall," + std::to_string(samples) + "," +
+         std::to_string(failed) + ",40," + number_text(cv_mean) + ",2," + number_text(cv_mean) + ",0.02," + cv_sigma +
+         ",40.8," + number_text(model_sigma) + "," + late + "\n";
+}
+
+}  // namespace
+
+TEST(VerifyMeanLibrary, CaseLibraryIsReadAsTheMeanView) {
+  LibraryView mean = load_mean();
+  EXPECT_EQ(mean.view, "mean");
+  EXPECT_EQ(racorr::app::view_path(mean.path, "late"), "case/lib/L/late/tt_0p70v_25c.lib");
+  EXPECT_DOUBLE_EQ(mean.groups.at(kArc).tables.at("cell_fall").values[2][2], 76.5);
+  EXPECT_TRUE(mean.groups.at(kArc).attributes.empty());
+}
+
+// MEAN ORDERING
+
+TEST(VerifyMeanOrdering, CaseLibraryPasses) {
+  LibraryView typical = load("typical"), early = load("early"), late = load("late"), mean = load_mean();
+  CheckResult result = racorr::app::check_mean_ordering(&typical, mean, &early, &late, "t.lib");
+  EXPECT_EQ(result.checked, 36u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_TRUE(result.notes.empty()) << result.notes.front();
+}
+
+TEST(VerifyMeanOrdering, EqualToEarlyOrLatePassesOnlyWithoutSpread) {
+  // Early cell_rise[0][1] is 12.6 and late 16.1, both at sigma 0.025.
+  LibraryView typical = load("typical"), early = load("early"), late = load("late"), mean = load_mean();
+  value(mean, "cell_rise", 0, 1) = 12.6;
+  CheckResult result = racorr::app::check_mean_ordering(&typical, mean, &early, &late, "t.lib");
+  EXPECT_EQ(result.misses, std::vector<std::string>{
+                               "verify: miss: mean ordering: " + kMeanPath + ": INVx1_ASAP7_75t_L pin Y related_pin A "
+                               "when \"\" cell_rise[0][1]: early 12.6, mean 12.6, late 16.1 (early sigma 0.025, late "
+                               "sigma 0.025)"});
+  attribute(early, "cell_rise", "sigma") = 0;
+  EXPECT_TRUE(racorr::app::check_mean_ordering(&typical, mean, &early, &late, "t.lib").misses.empty());
+
+  value(mean, "cell_rise", 0, 1) = 16.1;
+  EXPECT_EQ(racorr::app::check_mean_ordering(&typical, mean, &early, &late, "t.lib").misses.size(), 1u);
+  attribute(late, "cell_rise", "sigma") = 0;
+  EXPECT_TRUE(racorr::app::check_mean_ordering(&typical, mean, &early, &late, "t.lib").misses.empty());
+}
+
+TEST(VerifyMeanOrdering, JustPastEitherBoundFails) {
+  LibraryView typical = load("typical"), early = load("early"), late = load("late"), mean = load_mean();
+  value(mean, "cell_fall", 2, 0) = 32.3999;  // early 32.4
+  value(mean, "fall_transition", 0, 2) = 37.9501;  // late 37.95
+  CheckResult result = racorr::app::check_mean_ordering(&typical, mean, &early, &late, "t.lib");
+  ASSERT_EQ(result.misses.size(), 2u);
+  EXPECT_NE(result.misses[0].find("cell_fall[2][0]: early 32.4, mean 32.3999, late 41.4"), std::string::npos)
+      << result.misses[0];
+  EXPECT_NE(result.misses[1].find("fall_transition[0][2]: early 29.7, mean 37.9501, late 37.95"), std::string::npos)
+      << result.misses[1];
+
+  value(mean, "cell_fall", 2, 0) = 32.4001;
+  value(mean, "fall_transition", 0, 2) = 37.9499;
+  EXPECT_TRUE(racorr::app::check_mean_ordering(&typical, mean, &early, &late, "t.lib").misses.empty());
+}
+
+TEST(VerifyMeanOrdering, MissingEarlyOrLateIsANote) {
+  LibraryView typical = load("typical"), late = load("late"), mean = load_mean();
+  value(mean, "cell_rise", 0, 0) = 8;  // below early 9, which is not there to show it
+  CheckResult result = racorr::app::check_mean_ordering(&typical, mean, nullptr, &late, "t.lib");
+  EXPECT_EQ(result.checked, 36u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: " + kMeanPath + ": no early library read from "
+                                                   "case/lib/L/early/tt_0p70v_25c.lib, so the mean entries are not "
+                                                   "bounded below"});
+
+  value(mean, "cell_rise", 0, 0) = 11.5;  // late 11.5
+  result = racorr::app::check_mean_ordering(&typical, mean, nullptr, &late, "t.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_rise[0][0]: early -, mean 11.5, late 11.5 (early sigma -, late sigma 0.025)"),
+            std::string::npos)
+      << result.misses[0];
+
+  result = racorr::app::check_mean_ordering(&typical, load_mean(), nullptr, nullptr, "t.lib");
+  EXPECT_EQ(result.checked, 0u);
+  EXPECT_TRUE(result.misses.empty());
+  EXPECT_EQ(result.notes.size(), 2u);
+}
+
+TEST(VerifyMeanOrdering, GroupLeftOutOfEarlyIsBoundedByLateOnly) {
+  LibraryView typical = load("typical"), early = load("early"), late = load("late"), mean = load_mean();
+  early.groups.clear();
+  value(mean, "cell_rise", 0, 0) = 8;
+  CheckResult result = racorr::app::check_mean_ordering(&typical, mean, &early, &late, "t.lib");
+  EXPECT_EQ(result.checked, 36u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+}
+
+TEST(VerifyMeanOrdering, NoTypicalLibraryFails) {
+  LibraryView early = load("early"), late = load("late");
+  CheckResult result = racorr::app::check_mean_ordering(nullptr, load_mean(), &early, &late,
+                                                        "build/lib/L/typical/tt_0p70v_25c.lib");
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: mean ordering: " + kMeanPath + ": no typical "
+                                                    "library read from build/lib/L/typical/tt_0p70v_25c.lib"});
+}
+
+TEST(VerifyMeanOrdering, StructureOutsideTypicalFails) {
+  LibraryView typical = load("typical"), early = load("early"), late = load("late");
+  LibraryView mean = load_mean();
+  mean.groups.at(kArc).tables.at("cell_fall").index_2[2] = 2.5;
+  mean.groups.at(kArc).attributes["racorr_cell_rise_t0"] = 8;
+  CheckResult result = racorr::app::check_mean_ordering(&typical, mean, &early, &late, "t.lib");
+  ASSERT_EQ(result.misses.size(), 2u);
+  EXPECT_NE(result.misses[0].find("when \"\": holds racorr_cell_rise_t0, which belong to the early and late views"),
+            std::string::npos)
+      << result.misses[0];
+  EXPECT_NE(result.misses[1].find("cell_fall: axes differ from the typical library's"), std::string::npos)
+      << result.misses[1];
+
+  mean = load_mean();
+  typical.groups.clear();
+  result = racorr::app::check_mean_ordering(&typical, mean, &early, &late, "t.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("when \"\": not in the typical library"), std::string::npos) << result.misses[0];
+}
+
+// MEAN LEFT OUT
+
+TEST(VerifyMeanLeftOut, GroupLeftOutMustBeListed) {
+  LibraryView typical = load("typical"), mean = load_mean();
+  mean.groups.clear();
+  CheckResult listed = racorr::app::check_left_out(&typical, mean, racorr::app::read_pending(kPending), "t.lib");
+  EXPECT_TRUE(listed.misses.empty()) << listed.misses.front();
+  EXPECT_EQ(listed.notes.size(), 1u);
+  CheckResult unlisted = racorr::app::check_left_out(&typical, mean, pending_of("# nothing\n"), "t.lib");
+  EXPECT_EQ(unlisted.misses, std::vector<std::string>{
+                                 "verify: miss: left out: " + kMeanPath + ": INVx1_ASAP7_75t_L pin Y related_pin A "
+                                 "when \"\" is not on p (key project:views:INVx1_ASAP7_75t_L/tt_0p70v_25c)"});
+}
+
+// MEAN CHECK POINTS
+
+TEST(VerifyMeanPoints, CaseRowsPass) {
+  LibraryView typical = load("typical");
+  CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(check_rows()), &typical);
+  EXPECT_EQ(result.checked, 16u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_TRUE(result.notes.empty()) << result.notes.front();
+  // 1 % of the mean against 5 % of 1.01 times it, wherever that is above 2 ps
+  EXPECT_NEAR(result.worst, 0.01 / 0.0505, 1e-6);
+  EXPECT_EQ(result.least_samples, 25u);
+  EXPECT_EQ(result.largest_samples, 200u);
+  EXPECT_EQ(result.summary, "samples 25 to 200");
+}
+
+TEST(VerifyMeanPoints, OffGridInTheLastIntervalOfBothAxes) {
+  // Slew 17.5 is 0.75 of [10, 20] and load 1.5 is 0.5 of [1, 2]. The mean cell_fall entries around
+  // that point are 40.8 and 58.14 at slew 10 and 53.04 and 76.5 at slew 20: at slew 10,
+  // 40.8 + 0.5 (58.14 - 40.8) = 49.47; at slew 20, 53.04 + 0.5 (76.5 - 53.04) = 64.77; and
+  // 49.47 + 0.75 (64.77 - 49.47) = 60.945. Against a control-variate mean of 58 ps the bound is
+  // 2.9 ps and the error 2.945 ps.
+  std::string rows = check_rows_without("cell_fall", {"offgrid_last"}) + check_row("cell_fall", "offgrid_last", 17.5, 1.5, 58);
+  CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr);
+  EXPECT_NEAR(result.worst, 2.945 / 2.9, 1e-9);
+  EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall offgrid_last");
+  EXPECT_EQ(result.misses, std::vector<std::string>{
+                               "verify: miss: mean check: " + kMeanPath + ": INVx1_ASAP7_75t_L pin Y related_pin A "
+                               "when \"\" cell_fall offgrid_last at slew 17.5, load 1.5: written 60.945, control-variate "
+                               "mean 58, error 1.016 of the bound"});
+}
+
+TEST(VerifyMeanPoints, JustInsideAndJustPastFivePercent) {
+  // At a control-variate mean of 80 ps the bound is 4 ps, so a written 76.04 is 0.99 of it and
+  // 75.96 is 1.01.
+  LibraryView mean = load_mean();
+  auto files = checks_of(check_rows_without("cell_fall", {"unseen2"}) + check_row("cell_fall", "unseen2", 20, 2, 80));
+  value(mean, "cell_fall", 2, 2) = 76.04;
+  CheckResult inside = racorr::app::check_mean_points(mean, files, nullptr);
+  EXPECT_NEAR(inside.worst, 0.99, 1e-9);
+  EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
+
+  value(mean, "cell_fall", 2, 2) = 75.96;
+  CheckResult past = racorr::app::check_mean_points(mean, files, nullptr);
+  EXPECT_NEAR(past.worst, 1.01, 1e-9);
+  ASSERT_EQ(past.misses.size(), 1u);
+  EXPECT_NE(past.misses[0].find("cell_fall unseen2 at slew 20, load 2: written 75.96, control-variate mean 80, error "
+                                "1.01 of the bound"),
+            std::string::npos)
+      << past.misses[0];
+}
+
+TEST(VerifyMeanPoints, JustInsideAndJustPastTwoPicoseconds) {
+  // The mean rise_transition[0][0] is 6.12 ps, and 5 % of the control-variate mean is below 0.5 ps.
+  LibraryView mean = load_mean();
+  std::string rows = check_rows_without("rise_transition", {"unseen1"});
+  for (double run : {8.10, 4.14}) {
+    auto files = checks_of(rows + check_row("rise_transition", "unseen1", 5, 0.5, run));
+    CheckResult inside = racorr::app::check_mean_points(mean, files, nullptr);
+    EXPECT_NEAR(inside.worst, 0.99, 1e-9) << run;
+    EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
+  }
+  for (double run : {8.14, 4.10}) {
+    auto files = checks_of(rows + check_row("rise_transition", "unseen1", 5, 0.5, run));
+    CheckResult past = racorr::app::check_mean_points(mean, files, nullptr);
+    EXPECT_NEAR(past.worst, 1.01, 1e-9) << run;
+    EXPECT_EQ(past.misses.size(), 1u) << run;
+  }
+}
+
+TEST(VerifyMeanPoints, StandardErrorAboveAQuarterOfTheBoundIsUndecided) {
+  // At 80 ps the bound is 4 ps and its quarter 1 ps. At 6.5 ps the bound is 2 ps and its quarter 0.5 ps.
+  LibraryView mean = load_mean();
+  std::string rows = without(check_rows_without("cell_fall", {"unseen2"}), "Y,A,,rise_transition,offgrid1,");
+  auto judged = [&](double error_5, double error_2) {
+    return racorr::app::check_mean_points(mean, checks_of(rows + check_row("cell_fall", "unseen2", 20, 2, 80, error_5) +
+                                                              check_row("rise_transition", "offgrid1", 5, 0.5, 6.5, error_2)),
+                                          nullptr);
+  };
+  CheckResult inside = judged(0.99, 0.49);
+  EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
+  EXPECT_EQ(inside.checked, 16u);
+
+  CheckResult past = judged(1.01, 0.49);
+  ASSERT_EQ(past.misses.size(), 1u);
+  EXPECT_NE(past.misses[0].find("cell_fall unseen2 at slew 20, load 2: undecided, standard error 1.01 above a quarter "
+                                "of the bound 1 after 100 samples"),
+            std::string::npos)
+      << past.misses[0];
+  past = judged(0.99, 0.51);
+  ASSERT_EQ(past.misses.size(), 1u);
+  EXPECT_NE(past.misses[0].find("rise_transition offgrid1 at slew 5, load 0.5: undecided, standard error 0.51 above a "
+                                "quarter of the bound 0.5"),
+            std::string::npos)
+      << past.misses[0];
+}
+
+TEST(VerifyMeanPoints, WorstIsPickedInEitherOrder) {
+  // Mean cell_rise[1][1] is 20.4 ps and cell_fall[1][1] 40.8 ps. A control-variate mean of 21.4 ps
+  // is 1 off against 2 ps, and one of 43 ps 2.2 off against 2.15 ps.
+  const std::string small = check_row("cell_rise", "unseen2", 10, 1, 21.4);
+  const std::string large = check_row("cell_fall", "unseen2", 10, 1, 43);
+  std::string rows = without(check_rows_without("cell_rise", {"unseen2"}), "Y,A,,cell_fall,unseen2,");
+  for (bool swapped : {false, true}) {
+    CheckResult result =
+        racorr::app::check_mean_points(load_mean(), checks_of(rows + (swapped ? large + small : small + large)), nullptr);
+    EXPECT_NEAR(result.worst, 2.2 / 2.15, 1e-9) << swapped;
+    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall unseen2") << swapped;
+    EXPECT_EQ(result.misses.size(), 1u) << swapped;
+  }
+}
+
+TEST(VerifyMeanPoints, LeastAndLargestSampleCountsInEitherOrder) {
+  const std::string few = check_row("cell_rise", "unseen1", 10, 1, 20.4, 0.1, 30);
+  const std::string many = check_row("cell_rise", "unseen2", 10, 1, 20.4, 0.1, 150);
+  const std::string some = check_row("cell_rise", "offgrid1", 10, 1, 20.4, 0.1, 80);
+  for (const std::string& rows : {few + many + some, many + some + few, some + many + few}) {
+    CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr);
+    EXPECT_EQ(result.checked, 3u);
+    EXPECT_EQ(result.least_samples, 30u);
+    EXPECT_EQ(result.largest_samples, 150u);
+    EXPECT_EQ(result.summary, "samples 30 to 150");
+  }
+}
+
+TEST(VerifyMeanPoints, MissingRowOrFileFails) {
+  CheckResult result =
+      racorr::app::check_mean_points(load_mean(), checks_of(check_rows_without("fall_transition", {"offgrid1"})), nullptr);
+  EXPECT_EQ(result.checked, 15u);
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: mean check: " + kMeanPath + ": INVx1_ASAP7_75t_L "
+                                                    "pin Y related_pin A when \"\" fall_transition: no row for offgrid1 "
+                                                    "in check.csv"});
+
+  MeanCheckFile absent = racorr::app::read_mean_check(kCase + "absent.meancheck.csv", kArc.cell);
+  EXPECT_FALSE(absent.found);
+  result = racorr::app::check_mean_points(load_mean(), {{kArc.cell, absent}}, nullptr);
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: mean check: " + kMeanPath + ": cell "
+                                                    "INVx1_ASAP7_75t_L has no mean check file " + kCase +
+                                                    "absent.meancheck.csv"});
+  EXPECT_EQ(result.summary, "no rows");
+  EXPECT_EQ(racorr::app::check_mean_points(load_mean(), {}, nullptr).misses.size(), 1u);
+}
+
+TEST(VerifyMeanPoints, RowOfAGroupLeftOutIsANote) {
+  LibraryView typical = load("typical"), mean = load_mean();
+  mean.groups.clear();
+  CheckResult result = racorr::app::check_mean_points(mean, checks_of(check_rows()), &typical);
+  EXPECT_EQ(result.checked, 0u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: check.csv: INVx1_ASAP7_75t_L pin Y related_pin A when "
+                                                   "\"\" is left out of " + kMeanPath + ", so its mean check rows are "
+                                                   "not judged there"});
+
+  // Without the typical library the group is not known to be left out.
+  EXPECT_EQ(racorr::app::check_mean_points(mean, checks_of(check_rows()), nullptr).misses.size(), 16u);
+}
+
+TEST(VerifyMeanPoints, RowOfAnotherGroupFails) {
+  CheckResult result = racorr::app::check_mean_points(
+      load_mean(), checks_of(check_rows() + "Y,B,,cell_rise,unseen1,5,0.5,100,0,10,10,0.1\n"), nullptr);
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: mean check: check.csv:18: INVx1_ASAP7_75t_L pin Y "
+                                                    "related_pin B when \"\" is not a timing group of " + kMeanPath});
+}
+
+TEST(VerifyMeanPoints, GarbledFormsAreNamed) {
+  auto problem = [](const std::string& text) {
+    std::istringstream stream(text);
+    MeanCheckFile file = racorr::app::parse_mean_check(stream, "c.csv", kArc.cell);
+    return file.problems.empty() ? std::string("(none)") : file.problems.front();
+  };
+  const std::string& header = kMeanCheckHeader;
+  EXPECT_EQ(problem(""), "c.csv: empty file");
+  EXPECT_EQ(problem("pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n").substr(0, 16), "c.csv:1: header ");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,10\n"), "c.csv:2: 11 fields where 12 are expected");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,10,0.1,\n"),
+            "c.csv:2: 13 fields where 12 are expected");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rice,unseen1,5,0.5,100,0,10,10,0.1\n"), "c.csv:2: 'cell_rice' is not a table kind");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen3,5,0.5,100,0,10,10,0.1\n"),
+            "c.csv:2: 'unseen3' is not a mean check point");
+  EXPECT_EQ(problem(header + ",A,,cell_rise,unseen1,5,0.5,100,0,10,10,0.1\n"), "c.csv:2: pin or related_pin is empty");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5ps,0.5,100,0,10,10,0.1\n"),
+            "c.csv:2: slew '5ps' is not a finite number");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,,0.1\n"), "c.csv:2: cv_mean '' is not a finite number");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100.5,0,10,10,0.1\n"), "c.csv:2: samples '100.5' is not a count");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,-1,10,10,0.1\n"), "c.csv:2: failed '-1' is not a count");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,101,10,10,0.1\n"),
+            "c.csv:2: failed 101 is more than samples 100");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,0,0,10,10,0.1\n"), "c.csv:2: samples is 0");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,10,-0.1\n"), "c.csv:2: cv_mean_error '-0.1' is negative");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,10,nan\n"),
+            "c.csv:2: cv_mean_error 'nan' is not a finite number");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,10,0.1\nY,A,,cell_rise,unseen1,6,0.6,100,0,10,10,0.1\n"),
+            "c.csv:3: repeats line 2");
+  EXPECT_EQ(problem(header + "\nY,A,\"(B, C)\",cell_rise,unseen1,5,0.5,100,0,10,10,0.1\n\n"), "(none)");
+}
+
+TEST(VerifyMeanPoints, GarbledLineFails) {
+  std::string rows = check_rows();
+  rows.replace(rows.find("cell_fall,unseen1,7.5,0.75,25,0,"), 32, "cell_fall,unseen1,7.5,0.75,25,O,");
+  CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr);
+  ASSERT_EQ(result.misses.size(), 2u);
+  EXPECT_EQ(result.misses[0], "verify: miss: mean check: check.csv:10: failed 'O' is not a count");
+  EXPECT_NE(result.misses[1].find("cell_fall: no row for unseen1 in check.csv"), std::string::npos) << result.misses[1];
+}
+
+// FAILED SAMPLES
+
+TEST(VerifyFailedSamples, CaseRowsPass) {
+  CheckResult result = racorr::app::check_failed_samples(load_mean(), runs_of(kReferenceRows + kPairRows),
+                                                         checks_of(check_rows()));
+  EXPECT_EQ(result.checked, 20u);  // 4 reference rows and 16 mean check rows
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_DOUBLE_EQ(result.worst, 1);
+  EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall reference");
+}
+
+TEST(VerifyFailedSamples, TwoOf200Fail) {
+  std::string reference = kReferenceRows;
+  reference.replace(reference.find("cell_fall,200,1,"), 16, "cell_fall,200,2,");
+  CheckResult result = racorr::app::check_failed_samples(load_mean(), runs_of(reference), checks_of(check_rows()));
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: failed samples: mc.csv:4: INVx1_ASAP7_75t_L pin Y "
+                                                    "related_pin A when \"\" cell_fall reference: 2 of 200 samples "
+                                                    "failed, more than 1 in 200"});
+  EXPECT_DOUBLE_EQ(result.worst, 2);
+
+  std::string rows = check_rows_without("cell_rise", {"offgrid_last"});
+  for (size_t failed : {1u, 2u}) {
+    std::string row = check_row("cell_rise", "offgrid_last", 17.5, 1.5, 31.3, 0.1, 200, failed);
+    CheckResult checked = racorr::app::check_failed_samples(load_mean(), runs_of(kReferenceRows), checks_of(rows + row));
+    EXPECT_EQ(checked.misses.size(), failed - 1) << failed;
+    if (failed == 2) {
+      EXPECT_EQ(checked.misses[0], "verify: miss: failed samples: check.csv:17: INVx1_ASAP7_75t_L pin Y related_pin A "
+                                   "when \"\" cell_rise offgrid_last: 2 of 200 samples failed, more than 1 in 200");
+    }
+  }
+}
+
+TEST(VerifyFailedSamples, WorstIsPickedInEitherOrder) {
+  // 1 of 400 is half the limit and 1 of 250 is 0.8 of it.
+  const std::string half = check_row("cell_rise", "unseen1", 10, 1, 20.4, 0.1, 400, 1);
+  const std::string most = check_row("cell_fall", "unseen1", 10, 1, 40.8, 0.1, 250, 1);
+  std::string reference = kReferenceRows;
+  reference.replace(reference.find("cell_fall,200,1,"), 16, "cell_fall,200,0,");
+  for (const std::string& rows : {half + most, most + half}) {
+    CheckResult result = racorr::app::check_failed_samples(load_mean(), runs_of(reference), checks_of(rows));
+    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+    EXPECT_DOUBLE_EQ(result.worst, 0.8);
+    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall unseen1");
+  }
+}
+
+TEST(VerifyFailedSamples, MissingFilesAndRowsFail) {
+  MonteCarloFile absent_runs = racorr::app::read_monte_carlo(kCase + "absent.mc.csv", kArc.cell);
+  MeanCheckFile absent_checks = racorr::app::read_mean_check(kCase + "absent.meancheck.csv", kArc.cell);
+  EXPECT_FALSE(absent_runs.found);
+  CheckResult result = racorr::app::check_failed_samples(load_mean(), {{kArc.cell, absent_runs}},
+                                                         {{kArc.cell, absent_checks}});
+  EXPECT_EQ(result.misses,
+            (std::vector<std::string>{"verify: miss: failed samples: " + kMeanPath + ": cell INVx1_ASAP7_75t_L has no "
+                                      "Monte Carlo file " + kCase + "absent.mc.csv",
+                                      "verify: miss: failed samples: " + kMeanPath + ": cell INVx1_ASAP7_75t_L has no "
+                                      "mean check file " + kCase + "absent.meancheck.csv"}));
+  EXPECT_EQ(racorr::app::check_failed_samples(load_mean(), {}, {}).misses.size(), 2u);
+
+  // A table without a reference row, whose failed samples are not known
+  std::string reference = without(kReferenceRows, "reference,11,Y,A,,rise_transition,");
+  result = racorr::app::check_failed_samples(load_mean(), runs_of(reference + kPairRows), checks_of(check_rows()));
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: failed samples: " + kMeanPath + ": INVx1_ASAP7_75t_L "
+                                                    "pin Y related_pin A when \"\" rise_transition: no reference row in "
+                                                    "mc.csv"});
+}
+
+TEST(VerifyFailedSamples, GarbledLinesFail) {
+  std::string reference = kReferenceRows;
+  reference.replace(reference.find("cell_rise,200,0,20,"), 19, "cell_rise,200,0,2O,");
+  CheckResult result = racorr::app::check_failed_samples(load_mean(), runs_of(reference), checks_of("x\n"));
+  ASSERT_EQ(result.misses.size(), 3u);
+  EXPECT_EQ(result.misses[0], "verify: miss: failed samples: mc.csv:2: typical '2O' is not a finite number");
+  EXPECT_NE(result.misses[1].find("cell_rise: no reference row in mc.csv"), std::string::npos) << result.misses[1];
+  EXPECT_EQ(result.misses[2], "verify: miss: failed samples: check.csv:2: 1 field where 12 are expected");
+}
+
+// MONTE CARLO FILES
+
+TEST(VerifyMonteCarloFile, ReadsTheRows) {
+  std::map<std::string, MonteCarloFile> runs = runs_of(kReferenceRows + kPairRows +
+                                                       "reference,11,Y,A,B,cell_rise,200,0,20,20.45,1.03,20.4,0.01,,20.4,1,\n");
+  const MonteCarloFile& file = runs.at(kArc.cell);
+  ASSERT_TRUE(file.problems.empty()) << file.problems.front();
+  ASSERT_EQ(file.rows.size(), 9u);
+  const MonteCarloRow& fall = file.rows[2];
+  EXPECT_EQ(fall.line, 4);
+  EXPECT_EQ(fall.role, "reference");
+  EXPECT_EQ(fall.seed, 11);
+  EXPECT_EQ(fall.arc, kArc);
+  EXPECT_EQ(fall.table, "cell_fall");
+  EXPECT_EQ(fall.samples, 200u);
+  EXPECT_EQ(fall.failed, 1u);
+  EXPECT_DOUBLE_EQ(fall.cv_mean, 40.8);
+  EXPECT_DOUBLE_EQ(*fall.cv_sigma, 2);
+  EXPECT_DOUBLE_EQ(*fall.late, 46);
+  EXPECT_EQ(file.rows[4].role, "pair");
+  EXPECT_EQ(file.rows[4].seed, 12);
+  EXPECT_EQ(file.rows[8].arc.when, "B");
+  EXPECT_FALSE(file.rows[8].cv_sigma);
+  EXPECT_FALSE(file.rows[8].late);
+}
+
+TEST(VerifyMonteCarloFile, GarbledFormsAreNamed) {
+  auto problem = [](const std::string& text) {
+    std::istringstream stream(text);
+    MonteCarloFile file = racorr::app::parse_monte_carlo(stream, "m.csv", kArc.cell);
+    return file.problems.empty() ? std::string("(none)") : file.problems.front();
+  };
+  const std::string& header = kMonteCarloHeader;
+  const std::string good = "reference,11,Y,A,,cell_rise,200,0,20,20.45,1.03,20.4,0.01,1,20.4,1,23\n";
+  auto with = [&](const std::string& from, const std::string& to) {
+    std::string row = good;
+    row.replace(row.find(from), from.size(), to);
+    return header + row;
+  };
+  EXPECT_EQ(problem(""), "m.csv: empty file");
+  EXPECT_EQ(problem(kMeanCheckHeader + good).substr(0, 16), "m.csv:1: header ");
+  EXPECT_EQ(problem(header + good), "(none)");
+  EXPECT_EQ(problem(with(",23\n", "\n")), "m.csv:2: 16 fields where 17 are expected");
+  EXPECT_EQ(problem(with("reference,", "typical,")), "m.csv:2: 'typical' is not a role (reference or pair)");
+  EXPECT_EQ(problem(with("reference,11,", "reference,-11,")), "m.csv:2: seed '-11' is not a count");
+  EXPECT_EQ(problem(with("cell_rise", "cell_rises")), "m.csv:2: 'cell_rises' is not a table kind");
+  EXPECT_EQ(problem(with(",Y,A,", ",Y,,")), "m.csv:2: pin or related_pin is empty");
+  EXPECT_EQ(problem(with(",200,0,", ",200,,")), "m.csv:2: failed '' is not a count");
+  EXPECT_EQ(problem(with(",200,0,", ",2e2,0,")), "m.csv:2: samples '2e2' is not a count");
+  EXPECT_EQ(problem(with(",200,0,", ",200,201,")), "m.csv:2: failed 201 is more than samples 200");
+  EXPECT_EQ(problem(with(",20.45,", ",inf,")), "m.csv:2: plain_mean 'inf' is not a finite number");
+  EXPECT_EQ(problem(with(",1.03,", ",-1.03,")), "m.csv:2: plain_sigma '-1.03' is negative");
+  EXPECT_EQ(problem(with(",0.01,1,", ",0.01,0,")),
+            "m.csv:2: cv_sigma '0' is not positive, where an estimate that is not is left empty");
+  EXPECT_EQ(problem(with(",0.01,1,", ",0.01,x,")), "m.csv:2: cv_sigma 'x' is not a finite number");
+  EXPECT_EQ(problem(with(",20.4,1,23", ",20.4,,23")), "m.csv:2: model_sigma '' is not a finite number");
+  EXPECT_EQ(problem(with(",1,23\n", ",1,23ps\n")), "m.csv:2: late '23ps' is not a finite number");
+  EXPECT_EQ(problem(header + good + good), "m.csv:3: repeats line 2");
+  EXPECT_EQ(problem(header + good + "pair,12" + good.substr(12)), "(none)");
+}
+
+// SEED PAIR
+
+TEST(VerifySeedPair, CaseRowsPass) {
+  CheckResult result = racorr::app::check_seed_pair(load_mean(), runs_of(kReferenceRows + kPairRows));
+  EXPECT_EQ(result.checked, 4u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_TRUE(result.notes.empty()) << result.notes.front();
+  EXPECT_NEAR(result.worst, 2.0 / 3, 1e-9);
+  EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall");
+}
+
+TEST(VerifySeedPair, SigmaJustInsideAndJustPastFifteenPercent) {
+  // The reference sigma is 2 ps, so the limit is 0.3 ps.
+  for (const std::string sigma : {"2.298", "1.702"}) {
+    CheckResult inside = racorr::app::check_seed_pair(load_mean(), runs_of(run_row("reference", 11, 40.8, "2") +
+                                                                            run_row("pair", 12, 40.8, sigma)));
+    EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
+    EXPECT_NEAR(inside.worst, 0.298 / 0.3, 1e-9) << sigma;
+  }
+  for (const std::string sigma : {"2.302", "1.698"}) {
+    CheckResult past = racorr::app::check_seed_pair(load_mean(), runs_of(run_row("reference", 11, 40.8, "2") +
+                                                                          run_row("pair", 12, 40.8, sigma)));
+    EXPECT_NEAR(past.worst, 0.302 / 0.3, 1e-9) << sigma;
+    ASSERT_EQ(past.misses.size(), 1u) << sigma;
+    EXPECT_EQ(past.misses[0], "verify: miss: seed pair: mc.csv:2: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+                              "cell_fall: control-variate sigma 2 (seed 11) and " + sigma + " (seed 12, line 3) differ "
+                              "by 0.302 against 0.15 sigma 0.3");
+  }
+}
+
+TEST(VerifySeedPair, MeanJustInsideAndJustPastFifteenPercent) {
+  // Late minus the control-variate mean is 5.2 ps at seed 11.
+  for (double mean : {41.098, 40.502}) {
+    CheckResult inside = racorr::app::check_seed_pair(load_mean(), runs_of(run_row("reference", 11, 40.8, "2") +
+                                                                            run_row("pair", 12, mean, "2")));
+    EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
+    EXPECT_NEAR(inside.worst, 0.298 / 0.3, 1e-9) << mean;
+  }
+  CheckResult past = racorr::app::check_seed_pair(load_mean(), runs_of(run_row("reference", 11, 40.8, "2") +
+                                                                        run_row("pair", 12, 41.102, "2")));
+  EXPECT_NEAR(past.worst, 0.302 / 0.3, 1e-9);
+  EXPECT_EQ(past.misses, std::vector<std::string>{
+                             "verify: miss: seed pair: mc.csv:2: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+                             "cell_fall: late - control-variate mean 5.2 (seed 11) and 4.898 (seed 12, line 3) differ "
+                             "by 0.302 against 0.15 sigma 0.3"});
+
+  // Without a late value the means themselves are named.
+  past = racorr::app::check_seed_pair(load_mean(), runs_of(run_row("reference", 11, 40.8, "2", 2, "") +
+                                                            run_row("pair", 12, 40.498, "2", 2, "")));
+  EXPECT_EQ(past.misses, std::vector<std::string>{
+                             "verify: miss: seed pair: mc.csv:2: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+                             "cell_fall: control-variate mean (no late value) 40.8 (seed 11) and 40.498 (seed 12, line "
+                             "3) differ by 0.302 against 0.15 sigma 0.3"});
+}
+
+TEST(VerifySeedPair, WorstIsPickedInEitherOrder) {
+  // cell_rise differs by 0.1 of its limit 0.15 ps and fall_transition by 0.2 of 0.225 ps.
+  const std::string rise = "reference,11,Y,A,,cell_rise,200,0,20,20.4,1,20.4,0.01,1,20.4,1,23\n"
+                           "pair,12,Y,A,,cell_rise,200,0,20,20.5,1,20.5,0.01,1,20.4,1,23\n";
+  const std::string fall = "reference,11,Y,A,,fall_transition,200,0,30,30.6,1.5,30.6,0.01,1.5,30.6,1.5,34.5\n"
+                           "pair,12,Y,A,,fall_transition,200,0,30,30.6,1.7,30.6,0.01,1.7,30.6,1.5,34.5\n";
+  for (const std::string& rows : {rise + fall, fall + rise}) {
+    CheckResult result = racorr::app::check_seed_pair(load_mean(), runs_of(rows));
+    EXPECT_EQ(result.checked, 2u);
+    EXPECT_NEAR(result.worst, 0.2 / 0.225, 1e-9);
+    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" fall_transition");
+  }
+}
+
+TEST(VerifySeedPair, EmptySigmaFails) {
+  CheckResult result = racorr::app::check_seed_pair(load_mean(), runs_of(run_row("reference", 11, 40.8, "") +
+                                                                          run_row("pair", 12, 40.8, "2")));
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: seed pair: mc.csv:2: INVx1_ASAP7_75t_L pin Y "
+                                                    "related_pin A when \"\" cell_fall: no control-variate sigma in the "
+                                                    "reference row"});
+  result = racorr::app::check_seed_pair(load_mean(), runs_of(run_row("reference", 11, 40.8, "2") +
+                                                             run_row("pair", 12, 40.8, "")));
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("no control-variate sigma in the pair row (line 3)"), std::string::npos)
+      << result.misses[0];
+}
+
+TEST(VerifySeedPair, NoSpreadPassesWithANoteWhereTheMeansAgree) {
+  std::string reference = run_row("reference", 11, 40, "", 0);
+  CheckResult result = racorr::app::check_seed_pair(load_mean(), runs_of(reference + run_row("pair", 12, 40.00004, "", 0)));
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: mc.csv:2: INVx1_ASAP7_75t_L pin Y related_pin A when "
+                                                   "\"\" cell_fall has no spread, and both control-variate means are 40"});
+  result = racorr::app::check_seed_pair(load_mean(), runs_of(reference + run_row("pair", 12, 40.0002, "", 0)));
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: seed pair: mc.csv:2: INVx1_ASAP7_75t_L pin Y "
+                                                    "related_pin A when \"\" cell_fall: no spread, and control-variate "
+                                                    "means 40 (seed 11) and 40.0002 (seed 12, line 3) differ"});
+}
+
+TEST(VerifySeedPair, ReferenceWithoutPairFails) {
+  CheckResult result =
+      racorr::app::check_seed_pair(load_mean(), runs_of(kReferenceRows + without(kPairRows, "pair,12,Y,A,,cell_fall,")));
+  EXPECT_EQ(result.checked, 3u);
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: seed pair: mc.csv:4: INVx1_ASAP7_75t_L pin Y "
+                                                    "related_pin A when \"\" cell_fall: a reference row and no pair row, "
+                                                    "where the file holds pair rows"});
+
+  result = racorr::app::check_seed_pair(load_mean(), runs_of(kPairRows));
+  EXPECT_EQ(result.misses.size(), 4u);
+  EXPECT_NE(result.misses[0].find("mc.csv:4: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall: a pair row and no "
+                                  "reference row"),
+            std::string::npos)
+      << result.misses[0];
+}
+
+TEST(VerifySeedPair, CornerWithoutPairIsANote) {
+  CheckResult result = racorr::app::check_seed_pair(load_mean(), runs_of(kReferenceRows));
+  EXPECT_EQ(result.checked, 0u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: " + kMeanPath + ": no seed pair at this corner"});
+}
+
+TEST(VerifySeedPair, SameSeedOrAnotherLateFails) {
+  CheckResult result = racorr::app::check_seed_pair(load_mean(), runs_of(run_row("reference", 11, 40.8, "2") +
+                                                                          run_row("pair", 11, 40.8, "2")));
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: seed pair: mc.csv:2: INVx1_ASAP7_75t_L pin Y "
+                                                    "related_pin A when \"\" cell_fall: the pair row (line 3) holds the "
+                                                    "reference seed 11"});
+  result = racorr::app::check_seed_pair(load_mean(), runs_of(run_row("reference", 11, 40.8, "2") +
+                                                             run_row("pair", 12, 40.8, "2", 2, "46.1")));
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_fall: late 46 (seed 11) and 46.1 (seed 12, line 3) differ"), std::string::npos)
+      << result.misses[0];
+  result = racorr::app::check_seed_pair(load_mean(), runs_of(run_row("reference", 11, 40.8, "2") +
+                                                             run_row("pair", 12, 40.8, "2", 2, "")));
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_fall: late 46 (seed 11) and empty (seed 12, line 3) differ"), std::string::npos)
+      << result.misses[0];
+}
+
+TEST(VerifySeedPair, MissingOrGarbledFileFails) {
+  MonteCarloFile absent = racorr::app::read_monte_carlo(kCase + "absent.mc.csv", kArc.cell);
+  CheckResult result = racorr::app::check_seed_pair(load_mean(), {{kArc.cell, absent}});
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: seed pair: " + kMeanPath + ": cell INVx1_ASAP7_75t_L "
+                                                    "has no Monte Carlo file " + kCase + "absent.mc.csv"});
+  std::istringstream text("role,seed,pin\n");
+  result = racorr::app::check_seed_pair(load_mean(),
+                                        {{kArc.cell, racorr::app::parse_monte_carlo(text, "mc.csv", kArc.cell)}});
+  ASSERT_FALSE(result.misses.empty());
+  EXPECT_EQ(result.misses[0].substr(0, 40), "verify: miss: seed pair: mc.csv:1: heade");
+}
+
+TEST(VerifySeedPair, BuildWithMeanLibrariesNeedsAPair) {
+  CheckResult none = racorr::app::check_pair_present(3, {});
+  EXPECT_EQ(none.misses,
+            std::vector<std::string>{"verify: miss: seed pair: no seed pair in the build, which holds 3 mean libraries"});
+  CheckResult one = racorr::app::check_pair_present(3, {"L/tt_0p285v_25c"});
+  EXPECT_TRUE(one.misses.empty());
+  EXPECT_EQ(one.summary, "L/tt_0p285v_25c");
+  EXPECT_TRUE(racorr::app::check_pair_present(0, {}).misses.empty());
+}
+
+// A seed pair run at one cell of a corner is not asked of the other cells there, although the
+// pair runs for every cell at each corner of --pair-corners.
+TEST(KnownMissVerify, CellWithoutPairAtAPairCornerPasses) {
+  LibraryView mean = load_mean();
+  mean.cells.push_back("NAND2xp5_ASAP7_75t_L");
+  std::map<std::string, MonteCarloFile> runs = runs_of(kReferenceRows + kPairRows);
+  std::istringstream other(kMonteCarloHeader + "reference,11,Y,A,,cell_rise,200,0,20,20.45,1.03,20.4,0.01,1,20.4,1,23\n");
+  runs["NAND2xp5_ASAP7_75t_L"] = racorr::app::parse_monte_carlo(other, "nand.csv", "NAND2xp5_ASAP7_75t_L");
+  EXPECT_FALSE(racorr::app::check_seed_pair(mean, runs).misses.empty());
+}
+
+// The method runs a first 25 samples at every mean check point, but a row of fewer passes where
+// its standard error happens to be small.
+TEST(KnownMissVerify, MeanCheckOfFewSamplesPasses) {
+  std::string rows = check_rows_without("cell_rise", {"unseen1"}) + check_row("cell_rise", "unseen1", 10, 1, 20.4, 0.01, 3);
+  CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr);
+  EXPECT_FALSE(result.misses.empty());
+}
+
 // TOOLS
 
 TEST(VerifyTools, OpenstaReadsTheCaseLibrary) {
   std::string folder = temp_folder("verify_sta");
   CheckResult result = racorr::app::check_opensta(kLibraries + "late/tt_0p70v_25c.lib", folder);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.summary, "read with no warning");
+  fs::remove_all(folder);
+}
+
+TEST(VerifyTools, OpenstaReadsTheMeanCaseLibrary) {
+  std::string folder = temp_folder("verify_sta_mean");
+  std::string library = folder + "/tt_0p70v_25c.lib";
+  std::ofstream(library) << mean_text();
+  CheckResult result = racorr::app::check_opensta(library, folder);
   EXPECT_TRUE(result.misses.empty()) << result.misses.front();
   EXPECT_EQ(result.summary, "read with no warning");
   fs::remove_all(folder);
@@ -1027,7 +1812,7 @@ TEST(Verify, NoLibraryIsAnError) {
   options.tools = false;
   std::ostringstream output;
   std::string message = message_of<VerifyError>([&] { racorr::app::verify(options, output); });
-  EXPECT_NE(message.find("no early or late library under " + build + "/lib"), std::string::npos) << message;
+  EXPECT_NE(message.find("no early, late or mean library under " + build + "/lib"), std::string::npos) << message;
   fs::remove_all(build);
 }
 
@@ -1109,5 +1894,163 @@ TEST(Verify, GarbledModelLineFails) {
       << outcome.output;
   EXPECT_NE(outcome.output.find("racorr verify: 2 misses"), std::string::npos) << outcome.output;
   EXPECT_NE(text_of(build + "/report/verify.md").find("## Fit points"), std::string::npos);
+  fs::remove_all(build);
+}
+
+// WHOLE RUN WITH THE MEAN VIEW
+
+// A copy of the good case with the mean case library, its Monte Carlo file with a seed pair and
+// its mean check file.
+std::string copy_mean_case(const std::string& name) {
+  std::string build = copy_case(name);
+  fs::create_directories(build + "/lib/L/mean");
+  std::ofstream(build + "/lib/L/mean/tt_0p70v_25c.lib") << mean_text();
+  std::string model = build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L";
+  std::ofstream(model + ".mc.csv") << kMonteCarloHeader << kReferenceRows << kPairRows;
+  std::ofstream(model + ".meancheck.csv") << kMeanCheckHeader << check_rows();
+  return build;
+}
+
+TEST(Verify, MeanBuildPasses) {
+  std::string build = copy_mean_case("mean");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 0) << outcome.output;
+  std::string mean = build + "/lib/L/mean/tt_0p70v_25c.lib";
+  std::string arc = "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" ";
+  for (const std::string& line : std::vector<std::string>{
+           "libraries: 2 early and late libraries and 1 mean library under " + build + "/lib\n",
+        "mean ordering: " + mean + ": 36 entries, 0 misses\n",
+        "left out: " + mean + ": 0 groups left out, 0 not listed\n",
+        "mean check: " + mean + ": 16 rows, worst 0.198 of the bound at " + arc, ", samples 25 to 200, 0 misses\n",
+        "failed samples: " + mean + ": 20 rows, worst 1 of 1 in 200 at " + arc + "cell_fall reference, 0 misses\n",
+        "seed pair: " + mean + ": 4 tables, worst 0.667 of 0.15 sigma at " + arc + "cell_fall, 0 misses\n",
+        "seed pair: build: corners with a pair: L/tt_0p70v_25c, 0 misses\n", "racorr verify: pass (3 libraries)"})
+    EXPECT_NE(outcome.output.find(line), std::string::npos) << line << "\n" << outcome.output;
+  EXPECT_EQ(outcome.output.find("play-back: " + mean), std::string::npos);
+
+  std::string report = text_of(build + "/report/verify.md");
+  for (const std::string& text : std::vector<std::string>{
+           "## Mean ordering", "| " + mean + " | 36 | 0 |", "## Mean check points", "| 25 to 200 | 0 |", "## Failed samples",
+        "## Seed pair\n\nCorners with a seed pair: L/tt_0p70v_25c.", "| " + mean + " | 4 | 0.667 |"})
+    EXPECT_NE(report.find(text), std::string::npos) << text << "\n" << report;
+  EXPECT_EQ(report.find("No mean library"), std::string::npos);
+  fs::remove_all(build);
+}
+
+TEST(Verify, MeanWithoutItsTypicalFails) {
+  std::string build = copy_mean_case("mean_typical");
+  fs::remove(build + "/lib/L/typical/tt_0p70v_25c.lib");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: mean ordering: " + build + "/lib/L/mean/tt_0p70v_25c.lib: no typical "
+                                "library read from " + build + "/lib/L/typical/tt_0p70v_25c.lib"),
+            std::string::npos)
+      << outcome.output;
+  // Six in the early and late libraries (Verify.EarlyWithoutItsTypicalFails), and ordering and left
+  // out in the mean library
+  EXPECT_NE(outcome.output.find("racorr verify: 8 misses"), std::string::npos) << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(Verify, MeanOnlyBuildPassesWithNotes) {
+  std::string build = copy_mean_case("mean_only");
+  fs::remove_all(build + "/lib/L/early");
+  fs::remove_all(build + "/lib/L/late");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 0) << outcome.output;
+  EXPECT_NE(outcome.output.find("verify: note: " + build + "/lib/L/mean/tt_0p70v_25c.lib: no late library read from " +
+                                build + "/lib/L/late/tt_0p70v_25c.lib, so the mean entries are not bounded above"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("mean ordering: " + build + "/lib/L/mean/tt_0p70v_25c.lib: 0 entries, 0 misses"),
+            std::string::npos);
+  EXPECT_NE(outcome.output.find("racorr verify: pass (1 library)"), std::string::npos) << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(Verify, MeanWithoutSeedPairFails) {
+  std::string build = copy_mean_case("mean_pair");
+  std::ofstream(build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.mc.csv") << kMonteCarloHeader << kReferenceRows;
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: note: " + build + "/lib/L/mean/tt_0p70v_25c.lib: no seed pair at this corner"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("verify: miss: seed pair: no seed pair in the build, which holds 1 mean library\n"),
+            std::string::npos);
+  EXPECT_NE(outcome.output.find("racorr verify: 1 miss\n"), std::string::npos) << outcome.output;
+  std::string report = text_of(build + "/report/verify.md");
+  EXPECT_NE(report.find("Corners with a seed pair: none."), std::string::npos) << report;
+  EXPECT_NE(report.find("- verify: miss: seed pair: no seed pair in the build"), std::string::npos) << report;
+  fs::remove_all(build);
+}
+
+TEST(Verify, MissingMeanCheckFileFails) {
+  std::string build = copy_mean_case("mean_check");
+  std::string path = build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.meancheck.csv";
+  fs::remove(path);
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: mean check: " + build + "/lib/L/mean/tt_0p70v_25c.lib: cell "
+                                "INVx1_ASAP7_75t_L has no mean check file " + path),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 2 misses"), std::string::npos) << outcome.output;  // and failed samples
+  fs::remove_all(build);
+}
+
+TEST(Verify, GarbledMonteCarloLineFails) {
+  std::string build = copy_mean_case("mean_garbled");
+  std::string path = build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.mc.csv";
+  std::string text = text_of(path);
+  text.replace(text.find("cell_fall,200,1,"), 16, "cell_fall,200,x,");
+  std::ofstream(path) << text;
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: failed samples: " + path + ":4: failed 'x' is not a count"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("verify: miss: seed pair: " + path + ":4: failed 'x' is not a count"), std::string::npos);
+  // Each check also misses the cell_fall reference row: no failed count, and a pair row without it.
+  EXPECT_NE(outcome.output.find("racorr verify: 4 misses"), std::string::npos) << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(Verify, MeanGroupLeftOutNotListedFails) {
+  std::string build = copy_mean_case("mean_unlisted");
+  std::string path = build + "/lib/L/mean/tt_0p70v_25c.lib";
+  std::string text = text_of(path);
+  size_t begin = text.find("      timing () {");
+  size_t end = text.find("\n      }\n", begin);
+  text.erase(begin, end + 9 - begin);
+  std::ofstream(path) << text;
+  std::string pending = build + "/pending";
+  std::ofstream(pending) << "# nothing is listed\n";
+  Outcome outcome = run_checks(build, pending);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: left out: " + path + ": INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+                                "is not on " + pending),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("so its mean check rows are not judged there"), std::string::npos);
+  EXPECT_NE(outcome.output.find("racorr verify: 1 miss\n"), std::string::npos) << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(Verify, ToolsReadTheMeanLibrary) {
+  std::string build = copy_mean_case("mean_tools");
+  VerifyOptions options;
+  options.build = build;
+  options.pending = kPending;
+  options.design = RACORR_SOURCE_DIR "/tests/cases/yosys/small_adder.v";
+  std::ostringstream output;
+  // Yosys cannot map the adder with a library of one inverter (VerifyTools.YosysFailsOnALibraryOfOneCell).
+  EXPECT_EQ(racorr::app::verify(options, output), 1);
+  std::string mean = build + "/lib/L/mean/tt_0p70v_25c.lib";
+  EXPECT_NE(output.str().find("opensta: " + mean + ": read with no warning, 0 misses\n"), std::string::npos)
+      << output.str();
+  EXPECT_NE(output.str().find("verify: miss: yosys: " + mean + ": "), std::string::npos) << output.str();
+  std::string report = text_of(build + "/report/verify.md");
+  EXPECT_NE(report.find("| " + mean + " | read with no warning | 0 |"), std::string::npos) << report;
   fs::remove_all(build);
 }

@@ -2,7 +2,7 @@
 
 racorr characterises ASAP7 standard cells from the nominal supply down to the device threshold and writes NLDM Liberty that OpenSTA and Yosys read. Every table entry comes from our own ngspice runs of the kit's extracted cell netlists through `bsimcmg.osdi` and the kit's `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm`. The project then measures how far static timing with those libraries can be trusted against transistor-level Monte Carlo, fresh and after NBTI aging.
 
-This release writes the typical, early and late views. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, signs off the typical views and checks the early and late views with `racorr verify` (`doc/reports/ci_sample.md` and `doc/reports/views_ci.md` have the latest runs). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). The mean view, aging, fall-out, paths and the Monte Carlo checks of `racorr verify` are listed in `signoff/pending` until they are built.
+This release writes the typical, early and late views. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, signs off the typical views and checks the early and late views with `racorr verify` (`doc/reports/ci_sample.md` and `doc/reports/views_ci.md` have the latest runs). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). The mean view, aging, fall-out, paths and the whole-path check of `racorr verify` are listed in `signoff/pending` until they are built. `racorr verify` already checks mean libraries and their Monte Carlo files wherever a build holds them (`doc/monte_carlo.md`).
 
 ## Set-up
 
@@ -33,7 +33,7 @@ cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmak
 ./build/cmake/racorr char --kit asap7 --cells cells/nt.txt --flavours R,L,SL --vdd-steps 6 --temp 25,75,125 --mc 200 --seed 11
 ```
 
-Check the early and late views that a run wrote (ordering, left-out groups on `signoff/pending`, reference entries, fit points, play-back, OpenSTA and Yosys), which ends with `racorr verify: pass` or a count of misses and exits 1 on any:
+Check the early, late and mean views that a run wrote (ordering, left-out groups on `signoff/pending`, reference entries, fit points, play-back, mean check points, failed samples, the seed pair, OpenSTA and Yosys), which ends with `racorr verify: pass` or a count of misses and exits 1 on any:
 
 ```
 ./build/cmake/racorr verify --build build

@@ -65,11 +65,15 @@ Each table's samples at the reference point are counted into bins of fixed edges
 
 ## Checks in racorr verify
 
-- Every entry of a mean library lies strictly between the early and late entries where both views hold that table.
-- Every table of a mean library agrees with its control-variate mean at the four check points within `max(5 %, 2 ps)`, read from `<cell>.meancheck.csv`.
-- At every corner of the run that holds a second seed, both figures of every table agree within 15 % of sigma. A run with mean libraries and no second seed fails this check.
-- A cell in a mean library has no more than 1 in 200 failed samples in any of its runs (`<cell>.mc.csv` and `<cell>.meancheck.csv`).
+`racorr verify` finds the mean libraries beside the early and late ones and runs these checks on each of them. Any miss fails the run.
+
+- Every entry of a mean library lies strictly above the early entry and below the late entry of its timing group, on each side where that view's library holds the group. Equality passes only where that view's `racorr_<table>_sigma` is 0. A corner without an early or late library is noted, and a mean library without its typical library misses. The mean library holds the typical library's cells, groups and axes, and no `racorr_` attribute.
+- Every table of a mean library has a row at each of the four check points in `<cell>.meancheck.csv`, and its written table, interpolated as static timing does, agrees there with the control-variate mean within `max(5 %, 2 ps)`. A row whose standard error is above a quarter of that bound is undecided, and misses.
+- A cell in a mean library has no more than 1 in 200 failed samples in any reference row of `<cell>.mc.csv` and any row of `<cell>.meancheck.csv`, and every table of it has a reference row.
+- Where `<cell>.mc.csv` holds pair rows, every table has both rows, on two different seeds and with the same late value, and both figures agree within 15 % of the reference control-variate sigma. An empty control-variate sigma misses. A table without spread (model sigma 0) passes with a note where the two control-variate means agree to print precision. A build with mean libraries and no pair row fails this check.
 - A timing group left out of a mean library stands on `signoff/pending` under `project:views:<cell>/<corner>`.
 - OpenSTA and Yosys read every mean library.
+
+A missing file, a bad header and a garbled line (a wrong field count, a number that does not parse, an unknown role, point or table) are misses naming the file and line. The reference entry, fit points and play-back belong to the early and late views and are not run on mean libraries. `build/report/verify.md` gives each check's worst figure with its place, the least and largest sample counts of the mean check, and the corners that hold a seed pair.
 
 Signoff judges the mean libraries at the kit's three corners: `racorr char` writes each of them into the flavour's corners file as a corner of its own (`<corner>_mean`, the same process, supply and temperature), so the arcs and reference checks re-simulate and compare them like the typical ones in the same run. The mean libraries below nominal stand in `signoff/pending` as a `tool:` row, with `racorr verify` standing in.
