@@ -20,6 +20,9 @@ const std::vector<double> kSweep = {-3, -2, -1, 1, 2, 3};
 const char* const kSweepTags[] = {"n3", "n2", "n1", "p1", "p2", "p3"};
 enum Side { kEarly = 0, kLate = 1 };
 const char* const kSideNames[] = {"early", "late"};
+// Play-back points that also check the mean view: two unseen grid points and two off-grid points,
+// one in the last interval of both axes.
+const std::vector<std::string> kCheckPoints = {"unseen1", "unseen2", "offgrid1", "offgrid_last"};
 
 struct ArcTable {
   size_t pin = 0, timing = 0, sequence = 0;
@@ -147,8 +150,6 @@ class Runner {
 };
 
 }  // namespace
-
-const std::vector<std::string> kMeanCheckPoints = {"unseen1", "unseen2", "offgrid1", "offgrid_last"};
 
 PointSpec sample_spec(const PointSpec& base, const std::string& cell, const std::vector<kit::Device>& devices,
                       const std::vector<double>& device_sigmas, long long seed, const std::string& path, size_t sample,
@@ -807,7 +808,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
     // A pilot of samples at each check point, then as many as the worst standard error asks for.
     mean_check_csv << "pin,related_pin,when,table,point,slew,load,samples,failed,plain_mean,cv_mean,cv_mean_error\n";
     std::vector<std::vector<std::string>> check_problem(tables.size());
-    for (const std::string& point_name : kMeanCheckPoints) {
+    for (const std::string& point_name : kCheckPoints) {
       size_t p = std::find_if(points.begin(), points.end(), [&](const PlaybackPoint& point) { return point.name == point_name; }) -
                  points.begin();
       std::vector<PointSpec> bases;

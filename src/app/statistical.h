@@ -53,10 +53,6 @@ struct MonteCarloSettings {
   int check_rounds = 4;  // sizings of a check point from its standard error
 };
 
-// Play-back points that also check the mean view: two unseen grid points and two off-grid points,
-// one in the last interval of both axes.
-extern const std::vector<std::string> kMeanCheckPoints;
-
 // Sample `sample` of one die at a point: every window of the sequence carries the same shifts.
 sim::PointSpec sample_spec(const sim::PointSpec& base, const std::string& cell, const std::vector<kit::Device>& devices,
                            const std::vector<double>& device_sigmas, long long seed, const std::string& path,

@@ -33,12 +33,12 @@ struct LibraryChecks {
   Located library;
   bool read = false;
   CheckResult ordering, left_out, reference, playback, fit_points, opensta, yosys;
-  CheckResult mean_ordering, mean_points, failed_samples, seed_pair;
+  CheckResult mean_ordering, mean_points, mean_playback, failed_samples, seed_pair;
 
   bool mean() const { return library.view == "mean"; }
   std::vector<const CheckResult*> all() const {
     return {&ordering, &left_out,      &reference,   &playback,       &fit_points, &opensta,
-            &yosys,    &mean_ordering, &mean_points, &failed_samples, &seed_pair};
+            &yosys,    &mean_ordering, &mean_points, &mean_playback, &failed_samples, &seed_pair};
   }
 };
 
@@ -191,6 +191,13 @@ void write_report(const std::string& path, const VerifyOptions& options, const s
                                                   std::to_string(item.mean_points.largest_samples)
                                             : std::string("-"))
                << " | " << misses(item.mean_points) << " |\n";
+    report << "\n## Mean play-back\n\n| library | rows | worst error (share of the bound) | where | misses |\n"
+              "|---|---|---|---|---|\n";
+    for (const auto& item : checks)
+      if (mean(item))
+        report << "| " << item.library.path << " | " << item.mean_playback.checked << " | "
+               << worst_cell(item.mean_playback) << " | " << cell_text(item.mean_playback.worst_where) << " | "
+               << misses(item.mean_playback) << " |\n";
     report << "\n## Failed samples\n\n| library | rows | worst (share of 1 in 200) | where | misses |\n"
               "|---|---|---|---|---|\n";
     for (const auto& item : checks)
@@ -338,7 +345,10 @@ int verify(const VerifyOptions& options, std::ostream& out) {
 
       std::map<std::string, MonteCarloFile> runs;
       std::map<std::string, MeanCheckFile> mean_checks;
+      std::map<std::string, MeanPlaybackFile> mean_playbacks;
       for (const auto& cell : library->cells) {
+        mean_playbacks[cell] =
+            read_mean_playback(mean_playback_path(options.build, item.flavour, item.corner, cell), cell);
         runs[cell] = read_monte_carlo(monte_carlo_path(options.build, item.flavour, item.corner, cell), cell);
         mean_checks[cell] = read_mean_check(mean_check_path(options.build, item.flavour, item.corner, cell), cell);
       }
@@ -346,6 +356,9 @@ int verify(const VerifyOptions& options, std::ostream& out) {
       std::string counts = result.mean_points.checked ? ", " + result.mean_points.summary : "";
       print(out, "mean check: " + item.path + ": " + worst_figures(result.mean_points, "row", "rows") + counts,
             result.mean_points);
+      result.mean_playback = check_mean_playback(*library, mean_playbacks, typical);
+      print(out, "mean play-back: " + item.path + ": " + worst_figures(result.mean_playback, "row", "rows"),
+            result.mean_playback);
       result.failed_samples = check_failed_samples(*library, runs, mean_checks);
       print(out, "failed samples: " + item.path + ": " + worst_figures(result.failed_samples, "row", "rows", "1 in 200"),
             result.failed_samples);

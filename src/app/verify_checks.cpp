@@ -931,6 +931,7 @@ const char* kMonteCarloHeader =
     "role,seed,pin,related_pin,when,table,samples,failed,typical,plain_mean,plain_sigma,cv_mean,cv_mean_error,"
     "cv_sigma,model_mean,model_sigma,late";
 const char* kMeanCheckHeader = "pin,related_pin,when,table,point,slew,load,samples,failed,plain_mean,cv_mean,cv_mean_error";
+const char* kMeanPlaybackHeader = "pin,related_pin,when,table,point,slew,load,typical,model_mean";
 const std::vector<std::string> kRoles = {"reference", "pair"};
 
 std::vector<std::string> columns_of(const std::string& header) {
@@ -1263,6 +1264,121 @@ MeanCheckFile read_mean_check(const std::string& path, const std::string& cell) 
   return parse_mean_check(input, path, cell);
 }
 
+// MEAN PLAY-BACK
+
+std::string mean_playback_path(const std::string& build, const std::string& flavour, const std::string& corner,
+                               const std::string& cell) {
+  return (fs::path(build) / "model" / flavour / corner / (cell + ".meanplayback.csv")).string();
+}
+
+MeanPlaybackFile parse_mean_playback(std::istream& input, const std::string& path, const std::string& cell) {
+  MeanPlaybackFile file;
+  file.path = path;
+  file.found = true;
+  std::map<std::tuple<Arc, std::string, std::string>, int> seen;
+  read_rows(input, path, kMeanPlaybackHeader, file.problems, [&](RowReader& reader, int number) {
+    MeanPlaybackRow row;
+    row.line = number;
+    row.arc = {cell, reader.text(0), reader.text(1), reader.text(2)};
+    row.table = reader.text(3);
+    row.point = reader.text(4);
+    check_arc_fields(reader, row.arc, row.table);
+    if (!contains(kPlaybackPoints, row.point)) reader.problem("'" + row.point + "' is not a play-back point");
+    row.slew = reader.number(5);
+    row.load = reader.number(6);
+    row.typical = reader.number(7);
+    row.model_mean = reader.number(8);
+    if (!reader.good()) return;
+    auto key = std::make_tuple(row.arc, row.table, row.point);
+    if (seen.count(key)) {
+      reader.problem("repeats line " + std::to_string(seen[key]));
+      return;
+    }
+    seen[key] = number;
+    file.rows.push_back(row);
+  });
+  return file;
+}
+
+MeanPlaybackFile read_mean_playback(const std::string& path, const std::string& cell) {
+  MeanPlaybackFile file;
+  file.path = path;
+  if (!fs::exists(path)) return file;
+  std::ifstream input(path);
+  if (!input) {
+    file.found = true;
+    file.problems.push_back(path + ": cannot open");
+    return file;
+  }
+  return parse_mean_playback(input, path, cell);
+}
+
+CheckResult check_mean_playback(const LibraryView& mean, const std::map<std::string, MeanPlaybackFile>& files,
+                                const LibraryView* typical) {
+  CheckResult result;
+  std::string head = "verify: miss: mean play-back: ";
+  for (const auto& cell : mean.cells) {
+    auto found = files.find(cell);
+    if (found == files.end() || !found->second.found) {
+      result.misses.push_back(head + mean.path + ": cell " + cell + " has no mean play-back file" +
+                              (found == files.end() ? std::string() : " " + found->second.path));
+      continue;
+    }
+    const MeanPlaybackFile& file = found->second;
+    for (const auto& problem : file.problems) result.misses.push_back(head + problem);
+
+    std::set<std::tuple<Arc, std::string, std::string>> seen;
+    std::set<Arc> left_out;
+    for (const auto& row : file.rows) {
+      std::string where = head + file.path + ":" + std::to_string(row.line) + ": ";
+      const TimingTables* group = mean.find(row.arc);
+      if (!group) {
+        if (typical && typical->find(row.arc)) {
+          if (left_out.insert(row.arc).second)
+            result.notes.push_back("verify: note: " + file.path + ": " + row.arc.label() + " is left out of " +
+                                   mean.path + ", so its mean play-back rows are not judged there");
+        } else {
+          result.misses.push_back(where + row.arc.label() + " is not a timing group of " + mean.path);
+        }
+        continue;
+      }
+      auto table = group->tables.find(row.table);
+      if (table == group->tables.end()) {
+        result.misses.push_back(where + row.arc.label() + " holds no " + row.table + " in " + mean.path);
+        continue;
+      }
+      seen.insert({row.arc, row.table, row.point});
+
+      // JUDGEMENT
+      ++result.checked;
+      double written = table->second.at(row.slew, row.load);
+      double error = playback_error(written, row.model_mean, mean.picoseconds);
+      std::string name = row.arc.label() + " " + row.table + " " + row.point;
+      if (error > result.worst) {
+        result.worst = error;
+        result.worst_where = name;
+      }
+      if (error > 1)
+        result.misses.push_back(head + mean.path + ": " + name + " at slew " + format(row.slew) + ", load " +
+                                format(row.load) + ": written " + format(written) + ", model mean " +
+                                format(row.model_mean) + ", error " + format(error, 4) + " of the bound");
+    }
+
+    for (const auto& [arc, group] : mean.groups) {
+      if (arc.cell != cell) continue;
+      for (const auto& [kind, table] : group.tables) {
+        std::vector<std::string> absent;
+        for (const auto& point : kPlaybackPoints)
+          if (!seen.count(std::make_tuple(arc, kind, point))) absent.push_back(point);
+        if (!absent.empty())
+          result.misses.push_back(head + mean.path + ": " + arc.label() + " " + kind + ": no row for " +
+                                  join(absent, ", ") + " in " + file.path);
+      }
+    }
+  }
+  return result;
+}
+
 // MEAN CHECK POINTS
 
 CheckResult check_mean_points(const LibraryView& mean, const std::map<std::string, MeanCheckFile>& files,
@@ -1319,6 +1435,10 @@ CheckResult check_mean_points(const LibraryView& mean, const std::map<std::strin
         result.misses.push_back(head + mean.path + ": " + name + at + ": written " + format(written) +
                                 ", control-variate mean " + format(row.cv_mean) + ", error " + format(error, 4) +
                                 " of the bound");
+      if (row.samples < kMeanCheckPilot || row.samples > kMeanCheckLimit)
+        result.misses.push_back(head + mean.path + ": " + name + at + ": " + std::to_string(row.samples) +
+                                " samples, outside the " + std::to_string(kMeanCheckPilot) + " to " +
+                                std::to_string(kMeanCheckLimit) + " of a mean check point");
       if (row.cv_mean_error > bound / 4)
         result.misses.push_back(head + mean.path + ": " + name + at + ": undecided, standard error " +
                                 format(row.cv_mean_error, 4) + " above a quarter of the bound " + format(bound / 4, 4) +
@@ -1403,6 +1523,14 @@ CheckResult check_seed_pair(const LibraryView& mean, const std::map<std::string,
   CheckResult result;
   std::string head = "verify: miss: seed pair: ";
   bool paired = false;
+  // The pair runs for every cell at a corner of --pair-corners, so one cell with pair rows asks
+  // them of every other cell of that library.
+  bool corner_paired = false;
+  for (const auto& cell : mean.cells) {
+    auto found = runs.find(cell);
+    if (found == runs.end()) continue;
+    for (const auto& row : found->second.rows) corner_paired = corner_paired || row.role == "pair";
+  }
 
   for (const auto& cell : mean.cells) {
     auto found = runs.find(cell);
@@ -1416,7 +1544,11 @@ CheckResult check_seed_pair(const LibraryView& mean, const std::map<std::string,
 
     std::map<std::pair<Arc, std::string>, const MonteCarloRow*> reference, pair;
     for (const auto& row : file.rows) (row.role == "pair" ? pair : reference)[{row.arc, row.table}] = &row;
-    if (pair.empty()) continue;
+    if (pair.empty()) {
+      if (corner_paired)
+        result.misses.push_back(head + file.path + ": no pair row, where other cells of " + mean.path + " hold them");
+      continue;
+    }
     paired = true;
     for (const auto& [key, row] : pair)
       if (!reference.count(key))

@@ -175,6 +175,7 @@ CheckResult check_fit_points(const LibraryView& library, const std::map<std::str
 // MEAN VIEW
 
 extern const std::vector<std::string> kMeanCheckPoints;  // unseen1, unseen2, offgrid1, offgrid_last
+constexpr size_t kMeanCheckPilot = 25, kMeanCheckLimit = 200;  // samples a mean check point runs
 
 // Early below mean below late at every entry, where the early and late libraries of the flavour
 // and corner hold the timing group. Equality passes only where that view's sigma attribute of the
@@ -238,6 +239,33 @@ std::string mean_check_path(const std::string& build, const std::string& flavour
 // leaves out is a note where the typical library holds the group, and a miss otherwise.
 CheckResult check_mean_points(const LibraryView& mean, const std::map<std::string, MeanCheckFile>& files,
                               const LibraryView* typical);
+
+// One row of <cell>.meanplayback.csv: the typical run at a play-back point and the model mean of
+// that point's own sensitivities, slew and load and times in library units.
+struct MeanPlaybackRow {
+  int line = 0;
+  Arc arc;
+  std::string table, point;
+  double slew = 0, load = 0, typical = 0, model_mean = 0;
+};
+
+struct MeanPlaybackFile {
+  std::string path;
+  bool found = false;
+  std::vector<MeanPlaybackRow> rows;
+  std::vector<std::string> problems;
+};
+
+MeanPlaybackFile parse_mean_playback(std::istream& input, const std::string& path, const std::string& cell);
+MeanPlaybackFile read_mean_playback(const std::string& path, const std::string& cell);  // found is false where absent
+std::string mean_playback_path(const std::string& build, const std::string& flavour, const std::string& corner,
+                               const std::string& cell);
+
+// The written mean table at each of the eleven play-back points against the model mean there,
+// with the play-back bound. Every table of the library needs a row at each point, and a row of a
+// group that the library leaves out is a note where the typical library holds the group.
+CheckResult check_mean_playback(const LibraryView& mean, const std::map<std::string, MeanPlaybackFile>& files,
+                                const LibraryView* typical);
 
 // No reference row of a cell's mc file and no row of its mean check file may have more than 1 in
 // 200 of its samples failed. Every table of the library needs a reference row. worst is the

@@ -851,6 +851,7 @@ const std::string kMonteCarloHeader =
     "cv_sigma,model_mean,model_sigma,late\n";
 const std::string kMeanCheckHeader =
     "pin,related_pin,when,table,point,slew,load,samples,failed,plain_mean,cv_mean,cv_mean_error\n";
+const std::string kMeanPlaybackHeader = "pin,related_pin,when,table,point,slew,load,typical,model_mean\n";
 
 std::string number_text(double value) {
   char text[32];
@@ -928,6 +929,26 @@ std::string check_rows() {
     }
   }
   return rows;
+}
+
+// Every table at the eleven play-back points, at the check points' places in turn, with a model
+// mean scaled from the written mean.
+std::string playback_rows(double scale = 1.01) {
+  LibraryView mean = load_mean();
+  std::string rows;
+  for (const auto& kind : racorr::app::kTableKinds)
+    for (size_t n = 0; n < racorr::app::kPlaybackPoints.size(); ++n) {
+      const CheckPoint& at = kCheckPoints[n % kCheckPoints.size()];
+      double written = mean.groups.at(kArc).tables.at(kind).at(at.slew, at.load);
+      rows += "Y,A,," + kind + "," + racorr::app::kPlaybackPoints[n] + "," + number_text(at.slew) + "," +
+              number_text(at.load) + "," + number_text(written) + "," + number_text(scale * written) + "\n";
+    }
+  return rows;
+}
+
+std::map<std::string, racorr::app::MeanPlaybackFile> playbacks_of(const std::string& rows) {
+  std::istringstream text(kMeanPlaybackHeader + rows);
+  return {{kArc.cell, racorr::app::parse_mean_playback(text, "playback.csv", kArc.cell)}};
 }
 
 // The lines of text that do not begin with head.
@@ -1589,9 +1610,9 @@ TEST(VerifySeedPair, BuildWithMeanLibrariesNeedsAPair) {
   EXPECT_TRUE(racorr::app::check_pair_present(0, {}).misses.empty());
 }
 
-// A seed pair run at one cell of a corner is not asked of the other cells there, although the
-// pair runs for every cell at each corner of --pair-corners.
-TEST(KnownMissVerify, CellWithoutPairAtAPairCornerPasses) {
+// The pair runs for every cell at each corner of --pair-corners, so a cell without pair rows at a
+// corner where another cell has them fails.
+TEST(VerifySeedPair, CellWithoutPairAtAPairCornerFails) {
   LibraryView mean = load_mean();
   mean.cells.push_back("NAND2xp5_ASAP7_75t_L");
   std::map<std::string, MonteCarloFile> runs = runs_of(kReferenceRows + kPairRows);
@@ -1600,12 +1621,66 @@ TEST(KnownMissVerify, CellWithoutPairAtAPairCornerPasses) {
   EXPECT_FALSE(racorr::app::check_seed_pair(mean, runs).misses.empty());
 }
 
-// The method runs a first 25 samples at every mean check point, but a row of fewer passes where
-// its standard error happens to be small.
-TEST(KnownMissVerify, MeanCheckOfFewSamplesPasses) {
-  std::string rows = check_rows_without("cell_rise", {"unseen1"}) + check_row("cell_rise", "unseen1", 10, 1, 20.4, 0.01, 3);
-  CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr);
-  EXPECT_FALSE(result.misses.empty());
+// Every mean check point runs a first 25 samples and at most 200, so a row outside that range
+// fails even where its standard error is small.
+TEST(VerifyMeanPoints, CountJustOutsideTheRangeFails) {
+  for (size_t samples : {24, 201}) {
+    std::string rows = check_rows_without("cell_rise", {"unseen1"}) + check_row("cell_rise", "unseen1", 10, 1, 20.4, 0.01, samples);
+    CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr);
+    ASSERT_EQ(result.misses.size(), 1u) << samples;
+    EXPECT_PRED_FORMAT2(testing::IsSubstring, "outside the 25 to 200", result.misses.front());
+  }
+  std::string rows = check_rows_without("cell_rise", {"unseen1"}) + check_row("cell_rise", "unseen1", 10, 1, 20.4, 0.01, 25);
+  EXPECT_TRUE(racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr).misses.empty());
+}
+
+// MEAN PLAY-BACK
+
+TEST(VerifyMeanPlayback, CaseRowsPass) {
+  CheckResult result = racorr::app::check_mean_playback(load_mean(), playbacks_of(playback_rows()), nullptr);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.checked, 44u);
+  EXPECT_NEAR(result.worst, 0.01 / 1.01 / 0.05, 0.02);
+}
+
+// The bound is 5 % of the model mean where that is above 2 ps: 1.0526 of the written mean is
+// 0.999 of the bound and 1.0530 is 1.0007.
+TEST(VerifyMeanPlayback, JustInsideAndJustPastFivePercent) {
+  EXPECT_TRUE(racorr::app::check_mean_playback(load_mean(), playbacks_of(playback_rows(1.0526)), nullptr).misses.empty());
+  CheckResult past = racorr::app::check_mean_playback(load_mean(), playbacks_of(playback_rows(1.0530)), nullptr);
+  EXPECT_FALSE(past.misses.empty());
+  EXPECT_GT(past.worst, 1.0);
+}
+
+TEST(VerifyMeanPlayback, WorstIsPickedInEitherOrder) {
+  std::string low = "Y,A,,cell_rise,unseen1,7.5,0.75,10,", high = "Y,A,,cell_fall,unseen2,15,1.5,10,";
+  LibraryView mean = load_mean();
+  double rise = mean.groups.at(kArc).tables.at("cell_rise").at(7.5, 0.75);
+  double fall = mean.groups.at(kArc).tables.at("cell_fall").at(15, 1.5);
+  std::string first = low + number_text(1.01 * rise) + "\n", second = high + number_text(1.03 * fall) + "\n";
+  for (const std::string& rows : {first + second, second + first}) {
+    CheckResult result = racorr::app::check_mean_playback(mean, playbacks_of(rows), nullptr);
+    EXPECT_EQ(result.worst_where.find("cell_fall unseen2") != std::string::npos, true) << result.worst_where;
+  }
+}
+
+TEST(VerifyMeanPlayback, MissingRowOrFileAndGarbledLinesFail) {
+  std::string rows = without(playback_rows(), "Y,A,,cell_rise,next_to_corner,");
+  CheckResult missing = racorr::app::check_mean_playback(load_mean(), playbacks_of(rows), nullptr);
+  ASSERT_EQ(missing.misses.size(), 1u);
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "cell_rise: no row for next_to_corner", missing.misses.front());
+  std::map<std::string, racorr::app::MeanPlaybackFile> none;
+  EXPECT_FALSE(racorr::app::check_mean_playback(load_mean(), none, nullptr).misses.empty());
+  racorr::app::MeanPlaybackFile absent = racorr::app::read_mean_playback(kCase + "absent.meanplayback.csv", kArc.cell);
+  EXPECT_FALSE(absent.found);
+  for (const std::string& line : {"Y,A,,cell_rise,unseen9,7.5,0.75,10,10\n", "Y,A,,cell_rise,unseen1,7.5,x,10,10\n",
+                                  "Y,A,,cell_rise,unseen1,7.5,0.75,10\n"}) {
+    auto files = playbacks_of(playback_rows() + line);
+    EXPECT_FALSE(files.begin()->second.problems.empty()) << line;
+    EXPECT_FALSE(racorr::app::check_mean_playback(load_mean(), files, nullptr).misses.empty()) << line;
+  }
+  std::istringstream bad_header("pin,related_pin,when,table,point,slew,load,typical\n");
+  EXPECT_FALSE(racorr::app::parse_mean_playback(bad_header, "bad.csv", kArc.cell).problems.empty());
 }
 
 // TOOLS
@@ -1908,6 +1983,7 @@ std::string copy_mean_case(const std::string& name) {
   std::string model = build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L";
   std::ofstream(model + ".mc.csv") << kMonteCarloHeader << kReferenceRows << kPairRows;
   std::ofstream(model + ".meancheck.csv") << kMeanCheckHeader << check_rows();
+  std::ofstream(model + ".meanplayback.csv") << kMeanPlaybackHeader << playback_rows();
   return build;
 }
 
@@ -1926,7 +2002,8 @@ TEST(Verify, MeanBuildPasses) {
         "seed pair: " + mean + ": 4 tables, worst 0.667 of 0.15 sigma at " + arc + "cell_fall, 0 misses\n",
         "seed pair: build: corners with a pair: L/tt_0p70v_25c, 0 misses\n", "racorr verify: pass (3 libraries)"})
     EXPECT_NE(outcome.output.find(line), std::string::npos) << line << "\n" << outcome.output;
-  EXPECT_EQ(outcome.output.find("play-back: " + mean), std::string::npos);
+  EXPECT_EQ(outcome.output.find("\nplay-back: " + mean), std::string::npos);
+  EXPECT_NE(outcome.output.find("mean play-back: " + mean + ": 44 rows"), std::string::npos) << outcome.output;
 
   std::string report = text_of(build + "/report/verify.md");
   for (const std::string& text : std::vector<std::string>{
