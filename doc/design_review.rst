@@ -16,7 +16,7 @@ Each row is a failing case found against the plan before design work, by reviewe
      - NOR3xp33 fall at TT, 25 C near threshold: a pole fitted to sampled shifts moves the late point by about 1.8 T between seeds against a bound of 0.05 T.
      - serious
      - Sensitivities by central differences on the typical netlist, ``A`` and ``mu`` fitted to a deterministic sweep at -3 to +3 sigma; Monte Carlo only for the mean and sigma.
-     - The early and late views carry no seed (``doc/statistical_views.md``, ``doc/reports/views_ci.md``); the seed pair waits for ``project:check:seed-pair``
+     - The early and late views carry no seed (``doc/statistical_views.md``, ``doc/reports/views_ci.md``). The seed pair (seeds 11 and 12) runs in CI for every cell of the sample at tt_0p285v_25c (L) and tt_0p335v_25c (R), and ``racorr verify`` fails on a difference above 15 % of sigma (``doc/reports/monte_carlo_ci.md``)
    * - DR-2
      - The alpha = 1 late point at low supply is about three times too slow, and a seed-against-seed check cannot see it.
      - serious
@@ -31,7 +31,7 @@ Each row is a failing case found against the plan before design work, by reviewe
      - Chain Monte Carlo keyed by cell and device gives every stage the same die, so the chain sigma is about twice too large.
      - serious
      - Shifts keyed by seed, instance path, device and sample; a chain seed that no other run uses.
-     - pending: ``project:verb:path``
+     - ``MonteCarlo.TwoInstancePathsDrawDifferentShifts`` and ``StatisticalDeck.ASampleIsOneDieAtEveryCorner`` (one path draws the same shifts at two corners, another path other shifts). The run of an INV chain with uncorrelated stage delays waits for ``project:verb:path``
    * - DR-5
      - The aged late view counts the aging shift twice (1.75 T0 or 1.93 T0 against 1.43 T0).
      - serious
@@ -41,7 +41,7 @@ Each row is a failing case found against the plan before design work, by reviewe
      - NOR3xp33 (L) NMOS sigma changes by 22 % depending on whether BUFx4 (L) is listed.
      - serious
      - The sigma reference is the widest device of the kit's netlist for the flavour (three fins in R, L and SL), per polarity, by our own sweep of its gate-series source.
-     - ``DeviceSigma.ReferenceIsTheWidestKitDevice`` and ``DeviceSigma.SweepAgreesWithItsOwnDataAndDoesNotDependOnTheCellList``; the sigmas are printed in ``build/report/char.md``. Their use waits for ``project:view:mean``
+     - ``DeviceSigma.ReferenceIsTheWidestKitDevice`` and ``DeviceSigma.SweepAgreesWithItsOwnDataAndDoesNotDependOnTheCellList``; the sigmas are printed in ``build/report/char.md`` and scale every shift of the Monte Carlo runs (``doc/monte_carlo.md``)
    * - DR-7
      - The first CI sample needed 88 minutes on two cores.
      - serious
@@ -51,7 +51,7 @@ Each row is a failing case found against the plan before design work, by reviewe
      - Every transient of a session stays in memory (13.5 GB for 200 FAx1 samples).
      - serious
      - Only the measured nodes are saved and each plot is destroyed after its measurements; the pool holds back sessions below 4 GB free.
-     - ``decks/point.sp`` ends each point with ``destroy all``; peak memory per session in ``build/report/char.md``. The 200-sample FAx1 figure waits for ``project:view:mean``
+     - ``decks/point.sp`` ends each point with ``destroy all``, which the Monte Carlo samples share; peak memory per session in ``build/report/char.md``, 200-sample sessions included (``doc/reports/monte_carlo_ci.md``). No 200-sample FAx1 session has run, because FAx1 is not characterised (``project:cells:FAx1_ASAP7_75t_SL``)
    * - DR-9
      - Flavours have different supply grids, so one configuration cannot hold NOR3xp33 (L) and INVx1 (R).
      - serious
@@ -130,8 +130,8 @@ One reviewer read the revised method against the specification, with short ngspi
    * - DR-18
      - The plain sample sigma of 200 samples near threshold has a standard error of about 11 %, so a correct NOR3xp33 fails the seed pair in about 68 % of pairs.
      - serious
-     - The cell sigma uses the sweep's response as a control variate for the variance.
-     - pending: ``project:check:seed-pair``
+     - The cell sigma uses the sweep's response as a control variate for the variance, with the reference sweep run on to -4, +4 and +5 sigma and joined in ``log T'`` (``doc/monte_carlo.md``, "Review of the Monte Carlo plan", case 1).
+     - The seed pair in CI at both near-threshold corners, with plain and control-variate sigmas side by side (``doc/reports/monte_carlo_ci.md``); ``MonteCarlo.ControlVariateSigmaOfAPlantedResponseIsItsExactSigma`` and ``MonteCarlo.ControlVariatesAgreeWithPlainStatisticsOnALargeSample``
    * - DR-19
      - The CI budget priced an edge at a seventh of its measured cost and left out the verify Monte Carlo.
      - serious
@@ -383,7 +383,7 @@ The plan of the Monte Carlo runs, the mean view, its check and the seed pair (``
    * - 2
      - The second-order mean addition falls short near threshold (NOR2xp33 (L) A fall at the reference point: 388.8 ps against 376.0 ps, 0.66 of the bound; 0.79 to 0.98 of the bound at the four check points). NOR3xp33 (L) A fall_transition at 640 ps, 0.72 fF is 1.05 bounds off by the spreading between fit points, at a point that the four check points never visit.
      - serious
-     - Every mean table is also played back at the eleven play-back points against the typical run plus that point's own second-order addition, with no seed and no extra run. The addition stays second order, as the specification asks, so near-threshold tables that miss are left out and listed. The reviewer's form, the mean of the sweep's response plus the second-order part off its direction, is not built.
+     - Every mean table is also played back at the eleven play-back points against the typical run plus that point's own second-order addition, with no seed and no extra run. The addition stays the second-order sum of the sensitivities, so near-threshold tables that miss are left out and listed. The reviewer's form, the mean of the sweep's response plus the second-order part off its direction, is not built.
      - ``racorr verify`` (mean play-back and mean check) in CI; the left-out tables in ``signoff/pending``
    * - 3
      - Sizing from a pilot of 25 samples stops at 25 in the median case for NOR3xp33 near threshold with a true standard error 1.2 times the target, so a table 1.2 bounds off passes in 8 to 9 % of runs. NOR2xp33 (L) needs 150 to 450 samples at three of the four points. The first code sized once and never checked the standard error again.

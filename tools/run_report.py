@@ -112,6 +112,18 @@ def per_cell(arguments, reports, rows):
         median = f"{medians[flavour][0]:.2f} ({medians[flavour][1]})" if flavour in medians else "no kit table"
         print(f"| {row['cell']} | {row['corner']} | {item} | {error:+.2f} | {percent:+.2f} | {median} | "
               f"{row['max_step_ps']} | {row['step_cap']} | {session_seconds(row):.1f}{untimed(row)} | {float(row['peak_mb']):.1f} |")
+    mean_corners = sorted(key for key in worst if key[1].endswith("_mean"))
+    if mean_corners:
+        print()
+        print("The mean libraries at the kit corners, judged by signoff as corners of their own against the nominal netlist "
+              "and the kit's tables:\n")
+        print("| cell | corner | worst arc item | error (ps) | error (%) | kit median (%) |")
+        print("|---|---|---|---|---|---|")
+        for key in mean_corners:
+            share, error, percent, item = worst[key]
+            flavour = (flavour_of(key[0]), key[1])
+            median = f"{medians[flavour][0]:.2f} ({medians[flavour][1]})" if flavour in medians else "no kit table"
+            print(f"| {key[0]} | {key[1]} | {item} | {error:+.2f} | {percent:+.2f} | {median} |")
 
 
 def summary(arguments, reports, rows):

@@ -561,6 +561,21 @@ bool read_header(std::istream& input, const std::string& path, const std::string
 
 }  // namespace
 
+// A file that is absent is not found, and one that cannot be opened is found with that problem.
+template <typename File, typename Parse>
+File read_file(const std::string& path, const std::string& cell, Parse parse) {
+  File file;
+  file.path = path;
+  if (!fs::exists(path)) return file;
+  std::ifstream input(path);
+  if (!input) {
+    file.found = true;
+    file.problems.push_back(path + ": cannot open");
+    return file;
+  }
+  return parse(input, path, cell);
+}
+
 std::string playback_path(const std::string& build, const std::string& flavour, const std::string& corner,
                           const std::string& cell) {
   return (fs::path(build) / "model" / flavour / corner / (cell + ".playback.csv")).string();
@@ -621,16 +636,7 @@ PlaybackFile parse_playback(std::istream& input, const std::string& path, const 
 }
 
 PlaybackFile read_playback(const std::string& path, const std::string& cell) {
-  PlaybackFile file;
-  file.path = path;
-  if (!fs::exists(path)) return file;
-  std::ifstream input(path);
-  if (!input) {
-    file.found = true;
-    file.problems.push_back(path + ": cannot open");
-    return file;
-  }
-  return parse_playback(input, path, cell);
+  return read_file<PlaybackFile>(path, cell, parse_playback);
 }
 
 double playback_error(double written, double run, double picoseconds) {
@@ -812,16 +818,7 @@ ModelFile parse_model(std::istream& input, const std::string& path, const std::s
 }
 
 ModelFile read_model(const std::string& path, const std::string& cell) {
-  ModelFile file;
-  file.path = path;
-  if (!fs::exists(path)) return file;
-  std::ifstream input(path);
-  if (!input) {
-    file.found = true;
-    file.problems.push_back(path + ": cannot open");
-    return file;
-  }
-  return parse_model(input, path, cell);
+  return read_file<ModelFile>(path, cell, parse_model);
 }
 
 CheckResult check_fit_points(const LibraryView& library, const std::map<std::string, ModelFile>& files,
@@ -1206,16 +1203,7 @@ MonteCarloFile parse_monte_carlo(std::istream& input, const std::string& path, c
 }
 
 MonteCarloFile read_monte_carlo(const std::string& path, const std::string& cell) {
-  MonteCarloFile file;
-  file.path = path;
-  if (!fs::exists(path)) return file;
-  std::ifstream input(path);
-  if (!input) {
-    file.found = true;
-    file.problems.push_back(path + ": cannot open");
-    return file;
-  }
-  return parse_monte_carlo(input, path, cell);
+  return read_file<MonteCarloFile>(path, cell, parse_monte_carlo);
 }
 
 MeanCheckFile parse_mean_check(std::istream& input, const std::string& path, const std::string& cell) {
@@ -1252,16 +1240,7 @@ MeanCheckFile parse_mean_check(std::istream& input, const std::string& path, con
 }
 
 MeanCheckFile read_mean_check(const std::string& path, const std::string& cell) {
-  MeanCheckFile file;
-  file.path = path;
-  if (!fs::exists(path)) return file;
-  std::ifstream input(path);
-  if (!input) {
-    file.found = true;
-    file.problems.push_back(path + ": cannot open");
-    return file;
-  }
-  return parse_mean_check(input, path, cell);
+  return read_file<MeanCheckFile>(path, cell, parse_mean_check);
 }
 
 // MEAN PLAY-BACK
@@ -1301,16 +1280,7 @@ MeanPlaybackFile parse_mean_playback(std::istream& input, const std::string& pat
 }
 
 MeanPlaybackFile read_mean_playback(const std::string& path, const std::string& cell) {
-  MeanPlaybackFile file;
-  file.path = path;
-  if (!fs::exists(path)) return file;
-  std::ifstream input(path);
-  if (!input) {
-    file.found = true;
-    file.problems.push_back(path + ": cannot open");
-    return file;
-  }
-  return parse_mean_playback(input, path, cell);
+  return read_file<MeanPlaybackFile>(path, cell, parse_mean_playback);
 }
 
 CheckResult check_mean_playback(const LibraryView& mean, const std::map<std::string, MeanPlaybackFile>& files,

@@ -398,6 +398,45 @@ class StatisticalInverter : public testing::Test {
     throw std::runtime_error("no attribute " + name);
   }
 
+  static racorr::kit::CellNetlist netlist() {
+    return racorr::kit::extract_cell(kit_->netlist_path(racorr::kit::find_flavour("R")), "INVx1_ASAP7_75t_R");
+  }
+
+  // A hand deck of the inverter with each gate source at its shift, one device a value in the
+  // netlist's order: the delay of A falling to Y rising (rise) or A rising to Y falling, in ps.
+  static double hand_delay(const std::vector<double>& shifts, bool rise, double slew, double load) {
+    racorr::kit::CellNetlist cell = netlist();
+    std::string folder = folder_ + "/hand";
+    fs::create_directories(folder);
+    std::string text = cell.text;
+    for (size_t k = 0; k < shifts.size(); ++k) {
+      std::regex source_line("\n(" + cell.devices[k].gate_source + " \\S+ \\S+) 0\n");
+      if (!std::regex_search(text, source_line)) throw std::runtime_error("no source line " + cell.devices[k].gate_source);
+      text = std::regex_replace(text, source_line, "\n$1 " + std::to_string(shifts[k]) + "\n");
+    }
+    std::ofstream(folder + "/cell.sp") << text;
+    std::ofstream(folder + "/.spiceinit") << "set num_threads=1\nosdi " << kit_->osdi_path() << "\n";
+    std::string ports;
+    for (const auto& port : cell.ports) ports += " " + port;
+    double ramp = slew / 0.8 * header_.slew_derate;  // full ramp of a 10 to 90 % slew
+    std::string from = rise ? "0.7" : "0", to = rise ? "0" : "0.7";
+    std::ofstream(folder + "/hand.sp") << "* INVx1 with its gate sources set, by hand\n"
+                                       << ".include " << kit_->model_path(racorr::kit::Process::TT) << "\n"
+                                       << ".include cell.sp\n.temp 25\nVDD VDD 0 0.7\nVSS VSS 0 0\n"
+                                       << "VA A 0 PWL(0 " << from << " 300p " << from << " " << 300 + ramp << "p " << to
+                                       << ")\nX0" << ports << " INVx1_ASAP7_75t_R\nCL Y 0 " << load << "f\n"
+                                       << ".control\noption method=gear\ntran 0.1p 1n 0 0.1p\n"
+                                       << "meas tran hand_delay trig v(A) val=0.35 " << (rise ? "fall" : "rise")
+                                       << "=1 targ v(Y) val=0.35 " << (rise ? "rise" : "fall") << "=1\nquit\n.endc\n.end\n";
+    int status = std::system(("cd '" + folder + "' && ngspice -b hand.sp > hand.log 2>&1").c_str());
+    std::ifstream log_file(folder + "/hand.log");
+    std::string log((std::istreambuf_iterator<char>(log_file)), std::istreambuf_iterator<char>());
+    std::smatch match;
+    if (status != 0 || !std::regex_search(log, match, std::regex(R"(hand_delay\s*=\s*([-+0-9.eE]+))")))
+      throw std::runtime_error("the hand deck failed: " + log);
+    return std::stod(match[1].str()) / 1e-12;
+  }
+
   static std::string folder_, error_;
   static std::unique_ptr<racorr::kit::Kit> kit_;
   static std::unique_ptr<racorr::kit::Cell> cell_;
@@ -465,45 +504,13 @@ TEST_F(StatisticalInverter, LateRiseMatchesAHandDeckAtThreeSigma) {
   const auto& typical = timing(result_.cell);
   const auto& late = timing(result_.statistics.late);
   size_t i = (typical.cell_rise.index_1.size() - 1) / 2, j = (typical.cell_rise.index_2.size() - 1) / 2;
-  double slew = typical.cell_rise.index_1[i], load = typical.cell_rise.index_2[j];
-
-  std::string folder = folder_ + "/hand";
-  fs::create_directories(folder);
-  racorr::kit::CellNetlist netlist =
-      racorr::kit::extract_cell(kit_->netlist_path(racorr::kit::find_flavour("R")), "INVx1_ASAP7_75t_R");
-  const racorr::kit::Device* pmos = nullptr;
-  for (const auto& device : netlist.devices)
-    if (device.polarity == 'p') pmos = &device;
-  ASSERT_NE(pmos, nullptr);
-  double shift = 3 * sigma_.of('p', pmos->fins);
-  std::string text = netlist.text;
-  std::regex source_line("\n(" + pmos->gate_source + " \\S+ \\S+) 0\n");
-  ASSERT_TRUE(std::regex_search(text, source_line)) << text;
-  text = std::regex_replace(text, source_line, "\n$1 " + std::to_string(shift) + "\n");
-  std::ofstream(folder + "/cell.sp") << text;
-  std::ofstream(folder + "/.spiceinit") << "set num_threads=1\nosdi " << kit_->osdi_path() << "\n";
-  std::string ports;
-  for (const auto& port : netlist.ports) ports += " " + port;
-  double ramp = slew / 0.8 * header_.slew_derate;  // full ramp of a 10 to 90 % slew
-  std::ofstream(folder + "/hand.sp") << "* INVx1 A fall, PMOS 3 sigma slow, by hand\n"
-                                     << ".include " << kit_->model_path(racorr::kit::Process::TT) << "\n"
-                                     << ".include cell.sp\n.temp 25\nVDD VDD 0 0.7\nVSS VSS 0 0\n"
-                                     << "VA A 0 PWL(0 0.7 300p 0.7 " << 300 + ramp << "p 0)\n"
-                                     << "X0" << ports << " INVx1_ASAP7_75t_R\nCL Y 0 " << load << "f\n"
-                                     << ".control\noption method=gear\ntran 0.1p 1n 0 0.1p\n"
-                                     << "meas tran hand_delay trig v(A) val=0.35 fall=1 targ v(Y) val=0.35 rise=1\n"
-                                     << "quit\n.endc\n.end\n";
-  int status = std::system(("cd '" + folder + "' && ngspice -b hand.sp > hand.log 2>&1").c_str());
-  std::ifstream log_file(folder + "/hand.log");
-  std::string log((std::istreambuf_iterator<char>(log_file)), std::istreambuf_iterator<char>());
-  std::smatch match;
-  ASSERT_TRUE(status == 0 && std::regex_search(log, match, std::regex(R"(hand_delay\s*=\s*([-+0-9.eE]+))"))) << log;
-  double hand = std::stod(match[1].str()) / 1e-12;
+  std::vector<double> shifts;
+  for (const auto& device : netlist().devices) shifts.push_back(device.polarity == 'p' ? 3 * sigma_.of('p', device.fins) : 0);
+  double hand = hand_delay(shifts, true, typical.cell_rise.index_1[i], typical.cell_rise.index_2[j]);
   double written = late.cell_rise.values[i][j], base = typical.cell_rise.values[i][j];
   EXPECT_GT(written - base, 1.0) << "the late addition is too small to tell a factor of 2";
   EXPECT_NEAR(written, hand, std::max(0.02 * hand, 0.5)) << "typical " << base << " ps";
 }
-
 
 TEST_F(StatisticalInverter, MeanViewLiesBetweenEarlyAndLate) {
   ASSERT_TRUE(result_.statistics.has_mean);
@@ -572,13 +579,11 @@ TEST_F(StatisticalInverter, HistogramsHoldEverySample) {
 TEST_F(StatisticalInverter, SampleMatchesAHandDeck) {
   const auto& typical = timing(result_.cell);
   size_t i = (typical.cell_rise.index_1.size() - 1) / 2, j = (typical.cell_rise.index_2.size() - 1) / 2;
-  double slew = typical.cell_rise.index_1[i], load = typical.cell_rise.index_2[j];
-  racorr::kit::CellNetlist netlist =
-      racorr::kit::extract_cell(kit_->netlist_path(racorr::kit::find_flavour("R")), "INVx1_ASAP7_75t_R");
-  ASSERT_EQ(netlist.devices.size(), 2u);
+  racorr::kit::CellNetlist cell = netlist();
+  ASSERT_EQ(cell.devices.size(), 2u);
   auto shifts_of = [&](size_t sample) {
     std::vector<double> shifts;
-    for (const auto& device : netlist.devices)
+    for (const auto& device : cell.devices)
       shifts.push_back(racorr::model::device_shift(11, "X0", "INVx1_ASAP7_75t_R", device.name, sample,
                                                    sigma_.of(device.polarity, device.fins)));
     return shifts;
@@ -590,45 +595,14 @@ TEST_F(StatisticalInverter, SampleMatchesAHandDeck) {
       if (line.rfind(prefix, 0) == 0) return std::stod(line.substr(prefix.size()));
     throw std::runtime_error("no sample row " + prefix);
   };
-  auto hand = [&](const std::vector<double>& shifts, bool rise) {
-    std::string folder = folder_ + "/hand_sample";
-    fs::create_directories(folder);
-    std::string text = netlist.text;
-    for (size_t k = 0; k < shifts.size(); ++k) {
-      std::regex source_line("\n(" + netlist.devices[k].gate_source + " \\S+ \\S+) 0\n");
-      if (!std::regex_search(text, source_line)) throw std::runtime_error("no source line " + netlist.devices[k].gate_source);
-      text = std::regex_replace(text, source_line, "\n$1 " + std::to_string(shifts[k]) + "\n");
-    }
-    std::ofstream(folder + "/cell.sp") << text;
-    std::ofstream(folder + "/.spiceinit") << "set num_threads=1\nosdi " << kit_->osdi_path() << "\n";
-    std::string ports;
-    for (const auto& port : netlist.ports) ports += " " + port;
-    double ramp = slew / 0.8 * header_.slew_derate;
-    std::string from = rise ? "0.7" : "0", to = rise ? "0" : "0.7";
-    std::ofstream(folder + "/hand.sp") << "* INVx1 one die, by hand\n"
-                                       << ".include " << kit_->model_path(racorr::kit::Process::TT) << "\n"
-                                       << ".include cell.sp\n.temp 25\nVDD VDD 0 0.7\nVSS VSS 0 0\n"
-                                       << "VA A 0 PWL(0 " << from << " 300p " << from << " " << 300 + ramp << "p " << to << ")\n"
-                                       << "X0" << ports << " INVx1_ASAP7_75t_R\nCL Y 0 " << load << "f\n"
-                                       << ".control\noption method=gear\ntran 0.1p 1n 0 0.1p\n"
-                                       << "meas tran hand_delay trig v(A) val=0.35 " << (rise ? "fall" : "rise")
-                                       << "=1 targ v(Y) val=0.35 " << (rise ? "rise" : "fall") << "=1\nquit\n.endc\n.end\n";
-    int status = std::system(("cd '" + folder + "' && ngspice -b hand.sp > hand.log 2>&1").c_str());
-    std::ifstream log_file(folder + "/hand.log");
-    std::string log((std::istreambuf_iterator<char>(log_file)), std::istreambuf_iterator<char>());
-    std::smatch match;
-    if (status != 0 || !std::regex_search(log, match, std::regex(R"(hand_delay\s*=\s*([-+0-9.eE]+))")))
-      throw std::runtime_error("hand deck failed: " + log);
-    return std::stod(match[1].str()) / 1e-12;
-  };
   for (bool rise : {true, false}) {
-    char polarity = rise ? 'p' : 'n';
-    size_t device = netlist.devices[0].polarity == polarity ? 0 : 1, chosen = 0;
+    size_t device = cell.devices[0].polarity == (rise ? 'p' : 'n') ? 0 : 1, chosen = 0;
     for (size_t sample = 1; sample < 20; ++sample)
       if (std::abs(shifts_of(sample)[device]) > std::abs(shifts_of(chosen)[device])) chosen = sample;
     std::string table = rise ? "cell_rise" : "cell_fall";
     double base = rise ? typical.cell_rise.values[i][j] : typical.cell_fall.values[i][j];
-    double from_deck = hand(shifts_of(chosen), rise), from_run = recorded(chosen, table);
+    double from_deck = hand_delay(shifts_of(chosen), rise, typical.cell_rise.index_1[i], typical.cell_rise.index_2[j]);
+    double from_run = recorded(chosen, table);
     EXPECT_GT(std::abs(from_deck - base), 1.0) << table << ": the sample is too close to typical to tell a sign";
     EXPECT_NEAR(from_run, from_deck, std::max(0.02 * from_deck, 0.5)) << table << " sample " << chosen;
   }

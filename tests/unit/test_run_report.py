@@ -79,6 +79,16 @@ class Medians(unittest.TestCase):
         self.assertEqual(medians[("racorr-R", "tt_0p70v_25c")], (2.5, "plain"))
 
 
+class MeanCorners(unittest.TestCase):
+    def test_mean_corner_has_its_own_median_and_worst_arc(self):
+        reports = [{"name": "racorr-L", "figures": {"kit_median_error_tt_0p70v_25c_mean_plain_pct": 1.7}}]
+        self.assertEqual(run_report.medians_of(reports)[("racorr-L", "tt_0p70v_25c_mean")], (1.7, "plain"))
+        items = [arc("X_L/tt_0p70v_25c/delay/A-Y/rise", 101.0, 100.0), arc("X_L/tt_0p70v_25c_mean/delay/A-Y/rise", 103.0, 100.0)]
+        worst = run_report.worst_arcs(report_of(items))
+        self.assertAlmostEqual(worst[("X_L", "tt_0p70v_25c")][1], 1.0)
+        self.assertAlmostEqual(worst[("X_L", "tt_0p70v_25c_mean")][1], 3.0)
+
+
 class SessionCost(unittest.TestCase):
     def row(self, run, cached, untimed):
         return {"ngspice_seconds": str(run), "cached_seconds": str(cached), "untimed_sessions": str(untimed)}

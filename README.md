@@ -2,7 +2,7 @@
 
 racorr characterises ASAP7 standard cells from the nominal supply down to the device threshold and writes NLDM Liberty that OpenSTA and Yosys read. Every table entry comes from our own ngspice runs of the kit's extracted cell netlists through `bsimcmg.osdi` and the kit's `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm`. The project then measures how far static timing with those libraries can be trusted against transistor-level Monte Carlo, fresh and after NBTI aging.
 
-This release writes the typical, early and late views. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, signs off the typical views and checks the early and late views with `racorr verify` (`doc/reports/ci_sample.md` and `doc/reports/views_ci.md` have the latest runs). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). The mean view, aging, fall-out, paths and the whole-path check of `racorr verify` are listed in `signoff/pending` until they are built. `racorr verify` already checks mean libraries and their Monte Carlo files wherever a build holds them (`doc/monte_carlo.md`).
+This release writes the typical, mean, early and late views. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, runs 200 Monte Carlo samples at the reference point of every cell and corner and a second seed at the near-threshold corners, signs off the typical views and the mean views at the kit corners, and checks the mean, early and late views with `racorr verify` (`doc/reports/ci_sample.md`, `doc/reports/views_ci.md` and `doc/reports/monte_carlo_ci.md` have the latest runs). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). Aging, fall-out, paths and the whole-path check of `racorr verify` are listed in `signoff/pending` until they are built.
 
 ## Set-up
 
@@ -63,34 +63,37 @@ A normal run writes the corners files that signoff reads under its build folder 
 - The maximum time step is the coarsest whose delays and slews lie within a tenth of the arc bound (5 % or 2 ps) of a 1 ps run at the middle grid point, read on the first rise and fall of each output. Every other point takes that step scaled by its response time against the middle point's, from a sixteenth (not below 0.5 ps) up to 16 times; the scaled step is run at the slowest grid point against the rule's own step, and the cap halves until the two agree. Both figures are recorded in the run report. Wherever the output slews pass the last kit index (below nominal supply, and at the heavy loads of the small cells at every corner) the slew axis gains doubling points until it covers the largest output slew.
 - Every transient integrates with Gear, because trapezoidal integration could creep forward in femtosecond steps without ever stopping. Failed points are retried with an absolute current tolerance of 1e-10 A and twice the window, then also with half the step. A point that still fails is never defaulted: the cell is left out of that corner's library and named in `build/report/char.md`.
 - Sessions are cached under `build/cache` by a SHA-256 of the deck text, the included files, the OSDI binary and the ngspice version.
-- With `--views typical,early,late` the same run folder then runs the sensitivities, sweeps and play-back of the early and late views, with the gate sources changed between edge windows, fits the alpha = 1 model at every fit point and writes the tables as typical plus a signed addition. `doc/statistical_views.md` describes the method, and a table that misses its bound is left out of that view with its reason.
+- With `--views typical,mean,early,late` the same run folder then runs the sensitivities, sweeps and play-back of the early and late views, with the gate sources changed between edge windows, fits the alpha = 1 model at every fit point and writes the tables as typical plus a signed addition. `doc/statistical_views.md` describes the method, and a table that misses its bound is left out of that view with its reason.
+- The mean view adds the second-order mean addition of the sensitivities. Its Monte Carlo runs `--mc` samples at the reference point with `--seed`, a check of every mean table at four points on `--check-seed`, and a second run on `--pair-seed` at the corners of `--pair-corners`. Shifts are drawn with Boost.Random, keyed by seed, instance path (`X0`), cell, device and sample. `doc/monte_carlo.md` describes the estimators and the checks.
 
 | output | contents |
 |---|---|
 | `build/lib/<flavour>/typical/<corner>.lib` | typical view, one library a flavour and corner |
 | `build/lib/<flavour>/{early,late}/<corner>.lib` | early and late views, with the model of the reference point as `define`d attributes of each timing group |
+| `build/lib/<flavour>/mean/<corner>.lib` | mean view |
 | `build/model/<flavour>/<corner>/<cell>.csv`, `.playback.csv` | per table and fit point the sensitivities, sweep, fit, additions, PDF and CDF; the ngspice values at the play-back points |
+| `build/model/<flavour>/<corner>/<cell>.samples.csv`, `.mc.csv`, `.histogram.csv`, `.meancheck.csv`, `.meanplayback.csv` | the Monte Carlo samples, their statistics and histograms at the reference point, and the values the mean view is checked against |
 | `build/report/views.tsv`, `build/report/verify.md` | the model at each reference point with its worst errors; the checks of `racorr verify` |
 | `build/report/char.md` | threshold, corners, time step, slew axis, sessions, time and memory of every cell and corner |
 | `build/signoff/corners_<flavour>.toml` | the corners and cells that `signoff` judges, written by `racorr char` (`signoff/` with `--signoff-dir signoff`) |
 
-Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_25c`). Every option is checked before any simulation starts: `--temp` from -40 to 125 C (the model cards state no range of their own), `--vdd-steps` from 2 to 50, `--jobs` at least 1, `--seed` a non-negative integer, and every cell of the list within `--flavours`. `racorr --help`, `racorr char --help` and `racorr --version` print the usage, the options and the version.
+Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_25c`). Every option is checked before any simulation starts: `--temp` from -40 to 125 C (the model cards state no range of their own), `--vdd-steps` from 2 to 50, `--jobs` at least 1, `--seed`, `--pair-seed` and `--check-seed` non-negative integers that differ, `--mc` at least 2 with the mean view, and every cell of the list within `--flavours`. `racorr --help`, `racorr char --help` and `racorr --version` print the usage, the options and the version.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| `src/app/` | the command line (`main.cpp`), one file a verb (`char.cpp`, `verify.cpp`), the typical-view method (`characterise.cpp`), the early and late views (`statistical.cpp`), the checks of `racorr verify`, the run report and the signoff corners file |
+| `src/app/` | the command line (`main.cpp`), one file a verb (`char.cpp`, `verify.cpp`), the typical-view method (`characterise.cpp`), the statistical views and their Monte Carlo runs (`statistical.cpp`), the checks of `racorr verify`, the run report and the signoff corners file |
 | `src/kit/` | kit reader, cell list and leave-out files, netlist extraction, supply grid |
 | `src/sim/` | arc session (deck text, measure names, reading, cache), device sweeps, stimulus, ngspice runner, pool, cache |
 | `src/liberty/` | Liberty reader, Boolean expression parser, Liberty writer |
-| `src/model/` | NLDM table and its interpolation; the effective shift, the alpha = 1 fit, its distribution and the additions of the statistical views |
+| `src/model/` | NLDM table and its interpolation; the effective shift, the alpha = 1 fit, its distribution and the additions of the statistical views; the keyed shift draws, control-variate statistics and histograms (`monte_carlo.cpp`) |
 | `decks/` | SPICE deck templates (`arcs.sp` and `point.sp` for the cell, `threshold.sp` and `sigma.sp` for the device sweeps) |
 | `tcl/` | OpenSTA scripts and their golden `.ok` outputs, with `regression.sh` |
 | `cells/` | the first cell list (`nt.txt`) and the CI sample (`ci.txt`) |
 | `signoff/` | signoff configurations, the corners files written by `racorr char`, the faults files and `pending` |
 | `tests/` | `check.sh` (CI), GoogleTest and Python units in `unit/`, our own inputs in `cases/`, planted faults in `faults/` |
-| `tools/` | the full-run script, the run report, the report of the early and late views and the pending rows of the tables they leave out |
+| `tools/` | the full-run script, the run report, the reports of the statistical views and the Monte Carlo, and the pending rows of the tables they leave out |
 | `doc/` | `design_review.rst`, short reports that name the run behind each figure, Liberty samples |
 
 ## Tools
@@ -102,6 +105,7 @@ Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_2
 | OpenSTA (`sta`), Yosys | read the written Liberty in the unit tests, in CI and in `racorr verify` |
 | CMake, g++, Boost.Program_options, GoogleTest, zlib (kit Liberty), OpenSSL (SHA-256 of the cache) | build, from Debian packages |
 | Eigen | the fit of the alpha = 1 model |
-| Boost.Math, Boost.Random, toml++ | installed by CI for the mean view and aging, which are not built yet |
+| Boost.Random | the shift draws of the Monte Carlo runs (`mt19937_64`, `normal_distribution`) |
+| Boost.Math, toml++ | installed by CI for aging, which is not built yet |
 
 Only a `signoff` run whose last line is SIGNOFF PASS is signed off. Items that are not met yet stand in `signoff/pending` with their reasons, and CI prints that list.
