@@ -37,7 +37,7 @@ void RunReport::flavour(const std::string& code, const sim::FlavourThreshold& th
                         size_t corners) {
   markdown_ << "Flavour " << code << ": local threshold sigma of the " << sigma.reference_fins
             << "-fin reference device " << sim::number(sigma.nmos * 1e3) << " mV (NMOS), " << sim::number(sigma.pmos * 1e3)
-            << " mV (PMOS); not used until the statistical views are built.\n\n";
+            << " mV (PMOS), scaled to each device by the square root of its fins.\n\n";
   markdown_ << "Flavour " << code << ": threshold " << sim::number(threshold.threshold()) << " V (NMOS "
             << sim::number(threshold.nmos) << " V, PMOS " << sim::number(threshold.pmos) << " V), " << corners
             << " corners.\n\n"

@@ -649,27 +649,29 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
       model::SampleStatistics statistics;
       bool ok = false;
     };
+    // Constant surrogate of a table with no spread, whose every sample is its typical value.
     auto table_samples = [&](const std::string& base_tag, size_t edge, bool slew, const EdgeSpread& spread,
-                             const model::SweepResponse* response, long long seed, size_t count,
+                             const model::Surrogate* surrogate, double surrogate_variance, long long seed, size_t count,
                              const std::map<std::string, std::vector<EdgeResult>>& results,
                              const std::vector<bool>& sample_failed) {
       TableSamples samples;
-      double total = 0;
-      for (double b : spread.first) total += std::abs(b);
       for (size_t i = 0; i < count; ++i) {
         if (sample_failed[i]) continue;
-        std::vector<double> shifts = die(seed, i);
+        std::vector<double> shifts = die(seed, i), standard(device_count);
         double x = 0;
-        for (size_t k = 0; k < device_count; ++k) x += spread.shift.weights.empty() ? 0 : spread.shift.weights[k] * shifts[k];
+        for (size_t k = 0; k < device_count; ++k) {
+          x += spread.shift.weights.empty() ? 0 : spread.shift.weights[k] * shifts[k];
+          standard[k] = shifts[k] / device_sigma[k];
+        }
         const EdgeResult& edge_result = results.at(base_tag + "r" + std::to_string(seed) + "s" + std::to_string(i))[edge];
         samples.values.push_back(value_of(edge_result, slew));
         samples.shifts.push_back(x);
         samples.variates.push_back(model::quadratic_variate(spread.first, spread.second, device_sigma, shifts));
-        samples.responses.push_back(response && spread.shift.sigma > 0 ? response->at(x / spread.shift.sigma) : 0);
+        samples.responses.push_back(surrogate ? surrogate->at(standard) : 0);
       }
       if (samples.values.size() < 2) return samples;
       samples.statistics = model::sample_statistics(samples.values, samples.variates, samples.responses,
-                                                    response ? response->variance() : 0);
+                                                    surrogate ? surrogate_variance : 0);
       samples.ok = true;
       return samples;
     };
@@ -715,6 +717,59 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
         response_edges[t] = model::histogram_edges(responses[t] ? &*responses[t] : nullptr, reference.value,
                                                    reference.spread.shift.spread);
     }
+    // DEVICE SWEEPS
+    // Each device alone at -3 to +5 of its own sigma, so that the surrogate of the cell sigma
+    // carries a die with one device far out, which the direction's sweep does not.
+    const std::vector<double> device_steps = {-3, -2, 2, 3, 4, 5};
+    std::vector<PointSpec> device_specs;
+    for (const auto& base : reference_bases)
+      for (size_t k = 0; k < device_count; ++k)
+        for (size_t v = 0; v < device_steps.size(); ++v) {
+          PointSpec spec = base;
+          spec.tag = base.tag + "k" + std::to_string(k) + "z" + std::to_string(v);
+          spec.charge = false;
+          spec.shifts.assign(windows(base.sequence), std::vector<double>(device_count, 0.0));
+          for (auto& row : spec.shifts) row[k] = device_steps[v] * device_sigma[k];
+          device_specs.push_back(spec);
+        }
+    auto device_swept = runner("device_sweep", device_specs, failed);
+    std::vector<std::optional<model::Surrogate>> surrogates(tables.size());
+    std::vector<double> surrogate_variance(tables.size(), 0.0);
+    for (size_t t = 0; t < tables.size(); ++t) {
+      const ArcTable& table = tables[t];
+      const FitPoint& reference = fits.at({reference_row, reference_column})[t];
+      const EdgeSpread& spread = reference.spread;
+      if (!spread.problem.empty() || !spread.shift.has_spread() || !responses[t]) continue;
+      double ramp_shift = reference.scale - reference.value;
+      std::string tag = sim::point_tag(reference_row, reference_column, table.sequence);
+      std::vector<model::SweepResponse> devices_alone;
+      std::vector<double> unit;
+      try {
+        for (size_t k = 0; k < device_count; ++k) {
+          // The runs at plus and minus 1 sigma are those of the sensitivities, rebuilt from B_k and D_k.
+          double sigma_k = device_sigma[k], half_bend = spread.second[k] * sigma_k * sigma_k / 2;
+          std::map<double, double> nodes = {{-1.0, reference.scale - spread.first[k] * sigma_k + half_bend},
+                                            {0.0, reference.scale},
+                                            {1.0, reference.scale + spread.first[k] * sigma_k + half_bend}};
+          for (size_t v = 0; v < device_steps.size(); ++v) {
+            const EdgeResult& run_edge = device_swept.at(tag + "k" + std::to_string(k) + "z" + std::to_string(v))[reference.edge];
+            if (run_edge.ok) nodes[device_steps[v]] = value_of(run_edge, table.slew) + ramp_shift;
+          }
+          std::vector<double> steps, values;
+          for (const auto& [step, value] : nodes) {
+            steps.push_back(step);
+            values.push_back(value);
+          }
+          devices_alone.emplace_back(steps, values, ramp_shift);
+          unit.push_back(spread.first[k] * sigma_k / spread.shift.spread);
+        }
+        surrogates[t].emplace(*responses[t], devices_alone, unit);
+        surrogate_variance[t] = surrogates[t]->variance();
+      } catch (const std::invalid_argument&) {
+        surrogates[t].reset();
+      }
+    }
+
     struct Role {
       std::string name;
       long long seed;
@@ -736,17 +791,14 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
         const FitPoint& reference = fits.at({reference_row, reference_column})[t];
         ViewSummary& summary = mc_summary[t];
         if (!reference.spread.problem.empty()) continue;
-        std::optional<model::SweepResponse> response = responses[t];
-        if (!response && !reference.spread.shift.has_spread())
-          response.emplace(std::vector<double>{-1, 1}, std::vector<double>{reference.value, reference.value}, 0,
-                           model::SweepResponse::Join::linear);
         std::string base_tag = sim::point_tag(reference_row, reference_column, table.sequence);
         TableSamples samples = table_samples(base_tag, reference.edge, table.slew, reference.spread,
-                                             response ? &*response : nullptr, role.seed, monte_carlo->samples, results,
-                                             sample_failed);
+                                             surrogates[t] ? &*surrogates[t] : nullptr, surrogate_variance[t], role.seed,
+                                             monte_carlo->samples, results, sample_failed);
         if (!samples.ok) continue;
         const model::SampleStatistics& statistics = samples.statistics;
-        bool has_cv_sigma = statistics.has_cv_sigma && response;
+        bool no_spread = !reference.spread.shift.has_spread();
+        bool has_cv_sigma = statistics.has_cv_sigma && (no_spread || surrogates[t]);
         double late = reference.value + reference.addition[kLate];
         bool has_late = reference.fitted && reference.side_problem[kLate].empty() && reference.problem.empty();
         if (!reference.spread.shift.has_spread()) {
@@ -845,7 +897,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
       auto statistics_of = [&](size_t t, size_t count) {
         const CheckTable& item = check[t];
         const EdgeSpread& spread = playback_spreads.at(item.tag)[tables[t].slew][item.edge];
-        return table_samples(item.tag, item.edge, tables[t].slew, spread, nullptr, monte_carlo->check_seed, count,
+        return table_samples(item.tag, item.edge, tables[t].slew, spread, nullptr, 0, monte_carlo->check_seed, count,
                              results, sample_failed);
       };
       // The standard error of a heavy tail is itself noisy, so the count is sized again after each

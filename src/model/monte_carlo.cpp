@@ -106,6 +106,43 @@ double SweepResponse::variance() const {
   return normal_integral([&](double s) { return (at(s) - mean_value) * (at(s) - mean_value); });
 }
 
+Surrogate::Surrogate(SweepResponse direction, std::vector<SweepResponse> devices, std::vector<double> unit_direction)
+    : direction_(std::move(direction)), devices_(std::move(devices)), unit_(std::move(unit_direction)) {
+  if (devices_.size() != unit_.size() || devices_.empty())
+    throw std::invalid_argument("a surrogate needs one device response and one direction component a device");
+  double length = 0;
+  for (double component : unit_) {
+    if (!std::isfinite(component)) throw std::invalid_argument("a surrogate direction holds a value that is not finite");
+    length += component * component;
+  }
+  if (std::abs(length - 1) > 1e-6) throw std::invalid_argument("a surrogate direction must have unit length");
+}
+
+double Surrogate::at(const std::vector<double>& z) const {
+  if (z.size() != unit_.size()) throw std::invalid_argument("a surrogate needs one shift a device");
+  double s = 0;
+  for (size_t k = 0; k < z.size(); ++k) s += unit_[k] * z[k];
+  double value = direction_.at(s);
+  for (size_t k = 0; k < z.size(); ++k) value += devices_[k].at(z[k]) - devices_[k].at(unit_[k] * s);
+  return value;
+}
+
+double Surrogate::variance(size_t draws) const {
+  if (draws < 2) throw std::invalid_argument("a surrogate variance needs two or more draws");
+  boost::random::mt19937_64 engine(0);
+  boost::random::normal_distribution<double> normal(0.0, 1.0);
+  std::vector<double> z(unit_.size());
+  // Welford's update keeps the sum of squares exact enough over 200,000 draws.
+  double mean = 0, squares = 0;
+  for (size_t n = 1; n <= draws; ++n) {
+    for (double& value : z) value = normal(engine);
+    double value = at(z), step = value - mean;
+    mean += step / n;
+    squares += step * (value - mean);
+  }
+  return squares / (draws - 1);
+}
+
 SampleStatistics sample_statistics(const std::vector<double>& values, const std::vector<double>& variates,
                                    const std::vector<double>& responses, double response_variance) {
   if (values.size() < 2) throw std::invalid_argument("statistics need two or more samples");

@@ -36,6 +36,25 @@ class SweepResponse {
   Join join_;
 };
 
+// A surrogate of a delay over the standard normal shifts z_k of the devices: the sweep g along the
+// most probable direction u (a unit vector in z), plus for each device the change of its own
+// response f_k between the die's z_k and the z_k that the direction gives it at the die's
+// s = u . z. On the direction it is the sweep, and for a delay that is a sum of one-device terms
+// it is exact.
+class Surrogate {
+ public:
+  Surrogate(SweepResponse direction, std::vector<SweepResponse> devices, std::vector<double> unit_direction);
+  double at(const std::vector<double>& z) const;
+  // Over independent standard normal z, from `draws` draws of a fixed stream of its own, so the
+  // figure is the same for every seed of the samples.
+  double variance(size_t draws = 200000) const;
+
+ private:
+  SweepResponse direction_;
+  std::vector<SweepResponse> devices_;
+  std::vector<double> unit_;
+};
+
 struct SampleStatistics {
   size_t count = 0;
   double plain_mean = 0, plain_sigma = 0;

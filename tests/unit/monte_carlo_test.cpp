@@ -107,6 +107,40 @@ TEST(MonteCarlo, LogarithmicSweepOfAnExponentialIsLognormal) {
   EXPECT_THROW(SweepResponse({0, 0.5}, {1.0, 2.0}), std::invalid_argument);
 }
 
+// A delay that is a sum of one-device exponentials, exp(a_k z_k), is carried exactly by the
+// surrogate, and its variance is that of a sum of independent lognormals,
+// sum_k exp(a_k^2) (exp(a_k^2) - 1).
+TEST(MonteCarlo, SurrogateOfASeparableDelayIsExact) {
+  const std::vector<double> a = {0.5, 0.3, -0.1}, unit = {0.8, 0.6, 0.0};
+  std::vector<double> steps = {-4, -3, -2, -1, 0, 1, 2, 3, 4, 5}, along;
+  std::vector<SweepResponse> devices;
+  for (size_t k = 0; k < a.size(); ++k) {
+    std::vector<double> values;
+    for (double z : steps) values.push_back(std::exp(a[k] * z));
+    devices.emplace_back(steps, values, 1.0);  // each term is exp(a_k z_k) - 1
+  }
+  for (double s : steps) {
+    double value = 0;
+    for (size_t k = 0; k < a.size(); ++k) value += std::exp(a[k] * unit[k] * s) - 1;
+    along.push_back(value + 10);
+  }
+  SweepResponse direction(steps, along, 10);
+  Surrogate surrogate(direction, devices, unit);
+  // N0 far out and the others near typical, with s = u . z on a node of the sweep (3), where the
+  // log join of the sum is exact.
+  std::vector<double> die = {3.98, (3 - 0.8 * 3.98) / 0.6, 1.32};
+  double expected = 0;
+  for (size_t k = 0; k < a.size(); ++k) expected += std::exp(a[k] * die[k]) - 1;
+  EXPECT_NEAR(surrogate.at(die), expected, 1e-6 * std::abs(expected));
+  double variance = 0;
+  for (double value : a) variance += std::exp(value * value) * (std::exp(value * value) - 1);
+  EXPECT_NEAR(surrogate.variance(), variance, 0.02 * variance);  // 4 standard errors of 200,000 draws
+  EXPECT_EQ(surrogate.variance(1000), surrogate.variance(1000));
+  EXPECT_THROW(Surrogate(direction, devices, {0.8, 0.6}), std::invalid_argument);
+  EXPECT_THROW(Surrogate(direction, devices, {0.8, 0.7, 0.0}), std::invalid_argument);
+  EXPECT_THROW(surrogate.at({1.0, 2.0}), std::invalid_argument);
+}
+
 // On a large planted sample the control-variate figures agree with the plain ones: the delay is
 // an alpha = 1 response to one device, plus a smaller response to a second device that the sweep
 // of the first does not see.

@@ -28,11 +28,18 @@ For each table, with `T_i` the sample's value, `dVt_ik` its shifts, `B_k` and `D
 |---|---|
 | plain mean, plain sigma | sample mean and sample standard deviation of `T_i` |
 | control-variate mean | `mean_i(T_i - Q_i)` with `Q_i = sum_k B_k dVt_ik + sum_k D_k (dVt_ik^2 - sigma_k^2) / 2`, and its standard error `sd(T - Q) / sqrt(N)` |
-| control-variate sigma | `sqrt(s^2(T) - s^2(g) + Var(g))`, with `g` the sweep's response at `x_i = sum_k w_k dVt_ik` |
+| control-variate sigma | `sqrt(s^2(T) - s^2(h) + Var(h))`, with `h` the surrogate below at the die's shifts |
 | model mean | `T + sum_k D_k sigma_k^2 / 2` |
 | model sigma | `S = sqrt(sum_k B_k^2 sigma_k^2)` |
 
-`g` is the sweep of the reference point itself, the seven runs at `s` = -3 to +3 and three more at -4, +4 and +5 that only the reference point runs (three transients a direction and output). The runs are joined by straight lines in `log T'` against `s = x / sigma`, and continued past the ends by the end segments. The plan names the sweep's response without its form. The fitted `t0 + A / (Vgs - mu - x)` is not used, because it has a pole at finite `x`, so its variance over a normal `x` is infinite, and near threshold the pole is within 0.02 to 0.05 V of 3 sigma. A straight join in `T'` that stops at plus 3 was the first plan, and its review found that the seed pair then rests on the samples past 3 sigma, where NOR2xp33 (L) at tt_0p285v_25c slows by a factor of about 2.5 a sigma (5112 ps at +4 and 12694 ps at +5 against 3324 and 4484 ps from a straight continuation), so the pair of that cell would fail in about one run in five. A sweep run that fails past 3 sigma leaves its node out. `Var(g)` is integrated over the standard normal with eight-point Gauss-Legendre rules on each unit interval of `s` from -12 to 12, so no rule spans a node. The estimate adds to the sample variance of `T` the exact variance of `g` less its sample variance, which is the plan's sum of `Var(g)`, the sample variance of `T - g` and twice the sample covariance of `g` with `T - g`. Where that sum is not positive the table has no cell sigma, and the figure is reported as missing.
+The control variate of the sigma is a surrogate `h` of the delay built from deterministic runs at the reference point, whose variance is known without the samples.
+
+- `g` is the sweep of the reference point itself, the seven runs at `s` = -3 to +3 and three more at -4, +4 and +5 that only the reference point runs (three transients a direction and output). The runs are joined by straight lines in `log T'` against `s = x / sigma`, and continued past the ends by the end segments.
+- `f_k` is the response to device `k` alone, run at `z` = -3, -2, +2, +3, +4 and +5 of its own sigma and joined in `log T'` with the typical run and the sensitivity runs at plus and minus 1 (six transients a device and output).
+- `h = g(s) + sum_k (f_k(dVt_k / sigma_k) - f_k(v_k(s) / sigma_k))`, with `v_k(s) = s B_k sigma_k^2 / S` the shift of device `k` on the most probable direction at the die's `s`. On that direction `h` is the sweep, and a die off it adds the change that each device's own response gives for its own shift.
+- `Var(h)` is integrated over the device shifts with 200,000 draws of a fixed stream of its own (`mt19937_64` seeded with 0, not keyed like the dies), the same for every seed. Its standard error is under 1 % of the variance for a kurtosis of 12, and it does not differ between the two seeds of a pair.
+
+The plan names the sweep's response `g` alone as the control variate, and the first form of this method used it. The fitted `t0 + A / (Vgs - mu - x)` is not used for `g`, because it has a pole at finite `x`, so its variance over a normal `x` is infinite. A straight join in `T'` that stops at plus 3 was the first plan, and its review found that the seed pair then rests on the samples past 3 sigma (NOR2xp33 (L) at tt_0p285v_25c reads 5112 ps at +4 and 12694 ps at +5 against 3324 and 4484 ps from a straight continuation). With `g` alone, the log join and the longer sweep, the CI sample's seed pair passed every table but one: HB1xp67 (R) A to Y cell_rise at tt_0p335v_25c gave control-variate sigmas of 106.5 ps (seed 11) and 139.3 ps (seed 12), 2.05 of the 15 % bound, because one die of seed 12 has N0 alone at +3.98 sigma and a delay of 1794 ps where `g` reads 1029 ps at its `s` of 3.2. A buffer's delay is the sum of its two stages, each set by one device, so a die with one device far out and the other near typical lies far off the most probable direction. The per-device responses carry that die. A run of a device's sweep that fails leaves its node out, and a device with fewer than two nodes has no `f_k`, which leaves the table without a cell sigma.
 
 ## Mean view
 
