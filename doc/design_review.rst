@@ -420,3 +420,33 @@ The plan of the Monte Carlo runs, the mean view, its check and the seed pair (``
      - minor
      - Measured in CI.
      - closing note and ``doc/reports/monte_carlo_ci.md``
+
+Review of the surrogate of the cell sigma
+-----------------------------------------
+
+With the sweep's response ``g`` alone, the seed pair of the CI sample failed one table (HB1xp67 (R) A to Y cell_rise at tt_0p335v_25c, 2.05 of the bound). The control variate of the cell sigma was then changed to a surrogate ``h`` that adds each device's own response to ``g`` (``doc/monte_carlo.md``). A reviewer with no part in it read the change before it was built into CI, ran the per-device sweeps of HB1xp67 (R) at its reference point in ngspice (33 transients), scored the recorded samples with the rebuilt ``h``, and simulated planted responses in Python (800 to 1500 pairs of 200 samples each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``h`` counts a slowdown twice where ``log T'`` is nearly a sum over the devices, as in a stack, because ``g`` already follows such a die. On planted stacks the pair then fails in 0.1 % (0.4 of ``log T'`` a sigma), 3 % (0.6) and 13 % (0.8) of pairs, where ``g`` alone fails none. On a planted buffer ``g`` alone fails 1.9 % and ``h`` none.
+     - medium
+     - Not taken. On the CI sample near threshold, stacks included, the largest seed-pair difference of the cell sigma is 0.13 of the bound with ``h``. Fitting both surrogates as controls to the samples is not built, and steeper stacks at lower supplies may fail the pair.
+     - The seed pair in CI (``doc/reports/monte_carlo_ci.md``)
+   * - 2
+     - 200,000 draws of a fixed stream give ``Var(h)`` to about 1.1 % where ``h`` has a kurtosis of 51 (a stand-in from NOR2xp33 (L) N0), and move the sigma by -1.5 to -1.9 % on planted steep stacks. Both seeds share this error, so the pair cannot show it.
+     - low
+     - ``Var(h)`` is the quadrature variance of ``g`` plus the difference of the variances of ``h`` and ``g`` on the same draws, so the error of the draws falls on the off-direction part alone.
+     - ``MonteCarlo.SurrogateOnTheDirectionHasTheSweepsVarianceExactly``, ``MonteCarlo.SurrogateOfASeparableDelayIsExact``
+   * - 3
+     - A device whose sweep fails past 3 sigma would leave the table without a cell sigma, although any fixed ``h`` keeps the estimate unbiased. In the reviewer's run N1 at +4 and +5 and N2 at +5 of HB1xp67 (R) did not settle in the typical window.
+     - low
+     - A failed run leaves its node out and ``f_k`` continues from its last segment. The runs at 0 and plus and minus 1 always exist, and failed runs double their window as the other shifted runs do.
+     - ``doc/monte_carlo.md``; the time of the device sweeps in the CI run

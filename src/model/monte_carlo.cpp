@@ -132,15 +132,24 @@ double Surrogate::variance(size_t draws) const {
   boost::random::mt19937_64 engine(0);
   boost::random::normal_distribution<double> normal(0.0, 1.0);
   std::vector<double> z(unit_.size());
-  // Welford's update keeps the sum of squares exact enough over 200,000 draws.
-  double mean = 0, squares = 0;
+  // The draws give the variance of h less that of the sweep on the same draws, and quadrature
+  // gives the sweep's own, so the error of the draws falls on the off-direction part alone.
+  // Welford's update keeps the sums exact enough over 200,000 draws.
+  double mean = 0, squares = 0, along_mean = 0, along_squares = 0;
   for (size_t n = 1; n <= draws; ++n) {
-    for (double& value : z) value = normal(engine);
-    double value = at(z), step = value - mean;
+    double s = 0;
+    for (size_t k = 0; k < z.size(); ++k) {
+      z[k] = normal(engine);
+      s += unit_[k] * z[k];
+    }
+    double value = at(z), along = direction_.at(s);
+    double step = value - mean, along_step = along - along_mean;
     mean += step / n;
     squares += step * (value - mean);
+    along_mean += along_step / n;
+    along_squares += along_step * (along - along_mean);
   }
-  return squares / (draws - 1);
+  return direction_.variance() + (squares - along_squares) / (draws - 1);
 }
 
 SampleStatistics sample_statistics(const std::vector<double>& values, const std::vector<double>& variates,

@@ -45,8 +45,9 @@ class Surrogate {
  public:
   Surrogate(SweepResponse direction, std::vector<SweepResponse> devices, std::vector<double> unit_direction);
   double at(const std::vector<double>& z) const;
-  // Over independent standard normal z, from `draws` draws of a fixed stream of its own, so the
-  // figure is the same for every seed of the samples.
+  // Over independent standard normal z: the sweep's variance by quadrature plus the change that h
+  // makes to it, from `draws` draws of a fixed stream of its own, so the figure is the same for
+  // every seed of the samples.
   double variance(size_t draws = 200000) const;
 
  private:

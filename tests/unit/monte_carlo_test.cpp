@@ -141,6 +141,16 @@ TEST(MonteCarlo, SurrogateOfASeparableDelayIsExact) {
   EXPECT_THROW(surrogate.at({1.0, 2.0}), std::invalid_argument);
 }
 
+// Where every die lies on the sweep's own line (one device sets the delay), h is the sweep, and
+// its variance is the sweep's by quadrature with no error from the draws.
+TEST(MonteCarlo, SurrogateOnTheDirectionHasTheSweepsVarianceExactly) {
+  std::vector<double> steps = {-3, -2, -1, 0, 1, 2, 3, 4, 5}, values, flat(9, 40.0);
+  for (double s : steps) values.push_back(100 * std::exp(0.8 * s));
+  SweepResponse direction(steps, values, 20);
+  Surrogate surrogate(direction, {direction, SweepResponse(steps, flat, 20)}, {1.0, 0.0});
+  EXPECT_NEAR(surrogate.variance(), direction.variance(), 1e-9 * direction.variance());
+}
+
 // On a large planted sample the control-variate figures agree with the plain ones: the delay is
 // an alpha = 1 response to one device, plus a smaller response to a second device that the sweep
 // of the first does not see.
