@@ -1243,6 +1243,53 @@ MeanCheckFile read_mean_check(const std::string& path, const std::string& cell) 
   return read_file<MeanCheckFile>(path, cell, parse_mean_check);
 }
 
+// MEAN FILES
+
+using PointKey = std::tuple<Arc, std::string, std::string>;  // group, table, point
+
+// The mean table that a row reads. A row of a group that the mean library leaves out is a note,
+// once a group, where the typical library holds it, and a miss otherwise, as is an absent table.
+template <typename Row>
+const model::Table* mean_table_of(const Row& row, const LibraryView& mean, const LibraryView* typical,
+                                  const std::string& path, const std::string& head, const std::string& rows,
+                                  std::set<Arc>& left_out, CheckResult& result) {
+  std::string where = head + path + ":" + std::to_string(row.line) + ": ";
+  const TimingTables* group = mean.find(row.arc);
+  if (!group) {
+    if (typical && typical->find(row.arc)) {
+      if (left_out.insert(row.arc).second)
+        result.notes.push_back("verify: note: " + path + ": " + row.arc.label() + " is left out of " + mean.path +
+                               ", so its " + rows + " are not judged there");
+    } else {
+      result.misses.push_back(where + row.arc.label() + " is not a timing group of " + mean.path);
+    }
+    return nullptr;
+  }
+  auto table = group->tables.find(row.table);
+  if (table == group->tables.end()) {
+    result.misses.push_back(where + row.arc.label() + " holds no " + row.table + " in " + mean.path);
+    return nullptr;
+  }
+  return &table->second;
+}
+
+// Every table of the cell's groups in the mean library needs a row at each point.
+void require_points(const LibraryView& mean, const std::string& cell, const std::set<PointKey>& seen,
+                    const std::vector<std::string>& points, const std::string& head, const std::string& path,
+                    CheckResult& result) {
+  for (const auto& [arc, group] : mean.groups) {
+    if (arc.cell != cell) continue;
+    for (const auto& [kind, table] : group.tables) {
+      std::vector<std::string> absent;
+      for (const auto& point : points)
+        if (!seen.count(std::make_tuple(arc, kind, point))) absent.push_back(point);
+      if (!absent.empty())
+        result.misses.push_back(head + mean.path + ": " + arc.label() + " " + kind + ": no row for " +
+                                join(absent, ", ") + " in " + path);
+    }
+  }
+}
+
 // MEAN PLAY-BACK
 
 std::string mean_playback_path(const std::string& build, const std::string& flavour, const std::string& corner,
@@ -1297,31 +1344,16 @@ CheckResult check_mean_playback(const LibraryView& mean, const std::map<std::str
     const MeanPlaybackFile& file = found->second;
     for (const auto& problem : file.problems) result.misses.push_back(head + problem);
 
-    std::set<std::tuple<Arc, std::string, std::string>> seen;
+    std::set<PointKey> seen;
     std::set<Arc> left_out;
     for (const auto& row : file.rows) {
-      std::string where = head + file.path + ":" + std::to_string(row.line) + ": ";
-      const TimingTables* group = mean.find(row.arc);
-      if (!group) {
-        if (typical && typical->find(row.arc)) {
-          if (left_out.insert(row.arc).second)
-            result.notes.push_back("verify: note: " + file.path + ": " + row.arc.label() + " is left out of " +
-                                   mean.path + ", so its mean play-back rows are not judged there");
-        } else {
-          result.misses.push_back(where + row.arc.label() + " is not a timing group of " + mean.path);
-        }
-        continue;
-      }
-      auto table = group->tables.find(row.table);
-      if (table == group->tables.end()) {
-        result.misses.push_back(where + row.arc.label() + " holds no " + row.table + " in " + mean.path);
-        continue;
-      }
+      const model::Table* table = mean_table_of(row, mean, typical, file.path, head, "mean play-back rows", left_out, result);
+      if (!table) continue;
       seen.insert({row.arc, row.table, row.point});
 
       // JUDGEMENT
       ++result.checked;
-      double written = table->second.at(row.slew, row.load);
+      double written = table->at(row.slew, row.load);
       double error = playback_error(written, row.model_mean, mean.picoseconds);
       std::string name = row.arc.label() + " " + row.table + " " + row.point;
       if (error > result.worst) {
@@ -1334,17 +1366,7 @@ CheckResult check_mean_playback(const LibraryView& mean, const std::map<std::str
                                 format(row.model_mean) + ", error " + format(error, 4) + " of the bound");
     }
 
-    for (const auto& [arc, group] : mean.groups) {
-      if (arc.cell != cell) continue;
-      for (const auto& [kind, table] : group.tables) {
-        std::vector<std::string> absent;
-        for (const auto& point : kPlaybackPoints)
-          if (!seen.count(std::make_tuple(arc, kind, point))) absent.push_back(point);
-        if (!absent.empty())
-          result.misses.push_back(head + mean.path + ": " + arc.label() + " " + kind + ": no row for " +
-                                  join(absent, ", ") + " in " + file.path);
-      }
-    }
+    require_points(mean, cell, seen, kPlaybackPoints, head, file.path, result);
   }
   return result;
 }
@@ -1366,33 +1388,18 @@ CheckResult check_mean_points(const LibraryView& mean, const std::map<std::strin
     const MeanCheckFile& file = found->second;
     for (const auto& problem : file.problems) result.misses.push_back(head + problem);
 
-    std::set<std::tuple<Arc, std::string, std::string>> seen;
+    std::set<PointKey> seen;
     std::set<Arc> left_out;
     for (const auto& row : file.rows) {
-      std::string where = head + file.path + ":" + std::to_string(row.line) + ": ";
-      const TimingTables* group = mean.find(row.arc);
-      if (!group) {
-        if (typical && typical->find(row.arc)) {
-          if (left_out.insert(row.arc).second)
-            result.notes.push_back("verify: note: " + file.path + ": " + row.arc.label() + " is left out of " +
-                                   mean.path + ", so its mean check rows are not judged there");
-        } else {
-          result.misses.push_back(where + row.arc.label() + " is not a timing group of " + mean.path);
-        }
-        continue;
-      }
-      auto table = group->tables.find(row.table);
-      if (table == group->tables.end()) {
-        result.misses.push_back(where + row.arc.label() + " holds no " + row.table + " in " + mean.path);
-        continue;
-      }
+      const model::Table* table = mean_table_of(row, mean, typical, file.path, head, "mean check rows", left_out, result);
+      if (!table) continue;
       seen.insert({row.arc, row.table, row.point});
 
       // JUDGEMENT
       ++result.checked;
       if (result.checked == 1 || row.samples < result.least_samples) result.least_samples = row.samples;
       if (row.samples > result.largest_samples) result.largest_samples = row.samples;
-      double written = table->second.at(row.slew, row.load);
+      double written = table->at(row.slew, row.load);
       double error = playback_error(written, row.cv_mean, mean.picoseconds);
       double bound = std::max(0.05 * std::abs(row.cv_mean), 2.0 / mean.picoseconds);
       std::string name = row.arc.label() + " " + row.table + " " + row.point;
@@ -1415,17 +1422,7 @@ CheckResult check_mean_points(const LibraryView& mean, const std::map<std::strin
                                 " after " + std::to_string(row.samples) + " samples");
     }
 
-    for (const auto& [arc, group] : mean.groups) {
-      if (arc.cell != cell) continue;
-      for (const auto& [kind, table] : group.tables) {
-        std::vector<std::string> absent;
-        for (const auto& point : kMeanCheckPoints)
-          if (!seen.count(std::make_tuple(arc, kind, point))) absent.push_back(point);
-        if (!absent.empty())
-          result.misses.push_back(head + mean.path + ": " + arc.label() + " " + kind + ": no row for " +
-                                  join(absent, ", ") + " in " + file.path);
-      }
-    }
+    require_points(mean, cell, seen, kMeanCheckPoints, head, file.path, result);
   }
   result.summary = samples_range(result);
   return result;

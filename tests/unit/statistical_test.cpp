@@ -466,21 +466,25 @@ TEST_F(StatisticalInverter, BothViewsAreWrittenWithEveryAttribute) {
   EXPECT_EQ(std::count(result_.statistics.playback_csv.begin(), result_.statistics.playback_csv.end(), '\n'), 45);
 }
 
-TEST_F(StatisticalInverter, EarlyBelowTypicalBelowLateAtEveryEntry) {
-  const auto& typical = timing(result_.cell);
-  const auto& early = timing(result_.statistics.early);
-  const auto& late = timing(result_.statistics.late);
-  auto check = [](const racorr::model::Table& low, const racorr::model::Table& mid, const racorr::model::Table& high) {
-    for (size_t i = 0; i < mid.values.size(); ++i)
-      for (size_t j = 0; j < mid.values[i].size(); ++j) {
-        EXPECT_LT(low.values[i][j], mid.values[i][j]) << i << " " << j;
-        EXPECT_LT(mid.values[i][j], high.values[i][j]) << i << " " << j;
+// Every entry of each table of mid lies strictly between those of low and high.
+void expect_between(const racorr::liberty::TimingData& low, const racorr::liberty::TimingData& mid,
+                    const racorr::liberty::TimingData& high) {
+  auto check = [](const racorr::model::Table& below, const racorr::model::Table& middle, const racorr::model::Table& above) {
+    ASSERT_FALSE(middle.values.empty());
+    for (size_t i = 0; i < middle.values.size(); ++i)
+      for (size_t j = 0; j < middle.values[i].size(); ++j) {
+        EXPECT_LT(below.values[i][j], middle.values[i][j]) << i << " " << j;
+        EXPECT_LT(middle.values[i][j], above.values[i][j]) << i << " " << j;
       }
   };
-  check(early.cell_rise, typical.cell_rise, late.cell_rise);
-  check(early.cell_fall, typical.cell_fall, late.cell_fall);
-  check(early.rise_transition, typical.rise_transition, late.rise_transition);
-  check(early.fall_transition, typical.fall_transition, late.fall_transition);
+  check(low.cell_rise, mid.cell_rise, high.cell_rise);
+  check(low.cell_fall, mid.cell_fall, high.cell_fall);
+  check(low.rise_transition, mid.rise_transition, high.rise_transition);
+  check(low.fall_transition, mid.fall_transition, high.fall_transition);
+}
+
+TEST_F(StatisticalInverter, EarlyBelowTypicalBelowLateAtEveryEntry) {
+  expect_between(timing(result_.statistics.early), timing(result_.cell), timing(result_.statistics.late));
 }
 
 // The reference entry of the late table against the written typical entry plus the addition from
@@ -514,22 +518,8 @@ TEST_F(StatisticalInverter, LateRiseMatchesAHandDeckAtThreeSigma) {
 
 TEST_F(StatisticalInverter, MeanViewLiesBetweenEarlyAndLate) {
   ASSERT_TRUE(result_.statistics.has_mean);
-  const auto& mean = timing(result_.statistics.mean);
-  const auto& early = timing(result_.statistics.early);
-  const auto& late = timing(result_.statistics.late);
-  EXPECT_TRUE(mean.attributes.empty());
-  auto check = [](const racorr::model::Table& low, const racorr::model::Table& mid, const racorr::model::Table& high) {
-    ASSERT_FALSE(mid.values.empty());
-    for (size_t i = 0; i < mid.values.size(); ++i)
-      for (size_t j = 0; j < mid.values[i].size(); ++j) {
-        EXPECT_LT(low.values[i][j], mid.values[i][j]) << i << " " << j;
-        EXPECT_LT(mid.values[i][j], high.values[i][j]) << i << " " << j;
-      }
-  };
-  check(early.cell_rise, mean.cell_rise, late.cell_rise);
-  check(early.cell_fall, mean.cell_fall, late.cell_fall);
-  check(early.rise_transition, mean.rise_transition, late.rise_transition);
-  check(early.fall_transition, mean.fall_transition, late.fall_transition);
+  EXPECT_TRUE(timing(result_.statistics.mean).attributes.empty());
+  expect_between(timing(result_.statistics.early), timing(result_.statistics.mean), timing(result_.statistics.late));
 }
 
 // Two estimates of one mean: the sensitivities' second-order model and the control-variate
