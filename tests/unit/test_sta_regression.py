@@ -71,11 +71,11 @@ class SamplePaths(unittest.TestCase):
         self.assertIn("20.470", stderr)
 
     def test_new_sample_is_a_difference(self):
-        os.makedirs(os.path.join(self.samples, "R", "mean"))
+        # A corner that no committed sample has
         shutil.copy(os.path.join(self.samples, "R", "typical", "tt_0p70v_25c.lib"),
-                    os.path.join(self.samples, "R", "mean", "tt_0p70v_25c.lib"))
+                    os.path.join(self.samples, "R", "typical", "tt_0p65v_25c.lib"))
         stderr = self.assertFails("differs from tcl/sample_paths.ok")
-        self.assertIn("+R/mean/tt_0p70v_25c.lib NOR2xp33_ASAP7_75t_R A Y", stderr)
+        self.assertIn("+R/typical/tt_0p65v_25c.lib NOR2xp33_ASAP7_75t_R A Y", stderr)
 
 
 if __name__ == "__main__":
