@@ -424,7 +424,7 @@ The plan of the Monte Carlo runs, the mean view, its check and the seed pair (``
 Review of the surrogate of the cell sigma
 -----------------------------------------
 
-With the sweep's response ``g`` alone, the seed pair of the CI sample failed one table (HB1xp67 (R) A to Y cell_rise at tt_0p335v_25c, 2.05 of the bound). The control variate of the cell sigma was then changed to a surrogate ``h`` that adds each device's own response to ``g`` (``doc/monte_carlo.md``). A reviewer with no part in it read the change before it was built into CI, ran the per-device sweeps of HB1xp67 (R) at its reference point in ngspice (33 transients), scored the recorded samples with the rebuilt ``h``, and simulated planted responses in Python (800 to 1500 pairs of 200 samples each).
+With the sweep's response ``g`` alone, the seed pair of a run of the CI sample at 80c7cf4 failed one table (HB1xp67 (R) A to Y cell_rise at tt_0p335v_25c, 2.05 of the bound). The control variate of the cell sigma was then changed to a surrogate ``h`` that adds each device's own response to ``g`` (``doc/monte_carlo.md``). A reviewer with no part in it read the change before it was built into CI, ran the per-device sweeps of HB1xp67 (R) at its reference point in ngspice (33 transients), scored the recorded samples with the rebuilt ``h``, and simulated planted responses in Python (800 to 1500 pairs of 200 samples each).
 
 .. list-table::
    :header-rows: 1
@@ -438,7 +438,7 @@ With the sweep's response ``g`` alone, the seed pair of the CI sample failed one
    * - 1
      - ``h`` counts a slowdown twice where ``log T'`` is nearly a sum over the devices, as in a stack, because ``g`` already follows such a die. On planted stacks the pair then fails in 0.1 % (0.4 of ``log T'`` a sigma), 3 % (0.6) and 13 % (0.8) of pairs, where ``g`` alone fails none. On a planted buffer ``g`` alone fails 1.9 % and ``h`` none.
      - medium
-     - Not taken. On the CI sample near threshold, stacks included, the largest seed-pair difference of the cell sigma is 0.13 of the bound with ``h``. Fitting both surrogates as controls to the samples is not built, and steeper stacks at lower supplies may fail the pair.
+     - Not taken. On the CI sample near threshold, stacks included, the largest seed-pair difference of the cell sigma is 0.14 of the bound with ``h`` (run at 64a96c5). Fitting both surrogates as controls to the samples is not built, and steeper stacks at lower supplies may fail the pair.
      - The seed pair in CI (``doc/reports/monte_carlo_ci.md``)
    * - 2
      - 200,000 draws of a fixed stream give ``Var(h)`` to about 1.1 % where ``h`` has a kurtosis of 51 (a stand-in from NOR2xp33 (L) N0), and move the sigma by -1.5 to -1.9 % on planted steep stacks. Both seeds share this error, so the pair cannot show it.

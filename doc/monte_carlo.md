@@ -39,9 +39,9 @@ The control variate of the sigma is a surrogate `h` of the delay built from dete
 - `h = g(s) + sum_k (f_k(dVt_k / sigma_k) - f_k(v_k(s) / sigma_k))`, with `v_k(s) = s B_k sigma_k^2 / S` the shift of device `k` on the most probable direction at the die's `s`. On that direction `h` is the sweep, and a die off it adds the change that each device's own response gives for its own shift.
 - `Var(h)` is the variance of `g` by quadrature plus the difference of the variances of `h` and `g` over 200,000 draws of a fixed stream of its own (`mt19937_64` seeded with 0, not keyed like the dies), taken on the same draws. It is the same for every seed, and the error of the draws falls on the off-direction part alone.
 
-The plan names the sweep's response `g` alone as the control variate, and the first form of this method used it. The fitted `t0 + A / (Vgs - mu - x)` is not used for `g`, because it has a pole at finite `x`, so its variance over a normal `x` is infinite. A straight join in `T'` that stops at plus 3 was the first plan, and its review found that the seed pair then rests on the samples past 3 sigma (NOR2xp33 (L) at tt_0p285v_25c reads 5112 ps at +4 and 12694 ps at +5 against 3324 and 4484 ps from a straight continuation). With `g` alone, the log join and the longer sweep, the CI sample's seed pair passed every table but one: HB1xp67 (R) A to Y cell_rise at tt_0p335v_25c gave control-variate sigmas of 106.5 ps (seed 11) and 139.3 ps (seed 12), 2.05 of the 15 % bound, because one die of seed 12 has N0 alone at +3.98 sigma and a delay of 1794 ps where `g` reads 1029 ps at its `s` of 3.2. A buffer's delay is the sum of its two stages, each set by one device, so a die with one device far out and the other near typical lies far off the most probable direction. The per-device responses carry that die, and with them the same samples gave 114.8 ps and 115.4 ps. A run of a device's sweep that fails leaves its node out, and `f_k` is then continued from its last segment, because the runs at 0 and plus and minus 1 always exist.
+The plan names the sweep's response `g` alone as the control variate, and the first form of this method used it. The fitted `t0 + A / (Vgs - mu - x)` is not used for `g`, because it has a pole at finite `x`, so its variance over a normal `x` is infinite. A straight join in `T'` that stops at plus 3 was the first plan, and its review found that the seed pair then rests on the samples past 3 sigma (NOR2xp33 (L) at tt_0p285v_25c reads 5112 ps at +4 and 12694 ps at +5 against 3324 and 4484 ps from a straight continuation). With `g` alone, the log join and the longer sweep, the seed pair of the CI sample (a run of its command at 80c7cf4) passed every table but one: HB1xp67 (R) A to Y cell_rise at tt_0p335v_25c gave control-variate sigmas of 106.5 ps (seed 11) and 139.3 ps (seed 12), 2.05 of the 15 % bound, because one die of seed 12 has N0 alone at +3.98 sigma and a delay of 1794 ps where `g` reads 1029 ps at its `s` of 3.2. A buffer's delay is the sum of its two stages, each set by one device, so a die with one device far out and the other near typical lies far off the most probable direction. The per-device responses carry that die, and with them the same samples gave 115.2 ps and 115.8 ps at commit 64a96c5. A run of a device's sweep that fails leaves its node out, and `f_k` is then continued from its last segment, because the runs at 0 and plus and minus 1 always exist.
 
-A second review of this form found that `h` counts a slowdown twice where `log T'` is close to a sum over the devices (a stack), because `g` already follows such a die off the direction. On planted stacks steep enough (0.8 of `log T'` a sigma) it failed the pair in about 13 % of pairs where `g` alone failed none. On the CI sample near threshold, stacks included, the largest seed-pair difference of the cell sigma was 0.13 of the bound with `h` (`doc/reports/monte_carlo_ci.md`). The reviewer's fix, both surrogates as controls with coefficients fitted to the samples, is not built.
+A second review of this form found that `h` counts a slowdown twice where `log T'` is close to a sum over the devices (a stack), because `g` already follows such a die off the direction. On planted stacks steep enough (0.8 of `log T'` a sigma) it failed the pair in about 13 % of pairs where `g` alone failed none. On the CI sample near threshold, stacks included, the largest seed-pair difference of the cell sigma was 0.14 of the bound with `h` at commit 64a96c5 (`doc/reports/monte_carlo_ci.md`). The reviewer's fix, both surrogates as controls with coefficients fitted to the samples, is not built.
 
 ## Mean view
 
