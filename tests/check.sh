@@ -34,11 +34,16 @@ git diff --exit-code -- signoff/corners_*.toml || { echo "check: the committed c
 echo "Yosys mapping of tests/cases/yosys/small_adder.v:"
 bash tools/yosys_map.sh tests/cases/yosys/small_adder.v build/lib/*/typical/*.lib
 
+# HAND DECK
+# The late slews of NOR2xp33 (L) at 640 ps, 0.72 fF near threshold, a grid point midway between
+# lattice rows, against runs along that point's own direction.
+python3 tests/hand/nor2_late_slews.py --build build
+
 # STATISTICAL VIEWS
 # Ordering, left-out groups, reference entries, fit points, play-back, the mean check, the seed pair,
 # OpenSTA and Yosys on every mean, early and late library.
-python3 tools/views_report.py --views build/report/views.tsv --command "bash tests/check.sh" \
-  --commit "$(git rev-parse --short HEAD)" > build/report/views.md
+python3 tools/views_report.py --views build/report/views.tsv --before doc/reports/views_34207cc.tsv \
+  --command "bash tests/check.sh" --commit "$(git rev-parse --short HEAD)" > build/report/views.md
 python3 tools/monte_carlo_report.py --views build/report/views.tsv --command "bash tests/check.sh" \
   --commit "$(git rev-parse --short HEAD)" > build/report/monte_carlo.md
 cat build/report/monte_carlo.md

@@ -4,36 +4,34 @@ import sys
 
 import views_report
 
-FIGURES = ["samples", "failed", "plain_mean", "plain_sigma", "cv_mean", "cv_mean_error", "cv_sigma", "model_mean",
-           "model_sigma", "late_value", "pair_cv_mean", "pair_cv_sigma", "mean_check", "mean_check_samples",
-           "mean_playback", "mean"]
-
 
 def read_rows(path):
     rows = views_report.read_views(path)
-    for number, row in enumerate(rows, start=2):
-        missing = [key for key in FIGURES if row.get(key) in (None, "")]
-        if missing:
-            raise ValueError(f"{path}:{number}: no {', '.join(missing)}")
+    for row in rows:
         if row["mean"] == "not asked":
-            raise ValueError(f"{path}:{number}: the run wrote no mean view")
+            raise ValueError(f"{path}:{row['line']}: the run wrote no mean view")
     return rows
-
-
-def value(row, key):
-    return None if row[key] == "none" else float(row[key])
 
 
 # Seed-pair differences as shares of 15 % of the reference control-variate sigma; None where a
 # figure is missing, which fails.
 def pair_shares(row):
-    sigma, pair_sigma = value(row, "cv_sigma"), value(row, "pair_cv_sigma")
-    mean, pair_mean = value(row, "cv_mean"), value(row, "pair_cv_mean")
+    sigma, pair_sigma = row["cv_sigma"], row["pair_cv_sigma"]
+    mean, pair_mean = row["cv_mean"], row["pair_cv_mean"]
     if None in (sigma, pair_sigma, mean, pair_mean):
         return None
     if sigma == 0:
         return (0.0, 0.0) if pair_sigma == 0 and pair_mean == mean else (float("inf"), float("inf"))
     return abs(pair_sigma - sigma) / (0.15 * sigma), abs(pair_mean - mean) / (0.15 * sigma)
+
+
+# Distances of the weighted 3-sigma points from the pair seed's mean, lower and upper; None where
+# the tail or the pair mean is missing.
+def tail_spans(row):
+    lower, upper, mean = row["tail_lower"], row["tail_upper"], row["pair_cv_mean"]
+    if None in (lower, upper, mean):
+        return None
+    return mean - lower, upper - mean
 
 
 def worst(rows, share):
@@ -45,8 +43,74 @@ def worst(rows, share):
 
 
 def text(row, key, digits=2):
-    number = value(row, key)
-    return "none" if number is None else f"{number:.{digits}f}"
+    return views_report.figure(row[key], digits)
+
+
+def pair_section(rows):
+    paired = [row for row in rows if row["pair_cv_mean"] is not None]
+    out = ["## Seed pair\n"]
+    if not paired:
+        return out + ["No corner of this run holds a second seed.", ""]
+    out.append("Differences between the two seeds are shares of 15 % of the reference control-variate sigma; above 1 "
+               "misses. Late is the late view's value at the reference point, so late minus mean differs between the "
+               "seeds by the difference of their means.\n")
+    out.append("| cell | corner | table | CV sigma | pair CV sigma | sigma share | late - CV mean | pair late - CV mean | "
+               "mean share |")
+    out.append("|---|---|---|---|---|---|---|---|---|")
+    for row in paired:
+        shares = pair_shares(row)
+        late = row["late_value"]
+        spans = ["none", "none"] if late is None or row["cv_mean"] is None else [
+            f"{late - row['cv_mean']:.2f}", f"{late - row['pair_cv_mean']:.2f}"]
+        share_text = ["none", "none"] if shares is None else [f"{shares[0]:.2f}", f"{shares[1]:.2f}"]
+        out.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {text(row, 'cv_sigma')} | "
+                   f"{text(row, 'pair_cv_sigma')} | {share_text[0]} | {spans[0]} | {spans[1]} | {share_text[1]} |")
+    out.append("")
+    measured = [row for row in paired if pair_shares(row) is not None]
+    for index, label in ((0, "cell sigma"), (1, "late minus mean")):
+        if measured:
+            row = worst(measured, lambda item: pair_shares(item)[index])
+            out.append(f"The largest seed-pair difference of the {label} is {pair_shares(row)[index]:.2f} of 15 % of "
+                       f"sigma ({views_report.where(row)}).")
+    missing = len(paired) - len(measured)
+    if missing:
+        out.append(f"{missing} tables of the pair have no control-variate sigma, which fails the seed pair.")
+    out.append("")
+    return out
+
+
+def tail_section(rows):
+    pairs = views_report.paired(rows)
+    if not pairs:
+        return []
+    out = ["## Tails at the pair corners\n",
+           "The lower and upper points are the weighted 3-sigma points of the importance-sampled dies of the pair seed, "
+           "given with their distance from its control-variate mean. The early and late errors compare those distances "
+           "with the distances of the written early and late entries from the mean at the reference point, as shares "
+           "of 0.15 of the reference sigma; above 1 misses. The effective count is the lesser of the two sides.\n",
+           "| cell | corner | table | pair CV mean | lower | mean - lower | upper | upper - mean | early error | "
+           "late error | effective count |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in pairs:
+        spans = tail_spans(row)
+        span_text = ["none", "none"] if spans is None else [f"{spans[0]:.2f}", f"{spans[1]:.2f}"]
+        out.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {text(row, 'pair_cv_mean')} | "
+                   f"{text(row, 'tail_lower')} | {span_text[0]} | {text(row, 'tail_upper')} | {span_text[1]} | "
+                   f"{text(row, 'tail_early_error')} | {text(row, 'tail_late_error')} | "
+                   f"{text(row, 'tail_effective', 1)} |")
+    out.append("")
+    for key, label in (("tail_late_error", "late"), ("tail_early_error", "early")):
+        found = views_report.worst(pairs, key)
+        if found:
+            out.append(f"The largest {label} tail error is {found[key]:.2f} of 0.15 sigma ({views_report.where(found)}).")
+    found = views_report.least(pairs, "tail_effective")
+    if found:
+        out.append(f"The least effective count is {found['tail_effective']:.1f} ({views_report.where(found)}).")
+    bare = [row for row in pairs if any(row[key] is None for key in views_report.TAILS)]
+    if bare:
+        out.append(f"{len(bare)} tables at the pair corners lack tail figures, which misses.")
+    out.append("")
+    return out
 
 
 def render(rows, command, commit):
@@ -54,64 +118,37 @@ def render(rows, command, commit):
            f"`{command}` at commit {commit}. Every figure below is from its `build/report/views.tsv`. Times are in ps. "
            "The control-variate mean is given with its standard error. The mean check is the worst error of the mean "
            "table against the control-variate mean of a new seed at its four check points, the mean play-back the "
-           "worst against the model mean at the eleven play-back points, both as shares of max(5 %, 2 ps).\n",
+           "worst against the model mean at the five play-back points, both as shares of max(5 %, 2 ps).\n",
            "## At the reference point\n",
            "| cell | corner | table | samples (failed) | plain mean | plain sigma | CV mean | CV sigma | model mean | "
            "model sigma | mean check | check samples | mean play-back | mean |",
            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        status = "written" if row["mean"] == "written" else "left out"
-        out.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {row['samples']} ({row['failed']}) | "
+        samples = "none" if row["samples"] is None else f"{row['samples']} ({row['failed']})"
+        checked = "none" if row["mean_check_samples"] is None else "{}-{}".format(*row["mean_check_samples"])
+        out.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {samples} | "
                    f"{text(row, 'plain_mean')} | {text(row, 'plain_sigma')} | {text(row, 'cv_mean')} ± "
                    f"{text(row, 'cv_mean_error', 3)} | {text(row, 'cv_sigma')} | {text(row, 'model_mean')} | "
-                   f"{text(row, 'model_sigma')} | {text(row, 'mean_check')} | {row['mean_check_samples']} | "
-                   f"{text(row, 'mean_playback')} | {status} |")
+                   f"{text(row, 'model_sigma')} | {text(row, 'mean_check')} | {checked} | "
+                   f"{text(row, 'mean_playback')} | {views_report.short(row['mean'])} |")
     out.append("")
-
-    paired = [row for row in rows if row["pair_cv_mean"] != "none"]
-    out.append("## Seed pair\n")
-    if not paired:
-        out.append("No corner of this run holds a second seed.\n")
-    else:
-        out.append("Differences between the two seeds are shares of 15 % of the reference control-variate sigma; above 1 "
-                   "misses. Late is the late fit's value at the reference point, so late minus mean differs between the "
-                   "seeds by the difference of their means.\n")
-        out.append("| cell | corner | table | CV sigma | pair CV sigma | sigma share | late - CV mean | pair late - CV mean | "
-                   "mean share |")
-        out.append("|---|---|---|---|---|---|---|---|---|")
-        for row in paired:
-            shares = pair_shares(row)
-            late = value(row, "late_value")
-            spans = ["none", "none"] if late is None else [f"{late - value(row, 'cv_mean'):.2f}",
-                                                              f"{late - value(row, 'pair_cv_mean'):.2f}"]
-            share_text = ["none", "none"] if shares is None else [f"{shares[0]:.2f}", f"{shares[1]:.2f}"]
-            out.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {text(row, 'cv_sigma')} | "
-                       f"{text(row, 'pair_cv_sigma')} | {share_text[0]} | {spans[0]} | {spans[1]} | {share_text[1]} |")
-        out.append("")
-        measured = [row for row in paired if pair_shares(row) is not None]
-        if measured:
-            for index, label in ((0, "cell sigma"), (1, "late minus mean")):
-                row = worst(measured, lambda item: pair_shares(item)[index])
-                out.append(f"The largest seed-pair difference of the {label} is {pair_shares(row)[index]:.2f} of 15 % of "
-                           f"sigma ({row['cell']} {row['corner']} {row['arc']}).")
-        missing = len(paired) - len(measured)
-        if missing:
-            out.append(f"{missing} tables of the pair have no control-variate sigma, which fails the seed pair.")
-        out.append("")
+    out += pair_section(rows)
+    out += tail_section(rows)
 
     left = [row for row in rows if row["mean"] != "written"]
     out.append("## Left out of the mean view\n")
     if not left:
         out.append("No table was left out.\n")
     for row in left:
-        out.append(f"- {row['cell']} {row['corner']} {row['arc']}: {row['mean'][len('left out: '):]}")
+        out.append(f"- {views_report.where(row)}: {row['mean'][len('left out: '):]}")
     out.append("")
     written = [row for row in rows if row["mean"] == "written"]
     if written:
         for key, label in (("mean_check", "mean check"), ("mean_playback", "mean play-back")):
-            row = worst(written, lambda item: float(item[key]))
-            out.append(f"The worst {label} of a written table is {float(row[key]):.2f} of the bound "
-                       f"({row['cell']} {row['corner']} {row['arc']}).")
+            row = views_report.worst(written, key)
+            if row:
+                out.append(f"The worst {label} of a written table is {row[key]:.2f} of the bound "
+                           f"({views_report.where(row)}).")
         out.append(f"{len(written)} of {len(rows)} mean tables are written.\n")
     return "\n".join(out)
 

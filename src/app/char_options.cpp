@@ -48,6 +48,7 @@ po::options_description describe_options(int default_jobs) {
       ("leave-out", po::value<std::string>()->default_value(""), "file of 'CELL CORNER reason' lines not to characterise")
       ("decks", po::value<std::string>()->default_value("decks"), "deck templates")
       ("build", po::value<std::string>()->default_value("build"), "build folder")
+      ("cache", po::value<std::string>(), "ngspice session cache (default <build>/cache)")
       ("signoff-dir", po::value<std::string>(),
        "where corners_<flavour>.toml goes (default <build>/signoff; CI and the sample refresh give signoff)");
   return options;
@@ -154,6 +155,8 @@ CharOptions parse_char_options(const std::vector<std::string>& arguments, int de
   result.leave_out = values["leave-out"].as<std::string>();
   result.decks = values["decks"].as<std::string>();
   result.build = values["build"].as<std::string>();
+  result.cache = values.count("cache") ? values["cache"].as<std::string>() : result.build + "/cache";
+  if (result.cache.empty()) throw OptionError("--cache: no folder given");
   result.signoff_dir = values.count("signoff-dir") ? values["signoff-dir"].as<std::string>() : result.build + "/signoff";
   return result;
 }

@@ -30,6 +30,7 @@ struct CharOptions {
   std::string leave_out;
   std::string decks = "decks";
   std::string build = "build";
+  std::string cache = "build/cache";  // <build>/cache unless given
   std::string signoff_dir;  // where corners_<flavour>.toml goes; <build>/signoff unless given
   bool help = false;
   std::string help_text;

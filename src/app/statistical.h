@@ -29,17 +29,23 @@ struct GridRun {
   const liberty::CellData& typical;
 };
 
-// First, middle and last index of an axis of n points; the middle one is the reference.
-std::vector<size_t> fit_indices(size_t n);
-
-// Play-back points of a grid, in library units: eight unseen grid points at the midpoints of the fit
-// intervals, an off-grid point, an off-grid point in the last interval of both axes, and the grid
-// point next to the slowest-slew, lightest-load corner.
+// Play-back points of a grid, in library units: three grid points midway between lattice points
+// in both axes (the lattice cell beside the reference point, the last lattice cell and the cell at
+// the slowest slew and lightest load), an off-grid point beside the reference point and one in the
+// last interval of both axes. row and column are their grid indices, fractional off the grid.
 struct PlaybackPoint {
   std::string name;
   double slew = 0, load = 0;
+  double row = 0, column = 0;
 };
 std::vector<PlaybackPoint> playback_points(const std::vector<double>& slews, const std::vector<double>& loads);
+
+// Names of the play-back points on which the mean view is also checked by Monte Carlo.
+extern const std::vector<std::string> kMeanCheckPointNames;
+
+// Index of the largest value, the first at a tie; throws std::invalid_argument on an empty list or
+// a value that is not a number.
+size_t worst_index(const std::vector<double>& values);
 
 // Error of a written value against its run as a share of max(5 %, 2 ps); above 1 misses.
 double bound_share(double written, double run, double seconds_per_unit);
@@ -67,8 +73,11 @@ struct ViewSummary {
   bool has_spread = false;
   double t0 = 0, a = 0, mu = 0, sigma = 0;  // library time unit, volts times time unit, volts, volts
   double headroom = 0;                      // Vgs - mu - 3 sigma, volts
-  double fit_error[2] = {0, 0};             // worst over the fit points, early and late, share of the bound
+  double quality = -1;                      // model residual at the reference sweep, share of the bound
+  size_t outside_model = 0, grid_points = 0;  // grid points outside the alpha = 1 model, and all of them
   double playback_error[2] = {0, 0};        // worst over the play-back points
+  std::string playback_point[2];            // the point that gave it
+  double angle = 0;                         // degrees, largest over the play-back points
   std::string problem[2];                   // why the arc is left out of early, late; empty where written
 
   // Monte Carlo at the reference point, library time units; a figure without its flag has no value.
@@ -78,6 +87,10 @@ struct ViewSummary {
   double model_mean = 0, model_sigma = 0, late = 0;
   bool has_pair = false, has_pair_cv_sigma = false;
   double pair_cv_mean = 0, pair_cv_sigma = 0;
+  bool has_tail = false;
+  double tail_upper = 0, tail_lower = 0;           // weighted 3-sigma points of the pair seed
+  double tail_error[2] = {0, 0};                   // early, late, share of 15 % of sigma
+  double tail_effective = 0;                       // least effective count of the two sides
   double mean_check_error = 0;                     // worst over the check points, share of the bound
   double mean_playback_error = 0;                  // worst over the play-back points
   size_t mean_check_least = 0, mean_check_most = 0;  // samples a check point
@@ -95,17 +108,18 @@ struct StatisticalResult {
   bool has_mean = false;
   std::string model_csv;     // t0, A, mu, sigma, sensitivities, sweep, PDF and CDF
   std::string playback_csv;  // the ngspice values at the play-back points
-  std::string samples_csv, monte_carlo_csv, histogram_csv, mean_check_csv, mean_playback_csv;
+  std::string samples_csv, monte_carlo_csv, histogram_csv, tail_csv, mean_check_csv, mean_playback_csv;
   std::vector<ViewSummary> summaries;
   std::vector<std::string> left_out;  // "late: Y A cell_rise: reason", each a pending row
-  std::vector<size_t> fit_rows, fit_columns;  // grid indices of the fit points
+  std::vector<size_t> lattice_rows, lattice_columns;  // grid indices of the sensitivity lattice
   size_t devices = 0;
-  size_t transients = 0;  // shifted and play-back transients, retries included, run or cached
+  size_t transients = 0;  // transients of the views, retries included, run or cached
 };
 
-// Sensitivities, sweeps and the alpha = 1 fit at every fit point, the early and late tables,
-// and the play-back of both at the eleven points of every arc.
-// With Monte Carlo settings, the samples at the reference point, the mean view and its check too.
+// Sensitivities at the lattice, runs at -3 and +3 sigma and the alpha = 1 model at every grid
+// point, the early and late tables and their play-back. With Monte Carlo settings, the samples at
+// the reference point, the seed pair with its importance-sampled tails, and the mean view with its
+// check too.
 StatisticalResult characterise_statistics(const GridRun& grid, const sim::DeviceSigma& sigma,
                                           const sim::Limits& limits, const MonteCarloSettings* monte_carlo = nullptr);
 

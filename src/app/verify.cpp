@@ -17,6 +17,8 @@
 #include "app/char_options.h"
 #include "app/verbs.h"
 #include "app/verify_checks.h"
+#include "app/verify_tail.h"
+#include "app/verify_views.h"
 
 namespace fs = std::filesystem;
 namespace po = boost::program_options;
@@ -32,22 +34,22 @@ struct Located {
 struct LibraryChecks {
   Located library;
   bool read = false;
-  CheckResult ordering, left_out, reference, playback, fit_points, opensta, yosys;
-  CheckResult mean_ordering, mean_points, mean_playback, failed_samples, seed_pair;
+  CheckResult ordering, left_out, reference, playback, grid_points, opensta, yosys;
+  CheckResult mean_ordering, mean_points, mean_playback, failed_samples, seed_pair, tail;
 
   bool mean() const { return library.view == "mean"; }
   std::vector<const CheckResult*> all() const {
-    return {&ordering, &left_out,      &reference,   &playback,       &fit_points, &opensta,
-            &yosys,    &mean_ordering, &mean_points, &mean_playback, &failed_samples, &seed_pair};
+    return {&ordering,      &left_out,    &reference,     &playback,       &grid_points, &opensta, &yosys,
+            &mean_ordering, &mean_points, &mean_playback, &failed_samples, &seed_pair,   &tail};
   }
 };
 
 po::options_description describe_options() {
   po::options_description options(
       "racorr verify: checks every early and late library under <build>/lib against its typical library,\n"
-      "the pending list, its fit attributes, its fit points and its play-back runs, every mean library\n"
-      "against its typical, early and late libraries, the pending list and its Monte Carlo runs, and\n"
-      "reads each with OpenSTA and Yosys. Options");
+      "the pending list, its fit attributes, its model files and its play-back runs, every mean library\n"
+      "against its typical, early and late libraries, the pending list, its Monte Carlo runs and the\n"
+      "tail samples of the seed pair, and reads each with OpenSTA and Yosys. Options");
   options.add_options()
       ("help,h", "this text")
       ("build", po::value<std::string>()->default_value("build"), "build folder that racorr char wrote")
@@ -137,11 +139,11 @@ void write_report(const std::string& path, const VerifyOptions& options, const s
     report << " --no-tools";
   report << "\n\nEvery early and late library under `" << options.build
          << "/lib` is checked against the typical library of its flavour and corner, against `" << options.pending
-         << "` for what it leaves out, against the fit attributes of its own timing groups, and against the fit "
+         << "` for what it leaves out, against the fit attributes of its own timing groups, and against the grid "
             "points and play-back runs under `"
          << options.build << "/model`. Every mean library is checked against the typical, early and late libraries "
-            "of its flavour and corner, against the same list, and against the mean check points and Monte Carlo "
-            "runs under `"
+            "of its flavour and corner, against the same list, and against the mean check points, Monte Carlo "
+            "runs and tail samples under `"
          << options.build << "/model`.\n";
   bool any_mean = std::any_of(checks.begin(), checks.end(), [](const LibraryChecks& item) { return item.mean(); });
   auto statistical = [](const LibraryChecks& item) { return item.read && !item.mean(); };
@@ -165,12 +167,12 @@ void write_report(const std::string& path, const VerifyOptions& options, const s
     if (statistical(item))
       report << "| " << item.library.path << " | " << item.playback.checked << " | " << worst_cell(item.playback) << " | "
              << cell_text(item.playback.worst_where) << " | " << misses(item.playback) << " |\n";
-  report << "\n## Fit points\n\n| library | points | worst error (share of the bound) | where | misses |\n"
+  report << "\n## Grid points\n\n| library | points | worst error (share of print precision) | where | misses |\n"
             "|---|---|---|---|---|\n";
   for (const auto& item : checks)
     if (statistical(item))
-      report << "| " << item.library.path << " | " << item.fit_points.checked << " | " << worst_cell(item.fit_points)
-             << " | " << cell_text(item.fit_points.worst_where) << " | " << misses(item.fit_points) << " |\n";
+      report << "| " << item.library.path << " | " << item.grid_points.checked << " | " << worst_cell(item.grid_points)
+             << " | " << cell_text(item.grid_points.worst_where) << " | " << misses(item.grid_points) << " |\n";
 
   // MEAN VIEW
   if (!any_mean) {
@@ -212,6 +214,14 @@ void write_report(const std::string& path, const VerifyOptions& options, const s
       if (mean(item))
         report << "| " << item.library.path << " | " << item.seed_pair.checked << " | " << worst_cell(item.seed_pair)
                << " | " << cell_text(item.seed_pair.worst_where) << " | " << misses(item.seed_pair) << " |\n";
+    report << "\n## Tail\n\n| library | tables | worst error (share of 0.15 sigma) | where | least effective count | "
+              "misses |\n|---|---|---|---|---|---|\n";
+    for (const auto& item : checks)
+      if (mean(item))
+        report << "| " << item.library.path << " | " << item.tail.checked << " | " << worst_cell(item.tail) << " | "
+               << cell_text(item.tail.worst_where) << " | "
+               << (item.tail.summary.empty() ? std::string("-") : item.tail.summary) << " | " << misses(item.tail)
+               << " |\n";
   }
   if (options.tools) {
     report << "\n## OpenSTA\n\n| library | result | misses |\n|---|---|---|\n";
@@ -365,6 +375,13 @@ int verify(const VerifyOptions& options, std::ostream& out) {
       result.seed_pair = check_seed_pair(*library, runs);
       print(out, "seed pair: " + item.path + ": " + worst_figures(result.seed_pair, "table", "tables", "0.15 sigma"),
             result.seed_pair);
+      std::map<std::string, TailFile> tails;
+      for (const auto& cell : library->cells)
+        tails[cell] = read_tail(tail_path(options.build, item.flavour, item.corner, cell), cell);
+      result.tail = check_tail(*library, early, late, runs, tails);
+      std::string effective = result.tail.summary.empty() ? "" : ", least effective count " + result.tail.summary;
+      print(out, "tail: " + item.path + ": " + worst_figures(result.tail, "table", "tables", "0.15 sigma") + effective,
+            result.tail);
       bool paired = std::any_of(runs.begin(), runs.end(), [](const auto& run) {
         return std::any_of(run.second.rows.begin(), run.second.rows.end(),
                            [](const MonteCarloRow& row) { return row.role == "pair"; });
@@ -397,9 +414,10 @@ int verify(const VerifyOptions& options, std::ostream& out) {
       std::map<std::string, ModelFile> models;
       for (const auto& cell : library->cells)
         models[cell] = read_model(model_path(options.build, item.flavour, item.corner, cell), cell);
-      result.fit_points = check_fit_points(*library, models, typical);
-      print(out, "fit point: " + item.path + ": " + worst_figures(result.fit_points, "point", "points"),
-            result.fit_points);
+      result.grid_points = check_grid_points(*library, models, typical);
+      print(out, "grid point: " + item.path + ": " +
+                     worst_figures(result.grid_points, "point", "points", "print precision"),
+            result.grid_points);
     }
 
     if (options.tools) {

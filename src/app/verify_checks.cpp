@@ -15,7 +15,9 @@
 #include <sstream>
 #include <tuple>
 
+#include "app/verify_views.h"
 #include "liberty/reader.h"
+#include "model/lattice.h"
 #include "model/monte_carlo.h"
 
 namespace fs = std::filesystem;
@@ -24,37 +26,18 @@ namespace racorr::app {
 
 const std::vector<std::string> kTableKinds = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
 const std::vector<std::string> kFitParameters = {"t0", "a", "mu", "sigma"};
-const std::vector<std::string> kPlaybackPoints = {"unseen1", "unseen2", "unseen3", "unseen4", "unseen5", "unseen6",
-                                                   "unseen7", "unseen8", "offgrid1", "offgrid_last", "next_to_corner"};
+const std::vector<std::string> kPlaybackPoints = {"mid_reference", "mid_last", "mid_slow_light", "offgrid_inner",
+                                                   "offgrid_last"};
 
 namespace {
 
-const char* kPlaybackHeader = "pin,related_pin,when,table,point,slew,load,minus3,zero,plus3";
-const char* kModelHeader = "record,pin,related_pin,when,table,slew,load,key,value";
-const std::vector<std::string> kModelRecords = {"fit", "sensitivity", "sweep", "pdf", "cdf"};
-
-std::string format(double value, int digits = 6) {
-  char text[64];
-  std::snprintf(text, sizeof text, "%.*g", digits, value);
-  return text;
-}
-
-std::string trim(const std::string& text) {
-  size_t first = text.find_first_not_of(" \t\r\n");
-  if (first == std::string::npos) return {};
-  size_t last = text.find_last_not_of(" \t\r\n");
-  return text.substr(first, last - first + 1);
-}
-
-std::string join(const std::vector<std::string>& items, const std::string& separator) {
-  std::string text;
-  for (size_t k = 0; k < items.size(); ++k) text += (k ? separator : "") + items[k];
-  return text;
-}
-
-bool contains(const std::vector<std::string>& items, const std::string& item) {
-  return std::find(items.begin(), items.end(), item) != items.end();
-}
+using csv::contains;
+using csv::format;
+using csv::join;
+using csv::read_file;
+using csv::read_rows;
+using csv::RowReader;
+using csv::trim;
 
 // One library time unit in picoseconds, from "1ps", "10ps", "1ns" and the like.
 double picoseconds_of(const std::string& time_unit, const std::string& where) {
@@ -96,69 +79,6 @@ std::string entry(const std::string& kind, size_t i, size_t j) {
 
 bool same_axes(const model::Table& one, const model::Table& other) {
   return one.index_1 == other.index_1 && one.index_2 == other.index_2;
-}
-
-// Splits one CSV line. A field in double quotes may hold commas and doubled quotes.
-std::vector<std::string> split_csv(const std::string& line, std::string& problem) {
-  std::vector<std::string> fields;
-  std::string field;
-  size_t k = 0;
-  while (true) {
-    field.clear();
-    if (k < line.size() && line[k] == '"') {
-      ++k;
-      while (true) {
-        if (k >= line.size()) {
-          problem = "a quoted field is not closed";
-          return {};
-        }
-        if (line[k] == '"') {
-          if (k + 1 < line.size() && line[k + 1] == '"') {
-            field += '"';
-            k += 2;
-            continue;
-          }
-          ++k;
-          break;
-        }
-        field += line[k++];
-      }
-      if (k < line.size() && line[k] != ',') {
-        problem = "text after a closing quote";
-        return {};
-      }
-    } else {
-      while (k < line.size() && line[k] != ',') field += line[k++];
-    }
-    fields.push_back(field);
-    if (k >= line.size()) break;
-    ++k;
-  }
-  return fields;
-}
-
-bool parse_number(const std::string& text, double& value) {
-  if (text.empty()) return false;
-  errno = 0;
-  char* end = nullptr;
-  value = std::strtod(text.c_str(), &end);
-  return end == text.c_str() + text.size() && errno == 0 && std::isfinite(value);
-}
-
-// Like parse_number, but inf and nan pass. Rows that no check reads may hold them, for example
-// the weights of a point without spread.
-bool parse_any_number(const std::string& text, double& value) {
-  if (text.empty()) return false;
-  char* end = nullptr;
-  value = std::strtod(text.c_str(), &end);
-  return end == text.c_str() + text.size();
-}
-
-// The index of the axis value that prints as value does, with %.6g.
-std::optional<size_t> axis_slot(const std::vector<double>& axis, double value) {
-  for (size_t k = 0; k < axis.size(); ++k)
-    if (format(axis[k]) == format(value)) return k;
-  return std::nullopt;
 }
 
 // TOOL RUNS
@@ -315,6 +235,15 @@ double print_precision(double value) {
   return 0.5 * std::pow(10.0, exponent - 5);
 }
 
+std::pair<size_t, size_t> reference_point(const model::Table& table) {
+  try {
+    return {model::reference_index(table.index_1.size()), model::reference_index(table.index_2.size())};
+  } catch (const std::exception& error) {
+    throw VerifyError("no reference point on axes of " + std::to_string(table.index_1.size()) + " by " +
+                      std::to_string(table.index_2.size()) + " points: " + error.what());
+  }
+}
+
 // ORDERING
 
 CheckResult check_ordering(const LibraryView* typical, const LibraryView& library, const LibraryView* other,
@@ -453,9 +382,10 @@ CheckResult check_reference(const LibraryView* typical, const LibraryView& libra
         continue;
       }
 
-      size_t i = (table.index_1.size() - 1) / 2, j = (table.index_2.size() - 1) / 2;
       double addition = 0;
+      size_t i = 0, j = 0;
       try {
+        std::tie(i, j) = reference_point(table);
         addition = reference_addition(fit["a"], fit["mu"], fit["sigma"], library.supply, late);
       } catch (const VerifyError& error) {
         result.misses.push_back(where + ": " + error.what());
@@ -540,387 +470,13 @@ CheckResult check_left_out(const LibraryView* typical, const LibraryView& librar
 
 // PLAY-BACK
 
-namespace {
-
-// The first line of a model or play-back file; false, with the problem, where it is missing or not
-// the header expected.
-bool read_header(std::istream& input, const std::string& path, const std::string& header,
-                 std::vector<std::string>& problems) {
-  std::string line;
-  if (!std::getline(input, line)) {
-    problems.push_back(path + ": empty file");
-    return false;
-  }
-  if (!line.empty() && line.back() == '\r') line.pop_back();
-  if (line != header) {
-    problems.push_back(path + ":1: header is '" + line + "' where '" + header + "' is expected");
-    return false;
-  }
-  return true;
-}
-
-}  // namespace
-
-// A file that is absent is not found, and one that cannot be opened is found with that problem.
-template <typename File, typename Parse>
-File read_file(const std::string& path, const std::string& cell, Parse parse) {
-  File file;
-  file.path = path;
-  if (!fs::exists(path)) return file;
-  std::ifstream input(path);
-  if (!input) {
-    file.found = true;
-    file.problems.push_back(path + ": cannot open");
-    return file;
-  }
-  return parse(input, path, cell);
-}
-
-std::string playback_path(const std::string& build, const std::string& flavour, const std::string& corner,
-                          const std::string& cell) {
-  return (fs::path(build) / "model" / flavour / corner / (cell + ".playback.csv")).string();
-}
-
-PlaybackFile parse_playback(std::istream& input, const std::string& path, const std::string& cell) {
-  PlaybackFile file;
-  file.path = path;
-  file.found = true;
-  std::string line;
-  int number = 1;
-  if (!read_header(input, path, kPlaybackHeader, file.problems)) return file;
-
-  while (std::getline(input, line)) {
-    ++number;
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    if (trim(line).empty()) continue;
-    std::string where = path + ":" + std::to_string(number) + ": ";
-    std::string problem;
-    std::vector<std::string> fields = split_csv(line, problem);
-    if (!problem.empty()) {
-      file.problems.push_back(where + problem);
-      continue;
-    }
-    if (fields.size() != 10) {
-      file.problems.push_back(where + std::to_string(fields.size()) + " fields where 10 are expected");
-      continue;
-    }
-    PlaybackRow row;
-    row.line = number;
-    row.arc = {cell, fields[0], fields[1], fields[2]};
-    row.table = fields[3];
-    row.point = fields[4];
-    if (row.arc.pin.empty() || row.arc.related_pin.empty()) {
-      file.problems.push_back(where + "pin or related_pin is empty");
-      continue;
-    }
-    if (!contains(kTableKinds, row.table)) {
-      file.problems.push_back(where + "'" + row.table + "' is not a table kind");
-      continue;
-    }
-    if (!contains(kPlaybackPoints, row.point)) {
-      file.problems.push_back(where + "'" + row.point + "' is not a play-back point");
-      continue;
-    }
-    static const char* columns[] = {"slew", "load", "minus3", "zero", "plus3"};
-    double* targets[] = {&row.slew, &row.load, &row.minus3, &row.zero, &row.plus3};
-    bool good = true;
-    for (size_t k = 0; k < 5 && good; ++k) {
-      if (!parse_number(trim(fields[5 + k]), *targets[k])) {
-        file.problems.push_back(where + columns[k] + " '" + fields[5 + k] + "' is not a finite number");
-        good = false;
-      }
-    }
-    if (good) file.rows.push_back(row);
-  }
-  return file;
-}
-
-PlaybackFile read_playback(const std::string& path, const std::string& cell) {
-  return read_file<PlaybackFile>(path, cell, parse_playback);
-}
-
 double playback_error(double written, double run, double picoseconds) {
   return std::abs(written - run) / std::max(0.05 * std::abs(run), 2.0 / picoseconds);
 }
 
-CheckResult check_playback(const LibraryView& library, const std::map<std::string, PlaybackFile>& files,
-                           const LibraryView* typical) {
-  if (library.view != "early" && library.view != "late")
-    throw VerifyError(library.path + ": view '" + library.view + "' is neither early nor late");
-  bool early = library.view == "early";
-  CheckResult result;
-  std::string head = "verify: miss: play-back: ";
-
-  for (const auto& cell : library.cells) {
-    auto found = files.find(cell);
-    if (found == files.end() || !found->second.found) {
-      result.misses.push_back(head + library.path + ": cell " + cell + " has no play-back file" +
-                              (found == files.end() ? std::string() : " " + found->second.path));
-      continue;
-    }
-    const PlaybackFile& file = found->second;
-    for (const auto& problem : file.problems) result.misses.push_back(head + problem);
-
-    std::map<std::tuple<Arc, std::string, std::string>, int> seen;  // line of each group, table and point
-    std::set<Arc> left_out;
-    for (const auto& row : file.rows) {
-      std::string where = head + file.path + ":" + std::to_string(row.line) + ": ";
-      const TimingTables* group = library.find(row.arc);
-      if (!group) {
-        if (typical && typical->find(row.arc)) {
-          if (left_out.insert(row.arc).second)
-            result.notes.push_back("verify: note: " + file.path + ": " + row.arc.label() + " is left out of " +
-                                   library.path + ", so its rows are not checked there");
-        } else {
-          result.misses.push_back(where + row.arc.label() + " is not a timing group of " + library.path);
-        }
-        continue;
-      }
-      auto table = group->tables.find(row.table);
-      if (table == group->tables.end()) {
-        result.misses.push_back(where + row.arc.label() + " holds no " + row.table + " in " + library.path);
-        continue;
-      }
-      auto key = std::make_tuple(row.arc, row.table, row.point);
-      if (seen.count(key)) {
-        result.misses.push_back(where + "repeats line " + std::to_string(seen[key]));
-        continue;
-      }
-      seen[key] = row.line;
-
-      ++result.checked;
-      double written = table->second.at(row.slew, row.load);
-      double run = early ? row.minus3 : row.plus3;
-      double error = playback_error(written, run, library.picoseconds);
-      std::string name = row.arc.label() + " " + row.table + " " + row.point;
-      if (error > result.worst) {
-        result.worst = error;
-        result.worst_where = name + " (" + library.view + ")";
-      }
-      if (error > 1)
-        result.misses.push_back(head + library.path + ": " + name + " at slew " + format(row.slew) + ", load " +
-                                format(row.load) + ": written " + format(written) + ", run " + format(run) + ", error " +
-                                format(error, 4) + " of the bound");
-    }
-
-    // Every point of every table of the cell must have been played back.
-    for (const auto& [arc, group] : library.groups) {
-      if (arc.cell != cell) continue;
-      for (const auto& [kind, table] : group.tables) {
-        std::vector<std::string> absent;
-        for (const auto& point : kPlaybackPoints)
-          if (!seen.count(std::make_tuple(arc, kind, point))) absent.push_back(point);
-        if (!absent.empty())
-          result.misses.push_back(head + library.path + ": " + arc.label() + " " + kind + ": no row for " +
-                                  join(absent, ", ") + " in " + file.path);
-      }
-    }
-  }
-  return result;
-}
-
-// FIT POINTS
-
-std::string model_path(const std::string& build, const std::string& flavour, const std::string& corner,
-                       const std::string& cell) {
-  return (fs::path(build) / "model" / flavour / corner / (cell + ".csv")).string();
-}
-
-ModelFile parse_model(std::istream& input, const std::string& path, const std::string& cell) {
-  ModelFile file;
-  file.path = path;
-  file.found = true;
-  std::string line;
-  int number = 1;
-  if (!read_header(input, path, kModelHeader, file.problems)) return file;
-
-  std::map<std::tuple<Arc, std::string, std::string, std::string>, size_t> found;  // point by group, table, slew, load
-  std::map<std::pair<size_t, std::string>, int> read;                             // line of each row a check reads
-  while (std::getline(input, line)) {
-    ++number;
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    if (trim(line).empty()) continue;
-    std::string where = path + ":" + std::to_string(number) + ": ";
-    std::string problem;
-    std::vector<std::string> fields = split_csv(line, problem);
-    if (!problem.empty()) {
-      file.problems.push_back(where + problem);
-      continue;
-    }
-    if (fields.size() != 9) {
-      file.problems.push_back(where + std::to_string(fields.size()) + " fields where 9 are expected");
-      continue;
-    }
-    const std::string& record = fields[0];
-    Arc arc = {cell, fields[1], fields[2], fields[3]};
-    const std::string& table = fields[4];
-    const std::string& key = fields[7];
-    if (!contains(kModelRecords, record)) {
-      file.problems.push_back(where + "'" + record + "' is not a record kind");
-      continue;
-    }
-    if (arc.pin.empty() || arc.related_pin.empty()) {
-      file.problems.push_back(where + "pin or related_pin is empty");
-      continue;
-    }
-    if (!contains(kTableKinds, table)) {
-      file.problems.push_back(where + "'" + table + "' is not a table kind");
-      continue;
-    }
-    double slew = 0, load = 0, value = 0;
-    if (!parse_number(trim(fields[5]), slew)) {
-      file.problems.push_back(where + "slew '" + fields[5] + "' is not a finite number");
-      continue;
-    }
-    if (!parse_number(trim(fields[6]), load)) {
-      file.problems.push_back(where + "load '" + fields[6] + "' is not a finite number");
-      continue;
-    }
-    if (key.empty()) {
-      file.problems.push_back(where + "key is empty");
-      continue;
-    }
-    std::string name = record + " " + key;
-    bool used = name == "fit typical" || name == "fit ramp_delay" || name == "sweep s-3" || name == "sweep s3";
-    bool good = used ? parse_number(trim(fields[8]), value) : parse_any_number(trim(fields[8]), value);
-    if (!good) {
-      file.problems.push_back(where + name + " '" + fields[8] + "' is not a" + (used ? " finite" : "") + " number");
-      continue;
-    }
-
-    auto point_key = std::make_tuple(arc, table, format(slew), format(load));
-    auto slot = found.find(point_key);
-    if (slot == found.end()) {
-      slot = found.emplace(point_key, file.points.size()).first;
-      FitPointRows point;
-      point.line = number;
-      point.arc = arc;
-      point.table = table;
-      point.slew = slew;
-      point.load = load;
-      file.points.push_back(point);
-    }
-    FitPointRows& point = file.points[slot->second];
-    if (record == "sweep") point.swept = true;
-    if (!used) continue;
-    auto earlier = read.find({slot->second, name});
-    if (earlier != read.end()) {
-      file.problems.push_back(where + name + " repeats line " + std::to_string(earlier->second));
-      continue;
-    }
-    read[{slot->second, name}] = number;
-    if (name == "fit typical") point.typical = value;
-    if (name == "fit ramp_delay") point.ramp_delay = value;
-    if (name == "sweep s-3") point.minus3 = value;
-    if (name == "sweep s3") point.plus3 = value;
-  }
-  return file;
-}
-
-ModelFile read_model(const std::string& path, const std::string& cell) {
-  return read_file<ModelFile>(path, cell, parse_model);
-}
-
-CheckResult check_fit_points(const LibraryView& library, const std::map<std::string, ModelFile>& files,
-                             const LibraryView* typical) {
-  if (library.view != "early" && library.view != "late")
-    throw VerifyError(library.path + ": view '" + library.view + "' is neither early nor late");
-  bool early = library.view == "early";
-  CheckResult result;
-  std::string head = "verify: miss: fit point: ";
-
-  for (const auto& cell : library.cells) {
-    auto found = files.find(cell);
-    if (found == files.end() || !found->second.found) {
-      result.misses.push_back(head + library.path + ": cell " + cell + " has no model file" +
-                              (found == files.end() ? std::string() : " " + found->second.path));
-      continue;
-    }
-    const ModelFile& file = found->second;
-    for (const auto& problem : file.problems) result.misses.push_back(head + problem);
-
-    std::set<std::pair<Arc, std::string>> covered;
-    std::set<Arc> left_out;
-    for (const auto& point : file.points) {
-      std::string where = head + file.path + ":" + std::to_string(point.line) + ": ";
-      std::string name = point.arc.label() + " " + point.table;
-      std::string at = " at slew " + format(point.slew) + ", load " + format(point.load);
-
-      // GROUP AND AXES
-      // A group left out of this view still has its axes checked against the typical library.
-      const TimingTables* group = library.find(point.arc);
-      const TimingTables* base = typical ? typical->find(point.arc) : nullptr;
-      if (!group && !base) {
-        result.misses.push_back(where + point.arc.label() + " is not a timing group of " + library.path);
-        continue;
-      }
-      const LibraryView& holder = group ? library : *typical;
-      const TimingTables& tables = group ? *group : *base;
-      auto table = tables.tables.find(point.table);
-      if (table == tables.tables.end()) {
-        result.misses.push_back(where + point.arc.label() + " holds no " + point.table + " in " + holder.path);
-        continue;
-      }
-      std::optional<size_t> row = axis_slot(table->second.index_1, point.slew);
-      std::optional<size_t> column = axis_slot(table->second.index_2, point.load);
-      if (!row)
-        result.misses.push_back(where + name + ": slew " + format(point.slew) + " is not on index_1 of " + holder.path);
-      if (!column)
-        result.misses.push_back(where + name + ": load " + format(point.load) + " is not on index_2 of " + holder.path);
-      if (!row || !column) continue;
-      if (!group) {
-        if (left_out.insert(point.arc).second)
-          result.notes.push_back("verify: note: " + file.path + ": " + point.arc.label() + " is left out of " +
-                                 library.path + ", so its fit points are not judged there");
-        continue;
-      }
-      covered.insert({point.arc, point.table});
-
-      // ROWS
-      std::vector<std::string> absent;
-      if (!point.typical) absent.push_back("fit typical");
-      if (!point.ramp_delay) absent.push_back("fit ramp_delay");
-      if (point.swept && !point.minus3) absent.push_back("sweep s-3");
-      if (point.swept && !point.plus3) absent.push_back("sweep s3");
-      if (!absent.empty()) {
-        result.misses.push_back(where + name + at + ": no " + join(absent, ", "));
-        continue;
-      }
-      if (!point.swept) {
-        result.notes.push_back("verify: note: " + file.path + ":" + std::to_string(point.line) + ": " + name + at +
-                               " has no sweep rows (no spread, or a run that failed), so it is not judged");
-        continue;
-      }
-
-      // JUDGEMENT
-      ++result.checked;
-      double offset = *point.ramp_delay - *point.typical;
-      double run = (early ? *point.minus3 : *point.plus3) - offset;
-      double written = table->second.values[*row][*column];
-      double error = playback_error(written, run, library.picoseconds);
-      if (error > result.worst) {
-        result.worst = error;
-        result.worst_where = name + at + " (" + library.view + ")";
-      }
-      if (error > 1)
-        result.misses.push_back(head + library.path + ": " + name + at + ": written " + format(written) + ", run " +
-                                format(run) + ", error " + format(error, 4) + " of the bound");
-    }
-
-    for (const auto& [arc, group] : library.groups) {
-      if (arc.cell != cell) continue;
-      for (const auto& [kind, table] : group.tables)
-        if (!covered.count({arc, kind}))
-          result.misses.push_back(head + library.path + ": " + arc.label() + " " + kind + ": no fit point in " +
-                                  file.path);
-    }
-  }
-  return result;
-}
-
 // MEAN VIEW
 
-const std::vector<std::string> kMeanCheckPoints = {"unseen1", "unseen2", "offgrid1", "offgrid_last"};
+const std::vector<std::string> kMeanCheckPoints = {"mid_reference", "mid_last", "offgrid_inner", "offgrid_last"};
 
 namespace {
 
@@ -930,96 +486,6 @@ const char* kMonteCarloHeader =
 const char* kMeanCheckHeader = "pin,related_pin,when,table,point,slew,load,samples,failed,plain_mean,cv_mean,cv_mean_error";
 const char* kMeanPlaybackHeader = "pin,related_pin,when,table,point,slew,load,typical,model_mean";
 const std::vector<std::string> kRoles = {"reference", "pair"};
-
-std::vector<std::string> columns_of(const std::string& header) {
-  std::string problem;
-  return split_csv(header, problem);
-}
-
-// Reads the fields of one row by column, keeping the first problem. Later reads of a row with a
-// problem give zero and add nothing.
-class RowReader {
- public:
-  RowReader(const std::vector<std::string>& fields, const std::vector<std::string>& columns, std::string where)
-      : fields_(fields), columns_(columns), where_(std::move(where)) {}
-
-  const std::string& text(size_t k) const { return fields_[k]; }
-
-  double number(size_t k) {
-    double value = 0;
-    if (good() && !parse_number(trim(fields_[k]), value)) fail(k, "is not a finite number");
-    return value;
-  }
-
-  std::optional<double> optional_number(size_t k) {
-    if (trim(fields_[k]).empty()) return std::nullopt;
-    return number(k);
-  }
-
-  double not_negative(size_t k) {
-    double value = number(k);
-    if (good() && value < 0) fail(k, "is negative");
-    return value;
-  }
-
-  // Digits only, so a count or a seed.
-  size_t count(size_t k) {
-    std::string digits = trim(fields_[k]);
-    if (!good()) return 0;
-    if (digits.empty() || digits.find_first_not_of("0123456789") != std::string::npos || digits.size() > 18) {
-      fail(k, "is not a count");
-      return 0;
-    }
-    return static_cast<size_t>(std::stoull(digits));
-  }
-
-  void problem(const std::string& text) {
-    if (good()) problem_ = where_ + text;
-  }
-
-  bool good() const { return problem_.empty(); }
-  const std::string& first_problem() const { return problem_; }
-
- private:
-  void fail(size_t k, const std::string& reason) { problem(columns_[k] + " '" + fields_[k] + "' " + reason); }
-
-  const std::vector<std::string>& fields_;
-  const std::vector<std::string>& columns_;
-  std::string where_;
-  std::string problem_;
-};
-
-// The rows of a mean file after its header, each split and of the header's width. A row that is
-// not goes to problems. Returns false where the header is missing or not the one expected.
-template <typename ReadRow>
-bool read_rows(std::istream& input, const std::string& path, const std::string& header,
-               std::vector<std::string>& problems, ReadRow read_row) {
-  if (!read_header(input, path, header, problems)) return false;
-  std::vector<std::string> columns = columns_of(header);
-  std::string line;
-  int number = 1;
-  while (std::getline(input, line)) {
-    ++number;
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    if (trim(line).empty()) continue;
-    std::string where = path + ":" + std::to_string(number) + ": ";
-    std::string problem;
-    std::vector<std::string> fields = split_csv(line, problem);
-    if (!problem.empty()) {
-      problems.push_back(where + problem);
-      continue;
-    }
-    if (fields.size() != columns.size()) {
-      problems.push_back(where + std::to_string(fields.size()) + (fields.size() == 1 ? " field" : " fields") +
-                         " where " + std::to_string(columns.size()) + " are expected");
-      continue;
-    }
-    RowReader reader(fields, columns, where);
-    read_row(reader, number);
-    if (!reader.good()) problems.push_back(reader.first_problem());
-  }
-  return true;
-}
 
 void check_arc_fields(RowReader& reader, const Arc& arc, const std::string& table) {
   if (arc.pin.empty() || arc.related_pin.empty()) reader.problem("pin or related_pin is empty");
@@ -1273,19 +739,25 @@ const model::Table* mean_table_of(const Row& row, const LibraryView& mean, const
   return &table->second;
 }
 
-// Every table of the cell's groups in the mean library needs a row at each point.
+// Every table of the cell's groups in the mean library needs a row at each of its play-back points
+// that is named in points.
 void require_points(const LibraryView& mean, const std::string& cell, const std::set<PointKey>& seen,
                     const std::vector<std::string>& points, const std::string& head, const std::string& path,
                     CheckResult& result) {
   for (const auto& [arc, group] : mean.groups) {
     if (arc.cell != cell) continue;
     for (const auto& [kind, table] : group.tables) {
+      std::string name = head + mean.path + ": " + arc.label() + " " + kind + ": ";
       std::vector<std::string> absent;
-      for (const auto& point : points)
-        if (!seen.count(std::make_tuple(arc, kind, point))) absent.push_back(point);
-      if (!absent.empty())
-        result.misses.push_back(head + mean.path + ": " + arc.label() + " " + kind + ": no row for " +
-                                join(absent, ", ") + " in " + path);
+      try {
+        for (const auto& point : playback_places(table.index_1, table.index_2))
+          if (contains(points, point.name) && !seen.count(std::make_tuple(arc, kind, point.name)))
+            absent.push_back(point.name);
+      } catch (const VerifyError& error) {
+        result.misses.push_back(name + error.what());
+        continue;
+      }
+      if (!absent.empty()) result.misses.push_back(name + "no row for " + join(absent, ", ") + " in " + path);
     }
   }
 }
@@ -1689,5 +1161,136 @@ CheckResult check_yosys(const std::string& design, const std::string& library, c
   result.summary = count + (listed.empty() ? "" : " (" + join(listed, ", ") + ")");
   return result;
 }
+
+// FILE READING
+
+namespace csv {
+
+std::string format(double value, int digits) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.*g", digits, value);
+  return text;
+}
+
+std::string trim(const std::string& text) {
+  size_t first = text.find_first_not_of(" \t\r\n");
+  if (first == std::string::npos) return {};
+  size_t last = text.find_last_not_of(" \t\r\n");
+  return text.substr(first, last - first + 1);
+}
+
+std::string join(const std::vector<std::string>& items, const std::string& separator) {
+  std::string text;
+  for (size_t k = 0; k < items.size(); ++k) text += (k ? separator : "") + items[k];
+  return text;
+}
+
+bool contains(const std::vector<std::string>& items, const std::string& item) {
+  return std::find(items.begin(), items.end(), item) != items.end();
+}
+
+std::vector<std::string> split(const std::string& line, std::string& problem) {
+  std::vector<std::string> fields;
+  std::string field;
+  size_t k = 0;
+  while (true) {
+    field.clear();
+    if (k < line.size() && line[k] == '"') {
+      ++k;
+      while (true) {
+        if (k >= line.size()) {
+          problem = "a quoted field is not closed";
+          return {};
+        }
+        if (line[k] == '"') {
+          if (k + 1 < line.size() && line[k + 1] == '"') {
+            field += '"';
+            k += 2;
+            continue;
+          }
+          ++k;
+          break;
+        }
+        field += line[k++];
+      }
+      if (k < line.size() && line[k] != ',') {
+        problem = "text after a closing quote";
+        return {};
+      }
+    } else {
+      while (k < line.size() && line[k] != ',') field += line[k++];
+    }
+    fields.push_back(field);
+    if (k >= line.size()) break;
+    ++k;
+  }
+  return fields;
+}
+
+bool parse_number(const std::string& text, double& value) {
+  if (text.empty()) return false;
+  errno = 0;
+  char* end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return end == text.c_str() + text.size() && errno == 0 && std::isfinite(value);
+}
+
+// Rows that no check reads may hold inf or nan, for example the weights of a point without spread.
+bool parse_any_number(const std::string& text, double& value) {
+  if (text.empty()) return false;
+  char* end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return end == text.c_str() + text.size();
+}
+
+bool read_header(std::istream& input, const std::string& path, const std::string& header,
+                 std::vector<std::string>& problems) {
+  std::string line;
+  if (!std::getline(input, line)) {
+    problems.push_back(path + ": empty file");
+    return false;
+  }
+  if (!line.empty() && line.back() == '\r') line.pop_back();
+  if (line != header) {
+    problems.push_back(path + ":1: header is '" + line + "' where '" + header + "' is expected");
+    return false;
+  }
+  return true;
+}
+
+double RowReader::number(size_t k) {
+  double value = 0;
+  if (good() && !parse_number(trim(fields_[k]), value)) fail(k, "is not a finite number");
+  return value;
+}
+
+std::optional<double> RowReader::optional_number(size_t k) {
+  if (trim(fields_[k]).empty()) return std::nullopt;
+  return number(k);
+}
+
+double RowReader::not_negative(size_t k) {
+  double value = number(k);
+  if (good() && value < 0) fail(k, "is negative");
+  return value;
+}
+
+size_t RowReader::count(size_t k) {
+  std::string digits = trim(fields_[k]);
+  if (!good()) return 0;
+  if (digits.empty() || digits.find_first_not_of("0123456789") != std::string::npos || digits.size() > 18) {
+    fail(k, "is not a count");
+    return 0;
+  }
+  return static_cast<size_t>(std::stoull(digits));
+}
+
+void RowReader::problem(const std::string& text) {
+  if (good()) problem_ = where_ + text;
+}
+
+void RowReader::fail(size_t k, const std::string& reason) { problem(columns_[k] + " '" + fields_[k] + "' " + reason); }
+
+}  // namespace csv
 
 }  // namespace racorr::app

@@ -1,11 +1,14 @@
 #pragma once
 
+#include <filesystem>
+#include <fstream>
 #include <istream>
 #include <map>
 #include <optional>
 #include <set>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "model/table.h"
@@ -20,6 +23,7 @@ struct VerifyError : std::runtime_error {
 
 extern const std::vector<std::string> kTableKinds;     // cell_rise, rise_transition, cell_fall, fall_transition
 extern const std::vector<std::string> kFitParameters;  // t0, a, mu, sigma
+// mid_reference, mid_last, mid_slow_light, offgrid_inner, offgrid_last
 extern const std::vector<std::string> kPlaybackPoints;
 
 std::string fit_attribute(const std::string& table, const std::string& parameter);  // racorr_cell_rise_t0
@@ -65,6 +69,10 @@ std::string view_path(const std::string& library_path, const std::string& view);
 // Half a unit of the sixth significant digit, the rounding of a value written with %.6g.
 double print_precision(double value);
 
+// The reference point of a table, (reference_index(slews), reference_index(loads)) as row and
+// column. Throws VerifyError where an axis has fewer than two points.
+std::pair<size_t, size_t> reference_point(const model::Table& table);
+
 // RESULTS
 
 struct CheckResult {
@@ -85,7 +93,7 @@ CheckResult check_ordering(const LibraryView* typical, const LibraryView& librar
                            const std::string& expected_typical_path);
 
 // REFERENCE ENTRY
-// The entry at ((n-1)/2, (m-1)/2) against typical + a/(Vgs - mu -+ 3 sigma) - a/(Vgs - mu), late
+// The entry at the reference point against typical + a/(Vgs - mu -+ 3 sigma) - a/(Vgs - mu), late
 // taking the minus sign, within the print precision of both written values and 1e-9 relative.
 double reference_addition(double a, double mu, double sigma, double supply, bool late);
 CheckResult check_reference(const LibraryView* typical, const LibraryView& library,
@@ -113,68 +121,12 @@ CheckResult check_left_out(const LibraryView* typical, const LibraryView& librar
 
 // PLAY-BACK
 
-struct PlaybackRow {
-  int line = 0;
-  Arc arc;
-  std::string table, point;
-  double slew = 0, load = 0;  // library units
-  double minus3 = 0, zero = 0, plus3 = 0;
-};
-
-struct PlaybackFile {
-  std::string path;
-  bool found = false;
-  std::vector<PlaybackRow> rows;
-  std::vector<std::string> problems;  // garbled rows and a bad header, each naming its line
-};
-
-PlaybackFile parse_playback(std::istream& input, const std::string& path, const std::string& cell);
-PlaybackFile read_playback(const std::string& path, const std::string& cell);  // found is false where absent
-std::string playback_path(const std::string& build, const std::string& flavour, const std::string& corner,
-                          const std::string& cell);
-
 // |written - run| / max(5 % of |run|, 2 ps), a miss above 1.
 double playback_error(double written, double run, double picoseconds);
 
-// files holds the play-back file of each cell, by cell name. A row whose timing group the library
-// leaves out is a note where the typical library holds the group, and a miss otherwise.
-CheckResult check_playback(const LibraryView& library, const std::map<std::string, PlaybackFile>& files,
-                           const LibraryView* typical);
-
-// FIT POINTS
-
-// The rows of one fit point of one table in a model file, values in library units.
-struct FitPointRows {
-  int line = 0;  // first row of the point
-  Arc arc;
-  std::string table;
-  double slew = 0, load = 0;
-  std::optional<double> typical, ramp_delay, minus3, plus3;
-  bool swept = false;  // any sweep row
-};
-
-struct ModelFile {
-  std::string path;
-  bool found = false;
-  std::vector<FitPointRows> points;   // in the order of their first rows
-  std::vector<std::string> problems;  // garbled rows and a bad header, each naming its line
-};
-
-ModelFile parse_model(std::istream& input, const std::string& path, const std::string& cell);
-ModelFile read_model(const std::string& path, const std::string& cell);  // found is false where absent
-std::string model_path(const std::string& build, const std::string& flavour, const std::string& corner,
-                       const std::string& cell);
-
-// The written entry at each fit point against the run at -3 sigma (early) or +3 sigma (late),
-// which is the sweep's T' less the ramp offset (ramp_delay - typical), with the play-back bound.
-// files holds the model file of each cell, by cell name. A point of a timing group that the
-// library leaves out, or a point without sweep rows, is a note.
-CheckResult check_fit_points(const LibraryView& library, const std::map<std::string, ModelFile>& files,
-                             const LibraryView* typical);
-
 // MEAN VIEW
 
-extern const std::vector<std::string> kMeanCheckPoints;  // unseen1, unseen2, offgrid1, offgrid_last
+extern const std::vector<std::string> kMeanCheckPoints;  // mid_reference, mid_last, offgrid_inner, offgrid_last
 constexpr size_t kMeanCheckPilot = 25, kMeanCheckLimit = 200;  // samples a mean check point runs
 
 // Early below mean below late at every entry, where the early and late libraries of the flavour
@@ -235,8 +187,9 @@ std::string mean_check_path(const std::string& build, const std::string& flavour
 
 // The written mean table at each check point against its control-variate mean, with the play-back
 // bound. A row whose standard error is above a quarter of the bound is undecided and misses. Every
-// table of the library needs a row at each of the four points. A row of a group that the library
-// leaves out is a note where the typical library holds the group, and a miss otherwise.
+// table of the library needs a row at each of its play-back points that kMeanCheckPoints names. A
+// row of a group that the library leaves out is a note where the typical library holds the group,
+// and a miss otherwise.
 CheckResult check_mean_points(const LibraryView& mean, const std::map<std::string, MeanCheckFile>& files,
                               const LibraryView* typical);
 
@@ -261,8 +214,8 @@ MeanPlaybackFile read_mean_playback(const std::string& path, const std::string& 
 std::string mean_playback_path(const std::string& build, const std::string& flavour, const std::string& corner,
                                const std::string& cell);
 
-// The written mean table at each of the eleven play-back points against the model mean there,
-// with the play-back bound. Every table of the library needs a row at each point, and a row of a
+// The written mean table at each play-back point against the model mean there, with the
+// play-back bound. Every table of the library needs a row at each of its points, and a row of a
 // group that the library leaves out is a note where the typical library holds the group.
 CheckResult check_mean_playback(const LibraryView& mean, const std::map<std::string, MeanPlaybackFile>& files,
                                 const LibraryView* typical);
@@ -288,5 +241,101 @@ CheckResult check_pair_present(size_t mean_libraries, const std::vector<std::str
 // Each runs in folder and fails where the tool is not on PATH.
 CheckResult check_opensta(const std::string& library, const std::string& folder);
 CheckResult check_yosys(const std::string& design, const std::string& library, const std::string& folder);
+
+// FILE READING
+// The readers of the files under <build>/model share these.
+
+namespace csv {
+
+std::string format(double value, int digits = 6);  // %.*g
+std::string trim(const std::string& text);
+std::string join(const std::vector<std::string>& items, const std::string& separator);
+bool contains(const std::vector<std::string>& items, const std::string& item);
+
+// One line split at its commas. A field in double quotes may hold commas and doubled quotes. A
+// line that is not well formed gives no fields and sets problem.
+std::vector<std::string> split(const std::string& line, std::string& problem);
+
+bool parse_number(const std::string& text, double& value);      // finite only
+bool parse_any_number(const std::string& text, double& value);  // inf and nan pass
+
+// The first line; false, with the problem, where it is missing or not the header expected.
+bool read_header(std::istream& input, const std::string& path, const std::string& header,
+                 std::vector<std::string>& problems);
+
+// Reads the fields of one row by column, keeping the first problem. Later reads of a row with a
+// problem give zero and add nothing.
+class RowReader {
+ public:
+  RowReader(const std::vector<std::string>& fields, const std::vector<std::string>& columns, std::string where)
+      : fields_(fields), columns_(columns), where_(std::move(where)) {}
+
+  const std::string& text(size_t k) const { return fields_[k]; }
+  double number(size_t k);
+  std::optional<double> optional_number(size_t k);
+  double not_negative(size_t k);
+  size_t count(size_t k);  // digits only, so a count or a seed
+  void problem(const std::string& text);
+  bool good() const { return problem_.empty(); }
+  const std::string& first_problem() const { return problem_; }
+
+ private:
+  void fail(size_t k, const std::string& reason);
+
+  const std::vector<std::string>& fields_;
+  const std::vector<std::string>& columns_;
+  std::string where_;
+  std::string problem_;
+};
+
+// The rows after the header, each split and of the header's width. A row that is not goes to
+// problems. Returns false where the header is missing or not the one expected.
+template <typename ReadRow>
+bool read_rows(std::istream& input, const std::string& path, const std::string& header,
+               std::vector<std::string>& problems, ReadRow read_row) {
+  if (!read_header(input, path, header, problems)) return false;
+  std::string ignored;
+  std::vector<std::string> columns = split(header, ignored);
+  std::string line;
+  int number = 1;
+  while (std::getline(input, line)) {
+    ++number;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (trim(line).empty()) continue;
+    std::string where = path + ":" + std::to_string(number) + ": ";
+    std::string problem;
+    std::vector<std::string> fields = split(line, problem);
+    if (!problem.empty()) {
+      problems.push_back(where + problem);
+      continue;
+    }
+    if (fields.size() != columns.size()) {
+      problems.push_back(where + std::to_string(fields.size()) + (fields.size() == 1 ? " field" : " fields") +
+                         " where " + std::to_string(columns.size()) + " are expected");
+      continue;
+    }
+    RowReader reader(fields, columns, where);
+    read_row(reader, number);
+    if (!reader.good()) problems.push_back(reader.first_problem());
+  }
+  return true;
+}
+
+// A file that is absent is not found, and one that cannot be opened is found with that problem.
+template <typename File, typename Parse>
+File read_file(const std::string& path, const std::string& cell, Parse parse) {
+  File file;
+  file.path = path;
+  if (!std::filesystem::exists(path)) return file;
+  std::ifstream input(path);
+  if (!input) {
+    file.found = true;
+    file.problems.push_back(path + ": cannot open");
+    return file;
+  }
+  return parse(input, path, cell);
+}
+
+}  // namespace csv
 
 }  // namespace racorr::app

@@ -2,9 +2,6 @@
 
 #include "model/table.h"
 
-#include <Eigen/Dense>
-
-#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <string>
@@ -16,24 +13,6 @@ namespace {
 void check_finite(const std::vector<double>& values, const char* what) {
   for (double value : values)
     if (!std::isfinite(value)) throw FitError(std::string(what) + " holds a value that is not finite");
-}
-
-struct LinearPart {
-  double delay = 0, slope = 0, squares = 0;
-};
-
-// Least squares of d + p g(x) with g(x) = x / (1 - k x), for one bend k.
-LinearPart solve_linear(const std::vector<double>& shifts, const std::vector<double>& delays, double bend) {
-  Eigen::MatrixXd basis(shifts.size(), 2);
-  Eigen::VectorXd target(shifts.size());
-  for (size_t i = 0; i < shifts.size(); ++i) {
-    basis(i, 0) = 1;
-    basis(i, 1) = shifts[i] / (1 - bend * shifts[i]);
-    target(i) = delays[i];
-  }
-  Eigen::Vector2d solution = basis.colPivHouseholderQr().solve(target);
-  LinearPart part{solution(0), solution(1), (basis * solution - target).squaredNorm()};
-  return part;
 }
 
 }  // namespace
@@ -88,117 +67,6 @@ double AlphaFit::a() const {
 double AlphaFit::mu(double vgs) const {
   if (linear()) throw FitError("a linear response has no pole, so mu is not defined");
   return vgs - 1 / bend;
-}
-
-namespace {
-
-// The bend lies between 1/lowest and 1/highest, so every sweep point stays on the near side of
-// the pole. A coarse scan in a share of either limit finds the basin, and a golden section
-// refines it. Gives the bend.
-template <class Squares>
-double search_bend(const std::vector<double>& shifts, Squares squares) {
-  double lowest = *std::min_element(shifts.begin(), shifts.end());
-  double highest = *std::max_element(shifts.begin(), shifts.end());
-  if (!(lowest < 0 && highest > 0)) throw FitError("fit: the sweep must hold shifts of both signs");
-  const double closest = 0.999;  // share of the way to a limit
-  auto bend_at = [&](double share) { return share >= 0 ? share / highest : -share / lowest; };
-  const int scan = 400;
-  double best = 0, best_squares = squares(bend_at(0));
-  for (int i = -scan; i <= scan; ++i) {
-    double share = closest * std::copysign(1 - std::pow(1 - std::abs(i) / double(scan), 2), i);
-    double value = squares(bend_at(share));
-    if (value < best_squares) {
-      best = share;
-      best_squares = value;
-    }
-  }
-  double step = 2.0 / scan;
-  double left = std::max(-closest, best - step), right = std::min(closest, best + step);
-  const double golden = (std::sqrt(5.0) - 1) / 2;
-  for (int i = 0; i < 100; ++i) {
-    double first = right - golden * (right - left), second = left + golden * (right - left);
-    if (squares(bend_at(first)) < squares(bend_at(second)))
-      right = second;
-    else
-      left = first;
-  }
-  double share = (left + right) / 2;
-  if (squares(bend_at(share)) > best_squares) share = best;
-  return std::abs(share) < 1e-12 ? 0 : bend_at(share);
-}
-
-void check_sweep(const std::vector<double>& shifts, const std::vector<double>& delays) {
-  if (shifts.size() != delays.size() || shifts.size() < 3)
-    throw FitError("fit: " + std::to_string(shifts.size()) + " shifts and " + std::to_string(delays.size()) +
-                   " delays, where at least three pairs are needed");
-  check_finite(shifts, "shifts");
-  check_finite(delays, "delays");
-}
-
-}  // namespace
-
-AlphaFit fit_alpha(const std::vector<double>& shifts, const std::vector<double>& delays) {
-  check_sweep(shifts, delays);
-  AlphaFit fit;
-  fit.bend = search_bend(shifts, [&](double bend) { return solve_linear(shifts, delays, bend).squares; });
-  LinearPart part = solve_linear(shifts, delays, fit.bend);
-  fit.delay = part.delay;
-  fit.slope = part.slope;
-  fit.residual = std::sqrt(part.squares / shifts.size());
-  return fit;
-}
-
-AlphaFit fit_alpha_anchored(const std::vector<double>& shifts, const std::vector<double>& delays,
-                            const std::vector<double>& bounds) {
-  check_sweep(shifts, delays);
-  if (bounds.size() != shifts.size()) throw FitError("fit: one bound a sweep point is needed");
-  check_finite(bounds, "bounds");
-  size_t anchor = shifts.size();
-  for (size_t i = 0; i < shifts.size(); ++i) {
-    if (!(bounds[i] > 0)) throw FitError("fit: a bound is not positive");
-    if (shifts[i] == 0) {
-      if (anchor != shifts.size()) throw FitError("fit: the sweep holds two points at zero shift");
-      anchor = i;
-    }
-  }
-  if (anchor == shifts.size()) throw FitError("fit: the sweep holds no point at zero shift");
-  const double delay = delays[anchor];
-
-  // Slope for one bend by weighted least squares, each residual in units of its own bound.
-  auto solve = [&](double bend, double* squares) {
-    Eigen::VectorXd basis(shifts.size()), target(shifts.size());
-    for (size_t i = 0; i < shifts.size(); ++i) {
-      basis(i) = shifts[i] / (1 - bend * shifts[i]) / bounds[i];
-      target(i) = (delays[i] - delay) / bounds[i];
-    }
-    double slope = basis.squaredNorm() > 0 ? basis.dot(target) / basis.squaredNorm() : 0;
-    if (squares) *squares = (basis * slope - target).squaredNorm();
-    return slope;
-  };
-  AlphaFit fit;
-  fit.delay = delay;
-  fit.bend = search_bend(shifts, [&](double bend) {
-    double squares = 0;
-    solve(bend, &squares);
-    return squares;
-  });
-  fit.slope = solve(fit.bend, nullptr);
-  double squares = 0;
-  for (size_t i = 0; i < shifts.size(); ++i) squares += std::pow(fit.at(shifts[i]) - delays[i], 2);
-  fit.residual = std::sqrt(squares / shifts.size());
-  return fit;
-}
-
-double late_addition(const AlphaFit& fit, double sigma) { return fit.at(3 * sigma) - fit.delay; }
-
-double early_addition(const AlphaFit& fit, double sigma) { return fit.at(-3 * sigma) - fit.delay; }
-
-double side_error(const AlphaFit& fit, double sigma, double sigmas, double run, double offset) {
-  return std::abs(fit.at(sigmas * sigma) - run) / std::max(0.05 * std::abs(run - offset), 2e-12);
-}
-
-double fit_point_error(const AlphaFit& fit, double sigma, double run_early, double run_late, double offset) {
-  return std::max(side_error(fit, sigma, -3, run_early, offset), side_error(fit, sigma, 3, run_late, offset));
 }
 
 namespace {

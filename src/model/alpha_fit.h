@@ -25,14 +25,14 @@ struct EffectiveShift {
 EffectiveShift effective_shift(const std::vector<double>& sensitivities, const std::vector<double>& device_sigmas);
 
 // NBTI-Aware Statistical Circuit Delay Assessment, equation 11 with an offset for the part of the
-// delay spent on the input ramp: T(x) = t0 + A / (Vgs - mu - x). It is fitted as
+// delay spent on the input ramp: T(x) = t0 + A / (Vgs - mu - x). It is held as
 // T(x) = d + p x / (1 - k x), with d, p and k the delay, slope and half the curvature over the
 // slope at x = 0, which stays well conditioned where the response is nearly linear (k near 0).
+// three_point takes the model exactly through three runs of a point.
 struct AlphaFit {
   double delay = 0;      // d, seconds
   double slope = 0;      // p, seconds per volt
   double bend = 0;       // k = 1 / (Vgs - mu), per volt
-  double residual = 0;   // root mean square, seconds
 
   double at(double shift) const;  // T(x); throws where x lies on or past the pole
   bool linear() const { return bend == 0; }
@@ -41,28 +41,6 @@ struct AlphaFit {
   double a() const;
   double mu(double vgs) const;
 };
-
-// Least squares over the sweep (shifts x_i in volts, delays T_i in seconds). The bend is searched
-// between the poles that the sweep allows, so no sweep point lies on the far side of the pole.
-AlphaFit fit_alpha(const std::vector<double>& shifts, const std::vector<double>& delays);
-
-// The fit the views use: the point at zero shift is held exactly, because every view is the
-// typical table plus an addition, and each other residual counts in units of its own bound
-// (max(5 %, 2 ps) of its table value), because the fit is judged against that bound.
-AlphaFit fit_alpha_anchored(const std::vector<double>& shifts, const std::vector<double>& delays,
-                            const std::vector<double>& bounds);
-
-// Signed additions to the typical value at x = +3 sigma (late) and -3 sigma (early). A model whose
-// pole lies within 3 sigma has no finite point on that side and throws.
-double late_addition(const AlphaFit& fit, double sigma);
-double early_addition(const AlphaFit& fit, double sigma);
-
-// A fit point is accepted where the model agrees with its own runs at s = -3 and +3 within
-// max(5 %, 2 ps). Delays are from the ramp start, and the bound is taken on the table value, the
-// run less `offset`. Gives the error as a share of its bound (above 1 misses), at `sigmas` sigma,
-// or the larger of the two ends.
-double side_error(const AlphaFit& fit, double sigma, double sigmas, double run, double offset = 0);
-double fit_point_error(const AlphaFit& fit, double sigma, double run_early, double run_late, double offset = 0);
 
 // The closed-form distribution of the delay, NBTI-Aware Statistical Circuit Delay Assessment,
 // equations 14 and 15 with T - t0 in place of T: the shift x is normal with mean `aged` (0 when

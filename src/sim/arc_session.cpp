@@ -12,6 +12,15 @@ namespace fs = std::filesystem;
 
 namespace racorr::sim {
 
+namespace {
+
+// The deck includes the netlist by this name, and ngspice runs in the run folder. A path of the
+// build folder in the deck would change its key, so a copy of the build at another path would
+// never read the cache of the original.
+const char* const kNetlistName = "cell.sp";
+
+}  // namespace
+
 std::string point_tag(size_t slew_index, size_t load_index, size_t sequence) {
   return "p" + std::to_string(slew_index) + "x" + std::to_string(load_index) + "o" + std::to_string(sequence);
 }
@@ -45,7 +54,7 @@ ArcSession::ArcSession(const kit::Kit& kit, const kit::Cell& cell, const kit::Co
   folder_ = settings.build_dir + "/run/" + cell.flavour + "/" + corner.name + "/" + cell.name;
   fs::create_directories(folder_);
   netlist_ = kit::extract_cell(kit.netlist_path(flavour), cell.name);
-  netlist_file_ = fs::absolute(folder_ + "/cell.sp").string();
+  netlist_file_ = fs::absolute(folder_ + "/" + kNetlistName).string();
   std::ofstream(netlist_file_) << netlist_.text;
   model_file_ = kit.model_path(corner.process);
 
@@ -228,9 +237,8 @@ Measurements ArcSession::session(const std::string& name, const std::vector<Poin
   return merged;
 }
 
-Measurements ArcSession::output_session(const std::string& name, size_t output, const std::vector<PointSpec>& specs,
-                                         bool leakage) {
-  const Sequence& sequence = sequences_[output];
+std::string ArcSession::output_deck(size_t output, const std::vector<PointSpec>& specs, bool leakage) const {
+  const Sequence& sequence = sequences_.at(output);
   std::string points;
   for (const auto& spec : specs) points += transient(spec);
   std::string sources, loads, load_parameters, saved = "i(VDD)";
@@ -250,7 +258,7 @@ Measurements ArcSession::output_session(const std::string& name, size_t output, 
       {"cell", cell_.name},
       {"corner", corner_.name},
       {"model_file", model_file_},
-      {"netlist_file", netlist_file_},
+      {"netlist_file", kNetlistName},
       {"vdd", number(vdd())},
       {"load_parameters", load_parameters.substr(1)},
       {"temperature", number(corner_.temperature)},
@@ -261,8 +269,19 @@ Measurements ArcSession::output_session(const std::string& name, size_t output, 
       {"points", points},
       {"leakage", leakage ? leakage_block() : ""},
   }, "arcs.sp");
+  return deck;
+}
 
-  std::string key = deck_key(deck, {model_file_, netlist_file_}, kit_.osdi_path(), ngspice_version());
+// The netlist is hashed by its contents, so a changed extraction misses the cache although the
+// deck text is the same.
+std::string ArcSession::session_key(const std::string& deck) const {
+  return deck_key(deck, {model_file_, netlist_file_}, kit_.osdi_path(), ngspice_version());
+}
+
+Measurements ArcSession::output_session(const std::string& name, size_t output, const std::vector<PointSpec>& specs,
+                                         bool leakage) {
+  std::string deck = output_deck(output, specs, leakage);
+  std::string key = session_key(deck);
   SessionCost cost;
   if (auto cached = cache_.load(key, &cost)) {
     ++report_.cached_sessions;

@@ -134,6 +134,10 @@ class ArcSession {
 
   std::string deck_path(const std::string& name) const { return folder_ + "/" + name + ".sp"; }
 
+  // One output's deck and its cache key, as session() runs them.
+  std::string output_deck(size_t output, const std::vector<PointSpec>& specs, bool leakage) const;
+  std::string session_key(const std::string& deck) const;
+
  private:
   Measurements output_session(const std::string& name, size_t output, const std::vector<PointSpec>& specs,
                               bool leakage);
@@ -149,7 +153,8 @@ class ArcSession {
   const Limits& limits_;
   CornerReport& report_;
   Cache cache_;
-  std::string folder_, netlist_file_, model_file_;
+  std::string folder_, model_file_;
+  std::string netlist_file_;  // absolute, for the key; the deck names it relative to the run folder
   kit::CellNetlist netlist_;
   std::vector<std::string> outputs_;
   std::vector<Edge> edges_;

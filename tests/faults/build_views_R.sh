@@ -3,8 +3,14 @@
 # copy of the project, clean or planted, in a build folder of their own.
 set -euo pipefail
 mkdir -p build
+
+# signoff runs a fault's command with OMP_NUM_THREADS=1, which GNU nproc honours, so nproc is 1
+# here and the copy compiles and characterises on one core.
 cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > build/fault.log 2>&1
 cmake --build build/fault --target racorr -j "$(nproc)" >> build/fault.log 2>&1
+
+# Sessions come from the copied build's cache. A fault that changes a deck or a file it includes
+# still misses it, because the key hashes both.
 ./build/fault/racorr char --cells tests/cases/cells_views_R.txt --flavours R --corners tt_0p70v_25c \
-  --views typical,early,late --jobs "$(nproc)" --build build/fault-views \
+  --views typical,early,late --jobs "$(nproc)" --build build/fault-views --cache build/cache \
   --signoff-dir build/fault-views/signoff >> build/fault.log 2>&1

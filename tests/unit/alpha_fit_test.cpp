@@ -12,15 +12,16 @@ using racorr::model::AlphaFit;
 using racorr::model::FitError;
 using racorr::support::message_of;
 
-// The sweep at s = -3 to +3 of a planted T = t0 + A / (u - x), sigma 20 mV.
+// A planted T = t0 + A / (u - x) with u = Vgs - mu, held as d = t0 + A / u = 45 ps,
+// p = A / u^2 = 100 ps/V and k = 1 / u = 5 /V, sigma 20 mV.
 struct Planted {
   double t0 = 25e-12, a = 4e-12, u = 0.2, sigma = 0.02;
-  std::vector<double> shifts, delays;
-  Planted() {
-    for (int s = -3; s <= 3; ++s) {
-      shifts.push_back(s * sigma);
-      delays.push_back(t0 + a / (u - s * sigma));
-    }
+  AlphaFit fit() const {
+    AlphaFit model;
+    model.delay = t0 + a / u;
+    model.slope = a / (u * u);
+    model.bend = 1 / u;
+    return model;
   }
 };
 
@@ -65,89 +66,36 @@ TEST(AlphaFit, GarbledSensitivitiesFail) {
                       message_of<FitError>([] { racorr::model::effective_shift({1e-9, 1e-9}, {-0.01, 0.01}); }));
 }
 
-// FIT
-
-TEST(AlphaFit, RecoversAPlantedModel) {
-  Planted planted;
-  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
-  EXPECT_NEAR(fit.t0(), planted.t0, 1e-15);
-  EXPECT_NEAR(fit.a(), planted.a, 1e-15);
-  EXPECT_NEAR(fit.mu(0.7), 0.7 - planted.u, 1e-5);
-  EXPECT_LT(fit.residual, 1e-15);
-}
+// MODEL
 
 // Hand calculation: A / (u - 3 sigma) - A / u = 4 ps V / 0.14 V - 4 ps V / 0.2 V = 8.571 ps late,
 // and 4 / 0.26 - 20 = -4.615 ps early.
-TEST(AlphaFit, AdditionsMatchAHandCalculation) {
+// A straight line has no pole, so the document's parameters are not defined on it.
+TEST(AlphaFit, StraightLineHasNoT0AOrMu) {
+  AlphaFit line;
+  line.delay = 45e-12;
+  line.slope = 100e-12;
+  EXPECT_TRUE(line.linear());
+  EXPECT_NEAR(line.at(0.06), 51e-12, 1e-20);
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "no pole", message_of<FitError>([&] { line.t0(); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "no pole", message_of<FitError>([&] { line.a(); }));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "no pole", message_of<FitError>([&] { line.mu(0.7); }));
+}
+
+TEST(AlphaFit, ThreeSigmaPointsMatchAHandCalculation) {
   Planted planted;
-  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
-  EXPECT_NEAR(racorr::model::late_addition(fit, planted.sigma), 8.5714e-12, 1e-15);
-  EXPECT_NEAR(racorr::model::early_addition(fit, planted.sigma), -4.6154e-12, 1e-15);
+  AlphaFit fit = planted.fit();
+  EXPECT_NEAR(fit.at(3 * planted.sigma) - fit.delay, 8.5714e-12, 1e-15);
+  EXPECT_NEAR(fit.at(-3 * planted.sigma) - fit.delay, -4.6154e-12, 1e-15);
   EXPECT_NEAR(fit.at(0.06), 53.5714e-12, 1e-15);
 }
 
-TEST(AlphaFit, LinearResponseHasNoPole) {
-  std::vector<double> shifts, delays;
-  for (int s = -3; s <= 3; ++s) {
-    shifts.push_back(s * 0.01);
-    delays.push_back(40e-12 + 15.2e-12 * s);
-  }
-  AlphaFit fit = racorr::model::fit_alpha(shifts, delays);
-  EXPECT_NEAR(racorr::model::late_addition(fit, 0.01), 45.6e-12, 0.05e-12);
-  EXPECT_NEAR(racorr::model::early_addition(fit, 0.01), -45.6e-12, 0.05e-12);
-}
-
-// A table delay below zero is a value like any other: the additions do not change when every
-// delay of the sweep moves by the same amount.
-TEST(AlphaFit, NegativeDelaysGiveTheSameAdditions) {
-  Planted planted;
-  std::vector<double> lowered = planted.delays;
-  for (double& delay : lowered) delay -= 60e-12;
-  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
-  AlphaFit moved = racorr::model::fit_alpha(planted.shifts, lowered);
-  EXPECT_LT(moved.delay, 0);
-  EXPECT_NEAR(racorr::model::late_addition(moved, planted.sigma), racorr::model::late_addition(fit, planted.sigma), 1e-16);
-  EXPECT_NEAR(racorr::model::early_addition(moved, planted.sigma), racorr::model::early_addition(fit, planted.sigma), 1e-16);
-}
-
+// The pole lies at x = u = 0.2 V: three sigmas of 66 mV reach 0.198 V, and of 66.7 mV 0.2001 V.
 TEST(AlphaFit, PoleWithinThreeSigmaHasNoLatePoint) {
   Planted planted;
-  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
-  EXPECT_NO_THROW(racorr::model::late_addition(fit, 0.066));
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "pole", message_of<FitError>([&] { racorr::model::late_addition(fit, 0.0667); }));
-}
-
-TEST(AlphaFit, GarbledSweepFails) {
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "at least three",
-                      message_of<FitError>([] { racorr::model::fit_alpha({-0.01, 0.01}, {1e-11, 2e-11}); }));
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "not finite",
-                      message_of<FitError>([] { racorr::model::fit_alpha({-0.01, 0, 0.01}, {1e-11, NAN, 2e-11}); }));
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "both signs",
-                      message_of<FitError>([] { racorr::model::fit_alpha({0, 0.01, 0.02}, {1e-11, 2e-11, 3e-11}); }));
-}
-
-// FIT POINT JUDGEMENT
-
-TEST(AlphaFit, FitPointJustInsideAndPastItsBound) {
-  Planted planted;
-  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
-  double late = fit.at(0.06), early = fit.at(-0.06);
-  EXPECT_LT(racorr::model::fit_point_error(fit, planted.sigma, early, late * 1.049), 1);
-  EXPECT_GT(racorr::model::fit_point_error(fit, planted.sigma, early, late * 1.06), 1);
-  EXPECT_LT(racorr::model::fit_point_error(fit, planted.sigma, early - 1.9e-12, late), 1);
-  EXPECT_GT(racorr::model::fit_point_error(fit, planted.sigma, early - 2.1e-12, late), 1);
-}
-
-// A sweep whose +3 sigma run sits well above the model of the other six points is caught, in
-// either end of the sweep.
-TEST(AlphaFit, PlantedSweepThatDisagreesIsCaught) {
-  Planted planted;
-  std::vector<double> shifts(planted.shifts.begin(), planted.shifts.end() - 1);
-  std::vector<double> delays(planted.delays.begin(), planted.delays.end() - 1);
-  AlphaFit fit = racorr::model::fit_alpha(shifts, delays);
-  double run_late = planted.delays.back() * 1.3, run_early = planted.delays.front();
-  EXPECT_GT(racorr::model::fit_point_error(fit, planted.sigma, run_early, run_late), 1);
-  EXPECT_GT(racorr::model::fit_point_error(fit, planted.sigma, run_early * 0.7, planted.delays.back()), 1);
+  AlphaFit fit = planted.fit();
+  EXPECT_NO_THROW(fit.at(3 * 0.066));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "pole", message_of<FitError>([&] { fit.at(3 * 0.0667); }));
 }
 
 }  // namespace
@@ -216,7 +164,7 @@ TEST(AlphaFit, AdditionsNeedTheGridCornersAndPositiveTPrime) {
 
 TEST(AlphaFit, CdfAtOneSigmaIsPhiOfOne) {
   Planted planted;
-  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
+  AlphaFit fit = planted.fit();
   double at_one_sigma = planted.t0 + planted.a / (planted.u - planted.sigma);
   EXPECT_NEAR(racorr::model::delay_cdf(fit, planted.sigma, 0, at_one_sigma), 0.841345, 1e-5);
   // Aged by one sigma, the same delay is the median.
@@ -228,7 +176,7 @@ TEST(AlphaFit, CdfAtOneSigmaIsPhiOfOne) {
 
 TEST(AlphaFit, PdfIntegratesToTheCdf) {
   Planted planted;
-  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
+  AlphaFit fit = planted.fit();
   double low = racorr::model::delay_quantile(fit, planted.sigma, 0, -2);
   double high = racorr::model::delay_quantile(fit, planted.sigma, 0, 2);
   double sum = 0;
@@ -240,11 +188,12 @@ TEST(AlphaFit, PdfIntegratesToTheCdf) {
   EXPECT_NEAR(sum, 0.9545, 1e-4);
 }
 
+// The late addition of the planted model is A / (u - 3 sigma) - A / u, 8.571 ps.
 TEST(AlphaFit, LateQuantileIsTheLateAddition) {
   Planted planted;
-  AlphaFit fit = racorr::model::fit_alpha(planted.shifts, planted.delays);
-  EXPECT_NEAR(racorr::model::delay_quantile(fit, planted.sigma, 0, 3) - fit.delay,
-              racorr::model::late_addition(fit, planted.sigma), 1e-18);
+  AlphaFit fit = planted.fit();
+  double late_addition = planted.a / (planted.u - 3 * planted.sigma) - planted.a / planted.u;
+  EXPECT_NEAR(racorr::model::delay_quantile(fit, planted.sigma, 0, 3) - fit.delay, late_addition, 1e-18);
   EXPECT_NEAR(racorr::model::delay_cdf(fit, planted.sigma, 0, racorr::model::delay_quantile(fit, planted.sigma, 0, 3)),
               0.998650, 1e-6);
 }

@@ -3,9 +3,11 @@
 #include "support.h"
 
 #include <filesystem>
+#include <fstream>
 
 #include "kit/kit.h"
 #include "sim/arc_session.h"
+#include "sim/cache.h"
 
 namespace fs = std::filesystem;
 
@@ -114,6 +116,78 @@ TEST(ArcSession, EachOutputRunsItsOwnSequence) {
   EXPECT_NE(text.find("m_t_e24_v0 find v(SN) at=500p"), std::string::npos) << text.substr(0, 2000);
   EXPECT_NE(text.find(" 48000p 0 "), std::string::npos) << text.substr(0, 400);
   EXPECT_NE(con.waveforms.at("A"), sn.waveforms.at("A"));
+  fs::remove_all(folder);
+}
+
+// CACHE ACROSS BUILD FOLDERS
+
+// INVx1 (R) at TT 0.70 V 25 C in a build folder of its own.
+struct InverterSession {
+  InverterSession(const racorr::kit::Kit& kit, const std::string& build)
+      : cell(kit.cell("INVx1_ASAP7_75t_R")),
+        header(kit.header(racorr::kit::find_flavour("R"), racorr::kit::Process::TT)),
+        settings(racorr::support::settings_in(build)),
+        session(kit, cell, corner, header, settings, limits, report) {}
+
+  std::string netlist_file() const { return (fs::path(session.deck_path("any")).parent_path() / "cell.sp").string(); }
+
+  racorr::kit::Cell cell;
+  racorr::kit::Header header;
+  racorr::kit::Corner corner{"tt_0p70v_25c", racorr::kit::Process::TT, 0.7, 25, 1, true};
+  racorr::sim::Settings settings;
+  Limits limits;
+  racorr::sim::CornerReport report;
+  racorr::sim::ArcSession session;
+};
+
+// One 20 ps point at 1.44 fF, both edges of A.
+const std::vector<racorr::sim::PointSpec> kInverterPoint = {{"p0x0o0", 20e-12, 1.44e-15, 0, 200e-12, 1e-12}};
+
+TEST(ArcSession, BuildCopiedToAnotherPathReadsTheCache) {
+  std::string folder = racorr::support::temp_folder("copied_build");
+  racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
+  InverterSession original(kit, folder + "/project/build");
+  racorr::sim::Measurements run = original.session.session("copied", kInverterPoint, false);
+  ASSERT_EQ(original.report.sessions, 1);
+  std::vector<EdgeResult> results = original.session.read(kInverterPoint[0], run);
+  ASSERT_EQ(results.size(), 2u);
+  EXPECT_TRUE(racorr::sim::all_ok(results)) << results[0].problem << "; " << results[1].problem;
+
+  // The copy lies deeper under another root, as signoff's copies do, and holds the original's cache.
+  fs::create_directories(folder + "/elsewhere/project/build");
+  fs::copy(folder + "/project/build/cache", folder + "/elsewhere/project/build/cache", fs::copy_options::recursive);
+  InverterSession copy(kit, folder + "/elsewhere/project/build");
+
+  std::string deck = original.session.output_deck(0, kInverterPoint, false);
+  EXPECT_EQ(copy.session.output_deck(0, kInverterPoint, false), deck);
+  EXPECT_NE(deck.find("\n.include cell.sp\n"), std::string::npos) << deck.substr(0, 300);
+  EXPECT_EQ(deck.find(folder), std::string::npos) << deck.substr(0, 300);
+  EXPECT_EQ(copy.session.session_key(deck), original.session.session_key(deck));
+
+  racorr::sim::Measurements cached = copy.session.session("copied", kInverterPoint, false);
+  EXPECT_EQ(copy.report.sessions, 0);
+  EXPECT_EQ(copy.report.cached_sessions, 1);
+  EXPECT_EQ(cached.values, run.values);
+  EXPECT_EQ(cached.failed, run.failed);
+  fs::remove_all(folder);
+}
+
+// A fault in the extraction leaves the deck text as it was, so only the hashed netlist keeps it
+// from reading the clean build's entry.
+TEST(ArcSession, ChangedNetlistChangesTheKey) {
+  std::string folder = racorr::support::temp_folder("changed_netlist");
+  racorr::kit::Kit kit = racorr::kit::Kit::open("asap7");
+  InverterSession inverter(kit, folder + "/build");
+  std::string deck = inverter.session.output_deck(0, kInverterPoint, false);
+  std::string key = inverter.session.session_key(deck);
+
+  std::string text = racorr::sim::file_text(inverter.netlist_file());
+  size_t length = text.find("L=2e-08");
+  ASSERT_NE(length, std::string::npos) << text;
+  text.replace(length, 7, "L=4e-08");
+  std::ofstream(inverter.netlist_file()) << text;
+  EXPECT_EQ(inverter.session.output_deck(0, kInverterPoint, false), deck);
+  EXPECT_NE(inverter.session.session_key(deck), key);
   fs::remove_all(folder);
 }
 

@@ -42,6 +42,14 @@ TEST(CharOptions, DefaultsAndLimitsAccepted) {
   EXPECT_EQ(parse({"--signoff-dir", "signoff"}).signoff_dir, "signoff");
 }
 
+TEST(CharOptions, CacheDefaultsUnderTheBuildFolder) {
+  EXPECT_EQ(parse({}).cache, "build/cache");
+  EXPECT_EQ(parse({"--build", "b"}).cache, "b/cache");
+  CharOptions options = parse({"--build", "build/fault-views", "--cache", "build/cache"});
+  EXPECT_EQ(options.build, "build/fault-views");
+  EXPECT_EQ(options.cache, "build/cache");
+}
+
 // REFUSED JUST PAST EACH LIMIT
 
 TEST(CharOptions, TemperatureJustOutsideTheRangeFails) {
@@ -58,6 +66,13 @@ TEST(CharOptions, GarbledTemperatureFails) {
 TEST(CharOptions, NegativeSeedFails) {
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "--seed: -1 is negative", refusal({"--seed", "-1"}));
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "'11x' is not an integer", refusal({"--seed", "11x"}));
+}
+
+TEST(CharOptions, EmptyCacheFails) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--cache: no folder given", refusal({"--cache", ""}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--cache: no folder given", refusal({"--build", "b", "--cache", ""}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "'--cache'", refusal({"--cache="}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "'--cache'", refusal({"--cache"}));
 }
 
 TEST(CharOptions, NoJobFails) {

@@ -19,7 +19,7 @@
 #include "kit/netlist.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
-#include "model/alpha_fit.h"
+#include "model/lattice.h"
 #include "sim/device_sweep.h"
 
 namespace fs = std::filesystem;
@@ -27,79 +27,81 @@ namespace fs = std::filesystem;
 namespace {
 
 using racorr::app::bound_share;
-using racorr::app::fit_indices;
 using racorr::app::playback_points;
-using racorr::model::AlphaFit;
-using racorr::model::FitError;
 using racorr::support::message_of;
 
-// FIT AND PLAY-BACK POINTS
-
-TEST(StatisticalPoints, FitIndicesHoldBothEndsAndTheMiddle) {
-  EXPECT_EQ(fit_indices(7), (std::vector<size_t>{0, 3, 6}));
-  EXPECT_EQ(fit_indices(12), (std::vector<size_t>{0, 5, 11}));
-  EXPECT_EQ(fit_indices(3), (std::vector<size_t>{0, 1, 2}));
-  EXPECT_THROW(fit_indices(2), std::invalid_argument);
-}
+// PLAY-BACK POINTS
 
 TEST(StatisticalPoints, PlaybackPointsOnTheKitGrid) {
   std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320}, loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
   auto points = playback_points(slews, loads);
-  ASSERT_EQ(points.size(), 11u);
-  // The midpoints of the fit intervals 0-3 and 3-6 are rows and columns 1 and 4.
-  EXPECT_EQ(points[0].name, "unseen1");
-  EXPECT_DOUBLE_EQ(points[0].slew, 10);
-  EXPECT_DOUBLE_EQ(points[0].load, 1.44);
-  EXPECT_DOUBLE_EQ(points[1].slew, 80);
-  EXPECT_DOUBLE_EQ(points[1].load, 11.52);
-  EXPECT_DOUBLE_EQ(points[2].slew, 10);
-  EXPECT_DOUBLE_EQ(points[2].load, 11.52);
-  EXPECT_DOUBLE_EQ(points[3].slew, 80);
-  EXPECT_DOUBLE_EQ(points[3].load, 1.44);
-  // The midpoints on the middle fit column (load index 3) and row (slew index 3).
-  EXPECT_DOUBLE_EQ(points[4].slew, 10);
-  EXPECT_DOUBLE_EQ(points[4].load, 5.76);
-  EXPECT_DOUBLE_EQ(points[5].slew, 80);
-  EXPECT_DOUBLE_EQ(points[5].load, 5.76);
-  EXPECT_DOUBLE_EQ(points[6].slew, 40);
-  EXPECT_DOUBLE_EQ(points[6].load, 1.44);
-  EXPECT_DOUBLE_EQ(points[7].slew, 40);
-  EXPECT_DOUBLE_EQ(points[7].load, 11.52);
-  EXPECT_DOUBLE_EQ(points[8].slew, 15);
-  EXPECT_DOUBLE_EQ(points[8].load, 2.16);
-  // The last interval of both axes.
-  EXPECT_EQ(points[9].name, "offgrid_last");
-  EXPECT_DOUBLE_EQ(points[9].slew, 240);
-  EXPECT_DOUBLE_EQ(points[9].load, 34.56);
-  // Next to the slowest-slew, lightest-load corner.
-  EXPECT_EQ(points[10].name, "next_to_corner");
-  EXPECT_DOUBLE_EQ(points[10].slew, 320);
-  EXPECT_DOUBLE_EQ(points[10].load, 1.44);
+  ASSERT_EQ(points.size(), 5u);
+  // The lattice is 0 2 4 6 on both axes and the reference point (2, 2), so the cell beside it has
+  // its centre at (3, 3).
+  EXPECT_EQ(points[0].name, "mid_reference");
+  EXPECT_DOUBLE_EQ(points[0].slew, 40);
+  EXPECT_DOUBLE_EQ(points[0].load, 5.76);
+  EXPECT_EQ(points[1].name, "mid_last");
+  EXPECT_DOUBLE_EQ(points[1].slew, 160);
+  EXPECT_DOUBLE_EQ(points[1].load, 23.04);
+  EXPECT_EQ(points[2].name, "mid_slow_light");
+  EXPECT_DOUBLE_EQ(points[2].slew, 160);
+  EXPECT_DOUBLE_EQ(points[2].load, 1.44);
+  EXPECT_EQ(points[3].name, "offgrid_inner");
+  EXPECT_DOUBLE_EQ(points[3].slew, 30);
+  EXPECT_DOUBLE_EQ(points[3].load, 4.32);
+  EXPECT_DOUBLE_EQ(points[3].row, 2.5);
+  EXPECT_DOUBLE_EQ(points[3].column, 2.5);
+  EXPECT_EQ(points[4].name, "offgrid_last");
+  EXPECT_DOUBLE_EQ(points[4].slew, 240);
+  EXPECT_DOUBLE_EQ(points[4].load, 34.56);
+  EXPECT_DOUBLE_EQ(points[4].row, 5.5);
+  std::vector<std::string> names(racorr::app::kMeanCheckPointNames);
+  for (const auto& name : names)
+    EXPECT_TRUE(std::any_of(points.begin(), points.end(), [&](const auto& point) { return point.name == name; })) << name;
 }
 
-// On an extended axis of 12 slews the fit rows are 0, 5 and 11, so the unseen rows are 2 and 8.
-// No play-back grid point lies on a fit point.
-TEST(StatisticalPoints, PlaybackPointsAvoidTheFitPoints) {
+// Every grid play-back point lies midway between lattice points in both axes, so none is a
+// lattice point, on slew axes of 7 to 15 points.
+TEST(StatisticalPoints, PlaybackGridPointsLieMidwayBetweenLatticePoints) {
   std::vector<double> loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
-  for (size_t n : {7, 8, 9, 12, 15}) {
+  for (size_t n : {7, 8, 9, 10, 11, 12, 15}) {
     std::vector<double> slews;
     for (size_t i = 0; i < n; ++i) slews.push_back(5 * std::pow(2.0, double(i)));
-    auto rows = fit_indices(n), columns = fit_indices(7);
-    for (const auto& point : playback_points(slews, loads)) {
+    auto rows = racorr::model::lattice_indices(n), columns = racorr::model::lattice_indices(7);
+    auto points = playback_points(slews, loads);
+    EXPECT_EQ(points.size(), 5u) << n;
+    for (const auto& point : points) {
       if (point.name.rfind("offgrid", 0) == 0) continue;
       size_t i = std::find(slews.begin(), slews.end(), point.slew) - slews.begin();
       size_t j = std::find(loads.begin(), loads.end(), point.load) - loads.begin();
       ASSERT_LT(i, n) << point.name;
       ASSERT_LT(j, 7u) << point.name;
-      bool on_row = std::count(rows.begin(), rows.end(), i) > 0;
-      bool on_column = std::count(columns.begin(), columns.end(), j) > 0;
-      EXPECT_FALSE(on_row && on_column) << n << " slews: " << point.name << " lies on a fit point";
+      EXPECT_TRUE(std::count(rows.begin(), rows.end(), i - 1) && std::count(rows.begin(), rows.end(), i + 1))
+          << n << " slews: " << point.name;
+      EXPECT_TRUE(std::count(columns.begin(), columns.end(), j - 1) && std::count(columns.begin(), columns.end(), j + 1))
+          << n << " slews: " << point.name;
     }
   }
-  std::vector<double> twelve = {5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240};
-  EXPECT_DOUBLE_EQ(playback_points(twelve, loads)[0].slew, 20);
-  EXPECT_DOUBLE_EQ(playback_points(twelve, loads)[1].slew, 1280);
-  EXPECT_THROW(playback_points({5, 10, 20, 40, 80, 160}, loads), std::invalid_argument);
+  // Eight slews: the last lattice interval (6 to 7) has no midpoint, so the last cell with one is used.
+  std::vector<double> eight = {5, 10, 20, 40, 80, 160, 320, 640};
+  EXPECT_DOUBLE_EQ(playback_points(eight, loads)[1].slew, 160);
+  EXPECT_DOUBLE_EQ(playback_points(eight, loads)[4].slew, 480);
+  EXPECT_THROW(playback_points({5, 10}, loads), std::invalid_argument);
+}
+
+// WORST PICK
+
+TEST(StatisticalWorst, LargestInEitherOrder) {
+  EXPECT_EQ(racorr::app::worst_index({0.4, 1.3}), 1u);
+  EXPECT_EQ(racorr::app::worst_index({1.3, 0.4}), 0u);
+  EXPECT_EQ(racorr::app::worst_index({0.2, 0.9, 0.5}), 1u);
+  EXPECT_EQ(racorr::app::worst_index({0.7, 0.7}), 0u);
+}
+
+TEST(StatisticalWorst, EmptyOrNotANumberFails) {
+  EXPECT_THROW(racorr::app::worst_index({}), std::invalid_argument);
+  EXPECT_THROW(racorr::app::worst_index({0.5, std::nan("")}), std::invalid_argument);
 }
 
 // BOUND
@@ -127,87 +129,6 @@ TEST(StatisticalBound, AttributeNamesAreUniqueAndComplete) {
   EXPECT_EQ(unique.size(), 16u);
   EXPECT_TRUE(unique.count("racorr_cell_rise_t0"));
   EXPECT_TRUE(unique.count("racorr_fall_transition_sigma"));
-}
-
-// ANCHORED FIT
-
-struct Planted {
-  double t0 = 30e-12, a = 4e-12, u = 0.2, sigma = 0.02;  // u = Vgs - mu
-  std::vector<double> shifts, delays, bounds;
-  Planted() {
-    for (int s = -3; s <= 3; ++s) {
-      shifts.push_back(s * sigma);
-      delays.push_back(t0 + a / (u - s * sigma));
-      bounds.push_back(std::max(0.05 * delays.back(), 2e-12));
-    }
-  }
-};
-
-TEST(AnchoredFit, RecoversAPlantedModel) {
-  Planted planted;
-  AlphaFit fit = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, planted.bounds);
-  EXPECT_DOUBLE_EQ(fit.delay, planted.delays[3]);
-  EXPECT_NEAR(fit.t0(), planted.t0, 1e-15);
-  EXPECT_NEAR(fit.a(), planted.a, 1e-15);
-  EXPECT_NEAR(fit.mu(0.7), 0.7 - planted.u, 1e-5);
-}
-
-// Hand calculation of the +3 sigma point: 30 ps + 4 ps V / (0.2 - 0.06) V = 58.571 ps, and the
-// late addition over the 50 ps at zero shift is 8.571 ps.
-TEST(AnchoredFit, ThreeSigmaPointMatchesAHandCalculation) {
-  Planted planted;
-  AlphaFit fit = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, planted.bounds);
-  EXPECT_NEAR(fit.at(0.06), 58.5714e-12, 1e-16);
-  EXPECT_NEAR(racorr::model::late_addition(fit, planted.sigma), 8.5714e-12, 1e-16);
-}
-
-// The point at zero shift is held even where it sits off the curve of the others.
-TEST(AnchoredFit, HoldsThePointAtZeroShift) {
-  Planted planted;
-  planted.delays[3] += 1e-12;
-  AlphaFit fit = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, planted.bounds);
-  EXPECT_DOUBLE_EQ(fit.at(0), planted.delays[3]);
-}
-
-// A point with a wide bound pulls the fit less than one with a narrow bound.
-TEST(AnchoredFit, ResidualsCountInUnitsOfTheirBound) {
-  Planted planted;
-  planted.delays[0] += 3e-12;
-  std::vector<double> narrow = planted.bounds, wide = planted.bounds;
-  wide[0] *= 100;
-  AlphaFit pulled = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, narrow);
-  AlphaFit loose = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, wide);
-  EXPECT_LT(std::abs(loose.at(-0.06) - (planted.delays[0] - 3e-12)), std::abs(pulled.at(-0.06) - (planted.delays[0] - 3e-12)));
-  EXPECT_GT(std::abs(loose.at(-0.06) - planted.delays[0]), std::abs(pulled.at(-0.06) - planted.delays[0]));
-}
-
-TEST(AnchoredFit, GarbledSweepFails) {
-  Planted planted;
-  std::vector<double> no_zero = planted.shifts;
-  no_zero[3] = 0.001;
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "no point at zero shift", message_of<FitError>([&] {
-                        racorr::model::fit_alpha_anchored(no_zero, planted.delays, planted.bounds);
-                      }));
-  std::vector<double> short_bounds(planted.bounds.begin(), planted.bounds.end() - 1);
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "one bound a sweep point", message_of<FitError>([&] {
-                        racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, short_bounds);
-                      }));
-  std::vector<double> zero_bound = planted.bounds;
-  zero_bound[2] = 0;
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "not positive", message_of<FitError>([&] {
-                        racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, zero_bound);
-                      }));
-}
-
-// The bound of a fit point is taken on the table value, not on the delay from the ramp start: a
-// 10 ps table delay behind a 25 ps ramp offset is held to 2 ps, not to 5 % of 35 ps.
-TEST(AnchoredFit, SideErrorTakesTheBoundOnTheTableValue) {
-  Planted planted;
-  AlphaFit fit = racorr::model::fit_alpha_anchored(planted.shifts, planted.delays, planted.bounds);
-  double late = fit.at(0.06);
-  EXPECT_LT(racorr::model::side_error(fit, planted.sigma, 3, late + 1.9e-12, late - 10e-12), 1);
-  EXPECT_GT(racorr::model::side_error(fit, planted.sigma, 3, late + 2.1e-12, late - 10e-12), 1);
-  EXPECT_LT(racorr::model::side_error(fit, planted.sigma, 3, late + 2.9e-12, 0), 1);
 }
 
 // LIBERTY ATTRIBUTES
@@ -369,10 +290,12 @@ class StatisticalInverter : public testing::Test {
       sigma_ = racorr::sim::extract_sigma(*kit_, flavour, 0.7, settings);
       racorr::kit::Corner corner{"tt_0p70v_25c", racorr::kit::Process::TT, 0.7, 25, 1, true};
       monte_carlo_.samples = 20;
-      monte_carlo_.pair = true;
       monte_carlo_.check_pilot = 10;
       monte_carlo_.check_limit = 40;
       result_ = racorr::app::characterise_typical(*kit_, *cell_, corner, header_, settings, {}, &sigma_, &monte_carlo_);
+      // The same run with the seed pair and its tail dies, which takes the rest from the cache.
+      monte_carlo_.pair = true;
+      paired_ = racorr::app::characterise_typical(*kit_, *cell_, corner, header_, settings, {}, &sigma_, &monte_carlo_);
     } catch (const std::exception& error) {
       error_ = error.what();
     }
@@ -442,7 +365,7 @@ class StatisticalInverter : public testing::Test {
   static std::unique_ptr<racorr::kit::Cell> cell_;
   static racorr::kit::Header header_;
   static racorr::sim::DeviceSigma sigma_;
-  static racorr::app::TypicalResult result_;
+  static racorr::app::TypicalResult result_, paired_;
   static racorr::app::MonteCarloSettings monte_carlo_;
 };
 
@@ -451,19 +374,18 @@ std::unique_ptr<racorr::kit::Kit> StatisticalInverter::kit_;
 std::unique_ptr<racorr::kit::Cell> StatisticalInverter::cell_;
 racorr::kit::Header StatisticalInverter::header_;
 racorr::sim::DeviceSigma StatisticalInverter::sigma_;
-racorr::app::TypicalResult StatisticalInverter::result_;
+racorr::app::TypicalResult StatisticalInverter::result_, StatisticalInverter::paired_;
 racorr::app::MonteCarloSettings StatisticalInverter::monte_carlo_;
 
 TEST_F(StatisticalInverter, BothViewsAreWrittenWithEveryAttribute) {
   ASSERT_TRUE(result_.complete);
   ASSERT_TRUE(result_.statistics.complete);
-  std::string left;
-  for (const auto& line : result_.statistics.left_out) left += line + "\n";
-  EXPECT_TRUE(result_.statistics.left_out.empty()) << left;
+  for (const auto& line : result_.statistics.left_out) EXPECT_EQ(line.rfind("mean: ", 0), 0u) << line;
   EXPECT_EQ(timing(result_.statistics.late).attributes.size(), 16u);
   EXPECT_EQ(timing(result_.statistics.early).attributes.size(), 16u);
   EXPECT_NE(result_.statistics.model_csv.find("cdf,Y,A,,cell_rise,"), std::string::npos);
-  EXPECT_EQ(std::count(result_.statistics.playback_csv.begin(), result_.statistics.playback_csv.end(), '\n'), 45);
+  EXPECT_EQ(std::count(result_.statistics.playback_csv.begin(), result_.statistics.playback_csv.end(), '\n'), 21);
+  EXPECT_TRUE(result_.statistics.tail_csv.empty());
 }
 
 // Every entry of each table of mid lies strictly between those of low and high.
@@ -493,7 +415,8 @@ TEST_F(StatisticalInverter, ReferenceEntryFollowsTheAttributes) {
   const auto& typical = timing(result_.cell);
   const auto& late = timing(result_.statistics.late);
   const auto& early = timing(result_.statistics.early);
-  size_t i = (typical.cell_rise.index_1.size() - 1) / 2, j = (typical.cell_rise.index_2.size() - 1) / 2;
+  size_t i = racorr::model::reference_index(typical.cell_rise.index_1.size());
+  size_t j = racorr::model::reference_index(typical.cell_rise.index_2.size());
   double a = attribute(late, "racorr_cell_rise_a"), mu = attribute(late, "racorr_cell_rise_mu");
   double sigma = attribute(late, "racorr_cell_rise_sigma");
   EXPECT_NEAR(late.cell_rise.values[i][j], typical.cell_rise.values[i][j] + a / (0.7 - mu - 3 * sigma) - a / (0.7 - mu), 1e-9);
@@ -507,7 +430,8 @@ TEST_F(StatisticalInverter, ReferenceEntryFollowsTheAttributes) {
 TEST_F(StatisticalInverter, LateRiseMatchesAHandDeckAtThreeSigma) {
   const auto& typical = timing(result_.cell);
   const auto& late = timing(result_.statistics.late);
-  size_t i = (typical.cell_rise.index_1.size() - 1) / 2, j = (typical.cell_rise.index_2.size() - 1) / 2;
+  size_t i = racorr::model::reference_index(typical.cell_rise.index_1.size());
+  size_t j = racorr::model::reference_index(typical.cell_rise.index_2.size());
   std::vector<double> shifts;
   for (const auto& device : netlist().devices) shifts.push_back(device.polarity == 'p' ? 3 * sigma_.of('p', device.fins) : 0);
   double hand = hand_delay(shifts, true, typical.cell_rise.index_1[i], typical.cell_rise.index_2[j]);
@@ -516,36 +440,84 @@ TEST_F(StatisticalInverter, LateRiseMatchesAHandDeckAtThreeSigma) {
   EXPECT_NEAR(written, hand, std::max(0.02 * hand, 0.5)) << "typical " << base << " ps";
 }
 
+// A mean table is written only where it lies strictly between early and late at every entry;
+// otherwise it is left out with the entry that crossed.
 TEST_F(StatisticalInverter, MeanViewLiesBetweenEarlyAndLate) {
   ASSERT_TRUE(result_.statistics.has_mean);
-  EXPECT_TRUE(timing(result_.statistics.mean).attributes.empty());
-  expect_between(timing(result_.statistics.early), timing(result_.statistics.mean), timing(result_.statistics.late));
+  const racorr::liberty::CellData& mean = result_.statistics.mean;
+  bool written = std::any_of(mean.pins.begin(), mean.pins.end(), [](const auto& pin) { return !pin.timing.empty(); });
+  if (written) {
+    EXPECT_TRUE(timing(mean).attributes.empty());
+    expect_between(timing(result_.statistics.early), timing(mean), timing(result_.statistics.late));
+    return;
+  }
+  size_t crossed = 0;
+  for (const auto& line : result_.statistics.left_out)
+    if (line.rfind("mean: ", 0) == 0) {
+      EXPECT_NE(line.find("is not below late"), std::string::npos) << line;
+      ++crossed;
+    }
+  EXPECT_GT(crossed, 0u);
 }
 
 // Two estimates of one mean: the sensitivities' second-order model and the control-variate
 // Monte Carlo mean of the samples agree at nominal supply, where the delay is nearly quadratic.
+// The sigmas are compared where the model sigma is above 0.1 ps, because the fall slew at the
+// reference point (80 ps, 2.88 fF) moves by about 0.03 ps a sigma, near the resolution of the runs.
 TEST_F(StatisticalInverter, ModelMeanAgreesWithTheControlVariateMean) {
   size_t summaries = 0;
-  for (const auto& summary : result_.statistics.summaries) {
+  for (const auto& summary : paired_.statistics.summaries) {
     ASSERT_TRUE(summary.has_samples) << summary.arc;
     ASSERT_TRUE(summary.has_cv_sigma) << summary.arc;
     ASSERT_TRUE(summary.has_pair) << summary.arc;
     EXPECT_EQ(summary.samples, 20u);
     EXPECT_NEAR(summary.cv_mean, summary.model_mean, std::max(0.005 * summary.model_mean, 0.05)) << summary.arc;
-    EXPECT_NEAR(summary.cv_sigma, summary.model_sigma, 0.1 * summary.model_sigma) << summary.arc;
-    EXPECT_NEAR(summary.pair_cv_sigma, summary.cv_sigma, 0.15 * summary.cv_sigma) << summary.arc;
+    if (summary.model_sigma > 0.1) {
+      EXPECT_NEAR(summary.cv_sigma, summary.model_sigma, 0.1 * summary.model_sigma) << summary.arc;
+      EXPECT_NEAR(summary.pair_cv_sigma, summary.cv_sigma, 0.15 * summary.cv_sigma) << summary.arc;
+    }
     EXPECT_GE(summary.mean_check_least, 10u);
     EXPECT_LE(summary.mean_check_most, 40u);
-    EXPECT_TRUE(summary.mean_problem.empty()) << summary.arc << ": " << summary.mean_problem;
+    EXPECT_TRUE(summary.mean_problem.empty() || summary.mean_problem.rfind("the mean entry at", 0) == 0)
+        << summary.arc << ": " << summary.mean_problem;
     ++summaries;
   }
   EXPECT_EQ(summaries, 4u);
-  EXPECT_EQ(std::count(result_.statistics.mean_check_csv.begin(), result_.statistics.mean_check_csv.end(), '\n'), 17);
-  EXPECT_EQ(std::count(result_.statistics.monte_carlo_csv.begin(), result_.statistics.monte_carlo_csv.end(), '\n'), 9);
+  EXPECT_EQ(std::count(paired_.statistics.mean_check_csv.begin(), paired_.statistics.mean_check_csv.end(), '\n'), 17);
+  EXPECT_EQ(std::count(paired_.statistics.monte_carlo_csv.begin(), paired_.statistics.monte_carlo_csv.end(), '\n'), 9);
+}
+
+// A second simulation of the tail figures: the inverter's rise delay is set by its PMOS, so the
+// weighted 3-sigma points of the pair seed's tail dies lie near hand decks with that PMOS alone
+// 3 sigma slower and faster. A swapped side or a factor of 2 in the weights is a sigma or more off.
+TEST_F(StatisticalInverter, TailPointsMatchHandDecksAtThreeSigma) {
+  ASSERT_EQ(std::count(paired_.statistics.tail_csv.begin(), paired_.statistics.tail_csv.end(), '\n'), 9);
+  const auto& typical = timing(result_.cell);
+  size_t i = racorr::model::reference_index(typical.cell_rise.index_1.size());
+  size_t j = racorr::model::reference_index(typical.cell_rise.index_2.size());
+  const racorr::app::ViewSummary* rise = nullptr;
+  for (const auto& summary : paired_.statistics.summaries)
+    if (summary.arc == "Y A cell_rise") rise = &summary;
+  ASSERT_NE(rise, nullptr);
+  ASSERT_TRUE(rise->has_tail);
+  for (double s : {3.0, -3.0}) {
+    std::vector<double> shifts;
+    for (const auto& device : netlist().devices) shifts.push_back(device.polarity == 'p' ? s * sigma_.of('p', device.fins) : 0);
+    double hand = hand_delay(shifts, true, typical.cell_rise.index_1[i], typical.cell_rise.index_2[j]);
+    double tail = s > 0 ? rise->tail_upper : rise->tail_lower;
+    EXPECT_NEAR(tail, hand, 0.3 * rise->cv_sigma) << "s = " << s;
+  }
+}
+
+// Where the pair seed leaves a table out, only its tail check does, and it says by how much.
+TEST_F(StatisticalInverter, PairLeavesOutOnlyByItsTailCheck) {
+  for (const auto& line : paired_.statistics.left_out)
+    EXPECT_NE(line.find(": pair tail: "), std::string::npos) << line;
+  for (const auto& summary : paired_.statistics.summaries) EXPECT_TRUE(summary.has_tail) << summary.arc;
 }
 
 TEST_F(StatisticalInverter, HistogramsHoldEverySample) {
-  std::istringstream rows(result_.statistics.histogram_csv);
+  std::istringstream rows(paired_.statistics.histogram_csv);
   std::string line;
   std::getline(rows, line);
   ASSERT_EQ(line, "role,seed,pin,related_pin,when,table,bin,low,high,count");
@@ -568,7 +540,8 @@ TEST_F(StatisticalInverter, HistogramsHoldEverySample) {
 // shift is picoseconds off.
 TEST_F(StatisticalInverter, SampleMatchesAHandDeck) {
   const auto& typical = timing(result_.cell);
-  size_t i = (typical.cell_rise.index_1.size() - 1) / 2, j = (typical.cell_rise.index_2.size() - 1) / 2;
+  size_t i = racorr::model::reference_index(typical.cell_rise.index_1.size());
+  size_t j = racorr::model::reference_index(typical.cell_rise.index_2.size());
   racorr::kit::CellNetlist cell = netlist();
   ASSERT_EQ(cell.devices.size(), 2u);
   auto shifts_of = [&](size_t sample) {

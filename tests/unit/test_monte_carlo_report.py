@@ -1,73 +1,86 @@
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
 import monte_carlo_report
 
-HEADER = ("flavour\tcell\tcorner\tarc\tspread\tt0\ta\tmu\tsigma\theadroom\tfit_early\tfit_late\tplayback_early\t"
-          "playback_late\tearly\tlate\tngspice_seconds\tpeak_mb\tdevices\ttransients\tfit_grid\tsamples\tfailed\t"
-          "plain_mean\tplain_sigma\tcv_mean\tcv_mean_error\tcv_sigma\tmodel_mean\tmodel_sigma\tlate_value\t"
-          "pair_cv_mean\tpair_cv_sigma\tmean_check\tmean_check_samples\tmean_playback\tmean\n")
+CASES = os.path.join(os.path.dirname(__file__), "..", "cases", "views")
 
 
-def row(arc, cv_sigma=10.0, pair_sigma=10.0, cv_mean=100.0, pair_mean=100.0, check=0.5, mean="written"):
-    return (f"L\tNOR3xp33_ASAP7_75t_L\ttt_0p285v_25c\t{arc}\tyes\t17.46\t19.5\t0.2768\t0.0105\t0.39\t0.01\t0.02\t0.5\t"
-            f"0.5\twritten\twritten\t40\t70\t6\t400\t3x3\t200\t0\t99\t11\t{cv_mean}\t0.1\t{cv_sigma}\t100.5\t9.5\t"
-            f"140\t{pair_mean}\t{pair_sigma}\t{check}\t25-50\t0.3\t{mean}\n")
+def case(name):
+    return os.path.join(CASES, name)
 
 
-def write(text):
-    handle = tempfile.NamedTemporaryFile("w", suffix=".tsv", delete=False)
-    handle.write(text)
-    handle.close()
-    return handle.name
+def rows():
+    return monte_carlo_report.read_rows(case("good.tsv"))
+
+
+def pair_row(sigma, pair_sigma, mean=100.0, pair_mean=100.0):
+    return dict(rows()[2], cv_sigma=sigma, pair_cv_sigma=pair_sigma, cv_mean=mean, pair_cv_mean=pair_mean)
 
 
 class MonteCarloReport(unittest.TestCase):
     def test_pair_share_by_hand(self):
-        rows = monte_carlo_report.read_rows(write(HEADER + row("Y A cell_fall", 10.0, 11.2, 100.0, 99.4)))
-        sigma_share, mean_share = monte_carlo_report.pair_shares(rows[0])
-        self.assertAlmostEqual(sigma_share, 1.2 / 1.5)  # 15 % of 10 ps is 1.5 ps
-        self.assertAlmostEqual(mean_share, 0.6 / 1.5)
+        # 15 % of the 60 ps sigma is 9 ps: 2.4 ps of sigma and 0.6 ps of mean
+        sigma_share, mean_share = monte_carlo_report.pair_shares(rows()[2])
+        self.assertAlmostEqual(sigma_share, 2.4 / 9)
+        self.assertAlmostEqual(mean_share, 0.6 / 9)
 
     def test_pair_just_past_fifteen_percent(self):
-        rows = monte_carlo_report.read_rows(write(HEADER + row("Y A cell_fall", 10.0, 11.51)))
-        self.assertGreater(monte_carlo_report.pair_shares(rows[0])[0], 1)
-        rows = monte_carlo_report.read_rows(write(HEADER + row("Y A cell_fall", 10.0, 11.49)))
-        self.assertLess(monte_carlo_report.pair_shares(rows[0])[0], 1)
+        self.assertGreater(monte_carlo_report.pair_shares(pair_row(10.0, 11.51))[0], 1)
+        self.assertLess(monte_carlo_report.pair_shares(pair_row(10.0, 11.49))[0], 1)
 
     def test_worst_pair_in_both_orders(self):
-        small, large = row("Y A cell_rise", 10.0, 10.5), row("Y A cell_fall", 10.0, 11.0)
-        for text in (HEADER + small + large, HEADER + large + small):
-            rows = monte_carlo_report.read_rows(write(text))
-            found = monte_carlo_report.worst(rows, lambda item: monte_carlo_report.pair_shares(item)[0])
+        small, large = dict(pair_row(10.0, 10.5), arc="Y A cell_rise"), dict(pair_row(10.0, 11.0), arc="Y A cell_fall")
+        for order in ([small, large], [large, small]):
+            found = monte_carlo_report.worst(order, lambda item: monte_carlo_report.pair_shares(item)[0])
             self.assertEqual(found["arc"], "Y A cell_fall")
 
+    def test_tail_spans_by_hand(self):
+        # pair mean 350, lower 210.25 and upper 512.5: 139.75 ps below and 162.5 ps above
+        text = monte_carlo_report.render(rows(), "bash tests/check.sh", "abc")
+        self.assertIn("| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 350.00 | 210.25 | 139.75 | 512.50 | 162.50 | "
+                      "0.85 | 0.40 | 37.5 |", text)
+
+    def test_tail_picks_in_both_orders(self):
+        for order in (rows(), rows()[::-1]):
+            text = monte_carlo_report.render(order, "bash tests/check.sh", "abc")
+            self.assertIn("The largest late tail error is 0.95 of 0.15 sigma (NOR3xp33_ASAP7_75t_L tt_0p285v_25c "
+                          "Y A cell_fall).", text)
+            self.assertIn("The largest early tail error is 0.85 of 0.15 sigma (NOR3xp33_ASAP7_75t_L tt_0p285v_25c "
+                          "Y A cell_rise).", text)
+            self.assertIn("The least effective count is 22.0 (NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall).", text)
+
+    def test_missing_tail_at_a_pair_corner_is_reported(self):
+        bare = dict(rows()[2], tail_upper=None, tail_lower=None)
+        self.assertIsNone(monte_carlo_report.tail_spans(bare))
+        self.assertIn("1 tables at the pair corners lack tail figures, which misses.",
+                      monte_carlo_report.render([bare], "bash tests/check.sh", "abc"))
+
     def test_worst_mean_check_in_both_orders(self):
-        small, large = row("Y A cell_rise", check=0.2), row("Y A cell_fall", check=0.8)
-        for text in (HEADER + small + large, HEADER + large + small):
-            rendered = monte_carlo_report.render(monte_carlo_report.read_rows(write(text)), "bash tests/check.sh", "abc")
-            self.assertIn("The worst mean check of a written table is 0.80 of the bound (NOR3xp33_ASAP7_75t_L "
-                          "tt_0p285v_25c Y A cell_fall)", rendered)
+        for order in (rows(), rows()[::-1]):
+            text = monte_carlo_report.render(order, "bash tests/check.sh", "abc")
+            self.assertIn("The worst mean check of a written table is 0.62 of the bound (NOR3xp33_ASAP7_75t_L "
+                          "tt_0p70v_25c Y A cell_fall)", text)
 
     def test_missing_sigma_is_reported_as_a_failure(self):
-        rows = monte_carlo_report.read_rows(write(HEADER + row("Y A cell_fall", "none", 10.0)))
-        self.assertIsNone(monte_carlo_report.pair_shares(rows[0]))
+        bare = dict(rows()[2], cv_sigma=None)
+        self.assertIsNone(monte_carlo_report.pair_shares(bare))
         self.assertIn("1 tables of the pair have no control-variate sigma",
-                      monte_carlo_report.render(rows, "bash tests/check.sh", "abc"))
+                      monte_carlo_report.render([bare], "bash tests/check.sh", "abc"))
 
     def test_left_out_table_is_listed(self):
-        rows = monte_carlo_report.read_rows(write(HEADER + row("Y A cell_fall", mean="left out: mean check at unseen1")))
-        self.assertIn("- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall: mean check at unseen1",
-                      monte_carlo_report.render(rows, "bash tests/check.sh", "abc"))
+        self.assertIn("- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall: mean check at mid_last (160, 11.52)",
+                      monte_carlo_report.render(rows(), "bash tests/check.sh", "abc"))
 
-    def test_missing_column_and_run_without_mean_fail(self):
-        with self.assertRaises(ValueError):
-            monte_carlo_report.read_rows(write(HEADER.replace("\tmean_playback", "") + row("Y A cell_fall")))
-        with self.assertRaises(ValueError):
-            monte_carlo_report.read_rows(write(HEADER + row("Y A cell_fall", mean="not asked")))
+    def test_missing_column_garbled_number_and_run_without_mean_fail(self):
+        with self.assertRaisesRegex(ValueError, r"missing_tail\.tsv:1: no column tail_effective"):
+            monte_carlo_report.read_rows(case("missing_tail.tsv"))
+        with self.assertRaisesRegex(ValueError, r"garbled_sigma\.tsv:2: cv_sigma '6O' is not a number"):
+            monte_carlo_report.read_rows(case("garbled_sigma.tsv"))
+        with self.assertRaisesRegex(ValueError, r"no_mean\.tsv:2: the run wrote no mean view"):
+            monte_carlo_report.read_rows(case("no_mean.tsv"))
 
 
 if __name__ == "__main__":

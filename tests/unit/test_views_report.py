@@ -1,88 +1,86 @@
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
 import views_report
 
-HEADER = ("flavour\tcell\tcorner\tarc\tspread\tt0\ta\tmu\tsigma\theadroom\tfit_early\tfit_late\tplayback_early\t"
-          "playback_late\tearly\tlate\tngspice_seconds\tpeak_mb\tdevices\ttransients\tfit_grid\n")
+CASES = os.path.join(os.path.dirname(__file__), "..", "cases", "views")
 
 
-def row(arc, playback_late, late="written"):
-    return (f"R\tINVx1_ASAP7_75t_R\ttt_0p70v_25c\t{arc}\tyes\t17.46\t19.5\t0.2768\t0.0105\t0.39\t0.01\t0.02\t0.5\t"
-            f"{playback_late}\twritten\t{late}\t40\t70\t2\t92\t3x3\n")
+def case(name):
+    return os.path.join(CASES, name)
 
 
-def write(text):
-    handle = tempfile.NamedTemporaryFile("w", suffix=".tsv", delete=False)
-    handle.write(text)
-    handle.close()
-    return handle.name
+def rows():
+    return views_report.read_views(case("good.tsv"))
 
 
 class ViewsReport(unittest.TestCase):
-    def test_plan_count_for_nor3(self):
-        # 18 * 6 + 108 + 5 * (2 * 6 + 4) = 296
-        self.assertEqual(views_report.plan_transients(6), 296)
+    def test_plan_count_by_hand(self):
+        # NOR3: 2 * 6 * 16 + 4 * 56 + 14 + 5 * (2 * 6 + 5) = 192 + 224 + 14 + 85 = 515
+        self.assertEqual(views_report.plan_transients(6, 16, 56), 515)
+        text = views_report.render(rows(), "bash tests/check.sh", "abc1234")
+        self.assertIn("| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 6 | 4x4 | 56 | 750 | 515 | 812 | 145 |", text)
 
-    def test_worst_play_back_in_both_orders(self):
-        small, large = row("Y A cell_rise", 0.4), row("Y A cell_fall", 0.9)
-        for text in (HEADER + small + large, HEADER + large + small):
-            rows = views_report.read_views(write(text))
-            self.assertEqual(views_report.worst(rows, "playback_late")["arc"], "Y A cell_fall")
+    def test_worst_written_play_back_in_both_orders(self):
+        # The left-out early table at 1.2 does not count; 0.7 is the worst written early play-back.
+        for order in (rows(), rows()[::-1]):
+            written = [row for row in order if row["early"] == "written"]
+            self.assertEqual(views_report.where(views_report.worst(written, "playback_early")),
+                             "NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y A cell_fall")
+            self.assertEqual(views_report.where(views_report.worst(order, "playback_late")),
+                             "NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall")
+            text = views_report.render(order, "bash tests/check.sh", "abc1234")
+            self.assertIn("The worst early play-back of a written table is 0.70 of the bound, at mid_reference "
+                          "(NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y A cell_fall).", text)
+            self.assertIn("The largest angle is 12.0 degrees (NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_rise).", text)
+            self.assertIn("The worst model quality is 0.55 of the bound (NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y A cell_fall).",
+                          text)
 
-    def test_left_out_table_is_listed_with_its_reason(self):
-        rows = views_report.read_views(write(HEADER + row("Y A cell_rise", 1.2, "left out: play-back at unseen1")))
-        text = views_report.render(rows, "bash tests/check.sh", "abc1234")
-        self.assertIn("- INVx1_ASAP7_75t_R tt_0p70v_25c Y A cell_rise, late: play-back at unseen1", text)
+    def test_tail_picks_in_both_orders(self):
+        for order in (rows(), rows()[::-1]):
+            text = views_report.render(order, "bash tests/check.sh", "abc1234")
+            self.assertIn("The largest late tail error is 0.95 of 0.15 sigma (NOR3xp33_ASAP7_75t_L tt_0p285v_25c "
+                          "Y A cell_fall).", text)
+            self.assertIn("The largest early tail error is 0.85 of 0.15 sigma (NOR3xp33_ASAP7_75t_L tt_0p285v_25c "
+                          "Y A cell_rise).", text)
+            self.assertIn("The least effective count is 22.0 (NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall).", text)
 
-    def test_missing_column_fails(self):
-        with self.assertRaises(ValueError):
-            views_report.read_views(write(HEADER.replace("\tfit_grid", "") + row("Y A cell_rise", 0.5)))
+    def test_play_back_row_and_outside_model_count(self):
+        text = views_report.render(rows(), "bash tests/check.sh", "abc1234")
+        self.assertIn("| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 1.20 | offgrid_inner | 0.80 | "
+                      "mid_slow_light | 12.0 | left out | written |", text)
+        self.assertIn("| 0.35 | 10 of 56 |", text)
+        self.assertIn("15 of 224 grid points lie outside the alpha = 1 model, in 3 of 4 tables.", text)
+        self.assertIn("- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, early: play-back at offgrid_inner", text)
+
+    def test_counts_against_an_earlier_commit(self):
+        before = views_report.read_before(case("before.tsv"))
+        self.assertEqual(before[0], "abc1234")
+        text = views_report.render(rows(), "bash tests/check.sh", "def5678", before)
+        self.assertIn("| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 1 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |", text)
+        self.assertIn("| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 0 of 2 | 1 of 2 | 0 of 2 | 2 of 2 | 1 of 2 | 1 of 2 |", text)
+        self.assertIn("| INVx1_ASAP7_75t_L | tt_0p70v_25c | 4 of 4 | not run | 3 of 4 | not run | 4 of 4 | not run |", text)
+        self.assertIn("| all | tt_0p70v_25c | 5 of 6 | 2 of 2 | 5 of 6 | 2 of 2 | 6 of 6 | 2 of 2 |", text)
+        self.assertIn("| all | all | 5 of 8 | 3 of 4 | 5 of 8 | 4 of 4 | 7 of 8 | 3 of 4 |", text)
+
+    def test_missing_column_fails_naming_file_and_line(self):
+        with self.assertRaisesRegex(ValueError, r"missing_column\.tsv:1: no column angle"):
+            views_report.read_views(case("missing_column.tsv"))
+
+    def test_garbled_number_fails_naming_file_and_line(self):
+        with self.assertRaisesRegex(ValueError, r"garbled_number\.tsv:3: playback_late '0\.3\.1' is not a number"):
+            views_report.read_views(case("garbled_number.tsv"))
+
+    def test_garbled_or_short_before_file_fails(self):
+        with self.assertRaisesRegex(ValueError, r"before_garbled\.tsv:5: late_written 'three' is not a count"):
+            views_report.read_before(case("before_garbled.tsv"))
+        with self.assertRaisesRegex(ValueError, r"before_no_commit\.tsv:1: the first line names no commit"):
+            views_report.read_before(case("before_no_commit.tsv"))
+        with self.assertRaisesRegex(ValueError, r"before_not_adding_up\.tsv:4: mean tables do not add up to 2"):
+            views_report.read_before(case("before_not_adding_up.tsv"))
 
 
 if __name__ == "__main__":
     unittest.main()
-
-
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
-import views_pending
-
-
-class ViewsPending(unittest.TestCase):
-    def test_one_row_a_cell_and_corner_with_each_table(self):
-        text = (HEADER + row("Y A cell_rise", 1.2, "left out: play-back at unseen1 (20, 1.44): 193.1 against 204.0 "
-                                                  "(1.06838355 of the bound, 3 by 3 fit points)")
-                + row("Y A cell_fall", 0.5))
-        lines = views_pending.rows_of(views_report.read_views(write(text)), "abc1234")
-        self.assertEqual(len(lines), 1)
-        self.assertTrue(lines[0].startswith("project:views:INVx1_ASAP7_75t_R/tt_0p70v_25c "))
-        self.assertIn("late Y A cell_rise (play-back at unseen1 1.07 bounds)", lines[0])
-        self.assertNotIn("cell_fall", lines[0])
-
-    def test_nothing_left_out_gives_no_row(self):
-        rows = views_report.read_views(write(HEADER + row("Y A cell_rise", 0.5)))
-        self.assertEqual(views_pending.rows_of(rows, "abc1234"), [])
-
-
-class MeanPending(unittest.TestCase):
-    def test_mean_tables_left_out_are_listed_with_their_figure(self):
-        mean_header = HEADER.rstrip("\n") + "\tmean\n"
-        text = (mean_header
-                + row("Y A cell_rise", 0.5).rstrip("\n") + "\tleft out: mean check at unseen2 (160, 11.52): 101.2 "
-                  "against 96.1 (1.0614 of the bound, 50 samples)\n"
-                + row("Y A cell_fall", 0.5).rstrip("\n") + "\tleft out: the mean check at offgrid1 (15, 2.16) is "
-                  "undecided: its standard error is 0.31 of the bound at 200 samples\n"
-                + row("Y A rise_transition", 0.5).rstrip("\n") + "\twritten\n")
-        lines = views_pending.rows_of(views_report.read_views(write(text)), "abc1234")
-        self.assertEqual(len(lines), 1)
-        self.assertIn("mean Y A cell_rise (mean check at unseen2 1.06 bounds)", lines[0])
-        self.assertIn("mean Y A cell_fall (mean check at offgrid1 undecided)", lines[0])
-        self.assertNotIn("rise_transition", lines[0])
-
-    def test_run_without_mean_view_gives_no_mean_row(self):
-        mean_header = HEADER.rstrip("\n") + "\tmean\n"
-        text = mean_header + row("Y A cell_rise", 0.5).rstrip("\n") + "\tnot asked\n"
-        self.assertEqual(views_pending.rows_of(views_report.read_views(write(text)), "abc1234"), [])

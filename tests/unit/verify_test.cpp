@@ -14,18 +14,21 @@
 #include "app/char_options.h"
 #include "app/verify.h"
 #include "app/verify_checks.h"
+#include "app/verify_views.h"
 #include "liberty/reader.h"
+#include "model/three_point.h"
 
 namespace fs = std::filesystem;
 
 using racorr::app::Arc;
 using racorr::app::CheckResult;
-using racorr::app::FitPointRows;
 using racorr::app::LibraryView;
 using racorr::app::MeanCheckFile;
 using racorr::app::ModelFile;
+using racorr::app::ModelPoint;
 using racorr::app::MonteCarloFile;
 using racorr::app::MonteCarloRow;
+using racorr::app::NamedPoint;
 using racorr::app::OptionError;
 using racorr::app::PendingList;
 using racorr::app::PlaybackFile;
@@ -39,34 +42,37 @@ namespace {
 
 // The case in tests/cases/verify/good holds INVx1_ASAP7_75t_L (L) at tt_0p70v_25c, one timing
 // group Y from A, 3x3 tables on slews 5, 10, 20 ps and loads 0.5, 1, 2 fF. Early is 0.9 and late
-// 1.15 times typical at every entry. Every table is fitted with mu = 0.325 V and sigma = 0.025 V
-// at Vgs = 0.7 V, so Vgs - mu = 0.375 V, Vgs - mu - 3 sigma = 0.3 V and Vgs - mu + 3 sigma = 0.45 V.
-// The late addition is a (1/0.3 - 1/0.375) = 2a/3 and the early one a (1/0.45 - 1/0.375) = -4a/9.
-// a is chosen so that these are 0.15 and -0.1 of the typical reference entry [1][1]:
+// 1.15 times typical at every entry. The lattice of three points is 0 and 2, and of the two
+// nearest the middle index 1 the lower is taken, so the reference point is [0][0]. Every table is
+// fitted with mu = 0.325 V and sigma = 0.025 V at Vgs = 0.7 V, so Vgs - mu = 0.375 V,
+// Vgs - mu - 3 sigma = 0.3 V and Vgs - mu + 3 sigma = 0.45 V. The late addition is
+// a (1/0.3 - 1/0.375) = 2a/3 and the early one a (1/0.45 - 1/0.375) = -4a/9. a is chosen so that
+// these are 0.15 and -0.1 of the typical reference entry:
 //
-//   table            typical [1][1]   a (ps V)   late addition   early addition   t0 = typical - a/0.375
-//   cell_rise        20               4.5        +3              -2               8
-//   rise_transition  10               2.25       +1.5            -1               4
-//   cell_fall        40               9          +6              -4               16
-//   fall_transition  30               6.75       +4.5            -3               12
+//   table            typical [0][0]   a (ps V)   late addition   early addition   t0 = typical - a/0.375
+//   cell_rise        10               2.25       +1.5            -1               4
+//   rise_transition  6                1.35       +0.9            -0.6             2.4
+//   cell_fall        22               4.95       +3.3            -2.2             8.8
+//   fall_transition  17               3.825      +2.55           -1.7             6.8
+//
+// The play-back points of a 3x3 table are mid_reference at [1][1] (slew 10, load 1), offgrid_inner
+// at slew 7.5, load 0.75 and offgrid_last at slew 15, load 1.5. mid_last and mid_slow_light both
+// fall on [1][1] too, so they are dropped.
 const std::string kCase = RACORR_SOURCE_DIR "/tests/cases/verify/";
 const std::string kGood = kCase + "good/";
 const std::string kLibraries = kGood + "lib/L/";
 const std::string kPlayback = kGood + "model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.playback.csv";
 const std::string kPending = kCase + "pending";
 
-// The model file of the case, good/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.csv, holds all nine grid
-// points of each table as fit points. typical is the typical entry, ramp_delay adds the ramp offset,
-// which is 0.625 of the slew for cell_rise and cell_fall (the full ramp is slew / 0.8, and the input
-// crosses 50 % halfway) and 0 for the transitions. Each sweep was computed by hand from the written
-// entries:
-//
-//   s-3 = early + offset + 0.2 ps      s3 = late + offset - 0.2 ps      s0 = ramp_delay
-//
-// so the run at -3 sigma is early + 0.2 ps and the one at +3 sigma late - 0.2 ps, an error of 0.1
-// of the 2 ps bound up to 40 ps and less above. s-2, s-1, s1 and s2 lie on straight lines between
-// s-3, s0 and s3, and no check reads them. For example cell_fall at slew 20, load 2 has typical 75,
-// ramp_delay 75 + 12.5 = 87.5, early 67.5 so s-3 = 80.2, and late 86.25 so s3 = 98.55.
+// The model file of the case, good/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.csv, holds two devices
+// and point rows at all nine grid points of each table, every point inside the model (outside_model
+// 0). typical is the typical entry and ramp_delay adds the ramp offset, which is 0.625 of the slew
+// for cell_rise and cell_fall (the full ramp is slew / 0.8, and the input crosses 50 % halfway) and
+// 0 for the transitions. minus3 and plus3 are the early and late entries plus that offset, so the
+// written entries follow from the rows exactly. For example cell_fall at slew 20, load 2 has
+// typical 75, ramp_delay 87.5, minus3 67.5 + 12.5 = 80 and plus3 86.25 + 12.5 = 98.75. The
+// sensitivity rows stand at the four lattice points, and the sweep, quality, pdf and cdf rows at
+// the reference point; no check reads them.
 const std::string kModel = kGood + "model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.csv";
 const Arc kArc = {"INVx1_ASAP7_75t_L", "Y", "A", ""};
 
@@ -75,6 +81,15 @@ std::string text_of(const std::string& path) {
   std::ostringstream text;
   text << file.rdbuf();
   return text.str();
+}
+
+// The lines of text that do not begin with head.
+std::string without(const std::string& text, const std::string& head) {
+  std::istringstream lines(text);
+  std::string kept;
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind(head, 0) != 0) kept += line + "\n";
+  return kept;
 }
 
 // The case library of one view, read as if it stood at another view's path.
@@ -99,17 +114,43 @@ std::map<std::string, PlaybackFile> case_files() {
 
 std::map<std::string, ModelFile> case_models() { return {{kArc.cell, racorr::app::read_model(kModel, kArc.cell)}}; }
 
+const std::string kModelHeader = "record,pin,related_pin,when,table,slew,load,key,value\n";
+
 // One model file of the given rows for the case cell.
 std::map<std::string, ModelFile> models_of(const std::string& rows) {
-  std::istringstream text("record,pin,related_pin,when,table,slew,load,key,value\n" + rows);
+  std::istringstream text(kModelHeader + rows);
   return {{kArc.cell, racorr::app::parse_model(text, "model.csv", kArc.cell)}};
 }
 
-// The rows of one fit point of one file.
-FitPointRows& point_of(std::map<std::string, ModelFile>& files, const std::string& table, double slew, double load) {
+// The point rows of one grid point with spread, inside the model.
+std::string point_rows(const std::string& table, const std::string& slew, const std::string& load, double typical,
+                       double ramp_delay, double minus3, double plus3) {
+  std::string head = "point,Y,A,," + table + "," + slew + "," + load + ",";
+  auto row = [&](const std::string& key, double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return head + key + "," + text + "\n";
+  };
+  return row("typical", typical) + row("ramp_delay", ramp_delay) + row("sigma", 0.025) + row("minus3", minus3) +
+         row("plus3", plus3) + row("linear", 0) + row("outside_model", 0);
+}
+
+// The case file's rows less those of one grid point of one table.
+std::string case_rows_without(const std::string& table, const std::string& slew, const std::string& load) {
+  std::istringstream lines(text_of(kModel));
+  std::string kept, line;
+  std::getline(lines, line);
+  std::string where = "," + table + "," + slew + "," + load + ",";
+  while (std::getline(lines, line))
+    if (line.find(where) == std::string::npos) kept += line + "\n";
+  return kept;
+}
+
+// The point rows of one grid point of one file.
+ModelPoint& point_of(std::map<std::string, ModelFile>& files, const std::string& table, double slew, double load) {
   for (auto& point : files.at(kArc.cell).points)
     if (point.table == table && point.slew == slew && point.load == load) return point;
-  throw std::runtime_error("no fit point " + table + " at " + std::to_string(slew) + ", " + std::to_string(load));
+  throw std::runtime_error("no grid point " + table + " at " + std::to_string(slew) + ", " + std::to_string(load));
 }
 
 PendingList pending_of(const std::string& text) {
@@ -119,7 +160,7 @@ PendingList pending_of(const std::string& text) {
 
 // One play-back file of the given rows for the case cell.
 std::map<std::string, PlaybackFile> files_of(const std::string& rows) {
-  std::istringstream text("pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n" + rows);
+  std::istringstream text("pin,related_pin,when,table,point,slew,load,minus3,zero,plus3,angle\n" + rows);
   return {{kArc.cell, racorr::app::parse_playback(text, "rows.csv", kArc.cell)}};
 }
 
@@ -166,8 +207,8 @@ TEST(VerifyLibrary, ReadsTheCaseLibrary) {
   EXPECT_EQ(early.groups.at(kArc).tables.size(), 4u);
   EXPECT_DOUBLE_EQ(value(early, "cell_rise", 1, 1), 18);
   EXPECT_DOUBLE_EQ(value(early, "cell_fall", 2, 0), 32.4);
-  EXPECT_DOUBLE_EQ(attribute(early, "cell_fall", "a"), 9);
-  EXPECT_DOUBLE_EQ(attribute(early, "fall_transition", "t0"), 12);
+  EXPECT_DOUBLE_EQ(attribute(early, "cell_fall", "a"), 4.95);
+  EXPECT_DOUBLE_EQ(attribute(early, "fall_transition", "t0"), 6.8);
 }
 
 TEST(VerifyLibrary, MissingLibraryThrowsNamingIt) {
@@ -416,34 +457,70 @@ TEST(VerifyReference, ExchangedLibrariesFail) {
   ASSERT_EQ(as_early.misses.size(), 4u);
   EXPECT_EQ(as_late.misses[0],
             "verify: miss: reference entry: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y related_pin A "
-            "when \"\" cell_fall[1][1]: expected 46 (typical 40, addition 6), written 36, off by 10 against 0.0001");
-  EXPECT_NE(as_early.misses[0].find("cell_fall[1][1]: expected 36 (typical 40, addition -4), written 46"), std::string::npos)
+            "when \"\" cell_fall[0][0]: expected 25.3 (typical 22, addition 3.3), written 19.8, off by 5.5 against 0.0001");
+  EXPECT_NE(as_early.misses[0].find("cell_fall[0][0]: expected 19.8 (typical 22, addition -2.2), written 25.3"),
+            std::string::npos)
       << as_early.misses[0];
 }
 
 TEST(VerifyReference, JustInsideAndJustPastPrintPrecision) {
-  // Typical 20 and late 23 are each good to 5e-5, so the bound is 1e-4 + 23e-9.
+  // Typical 10 and late 11.5 are each good to 5e-5, so the bound is 1e-4 + 11.5e-9.
   LibraryView typical = load("typical"), late = load("late");
-  value(late, "cell_rise", 1, 1) = 23 + 0.95e-4;
+  value(late, "cell_rise", 0, 0) = 11.5 + 0.95e-4;
   EXPECT_TRUE(racorr::app::check_reference(&typical, late, "t.lib").misses.empty());
-  value(late, "cell_rise", 1, 1) = 23 + 1.05e-4;
+  value(late, "cell_rise", 0, 0) = 11.5 + 1.05e-4;
   CheckResult result = racorr::app::check_reference(&typical, late, "t.lib");
   ASSERT_EQ(result.misses.size(), 1u);
-  EXPECT_NE(result.misses[0].find("cell_rise[1][1]: expected 23 (typical 20, addition 3), written 23.0001"), std::string::npos)
+  EXPECT_NE(result.misses[0].find("cell_rise[0][0]: expected 11.5 (typical 10, addition 1.5), written 11.5001"),
+            std::string::npos)
       << result.misses[0];
 
-  // Early 18 likewise, below the expected value
+  // Early 9 is good to 5e-6, so the bound below it is 5.5e-5 + 9e-9.
   LibraryView early = load("early");
-  value(early, "cell_rise", 1, 1) = 18 - 0.95e-4;
+  value(early, "cell_rise", 0, 0) = 9 - 0.5e-4;
   EXPECT_TRUE(racorr::app::check_reference(&typical, early, "t.lib").misses.empty());
-  value(early, "cell_rise", 1, 1) = 18 - 1.05e-4;
+  value(early, "cell_rise", 0, 0) = 9 - 0.6e-4;
   EXPECT_EQ(racorr::app::check_reference(&typical, early, "t.lib").misses.size(), 1u);
 }
 
 TEST(VerifyReference, OnlyTheReferenceEntryIsCompared) {
+  // [1][1] is the middle entry that the check read before the lattice.
   LibraryView typical = load("typical"), late = load("late");
+  value(late, "cell_rise", 1, 1) = 50;
   value(late, "cell_rise", 2, 2) = 50;
   EXPECT_TRUE(racorr::app::check_reference(&typical, late, "t.lib").misses.empty());
+}
+
+TEST(VerifyReference, LatticePointNearestTheMiddleOfATableWhoseCornersDiffer) {
+  // 8 slews and 5 loads: the lattices are 0 2 4 6 7 and 0 2 4, so the reference point is [4][2],
+  // where the middle ((n-1)/2, (m-1)/2) would be [3][2]. Every entry differs from every other, and
+  // the late addition is 0.15 of the typical reference entry, 0.15 x 23.48 = 3.522 ps.
+  LibraryView typical = load("typical"), late = load("late");
+  std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320, 640}, loads = {0.5, 1, 2, 4, 8};
+  auto typical_entry = [](size_t i, size_t j) { return 10 + 3.0 * i + 0.7 * j + 0.01 * i * j; };
+  racorr::model::Table base(slews, loads), written(slews, loads);
+  for (size_t i = 0; i < slews.size(); ++i)
+    for (size_t j = 0; j < loads.size(); ++j) {
+      base.values[i][j] = typical_entry(i, j);
+      written.values[i][j] = 1.15 * typical_entry(i, j);
+    }
+  EXPECT_NE(base.values[0][0], base.values[7][4]);
+  EXPECT_NE(base.values[0][4], base.values[7][0]);
+  typical.groups.at(kArc).tables["cell_rise"] = base;
+  late.groups.at(kArc).tables["cell_rise"] = written;
+  EXPECT_EQ(racorr::app::reference_point(written), std::make_pair(size_t(4), size_t(2)));
+  attribute(late, "cell_rise", "a") = 1.5 * 3.522;
+  CheckResult result = racorr::app::check_reference(&typical, late, "t.lib");
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+
+  // An entry at the middle that agrees with the same addition is not read.
+  late.groups.at(kArc).tables["cell_rise"].values[3][2] = typical_entry(3, 2) + 3.522;
+  late.groups.at(kArc).tables["cell_rise"].values[4][2] += 0.001;
+  result = racorr::app::check_reference(&typical, late, "t.lib");
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_rise[4][2]: expected 27.002 (typical 23.48, addition 3.522), written 27.003"),
+            std::string::npos)
+      << result.misses[0];
 }
 
 TEST(VerifyReference, MissingAttributeOrDefineFails) {
@@ -469,6 +546,93 @@ TEST(VerifyReference, PoleFails) {
   EXPECT_NE(result.misses[0].find("pole lies within 3 sigma"), std::string::npos) << result.misses[0];
 }
 
+// PLAY-BACK POINTS
+
+namespace {
+
+// The case library of one view with every table on the given axes. Typical entries are
+// 10 + 3 i + 0.7 j, and the view's are scale times those.
+LibraryView on_axes(const std::string& view, const std::vector<double>& slews, const std::vector<double>& loads,
+                    double scale) {
+  LibraryView library = load(view);
+  for (auto& [kind, table] : library.groups.at(kArc).tables) {
+    table = racorr::model::Table(slews, loads);
+    for (size_t i = 0; i < slews.size(); ++i)
+      for (size_t j = 0; j < loads.size(); ++j) table.values[i][j] = scale * (10 + 3.0 * i + 0.7 * j);
+  }
+  return library;
+}
+
+const std::vector<double> kSevenSlews = {5, 10, 20, 40, 80, 160, 320}, kSevenLoads = {0.5, 1, 2, 4, 8, 16, 32};
+const std::vector<double> kEightSlews = {5, 10, 20, 40, 80, 160, 320, 640}, kEightLoads = {0.5, 1, 2, 4, 8, 16, 32, 64};
+
+std::string names_of(const std::vector<NamedPoint>& points) {
+  std::string names;
+  for (const auto& point : points) names += (names.empty() ? "" : " ") + point.name;
+  return names;
+}
+
+// A play-back row at each point of every table of library, with runs 1 % off its entries.
+std::string rows_at_points(const LibraryView& library) {
+  std::string rows;
+  for (const auto& [kind, table] : library.groups.at(kArc).tables)
+    for (const auto& point : racorr::app::playback_places(table.index_1, table.index_2)) {
+      double run = 1.01 * table.at(point.slew, point.load);
+      char text[160];
+      std::snprintf(text, sizeof text, "Y,A,,%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,4\n", kind.c_str(), point.name.c_str(),
+                    point.slew, point.load, run, run, run);
+      rows += text;
+    }
+  return rows;
+}
+
+}  // namespace
+
+TEST(VerifyPlaybackPoints, SevenBySeven) {
+  // Lattice 0 2 4 6, reference index 2, midway indices 1 3 5
+  std::vector<NamedPoint> points = racorr::app::playback_places(kSevenSlews, kSevenLoads);
+  ASSERT_EQ(names_of(points), "mid_reference mid_last mid_slow_light offgrid_inner offgrid_last");
+  EXPECT_TRUE(points[0].on_grid);
+  EXPECT_EQ(std::make_pair(points[0].row, points[0].column), std::make_pair(size_t(3), size_t(3)));
+  EXPECT_EQ(std::make_pair(points[1].row, points[1].column), std::make_pair(size_t(5), size_t(5)));
+  EXPECT_EQ(std::make_pair(points[2].row, points[2].column), std::make_pair(size_t(5), size_t(1)));
+  EXPECT_DOUBLE_EQ(points[2].slew, 160);
+  EXPECT_DOUBLE_EQ(points[2].load, 1);
+  EXPECT_FALSE(points[3].on_grid);
+  EXPECT_DOUBLE_EQ(points[3].slew, 30);  // between slews[2] and slews[3]
+  EXPECT_DOUBLE_EQ(points[3].load, 3);
+  EXPECT_DOUBLE_EQ(points[4].slew, 240);
+  EXPECT_DOUBLE_EQ(points[4].load, 24);
+}
+
+TEST(VerifyPlaybackPoints, RepeatsAreDropped) {
+  // Eight points: lattice 0 2 4 6 7, reference index 4, midway indices 1 3 5, so mid_reference
+  // and mid_last both fall on [5][5].
+  std::vector<NamedPoint> points = racorr::app::playback_places(kEightSlews, kEightLoads);
+  EXPECT_EQ(names_of(points), "mid_reference mid_slow_light offgrid_inner offgrid_last");
+  EXPECT_DOUBLE_EQ(points[0].slew, 160);
+  EXPECT_DOUBLE_EQ(points[2].slew, 120);  // between slews[4] and slews[5]
+
+  // Three points: lattice 0 2, reference index 0, midway index 1
+  points = racorr::app::playback_places({5, 10, 20}, {0.5, 1, 2});
+  ASSERT_EQ(names_of(points), "mid_reference offgrid_inner offgrid_last");
+  EXPECT_DOUBLE_EQ(points[0].slew, 10);
+  EXPECT_DOUBLE_EQ(points[0].load, 1);
+  EXPECT_DOUBLE_EQ(points[1].slew, 7.5);
+  EXPECT_DOUBLE_EQ(points[1].load, 0.75);
+  EXPECT_DOUBLE_EQ(points[2].slew, 15);
+  EXPECT_DOUBLE_EQ(points[2].load, 1.5);
+
+  // Seven slews and eight loads: mid_reference at [3][5] and mid_last at [5][5] differ.
+  EXPECT_EQ(names_of(racorr::app::playback_places(kSevenSlews, kEightLoads)),
+            "mid_reference mid_last mid_slow_light offgrid_inner offgrid_last");
+}
+
+TEST(VerifyPlaybackPoints, AxisOfTwoPointsThrows) {
+  EXPECT_EQ(message_of<VerifyError>([] { racorr::app::playback_places({5, 10}, {0.5, 1, 2}); }),
+            "no play-back points on axes of 2 by 3 points, where each axis needs three");
+}
+
 // PLAY-BACK
 
 TEST(VerifyPlayback, ErrorAgainstFivePercentOrTwoPicoseconds) {
@@ -482,11 +646,24 @@ TEST(VerifyPlayback, ErrorAgainstFivePercentOrTwoPicoseconds) {
   EXPECT_NEAR(racorr::app::playback_error(0.01201, 0.01, 1000), 1.005, 1e-9);
 }
 
+TEST(VerifyPlayback, ReadsTheCaseFile) {
+  PlaybackFile file = racorr::app::read_playback(kPlayback, kArc.cell);
+  ASSERT_TRUE(file.problems.empty()) << file.problems.front();
+  ASSERT_EQ(file.rows.size(), 12u);
+  const PlaybackRow& row = file.rows[8];
+  EXPECT_EQ(row.line, 10);
+  EXPECT_EQ(row.table, "cell_fall");
+  EXPECT_EQ(row.point, "offgrid_last");
+  EXPECT_DOUBLE_EQ(row.slew, 15);
+  EXPECT_DOUBLE_EQ(row.minus3, 50.904);
+  EXPECT_DOUBLE_EQ(row.angle, 8.4);
+}
+
 TEST(VerifyPlayback, CaseFilePasses) {
   for (const std::string view : {"early", "late"}) {
     LibraryView library = load(view);
     CheckResult result = racorr::app::check_playback(library, case_files(), nullptr);
-    EXPECT_EQ(result.checked, 44u) << view;
+    EXPECT_EQ(result.checked, 12u) << view;
     EXPECT_TRUE(result.misses.empty()) << result.misses.front();
     EXPECT_GT(result.worst, 0.05) << view;
     EXPECT_LT(result.worst, 0.5) << view;
@@ -494,44 +671,47 @@ TEST(VerifyPlayback, CaseFilePasses) {
 }
 
 TEST(VerifyPlayback, OffGridInTheLastIntervalOfBothAxes) {
-  // Slew 17.5 is 0.75 of [10, 20] and load 1.5 is 0.5 of [1, 2]. Late cell_fall:
+  // Slew 15 is 0.5 of [10, 20] and load 1.5 is 0.5 of [1, 2]. Late cell_fall:
   // at slew 10, 46 + 0.5 (65.55 - 46) = 55.775; at slew 20, 59.8 + 0.5 (86.25 - 59.8) = 73.025;
-  // 55.775 + 0.75 (73.025 - 55.775) = 68.7125. Early is 0.9 of typical 59.75, 53.775.
-  auto files = files_of("Y,A,,cell_fall,offgrid_last,17.5,1.5,52,59.75,70\n");
+  // 55.775 + 0.5 (73.025 - 55.775) = 64.4. Early is 0.9 of typical 56, 50.4.
+  auto files = files_of("Y,A,,cell_fall,offgrid_last,15,1.5,52,56,66,8.4\n");
   LibraryView late = load("late"), early = load("early");
   CheckResult result = racorr::app::check_playback(late, files, nullptr);
-  EXPECT_NEAR(result.worst, (70 - 68.7125) / (0.05 * 70), 1e-9);
+  EXPECT_NEAR(result.worst, (66 - 64.4) / (0.05 * 66), 1e-9);
   EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall offgrid_last (late)");
 
   // 5 % of 52 ps is 2.6 ps
   result = racorr::app::check_playback(early, files, nullptr);
-  EXPECT_NEAR(result.worst, (53.775 - 52) / 2.6, 1e-9);
+  EXPECT_NEAR(result.worst, (52 - 50.4) / 2.6, 1e-9);
   EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall offgrid_last (early)");
 }
 
 TEST(VerifyPlayback, JustInsideAndJustPastFivePercent) {
-  // Late cell_fall[2][2] is 86.25 ps: against a run of 82.2 ps the error is 4.05 of 4.11 ps, and
-  // against 82.1 ps it is 4.15 of 4.105 ps.
+  // Late cell_fall[1][1] is 46 ps: against a run of 48.42 ps the error is 2.42 of 2.421 ps, and
+  // against 48.43 ps it is 2.43 of 2.4215 ps.
   LibraryView late = load("late");
-  CheckResult inside = racorr::app::check_playback(late, files_of("Y,A,,cell_fall,unseen1,20,2,0,0,82.2\n"), nullptr);
-  EXPECT_NEAR(inside.worst, 4.05 / 4.11, 1e-9);
+  CheckResult inside =
+      racorr::app::check_playback(late, files_of("Y,A,,cell_fall,mid_reference,10,1,0,0,48.42,2\n"), nullptr);
+  EXPECT_NEAR(inside.worst, 2.42 / 2.421, 1e-9);
   EXPECT_EQ(inside.misses.size(), 4u);  // one for each table, naming its points without a row
-  CheckResult past = racorr::app::check_playback(late, files_of("Y,A,,cell_fall,unseen1,20,2,0,0,82.1\n"), nullptr);
-  EXPECT_NEAR(past.worst, 4.15 / 4.105, 1e-9);
+  CheckResult past =
+      racorr::app::check_playback(late, files_of("Y,A,,cell_fall,mid_reference,10,1,0,0,48.43,2\n"), nullptr);
+  EXPECT_NEAR(past.worst, 2.43 / 2.4215, 1e-9);
   ASSERT_EQ(past.misses.size(), 5u);
   EXPECT_EQ(past.misses[0], "verify: miss: play-back: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y "
-                            "related_pin A when \"\" cell_fall unseen1 at slew 20, load 2: written 86.25, run 82.1, "
-                            "error 1.011 of the bound");
+                            "related_pin A when \"\" cell_fall mid_reference at slew 10, load 1: written 46, run 48.43, "
+                            "error 1.004 of the bound");
 }
 
 TEST(VerifyPlayback, JustPastTwoPicosecondsOnASmallValue) {
-  // Early rise_transition[0][0] is 5.4 ps, and 5 % of the run is below 0.5 ps.
+  // Early rise_transition at slew 7.5, load 0.75 is (5.4 + 7.2 + 6.3 + 9) / 4 = 6.975 ps, and 5 % of
+  // the run is below 0.5 ps.
   LibraryView early = load("early");
   CheckResult inside =
-      racorr::app::check_playback(early, files_of("Y,A,,rise_transition,unseen1,5,0.5,7.35,0,0\n"), nullptr);
+      racorr::app::check_playback(early, files_of("Y,A,,rise_transition,offgrid_inner,7.5,0.75,8.925,0,0,2\n"), nullptr);
   EXPECT_NEAR(inside.worst, 1.95 / 2, 1e-9);
   CheckResult past =
-      racorr::app::check_playback(early, files_of("Y,A,,rise_transition,unseen1,5,0.5,7.45,0,0\n"), nullptr);
+      racorr::app::check_playback(early, files_of("Y,A,,rise_transition,offgrid_inner,7.5,0.75,9.025,0,0,2\n"), nullptr);
   EXPECT_NEAR(past.worst, 2.05 / 2, 1e-9);
   EXPECT_EQ(past.misses.size(), inside.misses.size() + 1);
 }
@@ -540,13 +720,56 @@ TEST(VerifyPlayback, WorstIsPickedInEitherOrder) {
   // Late cell_rise[1][1] is 23 ps and cell_fall[1][1] 46 ps. A run of 22.5 ps misses by 0.5 of
   // 2 ps, and one of 44 ps by 2 of 2.2 ps (5 %).
   LibraryView late = load("late");
-  const std::string small = "Y,A,,cell_rise,unseen2,10,1,0,0,22.5\n";
-  const std::string large = "Y,A,,cell_fall,unseen2,10,1,0,0,44\n";
+  const std::string small = "Y,A,,cell_rise,mid_reference,10,1,0,0,22.5,3\n";
+  const std::string large = "Y,A,,cell_fall,mid_reference,10,1,0,0,44,3\n";
   for (const std::string& rows : {small + large, large + small}) {
     CheckResult result = racorr::app::check_playback(late, files_of(rows), nullptr);
     EXPECT_NEAR(result.worst, 2 / 2.2, 1e-12);
-    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall unseen2 (late)");
+    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall mid_reference (late)");
   }
+}
+
+TEST(VerifyPlayback, FivePointsOnASevenBySevenTable) {
+  LibraryView late = on_axes("late", kSevenSlews, kSevenLoads, 1.15);
+  std::string rows = rows_at_points(late);
+  CheckResult result = racorr::app::check_playback(late, files_of(rows), nullptr);
+  EXPECT_EQ(result.checked, 20u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+
+  result = racorr::app::check_playback(late, files_of(without(rows, "Y,A,,cell_rise,mid_slow_light,")), nullptr);
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: play-back: case/lib/L/late/tt_0p70v_25c.lib: "
+                                                    "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_rise: no row "
+                                                    "for mid_slow_light in rows.csv"});
+}
+
+TEST(VerifyPlayback, RowOfADroppedPointFails) {
+  // mid_last repeats mid_reference on eight points a side, so the table has four points.
+  LibraryView early = on_axes("early", kEightSlews, kEightLoads, 0.9);
+  std::string rows = rows_at_points(early);
+  CheckResult result = racorr::app::check_playback(early, files_of(rows), nullptr);
+  EXPECT_EQ(result.checked, 16u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+
+  result = racorr::app::check_playback(early, files_of(rows + "Y,A,,cell_fall,mid_last,160,16,25.9,25.9,25.9,2\n"), nullptr);
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: play-back: rows.csv:18: INVx1_ASAP7_75t_L pin Y "
+                                                    "related_pin A when \"\" cell_fall mid_last: the table has no such "
+                                                    "point, because it repeats an earlier one"});
+}
+
+TEST(VerifyPlayback, RowAwayFromItsPointFails) {
+  std::string rows = text_of(kPlayback);
+  rows = rows.substr(rows.find('\n') + 1);
+  std::string moved = rows;
+  moved.replace(moved.find("cell_rise,offgrid_inner,7.5,"), 28, "cell_rise,offgrid_inner,7.6,");
+  CheckResult result = racorr::app::check_playback(load("late"), files_of(moved), nullptr);
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_EQ(result.misses[0], "verify: miss: play-back: rows.csv:3: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+                              "cell_rise offgrid_inner at slew 7.6, load 0.75: the point lies at slew 7.5, load 0.75");
+
+  // Within print precision of 7.5 it stands at the point.
+  moved = rows;
+  moved.replace(moved.find("cell_rise,offgrid_inner,7.5,"), 28, "cell_rise,offgrid_inner,7.500004,");
+  EXPECT_TRUE(racorr::app::check_playback(load("late"), files_of(moved), nullptr).misses.empty());
 }
 
 TEST(VerifyPlayback, MissingFileFails) {
@@ -563,10 +786,10 @@ TEST(VerifyPlayback, GarbledRowFails) {
   std::string path = kCase + "garbled.playback.csv";
   PlaybackFile file = racorr::app::read_playback(path, kArc.cell);
   ASSERT_EQ(file.problems.size(), 1u);
-  EXPECT_EQ(file.rows.size(), 43u);
+  EXPECT_EQ(file.rows.size(), 11u);
   CheckResult result = racorr::app::check_playback(load("early"), {{kArc.cell, file}}, nullptr);
   ASSERT_EQ(result.misses.size(), 2u);
-  EXPECT_EQ(result.misses[0], "verify: miss: play-back: " + path + ":15: minus3 '54.58x16' is not a finite number");
+  EXPECT_EQ(result.misses[0], "verify: miss: play-back: " + path + ":10: minus3 '50.9x04' is not a finite number");
   EXPECT_NE(result.misses[1].find("cell_fall: no row for offgrid_last"), std::string::npos) << result.misses[1];
 }
 
@@ -576,29 +799,36 @@ TEST(VerifyPlayback, GarbledFormsAreNamed) {
     PlaybackFile file = racorr::app::parse_playback(stream, "p.csv", kArc.cell);
     return file.problems.empty() ? std::string("(none)") : file.problems.front();
   };
-  const std::string header = "pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n";
+  const std::string header = "pin,related_pin,when,table,point,slew,load,minus3,zero,plus3,angle\n";
   EXPECT_EQ(problem(""), "p.csv: empty file");
-  EXPECT_EQ(problem("pin,related_pin,table\n").substr(0, 16), "p.csv:1: header ");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,1,2\n"), "p.csv:2: 9 fields where 10 are expected");
-  EXPECT_EQ(problem(header + "Y,A,,cell_ris,unseen1,5,0.5,1,2,3\n"), "p.csv:2: 'cell_ris' is not a table kind");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,corner,5,0.5,1,2,3\n"), "p.csv:2: 'corner' is not a play-back point");
-  EXPECT_EQ(problem(header + "Y,A,\"B,1,cell_rise,unseen1,5,0.5,1,2,3\n"), "p.csv:2: a quoted field is not closed");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,nan,1,2,3\n"), "p.csv:2: load 'nan' is not a finite number");
-  EXPECT_EQ(problem(header + "\n\nY,A,,cell_rise,unseen1,5,0.5,1,2,3\n"), "(none)");
+  EXPECT_EQ(problem("pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n").substr(0, 16), "p.csv:1: header ");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,mid_reference,5,0.5,1,2,3\n"), "p.csv:2: 10 fields where 11 are expected");
+  EXPECT_EQ(problem(header + "Y,A,,cell_ris,mid_reference,5,0.5,1,2,3,4\n"), "p.csv:2: 'cell_ris' is not a table kind");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,1,2,3,4\n"), "p.csv:2: 'unseen1' is not a play-back point");
+  EXPECT_EQ(problem(header + ",A,,cell_rise,mid_reference,5,0.5,1,2,3,4\n"), "p.csv:2: pin or related_pin is empty");
+  EXPECT_EQ(problem(header + "Y,A,\"B,1,cell_rise,mid_reference,5,0.5,1,2,3,4\n"), "p.csv:2: a quoted field is not closed");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,mid_reference,5,nan,1,2,3,4\n"), "p.csv:2: load 'nan' is not a finite number");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,mid_reference,5,0.5,1,2,3,\n"), "p.csv:2: angle '' is not a finite number");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,mid_reference,5,0.5,1,2,3,-1\n"), "p.csv:2: angle '-1' is negative");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,mid_reference,5,0.5,1,2,3,180.5\n"),
+            "p.csv:2: angle '180.5' is above 180 degrees");
+  EXPECT_EQ(problem(header + "\n\nY,A,,cell_rise,mid_reference,5,0.5,1,2,3,180\n"), "(none)");
 }
 
 TEST(VerifyPlayback, QuotedConditionHoldsItsComma) {
   std::istringstream stream(
-      "pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n"
-      "Y,A,\"(B, \"\"C\"\")\",cell_rise,unseen1,5,0.5,1,2,3\n");
+      "pin,related_pin,when,table,point,slew,load,minus3,zero,plus3,angle\n"
+      "Y,A,\"(B, \"\"C\"\")\",cell_rise,mid_reference,5,0.5,1,2,3,4\n");
   PlaybackFile file = racorr::app::parse_playback(stream, "p.csv", kArc.cell);
   ASSERT_EQ(file.rows.size(), 1u) << file.problems.front();
   EXPECT_EQ(file.rows[0].arc.when, "(B, \"C\")");
   EXPECT_DOUBLE_EQ(file.rows[0].plus3, 3);
+  EXPECT_DOUBLE_EQ(file.rows[0].angle, 4);
 }
 
 TEST(VerifyPlayback, RowOfAnotherGroupFails) {
-  CheckResult result = racorr::app::check_playback(load("late"), files_of("Y,B,,cell_rise,unseen1,5,0.5,1,2,3\n"), nullptr);
+  CheckResult result =
+      racorr::app::check_playback(load("late"), files_of("Y,B,,cell_rise,mid_reference,10,1,1,2,3,4\n"), nullptr);
   EXPECT_EQ(result.checked, 0u);
   EXPECT_EQ(result.misses[0], "verify: miss: play-back: rows.csv:2: INVx1_ASAP7_75t_L pin Y related_pin B when \"\" is "
                               "not a timing group of case/lib/L/late/tt_0p70v_25c.lib");
@@ -613,229 +843,328 @@ TEST(VerifyPlayback, RowOfAGroupLeftOutIsANote) {
 }
 
 TEST(VerifyPlayback, RepeatedRowFails) {
-  std::string rows = "Y,A,,cell_rise,unseen1,7.5,0.75,13,14,16\n";
+  std::string rows = "Y,A,,cell_rise,offgrid_inner,7.5,0.75,13,14,16,2\n";
   CheckResult result = racorr::app::check_playback(load("late"), files_of(rows + rows), nullptr);
   EXPECT_EQ(result.checked, 1u);
   EXPECT_EQ(result.misses[0], "verify: miss: play-back: rows.csv:3: repeats line 2");
 }
 
-// FIT POINTS
+// GRID POINTS
 
-TEST(VerifyFitPoints, ReadsTheCaseFile) {
+TEST(VerifyGridPoints, ReadsTheCaseFile) {
   ModelFile file = racorr::app::read_model(kModel, kArc.cell);
   EXPECT_TRUE(file.found);
   EXPECT_TRUE(file.problems.empty()) << file.problems.front();
+  EXPECT_EQ(file.devices, (std::vector<std::pair<std::string, double>>{{"MN0", 0.0212}, {"MP0", 0.0247}}));
   ASSERT_EQ(file.points.size(), 36u);
   std::map<std::string, ModelFile> files = case_models();
-  const FitPointRows& point = point_of(files, "cell_fall", 20, 2);
+  const ModelPoint& point = point_of(files, "cell_fall", 20, 2);
   EXPECT_EQ(point.arc, kArc);
-  EXPECT_TRUE(point.swept);
-  EXPECT_DOUBLE_EQ(*point.typical, 75);
-  EXPECT_DOUBLE_EQ(*point.ramp_delay, 87.5);
-  EXPECT_DOUBLE_EQ(*point.minus3, 80.2);
-  EXPECT_DOUBLE_EQ(*point.plus3, 98.55);
+  EXPECT_EQ(point.line, 821);
+  EXPECT_EQ(point.values.size(), 12u);
+  EXPECT_DOUBLE_EQ(*point.value("typical"), 75);
+  EXPECT_DOUBLE_EQ(*point.value("ramp_delay"), 87.5);
+  EXPECT_DOUBLE_EQ(*point.value("minus3"), 80);
+  EXPECT_DOUBLE_EQ(*point.value("plus3"), 98.75);
+  EXPECT_DOUBLE_EQ(*point.value("sigma"), 0.025);
+  EXPECT_DOUBLE_EQ(*point.value("outside_model"), 0);
+  EXPECT_FALSE(point.value("s3"));
 }
 
-TEST(VerifyFitPoints, CaseFilePasses) {
+TEST(VerifyGridPoints, CaseFilePasses) {
+  LibraryView typical = load("typical");
   for (const std::string view : {"early", "late"}) {
-    CheckResult result = racorr::app::check_fit_points(load(view), case_models(), nullptr);
+    CheckResult result = racorr::app::check_grid_points(load(view), case_models(), &typical);
     EXPECT_EQ(result.checked, 36u) << view;
     EXPECT_TRUE(result.misses.empty()) << result.misses.front();
     EXPECT_TRUE(result.notes.empty()) << result.notes.front();
-    EXPECT_NEAR(result.worst, 0.1, 1e-9) << view;
+    EXPECT_LT(result.worst, 1e-6) << view;
   }
 }
 
-TEST(VerifyFitPoints, JustInsideAndJustPastFivePercent) {
-  // Late cell_fall[2][2] is 86.25 ps and its ramp offset 12.5 ps. s3 = 94.7 ps is a run of 82.2 ps,
-  // 4.05 off against 4.11 ps, and s3 = 94.6 ps a run of 82.1 ps, 4.15 off against 4.105 ps.
-  LibraryView late = load("late");
-  std::map<std::string, ModelFile> files = case_models();
-  point_of(files, "cell_fall", 20, 2).plus3 = 94.7;
-  CheckResult inside = racorr::app::check_fit_points(late, files, nullptr);
-  EXPECT_NEAR(inside.worst, 4.05 / 4.11, 1e-9);
-  EXPECT_EQ(inside.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall at slew 20, load 2 (late)");
-  EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
-
-  point_of(files, "cell_fall", 20, 2).plus3 = 94.6;
-  CheckResult past = racorr::app::check_fit_points(late, files, nullptr);
-  EXPECT_NEAR(past.worst, 4.15 / 4.105, 1e-9);
-  EXPECT_EQ(past.misses, std::vector<std::string>{
-                             "verify: miss: fit point: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y "
-                             "related_pin A when \"\" cell_fall at slew 20, load 2: written 86.25, run 82.1, error 1.011 "
-                             "of the bound"});
-}
-
-TEST(VerifyFitPoints, JustPastTwoPicosecondsOnASmallValue) {
-  // Early rise_transition[0][0] is 5.4 ps with no ramp offset, and 5 % of the run is below 0.5 ps.
-  LibraryView early = load("early");
-  std::map<std::string, ModelFile> files = case_models();
-  point_of(files, "rise_transition", 5, 0.5).minus3 = 7.35;
-  CheckResult inside = racorr::app::check_fit_points(early, files, nullptr);
-  EXPECT_NEAR(inside.worst, 1.95 / 2, 1e-9);
-  EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
-  point_of(files, "rise_transition", 5, 0.5).minus3 = 7.45;
-  CheckResult past = racorr::app::check_fit_points(early, files, nullptr);
-  EXPECT_NEAR(past.worst, 2.05 / 2, 1e-9);
-  ASSERT_EQ(past.misses.size(), 1u);
-  EXPECT_NE(past.misses[0].find("rise_transition at slew 5, load 0.5: written 5.4, run 7.45, error 1.025"),
-            std::string::npos)
-      << past.misses[0];
-
-  // Early cell_rise[0][0] is 9 ps and ramp_delay 13.125 ps at typical 10 ps, so s-3 = 14.175 ps is
-  // a run of 11.05 ps, which misses only once the ramp offset is taken off.
-  files = case_models();
-  point_of(files, "cell_rise", 5, 0.5).minus3 = 14.175;
-  past = racorr::app::check_fit_points(early, files, nullptr);
-  EXPECT_NEAR(past.worst, 2.05 / 2, 1e-9);
-  ASSERT_EQ(past.misses.size(), 1u);
-  EXPECT_NE(past.misses[0].find("cell_rise at slew 5, load 0.5: written 9, run 11.05, error 1.025"), std::string::npos)
-      << past.misses[0];
-}
-
-TEST(VerifyFitPoints, WorstIsPickedInEitherOrder) {
-  // Late cell_rise[1][1] is 23 ps at ramp offset 6.25 ps, and s3 = 28.25 ps is a run of 22 ps, 1
-  // off against 2 ps. Late cell_fall[1][1] is 46 ps, and s3 = 50.35 ps is a run of 44.1 ps, 1.9
-  // off against 2.205 ps.
-  LibraryView late = load("late");
-  const std::string small =
-      "fit,Y,A,,cell_rise,10,1,typical,20\nfit,Y,A,,cell_rise,10,1,ramp_delay,26.25\n"
-      "sweep,Y,A,,cell_rise,10,1,s-3,24.25\nsweep,Y,A,,cell_rise,10,1,s3,28.25\n";
-  const std::string large =
-      "fit,Y,A,,cell_fall,10,1,typical,40\nfit,Y,A,,cell_fall,10,1,ramp_delay,46.25\n"
-      "sweep,Y,A,,cell_fall,10,1,s-3,42.25\nsweep,Y,A,,cell_fall,10,1,s3,50.35\n";
-  for (const std::string& rows : {small + large, large + small}) {
-    CheckResult result = racorr::app::check_fit_points(late, models_of(rows), nullptr);
-    EXPECT_EQ(result.checked, 2u);
-    EXPECT_NEAR(result.worst, 1.9 / 2.205, 1e-9);
-    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall at slew 10, load 1 (late)");
-    EXPECT_EQ(result.misses.size(), 2u);  // rise_transition and fall_transition have no fit point
-  }
-}
-
-TEST(VerifyFitPoints, ExchangedLibrariesFail) {
-  // Late is 1.15 and early 0.9 times typical, and each run lies 0.2 ps inside its own view, so it
-  // is 0.25 typical - 0.2 ps off the other view's entry. That stays within 2 ps up to a typical
-  // 8.8 ps (rise_transition 6, 7 and 8 ps) in either view.
-  LibraryView typical = load("typical");
-  CheckResult as_early = racorr::app::check_fit_points(load("late", "early"), case_models(), &typical);
-  CheckResult as_late = racorr::app::check_fit_points(load("early", "late"), case_models(), &typical);
-  EXPECT_EQ(as_early.checked, 36u);
-  EXPECT_EQ(as_early.misses.size(), 33u);
-  EXPECT_EQ(as_late.misses.size(), 33u);
-  EXPECT_EQ(as_late.misses[0],
-            "verify: miss: fit point: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
-            "cell_rise at slew 5, load 0.5: written 9, run 11.3, error 1.15 of the bound");
-}
-
-TEST(VerifyFitPoints, PointWithoutSweepIsANote) {
-  LibraryView early = load("early");
-  std::map<std::string, ModelFile> files =
-      models_of("fit,Y,A,,cell_fall,5,0.5,typical,22\nfit,Y,A,,cell_fall,5,0.5,ramp_delay,25.125\n"
-                "sensitivity,Y,A,,cell_fall,5,0.5,MN0_weight,nan\nfit,Y,A,,cell_fall,5,0.5,sigma,0\n");
-  ASSERT_TRUE(files.at(kArc.cell).problems.empty()) << files.at(kArc.cell).problems.front();
-  CheckResult result = racorr::app::check_fit_points(early, files, nullptr);
-  EXPECT_EQ(result.checked, 0u);
-  EXPECT_EQ(result.worst, -1);
-  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: model.csv:2: INVx1_ASAP7_75t_L pin Y related_pin A when "
-                                                   "\"\" cell_fall at slew 5, load 0.5 has no sweep rows (no spread, or "
-                                                   "a run that failed), so it is not judged"});
-  EXPECT_EQ(result.misses.size(), 3u);  // the other three tables have no fit point
-}
-
-TEST(VerifyFitPoints, GroupLeftOutIsANote) {
+TEST(VerifyGridPoints, JustInsideAndJustPastPrintPrecision) {
+  // Late cell_fall[2][2] is typical 75 + plus3 98.75 - ramp_delay 87.5 = 86.25. The written entry
+  // and the three values are each good to 5e-5, so the bound is 2e-4 + 86.25e-9.
   LibraryView typical = load("typical"), late = load("late");
-  late.groups.clear();
-  CheckResult result = racorr::app::check_fit_points(late, case_models(), &typical);
-  EXPECT_EQ(result.checked, 0u);
-  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
-  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: " + kModel + ": INVx1_ASAP7_75t_L pin Y related_pin A "
-                                                   "when \"\" is left out of case/lib/L/late/tt_0p70v_25c.lib, so its "
-                                                   "fit points are not judged there"});
+  value(late, "cell_fall", 2, 2) = 86.25 + 1.95e-4;
+  CheckResult inside = racorr::app::check_grid_points(late, case_models(), &typical);
+  EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
+  EXPECT_NEAR(inside.worst, 1.95e-4 / (2e-4 + 86.250195e-9), 1e-6);
+  EXPECT_EQ(inside.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall at slew 20, load 2 (late)");
 
-  // Without the typical library the group is not known to be left out.
-  EXPECT_EQ(racorr::app::check_fit_points(late, case_models(), nullptr).misses.size(), 36u);
+  value(late, "cell_fall", 2, 2) = 86.25 + 2.05e-4;
+  CheckResult past = racorr::app::check_grid_points(late, case_models(), &typical);
+  EXPECT_NEAR(past.worst, 2.05e-4 / (2e-4 + 86.250205e-9), 1e-6);
+  EXPECT_EQ(past.misses, std::vector<std::string>{
+                             "verify: miss: grid point: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y "
+                             "related_pin A when \"\" cell_fall at slew 20, load 2: written 86.2502, typical + plus3 - "
+                             "ramp_delay 86.25, off by 0.000205 against 0.0002001"});
+
+  // Early cell_rise[0][0] is 10 + 12.125 - 13.125 = 9, and 9 is good to 5e-6, so the bound is
+  // 1.55e-4 + 9e-9.
+  LibraryView early = load("early");
+  value(early, "cell_rise", 0, 0) = 9 - 1.5e-4;
+  EXPECT_TRUE(racorr::app::check_grid_points(early, case_models(), &typical).misses.empty());
+  value(early, "cell_rise", 0, 0) = 9 - 1.6e-4;
+  CheckResult below = racorr::app::check_grid_points(early, case_models(), &typical);
+  ASSERT_EQ(below.misses.size(), 1u);
+  EXPECT_NE(below.misses[0].find("cell_rise at slew 5, load 0.5: written 8.99984, typical + minus3 - ramp_delay 9,"),
+            std::string::npos)
+      << below.misses[0];
 }
 
-TEST(VerifyFitPoints, MissingModelFileFails) {
+TEST(VerifyGridPoints, WorstIsPickedInEitherOrder) {
+  // Late cell_rise[1][1] (23) and cell_fall[1][1] (46) each have a bound of 2e-4 and a little, and
+  // one lies 1e-4 and the other 1.5e-4 off.
+  LibraryView typical = load("typical");
+  for (bool rise_worse : {false, true}) {
+    LibraryView late = load("late");
+    value(late, "cell_rise", 1, 1) += rise_worse ? 1.5e-4 : 1e-4;
+    value(late, "cell_fall", 1, 1) += rise_worse ? 1e-4 : 1.5e-4;
+    CheckResult result = racorr::app::check_grid_points(late, case_models(), &typical);
+    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+    EXPECT_NEAR(result.worst, 0.75, 1e-3) << rise_worse;
+    EXPECT_EQ(result.worst_where, std::string("INVx1_ASAP7_75t_L pin Y related_pin A when \"\" ") +
+                                      (rise_worse ? "cell_rise" : "cell_fall") + " at slew 10, load 1 (late)");
+  }
+}
+
+TEST(VerifyGridPoints, ExchangedLibrariesFail) {
+  LibraryView typical = load("typical");
+  CheckResult as_early = racorr::app::check_grid_points(load("late", "early"), case_models(), &typical);
+  CheckResult as_late = racorr::app::check_grid_points(load("early", "late"), case_models(), &typical);
+  EXPECT_EQ(as_early.checked, 36u);
+  EXPECT_EQ(as_early.misses.size(), 36u);
+  EXPECT_EQ(as_late.misses.size(), 36u);
+  EXPECT_EQ(as_late.misses[0],
+            "verify: miss: grid point: case/lib/L/late/tt_0p70v_25c.lib: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+            "cell_fall at slew 5, load 0.5: written 19.8, typical + plus3 - ramp_delay 25.3, off by 5.5 against 0.0002");
+}
+
+TEST(VerifyGridPoints, PointWithoutSpread) {
+  // cell_fall at slew 5, load 0.5 has typical 22, so both views must write 22 there.
+  std::string rows = case_rows_without("cell_fall", "5", "0.5") +
+                     "point,Y,A,,cell_fall,5,0.5,typical,22\npoint,Y,A,,cell_fall,5,0.5,ramp_delay,25.125\n"
+                     "point,Y,A,,cell_fall,5,0.5,sigma,0\npoint,Y,A,,cell_fall,5,0.5,early_addition,0\n"
+                     "point,Y,A,,cell_fall,5,0.5,late_addition,0\n";
+  LibraryView typical = load("typical"), early = load("early"), late = load("late");
+  CheckResult result = racorr::app::check_grid_points(early, models_of(rows), &typical);
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_fall at slew 5, load 0.5: written 19.8, no spread, typical 22, off by 2.2"),
+            std::string::npos)
+      << result.misses[0];
+
+  value(early, "cell_fall", 0, 0) = 22;
+  value(late, "cell_fall", 0, 0) = 22;
+  for (const LibraryView* library : {&early, &late}) {
+    result = racorr::app::check_grid_points(*library, models_of(rows), &typical);
+    EXPECT_EQ(result.checked, 36u);
+    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  }
+}
+
+TEST(VerifyGridPoints, ParabolaPointTakesItsQuantiles) {
+  // cell_rise at slew 10, load 1 with minus3 = plus3 = ramp_delay + 9: the parabola is
+  // T' = 26.25 + s^2, which lies outside the model. Its upper 3-sigma point is where |s| leaves
+  // a share of kLowerTail above, s^2 = 3.20515^2 = 10.27302, and its lower one where |s| holds
+  // that share, s^2 = 2.86e-6. The runs themselves would give 20 + 9 in both views.
+  EXPECT_NEAR(racorr::model::parabola_quantile(35.25, 26.25, 35.25, 1 - racorr::model::kLowerTail), 36.523018, 1e-6);
+  LibraryView typical = load("typical"), early = load("early"), late = load("late");
+  std::map<std::string, ModelFile> files = case_models();
+  ModelPoint& point = point_of(files, "cell_rise", 10, 1);
+  point.values["minus3"] = 35.25;
+  point.values["plus3"] = 35.25;
+  point.values["outside_model"] = 1;
+  value(late, "cell_rise", 1, 1) = 30.273;
+  value(early, "cell_rise", 1, 1) = 20;
+  for (const LibraryView* library : {&early, &late}) {
+    CheckResult result = racorr::app::check_grid_points(*library, files, &typical);
+    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+    EXPECT_LT(result.worst, 0.5) << library->view;
+  }
+
+  // As if the runs held the model
+  point.values["outside_model"] = 0;
+  CheckResult result = racorr::app::check_grid_points(late, files, &typical);
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_rise at slew 10, load 1: written 30.273, typical + plus3 - ramp_delay 29,"),
+            std::string::npos)
+      << result.misses[0];
+
+  point.values["outside_model"] = 1;
+  value(late, "cell_rise", 1, 1) = 29;
+  result = racorr::app::check_grid_points(late, files, &typical);
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("written 29, typical + the parabola's upper 3-sigma quantile - ramp_delay 30.27301"),
+            std::string::npos)
+      << result.misses[0];
+}
+
+TEST(VerifyGridPoints, TypicalOtherThanTheTypicalLibraryFails) {
+  // typical 10.001 with plus3 14.624 still gives the late entry 11.5.
+  std::string rows = case_rows_without("cell_rise", "5", "0.5") +
+                     point_rows("cell_rise", "5", "0.5", 10.001, 13.125, 12.124, 14.624);
+  LibraryView typical = load("typical");
+  CheckResult result = racorr::app::check_grid_points(load("late"), models_of(rows), &typical);
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_rise at slew 5, load 0.5: typical 10.001 differs from 10 in "
+                                  "case/lib/L/typical/tt_0p70v_25c.lib"),
+            std::string::npos)
+      << result.misses[0];
+  EXPECT_EQ(result.checked, 36u);
+
+  // Without the typical library only the entries are judged.
+  result = racorr::app::check_grid_points(load("late"), models_of(rows), nullptr);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: case/lib/L/late/tt_0p70v_25c.lib: no typical library, "
+                                                   "so the typical values of the model files are not compared with it"});
+}
+
+TEST(VerifyGridPoints, GridPointWithoutRowsFails) {
+  LibraryView typical = load("typical");
+  CheckResult result =
+      racorr::app::check_grid_points(load("early"), models_of(case_rows_without("cell_rise", "10", "1")), &typical);
+  EXPECT_EQ(result.checked, 35u);
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: grid point: case/lib/L/early/tt_0p70v_25c.lib: "
+                                                    "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_rise: no point "
+                                                    "rows for cell_rise[1][1] in model.csv"});
+}
+
+TEST(VerifyGridPoints, MissingRowsOfAPointFail) {
+  LibraryView typical = load("typical");
+  std::string rows = case_rows_without("cell_rise", "10", "1") +
+                     without(point_rows("cell_rise", "10", "1", 20, 26.25, 24.25, 29.25), "point,Y,A,,cell_rise,10,1,plus3,");
+  CheckResult result = racorr::app::check_grid_points(load("early"), models_of(rows), &typical);
+  EXPECT_EQ(result.checked, 35u);
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_rise at slew 10, load 1: no point plus3"), std::string::npos) << result.misses[0];
+
+  // A point whose runs failed has only typical and ramp_delay.
+  rows = case_rows_without("cell_rise", "10", "1") +
+         "point,Y,A,,cell_rise,10,1,typical,20\npoint,Y,A,,cell_rise,10,1,ramp_delay,26.25\n";
+  result = racorr::app::check_grid_points(load("late"), models_of(rows), &typical);
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("cell_rise at slew 10, load 1: no point sigma"), std::string::npos) << result.misses[0];
+}
+
+TEST(VerifyGridPoints, MissingModelFileFails) {
   ModelFile absent = racorr::app::read_model(kCase + "absent.csv", kArc.cell);
   EXPECT_FALSE(absent.found);
-  CheckResult result = racorr::app::check_fit_points(load("early"), {{kArc.cell, absent}}, nullptr);
-  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: fit point: case/lib/L/early/tt_0p70v_25c.lib: cell "
+  CheckResult result = racorr::app::check_grid_points(load("early"), {{kArc.cell, absent}}, nullptr);
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: grid point: case/lib/L/early/tt_0p70v_25c.lib: cell "
                                                     "INVx1_ASAP7_75t_L has no model file " + kCase + "absent.csv"});
-  EXPECT_EQ(racorr::app::check_fit_points(load("early"), {}, nullptr).misses.size(), 1u);
+  EXPECT_EQ(racorr::app::check_grid_points(load("early"), {}, nullptr).misses.size(), 1u);
 }
 
-TEST(VerifyFitPoints, GarbledLineFails) {
-  // Line 321 is the s1 row of cell_fall at slew 20, load 2, which no check reads.
+TEST(VerifyGridPoints, GarbledLineFails) {
+  // Line 825 is the plus3 row of cell_fall at slew 20, load 2, whose rows begin on line 821.
   std::string path = kCase + "garbled.csv";
   ModelFile file = racorr::app::read_model(path, kArc.cell);
   EXPECT_EQ(file.points.size(), 36u);
-  CheckResult result = racorr::app::check_fit_points(load("late"), {{kArc.cell, file}}, nullptr);
-  EXPECT_EQ(result.checked, 36u);
-  EXPECT_EQ(result.misses,
-            std::vector<std::string>{"verify: miss: fit point: " + path + ":321: sweep s1 '91.18x33' is not a number"});
+  LibraryView typical = load("typical");
+  for (const std::string view : {"early", "late"}) {
+    CheckResult result = racorr::app::check_grid_points(load(view), {{kArc.cell, file}}, &typical);
+    EXPECT_EQ(result.checked, 35u);
+    EXPECT_EQ(result.misses,
+              (std::vector<std::string>{"verify: miss: grid point: " + path + ":825: point plus3 '98.7x5' is not a "
+                                        "finite number",
+                                        "verify: miss: grid point: " + path + ":821: INVx1_ASAP7_75t_L pin Y related_pin "
+                                        "A when \"\" cell_fall at slew 20, load 2: no point plus3"}));
+  }
 }
 
-TEST(VerifyFitPoints, GarbledFormsAreNamed) {
+TEST(VerifyGridPoints, GarbledFormsAreNamed) {
   auto problem = [](const std::string& text) {
     std::istringstream stream(text);
     ModelFile file = racorr::app::parse_model(stream, "m.csv", kArc.cell);
     return file.problems.empty() ? std::string("(none)") : file.problems.front();
   };
-  const std::string header = "record,pin,related_pin,when,table,slew,load,key,value\n";
+  const std::string& header = kModelHeader;
+  const std::string device = "device,,,,,,,MN0_sigma,0.02\n";
   EXPECT_EQ(problem(""), "m.csv: empty file");
   EXPECT_EQ(problem("pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n").substr(0, 16), "m.csv:1: header ");
-  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,0.5,typical\n"), "m.csv:2: 8 fields where 9 are expected");
-  EXPECT_EQ(problem(header + "fits,Y,A,,cell_rise,5,0.5,typical,10\n"), "m.csv:2: 'fits' is not a record kind");
-  EXPECT_EQ(problem(header + "fit,,A,,cell_rise,5,0.5,typical,10\n"), "m.csv:2: pin or related_pin is empty");
-  EXPECT_EQ(problem(header + "fit,Y,A,,cell_ris,5,0.5,typical,10\n"), "m.csv:2: 'cell_ris' is not a table kind");
-  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5p,0.5,typical,10\n"), "m.csv:2: slew '5p' is not a finite number");
-  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,inf,typical,10\n"), "m.csv:2: load 'inf' is not a finite number");
-  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,0.5,,10\n"), "m.csv:2: key is empty");
-  EXPECT_EQ(problem(header + "sweep,Y,A,,cell_rise,5,0.5,s3,nan\n"), "m.csv:2: sweep s3 'nan' is not a finite number");
-  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,0.5,headroom,-\n"), "m.csv:2: fit headroom '-' is not a number");
-  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,0.5,headroom,inf\n\n"), "(none)");
-  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,0.5,typical,10\nfit,Y,A,,cell_rise,5.0,0.50,typical,10\n"),
-            "m.csv:3: fit typical repeats line 2");
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_rise,5,0.5,typical\n"), "m.csv:2: 8 fields where 9 are expected");
+  EXPECT_EQ(problem(header + "fit,Y,A,,cell_rise,5,0.5,typical,10\n"), "m.csv:2: 'fit' is not a record kind");
+  EXPECT_EQ(problem(header + "point,,A,,cell_rise,5,0.5,typical,10\n"), "m.csv:2: pin or related_pin is empty");
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_ris,5,0.5,typical,10\n"), "m.csv:2: 'cell_ris' is not a table kind");
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_rise,5p,0.5,typical,10\n"), "m.csv:2: slew '5p' is not a finite number");
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_rise,5,inf,typical,10\n"), "m.csv:2: load 'inf' is not a finite number");
+
+  // Keys
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_rise,5,0.5,headroom,1\n"), "m.csv:2: 'headroom' is not a key of a point row");
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_rise,5,0.5,,10\n"), "m.csv:2: '' is not a key of a point row");
+  EXPECT_EQ(problem(header + "sweep,Y,A,,cell_rise,5,0.5,s6,10\n"), "m.csv:2: 's6' is not a key of a sweep row");
+  EXPECT_EQ(problem(header + "quality,Y,A,,cell_rise,5,0.5,rms,0.1\n"), "m.csv:2: 'rms' is not a key of a quality row");
+  EXPECT_EQ(problem(header + "pdf,Y,A,,cell_rise,5,0.5,nine,0.1\n"), "m.csv:2: 'nine' is not a key of a pdf row");
+  EXPECT_EQ(problem(header + device + "sensitivity,Y,A,,cell_rise,5,0.5,MN0_b,1\n"), "(none)");
+  EXPECT_EQ(problem(header + device + "sensitivity,Y,A,,cell_rise,5,0.5,MP0_b,1\n"),
+            "m.csv:3: 'MP0_b' is not <device>_b, _d, _weight or _u of a device row");
+  EXPECT_EQ(problem(header + device + "sensitivity,Y,A,,cell_rise,5,0.5,MN0_c,1\n"),
+            "m.csv:3: 'MN0_c' is not <device>_b, _d, _weight or _u of a device row");
+
+  // Values
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_rise,5,0.5,typical,1O\n"), "m.csv:2: point typical '1O' is not a finite number");
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_rise,5,0.5,plus3,nan\n"), "m.csv:2: point plus3 'nan' is not a finite number");
+  EXPECT_EQ(problem(header + "sweep,Y,A,,cell_rise,5,0.5,s3,-\n"), "m.csv:2: sweep s3 '-' is not a number");
+  EXPECT_EQ(problem(header + device + "sensitivity,Y,A,,cell_rise,5,0.5,MN0_weight,nan\n\n"), "(none)");
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_rise,5,0.5,outside_model,2\n"),
+            "m.csv:2: point outside_model '2' is neither 0 nor 1");
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_rise,5,0.5,sigma,-0.01\n"), "m.csv:2: point sigma '-0.01' is negative");
+
+  // Repeats
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_rise,5,0.5,typical,10\npoint,Y,A,,cell_rise,5.0,0.50,typical,10\n"),
+            "m.csv:3: point typical repeats line 2");
+  EXPECT_EQ(problem(header + "cdf,Y,A,,cell_rise,5,0.5,9.5,0.1\ncdf,Y,A,,cell_rise,5,0.5,9.50,0.1\n"),
+            "m.csv:3: cdf 9.50 repeats line 2");
+  EXPECT_EQ(problem(header + "pdf,Y,A,,cell_rise,5,0.5,9.5,0.1\ncdf,Y,A,,cell_rise,5,0.5,9.5,0.1\n"), "(none)");
+
+  // Devices
+  EXPECT_EQ(problem(header + device + device), "m.csv:3: device MN0_sigma repeats line 2");
+  EXPECT_EQ(problem(header + "device,Y,,,,,,MN0_sigma,0.02\n"),
+            "m.csv:2: a device row holds a pin, related_pin, when, table, slew or load");
+  EXPECT_EQ(problem(header + "device,,,,,,,MN0,0.02\n"), "m.csv:2: device key 'MN0' is not <device>_sigma");
+  EXPECT_EQ(problem(header + "device,,,,,,,MN0_sigma,x\n"),
+            "m.csv:2: device MN0_sigma 'x' is not a finite number of volts at least 0");
+  EXPECT_EQ(problem(header + "point,Y,A,,cell_rise,5,0.5,typical,10\n" + device),
+            "m.csv:3: a device row after the first row of a table (line 2)");
 }
 
-TEST(VerifyFitPoints, MissingRowsOfAJudgedPointFail) {
-  LibraryView late = load("late");
-  CheckResult result = racorr::app::check_fit_points(
-      late, models_of("fit,Y,A,,cell_rise,5,0.5,ramp_delay,13.125\nsweep,Y,A,,cell_rise,5,0.5,s-3,12.325\n"), nullptr);
-  ASSERT_FALSE(result.misses.empty());
-  EXPECT_EQ(result.misses[0], "verify: miss: fit point: model.csv:2: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
-                              "cell_rise at slew 5, load 0.5: no fit typical, sweep s3");
-  EXPECT_EQ(result.checked, 0u);
-}
-
-TEST(VerifyFitPoints, GridValueOffTheAxesFails) {
-  // 7.5 ps lies between the slews 5 and 10, and 0.5000001 fF prints as the load 0.5.
+TEST(VerifyGridPoints, GridValueOffTheAxesFails) {
+  // 7.5 ps lies between the slews 5 and 10.
   LibraryView early = load("early");
-  const std::string rows =
-      "fit,Y,A,,cell_rise,7.5,0.5,typical,11.5\nfit,Y,A,,cell_rise,7.5,0.5,ramp_delay,16.1875\n"
-      "sweep,Y,A,,cell_rise,7.5,0.5,s-3,14.7875\nsweep,Y,A,,cell_rise,7.5,0.5,s3,18.1875\n"
-      "fit,Y,A,,cell_rise,5,0.5000001,typical,10\nfit,Y,A,,cell_rise,5,0.5000001,ramp_delay,13.125\n"
-      "sweep,Y,A,,cell_rise,5,0.5000001,s-3,12.325\nsweep,Y,A,,cell_rise,5,0.5000001,s3,14.425\n";
-  CheckResult result = racorr::app::check_fit_points(early, models_of(rows), nullptr);
-  EXPECT_EQ(result.checked, 1u);
-  ASSERT_FALSE(result.misses.empty());
-  EXPECT_EQ(result.misses[0], "verify: miss: fit point: model.csv:2: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+  std::string rows = text_of(kModel);
+  rows = rows.substr(rows.find('\n') + 1) + point_rows("cell_rise", "7.5", "0.5", 11.5, 16.1875, 14.5875, 17.9875);
+  CheckResult result = racorr::app::check_grid_points(early, models_of(rows), nullptr);
+  EXPECT_EQ(result.checked, 36u);
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_EQ(result.misses[0], "verify: miss: grid point: model.csv:1120: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
                               "cell_rise: slew 7.5 is not on index_1 of case/lib/L/early/tt_0p70v_25c.lib");
-  EXPECT_EQ(result.misses.size(), 4u);  // and three tables with no fit point
 
-  result = racorr::app::check_fit_points(early, models_of("fit,Y,A,,fall_transition,20,3,typical,60\n"), nullptr);
+  result = racorr::app::check_grid_points(early, models_of("point,Y,A,,fall_transition,20,3,typical,60\n"), nullptr);
   EXPECT_NE(result.misses[0].find("fall_transition: load 3 is not on index_2 of case/lib/L/early/tt_0p70v_25c.lib"),
             std::string::npos)
       << result.misses[0];
 }
 
-TEST(VerifyFitPoints, RowOfAnotherGroupFails) {
+TEST(VerifyGridPoints, RowOfAnotherGroupFails) {
   CheckResult result =
-      racorr::app::check_fit_points(load("late"), models_of("fit,Y,B,,cell_rise,5,0.5,typical,10\n"), nullptr);
-  EXPECT_EQ(result.misses[0], "verify: miss: fit point: model.csv:2: INVx1_ASAP7_75t_L pin Y related_pin B when \"\" is "
+      racorr::app::check_grid_points(load("late"), models_of("point,Y,B,,cell_rise,5,0.5,typical,10\n"), nullptr);
+  EXPECT_EQ(result.misses[0], "verify: miss: grid point: model.csv:2: INVx1_ASAP7_75t_L pin Y related_pin B when \"\" is "
                               "not a timing group of case/lib/L/late/tt_0p70v_25c.lib");
+}
+
+TEST(VerifyGridPoints, GroupLeftOutIsANote) {
+  LibraryView typical = load("typical"), late = load("late");
+  late.groups.clear();
+  CheckResult result = racorr::app::check_grid_points(late, case_models(), &typical);
+  EXPECT_EQ(result.checked, 0u);
+  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: " + kModel + ": INVx1_ASAP7_75t_L pin Y related_pin A "
+                                                   "when \"\" is left out of case/lib/L/late/tt_0p70v_25c.lib, so its "
+                                                   "grid points are not judged there"});
+
+  // Without the typical library the group is not known to be left out.
+  EXPECT_EQ(racorr::app::check_grid_points(late, case_models(), nullptr).misses.size(), 36u);
 }
 
 // MEAN VIEW
@@ -883,19 +1212,35 @@ LibraryView load_mean() {
   return racorr::app::parse_library(text, kMeanPath);
 }
 
-// Reference rows at seed 11 and pair rows at seed 12. The differences are 1/3 of 0.15 sigma for
-// cell_rise, rise_transition and fall_transition and 2/3 for cell_fall, whose reference row has
-// 1 of 200 samples failed, the most allowed.
+// Reference rows at seed 11 and pair rows at seed 12, at the reference entry [0][0], whose mean is
+// 1.02 times typical. The differences are 1/3 of 0.15 sigma for cell_rise, rise_transition and
+// fall_transition and 2/3 for cell_fall, whose reference row has 1 of 200 samples failed, the most
+// allowed.
 const std::string kReferenceRows =
-    "reference,11,Y,A,,cell_rise,200,0,20,20.45,1.03,20.4,0.01,1,20.4,1,23\n"
-    "reference,11,Y,A,,rise_transition,200,0,10,10.22,0.51,10.2,0.005,0.5,10.2,0.5,11.5\n"
-    "reference,11,Y,A,,cell_fall,200,1,40,40.85,2.04,40.8,0.02,2,40.8,2,46\n"
-    "reference,11,Y,A,,fall_transition,200,0,30,30.65,1.52,30.6,0.015,1.5,30.6,1.5,34.5\n";
+    "reference,11,Y,A,,cell_rise,200,0,10,10.25,1.03,10.2,0.01,1,10.2,1,11.5\n"
+    "reference,11,Y,A,,rise_transition,200,0,6,6.14,0.51,6.12,0.005,0.5,6.12,0.5,6.9\n"
+    "reference,11,Y,A,,cell_fall,200,1,22,22.49,2.04,22.44,0.02,2,22.44,2,25.3\n"
+    "reference,11,Y,A,,fall_transition,200,0,17,17.39,1.52,17.34,0.015,1.5,17.34,1.5,19.55\n";
 const std::string kPairRows =
-    "pair,12,Y,A,,cell_rise,200,0,20,20.5,1.06,20.45,0.01,1.05,20.4,1,23\n"
-    "pair,12,Y,A,,rise_transition,200,0,10,10.18,0.49,10.175,0.005,0.475,10.2,0.5,11.5\n"
-    "pair,12,Y,A,,cell_fall,200,0,40,40.95,2.22,40.9,0.02,2.2,40.8,2,46\n"
-    "pair,12,Y,A,,fall_transition,200,0,30,30.58,1.44,30.525,0.015,1.425,30.6,1.5,34.5\n";
+    "pair,12,Y,A,,cell_rise,200,0,10,10.3,1.06,10.25,0.01,1.05,10.2,1,11.5\n"
+    "pair,12,Y,A,,rise_transition,200,0,6,6.1,0.49,6.095,0.005,0.475,6.12,0.5,6.9\n"
+    "pair,12,Y,A,,cell_fall,200,0,22,22.59,2.22,22.54,0.02,2.2,22.44,2,25.3\n"
+    "pair,12,Y,A,,fall_transition,200,0,17,17.32,1.44,17.265,0.015,1.425,17.34,1.5,19.55\n";
+
+// The weighted 3-sigma points of the pair seed that go with those rows. Late - mean and
+// upper - pair cv_mean, and mean - early and pair cv_mean - lower, differ by 1/3 of 0.15 sigma,
+// except late cell_fall, which differs by 2/3: late 25.3 - mean 22.44 = 2.86 against
+// upper 25.2 - 22.54 = 2.66.
+const std::string kTailHeader = "pin,related_pin,when,table,seed,side,dies,failed,effective,quantile\n";
+const std::string kTailRows =
+    "Y,A,,cell_rise,12,lower,100,0,61.3,9\n"
+    "Y,A,,cell_rise,12,upper,100,0,58.2,11.6\n"
+    "Y,A,,rise_transition,12,lower,100,0,47.9,5.4\n"
+    "Y,A,,rise_transition,12,upper,100,0,52.4,6.9\n"
+    "Y,A,,cell_fall,12,lower,100,0,44.6,20\n"
+    "Y,A,,cell_fall,12,upper,100,0,49.1,25.2\n"
+    "Y,A,,fall_transition,12,lower,100,0,55,15.15\n"
+    "Y,A,,fall_transition,12,upper,100,0,38.7,19.55\n";
 
 std::map<std::string, MonteCarloFile> runs_of(const std::string& rows) {
   std::istringstream text(kMonteCarloHeader + rows);
@@ -912,10 +1257,11 @@ struct CheckPoint {
   double slew, load;
   size_t samples;
 };
+// The mean check points of a 3x3 table, which are also all its play-back points (mid_last is dropped)
 const std::vector<CheckPoint> kCheckPoints = {
-    {"unseen1", 7.5, 0.75, 25}, {"unseen2", 15, 1.5, 60}, {"offgrid1", 6, 0.6, 100}, {"offgrid_last", 17.5, 1.5, 200}};
+    {"mid_reference", 10, 1, 25}, {"offgrid_inner", 7.5, 0.75, 100}, {"offgrid_last", 15, 1.5, 200}};
 
-// Every table at the four points, with a control-variate mean 1 % above the written mean and a
+// Every table at its three points, with a control-variate mean 1 % above the written mean and a
 // standard error of 0.1 ps.
 std::string check_rows() {
   LibraryView mean = load_mean();
@@ -931,17 +1277,15 @@ std::string check_rows() {
   return rows;
 }
 
-// Every table at the eleven play-back points, at the check points' places in turn, with a model
-// mean scaled from the written mean.
+// Every table at its three play-back points, with a model mean scaled from the written mean.
 std::string playback_rows(double scale = 1.01) {
   LibraryView mean = load_mean();
   std::string rows;
   for (const auto& kind : racorr::app::kTableKinds)
-    for (size_t n = 0; n < racorr::app::kPlaybackPoints.size(); ++n) {
-      const CheckPoint& at = kCheckPoints[n % kCheckPoints.size()];
+    for (const auto& at : kCheckPoints) {
       double written = mean.groups.at(kArc).tables.at(kind).at(at.slew, at.load);
-      rows += "Y,A,," + kind + "," + racorr::app::kPlaybackPoints[n] + "," + number_text(at.slew) + "," +
-              number_text(at.load) + "," + number_text(written) + "," + number_text(scale * written) + "\n";
+      rows += "Y,A,," + kind + "," + at.name + "," + number_text(at.slew) + "," + number_text(at.load) + "," +
+              number_text(written) + "," + number_text(scale * written) + "\n";
     }
   return rows;
 }
@@ -949,15 +1293,6 @@ std::string playback_rows(double scale = 1.01) {
 std::map<std::string, racorr::app::MeanPlaybackFile> playbacks_of(const std::string& rows) {
   std::istringstream text(kMeanPlaybackHeader + rows);
   return {{kArc.cell, racorr::app::parse_mean_playback(text, "playback.csv", kArc.cell)}};
-}
-
-// The lines of text that do not begin with head.
-std::string without(const std::string& text, const std::string& head) {
-  std::istringstream lines(text);
-  std::string kept;
-  for (std::string line; std::getline(lines, line);)
-    if (line.rfind(head, 0) != 0) kept += line + "\n";
-  return kept;
 }
 
 // The case rows less those of the given table and points.
@@ -975,7 +1310,7 @@ std::string check_row(const std::string& table, const std::string& point, double
          number_text(cv_mean) + "," + number_text(error) + "\n";
 }
 
-// One row of a Monte Carlo file of the cell_fall table, whose typical entry is 40 ps.
+// One row of a Monte Carlo file of the cell_fall table at a typical value of 40 ps.
 std::string run_row(const std::string& role, long long seed, double cv_mean, const std::string& cv_sigma,
                     double model_sigma = 2, const std::string& late = "46", size_t samples = 200, size_t failed = 0) {
   return role + "," + std::to_string(seed) + ",Y,A,,cell_fall," + std::to_string(samples) + "," +
@@ -1116,7 +1451,7 @@ TEST(VerifyMeanLeftOut, GroupLeftOutMustBeListed) {
 TEST(VerifyMeanPoints, CaseRowsPass) {
   LibraryView typical = load("typical");
   CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(check_rows()), &typical);
-  EXPECT_EQ(result.checked, 16u);
+  EXPECT_EQ(result.checked, 12u);
   EXPECT_TRUE(result.misses.empty()) << result.misses.front();
   EXPECT_TRUE(result.notes.empty()) << result.notes.front();
   // 1 % of the mean against 5 % of 1.01 times it, wherever that is above 2 ps
@@ -1127,53 +1462,53 @@ TEST(VerifyMeanPoints, CaseRowsPass) {
 }
 
 TEST(VerifyMeanPoints, OffGridInTheLastIntervalOfBothAxes) {
-  // Slew 17.5 is 0.75 of [10, 20] and load 1.5 is 0.5 of [1, 2]. The mean cell_fall entries around
+  // Slew 15 is 0.5 of [10, 20] and load 1.5 is 0.5 of [1, 2]. The mean cell_fall entries around
   // that point are 40.8 and 58.14 at slew 10 and 53.04 and 76.5 at slew 20: at slew 10,
   // 40.8 + 0.5 (58.14 - 40.8) = 49.47; at slew 20, 53.04 + 0.5 (76.5 - 53.04) = 64.77; and
-  // 49.47 + 0.75 (64.77 - 49.47) = 60.945. Against a control-variate mean of 58 ps the bound is
-  // 2.9 ps and the error 2.945 ps.
-  std::string rows = check_rows_without("cell_fall", {"offgrid_last"}) + check_row("cell_fall", "offgrid_last", 17.5, 1.5, 58);
+  // 49.47 + 0.5 (64.77 - 49.47) = 57.12. Against a control-variate mean of 54.3 ps the bound is
+  // 2.715 ps and the error 2.82 ps.
+  std::string rows = check_rows_without("cell_fall", {"offgrid_last"}) + check_row("cell_fall", "offgrid_last", 15, 1.5, 54.3);
   CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr);
-  EXPECT_NEAR(result.worst, 2.945 / 2.9, 1e-9);
+  EXPECT_NEAR(result.worst, 2.82 / 2.715, 1e-9);
   EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall offgrid_last");
   EXPECT_EQ(result.misses, std::vector<std::string>{
                                "verify: miss: mean check: " + kMeanPath + ": INVx1_ASAP7_75t_L pin Y related_pin A "
-                               "when \"\" cell_fall offgrid_last at slew 17.5, load 1.5: written 60.945, control-variate "
-                               "mean 58, error 1.016 of the bound"});
+                               "when \"\" cell_fall offgrid_last at slew 15, load 1.5: written 57.12, control-variate "
+                               "mean 54.3, error 1.039 of the bound"});
 }
 
 TEST(VerifyMeanPoints, JustInsideAndJustPastFivePercent) {
-  // At a control-variate mean of 80 ps the bound is 4 ps, so a written 76.04 is 0.99 of it and
-  // 75.96 is 1.01.
+  // At a control-variate mean of 42 ps the bound is 2.1 ps, so a written 39.921 is 0.99 of it and
+  // 39.879 is 1.01.
   LibraryView mean = load_mean();
-  auto files = checks_of(check_rows_without("cell_fall", {"unseen2"}) + check_row("cell_fall", "unseen2", 20, 2, 80));
-  value(mean, "cell_fall", 2, 2) = 76.04;
+  auto files = checks_of(check_rows_without("cell_fall", {"mid_reference"}) + check_row("cell_fall", "mid_reference", 10, 1, 42));
+  value(mean, "cell_fall", 1, 1) = 39.921;
   CheckResult inside = racorr::app::check_mean_points(mean, files, nullptr);
   EXPECT_NEAR(inside.worst, 0.99, 1e-9);
   EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
 
-  value(mean, "cell_fall", 2, 2) = 75.96;
+  value(mean, "cell_fall", 1, 1) = 39.879;
   CheckResult past = racorr::app::check_mean_points(mean, files, nullptr);
   EXPECT_NEAR(past.worst, 1.01, 1e-9);
   ASSERT_EQ(past.misses.size(), 1u);
-  EXPECT_NE(past.misses[0].find("cell_fall unseen2 at slew 20, load 2: written 75.96, control-variate mean 80, error "
-                                "1.01 of the bound"),
+  EXPECT_NE(past.misses[0].find("cell_fall mid_reference at slew 10, load 1: written 39.879, control-variate mean 42, "
+                                "error 1.01 of the bound"),
             std::string::npos)
       << past.misses[0];
 }
 
 TEST(VerifyMeanPoints, JustInsideAndJustPastTwoPicoseconds) {
-  // The mean rise_transition[0][0] is 6.12 ps, and 5 % of the control-variate mean is below 0.5 ps.
+  // The mean rise_transition[1][1] is 10.2 ps, and 5 % of the control-variate mean is below 0.5 ps.
   LibraryView mean = load_mean();
-  std::string rows = check_rows_without("rise_transition", {"unseen1"});
-  for (double run : {8.10, 4.14}) {
-    auto files = checks_of(rows + check_row("rise_transition", "unseen1", 5, 0.5, run));
+  std::string rows = check_rows_without("rise_transition", {"mid_reference"});
+  for (double run : {12.18, 8.22}) {
+    auto files = checks_of(rows + check_row("rise_transition", "mid_reference", 10, 1, run));
     CheckResult inside = racorr::app::check_mean_points(mean, files, nullptr);
     EXPECT_NEAR(inside.worst, 0.99, 1e-9) << run;
     EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
   }
-  for (double run : {8.14, 4.10}) {
-    auto files = checks_of(rows + check_row("rise_transition", "unseen1", 5, 0.5, run));
+  for (double run : {12.22, 8.18}) {
+    auto files = checks_of(rows + check_row("rise_transition", "mid_reference", 10, 1, run));
     CheckResult past = racorr::app::check_mean_points(mean, files, nullptr);
     EXPECT_NEAR(past.worst, 1.01, 1e-9) << run;
     EXPECT_EQ(past.misses.size(), 1u) << run;
@@ -1181,28 +1516,30 @@ TEST(VerifyMeanPoints, JustInsideAndJustPastTwoPicoseconds) {
 }
 
 TEST(VerifyMeanPoints, StandardErrorAboveAQuarterOfTheBoundIsUndecided) {
-  // At 80 ps the bound is 4 ps and its quarter 1 ps. At 6.5 ps the bound is 2 ps and its quarter 0.5 ps.
+  // At 42 ps the bound is 2.1 ps and its quarter 0.525 ps. At 8 ps the bound is 2 ps and its
+  // quarter 0.5 ps.
   LibraryView mean = load_mean();
-  std::string rows = without(check_rows_without("cell_fall", {"unseen2"}), "Y,A,,rise_transition,offgrid1,");
+  std::string rows = without(check_rows_without("cell_fall", {"mid_reference"}), "Y,A,,rise_transition,offgrid_inner,");
   auto judged = [&](double error_5, double error_2) {
-    return racorr::app::check_mean_points(mean, checks_of(rows + check_row("cell_fall", "unseen2", 20, 2, 80, error_5) +
-                                                              check_row("rise_transition", "offgrid1", 5, 0.5, 6.5, error_2)),
-                                          nullptr);
+    return racorr::app::check_mean_points(
+        mean, checks_of(rows + check_row("cell_fall", "mid_reference", 10, 1, 42, error_5) +
+                        check_row("rise_transition", "offgrid_inner", 7.5, 0.75, 8, error_2)),
+        nullptr);
   };
-  CheckResult inside = judged(0.99, 0.49);
+  CheckResult inside = judged(0.52, 0.49);
   EXPECT_TRUE(inside.misses.empty()) << inside.misses.front();
-  EXPECT_EQ(inside.checked, 16u);
+  EXPECT_EQ(inside.checked, 12u);
 
-  CheckResult past = judged(1.01, 0.49);
+  CheckResult past = judged(0.53, 0.49);
   ASSERT_EQ(past.misses.size(), 1u);
-  EXPECT_NE(past.misses[0].find("cell_fall unseen2 at slew 20, load 2: undecided, standard error 1.01 above a quarter "
-                                "of the bound 1 after 100 samples"),
+  EXPECT_NE(past.misses[0].find("cell_fall mid_reference at slew 10, load 1: undecided, standard error 0.53 above a "
+                                "quarter of the bound 0.525 after 100 samples"),
             std::string::npos)
       << past.misses[0];
-  past = judged(0.99, 0.51);
+  past = judged(0.52, 0.51);
   ASSERT_EQ(past.misses.size(), 1u);
-  EXPECT_NE(past.misses[0].find("rise_transition offgrid1 at slew 5, load 0.5: undecided, standard error 0.51 above a "
-                                "quarter of the bound 0.5"),
+  EXPECT_NE(past.misses[0].find("rise_transition offgrid_inner at slew 7.5, load 0.75: undecided, standard error 0.51 "
+                                "above a quarter of the bound 0.5"),
             std::string::npos)
       << past.misses[0];
 }
@@ -1210,22 +1547,22 @@ TEST(VerifyMeanPoints, StandardErrorAboveAQuarterOfTheBoundIsUndecided) {
 TEST(VerifyMeanPoints, WorstIsPickedInEitherOrder) {
   // Mean cell_rise[1][1] is 20.4 ps and cell_fall[1][1] 40.8 ps. A control-variate mean of 21.4 ps
   // is 1 off against 2 ps, and one of 43 ps 2.2 off against 2.15 ps.
-  const std::string small = check_row("cell_rise", "unseen2", 10, 1, 21.4);
-  const std::string large = check_row("cell_fall", "unseen2", 10, 1, 43);
-  std::string rows = without(check_rows_without("cell_rise", {"unseen2"}), "Y,A,,cell_fall,unseen2,");
+  const std::string small = check_row("cell_rise", "mid_reference", 10, 1, 21.4);
+  const std::string large = check_row("cell_fall", "mid_reference", 10, 1, 43);
+  std::string rows = without(check_rows_without("cell_rise", {"mid_reference"}), "Y,A,,cell_fall,mid_reference,");
   for (bool swapped : {false, true}) {
     CheckResult result =
         racorr::app::check_mean_points(load_mean(), checks_of(rows + (swapped ? large + small : small + large)), nullptr);
     EXPECT_NEAR(result.worst, 2.2 / 2.15, 1e-9) << swapped;
-    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall unseen2") << swapped;
+    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall mid_reference") << swapped;
     EXPECT_EQ(result.misses.size(), 1u) << swapped;
   }
 }
 
 TEST(VerifyMeanPoints, LeastAndLargestSampleCountsInEitherOrder) {
-  const std::string few = check_row("cell_rise", "unseen1", 10, 1, 20.4, 0.1, 30);
-  const std::string many = check_row("cell_rise", "unseen2", 10, 1, 20.4, 0.1, 150);
-  const std::string some = check_row("cell_rise", "offgrid1", 10, 1, 20.4, 0.1, 80);
+  const std::string few = check_row("cell_rise", "mid_reference", 10, 1, 20.4, 0.1, 30);
+  const std::string many = check_row("cell_rise", "offgrid_inner", 10, 1, 20.4, 0.1, 150);
+  const std::string some = check_row("cell_rise", "offgrid_last", 10, 1, 20.4, 0.1, 80);
   for (const std::string& rows : {few + many + some, many + some + few, some + many + few}) {
     CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr);
     EXPECT_EQ(result.checked, 3u);
@@ -1236,12 +1573,12 @@ TEST(VerifyMeanPoints, LeastAndLargestSampleCountsInEitherOrder) {
 }
 
 TEST(VerifyMeanPoints, MissingRowOrFileFails) {
-  CheckResult result =
-      racorr::app::check_mean_points(load_mean(), checks_of(check_rows_without("fall_transition", {"offgrid1"})), nullptr);
-  EXPECT_EQ(result.checked, 15u);
+  CheckResult result = racorr::app::check_mean_points(
+      load_mean(), checks_of(check_rows_without("fall_transition", {"offgrid_inner"})), nullptr);
+  EXPECT_EQ(result.checked, 11u);
   EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: mean check: " + kMeanPath + ": INVx1_ASAP7_75t_L "
-                                                    "pin Y related_pin A when \"\" fall_transition: no row for offgrid1 "
-                                                    "in check.csv"});
+                                                    "pin Y related_pin A when \"\" fall_transition: no row for "
+                                                    "offgrid_inner in check.csv"});
 
   MeanCheckFile absent = racorr::app::read_mean_check(kCase + "absent.meancheck.csv", kArc.cell);
   EXPECT_FALSE(absent.found);
@@ -1251,6 +1588,25 @@ TEST(VerifyMeanPoints, MissingRowOrFileFails) {
                                                     "absent.meancheck.csv"});
   EXPECT_EQ(result.summary, "no rows");
   EXPECT_EQ(racorr::app::check_mean_points(load_mean(), {}, nullptr).misses.size(), 1u);
+}
+
+TEST(VerifyMeanPoints, FourPointsOnASevenBySevenTable) {
+  // mid_slow_light is played back but not checked by Monte Carlo.
+  LibraryView mean = on_axes("typical", kSevenSlews, kSevenLoads, 1.02);
+  mean.path = kMeanPath;
+  mean.view = "mean";
+  mean.groups.at(kArc).attributes.clear();
+  CheckResult result = racorr::app::check_mean_points(mean, checks_of(""), nullptr);
+  ASSERT_EQ(result.misses.size(), 4u);
+  EXPECT_EQ(result.misses[0], "verify: miss: mean check: " + kMeanPath + ": INVx1_ASAP7_75t_L pin Y related_pin A when "
+                              "\"\" cell_fall: no row for mid_reference, mid_last, offgrid_inner, offgrid_last in "
+                              "check.csv");
+  result = racorr::app::check_mean_playback(mean, playbacks_of(""), nullptr);
+  ASSERT_EQ(result.misses.size(), 4u);
+  EXPECT_NE(result.misses[0].find("cell_fall: no row for mid_reference, mid_last, mid_slow_light, offgrid_inner, "
+                                  "offgrid_last in playback.csv"),
+            std::string::npos)
+      << result.misses[0];
 }
 
 TEST(VerifyMeanPoints, RowOfAGroupLeftOutIsANote) {
@@ -1264,13 +1620,13 @@ TEST(VerifyMeanPoints, RowOfAGroupLeftOutIsANote) {
                                                    "not judged there"});
 
   // Without the typical library the group is not known to be left out.
-  EXPECT_EQ(racorr::app::check_mean_points(mean, checks_of(check_rows()), nullptr).misses.size(), 16u);
+  EXPECT_EQ(racorr::app::check_mean_points(mean, checks_of(check_rows()), nullptr).misses.size(), 12u);
 }
 
 TEST(VerifyMeanPoints, RowOfAnotherGroupFails) {
   CheckResult result = racorr::app::check_mean_points(
-      load_mean(), checks_of(check_rows() + "Y,B,,cell_rise,unseen1,5,0.5,100,0,10,10,0.1\n"), nullptr);
-  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: mean check: check.csv:18: INVx1_ASAP7_75t_L pin Y "
+      load_mean(), checks_of(check_rows() + "Y,B,,cell_rise,mid_reference,10,1,100,0,10,10,0.1\n"), nullptr);
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: mean check: check.csv:14: INVx1_ASAP7_75t_L pin Y "
                                                     "related_pin B when \"\" is not a timing group of " + kMeanPath});
 }
 
@@ -1281,38 +1637,37 @@ TEST(VerifyMeanPoints, GarbledFormsAreNamed) {
     return file.problems.empty() ? std::string("(none)") : file.problems.front();
   };
   const std::string& header = kMeanCheckHeader;
+  const std::string row = "Y,A,,cell_rise,mid_reference,";
   EXPECT_EQ(problem(""), "c.csv: empty file");
   EXPECT_EQ(problem("pin,related_pin,when,table,point,slew,load,minus3,zero,plus3\n").substr(0, 16), "c.csv:1: header ");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,10\n"), "c.csv:2: 11 fields where 12 are expected");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,10,0.1,\n"),
-            "c.csv:2: 13 fields where 12 are expected");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rice,unseen1,5,0.5,100,0,10,10,0.1\n"), "c.csv:2: 'cell_rice' is not a table kind");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen3,5,0.5,100,0,10,10,0.1\n"),
-            "c.csv:2: 'unseen3' is not a mean check point");
-  EXPECT_EQ(problem(header + ",A,,cell_rise,unseen1,5,0.5,100,0,10,10,0.1\n"), "c.csv:2: pin or related_pin is empty");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5ps,0.5,100,0,10,10,0.1\n"),
-            "c.csv:2: slew '5ps' is not a finite number");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,,0.1\n"), "c.csv:2: cv_mean '' is not a finite number");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100.5,0,10,10,0.1\n"), "c.csv:2: samples '100.5' is not a count");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,-1,10,10,0.1\n"), "c.csv:2: failed '-1' is not a count");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,101,10,10,0.1\n"),
-            "c.csv:2: failed 101 is more than samples 100");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,0,0,10,10,0.1\n"), "c.csv:2: samples is 0");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,10,-0.1\n"), "c.csv:2: cv_mean_error '-0.1' is negative");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,10,nan\n"),
-            "c.csv:2: cv_mean_error 'nan' is not a finite number");
-  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,10,0.1\nY,A,,cell_rise,unseen1,6,0.6,100,0,10,10,0.1\n"),
-            "c.csv:3: repeats line 2");
-  EXPECT_EQ(problem(header + "\nY,A,\"(B, C)\",cell_rise,unseen1,5,0.5,100,0,10,10,0.1\n\n"), "(none)");
+  EXPECT_EQ(problem(header + row + "5,0.5,100,0,10,10\n"), "c.csv:2: 11 fields where 12 are expected");
+  EXPECT_EQ(problem(header + row + "5,0.5,100,0,10,10,0.1,\n"), "c.csv:2: 13 fields where 12 are expected");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rice,mid_reference,5,0.5,100,0,10,10,0.1\n"),
+            "c.csv:2: 'cell_rice' is not a table kind");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,mid_slow_light,5,0.5,100,0,10,10,0.1\n"),
+            "c.csv:2: 'mid_slow_light' is not a mean check point");
+  EXPECT_EQ(problem(header + "Y,A,,cell_rise,unseen1,5,0.5,100,0,10,10,0.1\n"), "c.csv:2: 'unseen1' is not a mean check point");
+  EXPECT_EQ(problem(header + ",A,,cell_rise,mid_reference,5,0.5,100,0,10,10,0.1\n"), "c.csv:2: pin or related_pin is empty");
+  EXPECT_EQ(problem(header + row + "5ps,0.5,100,0,10,10,0.1\n"), "c.csv:2: slew '5ps' is not a finite number");
+  EXPECT_EQ(problem(header + row + "5,0.5,100,0,10,,0.1\n"), "c.csv:2: cv_mean '' is not a finite number");
+  EXPECT_EQ(problem(header + row + "5,0.5,100.5,0,10,10,0.1\n"), "c.csv:2: samples '100.5' is not a count");
+  EXPECT_EQ(problem(header + row + "5,0.5,100,-1,10,10,0.1\n"), "c.csv:2: failed '-1' is not a count");
+  EXPECT_EQ(problem(header + row + "5,0.5,100,101,10,10,0.1\n"), "c.csv:2: failed 101 is more than samples 100");
+  EXPECT_EQ(problem(header + row + "5,0.5,0,0,10,10,0.1\n"), "c.csv:2: samples is 0");
+  EXPECT_EQ(problem(header + row + "5,0.5,100,0,10,10,-0.1\n"), "c.csv:2: cv_mean_error '-0.1' is negative");
+  EXPECT_EQ(problem(header + row + "5,0.5,100,0,10,10,nan\n"), "c.csv:2: cv_mean_error 'nan' is not a finite number");
+  EXPECT_EQ(problem(header + row + "5,0.5,100,0,10,10,0.1\n" + row + "6,0.6,100,0,10,10,0.1\n"), "c.csv:3: repeats line 2");
+  EXPECT_EQ(problem(header + "\nY,A,\"(B, C)\",cell_rise,mid_reference,5,0.5,100,0,10,10,0.1\n\n"), "(none)");
 }
 
 TEST(VerifyMeanPoints, GarbledLineFails) {
   std::string rows = check_rows();
-  rows.replace(rows.find("cell_fall,unseen1,7.5,0.75,25,0,"), 32, "cell_fall,unseen1,7.5,0.75,25,O,");
+  rows.replace(rows.find("cell_fall,mid_reference,10,1,25,0,"), 34, "cell_fall,mid_reference,10,1,25,O,");
   CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr);
   ASSERT_EQ(result.misses.size(), 2u);
-  EXPECT_EQ(result.misses[0], "verify: miss: mean check: check.csv:10: failed 'O' is not a count");
-  EXPECT_NE(result.misses[1].find("cell_fall: no row for unseen1 in check.csv"), std::string::npos) << result.misses[1];
+  EXPECT_EQ(result.misses[0], "verify: miss: mean check: check.csv:8: failed 'O' is not a count");
+  EXPECT_NE(result.misses[1].find("cell_fall: no row for mid_reference in check.csv"), std::string::npos)
+      << result.misses[1];
 }
 
 // FAILED SAMPLES
@@ -1320,7 +1675,7 @@ TEST(VerifyMeanPoints, GarbledLineFails) {
 TEST(VerifyFailedSamples, CaseRowsPass) {
   CheckResult result = racorr::app::check_failed_samples(load_mean(), runs_of(kReferenceRows + kPairRows),
                                                          checks_of(check_rows()));
-  EXPECT_EQ(result.checked, 20u);  // 4 reference rows and 16 mean check rows
+  EXPECT_EQ(result.checked, 16u);  // 4 reference rows and 12 mean check rows
   EXPECT_TRUE(result.misses.empty()) << result.misses.front();
   EXPECT_DOUBLE_EQ(result.worst, 1);
   EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall reference");
@@ -1337,11 +1692,11 @@ TEST(VerifyFailedSamples, TwoOf200Fail) {
 
   std::string rows = check_rows_without("cell_rise", {"offgrid_last"});
   for (size_t failed : {1u, 2u}) {
-    std::string row = check_row("cell_rise", "offgrid_last", 17.5, 1.5, 31.3, 0.1, 200, failed);
+    std::string row = check_row("cell_rise", "offgrid_last", 15, 1.5, 28.815, 0.1, 200, failed);
     CheckResult checked = racorr::app::check_failed_samples(load_mean(), runs_of(kReferenceRows), checks_of(rows + row));
     EXPECT_EQ(checked.misses.size(), failed - 1) << failed;
     if (failed == 2) {
-      EXPECT_EQ(checked.misses[0], "verify: miss: failed samples: check.csv:17: INVx1_ASAP7_75t_L pin Y related_pin A "
+      EXPECT_EQ(checked.misses[0], "verify: miss: failed samples: check.csv:13: INVx1_ASAP7_75t_L pin Y related_pin A "
                                    "when \"\" cell_rise offgrid_last: 2 of 200 samples failed, more than 1 in 200");
     }
   }
@@ -1349,15 +1704,15 @@ TEST(VerifyFailedSamples, TwoOf200Fail) {
 
 TEST(VerifyFailedSamples, WorstIsPickedInEitherOrder) {
   // 1 of 400 is half the limit and 1 of 250 is 0.8 of it.
-  const std::string half = check_row("cell_rise", "unseen1", 10, 1, 20.4, 0.1, 400, 1);
-  const std::string most = check_row("cell_fall", "unseen1", 10, 1, 40.8, 0.1, 250, 1);
+  const std::string half = check_row("cell_rise", "mid_reference", 10, 1, 20.4, 0.1, 400, 1);
+  const std::string most = check_row("cell_fall", "mid_reference", 10, 1, 40.8, 0.1, 250, 1);
   std::string reference = kReferenceRows;
   reference.replace(reference.find("cell_fall,200,1,"), 16, "cell_fall,200,0,");
   for (const std::string& rows : {half + most, most + half}) {
     CheckResult result = racorr::app::check_failed_samples(load_mean(), runs_of(reference), checks_of(rows));
     EXPECT_TRUE(result.misses.empty()) << result.misses.front();
     EXPECT_DOUBLE_EQ(result.worst, 0.8);
-    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall unseen1");
+    EXPECT_EQ(result.worst_where, "INVx1_ASAP7_75t_L pin Y related_pin A when \"\" cell_fall mid_reference");
   }
 }
 
@@ -1384,10 +1739,10 @@ TEST(VerifyFailedSamples, MissingFilesAndRowsFail) {
 
 TEST(VerifyFailedSamples, GarbledLinesFail) {
   std::string reference = kReferenceRows;
-  reference.replace(reference.find("cell_rise,200,0,20,"), 19, "cell_rise,200,0,2O,");
+  reference.replace(reference.find("cell_rise,200,0,10,"), 19, "cell_rise,200,0,1O,");
   CheckResult result = racorr::app::check_failed_samples(load_mean(), runs_of(reference), checks_of("x\n"));
   ASSERT_EQ(result.misses.size(), 3u);
-  EXPECT_EQ(result.misses[0], "verify: miss: failed samples: mc.csv:2: typical '2O' is not a finite number");
+  EXPECT_EQ(result.misses[0], "verify: miss: failed samples: mc.csv:2: typical '1O' is not a finite number");
   EXPECT_NE(result.misses[1].find("cell_rise: no reference row in mc.csv"), std::string::npos) << result.misses[1];
   EXPECT_EQ(result.misses[2], "verify: miss: failed samples: check.csv:2: 1 field where 12 are expected");
 }
@@ -1408,9 +1763,9 @@ TEST(VerifyMonteCarloFile, ReadsTheRows) {
   EXPECT_EQ(fall.table, "cell_fall");
   EXPECT_EQ(fall.samples, 200u);
   EXPECT_EQ(fall.failed, 1u);
-  EXPECT_DOUBLE_EQ(fall.cv_mean, 40.8);
+  EXPECT_DOUBLE_EQ(fall.cv_mean, 22.44);
   EXPECT_DOUBLE_EQ(*fall.cv_sigma, 2);
-  EXPECT_DOUBLE_EQ(*fall.late, 46);
+  EXPECT_DOUBLE_EQ(*fall.late, 25.3);
   EXPECT_EQ(file.rows[4].role, "pair");
   EXPECT_EQ(file.rows[4].seed, 12);
   EXPECT_EQ(file.rows[8].arc.when, "B");
@@ -1625,12 +1980,14 @@ TEST(VerifySeedPair, CellWithoutPairAtAPairCornerFails) {
 // fails even where its standard error is small.
 TEST(VerifyMeanPoints, CountJustOutsideTheRangeFails) {
   for (size_t samples : {24, 201}) {
-    std::string rows = check_rows_without("cell_rise", {"unseen1"}) + check_row("cell_rise", "unseen1", 10, 1, 20.4, 0.01, samples);
+    std::string rows =
+        check_rows_without("cell_rise", {"mid_reference"}) + check_row("cell_rise", "mid_reference", 10, 1, 20.4, 0.01, samples);
     CheckResult result = racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr);
     ASSERT_EQ(result.misses.size(), 1u) << samples;
     EXPECT_PRED_FORMAT2(testing::IsSubstring, "outside the 25 to 200", result.misses.front());
   }
-  std::string rows = check_rows_without("cell_rise", {"unseen1"}) + check_row("cell_rise", "unseen1", 10, 1, 20.4, 0.01, 25);
+  std::string rows =
+      check_rows_without("cell_rise", {"mid_reference"}) + check_row("cell_rise", "mid_reference", 10, 1, 20.4, 0.01, 25);
   EXPECT_TRUE(racorr::app::check_mean_points(load_mean(), checks_of(rows), nullptr).misses.empty());
 }
 
@@ -1639,7 +1996,7 @@ TEST(VerifyMeanPoints, CountJustOutsideTheRangeFails) {
 TEST(VerifyMeanPlayback, CaseRowsPass) {
   CheckResult result = racorr::app::check_mean_playback(load_mean(), playbacks_of(playback_rows()), nullptr);
   EXPECT_TRUE(result.misses.empty()) << result.misses.front();
-  EXPECT_EQ(result.checked, 44u);
+  EXPECT_EQ(result.checked, 12u);
   EXPECT_NEAR(result.worst, 0.01 / 1.01 / 0.05, 0.02);
 }
 
@@ -1653,28 +2010,28 @@ TEST(VerifyMeanPlayback, JustInsideAndJustPastFivePercent) {
 }
 
 TEST(VerifyMeanPlayback, WorstIsPickedInEitherOrder) {
-  std::string low = "Y,A,,cell_rise,unseen1,7.5,0.75,10,", high = "Y,A,,cell_fall,unseen2,15,1.5,10,";
+  std::string low = "Y,A,,cell_rise,offgrid_inner,7.5,0.75,10,", high = "Y,A,,cell_fall,offgrid_last,15,1.5,10,";
   LibraryView mean = load_mean();
   double rise = mean.groups.at(kArc).tables.at("cell_rise").at(7.5, 0.75);
   double fall = mean.groups.at(kArc).tables.at("cell_fall").at(15, 1.5);
   std::string first = low + number_text(1.01 * rise) + "\n", second = high + number_text(1.03 * fall) + "\n";
   for (const std::string& rows : {first + second, second + first}) {
     CheckResult result = racorr::app::check_mean_playback(mean, playbacks_of(rows), nullptr);
-    EXPECT_EQ(result.worst_where.find("cell_fall unseen2") != std::string::npos, true) << result.worst_where;
+    EXPECT_EQ(result.worst_where.find("cell_fall offgrid_last") != std::string::npos, true) << result.worst_where;
   }
 }
 
 TEST(VerifyMeanPlayback, MissingRowOrFileAndGarbledLinesFail) {
-  std::string rows = without(playback_rows(), "Y,A,,cell_rise,next_to_corner,");
+  std::string rows = without(playback_rows(), "Y,A,,cell_rise,offgrid_inner,");
   CheckResult missing = racorr::app::check_mean_playback(load_mean(), playbacks_of(rows), nullptr);
   ASSERT_EQ(missing.misses.size(), 1u);
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "cell_rise: no row for next_to_corner", missing.misses.front());
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "cell_rise: no row for offgrid_inner", missing.misses.front());
   std::map<std::string, racorr::app::MeanPlaybackFile> none;
   EXPECT_FALSE(racorr::app::check_mean_playback(load_mean(), none, nullptr).misses.empty());
   racorr::app::MeanPlaybackFile absent = racorr::app::read_mean_playback(kCase + "absent.meanplayback.csv", kArc.cell);
   EXPECT_FALSE(absent.found);
-  for (const std::string& line : {"Y,A,,cell_rise,unseen9,7.5,0.75,10,10\n", "Y,A,,cell_rise,unseen1,7.5,x,10,10\n",
-                                  "Y,A,,cell_rise,unseen1,7.5,0.75,10\n"}) {
+  for (const std::string line : {"Y,A,,cell_rise,unseen1,7.5,0.75,10,10\n", "Y,A,,cell_rise,mid_last,7.5,x,10,10\n",
+                                  "Y,A,,cell_rise,mid_last,7.5,0.75,10\n"}) {
     auto files = playbacks_of(playback_rows() + line);
     EXPECT_FALSE(files.begin()->second.problems.empty()) << line;
     EXPECT_FALSE(racorr::app::check_mean_playback(load_mean(), files, nullptr).misses.empty()) << line;
@@ -1779,12 +2136,13 @@ TEST(Verify, CaseBuildPasses) {
       << outcome.output;
   EXPECT_NE(outcome.output.find("reference entry: " + build + "/lib/L/late/tt_0p70v_25c.lib: 4 tables, 0 misses"),
             std::string::npos);
-  EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/late/tt_0p70v_25c.lib: 44 rows, worst "),
+  EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/late/tt_0p70v_25c.lib: 12 rows, worst "),
             std::string::npos);
   EXPECT_NE(outcome.output.find("left out: " + build + "/lib/L/early/tt_0p70v_25c.lib: 0 groups left out, 0 not listed\n"),
             std::string::npos);
-  EXPECT_NE(outcome.output.find("fit point: " + build + "/lib/L/late/tt_0p70v_25c.lib: 36 points, worst 0.1 of the "
-                                "bound at INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "),
+  EXPECT_NE(outcome.output.find("grid point: " + build + "/lib/L/late/tt_0p70v_25c.lib: 36 points, worst "),
+            std::string::npos);
+  EXPECT_NE(outcome.output.find(" of print precision at INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "),
             std::string::npos);
   EXPECT_NE(outcome.output.find("opensta: skipped (--no-tools)"), std::string::npos);
   EXPECT_NE(outcome.output.find("yosys: skipped (--no-tools)"), std::string::npos);
@@ -1792,7 +2150,7 @@ TEST(Verify, CaseBuildPasses) {
   std::string report = text_of(build + "/report/verify.md");
   EXPECT_NE(report.find("## Play-back"), std::string::npos);
   EXPECT_NE(report.find("## Left out"), std::string::npos);
-  EXPECT_NE(report.find("## Fit points"), std::string::npos);
+  EXPECT_NE(report.find("## Grid points"), std::string::npos);
   EXPECT_NE(report.find("--pending " + kPending), std::string::npos);
   EXPECT_NE(report.find("racorr verify: pass (2 libraries)"), std::string::npos);
   fs::remove_all(build);
@@ -1805,17 +2163,17 @@ TEST(Verify, ExchangedLibrariesFail) {
   fs::rename(build + "/lib/L/early/held.lib", build + "/lib/L/late/tt_0p70v_25c.lib");
   Outcome outcome = run_checks(build);
   EXPECT_EQ(outcome.status, 1);
-  // 36 ordering, 4 reference and 42 play-back misses in each library. The rise_transition rows at
-  // unseen1 and offgrid1 stay within 2 ps of the other view. The fit points miss 33 times in each
-  // (VerifyFitPoints.ExchangedLibrariesFail).
+  // 36 ordering, 4 reference, 11 play-back and 36 grid point misses in each library. The
+  // rise_transition row at offgrid_inner stays within 2 ps of the other view (0.93 of the bound in
+  // the early library and 0.92 in the late one).
   EXPECT_NE(outcome.output.find("ordering: " + build + "/lib/L/early/tt_0p70v_25c.lib: 36 entries, 36 misses"),
             std::string::npos)
       << outcome.output;
-  EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/early/tt_0p70v_25c.lib: 44 rows, worst "),
+  EXPECT_NE(outcome.output.find("play-back: " + build + "/lib/L/early/tt_0p70v_25c.lib: 12 rows, worst "),
             std::string::npos);
-  EXPECT_NE(outcome.output.find("fit point: " + build + "/lib/L/early/tt_0p70v_25c.lib: 36 points, worst "),
+  EXPECT_NE(outcome.output.find("grid point: " + build + "/lib/L/early/tt_0p70v_25c.lib: 36 points, worst "),
             std::string::npos);
-  EXPECT_NE(outcome.output.find("racorr verify: 230 misses"), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 174 misses"), std::string::npos) << outcome.output;
   EXPECT_NE(outcome.output.find("verify: miss: reference entry: " + build + "/lib/L/early/tt_0p70v_25c.lib"),
             std::string::npos);
   fs::remove_all(build);
@@ -1863,7 +2221,7 @@ TEST(Verify, GarbledRowFails) {
                 fs::copy_options::overwrite_existing);
   Outcome outcome = run_checks(build);
   EXPECT_EQ(outcome.status, 1);
-  EXPECT_NE(outcome.output.find("INVx1_ASAP7_75t_L.playback.csv:15: minus3 '54.58x16' is not a finite number"),
+  EXPECT_NE(outcome.output.find("INVx1_ASAP7_75t_L.playback.csv:10: minus3 '50.9x04' is not a finite number"),
             std::string::npos)
       << outcome.output;
   fs::remove_all(build);
@@ -1913,7 +2271,7 @@ TEST(Verify, LeftOutGroupListedPasses) {
   EXPECT_NE(outcome.output.find("verify: note: " + late + ": INVx1_ASAP7_75t_L pin Y related_pin A when \"\" of the "
                                 "typical library is left out"),
             std::string::npos);
-  EXPECT_NE(outcome.output.find("fit point: " + late + ": 0 points, 0 misses"), std::string::npos);
+  EXPECT_NE(outcome.output.find("grid point: " + late + ": 0 points, 0 misses"), std::string::npos);
   fs::remove_all(build);
 }
 
@@ -1950,7 +2308,7 @@ TEST(Verify, MissingModelFileFails) {
   fs::remove(build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.csv");
   Outcome outcome = run_checks(build);
   EXPECT_EQ(outcome.status, 1);
-  EXPECT_NE(outcome.output.find("verify: miss: fit point: " + build + "/lib/L/late/tt_0p70v_25c.lib: cell "
+  EXPECT_NE(outcome.output.find("verify: miss: grid point: " + build + "/lib/L/late/tt_0p70v_25c.lib: cell "
                                 "INVx1_ASAP7_75t_L has no model file " + build +
                                 "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.csv"),
             std::string::npos)
@@ -1965,23 +2323,46 @@ TEST(Verify, GarbledModelLineFails) {
                 fs::copy_options::overwrite_existing);
   Outcome outcome = run_checks(build);
   EXPECT_EQ(outcome.status, 1);
-  EXPECT_NE(outcome.output.find("INVx1_ASAP7_75t_L.csv:321: sweep s1 '91.18x33' is not a number"), std::string::npos)
+  EXPECT_NE(outcome.output.find("INVx1_ASAP7_75t_L.csv:825: point plus3 '98.7x5' is not a finite number"),
+            std::string::npos)
       << outcome.output;
+  // The garbled row and the point it leaves without plus3, in each library
+  EXPECT_NE(outcome.output.find("racorr verify: 4 misses"), std::string::npos) << outcome.output;
+  EXPECT_NE(text_of(build + "/report/verify.md").find("## Grid points"), std::string::npos);
+  fs::remove_all(build);
+}
+
+TEST(Verify, MissingModelRowFails) {
+  std::string build = copy_case("model_row");
+  std::string path = build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.csv";
+  std::string text = text_of(path);
+  const std::string row = "point,Y,A,,rise_transition,10,2,minus3,13.5\n";
+  ASSERT_NE(text.find(row), std::string::npos);
+  text.erase(text.find(row), row.size());
+  std::ofstream(path) << text;
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  for (const std::string view : {"early", "late"})
+    EXPECT_NE(outcome.output.find("grid point: " + build + "/lib/L/" + view + "/tt_0p70v_25c.lib: 35 points, worst "),
+              std::string::npos)
+        << outcome.output;
+  EXPECT_NE(outcome.output.find("verify: miss: grid point: " + path + ":"), std::string::npos);
+  EXPECT_NE(outcome.output.find("rise_transition at slew 10, load 2: no point minus3\n"), std::string::npos);
   EXPECT_NE(outcome.output.find("racorr verify: 2 misses"), std::string::npos) << outcome.output;
-  EXPECT_NE(text_of(build + "/report/verify.md").find("## Fit points"), std::string::npos);
   fs::remove_all(build);
 }
 
 // WHOLE RUN WITH THE MEAN VIEW
 
-// A copy of the good case with the mean case library, its Monte Carlo file with a seed pair and
-// its mean check file.
+// A copy of the good case with the mean case library, its Monte Carlo file with a seed pair, the
+// tail file of the pair seed and its mean check and mean play-back files.
 std::string copy_mean_case(const std::string& name) {
   std::string build = copy_case(name);
   fs::create_directories(build + "/lib/L/mean");
   std::ofstream(build + "/lib/L/mean/tt_0p70v_25c.lib") << mean_text();
   std::string model = build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L";
   std::ofstream(model + ".mc.csv") << kMonteCarloHeader << kReferenceRows << kPairRows;
+  std::ofstream(model + ".tail.csv") << kTailHeader << kTailRows;
   std::ofstream(model + ".meancheck.csv") << kMeanCheckHeader << check_rows();
   std::ofstream(model + ".meanplayback.csv") << kMeanPlaybackHeader << playback_rows();
   return build;
@@ -1997,18 +2378,21 @@ TEST(Verify, MeanBuildPasses) {
            "libraries: 2 early and late libraries and 1 mean library under " + build + "/lib\n",
         "mean ordering: " + mean + ": 36 entries, 0 misses\n",
         "left out: " + mean + ": 0 groups left out, 0 not listed\n",
-        "mean check: " + mean + ": 16 rows, worst 0.198 of the bound at " + arc, ", samples 25 to 200, 0 misses\n",
-        "failed samples: " + mean + ": 20 rows, worst 1 of 1 in 200 at " + arc + "cell_fall reference, 0 misses\n",
+        "mean check: " + mean + ": 12 rows, worst 0.198 of the bound at " + arc, ", samples 25 to 200, 0 misses\n",
+        "failed samples: " + mean + ": 16 rows, worst 1 of 1 in 200 at " + arc + "cell_fall reference, 0 misses\n",
         "seed pair: " + mean + ": 4 tables, worst 0.667 of 0.15 sigma at " + arc + "cell_fall, 0 misses\n",
+        "tail: " + mean + ": 4 tables, worst 0.667 of 0.15 sigma at " + arc +
+            "cell_fall (late), least effective count 38.7, 0 misses\n",
         "seed pair: build: corners with a pair: L/tt_0p70v_25c, 0 misses\n", "racorr verify: pass (3 libraries)"})
     EXPECT_NE(outcome.output.find(line), std::string::npos) << line << "\n" << outcome.output;
   EXPECT_EQ(outcome.output.find("\nplay-back: " + mean), std::string::npos);
-  EXPECT_NE(outcome.output.find("mean play-back: " + mean + ": 44 rows"), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("mean play-back: " + mean + ": 12 rows"), std::string::npos) << outcome.output;
 
   std::string report = text_of(build + "/report/verify.md");
   for (const std::string& text : std::vector<std::string>{
            "## Mean ordering", "| " + mean + " | 36 | 0 |", "## Mean check points", "| 25 to 200 | 0 |", "## Failed samples",
-        "## Seed pair\n\nCorners with a seed pair: L/tt_0p70v_25c.", "| " + mean + " | 4 | 0.667 |"})
+        "## Seed pair\n\nCorners with a seed pair: L/tt_0p70v_25c.", "| " + mean + " | 4 | 0.667 |", "## Tail",
+        "| 38.7 | 0 |"})
     EXPECT_NE(report.find(text), std::string::npos) << text << "\n" << report;
   EXPECT_EQ(report.find("No mean library"), std::string::npos);
   fs::remove_all(build);
@@ -2059,6 +2443,40 @@ TEST(Verify, MeanWithoutSeedPairFails) {
   std::string report = text_of(build + "/report/verify.md");
   EXPECT_NE(report.find("Corners with a seed pair: none."), std::string::npos) << report;
   EXPECT_NE(report.find("- verify: miss: seed pair: no seed pair in the build"), std::string::npos) << report;
+  fs::remove_all(build);
+}
+
+TEST(Verify, MissingTailFileFails) {
+  std::string build = copy_mean_case("tail_file");
+  std::string model = build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L";
+  fs::remove(model + ".tail.csv");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: tail: " + build + "/lib/L/mean/tt_0p70v_25c.lib: cell INVx1_ASAP7_75t_L "
+                                "has pair rows in " + model + ".mc.csv and no tail file " + model + ".tail.csv\n"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 1 miss\n"), std::string::npos) << outcome.output;
+  EXPECT_NE(text_of(build + "/report/verify.md").find("- verify: miss: tail: "), std::string::npos);
+  fs::remove_all(build);
+}
+
+TEST(Verify, TailPastFifteenPercentFails) {
+  // An upper point of 25.09 puts upper - pair cv_mean at 2.55 against late - mean 2.86, 0.31 apart
+  // where 0.15 sigma is 0.3.
+  std::string build = copy_mean_case("tail_past");
+  std::string path = build + "/model/L/tt_0p70v_25c/INVx1_ASAP7_75t_L.tail.csv";
+  std::string text = text_of(path);
+  text.replace(text.find(",upper,100,0,49.1,25.2"), 22, ",upper,100,0,49.1,25.09");
+  std::ofstream(path) << text;
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: tail: " + path + ":7: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+                                "cell_fall upper: late - mean 2.86 and upper - pair control-variate mean 2.55 differ by "
+                                "0.31 against 0.15 sigma 0.3\n"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 1 miss\n"), std::string::npos) << outcome.output;
   fs::remove_all(build);
 }
 

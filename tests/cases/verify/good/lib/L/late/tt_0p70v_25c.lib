@@ -86,20 +86,20 @@ library (racorr_L_late_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 8;
-        racorr_cell_rise_a : 4.5;
+        racorr_cell_rise_t0 : 4;
+        racorr_cell_rise_a : 2.25;
         racorr_cell_rise_mu : 0.325;
         racorr_cell_rise_sigma : 0.025;
-        racorr_rise_transition_t0 : 4;
-        racorr_rise_transition_a : 2.25;
+        racorr_rise_transition_t0 : 2.4;
+        racorr_rise_transition_a : 1.35;
         racorr_rise_transition_mu : 0.325;
         racorr_rise_transition_sigma : 0.025;
-        racorr_cell_fall_t0 : 16;
-        racorr_cell_fall_a : 9;
+        racorr_cell_fall_t0 : 8.8;
+        racorr_cell_fall_a : 4.95;
         racorr_cell_fall_mu : 0.325;
         racorr_cell_fall_sigma : 0.025;
-        racorr_fall_transition_t0 : 12;
-        racorr_fall_transition_a : 6.75;
+        racorr_fall_transition_t0 : 6.8;
+        racorr_fall_transition_a : 3.825;
         racorr_fall_transition_mu : 0.325;
         racorr_fall_transition_sigma : 0.025;
         cell_rise (delay_template_3x3_0) {

@@ -1,0 +1,153 @@
+#include <algorithm>
+#include <cmath>
+
+#include "app/statistical_steps.h"
+#include "sim/deck.h"
+
+namespace racorr::app::statistical {
+
+std::string step_tag(double s) { return (s < 0 ? "n" : "p") + sim::number(std::abs(s)); }
+
+void add_directed_specs(const Context& context, const PointSpec& base, const std::array<std::vector<Direction>, 2>& directions,
+                        const std::vector<double>& steps, std::vector<PointSpec>& specs) {
+  for (int slew = 0; slew < 2; ++slew)
+    for (double s : steps) {
+      PointSpec spec = base;
+      spec.tag = base.tag + (slew ? "t" : "d") + step_tag(s);
+      spec.charge = false;
+      spec.shifts.clear();
+      for (const auto& direction : directions[slew]) spec.shifts.push_back(direction.shifts(s, context.device_sigma));
+      specs.push_back(spec);
+    }
+}
+
+namespace {
+
+std::array<std::vector<Direction>, 2> directions_at(const Context& context, const Lattice& lattice, size_t i, size_t j,
+                                                    size_t sequence) {
+  std::array<std::vector<Direction>, 2> directions;
+  for (int slew = 0; slew < 2; ++slew)
+    for (size_t e = 0; e < context.windows(sequence); ++e)
+      directions[slew].push_back(lattice.direction(double(i), double(j), sequence, slew, e));
+  return directions;
+}
+
+std::string where(const Context& context, size_t i, size_t j) {
+  return "(" + sim::number(context.grid.slews[i]) + ", " + sim::number(context.grid.loads[j]) + ")";
+}
+
+}  // namespace
+
+// SHIFTED RUNS
+// Four transients a grid point and output: -3 and +3 sigma on the delay and on the slew directions.
+GridModels shifted_runs(Context& context, const Lattice& lattice) {
+  const GridRun& grid = context.grid;
+  std::vector<PointSpec> specs;
+  std::map<std::string, std::array<std::vector<Direction>, 2>> directions;
+  for (size_t i = 0; i < grid.slews.size(); ++i)
+    for (size_t j = 0; j < grid.loads.size(); ++j)
+      for (size_t k = 0; k < context.sequences; ++k) {
+        const PointSpec& base = grid.used.at(sim::point_tag(i, j, k));
+        directions[base.tag] = directions_at(context, lattice, i, j, k);
+        add_directed_specs(context, base, directions[base.tag], {-3, 3}, specs);
+      }
+  Runs found = context.runner("shifted", specs, context.failed);
+
+  // MODEL
+  GridModels models;
+  for (size_t i = 0; i < grid.slews.size(); ++i)
+    for (size_t j = 0; j < grid.loads.size(); ++j) {
+      std::vector<GridEntry>& entries = models[{i, j}];
+      entries.resize(context.tables.size());
+      for (size_t t = 0; t < context.tables.size(); ++t) {
+        const ArcTable& table = context.tables[t];
+        GridEntry& entry = entries[t];
+        std::string tag = sim::point_tag(i, j, table.sequence);
+        const std::vector<EdgeResult>& centre = grid.results.at(tag);
+        entry.edge = context.picked(table, centre);
+        entry.value = value_of(centre[entry.edge], table.slew);
+        double offset = context.ramp_offset(table, grid.slews[i] * context.unit);
+        entry.scale = entry.value + offset;
+        entry.direction = directions.at(tag)[table.slew][entry.edge];
+        std::string problem = entry.direction.problem;
+        if (problem.empty() && !entry.direction.spread()) continue;
+
+        double runs[2] = {0, 0};
+        for (int side : {kEarly, kLate}) {
+          std::string run_tag = tag + (table.slew ? "t" : "d") + (side == kLate ? "p3" : "n3");
+          const EdgeResult& run = found.at(run_tag)[entry.edge];
+          if (!run.ok && problem.empty())
+            problem = "the run at " + std::string(side == kLate ? "+" : "-") + "3 sigma at " + where(context, i, j) +
+                      " failed: " + run.problem;
+          runs[side] = value_of(run, table.slew) + offset;
+        }
+        if (problem.empty()) {
+          try {
+            entry.model = model::three_point(runs[kEarly], entry.scale, runs[kLate], entry.direction.sigma);
+          } catch (const model::FitError& error) {
+            problem = std::string("model at ") + where(context, i, j) + ": " + error.what();
+          }
+        }
+        if (!problem.empty()) {
+          entry.problem[kEarly] = entry.problem[kLate] = problem;
+          continue;
+        }
+        entry.addition[kEarly] = entry.model->early() - entry.scale;
+        entry.addition[kLate] = entry.model->late() - entry.scale;
+        // A parabola whose vertex lies near zero shift can put a 3-sigma point on the wrong side
+        // of typical, which the ordering of the views forbids.
+        if (!(entry.addition[kEarly] < 0))
+          entry.problem[kEarly] = "outside the alpha = 1 model at " + where(context, i, j) +
+                                  ", the lower 3-sigma point of the parabola is not below typical (" +
+                                  sim::number(entry.addition[kEarly] / context.unit) + ")";
+        if (!(entry.addition[kLate] > 0))
+          entry.problem[kLate] = "outside the alpha = 1 model at " + where(context, i, j) +
+                                 ", the upper 3-sigma point of the parabola is not above typical (" +
+                                 sim::number(entry.addition[kLate] / context.unit) + ")";
+      }
+    }
+  return models;
+}
+
+// REFERENCE SWEEP
+ReferenceSweep reference_sweep(Context& context, const Lattice& lattice, const GridModels& models) {
+  const GridRun& grid = context.grid;
+  const size_t i = lattice.reference_row, j = lattice.reference_column;
+  const std::vector<double> steps = {-4, -2, -1, 1, 2, 4, 5};
+  std::vector<PointSpec> specs;
+  for (size_t k = 0; k < context.sequences; ++k)
+    add_directed_specs(context, grid.used.at(sim::point_tag(i, j, k)), directions_at(context, lattice, i, j, k), steps,
+                       specs);
+  Runs found = context.runner("sweep_reference", specs, context.failed);
+
+  ReferenceSweep sweep;
+  sweep.nodes.resize(context.tables.size());
+  sweep.quality.assign(context.tables.size(), -1);
+  const std::vector<GridEntry>& entries = models.at({i, j});
+  for (size_t t = 0; t < context.tables.size(); ++t) {
+    const ArcTable& table = context.tables[t];
+    const GridEntry& entry = entries[t];
+    if (!entry.model) continue;
+    double offset = entry.scale - entry.value;
+    std::map<double, double>& nodes = sweep.nodes[t];
+    nodes[-3] = entry.model->minus;
+    nodes[0] = entry.scale;
+    nodes[3] = entry.model->plus;
+    std::string tag = sim::point_tag(i, j, table.sequence) + (table.slew ? "t" : "d");
+    for (double s : steps) {
+      const EdgeResult& run = found.at(tag + step_tag(s))[entry.edge];
+      if (run.ok) nodes[s] = value_of(run, table.slew) + offset;
+    }
+    std::vector<double> residuals;
+    for (double s : {-2.0, -1.0, 1.0, 2.0}) {
+      auto node = nodes.find(s);
+      if (node == nodes.end()) continue;
+      double bound = std::max(0.05 * std::abs(node->second - offset), 2e-12);
+      residuals.push_back(std::abs(entry.model->at_sigmas(s) - node->second) / bound);
+    }
+    if (!residuals.empty()) sweep.quality[t] = residuals[worst_index(residuals)];
+  }
+  return sweep;
+}
+
+}  // namespace racorr::app::statistical

@@ -1,0 +1,229 @@
+#pragma once
+
+#include <array>
+#include <map>
+#include <optional>
+#include <set>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "app/statistical.h"
+#include "model/lattice.h"
+#include "model/three_point.h"
+
+namespace racorr::app::statistical {
+
+using sim::EdgeResult;
+using sim::PointSpec;
+using Runs = std::map<std::string, std::vector<EdgeResult>>;  // by spec tag
+using GridPoint = std::pair<size_t, size_t>;
+
+enum Side { kEarly = 0, kLate = 1 };
+extern const char* const kSideNames[2];
+
+std::string csv_text(const std::string& text);
+double value_of(const EdgeResult& edge, bool slew);
+
+// One table of one timing group: the delay or the slew of its rise or fall.
+struct ArcTable {
+  size_t pin = 0, timing = 0, sequence = 0;
+  bool rising = true, slew = false;
+  std::vector<size_t> members;  // edges of the sequence, counted from its first
+  std::string kind, name;
+};
+
+// RUNNER
+// The specs in one session, failed points again through the ladder of the typical run, then with
+// the window doubled where an output has not settled.
+class Runner {
+ public:
+  Runner(sim::ArcSession& run, const sim::Limits& limits) : run_(run), limits_(limits) {}
+  size_t transients() const { return transients_; }
+  std::string problem(const std::string& tag) const;  // ": <reason>" of a failed spec, or empty
+  Runs operator()(const std::string& name, std::vector<PointSpec> pending, std::set<std::string>& failed);
+
+ private:
+  sim::ArcSession& run_;
+  const sim::Limits& limits_;
+  size_t transients_ = 0;
+  std::map<std::string, std::string> problems_;
+};
+
+// What every step of the method reads.
+struct Context {
+  Context(const GridRun& grid, const sim::DeviceSigma& sigma, const sim::Limits& limits);
+
+  const GridRun& grid;
+  sim::ArcSession& run;
+  double unit = 1, load_unit = 1, vdd = 0;  // seconds and farads per library unit, volts
+  std::vector<double> device_sigma;
+  size_t device_count = 0, sequences = 0;
+  Runner runner;
+  std::vector<ArcTable> tables;
+  std::set<std::string> failed;
+
+  double offset(double slew_seconds) const;  // ramp start to the input threshold
+  double ramp_offset(const ArcTable& table, double slew_seconds) const { return table.slew ? 0 : offset(slew_seconds); }
+  size_t windows(size_t sequence) const;
+  size_t picked(const ArcTable& table, const std::vector<EdgeResult>& edges) const;  // slowest side state
+  const model::Table& typical(const ArcTable& table) const;
+  std::string arc_fields(const ArcTable& table) const;  // pin,related_pin,when,table
+};
+
+// LATTICE SENSITIVITIES AND DIRECTIONS
+
+// B_k and D_k of one quantity of one edge at one point.
+struct EdgeSpread {
+  std::vector<double> first, second;  // seconds per volt and per volt squared
+  model::EffectiveShift shift;
+  std::string problem;  // why the edge has no sensitivities here; empty where it has
+};
+using Spreads = std::vector<std::vector<EdgeSpread>>;  // [slew][edge]
+
+// Device k at plus and minus its sigma in every window, two transients a device.
+void add_sensitivity_specs(const Context& context, const PointSpec& base, std::vector<PointSpec>& specs);
+Spreads spreads_of(const Context& context, const PointSpec& base, const std::vector<EdgeResult>& centre,
+                   const Runs& found);
+
+// A unit vector u in device sigmas and the effective sigma; device k takes s u_k sigma_k.
+struct Direction {
+  std::vector<double> unit;
+  double sigma = 0;      // volts
+  std::string problem;   // empty where the direction is known
+  bool spread() const { return sigma > 0; }
+  std::vector<double> shifts(double s, const std::vector<double>& device_sigma) const;
+};
+Direction own_direction(const EdgeSpread& spread, const std::vector<double>& device_sigma);
+
+struct Lattice {
+  std::vector<size_t> rows, columns;  // grid indices
+  size_t reference_row = 0, reference_column = 0;
+  std::map<std::string, Spreads> spreads;  // by the typical point tag of each lattice point
+  // u and sigma of each [sequence][slew][edge], u_1 .. u_K then sigma at each lattice point.
+  std::vector<std::array<std::vector<model::LatticeField>, 2>> fields;
+  std::map<std::string, std::string> problems;  // lattice point tag and quantity, why it has no direction
+
+  // At a grid point, whole or fractional, interpolated in index space and normalised again.
+  Direction direction(double row, double column, size_t sequence, bool slew, size_t edge) const;
+};
+Lattice lattice_sensitivities(Context& context);
+
+// SHIFTED RUNS AND THE MODEL AT EVERY GRID POINT
+
+// Runs along the directions of one point: for each s, one transient on the delay directions and
+// one on the slew directions ("<base>d<step>", "<base>t<step>"), every edge window carrying its
+// own vector.
+std::string step_tag(double s);  // n3, p3, p5
+void add_directed_specs(const Context& context, const PointSpec& base,
+                        const std::array<std::vector<Direction>, 2>& directions, const std::vector<double>& steps,
+                        std::vector<PointSpec>& specs);
+
+struct GridEntry {
+  size_t edge = 0;
+  double value = 0, scale = 0;  // typical table value and T', seconds
+  Direction direction;
+  std::optional<model::ThreePoint> model;  // empty without spread or where a run failed
+  double addition[2] = {0, 0};             // seconds, signed
+  std::string problem[2];                  // why this point has no entry in early, late
+};
+using GridModels = std::map<GridPoint, std::vector<GridEntry>>;  // [table] at each grid point
+
+GridModels shifted_runs(Context& context, const Lattice& lattice);
+
+// The reference point along its own directions at s = -4, -2, -1, +1, +2, +4 and +5, joined with
+// the three runs of the model; quality is the model's worst residual at s = -2, -1, +1, +2 in
+// units of the bound, -1 where it has none.
+struct ReferenceSweep {
+  std::vector<std::map<double, double>> nodes;  // [table]: s to T', seconds
+  std::vector<double> quality;
+};
+ReferenceSweep reference_sweep(Context& context, const Lattice& lattice, const GridModels& models);
+
+// TABLES
+struct ViewTables {
+  std::vector<std::array<model::Table, 2>> side;  // [table][early, late]
+  std::vector<std::array<std::string, 2>> problem;
+  std::vector<model::Table> mean;
+  std::vector<std::string> mean_problem;
+};
+ViewTables early_late_tables(const Context& context, const Lattice& lattice, const GridModels& models);
+double mean_addition(const Context& context, const EdgeSpread& spread);
+void add_mean_tables(const Context& context, const Lattice& lattice, const GridModels& models, ViewTables& views);
+void order_mean(const Context& context, ViewTables& views);
+void assemble_views(const Context& context, const Lattice& lattice, const GridModels& models, const ViewTables& views,
+                    bool with_mean, StatisticalResult& result);
+
+// PLAY-BACK
+struct PlaybackValue {
+  bool ok = false;
+  size_t edge = 0;
+  double zero = 0, run[2] = {0, 0};  // library units
+  double angle = 0;                  // degrees, own against interpolated direction
+  std::string problem;
+};
+struct Playback {
+  std::vector<PlaybackPoint> points;
+  std::vector<PointSpec> bases;          // a point's base of each sequence, "b<point>o<sequence>"
+  Runs zero;                             // runs with no shift and the sensitivities
+  std::map<std::string, Spreads> spreads;  // by base tag
+  std::vector<std::vector<PlaybackValue>> values;  // [table][point]
+  std::string csv;
+};
+Playback run_playback(Context& context, const Lattice& lattice);
+std::string playback_tag(size_t point, size_t sequence);
+
+// Worst play-back of each side, and the point that gave it; misses leave the side out.
+struct PlaybackJudgement {
+  std::vector<std::array<double, 2>> error;
+  std::vector<std::array<std::string, 2>> point;
+  std::vector<double> angle;  // largest over the points
+};
+PlaybackJudgement judge_playback(const Context& context, const Playback& playback, ViewTables& views);
+
+// MONTE CARLO
+struct MonteCarloRun {
+  std::vector<ViewSummary> summary;  // [table], Monte Carlo figures only
+  std::string samples_csv, monte_carlo_csv, histogram_csv, tail_csv, mean_check_csv, mean_playback_csv;
+};
+
+// Surrogates of the cell sigma at the reference point: the sweep along the direction and each device
+// alone at -3 to +5 of its own sigma.
+struct Surrogates {
+  std::vector<std::optional<model::Surrogate>> of;  // [table]
+  std::vector<double> variance;
+  std::vector<std::vector<double>> histogram_edges;
+};
+Surrogates reference_surrogates(Context& context, const Lattice& lattice, const GridModels& models,
+                                const ReferenceSweep& sweep);
+
+// Samples of one die set: its values, effective shifts, variates and surrogate responses.
+struct TableSamples {
+  std::vector<double> values, shifts, variates, responses;
+  model::SampleStatistics statistics;
+  bool ok = false;
+};
+std::vector<double> die(const Context& context, long long seed, size_t sample);
+void run_samples(Context& context, const std::vector<PointSpec>& bases, long long seed, size_t first, size_t last,
+                 const std::string& name, Runs& results, std::vector<bool>& sample_failed);
+TableSamples table_samples(const Context& context, const std::string& base_tag, size_t edge, bool slew,
+                           const EdgeSpread& spread, const model::Surrogate* surrogate, double surrogate_variance,
+                           long long seed, size_t count, const Runs& results, const std::vector<bool>& sample_failed);
+
+void reference_monte_carlo(Context& context, const Lattice& lattice, const GridModels& models,
+                           const Surrogates& surrogates, const MonteCarloSettings& settings, ViewTables& views,
+                           MonteCarloRun& out);
+
+// Importance-sampled dies of the pair seed around -3 and +3 sigma, and the written late and early
+// reference entries against their weighted 3-sigma points.
+void pair_tails(Context& context, const Lattice& lattice, const GridModels& models, const MonteCarloSettings& settings,
+                ViewTables& views, MonteCarloRun& out);
+
+void mean_checks(Context& context, const Playback& playback, const MonteCarloSettings& settings, ViewTables& views,
+                 MonteCarloRun& out);
+
+// MODEL FILE
+std::string model_file(const Context& context, const Lattice& lattice, const GridModels& models,
+                       const ReferenceSweep& sweep);
+
+}  // namespace racorr::app::statistical

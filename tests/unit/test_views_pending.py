@@ -1,0 +1,39 @@
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
+import views_pending
+import views_report
+
+CASES = os.path.join(os.path.dirname(__file__), "..", "cases", "views")
+
+
+def rows():
+    return views_report.read_views(os.path.join(CASES, "good.tsv"))
+
+
+class ViewsPending(unittest.TestCase):
+    def test_one_row_a_cell_and_corner_with_each_table(self):
+        lines = views_pending.rows_of(rows(), "abc1234")
+        self.assertEqual(len(lines), 1)
+        self.assertTrue(lines[0].startswith("project:views:NOR3xp33_ASAP7_75t_L/tt_0p285v_25c "))
+        self.assertIn("early Y A cell_rise (play-back at offgrid_inner 1.06 bounds)", lines[0])
+        self.assertIn("mean Y A cell_fall (mean check at mid_last 1.06 bounds)", lines[0])
+        self.assertNotIn("late Y A cell_rise", lines[0])
+
+    def test_undecided_mean_check(self):
+        reason = ("left out: the mean check at offgrid_inner (15, 2.16) is undecided: its standard error is 0.31 of the "
+                  "bound at 200 samples")
+        self.assertEqual(views_pending.short_reason(reason), "mean check at offgrid_inner undecided")
+
+    def test_nothing_left_out_gives_no_row(self):
+        self.assertEqual(views_pending.rows_of(rows()[:2], "abc1234"), [])
+
+    def test_run_without_mean_view_gives_no_mean_row(self):
+        self.assertEqual(views_pending.rows_of(views_report.read_views(os.path.join(CASES, "no_mean.tsv")), "abc1234"),
+                         [])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -33,7 +33,7 @@ cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmak
 ./build/cmake/racorr char --kit asap7 --cells cells/nt.txt --flavours R,L,SL --vdd-steps 6 --temp 25,75,125 --mc 200 --seed 11
 ```
 
-Check the early, late and mean views that a run wrote (ordering, left-out groups on `signoff/pending`, reference entries, fit points, play-back, mean check points, failed samples, the seed pair, OpenSTA and Yosys), which ends with `racorr verify: pass` or a count of misses and exits 1 on any:
+Check the early, late and mean views that a run wrote (ordering, left-out groups on `signoff/pending`, reference entries, grid points, play-back, mean check points, failed samples, the seed pair and its tails, OpenSTA and Yosys), which ends with `racorr verify: pass` or a count of misses and exits 1 on any:
 
 ```
 ./build/cmake/racorr verify --build build
@@ -62,17 +62,17 @@ A normal run writes the corners files that signoff reads under its build folder 
 - A cell and corner runs in its own folder under `build/run`, single threaded, as a short sequence of ngspice sessions that each load the models once: scouts at the four grid corners that size the windows, the time-step rule, the whole grid, then any slew-extension rows and retries. The deck templates are in `decks/`. Each output has its own sequence of edges: the related pin rises and falls under each side state that its `when` allows and that sensitises it, and the slowest side state is written. Only the measured output is loaded, and a cell with two outputs runs one deck an output. A cell with a timing group whose related pin is another output (FAx1) is not characterised, and the run names it once at its start.
 - The maximum time step is the coarsest whose delays and slews lie within a tenth of the arc bound (5 % or 2 ps) of a 1 ps run at the middle grid point, read on the first rise and fall of each output. Every other point takes that step scaled by its response time against the middle point's, from a sixteenth (not below 0.5 ps) up to 16 times; the scaled step is run at the slowest grid point against the rule's own step, and the cap halves until the two agree. Both figures are recorded in the run report. Wherever the output slews pass the last kit index (below nominal supply, and at the heavy loads of the small cells at every corner) the slew axis gains doubling points until it covers the largest output slew.
 - Every transient integrates with Gear, because trapezoidal integration could creep forward in femtosecond steps without ever stopping. Failed points are retried with an absolute current tolerance of 1e-10 A and twice the window, then also with half the step. A point that still fails is never defaulted: the cell is left out of that corner's library and named in `build/report/char.md`.
-- Sessions are cached under `build/cache` by a SHA-256 of the deck text, the included files, the OSDI binary and the ngspice version.
-- With `--views typical,mean,early,late` the same run folder then runs the sensitivities, sweeps and play-back of the early and late views, with the gate sources changed between edge windows, fits the alpha = 1 model at every fit point and writes the tables as typical plus a signed addition. `doc/statistical_views.md` describes the method, and a table that misses its bound is left out of that view with its reason.
-- The mean view adds the second-order mean addition of the sensitivities. Its Monte Carlo runs `--mc` samples at the reference point with `--seed`, a check of every mean table at four points on `--check-seed`, and a second run on `--pair-seed` at the corners of `--pair-corners`. Shifts are drawn with Boost.Random, keyed by seed, instance path (`X0`), cell, device and sample. `doc/monte_carlo.md` describes the estimators and the checks.
+- Sessions are cached under `build/cache` (`--cache` names another folder) by a SHA-256 of the deck text, the included files, the OSDI binary and the ngspice version. A deck includes its cell netlist by a name relative to its run folder, so a copy of the project and its build folder reads the same cache.
+- With `--views typical,mean,early,late` the same run folder then runs the sensitivities of the early and late views at a lattice of every second index of each axis, runs every grid point at -3 and +3 sigma along its direction interpolated from that lattice, with the gate sources changed between edge windows, takes the alpha = 1 model through the three runs and writes the tables as typical plus the run's difference. Five play-back points a table are run along their own directions. `doc/statistical_views.md` describes the method, and a table that misses its bound is left out of that view with its reason.
+- The mean view adds the second-order mean addition of the sensitivities. Its Monte Carlo runs `--mc` samples at the reference point with `--seed`, a check of every mean table at four points on `--check-seed`, and a second run on `--pair-seed` at the corners of `--pair-corners`, with 200 importance-sampled dies around -3 and +3 sigma that judge the early and late values against the distribution they bound. Shifts are drawn with Boost.Random, keyed by seed, instance path (`X0`), cell, device and sample. `doc/monte_carlo.md` describes the estimators and the checks.
 
 | output | contents |
 |---|---|
 | `build/lib/<flavour>/typical/<corner>.lib` | typical view, one library a flavour and corner |
 | `build/lib/<flavour>/{early,late}/<corner>.lib` | early and late views, with the model of the reference point as `define`d attributes of each timing group |
 | `build/lib/<flavour>/mean/<corner>.lib` | mean view |
-| `build/model/<flavour>/<corner>/<cell>.csv`, `.playback.csv` | per table and fit point the sensitivities, sweep, fit, additions, PDF and CDF; the ngspice values at the play-back points |
-| `build/model/<flavour>/<corner>/<cell>.samples.csv`, `.mc.csv`, `.histogram.csv`, `.meancheck.csv`, `.meanplayback.csv` | the Monte Carlo samples, their statistics and histograms at the reference point, and the values the mean view is checked against |
+| `build/model/<flavour>/<corner>/<cell>.csv`, `.playback.csv` | per table and grid point the runs at -3 and +3 sigma, the model and the additions, the sensitivities at the lattice points, the reference sweep, PDF and CDF; the ngspice values and direction angles at the play-back points |
+| `build/model/<flavour>/<corner>/<cell>.samples.csv`, `.mc.csv`, `.histogram.csv`, `.meancheck.csv`, `.meanplayback.csv`, `.tail.csv` | the Monte Carlo samples, their statistics and histograms at the reference point, the values the mean view is checked against, and the weighted 3-sigma points of the pair's tail dies |
 | `build/report/views.tsv`, `build/report/verify.md` | the model at each reference point with its worst errors; the checks of `racorr verify` |
 | `build/report/char.md` | threshold, corners, time step, slew axis, sessions, time and memory of every cell and corner |
 | `build/signoff/corners_<flavour>.toml` | the corners and cells that `signoff` judges, written by `racorr char` (`signoff/` with `--signoff-dir signoff`) |
@@ -83,11 +83,11 @@ Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_2
 
 | folder | contents |
 |---|---|
-| `src/app/` | the command line (`main.cpp`), one file a verb (`char.cpp`, `verify.cpp`), the typical-view method (`characterise.cpp`), the statistical views and their Monte Carlo runs (`statistical.cpp`), the checks of `racorr verify`, the run report and the signoff corners file |
+| `src/app/` | the command line (`main.cpp`), one file a verb (`char.cpp`, `verify.cpp`), the typical-view method (`characterise.cpp`), the statistical views (`statistical.cpp`, a short driver, and one `statistical_<step>.cpp` a step of the method: lattice, shifted runs, tables, play-back, surrogate, Monte Carlo, tails, mean check, model file), the checks of `racorr verify` (`verify_checks.cpp`, `verify_views.cpp`, `verify_tail.cpp`), the run report and the signoff corners file |
 | `src/kit/` | kit reader, cell list and leave-out files, netlist extraction, supply grid |
 | `src/sim/` | arc session (deck text, measure names, reading, cache), device sweeps, stimulus, ngspice runner, pool, cache |
 | `src/liberty/` | Liberty reader, Boolean expression parser, Liberty writer |
-| `src/model/` | NLDM table and its interpolation; the effective shift, the alpha = 1 fit, its distribution and the additions of the statistical views; the keyed shift draws, control-variate statistics and histograms (`monte_carlo.cpp`) |
+| `src/model/` | NLDM table and its interpolation; the effective shift, the alpha = 1 model, the three-point model and the parabola's quantiles, the sensitivity lattice and its interpolation, the importance weights; the keyed shift draws, control-variate statistics and histograms (`monte_carlo.cpp`) |
 | `decks/` | SPICE deck templates (`arcs.sp` and `point.sp` for the cell, `threshold.sp` and `sigma.sp` for the device sweeps) |
 | `tcl/` | OpenSTA scripts and their golden `.ok` outputs, with `regression.sh` |
 | `cells/` | the first cell list (`nt.txt`) and the CI sample (`ci.txt`) |
@@ -104,7 +104,7 @@ Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_2
 | `signoff` | the project's sign-off; `signoff run signoff/racorr.toml -D flavour=L` judges the written libraries |
 | OpenSTA (`sta`), Yosys | read the written Liberty in the unit tests, in CI and in `racorr verify` |
 | CMake, g++, Boost.Program_options, GoogleTest, zlib (kit Liberty), OpenSSL (SHA-256 of the cache) | build, from Debian packages |
-| Eigen | the fit of the alpha = 1 model |
+| Eigen | installed and linked for the regression of the linear fall-out model, which is not built yet; the views take the alpha = 1 model through three runs in closed form |
 | Boost.Random | the shift draws of the Monte Carlo runs (`mt19937_64`, `normal_distribution`) |
 | Boost.Math, toml++ | installed by CI for aging, which is not built yet |
 

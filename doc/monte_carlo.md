@@ -1,6 +1,6 @@
 # Monte Carlo, the mean view and the seed pair
 
-The mean view is the typical table plus the second-order mean addition of the sensitivities, spread over the grid as the early and late additions are (`doc/statistical_views.md`). Monte Carlo serves three things beside it: the cell sigma and the sample distribution at the reference point, the check of the mean tables at unseen points, and the seed pair. `racorr char --views typical,mean,early,late --mc 200 --seed 11` runs all of it in the session of each cell and corner, after the fits of the early and late views, and `racorr verify` judges what was written. This note gives the method as built. Where it departs from `architecture.md` it says so, and the review of the plan before it was built is in `doc/design_review.rst` ("Review of the Monte Carlo plan").
+The mean view is the typical table plus the second-order mean addition of the sensitivities at the lattice points of the early and late views (`doc/statistical_views.md`), spread between them as a share of `T'`. Monte Carlo serves three things beside it: the cell sigma and the sample distribution at the reference point, the check of the mean tables at unseen points, and the seed pair. `racorr char --views typical,mean,early,late --mc 200 --seed 11` runs all of it in the session of each cell and corner, after the shifted runs of the early and late views, and `racorr verify` judges what was written. This note gives the method as built. Where it departs from `architecture.md` it says so, and the review of the plan before it was built is in `doc/design_review.rst` ("Review of the Monte Carlo plan").
 
 ## Dies
 
@@ -9,14 +9,14 @@ The shift of device `k` in sample `i` is drawn from its own Boost.Random `mt1993
 | seed | used by | default |
 |---|---|---|
 | `--seed` | the samples at the reference point, the cell sigma and the histograms | 11 |
-| `--pair-seed` | the second run at the reference point of the corners in `--pair-corners` | 12 |
+| `--pair-seed` | the second run at the reference point of the corners in `--pair-corners`, and its tail dies | 12 |
 | `--check-seed` | the mean check at unseen and off-grid points | 13 |
 
 The three must differ, and a run that gives two equal seeds stops before any simulation with an error naming both options. The chain Monte Carlo will need a fourth seed, apart from these three.
 
 ## Samples
 
-A sample is one transient an output at the reference point (the middle fit point), with every window of the sequence carrying the same shifts, so all arcs of an output share the die and the run. It takes the window, step and method with which the typical run of that grid point passed. A failed sample goes through the retry ladder and the window doublings of the shifted runs, and is then counted. A sample counts as failed when any run of it failed. A cell whose failed samples at the reference point are more than 1 in 200 of the samples run (more than 1 of 200) is left out of the mean view at that corner, with the failing deck named, and so is a table whose check point has more than 1 in 200 of its samples failed. The statistics are taken over the other samples. A failed sample is most likely one of the slowest dies, so the count is reported with every figure.
+A sample is one transient an output at the reference point (the lattice point nearest the middle of each axis), with every window of the sequence carrying the same shifts, so all arcs of an output share the die and the run. It takes the window, step and method with which the typical run of that grid point passed. A failed sample goes through the retry ladder and the window doublings of the shifted runs, and is then counted. A sample counts as failed when any run of it failed. A cell whose failed samples at the reference point are more than 1 in 200 of the samples run (more than 1 of 200) is left out of the mean view at that corner, with the failing deck named, and so is a table whose check point has more than 1 in 200 of its samples failed. The statistics are taken over the other samples. A failed sample is most likely one of the slowest dies, so the count is reported with every figure.
 
 Each table reads, in every sample, the edge that the typical run picks at the reference point (the side state with the largest typical delay where the group has no `when`), so sample and model describe the same edge.
 
@@ -34,7 +34,7 @@ For each table, with `T_i` the sample's value, `dVt_ik` its shifts, `B_k` and `D
 
 The control variate of the sigma is a surrogate `h` of the delay built from deterministic runs at the reference point, whose variance is known without the samples.
 
-- `g` is the sweep of the reference point itself, the seven runs at `s` = -3 to +3 and three more at -4, +4 and +5 that only the reference point runs (three transients a direction and output). The runs are joined by straight lines in `log T'` against `s = x / sigma`, and continued past the ends by the end segments.
+- `g` is the sweep of the reference point itself: its typical run, its shifted runs at -3 and +3 and its reference sweep at -4, -2, -1, +1, +2, +4 and +5 (seven transients a direction and output). The runs are joined by straight lines in `log T'` against `s = x / sigma`, and continued past the ends by the end segments.
 - `f_k` is the response to device `k` alone, run at `z` = -3, -2, +2, +3, +4 and +5 of its own sigma and joined in `log T'` with the typical run and the sensitivity runs at plus and minus 1 (six transients a device and output).
 - `h = g(s) + sum_k (f_k(dVt_k / sigma_k) - f_k(v_k(s) / sigma_k))`, with `v_k(s) = s B_k sigma_k^2 / S` the shift of device `k` on the most probable direction at the die's `s`. On that direction `h` is the sweep, and a die off it adds the change that each device's own response gives for its own shift.
 - `Var(h)` is the variance of `g` by quadrature plus the difference of the variances of `h` and `g` over 200,000 draws of a fixed stream of its own (`mt19937_64` seeded with 0, not keyed like the dies), taken on the same draws. It is the same for every seed, and the error of the draws falls on the off-direction part alone.
@@ -45,21 +45,32 @@ A second review of this form found that `h` counts a slowdown twice where `log T
 
 ## Mean view
 
-At each fit point the mean addition is `sum_k D_k sigma_k^2 / 2` of that point, its share of `T'` is spread bilinearly in index space and multiplied by `T'` of each grid point, as for the early and late additions. The mean addition needs the sensitivities only, not the fit, so a table whose alpha = 1 fit misses can still have a mean table. Near threshold the second-order addition falls short of the true mean where the delay grows by a factor per sigma: the review of the plan estimated 388.8 ps against 376.0 ps (0.66 of the bound) for NOR2xp33 (L) A fall at the reference point of tt_0p285v_25c. Such a table misses its check and is left out.
+At each lattice point the mean addition is `sum_k D_k sigma_k^2 / 2` of that point, and its share of `T'` is spread bilinearly in index space and multiplied by `T'` of each grid point. The mean addition needs the sensitivities only, not the fit, so a table whose alpha = 1 fit misses can still have a mean table. Near threshold the second-order addition falls short of the true mean where the delay grows by a factor per sigma: the review of the plan estimated 388.8 ps against 376.0 ps (0.66 of the bound) for NOR2xp33 (L) A fall at the reference point of tt_0p285v_25c. Such a table misses its check and is left out.
 
-Every mean table is played back at the eleven play-back points of the early and late views, against the typical run there plus the mean addition of that point's own sensitivities, which the play-back has already run. This judges the spreading between fit points with no seed, at points that the four check points do not visit, and costs no run. A table is left out of the mean view where a sensitivity run at a fit point failed, where its mean play-back or mean check misses or is undecided, or where the cell's failed samples pass 1 in 200. A timing group with any table left out is left out whole, and stands on `signoff/pending` with its figure. The mean libraries go to `build/lib/<flavour>/mean/<corner>.lib`, and carry no model attributes, because `t0`, `A`, `mu` and `sigma` belong to the early and late views.
+Every mean table is played back at the five play-back points of the early and late views, against the typical run there plus the mean addition of that point's own sensitivities, which the play-back has already run. This judges the spreading between lattice points with no seed, at points that the four check points do not visit, and costs no run. Each early and late entry is its own run while the mean addition is spread, so where a 3-sigma addition is close to zero the two can cross. A mean entry must therefore lie strictly between the written early and late entries as printed, and a mean table that does not is left out with the entry that crossed (INVx1 (R) at tt_0p70v_25c, fall_transition at 40 ps, 0.72 fF reads 13.6781 ps mean against 13.6734 ps late in `StatisticalInverter.MeanViewLiesBetweenEarlyAndLate`). A table is left out of the mean view where a sensitivity run at a lattice point failed, where its mean play-back or mean check misses or is undecided, or where the cell's failed samples pass 1 in 200. A timing group with any table left out is left out whole, and stands on `signoff/pending` with its figure. The mean libraries go to `build/lib/<flavour>/mean/<corner>.lib`, and carry no model attributes, because `t0`, `A`, `mu` and `sigma` belong to the early and late views.
 
 ## Mean check
 
 The plan gives this check to `racorr verify`, with Monte Carlo on a new seed. As with the play-back of the early and late views, `racorr char` runs it in the cell's own session and writes the values, and `racorr verify` reads the written mean libraries against them, so verify starts no ngspice session.
 
-Each table is checked at two unseen grid points and two off-grid points of the play-back set: `unseen1` and `unseen2` (grid points at the midpoints of the fit intervals of both axes), `offgrid1`, and `offgrid_last` in the last interval of both axes. At each point the samples of `--check-seed` run with the typical window and step of that point, and the control variate `Q` uses the sensitivities that the play-back already ran there, so it costs no extra runs.
+Each table is checked at two unseen grid points and two off-grid points of the play-back set: `mid_reference` and `mid_last` (grid points midway between lattice points in both axes), `offgrid_inner`, and `offgrid_last` in the last interval of both axes. At each point the samples of `--check-seed` run with the typical window and step of that point, and the control variate `Q` uses the sensitivities that the play-back already ran there, so it costs no extra runs.
 
 The sample count is sized from the control-variate standard error. A first 25 samples run at each point. For each table the count that brings the standard error to a quarter of the bound, `max(5 %, 2 ps)` of the control-variate mean, is `n (se / (bound / 4))^2` with `n` the samples run so far, and the point runs up to the largest of these over its tables, at most 200. Because the standard error of a heavy tail is itself noisy at 25 samples, the count is sized again after each round, for at most four rounds. The count and the standard error are reported. A table whose standard error is still above a quarter of the bound at the last count has an undecided check, which leaves it out of the mean view. A table misses where the written mean table, interpolated as static timing does, differs from the control-variate mean by more than the bound at any of the four points.
 
 ## Seed pair
 
 At every corner in `--pair-corners` the samples at the reference point run again with `--pair-seed`. For each table the control-variate sigma and late minus the control-variate mean of the two seeds must agree within 15 % of the seed-11 control-variate sigma. The late value is deterministic, so the second figure's difference is that of the two control-variate means, and it is reported where the fit of the late view has no value at the reference point too. CI runs the pair at the near-threshold corner of each flavour of its sample (`tt_0p285v_25c` for L, `tt_0p335v_25c` for R), for every cell of the sample.
+
+## Tail dies of the pair
+
+The late value is deterministic, so the figures above compare only two means, and they would pass any late table. The pair seed therefore also runs 100 dies around `+3 sigma` and 100 around `-3 sigma` at the reference point, and weighs them by their likelihood ratio, so that their weighted distribution gives the independent seed's 3-sigma points.
+
+- A die is `z = z0 + c` in units of device sigma, with `z0` the pair seed's keyed standard normal draw of samples 1000 to 1099 (upper side) or 2000 to 2099 (lower side), so no plain sample of any seed shares it. Each edge window takes its own `c`: `+3 u` or `-3 u` with `u` the direction of its edge's delay for the first 50 dies and of its edge's slew for the other 50.
+- The weight of a die for a table is `phi(z) / (0.5 phi(z - c_delay) + 0.5 phi(z - c_slew))` with the centres of the table's edge, so one set of dies serves the delay and the slew of every edge.
+- The weighted upper 3-sigma point is the `t` at which `sum w [T > t] / 100` reaches 0.135 %, joined linearly between the sorted values, and the lower one likewise. The effective count `(sum w)^2 / sum w^2` is reported.
+- The written late minus mean and mean minus early at the reference entry must agree with the upper point minus the pair's control-variate mean and that mean minus the lower point within 15 % of the seed-11 control-variate cell sigma. The mean is the written mean entry where the mean view holds the table, else the seed-11 control-variate mean. A failed die leaves the check undecided. A table that misses or is undecided is left out of that view.
+
+For a linear response the weighted 3-sigma point of 100 dies has a standard error of about 0.055 sigma (the unit test `Importance` cases measure it on a known lognormal), a third of the bound.
 
 ## Histograms and files
 
@@ -72,6 +83,7 @@ Each table's samples at the reference point are counted into 48 bins whose edges
 | `<cell>.histogram.csv` | `role,seed,pin,related_pin,when,table,bin,low,high,count` |
 | `<cell>.meancheck.csv` | `pin,related_pin,when,table,point,slew,load,samples,failed,plain_mean,cv_mean,cv_mean_error` |
 | `<cell>.meanplayback.csv` | `pin,related_pin,when,table,point,slew,load,typical,model_mean` |
+| `<cell>.tail.csv` | `pin,related_pin,when,table,seed,side,dies,failed,effective,quantile` |
 
 `role` is `reference` for `--seed` and `pair` for `--pair-seed`. Times are in the library's time unit, shifts in volts and slews and loads in library units. `samples` counts the samples that ran, `failed` those of them that failed. A figure that has no value (`cv_sigma` where its estimate is not positive, `late` where the late fit has no value at the reference point) is an empty field. The bins of a histogram are numbered from 0, with `below` and `above` for the two outer counts.
 
@@ -81,12 +93,13 @@ Each table's samples at the reference point are counted into 48 bins whose edges
 
 - Every entry of a mean library lies strictly above the early entry and below the late entry of its timing group, on each side where that view's library holds the group. Equality passes only where that view's `racorr_<table>_sigma` is 0. A corner without an early or late library is noted, and a mean library without its typical library misses. The mean library holds the typical library's cells, groups and axes, and no `racorr_` attribute.
 - Every table of a mean library has a row at each of the four check points in `<cell>.meancheck.csv`, and its written table, interpolated as static timing does, agrees there with the control-variate mean within `max(5 %, 2 ps)`. A row whose standard error is above a quarter of that bound is undecided, and misses.
-- Every table of a mean library has a row at each of the eleven play-back points in `<cell>.meanplayback.csv`, and its written table agrees there with the model mean within `max(5 %, 2 ps)`.
+- Every table of a mean library has a row at each of the five play-back points in `<cell>.meanplayback.csv`, and its written table agrees there with the model mean within `max(5 %, 2 ps)`.
 - A cell in a mean library has no more than 1 in 200 failed samples in any reference row of `<cell>.mc.csv` and any row of `<cell>.meancheck.csv`, and every table of it has a reference row.
 - Where `<cell>.mc.csv` holds pair rows, every table has both rows, on two different seeds and with the same late value, and both figures agree within 15 % of the reference control-variate sigma. An empty control-variate sigma misses. A table without spread (model sigma 0) passes with a note where the two control-variate means agree to print precision. A build with mean libraries and no pair row fails this check.
+- Where `<cell>.mc.csv` holds pair rows, `<cell>.tail.csv` must exist, and every table that the early or late view holds must meet the tail check above on that side; an empty quantile or a failed die misses.
 - A timing group left out of a mean library stands on `signoff/pending` under `project:views:<cell>/<corner>`.
 - OpenSTA and Yosys read every mean library.
 
-A missing file, a bad header and a garbled line (a wrong field count, a number that does not parse, an unknown role, point or table) are misses naming the file and line. The reference entry, fit points and play-back belong to the early and late views and are not run on mean libraries. `build/report/verify.md` gives each check's worst figure with its place, the least and largest sample counts of the mean check, and the corners that hold a seed pair.
+A missing file, a bad header and a garbled line (a wrong field count, a number that does not parse, an unknown role, point or table) are misses naming the file and line. The reference entry, grid points and play-back belong to the early and late views and are not run on mean libraries. `build/report/verify.md` gives each check's worst figure with its place, the least and largest sample counts of the mean check, and the corners that hold a seed pair.
 
 Signoff reads the mean libraries at the kit's three corners: `racorr char` writes each of them into the flavour's corners file as a corner of its own (`<corner>_mean`, the same process, supply and temperature), so the Liberty, arcs and reference checks take them in the same run as the typical ones. Signoff simulates the nominal netlist, and at these corners the mean addition is below 2 ps at almost every fit point (at most 3.7 ps, 1.9 %, in the CI sample), so its arc items there would also pass a mean addition that was doubled, zero or of the wrong sign. They show that the mean library reads and stays near the kit, and the mean itself is judged by `racorr verify`. The mean libraries below nominal stand in `signoff/pending` as a `tool:` row, with `racorr verify` standing in.

@@ -1,52 +1,52 @@
 # Early and late views
 
-The early and late views are the typical tables plus a signed addition, taken from the alpha = 1 model of NBTI-Aware Statistical Circuit Delay Assessment (equation 11) fitted at a few fit points of each table and spread over the grid as a share of `T'`. `racorr char --views typical,early,late` builds them in the same run folder as the typical view, after the typical grid, and `racorr verify` checks what was written. This note describes the method as built. Where it departs from `architecture.md` it says so, and the review of those departures is in `doc/design_review.rst`.
+The early and late views are the typical tables plus a signed addition at every grid point, and that addition is a run of its own: the cell is run at -3 and +3 sigma along the most probable direction of the point, and the alpha = 1 model of NBTI-Aware Statistical Circuit Delay Assessment (equation 11) is taken through the three runs. `racorr char --views typical,early,late` builds them in the same run folder as the typical view, after the typical grid, and `racorr verify` checks what was written. This note describes the third revision of the method as built. Where it departs from `architecture.md` it says so, and the reviews are in `doc/design_review.rst`.
 
 ## Gate sources and runs
 
 Every device of the extracted cell has a source in series with its gate, at 0 V in the typical view. A shifted point changes these sources with `alter @v.x0.<source>[pwl] = [...]` after `reset`, so the deck of a typical point keeps its text and its cache entry. Edge `e` of a sequence has its window from `e * win`, and each source steps to the value of window `e` at `(e + 0.01) * win`, half a window before that window's input edge. One transient therefore carries every edge of the sequence, each with its own shift vector.
 
-A shifted run takes the window, time step and method with which the typical run of the same grid point passed, so its zero-shift value is the typical value. Play-back points off the grid take the window and step of the typical rules at their own slew and load. Failed shifted runs go through the same retry ladder as the typical grid, and a run whose output has not settled by the window end then doubles its window again, up to the twelve doublings of the scouts, because 3 sigma near threshold can slow an edge to several times its typical response. Each edge has its own window and settling checks, so an edge that still fails leaves out only the tables that read it, with the reason. At the near-threshold corners this happens where the output no longer settles within 10 % of its rail at 3 sigma (NOR2xp33 (L) at tt_0p285v_25c ends a fall at 0.045 V, 16 % of the supply, at +3 sigma along the delay direction of A, because the weakened NMOS fights the strengthened PMOS).
+A shifted run takes the window, time step and method with which the typical run of the same grid point passed, so its zero-shift value is the typical value. Play-back points off the grid take the window and step of the typical rules at their own slew and load. A run that fails goes through a short ladder. Where every failing edge has only an output that has not settled by the window end, the run goes straight to window doublings, up to the twelve doublings of the scouts, because 3 sigma near threshold can slow an edge to several times its typical response and a looser tolerance does not help it. Any other failure is retried first with `abstol=1e-10` and twice the window, then with half the step, and then also doubles its window where an output has not settled. Each edge has its own window and settling checks, so an edge that still fails leaves out only the tables that read it, with the reason.
 
-## Sensitivities, effective shift and sweep
+## Sensitivity lattice and directions
 
-The fit points are the first, middle and last index of each axis, the extended slew axis included, so the four table corners are always fit points. The middle one is the reference point. At each fit point every device is run at plus and minus its own sigma in every window (two transients a device and output). Central differences give `B_k` and `D_k` of every delay and every slew of every edge.
+The lattice holds every second index of each axis, the last always included (a 7-point axis gives 0, 2, 4, 6 and an 8-point axis 0, 2, 4, 6, 7), so the four table corners are on it and every grid point is a lattice point or next to one. At every lattice point each device runs at plus and minus its own sigma in every window (two transients a device and output), and central differences give `B_k` and `D_k` of every delay and every slew of every edge. Device sigma comes from the flavour's three-fin reference and scales by the square root of the fin ratio (`DeviceSigma`).
 
-Device sigma comes from the flavour's three-fin reference and scales by the square root of the fin ratio (`DeviceSigma`). For each delay and each slew of each edge, `w_k = B_k / sum |B_j|`, `sigma = S / sum |B_j|` and the direction of the sweep, `s B_k sigma_k^2 / S`, follow `architecture.md`. The sweep runs `s` = -3, -2, -1, +1, +2 and +3 as two transients a value of `s` and output: one with every window on the direction of its edge's delay, one on the direction of its edge's slew.
+For each delay and each slew of each edge the lattice point has its direction `u_k = B_k sigma_k / S` in units of device sigma and its effective sigma `S / sum |B_j|`, with `S = sqrt(sum B_k^2 sigma_k^2)`. At a grid point off the lattice both are interpolated bilinearly in index space from the four lattice points around it, and `u` is normalised again. Where the interpolated `u` is the zero vector the point has no spread, and its early and late entries equal typical. Where a lattice point's sensitivity run failed, the grid points that need it have no direction and their tables are left out.
+
+The reference point of a cell and corner is the lattice point nearest the middle of each axis, the lower index at a tie. On a 7-point axis that is index 2, on 8 to 10 points index 4, on 11 points index 4. The Monte Carlo samples, the reference sweep, the pair's tail dies and the written `t0`, `A`, `mu` and `sigma` belong to it.
 
 A table of a timing group without `when` reads, at each point, the edge of the side state whose typical delay is the largest there, as the typical view does.
 
-## Fit
+## Shifted runs and the model
 
-At each fit point and table the seven points `x = s sigma` against `T'` are fitted with `T' = d + p x / (1 - k x)`, which is `t0 + A / (Vgs - mu - x)` with `k = 1 / (Vgs - mu)`, `A = p / k^2` and `t0 = d - p / k`. Two things differ from the plan's plain least squares:
+At every grid point the cell runs at `s = -3` and `s = +3`, once with every window on the direction of its edge's delay and once on the direction of its edge's slew, device `k` taking `s u_k sigma_k`. That is four transients a grid point and output.
 
-- `d` is held at the typical `T'` of the fit point, so the written value at a fit point is the model itself. With `d` free, the fit's offset at `x = 0` adds to the error of `typical + addition` at plus and minus 3 sigma.
-- Each residual counts in units of its own bound, `max(5 %, 2 ps)` of its table value, because that is the bound each written value is judged against. With equal weights the slow end of a near-threshold sweep pulls the fit and the fast end misses.
+With `T'` the delay from the start of the input ramp (the slew itself for slews), `d1 = T'(0) - T'(-3 sigma)`, `d2 = T'(+3 sigma) - T'(0)` and `r = d2 / d1`, the three runs fix `T' = t0 + A / (Vgs - mu - x)` exactly. The pole lies at `Vgs - mu = 3 sigma (r + 1) / (r - 1)`, above `+3 sigma` for a response that bends up (`r > 1`) and below `-3 sigma` for one that flattens (`r < 1`), and both branches are kept. Where `|r - 1|` is below 1e-6 the model is the straight line through the runs, and the point's `t0`, `A` and `mu` are not written, because they have no finite value there. The bend is computed as `(d2 - d1) / ((d2 + d1) 3 sigma)`, which is the closed form without `r`, so a tiny `d1` does not overflow.
 
-INVx1 (R) at tt_0p335v_25c, A fall at 5 ps and 5.76 fF, shows both. Its sweep reads 142.0, 176.2, 223.2, 289.4, 384.2, 522.3 and 726.4 ps (`T'`). The free, equally weighted fit gave an early value 1.24 bounds off its own -3 sigma run, and the anchored, weighted fit 0.24.
+Where `d1` and `d2` are not both positive (a slew at a slow input ramp can turn over in the shift), the point is outside the alpha = 1 model. Its early and late entries are then the 0.135 % and 99.865 % points of the parabola `T'(0) + b s + c s^2` through the three runs over a standard normal `s`, from the parabola's closed-form CDF by bisection, and the model file marks the point with `outside_model`. Where that puts the lower point above typical or the upper point below it (a parabola whose vertex lies within a few thousandths of a sigma of zero), the table is left out of that view, because every written early entry must lie below typical and every late entry above it.
 
-Every fit point is judged against its own runs at `s = -3` and `+3` with the play-back bound. A fit point misses when that error passes 1, when the pole lies within 3 sigma on that side, or when the fitted slope is not positive (the sweep does not rise with the shift that is defined to slow it). A miss leaves the table out of that view.
+The late addition at a grid point is its run at `+3 sigma` less `T'(0)`, and the early addition its run at `-3 sigma` less `T'(0)`, or the parabola's points outside the model. The late and early tables are typical plus these additions, so a static timer interpolates between the runs as it does in the typical table. A negative typical delay keeps a finite addition, because `T'` is measured from the start of the input ramp.
 
-## Additions
-
-At a fit point the late and early additions are `T'(+3 sigma) - T'(0)` and `T'(-3 sigma) - T'(0)` of the fit. Their share of `T'` at the fit points is interpolated bilinearly in index space and multiplied by the `T'` of each grid point. For slews `T'` is the slew itself. A negative typical delay keeps a finite addition, because `T'` is measured from the start of the input ramp.
+At the reference point the cell also runs along its own directions at `s` = -4, -2, -1, +1, +2, +4 and +5 (fourteen transients an output), for the surrogate of the cell sigma (`doc/monte_carlo.md`). The model's worst residual against the runs at -2, -1, +1 and +2, in units of `max(5 %, 2 ps)` of the table value, is reported per table as its quality. It is printed, not gated, because the tables rest on the runs and not on the model.
 
 ## Play-back
 
-Each table is played back at eleven points, placed by the fit grid before any table is fitted:
+Each table is played back at five points, placed by the grid alone:
 
 | point | slew index | load index |
 |---|---|---|
-| `unseen1` to `unseen4` | midpoints of the two fit intervals of the slew axis | midpoints of the two fit intervals of the load axis (the four combinations) |
-| `unseen5`, `unseen6` | the two slew midpoints | the middle fit column |
-| `unseen7`, `unseen8` | the middle fit row | the two load midpoints |
-| `offgrid1` | midway between `unseen1` and the next row | midway between `unseen1` and the next column |
-| `offgrid_last` | midway in the last interval | midway in the last interval |
-| `next_to_corner` | the last (slowest slew) | the second (next to the lightest load) |
+| `mid_reference` | reference row + 1 where it lies midway between lattice rows, else - 1 | the same rule on the load axis |
+| `mid_last` | the last row midway between lattice rows | the last such column |
+| `mid_slow_light` | the last row midway between lattice rows | the first such column |
+| `offgrid_inner` | midway in value between the reference row and the next | the same on the load axis |
+| `offgrid_last` | midway in value in the last interval | midway in value in the last interval |
 
-The eight unseen points are the grid points farthest from the fit points, where bilinear spreading of the additions errs most. On the kit's seven loads and a slew axis of seven points they are rows 1 and 4 by columns 1 and 4, then (1, 3), (4, 3), (3, 1) and (3, 4). At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, and then at plus and minus 3 sigma along that point's own directions (four transients an output). The written early and late tables, interpolated as static timing does, must agree with the runs within 5 % or 2 ps. A table that misses is left out of that view. The specification asks for two unseen grid points; the other six were added after the second review of this method found a table 3.07 bounds off at a midpoint on a fit column (NOR2xp33 (L) ss_0p63v_100c A fall_transition late at 320 ps, 2.88 fF) that the first placement did not visit.
+The first three are grid points midway between lattice points in both axes, where the direction is interpolated and the entry is its run along that direction. The two off-grid points also judge the interpolation between grid points. The plan names four points; `offgrid_inner` is added because the mean check needs two off-grid points. At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, and then at plus and minus 3 sigma along that point's own directions, so a point costs `2 K + 5` transients an output. The written early and late tables, interpolated as static timing does, must agree with those runs within 5 % or 2 ps, and a table that misses is left out of that view. The angle between the point's own direction and the interpolated one is reported per table.
 
-The plan lets an interval whose play-back misses gain a fit point. Two forms of that were built and taken out after their reviews (`doc/design_review.rst`). Refining the interval beside the missed point made the play-back points pass while other unseen points missed by up to 2.8 bounds. Refining every interval of a table that missed, with the play-back points moved off the new fit points, took the play-back away from the interval midpoints, and a table 3.07 bounds off at its 3 by 3 midpoint was written. `signoff/pending` holds the refinement as `project:method:fit-refinement`. The eleven points still do not bound the error at every grid point: the second review's direct 3-sigma runs at the 54 other unseen grid points of NOR2xp33 (L) at ss_0p63v_100c gave 53 misses in 864 values for tables that had passed the five points of that build, and the present set visits only some of those grid points.
+## Pair tails
+
+At the corners of `--pair-corners` the pair seed also runs 200 importance-sampled dies at the reference point (`doc/monte_carlo.md`), and the written late minus mean and mean minus early must agree with the weighted 3-sigma points of those dies within 15 % of the cell sigma. A table that misses is left out of that view. This is the one check that compares the early and late values with the distribution they bound, because the play-back compares the tables with runs of the same construction.
 
 ## What is written
 
@@ -55,16 +55,15 @@ A timing group with any table left out of a view is left out of that view whole,
 | output | contents |
 |---|---|
 | `build/lib/<flavour>/{early,late}/<corner>.lib` | the views, with `define (racorr_<table>_<t0, a, mu, sigma>, timing, float)` and the values of the reference point in every timing group (`t0` in the library's time unit and from the ramp start, `a` in volts times that unit, `mu` and `sigma` in volts) |
-| `build/model/<flavour>/<corner>/<cell>.csv` | per table and fit point: the typical value and `T'`, `B_k`, `D_k` and `w_k` of every device, sigma, the sweep, the fit, its additions and errors, and the PDF and CDF of the reference point at 64 points from -3 to +3 sigma |
-| `build/model/<flavour>/<corner>/<cell>.playback.csv` | the ngspice values at every play-back point (-3 sigma, 0, +3 sigma) |
-| `build/report/views.tsv` | per table at the reference point: `t0`, `A`, `mu`, sigma, `Vgs - mu - 3 sigma`, the worst fit-point and play-back errors of each view, and the session time of the cell and corner |
+| `build/model/<flavour>/<corner>/<cell>.csv` | the device sigmas; per table and grid point the typical value, `T'`, sigma, the runs at -3 and +3 sigma, the model (`linear`, `outside_model`, `t0`, `a`, `mu`) and both additions; `B_k`, `D_k`, `w_k` and `u_k` at the lattice points; the reference sweep, the model's quality and its PDF and CDF at 64 points from -3 to +3 sigma |
+| `build/model/<flavour>/<corner>/<cell>.playback.csv` | the ngspice values at every play-back point (-3 sigma, 0, +3 sigma) and the angle between the point's own and the interpolated direction |
+| `build/model/<flavour>/<corner>/<cell>.tail.csv` | at the pair corners, the weighted 3-sigma points of the tail dies, their count, failures and effective count |
+| `build/report/views.tsv` | per table at the reference point: `t0`, `A`, `mu`, sigma, `Vgs - mu - 3 sigma`, the quality, the grid points outside the model, the worst play-back of each view with its point, the largest angle, the tail figures and the session cost |
 
-`racorr verify` reads these files. It requires early < typical < late at every entry (equality only where the table's sigma is 0), compares the reference entry with the typical entry plus `A / (Vgs - mu -+ 3 sigma) - A / (Vgs - mu)` from the written attributes to print precision, judges every fit point again, repeats the play-back from the written libraries and the play-back files, and runs OpenSTA and Yosys on every early and late library.
+`racorr verify` reads these files. It requires early < typical < late at every entry (equality only where the table's sigma is 0), compares the reference entry with the typical entry plus `A / (Vgs - mu -+ 3 sigma) - A / (Vgs - mu)` from the written attributes to print precision, recomputes every grid point's entry from its runs in the model file to print precision (the parabola's points where the point is marked), repeats the play-back from the written libraries and the play-back files, judges the tail figures at the pair corners, and runs OpenSTA and Yosys on every early and late library.
 
-At a fit point the ngspice value at -3 sigma is the sweep's `s-3` less the ramp offset (`ramp_delay - typical`), and likewise `s3` at +3 sigma. The written early and late entries must agree with them within the play-back bound. A fit point without sweep rows (no spread, or a run that failed) is not judged, and neither is a point of a group left out of that view.
-
-Every cell and timing group of the typical library that a view leaves out must stand on `signoff/pending` under the key `project:views:<cell>/<corner>`, with its measured error, or verify fails (`--pending` names another list). signoff re-simulates the nominal netlist, so it cannot judge these tables, and `signoff/pending` holds the two views as `tool:` rows that name `racorr verify`.
+Every cell and timing group of the typical library that a view leaves out must stand on `signoff/pending` under the key `project:views:<cell>/<corner>`, with its measured error, or verify fails (`--pending` names another list). signoff simulates one netlist a cell and corner, so it cannot judge these tables, and `signoff/pending` holds the two views as `tool:` rows that name `racorr verify`.
 
 ## Cost
 
-A cell with `K` devices and one output runs `9 (2 K + 12)` transients at the fit points and `11 (2 K + 5)` at the play-back points, before retries and window doublings. The plan budgets `18 K + 108` and `5 (2 K + 4)`.
+A cell with `K` devices and one output, on a grid of `G` points with `L` lattice points, runs `2 K L` transients of sensitivities, `4 G` shifted runs, 14 for the reference sweep and `5 (2 K + 5)` at the play-back points, before retries and window doublings. NOR3xp33 (`K = 6`) near threshold (`G = 77`, `L = 24`) needs 288 + 308 + 14 + 85 = 695, against 411 for the second revision.
