@@ -450,3 +450,143 @@ With the sweep's response ``g`` alone, the seed pair of a run of the CI sample a
      - low
      - A failed run leaves its node out and ``f_k`` continues from its last segment. The runs at 0 and plus and minus 1 always exist, and failed runs double their window as the other shifted runs do.
      - ``doc/monte_carlo.md``; the time of the device sweeps in the CI run
+
+Review of the third revision
+----------------------------
+
+The third revision runs every grid point at -3 and +3 sigma along a direction interpolated from a lattice of every second index, takes the alpha = 1 model through the three runs, plays the tables back at points midway between lattice points, and compares late and early with importance-sampled dies of the pair seed. It was reviewed once before it was built, by one reviewer with the requirements, the plan, the CI run at 34207cc and short ngspice probes. The rows below keep the three findings that this build covers. DR-24 (FAx1) and DR-26 (aged views) belong to parts not built yet (``project:cells:FAx1_ASAP7_75t_SL``, ``project:view:aged``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-22
+     - 60 of 2160 lattice points of the CI run have their plus and minus 3 sigma runs on the same side of typical, all slews at slow input ramps (INVx1 (L) tt_0p70v_25c rise_transition at 640 ps, 5.76 fF). Dropping such a table drops its timing group.
+     - serious
+     - Outside the alpha = 1 model the early and late entries are the 0.135 % and 99.865 % points of the parabola through the three runs, from its closed-form CDF; the model file marks the point with ``outside_model``, and ``racorr verify`` recomputes the entry from the runs.
+     - ``Parabola.UShapedQuantilesMatchQuadrature``, ``Parabola.CapShapedQuantilesMatchQuadrature``, ``Parabola.FallingTriplesMatchQuadrature``, ``ThreePoint.DifferenceNotPositiveGivesParabola``; the count of points outside the model per table in ``doc/reports/views_ci.md``
+   * - DR-23
+     - NOR2xp33 (L) tt_0p285v_25c at 640 ps, 0.72 fF: with directions interpolated from a 3 by 3 lattice the late rise_transition of A reads 1.72 bounds below the run along the point's own direction (32 degrees apart).
+     - serious
+     - Lattice of every second index; play-back at grid points midway between lattice points, each with its own sensitivities, and the angle between its own and the interpolated direction reported.
+     - the play-back in CI with the angles in ``doc/reports/views_ci.md``; ``tests/hand/nor2_late_slews.py`` in ``tests/check.sh``, a hand deck along that point's own direction against the written late slews; ``Lattice.FieldIsBilinearOffTheLatticeInBothAxes``, ``Lattice.LastIntervalOfWidthOneIsBilinear``
+   * - DR-25
+     - The late value is deterministic, so the seed pair compares only two means and passes any late table; a two-stage buffer has its true 99.865 % point 0.37 sigma above the +3 sigma run.
+     - serious
+     - The pair seed runs 100 importance-sampled dies around each of +3 and -3 sigma, and the written late minus mean and mean minus early must agree with their weighted 3-sigma points within 15 % of the cell sigma, in ``racorr char`` (which leaves a table that misses out) and in ``racorr verify``.
+     - ``Importance.UpperThreeSigmaPointOfALognormal``, ``Importance.LowerThreeSigmaPointOfALognormal``, ``StatisticalInverter.TailPointsMatchHandDecksAtThreeSigma``, ``VerifyTail.LateJustInsideAndJustPastFifteenPercent``; the tail figures of the CI run in ``doc/reports/monte_carlo_ci.md``
+
+Review of the build plan of the third revision
+----------------------------------------------
+
+The choices made where the plan is silent (the reference point's tie rule, direction interpolation, the parabola rule, the play-back points on grids of 7 to 11 points, the importance-sampled pair and its check, the budget) were read before the build by a reviewer with no part in them, with the specification, the plan, the earlier reviews and short ngspice probes of NOR3xp33 (L) and NOR2xp33 (L) at TT 25 C, and Python simulations of the estimators (6,000 to 20,000 repetitions). The rows give what was found and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 100 dies a side the weighted upper 3-sigma point has a standard error of 0.22 to 0.38 of the cell sigma where the response has a pole 4.6 to 5 sigma out (NOR3xp33 (L) fall at tt_0p285v_25c, DR-18's sweep), so a correct design fails the 0.15 sigma check in 50 to 70 % of upper checks.
+     - serious
+     - The reference sweep is a control variate of the weighted point: the sweep's own 3-sigma run plus the weighted point of the cell less that of the sweep at each die's step along the direction (``model::controlled_quantile``). The noise of the weights then falls on what the delay does off the direction.
+     - ``Importance.ControlledQuantileIsExactOnTheDirection``, ``Importance.ControlledQuantileCutsTheNoiseOfTheWeights``; the tail figures in ``doc/reports/monte_carlo_ci.md``
+   * - 2
+     - The +3 sigma run is not the 99.865 % point of NOR3xp33 (L) rise near threshold: 400 dies at (80 ps, 2.88 fF) of tt_0p285v_25c give 679.8 ps against the run's 654.8 ps (+0.40 of the cell sigma) for the delay and 1074.0 against 1025.3 ps (+0.51) for the slew, because the three-PMOS stack curves off the direction.
+     - serious
+     - Not taken in this build. The tail check leaves such tables out of the late view, with the figure on ``signoff/pending``. The reviewer's fix, the second-order term off the direction added to each addition, or a search for the most probable point, changes the method and needs its own review.
+     - the tail check in CI; ``project:views:`` rows of ``signoff/pending``
+   * - 3
+     - Any failed die left the whole table out; at a failure rate of 0.5 to 1 % that is 39 to 63 % of outputs.
+     - medium
+     - A die whose output never settles after the window doublings counts as above every settled die on the upper side and as in neither count on the lower side. A die that still fails otherwise leaves the side undecided (the stand-in dies first built for it were taken out after the second review, case 6).
+     - ``Importance.UnsettledDieStandsAboveEverySettledDie``
+   * - 4
+     - A reference point outside the alpha = 1 model on simulator noise leaves its table out of both views (NOR3xp33 (L) fall_transition at 0.70 V: -0.07 / +0.19 ps at a 1 ps step, +0.04 / +0.27 ps at a 2 ps step).
+     - medium
+     - Not taken. The table is left out with its reason and listed; the CI run counts such tables in ``doc/reports/views_ci.md``. Writing the parabola's points at the reference point needs attributes that the reference-entry check can recompute, which the format does not hold.
+     - ``project:views:`` rows of ``signoff/pending``
+   * - 5
+     - ``racorr char`` judged the ordering on unrounded values while ``racorr verify`` reads the printed ones, so an addition below the sixth digit failed CI.
+     - medium
+     - ``racorr char`` compares each early and late entry with typical as printed, and leaves a table out where it is not strictly on its side.
+     - ``racorr verify`` ordering in CI
+   * - 6
+     - The budget: one NOR3xp33 (L) session near threshold at 1549 to 2249 transients and 1.16 s each, 51 to 65 minutes for CI.
+     - serious
+     - Measured. Window doublings of the shifted runs skip the retry ladder where the output only has not settled. The run of the CI sample on a shared machine took 28 min for ``racorr char``; the longest cell and corner was NOR2xp33 (L) at tt_0p285v_25c with 1691 s of ngspice and 2501 transients.
+     - the CI time in the closing note
+   * - 7
+     - On 8- and 10-point slew axes the play-back point of the slow, light corner was two rows from that corner (NOR3xp33 at 0.70 V: 160 ps, 1.44 fF against 640 ps, 0.72 fF), which breaks DR-13.
+     - minor
+     - The corner's diagonal neighbour (n - 2, 1) is played back as ``next_to_corner`` where it is none of the other points; ``mid_slow_light`` stays, after the second review (case 7) found that moving it hid real misses.
+     - ``StatisticalPoints.PlaybackGridPointsLieOffTheLattice``, ``VerifyPlaybackPoints.RepeatsAreDropped``
+   * - 8
+     - The angle between a zero and a non-zero direction was reported as 0 degrees.
+     - minor
+     - Reported as 90 degrees.
+     - ``doc/reports/views_ci.md``
+
+Review of the changes after the first run
+-----------------------------------------
+
+A first run of the CI sample with the build above left 18 mean tables out where the spread mean crossed an early or late entry, and most late tables near threshold out on the tail check. Five changes were then proposed (the mean spread as a share of each point's own 3-sigma addition, the control variate of the tail check, stand-in dies, the play-back point next to the slow, light corner, and the ordering as printed) and read by a second reviewer with no part in them. The reviewer rebuilt the mean tables, the tail dies and their quantiles from the model, play-back, tail and deck files of that run, without new simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The mean spread as a share of each point's own 3-sigma addition multiplies a lattice point's share by a neighbour's much larger addition: NOR2xp33 (R) tt_0p335v_25c B fall_transition at (2560 ps, 2.88 fF) would read +592.7 ps against about 100 to 150 ps from the point's own runs, about 9 bounds, at a point that no check visits.
+     - serious
+     - Not taken. The mean keeps the plan's spread as a share of ``T'``, and a mean table whose entry crosses the early or late entry of its point as printed is left out with the entry. The reviewer's alternative, clamping the mean between the point's early and late entries, was not taken either, because a crossing at a lattice point comes from curvature off the direction that makes the late entry optimistic (case 4), and a clamp would hide that in the mean.
+     - ``StatisticalInverter.MeanViewLiesBetweenEarlyAndLate``; the left-out mean tables on ``signoff/pending``
+   * - 2
+     - The own-share spread is no more accurate than the share of ``T'`` at the checked points (mean error 0.102 against 0.101 bounds at the nominal and kit corners; worse on NOR3xp33 (L) fall_transition near threshold).
+     - medium
+     - As case 1.
+     - as case 1
+   * - 3
+     - Two crossings lie at lattice points, where every spreading rule writes the second-order mean exactly (NAND2xp5 (L) ss_0p63v_100c B rise_transition at 320 ps, 1.44 fF: mean addition 0.368 ps against a late addition of 0.275 ps).
+     - minor
+     - These tables are left out of the mean view with the entry.
+     - the left-out mean tables on ``signoff/pending``
+   * - 4
+     - With the control variate, 29 of 60 upper sides still miss by more than 0.15 sigma, every one with positive curvature off the direction (0.035 to 0.18 sigma of ``sum D_k sigma_k^2 (1 - u_k^2) / 2``): stacked rise arcs of NOR2 and NOR3, stacked fall arcs of NAND2, and HB1. The excess is +0.19 to +0.63 sigma. These late tables are optimistic, as DR-25 found.
+     - serious
+     - Not taken in this build: the additions would need the curvature off the direction, measured near plus and minus 3 sigma. The tail check leaves these late tables out, with the figure on ``signoff/pending``.
+     - the tail check in CI
+   * - 5
+     - Where the +4 and +5 sweep runs both fail, the log join continued from the segment below +3 moves the controlled point by up to 0.067 sigma.
+     - minor
+     - The side is undecided where the sweep has no run at +4 (upper) or -4 sigma (lower).
+     - ``doc/statistical_views.md``
+   * - 6
+     - A stand-in die makes the sample conditional on not failing while the weights stay unconditional; in 14 of 120 rebuilt sides one stand-in moves the point by more than 0.15 sigma.
+     - medium
+     - Stand-in dies taken out: a die that still fails after the retry ladder leaves the side undecided.
+     - ``doc/monte_carlo.md``
+   * - 7
+     - Moving the slow, light play-back point to (n - 2, 1) put it on a lattice row on 8, 10 and 12-point axes and stopped playing back the both-axes midpoint, where NAND2xp5 (L) tt_0p285v_25c B rise_transition misses by 8.74 bounds and NOR2xp33 (R) tt_0p335v_25c A fall_transition by 1.91.
+     - serious
+     - ``mid_slow_light`` stays the centre of the last-row, first-column lattice cell with a midpoint, and (n - 2, 1) is played back as a sixth point, ``next_to_corner``, where it differs.
+     - ``StatisticalPoints.PlaybackGridPointsLieOffTheLattice``
+   * - 8
+     - Judging the order on printed values drops 5 of 240 tables whose 3-sigma addition at one entry is below the sixth digit (NOR2xp33 (L) ss_0p63v_100c late at 320 ps, 2.88 fF: +2.2e-4 ps on 143.761 ps).
+     - medium
+     - Not taken in this build. Writing every view with nine digits would keep them, and needs the typical views, the samples, the OpenSTA golden output and the print precision of ``racorr verify`` changed together. The tables stay on ``signoff/pending``.
+     - ``project:views:`` rows of ``signoff/pending``

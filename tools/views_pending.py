@@ -25,6 +25,21 @@ def short_reason(text):
         return f"sweep run at s = {value} not settled" if "not settled" in reason else f"sweep run at s = {value} failed"
     if reason.startswith("no finite"):
         return reason.split(" (")[0]
+    if reason.startswith("pair tail undecided"):
+        return "pair tail undecided"
+    if reason.startswith("pair tail: "):
+        figure = re.search(r"\(([0-9.]+) of 15 % of sigma", reason)
+        side = "late minus mean" if "late minus mean" in reason else "mean minus early"
+        return f"pair tail {side} {float(figure.group(1)):.2f} of 15 % of sigma"
+    if reason.startswith("the reference point is "):
+        return reason.split(", so")[0]
+    for side in ("lower", "upper"):
+        if reason.startswith(f"the {side} 3-sigma point at "):
+            where = reason[len(f"the {side} 3-sigma point at "):].split(" is not")[0]
+            return f"{side} 3-sigma point at {where} on the wrong side of typical as printed"
+    if reason.startswith("the mean entry at "):
+        where = reason[len("the mean entry at "):].split(" is not")[0]
+        return f"mean entry at {where} crosses " + ("late" if "below late" in reason else "early")
     for kind in ("mean play-back at ", "mean check at "):
         if reason.startswith(kind):
             point = reason[len(kind):].split(" ")[0]

@@ -5,7 +5,7 @@ import math
 import re
 import sys
 
-POINTS = ("mid_reference", "mid_last", "mid_slow_light", "offgrid_inner", "offgrid_last")
+POINTS = ("mid_reference", "mid_last", "mid_slow_light", "next_to_corner", "offgrid_inner", "offgrid_last")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 

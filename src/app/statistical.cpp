@@ -74,7 +74,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
     Surrogates surrogates = reference_surrogates(context, lattice, models, sweep);
     reference_monte_carlo(context, lattice, models, surrogates, *monte_carlo, views, monte_carlo_run);
     mean_checks(context, playback, *monte_carlo, views, monte_carlo_run);
-    if (monte_carlo->pair) pair_tails(context, lattice, models, *monte_carlo, views, monte_carlo_run);
+    if (monte_carlo->pair) pair_tails(context, lattice, models, sweep, *monte_carlo, views, monte_carlo_run);
     order_mean(context, views);
   }
 

@@ -31,7 +31,8 @@ struct GridRun {
 
 // Play-back points of a grid, in library units: three grid points midway between lattice points
 // in both axes (the lattice cell beside the reference point, the last lattice cell and the cell at
-// the slowest slew and lightest load), an off-grid point beside the reference point and one in the
+// the slowest slew and lightest load), the diagonal neighbour of the slowest-slew, lightest-load
+// corner where it is none of these, an off-grid point beside the reference point and one in the
 // last interval of both axes. row and column are their grid indices, fractional off the grid.
 struct PlaybackPoint {
   std::string name;

@@ -27,6 +27,7 @@ std::vector<PlaybackPoint> playback_points(const std::vector<double>& slews, con
       grid_point("mid_reference", beside(slew_middles, reference_row), beside(load_middles, reference_column)),
       grid_point("mid_last", slew_middles.back(), load_middles.back()),
       grid_point("mid_slow_light", slew_middles.back(), load_middles.front()),
+      grid_point("next_to_corner", n - 2, 1),
       {"offgrid_inner", 0.5 * (slews[inner_row] + slews[inner_row + 1]), 0.5 * (loads[inner_column] + loads[inner_column + 1]),
        inner_row + 0.5, inner_column + 0.5},
       {"offgrid_last", 0.5 * (slews[n - 2] + slews[n - 1]), 0.5 * (loads[m - 2] + loads[m - 1]), n - 1.5, m - 1.5},
@@ -104,7 +105,8 @@ Playback run_playback(Context& context, const Lattice& lattice) {
       value.zero = value_of(zero_run[value.edge], table.slew) / context.unit;
       value.run[kEarly] = value_of(ended.at(prefix + "n3")[value.edge], table.slew) / context.unit;
       value.run[kLate] = value_of(ended.at(prefix + "p3")[value.edge], table.slew) / context.unit;
-      value.angle = model::angle_degrees(direction.unit, interpolated.unit);
+      // A zero vector on one side only is a direction lost, reported as a right angle.
+      value.angle = direction.spread() != interpolated.spread() ? 90 : model::angle_degrees(direction.unit, interpolated.unit);
       csv << context.arc_fields(table) << "," << point.name << "," << liberty::format_value(point.slew) << ","
           << liberty::format_value(point.load) << "," << liberty::format_value(value.run[kEarly]) << ","
           << liberty::format_value(value.zero) << "," << liberty::format_value(value.run[kLate]) << ","

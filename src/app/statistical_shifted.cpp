@@ -94,15 +94,18 @@ GridModels shifted_runs(Context& context, const Lattice& lattice) {
         }
         entry.addition[kEarly] = entry.model->early() - entry.scale;
         entry.addition[kLate] = entry.model->late() - entry.scale;
-        // A parabola whose vertex lies near zero shift can put a 3-sigma point on the wrong side
-        // of typical, which the ordering of the views forbids.
-        if (!(entry.addition[kEarly] < 0))
-          entry.problem[kEarly] = "outside the alpha = 1 model at " + where(context, i, j) +
-                                  ", the lower 3-sigma point of the parabola is not below typical (" +
+        // A parabola whose vertex lies near zero shift, or a spread below the sixth digit, can put a
+        // written 3-sigma entry on or past typical, which the ordering of the views forbids. The
+        // entries are compared as the library prints them.
+        auto printed = [&](double seconds) { return std::stod(liberty::format_value(seconds / context.unit)); };
+        double typical = printed(entry.value);
+        if (!(printed(entry.value + entry.addition[kEarly]) < typical))
+          entry.problem[kEarly] = "the lower 3-sigma point at " + where(context, i, j) + " is not below typical as printed (" +
+                                  (entry.model->outside() ? "parabola, " : "") + "addition " +
                                   sim::number(entry.addition[kEarly] / context.unit) + ")";
-        if (!(entry.addition[kLate] > 0))
-          entry.problem[kLate] = "outside the alpha = 1 model at " + where(context, i, j) +
-                                 ", the upper 3-sigma point of the parabola is not above typical (" +
+        if (!(printed(entry.value + entry.addition[kLate]) > typical))
+          entry.problem[kLate] = "the upper 3-sigma point at " + where(context, i, j) + " is not above typical as printed (" +
+                                 (entry.model->outside() ? "parabola, " : "") + "addition " +
                                  sim::number(entry.addition[kLate] / context.unit) + ")";
       }
     }

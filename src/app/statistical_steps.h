@@ -216,8 +216,8 @@ void reference_monte_carlo(Context& context, const Lattice& lattice, const GridM
 
 // Importance-sampled dies of the pair seed around -3 and +3 sigma, and the written late and early
 // reference entries against their weighted 3-sigma points.
-void pair_tails(Context& context, const Lattice& lattice, const GridModels& models, const MonteCarloSettings& settings,
-                ViewTables& views, MonteCarloRun& out);
+void pair_tails(Context& context, const Lattice& lattice, const GridModels& models, const ReferenceSweep& sweep,
+                const MonteCarloSettings& settings, ViewTables& views, MonteCarloRun& out);
 
 void mean_checks(Context& context, const Playback& playback, const MonteCarloSettings& settings, ViewTables& views,
                  MonteCarloRun& out);

@@ -23,7 +23,16 @@ struct TailSide {
 };
 const TailSide kSides[2] = {{"lower", -1, kLowerFirstSample, 'l'}, {"upper", 1, kUpperFirstSample, 'u'}};
 
-// Standard normal die of the pair seed, one value a device.
+// One die of one side and output: its stream sample, the half of the mixture that centres it,
+// and its spec's tag.
+struct Die {
+  size_t sample = 0;
+  int half = 0;  // 0 on the delay directions, 1 on the slew directions
+  std::string tag;
+};
+
+using EdgeCentres = std::vector<std::array<std::vector<double>, 2>>;  // [edge][delay, slew], device sigmas
+
 std::vector<double> standard_die(const Context& context, long long seed, size_t sample) {
   std::vector<double> z;
   for (const auto& device : context.run.devices())
@@ -37,45 +46,69 @@ std::vector<double> plus(const std::vector<double>& one, const std::vector<doubl
   return sum;
 }
 
+double dot(const std::vector<double>& one, const std::vector<double>& other) {
+  double sum = 0;
+  for (size_t k = 0; k < one.size(); ++k) sum += one[k] * other[k];
+  return sum;
+}
+
+bool unsettled(const EdgeResult& edge) {
+  return !edge.ok && edge.problem.rfind("output not settled by the window end", 0) == 0;
+}
+
+PointSpec die_spec(const Context& context, const PointSpec& base, const EdgeCentres& centres, const Die& die,
+                   long long seed) {
+  std::vector<double> z0 = standard_die(context, seed, die.sample);
+  PointSpec spec = base;
+  spec.tag = die.tag;
+  spec.charge = false;
+  spec.shifts.clear();
+  for (const auto& centre : centres) {
+    std::vector<double> z = plus(z0, centre[die.half]);
+    for (size_t d = 0; d < z.size(); ++d) z[d] *= context.device_sigma[d];
+    spec.shifts.push_back(z);
+  }
+  return spec;
+}
+
 }  // namespace
 
 // TAIL DIES
 // Around +3 and -3 sigma of the reference point, each edge window centred on its own delay
 // direction for the first half of the dies and on its own slew direction for the second half.
-void pair_tails(Context& context, const Lattice& lattice, const GridModels& models, const MonteCarloSettings& settings,
-                ViewTables& views, MonteCarloRun& out) {
+// A die whose output does not settle after the window doublings counts as above every settled
+// die; a die that still fails otherwise leaves the side undecided, because drawing another die in
+// its place would bias the weighted point wherever the failure depends on the die.
+void pair_tails(Context& context, const Lattice& lattice, const GridModels& models, const ReferenceSweep& sweep,
+                const MonteCarloSettings& settings, ViewTables& views, MonteCarloRun& out) {
   const GridRun& grid = context.grid;
   const size_t row = lattice.reference_row, column = lattice.reference_column;
   const long long seed = settings.pair_seed;
+  std::vector<PointSpec> bases;
+  for (size_t k = 0; k < context.sequences; ++k) bases.push_back(grid.used.at(sim::point_tag(row, column, k)));
 
-  // Centres [side][sequence][edge][delay, slew] in device sigmas.
-  std::vector<std::vector<std::vector<std::array<std::vector<double>, 2>>>> centres(2);
+  std::array<std::vector<EdgeCentres>, 2> centres;    // [side][sequence]
+  std::array<std::vector<std::vector<Die>>, 2> dies;  // [side][sequence]
   std::vector<PointSpec> specs;
   for (int s = 0; s < 2; ++s)
     for (size_t k = 0; k < context.sequences; ++k) {
-      const PointSpec& base = grid.used.at(sim::point_tag(row, column, k));
-      centres[s].emplace_back();
+      EdgeCentres edges;
       for (size_t e = 0; e < context.windows(k); ++e) {
         std::array<std::vector<double>, 2> centre;
         for (int slew = 0; slew < 2; ++slew) {
           centre[slew] = lattice.direction(double(row), double(column), k, slew, e).unit;
-          if (centre[slew].empty()) centre[slew].assign(context.device_count, 0.0);
+          centre[slew].resize(context.device_count, 0.0);
           for (double& value : centre[slew]) value *= 3 * kSides[s].sign;
         }
-        centres[s][k].push_back(centre);
+        edges.push_back(centre);
       }
+      centres[s].push_back(edges);
+      dies[s].emplace_back();
       for (size_t i = 0; i < kTailDies; ++i) {
-        std::vector<double> z0 = standard_die(context, seed, kSides[s].first_sample + i);
-        PointSpec spec = base;
-        spec.tag = base.tag + kSides[s].tag + std::to_string(seed) + "s" + std::to_string(i);
-        spec.charge = false;
-        spec.shifts.clear();
-        for (size_t e = 0; e < context.windows(k); ++e) {
-          std::vector<double> z = plus(z0, centres[s][k][e][i < kTailDies / 2 ? 0 : 1]);
-          for (size_t d = 0; d < z.size(); ++d) z[d] *= context.device_sigma[d];
-          spec.shifts.push_back(z);
-        }
-        specs.push_back(spec);
+        Die die{kSides[s].first_sample + i, i < kTailDies / 2 ? 0 : 1,
+                bases[k].tag + kSides[s].tag + std::to_string(seed) + "s" + std::to_string(i)};
+        dies[s][k].push_back(die);
+        specs.push_back(die_spec(context, bases[k], edges, die, seed));
       }
     }
   Runs found = context.runner("tail_pair", specs, context.failed);
@@ -88,40 +121,69 @@ void pair_tails(Context& context, const Lattice& lattice, const GridModels& mode
     const ArcTable& table = context.tables[t];
     const GridEntry& entry = reference[t];
     ViewSummary& summary = out.summary[t];
-    std::string base_tag = sim::point_tag(row, column, table.sequence);
     double quantile[2] = {0, 0}, effective[2] = {0, 0};
     std::string undecided;
+    std::optional<model::SweepResponse> response;
+    if (entry.direction.spread()) {
+      try {
+        std::vector<double> steps, values;
+        for (const auto& [step, value] : sweep.nodes[t]) {
+          steps.push_back(step);
+          values.push_back(value);
+        }
+        response.emplace(steps, values, entry.scale - entry.value);
+      } catch (const std::invalid_argument& error) {
+        undecided = std::string("no reference sweep to serve as control variate: ") + error.what();
+      }
+    }
+    std::vector<double> unit = lattice.direction(double(row), double(column), table.sequence, table.slew, entry.edge).unit;
+    unit.resize(context.device_count, 0.0);
     for (int s = 0; s < 2; ++s) {
-      std::vector<double> values, weights;
-      size_t bad = 0;
       const auto& centre = centres[s][table.sequence][entry.edge];
-      for (size_t i = 0; i < kTailDies; ++i) {
-        std::string tag = base_tag + kSides[s].tag + std::to_string(seed) + "s" + std::to_string(i);
-        const EdgeResult& run = found.at(tag)[entry.edge];
-        if (!run.ok || context.failed.count(tag)) {
+      std::vector<double> values, weights, above, responses, response_weights;
+      size_t bad = 0;
+      for (const Die& die : dies[s][table.sequence]) {
+        const EdgeResult* run = &found.at(die.tag)[entry.edge];
+        if (!run->ok && !unsettled(*run)) {
           ++bad;
           continue;
         }
-        std::vector<double> z = plus(standard_die(context, seed, kSides[s].first_sample + i),
-                                     centre[i < kTailDies / 2 ? 0 : 1]);
-        values.push_back(value_of(run, table.slew) / context.unit);
-        weights.push_back(model::mixture_weight(z, {centre[0], centre[1]}));
+        std::vector<double> z = plus(standard_die(context, seed, die.sample), centre[die.half]);
+        double weight = model::mixture_weight(z, {centre[0], centre[1]});
+        if (response) {
+          responses.push_back(response->at(dot(unit, z)) / context.unit);
+          response_weights.push_back(weight);
+        }
+        if (run->ok) {
+          values.push_back(value_of(*run, table.slew) / context.unit);
+          weights.push_back(weight);
+        } else {
+          above.push_back(weight);
+        }
       }
       if (bad && undecided.empty())
         undecided = std::to_string(bad) + " of " + std::to_string(kTailDies) + " " + kSides[s].name + " tail dies failed";
-      bool decided = !bad;
-      if (decided) {
+      // The sweep past 3 sigma on this side must be a run, because a log join continued from the
+      // segment below 3 sigma moves the control variate where the response turns up.
+      if (response && !sweep.nodes[t].count(4 * kSides[s].sign) && undecided.empty())
+        undecided = std::string("the reference sweep has no run at ") + (s ? "+4" : "-4") + " sigma";
+      if (values.empty() && undecided.empty()) undecided = std::string("no ") + kSides[s].name + " tail die settled";
+      bool decided = undecided.empty();
+      if (decided && entry.direction.spread()) {
         try {
-          quantile[s] = s ? model::weighted_upper_quantile(values, weights, model::kLowerTail)
-                          : model::weighted_lower_quantile(values, weights, model::kLowerTail);
+          double sweep_point = response->at(3 * kSides[s].sign) / context.unit;
+          quantile[s] = model::controlled_quantile(values, weights, above, responses, response_weights, sweep_point, s == 1);
           effective[s] = model::effective_count(weights);
         } catch (const std::domain_error& error) {
           decided = false;
           if (undecided.empty()) undecided = std::string("the ") + kSides[s].name + " tail dies: " + error.what();
         }
+      } else if (decided) {
+        quantile[s] = s ? *std::max_element(values.begin(), values.end()) : *std::min_element(values.begin(), values.end());
+        effective[s] = model::effective_count(weights);
       }
       csv << context.arc_fields(table) << "," << seed << "," << kSides[s].name << "," << kTailDies << "," << bad << ","
-          << (bad ? "" : liberty::format_value(effective[s])) << ","
+          << (decided ? liberty::format_value(effective[s]) : "") << ","
           << (decided ? liberty::format_value(quantile[s]) : "") << "\n";
     }
 
@@ -144,15 +206,13 @@ void pair_tails(Context& context, const Lattice& lattice, const GridModels& mode
     summary.tail_lower = quantile[0];
     summary.tail_upper = quantile[1];
     summary.tail_effective = std::min(effective[0], effective[1]);
-    double written[2] = {mean - early, late - mean}, paired[2] = {summary.pair_cv_mean - quantile[0],
-                                                                  quantile[1] - summary.pair_cv_mean};
+    double written[2] = {mean - early, late - mean};
+    double paired[2] = {summary.pair_cv_mean - quantile[0], quantile[1] - summary.pair_cv_mean};
     for (int side : {kEarly, kLate}) {
-      double difference = std::abs(written[side] - paired[side]);
-      if (!spread) {
+      if (!spread)
         summary.tail_error[side] = std::abs(quantile[side] - typical) <= 1e-9 * std::max(1.0, std::abs(typical)) ? 0 : 2;
-      } else {
-        summary.tail_error[side] = difference / (kTailShare * sigma);
-      }
+      else
+        summary.tail_error[side] = std::abs(written[side] - paired[side]) / (kTailShare * sigma);
       if (summary.tail_error[side] > 1 && views.problem[t][side].empty())
         views.problem[t][side] = std::string("pair tail: ") + (side == kLate ? "late minus mean " : "mean minus early ") +
                                  sim::number(written[side]) + " against " + sim::number(paired[side]) +

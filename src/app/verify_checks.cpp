@@ -26,8 +26,8 @@ namespace racorr::app {
 
 const std::vector<std::string> kTableKinds = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
 const std::vector<std::string> kFitParameters = {"t0", "a", "mu", "sigma"};
-const std::vector<std::string> kPlaybackPoints = {"mid_reference", "mid_last", "mid_slow_light", "offgrid_inner",
-                                                   "offgrid_last"};
+const std::vector<std::string> kPlaybackPoints = {"mid_reference", "mid_last",      "mid_slow_light",
+                                                   "next_to_corner", "offgrid_inner", "offgrid_last"};
 
 namespace {
 

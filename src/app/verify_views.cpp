@@ -8,6 +8,7 @@
 #include <set>
 #include <tuple>
 
+#include "app/statistical.h"
 #include "model/lattice.h"
 #include "model/three_point.h"
 
@@ -78,37 +79,17 @@ std::vector<NamedPoint> playback_places(const std::vector<double>& slews, const 
   if (n < 3 || m < 3)
     throw VerifyError("no play-back points on axes of " + std::to_string(n) + " by " + std::to_string(m) +
                       " points, where each axis needs three");
-
-  // Next to the reference point, on the side that lies midway between two lattice points
-  auto beside = [](size_t count) {
-    size_t reference = model::reference_index(count);
-    std::vector<size_t> midway = model::midway_indices(count);
-    if (std::count(midway.begin(), midway.end(), reference + 1)) return reference + 1;
-    if (reference == 0) throw VerifyError("no midway index next to the reference index 0");
-    return reference - 1;
-  };
-  std::vector<size_t> rows = model::midway_indices(n), columns = model::midway_indices(m);
-  if (rows.empty() || columns.empty()) throw VerifyError("no midway index on an axis");
-  size_t last_row = *std::max_element(rows.begin(), rows.end());
-  size_t last_column = *std::max_element(columns.begin(), columns.end());
-  size_t first_column = *std::min_element(columns.begin(), columns.end());
-  size_t row = model::reference_index(n), column = model::reference_index(m);
-  auto grid = [&](const char* name, size_t i, size_t j) { return NamedPoint{name, slews[i], loads[j], true, i, j}; };
-
-  std::vector<NamedPoint> all = {
-      grid("mid_reference", beside(n), beside(m)),
-      grid("mid_last", last_row, last_column),
-      grid("mid_slow_light", last_row, first_column),
-      {"offgrid_inner", 0.5 * (slews[row] + slews[row + 1]), 0.5 * (loads[column] + loads[column + 1])},
-      {"offgrid_last", 0.5 * (slews[n - 2] + slews[n - 1]), 0.5 * (loads[m - 2] + loads[m - 1])},
-  };
-  std::vector<NamedPoint> kept;
-  for (const auto& point : all)
-    if (std::none_of(kept.begin(), kept.end(), [&](const NamedPoint& earlier) {
-          return earlier.slew == point.slew && earlier.load == point.load;
-        }))
-      kept.push_back(point);
-  return kept;
+  std::vector<NamedPoint> places;
+  try {
+    for (const auto& point : playback_points(slews, loads)) {
+      bool on_grid = point.row == std::floor(point.row) && point.column == std::floor(point.column);
+      places.push_back({point.name, point.slew, point.load, on_grid, on_grid ? size_t(point.row) : 0,
+                        on_grid ? size_t(point.column) : 0});
+    }
+  } catch (const std::invalid_argument& error) {
+    throw VerifyError(std::string("no play-back points: ") + error.what());
+  }
+  return places;
 }
 
 // PLAY-BACK

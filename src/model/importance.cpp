@@ -1,5 +1,7 @@
 #include "model/importance.h"
 
+#include "model/three_point.h"
+
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
@@ -122,6 +124,26 @@ double effective_count(const std::vector<double>& weights) {
     squares += (weight / largest) * (weight / largest);
   }
   return sum * sum / squares;
+}
+
+double controlled_quantile(const std::vector<double>& values, const std::vector<double>& weights,
+                           const std::vector<double>& above_weights, const std::vector<double>& responses,
+                           const std::vector<double>& response_weights, double response_point, bool upper) {
+  if (response_weights.size() != values.size() + above_weights.size() || responses.size() != response_weights.size())
+    throw std::invalid_argument("controlled quantile: " + std::to_string(responses.size()) + " responses for " +
+                                std::to_string(values.size()) + " settled and " + std::to_string(above_weights.size()) +
+                                " unsettled dies");
+  const double count = double(response_weights.size());
+  double above = 0;
+  for (double weight : above_weights) above += weight / count;
+  double tail = kLowerTail - (upper ? above : 0);
+  if (!(tail > 0)) throw std::domain_error("dies that never settled hold the whole upper tail");
+  std::vector<double> scaled;
+  for (double weight : weights) scaled.push_back(weight * double(values.size()) / count);
+  double own = upper ? weighted_upper_quantile(values, scaled, tail) : weighted_lower_quantile(values, scaled, tail);
+  double response = upper ? weighted_upper_quantile(responses, response_weights, kLowerTail)
+                          : weighted_lower_quantile(responses, response_weights, kLowerTail);
+  return response_point + own - response;
 }
 
 }  // namespace racorr::model

@@ -184,6 +184,30 @@ def read_sigmas(path, names):
     return [sigmas[name] for name in names]
 
 
+# The late entry that racorr char computed at the point, typical plus its late addition, from the
+# model file's point rows; it is the library's entry where the late library holds the table.
+def read_entries(path, slew, load):
+    found = {}
+    for row in csv.DictReader(read_text(path).splitlines()):
+        if row.get("record") != "point" or (row.get("pin"), row.get("related_pin"), row.get("when")) != (OUTPUT, RELATED, ""):
+            continue
+        if row.get("table") not in TABLES or row.get("key") not in ("typical", "late_addition"):
+            continue
+        try:
+            here = math.isclose(float(row["slew"]), slew) and math.isclose(float(row["load"]), load)
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise CheckError(f"{path}: point row {row} has no number")
+        if here:
+            found[(row["table"], row["key"])] = value
+    entries = {}
+    for table in TABLES:
+        if (table, "typical") not in found or (table, "late_addition") not in found:
+            raise CheckError(f"{path}: no typical and late_addition rows of {table} at ({slew:g}, {load:g})")
+        entries[table] = found[(table, "typical")] + found[(table, "late_addition")]
+    return entries
+
+
 # STEP 1: INPUTS
 # Library entries are returned in seconds; None stands for a table the library leaves out.
 def read_inputs(build):
@@ -211,6 +235,8 @@ def read_inputs(build):
     for table in TABLES:
         entry = table_entry(late, CELL, OUTPUT, RELATED, table, slew, load)
         inputs["late"][table] = None if entry is None else entry * header["time_unit"]
+    computed = read_entries(os.path.join(build, "model", FLAVOUR, CORNER, CELL + ".csv"), slew, load)
+    inputs["computed"] = {table: value * header["time_unit"] for table, value in computed.items()}
     return inputs
 
 
@@ -344,8 +370,6 @@ def run_all(inputs, scratch, window, costs):
         if spread:
             print(f"{table}: S {spread * 1e12:.3f} ps, effective sigma "
                   f"{spread / sum(abs(b) for b in sensitivities) * 1e3:.3f} mV")
-        if inputs["late"][table] is None:
-            continue
         shifts = [SHIFT * u * sigma for u, sigma in zip(unit, sigmas)]
         late[table] = simulate(inputs, scratch, f"late_{table}", shifts, window, costs)[table]
     return typical, late
@@ -359,10 +383,10 @@ def judge(hand, written, bound):
     return difference, limit, abs(difference) / limit, abs(difference) <= limit
 
 
-def compare(view, table, hand, written, bound, gated=True):
+def compare(view, table, hand, written, bound, gated=True, source="library"):
     difference, limit, share, passed = judge(hand, written, bound)
     verdict = ("pass" if passed else "MISS") if gated else "shown, not gated"
-    print(f"{view} {table}: hand deck {hand * 1e12:.3f} ps, library {written * 1e12:.3f} ps, difference "
+    print(f"{view} {table}: hand deck {hand * 1e12:.3f} ps, {source} {written * 1e12:.3f} ps, difference "
           f"{difference * 1e12:+.3f} ps, {share:.3f} of the bound {limit * 1e12:.3f} ps: {verdict}")
     return passed or not gated
 
@@ -390,15 +414,21 @@ def main(argv=None):
         passed &= compare("typical", table, typical[table], inputs["typical"][table], TYPICAL_BOUND)
     for table in DELAYS:
         compare("typical", table, typical[table], inputs["typical"][table], TYPICAL_BOUND, gated=False)
-    judged = 0
+    # The entry that racorr char computed is judged whether or not the late library holds its table,
+    # and where it does, the library's entry must be that value as printed.
+    written = 0
     for table in TABLES:
+        passed &= compare("late", table, late[table], inputs["computed"][table], LATE_BOUND, source="racorr char")
         if inputs["late"][table] is None:
-            print(f"not judged: late {table} of NOR2xp33 ({FLAVOUR}) at {CORNER} is left out of the library")
+            print(f"late {table} of NOR2xp33 ({FLAVOUR}) at {CORNER} is left out of the late library")
             continue
-        judged += 1
-        passed &= compare("late", table, late[table], inputs["late"][table], LATE_BOUND)
+        written += 1
+        same = math.isclose(inputs["late"][table], inputs["computed"][table], rel_tol=1e-5)
+        print(f"late {table}: library {inputs['late'][table] * 1e12:.3f} ps against the model file's "
+              f"{inputs['computed'][table] * 1e12:.3f} ps: {'same' if same else 'MISS'}")
+        passed &= same
     print(f"{len(costs)} transients, ngspice {sum(costs):.1f} s, wall {time.monotonic() - started:.1f} s")
-    print(f"{'PASS' if passed else 'FAIL'}: {judged} of {len(TABLES)} late tables judged")
+    print(f"{'PASS' if passed else 'FAIL'}: {len(TABLES)} late entries judged, {written} of them in the late library")
     return 0 if passed else 1
 
 

@@ -215,4 +215,97 @@ TEST(Importance, EffectiveCountByHand) {
   EXPECT_THROW(effective_count({1, nan}), std::invalid_argument);
 }
 
+// CONTROLLED QUANTILE
+
+// 100 dies around 3u, as a side of the pair runs, with a response g that is the delay along u alone.
+struct ControlledDies {
+  Vector values, weights, responses;
+};
+
+ControlledDies draw_controlled(const Lognormal& model, double off_direction, uint64_t seed) {
+  boost::random::mt19937_64 engine(seed);
+  boost::random::normal_distribution<double> normal(0.0, 1.0);
+  const Vector v = {2.0 / 3, 1.0 / 3, -2.0 / 3};  // at right angles to u
+  ControlledDies dies;
+  for (size_t i = 0; i < 100; ++i) {
+    Vector die(3);
+    for (size_t k = 0; k < 3; ++k) die[k] = model.along(3)[k] + normal(engine);
+    double along = model.u[0] * die[0] + model.u[1] * die[1] + model.u[2] * die[2];
+    double across = v[0] * die[0] + v[1] * die[1] + v[2] * die[2];
+    dies.responses.push_back(std::exp(model.a * along));
+    dies.values.push_back(std::exp(model.a * along) + off_direction * across * across);
+    dies.weights.push_back(mixture_weight(die, {model.along(3)}));
+  }
+  return dies;
+}
+
+TEST(Importance, ControlledQuantileIsExactOnTheDirection) {
+  Lognormal model;
+  ControlledDies dies = draw_controlled(model, 0, 21);
+  double point = racorr::model::controlled_quantile(dies.values, dies.weights, {}, dies.responses, dies.weights,
+                                                    std::exp(3 * model.a), true);
+  EXPECT_DOUBLE_EQ(point, std::exp(3 * model.a));
+}
+
+// T = exp(a s) + c w^2 with w standard normal at right angles to s: the 99.865 % point of T from
+// 10^6 plain draws against the controlled and the plain weighted points of 200 sets of 100 dies.
+// The control takes out the noise of the weights on exp(a s), so its spread is far below the
+// plain estimate's.
+TEST(Importance, ControlledQuantileCutsTheNoiseOfTheWeights) {
+  Lognormal model;
+  model.a = 0.3;
+  const double off = 0.02;
+  boost::random::mt19937_64 engine(5);
+  boost::random::normal_distribution<double> normal(0.0, 1.0);
+  Vector plain;
+  for (int i = 0; i < 1000000; ++i) {
+    double s = normal(engine), w = normal(engine);
+    plain.push_back(std::exp(model.a * s) + off * w * w);
+  }
+  std::sort(plain.begin(), plain.end());
+  const double truth = plain[size_t((1 - kLowerTail) * plain.size())];
+  double controlled_sum = 0, controlled_squares = 0, weighted_squares = 0;
+  const int sets = 200;
+  for (int set = 0; set < sets; ++set) {
+    ControlledDies dies = draw_controlled(model, off, 100 + set);
+    double controlled = racorr::model::controlled_quantile(dies.values, dies.weights, {}, dies.responses, dies.weights,
+                                                           std::exp(3 * model.a), true);
+    double weighted = weighted_upper_quantile(dies.values, dies.weights, kLowerTail);
+    controlled_sum += controlled - truth;
+    controlled_squares += (controlled - truth) * (controlled - truth);
+    weighted_squares += (weighted - truth) * (weighted - truth);
+  }
+  double controlled_error = std::sqrt(controlled_squares / sets), weighted_error = std::sqrt(weighted_squares / sets);
+  double sigma = std::exp(model.a * 3) - std::exp(model.a * 2);  // one sigma of T near its 3-sigma point
+  EXPECT_LT(std::abs(controlled_sum / sets), 0.05 * sigma);
+  EXPECT_LT(controlled_error, 0.5 * weighted_error);
+  EXPECT_LT(controlled_error, 0.1 * sigma);
+}
+
+// A die that never settled stands above every settled die: the same as that die settled at a
+// value past all others, on either side.
+TEST(Importance, UnsettledDieStandsAboveEverySettledDie) {
+  Lognormal model;
+  ControlledDies dies = draw_controlled(model, 0.01, 31);
+  size_t slowest = std::max_element(dies.values.begin(), dies.values.end()) - dies.values.begin();
+  Vector values = dies.values, weights = dies.weights, above = {dies.weights[slowest]};
+  values.erase(values.begin() + slowest);
+  weights.erase(weights.begin() + slowest);
+  Vector far = dies.values;
+  far[slowest] = 1e9;
+  Vector responses = dies.responses, response_weights = dies.weights;
+  for (bool upper : {true, false}) {
+    double unsettled = racorr::model::controlled_quantile(values, weights, above, responses, response_weights, 1.5, upper);
+    double settled = racorr::model::controlled_quantile(far, dies.weights, {}, responses, response_weights, 1.5, upper);
+    EXPECT_NEAR(unsettled, settled, 1e-12) << (upper ? "upper" : "lower");
+  }
+}
+
+TEST(Importance, ControlledQuantileGarbledOrTooHeavyAboveFails) {
+  EXPECT_THROW(racorr::model::controlled_quantile({1, 2}, {1, 1}, {}, {1}, {1}, 1, true), std::invalid_argument);
+  EXPECT_THROW(racorr::model::controlled_quantile({1, 2}, {1, 1}, {1}, {1, 2}, {1, 1}, 1, true), std::invalid_argument);
+  // One unsettled die of two with weight 1 holds half the share, far past the tail.
+  EXPECT_THROW(racorr::model::controlled_quantile({1}, {1}, {1}, {1, 2}, {1, 1}, 1, true), std::domain_error);
+}
+
 }  // namespace

@@ -35,6 +35,8 @@ using racorr::support::message_of;
 TEST(StatisticalPoints, PlaybackPointsOnTheKitGrid) {
   std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320}, loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
   auto points = playback_points(slews, loads);
+  // On seven points the corner's diagonal neighbour (5, 1) is the centre of the last lattice cell,
+  // so it is not repeated.
   ASSERT_EQ(points.size(), 5u);
   // The lattice is 0 2 4 6 on both axes and the reference point (2, 2), so the cell beside it has
   // its centre at (3, 3).
@@ -61,32 +63,47 @@ TEST(StatisticalPoints, PlaybackPointsOnTheKitGrid) {
     EXPECT_TRUE(std::any_of(points.begin(), points.end(), [&](const auto& point) { return point.name == name; })) << name;
 }
 
-// Every grid play-back point lies midway between lattice points in both axes, so none is a
-// lattice point, on slew axes of 7 to 15 points.
-TEST(StatisticalPoints, PlaybackGridPointsLieMidwayBetweenLatticePoints) {
+// The three mid points lie midway between lattice points in both axes, and next_to_corner, where
+// it is not one of them, is the diagonal neighbour of the slowest-slew, lightest-load corner; none
+// is a lattice point, on slew axes of 7 to 15 points.
+TEST(StatisticalPoints, PlaybackGridPointsLieOffTheLattice) {
   std::vector<double> loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
   for (size_t n : {7, 8, 9, 10, 11, 12, 15}) {
     std::vector<double> slews;
     for (size_t i = 0; i < n; ++i) slews.push_back(5 * std::pow(2.0, double(i)));
     auto rows = racorr::model::lattice_indices(n), columns = racorr::model::lattice_indices(7);
     auto points = playback_points(slews, loads);
-    EXPECT_EQ(points.size(), 5u) << n;
+    EXPECT_EQ(points.size(), n % 2 ? 5u : 6u) << n;
     for (const auto& point : points) {
       if (point.name.rfind("offgrid", 0) == 0) continue;
       size_t i = std::find(slews.begin(), slews.end(), point.slew) - slews.begin();
       size_t j = std::find(loads.begin(), loads.end(), point.load) - loads.begin();
       ASSERT_LT(i, n) << point.name;
       ASSERT_LT(j, 7u) << point.name;
+      bool on_row = std::count(rows.begin(), rows.end(), i), on_column = std::count(columns.begin(), columns.end(), j);
+      EXPECT_FALSE(on_row && on_column) << n << " slews: " << point.name << " is a lattice point";
+      if (point.name == "next_to_corner") {
+        EXPECT_EQ(i, n - 2) << n;
+        EXPECT_EQ(j, 1u) << n;
+        continue;
+      }
       EXPECT_TRUE(std::count(rows.begin(), rows.end(), i - 1) && std::count(rows.begin(), rows.end(), i + 1))
           << n << " slews: " << point.name;
       EXPECT_TRUE(std::count(columns.begin(), columns.end(), j - 1) && std::count(columns.begin(), columns.end(), j + 1))
           << n << " slews: " << point.name;
     }
   }
-  // Eight slews: the last lattice interval (6 to 7) has no midpoint, so the last cell with one is used.
+  // Eight slews: the last lattice interval (6 to 7) has no midpoint, so mid_last and
+  // mid_slow_light take the last cell that has one, and next_to_corner sits on lattice row 6.
   std::vector<double> eight = {5, 10, 20, 40, 80, 160, 320, 640};
-  EXPECT_DOUBLE_EQ(playback_points(eight, loads)[1].slew, 160);
-  EXPECT_DOUBLE_EQ(playback_points(eight, loads)[4].slew, 480);
+  auto points = playback_points(eight, loads);
+  ASSERT_EQ(points.size(), 6u);
+  EXPECT_DOUBLE_EQ(points[1].slew, 160);
+  EXPECT_DOUBLE_EQ(points[2].slew, 160);
+  EXPECT_EQ(points[3].name, "next_to_corner");
+  EXPECT_DOUBLE_EQ(points[3].slew, 320);
+  EXPECT_DOUBLE_EQ(points[3].load, 1.44);
+  EXPECT_DOUBLE_EQ(points[5].slew, 480);
   EXPECT_THROW(playback_points({5, 10}, loads), std::invalid_argument);
 }
 
@@ -384,7 +401,8 @@ TEST_F(StatisticalInverter, BothViewsAreWrittenWithEveryAttribute) {
   EXPECT_EQ(timing(result_.statistics.late).attributes.size(), 16u);
   EXPECT_EQ(timing(result_.statistics.early).attributes.size(), 16u);
   EXPECT_NE(result_.statistics.model_csv.find("cdf,Y,A,,cell_rise,"), std::string::npos);
-  EXPECT_EQ(std::count(result_.statistics.playback_csv.begin(), result_.statistics.playback_csv.end(), '\n'), 21);
+  // Eight slews at 0.70 V, so six play-back points for each of the four tables.
+  EXPECT_EQ(std::count(result_.statistics.playback_csv.begin(), result_.statistics.playback_csv.end(), '\n'), 25);
   EXPECT_TRUE(result_.statistics.tail_csv.empty());
 }
 

@@ -25,6 +25,17 @@ def edge_readings(fall_after=0.0, rise_after=0.285):
             "m_rise_delay": 358e-12, "m_rise_slew": 233e-12, "m_rise_before": 0.0, "m_rise_after": rise_after}
 
 
+class ComputedEntries(unittest.TestCase):
+    def test_typical_plus_late_addition_at_the_point(self):
+        entries = hand.read_entries(case("points.csv"), 640, 0.72)
+        self.assertAlmostEqual(entries["rise_transition"], 233.689 + 173.597)
+        self.assertAlmostEqual(entries["fall_transition"], 201.868 + 850.862)
+
+    def test_missing_row_fails(self):
+        with self.assertRaises(hand.CheckError):
+            hand.read_entries(case("points_missing.csv"), 640, 0.72)
+
+
 class TableLookup(unittest.TestCase):
     def test_entry_at_the_grid_point(self):
         text = library("late_small.lib")

@@ -27,6 +27,27 @@ class ViewsPending(unittest.TestCase):
                   "bound at 200 samples")
         self.assertEqual(views_pending.short_reason(reason), "mean check at offgrid_inner undecided")
 
+    def test_pair_tail_reasons(self):
+        late = ("left out: pair tail: late minus mean 368.71925 against 766.473032 of the pair seed (34.5451305 of "
+                "15 % of sigma 76.7602219)")
+        early = ("left out: pair tail: mean minus early 0.156385 against 0.169283153 of the pair seed (2.30728048 of "
+                 "15 % of sigma 0.0372679806)")
+        self.assertEqual(views_pending.short_reason(late), "pair tail late minus mean 34.55 of 15 % of sigma")
+        self.assertEqual(views_pending.short_reason(early), "pair tail mean minus early 2.31 of 15 % of sigma")
+        undecided = "left out: pair tail undecided: 3 of 100 upper tail dies failed with no die to stand in"
+        self.assertEqual(views_pending.short_reason(undecided), "pair tail undecided")
+
+    def test_ordering_and_reference_reasons(self):
+        lower = ("left out: the lower 3-sigma point at (640, 5.76) is not below typical as printed (parabola, addition "
+                 "1.2e-06)")
+        self.assertEqual(views_pending.short_reason(lower),
+                         "lower 3-sigma point at (640, 5.76) on the wrong side of typical as printed")
+        crossed = "left out: the mean entry at (160, 0.72) is not below late: 32.0129 against 31.906"
+        self.assertEqual(views_pending.short_reason(crossed), "mean entry at (160, 0.72) crosses late")
+        reference = ("left out: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to "
+                     "write")
+        self.assertEqual(views_pending.short_reason(reference), "the reference point is outside the alpha = 1 model")
+
     def test_nothing_left_out_gives_no_row(self):
         self.assertEqual(views_pending.rows_of(rows()[:2], "abc1234"), [])
 

@@ -607,11 +607,12 @@ TEST(VerifyPlaybackPoints, SevenBySeven) {
 
 TEST(VerifyPlaybackPoints, RepeatsAreDropped) {
   // Eight points: lattice 0 2 4 6 7, reference index 4, midway indices 1 3 5, so mid_reference
-  // and mid_last both fall on [5][5].
+  // and mid_last both fall on [5][5], and next_to_corner [6][1] is none of the others.
   std::vector<NamedPoint> points = racorr::app::playback_places(kEightSlews, kEightLoads);
-  EXPECT_EQ(names_of(points), "mid_reference mid_slow_light offgrid_inner offgrid_last");
+  EXPECT_EQ(names_of(points), "mid_reference mid_slow_light next_to_corner offgrid_inner offgrid_last");
   EXPECT_DOUBLE_EQ(points[0].slew, 160);
-  EXPECT_DOUBLE_EQ(points[2].slew, 120);  // between slews[4] and slews[5]
+  EXPECT_DOUBLE_EQ(points[2].slew, kEightSlews[6]);
+  EXPECT_DOUBLE_EQ(points[3].slew, 120);  // between slews[4] and slews[5]
 
   // Three points: lattice 0 2, reference index 0, midway index 1
   points = racorr::app::playback_places({5, 10, 20}, {0.5, 1, 2});
@@ -743,15 +744,15 @@ TEST(VerifyPlayback, FivePointsOnASevenBySevenTable) {
 }
 
 TEST(VerifyPlayback, RowOfADroppedPointFails) {
-  // mid_last repeats mid_reference on eight points a side, so the table has four points.
+  // mid_last repeats mid_reference on eight points a side, so the table has five points.
   LibraryView early = on_axes("early", kEightSlews, kEightLoads, 0.9);
   std::string rows = rows_at_points(early);
   CheckResult result = racorr::app::check_playback(early, files_of(rows), nullptr);
-  EXPECT_EQ(result.checked, 16u);
+  EXPECT_EQ(result.checked, 20u);
   EXPECT_TRUE(result.misses.empty()) << result.misses.front();
 
   result = racorr::app::check_playback(early, files_of(rows + "Y,A,,cell_fall,mid_last,160,16,25.9,25.9,25.9,2\n"), nullptr);
-  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: play-back: rows.csv:18: INVx1_ASAP7_75t_L pin Y "
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: play-back: rows.csv:22: INVx1_ASAP7_75t_L pin Y "
                                                     "related_pin A when \"\" cell_fall mid_last: the table has no such "
                                                     "point, because it repeats an earlier one"});
 }

@@ -32,17 +32,18 @@ At the reference point the cell also runs along its own directions at `s` = -4, 
 
 ## Play-back
 
-Each table is played back at five points, placed by the grid alone:
+Each table is played back at five or six points, placed by the grid alone:
 
 | point | slew index | load index |
 |---|---|---|
 | `mid_reference` | reference row + 1 where it lies midway between lattice rows, else - 1 | the same rule on the load axis |
 | `mid_last` | the last row midway between lattice rows | the last such column |
 | `mid_slow_light` | the last row midway between lattice rows | the first such column |
+| `next_to_corner` | the second-last row | the second column |
 | `offgrid_inner` | midway in value between the reference row and the next | the same on the load axis |
 | `offgrid_last` | midway in value in the last interval | midway in value in the last interval |
 
-The first three are grid points midway between lattice points in both axes, where the direction is interpolated and the entry is its run along that direction. The two off-grid points also judge the interpolation between grid points. The plan names four points; `offgrid_inner` is added because the mean check needs two off-grid points. At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, and then at plus and minus 3 sigma along that point's own directions, so a point costs `2 K + 5` transients an output. The written early and late tables, interpolated as static timing does, must agree with those runs within 5 % or 2 ps, and a table that misses is left out of that view. The angle between the point's own direction and the interpolated one is reported per table.
+The three mid points are grid points midway between lattice points in both axes, where the direction is interpolated and the entry is its run along that direction. `next_to_corner` is the diagonal neighbour of the slowest-slew, lightest-load corner, which DR-13 asks to be played back; on an odd number of slews it is `mid_slow_light` and is not repeated, and on an even number it lies on a lattice row, midway between lattice columns. The two off-grid points also judge the interpolation between grid points. The plan names four points; `offgrid_inner` is added because the mean check needs two off-grid points, and `next_to_corner` after the second review of the build (`doc/design_review.rst`). At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, and then at plus and minus 3 sigma along that point's own directions, so a point costs `2 K + 5` transients an output. The written early and late tables, interpolated as static timing does, must agree with those runs within 5 % or 2 ps, and a table that misses is left out of that view. The angle between the point's own direction and the interpolated one is reported per table.
 
 ## Pair tails
 
@@ -57,7 +58,7 @@ A timing group with any table left out of a view is left out of that view whole,
 | `build/lib/<flavour>/{early,late}/<corner>.lib` | the views, with `define (racorr_<table>_<t0, a, mu, sigma>, timing, float)` and the values of the reference point in every timing group (`t0` in the library's time unit and from the ramp start, `a` in volts times that unit, `mu` and `sigma` in volts) |
 | `build/model/<flavour>/<corner>/<cell>.csv` | the device sigmas; per table and grid point the typical value, `T'`, sigma, the runs at -3 and +3 sigma, the model (`linear`, `outside_model`, `t0`, `a`, `mu`) and both additions; `B_k`, `D_k`, `w_k` and `u_k` at the lattice points; the reference sweep, the model's quality and its PDF and CDF at 64 points from -3 to +3 sigma |
 | `build/model/<flavour>/<corner>/<cell>.playback.csv` | the ngspice values at every play-back point (-3 sigma, 0, +3 sigma) and the angle between the point's own and the interpolated direction |
-| `build/model/<flavour>/<corner>/<cell>.tail.csv` | at the pair corners, the weighted 3-sigma points of the tail dies, their count, failures and effective count |
+| `build/model/<flavour>/<corner>/<cell>.tail.csv` | at the pair corners, the weighted 3-sigma points of the tail dies with the reference sweep as control variate, their count, failures and effective count |
 | `build/report/views.tsv` | per table at the reference point: `t0`, `A`, `mu`, sigma, `Vgs - mu - 3 sigma`, the quality, the grid points outside the model, the worst play-back of each view with its point, the largest angle, the tail figures and the session cost |
 
 `racorr verify` reads these files. It requires early < typical < late at every entry (equality only where the table's sigma is 0), compares the reference entry with the typical entry plus `A / (Vgs - mu -+ 3 sigma) - A / (Vgs - mu)` from the written attributes to print precision, recomputes every grid point's entry from its runs in the model file to print precision (the parabola's points where the point is marked), repeats the play-back from the written libraries and the play-back files, judges the tail figures at the pair corners, and runs OpenSTA and Yosys on every early and late library.
@@ -66,4 +67,4 @@ Every cell and timing group of the typical library that a view leaves out must s
 
 ## Cost
 
-A cell with `K` devices and one output, on a grid of `G` points with `L` lattice points, runs `2 K L` transients of sensitivities, `4 G` shifted runs, 14 for the reference sweep and `5 (2 K + 5)` at the play-back points, before retries and window doublings. NOR3xp33 (`K = 6`) near threshold (`G = 77`, `L = 24`) needs 288 + 308 + 14 + 85 = 695, against 411 for the second revision.
+A cell with `K` devices and one output, on a grid of `G` points with `L` lattice points, runs `2 K L` transients of sensitivities, `4 G` shifted runs, 14 for the reference sweep and `5 (2 K + 5)` or `6 (2 K + 5)` at the play-back points, before retries and window doublings. NOR3xp33 (`K = 6`) near threshold (`G = 77`, `L = 24`) needs 288 + 308 + 14 + 85 = 695, against 411 for the second revision.
