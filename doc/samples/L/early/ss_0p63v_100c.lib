@@ -46,13 +46,19 @@ library (racorr_L_early_ss_0p63v_100c) {
     voltage : 0.63;
   }
   default_operating_conditions : PVT_0P63V_100C;
-  lu_table_template (delay_template_8x7_0) {
+  lu_table_template (delay_template_9x7_0) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
+  lu_table_template (delay_template_8x7_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (delay_template_8x7_1) {
+  lu_table_template (delay_template_8x7_2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
@@ -115,6 +121,249 @@ library (racorr_L_early_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -1148.194255;
+        racorr_cell_rise_a : 7946.041249;
+        racorr_cell_rise_mu : -5.753377611;
+        racorr_cell_rise_sigma : 0.009712202833;
+        racorr_rise_transition_t0 : 35.94720795;
+        racorr_rise_transition_a : 10.78317145;
+        racorr_rise_transition_mu : 0.3414984915;
+        racorr_rise_transition_sigma : 0.007244655243;
+        racorr_cell_fall_t0 : -456.3382938;
+        racorr_cell_fall_a : 1810.233595;
+        racorr_cell_fall_mu : -2.735524447;
+        racorr_cell_fall_sigma : 0.01614024853;
+        racorr_fall_transition_t0 : 37.33315275;
+        racorr_fall_transition_a : 0.004923138908;
+        racorr_fall_transition_mu : 0.5732276871;
+        racorr_fall_transition_sigma : 0.01395781707;
+        cell_rise (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "13.7981, 18.939, 28.9509, 48.6929, 88.0084, 166.647, 323.874", \
+            "14.3415, 19.4828, 29.5515, 49.3644, 88.6671, 167.224, 324.424", \
+            "15.9648, 20.9937, 31.0038, 50.8458, 90.2171, 168.664, 326.088", \
+            "18.6263, 24.5366, 34.4278, 54.1205, 93.4749, 171.971, 328.679", \
+            "21.5476, 28.7225, 40.9517, 61.3288, 100.383, 178.736, 335.426", \
+            "24.3803, 33.4611, 48.7434, 73.915, 115.128, 192.933, 349.244", \
+            "25.4313, 37.1555, 56.7404, 88.6256, 139.9, 222.715, 378.009", \
+            "20.9189, 36.3555, 61.8942, 103.01, 168.265, 271.826, 437.847", \
+            "2.77059, 23.2625, 57.0677, 110.827, 195.237, 327.485, 535.752" \
+          );
+        }
+        rise_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "25.3134, 36.6534, 59.3244, 104.668, 195.361, 376.737, 739.535", \
+            "25.2664, 36.6345, 59.3214, 104.667, 195.363, 376.748, 739.504", \
+            "27.0441, 37.6801, 59.5841, 104.662, 195.364, 376.75, 739.473", \
+            "31.4752, 41.6357, 62.5866, 105.954, 195.336, 376.745, 739.536", \
+            "41.0899, 50.6055, 70.7052, 112.314, 198.609, 376.897, 739.54", \
+            "53.3978, 65.9389, 88.8237, 128.729, 211.809, 384.03, 740.025", \
+            "75.5577, 90.2696, 117.382, 163.075, 244.666, 410.683, 754.662", \
+            "110.579, 131.247, 164.349, 219.193, 311.601, 476.461, 808.382", \
+            "169.697, 197.071, 242.871, 312.078, 426.148, 609.171, 939.972" \
+          );
+        }
+        cell_fall (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.62356, 8.62077, 12.5098, 20.2122, 35.631, 66.6088, 128.574", \
+            "7.70249, 9.71334, 13.6394, 21.366, 36.6963, 67.5128, 129.419", \
+            "9.41442, 11.8637, 15.8692, 23.6366, 38.999, 69.5633, 131.208", \
+            "10.9851, 14.3585, 19.7574, 28.1475, 43.5958, 74.2725, 135.393", \
+            "11.7597, 16.4354, 23.9085, 35.3817, 52.6933, 83.5028, 144.789", \
+            "10.1055, 16.5421, 26.8975, 42.7906, 66.5273, 101.774, 163.274", \
+            "2.51384, 11.2994, 25.5277, 47.549, 80.4377, 128.756, 199.926", \
+            "-18.335, -6.46141, 12.8973, 43.1213, 88.6808, 155.652, 253.207", \
+            "-67.5087, -51.5619, -25.4562, 15.6051, 78.1079, 170.888, 306.109" \
+          );
+        }
+        fall_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.20064, 12.3079, 20.5661, 37.0546, 70.0203, 135.895, 267.835", \
+            "8.79645, 12.6721, 20.6524, 37.0465, 70.0338, 135.98, 267.722", \
+            "11.1579, 14.6238, 22.0659, 37.696, 70.0446, 135.998, 267.917", \
+            "16.148, 19.7884, 27.2714, 41.1397, 71.9571, 136.33, 267.926", \
+            "24.2455, 29.1827, 37.3831, 51.9704, 79.5347, 140.572, 268.859", \
+            "37.8343, 44.4438, 55.2127, 72.3781, 101.498, 156.681, 277.821", \
+            "60.6033, 69.8553, 84.4761, 107.251, 142.465, 200.88, 310.446", \
+            "98.8106, 112.312, 133.178, 164.328, 211.235, 282.703, 399.051", \
+            "163.78, 183.783, 214.437, 259.248, 323.946, 419.294, 563.175" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -226.9070516;
+        racorr_cell_rise_a : 487.313788;
+        racorr_cell_rise_mu : -0.887438892;
+        racorr_cell_rise_sigma : 0.009371627868;
+        racorr_rise_transition_t0 : 46.44826433;
+        racorr_rise_transition_a : 5.233719232;
+        racorr_rise_transition_mu : 0.422177031;
+        racorr_rise_transition_sigma : 0.007824522924;
+        racorr_cell_fall_t0 : -432.6325586;
+        racorr_cell_fall_a : 1650.344139;
+        racorr_cell_fall_mu : -2.572245621;
+        racorr_cell_fall_sigma : 0.01606946496;
+        racorr_fall_transition_t0 : 39.05032974;
+        racorr_fall_transition_a : 0.01001009706;
+        racorr_fall_transition_mu : 0.587300321;
+        racorr_fall_transition_sigma : 0.009221664774;
+        cell_rise (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "15.3499, 20.4082, 30.3431, 50.0293, 89.3197, 167.95, 325.188", \
+            "15.8932, 21.0069, 31.0299, 50.7976, 90.0855, 168.528, 325.816", \
+            "16.8934, 22.0121, 32.1043, 51.9964, 91.4113, 169.907, 327.402", \
+            "18.2907, 24.1459, 34.3227, 54.2707, 93.8413, 172.525, 329.446", \
+            "19.8402, 26.5278, 38.3934, 59.1891, 98.774, 177.596, 334.755", \
+            "21.1755, 29.3094, 43.3067, 67.3987, 109.138, 187.916, 345.205", \
+            "19.8747, 30.2661, 47.8049, 76.898, 125.572, 209.178, 366.378", \
+            "10.9862, 24.6812, 47.521, 84.5346, 144.048, 242.197, 409.311", \
+            "-15.7363, 2.48585, 32.827, 81.3132, 157.579, 278.275, 475.115" \
+          );
+        }
+        rise_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "25.33, 36.6521, 59.3209, 104.663, 195.361, 376.751, 739.539", \
+            "25.3941, 36.6734, 59.3208, 104.665, 195.359, 376.755, 739.521", \
+            "26.7235, 37.5427, 59.5884, 104.659, 195.348, 376.754, 739.507", \
+            "30.5715, 40.8051, 62.0734, 105.892, 195.397, 376.761, 739.541", \
+            "39.6035, 49.2357, 69.076, 111.05, 198.264, 377.075, 739.539", \
+            "53.03, 64.4286, 85.8806, 125.425, 208.93, 382.88, 740.348", \
+            "75.5811, 89.1211, 113.293, 157.132, 237.771, 404.661, 752.105", \
+            "111.292, 129.297, 159.803, 211.324, 300.578, 462.742, 795.9", \
+            "171.44, 194.75, 235.088, 301.036, 407.391, 586.348, 911.093" \
+          );
+        }
+        cell_fall (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.12741, 9.11137, 13.0033, 20.7093, 36.1473, 67.1569, 129.169", \
+            "8.20192, 10.202, 14.123, 21.8439, 37.1829, 68.023, 129.983", \
+            "10.1177, 12.4048, 16.3593, 24.1204, 39.4855, 70.0956, 131.91", \
+            "12.1796, 15.2973, 20.433, 28.6618, 44.086, 74.7643, 135.914", \
+            "13.7782, 18.0577, 25.0947, 36.1764, 53.2348, 84.0255, 145.332", \
+            "13.5872, 19.4127, 29.0641, 44.2698, 67.4515, 102.355, 163.853", \
+            "8.77496, 16.6099, 29.7058, 50.5352, 82.3568, 129.868, 200.59", \
+            "-6.55928, 3.86676, 21.4105, 49.6147, 93.1484, 158.36, 254.655", \
+            "-44.5925, -30.8386, -7.55645, 30.1353, 88.9783, 178.173, 310.277" \
+          );
+        }
+        fall_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.7125, 13.8462, 22.1235, 38.6722, 71.7773, 137.944, 270.274", \
+            "10.3741, 14.2748, 22.2876, 38.6655, 71.73, 137.969, 270.209", \
+            "12.6944, 16.2573, 23.7489, 39.4263, 71.8525, 137.924, 270.298", \
+            "17.7847, 21.4366, 28.7761, 42.996, 73.8094, 138.368, 270.255", \
+            "26.3959, 31.0912, 39.1926, 53.5161, 81.5173, 142.607, 271.316", \
+            "40.728, 46.9693, 57.3748, 74.4556, 103.253, 158.852, 280.279", \
+            "64.628, 73.2883, 87.3411, 109.649, 144.631, 202.742, 312.999", \
+            "104.85, 117.353, 137.143, 167.476, 213.82, 285.18, 401.227", \
+            "173.786, 192.17, 221.025, 263.992, 327.29, 421.972, 565.9" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -208.7021104;
+        racorr_cell_rise_a : 406.1192456;
+        racorr_cell_rise_mu : -0.7222667626;
+        racorr_cell_rise_sigma : 0.009247269779;
+        racorr_rise_transition_t0 : 42.43059285;
+        racorr_rise_transition_a : 6.239613763;
+        racorr_rise_transition_mu : 0.4003588395;
+        racorr_rise_transition_sigma : 0.008630466491;
+        racorr_cell_fall_t0 : -421.8649895;
+        racorr_cell_fall_a : 1571.134074;
+        racorr_cell_fall_mu : -2.477014596;
+        racorr_cell_fall_sigma : 0.01598990634;
+        racorr_fall_transition_t0 : 40.56790134;
+        racorr_fall_transition_a : 0.0222672339;
+        racorr_fall_transition_mu : 0.5853466345;
+        racorr_fall_transition_sigma : 0.008456559306;
+        cell_rise (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "15.9184, 21.0079, 30.9761, 50.6816, 89.9413, 168.622, 325.87", \
+            "16.4572, 21.617, 31.6903, 51.4968, 90.7743, 169.115, 326.436", \
+            "17.157, 22.3497, 32.5265, 52.5089, 91.9804, 170.458, 327.881", \
+            "17.7539, 23.4471, 33.729, 53.8212, 93.5433, 172.358, 329.396", \
+            "17.7494, 24.071, 35.5854, 56.4351, 96.2122, 175.291, 332.733", \
+            "16.6116, 24.0343, 37.1052, 60.3615, 102.109, 181.123, 338.78", \
+            "11.4908, 20.7418, 36.588, 63.5652, 110.331, 193.768, 351.252", \
+            "-4.10237, 7.95926, 28.2702, 61.6715, 116.683, 210.753, 377.323", \
+            "-43.4029, -27.4346, -0.636686, 42.5755, 111.387, 222.877, 411.285" \
+          );
+        }
+        rise_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "25.3293, 36.6495, 59.3149, 104.666, 195.355, 376.755, 739.539", \
+            "25.3658, 36.6639, 59.3154, 104.663, 195.347, 376.754, 739.527", \
+            "26.1721, 37.1573, 59.4201, 104.665, 195.35, 376.753, 739.459", \
+            "29.0179, 39.5291, 61.2156, 105.534, 195.391, 376.761, 739.542", \
+            "36.6364, 46.554, 66.8487, 109.588, 197.707, 377.103, 739.528", \
+            "50.006, 61.1112, 82.0811, 122.083, 206.533, 382.095, 740.43", \
+            "72.8266, 85.6647, 109.231, 151.642, 231.968, 400.496, 750.776", \
+            "109.609, 125.322, 153.574, 203.004, 290.391, 452.42, 788.167", \
+            "172.195, 191.98, 227.209, 287.74, 391.448, 566.995, 890.914" \
+          );
+        }
+        cell_fall (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.4018, 9.47755, 13.468, 21.2688, 36.7971, 67.8494, 129.891", \
+            "8.47257, 10.5561, 14.5684, 22.3764, 37.7856, 68.6746, 130.674", \
+            "10.545, 12.785, 16.8067, 24.649, 40.0835, 70.7358, 132.406", \
+            "12.9779, 16.0016, 21.024, 29.2014, 44.6762, 75.389, 136.562", \
+            "15.2235, 19.311, 26.1198, 36.9653, 53.8595, 84.6714, 145.986", \
+            "16.2868, 21.7572, 30.955, 45.6763, 68.4351, 103.055, 164.542", \
+            "14.1071, 21.3084, 33.5688, 53.4321, 84.3056, 131.095, 201.372", \
+            "4.39478, 13.7631, 29.8426, 56.2628, 97.8399, 161.232, 256.253", \
+            "-21.6098, -9.5681, 11.2793, 45.8243, 100.98, 186.282, 314.932" \
+          );
+        }
+        fall_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.2178, 15.3611, 23.6515, 40.1744, 73.2405, 139.478, 271.838", \
+            "11.9097, 15.8302, 23.8507, 40.2141, 73.2949, 139.461, 271.806", \
+            "14.2047, 17.8319, 25.3444, 40.9854, 73.36, 139.388, 271.832", \
+            "19.4096, 22.9798, 30.3755, 44.6123, 75.4201, 139.902, 271.751", \
+            "28.3746, 32.9162, 40.8859, 55.1472, 83.1682, 144.199, 272.902", \
+            "43.3811, 49.3479, 59.4366, 76.19, 105.019, 160.561, 281.865", \
+            "68.4617, 76.6214, 90.1378, 111.889, 146.776, 204.536, 314.693", \
+            "110.96, 122.548, 141.273, 170.577, 216.191, 287.6, 403.142", \
+            "184.573, 201.425, 228.268, 269.305, 330.81, 424.372, 569.008" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -172,76 +421,76 @@ library (racorr_L_early_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 14.0170702;
-        racorr_cell_rise_a : 23.3343273;
-        racorr_cell_rise_mu : 0.2040254581;
-        racorr_cell_rise_sigma : 0.01339624749;
-        racorr_rise_transition_t0 : 33.7778559;
-        racorr_rise_transition_a : 10.36589615;
-        racorr_rise_transition_mu : 0.3658522401;
-        racorr_rise_transition_sigma : 0.0135423561;
-        racorr_cell_fall_t0 : 9.923283256;
-        racorr_cell_fall_a : 24.47459854;
-        racorr_cell_fall_mu : 0.1596161207;
-        racorr_cell_fall_sigma : 0.01421249936;
-        racorr_fall_transition_t0 : 34.21577323;
-        racorr_fall_transition_a : 4.229279639;
-        racorr_fall_transition_mu : 0.4115686789;
-        racorr_fall_transition_sigma : 0.01437119537;
-        cell_rise (delay_template_8x7_0) {
+        racorr_cell_rise_t0 : -264.2475621;
+        racorr_cell_rise_a : 783.5178404;
+        racorr_cell_rise_mu : -1.592645441;
+        racorr_cell_rise_sigma : 0.0122985714;
+        racorr_rise_transition_t0 : 43.44963614;
+        racorr_rise_transition_a : 1.165524389;
+        racorr_rise_transition_mu : 0.4739606039;
+        racorr_rise_transition_sigma : 0.01056091852;
+        racorr_cell_fall_t0 : -364.9886642;
+        racorr_cell_fall_a : 1266.747409;
+        racorr_cell_fall_mu : -2.193973447;
+        racorr_cell_fall_sigma : 0.01334146929;
+        racorr_fall_transition_t0 : 40.96370305;
+        racorr_fall_transition_a : 0.04294357862;
+        racorr_fall_transition_mu : 0.5013559073;
+        racorr_fall_transition_sigma : 0.01293947681;
+        cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.08074, 10.5853, 17.4213, 30.9086, 58.066, 112.48, 221.023", \
-            "8.03526, 11.5582, 18.4967, 32.1826, 59.3122, 113.601, 222.153", \
-            "10.0394, 13.6186, 20.6176, 34.5152, 61.7786, 115.849, 223.917", \
-            "12.539, 17.4678, 24.9999, 39.0732, 66.3671, 120.527, 227.883", \
-            "14.9945, 21.7012, 32.0128, 47.4127, 74.7686, 129.514, 238.457", \
-            "16.9156, 25.949, 39.9912, 61.185, 91.798, 147.084, 257.765", \
-            "16.6379, 28.9277, 47.9144, 76.8339, 119.764, 182.674, 295.276", \
-            "10.2455, 27.3182, 53.3041, 92.544, 152.592, 241.499, 371.223" \
+            "7.08077, 10.5635, 17.3842, 30.911, 57.9887, 112.351, 221.041", \
+            "8.18351, 11.6542, 18.5091, 32.0692, 59.0539, 113.195, 221.885", \
+            "10.215, 13.9662, 20.7951, 34.3849, 61.4152, 115.34, 223.601", \
+            "12.5361, 17.657, 25.5218, 39.0698, 66.1511, 120.131, 227.879", \
+            "15.0041, 21.8662, 32.5121, 48.5729, 75.6057, 129.662, 237.552", \
+            "16.9338, 26.1511, 40.4419, 62.1775, 94.6387, 148.694, 256.664", \
+            "16.6061, 29.0597, 48.3005, 77.5555, 121.532, 186.768, 294.881", \
+            "10.2455, 27.0872, 53.1118, 92.5615, 151.783, 240.168, 371.047" \
           );
         }
-        rise_transition (delay_template_8x7_0) {
+        rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.7286, 18.4989, 34.028, 65.0797, 127.198, 251.432, 499.828", \
-            "11.4846, 18.955, 34.4386, 65.4406, 127.653, 251.884, 499.842", \
-            "13.8794, 20.7835, 35.4586, 65.7946, 128.142, 252.306, 499.841", \
-            "19.6469, 25.6683, 39.1522, 67.7895, 128.767, 252.804, 499.83", \
-            "27.7013, 35.7641, 48.6232, 75.8035, 134.214, 256.398, 504.797", \
-            "40.3127, 51.2468, 68.4696, 95.5476, 150.263, 267.013, 510.811", \
-            "61.1134, 75.8636, 99.3154, 135.769, 189.639, 298.803, 531.386", \
-            "96.6382, 116.896, 148.893, 198.904, 269.093, 376.74, 593.685" \
+            "10.7297, 18.4913, 34.0179, 65.0809, 127.179, 251.433, 499.868", \
+            "11.5518, 18.842, 34.0227, 65.0764, 127.181, 251.424, 499.917", \
+            "14.071, 20.7671, 35.152, 65.2713, 127.204, 251.41, 499.906", \
+            "19.6418, 25.9359, 39.2622, 67.8172, 127.817, 251.45, 499.871", \
+            "28.0433, 36.3211, 49.6584, 76.2109, 133.073, 252.858, 499.894", \
+            "41.5595, 52.6304, 69.6962, 96.9986, 150.189, 263.794, 502.834", \
+            "62.9499, 78.3922, 101.816, 136.432, 191.675, 297.964, 524.77", \
+            "97.2123, 119.924, 151.854, 200.423, 269.853, 380.93, 593.838" \
           );
         }
-        cell_fall (delay_template_8x7_0) {
+        cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "5.90915, 8.61499, 13.9047, 24.3606, 45.4653, 87.784, 172.174", \
-            "6.85138, 9.59575, 14.9872, 25.6341, 46.6883, 88.8857, 173.323", \
-            "8.55219, 11.6219, 17.1182, 28.0005, 49.162, 91.1326, 175.139", \
-            "10.3916, 14.8218, 21.4628, 32.6301, 53.7973, 95.8339, 179.152", \
-            "11.8275, 17.9389, 27.155, 40.7136, 62.0179, 104.5, 189.019", \
-            "11.7264, 20.1341, 32.8549, 51.6653, 78.2851, 121.541, 207.514", \
-            "7.4169, 18.9338, 36.4218, 62.3959, 100.349, 155.261, 243.745", \
-            "-6.88976, 8.86317, 32.7771, 68.4546, 123.041, 201.992, 315.651" \
+            "5.90833, 8.60388, 13.8829, 24.3607, 45.415, 87.6534, 172.184", \
+            "7.02832, 9.72986, 15.0414, 25.5481, 46.4796, 88.5553, 173.024", \
+            "8.68654, 11.9997, 17.3611, 27.9167, 48.8863, 90.703, 174.83", \
+            "10.3908, 14.9102, 21.8026, 32.6281, 53.6628, 95.5532, 179.168", \
+            "11.7155, 17.8825, 27.3117, 41.3963, 63.1527, 105.137, 188.875", \
+            "11.4834, 19.8892, 32.7767, 52.0713, 80.5736, 124.216, 208.123", \
+            "7.09896, 18.5084, 36.1012, 62.5232, 101.59, 158.925, 246.337", \
+            "-6.8963, 8.50888, 32.3794, 68.4573, 121.996, 200.589, 315.626" \
           );
         }
-        fall_transition (delay_template_8x7_0) {
+        fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.78182, 13.3889, 24.5892, 46.9461, 91.7596, 181.42, 360.686", \
-            "8.57905, 13.8988, 24.9678, 47.3689, 92.3333, 181.922, 360.768", \
-            "10.9758, 15.7898, 26.1983, 47.8946, 92.8561, 182.549, 360.7", \
-            "16.2364, 20.8274, 30.128, 50.3861, 93.8645, 183.049, 360.744", \
-            "23.8447, 29.9213, 39.7634, 58.4742, 99.6541, 186.812, 366.311", \
-            "36.5323, 44.7473, 57.7472, 78.5222, 116.318, 198.842, 374.077", \
-            "57.8143, 69.6252, 87.5431, 115.349, 156.727, 232.778, 398.655", \
-            "94.2243, 111.818, 137.967, 176.913, 230.367, 314.217, 467.797" \
+            "7.79632, 13.3311, 24.5342, 46.946, 91.7853, 181.399, 360.733", \
+            "8.69059, 13.8352, 24.6493, 46.958, 91.789, 181.433, 360.637", \
+            "11.2617, 15.9072, 26.0141, 47.384, 91.775, 181.45, 360.716", \
+            "16.2516, 21.2626, 30.6873, 50.5138, 92.9037, 181.378, 360.783", \
+            "24.1668, 30.764, 41.2201, 60.0183, 99.2629, 183.96, 360.687", \
+            "37.1434, 46.1213, 59.7867, 81.247, 118.052, 197.078, 365.993", \
+            "58.5379, 71.101, 89.9667, 117.86, 161.062, 234.982, 392.307", \
+            "94.4285, 112.339, 138.838, 177.598, 233.881, 320.985, 468.04" \
           );
         }
       }
@@ -292,6 +541,83 @@ library (racorr_L_early_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -205.4041277;
+        racorr_cell_rise_a : 530.2214276;
+        racorr_cell_rise_mu : -1.196443713;
+        racorr_cell_rise_sigma : 0.01452156006;
+        racorr_rise_transition_t0 : 42.42024077;
+        racorr_rise_transition_a : 0.2058071668;
+        racorr_rise_transition_mu : 0.5423579339;
+        racorr_rise_transition_sigma : 0.01125842711;
+        racorr_cell_fall_t0 : -344.0634628;
+        racorr_cell_fall_a : 1070.428763;
+        racorr_cell_fall_mu : -1.890735711;
+        racorr_cell_fall_sigma : 0.01229582334;
+        racorr_fall_transition_t0 : 22.3500269;
+        racorr_fall_transition_a : 14.76750971;
+        racorr_fall_transition_mu : -0.1281610983;
+        racorr_fall_transition_sigma : 0.01004559178;
+        cell_rise (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.22875, 9.86589, 14.9533, 24.9416, 44.8409, 84.7162, 164.472", \
+            "8.24772, 10.865, 15.9841, 26.0147, 45.8587, 85.5765, 165.303", \
+            "10.1384, 13.0777, 18.1484, 28.1976, 48.0934, 87.6591, 167.041", \
+            "12.2279, 16.1726, 22.5195, 32.7079, 52.6187, 92.2554, 171.234", \
+            "14.5459, 19.7352, 28.1355, 41.2631, 61.825, 101.424, 180.571", \
+            "16.5057, 23.422, 34.5349, 51.9597, 78.7223, 120.039, 199.073", \
+            "16.5733, 25.9099, 40.812, 64.0199, 99.6138, 153.631, 236.44", \
+            "11.4188, 24.0396, 44.203, 75.4339, 122.897, 194.827, 303.476" \
+          );
+        }
+        rise_transition (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.0325, 15.7425, 27.1549, 50.0111, 95.704, 187.103, 369.816", \
+            "10.7126, 16.0517, 27.1631, 49.9958, 95.699, 187.076, 369.897", \
+            "13.2392, 18.0997, 28.5196, 50.4379, 95.6864, 187.076, 369.836", \
+            "18.9087, 23.5573, 33.0394, 53.6238, 97.054, 187.053, 369.846", \
+            "27.3139, 33.7046, 44.1153, 63.0072, 103.747, 190.324, 369.884", \
+            "40.5305, 49.323, 63.176, 85.0582, 122.998, 204.298, 376.792", \
+            "61.6491, 73.8728, 92.8451, 122.062, 166.6, 242.986, 405.054", \
+            "95.1003, 112.624, 140.787, 179.657, 240.064, 329.856, 482.764" \
+          );
+        }
+        cell_fall (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.8463, 9.24336, 13.9057, 23.1276, 41.5708, 78.554, 152.536", \
+            "7.77969, 10.1848, 14.8872, 24.1383, 42.5082, 79.347, 153.297", \
+            "9.18396, 12.1402, 16.8946, 26.1843, 44.5935, 81.2702, 154.922", \
+            "10.4451, 14.3052, 20.5159, 30.3176, 48.7877, 85.5304, 158.791", \
+            "11.0583, 16.2097, 24.4613, 37.2883, 57.1696, 93.9787, 167.397", \
+            "9.50553, 16.436, 27.5174, 44.6784, 70.8293, 110.852, 184.402", \
+            "2.53845, 11.8693, 26.821, 49.9754, 85.0924, 137.908, 218.269", \
+            "-16.5664, -4.01296, 16.0925, 47.3836, 94.8279, 165.855, 272.094" \
+          );
+        }
+        fall_transition (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.57542, 14.6873, 24.9193, 45.3727, 86.3126, 168.198, 331.906", \
+            "10.2944, 15.0861, 24.9655, 45.3775, 86.307, 168.179, 331.953", \
+            "12.6098, 17.1071, 26.4308, 45.9298, 86.3011, 168.175, 331.925", \
+            "17.7619, 22.1323, 30.9104, 49.2439, 87.8419, 168.171, 331.924", \
+            "25.1848, 31.1364, 41.0834, 58.5878, 94.8548, 171.738, 332.129", \
+            "37.9121, 45.6223, 58.1807, 78.6516, 113.871, 186.118, 339.456", \
+            "59.3363, 69.7969, 86.4451, 112.136, 153.382, 224.495, 368.852", \
+            "95.3393, 110.255, 133.057, 167.85, 220.841, 303.485, 445.537" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -347,6 +673,168 @@ library (racorr_L_early_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -368.7299859;
+        racorr_cell_rise_a : 1057.439729;
+        racorr_cell_rise_mu : -1.671202504;
+        racorr_cell_rise_sigma : 0.01280926741;
+        racorr_rise_transition_t0 : 46.456471;
+        racorr_rise_transition_a : 3.768346418;
+        racorr_rise_transition_mu : 0.4322842974;
+        racorr_rise_transition_sigma : 0.01270723021;
+        racorr_cell_fall_t0 : -185.6659258;
+        racorr_cell_fall_a : 485.430156;
+        racorr_cell_fall_mu : -1.099348311;
+        racorr_cell_fall_sigma : 0.02302093;
+        racorr_fall_transition_t0 : 51.71443061;
+        racorr_fall_transition_a : 0.3204213153;
+        racorr_fall_transition_mu : 0.5268057063;
+        racorr_fall_transition_sigma : 0.02154500893;
+        cell_rise (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.0327, 15.8681, 25.5313, 44.8158, 83.4186, 160.617, 315.01", \
+            "11.7256, 16.6609, 26.3263, 45.5905, 84.2594, 161.186, 315.584", \
+            "12.8336, 17.8567, 27.675, 46.9931, 85.5251, 162.98, 316.569", \
+            "13.5729, 19.6384, 30.0163, 49.5809, 88.1909, 165.146, 320.165", \
+            "13.3124, 20.734, 33.2387, 54.3551, 93.3652, 170.481, 324.381", \
+            "10.0332, 19.5394, 35.0561, 60.5769, 103.085, 180.989, 334.982", \
+            "-1.05645, 11.5708, 31.7531, 63.721, 115.246, 200.599, 356.363", \
+            "-30.0668, -12.8869, 14.2008, 56.136, 121.059, 224.786, 395.696", \
+            "-97.7838, -74.3788, -37.375, 19.1071, 104.598, 235.72, 443.52" \
+          );
+        }
+        rise_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "18.1453, 29.2931, 51.6025, 96.1773, 185.46, 363.878, 720.713", \
+            "18.3953, 29.3546, 51.5949, 96.1833, 185.385, 363.96, 720.825", \
+            "19.9124, 30.4847, 52.1629, 96.2557, 185.413, 363.845, 720.963", \
+            "24.2369, 34.0339, 54.7718, 97.7821, 185.802, 363.935, 720.765", \
+            "33.2053, 43.3606, 62.4351, 103.42, 189.137, 364.952, 720.867", \
+            "48.3348, 60.0956, 80.9995, 119.459, 200.544, 371.88, 723.087", \
+            "72.4104, 86.9647, 112.91, 155.595, 233.042, 395.14, 737.017", \
+            "109.72, 131.506, 165.373, 218.347, 305.054, 460.616, 784.576", \
+            "171.626, 200.514, 248.179, 319.986, 428.554, 603.155, 913.77" \
+          );
+        }
+        cell_fall (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.116, 12.8219, 20.1857, 34.963, 64.5279, 123.619, 241.784", \
+            "10.0996, 13.8263, 21.1573, 35.7858, 65.4771, 124.293, 242.456", \
+            "12.1348, 15.908, 23.262, 37.8274, 67.0084, 125.872, 243.954", \
+            "14.7642, 19.604, 27.5212, 42.0957, 71.1847, 129.435, 247.083", \
+            "17.5559, 23.892, 34.2558, 50.7276, 79.8343, 137.86, 254.279", \
+            "19.828, 28.1414, 41.7404, 63.3346, 97.0561, 155.233, 271.179", \
+            "19.9724, 30.8962, 48.7618, 77.1612, 121.428, 189.656, 306.02", \
+            "14.4405, 28.7757, 52.3, 89.6927, 147.865, 237.36, 374.809", \
+            "-4.38689, 14.5681, 45.4661, 94.7279, 171.337, 289.216, 469.527" \
+          );
+        }
+        fall_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "14.139, 22.0714, 37.9799, 69.7487, 133.341, 260.4, 514.467", \
+            "14.7367, 22.3551, 37.9874, 69.7341, 133.347, 260.338, 514.424", \
+            "16.9132, 24.069, 38.9579, 70.0265, 133.337, 260.424, 514.239", \
+            "22.2173, 29.0619, 42.8866, 72.3716, 134.179, 260.435, 514.517", \
+            "31.9439, 39.8185, 53.6236, 80.7225, 139.128, 262.322, 514.549", \
+            "47.2955, 57.8873, 74.6178, 102.535, 156.358, 272.49, 518.487", \
+            "71.8803, 86.3052, 108.43, 143.634, 200.348, 307.125, 539.327", \
+            "111.357, 131.59, 163.298, 209.473, 281.623, 395.174, 608.363", \
+            "177.699, 206.082, 250.122, 316.479, 415.561, 556.681, 786.079" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -680.4782088;
+        racorr_cell_rise_a : 3307.273641;
+        racorr_cell_rise_mu : -3.634030113;
+        racorr_cell_rise_sigma : 0.01355510336;
+        racorr_rise_transition_t0 : 46.44714657;
+        racorr_rise_transition_a : 4.887142887;
+        racorr_rise_transition_mu : 0.4036469064;
+        racorr_rise_transition_sigma : 0.0111106839;
+        racorr_cell_fall_t0 : -253.8602098;
+        racorr_cell_fall_a : 755.5934924;
+        racorr_cell_fall_mu : -1.541642243;
+        racorr_cell_fall_sigma : 0.02317757384;
+        racorr_fall_transition_t0 : 49.33383559;
+        racorr_fall_transition_a : 0.3321487362;
+        racorr_fall_transition_mu : 0.5191908377;
+        racorr_fall_transition_sigma : 0.02249886243;
+        cell_rise (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.7801, 15.6796, 25.3461, 44.6595, 83.2667, 160.457, 314.814", \
+            "11.5642, 16.4885, 26.1572, 45.3797, 84.0766, 161.064, 315.424", \
+            "13.3569, 18.2506, 27.9584, 47.1555, 85.4786, 162.505, 316.654", \
+            "15.2193, 21.5563, 31.6631, 50.9043, 89.1685, 165.698, 319.649", \
+            "16.3803, 24.6371, 37.8162, 58.4495, 96.8055, 173.162, 326.081", \
+            "15.0323, 25.9924, 43.3495, 70.3216, 112.05, 188.553, 341.127", \
+            "7.01302, 21.736, 44.9312, 80.7124, 135.399, 219.175, 372.032", \
+            "-16.5258, 3.44775, 34.7527, 82.7222, 155.379, 265.425, 433.446", \
+            "-73.8149, -46.7279, -4.20715, 60.5291, 158.129, 304.702, 525.703" \
+          );
+        }
+        rise_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "18.1581, 29.3101, 51.6137, 96.1748, 185.463, 363.882, 720.719", \
+            "18.4535, 29.3176, 51.5805, 96.168, 185.4, 363.961, 720.828", \
+            "20.6417, 30.8647, 52.2375, 96.2326, 185.413, 363.866, 720.962", \
+            "26.0418, 35.5174, 55.7196, 98.0516, 185.648, 363.882, 720.781", \
+            "35.8121, 46.4984, 65.2666, 105.227, 189.584, 364.719, 720.799", \
+            "50.3703, 63.7166, 86.2662, 124.756, 204.685, 372.747, 722.606", \
+            "75.6395, 91.9675, 120.968, 165.71, 243.456, 403.432, 738.915", \
+            "113.404, 138.482, 175.141, 232.577, 324.275, 481.334, 800.9", \
+            "176.119, 211.423, 266.513, 341.095, 461.204, 641.947, 955.948" \
+          );
+        }
+        cell_fall (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.73711, 12.498, 19.891, 34.6978, 64.2187, 123.311, 241.476", \
+            "9.65856, 13.4457, 20.8348, 35.5258, 65.0388, 124.031, 242.186", \
+            "11.5609, 15.4499, 22.8766, 37.5163, 66.7539, 125.665, 243.711", \
+            "13.6185, 18.8216, 27.0263, 41.704, 70.8674, 129.181, 246.885", \
+            "15.4845, 22.362, 33.2815, 50.202, 79.4202, 137.535, 254.025", \
+            "16.034, 25.2145, 39.7028, 62.1269, 96.4328, 154.787, 270.841", \
+            "12.7014, 24.9799, 44.408, 74.3324, 119.814, 188.886, 305.52", \
+            "0.0240663, 16.5159, 42.5471, 82.6856, 143.504, 235.103, 373.794", \
+            "-33.5074, -11.3334, 23.5119, 77.4279, 159.202, 281.846, 465.923" \
+          );
+        }
+        fall_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "12.1708, 20.0967, 35.9921, 67.7667, 131.233, 258.258, 512.293", \
+            "12.5959, 20.2201, 36.0072, 67.7645, 131.283, 258.157, 512.231", \
+            "14.8069, 21.8479, 36.8641, 67.8866, 131.289, 258.307, 512.006", \
+            "20.173, 26.9018, 40.5843, 70.1735, 131.993, 258.326, 512.356", \
+            "29.4124, 37.4896, 51.1966, 78.4129, 136.791, 260.087, 512.401", \
+            "44.2538, 54.8455, 72.1286, 100.072, 153.83, 270.063, 516.213", \
+            "67.745, 82.8199, 105.412, 141.137, 197.831, 304.596, 536.861", \
+            "105.99, 127.149, 159.764, 206.729, 278.957, 392.497, 605.918", \
+            "169.822, 200.221, 245.819, 313.221, 408.676, 554.474, 783.093" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -396,76 +884,76 @@ library (racorr_L_early_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -61.74421329;
-        racorr_cell_rise_a : 106.4229012;
-        racorr_cell_rise_mu : -0.1627472868;
-        racorr_cell_rise_sigma : 0.01393042481;
-        racorr_rise_transition_t0 : 15.29873781;
-        racorr_rise_transition_a : 12.69680675;
-        racorr_rise_transition_mu : 0.3200669777;
-        racorr_rise_transition_sigma : 0.01650022458;
-        racorr_cell_fall_t0 : -26.12492873;
-        racorr_cell_fall_a : 57.29418534;
-        racorr_cell_fall_mu : 0.04088413991;
-        racorr_cell_fall_sigma : 0.01377246991;
-        racorr_fall_transition_t0 : 18.14320184;
-        racorr_fall_transition_a : 6.348644382;
-        racorr_fall_transition_mu : 0.3673972429;
-        racorr_fall_transition_sigma : 0.01660612668;
-        cell_rise (delay_template_8x7_1) {
+        racorr_cell_rise_t0 : -279.2432798;
+        racorr_cell_rise_a : 619.4432473;
+        racorr_cell_rise_mu : -1.036269669;
+        racorr_cell_rise_sigma : 0.01620268833;
+        racorr_rise_transition_t0 : 17.18013852;
+        racorr_rise_transition_a : 3.764101931;
+        racorr_rise_transition_mu : 0.3862817543;
+        racorr_rise_transition_sigma : 0.01617990929;
+        racorr_cell_fall_t0 : -247.0451249;
+        racorr_cell_fall_a : 514.8602862;
+        racorr_cell_fall_mu : -0.8772329751;
+        racorr_cell_fall_sigma : 0.01478823253;
+        racorr_fall_transition_t0 : 18.87236824;
+        racorr_fall_transition_a : 1.340591474;
+        racorr_fall_transition_mu : 0.4551469726;
+        racorr_fall_transition_sigma : 0.01476638138;
+        cell_rise (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.9334, 18.902, 24.3061, 34.6493, 54.8448, 95.375, 175.984", \
-            "16.6949, 19.71, 25.1893, 35.6453, 55.8423, 96.264, 176.942", \
-            "18.3077, 21.3804, 26.9523, 37.5781, 57.8242, 97.9244, 177.849", \
-            "21.0592, 24.2759, 29.9841, 40.7788, 61.0338, 101.091, 180.457", \
-            "23.01, 26.428, 32.2823, 43.1353, 63.458, 103.952, 184.31", \
-            "22.771, 26.5628, 32.6804, 43.556, 64.2694, 105.152, 186.525", \
-            "16.0853, 20.5315, 27.3044, 38.5568, 60.3968, 102.422, 185.15", \
-            "-6.43702, -1.09197, 6.84021, 19.0963, 44.2421, 89.7023, 175.94" \
+            "15.9315, 18.9251, 24.3592, 34.6507, 54.9233, 95.4396, 175.986", \
+            "16.9156, 19.9296, 25.4242, 35.7969, 56.0611, 96.3257, 176.637", \
+            "18.7908, 21.8327, 27.389, 37.8931, 58.2176, 98.0454, 177.374", \
+            "21.0592, 24.2491, 30.0002, 40.7704, 61.5377, 101.82, 180.464", \
+            "22.7276, 26.0598, 31.9739, 43.1042, 64.5097, 106.033, 186.967", \
+            "22.1327, 25.7695, 31.9782, 43.3695, 65.2532, 108.011, 190.778", \
+            "15.2292, 19.3657, 26.1753, 38.0449, 60.5577, 104.456, 189.568", \
+            "-6.44244, -1.62399, 6.20177, 19.0822, 42.5799, 88.1087, 175.939" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.7391, 17.1058, 28.111, 50.3758, 95.7351, 186.746, 368.895", \
-            "11.9013, 17.2661, 28.2386, 50.4056, 95.7616, 186.792, 368.923", \
-            "12.0993, 17.4605, 28.3848, 50.4436, 95.7884, 186.833, 368.841", \
-            "12.9566, 18.1433, 28.8372, 50.6232, 95.9063, 186.887, 368.881", \
-            "14.7132, 19.7532, 30.2355, 51.9737, 97.0941, 187.894, 369.128", \
-            "17.6568, 22.46, 32.5778, 54.033, 98.7604, 189.216, 369.603", \
-            "22.4148, 27.2052, 36.919, 57.7619, 101.738, 191.331, 370.457", \
-            "29.876, 35.059, 44.6849, 64.933, 107.741, 196.008, 373.227" \
+            "11.7364, 17.0901, 28.0315, 50.3812, 95.6092, 186.552, 368.897", \
+            "11.753, 17.1156, 28.0475, 50.3694, 95.5871, 186.583, 368.95", \
+            "11.8948, 17.2121, 28.0827, 50.3969, 95.5916, 186.595, 368.833", \
+            "12.9929, 18.0286, 28.6322, 50.6389, 95.7268, 186.615, 368.874", \
+            "14.8986, 19.7738, 30.0595, 51.632, 96.2961, 186.905, 369.019", \
+            "17.9617, 22.8552, 32.6307, 53.4676, 97.3922, 187.547, 369.487", \
+            "22.7533, 27.9504, 37.5539, 57.4031, 100.037, 189.214, 370.282", \
+            "29.9398, 35.5848, 45.8977, 64.9683, 106.112, 193.423, 373.209" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "17.2048, 19.8745, 24.4413, 32.7207, 48.467, 80.0246, 143.134", \
-            "18.0553, 20.7614, 25.3935, 33.7715, 49.5232, 81.0517, 144.249", \
-            "19.8812, 22.6345, 27.352, 35.8874, 51.7692, 83.1913, 145.782", \
-            "23.4526, 26.2865, 31.1015, 39.7557, 55.5567, 86.7854, 148.761", \
-            "26.6176, 29.7197, 34.8107, 43.6703, 59.567, 91.1086, 153.653", \
-            "28.4109, 31.8655, 37.3397, 46.4761, 62.8146, 94.786, 158.235", \
-            "25.8991, 29.8976, 36.0344, 45.7991, 63.2225, 96.0904, 160.754", \
-            "11.9958, 16.8154, 24.0267, 35.0253, 55.5753, 91.3778, 158.815" \
+            "17.2036, 19.8649, 24.4506, 32.7221, 48.6053, 80.2129, 143.152", \
+            "18.1739, 20.8497, 25.477, 33.8158, 49.7251, 81.2083, 144.062", \
+            "20.2374, 22.9329, 27.6068, 36.0607, 52.0925, 83.3603, 145.343", \
+            "23.4272, 26.2898, 31.1232, 39.7423, 56.0074, 87.4689, 148.749", \
+            "26.5045, 29.5945, 34.7808, 43.8885, 60.7612, 93.1888, 156.174", \
+            "28.2822, 31.6882, 37.2869, 46.8384, 64.2144, 97.7755, 162.547", \
+            "25.6882, 29.5302, 35.7677, 46.0156, 64.085, 98.5281, 165.297", \
+            "11.9996, 16.4139, 23.5766, 35.0276, 54.3472, 90.0923, 158.808" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.3018, 14.241, 22.1388, 38.1157, 70.5597, 136.085, 267.461", \
-            "10.5266, 14.4647, 22.3109, 38.1736, 70.6268, 136.083, 267.397", \
-            "10.7822, 14.703, 22.5159, 38.1958, 70.6606, 136.175, 267.536", \
-            "11.6874, 15.4276, 23.0053, 38.464, 70.8666, 136.3, 267.594", \
-            "13.7166, 17.4302, 24.9148, 40.3325, 72.4163, 137.56, 267.87", \
-            "16.5944, 20.3205, 27.7363, 43.1661, 74.851, 139.465, 268.9", \
-            "21.0463, 24.9054, 32.3739, 47.6092, 78.4578, 142.218, 270.082", \
-            "28.1345, 32.2813, 40.0078, 55.3577, 85.3869, 147.731, 273.461" \
+            "10.3071, 14.3153, 22.207, 38.1156, 70.3892, 135.825, 267.538", \
+            "10.3352, 14.3363, 22.2199, 38.1169, 70.4308, 135.764, 267.493", \
+            "10.452, 14.4362, 22.262, 38.1137, 70.411, 135.854, 267.549", \
+            "11.7096, 15.4528, 22.9188, 38.4722, 70.5847, 135.905, 267.615", \
+            "13.5975, 17.4839, 24.9895, 40.0558, 71.5265, 136.425, 267.6", \
+            "16.5651, 20.5086, 27.8193, 42.5965, 73.4975, 137.722, 268.613", \
+            "21.207, 25.5514, 33.0989, 47.308, 76.8491, 139.987, 270.035", \
+            "28.3057, 33.5047, 41.1687, 55.9053, 83.9828, 145.288, 273.53" \
           );
         }
       }

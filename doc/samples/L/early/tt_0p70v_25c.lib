@@ -122,156 +122,156 @@ library (racorr_L_early_tt_0p70v_25c) {
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
       timing () {
-        related_pin : "A";
+        related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 14.32655172;
-        racorr_cell_rise_a : 20.69121942;
-        racorr_cell_rise_mu : 0.3018341853;
-        racorr_cell_rise_sigma : 0.009808618588;
-        racorr_rise_transition_t0 : 38.47947428;
-        racorr_rise_transition_a : 8.320137822;
-        racorr_rise_transition_mu : 0.450831007;
-        racorr_rise_transition_sigma : 0.007914186663;
-        racorr_cell_fall_t0 : -74.89231716;
-        racorr_cell_fall_a : 213.5091387;
-        racorr_cell_fall_mu : -1.003659988;
-        racorr_cell_fall_sigma : 0.01692852256;
-        racorr_fall_transition_t0 : 29.1417274;
-        racorr_fall_transition_a : 0.6126295176;
-        racorr_fall_transition_mu : 0.5401535503;
-        racorr_fall_transition_sigma : 0.01626415228;
+        racorr_cell_rise_t0 : -243.0467644;
+        racorr_cell_rise_a : 632.1482401;
+        racorr_cell_rise_mu : -1.238045144;
+        racorr_cell_rise_sigma : 0.00999641388;
+        racorr_rise_transition_t0 : 37.4851166;
+        racorr_rise_transition_a : 2.786641412;
+        racorr_rise_transition_mu : 0.4720984906;
+        racorr_rise_transition_sigma : 0.007844921242;
+        racorr_cell_fall_t0 : -274.3970778;
+        racorr_cell_fall_a : 843.9051411;
+        racorr_cell_fall_mu : -1.717163037;
+        racorr_cell_fall_sigma : 0.0155739335;
+        racorr_fall_transition_t0 : 32.19827453;
+        racorr_fall_transition_a : 0.00339116112;
+        racorr_fall_transition_mu : 0.6687667827;
+        racorr_fall_transition_sigma : 0.008639709776;
         cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.12513, 12.4043, 18.7694, 31.2351, 56.1136, 105.805, 205.01", \
-            "9.77694, 13.0556, 19.4951, 32.1341, 57.0165, 106.641, 205.805", \
-            "11.5314, 14.7366, 21.1605, 33.9283, 58.9095, 108.414, 207.935", \
-            "13.9493, 18.0571, 24.9373, 37.7167, 62.6303, 112.192, 210.573", \
-            "16.7685, 21.9102, 30.6089, 44.8935, 69.6207, 119.351, 218.628", \
-            "20.0198, 26.5839, 37.5658, 55.6388, 84.2247, 134.101, 234.155", \
-            "22.8387, 31.614, 45.8174, 68.7791, 105.664, 164.374, 265.626", \
-            "22.7003, 35.0478, 54.2865, 84.2798, 132.554, 209.096, 329.818" \
+            "10.27, 13.4976, 19.8037, 32.2662, 57.0648, 106.75, 206.047", \
+            "10.8808, 14.1434, 20.5288, 33.0605, 57.8824, 107.355, 206.702", \
+            "12.0305, 15.4078, 21.8245, 34.4616, 59.411, 108.972, 208.635", \
+            "13.2714, 17.2881, 24.4921, 37.2419, 62.3306, 112.084, 210.936", \
+            "15.1494, 19.888, 28.1612, 42.5977, 68.1761, 118.144, 217.409", \
+            "17.1284, 23.0717, 33.1396, 50.1192, 79.0584, 130.128, 229.761", \
+            "17.7266, 25.4817, 38.4329, 59.5399, 94.0502, 152.098, 254.088", \
+            "13.8693, 24.227, 41.398, 68.838, 112.218, 181.984, 298.26" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "16.4174, 23.5716, 37.8573, 66.39, 123.536, 237.799, 466.127", \
-            "16.7732, 23.6873, 37.9967, 66.6077, 123.821, 238.036, 466.19", \
-            "18.677, 25.2109, 38.7862, 66.8365, 124.109, 238.308, 466.105", \
-            "23.0123, 29.1576, 42.0675, 68.966, 124.716, 238.592, 466.125", \
-            "28.9215, 37.0173, 49.8971, 76.131, 129.77, 241.006, 468.426", \
-            "37.9492, 47.2189, 63.8641, 92.2532, 144.097, 251.195, 472.978", \
-            "54.4111, 65.586, 85.1948, 119.699, 175.792, 279.715, 492.922", \
-            "83.1744, 97.754, 122.227, 163.76, 229.526, 341.817, 549.232" \
+            "16.4558, 23.5713, 37.8328, 66.3872, 123.473, 237.698, 466.096", \
+            "16.8127, 23.7046, 37.8616, 66.3767, 123.483, 237.682, 466.122", \
+            "18.3775, 25.0378, 38.7026, 66.6018, 123.494, 237.679, 466.087", \
+            "22.3982, 28.4596, 41.4801, 68.5561, 124.207, 237.714, 466.121", \
+            "28.8909, 35.8943, 48.568, 74.322, 128.162, 239.332, 466.127", \
+            "39.2268, 47.421, 62.2831, 88.6284, 139.913, 247.372, 469.513", \
+            "56.5796, 66.8137, 83.9234, 114.068, 167.782, 270.967, 485.634", \
+            "83.7975, 96.8843, 119.658, 155.577, 217.886, 325.824, 533.166" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.06991, 6.51867, 9.32466, 14.8405, 25.9053, 48.1508, 92.5325", \
-            "5.87277, 7.35816, 10.2446, 15.8711, 26.8887, 48.9908, 93.4498", \
-            "6.89851, 8.8909, 12.0533, 17.8597, 28.9583, 50.9208, 95.1163", \
-            "7.5479, 10.3996, 14.9025, 21.8038, 32.9647, 55.0851, 98.8784", \
-            "7.15708, 11.0411, 17.1629, 26.5338, 39.9523, 62.33, 106.513", \
-            "3.85541, 9.16488, 17.4988, 30.2168, 48.7447, 76.2861, 121.438", \
-            "-6.37563, 0.845552, 12.1827, 29.4844, 55.3987, 93.6487, 149.982", \
-            "-32.0179, -22.3083, -7.029, 16.3481, 53.2992, 107.238, 185.937" \
+            "5.54668, 6.97497, 9.77336, 15.2946, 26.3807, 48.6036, 93.0869", \
+            "6.51883, 7.96828, 10.7913, 16.3246, 27.3201, 49.418, 93.8716", \
+            "7.75773, 9.64025, 12.812, 18.4034, 29.4242, 51.3753, 95.7682", \
+            "8.84955, 11.3546, 15.5566, 22.3434, 33.5981, 55.608, 99.3786", \
+            "9.13262, 12.4954, 18.1129, 27.1409, 41.274, 64.0256, 107.885", \
+            "7.1115, 11.6227, 19.1801, 31.3028, 50.1346, 79.0499, 124.819", \
+            "-0.367253, 5.64053, 15.7896, 32.1157, 57.4761, 96.0523, 154.575", \
+            "-19.893, -11.8775, 1.65409, 23.5405, 57.6818, 109.671, 187.778" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.05463, 9.00769, 14.9295, 26.7105, 50.4223, 97.9071, 192.78", \
-            "6.85584, 9.61364, 15.3572, 27.1353, 50.9822, 98.4119, 192.874", \
-            "9.19564, 11.6499, 17.0096, 28.3811, 51.6878, 98.9471, 192.791", \
-            "13.3802, 16.4011, 21.55, 32.078, 54.2675, 100.191, 192.783", \
-            "19.6402, 23.4039, 29.846, 40.7942, 61.3159, 105.532, 198.138", \
-            "30.209, 35.2981, 43.5723, 57.1997, 79.4436, 121.117, 210.828", \
-            "47.7965, 55.2223, 66.8004, 84.6909, 112.734, 158.955, 244.814", \
-            "77.2781, 88.6044, 105.831, 131.414, 168.634, 227.568, 324.374" \
+            "7.26063, 10.1405, 16.0488, 27.9538, 51.7772, 99.46, 194.792", \
+            "8.16965, 10.8772, 16.5129, 28.0868, 51.7219, 99.4624, 194.73", \
+            "10.4288, 13.0574, 18.3246, 29.3685, 52.355, 99.4078, 194.694", \
+            "14.7416, 17.7834, 23.182, 33.4295, 55.1313, 100.742, 194.752", \
+            "21.682, 25.5657, 32.2576, 43.4202, 63.7492, 106.88, 197.743", \
+            "32.9112, 38.0888, 46.7803, 60.9937, 83.8975, 124.523, 210.25", \
+            "51.4076, 58.5529, 70.2624, 88.86, 118.049, 164.671, 245.655", \
+            "82.2565, 92.476, 108.857, 134.117, 172.762, 232.634, 326.465" \
           );
         }
       }
       timing () {
-        related_pin : "B";
+        related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -6.837020639;
-        racorr_cell_rise_a : 37.38347274;
-        racorr_cell_rise_mu : 0.1851047902;
-        racorr_cell_rise_sigma : 0.008758240824;
-        racorr_rise_transition_t0 : 40.04667952;
-        racorr_rise_transition_a : 7.290082715;
-        racorr_rise_transition_mu : 0.4691134054;
-        racorr_rise_transition_sigma : 0.008298566658;
-        racorr_cell_fall_t0 : -38.02851516;
-        racorr_cell_fall_a : 106.0337794;
-        racorr_cell_fall_mu : -0.4911314726;
-        racorr_cell_fall_sigma : 0.01686890518;
-        racorr_fall_transition_t0 : 30.62870868;
-        racorr_fall_transition_a : 0.4880007857;
-        racorr_fall_transition_mu : 0.5686210308;
-        racorr_fall_transition_sigma : 0.0145578164;
+        racorr_cell_rise_t0 : -186.9483293;
+        racorr_cell_rise_a : 408.0756719;
+        racorr_cell_rise_mu : -0.8293962266;
+        racorr_cell_rise_sigma : 0.009805655155;
+        racorr_rise_transition_t0 : 36.18223242;
+        racorr_rise_transition_a : 2.438908666;
+        racorr_rise_transition_mu : 0.4841346622;
+        racorr_rise_transition_sigma : 0.008778663613;
+        racorr_cell_fall_t0 : -248.4240379;
+        racorr_cell_fall_a : 720.8457197;
+        racorr_cell_fall_mu : -1.522638724;
+        racorr_cell_fall_sigma : 0.01548667438;
+        racorr_fall_transition_t0 : 33.1622011;
+        racorr_fall_transition_a : 0.03222605219;
+        racorr_fall_transition_mu : 0.6523768568;
+        racorr_fall_transition_sigma : 0.008251489875;
         cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.2697, 13.4856, 19.7972, 32.2674, 57.1462, 106.887, 206.047", \
-            "10.7994, 14.0529, 20.4638, 33.0904, 58.0125, 107.628, 206.903", \
-            "11.9292, 15.2041, 21.6711, 34.4788, 59.513, 109.167, 208.841", \
-            "13.2754, 17.2705, 24.3101, 37.242, 62.2894, 112.087, 210.906", \
-            "15.0952, 19.8194, 28.0143, 42.2452, 67.2737, 117.223, 216.9", \
-            "17.1374, 23.0408, 32.9576, 49.6479, 77.5989, 127.961, 228.336", \
-            "17.8754, 25.7376, 38.4743, 59.0785, 92.8195, 149.689, 251.55", \
-            "13.8714, 24.8082, 41.9906, 68.8368, 112.266, 182.026, 298.261" \
+            "10.6171, 13.8644, 20.1915, 32.6527, 57.4182, 107.152, 206.477", \
+            "11.1085, 14.4033, 20.8307, 33.3996, 58.2144, 107.624, 206.978", \
+            "11.8096, 15.1926, 21.6768, 34.4, 59.4373, 109.055, 208.754", \
+            "12.2754, 16.0871, 23.1217, 35.997, 61.2511, 111.164, 210.223", \
+            "12.7624, 17.0784, 24.8378, 38.9105, 64.636, 114.805, 214.411", \
+            "12.5941, 17.837, 26.8827, 42.6505, 70.745, 122.011, 221.986", \
+            "9.63496, 16.3788, 27.7312, 46.5739, 78.4255, 134.63, 236.827", \
+            "-0.692305, 8.27138, 23.2083, 47.2795, 85.9396, 150.196, 262.522" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "16.4557, 23.5864, 37.8658, 66.3911, 123.574, 237.79, 466.12", \
-            "16.7849, 23.7891, 38.0372, 66.5568, 123.77, 237.996, 466.159", \
-            "18.3528, 25.0621, 38.8161, 66.769, 123.963, 238.19, 466.196", \
-            "22.2405, 28.3327, 41.4177, 68.5478, 124.61, 238.387, 466.123", \
-            "28.1455, 35.2618, 48.008, 74.3165, 128.871, 240.945, 468.207", \
-            "37.6111, 45.6718, 60.6884, 88.2161, 140.367, 249.108, 472.561", \
-            "54.2826, 64.007, 81.4414, 113.242, 167.637, 271.918, 488.409", \
-            "83.184, 96.0392, 117.947, 155.708, 216.177, 325.134, 533.088" \
+            "16.4522, 23.572, 37.8348, 66.3789, 123.484, 237.693, 466.088", \
+            "16.6394, 23.639, 37.8575, 66.3848, 123.49, 237.676, 466.12", \
+            "17.731, 24.5293, 38.3939, 66.5247, 123.497, 237.678, 466.09", \
+            "20.8034, 27.0998, 40.4184, 67.9578, 124.09, 237.708, 466.128", \
+            "26.724, 33.4826, 46.252, 72.3952, 127.085, 239.126, 466.134", \
+            "37.251, 44.6987, 58.6022, 84.7809, 136.512, 245.464, 469.17", \
+            "54.5418, 63.3474, 79.5493, 108.037, 160.691, 264.741, 481.924", \
+            "82.5704, 93.4845, 113.096, 147.238, 206.758, 313.473, 520.927" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.54732, 6.97688, 9.77526, 15.2968, 26.3855, 48.6466, 93.0773", \
-            "6.36431, 7.84004, 10.7096, 16.331, 27.3488, 49.4629, 93.9697", \
-            "7.67658, 9.51257, 12.5703, 18.3533, 29.438, 51.4012, 95.8743", \
-            "8.84989, 11.4602, 15.6945, 22.3629, 33.4949, 55.5808, 99.38", \
-            "9.27922, 12.8032, 18.5222, 27.5089, 40.6238, 62.9108, 107.048", \
-            "7.45346, 12.1998, 19.8897, 31.9869, 49.9671, 77.088, 122.076", \
-            "0.0683738, 6.40603, 16.7026, 32.9196, 57.7698, 95.1738, 150.877", \
-            "-19.8891, -11.5901, 2.01798, 23.549, 58.4249, 110.507, 187.762" \
+            "5.8125, 7.3089, 10.1721, 15.7772, 26.9153, 49.1729, 93.6785", \
+            "6.80445, 8.30108, 11.1886, 16.7888, 27.8264, 49.9774, 94.4442", \
+            "8.28531, 10.1173, 13.2263, 18.8701, 29.9366, 51.9144, 96.3244", \
+            "9.76069, 12.1591, 16.2307, 22.8871, 34.1278, 56.1496, 99.9405", \
+            "10.7365, 13.8881, 19.2553, 28.0144, 41.9259, 64.5943, 108.444", \
+            "10.0928, 14.2349, 21.3004, 32.8886, 51.2443, 79.804, 125.433", \
+            "5.51555, 10.9126, 20.1787, 35.4641, 59.7476, 97.4811, 155.456", \
+            "-7.84604, -0.864283, 11.2293, 31.2791, 63.292, 113.205, 189.772" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.25165, 10.1992, 16.1132, 27.9497, 51.7763, 99.4496, 194.741", \
-            "8.01515, 10.8189, 16.6135, 28.4357, 52.3788, 99.9108, 194.816", \
-            "10.2382, 12.8016, 18.2626, 29.7254, 53.1252, 100.566, 194.732", \
-            "14.7121, 17.5993, 22.7646, 33.4164, 55.6868, 101.76, 194.733", \
-            "21.2467, 24.8537, 31.1414, 42.0536, 62.7225, 107.124, 199.977", \
-            "32.2412, 37.0538, 45.0808, 58.5711, 80.6187, 122.554, 212.986", \
-            "50.7085, 57.7244, 68.7388, 86.2469, 113.969, 160.073, 246.943", \
-            "82.0168, 92.788, 109.106, 133.67, 170.246, 228.87, 326.412" \
+            "8.48528, 11.3715, 17.2475, 29.1204, 52.8805, 100.605, 195.941", \
+            "9.35192, 12.1022, 17.7464, 29.3377, 52.9467, 100.567, 195.914", \
+            "11.5796, 14.2609, 19.5609, 30.5363, 53.4978, 100.482, 195.8", \
+            "16.0617, 19.0552, 24.3801, 34.7069, 56.3824, 101.93, 195.858", \
+            "23.3681, 27.0953, 33.6075, 44.6748, 65.0534, 108.062, 198.983", \
+            "35.1694, 40.0901, 48.4881, 62.392, 85.2674, 125.809, 211.491", \
+            "54.6655, 61.4091, 72.5807, 90.7225, 119.823, 165.936, 247.051", \
+            "87.4418, 96.9374, 112.379, 136.644, 174.598, 234.03, 327.765" \
           );
         }
       }
@@ -332,76 +332,76 @@ library (racorr_L_early_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 8.962886415;
-        racorr_cell_rise_a : 27.30414866;
-        racorr_cell_rise_mu : 0.1326093941;
-        racorr_cell_rise_sigma : 0.0132011669;
-        racorr_rise_transition_t0 : 31.54456146;
-        racorr_rise_transition_a : 4.408938662;
-        racorr_rise_transition_mu : 0.4416341069;
-        racorr_rise_transition_sigma : 0.01323338244;
-        racorr_cell_fall_t0 : -2.268712984;
-        racorr_cell_fall_a : 40.28743451;
-        racorr_cell_fall_mu : -0.02536199916;
-        racorr_cell_fall_sigma : 0.01406072435;
-        racorr_fall_transition_t0 : 32.8145857;
-        racorr_fall_transition_a : 1.332576201;
-        racorr_fall_transition_mu : 0.5060549117;
-        racorr_fall_transition_sigma : 0.01395534491;
+        racorr_cell_rise_t0 : -198.6013502;
+        racorr_cell_rise_a : 543.3906836;
+        racorr_cell_rise_mu : -1.251094281;
+        racorr_cell_rise_sigma : 0.01189051271;
+        racorr_rise_transition_t0 : 30.352584;
+        racorr_rise_transition_a : 2.725472329;
+        racorr_rise_transition_mu : 0.3674479376;
+        racorr_rise_transition_sigma : 0.009927519789;
+        racorr_cell_fall_t0 : -236.9091244;
+        racorr_cell_fall_a : 681.8430111;
+        racorr_cell_fall_mu : -1.484897661;
+        racorr_cell_fall_sigma : 0.01289752664;
+        racorr_fall_transition_t0 : 33.85714209;
+        racorr_fall_transition_a : 0.0004193270677;
+        racorr_fall_transition_mu : 0.6672347225;
+        racorr_fall_transition_sigma : 0.0103923016;
         cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "5.08562, 7.38263, 11.8601, 20.6668, 38.3794, 73.9682, 144.963", \
-            "6.10983, 8.40495, 12.9473, 21.8901, 39.5432, 74.9401, 145.984", \
-            "7.6964, 10.5239, 15.1459, 24.245, 41.9926, 77.1926, 147.758", \
-            "9.59314, 13.4821, 19.4645, 28.9454, 46.7188, 82.0161, 152.015", \
-            "11.7485, 16.9405, 24.9923, 37.1602, 55.4445, 90.9889, 161.686", \
-            "13.8405, 20.7809, 31.5291, 47.9283, 71.754, 108.739, 180.22", \
-            "14.8422, 24.2625, 38.656, 60.5421, 93.1737, 141.804, 216.83", \
-            "12.3172, 25.1988, 44.7266, 74.0457, 118.77, 185.837, 285.272" \
+            "5.08598, 7.36947, 11.841, 20.6679, 38.3409, 73.8937, 144.984", \
+            "6.22916, 8.49614, 12.9844, 21.8367, 39.4273, 74.7627, 145.833", \
+            "7.71749, 10.6542, 15.3122, 24.2013, 41.8406, 76.9463, 147.602", \
+            "9.59118, 13.4535, 19.5123, 28.944, 46.638, 81.8509, 152.01", \
+            "11.7583, 16.8813, 24.9038, 37.2289, 56.2024, 91.4899, 161.851", \
+            "13.8383, 20.72, 31.393, 47.7643, 72.66, 110.685, 181.16", \
+            "14.7915, 24.121, 38.5062, 60.3906, 93.5233, 143.523, 219.703", \
+            "12.3166, 25.0011, 44.5388, 74.07, 118.355, 184.941, 285.286" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.24355, 12.2186, 22.3048, 42.3606, 82.7385, 163.468, 325.042", \
-            "8.1715, 12.8323, 22.6291, 42.6726, 83.1749, 163.924, 324.933", \
-            "10.5482, 14.8008, 24.0123, 43.4382, 83.5622, 164.367, 325.021", \
-            "14.9061, 19.6038, 28.0364, 46.3364, 85.0602, 164.773, 325.059", \
-            "20.8949, 27.189, 37.2639, 54.6454, 91.4114, 168.852, 328.67", \
-            "30.5631, 38.8294, 52.2612, 73.3936, 108.127, 181.663, 336.876", \
-            "46.602, 57.8486, 75.7378, 104.081, 145.42, 215.208, 362.646", \
-            "74.1531, 89.8592, 114.311, 152.494, 206.496, 289.656, 429.826" \
+            "7.24983, 12.094, 22.1675, 42.3688, 82.7493, 163.465, 325.049", \
+            "8.27189, 12.8281, 22.4618, 42.3451, 82.7584, 163.516, 324.919", \
+            "10.7263, 14.9525, 24.004, 43.1461, 82.7903, 163.536, 325.008", \
+            "14.9346, 19.8916, 28.3341, 46.3472, 84.5098, 163.751, 325.044", \
+            "21.4739, 27.7212, 37.8746, 55.0823, 91.0383, 167.311, 325.602", \
+            "31.8694, 40.236, 53.2823, 73.8503, 108.622, 180.646, 332.654", \
+            "48.3092, 60.2714, 77.7657, 104.415, 145.811, 215.657, 359.493", \
+            "74.5839, 91.4213, 116.235, 152.673, 206.841, 289.928, 429.916" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "4.50988, 6.44678, 10.2206, 17.6734, 32.679, 62.8323, 123.018", \
-            "5.39742, 7.36368, 11.2113, 18.7877, 33.7266, 63.7185, 123.95", \
-            "6.38743, 9.05922, 13.1909, 20.9434, 35.9503, 65.7533, 125.848", \
-            "7.18333, 10.9263, 16.6185, 25.22, 40.268, 70.142, 129.514", \
-            "7.29246, 12.3433, 20.0504, 31.5706, 48.0285, 78.1164, 137.909", \
-            "5.2658, 12.0855, 22.47, 38.0508, 60.4435, 93.7709, 154.288", \
-            "-1.91373, 7.26261, 21.2352, 42.1761, 73.12, 118.786, 186.438", \
-            "-20.6245, -8.42001, 10.2353, 38.2937, 81.4306, 144.949, 238.263" \
+            "4.50933, 6.43813, 10.2061, 17.6764, 32.6618, 62.7843, 123.024", \
+            "5.42528, 7.47162, 11.2676, 18.7566, 33.6558, 63.596, 123.835", \
+            "6.37818, 9.12642, 13.3889, 20.9176, 35.8503, 65.6091, 125.486", \
+            "7.18271, 10.8379, 16.5238, 25.2163, 40.2365, 70.0246, 129.504", \
+            "7.22795, 12.1242, 19.7315, 31.311, 48.8484, 78.8594, 138.403", \
+            "5.11936, 11.7224, 21.944, 37.4854, 60.8817, 96.0995, 156.097", \
+            "-2.13025, 6.78312, 20.5952, 41.5537, 72.9951, 120.021, 190.604", \
+            "-20.6234, -8.64996, 9.97217, 38.306, 80.7462, 143.986, 238.284" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "5.86468, 9.73729, 17.7512, 33.6564, 65.769, 129.919, 258.254", \
-            "6.85268, 10.4907, 18.1885, 34.0335, 66.227, 130.406, 258.178", \
-            "9.39275, 12.6323, 19.8013, 35.0566, 66.7347, 130.869, 258.24", \
-            "13.3292, 17.4142, 24.2326, 38.4656, 68.7785, 131.459, 258.255", \
-            "19.3206, 24.4895, 33.0041, 47.1032, 75.5123, 136.188, 262.201", \
-            "29.2618, 36.1631, 47.1049, 64.8557, 93.1768, 150.296, 272.616", \
-            "45.8418, 55.5962, 70.4711, 93.6905, 128.727, 186.552, 302.623", \
-            "74.0483, 88.3517, 109.686, 141.775, 186.997, 258.943, 377.151" \
+            "5.86261, 9.66385, 17.5971, 33.6592, 65.7155, 129.906, 258.214", \
+            "7.02161, 10.4982, 18.0347, 33.6874, 65.755, 129.884, 258.358", \
+            "9.38711, 12.883, 19.8282, 34.7219, 65.9902, 129.924, 258.278", \
+            "13.3333, 17.5828, 24.5781, 38.4762, 68.1882, 130.446, 258.214", \
+            "19.6439, 25.0743, 33.8637, 48.0548, 75.7877, 135.181, 259.566", \
+            "29.777, 37.223, 48.5638, 66.3874, 95.0823, 150.675, 269.081", \
+            "46.399, 56.6317, 72.2409, 95.4909, 131.278, 189.059, 299.764", \
+            "74.2214, 88.6972, 110.278, 142.405, 189.34, 261.335, 377.374" \
           );
         }
       }
@@ -456,72 +456,72 @@ library (racorr_L_early_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 3.970314417;
-        racorr_cell_rise_a : 31.61702625;
-        racorr_cell_rise_mu : 0.06576343215;
-        racorr_cell_rise_sigma : 0.01579278555;
-        racorr_rise_transition_t0 : 29.36729856;
-        racorr_rise_transition_a : 2.405391774;
-        racorr_rise_transition_mu : 0.490429504;
-        racorr_rise_transition_sigma : 0.0145324683;
-        racorr_cell_fall_t0 : -411.2646504;
-        racorr_cell_fall_a : 2302.047723;
-        racorr_cell_fall_mu : -4.308900451;
-        racorr_cell_fall_sigma : 0.01130276279;
-        racorr_fall_transition_t0 : 29.40661739;
-        racorr_fall_transition_a : 1.3104445;
-        racorr_fall_transition_mu : 0.5166369997;
-        racorr_fall_transition_sigma : 0.01211321736;
+        racorr_cell_rise_t0 : 4.401053011;
+        racorr_cell_rise_a : 13.71175198;
+        racorr_cell_rise_mu : 0.1318203832;
+        racorr_cell_rise_sigma : 0.01595267989;
+        racorr_rise_transition_t0 : 15.2784556;
+        racorr_rise_transition_a : 1.536512982;
+        racorr_rise_transition_mu : 0.4839865893;
+        racorr_rise_transition_sigma : 0.01417108334;
+        racorr_cell_fall_t0 : -90.60775018;
+        racorr_cell_fall_a : 282.8130679;
+        racorr_cell_fall_mu : -1.729346624;
+        racorr_cell_fall_sigma : 0.01113351265;
+        racorr_fall_transition_t0 : 14.50461333;
+        racorr_fall_transition_a : 1.219910779;
+        racorr_fall_transition_mu : 0.4673416371;
+        racorr_fall_transition_sigma : 0.01165569087;
         cell_rise (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.77904, 7.46319, 10.7626, 17.2662, 30.3331, 56.5802, 108.871", \
-            "6.75575, 8.46086, 11.824, 18.4506, 31.4568, 57.5127, 109.703", \
-            "8.55621, 10.5472, 13.9801, 20.7449, 33.8121, 59.7099, 111.834", \
-            "10.8785, 13.6089, 18.1059, 25.3558, 38.3788, 64.3149, 116.374", \
-            "13.8052, 17.3621, 23.2841, 32.7683, 46.9292, 73.1701, 125.872", \
-            "17.4846, 22.1003, 29.7681, 42.199, 61.3885, 90.7909, 144.267", \
-            "21.8401, 27.8677, 37.7881, 53.832, 80.0167, 120.358, 181.348" \
+            "5.77829, 7.46281, 10.7551, 17.2683, 30.3011, 56.5201, 108.882", \
+            "6.88532, 8.5625, 11.8708, 18.4057, 31.3605, 57.3737, 109.679", \
+            "8.61781, 10.6846, 14.159, 20.6977, 33.69, 59.9431, 111.692", \
+            "10.8744, 13.5214, 18.0174, 25.35, 38.3522, 64.28, 116.37", \
+            "13.8314, 17.2489, 23.0389, 32.5334, 47.6573, 73.6334, 125.737", \
+            "17.5376, 22.0252, 29.5444, 41.819, 61.4479, 92.208, 144.316", \
+            "21.829, 27.8033, 37.7581, 53.84, 79.2848, 119.225, 181.243" \
           );
         }
         rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.10602, 11.7841, 19.2086, 34.0495, 63.8814, 123.554, 242.907", \
-            "8.95476, 12.4547, 19.694, 34.4617, 64.4103, 124.036, 242.882", \
-            "11.2, 14.4382, 21.2671, 35.5044, 65.0054, 124.556, 242.91", \
-            "15.7987, 19.2211, 25.4576, 38.8685, 67.1211, 125.322, 242.914", \
-            "22.0803, 26.6842, 34.4739, 47.6348, 74.3195, 130.588, 246.473", \
-            "32.1889, 38.3922, 48.7675, 65.8392, 92.0029, 145.053, 256.581", \
-            "49.192, 57.671, 71.792, 94.7581, 127.66, 180.196, 285.172" \
+            "8.1112, 11.7215, 19.1195, 34.0537, 63.876, 123.581, 242.913", \
+            "9.01112, 12.4489, 19.5517, 34.1426, 63.8916, 123.535, 242.883", \
+            "11.3707, 14.5525, 21.2218, 35.221, 64.2912, 123.544, 242.926", \
+            "15.7547, 19.4755, 25.8033, 38.877, 66.6535, 124.462, 242.927", \
+            "22.4283, 27.3022, 35.2092, 48.2317, 74.2389, 129.476, 244.505", \
+            "33.0241, 39.5489, 49.8612, 66.5187, 93.1488, 144.863, 254.5", \
+            "49.7302, 58.9173, 72.763, 94.7127, 129.249, 182.485, 285.244" \
           );
         }
         cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.25412, 6.89752, 10.1122, 16.4958, 29.1773, 54.7296, 105.491", \
-            "5.66734, 7.35277, 10.6367, 17.1062, 29.8276, 55.2238, 106.429", \
-            "5.93266, 7.98266, 11.5772, 18.1804, 31.0159, 56.49, 107.658", \
-            "5.73748, 8.39605, 12.7821, 20.2364, 33.2298, 58.9121, 110.297", \
-            "4.23652, 7.78359, 13.3905, 22.3161, 36.8737, 62.9984, 114.752", \
-            "-0.63558, 4.11287, 11.5777, 23.0794, 41.07, 70.6415, 123.423", \
-            "-13.1012, -6.77984, 3.18756, 18.4926, 42.6873, 79.7217, 139.925" \
+            "5.25421, 6.91552, 10.1366, 16.4937, 29.1326, 54.6529, 105.489", \
+            "5.66977, 7.44849, 10.7499, 17.1982, 29.8824, 55.2165, 106.286", \
+            "5.89758, 8.00246, 11.7287, 18.3636, 31.2534, 56.6766, 107.49", \
+            "5.73707, 8.3363, 12.7173, 20.2564, 33.5803, 59.2809, 110.279", \
+            "4.17834, 7.60251, 13.1704, 22.19, 37.3311, 64.0198, 115.565", \
+            "-0.708106, 3.85428, 11.2545, 22.8693, 41.1897, 71.6242, 124.854", \
+            "-13.104, -6.96038, 2.96394, 18.5005, 42.2636, 79.2257, 139.928" \
           );
         }
         fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.96923, 10.5089, 17.6144, 31.822, 60.3838, 117.459, 231.555", \
-            "7.58605, 11.0091, 17.9642, 32.0491, 60.6504, 117.742, 231.571", \
-            "9.35849, 12.4264, 19.1077, 32.9439, 61.1438, 117.982, 231.545", \
-            "12.4811, 15.9185, 22.337, 35.3712, 62.8319, 118.814, 231.56", \
-            "18.1983, 21.8939, 28.8463, 42.11, 67.9442, 122.503, 234.107", \
-            "28.3731, 32.8782, 40.9048, 55.4779, 81.6021, 133.072, 241.528", \
-            "44.9743, 51.5585, 62.1624, 79.8032, 108.295, 160.394, 263.157" \
+            "6.96691, 10.454, 17.5642, 31.8234, 60.3416, 117.417, 231.578", \
+            "7.64001, 10.9883, 17.886, 31.9189, 60.3448, 117.385, 231.588", \
+            "9.3462, 12.524, 19.0629, 32.7211, 60.7164, 117.423, 231.54", \
+            "12.5188, 16.1059, 22.5704, 35.4055, 62.4088, 118.273, 231.585", \
+            "18.1279, 22.2419, 29.5136, 42.6276, 68.0228, 121.875, 233.091", \
+            "28.2723, 33.0982, 41.5697, 56.3378, 82.6026, 133.386, 240.219", \
+            "45.1302, 51.5528, 62.1677, 79.9514, 109.86, 162.438, 263.231" \
           );
         }
       }
@@ -529,72 +529,72 @@ library (racorr_L_early_tt_0p70v_25c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 3.789443859;
-        racorr_cell_rise_a : 31.98758247;
-        racorr_cell_rise_mu : 0.05185022389;
-        racorr_cell_rise_sigma : 0.015883511;
-        racorr_rise_transition_t0 : 28.14411629;
-        racorr_rise_transition_a : 2.606122729;
-        racorr_rise_transition_mu : 0.4675815641;
-        racorr_rise_transition_sigma : 0.01554523117;
-        racorr_cell_fall_t0 : -48.1288809;
-        racorr_cell_fall_a : 124.1454725;
-        racorr_cell_fall_mu : -0.5521781163;
-        racorr_cell_fall_sigma : 0.01271783357;
-        racorr_fall_transition_t0 : 31.42286786;
-        racorr_fall_transition_a : 1.265270579;
-        racorr_fall_transition_mu : 0.5067770629;
-        racorr_fall_transition_sigma : 0.009750800305;
+        racorr_cell_rise_t0 : 4.903953552;
+        racorr_cell_rise_a : 13.21631326;
+        racorr_cell_rise_mu : 0.12450284;
+        racorr_cell_rise_sigma : 0.01608802575;
+        racorr_rise_transition_t0 : 15.26242635;
+        racorr_rise_transition_a : 1.234594445;
+        racorr_rise_transition_mu : 0.4802220855;
+        racorr_rise_transition_sigma : 0.0159884373;
+        racorr_cell_fall_t0 : 0.8508027441;
+        racorr_cell_fall_a : 16.43012372;
+        racorr_cell_fall_mu : 0.06699086965;
+        racorr_cell_fall_sigma : 0.01272172569;
+        racorr_fall_transition_t0 : 16.95398567;
+        racorr_fall_transition_a : 0.6358562528;
+        racorr_fall_transition_mu : 0.5130298859;
+        racorr_fall_transition_sigma : 0.009992163637;
         cell_rise (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.20919, 6.96405, 10.3361, 16.8863, 29.9761, 56.2344, 108.522", \
-            "6.13499, 7.88411, 11.3188, 18.0179, 31.091, 57.1855, 109.426", \
-            "7.5958, 9.81462, 13.3779, 20.2295, 33.3853, 59.3537, 111.513", \
-            "9.31085, 12.3672, 17.2318, 24.7618, 37.8783, 63.913, 116.009", \
-            "11.3341, 15.3513, 21.7821, 31.7656, 46.2625, 72.6116, 125.416", \
-            "13.3288, 18.658, 27.1194, 40.3045, 60.1293, 89.9932, 143.661", \
-            "14.3091, 21.434, 32.657, 49.9914, 77.3981, 118.736, 180.482" \
+            "5.20939, 6.95576, 10.3206, 16.8891, 29.9401, 56.1723, 108.531", \
+            "6.28771, 7.99629, 11.3743, 17.9739, 30.989, 57.0405, 109.4", \
+            "7.60647, 9.89965, 13.5921, 20.205, 33.2737, 59.5822, 111.374", \
+            "9.3092, 12.2615, 17.0946, 24.7525, 37.854, 63.8597, 116.005", \
+            "11.339, 15.2136, 21.4974, 31.4667, 46.9931, 73.1213, 125.309", \
+            "13.3299, 18.5204, 26.8454, 39.8949, 60.1964, 91.4663, 143.769", \
+            "14.3163, 21.3486, 32.5833, 49.9953, 76.6923, 117.652, 180.374" \
           );
         }
         rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.72321, 10.4595, 17.8923, 32.7178, 62.5457, 122.214, 241.495", \
-            "7.60766, 11.0495, 18.2787, 33.1166, 63.0424, 122.688, 241.477", \
-            "10.0136, 13.1092, 19.8469, 34.1233, 63.5838, 123.174, 241.461", \
-            "14.4215, 18.0997, 24.1578, 37.4832, 65.7143, 123.847, 241.472", \
-            "20.3744, 25.1991, 33.2412, 46.3685, 72.8616, 129.105, 245.077", \
-            "30.1952, 36.6034, 47.3321, 64.5971, 90.7929, 143.63, 255.136", \
-            "46.7058, 55.6395, 70.11, 93.209, 126.473, 179.233, 283.922" \
+            "6.73193, 10.3535, 17.7927, 32.7233, 62.5537, 122.221, 241.504", \
+            "7.75647, 11.0957, 18.1388, 32.7122, 62.549, 122.196, 241.487", \
+            "10.2201, 13.3059, 19.8735, 33.8043, 62.8381, 122.205, 241.487", \
+            "14.4545, 18.2603, 24.5471, 37.4789, 65.2241, 122.991, 241.489", \
+            "20.9108, 25.8391, 33.8522, 46.9508, 72.8529, 128.04, 243.027", \
+            "31.2215, 37.709, 48.404, 65.1616, 91.9142, 143.477, 253", \
+            "47.0996, 56.7611, 71.1534, 93.4069, 127.838, 181.493, 284.009" \
           );
         }
         cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.06495, 6.72576, 9.95796, 16.2968, 29.0318, 54.5155, 105.335", \
-            "5.83602, 7.52425, 10.816, 17.2781, 29.948, 55.3418, 106.174", \
-            "6.65793, 8.96267, 12.5934, 19.2048, 31.9426, 57.1889, 107.957", \
-            "7.17801, 10.3366, 15.3466, 23.0832, 35.8381, 61.1482, 111.904", \
-            "6.7677, 10.945, 17.5777, 27.8458, 42.9061, 68.5683, 119.879", \
-            "3.74906, 9.32601, 18.1202, 31.7204, 52.2315, 83.151, 135.414", \
-            "-5.44562, 2.02403, 13.7356, 31.7703, 60.0563, 102.63, 166.309" \
+            "5.0656, 6.72298, 9.95022, 16.2948, 29, 54.472, 105.334", \
+            "5.92724, 7.64956, 10.8925, 17.272, 29.8936, 55.2724, 106.077", \
+            "6.65506, 9.0099, 12.8305, 19.2484, 31.9301, 57.1206, 107.851", \
+            "7.17886, 10.2444, 15.2138, 23.0664, 35.9566, 61.2212, 111.912", \
+            "6.73239, 10.7868, 17.3388, 27.6128, 43.5185, 69.372, 120.107", \
+            "3.6869, 9.10395, 17.8339, 31.45, 52.3847, 84.4357, 136.253", \
+            "-5.4379, 1.85697, 13.5389, 31.781, 59.657, 101.959, 166.296" \
           );
         }
         fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.01027, 10.5412, 17.6542, 31.8191, 60.3783, 117.449, 231.556", \
-            "7.99259, 11.2365, 18.0696, 32.1346, 60.7897, 117.884, 231.588", \
-            "10.5785, 13.4515, 19.8165, 33.3275, 61.343, 118.287, 231.557", \
-            "14.2816, 18.1691, 24.4101, 37.1101, 63.6788, 119.173, 231.556", \
-            "19.9899, 24.6069, 32.5678, 46.1937, 71.1914, 124.319, 234.798", \
-            "29.9446, 35.9189, 45.8035, 62.512, 89.5431, 139.923, 246.016", \
-            "46.7968, 55.2008, 68.5539, 89.836, 122.045, 176.448, 277.871" \
+            "7.00998, 10.4391, 17.5687, 31.8165, 60.3355, 117.426, 231.576", \
+            "8.04154, 11.2828, 18.0024, 31.8999, 60.3419, 117.386, 231.587", \
+            "10.441, 13.5418, 19.8849, 33.1127, 60.7789, 117.389, 231.524", \
+            "14.3599, 18.2528, 24.6181, 37.1165, 63.3987, 118.395, 231.528", \
+            "20.3135, 25.0371, 33.0326, 46.6203, 71.5905, 123.919, 233.35", \
+            "30.2945, 36.5571, 46.6454, 62.9638, 90.3481, 140.358, 244.553", \
+            "46.9156, 55.4425, 68.9895, 89.8932, 122.987, 177.653, 277.869" \
           );
         }
       }
@@ -702,72 +702,72 @@ library (racorr_L_early_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -117.0373918;
-        racorr_cell_rise_a : 251.5893888;
-        racorr_cell_rise_mu : -0.7333625571;
-        racorr_cell_rise_sigma : 0.01470700652;
-        racorr_rise_transition_t0 : 18.33301997;
-        racorr_rise_transition_a : 4.913693485;
-        racorr_rise_transition_mu : 0.4258763702;
-        racorr_rise_transition_sigma : 0.01636819829;
-        racorr_cell_fall_t0 : -76.32783579;
-        racorr_cell_fall_a : 153.8839566;
-        racorr_cell_fall_mu : -0.4370705256;
-        racorr_cell_fall_sigma : 0.01418083527;
-        racorr_fall_transition_t0 : 17.57153834;
-        racorr_fall_transition_a : 3.400276596;
-        racorr_fall_transition_mu : 0.4186671425;
-        racorr_fall_transition_sigma : 0.01723830703;
+        racorr_cell_rise_t0 : -23.37764565;
+        racorr_cell_rise_a : 49.54155397;
+        racorr_cell_rise_mu : -0.1477264509;
+        racorr_cell_rise_sigma : 0.01476857347;
+        racorr_rise_transition_t0 : 9.604103841;
+        racorr_rise_transition_a : 3.162864693;
+        racorr_rise_transition_mu : 0.3984429681;
+        racorr_rise_transition_sigma : 0.01629929132;
+        racorr_cell_fall_t0 : -7.313040565;
+        racorr_cell_fall_a : 26.05124513;
+        racorr_cell_fall_mu : 0.09252114319;
+        racorr_cell_fall_sigma : 0.01441941538;
+        racorr_fall_transition_t0 : 10.22403635;
+        racorr_fall_transition_a : 1.632197703;
+        racorr_fall_transition_mu : 0.4530390835;
+        racorr_fall_transition_sigma : 0.01524577591;
         cell_rise (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.6164, 13.6125, 17.1975, 24.0115, 37.3538, 64.0928, 116.889", \
-            "12.2838, 14.3076, 17.9407, 24.8201, 38.1292, 64.669, 117.464", \
-            "13.6125, 15.6758, 19.3485, 26.2486, 39.478, 65.6653, 118.443", \
-            "15.0817, 17.3201, 21.1735, 28.245, 41.7021, 68.1974, 121.403", \
-            "15.5071, 17.9001, 21.8407, 28.9445, 42.6452, 69.5178, 122.992", \
-            "13.0494, 15.7327, 19.9279, 27.0946, 41.2181, 68.6051, 122.484", \
-            "3.17873, 6.28197, 10.9562, 18.4684, 33.9251, 62.5249, 117.611" \
+            "11.614, 13.6121, 17.2146, 24.0123, 37.4271, 64.1843, 116.897", \
+            "12.5127, 14.5246, 18.1811, 25.0462, 38.402, 64.7962, 117.235", \
+            "13.913, 15.968, 19.6602, 26.5896, 39.9432, 65.9258, 118.159", \
+            "15.0801, 17.2236, 21.0596, 28.2599, 42.0399, 68.758, 121.343", \
+            "15.3656, 17.6179, 21.5447, 28.8241, 42.9276, 70.455, 124.124", \
+            "12.8173, 15.295, 19.459, 26.9191, 41.2036, 69.3034, 124.079", \
+            "3.17252, 5.99511, 10.6137, 18.4599, 33.104, 61.7835, 117.605" \
           );
         }
         rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.8877, 11.3757, 18.526, 33.0049, 62.5547, 121.835, 240.538", \
-            "7.97095, 11.4891, 18.6115, 33.0653, 62.571, 121.913, 240.536", \
-            "8.24815, 11.7013, 18.782, 33.1703, 62.6914, 121.982, 240.455", \
-            "9.14893, 12.5111, 19.3919, 33.535, 62.9154, 122.061, 240.495", \
-            "10.5028, 13.6995, 20.4263, 34.5392, 63.8055, 122.859, 240.69", \
-            "12.7668, 15.8787, 22.2768, 35.9712, 64.9198, 123.707, 240.921", \
-            "16.3397, 19.5267, 25.7661, 38.9138, 67.1049, 125.267, 241.635" \
+            "7.89019, 11.3701, 18.4848, 32.986, 62.4638, 121.755, 240.55", \
+            "7.92728, 11.4092, 18.4786, 32.9986, 62.4517, 121.741, 240.532", \
+            "8.23892, 11.6113, 18.6291, 33.0586, 62.471, 121.74, 240.444", \
+            "9.17305, 12.4954, 19.283, 33.5046, 62.7456, 121.783, 240.497", \
+            "10.5386, 13.8038, 20.3923, 34.3504, 63.288, 122.344, 240.743", \
+            "12.7864, 16.0618, 22.4718, 35.8267, 64.1775, 122.996, 241.004", \
+            "16.3621, 19.8469, 26.4079, 38.9681, 66.4521, 124.303, 241.666" \
           );
         }
         cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.0859, 13.9638, 17.1827, 23.0598, 34.3606, 57.1556, 102.161", \
-            "12.9107, 14.8177, 18.0959, 24.0564, 35.3903, 58.0516, 102.976", \
-            "14.663, 16.6131, 19.9446, 25.9754, 37.313, 59.6839, 104.465", \
-            "17.3073, 19.4396, 22.9579, 29.1251, 40.573, 63.0376, 108.151", \
-            "19.6912, 22.0109, 25.7293, 32.077, 43.8202, 66.67, 112.068", \
-            "21.1784, 23.7656, 27.7925, 34.3597, 46.528, 69.8533, 115.617", \
-            "19.4382, 22.4046, 26.8958, 33.942, 47.3635, 71.6864, 118.446" \
+            "12.0843, 13.9476, 17.178, 23.0604, 34.486, 57.3152, 102.175", \
+            "13.1047, 14.9856, 18.2663, 24.2205, 35.648, 58.1776, 102.763", \
+            "15.0056, 16.9112, 20.2204, 26.2293, 37.624, 59.8201, 104.139", \
+            "17.3016, 19.3532, 22.8608, 29.1223, 40.832, 63.4909, 108.077", \
+            "19.6657, 21.8643, 25.5554, 32.0195, 44.1064, 67.5328, 113.155", \
+            "21.1514, 23.5795, 27.5662, 34.3236, 46.6289, 70.5335, 117.134", \
+            "19.4382, 22.1733, 26.6474, 33.9396, 46.6977, 71.0327, 118.443" \
           );
         }
         fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.13909, 9.97776, 15.6063, 27.1017, 50.4951, 97.5974, 192.096", \
-            "7.24953, 10.089, 15.731, 27.1667, 50.5048, 97.6246, 192.1", \
-            "7.47262, 10.2669, 15.8898, 27.2731, 50.6532, 97.7773, 192.076", \
-            "8.53999, 11.2425, 16.6485, 27.7811, 50.9375, 97.9965, 192.148", \
-            "9.95435, 12.6372, 17.9782, 29.161, 52.179, 99.0537, 192.406", \
-            "12.1152, 14.8192, 20.1117, 31.0598, 53.7049, 100.124, 192.947", \
-            "15.4876, 18.248, 23.7654, 34.4513, 56.3849, 102.136, 193.801" \
+            "7.13459, 9.97144, 15.6307, 27.0934, 50.3957, 97.5312, 192.162", \
+            "7.15189, 10.0198, 15.6684, 27.1014, 50.4093, 97.5358, 192.167", \
+            "7.52807, 10.2636, 15.8004, 27.2243, 50.4704, 97.6006, 192.082", \
+            "8.52035, 11.3095, 16.6903, 27.7962, 50.7455, 97.5818, 192.133", \
+            "9.89093, 12.6878, 18.0431, 29.0377, 51.6132, 98.3675, 192.448", \
+            "12.1215, 15.0044, 20.3148, 30.8529, 53.1138, 99.2967, 192.963", \
+            "15.6707, 18.6663, 24.387, 34.655, 55.8396, 101.053, 193.808" \
           );
         }
       }

@@ -50,7 +50,7 @@ library (racorr_L_late_tt_0p70v_25c) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   lu_table_template (delay_template_7x7_1) {
     variable_1 : input_net_transition;
@@ -115,6 +115,160 @@ library (racorr_L_late_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -243.0467644;
+        racorr_cell_rise_a : 632.1482401;
+        racorr_cell_rise_mu : -1.238045144;
+        racorr_cell_rise_sigma : 0.00999641388;
+        racorr_rise_transition_t0 : 37.4851166;
+        racorr_rise_transition_a : 2.786641412;
+        racorr_rise_transition_mu : 0.4720984906;
+        racorr_rise_transition_sigma : 0.007844921242;
+        racorr_cell_fall_t0 : -274.3970778;
+        racorr_cell_fall_a : 843.9051411;
+        racorr_cell_fall_mu : -1.717163037;
+        racorr_cell_fall_sigma : 0.0155739335;
+        racorr_fall_transition_t0 : 32.19827453;
+        racorr_fall_transition_a : 0.00339116112;
+        racorr_fall_transition_mu : 0.6687667827;
+        racorr_fall_transition_sigma : 0.008639709776;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.8635, 15.6436, 23.0604, 37.7444, 67.0333, 125.689, 242.952", \
+            "12.8178, 16.5894, 24.0383, 38.7573, 68.0216, 126.399, 243.739", \
+            "14.8829, 18.5744, 25.9497, 40.6625, 69.9583, 128.333, 245.953", \
+            "18.4218, 22.6698, 30.1476, 44.6639, 73.8315, 132.185, 249.52", \
+            "24.4998, 29.4752, 38.2581, 53.4842, 82.2064, 140.215, 256.739", \
+            "35.672, 41.5441, 51.8576, 69.6405, 100.298, 157.356, 272.996", \
+            "55.4872, 62.892, 75.5151, 96.7426, 132.757, 194.035, 307.824", \
+            "90.7139, 100.405, 116.672, 143.149, 186.501, 258.91, 381.741" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "18.0408, 26.0159, 42.0076, 74.0236, 138.054, 266.152, 522.32", \
+            "18.1193, 26.0366, 42.0059, 74.012, 138.065, 266.14, 522.364", \
+            "19.4781, 27.015, 42.4833, 74.0403, 138.074, 266.135, 522.368", \
+            "23.0629, 29.9564, 44.7105, 75.3968, 138.284, 266.177, 522.364", \
+            "29.7399, 37.3695, 51.1206, 80.1694, 141.264, 266.86, 522.361", \
+            "40.4643, 48.2661, 63.6373, 93.0068, 151.026, 272.737, 523.848", \
+            "64.7919, 72.5845, 87.2561, 116.818, 177.009, 292.82, 535.983", \
+            "108.923, 117.457, 134.595, 160.753, 225.207, 344.155, 576.256" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.14253, 8.93585, 12.424, 19.3015, 33.1034, 60.9408, 116.621", \
+            "8.55881, 10.3822, 13.9265, 20.8542, 34.5256, 62.0638, 117.718", \
+            "11.3813, 13.3232, 16.9007, 23.9085, 37.6953, 65.0101, 120.268", \
+            "15.6084, 18.3108, 22.7419, 29.9557, 43.8642, 71.3576, 127.026", \
+            "21.7595, 25.4722, 31.6148, 41.2574, 56.0836, 83.7894, 138.712", \
+            "30.993, 36.0327, 44.4537, 57.8057, 78.0771, 108.327, 163.599", \
+            "45.307, 52.1479, 63.5884, 81.8789, 109.932, 151.617, 212.813", \
+            "68.4262, 77.6643, 93.1462, 117.988, 156.341, 213.995, 298.567" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.47244, 12.0139, 19.0987, 33.2489, 61.5871, 118.269, 231.566", \
+            "8.65088, 12.1649, 19.1456, 33.2558, 61.6167, 118.169, 231.63", \
+            "10.7212, 13.4706, 20.1219, 33.6604, 61.6254, 118.295, 231.555", \
+            "15.2052, 18.1135, 23.4173, 36.0811, 62.8538, 118.416, 231.587", \
+            "23.4258, 26.8083, 32.8364, 43.5742, 68.4706, 121.247, 231.788", \
+            "38.1691, 42.508, 49.8343, 62.2486, 84.0378, 133.051, 238.272", \
+            "64.5766, 70.6428, 80.4008, 95.9506, 121.414, 165.048, 262.651", \
+            "112.763, 121.309, 134.951, 155.93, 188.043, 233.742, 328.66" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -186.9483293;
+        racorr_cell_rise_a : 408.0756719;
+        racorr_cell_rise_mu : -0.8293962266;
+        racorr_cell_rise_sigma : 0.009805655155;
+        racorr_rise_transition_t0 : 36.18223242;
+        racorr_rise_transition_a : 2.438908666;
+        racorr_rise_transition_mu : 0.4841346622;
+        racorr_rise_transition_sigma : 0.008778663613;
+        racorr_cell_fall_t0 : -248.4240379;
+        racorr_cell_fall_a : 720.8457197;
+        racorr_cell_fall_mu : -1.522638724;
+        racorr_cell_fall_sigma : 0.01548667438;
+        racorr_fall_transition_t0 : 33.1622011;
+        racorr_fall_transition_a : 0.03222605219;
+        racorr_fall_transition_mu : 0.6523768568;
+        racorr_fall_transition_sigma : 0.008251489875;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "12.1824, 15.9656, 23.3891, 38.0792, 67.312, 126.044, 243.331", \
+            "13.0812, 16.847, 24.2942, 39.0141, 68.2674, 126.547, 243.923", \
+            "14.8322, 18.5081, 25.8665, 40.5808, 69.9012, 128.242, 245.895", \
+            "17.6297, 21.6552, 29.0708, 43.5427, 72.7003, 131.121, 248.319", \
+            "22.2939, 26.8509, 35.1059, 50.1312, 78.7396, 136.705, 253.353", \
+            "31.0614, 36.3543, 45.7021, 62.2544, 92.2564, 149.124, 264.586", \
+            "46.7769, 53.4197, 64.7478, 83.8719, 117.09, 176.83, 290.114", \
+            "74.1999, 82.8723, 97.4831, 121.328, 160.369, 226.928, 346.299" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "18.0359, 26.0128, 42.0053, 74.021, 138.063, 266.148, 522.31", \
+            "18.0916, 26.0341, 42.0126, 74.0194, 138.071, 266.137, 522.361", \
+            "18.9791, 26.6671, 42.3253, 74.0408, 138.076, 266.138, 522.354", \
+            "21.6931, 28.7883, 43.9522, 75.0701, 138.327, 266.175, 522.359", \
+            "28.2211, 34.9921, 49.0505, 78.7284, 140.68, 266.901, 522.385", \
+            "41.8397, 48.1507, 61.4575, 89.7215, 148.554, 271.837, 524", \
+            "68.4075, 75.082, 88.3922, 114.042, 170.637, 288.145, 534.211", \
+            "122.213, 127.416, 140.696, 167.12, 219.946, 332.2, 567.321" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.57974, 9.42997, 12.987, 19.931, 33.79, 61.6691, 117.373", \
+            "9.02208, 10.8946, 14.4937, 21.4755, 35.182, 62.7711, 118.444", \
+            "11.9842, 13.8744, 17.4999, 24.5484, 38.3607, 65.6966, 121.105", \
+            "16.6547, 19.2132, 23.4783, 30.6416, 44.5581, 72.0736, 127.74", \
+            "23.4645, 26.9505, 32.8198, 42.1749, 56.8344, 84.5277, 139.444", \
+            "33.777, 38.4515, 46.4087, 59.2792, 79.1296, 109.116, 164.369", \
+            "50.2179, 56.3875, 66.9987, 84.3969, 111.669, 152.787, 213.649", \
+            "77.7631, 85.8846, 99.8808, 123.008, 159.707, 216.079, 299.875" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.89303, 13.4463, 20.5201, 34.6677, 62.9934, 119.581, 232.895", \
+            "10.129, 13.596, 20.5747, 34.6723, 62.9539, 119.632, 232.991", \
+            "12.0141, 14.9427, 21.5421, 35.0754, 62.9944, 119.685, 233.026", \
+            "16.8256, 19.5862, 24.8184, 37.4805, 64.2927, 119.762, 233.027", \
+            "25.5743, 28.7562, 34.5714, 45.0209, 69.9383, 122.626, 233.299", \
+            "41.5633, 45.4975, 52.3191, 64.2353, 85.3659, 134.357, 239.674", \
+            "71.0937, 76.3498, 85.088, 99.4515, 123.993, 166.3, 264.126", \
+            "126.481, 133.597, 145.344, 164.026, 193.59, 240.654, 328.387" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -168,83 +322,6 @@ library (racorr_L_late_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 8.962886415;
-        racorr_cell_rise_a : 27.30414866;
-        racorr_cell_rise_mu : 0.1326093941;
-        racorr_cell_rise_sigma : 0.0132011669;
-        racorr_rise_transition_t0 : 31.54456146;
-        racorr_rise_transition_a : 4.408938662;
-        racorr_rise_transition_mu : 0.4416341069;
-        racorr_rise_transition_sigma : 0.01323338244;
-        racorr_cell_fall_t0 : -2.268712984;
-        racorr_cell_fall_a : 40.28743451;
-        racorr_cell_fall_mu : -0.02536199916;
-        racorr_cell_fall_sigma : 0.01406072435;
-        racorr_fall_transition_t0 : 32.8145857;
-        racorr_fall_transition_a : 1.332576201;
-        racorr_fall_transition_mu : 0.5060549117;
-        racorr_fall_transition_sigma : 0.01395534491;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "6.16798, 8.92257, 14.2793, 24.8658, 45.9758, 88.5849, 174.018", \
-            "7.77629, 10.4992, 15.8464, 26.3692, 47.2939, 89.5068, 174.855", \
-            "10.4805, 13.7301, 19.0344, 29.4647, 50.4724, 92.3778, 177.105", \
-            "14.4669, 18.7003, 25.2606, 35.6961, 56.91, 99.0598, 183.281", \
-            "20.8119, 26.4089, 35.2023, 48.5679, 70.3874, 112.507, 196.319", \
-            "31.2245, 38.5751, 50.2037, 68.1452, 96.0275, 139.214, 222.443", \
-            "48.9308, 58.6299, 73.9426, 97.6681, 134.494, 189.448, 274.287", \
-            "80.2128, 92.8927, 113.113, 144.378, 191.684, 263.635, 371" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "8.18177, 13.9515, 25.746, 49.4306, 96.5662, 190.825, 379.512", \
-            "8.99931, 14.3358, 25.6451, 49.0583, 96.1162, 190.408, 379.384", \
-            "11.3258, 16.1775, 26.7173, 49.2004, 95.6096, 189.978, 379.484", \
-            "15.6032, 20.9631, 30.6266, 51.7075, 96.3622, 189.503, 379.526", \
-            "22.8633, 29.7406, 40.7474, 59.7341, 101.386, 190.02, 375.3", \
-            "34.9296, 43.4334, 57.2036, 78.5942, 117.414, 200.044, 376.199", \
-            "55.5876, 66.1518, 82.9822, 109.192, 154.61, 231.893, 396.05", \
-            "92.2532, 105.021, 125.367, 156.743, 214.962, 305.408, 459.057" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "5.53509, 7.86371, 12.3815, 21.3326, 39.2228, 75.3399, 147.809", \
-            "7.08157, 9.40258, 13.917, 22.7976, 40.5185, 76.2921, 148.633", \
-            "9.3156, 12.3257, 16.9935, 25.777, 43.5635, 79.044, 151.118", \
-            "12.5129, 16.4326, 22.4905, 31.7018, 49.6978, 85.369, 156.674", \
-            "17.1076, 22.3821, 30.6169, 43.0528, 62.7117, 98.4678, 169.471", \
-            "23.9049, 31.0106, 42.1501, 59.1185, 85.3333, 124.32, 195.019", \
-            "34.3064, 43.8919, 58.9879, 82.0383, 116.96, 168.662, 245.335", \
-            "50.9517, 63.8958, 84.3656, 115.759, 161.321, 229.553, 330.595" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "6.45377, 10.8775, 20.1302, 38.7454, 75.7324, 149.638, 297.524", \
-            "7.32163, 11.4108, 20.1404, 38.3649, 75.1991, 149.152, 297.442", \
-            "9.74248, 13.3778, 21.4093, 38.6966, 74.7217, 148.637, 297.518", \
-            "13.42, 17.9541, 25.5821, 41.577, 75.9394, 148.266, 297.54", \
-            "20.629, 26.2291, 35.4581, 50.7624, 82.4062, 150.503, 293.438", \
-            "33.1077, 40.2198, 51.4954, 69.688, 100.506, 162.747, 296.351", \
-            "54.9248, 64.1852, 78.3814, 100.376, 137.248, 197.938, 319.529", \
-            "93.8984, 105.847, 124.108, 151.447, 197.078, 269.217, 386.772" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -296,72 +373,72 @@ library (racorr_L_late_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 3.970314417;
-        racorr_cell_rise_a : 31.61702625;
-        racorr_cell_rise_mu : 0.06576343215;
-        racorr_cell_rise_sigma : 0.01579278555;
-        racorr_rise_transition_t0 : 29.36729856;
-        racorr_rise_transition_a : 2.405391774;
-        racorr_rise_transition_mu : 0.490429504;
-        racorr_rise_transition_sigma : 0.0145324683;
-        racorr_cell_fall_t0 : -411.2646504;
-        racorr_cell_fall_a : 2302.047723;
-        racorr_cell_fall_mu : -4.308900451;
-        racorr_cell_fall_sigma : 0.01130276279;
-        racorr_fall_transition_t0 : 29.40661739;
-        racorr_fall_transition_a : 1.3104445;
-        racorr_fall_transition_mu : 0.5166369997;
-        racorr_fall_transition_sigma : 0.01211321736;
+        racorr_cell_rise_t0 : 4.401053011;
+        racorr_cell_rise_a : 13.71175198;
+        racorr_cell_rise_mu : 0.1318203832;
+        racorr_cell_rise_sigma : 0.01595267989;
+        racorr_rise_transition_t0 : 15.2784556;
+        racorr_rise_transition_a : 1.536512982;
+        racorr_rise_transition_mu : 0.4839865893;
+        racorr_rise_transition_sigma : 0.01417108334;
+        racorr_cell_fall_t0 : -90.60775018;
+        racorr_cell_fall_a : 282.8130679;
+        racorr_cell_fall_mu : -1.729346624;
+        racorr_cell_fall_sigma : 0.01113351265;
+        racorr_fall_transition_t0 : 14.50461333;
+        racorr_fall_transition_a : 1.219910779;
+        racorr_fall_transition_mu : 0.4673416371;
+        racorr_fall_transition_sigma : 0.01165569087;
         cell_rise (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.34752, 9.47297, 13.59, 21.7013, 37.9164, 70.6619, 136.324", \
-            "9.00286, 11.1075, 15.205, 23.2485, 39.2939, 71.6402, 136.999", \
-            "12.1231, 14.4661, 18.4998, 26.4406, 42.577, 74.6863, 139.904", \
-            "16.8346, 19.7944, 24.7636, 32.8454, 49.2092, 81.5847, 146.935", \
-            "24.5477, 28.3949, 34.9534, 45.5731, 63.1407, 95.3265, 159.746", \
-            "37.5423, 42.5374, 51.056, 65.0541, 87.7942, 122.558, 185.643", \
-            "60.2403, 66.8313, 77.9485, 96.1703, 124.813, 169.442, 237.217" \
+            "7.34783, 9.46344, 13.5846, 21.7004, 37.9934, 70.7703, 136.316", \
+            "8.84066, 10.9656, 15.127, 23.3101, 39.4768, 71.9894, 137.212", \
+            "11.9278, 14.0886, 18.2535, 26.4867, 42.7715, 75.0538, 140.278", \
+            "16.8272, 19.7684, 24.5924, 32.8494, 49.2064, 81.6905, 146.943", \
+            "24.5152, 28.4602, 35.0353, 45.3853, 62.0581, 94.6506, 160.058", \
+            "37.4268, 42.4961, 51.1505, 65.2073, 86.8163, 120.439, 185.811", \
+            "60.2313, 66.7332, 77.8143, 96.1859, 125.426, 169.606, 237.324" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.63398, 14.0905, 23.1082, 41.2124, 77.3157, 149.53, 293.959", \
-            "10.1904, 14.355, 22.9903, 40.7473, 76.7495, 148.945, 293.923", \
-            "12.2019, 16.0394, 24.0909, 41.0107, 76.2606, 148.407, 293.951", \
-            "16.4744, 20.5785, 27.9821, 43.86, 77.5252, 148.159, 293.95", \
-            "24.3778, 29.3798, 37.8512, 52.1554, 83.4269, 150.296, 290.848", \
-            "37.5667, 43.4466, 53.4875, 69.9512, 100.379, 162.526, 295.256", \
-            "60.5994, 67.0441, 78.6564, 97.6988, 135.379, 196.562, 320.002" \
+            "9.63378, 14.1336, 23.1461, 41.2134, 77.3237, 149.588, 293.947", \
+            "10.0605, 14.3382, 23.1837, 41.2209, 77.3211, 149.562, 293.961", \
+            "11.9018, 15.8116, 24.1344, 41.4775, 77.3641, 149.543, 293.967", \
+            "16.3581, 20.0431, 27.5326, 43.7921, 78.2497, 149.587, 293.94", \
+            "22.9541, 28.0948, 36.5011, 51.1904, 83.3873, 151.757, 293.967", \
+            "35.4075, 40.6752, 50.2305, 68.8673, 98.4558, 162.307, 298.253", \
+            "60.361, 67.1172, 78.3813, 95.0174, 133.983, 193.04, 319.965" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.26406, 8.21924, 12.0091, 19.5335, 34.5379, 64.9799, 125.964", \
-            "7.3415, 9.30259, 13.1055, 20.5878, 35.5547, 65.5814, 126.518", \
-            "8.89715, 11.1565, 15.1675, 22.5773, 37.6113, 67.5178, 127.864", \
-            "11.319, 13.9638, 18.5267, 26.4592, 41.638, 71.6035, 131.689", \
-            "14.5543, 18.0803, 23.9311, 33.4883, 50.2393, 80.3112, 139.889", \
-            "19.1345, 23.8731, 31.7402, 44.2105, 64.121, 97.1234, 156.278", \
-            "25.7309, 32.1595, 42.8749, 59.8217, 84.6838, 123.687, 188.036" \
+            "6.26374, 8.18826, 11.98, 19.5245, 34.6083, 65.1037, 125.957", \
+            "7.26198, 9.1706, 12.9564, 20.4958, 35.5403, 66.4613, 126.752", \
+            "8.90291, 11.0819, 14.9304, 22.4065, 37.4299, 67.4765, 128.753", \
+            "11.3164, 14.038, 18.6102, 26.4501, 41.291, 71.1787, 131.645", \
+            "14.6153, 18.2988, 24.2271, 33.6978, 49.5477, 79.0588, 139.055", \
+            "19.1847, 24.1438, 32.1395, 44.5491, 63.888, 95.6903, 154.681", \
+            "25.7339, 32.3458, 43.0721, 59.828, 85.2774, 124.329, 188.032" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.60304, 11.569, 19.5683, 35.6754, 67.7825, 132.02, 260.593", \
-            "8.17478, 11.9749, 19.7243, 35.5216, 67.563, 131.828, 260.59", \
-            "9.96186, 13.3555, 20.7358, 36.099, 67.5943, 131.587, 260.541", \
-            "13.1243, 16.9054, 23.9588, 38.3198, 68.9325, 132.004, 260.538", \
-            "20.2644, 24.1648, 31.5561, 45.6553, 74.2509, 134.944, 259.953", \
-            "33.4304, 37.6955, 45.6273, 60.1943, 88.8314, 145.343, 264.682", \
-            "56.0302, 61.3773, 70.6878, 86.6527, 117.436, 173.702, 284.611" \
+            "7.60153, 11.6, 19.6247, 35.6702, 67.8147, 132.111, 260.594", \
+            "8.06093, 11.9377, 19.787, 35.6987, 67.819, 132.121, 260.593", \
+            "9.69349, 13.1244, 20.6754, 36.2725, 67.9295, 132.128, 260.579", \
+            "13.0847, 16.5099, 23.5547, 38.2744, 69.2506, 132.573, 260.532", \
+            "20.3362, 23.7377, 30.4444, 44.4674, 73.6132, 135.206, 261.281", \
+            "33.2399, 37.4041, 44.6553, 58.2603, 86.2947, 144.088, 266.294", \
+            "55.9355, 61.4103, 70.7152, 86.2704, 113.936, 169.443, 284.606" \
           );
         }
       }
@@ -369,72 +446,72 @@ library (racorr_L_late_tt_0p70v_25c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 3.789443859;
-        racorr_cell_rise_a : 31.98758247;
-        racorr_cell_rise_mu : 0.05185022389;
-        racorr_cell_rise_sigma : 0.015883511;
-        racorr_rise_transition_t0 : 28.14411629;
-        racorr_rise_transition_a : 2.606122729;
-        racorr_rise_transition_mu : 0.4675815641;
-        racorr_rise_transition_sigma : 0.01554523117;
-        racorr_cell_fall_t0 : -48.1288809;
-        racorr_cell_fall_a : 124.1454725;
-        racorr_cell_fall_mu : -0.5521781163;
-        racorr_cell_fall_sigma : 0.01271783357;
-        racorr_fall_transition_t0 : 31.42286786;
-        racorr_fall_transition_a : 1.265270579;
-        racorr_fall_transition_mu : 0.5067770629;
-        racorr_fall_transition_sigma : 0.009750800305;
+        racorr_cell_rise_t0 : 4.903953552;
+        racorr_cell_rise_a : 13.21631326;
+        racorr_cell_rise_mu : 0.12450284;
+        racorr_cell_rise_sigma : 0.01608802575;
+        racorr_rise_transition_t0 : 15.26242635;
+        racorr_rise_transition_a : 1.234594445;
+        racorr_rise_transition_mu : 0.4802220855;
+        racorr_rise_transition_sigma : 0.0159884373;
+        racorr_cell_fall_t0 : 0.8508027441;
+        racorr_cell_fall_a : 16.43012372;
+        racorr_cell_fall_mu : 0.06699086965;
+        racorr_cell_fall_sigma : 0.01272172569;
+        racorr_fall_transition_t0 : 16.95398567;
+        racorr_fall_transition_a : 0.6358562528;
+        racorr_fall_transition_mu : 0.5130298859;
+        racorr_fall_transition_sigma : 0.009992163637;
         cell_rise (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.56451, 8.78343, 13.0049, 21.2172, 37.4556, 70.2169, 135.899", \
-            "8.17974, 10.3475, 14.5431, 22.6968, 38.8164, 71.211, 136.661", \
-            "10.9637, 13.5689, 17.7485, 25.7785, 42.0137, 74.2109, 139.506", \
-            "15.1473, 18.4283, 23.7513, 32.0578, 48.5312, 81.0348, 146.477", \
-            "22.015, 26.3165, 33.3734, 44.4572, 62.3983, 94.6955, 159.217", \
-            "33.5242, 39.2346, 48.5578, 63.302, 86.6822, 121.861, 184.994", \
-            "53.3735, 61.087, 73.5764, 93.1638, 122.896, 168.274, 236.377" \
+            "6.56498, 8.78521, 13.0221, 21.216, 37.5575, 70.3336, 135.892", \
+            "7.98583, 10.1869, 14.4654, 22.7586, 39.0207, 71.5693, 136.875", \
+            "10.8484, 13.2323, 17.4713, 25.8292, 42.2322, 74.6041, 139.881", \
+            "15.1449, 18.4441, 23.648, 32.0561, 48.5502, 81.1493, 146.485", \
+            "21.9794, 26.395, 33.4992, 44.3474, 61.2681, 93.9783, 159.508", \
+            "33.4546, 39.2519, 48.6974, 63.4897, 85.7076, 119.625, 185.138", \
+            "53.3802, 61.0591, 73.5119, 93.1765, 123.472, 168.409, 236.487" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.99766, 12.511, 21.5209, 39.5734, 75.6612, 147.861, 292.211", \
-            "8.67255, 12.7439, 21.3298, 39.101, 75.0459, 147.248, 292.197", \
-            "10.9366, 14.5763, 22.4675, 39.3292, 74.4835, 146.649, 292.185", \
-            "15.0858, 19.399, 26.5282, 42.1719, 75.7516, 146.273, 292.206", \
-            "22.386, 27.6499, 36.4247, 50.7402, 81.7482, 148.519, 289.081", \
-            "34.8077, 41.1017, 51.7553, 68.7587, 99.1531, 160.94, 293.349", \
-            "56.4298, 63.9131, 76.5011, 96.5155, 134.448, 195.626, 318.203" \
+            "7.9854, 12.4945, 21.5119, 39.5696, 75.6724, 147.888, 292.212", \
+            "8.3435, 12.6342, 21.5204, 39.5484, 75.6737, 147.876, 292.204", \
+            "10.4599, 14.1255, 22.4481, 39.8085, 75.652, 147.871, 292.216", \
+            "15.0613, 18.8134, 26.0018, 42.1124, 76.5364, 147.813, 292.208", \
+            "21.5602, 26.824, 35.2521, 49.6673, 81.5906, 149.989, 292.19", \
+            "31.5501, 37.9042, 48.5757, 67.5577, 96.9437, 160.631, 296.417", \
+            "56.2412, 63.5333, 75.6973, 93.6091, 132.751, 191.675, 318.164" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.13864, 8.13831, 11.9963, 19.566, 34.6862, 65.0862, 126.05", \
-            "7.55304, 9.53589, 13.3764, 20.9018, 35.8837, 66.0592, 126.872", \
-            "9.59254, 12.1543, 16.2133, 23.6383, 38.7071, 68.6654, 129.309", \
-            "12.4694, 15.6861, 20.9346, 29.1306, 44.387, 74.5365, 135.239", \
-            "16.6632, 20.8892, 27.8587, 38.8392, 56.5035, 86.5314, 146.491", \
-            "22.8689, 28.4671, 37.7231, 52.3889, 75.4067, 110.182, 169.071", \
-            "32.3681, 39.8308, 52.2014, 71.8312, 101.188, 146.112, 213.706" \
+            "6.13958, 8.14024, 12.0011, 19.5624, 34.7102, 65.1581, 126.043", \
+            "7.38803, 9.39516, 13.3049, 20.9353, 35.9931, 66.2181, 127.008", \
+            "9.54755, 12.0093, 15.9717, 23.6619, 38.8245, 68.8618, 129.516", \
+            "12.4696, 15.7679, 21.0119, 29.1424, 44.3826, 74.5923, 135.241", \
+            "16.6797, 21.0454, 28.101, 39.004, 55.4959, 85.8155, 146.59", \
+            "22.899, 28.6666, 38.0151, 52.6873, 74.95, 108.213, 168.925", \
+            "32.3605, 39.9748, 52.3638, 71.8364, 101.827, 146.877, 213.766" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.56838, 11.5246, 19.5464, 35.6785, 67.7843, 132.016, 260.593", \
-            "8.48658, 12.0671, 19.6272, 35.3045, 67.3255, 131.612, 260.641", \
-            "11.0467, 14.1894, 21.1163, 35.8753, 67.0216, 131.171, 260.618", \
-            "14.6666, 18.8251, 25.517, 39.1393, 68.6345, 131.262, 260.628", \
-            "21.8612, 26.5839, 34.7556, 48.6934, 76.1453, 134.924, 258.58", \
-            "34.8383, 40.4387, 49.89, 65.8596, 95.0454, 149.64, 265.089", \
-            "57.8699, 64.73, 76.1963, 94.5967, 128.563, 185.946, 292.948" \
+            "7.56658, 11.5884, 19.6297, 35.6753, 67.8131, 132.111, 260.593", \
+            "8.36399, 11.9618, 19.6705, 35.6803, 67.7942, 132.073, 260.585", \
+            "11.1591, 13.9905, 21.0042, 36.2037, 67.8418, 132.06, 260.591", \
+            "14.671, 18.6339, 25.2171, 39.1168, 69.2315, 132.106, 260.593", \
+            "21.7454, 25.773, 33.7146, 47.7219, 75.4598, 135.299, 260.859", \
+            "34.6001, 39.7762, 48.2407, 64.1041, 92.731, 147.832, 266.982", \
+            "57.7516, 64.7978, 76.1338, 93.3932, 124.858, 182.321, 292.899" \
           );
         }
       }
@@ -542,72 +619,72 @@ library (racorr_L_late_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -117.0373918;
-        racorr_cell_rise_a : 251.5893888;
-        racorr_cell_rise_mu : -0.7333625571;
-        racorr_cell_rise_sigma : 0.01470700652;
-        racorr_rise_transition_t0 : 18.33301997;
-        racorr_rise_transition_a : 4.913693485;
-        racorr_rise_transition_mu : 0.4258763702;
-        racorr_rise_transition_sigma : 0.01636819829;
-        racorr_cell_fall_t0 : -76.32783579;
-        racorr_cell_fall_a : 153.8839566;
-        racorr_cell_fall_mu : -0.4370705256;
-        racorr_cell_fall_sigma : 0.01418083527;
-        racorr_fall_transition_t0 : 17.57153834;
-        racorr_fall_transition_a : 3.400276596;
-        racorr_fall_transition_mu : 0.4186671425;
-        racorr_fall_transition_sigma : 0.01723830703;
+        racorr_cell_rise_t0 : -23.37764565;
+        racorr_cell_rise_a : 49.54155397;
+        racorr_cell_rise_mu : -0.1477264509;
+        racorr_cell_rise_sigma : 0.01476857347;
+        racorr_rise_transition_t0 : 9.604103841;
+        racorr_rise_transition_a : 3.162864693;
+        racorr_rise_transition_mu : 0.3984429681;
+        racorr_rise_transition_sigma : 0.01629929132;
+        racorr_cell_fall_t0 : -7.313040565;
+        racorr_cell_fall_a : 26.05124513;
+        racorr_cell_fall_mu : 0.09252114319;
+        racorr_cell_fall_sigma : 0.01441941538;
+        racorr_fall_transition_t0 : 10.22403635;
+        racorr_fall_transition_a : 1.632197703;
+        racorr_fall_transition_mu : 0.4530390835;
+        racorr_fall_transition_sigma : 0.01524577591;
         cell_rise (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.956, 17.2618, 21.4564, 29.4701, 45.8867, 78.9142, 144.522", \
-            "16.6189, 18.8942, 23.0791, 31.0904, 47.3694, 79.8894, 144.809", \
-            "19.9148, 22.107, 26.2052, 34.094, 50.1653, 81.9819, 146.186", \
-            "25.0583, 27.1995, 31.2481, 39.061, 55.2431, 87.1052, 151.087", \
-            "33.2941, 35.4596, 39.5013, 47.3537, 63.4896, 95.4398, 159.126", \
-            "46.3576, 48.6432, 52.811, 60.6606, 76.1673, 107.577, 170.335", \
-            "67.8388, 70.3837, 74.9397, 83.1142, 97.2018, 127.016, 187.916" \
+            "14.9581, 17.2269, 21.3953, 29.4698, 45.7884, 78.8275, 144.519", \
+            "16.4108, 18.6694, 22.8229, 30.8685, 47.043, 79.7815, 145.235", \
+            "19.4408, 21.6745, 25.7856, 33.7655, 49.7249, 81.7988, 146.846", \
+            "25.0453, 27.2645, 31.2989, 39.0514, 54.6336, 86.2939, 150.911", \
+            "33.5901, 35.9058, 39.979, 47.6406, 62.9081, 94.0165, 157.774", \
+            "46.761, 49.2704, 53.4896, 61.0544, 75.9932, 106.341, 168.322", \
+            "67.8502, 70.6867, 75.3148, 83.1103, 97.8954, 127.61, 187.924" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.12817, 13.3479, 22.0399, 39.8097, 75.5648, 147.395, 291.436", \
-            "9.04394, 13.2944, 21.9625, 39.7905, 75.4698, 147.382, 291.452", \
-            "9.17545, 13.3526, 21.9845, 39.8248, 75.5002, 147.358, 291.373", \
-            "9.97865, 14.0794, 22.5151, 40.1698, 75.655, 147.346, 291.441", \
-            "11.3027, 15.1957, 23.3516, 40.6941, 75.8743, 147.457, 291.573", \
-            "13.5561, 17.3603, 25.0759, 41.6868, 76.3436, 147.624, 291.751", \
-            "17.1186, 21.0426, 28.5584, 44.3584, 78.039, 148.627, 292.513" \
+            "9.12707, 13.3555, 22.0721, 39.8027, 75.5729, 147.409, 291.438", \
+            "9.14426, 13.3821, 22.0861, 39.8036, 75.5713, 147.47, 291.417", \
+            "9.22819, 13.4754, 22.1224, 39.806, 75.553, 147.49, 291.397", \
+            "9.9894, 14.1023, 22.6061, 40.1534, 75.6943, 147.55, 291.399", \
+            "11.1437, 15.0742, 23.3903, 40.735, 76.1773, 147.827, 291.504", \
+            "13.4602, 16.9134, 24.8518, 41.7551, 76.9703, 148.349, 291.796", \
+            "17.1238, 20.4882, 27.9388, 44.295, 78.7844, 149.647, 292.521" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.8223, 17.9691, 21.7155, 28.6141, 42.5154, 70.5967, 126.21", \
-            "17.4608, 19.5826, 23.3294, 30.2344, 44.0653, 71.7356, 126.709", \
-            "20.8915, 22.9586, 26.6518, 33.5012, 47.2333, 74.3153, 128.588", \
-            "26.6621, 28.7607, 32.4774, 39.2661, 53.0321, 79.9968, 134.15", \
-            "36.2701, 38.4623, 42.3216, 49.2988, 63.1429, 90.2504, 144.206", \
-            "52.0729, 54.3998, 58.4799, 65.6385, 79.0864, 105.815, 159.035", \
-            "79.1921, 81.7744, 86.2543, 93.9019, 106.421, 131.857, 183.557" \
+            "15.8237, 17.9745, 21.716, 28.6122, 42.3523, 70.3523, 126.199", \
+            "17.3056, 19.455, 23.1981, 30.0901, 43.728, 71.5391, 127.08", \
+            "20.4758, 22.6152, 26.3591, 33.2723, 46.8633, 74.1507, 129.222", \
+            "26.6418, 28.7769, 32.4794, 39.2517, 52.4947, 79.275, 134.021", \
+            "36.4289, 38.7308, 42.5999, 49.4429, 62.5067, 88.915, 143.056", \
+            "52.1352, 54.6349, 58.7548, 65.7047, 78.6638, 104.49, 157.134", \
+            "79.1851, 81.9633, 86.5064, 93.8984, 106.958, 132.352, 183.568" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.26518, 11.6284, 18.3091, 32.0069, 59.8141, 115.958, 228.922", \
-            "8.14211, 11.506, 18.2167, 31.943, 59.6495, 115.816, 228.913", \
-            "8.1404, 11.4571, 18.1623, 31.9276, 59.6487, 115.823, 228.87", \
-            "9.0219, 12.275, 18.7827, 32.3799, 59.807, 115.908, 228.942", \
-            "10.8639, 13.9841, 20.1719, 33.1769, 60.2664, 116.144, 229.032", \
-            "13.6487, 16.6164, 22.4434, 34.4941, 61.0188, 116.383, 229.457", \
-            "17.9974, 20.7282, 26.378, 37.3483, 63.0212, 117.696, 230.253" \
+            "8.25956, 11.5525, 18.2928, 31.985, 59.8826, 116.077, 228.896", \
+            "8.26627, 11.576, 18.3099, 31.9985, 59.8417, 116.068, 228.868", \
+            "8.31066, 11.6127, 18.3354, 32.0216, 59.9073, 116.109, 228.89", \
+            "8.94143, 12.2042, 18.8206, 32.311, 60.0411, 116.221, 228.934", \
+            "10.6541, 13.6556, 20.034, 33.3325, 60.7225, 116.719, 228.931", \
+            "13.6094, 16.2273, 21.9346, 34.5867, 61.801, 117.44, 229.408", \
+            "17.9203, 20.6009, 25.828, 37.1647, 63.8014, 118.763, 230.212" \
           );
         }
       }

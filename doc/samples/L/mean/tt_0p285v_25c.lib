@@ -113,68 +113,68 @@ library (racorr_L_mean_tt_0p285v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "114.053, 154.938, 236.419, 398.828, 723.059, 1370.86, 2666.41", \
-            "114.87, 155.732, 236.915, 398.722, 722.226, 1370.19, 2666.15", \
-            "117.924, 158.844, 240.014, 401.68, 724.233, 1370.42, 2667.84", \
-            "124.977, 166.052, 247.344, 409.11, 731.533, 1377, 2671.08", \
-            "139.86, 181.201, 262.766, 424.799, 747.478, 1392.82, 2686.85", \
-            "168.812, 210.613, 292.695, 455.321, 778.613, 1425.13, 2720", \
-            "226.701, 268.612, 350.592, 512.618, 834.927, 1478.85, 2768.39", \
-            "330.142, 381.093, 465.485, 626.899, 948.698, 1590.35, 2874.08", \
-            "485.016, 561.474, 677.342, 853.734, 1176.3, 1816.79, 3095.6", \
-            "691.27, 816.828, 998.927, 1252.93, 1627.36, 2269.64, 3545.75", \
-            "935.724, 1140.16, 1438.3, 1842.06, 2399.1, 3164.97, 4445.73" \
+            "114.053, 154.949, 236.455, 398.774, 723.118, 1370.91, 2666.41", \
+            "115.175, 156.13, 237.499, 399.438, 723.499, 1371.7, 2667.34", \
+            "118.583, 159.678, 241.194, 403.205, 726.753, 1373.4, 2670.24", \
+            "125.543, 166.768, 248.359, 410.52, 734.267, 1380.15, 2673.48", \
+            "140.33, 181.807, 263.633, 426.134, 750.515, 1396.2, 2689.27", \
+            "168.934, 210.469, 292.158, 454.799, 779.097, 1425.09, 2718.29", \
+            "224.513, 266.285, 347.946, 511.279, 835.996, 1482.63, 2778.66", \
+            "325.677, 375.973, 459.433, 623.127, 946.762, 1592.95, 2887.27", \
+            "475.883, 550.369, 663.75, 844.658, 1168.53, 1817.7, 3113.52", \
+            "683.109, 806.776, 986.566, 1245.72, 1615.89, 2267.28, 3557.66", \
+            "935.724, 1139.58, 1437.05, 1844.41, 2381.38, 3154.93, 4445.73" \
           );
         }
         rise_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "150.272, 223.52, 369.977, 662.801, 1248.55, 2419.97, 4762.71", \
-            "150.41, 223.66, 370.092, 662.797, 1248.56, 2419.95, 4762.71", \
-            "150.55, 223.796, 370.21, 662.815, 1248.57, 2419.97, 4762.73", \
-            "150.688, 223.939, 370.324, 662.822, 1248.58, 2419.98, 4762.64", \
-            "150.827, 224.079, 370.443, 662.829, 1248.58, 2419.96, 4762.6", \
-            "151.132, 224.22, 370.566, 662.838, 1248.58, 2419.97, 4762.58", \
-            "161.799, 229.715, 369.676, 657.431, 1241.52, 2412.35, 4759.6", \
-            "211.967, 270.161, 396.347, 665.661, 1235.21, 2404.74, 4756.48", \
-            "339.059, 400.153, 506.999, 740.402, 1268.27, 2401.6, 4753.55", \
-            "596.851, 674.123, 796.14, 1000.21, 1447.91, 2489.54, 4763.42", \
-            "1065.38, 1185.49, 1356.5, 1602.27, 2015.02, 2887.25, 4970.2" \
+            "150.272, 223.511, 369.949, 662.817, 1248.48, 2419.9, 4762.71", \
+            "150.271, 223.513, 369.949, 662.807, 1248.48, 2419.86, 4762.64", \
+            "150.271, 223.511, 369.951, 662.818, 1248.49, 2419.85, 4762.58", \
+            "150.276, 223.521, 369.955, 662.826, 1248.51, 2419.91, 4762.63", \
+            "150.281, 223.528, 369.963, 662.835, 1248.52, 2419.93, 4762.74", \
+            "150.18, 223.386, 370.145, 662.998, 1248.53, 2419.94, 4762.65", \
+            "162.419, 231.167, 372.934, 663.16, 1248.54, 2419.92, 4762.6", \
+            "211.887, 271.257, 399.71, 673.382, 1248.09, 2418.73, 4762.46", \
+            "337.468, 400.85, 511.132, 751.161, 1287.61, 2422.06, 4762.52", \
+            "595.433, 674.378, 798.62, 1008.27, 1456.67, 2498.18, 4767.91", \
+            "1065.38, 1184.29, 1353.76, 1604.64, 2008.46, 2882.61, 4970.2" \
           );
         }
         cell_fall (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "45.3498, 60.4283, 90.7808, 151.225, 272.616, 514.57, 998.579", \
-            "47.4068, 62.5728, 92.4436, 151.793, 271.641, 513.929, 997.818", \
-            "51.8566, 67.0424, 96.9197, 156.228, 275.069, 513.225, 999.142", \
-            "60.9563, 76.2887, 106.232, 165.437, 283.755, 522.419, 1000.21", \
-            "79.132, 94.8624, 125.119, 184.465, 303.496, 541.485, 1022.08", \
-            "115.088, 131.683, 162.757, 222.778, 343.141, 582.908, 1064.12", \
-            "187.869, 207.687, 239.495, 300.002, 420.929, 659.707, 1135.92", \
-            "307.3, 341.408, 388.522, 452.837, 575.086, 813.603, 1286.17", \
-            "493.105, 552.495, 634.473, 739.88, 878.725, 1117.71, 1587.16", \
-            "769.628, 872.086, 1015.52, 1199.61, 1434.22, 1713.89, 2180.06", \
-            "1163.46, 1332.76, 1577.97, 1899.16, 2308.2, 2784.16, 3336.97" \
+            "45.3498, 60.4366, 90.8051, 151.147, 272.694, 514.643, 998.579", \
+            "47.521, 62.8028, 92.8924, 152.559, 273.16, 515.908, 999.981", \
+            "52.1344, 67.5703, 97.8975, 157.967, 278.155, 517.173, 1003.51", \
+            "61.0953, 76.6319, 106.906, 167.011, 286.581, 526.101, 1004.65", \
+            "78.9821, 94.8702, 125.338, 185.915, 306.163, 544.994, 1026.75", \
+            "114.812, 131.332, 162.299, 223.262, 343.096, 582.137, 1061.64", \
+            "182.661, 202.857, 234.971, 297.203, 417.512, 658.56, 1139.58", \
+            "299.907, 332.935, 378.75, 445.387, 565.917, 808.536, 1287.78", \
+            "483.456, 537.613, 613.643, 721.513, 856.248, 1104.12, 1585.06", \
+            "760.76, 858.452, 996.471, 1182.88, 1408.46, 1699.16, 2178.37", \
+            "1163.46, 1332.88, 1578.23, 1899.57, 2289, 2773.76, 3336.97" \
           );
         }
         fall_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "59.5936, 87.4553, 143.07, 254.029, 475.752, 918.641, 1803.82", \
-            "59.69, 87.5737, 143.187, 254.109, 475.857, 918.697, 1803.76", \
-            "59.782, 87.6721, 143.301, 254.209, 475.882, 918.883, 1803.77", \
-            "59.8844, 87.7719, 143.408, 254.294, 476.062, 918.94, 1803.91", \
-            "60.0117, 87.9048, 143.506, 254.383, 476.166, 919.042, 1803.98", \
-            "66.1436, 91.2854, 144.338, 254.467, 476.247, 919.091, 1803.79", \
-            "94.2217, 112.805, 156.532, 254.813, 469.476, 911.097, 1797.83", \
-            "171.813, 186.706, 214.15, 290.139, 480.044, 903.947, 1791.97", \
-            "320.709, 343.856, 374.893, 420.824, 565.971, 938.112, 1788.77", \
-            "586.834, 630.943, 684.401, 747.382, 850.444, 1130.22, 1877.22", \
-            "1026.98, 1121.16, 1233.67, 1352.63, 1522.44, 1733.41, 2293.17" \
+            "59.5936, 87.4467, 143.042, 253.995, 475.619, 918.512, 1803.82", \
+            "59.603, 87.4646, 143.039, 253.999, 475.681, 918.537, 1803.8", \
+            "59.6081, 87.4625, 143.033, 254.023, 475.663, 918.692, 1803.85", \
+            "59.9323, 87.6986, 143.053, 254.027, 475.677, 918.572, 1803.93", \
+            "60.2817, 87.9678, 143.064, 254.037, 475.615, 918.497, 1803.93", \
+            "64.8245, 90.2213, 143.857, 254.376, 476.616, 919.46, 1803.84", \
+            "92.1127, 112.527, 159.277, 260.155, 477.611, 920.498, 1803.9", \
+            "165.963, 182.626, 212.09, 293.999, 491.438, 918.977, 1809.29", \
+            "305.88, 329.384, 360.675, 423.063, 583.137, 959.736, 1817.39", \
+            "572.958, 617.146, 670.654, 749.579, 852.472, 1136.18, 1892.28", \
+            "1026.98, 1120.35, 1231.88, 1353.25, 1482.23, 1711.15, 2293.17" \
           );
         }
       }
@@ -186,68 +186,68 @@ library (racorr_L_mean_tt_0p285v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "112.773, 153.712, 235.383, 398.022, 722.893, 1371.15, 2667.11", \
-            "114.517, 155.572, 236.92, 398.854, 722.615, 1371.33, 2667.64", \
-            "118.475, 159.613, 241.065, 403.116, 726.098, 1372.13, 2670.39", \
-            "126.872, 168.172, 249.77, 411.898, 734.521, 1380.42, 2673.01", \
-            "143.219, 184.818, 266.751, 429.228, 752.325, 1397.66, 2691.35", \
-            "173.472, 215.53, 297.998, 461.127, 785.007, 1431.93, 2726.79", \
-            "231.235, 273.355, 355.703, 518.271, 841.317, 1486.09, 2776.32", \
-            "334.354, 383.046, 466.91, 628.721, 951.191, 1593.68, 2878.39", \
-            "493.766, 562.636, 671.589, 845.897, 1168.88, 1810.07, 3089.83", \
-            "712.808, 824.972, 990.352, 1229.05, 1598.95, 2242.15, 3519.22", \
-            "965.787, 1157.03, 1433.96, 1808.55, 2336.53, 3094.14, 4377.8" \
+            "112.773, 153.733, 235.448, 397.967, 722.982, 1371.23, 2667.11", \
+            "114.824, 155.984, 237.539, 399.577, 723.897, 1372.84, 2668.8", \
+            "119.145, 160.469, 242.291, 404.661, 728.611, 1375.08, 2672.72", \
+            "127.426, 168.877, 250.773, 413.298, 737.28, 1383.61, 2675.45", \
+            "143.639, 185.361, 267.528, 430.517, 755.425, 1401.13, 2693.93", \
+            "173.613, 215.399, 297.468, 460.671, 785.631, 1432.09, 2725.38", \
+            "229.337, 271.288, 353.296, 517.178, 842.586, 1490.04, 2786.62", \
+            "330.27, 378.402, 461.448, 625.497, 949.709, 1596.65, 2891.69", \
+            "485.065, 552.406, 659.395, 838.055, 1162.11, 1811.71, 3107.97", \
+            "705.012, 815.55, 978.955, 1223.04, 1588.95, 2240.69, 3531.23", \
+            "965.787, 1155.99, 1431.76, 1811.29, 2320.96, 3085.32, 4377.8" \
           );
         }
         rise_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "150.268, 223.522, 369.979, 662.822, 1248.59, 2420.02, 4762.76", \
-            "150.317, 223.568, 370.021, 662.813, 1248.58, 2420, 4762.78", \
-            "150.363, 223.618, 370.057, 662.826, 1248.57, 2420.02, 4762.81", \
-            "150.414, 223.667, 370.1, 662.823, 1248.57, 2420.03, 4762.73", \
-            "150.465, 223.716, 370.138, 662.81, 1248.56, 2420.02, 4762.78", \
-            "150.544, 223.766, 370.179, 662.818, 1248.58, 2419.99, 4762.71", \
-            "156.438, 226.161, 368.284, 657.923, 1242.18, 2413.11, 4759.95", \
-            "192.483, 255.117, 387.123, 662.75, 1236.2, 2406.17, 4757.1", \
-            "295.469, 359.809, 475.6, 722.334, 1262.59, 2403.26, 4754.32", \
-            "521.163, 598.984, 726.108, 945.868, 1415.51, 2479.57, 4764.67", \
-            "980.121, 1090.44, 1252.19, 1495.83, 1924.3, 2830.57, 4950.18" \
+            "150.268, 223.517, 369.962, 662.83, 1248.49, 2419.93, 4762.76", \
+            "150.274, 223.517, 369.958, 662.818, 1248.5, 2419.89, 4762.68", \
+            "150.278, 223.521, 369.948, 662.829, 1248.5, 2419.9, 4762.63", \
+            "150.273, 223.52, 369.958, 662.835, 1248.51, 2419.93, 4762.58", \
+            "150.269, 223.518, 369.963, 662.832, 1248.51, 2419.94, 4762.66", \
+            "150.139, 223.465, 370.179, 663.03, 1248.51, 2419.89, 4762.54", \
+            "157.532, 227.985, 371.647, 663.215, 1248.5, 2419.89, 4762.55", \
+            "193.049, 256.711, 390.818, 670.087, 1247.97, 2418.96, 4762.59", \
+            "295.112, 361.39, 480.338, 732.552, 1280.26, 2422.09, 4762.69", \
+            "520.845, 600.003, 729.007, 953.106, 1423.69, 2487.77, 4768.86", \
+            "980.121, 1089.3, 1249.58, 1497.41, 1919.46, 2827.05, 4950.18" \
           );
         }
         cell_fall (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "47.7935, 63.2243, 93.9786, 154.813, 276.623, 518.908, 1003.13", \
-            "49.7158, 65.2265, 95.4826, 155.172, 275.425, 518.065, 1002.17", \
-            "54.084, 69.5809, 99.8314, 159.469, 278.659, 517.127, 1003.3", \
-            "63.22, 78.8083, 109.08, 168.618, 287.285, 526.198, 1004.14", \
-            "81.5714, 97.4962, 128.015, 187.646, 307.026, 545.272, 1025.96", \
-            "117.861, 134.572, 165.836, 226.07, 346.733, 586.773, 1068.07", \
-            "192.241, 211.042, 242.828, 303.456, 424.608, 663.598, 1139.91", \
-            "316.179, 348.166, 393.202, 456.519, 578.934, 817.572, 1290.24", \
-            "510.469, 565.696, 643.577, 745.607, 882.763, 1121.86, 1591.38", \
-            "802.078, 896.958, 1032.71, 1210.48, 1440.79, 1718.26, 2184.58", \
-            "1219.82, 1377, 1609.23, 1919.21, 2320.37, 2791.45, 3342.07" \
+            "47.7935, 63.2252, 93.9813, 154.758, 276.668, 518.95, 1003.13", \
+            "49.8441, 65.4658, 95.93, 155.979, 276.929, 520.024, 1004.34", \
+            "54.3936, 70.1365, 100.828, 161.267, 281.743, 521.063, 1007.67", \
+            "63.3743, 79.1659, 109.767, 170.244, 290.104, 529.866, 1008.59", \
+            "81.4084, 97.5008, 128.243, 189.144, 309.68, 548.767, 1030.63", \
+            "117.438, 134.128, 165.345, 226.557, 346.629, 585.954, 1065.59", \
+            "186.608, 205.983, 238.272, 300.68, 421.164, 662.446, 1143.6", \
+            "308.032, 339.179, 383.174, 449.037, 569.839, 812.561, 1291.87", \
+            "499.499, 549.702, 621.88, 727.036, 860.637, 1108.47, 1589.28", \
+            "791.99, 882.294, 1012.86, 1193.53, 1415.28, 1703.67, 2182.89", \
+            "1219.82, 1377.12, 1609.5, 1919.52, 2300.91, 2780.93, 3342.07" \
           );
         }
         fall_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "63.7939, 91.7465, 147.489, 258.657, 480.624, 923.998, 1809.63", \
-            "63.9387, 91.907, 147.638, 258.745, 480.718, 924.082, 1809.58", \
-            "64.0838, 92.0505, 147.778, 258.845, 480.882, 924.172, 1809.48", \
-            "64.2151, 92.1955, 147.91, 258.932, 480.925, 924.146, 1809.64", \
-            "64.237, 92.3292, 148.085, 259.022, 481.043, 924.372, 1809.52", \
-            "69.6238, 95.3062, 148.78, 259.129, 481.179, 924.456, 1809.56", \
-            "95.3682, 115.11, 159.994, 259.066, 474.45, 916.355, 1803.59", \
-            "170.202, 185.801, 215.214, 293.085, 484.392, 909.095, 1797.87", \
-            "315.747, 340.032, 372.649, 420.891, 568.822, 942.724, 1794.61", \
-            "579.064, 623.695, 678.986, 744.303, 849.955, 1133.43, 1882.6", \
-            "1020.56, 1112.97, 1225.56, 1346.79, 1519.39, 1733.42, 2297.2" \
+            "63.7939, 91.7474, 147.492, 258.692, 480.632, 924.006, 1809.63", \
+            "63.7742, 91.7451, 147.498, 258.686, 480.579, 923.971, 1809.66", \
+            "63.7547, 91.7258, 147.495, 258.693, 480.597, 923.942, 1809.65", \
+            "64.0837, 91.9639, 147.469, 258.696, 480.582, 923.861, 1809.82", \
+            "64.3031, 92.1908, 147.487, 258.702, 480.641, 924.033, 1809.7", \
+            "68.2687, 94.2077, 148.255, 259.169, 481.608, 924.911, 1809.73", \
+            "93.7998, 115.227, 162.965, 264.728, 482.61, 925.732, 1809.6", \
+            "164.951, 182.147, 213.4, 297.288, 496.037, 924.32, 1815.14", \
+            "301.246, 326, 359.012, 423.631, 586.503, 964.764, 1823.17", \
+            "565.452, 610.356, 665.904, 746.923, 852.268, 1139.56, 1897.63", \
+            "1020.56, 1112.33, 1224.15, 1347.32, 1479.11, 1711.09, 2297.2" \
           );
         }
       }
@@ -312,68 +312,68 @@ library (racorr_L_mean_tt_0p285v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "46.8136, 72.1722, 122.618, 224.172, 427.641, 833.947, 1646.65", \
-            "48.7901, 74.1704, 124.633, 225.265, 427.466, 834.246, 1647.22", \
-            "52.9253, 78.4114, 128.878, 229.628, 430.733, 834.752, 1649.6", \
-            "61.4101, 87.0759, 137.691, 238.464, 439.586, 842.714, 1652.34", \
-            "78.6615, 104.613, 155.509, 256.504, 457.954, 861.068, 1670.63", \
-            "113.487, 139.897, 191.327, 292.865, 495.033, 899.257, 1709.09", \
-            "181.668, 211.864, 263.54, 365.152, 567.288, 970.625, 1777.81", \
-            "289.507, 341.846, 407.791, 509.407, 711.961, 1114.75, 1919.32", \
-            "450.614, 542.76, 657.318, 795.39, 1000.1, 1403.06, 2205.6", \
-            "677.848, 838.63, 1039.43, 1278.65, 1568.65, 1976.5, 2778.15", \
-            "977.802, 1247.84, 1595, 2012.34, 2518.78, 3104.51, 3916" \
+            "46.8136, 72.1944, 122.692, 224.119, 427.764, 834.068, 1646.65", \
+            "48.849, 74.3201, 124.98, 225.72, 428.503, 835.566, 1648.47", \
+            "53.0664, 78.7246, 129.546, 230.641, 432.73, 837.297, 1652.11", \
+            "61.4867, 87.3056, 138.212, 239.392, 441.657, 845.282, 1654.8", \
+            "78.6102, 104.712, 155.852, 257.38, 460.195, 863.725, 1673.09", \
+            "113.257, 139.645, 191.029, 292.779, 495.453, 899.207, 1707.64", \
+            "178.966, 209.41, 261.295, 363.821, 566.886, 971.784, 1782.74", \
+            "285.707, 337.347, 402.446, 505.936, 709.247, 1114.55, 1924.31", \
+            "445.69, 534.47, 645.074, 786.949, 992.217, 1400.26, 2211.04", \
+            "673.358, 831.028, 1028.18, 1271.14, 1556.19, 1971.13, 2782.13", \
+            "977.802, 1247.64, 1594.57, 2012.89, 2498.87, 3093.57, 3916" \
           );
         }
         rise_transition (delay_template_11x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "65.6127, 113.587, 209.547, 401.467, 785.32, 1553.02, 3088.53", \
-            "65.6565, 113.641, 209.595, 401.469, 785.319, 1553.06, 3088.5", \
-            "65.7027, 113.689, 209.642, 401.472, 785.314, 1553.05, 3088.56", \
-            "65.7477, 113.741, 209.691, 401.478, 785.325, 1553, 3088.51", \
-            "65.8002, 113.794, 209.738, 401.483, 785.342, 1553.04, 3088.5", \
-            "73.2328, 116.663, 209.79, 401.484, 785.352, 1553.07, 3088.46", \
-            "104.71, 138.351, 219.234, 399.137, 780.502, 1548.14, 3087.84", \
-            "188.232, 213.105, 271.779, 424.945, 780.637, 1543.11, 3087.27", \
-            "346.261, 383.979, 433.233, 539.296, 842.031, 1551.22, 3086.78", \
-            "627.054, 695.922, 774.884, 871.769, 1084.74, 1687.26, 3115.45", \
-            "1091.62, 1235.59, 1389.2, 1551.24, 1768.67, 2192.73, 3408.26" \
+            "65.6127, 113.587, 209.547, 401.466, 785.315, 1553.02, 3088.53", \
+            "65.6126, 113.591, 209.552, 401.473, 785.325, 1553.04, 3088.41", \
+            "65.6148, 113.59, 209.556, 401.48, 785.331, 1553.02, 3088.39", \
+            "65.9035, 113.839, 209.558, 401.483, 785.333, 1552.98, 3088.4", \
+            "66.1999, 114.091, 209.558, 401.484, 785.34, 1553.03, 3088.45", \
+            "72.7925, 116.337, 209.879, 401.783, 785.339, 1553.04, 3088.4", \
+            "103.932, 138.634, 221.761, 403.438, 785.339, 1553.06, 3088.38", \
+            "185.507, 211.739, 272.232, 429.365, 790.388, 1553, 3088.51", \
+            "338.756, 378.207, 429.598, 544.7, 857.916, 1566.21, 3088.72", \
+            "620.187, 690.367, 770.997, 877.092, 1090.06, 1691.61, 3116.43", \
+            "1091.62, 1234.61, 1387.01, 1554.53, 1752.33, 2182.75, 3408.26" \
           );
         }
         cell_fall (delay_template_11x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "36.7621, 56.1606, 94.7229, 172.682, 329.044, 641.164, 1265.7", \
-            "38.8885, 58.2684, 96.8363, 173.703, 328.553, 641.078, 1265.71", \
-            "43.3223, 62.7748, 101.282, 178.235, 331.881, 641.116, 1267.67", \
-            "52.3194, 71.9497, 110.574, 187.437, 341.041, 649.47, 1269.82", \
-            "70.3693, 90.3675, 129.306, 206.366, 360.301, 668.578, 1289.37", \
-            "106.352, 127.068, 166.731, 244.449, 399.341, 708.911, 1329.81", \
-            "175.013, 202.129, 242.524, 320.615, 475.791, 784.599, 1402.45", \
-            "284.628, 332.588, 391.725, 471.926, 628.072, 936.646, 1551.63", \
-            "452.169, 538.186, 642.722, 765.872, 929.838, 1239.11, 1851.99", \
-            "694.973, 847.69, 1034.5, 1251.73, 1511.34, 1837.19, 2449.08", \
-            "1027.42, 1287.46, 1615.96, 2002.25, 2463.06, 2983.15, 3627.49" \
+            "36.7621, 56.1897, 94.8189, 172.611, 329.135, 641.253, 1265.7", \
+            "38.9292, 58.4172, 97.2179, 174.235, 329.782, 642.179, 1265.37", \
+            "43.4239, 63.0874, 102.018, 179.447, 334.325, 643.254, 1266.99", \
+            "52.3634, 72.173, 111.119, 188.557, 343.509, 652.071, 1271.12", \
+            "70.2843, 90.4267, 129.581, 207.437, 362.92, 671.773, 1292.77", \
+            "106.524, 127.06, 166.495, 244.631, 399.784, 708.744, 1327.98", \
+            "172.567, 199.496, 239.615, 318.721, 474.188, 784.71, 1406.55", \
+            "281.141, 327.687, 385.174, 467.206, 623.112, 934.401, 1554.41", \
+            "447.588, 529.041, 628.31, 754.58, 917.187, 1231.96, 1852.69", \
+            "690.77, 839.246, 1021.15, 1241.53, 1493.93, 1827.85, 2449.62", \
+            "1027.42, 1287.25, 1615.51, 2002.81, 2441.25, 2971.29, 3627.49" \
           );
         }
         fall_transition (delay_template_11x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.8173, 84.5267, 155.966, 298.86, 584.625, 1156.11, 2299.1", \
-            "48.8246, 84.5427, 155.976, 298.848, 584.616, 1156.15, 2299.1", \
-            "48.8237, 84.5453, 155.995, 298.878, 584.617, 1156.11, 2299.15", \
-            "48.8374, 84.5606, 156.007, 298.901, 584.651, 1156.13, 2299.01", \
-            "49.1869, 84.5711, 156.012, 298.908, 584.682, 1156.17, 2299.11", \
-            "57.6186, 88.6047, 156.552, 298.93, 584.68, 1156.19, 2299.14", \
-            "90.2755, 111.915, 168.255, 298.117, 579.384, 1150.4, 2296.82", \
-            "169.18, 187.814, 223.572, 328.017, 583.304, 1144.64, 2294.7", \
-            "320.281, 348.676, 384.033, 447.039, 652.662, 1161.31, 2292.36", \
-            "592.064, 647.521, 706.045, 773.816, 904.86, 1313.23, 2339.43", \
-            "1043.73, 1169.37, 1294.24, 1413.43, 1576.71, 1839.77, 2665.45" \
+            "48.8173, 84.5291, 155.975, 298.856, 584.623, 1156.11, 2299.1", \
+            "48.8243, 84.5412, 155.971, 298.828, 584.597, 1156.14, 2299.14", \
+            "48.8232, 84.5398, 155.977, 298.844, 584.58, 1156.1, 2299.23", \
+            "49.1466, 84.8216, 155.982, 298.858, 584.603, 1156.09, 2299.02", \
+            "49.8102, 85.0984, 155.981, 298.858, 584.62, 1156.1, 2299.05", \
+            "56.8325, 88.0365, 156.68, 299.089, 584.835, 1156.34, 2299.13", \
+            "87.8576, 111.275, 170.835, 302.468, 585.074, 1156.59, 2299.03", \
+            "164.476, 184.887, 222.818, 331.627, 593.289, 1155.89, 2300.8", \
+            "311.04, 339.708, 375.357, 450.312, 668.686, 1177.96, 2302.35", \
+            "583.402, 638.832, 697.426, 776.843, 907.797, 1316.78, 2344.54", \
+            "1043.73, 1168.47, 1292.26, 1414.01, 1547.6, 1823.14, 2665.45" \
           );
         }
       }
@@ -432,64 +432,64 @@ library (racorr_L_mean_tt_0p285v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "51.6283, 71.3, 110.26, 188.309, 344.784, 656.821, 1280.88", \
-            "53.4983, 73.1573, 111.975, 189.326, 344.362, 657.04, 1281.43", \
-            "57.5727, 77.35, 116.326, 193.738, 348.078, 657.26, 1282.98", \
-            "66.0662, 86.0699, 125.247, 202.848, 357.033, 666.505, 1286.28", \
-            "83.3608, 103.796, 143.415, 221.456, 376.17, 685.4, 1307.43", \
-            "119.356, 140.007, 179.746, 257.57, 411.979, 720.14, 1336.93", \
-            "189.511, 212.474, 252.29, 329.863, 484.415, 791.739, 1405.91", \
-            "302.245, 341.208, 394.991, 473.345, 628.955, 936.417, 1548.94", \
-            "471.638, 538.371, 630.308, 748.739, 915.184, 1224.73, 1837.44", \
-            "713.679, 826.368, 983.789, 1186.22, 1456.07, 1795, 2411.96" \
+            "51.6283, 71.3103, 110.291, 188.253, 344.845, 656.879, 1280.88", \
+            "53.6191, 73.3387, 112.276, 189.712, 345.243, 658.526, 1283.97", \
+            "57.8588, 77.7511, 116.949, 194.617, 349.833, 660.209, 1288.09", \
+            "66.254, 86.2779, 125.5, 203.297, 358.366, 668.392, 1288.87", \
+            "83.3608, 103.679, 143.123, 221.361, 377.066, 686.168, 1307.43", \
+            "117.768, 138.538, 178.343, 256.821, 412.2, 721.65, 1341.58", \
+            "183.844, 207.711, 248.414, 327.811, 483.546, 794.369, 1416.38", \
+            "295.289, 334.422, 388.308, 470.19, 626.261, 937.723, 1557.76", \
+            "464.999, 529.36, 618.519, 743.557, 908.335, 1223.26, 1844.02", \
+            "713.679, 826.251, 983.54, 1186.51, 1434.65, 1783.19, 2411.96" \
           );
         }
         rise_transition (delay_template_10x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "69.9294, 107.042, 181.037, 328.589, 623.354, 1212.22, 2389.23", \
-            "70.0527, 107.18, 181.145, 328.578, 623.342, 1212.2, 2389.2", \
-            "70.1897, 107.309, 181.256, 328.578, 623.321, 1212.19, 2389.04", \
-            "70.322, 107.446, 181.363, 328.585, 623.326, 1212.18, 2389.17", \
-            "70.4753, 107.583, 181.465, 328.588, 623.317, 1212.17, 2389.17", \
-            "75.4634, 108.957, 179.317, 324.333, 618.058, 1207.53, 2391.03", \
-            "104.027, 130.433, 190.725, 323.771, 612.881, 1202.86, 2392.9", \
-            "183.426, 204.428, 247.255, 356.906, 620.28, 1198.39, 2394.79", \
-            "333.328, 366.409, 410.717, 484.504, 701.497, 1226, 2396.7", \
-            "595.422, 655.914, 730.712, 821.48, 979.418, 1408.83, 2472.33" \
+            "69.9294, 107.032, 181.002, 328.579, 623.286, 1212.16, 2389.23", \
+            "69.923, 107.037, 180.998, 328.569, 623.275, 1212.2, 2389.47", \
+            "69.9302, 107.033, 180.996, 328.57, 623.254, 1212.26, 2389.57", \
+            "70.1923, 107.242, 181.012, 328.599, 623.266, 1212.19, 2389.44", \
+            "70.4753, 107.452, 181.023, 328.624, 623.264, 1212.12, 2389.17", \
+            "75.6787, 109.828, 181.675, 328.978, 623.622, 1212.48, 2389.2", \
+            "104.63, 132.714, 196.292, 333.133, 624.063, 1212.8, 2389.23", \
+            "182.569, 205.026, 249.857, 365.665, 635.256, 1212.09, 2392.57", \
+            "328.162, 361.978, 407.144, 494.217, 722.643, 1243.94, 2395.94", \
+            "595.422, 655.491, 729.772, 837.279, 996.238, 1420.65, 2472.33" \
           );
         }
         cell_fall (delay_template_10x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "51.3748, 71.6227, 111.957, 193.129, 356.124, 681.678, 1333.21", \
-            "53.4527, 73.6629, 113.88, 194.458, 356.131, 682.257, 1334.14", \
-            "57.8427, 78.1566, 118.51, 199.162, 360.297, 683.147, 1337.3", \
-            "66.861, 87.3989, 127.937, 208.687, 369.383, 692.719, 1339.73", \
-            "84.1761, 105.164, 146.139, 227.304, 388.671, 711.252, 1360.59", \
-            "118.026, 139.294, 180.431, 261.407, 422.415, 744.135, 1388.54", \
-            "181.429, 205.829, 247.298, 328.143, 489.076, 809.758, 1451.33", \
-            "283.426, 320.872, 375.825, 459.586, 621.486, 941.881, 1580.96", \
-            "433.47, 497.763, 586.469, 705.824, 882.708, 1204.89, 1843.16", \
-            "630.466, 745.265, 900.378, 1097.31, 1363.75, 1723.66, 2365.17" \
+            "51.3748, 71.6418, 112.016, 193.057, 356.247, 681.794, 1333.21", \
+            "53.591, 73.8729, 114.233, 194.858, 357.087, 683.357, 1334.9", \
+            "58.1717, 78.6135, 119.218, 200.087, 362.142, 685.255, 1338.82", \
+            "67.0778, 87.6407, 128.235, 209.14, 370.777, 694.185, 1340.5", \
+            "84.1761, 105.042, 145.833, 227.159, 389.598, 712.05, 1360.59", \
+            "116.94, 138.046, 178.901, 260.465, 422.59, 745.719, 1393.6", \
+            "177.617, 201.894, 243.092, 325.647, 488.063, 812.504, 1462.66", \
+            "278.389, 315.248, 369.439, 455.728, 617.729, 942.746, 1590.7", \
+            "427.638, 490.123, 576.706, 699.428, 872.74, 1201.94, 1850.92", \
+            "630.466, 744.751, 899.282, 1098.64, 1350, 1716, 2365.17" \
           );
         }
         fall_transition (delay_template_10x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "64.2457, 100.604, 173.296, 318.668, 609.456, 1190.95, 2353.99", \
-            "64.2548, 100.62, 173.304, 318.666, 609.444, 1191, 2353.9", \
-            "64.2707, 100.632, 173.328, 318.673, 609.454, 1190.93, 2353.94", \
-            "64.284, 100.638, 173.348, 318.688, 609.45, 1190.98, 2353.78", \
-            "64.2993, 100.664, 173.344, 318.706, 609.496, 1190.91, 2353.87", \
-            "66.314, 100.783, 171.42, 315.276, 605.059, 1186.5, 2353.25", \
-            "84.4734, 114.617, 178.851, 314.568, 600.615, 1182.01, 2352.66", \
-            "139.928, 169.673, 221.986, 340.414, 607.226, 1177.55, 2352.29", \
-            "259.207, 297.575, 354.391, 447.663, 675.266, 1203.18, 2352.66", \
-            "503.183, 559.778, 634.436, 737.368, 919.667, 1361.37, 2421.55" \
+            "64.2457, 100.601, 173.288, 318.681, 609.434, 1190.93, 2353.99", \
+            "64.2445, 100.607, 173.286, 318.674, 609.427, 1190.99, 2353.93", \
+            "64.2501, 100.607, 173.3, 318.676, 609.442, 1190.94, 2354", \
+            "64.2737, 100.622, 173.321, 318.688, 609.415, 1190.95, 2353.82", \
+            "64.2993, 100.657, 173.318, 318.704, 609.438, 1190.86, 2353.87", \
+            "66.5155, 101.459, 173.198, 318.57, 609.608, 1191.12, 2353.94", \
+            "84.9938, 116.183, 182.633, 321.217, 609.771, 1191.3, 2354.03", \
+            "139.983, 170.4, 223.798, 346.278, 617.815, 1188.63, 2355.92", \
+            "257.772, 295.987, 352.571, 453.585, 688.546, 1216.37, 2358.56", \
+            "503.183, 559.432, 633.654, 744.087, 924.022, 1364.54, 2421.55" \
           );
         }
       }
@@ -501,64 +501,64 @@ library (racorr_L_mean_tt_0p285v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "50.2318, 69.8872, 108.763, 186.664, 342.916, 654.787, 1278.75", \
-            "52.0646, 71.7829, 110.587, 187.926, 342.801, 655.257, 1279.57", \
-            "55.9279, 75.8717, 114.892, 192.33, 346.663, 655.753, 1281.41", \
-            "64.0288, 84.3097, 123.64, 201.307, 355.515, 665.048, 1284.83", \
-            "80.8455, 101.587, 141.477, 219.694, 374.449, 683.759, 1305.96", \
-            "116.467, 137.326, 177.359, 255.483, 410.037, 718.291, 1335.25", \
-            "185.022, 209.487, 249.446, 327.326, 482.141, 789.661, 1403.98", \
-            "292.665, 334.8, 391.198, 470.356, 626.237, 934.002, 1546.75", \
-            "452.478, 525.244, 622.283, 744.249, 912.018, 1221.86, 1834.88", \
-            "677.922, 801.188, 967.887, 1176.97, 1451.1, 1791.67, 2408.86" \
+            "50.2318, 69.906, 108.82, 186.601, 342.997, 654.863, 1278.75", \
+            "52.1764, 71.9657, 110.91, 188.304, 343.707, 656.721, 1281.92", \
+            "56.193, 76.266, 115.534, 193.201, 348.451, 658.639, 1286.15", \
+            "64.2029, 84.5157, 123.909, 201.744, 356.881, 666.918, 1287.23", \
+            "80.8455, 101.475, 141.197, 219.581, 375.381, 684.56, 1305.96", \
+            "114.935, 135.889, 175.96, 254.699, 410.268, 719.806, 1339.89", \
+            "179.548, 204.804, 245.543, 325.204, 481.241, 792.261, 1414.44", \
+            "285.989, 328.16, 384.523, 467.133, 623.458, 935.244, 1555.56", \
+            "446.189, 516.491, 610.642, 739.037, 904.964, 1220.26, 1841.42", \
+            "677.922, 801.003, 967.492, 1177.25, 1429.59, 1779.79, 2408.86" \
           );
         }
         rise_transition (delay_template_10x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "64.1046, 100.872, 174.405, 321.481, 615.605, 1203.9, 2380.48", \
-            "64.2177, 100.989, 174.502, 321.49, 615.616, 1203.85, 2380.43", \
-            "64.3232, 101.101, 174.604, 321.486, 615.633, 1203.88, 2380.41", \
-            "64.4291, 101.217, 174.709, 321.471, 615.611, 1203.91, 2380.4", \
-            "64.5395, 101.337, 174.81, 321.489, 615.605, 1203.87, 2380.45", \
-            "69.5436, 102.408, 172.503, 317.301, 610.421, 1199.17, 2382.32", \
-            "99.4519, 124.375, 183.59, 316.283, 605.18, 1194.63, 2384.2", \
-            "179.895, 200.585, 240.925, 349.255, 611.91, 1190.06, 2386.13", \
-            "330.177, 362.484, 405.972, 477.699, 692.956, 1216.69, 2388", \
-            "591.289, 651.891, 725.902, 815.899, 971.753, 1399.45, 2462.87" \
+            "64.1046, 100.872, 174.407, 321.475, 615.627, 1203.92, 2380.48", \
+            "64.1096, 100.875, 174.401, 321.475, 615.623, 1203.84, 2380.38", \
+            "64.1071, 100.872, 174.401, 321.461, 615.625, 1203.84, 2380.29", \
+            "64.3211, 101.044, 174.405, 321.444, 615.616, 1203.9, 2380.35", \
+            "64.5395, 101.22, 174.405, 321.461, 615.623, 1203.89, 2380.45", \
+            "69.6569, 103.202, 174.9, 321.913, 615.983, 1204.13, 2380.4", \
+            "99.7814, 126.481, 189.203, 325.629, 616.285, 1204.52, 2380.36", \
+            "178.8, 201.038, 243.479, 357.904, 626.893, 1203.8, 2383.66", \
+            "324.959, 357.817, 401.93, 487.177, 714.249, 1234.74, 2386.89", \
+            "591.289, 651.594, 725.243, 832.055, 988.711, 1411.38, 2462.87" \
           );
         }
         cell_fall (delay_template_10x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "53.2542, 73.6932, 114.352, 195.766, 358.728, 684.373, 1335.88", \
-            "54.5705, 75.0077, 115.472, 196.279, 358.275, 684.301, 1336.17", \
-            "58.0322, 78.642, 119.227, 200.011, 361.139, 684.66, 1338.44", \
-            "65.4922, 86.4271, 127.289, 208.276, 369.313, 692.401, 1341.15", \
-            "80.9521, 102.414, 143.822, 225.335, 386.91, 710.106, 1359.48", \
-            "113.863, 135.558, 177.186, 258.589, 419.803, 741.668, 1386.08", \
-            "175.447, 202.186, 244.155, 325.377, 486.618, 807.447, 1448.87", \
-            "270.211, 313.546, 373.631, 458.44, 620.336, 940.83, 1579.88", \
-            "407.264, 480.181, 578.94, 707.38, 885.895, 1207.33, 1845.29", \
-            "590.281, 712.945, 879.355, 1091.22, 1373.49, 1735.69, 2375.07" \
+            "53.2542, 73.7087, 114.4, 195.709, 358.797, 684.439, 1335.88", \
+            "54.6846, 75.1906, 115.792, 196.662, 359.183, 685.345, 1336.89", \
+            "58.2995, 79.0371, 119.869, 200.881, 362.937, 686.705, 1339.88", \
+            "65.6654, 86.6318, 127.557, 208.7, 370.702, 693.851, 1341.88", \
+            "80.9521, 102.306, 143.552, 225.202, 387.88, 710.944, 1359.48", \
+            "112.657, 134.219, 175.599, 257.561, 419.911, 743.196, 1391.14", \
+            "171.196, 197.876, 239.662, 322.595, 485.355, 810.006, 1460.2", \
+            "264.93, 307.607, 366.849, 454.252, 616.319, 941.496, 1589.54", \
+            "401.941, 472.622, 568.74, 700.664, 875.66, 1204.15, 1852.84", \
+            "590.281, 712.604, 878.623, 1092.02, 1357.62, 1726.84, 2375.07" \
           );
         }
         fall_transition (delay_template_10x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "64.2451, 100.597, 173.293, 318.657, 609.393, 1190.91, 2353.9", \
-            "64.3343, 100.693, 173.378, 318.656, 609.404, 1190.88, 2353.82", \
-            "64.4263, 100.786, 173.461, 318.646, 609.409, 1190.87, 2353.86", \
-            "64.5201, 100.889, 173.546, 318.654, 609.395, 1190.9, 2353.79", \
-            "64.6225, 100.976, 173.629, 318.681, 609.45, 1190.89, 2353.87", \
-            "70.5751, 103.016, 171.875, 314.86, 604.496, 1186.02, 2353.18", \
-            "101.108, 125.877, 184.671, 315.716, 599.599, 1181, 2352.67", \
-            "176.575, 200.811, 243.238, 351.08, 609.831, 1176.17, 2352.22", \
-            "320.104, 353.867, 402.937, 482.074, 694.243, 1209.11, 2352.63", \
-            "573.737, 633.239, 708.742, 808.41, 976.879, 1396.46, 2436.27" \
+            "64.2451, 100.595, 173.286, 318.687, 609.43, 1190.94, 2353.9", \
+            "64.2454, 100.596, 173.284, 318.675, 609.428, 1190.93, 2353.89", \
+            "64.2485, 100.593, 173.278, 318.654, 609.419, 1190.92, 2354.01", \
+            "64.4312, 100.746, 173.291, 318.66, 609.373, 1190.89, 2353.87", \
+            "64.6225, 100.882, 173.303, 318.686, 609.395, 1190.84, 2353.87", \
+            "70.1472, 103.169, 173.43, 318.415, 609.67, 1191.25, 2353.86", \
+            "99.8631, 126.378, 188.414, 322.927, 610.003, 1191.51, 2354.03", \
+            "174.268, 200.105, 244.7, 357.52, 621.691, 1188.54, 2356.41", \
+            "315.673, 349.891, 399.457, 488.694, 709.225, 1223.78, 2359.66", \
+            "573.737, 632.847, 707.868, 817.019, 981.81, 1399.91, 2436.27" \
           );
         }
       }
@@ -670,64 +670,64 @@ library (racorr_L_mean_tt_0p285v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "134.438, 155.665, 196.2, 275.023, 433.282, 746.428, 1367.5", \
-            "135.622, 156.731, 197.028, 275.454, 431.959, 746.115, 1367.79", \
-            "139.34, 160.57, 200.979, 279.743, 436.007, 746.985, 1369.96", \
-            "148.189, 169.483, 209.967, 288.885, 444.77, 755.076, 1376.42", \
-            "167.126, 188.515, 229.13, 308.272, 464.197, 774.676, 1393.89", \
-            "205.622, 226.634, 266.704, 345.021, 500.041, 808.743, 1424.69", \
-            "282.543, 303.291, 342.891, 420.376, 574.751, 881.962, 1494.84", \
-            "425.009, 445.858, 484.99, 561.618, 716.144, 1022.79, 1633.86", \
-            "649.449, 672.937, 713.475, 789.729, 945.508, 1252.55, 1863.85", \
-            "974.034, 1005.66, 1052.82, 1131.88, 1295.21, 1607.33, 2220.33" \
+            "134.438, 155.726, 196.355, 274.913, 431.765, 745.113, 1367.5", \
+            "136.416, 157.627, 198.125, 276.311, 431.745, 746.194, 1368.76", \
+            "141.063, 162.427, 203.136, 281.65, 437.14, 748.486, 1371.92", \
+            "149.186, 170.587, 211.281, 289.883, 445.309, 755.802, 1377.41", \
+            "167.126, 188.635, 229.41, 308.197, 464.07, 774.574, 1393.89", \
+            "202.591, 223.933, 264.279, 342.959, 498.471, 808.887, 1429.17", \
+            "272.821, 294.583, 335.045, 414.677, 570.841, 882.445, 1504.89", \
+            "409.961, 431.925, 471.978, 551.822, 707.221, 1019, 1639.25", \
+            "625.865, 649.936, 690.831, 771.896, 926.275, 1240.57, 1861.99", \
+            "974.034, 1004.56, 1050.58, 1133.79, 1287.68, 1603.19, 2220.33" \
           );
         }
         rise_transition (delay_template_10x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "75.8071, 111.966, 184.541, 329.499, 623.799, 1212.14, 2387.17", \
-            "75.8105, 111.986, 184.555, 329.474, 623.762, 1212.07, 2387.19", \
-            "75.844, 111.997, 184.542, 329.47, 623.743, 1212.04, 2387.22", \
-            "75.8607, 112.009, 184.551, 329.465, 623.711, 1212.07, 2387.15", \
-            "75.8907, 112.062, 184.587, 329.468, 623.725, 1212.02, 2387.05", \
-            "74.7456, 110.797, 183.262, 328.585, 622.619, 1210.89, 2387.07", \
-            "73.7028, 109.592, 181.974, 327.675, 621.456, 1209.87, 2387.14", \
-            "77.8151, 111.862, 182.589, 327.509, 620.465, 1208.68, 2387.15", \
-            "101.729, 131.808, 196.879, 335.51, 623.238, 1209.1, 2387.17", \
-            "159.519, 185.247, 241.058, 368.221, 641.964, 1216.85, 2391.35" \
+            "75.8071, 111.711, 183.691, 330.098, 622.782, 1211.15, 2387.17", \
+            "75.7953, 111.72, 183.709, 330.106, 622.792, 1211.1, 2387.11", \
+            "75.8135, 111.722, 183.699, 330.134, 622.821, 1211.11, 2387.07", \
+            "75.8455, 111.735, 183.675, 330.112, 622.779, 1211.14, 2387.07", \
+            "75.8907, 111.789, 183.677, 330.1, 622.782, 1211.11, 2387.05", \
+            "76.1999, 112.038, 183.781, 330.174, 622.837, 1211.09, 2387.02", \
+            "76.6195, 112.351, 183.923, 330.221, 622.835, 1211.19, 2387.05", \
+            "79.3403, 113.453, 184.209, 329.395, 622.935, 1211.17, 2387.5", \
+            "101.619, 132.202, 198.258, 336.763, 626.82, 1212.77, 2387.96", \
+            "159.519, 185.235, 241.026, 367.143, 644.181, 1218.94, 2391.35" \
           );
         }
         cell_fall (delay_template_10x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "152.909, 171.427, 204.423, 266.514, 388.903, 631.257, 1113.99", \
-            "154.106, 172.521, 205.37, 266.817, 387.734, 630.991, 1113.98", \
-            "157.632, 176.175, 209.038, 270.733, 391.498, 631.841, 1115.86", \
-            "165.941, 184.608, 217.588, 279.373, 400.058, 639.848, 1121.28", \
-            "183.866, 202.739, 235.948, 297.924, 419.024, 659.249, 1138.7", \
-            "220.132, 238.871, 271.819, 333.258, 453.731, 692.123, 1167.42", \
-            "293.3, 312.096, 344.948, 405.979, 526.371, 763.703, 1236.54", \
-            "433.539, 452.841, 485.838, 546.59, 668.062, 905.402, 1375.94", \
-            "656.034, 678.704, 714.372, 776.081, 900.426, 1138.44, 1608.5", \
-            "973.805, 1003.52, 1045.63, 1111.27, 1244.81, 1489.18, 1959.9" \
+            "152.909, 171.467, 204.518, 266.349, 388.755, 631.138, 1113.99", \
+            "154.782, 173.241, 206.184, 267.576, 388.705, 632.073, 1115.02", \
+            "159.08, 177.666, 210.653, 272.493, 393.653, 634.159, 1117.96", \
+            "166.762, 185.388, 218.353, 280.35, 401.294, 641.123, 1122.35", \
+            "183.866, 202.606, 235.647, 297.982, 419.237, 659.409, 1138.7", \
+            "218.041, 236.706, 269.497, 331.927, 452.729, 692.921, 1172.23", \
+            "286.77, 305.742, 338.636, 402.097, 523.365, 765.448, 1247.59", \
+            "422.251, 441.527, 474.33, 538.283, 659.015, 901.958, 1381.48", \
+            "635.861, 657.783, 692.504, 758.403, 878.441, 1124.46, 1604.71", \
+            "973.805, 1002.31, 1043.18, 1113.75, 1235.38, 1484.1, 1959.9" \
           );
         }
         fall_transition (delay_template_10x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "71.9789, 99.2601, 153.502, 262.194, 482.231, 924.069, 1807.68", \
-            "71.9662, 99.2781, 153.509, 262.218, 482.286, 924.026, 1807.57", \
-            "71.9797, 99.2824, 153.498, 262.23, 482.315, 924.039, 1807.41", \
-            "72.002, 99.2969, 153.517, 262.237, 482.334, 924.076, 1807.41", \
-            "72.0406, 99.3548, 153.524, 262.229, 482.344, 924.086, 1807.53", \
-            "70.8355, 98.0188, 152.084, 260.904, 480.648, 922.464, 1807.55", \
-            "69.7694, 96.8938, 150.782, 259.555, 478.954, 920.851, 1807.57", \
-            "73.2508, 99.0504, 151.487, 259.128, 477.561, 919.235, 1807.51", \
-            "99.6437, 123.018, 170.944, 272.174, 483.357, 920.737, 1808.27", \
-            "158.458, 179.185, 221.188, 313.535, 512.562, 936.237, 1816.75" \
+            "71.9789, 99.189, 153.281, 262.376, 481.81, 923.665, 1807.68", \
+            "71.9751, 99.2166, 153.299, 262.385, 481.779, 923.61, 1807.85", \
+            "71.9974, 99.2306, 153.299, 262.383, 481.721, 923.61, 1807.96", \
+            "72.0109, 99.2459, 153.34, 262.403, 481.725, 923.561, 1807.69", \
+            "72.0406, 99.3044, 153.368, 262.408, 481.719, 923.486, 1807.53", \
+            "72.2431, 99.4066, 153.368, 262.411, 481.704, 923.499, 1807.64", \
+            "72.5962, 99.7285, 153.511, 262.39, 481.691, 923.521, 1807.75", \
+            "74.9848, 100.854, 153.433, 261.344, 481.895, 923.552, 1808.15", \
+            "100.256, 123.857, 172.223, 273.849, 489.38, 926.723, 1809.37", \
+            "158.458, 178.807, 220.272, 311.971, 514.897, 938.353, 1816.75" \
           );
         }
       }

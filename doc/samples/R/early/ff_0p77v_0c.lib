@@ -95,72 +95,72 @@ library (racorr_R_early_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 2.661005319;
-        racorr_cell_rise_a : 36.8416035;
-        racorr_cell_rise_mu : 0.05239758895;
-        racorr_cell_rise_sigma : 0.01045064266;
-        racorr_rise_transition_t0 : 31.26619433;
-        racorr_rise_transition_a : 1.569887555;
-        racorr_rise_transition_mu : 0.5798282908;
-        racorr_rise_transition_sigma : 0.01038220334;
-        racorr_cell_fall_t0 : -8.747605935;
-        racorr_cell_fall_a : 54.5221699;
-        racorr_cell_fall_mu : -0.1333834699;
-        racorr_cell_fall_sigma : 0.01112297579;
-        racorr_fall_transition_t0 : 28.48227878;
-        racorr_fall_transition_a : 1.207945918;
-        racorr_fall_transition_mu : 0.5493875816;
-        racorr_fall_transition_sigma : 0.01092098723;
+        racorr_cell_rise_t0 : 4.491486366;
+        racorr_cell_rise_a : 14.73006975;
+        racorr_cell_rise_mu : 0.1365078377;
+        racorr_cell_rise_sigma : 0.01055403402;
+        racorr_rise_transition_t0 : 14.84789877;
+        racorr_rise_transition_a : 1.360725878;
+        racorr_rise_transition_mu : 0.5264871279;
+        racorr_rise_transition_sigma : 0.01055471199;
+        racorr_cell_fall_t0 : 0.8606650882;
+        racorr_cell_fall_a : 19.31266238;
+        racorr_cell_fall_mu : 0.01747059911;
+        racorr_cell_fall_sigma : 0.01120659088;
+        racorr_fall_transition_t0 : 15.55489646;
+        racorr_fall_transition_a : 0.2883107505;
+        racorr_fall_transition_mu : 0.6185495235;
+        racorr_fall_transition_sigma : 0.01119714364;
         cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "4.59703, 6.46713, 10.0944, 17.2018, 31.5254, 60.3905, 117.979", \
-            "5.82969, 7.70168, 11.3948, 18.6306, 32.8562, 61.4764, 119.101", \
-            "7.621, 10.1117, 13.9889, 21.388, 35.7363, 64.1106, 121.188", \
-            "9.90899, 13.5009, 18.8254, 26.8517, 41.2625, 69.8298, 126.343", \
-            "12.6913, 17.7492, 25.245, 36.0908, 51.6732, 80.6556, 138.079", \
-            "15.7372, 22.7046, 33.2094, 48.4881, 70.1351, 101.9, 160.564", \
-            "18.4937, 27.9002, 42.277, 63.5999, 95.1288, 139.711, 204.752" \
+            "4.59694, 6.46096, 10.0798, 17.2038, 31.4762, 60.3371, 118.003", \
+            "5.8742, 7.77797, 11.4361, 18.614, 32.8016, 61.3366, 119.017", \
+            "7.62273, 10.1905, 14.1368, 21.3832, 35.6694, 63.986, 121.036", \
+            "9.90801, 13.4576, 18.8124, 26.8517, 41.2498, 69.7523, 126.324", \
+            "12.6844, 17.6202, 25.0781, 36.0454, 52.2662, 81.0266, 137.957", \
+            "15.7536, 22.5824, 32.9588, 48.2793, 70.5033, 103.089, 160.581", \
+            "18.4886, 27.9159, 42.266, 63.5926, 94.6779, 139.415, 204.744" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "5.95745, 9.92604, 18.0829, 34.2979, 66.9427, 132.332, 262.996", \
-            "6.81579, 10.5076, 18.3657, 34.5487, 67.3197, 132.634, 263.101", \
-            "9.11077, 12.4047, 19.7427, 35.4016, 67.6682, 132.997, 263.046", \
-            "12.9369, 16.9932, 23.7219, 38.3595, 69.3435, 133.551, 263.025", \
-            "18.6479, 24.1044, 32.5388, 46.2297, 75.1011, 136.731, 265.407", \
-            "27.398, 34.904, 46.2617, 63.2897, 90.9746, 148.825, 273.173", \
-            "41.2608, 51.4115, 67.0461, 90.1083, 125.175, 181.389, 298.292" \
+            "5.95703, 9.86226, 17.97, 34.291, 66.9837, 132.345, 263.014", \
+            "6.99209, 10.5529, 18.3043, 34.3224, 66.954, 132.333, 263.054", \
+            "9.31888, 12.7293, 19.7928, 35.1568, 67.1454, 132.304, 263.033", \
+            "13.0651, 17.1994, 24.0772, 38.376, 68.9233, 132.759, 263.064", \
+            "18.4263, 23.9945, 32.7767, 46.9137, 75.4131, 136.502, 263.661", \
+            "27.1644, 34.4851, 46.0579, 64.0044, 92.6483, 149.777, 271.259", \
+            "41.5809, 51.1814, 66.5193, 90.116, 126.545, 184.107, 298.404" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "4.2622, 5.92889, 9.16198, 15.5142, 28.3169, 54.1261, 105.627", \
-            "5.33378, 7.06478, 10.3707, 16.8365, 29.5407, 55.1259, 106.667", \
-            "6.69263, 9.10884, 12.7631, 19.3974, 32.2117, 57.5626, 108.625", \
-            "8.18621, 11.673, 16.8353, 24.4558, 37.3521, 62.8818, 113.431", \
-            "9.57136, 14.4286, 21.6423, 32.1094, 46.901, 72.8466, 124.2", \
-            "9.93422, 16.6137, 26.6304, 41.2467, 62.1358, 92.357, 144.923", \
-            "7.3426, 16.3869, 30.074, 50.2521, 80.5708, 123.628, 185.611" \
+            "4.26359, 5.92836, 9.15142, 15.5158, 28.2842, 54.0714, 105.65", \
+            "5.35054, 7.1515, 10.4208, 16.8263, 29.5082, 55.038, 106.589", \
+            "6.68163, 9.15472, 12.9268, 19.4047, 32.1644, 57.4857, 108.549", \
+            "8.18496, 11.5938, 16.7473, 24.449, 37.3587, 62.8205, 113.418", \
+            "9.52592, 14.2305, 21.3738, 31.9211, 47.469, 73.2931, 124.157", \
+            "9.88205, 16.3734, 26.2479, 40.9058, 62.271, 93.4989, 145.156", \
+            "7.34312, 16.3209, 29.9529, 50.2458, 79.9468, 122.921, 185.57" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "5.05877, 8.32763, 15.1364, 28.7175, 56.0966, 110.753, 220.37", \
-            "5.94593, 9.0032, 15.5257, 28.9809, 56.439, 111.18, 220.441", \
-            "8.21068, 11.0096, 17.0291, 29.9535, 56.8689, 111.542, 220.32", \
-            "11.5982, 15.2422, 21.1809, 33.2497, 58.8356, 112.083, 220.396", \
-            "17.0054, 21.7562, 29.3176, 41.5209, 65.2837, 116.471, 223.245", \
-            "25.6929, 32.1136, 42.0573, 57.4273, 82.0921, 129.753, 232.419", \
-            "39.8041, 48.7353, 62.2599, 82.6475, 113.92, 163.889, 259.677" \
+            "5.05969, 8.28733, 15.0419, 28.7304, 56.1128, 110.803, 220.359", \
+            "6.05759, 9.06307, 15.4487, 28.7942, 56.1186, 110.866, 220.209", \
+            "8.3018, 11.1986, 17.113, 29.7952, 56.3335, 110.894, 220.336", \
+            "11.5864, 15.3304, 21.5257, 33.2644, 58.491, 111.308, 220.406", \
+            "17.0247, 21.773, 29.4566, 42.0371, 65.6171, 115.719, 221.714", \
+            "25.7813, 32.2362, 42.0723, 57.7212, 83.1128, 130.184, 230.922", \
+            "39.8549, 48.9528, 62.5916, 82.6453, 114.249, 165.274, 259.553" \
           );
         }
       }
@@ -212,148 +212,75 @@ library (racorr_R_early_ff_0p77v_0c) {
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
       timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -6.35373813;
-        racorr_cell_rise_a : 49.33921015;
-        racorr_cell_rise_mu : -0.08274013684;
-        racorr_cell_rise_sigma : 0.01252779626;
-        racorr_rise_transition_t0 : 25.89762263;
-        racorr_rise_transition_a : 1.590053886;
-        racorr_rise_transition_mu : 0.5607104365;
-        racorr_rise_transition_sigma : 0.01117789829;
-        racorr_cell_fall_t0 : -383.2789484;
-        racorr_cell_fall_a : 2230.703554;
-        racorr_cell_fall_mu : -4.408859852;
-        racorr_cell_fall_sigma : 0.009035400933;
-        racorr_fall_transition_t0 : 23.82122995;
-        racorr_fall_transition_a : 1.834875857;
-        racorr_fall_transition_mu : 0.5290119419;
-        racorr_fall_transition_sigma : 0.009652366311;
-        cell_rise (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.31606, 6.68991, 9.37299, 14.6395, 25.2365, 46.5785, 89.1351", \
-            "6.49883, 7.89902, 10.6486, 16.0311, 26.5521, 47.6708, 90.0342", \
-            "8.56978, 10.3033, 13.1984, 18.7197, 29.3385, 50.3112, 92.6606", \
-            "11.3108, 13.8085, 17.8124, 24.0634, 34.7134, 55.8233, 98.2216", \
-            "14.8468, 18.2845, 23.8375, 32.3947, 44.7977, 66.2201, 109.177", \
-            "19.205, 23.8261, 31.4147, 43.2727, 60.8311, 86.7229, 130.443", \
-            "24.4898, 30.4946, 40.5172, 56.5331, 81.928, 118.962, 172.652" \
-          );
-        }
-        rise_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.69432, 9.64056, 15.6807, 27.7106, 51.9474, 100.409, 197.177", \
-            "7.41318, 10.2344, 16.0745, 28.0383, 52.2994, 100.745, 197.182", \
-            "9.52494, 12.0749, 17.5562, 29.0595, 52.8746, 101.093, 197.113", \
-            "13.5287, 16.5101, 21.6316, 32.4458, 55.0698, 101.9, 197.164", \
-            "19.3965, 23.4403, 29.9665, 40.5617, 61.5926, 106.555, 200.28", \
-            "28.3536, 33.7963, 42.6474, 56.5312, 78.4721, 120.347, 210.398", \
-            "42.1567, 49.5491, 61.5996, 80.4344, 109.798, 154.594, 239.336" \
-          );
-        }
-        cell_fall (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.03319, 6.47206, 9.28058, 14.8311, 25.8799, 48.4637, 92.5722", \
-            "5.70352, 7.18936, 10.0634, 15.7164, 26.7782, 49.6905, 93.5818", \
-            "6.47827, 8.2951, 11.4921, 17.2687, 28.4838, 50.6447, 95.2311", \
-            "7.23141, 9.65124, 13.5893, 20.2109, 31.6433, 54.0653, 98.917", \
-            "7.43117, 10.7917, 16.0199, 24.1474, 37.1566, 60.1322, 105.401", \
-            "5.64186, 10.3312, 17.5817, 28.4657, 44.9594, 71.4219, 117.825", \
-            "-0.636486, 5.69487, 15.6196, 30.5539, 53.4583, 87.4491, 141.244" \
-          );
-        }
-        fall_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.12428, 9.16461, 15.2641, 27.4552, 51.9811, 100.942, 198.873", \
-            "6.65341, 9.60477, 15.5758, 27.5896, 52.1575, 101.087, 198.919", \
-            "8.22162, 10.8752, 16.5737, 28.4134, 52.5932, 101.369, 198.901", \
-            "10.8184, 13.8359, 19.4806, 30.6184, 54.1354, 102.236, 198.937", \
-            "15.6621, 19.0731, 25.2883, 36.8173, 58.9637, 105.72, 201.081", \
-            "24.3786, 28.4905, 35.6626, 48.5646, 71.4444, 115.692, 207.735", \
-            "38.3927, 44.1814, 53.557, 69.2374, 94.7478, 140.281, 227.385" \
-          );
-        }
-      }
-      timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -29.31656505;
-        racorr_cell_rise_a : 97.66618619;
-        racorr_cell_rise_mu : -0.4487798526;
-        racorr_cell_rise_sigma : 0.01267555777;
-        racorr_rise_transition_t0 : 26.64443367;
-        racorr_rise_transition_a : 1.05625242;
-        racorr_rise_transition_mu : 0.5830307068;
-        racorr_rise_transition_sigma : 0.01216433568;
-        racorr_cell_fall_t0 : -640.0081922;
-        racorr_cell_fall_a : 6784.737201;
-        racorr_cell_fall_mu : -9.062012978;
-        racorr_cell_fall_sigma : 0.01026489047;
-        racorr_fall_transition_t0 : 29.44406388;
-        racorr_fall_transition_a : 0.506048907;
-        racorr_fall_transition_mu : 0.6239956915;
-        racorr_fall_transition_sigma : 0.007734668586;
+        racorr_cell_rise_t0 : 2.17055123;
+        racorr_cell_rise_a : 17.52142404;
+        racorr_cell_rise_mu : 0.04940356065;
+        racorr_cell_rise_sigma : 0.01280733957;
+        racorr_rise_transition_t0 : 13.55046486;
+        racorr_rise_transition_a : 0.748336267;
+        racorr_rise_transition_mu : 0.5585318078;
+        racorr_rise_transition_sigma : 0.01266863597;
+        racorr_cell_fall_t0 : 0.3514488629;
+        racorr_cell_fall_a : 18.45987264;
+        racorr_cell_fall_mu : 0.05518183163;
+        racorr_cell_fall_sigma : 0.01020362329;
+        racorr_fall_transition_t0 : 16.11066468;
+        racorr_fall_transition_a : 0.1775096531;
+        racorr_fall_transition_mu : 0.6535158485;
+        racorr_fall_transition_sigma : 0.007825766319;
         cell_rise (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "4.71338, 6.14734, 8.89481, 14.2187, 24.8446, 46.1839, 88.7543", \
-            "5.85268, 7.28508, 10.0936, 15.5496, 26.1326, 47.3153, 89.7136", \
-            "7.52226, 9.48684, 12.5544, 18.152, 28.8504, 49.8932, 92.2965", \
-            "9.62663, 12.4644, 16.8315, 23.3932, 34.1279, 55.3332, 97.8135", \
-            "12.2546, 16.1826, 22.2545, 31.2958, 44.081, 65.6359, 108.68", \
-            "15.2323, 20.5307, 28.8765, 41.4378, 59.5997, 85.9476, 129.848", \
-            "18.0913, 25.117, 36.3105, 53.4445, 79.7912, 117.589, 171.856" \
+            "4.71457, 6.14705, 8.89987, 14.2152, 24.8336, 46.1686, 88.7793", \
+            "5.92943, 7.39216, 10.1654, 15.5482, 26.0855, 47.3426, 89.7451", \
+            "7.52201, 9.54418, 12.7549, 18.1935, 28.8471, 49.8092, 92.2859", \
+            "9.6253, 12.3765, 16.7181, 23.3804, 34.2292, 55.4166, 97.8444", \
+            "12.2421, 15.994, 21.9492, 31.024, 44.5941, 66.2709, 108.881", \
+            "15.2393, 20.3738, 28.5172, 40.9984, 59.595, 87.0144, 130.534", \
+            "18.0874, 25.1599, 36.3398, 53.4424, 79.0848, 116.749, 171.844" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.56878, 8.57046, 14.5977, 26.6055, 50.8217, 99.2492, 196.032", \
-            "6.37501, 9.12686, 14.9378, 26.8943, 51.2268, 99.6478, 196.04", \
-            "8.69734, 11.0666, 16.4447, 27.9751, 51.6866, 100.048, 195.965", \
-            "12.4331, 15.621, 20.7044, 31.3712, 53.968, 100.749, 196.039", \
-            "18.01, 22.2522, 29.0783, 39.796, 60.6047, 105.481, 199.162", \
-            "26.6703, 32.4455, 41.6381, 55.7325, 77.6876, 119.401, 209.318", \
-            "40.5323, 48.2564, 60.5202, 79.665, 109.204, 153.94, 238.366" \
+            "5.56679, 8.46671, 14.5197, 26.6053, 50.8173, 99.2202, 196.067", \
+            "6.59105, 9.19908, 14.8611, 26.685, 50.8394, 99.2643, 195.959", \
+            "8.92227, 11.4062, 16.5501, 27.7346, 51.2279, 99.28, 196.001", \
+            "12.5995, 15.7621, 21.1188, 31.3925, 53.5611, 100.312, 196.049", \
+            "17.8486, 22.1197, 29.1074, 40.4847, 61.0149, 105.296, 197.913", \
+            "26.6594, 32.2289, 41.2932, 55.9794, 79.0957, 120.528, 207.746", \
+            "40.5965, 48.801, 60.6668, 79.7842, 109.54, 156.184, 238.345" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "4.81129, 6.27215, 9.10112, 14.633, 25.7233, 48.0056, 92.4246", \
-            "5.8153, 7.29968, 10.1942, 15.8411, 26.8701, 48.9783, 93.4156", \
-            "7.04897, 9.14693, 12.4138, 18.1984, 29.3265, 51.3034, 95.6546", \
-            "8.31333, 11.2964, 15.9126, 22.9031, 34.0738, 56.214, 100.574", \
-            "9.22987, 13.3036, 19.6648, 29.2387, 42.9492, 65.4948, 110.379", \
-            "8.72806, 14.2506, 22.913, 36.0756, 55.3757, 83.5442, 129.486", \
-            "4.48045, 11.9172, 23.5957, 41.4707, 68.9624, 108.997, 166.919" \
+            "4.81138, 6.27917, 9.10284, 14.6313, 25.6872, 47.9614, 92.4209", \
+            "5.87092, 7.40531, 10.2691, 15.8384, 26.8331, 48.9126, 93.3391", \
+            "7.04649, 9.19669, 12.6155, 18.2614, 29.34, 51.2415, 95.5064", \
+            "8.31253, 11.2222, 15.8331, 22.9011, 34.2448, 56.3331, 100.567", \
+            "9.21485, 13.1587, 19.4484, 29.0654, 43.4613, 66.1877, 110.622", \
+            "8.70272, 14.0891, 22.6523, 35.8094, 55.4894, 84.5739, 130.3", \
+            "4.48029, 11.8304, 23.5232, 41.4713, 68.4595, 108.398, 166.919" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.15978, 9.16272, 15.2715, 27.4628, 51.9868, 101.01, 198.875", \
-            "7.06264, 9.81744, 15.653, 27.6887, 52.2982, 101.325, 198.931", \
-            "9.5179, 11.9035, 17.283, 28.8264, 52.725, 101.643, 198.89", \
-            "12.6364, 16.1183, 21.7108, 32.4347, 55.0265, 102.437, 198.932", \
-            "17.7615, 22.0358, 29.2138, 41.1153, 62.275, 107.371, 201.801", \
-            "26.2999, 31.8478, 40.9084, 55.6155, 79.4414, 122.292, 212.236", \
-            "40.3829, 47.9106, 59.8226, 78.6788, 108.492, 156.527, 242.71" \
+            "6.1536, 9.10294, 15.2144, 27.4718, 51.9827, 101.011, 198.85", \
+            "7.10133, 9.86844, 15.6197, 27.5289, 51.9761, 100.997, 198.847", \
+            "9.38571, 11.9676, 17.3789, 28.6926, 52.3371, 101.003, 198.947", \
+            "12.6742, 16.1313, 21.9421, 32.4532, 54.8038, 101.967, 198.93", \
+            "17.889, 22.0417, 29.2129, 41.3813, 62.575, 107.249, 200.697", \
+            "26.4821, 32.1494, 40.9838, 55.4139, 79.9461, 122.886, 211.265", \
+            "40.7039, 48.2125, 60.3459, 78.7749, 108.185, 156.831, 242.72" \
           );
         }
       }
@@ -416,76 +343,76 @@ library (racorr_R_early_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -16.21994719;
-        racorr_cell_rise_a : 50.50892432;
-        racorr_cell_rise_mu : 0.102932025;
-        racorr_cell_rise_sigma : 0.009388838421;
-        racorr_rise_transition_t0 : 31.08092494;
-        racorr_rise_transition_a : 5.872565356;
-        racorr_rise_transition_mu : 0.5227960741;
-        racorr_rise_transition_sigma : 0.00996347657;
-        racorr_cell_fall_t0 : 11.98578966;
-        racorr_cell_fall_a : 27.52837108;
-        racorr_cell_fall_mu : 0.2036593146;
-        racorr_cell_fall_sigma : 0.01907064586;
-        racorr_fall_transition_t0 : 37.4716587;
-        racorr_fall_transition_a : 2.448417745;
-        racorr_fall_transition_mu : 0.5636181324;
-        racorr_fall_transition_sigma : 0.01801899564;
+        racorr_cell_rise_t0 : -298.5025465;
+        racorr_cell_rise_a : 971.1904352;
+        racorr_cell_rise_mu : -1.799042355;
+        racorr_cell_rise_sigma : 0.01107148008;
+        racorr_rise_transition_t0 : 30.31748915;
+        racorr_rise_transition_a : 2.199856272;
+        racorr_rise_transition_mu : 0.4962004668;
+        racorr_rise_transition_sigma : 0.01071394042;
+        racorr_cell_fall_t0 : -258.3602195;
+        racorr_cell_fall_a : 894.9394641;
+        racorr_cell_fall_mu : -1.841233954;
+        racorr_cell_fall_sigma : 0.01822999104;
+        racorr_fall_transition_t0 : 63.92396722;
+        racorr_fall_transition_a : 39.88793501;
+        racorr_fall_transition_mu : 2.313288372;
+        racorr_fall_transition_sigma : 0.008986711876;
         cell_rise (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.75073, 9.36556, 14.5139, 24.7268, 45.1275, 86.2989, 168.224", \
-            "7.56409, 10.2192, 15.466, 25.8323, 46.3123, 87.1164, 169.3", \
-            "8.88129, 11.8257, 17.1805, 27.7635, 48.3849, 89.2586, 170.806", \
-            "10.4505, 14.1964, 20.4596, 31.4303, 52.1602, 93.3023, 174.787", \
-            "11.9065, 16.8949, 24.7721, 37.5061, 58.6788, 100.146, 182.597", \
-            "12.1868, 19.0503, 29.6169, 45.81, 70.764, 113.506, 197.004", \
-            "9.11717, 18.601, 33.095, 54.8438, 87.2998, 138.275, 224.974", \
-            "-2.53474, 10.7159, 30.8051, 60.6621, 105.701, 172.696, 277.038" \
+            "6.7511, 9.37908, 14.5235, 24.7277, 45.0589, 86.1616, 168.239", \
+            "7.65488, 10.3259, 15.5607, 25.8317, 46.1859, 86.8609, 168.974", \
+            "8.92886, 12.0078, 17.375, 27.8079, 48.3404, 89.0055, 171.212", \
+            "10.4498, 14.2113, 20.5429, 31.4313, 52.2333, 93.2812, 176.129", \
+            "11.8932, 16.8002, 24.7083, 37.6272, 59.5049, 101.098, 183.118", \
+            "12.2402, 18.9374, 29.4058, 45.7339, 71.8313, 115.708, 198.803", \
+            "9.17713, 18.5066, 32.8842, 54.6148, 87.7533, 140.251, 228.058", \
+            "-2.5347, 10.545, 30.6565, 60.6656, 105.048, 171.845, 277.037" \
           );
         }
         rise_transition (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.75296, 15.5275, 27.0748, 50.1399, 96.3669, 188.781, 373.494", \
-            "10.2645, 15.8793, 27.2719, 50.2932, 96.5323, 188.957, 373.499", \
-            "11.6935, 17.0482, 28.1212, 50.6468, 96.743, 189.128, 373.49", \
-            "15.1931, 20.2659, 30.5997, 52.2743, 97.4922, 189.257, 373.489", \
-            "20.8868, 26.6465, 37.2512, 57.6857, 101.44, 191.891, 375.609", \
-            "30.4838, 37.3579, 49.5041, 71.1053, 112.503, 199.84, 380.419", \
-            "45.6183, 54.674, 69.8034, 95.2435, 139.163, 222.101, 396.056", \
-            "69.9264, 82.3498, 102.421, 134.774, 186.756, 275.178, 440.547" \
+            "9.75409, 15.503, 27.0427, 50.1404, 96.3307, 188.748, 373.521", \
+            "10.247, 15.8006, 27.1214, 50.1467, 96.3091, 188.732, 373.56", \
+            "11.6918, 16.9733, 27.9471, 50.4849, 96.3465, 188.716, 373.533", \
+            "15.1819, 20.3374, 30.5718, 52.2887, 97.1781, 188.716, 373.544", \
+            "20.9462, 26.7283, 37.5079, 57.8512, 101.006, 190.545, 373.603", \
+            "30.6168, 37.5781, 49.6323, 71.5136, 112.487, 198.417, 377.401", \
+            "45.8309, 55.1309, 70.5064, 95.2737, 139.48, 221.784, 393.474", \
+            "70.1245, 82.9069, 103.309, 135.823, 186.564, 275.448, 440.477" \
           );
         }
         cell_fall (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.69588, 9.07242, 13.7223, 22.9114, 41.3661, 78.4969, 152.541", \
-            "7.65215, 10.0733, 14.8169, 24.1596, 42.5628, 79.5066, 153.564", \
-            "9.56682, 12.1245, 16.9701, 26.5178, 45.0332, 81.7338, 155.419", \
-            "12.1258, 15.6772, 21.3232, 31.1334, 49.7018, 86.557, 159.622", \
-            "15.0184, 19.8784, 27.5727, 39.3656, 58.142, 95.3184, 169.21", \
-            "17.6464, 24.2149, 34.7327, 50.8575, 74.4405, 112.51, 187.359", \
-            "18.7644, 27.4641, 41.5528, 63.4949, 96.7098, 145.52, 222.96", \
-            "15.47, 26.7627, 45.2574, 74.4413, 121.53, 190.747, 291.356" \
+            "6.69537, 9.07046, 13.7105, 22.9161, 41.3599, 78.4342, 152.582", \
+            "7.79401, 10.1843, 14.8669, 24.0998, 42.4413, 79.3187, 153.396", \
+            "9.73171, 12.4442, 17.1665, 26.4572, 44.8689, 81.5182, 155.236", \
+            "12.127, 15.699, 21.5343, 31.126, 49.6334, 86.4084, 159.662", \
+            "14.8112, 19.558, 27.3356, 39.5852, 59.0218, 95.9501, 169.453", \
+            "17.3234, 23.6233, 33.9711, 50.3686, 75.5859, 114.822, 188.624", \
+            "18.463, 26.9163, 40.6919, 62.5155, 96.3213, 147.524, 226.376", \
+            "15.4731, 26.8422, 45.3, 74.4366, 119.462, 188.084, 291.378" \
           );
         }
         fall_transition (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.0215, 13.9454, 23.8201, 43.5844, 83.1264, 162.325, 320.649", \
-            "9.63393, 14.3839, 24.1484, 43.9804, 83.6629, 162.802, 320.696", \
-            "11.509, 15.9369, 25.2469, 44.5577, 84.1716, 163.257, 320.69", \
-            "15.8081, 20.0759, 28.66, 46.8728, 85.1903, 163.849, 320.674", \
-            "22.1812, 27.669, 36.8744, 53.9733, 90.4782, 167.155, 325.062", \
-            "32.093, 39.4009, 51.3824, 70.7223, 105.12, 178.242, 332.354", \
-            "47.729, 57.7212, 73.8258, 99.1926, 138.852, 208.354, 354.78", \
-            "73.0603, 87.0106, 109.094, 143.403, 195.133, 275.933, 416.506" \
+            "9.03651, 13.9122, 23.8076, 43.5958, 83.202, 162.392, 320.768", \
+            "9.73529, 14.3687, 23.962, 43.6053, 83.1836, 162.402, 320.711", \
+            "11.7662, 16.1105, 25.1762, 44.1108, 83.2123, 162.393, 320.764", \
+            "15.8216, 20.4824, 29.0114, 46.9096, 84.5038, 162.402, 320.776", \
+            "22.2245, 27.8791, 37.6184, 54.8556, 90.3651, 165.192, 321.003", \
+            "32.2367, 39.751, 51.7988, 71.7922, 106.499, 177.419, 326.952", \
+            "48.0954, 58.4835, 75.0175, 99.4846, 140.06, 209.916, 351.141", \
+            "73.4911, 87.6028, 110.244, 144.012, 194.839, 276.694, 416.499" \
           );
         }
       }
@@ -493,76 +420,76 @@ library (racorr_R_early_ff_0p77v_0c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 11.42082672;
-        racorr_cell_rise_a : 24.2156816;
-        racorr_cell_rise_mu : 0.2848152991;
-        racorr_cell_rise_sigma : 0.01087773201;
-        racorr_rise_transition_t0 : 36.96211287;
-        racorr_rise_transition_a : 3.781824729;
-        racorr_rise_transition_mu : 0.5641248667;
-        racorr_rise_transition_sigma : 0.009315065553;
-        racorr_cell_fall_t0 : 11.13395369;
-        racorr_cell_fall_a : 28.4718895;
-        racorr_cell_fall_mu : 0.1865707159;
-        racorr_cell_fall_sigma : 0.01918888031;
-        racorr_fall_transition_t0 : 36.59034129;
-        racorr_fall_transition_a : 2.478989518;
-        racorr_fall_transition_mu : 0.5501748852;
-        racorr_fall_transition_sigma : 0.01918033985;
+        racorr_cell_rise_t0 : -312.8109397;
+        racorr_cell_rise_a : 1127.131818;
+        racorr_cell_rise_mu : -2.074160789;
+        racorr_cell_rise_sigma : 0.01143380225;
+        racorr_rise_transition_t0 : 61.28095684;
+        racorr_rise_transition_a : 14.44178478;
+        racorr_rise_transition_mu : 1.519433176;
+        racorr_rise_transition_sigma : 0.0104577391;
+        racorr_cell_fall_t0 : -252.7459121;
+        racorr_cell_fall_a : 868.680517;
+        racorr_cell_fall_mu : -1.817101571;
+        racorr_cell_fall_sigma : 0.01839542893;
+        racorr_fall_transition_t0 : 37.87101294;
+        racorr_fall_transition_a : 0.08944369452;
+        racorr_fall_transition_mu : 0.8645081059;
+        racorr_fall_transition_sigma : 0.01064202028;
         cell_rise (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.57726, 9.2352, 14.4065, 24.5918, 45.0665, 86.1476, 168.101", \
-            "7.56968, 10.2627, 15.5309, 25.8873, 46.3191, 87.2442, 169.265", \
-            "9.48024, 12.4282, 17.7786, 28.3408, 48.8974, 89.6398, 171.254", \
-            "11.765, 15.9474, 22.3899, 33.1857, 53.8073, 94.706, 175.779", \
-            "13.9367, 19.7504, 28.6385, 41.8956, 62.7434, 104.02, 186.071", \
-            "15.1792, 23.178, 35.5443, 53.962, 80.1796, 122.365, 205.554", \
-            "13.4921, 24.4718, 41.4451, 67.0619, 104.209, 158.069, 243.837", \
-            "4.16959, 19.5029, 42.8214, 77.9712, 130.893, 207.797, 318.546" \
+            "6.57784, 9.23433, 14.3978, 24.5943, 45.0221, 86.0515, 168.115", \
+            "7.70405, 10.3674, 15.586, 25.8325, 46.1543, 86.9902, 168.998", \
+            "9.58222, 12.7362, 17.9738, 28.2922, 48.707, 89.2931, 171.126", \
+            "11.762, 15.9987, 22.6093, 33.1854, 53.7198, 94.4755, 175.587", \
+            "13.967, 19.7697, 28.7634, 42.3369, 63.594, 104.551, 185.98", \
+            "15.2696, 23.2334, 35.6045, 54.2237, 81.7934, 124.448, 206.199", \
+            "13.5708, 24.5205, 41.5271, 67.1827, 105.14, 160.714, 246.144", \
+            "4.1641, 19.2501, 42.6689, 77.9707, 130.315, 206.911, 318.549" \
           );
         }
         rise_transition (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.73316, 15.5199, 27.0692, 50.1419, 96.3686, 188.784, 373.496", \
-            "10.3232, 15.8184, 27.2493, 50.4193, 96.6913, 189.115, 373.508", \
-            "12.4304, 17.4652, 28.2431, 50.7985, 97.071, 189.433, 373.503", \
-            "17.1137, 21.9316, 31.8323, 53.1362, 97.8907, 189.789, 373.502", \
-            "23.179, 29.8987, 40.7043, 60.4553, 102.827, 192.156, 376.404", \
-            "32.97, 41.6718, 55.6196, 77.9165, 117.86, 202.693, 382.116", \
-            "48.6799, 60.1209, 78.3867, 106.843, 152.64, 233.381, 403.962", \
-            "74.4459, 89.7368, 113.919, 151.337, 210.438, 303.026, 466.813" \
+            "9.73327, 15.5032, 27.0432, 50.1399, 96.3323, 188.749, 373.524", \
+            "10.4438, 15.8583, 27.0888, 50.1435, 96.3106, 188.73, 373.559", \
+            "12.6305, 17.6819, 28.2677, 50.4879, 96.3508, 188.709, 373.534", \
+            "17.1538, 22.2619, 32.1907, 53.1578, 97.3294, 188.723, 373.527", \
+            "22.9653, 29.7993, 41.1687, 61.1815, 102.901, 190.943, 373.423", \
+            "33.0341, 41.3431, 55.4195, 78.7242, 119.132, 202.547, 378.212", \
+            "49.0179, 60.8475, 78.2208, 106.669, 153.482, 234.919, 401.378", \
+            "74.6726, 90.4101, 115.276, 151.882, 209.395, 303.407, 466.722" \
           );
         }
         cell_fall (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.15072, 8.59987, 13.3043, 22.5252, 41.0146, 78.1105, 152.156", \
-            "7.01637, 9.5086, 14.3303, 23.7337, 42.19, 79.1266, 153.203", \
-            "8.68055, 11.4459, 16.3825, 26.0248, 44.6119, 81.3681, 155.006", \
-            "10.6123, 14.5487, 20.5838, 30.5522, 49.2153, 86.151, 159.259", \
-            "12.6197, 18.0158, 26.2591, 38.5454, 57.5033, 94.7907, 168.77", \
-            "13.8789, 21.2155, 32.5132, 49.361, 73.4725, 111.794, 186.807", \
-            "12.6018, 22.4887, 37.7835, 60.8073, 94.8905, 144.378, 222.237", \
-            "4.70422, 17.8931, 38.3632, 69.3709, 118.042, 188.558, 290.235" \
+            "6.15092, 8.5869, 13.2837, 22.5284, 41.0079, 78.0437, 152.195", \
+            "7.18281, 9.62995, 14.3853, 23.6711, 42.0702, 78.9843, 153.031", \
+            "8.78625, 11.7597, 16.602, 25.9724, 44.4473, 81.1491, 155.134", \
+            "10.6129, 14.5502, 20.7487, 30.5463, 49.1358, 85.983, 159.294", \
+            "12.476, 17.7237, 26.0148, 38.7196, 58.4348, 95.4574, 169.023", \
+            "13.6506, 20.7004, 31.8122, 48.8905, 74.6619, 114.215, 188.124", \
+            "12.3494, 21.9496, 36.9689, 59.918, 94.6448, 146.523, 225.746", \
+            "4.69222, 17.7954, 38.2568, 69.3572, 116.109, 186.107, 290.255" \
           );
         }
         fall_transition (delay_template_8x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.68627, 12.625, 22.5189, 42.3124, 81.9016, 161.049, 319.281", \
-            "8.25622, 12.9745, 22.8209, 42.7134, 82.3717, 161.535, 319.303", \
-            "10.2657, 14.5698, 23.8283, 43.2104, 82.9126, 161.998, 319.31", \
-            "14.544, 18.8796, 27.306, 45.5279, 83.8598, 162.54, 319.303", \
-            "20.6115, 26.3451, 35.7601, 52.6813, 89.0305, 165.769, 323.675", \
-            "30.1556, 37.7903, 50.0462, 69.6285, 103.84, 176.819, 330.917", \
-            "45.4552, 55.8796, 72.303, 97.8663, 137.733, 206.967, 353.462", \
-            "70.5216, 85.0078, 107.526, 142.096, 194.168, 274.872, 415.404" \
+            "7.68669, 12.6328, 22.5285, 42.3144, 81.9041, 161.049, 319.414", \
+            "8.43803, 13.037, 22.5954, 42.3169, 81.9046, 161.073, 319.336", \
+            "10.6553, 14.832, 23.8377, 42.7779, 81.8784, 161.08, 319.405", \
+            "14.5548, 19.3918, 27.7397, 45.5711, 83.1082, 161.018, 319.423", \
+            "20.6459, 26.4869, 36.4418, 53.5386, 88.956, 163.769, 319.638", \
+            "30.5007, 38.2146, 50.3802, 70.5422, 105.181, 176.016, 325.515", \
+            "46.0426, 56.5953, 73.3116, 98.1101, 138.899, 208.709, 349.697", \
+            "70.8919, 85.8839, 108.593, 143.373, 193.601, 275.806, 415.486" \
           );
         }
       }
@@ -615,72 +542,72 @@ library (racorr_R_early_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -185.1104186;
-        racorr_cell_rise_a : 540.931846;
-        racorr_cell_rise_mu : -1.47736964;
-        racorr_cell_rise_sigma : 0.01214450917;
-        racorr_rise_transition_t0 : 13.76550758;
-        racorr_rise_transition_a : 4.738667949;
-        racorr_rise_transition_mu : 0.4614634928;
-        racorr_rise_transition_sigma : 0.01265921578;
-        racorr_cell_fall_t0 : -137.2235384;
-        racorr_cell_fall_a : 360.318002;
-        racorr_cell_fall_mu : -1.090904879;
-        racorr_cell_fall_sigma : 0.01176932039;
-        racorr_fall_transition_t0 : 15.53503055;
-        racorr_fall_transition_a : 2.482572854;
-        racorr_fall_transition_mu : 0.506102554;
-        racorr_fall_transition_sigma : 0.01319812226;
+        racorr_cell_rise_t0 : -19.09540735;
+        racorr_cell_rise_a : 45.34474169;
+        racorr_cell_rise_mu : -0.09928492003;
+        racorr_cell_rise_sigma : 0.01188467554;
+        racorr_rise_transition_t0 : 8.987093595;
+        racorr_rise_transition_a : 1.925035916;
+        racorr_rise_transition_mu : 0.5023642726;
+        racorr_rise_transition_sigma : 0.01257065333;
+        racorr_cell_fall_t0 : -12.41563376;
+        racorr_cell_fall_a : 34.7447071;
+        racorr_cell_fall_mu : 0.01532329384;
+        racorr_cell_fall_sigma : 0.01156783458;
+        racorr_fall_transition_t0 : 8.40106365;
+        racorr_fall_transition_a : 1.618736399;
+        racorr_fall_transition_mu : 0.4877318228;
+        racorr_fall_transition_sigma : 0.0125712628;
         cell_rise (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.766, 12.4277, 15.3728, 20.8968, 31.7343, 53.5814, 96.5475", \
-            "11.7053, 13.3852, 16.3775, 21.9768, 32.7857, 54.343, 97.238", \
-            "13.5343, 15.2469, 18.2602, 23.8696, 34.6092, 55.839, 98.6769", \
-            "15.9442, 17.7959, 20.967, 26.7453, 37.7259, 59.4052, 102.501", \
-            "18.2621, 20.2481, 23.5092, 29.3242, 40.5359, 62.4569, 105.954", \
-            "19.2432, 21.4933, 24.9679, 30.8597, 42.2871, 64.5312, 108.256", \
-            "15.9205, 18.5435, 22.4266, 28.5717, 40.812, 63.6813, 107.971" \
+            "10.7655, 12.4212, 15.3699, 20.8941, 31.795, 53.6621, 96.5603", \
+            "11.8835, 13.5613, 16.563, 22.1671, 32.9911, 54.4214, 97.0604", \
+            "13.7683, 15.4777, 18.5127, 24.1572, 34.9678, 56.1172, 98.4808", \
+            "15.9457, 17.7309, 20.8883, 26.7606, 37.9528, 59.6391, 102.415", \
+            "18.0604, 19.94, 23.1703, 29.0923, 40.5234, 62.9173, 106.373", \
+            "18.9614, 21.0476, 24.4656, 30.5057, 41.9916, 64.665, 109.076", \
+            "15.9143, 18.3862, 22.2328, 28.5682, 40.2368, 63.0688, 107.97" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.5394, 9.37632, 15.1734, 26.954, 50.8549, 98.9078, 195.181", \
-            "6.61317, 9.47272, 15.2318, 26.9752, 50.8928, 98.9676, 195.168", \
-            "6.84294, 9.63296, 15.3889, 27.0411, 50.9215, 98.9937, 195.131", \
-            "7.61095, 10.3673, 15.9371, 27.4408, 51.1881, 99.0561, 195.131", \
-            "8.78954, 11.3383, 16.7955, 28.2811, 51.9183, 99.733, 195.401", \
-            "10.747, 13.2289, 18.265, 29.4438, 52.7729, 100.545, 195.611", \
-            "13.7626, 16.5234, 21.2318, 31.8742, 54.4828, 101.565, 196.136" \
+            "6.54403, 9.37254, 15.1577, 26.9709, 50.802, 98.9178, 195.191", \
+            "6.54307, 9.39993, 15.1538, 26.9439, 50.8134, 98.8297, 195.178", \
+            "6.82697, 9.56765, 15.2915, 26.9892, 50.8203, 98.8079, 195.098", \
+            "7.59915, 10.3162, 15.874, 27.4136, 51.1569, 98.9529, 195.14", \
+            "8.77436, 11.428, 16.7996, 28.104, 51.704, 99.5856, 195.501", \
+            "10.7171, 13.395, 18.5122, 29.3452, 52.3918, 100.036, 195.698", \
+            "13.7932, 16.6315, 21.5994, 32.0265, 54.186, 101.072, 196.158" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.1058, 12.711, 15.4622, 20.4678, 30.1613, 49.7967, 88.4326", \
-            "12.1763, 13.8069, 16.6144, 21.7103, 31.4342, 50.8671, 89.3639", \
-            "14.3532, 16.0208, 18.8724, 24.0152, 33.7132, 52.7805, 91.1469", \
-            "17.6731, 19.4924, 22.507, 27.7963, 37.6803, 57.0439, 95.5476", \
-            "21.4716, 23.4669, 26.6511, 32.0912, 42.2281, 61.9253, 100.903", \
-            "25.1913, 27.4517, 30.9337, 36.5795, 46.9857, 66.97, 106.209", \
-            "27.2834, 29.894, 33.7956, 39.8416, 51.0615, 71.5734, 111.257" \
+            "11.1047, 12.704, 15.4542, 20.466, 30.2605, 49.8951, 88.4488", \
+            "12.3383, 13.9569, 16.7726, 21.8839, 31.6572, 51.0056, 89.1736", \
+            "14.6204, 16.2617, 19.0995, 24.2409, 33.9762, 52.9914, 90.9114", \
+            "17.674, 19.4361, 22.443, 27.8004, 37.8463, 57.2554, 95.4986", \
+            "21.3173, 23.2197, 26.3756, 31.8866, 42.213, 62.2745, 101.306", \
+            "24.9944, 27.1301, 30.5583, 36.2958, 46.7339, 67.0687, 106.861", \
+            "27.2777, 29.7738, 33.6429, 39.8346, 50.5652, 71.0597, 111.255" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.01825, 8.47032, 13.3024, 23.1395, 43.0993, 83.432, 164.327", \
-            "6.12699, 8.53651, 13.3687, 23.1818, 43.1334, 83.495, 164.222", \
-            "6.30079, 8.72256, 13.5433, 23.2865, 43.2591, 83.592, 164.3", \
-            "7.19878, 9.53329, 14.1864, 23.7151, 43.4984, 83.6488, 164.303", \
-            "8.44583, 10.7426, 15.2706, 24.7338, 44.4025, 84.5413, 164.603", \
-            "10.4001, 12.677, 17.0843, 26.2699, 45.5351, 85.2834, 165.124", \
-            "13.162, 15.764, 20.2063, 29.0762, 47.45, 86.5749, 165.739" \
+            "6.02077, 8.45743, 13.3523, 23.1553, 43.1246, 83.415, 164.354", \
+            "6.05899, 8.48867, 13.3227, 23.1528, 43.0728, 83.4985, 164.33", \
+            "6.29653, 8.656, 13.4599, 23.2421, 43.1688, 83.4797, 164.215", \
+            "7.20782, 9.5228, 14.1536, 23.7368, 43.3717, 83.4684, 164.297", \
+            "8.37172, 10.7336, 15.3985, 24.6912, 44.2541, 84.3772, 164.642", \
+            "10.1383, 12.5692, 17.1144, 26.2551, 45.4643, 85.1576, 165.067", \
+            "13.2034, 15.7117, 20.1878, 29.2045, 47.4997, 86.4047, 165.721" \
           );
         }
       }

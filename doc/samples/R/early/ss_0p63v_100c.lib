@@ -58,6 +58,12 @@ library (racorr_R_early_ss_0p63v_100c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
+  lu_table_template (delay_template_9x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
     cell_leakage_power : 536.74;
@@ -89,80 +95,80 @@ library (racorr_R_early_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 28.31582323;
-        racorr_cell_rise_a : 36.74766604;
-        racorr_cell_rise_mu : 0.2176613791;
-        racorr_cell_rise_sigma : 0.01052968666;
-        racorr_rise_transition_t0 : 49.84654182;
-        racorr_rise_transition_a : 9.033108258;
-        racorr_rise_transition_mu : 0.4226275032;
-        racorr_rise_transition_sigma : 0.01053920273;
-        racorr_cell_fall_t0 : 28.06751846;
-        racorr_cell_fall_a : 34.74849515;
-        racorr_cell_fall_mu : 0.2058274074;
-        racorr_cell_fall_sigma : 0.0111872299;
-        racorr_fall_transition_t0 : 47.48032651;
-        racorr_fall_transition_a : 3.516331987;
-        racorr_fall_transition_mu : 0.4674083869;
-        racorr_fall_transition_sigma : 0.01118869732;
+        racorr_cell_rise_t0 : -513.1317285;
+        racorr_cell_rise_a : 2348.005815;
+        racorr_cell_rise_mu : -3.212182485;
+        racorr_cell_rise_sigma : 0.01043287337;
+        racorr_rise_transition_t0 : 44.32810208;
+        racorr_rise_transition_a : 1.926629663;
+        racorr_rise_transition_mu : 0.4689485089;
+        racorr_rise_transition_sigma : 0.01018563418;
+        racorr_cell_fall_t0 : -923.5679021;
+        racorr_cell_fall_a : 6516.272694;
+        racorr_cell_fall_mu : -5.772003574;
+        racorr_cell_fall_sigma : 0.01111827819;
+        racorr_fall_transition_t0 : 40.2034196;
+        racorr_fall_transition_a : 0.2803939047;
+        racorr_fall_transition_mu : 0.5357670651;
+        racorr_fall_transition_sigma : 0.01086654779;
         cell_rise (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "8.99764, 13.4266, 22.0829, 39.1736, 73.6579, 142.741, 280.53", \
-            "10.1826, 14.6799, 23.4935, 40.8886, 75.3601, 144.369, 282.299", \
-            "12.6845, 17.2219, 26.1857, 43.9098, 78.6354, 147.42, 284.864", \
-            "17.0875, 22.4721, 31.583, 49.6469, 84.512, 153.579, 290.222", \
-            "22.508, 30.7343, 42.4971, 61.0943, 95.7608, 164.819, 301.564", \
-            "27.7353, 39.8943, 57.3423, 81.6215, 116.755, 186.41, 325.272", \
-            "31.1689, 48.6824, 74.353, 110.367, 157.698, 229.386, 370.52", \
-            "28.836, 53.38, 90.1291, 142.957, 215.157, 313.319, 460.517", \
-            "11.9384, 45.8218, 97.1059, 172.479, 282.294, 433.088, 637.074" \
+            "8.99755, 13.4062, 22.0417, 39.1722, 73.5411, 142.556, 280.536", \
+            "10.3493, 14.7844, 23.484, 40.6797, 74.8911, 143.604, 281.618", \
+            "13.1752, 17.6022, 26.3411, 43.6288, 77.9581, 146.327, 283.731", \
+            "17.4592, 23.1992, 32.1, 49.4445, 83.9146, 152.502, 289.221", \
+            "22.5091, 30.8944, 43.0429, 61.0905, 95.6476, 164.469, 301.576", \
+            "27.6411, 39.8184, 57.5924, 82.6648, 119.053, 188.039, 325.576", \
+            "31.1246, 48.4917, 74.2304, 110.894, 161.878, 235.008, 372.852", \
+            "28.8815, 53.2828, 89.8564, 142.872, 217.448, 320.284, 466.899", \
+            "11.9409, 45.8768, 97.1537, 172.448, 280.173, 430.518, 637.079" \
           );
         }
         rise_transition (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.2185, 22.8065, 41.9894, 80.354, 157.085, 310.547, 617.397", \
-            "13.4802, 23.1207, 42.4285, 80.9193, 157.808, 311.258, 617.422", \
-            "15.1266, 24.0838, 42.9218, 81.4768, 158.558, 311.993, 617.407", \
-            "20.0386, 27.9185, 45.3693, 82.4452, 159.279, 312.726, 617.366", \
-            "30.4496, 38.2048, 53.51, 87.6435, 161.2, 313.443, 617.428", \
-            "45.3743, 56.9412, 73.6267, 103.773, 172.243, 319.661, 626.636", \
-            "67.6387, 84.7682, 109.318, 143.773, 205.643, 343.541, 641.764", \
-            "101.529, 126.382, 162.685, 213.362, 286.783, 412.826, 693.16", \
-            "155.136, 190.397, 242.846, 317.606, 426.951, 578.386, 836.885" \
+            "13.2186, 22.8088, 41.9903, 80.3577, 157.071, 310.511, 617.397", \
+            "13.4497, 22.8101, 41.9913, 80.3441, 157.084, 310.508, 617.409", \
+            "15.3364, 23.9542, 42.2842, 80.3562, 157.071, 310.547, 617.371", \
+            "20.7573, 28.3303, 45.147, 81.3641, 157.073, 310.533, 617.437", \
+            "30.4625, 39.3904, 54.3831, 87.6396, 159.581, 310.521, 617.468", \
+            "44.5493, 57.2041, 76.0364, 106.544, 172.688, 316.077, 617.503", \
+            "65.9625, 83.7335, 110.365, 149.22, 210.925, 342.788, 628.953", \
+            "99.9098, 124.451, 161.81, 216.782, 295.539, 419.433, 683.266", \
+            "155.831, 189.499, 241.033, 317.796, 429.188, 588.31, 836.88" \
           );
         }
         cell_fall (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.52485, 10.9533, 17.6584, 30.8998, 57.6795, 111.438, 218.541", \
-            "8.78517, 12.2803, 19.1304, 32.651, 59.4093, 113.041, 220.397", \
-            "11.3944, 14.9547, 21.9573, 35.7981, 62.7963, 116.199, 223.016", \
-            "15.6739, 20.3511, 27.6406, 41.8413, 68.9369, 122.613, 228.657", \
-            "21.3602, 28.5362, 38.7879, 53.9816, 80.8002, 134.412, 240.619", \
-            "28.055, 38.6046, 53.6905, 74.717, 102.748, 156.716, 264.587", \
-            "35.2433, 50.5487, 72.6626, 103.556, 143.697, 201.307, 310.962", \
-            "40.9683, 62.7476, 94.6721, 139.814, 201.16, 284.858, 403.906", \
-            "40.5378, 70.8506, 115.948, 180.82, 275.444, 404.506, 579.459" \
+            "7.52469, 10.9393, 17.6259, 30.9025, 57.5781, 111.252, 218.565", \
+            "8.96918, 12.4151, 19.1615, 32.4956, 58.9979, 112.352, 219.67", \
+            "11.8711, 15.3967, 22.1881, 35.6064, 62.2285, 115.213, 221.896", \
+            "16.0083, 20.9504, 28.2565, 41.7311, 68.4912, 121.685, 227.619", \
+            "21.3608, 28.5565, 39.0055, 53.9762, 80.8254, 134.251, 240.614", \
+            "27.8418, 38.2758, 53.5048, 75.0547, 105.411, 159, 265.791", \
+            "34.8336, 49.8368, 71.9152, 103.32, 147.128, 208.287, 315.332", \
+            "40.5172, 61.8632, 93.5454, 139.053, 202.894, 291.252, 414.022", \
+            "40.5344, 70.5413, 115.524, 180.812, 273.302, 402.023, 579.452" \
           );
         }
         fall_transition (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "9.46524, 16.3332, 30.0776, 57.5658, 112.565, 222.493, 442.344", \
-            "9.78754, 16.6374, 30.5138, 58.1738, 113.33, 223.278, 442.306", \
-            "11.3612, 17.6798, 31.1002, 58.7811, 114.123, 224.015, 442.341", \
-            "15.9599, 21.375, 33.6613, 60.0157, 114.906, 224.826, 442.338", \
-            "24.6193, 30.8708, 41.5253, 65.4064, 117.37, 225.566, 442.354", \
-            "38.0666, 46.7437, 59.8712, 81.3565, 129.042, 233.251, 451.458", \
-            "59.7249, 72.4128, 90.9037, 117.982, 162.079, 258.129, 468.794", \
-            "94.6661, 113.812, 141.027, 179.532, 236.132, 326.112, 521.532", \
-            "151.948, 180.913, 222.083, 279.029, 360.341, 477.11, 661.774" \
+            "9.46544, 16.3304, 30.0765, 57.564, 112.527, 222.508, 442.401", \
+            "9.77721, 16.3802, 30.0718, 57.5543, 112.532, 222.486, 442.434", \
+            "11.595, 17.6055, 30.5353, 57.5639, 112.518, 222.517, 442.406", \
+            "16.3483, 21.8207, 33.5035, 58.9463, 112.656, 222.478, 442.299", \
+            "24.6257, 31.4584, 42.4142, 65.4294, 115.791, 222.862, 442.412", \
+            "37.811, 47.0657, 61.3295, 83.6829, 129.314, 229.65, 443.224", \
+            "59.3405, 72.402, 91.8859, 121.044, 166.253, 257.246, 457.407", \
+            "94.9197, 113.806, 141.415, 181.418, 240.594, 331.462, 512.923", \
+            "152.095, 181.391, 222.382, 279.313, 360.581, 479.579, 662.019" \
           );
         }
       }
@@ -217,76 +223,76 @@ library (racorr_R_early_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 17.9290088;
-        racorr_cell_rise_a : 18.63264016;
-        racorr_cell_rise_mu : 0.2893316688;
-        racorr_cell_rise_sigma : 0.01267636933;
-        racorr_rise_transition_t0 : 26.2640582;
-        racorr_rise_transition_a : 10.18134118;
-        racorr_rise_transition_mu : 0.4070309299;
-        racorr_rise_transition_sigma : 0.01248346479;
-        racorr_cell_fall_t0 : 2.462287089;
-        racorr_cell_fall_a : 23.67796491;
-        racorr_cell_fall_mu : 0.2709895429;
-        racorr_cell_fall_sigma : 0.007960778246;
-        racorr_fall_transition_t0 : 23.68971341;
-        racorr_fall_transition_a : 7.939892745;
-        racorr_fall_transition_mu : 0.4242807347;
-        racorr_fall_transition_sigma : 0.008539269585;
+        racorr_cell_rise_t0 : -545.7400522;
+        racorr_cell_rise_a : 2543.139831;
+        racorr_cell_rise_mu : -3.336113973;
+        racorr_cell_rise_sigma : 0.01242354435;
+        racorr_rise_transition_t0 : 42.37331867;
+        racorr_rise_transition_a : 1.05065793;
+        racorr_rise_transition_mu : 0.5012957599;
+        racorr_rise_transition_sigma : 0.010807098;
+        racorr_cell_fall_t0 : -703.7393101;
+        racorr_cell_fall_a : 3271.056738;
+        racorr_cell_fall_mu : -3.498394421;
+        racorr_cell_fall_sigma : 0.009432213703;
+        racorr_fall_transition_t0 : 32.56053038;
+        racorr_fall_transition_a : 1.279718911;
+        racorr_fall_transition_mu : 0.4747496924;
+        racorr_fall_transition_sigma : 0.01050224327;
         cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.91281, 13.1456, 19.5044, 32.0534, 57.3568, 108.056, 209.082", \
-            "11.133, 14.4221, 20.9028, 33.6917, 58.9678, 109.522, 210.545", \
-            "13.6803, 16.9899, 23.5687, 36.5873, 62.037, 112.388, 212.85", \
-            "18.6292, 22.3107, 28.9341, 42.1309, 67.6016, 118.078, 217.829", \
-            "24.5501, 30.0009, 38.587, 52.1191, 77.8079, 129.1, 230.956", \
-            "31.0676, 39.0886, 51.7961, 70.7018, 98.2532, 150.451, 254.598", \
-            "36.8598, 48.3913, 66.9547, 94.9506, 135.451, 193.292, 300.198", \
-            "39.0693, 55.3507, 81.7732, 122.48, 184.322, 270.762, 391.936" \
+            "9.91283, 13.1499, 19.4986, 32.057, 57.263, 107.884, 209.093", \
+            "11.2446, 14.5095, 20.9092, 33.5346, 58.5933, 108.954, 210.13", \
+            "14.0159, 17.2843, 23.7185, 36.4172, 61.5939, 111.686, 212.331", \
+            "18.629, 22.737, 29.3905, 42.1277, 67.423, 117.686, 217.85", \
+            "24.2824, 30.1819, 39.5074, 53.587, 78.9435, 129.407, 229.88", \
+            "30.5611, 38.9599, 52.3628, 72.5735, 101.942, 152.544, 253.367", \
+            "36.411, 48.1541, 67.0999, 96.0685, 138.404, 198.601, 299.736", \
+            "39.0683, 55.3384, 81.6664, 122.468, 183.081, 269.869, 391.844" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.1178, 21.187, 35.3245, 63.5936, 120.077, 232.999, 458.743", \
-            "14.595, 21.6919, 35.835, 63.9166, 120.464, 233.381, 458.76", \
-            "16.2399, 22.8529, 36.4851, 64.2266, 120.891, 233.76, 458.744", \
-            "21.1109, 26.8526, 39.2898, 65.36, 121.301, 234.138, 458.741", \
-            "30.871, 36.5257, 47.4841, 71.6153, 125.162, 237.182, 464.439", \
-            "45.548, 54.0733, 67.3024, 89.2679, 138.575, 245.592, 470.478", \
-            "67.1073, 79.9236, 99.8051, 128.896, 174.991, 273.498, 487.964", \
-            "99.5206, 118.436, 148.079, 191.869, 253.97, 347.565, 545.178" \
+            "14.1182, 21.1889, 35.3314, 63.5979, 120.074, 233.012, 458.748", \
+            "14.3038, 21.2083, 35.329, 63.581, 120.09, 232.983, 458.822", \
+            "16.0168, 22.4436, 35.8591, 63.6043, 120.092, 233.006, 458.777", \
+            "21.1094, 26.869, 39.1417, 65.3642, 120.299, 233.021, 458.752", \
+            "30.7409, 37.5339, 48.8941, 72.8391, 124.55, 233.696, 458.86", \
+            "44.7595, 54.3089, 69.4362, 92.9504, 140.283, 242.889, 460.592", \
+            "66.0161, 79.279, 100.393, 132.663, 181.093, 275.33, 479.609", \
+            "99.9356, 118.055, 147.096, 191.987, 258.52, 357.025, 545.306" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.48038, 12.5945, 18.7554, 30.9506, 55.5971, 104.976, 203.365", \
-            "10.582, 13.7642, 20.0534, 32.4926, 57.0755, 106.229, 204.845", \
-            "12.5204, 15.7706, 22.1988, 34.9273, 59.7319, 108.821, 208.175", \
-            "15.613, 19.5044, 26.2764, 39.302, 64.185, 113.577, 211.131", \
-            "19.5262, 24.6052, 32.9158, 46.808, 71.8383, 121.773, 221.03", \
-            "23.4476, 30.7982, 42.1042, 59.5389, 87.1139, 137.733, 238.701", \
-            "25.3515, 36.2221, 52.6682, 76.7582, 112.642, 169.621, 272.846", \
-            "21.7435, 37.3569, 61.219, 96.0553, 147.914, 223.218, 341.147" \
+            "9.4803, 12.607, 18.7518, 30.9495, 55.4657, 104.772, 203.377", \
+            "10.6967, 13.8878, 20.1301, 32.4145, 56.83, 105.709, 204.441", \
+            "12.7779, 16.0557, 22.4138, 34.8791, 59.4959, 108.339, 206.073", \
+            "15.6223, 19.6632, 26.6093, 39.2958, 64.1941, 113.45, 211.11", \
+            "19.2723, 24.5472, 33.1984, 47.6029, 73.031, 122.793, 221.251", \
+            "22.8868, 30.3935, 42.0841, 60.28, 89.5233, 140.47, 239.959", \
+            "24.7947, 35.6216, 52.2802, 77.0547, 114.294, 173.405, 275.457", \
+            "21.7414, 37.0756, 60.833, 96.0494, 147.078, 222.599, 341.12" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.8649, 18.3156, 31.197, 56.9313, 108.452, 211.513, 417.459", \
-            "12.063, 18.5199, 31.4068, 57.0489, 108.622, 211.636, 417.522", \
-            "12.9243, 19.1482, 31.7472, 57.1668, 108.793, 211.788, 417.531", \
-            "15.7386, 21.4236, 33.4161, 58.0115, 108.985, 211.937, 417.446", \
-            "21.8222, 27.9011, 39.06, 62.5321, 112.297, 214.294, 420.155", \
-            "33.456, 40.4487, 52.887, 75.3874, 121.901, 220.57, 423.571", \
-            "54.8558, 63.6286, 78.4723, 103.951, 148.555, 239.988, 435.34", \
-            "90.0209, 102.787, 123.125, 155.304, 205.469, 293.541, 473.592" \
+            "11.8671, 18.3032, 31.1785, 56.9348, 108.425, 211.467, 417.454", \
+            "11.9142, 18.3178, 31.1837, 56.9321, 108.434, 211.438, 417.513", \
+            "12.7972, 18.9396, 31.4591, 56.9334, 108.454, 211.411, 417.478", \
+            "15.7872, 21.4248, 33.3312, 58.0406, 108.645, 211.424, 417.442", \
+            "22.1569, 28.3193, 39.4128, 62.5023, 111.214, 212.126, 417.466", \
+            "33.7869, 41.3143, 53.7589, 76.0615, 121.09, 217.838, 419.098", \
+            "54.8554, 64.4837, 79.6363, 104.805, 149.323, 238.577, 431.051", \
+            "90.3198, 103.261, 124.05, 155.28, 206.647, 296.075, 473.642" \
           );
         }
       }
@@ -294,76 +300,76 @@ library (racorr_R_early_ss_0p63v_100c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 18.16278504;
-        racorr_cell_rise_a : 18.59526793;
-        racorr_cell_rise_mu : 0.283136487;
-        racorr_cell_rise_sigma : 0.0128768975;
-        racorr_rise_transition_t0 : 26.28478223;
-        racorr_rise_transition_a : 9.871396169;
-        racorr_rise_transition_mu : 0.4026474721;
-        racorr_rise_transition_sigma : 0.01291426241;
-        racorr_cell_fall_t0 : 14.7402769;
-        racorr_cell_fall_a : 17.58354837;
-        racorr_cell_fall_mu : 0.3097452726;
-        racorr_cell_fall_sigma : 0.009236568365;
-        racorr_fall_transition_t0 : 31.41289975;
-        racorr_fall_transition_a : 5.308174335;
-        racorr_fall_transition_mu : 0.4587158047;
-        racorr_fall_transition_sigma : 0.008241259871;
+        racorr_cell_rise_t0 : -496.83849;
+        racorr_cell_rise_a : 2197.374516;
+        racorr_cell_rise_mu : -3.088221274;
+        racorr_cell_rise_sigma : 0.01264180842;
+        racorr_rise_transition_t0 : 42.21132036;
+        racorr_rise_transition_a : 0.8472739965;
+        racorr_rise_transition_mu : 0.4988803741;
+        racorr_rise_transition_sigma : 0.0117800798;
+        racorr_cell_fall_t0 : -570.2493021;
+        racorr_cell_fall_a : 2502.200603;
+        racorr_cell_fall_mu : -3.148056799;
+        racorr_cell_fall_sigma : 0.01008968389;
+        racorr_fall_transition_t0 : 37.2382138;
+        racorr_fall_transition_a : 1.264806176;
+        racorr_fall_transition_mu : 0.4505089728;
+        racorr_fall_transition_sigma : 0.008712292271;
         cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.18549, 12.5223, 18.9537, 31.5448, 56.8937, 107.561, 208.585", \
-            "10.2777, 13.6809, 20.2716, 33.1384, 58.4844, 109.096, 210.083", \
-            "12.6956, 16.0981, 22.8079, 35.9587, 61.4968, 111.929, 212.424", \
-            "17.0849, 21.2392, 28.0126, 41.4003, 66.9978, 117.554, 217.348", \
-            "21.9251, 28.0521, 37.3116, 51.2294, 77.049, 128.466, 230.394", \
-            "26.8539, 35.8299, 49.5232, 69.3109, 97.3118, 149.649, 253.932", \
-            "30.3168, 43.1617, 63.1164, 92.3991, 133.861, 192.275, 299.404", \
-            "28.8401, 46.9605, 75.3687, 117.919, 181.347, 268.995, 390.978" \
+            "9.18518, 12.513, 18.9333, 31.5482, 56.7965, 107.386, 208.593", \
+            "10.4272, 13.7885, 20.2839, 32.9786, 58.11, 108.515, 209.677", \
+            "13.1355, 16.4614, 22.9917, 35.7919, 61.0476, 111.207, 211.904", \
+            "17.0851, 21.6204, 28.5541, 41.3968, 66.7899, 117.13, 217.371", \
+            "21.6952, 28.2141, 38.1692, 52.7279, 78.1949, 128.766, 229.325", \
+            "26.4568, 35.7289, 50.0434, 71.0683, 101.06, 151.792, 252.731", \
+            "29.9799, 42.9804, 63.2554, 93.4416, 136.772, 197.679, 298.968", \
+            "28.8371, 46.9053, 75.2332, 117.903, 180.105, 268.106, 390.877" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.3594, 19.4131, 33.5174, 61.7279, 118.162, 231.011, 456.706", \
-            "12.8176, 19.9301, 34.0532, 62.0331, 118.567, 231.412, 456.691", \
-            "14.5284, 21.0384, 34.6597, 62.3616, 118.951, 231.803, 456.683", \
-            "19.8441, 25.2927, 37.5074, 63.382, 119.364, 232.197, 456.68", \
-            "29.7628, 35.5592, 45.9536, 69.6908, 123.114, 235.127, 462.371", \
-            "43.9021, 52.7742, 66.2179, 87.6283, 136.649, 243.502, 468.397", \
-            "64.8777, 78.1298, 98.3571, 127.626, 173.384, 271.479, 485.83", \
-            "96.9483, 116.346, 146.466, 190.558, 252.852, 345.996, 543.114" \
+            "12.3605, 19.4089, 33.5173, 61.7318, 118.164, 231.043, 456.724", \
+            "12.4591, 19.4101, 33.5194, 61.7352, 118.155, 231.02, 456.775", \
+            "14.34, 20.5943, 33.9182, 61.7402, 118.174, 230.995, 456.745", \
+            "19.8763, 25.247, 37.2818, 63.3946, 118.321, 230.983, 456.696", \
+            "29.1931, 36.2377, 47.3013, 70.9326, 122.436, 231.675, 456.767", \
+            "42.6679, 52.5375, 67.9944, 91.3717, 138.365, 240.732, 458.365", \
+            "63.6041, 77.1837, 98.6922, 131.244, 179.526, 273.28, 477.322", \
+            "97.3635, 116.025, 145.534, 190.658, 257.501, 355.609, 543.258" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.08994, 12.2708, 18.4749, 30.7101, 55.3386, 104.71, 203.157", \
-            "10.1627, 13.4189, 19.7585, 32.2148, 56.8126, 106.016, 204.474", \
-            "12.4931, 15.7899, 22.2538, 34.9569, 59.7208, 108.739, 206.631", \
-            "16.4889, 20.6648, 27.3388, 40.2729, 65.0966, 114.272, 211.537", \
-            "21.0639, 27.0317, 36.1763, 49.9519, 74.9472, 124.796, 223.816", \
-            "25.9849, 34.5651, 47.7232, 67.0725, 94.7959, 145.36, 246.285", \
-            "29.834, 42.1123, 61.0452, 88.9792, 129.224, 186.817, 290.03", \
-            "29.1713, 46.732, 73.8247, 114.033, 174.082, 258.631, 378.341" \
+            "9.09059, 12.2708, 18.464, 30.7118, 55.2531, 104.565, 203.17", \
+            "10.2933, 13.5201, 19.7871, 32.1045, 56.5387, 105.586, 204.152", \
+            "12.8665, 16.1073, 22.4289, 34.8431, 59.3901, 108.205, 206.258", \
+            "16.4891, 20.9239, 27.7955, 40.272, 64.9638, 113.993, 211.539", \
+            "20.9137, 27.1462, 36.785, 51.1942, 75.9765, 125.215, 223.15", \
+            "25.6938, 34.4835, 48.1049, 68.3629, 97.9392, 147.374, 245.697", \
+            "29.5199, 41.8888, 61.1155, 89.7938, 131.44, 191.369, 290.205", \
+            "29.1706, 46.4956, 73.5164, 114.022, 173.051, 257.549, 378.187" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.8725, 18.3186, 31.1939, 56.9246, 108.449, 211.51, 417.464", \
-            "12.066, 18.5439, 31.4635, 57.1731, 108.771, 211.783, 417.521", \
-            "13.4869, 19.4197, 31.8371, 57.4135, 109.1, 212.093, 417.453", \
-            "18.0285, 23.1128, 34.3988, 58.4943, 109.411, 212.419, 417.42", \
-            "26.1468, 32.3448, 42.5076, 64.6353, 113.104, 214.84, 421.655", \
-            "39.0616, 47.1206, 60.2823, 81.7185, 126.129, 222.652, 426.197", \
-            "60.3865, 71.5654, 89.1718, 116.729, 160.838, 249.315, 442.198", \
-            "95.2952, 111.618, 136.537, 173.919, 230.207, 319.387, 496.207" \
+            "11.8728, 18.3051, 31.1775, 56.929, 108.432, 211.469, 417.46", \
+            "11.9444, 18.3116, 31.1847, 56.9367, 108.424, 211.442, 417.516", \
+            "13.5776, 19.3938, 31.5909, 56.9257, 108.456, 211.409, 417.471", \
+            "18.3454, 23.4353, 34.6311, 58.5082, 108.598, 211.421, 417.424", \
+            "26.2489, 32.785, 43.3892, 65.344, 112.439, 212.06, 417.509", \
+            "39.0685, 47.4271, 61.1737, 83.5259, 126.857, 220.374, 418.834", \
+            "60.6506, 71.8402, 89.7016, 117.931, 163.458, 249.91, 436.387", \
+            "95.3915, 112.096, 136.777, 173.956, 231.453, 323.796, 496.32" \
           );
         }
       }
@@ -422,6 +428,168 @@ library (racorr_R_early_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -85.68601278;
+        racorr_cell_rise_a : 156.1483817;
+        racorr_cell_rise_mu : -0.1910106638;
+        racorr_cell_rise_sigma : 0.009851596223;
+        racorr_rise_transition_t0 : 40.11625467;
+        racorr_rise_transition_a : 7.397608735;
+        racorr_rise_transition_mu : 0.426235819;
+        racorr_rise_transition_sigma : 0.009857002606;
+        racorr_cell_fall_t0 : 19.18875278;
+        racorr_cell_fall_a : 41.10702805;
+        racorr_cell_fall_mu : 0.1570793462;
+        racorr_cell_fall_sigma : 0.01909080402;
+        racorr_fall_transition_t0 : 44.59117055;
+        racorr_fall_transition_a : 2.368698662;
+        racorr_fall_transition_mu : 0.4809062425;
+        racorr_fall_transition_sigma : 0.0180731581;
+        cell_rise (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "14.3421, 20.7141, 33.3907, 58.8601, 109.856, 211.761, 415.541", \
+            "15.5582, 22.0045, 34.6914, 59.9242, 110.797, 212.725, 416.509", \
+            "17.5166, 24.0919, 36.9695, 62.3014, 113.196, 215.463, 418.175", \
+            "20.5975, 27.7367, 40.8225, 66.5194, 117.248, 218.405, 422.555", \
+            "23.6529, 32.7834, 47.8958, 74.1323, 125.496, 226.835, 429.175", \
+            "25.2994, 37.5072, 56.9054, 87.9841, 140.724, 243.239, 445.939", \
+            "21.9322, 38.8405, 64.9765, 105.101, 168.096, 273.838, 478.834", \
+            "5.30972, 29.1527, 65.5602, 119.924, 201.594, 328.582, 540.121", \
+            "-42.6725, -8.90543, 42.641, 118.736, 229.843, 394.684, 649.246" \
+          );
+        }
+        rise_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "22.5909, 36.6221, 64.6718, 120.766, 233.018, 457.44, 906.288", \
+            "22.6167, 36.633, 64.6608, 120.759, 233.001, 457.449, 906.311", \
+            "23.3854, 36.9734, 64.6932, 120.797, 233.027, 457.308, 906.304", \
+            "26.4658, 39.3979, 66.1654, 121.08, 233.03, 457.457, 905.863", \
+            "35.0348, 46.7959, 71.82, 124.64, 234.074, 457.274, 906.324", \
+            "49.8559, 63.6933, 88.171, 137.129, 241.806, 460.14, 906.313", \
+            "73.6073, 90.7236, 120.176, 170.53, 267.762, 476.185, 911.93", \
+            "112.24, 134.23, 170.748, 232.13, 334.738, 529.453, 945.502", \
+            "173.486, 206.843, 254.439, 330.933, 455.519, 663.047, 1051.71" \
+          );
+        }
+        cell_fall (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.5548, 16.2168, 25.4584, 44.0933, 81.4355, 156.046, 305.241", \
+            "12.9119, 17.6268, 26.8653, 45.2421, 82.3709, 157.066, 306.261", \
+            "15.6748, 20.438, 29.7656, 48.1504, 84.8487, 158.925, 308.342", \
+            "20.814, 26.079, 35.4844, 54.032, 90.7238, 164.037, 313.035", \
+            "27.7647, 35.1668, 46.7209, 65.5679, 102.504, 175.812, 322.406", \
+            "36.5617, 46.9517, 63.2304, 87.6703, 125.661, 199.492, 346.073", \
+            "47.2316, 61.664, 84.439, 118.898, 169.337, 245.913, 393.455", \
+            "59.1653, 79.0868, 110.669, 158.847, 229.951, 332.567, 486.427", \
+            "70.2698, 97.7184, 141.241, 207.959, 307.311, 451.959, 658.999" \
+          );
+        }
+        fall_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "16.8524, 26.5538, 45.9179, 84.699, 162.05, 316.842, 626.365", \
+            "16.948, 26.5406, 45.9176, 84.7117, 162.103, 316.972, 626.498", \
+            "18.2586, 27.3123, 46.1252, 84.7223, 162.159, 316.81, 626.701", \
+            "22.5382, 30.8038, 48.4122, 85.5707, 162.161, 316.957, 625.864", \
+            "32.0609, 40.3509, 56.2417, 90.672, 164.349, 316.935, 626.52", \
+            "47.446, 58.2637, 75.8931, 107.402, 175.474, 321.789, 626.517", \
+            "72.7059, 86.9912, 110.141, 146.73, 209.718, 345.282, 636.65", \
+            "112.308, 134.136, 165.42, 213.354, 287.971, 414.272, 684.65", \
+            "176.886, 208.125, 254.749, 321.728, 419.079, 570.376, 823.497" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : 8.590964901;
+        racorr_cell_rise_a : 46.67871697;
+        racorr_cell_rise_mu : 0.1571630475;
+        racorr_cell_rise_sigma : 0.01080480761;
+        racorr_rise_transition_t0 : 42.6290667;
+        racorr_rise_transition_a : 7.795143378;
+        racorr_rise_transition_mu : 0.4119647856;
+        racorr_rise_transition_sigma : 0.009129726124;
+        racorr_cell_fall_t0 : 14.85461468;
+        racorr_cell_fall_a : 45.58905374;
+        racorr_cell_fall_mu : 0.1250109718;
+        racorr_cell_fall_sigma : 0.019229038;
+        racorr_fall_transition_t0 : 44.08698795;
+        racorr_fall_transition_a : 2.043511472;
+        racorr_fall_transition_mu : 0.4804761422;
+        racorr_fall_transition_sigma : 0.01908933711;
+        cell_rise (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "14.2161, 20.6416, 33.3534, 58.8282, 109.804, 211.701, 415.471", \
+            "15.2362, 21.7419, 34.4688, 59.7735, 110.63, 212.529, 416.289", \
+            "17.4256, 23.9881, 36.835, 62.1609, 113.085, 214.26, 418.077", \
+            "21.5575, 28.616, 41.5302, 67.0296, 117.576, 218.502, 423.355", \
+            "25.9533, 35.8318, 50.9781, 76.6326, 127.459, 228.346, 430.118", \
+            "29.2147, 43.0762, 64.1765, 95.4982, 146.807, 248.315, 450.017", \
+            "27.7406, 47.2367, 76.9616, 120.704, 184.441, 287.185, 489.969", \
+            "13.5076, 40.85, 82.6022, 144.32, 233.687, 362.298, 568", \
+            "-30.5091, 7.59287, 66.1094, 152.976, 279.169, 459.662, 718.047" \
+          );
+        }
+        rise_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "22.6097, 36.6385, 64.6815, 120.769, 233.017, 457.439, 906.288", \
+            "22.6146, 36.6402, 64.6621, 120.767, 233.002, 457.446, 906.312", \
+            "23.7534, 37.0634, 64.69, 120.801, 232.943, 457.413, 906.304", \
+            "28.3788, 40.6005, 66.6069, 121.038, 233.023, 457.446, 905.936", \
+            "39.1331, 50.4747, 74.391, 125.715, 233.879, 457.324, 906.309", \
+            "54.3792, 69.7165, 94.6705, 142.319, 244.299, 459.698, 906.332", \
+            "77.9096, 97.9446, 130.548, 182.582, 277.899, 481.342, 911.452", \
+            "117.359, 143.413, 185.434, 252.481, 357.969, 549.511, 955.145", \
+            "180.702, 218.957, 273.934, 360.379, 495.88, 708.401, 1091.85" \
+          );
+        }
+        cell_fall (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.0995, 15.8073, 25.0741, 43.7319, 81.0253, 155.632, 304.824", \
+            "12.3727, 17.1705, 26.4683, 44.9021, 82.0603, 156.707, 305.903", \
+            "15.0147, 19.8624, 29.2963, 47.7575, 84.5179, 158.642, 308.012", \
+            "19.7231, 25.3861, 34.8802, 53.5379, 90.3234, 163.708, 312.685", \
+            "25.7415, 33.7574, 45.8764, 64.9422, 102.006, 175.401, 322.077", \
+            "33.1683, 44.4291, 61.5578, 86.7016, 125.021, 198.984, 345.663", \
+            "41.6092, 57.3659, 81.4554, 117.031, 168.286, 245.255, 392.938", \
+            "49.5555, 71.5455, 105.216, 155.223, 227.823, 331.434, 485.743", \
+            "53.1442, 83.5793, 130.562, 200.634, 302.778, 449.409, 657.732" \
+          );
+        }
+        fall_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "14.825, 24.5063, 43.8705, 82.5185, 159.945, 314.679, 624.143", \
+            "14.8457, 24.5071, 43.8758, 82.5581, 159.827, 314.78, 624.259", \
+            "16.0538, 25.0826, 43.9369, 82.5599, 159.909, 314.549, 624.434", \
+            "20.562, 28.5818, 46.117, 83.2635, 159.895, 314.622, 623.557", \
+            "29.9873, 38.3304, 53.969, 88.2717, 161.89, 314.759, 624.114", \
+            "44.7676, 55.8972, 73.8336, 104.953, 173.09, 319.217, 624.1", \
+            "69.13, 84.1279, 107.514, 144.468, 207.368, 342.768, 633.998", \
+            "108.05, 130.537, 162.391, 210.859, 285.921, 411.818, 682.062", \
+            "171.121, 203.6, 252.763, 318.266, 417.388, 568.264, 821.135" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -471,76 +639,76 @@ library (racorr_R_early_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -5.937682404;
-        racorr_cell_rise_a : 37.46960183;
-        racorr_cell_rise_mu : 0.2231660191;
-        racorr_cell_rise_sigma : 0.01074639182;
-        racorr_rise_transition_t0 : 11.23710161;
-        racorr_rise_transition_a : 15.84227494;
-        racorr_rise_transition_mu : 0.3579332046;
-        racorr_rise_transition_sigma : 0.01267512155;
-        racorr_cell_fall_t0 : 2.055490822;
-        racorr_cell_fall_a : 29.71902552;
-        racorr_cell_fall_mu : 0.2678939379;
-        racorr_cell_fall_sigma : 0.0108412438;
-        racorr_fall_transition_t0 : 13.86781337;
-        racorr_fall_transition_a : 8.924254417;
-        racorr_fall_transition_mu : 0.3977655884;
-        racorr_fall_transition_sigma : 0.01280823081;
+        racorr_cell_rise_t0 : -469.9377129;
+        racorr_cell_rise_a : 1345.857224;
+        racorr_cell_rise_mu : -1.700879751;
+        racorr_cell_rise_sigma : 0.0129156267;
+        racorr_rise_transition_t0 : 13.22496343;
+        racorr_rise_transition_a : 6.366813396;
+        racorr_rise_transition_mu : 0.3850225598;
+        racorr_rise_transition_sigma : 0.01282789059;
+        racorr_cell_fall_t0 : -256.8737376;
+        racorr_cell_fall_a : 531.6784729;
+        racorr_cell_fall_mu : -0.8253964156;
+        racorr_cell_fall_sigma : 0.01218758259;
+        racorr_fall_transition_t0 : 15.14102917;
+        racorr_fall_transition_a : 3.40177027;
+        racorr_fall_transition_mu : 0.4193754271;
+        racorr_fall_transition_sigma : 0.01335020432;
         cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "20.8496, 24.6013, 31.4367, 44.5345, 70.0765, 121.274, 223.412", \
-            "22.1579, 25.951, 32.8729, 46.1115, 71.5984, 122.65, 224.825", \
-            "24.7253, 28.5472, 35.5511, 48.9785, 74.6369, 125.565, 226.926", \
-            "29.8962, 33.7442, 40.8197, 54.4003, 79.9784, 130.684, 231.152", \
-            "36.9128, 40.8966, 48.0363, 61.5787, 87.2856, 138.527, 240.219", \
-            "45.1352, 49.4317, 56.7801, 70.4446, 96.5065, 148.346, 251.796", \
-            "52.6157, 57.6877, 65.6182, 79.4786, 106.411, 159.518, 264.836", \
-            "54.0834, 60.6671, 70.1038, 84.9056, 114.407, 170.189, 279.071" \
+            "20.848, 24.636, 31.5125, 44.537, 70.1346, 121.303, 223.439", \
+            "22.1884, 25.9977, 32.9291, 46.0253, 71.5614, 122.501, 224.542", \
+            "24.8895, 28.7261, 35.7412, 49.0096, 74.7847, 125.524, 226.587", \
+            "29.8717, 33.7691, 40.903, 54.3865, 80.4026, 131.139, 231.171", \
+            "36.4579, 40.5843, 48.024, 61.9977, 88.7744, 140.777, 242.204", \
+            "44.11, 48.5306, 56.1958, 70.5396, 98.1566, 151.576, 255.467", \
+            "51.3745, 56.3946, 64.5606, 79.1691, 107.246, 162.223, 268.831", \
+            "54.0794, 60.2243, 69.5531, 84.8999, 113.548, 169.661, 279.069" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.2519, 20.9844, 34.6609, 62.2911, 118.386, 230.921, 456.06", \
-            "14.3306, 21.0493, 34.7143, 62.2913, 118.393, 230.911, 456.083", \
-            "14.4148, 21.1407, 34.7842, 62.3028, 118.399, 230.953, 456.063", \
-            "14.6314, 21.3079, 34.8999, 62.326, 118.408, 230.946, 456.021", \
-            "16.1045, 22.5028, 35.8654, 63.3287, 119.349, 231.825, 456.203", \
-            "18.9877, 25.0048, 37.9542, 65.143, 120.84, 232.93, 456.287", \
-            "24.2102, 29.789, 41.7959, 68.153, 123.036, 234.482, 456.92", \
-            "32.5415, 38.2292, 49.3063, 73.9994, 127.051, 237.147, 457.909" \
+            "14.2474, 20.9613, 34.5986, 62.3013, 118.271, 230.743, 456.092", \
+            "14.2667, 20.9693, 34.6082, 62.3019, 118.252, 230.736, 456.112", \
+            "14.2966, 20.9934, 34.6071, 62.2838, 118.262, 230.763, 456.046", \
+            "14.6389, 21.2103, 34.7241, 62.3354, 118.243, 230.72, 455.989", \
+            "16.511, 22.6621, 35.6859, 62.8684, 118.49, 230.806, 456.115", \
+            "19.729, 25.6129, 37.9903, 64.4017, 119.368, 231.28, 456.132", \
+            "24.8097, 30.7154, 42.471, 67.515, 121.197, 232.179, 456.783", \
+            "32.6481, 38.9113, 50.4097, 74.0919, 125.439, 234.523, 457.934" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "23.1333, 26.4933, 32.2429, 42.7301, 62.6718, 102.353, 181.922", \
-            "24.4346, 27.8262, 33.6474, 44.2478, 64.1321, 103.813, 183.47", \
-            "26.9685, 30.3764, 36.2575, 46.9917, 67.0012, 106.661, 186.012", \
-            "32.1552, 35.5624, 41.4926, 52.3641, 72.4008, 112.172, 190.8", \
-            "39.4843, 43.0664, 49.0999, 59.985, 80.0761, 120.097, 199.574", \
-            "47.3046, 51.3139, 57.837, 69.1377, 89.6993, 130.223, 211.288", \
-            "52.6164, 57.3751, 64.7014, 76.6254, 98.0716, 139.757, 222.368", \
-            "48.894, 54.9184, 63.7187, 77.0281, 100.99, 144.886, 230.355" \
+            "23.1332, 26.4998, 32.2821, 42.7323, 62.8042, 102.538, 181.931", \
+            "24.3791, 27.7614, 33.5848, 44.0933, 64.0845, 103.682, 183.113", \
+            "26.9749, 30.378, 36.2569, 46.8942, 67.1299, 106.715, 185.622", \
+            "32.1385, 35.5854, 41.559, 52.3541, 72.8196, 112.605, 190.81", \
+            "39.3316, 43.1117, 49.4889, 60.7435, 81.7274, 122.294, 201.311", \
+            "46.7343, 50.9363, 57.7885, 69.6557, 91.5141, 133.371, 214.474", \
+            "51.9797, 56.7973, 64.3721, 76.8768, 99.3544, 142.524, 226.039", \
+            "48.891, 54.6305, 63.3576, 77.0228, 100.434, 144.621, 230.348" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.5565, 17.4485, 27.1852, 46.8067, 86.6535, 166.932, 327.966", \
-            "12.62, 17.5143, 27.2345, 46.8121, 86.666, 166.975, 328.002", \
-            "12.7014, 17.5866, 27.2834, 46.8062, 86.6756, 166.939, 328.024", \
-            "12.869, 17.7276, 27.3719, 46.8401, 86.6451, 167.004, 327.967", \
-            "14.3666, 19.0227, 28.4687, 47.906, 87.5869, 167.831, 328.346", \
-            "17.5502, 22.1529, 31.4183, 50.6183, 89.6582, 169.291, 328.679", \
-            "22.5827, 27.1391, 36.0905, 54.8093, 93.0343, 171.567, 329.862", \
-            "29.9781, 34.854, 43.8009, 61.7275, 98.3009, 175.285, 331.956" \
+            "12.5551, 17.5067, 27.241, 46.8177, 86.4852, 166.704, 328.029", \
+            "12.5705, 17.5228, 27.2421, 46.8156, 86.4747, 166.684, 328.043", \
+            "12.6125, 17.5465, 27.2753, 46.7912, 86.4795, 166.617, 327.963", \
+            "12.9208, 17.7784, 27.386, 46.8579, 86.4501, 166.655, 327.951", \
+            "15.0886, 19.6156, 28.7115, 47.6963, 86.8183, 166.822, 328.147", \
+            "18.4993, 23.1172, 32.0307, 50.4312, 88.7289, 167.916, 328.534", \
+            "23.0494, 27.9027, 36.9494, 54.7162, 91.9594, 169.877, 329.7", \
+            "30.0961, 35.1736, 44.2805, 61.7719, 97.7277, 173.648, 331.953" \
           );
         }
       }

@@ -58,7 +58,13 @@ library (racorr_R_early_tt_0p70v_25c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_7x7_2) {
+  lu_table_template (delay_template_9x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
+  lu_table_template (delay_template_7x7_3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -95,76 +101,76 @@ library (racorr_R_early_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 17.26126965;
-        racorr_cell_rise_a : 19.67230912;
-        racorr_cell_rise_mu : 0.27495587;
-        racorr_cell_rise_sigma : 0.01053504112;
-        racorr_rise_transition_t0 : 30.8686982;
-        racorr_rise_transition_a : 5.393461167;
-        racorr_rise_transition_mu : 0.4793036704;
-        racorr_rise_transition_sigma : 0.01054529396;
-        racorr_cell_fall_t0 : 13.49918203;
-        racorr_cell_fall_a : 21.93260585;
-        racorr_cell_fall_mu : 0.220915425;
-        racorr_cell_fall_sigma : 0.01122314405;
-        racorr_fall_transition_t0 : 30.14108162;
-        racorr_fall_transition_a : 2.734467209;
-        racorr_fall_transition_mu : 0.5013863153;
-        racorr_fall_transition_sigma : 0.01122071962;
+        racorr_cell_rise_t0 : -443.7798169;
+        racorr_cell_rise_a : 1979.283351;
+        racorr_cell_rise_mu : -3.023064363;
+        racorr_cell_rise_sigma : 0.01031714878;
+        racorr_rise_transition_t0 : 36.43068044;
+        racorr_rise_transition_a : 0.9348634539;
+        racorr_rise_transition_mu : 0.4872815511;
+        racorr_rise_transition_sigma : 0.008174282152;
+        racorr_cell_fall_t0 : -612.2383918;
+        racorr_cell_fall_a : 3396.950884;
+        racorr_cell_fall_mu : -4.17777658;
+        racorr_cell_fall_sigma : 0.01102988518;
+        racorr_fall_transition_t0 : 34.93873813;
+        racorr_fall_transition_a : 0.004048050907;
+        racorr_fall_transition_mu : 0.739440031;
+        racorr_fall_transition_sigma : 0.008228110564;
         cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.19356, 8.95952, 14.3355, 24.9053, 46.2487, 89.1442, 174.643", \
-            "7.47364, 10.2638, 15.7406, 26.5077, 47.7741, 90.4023, 176.009", \
-            "9.99501, 12.9459, 18.504, 29.492, 50.9169, 93.2983, 178.196", \
-            "13.4862, 17.7972, 24.1109, 35.341, 56.8217, 99.3752, 183.56", \
-            "17.7274, 24.0681, 33.1936, 46.1641, 67.7855, 110.876, 196.377", \
-            "22.328, 31.6022, 45.0506, 63.8745, 89.6475, 133.408, 220.406", \
-            "26.2786, 39.4958, 59.0711, 86.8102, 125.186, 178.314, 267.43", \
-            "27.2756, 45.6684, 73.3957, 113.679, 172.047, 251.708, 361.378" \
+            "6.19449, 8.9504, 14.3149, 24.9077, 46.1691, 89.0228, 174.664", \
+            "7.59901, 10.3647, 15.779, 26.4428, 47.579, 90.087, 175.754", \
+            "10.1366, 13.2519, 18.6911, 29.4344, 50.687, 92.9111, 177.917", \
+            "13.4861, 17.9384, 24.5205, 35.3398, 56.7293, 99.1586, 183.554", \
+            "17.6134, 24.0544, 33.4645, 46.9788, 68.6367, 111.314, 196.104", \
+            "22.1537, 31.4169, 45.058, 64.4667, 91.8849, 135.198, 220.512", \
+            "26.1736, 39.3071, 58.8796, 86.9975, 126.459, 181.69, 268.373", \
+            "27.2741, 45.6962, 73.3689, 113.654, 170.858, 250.394, 361.297" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "8.2489, 14.184, 26.0594, 49.7913, 97.2913, 192.293, 382.338", \
-            "8.85985, 14.5378, 26.3275, 50.0686, 97.6647, 192.646, 382.375", \
-            "10.9405, 16.092, 27.21, 50.3904, 97.9998, 193.042, 382.305", \
-            "16.0313, 20.5414, 30.5144, 52.2431, 98.647, 193.376, 382.341", \
-            "23.4068, 29.6211, 39.1112, 58.723, 102.587, 195.458, 386.324", \
-            "34.424, 43.4353, 56.6086, 76.1515, 116.16, 204.163, 391.504", \
-            "50.7299, 64.0204, 83.3048, 110.612, 151.649, 232.423, 410.645", \
-            "75.5529, 94.7042, 123.031, 163.198, 220.842, 304.896, 468.83" \
+            "8.2478, 14.1813, 26.0502, 49.7962, 97.2983, 192.32, 382.322", \
+            "8.94001, 14.4794, 26.0627, 49.7996, 97.2729, 192.306, 382.343", \
+            "11.1864, 16.1674, 27.0357, 49.9907, 97.3154, 192.282, 382.326", \
+            "16.0714, 20.9367, 30.7484, 52.2617, 97.8761, 192.325, 382.318", \
+            "23.0539, 29.9219, 40.3712, 59.9475, 102.633, 193.751, 382.244", \
+            "33.54, 43.1614, 57.6217, 79.1698, 118.368, 203.574, 385.365", \
+            "49.7155, 63.0197, 83.214, 112.892, 156.539, 235.239, 405.386", \
+            "75.8354, 93.9252, 121.736, 163.249, 223.448, 311.641, 468.751" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "5.5057, 7.81535, 12.3097, 21.167, 39.0646, 75.0944, 146.902", \
-            "6.72711, 9.0762, 13.6701, 22.7079, 40.5239, 76.2919, 148.197", \
-            "8.92532, 11.6413, 16.3409, 25.5989, 43.5506, 79.0595, 150.333", \
-            "11.7654, 15.8015, 21.7044, 31.2733, 49.2728, 84.9491, 155.523", \
-            "15.105, 20.9543, 29.4258, 41.4912, 59.7594, 95.8548, 167.506", \
-            "18.3733, 26.821, 39.1075, 56.4547, 80.1839, 117.286, 190.203", \
-            "20.1013, 32.1316, 49.8158, 74.9462, 110.085, 159.035, 234.77", \
-            "16.8439, 33.7203, 58.7819, 94.8709, 147.873, 220.877, 321.922" \
+            "5.50545, 7.80917, 12.2944, 21.1691, 39.0108, 74.9813, 146.92", \
+            "6.86484, 9.18994, 13.7235, 22.6555, 40.366, 76.0395, 147.953", \
+            "9.02953, 11.93, 16.5502, 25.5576, 43.3667, 78.7524, 150.094", \
+            "11.7659, 15.8712, 21.9436, 31.2719, 49.2104, 84.7759, 155.509", \
+            "14.9547, 20.8282, 29.4829, 41.9496, 60.7163, 96.5199, 167.61", \
+            "18.0822, 26.4475, 38.8504, 56.6603, 81.95, 119.576, 191.153", \
+            "19.7854, 31.6323, 49.2998, 74.8191, 111.012, 161.951, 237.331", \
+            "16.8357, 33.5322, 58.5132, 94.8663, 146.731, 219.669, 321.938" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.48909, 11.1261, 20.4087, 38.9452, 76.0851, 150.419, 299.019", \
-            "7.15465, 11.5225, 20.6549, 39.25, 76.5105, 150.754, 299.116", \
-            "9.20931, 13.1347, 21.7101, 39.6723, 76.8854, 151.224, 299.022", \
-            "13.5918, 17.575, 25.1652, 41.9136, 77.727, 151.542, 299.059", \
-            "20.1347, 25.4515, 33.8488, 48.9262, 82.5681, 154.352, 302.938", \
-            "30.501, 37.9242, 49.1396, 66.2993, 97.0971, 164.621, 309.208", \
-            "46.9076, 57.632, 73.4351, 96.586, 132.266, 194.632, 330.791", \
-            "73.0515, 88.8366, 111.739, 144.666, 193.132, 265.837, 392.543" \
+            "6.49697, 11.0842, 20.3692, 38.9503, 76.1094, 150.338, 298.979", \
+            "7.3676, 11.5127, 20.4776, 38.9595, 76.1203, 150.406, 298.926", \
+            "9.43294, 13.4558, 21.6202, 39.3326, 76.1119, 150.449, 298.969", \
+            "13.6648, 17.8544, 25.5349, 41.995, 77.1378, 150.37, 299.076", \
+            "19.954, 25.6364, 34.6644, 50.0268, 82.5742, 152.708, 299.031", \
+            "30.1584, 37.8397, 49.6976, 68.0964, 98.9286, 164.02, 303.483", \
+            "46.6865, 57.3317, 73.4548, 97.7196, 134.846, 196.714, 326.568", \
+            "73.2698, 89.0242, 111.625, 144.779, 193.931, 268.882, 392.671" \
           );
         }
       }
@@ -219,76 +225,76 @@ library (racorr_R_early_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 15.55155126;
-        racorr_cell_rise_a : 19.58749153;
-        racorr_cell_rise_mu : 0.2537190942;
-        racorr_cell_rise_sigma : 0.01270494899;
-        racorr_rise_transition_t0 : 27.31908179;
-        racorr_rise_transition_a : 3.842178418;
-        racorr_rise_transition_mu : 0.4912327944;
-        racorr_rise_transition_sigma : 0.0122570677;
-        racorr_cell_fall_t0 : -31.07247789;
-        racorr_cell_fall_a : 66.2119879;
-        racorr_cell_fall_mu : -0.06460008564;
-        racorr_cell_fall_sigma : 0.00831150597;
-        racorr_fall_transition_t0 : 24.10042961;
-        racorr_fall_transition_a : 3.824180428;
-        racorr_fall_transition_mu : 0.4807049943;
-        racorr_fall_transition_sigma : 0.008968294003;
+        racorr_cell_rise_t0 : -312.8048308;
+        racorr_cell_rise_a : 1098.370048;
+        racorr_cell_rise_mu : -2.052415447;
+        racorr_cell_rise_sigma : 0.01229862336;
+        racorr_rise_transition_t0 : 45.05105692;
+        racorr_rise_transition_a : 2.527495008;
+        racorr_rise_transition_mu : 1.034771235;
+        racorr_rise_transition_sigma : 0.007239412922;
+        racorr_cell_fall_t0 : -547.9482353;
+        racorr_cell_fall_a : 2516.451676;
+        racorr_cell_fall_mu : -3.318418707;
+        racorr_cell_fall_sigma : 0.01019783437;
+        racorr_fall_transition_t0 : 27.79446585;
+        racorr_fall_transition_a : 0.5371923304;
+        racorr_fall_transition_mu : 0.5252893389;
+        racorr_fall_transition_sigma : 0.0107572077;
         cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.97694, 8.99652, 12.959, 20.7523, 36.4768, 68.0893, 131.054", \
-            "8.21802, 10.2807, 14.3372, 22.3161, 37.982, 69.3603, 132.417", \
-            "10.7915, 12.9086, 17.0575, 25.2362, 41.0163, 72.2335, 134.704", \
-            "14.7193, 17.7568, 22.5767, 30.9885, 46.7745, 78.0961, 140.052", \
-            "19.6506, 24.0487, 30.9596, 41.3665, 57.3581, 89.0304, 151.974", \
-            "25.4367, 31.7532, 41.7824, 56.8109, 77.8532, 110.562, 174.659", \
-            "31.5213, 40.3283, 54.5929, 76.3381, 107.755, 152.124, 219.356", \
-            "36.6618, 48.5553, 68.1853, 98.7998, 146.114, 212.834, 305.538" \
+            "6.9766, 9.00528, 12.9593, 20.7571, 36.6774, 67.9877, 131.071", \
+            "8.354, 10.3995, 14.3991, 22.2592, 37.8074, 69.0767, 132.138", \
+            "11.018, 13.2383, 17.2621, 25.1906, 40.8494, 71.8741, 134.399", \
+            "14.7186, 17.8366, 22.8528, 30.987, 46.7546, 78.0072, 140.048", \
+            "19.447, 23.8736, 30.9734, 41.8025, 58.4198, 89.8771, 152.311", \
+            "25.0932, 31.3235, 41.4094, 56.8404, 79.535, 113.267, 176.06", \
+            "31.2502, 39.9403, 54.0766, 75.939, 108.325, 154.885, 222.882", \
+            "36.6529, 48.6284, 68.2282, 98.7882, 144.635, 211.123, 305.534" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.04008, 13.4167, 22.1785, 39.7311, 74.792, 144.997, 285.266", \
-            "9.58147, 13.8219, 22.5168, 40.0796, 75.2711, 145.386, 285.339", \
-            "11.4943, 15.3689, 23.5954, 40.6317, 75.7341, 145.838, 285.296", \
-            "16.4259, 19.7613, 27.1186, 42.9671, 76.8042, 146.338, 285.285", \
-            "23.853, 28.4594, 35.8023, 49.925, 81.7227, 149.501, 289.66", \
-            "34.9151, 41.5335, 51.942, 67.6169, 96.6749, 160.559, 297.614", \
-            "51.045, 60.8017, 75.952, 98.4189, 132.855, 192.209, 322.149", \
-            "75.4842, 89.3033, 111.252, 144.156, 194.083, 266.576, 388.505" \
+            "9.03845, 13.4089, 22.1872, 39.7291, 74.8277, 144.978, 285.294", \
+            "9.6029, 13.7524, 22.2644, 39.7381, 74.8206, 145.004, 285.259", \
+            "11.6423, 15.4228, 23.4243, 40.2212, 74.8133, 144.996, 285.311", \
+            "16.3849, 20.123, 27.3813, 42.999, 76.1403, 144.965, 285.32", \
+            "23.416, 28.5983, 36.9774, 51.4339, 82.1457, 147.995, 285.499", \
+            "33.8883, 41.0955, 52.5425, 70.3359, 99.4605, 160.733, 291.985", \
+            "50.0659, 59.8174, 75.6117, 100.12, 136.82, 195.825, 317.55", \
+            "76.0281, 89.2853, 110.801, 144.321, 195.056, 270.088, 388.508" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.70451, 8.73572, 12.7234, 20.6509, 36.5067, 68.4868, 131.812", \
-            "7.60501, 9.68759, 13.7904, 21.8615, 37.7562, 69.3263, 133.1", \
-            "9.07518, 11.4179, 15.6282, 23.9159, 39.945, 71.5758, 136.347", \
-            "11.0132, 14.0142, 19.0596, 27.7896, 43.8828, 75.8474, 139.06", \
-            "13.1669, 17.2977, 23.7719, 34.1223, 50.9045, 83.1259, 147.116", \
-            "14.1984, 20.2297, 29.3556, 42.9446, 63.3329, 97.3783, 162.252", \
-            "11.7967, 20.4673, 33.6151, 52.8091, 80.5719, 122.575, 191.828", \
-            "1.50376, 13.4737, 31.9742, 59.2674, 100.063, 157.913, 244.286" \
+            "6.70574, 8.74404, 12.7124, 20.6364, 36.4773, 68.2036, 131.824", \
+            "7.70002, 9.79258, 13.8644, 21.8322, 37.5627, 69.0413, 132.918", \
+            "9.1405, 11.5667, 15.814, 23.9484, 39.9176, 71.435, 136.535", \
+            "11.0165, 14.0071, 19.0792, 27.7931, 44.0295, 75.9342, 138.972", \
+            "12.9545, 17.0309, 23.5494, 34.0809, 51.7361, 84.2152, 147.943", \
+            "13.7892, 19.6718, 28.7752, 42.6093, 64.1073, 99.6663, 164.564", \
+            "11.4568, 19.865, 32.8684, 52.2202, 80.657, 124.187, 195.443", \
+            "1.50341, 13.3462, 31.7926, 59.2672, 99.1658, 156.866, 244.295" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.99946, 12.2204, 20.6604, 37.5294, 71.3185, 138.883, 273.952", \
-            "8.35808, 12.4851, 20.8386, 37.6491, 71.508, 139.056, 273.89", \
-            "9.55297, 13.4902, 21.5868, 38.0173, 71.6915, 139.247, 274.009", \
-            "12.5425, 16.4565, 23.888, 39.6333, 72.5751, 139.454, 273.947", \
-            "17.6795, 22.0548, 30.0499, 44.8214, 76.4186, 142.228, 276.268", \
-            "27.2093, 32.4601, 41.5231, 57.6285, 87.6143, 150.366, 282.253", \
-            "43.7811, 50.6, 61.9264, 80.893, 113.479, 173.539, 298.737", \
-            "69.96, 79.9887, 95.8905, 120.9, 159.743, 225.434, 345.489" \
+            "7.99767, 12.211, 20.655, 37.5232, 71.3106, 138.883, 273.964", \
+            "8.33292, 12.4207, 20.6926, 37.5546, 71.3042, 138.873, 273.995", \
+            "9.5323, 13.4087, 21.4537, 37.9199, 71.3132, 138.869, 273.836", \
+            "12.5485, 16.4994, 23.911, 39.638, 72.3017, 138.927, 274.013", \
+            "17.7081, 22.3649, 30.3898, 45.2333, 76.186, 141.205, 274.397", \
+            "27.0153, 32.7813, 42.1666, 58.4076, 88.0494, 149.414, 278.703", \
+            "43.5739, 50.9148, 62.7627, 81.6583, 114.442, 173.708, 295.778", \
+            "70.3828, 80.3915, 96.7494, 121.224, 160.377, 226.559, 345.414" \
           );
         }
       }
@@ -296,76 +302,76 @@ library (racorr_R_early_tt_0p70v_25c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 15.4931766;
-        racorr_cell_rise_a : 19.79150191;
-        racorr_cell_rise_mu : 0.241827676;
-        racorr_cell_rise_sigma : 0.01289743254;
-        racorr_rise_transition_t0 : 28.83366074;
-        racorr_rise_transition_a : 2.974286628;
-        racorr_rise_transition_mu : 0.50634477;
-        racorr_rise_transition_sigma : 0.01289438465;
-        racorr_cell_fall_t0 : 9.587417489;
-        racorr_cell_fall_a : 22.48605181;
-        racorr_cell_fall_mu : 0.2291547015;
-        racorr_cell_fall_sigma : 0.009769634469;
-        racorr_fall_transition_t0 : 30.40516009;
-        racorr_fall_transition_a : 2.025831882;
-        racorr_fall_transition_mu : 0.5298210875;
-        racorr_fall_transition_sigma : 0.008087259878;
+        racorr_cell_rise_t0 : -289.4351448;
+        racorr_cell_rise_a : 980.9811584;
+        racorr_cell_rise_mu : -1.921411065;
+        racorr_cell_rise_sigma : 0.01246559861;
+        racorr_rise_transition_t0 : 37.10044473;
+        racorr_rise_transition_a : 0.03544190458;
+        racorr_rise_transition_mu : 0.761375012;
+        racorr_rise_transition_sigma : 0.008873116178;
+        racorr_cell_fall_t0 : -383.4080101;
+        racorr_cell_fall_a : 1437.574611;
+        racorr_cell_fall_mu : -2.390137438;
+        racorr_cell_fall_sigma : 0.01038467301;
+        racorr_fall_transition_t0 : 28.72113119;
+        racorr_fall_transition_a : 2.255145116;
+        racorr_fall_transition_mu : 0.3510148495;
+        racorr_fall_transition_sigma : 0.008191888899;
         cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.32859, 8.43284, 12.4683, 20.3186, 36.0774, 67.6788, 130.647", \
-            "7.48474, 9.61977, 13.7662, 21.8264, 37.5583, 68.9926, 132.027", \
-            "9.86218, 12.1468, 16.3773, 24.6684, 40.5364, 71.818, 134.34", \
-            "13.096, 16.5388, 21.7716, 30.326, 46.2122, 77.6204, 139.631", \
-            "17.0343, 22.0312, 29.5542, 40.5058, 56.6744, 88.4603, 151.483", \
-            "21.3617, 28.5286, 39.4507, 55.2838, 76.8924, 109.85, 174.052", \
-            "25.2922, 35.2652, 50.7853, 73.7157, 106.015, 151.043, 218.6", \
-            "26.9088, 40.4814, 61.8809, 94.2249, 143.019, 210.858, 304.406" \
+            "6.32784, 8.4355, 12.4636, 20.321, 36.215, 67.5677, 130.663", \
+            "7.64739, 9.75398, 13.8347, 21.7675, 37.3719, 68.7007, 131.762", \
+            "10.0288, 12.5237, 16.6091, 24.6172, 40.3643, 71.4652, 134.106", \
+            "13.0964, 16.5939, 21.9908, 30.3207, 46.1884, 77.5255, 139.649", \
+            "16.8878, 21.8585, 29.5201, 40.8484, 57.7524, 89.2997, 151.822", \
+            "21.1379, 28.1512, 39.0532, 55.2204, 78.5166, 112.578, 175.471", \
+            "25.1415, 34.9338, 50.2754, 73.258, 106.567, 153.811, 222.201", \
+            "26.8982, 40.5269, 61.903, 94.204, 141.563, 209.186, 304.402" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.76695, 12.149, 20.9119, 38.4299, 73.4948, 143.644, 283.854", \
-            "8.26244, 12.465, 21.2151, 38.8128, 73.961, 144.08, 283.908", \
-            "10.3088, 14.0621, 22.2106, 39.3245, 74.4426, 144.531, 283.872", \
-            "15.4085, 18.6829, 25.8387, 41.6352, 75.5324, 145.061, 283.868", \
-            "22.5591, 27.377, 34.9011, 48.838, 80.4828, 148.153, 288.207", \
-            "33.2064, 40.2347, 50.9319, 66.9446, 95.6506, 159.216, 296.235", \
-            "49.0318, 59.2413, 74.861, 97.5658, 132.233, 191.064, 320.755", \
-            "73.564, 87.8868, 110.334, 143.435, 193.726, 265.95, 387.422" \
+            "7.76497, 12.1489, 20.9099, 38.4417, 73.5034, 143.608, 283.907", \
+            "8.35222, 12.4169, 20.9287, 38.4335, 73.5157, 143.65, 283.852", \
+            "10.6437, 14.2255, 22.0994, 38.8453, 73.5202, 143.654, 283.922", \
+            "15.4367, 19.2189, 26.2834, 41.7258, 74.6841, 143.642, 283.927", \
+            "22.1085, 27.5158, 36.0807, 50.3156, 80.7647, 146.578, 284.113", \
+            "32.2214, 39.6945, 51.4674, 69.3827, 98.2631, 159.317, 290.481", \
+            "48.2083, 58.272, 74.3144, 99.1083, 135.88, 194.645, 316.173", \
+            "74.0662, 87.8959, 109.696, 143.591, 194.511, 269.51, 387.442" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.36375, 8.43487, 12.4495, 20.3346, 36.1886, 68.0466, 131.575", \
-            "7.42356, 9.54139, 13.6598, 21.7179, 37.5197, 69.1804, 132.758", \
-            "9.44561, 11.8546, 16.0756, 24.3401, 40.2794, 71.7599, 134.836", \
-            "11.9282, 15.4698, 20.9113, 29.5457, 45.5133, 77.1608, 139.767", \
-            "14.562, 19.5852, 27.2496, 38.5756, 55.1176, 87.0614, 150.53", \
-            "16.5319, 23.6197, 34.4885, 50.526, 72.9379, 106.633, 171.015", \
-            "15.8801, 25.7629, 41.0457, 63.7458, 96.3535, 142.745, 211.609", \
-            "8.18995, 21.8533, 43.0493, 74.7954, 122.778, 190.767, 286.588" \
+            "6.36227, 8.43822, 12.4468, 20.3363, 36.1387, 67.9517, 131.586", \
+            "7.5587, 9.65798, 13.7244, 21.674, 37.3913, 68.9705, 132.549", \
+            "9.56001, 12.1411, 16.2782, 24.31, 40.1462, 71.5119, 134.63", \
+            "11.9284, 15.4843, 21.023, 29.5434, 45.499, 77.0758, 139.772", \
+            "14.4624, 19.4283, 27.1624, 38.7492, 56.0752, 87.8483, 150.922", \
+            "16.3473, 23.2958, 34.1369, 50.4052, 74.1769, 109.142, 172.567", \
+            "15.6837, 25.3921, 40.5516, 63.3684, 96.8229, 144.977, 215.27", \
+            "8.18894, 21.7037, 42.8454, 74.7906, 121.74, 189.575, 286.577" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.00448, 12.2277, 20.6669, 37.5419, 71.3289, 138.848, 273.945", \
-            "8.49577, 12.5231, 20.8768, 37.8006, 71.6965, 139.237, 273.869", \
-            "10.5328, 14.1381, 21.9375, 38.3093, 72.0568, 139.602, 273.941", \
-            "14.9186, 18.6469, 25.5786, 40.8239, 73.1399, 139.944, 273.958", \
-            "21.0588, 26.0237, 34.3632, 48.3686, 78.5377, 143.073, 276.974", \
-            "31.1642, 37.7179, 48.2908, 65.3441, 94.1765, 154.602, 283.909", \
-            "47.3142, 56.5003, 70.7852, 92.8171, 128.013, 186.717, 308.316", \
-            "73.8161, 86.6431, 106.666, 136.671, 183.085, 254.579, 374.404" \
+            "8.00485, 12.2224, 20.6645, 37.5404, 71.322, 138.882, 273.968", \
+            "8.59791, 12.5204, 20.6819, 37.5489, 71.3128, 138.873, 273.99", \
+            "10.5934, 14.289, 21.9266, 38.0178, 71.3056, 138.864, 273.987", \
+            "14.9143, 18.9109, 25.8644, 40.8297, 72.6359, 138.832, 273.996", \
+            "20.9102, 26.0731, 34.758, 49.0543, 78.7085, 141.923, 274.133", \
+            "30.9659, 37.58, 48.4357, 66.2059, 95.6305, 154.646, 280.711", \
+            "47.2913, 56.4375, 70.729, 93.2162, 129.003, 188.433, 306.241", \
+            "73.8616, 86.9977, 107.109, 136.813, 182.653, 254.885, 374.394" \
           );
         }
       }
@@ -424,6 +430,168 @@ library (racorr_R_early_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -557.3002098;
+        racorr_cell_rise_a : 2355.124429;
+        racorr_cell_rise_mu : -2.935707339;
+        racorr_cell_rise_sigma : 0.01064051677;
+        racorr_rise_transition_t0 : 36.41791817;
+        racorr_rise_transition_a : 2.700669359;
+        racorr_rise_transition_mu : 0.5046290715;
+        racorr_rise_transition_sigma : 0.01078272717;
+        racorr_cell_fall_t0 : -503.8724876;
+        racorr_cell_fall_a : 2470.075053;
+        racorr_cell_fall_mu : -3.430450344;
+        racorr_cell_fall_sigma : 0.01893049725;
+        racorr_fall_transition_t0 : 42.176986;
+        racorr_fall_transition_a : 0.3117833312;
+        racorr_fall_transition_mu : 0.5981008315;
+        racorr_fall_transition_sigma : 0.01538803211;
+        cell_rise (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.47935, 13.4247, 21.1974, 36.6615, 67.5556, 129.798, 254.11", \
+            "10.5775, 14.5781, 22.4344, 37.9712, 68.8598, 130.566, 255", \
+            "12.5119, 16.6074, 24.5731, 40.2438, 71.2764, 133.002, 256.519", \
+            "14.9581, 20.0041, 28.5339, 44.4266, 75.7328, 137.771, 261.177", \
+            "17.6974, 24.2292, 34.8379, 52.3236, 84.0924, 146.618, 270.692", \
+            "19.6032, 28.5987, 42.5961, 64.5238, 99.8731, 163.35, 288.382", \
+            "18.1546, 30.8673, 50.2419, 79.2996, 123.789, 194.961, 321.956", \
+            "7.51495, 25.6164, 53.0208, 93.3917, 152.734, 242.592, 385.134", \
+            "-25.2107, 0.554658, 39.712, 97.1055, 179.818, 299.635, 479.77" \
+          );
+        }
+        rise_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "13.9673, 22.4823, 39.5335, 73.6212, 141.824, 278.2, 550.962", \
+            "14.156, 22.5228, 39.5338, 73.6339, 141.811, 278.201, 550.957", \
+            "15.299, 23.3577, 39.8902, 73.6411, 141.808, 278.196, 550.964", \
+            "18.7739, 26.1731, 41.947, 74.7254, 141.905, 278.158, 550.967", \
+            "25.6994, 33.6576, 48.2776, 79.2912, 144.377, 278.566, 550.914", \
+            "36.853, 46.3432, 63.0338, 92.7115, 154.097, 283.861, 551.868", \
+            "54.7455, 66.6785, 86.937, 121.483, 181.441, 303.811, 562.615", \
+            "83.814, 99.6986, 125.394, 167.583, 238.051, 358.97, 603.401", \
+            "128.704, 153.981, 188.54, 242.478, 328.907, 471.01, 714.012" \
+          );
+        }
+        cell_fall (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.53085, 11.7786, 18.1478, 30.7891, 56.1357, 107.064, 208.897", \
+            "9.77348, 13.0449, 19.4623, 32.1452, 57.3613, 108.033, 209.818", \
+            "12.3017, 15.6146, 22.0667, 34.819, 60.1216, 110.527, 211.833", \
+            "15.9805, 20.3323, 27.2985, 40.0953, 65.5201, 116.079, 216.853", \
+            "20.4989, 26.5094, 36.0326, 50.6341, 76.1453, 126.899, 227.979", \
+            "25.5529, 33.8151, 47.0117, 67.1637, 97.2338, 148.212, 249.632", \
+            "30.3134, 41.6165, 59.7366, 87.6479, 129.26, 190.365, 292.365", \
+            "32.4954, 47.965, 72.7395, 111.018, 168.664, 253.329, 376.562", \
+            "26.8298, 48.0526, 81.9587, 134.372, 213.439, 330.603, 501.451" \
+          );
+        }
+        fall_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.6923, 18.3241, 31.5984, 58.157, 111.22, 217.418, 429.694", \
+            "12.0819, 18.4744, 31.6065, 58.1481, 111.248, 217.39, 429.747", \
+            "13.8503, 19.8054, 32.2937, 58.2358, 111.236, 217.389, 429.704", \
+            "18.4177, 23.9447, 35.492, 60.0805, 111.576, 217.43, 429.617", \
+            "25.8709, 32.7241, 44.2827, 66.984, 115.611, 218.256, 429.775", \
+            "37.7247, 46.5992, 61.1507, 84.8695, 130.065, 226.868, 431.668", \
+            "56.87, 68.6512, 87.5708, 117.731, 166.075, 256.257, 449.215", \
+            "86.4388, 104.556, 129.906, 169.287, 230.82, 328.175, 508.571", \
+            "133.49, 158.793, 196.952, 252.206, 332.474, 456.934, 652.525" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -513.5722298;
+        racorr_cell_rise_a : 2285.121672;
+        racorr_cell_rise_mu : -3.060844786;
+        racorr_cell_rise_sigma : 0.01138120212;
+        racorr_rise_transition_t0 : 40.5308741;
+        racorr_rise_transition_a : 2.652396885;
+        racorr_rise_transition_mu : 0.4902062073;
+        racorr_rise_transition_sigma : 0.009064445185;
+        racorr_cell_fall_t0 : -595.4636363;
+        racorr_cell_fall_a : 3314.291596;
+        racorr_cell_fall_mu : -4.113713708;
+        racorr_cell_fall_sigma : 0.01912923943;
+        racorr_fall_transition_t0 : 41.42253579;
+        racorr_fall_transition_a : 0.2265111505;
+        racorr_fall_transition_mu : 0.5972395644;
+        racorr_fall_transition_sigma : 0.01706022789;
+        cell_rise (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.29056, 13.2815, 21.0822, 36.5475, 67.518, 129.678, 253.971", \
+            "10.4231, 14.4523, 22.3219, 37.8491, 68.7083, 130.629, 254.899", \
+            "12.8525, 16.8781, 24.7962, 40.4153, 71.3745, 133.045, 256.857", \
+            "16.1162, 21.4683, 29.8175, 45.5013, 76.6148, 138.463, 261.731", \
+            "19.7591, 27.2065, 38.5697, 55.6896, 86.9076, 149.005, 272.612", \
+            "22.6984, 33.1905, 49.159, 72.7159, 107.438, 169.736, 293.775", \
+            "22.4466, 37.2167, 59.7486, 92.9336, 140.974, 210.919, 335.382", \
+            "13.3409, 34.0675, 65.7184, 112.55, 180.394, 277.455, 417.896", \
+            "-16.815, 12.125, 56.5224, 122.455, 218.237, 355.296, 550.432" \
+          );
+        }
+        rise_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "13.9659, 22.4899, 39.5376, 73.6244, 141.824, 278.199, 550.962", \
+            "14.1787, 22.4967, 39.5276, 73.6303, 141.815, 278.202, 550.956", \
+            "15.9866, 23.7172, 39.9451, 73.6301, 141.812, 278.196, 550.965", \
+            "20.9812, 27.9167, 42.9645, 74.992, 141.833, 278.157, 550.963", \
+            "28.6986, 37.5843, 51.723, 81.5225, 145.11, 278.32, 550.86", \
+            "40.0437, 51.3212, 69.722, 99.334, 158.686, 285.364, 551.428", \
+            "58.5274, 72.9766, 96.471, 134.015, 194.391, 313.099, 565.876", \
+            "89.0056, 108.047, 138.545, 186.786, 262.715, 384.405, 621.75", \
+            "136.284, 166.179, 206.832, 269.61, 367.368, 520.111, 764.387" \
+          );
+        }
+        cell_fall (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.03555, 11.3374, 17.7469, 30.4193, 55.7944, 106.678, 208.511", \
+            "9.19667, 12.5393, 19.0215, 31.749, 57.011, 107.717, 209.467", \
+            "11.5611, 15.0139, 21.5457, 34.369, 59.7295, 110.183, 211.53", \
+            "14.648, 19.3894, 26.6699, 39.5625, 65.0656, 115.684, 216.51", \
+            "18.3136, 24.869, 34.9352, 49.9868, 75.5957, 126.436, 227.581", \
+            "22.1111, 31.1519, 45.122, 65.9509, 96.535, 147.66, 249.163", \
+            "24.7912, 37.2729, 56.578, 85.519, 127.946, 189.624, 291.803", \
+            "23.2318, 40.5099, 67.1693, 107.193, 166.24, 251.897, 375.788", \
+            "10.483, 34.4122, 71.3559, 126.754, 208.468, 327.646, 499.827" \
+          );
+        }
+        fall_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.2381, 16.8675, 30.1334, 56.6579, 109.734, 215.889, 428.139", \
+            "10.547, 16.9198, 30.1399, 56.6715, 109.711, 215.87, 428.175", \
+            "12.4429, 18.2802, 30.7334, 56.6728, 109.747, 215.817, 428.147", \
+            "17.1146, 22.55, 33.9459, 58.447, 110.017, 215.896, 428.058", \
+            "24.276, 31.326, 42.8939, 65.4358, 114.007, 216.693, 428.193", \
+            "35.7299, 44.8656, 59.6625, 83.5036, 128.462, 225.219, 430.053", \
+            "54.4272, 66.5817, 85.8524, 116.279, 164.755, 254.597, 447.475", \
+            "83.4172, 102, 127.967, 167.714, 229.525, 326.982, 506.869", \
+            "129.955, 156.221, 196.689, 250.526, 331.348, 455.989, 651.506" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -473,72 +641,72 @@ library (racorr_R_early_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -80.49280608;
-        racorr_cell_rise_a : 149.865077;
-        racorr_cell_rise_mu : -0.3141508081;
-        racorr_cell_rise_sigma : 0.01134811223;
-        racorr_rise_transition_t0 : 13.23035124;
-        racorr_rise_transition_a : 8.273719253;
-        racorr_rise_transition_mu : 0.4174640841;
-        racorr_rise_transition_sigma : 0.01292292543;
-        racorr_cell_fall_t0 : -28.93629037;
-        racorr_cell_fall_a : 65.45787865;
-        racorr_cell_fall_mu : 0.01808658024;
-        racorr_cell_fall_sigma : 0.01132984523;
-        racorr_fall_transition_t0 : 16.69090929;
-        racorr_fall_transition_a : 4.033386635;
-        racorr_fall_transition_mu : 0.469281749;
-        racorr_fall_transition_sigma : 0.0131506153;
-        cell_rise (delay_template_7x7_2) {
+        racorr_cell_rise_t0 : -0.6693273994;
+        racorr_cell_rise_a : 18.73933523;
+        racorr_cell_rise_mu : 0.2432944546;
+        racorr_cell_rise_sigma : 0.01114746893;
+        racorr_rise_transition_t0 : 8.054937626;
+        racorr_rise_transition_a : 4.099015313;
+        racorr_rise_transition_mu : 0.4362303477;
+        racorr_rise_transition_sigma : 0.01220357356;
+        racorr_cell_fall_t0 : 5.65377409;
+        racorr_cell_fall_a : 13.15330276;
+        racorr_cell_fall_mu : 0.3266466908;
+        racorr_cell_fall_sigma : 0.01110236205;
+        racorr_fall_transition_t0 : 7.545320951;
+        racorr_fall_transition_a : 3.146191838;
+        racorr_fall_transition_mu : 0.4387619195;
+        racorr_fall_transition_sigma : 0.01200378682;
+        cell_rise (delay_template_7x7_3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.4984, 16.874, 21.1577, 29.2846, 45.2072, 77.3196, 141.114", \
-            "15.5889, 17.9985, 22.3415, 30.5813, 46.4944, 78.4107, 142.297", \
-            "17.8289, 20.2876, 24.7209, 33.1314, 49.1423, 80.7174, 143.669", \
-            "21.8267, 24.4089, 28.9554, 37.4816, 53.4452, 85.0172, 148.115", \
-            "26.2921, 29.0338, 33.7189, 42.3445, 58.5685, 90.7071, 154.573", \
-            "30.4913, 33.536, 38.4149, 47.0514, 63.7344, 96.5566, 161.584", \
-            "31.577, 35.1949, 40.5697, 49.4047, 67.2157, 101.256, 167.94" \
+            "14.4969, 16.8855, 21.1842, 29.2867, 45.2748, 77.3766, 141.118", \
+            "15.7513, 18.1609, 22.5137, 30.7107, 46.6769, 78.5103, 142.112", \
+            "18.2126, 20.6466, 25.0627, 33.3824, 49.4384, 80.8086, 143.113", \
+            "21.8298, 24.3853, 28.955, 37.4791, 53.8715, 85.7156, 148.042", \
+            "25.9956, 28.6571, 33.3508, 42.1385, 59.0751, 91.916, 155.546", \
+            "29.9848, 32.8838, 37.758, 46.665, 63.8418, 97.5863, 163.13", \
+            "31.5771, 34.9548, 40.2749, 49.4093, 66.7574, 100.956, 167.951" \
           );
         }
-        rise_transition (delay_template_7x7_2) {
+        rise_transition (delay_template_7x7_3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.09501, 13.2521, 21.6808, 38.805, 73.5412, 143.337, 283.146", \
-            "9.17613, 13.331, 21.7674, 38.8171, 73.5107, 143.347, 283.07", \
-            "9.29089, 13.4344, 21.8595, 38.8099, 73.5547, 143.334, 283.044", \
-            "9.89534, 13.9166, 22.1837, 38.9807, 73.652, 143.384, 282.996", \
-            "11.1675, 15.031, 23.1866, 39.889, 74.4526, 144.012, 283.125", \
-            "13.5101, 17.1123, 24.7448, 41.2984, 75.5373, 144.932, 283.631", \
-            "17.5115, 20.9265, 27.9987, 43.6973, 77.2269, 146.192, 284.207" \
+            "9.09311, 13.2314, 21.6776, 38.802, 73.5074, 143.287, 283.154", \
+            "9.12244, 13.2579, 21.6902, 38.8146, 73.524, 143.218, 283.148", \
+            "9.17884, 13.3099, 21.701, 38.8308, 73.498, 143.24, 283.089", \
+            "9.93745, 13.8705, 22.0842, 38.9794, 73.6177, 143.328, 282.996", \
+            "11.4613, 15.1519, 23.1362, 39.7791, 74.0711, 143.624, 283.132", \
+            "13.8503, 17.508, 24.9927, 41.0519, 74.9062, 144.118, 283.765", \
+            "17.556, 21.2926, 28.4719, 43.6537, 76.3912, 145.131, 284.197" \
           );
         }
-        cell_fall (delay_template_7x7_2) {
+        cell_fall (delay_template_7x7_3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.3612, 17.5772, 21.3816, 28.321, 41.6969, 68.7188, 122.666", \
-            "16.5517, 18.7995, 22.6667, 29.7072, 43.076, 70.0027, 124.088", \
-            "19.0147, 21.3068, 25.2579, 32.4713, 46.0473, 72.8434, 126.331", \
-            "23.7769, 26.1517, 30.1943, 37.4977, 50.9743, 77.6621, 130.645", \
-            "29.5245, 32.1383, 36.4164, 43.9212, 57.6411, 84.7542, 138.705", \
-            "35.5876, 38.5591, 43.1878, 50.9062, 65.1113, 92.8341, 147.701", \
-            "39.6707, 43.2047, 48.4548, 56.6663, 71.9698, 100.652, 156.93" \
+            "15.3603, 17.573, 21.3889, 28.3204, 41.8011, 68.8546, 122.674", \
+            "16.6577, 18.8859, 22.7502, 29.765, 43.2406, 70.1205, 123.853", \
+            "19.3216, 21.5745, 25.4985, 32.6605, 46.319, 72.9035, 125.727", \
+            "23.7683, 26.1473, 30.1954, 37.4897, 51.3067, 78.0583, 130.604", \
+            "29.2281, 31.803, 36.1179, 43.7694, 58.0977, 85.7765, 139.531", \
+            "35.1064, 37.9868, 42.6393, 50.5797, 65.2103, 93.684, 148.94", \
+            "39.6745, 43.0315, 48.2548, 56.6664, 71.621, 100.451, 156.945" \
           );
         }
-        fall_transition (delay_template_7x7_2) {
+        fall_transition (delay_template_7x7_3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.20007, 11.5046, 18.096, 31.4279, 58.4918, 113.086, 222.551", \
-            "8.32356, 11.6123, 18.1968, 31.463, 58.4913, 113.035, 222.495", \
-            "8.46727, 11.7312, 18.3016, 31.4879, 58.533, 113.1, 222.542", \
-            "9.0464, 12.2185, 18.5872, 31.62, 58.6919, 113.196, 222.531", \
-            "10.4548, 13.6157, 19.8839, 32.8566, 59.5563, 113.805, 222.679", \
-            "12.8809, 15.9499, 22.0198, 34.7899, 61.0991, 115.037, 223.585", \
-            "16.5582, 19.8515, 25.8207, 38.0987, 63.4878, 116.619, 224.432" \
+            "8.20198, 11.5223, 18.1175, 31.4424, 58.4345, 112.971, 222.539", \
+            "8.21895, 11.5284, 18.1366, 31.4375, 58.348, 112.878, 222.513", \
+            "8.27786, 11.5945, 18.1297, 31.4122, 58.3402, 112.908, 222.593", \
+            "9.09362, 12.1865, 18.545, 31.5921, 58.5301, 112.973, 222.587", \
+            "10.8325, 13.9104, 20.0958, 32.7976, 59.261, 113.421, 222.571", \
+            "13.1492, 16.3836, 22.4283, 34.8121, 60.7413, 114.423, 223.646", \
+            "16.6343, 19.9002, 26.0031, 38.0186, 63.2291, 116.072, 224.394" \
           );
         }
       }

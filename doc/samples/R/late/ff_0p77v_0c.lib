@@ -58,6 +58,12 @@ library (racorr_R_late_ff_0p77v_0c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
+  lu_table_template (delay_template_8x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
     cell_leakage_power : 25.0799;
@@ -89,72 +95,72 @@ library (racorr_R_late_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 2.661005319;
-        racorr_cell_rise_a : 36.8416035;
-        racorr_cell_rise_mu : 0.05239758895;
-        racorr_cell_rise_sigma : 0.01045064266;
-        racorr_rise_transition_t0 : 31.26619433;
-        racorr_rise_transition_a : 1.569887555;
-        racorr_rise_transition_mu : 0.5798282908;
-        racorr_rise_transition_sigma : 0.01038220334;
-        racorr_cell_fall_t0 : -8.747605935;
-        racorr_cell_fall_a : 54.5221699;
-        racorr_cell_fall_mu : -0.1333834699;
-        racorr_cell_fall_sigma : 0.01112297579;
-        racorr_fall_transition_t0 : 28.48227878;
-        racorr_fall_transition_a : 1.207945918;
-        racorr_fall_transition_mu : 0.5493875816;
-        racorr_fall_transition_sigma : 0.01092098723;
+        racorr_cell_rise_t0 : 4.491486366;
+        racorr_cell_rise_a : 14.73006975;
+        racorr_cell_rise_mu : 0.1365078377;
+        racorr_cell_rise_sigma : 0.01055403402;
+        racorr_rise_transition_t0 : 14.84789877;
+        racorr_rise_transition_a : 1.360725878;
+        racorr_rise_transition_mu : 0.5264871279;
+        racorr_rise_transition_sigma : 0.01055471199;
+        racorr_cell_fall_t0 : 0.8606650882;
+        racorr_cell_fall_a : 19.31266238;
+        racorr_cell_fall_mu : 0.01747059911;
+        racorr_cell_fall_sigma : 0.01120659088;
+        racorr_fall_transition_t0 : 15.55489646;
+        racorr_fall_transition_a : 0.2883107505;
+        racorr_fall_transition_mu : 0.6185495235;
+        racorr_fall_transition_sigma : 0.01119714364;
         cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "5.30085, 7.45263, 11.6073, 19.7682, 36.1124, 69.1893, 135.504", \
-            "6.99295, 9.12229, 13.2893, 21.4405, 37.6047, 70.2791, 136.472", \
-            "9.66302, 12.3934, 16.6464, 24.7682, 41.0695, 73.4168, 138.899", \
-            "13.6341, 17.3504, 22.9148, 31.3464, 47.8749, 80.5483, 145.473", \
-            "19.4911, 24.761, 32.6608, 44.1523, 61.8425, 94.5608, 159.306", \
-            "28.4942, 35.8365, 47.0403, 63.4331, 87.1911, 122.06, 186.478", \
-            "42.9622, 53.0965, 68.7171, 91.9918, 124.783, 171.408, 239.634" \
+            "5.29943, 7.45266, 11.6144, 19.7651, 36.1731, 69.2885, 135.49", \
+            "6.87856, 9.02464, 13.2322, 21.4663, 37.7338, 70.4948, 136.707", \
+            "9.6168, 12.2287, 16.467, 24.7822, 41.19, 73.6604, 139.12", \
+            "13.6312, 17.3436, 22.8204, 31.3488, 47.8844, 80.6189, 145.489", \
+            "19.5252, 24.8776, 32.7356, 43.9877, 61.1154, 94.0944, 159.443", \
+            "28.4896, 35.9655, 47.2639, 63.4659, 86.311, 120.603, 186.477", \
+            "42.9565, 53.0571, 68.7316, 91.9694, 124.925, 170.945, 239.632" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.4648, 10.8872, 20.0475, 38.4347, 75.0238, 148.32, 294.798", \
-            "7.31142, 11.3813, 20.0861, 38.1524, 74.7125, 147.934, 294.913", \
-            "9.66048, 13.2678, 21.3002, 38.5258, 74.3692, 147.615, 294.851", \
-            "13.5581, 17.9471, 25.2466, 41.1381, 75.4699, 147.507, 294.824", \
-            "19.6105, 25.5113, 34.659, 49.5582, 81.3104, 149.511, 293.103", \
-            "28.9101, 37.0188, 49.3171, 67.8188, 97.9825, 161.106, 297.223", \
-            "43.6836, 54.6398, 71.5333, 96.5171, 134.113, 194.391, 319.757" \
+            "6.45766, 10.9775, 20.1279, 38.4354, 75.0689, 148.288, 294.794", \
+            "7.03656, 11.3441, 20.2248, 38.4467, 75.0537, 148.321, 294.729", \
+            "9.48133, 12.8486, 21.271, 38.7856, 75.0743, 148.309, 294.798", \
+            "13.4621, 17.6263, 24.8491, 41.098, 75.9475, 148.294, 294.82", \
+            "19.8769, 25.4267, 33.9271, 48.5101, 80.9098, 150.413, 294.785", \
+            "29.3641, 37.3827, 49.1302, 66.5018, 95.846, 160.369, 299.012", \
+            "43.6209, 55.2295, 72.1579, 96.4516, 131.724, 190.726, 319.789" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "4.95329, 6.86963, 10.5668, 17.8411, 32.436, 61.9807, 121.223", \
-            "6.52304, 8.47856, 12.194, 19.4506, 33.8777, 63.0537, 122.16", \
-            "8.83966, 11.4527, 15.4177, 22.6415, 37.1931, 66.0534, 124.497", \
-            "12.207, 15.7349, 21.0383, 28.9205, 43.6944, 72.8348, 130.72", \
-            "16.9403, 21.9121, 29.427, 40.4208, 57.1022, 86.2779, 143.955", \
-            "23.8131, 30.7908, 41.4361, 57.1075, 79.784, 112.635, 169.906", \
-            "34.0487, 43.8733, 58.8909, 81.1533, 112.118, 156.48, 220.584" \
+            "4.95422, 6.87268, 10.5755, 17.839, 32.4713, 62.0584, 121.209", \
+            "6.45084, 8.37858, 12.1331, 19.4759, 33.9726, 63.1963, 122.359", \
+            "8.81623, 11.3325, 15.2245, 22.6481, 37.2878, 66.2345, 124.626", \
+            "12.2059, 15.768, 21.0363, 28.9251, 43.6914, 72.9, 130.735", \
+            "17.0156, 22.1062, 29.617, 40.4297, 56.3133, 85.7666, 144.076", \
+            "23.9054, 31.0706, 41.8016, 57.2786, 79.1995, 111.081, 169.872", \
+            "34.0468, 43.9768, 59.0639, 81.1414, 112.57, 156.752, 220.637" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "5.39276, 8.99446, 16.5641, 31.8409, 62.1971, 122.796, 244.331", \
-            "6.24949, 9.57489, 16.7071, 31.5553, 61.8253, 122.528, 244.415", \
-            "8.50841, 11.5287, 18.0193, 32.0279, 61.5478, 122.189, 244.284", \
-            "11.8492, 15.7151, 22.0384, 34.9127, 62.911, 122.043, 244.373", \
-            "17.3927, 22.4034, 30.3958, 43.3418, 69.1103, 125.039, 243.049", \
-            "26.307, 33.0282, 43.449, 59.5942, 86.0384, 137.343, 248.459", \
-            "40.8, 50.0616, 64.0919, 85.2632, 118.208, 171.043, 272.581" \
+            "5.39738, 9.07899, 16.6584, 31.8382, 62.2215, 122.911, 244.38", \
+            "6.12289, 9.55161, 16.8245, 31.8571, 62.198, 122.947, 244.296", \
+            "8.34199, 11.2652, 18.0011, 32.3645, 62.2304, 122.937, 244.375", \
+            "11.8401, 15.5315, 21.6885, 34.8926, 63.4032, 123.026, 244.431", \
+            "17.4757, 22.3296, 29.995, 42.5048, 68.8587, 125.6, 244.504", \
+            "25.8682, 33.0618, 43.2754, 58.982, 84.2902, 136.503, 249.956", \
+            "40.7773, 49.1167, 64.225, 85.2537, 116.864, 167.752, 272.397" \
           );
         }
       }
@@ -209,72 +215,72 @@ library (racorr_R_late_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -6.35373813;
-        racorr_cell_rise_a : 49.33921015;
-        racorr_cell_rise_mu : -0.08274013684;
-        racorr_cell_rise_sigma : 0.01252779626;
-        racorr_rise_transition_t0 : 25.89762263;
-        racorr_rise_transition_a : 1.590053886;
-        racorr_rise_transition_mu : 0.5607104365;
-        racorr_rise_transition_sigma : 0.01117789829;
-        racorr_cell_fall_t0 : -383.2789484;
-        racorr_cell_fall_a : 2230.703554;
-        racorr_cell_fall_mu : -4.408859852;
-        racorr_cell_fall_sigma : 0.009035400933;
-        racorr_fall_transition_t0 : 23.82122995;
-        racorr_fall_transition_a : 1.834875857;
-        racorr_fall_transition_mu : 0.5290119419;
-        racorr_fall_transition_sigma : 0.009652366311;
+        racorr_cell_rise_t0 : 2.551320725;
+        racorr_cell_rise_a : 16.57125354;
+        racorr_cell_rise_mu : 0.09677161957;
+        racorr_cell_rise_sigma : 0.01253013044;
+        racorr_rise_transition_t0 : 14.01932239;
+        racorr_rise_transition_a : 0.8054895736;
+        racorr_rise_transition_mu : 0.5800501284;
+        racorr_rise_transition_sigma : 0.01097646318;
+        racorr_cell_fall_t0 : 474.1900662;
+        racorr_cell_fall_a : 4651.727992;
+        racorr_cell_fall_mu : 11.13150983;
+        racorr_cell_fall_sigma : 0.008815920694;
+        racorr_fall_transition_t0 : 13.21964337;
+        racorr_fall_transition_a : 0.7814808249;
+        racorr_fall_transition_mu : 0.5629082245;
+        racorr_fall_transition_sigma : 0.009449383471;
         cell_rise (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.355, 7.99958, 11.171, 17.3818, 29.8503, 55.0798, 105.692", \
-            "8.08329, 9.71943, 12.8969, 19.0935, 31.4177, 56.261, 106.439", \
-            "11.2138, 13.1283, 16.3411, 22.4881, 34.95, 59.5869, 109.63", \
-            "15.9114, 18.4316, 22.5907, 29.1735, 41.8823, 66.8264, 117.001", \
-            "23.051, 26.5946, 32.4694, 41.634, 56.1944, 81.137, 130.908", \
-            "34.2646, 39.2149, 47.477, 60.4913, 80.1931, 109.24, 158.28", \
-            "52.8093, 59.7362, 71.202, 89.4444, 115.915, 154.963, 211.867" \
+            "6.3551, 7.98702, 11.1601, 17.3778, 29.8979, 55.1986, 105.701", \
+            "7.95199, 9.59822, 12.8134, 19.1064, 31.5179, 56.4252, 106.581", \
+            "11.0821, 12.8868, 16.1216, 22.4759, 35.0119, 59.7251, 109.789", \
+            "15.9078, 18.4558, 22.577, 29.1793, 41.8206, 66.7893, 116.963", \
+            "23.171, 26.8265, 32.7059, 41.6879, 55.2776, 80.4506, 130.91", \
+            "34.3687, 39.4754, 47.8785, 60.7854, 79.7405, 107.482, 158.051", \
+            "52.8244, 59.6364, 71.1418, 89.4236, 116.718, 155.769, 211.919" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.54529, 10.9415, 17.9206, 31.8894, 59.775, 115.527, 226.843", \
-            "8.15694, 11.3471, 17.958, 31.5623, 59.3011, 115.064, 226.847", \
-            "10.2299, 13.077, 19.1716, 31.9972, 59.077, 114.614, 226.765", \
-            "14.1801, 17.4631, 23.0884, 34.9446, 60.6299, 114.681, 226.822", \
-            "20.4022, 24.8662, 32.0608, 43.7674, 67.3707, 118.148, 225.111", \
-            "29.9273, 35.9562, 45.7361, 61.1133, 85.2765, 131.467, 231.043", \
-            "44.6488, 52.8671, 66.2164, 87.1166, 118.544, 166.381, 256.769" \
+            "7.54582, 11.0074, 17.96, 31.8911, 59.763, 115.465, 226.856", \
+            "7.99357, 11.2908, 18.0532, 31.8866, 59.766, 115.502, 226.821", \
+            "9.96634, 12.7994, 19.1492, 32.3827, 59.7428, 115.522, 226.875", \
+            "14.1708, 17.188, 22.6801, 34.9164, 61.0919, 115.63, 226.838", \
+            "20.6615, 24.7609, 31.4527, 42.5849, 66.7677, 118.528, 227.278", \
+            "30.3295, 36.2497, 45.5845, 59.9004, 82.6537, 130.13, 233.168", \
+            "44.5676, 53.3142, 66.8677, 87.0742, 116.814, 162.443, 256.786" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.72862, 7.38278, 10.5785, 16.8856, 29.4906, 55.4096, 106.437", \
-            "6.89988, 8.5766, 11.7986, 18.1221, 30.68, 56.7844, 107.113", \
-            "8.66367, 10.6164, 14.0861, 20.3831, 33.066, 58.1604, 108.835", \
-            "11.4361, 13.8135, 17.8295, 24.7199, 37.6191, 62.8635, 113.424", \
-            "15.1084, 18.4505, 23.8331, 32.36, 46.8504, 72.4324, 122.829", \
-            "20.1054, 24.8819, 32.5003, 44.1256, 61.9172, 90.6373, 141.183", \
-            "27.3056, 34.0427, 44.8317, 61.2524, 84.5777, 119.788, 176.161" \
+            "5.72681, 7.35115, 10.5455, 16.8773, 29.5357, 55.2642, 106.423", \
+            "6.84322, 8.46864, 11.6744, 18.0283, 30.6444, 55.9561, 107.304", \
+            "8.65575, 10.5468, 13.89, 20.2251, 32.8882, 58.0959, 109.069", \
+            "11.4332, 13.8577, 17.8757, 24.7142, 37.2958, 62.5253, 113.422", \
+            "15.2293, 18.6753, 24.0887, 32.5079, 46.3414, 71.4612, 122.093", \
+            "20.2331, 25.176, 32.874, 44.4124, 61.7601, 89.591, 139.853", \
+            "27.3052, 34.1119, 44.9228, 61.2455, 85.1247, 120.301, 176.161" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.51295, 9.83321, 16.5241, 29.9878, 56.8386, 110.496, 217.937", \
-            "6.96189, 10.1616, 16.6617, 29.841, 56.6596, 110.292, 217.977", \
-            "8.46396, 11.3446, 17.519, 30.4326, 56.7604, 110.235, 217.947", \
-            "10.9568, 14.2307, 20.3471, 32.475, 58.0441, 110.812, 217.976", \
-            "16.0999, 19.7086, 26.2674, 38.443, 62.3385, 113.171, 217.952", \
-            "25.4307, 29.5756, 36.8402, 49.9221, 74.4802, 122.315, 222.739", \
-            "40.6352, 46.074, 55.0232, 70.0698, 97.3973, 146.479, 241.181" \
+            "6.50719, 9.8515, 16.5521, 29.9914, 56.8688, 110.615, 217.942", \
+            "6.96924, 10.1889, 16.7454, 29.9779, 56.8712, 110.62, 217.904", \
+            "8.40616, 11.3178, 17.5917, 30.5921, 57.0426, 110.634, 217.974", \
+            "10.9245, 14.1153, 20.2647, 32.4652, 58.2894, 111.181, 217.976", \
+            "16.108, 19.3489, 25.8652, 38.2298, 62.3939, 113.786, 218.832", \
+            "25.4074, 29.3668, 36.2012, 49.4573, 74.0265, 122.282, 223.7", \
+            "40.5664, 45.7677, 54.4572, 69.3952, 96.78, 145.514, 241.197" \
           );
         }
       }
@@ -282,72 +288,72 @@ library (racorr_R_late_ff_0p77v_0c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -29.31656505;
-        racorr_cell_rise_a : 97.66618619;
-        racorr_cell_rise_mu : -0.4487798526;
-        racorr_cell_rise_sigma : 0.01267555777;
-        racorr_rise_transition_t0 : 26.64443367;
-        racorr_rise_transition_a : 1.05625242;
-        racorr_rise_transition_mu : 0.5830307068;
-        racorr_rise_transition_sigma : 0.01216433568;
-        racorr_cell_fall_t0 : -640.0081922;
-        racorr_cell_fall_a : 6784.737201;
-        racorr_cell_fall_mu : -9.062012978;
-        racorr_cell_fall_sigma : 0.01026489047;
-        racorr_fall_transition_t0 : 29.44406388;
-        racorr_fall_transition_a : 0.506048907;
-        racorr_fall_transition_mu : 0.6239956915;
-        racorr_fall_transition_sigma : 0.007734668586;
+        racorr_cell_rise_t0 : 2.17055123;
+        racorr_cell_rise_a : 17.52142404;
+        racorr_cell_rise_mu : 0.04940356065;
+        racorr_cell_rise_sigma : 0.01280733957;
+        racorr_rise_transition_t0 : 13.55046486;
+        racorr_rise_transition_a : 0.748336267;
+        racorr_rise_transition_mu : 0.5585318078;
+        racorr_rise_transition_sigma : 0.01266863597;
+        racorr_cell_fall_t0 : 0.3514488629;
+        racorr_cell_fall_a : 18.45987264;
+        racorr_cell_fall_mu : 0.05518183163;
+        racorr_cell_fall_sigma : 0.01020362329;
+        racorr_fall_transition_t0 : 16.11066468;
+        racorr_fall_transition_a : 0.1775096531;
+        racorr_fall_transition_mu : 0.6535158485;
+        racorr_fall_transition_sigma : 0.007825766319;
         cell_rise (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.59542, 7.31746, 10.5776, 16.8887, 29.387, 54.6119, 105.246", \
-            "7.28304, 8.9689, 12.2289, 18.5344, 30.9245, 55.8389, 106.062", \
-            "10.0027, 12.1827, 15.5946, 21.8327, 34.3784, 59.0915, 109.2", \
-            "14.115, 16.9908, 21.5204, 28.3986, 41.1959, 66.2443, 116.517", \
-            "20.3405, 24.3918, 30.797, 40.4374, 55.4121, 80.4915, 130.346", \
-            "30.2295, 35.8708, 44.9092, 58.6289, 78.966, 108.473, 157.646", \
-            "46.5329, 54.4981, 67.1771, 86.5754, 113.995, 153.743, 211.083" \
+            "5.59704, 7.31557, 10.5838, 16.8901, 29.446, 54.7485, 105.263", \
+            "7.13523, 8.84076, 12.1476, 18.5483, 31.0351, 56.0047, 106.214", \
+            "9.94238, 12.0202, 15.3552, 21.8211, 34.4508, 59.2512, 109.375", \
+            "14.1116, 17.0508, 21.5613, 28.4072, 41.1519, 66.2238, 116.484", \
+            "20.4044, 24.6124, 31.0802, 40.5814, 54.5085, 79.7814, 130.344", \
+            "30.2555, 36.1042, 45.3234, 58.9935, 78.5613, 106.692, 157.383", \
+            "46.5416, 54.4633, 67.155, 86.5712, 114.797, 154.534, 211.132" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.23469, 9.67978, 16.633, 30.5846, 58.4373, 114.151, 225.522", \
-            "7.00454, 10.1027, 16.658, 30.2149, 58.0082, 113.734, 225.527", \
-            "9.37672, 12.0041, 17.9467, 30.7162, 57.6399, 113.319, 225.436", \
-            "13.1501, 16.6021, 22.1112, 33.6638, 59.2704, 113.242, 225.517", \
-            "18.9878, 23.617, 31.0677, 42.8024, 66.1391, 116.802, 223.776", \
-            "28.0297, 34.3882, 44.5064, 60.0802, 84.2471, 130.255, 229.71", \
-            "42.4662, 51.0762, 64.7176, 86.0764, 117.678, 165.442, 255.489" \
+            "6.23481, 9.70408, 16.6775, 30.5805, 58.4369, 114.103, 225.531", \
+            "6.67733, 9.99695, 16.7197, 30.6073, 58.4603, 114.166, 225.509", \
+            "9.14612, 11.553, 17.8646, 31.0229, 58.4595, 114.193, 225.531", \
+            "13.0204, 16.2985, 21.592, 33.6169, 59.7047, 114.322, 225.524", \
+            "19.2795, 23.6634, 30.5157, 41.6024, 65.4908, 117.222, 225.899", \
+            "28.4794, 34.8173, 44.4438, 58.9656, 81.5686, 128.914, 231.768", \
+            "42.4401, 51.3956, 65.3619, 85.9878, 115.902, 161.357, 255.493" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.56593, 7.26012, 10.5103, 16.861, 29.5481, 55.1507, 106.465", \
-            "7.06141, 8.74575, 12.006, 18.3514, 30.9248, 56.2284, 107.387", \
-            "9.22957, 11.4917, 15.0323, 21.3263, 34.0251, 59.142, 110.089", \
-            "12.3071, 15.286, 20.0052, 27.2259, 40.1178, 65.5119, 116.492", \
-            "16.5805, 20.674, 27.2449, 37.2607, 52.8, 78.284, 128.903", \
-            "22.6823, 28.3016, 37.3742, 51.3639, 72.4149, 103.181, 153.425", \
-            "31.5939, 39.3776, 51.8971, 71.311, 99.4532, 140.9, 201.125" \
+            "5.56771, 7.25928, 10.5096, 16.8595, 29.5655, 55.2269, 106.451", \
+            "6.93739, 8.63603, 11.9357, 18.3672, 30.9955, 56.3325, 107.471", \
+            "9.19585, 11.3867, 14.8314, 21.3223, 34.0781, 59.266, 110.269", \
+            "12.3045, 15.3541, 20.0931, 27.2361, 40.0852, 65.4832, 116.487", \
+            "16.6085, 20.8578, 27.5203, 37.4561, 52.0576, 77.639, 128.823", \
+            "22.7002, 28.4966, 37.7224, 51.7194, 72.1558, 101.694, 152.971", \
+            "31.5961, 39.4082, 51.9662, 71.3089, 100.073, 141.552, 201.119" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.47315, 9.7532, 16.4655, 29.992, 56.8396, 110.565, 217.937", \
-            "7.3567, 10.3268, 16.6271, 29.7009, 56.4991, 110.245, 217.985", \
-            "9.827, 12.3733, 18.0869, 30.3713, 56.2819, 109.927, 217.929", \
-            "12.932, 16.5567, 22.3842, 33.565, 58.0392, 110.121, 217.962", \
-            "18.381, 22.7952, 30.2084, 42.498, 65.2219, 113.941, 216.988", \
-            "27.5191, 33.1763, 42.4248, 57.4184, 82.6153, 128.107, 223.954", \
-            "42.7184, 50.2564, 62.2206, 81.1343, 112.034, 161.862, 251.333" \
+            "6.48046, 9.8266, 16.5511, 29.996, 56.87, 110.615, 217.942", \
+            "7.3014, 10.2764, 16.6807, 29.9686, 56.8585, 110.608, 217.896", \
+            "9.91919, 12.2655, 18.0192, 30.6019, 56.8597, 110.605, 217.977", \
+            "12.8792, 16.4791, 22.0525, 33.5265, 58.4502, 110.693, 217.948", \
+            "18.2686, 22.6264, 29.9388, 41.8298, 64.7249, 114.271, 218.395", \
+            "26.646, 32.6157, 42.1205, 57.1177, 81.499, 127.128, 225.278", \
+            "42.658, 48.6082, 61.3626, 81.1649, 111.416, 160.143, 251.304" \
           );
         }
       }
@@ -406,6 +412,160 @@ library (racorr_R_late_ff_0p77v_0c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -298.5025465;
+        racorr_cell_rise_a : 971.1904352;
+        racorr_cell_rise_mu : -1.799042355;
+        racorr_cell_rise_sigma : 0.01107148008;
+        racorr_rise_transition_t0 : 30.31748915;
+        racorr_rise_transition_a : 2.199856272;
+        racorr_rise_transition_mu : 0.4962004668;
+        racorr_rise_transition_sigma : 0.01071394042;
+        racorr_cell_fall_t0 : -258.3602195;
+        racorr_cell_fall_a : 894.9394641;
+        racorr_cell_fall_mu : -1.841233954;
+        racorr_cell_fall_sigma : 0.01822999104;
+        racorr_fall_transition_t0 : 63.92396722;
+        racorr_fall_transition_a : 39.88793501;
+        racorr_fall_transition_mu : 2.313288372;
+        racorr_fall_transition_sigma : 0.008986711876;
+        cell_rise (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.86494, 10.9596, 17.0604, 29.1959, 53.4068, 102.378, 200.123", \
+            "9.12992, 12.2084, 18.3296, 30.4883, 54.7093, 103.066, 200.964", \
+            "11.5623, 14.7021, 20.7732, 32.9328, 57.2103, 105.567, 203.392", \
+            "15.3731, 19.2312, 25.7861, 37.8365, 62.0462, 110.473, 207.172", \
+            "21.0528, 26.2502, 34.485, 47.8803, 71.9397, 120.241, 217.163", \
+            "29.4001, 36.5936, 47.794, 64.8675, 92.0309, 140.142, 236.574", \
+            "42.767, 52.3721, 67.6308, 90.8829, 125.789, 180.371, 276.549", \
+            "64.8234, 77.6784, 98.1344, 129.702, 177.138, 247.482, 357.11" \
+          );
+        }
+        rise_transition (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.8417, 17.3775, 30.4657, 56.6445, 108.98, 213.676, 423.03", \
+            "11.161, 17.5164, 30.4718, 56.6281, 108.995, 213.651, 423.099", \
+            "12.362, 18.4502, 31.0315, 56.7363, 108.996, 213.668, 423.041", \
+            "15.5329, 21.251, 33.1731, 58.0948, 109.38, 213.731, 423.066", \
+            "21.3443, 27.6112, 39.4207, 62.7622, 112.292, 214.541, 423.025", \
+            "31.8223, 39.0648, 51.9069, 75.4197, 121.937, 220.509, 425.2", \
+            "48.4041, 58.3066, 74.153, 100.399, 147.679, 240.329, 437.386", \
+            "73.7691, 84.2202, 109.825, 143.522, 197.169, 291.676, 477.776" \
+          );
+        }
+        cell_fall (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.68311, 11.7027, 17.5984, 29.24, 52.6324, 99.8587, 194.164", \
+            "10.2508, 13.2995, 19.257, 30.9906, 54.2325, 100.991, 195.351", \
+            "13.494, 16.551, 22.5496, 34.3739, 57.7822, 104.219, 197.715", \
+            "19.2796, 23.0259, 29.1826, 41.0623, 64.6103, 111.344, 204.183", \
+            "28.0659, 33.3704, 41.6981, 54.459, 78.0832, 125.056, 218.465", \
+            "41.4724, 49.0344, 60.9249, 78.7424, 104.996, 152.123, 245.963", \
+            "62.7188, 73.258, 90.1218, 115.607, 152.668, 206.047, 300.158", \
+            "98.1122, 112.438, 135.666, 171.661, 224.737, 300.345, 408.164" \
+          );
+        }
+        fall_transition (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.8189, 16.7448, 28.6241, 52.368, 99.9202, 194.901, 384.914", \
+            "10.9785, 16.7508, 28.6222, 52.3827, 99.9212, 194.936, 384.987", \
+            "12.293, 17.6517, 28.9809, 52.3965, 99.9245, 194.976, 384.906", \
+            "16.2398, 20.9605, 31.2195, 53.4246, 99.966, 194.905, 384.996", \
+            "23.1553, 28.8703, 38.5217, 58.6227, 102.761, 195.211, 385.066", \
+            "33.3751, 41.5173, 54.0032, 73.9033, 113.773, 201.067, 385.775", \
+            "48.8628, 60.1635, 78.313, 104.171, 144.64, 223.967, 398.063", \
+            "81.8082, 88.5835, 115.375, 151.31, 204.439, 286.141, 445.157" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -312.8109397;
+        racorr_cell_rise_a : 1127.131818;
+        racorr_cell_rise_mu : -2.074160789;
+        racorr_cell_rise_sigma : 0.01143380225;
+        racorr_rise_transition_t0 : 61.28095684;
+        racorr_rise_transition_a : 14.44178478;
+        racorr_rise_transition_mu : 1.519433176;
+        racorr_rise_transition_sigma : 0.0104577391;
+        racorr_cell_fall_t0 : -252.7459121;
+        racorr_cell_fall_a : 868.680517;
+        racorr_cell_fall_mu : -1.817101571;
+        racorr_cell_fall_sigma : 0.01839542893;
+        racorr_fall_transition_t0 : 37.87101294;
+        racorr_fall_transition_a : 0.08944369452;
+        racorr_fall_transition_mu : 0.8645081059;
+        racorr_fall_transition_sigma : 0.01064202028;
+        cell_rise (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.81238, 10.9833, 17.1362, 29.2598, 53.572, 102.46, 200.193", \
+            "9.19644, 12.3843, 18.6032, 30.8112, 54.995, 103.556, 201.296", \
+            "12.1183, 15.3243, 21.5593, 33.8578, 58.1775, 106.473, 203.756", \
+            "16.4858, 20.8791, 27.616, 39.9286, 64.3801, 112.909, 209.418", \
+            "22.7626, 28.9303, 38.3237, 52.2169, 76.6943, 125.409, 222.335", \
+            "32.1243, 40.4744, 53.614, 73.1097, 101.415, 150.192, 247.478", \
+            "47.2739, 58.1022, 75.6846, 102.892, 142.735, 199.812, 297.237", \
+            "72.7934, 86.9489, 109.807, 146.001, 201.425, 281.837, 396.601" \
+          );
+        }
+        rise_transition (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.8448, 17.382, 30.4692, 56.6455, 108.984, 213.674, 423.032", \
+            "11.1583, 17.4077, 30.452, 56.6285, 109, 213.663, 423.092", \
+            "13.1442, 18.7142, 30.9948, 56.6344, 108.978, 213.693, 423.032", \
+            "17.9526, 22.9621, 33.9253, 58.0956, 109.137, 213.684, 423.027", \
+            "24.6251, 31.5552, 42.785, 64.5332, 112.647, 214.212, 423.149", \
+            "35.5242, 44.6959, 59.1078, 82.1504, 125.807, 221.403, 424.363", \
+            "52.1506, 65.1258, 84.8055, 114.398, 161.036, 248.443, 439.521", \
+            "79.6175, 91.2446, 123.97, 164.778, 225.005, 318.445, 494.479" \
+          );
+        }
+        cell_fall (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.93146, 11.059, 17.0436, 28.7533, 52.1883, 99.3695, 193.675", \
+            "9.3807, 12.5432, 18.6205, 30.4487, 53.7567, 100.569, 194.891", \
+            "12.5261, 15.6619, 21.7828, 33.7367, 57.2373, 103.744, 197.635", \
+            "17.6578, 21.8349, 28.2757, 40.2849, 63.9642, 110.793, 203.708", \
+            "25.4927, 31.4217, 40.3463, 53.53, 77.3018, 124.407, 217.917", \
+            "37.5733, 45.9922, 58.7418, 77.2782, 104.058, 151.327, 245.307", \
+            "56.8831, 68.6322, 86.6998, 113.256, 151.132, 205.102, 299.371", \
+            "89.1054, 105.258, 130.338, 167.942, 222.229, 298.767, 407.206" \
+          );
+        }
+        fall_transition (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.21523, 15.1489, 27.0275, 50.7835, 98.2609, 193.287, 383.235", \
+            "9.34773, 15.1395, 27.0235, 50.7782, 98.2941, 193.237, 383.329", \
+            "10.8151, 16.0685, 27.2983, 50.7784, 98.2644, 193.303, 383.25", \
+            "14.9821, 19.5299, 29.5795, 51.7403, 98.3329, 193.281, 383.263", \
+            "21.6159, 27.527, 37.1636, 56.9588, 101.024, 193.512, 383.392", \
+            "30.8032, 39.9845, 52.6178, 72.5777, 112.128, 199.302, 384.047", \
+            "48.0521, 56.9974, 76.6473, 102.779, 143.372, 222.264, 396.362", \
+            "77.5309, 86.1992, 113.444, 149.704, 202.95, 284.782, 443.527" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -455,72 +615,72 @@ library (racorr_R_late_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -185.1104186;
-        racorr_cell_rise_a : 540.931846;
-        racorr_cell_rise_mu : -1.47736964;
-        racorr_cell_rise_sigma : 0.01214450917;
-        racorr_rise_transition_t0 : 13.76550758;
-        racorr_rise_transition_a : 4.738667949;
-        racorr_rise_transition_mu : 0.4614634928;
-        racorr_rise_transition_sigma : 0.01265921578;
-        racorr_cell_fall_t0 : -137.2235384;
-        racorr_cell_fall_a : 360.318002;
-        racorr_cell_fall_mu : -1.090904879;
-        racorr_cell_fall_sigma : 0.01176932039;
-        racorr_fall_transition_t0 : 15.53503055;
-        racorr_fall_transition_a : 2.482572854;
-        racorr_fall_transition_mu : 0.506102554;
-        racorr_fall_transition_sigma : 0.01319812226;
+        racorr_cell_rise_t0 : -19.09540735;
+        racorr_cell_rise_a : 45.34474169;
+        racorr_cell_rise_mu : -0.09928492003;
+        racorr_cell_rise_sigma : 0.01188467554;
+        racorr_rise_transition_t0 : 8.987093595;
+        racorr_rise_transition_a : 1.925035916;
+        racorr_rise_transition_mu : 0.5023642726;
+        racorr_rise_transition_sigma : 0.01257065333;
+        racorr_cell_fall_t0 : -12.41563376;
+        racorr_cell_fall_a : 34.7447071;
+        racorr_cell_fall_mu : 0.01532329384;
+        racorr_cell_fall_sigma : 0.01156783458;
+        racorr_fall_transition_t0 : 8.40106365;
+        racorr_fall_transition_a : 1.618736399;
+        racorr_fall_transition_mu : 0.4877318228;
+        racorr_fall_transition_sigma : 0.0125712628;
         cell_rise (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.0098, 14.8464, 18.1388, 24.3457, 37.0049, 62.59, 113.15", \
-            "14.7222, 16.5392, 19.8459, 26.0975, 38.6448, 63.6871, 113.623", \
-            "18.0794, 19.8471, 23.0917, 29.2673, 41.628, 66.06, 115.369", \
-            "23.3638, 25.1141, 28.3624, 34.5515, 47.0019, 71.6375, 120.604", \
-            "31.5734, 33.3749, 36.6516, 42.8701, 55.3642, 80.0971, 129.348", \
-            "44.1606, 46.1506, 49.5834, 55.8576, 67.8887, 92.3294, 141.181", \
-            "64.0918, 66.4636, 70.35, 76.9506, 88.0898, 111.461, 159.182" \
+            "13.0111, 14.8276, 18.1094, 24.3403, 36.9215, 62.4833, 113.148", \
+            "14.5521, 16.3662, 19.6507, 25.901, 38.3785, 63.578, 113.925", \
+            "17.7317, 19.5296, 22.7989, 29.0096, 41.3046, 65.8564, 115.855", \
+            "23.3586, 25.1797, 28.4256, 34.5447, 46.6343, 70.9925, 120.482", \
+            "31.9049, 33.8228, 37.1317, 43.2413, 55.2432, 79.3938, 128.299", \
+            "44.6935, 46.8372, 50.3258, 56.4373, 68.2605, 91.9746, 140.003", \
+            "64.109, 66.6366, 70.5733, 76.9511, 88.6768, 112.025, 159.183" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.2834, 10.5501, 17.2475, 30.9507, 58.4556, 113.807, 224.812", \
-            "7.24299, 10.5313, 17.1891, 30.8997, 58.405, 113.786, 224.808", \
-            "7.3704, 10.5819, 17.2413, 30.8996, 58.3438, 113.727, 224.774", \
-            "8.06226, 11.2533, 17.7271, 31.2799, 58.5546, 113.709, 224.784", \
-            "9.42716, 12.3473, 18.572, 31.7562, 58.7874, 113.876, 224.981", \
-            "11.6701, 14.4531, 20.0781, 32.5672, 59.1483, 114.19, 225.11", \
-            "15.1299, 18.111, 23.2022, 34.727, 60.444, 114.734, 225.601" \
+            "7.28268, 10.5851, 17.2945, 30.9472, 58.423, 113.846, 224.795", \
+            "7.30319, 10.596, 17.3068, 30.9234, 58.4609, 113.755, 224.797", \
+            "7.39335, 10.6763, 17.3596, 30.9681, 58.4851, 113.829, 224.732", \
+            "8.06358, 11.2368, 17.8031, 31.2817, 58.6636, 113.972, 224.769", \
+            "9.13454, 12.1094, 18.5491, 31.8503, 59.1609, 114.406, 224.968", \
+            "11.3492, 14.0825, 19.8168, 32.7347, 59.7915, 114.849, 225.282", \
+            "15.0696, 17.7677, 22.8289, 34.6117, 61.055, 115.614, 225.589" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.5506, 15.315, 18.3824, 24.0026, 35.3063, 58.2283, 103.456", \
-            "15.2922, 17.0451, 20.132, 25.8006, 37.0548, 59.5493, 104.171", \
-            "18.8213, 20.5402, 23.5965, 29.2278, 40.3558, 62.2282, 106.249", \
-            "24.6577, 26.4093, 29.5053, 35.1464, 46.3517, 68.3227, 112.015", \
-            "33.8677, 35.7335, 38.9561, 44.7443, 56.0501, 78.2249, 122.244", \
-            "48.1384, 50.2143, 53.7056, 59.6971, 70.7287, 92.6615, 136.371", \
-            "71.2049, 73.6559, 77.6266, 84.117, 94.5807, 115.621, 158.308" \
+            "13.5517, 15.3244, 18.3938, 24.0006, 35.2011, 58.0656, 103.453", \
+            "15.1476, 16.9193, 19.9953, 25.646, 36.776, 59.3845, 104.403", \
+            "18.4799, 20.25, 23.3427, 29.0342, 40.1146, 62.1125, 106.672", \
+            "24.6521, 26.4486, 29.5393, 35.1436, 45.9883, 67.7508, 111.954", \
+            "34.1752, 36.1263, 39.3813, 45.0872, 55.9389, 77.5386, 121.475", \
+            "48.5654, 50.7853, 54.3165, 60.1945, 70.9977, 92.2999, 135.345", \
+            "71.2123, 73.7664, 77.7827, 84.1106, 95.0499, 116.077, 158.312" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.7016, 9.48374, 14.9756, 26.1929, 48.8521, 94.6955, 186.762", \
-            "6.66892, 9.40421, 14.9063, 26.1618, 48.7959, 94.6845, 186.68", \
-            "6.70361, 9.45482, 14.9566, 26.2009, 48.8432, 94.7121, 186.807", \
-            "7.48652, 10.1677, 15.5172, 26.603, 49.0182, 94.694, 186.847", \
-            "9.14013, 11.7165, 16.7857, 27.4026, 49.6065, 95.2419, 186.992", \
-            "11.7059, 14.1362, 18.872, 28.7433, 50.4332, 95.6133, 187.386", \
-            "15.4002, 17.9696, 22.4306, 31.4177, 52.1, 96.5913, 187.886" \
+            "6.69121, 9.44692, 14.9794, 26.1857, 48.9145, 94.8277, 186.771", \
+            "6.7064, 9.46166, 14.9904, 26.1479, 48.9298, 94.7842, 186.749", \
+            "6.75621, 9.52948, 15.0202, 26.2024, 48.9333, 94.7745, 186.796", \
+            "7.38374, 10.1034, 15.5231, 26.603, 49.1727, 94.9763, 186.864", \
+            "8.82723, 11.2654, 16.563, 27.4848, 49.9093, 95.4451, 187.028", \
+            "11.3189, 13.6872, 18.4368, 28.7764, 50.8015, 96.142, 187.441", \
+            "15.319, 17.8154, 22.3119, 31.4777, 52.4705, 97.2904, 187.93" \
           );
         }
       }

@@ -46,10 +46,22 @@ library (racorr_R_late_ss_0p63v_100c) {
     voltage : 0.63;
   }
   default_operating_conditions : PVT_0P63V_100C;
-  lu_table_template (delay_template_8x7_0) {
+  lu_table_template (delay_template_9x7_0) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (delay_template_8x7_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
+  lu_table_template (delay_template_9x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   cell (INVx1_ASAP7_75t_R) {
@@ -79,6 +91,87 @@ library (racorr_R_late_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -513.1317285;
+        racorr_cell_rise_a : 2348.005815;
+        racorr_cell_rise_mu : -3.212182485;
+        racorr_cell_rise_sigma : 0.01043287337;
+        racorr_rise_transition_t0 : 44.32810208;
+        racorr_rise_transition_a : 1.926629663;
+        racorr_rise_transition_mu : 0.4689485089;
+        racorr_rise_transition_sigma : 0.01018563418;
+        racorr_cell_fall_t0 : -923.5679021;
+        racorr_cell_fall_a : 6516.272694;
+        racorr_cell_fall_mu : -5.772003574;
+        racorr_cell_fall_sigma : 0.01111827819;
+        racorr_fall_transition_t0 : 40.2034196;
+        racorr_fall_transition_a : 0.2803939047;
+        racorr_fall_transition_mu : 0.5357670651;
+        racorr_fall_transition_sigma : 0.01086654779;
+        cell_rise (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "11.1419, 16.6855, 27.5347, 49.0503, 92.2098, 178.871, 352.117", \
+            "12.704, 18.2914, 29.224, 50.8316, 93.7745, 180.093, 353.379", \
+            "15.9856, 21.5766, 32.5738, 54.2965, 97.4204, 183.253, 355.851", \
+            "22.4482, 28.3213, 39.3274, 61.135, 104.43, 190.598, 362.246", \
+            "31.8956, 40.6098, 52.9998, 74.8339, 118.25, 204.704, 376.94", \
+            "44.964, 58.0945, 76.7148, 102.345, 145.854, 232.493, 405.239", \
+            "63.112, 82.3086, 110.239, 148.809, 201.038, 287.875, 460.972", \
+            "89.485, 116.193, 156.602, 214.266, 292.933, 398.377, 571.952", \
+            "130.101, 166.053, 221.902, 305.023, 422.441, 581.13, 793.1" \
+          );
+        }
+        rise_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "16.0375, 27.6951, 51.0201, 97.6727, 190.991, 377.624, 750.862", \
+            "16.0369, 27.6973, 51.0253, 97.6798, 190.977, 377.622, 750.881", \
+            "17.0419, 28.0115, 51.0267, 97.6723, 190.999, 377.619, 750.878", \
+            "21.1532, 30.9203, 52.3503, 97.7345, 190.988, 377.627, 750.85", \
+            "31.6669, 40.1194, 59.0922, 101.23, 191.369, 377.629, 750.874", \
+            "48.3529, 60.4575, 78.2239, 115.38, 199.087, 378.604, 750.896", \
+            "73.6217, 92.0304, 117.901, 154.457, 228.37, 394.817, 753.189", \
+            "111.404, 139.534, 178.964, 232.581, 306.908, 453.769, 786.274", \
+            "169.022, 210.724, 270.722, 352.616, 462.136, 611.856, 905.981" \
+          );
+        }
+        cell_fall (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "9.4916, 13.8951, 22.5102, 39.5948, 73.9253, 143.038, 281.128", \
+            "11.1867, 15.6382, 24.3292, 41.5028, 75.6072, 144.276, 282.471", \
+            "14.6767, 19.156, 27.9152, 45.1993, 79.4888, 147.663, 284.972", \
+            "21.3274, 26.3189, 35.1111, 52.4782, 86.9347, 155.464, 291.812", \
+            "31.5097, 38.9764, 49.6119, 67.0332, 101.605, 170.406, 307.405", \
+            "46.9569, 58.1771, 74.0927, 96.0994, 130.881, 199.862, 337.355", \
+            "70.7068, 87.3804, 111.276, 144.222, 189.03, 258.586, 396.365", \
+            "108.307, 132.508, 167.861, 217.276, 284.407, 374.858, 513.98", \
+            "170.341, 204.56, 255.651, 328.642, 429.309, 564.76, 746.577" \
+          );
+        }
+        fall_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "11.64, 20.116, 37.0631, 70.977, 138.796, 274.386, 545.668", \
+            "11.6427, 20.115, 37.0675, 70.9815, 138.805, 274.425, 545.63", \
+            "12.6186, 20.4792, 37.0707, 70.9836, 138.807, 274.411, 545.673", \
+            "16.5297, 23.1897, 38.4986, 71.1709, 138.793, 274.451, 545.746", \
+            "24.9551, 31.6075, 44.7528, 74.7155, 139.468, 274.398, 545.71", \
+            "39.0266, 48.2358, 62.1837, 87.9766, 147.232, 276.139, 545.729", \
+            "61.7986, 75.3354, 94.8122, 123.348, 174.641, 292.421, 549.492", \
+            "98.0938, 118.845, 147.703, 187.836, 245.61, 347.787, 582.66", \
+            "156.076, 188.119, 232.579, 292.48, 374.16, 490.444, 694.759" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -130,76 +223,76 @@ library (racorr_R_late_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 17.9290088;
-        racorr_cell_rise_a : 18.63264016;
-        racorr_cell_rise_mu : 0.2893316688;
-        racorr_cell_rise_sigma : 0.01267636933;
-        racorr_rise_transition_t0 : 26.2640582;
-        racorr_rise_transition_a : 10.18134118;
-        racorr_rise_transition_mu : 0.4070309299;
-        racorr_rise_transition_sigma : 0.01248346479;
-        racorr_cell_fall_t0 : 2.462287089;
-        racorr_cell_fall_a : 23.67796491;
-        racorr_cell_fall_mu : 0.2709895429;
-        racorr_cell_fall_sigma : 0.007960778246;
-        racorr_fall_transition_t0 : 23.68971341;
-        racorr_fall_transition_a : 7.939892745;
-        racorr_fall_transition_mu : 0.4242807347;
-        racorr_fall_transition_sigma : 0.008539269585;
-        cell_rise (delay_template_8x7_0) {
+        racorr_cell_rise_t0 : -545.7400522;
+        racorr_cell_rise_a : 2543.139831;
+        racorr_cell_rise_mu : -3.336113973;
+        racorr_cell_rise_sigma : 0.01242354435;
+        racorr_rise_transition_t0 : 42.37331867;
+        racorr_rise_transition_a : 1.05065793;
+        racorr_rise_transition_mu : 0.5012957599;
+        racorr_rise_transition_sigma : 0.010807098;
+        racorr_cell_fall_t0 : -703.7393101;
+        racorr_cell_fall_a : 3271.056738;
+        racorr_cell_fall_mu : -3.498394421;
+        racorr_cell_fall_sigma : 0.009432213703;
+        racorr_fall_transition_t0 : 32.56053038;
+        racorr_fall_transition_a : 1.279718911;
+        racorr_fall_transition_mu : 0.4747496924;
+        racorr_fall_transition_sigma : 0.01050224327;
+        cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.9632, 17.2471, 25.6245, 42.2219, 75.3987, 142.258, 276.35", \
-            "14.6458, 18.9478, 27.3101, 43.8054, 76.6188, 142.899, 276.925", \
-            "18.1528, 22.4896, 30.8655, 47.3016, 80.1888, 146.015, 279.434", \
-            "24.7458, 29.632, 38.0713, 54.4962, 87.6898, 153.914, 286.995", \
-            "35.3842, 42.4928, 53.3834, 70.293, 103.414, 169.054, 300.122", \
-            "50.7905, 61.0015, 76.7874, 100.02, 134.719, 199.593, 328.559", \
-            "73.7284, 87.8731, 110.267, 143.779, 191.705, 260.087, 386.222", \
-            "109.697, 128.369, 158.788, 205.74, 272.914, 367.316, 499.915" \
+            "12.9632, 17.2383, 25.6311, 42.2185, 75.5556, 142.509, 276.33", \
+            "14.5572, 18.8758, 27.3394, 44.0375, 77.1858, 143.78, 277.575", \
+            "17.8849, 22.2232, 30.7443, 47.5478, 80.8582, 147.115, 280.234", \
+            "24.7442, 29.0932, 37.6249, 54.5011, 87.965, 154.466, 286.971", \
+            "35.7578, 41.9628, 51.5598, 68.4534, 102.015, 168.773, 301.7", \
+            "51.5893, 60.8869, 75.2894, 96.3191, 130.109, 197.026, 330.408", \
+            "74.5953, 88.1443, 109.558, 141.119, 185.48, 253.398, 387.047", \
+            "109.707, 128.514, 159.121, 205.702, 272.27, 363.566, 499.992" \
           );
         }
-        rise_transition (delay_template_8x7_0) {
+        rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "17.9713, 26.9632, 44.9434, 80.8896, 152.73, 296.348, 583.447", \
-            "17.4325, 26.3872, 44.3954, 80.6447, 152.396, 296.032, 583.468", \
-            "18.2009, 26.5739, 44.0153, 80.3834, 152.114, 295.714, 583.448", \
-            "22.1987, 29.8483, 46.1576, 81.1445, 151.809, 295.393, 583.442", \
-            "33.0007, 40.6295, 54.9639, 86.2685, 152.327, 291.636, 576.954", \
-            "49.4934, 60.1914, 76.756, 104.32, 163.99, 294.3, 570.882", \
-            "74.1149, 89.0296, 112.143, 146.102, 201.34, 319.399, 578.362", \
-            "111.702, 132.024, 163.923, 210.903, 284.073, 395.547, 631.191" \
+            "17.9714, 26.9603, 44.9471, 80.8884, 152.703, 296.323, 583.408", \
+            "17.9682, 26.9581, 44.9408, 80.8768, 152.718, 296.3, 583.456", \
+            "18.6223, 27.2092, 44.9502, 80.8831, 152.725, 296.296, 583.431", \
+            "22.1444, 29.8954, 46.4128, 81.1292, 152.725, 296.308, 583.399", \
+            "32.0987, 38.6769, 53.2855, 85.2705, 153.706, 296.345, 583.448", \
+            "48.8074, 58.0759, 72.3423, 100.316, 163.118, 298.942, 583.386", \
+            "74.0676, 88.1095, 109.243, 139.885, 194.8, 319.015, 589.434", \
+            "111.466, 132.818, 164.992, 210.787, 274.794, 383.18, 631.147" \
           );
         }
-        cell_fall (delay_template_8x7_0) {
+        cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.3703, 15.272, 22.936, 38.1793, 68.6639, 130.162, 253.655", \
-            "13.0244, 16.9426, 24.5948, 39.7235, 69.888, 130.772, 254.3", \
-            "16.0302, 19.9367, 27.5591, 42.5926, 72.9096, 133.521, 257.843", \
-            "21.1143, 25.5568, 33.2773, 48.1158, 78.7078, 139.786, 262.12", \
-            "29.4588, 35.2357, 44.6996, 60.5302, 91.1051, 151.785, 272.935", \
-            "42.0037, 50.2904, 63.0982, 82.9038, 115.824, 175.878, 295.433", \
-            "60.9169, 72.9792, 91.4255, 118.6, 159.147, 223.703, 340.886", \
-            "91.4918, 108.308, 134.591, 173.415, 226.85, 305.677, 430.59" \
+            "11.3697, 15.2535, 22.9336, 38.1741, 68.8303, 130.442, 253.649", \
+            "12.8895, 16.792, 24.5076, 39.8234, 70.2615, 131.493, 254.849", \
+            "15.7409, 19.6135, 27.3211, 42.6908, 73.3248, 134.352, 256.544", \
+            "21.1093, 25.284, 32.8755, 48.1051, 78.7119, 139.938, 262.058", \
+            "29.7629, 35.1567, 44.0604, 59.3776, 89.6397, 150.687, 273.161", \
+            "42.7387, 50.6273, 62.7536, 81.4414, 112.401, 172.645, 294.542", \
+            "61.7516, 73.6668, 91.6283, 117.689, 156.285, 218.473, 338.74", \
+            "91.4968, 108.627, 135.013, 173.4, 227.53, 305.857, 430.669" \
           );
         }
-        fall_transition (delay_template_8x7_0) {
+        fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.8492, 21.4671, 36.7157, 67.2787, 128.291, 250.457, 494.816", \
-            "13.6649, 21.2502, 36.5023, 67.1609, 128.167, 250.287, 494.901", \
-            "14.2085, 21.5095, 36.4387, 67.0436, 128.044, 250.152, 494.921", \
-            "16.792, 23.56, 37.8772, 67.7754, 127.945, 250.012, 494.828", \
-            "23.0507, 30.1529, 43.1881, 70.7391, 128.519, 248.112, 492.137", \
-            "34.9874, 42.9575, 57.0406, 82.5735, 136.001, 250.651, 490.264", \
-            "56.7958, 66.4066, 82.5556, 110.239, 161.568, 267.668, 497.923", \
-            "92.2773, 105.42, 126.345, 159.451, 217.839, 321.338, 535.268" \
+            "13.848, 21.4789, 36.7476, 67.2708, 128.354, 250.512, 494.774", \
+            "13.8566, 21.485, 36.755, 67.2913, 128.337, 250.496, 494.814", \
+            "14.3978, 21.7851, 36.7861, 67.2926, 128.364, 250.476, 494.8", \
+            "16.7755, 23.6389, 38.0798, 67.7745, 128.365, 250.505, 494.785", \
+            "22.5951, 29.6588, 42.9022, 71.0056, 129.864, 250.558, 494.727", \
+            "34.5692, 41.8071, 55.8856, 81.9895, 137.275, 254.102, 495.201", \
+            "56.1543, 64.6321, 80.8614, 109.091, 160.946, 269.895, 502.477", \
+            "92.2148, 105.688, 126.429, 159.354, 215.61, 318.374, 535.264" \
           );
         }
       }
@@ -207,76 +300,76 @@ library (racorr_R_late_ss_0p63v_100c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 18.16278504;
-        racorr_cell_rise_a : 18.59526793;
-        racorr_cell_rise_mu : 0.283136487;
-        racorr_cell_rise_sigma : 0.0128768975;
-        racorr_rise_transition_t0 : 26.28478223;
-        racorr_rise_transition_a : 9.871396169;
-        racorr_rise_transition_mu : 0.4026474721;
-        racorr_rise_transition_sigma : 0.01291426241;
-        racorr_cell_fall_t0 : 14.7402769;
-        racorr_cell_fall_a : 17.58354837;
-        racorr_cell_fall_mu : 0.3097452726;
-        racorr_cell_fall_sigma : 0.009236568365;
-        racorr_fall_transition_t0 : 31.41289975;
-        racorr_fall_transition_a : 5.308174335;
-        racorr_fall_transition_mu : 0.4587158047;
-        racorr_fall_transition_sigma : 0.008241259871;
-        cell_rise (delay_template_8x7_0) {
+        racorr_cell_rise_t0 : -496.83849;
+        racorr_cell_rise_a : 2197.374516;
+        racorr_cell_rise_mu : -3.088221274;
+        racorr_cell_rise_sigma : 0.01264180842;
+        racorr_rise_transition_t0 : 42.21132036;
+        racorr_rise_transition_a : 0.8472739965;
+        racorr_rise_transition_mu : 0.4988803741;
+        racorr_rise_transition_sigma : 0.0117800798;
+        racorr_cell_fall_t0 : -570.2493021;
+        racorr_cell_fall_a : 2502.200603;
+        racorr_cell_fall_mu : -3.148056799;
+        racorr_cell_fall_sigma : 0.01008968389;
+        racorr_fall_transition_t0 : 37.2382138;
+        racorr_fall_transition_a : 1.264806176;
+        racorr_fall_transition_mu : 0.4505089728;
+        racorr_fall_transition_sigma : 0.008712292271;
+        cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.9453, 16.3614, 24.8455, 41.5541, 74.7844, 141.6, 275.707", \
-            "13.5389, 17.974, 26.4699, 43.0738, 75.9629, 142.315, 276.329", \
-            "17.0011, 21.4179, 29.9154, 46.4606, 79.4394, 145.367, 278.886", \
-            "23.1814, 28.508, 37.0041, 53.4914, 86.8225, 153.154, 286.376", \
-            "32.6883, 40.4366, 51.9566, 69.1298, 102.403, 168.202, 299.405", \
-            "46.4463, 57.5823, 74.3219, 98.3599, 133.574, 198.601, 327.716", \
-            "67.0004, 82.4619, 106.259, 141.03, 190.002, 258.959, 385.214", \
-            "99.2226, 119.861, 152.419, 201.34, 270.108, 365.581, 498.671" \
+            "11.9452, 16.367, 24.8728, 41.5515, 74.9481, 141.863, 275.688", \
+            "13.3929, 17.873, 26.4901, 43.3063, 76.5457, 143.215, 276.981", \
+            "16.5908, 21.0545, 29.7426, 46.7077, 80.1297, 146.487, 279.688", \
+            "23.1789, 27.7837, 36.4423, 53.4946, 87.1157, 153.743, 286.353", \
+            "33.031, 39.9471, 50.2261, 67.2562, 101, 167.931, 300.979", \
+            "47.11, 57.4672, 72.9136, 94.8274, 128.896, 196.009, 329.558", \
+            "67.6465, 82.6473, 105.59, 138.495, 183.896, 252.161, 386.018", \
+            "99.23, 119.999, 152.73, 201.303, 269.472, 361.917, 498.759" \
           );
         }
-        rise_transition (delay_template_8x7_0) {
+        rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.6632, 24.6258, 42.5578, 78.4519, 150.204, 293.71, 580.774", \
-            "15.1146, 24.0311, 41.9848, 78.2031, 149.907, 293.429, 580.763", \
-            "15.941, 24.1142, 41.4962, 77.9838, 149.583, 293.134, 580.76", \
-            "20.2561, 27.558, 43.6083, 78.6225, 149.296, 292.843, 580.765", \
-            "31.0115, 38.8692, 52.6964, 83.8438, 149.695, 288.938, 574.244", \
-            "46.6869, 57.8729, 74.8921, 102.231, 161.507, 291.554, 568.132", \
-            "70.4049, 85.9539, 109.711, 144.357, 199.173, 316.703, 575.52", \
-            "107.346, 128.408, 161.122, 208.93, 282.28, 393.248, 628.369" \
+            "15.6634, 24.6308, 42.5648, 78.4486, 150.209, 293.73, 580.743", \
+            "15.6635, 24.6308, 42.5694, 78.4396, 150.202, 293.72, 580.766", \
+            "16.3262, 24.8062, 42.5714, 78.4484, 150.199, 293.713, 580.752", \
+            "20.1997, 27.6481, 43.972, 78.6033, 150.204, 293.702, 580.735", \
+            "30.562, 36.922, 51.0574, 82.7462, 151.082, 293.725, 580.707", \
+            "46.71, 56.335, 70.7477, 98.0681, 160.521, 296.241, 580.737", \
+            "70.9466, 85.6328, 107.292, 138.265, 192.522, 316.252, 586.609", \
+            "107.152, 129.344, 162.284, 208.815, 273.121, 380.967, 628.326" \
           );
         }
-        cell_fall (delay_template_8x7_0) {
+        cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.2305, 15.2098, 22.9405, 38.248, 68.8021, 130.357, 253.783", \
-            "12.7861, 16.8037, 24.5557, 39.7888, 70.0716, 131.133, 254.49", \
-            "16.1066, 20.1328, 27.9014, 43.0976, 73.4801, 134.172, 256.885", \
-            "21.8598, 26.8377, 34.714, 49.8457, 80.5104, 141.566, 263.897", \
-            "30.7714, 37.8157, 48.533, 64.6231, 95.2313, 155.923, 276.937", \
-            "44.1011, 54.0549, 69.272, 91.6169, 124.725, 184.718, 304.182", \
-            "64.5489, 78.3574, 99.7757, 131.469, 176.959, 242.116, 359.09", \
-            "97.1261, 115.796, 145.312, 189.678, 252.377, 341.438, 467.997" \
+            "11.2309, 15.2092, 22.9563, 38.2484, 68.9251, 130.568, 253.777", \
+            "12.668, 16.712, 24.551, 39.9485, 70.4746, 131.757, 254.97", \
+            "15.7585, 19.8279, 27.7431, 43.2641, 73.9527, 134.949, 257.433", \
+            "21.8574, 26.3261, 34.2481, 49.85, 80.7071, 141.971, 263.896", \
+            "30.9822, 37.499, 47.3981, 63.1556, 94.0908, 155.596, 277.985", \
+            "44.5065, 53.9713, 68.3472, 89.2572, 120.999, 182.578, 305.389", \
+            "64.9681, 78.5082, 99.3379, 129.779, 172.905, 236.693, 359.559", \
+            "97.1277, 116.06, 145.673, 189.669, 252.465, 340.089, 468.113" \
           );
         }
-        fall_transition (delay_template_8x7_0) {
+        fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.8557, 21.4689, 36.713, 67.2796, 128.299, 250.461, 494.814", \
-            "13.6211, 21.2049, 36.4439, 67.0792, 128.053, 250.176, 494.896", \
-            "14.7265, 21.6666, 36.293, 66.8693, 127.815, 249.935, 494.831", \
-            "19.0396, 25.1597, 38.5928, 67.6312, 127.555, 249.713, 494.807", \
-            "27.3648, 34.6951, 46.7298, 72.8184, 128.764, 247.16, 490.197", \
-            "40.5143, 49.8069, 64.9351, 89.7046, 140.216, 250.669, 485.934", \
-            "62.0716, 74.5423, 94.1186, 124.847, 174.595, 274.682, 494.465", \
-            "97.0792, 114.566, 141.205, 181.229, 244.007, 344.348, 544.166" \
+            "13.8551, 21.4789, 36.7483, 67.2715, 128.352, 250.51, 494.772", \
+            "13.8102, 21.4535, 36.7484, 67.284, 128.333, 250.493, 494.813", \
+            "14.6733, 21.7611, 36.7426, 67.2677, 128.367, 250.463, 494.785", \
+            "18.7354, 24.7938, 38.2951, 67.4696, 128.345, 250.457, 494.742", \
+            "27.1151, 34.0134, 45.4858, 71.8092, 129.673, 250.481, 494.807", \
+            "40.3008, 49.0403, 63.33, 87.172, 139.101, 253.418, 494.707", \
+            "62.3176, 74.3717, 93.083, 122.32, 170.794, 273.849, 502.319", \
+            "97.0327, 114.965, 141.971, 181.076, 240.585, 337.622, 544.144" \
           );
         }
       }
@@ -335,6 +428,168 @@ library (racorr_R_late_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -85.68601278;
+        racorr_cell_rise_a : 156.1483817;
+        racorr_cell_rise_mu : -0.1910106638;
+        racorr_cell_rise_sigma : 0.009851596223;
+        racorr_rise_transition_t0 : 40.11625467;
+        racorr_rise_transition_a : 7.397608735;
+        racorr_rise_transition_mu : 0.426235819;
+        racorr_rise_transition_sigma : 0.009857002606;
+        racorr_cell_fall_t0 : 19.18875278;
+        racorr_cell_fall_a : 41.10702805;
+        racorr_cell_fall_mu : 0.1570793462;
+        racorr_cell_fall_sigma : 0.01909080402;
+        racorr_fall_transition_t0 : 44.59117055;
+        racorr_fall_transition_a : 2.368698662;
+        racorr_fall_transition_mu : 0.4809062425;
+        racorr_fall_transition_sigma : 0.0180731581;
+        cell_rise (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "17.6626, 25.7483, 41.873, 74.2372, 139.117, 268.722, 527.892", \
+            "19.1688, 27.2897, 43.3784, 75.4094, 140.063, 269.836, 529.038", \
+            "21.8845, 30.0302, 46.2098, 78.3123, 142.977, 271.679, 530.983", \
+            "27.168, 35.1985, 51.2945, 83.4732, 147.719, 276.034, 536.611", \
+            "35.9795, 45.4187, 61.6066, 93.583, 157.872, 286.239, 543.254", \
+            "48.2446, 61.0783, 81.3226, 114.325, 177.993, 306.166, 562.897", \
+            "64.464, 82.8269, 110.807, 152.943, 219.739, 346.768, 603.198", \
+            "87.4974, 112.492, 151.636, 209.849, 296.098, 430.52, 684.337", \
+            "122.059, 155.149, 208.201, 289.416, 408.695, 582.552, 852.313" \
+          );
+        }
+        rise_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "27.0146, 43.9784, 77.9098, 145.747, 281.513, 552.959, 1095.86", \
+            "27.0181, 43.9831, 77.8949, 145.742, 281.485, 553.001, 1095.91", \
+            "27.2842, 44.0011, 77.9079, 145.778, 281.511, 552.947, 1095.98", \
+            "29.5345, 45.5563, 78.5088, 145.79, 281.545, 552.939, 1095.51", \
+            "37.0302, 51.3866, 82.5841, 147.777, 281.574, 552.914, 1095.89", \
+            "51.364, 67.0434, 95.5706, 156.906, 286.34, 553.573, 1096.02", \
+            "78.3171, 96.1783, 127.863, 184.913, 306.281, 563.753, 1097.08", \
+            "123.283, 147.242, 185.564, 249.565, 363.078, 603.73, 1118", \
+            "190.955, 227.339, 282.025, 363.114, 492.241, 720.092, 1201.67" \
+          );
+        }
+        cell_fall (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "17.7185, 24.9612, 39.2718, 68.1223, 126.32, 242.235, 474.03", \
+            "19.5131, 26.8379, 41.2088, 69.7125, 127.18, 243.61, 475.407", \
+            "23.1629, 30.5786, 45.1025, 73.7461, 130.724, 245.326, 478.231", \
+            "30.658, 38.1131, 52.7565, 81.6332, 138.759, 252.721, 484.538", \
+            "45.5836, 53.4173, 68.0873, 97.1308, 154.683, 268.788, 496.715", \
+            "70.1077, 81.6115, 98.9618, 128.056, 185.859, 300.787, 529.171", \
+            "109.437, 126.621, 152.503, 189.667, 248.003, 363.348, 593.029", \
+            "174.145, 199.37, 237.891, 293.41, 370.665, 487.879, 718.33", \
+            "284.819, 320.771, 376.797, 459.339, 574.849, 732.616, 967.695" \
+          );
+        }
+        fall_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "24.4017, 38.4413, 66.485, 122.538, 234.493, 458.319, 905.879", \
+            "24.3955, 38.4371, 66.4943, 122.531, 234.542, 458.363, 905.994", \
+            "24.4498, 38.44, 66.4965, 122.523, 234.573, 458.378, 906.179", \
+            "25.6932, 39.04, 66.6239, 122.486, 234.587, 458.499, 905.44", \
+            "32.6677, 43.8151, 69.5579, 123.231, 234.601, 458.373, 906.268", \
+            "49.2974, 59.9547, 81.3002, 130.209, 236.58, 458.616, 906.404", \
+            "76.3539, 91.454, 114.435, 155.922, 252.787, 462.886, 906.514", \
+            "117.982, 141.394, 174.877, 223.213, 305.454, 495.831, 916.767", \
+            "179.653, 218.245, 270.788, 341.196, 441.11, 604.924, 985.168" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : 8.590964901;
+        racorr_cell_rise_a : 46.67871697;
+        racorr_cell_rise_mu : 0.1571630475;
+        racorr_cell_rise_sigma : 0.01080480761;
+        racorr_rise_transition_t0 : 42.6290667;
+        racorr_rise_transition_a : 7.795143378;
+        racorr_rise_transition_mu : 0.4119647856;
+        racorr_rise_transition_sigma : 0.009129726124;
+        racorr_cell_fall_t0 : 14.85461468;
+        racorr_cell_fall_a : 45.58905374;
+        racorr_cell_fall_mu : 0.1250109718;
+        racorr_cell_fall_sigma : 0.019229038;
+        racorr_fall_transition_t0 : 44.08698795;
+        racorr_fall_transition_a : 2.043511472;
+        racorr_fall_transition_mu : 0.4804761422;
+        racorr_fall_transition_sigma : 0.01908933711;
+        cell_rise (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "17.944, 26.1186, 42.2619, 74.626, 139.512, 269.102, 528.252", \
+            "19.2037, 27.4807, 43.6706, 75.8127, 140.413, 270.145, 529.296", \
+            "21.9331, 30.2906, 46.6325, 78.852, 143.462, 272.035, 531.441", \
+            "27.7932, 36.1158, 52.5433, 84.9896, 149.218, 277.469, 538.006", \
+            "37.8106, 48.0593, 64.5772, 97.1095, 161.689, 289.993, 546.34", \
+            "51.2336, 65.9827, 88.0219, 121.543, 186.236, 315.109, 571.552", \
+            "69.4002, 90.2076, 121.927, 167.804, 235.557, 364.555, 621.955", \
+            "95.602, 123.371, 167.486, 233.306, 327.201, 463.485, 721.198", \
+            "136.15, 172.247, 230.655, 321.755, 456.376, 646.073, 919.552" \
+          );
+        }
+        rise_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "27.0161, 43.9807, 77.9175, 145.737, 281.505, 552.951, 1095.85", \
+            "27.0101, 43.9731, 77.9057, 145.733, 281.475, 552.996, 1095.91", \
+            "27.2367, 43.9462, 77.901, 145.77, 281.502, 552.937, 1095.97", \
+            "30.5596, 45.7415, 78.316, 145.737, 281.523, 552.935, 1095.51", \
+            "41.4713, 53.8997, 83.5171, 147.428, 281.497, 552.976, 1095.83", \
+            "58.4544, 74.535, 100.594, 158.937, 285.973, 552.705, 1095.96", \
+            "86.801, 107.939, 140.715, 194.41, 310.394, 563.035, 1096.01", \
+            "130.624, 161.111, 206.181, 273.634, 381.925, 612.281, 1116.49", \
+            "198.013, 242.701, 308.585, 402.394, 539.543, 756.954, 1218.62" \
+          );
+        }
+        cell_fall (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "16.9037, 24.2679, 38.6539, 67.5508, 125.68, 241.595, 473.39", \
+            "18.5269, 26.0418, 40.5582, 69.1692, 126.701, 243.057, 474.86", \
+            "21.931, 29.571, 44.305, 73.1026, 130.2, 244.905, 477.728", \
+            "29.1953, 36.8366, 51.7281, 80.8313, 138.126, 252.217, 484.033", \
+            "43.48, 51.9018, 66.7747, 96.0777, 153.87, 268.151, 496.216", \
+            "66.4308, 78.9989, 97.3007, 126.703, 184.8, 299.965, 528.367", \
+            "103.397, 122.168, 149.547, 187.843, 246.641, 362.278, 592.202", \
+            "164.557, 192.131, 232.844, 290.182, 368.771, 486.499, 717.254", \
+            "269.623, 309.088, 368.519, 453.766, 571.44, 730.679, 966.3" \
+          );
+        }
+        fall_transition (delay_template_9x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "21.3882, 35.3674, 63.3647, 119.31, 231.188, 454.97, 902.523", \
+            "21.3863, 35.3838, 63.3617, 119.33, 231.17, 455.062, 902.619", \
+            "21.3987, 35.3902, 63.3406, 119.34, 231.231, 454.9, 902.775", \
+            "22.7068, 35.8551, 63.3784, 119.352, 231.256, 455.048, 901.827", \
+            "30.3702, 40.7705, 66.2375, 119.884, 231.31, 454.951, 902.725", \
+            "46.5957, 57.5063, 78.2991, 126.908, 232.947, 455.217, 902.878", \
+            "72.8827, 88.4888, 111.931, 152.922, 249.219, 459.133, 903.057", \
+            "113.926, 137.84, 171.833, 220.734, 302.496, 492.188, 913.046", \
+            "177.157, 214.659, 267.067, 338.121, 438.346, 601.844, 981.43" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -384,76 +639,76 @@ library (racorr_R_late_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -5.937682404;
-        racorr_cell_rise_a : 37.46960183;
-        racorr_cell_rise_mu : 0.2231660191;
-        racorr_cell_rise_sigma : 0.01074639182;
-        racorr_rise_transition_t0 : 11.23710161;
-        racorr_rise_transition_a : 15.84227494;
-        racorr_rise_transition_mu : 0.3579332046;
-        racorr_rise_transition_sigma : 0.01267512155;
-        racorr_cell_fall_t0 : 2.055490822;
-        racorr_cell_fall_a : 29.71902552;
-        racorr_cell_fall_mu : 0.2678939379;
-        racorr_cell_fall_sigma : 0.0108412438;
-        racorr_fall_transition_t0 : 13.86781337;
-        racorr_fall_transition_a : 8.924254417;
-        racorr_fall_transition_mu : 0.3977655884;
-        racorr_fall_transition_sigma : 0.01280823081;
-        cell_rise (delay_template_8x7_0) {
+        racorr_cell_rise_t0 : -469.9377129;
+        racorr_cell_rise_a : 1345.857224;
+        racorr_cell_rise_mu : -1.700879751;
+        racorr_cell_rise_sigma : 0.0129156267;
+        racorr_rise_transition_t0 : 13.22496343;
+        racorr_rise_transition_a : 6.366813396;
+        racorr_rise_transition_mu : 0.3850225598;
+        racorr_rise_transition_sigma : 0.01282789059;
+        racorr_cell_fall_t0 : -256.8737376;
+        racorr_cell_fall_a : 531.6784729;
+        racorr_cell_fall_mu : -0.8253964156;
+        racorr_cell_fall_sigma : 0.01218758259;
+        racorr_fall_transition_t0 : 15.14102917;
+        racorr_fall_transition_a : 3.40177027;
+        racorr_fall_transition_mu : 0.4193754271;
+        racorr_fall_transition_sigma : 0.01335020432;
+        cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "27.8106, 32.3476, 40.7156, 56.8125, 89.9067, 156.64, 290.873", \
-            "29.451, 33.9621, 42.2966, 58.3115, 91.1557, 157.411, 291.454", \
-            "33.0551, 37.5268, 45.823, 61.8147, 94.8366, 160.799, 293.715", \
-            "40.4059, 44.8641, 53.1375, 69.0893, 102.304, 168.184, 300.216", \
-            "55.1898, 59.752, 68.0939, 84.0906, 117.335, 183.055, 313.844", \
-            "78.4431, 83.1915, 91.6415, 107.739, 140.75, 205.839, 335.479", \
-            "115.535, 120.757, 129.485, 145.48, 177.338, 241.062, 368.115", \
-            "176.243, 182.253, 191.798, 207.985, 236.762, 296.841, 419.375" \
+            "27.8119, 32.2379, 40.5288, 56.8094, 89.8541, 156.663, 290.846", \
+            "29.538, 33.9697, 42.2596, 58.5304, 91.3628, 157.872, 292.046", \
+            "33.0855, 37.4899, 45.7479, 61.9926, 94.8748, 161.173, 294.554", \
+            "40.4353, 44.8048, 52.9676, 69.0835, 101.765, 167.791, 300.199", \
+            "54.9246, 59.2353, 67.226, 82.9232, 114.878, 180.282, 312.653", \
+            "78.8805, 83.4207, 91.4527, 106.754, 137.599, 201.207, 332.087", \
+            "116.563, 121.761, 130.17, 145.281, 175.294, 236.599, 363.566", \
+            "176.259, 182.713, 192.387, 207.963, 237.374, 296.869, 419.373" \
           );
         }
-        rise_transition (delay_template_8x7_0) {
+        rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "17.3387, 25.8789, 43.3297, 78.9342, 150.226, 293.434, 580.329", \
-            "17.3152, 25.8381, 43.2905, 78.9173, 150.214, 293.408, 580.38", \
-            "17.2979, 25.8299, 43.2719, 78.9148, 150.203, 293.447, 580.375", \
-            "17.4381, 25.9134, 43.3101, 78.9271, 150.194, 293.424, 580.343", \
-            "18.9814, 26.9948, 43.7909, 78.7002, 149.48, 292.625, 580.361", \
-            "22.1312, 29.5883, 45.5946, 79.4462, 149.441, 292.107, 580.255", \
-            "27.9047, 34.7697, 49.4007, 81.5701, 150.242, 292.142, 580.847", \
-            "37.0897, 44.0132, 57.3389, 86.9206, 153.195, 293.542, 581.891" \
+            "17.3406, 25.9212, 43.4407, 78.9294, 150.365, 293.637, 580.313", \
+            "17.3469, 25.9274, 43.4493, 78.9239, 150.349, 293.648, 580.301", \
+            "17.3573, 25.9482, 43.4577, 78.9233, 150.37, 293.625, 580.317", \
+            "17.4394, 26.019, 43.4916, 78.9246, 150.356, 293.635, 580.314", \
+            "18.6075, 26.8964, 44.0579, 79.2294, 150.451, 293.647, 580.239", \
+            "20.9973, 28.9373, 45.7451, 80.2894, 151.073, 293.931, 580.323", \
+            "26.6885, 33.1673, 48.7463, 82.3159, 152.339, 294.658, 580.861", \
+            "37.0303, 42.9135, 55.5044, 86.5287, 155.232, 296.396, 581.839" \
           );
         }
-        cell_fall (delay_template_8x7_0) {
+        cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "31.3392, 35.4369, 42.5518, 55.6179, 82.1172, 135.066, 242.033", \
-            "32.7427, 36.8247, 43.9172, 56.9108, 83.1935, 135.856, 242.603", \
-            "36.053, 40.1159, 47.1858, 60.1468, 86.6021, 139.119, 245.298", \
-            "43.0544, 47.1401, 54.2356, 67.2273, 94.091, 146.999, 252.461", \
-            "57.7202, 61.9778, 69.1794, 82.2058, 109.022, 161.479, 265.539", \
-            "79.2812, 83.9078, 91.5725, 105.007, 131.882, 183.799, 286.969", \
-            "110.862, 116.001, 124.259, 138.099, 164.304, 215.244, 316.2", \
-            "158.545, 164.251, 173.348, 187.941, 212.23, 260.225, 357.317" \
+            "31.3391, 35.4078, 42.4792, 55.617, 81.8937, 135.011, 242.008", \
+            "32.8884, 36.9616, 44.0459, 57.1971, 83.2791, 136.124, 243.184", \
+            "36.1694, 40.2279, 47.3047, 60.4522, 86.559, 139.229, 245.948", \
+            "43.0742, 47.1106, 54.1413, 67.2329, 93.283, 146.103, 252.41", \
+            "56.8888, 60.8975, 67.8555, 80.7324, 106.305, 158.534, 264.375", \
+            "79.0954, 83.4755, 90.7445, 103.566, 128.306, 179.025, 283.588", \
+            "111.296, 116.342, 124.287, 137.46, 161.817, 210.785, 311.89", \
+            "158.554, 164.578, 173.728, 187.919, 212.396, 259.845, 357.33" \
           );
         }
-        fall_transition (delay_template_8x7_0) {
+        fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.5562, 21.8551, 34.4249, 59.9215, 111.378, 215.424, 424.937", \
-            "15.5389, 21.8455, 34.41, 59.9117, 111.378, 215.478, 425.037", \
-            "15.5434, 21.8437, 34.3945, 59.8875, 111.375, 215.429, 425.118", \
-            "15.6525, 21.9269, 34.4289, 59.9143, 111.32, 215.511, 425.097", \
-            "17.4875, 23.3527, 35.2471, 59.8185, 110.689, 214.662, 425.038", \
-            "21.3793, 26.9915, 38.288, 61.6982, 111.452, 214.612, 424.918", \
-            "27.5313, 32.8181, 43.2895, 65.2107, 113.754, 215.571, 425.895", \
-            "36.5757, 41.8297, 51.7091, 71.6842, 118.221, 218.291, 428.044" \
+            "15.5551, 21.7797, 34.3816, 59.9071, 111.616, 215.861, 424.919", \
+            "15.5556, 21.7861, 34.3863, 59.8942, 111.623, 215.821, 424.96", \
+            "15.5781, 21.8052, 34.4019, 59.921, 111.634, 215.871, 424.935", \
+            "15.5915, 21.8599, 34.4374, 59.9098, 111.626, 215.815, 425.018", \
+            "16.7458, 22.7867, 35.0841, 60.2769, 111.782, 215.918, 424.972", \
+            "19.8722, 25.7365, 37.6835, 62.2709, 113.065, 216.582, 425.146", \
+            "25.9728, 30.9743, 42.0132, 65.6333, 115.766, 218.179, 426.048", \
+            "36.4414, 41.2248, 50.4973, 71.3182, 119.949, 221.059, 428.062" \
           );
         }
       }

@@ -30,19 +30,13 @@ library (racorr_R_mean_ss_0p63v_100c) {
     voltage : 0.63;
   }
   default_operating_conditions : PVT_0P63V_100C;
-  lu_table_template (delay_template_9x7_0) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-  }
-  lu_table_template (delay_template_8x7_1) {
+  lu_table_template (delay_template_8x7_0) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_9x7_2) {
+  lu_table_template (delay_template_9x7_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
@@ -75,71 +69,6 @@ library (racorr_R_mean_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_rise (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "9.96887, 14.8863, 24.5125, 43.6021, 81.8993, 158.784, 312.485", \
-            "11.4323, 16.3856, 26.081, 45.2513, 83.3442, 159.908, 313.621", \
-            "14.4981, 19.4475, 29.194, 48.4599, 86.6997, 162.841, 315.933", \
-            "19.9494, 25.7164, 35.4692, 54.7993, 93.1959, 169.609, 321.882", \
-            "27.1498, 35.7299, 48.0236, 67.4962, 106.001, 182.689, 335.463", \
-            "36.2012, 48.8779, 67.1236, 92.541, 131.593, 208.441, 361.64", \
-            "47.0147, 65.2364, 92.0749, 129.805, 181.543, 259.755, 413.207", \
-            "59.2083, 84.6301, 122.985, 178.331, 255.066, 359.401, 515.872", \
-            "71.3019, 106.127, 159.444, 238.3, 350.582, 505.278, 714.722" \
-          );
-        }
-        rise_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "14.4878, 25.0033, 46.0466, 88.1421, 172.327, 340.712, 677.432", \
-            "14.5221, 24.9997, 46.0468, 88.1471, 172.318, 340.697, 677.455", \
-            "16.0214, 25.6881, 46.1052, 88.1436, 172.338, 340.71, 677.433", \
-            "20.8724, 29.3797, 48.2401, 88.5817, 172.327, 340.719, 677.383", \
-            "31.1992, 39.6731, 56.3245, 93.5277, 173.609, 340.712, 677.446", \
-            "46.4981, 59.0653, 77.3185, 110.341, 184.147, 343.634, 677.356", \
-            "69.3237, 87.835, 114.532, 152.323, 218.261, 365.269, 683.571", \
-            "104.073, 130.813, 170.048, 225.242, 302.187, 434.19, 727.678", \
-            "159.046, 196.86, 253.251, 334.094, 446.665, 601.81, 866.079" \
-          );
-        }
-        cell_fall (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "8.40938, 12.2604, 19.7952, 34.7434, 64.7781, 125.248, 246.111", \
-            "9.98591, 13.8758, 21.4759, 36.4941, 66.3278, 126.404, 247.313", \
-            "13.2267, 17.1356, 24.7896, 39.9021, 69.8908, 129.536, 249.674", \
-            "18.6646, 23.6547, 31.4395, 46.6195, 76.761, 136.688, 255.97", \
-            "26.383, 33.7458, 44.3207, 60.0463, 90.2925, 150.492, 270.325", \
-            "37.2809, 48.1397, 63.7666, 85.6103, 117.32, 177.658, 297.926", \
-            "52.5836, 68.4039, 91.4293, 123.713, 168.163, 231.809, 352.284", \
-            "74.2101, 96.8738, 130.345, 177.865, 243.537, 333.136, 460.578", \
-            "105.31, 137.245, 185.031, 253.996, 350.509, 482.84, 662.655" \
-          );
-        }
-        fall_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "10.4274, 17.9983, 33.1527, 63.4682, 124.115, 245.339, 487.799", \
-            "10.5375, 17.9916, 33.1443, 63.471, 124.088, 245.345, 487.757", \
-            "11.9599, 18.7686, 33.2967, 63.4728, 124.093, 245.296, 487.794", \
-            "16.4353, 22.283, 35.529, 64.1449, 124.085, 245.329, 487.789", \
-            "24.8124, 31.613, 43.2176, 69.2003, 125.881, 245.285, 487.806", \
-            "38.3236, 47.6845, 61.8981, 85.2574, 136.592, 249.414, 487.71", \
-            "60.0632, 73.5891, 93.3624, 122.475, 169.352, 271.49, 496.331", \
-            "95.1, 115.223, 143.894, 184.63, 243.59, 337.458, 541.36", \
-            "152.48, 182.466, 225.128, 284.301, 367.053, 485.869, 673.746" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -191,60 +120,60 @@ library (racorr_R_mean_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_8x7_1) {
+        cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.2588, 14.9469, 22.181, 36.4841, 65.2098, 122.928, 238.304", \
-            "12.7276, 16.4513, 23.7448, 38.135, 66.6942, 124.085, 239.422", \
-            "15.7866, 19.5227, 26.8642, 41.3443, 70.0363, 127.116, 241.859", \
-            "21.6567, 25.8055, 33.1615, 47.6981, 76.527, 133.841, 248.011", \
-            "29.921, 36.0219, 45.5408, 60.4673, 89.3754, 146.903, 261.423", \
-            "40.8595, 49.7507, 63.7291, 84.4558, 115.043, 172.701, 287.582", \
-            "55.1893, 67.7797, 87.9712, 118.369, 161.93, 224.153, 339.216", \
-            "74.2282, 91.5321, 119.757, 163.351, 227.114, 316.568, 442.137" \
+            "11.2588, 14.9469, 22.1809, 36.4836, 65.2148, 122.933, 238.304", \
+            "12.7286, 16.4521, 23.7452, 38.1365, 66.7028, 124.095, 239.431", \
+            "15.7898, 19.525, 26.8655, 41.3488, 70.0497, 127.132, 241.878", \
+            "21.6734, 25.8114, 33.1541, 47.695, 76.5305, 133.84, 248", \
+            "29.9266, 35.9999, 45.4852, 60.4294, 89.3572, 146.899, 261.451", \
+            "40.878, 49.7352, 63.6736, 84.3966, 114.969, 172.662, 287.605", \
+            "55.2385, 67.7927, 87.9436, 118.274, 161.726, 224.04, 339.233", \
+            "74.2282, 91.5817, 119.862, 163.379, 227.001, 316.503, 442.137" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.8068, 23.7184, 39.5392, 71.1709, 134.387, 260.773, 513.435", \
-            "15.8143, 23.7183, 39.5427, 71.1839, 134.381, 260.774, 513.454", \
-            "17.0467, 24.4191, 39.6979, 71.1823, 134.421, 260.773, 513.437", \
-            "21.488, 28.0543, 42.161, 72.089, 134.441, 260.769, 513.433", \
-            "31.5788, 38.1333, 50.6168, 77.9795, 136.959, 260.827, 513.29", \
-            "46.8252, 56.4131, 71.2704, 95.974, 149.734, 266.707, 513.52", \
-            "69.3356, 83.3228, 104.998, 136.85, 186.737, 293.353, 526.084", \
-            "103.344, 123.386, 154.771, 201.198, 267.696, 368.256, 580.653" \
+            "15.8068, 23.7195, 39.5429, 71.1712, 134.388, 260.773, 513.435", \
+            "15.821, 23.7285, 39.5599, 71.1868, 134.369, 260.762, 513.456", \
+            "17.0612, 24.439, 39.7288, 71.1878, 134.395, 260.749, 513.44", \
+            "21.485, 28.0544, 42.1669, 72.0605, 134.396, 260.736, 513.469", \
+            "31.5289, 38.0983, 50.6038, 77.957, 136.955, 260.863, 513.446", \
+            "46.7866, 56.3639, 71.2047, 95.9218, 149.707, 266.732, 513.707", \
+            "69.3308, 83.2538, 104.832, 136.74, 186.674, 293.366, 526.308", \
+            "103.344, 123.327, 154.623, 201.038, 267.36, 368.025, 580.653" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.3619, 13.8306, 20.6695, 34.2377, 61.5282, 116.389, 226.12", \
-            "11.7463, 15.2582, 22.1625, 35.8157, 62.9323, 117.396, 227.255", \
-            "14.2321, 17.7691, 24.7313, 38.4978, 65.8062, 120.11, 230.716", \
-            "18.3605, 22.4756, 29.6542, 43.4807, 70.9477, 125.618, 234.31", \
-            "24.4873, 29.8467, 38.6502, 53.3972, 80.9458, 135.776, 244.98", \
-            "32.7166, 40.4476, 52.4018, 70.8918, 100.9, 155.849, 265.37", \
-            "43.1181, 54.4853, 71.8186, 97.3145, 135.341, 195.841, 305.602", \
-            "56.5883, 72.7295, 97.7202, 134.455, 187.108, 264.175, 385.59" \
+            "10.3619, 13.8295, 20.6664, 34.2366, 61.5368, 116.397, 226.12", \
+            "11.7449, 15.2558, 22.1585, 35.8171, 62.9475, 117.187, 226.416", \
+            "14.2279, 17.7644, 24.7255, 38.5026, 65.8302, 119.654, 228.968", \
+            "18.3651, 22.4755, 29.6483, 43.4851, 70.9618, 125.351, 233.353", \
+            "24.4856, 29.8336, 38.623, 53.3826, 80.9406, 135.779, 245.002", \
+            "32.7234, 40.4368, 52.3705, 70.8623, 100.863, 155.837, 265.401", \
+            "43.1485, 54.4881, 71.7905, 97.2539, 135.233, 195.796, 305.651", \
+            "56.5883, 72.7176, 97.6951, 134.415, 187.053, 264.144, 385.59" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.7729, 19.7541, 33.71, 61.6325, 117.462, 229.191, 452.56", \
-            "12.7873, 19.7547, 33.7115, 61.6231, 117.473, 229.157, 452.634", \
-            "13.4936, 20.2025, 33.8522, 61.6141, 117.485, 229.154, 452.649", \
-            "16.1876, 22.3597, 35.3984, 62.3867, 117.519, 229.147, 452.561", \
-            "22.3234, 28.8617, 40.863, 66.1691, 119.531, 229.456, 452.572", \
-            "34.0403, 41.4731, 54.6489, 78.511, 128.103, 233.913, 453.339", \
-            "55.5153, 64.6707, 80.1026, 106.572, 154.151, 252.089, 462.977", \
-            "90.6184, 103.567, 124.175, 156.776, 210.562, 305.442, 500.482" \
+            "12.7729, 19.7548, 33.7123, 61.6452, 117.485, 229.214, 452.56", \
+            "12.7849, 19.7542, 33.7163, 61.6327, 117.474, 229.149, 452.598", \
+            "13.4884, 20.2008, 33.8594, 61.6206, 117.462, 229.114, 452.576", \
+            "16.1764, 22.348, 35.3858, 62.3741, 117.489, 229.104, 452.505", \
+            "22.2994, 28.8358, 40.8335, 66.1577, 119.524, 229.45, 452.58", \
+            "33.9984, 41.4406, 54.6307, 78.5198, 128.087, 233.9, 453.345", \
+            "55.4382, 64.6276, 80.1071, 106.614, 154.123, 252.067, 462.983", \
+            "90.6184, 103.649, 124.374, 156.981, 210.532, 305.421, 500.482" \
           );
         }
       }
@@ -252,60 +181,60 @@ library (racorr_R_mean_ss_0p63v_100c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_8x7_1) {
+        cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.4035, 14.2089, 21.532, 35.9101, 64.6857, 122.367, 237.746", \
-            "11.7597, 15.6074, 23.0229, 37.5068, 66.1392, 123.594, 238.904", \
-            "14.7249, 18.5501, 26.0205, 40.6245, 69.4072, 126.577, 241.384", \
-            "20.0966, 24.7086, 32.1753, 46.8473, 75.809, 133.216, 247.474", \
-            "27.2557, 34.0234, 44.2009, 59.4609, 88.5102, 146.179, 260.799", \
-            "36.5804, 46.4219, 61.3786, 82.9571, 114.024, 171.826, 286.845", \
-            "48.5692, 62.4834, 84.0792, 115.757, 160.317, 223.109, 338.34", \
-            "63.9342, 83.1394, 113.424, 158.921, 224.272, 314.862, 441.075" \
+            "10.4035, 14.2091, 21.5325, 35.9092, 64.6877, 122.369, 237.746", \
+            "11.76, 15.6077, 23.0232, 37.5081, 66.1468, 123.603, 238.913", \
+            "14.7259, 18.5507, 26.0205, 40.6289, 69.422, 126.595, 241.401", \
+            "20.1113, 24.7133, 32.1675, 46.8445, 75.8123, 133.215, 247.463", \
+            "27.2636, 34.0042, 44.1482, 59.4239, 88.4892, 146.173, 260.828", \
+            "36.5982, 46.408, 61.3268, 82.9008, 113.951, 171.787, 286.867", \
+            "48.6082, 62.4933, 84.056, 115.669, 160.124, 223, 338.35", \
+            "63.9342, 83.1441, 113.434, 158.89, 224.147, 314.79, 441.075" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.8037, 21.6941, 37.4771, 69.0599, 132.21, 258.502, 511.108", \
-            "13.7982, 21.6933, 37.4823, 69.0552, 132.222, 258.522, 511.098", \
-            "15.0944, 22.3199, 37.564, 69.0764, 132.211, 258.53, 511.097", \
-            "19.9221, 26.1705, 40.0357, 69.8602, 132.231, 258.541, 511.102", \
-            "30.0926, 36.8186, 48.7547, 75.8082, 134.624, 258.463, 510.955", \
-            "44.7067, 54.681, 69.8321, 94.0872, 147.516, 264.295, 511.175", \
-            "66.5431, 81.0084, 103.106, 135.282, 184.809, 290.992, 523.684", \
-            "100.158, 120.715, 152.625, 199.437, 266.153, 366.3, 578.323" \
+            "13.8037, 21.6962, 37.4845, 69.0622, 132.211, 258.503, 511.108", \
+            "13.8038, 21.6994, 37.4879, 69.0501, 132.221, 258.522, 511.105", \
+            "15.1067, 22.3301, 37.5678, 69.0639, 132.207, 258.53, 511.11", \
+            "19.9148, 26.162, 40.0243, 69.821, 132.197, 258.521, 511.157", \
+            "30.0257, 36.7692, 48.7321, 75.7856, 134.62, 258.498, 511.109", \
+            "44.6337, 54.6207, 69.7922, 94.0705, 147.494, 264.314, 511.32", \
+            "66.4738, 80.9386, 103.035, 135.274, 184.76, 290.992, 523.825", \
+            "100.158, 120.662, 152.489, 199.384, 265.903, 366.127, 578.323" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.0683, 13.6099, 20.5039, 34.1272, 61.4366, 116.317, 226.05", \
-            "11.39, 14.9872, 21.9622, 35.6678, 62.8418, 117.411, 227.118", \
-            "14.2305, 17.8432, 24.8836, 38.6951, 66.007, 120.31, 229.412", \
-            "19.1565, 23.6569, 30.8325, 44.7102, 72.1787, 126.728, 235.304", \
-            "25.8961, 32.3018, 42.1079, 56.8733, 84.4044, 139.165, 248.131", \
-            "35.0209, 44.1624, 58.1996, 78.854, 108.975, 163.779, 273.073", \
-            "47.1806, 60.0875, 80.1055, 109.725, 152.238, 213.129, 322.444", \
-            "63.1839, 81.2117, 109.419, 151.591, 212.563, 298.847, 421.273" \
+            "10.0683, 13.6106, 20.5059, 34.1291, 61.4457, 116.325, 226.05", \
+            "11.3897, 14.9873, 21.963, 35.6721, 62.857, 117.425, 227.119", \
+            "14.2296, 17.8423, 24.8825, 38.7028, 66.0305, 120.33, 229.415", \
+            "19.1651, 23.6591, 30.8266, 44.7135, 72.1876, 126.726, 235.271", \
+            "25.9007, 32.2868, 42.0689, 56.8474, 84.385, 139.153, 248.137", \
+            "35.0269, 44.1478, 58.1605, 78.8105, 108.912, 163.743, 273.083", \
+            "47.1875, 60.0821, 80.0859, 109.65, 152.076, 213.041, 322.461", \
+            "63.1839, 81.2249, 109.447, 151.573, 212.475, 298.797, 421.273" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.7745, 19.7515, 33.7044, 61.6353, 117.471, 229.199, 452.561", \
-            "12.7711, 19.7486, 33.7155, 61.6477, 117.496, 229.186, 452.65", \
-            "14.0459, 20.43, 33.8369, 61.6513, 117.529, 229.213, 452.605", \
-            "18.4788, 24.0232, 36.2629, 62.5538, 117.541, 229.257, 452.598", \
-            "26.666, 33.3706, 44.3709, 68.2701, 120.105, 229.369, 452.612", \
-            "39.6394, 48.2588, 62.313, 85.2643, 132.406, 235.171, 452.949", \
-            "60.9774, 72.7615, 91.2884, 120.331, 166.936, 260.551, 465.337", \
-            "95.7558, 112.665, 138.446, 177.157, 236.265, 330.29, 517.089" \
+            "12.7745, 19.7547, 33.7154, 61.648, 117.483, 229.21, 452.561", \
+            "12.7756, 19.7575, 33.7339, 61.6498, 117.472, 229.155, 452.623", \
+            "14.0559, 20.4452, 33.8629, 61.6429, 117.468, 229.14, 452.55", \
+            "18.486, 24.0294, 36.2676, 62.5153, 117.474, 229.153, 452.445", \
+            "26.6394, 33.3414, 44.3376, 68.2065, 120.053, 229.287, 452.485", \
+            "39.5944, 48.2037, 62.2415, 85.1624, 132.315, 235.091, 452.951", \
+            "60.8998, 72.6591, 91.1475, 120.155, 166.781, 260.467, 465.471", \
+            "95.7558, 112.577, 138.229, 176.819, 235.815, 329.975, 517.089" \
           );
         }
       }
@@ -368,64 +297,64 @@ library (racorr_R_mean_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x7_2) {
+        cell_rise (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.8709, 23.02, 37.2546, 65.8578, 123.141, 237.569, 466.352", \
-            "17.2493, 24.4509, 38.6774, 66.9907, 124.072, 238.643, 467.451", \
-            "19.6075, 26.8885, 41.2452, 69.6561, 126.851, 241.538, 469.242", \
-            "23.9297, 31.3385, 45.7921, 74.4133, 131.185, 244.633, 474.077", \
-            "29.7845, 39.1042, 54.6012, 83.3621, 140.484, 254.081, 481", \
-            "36.672, 49.2448, 69.1343, 101.076, 158.478, 272.56, 499.494", \
-            "43.1762, 60.7289, 87.808, 129.074, 193.916, 308.568, 536.495", \
-            "46.7194, 71.0549, 108.651, 164.914, 248.947, 379.467, 608.604", \
-            "40.3761, 73.8841, 126.142, 204.465, 319.086, 488.51, 750.144" \
+            "15.8709, 23.0184, 37.2496, 65.8278, 123.11, 237.541, 466.352", \
+            "17.2508, 24.4523, 38.6787, 67.0189, 124.213, 238.78, 467.468", \
+            "19.6115, 26.8946, 41.2551, 69.7551, 127.185, 241.852, 469.278", \
+            "23.9328, 31.342, 45.7967, 74.4835, 131.395, 244.82, 474.096", \
+            "29.7845, 39.1019, 54.5957, 83.3897, 140.542, 254.127, 481", \
+            "36.712, 49.2596, 69.1184, 101.061, 158.443, 272.538, 499.504", \
+            "43.3187, 60.7876, 87.7691, 128.956, 193.688, 308.429, 536.518", \
+            "46.8502, 71.1315, 108.668, 164.815, 248.75, 379.354, 608.62", \
+            "40.3761, 73.9713, 126.327, 204.471, 319.054, 488.492, 750.144" \
           );
         }
-        rise_transition (delay_template_9x7_2) {
+        rise_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "24.6162, 39.9781, 70.6914, 132.177, 255.092, 500.942, 992.652", \
-            "24.6193, 39.976, 70.6979, 132.175, 255.102, 500.881, 992.619", \
-            "25.1026, 40.1062, 70.7044, 132.173, 255.098, 500.955, 992.479", \
-            "27.7526, 42.0687, 71.6725, 132.182, 255.03, 500.944, 992.238", \
-            "35.8435, 48.7074, 76.5102, 135.012, 255.645, 500.917, 992.692", \
-            "50.7572, 65.3703, 91.4329, 145.981, 261.868, 502.457, 992.372", \
-            "75.833, 93.7541, 124.365, 177.132, 284.847, 515.62, 996.032", \
-            "114.712, 138.886, 178.05, 241.323, 348.468, 563.032, 1022.81", \
-            "175.984, 209.231, 262.459, 344.481, 474.941, 690.628, 1118.23" \
+            "24.6162, 39.9918, 70.7398, 132.232, 255.135, 500.984, 992.652", \
+            "24.6416, 40.0031, 70.7299, 132.193, 255.08, 500.911, 992.825", \
+            "25.1482, 40.147, 70.7199, 132.152, 255.012, 500.974, 992.891", \
+            "27.7779, 42.0982, 71.708, 132.183, 254.978, 500.945, 992.444", \
+            "35.8435, 48.7261, 76.5691, 135.035, 255.626, 500.898, 992.692", \
+            "50.6849, 65.2694, 91.2807, 145.849, 261.829, 502.39, 992.256", \
+            "75.6173, 93.4288, 123.856, 176.782, 284.783, 515.503, 995.8", \
+            "114.55, 138.604, 177.58, 240.891, 347.888, 562.531, 1022.69", \
+            "175.984, 209.107, 262.148, 343.928, 473.467, 689.556, 1118.23" \
           );
         }
-        cell_fall (delay_template_9x7_2) {
+        cell_fall (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.053, 19.7326, 30.9755, 53.6644, 99.3315, 190.51, 372.786", \
-            "15.6433, 21.3894, 32.649, 55.0168, 100.228, 191.588, 373.929", \
-            "18.8732, 24.6875, 36.0684, 58.4822, 103.203, 193.379, 376.146", \
-            "25.4732, 31.3273, 42.8015, 65.4181, 110.173, 199.559, 381.575", \
-            "36.5139, 44.2061, 56.2748, 79.0081, 124.124, 213.531, 392.292", \
-            "52.8854, 64.0182, 81.0498, 106.236, 151.535, 241.507, 420.236", \
-            "77.3449, 93.284, 117.947, 154.213, 206.087, 296.385, 476.031", \
-            "115.068, 137.497, 172.633, 224.987, 299.992, 405.441, 585.569", \
-            "175.549, 206.61, 255.81, 330.126, 438.171, 590.728, 803.129" \
+            "14.053, 19.7339, 30.9795, 53.6674, 99.2849, 190.466, 372.786", \
+            "15.6424, 21.391, 32.6553, 55.0302, 100.216, 191.536, 373.776", \
+            "18.8704, 24.6897, 36.0783, 58.5094, 103.228, 193.318, 375.833", \
+            "25.4709, 31.3268, 42.8033, 65.4397, 110.195, 199.531, 381.411", \
+            "36.5139, 44.199, 56.2587, 79.0203, 124.142, 213.544, 392.292", \
+            "52.9107, 63.9981, 80.9755, 106.169, 151.434, 241.473, 420.345", \
+            "77.4367, 93.2344, 117.735, 153.947, 205.718, 296.264, 476.315", \
+            "115.153, 137.459, 172.458, 224.721, 299.621, 405.312, 585.776", \
+            "175.549, 206.638, 255.869, 330.016, 437.981, 590.622, 803.129" \
           );
         }
-        fall_transition (delay_template_9x7_2) {
+        fall_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.8368, 31.2681, 54.1063, 99.7017, 191.035, 373.562, 738.259", \
-            "19.8234, 31.2332, 54.0821, 99.6791, 190.983, 373.424, 738.331", \
-            "20.385, 31.3737, 54.0411, 99.6876, 190.912, 373.361, 737.948", \
-            "23.5138, 33.5797, 55.0124, 99.7799, 190.871, 373.23, 736.849", \
-            "32.3567, 41.2459, 60.6649, 102.678, 191.27, 373.196, 737.546", \
-            "48.2179, 59.2793, 77.3203, 115.131, 197.889, 374.302, 737.628", \
-            "73.3471, 88.6931, 112.472, 149.475, 223.867, 388.343, 740.131", \
-            "113.167, 134.997, 168.441, 218.461, 294.115, 441.744, 770.186", \
-            "177.9, 209.425, 257.128, 327.107, 429.938, 582.509, 877.586" \
+            "19.8368, 31.2547, 54.0598, 99.5917, 190.768, 373.302, 738.259", \
+            "19.8461, 31.254, 54.0923, 99.6278, 190.833, 373.203, 738.036", \
+            "20.4316, 31.429, 54.1078, 99.695, 190.88, 373.18, 737.357", \
+            "23.5407, 33.614, 55.0619, 99.7641, 190.906, 373.189, 736.554", \
+            "32.3567, 41.2575, 60.6992, 102.638, 191.371, 373.294, 737.546", \
+            "48.208, 59.2369, 77.2256, 115.024, 197.952, 374.409, 737.815", \
+            "73.3172, 88.5412, 112.133, 149.258, 223.892, 388.463, 740.507", \
+            "113.144, 134.86, 168.133, 218.204, 293.69, 441.482, 770.381", \
+            "177.9, 209.357, 256.961, 326.816, 428.649, 581.637, 877.586" \
           );
         }
       }
@@ -433,64 +362,64 @@ library (racorr_R_mean_ss_0p63v_100c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x7_2) {
+        cell_rise (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.9087, 23.1267, 37.3914, 65.9942, 123.265, 237.679, 466.457", \
-            "17.0466, 24.3536, 38.6451, 67.0433, 124.091, 238.599, 467.412", \
-            "19.5188, 26.889, 41.3102, 69.7454, 127.026, 240.372, 469.374", \
-            "24.7614, 32.1375, 46.6178, 75.2476, 131.919, 245.153, 475.324", \
-            "31.8375, 41.9465, 57.413, 86.1123, 143.134, 256.411, 482.837", \
-            "40.1908, 54.5112, 76.1416, 108.035, 165.186, 278.93, 505.265", \
-            "48.6771, 68.7489, 99.432, 144.384, 209.281, 323.294, 550.4", \
-            "54.9512, 82.4758, 125.288, 189.057, 280.748, 411.613, 639.225", \
-            "53.3614, 90.7259, 149.376, 238.07, 367.823, 552.952, 815.705" \
+            "15.9087, 23.1262, 37.3897, 65.9713, 123.241, 237.656, 466.457", \
+            "17.0461, 24.354, 38.6471, 66.9048, 123.628, 238.166, 467.42", \
+            "19.5175, 26.8908, 41.3172, 69.4616, 126.059, 239.5, 469.391", \
+            "24.7604, 32.1366, 46.6168, 75.0782, 131.381, 244.692, 475.333", \
+            "31.8375, 41.9392, 57.3959, 86.122, 143.147, 256.421, 482.837", \
+            "40.2282, 54.5179, 76.1098, 108.004, 165.126, 278.917, 505.363", \
+            "48.8098, 68.7934, 99.3714, 144.256, 209.067, 323.242, 550.643", \
+            "55.0726, 82.5344, 125.276, 188.915, 280.532, 411.55, 639.393", \
+            "53.3614, 90.7949, 149.523, 237.955, 367.693, 552.876, 815.705" \
           );
         }
-        rise_transition (delay_template_9x7_2) {
+        rise_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "24.6308, 39.9935, 70.6979, 132.184, 255.103, 500.952, 992.65", \
-            "24.6173, 39.9786, 70.7079, 132.204, 255.134, 500.906, 992.595", \
-            "25.2479, 40.0564, 70.71, 132.222, 255.057, 500.999, 992.44", \
-            "29.3072, 42.885, 71.7954, 132.192, 255.138, 501.012, 992.181", \
-            "40.1907, 52.0018, 78.4758, 135.536, 255.54, 500.919, 992.627", \
-            "56.5088, 72.4162, 97.6055, 149.778, 262.938, 501.985, 992.376", \
-            "81.6435, 102.913, 136.201, 188.385, 292.344, 517.718, 994.654", \
-            "120.97, 150.066, 194.96, 263.536, 369.91, 577.083, 1027.26", \
-            "183.559, 223.66, 285.539, 378.631, 518.576, 732.475, 1148.09" \
+            "24.6308, 40.0085, 70.7508, 132.238, 255.13, 500.979, 992.65", \
+            "24.6479, 40.0122, 70.7387, 132.252, 255.293, 501.119, 992.822", \
+            "25.3109, 40.1087, 70.7186, 132.264, 255.348, 501.399, 992.893", \
+            "29.3438, 42.9101, 71.79, 132.162, 255.273, 501.202, 992.407", \
+            "40.1907, 51.9946, 78.4544, 135.43, 255.519, 500.898, 992.627", \
+            "56.4679, 72.3754, 97.5662, 149.739, 262.95, 502.069, 992.665", \
+            "81.5256, 102.811, 136.128, 188.433, 292.395, 517.914, 995.233", \
+            "120.883, 149.994, 194.915, 263.668, 369.662, 576.974, 1027.56", \
+            "183.559, 223.667, 285.556, 378.914, 517.793, 731.922, 1148.09" \
           );
         }
-        cell_fall (delay_template_9x7_2) {
+        cell_fall (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.454, 19.2111, 30.5015, 53.2219, 98.7624, 189.744, 371.704", \
-            "14.9232, 20.798, 32.1544, 54.5983, 99.7982, 190.95, 372.913", \
-            "17.9868, 23.9488, 35.4644, 57.9945, 102.812, 192.907, 375.35", \
-            "24.3831, 30.4015, 42.034, 64.8034, 109.658, 199.085, 380.944", \
-            "34.4387, 42.7938, 55.297, 78.2192, 123.491, 213.031, 391.897", \
-            "49.3416, 61.4309, 79.3858, 105.21, 150.713, 240.865, 419.739", \
-            "71.6304, 88.9492, 114.937, 152.32, 205.017, 295.539, 475.403", \
-            "105.777, 130.295, 167.515, 221.568, 297.951, 404.337, 584.74", \
-            "159.862, 194.132, 246.608, 323.957, 434.323, 588.488, 802.036" \
+            "13.454, 19.2132, 30.5078, 53.2256, 98.7814, 189.762, 371.704", \
+            "14.9208, 20.799, 32.1616, 54.5841, 99.7411, 190.908, 372.955", \
+            "17.98, 23.9481, 35.4734, 57.9571, 102.666, 192.8, 375.436", \
+            "24.3775, 30.3987, 42.0348, 64.7844, 109.58, 199.032, 380.989", \
+            "34.4387, 42.7862, 55.2798, 78.2334, 123.51, 213.045, 391.897", \
+            "49.3571, 61.4101, 79.3207, 105.152, 150.61, 240.829, 419.843", \
+            "71.687, 88.8981, 114.761, 152.081, 204.64, 295.407, 475.673", \
+            "105.83, 130.276, 167.414, 221.374, 297.592, 404.211, 584.937", \
+            "159.862, 194.235, 246.825, 324.018, 434.205, 588.421, 802.036" \
           );
         }
-        fall_transition (delay_template_9x7_2) {
+        fall_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "17.4316, 28.8151, 51.5484, 97.1232, 188.157, 370.246, 734.379", \
-            "17.3933, 28.7689, 51.5115, 97.1042, 188.19, 370.205, 734.408", \
-            "17.8084, 28.7703, 51.5234, 97.102, 188.187, 370.323, 734.335", \
-            "21.0622, 30.9477, 52.3023, 97.0644, 188.197, 370.354, 733.642", \
-            "30.268, 38.8113, 57.8701, 99.8976, 188.562, 370.394, 734.717", \
-            "45.53, 56.8663, 74.8406, 112.163, 194.808, 371.355, 734.526", \
-            "69.7808, 85.6162, 109.821, 147.086, 220.965, 385.087, 736.619", \
-            "108.75, 131.308, 165.467, 215.805, 291.34, 438.345, 766.147", \
-            "171.988, 204.879, 253.665, 324.278, 427.072, 579.518, 873.544" \
+            "17.4316, 28.829, 51.5979, 97.1578, 188.138, 370.227, 734.379", \
+            "17.4376, 28.8197, 51.5621, 97.1202, 188.199, 370.254, 734.568", \
+            "17.8993, 28.8581, 51.5752, 97.0993, 188.224, 370.441, 734.656", \
+            "21.1161, 31.0119, 52.3858, 97.0724, 188.269, 370.465, 733.803", \
+            "30.268, 38.8538, 57.9967, 99.9166, 188.669, 370.499, 734.717", \
+            "45.5767, 56.9054, 74.8668, 112.122, 194.869, 371.545, 735.044", \
+            "69.9239, 85.6403, 109.658, 146.95, 220.979, 385.371, 737.658", \
+            "108.862, 131.3, 165.28, 215.664, 291.133, 438.344, 766.688", \
+            "171.988, 204.799, 253.466, 324.155, 426.439, 579.089, 873.544" \
           );
         }
       }
@@ -543,60 +472,60 @@ library (racorr_R_mean_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_8x7_1) {
+        cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "23.8549, 27.9954, 35.5667, 50.0912, 78.9363, 136.888, 252.868", \
-            "25.3794, 29.528, 37.1286, 51.6871, 80.3806, 138.017, 253.871", \
-            "28.5105, 32.6506, 40.2724, 54.9141, 83.7603, 141.164, 255.992", \
-            "34.8476, 38.9756, 46.6063, 61.2907, 90.1301, 147.313, 261.154", \
-            "45.6481, 49.8985, 57.6014, 72.3019, 101.251, 158.777, 273.059", \
-            "61.2474, 65.7497, 73.617, 88.4419, 117.493, 175.169, 290.218", \
-            "83.3655, 88.4959, 96.8005, 111.687, 140.703, 198.562, 313.788", \
-            "114.315, 120.603, 130.081, 145.552, 174.631, 232.453, 347.951" \
+            "23.8549, 27.9967, 35.5697, 50.0943, 78.9378, 136.889, 252.868", \
+            "25.3831, 29.5334, 37.1365, 51.6955, 80.4046, 138.084, 254.042", \
+            "28.5202, 32.6624, 40.2874, 54.9296, 83.8119, 141.306, 256.346", \
+            "34.8633, 38.9869, 46.6127, 61.2943, 90.1928, 147.478, 261.547", \
+            "45.6018, 49.8448, 57.5377, 72.2423, 101.252, 158.826, 273.209", \
+            "61.2052, 65.6975, 73.5531, 88.3872, 117.496, 175.229, 290.383", \
+            "83.3542, 88.4692, 96.7576, 111.658, 140.711, 198.642, 313.982", \
+            "114.315, 120.596, 130.065, 145.564, 174.617, 232.445, 347.951" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.6438, 23.166, 38.4854, 69.567, 132.318, 258.296, 510.526", \
-            "15.658, 23.1658, 38.4841, 69.5652, 132.324, 258.29, 510.571", \
-            "15.678, 23.1947, 38.5012, 69.576, 132.331, 258.341, 510.568", \
-            "15.8412, 23.3062, 38.5687, 69.6, 132.339, 258.337, 510.541", \
-            "17.3286, 24.4313, 39.2931, 70.0173, 132.497, 258.425, 510.654", \
-            "20.3052, 26.9482, 41.2249, 71.3151, 133.258, 258.762, 510.658", \
-            "25.7313, 31.8695, 45.0112, 73.8842, 134.782, 259.592, 511.276", \
-            "34.3747, 40.6019, 52.651, 79.4494, 138.266, 261.645, 512.292" \
+            "15.6438, 23.1636, 38.4775, 69.5836, 132.328, 258.307, 510.526", \
+            "15.6557, 23.1615, 38.4758, 69.5776, 132.325, 258.283, 510.537", \
+            "15.6733, 23.1886, 38.4924, 69.5843, 132.323, 258.317, 510.5", \
+            "15.8248, 23.2918, 38.5608, 69.6081, 132.333, 258.308, 510.449", \
+            "17.3241, 24.4313, 39.3032, 70.0186, 132.485, 258.388, 510.551", \
+            "20.3014, 26.9486, 41.2338, 71.3156, 133.331, 258.802, 510.539", \
+            "25.7283, 31.8705, 45.019, 73.8839, 134.941, 259.712, 511.141", \
+            "34.3747, 40.5461, 52.5066, 79.2396, 138.188, 261.571, 512.292" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "26.7268, 30.4435, 36.8376, 48.5296, 71.2874, 116.64, 207.826", \
-            "28.1213, 31.8479, 38.2715, 49.9937, 72.6238, 117.857, 209.013", \
-            "31.0697, 34.7954, 41.2413, 53.0224, 75.7893, 120.944, 211.687", \
-            "37.1916, 40.9213, 47.4006, 59.2665, 82.1997, 127.566, 217.577", \
-            "48.1065, 52.0152, 58.6093, 70.517, 93.4784, 138.876, 228.991", \
-            "62.7293, 67.0405, 74.1186, 86.4535, 109.708, 155.223, 246.066", \
-            "81.2127, 86.1553, 93.9369, 106.798, 130.242, 176.038, 266.988", \
-            "103.577, 109.428, 118.362, 132.295, 156.296, 202.09, 293.155" \
+            "26.7268, 30.4528, 36.8597, 48.5571, 71.3093, 116.658, 207.826", \
+            "28.124, 31.8571, 38.2895, 50.0189, 72.6464, 117.875, 209.014", \
+            "31.0765, 34.8052, 41.2552, 53.0462, 75.8139, 120.963, 211.689", \
+            "37.1948, 40.9225, 47.3996, 59.2721, 82.1969, 127.54, 217.5", \
+            "48.0361, 51.9409, 58.5289, 70.4473, 93.3965, 138.759, 228.805", \
+            "62.6629, 66.9668, 74.0361, 86.383, 109.62, 155.114, 245.916", \
+            "81.1849, 86.1115, 93.8759, 106.744, 130.155, 175.949, 266.892", \
+            "103.577, 109.429, 118.362, 132.318, 156.29, 202.087, 293.155" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.8969, 19.3859, 30.3213, 52.4104, 97.2096, 187.619, 369.305", \
-            "13.9033, 19.3986, 30.3268, 52.4094, 97.2205, 187.682, 369.409", \
-            "13.9293, 19.4182, 30.3318, 52.3958, 97.2283, 187.654, 369.498", \
-            "14.0492, 19.5135, 30.3808, 52.4269, 97.1911, 187.74, 369.497", \
-            "15.7454, 20.918, 31.4103, 53.0345, 97.4992, 187.863, 369.591", \
-            "19.3096, 24.3358, 34.4603, 55.4326, 99.0507, 188.69, 369.633", \
-            "24.9437, 29.7836, 39.3532, 59.382, 102.01, 190.416, 370.629", \
-            "33.2414, 38.2124, 47.4834, 66.1723, 106.983, 193.72, 372.646" \
+            "13.8969, 19.3843, 30.3162, 52.3919, 97.1559, 187.568, 369.305", \
+            "13.9072, 19.4032, 30.3329, 52.3965, 97.1371, 187.587, 369.355", \
+            "13.937, 19.4291, 30.3492, 52.3883, 97.1152, 187.517, 369.389", \
+            "14.0398, 19.5062, 30.3784, 52.4189, 97.1259, 187.606, 369.22", \
+            "15.6831, 20.858, 31.3545, 52.9979, 97.4665, 187.774, 369.364", \
+            "19.16, 24.2064, 34.3611, 55.3493, 98.9375, 188.578, 369.619", \
+            "24.6561, 29.5526, 39.1969, 59.2445, 101.811, 190.281, 370.829", \
+            "33.2414, 38.1262, 47.2687, 66.0315, 106.843, 193.593, 372.646" \
           );
         }
       }

@@ -34,12 +34,12 @@ library (racorr_R_mean_tt_0p335v_25c) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
-    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_11x7_1) {
+  lu_table_template (delay_template_12x7_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   cell (INVx1_ASAP7_75t_R) {
@@ -69,79 +69,6 @@ library (racorr_R_mean_tt_0p335v_25c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_rise (delay_template_11x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "64.73, 100.276, 171.064, 313.387, 598.599, 1168.3, 2307.85", \
-            "66.9155, 102.469, 173.36, 314.678, 598.641, 1168.98, 2308.74", \
-            "71.4487, 107.089, 177.959, 319.631, 602.334, 1169.7, 2311.47", \
-            "80.6687, 116.475, 187.474, 329.175, 612.056, 1178.4, 2314.2", \
-            "99.2834, 135.378, 206.636, 348.535, 631.665, 1198.09, 2333.59", \
-            "136.755, 173.325, 245.081, 387.486, 671.14, 1238.25, 2374.02", \
-            "213.071, 249.911, 321.936, 464.345, 747.811, 1314.21, 2447.53", \
-            "356.822, 403.289, 475.545, 617.943, 901.665, 1467.57, 2599.02", \
-            "593.837, 676.731, 779.929, 924.124, 1208.85, 1774.97, 2905.04", \
-            "971.821, 1123.1, 1307.24, 1525.22, 1820.63, 2388.48, 3518.65", \
-            "1547.44, 1827.39, 2163.12, 2551.6, 3015.77, 3609.7, 4742.94" \
-          );
-        }
-        rise_transition (delay_template_11x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "89.4082, 154.881, 285.844, 547.756, 1071.57, 2119.22, 4214.56", \
-            "89.5334, 155.029, 285.977, 547.767, 1071.57, 2119.25, 4214.54", \
-            "89.6558, 155.173, 286.11, 547.767, 1071.59, 2119.25, 4214.61", \
-            "89.7806, 155.319, 286.235, 547.771, 1071.59, 2119.25, 4214.59", \
-            "89.9088, 155.458, 286.37, 547.77, 1071.59, 2119.25, 4214.58", \
-            "90.5434, 155.614, 286.517, 547.768, 1071.6, 2119.31, 4214.58", \
-            "103.78, 161.166, 285.367, 544.57, 1067.59, 2115.79, 4216.44", \
-            "158.965, 201.454, 307.041, 546.29, 1063.58, 2112.27, 4218.34", \
-            "296.166, 333.096, 404.116, 601.55, 1074.7, 2108.79, 4220.09", \
-            "567.646, 619.98, 688.452, 813.596, 1200.68, 2142.32, 4222.03", \
-            "1097.11, 1178.53, 1276.35, 1402.7, 1649.57, 2413.84, 4306.1" \
-          );
-        }
-        cell_fall (delay_template_11x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "62.6118, 96.6415, 164.325, 300.599, 573.803, 1119.47, 2211.02", \
-            "64.8369, 98.8022, 166.589, 301.655, 573.318, 1119.57, 2211.44", \
-            "69.517, 103.552, 171.232, 306.661, 576.969, 1119.66, 2213.83", \
-            "79.1244, 113.345, 181.132, 316.487, 586.813, 1128.83, 2216.11", \
-            "98.5417, 133.142, 201.248, 336.783, 607.29, 1149.05, 2237.4", \
-            "137.534, 172.859, 241.682, 377.911, 649.046, 1191.51, 2279.7", \
-            "217.438, 253.276, 322.548, 458.778, 729.531, 1270.52, 2354.04", \
-            "371.604, 414.052, 483.761, 620.095, 891.263, 1431.31, 2511.15", \
-            "633.882, 710.574, 804.01, 940.558, 1213.5, 1753.87, 2831.13", \
-            "1065.2, 1207.37, 1376.72, 1572.63, 1852.85, 2396.21, 3473.47", \
-            "1748.97, 2015.69, 2329.6, 2684.28, 3109.4, 3669.72, 4752.03" \
-          );
-        }
-        fall_transition (delay_template_11x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "82.9992, 143.823, 265.482, 508.796, 995.426, 1968.66, 3915.12", \
-            "83.1396, 143.989, 265.634, 508.794, 995.426, 1968.68, 3915.17", \
-            "83.2817, 144.153, 265.78, 508.798, 995.411, 1968.69, 3915.21", \
-            "83.4229, 144.316, 265.937, 508.804, 995.399, 1968.67, 3915.24", \
-            "83.5676, 144.484, 266.085, 508.804, 995.418, 1968.66, 3915.21", \
-            "83.8169, 144.655, 266.231, 508.807, 995.443, 1968.72, 3915.22", \
-            "93.5148, 147.355, 263.75, 504.217, 989.683, 1963.74, 3918.28", \
-            "140.899, 180.286, 278.737, 502.015, 983.96, 1958.89, 3921.41", \
-            "268.802, 297.09, 360.785, 543.708, 986.997, 1953.99, 3924.44", \
-            "527.521, 567.456, 617.432, 725.37, 1086.62, 1971.9, 3927.65", \
-            "1036.61, 1101.42, 1172.97, 1260.82, 1476.86, 2193.57, 3982.64" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -190,148 +117,75 @@ library (racorr_R_mean_tt_0p335v_25c) {
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
       timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_rise (delay_template_11x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "69.6477, 97.0641, 151.375, 260.041, 477.735, 911.896, 1779.91", \
-            "71.742, 99.0686, 153.186, 260.96, 477.243, 912.074, 1780.28", \
-            "76.177, 103.584, 157.836, 265.731, 481.024, 912.063, 1782.56", \
-            "85.3752, 112.922, 167.253, 275.195, 490.194, 921.568, 1784.35", \
-            "104.034, 131.868, 186.467, 294.6, 510.063, 940.443, 1802.82", \
-            "141.549, 169.936, 225.09, 333.764, 549.934, 981.891, 1846.3", \
-            "218.222, 246.999, 302.474, 411.207, 627.297, 1058.05, 1919.78", \
-            "364.813, 400.757, 456.889, 565.681, 782.242, 1212.44, 2071.31", \
-            "608.472, 671.583, 757.419, 872.839, 1090.8, 1521.37, 2378.37", \
-            "999.267, 1112.39, 1264.49, 1456.03, 1703.33, 2135.96, 2992.75", \
-            "1600.47, 1805.54, 2080.13, 2420.86, 2847.84, 3354.55, 4214.12" \
-          );
-        }
-        rise_transition (delay_template_11x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "92.6881, 142.92, 243.106, 443.035, 842.44, 1640.5, 3235.89", \
-            "92.8482, 143.08, 243.238, 443.041, 842.442, 1640.51, 3235.93", \
-            "93.0044, 143.249, 243.386, 443.039, 842.44, 1640.48, 3235.98", \
-            "93.1596, 143.41, 243.522, 443.04, 842.432, 1640.55, 3235.94", \
-            "93.3221, 143.572, 243.661, 443.042, 842.402, 1640.55, 3235.89", \
-            "93.7334, 143.749, 243.807, 443.045, 842.43, 1640.55, 3235.99", \
-            "104.878, 149.22, 243.12, 439.142, 837.613, 1636.13, 3237.16", \
-            "156.451, 189.887, 268.485, 445.18, 832.811, 1631.66, 3238.21", \
-            "289.139, 320.83, 373.263, 513.079, 858.425, 1628.03, 3239.42", \
-            "550.692, 597.688, 659.774, 749.521, 1016.79, 1697.36, 3243.68", \
-            "1056.15, 1133.28, 1227.14, 1343.78, 1528.17, 2043.63, 3407.91" \
-          );
-        }
-        cell_fall (delay_template_11x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "89.5599, 125.703, 197.691, 342.22, 631.997, 1211.24, 2370.28", \
-            "91.7265, 127.729, 199.539, 343.179, 631.584, 1211.46, 2370.92", \
-            "96.3338, 132.415, 204.324, 348.134, 635.757, 1212.12, 2373.87", \
-            "105.927, 142.161, 214.138, 357.934, 645.234, 1222.39, 2377.18", \
-            "125.468, 162.043, 234.356, 378.427, 666.114, 1241.9, 2400.09", \
-            "163.972, 201.192, 274.144, 418.832, 707.111, 1284.39, 2440.16", \
-            "239.099, 276.75, 349.99, 494.494, 782.242, 1357.54, 2509.73", \
-            "384.621, 424.796, 498.508, 642.994, 930.766, 1504.33, 2651.73", \
-            "637.705, 699.376, 790.427, 936.394, 1225.69, 1798.93, 2942.46", \
-            "1051.69, 1158.69, 1306.73, 1506.38, 1809.42, 2385.3, 3527.53", \
-            "1691.67, 1889.76, 2154.89, 2488.88, 2932.56, 3545.74, 4692.4" \
-          );
-        }
-        fall_transition (delay_template_11x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "110.06, 172.82, 298.313, 549.251, 1051.2, 2055.03, 4062.62", \
-            "110.063, 172.817, 298.315, 549.259, 1051.2, 2055.03, 4062.62", \
-            "110.065, 172.824, 298.309, 549.258, 1051.19, 2055.04, 4062.62", \
-            "110.065, 172.825, 298.312, 549.268, 1051.18, 2055.02, 4062.64", \
-            "110.07, 172.828, 298.317, 549.255, 1051.18, 2054.98, 4062.63", \
-            "110.076, 172.839, 298.33, 549.269, 1051.21, 2055.03, 4062.66", \
-            "111.515, 172.081, 295.843, 544.932, 1045.64, 2049.57, 4062.56", \
-            "135.906, 189.955, 303.731, 542.334, 1040.11, 2044.07, 4062.47", \
-            "221.506, 271.99, 365.776, 576.844, 1044.98, 2038.69, 4062.38", \
-            "409.711, 477.962, 575.114, 738.377, 1141.63, 2065.48, 4062.35", \
-            "806.092, 910.041, 1040.65, 1212.52, 1517.31, 2294.8, 4141.48" \
-          );
-        }
-      }
-      timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x7_1) {
+        cell_rise (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "68.7829, 96.0608, 150.126, 258.469, 475.744, 909.549, 1777.3", \
-            "70.9386, 98.1727, 152.113, 259.672, 475.595, 910.016, 1777.95", \
-            "75.3133, 102.714, 156.816, 264.543, 479.623, 910.35, 1780.49", \
-            "84.256, 111.926, 166.189, 273.965, 488.792, 920.019, 1782.59", \
-            "102.473, 130.552, 185.217, 293.252, 508.523, 938.792, 1801.16", \
-            "139.47, 168.128, 223.475, 332.183, 548.227, 980.04, 1844.45", \
-            "215.741, 244.663, 300.348, 409.256, 625.356, 1056.02, 1917.7", \
-            "359.835, 397.678, 454.245, 563.214, 779.914, 1210.17, 2069.03", \
-            "596.658, 663.963, 753.061, 869.873, 1087.96, 1518.72, 2375.83", \
-            "972.947, 1095.12, 1254.33, 1450.57, 1700.02, 2132.78, 2989.8", \
-            "1544.59, 1768.46, 2057.99, 2408.65, 2841.49, 3350.91, 4210.59" \
+            "68.7829, 96.0742, 150.167, 258.421, 475.797, 909.6, 1777.3", \
+            "71.083, 98.3975, 152.498, 260.194, 476.604, 911.25, 1779.03", \
+            "75.6439, 103.197, 157.598, 265.687, 481.635, 912.789, 1782.64", \
+            "84.5138, 112.316, 166.826, 275.03, 490.889, 924.065, 1790.69", \
+            "102.616, 130.821, 185.696, 294.278, 510.799, 944.65, 1815.53", \
+            "139.654, 168.083, 223.121, 332.052, 548.524, 981.631, 1849.27", \
+            "214.323, 242.898, 298.084, 408.001, 625.08, 1057.42, 1923.1", \
+            "356.725, 393.4, 448.584, 559.698, 777.417, 1210.32, 2074.67", \
+            "589.984, 654.056, 739.475, 861.095, 1080.56, 1516.54, 2382.24", \
+            "966.786, 1085.93, 1241.7, 1442.54, 1687.77, 2127.79, 2994.46", \
+            "1544.59, 1768.32, 2057.68, 2408.75, 2820.34, 3339.48, 4210.59" \
           );
         }
-        rise_transition (delay_template_11x7_1) {
+        rise_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "86.7565, 136.595, 236.263, 435.596, 834.274, 1631.63, 3226.36", \
-            "86.9255, 136.767, 236.406, 435.61, 834.264, 1631.66, 3226.4", \
-            "87.0892, 136.933, 236.563, 435.611, 834.283, 1631.65, 3226.44", \
-            "87.2533, 137.11, 236.712, 435.591, 834.298, 1631.63, 3226.45", \
-            "87.4193, 137.288, 236.859, 435.608, 834.309, 1631.7, 3226.37", \
-            "87.5899, 137.454, 237.018, 435.613, 834.314, 1631.72, 3226.42", \
-            "98.4164, 142.144, 235.839, 431.796, 829.508, 1627.29, 3227.75", \
-            "150.957, 182.759, 260.391, 436.896, 824.729, 1623, 3228.84", \
-            "283.273, 314.431, 365.387, 503.97, 849.182, 1619.26, 3230.27", \
-            "545.882, 590.769, 652.028, 740.988, 1006.81, 1687.37, 3234.28", \
-            "1055.63, 1128.46, 1219.21, 1334.97, 1518.76, 2032.88, 3397.18" \
+            "86.7565, 136.595, 236.261, 435.59, 834.275, 1631.63, 3226.36", \
+            "86.76, 136.591, 236.251, 435.6, 834.265, 1631.65, 3226.37", \
+            "86.7582, 136.583, 236.254, 435.596, 834.283, 1631.63, 3226.38", \
+            "86.7564, 136.588, 236.259, 435.576, 834.279, 1631.59, 3226.36", \
+            "86.7565, 136.594, 236.264, 435.592, 834.271, 1631.64, 3226.25", \
+            "86.9567, 136.975, 237.083, 436.35, 834.303, 1631.67, 3226.26", \
+            "99.0438, 143.552, 239.013, 437.116, 834.31, 1631.63, 3226.36", \
+            "150.017, 183.356, 263.719, 444.25, 835.596, 1632.96, 3226.2", \
+            "277.857, 313.324, 369.805, 514.769, 866.717, 1634.84, 3226.37", \
+            "540.602, 589.785, 656.158, 752.894, 1020.27, 1698, 3232.33", \
+            "1055.63, 1128.72, 1219.77, 1349.14, 1527.88, 2038.9, 3397.18" \
           );
         }
-        cell_fall (delay_template_11x7_1) {
+        cell_fall (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "93.8462, 130.254, 202.75, 347.672, 637.483, 1216.98, 2376.09", \
-            "94.6341, 130.946, 203.147, 347.384, 636.41, 1216.09, 2375.55", \
-            "98.1405, 134.592, 206.82, 350.898, 638.74, 1215.88, 2377.28", \
-            "106.179, 142.943, 215.368, 359.496, 647.097, 1223.58, 2379.33", \
-            "123.052, 160.332, 233.224, 377.718, 665.632, 1241.74, 2398.4", \
-            "157.742, 195.789, 269.525, 414.83, 703.455, 1280.85, 2437.75", \
-            "229.97, 268.37, 342.481, 487.784, 775.962, 1351.28, 2503.2", \
-            "371.087, 414.709, 488.907, 634.11, 922.464, 1496.32, 2643.54", \
-            "607.719, 679.528, 778.88, 926.044, 1215.45, 1788.96, 2932.52", \
-            "986.633, 1111.81, 1278.46, 1493.18, 1798.4, 2373.33, 3515.26", \
-            "1565.8, 1790.93, 2084.63, 2447.86, 2917.7, 3534.2, 4677.92" \
+            "93.8462, 130.261, 202.772, 347.649, 637.538, 1217.03, 2376.09", \
+            "94.86, 131.267, 203.657, 348.083, 637.672, 1217.6, 2376.75", \
+            "98.6391, 135.275, 207.868, 352.362, 641.249, 1218.86, 2379.69", \
+            "106.602, 143.531, 216.277, 360.857, 649.781, 1226.72, 2381.84", \
+            "123.383, 160.825, 234.01, 379.021, 668.593, 1245.1, 2401.04", \
+            "157.985, 195.734, 269.042, 414.38, 703.863, 1280.7, 2435.91", \
+            "228.209, 266.238, 339.767, 486.277, 776.526, 1354.33, 2512.24", \
+            "367.445, 409.9, 482.619, 630.089, 920.183, 1498.1, 2654.44", \
+            "600.183, 668.782, 764.411, 916.365, 1207.28, 1788.7, 2946.78", \
+            "979.69, 1101.8, 1264.94, 1484.71, 1785.55, 2369.68, 3525.1", \
+            "1565.8, 1790.48, 2083.68, 2448.81, 2896.25, 3522.44, 4677.92" \
           );
         }
-        fall_transition (delay_template_11x7_1) {
+        fall_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "110.059, 172.813, 298.312, 549.271, 1051.21, 2055.05, 4062.68", \
-            "110.076, 172.833, 298.328, 549.256, 1051.19, 2055.07, 4062.69", \
-            "110.093, 172.854, 298.336, 549.262, 1051.19, 2055.05, 4062.69", \
-            "110.108, 172.872, 298.353, 549.255, 1051.17, 2055.01, 4062.69", \
-            "110.127, 172.888, 298.371, 549.244, 1051.15, 2054.97, 4062.67", \
-            "110.153, 172.908, 298.384, 549.244, 1051.15, 2055.02, 4062.69", \
-            "116.761, 174.49, 295.668, 544.524, 1045.13, 2049.09, 4062.54", \
-            "160.258, 206.328, 312.133, 543.996, 1039.12, 2043.16, 4062.38", \
-            "283.162, 323.211, 399.51, 594.205, 1049.48, 2037.22, 4062.28", \
-            "534.083, 585.548, 662.51, 796.737, 1173.13, 2075.33, 4062.05", \
-            "1028.01, 1104.67, 1206.23, 1350.58, 1615.97, 2352.09, 4163.86" \
+            "110.059, 172.806, 298.29, 549.267, 1051.2, 2055.04, 4062.68", \
+            "110.058, 172.81, 298.298, 549.263, 1051.19, 2055.05, 4062.64", \
+            "110.057, 172.814, 298.298, 549.28, 1051.18, 2055.01, 4062.6", \
+            "110.062, 172.818, 298.292, 549.274, 1051.18, 2055.02, 4062.66", \
+            "110.072, 172.819, 298.286, 549.264, 1051.19, 2055.01, 4062.71", \
+            "110.043, 172.952, 298.838, 549.778, 1051.19, 2055.06, 4062.7", \
+            "117.824, 176.391, 299.416, 550.288, 1051.19, 2055.05, 4062.7", \
+            "159.943, 207.365, 315.878, 551.947, 1051.77, 2055.59, 4062.67", \
+            "279.406, 322.899, 404.027, 605.328, 1069.02, 2056.12, 4062.7", \
+            "530.502, 585.175, 666.091, 807.839, 1187.85, 2088.25, 4062.26", \
+            "1028.01, 1104.33, 1205.5, 1362.82, 1626.31, 2359.51, 4163.86" \
           );
         }
       }
@@ -390,6 +244,160 @@ library (racorr_R_mean_tt_0p335v_25c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_12x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "111.982, 169.862, 285.271, 516.547, 978.585, 1902.29, 3749.85", \
+            "114.308, 172.018, 286.981, 517.57, 980.398, 1904.04, 3751.61", \
+            "119.234, 176.999, 292.1, 521.443, 983.073, 1908.1, 3755.7", \
+            "128.627, 186.52, 301.923, 531.971, 991.768, 1912, 3761.13", \
+            "147.655, 205.853, 321.522, 551.821, 1012.38, 1930.67, 3774.58", \
+            "183.905, 242.309, 357.879, 588.343, 1049.11, 1966.96, 3815.2", \
+            "252.927, 311.816, 427.516, 658.914, 1120.89, 2040.3, 3889.57", \
+            "389.029, 449.269, 564.858, 796.782, 1257.53, 2177.04, 4024.23", \
+            "625.145, 709.127, 835.226, 1069.72, 1530.99, 2453.89, 4302.77", \
+            "1014.56, 1152.53, 1342.17, 1615.59, 2075.72, 3002.05, 4845.71", \
+            "1611.05, 1858.43, 2179.94, 2595.23, 3147.24, 4088.83, 5936.63", \
+            "2449.75, 2918.13, 3510.63, 4228.76, 5094.35, 6259.56, 8109.77" \
+          );
+        }
+        rise_transition (delay_template_12x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "157.865, 260.029, 464.309, 872.875, 1690.03, 3324.25, 6592.33", \
+            "157.864, 260.029, 464.321, 872.887, 1690.03, 3324.27, 6592.32", \
+            "157.865, 260.035, 464.32, 872.885, 1690.02, 3324.31, 6592.32", \
+            "157.869, 260.019, 464.321, 872.928, 1690.07, 3324.34, 6592.28", \
+            "157.868, 260.01, 464.312, 872.903, 1690.12, 3324.4, 6592.34", \
+            "158.028, 260.169, 464.358, 872.96, 1690.06, 3324.34, 6592.33", \
+            "161.954, 261.259, 464.403, 872.964, 1690.01, 3324.28, 6592.35", \
+            "188.244, 279.01, 471.459, 872.067, 1691.31, 3325.65, 6592.38", \
+            "282.19, 361.339, 530.89, 901.07, 1695.71, 3326.94, 6592.44", \
+            "495.307, 588.034, 733.329, 1039.9, 1761.28, 3327.35, 6596.25", \
+            "936.778, 1058.33, 1224.46, 1499.1, 2080.44, 3489, 6625.58", \
+            "1836.55, 2022.54, 2244.71, 2544.61, 3026.68, 4138.78, 6963.36" \
+          );
+        }
+        cell_fall (delay_template_12x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "118.191, 174.892, 287.664, 513.522, 964.23, 1864.85, 3665.99", \
+            "120.143, 176.644, 288.662, 514.915, 970.814, 1870.98, 3667.05", \
+            "125.159, 181.769, 294.059, 519.689, 977.844, 1879.67, 3670.62", \
+            "134.252, 190.96, 303.412, 528.455, 980.294, 1877.01, 3672.75", \
+            "153.832, 211.227, 324.132, 547.943, 997.007, 1890.39, 3687.16", \
+            "193.174, 250.893, 362.955, 586.423, 1034.23, 1925.02, 3729.24", \
+            "270.617, 329.787, 442.177, 668.28, 1117.94, 2008.36, 3815.85", \
+            "427.308, 489.025, 602.907, 830.487, 1275.92, 2164.84, 3963.3", \
+            "714.827, 797.301, 915.547, 1148.65, 1594, 2493.33, 4295.56", \
+            "1226.81, 1364.02, 1538.55, 1790.35, 2237.81, 3144.8, 4928.63", \
+            "2075.66, 2305.5, 2598.26, 3000.63, 3486.34, 4417.97, 6201.12", \
+            "3444.85, 3879.08, 4431.1, 5088.5, 5837.99, 6922.74, 8741.68" \
+          );
+        }
+        fall_transition (delay_template_12x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "163.629, 264.549, 465.792, 867.742, 1670.6, 3275.7, 6483.85", \
+            "163.628, 264.543, 465.814, 867.758, 1670.56, 3275.65, 6483.86", \
+            "163.631, 264.56, 465.817, 867.737, 1670.54, 3275.58, 6483.85", \
+            "163.637, 264.564, 465.844, 867.75, 1670.61, 3275.65, 6483.86", \
+            "163.63, 264.546, 465.827, 867.816, 1670.63, 3275.77, 6483.76", \
+            "165.292, 265.934, 465.995, 867.963, 1670.66, 3275.69, 6483.76", \
+            "169.374, 267.421, 466.166, 868.046, 1670.67, 3275.7, 6483.85", \
+            "191.757, 278.776, 469.879, 868.296, 1674.54, 3279.41, 6483.81", \
+            "293.247, 362.095, 528.984, 888.253, 1678.42, 3283.31, 6483.77", \
+            "549.62, 611.899, 710.004, 997.229, 1715.47, 3272.01, 6503.84", \
+            "1044.42, 1121.09, 1212.51, 1427.58, 2015.47, 3385.99, 6524.87", \
+            "2019.95, 2158.99, 2304.46, 2554.57, 2891.6, 3948.62, 6799.21" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_12x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "121.156, 179.038, 294.539, 525.512, 987.379, 1910.94, 3758.17", \
+            "121.885, 179.668, 294.938, 525.605, 987.919, 1911.41, 3758.67", \
+            "125.482, 183.312, 298.463, 527.96, 989.438, 1914.01, 3761.32", \
+            "133.211, 191.266, 306.607, 536.347, 995.676, 1916.37, 3764.95", \
+            "149.459, 207.992, 323.766, 553.882, 1014.17, 1931.8, 3777.59", \
+            "182.407, 241.294, 357.055, 587.43, 1047.94, 1965.55, 3813.86", \
+            "248.936, 308.402, 424.509, 655.982, 1117.68, 2036.72, 3886.06", \
+            "383.314, 444.48, 560.203, 792.323, 1253.04, 2172.2, 4019.38", \
+            "608.243, 701.168, 830.685, 1064.47, 1525.54, 2448, 4296.6", \
+            "967.713, 1124.29, 1332.28, 1614.07, 2070.61, 2995.58, 4838.92", \
+            "1505.24, 1780.54, 2134.45, 2583.21, 3150.67, 4085.64, 5931.08", \
+            "2250.29, 2750.3, 3383.32, 4153.8, 5080.36, 6280.96, 8115.48" \
+          );
+        }
+        rise_transition (delay_template_12x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "157.869, 260.032, 464.321, 872.901, 1690.04, 3324.33, 6592.29", \
+            "157.88, 260.032, 464.323, 872.919, 1690.06, 3324.32, 6592.31", \
+            "157.879, 260.054, 464.326, 872.966, 1690.08, 3324.39, 6592.33", \
+            "157.893, 260.049, 464.317, 872.895, 1690.06, 3324.31, 6592.33", \
+            "157.884, 260.051, 464.306, 872.894, 1690.06, 3324.34, 6592.34", \
+            "157.992, 260.165, 464.423, 873.022, 1690.03, 3324.3, 6592.3", \
+            "164.794, 262.092, 464.533, 873.128, 1690.04, 3324.27, 6592.32", \
+            "205.342, 289.4, 475.779, 872.195, 1691.54, 3325.87, 6592.26", \
+            "333.067, 401.557, 556.089, 912.47, 1698.01, 3327.35, 6592.36", \
+            "602.246, 685.632, 813.052, 1090.44, 1785.54, 3330.6, 6597.22", \
+            "1133.62, 1241.05, 1394.17, 1645.83, 2178.05, 3537.16, 6636.41", \
+            "2141.42, 2319.64, 2538.51, 2836.92, 3289.8, 4320.92, 7059.78" \
+          );
+        }
+        cell_fall (delay_template_12x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "116.616, 173.024, 285.438, 510.794, 961.147, 1861.38, 3662.34", \
+            "118.775, 175.137, 286.966, 511.347, 962.923, 1862.91, 3663.98", \
+            "123.807, 180.381, 292.609, 515.151, 965.102, 1866.89, 3668.08", \
+            "132.606, 189.466, 301.912, 525.329, 972.842, 1870.83, 3670.73", \
+            "151.495, 209.299, 322.381, 546.133, 995.303, 1888.76, 3685.46", \
+            "189.888, 248.203, 360.692, 584.266, 1032.12, 1921.78, 3729.27", \
+            "266.336, 326.061, 439.052, 665.538, 1115.47, 2007.14, 3816.58", \
+            "422.518, 484.402, 598.66, 826.871, 1272.88, 2162.72, 3962.99", \
+            "705.706, 791.398, 910.108, 1143.87, 1590.06, 2489.88, 4292.52", \
+            "1205.46, 1350.6, 1530.6, 1784.62, 2232.61, 3140.38, 4925.01", \
+            "2028.45, 2276.63, 2582.12, 2991.51, 3479.62, 4412.19, 6196.58", \
+            "3345.47, 3816.69, 4395.81, 5069.96, 5828.1, 6916.46, 8736.04" \
+          );
+        }
+        fall_transition (delay_template_12x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "153.122, 253.37, 453.875, 854.845, 1656.84, 3260.82, 6468.07", \
+            "153.125, 253.36, 453.86, 854.841, 1656.8, 3260.79, 6468.06", \
+            "153.129, 253.374, 453.875, 854.883, 1656.83, 3260.71, 6468.06", \
+            "153.137, 253.386, 453.865, 854.884, 1656.88, 3260.68, 6468.09", \
+            "153.144, 253.396, 453.873, 854.825, 1656.88, 3260.88, 6468.03", \
+            "154.922, 254.886, 453.949, 854.92, 1656.78, 3260.86, 6468.04", \
+            "158.305, 256.374, 454.071, 855.078, 1656.8, 3260.71, 6468.05", \
+            "179.708, 265.839, 457.108, 855.585, 1660.49, 3264.23, 6468.04", \
+            "281.514, 348.247, 514.999, 874.111, 1664.14, 3267.94, 6468.02", \
+            "536.791, 599.226, 696.345, 981.564, 1699.93, 3257.02, 6487.87", \
+            "1036.26, 1108.88, 1198.29, 1412.19, 1998.65, 3369.06, 6508.38", \
+            "2016.4, 2150.51, 2291.88, 2539.33, 2873.71, 3929.46, 6781.67" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -439,72 +447,72 @@ library (racorr_R_mean_tt_0p335v_25c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x7_1) {
+        cell_rise (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "215.176, 244.52, 300.854, 410.639, 630.304, 1065.73, 1929.99", \
-            "216.066, 245.333, 301.621, 410.751, 628.625, 1065.42, 1930.83", \
-            "219.696, 249.079, 305.339, 415.116, 632.998, 1067.12, 1933.52", \
-            "228.628, 258.125, 314.433, 424.318, 641.876, 1074.44, 1941.45", \
-            "248.209, 277.756, 334.125, 444.124, 661.723, 1094.49, 1957.06", \
-            "288.875, 318.527, 374.977, 485.208, 703.138, 1137.14, 2002.25", \
-            "370.901, 400.103, 455.901, 565.163, 781.881, 1213.55, 2075.38", \
-            "534.645, 563.506, 618.741, 727.033, 942.879, 1372.82, 2231.33", \
-            "850.053, 878.73, 933.416, 1040.77, 1256.61, 1685.29, 2540", \
-            "1388.03, 1420.01, 1476.06, 1582.38, 1798.54, 2226.78, 3080.24", \
-            "2248.05, 2291.33, 2356.48, 2466.67, 2690.89, 3122.84, 3975.34" \
+            "215.176, 244.788, 301.52, 410.682, 628.498, 1064.19, 1929.99", \
+            "217.352, 246.834, 303.514, 412.111, 628.457, 1065.43, 1931.39", \
+            "222.41, 251.938, 308.569, 417.873, 634.508, 1068.7, 1934.63", \
+            "231.161, 260.821, 317.506, 426.938, 643.532, 1077.47, 1947.42", \
+            "250.672, 280.409, 337.171, 446.698, 663.594, 1099.14, 1968.1", \
+            "288.904, 318.527, 374.94, 484.395, 701.293, 1135.71, 2002.24", \
+            "366.407, 396.319, 452.795, 562.816, 780.35, 1213.59, 2079.04", \
+            "522.099, 552.006, 608.099, 717.86, 934.055, 1367.09, 2231.59", \
+            "818.539, 849.035, 905.199, 1016.26, 1232.59, 1669.01, 2535.21", \
+            "1359.17, 1392.72, 1450.17, 1561.5, 1775.97, 2212.71, 3076.85", \
+            "2248.05, 2290.28, 2354.35, 2468.58, 2682.04, 3118.1, 3975.34" \
           );
         }
-        rise_transition (delay_template_11x7_1) {
+        rise_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "107.265, 156.177, 254.471, 451.145, 849.942, 1647.27, 3239.99", \
-            "107.268, 156.17, 254.47, 451.163, 849.967, 1647.3, 3239.93", \
-            "107.265, 156.163, 254.472, 451.175, 849.996, 1647.29, 3239.87", \
-            "107.26, 156.158, 254.469, 451.185, 850.005, 1647.27, 3239.85", \
-            "107.262, 156.159, 254.463, 451.179, 850.008, 1647.29, 3239.87", \
-            "107.278, 156.187, 254.479, 451.191, 850.007, 1647.33, 3239.87", \
-            "106.023, 154.824, 253.04, 450.191, 848.728, 1646, 3239.8", \
-            "104.859, 153.503, 251.667, 449.196, 847.453, 1644.78, 3239.66", \
-            "108.378, 155.265, 251.757, 448.557, 846.182, 1643.47, 3239.59", \
-            "143.717, 184.721, 272.616, 459.793, 850.033, 1643.98, 3239.75", \
-            "233.038, 267.558, 342.873, 513.063, 881.494, 1657.43, 3246.51" \
+            "107.265, 155.877, 253.482, 451.939, 848.771, 1646.13, 3239.99", \
+            "107.262, 155.861, 253.47, 451.932, 848.77, 1646.16, 3240.03", \
+            "107.252, 155.847, 253.463, 451.919, 848.772, 1646.16, 3240.07", \
+            "107.25, 155.847, 253.468, 451.926, 848.779, 1646.14, 3240.06", \
+            "107.255, 155.853, 253.47, 451.918, 848.779, 1646.15, 3240.09", \
+            "107.248, 155.87, 253.507, 451.938, 848.772, 1646.18, 3240.06", \
+            "107.322, 155.938, 253.567, 451.989, 848.801, 1646.13, 3240", \
+            "108.386, 156.889, 254.289, 452.637, 849.055, 1646.43, 3240.04", \
+            "114.402, 161.042, 256.505, 453.647, 849.312, 1646.65, 3240.16", \
+            "147.764, 188.225, 275.302, 462.139, 852.664, 1646.59, 3240.04", \
+            "233.038, 267.657, 343.124, 512.46, 883.688, 1659.49, 3246.51" \
           );
         }
-        cell_fall (delay_template_11x7_1) {
+        cell_fall (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "226.525, 256.461, 311.902, 418.141, 629.192, 1048.83, 1886.62", \
-            "227.767, 257.631, 312.841, 418.31, 627.648, 1048.24, 1886.13", \
-            "231.555, 261.508, 316.652, 422.479, 631.667, 1049.32, 1887.54", \
-            "240.28, 270.37, 325.616, 431.426, 640.358, 1056.59, 1893.52", \
-            "258.973, 289.214, 344.639, 450.574, 659.744, 1076.32, 1908.88", \
-            "297.557, 328.089, 383.82, 490.132, 700.028, 1117.65, 1953.07", \
-            "375.032, 405.52, 461.048, 566.841, 776.048, 1191.25, 2020.65", \
-            "530.319, 561.096, 616.704, 722.156, 931.492, 1345.17, 2170.06", \
-            "827.791, 859.454, 915.282, 1020.48, 1231.48, 1645.31, 2467.15", \
-            "1323.27, 1359.08, 1418, 1523.84, 1737.79, 2151.5, 2970.86", \
-            "2100.39, 2144.92, 2211.28, 2320.81, 2545.77, 2966.02, 3783.33" \
+            "226.525, 256.464, 311.911, 418.048, 629.118, 1048.77, 1886.62", \
+            "228.704, 258.592, 313.888, 419.513, 629.154, 1049.99, 1887.93", \
+            "233.522, 263.513, 318.815, 425.053, 634.815, 1052.92, 1891.15", \
+            "242.127, 272.219, 327.566, 433.95, 643.518, 1060.21, 1897.27", \
+            "260.781, 290.975, 346.43, 453.147, 663.015, 1080.04, 1912.81", \
+            "297.482, 327.59, 382.788, 489.635, 699.181, 1116.34, 1950.81", \
+            "372.008, 402.347, 457.594, 565.364, 775.428, 1193.78, 2030.07", \
+            "521.275, 551.84, 607.005, 715.003, 923.898, 1342.27, 2176.06", \
+            "804.582, 836.061, 891.378, 1000.61, 1209.4, 1632.57, 2468.45", \
+            "1302.26, 1337.63, 1395.94, 1507.5, 1715.55, 2139.45, 2971.77", \
+            "2100.39, 2143.43, 2208.26, 2323.93, 2532.18, 2958.76, 3783.33" \
           );
         }
-        fall_transition (delay_template_11x7_1) {
+        fall_transition (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "111.345, 157.813, 250.405, 435.995, 809.113, 1556.3, 3050.89", \
-            "111.335, 157.812, 250.407, 435.995, 809.093, 1556.26, 3050.89", \
-            "111.344, 157.804, 250.403, 435.981, 809.056, 1556.27, 3050.84", \
-            "111.334, 157.793, 250.394, 435.969, 809.06, 1556.3, 3050.91", \
-            "111.345, 157.794, 250.386, 435.955, 809.067, 1556.29, 3050.98", \
-            "111.38, 157.838, 250.389, 435.953, 809.065, 1556.24, 3050.97", \
-            "110.213, 156.578, 248.998, 434.642, 807.437, 1554.67, 3050.74", \
-            "109.182, 155.398, 247.654, 433.367, 805.773, 1553.02, 3050.49", \
-            "114.686, 158.953, 249.164, 433.29, 804.318, 1551.46, 3050.32", \
-            "152.167, 192.799, 276.407, 451.163, 812.59, 1554.01, 3051.04", \
-            "239.521, 275.276, 349.842, 511.923, 855.431, 1576.62, 3063.3" \
+            "111.345, 157.784, 250.312, 436.093, 808.772, 1555.97, 3050.89", \
+            "111.331, 157.773, 250.294, 436.098, 808.815, 1556.01, 3050.95", \
+            "111.335, 157.756, 250.269, 436.088, 808.84, 1556.1, 3050.97", \
+            "111.339, 157.76, 250.275, 436.085, 808.815, 1556.07, 3050.94", \
+            "111.365, 157.775, 250.282, 436.079, 808.792, 1556, 3050.91", \
+            "111.37, 157.799, 250.287, 436.083, 808.783, 1555.95, 3050.92", \
+            "111.453, 157.884, 250.356, 436.073, 808.772, 1556.02, 3050.97", \
+            "112.206, 158.622, 251.089, 436.77, 809.225, 1556.47, 3050.97", \
+            "119.794, 164.259, 254.742, 438.681, 809.888, 1557, 3051.05", \
+            "155.596, 196.091, 279.649, 453.506, 816.607, 1557.93, 3051.4", \
+            "239.521, 275.408, 350.174, 510.848, 857.958, 1578.94, 3063.3" \
           );
         }
       }
