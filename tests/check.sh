@@ -4,6 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 start=$(date +%s)
 jobs=$(nproc)
+part() { echo "check: $1 from $(( $(date +%s) - start )) s"; }
 
 # BUILD
 mkdir -p build
@@ -11,6 +12,7 @@ cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > build/cmake.txt 2>&1 || {
 cmake --build build/cmake -j "$jobs" > build/make.txt 2>&1 || { tail -50 build/make.txt; exit 1; }
 
 # UNIT TESTS
+part "unit tests"
 # Cases named KnownMiss are listed misses: they run and print, and do not gate.
 ./build/cmake/racorr_tests --gtest_filter='-*KnownMiss*' --gtest_brief=1 --gtest_output=json:build/unit.json
 python3 -m unittest discover -s tests/unit -p 'test_*.py'
@@ -18,10 +20,12 @@ echo "Listed misses (not gating):"
 ./build/cmake/racorr_tests --gtest_filter='*KnownMiss*' --gtest_brief=1 || true
 
 # STA REGRESSION
+part "sta regression"
 bash tcl/regression.sh
 
 
 # CHARACTERISATION
+part "characterisation"
 rm -rf build/lib build/signoff build/model
 # The second-lowest TT step at 25 C is tt_0p285v_25c for L and tt_0p335v_25c for R.
 ./build/cmake/racorr char --kit asap7 --cells cells/ci.txt --flavours L,R \
@@ -31,17 +35,20 @@ cat build/report/char.md
 git diff --exit-code -- signoff/corners_*.toml || { echo "check: the committed corners files differ from the ones just written" >&2; exit 1; }
 
 # YOSYS MAPPING
+part "yosys mapping"
 echo "Yosys mapping of tests/cases/yosys/small_adder.v:"
 bash tools/yosys_map.sh tests/cases/yosys/small_adder.v build/lib/*/typical/*.lib
 
 # HAND DECK
+part "hand deck"
 # The late slews of NOR2xp33 (L) at 640 ps, 0.72 fF near threshold, a grid point midway between
 # lattice rows, against runs along that point's own direction.
 python3 tests/hand/nor2_late_slews.py --build build
 
 # STATISTICAL VIEWS
-# Ordering, left-out groups, reference entries, fit points, play-back, the mean check, the seed pair,
-# OpenSTA and Yosys on every mean, early and late library.
+part "statistical views"
+# Ordering, left-out groups, reference entries, grid points, play-back, the mean check, the seed pair
+# and its tails, OpenSTA and Yosys on every mean, early and late library.
 python3 tools/views_report.py --views build/report/views.tsv --before doc/reports/views_34207cc.tsv \
   --command "bash tests/check.sh" --commit "$(git rev-parse --short HEAD)" > build/report/views.md
 python3 tools/monte_carlo_report.py --views build/report/views.tsv --command "bash tests/check.sh" \
@@ -50,11 +57,14 @@ cat build/report/monte_carlo.md
 ./build/cmake/racorr verify --build build
 
 # SIGN-OFF
+part "sign-off"
 echo "Open items (signoff/pending):"
 cat signoff/pending
 for flavour in L R; do
+  part "signoff $flavour"
   signoff run signoff/racorr.toml -D flavour=$flavour
 done
+part "run report"
 python3 tools/run_report.py --char build/report/char.tsv \
   --signoff build/signoff/racorr-L/report.json build/signoff/racorr-R/report.json \
   --command "bash tests/check.sh" --commit "$(git rev-parse --short HEAD)" > build/report/run.md

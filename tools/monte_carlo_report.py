@@ -118,7 +118,7 @@ def render(rows, command, commit):
            f"`{command}` at commit {commit}. Every figure below is from its `build/report/views.tsv`. Times are in ps. "
            "The control-variate mean is given with its standard error. The mean check is the worst error of the mean "
            "table against the control-variate mean of a new seed at its four check points, the mean play-back the "
-           "worst against the model mean at the five play-back points, both as shares of max(5 %, 2 ps).\n",
+           "worst against the model mean at the five or six play-back points, both as shares of max(5 %, 2 ps).\n",
            "## At the reference point\n",
            "| cell | corner | table | samples (failed) | plain mean | plain sigma | CV mean | CV sigma | model mean | "
            "model sigma | mean check | check samples | mean play-back | mean |",

@@ -14,17 +14,6 @@ def short_reason(text):
     if reason.startswith("play-back at "):
         point = reason.split(" ")[2]
         return f"play-back at {point} {float(share.group(1)):.2f} bounds"
-    if reason.startswith("fit point at "):
-        where = reason[len("fit point at "):].split(" misses")[0]
-        side = "-3" if "-3 sigma" in reason else "+3"
-        return f"fit point {where} {float(share.group(1)):.2f} bounds at {side} sigma"
-    if reason.startswith("the sweep does not rise"):
-        return "sweep does not rise with the shift"
-    if reason.startswith("the sweep run at s = "):
-        value = reason[len("the sweep run at s = "):].split(" ")[0]
-        return f"sweep run at s = {value} not settled" if "not settled" in reason else f"sweep run at s = {value} failed"
-    if reason.startswith("no finite"):
-        return reason.split(" (")[0]
     if reason.startswith("pair tail undecided"):
         return "pair tail undecided"
     if reason.startswith("pair tail: "):

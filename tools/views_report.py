@@ -153,9 +153,9 @@ def read_before(path):
 
 # PLAN'S COUNT
 # Transients of one output for K devices: 2 K at each lattice point for the sensitivities, 4 shifted
-# runs at each grid point, 14 for the reference sweep and 5 (2 K + 5) for the play-back at five
-# points, that is 2 K L + 4 G + 14 + 5 (2 K + 5) for L lattice and G grid points. The typical grid
-# and the Monte Carlo runs are not counted.
+# runs at each grid point, 14 for the reference sweep and 5 (2 K + 5) for the plan's play-back at
+# five points, that is 2 K L + 4 G + 14 + 5 (2 K + 5) for L lattice and G grid points. The typical
+# grid, the sixth play-back point of an even slew axis and the Monte Carlo runs are not counted.
 def plan_transients(devices, lattice_points, grid_points):
     return 2 * devices * lattice_points + 4 * grid_points + 14 + 5 * (2 * devices + 5)
 
@@ -226,7 +226,7 @@ def model_section(rows):
 
 def playback_section(rows):
     out = ["## Play-back\n",
-           "The play-back error is the worst over the five play-back points of the table as written by `racorr char`, "
+           "The play-back error is the worst over the five or six play-back points of the table as written by `racorr char`, "
            "with the point that gave it. The angle is the largest, over the same points, between a point's own "
            "direction and the direction interpolated from the lattice.\n",
            "| cell | corner | table | early play-back | at | late play-back | at | angle (deg) | early | late |",

@@ -112,12 +112,12 @@ std::vector<std::vector<double>> spread_additions(const std::vector<size_t>& fit
   try {
     table.check();
   } catch (const std::invalid_argument& error) {
-    throw FitError(std::string("shares at the fit points: ") + error.what());
+    throw FitError(std::string("shares at the lattice points: ") + error.what());
   }
   if (ramp_delays.empty() || fit_rows.back() >= ramp_delays.size() || fit_columns.back() >= ramp_delays.front().size() ||
       fit_rows.front() != 0 || fit_columns.front() != 0 || fit_rows.back() + 1 != ramp_delays.size() ||
       fit_columns.back() + 1 != ramp_delays.front().size())
-    throw FitError("the fit points must hold the first and last row and column of the grid");
+    throw FitError("the lattice points must hold the first and last row and column of the grid");
   std::vector<std::vector<double>> additions(ramp_delays.size());
   for (size_t i = 0; i < ramp_delays.size(); ++i) {
     if (ramp_delays[i].size() != ramp_delays.front().size()) throw FitError("the grid's rows differ in length");

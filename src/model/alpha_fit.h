@@ -50,7 +50,7 @@ double delay_cdf(const AlphaFit& fit, double sigma, double aged, double delay);
 double delay_pdf(const AlphaFit& fit, double sigma, double aged, double delay);
 double delay_quantile(const AlphaFit& fit, double sigma, double aged, double sigmas);  // T(aged + sigmas sigma)
 
-// An addition known at the fit points (rows and columns of the grid, in index order) as a share of
+// An addition known at the lattice points (rows and columns of the grid, in index order) as a share of
 // T', the delay from the start of the input ramp, is interpolated bilinearly in index space and
 // multiplied by T' at every grid point, so a delay near or below zero keeps a finite addition.
 std::vector<std::vector<double>> spread_additions(const std::vector<size_t>& fit_rows,

@@ -155,7 +155,7 @@ TEST(AlphaFit, AdditionsNeedTheGridCornersAndPositiveTPrime) {
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "not positive", message_of<FitError>([&] {
                         racorr::model::spread_additions(kRows, kColumns, kShares, delays);
                       }));
-  EXPECT_PRED_FORMAT2(testing::IsSubstring, "fit points", message_of<FitError>([] {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "lattice points", message_of<FitError>([] {
                         racorr::model::spread_additions(kRows, kColumns, {{0.1, 0.2}, {0.3, 0.4}}, ramp_delays(1e-11));
                       }));
 }

@@ -103,4 +103,4 @@ Each table's samples at the reference point are counted into 48 bins whose edges
 
 A missing file, a bad header and a garbled line (a wrong field count, a number that does not parse, an unknown role, point or table) are misses naming the file and line. The reference entry, grid points and play-back belong to the early and late views and are not run on mean libraries. `build/report/verify.md` gives each check's worst figure with its place, the least and largest sample counts of the mean check, and the corners that hold a seed pair.
 
-Signoff reads the mean libraries at the kit's three corners: `racorr char` writes each of them into the flavour's corners file as a corner of its own (`<corner>_mean`, the same process, supply and temperature), so the Liberty, arcs and reference checks take them in the same run as the typical ones. Signoff simulates the nominal netlist, and at these corners the mean addition is below 2 ps at almost every fit point (at most 3.7 ps, 1.9 %, in the CI sample), so its arc items there would also pass a mean addition that was doubled, zero or of the wrong sign. They show that the mean library reads and stays near the kit, and the mean itself is judged by `racorr verify`. The mean libraries below nominal stand in `signoff/pending` as a `tool:` row, with `racorr verify` standing in.
+Signoff reads the mean libraries at the kit's three corners: `racorr char` writes each of them into the flavour's corners file as a corner of its own (`<corner>_mean`, the same process, supply and temperature), so the Liberty, arcs and reference checks take them in the same run as the typical ones. Signoff simulates the nominal netlist, and at these corners the mean addition is far inside the arc bound (at most 4.5 ps, 0.52 %, NOR2xp33 (R) A fall_transition at ss_0p63v_100c in the CI run at 8ca0166), so its arc items there would also pass a mean addition that was doubled, zero or of the wrong sign. They show that the mean library reads and stays near the kit, and the mean itself is judged by `racorr verify`. The mean libraries below nominal stand in `signoff/pending` as a `tool:` row, with `racorr verify` standing in.

@@ -1,493 +1,726 @@
 # Early and late views of the CI sample
 
-The report below is `build/report/views.md` of the CI run at commit 460a9fc (`bash .ci/run` on a clean clone, eight idle cores), written by `tools/views_report.py`, with its own title dropped and one word of its second paragraph corrected (it said five play-back points where the run had eleven). In that run 292 of the 360 early and late tables at the nominal and kit corners were written and 68 left out, and none of the 120 at the near-threshold corners was written. The worst play-back error of a written table was 0.999 of the bound (early) and 0.971 (late). `racorr verify` passed on all 16 libraries, and every table left out stands in `signoff/pending` under `project:views:`.
+The report below is `build/report/views.md` of the clean-clone CI run at commit 8ca0166 (`doc/reports/ci_sample.md`), written by `tools/views_report.py` with its own title dropped. The samples, the `project:views:` rows of `signoff/pending` and the OpenSTA golden output come from a run of the same command and code at 8936012, whose outputs are the same.
 
-Against the plan's budget, NOR3xp33 (L) took 493 s of ngspice at tt_0p70v_25c and 611 s at tt_0p285v_25c for the typical grid and both views, against 16 and 21 minutes for about 760 full transients, of which the Monte Carlo (200) and the verify mean runs are not built yet. The sample's sessions took 4463 s of ngspice in all.
+Early and late tables are now runs at -3 and +3 sigma at every grid point. In this run 230 of 240 early tables and 198 of 240 late tables were written, against 156 and 136 at 34207cc. Near threshold 35 of 36 early and 14 of 36 late tables are written at tt_0p285v_25c (L), and 22 of 24 and 9 of 24 at tt_0p335v_25c (R), 80 of 120 in all, where 34207cc wrote none. Of the 42 late tables left out, 29 miss the pair's tail check: the +3 sigma run along the point's direction lies 0.19 to 5.4 sigma below the weighted 99.865 % point of the pair seed's dies, on stacked arcs of NOR2xp33, NOR3xp33 and NAND2xp5 and on HB1xp67, where the delay curves off the direction (`doc/design_review.rst`, second review of the build, case 4). No early table misses its tail check. The other left-out tables miss their play-back at `mid_slow_light` or `next_to_corner` (ten), have their reference point outside the alpha = 1 model (eight: the fall slews of NOR2xp33 (L) at tt_0p70v_25c and ff_0p77v_0c and of NOR3xp33 (L) A at tt_0p70v_25c, early and late), or have a 3-sigma entry that prints equal to typical (five). The worst play-back of a written table is 0.82 of the bound (NOR3xp33 (L) ff_0p77v_0c A cell_fall early at `offgrid_last`). 254 of 14,616 grid-point entries lie outside the alpha = 1 model and take the parabola's points. The median model quality is 0.011 of the bound and the worst 4.5.
 
-
-`bash tests/check.sh` at commit 460a9fc. Every figure below is from its `build/report/views.tsv`.
+`bash tests/check.sh` at commit 8ca0166. Every figure below is from its `build/report/views.tsv`.
 
 ## Model at the reference point
 
-Errors are shares of the bound, max(5 %, 2 ps); above 1 misses. The fit-point error is the worst over the fit points, the play-back error the worst over the eleven play-back points, of the tables as written by `racorr char`.
+Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 misses. The quality is the worst residual of the three-point model against the reference sweep at s = -2, -1, +1 and +2. Outside the model counts the grid points of the table where the alpha = 1 model does not hold and the parabola gives the entries.
 
-| cell | corner | table | t0 (ps) | A (V ps) | mu (V) | sigma (mV) | Vgs - mu - 3 sigma (V) | fit early | fit late | play-back early | play-back late | early | late |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 37.63 | 29.262 | 0.200 | 13.58 | 0.044 | 0.22 | 0.19 | 4.61 | 6.02 | left out | left out |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -149.69 | 43.373 | 0.204 | 13.61 | 0.040 | 1.12 | 0.39 | 0.00 | 8.64 | left out | left out |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 65.51 | 20.898 | 0.207 | 14.42 | 0.035 | 0.36 | 0.34 | 4.84 | 6.95 | left out | left out |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -110.25 | 28.618 | 0.212 | 14.43 | 0.030 | 2.03 | 0.46 | 0.00 | 20.83 | left out | left out |
-| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | -1.51 | 37.804 | 0.256 | 10.55 | 0.047 | 0.11 | 0.11 | 2.95 | 4.90 | left out | left out |
-| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -240.28 | 59.255 | 0.258 | 10.56 | 0.045 | 0.37 | 0.46 | 0.00 | 0.00 | left out | left out |
-| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | -1.91 | 32.052 | 0.266 | 11.22 | 0.035 | 0.24 | 0.24 | 3.63 | 6.28 | left out | left out |
-| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -260.99 | 50.188 | 0.268 | 11.23 | 0.034 | 0.67 | 0.44 | 0.00 | 0.00 | left out | left out |
-| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | -43.70 | 29.506 | 0.206 | 13.79 | 0.037 | 0.84 | 0.58 | 5.10 | 4.80 | left out | left out |
-| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -122.66 | 35.236 | 0.203 | 16.03 | 0.034 | 0.86 | 0.43 | 3.67 | 3.20 | left out | left out |
-| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | -49.21 | 28.931 | 0.207 | 14.00 | 0.036 | 0.54 | 0.47 | 5.60 | 4.29 | left out | left out |
-| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -93.12 | 24.556 | 0.211 | 16.52 | 0.025 | 1.42 | 0.54 | 0.00 | 3.00 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | -18.99 | 23.677 | 0.200 | 16.43 | 0.036 | 0.37 | 0.34 | 4.88 | 7.77 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -131.68 | 36.846 | 0.201 | 16.53 | 0.034 | 0.95 | 0.52 | 5.67 | 4.61 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | -26.33 | 21.470 | 0.211 | 10.23 | 0.043 | 0.14 | 0.14 | 3.56 | 4.77 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -130.84 | 30.236 | 0.215 | 10.32 | 0.039 | 0.29 | 0.19 | 3.37 | 2.95 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | -17.84 | 23.744 | 0.199 | 16.62 | 0.036 | 0.37 | 0.34 | 4.94 | 7.95 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | -128.68 | 36.399 | 0.200 | 16.66 | 0.035 | 1.02 | 0.52 | 0.00 | 4.69 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | -26.20 | 21.133 | 0.212 | 10.39 | 0.042 | 0.14 | 0.14 | 3.71 | 5.36 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | -131.10 | 30.270 | 0.215 | 10.32 | 0.039 | 0.41 | 0.40 | 3.88 | 3.08 | left out | left out |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 4.16 | 37.444 | 0.267 | 10.94 | 0.035 | 0.69 | 0.53 | 4.43 | 4.92 | left out | left out |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -185.89 | 46.435 | 0.260 | 12.29 | 0.039 | 1.18 | 0.27 | 0.00 | 2.08 | left out | left out |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | -52.71 | 43.656 | 0.264 | 10.89 | 0.039 | 0.38 | 0.35 | 4.55 | 4.89 | left out | left out |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -198.48 | 40.732 | 0.268 | 13.07 | 0.028 | 1.32 | 0.41 | 0.00 | 2.34 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | 12.63 | 22.396 | 0.188 | 16.06 | 0.393 | 0.00 | 0.01 | 0.64 | 0.75 | written | written |
-| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 30.40 | 7.370 | 0.384 | 15.62 | 0.199 | 0.50 | 0.08 | 1.01 | 1.50 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | -29.63 | 59.170 | -0.053 | 10.51 | 0.651 | 0.00 | 0.00 | 0.64 | 0.43 | written | written |
-| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 30.85 | 4.197 | 0.419 | 11.23 | 0.177 | 0.06 | 0.03 | 0.50 | 0.83 | written | written |
-| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B cell_rise | 12.43 | 22.571 | 0.180 | 16.15 | 0.402 | 0.00 | 0.00 | 0.68 | 0.77 | written | written |
-| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B rise_transition | 29.93 | 7.202 | 0.375 | 16.37 | 0.206 | 0.35 | 0.07 | 1.15 | 1.20 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B cell_fall | 7.35 | 23.468 | 0.177 | 12.19 | 0.416 | 0.00 | 0.00 | 0.78 | 0.57 | written | written |
-| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B fall_transition | 35.12 | 3.109 | 0.440 | 10.28 | 0.159 | 0.06 | 0.03 | 0.60 | 0.85 | written | written |
-| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | 14.02 | 23.334 | 0.204 | 13.40 | 0.386 | 0.01 | 0.01 | 0.60 | 0.59 | written | written |
-| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 33.78 | 10.366 | 0.366 | 13.54 | 0.224 | 0.12 | 0.05 | 0.54 | 0.62 | written | written |
-| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 9.92 | 24.475 | 0.160 | 14.21 | 0.428 | 0.00 | 0.01 | 0.69 | 0.74 | written | written |
-| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 34.22 | 4.229 | 0.412 | 14.37 | 0.175 | 0.07 | 0.02 | 0.67 | 1.09 | written | left out |
-| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | -40.94 | 93.231 | 0.024 | 12.01 | 0.570 | 0.00 | 0.00 | 0.79 | 0.62 | written | written |
-| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 47.42 | 17.307 | 0.358 | 12.33 | 0.236 | 0.41 | 0.19 | 1.35 | 1.71 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 17.85 | 46.650 | 0.139 | 23.96 | 0.419 | 0.04 | 0.02 | 0.86 | 1.09 | written | left out |
-| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 62.50 | 4.765 | 0.437 | 23.61 | 0.122 | 0.24 | 0.11 | 1.17 | 3.07 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_rise | 5.44 | 53.277 | 0.153 | 13.33 | 0.437 | 0.01 | 0.01 | 0.90 | 0.76 | written | written |
-| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B rise_transition | 59.53 | 12.415 | 0.394 | 11.62 | 0.201 | 0.41 | 0.09 | 1.20 | 1.82 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_fall | 16.94 | 47.571 | 0.131 | 24.00 | 0.427 | 0.02 | 0.02 | 0.92 | 1.13 | written | left out |
-| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B fall_transition | 60.54 | 4.879 | 0.428 | 24.31 | 0.129 | 0.19 | 0.08 | 1.15 | 2.72 | left out | left out |
-| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | -61.74 | 106.423 | -0.163 | 13.93 | 0.751 | 0.00 | 0.01 | 0.40 | 0.34 | written | written |
-| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 15.30 | 12.697 | 0.320 | 16.50 | 0.260 | 0.03 | 0.02 | 0.29 | 0.56 | written | written |
-| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | -26.12 | 57.294 | 0.041 | 13.77 | 0.548 | 0.01 | 0.01 | 0.43 | 0.50 | written | written |
-| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 18.14 | 6.349 | 0.367 | 16.61 | 0.213 | 0.09 | 0.04 | 0.49 | 0.45 | written | written |
-| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 23.19 | 31.863 | 0.255 | 12.77 | 0.042 | 0.20 | 0.20 | 4.02 | 6.29 | left out | left out |
-| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -196.64 | 48.336 | 0.257 | 12.85 | 0.039 | 0.63 | 0.46 | 0.00 | 0.00 | left out | left out |
-| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | -38.38 | 36.427 | 0.268 | 7.95 | 0.043 | 0.09 | 0.09 | 3.07 | 3.94 | left out | left out |
-| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -281.75 | 52.174 | 0.270 | 8.00 | 0.041 | 0.15 | 0.13 | 3.48 | 2.74 | left out | left out |
-| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 24.39 | 32.043 | 0.254 | 12.90 | 0.042 | 0.20 | 0.20 | 4.05 | 6.33 | left out | left out |
-| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | -192.87 | 47.853 | 0.257 | 12.93 | 0.040 | 0.67 | 0.42 | 0.00 | 0.00 | left out | left out |
-| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | -39.37 | 35.905 | 0.268 | 8.01 | 0.043 | 0.09 | 0.09 | 3.16 | 4.44 | left out | left out |
-| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | -281.82 | 52.184 | 0.270 | 8.00 | 0.041 | 0.25 | 0.17 | 3.20 | 2.89 | left out | left out |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 8.96 | 27.304 | 0.133 | 13.20 | 0.528 | 0.00 | 0.00 | 0.65 | 0.39 | written | written |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 31.54 | 4.409 | 0.442 | 13.23 | 0.219 | 0.39 | 0.05 | 0.98 | 0.91 | written | written |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -2.27 | 40.287 | -0.025 | 14.06 | 0.683 | 0.00 | 0.00 | 0.79 | 0.39 | written | written |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 32.81 | 1.333 | 0.506 | 13.96 | 0.152 | 0.08 | 0.04 | 0.53 | 0.79 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | -112.60 | 60.717 | 0.257 | 9.18 | 0.050 | 0.07 | 0.07 | 4.02 | 5.27 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -368.66 | 90.654 | 0.260 | 9.26 | 0.048 | 0.15 | 0.12 | 3.49 | 3.20 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | -131.65 | 58.843 | 0.257 | 19.31 | 0.020 | 1.20 | 0.82 | 0.00 | 17.41 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -456.76 | 93.680 | 0.258 | 19.37 | 0.019 | 2.41 | 0.89 | 0.00 | 6.10 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | -116.03 | 60.630 | 0.257 | 9.27 | 0.050 | 0.07 | 0.07 | 4.18 | 5.71 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | -368.59 | 90.646 | 0.260 | 9.26 | 0.048 | 0.19 | 0.62 | 3.44 | 3.08 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | -129.97 | 58.905 | 0.256 | 19.40 | 0.020 | 1.17 | 0.82 | 0.00 | 17.61 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | -449.44 | 92.703 | 0.257 | 19.45 | 0.020 | 2.41 | 0.89 | 0.00 | 6.60 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 3.97 | 31.617 | 0.066 | 15.79 | 0.587 | 0.01 | 0.01 | 0.37 | 0.35 | written | written |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 29.37 | 2.405 | 0.490 | 14.53 | 0.166 | 0.51 | 0.08 | 0.44 | 0.55 | written | written |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -411.26 | 2302.050 | -4.309 | 11.30 | 4.975 | 0.00 | 0.00 | 0.44 | 0.28 | written | written |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 29.41 | 1.310 | 0.517 | 12.11 | 0.147 | 0.07 | 0.03 | 0.21 | 0.52 | written | written |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_rise | 3.79 | 31.988 | 0.052 | 15.88 | 0.600 | 0.01 | 0.01 | 0.40 | 0.37 | written | written |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 28.14 | 2.606 | 0.468 | 15.55 | 0.186 | 0.42 | 0.07 | 0.41 | 0.43 | written | written |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | -48.13 | 124.145 | -0.552 | 12.72 | 1.214 | 0.01 | 0.01 | 0.56 | 0.36 | written | written |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 31.42 | 1.265 | 0.507 | 9.75 | 0.164 | 0.10 | 0.04 | 0.25 | 0.39 | written | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -117.04 | 251.589 | -0.733 | 14.71 | 1.389 | 0.00 | 0.00 | 0.22 | 0.22 | written | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 18.33 | 4.914 | 0.426 | 16.37 | 0.225 | 0.01 | 0.01 | 0.16 | 0.27 | written | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -76.33 | 153.884 | -0.437 | 14.18 | 1.095 | 0.00 | 0.00 | 0.22 | 0.20 | written | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 17.57 | 3.400 | 0.419 | 17.24 | 0.230 | 0.09 | 0.04 | 0.25 | 0.21 | written | written |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -12.97 | 44.128 | 0.124 | 11.89 | 0.541 | 0.00 | 0.00 | 0.55 | 0.57 | written | written |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 33.60 | 9.178 | 0.431 | 12.44 | 0.231 | 0.47 | 0.13 | 1.18 | 1.47 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 11.28 | 27.676 | 0.173 | 24.28 | 0.455 | 0.01 | 0.02 | 0.60 | 0.83 | written | written |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 40.82 | 4.039 | 0.469 | 23.22 | 0.161 | 0.38 | 0.13 | 1.29 | 1.86 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_rise | 9.72 | 25.451 | 0.244 | 13.56 | 0.415 | 0.01 | 0.02 | 0.62 | 0.70 | written | written |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 37.49 | 7.732 | 0.448 | 11.88 | 0.217 | 0.27 | 0.11 | 0.78 | 1.79 | written | left out |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 11.19 | 27.626 | 0.169 | 24.30 | 0.458 | 0.01 | 0.02 | 0.65 | 0.88 | written | written |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 39.77 | 4.049 | 0.458 | 24.47 | 0.168 | 0.34 | 0.10 | 1.18 | 1.74 | left out | left out |
-| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -141.78 | 548.138 | -2.123 | 15.04 | 2.848 | 0.00 | 0.00 | 0.50 | 0.27 | written | written |
-| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 28.49 | 0.389 | 0.639 | 12.78 | 0.093 | 0.15 | 0.07 | 0.46 | 0.96 | written | written |
-| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -176.01 | 634.611 | -2.138 | 11.76 | 2.873 | 0.00 | 0.01 | 0.47 | 0.24 | written | written |
-| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 26.27 | 0.626 | 0.566 | 13.43 | 0.163 | 0.07 | 0.01 | 0.33 | 0.58 | written | written |
-| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | -127.06 | 465.689 | -1.906 | 15.17 | 2.630 | 0.01 | 0.01 | 0.54 | 0.28 | written | written |
-| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 27.43 | 0.416 | 0.620 | 14.23 | 0.107 | 0.15 | 0.06 | 0.39 | 0.74 | written | written |
-| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | -180.42 | 741.255 | -2.513 | 12.69 | 3.245 | 0.01 | 0.01 | 0.69 | 0.38 | written | written |
-| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 29.06 | 0.395 | 0.582 | 10.01 | 0.158 | 0.06 | 0.03 | 0.24 | 0.50 | written | written |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -130.43 | 500.653 | -2.007 | 12.70 | 2.739 | 0.00 | 0.01 | 0.42 | 0.21 | written | written |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 29.70 | 1.640 | 0.534 | 12.10 | 0.200 | 0.19 | 0.04 | 0.00 | 0.00 | left out | left out |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -225.44 | 1142.470 | -3.420 | 13.62 | 4.149 | 0.01 | 0.00 | 0.57 | 0.32 | written | written |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 29.92 | 0.418 | 0.592 | 12.31 | 0.141 | 0.05 | 0.03 | 0.32 | 0.47 | written | written |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -39.69 | 93.269 | -0.236 | 12.19 | 0.970 | 0.00 | 0.00 | 0.58 | 0.30 | written | written |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 32.51 | 4.519 | 0.497 | 12.79 | 0.235 | 0.23 | 0.19 | 0.87 | 1.66 | written | left out |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -0.59 | 43.331 | -0.004 | 23.51 | 0.704 | 0.01 | 0.01 | 0.59 | 0.30 | written | written |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 39.02 | 1.392 | 0.570 | 21.15 | 0.136 | 0.18 | 0.08 | 1.20 | 1.90 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | 0.74 | 36.654 | 0.101 | 13.89 | 0.628 | 0.00 | 0.00 | 0.75 | 0.44 | written | written |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 35.53 | 3.719 | 0.513 | 11.41 | 0.223 | 0.24 | 0.08 | 1.14 | 1.23 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | -1.40 | 44.621 | -0.024 | 23.63 | 0.724 | 0.01 | 0.01 | 0.67 | 0.32 | written | written |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 37.88 | 1.434 | 0.551 | 23.03 | 0.150 | 0.14 | 0.07 | 1.15 | 1.68 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | -45.99 | 46.249 | 0.202 | 11.82 | 0.048 | 0.13 | 0.13 | 4.08 | 4.97 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -235.62 | 66.393 | 0.205 | 11.94 | 0.044 | 0.31 | 1.00 | 4.05 | 0.00 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | -16.26 | 40.099 | 0.194 | 24.79 | 0.017 | 1.75 | 1.03 | 0.00 | 0.00 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -224.93 | 59.221 | 0.195 | 24.87 | 0.015 | 3.90 | 0.90 | 0.00 | 5.57 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | -44.45 | 45.652 | 0.202 | 12.05 | 0.047 | 0.13 | 0.13 | 4.22 | 5.48 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | -235.07 | 66.321 | 0.205 | 11.94 | 0.044 | 0.44 | 0.67 | 4.39 | 3.00 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | -15.01 | 40.127 | 0.193 | 24.95 | 0.017 | 1.71 | 1.01 | 0.00 | 0.00 | left out | left out |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | -221.46 | 58.596 | 0.195 | 24.99 | 0.015 | 4.09 | 0.90 | 0.00 | 5.70 | left out | left out |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -96.02 | 217.883 | -0.727 | 15.04 | 1.452 | 0.00 | 0.00 | 0.15 | 0.15 | written | written |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 15.52 | 3.264 | 0.455 | 16.41 | 0.266 | 0.03 | 0.01 | 0.15 | 0.17 | written | written |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -124.72 | 320.904 | -1.056 | 14.21 | 1.784 | 0.00 | 0.00 | 0.12 | 0.13 | written | written |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 16.30 | 1.647 | 0.503 | 16.36 | 0.218 | 0.13 | 0.02 | 0.16 | 0.14 | written | written |
-| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 28.32 | 36.748 | 0.218 | 10.53 | 0.381 | 0.00 | 0.00 | 0.74 | 0.67 | written | written |
-| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 49.85 | 9.033 | 0.423 | 10.54 | 0.176 | 0.09 | 0.04 | 0.70 | 1.10 | written | left out |
-| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 28.07 | 34.748 | 0.206 | 11.19 | 0.391 | 0.00 | 0.00 | 0.79 | 0.66 | written | written |
-| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 47.48 | 3.516 | 0.467 | 11.19 | 0.129 | 0.35 | 0.01 | 0.50 | 0.94 | written | written |
-| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 17.93 | 18.633 | 0.289 | 12.68 | 0.303 | 0.00 | 0.00 | 0.72 | 0.77 | written | written |
-| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 26.26 | 10.181 | 0.407 | 12.48 | 0.186 | 0.08 | 0.04 | 0.80 | 0.78 | written | written |
-| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 2.46 | 23.678 | 0.271 | 7.96 | 0.335 | 0.00 | 0.00 | 0.53 | 0.61 | written | written |
-| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 23.69 | 7.940 | 0.424 | 8.54 | 0.180 | 0.07 | 0.01 | 0.42 | 0.55 | written | written |
-| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B cell_rise | 18.16 | 18.595 | 0.283 | 12.88 | 0.308 | 0.01 | 0.00 | 0.74 | 0.74 | written | written |
-| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 26.28 | 9.871 | 0.403 | 12.91 | 0.189 | 0.09 | 0.04 | 0.83 | 0.84 | written | written |
-| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 14.74 | 17.584 | 0.310 | 9.24 | 0.293 | 0.01 | 0.00 | 0.64 | 0.62 | written | written |
-| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 31.41 | 5.308 | 0.459 | 8.24 | 0.147 | 0.11 | 0.01 | 0.42 | 0.57 | written | written |
-| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | -11.36 | 59.940 | 0.215 | 9.25 | 0.387 | 0.00 | 0.00 | 0.61 | 0.67 | written | written |
-| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 41.34 | 22.043 | 0.394 | 9.57 | 0.207 | 0.56 | 0.07 | 0.44 | 0.79 | written | written |
-| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 36.36 | 32.188 | 0.282 | 19.26 | 0.291 | 0.03 | 0.04 | 1.03 | 1.25 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 51.22 | 9.875 | 0.436 | 18.95 | 0.137 | 0.18 | 0.04 | 1.03 | 1.52 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_rise | 20.84 | 40.310 | 0.280 | 10.30 | 0.319 | 0.01 | 0.01 | 0.73 | 0.70 | written | written |
-| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 51.54 | 18.217 | 0.412 | 9.27 | 0.190 | 0.42 | 0.05 | 0.60 | 0.80 | written | written |
-| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 36.04 | 32.345 | 0.278 | 19.30 | 0.294 | 0.03 | 0.04 | 1.04 | 1.26 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 49.50 | 9.997 | 0.430 | 19.38 | 0.142 | 0.44 | 0.09 | 1.06 | 1.64 | left out | left out |
-| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | -5.94 | 37.470 | 0.223 | 10.75 | 0.375 | 0.01 | 0.01 | 0.37 | 0.46 | written | written |
-| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 11.24 | 15.842 | 0.358 | 12.68 | 0.234 | 0.05 | 0.03 | 0.34 | 0.43 | written | written |
-| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 2.06 | 29.719 | 0.268 | 10.84 | 0.330 | 0.01 | 0.01 | 0.39 | 0.56 | written | written |
-| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 13.87 | 8.924 | 0.398 | 12.81 | 0.194 | 0.06 | 0.07 | 0.52 | 0.59 | written | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 17.26 | 19.672 | 0.275 | 10.53 | 0.393 | 0.00 | 0.01 | 0.50 | 0.56 | written | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 30.87 | 5.393 | 0.479 | 10.55 | 0.189 | 0.07 | 0.03 | 0.75 | 0.88 | written | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 13.50 | 21.933 | 0.221 | 11.22 | 0.445 | 0.00 | 0.00 | 0.64 | 0.58 | written | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 30.14 | 2.734 | 0.501 | 11.22 | 0.165 | 0.20 | 0.03 | 0.51 | 0.83 | written | written |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 15.55 | 19.587 | 0.254 | 12.70 | 0.408 | 0.00 | 0.00 | 0.67 | 0.66 | written | written |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 27.32 | 3.842 | 0.491 | 12.26 | 0.172 | 0.14 | 0.06 | 0.76 | 1.23 | written | left out |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | -31.07 | 66.212 | -0.065 | 8.31 | 0.740 | 0.03 | 0.01 | 0.55 | 0.33 | written | written |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 24.10 | 3.824 | 0.481 | 8.97 | 0.192 | 0.12 | 0.03 | 0.28 | 0.37 | written | written |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 15.49 | 19.791 | 0.242 | 12.90 | 0.419 | 0.01 | 0.00 | 0.69 | 0.64 | written | written |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 28.83 | 2.974 | 0.506 | 12.89 | 0.155 | 0.14 | 0.06 | 0.69 | 1.27 | written | left out |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 9.59 | 22.486 | 0.229 | 9.77 | 0.442 | 0.00 | 0.00 | 0.73 | 0.46 | written | written |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 30.41 | 2.026 | 0.530 | 8.09 | 0.146 | 0.15 | 0.02 | 0.28 | 0.51 | written | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -80.49 | 149.865 | -0.314 | 11.35 | 0.980 | 0.00 | 0.00 | 0.24 | 0.28 | written | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 13.23 | 8.274 | 0.417 | 12.92 | 0.244 | 0.02 | 0.01 | 0.18 | 0.27 | written | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | -28.94 | 65.458 | 0.018 | 11.33 | 0.648 | 0.00 | 0.01 | 0.25 | 0.30 | written | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 16.69 | 4.033 | 0.469 | 13.15 | 0.191 | 0.04 | 0.04 | 0.16 | 0.20 | written | written |
-| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 2.66 | 36.842 | 0.052 | 10.45 | 0.686 | 0.00 | 0.00 | 0.28 | 0.24 | written | written |
-| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 31.27 | 1.570 | 0.580 | 10.38 | 0.159 | 0.15 | 0.03 | 0.30 | 0.42 | written | written |
-| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | -8.75 | 54.522 | -0.133 | 11.12 | 0.870 | 0.00 | 0.00 | 0.42 | 0.28 | written | written |
-| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 28.48 | 1.208 | 0.549 | 10.92 | 0.188 | 0.17 | 0.01 | 0.25 | 0.40 | written | written |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | -6.35 | 49.339 | -0.083 | 12.53 | 0.815 | 0.01 | 0.01 | 0.46 | 0.33 | written | written |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 25.90 | 1.590 | 0.561 | 11.18 | 0.176 | 0.35 | 0.04 | 0.37 | 0.54 | written | written |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | -383.28 | 2230.700 | -4.409 | 9.04 | 5.152 | 0.00 | 0.00 | 0.41 | 0.22 | written | written |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 23.82 | 1.835 | 0.529 | 9.65 | 0.212 | 0.12 | 0.03 | 0.16 | 0.17 | written | written |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_rise | -29.32 | 97.666 | -0.449 | 12.68 | 1.181 | 0.01 | 0.00 | 0.48 | 0.33 | written | written |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 26.64 | 1.056 | 0.583 | 12.16 | 0.150 | 0.38 | 0.02 | 0.31 | 0.60 | written | written |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | -640.01 | 6784.740 | -9.062 | 10.26 | 9.801 | 0.00 | 0.01 | 0.56 | 0.29 | written | written |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 29.44 | 0.506 | 0.624 | 7.73 | 0.123 | 0.16 | 0.03 | 0.28 | 0.27 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -45.24 | 105.831 | 0.012 | 9.65 | 0.659 | 0.00 | 0.00 | 0.67 | 0.41 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 42.90 | 9.259 | 0.475 | 9.89 | 0.195 | 0.67 | 0.07 | 0.46 | 0.85 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 19.10 | 48.267 | 0.166 | 19.18 | 0.477 | 0.01 | 0.01 | 0.81 | 0.84 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 53.40 | 3.151 | 0.523 | 18.37 | 0.122 | 1.04 | 0.06 | 0.00 | 1.44 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 15.12 | 46.099 | 0.224 | 10.87 | 0.444 | 0.01 | 0.00 | 0.81 | 0.53 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 52.69 | 6.477 | 0.503 | 9.19 | 0.170 | 0.67 | 0.05 | 0.45 | 0.90 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 18.74 | 48.872 | 0.157 | 19.29 | 0.486 | 0.01 | 0.02 | 0.83 | 0.83 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 53.07 | 2.921 | 0.521 | 19.22 | 0.122 | 1.01 | 0.05 | 0.00 | 1.41 | left out | left out |
-| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | -185.11 | 540.932 | -1.477 | 12.14 | 2.211 | 0.00 | 0.01 | 0.16 | 0.22 | written | written |
-| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 13.77 | 4.739 | 0.461 | 12.66 | 0.271 | 0.02 | 0.03 | 0.10 | 0.13 | written | written |
-| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | -137.22 | 360.318 | -1.091 | 11.77 | 1.826 | 0.00 | 0.00 | 0.16 | 0.20 | written | written |
-| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 15.54 | 2.483 | 0.506 | 13.20 | 0.224 | 0.02 | 0.04 | 0.07 | 0.23 | written | written |
-| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | -16.22 | 50.509 | 0.103 | 9.39 | 0.639 | 0.02 | 0.01 | 0.52 | 0.36 | written | written |
-| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 31.08 | 5.873 | 0.523 | 9.96 | 0.217 | 0.42 | 0.04 | 0.60 | 0.51 | written | written |
-| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 11.99 | 27.528 | 0.204 | 19.07 | 0.509 | 0.01 | 0.00 | 0.62 | 0.67 | written | written |
-| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 37.47 | 2.448 | 0.564 | 18.02 | 0.152 | 0.62 | 0.06 | 0.84 | 1.04 | written | left out |
-| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B cell_rise | 11.42 | 24.216 | 0.285 | 10.88 | 0.453 | 0.02 | 0.01 | 0.63 | 0.50 | written | written |
-| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 36.96 | 3.782 | 0.564 | 9.32 | 0.178 | 0.79 | 0.04 | 0.78 | 0.72 | written | written |
-| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 11.13 | 28.472 | 0.187 | 19.19 | 0.526 | 0.01 | 0.01 | 0.64 | 0.68 | written | written |
-| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 36.59 | 2.479 | 0.550 | 19.18 | 0.162 | 0.55 | 0.05 | 0.84 | 1.04 | written | left out |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | 11.69 | 45.099 | 0.206 | 9.45 | 0.396 | 0.00 | 0.00 | 0.77 | 0.55 | written | written |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 55.08 | 15.453 | 0.383 | 7.64 | 0.224 | 0.18 | 0.06 | 0.81 | 1.67 | written | left out |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | -651.14 | 3452.070 | -4.007 | 16.68 | 4.587 | 0.00 | 0.01 | 1.00 | 0.37 | left out | written |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 49.25 | 0.292 | 0.528 | 16.32 | 0.053 | 0.08 | 0.03 | 0.87 | 1.26 | written | left out |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_rise | -31.38 | 80.432 | 0.084 | 8.72 | 0.520 | 0.00 | 0.00 | 0.66 | 0.46 | written | written |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B rise_transition | 55.10 | 14.820 | 0.389 | 8.03 | 0.217 | 0.18 | 0.10 | 1.16 | 1.49 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_fall | -555.94 | 2622.310 | -3.404 | 16.64 | 3.984 | 0.01 | 0.01 | 0.94 | 0.35 | written | written |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B fall_transition | 50.77 | 0.325 | 0.531 | 15.21 | 0.053 | 0.07 | 0.03 | 0.95 | 1.33 | written | left out |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C cell_rise | -63.94 | 110.670 | 0.006 | 8.51 | 0.599 | 0.00 | 0.00 | 0.56 | 0.45 | written | written |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C rise_transition | 50.86 | 16.026 | 0.382 | 8.24 | 0.224 | 0.22 | 0.17 | 1.22 | 1.34 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C cell_fall | -462.00 | 1912.120 | -2.803 | 16.60 | 3.383 | 0.01 | 0.01 | 0.87 | 0.35 | written | written |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C fall_transition | 52.35 | 0.323 | 0.538 | 14.23 | 0.049 | 0.06 | 0.03 | 1.00 | 1.45 | written | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | -59.95 | 47.269 | 0.205 | 8.15 | 0.056 | 0.04 | 0.04 | 2.80 | 3.63 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -231.57 | 66.410 | 0.208 | 8.00 | 0.053 | 0.15 | 0.23 | 2.92 | 1.97 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 73.09 | 19.172 | 0.203 | 17.61 | 0.029 | 0.65 | 0.55 | 5.67 | 9.27 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -83.99 | 23.710 | 0.208 | 17.67 | 0.024 | 2.91 | 0.63 | 0.00 | 33.93 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | -68.47 | 49.612 | 0.203 | 8.01 | 0.058 | 0.04 | 0.04 | 2.66 | 3.25 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | -231.52 | 66.398 | 0.208 | 8.00 | 0.053 | 0.19 | 0.50 | 2.49 | 2.15 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | 71.62 | 19.265 | 0.204 | 17.45 | 0.029 | 0.66 | 0.55 | 5.68 | 9.47 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | -85.64 | 24.011 | 0.209 | 17.54 | 0.023 | 2.72 | 0.66 | 0.00 | 16.45 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_rise | -70.55 | 50.445 | 0.203 | 7.90 | 0.058 | 0.04 | 0.09 | 2.57 | 3.13 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C rise_transition | -231.53 | 66.400 | 0.208 | 8.00 | 0.053 | 0.08 | 0.23 | 2.12 | 2.06 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_fall | 69.44 | 19.415 | 0.205 | 17.26 | 0.028 | 0.69 | 0.55 | 5.69 | 9.69 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C fall_transition | -88.23 | 24.358 | 0.210 | 17.42 | 0.023 | 2.67 | 0.69 | 0.00 | 11.87 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 6.10 | 28.919 | 0.191 | 10.12 | 0.549 | 0.00 | 0.00 | 0.60 | 0.36 | written | written |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 33.35 | 5.671 | 0.476 | 7.56 | 0.271 | 0.11 | 0.04 | 1.01 | 1.00 | left out | left out |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -227.13 | 1125.190 | -3.366 | 16.42 | 4.087 | 0.01 | 0.01 | 0.86 | 0.46 | written | written |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 26.92 | 0.018 | 0.710 | 12.37 | 0.023 | 0.05 | 0.02 | 0.75 | 0.88 | written | written |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | -14.85 | 51.393 | 0.033 | 9.12 | 0.709 | 0.00 | 0.00 | 0.45 | 0.26 | written | written |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 37.16 | 3.299 | 0.548 | 8.26 | 0.197 | 0.10 | 0.09 | 0.97 | 1.27 | written | left out |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | -214.51 | 1023.120 | -3.164 | 16.36 | 3.885 | 0.01 | 0.00 | 0.76 | 0.44 | written | written |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 27.88 | 0.047 | 0.693 | 11.25 | 0.043 | 0.05 | 0.02 | 0.83 | 0.97 | written | written |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C cell_rise | -36.23 | 78.122 | -0.104 | 8.72 | 0.848 | 0.00 | 0.00 | 0.34 | 0.25 | written | written |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C rise_transition | 31.52 | 5.715 | 0.481 | 8.61 | 0.263 | 0.21 | 0.18 | 0.95 | 1.42 | written | left out |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C cell_fall | -183.03 | 788.605 | -2.671 | 16.30 | 3.392 | 0.01 | 0.01 | 0.66 | 0.42 | written | written |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C fall_transition | 29.18 | 0.025 | 0.718 | 9.72 | 0.023 | 0.05 | 0.02 | 0.91 | 1.09 | written | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 14.33 | 20.691 | 0.302 | 9.81 | 0.369 | 0.00 | 0.01 | 0.51 | 0.51 | written | written |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 38.48 | 8.320 | 0.451 | 7.91 | 0.225 | 0.12 | 0.06 | 0.65 | 0.83 | written | written |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -74.89 | 213.509 | -1.004 | 16.93 | 1.653 | 0.01 | 0.01 | 0.87 | 0.36 | written | written |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 29.14 | 0.613 | 0.540 | 16.26 | 0.111 | 0.07 | 0.04 | 0.80 | 1.20 | written | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_rise | -6.84 | 37.383 | 0.185 | 8.76 | 0.489 | 0.00 | 0.01 | 0.42 | 0.39 | written | written |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 40.05 | 7.290 | 0.469 | 8.30 | 0.206 | 0.27 | 0.07 | 0.66 | 1.68 | written | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | -38.03 | 106.034 | -0.491 | 16.87 | 1.141 | 0.01 | 0.01 | 0.82 | 0.36 | written | written |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 30.63 | 0.488 | 0.569 | 14.56 | 0.088 | 0.09 | 0.04 | 0.81 | 1.30 | written | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C cell_rise | -19.08 | 47.136 | 0.137 | 8.45 | 0.538 | 0.04 | 0.04 | 0.35 | 0.40 | written | written |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C rise_transition | 33.40 | 10.098 | 0.433 | 8.36 | 0.242 | 0.19 | 0.12 | 1.00 | 1.41 | written | left out |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C cell_fall | -19.86 | 66.918 | -0.237 | 16.83 | 0.886 | 0.01 | 0.01 | 0.77 | 0.36 | written | written |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C fall_transition | 31.32 | 0.611 | 0.560 | 14.33 | 0.097 | 0.07 | 0.05 | 0.00 | 0.00 | left out | left out |
+| cell | corner | table | t0 (ps) | A (V ps) | mu (V) | sigma (mV) | Vgs - mu - 3 sigma (V) | quality | outside the model |
+|---|---|---|---|---|---|---|---|---|---|
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 15.93 | 15.600 | 0.200 | 13.55 | 0.044 | 0.30 | 0 of 77 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -77.63 | 22.776 | 0.203 | 13.61 | 0.041 | 0.43 | 4 of 77 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 31.27 | 11.072 | 0.207 | 14.40 | 0.035 | 0.54 | 0 of 77 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -56.67 | 15.021 | 0.211 | 14.43 | 0.031 | 0.91 | 3 of 77 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | -5.93 | 20.328 | 0.256 | 10.54 | 0.047 | 0.18 | 0 of 77 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -123.18 | 30.849 | 0.258 | 10.56 | 0.045 | 0.22 | 2 of 77 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | -5.27 | 17.188 | 0.266 | 11.22 | 0.035 | 0.42 | 0 of 77 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -133.09 | 26.132 | 0.267 | 11.23 | 0.034 | 0.52 | 3 of 77 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 19.83 | 16.789 | 0.214 | 14.60 | 0.027 | 0.58 | 0 of 70 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -59.89 | 18.351 | 0.205 | 15.41 | 0.034 | 0.75 | 0 of 70 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | -2.49 | 20.101 | 0.210 | 14.73 | 0.031 | 0.55 | 0 of 70 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -43.93 | 13.143 | 0.213 | 15.60 | 0.025 | 1.26 | 0 of 70 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 20.77 | 14.117 | 0.200 | 16.22 | 0.037 | 0.58 | 0 of 70 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -63.13 | 19.224 | 0.202 | 16.42 | 0.033 | 0.89 | 3 of 70 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 12.50 | 13.451 | 0.209 | 10.20 | 0.046 | 0.15 | 0 of 70 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -68.95 | 16.337 | 0.214 | 10.31 | 0.040 | 0.29 | 0 of 70 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | 22.02 | 14.145 | 0.198 | 16.50 | 0.038 | 0.57 | 0 of 70 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | -61.47 | 18.947 | 0.201 | 16.66 | 0.034 | 0.87 | 4 of 70 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | 13.67 | 12.918 | 0.210 | 10.40 | 0.043 | 0.17 | 0 of 70 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | -66.15 | 16.033 | 0.215 | 10.31 | 0.039 | 0.31 | 0 of 70 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | -191.69 | 480.999 | -1.100 | 14.37 | 1.687 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 43.78 | 0.225 | 0.549 | 10.60 | 0.049 | 0.04 | 3 of 56 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | -401.67 | 1316.010 | -2.124 | 12.21 | 2.717 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 34.35 | 0.421 | 0.512 | 10.19 | 0.087 | 0.01 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B cell_rise | -205.40 | 530.221 | -1.196 | 14.52 | 1.783 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B rise_transition | 42.42 | 0.206 | 0.542 | 11.26 | 0.054 | 0.04 | 3 of 56 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B cell_fall | -344.06 | 1070.430 | -1.891 | 12.30 | 2.484 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B fall_transition | 22.35 | 14.768 | -0.128 | 10.05 | 0.728 | 0.02 | 0 of 56 |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | -264.25 | 783.518 | -1.593 | 12.30 | 2.186 | 0.00 | 0 of 56 |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 43.45 | 1.166 | 0.474 | 10.56 | 0.124 | 0.01 | 3 of 56 |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | -364.99 | 1266.750 | -2.194 | 13.34 | 2.784 | 0.00 | 0 of 56 |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 40.96 | 0.043 | 0.501 | 12.94 | 0.090 | 0.00 | 6 of 56 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | -368.73 | 1057.440 | -1.671 | 12.81 | 2.263 | 0.00 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 46.46 | 3.768 | 0.432 | 12.71 | 0.160 | 0.01 | 1 of 63 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | -185.67 | 485.430 | -1.099 | 23.02 | 1.660 | 0.05 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 51.71 | 0.320 | 0.527 | 21.55 | 0.039 | 0.22 | 5 of 63 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_rise | -680.48 | 3307.270 | -3.634 | 13.56 | 4.223 | 0.01 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B rise_transition | 46.45 | 4.887 | 0.404 | 11.11 | 0.193 | 0.01 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_fall | -253.86 | 755.593 | -1.542 | 23.18 | 2.102 | 0.04 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B fall_transition | 49.33 | 0.332 | 0.519 | 22.50 | 0.043 | 0.18 | 11 of 63 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 14.62 | 20.808 | 0.275 | 12.00 | 0.024 | 0.63 | 0 of 77 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -97.37 | 24.840 | 0.261 | 11.74 | 0.038 | 0.37 | 1 of 77 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | -65.99 | 31.485 | 0.263 | 11.17 | 0.038 | 0.31 | 0 of 77 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -97.88 | 21.825 | 0.269 | 12.52 | 0.028 | 0.82 | 1 of 77 |
+| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | -279.24 | 619.443 | -1.036 | 16.20 | 1.618 | 0.00 | 0 of 56 |
+| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 17.18 | 3.764 | 0.386 | 16.18 | 0.195 | 0.02 | 0 of 56 |
+| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | -247.04 | 514.860 | -0.877 | 14.79 | 1.463 | 0.01 | 0 of 56 |
+| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 18.87 | 1.341 | 0.455 | 14.77 | 0.131 | 0.02 | 1 of 56 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 3.31 | 17.912 | 0.256 | 12.64 | 0.041 | 0.34 | 0 of 77 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -105.31 | 26.271 | 0.257 | 12.79 | 0.039 | 0.43 | 2 of 77 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | -25.84 | 20.109 | 0.268 | 7.94 | 0.043 | 0.13 | 0 of 77 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -150.79 | 28.291 | 0.270 | 7.99 | 0.041 | 0.18 | 0 of 77 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 4.32 | 18.140 | 0.254 | 12.88 | 0.042 | 0.33 | 0 of 77 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | -101.96 | 25.858 | 0.256 | 12.93 | 0.040 | 0.43 | 3 of 77 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | -32.99 | 20.487 | 0.268 | 7.99 | 0.043 | 0.14 | 0 of 77 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | -150.91 | 28.304 | 0.270 | 7.99 | 0.041 | 0.18 | 0 of 77 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 4.40 | 13.712 | 0.132 | 15.95 | 0.520 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 15.28 | 1.537 | 0.484 | 14.17 | 0.173 | 0.01 | 1 of 49 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -90.61 | 282.813 | -1.729 | 11.13 | 2.396 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 14.50 | 1.220 | 0.467 | 11.66 | 0.198 | 0.01 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_rise | 4.90 | 13.216 | 0.125 | 16.09 | 0.527 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 15.26 | 1.235 | 0.480 | 15.99 | 0.172 | 0.00 | 4 of 49 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 0.85 | 16.430 | 0.067 | 12.72 | 0.595 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 16.95 | 0.636 | 0.513 | 9.99 | 0.157 | 0.01 | 0 of 49 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -198.60 | 543.391 | -1.251 | 11.89 | 1.915 | 0.00 | 0 of 56 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 30.35 | 2.725 | 0.367 | 9.93 | 0.303 | 0.03 | 5 of 56 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -236.91 | 681.843 | -1.485 | 12.90 | 2.146 | 0.00 | 0 of 56 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 33.86 | 0.000 | 0.667 | 10.39 | 0.002 | 0.07 | 5 of 56 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -23.38 | 49.542 | -0.148 | 14.77 | 0.803 | 0.00 | 0 of 49 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 9.60 | 3.163 | 0.398 | 16.30 | 0.253 | 0.01 | 0 of 49 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -7.31 | 26.051 | 0.093 | 14.42 | 0.564 | 0.01 | 0 of 49 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 10.22 | 1.632 | 0.453 | 15.25 | 0.201 | 0.01 | 2 of 49 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -323.06 | 992.637 | -1.761 | 13.38 | 2.421 | 0.00 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 37.91 | 1.711 | 0.481 | 14.63 | 0.175 | 0.01 | 3 of 56 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -190.49 | 528.437 | -1.218 | 22.28 | 1.851 | 0.01 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.00 | 0.000 | 0.000 | 0.00 | 0.000 | 0.01 | 7 of 56 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_rise | -383.99 | 1412.060 | -2.313 | 13.86 | 2.971 | 0.00 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 38.56 | 2.652 | 0.442 | 11.46 | 0.224 | 0.02 | 1 of 56 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | -206.33 | 590.672 | -1.336 | 22.48 | 1.968 | 0.01 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 0.00 | 0.000 | 0.000 | 0.00 | 0.000 | 0.01 | 12 of 56 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -60.82 | 224.079 | -1.837 | 15.27 | 2.561 | 0.01 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 15.15 | 0.295 | 0.627 | 11.97 | 0.107 | 0.01 | 5 of 49 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -87.42 | 310.061 | -2.054 | 11.74 | 2.789 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 13.50 | 0.699 | 0.474 | 13.60 | 0.255 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | -579.69 | 11320.900 | -17.967 | 15.37 | 18.691 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 14.24 | 0.275 | 0.611 | 13.46 | 0.119 | 0.02 | 6 of 49 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | -192.39 | 1350.540 | -5.478 | 12.81 | 6.209 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 14.72 | 0.752 | 0.394 | 11.58 | 0.341 | 0.00 | 0 of 49 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -18.12 | 58.862 | -0.577 | 12.85 | 1.309 | 0.01 | 0 of 49 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 15.52 | 0.796 | 0.538 | 12.16 | 0.196 | 0.02 | 7 of 49 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -623.28 | 12947.300 | -19.223 | 13.75 | 19.952 | 0.00 | 0 of 49 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 15.85 | 0.089 | 0.649 | 13.11 | 0.082 | 0.01 | 10 of 49 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 133.45 | 39.757 | 0.253 | 9.13 | 0.055 | 0.04 | 0 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -170.43 | 45.383 | 0.261 | 9.25 | 0.046 | 0.18 | 0 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 168.22 | 34.579 | 0.256 | 19.15 | 0.022 | 1.90 | 0 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -180.71 | 44.485 | 0.259 | 19.31 | 0.018 | 3.18 | 6 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 134.31 | 39.221 | 0.253 | 9.37 | 0.054 | 0.06 | 0 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | -148.93 | 42.828 | 0.263 | 9.25 | 0.044 | 0.22 | 1 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 170.39 | 34.545 | 0.255 | 19.31 | 0.022 | 1.88 | 0 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | -178.28 | 43.955 | 0.258 | 19.44 | 0.019 | 3.14 | 5 of 84 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -62.67 | 160.587 | -0.972 | 15.12 | 1.696 | 0.00 | 0 of 49 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 9.13 | 1.572 | 0.475 | 15.64 | 0.248 | 0.00 | 2 of 49 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -34.11 | 77.637 | -0.437 | 14.35 | 1.164 | 0.00 | 0 of 49 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 9.96 | 0.674 | 0.528 | 16.38 | 0.193 | 0.00 | 2 of 49 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -643.41 | 3624.150 | -4.294 | 13.30 | 5.025 | 0.00 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 34.16 | 0.221 | 0.664 | 11.75 | 0.071 | 0.02 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -113.04 | 276.605 | -0.684 | 20.45 | 1.392 | 0.00 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 37.18 | 0.013 | 0.710 | 12.88 | 0.022 | 0.02 | 2 of 56 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | -795.51 | 5557.420 | -5.601 | 13.57 | 6.331 | 0.00 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 37.91 | 0.174 | 0.672 | 11.40 | 0.064 | 0.02 | 1 of 56 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | -142.41 | 366.343 | -0.909 | 20.72 | 1.616 | 0.00 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 0.00 | 0.000 | 0.000 | 0.00 | 0.000 | 0.03 | 5 of 56 |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | -513.13 | 2348.010 | -3.212 | 10.43 | 3.811 | 0.01 | 0 of 63 |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 44.33 | 1.927 | 0.469 | 10.19 | 0.130 | 0.00 | 0 of 63 |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | -923.57 | 6516.270 | -5.772 | 11.12 | 6.369 | 0.00 | 0 of 63 |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 40.20 | 0.280 | 0.536 | 10.87 | 0.062 | 0.01 | 4 of 63 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | -85.69 | 156.148 | -0.191 | 9.85 | 0.791 | 0.02 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 40.12 | 7.398 | 0.426 | 9.86 | 0.174 | 0.01 | 1 of 63 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 19.19 | 41.107 | 0.157 | 19.09 | 0.416 | 0.05 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 44.59 | 2.369 | 0.481 | 18.07 | 0.095 | 0.05 | 4 of 63 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_rise | 8.59 | 46.679 | 0.157 | 10.80 | 0.440 | 0.01 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 42.63 | 7.795 | 0.412 | 9.13 | 0.191 | 0.01 | 1 of 63 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 14.85 | 45.589 | 0.125 | 19.23 | 0.447 | 0.07 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 44.09 | 2.044 | 0.480 | 19.09 | 0.092 | 0.06 | 4 of 63 |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | -545.74 | 2543.140 | -3.336 | 12.42 | 3.929 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 42.37 | 1.051 | 0.501 | 10.81 | 0.096 | 0.01 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | -703.74 | 3271.060 | -3.498 | 9.43 | 4.100 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 32.56 | 1.280 | 0.475 | 10.50 | 0.124 | 0.01 | 1 of 56 |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B cell_rise | -496.84 | 2197.370 | -3.088 | 12.64 | 3.680 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 42.21 | 0.847 | 0.499 | 11.78 | 0.096 | 0.01 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | -570.25 | 2502.200 | -3.148 | 10.09 | 3.748 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 37.24 | 1.265 | 0.451 | 8.71 | 0.153 | 0.01 | 1 of 56 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | -1148.19 | 7946.040 | -5.753 | 9.71 | 6.354 | 0.01 | 0 of 63 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 35.95 | 10.783 | 0.341 | 7.24 | 0.267 | 0.00 | 0 of 63 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | -456.34 | 1810.230 | -2.736 | 16.14 | 3.317 | 0.00 | 0 of 63 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 37.33 | 0.005 | 0.573 | 13.96 | 0.015 | 0.04 | 6 of 63 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_rise | -226.91 | 487.314 | -0.887 | 9.37 | 1.489 | 0.00 | 0 of 63 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B rise_transition | 46.45 | 5.234 | 0.422 | 7.82 | 0.184 | 0.00 | 0 of 63 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_fall | -432.63 | 1650.340 | -2.572 | 16.07 | 3.154 | 0.00 | 0 of 63 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B fall_transition | 39.05 | 0.010 | 0.587 | 9.22 | 0.015 | 0.04 | 3 of 63 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C cell_rise | -208.70 | 406.119 | -0.722 | 9.25 | 1.325 | 0.00 | 0 of 63 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C rise_transition | 42.43 | 6.240 | 0.400 | 8.63 | 0.204 | 0.00 | 0 of 63 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C cell_fall | -421.87 | 1571.130 | -2.477 | 15.99 | 3.059 | 0.00 | 0 of 63 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C fall_transition | 40.57 | 0.022 | 0.585 | 8.46 | 0.019 | 0.05 | 0 of 63 |
+| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | -469.94 | 1345.860 | -1.701 | 12.92 | 2.292 | 0.00 | 0 of 56 |
+| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 13.22 | 6.367 | 0.385 | 12.83 | 0.206 | 0.01 | 0 of 56 |
+| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | -256.87 | 531.678 | -0.825 | 12.19 | 1.419 | 0.01 | 0 of 56 |
+| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 15.14 | 3.402 | 0.419 | 13.35 | 0.171 | 0.01 | 0 of 56 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -443.78 | 1979.280 | -3.023 | 10.32 | 3.692 | 0.00 | 0 of 56 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 36.43 | 0.935 | 0.487 | 8.17 | 0.188 | 0.00 | 0 of 56 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | -612.24 | 3396.950 | -4.178 | 11.03 | 4.845 | 0.00 | 0 of 56 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 34.94 | 0.004 | 0.739 | 8.23 | -0.064 | 0.02 | 3 of 56 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -312.81 | 1098.370 | -2.052 | 12.30 | 2.716 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 45.05 | 2.527 | 1.035 | 7.24 | -0.356 | 0.01 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | -547.95 | 2516.450 | -3.318 | 10.20 | 3.988 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 27.79 | 0.537 | 0.525 | 10.76 | 0.142 | 0.01 | 1 of 56 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | -289.44 | 980.981 | -1.921 | 12.47 | 2.584 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 37.10 | 0.035 | 0.761 | 8.87 | -0.088 | 0.02 | 1 of 56 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | -383.41 | 1437.570 | -2.390 | 10.38 | 3.059 | 0.00 | 0 of 56 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 28.72 | 2.255 | 0.351 | 8.19 | 0.324 | 0.02 | 3 of 56 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -0.67 | 18.739 | 0.243 | 11.15 | 0.423 | 0.01 | 0 of 49 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 8.05 | 4.099 | 0.436 | 12.20 | 0.227 | 0.01 | 0 of 49 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 5.65 | 13.153 | 0.327 | 11.10 | 0.340 | 0.01 | 0 of 49 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 7.55 | 3.146 | 0.439 | 12.00 | 0.225 | 0.01 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 2.55 | 16.571 | 0.097 | 12.53 | 0.636 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 14.02 | 0.805 | 0.580 | 10.98 | 0.157 | 0.02 | 1 of 49 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 474.19 | 4651.730 | 11.132 | 8.82 | -10.388 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 13.22 | 0.781 | 0.563 | 9.45 | 0.179 | 0.01 | 3 of 49 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_rise | 2.17 | 17.521 | 0.049 | 12.81 | 0.682 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 13.55 | 0.748 | 0.559 | 12.67 | 0.173 | 0.02 | 1 of 49 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 0.35 | 18.460 | 0.055 | 10.20 | 0.684 | 0.00 | 0 of 49 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 16.11 | 0.178 | 0.654 | 7.83 | 0.093 | 0.00 | 1 of 49 |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 4.49 | 14.730 | 0.137 | 10.55 | 0.602 | 0.00 | 0 of 49 |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 14.85 | 1.361 | 0.526 | 10.55 | 0.212 | 0.01 | 0 of 49 |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.86 | 19.313 | 0.017 | 11.21 | 0.719 | 0.00 | 0 of 49 |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 15.55 | 0.288 | 0.619 | 11.20 | 0.118 | 0.01 | 1 of 49 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -557.30 | 2355.120 | -2.936 | 10.64 | 3.604 | 0.00 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 36.42 | 2.701 | 0.505 | 10.78 | 0.163 | 0.01 | 1 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | -503.87 | 2470.080 | -3.430 | 18.93 | 4.074 | 0.00 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 42.18 | 0.312 | 0.598 | 15.39 | 0.056 | 0.04 | 4 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | -513.57 | 2285.120 | -3.061 | 11.38 | 3.727 | 0.00 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 40.53 | 2.652 | 0.490 | 9.06 | 0.183 | 0.00 | 1 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | -595.46 | 3314.290 | -4.114 | 19.13 | 4.756 | 0.01 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 41.42 | 0.227 | 0.597 | 17.06 | 0.052 | 0.05 | 4 of 63 |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | -19.10 | 45.345 | -0.099 | 11.88 | 0.834 | 0.00 | 0 of 49 |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 8.99 | 1.925 | 0.502 | 12.57 | 0.230 | 0.01 | 0 of 49 |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | -12.42 | 34.745 | 0.015 | 11.57 | 0.720 | 0.00 | 0 of 49 |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 8.40 | 1.619 | 0.488 | 12.57 | 0.245 | 0.02 | 0 of 49 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | -298.50 | 971.190 | -1.799 | 11.07 | 2.536 | 0.00 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 30.32 | 2.200 | 0.496 | 10.71 | 0.242 | 0.01 | 5 of 56 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | -258.36 | 894.939 | -1.841 | 18.23 | 2.557 | 0.01 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 63.92 | 39.888 | 2.313 | 8.99 | -1.570 | 0.01 | 4 of 56 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B cell_rise | -312.81 | 1127.130 | -2.074 | 11.43 | 2.810 | 0.00 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 61.28 | 14.442 | 1.519 | 10.46 | -0.781 | 0.00 | 3 of 56 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | -252.75 | 868.681 | -1.817 | 18.40 | 2.532 | 0.00 | 0 of 56 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 37.87 | 0.089 | 0.865 | 10.64 | -0.126 | 0.02 | 3 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -357.41 | 1210.040 | -2.030 | 10.17 | 2.700 | 0.00 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 32.37 | 5.634 | 0.408 | 7.51 | 0.270 | 0.01 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -310.01 | 1026.730 | -1.978 | 15.68 | 2.631 | 0.00 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.00 | 0.000 | 0.000 | 0.00 | 0.000 | 0.02 | 10 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_rise | -243.05 | 632.148 | -1.238 | 10.00 | 1.908 | 0.00 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 37.49 | 2.787 | 0.472 | 7.84 | 0.204 | 0.01 | 1 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | -274.40 | 843.905 | -1.717 | 15.57 | 2.370 | 0.00 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 32.20 | 0.003 | 0.669 | 8.64 | 0.005 | 0.08 | 4 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C cell_rise | -186.95 | 408.076 | -0.829 | 9.81 | 1.500 | 0.00 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C rise_transition | 36.18 | 2.439 | 0.484 | 8.78 | 0.190 | 0.01 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C cell_fall | -248.42 | 720.846 | -1.523 | 15.49 | 2.176 | 0.00 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C fall_transition | 33.16 | 0.032 | 0.652 | 8.25 | 0.023 | 0.04 | 3 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -1618.60 | 20490.800 | -11.305 | 10.11 | 12.045 | 0.00 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 37.35 | 0.554 | 0.636 | 8.89 | 0.108 | 0.01 | 1 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -382.19 | 1542.770 | -2.666 | 14.77 | 3.391 | 0.00 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 26.18 | 0.035 | 0.716 | 10.53 | 0.022 | 0.06 | 5 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | -1152.44 | 10570.200 | -7.837 | 10.02 | 8.577 | 0.00 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 35.92 | 0.556 | 0.613 | 7.97 | 0.133 | 0.01 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | -309.17 | 1081.090 | -2.094 | 14.59 | 2.820 | 0.00 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 27.26 | 0.062 | 0.712 | 9.93 | 0.028 | 0.07 | 1 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C cell_rise | -782.40 | 4988.430 | -5.069 | 9.83 | 5.809 | 0.00 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C rise_transition | 34.80 | 0.158 | 0.705 | 7.28 | 0.043 | 0.03 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C cell_fall | -225.48 | 653.361 | -1.444 | 14.39 | 2.171 | 0.01 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C fall_transition | 27.83 | 0.164 | 0.696 | 9.50 | 0.046 | 0.02 | 0 of 56 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | -44.22 | 27.101 | 0.205 | 8.10 | 0.055 | 0.05 | 0 of 77 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -126.00 | 36.918 | 0.208 | 7.98 | 0.053 | 0.07 | 0 of 77 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 33.20 | 10.738 | 0.204 | 17.57 | 0.029 | 1.04 | 0 of 77 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -46.61 | 13.322 | 0.207 | 17.67 | 0.025 | 1.77 | 5 of 77 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | -46.89 | 28.625 | 0.203 | 7.97 | 0.058 | 0.05 | 0 of 77 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | -126.04 | 36.922 | 0.208 | 7.98 | 0.053 | 0.07 | 0 of 77 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | 31.87 | 10.806 | 0.205 | 17.30 | 0.028 | 1.06 | 0 of 77 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | -48.27 | 13.598 | 0.209 | 17.43 | 0.024 | 1.79 | 3 of 77 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_rise | -45.67 | 29.001 | 0.203 | 7.88 | 0.058 | 0.05 | 0 of 77 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C rise_transition | -126.00 | 36.916 | 0.208 | 7.98 | 0.053 | 0.07 | 0 of 77 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_fall | 29.90 | 10.922 | 0.207 | 16.99 | 0.027 | 1.10 | 0 of 77 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C fall_transition | -50.35 | 13.899 | 0.210 | 17.24 | 0.024 | 1.79 | 4 of 77 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | -29.52 | 25.464 | 0.201 | 11.82 | 0.048 | 0.17 | 0 of 77 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -121.70 | 35.159 | 0.205 | 11.93 | 0.044 | 0.27 | 0 of 77 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | -7.19 | 21.110 | 0.194 | 24.61 | 0.017 | 3.69 | 0 of 77 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -107.79 | 30.577 | 0.196 | 24.76 | 0.015 | 4.50 | 0 of 77 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | -30.21 | 25.047 | 0.202 | 12.01 | 0.047 | 0.21 | 0 of 77 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | -121.77 | 35.168 | 0.205 | 11.93 | 0.044 | 0.27 | 0 of 77 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | -6.06 | 21.172 | 0.193 | 24.91 | 0.017 | 3.66 | 0 of 77 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | -105.05 | 30.052 | 0.195 | 24.99 | 0.015 | 4.45 | 1 of 77 |
+
+## Play-back
+
+The play-back error is the worst over the five play-back points of the table as written by `racorr char`, with the point that gave it. The angle is the largest, over the same points, between a point's own direction and the direction interpolated from the lattice.
+
+| cell | corner | table | early play-back | at | late play-back | at | angle (deg) | early | late |
+|---|---|---|---|---|---|---|---|---|---|
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 0.57 | offgrid_last | 0.01 | offgrid_inner | 1.1 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 0.41 | offgrid_last | 0.10 | mid_last | 13.1 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 0.61 | offgrid_last | 0.01 | offgrid_inner | 0.9 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 0.29 | offgrid_inner | 0.34 | mid_last | 19.3 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 0.07 | offgrid_last | 0.00 | offgrid_inner | 0.2 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 0.47 | offgrid_last | 0.12 | mid_slow_light | 67.9 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 0.09 | offgrid_last | 0.01 | offgrid_inner | 0.1 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 0.54 | offgrid_last | 0.00 | mid_slow_light | 16.8 | written | written |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 0.63 | offgrid_last | 0.57 | offgrid_inner | 6.0 | written | left out |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 0.09 | offgrid_last | 0.03 | mid_reference | 1.3 | written | left out |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 0.68 | offgrid_last | 0.76 | mid_last | 6.3 | written | left out |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 0.13 | offgrid_last | 0.13 | mid_slow_light | 2.3 | written | left out |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 0.42 | offgrid_last | 0.01 | offgrid_inner | 0.3 | written | written |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 1.53 | mid_slow_light | 1.64 | mid_slow_light | 31.9 | left out | left out |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 0.36 | offgrid_last | 0.05 | offgrid_last | 4.3 | written | left out |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 0.40 | offgrid_last | 0.57 | next_to_corner | 12.7 | written | left out |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | 0.43 | offgrid_last | 0.01 | offgrid_inner | 0.3 | written | written |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | 0.77 | mid_slow_light | 8.74 | mid_slow_light | 60.6 | written | left out |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | 0.33 | offgrid_last | 0.04 | mid_last | 2.6 | written | left out |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | 0.37 | offgrid_last | 0.12 | mid_slow_light | 26.6 | written | left out |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | 0.54 | offgrid_last | 0.41 | offgrid_inner | 1.9 | written | written |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 0.00 | none | 0.31 | next_to_corner | 39.8 | left out | written |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 0.47 | offgrid_last | 0.37 | offgrid_inner | 4.4 | written | written |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 0.13 | offgrid_inner | 0.20 | offgrid_last | 13.7 | written | written |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B cell_rise | 0.57 | offgrid_last | 0.45 | offgrid_inner | 1.6 | written | written |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B rise_transition | 0.34 | mid_slow_light | 0.55 | next_to_corner | 44.5 | written | written |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B cell_fall | 0.63 | offgrid_last | 0.47 | offgrid_inner | 1.6 | written | written |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | Y B fall_transition | 0.26 | offgrid_inner | 0.19 | offgrid_last | 20.9 | written | written |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | 0.60 | offgrid_inner | 0.45 | offgrid_inner | 2.4 | written | written |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 0.19 | next_to_corner | 0.21 | next_to_corner | 39.3 | written | written |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 0.65 | offgrid_inner | 0.50 | offgrid_inner | 1.1 | written | written |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 0.21 | offgrid_inner | 0.21 | offgrid_last | 19.2 | written | written |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | 0.55 | offgrid_last | 0.30 | offgrid_last | 5.2 | written | written |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 0.16 | offgrid_inner | 0.17 | offgrid_inner | 17.3 | written | written |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 0.61 | offgrid_last | 0.22 | offgrid_last | 1.2 | written | written |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 0.15 | offgrid_last | 0.20 | offgrid_last | 16.8 | written | written |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_rise | 0.67 | offgrid_last | 0.34 | offgrid_last | 3.6 | written | written |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B rise_transition | 0.16 | mid_slow_light | 0.25 | mid_slow_light | 19.7 | written | written |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_fall | 0.65 | offgrid_last | 0.22 | offgrid_last | 1.0 | written | written |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | Y B fall_transition | 0.14 | offgrid_last | 0.23 | offgrid_inner | 16.9 | written | written |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 0.47 | offgrid_last | 0.21 | offgrid_inner | 2.6 | written | left out |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 0.08 | offgrid_last | 0.07 | mid_slow_light | 6.4 | written | left out |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 0.61 | offgrid_last | 0.28 | offgrid_inner | 3.3 | written | left out |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 0.11 | offgrid_last | 0.03 | mid_reference | 3.8 | written | written |
+| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | 0.23 | offgrid_inner | 0.15 | offgrid_inner | 4.0 | written | written |
+| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 0.07 | offgrid_inner | 0.04 | mid_slow_light | 13.3 | written | written |
+| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 0.29 | offgrid_inner | 0.19 | offgrid_inner | 3.9 | written | written |
+| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 0.05 | offgrid_last | 0.07 | next_to_corner | 12.3 | written | written |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 0.31 | offgrid_last | 0.01 | offgrid_inner | 0.2 | written | written |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 0.53 | offgrid_last | 0.00 | none | 68.1 | written | left out |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 0.15 | offgrid_last | 0.02 | offgrid_last | 3.4 | written | left out |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 0.41 | offgrid_last | 0.17 | mid_slow_light | 7.9 | written | left out |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 0.32 | offgrid_last | 0.01 | offgrid_inner | 0.2 | written | written |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 0.54 | offgrid_last | 0.00 | none | 32.0 | written | left out |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 0.13 | offgrid_last | 0.01 | mid_last | 2.5 | written | left out |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 0.42 | offgrid_last | 0.22 | mid_slow_light | 20.2 | written | left out |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.36 | offgrid_last | 0.07 | offgrid_last | 1.7 | written | written |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.30 | mid_slow_light | 0.43 | mid_slow_light | 29.4 | written | written |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.35 | offgrid_last | 0.17 | offgrid_last | 5.4 | written | written |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.16 | offgrid_last | 0.16 | offgrid_last | 13.4 | written | written |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_rise | 0.38 | offgrid_last | 0.07 | offgrid_last | 1.6 | written | written |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 0.41 | mid_slow_light | 0.80 | mid_slow_light | 74.7 | written | written |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 0.50 | offgrid_last | 0.19 | offgrid_last | 2.0 | written | written |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 0.09 | offgrid_last | 0.18 | offgrid_last | 17.8 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.56 | offgrid_last | 0.48 | offgrid_inner | 2.1 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.30 | mid_slow_light | 1.05 | next_to_corner | 89.9 | written | left out |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.66 | offgrid_last | 0.52 | offgrid_inner | 1.1 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.36 | offgrid_inner | 0.33 | offgrid_inner | 21.7 | written | written |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.13 | offgrid_last | 0.04 | offgrid_inner | 4.2 | written | written |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.05 | mid_slow_light | 0.04 | offgrid_inner | 20.0 | written | written |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.13 | offgrid_last | 0.06 | offgrid_inner | 4.4 | written | written |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.06 | offgrid_inner | 0.06 | mid_slow_light | 11.7 | written | written |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.40 | offgrid_last | 0.33 | offgrid_inner | 4.8 | written | written |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.32 | mid_slow_light | 0.17 | mid_slow_light | 18.6 | written | written |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.54 | offgrid_last | 0.38 | offgrid_inner | 1.3 | written | written |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.00 | none | 0.00 | none | 17.1 | left out | left out |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_rise | 0.60 | offgrid_inner | 0.44 | offgrid_inner | 3.0 | written | written |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 0.33 | next_to_corner | 0.52 | next_to_corner | 29.7 | written | written |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 0.56 | offgrid_last | 0.41 | offgrid_inner | 1.1 | written | written |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 0.00 | none | 0.00 | none | 10.3 | left out | left out |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.45 | offgrid_last | 0.31 | offgrid_last | 2.4 | written | written |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.08 | offgrid_inner | 0.10 | offgrid_last | 18.7 | written | written |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.40 | offgrid_last | 0.31 | offgrid_last | 6.1 | written | written |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.08 | offgrid_last | 0.16 | offgrid_last | 13.6 | written | written |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | 0.48 | offgrid_last | 0.33 | offgrid_last | 2.0 | written | written |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 0.11 | offgrid_inner | 0.11 | offgrid_last | 20.4 | written | written |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 0.60 | offgrid_last | 0.46 | offgrid_last | 2.4 | written | written |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 0.04 | offgrid_inner | 0.11 | offgrid_inner | 20.9 | written | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.41 | offgrid_last | 0.20 | offgrid_last | 2.3 | written | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.16 | offgrid_last | 0.17 | offgrid_last | 7.6 | written | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.54 | offgrid_last | 0.34 | offgrid_last | 1.7 | written | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.08 | offgrid_last | 0.16 | offgrid_last | 22.7 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 0.36 | offgrid_last | 0.04 | offgrid_last | 3.7 | written | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 0.42 | offgrid_last | 0.21 | next_to_corner | 10.4 | written | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 0.49 | offgrid_last | 0.00 | offgrid_inner | 0.1 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 1.91 | mid_slow_light | 1.68 | mid_slow_light | 59.2 | left out | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 0.37 | offgrid_last | 0.03 | mid_last | 2.4 | written | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 0.39 | offgrid_last | 0.14 | mid_slow_light | 13.7 | written | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 0.49 | offgrid_last | 0.01 | offgrid_inner | 0.1 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 1.95 | next_to_corner | 1.01 | mid_slow_light | 25.9 | left out | left out |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.14 | offgrid_last | 0.09 | offgrid_inner | 4.5 | written | written |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.03 | offgrid_last | 0.02 | offgrid_last | 21.7 | written | written |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.11 | offgrid_last | 0.09 | offgrid_inner | 4.5 | written | written |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.04 | offgrid_last | 0.05 | mid_slow_light | 18.9 | written | written |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.43 | offgrid_last | 0.30 | offgrid_inner | 4.3 | written | written |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.17 | offgrid_inner | 0.15 | offgrid_last | 13.7 | written | written |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.51 | offgrid_last | 0.40 | offgrid_inner | 1.3 | written | written |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.42 | offgrid_inner | 0.12 | mid_slow_light | 23.4 | written | written |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | 0.59 | offgrid_last | 0.40 | offgrid_last | 3.1 | written | written |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 0.35 | offgrid_inner | 0.28 | offgrid_inner | 23.5 | written | written |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 0.56 | offgrid_last | 0.42 | offgrid_inner | 1.2 | written | written |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 0.00 | none | 0.00 | none | 58.4 | left out | left out |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 0.63 | offgrid_last | 0.32 | offgrid_last | 1.3 | written | written |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 0.17 | offgrid_inner | 0.28 | offgrid_last | 8.5 | written | written |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 0.63 | offgrid_last | 0.38 | offgrid_last | 0.8 | written | written |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 0.05 | offgrid_inner | 0.31 | offgrid_inner | 7.7 | written | written |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 0.44 | offgrid_last | 0.13 | offgrid_last | 3.4 | written | written |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 0.19 | offgrid_inner | 0.16 | offgrid_last | 11.7 | written | written |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 0.54 | offgrid_last | 0.03 | offgrid_last | 0.6 | written | written |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 0.17 | offgrid_inner | 0.24 | offgrid_last | 14.6 | written | written |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_rise | 0.49 | offgrid_last | 0.12 | offgrid_last | 2.0 | written | written |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 0.16 | offgrid_inner | 0.23 | offgrid_last | 10.3 | written | written |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 0.55 | offgrid_last | 0.03 | offgrid_last | 0.6 | written | written |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 0.19 | offgrid_inner | 0.25 | offgrid_last | 7.9 | written | written |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 0.56 | offgrid_inner | 0.29 | offgrid_inner | 1.2 | written | written |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 0.20 | offgrid_last | 0.26 | offgrid_inner | 10.0 | written | written |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 0.39 | offgrid_inner | 0.28 | offgrid_inner | 5.6 | written | written |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 0.22 | offgrid_last | 0.19 | offgrid_last | 64.3 | written | written |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B cell_rise | 0.60 | offgrid_inner | 0.34 | offgrid_inner | 1.2 | written | written |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 0.20 | offgrid_last | 0.29 | offgrid_inner | 9.5 | written | written |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 0.56 | offgrid_inner | 0.38 | offgrid_inner | 1.8 | written | written |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 0.18 | offgrid_last | 0.25 | offgrid_last | 16.6 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_rise | 0.52 | offgrid_last | 0.30 | offgrid_last | 3.4 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 0.09 | mid_slow_light | 0.18 | mid_slow_light | 18.2 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 0.81 | offgrid_last | 0.52 | offgrid_last | 0.4 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 0.39 | offgrid_last | 0.16 | offgrid_last | 25.3 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_rise | 0.41 | offgrid_last | 0.24 | offgrid_last | 5.4 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B rise_transition | 0.12 | offgrid_inner | 0.17 | mid_slow_light | 18.1 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B cell_fall | 0.76 | offgrid_last | 0.51 | offgrid_last | 0.5 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y B fall_transition | 0.37 | offgrid_last | 0.14 | offgrid_last | 14.8 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C cell_rise | 0.35 | offgrid_last | 0.18 | offgrid_last | 4.9 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C rise_transition | 0.16 | offgrid_inner | 0.18 | offgrid_inner | 14.2 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C cell_fall | 0.71 | offgrid_last | 0.49 | offgrid_last | 0.7 | written | written |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | Y C fall_transition | 0.35 | offgrid_last | 0.11 | offgrid_last | 18.0 | written | written |
+| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 0.22 | offgrid_inner | 0.15 | offgrid_inner | 4.7 | written | written |
+| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 0.05 | offgrid_inner | 0.06 | mid_slow_light | 12.3 | written | written |
+| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 0.30 | offgrid_inner | 0.21 | offgrid_inner | 4.7 | written | written |
+| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 0.04 | mid_slow_light | 0.04 | mid_slow_light | 7.8 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 0.60 | offgrid_inner | 0.49 | offgrid_inner | 1.6 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.19 | offgrid_last | 0.24 | offgrid_last | 8.1 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.62 | offgrid_inner | 0.50 | offgrid_inner | 0.9 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.28 | offgrid_inner | 0.25 | offgrid_last | 10.1 | written | written |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 0.57 | offgrid_last | 0.44 | offgrid_inner | 1.3 | written | written |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.32 | offgrid_inner | 0.27 | offgrid_last | 13.5 | written | written |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.44 | offgrid_last | 0.38 | offgrid_inner | 4.7 | written | written |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.16 | offgrid_inner | 0.14 | offgrid_last | 22.7 | written | written |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 0.59 | offgrid_last | 0.48 | offgrid_inner | 1.3 | written | written |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 0.35 | offgrid_inner | 0.27 | offgrid_last | 10.0 | written | written |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 0.62 | offgrid_last | 0.49 | offgrid_inner | 1.7 | written | written |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 0.34 | offgrid_inner | 0.25 | offgrid_inner | 16.1 | written | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 0.15 | offgrid_last | 0.04 | offgrid_last | 3.5 | written | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.05 | offgrid_inner | 0.03 | offgrid_inner | 7.7 | written | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.17 | offgrid_last | 0.07 | offgrid_last | 4.5 | written | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.04 | offgrid_inner | 0.05 | offgrid_inner | 13.6 | written | written |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 0.43 | offgrid_last | 0.18 | offgrid_last | 1.0 | written | written |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.15 | offgrid_last | 0.22 | offgrid_last | 8.6 | written | written |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.34 | offgrid_last | 0.21 | offgrid_last | 5.6 | written | written |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 0.00 | none | 0.16 | offgrid_last | 21.9 | left out | written |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_rise | 0.45 | offgrid_last | 0.19 | offgrid_last | 1.0 | written | written |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 0.15 | offgrid_last | 0.23 | offgrid_last | 8.2 | written | written |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 0.51 | offgrid_last | 0.28 | offgrid_last | 1.4 | written | written |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 0.13 | offgrid_inner | 0.19 | offgrid_last | 19.3 | written | written |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 0.25 | offgrid_last | 0.08 | offgrid_last | 0.9 | written | written |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.18 | offgrid_last | 0.20 | offgrid_last | 10.4 | written | written |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.39 | offgrid_last | 0.15 | offgrid_last | 0.6 | written | written |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 0.17 | offgrid_last | 0.20 | offgrid_last | 9.5 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 0.52 | offgrid_last | 0.35 | offgrid_last | 5.1 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.10 | offgrid_inner | 0.14 | offgrid_inner | 15.5 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.63 | offgrid_last | 0.33 | offgrid_last | 0.7 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.16 | offgrid_last | 0.26 | offgrid_last | 5.5 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 0.66 | offgrid_last | 0.43 | offgrid_last | 2.4 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 0.06 | offgrid_last | 0.22 | offgrid_inner | 13.4 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 0.64 | offgrid_last | 0.33 | offgrid_last | 0.7 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 0.17 | offgrid_last | 0.28 | offgrid_inner | 3.7 | written | written |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 0.14 | offgrid_last | 0.06 | offgrid_last | 4.7 | written | written |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.04 | mid_slow_light | 0.02 | offgrid_inner | 22.8 | written | written |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.15 | offgrid_last | 0.08 | offgrid_last | 5.3 | written | written |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 0.04 | offgrid_inner | 0.04 | offgrid_inner | 10.6 | written | written |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 0.42 | offgrid_inner | 0.38 | offgrid_inner | 5.0 | written | written |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.30 | next_to_corner | 0.15 | offgrid_last | 9.0 | written | written |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.56 | offgrid_last | 0.43 | offgrid_inner | 1.1 | written | written |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 0.44 | next_to_corner | 0.36 | next_to_corner | 35.6 | written | written |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B cell_rise | 0.61 | offgrid_inner | 0.51 | offgrid_inner | 3.0 | written | written |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 0.29 | offgrid_inner | 0.20 | offgrid_last | 14.0 | written | written |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 0.57 | offgrid_last | 0.46 | offgrid_inner | 1.0 | written | written |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 0.45 | next_to_corner | 0.75 | next_to_corner | 75.1 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.44 | offgrid_inner | 0.34 | offgrid_inner | 3.4 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.32 | next_to_corner | 0.61 | next_to_corner | 46.6 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.73 | offgrid_last | 0.53 | offgrid_last | 0.9 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.00 | none | 0.00 | none | 56.5 | left out | left out |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_rise | 0.32 | offgrid_last | 0.24 | offgrid_inner | 5.0 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 0.09 | offgrid_last | 0.12 | offgrid_last | 30.4 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 0.69 | offgrid_last | 0.52 | offgrid_last | 0.9 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 0.33 | offgrid_inner | 0.21 | offgrid_inner | 62.8 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C cell_rise | 0.25 | offgrid_last | 0.15 | offgrid_inner | 4.8 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C rise_transition | 0.12 | offgrid_last | 0.13 | offgrid_last | 14.4 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C cell_fall | 0.65 | offgrid_last | 0.51 | offgrid_last | 1.1 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | Y C fall_transition | 0.31 | offgrid_inner | 0.22 | offgrid_last | 40.2 | written | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.47 | offgrid_last | 0.33 | offgrid_last | 3.9 | written | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.32 | offgrid_inner | 0.42 | offgrid_inner | 22.9 | written | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.82 | offgrid_last | 0.54 | offgrid_last | 0.9 | written | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.00 | none | 0.23 | offgrid_inner | 35.1 | left out | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | 0.33 | offgrid_last | 0.23 | offgrid_last | 5.0 | written | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 0.19 | offgrid_inner | 0.14 | mid_slow_light | 20.4 | written | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 0.74 | offgrid_last | 0.51 | offgrid_last | 1.1 | written | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 0.32 | offgrid_last | 0.20 | offgrid_inner | 37.5 | written | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C cell_rise | 0.24 | offgrid_last | 0.13 | offgrid_last | 4.9 | written | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C rise_transition | 0.13 | offgrid_inner | 0.20 | offgrid_last | 14.4 | written | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C cell_fall | 0.65 | offgrid_last | 0.49 | offgrid_last | 1.3 | written | written |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | Y C fall_transition | 0.29 | offgrid_last | 0.16 | offgrid_inner | 34.6 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 0.35 | offgrid_last | 0.02 | mid_reference | 1.7 | written | left out |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 0.34 | mid_slow_light | 0.27 | mid_slow_light | 10.8 | written | left out |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 0.69 | offgrid_last | 0.01 | offgrid_inner | 0.7 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 0.36 | offgrid_inner | 0.41 | mid_last | 16.8 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | 0.35 | offgrid_last | 0.04 | offgrid_last | 2.4 | written | left out |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | 0.34 | offgrid_last | 0.47 | mid_slow_light | 30.6 | written | left out |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | 0.68 | offgrid_last | 0.01 | offgrid_inner | 0.6 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | 0.34 | offgrid_inner | 0.41 | mid_last | 15.6 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_rise | 0.37 | offgrid_last | 0.06 | offgrid_last | 2.7 | written | left out |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C rise_transition | 0.33 | offgrid_last | 0.38 | mid_slow_light | 41.6 | written | left out |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_fall | 0.68 | offgrid_last | 0.01 | offgrid_inner | 0.5 | written | written |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C fall_transition | 0.30 | offgrid_inner | 0.41 | mid_last | 17.9 | written | written |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 0.51 | offgrid_last | 0.06 | offgrid_last | 2.8 | written | left out |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 0.65 | mid_slow_light | 0.77 | mid_slow_light | 34.4 | written | left out |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 0.72 | offgrid_last | 0.00 | offgrid_inner | 0.5 | written | written |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 0.28 | offgrid_inner | 2.30 | mid_slow_light | 11.1 | written | left out |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | 0.48 | offgrid_last | 0.04 | mid_last | 1.8 | written | left out |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | 0.31 | offgrid_last | 0.29 | mid_last | 7.7 | written | left out |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | 0.72 | offgrid_last | 0.01 | offgrid_inner | 0.5 | written | written |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | 0.34 | mid_slow_light | 4.72 | mid_slow_light | 19.4 | written | left out |
+
+The worst late play-back of a written table is 0.80 of the bound, at mid_slow_light (NAND2xp5_ASAP7_75t_L tt_0p70v_25c Y B rise_transition).
+The worst early play-back of a written table is 0.82 of the bound, at offgrid_last (NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A cell_fall).
+The largest angle is 89.9 degrees (INVx1_ASAP7_75t_L tt_0p70v_25c Y A rise_transition).
+The worst model quality is 4.50 of the bound (NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition).
+254 of 14616 grid points lie outside the alpha = 1 model, in 76 of 240 tables.
 
 ## Left out
 
-- INVx1_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, early: play-back at unseen1 (20, 1.44): 44.4739325 against 41.954 (1.20128354 of the bound)
-- INVx1_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, late: play-back at unseen1 (20, 1.44): 164.663063 against 173.9172 (1.06420031 of the bound)
-- INVx1_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, early: fit point at 160, 0.72 misses its own -3 sigma run: 55.192645 against 58.46307 (1.11880029 of the bound)
-- INVx1_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, late: play-back at unseen2 (640, 11.52): 1518.99523 against 1791.23 (3.03964063 of the bound)
-- INVx1_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, early: play-back at unseen2 (640, 11.52): 320.561903 against 405.7727 (4.19992752 of the bound)
-- INVx1_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, late: play-back at unseen2 (640, 11.52): 1467.80013 against 1239.946 (3.67522669 of the bound)
-- INVx1_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, early: fit point at 160, 0.72 misses its own -3 sigma run: 43.8469097 against 48.78983 (2.02620929 of the bound)
-- INVx1_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: play-back at unseen2 (640, 11.52): 1351.08689 against 1622.034 (3.34083141 of the bound)
-- INVx1_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, early: play-back at unseen1 (20, 1.44): 66.8917418 against 62.4138 (1.43492043 of the bound)
-- INVx1_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, late: play-back at unseen1 (20, 1.44): 193.131926 against 204.0311 (1.06838355 of the bound)
-- INVx1_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, early: the sweep does not rise with the shift (slope -0.769439312 per volt)
-- INVx1_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, late: the sweep does not rise with the shift (slope -0.769439312 per volt)
-- INVx1_ASAP7_75t_R tt_0p335v_25c Y A cell_fall, early: play-back at unseen1 (20, 1.44): 57.4008617 against 52.7185 (1.77636377 of the bound)
-- INVx1_ASAP7_75t_R tt_0p335v_25c Y A cell_fall, late: play-back at unseen1 (20, 1.44): 223.308132 against 237.2525 (1.17548752 of the bound)
-- INVx1_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, early: the sweep does not rise with the shift (slope -58.0102839 per volt)
-- INVx1_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, late: the sweep does not rise with the shift (slope -58.0102839 per volt)
-- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, early: play-back at unseen2 (320, 5.76): 260.983955 against 318.5628 (3.61491332 of the bound)
-- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, late: play-back at unseen1 (20, 0.72): 541.108646 against 573.5759 (1.13209965 of the bound)
-- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, early: play-back at unseen2 (320, 5.76): 305.989868 against 281.3941 (1.74813674 of the bound)
-- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, late: play-back at unseen4 (320, 0.72): 233.46337 against 277.8664 (3.1959985 of the bound)
-- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, early: play-back at unseen2 (320, 5.76): 226.019366 against 287.5728 (4.28089403 of the bound)
-- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, late: play-back at unseen1 (20, 0.72): 519.909395 against 549.1542 (1.06508536 of the bound)
-- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, early: fit point at 2560, 2.88 misses its own -3 sigma run: 196.929544 against 211.9548 (1.41777927 of the bound)
-- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: play-back at unseen4 (320, 0.72): 231.405641 against 272.1634 (2.99509478 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, early: play-back at unseen1 (20, 0.72): 38.3878009 against 36.31359 (1.03710547 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, late: play-back at unseen2 (320, 5.76): 1218.97075 against 1154.628 (1.11451917 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, early: play-back at unseen2 (320, 5.76): 361.301717 against 296.3894 (4.38020502 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, late: play-back at unseen2 (320, 5.76): 1485.15409 against 1761.532 (3.1379267 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, early: play-back at unseen2 (320, 5.76): 274.094241 against 300.9662 (1.78571274 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, late: play-back at unseen4 (320, 0.72): 359.533338 against 290.2464 (4.77435293 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, early: play-back at unseen2 (320, 5.76): 383.483432 against 328.2308 (3.36669391 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: play-back at unseen2 (320, 5.76): 1084.42151 against 1209.623 (2.07009106 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B cell_rise, early: play-back at unseen1 (20, 0.72): 38.0810791 against 35.96242 (1.05932953 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B cell_rise, late: play-back at unseen2 (320, 5.76): 1211.66452 against 1147.005 (1.1274496 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B rise_transition, early: fit point at 80, 0.36 misses its own -3 sigma run: 33.0092126 against 35.04026 (1.0155237 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B rise_transition, late: play-back at unseen2 (320, 5.76): 1460.55607 against 1737.391 (3.18678902 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B cell_fall, early: play-back at unseen2 (320, 5.76): 271.044482 against 297.0859 (1.75312377 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B cell_fall, late: play-back at unseen4 (320, 0.72): 361.198189 against 284.8467 (5.36088283 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B fall_transition, early: play-back at unseen2 (320, 5.76): 385.59479 against 332.4125 (3.19977679 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B fall_transition, late: play-back at unseen2 (320, 5.76): 1070.32736 against 1209.196 (2.29687561 of the bound)
-- HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, early: play-back at unseen1 (20, 0.72): 128.004416 against 121.5986 (1.05360028 of the bound)
-- HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, late: play-back at unseen1 (20, 0.72): 705.195566 against 777.9218 (1.86975694 of the bound)
-- HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, early: fit point at 5120, 0.36 misses its own -3 sigma run: 224.812166 against 238.9591 (1.18404644 of the bound)
-- HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, late: play-back at unseen4 (640, 0.72): 286.159265 against 319.353 (2.07881151 of the bound)
-- HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A cell_fall, early: play-back at unseen1 (20, 0.72): 138.956632 against 130.5197 (1.29282121 of the bound)
-- HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A cell_fall, late: play-back at unseen2 (640, 5.76): 1983.33046 against 1778.755 (2.30020956 of the bound)
-- HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, early: fit point at 5120, 0.36 misses its own -3 sigma run: 223.234874 against 239.0579 (1.32378186 of the bound)
-- HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, late: play-back at unseen4 (640, 0.72): 344.286942 against 389.9486 (2.34193216 of the bound)
-- NAND2xp5_ASAP7_75t_L ss_0p63v_100c Y A rise_transition, early: play-back at unseen4 (160, 0.72): 49.4333561 against 52.05867 (1.00859815 of the bound)
-- NAND2xp5_ASAP7_75t_L ss_0p63v_100c Y A rise_transition, late: play-back at unseen4 (160, 0.72): 56.7702828 against 52.81838 (1.49641197 of the bound)
-- NAND2xp5_ASAP7_75t_L ss_0p63v_100c Y B rise_transition, early: play-back at unseen4 (160, 0.72): 47.2892901 against 50.18069 (1.15239542 of the bound)
-- NAND2xp5_ASAP7_75t_L ss_0p63v_100c Y B rise_transition, late: play-back at unseen4 (160, 0.72): 53.828741 against 50.78995 (1.19661113 of the bound)
-- INVx1_ASAP7_75t_L ss_0p63v_100c Y A fall_transition, late: play-back at unseen6 (160, 5.76): 86.3076573 against 81.85594 (1.08769561 of the bound)
-- NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y A rise_transition, early: play-back at unseen4 (320, 0.72): 82.3240407 against 88.2979 (1.3531147 of the bound)
-- NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y A rise_transition, late: play-back at unseen4 (320, 0.72): 105.253976 against 96.97812 (1.70674704 of the bound)
-- NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y A cell_fall, late: play-back at unseen2 (320, 5.76): 219.373983 against 208.0141 (1.09222239 of the bound)
-- NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y A fall_transition, early: play-back at unseen2 (320, 5.76): 190.140419 against 200.3482 (1.01900398 of the bound)
-- NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y A fall_transition, late: play-back at unseen2 (320, 5.76): 234.668898 against 219.3247 (1.39922205 of the bound)
-- NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y B rise_transition, early: play-back at unseen4 (320, 0.72): 88.0094512 against 93.61268 (1.19710894 of the bound)
-- NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y B rise_transition, late: play-back at unseen4 (320, 0.72): 106.548462 against 97.67534 (1.81686026 of the bound)
-- NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y B cell_fall, late: play-back at unseen2 (320, 5.76): 218.485138 against 206.8231 (1.12773067 of the bound)
-- NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y B fall_transition, early: play-back at unseen6 (320, 2.88): 133.393792 against 141.5591 (1.15362526 of the bound)
-- NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y B fall_transition, late: play-back at unseen2 (320, 5.76): 229.428877 against 216.2328 (1.22054351 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, early: play-back at unseen1 (20, 0.72): 58.2873593 against 53.88057 (1.63576196 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, late: play-back at unseen1 (20, 0.72): 219.979727 against 233.0953 (1.12534001 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, early: the sweep does not rise with the shift (slope -0.636255104 per volt)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, late: the sweep does not rise with the shift (slope -0.636255104 per volt)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y A cell_fall, early: play-back at unseen1 (20, 0.72): 82.8071345 against 78.05679 (1.21715088 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y A cell_fall, late: play-back at unseen4 (640, 0.72): 648.622759 against 541.979 (3.93534654 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, early: play-back at unseen2 (640, 5.76): 686.367509 against 591.2926 (3.21583287 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, late: play-back at unseen2 (640, 5.76): 1720.94413 against 1898.672 (1.87212824 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y B cell_rise, early: play-back at unseen1 (20, 0.72): 58.235559 against 53.81788 (1.64171426 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y B cell_rise, late: play-back at unseen1 (20, 0.72): 216.189246 against 229.2826 (1.14211493 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y B rise_transition, early: the sweep does not rise with the shift (slope -18.5813058 per volt)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y B rise_transition, late: the sweep does not rise with the shift (slope -18.5813058 per volt)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y B cell_fall, early: play-back at unseen1 (20, 0.72): 83.2521382 against 78.04197 (1.33522211 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y B cell_fall, late: play-back at unseen4 (640, 0.72): 642.777692 against 526.0438 (4.43818145 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y B fall_transition, early: play-back at unseen2 (640, 5.76): 690.643789 against 595.3136 (3.20268809 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y B fall_transition, late: play-back at unseen2 (640, 5.76): 1703.6624 against 1898.656 (2.0540171 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, early: play-back at unseen1 (20, 0.72): 111.771091 against 105.6391 (1.1609321 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, late: play-back at unseen2 (1280, 5.76): 2491.34754 against 2320.17 (1.47556028 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, early: play-back at unseen2 (1280, 5.76): 1204.84408 against 1025.876 (3.48907828 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, late: play-back at unseen2 (1280, 5.76): 2587.5583 against 2971.394 (2.58353957 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A cell_fall, early: fit point at 5, 0.36 misses its own -3 sigma run: 30.8075741 against 33.20574 (1.19908296 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A cell_fall, late: play-back at unseen1 (20, 0.72): 801.754686 against 856.1364 (1.27039837 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, early: fit point at 5, 0.36 misses its own -3 sigma run: 43.8760628 against 46.5555 (1.15107224 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, late: play-back at unseen2 (1280, 5.76): 6418.64424 against 8086.176 (4.12440135 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B cell_rise, early: play-back at unseen1 (20, 0.72): 114.421347 against 107.7308 (1.24208622 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B cell_rise, late: play-back at unseen2 (1280, 5.76): 2502.96419 against 2342.666 (1.36851087 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B rise_transition, early: play-back at unseen2 (1280, 5.76): 1211.85899 against 1044.231 (3.21055377 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B rise_transition, late: play-back at unseen2 (1280, 5.76): 2558.08482 against 2967.915 (2.76173802 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B cell_fall, early: fit point at 5, 0.36 misses its own -3 sigma run: 31.0137235 against 33.34942 (1.16784825 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B cell_fall, late: play-back at unseen1 (20, 0.72): 786.341507 against 842.0987 (1.32424365 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B fall_transition, early: fit point at 5, 0.36 misses its own -3 sigma run: 41.5173314 against 44.00423 (1.13029977 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B fall_transition, late: play-back at unseen2 (1280, 5.76): 6230.43672 against 8008.994 (4.44139994 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y A rise_transition, early: play-back at unseen4 (160, 0.72): 42.5369 against 45.21057 (1.18276323 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y A rise_transition, late: play-back at unseen4 (160, 0.72): 51.6253411 against 48.0824 (1.47369562 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, early: play-back at unseen4 (160, 0.72): 43.8087976 against 46.81808 (1.2855215 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, late: play-back at unseen4 (160, 0.72): 53.506356 against 50.31417 (1.26890138 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y B rise_transition, late: play-back at unseen4 (160, 0.72): 53.9281054 against 49.49454 (1.79153715 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y B fall_transition, early: play-back at unseen4 (160, 0.72): 42.1461972 against 44.78521 (1.17851977 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y B fall_transition, late: play-back at unseen4 (160, 0.72): 50.0522391 against 47.47825 (1.08428138 of the bound)
-- INVx1_ASAP7_75t_L ff_0p77v_0c Y A rise_transition, early: the sweep does not rise with the shift (slope -0.00193334718 per volt)
-- INVx1_ASAP7_75t_L ff_0p77v_0c Y A rise_transition, late: the sweep does not rise with the shift (slope -0.00193334718 per volt)
-- NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y A rise_transition, late: play-back at unseen2 (160, 5.76): 117.500284 against 111.3507 (1.10454347 of the bound)
-- NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y A fall_transition, early: play-back at unseen6 (160, 2.88): 67.3751534 against 71.68726 (1.2030329 of the bound)
-- NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y A fall_transition, late: play-back at unseen2 (160, 5.76): 115.727948 against 107.8173 (1.46741715 of the bound)
-- NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y B rise_transition, early: play-back at unseen4 (160, 0.72): 38.327197 against 40.6376 (1.13707649 of the bound)
-- NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y B rise_transition, late: play-back at unseen6 (160, 2.88): 81.9704641 against 77.21047 (1.23299187 of the bound)
-- NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y B fall_transition, early: play-back at unseen6 (160, 2.88): 66.3739231 against 70.40538 (1.14521274 of the bound)
-- NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y B fall_transition, late: play-back at unseen2 (160, 5.76): 112.812536 against 106.2595 (1.23340246 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, early: play-back at unseen1 (20, 0.72): 73.9306142 against 69.94027 (1.14107201 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, late: play-back at unseen1 (20, 0.72): 238.679133 against 251.7341 (1.03720292 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, early: play-back at unseen2 (640, 5.76): 786.515842 against 681.5087 (3.08160826 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, late: fit point at 5120, 0.36 misses its own +3 sigma run: 1155.91377 against 1100.812 (1.00111136 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, early: fit point at 5, 0.36 misses its own -3 sigma run: 15.0258893 against 18.52544 (1.74977536 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, late: fit point at 5120, 2.88 misses its own +3 sigma run: 4391.16187 against 4630.385 (1.03327531 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, early: fit point at 5, 0.36 misses its own -3 sigma run: 23.3465737 against 26.89042 (1.77192317 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: play-back at unseen2 (640, 5.76): 5591.93889 against 6821.585 (3.60516248 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B cell_rise, early: play-back at unseen1 (20, 0.72): 74.723262 against 69.74968 (1.42612325 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B cell_rise, late: play-back at unseen1 (20, 0.72): 248.866865 against 263.1881 (1.08828892 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B rise_transition, early: play-back at unseen1 (20, 0.72): 107.767072 against 102.5806 (1.0111993 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B rise_transition, late: play-back at unseen2 (640, 5.76): 2159.91114 against 2463.397 (2.46396227 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B cell_fall, early: fit point at 5, 0.36 misses its own -3 sigma run: 15.125026 against 18.54515 (1.71006201 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B cell_fall, late: fit point at 5120, 2.88 misses its own +3 sigma run: 4361.3269 against 4592.147 (1.00528184 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B fall_transition, early: fit point at 5, 0.36 misses its own -3 sigma run: 21.6190479 against 25.10284 (1.74189603 of the bound)
-- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B fall_transition, late: play-back at unseen2 (640, 5.76): 5516.41212 against 6744.809 (3.64249569 of the bound)
-- INVx1_ASAP7_75t_R ss_0p63v_100c Y A rise_transition, late: play-back at unseen6 (320, 5.76): 162.87299 against 154.3975 (1.09787919 of the bound)
-- NOR2xp33_ASAP7_75t_R ss_0p63v_100c Y A cell_fall, early: play-back at unseen2 (320, 5.76): 160.622158 against 169.3369 (1.02927851 of the bound)
-- NOR2xp33_ASAP7_75t_R ss_0p63v_100c Y A cell_fall, late: play-back at unseen2 (320, 5.76): 263.444742 against 248.0031 (1.24527817 of the bound)
-- NOR2xp33_ASAP7_75t_R ss_0p63v_100c Y A fall_transition, early: play-back at unseen6 (320, 2.88): 139.159879 against 146.731 (1.03197287 of the bound)
-- NOR2xp33_ASAP7_75t_R ss_0p63v_100c Y A fall_transition, late: play-back at unseen1 (20, 0.72): 36.1436679 against 38.44143 (1.14888103 of the bound)
-- NOR2xp33_ASAP7_75t_R ss_0p63v_100c Y B cell_fall, early: play-back at unseen2 (320, 5.76): 159.51958 against 168.2862 (1.0418703 of the bound)
-- NOR2xp33_ASAP7_75t_R ss_0p63v_100c Y B cell_fall, late: play-back at unseen2 (320, 5.76): 262.200382 against 246.6407 (1.26172864 of the bound)
-- NOR2xp33_ASAP7_75t_R ss_0p63v_100c Y B fall_transition, early: play-back at unseen6 (320, 2.88): 136.892306 against 144.5169 (1.05518374 of the bound)
-- NOR2xp33_ASAP7_75t_R ss_0p63v_100c Y B fall_transition, late: play-back at unseen1 (20, 0.72): 33.0581672 against 35.39032 (1.16607638 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p70v_25c Y A rise_transition, late: play-back at unseen6 (160, 2.88): 77.1016387 against 72.64515 (1.22691981 of the bound)
-- NAND2xp5_ASAP7_75t_R tt_0p70v_25c Y B rise_transition, late: play-back at unseen6 (160, 2.88): 76.0973292 against 71.55676 (1.26908184 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p70v_25c Y A fall_transition, early: fit point at 1280, 0.36 misses its own -3 sigma run: 133.099716 against 140.3986 (1.03973745 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p70v_25c Y A fall_transition, late: play-back at unseen6 (320, 2.88): 131.149607 against 122.3276 (1.44235752 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p70v_25c Y B fall_transition, early: fit point at 1280, 0.36 misses its own -3 sigma run: 129.640889 against 136.514 (1.00694599 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p70v_25c Y B fall_transition, late: play-back at unseen6 (320, 2.88): 129.266828 against 120.7302 (1.41416617 of the bound)
-- NOR2xp33_ASAP7_75t_R ff_0p77v_0c Y A fall_transition, late: play-back at unseen6 (160, 2.88): 77.7090096 against 73.87791 (1.03714348 of the bound)
-- NOR2xp33_ASAP7_75t_R ff_0p77v_0c Y B fall_transition, late: play-back at unseen6 (160, 2.88): 76.3506036 against 72.57727 (1.0398114 of the bound)
-- NOR3xp33_ASAP7_75t_L ss_0p63v_100c Y A rise_transition, late: play-back at unseen4 (320, 0.72): 100.893872 against 93.12871 (1.66761939 of the bound)
-- NOR3xp33_ASAP7_75t_L ss_0p63v_100c Y A cell_fall, early: play-back at offgrid_last (960, 17.28): 219.277056 against 230.8635 (1.00374842 of the bound)
-- NOR3xp33_ASAP7_75t_L ss_0p63v_100c Y A fall_transition, late: play-back at unseen2 (320, 5.76): 153.576231 against 144.4849 (1.25844727 of the bound)
-- NOR3xp33_ASAP7_75t_L ss_0p63v_100c Y B rise_transition, early: play-back at unseen4 (320, 0.72): 84.7097964 against 89.94111 (1.16327531 of the bound)
-- NOR3xp33_ASAP7_75t_L ss_0p63v_100c Y B rise_transition, late: play-back at unseen4 (320, 0.72): 101.674744 against 94.60417 (1.49477008 of the bound)
-- NOR3xp33_ASAP7_75t_L ss_0p63v_100c Y B fall_transition, late: play-back at unseen2 (320, 5.76): 157.066241 against 147.2519 (1.3330002 of the bound)
-- NOR3xp33_ASAP7_75t_L ss_0p63v_100c Y C rise_transition, early: play-back at unseen4 (320, 0.72): 80.523734 against 85.74829 (1.21857965 of the bound)
-- NOR3xp33_ASAP7_75t_L ss_0p63v_100c Y C rise_transition, late: play-back at unseen4 (320, 0.72): 103.000761 against 96.71334 (1.30021787 of the bound)
-- NOR3xp33_ASAP7_75t_L ss_0p63v_100c Y C fall_transition, late: play-back at unseen2 (320, 5.76): 160.761604 against 149.8869 (1.45105469 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, early: play-back at unseen2 (640, 5.76): 596.191843 against 637.4809 (1.29538177 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, late: play-back at unseen4 (640, 0.72): 581.392964 against 492.1835 (3.62504897 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, early: play-back at unseen2 (640, 5.76): 891.17461 against 827.9385 (1.52755572 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, late: play-back at unseen2 (640, 5.76): 1758.98997 against 1935.604 (1.8248984 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, early: play-back at unseen2 (640, 5.76): 249.08115 against 347.6615 (5.67105358 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, late: play-back at unseen2 (640, 5.76): 1670.18847 against 1300.958 (5.6762858 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, early: fit point at 160, 0.36 misses its own -3 sigma run: 40.9040302 against 47.85621 (2.9054452 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: play-back at unseen2 (640, 5.76): 1390.00429 against 1691.482 (3.56465761 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y B cell_rise, early: play-back at unseen2 (640, 5.76): 606.011835 against 649.1977 (1.33043802 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y B cell_rise, late: play-back at unseen4 (640, 0.72): 588.892751 against 506.6078 (3.24846761 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y B rise_transition, early: play-back at unseen2 (640, 5.76): 898.42599 against 820.2083 (1.90726405 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y B rise_transition, late: play-back at unseen2 (640, 5.76): 1767.29948 against 1936.918 (1.751427 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y B cell_fall, early: play-back at unseen2 (640, 5.76): 249.855981 against 348.8751 (5.67647955 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y B cell_fall, late: play-back at unseen2 (640, 5.76): 1682.339 against 1312.168 (5.64212818 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y B fall_transition, early: fit point at 160, 0.36 misses its own -3 sigma run: 42.670219 against 49.39302 (2.72216641 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y B fall_transition, late: play-back at unseen2 (640, 5.76): 1412.45696 against 1716.39 (3.54153824 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C cell_rise, early: play-back at unseen2 (640, 5.76): 607.902372 against 650.8199 (1.3188757 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C cell_rise, late: play-back at unseen4 (640, 0.72): 587.982848 against 508.4223 (3.1297033 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C rise_transition, early: play-back at unseen2 (640, 5.76): 900.746137 against 815.9116 (2.07950314 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C rise_transition, late: play-back at unseen2 (640, 5.76): 1780.97164 against 1936.96 (1.61065132 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C cell_fall, early: play-back at unseen2 (640, 5.76): 250.696326 against 350.454 (5.69305382 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C cell_fall, late: play-back at unseen2 (640, 5.76): 1700.73909 against 1328.504 (5.6038234 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C fall_transition, early: fit point at 160, 0.36 misses its own -3 sigma run: 43.5214847 against 50.23124 (2.67154677 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C fall_transition, late: play-back at unseen2 (640, 5.76): 1427.62083 against 1737.276 (3.56483561 of the bound)
-- NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A rise_transition, early: play-back at unseen4 (160, 0.72): 38.2373899 against 40.27986 (1.01413964 of the bound)
-- NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A rise_transition, late: play-back at unseen4 (160, 0.72): 44.9751731 against 42.82631 (1.00352473 of the bound)
-- NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y B rise_transition, late: play-back at unseen4 (160, 0.72): 45.7268219 against 43.34291 (1.10002392 of the bound)
-- NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y C rise_transition, late: play-back at unseen2 (160, 5.76): 115.369561 against 108.8956 (1.18902165 of the bound)
-- NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y C fall_transition, late: play-back at unseen2 (160, 5.76): 79.7367903 against 75.60984 (1.09164371 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, late: play-back at unseen2 (160, 5.76): 87.7795993 against 82.80919 (1.20044872 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y B rise_transition, late: play-back at unseen4 (160, 0.72): 52.2077552 against 48.17194 (1.67558759 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y B fall_transition, late: play-back at unseen2 (160, 5.76): 89.8895366 against 84.40573 (1.29939202 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y C rise_transition, late: play-back at unseen4 (160, 0.72): 51.841937 against 48.43681 (1.40600797 of the bound)
-- NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y C fall_transition, early: the sweep does not rise with the shift (slope -0.540148872 per volt)
-- NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y C fall_transition, late: the sweep does not rise with the shift (slope -0.540148872 per volt)
+- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, late: pair tail: late minus mean 368.71925 against 785.334766 of the pair seed (36.1830426 of 15 % of sigma 76.7607304)
+- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, late: pair tail: late minus mean 303.79435 against 334.649116 of the pair seed (3.50984105 of 15 % of sigma 58.6061985)
+- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, late: pair tail: late minus mean 359.933 against 399.406226 of the pair seed (3.47444068 of 15 % of sigma 75.7402014)
+- HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: pair tail: late minus mean 321.9748 against 358.265787 of the pair seed (4.24551039 of 15 % of sigma 56.9872386)
+- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, early: play-back at mid_slow_light (640, 0.72): 185.247936 against 200.6198 (1.53243739 of the bound)
+- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, late: play-back at mid_slow_light (640, 0.72): 312.343413 against 288.7121 (1.63701576 of the bound)
+- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A cell_fall, late: pair tail: late minus mean 111.93555 against 195.951234 of the pair seed (19.9091779 of 15 % of sigma 28.1329826)
+- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: pair tail: late minus mean 169.4177 against 278.563978 of the pair seed (17.5087809 of 15 % of sigma 41.5586815)
+- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B rise_transition, late: play-back at mid_slow_light (640, 0.72): 290.635826 against 202.2825 (8.73563717 of the bound)
+- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B cell_fall, late: pair tail: late minus mean 117.5034 against 140.205292 of the pair seed (5.28838518 of 15 % of sigma 28.6185562)
+- NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B fall_transition, late: pair tail: late minus mean 169.4396 against 213.366492 of the pair seed (7.0479126 of 15 % of sigma 41.550735)
+- NAND2xp5_ASAP7_75t_L ss_0p63v_100c Y A rise_transition, early: the lower 3-sigma point at (640, 2.88) is not below typical as printed (parabola, addition -1.41683341e-05)
+- HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, late: pair tail: late minus mean 491.94745 against 431.541468 of the pair seed (4.11399511 of 15 % of sigma 97.8869767)
+- HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, late: pair tail: late minus mean 295.225 against 321.660828 of the pair seed (2.74622933 of 15 % of sigma 64.1748484)
+- HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A cell_fall, late: pair tail: late minus mean 364.52805 against 428.175011 of the pair seed (4.88946525 of 15 % of sigma 86.7810797)
+- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, late: the upper 3-sigma point at (5120, 1.44) is not above typical as printed (parabola, addition 0.000589238686)
+- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y A cell_fall, late: pair tail: late minus mean 158.76035 against 174.706179 of the pair seed (2.57996236 of 15 % of sigma 41.2042928)
+- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, late: pair tail: late minus mean 239.66555 against 253.245682 of the pair seed (1.47027229 of 15 % of sigma 61.5764945)
+- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y B rise_transition, late: the upper 3-sigma point at (5120, 0.36) is not above typical as printed (parabola, addition 0.00785687819)
+- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y B cell_fall, late: pair tail: late minus mean 163.64355 against 171.731908 of the pair seed (1.27937664 of 15 % of sigma 42.1473913)
+- NAND2xp5_ASAP7_75t_R tt_0p335v_25c Y B fall_transition, late: pair tail: late minus mean 239.6883 against 252.339044 of the pair seed (1.36964039 of 15 % of sigma 61.5769595)
+- INVx1_ASAP7_75t_L tt_0p70v_25c Y A rise_transition, late: play-back at next_to_corner (320, 1.44): 60.30329 against 63.6387 (1.04823323 of the bound)
+- NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, early: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
+- NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, late: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
+- NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y B fall_transition, early: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
+- NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y B fall_transition, late: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
+- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, late: pair tail: late minus mean 228.2347 against 259.809808 of the pair seed (3.52405937 of 15 % of sigma 59.7324559)
+- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, late: pair tail: late minus mean 349.97175 against 375.818877 of the pair seed (1.92994844 of 15 % of sigma 89.284345)
+- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, early: play-back at mid_slow_light (2560, 0.72): 531.865611 against 588.0062 (1.90952371 of the bound)
+- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, late: play-back at mid_slow_light (2560, 0.72): 995.515276 against 1086.7 (1.67819497 of the bound)
+- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B cell_rise, late: pair tail: late minus mean 237.40875 against 261.180602 of the pair seed (2.60783424 of 15 % of sigma 60.7703556)
+- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B rise_transition, late: pair tail: late minus mean 349.72615 against 388.52749 of the pair seed (2.90144884 of 15 % of sigma 89.1539408)
+- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B fall_transition, early: play-back at next_to_corner (5120, 0.72): 1067.99791 against 1183.351 (1.94960059 of the bound)
+- NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B fall_transition, late: play-back at mid_slow_light (2560, 0.72): 623.852 against 593.8941 (1.00886336 of the bound)
+- NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y B fall_transition, early: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
+- NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y B fall_transition, late: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
+- NAND2xp5_ASAP7_75t_R ff_0p77v_0c Y A fall_transition, early: the lower 3-sigma point at (80, 0.72) is not below typical as printed (parabola, addition -2.38953664e-06)
+- NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, early: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
+- NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, late: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
+- NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A fall_transition, early: the lower 3-sigma point at (20, 0.36) is not below typical as printed (parabola, addition -4.87504204e-06)
+- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, late: pair tail: late minus mean 139.82955 against 154.46592 of the pair seed (2.49816664 of 15 % of sigma 39.0589642)
+- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, late: pair tail: late minus mean 200.48825 against 226.299134 of the pair seed (3.01864499 of 15 % of sigma 57.0032441)
+- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y B cell_rise, late: pair tail: late minus mean 134.8645 against 145.470693 of the pair seed (1.83129828 of 15 % of sigma 38.6108332)
+- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y B rise_transition, late: pair tail: late minus mean 200.4703 against 223.766919 of the pair seed (2.72458163 of 15 % of sigma 57.0035385)
+- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C cell_rise, late: pair tail: late minus mean 132.6153 against 153.6444 of the pair seed (3.66530049 of 15 % of sigma 38.2489786)
+- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C rise_transition, late: pair tail: late minus mean 200.47215 against 226.809146 of the pair seed (3.08015513 of 15 % of sigma 57.0036132)
+- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, late: pair tail: late minus mean 209.09405 against 240.744712 of the pair seed (4.08528496 of 15 % of sigma 51.6498648)
+- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, late: pair tail: late minus mean 335.8532 against 374.951639 of the pair seed (3.20707568 of 15 % of sigma 81.2753682)
+- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: play-back at mid_slow_light (2560, 0.72): 952.5029 against 854.369 (2.2972252 of the bound)
+- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B cell_rise, late: pair tail: late minus mean 221.17975 against 240.294954 of the pair seed (2.40574854 of 15 % of sigma 52.9709128)
+- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B rise_transition, late: pair tail: late minus mean 335.86395 against 361.886978 of the pair seed (2.13457236 of 15 % of sigma 81.2747596)
+- NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B fall_transition, late: play-back at mid_slow_light (2560, 0.72): 1005.269 against 813.3206 (4.72011652 of the bound)
 
-The worst late play-back of a written table is 0.97 of the bound (NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y B fall_transition).
-The worst early play-back of a written table is 0.98 of the bound (INVx1_ASAP7_75t_L tt_0p70v_25c Y A rise_transition).
+## Tails at the pair corners
+
+The 3-sigma points are weighted quantiles of the importance-sampled dies. The early and late errors are shares of 0.15 of the reference sigma, and above 1 misses. The effective count is the lesser of the two sides.
+
+| cell | corner | table | lower (ps) | upper (ps) | early error | late error | effective count |
+|---|---|---|---|---|---|---|---|
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 90.54 | 321.32 | 0.05 | 0.08 | 2.4 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 108.01 | 477.54 | 0.05 | 0.06 | 2.4 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 72.74 | 301.82 | 0.00 | 0.01 | 2.1 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 71.26 | 432.46 | 0.00 | 0.01 | 2.1 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 128.15 | 374.73 | 0.00 | 0.04 | 4.7 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 160.71 | 557.52 | 0.00 | 0.02 | 4.7 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 112.27 | 431.99 | 0.02 | 0.05 | 2.0 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 124.67 | 635.16 | 0.02 | 0.03 | 2.0 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 119.24 | 1018.06 | 0.07 | 36.18 | 2.4 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 86.71 | 519.82 | 0.06 | 3.51 | 2.4 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 114.94 | 637.66 | 0.31 | 3.47 | 1.6 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 65.11 | 512.58 | 0.29 | 4.25 | 1.6 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 75.98 | 354.74 | 0.15 | 0.09 | 1.4 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 82.64 | 513.15 | 0.14 | 0.12 | 1.4 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 89.38 | 342.47 | 0.04 | 19.91 | 4.7 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 93.51 | 452.85 | 0.10 | 17.51 | 4.7 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | 75.45 | 346.70 | 0.12 | 0.23 | 5.4 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | 79.61 | 490.85 | 0.13 | 0.23 | 5.4 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | 86.02 | 284.41 | 0.08 | 5.29 | 3.6 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | 93.94 | 387.65 | 0.08 | 7.05 | 3.6 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 179.69 | 772.61 | 0.37 | 4.11 | 2.2 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 132.22 | 576.68 | 0.01 | 2.75 | 2.2 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 185.41 | 774.58 | 0.15 | 4.89 | 1.1 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 112.53 | 671.26 | 0.04 | 0.23 | 1.1 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 106.57 | 390.24 | 0.03 | 0.06 | 4.8 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 120.84 | 561.33 | 0.03 | 0.06 | 4.8 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 147.72 | 410.04 | 0.18 | 2.58 | 2.7 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 171.83 | 551.73 | 0.51 | 1.47 | 2.7 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 106.11 | 385.21 | 0.12 | 0.21 | 5.1 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 117.69 | 543.27 | 0.11 | 0.16 | 5.1 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 145.31 | 405.85 | 0.31 | 1.28 | 2.7 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 170.31 | 550.83 | 0.34 | 1.37 | 2.7 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 297.83 | 687.99 | 0.20 | 3.52 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 276.73 | 841.29 | 0.05 | 1.93 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 221.01 | 1544.99 | 0.15 | 0.48 | 1.9 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 150.86 | 2256.89 | 0.16 | 0.27 | 1.9 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 293.59 | 686.33 | 0.27 | 2.61 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 282.97 | 854.16 | 0.17 | 2.90 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 220.59 | 1530.45 | 0.02 | 0.10 | 2.2 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 146.64 | 2192.77 | 0.03 | 0.04 | 2.2 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 169.75 | 411.28 | 0.45 | 2.50 | 10.3 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 243.73 | 596.86 | 0.37 | 3.02 | 10.3 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 63.29 | 357.17 | 0.10 | 0.15 | 4.0 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 55.36 | 495.54 | 0.11 | 0.13 | 4.0 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | 176.98 | 409.53 | 0.43 | 1.83 | 9.8 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | 243.60 | 594.32 | 0.35 | 2.72 | 9.8 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | 63.83 | 367.12 | 0.16 | 0.20 | 6.2 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | 57.44 | 517.73 | 0.17 | 0.18 | 6.2 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_rise | 181.80 | 421.58 | 0.51 | 3.67 | 8.6 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C rise_transition | 244.32 | 597.37 | 0.44 | 3.08 | 8.6 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_fall | 64.36 | 382.04 | 0.09 | 0.01 | 2.2 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C fall_transition | 58.94 | 535.74 | 0.08 | 0.11 | 2.2 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 135.01 | 478.51 | 0.02 | 4.09 | 4.9 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 185.14 | 716.62 | 0.09 | 3.21 | 4.9 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 71.15 | 1198.93 | 0.32 | 0.76 | 4.4 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 78.85 | 1906.99 | 0.72 | 0.41 | 4.4 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_rise | 132.13 | 477.45 | 0.02 | 2.41 | 4.6 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B rise_transition | 185.10 | 703.56 | 0.09 | 2.13 | 4.6 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B cell_fall | 71.13 | 1185.23 | 0.04 | 0.25 | 1.7 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | Y B fall_transition | 76.53 | 1842.38 | 0.04 | 0.11 | 1.7 |
+
+The largest late tail error is 36.18 of 0.15 sigma (HB1xp67_ASAP7_75t_L tt_0p285v_25c Y A cell_rise).
+The largest early tail error is 0.72 of 0.15 sigma (NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition).
+The least effective count is 1.1 (HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A cell_fall).
+
+## Written tables against 34207cc
+
+Each count is the written tables of a view out of the tables of the cell at the corner. The 34207cc counts are derived from the `project:views:` rows of `signoff/pending` at that commit. The last rows add up each corner and the whole sample.
+
+| cell | corner | early 34207cc | early 8ca0166 | late 34207cc | late 8ca0166 | mean 34207cc | mean 8ca0166 |
+|---|---|---|---|---|---|---|---|
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 11 of 12 | 11 of 12 | 7 of 12 | 11 of 12 | 12 of 12 | 10 of 12 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | 11 of 12 | 11 of 12 | 8 of 12 | 12 of 12 | 12 of 12 | 10 of 12 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | 9 of 12 | 12 of 12 | 6 of 12 | 12 of 12 | 12 of 12 | 11 of 12 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 0 of 12 | 12 of 12 | 0 of 12 | 6 of 12 | 11 of 12 | 11 of 12 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | 4 of 4 | 4 of 4 | 4 of 4 | 3 of 4 | 4 of 4 | 3 of 4 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | 3 of 4 | 4 of 4 | 3 of 4 | 4 of 4 | 4 of 4 | 2 of 4 |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | 4 of 4 | 4 of 4 | 3 of 4 | 4 of 4 | 4 of 4 | 2 of 4 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | 0 of 4 | 4 of 4 | 0 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 6 of 8 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 7 of 8 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | 6 of 8 | 7 of 8 | 6 of 8 | 8 of 8 | 8 of 8 | 6 of 8 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | 0 of 8 | 7 of 8 | 0 of 8 | 2 of 8 | 8 of 8 | 8 of 8 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | 5 of 8 | 6 of 8 | 4 of 8 | 6 of 8 | 8 of 8 | 8 of 8 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | 5 of 8 | 7 of 8 | 4 of 8 | 7 of 8 | 8 of 8 | 7 of 8 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | 4 of 8 | 8 of 8 | 2 of 8 | 8 of 8 | 8 of 8 | 6 of 8 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | 0 of 8 | 8 of 8 | 0 of 8 | 2 of 8 | 4 of 8 | 5 of 8 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 3 of 4 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | 0 of 4 | 4 of 4 | 0 of 4 | 0 of 4 | 4 of 4 | 4 of 4 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 3 of 4 |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 3 of 4 |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | 4 of 4 | 4 of 4 | 3 of 4 | 4 of 4 | 4 of 4 | 3 of 4 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | 0 of 4 | 4 of 4 | 0 of 4 | 4 of 4 | 4 of 4 | 2 of 4 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 8 of 8 | 8 of 8 | 6 of 8 | 8 of 8 | 8 of 8 | 7 of 8 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | 8 of 8 | 7 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 7 of 8 |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | 0 of 8 | 8 of 8 | 0 of 8 | 2 of 8 | 8 of 8 | 7 of 8 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | 6 of 8 | 8 of 8 | 6 of 8 | 8 of 8 | 8 of 8 | 7 of 8 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | 8 of 8 | 8 of 8 | 6 of 8 | 8 of 8 | 8 of 8 | 7 of 8 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | 4 of 8 | 8 of 8 | 4 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | 0 of 8 | 6 of 8 | 0 of 8 | 2 of 8 | 4 of 8 | 8 of 8 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | 0 of 4 | 4 of 4 | 0 of 4 | 1 of 4 | 4 of 4 | 4 of 4 |
+| all | tt_0p70v_25c | 54 of 60 | 57 of 60 | 47 of 60 | 56 of 60 | 60 of 60 | 51 of 60 |
+| all | ff_0p77v_0c | 55 of 60 | 57 of 60 | 49 of 60 | 59 of 60 | 60 of 60 | 51 of 60 |
+| all | ss_0p63v_100c | 47 of 60 | 59 of 60 | 40 of 60 | 60 of 60 | 60 of 60 | 52 of 60 |
+| all | tt_0p285v_25c | 0 of 36 | 35 of 36 | 0 of 36 | 14 of 36 | 31 of 36 | 32 of 36 |
+| all | tt_0p335v_25c | 0 of 24 | 22 of 24 | 0 of 24 | 9 of 24 | 20 of 24 | 21 of 24 |
+| all | all | 156 of 240 | 230 of 240 | 136 of 240 | 198 of 240 | 231 of 240 | 207 of 240 |
 
 ## Cost
 
-Seconds are the ngspice time of the whole cell and corner, the typical grid included. The plan's count is 18 K + 108 + 5 (2 K + 4) transients an output for K devices.
+Seconds are the ngspice time of the whole cell and corner, the typical grid included. The plan's count is 2 K L + 4 G + 14 + 5 (2 K + 5) transients an output for K devices, L lattice points and G grid points, taken for the largest table of the cell and corner.
 
-| cell | corner | devices | fit grid | transients | plan's count | ngspice (s) | peak (MB) |
-|---|---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | 2 | 3x3 | 243 | 184 | 39 | 98 |
-| INVx1_ASAP7_75t_R | tt_0p335v_25c | 2 | 3x3 | 243 | 184 | 48 | 98 |
-| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | 4 | 3x3 | 334 | 240 | 90 | 109 |
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | 4 | 3x3 | 341 | 240 | 141 | 113 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | 4 | 3x3 | 331 | 240 | 122 | 120 |
-| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | 4 | 3x3 | 323 | 240 | 79 | 120 |
-| INVx1_ASAP7_75t_L | ss_0p63v_100c | 2 | 3x3 | 243 | 184 | 20 | 120 |
-| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | 4 | 3x3 | 323 | 240 | 58 | 120 |
-| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | 4 | 3x3 | 323 | 240 | 48 | 120 |
-| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | 4 | 3x3 | 323 | 240 | 223 | 120 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | 2 | 3x3 | 243 | 184 | 16 | 127 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | 4 | 3x3 | 355 | 240 | 246 | 127 |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | 4 | 3x3 | 323 | 240 | 64 | 131 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | 4 | 3x3 | 323 | 240 | 40 | 131 |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | 4 | 3x3 | 326 | 240 | 82 | 132 |
-| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | 4 | 3x3 | 323 | 240 | 42 | 132 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | 2 | 3x3 | 243 | 184 | 13 | 133 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | 4 | 3x3 | 323 | 240 | 62 | 133 |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | 4 | 3x3 | 389 | 240 | 344 | 133 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | 4 | 3x3 | 323 | 240 | 53 | 137 |
-| INVx1_ASAP7_75t_R | ss_0p63v_100c | 2 | 3x3 | 243 | 184 | 26 | 137 |
-| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | 4 | 3x3 | 323 | 240 | 82 | 141 |
-| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | 4 | 3x3 | 328 | 240 | 64 | 141 |
-| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | 4 | 3x3 | 323 | 240 | 55 | 141 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | 2 | 3x3 | 243 | 184 | 17 | 143 |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 4 | 3x3 | 323 | 240 | 65 | 143 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | 4 | 3x3 | 323 | 240 | 43 | 143 |
-| INVx1_ASAP7_75t_R | ff_0p77v_0c | 2 | 3x3 | 243 | 184 | 14 | 145 |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | 4 | 3x3 | 324 | 240 | 53 | 144 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | 4 | 3x3 | 323 | 240 | 98 | 144 |
-| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | 4 | 3x3 | 323 | 240 | 32 | 144 |
-| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | 4 | 3x3 | 324 | 240 | 74 | 144 |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | 6 | 3x3 | 403 | 296 | 480 | 143 |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 6 | 3x3 | 403 | 296 | 611 | 144 |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | 6 | 3x3 | 403 | 296 | 427 | 144 |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 6 | 3x3 | 408 | 296 | 493 | 144 |
+| cell | corner | devices | lattice | grid points | transients | plan's count | ngspice (s) | peak (MB) |
+|---|---|---|---|---|---|---|---|---|
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | 2 | 6x4 | 77 | 1215 | 463 | 96 | 106 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | 2 | 6x4 | 77 | 1211 | 463 | 127 | 109 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 70 | 1454 | 551 | 207 | 116 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 70 | 1448 | 551 | 304 | 125 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | 4 | 5x4 | 56 | 800 | 463 | 116 | 128 |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | 2 | 5x4 | 56 | 684 | 363 | 32 | 128 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | 4 | 5x4 | 63 | 816 | 491 | 76 | 129 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | 4 | 6x4 | 77 | 1724 | 579 | 296 | 130 |
+| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | 4 | 5x4 | 56 | 800 | 463 | 83 | 130 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | 4 | 6x4 | 77 | 1324 | 579 | 455 | 134 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | 4 | 4x4 | 49 | 729 | 403 | 73 | 137 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | 2 | 5x4 | 56 | 684 | 363 | 24 | 139 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | 4 | 4x4 | 49 | 727 | 403 | 49 | 140 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | 4 | 5x4 | 56 | 803 | 463 | 139 | 141 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | 4 | 4x4 | 49 | 727 | 403 | 65 | 141 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | 2 | 4x4 | 49 | 631 | 319 | 17 | 141 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | 4 | 7x4 | 84 | 1691 | 639 | 625 | 145 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | 4 | 4x4 | 49 | 727 | 403 | 51 | 149 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | 4 | 5x4 | 56 | 800 | 463 | 83 | 149 |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | 2 | 5x4 | 63 | 703 | 391 | 39 | 149 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | 4 | 5x4 | 63 | 817 | 491 | 78 | 149 |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | 4 | 5x4 | 56 | 800 | 463 | 105 | 149 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | 6 | 5x4 | 63 | 930 | 591 | 633 | 150 |
+| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | 4 | 5x4 | 56 | 800 | 463 | 81 | 156 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | 2 | 5x4 | 56 | 684 | 363 | 27 | 156 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 4 | 5x4 | 56 | 803 | 463 | 103 | 156 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | 4 | 4x4 | 49 | 727 | 403 | 59 | 156 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | 4 | 4x4 | 49 | 729 | 403 | 73 | 156 |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | 2 | 4x4 | 49 | 631 | 319 | 21 | 156 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | 4 | 5x4 | 63 | 815 | 491 | 166 | 156 |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | 4 | 4x4 | 49 | 727 | 403 | 44 | 156 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | 4 | 5x4 | 56 | 800 | 463 | 120 | 156 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 6 | 5x4 | 56 | 924 | 563 | 601 | 156 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | 6 | 5x4 | 56 | 920 | 563 | 615 | 156 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 6 | 6x4 | 77 | 1484 | 695 | 1133 | 156 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 77 | 2501 | 579 | 1214 | 285 |
 
