@@ -41,7 +41,9 @@ struct PlaybackPoint {
 };
 std::vector<PlaybackPoint> playback_points(const std::vector<double>& slews, const std::vector<double>& loads);
 
-// Names of the play-back points on which the mean view is also checked by Monte Carlo.
+// Names of the play-back points in their order, and of those on which the mean view is also
+// checked by Monte Carlo.
+extern const std::vector<std::string> kPlaybackPointNames;
 extern const std::vector<std::string> kMeanCheckPointNames;
 
 // Index of the largest value, the first at a tie; throws std::invalid_argument on an empty list or

@@ -7,6 +7,8 @@
 
 namespace racorr::app {
 
+const std::vector<std::string> kPlaybackPointNames = {"mid_reference",  "mid_last",      "mid_slow_light",
+                                                      "next_to_corner", "offgrid_inner", "offgrid_last"};
 const std::vector<std::string> kMeanCheckPointNames = {"mid_reference", "mid_last", "offgrid_inner", "offgrid_last"};
 
 std::vector<PlaybackPoint> playback_points(const std::vector<double>& slews, const std::vector<double>& loads) {
@@ -24,13 +26,13 @@ std::vector<PlaybackPoint> playback_points(const std::vector<double>& slews, con
     return PlaybackPoint{name, slews[i], loads[j], double(i), double(j)};
   };
   std::vector<PlaybackPoint> candidates = {
-      grid_point("mid_reference", beside(slew_middles, reference_row), beside(load_middles, reference_column)),
-      grid_point("mid_last", slew_middles.back(), load_middles.back()),
-      grid_point("mid_slow_light", slew_middles.back(), load_middles.front()),
-      grid_point("next_to_corner", n - 2, 1),
-      {"offgrid_inner", 0.5 * (slews[inner_row] + slews[inner_row + 1]), 0.5 * (loads[inner_column] + loads[inner_column + 1]),
+      grid_point(kPlaybackPointNames[0], beside(slew_middles, reference_row), beside(load_middles, reference_column)),
+      grid_point(kPlaybackPointNames[1], slew_middles.back(), load_middles.back()),
+      grid_point(kPlaybackPointNames[2], slew_middles.back(), load_middles.front()),
+      grid_point(kPlaybackPointNames[3], n - 2, 1),
+      {kPlaybackPointNames[4], 0.5 * (slews[inner_row] + slews[inner_row + 1]), 0.5 * (loads[inner_column] + loads[inner_column + 1]),
        inner_row + 0.5, inner_column + 0.5},
-      {"offgrid_last", 0.5 * (slews[n - 2] + slews[n - 1]), 0.5 * (loads[m - 2] + loads[m - 1]), n - 1.5, m - 1.5},
+      {kPlaybackPointNames[5], 0.5 * (slews[n - 2] + slews[n - 1]), 0.5 * (loads[m - 2] + loads[m - 1]), n - 1.5, m - 1.5},
   };
   std::vector<PlaybackPoint> points;
   for (const auto& point : candidates) {

@@ -15,6 +15,7 @@
 #include <sstream>
 #include <tuple>
 
+#include "app/statistical.h"
 #include "app/verify_views.h"
 #include "liberty/reader.h"
 #include "model/lattice.h"
@@ -26,8 +27,6 @@ namespace racorr::app {
 
 const std::vector<std::string> kTableKinds = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
 const std::vector<std::string> kFitParameters = {"t0", "a", "mu", "sigma"};
-const std::vector<std::string> kPlaybackPoints = {"mid_reference", "mid_last",      "mid_slow_light",
-                                                   "next_to_corner", "offgrid_inner", "offgrid_last"};
 
 namespace {
 
@@ -476,7 +475,6 @@ double playback_error(double written, double run, double picoseconds) {
 
 // MEAN VIEW
 
-const std::vector<std::string> kMeanCheckPoints = {"mid_reference", "mid_last", "offgrid_inner", "offgrid_last"};
 
 namespace {
 
@@ -684,7 +682,7 @@ MeanCheckFile parse_mean_check(std::istream& input, const std::string& path, con
     row.table = reader.text(3);
     row.point = reader.text(4);
     check_arc_fields(reader, row.arc, row.table);
-    if (!contains(kMeanCheckPoints, row.point)) reader.problem("'" + row.point + "' is not a mean check point");
+    if (!contains(kMeanCheckPointNames, row.point)) reader.problem("'" + row.point + "' is not a mean check point");
     row.slew = reader.number(5);
     row.load = reader.number(6);
     row.samples = reader.count(7);
@@ -781,7 +779,7 @@ MeanPlaybackFile parse_mean_playback(std::istream& input, const std::string& pat
     row.table = reader.text(3);
     row.point = reader.text(4);
     check_arc_fields(reader, row.arc, row.table);
-    if (!contains(kPlaybackPoints, row.point)) reader.problem("'" + row.point + "' is not a play-back point");
+    if (!contains(kPlaybackPointNames, row.point)) reader.problem("'" + row.point + "' is not a play-back point");
     row.slew = reader.number(5);
     row.load = reader.number(6);
     row.typical = reader.number(7);
@@ -838,7 +836,7 @@ CheckResult check_mean_playback(const LibraryView& mean, const std::map<std::str
                                 format(row.model_mean) + ", error " + format(error, 4) + " of the bound");
     }
 
-    require_points(mean, cell, seen, kPlaybackPoints, head, file.path, result);
+    require_points(mean, cell, seen, kPlaybackPointNames, head, file.path, result);
   }
   return result;
 }
@@ -894,7 +892,7 @@ CheckResult check_mean_points(const LibraryView& mean, const std::map<std::strin
                                 " after " + std::to_string(row.samples) + " samples");
     }
 
-    require_points(mean, cell, seen, kMeanCheckPoints, head, file.path, result);
+    require_points(mean, cell, seen, kMeanCheckPointNames, head, file.path, result);
   }
   result.summary = samples_range(result);
   return result;

@@ -24,7 +24,6 @@ struct VerifyError : std::runtime_error {
 extern const std::vector<std::string> kTableKinds;     // cell_rise, rise_transition, cell_fall, fall_transition
 extern const std::vector<std::string> kFitParameters;  // t0, a, mu, sigma
 // mid_reference, mid_last, mid_slow_light, offgrid_inner, offgrid_last
-extern const std::vector<std::string> kPlaybackPoints;
 
 std::string fit_attribute(const std::string& table, const std::string& parameter);  // racorr_cell_rise_t0
 
@@ -126,7 +125,6 @@ double playback_error(double written, double run, double picoseconds);
 
 // MEAN VIEW
 
-extern const std::vector<std::string> kMeanCheckPoints;  // mid_reference, mid_last, offgrid_inner, offgrid_last
 constexpr size_t kMeanCheckPilot = 25, kMeanCheckLimit = 200;  // samples a mean check point runs
 
 // Early below mean below late at every entry, where the early and late libraries of the flavour
@@ -187,7 +185,7 @@ std::string mean_check_path(const std::string& build, const std::string& flavour
 
 // The written mean table at each check point against its control-variate mean, with the play-back
 // bound. A row whose standard error is above a quarter of the bound is undecided and misses. Every
-// table of the library needs a row at each of its play-back points that kMeanCheckPoints names. A
+// table of the library needs a row at each of its play-back points that kMeanCheckPointNames names. A
 // row of a group that the library leaves out is a note where the typical library holds the group,
 // and a miss otherwise.
 CheckResult check_mean_points(const LibraryView& mean, const std::map<std::string, MeanCheckFile>& files,

@@ -111,7 +111,7 @@ PlaybackFile parse_playback(std::istream& input, const std::string& path, const 
     row.point = reader.text(4);
     if (row.arc.pin.empty() || row.arc.related_pin.empty()) reader.problem("pin or related_pin is empty");
     if (!contains(kTableKinds, row.table)) reader.problem("'" + row.table + "' is not a table kind");
-    if (!contains(kPlaybackPoints, row.point)) reader.problem("'" + row.point + "' is not a play-back point");
+    if (!contains(kPlaybackPointNames, row.point)) reader.problem("'" + row.point + "' is not a play-back point");
     row.slew = reader.number(5);
     row.load = reader.number(6);
     row.minus3 = reader.number(7);

@@ -19,7 +19,7 @@ struct NamedPoint {
   size_t row = 0, column = 0;  // grid indices, on the grid only
 };
 
-// The play-back points of a table on these axes, in the order of kPlaybackPoints, less any point
+// The play-back points of a table on these axes, in the order of kPlaybackPointNames, less any point
 // that repeats an earlier one. Throws VerifyError where an axis has fewer than three points.
 std::vector<NamedPoint> playback_places(const std::vector<double>& slews, const std::vector<double>& loads);
 
