@@ -35,8 +35,8 @@ Each row is a failing case found against the plan before design work, by reviewe
    * - DR-5
      - The aged late view counts the aging shift twice (1.75 T0 or 1.93 T0 against 1.43 T0).
      - serious
-     - Aged late and early views use the fresh model with the aged effective shift applied once in the CDF.
-     - pending: ``project:view:aged``
+     - Aged late and early views use the fresh model with the aged effective shift applied once in the CDF. Superseded by DR-26: the aged views are the method run again on the aged netlist, and the fresh model at the aged effective shift is only reported.
+     - The aged typical entry of NOR3xp33 (L) at 20 ps, 2.88 fF, TT 0.70 V against a deck of its own with the aged PMOS shifts (``tests/hand/nor3_aged_typical.py`` in ``tests/check.sh``); the aged late tables played back at the aged shifts plus 3 sigma by ``racorr verify``; the closed form against the aged runs per arc in ``doc/reports/aging_ci.md``, and ``AgingClosedForm.ValueByHand`` and ``AgingClosedForm.RowsAgainstTheAgedRuns``
    * - DR-6
      - NOR3xp33 (L) NMOS sigma changes by 22 % depending on whether BUFx4 (L) is listed.
      - serious
@@ -61,7 +61,7 @@ Each row is a failing case found against the plan before design work, by reviewe
      - The NMOS aging patch test failed on a clean copy because fall moved by -5.3 % at one fit point.
      - medium
      - The test reads a named point (20 ps, 2.88 fF) and compares the rise change with four times the fall change.
-     - pending: ``project:fault:nmos-aging``
+     - ``tests/aging/nor3_aged_change.py`` on the clean build in ``tests/check.sh`` and as ``[[fault]] nmos_aging_shift`` in ``signoff/faults_aged.toml``, run by ``signoff run signoff/aged.toml``; ``AgedDeck.EverySourceCarriesItsOwnShift`` checks the written aged deck source by source
    * - DR-11
      - Two of the three fall-out estimates were equal by algebra.
      - medium
@@ -105,8 +105,8 @@ These cases were found by reading the plan, without simulation.
    * - DR-16
      - With no time unit in the power law, 10 years as ``t = 10`` gives a shift 17.8 times too small.
      - serious
-     - To be built with ``age``: ``t`` in seconds, ``--years`` converted, units of every ``nbti.toml`` key stated, one shift and one lifetime against a hand calculation.
-     - pending: ``project:verb:age``
+     - ``t`` in seconds, ``--years`` converted (3.156e7 s a year), the unit of every ``nbti.toml`` key stated beside it, one shift and one lifetime against a hand calculation.
+     - ``Nbti.DcShiftMatchesHandCalculation`` (which also shows that 10 years read as 10 s is 17.8 times smaller) and ``Nbti.DcLifetimeMatchesHandCalculation``; ``tests/cases/aging/nbti.toml``
 
 Review of the revised statistical method
 ----------------------------------------
@@ -454,7 +454,7 @@ With the sweep's response ``g`` alone, the seed pair of a run of the CI sample a
 Review of the third revision
 ----------------------------
 
-The third revision runs every grid point at -3 and +3 sigma along a direction interpolated from a lattice of every second index, takes the alpha = 1 model through the three runs, plays the tables back at points midway between lattice points, and compares late and early with importance-sampled dies of the pair seed. It was reviewed once before it was built, by one reviewer with the requirements, the plan, the CI run at 34207cc and short ngspice probes. The rows below keep the three findings that this build covers. DR-24 (FAx1) and DR-26 (aged views) belong to parts not built yet (``project:cells:FAx1_ASAP7_75t_SL``, ``project:view:aged``).
+The third revision runs every grid point at -3 and +3 sigma along a direction interpolated from a lattice of every second index, takes the alpha = 1 model through the three runs, plays the tables back at points midway between lattice points, and compares late and early with importance-sampled dies of the pair seed. It was reviewed once before it was built, by one reviewer with the requirements, the plan, the CI run at 34207cc and short ngspice probes. The rows below keep the four findings that are built. DR-24 (FAx1) belongs to a part not built yet (``project:cells:FAx1_ASAP7_75t_SL``).
 
 .. list-table::
    :header-rows: 1
@@ -480,6 +480,11 @@ The third revision runs every grid point at -3 and +3 sigma along a direction in
      - serious
      - The pair seed runs 100 importance-sampled dies around each of +3 and -3 sigma, and the written late minus mean and mean minus early must agree with their weighted 3-sigma points within 15 % of the cell sigma, in ``racorr char`` (which leaves a table that misses out) and in ``racorr verify``.
      - ``Importance.UpperThreeSigmaPointOfALognormal``, ``Importance.LowerThreeSigmaPointOfALognormal``, ``StatisticalInverter.TailPointsMatchHandDecksAtThreeSigma``, ``VerifyTail.LateJustInsideAndJustPastFifteenPercent``; the tail figures of the CI run in ``doc/reports/monte_carlo_ci.md``
+   * - DR-26
+     - The three-point model at the reference points puts its pole 5.2 to 7.1 sigma out for the rise arcs that NBTI slows; read past +3 sigma it gives NAND2xp5 (L) +23.5 % at +4 sigma and +376 % at +5 sigma against the runs.
+     - serious
+     - The aged views are the method run again on the aged netlist (``racorr age``): aged typical grid, lattice sensitivities, shifted runs at every grid point around the aged point, play-back, Monte Carlo and the seed pair. The fresh model at the aged effective shift is reported per arc beside the aged runs and never written as a table.
+     - The aged views of L at tt_0p70v_25c and tt_0p285v_25c in CI, checked by ``racorr verify`` like the fresh ones and signed off by ``signoff run signoff/aged.toml``; the closed form and its error per arc in ``doc/reports/aging_ci.md``
 
 Review of the build plan of the third revision
 ----------------------------------------------

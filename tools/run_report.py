@@ -25,11 +25,13 @@ def arc_items(report):
             yield cell, corner, rest, item
 
 
+# The aged configuration judges the aged libraries, whose rows in char.tsv carry " (aged)".
 def worst_arcs(report):
     worst = {}
+    suffix = " (aged)" if report["name"].startswith("aged-") else ""
     for cell, corner, rest, item in arc_items(report):
         share, error, percent = arc_error(item)
-        key = (cell, corner)
+        key = (cell, corner + suffix)
         if key not in worst or share > worst[key][0]:
             worst[key] = (share, error, percent, rest)
     return worst
@@ -97,7 +99,8 @@ def per_cell(arguments, reports, rows):
     worst = {}
     for report in reports:
         worst.update(worst_arcs(report))
-    medians = {(name.rsplit("-", 1)[1], corner): value for (name, corner), value in medians_of(reports).items()}
+    medians = {(name.rsplit("-", 1)[1], corner): value for (name, corner), value in medians_of(reports).items()
+               if not name.startswith("aged-")}
     print("| cell | corner | worst arc item | error (ps) | error (%) | kit median (%) | max step (ps) | step cap | session (s) | peak (MB) |")
     print("|---|---|---|---|---|---|---|---|---|---|")
     for row in rows:

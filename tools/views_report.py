@@ -2,6 +2,7 @@
 import argparse
 import csv
 import math
+import os
 import re
 import sys
 
@@ -361,9 +362,9 @@ def cost_section(rows):
     return out
 
 
-def render(rows, command, commit, before=None):
-    out = ["# Early and late views of the CI sample\n",
-           f"`{command}` at commit {commit}. Every figure below is from its `build/report/views.tsv`.\n"]
+def render(rows, command, commit, before=None, title="Early and late views of the CI sample", source="views.tsv"):
+    out = [f"# {title}\n",
+           f"`{command}` at commit {commit}. Every figure below is from its `build/report/{source}`.\n"]
     out += model_section(rows)
     out += playback_section(rows)
     out += left_out_section(rows)
@@ -380,6 +381,7 @@ def main():
     parser.add_argument("--command", required=True)
     parser.add_argument("--commit", required=True)
     parser.add_argument("--before", help="written counts of an earlier commit, from tools/views_before.py")
+    parser.add_argument("--title", default="Early and late views of the CI sample")
     arguments = parser.parse_args()
     try:
         rows = read_views(arguments.views)
@@ -390,7 +392,8 @@ def main():
     if not rows:
         print(f"views report: {arguments.views} holds no table", file=sys.stderr)
         return 1
-    print(render(rows, arguments.command, arguments.commit, before))
+    print(render(rows, arguments.command, arguments.commit, before, arguments.title,
+                 os.path.basename(arguments.views)))
     return 0
 
 

@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <chrono>
+#include <deque>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -11,6 +12,10 @@
 #include <set>
 #include <thread>
 
+#include "aging/nbti.h"
+#include "app/aging_closed_form.h"
+#include "app/aging_plan.h"
+#include "app/char_files.h"
 #include "app/char_options.h"
 #include "app/characterise.h"
 #include "app/run_report.h"
@@ -35,78 +40,44 @@ struct Job {
   kit::Corner corner;
   double cost = 0;
   TypicalResult result;
+  const AgedCell* aged = nullptr;  // the aged run of the cell and corner; null for the fresh one
 };
+
+// Fresh and aged outputs of a flavour and corner go to their own folders and libraries.
+std::string prefix(bool aged) { return aged ? "aged_" : ""; }
 
 // One flavour's corners, each written as soon as its last job ends.
 struct FlavourRun {
   std::map<kit::Process, kit::Header> headers;
   std::vector<kit::Corner> corners;
-  std::map<std::string, int> outstanding;  // jobs not ended, by corner
-  std::map<std::string, std::string> libraries;  // written library path, by corner
+  std::map<std::string, int> outstanding;  // jobs not ended, by prefix and corner
+  std::map<std::string, std::string> libraries;  // written library path, by prefix and corner
   std::map<std::string, std::string> mean_libraries;
-  std::vector<std::string> written_cells;
+  std::vector<std::string> written_cells, aged_cells;
   sim::DeviceSigma sigma;
 };
 
-void write_model_files(const std::string& build, const std::string& flavour, const std::string& corner,
-                       const std::string& cell, const StatisticalResult& statistics) {
-  std::string folder = build + "/model/" + flavour + "/" + corner;
+// The shifts and lifetimes of the aged corners, and at every aged cell and corner the fresh model
+// read at the aged effective shift beside the aged runs.
+void write_aging_reports(const std::string& folder, const std::vector<Job>& jobs, const std::deque<AgedCell>& aged,
+                         const std::vector<CornerLifetime>& lifetimes, std::map<std::string, FlavourRun>& flavours) {
   fs::create_directories(folder);
-  std::ofstream(folder + "/" + cell + ".csv") << statistics.model_csv;
-  std::ofstream(folder + "/" + cell + ".playback.csv") << statistics.playback_csv;
-  if (!statistics.has_mean) return;
-  std::ofstream(folder + "/" + cell + ".samples.csv") << statistics.samples_csv;
-  std::ofstream(folder + "/" + cell + ".mc.csv") << statistics.monte_carlo_csv;
-  std::ofstream(folder + "/" + cell + ".histogram.csv") << statistics.histogram_csv;
-  std::ofstream(folder + "/" + cell + ".meancheck.csv") << statistics.mean_check_csv;
-  std::ofstream(folder + "/" + cell + ".meanplayback.csv") << statistics.mean_playback_csv;
-  if (!statistics.tail_csv.empty()) std::ofstream(folder + "/" + cell + ".tail.csv") << statistics.tail_csv;
-}
-
-std::string views_header() {
-  return "flavour\tcell\tcorner\tarc\tspread\tt0\ta\tmu\tsigma\theadroom\tquality\toutside_model\tgrid_points\t"
-         "playback_early\tplayback_late\tplayback_point_early\tplayback_point_late\tangle\tearly\tlate\t"
-         "ngspice_seconds\tpeak_mb\tdevices\ttransients\tlattice\tsamples\tfailed\tplain_mean\tplain_sigma\tcv_mean\t"
-         "cv_mean_error\tcv_sigma\tmodel_mean\tmodel_sigma\tlate_value\tpair_cv_mean\tpair_cv_sigma\ttail_upper\t"
-         "tail_lower\ttail_late_error\ttail_early_error\ttail_effective\tmean_check\tmean_check_samples\t"
-         "mean_playback\tmean\n";
-}
-
-void views_report(const std::string& build, const std::string& flavour, const Job& job) {
-  std::ofstream out(build + "/report/views.tsv", std::ios::app);
-  const CornerReport& cost = job.result.report;
-  const StatisticalResult& statistics = job.result.statistics;
-  auto optional = [](bool has, double value) { return has ? sim::number(value) : std::string("none"); };
-  auto text = [](const std::string& value) { return value.empty() ? std::string("none") : value; };
-  for (const auto& item : statistics.summaries) {
-    out << flavour << "\t" << job.cell->name << "\t" << job.corner.name << "\t" << item.arc << "\t"
-        << (item.has_spread ? "yes" : "no") << "\t" << item.t0 << "\t" << item.a << "\t" << item.mu << "\t"
-        << item.sigma << "\t" << item.headroom << "\t" << optional(item.quality >= 0, item.quality) << "\t"
-        << item.outside_model << "\t" << item.grid_points << "\t" << item.playback_error[0] << "\t"
-        << item.playback_error[1] << "\t" << text(item.playback_point[0]) << "\t" << text(item.playback_point[1])
-        << "\t" << item.angle;
-    for (int side : {0, 1}) out << "\t" << (item.problem[side].empty() ? "written" : "left out: " + item.problem[side]);
-    out << "\t" << cost.seconds + cost.cached_seconds << "\t" << cost.peak_kilobytes / 1024.0 << "\t"
-        << statistics.devices << "\t" << statistics.transients << "\t" << statistics.lattice_rows.size() << "x"
-        << statistics.lattice_columns.size();
-    if (!item.has_samples) {
-      out << "\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone\tnone";
-    } else {
-      out << "\t" << item.samples << "\t" << item.failed << "\t" << item.plain_mean << "\t" << item.plain_sigma << "\t"
-          << item.cv_mean << "\t" << item.cv_mean_error << "\t" << optional(item.has_cv_sigma, item.cv_sigma) << "\t"
-          << item.model_mean << "\t" << item.model_sigma << "\t" << optional(item.has_late, item.late) << "\t"
-          << optional(item.has_pair, item.pair_cv_mean) << "\t" << optional(item.has_pair_cv_sigma, item.pair_cv_sigma);
+  std::ofstream(folder + "/aging_devices.tsv") << aged_devices_tsv({aged.begin(), aged.end()});
+  std::ofstream(folder + "/aging_lifetimes.tsv") << lifetimes_tsv(lifetimes);
+  std::ofstream closed(folder + "/aging_closed_form.tsv");
+  closed << closed_form_header();
+  for (const auto& job : jobs) {
+    if (!job.aged || !job.result.complete || !job.result.statistics.complete) continue;
+    for (const auto& fresh : jobs) {
+      if (fresh.aged || fresh.cell != job.cell || fresh.corner.name != job.corner.name) continue;
+      if (!fresh.result.complete || !fresh.result.statistics.complete) continue;
+      std::vector<double> shifts;
+      for (const auto& device : job.aged->devices) shifts.push_back(device.shift);
+      const kit::Header& header = flavours[job.cell->flavour].headers[job.corner.process];
+      closed << closed_form_lines(job.cell->flavour, job.cell->name, job.corner.name,
+                                  closed_form_rows(fresh.result.statistics, job.result.statistics, shifts,
+                                                   job.corner.vdd, header.seconds_per_time_unit));
     }
-    out << "\t" << optional(item.has_tail, item.tail_upper) << "\t" << optional(item.has_tail, item.tail_lower) << "\t"
-        << optional(item.has_tail, item.tail_error[1]) << "\t" << optional(item.has_tail, item.tail_error[0]) << "\t"
-        << optional(item.has_tail, item.tail_effective);
-    if (!item.has_samples)
-      out << "\tnone\tnone\tnone";
-    else
-      out << "\t" << item.mean_check_error << "\t" << item.mean_check_least << "-" << item.mean_check_most << "\t"
-          << item.mean_playback_error;
-    out << "\t" << (!statistics.has_mean ? "not asked" : item.mean_problem.empty() ? "written" : "left out: " + item.mean_problem)
-        << "\n";
   }
 }
 
@@ -116,12 +87,31 @@ std::string minutes(double seconds) {
 
 }  // namespace
 
+int characterise_run(const CharOptions& options, const std::vector<std::string>& arguments);
+
 int run_char(const std::vector<std::string>& arguments) {
   CharOptions options = parse_char_options(arguments, static_cast<int>(std::max(1u, std::thread::hardware_concurrency())));
   if (options.help) {
     std::cout << options.help_text;
     return 0;
   }
+  return characterise_run(options, arguments);
+}
+
+int run_age(const std::vector<std::string>& arguments) {
+  CharOptions options =
+      parse_char_options(arguments, static_cast<int>(std::max(1u, std::thread::hardware_concurrency())), true);
+  if (options.help) {
+    std::cout << options.help_text;
+    return 0;
+  }
+  return characterise_run(options, arguments);
+}
+
+int characterise_run(const CharOptions& options, const std::vector<std::string>& arguments) {
+  // The aging constants are read first, so a bad file stops the run before any sweep.
+  aging::NbtiParameters nbti;
+  if (options.aging.on) nbti = aging::read_nbti(options.aging.params);
 
   // CELLS AND FILES
   kit::Kit kit = kit::Kit::open(options.kit);
@@ -169,6 +159,8 @@ int run_char(const std::vector<std::string>& arguments) {
 
   // CORNERS AND JOBS
   std::vector<Job> jobs;
+  std::deque<AgedCell> aged_cells;  // stable addresses for the jobs
+  std::vector<CornerLifetime> lifetimes;
   std::map<std::string, FlavourRun> flavours;
   std::set<std::string> corners_found;
   std::set<std::pair<std::string, std::string>> pairs;  // every cell of the list at every corner of its grid
@@ -197,6 +189,10 @@ int run_char(const std::vector<std::string>& arguments) {
       if (!options.corners.empty() && !options.corners.count(corner.name)) continue;
       corners_found.insert(corner.name);
       run.corners.push_back(corner);
+      const AgingOptions& aging = options.aging;
+      bool aged = aging.on && (aging.corners.empty() || aging.corners.count(corner.name)) &&
+                  (aging.flavours.empty() || aging.flavours.count(code));
+      if (aged && !options.list_corners) lifetimes.push_back(corner_lifetime(code, corner, nbti, aging));
       for (const kit::Cell* cell : members) {
         auto reason = left_out.find({cell->name, corner.name});
         if (reason != left_out.end()) {
@@ -208,6 +204,10 @@ int run_char(const std::vector<std::string>& arguments) {
           for (const auto& output : cell->outputs()) cost += cell->pin(output).timing.size();
           jobs.push_back({cell, corner, cost / std::max(0.05, corner.vdd), {}});
           ++run.outstanding[corner.name];
+          if (!aged || options.list_corners) continue;
+          aged_cells.push_back(plan_aged_cell(kit, *cell, corner, nbti, aging));
+          jobs.push_back({cell, corner, cost / std::max(0.05, corner.vdd), {}, &aged_cells.back()});
+          ++run.outstanding[prefix(true) + corner.name];
         }
       }
     }
@@ -221,6 +221,8 @@ int run_char(const std::vector<std::string>& arguments) {
     if (!corners_found.count(name)) throw OptionError("--corners: " + name + " is not in the corner grid (see --list-corners)");
   for (const auto& name : options.pair_corners)
     if (!corners_found.count(name)) throw OptionError("--pair-corners: " + name + " is not a corner of this run");
+  for (const auto& name : options.aging.corners)
+    if (!corners_found.count(name)) throw OptionError("--aged-corners: " + name + " is not a corner of this run");
   if (!options.typical) {
     std::cout << "no view that is built was asked for; nothing to do" << std::endl;
     return 0;
@@ -232,9 +234,11 @@ int run_char(const std::vector<std::string>& arguments) {
   // that is stopped keeps every corner it finished and a rerun takes the rest from the cache.
   auto write_corners_file = [&](const std::string& code) {
     FlavourRun& run = flavours[code];
-    std::vector<CornerLibrary> written;
-    for (const auto& item : run.corners)
+    std::vector<CornerLibrary> written, aged;
+    for (const auto& item : run.corners) {
       if (run.libraries.count(item.name)) written.push_back({item, run.libraries[item.name]});
+      if (run.libraries.count(prefix(true) + item.name)) aged.push_back({item, run.libraries[prefix(true) + item.name]});
+    }
     // Signoff judges the mean view at the kit's corners only, because below nominal it differs
     // from the nominal netlist by more than the arc bound.
     for (const auto& item : run.corners)
@@ -242,51 +246,67 @@ int run_char(const std::vector<std::string>& arguments) {
         written.push_back({item, run.mean_libraries[item.name], "mean"});
     fs::create_directories(options.signoff_dir);
     std::ofstream(options.signoff_dir + "/corners_" + code + ".toml") << signoff_corners(code, written, run.written_cells);
+    if (aged.empty()) return;
+    std::string reason = "NBTI-aged by racorr age: every PMOS gate source carries its shift of " +
+                         sim::number(options.aging.years) + " years at signal probability " +
+                         sim::number(options.aging.signal_probability);
+    std::ofstream(options.signoff_dir + "/aged_corners_" + code + ".toml")
+        << aged_signoff_corners(code, aged, run.aged_cells, settings.build_dir + "/aged/" + code + "/{corner}/{cell}.sp",
+                                reason);
   };
-  auto write_corner = [&](const std::string& code, const kit::Corner& corner) {
+  auto write_corner = [&](const std::string& code, const kit::Corner& corner, bool aged) {
     FlavourRun& run = flavours[code];
+    std::string key = prefix(aged) + corner.name;
+    std::string state = aged ? "NBTI-aged " : "";
     liberty::LibraryData library;
-    library.name = "racorr_" + code + "_typical_" + corner.name;
-    library.comment = "typical view written by racorr char from its own ngspice runs";
+    library.name = "racorr_" + code + "_" + prefix(aged) + "typical_" + corner.name;
+    library.comment = state + "typical view written by racorr " + (aged ? "age" : "char") + " from its own ngspice runs";
     library.header = run.headers[corner.process];
     library.voltage = corner.vdd;
     library.temperature = corner.temperature;
+    std::vector<std::string>& cells = aged ? run.aged_cells : run.written_cells;
     for (const auto& job : jobs) {
-      if (job.cell->flavour != code || job.corner.name != corner.name) continue;
-      report->row(job.cell->name, corner.name, job.result);
+      if (job.cell->flavour != code || job.corner.name != corner.name || (job.aged != nullptr) != aged) continue;
+      report->row(job.cell->name, corner.name + (aged ? " (aged)" : ""), job.result);
       if (!job.result.complete) continue;
       library.cells.push_back(job.result.cell);
-      if (std::find(run.written_cells.begin(), run.written_cells.end(), job.cell->name) == run.written_cells.end())
-        run.written_cells.push_back(job.cell->name);
+      if (std::find(cells.begin(), cells.end(), job.cell->name) == cells.end()) cells.push_back(job.cell->name);
+      if (!aged) continue;
+      std::string netlist = settings.build_dir + "/aged/" + code + "/" + corner.name + "/" + job.cell->name + ".sp";
+      fs::create_directories(fs::path(netlist).parent_path());
+      std::ofstream(netlist) << "* " << job.cell->name << " with its NBTI-aged gate sources, written by racorr age\n"
+                             << job.aged->netlist;
     }
     if (!library.cells.empty()) {
-      std::string path = settings.build_dir + "/lib/" + code + "/typical/" + corner.name + ".lib";
+      std::string path = settings.build_dir + "/lib/" + code + "/" + prefix(aged) + "typical/" + corner.name + ".lib";
       fs::create_directories(fs::path(path).parent_path());
       std::ofstream(path) << liberty::write_library(library);
-      run.libraries[corner.name] = path;
+      run.libraries[key] = path;
     }
     for (const std::string view : {"mean", "early", "late"}) {
       if (!(view == "mean" ? options.mean : view == "early" ? options.early : options.late)) continue;
       liberty::LibraryData statistical = library;
-      statistical.name = "racorr_" + code + "_" + view + "_" + corner.name;
-      statistical.comment = view == "mean" ? "mean view (typical plus the second-order mean addition of the local "
-                                             "threshold shift) written by racorr char from its own ngspice runs"
-                                           : view + " view (3 sigma of the local threshold shift) written by racorr char "
-                                                    "from its own ngspice runs";
+      statistical.name = "racorr_" + code + "_" + prefix(aged) + view + "_" + corner.name;
+      std::string verb = aged ? "age" : "char";
+      statistical.comment = state + (view == "mean" ? "mean view (typical plus the second-order mean addition of the "
+                                                      "local threshold shift) written by racorr " + verb +
+                                                          " from its own ngspice runs"
+                                                    : view + " view (3 sigma of the local threshold shift) written by "
+                                                             "racorr " + verb + " from its own ngspice runs");
       if (view != "mean") statistical.defines = model_attribute_names();
       statistical.cells.clear();
       for (const auto& job : jobs) {
-        if (job.cell->flavour != code || job.corner.name != corner.name || !job.result.complete ||
-            !job.result.statistics.complete)
+        if (job.cell->flavour != code || job.corner.name != corner.name || (job.aged != nullptr) != aged ||
+            !job.result.complete || !job.result.statistics.complete)
           continue;
         const StatisticalResult& views = job.result.statistics;
         statistical.cells.push_back(view == "mean" ? views.mean : view == "early" ? views.early : views.late);
       }
       if (statistical.cells.empty()) continue;
-      std::string path = settings.build_dir + "/lib/" + code + "/" + view + "/" + corner.name + ".lib";
+      std::string path = settings.build_dir + "/lib/" + code + "/" + prefix(aged) + view + "/" + corner.name + ".lib";
       fs::create_directories(fs::path(path).parent_path());
       std::ofstream(path) << liberty::write_library(statistical);
-      if (view == "mean") run.mean_libraries[corner.name] = path;
+      if (view == "mean" && !aged) run.mean_libraries[corner.name] = path;
     }
     write_corners_file(code);
   };
@@ -303,7 +323,7 @@ int run_char(const std::vector<std::string>& arguments) {
   std::map<std::string, double> corner_cost;
   double largest = 0;
   for (const auto& job : jobs) {
-    corner_cost[job.cell->flavour + "/" + job.corner.name] += job.cost;
+    corner_cost[job.cell->flavour + "/" + prefix(job.aged) + job.corner.name] += job.cost;
     largest = std::max(largest, job.cost);
   }
   std::vector<std::pair<double, std::string>> ranking;
@@ -316,11 +336,13 @@ int run_char(const std::vector<std::string>& arguments) {
   if (statistical) {
     fs::create_directories(settings.build_dir + "/report");
     std::ofstream(settings.build_dir + "/report/views.tsv") << views_header();
+    if (!aged_cells.empty()) std::ofstream(settings.build_dir + "/report/aged_views.tsv") << views_header();
   }
   std::vector<sim::Job> pool_jobs;
   for (auto& job : jobs) {
-    double order = rank[job.cell->flavour + "/" + job.corner.name] * (largest + 1) + job.cost;
-    pool_jobs.push_back({job.cell->name + "@" + job.corner.name, order, [&, &job = job]() {
+    double order = rank[job.cell->flavour + "/" + prefix(job.aged) + job.corner.name] * (largest + 1) + job.cost;
+    std::string name = job.cell->name + "@" + job.corner.name + (job.aged ? " (aged)" : "");
+    pool_jobs.push_back({name, order, [&, &job = job]() {
                            FlavourRun& flavour = flavours[job.cell->flavour];
                            MonteCarloSettings monte_carlo;
                            monte_carlo.samples = static_cast<size_t>(options.samples);
@@ -328,17 +350,28 @@ int run_char(const std::vector<std::string>& arguments) {
                            monte_carlo.pair_seed = options.pair_seed;
                            monte_carlo.check_seed = options.check_seed;
                            monte_carlo.pair = options.pair_corners.count(job.corner.name) > 0;
+                           // An aged job runs the same method with every PMOS gate source at its
+                           // aged shift, in run folders of its own.
+                           Settings job_settings = settings;
+                           if (job.aged) {
+                             job_settings.gate_shifts = job.aged->gate_shifts();
+                             job_settings.variant = "aged";
+                           }
                            job.result = characterise_typical(kit, *job.cell, job.corner,
-                                                             flavour.headers[job.corner.process], settings, Limits{},
-                                                             statistical ? &flavour.sigma : nullptr,
+                                                             flavour.headers[job.corner.process], job_settings,
+                                                             Limits{}, statistical ? &flavour.sigma : nullptr,
                                                              options.mean ? &monte_carlo : nullptr);
+                           std::string models = settings.build_dir + "/model/" + job.cell->flavour + "/" +
+                                                (job.aged ? "aged/" : "") + job.corner.name;
                            if (statistical && job.result.complete && job.result.statistics.complete)
-                             write_model_files(settings.build_dir, job.cell->flavour, job.corner.name, job.cell->name,
-                                               job.result.statistics);
+                             write_model_files(models, job.cell->name, job.result.statistics);
                            std::lock_guard<std::mutex> guard(lock);
+                           std::string label = job.corner.name + (job.aged ? " (aged)" : "");
                            for (const auto& line : job.result.statistics.left_out)
-                             std::cout << job.cell->name << " " << job.corner.name << ": left out of " << line << std::endl;
-                           if (statistical) views_report(settings.build_dir, job.cell->flavour, job);
+                             std::cout << job.cell->name << " " << label << ": left out of " << line << std::endl;
+                           if (statistical)
+                             views_report(settings.build_dir + "/report/" + prefix(job.aged) + "views.tsv",
+                                          job.cell->flavour, job.cell->name, job.corner.name, job.result);
                            ++ended;
                            remaining_cost -= job.cost;
                            const CornerReport& item = job.result.report;
@@ -347,7 +380,7 @@ int run_char(const std::vector<std::string>& arguments) {
                            if (item.sessions > 0) simulated_cost += job.cost;
                            double elapsed = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
                            std::cout << "[" << ended << " of " << jobs.size() << "] " << job.cell->name << " "
-                                     << job.corner.name << ": " << (job.result.complete ? "written" : "left out");
+                                     << label << ": " << (job.result.complete ? "written" : "left out");
                            if (!item.failures.empty()) std::cout << " (" << item.failures.front() << ")";
                            std::cout << " in " << minutes(item.seconds + item.cached_seconds);
                            if (item.cached_sessions)
@@ -357,26 +390,29 @@ int run_char(const std::vector<std::string>& arguments) {
                            if (ended < jobs.size() && simulated_cost > 0)
                              std::cout << ", about " << minutes(elapsed * remaining_cost / simulated_cost) << " left";
                            std::cout << std::endl;
-                           if (--flavours[job.cell->flavour].outstanding[job.corner.name] == 0)
-                             write_corner(job.cell->flavour, job.corner);
+                           if (--flavours[job.cell->flavour].outstanding[prefix(job.aged) + job.corner.name] == 0)
+                             write_corner(job.cell->flavour, job.corner, job.aged != nullptr);
                          }});
   }
   std::vector<sim::JobFailure> crashes =
       sim::run_pool(std::move(pool_jobs), options.jobs, Limits{}.memory_reserve_kilobytes);
-  for (const auto& crash : crashes) std::cerr << "racorr char: " << crash.name << ": " << crash.message << std::endl;
+  const std::string verb = options.aging.on ? "racorr age: " : "racorr char: ";
+  for (const auto& crash : crashes) std::cerr << verb << crash.name << ": " << crash.message << std::endl;
 
   // Corners whose jobs crashed are written with what they have.
   for (auto& [code, run] : flavours) {
     for (const auto& corner : run.corners)
-      if (run.outstanding[corner.name] > 0) write_corner(code, corner);
+      for (bool aged : {false, true})
+        if (run.outstanding[prefix(aged) + corner.name] > 0) write_corner(code, corner, aged);
     write_corners_file(code);
   }
+  if (options.aging.on) write_aging_reports(settings.build_dir + "/report", jobs, aged_cells, lifetimes, flavours);
 
   // REPORT
   int missing = static_cast<int>(crashes.size());
   std::vector<std::pair<std::string, const TypicalResult*>> outcomes;
   for (const auto& job : jobs) {
-    outcomes.push_back({job.cell->name + " at " + job.corner.name, &job.result});
+    outcomes.push_back({job.cell->name + " at " + job.corner.name + (job.aged ? " (aged)" : ""), &job.result});
     if (!job.result.complete) ++missing;
   }
   std::vector<std::string> crash_lines;
@@ -384,7 +420,7 @@ int run_char(const std::vector<std::string>& arguments) {
   report->close(outcomes, crash_lines);
   std::cout << "report: " << report->path() << std::endl;
   if (missing) {
-    std::cerr << "racorr char: " << missing << " cell and corner pairs were not written; see the report" << std::endl;
+    std::cerr << verb << missing << " cell and corner pairs were not written; see the report" << std::endl;
     return 1;
   }
   return 0;

@@ -2,11 +2,13 @@
 
 #include <boost/program_options.hpp>
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
 #include <sstream>
 
+#include "aging/nbti.h"
 #include "kit/kit.h"
 
 namespace po = boost::program_options;
@@ -24,11 +26,20 @@ std::vector<std::string> split_list(const std::string& text) {
   return items;
 }
 
-po::options_description describe_options(int default_jobs) {
+po::options_description describe_options(int default_jobs, bool age) {
   po::options_description options(
-      "racorr char: typical NLDM Liberty of ASAP7 cells from nominal supply down to the device threshold.\n"
-      "The kit is read from $PDK_ROOT/asap7 (netlists, model cards, bsimcmg.osdi) and its shipped Liberty\n"
-      "from $FLOW_HOME/platforms/asap7/lib/NLDM. Options");
+      age ? "racorr age: the typical, mean, early and late views of racorr char, and the same views again with the\n"
+            "NBTI shift of every PMOS in series with its gate, written as aged_<view> libraries. Options"
+          : "racorr char: typical NLDM Liberty of ASAP7 cells from nominal supply down to the device threshold.\n"
+            "The kit is read from $PDK_ROOT/asap7 (netlists, model cards, bsimcmg.osdi) and its shipped Liberty\n"
+            "from $FLOW_HOME/platforms/asap7/lib/NLDM. Options");
+  if (age)
+    options.add_options()
+        ("params", po::value<std::string>(), "NBTI constants (dVt0, A, Ea, B, beta, n) in TOML (required)")
+        ("years", po::value<std::string>()->default_value("10"), "stress time, years of 3.156e7 s")
+        ("signal-prob", po::value<std::string>()->default_value("0.5"), "probability that an input is high")
+        ("aged-corners", po::value<std::string>()->default_value(""), "corners aged (default every corner of the run)")
+        ("aged-flavours", po::value<std::string>()->default_value(""), "flavours aged (default every flavour of the run)");
   options.add_options()
       ("help,h", "this text")
       ("kit", po::value<std::string>()->default_value("asap7"), "process kit")
@@ -68,6 +79,15 @@ double parse_temperature(const std::string& text) {
   return value;
 }
 
+double parse_number(const std::string& text, const std::string& option) {
+  errno = 0;
+  char* end = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || end != text.c_str() + text.size() || errno != 0 || !std::isfinite(value))
+    throw OptionError(option + ": '" + text + "' is not a number");
+  return value;
+}
+
 long long parse_seed(const std::string& text, const std::string& option) {
   errno = 0;
   char* end = nullptr;
@@ -78,8 +98,8 @@ long long parse_seed(const std::string& text, const std::string& option) {
   return value;
 }
 
-CharOptions parse_char_options(const std::vector<std::string>& arguments, int default_jobs) {
-  po::options_description options = describe_options(default_jobs);
+CharOptions parse_char_options(const std::vector<std::string>& arguments, int default_jobs, bool age) {
+  po::options_description options = describe_options(default_jobs, age);
   po::variables_map values;
   try {
     po::store(po::command_line_parser(arguments).options(options).run(), values);
@@ -158,6 +178,27 @@ CharOptions parse_char_options(const std::vector<std::string>& arguments, int de
   result.cache = values.count("cache") ? values["cache"].as<std::string>() : result.build + "/cache";
   if (result.cache.empty()) throw OptionError("--cache: no folder given");
   result.signoff_dir = values.count("signoff-dir") ? values["signoff-dir"].as<std::string>() : result.build + "/signoff";
+  if (!age) return result;
+
+  // AGING
+  AgingOptions& aging = result.aging;
+  aging.on = true;
+  if (!values.count("params")) throw OptionError("--params: an nbti.toml file is required");
+  aging.params = values["params"].as<std::string>();
+  aging.years = parse_number(values["years"].as<std::string>(), "--years");
+  aging.signal_probability = parse_number(values["signal-prob"].as<std::string>(), "--signal-prob");
+  try {
+    aging::check_years(aging.years);
+    aging::check_signal_probability(aging.signal_probability);
+  } catch (const aging::AgingError& error) {
+    throw OptionError(error.what());
+  }
+  for (const auto& name : split_list(values["aged-corners"].as<std::string>())) aging.corners.insert(name);
+  for (const auto& code : split_list(values["aged-flavours"].as<std::string>())) {
+    if (std::find(result.flavours.begin(), result.flavours.end(), code) == result.flavours.end())
+      throw OptionError("--aged-flavours: " + code + " is not a flavour of --flavours");
+    aging.flavours.insert(code);
+  }
   return result;
 }
 

@@ -11,6 +11,15 @@ struct OptionError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// The options that racorr age adds to those of racorr char.
+struct AgingOptions {
+  bool on = false;
+  std::string params;  // nbti.toml
+  double years = 10;
+  double signal_probability = 0.5;
+  std::set<std::string> corners, flavours;  // aged; empty for every corner and flavour of the run
+};
+
 // The options of racorr char, every one checked before any simulation starts.
 struct CharOptions {
   std::string kit = "asap7";
@@ -32,6 +41,7 @@ struct CharOptions {
   std::string build = "build";
   std::string cache = "build/cache";  // <build>/cache unless given
   std::string signoff_dir;  // where corners_<flavour>.toml goes; <build>/signoff unless given
+  AgingOptions aging;
   bool help = false;
   std::string help_text;
 };
@@ -43,9 +53,11 @@ constexpr double kHighestTemperature = 125;  // C
 constexpr int kMostSupplySteps = 50;
 
 // Throws OptionError naming the option and the value.
-CharOptions parse_char_options(const std::vector<std::string>& arguments, int default_jobs);
+// With age, also the aging options, of which --params is required.
+CharOptions parse_char_options(const std::vector<std::string>& arguments, int default_jobs, bool age = false);
 
 double parse_temperature(const std::string& text);  // whole text a number within the range
 long long parse_seed(const std::string& text, const std::string& option);  // a non-negative integer
+double parse_number(const std::string& text, const std::string& option);   // whole text a finite number
 
 }  // namespace racorr::app

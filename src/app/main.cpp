@@ -11,7 +11,7 @@ const char* kUsage =
     "usage: racorr VERB [options]    racorr VERB --help    racorr --version\n"
     "\n"
     "  char      typical Liberty of a cell list over supplies, temperatures and the kit corners\n"
-    "  age       NBTI-aged views (not built yet)\n"
+    "  age       the views of char, and the same views again with NBTI-aged PMOS thresholds\n"
     "  fallout   aged fall-out against the fresh late point (not built yet)\n"
     "  path      cell chains timed in OpenSTA against chain Monte Carlo (not built yet)\n"
     "  verify    checks of the early and late views (ordering, reference entry, play-back, OpenSTA, Yosys)\n"
@@ -49,7 +49,8 @@ int main(int argc, char** argv) {
   try {
     if (verb == "char") return racorr::app::run_char(arguments);
     if (verb == "verify") return racorr::app::run_verify(arguments);
-    if (verb == "age" || verb == "fallout" || verb == "path") return not_built(verb);
+    if (verb == "age") return racorr::app::run_age(arguments);
+    if (verb == "fallout" || verb == "path") return not_built(verb);
     std::cerr << "racorr: unknown verb '" << verb << "'\n\n" << kUsage;
     return 2;
   } catch (const racorr::app::OptionError& error) {

@@ -24,4 +24,24 @@ std::string signoff_corners(const std::string& flavour, const std::vector<Corner
   return out.str();
 }
 
+std::string aged_signoff_corners(const std::string& flavour, const std::vector<CornerLibrary>& libraries,
+                                 const std::vector<std::string>& cells, const std::string& netlist,
+                                 const std::string& unlike_kit) {
+  std::ostringstream out;
+  out << "# Written by racorr age for flavour " << flavour << "; rerun it rather than editing this file.\n\n";
+  out << "[library]\ncells = [";
+  for (size_t i = 0; i < cells.size(); ++i) out << (i ? ", " : "") << "\"" << cells[i] << "\"";
+  out << "]\nnetlist = \"" << netlist << "\"\n";
+  for (const auto& item : libraries) {
+    out << "\n[[corner]]\n"
+        << "name = \"" << item.corner.name << "\"\n"
+        << "process = \"" << kit::process_name(item.corner.process) << "\"\n"
+        << "vdd = " << sim::number(item.corner.vdd) << "\n"
+        << "temp = " << sim::number(item.corner.temperature) << "\n"
+        << "lib = [\"" << item.lib_path << "\"]\n"
+        << "unlike_kit = \"" << unlike_kit << "\"\n";
+  }
+  return out.str();
+}
+
 }  // namespace racorr::app

@@ -90,6 +90,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
   result.lattice_rows = lattice.rows;
   result.lattice_columns = lattice.columns;
   result.devices = context.device_count;
+  result.device_sigma = context.device_sigma;
   result.transients = context.runner.transients();
 
   // SUMMARY
@@ -105,6 +106,20 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
       summary.mu = entry.model->fit.mu(context.vdd);
       summary.sigma = entry.model->sigma;
       summary.headroom = context.vdd - summary.mu - 3 * summary.sigma;
+      summary.alpha = true;
+    }
+    summary.unit = entry.direction.unit;
+    const model::Table& typical = context.typical(context.tables[t]);
+    summary.reference_slew = typical.index_1[lattice.reference_row];
+    summary.reference_load = typical.index_2[lattice.reference_column];
+    summary.reference_value[0] = typical.values[lattice.reference_row][lattice.reference_column];
+    summary.view_tables[0] = typical;
+    for (int side : {kEarly, kLate}) {
+      const auto& values = views.side[t][side].values;
+      summary.reference_value[1 + side] = values.size() > lattice.reference_row
+                                              ? values[lattice.reference_row][lattice.reference_column]
+                                              : std::nan("");
+      if (views.problem[t][side].empty()) summary.view_tables[1 + side] = views.side[t][side];
     }
     summary.quality = sweep.quality[t];
     for (const auto& [point, entries] : models) {

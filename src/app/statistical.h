@@ -76,6 +76,11 @@ struct ViewSummary {
   bool has_spread = false;
   double t0 = 0, a = 0, mu = 0, sigma = 0;  // library time unit, volts times time unit, volts, volts
   double headroom = 0;                      // Vgs - mu - 3 sigma, volts
+  bool alpha = false;                       // t0, a and mu hold the alpha = 1 model
+  std::vector<double> unit;                 // the reference point's own direction, [device]
+  double reference_slew = 0, reference_load = 0;  // library units
+  double reference_value[3] = {0, 0, 0};    // typical, early and late at the reference point, library units
+  model::Table view_tables[3];              // typical, early and late; no values where a side is left out
   double quality = -1;                      // model residual at the reference sweep, share of the bound
   size_t outside_model = 0, grid_points = 0;  // grid points outside the alpha = 1 model, and all of them
   double playback_error[2] = {0, 0};        // worst over the play-back points
@@ -116,6 +121,7 @@ struct StatisticalResult {
   std::vector<std::string> left_out;  // "late: Y A cell_rise: reason", each a pending row
   std::vector<size_t> lattice_rows, lattice_columns;  // grid indices of the sensitivity lattice
   size_t devices = 0;
+  std::vector<double> device_sigma;  // volts, [device]
   size_t transients = 0;  // transients of the views, retries included, run or cached
 };
 

@@ -27,8 +27,12 @@ namespace racorr::app {
 
 namespace {
 
+// view is the folder's name without the aged_ prefix, and models the corner's folder under
+// <build>/model/<flavour> (aged/<corner> for an aged library).
 struct Located {
   std::string flavour, corner, view, path;
+  bool aged = false;
+  std::string models, set;  // set: the flavour and corner, aged/ before the corner of an aged library
 };
 
 struct LibraryChecks {
@@ -83,16 +87,23 @@ std::vector<Located> find_libraries(const std::string& build) {
   if (!fs::is_directory(root)) return found;
   for (const auto& flavour : fs::directory_iterator(root)) {
     if (!flavour.is_directory()) continue;
-    for (const char* view : {"early", "late", "mean"}) {
-      fs::path folder = flavour.path() / view;
-      if (!fs::is_directory(folder)) continue;
-      for (const auto& file : fs::directory_iterator(folder))
-        if (file.is_regular_file() && file.path().extension() == ".lib")
-          found.push_back({flavour.path().filename().string(), file.path().stem().string(), view, file.path().string()});
-    }
+    for (bool aged : {false, true})
+      for (const char* view : {"early", "late", "mean"}) {
+        fs::path folder = flavour.path() / ((aged ? kAgedPrefix : "") + std::string(view));
+        if (!fs::is_directory(folder)) continue;
+        for (const auto& file : fs::directory_iterator(folder)) {
+          if (!file.is_regular_file() || file.path().extension() != ".lib") continue;
+          Located item{flavour.path().filename().string(), file.path().stem().string(), view, file.path().string()};
+          item.aged = aged;
+          item.models = (aged ? "aged/" : "") + item.corner;
+          item.set = item.flavour + "/" + item.models;
+          found.push_back(item);
+        }
+      }
   }
   std::sort(found.begin(), found.end(), [](const Located& one, const Located& other) {
-    return std::tie(one.flavour, one.corner, one.view) < std::tie(other.flavour, other.corner, other.view);
+    return std::tie(one.flavour, one.aged, one.corner, one.view) <
+           std::tie(other.flavour, other.aged, other.corner, other.view);
   });
   return found;
 }
@@ -311,12 +322,12 @@ int verify(const VerifyOptions& options, std::ostream& out) {
     out << library_misses.back() << "\n";
   }
 
-  std::map<std::pair<std::string, std::string>, std::map<std::string, std::string>> pairs;  // path by view
-  for (const auto& item : located) pairs[{item.flavour, item.corner}][item.view] = item.path;
+  std::map<std::string, std::map<std::string, std::string>> pairs;  // path by view, by set
+  for (const auto& item : located) pairs[item.set][item.view] = item.path;
   for (const auto& [key, paths] : pairs) {
     for (const auto& [present, absent] : {std::pair<std::string, std::string>{"early", "late"}, {"late", "early"}}) {
       if (!paths.count(present) || paths.count(absent)) continue;
-      std::string expected = (fs::path(options.build) / "lib" / key.first / absent / (key.second + ".lib")).string();
+      std::string expected = view_path(paths.at(present), absent);
       library_misses.push_back("verify: miss: library: " + paths.at(present) + ": no " + absent + " library " + expected);
       out << library_misses.back() << "\n";
     }
@@ -340,7 +351,7 @@ int verify(const VerifyOptions& options, std::ostream& out) {
       result.read = true;
       std::string typical_file = typical_path(item.path);
       const LibraryView* typical = load(typical_file);
-      const auto& siblings = pairs[{item.flavour, item.corner}];
+      const auto& siblings = pairs[item.set];
       const LibraryView* early = siblings.count("early") ? load(siblings.at("early")) : nullptr;
       const LibraryView* late = siblings.count("late") ? load(siblings.at("late")) : nullptr;
 
@@ -358,9 +369,9 @@ int verify(const VerifyOptions& options, std::ostream& out) {
       std::map<std::string, MeanPlaybackFile> mean_playbacks;
       for (const auto& cell : library->cells) {
         mean_playbacks[cell] =
-            read_mean_playback(mean_playback_path(options.build, item.flavour, item.corner, cell), cell);
-        runs[cell] = read_monte_carlo(monte_carlo_path(options.build, item.flavour, item.corner, cell), cell);
-        mean_checks[cell] = read_mean_check(mean_check_path(options.build, item.flavour, item.corner, cell), cell);
+            read_mean_playback(mean_playback_path(options.build, item.flavour, item.models, cell), cell);
+        runs[cell] = read_monte_carlo(monte_carlo_path(options.build, item.flavour, item.models, cell), cell);
+        mean_checks[cell] = read_mean_check(mean_check_path(options.build, item.flavour, item.models, cell), cell);
       }
       result.mean_points = check_mean_points(*library, mean_checks, typical);
       std::string counts = result.mean_points.checked ? ", " + result.mean_points.summary : "";
@@ -377,7 +388,7 @@ int verify(const VerifyOptions& options, std::ostream& out) {
             result.seed_pair);
       std::map<std::string, TailFile> tails;
       for (const auto& cell : library->cells)
-        tails[cell] = read_tail(tail_path(options.build, item.flavour, item.corner, cell), cell);
+        tails[cell] = read_tail(tail_path(options.build, item.flavour, item.models, cell), cell);
       result.tail = check_tail(*library, early, late, runs, tails);
       std::string effective = result.tail.summary.empty() ? "" : ", least effective count " + result.tail.summary;
       print(out, "tail: " + item.path + ": " + worst_figures(result.tail, "table", "tables", "0.15 sigma") + effective,
@@ -386,13 +397,13 @@ int verify(const VerifyOptions& options, std::ostream& out) {
         return std::any_of(run.second.rows.begin(), run.second.rows.end(),
                            [](const MonteCarloRow& row) { return row.role == "pair"; });
       });
-      if (paired) pair_corners.push_back(item.flavour + "/" + item.corner);
+      if (paired) pair_corners.push_back(item.set);
     } else if (library) {
       result.read = true;
       std::string typical_file = typical_path(item.path);
       const LibraryView* typical = load(typical_file);
-      auto opposite = pairs[{item.flavour, item.corner}].find(item.view == "early" ? "late" : "early");
-      const LibraryView* other = opposite == pairs[{item.flavour, item.corner}].end() ? nullptr : load(opposite->second);
+      auto opposite = pairs[item.set].find(item.view == "early" ? "late" : "early");
+      const LibraryView* other = opposite == pairs[item.set].end() ? nullptr : load(opposite->second);
 
       result.ordering = check_ordering(typical, *library, other, typical_file);
       print(out, "ordering: " + item.path + ": " + plural(result.ordering.checked, "entry", "entries"), result.ordering);
@@ -407,13 +418,13 @@ int verify(const VerifyOptions& options, std::ostream& out) {
 
       std::map<std::string, PlaybackFile> files;
       for (const auto& cell : library->cells)
-        files[cell] = read_playback(playback_path(options.build, item.flavour, item.corner, cell), cell);
+        files[cell] = read_playback(playback_path(options.build, item.flavour, item.models, cell), cell);
       result.playback = check_playback(*library, files, typical);
       print(out, "play-back: " + item.path + ": " + worst_figures(result.playback, "row", "rows"), result.playback);
 
       std::map<std::string, ModelFile> models;
       for (const auto& cell : library->cells)
-        models[cell] = read_model(model_path(options.build, item.flavour, item.corner, cell), cell);
+        models[cell] = read_model(model_path(options.build, item.flavour, item.models, cell), cell);
       result.grid_points = check_grid_points(*library, models, typical);
       print(out, "grid point: " + item.path + ": " +
                      worst_figures(result.grid_points, "point", "points", "print precision"),
@@ -431,7 +442,20 @@ int verify(const VerifyOptions& options, std::ostream& out) {
     checks.push_back(std::move(result));
   }
 
-  CheckResult pair_present = check_pair_present(means, pair_corners);
+  // Fresh and aged views each need a seed pair of their own.
+  CheckResult pair_present;
+  for (bool aged : {false, true}) {
+    size_t set_means = std::count_if(located.begin(), located.end(),
+                                     [&](const Located& item) { return item.view == "mean" && item.aged == aged; });
+    std::vector<std::string> set_pairs;
+    for (const auto& name : pair_corners)
+      if ((name.find("/aged/") != std::string::npos) == aged) set_pairs.push_back(name);
+    if (aged && set_means == 0) continue;
+    CheckResult part = check_pair_present(set_means, set_pairs);
+    pair_present.checked += part.checked;
+    pair_present.summary += std::string(pair_present.summary.empty() ? "" : "; ") + (aged ? "aged: " : "") + part.summary;
+    pair_present.misses.insert(pair_present.misses.end(), part.misses.begin(), part.misses.end());
+  }
   if (means > 0) print(out, "seed pair: build: corners with a pair: " + pair_present.summary, pair_present);
 
   // RESULT

@@ -165,6 +165,10 @@ LibraryView parse_library(std::istream& input, const std::string& path) {
   fs::path location(path);
   view.corner = location.stem().string();
   view.view = location.parent_path().filename().string();
+  if (view.view.rfind(kAgedPrefix, 0) == 0) {
+    view.aged = true;
+    view.view = view.view.substr(std::string(kAgedPrefix).size());
+  }
   view.flavour = location.parent_path().parent_path().filename().string();
 
   // HEADER
@@ -222,7 +226,8 @@ std::string typical_path(const std::string& statistical_path) { return view_path
 
 std::string view_path(const std::string& library_path, const std::string& view) {
   fs::path path(library_path);
-  return (path.parent_path().parent_path() / view / path.filename()).string();
+  bool aged = path.parent_path().filename().string().rfind(kAgedPrefix, 0) == 0;
+  return (path.parent_path().parent_path() / ((aged ? kAgedPrefix : "") + view) / path.filename()).string();
 }
 
 double print_precision(double value) {
@@ -446,7 +451,7 @@ CheckResult check_left_out(const LibraryView* typical, const LibraryView& librar
   }
 
   auto judge = [&](const std::string& cell, const std::string& what, size_t groups) {
-    std::string key = pending_key(cell, library.corner);
+    std::string key = pending_key(cell, (library.aged ? kAgedPrefix : "") + library.corner);
     result.checked += groups;
     if (pending.read && pending.keys.count(key)) {
       result.notes.push_back("verify: note: " + library.path + ": " + what + " of the typical library is left out");

@@ -47,7 +47,8 @@ struct TimingTables {
 // (<build>/lib/<flavour>/<view>/<corner>.lib).
 struct LibraryView {
   std::string path;
-  std::string flavour, view, corner;
+  std::string flavour, view, corner;  // view without the aged_ prefix of an aged library's folder
+  bool aged = false;
   double supply = 0;       // nom_voltage, V
   double picoseconds = 1;  // one library time unit
   std::set<std::string> defines;  // names declared by define (NAME, timing, float)
@@ -62,8 +63,10 @@ struct LibraryView {
 LibraryView read_library(const std::string& path);
 LibraryView parse_library(std::istream& input, const std::string& path);
 
-std::string typical_path(const std::string& statistical_path);  // same flavour and corner
-std::string view_path(const std::string& library_path, const std::string& view);  // same flavour and corner
+// The library of another view at the same flavour and corner, aged where library_path is.
+std::string typical_path(const std::string& statistical_path);
+std::string view_path(const std::string& library_path, const std::string& view);
+constexpr const char* kAgedPrefix = "aged_";  // of the view folders and pending keys of aged libraries
 
 // Half a unit of the sixth significant digit, the rounding of a value written with %.6g.
 double print_precision(double value);
@@ -111,6 +114,7 @@ struct PendingList {
 PendingList parse_pending(std::istream& input, const std::string& path);
 PendingList read_pending(const std::string& path);  // read is false where the file cannot be read
 std::string pending_key(const std::string& cell, const std::string& corner);  // project:views:<cell>/<corner>
+// where an aged library's corner is aged_<corner>
 
 // Every cell and timing group of the typical library that library leaves out must have a row of
 // its cell and corner on the pending list. Those listed are notes and the others misses. checked

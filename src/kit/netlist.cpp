@@ -3,27 +3,30 @@
 #include <algorithm>
 #include <cctype>
 #include <cstdlib>
+#include <cstdio>
 #include <fstream>
+#include <map>
+#include <set>
 #include <sstream>
 
 #include "kit/kit.h"
 
 namespace racorr::kit {
 
-namespace {
-
-std::string lower(std::string text) {
+std::string lowercase(std::string text) {
   for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
 }
 
-std::vector<std::string> split(const std::string& line) {
+std::vector<std::string> split_words(const std::string& line) {
   std::istringstream stream(line);
   std::vector<std::string> words;
   std::string word;
   while (stream >> word) words.push_back(word);
   return words;
 }
+
+namespace {
 
 std::string strip_comment(const std::string& line) {
   size_t dollar = line.find('$');
@@ -62,19 +65,19 @@ CellNetlist extract_cell(const std::string& netlist_path, const std::string& cel
   }
 
   // COLLECT SUBCIRCUITS
-  const std::string parasitic_prefix = lower("PM_" + cell + "%");
+  const std::string parasitic_prefix = lowercase("PM_" + cell + "%");
   CellNetlist result;
   result.cell = cell;
   std::ostringstream text;
   bool inside = false, main = false, found = false;
   for (const auto& [line, line_number] : lines) {
     std::string where = netlist_path + ":" + std::to_string(line_number);
-    std::vector<std::string> words = split(strip_comment(line));
+    std::vector<std::string> words = split_words(strip_comment(line));
     if (words.empty() || words[0][0] == '*') continue;
-    std::string keyword = lower(words[0]);
+    std::string keyword = lowercase(words[0]);
     if (!inside && keyword == ".subckt" && words.size() > 1) {
-      std::string name = lower(words[1]);
-      if (name == lower(cell)) {
+      std::string name = lowercase(words[1]);
+      if (name == lowercase(cell)) {
         inside = main = found = true;
         result.ports.assign(words.begin() + 2, words.end());
       } else if (name.compare(0, parasitic_prefix.size(), parasitic_prefix) == 0) {
@@ -98,7 +101,7 @@ CellNetlist extract_cell(const std::string& netlist_path, const std::string& cel
       device.name = "N" + words[0].substr(1);
       device.gate_source = "VT" + device.name;
       device.model = words[5];
-      std::string model = lower(device.model);
+      std::string model = lowercase(device.model);
       if (model.compare(0, 4, "nmos") == 0)
         device.polarity = 'n';
       else if (model.compare(0, 4, "pmos") == 0)
@@ -110,7 +113,7 @@ CellNetlist extract_cell(const std::string& netlist_path, const std::string& cel
       device_line << device.name << " " << words[1] << " " << inner << " " << words[3] << " " << words[4] << " "
                   << device.model;
       for (size_t i = 6; i < words.size(); ++i) {
-        std::string key = lower(words[i].substr(0, words[i].find('=')));
+        std::string key = lowercase(words[i].substr(0, words[i].find('=')));
         std::string value = words[i].find('=') == std::string::npos ? "" : words[i].substr(words[i].find('=') + 1);
         if (key == "w") continue;
         if (key == "nfin") device.fins = static_cast<int>(parse_value(value, where));
@@ -135,6 +138,33 @@ CellNetlist extract_cell(const std::string& netlist_path, const std::string& cel
   return result;
 }
 
+std::string with_gate_shifts(const CellNetlist& netlist, const std::vector<double>& shifts) {
+  if (shifts.size() != netlist.devices.size())
+    throw KitError(netlist.cell + ": " + std::to_string(shifts.size()) + " gate shifts for " +
+                   std::to_string(netlist.devices.size()) + " devices");
+  std::map<std::string, double> by_source;
+  for (size_t k = 0; k < shifts.size(); ++k) by_source[lowercase(netlist.devices[k].gate_source)] = shifts[k];
+  std::istringstream input(netlist.text);
+  std::ostringstream out;
+  std::set<std::string> found;
+  std::string line;
+  while (std::getline(input, line)) {
+    std::vector<std::string> words = split_words(line);
+    auto source = words.size() == 4 ? by_source.find(lowercase(words[0])) : by_source.end();
+    if (source == by_source.end()) {
+      out << line << "\n";
+      continue;
+    }
+    char value[32];
+    std::snprintf(value, sizeof value, "%.9g", source->second);
+    out << words[0] << " " << words[1] << " " << words[2] << " " << value << "\n";
+    found.insert(source->first);
+  }
+  for (const auto& [name, value] : by_source)
+    if (!found.count(name)) throw KitError(netlist.cell + ": no line of gate source " + name + " in the netlist text");
+  return out.str();
+}
+
 int widest_device_fins(const std::string& netlist_path) {
   std::ifstream input(netlist_path);
   if (!input) throw KitError(netlist_path + ": cannot open");
@@ -142,7 +172,7 @@ int widest_device_fins(const std::string& netlist_path) {
   std::string line;
   while (std::getline(input, line)) {
     if (line.empty() || (line[0] != 'M' && line[0] != 'm')) continue;
-    size_t at = lower(line).find(" nfin=");
+    size_t at = lowercase(line).find(" nfin=");
     if (at == std::string::npos) continue;
     widest = std::max(widest, std::atoi(line.c_str() + at + 6));
   }

@@ -26,6 +26,14 @@ struct CellNetlist {
 // A positive source value always weakens its device.
 CellNetlist extract_cell(const std::string& netlist_path, const std::string& cell);
 
+// The netlist text with each gate source at its device's value, volts, in the order of devices.
+// Throws KitError where the count differs or a source line is not found.
+std::string with_gate_shifts(const CellNetlist& netlist, const std::vector<double>& shifts);
+
+// Helpers of the netlist readers: the text in lower case, and its words split at white space.
+std::string lowercase(std::string text);
+std::vector<std::string> split_words(const std::string& line);
+
 // The most fins on any device line of the kit netlist.
 int widest_device_fins(const std::string& netlist_path);
 

@@ -51,11 +51,24 @@ ArcSession::ArcSession(const kit::Kit& kit, const kit::Cell& cell, const kit::Co
     : kit_(kit), cell_(cell), corner_(corner), header_(header), settings_(settings), limits_(limits), report_(report),
       cache_(settings.cache_dir) {
   const kit::Flavour& flavour = kit::find_flavour(cell.flavour);
-  folder_ = settings.build_dir + "/run/" + cell.flavour + "/" + corner.name + "/" + cell.name;
+  std::string runs = settings.build_dir + "/run/" + (settings.variant.empty() ? "" : settings.variant + "/");
+  folder_ = runs + cell.flavour + "/" + corner.name + "/" + cell.name;
   fs::create_directories(folder_);
   netlist_ = kit::extract_cell(kit.netlist_path(flavour), cell.name);
+
+  // AGED GATE SOURCES
+  base_shifts_.assign(netlist_.devices.size(), 0.0);
+  for (const auto& [device, value] : settings.gate_shifts) {
+    auto found = std::find_if(netlist_.devices.begin(), netlist_.devices.end(),
+                              [&](const kit::Device& item) { return item.name == device; });
+    if (found == netlist_.devices.end())
+      throw kit::KitError(cell.name + ": a gate shift is given for device " + device + ", which the netlist does not hold");
+    if (!std::isfinite(value)) throw kit::KitError(cell.name + ": the gate shift of " + device + " is not a number");
+    base_shifts_[found - netlist_.devices.begin()] = value;
+  }
+  bool aged = std::any_of(base_shifts_.begin(), base_shifts_.end(), [](double value) { return value != 0; });
   netlist_file_ = fs::absolute(folder_ + "/" + kNetlistName).string();
-  std::ofstream(netlist_file_) << netlist_.text;
+  std::ofstream(netlist_file_) << (aged ? kit::with_gate_shifts(netlist_, base_shifts_) : netlist_.text);
   model_file_ = kit.model_path(corner.process);
 
   if (header.input_threshold_rise != header.input_threshold_fall || header.slew_lower_rise != header.slew_lower_fall ||
@@ -160,10 +173,13 @@ std::string ArcSession::shift_changes(const PointSpec& spec, size_t windows) con
     if (!moved) continue;
     std::string source = devices[k].gate_source;
     std::transform(source.begin(), source.end(), source.begin(), [](unsigned char c) { return std::tolower(c); });
-    std::string points = "0 0 " + ps(0.005 * spec.window) + " " + number(spec.shifts[0][k]);
+    // An aged source starts at its DC value, which the operating point took, and carries it
+    // under every shift.
+    double base = base_shifts_[k];
+    std::string points = "0 " + number(base) + " " + ps(0.005 * spec.window) + " " + number(base + spec.shifts[0][k]);
     for (size_t w = 1; w < windows; ++w)
-      points += " " + ps(w * spec.window) + " " + number(spec.shifts[w - 1][k]) + " " +
-                ps((w + 0.01) * spec.window) + " " + number(spec.shifts[w][k]);
+      points += " " + ps(w * spec.window) + " " + number(base + spec.shifts[w - 1][k]) + " " +
+                ps((w + 0.01) * spec.window) + " " + number(base + spec.shifts[w][k]);
     text += "alter @v.x0." + source + "[pwl] = [ " + points + " ]\n";
   }
   return text;

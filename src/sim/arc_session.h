@@ -18,6 +18,10 @@ struct Settings {
   std::string decks_dir = "decks";
   std::string build_dir = "build";
   std::string cache_dir = "build/cache";
+  // Aged runs: the DC value of each named device's gate source, volts, to which every shift of a
+  // run is added. The runs go to their own folders under <build>/run/<variant>.
+  std::map<std::string, double> gate_shifts{};
+  std::string variant{};
 };
 
 // Fixed counts and bounds of the method. Retries, doublings and halvings are counts, so no run
@@ -120,6 +124,8 @@ class ArcSession {
   const std::vector<Edge>& edges() const { return edges_; }
   const std::vector<Sequence>& sequences() const { return sequences_; }
   const std::vector<kit::Device>& devices() const { return netlist_.devices; }
+  const std::vector<double>& base_shifts() const { return base_shifts_; }  // volts, [device]
+  const std::string& folder() const { return folder_; }
   // Groups timed from another output, which keep the cell out of the library.
   const std::vector<std::string>& unbuilt() const { return unbuilt_; }
 
@@ -156,6 +162,7 @@ class ArcSession {
   std::string folder_, model_file_;
   std::string netlist_file_;  // absolute, for the key; the deck names it relative to the run folder
   kit::CellNetlist netlist_;
+  std::vector<double> base_shifts_;
   std::vector<std::string> outputs_;
   std::vector<Edge> edges_;
   std::vector<Sequence> sequences_;

@@ -109,12 +109,12 @@ def table_entry(library, cell, output, related, table, slew, load):
     return values[position(slews, slew)][position(loads, load)]
 
 
-def library_header(library):
+def library_header(library, extra=()):
     header, library = {}, re.split(r"\bcell\s*\(", library)[0]
     for name in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                  "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
                  "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
-                 "nom_voltage"):
+                 "nom_voltage", *extra):
         try:
             header[name] = float(attribute(library, name))
         except ValueError:

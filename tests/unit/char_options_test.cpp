@@ -178,3 +178,75 @@ TEST(CharOptions, ListingCornersKeepsTheReport) {
   EXPECT_FALSE(fs::exists(folder + "/build/report/char.tsv"));
   fs::remove_all(folder);
 }
+
+// AGING OPTIONS
+
+namespace {
+
+CharOptions parse_age(std::vector<std::string> extra) {
+  std::vector<std::string> arguments = {"--cells", "cells/ci.txt", "--params", "tests/cases/aging/nbti.toml"};
+  arguments.insert(arguments.end(), extra.begin(), extra.end());
+  return parse_char_options(arguments, 4, true);
+}
+
+std::string age_refusal(std::vector<std::string> extra) {
+  return message_of<OptionError>([&] { parse_age(extra); });
+}
+
+}  // namespace
+
+TEST(AgeOptions, DefaultsAndLimitsAccepted) {
+  CharOptions options = parse_age({});
+  EXPECT_TRUE(options.aging.on);
+  EXPECT_EQ(options.aging.years, 10);
+  EXPECT_EQ(options.aging.signal_probability, 0.5);
+  EXPECT_TRUE(options.aging.corners.empty());
+  options = parse_age({"--years", "0", "--signal-prob", "0", "--aged-corners", "tt_0p70v_25c", "--aged-flavours", "L"});
+  EXPECT_EQ(options.aging.years, 0);
+  EXPECT_EQ(options.aging.signal_probability, 0);
+  EXPECT_EQ(options.aging.corners, (std::set<std::string>{"tt_0p70v_25c"}));
+  EXPECT_EQ(parse_age({"--signal-prob", "1"}).aging.signal_probability, 1);
+  EXPECT_FALSE(parse({}).aging.on);
+}
+
+TEST(AgeOptions, JustPastEachLimitFails) {
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--years", age_refusal({"--years", "-1e-9"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--signal-prob", age_refusal({"--signal-prob", "-1e-9"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--signal-prob", age_refusal({"--signal-prob", "1.000000001"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--years: '10y' is not a number", age_refusal({"--years", "10y"}));
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--aged-flavours: SL", age_refusal({"--flavours", "L,R", "--aged-flavours", "SL"}));
+}
+
+TEST(AgeOptions, ParamsAreRequiredAndUnknownToChar) {
+  std::string message =
+      message_of<OptionError>([] { parse_char_options({"--cells", "cells/ci.txt"}, 4, true); });
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--params", message);
+  EXPECT_NE(refusal({"--params", "tests/cases/aging/nbti.toml"}), "(no throw)");
+}
+
+// A bad constants file stops racorr age before any sweep or report is written.
+TEST(AgeOptions, BadParamsFileWritesNothing) {
+  std::string folder = racorr::support::temp_folder("age_params");
+  std::string bad = folder + "/nbti.toml";
+  std::ofstream(bad) << "dVt0 = 0.03\nA = 2.0\nEa = 0.1\nB = 0.5\n";
+  std::string list = std::string(RACORR_SOURCE_DIR) + "/tests/cases/cells_nor3.txt";
+  std::string message = message_of<std::exception>([&] {
+    racorr::app::run_age({"--params", bad, "--cells", list, "--flavours", "L", "--build", folder + "/build"});
+  });
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "beta", message);
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, bad, message);
+  EXPECT_FALSE(fs::exists(folder + "/build")) << "nothing may be written before the constants are read";
+  fs::remove_all(folder);
+}
+
+TEST(AgeOptions, AgedCornerOutsideTheRunFails) {
+  std::string folder = racorr::support::temp_folder("age_corner");
+  std::string list = std::string(RACORR_SOURCE_DIR) + "/tests/cases/cells_nor3.txt";
+  std::string message = message_of<OptionError>([&] {
+    racorr::app::run_age({"--params", std::string(RACORR_SOURCE_DIR) + "/tests/cases/aging/nbti.toml", "--cells", list,
+                          "--flavours", "L", "--corners", "tt_0p70v_25c", "--aged-corners", "ff_0p77v_0c", "--build",
+                          folder + "/build", "--decks", std::string(RACORR_SOURCE_DIR) + "/decks", "--views", "typical"});
+  });
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "--aged-corners: ff_0p77v_0c is not a corner of this run", message);
+  fs::remove_all(folder);
+}

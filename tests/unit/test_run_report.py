@@ -6,8 +6,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
 import run_report
 
 
-def report_of(items):
-    return {"checks": {"arcs": {"items": items}}}
+def report_of(items, name="racorr-L"):
+    return {"name": name, "checks": {"arcs": {"items": items}}}
 
 
 def arc(name, table, reference):
@@ -36,7 +36,14 @@ class WorstArcs(unittest.TestCase):
 
     def test_garbled_report_fails(self):
         with self.assertRaises(KeyError):
-            run_report.worst_arcs({"checks": {}})
+            run_report.worst_arcs({"name": "racorr-L", "checks": {}})
+        with self.assertRaises(KeyError):
+            run_report.worst_arcs({"checks": {"arcs": {"items": []}}})
+
+    def test_aged_configuration_keys_its_corners_as_aged(self):
+        items = [arc("X/tt/delay/A-Y/rise", 101.0, 100.0)]
+        self.assertEqual(list(run_report.worst_arcs(report_of(items, "aged-L"))), [("X", "tt (aged)")])
+        self.assertEqual(list(run_report.worst_arcs(report_of(items, "racorr-L"))), [("X", "tt")])
 
 
 

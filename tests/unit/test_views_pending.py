@@ -22,6 +22,13 @@ class ViewsPending(unittest.TestCase):
         self.assertIn("mean Y A cell_fall (mean check at mid_last 1.06 bounds)", lines[0])
         self.assertNotIn("late Y A cell_rise", lines[0])
 
+    def test_aged_rows_key_the_aged_corner(self):
+        lines = views_pending.rows_of(rows(), "abc1234", aged=True)
+        self.assertEqual(len(lines), 1)
+        self.assertTrue(lines[0].startswith("project:views:NOR3xp33_ASAP7_75t_L/aged_tt_0p285v_25c "))
+        self.assertIn("(build/report/aged_views.tsv)", lines[0])
+        self.assertIn("racorr age", lines[0])
+
     def test_undecided_mean_check(self):
         reason = ("left out: the mean check at offgrid_inner (15, 2.16) is undecided: its standard error is 0.31 of the "
                   "bound at 200 samples")

@@ -2550,3 +2550,94 @@ TEST(Verify, ToolsReadTheMeanLibrary) {
   EXPECT_NE(report.find("| " + mean + " | read with no warning | 0 |"), std::string::npos) << report;
   fs::remove_all(build);
 }
+
+// AGED VIEWS
+
+namespace {
+
+// The mean case again as the aged views of the same flavour and corner, beside the fresh ones.
+std::string copy_aged_case(const std::string& name) {
+  std::string build = copy_mean_case(name);
+  for (const char* view : {"typical", "early", "late", "mean"})
+    fs::copy(build + "/lib/L/" + view, build + "/lib/L/aged_" + view, fs::copy_options::recursive);
+  fs::create_directories(build + "/model/L/aged");
+  fs::copy(build + "/model/L/tt_0p70v_25c", build + "/model/L/aged/tt_0p70v_25c", fs::copy_options::recursive);
+  return build;
+}
+
+}  // namespace
+
+TEST(VerifyAged, PathsAndKeysCarryTheAgedPrefix) {
+  EXPECT_EQ(racorr::app::typical_path("build/lib/L/aged_late/tt_0p285v_25c.lib"),
+            "build/lib/L/aged_typical/tt_0p285v_25c.lib");
+  EXPECT_EQ(racorr::app::view_path("build/lib/L/aged_mean/tt_0p285v_25c.lib", "early"),
+            "build/lib/L/aged_early/tt_0p285v_25c.lib");
+  EXPECT_EQ(racorr::app::view_path("build/lib/L/mean/tt_0p285v_25c.lib", "early"), "build/lib/L/early/tt_0p285v_25c.lib");
+}
+
+TEST(VerifyAged, AgedBuildPasses) {
+  std::string build = copy_aged_case("aged");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 0) << outcome.output;
+  std::string late = build + "/lib/L/aged_late/tt_0p70v_25c.lib", mean = build + "/lib/L/aged_mean/tt_0p70v_25c.lib";
+  for (const std::string& line : std::vector<std::string>{
+           "libraries: 4 early and late libraries and 2 mean libraries under " + build + "/lib\n",
+           "reference entry: " + late + ": 4 tables, 0 misses\n", "play-back: " + late + ": 12 rows, worst ",
+           "grid point: " + late + ": 36 points, worst ", "mean check: " + mean + ": 12 rows, worst ",
+           "tail: " + mean + ": 4 tables, worst ",
+           "seed pair: build: corners with a pair: L/tt_0p70v_25c; aged: L/aged/tt_0p70v_25c, 0 misses\n",
+           "racorr verify: pass (6 libraries)"})
+    EXPECT_NE(outcome.output.find(line), std::string::npos) << line << "\n" << outcome.output;
+  fs::remove_all(build);
+}
+
+TEST(VerifyAged, AgedViewsReadTheirOwnTypicalAndModels) {
+  std::string build = copy_aged_case("aged_own");
+  fs::remove(build + "/lib/L/aged_typical/tt_0p70v_25c.lib");
+  fs::remove(build + "/model/L/aged/tt_0p70v_25c/INVx1_ASAP7_75t_L.playback.csv");
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("no typical library read from " + build + "/lib/L/aged_typical/tt_0p70v_25c.lib"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find(build + "/model/L/aged/tt_0p70v_25c/INVx1_ASAP7_75t_L.playback.csv"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_EQ(outcome.output.find("no typical library read from " + build + "/lib/L/typical/"), std::string::npos);
+  fs::remove_all(build);
+}
+
+TEST(VerifyAged, AgedMeanWithoutItsOwnPairFails) {
+  std::string build = copy_aged_case("aged_pair");
+  std::ofstream(build + "/model/L/aged/tt_0p70v_25c/INVx1_ASAP7_75t_L.mc.csv") << kMonteCarloHeader << kReferenceRows;
+  Outcome outcome = run_checks(build);
+  EXPECT_EQ(outcome.status, 1);
+  EXPECT_NE(outcome.output.find("verify: miss: seed pair: no seed pair in the build, which holds 1 mean library\n"),
+            std::string::npos)
+      << outcome.output;
+  fs::remove_all(build);
+}
+
+// A group left out of an aged view is listed under aged_<corner>, and the fresh key does not cover it.
+TEST(VerifyAged, LeftOutAgedGroupNeedsTheAgedKey) {
+  std::string build = case_without_late_group("aged_left_out");
+  for (const char* view : {"typical", "early", "late"})
+    fs::rename(build + "/lib/L/" + view, build + "/lib/L/aged_" + view);
+  fs::create_directories(build + "/model/L/aged");
+  fs::rename(build + "/model/L/tt_0p70v_25c", build + "/model/L/aged/tt_0p70v_25c");
+  std::string late = build + "/lib/L/aged_late/tt_0p70v_25c.lib";
+  for (const std::string& key : {std::string("INVx1_ASAP7_75t_L/tt_0p70v_25c"), std::string("INVx1_ASAP7_75t_L/aged_tt_0p70v_25c")}) {
+    std::string pending = build + "/pending";
+    std::ofstream(pending) << "project:views:" << key << "  left out\n";
+    Outcome outcome = run_checks(build, pending);
+    bool aged_key = key.find("aged_") != std::string::npos;
+    EXPECT_EQ(outcome.status, aged_key ? 0 : 1) << outcome.output;
+    EXPECT_NE(outcome.output.find("left out: " + late + ": 1 group left out, " + (aged_key ? "0" : "1") + " not listed\n"),
+              std::string::npos)
+        << outcome.output;
+    if (!aged_key)
+      EXPECT_NE(outcome.output.find("(key project:views:INVx1_ASAP7_75t_L/aged_tt_0p70v_25c)"), std::string::npos)
+          << outcome.output;
+  }
+  fs::remove_all(build);
+}

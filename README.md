@@ -2,7 +2,7 @@
 
 racorr characterises ASAP7 standard cells from the nominal supply down to the device threshold and writes NLDM Liberty that OpenSTA and Yosys read. Every table entry comes from our own ngspice runs of the kit's extracted cell netlists through `bsimcmg.osdi` and the kit's `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm`. The project then measures how far static timing with those libraries can be trusted against transistor-level Monte Carlo, fresh and after NBTI aging.
 
-This release writes the typical, mean, early and late views. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, runs 200 Monte Carlo samples at the reference point of every cell and corner and a second seed with 200 importance-sampled tail dies at the near-threshold corners, signs off the typical views and the mean views at the kit corners, and checks the mean, early and late views with `racorr verify` (`doc/reports/ci_sample.md`, `doc/reports/views_ci.md` and `doc/reports/monte_carlo_ci.md` have the latest runs). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). Aging, fall-out, paths and the whole-path check of `racorr verify` are listed in `signoff/pending` until they are built.
+This release writes the typical, mean, early and late views, fresh and NBTI-aged. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, runs 200 Monte Carlo samples at the reference point of every cell and corner and a second seed with 200 importance-sampled tail dies at the near-threshold corners, runs the same views again at two corners of L with every PMOS aged by 10 years of NBTI stress, signs off the typical views (fresh and aged) and the mean views at the kit corners, and checks the mean, early and late views with `racorr verify` (`doc/reports/ci_sample.md`, `doc/reports/views_ci.md` and `doc/reports/monte_carlo_ci.md` have the latest runs). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). Fall-out, paths and the whole-path check of `racorr verify` are listed in `signoff/pending` until they are built.
 
 ## Set-up
 
@@ -33,6 +33,12 @@ cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmak
 ./build/cmake/racorr char --kit asap7 --cells cells/nt.txt --flavours R,L,SL --vdd-steps 6 --temp 25,75,125 --mc 200 --seed 11
 ```
 
+Run the same characterisation with the aged views beside the fresh ones, from NBTI constants in TOML (`tests/cases/aging/nbti.toml` is an example whose every key states its unit). Every option of `racorr char` is accepted, fresh sessions already run are taken from the cache, and `--aged-corners` and `--aged-flavours` limit where the aged views run (`doc/aging.md`):
+
+```
+./build/cmake/racorr age --params tests/cases/aging/nbti.toml --years 10 --signal-prob 0.5 --cells cells/nt.txt --flavours R,L,SL --vdd-steps 6 --temp 25,75,125 --mc 200 --seed 11
+```
+
 Check the early, late and mean views that a run wrote (ordering, left-out groups on `signoff/pending`, reference entries, grid points, play-back, mean check points, failed samples, the seed pair and its tails, OpenSTA and Yosys), which ends with `racorr verify: pass` or a count of misses and exits 1 on any:
 
 ```
@@ -50,7 +56,10 @@ bash tests/check.sh
 ```
 signoff run signoff/racorr.toml -D flavour=L
 signoff run signoff/racorr.toml -D flavour=R
+signoff run signoff/aged.toml -D flavour=L
 ```
+
+The aged configuration judges the aged typical views against the aged netlists that `racorr age` writes, and compares no corner with the kit's tables (`unlike_kit`).
 
 A normal run writes the corners files that signoff reads under its build folder (`build/signoff/corners_<flavour>.toml`). Only CI and the refresh of the committed samples write `signoff/corners_*.toml`, with `--signoff-dir signoff`. A run of the whole list (`tools/full_run.sh`) is judged with `-D corners_dir=build/full/signoff`. Cell and corner pairs that are not to be run are named with their reasons in a `--leave-out` file, one `CELL CORNER reason` a line; a pair that is not a cell of the list at a corner of its grid is an error naming its line.
 
@@ -75,6 +84,9 @@ A normal run writes the corners files that signoff reads under its build folder 
 | `build/model/<flavour>/<corner>/<cell>.samples.csv`, `.mc.csv`, `.histogram.csv`, `.meancheck.csv`, `.meanplayback.csv`, `.tail.csv` | the Monte Carlo samples, their statistics and histograms at the reference point, the values the mean view is checked against, and the weighted 3-sigma points of the pair's tail dies |
 | `build/report/views.tsv`, `build/report/verify.md` | the model at each reference point with its worst errors; the checks of `racorr verify` |
 | `build/report/char.md` | threshold, corners, time step, slew axis, sessions, time and memory of every cell and corner |
+| `build/lib/<flavour>/aged_{typical,mean,early,late}/<corner>.lib` | the aged views of `racorr age`, with their model files under `build/model/<flavour>/aged/<corner>` and their rows in `build/report/aged_views.tsv` |
+| `build/aged/<flavour>/<corner>/<cell>.sp` | the aged netlist of each cell, every PMOS gate source at its shift, which signoff simulates |
+| `build/report/aging_devices.tsv`, `aging_lifetimes.tsv`, `aging_closed_form.tsv` | the duty factor and shift of every device, the DC lifetime of every aged corner, and the fresh model at the aged effective shift beside the aged runs |
 | `build/signoff/corners_<flavour>.toml` | the corners and cells that `signoff` judges, written by `racorr char` (`signoff/` with `--signoff-dir signoff`) |
 
 Corner names are `<process>_<vdd>v_<temp>c` with `p` for the point (`tt_0p285v_25c`). Every option is checked before any simulation starts: `--temp` from -40 to 125 C (the model cards state no range of their own), `--vdd-steps` from 2 to 50, `--jobs` at least 1, `--seed`, `--pair-seed` and `--check-seed` non-negative integers that differ, `--mc` at least 2 with the mean view, and every cell of the list within `--flavours`. `racorr --help`, `racorr char --help` and `racorr --version` print the usage, the options and the version.
