@@ -28,7 +28,7 @@ An unknown key, a missing key, a value that is not a number or a non-positive `d
 - The duty factor is the probability that the PMOS gate is low. Inputs are high with the signal probability. Internal gate nets take theirs from the cell's own transistor network, evaluated at switch level over every input vector weighted by its probability. The logical nets of the extracted netlist are found by joining the nodes of each `PM_` subcircuit through its resistors, so a gate node such as `N_M3_g` is the net of its input pin.
 - The DC lifetime is the time to a 50 mV DC shift (equation 16 of the first document), reported per aged corner in seconds and years.
 
-With the example constants the DC shift after 10 years is 60.0 mV at 0.70 V and 25 C, and a PMOS driven by an input at signal probability 0.5 gets 40.0 mV. The DC lifetime is 3.3 years at 0.70 V.
+With the example constants the DC shift after 10 years is 60.0 mV at 0.70 V and 25 C, and a PMOS driven by an input at signal probability 0.5 gets 40.0 mV. The DC lifetime is 3.3 years at 0.70 V. These figures are the hand calculation of `Nbti.DcShiftMatchesHandCalculation` and `Nbti.DcLifetimeMatchesHandCalculation`, and the CI run prints them in `doc/reports/aging_ci.md`.
 
 ## Aged runs
 
