@@ -23,6 +23,11 @@ echo "Listed misses (not gating):"
 part "sta regression"
 bash tcl/regression.sh
 
+# RUN INTEGRITY
+part "run integrity"
+# Two runs on one build folder, a stop by SIGINT, the resume from the cache and a later run on
+# fewer corners, on INVx1 (R) in a folder of its own.
+python3 tests/run/interrupt_resume.py --racorr build/cmake/racorr
 
 # CHARACTERISATION
 part "characterisation"

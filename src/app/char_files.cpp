@@ -31,9 +31,8 @@ std::string views_header() {
          "mean_playback\tmean\n";
 }
 
-void views_report(const std::string& path, const std::string& flavour, const std::string& cell,
-                  const std::string& corner, const TypicalResult& result) {
-  std::ofstream out(path, std::ios::app);
+void views_report(std::ostream& out, const std::string& flavour, const std::string& cell, const std::string& corner,
+                  const TypicalResult& result) {
   const CornerReport& cost = result.report;
   const StatisticalResult& statistics = result.statistics;
   auto optional = [](bool has, double value) { return has ? sim::number(value) : std::string("none"); };

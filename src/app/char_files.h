@@ -1,5 +1,6 @@
 #pragma once
 
+#include <ostream>
 #include <string>
 
 #include "app/characterise.h"
@@ -11,7 +12,7 @@ void write_model_files(const std::string& folder, const std::string& cell, const
 
 // build/report/views.tsv: a row for every table of every cell and corner.
 std::string views_header();
-void views_report(const std::string& path, const std::string& flavour, const std::string& cell,
-                  const std::string& corner, const TypicalResult& result);
+void views_report(std::ostream& out, const std::string& flavour, const std::string& cell, const std::string& corner,
+                  const TypicalResult& result);
 
 }  // namespace racorr::app

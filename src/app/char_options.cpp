@@ -6,11 +6,13 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <filesystem>
 #include <sstream>
 
 #include "aging/nbti.h"
 #include "kit/kit.h"
 
+namespace fs = std::filesystem;
 namespace po = boost::program_options;
 
 namespace racorr::app {
@@ -26,7 +28,24 @@ std::vector<std::string> split_list(const std::string& text) {
   return items;
 }
 
+std::vector<std::string> distinct_list(const std::string& text, const std::string& option) {
+  std::vector<std::string> items = split_list(text);
+  for (auto item = items.begin(); item != items.end(); ++item)
+    if (std::find(items.begin(), item, *item) != item) throw OptionError(option + ": " + *item + " is given twice");
+  return items;
+}
+
+DefaultPath installed_or_source(const std::string& installed, const std::string& source) {
+  DefaultPath path;
+  std::error_code error;
+  fs::path executable = fs::read_symlink("/proc/self/exe", error);
+  if (!error) path.installed = (executable.parent_path().parent_path() / "share" / "racorr" / installed).string();
+  path.source = (fs::path(RACORR_SOURCE_DIR) / source).string();
+  return path;
+}
+
 po::options_description describe_options(int default_jobs, bool age) {
+  std::string decks = default_decks().found();
   po::options_description options(
       age ? "racorr age: the typical, mean, early and late views of racorr char, and the same views again with the\n"
             "NBTI shift of every PMOS in series with its gate, written as aged_<view> libraries. Options"
@@ -57,7 +76,8 @@ po::options_description describe_options(int default_jobs, bool age) {
       ("views", po::value<std::string>()->default_value("typical,mean,early,late"), "views to write")
       ("list-corners", "print the corner grid and stop")
       ("leave-out", po::value<std::string>()->default_value(""), "file of 'CELL CORNER reason' lines not to characterise")
-      ("decks", po::value<std::string>()->default_value("decks"), "deck templates")
+      ("decks", decks.empty() ? po::value<std::string>() : po::value<std::string>()->default_value(decks),
+       decks.empty() ? "deck templates (none installed or in the source tree)" : "deck templates")
       ("build", po::value<std::string>()->default_value("build"), "build folder")
       ("cache", po::value<std::string>(), "ngspice session cache (default <build>/cache)")
       ("signoff-dir", po::value<std::string>(),
@@ -66,6 +86,32 @@ po::options_description describe_options(int default_jobs, bool age) {
 }
 
 }  // namespace
+
+// DEFAULT PATHS
+
+std::string DefaultPath::found() const {
+  std::error_code error;
+  for (const std::string* path : {&installed, &source})
+    if (!path->empty() && fs::exists(*path, error)) return *path;
+  return "";
+}
+
+std::string DefaultPath::take(const std::string& option) const {
+  std::string path = found();
+  if (path.empty())
+    throw OptionError(option + ": neither " +
+                      (installed.empty() ? "the installed share/racorr (/proc/self/exe unreadable)" : installed) +
+                      " nor " + source + " exists");
+  return path;
+}
+
+DefaultPath default_decks() { return installed_or_source("decks", "decks"); }
+
+DefaultPath default_design() { return installed_or_source("small_adder.v", "tests/cases/yosys/small_adder.v"); }
+
+DefaultPath default_pending() { return installed_or_source("pending", "signoff/pending"); }
+
+// VALUES
 
 double parse_temperature(const std::string& text) {
   errno = 0;
@@ -119,7 +165,7 @@ CharOptions parse_char_options(const std::vector<std::string>& arguments, int de
   if (!values.count("cells")) throw OptionError("--cells: a cell list is required");
   result.cells = values["cells"].as<std::string>();
   result.kit = values["kit"].as<std::string>();
-  result.flavours = split_list(values["flavours"].as<std::string>());
+  result.flavours = distinct_list(values["flavours"].as<std::string>(), "--flavours");
   if (result.flavours.empty()) throw OptionError("--flavours: no flavour given");
   for (const auto& code : result.flavours) {
     try {
@@ -135,7 +181,12 @@ CharOptions parse_char_options(const std::vector<std::string>& arguments, int de
                       std::to_string(kMostSupplySteps) + " (nominal and threshold are both steps)");
 
   result.temperatures.clear();
-  for (const auto& item : split_list(values["temp"].as<std::string>())) result.temperatures.push_back(parse_temperature(item));
+  for (const auto& item : split_list(values["temp"].as<std::string>())) {
+    double temperature = parse_temperature(item);
+    if (std::find(result.temperatures.begin(), result.temperatures.end(), temperature) != result.temperatures.end())
+      throw OptionError("--temp: " + item + " C is given twice");
+    result.temperatures.push_back(temperature);
+  }
   if (result.temperatures.empty()) throw OptionError("--temp: no temperature given");
 
   result.samples = values["mc"].as<int>();
@@ -147,11 +198,12 @@ CharOptions parse_char_options(const std::vector<std::string>& arguments, int de
   if (result.check_seed == result.seed) throw OptionError("--check-seed: " + std::to_string(result.seed) + " is --seed too");
   if (result.check_seed == result.pair_seed)
     throw OptionError("--check-seed: " + std::to_string(result.pair_seed) + " is --pair-seed too");
-  for (const auto& name : split_list(values["pair-corners"].as<std::string>())) result.pair_corners.insert(name);
+  for (const auto& name : distinct_list(values["pair-corners"].as<std::string>(), "--pair-corners"))
+    result.pair_corners.insert(name);
   result.jobs = values["jobs"].as<int>();
   if (result.jobs < 1) throw OptionError("--jobs: " + std::to_string(result.jobs) + " is less than 1");
 
-  for (const auto& name : split_list(values["corners"].as<std::string>())) result.corners.insert(name);
+  for (const auto& name : distinct_list(values["corners"].as<std::string>(), "--corners")) result.corners.insert(name);
   result.typical = false;
   for (const auto& view : split_list(values["views"].as<std::string>())) {
     if (view == "typical")
@@ -173,7 +225,7 @@ CharOptions parse_char_options(const std::vector<std::string>& arguments, int de
     throw OptionError("--pair-corners: the seed pair is run with the mean view, which --views leaves out");
   result.list_corners = values.count("list-corners") > 0;
   result.leave_out = values["leave-out"].as<std::string>();
-  result.decks = values["decks"].as<std::string>();
+  result.decks = values.count("decks") ? values["decks"].as<std::string>() : default_decks().take("--decks");
   result.build = values["build"].as<std::string>();
   result.cache = values.count("cache") ? values["cache"].as<std::string>() : result.build + "/cache";
   if (result.cache.empty()) throw OptionError("--cache: no folder given");
@@ -193,8 +245,9 @@ CharOptions parse_char_options(const std::vector<std::string>& arguments, int de
   } catch (const aging::AgingError& error) {
     throw OptionError(error.what());
   }
-  for (const auto& name : split_list(values["aged-corners"].as<std::string>())) aging.corners.insert(name);
-  for (const auto& code : split_list(values["aged-flavours"].as<std::string>())) {
+  for (const auto& name : distinct_list(values["aged-corners"].as<std::string>(), "--aged-corners"))
+    aging.corners.insert(name);
+  for (const auto& code : distinct_list(values["aged-flavours"].as<std::string>(), "--aged-flavours")) {
     if (std::find(result.flavours.begin(), result.flavours.end(), code) == result.flavours.end())
       throw OptionError("--aged-flavours: " + code + " is not a flavour of --flavours");
     aging.flavours.insert(code);

@@ -37,7 +37,7 @@ struct CharOptions {
   bool mean = false, early = false, late = false;
   bool list_corners = false;
   std::string leave_out;
-  std::string decks = "decks";
+  std::string decks;  // installed templates, else the source tree's decks
   std::string build = "build";
   std::string cache = "build/cache";  // <build>/cache unless given
   std::string signoff_dir;  // where corners_<flavour>.toml goes; <build>/signoff unless given
@@ -55,6 +55,19 @@ constexpr int kMostSupplySteps = 50;
 // Throws OptionError naming the option and the value.
 // With age, also the aging options, of which --params is required.
 CharOptions parse_char_options(const std::vector<std::string>& arguments, int default_jobs, bool age = false);
+
+// A default file or folder, looked for in the installed share/racorr first and in the source tree
+// second, so racorr runs from any working folder.
+struct DefaultPath {
+  std::string installed, source;
+
+  std::string found() const;                        // the first that exists, or empty
+  std::string take(const std::string& option) const;  // found(), else OptionError naming both
+};
+
+DefaultPath default_decks();
+DefaultPath default_design();
+DefaultPath default_pending();  // the pending list of the installed share/racorr or the source tree
 
 double parse_temperature(const std::string& text);  // whole text a number within the range
 long long parse_seed(const std::string& text, const std::string& option);  // a non-negative integer

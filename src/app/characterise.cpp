@@ -241,7 +241,8 @@ TypicalResult characterise_typical(const kit::Kit& kit, const kit::Cell& cell, c
       try {
         points = slew_extension(slews.back(), largest, limits.slew_extensions - added);
       } catch (const std::exception& error) {
-        report.failures.push_back(std::string("slew axis: ") + error.what());
+        report.failures.push_back(std::string("slew axis: ") + error.what() + " (library time units, " +
+                                  sim::number(time_unit * 1e12) + " ps each)");
         break;
       }
       if (points.empty()) break;

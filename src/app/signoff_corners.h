@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -22,5 +23,12 @@ std::string signoff_corners(const std::string& flavour, const std::vector<Corner
 std::string aged_signoff_corners(const std::string& flavour, const std::vector<CornerLibrary>& libraries,
                                  const std::vector<std::string>& cells, const std::string& netlist,
                                  const std::string& unlike_kit);
+
+// A corners file written now, merged with the one an earlier run left: its corners that this run
+// did not write are kept where their library still exists (exists answers for a path), after this
+// run's own, and its cells join this run's. Throws std::runtime_error naming the earlier file
+// where a corner of it has no name or lib line.
+std::string merge_corners(const std::string& written, const std::string& earlier, const std::string& earlier_path,
+                          const std::function<bool(const std::string&)>& exists);
 
 }  // namespace racorr::app

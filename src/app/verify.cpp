@@ -14,6 +14,7 @@
 #include <sstream>
 #include <tuple>
 
+#include "app/build_lock.h"
 #include "app/char_options.h"
 #include "app/verbs.h"
 #include "app/verify_checks.h"
@@ -49,6 +50,7 @@ struct LibraryChecks {
 };
 
 po::options_description describe_options() {
+  std::string design = default_design().found(), pending = default_pending().found();
   po::options_description options(
       "racorr verify: checks every early and late library under <build>/lib against its typical library,\n"
       "the pending list, its fit attributes, its model files and its play-back runs, every mean library\n"
@@ -57,9 +59,10 @@ po::options_description describe_options() {
   options.add_options()
       ("help,h", "this text")
       ("build", po::value<std::string>()->default_value("build"), "build folder that racorr char wrote")
-      ("design", po::value<std::string>()->default_value("tests/cases/yosys/small_adder.v"),
-       "Verilog design that Yosys maps with each library")
-      ("pending", po::value<std::string>()->default_value("signoff/pending"),
+      ("design", design.empty() ? po::value<std::string>() : po::value<std::string>()->default_value(design),
+       design.empty() ? "Verilog design that Yosys maps with each library (none installed or in the source tree)"
+                      : "Verilog design that Yosys maps with each library")
+      ("pending", pending.empty() ? po::value<std::string>() : po::value<std::string>()->default_value(pending),
        "pending list, which must hold project:views:<cell>/<corner> for every cell and timing group left out")
       ("no-tools", "skip OpenSTA and Yosys (unit tests only)");
   return options;
@@ -93,7 +96,11 @@ std::vector<Located> find_libraries(const std::string& build) {
         if (!fs::is_directory(folder)) continue;
         for (const auto& file : fs::directory_iterator(folder)) {
           if (!file.is_regular_file() || file.path().extension() != ".lib") continue;
-          Located item{flavour.path().filename().string(), file.path().stem().string(), view, file.path().string()};
+          Located item;
+          item.flavour = flavour.path().filename().string();
+          item.corner = file.path().stem().string();
+          item.view = view;
+          item.path = file.path().string();
           item.aged = aged;
           item.models = (aged ? "aged/" : "") + item.corner;
           item.set = item.flavour + "/" + item.models;
@@ -277,8 +284,8 @@ VerifyOptions parse_verify_options(const std::vector<std::string>& arguments) {
   }
   result.build = values["build"].as<std::string>();
   if (result.build.empty()) throw OptionError("--build: no folder given");
-  result.design = values["design"].as<std::string>();
-  result.pending = values["pending"].as<std::string>();
+  result.design = values.count("design") ? values["design"].as<std::string>() : default_design().take("--design");
+  result.pending = values.count("pending") ? values["pending"].as<std::string>() : default_pending().take("--pending");
   if (result.pending.empty()) throw OptionError("--pending: no file given");
   result.tools = !values.count("no-tools");
   if (result.tools && !fs::is_regular_file(result.design))
@@ -287,6 +294,8 @@ VerifyOptions parse_verify_options(const std::vector<std::string>& arguments) {
 }
 
 int verify(const VerifyOptions& options, std::ostream& out) {
+  // A build folder that racorr char is still writing is not judged.
+  BuildLock lock(options.build, "racorr verify --build " + options.build);
   std::vector<Located> located = find_libraries(options.build);
   if (located.empty())
     throw VerifyError("no early, late or mean library under " + (fs::path(options.build) / "lib").string() +

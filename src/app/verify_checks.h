@@ -8,6 +8,7 @@
 #include <set>
 #include <stdexcept>
 #include <string>
+#include <type_traits>
 #include <utility>
 #include <vector>
 
@@ -66,6 +67,8 @@ LibraryView parse_library(std::istream& input, const std::string& path);
 // The library of another view at the same flavour and corner, aged where library_path is.
 std::string typical_path(const std::string& statistical_path);
 std::string view_path(const std::string& library_path, const std::string& view);
+std::string model_file_path(const std::string& build, const std::string& flavour, const std::string& corner,
+                            const std::string& name);  // <build>/model/<flavour>/<corner>/<name>
 constexpr const char* kAgedPrefix = "aged_";  // of the view folders and pending keys of aged libraries
 
 // Half a unit of the sixth significant digit, the rounding of a value written with %.6g.
@@ -87,6 +90,45 @@ struct CheckResult {
   size_t unlisted = 0;              // groups left out and not on the pending list
   size_t least_samples = 0, largest_samples = 0;  // mean check rows, 0 before any row
 };
+
+// SHARED STEPS
+
+std::string entry(const std::string& kind, size_t i, size_t j);  // cell_rise[1][2]
+bool same_axes(const model::Table& one, const model::Table& other);
+std::string place(double slew, double load);  // " at slew 10, load 1"
+bool same_value(double one, double other);    // within the print precision of both
+
+bool early_view(const LibraryView& library);  // throws VerifyError where the view is neither early nor late
+
+// Each adds its misses to result, every one beginning with head (or where).
+bool no_typical(const LibraryView* typical, const std::string& head, const std::string& expected_path,
+                CheckResult& result);  // true where typical is null
+void compare_units(const LibraryView& typical, const LibraryView& library, const std::string& head,
+                   CheckResult& result);  // nom_voltage and time unit
+const TimingTables* typical_group(const LibraryView& typical, const Arc& arc, const std::string& head,
+                                  CheckResult& result);  // null where the typical library lacks the group
+
+// The table of kind in group and in base, the typical library's group, where both hold it on the
+// same axes, and two nulls otherwise. A table that only one of them holds is a miss, as are axes
+// that differ.
+std::pair<const model::Table*, const model::Table*> typical_tables(const TimingTables& group, const TimingTables& base,
+                                                                   const std::string& kind, const std::string& where,
+                                                                   CheckResult& result);
+
+// The file of cell, whose problems are added as misses. A cell without a file that was found is a
+// miss naming what (play-back file), and gives null.
+template <typename File>
+const File* cell_file(const std::map<std::string, File>& files, const std::string& cell, const std::string& library_path,
+                      const std::string& head, const std::string& what, CheckResult& result) {
+  auto found = files.find(cell);
+  if (found == files.end() || !found->second.found) {
+    result.misses.push_back(head + library_path + ": cell " + cell + " has no " + what +
+                            (found == files.end() ? std::string() : " " + found->second.path));
+    return nullptr;
+  }
+  for (const auto& problem : found->second.problems) result.misses.push_back(head + problem);
+  return &found->second;
+}
 
 // ORDERING
 // Early below typical below late at every entry. Equality passes only where the table's sigma
@@ -290,14 +332,26 @@ class RowReader {
   std::string problem_;
 };
 
-// The rows after the header, each split and of the header's width. A row that is not goes to
-// problems. Returns false where the header is missing or not the one expected.
-template <typename ReadRow>
-bool read_rows(std::istream& input, const std::string& path, const std::string& header,
-               std::vector<std::string>& problems, ReadRow read_row) {
-  if (!read_header(input, path, header, problems)) return false;
-  std::string ignored;
-  std::vector<std::string> columns = split(header, ignored);
+void check_arc_fields(RowReader& reader, const Arc& arc, const std::string& table);  // pins given, a table kind
+
+// Reads the group, table, point, slew and load of a row that begins with them, point being one of
+// points, which are named point_kind in a problem.
+template <typename Row>
+void read_point_fields(RowReader& reader, Row& row, const std::string& cell, const std::vector<std::string>& points,
+                       const std::string& point_kind) {
+  row.arc = {cell, reader.text(0), reader.text(1), reader.text(2)};
+  row.table = reader.text(3);
+  row.point = reader.text(4);
+  check_arc_fields(reader, row.arc, row.table);
+  if (!contains(points, row.point)) reader.problem("'" + row.point + "' is not a " + point_kind);
+  row.slew = reader.number(5);
+  row.load = reader.number(6);
+}
+
+// Calls read_line(fields, where, number) on each line after the first that is not blank, split at
+// its commas. where is "<path>:<number>: ", and a line that does not split goes to problems.
+template <typename ReadLine>
+void read_lines(std::istream& input, const std::string& path, std::vector<std::string>& problems, ReadLine read_line) {
   std::string line;
   int number = 1;
   while (std::getline(input, line)) {
@@ -311,16 +365,62 @@ bool read_rows(std::istream& input, const std::string& path, const std::string& 
       problems.push_back(where + problem);
       continue;
     }
+    read_line(fields, where, number);
+  }
+}
+
+// The rows after the header, each split and of the header's width. A row that is not goes to
+// problems. Returns false where the header is missing or not the one expected.
+template <typename ReadRow>
+bool read_rows(std::istream& input, const std::string& path, const std::string& header,
+               std::vector<std::string>& problems, ReadRow read_row) {
+  if (!read_header(input, path, header, problems)) return false;
+  std::string ignored;
+  std::vector<std::string> columns = split(header, ignored);
+  read_lines(input, path, problems, [&](const std::vector<std::string>& fields, const std::string& where, int number) {
     if (fields.size() != columns.size()) {
       problems.push_back(where + std::to_string(fields.size()) + (fields.size() == 1 ? " field" : " fields") +
                          " where " + std::to_string(columns.size()) + " are expected");
-      continue;
+      return;
     }
     RowReader reader(fields, columns, where);
     read_row(reader, number);
     if (!reader.good()) problems.push_back(reader.first_problem());
-  }
+  });
   return true;
+}
+
+// A file found at path, before its rows are read.
+template <typename File>
+File found_file(const std::string& path) {
+  File file;
+  file.path = path;
+  file.found = true;
+  return file;
+}
+
+// The rows of a file found at path, each read by read_row(reader, row), which gives the row's key.
+// A row that reads well and has the key of an earlier row is a problem naming that row's line.
+template <typename File, typename ReadRow>
+File parse_rows(std::istream& input, const std::string& path, const std::string& header, ReadRow read_row) {
+  using Row = typename decltype(File::rows)::value_type;
+  using Key = std::invoke_result_t<ReadRow&, RowReader&, Row&>;
+  File file = found_file<File>(path);
+  std::map<Key, int> seen;  // line of each key
+  read_rows(input, path, header, file.problems, [&](RowReader& reader, int number) {
+    Row row;
+    row.line = number;
+    Key key = read_row(reader, row);
+    if (!reader.good()) return;
+    auto earlier = seen.find(key);
+    if (earlier != seen.end()) {
+      reader.problem("repeats line " + std::to_string(earlier->second));
+      return;
+    }
+    seen[key] = number;
+    file.rows.push_back(row);
+  });
+  return file;
 }
 
 // A file that is absent is not found, and one that cannot be opened is found with that problem.

@@ -2,12 +2,9 @@
 
 #include <algorithm>
 #include <cmath>
-#include <filesystem>
 #include <limits>
 #include <optional>
 #include <tuple>
-
-namespace fs = std::filesystem;
 
 namespace racorr::app {
 
@@ -38,45 +35,31 @@ std::optional<double> reference_entry(const LibraryView* library, const Arc& arc
 
 std::string tail_path(const std::string& build, const std::string& flavour, const std::string& corner,
                       const std::string& cell) {
-  return (fs::path(build) / "model" / flavour / corner / (cell + ".tail.csv")).string();
+  return model_file_path(build, flavour, corner, cell + ".tail.csv");
 }
 
 TailFile parse_tail(std::istream& input, const std::string& path, const std::string& cell) {
-  TailFile file;
-  file.path = path;
-  file.found = true;
-  std::map<std::tuple<Arc, std::string, std::string>, int> seen;  // line of each group, table and side
-  csv::read_rows(input, path, kTailHeader, file.problems, [&](csv::RowReader& reader, int number) {
-    TailRow row;
-    row.line = number;
+  return csv::parse_rows<TailFile>(input, path, kTailHeader, [&](csv::RowReader& reader, TailRow& row) {
     row.arc = {cell, reader.text(0), reader.text(1), reader.text(2)};
     row.table = reader.text(3);
     row.side = reader.text(5);
-    if (row.arc.pin.empty() || row.arc.related_pin.empty()) reader.problem("pin or related_pin is empty");
-    if (!csv::contains(kTableKinds, row.table)) reader.problem("'" + row.table + "' is not a table kind");
+    auto key = std::make_tuple(row.arc, row.table, row.side);
+    csv::check_arc_fields(reader, row.arc, row.table);
     if (row.side != "upper" && row.side != "lower") reader.problem("side '" + row.side + "' is neither upper nor lower");
     row.seed = static_cast<long long>(reader.count(4));
     row.dies = reader.count(6);
     row.failed = reader.count(7);
     if (!csv::trim(reader.text(8)).empty()) row.effective = reader.not_negative(8);
     row.quantile = reader.optional_number(9);
-    if (!reader.good()) return;
+    if (!reader.good()) return key;
     if (row.dies == 0) reader.problem("dies is 0");
     if (row.failed > row.dies)
       reader.problem("failed " + std::to_string(row.failed) + " is more than dies " + std::to_string(row.dies));
     double dies = static_cast<double>(row.dies);
     if (row.effective && *row.effective > dies + print_precision(dies))
       reader.problem("effective " + format(*row.effective) + " is more than dies " + std::to_string(row.dies));
-    if (!reader.good()) return;
-    auto key = std::make_tuple(row.arc, row.table, row.side);
-    if (seen.count(key)) {
-      reader.problem("repeats line " + std::to_string(seen[key]));
-      return;
-    }
-    seen[key] = number;
-    file.rows.push_back(row);
+    return key;
   });
-  return file;
 }
 
 TailFile read_tail(const std::string& path, const std::string& cell) {

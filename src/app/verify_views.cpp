@@ -2,17 +2,10 @@
 
 #include <algorithm>
 #include <cmath>
-#include <filesystem>
-#include <functional>
-#include <limits>
 #include <set>
 #include <tuple>
 
 #include "app/statistical.h"
-#include "model/lattice.h"
-#include "model/three_point.h"
-
-namespace fs = std::filesystem;
 
 namespace racorr::app {
 
@@ -21,37 +14,9 @@ namespace {
 using csv::contains;
 using csv::format;
 using csv::join;
-using csv::parse_any_number;
-using csv::parse_number;
 using csv::read_file;
-using csv::trim;
 
 const char* kPlaybackHeader = "pin,related_pin,when,table,point,slew,load,minus3,zero,plus3,angle";
-const char* kModelHeader = "record,pin,related_pin,when,table,slew,load,key,value";
-const std::vector<std::string> kModelRecords = {"device", "point", "sensitivity", "sweep", "quality", "pdf", "cdf"};
-const std::vector<std::string> kPointKeys = {"typical", "ramp_delay", "sigma", "minus3", "plus3", "linear",
-                                             "outside_model", "t0", "a", "mu", "early_addition", "late_addition"};
-const std::vector<std::string> kJudgedKeys = {"typical", "ramp_delay", "sigma", "minus3", "plus3", "linear",
-                                              "outside_model"};
-const std::vector<std::string> kSensitivityKeys = {"_b", "_d", "_weight", "_u"};
-const std::vector<std::string> kSweepKeys = {"s-4", "s-3", "s-2", "s-1", "s0", "s1", "s2", "s3", "s4", "s5"};
-
-std::string entry(const std::string& kind, size_t i, size_t j) {
-  return kind + "[" + std::to_string(i) + "][" + std::to_string(j) + "]";
-}
-
-std::string place(double slew, double load) { return " at slew " + format(slew) + ", load " + format(load); }
-
-bool same_value(double one, double other) {
-  return std::abs(one - other) <= print_precision(one) + print_precision(other) + 1e-12 * std::abs(other);
-}
-
-// The index of the axis value that prints as value does, with %.6g.
-std::optional<size_t> axis_slot(const std::vector<double>& axis, double value) {
-  for (size_t k = 0; k < axis.size(); ++k)
-    if (format(axis[k]) == format(value)) return k;
-  return std::nullopt;
-}
 
 std::vector<NamedPoint> points_or_none(const model::Table& table) {
   try {
@@ -61,16 +26,137 @@ std::vector<NamedPoint> points_or_none(const model::Table& table) {
   }
 }
 
-// True where key is <device>_b, _d, _weight or _u of one of devices (MN0_weight of MN0).
-bool sensitivity_key(const std::string& key, const std::set<std::string>& devices) {
-  for (const auto& suffix : kSensitivityKeys)
-    if (key.size() > suffix.size() && key.compare(key.size() - suffix.size(), suffix.size(), suffix) == 0 &&
-        devices.count(key.substr(0, key.size() - suffix.size())))
-      return true;
-  return false;
+}  // namespace
+
+// ORDERING
+
+CheckResult check_ordering(const LibraryView* typical, const LibraryView& library, const LibraryView* other,
+                           const std::string& expected_typical_path) {
+  bool early = early_view(library);
+  CheckResult result;
+  std::string head = "verify: miss: ordering: " + library.path + ": ";
+  if (no_typical(typical, head, expected_typical_path, result)) return result;
+  compare_units(*typical, library, head, result);
+
+  // CELLS AND GROUPS
+  for (const auto& cell : library.cells)
+    if (!typical->has_cell(cell)) result.misses.push_back(head + "cell " + cell + " is not in the typical library");
+
+  // ENTRIES
+  for (const auto& [arc, group] : library.groups) {
+    const TimingTables* base = typical_group(*typical, arc, head, result);
+    if (!base) continue;
+    const TimingTables* opposite = other ? other->find(arc) : nullptr;
+    for (const auto& kind : kTableKinds) {
+      auto [mine, reference] = typical_tables(group, *base, kind, head + arc.label() + " " + kind, result);
+      if (!mine) continue;
+      const model::Table& table = *mine;
+      const model::Table& middle = *reference;
+      const model::Table* third = nullptr;
+      if (opposite) {
+        auto found = opposite->tables.find(kind);
+        if (found != opposite->tables.end() && same_axes(found->second, table)) third = &found->second;
+      }
+      auto sigma = group.attributes.find(fit_attribute(kind, "sigma"));
+      bool no_spread = sigma != group.attributes.end() && sigma->second == 0;
+      std::string spread = sigma == group.attributes.end() ? "no sigma written" : "sigma " + format(sigma->second, 10);
+
+      for (size_t i = 0; i < table.index_1.size(); ++i) {
+        for (size_t j = 0; j < table.index_2.size(); ++j) {
+          ++result.checked;
+          double value = table.values[i][j], centre = middle.values[i][j];
+          bool ordered = early ? value < centre : value > centre;
+          if (ordered || (no_spread && value == centre)) continue;
+          std::string opposite_value = third ? format(third->values[i][j]) : "-";
+          std::string early_value = early ? format(value) : opposite_value;
+          std::string late_value = early ? opposite_value : format(value);
+          result.misses.push_back(head + arc.label() + " " + entry(kind, i, j) + ": early " + early_value + ", typical " +
+                                  format(centre) + ", late " + late_value + " (" + spread + ")");
+        }
+      }
+    }
+  }
+  return result;
 }
 
-}  // namespace
+// REFERENCE ENTRY
+
+double reference_addition(double a, double mu, double sigma, double supply, bool late) {
+  if (sigma == 0) return 0;
+  double base = supply - mu;
+  double shifted = late ? base - 3 * sigma : base + 3 * sigma;
+  // The model holds only where the pole stays outside the 3-sigma range on that side.
+  if (base == 0 || shifted == 0 || (base > 0) != (shifted > 0))
+    throw VerifyError(std::string("Vgs - mu is ") + format(base, 10) + " V and Vgs - mu " + (late ? "- " : "+ ") +
+                      "3 sigma is " + format(shifted, 10) + " V, so the pole lies within 3 sigma");
+  return a / shifted - a / base;
+}
+
+CheckResult check_reference(const LibraryView* typical, const LibraryView& library,
+                            const std::string& expected_typical_path) {
+  bool late = !early_view(library);
+  CheckResult result;
+  std::string head = "verify: miss: reference entry: " + library.path + ": ";
+  if (no_typical(typical, head, expected_typical_path, result)) return result;
+
+  std::vector<std::string> undeclared;
+  for (const auto& kind : kTableKinds)
+    for (const auto& parameter : kFitParameters)
+      if (!library.defines.count(fit_attribute(kind, parameter))) undeclared.push_back(fit_attribute(kind, parameter));
+  if (!undeclared.empty())
+    result.misses.push_back(head + "no define (NAME, timing, float) for " + join(undeclared, ", "));
+
+  for (const auto& [arc, group] : library.groups) {
+    const TimingTables* base = typical->find(arc);
+    for (const auto& [kind, table] : group.tables) {
+      ++result.checked;
+      std::string where = head + arc.label() + " " + kind;
+      std::vector<std::string> absent;
+      std::map<std::string, double> fit;
+      for (const auto& parameter : kFitParameters) {
+        auto found = group.attributes.find(fit_attribute(kind, parameter));
+        if (found == group.attributes.end())
+          absent.push_back(fit_attribute(kind, parameter));
+        else
+          fit[parameter] = found->second;
+      }
+      if (!absent.empty()) {
+        result.misses.push_back(where + ": no " + join(absent, ", "));
+        continue;
+      }
+      const model::Table* middle = nullptr;
+      if (base && base->tables.count(kind)) middle = &base->tables.at(kind);
+      if (!middle) {
+        result.misses.push_back(where + ": not in the typical library");
+        continue;
+      }
+      if (!same_axes(table, *middle)) {
+        result.misses.push_back(where + ": axes differ from the typical library's");
+        continue;
+      }
+
+      double addition = 0;
+      size_t i = 0, j = 0;
+      try {
+        std::tie(i, j) = reference_point(table);
+        addition = reference_addition(fit["a"], fit["mu"], fit["sigma"], library.supply, late);
+      } catch (const VerifyError& error) {
+        result.misses.push_back(where + ": " + error.what());
+        continue;
+      }
+      double centre = middle->values[i][j], written = table.values[i][j];
+      double expected = centre + addition;
+      double tolerance =
+          print_precision(centre) + print_precision(written) + 1e-9 * std::max(std::abs(expected), std::abs(written));
+      if (std::abs(written - expected) > tolerance)
+        result.misses.push_back(head + arc.label() + " " + entry(kind, i, j) + ": expected " + format(expected, 10) +
+                                " (typical " + format(centre) + ", addition " + format(addition, 10) + "), written " +
+                                format(written) + ", off by " + format(std::abs(written - expected), 4) + " against " +
+                                format(tolerance, 4));
+    }
+  }
+  return result;
+}
 
 // PLAY-BACK POINTS
 
@@ -94,26 +180,42 @@ std::vector<NamedPoint> playback_places(const std::vector<double>& slews, const 
 
 // PLAY-BACK
 
+void require_points(const LibraryView& library, const std::string& cell, const std::set<PointKey>& seen,
+                    const std::vector<std::string>& points, const std::string& head, const std::string& path,
+                    CheckResult& result) {
+  for (const auto& [arc, group] : library.groups) {
+    if (arc.cell != cell) continue;
+    for (const auto& [kind, table] : group.tables) {
+      std::string name = head + library.path + ": " + arc.label() + " " + kind + ": ";
+      std::vector<std::string> absent;
+      try {
+        for (const auto& point : playback_places(table.index_1, table.index_2))
+          if (contains(points, point.name) && !seen.count(std::make_tuple(arc, kind, point.name)))
+            absent.push_back(point.name);
+      } catch (const VerifyError& error) {
+        result.misses.push_back(name + error.what());
+        continue;
+      }
+      if (!absent.empty()) result.misses.push_back(name + "no row for " + join(absent, ", ") + " in " + path);
+    }
+  }
+}
+
+double playback_error(double written, double run, double picoseconds) {
+  return std::abs(written - run) / std::max(0.05 * std::abs(run), 2.0 / picoseconds);
+}
+
 std::string playback_path(const std::string& build, const std::string& flavour, const std::string& corner,
                           const std::string& cell) {
-  return (fs::path(build) / "model" / flavour / corner / (cell + ".playback.csv")).string();
+  return model_file_path(build, flavour, corner, cell + ".playback.csv");
 }
 
 PlaybackFile parse_playback(std::istream& input, const std::string& path, const std::string& cell) {
-  PlaybackFile file;
-  file.path = path;
-  file.found = true;
+  PlaybackFile file = csv::found_file<PlaybackFile>(path);
   csv::read_rows(input, path, kPlaybackHeader, file.problems, [&](csv::RowReader& reader, int number) {
     PlaybackRow row;
     row.line = number;
-    row.arc = {cell, reader.text(0), reader.text(1), reader.text(2)};
-    row.table = reader.text(3);
-    row.point = reader.text(4);
-    if (row.arc.pin.empty() || row.arc.related_pin.empty()) reader.problem("pin or related_pin is empty");
-    if (!contains(kTableKinds, row.table)) reader.problem("'" + row.table + "' is not a table kind");
-    if (!contains(kPlaybackPointNames, row.point)) reader.problem("'" + row.point + "' is not a play-back point");
-    row.slew = reader.number(5);
-    row.load = reader.number(6);
+    csv::read_point_fields(reader, row, cell, kPlaybackPointNames, "play-back point");
     row.minus3 = reader.number(7);
     row.zero = reader.number(8);
     row.plus3 = reader.number(9);
@@ -130,23 +232,16 @@ PlaybackFile read_playback(const std::string& path, const std::string& cell) {
 
 CheckResult check_playback(const LibraryView& library, const std::map<std::string, PlaybackFile>& files,
                            const LibraryView* typical) {
-  if (library.view != "early" && library.view != "late")
-    throw VerifyError(library.path + ": view '" + library.view + "' is neither early nor late");
-  bool early = library.view == "early";
+  bool early = early_view(library);
   CheckResult result;
   std::string head = "verify: miss: play-back: ";
 
   for (const auto& cell : library.cells) {
-    auto found = files.find(cell);
-    if (found == files.end() || !found->second.found) {
-      result.misses.push_back(head + library.path + ": cell " + cell + " has no play-back file" +
-                              (found == files.end() ? std::string() : " " + found->second.path));
-      continue;
-    }
-    const PlaybackFile& file = found->second;
-    for (const auto& problem : file.problems) result.misses.push_back(head + problem);
+    const PlaybackFile* found = cell_file(files, cell, library.path, head, "play-back file", result);
+    if (!found) continue;
+    const PlaybackFile& file = *found;
 
-    std::map<std::tuple<Arc, std::string, std::string>, int> seen;  // line of each group, table and point
+    std::map<PointKey, int> seen;  // line of each group, table and point
     std::set<Arc> left_out;
     for (const auto& row : file.rows) {
       std::string where = head + file.path + ":" + std::to_string(row.line) + ": ";
@@ -198,337 +293,9 @@ CheckResult check_playback(const LibraryView& library, const std::map<std::strin
                                 " of the bound");
     }
 
-    // Every point of every table of the cell must have been played back.
-    for (const auto& [arc, group] : library.groups) {
-      if (arc.cell != cell) continue;
-      for (const auto& [kind, table] : group.tables) {
-        std::string name = head + library.path + ": " + arc.label() + " " + kind + ": ";
-        std::vector<std::string> absent;
-        try {
-          for (const auto& point : playback_places(table.index_1, table.index_2))
-            if (!seen.count(std::make_tuple(arc, kind, point.name))) absent.push_back(point.name);
-        } catch (const VerifyError& error) {
-          result.misses.push_back(name + error.what());
-          continue;
-        }
-        if (!absent.empty()) result.misses.push_back(name + "no row for " + join(absent, ", ") + " in " + file.path);
-      }
-    }
-  }
-  return result;
-}
-
-// GRID POINTS
-
-std::optional<double> ModelPoint::value(const std::string& key) const {
-  auto found = values.find(key);
-  if (found == values.end()) return std::nullopt;
-  return found->second;
-}
-
-std::string model_path(const std::string& build, const std::string& flavour, const std::string& corner,
-                       const std::string& cell) {
-  return (fs::path(build) / "model" / flavour / corner / (cell + ".csv")).string();
-}
-
-ModelFile parse_model(std::istream& input, const std::string& path, const std::string& cell) {
-  ModelFile file;
-  file.path = path;
-  file.found = true;
-  if (!csv::read_header(input, path, kModelHeader, file.problems)) return file;
-
-  std::set<std::string> devices;
-  int first_table_row = 0;
-  std::map<std::tuple<std::string, Arc, std::string, std::string, std::string, std::string>, int> keys;
-  std::map<std::tuple<Arc, std::string, std::string, std::string>, size_t> points;
-  std::string line;
-  int number = 1;
-  while (std::getline(input, line)) {
-    ++number;
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    if (trim(line).empty()) continue;
-    std::string where = path + ":" + std::to_string(number) + ": ";
-    std::string problem;
-    std::vector<std::string> fields = csv::split(line, problem);
-    auto fail = [&](const std::string& text) { file.problems.push_back(where + text); };
-    if (!problem.empty()) {
-      fail(problem);
-      continue;
-    }
-    if (fields.size() != 9) {
-      fail(std::to_string(fields.size()) + " fields where 9 are expected");
-      continue;
-    }
-    const std::string& record = fields[0];
-    const std::string& key = fields[7];
-    std::string value_text = trim(fields[8]);
-    double value = 0;
-    if (!contains(kModelRecords, record)) {
-      fail("'" + record + "' is not a record kind");
-      continue;
-    }
-
-    // DEVICES
-    if (record == "device") {
-      bool bare = std::all_of(fields.begin() + 1, fields.begin() + 7, [](const std::string& field) { return trim(field).empty(); });
-      std::string device = key.size() > 6 && key.compare(key.size() - 6, 6, "_sigma") == 0 ? key.substr(0, key.size() - 6) : "";
-      auto earlier = keys.find({record, Arc{}, "", "", "", key});
-      if (!bare)
-        fail("a device row holds a pin, related_pin, when, table, slew or load");
-      else if (first_table_row)
-        fail("a device row after the first row of a table (line " + std::to_string(first_table_row) + ")");
-      else if (device.empty())
-        fail("device key '" + key + "' is not <device>_sigma");
-      else if (earlier != keys.end())
-        fail("device " + key + " repeats line " + std::to_string(earlier->second));
-      else if (!parse_number(value_text, value) || value < 0)
-        fail("device " + key + " '" + fields[8] + "' is not a finite number of volts at least 0");
-      else {
-        keys[{record, Arc{}, "", "", "", key}] = number;
-        devices.insert(device);
-        file.devices.push_back({device, value});
-      }
-      continue;
-    }
-    if (!first_table_row) first_table_row = number;
-
-    // TABLE ROWS
-    Arc arc = {cell, fields[1], fields[2], fields[3]};
-    const std::string& table = fields[4];
-    double slew = 0, load = 0;
-    if (arc.pin.empty() || arc.related_pin.empty()) {
-      fail("pin or related_pin is empty");
-      continue;
-    }
-    if (!contains(kTableKinds, table)) {
-      fail("'" + table + "' is not a table kind");
-      continue;
-    }
-    if (!parse_number(trim(fields[5]), slew)) {
-      fail("slew '" + fields[5] + "' is not a finite number");
-      continue;
-    }
-    if (!parse_number(trim(fields[6]), load)) {
-      fail("load '" + fields[6] + "' is not a finite number");
-      continue;
-    }
-    std::string name = record + " " + key;
-    double level = 0;
-    bool known = record == "point"         ? contains(kPointKeys, key)
-                 : record == "sensitivity" ? sensitivity_key(key, devices)
-                 : record == "sweep"       ? contains(kSweepKeys, key)
-                 : record == "quality"     ? key == "residual"
-                                           : parse_number(trim(key), level);
-    if (!known) {
-      fail(record == "sensitivity" ? "'" + key + "' is not <device>_b, _d, _weight or _u of a device row"
-                                   : "'" + key + "' is not a key of a " + record + " row");
-      continue;
-    }
-    bool judged = record == "point" && contains(kJudgedKeys, key);
-    if (!(judged ? parse_number(value_text, value) : parse_any_number(value_text, value))) {
-      fail(name + " '" + fields[8] + "' is not a" + (judged ? " finite" : "") + " number");
-      continue;
-    }
-    if (record == "point" && (key == "linear" || key == "outside_model") && value != 0 && value != 1) {
-      fail(name + " '" + fields[8] + "' is neither 0 nor 1");
-      continue;
-    }
-    if (record == "point" && key == "sigma" && value < 0) {
-      fail(name + " '" + fields[8] + "' is negative");
-      continue;
-    }
-    // Table values as keys are compared as numbers, so 1.5 and 1.50 are one key.
-    std::string same_key = record == "pdf" || record == "cdf" ? format(level, 10) : key;
-    auto slot = std::make_tuple(record, arc, table, format(slew), format(load), same_key);
-    auto earlier = keys.find(slot);
-    if (earlier != keys.end()) {
-      fail(name + " repeats line " + std::to_string(earlier->second));
-      continue;
-    }
-    keys[slot] = number;
-    if (record != "point") continue;
-
-    auto point_key = std::make_tuple(arc, table, format(slew), format(load));
-    auto found = points.find(point_key);
-    if (found == points.end()) {
-      found = points.emplace(point_key, file.points.size()).first;
-      file.points.push_back({number, arc, table, slew, load, {}});
-    }
-    file.points[found->second].values[key] = value;
-  }
-  return file;
-}
-
-ModelFile read_model(const std::string& path, const std::string& cell) {
-  return read_file<ModelFile>(path, cell, parse_model);
-}
-
-namespace {
-
-struct ExpectedEntry {
-  double entry = 0;
-  double tolerance = 0;  // print precision of the values that go into the entry
-  std::string rule;
-};
-
-// The entry that a point's rows give for one view. Each value of the model file is taken as good
-// to its sixth significant digit, like the library's, and its share of the tolerance is how far
-// its rounding moves the entry.
-ExpectedEntry expected_entry(const ModelPoint& point, bool early, double picoseconds) {
-  double typical = *point.value("typical"), ramp = *point.value("ramp_delay");
-  ExpectedEntry result;
-  result.tolerance = print_precision(typical);
-  if (*point.value("sigma") == 0) {
-    result.entry = typical;
-    result.rule = "no spread, typical";
-    return result;
-  }
-  double minus = *point.value("minus3"), plus = *point.value("plus3");
-  std::function<double(double, double, double)> addition;
-  if (*point.value("outside_model") == 0) {
-    addition = [early](double low, double zero, double high) { return (early ? low : high) - zero; };
-    result.rule = early ? "typical + minus3 - ramp_delay" : "typical + plus3 - ramp_delay";
-  } else {
-    // The runs go to parabola_quantile in seconds, as char passes them.
-    double unit = picoseconds * 1e-12;
-    double probability = early ? model::kLowerTail : 1 - model::kLowerTail;
-    addition = [unit, probability](double low, double zero, double high) {
-      return model::parabola_quantile(low * unit, zero * unit, high * unit, probability) / unit - zero;
-    };
-    result.rule = std::string("typical + the parabola's ") + (early ? "lower" : "upper") + " 3-sigma quantile - ramp_delay";
-  }
-  double nominal = addition(minus, ramp, plus);
-  result.entry = typical + nominal;
-  result.tolerance += std::abs(addition(minus + print_precision(minus), ramp, plus) - nominal) +
-                      std::abs(addition(minus, ramp + print_precision(ramp), plus) - nominal) +
-                      std::abs(addition(minus, ramp, plus + print_precision(plus)) - nominal);
-  return result;
-}
-
-}  // namespace
-
-CheckResult check_grid_points(const LibraryView& library, const std::map<std::string, ModelFile>& files,
-                              const LibraryView* typical) {
-  if (library.view != "early" && library.view != "late")
-    throw VerifyError(library.path + ": view '" + library.view + "' is neither early nor late");
-  bool early = library.view == "early";
-  CheckResult result;
-  std::string head = "verify: miss: grid point: ";
-  if (!typical)
-    result.notes.push_back("verify: note: " + library.path + ": no typical library, so the typical values of the "
-                           "model files are not compared with it");
-
-  for (const auto& cell : library.cells) {
-    auto found = files.find(cell);
-    if (found == files.end() || !found->second.found) {
-      result.misses.push_back(head + library.path + ": cell " + cell + " has no model file" +
-                              (found == files.end() ? std::string() : " " + found->second.path));
-      continue;
-    }
-    const ModelFile& file = found->second;
-    for (const auto& problem : file.problems) result.misses.push_back(head + problem);
-
-    // PLACES
-    // A point of a group left out of this view still has its place checked against the typical library.
-    std::map<std::tuple<Arc, std::string, size_t, size_t>, const ModelPoint*> grid;
-    std::set<Arc> left_out;
-    for (const auto& point : file.points) {
-      std::string where = head + file.path + ":" + std::to_string(point.line) + ": ";
-      std::string name = point.arc.label() + " " + point.table;
-      const TimingTables* group = library.find(point.arc);
-      const TimingTables* base = typical ? typical->find(point.arc) : nullptr;
-      if (!group && !base) {
-        result.misses.push_back(where + point.arc.label() + " is not a timing group of " + library.path);
-        continue;
-      }
-      const LibraryView& holder = group ? library : *typical;
-      const TimingTables& tables = group ? *group : *base;
-      auto table = tables.tables.find(point.table);
-      if (table == tables.tables.end()) {
-        result.misses.push_back(where + point.arc.label() + " holds no " + point.table + " in " + holder.path);
-        continue;
-      }
-      std::optional<size_t> row = axis_slot(table->second.index_1, point.slew);
-      std::optional<size_t> column = axis_slot(table->second.index_2, point.load);
-      if (!row)
-        result.misses.push_back(where + name + ": slew " + format(point.slew) + " is not on index_1 of " + holder.path);
-      if (!column)
-        result.misses.push_back(where + name + ": load " + format(point.load) + " is not on index_2 of " + holder.path);
-      if (!row || !column) continue;
-      if (!group) {
-        if (left_out.insert(point.arc).second)
-          result.notes.push_back("verify: note: " + file.path + ": " + point.arc.label() + " is left out of " +
-                                 library.path + ", so its grid points are not judged there");
-        continue;
-      }
-      grid[{point.arc, point.table, *row, *column}] = &point;
-    }
-
-    // ENTRIES
-    for (const auto& [arc, group] : library.groups) {
-      if (arc.cell != cell) continue;
-      const TimingTables* base_group = typical ? typical->find(arc) : nullptr;
-      for (const auto& [kind, table] : group.tables) {
-        const model::Table* base = nullptr;
-        if (base_group && base_group->tables.count(kind) && base_group->tables.at(kind).index_1 == table.index_1 &&
-            base_group->tables.at(kind).index_2 == table.index_2)
-          base = &base_group->tables.at(kind);
-        std::vector<std::string> absent;
-        for (size_t i = 0; i < table.index_1.size(); ++i) {
-          for (size_t j = 0; j < table.index_2.size(); ++j) {
-            auto slot = grid.find({arc, kind, i, j});
-            if (slot == grid.end()) {
-              absent.push_back(entry(kind, i, j));
-              continue;
-            }
-            const ModelPoint& point = *slot->second;
-            std::string name = arc.label() + " " + kind + place(point.slew, point.load);
-            std::string where = head + file.path + ":" + std::to_string(point.line) + ": " + name + ": ";
-
-            // ROWS
-            std::vector<std::string> needed = {"typical", "ramp_delay", "sigma"};
-            if (point.value("sigma").value_or(0) > 0) needed.insert(needed.end(), {"minus3", "plus3", "outside_model"});
-            std::vector<std::string> missing;
-            for (const auto& key : needed)
-              if (!point.value(key)) missing.push_back(key);
-            if (!missing.empty()) {
-              result.misses.push_back(where + "no point " + join(missing, ", "));
-              continue;
-            }
-            double model_typical = *point.value("typical");
-            if (base && !same_value(model_typical, base->values[i][j]))
-              result.misses.push_back(where + "typical " + format(model_typical) + " differs from " +
-                                      format(base->values[i][j]) + " in " + typical->path);
-
-            // JUDGEMENT
-            ExpectedEntry expected;
-            try {
-              expected = expected_entry(point, early, library.picoseconds);
-            } catch (const std::exception& error) {
-              result.misses.push_back(where + error.what());
-              continue;
-            }
-            ++result.checked;
-            double written = table.values[i][j];
-            double tolerance = expected.tolerance + print_precision(written) +
-                               1e-9 * std::max(std::abs(expected.entry), std::abs(written));
-            double off = std::abs(written - expected.entry);
-            double error = off == 0 ? 0 : tolerance > 0 ? off / tolerance : std::numeric_limits<double>::infinity();
-            if (error > result.worst) {
-              result.worst = error;
-              result.worst_where = name + " (" + library.view + ")";
-            }
-            if (error > 1)
-              result.misses.push_back(head + library.path + ": " + name + ": written " + format(written) + ", " +
-                                      expected.rule + " " + format(expected.entry, 10) + ", off by " + format(off, 4) +
-                                      " against " + format(tolerance, 4));
-          }
-        }
-        if (!absent.empty())
-          result.misses.push_back(head + library.path + ": " + arc.label() + " " + kind + ": no point rows for " +
-                                  join(absent, ", ") + " in " + file.path);
-      }
-    }
+    std::set<PointKey> played;
+    for (const auto& [key, line] : seen) played.insert(key);
+    require_points(library, cell, played, kPlaybackPointNames, head, file.path, result);
   }
   return result;
 }

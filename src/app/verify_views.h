@@ -3,7 +3,9 @@
 #include <istream>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "app/verify_checks.h"
@@ -22,6 +24,14 @@ struct NamedPoint {
 // The play-back points of a table on these axes, in the order of kPlaybackPointNames, less any point
 // that repeats an earlier one. Throws VerifyError where an axis has fewer than three points.
 std::vector<NamedPoint> playback_places(const std::vector<double>& slews, const std::vector<double>& loads);
+
+using PointKey = std::tuple<Arc, std::string, std::string>;  // group, table, point
+
+// Every table of the cell's groups in library needs a row in seen at each of its play-back points
+// that points names. A miss names the file at path.
+void require_points(const LibraryView& library, const std::string& cell, const std::set<PointKey>& seen,
+                    const std::vector<std::string>& points, const std::string& head, const std::string& path,
+                    CheckResult& result);
 
 // PLAY-BACK
 

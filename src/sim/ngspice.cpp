@@ -1,5 +1,7 @@
 #include "sim/ngspice.h"
 
+#include "sim/interrupt.h"
+
 #include <fcntl.h>
 #include <sys/resource.h>
 #include <sys/prctl.h>
@@ -61,6 +63,7 @@ Session run_ngspice(const std::string& folder, const std::string& deck_name, con
     deck << deck_text;
     if (!init || !deck) throw SimulationError(folder + ": cannot write the deck");
   }
+  if (stop_requested()) throw Interrupted("stopped before " + folder + "/" + deck_name);
   Session session;
   session.log_path = folder + "/" + deck_name + ".log";
   auto start = std::chrono::steady_clock::now();
@@ -70,6 +73,10 @@ Session run_ngspice(const std::string& folder, const std::string& deck_name, con
   if (child == 0) {
     // A session ends with racorr, so a stopped run leaves no ngspice behind.
     if (prctl(PR_SET_PDEATHSIG, SIGKILL) != 0 || getppid() != parent) _exit(125);
+    // The run takes SIGINT and SIGTERM on a thread of its own; ngspice gets them back.
+    sigset_t none;
+    sigemptyset(&none);
+    sigprocmask(SIG_SETMASK, &none, nullptr);
     if (chdir(folder.c_str()) != 0) _exit(126);
     int log = open((deck_name + ".log").c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
     if (log < 0) _exit(126);
@@ -81,9 +88,14 @@ Session run_ngspice(const std::string& folder, const std::string& deck_name, con
     execlp("ngspice", "ngspice", "-b", deck_name.c_str(), static_cast<char*>(nullptr));
     _exit(127);
   }
+  add_child(child);
   int status = 0;
   struct rusage usage {};
-  if (wait4(child, &status, 0, &usage) < 0) throw SimulationError("wait failed for " + folder);
+  pid_t waited = wait4(child, &status, 0, &usage);
+  remove_child(child);
+  if (waited < 0) throw SimulationError("wait failed for " + folder);
+  // A session killed by a stop is no result, so it never reaches the cache.
+  if (stop_requested()) throw Interrupted("stopped in " + folder + "/" + deck_name);
   session.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   session.peak_kilobytes = usage.ru_maxrss;
   session.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
@@ -99,6 +111,19 @@ Session run_ngspice(const std::string& folder, const std::string& deck_name, con
   while (std::getline(lines, line))
     if (line.rfind("Error", 0) == 0 || line.find("error:") != std::string::npos) session.errors.push_back(line);
   return session;
+}
+
+bool on_path(const std::string& name) {
+  const char* path = std::getenv("PATH");
+  if (!path) return false;
+  std::stringstream folders(path);
+  std::string folder;
+  while (std::getline(folders, folder, ':')) {
+    if (folder.empty()) folder = ".";
+    std::string candidate = folder + "/" + name;
+    if (access(candidate.c_str(), X_OK) == 0 && fs::is_regular_file(candidate)) return true;
+  }
+  return false;
 }
 
 std::string ngspice_version() {

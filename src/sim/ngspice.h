@@ -35,4 +35,7 @@ Session run_ngspice(const std::string& folder, const std::string& deck_name, con
 
 std::string ngspice_version();
 
+// An executable file of that name in a folder of PATH.
+bool on_path(const std::string& name);
+
 }  // namespace racorr::sim

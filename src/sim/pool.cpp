@@ -1,5 +1,7 @@
 #include "sim/pool.h"
 
+#include "sim/interrupt.h"
+
 #include <algorithm>
 #include <atomic>
 #include <chrono>
@@ -39,7 +41,7 @@ std::vector<JobFailure> run_pool(std::vector<Job> jobs, int workers, long reserv
       {
         std::unique_lock<std::mutex> guard(lock);
         for (;;) {
-          if (next >= jobs.size()) return;
+          if (next >= jobs.size() || stop_requested()) return;
           long free_kb = available_memory_kilobytes();
           if (running == 0 || free_kb < 0 || free_kb >= reserve_kilobytes) break;
           changed.wait_for(guard, std::chrono::milliseconds(500));

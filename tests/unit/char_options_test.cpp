@@ -250,3 +250,80 @@ TEST(AgeOptions, AgedCornerOutsideTheRunFails) {
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "--aged-corners: ff_0p77v_0c is not a corner of this run", message);
   fs::remove_all(folder);
 }
+
+// REPEATED VALUES
+
+TEST(CharOptions, RepeatedValueFailsNamingTheOption) {
+  EXPECT_EQ(refusal({"--temp", "25,75,25"}), "--temp: 25 C is given twice");
+  EXPECT_EQ(refusal({"--temp", "25,25.0"}), "--temp: 25.0 C is given twice");
+  EXPECT_EQ(refusal({"--temp", "-0,0"}), "--temp: 0 C is given twice");
+  EXPECT_EQ(refusal({"--flavours", "L,R,L"}), "--flavours: L is given twice");
+  EXPECT_EQ(refusal({"--corners", "tt_0p70v_25c,tt_0p70v_25c"}), "--corners: tt_0p70v_25c is given twice");
+  EXPECT_EQ(refusal({"--views", "typical,mean", "--pair-corners", "tt_0p285v_25c,tt_0p285v_25c"}),
+            "--pair-corners: tt_0p285v_25c is given twice");
+  EXPECT_EQ(age_refusal({"--aged-corners", "ff_0p77v_0c,tt_0p70v_25c,ff_0p77v_0c"}),
+            "--aged-corners: ff_0p77v_0c is given twice");
+  EXPECT_EQ(age_refusal({"--flavours", "L,R", "--aged-flavours", "R,R"}), "--aged-flavours: R is given twice");
+}
+
+TEST(CharOptions, SameListsWithoutTheRepeatPass) {
+  EXPECT_EQ(parse({"--temp", "25,75,26"}).temperatures, (std::vector<double>{25, 75, 26}));
+  EXPECT_EQ(parse({"--temp", "25,25.5"}).temperatures, (std::vector<double>{25, 25.5}));
+  EXPECT_EQ(parse({"--flavours", "L,R,SL"}).flavours, (std::vector<std::string>{"L", "R", "SL"}));
+  EXPECT_EQ(parse({"--corners", "tt_0p70v_25c,tt_0p70v_75c"}).corners,
+            (std::set<std::string>{"tt_0p70v_25c", "tt_0p70v_75c"}));
+  EXPECT_EQ(parse({"--views", "typical,mean", "--pair-corners", "tt_0p285v_25c,tt_0p290v_25c"}).pair_corners,
+            (std::set<std::string>{"tt_0p285v_25c", "tt_0p290v_25c"}));
+  CharOptions options = parse_age({"--flavours", "L,R", "--aged-corners", "ff_0p77v_0c,tt_0p70v_25c",
+                                   "--aged-flavours", "R,L"});
+  EXPECT_EQ(options.aging.corners, (std::set<std::string>{"ff_0p77v_0c", "tt_0p70v_25c"}));
+  EXPECT_EQ(options.aging.flavours, (std::set<std::string>{"L", "R"}));
+}
+
+// DEFAULT TEMPLATES
+
+// The test binary has no share/racorr beside it, so the defaults come from the source tree.
+TEST(CharOptions, DefaultDecksComeFromTheSourceTreeInAnotherFolder) {
+  ASSERT_FALSE(fs::exists(racorr::app::default_decks().installed))
+      << "templates are installed beside the test binary, so the source tree cannot be checked";
+  std::string folder = racorr::support::temp_folder("decks_default");
+  std::string decks = std::string(RACORR_SOURCE_DIR) + "/decks";
+  {
+    racorr::support::WorkingFolder guard(folder);
+    EXPECT_EQ(parse({}).decks, decks);
+    EXPECT_EQ(parse_age({}).decks, decks);
+    EXPECT_PRED_FORMAT2(testing::IsSubstring, "(=" + decks + ")", parse({"--help"}).help_text);
+  }
+  fs::remove_all(folder);
+}
+
+TEST(CharOptions, GivenDecksAreKeptAsGiven) {
+  std::string folder = racorr::support::temp_folder("decks_given");
+  {
+    racorr::support::WorkingFolder guard(folder);
+    EXPECT_EQ(parse({"--decks", "decks"}).decks, "decks");
+    EXPECT_EQ(parse({"--decks", "../other/decks"}).decks, "../other/decks");
+  }
+  fs::remove_all(folder);
+}
+
+TEST(CharOptions, DefaultPathTakesTheInstalledOneFirst) {
+  std::string folder = racorr::support::temp_folder("default_path");
+  racorr::app::DefaultPath path{folder + "/share/racorr/decks", folder + "/source/decks"};
+  EXPECT_EQ(path.found(), "");
+  fs::create_directories(path.source);
+  EXPECT_EQ(path.take("--decks"), path.source);
+  fs::create_directories(path.installed);
+  EXPECT_EQ(path.take("--decks"), path.installed);
+  fs::remove_all(path.source);
+  EXPECT_EQ(path.take("--decks"), path.installed);
+  fs::remove_all(folder);
+}
+
+TEST(CharOptions, NoDefaultFoundFailsNamingBothPlaces) {
+  std::string folder = racorr::support::temp_folder("default_missing");
+  racorr::app::DefaultPath path{folder + "/share/racorr/decks", folder + "/source/decks"};
+  EXPECT_EQ(message_of<OptionError>([&] { path.take("--decks"); }),
+            "--decks: neither " + path.installed + " nor " + path.source + " exists");
+  fs::remove_all(folder);
+}

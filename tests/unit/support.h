@@ -37,4 +37,18 @@ inline std::string temp_folder(const std::string& name) {
   return pattern;
 }
 
+// Works in another folder for the life of the guard.
+class WorkingFolder {
+ public:
+  explicit WorkingFolder(const std::string& folder) : saved_(std::filesystem::current_path()) {
+    std::filesystem::current_path(folder);
+  }
+  ~WorkingFolder() { std::filesystem::current_path(saved_); }
+  WorkingFolder(const WorkingFolder&) = delete;
+  WorkingFolder& operator=(const WorkingFolder&) = delete;
+
+ private:
+  std::filesystem::path saved_;
+};
+
 }  // namespace racorr::support

@@ -2108,8 +2108,8 @@ TEST(VerifyCommandLine, DefaultsAndFlags) {
   VerifyOptions options = racorr::app::parse_verify_options({"--build", "elsewhere", "--no-tools"});
   EXPECT_EQ(options.build, "elsewhere");
   EXPECT_FALSE(options.tools);
-  EXPECT_EQ(options.design, "tests/cases/yosys/small_adder.v");
-  EXPECT_EQ(options.pending, "signoff/pending");
+  EXPECT_EQ(options.design, RACORR_SOURCE_DIR "/tests/cases/yosys/small_adder.v");
+  EXPECT_EQ(options.pending, RACORR_SOURCE_DIR "/signoff/pending");
   EXPECT_EQ(racorr::app::parse_verify_options({"--no-tools", "--pending", "other/pending"}).pending, "other/pending");
   EXPECT_TRUE(racorr::app::parse_verify_options({"--help"}).help);
 }
@@ -2124,6 +2124,34 @@ TEST(VerifyCommandLine, BadOptionsAreNamed) {
   EXPECT_EQ(message_of<OptionError>([] { racorr::app::parse_verify_options({"--no-tools", "--pending", ""}); }),
             "--pending: no file given");
   EXPECT_NE(message_of<OptionError>([] { racorr::app::parse_verify_options({"stray"}); }), "(no throw)");
+}
+
+// The test binary has no share/racorr beside it, so the default comes from the source tree.
+TEST(VerifyCommandLine, DefaultDesignComesFromTheSourceTreeInAnotherFolder) {
+  ASSERT_FALSE(fs::exists(racorr::app::default_design().installed))
+      << "a design is installed beside the test binary, so the source tree cannot be checked";
+  std::string folder = temp_folder("verify_design");
+  std::string design = RACORR_SOURCE_DIR "/tests/cases/yosys/small_adder.v";
+  {
+    racorr::support::WorkingFolder guard(folder);
+    EXPECT_EQ(racorr::app::parse_verify_options({}).design, design);
+    EXPECT_PRED_FORMAT2(testing::IsSubstring, "(=" + design + ")",
+                        racorr::app::parse_verify_options({"--help"}).help_text);
+  }
+  fs::remove_all(folder);
+}
+
+TEST(VerifyCommandLine, GivenDesignIsKeptAsGiven) {
+  std::string folder = temp_folder("verify_given_design");
+  fs::create_directories(folder + "/rtl");
+  std::ofstream(folder + "/rtl/top.v") << "module top; endmodule\n";
+  {
+    racorr::support::WorkingFolder guard(folder);
+    EXPECT_EQ(racorr::app::parse_verify_options({"--design", "rtl/top.v"}).design, "rtl/top.v");
+    EXPECT_EQ(message_of<OptionError>([] { racorr::app::parse_verify_options({"--design", "small_adder.v"}); }),
+              "--design: small_adder.v does not exist");
+  }
+  fs::remove_all(folder);
 }
 
 // WHOLE RUN
@@ -2635,9 +2663,10 @@ TEST(VerifyAged, LeftOutAgedGroupNeedsTheAgedKey) {
     EXPECT_NE(outcome.output.find("left out: " + late + ": 1 group left out, " + (aged_key ? "0" : "1") + " not listed\n"),
               std::string::npos)
         << outcome.output;
-    if (!aged_key)
+    if (!aged_key) {
       EXPECT_NE(outcome.output.find("(key project:views:INVx1_ASAP7_75t_L/aged_tt_0p70v_25c)"), std::string::npos)
           << outcome.output;
+    }
   }
   fs::remove_all(build);
 }

@@ -22,11 +22,13 @@ ngspice 45 (with OSDI), OpenSTA (`sta`), Yosys and `signoff` must be on `PATH`. 
 
 The kit ships the compiled model and its Verilog-A source (`asap7/bsimcmg/bsimcmg.va`). Where the binary is missing, `openvaf bsimcmg.va -o bsimcmg.osdi` in a copy of that folder compiles one (17 s on this machine), and `asap7/models/osdi/` must then hold it. The cache key holds the binary's hash, so a new binary reruns every session. racorr writes `osdi <path>` into the `.spiceinit` of every run folder, so nothing is needed in `HOME`.
 
-The main job runs one ngspice session at a time per job (`--jobs`, default the number of cores) and prints one line per finished cell and corner, with the time left. Its cost on this machine is in `doc/reports/typical_first_list.md`. Each corner's libraries and report rows are written as soon as its cells are done, so a run that is stopped keeps what it finished, and the same command run again takes every finished session from `build/cache` and does the rest.
+The main job runs one ngspice session at a time per job (`--jobs`, default the number of cores) and prints one line per finished cell and corner, with the time left, and a line for each library when its corner is written. The typical views alone of the first list took 20.5 core-hours of ngspice for 357 cell and corner pairs (`doc/reports/typical_first_list.md`), and the mean, early and late views cost about five times that, so the main command runs for days on one machine. At the lowest SS supply (ss_0p245v_25c for R) the output slews of NAND2xp5, NOR2xp33, MAJx2, XOR2xp5 and INVx1 reach 84 to 127 ns, past the eight doubling points of the slew axis (81.92 ns), so those pairs are left out and the run ends with exit status 1 and their reasons. With `--vdd-steps 2` the lowest step is that supply, so such a run always leaves them out.
+
+A run ends with a summary of the pairs finished, taken from the cache, left out with their reasons, and the libraries written, which is also kept in `build/report/run.log`. Each corner's libraries are written as soon as its cells are done, so a run that is stopped (Ctrl-C, or `kill -INT`) keeps what it finished, prints how many pairs finished, and exits with status 130. The same command run again takes every finished session from `build/cache` and does the rest. One run at a time may use a build folder: a second `racorr char`, `racorr age` or `racorr verify` on it stops at once and names the process that holds it. The run reports (`char.md`, `char.tsv`, `views.tsv`) and the corners files keep the rows and corners of earlier runs in the same folder, by cell and corner, so a later run on fewer corners adds to them.
 
 ## Commands
 
-Build, then run the main job on the first cell list:
+Build, then run the main job on the first cell list. The deck templates, the small Yosys design and the pending list are found in the source tree (or, after `cmake --install build/cmake --prefix <folder>`, under `<folder>/share/racorr`), so the commands can be run from any working folder; the build folder is `build` in the working folder unless `--build` names another:
 
 ```
 cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmake -j
@@ -73,7 +75,7 @@ A normal run writes the corners files that signoff reads under its build folder 
 - Every transient integrates with Gear, because trapezoidal integration could creep forward in femtosecond steps without ever stopping. Failed points are retried with an absolute current tolerance of 1e-10 A and twice the window, then also with half the step. A point that still fails is never defaulted: the cell is left out of that corner's library and named in `build/report/char.md`.
 - Sessions are cached under `build/cache` (`--cache` names another folder) by a SHA-256 of the deck text, the included files, the OSDI binary and the ngspice version. A deck includes its cell netlist by a name relative to its run folder, so a copy of the project and its build folder reads the same cache.
 - With `--views typical,mean,early,late` the same run folder then runs the sensitivities of the early and late views at a lattice of every second index of each axis, runs every grid point at -3 and +3 sigma along its direction interpolated from that lattice, with the gate sources changed between edge windows, takes the alpha = 1 model through the three runs and writes the tables as typical plus the run's difference. Five play-back points a table are run along their own directions. `doc/statistical_views.md` describes the method, and a table that misses its bound is left out of that view with its reason.
-- The mean view adds the second-order mean addition of the sensitivities. Its Monte Carlo runs `--mc` samples at the reference point with `--seed`, a check of every mean table at four points on `--check-seed`, and a second run on `--pair-seed` at the corners of `--pair-corners`, with 200 importance-sampled dies around -3 and +3 sigma that judge the early and late values against the distribution they bound. Shifts are drawn with Boost.Random, keyed by seed, instance path (`X0`), cell, device and sample. `doc/monte_carlo.md` describes the estimators and the checks.
+- The mean view adds the second-order mean addition of the sensitivities. Its Monte Carlo runs `--mc` samples at the reference point with `--seed`, a check of every mean table at four points on `--check-seed`, and a second run on `--pair-seed` at the corners of `--pair-corners` (by default the second-lowest TT supply at 25 C of each flavour, where CI runs it, so that `racorr verify` finds a pair), with 200 importance-sampled dies around -3 and +3 sigma that judge the early and late values against the distribution they bound. Shifts are drawn with Boost.Random, keyed by seed, instance path (`X0`), cell, device and sample. `doc/monte_carlo.md` describes the estimators and the checks.
 
 | output | contents |
 |---|---|
