@@ -194,9 +194,10 @@ std::string run_summary(const std::vector<Job>& jobs, const std::vector<const Jo
             << (item.failures.empty() ? std::string("no reason recorded") : item.failures.front()) << "\n";
   }
   std::ostringstream out;
-  out << "summary: " << jobs.size() << " cell and corner pairs, " << finished.size() << " finished (" << cached
-      << " taken whole from the cache), " << left_out << " left out, " << jobs.size() - finished.size()
-      << (stopped ? " not reached before the stop" : " not finished") << "\n"
+  out << "summary: " << jobs.size() << " cell and corner pairs, " << finished.size() - left_out << " finished and written, "
+      << left_out << " finished and left out, " << jobs.size() - finished.size()
+      << (stopped ? " not finished before the stop" : " not finished") << "; " << cached
+      << " taken whole from the cache\n"
       << reasons.str() << "libraries written: " << written.size() << "\n";
   for (const auto& path : written) out << "- " << path << "\n";
   return out.str();

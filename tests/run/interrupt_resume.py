@@ -95,7 +95,8 @@ def run(racorr, folder):
     expect(resumed.returncode == 0, "the same command ends the run", output)
     expect(re.search(r"\] INVx1_ASAP7_75t_R tt_0p335v_25c: finished in .* \(\d+ sessions from the cache\)", output)
            is not None, "the resumed run takes the finished pair from the cache", output)
-    expect("summary: 3 cell and corner pairs, 3 finished (1 taken whole from the cache)" in output,
+    expect("summary: 3 cell and corner pairs, 3 finished and written, 0 finished and left out, 0 not finished; "
+           "1 taken whole from the cache" in output,
            "the resumed run ends with its summary", output)
 
     # A later run on fewer corners keeps the rows and corners of the earlier ones.

@@ -234,7 +234,8 @@ TEST(RunSummary, NamesLeftOutPairsWithTheirReasons) {
   jobs[1].result.report.failures = {"slew axis: 8 doubling points past 320 do not cover the largest output slew 84412.3"};
   jobs[2].corner.name = "ff_0p77v_0c";
   std::string text = racorr::app::run_summary(jobs, {&jobs[0], &jobs[1]}, {"build/lib/R/typical/tt_0p70v_25c.lib"}, true);
-  EXPECT_NE(text.find("3 cell and corner pairs, 2 finished (0 taken whole from the cache), 1 left out, 1 not reached"),
+  EXPECT_NE(text.find("3 cell and corner pairs, 1 finished and written, 1 finished and left out, 1 not finished before "
+                      "the stop; 0 taken whole from the cache"),
             std::string::npos) << text;
   EXPECT_NE(text.find("- left out: INVx1_ASAP7_75t_R at ss_0p245v_25c: slew axis: 8 doubling points"), std::string::npos)
       << text;
