@@ -1,9 +1,11 @@
+#include <csignal>
 #include <iostream>
 #include <string>
 #include <vector>
 
 #include "app/char_options.h"
 #include "app/verbs.h"
+#include "sim/interrupt.h"
 
 namespace {
 
@@ -53,6 +55,10 @@ int main(int argc, char** argv) {
     if (verb == "fallout" || verb == "path") return not_built(verb);
     std::cerr << "racorr: unknown verb '" << verb << "'\n\n" << kUsage;
     return 2;
+  } catch (const racorr::sim::Interrupted&) {
+    // A stop during the sweeps that come before the first pair.
+    std::cerr << "racorr " << verb << ": interrupted before any pair finished, the same command resumes\n";
+    return 128 + (racorr::sim::stop_signal() ? racorr::sim::stop_signal() : SIGINT);
   } catch (const racorr::app::OptionError& error) {
     std::cerr << "racorr " << verb << ": " << error.what() << "\n(racorr " << verb << " --help lists the options)\n";
     return 2;
