@@ -57,9 +57,10 @@ void KeyedTable::load() {
                         " fields where the header has " + std::to_string(columns));
     std::pair<std::string, std::string> key{fields[first_key_], fields[second_key_]};
     auto found = std::find_if(rows_.begin(), rows_.end(), [&](const auto& row) { return row.first == key; });
-    if (found == rows_.end()) rows_.push_back({key, {}});
-    found = std::find_if(rows_.begin(), rows_.end(), [&](const auto& row) { return row.first == key; });
-    found->second.push_back(line);
+    if (found == rows_.end())
+      rows_.push_back({key, {line}});
+    else
+      found->second.push_back(line);
   }
 }
 

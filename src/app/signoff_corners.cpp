@@ -8,42 +8,41 @@
 
 namespace racorr::app {
 
-std::string signoff_corners(const std::string& flavour, const std::vector<CornerLibrary>& libraries,
-                            const std::vector<std::string>& cells) {
+namespace {
+
+// The text of a corners file; extra lines go into [library] and into every [[corner]].
+std::string corners_text(const std::string& verb, const std::string& flavour, const std::vector<CornerLibrary>& libraries,
+                         const std::vector<std::string>& cells, const std::string& library_lines,
+                         const std::string& corner_lines) {
   std::ostringstream out;
-  out << "# Written by racorr char for flavour " << flavour << "; rerun it rather than editing this file.\n\n";
+  out << "# Written by racorr " << verb << " for flavour " << flavour << "; rerun it rather than editing this file.\n\n";
   out << "[library]\ncells = [";
   for (size_t i = 0; i < cells.size(); ++i) out << (i ? ", " : "") << "\"" << cells[i] << "\"";
-  out << "]\n";
+  out << "]\n" << library_lines;
   for (const auto& item : libraries) {
     out << "\n[[corner]]\n"
         << "name = \"" << item.corner.name << (item.view == "typical" ? "" : "_" + item.view) << "\"\n"
         << "process = \"" << kit::process_name(item.corner.process) << "\"\n"
         << "vdd = " << sim::number(item.corner.vdd) << "\n"
         << "temp = " << sim::number(item.corner.temperature) << "\n"
-        << "lib = [\"" << item.lib_path << "\"]\n";
+        << "lib = [\"" << item.lib_path << "\"]\n"
+        << corner_lines;
   }
   return out.str();
+}
+
+}  // namespace
+
+std::string signoff_corners(const std::string& flavour, const std::vector<CornerLibrary>& libraries,
+                            const std::vector<std::string>& cells) {
+  return corners_text("char", flavour, libraries, cells, "", "");
 }
 
 std::string aged_signoff_corners(const std::string& flavour, const std::vector<CornerLibrary>& libraries,
                                  const std::vector<std::string>& cells, const std::string& netlist,
                                  const std::string& unlike_kit) {
-  std::ostringstream out;
-  out << "# Written by racorr age for flavour " << flavour << "; rerun it rather than editing this file.\n\n";
-  out << "[library]\ncells = [";
-  for (size_t i = 0; i < cells.size(); ++i) out << (i ? ", " : "") << "\"" << cells[i] << "\"";
-  out << "]\nnetlist = \"" << netlist << "\"\n";
-  for (const auto& item : libraries) {
-    out << "\n[[corner]]\n"
-        << "name = \"" << item.corner.name << "\"\n"
-        << "process = \"" << kit::process_name(item.corner.process) << "\"\n"
-        << "vdd = " << sim::number(item.corner.vdd) << "\n"
-        << "temp = " << sim::number(item.corner.temperature) << "\n"
-        << "lib = [\"" << item.lib_path << "\"]\n"
-        << "unlike_kit = \"" << unlike_kit << "\"\n";
-  }
-  return out.str();
+  return corners_text("age", flavour, libraries, cells, "netlist = \"" + netlist + "\"\n",
+                      "unlike_kit = \"" + unlike_kit + "\"\n");
 }
 
 namespace {
@@ -90,8 +89,12 @@ CornersText parse_corners(const std::string& text, const std::string& path) {
     if (part == kLibrary && !line.empty()) {
       if (line.rfind("cells = [", 0) == 0) {
         std::string list = line.substr(9);
-        for (size_t at = list.find('"'); at != std::string::npos; at = list.find('"', list.find('"', at + 1) + 1))
-          parsed.cells.push_back(list.substr(at + 1, list.find('"', at + 1) - at - 1));
+        for (size_t open = list.find('"'); open != std::string::npos;) {
+          size_t close = list.find('"', open + 1);
+          if (close == std::string::npos) throw std::runtime_error(path + ": the cells list is not closed: " + line);
+          parsed.cells.push_back(list.substr(open + 1, close - open - 1));
+          open = list.find('"', close + 1);
+        }
       } else {
         parsed.library.push_back(line);
       }

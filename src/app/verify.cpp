@@ -351,7 +351,7 @@ int verify(const VerifyOptions& options, std::ostream& out) {
         << "yosys: skipped (--no-tools)\n";
   }
   std::vector<LibraryChecks> checks;
-  std::vector<std::string> pair_corners;
+  std::vector<std::pair<bool, std::string>> pair_corners;  // aged, set
   for (const auto& item : located) {
     LibraryChecks result;
     result.library = item;
@@ -406,7 +406,7 @@ int verify(const VerifyOptions& options, std::ostream& out) {
         return std::any_of(run.second.rows.begin(), run.second.rows.end(),
                            [](const MonteCarloRow& row) { return row.role == "pair"; });
       });
-      if (paired) pair_corners.push_back(item.set);
+      if (paired) pair_corners.push_back({item.aged, item.set});
     } else if (library) {
       result.read = true;
       std::string typical_file = typical_path(item.path);
@@ -457,8 +457,8 @@ int verify(const VerifyOptions& options, std::ostream& out) {
     size_t set_means = std::count_if(located.begin(), located.end(),
                                      [&](const Located& item) { return item.view == "mean" && item.aged == aged; });
     std::vector<std::string> set_pairs;
-    for (const auto& name : pair_corners)
-      if ((name.find("/aged/") != std::string::npos) == aged) set_pairs.push_back(name);
+    for (const auto& [paired_aged, name] : pair_corners)
+      if (paired_aged == aged) set_pairs.push_back(name);
     if (aged && set_means == 0) continue;
     CheckResult part = check_pair_present(set_means, set_pairs);
     pair_present.checked += part.checked;

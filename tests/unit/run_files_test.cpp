@@ -243,3 +243,27 @@ TEST(RunSummary, NamesLeftOutPairsWithTheirReasons) {
 }
 
 }  // namespace
+
+namespace {
+
+// A cells list whose last name has no closing quote must stop the merge, not loop over it.
+TEST(MergeCorners, UnclosedCellsListIsAnErrorNamingTheFile) {
+  std::string garbled = "[library]\ncells = [\"A\", \"B]\n";
+  std::string message = racorr::support::message_of<std::runtime_error>(
+      [&] { racorr::app::merge_corners(kWritten, garbled, "signoff/corners_R.toml", [](const std::string&) { return true; }); });
+  EXPECT_PRED_FORMAT2(testing::IsSubstring, "signoff/corners_R.toml: the cells list is not closed", message);
+}
+
+TEST(MergeCorners, AgedFileKeepsItsNetlistAndReasons) {
+  racorr::kit::Corner corner{"tt_0p70v_25c", racorr::kit::Process::TT, 0.7, 25, 1, true};
+  std::string aged = racorr::app::aged_signoff_corners("L", {{corner, "build/lib/L/aged_typical/tt_0p70v_25c.lib"}},
+                                                       {"INVx1_ASAP7_75t_L"}, "build/aged/L/{corner}/{cell}.sp", "aged");
+  EXPECT_NE(aged.find("# Written by racorr age for flavour L"), std::string::npos) << aged;
+  EXPECT_NE(aged.find("cells = [\"INVx1_ASAP7_75t_L\"]\nnetlist = \"build/aged/L/{corner}/{cell}.sp\"\n"),
+            std::string::npos) << aged;
+  EXPECT_NE(aged.find("lib = [\"build/lib/L/aged_typical/tt_0p70v_25c.lib\"]\nunlike_kit = \"aged\"\n"),
+            std::string::npos) << aged;
+  EXPECT_EQ(racorr::app::merge_corners(aged, aged, "x", [](const std::string&) { return true; }), aged);
+}
+
+}  // namespace
