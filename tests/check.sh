@@ -34,12 +34,12 @@ part "characterisation"
 rm -rf build/lib build/signoff build/model build/aged
 # The second-lowest TT step at 25 C is tt_0p285v_25c for L and tt_0p335v_25c for R. racorr age
 # runs the fresh views of racorr char and, in the same pool of sessions, the aged views of L at
-# two of its corners.
+# two of its corners. The seed pair and its tail dies run at every corner, fresh and aged.
 ./build/cmake/racorr age --params tests/cases/aging/nbti.toml --years 10 --signal-prob 0.5 \
   --aged-corners tt_0p70v_25c,tt_0p285v_25c --aged-flavours L \
   --kit asap7 --cells cells/ci.txt --flavours L,R \
   --corners tt_0p70v_25c,tt_0p285v_25c,tt_0p335v_25c,ff_0p77v_0c,ss_0p63v_100c --views typical,mean,early,late \
-  --mc 200 --seed 11 --pair-corners tt_0p285v_25c,tt_0p335v_25c --jobs "$jobs" --signoff-dir signoff
+  --mc 200 --seed 11 --jobs "$jobs" --signoff-dir signoff
 cat build/report/char.md
 git diff --exit-code -- signoff/corners_*.toml signoff/aged_corners_*.toml ||
   { echo "check: the committed corners files differ from the ones just written" >&2; exit 1; }

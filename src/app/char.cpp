@@ -143,8 +143,8 @@ int characterise_run(const CharOptions& options, const std::vector<std::string>&
   std::map<std::string, FlavourRun> flavours;
   std::set<std::string> corners_found;
   std::set<std::pair<std::string, std::string>> pairs;  // every cell of the list at every corner of its grid
-  // Without --pair-corners the seed pair runs at the second-lowest TT supply at 25 C of every
-  // flavour, as CI runs it, so that racorr verify finds a pair.
+  // Without --pair-corners the seed pair and its tail dies run at every corner of the run, so that
+  // racorr verify judges every written early and late table against the distribution it bounds.
   std::set<std::string> pair_corners = options.pair_corners;
   bool default_pairs = options.mean && options.pair_corners.empty();
   for (const auto& code : options.flavours) {
@@ -170,13 +170,12 @@ int characterise_run(const CharOptions& options, const std::vector<std::string>&
       run.sigma = sim::extract_sigma(kit, flavour, nominal, settings);
       report->flavour(code, threshold, run.sigma, grid.size());
     }
-    std::string pair = default_pairs ? default_pair_corner(grid) : "";
-    if (!pair.empty() && (options.corners.empty() || options.corners.count(pair))) pair_corners.insert(pair);
     for (const auto& corner : grid) {
       for (const kit::Cell* cell : members) pairs.insert({cell->name, corner.name});
       if (!options.corners.empty() && !options.corners.count(corner.name)) continue;
       if (options.list_corners) std::cout << code << " " << corner.name << (corner.kit_corner ? " (kit)" : "") << "\n";
       corners_found.insert(corner.name);
+      if (default_pairs) pair_corners.insert(corner.name);
       run.corners.push_back(corner);
       const AgingOptions& aging = options.aging;
       bool aged = aging.on && (aging.corners.empty() || aging.corners.count(corner.name)) &&
@@ -212,12 +211,10 @@ int characterise_run(const CharOptions& options, const std::vector<std::string>&
     if (!corners_found.count(name)) throw OptionError("--pair-corners: " + name + " is not a corner of this run");
   for (const auto& name : options.aging.corners)
     if (!corners_found.count(name)) throw OptionError("--aged-corners: " + name + " is not a corner of this run");
-  if (default_pairs && !options.list_corners) {
-    std::string names;
-    for (const auto& name : pair_corners) names += (names.empty() ? "" : ", ") + name;
-    std::cout << "seed pair at " << (names.empty() ? "no corner of this run" : names)
-              << " (the second-lowest TT supply at 25 C of each flavour; --pair-corners names others)" << std::endl;
-  }
+  if (default_pairs && !options.list_corners)
+    std::cout << "seed pair and tail dies at every corner of this run (--pair-corners names fewer, and racorr verify "
+                 "then finds the early and late tables of the others not judged)"
+              << std::endl;
   if (!options.typical) {
     std::cout << "no view that is built was asked for; nothing to do" << std::endl;
     return 0;

@@ -173,14 +173,6 @@ void write_aging_reports(const std::string& folder, const std::vector<Job>& jobs
   for (KeyedTable* table : {&devices, &corners, &closed}) table->save();
 }
 
-std::string default_pair_corner(const std::vector<kit::Corner>& grid) {
-  std::vector<const kit::Corner*> typical;
-  for (const auto& corner : grid)
-    if (corner.process == kit::Process::TT && corner.temperature == 25) typical.push_back(&corner);
-  std::sort(typical.begin(), typical.end(), [](const kit::Corner* a, const kit::Corner* b) { return a->vdd < b->vdd; });
-  return typical.size() > 1 ? typical[1]->name : "";
-}
-
 std::string run_summary(const std::vector<Job>& jobs, const std::vector<const Job*>& finished,
                         const std::vector<std::string>& written, bool stopped) {
   size_t cached = 0, left_out = 0;

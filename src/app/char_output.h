@@ -68,9 +68,6 @@ class RunOutput {
 void write_aging_reports(const std::string& folder, const std::vector<Job>& jobs, const std::deque<AgedCell>& aged,
                          const std::vector<CornerLifetime>& lifetimes, std::map<std::string, FlavourRun>& flavours);
 
-// The second-lowest TT supply at 25 C of a flavour's grid, where the seed pair runs by default;
-// empty where the grid has fewer than two such supplies.
-std::string default_pair_corner(const std::vector<kit::Corner>& grid);
 
 // The end of a run: pairs finished, taken whole from the cache, left out with their first reason
 // and not reached, and the libraries written.

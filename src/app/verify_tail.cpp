@@ -88,7 +88,19 @@ CheckResult check_tail(const LibraryView& mean, const LibraryView* early, const 
     auto tail = tails.find(cell);
     bool found = tail != tails.end() && tail->second.found;
     if (pair.empty()) {
-      if (found)
+      // Every early and late table is judged against the tails, so a cell that a view holds asks
+      // for the pair at its corner.
+      std::string held;
+      for (const auto& side : sides) {
+        if (!side.library) continue;
+        bool holds = std::any_of(side.library->groups.begin(), side.library->groups.end(),
+                                 [&](const auto& group) { return group.first.cell == cell && !group.second.tables.empty(); });
+        if (holds) held += std::string(held.empty() ? "" : " and ") + side.library->path;
+      }
+      if (!held.empty())
+        result.misses.push_back(head + mean.path + ": cell " + cell + " has tables in " + held + " and no pair row in " +
+                                runs_file.path + ", so they are not judged against the distribution they bound");
+      else if (found)
         result.notes.push_back("verify: note: " + tail->second.path + ": " + runs_file.path +
                                " holds no pair row, so the tail file is not read");
       continue;

@@ -203,23 +203,6 @@ TEST(MergeCorners, CornerWithoutLibIsAnErrorNamingTheFile) {
   EXPECT_PRED_FORMAT2(testing::IsSubstring, "signoff/corners_R.toml", message);
 }
 
-// DEFAULT SEED PAIR
-
-TEST(DefaultPairs, SecondLowestTypicalSupplyAt25C) {
-  using racorr::kit::Corner;
-  using racorr::kit::Process;
-  std::vector<Corner> grid = {{"tt_0p70v_25c", Process::TT, 0.7, 25, 1, true},
-                              {"tt_0p49v_25c", Process::TT, 0.49, 25, 2, false},
-                              {"tt_0p285v_25c", Process::TT, 0.285, 25, 3, false},
-                              {"tt_0p18v_25c", Process::TT, 0.18, 25, 4, false},
-                              {"tt_0p285v_75c", Process::TT, 0.285, 75, 3, false},
-                              {"ss_0p245v_25c", Process::SS, 0.245, 25, 4, false}};
-  EXPECT_EQ(racorr::app::default_pair_corner(grid), "tt_0p285v_25c");
-  std::reverse(grid.begin(), grid.end());
-  EXPECT_EQ(racorr::app::default_pair_corner(grid), "tt_0p285v_25c");
-  EXPECT_EQ(racorr::app::default_pair_corner({grid.back()}), "");
-}
-
 // SUMMARY
 
 TEST(RunSummary, NamesLeftOutPairsWithTheirReasons) {

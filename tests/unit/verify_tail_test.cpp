@@ -192,7 +192,29 @@ TEST(VerifyTail, WorstIsPickedInEitherOrder) {
   }
 }
 
-TEST(VerifyTail, MissingTailFileAtAPairCornerFails) {
+// The figures of NOR2xp33 (L) A to Y fall_transition at ff_0p77v_0c, 80 ps and 1.44 fF, from the
+// run of the CI sample at 1e9fb06 with the pair at every corner, carried on the case's cell_fall:
+// the run at +3 sigma along u put late 0.313 ps above the mean, where the pair's upper point lies
+// 0.599 ps above its mean, 14.84 times 15 % of the 0.128 ps cell sigma.
+TEST(VerifyTail, LateInsideTheThreeSigmaPointMisses) {
+  LibraryView mean = load_mean(), early = load("early", "early"), late = load("late", "late");
+  mean.groups.at(kArc).tables.at("cell_fall").values[0][0] = 37.4652;
+  late.groups.at(kArc).tables.at("cell_fall").values[0][0] = 37.7782;
+  const std::string runs = "reference,11,Y,A,,cell_fall,200,0,37.3957,37.4616,0.124437,37.4621,0.00529166,0.128352,"
+                           "37.4652,0.0713729,37.7782\n"
+                           "pair,12,Y,A,,cell_fall,200,0,37.3957,37.4493,0.124184,37.4579,0.00465217,0.131689,"
+                           "37.4652,0.0713729,37.7782\n";
+  CheckResult result = racorr::app::check_tail(mean, nullptr, &late, runs_of(runs),
+                                               tails_of(tail_row("cell_fall", "upper", "38.0567", "0", "2.55505")));
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("late - mean 0.313 and upper - pair control-variate mean 0.5988 differ by 0.2858 "
+                                  "against 0.15 sigma 0.01925"),
+            std::string::npos)
+      << result.misses[0];
+  EXPECT_NEAR(result.worst, 0.2858 / (0.15 * 0.128352), 0.01);
+}
+
+TEST(VerifyTail, MissingTailFileOrPairFails) {
   LibraryView early = load("early", "early"), late = load("late", "late");
   TailFile absent = racorr::app::read_tail(RACORR_SOURCE_DIR "/tests/cases/verify/absent.tail.csv", kArc.cell);
   EXPECT_FALSE(absent.found);
@@ -203,14 +225,24 @@ TEST(VerifyTail, MissingTailFileAtAPairCornerFails) {
                                                     "/tests/cases/verify/absent.tail.csv"});
   EXPECT_EQ(racorr::app::check_tail(load_mean(), &early, &late, runs_of(kReference + kPair), {}).misses.size(), 1u);
 
-  // Away from the pair corners no tail file is needed, and one that is there is not read.
+  // A corner without the pair leaves every early and late table of the cell unjudged, which fails.
   result = racorr::app::check_tail(load_mean(), &early, &late, runs_of(kReference), {{kArc.cell, absent}});
+  EXPECT_EQ(result.misses, std::vector<std::string>{"verify: miss: tail: " + kMeanPath + ": cell INVx1_ASAP7_75t_L has "
+                                                    "tables in " + late.path + " and " + early.path + " and no pair row "
+                                                    "in mc.csv, so they are not judged against the distribution they "
+                                                    "bound"});
+  EXPECT_EQ(result.checked, 0u);
+  result = racorr::app::check_tail(load_mean(), nullptr, &late, runs_of(kReference), {{kArc.cell, absent}});
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NE(result.misses[0].find("has tables in " + late.path + " and no pair row"), std::string::npos);
+
+  // With neither view there is nothing to judge, and a tail file that is there is not read.
+  result = racorr::app::check_tail(load_mean(), nullptr, nullptr, runs_of(kReference),
+                                   tails_of(""));
   EXPECT_TRUE(result.misses.empty()) << result.misses.front();
   EXPECT_EQ(result.checked, 0u);
-  result = judged(kReference, "x\n");
-  EXPECT_TRUE(result.misses.empty()) << result.misses.front();
-  EXPECT_EQ(result.notes, std::vector<std::string>{"verify: note: tail.csv: mc.csv holds no pair row, so the tail file "
-                                                   "is not read"});
+  ASSERT_FALSE(result.notes.empty());
+  EXPECT_EQ(result.notes.back(), "verify: note: tail.csv: mc.csv holds no pair row, so the tail file is not read");
 }
 
 TEST(VerifyTail, MissingSideFails) {

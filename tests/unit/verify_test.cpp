@@ -2468,7 +2468,12 @@ TEST(Verify, MeanWithoutSeedPairFails) {
       << outcome.output;
   EXPECT_NE(outcome.output.find("verify: miss: seed pair: no seed pair in the build, which holds 1 mean library\n"),
             std::string::npos);
-  EXPECT_NE(outcome.output.find("racorr verify: 1 miss\n"), std::string::npos) << outcome.output;
+  EXPECT_NE(outcome.output.find("verify: miss: tail: " + build + "/lib/L/mean/tt_0p70v_25c.lib: cell INVx1_ASAP7_75t_L "
+                                "has tables in " + build + "/lib/L/late/tt_0p70v_25c.lib and " + build +
+                                "/lib/L/early/tt_0p70v_25c.lib and no pair row in"),
+            std::string::npos)
+      << outcome.output;
+  EXPECT_NE(outcome.output.find("racorr verify: 2 misses\n"), std::string::npos) << outcome.output;
   std::string report = text_of(build + "/report/verify.md");
   EXPECT_NE(report.find("Corners with a seed pair: none."), std::string::npos) << report;
   EXPECT_NE(report.find("- verify: miss: seed pair: no seed pair in the build"), std::string::npos) << report;

@@ -46,16 +46,16 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
     voltage : 0.7;
   }
   default_operating_conditions : PVT_0P7V_25C;
-  lu_table_template (delay_template_8x7_0) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_7x7_1) {
+  lu_table_template (delay_template_7x7_0) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
+  lu_table_template (delay_template_8x7_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   cell (NOR3xp33_ASAP7_75t_L) {
@@ -115,83 +115,6 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -156.4272987;
-        racorr_cell_rise_a : 338.4961111;
-        racorr_cell_rise_mu : -0.6779465565;
-        racorr_cell_rise_sigma : 0.01001695775;
-        racorr_rise_transition_t0 : 35.80812998;
-        racorr_rise_transition_a : 3.414144536;
-        racorr_rise_transition_mu : 0.4886205049;
-        racorr_rise_transition_sigma : 0.007759870949;
-        racorr_cell_fall_t0 : -286.275402;
-        racorr_cell_fall_a : 897.0091472;
-        racorr_cell_fall_mu : -1.789020513;
-        racorr_cell_fall_sigma : 0.01605939345;
-        racorr_fall_transition_t0 : 32.07714531;
-        racorr_fall_transition_a : 0.001779728937;
-        racorr_fall_transition_mu : 0.6688011471;
-        racorr_fall_transition_sigma : 0.008508711109;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "11.5039, 15.1471, 22.2689, 36.3402, 64.3819, 120.536, 232.809", \
-            "12.3338, 16.0139, 23.22, 37.3716, 65.4017, 121.334, 233.698", \
-            "13.9606, 17.6559, 24.9163, 39.1988, 67.3834, 123.331, 236.001", \
-            "16.1628, 20.5858, 28.3464, 42.7164, 71.0978, 127.327, 239.023", \
-            "19.6185, 24.8652, 33.9823, 49.8325, 78.4027, 134.912, 247.131", \
-            "24.6293, 31.2284, 42.3603, 61.0615, 92.803, 149.871, 262.616", \
-            "31.0766, 39.719, 54.06, 77.3523, 115.31, 178.933, 292.871", \
-            "38.4975, 50.0707, 69.127, 99.4669, 147.273, 223.907, 351.262" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "17.7584, 25.5487, 41.1518, 72.3707, 134.787, 259.668, 509.396", \
-            "17.8794, 25.5964, 41.1604, 72.3595, 134.782, 259.663, 509.39", \
-            "19.2182, 26.5832, 41.6469, 72.3967, 134.799, 259.658, 509.399", \
-            "22.7204, 29.5775, 43.9843, 73.8195, 135.048, 259.677, 509.402", \
-            "29.3227, 36.8732, 50.3575, 78.7986, 138.163, 260.436, 509.397", \
-            "39.5904, 47.8196, 63.3828, 91.6443, 148.39, 266.751, 510.973", \
-            "56.3866, 66.3511, 85.3358, 116.363, 173.819, 287.508, 523.978", \
-            "84.0417, 96.7321, 119.862, 157.239, 222.503, 338.072, 565.72" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.49636, 6.92545, 9.72071, 15.2413, 26.3289, 48.5556, 93.0412", \
-            "6.45742, 7.9125, 10.7372, 16.2717, 27.2666, 49.367, 93.8313", \
-            "7.6048, 9.51973, 12.7265, 18.3315, 29.3589, 51.2875, 95.7173", \
-            "8.39251, 10.9854, 15.2935, 22.1779, 33.4849, 55.5101, 99.3038", \
-            "7.89636, 11.4166, 17.2677, 26.5707, 40.9409, 63.8171, 107.738", \
-            "4.08012, 8.85496, 16.8059, 29.4533, 48.9263, 78.3735, 124.417", \
-            "-7.34663, -0.894833, 9.90061, 27.1129, 53.6073, 93.5311, 153.198", \
-            "-35.3302, -26.599, -12.0037, 11.3566, 47.4141, 101.734, 182.667" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.14725, 10.0264, 15.9261, 27.8191, 51.6554, 99.3201, 194.654", \
-            "8.04786, 10.7665, 16.3974, 27.9808, 51.6089, 99.3355, 194.577", \
-            "10.304, 12.9482, 18.2094, 29.2598, 52.2443, 99.2931, 194.672", \
-            "14.5788, 17.6147, 23.1107, 33.3419, 55.065, 100.601, 194.63", \
-            "21.4444, 25.2739, 32.1085, 43.4132, 63.7458, 106.852, 197.646", \
-            "32.4494, 37.7768, 46.4801, 60.7417, 83.8234, 124.536, 210.31", \
-            "50.0985, 57.729, 70.0101, 88.6174, 118.027, 164.713, 245.914", \
-            "78.6071, 89.5709, 107.047, 133.539, 172.629, 232.235, 326.41" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -312,7 +235,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
         racorr_fall_transition_a : 1.18468269;
         racorr_fall_transition_mu : 0.4698142642;
         racorr_fall_transition_sigma : 0.01170034548;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -325,7 +248,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "34.3266, 40.9088, 51.8223, 69.316, 96.6907, 138.685, 202.261" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -338,7 +261,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "49.6022, 58.301, 72.8242, 95.0905, 128.845, 184.809, 295.9" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -351,7 +274,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "-19.7302, -13.1095, -2.51743, 13.8528, 38.6072, 76.6458, 138.331" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -385,7 +308,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
         racorr_fall_transition_a : 0.6347830839;
         racorr_fall_transition_mu : 0.50947784;
         racorr_fall_transition_sigma : 0.01015862741;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -398,7 +321,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "27.5239, 35.1554, 47.2784, 66.0086, 94.4729, 137.32, 201.492" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -411,7 +334,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "47.0922, 56.4891, 71.1761, 93.57, 127.91, 183.752, 294.444" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -424,7 +347,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "-13.4228, -5.60543, 6.92184, 26.2256, 55.4828, 99.3529, 164.885" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -494,83 +417,6 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
       function : "(!A * !B)";
       max_capacitance : 23.04;
       timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -278.5288903;
-        racorr_cell_rise_a : 776.7462826;
-        racorr_cell_rise_mu : -1.428127453;
-        racorr_cell_rise_sigma : 0.01334463838;
-        racorr_rise_transition_t0 : 35.75039056;
-        racorr_rise_transition_a : 2.311781929;
-        racorr_rise_transition_mu : 0.5027597435;
-        racorr_rise_transition_sigma : 0.0130456091;
-        racorr_cell_fall_t0 : -254.12784;
-        racorr_cell_fall_a : 796.2269916;
-        racorr_cell_fall_mu : -1.651411502;
-        racorr_cell_fall_sigma : 0.02306190826;
-        racorr_fall_transition_t0 : 42.88033627;
-        racorr_fall_transition_a : 0.04770398315;
-        racorr_fall_transition_mu : 0.6357274314;
-        racorr_fall_transition_sigma : 0.01251719871;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.4278, 11.9392, 18.8254, 32.4985, 59.791, 114.755, 224.546", \
-            "9.31818, 12.8838, 19.867, 33.6138, 60.9214, 115.454, 225.308", \
-            "10.7637, 14.5682, 21.6537, 35.5623, 63.0306, 117.585, 226.751", \
-            "12.463, 17.0887, 25.0017, 39.1258, 66.8591, 121.718, 232.215", \
-            "14.3547, 20.1376, 29.7223, 45.7774, 74.0694, 129.444, 239.094", \
-            "15.6656, 23.2765, 35.4426, 55.0704, 87.3644, 143.937, 254.582", \
-            "14.398, 24.7508, 40.9532, 66.079, 105.742, 170.59, 283.712", \
-            "6.00138, 20.3107, 42.5414, 76.2479, 127.37, 207.174, 337.001" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "12.6806, 20.3647, 35.7621, 66.5508, 128.102, 251.262, 497.51", \
-            "13.0356, 20.5139, 35.7698, 66.5384, 128.13, 251.242, 497.568", \
-            "14.3919, 21.569, 36.3715, 66.6341, 128.129, 251.222, 497.55", \
-            "18.2065, 24.7283, 38.7822, 68.1532, 128.488, 251.295, 497.479", \
-            "24.7972, 32.0923, 45.5305, 73.3182, 131.684, 252.128, 497.505", \
-            "35.9447, 44.6029, 59.7472, 87.1219, 142.399, 258.794, 499.536", \
-            "53.5427, 65.0689, 84.3772, 114.828, 170.151, 280.536, 512.965", \
-            "81.4672, 97.3026, 122.352, 162.739, 225.377, 336.303, 556.913" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.00884, 9.74141, 15.1099, 25.7825, 47.1464, 90.0138, 175.711", \
-            "7.87202, 10.6133, 16.0062, 26.6896, 47.9872, 90.6903, 176.377", \
-            "9.26363, 12.387, 17.8166, 28.5274, 49.8251, 92.3663, 177.792", \
-            "10.4871, 14.5343, 21.1933, 32.2015, 53.5617, 96.1167, 181.136", \
-            "10.8627, 16.1245, 24.8104, 38.6812, 60.9643, 103.589, 188.682", \
-            "8.78764, 15.6833, 27.0098, 45.1477, 73.5682, 118.447, 203.684", \
-            "0.775191, 9.92509, 24.8333, 48.5449, 85.7384, 143.288, 233.458", \
-            "-20.4695, -8.26998, 11.4902, 42.8118, 91.492, 166.772, 282.725" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.2998, 15.9646, 27.4674, 50.5073, 96.5521, 188.67, 372.811", \
-            "11.1098, 16.5127, 27.6555, 50.4969, 96.5807, 188.632, 372.897", \
-            "13.4493, 18.4901, 29.0523, 51.1171, 96.5811, 188.636, 372.842", \
-            "18.125, 23.4797, 33.367, 54.2346, 98.059, 188.744, 372.794", \
-            "25.624, 32.2592, 43.3488, 63.1531, 104.515, 191.894, 373.067", \
-            "37.2579, 45.8719, 59.9356, 82.8723, 122.711, 205.262, 379.438", \
-            "57.0342, 67.7784, 86.4856, 115.468, 161.976, 241.791, 406.387", \
-            "86.062, 103.874, 127.949, 167.094, 226.932, 320.03, 479.695" \
-          );
-        }
-      }
-      timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -590,7 +436,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
         racorr_fall_transition_a : 0.1246661978;
         racorr_fall_transition_mu : 0.5861670481;
         racorr_fall_transition_sigma : 0.01369025823;
-        cell_rise (delay_template_8x7_0) {
+        cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -604,7 +450,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "15.9751, 32.5291, 58.3405, 97.5036, 156.211, 243.685, 374.578" \
           );
         }
-        rise_transition (delay_template_8x7_0) {
+        rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -618,7 +464,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "86.5587, 105.81, 134.242, 178.388, 247.345, 360.197, 577.587" \
           );
         }
-        cell_fall (delay_template_8x7_0) {
+        cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -632,7 +478,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "-33.1723, -19.1891, 2.77817, 36.4469, 87.4026, 164.473, 281.566" \
           );
         }
-        fall_transition (delay_template_8x7_0) {
+        fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -712,7 +558,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
         racorr_fall_transition_a : 1.714436166;
         racorr_fall_transition_mu : 0.4547992152;
         racorr_fall_transition_sigma : 0.01483457912;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -725,7 +571,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "-2.41862, 0.588477, 5.49302, 13.9448, 29.9087, 61.1601, 121.893" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -738,7 +584,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "16.4511, 19.9701, 26.6017, 40.4448, 70.1057, 132.333, 258.147" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -751,7 +597,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "32.6122, 35.517, 40.1328, 47.5189, 60.2655, 84.5227, 131.903" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \

@@ -160,6 +160,128 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
           );
         }
       }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "12.4541, 16.4358, 24.2316, 39.6413, 70.3717, 131.935, 254.999", \
+            "13.4476, 17.4463, 25.3088, 40.7897, 71.4974, 133.066, 256.98", \
+            "15.464, 19.4314, 27.2931, 42.8627, 73.6965, 135.553, 259.655", \
+            "18.9128, 23.4667, 31.445, 46.9815, 77.889, 139.694, 262.825", \
+            "24.5074, 29.9088, 39.3109, 55.6074, 86.3985, 147.921, 270.6", \
+            "34.0039, 40.6669, 52.0794, 71.3319, 104.107, 165.372, 288.057", \
+            "49.9048, 58.4789, 72.8748, 96.5442, 135.539, 201.231, 323.348", \
+            "76.6378, 87.9566, 106.725, 136.979, 185.506, 264.085, 395.351" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "18.7349, 27.0505, 43.7042, 77.0332, 143.678, 276.94, 543.376", \
+            "18.7858, 27.0653, 43.7021, 77.0177, 143.646, 276.89, 543.269", \
+            "19.9413, 27.8498, 44.0053, 77.0244, 143.643, 276.838, 543.187", \
+            "23.1842, 30.5622, 46.0592, 78.0853, 143.672, 276.859, 543.286", \
+            "29.9071, 37.81, 51.9952, 82.5267, 146.229, 277.266, 543.385", \
+            "40.013, 48.8415, 65.1949, 94.8549, 155.529, 282.466, 544.151", \
+            "56.9262, 67.182, 85.8876, 119.61, 180.133, 301.44, 554.818", \
+            "85.3625, 98.0615, 120.585, 159.624, 228.238, 350.586, 593.143" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.21517, 7.79747, 10.8817, 16.9723, 29.2071, 53.8134, 103.044", \
+            "7.41939, 9.02763, 12.1513, 18.2712, 30.395, 54.9299, 104.528", \
+            "9.43939, 11.3939, 14.6571, 20.8414, 33.0332, 57.5591, 107.151", \
+            "11.8292, 14.5208, 18.9411, 25.9043, 38.1989, 62.7584, 111.537", \
+            "14.3253, 18.018, 24.1332, 33.7202, 48.3005, 72.9378, 121.565", \
+            "16.2088, 21.2727, 29.6703, 42.9428, 63.0936, 93.1085, 142.408", \
+            "15.791, 22.7031, 34.2132, 52.4418, 80.3248, 121.717, 182.43", \
+            "9.28116, 18.6766, 34.3794, 59.3409, 97.6536, 154.855, 238.875" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.5982, 10.7853, 17.2065, 30.0916, 55.8205, 107.345, 210.258", \
+            "8.26249, 11.2551, 17.4386, 30.099, 55.8513, 107.212, 210.285", \
+            "10.431, 13.1364, 18.8799, 30.9528, 56.0154, 107.292, 210.068", \
+            "14.6773, 17.7744, 23.2186, 34.2893, 58.1163, 107.975, 210.206", \
+            "21.6312, 25.4983, 32.1585, 43.5301, 65.4032, 112.565, 211.825", \
+            "33.2443, 38.3305, 46.795, 60.8608, 84.1086, 127.719, 221.43", \
+            "52.8275, 59.8373, 71.1746, 89.2264, 118.16, 165.168, 252.342", \
+            "86.2652, 96.3127, 112.068, 136.359, 173.771, 232.593, 327.494" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "12.7957, 16.7844, 24.5961, 40.0208, 70.6824, 132.349, 255.445", \
+            "13.747, 17.7603, 25.6363, 41.1375, 71.8404, 132.608, 254.845", \
+            "15.481, 19.4615, 27.3459, 42.953, 73.8195, 134.296, 256.263", \
+            "18.221, 22.5941, 30.5778, 46.1476, 77.1207, 138.284, 259.559", \
+            "22.5137, 27.478, 36.4433, 52.6802, 83.5057, 145.151, 268.06", \
+            "29.8896, 35.8293, 46.1966, 64.3968, 96.9402, 158.291, 281.106", \
+            "42.4981, 50.0498, 62.7777, 84.0748, 120.674, 185.7, 307.898", \
+            "63.3142, 73.29, 89.8251, 116.578, 160.072, 233.474, 363.202" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "18.7444, 27.062, 43.7153, 77.0517, 143.699, 276.971, 543.385", \
+            "18.7769, 27.0641, 43.7181, 77.029, 143.667, 276.941, 543.434", \
+            "19.5085, 27.5596, 43.8934, 77.0249, 143.64, 276.911, 543.432", \
+            "21.8403, 29.4777, 45.3517, 77.8331, 143.74, 276.917, 543.427", \
+            "27.4493, 35.1447, 49.9042, 81.1461, 145.768, 277.271, 543.354", \
+            "37.6799, 45.6833, 61.2663, 91.2624, 153.075, 281.697, 544.453", \
+            "55.2984, 64.2653, 81.1484, 113.065, 173.6, 296.725, 553.364", \
+            "85.3819, 96.0965, 115.743, 150.928, 215.798, 337.989, 583.985" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.52144, 8.17151, 11.3324, 17.4971, 29.7801, 54.4389, 103.709", \
+            "7.74268, 9.4064, 12.6045, 18.787, 30.9504, 55.5158, 105.142", \
+            "9.97627, 11.8687, 15.123, 21.3677, 33.6012, 58.1439, 107.699", \
+            "12.7793, 15.346, 19.6239, 26.4529, 38.7886, 63.3474, 112.128", \
+            "15.9052, 19.3968, 25.2576, 34.5753, 48.9384, 73.5559, 122.195", \
+            "18.8706, 23.5754, 31.5397, 44.3528, 64.1159, 93.8202, 143.058", \
+            "20.5647, 26.8559, 37.5475, 54.9259, 82.0546, 122.868, 183.203", \
+            "18.2712, 26.7006, 41.0316, 64.3546, 101.074, 157, 240.194" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.80337, 11.9716, 18.3849, 31.2206, 56.8806, 108.322, 211.393", \
+            "9.45214, 12.4677, 18.6136, 31.1974, 56.8793, 108.332, 211.496", \
+            "11.5346, 14.2763, 20.0353, 32.0671, 57.1221, 108.42, 211.28", \
+            "15.9878, 18.9915, 24.3274, 35.4803, 59.1845, 109.06, 211.498", \
+            "23.2667, 26.9679, 33.4574, 44.6295, 66.5741, 113.72, 212.966", \
+            "35.4796, 40.2682, 48.4521, 62.2174, 85.2151, 128.808, 222.662", \
+            "56.2602, 62.7121, 73.5144, 91.0216, 119.548, 166.3, 253.471", \
+            "92.5991, 101.677, 116.363, 139.489, 175.986, 234.208, 328.538" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -372,6 +494,67 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.39752, 13.3412, 21.0981, 36.5319, 67.3461, 129.419, 253.39", \
+            "10.5193, 14.4905, 22.3143, 37.8045, 68.6209, 130.159, 254.252", \
+            "12.6513, 16.6411, 24.5016, 40.0735, 70.9949, 132.548, 255.729", \
+            "15.8678, 20.6441, 28.845, 44.4462, 75.4768, 137.229, 260.29", \
+            "20.6706, 26.6487, 36.5596, 53.2258, 84.2836, 146.213, 269.65", \
+            "27.7732, 35.5636, 48.1528, 68.4654, 102.024, 164.007, 287.694", \
+            "38.422, 48.8497, 65.4002, 91.2367, 132.257, 199.641, 323.383", \
+            "54.2218, 68.3992, 90.6768, 124.884, 177.494, 259.966, 394.65" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "13.7579, 22.1763, 39.0305, 72.7375, 140.145, 274.961, 544.532", \
+            "13.9605, 22.208, 39.0359, 72.7352, 140.141, 274.935, 544.53", \
+            "15.1335, 23.0774, 39.424, 72.7445, 140.134, 274.9, 544.495", \
+            "18.6308, 25.8733, 41.4423, 73.8161, 140.26, 274.923, 544.572", \
+            "25.0843, 32.9696, 47.5449, 78.2498, 142.71, 275.347, 544.593", \
+            "36.2199, 45.2567, 61.4905, 91.045, 152.048, 280.484, 545.576", \
+            "54.5239, 65.6886, 84.877, 118.271, 177.792, 299.582, 556.023", \
+            "84.8833, 99.662, 123.874, 163.785, 231.419, 351.389, 594.534" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.26364, 11.4052, 17.5651, 29.787, 54.3008, 103.545, 202.005", \
+            "9.45312, 12.6179, 18.8252, 31.0844, 55.4794, 104.462, 202.897", \
+            "11.8559, 15.096, 21.3371, 33.665, 58.1282, 106.853, 204.836", \
+            "15.2814, 19.5511, 26.4075, 38.7703, 63.3236, 112.171, 209.594", \
+            "19.5587, 25.293, 34.54, 48.9581, 73.6086, 122.645, 220.333", \
+            "24.6724, 32.3317, 44.8278, 64.3783, 93.953, 143.311, 241.267", \
+            "30.4787, 40.6823, 57.3542, 83.5738, 123.699, 183.873, 282.618", \
+            "36.0902, 49.7102, 71.8974, 106.887, 160.972, 242.428, 363.064" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.3767, 17.7673, 30.5629, 56.1719, 107.399, 209.786, 414.566", \
+            "11.8449, 17.9713, 30.5726, 56.1698, 107.356, 209.8, 414.505", \
+            "13.7228, 19.4223, 31.4141, 56.3054, 107.376, 209.791, 414.587", \
+            "18.3491, 23.7006, 34.7876, 58.3522, 107.805, 209.783, 414.713", \
+            "25.7658, 32.4374, 43.7184, 65.6213, 112.377, 210.903, 414.697", \
+            "37.7604, 46.3191, 60.5094, 83.8312, 127.229, 220.224, 416.935", \
+            "57.5151, 68.7584, 86.9863, 116.318, 163.497, 250.536, 436.363", \
+            "90.7068, 106.017, 130.251, 167.957, 227.7, 323.64, 497.417" \
+          );
+        }
+      }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;

@@ -46,22 +46,22 @@ library (racorr_L_early_ss_0p63v_100c) {
     voltage : 0.63;
   }
   default_operating_conditions : PVT_0P63V_100C;
-  lu_table_template (delay_template_9x7_0) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_8x7_1) {
+  lu_table_template (delay_template_8x7_0) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (delay_template_8x7_2) {
+  lu_table_template (delay_template_8x7_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
+  lu_table_template (delay_template_9x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   cell (NOR3xp33_ASAP7_75t_L) {
@@ -121,249 +121,6 @@ library (racorr_L_early_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -1148.194255;
-        racorr_cell_rise_a : 7946.041249;
-        racorr_cell_rise_mu : -5.753377611;
-        racorr_cell_rise_sigma : 0.009712202833;
-        racorr_rise_transition_t0 : 35.94720795;
-        racorr_rise_transition_a : 10.78317145;
-        racorr_rise_transition_mu : 0.3414984915;
-        racorr_rise_transition_sigma : 0.007244655243;
-        racorr_cell_fall_t0 : -456.3382938;
-        racorr_cell_fall_a : 1810.233595;
-        racorr_cell_fall_mu : -2.735524447;
-        racorr_cell_fall_sigma : 0.01614024853;
-        racorr_fall_transition_t0 : 37.33315275;
-        racorr_fall_transition_a : 0.004923138908;
-        racorr_fall_transition_mu : 0.5732276871;
-        racorr_fall_transition_sigma : 0.01395781707;
-        cell_rise (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "13.7981, 18.939, 28.9509, 48.6929, 88.0084, 166.647, 323.874", \
-            "14.3415, 19.4828, 29.5515, 49.3644, 88.6671, 167.224, 324.424", \
-            "15.9648, 20.9937, 31.0038, 50.8458, 90.2171, 168.664, 326.088", \
-            "18.6263, 24.5366, 34.4278, 54.1205, 93.4749, 171.971, 328.679", \
-            "21.5476, 28.7225, 40.9517, 61.3288, 100.383, 178.736, 335.426", \
-            "24.3803, 33.4611, 48.7434, 73.915, 115.128, 192.933, 349.244", \
-            "25.4313, 37.1555, 56.7404, 88.6256, 139.9, 222.715, 378.009", \
-            "20.9189, 36.3555, 61.8942, 103.01, 168.265, 271.826, 437.847", \
-            "2.77059, 23.2625, 57.0677, 110.827, 195.237, 327.485, 535.752" \
-          );
-        }
-        rise_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "25.3134, 36.6534, 59.3244, 104.668, 195.361, 376.737, 739.535", \
-            "25.2664, 36.6345, 59.3214, 104.667, 195.363, 376.748, 739.504", \
-            "27.0441, 37.6801, 59.5841, 104.662, 195.364, 376.75, 739.473", \
-            "31.4752, 41.6357, 62.5866, 105.954, 195.336, 376.745, 739.536", \
-            "41.0899, 50.6055, 70.7052, 112.314, 198.609, 376.897, 739.54", \
-            "53.3978, 65.9389, 88.8237, 128.729, 211.809, 384.03, 740.025", \
-            "75.5577, 90.2696, 117.382, 163.075, 244.666, 410.683, 754.662", \
-            "110.579, 131.247, 164.349, 219.193, 311.601, 476.461, 808.382", \
-            "169.697, 197.071, 242.871, 312.078, 426.148, 609.171, 939.972" \
-          );
-        }
-        cell_fall (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.62356, 8.62077, 12.5098, 20.2122, 35.631, 66.6088, 128.574", \
-            "7.70249, 9.71334, 13.6394, 21.366, 36.6963, 67.5128, 129.419", \
-            "9.41442, 11.8637, 15.8692, 23.6366, 38.999, 69.5633, 131.208", \
-            "10.9851, 14.3585, 19.7574, 28.1475, 43.5958, 74.2725, 135.393", \
-            "11.7597, 16.4354, 23.9085, 35.3817, 52.6933, 83.5028, 144.789", \
-            "10.1055, 16.5421, 26.8975, 42.7906, 66.5273, 101.774, 163.274", \
-            "2.51384, 11.2994, 25.5277, 47.549, 80.4377, 128.756, 199.926", \
-            "-18.335, -6.46141, 12.8973, 43.1213, 88.6808, 155.652, 253.207", \
-            "-67.5087, -51.5619, -25.4562, 15.6051, 78.1079, 170.888, 306.109" \
-          );
-        }
-        fall_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.20064, 12.3079, 20.5661, 37.0546, 70.0203, 135.895, 267.835", \
-            "8.79645, 12.6721, 20.6524, 37.0465, 70.0338, 135.98, 267.722", \
-            "11.1579, 14.6238, 22.0659, 37.696, 70.0446, 135.998, 267.917", \
-            "16.148, 19.7884, 27.2714, 41.1397, 71.9571, 136.33, 267.926", \
-            "24.2455, 29.1827, 37.3831, 51.9704, 79.5347, 140.572, 268.859", \
-            "37.8343, 44.4438, 55.2127, 72.3781, 101.498, 156.681, 277.821", \
-            "60.6033, 69.8553, 84.4761, 107.251, 142.465, 200.88, 310.446", \
-            "98.8106, 112.312, 133.178, 164.328, 211.235, 282.703, 399.051", \
-            "163.78, 183.783, 214.437, 259.248, 323.946, 419.294, 563.175" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -226.9070516;
-        racorr_cell_rise_a : 487.313788;
-        racorr_cell_rise_mu : -0.887438892;
-        racorr_cell_rise_sigma : 0.009371627868;
-        racorr_rise_transition_t0 : 46.44826433;
-        racorr_rise_transition_a : 5.233719232;
-        racorr_rise_transition_mu : 0.422177031;
-        racorr_rise_transition_sigma : 0.007824522924;
-        racorr_cell_fall_t0 : -432.6325586;
-        racorr_cell_fall_a : 1650.344139;
-        racorr_cell_fall_mu : -2.572245621;
-        racorr_cell_fall_sigma : 0.01606946496;
-        racorr_fall_transition_t0 : 39.05032974;
-        racorr_fall_transition_a : 0.01001009706;
-        racorr_fall_transition_mu : 0.587300321;
-        racorr_fall_transition_sigma : 0.009221664774;
-        cell_rise (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "15.3499, 20.4082, 30.3431, 50.0293, 89.3197, 167.95, 325.188", \
-            "15.8932, 21.0069, 31.0299, 50.7976, 90.0855, 168.528, 325.816", \
-            "16.8934, 22.0121, 32.1043, 51.9964, 91.4113, 169.907, 327.402", \
-            "18.2907, 24.1459, 34.3227, 54.2707, 93.8413, 172.525, 329.446", \
-            "19.8402, 26.5278, 38.3934, 59.1891, 98.774, 177.596, 334.755", \
-            "21.1755, 29.3094, 43.3067, 67.3987, 109.138, 187.916, 345.205", \
-            "19.8747, 30.2661, 47.8049, 76.898, 125.572, 209.178, 366.378", \
-            "10.9862, 24.6812, 47.521, 84.5346, 144.048, 242.197, 409.311", \
-            "-15.7363, 2.48585, 32.827, 81.3132, 157.579, 278.275, 475.115" \
-          );
-        }
-        rise_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "25.33, 36.6521, 59.3209, 104.663, 195.361, 376.751, 739.539", \
-            "25.3941, 36.6734, 59.3208, 104.665, 195.359, 376.755, 739.521", \
-            "26.7235, 37.5427, 59.5884, 104.659, 195.348, 376.754, 739.507", \
-            "30.5715, 40.8051, 62.0734, 105.892, 195.397, 376.761, 739.541", \
-            "39.6035, 49.2357, 69.076, 111.05, 198.264, 377.075, 739.539", \
-            "53.03, 64.4286, 85.8806, 125.425, 208.93, 382.88, 740.348", \
-            "75.5811, 89.1211, 113.293, 157.132, 237.771, 404.661, 752.105", \
-            "111.292, 129.297, 159.803, 211.324, 300.578, 462.742, 795.9", \
-            "171.44, 194.75, 235.088, 301.036, 407.391, 586.348, 911.093" \
-          );
-        }
-        cell_fall (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.12741, 9.11137, 13.0033, 20.7093, 36.1473, 67.1569, 129.169", \
-            "8.20192, 10.202, 14.123, 21.8439, 37.1829, 68.023, 129.983", \
-            "10.1177, 12.4048, 16.3593, 24.1204, 39.4855, 70.0956, 131.91", \
-            "12.1796, 15.2973, 20.433, 28.6618, 44.086, 74.7643, 135.914", \
-            "13.7782, 18.0577, 25.0947, 36.1764, 53.2348, 84.0255, 145.332", \
-            "13.5872, 19.4127, 29.0641, 44.2698, 67.4515, 102.355, 163.853", \
-            "8.77496, 16.6099, 29.7058, 50.5352, 82.3568, 129.868, 200.59", \
-            "-6.55928, 3.86676, 21.4105, 49.6147, 93.1484, 158.36, 254.655", \
-            "-44.5925, -30.8386, -7.55645, 30.1353, 88.9783, 178.173, 310.277" \
-          );
-        }
-        fall_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.7125, 13.8462, 22.1235, 38.6722, 71.7773, 137.944, 270.274", \
-            "10.3741, 14.2748, 22.2876, 38.6655, 71.73, 137.969, 270.209", \
-            "12.6944, 16.2573, 23.7489, 39.4263, 71.8525, 137.924, 270.298", \
-            "17.7847, 21.4366, 28.7761, 42.996, 73.8094, 138.368, 270.255", \
-            "26.3959, 31.0912, 39.1926, 53.5161, 81.5173, 142.607, 271.316", \
-            "40.728, 46.9693, 57.3748, 74.4556, 103.253, 158.852, 280.279", \
-            "64.628, 73.2883, 87.3411, 109.649, 144.631, 202.742, 312.999", \
-            "104.85, 117.353, 137.143, 167.476, 213.82, 285.18, 401.227", \
-            "173.786, 192.17, 221.025, 263.992, 327.29, 421.972, 565.9" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "C";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -208.7021104;
-        racorr_cell_rise_a : 406.1192456;
-        racorr_cell_rise_mu : -0.7222667626;
-        racorr_cell_rise_sigma : 0.009247269779;
-        racorr_rise_transition_t0 : 42.43059285;
-        racorr_rise_transition_a : 6.239613763;
-        racorr_rise_transition_mu : 0.4003588395;
-        racorr_rise_transition_sigma : 0.008630466491;
-        racorr_cell_fall_t0 : -421.8649895;
-        racorr_cell_fall_a : 1571.134074;
-        racorr_cell_fall_mu : -2.477014596;
-        racorr_cell_fall_sigma : 0.01598990634;
-        racorr_fall_transition_t0 : 40.56790134;
-        racorr_fall_transition_a : 0.0222672339;
-        racorr_fall_transition_mu : 0.5853466345;
-        racorr_fall_transition_sigma : 0.008456559306;
-        cell_rise (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "15.9184, 21.0079, 30.9761, 50.6816, 89.9413, 168.622, 325.87", \
-            "16.4572, 21.617, 31.6903, 51.4968, 90.7743, 169.115, 326.436", \
-            "17.157, 22.3497, 32.5265, 52.5089, 91.9804, 170.458, 327.881", \
-            "17.7539, 23.4471, 33.729, 53.8212, 93.5433, 172.358, 329.396", \
-            "17.7494, 24.071, 35.5854, 56.4351, 96.2122, 175.291, 332.733", \
-            "16.6116, 24.0343, 37.1052, 60.3615, 102.109, 181.123, 338.78", \
-            "11.4908, 20.7418, 36.588, 63.5652, 110.331, 193.768, 351.252", \
-            "-4.10237, 7.95926, 28.2702, 61.6715, 116.683, 210.753, 377.323", \
-            "-43.4029, -27.4346, -0.636686, 42.5755, 111.387, 222.877, 411.285" \
-          );
-        }
-        rise_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "25.3293, 36.6495, 59.3149, 104.666, 195.355, 376.755, 739.539", \
-            "25.3658, 36.6639, 59.3154, 104.663, 195.347, 376.754, 739.527", \
-            "26.1721, 37.1573, 59.4201, 104.665, 195.35, 376.753, 739.459", \
-            "29.0179, 39.5291, 61.2156, 105.534, 195.391, 376.761, 739.542", \
-            "36.6364, 46.554, 66.8487, 109.588, 197.707, 377.103, 739.528", \
-            "50.006, 61.1112, 82.0811, 122.083, 206.533, 382.095, 740.43", \
-            "72.8266, 85.6647, 109.231, 151.642, 231.968, 400.496, 750.776", \
-            "109.609, 125.322, 153.574, 203.004, 290.391, 452.42, 788.167", \
-            "172.195, 191.98, 227.209, 287.74, 391.448, 566.995, 890.914" \
-          );
-        }
-        cell_fall (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.4018, 9.47755, 13.468, 21.2688, 36.7971, 67.8494, 129.891", \
-            "8.47257, 10.5561, 14.5684, 22.3764, 37.7856, 68.6746, 130.674", \
-            "10.545, 12.785, 16.8067, 24.649, 40.0835, 70.7358, 132.406", \
-            "12.9779, 16.0016, 21.024, 29.2014, 44.6762, 75.389, 136.562", \
-            "15.2235, 19.311, 26.1198, 36.9653, 53.8595, 84.6714, 145.986", \
-            "16.2868, 21.7572, 30.955, 45.6763, 68.4351, 103.055, 164.542", \
-            "14.1071, 21.3084, 33.5688, 53.4321, 84.3056, 131.095, 201.372", \
-            "4.39478, 13.7631, 29.8426, 56.2628, 97.8399, 161.232, 256.253", \
-            "-21.6098, -9.5681, 11.2793, 45.8243, 100.98, 186.282, 314.932" \
-          );
-        }
-        fall_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "11.2178, 15.3611, 23.6515, 40.1744, 73.2405, 139.478, 271.838", \
-            "11.9097, 15.8302, 23.8507, 40.2141, 73.2949, 139.461, 271.806", \
-            "14.2047, 17.8319, 25.3444, 40.9854, 73.36, 139.388, 271.832", \
-            "19.4096, 22.9798, 30.3755, 44.6123, 75.4201, 139.902, 271.751", \
-            "28.3746, 32.9162, 40.8859, 55.1472, 83.1682, 144.199, 272.902", \
-            "43.3811, 49.3479, 59.4366, 76.19, 105.019, 160.561, 281.865", \
-            "68.4617, 76.6214, 90.1378, 111.889, 146.776, 204.536, 314.693", \
-            "110.96, 122.548, 141.273, 170.577, 216.191, 287.6, 403.142", \
-            "184.573, 201.425, 228.268, 269.305, 330.81, 424.372, 569.008" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -437,7 +194,7 @@ library (racorr_L_early_ss_0p63v_100c) {
         racorr_fall_transition_a : 0.04294357862;
         racorr_fall_transition_mu : 0.5013559073;
         racorr_fall_transition_sigma : 0.01293947681;
-        cell_rise (delay_template_8x7_1) {
+        cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -451,7 +208,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "10.2455, 27.0872, 53.1118, 92.5615, 151.783, 240.168, 371.047" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -465,7 +222,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "97.2123, 119.924, 151.854, 200.423, 269.853, 380.93, 593.838" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -479,7 +236,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "-6.8963, 8.50888, 32.3794, 68.4573, 121.996, 200.589, 315.626" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
@@ -561,7 +318,7 @@ library (racorr_L_early_ss_0p63v_100c) {
         racorr_fall_transition_a : 14.76750971;
         racorr_fall_transition_mu : -0.1281610983;
         racorr_fall_transition_sigma : 0.01004559178;
-        cell_rise (delay_template_8x7_2) {
+        cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -575,7 +332,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "11.4188, 24.0396, 44.203, 75.4339, 122.897, 194.827, 303.476" \
           );
         }
-        rise_transition (delay_template_8x7_2) {
+        rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -589,7 +346,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "95.1003, 112.624, 140.787, 179.657, 240.064, 329.856, 482.764" \
           );
         }
-        cell_fall (delay_template_8x7_2) {
+        cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -603,7 +360,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "-16.5664, -4.01296, 16.0925, 47.3836, 94.8279, 165.855, 272.094" \
           );
         }
-        fall_transition (delay_template_8x7_2) {
+        fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -674,87 +431,6 @@ library (racorr_L_early_ss_0p63v_100c) {
       function : "(!A * !B)";
       max_capacitance : 23.04;
       timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -368.7299859;
-        racorr_cell_rise_a : 1057.439729;
-        racorr_cell_rise_mu : -1.671202504;
-        racorr_cell_rise_sigma : 0.01280926741;
-        racorr_rise_transition_t0 : 46.456471;
-        racorr_rise_transition_a : 3.768346418;
-        racorr_rise_transition_mu : 0.4322842974;
-        racorr_rise_transition_sigma : 0.01270723021;
-        racorr_cell_fall_t0 : -185.6659258;
-        racorr_cell_fall_a : 485.430156;
-        racorr_cell_fall_mu : -1.099348311;
-        racorr_cell_fall_sigma : 0.02302093;
-        racorr_fall_transition_t0 : 51.71443061;
-        racorr_fall_transition_a : 0.3204213153;
-        racorr_fall_transition_mu : 0.5268057063;
-        racorr_fall_transition_sigma : 0.02154500893;
-        cell_rise (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "11.0327, 15.8681, 25.5313, 44.8158, 83.4186, 160.617, 315.01", \
-            "11.7256, 16.6609, 26.3263, 45.5905, 84.2594, 161.186, 315.584", \
-            "12.8336, 17.8567, 27.675, 46.9931, 85.5251, 162.98, 316.569", \
-            "13.5729, 19.6384, 30.0163, 49.5809, 88.1909, 165.146, 320.165", \
-            "13.3124, 20.734, 33.2387, 54.3551, 93.3652, 170.481, 324.381", \
-            "10.0332, 19.5394, 35.0561, 60.5769, 103.085, 180.989, 334.982", \
-            "-1.05645, 11.5708, 31.7531, 63.721, 115.246, 200.599, 356.363", \
-            "-30.0668, -12.8869, 14.2008, 56.136, 121.059, 224.786, 395.696", \
-            "-97.7838, -74.3788, -37.375, 19.1071, 104.598, 235.72, 443.52" \
-          );
-        }
-        rise_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "18.1453, 29.2931, 51.6025, 96.1773, 185.46, 363.878, 720.713", \
-            "18.3953, 29.3546, 51.5949, 96.1833, 185.385, 363.96, 720.825", \
-            "19.9124, 30.4847, 52.1629, 96.2557, 185.413, 363.845, 720.963", \
-            "24.2369, 34.0339, 54.7718, 97.7821, 185.802, 363.935, 720.765", \
-            "33.2053, 43.3606, 62.4351, 103.42, 189.137, 364.952, 720.867", \
-            "48.3348, 60.0956, 80.9995, 119.459, 200.544, 371.88, 723.087", \
-            "72.4104, 86.9647, 112.91, 155.595, 233.042, 395.14, 737.017", \
-            "109.72, 131.506, 165.373, 218.347, 305.054, 460.616, 784.576", \
-            "171.626, 200.514, 248.179, 319.986, 428.554, 603.155, 913.77" \
-          );
-        }
-        cell_fall (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.116, 12.8219, 20.1857, 34.963, 64.5279, 123.619, 241.784", \
-            "10.0996, 13.8263, 21.1573, 35.7858, 65.4771, 124.293, 242.456", \
-            "12.1348, 15.908, 23.262, 37.8274, 67.0084, 125.872, 243.954", \
-            "14.7642, 19.604, 27.5212, 42.0957, 71.1847, 129.435, 247.083", \
-            "17.5559, 23.892, 34.2558, 50.7276, 79.8343, 137.86, 254.279", \
-            "19.828, 28.1414, 41.7404, 63.3346, 97.0561, 155.233, 271.179", \
-            "19.9724, 30.8962, 48.7618, 77.1612, 121.428, 189.656, 306.02", \
-            "14.4405, 28.7757, 52.3, 89.6927, 147.865, 237.36, 374.809", \
-            "-4.38689, 14.5681, 45.4661, 94.7279, 171.337, 289.216, 469.527" \
-          );
-        }
-        fall_transition (delay_template_9x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "14.139, 22.0714, 37.9799, 69.7487, 133.341, 260.4, 514.467", \
-            "14.7367, 22.3551, 37.9874, 69.7341, 133.347, 260.338, 514.424", \
-            "16.9132, 24.069, 38.9579, 70.0265, 133.337, 260.424, 514.239", \
-            "22.2173, 29.0619, 42.8866, 72.3716, 134.179, 260.435, 514.517", \
-            "31.9439, 39.8185, 53.6236, 80.7225, 139.128, 262.322, 514.549", \
-            "47.2955, 57.8873, 74.6178, 102.535, 156.358, 272.49, 518.487", \
-            "71.8803, 86.3052, 108.43, 143.634, 200.348, 307.125, 539.327", \
-            "111.357, 131.59, 163.298, 209.473, 281.623, 395.174, 608.363", \
-            "177.699, 206.082, 250.122, 316.479, 415.561, 556.681, 786.079" \
-          );
-        }
-      }
-      timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -774,7 +450,7 @@ library (racorr_L_early_ss_0p63v_100c) {
         racorr_fall_transition_a : 0.3321487362;
         racorr_fall_transition_mu : 0.5191908377;
         racorr_fall_transition_sigma : 0.02249886243;
-        cell_rise (delay_template_9x7_0) {
+        cell_rise (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -789,7 +465,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "-73.8149, -46.7279, -4.20715, 60.5291, 158.129, 304.702, 525.703" \
           );
         }
-        rise_transition (delay_template_9x7_0) {
+        rise_transition (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -804,7 +480,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "176.119, 211.423, 266.513, 341.095, 461.204, 641.947, 955.948" \
           );
         }
-        cell_fall (delay_template_9x7_0) {
+        cell_fall (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -819,7 +495,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "-33.5074, -11.3334, 23.5119, 77.4279, 159.202, 281.846, 465.923" \
           );
         }
-        fall_transition (delay_template_9x7_0) {
+        fall_transition (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -900,7 +576,7 @@ library (racorr_L_early_ss_0p63v_100c) {
         racorr_fall_transition_a : 1.340591474;
         racorr_fall_transition_mu : 0.4551469726;
         racorr_fall_transition_sigma : 0.01476638138;
-        cell_rise (delay_template_8x7_2) {
+        cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -914,7 +590,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "-6.44244, -1.62399, 6.20177, 19.0822, 42.5799, 88.1087, 175.939" \
           );
         }
-        rise_transition (delay_template_8x7_2) {
+        rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -928,7 +604,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "29.9398, 35.5848, 45.8977, 64.9683, 106.112, 193.423, 373.209" \
           );
         }
-        cell_fall (delay_template_8x7_2) {
+        cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -942,7 +618,7 @@ library (racorr_L_early_ss_0p63v_100c) {
             "11.9996, 16.4139, 23.5766, 35.0276, 54.3472, 90.0923, 158.808" \
           );
         }
-        fall_transition (delay_template_8x7_2) {
+        fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \

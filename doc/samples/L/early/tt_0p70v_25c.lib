@@ -46,19 +46,7 @@ library (racorr_L_early_tt_0p70v_25c) {
     voltage : 0.7;
   }
   default_operating_conditions : PVT_0P7V_25C;
-  lu_table_template (delay_template_8x7_0) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_8x7_1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-  }
-  lu_table_template (delay_template_7x7_2) {
+  lu_table_template (delay_template_7x7_0) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -121,160 +109,6 @@ library (racorr_L_early_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -243.0467644;
-        racorr_cell_rise_a : 632.1482401;
-        racorr_cell_rise_mu : -1.238045144;
-        racorr_cell_rise_sigma : 0.00999641388;
-        racorr_rise_transition_t0 : 37.4851166;
-        racorr_rise_transition_a : 2.786641412;
-        racorr_rise_transition_mu : 0.4720984906;
-        racorr_rise_transition_sigma : 0.007844921242;
-        racorr_cell_fall_t0 : -274.3970778;
-        racorr_cell_fall_a : 843.9051411;
-        racorr_cell_fall_mu : -1.717163037;
-        racorr_cell_fall_sigma : 0.0155739335;
-        racorr_fall_transition_t0 : 32.19827453;
-        racorr_fall_transition_a : 0.00339116112;
-        racorr_fall_transition_mu : 0.6687667827;
-        racorr_fall_transition_sigma : 0.008639709776;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.27, 13.4976, 19.8037, 32.2662, 57.0648, 106.75, 206.047", \
-            "10.8808, 14.1434, 20.5288, 33.0605, 57.8824, 107.355, 206.702", \
-            "12.0305, 15.4078, 21.8245, 34.4616, 59.411, 108.972, 208.635", \
-            "13.2714, 17.2881, 24.4921, 37.2419, 62.3306, 112.084, 210.936", \
-            "15.1494, 19.888, 28.1612, 42.5977, 68.1761, 118.144, 217.409", \
-            "17.1284, 23.0717, 33.1396, 50.1192, 79.0584, 130.128, 229.761", \
-            "17.7266, 25.4817, 38.4329, 59.5399, 94.0502, 152.098, 254.088", \
-            "13.8693, 24.227, 41.398, 68.838, 112.218, 181.984, 298.26" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "16.4558, 23.5713, 37.8328, 66.3872, 123.473, 237.698, 466.096", \
-            "16.8127, 23.7046, 37.8616, 66.3767, 123.483, 237.682, 466.122", \
-            "18.3775, 25.0378, 38.7026, 66.6018, 123.494, 237.679, 466.087", \
-            "22.3982, 28.4596, 41.4801, 68.5561, 124.207, 237.714, 466.121", \
-            "28.8909, 35.8943, 48.568, 74.322, 128.162, 239.332, 466.127", \
-            "39.2268, 47.421, 62.2831, 88.6284, 139.913, 247.372, 469.513", \
-            "56.5796, 66.8137, 83.9234, 114.068, 167.782, 270.967, 485.634", \
-            "83.7975, 96.8843, 119.658, 155.577, 217.886, 325.824, 533.166" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.54668, 6.97497, 9.77336, 15.2946, 26.3807, 48.6036, 93.0869", \
-            "6.51883, 7.96828, 10.7913, 16.3246, 27.3201, 49.418, 93.8716", \
-            "7.75773, 9.64025, 12.812, 18.4034, 29.4242, 51.3753, 95.7682", \
-            "8.84955, 11.3546, 15.5566, 22.3434, 33.5981, 55.608, 99.3786", \
-            "9.13262, 12.4954, 18.1129, 27.1409, 41.274, 64.0256, 107.885", \
-            "7.1115, 11.6227, 19.1801, 31.3028, 50.1346, 79.0499, 124.819", \
-            "-0.367253, 5.64053, 15.7896, 32.1157, 57.4761, 96.0523, 154.575", \
-            "-19.893, -11.8775, 1.65409, 23.5405, 57.6818, 109.671, 187.778" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.26063, 10.1405, 16.0488, 27.9538, 51.7772, 99.46, 194.792", \
-            "8.16965, 10.8772, 16.5129, 28.0868, 51.7219, 99.4624, 194.73", \
-            "10.4288, 13.0574, 18.3246, 29.3685, 52.355, 99.4078, 194.694", \
-            "14.7416, 17.7834, 23.182, 33.4295, 55.1313, 100.742, 194.752", \
-            "21.682, 25.5657, 32.2576, 43.4202, 63.7492, 106.88, 197.743", \
-            "32.9112, 38.0888, 46.7803, 60.9937, 83.8975, 124.523, 210.25", \
-            "51.4076, 58.5529, 70.2624, 88.86, 118.049, 164.671, 245.655", \
-            "82.2565, 92.476, 108.857, 134.117, 172.762, 232.634, 326.465" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "C";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -186.9483293;
-        racorr_cell_rise_a : 408.0756719;
-        racorr_cell_rise_mu : -0.8293962266;
-        racorr_cell_rise_sigma : 0.009805655155;
-        racorr_rise_transition_t0 : 36.18223242;
-        racorr_rise_transition_a : 2.438908666;
-        racorr_rise_transition_mu : 0.4841346622;
-        racorr_rise_transition_sigma : 0.008778663613;
-        racorr_cell_fall_t0 : -248.4240379;
-        racorr_cell_fall_a : 720.8457197;
-        racorr_cell_fall_mu : -1.522638724;
-        racorr_cell_fall_sigma : 0.01548667438;
-        racorr_fall_transition_t0 : 33.1622011;
-        racorr_fall_transition_a : 0.03222605219;
-        racorr_fall_transition_mu : 0.6523768568;
-        racorr_fall_transition_sigma : 0.008251489875;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.6171, 13.8644, 20.1915, 32.6527, 57.4182, 107.152, 206.477", \
-            "11.1085, 14.4033, 20.8307, 33.3996, 58.2144, 107.624, 206.978", \
-            "11.8096, 15.1926, 21.6768, 34.4, 59.4373, 109.055, 208.754", \
-            "12.2754, 16.0871, 23.1217, 35.997, 61.2511, 111.164, 210.223", \
-            "12.7624, 17.0784, 24.8378, 38.9105, 64.636, 114.805, 214.411", \
-            "12.5941, 17.837, 26.8827, 42.6505, 70.745, 122.011, 221.986", \
-            "9.63496, 16.3788, 27.7312, 46.5739, 78.4255, 134.63, 236.827", \
-            "-0.692305, 8.27138, 23.2083, 47.2795, 85.9396, 150.196, 262.522" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "16.4522, 23.572, 37.8348, 66.3789, 123.484, 237.693, 466.088", \
-            "16.6394, 23.639, 37.8575, 66.3848, 123.49, 237.676, 466.12", \
-            "17.731, 24.5293, 38.3939, 66.5247, 123.497, 237.678, 466.09", \
-            "20.8034, 27.0998, 40.4184, 67.9578, 124.09, 237.708, 466.128", \
-            "26.724, 33.4826, 46.252, 72.3952, 127.085, 239.126, 466.134", \
-            "37.251, 44.6987, 58.6022, 84.7809, 136.512, 245.464, 469.17", \
-            "54.5418, 63.3474, 79.5493, 108.037, 160.691, 264.741, 481.924", \
-            "82.5704, 93.4845, 113.096, 147.238, 206.758, 313.473, 520.927" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.8125, 7.3089, 10.1721, 15.7772, 26.9153, 49.1729, 93.6785", \
-            "6.80445, 8.30108, 11.1886, 16.7888, 27.8264, 49.9774, 94.4442", \
-            "8.28531, 10.1173, 13.2263, 18.8701, 29.9366, 51.9144, 96.3244", \
-            "9.76069, 12.1591, 16.2307, 22.8871, 34.1278, 56.1496, 99.9405", \
-            "10.7365, 13.8881, 19.2553, 28.0144, 41.9259, 64.5943, 108.444", \
-            "10.0928, 14.2349, 21.3004, 32.8886, 51.2443, 79.804, 125.433", \
-            "5.51555, 10.9126, 20.1787, 35.4641, 59.7476, 97.4811, 155.456", \
-            "-7.84604, -0.864283, 11.2293, 31.2791, 63.292, 113.205, 189.772" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.48528, 11.3715, 17.2475, 29.1204, 52.8805, 100.605, 195.941", \
-            "9.35192, 12.1022, 17.7464, 29.3377, 52.9467, 100.567, 195.914", \
-            "11.5796, 14.2609, 19.5609, 30.5363, 53.4978, 100.482, 195.8", \
-            "16.0617, 19.0552, 24.3801, 34.7069, 56.3824, 101.93, 195.858", \
-            "23.3681, 27.0953, 33.6075, 44.6748, 65.0534, 108.062, 198.983", \
-            "35.1694, 40.0901, 48.4881, 62.392, 85.2674, 125.809, 211.491", \
-            "54.6655, 61.4091, 72.5807, 90.7225, 119.823, 165.936, 247.051", \
-            "87.4418, 96.9374, 112.379, 136.644, 174.598, 234.03, 327.765" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -328,83 +162,6 @@ library (racorr_L_early_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -198.6013502;
-        racorr_cell_rise_a : 543.3906836;
-        racorr_cell_rise_mu : -1.251094281;
-        racorr_cell_rise_sigma : 0.01189051271;
-        racorr_rise_transition_t0 : 30.352584;
-        racorr_rise_transition_a : 2.725472329;
-        racorr_rise_transition_mu : 0.3674479376;
-        racorr_rise_transition_sigma : 0.009927519789;
-        racorr_cell_fall_t0 : -236.9091244;
-        racorr_cell_fall_a : 681.8430111;
-        racorr_cell_fall_mu : -1.484897661;
-        racorr_cell_fall_sigma : 0.01289752664;
-        racorr_fall_transition_t0 : 33.85714209;
-        racorr_fall_transition_a : 0.0004193270677;
-        racorr_fall_transition_mu : 0.6672347225;
-        racorr_fall_transition_sigma : 0.0103923016;
-        cell_rise (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "5.08598, 7.36947, 11.841, 20.6679, 38.3409, 73.8937, 144.984", \
-            "6.22916, 8.49614, 12.9844, 21.8367, 39.4273, 74.7627, 145.833", \
-            "7.71749, 10.6542, 15.3122, 24.2013, 41.8406, 76.9463, 147.602", \
-            "9.59118, 13.4535, 19.5123, 28.944, 46.638, 81.8509, 152.01", \
-            "11.7583, 16.8813, 24.9038, 37.2289, 56.2024, 91.4899, 161.851", \
-            "13.8383, 20.72, 31.393, 47.7643, 72.66, 110.685, 181.16", \
-            "14.7915, 24.121, 38.5062, 60.3906, 93.5233, 143.523, 219.703", \
-            "12.3166, 25.0011, 44.5388, 74.07, 118.355, 184.941, 285.286" \
-          );
-        }
-        rise_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "7.24983, 12.094, 22.1675, 42.3688, 82.7493, 163.465, 325.049", \
-            "8.27189, 12.8281, 22.4618, 42.3451, 82.7584, 163.516, 324.919", \
-            "10.7263, 14.9525, 24.004, 43.1461, 82.7903, 163.536, 325.008", \
-            "14.9346, 19.8916, 28.3341, 46.3472, 84.5098, 163.751, 325.044", \
-            "21.4739, 27.7212, 37.8746, 55.0823, 91.0383, 167.311, 325.602", \
-            "31.8694, 40.236, 53.2823, 73.8503, 108.622, 180.646, 332.654", \
-            "48.3092, 60.2714, 77.7657, 104.415, 145.811, 215.657, 359.493", \
-            "74.5839, 91.4213, 116.235, 152.673, 206.841, 289.928, 429.916" \
-          );
-        }
-        cell_fall (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "4.50933, 6.43813, 10.2061, 17.6764, 32.6618, 62.7843, 123.024", \
-            "5.42528, 7.47162, 11.2676, 18.7566, 33.6558, 63.596, 123.835", \
-            "6.37818, 9.12642, 13.3889, 20.9176, 35.8503, 65.6091, 125.486", \
-            "7.18271, 10.8379, 16.5238, 25.2163, 40.2365, 70.0246, 129.504", \
-            "7.22795, 12.1242, 19.7315, 31.311, 48.8484, 78.8594, 138.403", \
-            "5.11936, 11.7224, 21.944, 37.4854, 60.8817, 96.0995, 156.097", \
-            "-2.13025, 6.78312, 20.5952, 41.5537, 72.9951, 120.021, 190.604", \
-            "-20.6234, -8.64996, 9.97217, 38.306, 80.7462, 143.986, 238.284" \
-          );
-        }
-        fall_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "5.86261, 9.66385, 17.5971, 33.6592, 65.7155, 129.906, 258.214", \
-            "7.02161, 10.4982, 18.0347, 33.6874, 65.755, 129.884, 258.358", \
-            "9.38711, 12.883, 19.8282, 34.7219, 65.9902, 129.924, 258.278", \
-            "13.3333, 17.5828, 24.5781, 38.4762, 68.1882, 130.446, 258.214", \
-            "19.6439, 25.0743, 33.8637, 48.0548, 75.7877, 135.181, 259.566", \
-            "29.777, 37.223, 48.5638, 66.3874, 95.0823, 150.675, 269.081", \
-            "46.399, 56.6317, 72.2409, 95.4909, 131.278, 189.059, 299.764", \
-            "74.2214, 88.6972, 110.278, 142.405, 189.34, 261.335, 377.374" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -472,7 +229,7 @@ library (racorr_L_early_tt_0p70v_25c) {
         racorr_fall_transition_a : 1.219910779;
         racorr_fall_transition_mu : 0.4673416371;
         racorr_fall_transition_sigma : 0.01165569087;
-        cell_rise (delay_template_7x7_2) {
+        cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -485,7 +242,7 @@ library (racorr_L_early_tt_0p70v_25c) {
             "21.829, 27.8033, 37.7581, 53.84, 79.2848, 119.225, 181.243" \
           );
         }
-        rise_transition (delay_template_7x7_2) {
+        rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -498,7 +255,7 @@ library (racorr_L_early_tt_0p70v_25c) {
             "49.7302, 58.9173, 72.763, 94.7127, 129.249, 182.485, 285.244" \
           );
         }
-        cell_fall (delay_template_7x7_2) {
+        cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -511,7 +268,7 @@ library (racorr_L_early_tt_0p70v_25c) {
             "-13.104, -6.96038, 2.96394, 18.5005, 42.2636, 79.2257, 139.928" \
           );
         }
-        fall_transition (delay_template_7x7_2) {
+        fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -545,7 +302,7 @@ library (racorr_L_early_tt_0p70v_25c) {
         racorr_fall_transition_a : 0.6358562528;
         racorr_fall_transition_mu : 0.5130298859;
         racorr_fall_transition_sigma : 0.009992163637;
-        cell_rise (delay_template_7x7_2) {
+        cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -558,7 +315,7 @@ library (racorr_L_early_tt_0p70v_25c) {
             "14.3163, 21.3486, 32.5833, 49.9953, 76.6923, 117.652, 180.374" \
           );
         }
-        rise_transition (delay_template_7x7_2) {
+        rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -571,7 +328,7 @@ library (racorr_L_early_tt_0p70v_25c) {
             "47.0996, 56.7611, 71.1534, 93.4069, 127.838, 181.493, 284.009" \
           );
         }
-        cell_fall (delay_template_7x7_2) {
+        cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -584,7 +341,7 @@ library (racorr_L_early_tt_0p70v_25c) {
             "-5.4379, 1.85697, 13.5389, 31.781, 59.657, 101.959, 166.296" \
           );
         }
-        fall_transition (delay_template_7x7_2) {
+        fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -718,7 +475,7 @@ library (racorr_L_early_tt_0p70v_25c) {
         racorr_fall_transition_a : 1.632197703;
         racorr_fall_transition_mu : 0.4530390835;
         racorr_fall_transition_sigma : 0.01524577591;
-        cell_rise (delay_template_7x7_2) {
+        cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -731,7 +488,7 @@ library (racorr_L_early_tt_0p70v_25c) {
             "3.17252, 5.99511, 10.6137, 18.4599, 33.104, 61.7835, 117.605" \
           );
         }
-        rise_transition (delay_template_7x7_2) {
+        rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -744,7 +501,7 @@ library (racorr_L_early_tt_0p70v_25c) {
             "16.3621, 19.8469, 26.4079, 38.9681, 66.4521, 124.303, 241.666" \
           );
         }
-        cell_fall (delay_template_7x7_2) {
+        cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -757,7 +514,7 @@ library (racorr_L_early_tt_0p70v_25c) {
             "19.4382, 22.1733, 26.6474, 33.9396, 46.6977, 71.0327, 118.443" \
           );
         }
-        fall_transition (delay_template_7x7_2) {
+        fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \

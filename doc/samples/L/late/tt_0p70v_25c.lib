@@ -192,83 +192,6 @@ library (racorr_L_late_tt_0p70v_25c) {
           );
         }
       }
-      timing () {
-        related_pin : "C";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -186.9483293;
-        racorr_cell_rise_a : 408.0756719;
-        racorr_cell_rise_mu : -0.8293962266;
-        racorr_cell_rise_sigma : 0.009805655155;
-        racorr_rise_transition_t0 : 36.18223242;
-        racorr_rise_transition_a : 2.438908666;
-        racorr_rise_transition_mu : 0.4841346622;
-        racorr_rise_transition_sigma : 0.008778663613;
-        racorr_cell_fall_t0 : -248.4240379;
-        racorr_cell_fall_a : 720.8457197;
-        racorr_cell_fall_mu : -1.522638724;
-        racorr_cell_fall_sigma : 0.01548667438;
-        racorr_fall_transition_t0 : 33.1622011;
-        racorr_fall_transition_a : 0.03222605219;
-        racorr_fall_transition_mu : 0.6523768568;
-        racorr_fall_transition_sigma : 0.008251489875;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "12.1824, 15.9656, 23.3891, 38.0792, 67.312, 126.044, 243.331", \
-            "13.0812, 16.847, 24.2942, 39.0141, 68.2674, 126.547, 243.923", \
-            "14.8322, 18.5081, 25.8665, 40.5808, 69.9012, 128.242, 245.895", \
-            "17.6297, 21.6552, 29.0708, 43.5427, 72.7003, 131.121, 248.319", \
-            "22.2939, 26.8509, 35.1059, 50.1312, 78.7396, 136.705, 253.353", \
-            "31.0614, 36.3543, 45.7021, 62.2544, 92.2564, 149.124, 264.586", \
-            "46.7769, 53.4197, 64.7478, 83.8719, 117.09, 176.83, 290.114", \
-            "74.1999, 82.8723, 97.4831, 121.328, 160.369, 226.928, 346.299" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "18.0359, 26.0128, 42.0053, 74.021, 138.063, 266.148, 522.31", \
-            "18.0916, 26.0341, 42.0126, 74.0194, 138.071, 266.137, 522.361", \
-            "18.9791, 26.6671, 42.3253, 74.0408, 138.076, 266.138, 522.354", \
-            "21.6931, 28.7883, 43.9522, 75.0701, 138.327, 266.175, 522.359", \
-            "28.2211, 34.9921, 49.0505, 78.7284, 140.68, 266.901, 522.385", \
-            "41.8397, 48.1507, 61.4575, 89.7215, 148.554, 271.837, 524", \
-            "68.4075, 75.082, 88.3922, 114.042, 170.637, 288.145, 534.211", \
-            "122.213, 127.416, 140.696, 167.12, 219.946, 332.2, 567.321" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.57974, 9.42997, 12.987, 19.931, 33.79, 61.6691, 117.373", \
-            "9.02208, 10.8946, 14.4937, 21.4755, 35.182, 62.7711, 118.444", \
-            "11.9842, 13.8744, 17.4999, 24.5484, 38.3607, 65.6966, 121.105", \
-            "16.6547, 19.2132, 23.4783, 30.6416, 44.5581, 72.0736, 127.74", \
-            "23.4645, 26.9505, 32.8198, 42.1749, 56.8344, 84.5277, 139.444", \
-            "33.777, 38.4515, 46.4087, 59.2792, 79.1296, 109.116, 164.369", \
-            "50.2179, 56.3875, 66.9987, 84.3969, 111.669, 152.787, 213.649", \
-            "77.7631, 85.8846, 99.8808, 123.008, 159.707, 216.079, 299.875" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.89303, 13.4463, 20.5201, 34.6677, 62.9934, 119.581, 232.895", \
-            "10.129, 13.596, 20.5747, 34.6723, 62.9539, 119.632, 232.991", \
-            "12.0141, 14.9427, 21.5421, 35.0754, 62.9944, 119.685, 233.026", \
-            "16.8256, 19.5862, 24.8184, 37.4805, 64.2927, 119.762, 233.027", \
-            "25.5743, 28.7562, 34.5714, 45.0209, 69.9383, 122.626, 233.299", \
-            "41.5633, 45.4975, 52.3191, 64.2353, 85.3659, 134.357, 239.674", \
-            "71.0937, 76.3498, 85.088, 99.4515, 123.993, 166.3, 264.126", \
-            "126.481, 133.597, 145.344, 164.026, 193.59, 240.654, 328.387" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;

@@ -100,6 +100,67 @@ library (racorr_L_mean_ff_0p77v_0c) {
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
       timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.99332, 10.3783, 15.0309, 24.2221, 42.436, 78.9722, 151.958", \
+            "8.72653, 11.1032, 15.7871, 25.0017, 43.2406, 79.646, 152.941", \
+            "10.0123, 12.6849, 17.3559, 26.5776, 44.8841, 81.6313, 154.295", \
+            "12.1825, 15.1368, 20.474, 29.9701, 48.2257, 84.6546, 157.53", \
+            "16.1178, 19.5678, 25.6463, 36.3431, 55.2995, 91.5635, 164.269", \
+            "22.5308, 26.8709, 34.2596, 46.748, 68.2272, 106.024, 178.203", \
+            "32.7251, 38.4135, 47.9512, 63.5152, 88.9898, 132.034, 207.32", \
+            "49.3154, 56.8995, 69.5283, 89.8367, 121.912, 173.412, 259.647" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "12.6241, 17.832, 28.3154, 49.32, 91.3657, 175.452, 343.565", \
+            "13.2276, 18.2438, 28.4438, 49.3566, 91.3855, 175.496, 343.637", \
+            "14.877, 19.6331, 29.5675, 49.9354, 91.423, 175.514, 343.699", \
+            "18.7705, 23.2788, 32.4436, 52.087, 92.7542, 175.689, 343.622", \
+            "24.1832, 29.3669, 39.4387, 58.0438, 97.1841, 178.262, 343.966", \
+            "34.605, 40.1716, 50.7762, 71.137, 109.234, 187.188, 348.817", \
+            "53.6593, 60.1214, 72.0123, 93.6154, 134.428, 211.217, 366.716", \
+            "88.9745, 96.3238, 110.406, 135.351, 179.334, 260.999, 414.407" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.04798, 6.21793, 8.49305, 12.9683, 21.949, 40.0067, 76.0691", \
+            "6.10559, 7.30608, 9.61415, 14.1082, 23.0033, 40.893, 77.1939", \
+            "7.49582, 9.08465, 11.7912, 16.3981, 25.3458, 43.0994, 79.0132", \
+            "9.16116, 11.2392, 14.7802, 20.5667, 29.9488, 47.7754, 83.6755", \
+            "10.9306, 13.6835, 18.3448, 25.9493, 38.0076, 57.089, 93.0234", \
+            "12.3162, 15.968, 22.1727, 32.2919, 48.2154, 72.8756, 111.4", \
+            "12.1994, 17.0479, 25.3204, 38.8442, 60.0787, 92.6177, 142.524", \
+            "8.16344, 14.6209, 25.624, 43.5442, 71.7814, 115.273, 181.368" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.21658, 8.54797, 13.3032, 23.0062, 42.3859, 81.1591, 158.56", \
+            "7.09362, 9.28997, 13.8553, 23.2853, 42.4424, 81.1662, 158.609", \
+            "9.40433, 11.4593, 15.646, 24.5403, 43.1551, 81.3737, 158.675", \
+            "13.2937, 15.7854, 20.4017, 28.6112, 46.1006, 82.9852, 158.815", \
+            "20.2949, 23.3163, 28.644, 37.8482, 54.3294, 88.9932, 161.979", \
+            "32.6567, 36.6024, 43.1274, 53.7238, 72.343, 105.825, 174.462", \
+            "54.6522, 59.9737, 68.655, 82.0292, 103.724, 141.658, 208.447", \
+            "94.0975, 101.699, 113.901, 132.441, 160.591, 204.825, 280.231" \
+          );
+        }
+      }
+      timing () {
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -372,6 +433,67 @@ library (racorr_L_mean_ff_0p77v_0c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.06511, 8.44385, 13.1134, 22.3824, 40.8505, 78.0657, 152.466", \
+            "6.84129, 9.22715, 13.9322, 23.2359, 41.7019, 78.6732, 153.014", \
+            "7.89895, 10.652, 15.5051, 24.8436, 43.3995, 80.9377, 155.072", \
+            "9.4325, 12.6731, 18.2802, 28.0589, 46.6607, 83.6977, 157.538", \
+            "11.514, 15.5555, 22.2763, 33.5907, 53.1799, 90.3139, 164.322", \
+            "13.9252, 19.2042, 27.7397, 41.4692, 64.2447, 103.482, 177.54", \
+            "15.9744, 23.0547, 34.3632, 52.0586, 79.9419, 125.598, 203.955", \
+            "16.1813, 25.7106, 40.9354, 64.5568, 100.662, 156.766, 248.323" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.12315, 14.3798, 25.0613, 46.4322, 89.1781, 174.705, 345.644", \
+            "9.74852, 14.8405, 25.2634, 46.4447, 89.1693, 174.693, 345.748", \
+            "11.4698, 16.2026, 26.2552, 47.0108, 89.245, 174.678, 345.663", \
+            "14.9699, 19.8803, 29.1868, 49.1119, 90.4772, 174.86, 345.582", \
+            "21.3329, 26.4555, 36.3038, 55.1589, 94.7985, 177.291, 346.007", \
+            "32.7811, 38.6197, 49.226, 69.2526, 107.332, 186.531, 351.273", \
+            "52.7439, 60.1643, 72.8022, 94.808, 135.205, 211.713, 369.607", \
+            "89.3632, 98.2956, 114.313, 140.86, 185.691, 266.804, 419.575" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.55938, 8.86989, 13.3937, 22.3565, 40.3157, 76.3715, 148.543", \
+            "7.64382, 9.95926, 14.5103, 23.4863, 41.3477, 77.3014, 149.546", \
+            "9.58367, 12.2054, 16.7782, 25.7959, 43.6975, 79.4978, 151.723", \
+            "12.2596, 15.5672, 21.1421, 30.4302, 48.3518, 84.1924, 155.682", \
+            "16.0731, 20.2349, 27.2988, 38.9, 57.7085, 93.5317, 164.968", \
+            "21.5857, 26.91, 35.8663, 50.6022, 74.3583, 112.331, 183.835", \
+            "29.7295, 36.6591, 48.2081, 66.9543, 97.1424, 145.222, 221.385", \
+            "42.0974, 51.1852, 66.2507, 90.5373, 129.031, 190.001, 286.678" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.03788, 13.7588, 23.3635, 42.6143, 81.1271, 158.068, 312.067", \
+            "9.8016, 14.2841, 23.5634, 42.6276, 81.1588, 158.137, 311.969", \
+            "11.92, 16.0635, 24.8573, 43.2478, 81.1577, 158.179, 312.112", \
+            "16.1236, 20.5602, 28.7144, 46.0773, 82.5657, 158.301, 312.023", \
+            "23.132, 28.2827, 37.4652, 54.0598, 88.5606, 161.299, 312.584", \
+            "35.4905, 41.745, 52.4949, 71.3188, 104.844, 173.568, 318.784", \
+            "57.3563, 65.5118, 78.8521, 100.856, 138.878, 206.21, 343.523", \
+            "97.0595, 107.904, 125.319, 152.893, 197.696, 274.057, 408.874" \
+          );
+        }
+      }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;

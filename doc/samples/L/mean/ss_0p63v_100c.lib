@@ -100,6 +100,71 @@ library (racorr_L_mean_ss_0p63v_100c) {
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
       timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "15.0875, 20.7089, 31.6507, 53.2157, 96.1782, 182.164, 353.883", \
+            "15.7132, 21.3497, 32.3663, 54.0214, 96.9618, 182.79, 354.783", \
+            "17.5748, 23.1016, 34.0753, 55.7918, 98.8259, 184.56, 356.267", \
+            "21.4913, 27.3414, 38.0758, 59.6416, 102.686, 188.494, 359.728", \
+            "26.836, 34.1498, 46.6816, 68.1276, 110.828, 196.51, 367.775", \
+            "34.8363, 43.8826, 59.3738, 85.1611, 128.292, 213.237, 384.148", \
+            "46.8021, 58.2575, 77.6323, 109.711, 162.061, 248.603, 418.021", \
+            "64.7605, 79.6104, 104.371, 144.755, 210.287, 316.053, 489.282", \
+            "92.2074, 111.742, 144.08, 196.134, 279.005, 411.407, 623.703" \
+          );
+        }
+        rise_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "26.7917, 38.8793, 63.0639, 111.443, 208.215, 401.769, 788.883", \
+            "26.7443, 38.8714, 63.0812, 111.459, 208.23, 401.786, 788.868", \
+            "28.19, 39.5824, 63.1078, 111.479, 208.24, 401.804, 788.9", \
+            "32.4736, 43.2415, 65.6619, 112.192, 208.247, 401.801, 788.927", \
+            "42.2309, 52.0576, 73.3932, 117.792, 210.411, 401.814, 788.94", \
+            "53.954, 67.528, 91.205, 133.644, 222.128, 406.759, 788.969", \
+            "76.2509, 91.6616, 119.265, 168.048, 253.867, 430.729, 799.584", \
+            "116.089, 134.628, 166.936, 223.135, 320.82, 494.62, 848.028", \
+            "187.924, 210.559, 250.263, 317.301, 430.852, 626.738, 975.402" \
+          );
+        }
+        cell_fall (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.63747, 9.94073, 14.412, 23.2217, 40.8927, 76.4143, 147.482", \
+            "8.91566, 11.25, 15.7759, 24.6407, 42.1951, 77.4889, 148.526", \
+            "11.4383, 13.9049, 18.466, 27.4064, 45.0547, 80.113, 150.649", \
+            "14.7694, 18.2773, 23.8323, 32.8897, 50.6347, 85.8375, 155.872", \
+            "18.9277, 23.8031, 31.5593, 43.3879, 61.7191, 97.07, 167.366", \
+            "23.8386, 30.5996, 41.411, 57.943, 82.4084, 119.398, 189.916", \
+            "29.0268, 38.3422, 53.3356, 76.3452, 110.499, 160.361, 234.686", \
+            "33.1811, 45.9071, 66.516, 98.4036, 146.055, 215.677, 316.258", \
+            "33.2024, 50.4442, 78.517, 122.319, 188.312, 285.368, 425.754" \
+          );
+        }
+        fall_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.12215, 13.7131, 22.9014, 41.2715, 77.9899, 151.52, 298.461", \
+            "9.38908, 13.7912, 22.9148, 41.2622, 78.0253, 151.459, 298.522", \
+            "11.2372, 15.2445, 23.7287, 41.4861, 78.0141, 151.533, 298.387", \
+            "16.1774, 19.8548, 27.3846, 43.8451, 78.841, 151.48, 298.601", \
+            "24.5218, 29.2517, 37.4134, 52.1449, 84.513, 153.749, 298.58", \
+            "39.2069, 45.3837, 55.6123, 72.5409, 102.037, 165.854, 303.745", \
+            "64.6392, 73.2808, 86.9638, 108.352, 142.757, 201.865, 328.919", \
+            "108.905, 121.432, 140.832, 169.843, 213.863, 283.537, 401.848", \
+            "187.643, 205.617, 233.733, 275.333, 335.565, 425.009, 564.687" \
+          );
+        }
+      }
+      timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -329,6 +394,67 @@ library (racorr_L_mean_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.24038, 11.2635, 17.0712, 28.4308, 51.0841, 96.4802, 187.264", \
+            "9.40873, 12.4308, 18.2929, 29.7315, 52.3091, 97.5104, 188.245", \
+            "11.9862, 14.9959, 20.8358, 32.3329, 55.0186, 100.015, 190.344", \
+            "15.5485, 19.7005, 26.2214, 37.6618, 60.4143, 105.568, 195.42", \
+            "20.5686, 26.0751, 34.9367, 48.5869, 71.2969, 116.54, 206.679", \
+            "27.7821, 35.0804, 46.8884, 65.3571, 93.2128, 138.606, 228.771", \
+            "38.3372, 48.0965, 63.8219, 88.3959, 126.072, 182.437, 273.166", \
+            "54.0963, 67.2211, 88.2715, 121.061, 171.366, 247.481, 360.517" \
+          );
+        }
+        rise_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.1976, 17.5853, 30.3567, 55.9043, 106.989, 209.194, 413.599", \
+            "11.5208, 17.6269, 30.3528, 55.9001, 107.014, 209.218, 413.614", \
+            "13.6634, 19.222, 31.1177, 55.9842, 107.012, 209.231, 413.588", \
+            "19.2499, 24.0455, 34.8801, 58.2715, 107.564, 209.203, 413.638", \
+            "27.4467, 34.1921, 44.8757, 66.2889, 112.61, 210.742, 413.639", \
+            "40.7267, 49.5074, 63.9258, 86.4961, 129.06, 221.249, 416.973", \
+            "63.1815, 74.6369, 93.3368, 123.168, 169.307, 254.713, 438.902", \
+            "102.289, 117.384, 141.961, 180.88, 241.677, 335.581, 506.281" \
+          );
+        }
+        cell_fall (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.62611, 10.2937, 15.4723, 25.6826, 46.1467, 87.1848, 169.338", \
+            "8.7175, 11.4014, 16.6333, 26.8985, 47.2581, 88.1301, 170.19", \
+            "10.8514, 13.7758, 19.0127, 29.3394, 49.7778, 90.4359, 172.123", \
+            "13.4918, 17.4852, 23.8508, 34.2585, 54.7517, 95.5355, 176.811", \
+            "16.7657, 22.096, 30.6253, 43.8155, 64.7615, 105.634, 187.076", \
+            "20.4534, 27.61, 39.0862, 56.8639, 83.742, 125.79, 207.328", \
+            "23.9239, 33.5344, 48.9699, 72.9212, 109.23, 163.561, 247.761", \
+            "25.6218, 38.464, 59.1871, 91.4537, 140.511, 213.942, 323.023" \
+          );
+        }
+        fall_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.2116, 15.7114, 26.7263, 48.7645, 92.8423, 181.008, 357.242", \
+            "10.677, 15.8854, 26.7292, 48.7669, 92.815, 180.94, 357.332", \
+            "12.9009, 17.6329, 27.749, 48.9664, 92.7975, 180.93, 357.275", \
+            "18.0592, 22.5684, 31.6767, 51.5609, 93.633, 180.974, 357.167", \
+            "25.6527, 31.5392, 41.7965, 59.9646, 99.3235, 182.944, 357.139", \
+            "39.3665, 46.628, 58.8737, 79.779, 116.608, 194.789, 361.591", \
+            "63.2472, 72.9532, 88.5156, 113.671, 155.523, 229.786, 385.891", \
+            "104.972, 118.33, 139.404, 171.951, 223.124, 307.241, 456.25" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;

@@ -36,6 +36,12 @@ library (racorr_L_mean_tt_0p70v_25c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
+  lu_table_template (delay_template_8x7_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
   cell (NOR3xp33_ASAP7_75t_L) {
     area : 0.0729;
     cell_leakage_power : 265.442;
@@ -154,6 +160,128 @@ library (racorr_L_mean_tt_0p70v_25c) {
           );
         }
       }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.0316, 14.5125, 21.3284, 34.8165, 61.6793, 115.512, 223.12", \
+            "11.8214, 15.3177, 22.1913, 35.733, 62.5882, 116.202, 223.829", \
+            "13.4686, 16.9433, 23.808, 37.4083, 64.3538, 117.95, 225.93", \
+            "15.8361, 19.9677, 27.3049, 40.8377, 67.8166, 121.553, 228.562", \
+            "19.8939, 24.7185, 33.2133, 48.0813, 74.9816, 128.658, 235.861", \
+            "26.512, 32.424, 42.5994, 59.9482, 89.7211, 143.413, 250.438", \
+            "36.7044, 44.344, 57.1848, 78.3675, 113.551, 173.186, 280.273", \
+            "52.3864, 62.4733, 79.2518, 106.381, 149.869, 220.794, 340.085" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "17.2113, 24.7311, 39.803, 69.9538, 130.279, 250.974, 492.517", \
+            "17.4121, 24.7913, 39.822, 69.9676, 130.281, 250.952, 492.39", \
+            "18.8842, 25.9593, 40.4744, 70.0301, 130.281, 250.917, 492.262", \
+            "22.7317, 29.1795, 42.9839, 71.7001, 130.735, 250.95, 492.35", \
+            "29.2325, 36.5807, 49.7452, 76.9981, 134.162, 252.14, 492.515", \
+            "39.7164, 47.7868, 62.9216, 90.6403, 145.014, 259.061, 494.714", \
+            "58.2929, 67.5491, 84.4882, 115.397, 171.876, 281.032, 508.865", \
+            "90.9307, 102.24, 122.358, 157.473, 220.371, 334.317, 552.946" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.2637, 7.84543, 10.9282, 17.0209, 29.2628, 53.8658, 103.096", \
+            "7.4695, 9.07445, 12.1953, 18.3193, 30.45, 54.8232, 104.007", \
+            "9.54641, 11.4771, 14.7224, 20.901, 33.0927, 57.2575, 106.298", \
+            "12.1777, 14.7842, 19.1177, 26.0159, 38.2891, 62.6145, 110.905", \
+            "15.3764, 18.8916, 24.7643, 34.1067, 48.5193, 73.0894, 121.682", \
+            "18.9711, 23.7148, 31.652, 44.3356, 63.9195, 93.546, 142.693", \
+            "22.3867, 28.7753, 39.503, 56.7075, 83.2918, 123.434, 183.33", \
+            "24.1747, 32.758, 47.2205, 70.4781, 106.541, 161.032, 242.449" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.72945, 10.9363, 17.3814, 30.251, 55.9538, 107.464, 210.415", \
+            "8.39539, 11.3954, 17.5968, 30.2459, 55.972, 107.361, 210.519", \
+            "10.5412, 13.2486, 18.9985, 31.0802, 56.1415, 107.467, 210.452", \
+            "14.9096, 17.9255, 23.3041, 34.3817, 58.2002, 108.134, 210.45", \
+            "22.1941, 25.8886, 32.3466, 43.5612, 65.4236, 112.632, 211.953", \
+            "34.7484, 39.5143, 47.5728, 61.1043, 83.8878, 127.464, 221.417", \
+            "56.4422, 63.0543, 73.7125, 90.6242, 118.305, 164.707, 251.891", \
+            "94.3087, 103.779, 118.786, 141.62, 176.87, 233.288, 326.541" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.3629, 14.8546, 21.6831, 35.1702, 61.994, 115.895, 223.517", \
+            "12.0739, 15.5848, 22.477, 36.0371, 62.8732, 116.381, 223.967", \
+            "13.3321, 16.8187, 23.708, 37.3466, 64.3381, 117.876, 225.906", \
+            "14.9377, 18.8629, 26.1115, 39.6797, 66.7207, 120.539, 227.576", \
+            "17.5816, 21.991, 29.9767, 44.5184, 71.5149, 125.289, 232.664", \
+            "21.9493, 27.2139, 36.3952, 52.523, 81.538, 135.316, 242.377", \
+            "28.3537, 35.0896, 46.4746, 65.4764, 97.9765, 155.878, 262.996", \
+            "36.9377, 45.8228, 60.6589, 84.7498, 123.71, 188.986, 304.594" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "17.1957, 24.7131, 39.7818, 69.9312, 130.276, 250.963, 492.486", \
+            "17.2965, 24.7573, 39.807, 69.9581, 130.276, 250.984, 492.508", \
+            "18.306, 25.5289, 40.2453, 70.0062, 130.278, 250.985, 492.465", \
+            "21.231, 27.9008, 42.075, 71.2877, 130.692, 251.002, 492.363", \
+            "27.1585, 34.1252, 47.5787, 75.3672, 133.393, 252.011, 492.272", \
+            "38.3777, 45.511, 59.5947, 87.1015, 142.008, 257.659, 494.816", \
+            "58.2266, 66.1817, 81.2243, 109.937, 165.234, 275.473, 506.406", \
+            "94.1348, 103.261, 120.491, 151.988, 210.365, 321.876, 542.144" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.60352, 8.2501, 11.4074, 17.5721, 29.8567, 54.4997, 103.767", \
+            "7.82564, 9.48512, 12.6797, 18.858, 31.0178, 55.4701, 104.771", \
+            "10.1128, 11.9817, 15.2164, 21.4506, 33.674, 57.94, 106.899", \
+            "13.1508, 15.64, 19.8293, 26.5899, 38.8963, 63.2723, 111.678", \
+            "17.0114, 20.3136, 25.9234, 34.9964, 49.1815, 73.722, 122.318", \
+            "21.8106, 26.1875, 33.6559, 45.8584, 65.0029, 94.2968, 143.356", \
+            "27.6981, 33.4601, 43.3666, 59.6079, 85.3018, 124.726, 184.148", \
+            "34.8996, 42.417, 55.3516, 76.772, 110.894, 163.695, 243.99" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.02783, 12.1789, 18.6289, 31.4676, 57.1551, 108.584, 211.683", \
+            "9.69849, 12.6957, 18.8727, 31.4652, 57.136, 108.597, 211.602", \
+            "11.81, 14.5441, 20.2995, 32.308, 57.3914, 108.609, 211.452", \
+            "16.4162, 19.3197, 24.592, 35.7108, 59.4648, 109.314, 211.627", \
+            "24.1132, 27.6309, 33.8713, 44.8168, 66.7471, 113.936, 213.237", \
+            "37.4431, 41.9078, 49.6314, 62.823, 85.4006, 128.814, 222.817", \
+            "60.887, 66.8869, 76.8927, 93.2258, 120.448, 166.243, 253.186", \
+            "103.372, 111.588, 124.892, 146.246, 180.237, 235.371, 327.906" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -207,6 +335,67 @@ library (racorr_L_mean_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "5.58257, 8.0803, 12.944, 22.5304, 41.7456, 80.4142, 157.718", \
+            "6.89465, 9.37518, 14.2705, 23.9104, 43.0187, 81.4108, 158.7", \
+            "9.03919, 12.0439, 16.9579, 26.6457, 45.8472, 83.9922, 160.728", \
+            "12.0021, 16.0204, 22.2353, 32.1229, 51.4084, 89.6977, 165.866", \
+            "16.2587, 21.5919, 29.9383, 42.6168, 62.4468, 100.896, 177.383", \
+            "22.5154, 29.5907, 40.6967, 57.7647, 83.3755, 123.117, 199.863", \
+            "31.897, 41.4006, 56.191, 78.8876, 113.38, 164.875, 244.371", \
+            "46.3652, 59.1327, 78.9936, 109.294, 155.291, 224.595, 327.725" \
+          );
+        }
+        rise_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "7.63924, 12.9629, 23.8057, 45.5051, 88.8827, 175.614, 349.205", \
+            "8.51153, 13.4709, 23.9427, 45.5024, 88.9144, 175.678, 349.114", \
+            "10.8529, 15.3757, 25.1883, 45.9802, 88.8936, 175.729, 349.233", \
+            "15.179, 20.1628, 29.1282, 48.6549, 90.0082, 175.689, 349.26", \
+            "21.5708, 28.0962, 38.5454, 56.6717, 95.5965, 178.019, 349.353", \
+            "32.0129, 40.3723, 53.9402, 75.2614, 111.746, 189.358, 354.187", \
+            "49.5345, 60.5193, 78.001, 105.547, 148.539, 221.812, 377.184", \
+            "79.968, 94.5456, 117.404, 153.049, 208.89, 295.597, 442.544" \
+          );
+        }
+        cell_fall (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "4.98452, 7.09347, 11.195, 19.3055, 35.5876, 68.3526, 133.887", \
+            "6.19532, 8.3151, 12.4559, 20.6083, 36.7829, 69.2511, 134.589", \
+            "7.80244, 10.6163, 14.9775, 23.1845, 39.4245, 71.5818, 136.539", \
+            "9.81088, 13.6117, 19.4462, 28.3019, 44.6328, 76.9522, 141.309", \
+            "12.1583, 17.2727, 25.1829, 37.092, 54.939, 87.5392, 152.306", \
+            "14.5319, 21.4344, 32.1241, 48.3153, 72.395, 108.248, 173.343", \
+            "16.1399, 25.4565, 39.9173, 61.8163, 94.5643, 142.976, 214.747", \
+            "15.1187, 27.6644, 47.1951, 76.8243, 121.176, 186.955, 284.002" \
+          );
+        }
+        fall_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "6.09557, 10.2074, 18.769, 35.8653, 70.0884, 138.499, 275.403", \
+            "7.0247, 10.8605, 19.0177, 35.8935, 70.1021, 138.556, 275.349", \
+            "9.49792, 12.917, 20.4765, 36.5957, 70.1681, 138.587, 275.442", \
+            "13.3366, 17.6072, 24.7615, 39.7179, 71.7975, 138.743, 275.606", \
+            "19.8068, 25.1183, 33.8684, 48.431, 78.2497, 142.239, 276.028", \
+            "30.6904, 37.6353, 48.6459, 66.4884, 95.9022, 155.309, 282.837", \
+            "49.2154, 58.719, 73.2412, 95.7686, 131.603, 190.75, 309.483", \
+            "81.3808, 94.6506, 114.618, 144.399, 189.824, 262.042, 380.483" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;

@@ -52,16 +52,16 @@ library (racorr_R_early_ff_0p77v_0c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (delay_template_7x7_1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_8x7_2) {
+  lu_table_template (delay_template_8x7_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
+  lu_table_template (delay_template_7x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   cell (INVx1_ASAP7_75t_R) {
@@ -211,79 +211,6 @@ library (racorr_R_early_ff_0p77v_0c) {
       related_ground_pin : VSS;
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 2.17055123;
-        racorr_cell_rise_a : 17.52142404;
-        racorr_cell_rise_mu : 0.04940356065;
-        racorr_cell_rise_sigma : 0.01280733957;
-        racorr_rise_transition_t0 : 13.55046486;
-        racorr_rise_transition_a : 0.748336267;
-        racorr_rise_transition_mu : 0.5585318078;
-        racorr_rise_transition_sigma : 0.01266863597;
-        racorr_cell_fall_t0 : 0.3514488629;
-        racorr_cell_fall_a : 18.45987264;
-        racorr_cell_fall_mu : 0.05518183163;
-        racorr_cell_fall_sigma : 0.01020362329;
-        racorr_fall_transition_t0 : 16.11066468;
-        racorr_fall_transition_a : 0.1775096531;
-        racorr_fall_transition_mu : 0.6535158485;
-        racorr_fall_transition_sigma : 0.007825766319;
-        cell_rise (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "4.71457, 6.14705, 8.89987, 14.2152, 24.8336, 46.1686, 88.7793", \
-            "5.92943, 7.39216, 10.1654, 15.5482, 26.0855, 47.3426, 89.7451", \
-            "7.52201, 9.54418, 12.7549, 18.1935, 28.8471, 49.8092, 92.2859", \
-            "9.6253, 12.3765, 16.7181, 23.3804, 34.2292, 55.4166, 97.8444", \
-            "12.2421, 15.994, 21.9492, 31.024, 44.5941, 66.2709, 108.881", \
-            "15.2393, 20.3738, 28.5172, 40.9984, 59.595, 87.0144, 130.534", \
-            "18.0874, 25.1599, 36.3398, 53.4424, 79.0848, 116.749, 171.844" \
-          );
-        }
-        rise_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.56679, 8.46671, 14.5197, 26.6053, 50.8173, 99.2202, 196.067", \
-            "6.59105, 9.19908, 14.8611, 26.685, 50.8394, 99.2643, 195.959", \
-            "8.92227, 11.4062, 16.5501, 27.7346, 51.2279, 99.28, 196.001", \
-            "12.5995, 15.7621, 21.1188, 31.3925, 53.5611, 100.312, 196.049", \
-            "17.8486, 22.1197, 29.1074, 40.4847, 61.0149, 105.296, 197.913", \
-            "26.6594, 32.2289, 41.2932, 55.9794, 79.0957, 120.528, 207.746", \
-            "40.5965, 48.801, 60.6668, 79.7842, 109.54, 156.184, 238.345" \
-          );
-        }
-        cell_fall (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "4.81138, 6.27917, 9.10284, 14.6313, 25.6872, 47.9614, 92.4209", \
-            "5.87092, 7.40531, 10.2691, 15.8384, 26.8331, 48.9126, 93.3391", \
-            "7.04649, 9.19669, 12.6155, 18.2614, 29.34, 51.2415, 95.5064", \
-            "8.31253, 11.2222, 15.8331, 22.9011, 34.2448, 56.3331, 100.567", \
-            "9.21485, 13.1587, 19.4484, 29.0654, 43.4613, 66.1877, 110.622", \
-            "8.70272, 14.0891, 22.6523, 35.8094, 55.4894, 84.5739, 130.3", \
-            "4.48029, 11.8304, 23.5232, 41.4713, 68.4595, 108.398, 166.919" \
-          );
-        }
-        fall_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.1536, 9.10294, 15.2144, 27.4718, 51.9827, 101.011, 198.85", \
-            "7.10133, 9.86844, 15.6197, 27.5289, 51.9761, 100.997, 198.847", \
-            "9.38571, 11.9676, 17.3789, 28.6926, 52.3371, 101.003, 198.947", \
-            "12.6742, 16.1313, 21.9421, 32.4532, 54.8038, 101.967, 198.93", \
-            "17.889, 22.0417, 29.2129, 41.3813, 62.575, 107.249, 200.697", \
-            "26.4821, 32.1494, 40.9838, 55.4139, 79.9461, 122.886, 211.265", \
-            "40.7039, 48.2125, 60.3459, 78.7749, 108.185, 156.831, 242.72" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -359,7 +286,7 @@ library (racorr_R_early_ff_0p77v_0c) {
         racorr_fall_transition_a : 39.88793501;
         racorr_fall_transition_mu : 2.313288372;
         racorr_fall_transition_sigma : 0.008986711876;
-        cell_rise (delay_template_8x7_2) {
+        cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -373,7 +300,7 @@ library (racorr_R_early_ff_0p77v_0c) {
             "-2.5347, 10.545, 30.6565, 60.6656, 105.048, 171.845, 277.037" \
           );
         }
-        rise_transition (delay_template_8x7_2) {
+        rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -387,7 +314,7 @@ library (racorr_R_early_ff_0p77v_0c) {
             "70.1245, 82.9069, 103.309, 135.823, 186.564, 275.448, 440.477" \
           );
         }
-        cell_fall (delay_template_8x7_2) {
+        cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -401,7 +328,7 @@ library (racorr_R_early_ff_0p77v_0c) {
             "15.4731, 26.8422, 45.3, 74.4366, 119.462, 188.084, 291.378" \
           );
         }
-        fall_transition (delay_template_8x7_2) {
+        fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -413,83 +340,6 @@ library (racorr_R_early_ff_0p77v_0c) {
             "32.2367, 39.751, 51.7988, 71.7922, 106.499, 177.419, 326.952", \
             "48.0954, 58.4835, 75.0175, 99.4846, 140.06, 209.916, 351.141", \
             "73.4911, 87.6028, 110.244, 144.012, 194.839, 276.694, 416.499" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -312.8109397;
-        racorr_cell_rise_a : 1127.131818;
-        racorr_cell_rise_mu : -2.074160789;
-        racorr_cell_rise_sigma : 0.01143380225;
-        racorr_rise_transition_t0 : 61.28095684;
-        racorr_rise_transition_a : 14.44178478;
-        racorr_rise_transition_mu : 1.519433176;
-        racorr_rise_transition_sigma : 0.0104577391;
-        racorr_cell_fall_t0 : -252.7459121;
-        racorr_cell_fall_a : 868.680517;
-        racorr_cell_fall_mu : -1.817101571;
-        racorr_cell_fall_sigma : 0.01839542893;
-        racorr_fall_transition_t0 : 37.87101294;
-        racorr_fall_transition_a : 0.08944369452;
-        racorr_fall_transition_mu : 0.8645081059;
-        racorr_fall_transition_sigma : 0.01064202028;
-        cell_rise (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.57784, 9.23433, 14.3978, 24.5943, 45.0221, 86.0515, 168.115", \
-            "7.70405, 10.3674, 15.586, 25.8325, 46.1543, 86.9902, 168.998", \
-            "9.58222, 12.7362, 17.9738, 28.2922, 48.707, 89.2931, 171.126", \
-            "11.762, 15.9987, 22.6093, 33.1854, 53.7198, 94.4755, 175.587", \
-            "13.967, 19.7697, 28.7634, 42.3369, 63.594, 104.551, 185.98", \
-            "15.2696, 23.2334, 35.6045, 54.2237, 81.7934, 124.448, 206.199", \
-            "13.5708, 24.5205, 41.5271, 67.1827, 105.14, 160.714, 246.144", \
-            "4.1641, 19.2501, 42.6689, 77.9707, 130.315, 206.911, 318.549" \
-          );
-        }
-        rise_transition (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.73327, 15.5032, 27.0432, 50.1399, 96.3323, 188.749, 373.524", \
-            "10.4438, 15.8583, 27.0888, 50.1435, 96.3106, 188.73, 373.559", \
-            "12.6305, 17.6819, 28.2677, 50.4879, 96.3508, 188.709, 373.534", \
-            "17.1538, 22.2619, 32.1907, 53.1578, 97.3294, 188.723, 373.527", \
-            "22.9653, 29.7993, 41.1687, 61.1815, 102.901, 190.943, 373.423", \
-            "33.0341, 41.3431, 55.4195, 78.7242, 119.132, 202.547, 378.212", \
-            "49.0179, 60.8475, 78.2208, 106.669, 153.482, 234.919, 401.378", \
-            "74.6726, 90.4101, 115.276, 151.882, 209.395, 303.407, 466.722" \
-          );
-        }
-        cell_fall (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.15092, 8.5869, 13.2837, 22.5284, 41.0079, 78.0437, 152.195", \
-            "7.18281, 9.62995, 14.3853, 23.6711, 42.0702, 78.9843, 153.031", \
-            "8.78625, 11.7597, 16.602, 25.9724, 44.4473, 81.1491, 155.134", \
-            "10.6129, 14.5502, 20.7487, 30.5463, 49.1358, 85.983, 159.294", \
-            "12.476, 17.7237, 26.0148, 38.7196, 58.4348, 95.4574, 169.023", \
-            "13.6506, 20.7004, 31.8122, 48.8905, 74.6619, 114.215, 188.124", \
-            "12.3494, 21.9496, 36.9689, 59.918, 94.6448, 146.523, 225.746", \
-            "4.69222, 17.7954, 38.2568, 69.3572, 116.109, 186.107, 290.255" \
-          );
-        }
-        fall_transition (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.68669, 12.6328, 22.5285, 42.3144, 81.9041, 161.049, 319.414", \
-            "8.43803, 13.037, 22.5954, 42.3169, 81.9046, 161.073, 319.336", \
-            "10.6553, 14.832, 23.8377, 42.7779, 81.8784, 161.08, 319.405", \
-            "14.5548, 19.3918, 27.7397, 45.5711, 83.1082, 161.018, 319.423", \
-            "20.6459, 26.4869, 36.4418, 53.5386, 88.956, 163.769, 319.638", \
-            "30.5007, 38.2146, 50.3802, 70.5422, 105.181, 176.016, 325.515", \
-            "46.0426, 56.5953, 73.3116, 98.1101, 138.899, 208.709, 349.697", \
-            "70.8919, 85.8839, 108.593, 143.373, 193.601, 275.806, 415.486" \
           );
         }
       }
@@ -558,7 +408,7 @@ library (racorr_R_early_ff_0p77v_0c) {
         racorr_fall_transition_a : 1.618736399;
         racorr_fall_transition_mu : 0.4877318228;
         racorr_fall_transition_sigma : 0.0125712628;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -571,7 +421,7 @@ library (racorr_R_early_ff_0p77v_0c) {
             "15.9143, 18.3862, 22.2328, 28.5682, 40.2368, 63.0688, 107.97" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -584,7 +434,7 @@ library (racorr_R_early_ff_0p77v_0c) {
             "13.7932, 16.6315, 21.5994, 32.0265, 54.186, 101.072, 196.158" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -597,7 +447,7 @@ library (racorr_R_early_ff_0p77v_0c) {
             "27.2777, 29.7738, 33.6429, 39.8346, 50.5652, 71.0597, 111.255" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \

@@ -50,21 +50,15 @@ library (racorr_R_early_tt_0p70v_25c) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-  }
-  lu_table_template (delay_template_8x7_1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_9x7_2) {
+  lu_table_template (delay_template_9x7_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_7x7_3) {
+  lu_table_template (delay_template_7x7_2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -97,83 +91,6 @@ library (racorr_R_early_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -443.7798169;
-        racorr_cell_rise_a : 1979.283351;
-        racorr_cell_rise_mu : -3.023064363;
-        racorr_cell_rise_sigma : 0.01031714878;
-        racorr_rise_transition_t0 : 36.43068044;
-        racorr_rise_transition_a : 0.9348634539;
-        racorr_rise_transition_mu : 0.4872815511;
-        racorr_rise_transition_sigma : 0.008174282152;
-        racorr_cell_fall_t0 : -612.2383918;
-        racorr_cell_fall_a : 3396.950884;
-        racorr_cell_fall_mu : -4.17777658;
-        racorr_cell_fall_sigma : 0.01102988518;
-        racorr_fall_transition_t0 : 34.93873813;
-        racorr_fall_transition_a : 0.004048050907;
-        racorr_fall_transition_mu : 0.739440031;
-        racorr_fall_transition_sigma : 0.008228110564;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "6.19449, 8.9504, 14.3149, 24.9077, 46.1691, 89.0228, 174.664", \
-            "7.59901, 10.3647, 15.779, 26.4428, 47.579, 90.087, 175.754", \
-            "10.1366, 13.2519, 18.6911, 29.4344, 50.687, 92.9111, 177.917", \
-            "13.4861, 17.9384, 24.5205, 35.3398, 56.7293, 99.1586, 183.554", \
-            "17.6134, 24.0544, 33.4645, 46.9788, 68.6367, 111.314, 196.104", \
-            "22.1537, 31.4169, 45.058, 64.4667, 91.8849, 135.198, 220.512", \
-            "26.1736, 39.3071, 58.8796, 86.9975, 126.459, 181.69, 268.373", \
-            "27.2741, 45.6962, 73.3689, 113.654, 170.858, 250.394, 361.297" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "8.2478, 14.1813, 26.0502, 49.7962, 97.2983, 192.32, 382.322", \
-            "8.94001, 14.4794, 26.0627, 49.7996, 97.2729, 192.306, 382.343", \
-            "11.1864, 16.1674, 27.0357, 49.9907, 97.3154, 192.282, 382.326", \
-            "16.0714, 20.9367, 30.7484, 52.2617, 97.8761, 192.325, 382.318", \
-            "23.0539, 29.9219, 40.3712, 59.9475, 102.633, 193.751, 382.244", \
-            "33.54, 43.1614, 57.6217, 79.1698, 118.368, 203.574, 385.365", \
-            "49.7155, 63.0197, 83.214, 112.892, 156.539, 235.239, 405.386", \
-            "75.8354, 93.9252, 121.736, 163.249, 223.448, 311.641, 468.751" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "5.50545, 7.80917, 12.2944, 21.1691, 39.0108, 74.9813, 146.92", \
-            "6.86484, 9.18994, 13.7235, 22.6555, 40.366, 76.0395, 147.953", \
-            "9.02953, 11.93, 16.5502, 25.5576, 43.3667, 78.7524, 150.094", \
-            "11.7659, 15.8712, 21.9436, 31.2719, 49.2104, 84.7759, 155.509", \
-            "14.9547, 20.8282, 29.4829, 41.9496, 60.7163, 96.5199, 167.61", \
-            "18.0822, 26.4475, 38.8504, 56.6603, 81.95, 119.576, 191.153", \
-            "19.7854, 31.6323, 49.2998, 74.8191, 111.012, 161.951, 237.331", \
-            "16.8357, 33.5322, 58.5132, 94.8663, 146.731, 219.669, 321.938" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "6.49697, 11.0842, 20.3692, 38.9503, 76.1094, 150.338, 298.979", \
-            "7.3676, 11.5127, 20.4776, 38.9595, 76.1203, 150.406, 298.926", \
-            "9.43294, 13.4558, 21.6202, 39.3326, 76.1119, 150.449, 298.969", \
-            "13.6648, 17.8544, 25.5349, 41.995, 77.1378, 150.37, 299.076", \
-            "19.954, 25.6364, 34.6644, 50.0268, 82.5742, 152.708, 299.031", \
-            "30.1584, 37.8397, 49.6976, 68.0964, 98.9286, 164.02, 303.483", \
-            "46.6865, 57.3317, 73.4548, 97.7196, 134.846, 196.714, 326.568", \
-            "73.2698, 89.0242, 111.625, 144.779, 193.931, 268.882, 392.671" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -241,7 +158,7 @@ library (racorr_R_early_tt_0p70v_25c) {
         racorr_fall_transition_a : 0.5371923304;
         racorr_fall_transition_mu : 0.5252893389;
         racorr_fall_transition_sigma : 0.0107572077;
-        cell_rise (delay_template_8x7_1) {
+        cell_rise (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -255,7 +172,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "36.6529, 48.6284, 68.2282, 98.7882, 144.635, 211.123, 305.534" \
           );
         }
-        rise_transition (delay_template_8x7_1) {
+        rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -269,7 +186,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "76.0281, 89.2853, 110.801, 144.321, 195.056, 270.088, 388.508" \
           );
         }
-        cell_fall (delay_template_8x7_1) {
+        cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -283,7 +200,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "1.50341, 13.3462, 31.7926, 59.2672, 99.1658, 156.866, 244.295" \
           );
         }
-        fall_transition (delay_template_8x7_1) {
+        fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -295,83 +212,6 @@ library (racorr_R_early_tt_0p70v_25c) {
             "27.0153, 32.7813, 42.1666, 58.4076, 88.0494, 149.414, 278.703", \
             "43.5739, 50.9148, 62.7627, 81.6583, 114.442, 173.708, 295.778", \
             "70.3828, 80.3915, 96.7494, 121.224, 160.377, 226.559, 345.414" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -289.4351448;
-        racorr_cell_rise_a : 980.9811584;
-        racorr_cell_rise_mu : -1.921411065;
-        racorr_cell_rise_sigma : 0.01246559861;
-        racorr_rise_transition_t0 : 37.10044473;
-        racorr_rise_transition_a : 0.03544190458;
-        racorr_rise_transition_mu : 0.761375012;
-        racorr_rise_transition_sigma : 0.008873116178;
-        racorr_cell_fall_t0 : -383.4080101;
-        racorr_cell_fall_a : 1437.574611;
-        racorr_cell_fall_mu : -2.390137438;
-        racorr_cell_fall_sigma : 0.01038467301;
-        racorr_fall_transition_t0 : 28.72113119;
-        racorr_fall_transition_a : 2.255145116;
-        racorr_fall_transition_mu : 0.3510148495;
-        racorr_fall_transition_sigma : 0.008191888899;
-        cell_rise (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.32784, 8.4355, 12.4636, 20.321, 36.215, 67.5677, 130.663", \
-            "7.64739, 9.75398, 13.8347, 21.7675, 37.3719, 68.7007, 131.762", \
-            "10.0288, 12.5237, 16.6091, 24.6172, 40.3643, 71.4652, 134.106", \
-            "13.0964, 16.5939, 21.9908, 30.3207, 46.1884, 77.5255, 139.649", \
-            "16.8878, 21.8585, 29.5201, 40.8484, 57.7524, 89.2997, 151.822", \
-            "21.1379, 28.1512, 39.0532, 55.2204, 78.5166, 112.578, 175.471", \
-            "25.1415, 34.9338, 50.2754, 73.258, 106.567, 153.811, 222.201", \
-            "26.8982, 40.5269, 61.903, 94.204, 141.563, 209.186, 304.402" \
-          );
-        }
-        rise_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.76497, 12.1489, 20.9099, 38.4417, 73.5034, 143.608, 283.907", \
-            "8.35222, 12.4169, 20.9287, 38.4335, 73.5157, 143.65, 283.852", \
-            "10.6437, 14.2255, 22.0994, 38.8453, 73.5202, 143.654, 283.922", \
-            "15.4367, 19.2189, 26.2834, 41.7258, 74.6841, 143.642, 283.927", \
-            "22.1085, 27.5158, 36.0807, 50.3156, 80.7647, 146.578, 284.113", \
-            "32.2214, 39.6945, 51.4674, 69.3827, 98.2631, 159.317, 290.481", \
-            "48.2083, 58.272, 74.3144, 99.1083, 135.88, 194.645, 316.173", \
-            "74.0662, 87.8959, 109.696, 143.591, 194.511, 269.51, 387.442" \
-          );
-        }
-        cell_fall (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.36227, 8.43822, 12.4468, 20.3363, 36.1387, 67.9517, 131.586", \
-            "7.5587, 9.65798, 13.7244, 21.674, 37.3913, 68.9705, 132.549", \
-            "9.56001, 12.1411, 16.2782, 24.31, 40.1462, 71.5119, 134.63", \
-            "11.9284, 15.4843, 21.023, 29.5434, 45.499, 77.0758, 139.772", \
-            "14.4624, 19.4283, 27.1624, 38.7492, 56.0752, 87.8483, 150.922", \
-            "16.3473, 23.2958, 34.1369, 50.4052, 74.1769, 109.142, 172.567", \
-            "15.6837, 25.3921, 40.5516, 63.3684, 96.8229, 144.977, 215.27", \
-            "8.18894, 21.7037, 42.8454, 74.7906, 121.74, 189.575, 286.577" \
-          );
-        }
-        fall_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.00485, 12.2224, 20.6645, 37.5404, 71.322, 138.882, 273.968", \
-            "8.59791, 12.5204, 20.6819, 37.5489, 71.3128, 138.873, 273.99", \
-            "10.5934, 14.289, 21.9266, 38.0178, 71.3056, 138.864, 273.987", \
-            "14.9143, 18.9109, 25.8644, 40.8297, 72.6359, 138.832, 273.996", \
-            "20.9102, 26.0731, 34.758, 49.0543, 78.7085, 141.923, 274.133", \
-            "30.9659, 37.58, 48.4357, 66.2059, 95.6305, 154.646, 280.711", \
-            "47.2913, 56.4375, 70.729, 93.2162, 129.003, 188.433, 306.241", \
-            "73.8616, 86.9977, 107.109, 136.813, 182.653, 254.885, 374.394" \
           );
         }
       }
@@ -450,7 +290,7 @@ library (racorr_R_early_tt_0p70v_25c) {
         racorr_fall_transition_a : 0.3117833312;
         racorr_fall_transition_mu : 0.5981008315;
         racorr_fall_transition_sigma : 0.01538803211;
-        cell_rise (delay_template_9x7_2) {
+        cell_rise (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -465,7 +305,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "-25.2107, 0.554658, 39.712, 97.1055, 179.818, 299.635, 479.77" \
           );
         }
-        rise_transition (delay_template_9x7_2) {
+        rise_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -480,7 +320,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "128.704, 153.981, 188.54, 242.478, 328.907, 471.01, 714.012" \
           );
         }
-        cell_fall (delay_template_9x7_2) {
+        cell_fall (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -495,7 +335,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "26.8298, 48.0526, 81.9587, 134.372, 213.439, 330.603, 501.451" \
           );
         }
-        fall_transition (delay_template_9x7_2) {
+        fall_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -531,7 +371,7 @@ library (racorr_R_early_tt_0p70v_25c) {
         racorr_fall_transition_a : 0.2265111505;
         racorr_fall_transition_mu : 0.5972395644;
         racorr_fall_transition_sigma : 0.01706022789;
-        cell_rise (delay_template_9x7_2) {
+        cell_rise (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -546,7 +386,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "-16.815, 12.125, 56.5224, 122.455, 218.237, 355.296, 550.432" \
           );
         }
-        rise_transition (delay_template_9x7_2) {
+        rise_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -561,7 +401,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "136.284, 166.179, 206.832, 269.61, 367.368, 520.111, 764.387" \
           );
         }
-        cell_fall (delay_template_9x7_2) {
+        cell_fall (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -576,7 +416,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "10.483, 34.4122, 71.3559, 126.754, 208.468, 327.646, 499.827" \
           );
         }
-        fall_transition (delay_template_9x7_2) {
+        fall_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -657,7 +497,7 @@ library (racorr_R_early_tt_0p70v_25c) {
         racorr_fall_transition_a : 3.146191838;
         racorr_fall_transition_mu : 0.4387619195;
         racorr_fall_transition_sigma : 0.01200378682;
-        cell_rise (delay_template_7x7_3) {
+        cell_rise (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -670,7 +510,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "31.5771, 34.9548, 40.2749, 49.4093, 66.7574, 100.956, 167.951" \
           );
         }
-        rise_transition (delay_template_7x7_3) {
+        rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -683,7 +523,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "17.556, 21.2926, 28.4719, 43.6537, 76.3912, 145.131, 284.197" \
           );
         }
-        cell_fall (delay_template_7x7_3) {
+        cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -696,7 +536,7 @@ library (racorr_R_early_tt_0p70v_25c) {
             "39.6745, 43.0315, 48.2548, 56.6664, 71.621, 100.451, 156.945" \
           );
         }
-        fall_transition (delay_template_7x7_3) {
+        fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \

@@ -58,12 +58,6 @@ library (racorr_R_late_ff_0p77v_0c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_8x7_2) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
     cell_leakage_power : 25.0799;
@@ -212,79 +206,6 @@ library (racorr_R_late_ff_0p77v_0c) {
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
       timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 2.551320725;
-        racorr_cell_rise_a : 16.57125354;
-        racorr_cell_rise_mu : 0.09677161957;
-        racorr_cell_rise_sigma : 0.01253013044;
-        racorr_rise_transition_t0 : 14.01932239;
-        racorr_rise_transition_a : 0.8054895736;
-        racorr_rise_transition_mu : 0.5800501284;
-        racorr_rise_transition_sigma : 0.01097646318;
-        racorr_cell_fall_t0 : 474.1900662;
-        racorr_cell_fall_a : 4651.727992;
-        racorr_cell_fall_mu : 11.13150983;
-        racorr_cell_fall_sigma : 0.008815920694;
-        racorr_fall_transition_t0 : 13.21964337;
-        racorr_fall_transition_a : 0.7814808249;
-        racorr_fall_transition_mu : 0.5629082245;
-        racorr_fall_transition_sigma : 0.009449383471;
-        cell_rise (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.3551, 7.98702, 11.1601, 17.3778, 29.8979, 55.1986, 105.701", \
-            "7.95199, 9.59822, 12.8134, 19.1064, 31.5179, 56.4252, 106.581", \
-            "11.0821, 12.8868, 16.1216, 22.4759, 35.0119, 59.7251, 109.789", \
-            "15.9078, 18.4558, 22.577, 29.1793, 41.8206, 66.7893, 116.963", \
-            "23.171, 26.8265, 32.7059, 41.6879, 55.2776, 80.4506, 130.91", \
-            "34.3687, 39.4754, 47.8785, 60.7854, 79.7405, 107.482, 158.051", \
-            "52.8244, 59.6364, 71.1418, 89.4236, 116.718, 155.769, 211.919" \
-          );
-        }
-        rise_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.54582, 11.0074, 17.96, 31.8911, 59.763, 115.465, 226.856", \
-            "7.99357, 11.2908, 18.0532, 31.8866, 59.766, 115.502, 226.821", \
-            "9.96634, 12.7994, 19.1492, 32.3827, 59.7428, 115.522, 226.875", \
-            "14.1708, 17.188, 22.6801, 34.9164, 61.0919, 115.63, 226.838", \
-            "20.6615, 24.7609, 31.4527, 42.5849, 66.7677, 118.528, 227.278", \
-            "30.3295, 36.2497, 45.5845, 59.9004, 82.6537, 130.13, 233.168", \
-            "44.5676, 53.3142, 66.8677, 87.0742, 116.814, 162.443, 256.786" \
-          );
-        }
-        cell_fall (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.72681, 7.35115, 10.5455, 16.8773, 29.5357, 55.2642, 106.423", \
-            "6.84322, 8.46864, 11.6744, 18.0283, 30.6444, 55.9561, 107.304", \
-            "8.65575, 10.5468, 13.89, 20.2251, 32.8882, 58.0959, 109.069", \
-            "11.4332, 13.8577, 17.8757, 24.7142, 37.2958, 62.5253, 113.422", \
-            "15.2293, 18.6753, 24.0887, 32.5079, 46.3414, 71.4612, 122.093", \
-            "20.2331, 25.176, 32.874, 44.4124, 61.7601, 89.591, 139.853", \
-            "27.3052, 34.1119, 44.9228, 61.2455, 85.1247, 120.301, 176.161" \
-          );
-        }
-        fall_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.50719, 9.8515, 16.5521, 29.9914, 56.8688, 110.615, 217.942", \
-            "6.96924, 10.1889, 16.7454, 29.9779, 56.8712, 110.62, 217.904", \
-            "8.40616, 11.3178, 17.5917, 30.5921, 57.0426, 110.634, 217.974", \
-            "10.9245, 14.1153, 20.2647, 32.4652, 58.2894, 111.181, 217.976", \
-            "16.108, 19.3489, 25.8652, 38.2298, 62.3939, 113.786, 218.832", \
-            "25.4074, 29.3668, 36.2012, 49.4573, 74.0265, 122.282, 223.7", \
-            "40.5664, 45.7677, 54.4572, 69.3952, 96.78, 145.514, 241.197" \
-          );
-        }
-      }
-      timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -412,160 +333,6 @@ library (racorr_R_late_ff_0p77v_0c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -298.5025465;
-        racorr_cell_rise_a : 971.1904352;
-        racorr_cell_rise_mu : -1.799042355;
-        racorr_cell_rise_sigma : 0.01107148008;
-        racorr_rise_transition_t0 : 30.31748915;
-        racorr_rise_transition_a : 2.199856272;
-        racorr_rise_transition_mu : 0.4962004668;
-        racorr_rise_transition_sigma : 0.01071394042;
-        racorr_cell_fall_t0 : -258.3602195;
-        racorr_cell_fall_a : 894.9394641;
-        racorr_cell_fall_mu : -1.841233954;
-        racorr_cell_fall_sigma : 0.01822999104;
-        racorr_fall_transition_t0 : 63.92396722;
-        racorr_fall_transition_a : 39.88793501;
-        racorr_fall_transition_mu : 2.313288372;
-        racorr_fall_transition_sigma : 0.008986711876;
-        cell_rise (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.86494, 10.9596, 17.0604, 29.1959, 53.4068, 102.378, 200.123", \
-            "9.12992, 12.2084, 18.3296, 30.4883, 54.7093, 103.066, 200.964", \
-            "11.5623, 14.7021, 20.7732, 32.9328, 57.2103, 105.567, 203.392", \
-            "15.3731, 19.2312, 25.7861, 37.8365, 62.0462, 110.473, 207.172", \
-            "21.0528, 26.2502, 34.485, 47.8803, 71.9397, 120.241, 217.163", \
-            "29.4001, 36.5936, 47.794, 64.8675, 92.0309, 140.142, 236.574", \
-            "42.767, 52.3721, 67.6308, 90.8829, 125.789, 180.371, 276.549", \
-            "64.8234, 77.6784, 98.1344, 129.702, 177.138, 247.482, 357.11" \
-          );
-        }
-        rise_transition (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.8417, 17.3775, 30.4657, 56.6445, 108.98, 213.676, 423.03", \
-            "11.161, 17.5164, 30.4718, 56.6281, 108.995, 213.651, 423.099", \
-            "12.362, 18.4502, 31.0315, 56.7363, 108.996, 213.668, 423.041", \
-            "15.5329, 21.251, 33.1731, 58.0948, 109.38, 213.731, 423.066", \
-            "21.3443, 27.6112, 39.4207, 62.7622, 112.292, 214.541, 423.025", \
-            "31.8223, 39.0648, 51.9069, 75.4197, 121.937, 220.509, 425.2", \
-            "48.4041, 58.3066, 74.153, 100.399, 147.679, 240.329, 437.386", \
-            "73.7691, 84.2202, 109.825, 143.522, 197.169, 291.676, 477.776" \
-          );
-        }
-        cell_fall (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.68311, 11.7027, 17.5984, 29.24, 52.6324, 99.8587, 194.164", \
-            "10.2508, 13.2995, 19.257, 30.9906, 54.2325, 100.991, 195.351", \
-            "13.494, 16.551, 22.5496, 34.3739, 57.7822, 104.219, 197.715", \
-            "19.2796, 23.0259, 29.1826, 41.0623, 64.6103, 111.344, 204.183", \
-            "28.0659, 33.3704, 41.6981, 54.459, 78.0832, 125.056, 218.465", \
-            "41.4724, 49.0344, 60.9249, 78.7424, 104.996, 152.123, 245.963", \
-            "62.7188, 73.258, 90.1218, 115.607, 152.668, 206.047, 300.158", \
-            "98.1122, 112.438, 135.666, 171.661, 224.737, 300.345, 408.164" \
-          );
-        }
-        fall_transition (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.8189, 16.7448, 28.6241, 52.368, 99.9202, 194.901, 384.914", \
-            "10.9785, 16.7508, 28.6222, 52.3827, 99.9212, 194.936, 384.987", \
-            "12.293, 17.6517, 28.9809, 52.3965, 99.9245, 194.976, 384.906", \
-            "16.2398, 20.9605, 31.2195, 53.4246, 99.966, 194.905, 384.996", \
-            "23.1553, 28.8703, 38.5217, 58.6227, 102.761, 195.211, 385.066", \
-            "33.3751, 41.5173, 54.0032, 73.9033, 113.773, 201.067, 385.775", \
-            "48.8628, 60.1635, 78.313, 104.171, 144.64, 223.967, 398.063", \
-            "81.8082, 88.5835, 115.375, 151.31, 204.439, 286.141, 445.157" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -312.8109397;
-        racorr_cell_rise_a : 1127.131818;
-        racorr_cell_rise_mu : -2.074160789;
-        racorr_cell_rise_sigma : 0.01143380225;
-        racorr_rise_transition_t0 : 61.28095684;
-        racorr_rise_transition_a : 14.44178478;
-        racorr_rise_transition_mu : 1.519433176;
-        racorr_rise_transition_sigma : 0.0104577391;
-        racorr_cell_fall_t0 : -252.7459121;
-        racorr_cell_fall_a : 868.680517;
-        racorr_cell_fall_mu : -1.817101571;
-        racorr_cell_fall_sigma : 0.01839542893;
-        racorr_fall_transition_t0 : 37.87101294;
-        racorr_fall_transition_a : 0.08944369452;
-        racorr_fall_transition_mu : 0.8645081059;
-        racorr_fall_transition_sigma : 0.01064202028;
-        cell_rise (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.81238, 10.9833, 17.1362, 29.2598, 53.572, 102.46, 200.193", \
-            "9.19644, 12.3843, 18.6032, 30.8112, 54.995, 103.556, 201.296", \
-            "12.1183, 15.3243, 21.5593, 33.8578, 58.1775, 106.473, 203.756", \
-            "16.4858, 20.8791, 27.616, 39.9286, 64.3801, 112.909, 209.418", \
-            "22.7626, 28.9303, 38.3237, 52.2169, 76.6943, 125.409, 222.335", \
-            "32.1243, 40.4744, 53.614, 73.1097, 101.415, 150.192, 247.478", \
-            "47.2739, 58.1022, 75.6846, 102.892, 142.735, 199.812, 297.237", \
-            "72.7934, 86.9489, 109.807, 146.001, 201.425, 281.837, 396.601" \
-          );
-        }
-        rise_transition (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.8448, 17.382, 30.4692, 56.6455, 108.984, 213.674, 423.032", \
-            "11.1583, 17.4077, 30.452, 56.6285, 109, 213.663, 423.092", \
-            "13.1442, 18.7142, 30.9948, 56.6344, 108.978, 213.693, 423.032", \
-            "17.9526, 22.9621, 33.9253, 58.0956, 109.137, 213.684, 423.027", \
-            "24.6251, 31.5552, 42.785, 64.5332, 112.647, 214.212, 423.149", \
-            "35.5242, 44.6959, 59.1078, 82.1504, 125.807, 221.403, 424.363", \
-            "52.1506, 65.1258, 84.8055, 114.398, 161.036, 248.443, 439.521", \
-            "79.6175, 91.2446, 123.97, 164.778, 225.005, 318.445, 494.479" \
-          );
-        }
-        cell_fall (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.93146, 11.059, 17.0436, 28.7533, 52.1883, 99.3695, 193.675", \
-            "9.3807, 12.5432, 18.6205, 30.4487, 53.7567, 100.569, 194.891", \
-            "12.5261, 15.6619, 21.7828, 33.7367, 57.2373, 103.744, 197.635", \
-            "17.6578, 21.8349, 28.2757, 40.2849, 63.9642, 110.793, 203.708", \
-            "25.4927, 31.4217, 40.3463, 53.53, 77.3018, 124.407, 217.917", \
-            "37.5733, 45.9922, 58.7418, 77.2782, 104.058, 151.327, 245.307", \
-            "56.8831, 68.6322, 86.6998, 113.256, 151.132, 205.102, 299.371", \
-            "89.1054, 105.258, 130.338, 167.942, 222.229, 298.767, 407.206" \
-          );
-        }
-        fall_transition (delay_template_8x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.21523, 15.1489, 27.0275, 50.7835, 98.2609, 193.287, 383.235", \
-            "9.34773, 15.1395, 27.0235, 50.7782, 98.2941, 193.237, 383.329", \
-            "10.8151, 16.0685, 27.2983, 50.7784, 98.2644, 193.303, 383.25", \
-            "14.9821, 19.5299, 29.5795, 51.7403, 98.3329, 193.281, 383.263", \
-            "21.6159, 27.527, 37.1636, 56.9588, 101.024, 193.512, 383.392", \
-            "30.8032, 39.9845, 52.6178, 72.5777, 112.128, 199.302, 384.047", \
-            "48.0521, 56.9974, 76.6473, 102.779, 143.372, 222.264, 396.362", \
-            "77.5309, 86.1992, 113.444, 149.704, 202.95, 284.782, 443.527" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;

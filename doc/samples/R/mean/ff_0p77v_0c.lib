@@ -117,6 +117,63 @@ library (racorr_R_mean_ff_0p77v_0c) {
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
       timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.79529, 7.28709, 10.1847, 15.8594, 27.2844, 50.308, 96.3207", \
+            "7.24353, 8.74413, 11.6803, 17.4189, 28.7425, 51.55, 97.4627", \
+            "9.83522, 11.6399, 14.6677, 20.4671, 31.9073, 54.6372, 100.697", \
+            "13.5688, 16.062, 20.1235, 26.5181, 38.0593, 60.9408, 106.932", \
+            "18.9046, 22.3655, 28.044, 36.8577, 50.1887, 73.1969, 119.238", \
+            "26.6893, 31.4241, 39.2916, 51.6546, 70.1719, 97.5209, 143.712", \
+            "38.6317, 45.0067, 55.6518, 72.6629, 98.644, 136.708, 192.032" \
+          );
+        }
+        rise_transition (delay_template_7x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.06544, 10.2046, 16.6466, 29.5426, 55.3998, 107.103, 210.365", \
+            "7.7397, 10.7176, 16.8845, 29.5639, 55.367, 107.079, 210.417", \
+            "9.83784, 12.511, 18.248, 30.3077, 55.5689, 107.067, 210.39", \
+            "13.8877, 16.9742, 22.274, 33.4999, 57.4825, 107.546, 210.427", \
+            "19.845, 24.0439, 30.8177, 41.9099, 64.0811, 111.639, 211.321", \
+            "28.9222, 34.6159, 43.8628, 58.4938, 81.3816, 125.168, 219.456", \
+            "42.8744, 50.6768, 63.361, 83.3458, 113.506, 159.62, 246.815" \
+          );
+        }
+        cell_fall (delay_template_7x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.37039, 6.90286, 9.88191, 15.7763, 27.5431, 51.6648, 98.9646", \
+            "6.28636, 7.85663, 10.888, 16.8527, 28.6068, 53.0427, 100.022", \
+            "7.54671, 9.42757, 12.7547, 18.7815, 30.6722, 54.2952, 101.937", \
+            "9.31405, 11.719, 15.7031, 22.4699, 34.5599, 58.3355, 105.922", \
+            "11.2563, 14.6063, 19.9098, 28.2392, 41.9087, 66.0821, 113.719", \
+            "12.8631, 17.5813, 24.999, 36.242, 53.3293, 80.8513, 129.215", \
+            "13.3417, 19.8248, 30.1258, 45.7549, 68.913, 103.544, 158.665" \
+          );
+        }
+        fall_transition (delay_template_7x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.29174, 9.45889, 15.8278, 28.6204, 54.2071, 105.331, 207.651", \
+            "6.78263, 9.83885, 16.0334, 28.5898, 54.2055, 105.302, 207.695", \
+            "8.31696, 11.057, 16.9369, 29.2696, 54.4726, 105.414, 207.673", \
+            "10.8827, 14.0022, 19.8347, 31.4106, 55.8758, 106.113, 207.646", \
+            "15.7903, 19.2911, 25.6599, 37.4777, 60.3984, 109.014, 208.736", \
+            "24.7754, 28.8815, 36.061, 49.0812, 72.71, 118.585, 214.465", \
+            "39.3293, 44.8887, 53.9683, 69.4768, 95.8082, 142.936, 233.475" \
+          );
+        }
+      }
+      timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -286,6 +343,67 @@ library (racorr_R_mean_ff_0p77v_0c) {
             "32.6598, 40.2779, 52.7646, 72.9589, 109.129, 186.522, 350.592", \
             "48.6389, 58.8522, 75.3118, 101.248, 142.388, 215.339, 369.569", \
             "74.4633, 88.541, 110.837, 145.3, 198.44, 281.809, 427.201" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.1489, 10.04, 15.6577, 26.7371, 48.9313, 93.5418, 182.735", \
+            "8.40475, 11.3125, 16.9848, 28.1308, 50.2153, 94.6634, 184.119", \
+            "10.8417, 13.975, 19.6608, 30.886, 53.0787, 97.3935, 186.653", \
+            "14.1147, 18.4375, 25.1257, 36.3771, 58.6826, 103.091, 191.508", \
+            "18.3789, 24.3371, 33.5191, 47.2915, 69.7926, 114.27, 202.738", \
+            "23.7894, 31.9008, 44.6126, 63.6664, 91.6295, 136.68, 225.476", \
+            "30.5898, 41.5135, 58.7772, 85.0559, 123.852, 180.343, 270.4", \
+            "38.6399, 53.4067, 76.6479, 112.291, 165.935, 244.295, 357.463" \
+          );
+        }
+        rise_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.2499, 16.378, 28.6256, 53.1302, 102.136, 200.155, 396.135", \
+            "10.7775, 16.5687, 28.6357, 53.1343, 102.097, 200.129, 396.137", \
+            "12.8666, 18.1585, 29.4956, 53.2451, 102.118, 200.09, 396.12", \
+            "17.5853, 22.6395, 33.0118, 55.3719, 102.592, 200.132, 396.303", \
+            "23.703, 30.7161, 42.012, 62.7664, 107.227, 201.358, 396.368", \
+            "33.5924, 42.6676, 57.2315, 80.6513, 122.249, 210.998, 399.208", \
+            "49.4193, 61.3526, 80.414, 110.261, 157.483, 241.348, 418.728", \
+            "75.1644, 91.2123, 116.578, 155.924, 216.437, 311.503, 479.624" \
+          );
+        }
+        cell_fall (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.93425, 9.65953, 14.8872, 25.1518, 45.6672, 86.8878, 169.346", \
+            "8.18625, 10.9327, 16.2353, 26.5769, 47.0001, 88.096, 170.879", \
+            "10.6276, 13.6098, 18.9473, 29.3897, 49.9381, 90.951, 173.6", \
+            "14.0516, 18.1427, 24.4692, 34.9944, 55.6807, 96.8051, 178.551", \
+            "18.7811, 24.3901, 33.0523, 46.0725, 67.0704, 108.277, 190.061", \
+            "25.2636, 32.9422, 44.9074, 62.8774, 89.2735, 131.274, 213.441", \
+            "34.1921, 44.6892, 61.0905, 85.8549, 122.371, 175.651, 259.581", \
+            "46.3979, 60.8075, 83.235, 117.178, 167.724, 241.44, 348.116" \
+          );
+        }
+        fall_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.32046, 13.6658, 24.3736, 45.7925, 88.6578, 174.378, 345.794", \
+            "8.75372, 13.8125, 24.3945, 45.816, 88.6282, 174.37, 345.802", \
+            "10.6648, 15.2592, 25.1598, 45.9411, 88.6746, 174.338, 345.793", \
+            "14.8223, 19.4466, 28.4302, 47.935, 89.1418, 174.389, 345.801", \
+            "20.9727, 26.9954, 36.903, 54.8593, 93.5622, 175.638, 345.787", \
+            "30.7102, 38.6216, 51.3294, 71.781, 107.791, 184.959, 348.834", \
+            "46.3307, 56.9599, 73.7063, 99.8913, 141.242, 213.769, 367.723", \
+            "71.6429, 86.3748, 109.274, 143.945, 197.055, 280.349, 425.802" \
           );
         }
       }

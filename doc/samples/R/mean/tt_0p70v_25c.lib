@@ -34,15 +34,21 @@ library (racorr_R_mean_tt_0p70v_25c) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (delay_template_8x7_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_9x7_1) {
+  lu_table_template (delay_template_9x7_2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_7x7_2) {
+  lu_table_template (delay_template_7x7_3) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -75,6 +81,67 @@ library (racorr_R_mean_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "6.74285, 9.7577, 15.6144, 27.1661, 50.392, 97.1716, 190.66", \
+            "8.27013, 11.2959, 17.214, 28.8496, 51.9128, 98.306, 191.864", \
+            "11.2802, 14.4467, 20.3899, 32.1158, 55.3175, 101.402, 194.195", \
+            "15.6656, 20.1768, 26.7912, 38.5761, 61.9283, 108.262, 200.377", \
+            "21.6843, 28.3086, 37.8593, 51.4757, 74.9435, 121.55, 214.114", \
+            "29.6908, 39.3768, 53.4586, 73.2133, 100.84, 147.693, 240.716", \
+            "40.2988, 54.0828, 74.5782, 103.659, 143.809, 199.536, 293.104", \
+            "54.4315, 73.5927, 102.633, 144.855, 204.015, 285.06, 396.79" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.87523, 15.2662, 28.0574, 53.646, 104.81, 207.127, 411.78", \
+            "9.34356, 15.4113, 28.0554, 53.6455, 104.825, 207.129, 411.84", \
+            "11.3133, 16.8056, 28.7015, 53.6923, 104.798, 207.178, 411.784", \
+            "16.254, 21.1305, 31.8538, 55.3461, 105.08, 207.129, 411.812", \
+            "23.8638, 30.5597, 40.8372, 62.0412, 108.71, 207.758, 411.897", \
+            "35.3482, 44.9792, 59.1214, 80.2349, 122.452, 215.346, 413.188", \
+            "52.4684, 66.5447, 87.024, 116.226, 159.034, 243.286, 429.037", \
+            "78.761, 98.9025, 128.717, 171.094, 230.328, 316.773, 485.237" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "6.01467, 8.53963, 13.4446, 23.1322, 42.6299, 81.9661, 160.588", \
+            "7.50981, 10.0589, 15.0237, 24.7851, 44.1287, 83.0873, 161.732", \
+            "10.2464, 13.1392, 18.1414, 27.9883, 47.4589, 86.0963, 164.023", \
+            "14.0956, 18.2565, 24.3656, 34.3065, 53.921, 92.807, 170.055", \
+            "19.3641, 25.3996, 34.1829, 46.7465, 66.641, 105.789, 183.509", \
+            "26.3491, 35.0977, 47.8928, 66.0238, 91.4993, 131.328, 209.487", \
+            "35.3643, 47.8905, 66.4123, 92.7932, 129.589, 180.992, 260.602", \
+            "46.5566, 64.2995, 90.7727, 128.939, 182.564, 256.795, 359.777" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "6.91329, 11.8829, 21.8512, 41.7963, 81.6576, 161.431, 320.903", \
+            "7.47908, 12.1173, 21.8525, 41.7913, 81.6846, 161.366, 321.005", \
+            "9.44946, 13.604, 22.6995, 41.9104, 81.6576, 161.446, 320.903", \
+            "13.6781, 17.92, 26.0026, 43.9296, 82.12, 161.34, 320.864", \
+            "20.2536, 25.8888, 34.8208, 50.9471, 86.5001, 162.59, 320.869", \
+            "30.6979, 38.5109, 50.3512, 68.594, 100.828, 171.597, 323.539", \
+            "47.2359, 58.4253, 74.9499, 99.2904, 136.152, 200.782, 341.978", \
+            "73.8443, 90.1967, 113.953, 148.011, 197.108, 271.248, 400.441" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -123,10 +190,71 @@ library (racorr_R_mean_tt_0p70v_25c) {
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
       timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.7537, 10.0066, 14.404, 23.1044, 40.6303, 75.7115, 145.706", \
+            "9.27786, 11.5555, 16.0051, 24.7705, 42.1191, 76.9308, 147.226", \
+            "12.4134, 14.712, 19.195, 28.0133, 45.4245, 80.1395, 150.073", \
+            "17.377, 20.5519, 25.614, 34.4804, 52.0165, 86.8636, 156.109", \
+            "24.3975, 28.9983, 36.2652, 47.2518, 65.0308, 99.9957, 169.418", \
+            "34.144, 40.7847, 51.3786, 67.2944, 90.3436, 126.126, 195.978", \
+            "47.8857, 57.214, 72.3735, 95.4899, 128.987, 176.42, 248.295", \
+            "67.8894, 80.7091, 101.825, 134.651, 183.315, 252.262, 348.279" \
+          );
+        }
+        rise_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.89811, 14.6886, 24.2787, 43.4921, 81.875, 158.687, 312.117", \
+            "10.2171, 14.8218, 24.2824, 43.4742, 81.8964, 158.622, 312.185", \
+            "11.9449, 16.1492, 25.0725, 43.6752, 81.9, 158.627, 312.127", \
+            "16.6634, 20.3623, 28.3905, 45.7649, 82.556, 158.691, 312.131", \
+            "24.3564, 29.4279, 37.4964, 53.0758, 87.307, 160.423, 312.204", \
+            "35.89, 43.126, 54.4876, 71.7716, 102.594, 170.414, 315.926", \
+            "52.8223, 63.3971, 79.8028, 104.303, 140.056, 201.806, 336.87", \
+            "78.0482, 93.187, 117.164, 152.768, 203.733, 277.295, 400.498" \
+          );
+        }
+        cell_fall (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.21439, 9.41931, 13.729, 22.4242, 39.9175, 74.6638, 143.478", \
+            "8.392, 10.6283, 15.0179, 23.7202, 41.0559, 74.8854, 143.149", \
+            "10.4081, 12.8629, 17.2894, 26.0183, 43.3018, 76.7019, 144.965", \
+            "13.4272, 16.4356, 21.5772, 30.5525, 47.9271, 81.961, 149.322", \
+            "17.5602, 21.7022, 28.2995, 38.9549, 57.064, 91.7679, 160.681", \
+            "22.4402, 28.5296, 37.8818, 51.925, 73.7119, 110.112, 179.425", \
+            "27.6399, 36.4827, 50.0828, 70.0649, 99.1063, 143.256, 216.187", \
+            "32.4694, 44.9111, 64.3477, 93.1638, 134.503, 193.601, 282.365" \
+          );
+        }
+        fall_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.42397, 12.9034, 21.8736, 39.8177, 75.6912, 147.45, 290.954", \
+            "8.66364, 13.0313, 21.9018, 39.8009, 75.6824, 147.415, 290.832", \
+            "9.74942, 13.9204, 22.5247, 40.046, 75.6672, 147.399, 290.902", \
+            "12.6147, 16.784, 24.7113, 41.5787, 76.4267, 147.487, 290.979", \
+            "17.8026, 22.4329, 30.8775, 46.5845, 79.7987, 149.229, 291.257", \
+            "27.4201, 32.9419, 42.4387, 59.3932, 90.7608, 156.515, 295.214", \
+            "44.1544, 51.2353, 62.9557, 82.6776, 116.627, 179.214, 310.005", \
+            "70.5764, 80.8414, 97.0905, 122.563, 162.721, 230.808, 355.536" \
+          );
+        }
+      }
+      timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_8x7_0) {
+        cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -140,7 +268,7 @@ library (racorr_R_mean_tt_0p70v_25c) {
             "58.1616, 72.7091, 95.6545, 130.239, 180.362, 250.404, 347.188" \
           );
         }
-        rise_transition (delay_template_8x7_0) {
+        rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -154,7 +282,7 @@ library (racorr_R_mean_tt_0p70v_25c) {
             "76.3172, 91.6079, 115.557, 151.354, 202.505, 275.968, 399.099" \
           );
         }
-        cell_fall (delay_template_8x7_0) {
+        cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -168,7 +296,7 @@ library (racorr_R_mean_tt_0p70v_25c) {
             "38.3999, 52.4429, 74.5144, 107.769, 156.477, 225.964, 324.172" \
           );
         }
-        fall_transition (delay_template_8x7_0) {
+        fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -242,7 +370,7 @@ library (racorr_R_mean_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x7_1) {
+        cell_rise (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -257,7 +385,7 @@ library (racorr_R_mean_tt_0p70v_25c) {
             "49.5463, 75.1965, 114.857, 173.753, 259.349, 382.824, 566.899" \
           );
         }
-        rise_transition (delay_template_9x7_1) {
+        rise_transition (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -272,7 +400,7 @@ library (racorr_R_mean_tt_0p70v_25c) {
             "130.678, 155.159, 193.839, 252.568, 342.644, 488.291, 743.15" \
           );
         }
-        cell_fall (delay_template_9x7_1) {
+        cell_fall (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -287,7 +415,7 @@ library (racorr_R_mean_tt_0p70v_25c) {
             "118.492, 142.617, 181.11, 240.004, 327.251, 452.412, 628.841" \
           );
         }
-        fall_transition (delay_template_9x7_1) {
+        fall_transition (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -352,7 +480,7 @@ library (racorr_R_mean_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7_2) {
+        cell_rise (delay_template_7x7_3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -365,7 +493,7 @@ library (racorr_R_mean_tt_0p70v_25c) {
             "59.6387, 63.0788, 68.4635, 77.6921, 95.331, 130.533, 200.785" \
           );
         }
-        rise_transition (delay_template_7x7_2) {
+        rise_transition (delay_template_7x7_3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -378,7 +506,7 @@ library (racorr_R_mean_tt_0p70v_25c) {
             "18.1819, 21.9174, 29.5801, 46.4537, 83.0471, 158.572, 310.974" \
           );
         }
-        cell_fall (delay_template_7x7_2) {
+        cell_fall (delay_template_7x7_3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -391,7 +519,7 @@ library (racorr_R_mean_tt_0p70v_25c) {
             "65.3806, 68.8248, 74.1505, 82.7138, 97.9633, 127.633, 186.899" \
           );
         }
-        fall_transition (delay_template_7x7_2) {
+        fall_transition (delay_template_7x7_3) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \

@@ -75,7 +75,7 @@ A normal run writes the corners files that signoff reads under its build folder 
 - Every transient integrates with Gear, because trapezoidal integration could creep forward in femtosecond steps without ever stopping. Failed points are retried with an absolute current tolerance of 1e-10 A and twice the window, then also with half the step. A point that still fails is never defaulted: the cell is left out of that corner's library and named in `build/report/char.md`.
 - Sessions are cached under `build/cache` (`--cache` names another folder) by a SHA-256 of the deck text, the included files, the OSDI binary and the ngspice version. A deck includes its cell netlist by a name relative to its run folder, so a copy of the project and its build folder reads the same cache.
 - With `--views typical,mean,early,late` the same run folder then runs the sensitivities of the early and late views at a lattice of every second index of each axis, runs every grid point at -3 and +3 sigma along its direction interpolated from that lattice, with the gate sources changed between edge windows, takes the alpha = 1 model through the three runs and writes the tables as typical plus the run's difference. Five play-back points a table are run along their own directions. `doc/statistical_views.md` describes the method, and a table that misses its bound is left out of that view with its reason.
-- The mean view adds the second-order mean addition of the sensitivities. Its Monte Carlo runs `--mc` samples at the reference point with `--seed`, a check of every mean table at four points on `--check-seed`, and a second run on `--pair-seed` at the corners of `--pair-corners` (by default the second-lowest TT supply at 25 C of each flavour, where CI runs it, so that `racorr verify` finds a pair), with 200 importance-sampled dies around -3 and +3 sigma that judge the early and late values against the distribution they bound. Shifts are drawn with Boost.Random, keyed by seed, instance path (`X0`), cell, device and sample. `doc/monte_carlo.md` describes the estimators and the checks.
+- The mean view adds the second-order mean addition of the sensitivities. Its Monte Carlo runs `--mc` samples at the reference point with `--seed`, a check of every mean table at four points on `--check-seed`, and a second run on `--pair-seed` at every corner of the run (`--pair-corners` names fewer), with 200 importance-sampled dies around -3 and +3 sigma that judge the early and late values against the distribution they bound; `racorr verify` fails a corner whose early or late library holds a cell without that pair. Shifts are drawn with Boost.Random, keyed by seed, instance path (`X0`), cell, device and sample. `doc/monte_carlo.md` describes the estimators and the checks.
 
 | output | contents |
 |---|---|

@@ -9,7 +9,7 @@ The shift of device `k` in sample `i` is drawn from its own Boost.Random `mt1993
 | seed | used by | default |
 |---|---|---|
 | `--seed` | the samples at the reference point, the cell sigma and the histograms | 11 |
-| `--pair-seed` | the second run at the reference point of the corners in `--pair-corners`, and its tail dies | 12 |
+| `--pair-seed` | the second run at the reference point of every corner (or those of `--pair-corners`), and its tail dies | 12 |
 | `--check-seed` | the mean check at unseen and off-grid points | 13 |
 
 The three must differ, and a run that gives two equal seeds stops before any simulation with an error naming both options. The chain Monte Carlo will need a fourth seed, apart from these three.
@@ -59,7 +59,7 @@ The sample count is sized from the control-variate standard error. A first 25 sa
 
 ## Seed pair
 
-At every corner in `--pair-corners` the samples at the reference point run again with `--pair-seed`. For each table the control-variate sigma and late minus the control-variate mean of the two seeds must agree within 15 % of the seed-11 control-variate sigma. The late value is deterministic, so the second figure's difference is that of the two control-variate means, and it is reported where the fit of the late view has no value at the reference point too. CI runs the pair at the near-threshold corner of each flavour of its sample (`tt_0p285v_25c` for L, `tt_0p335v_25c` for R), for every cell of the sample.
+At every corner of the run, or at those of `--pair-corners` where it names fewer, the samples at the reference point run again with `--pair-seed`. For each table the control-variate sigma and late minus the control-variate mean of the two seeds must agree within 15 % of the seed-11 control-variate sigma. The late value is deterministic, so the second figure's difference is that of the two control-variate means, and it is reported where the fit of the late view has no value at the reference point too. CI runs the pair at every corner of its sample, fresh and aged, for every cell.
 
 ## Tail dies of the pair
 

@@ -47,7 +47,7 @@ The three mid points are grid points midway between lattice points in both axes,
 
 ## Pair tails
 
-At the corners of `--pair-corners` the pair seed also runs 200 importance-sampled dies at the reference point (`doc/monte_carlo.md`), and the written late minus mean and mean minus early must agree with the weighted 3-sigma points of those dies within 15 % of the cell sigma. A table that misses is left out of that view. This is the one check that compares the early and late values with the distribution they bound, because the play-back compares the tables with runs of the same construction.
+At every corner of the run (`--pair-corners` names fewer) the pair seed also runs 200 importance-sampled dies at the reference point (`doc/monte_carlo.md`), and the written late minus mean and mean minus early must agree with the weighted 3-sigma points of those dies within 15 % of the cell sigma. A table that misses is left out of that view. This is the one check that compares the early and late values with the distribution they bound, because the play-back compares the tables with runs of the same construction, and `racorr verify` fails a corner whose early or late library holds a cell that has no pair. Where the response bends off the direction the one run at 3 sigma lies inside the 3-sigma point, so at the nominal and kit corners too many slew tables are left out (`project:method:tail-additions` on `signoff/pending`).
 
 ## What is written
 
