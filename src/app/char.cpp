@@ -27,6 +27,7 @@
 #include "app/verbs.h"
 #include "kit/cell_list.h"
 #include "kit/kit.h"
+#include "kit/netlist.h"
 #include "kit/supply.h"
 #include "liberty/writer.h"
 #include "sim/deck.h"
@@ -170,6 +171,16 @@ int characterise_run(const CharOptions& options, const std::vector<std::string>&
       run.sigma = sim::extract_sigma(kit, flavour, nominal, settings);
       report->flavour(code, threshold, run.sigma, grid.size());
     }
+    // A cell whose netlist does not read keeps cost 0 here, and its own job names the fault.
+    std::map<std::string, size_t> devices;
+    if (!options.list_corners)
+      for (const kit::Cell* cell : members) {
+        try {
+          devices[cell->name] = kit::extract_cell(kit.netlist_path(flavour), cell->name).devices.size();
+        } catch (const kit::KitError&) {
+          devices[cell->name] = 0;
+        }
+      }
     for (const auto& corner : grid) {
       for (const kit::Cell* cell : members) pairs.insert({cell->name, corner.name});
       if (!options.corners.empty() && !options.corners.count(corner.name)) continue;
@@ -186,15 +197,14 @@ int characterise_run(const CharOptions& options, const std::vector<std::string>&
         if (reason != left_out.end()) {
           if (report) report->left_out(cell->name, corner.name, reason->second);
         } else if (!unbuildable.count(cell->name)) {
-          // Timing groups over the supply, because a session's length grows with its edges and
-          // with the delays of a low supply.
-          double cost = 0;
-          for (const auto& output : cell->outputs()) cost += cell->pin(output).timing.size();
-          jobs.push_back({cell, corner, cost / std::max(0.05, corner.vdd), {}});
+          size_t groups = 0;
+          for (const auto& output : cell->outputs()) groups += cell->pin(output).timing.size();
+          double cost = job_cost(groups, devices[cell->name], corner.vdd);
+          jobs.push_back({cell, corner, cost, {}});
           ++run.outstanding[corner.name];
           if (!aged || options.list_corners) continue;
           aged_cells.push_back(plan_aged_cell(kit, *cell, corner, nbti, aging));
-          jobs.push_back({cell, corner, cost / std::max(0.05, corner.vdd), {}, &aged_cells.back()});
+          jobs.push_back({cell, corner, cost, {}, &aged_cells.back()});
           ++run.outstanding[prefix(true) + corner.name];
         }
       }
@@ -228,26 +238,14 @@ int characterise_run(const CharOptions& options, const std::vector<std::string>&
   auto start = std::chrono::steady_clock::now();
   std::mutex lock;
 
-  // Corners run whole, the costliest first, and the costliest cell first within a corner, so
-  // that libraries appear while the run goes rather than all at its end.
-  std::map<std::string, double> corner_cost;
-  double largest = 0;
-  for (const auto& job : jobs) {
-    corner_cost[job.cell->flavour + "/" + prefix(job.aged) + job.corner.name] += job.cost;
-    largest = std::max(largest, job.cost);
-  }
-  std::vector<std::pair<double, std::string>> ranking;
-  for (const auto& [name, cost] : corner_cost) ranking.push_back({cost, name});
-  std::sort(ranking.begin(), ranking.end());
-  std::map<std::string, size_t> rank;
-  for (size_t k = 0; k < ranking.size(); ++k) rank[ranking[k].second] = k;
-
   const bool statistical = options.early || options.late || options.mean;
   RunOutput output(options, settings, jobs, flavours, *report);
   std::vector<const Job*> finished;
   std::vector<sim::Job> pool_jobs;
   for (auto& job : jobs) {
-    double order = rank[job.cell->flavour + "/" + prefix(job.aged) + job.corner.name] * (largest + 1) + job.cost;
+    // The costliest job first over the whole run, so that the longest sessions do not start last
+    // and hold the run's end; a library is written when the last job of its corner ends.
+    double order = job.cost;
     std::string name = job.cell->name + "@" + job.corner.name + (job.aged ? " (aged)" : "");
     pool_jobs.push_back({name, order, [&, &job = job]() {
                            FlavourRun& flavour = flavours[job.cell->flavour];

@@ -16,6 +16,10 @@ namespace fs = std::filesystem;
 
 namespace racorr::app {
 
+double job_cost(size_t timing_groups, size_t devices, double vdd) {
+  return double(timing_groups) * double(devices) / std::max(0.05, vdd);
+}
+
 std::string prefix(bool aged) { return aged ? "aged_" : ""; }
 
 RunOutput::RunOutput(const CharOptions& options, const Settings& settings, std::vector<Job>& jobs,

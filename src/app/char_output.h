@@ -26,6 +26,10 @@ struct Job {
 // Fresh and aged outputs of a flavour and corner go to their own folders and libraries.
 std::string prefix(bool aged);
 
+// The order of the jobs, the costliest first: a session grows with its devices (two runs each at
+// every lattice point) and its timing groups, and with the delays of a low supply.
+double job_cost(size_t timing_groups, size_t devices, double vdd);
+
 // One flavour's corners, each written as soon as its last job ends.
 struct FlavourRun {
   std::map<kit::Process, kit::Header> headers;

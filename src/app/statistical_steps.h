@@ -219,6 +219,22 @@ void reference_monte_carlo(Context& context, const Lattice& lattice, const GridM
 void pair_tails(Context& context, const Lattice& lattice, const GridModels& models, const ReferenceSweep& sweep,
                 const MonteCarloSettings& settings, ViewTables& views, MonteCarloRun& out);
 
+// The written late minus mean (or mean minus early) against the pair's weighted point, in shares of
+// 15 % of sigma, every figure at its written precision. Both means must hold, because the output
+// can still leave the mean group out by its ordering, and racorr verify then takes the
+// control-variate mean.
+struct TailFigures {
+  double entry = 0;                // the written late or early entry
+  std::optional<double> mean_entry;  // the mean entry, where the mean view holds the table
+  double cv_mean = 0, pair_cv_mean = 0, quantile = 0, sigma = 0;
+  bool upper = true;
+};
+struct TailShare {
+  double share = 0;
+  double mean = 0;  // the mean that gave it, as written
+};
+TailShare tail_share(const TailFigures& figures);
+
 void mean_checks(Context& context, const Playback& playback, const MonteCarloSettings& settings, ViewTables& views,
                  MonteCarloRun& out);
 

@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <sstream>
 
 #include "app/statistical_steps.h"
@@ -71,7 +72,25 @@ PointSpec die_spec(const Context& context, const PointSpec& base, const EdgeCent
   return spec;
 }
 
+double written(double value) { return std::stod(liberty::format_value(value)); }
+
 }  // namespace
+
+TailShare tail_share(const TailFigures& figures) {
+  const double sign = figures.upper ? 1 : -1;
+  const double entry = written(figures.entry), quantile = written(figures.quantile);
+  const double limit = kTailShare * written(figures.sigma);
+  const double paired = sign * (quantile - written(figures.pair_cv_mean));
+  std::vector<double> means = {written(figures.cv_mean)};
+  if (figures.mean_entry) means.push_back(written(*figures.mean_entry));
+  TailShare worst{-1, 0};
+  for (double mean : means) {
+    double off = std::abs(sign * (entry - mean) - paired);
+    double share = off == 0 ? 0 : limit > 0 ? off / limit : std::numeric_limits<double>::infinity();
+    if (share > worst.share) worst = {share, mean};
+  }
+  return worst;
+}
 
 // TAIL DIES
 // Around +3 and -3 sigma of the reference point, each edge window centred on its own delay
@@ -199,23 +218,28 @@ void pair_tails(Context& context, const Lattice& lattice, const GridModels& mode
       continue;
     }
     double typical = entry.value / context.unit;
-    double mean = !views.mean[t].values.empty() && views.mean_problem[t].empty() ? views.mean[t].values[row][column]
-                                                                                    : summary.cv_mean;
-    double late = typical + entry.addition[kLate] / context.unit, early = typical + entry.addition[kEarly] / context.unit;
+    std::optional<double> mean_entry;
+    if (!views.mean[t].values.empty() && views.mean_problem[t].empty()) mean_entry = views.mean[t].values[row][column];
     summary.has_tail = true;
     summary.tail_lower = quantile[0];
     summary.tail_upper = quantile[1];
     summary.tail_effective = std::min(effective[0], effective[1]);
-    double written[2] = {mean - early, late - mean};
-    double paired[2] = {summary.pair_cv_mean - quantile[0], quantile[1] - summary.pair_cv_mean};
     for (int side : {kEarly, kLate}) {
-      if (!spread)
+      double value = typical + entry.addition[side] / context.unit;
+      double mean = mean_entry.value_or(summary.cv_mean);
+      if (!spread) {
         summary.tail_error[side] = std::abs(quantile[side] - typical) <= 1e-9 * std::max(1.0, std::abs(typical)) ? 0 : 2;
-      else
-        summary.tail_error[side] = std::abs(written[side] - paired[side]) / (kTailShare * sigma);
+      } else {
+        TailShare share =
+            tail_share({value, mean_entry, summary.cv_mean, summary.pair_cv_mean, quantile[side], sigma, side == kLate});
+        summary.tail_error[side] = share.share;
+        mean = share.mean;
+      }
+      double written_figure = side == kLate ? value - mean : mean - value;
+      double paired = side == kLate ? quantile[side] - summary.pair_cv_mean : summary.pair_cv_mean - quantile[side];
       if (summary.tail_error[side] > 1 && views.problem[t][side].empty())
         views.problem[t][side] = std::string("pair tail: ") + (side == kLate ? "late minus mean " : "mean minus early ") +
-                                 sim::number(written[side]) + " against " + sim::number(paired[side]) +
+                                 sim::number(written_figure) + " against " + sim::number(paired) +
                                  " of the pair seed (" + sim::number(summary.tail_error[side]) + " of 15 % of sigma " +
                                  sim::number(sigma) + ")";
     }

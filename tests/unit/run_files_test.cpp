@@ -249,4 +249,25 @@ TEST(MergeCorners, AgedFileKeepsItsNetlistAndReasons) {
   EXPECT_EQ(racorr::app::merge_corners(aged, aged, "x", [](const std::string&) { return true; }), aged);
 }
 
+// JOB ORDER
+// Session seconds of the CI run at 9ba989d: NOR3xp33 (L) at tt_0p70v_25c took 539 s and at
+// ff_0p77v_0c 577 s, NOR2xp33 (L) at tt_0p285v_25c 831 s and INVx1 (L) there 56 s.
+
+TEST(JobCost, OrdersTheSessionsOfTheCiRun) {
+  using racorr::app::job_cost;
+  double nor3_nominal = job_cost(3, 6, 0.70), nor3_fast = job_cost(3, 6, 0.77);
+  double nor2_low = job_cost(2, 4, 0.285), inverter_low = job_cost(1, 2, 0.285);
+  EXPECT_GT(nor2_low, nor3_nominal);
+  EXPECT_LT(nor3_nominal, nor2_low);
+  EXPECT_GT(nor3_fast, inverter_low);
+  EXPECT_LT(inverter_low, nor3_fast);
+}
+
+TEST(JobCost, SupplyBelowFiftyMillivoltsCountsAsFifty) {
+  using racorr::app::job_cost;
+  EXPECT_EQ(job_cost(1, 2, 0.01), job_cost(1, 2, 0.05));
+  EXPECT_EQ(job_cost(1, 2, 0.0), 40.0);
+  EXPECT_GT(job_cost(1, 2, 0.049), job_cost(1, 2, 0.051));
+}
+
 }  // namespace

@@ -1,0 +1,64 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "app/statistical_steps.h"
+
+namespace {
+
+using racorr::app::statistical::tail_share;
+using racorr::app::statistical::TailFigures;
+
+// LIMIT
+// Sigma 0.2 gives a bound of 0.03; the written late minus mean is 0.5.
+
+TEST(TailShare, JustPastTheBoundOnEachSide) {
+  TailFigures late{10.5, std::nullopt, 10, 10, 10.4695, 0.2, true};
+  EXPECT_NEAR(tail_share(late).share, 0.0305 / 0.03, 1e-9);
+  late.quantile = 10.4705;
+  EXPECT_NEAR(tail_share(late).share, 0.0295 / 0.03, 1e-9);
+
+  TailFigures early{9.5, std::nullopt, 10, 10, 9.5305, 0.2, false};
+  EXPECT_NEAR(tail_share(early).share, 0.0305 / 0.03, 1e-9);
+  early.quantile = 9.5295;
+  EXPECT_NEAR(tail_share(early).share, 0.0295 / 0.03, 1e-9);
+}
+
+// WORST OF THE TWO MEANS
+// NAND2xp5 (L) tt_0p70v_25c A fall_transition of the CI run at 9ba989d: the written mean entry
+// passes, the control-variate mean, which verify takes once the ordering leaves the mean group
+// out, does not.
+
+TEST(TailShare, TheWorseMeanJudgesInBothOrders) {
+  TailFigures figures{20.6754, 19.7477, 19.7631, 19.7625, 20.7248, 0.269292, true};
+  auto worst = tail_share(figures);
+  EXPECT_NEAR(worst.share, 0.05 / (0.15 * 0.269292), 1e-4);
+  EXPECT_EQ(worst.mean, 19.7631);
+
+  std::swap(*figures.mean_entry, figures.cv_mean);
+  worst = tail_share(figures);
+  EXPECT_NEAR(worst.share, 0.05 / (0.15 * 0.269292), 1e-4);
+  EXPECT_EQ(worst.mean, 19.7631);
+
+  figures.mean_entry.reset();
+  figures.cv_mean = 19.7477;
+  EXPECT_NEAR(tail_share(figures).share, 0.0346 / (0.15 * 0.269292), 1e-4);
+}
+
+// PRECISION
+// Verify reads the figures as written (six significant digits), so a difference below that is no
+// difference.
+
+TEST(TailShare, FiguresAreTakenAsWritten) {
+  TailFigures late{10.5000004, std::nullopt, 10, 10, 10.47, 0.2, true};
+  EXPECT_NEAR(tail_share(late).share, 1.0, 1e-9);
+}
+
+TEST(TailShare, NoSigmaFails) {
+  TailFigures late{10.5, std::nullopt, 10, 10, 10.4, 0, true};
+  EXPECT_TRUE(std::isinf(tail_share(late).share));
+  late.sigma = std::nan("");
+  EXPECT_TRUE(std::isinf(tail_share(late).share));
+}
+
+}  // namespace

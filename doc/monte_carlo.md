@@ -69,7 +69,7 @@ The late value is deterministic, so the figures above compare only two means, an
 - The weight of a die for a table is `phi(z) / (0.5 phi(z - c_delay) + 0.5 phi(z - c_slew))` with the centres of the table's edge, so one set of dies serves the delay and the slew of every edge.
 - The weighted upper 3-sigma point is the `t` at which `sum w [T > t] / 100` reaches 0.135 %, joined linearly between the sorted values, and the lower one likewise. The point reported is the reference sweep's own run at +3 sigma plus the weighted point of the cell less the weighted point of the sweep `g` at each die's step `u . z` along the direction (`model::controlled_quantile`), so the noise of the weights falls on what the delay does off the direction; on the direction alone the point is the run itself. The effective count `(sum w)^2 / sum w^2` is reported.
 - A die whose output has not settled after the window doublings counts as above every settled die on the upper side and in neither count on the lower side. A die that still fails otherwise leaves the side undecided, and so does a reference sweep without its run at +4 (upper) or -4 sigma (lower), which the control variate needs past 3 sigma.
-- The written late minus mean and mean minus early at the reference entry must agree with the upper point minus the pair's control-variate mean and that mean minus the lower point within 15 % of the seed-11 control-variate cell sigma. The mean is the written mean entry where the mean view holds the table, else the seed-11 control-variate mean. A failed die leaves the check undecided. A table that misses or is undecided is left out of that view.
+- The written late minus mean and mean minus early at the reference entry must agree with the upper point minus the pair's control-variate mean and that mean minus the lower point within 15 % of the seed-11 control-variate cell sigma. In `racorr verify` the mean is the written mean entry where the mean library holds the group, else the seed-11 control-variate mean. `racorr char` judges every figure at the precision it is written with, and against both means, because the ordering check can still leave the mean group out when the libraries are written. A failed die leaves the check undecided. A table that misses or is undecided is left out of that view.
 
 For a linear response the plain weighted 3-sigma point of 100 dies has a standard error of about 0.055 sigma, and where the response has a pole 4.6 to 5 sigma out 0.22 to 0.38 sigma, so a correct design would fail the plain check in half of its upper checks (first review of the build, `doc/design_review.rst`); with the control variate the error falls to that of the part off the direction (`Importance.ControlledQuantileCutsTheNoiseOfTheWeights`). What remains is a bias where the delay curves off the direction (stacks, buffers near threshold), and the check leaves those late tables out.
 
