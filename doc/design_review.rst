@@ -16,7 +16,7 @@ Each row is a failing case found against the plan before design work, by reviewe
      - NOR3xp33 fall at TT, 25 C near threshold: a pole fitted to sampled shifts moves the late point by about 1.8 T between seeds against a bound of 0.05 T.
      - serious
      - Sensitivities by central differences on the typical netlist, ``A`` and ``mu`` fitted to a deterministic sweep at -3 to +3 sigma; Monte Carlo only for the mean and sigma.
-     - The early and late views carry no seed (``doc/statistical_views.md``, ``doc/reports/views_ci.md``). The seed pair (seeds 11 and 12) runs in CI for every cell of the sample at tt_0p285v_25c (L) and tt_0p335v_25c (R), and ``racorr verify`` fails on a difference above 15 % of sigma (``doc/reports/monte_carlo_ci.md``)
+     - The early and late views carry no seed (``doc/statistical_views.md``, ``doc/reports/views_ci.md``). The seed pair (seeds 11 and 12) runs in CI for every cell of the sample at every corner, fresh and aged, and ``racorr verify`` fails on a difference above 15 % of sigma (``doc/reports/monte_carlo_ci.md``)
    * - DR-2
      - The alpha = 1 late point at low supply is about three times too slow, and a seed-against-seed check cannot see it.
      - serious
@@ -509,7 +509,7 @@ The choices made where the plan is silent (the reference point's tie rule, direc
      - The +3 sigma run is not the 99.865 % point of NOR3xp33 (L) rise near threshold: 400 dies at (80 ps, 2.88 fF) of tt_0p285v_25c give 679.8 ps against the run's 654.8 ps (+0.40 of the cell sigma) for the delay and 1074.0 against 1025.3 ps (+0.51) for the slew, because the three-PMOS stack curves off the direction.
      - serious
      - Not taken in this build. The tail check leaves such tables out of the late view, with the figure on ``signoff/pending``. The reviewer's fix, the second-order term off the direction added to each addition, or a search for the most probable point, changes the method and needs its own review.
-     - the tail check in CI; ``project:views:`` rows of ``signoff/pending``
+     - the tail check, which runs in CI at every corner of the sample, fresh and aged: in ``racorr age`` on the CI sample at 2086339 it judged 312 early and 312 late tables, and 31 early and 90 late tables fail it and are left out; ``project:views:`` rows of ``signoff/pending``
    * - 3
      - Any failed die left the whole table out; at a failure rate of 0.5 to 1 % that is 39 to 63 % of outputs.
      - medium
@@ -574,7 +574,7 @@ A first run of the CI sample with the build above left 18 mean tables out where 
      - With the control variate, 29 of 60 upper sides still miss by more than 0.15 sigma, every one with positive curvature off the direction (0.035 to 0.18 sigma of ``sum D_k sigma_k^2 (1 - u_k^2) / 2``): stacked rise arcs of NOR2 and NOR3, stacked fall arcs of NAND2, and HB1. The excess is +0.19 to +0.63 sigma. These late tables are optimistic, as DR-25 found.
      - serious
      - Not taken in this build: the additions would need the curvature off the direction, measured near plus and minus 3 sigma. The tail check leaves these late tables out, with the figure on ``signoff/pending``.
-     - the tail check in CI
+     - the tail check in CI at every corner of the sample, fresh and aged (case 2 of the review above gives its figures); ``project:views:`` rows of ``signoff/pending``
    * - 5
      - Where the +4 and +5 sweep runs both fail, the log join continued from the segment below +3 moves the controlled point by up to 0.067 sigma.
      - minor

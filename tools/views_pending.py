@@ -41,7 +41,7 @@ def short_reason(text):
     return reason.split(":")[0]
 
 
-def rows_of(rows, commit, aged=False):
+def rows_of(rows, commit, aged=False, verb="char"):
     by_pair = {}
     for row in rows:
         for side in ("early", "late", "mean"):
@@ -51,7 +51,7 @@ def rows_of(rows, commit, aged=False):
     lines = []
     for (cell, corner), items in sorted(by_pair.items()):
         key = f"project:views:{cell}/{'aged_' if aged else ''}{corner}"
-        source = "racorr age on the CI sample's aged corners" if aged else "racorr char on the CI sample"
+        source = "racorr age on the CI sample's aged corners" if aged else f"racorr {verb} on the CI sample"
         report = "aged_views.tsv" if aged else "views.tsv"
         lines.append(f"{key:<58}left out by {source} at {commit} (build/report/{report}): " + "; ".join(items))
     return lines
@@ -62,13 +62,14 @@ def main():
     parser.add_argument("--views", required=True, help="views.tsv written by racorr char")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--aged", action="store_true", help="the file is aged_views.tsv, whose rows key aged_<corner>")
+    parser.add_argument("--verb", choices=("char", "age"), default="char", help="the racorr verb that wrote the fresh views")
     arguments = parser.parse_args()
     try:
         rows = views_report.read_views(arguments.views)
     except (OSError, ValueError) as error:
         print(f"views pending: {error}", file=sys.stderr)
         return 1
-    print("\n".join(rows_of(rows, arguments.commit, arguments.aged)))
+    print("\n".join(rows_of(rows, arguments.commit, arguments.aged, arguments.verb)))
     return 0
 
 

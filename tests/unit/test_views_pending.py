@@ -29,6 +29,11 @@ class ViewsPending(unittest.TestCase):
         self.assertIn("(build/report/aged_views.tsv)", lines[0])
         self.assertIn("racorr age", lines[0])
 
+    def test_fresh_rows_name_the_verb_that_ran(self):
+        self.assertIn("left out by racorr char on the CI sample at abc1234", views_pending.rows_of(rows(), "abc1234")[0])
+        lines = views_pending.rows_of(rows(), "abc1234", verb="age")
+        self.assertIn("left out by racorr age on the CI sample at abc1234", lines[0])
+
     def test_undecided_mean_check(self):
         reason = ("left out: the mean check at offgrid_inner (15, 2.16) is undecided: its standard error is 0.31 of the "
                   "bound at 200 samples")

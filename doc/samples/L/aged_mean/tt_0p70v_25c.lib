@@ -36,7 +36,13 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_7x7_1) {
+  lu_table_template (delay_template_8x7_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (delay_template_7x7_2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -335,6 +341,67 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "6.16071, 8.92435, 14.2931, 24.854, 46.0399, 88.6961, 173.939", \
+            "7.62188, 10.377, 15.7842, 26.4236, 47.4807, 89.785, 175.074", \
+            "10.375, 13.4012, 18.8033, 29.5052, 50.6786, 92.7152, 177.323", \
+            "14.4051, 18.6024, 24.9554, 35.6614, 56.9413, 99.1928, 183.203", \
+            "20.4583, 26.2119, 34.9857, 47.9936, 69.3754, 111.813, 196.216", \
+            "29.9166, 37.6924, 49.7356, 67.7599, 94.0655, 136.843, 221.581", \
+            "45.3143, 55.8107, 72.102, 96.7569, 133.213, 186.201, 271.637", \
+            "71.2892, 85.4834, 107.449, 140.787, 190.798, 264.159, 370.178" \
+          );
+        }
+        rise_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.1939, 14.0779, 25.8506, 49.4177, 96.5309, 190.83, 379.337", \
+            "8.87582, 14.3623, 25.8545, 49.4093, 96.534, 190.803, 379.406", \
+            "10.9726, 15.9693, 26.7813, 49.6039, 96.5599, 190.769, 379.365", \
+            "15.457, 20.3483, 30.2485, 51.701, 97.0035, 190.834, 379.357", \
+            "21.9622, 28.6857, 39.0767, 58.8288, 101.516, 191.966, 379.402", \
+            "32.0635, 41.074, 55.1064, 76.4934, 115.91, 201.231, 382.089", \
+            "48.488, 60.4015, 79.1343, 107.851, 151.137, 230.253, 400.592", \
+            "75.8874, 92.0643, 116.924, 155.302, 213.324, 300.592, 458.851" \
+          );
+        }
+        cell_fall (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "4.99181, 7.09438, 11.188, 19.2887, 35.5714, 68.3367, 133.873", \
+            "6.19352, 8.31537, 12.4527, 20.597, 36.7684, 69.2969, 134.8", \
+            "7.72618, 10.5789, 14.9568, 23.1658, 39.4019, 71.6946, 136.766", \
+            "9.44615, 13.3859, 19.3297, 28.2381, 44.5852, 76.9995, 141.551", \
+            "10.9906, 16.404, 24.6423, 36.8145, 54.7923, 87.4437, 152.245", \
+            "11.4836, 18.9014, 30.2466, 47.1457, 71.7847, 107.926, 173.142", \
+            "8.94016, 19.072, 34.6326, 57.9011, 92.1106, 141.687, 214.084", \
+            "-0.969786, 12.8337, 34.0901, 65.9932, 113.193, 182.019, 281.366" \
+          );
+        }
+        fall_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "6.09328, 10.2065, 18.7733, 35.8946, 70.0968, 138.519, 275.397", \
+            "7.01558, 10.8496, 19.0078, 35.885, 70.085, 138.542, 275.339", \
+            "9.50619, 12.9165, 20.4767, 36.5639, 70.1462, 138.531, 275.394", \
+            "13.3597, 17.6776, 24.8203, 39.7422, 71.7657, 138.77, 275.599", \
+            "19.6561, 25.1409, 34.0419, 48.6213, 78.3844, 142.33, 276.051", \
+            "29.9897, 37.2727, 48.7396, 66.9016, 96.3782, 155.58, 282.929", \
+            "47.1789, 57.2446, 72.4996, 95.8941, 132.367, 191.504, 309.941", \
+            "76.1961, 90.3247, 111.415, 142.579, 189.972, 263.669, 382.282" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -386,7 +453,7 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -399,7 +466,7 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
             "53.9237, 60.873, 72.5152, 91.288, 120.56, 164.609, 231.337" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -412,7 +479,7 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
             "50.2355, 58.8832, 73.3667, 96.4382, 132.154, 191.326, 315.606" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -425,7 +492,7 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
             "-0.0617067, 6.83031, 17.9262, 34.9831, 60.6634, 99.7288, 162.768" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -665,7 +732,7 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -678,7 +745,7 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
             "30.6032, 33.6392, 38.5498, 47.037, 63.233, 95.3865, 159.396" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -691,7 +758,7 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
             "16.7073, 20.4339, 27.6913, 43.3345, 76.859, 146.097, 286.32" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
@@ -704,7 +771,7 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
             "63.1868, 66.1347, 70.8016, 78.2821, 91.2349, 116.006, 165.206" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \

@@ -292,152 +292,6 @@ library (racorr_L_late_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 4.401053011;
-        racorr_cell_rise_a : 13.71175198;
-        racorr_cell_rise_mu : 0.1318203832;
-        racorr_cell_rise_sigma : 0.01595267989;
-        racorr_rise_transition_t0 : 15.2784556;
-        racorr_rise_transition_a : 1.536512982;
-        racorr_rise_transition_mu : 0.4839865893;
-        racorr_rise_transition_sigma : 0.01417108334;
-        racorr_cell_fall_t0 : -90.60775018;
-        racorr_cell_fall_a : 282.8130679;
-        racorr_cell_fall_mu : -1.729346624;
-        racorr_cell_fall_sigma : 0.01113351265;
-        racorr_fall_transition_t0 : 14.50461333;
-        racorr_fall_transition_a : 1.219910779;
-        racorr_fall_transition_mu : 0.4673416371;
-        racorr_fall_transition_sigma : 0.01165569087;
-        cell_rise (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.34783, 9.46344, 13.5846, 21.7004, 37.9934, 70.7703, 136.316", \
-            "8.84066, 10.9656, 15.127, 23.3101, 39.4768, 71.9894, 137.212", \
-            "11.9278, 14.0886, 18.2535, 26.4867, 42.7715, 75.0538, 140.278", \
-            "16.8272, 19.7684, 24.5924, 32.8494, 49.2064, 81.6905, 146.943", \
-            "24.5152, 28.4602, 35.0353, 45.3853, 62.0581, 94.6506, 160.058", \
-            "37.4268, 42.4961, 51.1505, 65.2073, 86.8163, 120.439, 185.811", \
-            "60.2313, 66.7332, 77.8143, 96.1859, 125.426, 169.606, 237.324" \
-          );
-        }
-        rise_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.63378, 14.1336, 23.1461, 41.2134, 77.3237, 149.588, 293.947", \
-            "10.0605, 14.3382, 23.1837, 41.2209, 77.3211, 149.562, 293.961", \
-            "11.9018, 15.8116, 24.1344, 41.4775, 77.3641, 149.543, 293.967", \
-            "16.3581, 20.0431, 27.5326, 43.7921, 78.2497, 149.587, 293.94", \
-            "22.9541, 28.0948, 36.5011, 51.1904, 83.3873, 151.757, 293.967", \
-            "35.4075, 40.6752, 50.2305, 68.8673, 98.4558, 162.307, 298.253", \
-            "60.361, 67.1172, 78.3813, 95.0174, 133.983, 193.04, 319.965" \
-          );
-        }
-        cell_fall (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.26374, 8.18826, 11.98, 19.5245, 34.6083, 65.1037, 125.957", \
-            "7.26198, 9.1706, 12.9564, 20.4958, 35.5403, 66.4613, 126.752", \
-            "8.90291, 11.0819, 14.9304, 22.4065, 37.4299, 67.4765, 128.753", \
-            "11.3164, 14.038, 18.6102, 26.4501, 41.291, 71.1787, 131.645", \
-            "14.6153, 18.2988, 24.2271, 33.6978, 49.5477, 79.0588, 139.055", \
-            "19.1847, 24.1438, 32.1395, 44.5491, 63.888, 95.6903, 154.681", \
-            "25.7339, 32.3458, 43.0721, 59.828, 85.2774, 124.329, 188.032" \
-          );
-        }
-        fall_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.60153, 11.6, 19.6247, 35.6702, 67.8147, 132.111, 260.594", \
-            "8.06093, 11.9377, 19.787, 35.6987, 67.819, 132.121, 260.593", \
-            "9.69349, 13.1244, 20.6754, 36.2725, 67.9295, 132.128, 260.579", \
-            "13.0847, 16.5099, 23.5547, 38.2744, 69.2506, 132.573, 260.532", \
-            "20.3362, 23.7377, 30.4444, 44.4674, 73.6132, 135.206, 261.281", \
-            "33.2399, 37.4041, 44.6553, 58.2603, 86.2947, 144.088, 266.294", \
-            "55.9355, 61.4103, 70.7152, 86.2704, 113.936, 169.443, 284.606" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 4.903953552;
-        racorr_cell_rise_a : 13.21631326;
-        racorr_cell_rise_mu : 0.12450284;
-        racorr_cell_rise_sigma : 0.01608802575;
-        racorr_rise_transition_t0 : 15.26242635;
-        racorr_rise_transition_a : 1.234594445;
-        racorr_rise_transition_mu : 0.4802220855;
-        racorr_rise_transition_sigma : 0.0159884373;
-        racorr_cell_fall_t0 : 0.8508027441;
-        racorr_cell_fall_a : 16.43012372;
-        racorr_cell_fall_mu : 0.06699086965;
-        racorr_cell_fall_sigma : 0.01272172569;
-        racorr_fall_transition_t0 : 16.95398567;
-        racorr_fall_transition_a : 0.6358562528;
-        racorr_fall_transition_mu : 0.5130298859;
-        racorr_fall_transition_sigma : 0.009992163637;
-        cell_rise (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.56498, 8.78521, 13.0221, 21.216, 37.5575, 70.3336, 135.892", \
-            "7.98583, 10.1869, 14.4654, 22.7586, 39.0207, 71.5693, 136.875", \
-            "10.8484, 13.2323, 17.4713, 25.8292, 42.2322, 74.6041, 139.881", \
-            "15.1449, 18.4441, 23.648, 32.0561, 48.5502, 81.1493, 146.485", \
-            "21.9794, 26.395, 33.4992, 44.3474, 61.2681, 93.9783, 159.508", \
-            "33.4546, 39.2519, 48.6974, 63.4897, 85.7076, 119.625, 185.138", \
-            "53.3802, 61.0591, 73.5119, 93.1765, 123.472, 168.409, 236.487" \
-          );
-        }
-        rise_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.9854, 12.4945, 21.5119, 39.5696, 75.6724, 147.888, 292.212", \
-            "8.3435, 12.6342, 21.5204, 39.5484, 75.6737, 147.876, 292.204", \
-            "10.4599, 14.1255, 22.4481, 39.8085, 75.652, 147.871, 292.216", \
-            "15.0613, 18.8134, 26.0018, 42.1124, 76.5364, 147.813, 292.208", \
-            "21.5602, 26.824, 35.2521, 49.6673, 81.5906, 149.989, 292.19", \
-            "31.5501, 37.9042, 48.5757, 67.5577, 96.9437, 160.631, 296.417", \
-            "56.2412, 63.5333, 75.6973, 93.6091, 132.751, 191.675, 318.164" \
-          );
-        }
-        cell_fall (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.13958, 8.14024, 12.0011, 19.5624, 34.7102, 65.1581, 126.043", \
-            "7.38803, 9.39516, 13.3049, 20.9353, 35.9931, 66.2181, 127.008", \
-            "9.54755, 12.0093, 15.9717, 23.6619, 38.8245, 68.8618, 129.516", \
-            "12.4696, 15.7679, 21.0119, 29.1424, 44.3826, 74.5923, 135.241", \
-            "16.6797, 21.0454, 28.101, 39.004, 55.4959, 85.8155, 146.59", \
-            "22.899, 28.6666, 38.0151, 52.6873, 74.95, 108.213, 168.925", \
-            "32.3605, 39.9748, 52.3638, 71.8364, 101.827, 146.877, 213.766" \
-          );
-        }
-        fall_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.56658, 11.5884, 19.6297, 35.6753, 67.8131, 132.111, 260.593", \
-            "8.36399, 11.9618, 19.6705, 35.6803, 67.7942, 132.073, 260.585", \
-            "11.1591, 13.9905, 21.0042, 36.2037, 67.8418, 132.06, 260.591", \
-            "14.671, 18.6339, 25.2171, 39.1168, 69.2315, 132.106, 260.593", \
-            "21.7454, 25.773, 33.7146, 47.7219, 75.4598, 135.299, 260.859", \
-            "34.6001, 39.7762, 48.2407, 64.1041, 92.731, 147.832, 266.982", \
-            "57.7516, 64.7978, 76.1338, 93.3932, 124.858, 182.321, 292.899" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;

@@ -509,87 +509,6 @@ library (racorr_R_late_ss_0p63v_100c) {
           );
         }
       }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 8.590964901;
-        racorr_cell_rise_a : 46.67871697;
-        racorr_cell_rise_mu : 0.1571630475;
-        racorr_cell_rise_sigma : 0.01080480761;
-        racorr_rise_transition_t0 : 42.6290667;
-        racorr_rise_transition_a : 7.795143378;
-        racorr_rise_transition_mu : 0.4119647856;
-        racorr_rise_transition_sigma : 0.009129726124;
-        racorr_cell_fall_t0 : 14.85461468;
-        racorr_cell_fall_a : 45.58905374;
-        racorr_cell_fall_mu : 0.1250109718;
-        racorr_cell_fall_sigma : 0.019229038;
-        racorr_fall_transition_t0 : 44.08698795;
-        racorr_fall_transition_a : 2.043511472;
-        racorr_fall_transition_mu : 0.4804761422;
-        racorr_fall_transition_sigma : 0.01908933711;
-        cell_rise (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "17.944, 26.1186, 42.2619, 74.626, 139.512, 269.102, 528.252", \
-            "19.2037, 27.4807, 43.6706, 75.8127, 140.413, 270.145, 529.296", \
-            "21.9331, 30.2906, 46.6325, 78.852, 143.462, 272.035, 531.441", \
-            "27.7932, 36.1158, 52.5433, 84.9896, 149.218, 277.469, 538.006", \
-            "37.8106, 48.0593, 64.5772, 97.1095, 161.689, 289.993, 546.34", \
-            "51.2336, 65.9827, 88.0219, 121.543, 186.236, 315.109, 571.552", \
-            "69.4002, 90.2076, 121.927, 167.804, 235.557, 364.555, 621.955", \
-            "95.602, 123.371, 167.486, 233.306, 327.201, 463.485, 721.198", \
-            "136.15, 172.247, 230.655, 321.755, 456.376, 646.073, 919.552" \
-          );
-        }
-        rise_transition (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "27.0161, 43.9807, 77.9175, 145.737, 281.505, 552.951, 1095.85", \
-            "27.0101, 43.9731, 77.9057, 145.733, 281.475, 552.996, 1095.91", \
-            "27.2367, 43.9462, 77.901, 145.77, 281.502, 552.937, 1095.97", \
-            "30.5596, 45.7415, 78.316, 145.737, 281.523, 552.935, 1095.51", \
-            "41.4713, 53.8997, 83.5171, 147.428, 281.497, 552.976, 1095.83", \
-            "58.4544, 74.535, 100.594, 158.937, 285.973, 552.705, 1095.96", \
-            "86.801, 107.939, 140.715, 194.41, 310.394, 563.035, 1096.01", \
-            "130.624, 161.111, 206.181, 273.634, 381.925, 612.281, 1116.49", \
-            "198.013, 242.701, 308.585, 402.394, 539.543, 756.954, 1218.62" \
-          );
-        }
-        cell_fall (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "16.9037, 24.2679, 38.6539, 67.5508, 125.68, 241.595, 473.39", \
-            "18.5269, 26.0418, 40.5582, 69.1692, 126.701, 243.057, 474.86", \
-            "21.931, 29.571, 44.305, 73.1026, 130.2, 244.905, 477.728", \
-            "29.1953, 36.8366, 51.7281, 80.8313, 138.126, 252.217, 484.033", \
-            "43.48, 51.9018, 66.7747, 96.0777, 153.87, 268.151, 496.216", \
-            "66.4308, 78.9989, 97.3007, 126.703, 184.8, 299.965, 528.367", \
-            "103.397, 122.168, 149.547, 187.843, 246.641, 362.278, 592.202", \
-            "164.557, 192.131, 232.844, 290.182, 368.771, 486.499, 717.254", \
-            "269.623, 309.088, 368.519, 453.766, 571.44, 730.679, 966.3" \
-          );
-        }
-        fall_transition (delay_template_9x7_2) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "21.3882, 35.3674, 63.3647, 119.31, 231.188, 454.97, 902.523", \
-            "21.3863, 35.3838, 63.3617, 119.33, 231.17, 455.062, 902.619", \
-            "21.3987, 35.3902, 63.3406, 119.34, 231.231, 454.9, 902.775", \
-            "22.7068, 35.8551, 63.3784, 119.352, 231.256, 455.048, 901.827", \
-            "30.3702, 40.7705, 66.2375, 119.884, 231.31, 454.951, 902.725", \
-            "46.5957, 57.5063, 78.2991, 126.908, 232.947, 455.217, 902.878", \
-            "72.8827, 88.4888, 111.931, 152.922, 249.219, 459.133, 903.057", \
-            "113.926, 137.84, 171.833, 220.734, 302.496, 492.188, 913.046", \
-            "177.157, 214.659, 267.067, 338.121, 438.346, 601.844, 981.43" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;

@@ -2,7 +2,7 @@
 
 racorr characterises ASAP7 standard cells from the nominal supply down to the device threshold and writes NLDM Liberty that OpenSTA and Yosys read. Every table entry comes from our own ngspice runs of the kit's extracted cell netlists through `bsimcmg.osdi` and the kit's `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm`. The project then measures how far static timing with those libraries can be trusted against transistor-level Monte Carlo, fresh and after NBTI aging.
 
-This release writes the typical, mean, early and late views, fresh and NBTI-aged. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, runs 200 Monte Carlo samples at the reference point of every cell and corner and a second seed with 200 importance-sampled tail dies at the near-threshold corners, runs the same views again at two corners of L with every PMOS aged by 10 years of NBTI stress, signs off the typical views (fresh and aged) and the mean views at the kit corners, and checks the mean, early and late views with `racorr verify` (`doc/reports/ci_sample.md`, `doc/reports/views_ci.md`, `doc/reports/monte_carlo_ci.md`, `doc/reports/aging_ci.md` and `doc/reports/aged_views_ci.md` have the latest runs). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). Fall-out, paths and the whole-path check of `racorr verify` are listed in `signoff/pending` until they are built.
+This release writes the typical, mean, early and late views, fresh and NBTI-aged. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, runs 200 Monte Carlo samples at the reference point of every cell and corner and a second seed with 200 importance-sampled tail dies at every corner, runs the same views again at two corners of L with every PMOS aged by 10 years of NBTI stress, signs off the typical views (fresh and aged) and the mean views at the kit corners, and checks the mean, early and late views with `racorr verify` (`doc/reports/ci_sample.md`, `doc/reports/views_ci.md`, `doc/reports/monte_carlo_ci.md`, `doc/reports/aging_ci.md` and `doc/reports/aged_views_ci.md` have the latest runs). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). Fall-out, paths and the whole-path check of `racorr verify` are listed in `signoff/pending` until they are built.
 
 ## Set-up
 

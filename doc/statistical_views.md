@@ -10,7 +10,7 @@ A shifted run takes the window, time step and method with which the typical run 
 
 ## Sensitivity lattice and directions
 
-The lattice holds every second index of each axis, the last always included (a 7-point axis gives 0, 2, 4, 6 and an 8-point axis 0, 2, 4, 6, 7), so the four table corners are on it and every grid point is a lattice point or next to one. At every lattice point each device runs at plus and minus its own sigma in every window (two transients a device and output), and central differences give `B_k` and `D_k` of every delay and every slew of every edge. Device sigma comes from the flavour's three-fin reference and scales by the square root of the fin ratio (`DeviceSigma`).
+The lattice holds every second index of each axis, the last always included (a 7-point axis gives 0, 2, 4, 6 and an 8-point axis 0, 2, 4, 6, 7), so the four table corners are on it and every grid point is a lattice point or next to one. At every lattice point each device runs at plus and minus its own sigma in every window (two transients a device and output), and central differences give `B_k` and `D_k` of every delay and every slew of every edge. Device sigma is set per polarity on the flavour's three-fin reference device: 3 sigma is the gate shift at which that device loses 10 % of its drain current at |Vgs| = |Vds| = the nominal supply, TT, 25 C (NBTI-Aware Statistical Circuit Delay Assessment, section "Effect of NBTI Aging On Statistical Circuit Delay"). The CI run of `tests/check.sh` at commit 9ba989d gives one sigma of 14.43 mV (NMOS) and 13.61 mV (PMOS) in L and 11.23 mV (NMOS) and 10.56 mV (PMOS) in R (its `build/report/char.md`). A device of `n` fins takes the reference sigma times `sqrt(3 / n)` (`DeviceSigma`).
 
 For each delay and each slew of each edge the lattice point has its direction `u_k = B_k sigma_k / S` in units of device sigma and its effective sigma `S / sum |B_j|`, with `S = sqrt(sum B_k^2 sigma_k^2)`. At a grid point off the lattice both are interpolated bilinearly in index space from the four lattice points around it, and `u` is normalised again. Where the interpolated `u` is the zero vector the point has no spread, and its early and late entries equal typical. Where a lattice point's sensitivity run failed, the grid points that need it have no direction and their tables are left out.
 
@@ -58,7 +58,7 @@ A timing group with any table left out of a view is left out of that view whole,
 | `build/lib/<flavour>/{early,late}/<corner>.lib` | the views, with `define (racorr_<table>_<t0, a, mu, sigma>, timing, float)` and the values of the reference point in every timing group (`t0` in the library's time unit and from the ramp start, `a` in volts times that unit, `mu` and `sigma` in volts) |
 | `build/model/<flavour>/<corner>/<cell>.csv` | the device sigmas; per table and grid point the typical value, `T'`, sigma, the runs at -3 and +3 sigma, the model (`linear`, `outside_model`, `t0`, `a`, `mu`) and both additions; `B_k`, `D_k`, `w_k` and `u_k` at the lattice points; the reference sweep, the model's quality and its PDF and CDF at 64 points from -3 to +3 sigma |
 | `build/model/<flavour>/<corner>/<cell>.playback.csv` | the ngspice values at every play-back point (-3 sigma, 0, +3 sigma) and the angle between the point's own and the interpolated direction |
-| `build/model/<flavour>/<corner>/<cell>.tail.csv` | at the pair corners, the weighted 3-sigma points of the tail dies with the reference sweep as control variate, their count, failures and effective count |
+| `build/model/<flavour>/<corner>/<cell>.tail.csv` | where the pair runs, the weighted 3-sigma points of the tail dies with the reference sweep as control variate, their count, failures and effective count |
 | `build/report/views.tsv` | per table at the reference point: `t0`, `A`, `mu`, sigma, `Vgs - mu - 3 sigma`, the quality, the grid points outside the model, the worst play-back of each view with its point, the largest angle, the tail figures and the session cost |
 
 `racorr verify` reads these files. It requires early < typical < late at every entry (equality only where the table's sigma is 0), compares the reference entry with the typical entry plus `A / (Vgs - mu -+ 3 sigma) - A / (Vgs - mu)` from the written attributes to print precision, recomputes every grid point's entry from its runs in the model file to print precision (the parabola's points where the point is marked), repeats the play-back from the written libraries and the play-back files, judges the tail figures at the pair corners, and runs OpenSTA and Yosys on every early and late library.
