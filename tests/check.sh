@@ -83,8 +83,9 @@ cat build/report/monte_carlo.md
 part "sign-off"
 echo "Open items (signoff/pending):"
 cat signoff/pending
-# The three runs build their fault copies on one core each, so they run side by side; each one's
-# output is printed whole when all have ended, and any that fails stops the check.
+# The three runs compile their fault copies on a third of the cores and characterise them on one
+# core each, so they run side by side; each one's output is printed whole when all have ended,
+# and any that fails stops the check.
 mkdir -p build/report
 signoff run signoff/racorr.toml -D flavour=L > build/report/signoff_L.txt 2>&1 & run_l=$!
 signoff run signoff/racorr.toml -D flavour=R > build/report/signoff_R.txt 2>&1 & run_r=$!

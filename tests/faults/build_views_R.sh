@@ -2,12 +2,8 @@
 # Remakes the typical, early and late views of the R cells of the CI sample at tt_0p70v_25c in a
 # copy of the project, clean or planted, in a build folder of their own.
 set -euo pipefail
-mkdir -p build
 
-# signoff runs a fault's command with OMP_NUM_THREADS=1, which GNU nproc honours, so nproc is 1
-# here and the copy compiles and characterises on one core.
-cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > build/fault.log 2>&1
-cmake --build build/fault --target racorr -j "$(nproc)" >> build/fault.log 2>&1
+bash tests/faults/compile_copy.sh
 
 # Sessions come from the copied build's cache. A fault that changes a deck or a file it includes
 # still misses it, because the key hashes both.
