@@ -4,6 +4,8 @@ alterparam win={{window}}
 {{load_changes}}
 reset
 {{shifts}}option method={{method}}
+stop after {{time_points}}
 tran {{max_step}} {{stop}} 0 {{max_step}}
 {{measures}}
+delete all
 destroy all

@@ -40,6 +40,8 @@ std::string model_file(const Context& context, const Lattice& lattice, const Gri
           row("point", "sigma", three.sigma);
           row("point", "minus3", three.minus / unit);
           row("point", "plus3", three.plus / unit);
+          row("point", "turn_minus3", entry.turn[kEarly] / unit);
+          row("point", "turn_plus3", entry.turn[kLate] / unit);
           row("point", "linear", three.kind == model::ThreePoint::Kind::linear ? 1 : 0);
           row("point", "outside_model", three.outside() ? 1 : 0);
           if (three.kind == model::ThreePoint::Kind::alpha) {

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 
 #include "app/statistical_steps.h"
@@ -90,6 +91,28 @@ Direction Lattice::direction(double row, double column, size_t sequence, bool sl
     result.unit.assign(value.size(), 0.0);
   }
   return result;
+}
+
+std::optional<std::array<double, 2>> Lattice::turn_share(double row, double column, size_t sequence, bool slew,
+                                                          size_t edge, std::string& problem) const {
+  try {
+    std::vector<double> value = turns.at(sequence)[slew].at(edge).at(row, column);
+    return std::array<double, 2>{value[0], value[1]};
+  } catch (const model::FitError& error) {
+    problem = std::string("no turn from the lattice: ") + error.what();
+  }
+  // The lattice points around the grid point, and why the first of them without a turn has none
+  auto around = [](const std::vector<size_t>& axis, double index, size_t at) {
+    return (double(at) <= index && std::none_of(axis.begin(), axis.end(), [&](size_t other) { return other > at && other <= index; })) ||
+           (double(at) >= index && std::none_of(axis.begin(), axis.end(), [&](size_t other) { return other < at && other >= index; }));
+  };
+  for (const auto& [key, reason] : turn_problems)
+    if (key[0] == sequence && key[1] == size_t(slew) && key[2] == edge && around(rows, row, key[3]) &&
+        around(columns, column, key[4])) {
+      problem += " (" + reason + ")";
+      break;
+    }
+  return std::nullopt;
 }
 
 // LATTICE

@@ -51,7 +51,7 @@ std::string playback_tag(size_t point, size_t sequence) {
 
 // PLAY-BACK RUNS
 // At each point the run with no shift and its own sensitivities, then -3 and +3 sigma along its own
-// directions.
+// directions and its own turn.
 Playback run_playback(Context& context, const Lattice& lattice) {
   const GridRun& grid = context.grid;
   Playback playback;
@@ -78,6 +78,9 @@ Playback run_playback(Context& context, const Lattice& lattice) {
     add_directed_specs(context, base, own[base.tag], {-3, 3}, specs);
   }
   Runs ended = context.runner("playback", specs, context.failed);
+  std::vector<TurnPoint> turn_points;
+  for (const auto& base : playback.bases) turn_points.push_back({base, own.at(base.tag), playback.spreads.at(base.tag), playback.zero.at(base.tag)});
+  std::map<std::string, Turns> turns = run_turns(context, turn_points, ended, "playback_turn");
 
   // VALUES AND ANGLES
   std::ostringstream csv;
@@ -100,13 +103,15 @@ Playback run_playback(Context& context, const Lattice& lattice) {
         if (value.problem.empty() && !ended.at(prefix + end)[value.edge].ok)
           value.problem = std::string(": the run at ") + (end[0] == 'n' ? "-" : "+") + "3 sigma failed: " +
                           ended.at(prefix + end)[value.edge].problem;
+      const EdgeTurn& turn = turns.at(tag)[table.slew][value.edge];
+      if (value.problem.empty() && !turn.problem.empty()) value.problem = ": " + turn.problem;
       Direction interpolated = lattice.direction(point.row, point.column, table.sequence, table.slew, value.edge);
       if (value.problem.empty() && !interpolated.problem.empty()) value.problem = ": " + interpolated.problem;
       if (!value.problem.empty()) continue;
       value.ok = true;
       value.zero = value_of(zero_run[value.edge], table.slew) / context.unit;
-      value.run[kEarly] = value_of(ended.at(prefix + "n3")[value.edge], table.slew) / context.unit;
-      value.run[kLate] = value_of(ended.at(prefix + "p3")[value.edge], table.slew) / context.unit;
+      value.run[kEarly] = (value_of(ended.at(prefix + "n3")[value.edge], table.slew) + turn.turn[kEarly]) / context.unit;
+      value.run[kLate] = (value_of(ended.at(prefix + "p3")[value.edge], table.slew) + turn.turn[kLate]) / context.unit;
       // A zero vector on one side only is a direction lost, reported as a right angle.
       value.angle = direction.spread() != interpolated.spread() ? 90 : model::angle_degrees(direction.unit, interpolated.unit);
       csv << context.arc_fields(table) << "," << point.name << "," << liberty::format_value(point.slew) << ","

@@ -36,11 +36,59 @@ std::string where(const Context& context, size_t i, size_t j) {
   return "(" + sim::number(context.grid.slews[i]) + ", " + sim::number(context.grid.loads[j]) + ")";
 }
 
+// TURN AT THE LATTICE POINTS
+// Each lattice point's turn goes into a field as a share of its T', so a grid point between lattice
+// points takes the spread turn times its own T'.
+void turn_lattice(Context& context, Lattice& lattice,
+                  const std::map<std::string, std::array<std::vector<Direction>, 2>>& directions, const Runs& along) {
+  const GridRun& grid = context.grid;
+  std::vector<TurnPoint> points;
+  for (size_t i : lattice.rows)
+    for (size_t j : lattice.columns)
+      for (size_t k = 0; k < context.sequences; ++k) {
+        std::string tag = sim::point_tag(i, j, k);
+        points.push_back({grid.used.at(tag), directions.at(tag), lattice.spreads.at(tag), grid.results.at(tag)});
+      }
+  std::map<std::string, Turns> turns = run_turns(context, points, along, "turn");
+
+  lattice.turns.clear();
+  lattice.point_turns = turns;
+  for (size_t k = 0; k < context.sequences; ++k) {
+    std::array<std::vector<model::LatticeField>, 2> quantities;
+    for (int slew = 0; slew < 2; ++slew)
+      quantities[slew].assign(context.windows(k), model::LatticeField(lattice.rows, lattice.columns, 2));
+    lattice.turns.push_back(quantities);
+  }
+  for (size_t a = 0; a < lattice.rows.size(); ++a)
+    for (size_t b = 0; b < lattice.columns.size(); ++b)
+      for (size_t k = 0; k < context.sequences; ++k) {
+        std::string tag = sim::point_tag(lattice.rows[a], lattice.columns[b], k);
+        const std::vector<EdgeResult>& centre = grid.results.at(tag);
+        double offset = context.offset(grid.slews[lattice.rows[a]] * context.unit);
+        for (int slew = 0; slew < 2; ++slew)
+          for (size_t e = 0; e < centre.size(); ++e) {
+            const EdgeTurn& turn = turns.at(tag)[slew][e];
+            if (!turn.problem.empty()) {
+              lattice.turn_problems[{k, size_t(slew), e, lattice.rows[a], lattice.columns[b]}] = turn.problem;
+              continue;
+            }
+            double scale = centre[e].ok ? value_of(centre[e], slew) + (slew ? 0 : offset) : 0;
+            if (!(scale > 0)) {
+              lattice.turn_problems[{k, size_t(slew), e, lattice.rows[a], lattice.columns[b]}] =
+                  "T' of the run with no shift is not positive";
+              continue;
+            }
+            lattice.turns[k][slew][e].set(a, b, {turn.turn[kEarly] / scale, turn.turn[kLate] / scale});
+          }
+      }
+}
+
 }  // namespace
 
 // SHIFTED RUNS
-// Four transients a grid point and output: -3 and +3 sigma on the delay and on the slew directions.
-GridModels shifted_runs(Context& context, const Lattice& lattice) {
+// Four transients a grid point and output: -3 and +3 sigma on the delay and on the slew directions,
+// then the turn at the lattice points.
+GridModels shifted_runs(Context& context, Lattice& lattice) {
   const GridRun& grid = context.grid;
   std::vector<PointSpec> specs;
   std::map<std::string, std::array<std::vector<Direction>, 2>> directions;
@@ -52,6 +100,7 @@ GridModels shifted_runs(Context& context, const Lattice& lattice) {
         add_directed_specs(context, base, directions[base.tag], {-3, 3}, specs);
       }
   Runs found = context.runner("shifted", specs, context.failed);
+  turn_lattice(context, lattice, directions, found);
 
   // MODEL
   GridModels models;
@@ -80,7 +129,16 @@ GridModels shifted_runs(Context& context, const Lattice& lattice) {
             problem = "the run at " + std::string(side == kLate ? "+" : "-") + "3 sigma at " + where(context, i, j) +
                       " failed: " + run.problem;
           runs[side] = value_of(run, table.slew) + offset;
+          entry.along[side] = runs[side];
         }
+        std::string turn_problem;
+        auto share = lattice.turn_share(double(i), double(j), table.sequence, table.slew, entry.edge, turn_problem);
+        if (problem.empty() && !share) problem = "at " + where(context, i, j) + ": " + turn_problem;
+        for (int side : {kEarly, kLate})
+          if (share) {
+            entry.turn[side] = (*share)[side] * entry.scale;
+            runs[side] += entry.turn[side];
+          }
         if (problem.empty()) {
           try {
             entry.model = model::three_point(runs[kEarly], entry.scale, runs[kLate], entry.direction.sigma);
@@ -94,6 +152,15 @@ GridModels shifted_runs(Context& context, const Lattice& lattice) {
         }
         entry.addition[kEarly] = entry.model->early() - entry.scale;
         entry.addition[kLate] = entry.model->late() - entry.scale;
+        // Outside the model each tail of the parabola also rests on the other side's run, so each
+        // side takes its own turned run and the other side's run along u.
+        if (entry.model->outside()) {
+          entry.addition[kEarly] =
+              model::parabola_quantile(runs[kEarly], entry.scale, entry.along[kLate], model::kLowerTail) - entry.scale;
+          entry.addition[kLate] =
+              model::parabola_quantile(entry.along[kEarly], entry.scale, runs[kLate], 1 - model::kLowerTail) -
+              entry.scale;
+        }
         // A parabola whose vertex lies near zero shift, or a spread below the sixth digit, can put a
         // written 3-sigma entry on or past typical, which the ordering of the views forbids. The
         // entries are compared as the library prints them.
@@ -133,9 +200,9 @@ ReferenceSweep reference_sweep(Context& context, const Lattice& lattice, const G
     if (!entry.model) continue;
     double offset = entry.scale - entry.value;
     std::map<double, double>& nodes = sweep.nodes[t];
-    nodes[-3] = entry.model->minus;
+    nodes[-3] = entry.along[kEarly];
     nodes[0] = entry.scale;
-    nodes[3] = entry.model->plus;
+    nodes[3] = entry.along[kLate];
     std::string tag = sim::point_tag(i, j, table.sequence) + (table.slew ? "t" : "d");
     for (double s : steps) {
       const EdgeResult& run = found.at(tag + step_tag(s))[entry.edge];

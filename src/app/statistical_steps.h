@@ -96,6 +96,13 @@ struct Direction {
 };
 Direction own_direction(const EdgeSpread& spread, const std::vector<double>& device_sigma);
 
+struct EdgeTurn {
+  double turn[2] = {0, 0};                  // seconds: early <= 0, late >= 0
+  std::array<std::vector<double>, 2> unit;      // each side's turned direction, device sigmas
+  std::array<std::vector<double>, 2> gradient;  // at -3 u and +3 u, seconds a device sigma
+  std::string problem;                      // why the edge has no turn here
+};
+
 struct Lattice {
   std::vector<size_t> rows, columns;  // grid indices
   size_t reference_row = 0, reference_column = 0;
@@ -103,9 +110,16 @@ struct Lattice {
   // u and sigma of each [sequence][slew][edge], u_1 .. u_K then sigma at each lattice point.
   std::vector<std::array<std::vector<model::LatticeField>, 2>> fields;
   std::map<std::string, std::string> problems;  // lattice point tag and quantity, why it has no direction
+  // Each side's turn as a share of T', early then late, of each [sequence][slew][edge].
+  std::vector<std::array<std::vector<model::LatticeField>, 2>> turns;
+  std::map<std::string, std::vector<std::vector<EdgeTurn>>> point_turns;  // by lattice point tag, [slew][edge]
+  std::map<std::array<size_t, 5>, std::string> turn_problems;  // [sequence, slew, edge, row, column] by grid index
 
   // At a grid point, whole or fractional, interpolated in index space and normalised again.
   Direction direction(double row, double column, size_t sequence, bool slew, size_t edge) const;
+  // The turn's shares at a grid point; empty with the reason where a lattice point has none.
+  std::optional<std::array<double, 2>> turn_share(double row, double column, size_t sequence, bool slew, size_t edge,
+                                                  std::string& problem) const;
 };
 Lattice lattice_sensitivities(Context& context);
 
@@ -124,12 +138,42 @@ struct GridEntry {
   double value = 0, scale = 0;  // typical table value and T', seconds
   Direction direction;
   std::optional<model::ThreePoint> model;  // empty without spread or where a run failed
+  double along[2] = {0, 0};                // T' of the runs at -3 and +3 sigma along u, seconds
+  double turn[2] = {0, 0};                 // seconds, signed
   double addition[2] = {0, 0};             // seconds, signed
   std::string problem[2];                  // why this point has no entry in early, late
 };
 using GridModels = std::map<GridPoint, std::vector<GridEntry>>;  // [table] at each grid point
 
-GridModels shifted_runs(Context& context, const Lattice& lattice);
+// TURN OFF THE DIRECTION
+// At a point with its runs at -3 and +3 sigma along u: each device at one sigma past +3 u
+// (probes, 2 K transients), the gradient there, and one run at each side's turned point (4
+// transients). The turn of a side is how far its turned run lies outside its run along u.
+struct TurnedUnits {
+  std::vector<double> upper, lower;                    // unit vectors in device sigmas; zero where the gradient is
+  std::vector<double> upper_gradient, lower_gradient;  // seconds a device sigma
+};
+// B_k and D_k at zero shift, T(3 u + e_k) - T(3 u) of each device, and T' at -3 u, 0 and +3 u.
+TurnedUnits turned_units(const std::vector<double>& first, const std::vector<double>& second,
+                         const std::vector<double>& differences, const std::vector<double>& device_sigma,
+                         const std::array<double, 3>& runs);
+// The turned run's value past the run along u on that side (late above, early below), else 0.
+double outer_part(double turned, double along, int side);
+std::string turn_tag(const std::string& base, bool slew, int side);  // "<base>dp3v", "<base>tn3v"
+
+using Turns = std::vector<std::vector<EdgeTurn>>;  // [slew][edge]
+using TurnedDirections = std::array<std::array<std::vector<Direction>, 2>, 2>;  // [slew][side][edge]
+struct TurnPoint {
+  PointSpec base;
+  std::array<std::vector<Direction>, 2> directions;  // u of the runs along the direction
+  Spreads spreads;                                   // B_k and D_k at zero shift
+  std::vector<EdgeResult> centre;                    // the run with no shift
+};
+// `along` holds each point's runs at -3 and +3 sigma along u.
+std::map<std::string, Turns> run_turns(Context& context, const std::vector<TurnPoint>& points, const Runs& along,
+                                       const std::string& name);
+
+GridModels shifted_runs(Context& context, Lattice& lattice);
 
 // The reference point along its own directions at s = -4, -2, -1, +1, +2, +4 and +5, joined with
 // the three runs of the model; quality is the model's worst residual at s = -2, -1, +1, +2 in

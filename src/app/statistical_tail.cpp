@@ -53,6 +53,15 @@ double dot(const std::vector<double>& one, const std::vector<double>& other) {
   return sum;
 }
 
+// The part of a gradient across the direction u; zero where the side has no gradient.
+std::vector<double> off_direction(const std::vector<double>& gradient, const std::vector<double>& unit) {
+  std::vector<double> across(unit.size(), 0.0);
+  if (gradient.size() != unit.size()) return across;
+  double along = dot(gradient, unit);
+  for (size_t k = 0; k < unit.size(); ++k) across[k] = gradient[k] - along * unit[k];
+  return across;
+}
+
 bool unsettled(const EdgeResult& edge) {
   return !edge.ok && edge.problem.rfind("output not settled by the window end", 0) == 0;
 }
@@ -94,7 +103,10 @@ TailShare tail_share(const TailFigures& figures) {
 
 // TAIL DIES
 // Around +3 and -3 sigma of the reference point, each edge window centred on its own delay
-// direction for the first half of the dies and on its own slew direction for the second half.
+// direction for the first half of the dies and on its own slew direction for the second half,
+// the turned direction of that side where its turn is not 0. The likelihood ratio keeps the
+// weighted point unbiased wherever the dies are centred, and a centre near the most probable point
+// keeps the effective count up.
 // A die whose output does not settle after the window doublings counts as above every settled
 // die; a die that still fails otherwise leaves the side undecided, because drawing another die in
 // its place would bias the weighted point wherever the failure depends on the die.
@@ -115,7 +127,8 @@ void pair_tails(Context& context, const Lattice& lattice, const GridModels& mode
       for (size_t e = 0; e < context.windows(k); ++e) {
         std::array<std::vector<double>, 2> centre;
         for (int slew = 0; slew < 2; ++slew) {
-          centre[slew] = lattice.direction(double(row), double(column), k, slew, e).unit;
+          const EdgeTurn& turn = lattice.point_turns.at(bases[k].tag)[slew][e];
+          centre[slew] = turn.problem.empty() && turn.turn[s] != 0 ? turn.unit[s] : lattice.direction(double(row), double(column), k, slew, e).unit;
           centre[slew].resize(context.device_count, 0.0);
           for (double& value : centre[slew]) value *= 3 * kSides[s].sign;
         }
@@ -157,8 +170,12 @@ void pair_tails(Context& context, const Lattice& lattice, const GridModels& mode
     }
     std::vector<double> unit = lattice.direction(double(row), double(column), table.sequence, table.slew, entry.edge).unit;
     unit.resize(context.device_count, 0.0);
+    const EdgeTurn& turn = lattice.point_turns.at(bases[table.sequence].tag)[table.slew][entry.edge];
     for (int s = 0; s < 2; ++s) {
       const auto& centre = centres[s][table.sequence][entry.edge];
+      // The gradient across u is trusted where the step it gave moved the side outward.
+      std::vector<double> across = off_direction(turn.problem.empty() && turn.turn[s] != 0 ? turn.gradient[s] : std::vector<double>(), unit);
+      double spread = std::sqrt(dot(across, across));
       std::vector<double> values, weights, above, responses, response_weights;
       size_t bad = 0;
       for (const Die& die : dies[s][table.sequence]) {
@@ -170,7 +187,7 @@ void pair_tails(Context& context, const Lattice& lattice, const GridModels& mode
         std::vector<double> z = plus(standard_die(context, seed, die.sample), centre[die.half]);
         double weight = model::mixture_weight(z, {centre[0], centre[1]});
         if (response) {
-          responses.push_back(response->at(dot(unit, z)) / context.unit);
+          responses.push_back((response->at(dot(unit, z)) + dot(across, z)) / context.unit);
           response_weights.push_back(weight);
         }
         if (run->ok) {
@@ -190,7 +207,9 @@ void pair_tails(Context& context, const Lattice& lattice, const GridModels& mode
       bool decided = undecided.empty();
       if (decided && entry.direction.spread()) {
         try {
-          double sweep_point = response->at(3 * kSides[s].sign) / context.unit;
+          double sweep_point = (spread > 0 ? response->quantile_with_spread(spread, s ? 1 - model::kLowerTail : model::kLowerTail)
+                                           : response->at(3 * kSides[s].sign)) /
+                               context.unit;
           quantile[s] = model::controlled_quantile(values, weights, above, responses, response_weights, sweep_point, s == 1);
           effective[s] = model::effective_count(weights);
         } catch (const std::domain_error& error) {

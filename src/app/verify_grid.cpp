@@ -24,9 +24,10 @@ using csv::trim;
 const char* kModelHeader = "record,pin,related_pin,when,table,slew,load,key,value";
 const std::vector<std::string> kModelRecords = {"device", "point", "sensitivity", "sweep", "quality", "pdf", "cdf"};
 const std::vector<std::string> kPointKeys = {"typical", "ramp_delay", "sigma", "minus3", "plus3", "linear",
-                                             "outside_model", "t0", "a", "mu", "early_addition", "late_addition"};
+                                             "outside_model", "t0", "a", "mu", "early_addition", "late_addition",
+                                             "turn_minus3", "turn_plus3"};
 const std::vector<std::string> kJudgedKeys = {"typical", "ramp_delay", "sigma", "minus3", "plus3", "linear",
-                                              "outside_model"};
+                                              "outside_model", "turn_minus3", "turn_plus3"};
 const std::vector<std::string> kSensitivityKeys = {"_b", "_d", "_weight", "_u"};
 const std::vector<std::string> kSweepKeys = {"s-4", "s-3", "s-2", "s-1", "s0", "s1", "s2", "s3", "s4", "s5"};
 
@@ -150,6 +151,10 @@ ModelFile parse_model(std::istream& input, const std::string& path, const std::s
       fail(name + " '" + fields[8] + "' is neither 0 nor 1");
       return;
     }
+    if (record == "point" && ((key == "turn_minus3" && value > 0) || (key == "turn_plus3" && value < 0))) {
+      fail(name + " '" + fields[8] + "' lies inside the run along the direction");
+      return;
+    }
     if (record == "point" && key == "sigma" && value < 0) {
       fail(name + " '" + fields[8] + "' is negative");
       return;
@@ -201,7 +206,18 @@ ExpectedEntry expected_entry(const ModelPoint& point, bool early, double picosec
     return result;
   }
   double minus = *point.value("minus3"), plus = *point.value("plus3");
+  double minus_rounding = print_precision(minus), plus_rounding = print_precision(plus);
   std::function<double(double, double, double)> addition;
+  if (*point.value("outside_model") != 0) {
+    // Each side's parabola takes the other side's run along u, without its turn.
+    if (early) {
+      plus_rounding += print_precision(*point.value("turn_plus3"));
+      plus -= *point.value("turn_plus3");
+    } else {
+      minus_rounding += print_precision(*point.value("turn_minus3"));
+      minus -= *point.value("turn_minus3");
+    }
+  }
   if (*point.value("outside_model") == 0) {
     addition = [early](double low, double zero, double high) { return (early ? low : high) - zero; };
     result.rule = early ? "typical + minus3 - ramp_delay" : "typical + plus3 - ramp_delay";
@@ -212,13 +228,14 @@ ExpectedEntry expected_entry(const ModelPoint& point, bool early, double picosec
     addition = [unit, probability](double low, double zero, double high) {
       return model::parabola_quantile(low * unit, zero * unit, high * unit, probability) / unit - zero;
     };
-    result.rule = std::string("typical + the parabola's ") + (early ? "lower" : "upper") + " 3-sigma quantile - ramp_delay";
+    result.rule = std::string("typical + the ") + (early ? "lower" : "upper") +
+                  " 3-sigma quantile of the parabola through this side's turned run - ramp_delay";
   }
   double nominal = addition(minus, ramp, plus);
   result.entry = typical + nominal;
-  result.tolerance += std::abs(addition(minus + print_precision(minus), ramp, plus) - nominal) +
+  result.tolerance += std::abs(addition(minus + minus_rounding, ramp, plus) - nominal) +
                       std::abs(addition(minus, ramp + print_precision(ramp), plus) - nominal) +
-                      std::abs(addition(minus, ramp, plus + print_precision(plus)) - nominal);
+                      std::abs(addition(minus, ramp, plus + plus_rounding) - nominal);
   return result;
 }
 
@@ -297,7 +314,8 @@ CheckResult check_grid_points(const LibraryView& library, const std::map<std::st
 
             // ROWS
             std::vector<std::string> needed = {"typical", "ramp_delay", "sigma"};
-            if (point.value("sigma").value_or(0) > 0) needed.insert(needed.end(), {"minus3", "plus3", "outside_model"});
+            if (point.value("sigma").value_or(0) > 0)
+              needed.insert(needed.end(), {"minus3", "plus3", "turn_minus3", "turn_plus3", "outside_model"});
             std::vector<std::string> missing;
             for (const auto& key : needed)
               if (!point.value(key)) missing.push_back(key);

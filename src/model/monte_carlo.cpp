@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 #include <boost/random/mersenne_twister.hpp>
@@ -104,6 +105,43 @@ double SweepResponse::mean() const {
 double SweepResponse::variance() const {
   double mean_value = mean();
   return normal_integral([&](double s) { return (at(s) - mean_value) * (at(s) - mean_value); });
+}
+
+double SweepResponse::quantile_with_spread(double spread, double probability) const {
+  if (!(probability > 0 && probability < 1))
+    throw std::invalid_argument("the probability " + std::to_string(probability) + " does not lie strictly between 0 and 1");
+  if (!(spread > 0) || !std::isfinite(spread))
+    throw std::invalid_argument("the spread " + std::to_string(spread) + " is not a positive finite number");
+
+  // SIMPSON NODES
+  // A step of 1/250 sigma resolves the normal CDF of the spread wherever g moves by less than
+  // about 40 spreads a sigma.
+  const int intervals = 6000;
+  const double low = -12, step = 24.0 / intervals;
+  std::vector<double> values(intervals + 1), weights(intervals + 1);
+  double least = std::numeric_limits<double>::infinity(), most = -least;
+  for (int n = 0; n <= intervals; ++n) {
+    double x = low + n * step;
+    values[n] = at(x);
+    least = std::min(least, values[n]);
+    most = std::max(most, values[n]);
+    double simpson = n == 0 || n == intervals ? 1 : n % 2 ? 4 : 2;
+    weights[n] = simpson * step / 3 * std::exp(-0.5 * x * x) / std::sqrt(2 * M_PI);
+  }
+  auto share_below = [&](double t) {
+    double sum = 0;
+    for (int n = 0; n <= intervals; ++n) sum += weights[n] * 0.5 * std::erfc(-(t - values[n]) / (spread * M_SQRT2));
+    return sum;
+  };
+
+  // BISECTION
+  double below = least - 12 * spread, above = most + 12 * spread;
+  const double resolution = 1e-10 * (above - below);
+  for (int round = 0; round < 200 && above - below > resolution; ++round) {
+    double middle = 0.5 * (below + above);
+    (share_below(middle) < probability ? below : above) = middle;
+  }
+  return 0.5 * (below + above);
 }
 
 Surrogate::Surrogate(SweepResponse direction, std::vector<SweepResponse> devices, std::vector<double> unit_direction)

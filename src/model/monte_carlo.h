@@ -29,6 +29,10 @@ class SweepResponse {
   double at(double s) const;
   double variance() const;  // over a standard normal s, by quadrature
   double mean() const;
+  // The value below which `probability` of g(x) + spread y falls, x and y independent standard
+  // normals, by quadrature over x and bisection. Throws std::invalid_argument where the
+  // probability is not strictly between 0 and 1 or the spread is not a positive finite number.
+  double quantile_with_spread(double spread, double probability) const;
 
  private:
   std::vector<double> steps_, values_;

@@ -145,9 +145,20 @@ std::string ArcSession::transient(const PointSpec& spec) const {
       {"method", spec.method},
       {"max_step", ps(spec.max_step)},
       {"stop", ps((last - first) * spec.window)},
+      {"time_points", std::to_string(time_point_limit((last - first) * spec.window, spec.max_step))},
       {"measures", measures.str()},
   }, "point.sp");
   return text;
+}
+
+// A transient stops after 20 times the time points that its stop time over its max step allows,
+// because gear can crawl on steps of a femtosecond without failing (a turned run at -3 sigma of
+// NOR3xp33 (L) at tt_0p70v_25c, 640 ps and 0.36 fF, whose run along the direction took 1.06 times
+// that count). The run then misses its later edges and takes the retry ladder.
+long long time_point_limit(double stop, double max_step) {
+  if (!(stop > 0) || !(max_step > 0)) throw std::invalid_argument("a transient needs a positive stop time and max step");
+  // The quotient of two binary fractions can land a hair above a whole number.
+  return 20 * static_cast<long long>(std::ceil(stop / max_step * (1 - 1e-12)));
 }
 
 // Each gate source steps to its next window's value just after the window starts, half a window

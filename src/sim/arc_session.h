@@ -94,6 +94,7 @@ struct PointSpec {
 };
 
 std::string point_tag(size_t slew_index, size_t load_index, size_t sequence);
+long long time_point_limit(double stop, double max_step);  // of one transient, by count
 std::string measure_name(const std::string& tag, size_t edge);  // m_<tag>_e<edge>
 bool all_ok(const std::vector<EdgeResult>& results);
 

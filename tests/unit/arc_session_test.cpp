@@ -115,6 +115,9 @@ TEST(ArcSession, EachOutputRunsItsOwnSequence) {
   EXPECT_NE(text.find("alterparam load_SN=5.76f"), std::string::npos) << text.substr(0, 400);
   EXPECT_NE(text.find("m_t_e24_v0 find v(SN) at=500p"), std::string::npos) << text.substr(0, 2000);
   EXPECT_NE(text.find(" 48000p 0 "), std::string::npos) << text.substr(0, 400);
+  // 48 ns at 1 ps a step is 48000 time points, and the transient stops after 20 times that.
+  EXPECT_NE(text.find("stop after 960000\ntran "), std::string::npos) << text.substr(0, 400);
+  EXPECT_NE(text.find("delete all\ndestroy all"), std::string::npos);
   EXPECT_NE(con.waveforms.at("A"), sn.waveforms.at("A"));
   fs::remove_all(folder);
 }
@@ -192,3 +195,14 @@ TEST(ArcSession, ChangedNetlistChangesTheKey) {
 }
 
 }  // namespace
+
+// TIME POINT LIMIT
+// A stop time that is not a whole number of max steps rounds up, and a missing step fails.
+
+TEST(TimePointLimit, TwentyTimesTheStepsOfTheStopTime) {
+  EXPECT_EQ(racorr::sim::time_point_limit(13717.5579e-12, 3.03587283e-12), 20 * 4519);
+  EXPECT_EQ(racorr::sim::time_point_limit(10e-12, 1e-12), 200);
+  EXPECT_EQ(racorr::sim::time_point_limit(10.001e-12, 1e-12), 220);
+  EXPECT_THROW(racorr::sim::time_point_limit(10e-12, 0), std::invalid_argument);
+  EXPECT_THROW(racorr::sim::time_point_limit(0, 1e-12), std::invalid_argument);
+}

@@ -3,6 +3,7 @@
 #include <cmath>
 
 #include "model/monte_carlo.h"
+#include "model/three_point.h"
 
 namespace {
 
@@ -262,3 +263,33 @@ TEST(MonteCarlo, HistogramOfNoSpreadHasOneBin) {
 }
 
 }  // namespace
+
+// QUANTILE WITH A SPREAD ACROSS THE DIRECTION
+// g(x) = 10 + 0.3 x with a spread of 0.4 across it is a normal of sigma 0.5, so its 3-sigma points
+// are 10 -+ 1.5. A response that turns over below zero shift keeps its lower tail near its least
+// value, not at g(-3).
+
+TEST(SweepSpread, StraightResponseGivesTheHandValue) {
+  racorr::model::SweepResponse line({-4, -2, -1, 0, 1, 2, 4, 5}, {8.8, 9.4, 9.7, 10, 10.3, 10.6, 11.2, 11.5}, 0,
+                                    racorr::model::SweepResponse::Join::linear);
+  EXPECT_NEAR(line.quantile_with_spread(0.4, 1 - racorr::model::kLowerTail), 11.5, 1e-6);
+  EXPECT_NEAR(line.quantile_with_spread(0.4, racorr::model::kLowerTail), 8.5, 1e-6);
+  EXPECT_NEAR(line.quantile_with_spread(1e-9, 1 - racorr::model::kLowerTail), 10.9, 1e-5);
+}
+
+TEST(SweepSpread, TurnedOverResponseKeepsItsLowerTailNearTheLeastValue) {
+  // g = 10 + 0.1 x^2 on whole steps, joined straight: g(-3) = 10.9 while g never falls below 10.
+  racorr::model::SweepResponse bowl({-4, -3, -2, -1, 0, 1, 2, 3, 4, 5}, {11.6, 10.9, 10.4, 10.1, 10, 10.1, 10.4, 10.9, 11.6, 12.5},
+                                    0, racorr::model::SweepResponse::Join::linear);
+  double lower = bowl.quantile_with_spread(0.01, racorr::model::kLowerTail);
+  EXPECT_GT(lower, 10 - 0.04);
+  EXPECT_LT(lower, 10.0);
+}
+
+TEST(SweepSpread, GarbledSpreadOrProbabilityFails) {
+  racorr::model::SweepResponse line({-1, 0, 1}, {9, 10, 11}, 0, racorr::model::SweepResponse::Join::linear);
+  EXPECT_THROW(line.quantile_with_spread(0, 0.5), std::invalid_argument);
+  EXPECT_THROW(line.quantile_with_spread(std::nan(""), 0.5), std::invalid_argument);
+  EXPECT_THROW(line.quantile_with_spread(0.1, 1), std::invalid_argument);
+  EXPECT_THROW(line.quantile_with_spread(0.1, 0), std::invalid_argument);
+}

@@ -12,6 +12,7 @@
 #include <string>
 
 #include "app/char_options.h"
+#include "liberty/writer.h"
 #include "app/verify.h"
 #include "app/verify_checks.h"
 #include "app/verify_views.h"
@@ -132,7 +133,7 @@ std::string point_rows(const std::string& table, const std::string& slew, const 
     return head + key + "," + text + "\n";
   };
   return row("typical", typical) + row("ramp_delay", ramp_delay) + row("sigma", 0.025) + row("minus3", minus3) +
-         row("plus3", plus3) + row("linear", 0) + row("outside_model", 0);
+         row("plus3", plus3) + row("turn_minus3", 0) + row("turn_plus3", 0) + row("linear", 0) + row("outside_model", 0);
 }
 
 // The case file's rows less those of one grid point of one table.
@@ -861,8 +862,8 @@ TEST(VerifyGridPoints, ReadsTheCaseFile) {
   std::map<std::string, ModelFile> files = case_models();
   const ModelPoint& point = point_of(files, "cell_fall", 20, 2);
   EXPECT_EQ(point.arc, kArc);
-  EXPECT_EQ(point.line, 821);
-  EXPECT_EQ(point.values.size(), 12u);
+  EXPECT_EQ(point.line, 873);
+  EXPECT_EQ(point.values.size(), 14u);
   EXPECT_DOUBLE_EQ(*point.value("typical"), 75);
   EXPECT_DOUBLE_EQ(*point.value("ramp_delay"), 87.5);
   EXPECT_DOUBLE_EQ(*point.value("minus3"), 80);
@@ -996,9 +997,55 @@ TEST(VerifyGridPoints, ParabolaPointTakesItsQuantiles) {
   value(late, "cell_rise", 1, 1) = 29;
   result = racorr::app::check_grid_points(late, files, &typical);
   ASSERT_EQ(result.misses.size(), 1u);
-  EXPECT_NE(result.misses[0].find("written 29, typical + the parabola's upper 3-sigma quantile - ramp_delay 30.27301"),
+  EXPECT_NE(result.misses[0].find("written 29, typical + the upper 3-sigma quantile of the parabola through this side's turned run - "
+                                    "ramp_delay 30.27301"),
             std::string::npos)
       << result.misses[0];
+
+  // A turn of -1 on the lower side: the late entry's parabola runs through the lower run along u
+  // (36.25), the early entry's through the turned one (35.25), and the upper run has no turn.
+  point.values["minus3"] = 35.25;
+  point.values["turn_minus3"] = -1;
+  double upper = racorr::model::parabola_quantile(36.25, 26.25, 35.25, 1 - racorr::model::kLowerTail) - 26.25;
+  double lower = racorr::model::parabola_quantile(35.25, 26.25, 35.25, racorr::model::kLowerTail) - 26.25;
+  EXPECT_GT(std::abs(upper - 10.27302), 0.05);
+  value(late, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + upper));
+  value(early, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + lower));
+  for (const LibraryView* library : {&early, &late}) {
+    result = racorr::app::check_grid_points(*library, files, &typical);
+    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  }
+  point.values["turn_minus3"] = 0;
+  result = racorr::app::check_grid_points(late, files, &typical);
+  EXPECT_EQ(result.misses.size(), 1u);
+
+  // The same on the upper side: the early entry's parabola runs through the upper run along u.
+  point.values["minus3"] = 35.25;
+  point.values["plus3"] = 35.25;
+  point.values["turn_plus3"] = 1;
+  lower = racorr::model::parabola_quantile(35.25, 26.25, 34.25, racorr::model::kLowerTail) - 26.25;
+  upper = racorr::model::parabola_quantile(35.25, 26.25, 35.25, 1 - racorr::model::kLowerTail) - 26.25;
+  value(late, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + upper));
+  value(early, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + lower));
+  for (const LibraryView* library : {&early, &late}) {
+    result = racorr::app::check_grid_points(*library, files, &typical);
+    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
+  }
+  point.values["turn_plus3"] = 0;
+  result = racorr::app::check_grid_points(early, files, &typical);
+  EXPECT_EQ(result.misses.size(), 1u);
+}
+
+TEST(VerifyGridPoints, TurnInsideTheRunAlongTheDirectionFails) {
+  std::string head = "point,Y,A,,cell_rise,5,0.5,";
+  for (const std::string& row : {head + "turn_plus3,-0.001\n", head + "turn_minus3,0.001\n"}) {
+    std::map<std::string, ModelFile> files = models_of(row);
+    const ModelFile& file = files.begin()->second;
+    ASSERT_EQ(file.problems.size(), 1u) << row;
+    EXPECT_NE(file.problems[0].find("lies inside the run along the direction"), std::string::npos) << file.problems[0];
+  }
+  std::map<std::string, ModelFile> files = models_of(head + "turn_plus3,0\n" + head + "turn_minus3,0\n");
+  EXPECT_TRUE(files.begin()->second.problems.empty());
 }
 
 TEST(VerifyGridPoints, TypicalOtherThanTheTypicalLibraryFails) {
@@ -1058,7 +1105,7 @@ TEST(VerifyGridPoints, MissingModelFileFails) {
 }
 
 TEST(VerifyGridPoints, GarbledLineFails) {
-  // Line 825 is the plus3 row of cell_fall at slew 20, load 2, whose rows begin on line 821.
+  // Line 877 is the plus3 row of cell_fall at slew 20, load 2, whose rows begin on line 873.
   std::string path = kCase + "garbled.csv";
   ModelFile file = racorr::app::read_model(path, kArc.cell);
   EXPECT_EQ(file.points.size(), 36u);
@@ -1067,9 +1114,9 @@ TEST(VerifyGridPoints, GarbledLineFails) {
     CheckResult result = racorr::app::check_grid_points(load(view), {{kArc.cell, file}}, &typical);
     EXPECT_EQ(result.checked, 35u);
     EXPECT_EQ(result.misses,
-              (std::vector<std::string>{"verify: miss: grid point: " + path + ":825: point plus3 '98.7x5' is not a "
+              (std::vector<std::string>{"verify: miss: grid point: " + path + ":877: point plus3 '98.7x5' is not a "
                                         "finite number",
-                                        "verify: miss: grid point: " + path + ":821: INVx1_ASAP7_75t_L pin Y related_pin "
+                                        "verify: miss: grid point: " + path + ":873: INVx1_ASAP7_75t_L pin Y related_pin "
                                         "A when \"\" cell_fall at slew 20, load 2: no point plus3"}));
   }
 }
@@ -1138,7 +1185,7 @@ TEST(VerifyGridPoints, GridValueOffTheAxesFails) {
   CheckResult result = racorr::app::check_grid_points(early, models_of(rows), nullptr);
   EXPECT_EQ(result.checked, 36u);
   ASSERT_EQ(result.misses.size(), 1u);
-  EXPECT_EQ(result.misses[0], "verify: miss: grid point: model.csv:1120: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
+  EXPECT_EQ(result.misses[0], "verify: miss: grid point: model.csv:1192: INVx1_ASAP7_75t_L pin Y related_pin A when \"\" "
                               "cell_rise: slew 7.5 is not on index_1 of case/lib/L/early/tt_0p70v_25c.lib");
 
   result = racorr::app::check_grid_points(early, models_of("point,Y,A,,fall_transition,20,3,typical,60\n"), nullptr);
@@ -2352,7 +2399,7 @@ TEST(Verify, GarbledModelLineFails) {
                 fs::copy_options::overwrite_existing);
   Outcome outcome = run_checks(build);
   EXPECT_EQ(outcome.status, 1);
-  EXPECT_NE(outcome.output.find("INVx1_ASAP7_75t_L.csv:825: point plus3 '98.7x5' is not a finite number"),
+  EXPECT_NE(outcome.output.find("INVx1_ASAP7_75t_L.csv:877: point plus3 '98.7x5' is not a finite number"),
             std::string::npos)
       << outcome.output;
   // The garbled row and the point it leaves without plus3, in each library

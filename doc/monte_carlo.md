@@ -65,13 +65,13 @@ At every corner of the run, or at those of `--pair-corners` where it names fewer
 
 The late value is deterministic, so the figures above compare only two means, and they would pass any late table. The pair seed therefore also runs 100 dies around `+3 sigma` and 100 around `-3 sigma` at the reference point, and weighs them by their likelihood ratio, so that their weighted distribution gives the independent seed's 3-sigma points.
 
-- A die is `z = z0 + c` in units of device sigma, with `z0` the pair seed's keyed standard normal draw of samples 1000 to 1099 (upper side) or 2000 to 2099 (lower side), so no plain sample of any seed shares it. Each edge window takes its own `c`: `+3 u` or `-3 u` with `u` the direction of its edge's delay for the first 50 dies and of its edge's slew for the other 50.
+- A die is `z = z0 + c` in units of device sigma, with `z0` the pair seed's keyed standard normal draw of samples 1000 to 1099 (upper side) or 2000 to 2099 (lower side), so no plain sample of any seed shares it. Each edge window takes its own `c`: `+3 v+` or `-3 v-`, the turned direction of that side (`doc/statistical_views.md`), of its edge's delay for the first 50 dies and of its edge's slew for the other 50, or `+3 u` and `-3 u` where the side's turn is 0. The likelihood ratio keeps the weighted point unbiased wherever the dies are centred, and a centre near the most probable point keeps the weights of the dies near the 3-sigma point even.
 - The weight of a die for a table is `phi(z) / (0.5 phi(z - c_delay) + 0.5 phi(z - c_slew))` with the centres of the table's edge, so one set of dies serves the delay and the slew of every edge.
-- The weighted upper 3-sigma point is the `t` at which `sum w [T > t] / 100` reaches 0.135 %, joined linearly between the sorted values, and the lower one likewise. The point reported is the reference sweep's own run at +3 sigma plus the weighted point of the cell less the weighted point of the sweep `g` at each die's step `u . z` along the direction (`model::controlled_quantile`), so the noise of the weights falls on what the delay does off the direction; on the direction alone the point is the run itself. The effective count `(sum w)^2 / sum w^2` is reported.
+- The weighted upper 3-sigma point is the `t` at which `sum w [T > t] / 100` reaches 0.135 %, joined linearly between the sorted values, and the lower one likewise. The control variate of a die is `S(z) = g(u . z) + w . z`, the sweep `g` along the direction at the die's step plus the part `w` of the side's gradient at `-3 u` or `+3 u` that lies across `u`, where the side's turn is not 0 (elsewhere `w` is 0, because a step that did not move the side outward gives no trusted gradient). Its own 3-sigma point is exact, the 0.135 % or 99.865 % point of `g(x) + |w| y` over independent standard normal `x` and `y` by quadrature and bisection (`SweepResponse::quantile_with_spread`), and the point reported is that value plus the weighted point of the cell less the weighted point of `S` (`model::controlled_quantile`). The noise of the weights then falls on what the delay does apart from its sweep and its linear part across `u`. Where `w` is 0 the point is the sweep's own run at 3 sigma, as with `g` alone. The effective count `(sum w)^2 / sum w^2` of all dies is reported; with centres 3 sigma out it is a few dies, because most weights are small, and it is not a measure of the check's noise.
 - A die whose output has not settled after the window doublings counts as above every settled die on the upper side and in neither count on the lower side. A die that still fails otherwise leaves the side undecided, and so does a reference sweep without its run at +4 (upper) or -4 sigma (lower), which the control variate needs past 3 sigma.
 - The written late minus mean and mean minus early at the reference entry must agree with the upper point minus the pair's control-variate mean and that mean minus the lower point within 15 % of the seed-11 control-variate cell sigma. In `racorr verify` the mean is the written mean entry where the mean library holds the group, else the seed-11 control-variate mean. `racorr char` judges every figure at the precision it is written with, and against both means, because the ordering check can still leave the mean group out when the libraries are written. A failed die leaves the check undecided. A table that misses or is undecided is left out of that view.
 
-For a linear response the plain weighted 3-sigma point of 100 dies has a standard error of about 0.055 sigma, and where the response has a pole 4.6 to 5 sigma out 0.22 to 0.38 sigma, so a correct design would fail the plain check in half of its upper checks (first review of the build, `doc/design_review.rst`); with the control variate the error falls to that of the part off the direction (`Importance.ControlledQuantileCutsTheNoiseOfTheWeights`). What remains is a bias where the delay curves off the direction (stacks, buffers near threshold), and the check leaves those late tables out.
+For a linear response the plain weighted 3-sigma point of 100 dies has a standard error of about 0.055 sigma, and where the response has a pole 4.6 to 5 sigma out 0.22 to 0.38 sigma, so a correct design would fail the plain check in half of its upper checks (first review of the build, `doc/design_review.rst`); with the control variate the error falls to that of the part that `S` does not carry (`Importance.ControlledQuantileCutsTheNoiseOfTheWeights`). On synthetic stacks and buffers near threshold the review of the turn found 0.08 to 0.25 sigma left with `g` alone (`doc/design_review.rst`), so a table near the bound can be left out or kept by chance.
 
 ## Histograms and files
 

@@ -1,6 +1,6 @@
 # Early and late views
 
-The early and late views are the typical tables plus a signed addition at every grid point, and that addition is a run of its own: the cell is run at -3 and +3 sigma along the most probable direction of the point, and the alpha = 1 model of NBTI-Aware Statistical Circuit Delay Assessment (equation 11) is taken through the three runs. `racorr char --views typical,early,late` builds them in the same run folder as the typical view, after the typical grid, and `racorr verify` checks what was written. This note describes the third revision of the method as built. Where it departs from `architecture.md` it says so, and the reviews are in `doc/design_review.rst`.
+The early and late views are the typical tables plus a signed addition at every grid point, and that addition comes from runs of its own: the cell is run at -3 and +3 sigma along the most probable direction of the point, each side is moved out by the turn that one step off that direction finds, and the alpha = 1 model of NBTI-Aware Statistical Circuit Delay Assessment (equation 11) is taken through the three values. `racorr char --views typical,early,late` builds them in the same run folder as the typical view, after the typical grid, and `racorr verify` checks what was written. This note describes the third revision of the method as built. Where it departs from `architecture.md` it says so, and the reviews are in `doc/design_review.rst`.
 
 ## Gate sources and runs
 
@@ -22,13 +22,24 @@ A table of a timing group without `when` reads, at each point, the edge of the s
 
 At every grid point the cell runs at `s = -3` and `s = +3`, once with every window on the direction of its edge's delay and once on the direction of its edge's slew, device `k` taking `s u_k sigma_k`. That is four transients a grid point and output.
 
-With `T'` the delay from the start of the input ramp (the slew itself for slews), `d1 = T'(0) - T'(-3 sigma)`, `d2 = T'(+3 sigma) - T'(0)` and `r = d2 / d1`, the three runs fix `T' = t0 + A / (Vgs - mu - x)` exactly. The pole lies at `Vgs - mu = 3 sigma (r + 1) / (r - 1)`, above `+3 sigma` for a response that bends up (`r > 1`) and below `-3 sigma` for one that flattens (`r < 1`), and both branches are kept. Where `|r - 1|` is below 1e-6 the model is the straight line through the runs, and the point's `t0`, `A` and `mu` are not written, because they have no finite value there. The bend is computed as `(d2 - d1) / ((d2 + d1) 3 sigma)`, which is the closed form without `r`, so a tiny `d1` does not overflow.
+## Turn off the direction
 
-Where `d1` and `d2` are not both positive (a slew at a slow input ramp can turn over in the shift), the point is outside the alpha = 1 model. Its early and late entries are then the 0.135 % and 99.865 % points of the parabola `T'(0) + b s + c s^2` through the three runs over a standard normal `s`, from the parabola's closed-form CDF by bisection, and the model file marks the point with `outside_model`. Where that puts the lower point above typical or the upper point below it (a parabola whose vertex lies within a few thousandths of a sigma of zero), the table is left out of that view, because every written early entry must lie below typical and every late entry above it.
+Where the gradient of a table is small and the response curves off `u` (an output slew at a slow ramp and a light load, a stack, a buffer), the largest value on the sphere of radius 3 lies off `u`, and the run at `+3 u` lies inside the 3-sigma point. At every lattice point we therefore take one Hasofer-Lind step from each side's run:
 
-The late addition at a grid point is its run at `+3 sigma` less `T'(0)`, and the early addition its run at `-3 sigma` less `T'(0)`, or the parabola's points outside the model. The late and early tables are typical plus these additions, so a static timer interpolates between the runs as it does in the typical table. A negative typical delay keeps a finite addition, because `T'` is measured from the start of the input ramp.
+- Probes. For the delay and for the slew, each device `k` runs once at `3 u + e_k` (one sigma of its own past `+3 u`), every edge window on its own `u`: `2 K` transients a lattice point and output.
+- Gradient. At `+3 u` it is `g+_k = T(3u + e_k) - T(3u) - D_k sigma_k^2 / 2` seconds a device sigma, the forward difference less the diagonal term that the zero-shift sensitivities give. At `-3 u` it is the gradient that a response with a quadratic `log T'` has there, `g-_k = T'(-3u) (2 B_k sigma_k / T'(0) - g+_k / T'(3u))`, so the lower side needs no probes. Near threshold `T'` grows by a factor a sigma, and a reflection in `T'` itself would turn the lower direction onto the upper one.
+- Turned runs. One run at `+3 v+` and one at `-3 v-` for the delay and for the slew, with `v+-` the normalised `g+-`: 4 transients a lattice point and output.
+- Turn. The late turn is `max(0, T(+3 v+) - T(+3 u))` and the early turn `min(0, T(-3 v-) - T(-3 u))`, so no entry lies inside its own run along `u`. Where `u` has no spread the turn is 0.
 
-At the reference point the cell also runs along its own directions at `s` = -4, -2, -1, +1, +2, +4 and +5 (fourteen transients an output), for the surrogate of the cell sigma (`doc/monte_carlo.md`). The model's worst residual against the runs at -2, -1, +1 and +2, in units of `max(5 %, 2 ps)` of the table value, is reported per table as its quality. It is printed, not gated, because the tables rest on the runs and not on the model.
+Each turn is stored as a share of `T'` of its lattice point and spread bilinearly in index space to the grid points between lattice points, then multiplied by that point's `T'`, as the mean addition is. A share keeps its sign, so every spread turn does too. Where a probe, a run at `-3 u` or a turned run of a lattice point failed, the grid points that need it have that table left out, with the run named.
+
+With `T'` the delay from the start of the input ramp (the slew itself for slews), the model's three values at a grid point are its run at `-3 u` plus the early turn, `T'(0)`, and its run at `+3 u` plus the late turn. With `d1 = T'(0) - T'(-3 sigma)`, `d2 = T'(+3 sigma) - T'(0)` and `r = d2 / d1` on these values, they fix `T' = t0 + A / (Vgs - mu - x)` exactly. The pole lies at `Vgs - mu = 3 sigma (r + 1) / (r - 1)`, above `+3 sigma` for a response that bends up (`r > 1`) and below `-3 sigma` for one that flattens (`r < 1`), and both branches are kept. Where `|r - 1|` is below 1e-6 the model is the straight line through the runs, and the point's `t0`, `A` and `mu` are not written, because they have no finite value there. The bend is computed as `(d2 - d1) / ((d2 + d1) 3 sigma)`, which is the closed form without `r`, so a tiny `d1` does not overflow.
+
+Where `d1` and `d2` are not both positive (a slew at a slow input ramp can turn over in the shift), the point is outside the alpha = 1 model. Its early and late entries are then the 0.135 % and 99.865 % points of a parabola `T'(0) + b s + c s^2` over a standard normal `s`, from the parabola's closed-form CDF by bisection, and the model file marks the point with `outside_model`. Each tail of a parabola also rests on the run of the other side, so the late entry takes the parabola through the lower run along `u` and the upper turned value, and the early entry the one through the lower turned value and the upper run along `u`. Where that puts the lower point above typical or the upper point below it (a parabola whose vertex lies within a few thousandths of a sigma of zero), the table is left out of that view, because every written early entry must lie below typical and every late entry above it.
+
+The late addition at a grid point is its run at `+3 sigma` plus the late turn less `T'(0)`, and the early addition its run at `-3 sigma` plus the early turn less `T'(0)`, or the parabolas' points outside the model. The late and early tables are typical plus these additions, so a static timer interpolates between the grid points as it does in the typical table. The written `t0`, `A` and `mu` of the reference point belong to the model through the turned values, and `sigma` stays the effective sigma along `u`. A negative typical delay keeps a finite addition, because `T'` is measured from the start of the input ramp.
+
+At the reference point the cell also runs along its own directions at `s` = -4, -2, -1, +1, +2, +4 and +5 (fourteen transients an output), for the surrogate of the cell sigma (`doc/monte_carlo.md`). The sweep's nodes at -3 and +3 are the runs along `u`, without the turn. The model's worst residual against the runs at -2, -1, +1 and +2, in units of `max(5 %, 2 ps)` of the table value, is reported per table as its quality. A late turn raises `r` and moves the pole towards +3 sigma, so the quality also shows how far the response off `u` departs from the one along it. It is printed, not gated, because the tables rest on the runs and not on the model.
 
 ## Play-back
 
@@ -43,11 +54,11 @@ Each table is played back at five or six points, placed by the grid alone:
 | `offgrid_inner` | midway in value between the reference row and the next | the same on the load axis |
 | `offgrid_last` | midway in value in the last interval | midway in value in the last interval |
 
-The three mid points are grid points midway between lattice points in both axes, where the direction is interpolated and the entry is its run along that direction. `next_to_corner` is the diagonal neighbour of the slowest-slew, lightest-load corner, which DR-13 asks to be played back; on an odd number of slews it is `mid_slow_light` and is not repeated, and on an even number it lies on a lattice row, midway between lattice columns. The two off-grid points also judge the interpolation between grid points. The plan names four points; `offgrid_inner` is added because the mean check needs two off-grid points, and `next_to_corner` after the second review of the build (`doc/design_review.rst`). At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, and then at plus and minus 3 sigma along that point's own directions, so a point costs `2 K + 5` transients an output. The written early and late tables, interpolated as static timing does, must agree with those runs within 5 % or 2 ps, and a table that misses is left out of that view. The angle between the point's own direction and the interpolated one is reported per table.
+The three mid points are grid points midway between lattice points in both axes, where the direction is interpolated and the entry is its run along that direction. `next_to_corner` is the diagonal neighbour of the slowest-slew, lightest-load corner, which DR-13 asks to be played back; on an odd number of slews it is `mid_slow_light` and is not repeated, and on an even number it lies on a lattice row, midway between lattice columns. The two off-grid points also judge the interpolation between grid points. The plan names four points; `offgrid_inner` is added because the mean check needs two off-grid points, and `next_to_corner` after the second review of the build (`doc/design_review.rst`). At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, then at plus and minus 3 sigma along that point's own directions, and then the point's own probes and turned runs, so a point costs `4 K + 9` transients an output. The written early and late tables, interpolated as static timing does, must agree with those runs plus the point's own turn within 5 % or 2 ps, and a table that misses is left out of that view. The bound is wider than most turns (0.54 ps at the reference point of NOR2xp33 (L) ff_0p77v_0c A fall_transition against 2 ps), so the play-back judges the spread turn only where the turn is large. The angle between the point's own direction and the interpolated one is reported per table.
 
 ## Pair tails
 
-At every corner of the run (`--pair-corners` names fewer) the pair seed also runs 200 importance-sampled dies at the reference point (`doc/monte_carlo.md`), and the written late minus mean and mean minus early must agree with the weighted 3-sigma points of those dies within 15 % of the cell sigma. A table that misses is left out of that view. This is the one check that compares the early and late values with the distribution they bound, because the play-back compares the tables with runs of the same construction, and `racorr verify` fails a corner whose early or late library holds a cell that has no pair. Where the response bends off the direction the one run at 3 sigma lies inside the 3-sigma point, so at the nominal and kit corners too many slew tables are left out (`project:method:tail-additions` on `signoff/pending`).
+At every corner of the run (`--pair-corners` names fewer) the pair seed also runs 200 importance-sampled dies at the reference point (`doc/monte_carlo.md`), and the written late minus mean and mean minus early must agree with the weighted 3-sigma points of those dies within 15 % of the cell sigma. A table that misses is left out of that view. This is the one check that compares the early and late values with the distribution they bound, because the play-back compares the tables with runs of the same construction, and `racorr verify` fails a corner whose early or late library holds a cell that has no pair. One step off the direction does not reach every 3-sigma point (a symmetric stack near threshold, whose gradient at `+3 u` lies along `u`, and a lower tail that turns over near zero shift), and those tables are left out (`project:method:tail-additions` on `signoff/pending`).
 
 ## What is written
 
@@ -56,15 +67,15 @@ A timing group with any table left out of a view is left out of that view whole,
 | output | contents |
 |---|---|
 | `build/lib/<flavour>/{early,late}/<corner>.lib` | the views, with `define (racorr_<table>_<t0, a, mu, sigma>, timing, float)` and the values of the reference point in every timing group (`t0` in the library's time unit and from the ramp start, `a` in volts times that unit, `mu` and `sigma` in volts) |
-| `build/model/<flavour>/<corner>/<cell>.csv` | the device sigmas; per table and grid point the typical value, `T'`, sigma, the runs at -3 and +3 sigma, the model (`linear`, `outside_model`, `t0`, `a`, `mu`) and both additions; `B_k`, `D_k`, `w_k` and `u_k` at the lattice points; the reference sweep, the model's quality and its PDF and CDF at 64 points from -3 to +3 sigma |
-| `build/model/<flavour>/<corner>/<cell>.playback.csv` | the ngspice values at every play-back point (-3 sigma, 0, +3 sigma) and the angle between the point's own and the interpolated direction |
+| `build/model/<flavour>/<corner>/<cell>.csv` | the device sigmas; per table and grid point the typical value, `T'`, sigma, the model's values at -3 and +3 sigma (`minus3`, `plus3`, each the run along `u` plus its turn), the turns (`turn_minus3`, `turn_plus3`), the model (`linear`, `outside_model`, `t0`, `a`, `mu`) and both additions; `B_k`, `D_k`, `w_k` and `u_k` at the lattice points; the reference sweep, the model's quality and its PDF and CDF at 64 points from -3 to +3 sigma |
+| `build/model/<flavour>/<corner>/<cell>.playback.csv` | the ngspice values at every play-back point (-3 sigma and +3 sigma each with the point's own turn, and 0) and the angle between the point's own and the interpolated direction |
 | `build/model/<flavour>/<corner>/<cell>.tail.csv` | where the pair runs, the weighted 3-sigma points of the tail dies with the reference sweep as control variate, their count, failures and effective count |
 | `build/report/views.tsv` | per table at the reference point: `t0`, `A`, `mu`, sigma, `Vgs - mu - 3 sigma`, the quality, the grid points outside the model, the worst play-back of each view with its point, the largest angle, the tail figures and the session cost |
 
-`racorr verify` reads these files. It requires early < typical < late at every entry (equality only where the table's sigma is 0), compares the reference entry with the typical entry plus `A / (Vgs - mu -+ 3 sigma) - A / (Vgs - mu)` from the written attributes to print precision, recomputes every grid point's entry from its runs in the model file to print precision (the parabola's points where the point is marked), repeats the play-back from the written libraries and the play-back files, judges the tail figures at the pair corners, and runs OpenSTA and Yosys on every early and late library.
+`racorr verify` reads these files. It requires early < typical < late at every entry (equality only where the table's sigma is 0), compares the reference entry with the typical entry plus `A / (Vgs - mu -+ 3 sigma) - A / (Vgs - mu)` from the written attributes to print precision, recomputes every grid point's entry from its values in the model file to print precision (the parabolas' points where the point is marked, each with the other side's turn taken off), taking the turns as written without spreading them again, repeats the play-back from the written libraries and the play-back files, judges the tail figures at the pair corners, and runs OpenSTA and Yosys on every early and late library.
 
 Every cell and timing group of the typical library that a view leaves out must stand on `signoff/pending` under the key `project:views:<cell>/<corner>`, with its measured error, or verify fails (`--pending` names another list). signoff simulates one netlist a cell and corner, so it cannot judge these tables, and `signoff/pending` holds the two views as `tool:` rows that name `racorr verify`.
 
 ## Cost
 
-A cell with `K` devices and one output, on a grid of `G` points with `L` lattice points, runs `2 K L` transients of sensitivities, `4 G` shifted runs, 14 for the reference sweep and `5 (2 K + 5)` or `6 (2 K + 5)` at the play-back points, before retries and window doublings. NOR3xp33 (`K = 6`) near threshold (`G = 77`, `L = 24`) needs 288 + 308 + 14 + 85 = 695, against 411 for the second revision.
+A cell with `K` devices and one output, on a grid of `G` points with `L` lattice points, runs `2 K L` transients of sensitivities, `4 G` shifted runs, `(2 K + 4) L` for the turn, 14 for the reference sweep and `5 (4 K + 9)` or `6 (4 K + 9)` at the play-back points, before retries and window doublings. NOR3xp33 (`K = 6`) near threshold (`G = 77`, `L = 24`) needs 288 + 308 + 384 + 14 + 165 = 1159, against 695 without the turn.
