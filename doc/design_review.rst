@@ -509,7 +509,7 @@ The choices made where the plan is silent (the reference point's tie rule, direc
      - The +3 sigma run is not the 99.865 % point of NOR3xp33 (L) rise near threshold: 400 dies at (80 ps, 2.88 fF) of tt_0p285v_25c give 679.8 ps against the run's 654.8 ps (+0.40 of the cell sigma) for the delay and 1074.0 against 1025.3 ps (+0.51) for the slew, because the three-PMOS stack curves off the direction.
      - serious
      - Not taken in this build. The tail check leaves such tables out of the late view, with the figure on ``signoff/pending``. The reviewer's fix, the second-order term off the direction added to each addition, or a search for the most probable point, changes the method and needs its own review.
-     - the tail check, which runs in CI at every corner of the sample, fresh and aged: in ``racorr age`` on the CI sample at 2086339 it judged 312 early and 312 late tables, and 31 early and 90 late tables fail it and are left out; ``project:views:`` rows of ``signoff/pending``
+     - the tail check, which runs in CI at every corner of the sample, fresh and aged: in ``racorr age`` on the CI sample at 433cc8b, with the turn off the direction, it judged 312 early and 312 late tables, and 34 early and 72 late tables fail it and are left out; ``project:views:`` rows of ``signoff/pending``
    * - 3
      - Any failed die left the whole table out; at a failure rate of 0.5 to 1 % that is 39 to 63 % of outputs.
      - medium
@@ -595,3 +595,78 @@ A first run of the CI sample with the build above left 18 mean tables out where 
      - medium
      - Not taken in this build. Writing every view with nine digits would keep them, and needs the typical views, the samples, the OpenSTA golden output and the print precision of ``racorr verify`` changed together. The tables stay on ``signoff/pending``.
      - ``project:views:`` rows of ``signoff/pending``
+
+Review of the turn off the direction
+------------------------------------
+
+The early and late entries were one run at -3 or +3 sigma along ``u``, and with the pair at every corner 121 of 624 judged sides of the CI sample missed the tail check (issue 26). The plan for one Hasofer-Lind step at the lattice points, spread to the grid as a share of ``T'``, was read before it was built by a reviewer with no part in it, who had the requirements, the plan, the method notes and the earlier reviews, and ran synthetic responses in Python (no ngspice, no racorr run). Figures in the first two columns are the reviewer's, from those synthetic responses, in units of the cell sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Symmetric stacks near threshold (NOR2 and NOR3 rise, NAND2 fall): the gradient at ``+3 u`` lies along ``u``, so the turn is 0, and the excess comes from the curvature of the level surface. On ``T = sum exp(0.3 z_k)`` over three devices the run at ``+3 u`` is -0.37 sigma from the 3-sigma point, the step -0.36 and a converged search -0.36.
+     - serious
+     - Not mended. The tail check leaves such late tables out, and they stand on ``signoff/pending`` with their figures. In ``racorr age`` on the CI sample at 433cc8b every near-threshold miss is still an upper side (46 of 192 judged, against 48 before the step).
+     - ``project:method:tail-additions`` and the ``project:views:`` rows of ``signoff/pending``
+   * - 2
+     - HB1xp67 near threshold (two stages with poles 4.8 and 5.5 sigma out): the run at ``+3 u`` is -0.78 sigma, the step -0.149, at the bound, so the tail check passes or fails by chance.
+     - serious
+     - As case 1.
+     - as case 1
+   * - 3
+     - The gradient at ``-3 u`` taken as ``2 b - g+`` is exact for a quadratic ``T'`` but turns the lower direction onto the upper one where ``T'`` grows by a factor a sigma: on ``exp(0.15 z1 + 0.05 z2 + 0.04 z1 z2)`` the early entry stays +0.415 sigma inside, against +0.019 with the true gradient at ``-3 u`` and +0.133 with a reflection of the gradient of ``log T'``.
+     - serious
+     - The reflection of the gradient of ``log T'`` is taken. Probes at ``-3 u`` (``2 K`` more transients a lattice point) are not, because of the CI time.
+     - ``Turn.LowerGradientOfAResponseThatGrowsByAFactorASigma``
+   * - 4
+     - One step is not enough on the lower side where the response bends strongly off ``u`` (+0.40 sigma left on ``exp(0.08 z1 + 0.03 z2 + 0.03 z1 z2)``), while on the upper side a converged search overshoots that response by +0.17 sigma and one step is within +0.016.
+     - medium
+     - Not taken. One step on both sides; a lower table that still misses is left out by the tail check.
+     - the ``project:views:`` rows of ``signoff/pending``
+   * - 5
+     - The tail check is too noisy to judge turned entries, because its control variate runs along ``u`` only: with 100 dies its spread is 0.136 sigma (stack), 0.245 (buffer) and 0.086 (mixed term) against the 0.15 bound. The reviewer's fix is a surrogate quadratic in ``log T'`` from central probes at the reference point.
+     - serious
+     - Partly taken. The tail dies are centred on each side's turned point where its turn is not 0, and the control variate adds the part of the side's gradient that lies across ``u``, whose exact 3-sigma point comes from quadrature. On NOR2xp33 (L) ff_0p77v_0c A fall_transition the pair seed's upper point is then 38.346 ps against 38.348 +- 0.05 ps from 960 plain dies, where the dies on ``u`` with ``g`` alone gave 38.057 ps. The quadratic surrogate is not built, so a table near the bound can still be left out or kept by chance (6 sides of the CI sample passed before the step and miss after it, by 1.01 to 2.19 of the bound).
+     - ``SweepSpread.*``; ``doc/monte_carlo.md``
+   * - 6
+     - The play-back cannot see the turn, because its bound of ``max(5 %, 2 ps)`` is wider than most turns (0.57 ps at NOR2xp33 (L) ff_0p77v_0c), and the reference point is a lattice point, so no check sees the spread turn.
+     - medium
+     - Not taken in this build. The play-back compares each point with its own turn, within the bound as before.
+     - ``doc/statistical_views.md`` states the limit
+   * - 7
+     - Outside the model the parabola's upper tail also rests on the lower node, so an early turn of -2 moves the late entry of nodes (4.5, 0, 5) from 5.452 to 5.020.
+     - medium
+     - Each side's parabola takes its own turned value and the other side's run along ``u``, in ``racorr char`` and in ``racorr verify``.
+     - ``VerifyGridPoints.ParabolaPointTakesItsQuantiles``
+   * - 8
+     - Where the spread is at the simulator's noise, the clamp at 0 turns the noise into an outward bias of about 0.4 of the noise.
+     - minor
+     - Not taken.
+     - none
+   * - 9
+     - ``racorr verify`` recomputes each entry from ``minus3`` and ``plus3``, which already hold the spread turn, so a fault in the spreading passes.
+     - medium
+     - Not taken. The model file carries the turns, and ``doc/statistical_views.md`` says that verify takes them as written.
+     - none
+   * - 10
+     - Probes reach 3.7 to 3.9 sigma along the dominant device, near the pole of NOR3 fall near threshold, so a failed probe leaves out a table that passes today.
+     - minor
+     - Probes and turned runs take the retry ladder and window doublings of the shifted runs, and a lattice point whose probe failed names the run in the reason of the tables that need it.
+     - ``Turn.ShareIsSpreadBilinearlyInTheLastIntervalAndMissesWithoutACorner``
+   * - 11
+     - The new runs sit at or past 3 sigma, where transients are slowest, so the cost in seconds may exceed the count.
+     - medium
+     - Measured. ``racorr age`` on the CI sample at 433cc8b took 29 min 20 s on eight jobs against 22 to 25 min before, and 13,946 s of ngspice against 10,620 to 11,962 s. Its first run hung on a turned run that gear crawled through on femtosecond steps, so every transient now stops after 20 times its stop time over its max step in time points and takes the retry ladder.
+     - ``TimePointLimit.TwentyTimesTheStepsOfTheStopTime``; ``doc/reports/ci_sample.md``
+   * - 12
+     - A late turn alone raises ``r`` and moves the pole towards +3 sigma, which changes the written ``t0``, ``A`` and ``mu`` and the quality against the sweep along ``u``.
+     - minor
+     - Stated in ``doc/statistical_views.md``.
+     - ``doc/statistical_views.md``

@@ -219,21 +219,21 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -5.784144332;
-        racorr_cell_rise_a : 18.74684021;
-        racorr_cell_rise_mu : 0.2055670786;
+        racorr_cell_rise_t0 : -5.782493561;
+        racorr_cell_rise_a : 18.74649736;
+        racorr_cell_rise_mu : 0.2055679757;
         racorr_cell_rise_sigma : 0.01627451458;
-        racorr_rise_transition_t0 : -115.1593515;
-        racorr_rise_transition_a : 27.68567816;
-        racorr_rise_transition_mu : 0.2065633734;
+        racorr_rise_transition_t0 : -115.1588308;
+        racorr_rise_transition_a : 27.68557078;
+        racorr_rise_transition_mu : 0.2065635619;
         racorr_rise_transition_sigma : 0.01645219609;
         racorr_cell_fall_t0 : 12.41137569;
         racorr_cell_fall_a : 13.47158528;
         racorr_cell_fall_mu : 0.2087843366;
         racorr_cell_fall_sigma : 0.01020703315;
-        racorr_fall_transition_t0 : -68.95760198;
-        racorr_fall_transition_a : 16.34376265;
-        racorr_fall_transition_mu : 0.2143572928;
+        racorr_fall_transition_t0 : -67.32462999;
+        racorr_fall_transition_a : 16.06369539;
+        racorr_fall_transition_mu : 0.2150742788;
         racorr_fall_transition_sigma : 0.01031308881;
         cell_rise (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
@@ -246,10 +246,10 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "58.4003, 69.1933, 90.3827, 132.228, 215.25, 380.152, 710.354", \
             "89.5552, 101.774, 123.08, 165.092, 248.443, 414.249, 744.147", \
             "137.135, 158.018, 187.561, 230.75, 314.345, 480.702, 812.043", \
-            "203.622, 239.725, 290.364, 356.938, 445.938, 612.682, 945.118", \
-            "287.819, 349.908, 437.309, 551.472, 694.171, 876.106, 1209.19", \
-            "376.091, 480.627, 629.952, 826.536, 1071.22, 1367.63, 1736.39", \
-            "431.01, 600.562, 848.084, 1180.98, 1601.28, 2109.22, 2713.94" \
+            "203.557, 239.691, 290.364, 356.938, 445.938, 612.682, 945.118", \
+            "287.581, 349.784, 437.309, 551.472, 694.171, 876.106, 1209.19", \
+            "374.835, 479.799, 629.589, 826.341, 1071.22, 1367.63, 1736.39", \
+            "427.185, 597.934, 846.749, 1180.26, 1601.28, 2109.22, 2713.94" \
           );
         }
         rise_transition (delay_template_11x7_0) {
@@ -264,9 +264,9 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "57.912, 73.776, 109.165, 186.158, 348.971, 678.818, 1338.53", \
             "100.105, 114.019, 141.038, 206.914, 356.443, 678.822, 1338.25", \
             "173.165, 200.28, 230.084, 278.824, 403.939, 697.841, 1338.46", \
-            "324.755, 362.435, 403.034, 463.625, 556.515, 798.578, 1380.46", \
-            "583.312, 606.36, 691.333, 801.759, 930.577, 1112.61, 1587.99", \
-            "857.241, 982.851, 1150.85, 1363.65, 1608.44, 1865.31, 2225.28" \
+            "324.88, 362.435, 403.034, 463.625, 556.515, 798.578, 1380.46", \
+            "583.309, 606.358, 691.333, 801.759, 930.577, 1112.61, 1587.99", \
+            "857.228, 982.844, 1150.85, 1363.65, 1608.44, 1865.31, 2225.28" \
           );
         }
         cell_fall (delay_template_11x7_0) {
@@ -280,10 +280,10 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "56.4967, 67.3798, 88.5064, 129.989, 212.291, 375.732, 701.103", \
             "80.3389, 94.21, 116.773, 159.231, 242.437, 406.98, 734.127", \
             "113.249, 134.702, 167.117, 215.261, 300.956, 467.123, 796.627", \
-            "152.764, 188.009, 238.454, 310.036, 411.175, 582.622, 916.286", \
-            "180.318, 242.292, 327.689, 442.444, 594.751, 803.645, 1149.47", \
-            "149.625, 260.062, 411.301, 606.35, 849.615, 1164.35, 1587.55", \
-            "-35.1752, 150.309, 410.146, 745.72, 1157.25, 1662.98, 2300.8" \
+            "152.757, 188.001, 238.444, 310.03, 411.175, 582.622, 916.286", \
+            "180.29, 242.259, 327.652, 442.424, 594.751, 803.645, 1149.47", \
+            "148.349, 259.245, 410.99, 606.165, 849.576, 1164.33, 1587.55", \
+            "-39.7153, 147.446, 409.138, 745.111, 1157.11, 1662.91, 2300.8" \
           );
         }
         fall_transition (delay_template_11x7_0) {
@@ -299,8 +299,8 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "71.9391, 88.3308, 119.107, 185.216, 328.159, 628.865, 1242.21", \
             "128.51, 151.778, 184.276, 239.899, 364.924, 645.551, 1242.91", \
             "242.799, 281.24, 327.648, 386.048, 487.37, 726.206, 1279.76", \
-            "497.106, 557.856, 622.4, 697.141, 798.447, 984.212, 1450.31", \
-            "827.644, 925.657, 1077.56, 1276.82, 1439.68, 1625.57, 1983.12" \
+            "493.284, 558.586, 622.007, 696.914, 798.447, 984.212, 1450.31", \
+            "812.576, 916.741, 1076.07, 1275.99, 1439.68, 1625.57, 1983.12" \
           );
         }
       }
@@ -308,21 +308,21 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -3.757623915;
-        racorr_cell_rise_a : 18.68406903;
-        racorr_cell_rise_mu : 0.204196906;
+        racorr_cell_rise_t0 : -3.757564292;
+        racorr_cell_rise_a : 18.68405644;
+        racorr_cell_rise_mu : 0.2041969396;
         racorr_cell_rise_sigma : 0.01651942627;
-        racorr_rise_transition_t0 : -110.9432088;
-        racorr_rise_transition_a : 27.09007446;
-        racorr_rise_transition_mu : 0.2052871604;
+        racorr_rise_transition_t0 : -110.9431912;
+        racorr_rise_transition_a : 27.09007076;
+        racorr_rise_transition_mu : 0.2052871671;
         racorr_rise_transition_sigma : 0.01666337012;
-        racorr_cell_fall_t0 : 13.5219174;
-        racorr_cell_fall_a : 12.97311764;
-        racorr_cell_fall_mu : 0.2102005093;
+        racorr_cell_fall_t0 : 14.70057108;
+        racorr_cell_fall_a : 12.76078589;
+        racorr_cell_fall_mu : 0.2109213331;
         racorr_cell_fall_sigma : 0.01042317958;
-        racorr_fall_transition_t0 : -66.23160438;
-        racorr_fall_transition_a : 16.04195881;
-        racorr_fall_transition_mu : 0.2148315879;
+        racorr_fall_transition_t0 : -64.63461344;
+        racorr_fall_transition_a : 15.76956126;
+        racorr_fall_transition_mu : 0.2155378541;
         racorr_fall_transition_sigma : 0.0103128971;
         cell_rise (delay_template_11x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
@@ -335,10 +335,10 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "57.3822, 68.2816, 89.5676, 131.444, 214.454, 379.37, 709.611", \
             "87.6947, 100.676, 122.026, 164.129, 247.529, 413.352, 743.29", \
             "132.661, 155.106, 185.948, 229.548, 313.245, 479.669, 811.056", \
-            "194.178, 233.256, 286.465, 354.883, 444.589, 611.457, 943.993", \
-            "269.573, 336.947, 429.086, 546.78, 691.778, 874.641, 1207.86", \
-            "343.376, 456.573, 614.037, 816.969, 1065.96, 1364.98, 1734.83", \
-            "376.529, 559.201, 819.626, 1162.97, 1590.79, 2103.54, 2711.07" \
+            "194.099, 233.214, 286.465, 354.883, 444.589, 611.457, 943.993", \
+            "269.283, 336.795, 429.086, 546.78, 691.778, 874.641, 1207.86", \
+            "341.858, 455.583, 613.63, 816.749, 1065.96, 1364.98, 1734.83", \
+            "371.911, 556.076, 818.131, 1162.16, 1590.79, 2103.54, 2711.07" \
           );
         }
         rise_transition (delay_template_11x7_0) {
@@ -350,9 +350,9 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "36.0443, 56.6445, 97.8398, 180.234, 344.971, 674.617, 1333.91", \
             "36.0545, 56.6466, 97.8482, 180.239, 345.042, 674.564, 1333.9", \
             "39.0545, 57.9565, 97.9192, 180.213, 345.043, 674.652, 1333.73", \
-            "55.1544, 70.2673, 105.225, 182.145, 345.029, 674.624, 1333.9", \
-            "97.8314, 111.578, 137.292, 202.451, 352.133, 674.636, 1333.74", \
-            "167.966, 197.169, 227.096, 274.741, 399.131, 692.973, 1333.87", \
+            "55.1544, 70.2644, 105.215, 182.136, 345.029, 674.624, 1333.9", \
+            "97.8314, 111.571, 137.272, 202.432, 352.133, 674.636, 1333.74", \
+            "167.966, 197.164, 227.084, 274.731, 399.131, 692.973, 1333.87", \
             "308.114, 352.935, 400.571, 460.428, 552.211, 793.217, 1375.31", \
             "610.286, 600.129, 689.407, 798.893, 926.999, 1108.05, 1582.28", \
             "851.007, 978.278, 1147.38, 1360.49, 1605.14, 1861.46, 2220.33" \
@@ -369,10 +369,10 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "54.0093, 64.806, 85.8302, 127.258, 209.467, 372.98, 699.607", \
             "77.3072, 92.0188, 114.316, 156.264, 239.03, 403.467, 730.488", \
             "107.676, 131.739, 165.915, 213.38, 297.179, 462.582, 791.276", \
-            "141.239, 181.437, 237.219, 311.948, 411.296, 578.891, 909.686", \
-            "161.194, 229.318, 322.994, 445.833, 603.239, 807.259, 1142.6", \
-            "121.955, 237.512, 397.026, 603.656, 861.822, 1185.24, 1598.94", \
-            "-80.2084, 110.66, 378.362, 727.009, 1161, 1692.74, 2348.72" \
+            "141.184, 181.403, 237.21, 311.943, 411.296, 578.891, 909.686", \
+            "160.993, 229.196, 322.961, 445.815, 603.239, 807.259, 1142.6", \
+            "120.657, 236.633, 396.613, 603.411, 861.775, 1185.21, 1598.94", \
+            "-84.2822, 107.86, 376.969, 726.176, 1160.83, 1692.65, 2348.72" \
           );
         }
         fall_transition (delay_template_11x7_0) {
@@ -382,14 +382,14 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "34.3478, 53.5139, 91.8803, 168.568, 321.9, 628.633, 1242.12", \
             "34.347, 53.5134, 91.8632, 168.577, 321.951, 628.554, 1242.05", \
             "34.3506, 53.5279, 91.8859, 168.566, 321.976, 628.692, 1241.97", \
-            "34.3489, 53.5289, 91.8793, 168.561, 321.97, 628.754, 1241.95", \
-            "38.0684, 55.631, 92.4314, 168.568, 321.892, 628.745, 1242.32", \
-            "51.6725, 67.5772, 100.782, 171.846, 321.931, 628.578, 1242.3", \
+            "34.2407, 53.4442, 91.8793, 168.561, 321.97, 628.754, 1241.95", \
+            "37.852, 55.4615, 92.4314, 168.568, 321.892, 628.745, 1242.32", \
+            "51.5538, 67.4899, 100.782, 171.846, 321.931, 628.578, 1242.3", \
             "84.9604, 102.735, 132.781, 193.918, 332.287, 629.519, 1241.97", \
             "156.632, 178.768, 210.921, 263.35, 381.705, 652.798, 1244.57", \
             "302.394, 331.053, 370.962, 431.261, 534.163, 758.505, 1296.92", \
-            "548.569, 608.179, 678.906, 764.194, 877.088, 1065.56, 1512.98", \
-            "830.765, 955.671, 1122.21, 1346.7, 1549.26, 1766.69, 2150.03" \
+            "548.569, 607.533, 677.476, 763.386, 877.088, 1065.56, 1512.98", \
+            "830.765, 953.313, 1116.99, 1343.8, 1549.26, 1766.69, 2150.03" \
           );
         }
       }
@@ -452,21 +452,21 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 106.8156495;
-        racorr_cell_rise_a : 40.5130465;
-        racorr_cell_rise_mu : 0.2038557204;
+        racorr_cell_rise_t0 : 107.0312244;
+        racorr_cell_rise_a : 40.47046311;
+        racorr_cell_rise_mu : 0.2039059968;
         racorr_cell_rise_sigma : 0.01176526395;
-        racorr_rise_transition_t0 : -160.7354654;
-        racorr_rise_transition_a : 43.51774393;
-        racorr_rise_transition_mu : 0.2133149915;
+        racorr_rise_transition_t0 : -155.3394927;
+        racorr_rise_transition_a : 42.55661174;
+        racorr_rise_transition_mu : 0.214269533;
         racorr_rise_transition_sigma : 0.01190160307;
-        racorr_cell_fall_t0 : 175.3682389;
-        racorr_cell_fall_a : 29.76813285;
-        racorr_cell_fall_mu : 0.1891189355;
+        racorr_cell_fall_t0 : 175.368737;
+        racorr_cell_fall_a : 29.76800062;
+        racorr_cell_fall_mu : 0.1891192075;
         racorr_cell_fall_sigma : 0.02456711385;
-        racorr_fall_transition_t0 : 20.55779286;
-        racorr_fall_transition_a : 18.19759502;
-        racorr_fall_transition_mu : 0.2011605175;
+        racorr_fall_transition_t0 : 20.55782658;
+        racorr_fall_transition_a : 18.19758687;
+        racorr_fall_transition_mu : 0.2011605421;
         racorr_fall_transition_sigma : 0.02473492147;
         cell_rise (delay_template_12x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
@@ -479,11 +479,11 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "85.8645, 113.995, 169.476, 279.491, 498.697, 935.882, 1808.1", \
             "113.395, 142.411, 198.679, 309.275, 529.155, 967.283, 1841.77", \
             "159.772, 195.781, 254.746, 366.867, 588.08, 1027.19, 1903.67", \
-            "220.816, 275.395, 355.128, 476.315, 702.102, 1143.7, 2022.72", \
-            "289.353, 376.368, 499.152, 672.874, 923.391, 1372.38, 2257.34", \
-            "336.586, 482.363, 680.619, 948.028, 1304.75, 1807.01, 2712.37", \
-            "287.102, 529.098, 857.713, 1284.96, 1833.7, 2570.14, 3595.26", \
-            "-70.2664, 342.6, 899.692, 1605.82, 2489.99, 3626.31, 5116.15" \
+            "220.78, 275.376, 355.128, 476.315, 702.102, 1143.7, 2022.72", \
+            "289.225, 376.3, 499.152, 672.874, 923.391, 1372.38, 2257.34", \
+            "335.079, 481.445, 680.362, 947.887, 1304.75, 1807.01, 2712.37", \
+            "282.048, 525.986, 856.785, 1284.45, 1833.7, 2570.14, 3595.26", \
+            "-87.8172, 329.974, 892.51, 1601.8, 2489.71, 3626.16, 5116.15" \
           );
         }
         rise_transition (delay_template_12x7_1) {
@@ -499,9 +499,9 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "106.636, 150.623, 244.496, 442.45, 851.91, 1674.68, 3320.27", \
             "167.816, 207.89, 289.492, 469.876, 859.198, 1674.95, 3320.25", \
             "298.966, 349.939, 427.102, 574.828, 922.843, 1693.57, 3320.25", \
-            "564.516, 643.716, 735.991, 873.281, 1151.63, 1833.73, 3363.4", \
-            "876.263, 1075.95, 1344.58, 1515.16, 1775.59, 2308.36, 3650.79", \
-            "1369.09, 1604.8, 1947.84, 2528.68, 3082.83, 3573.12, 4625.25" \
+            "559.509, 640.828, 735.991, 873.281, 1151.63, 1833.73, 3363.4", \
+            "857.197, 1065.32, 1344.58, 1515.16, 1775.59, 2308.36, 3650.79", \
+            "1367.2, 1603.75, 1947.84, 2528.68, 3082.83, 3573.12, 4625.25" \
           );
         }
         cell_fall (delay_template_12x7_1) {
@@ -517,9 +517,9 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "95.3348, 118.787, 150.906, 193.395, 259.06, 389.139, 648.095", \
             "124.047, 164.285, 218.634, 288.691, 377.692, 509.485, 769.51", \
             "135.379, 204.342, 297.585, 416.278, 563.338, 745.974, 1010.19", \
-            "82.4949, 198.188, 357.306, 560.783, 810.16, 1112.12, 1482.22", \
-            "-136.998, 49.4175, 313.052, 658.047, 1085.09, 1596.99, 2209.16", \
-            "-747.55, -455.274, -33.3618, 533.564, 1256.36, 2132.16, 3170.21" \
+            "81.2098, 197.511, 357.306, 560.783, 810.16, 1112.12, 1482.22", \
+            "-141.723, 46.928, 313.052, 658.047, 1085.09, 1596.99, 2209.16", \
+            "-761.777, -467.01, -42.4433, 528.681, 1256.36, 2132.16, 3170.21" \
           );
         }
         fall_transition (delay_template_12x7_1) {
@@ -537,7 +537,7 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "299.214, 353.05, 395.479, 457.706, 546.254, 717.671, 1148.76", \
             "613.389, 592.158, 680.224, 788.425, 918.009, 1094.18, 1432.38", \
             "836.9, 971.921, 1143.38, 1351.38, 1586.07, 1839, 2190.2", \
-            "1356.12, 1583.05, 1887.88, 2258.96, 2674.01, 3141.76, 3681.75" \
+            "1355.98, 1582.97, 1887.88, 2258.96, 2674.01, 3141.76, 3681.75" \
           );
         }
       }
@@ -545,21 +545,21 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 112.9555971;
-        racorr_cell_rise_a : 39.118773;
-        racorr_cell_rise_mu : 0.2048209016;
+        racorr_cell_rise_t0 : 117.7000326;
+        racorr_cell_rise_a : 38.19190428;
+        racorr_cell_rise_mu : 0.2059519508;
         racorr_cell_rise_sigma : 0.01204398897;
-        racorr_rise_transition_t0 : -127.3479911;
-        racorr_rise_transition_a : 39.96275357;
-        racorr_rise_transition_mu : 0.2153391927;
+        racorr_rise_transition_t0 : -122.7385235;
+        racorr_rise_transition_a : 39.16015995;
+        racorr_rise_transition_mu : 0.2161853049;
         racorr_rise_transition_sigma : 0.01188100154;
         racorr_cell_fall_t0 : 175.3578557;
         racorr_cell_fall_a : 30.00142756;
         racorr_cell_fall_mu : 0.1879599585;
         racorr_cell_fall_sigma : 0.0247918941;
-        racorr_fall_transition_t0 : 22.17930524;
-        racorr_fall_transition_a : 17.60517743;
-        racorr_fall_transition_mu : 0.2005518008;
+        racorr_fall_transition_t0 : 22.17933021;
+        racorr_fall_transition_a : 17.60517135;
+        racorr_fall_transition_mu : 0.2005518199;
         racorr_fall_transition_sigma : 0.02493252672;
         cell_rise (delay_template_12x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120, 10240");
@@ -572,11 +572,11 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "82.8128, 111.002, 166.415, 276.379, 495.501, 932.785, 1806.8", \
             "109.615, 138.233, 194.155, 304.597, 524.221, 962.403, 1836.75", \
             "155.217, 191.897, 249.284, 360.489, 580.849, 1019.88, 1895.93", \
-            "213.176, 271.506, 352.999, 470.874, 693.152, 1133.65, 2011.24", \
-            "275.055, 369.509, 499.608, 674.295, 915.155, 1358.48, 2238.63", \
-            "309.386, 464.734, 676.515, 955.192, 1315.35, 1801.17, 2689.14", \
-            "232.422, 487.43, 835.174, 1286.5, 1861.3, 2597.55, 3578.44", \
-            "-171.302, 252.316, 828.55, 1567.68, 2503.38, 3680.01, 5168.11" \
+            "213.069, 271.448, 352.999, 470.874, 693.152, 1133.65, 2011.24", \
+            "274.673, 369.305, 499.608, 674.295, 915.155, 1358.48, 2238.63", \
+            "307.241, 463.353, 676.005, 954.911, 1315.35, 1801.17, 2689.14", \
+            "225.869, 483.091, 833.335, 1285.49, 1861.3, 2597.55, 3578.44", \
+            "-183.857, 241.701, 820.016, 1562.14, 2501.43, 3678.93, 5168.11" \
           );
         }
         rise_transition (delay_template_12x7_1) {
@@ -594,7 +594,7 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "351.069, 404.83, 485.529, 622.154, 954.692, 1705.92, 3320.17", \
             "625.34, 709.902, 819.541, 973.245, 1239.08, 1888.53, 3387.9", \
             "907.032, 1107.37, 1385.13, 1636.94, 1952.74, 2474.64, 3771.62", \
-            "1445.46, 1706.73, 2081.95, 2679.13, 3311.4, 3888.66, 4966.43" \
+            "1445.46, 1704.89, 2077.78, 2676.76, 3311.4, 3888.66, 4966.43" \
           );
         }
         cell_fall (delay_template_12x7_1) {
@@ -610,9 +610,9 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "92.8332, 117.455, 150.379, 193.293, 258.914, 388.945, 647.865", \
             "117.984, 160.561, 216.714, 287.865, 377.435, 509.244, 769.243", \
             "122.974, 196.101, 292.795, 413.863, 562.275, 745.583, 1009.88", \
-            "59.6443, 182.11, 347.261, 555.144, 807.37, 1110.86, 1481.73", \
-            "-175.802, 20.8031, 294.083, 646.619, 1078.84, 1593.92, 2207.77", \
-            "-811.77, -504.066, -67.047, 511.878, 1243.78, 2125.59, 3166.89" \
+            "58.2389, 181.365, 347.261, 555.144, 807.37, 1110.86, 1481.73", \
+            "-180.963, 18.0705, 294.083, 646.619, 1078.84, 1593.92, 2207.77", \
+            "-827.556, -516.644, -76.1337, 506.981, 1243.78, 2125.59, 3166.89" \
           );
         }
         fall_transition (delay_template_12x7_1) {
@@ -630,7 +630,7 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "296.04, 343.614, 391.93, 453.643, 542.622, 714.216, 1145.68", \
             "610.486, 589.345, 677.787, 784.792, 913.642, 1090.3, 1428.59", \
             "837.524, 972.019, 1142.64, 1349.27, 1582.25, 1834.51, 2186.03", \
-            "1365.98, 1590.57, 1892.88, 2261.24, 2673.33, 3138.03, 3676.89" \
+            "1365.97, 1590.57, 1892.88, 2261.24, 2673.33, 3138.03, 3676.89" \
           );
         }
       }

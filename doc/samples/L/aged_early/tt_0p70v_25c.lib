@@ -219,59 +219,59 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 8.352704703;
-        racorr_cell_rise_a : 9.892329617;
-        racorr_cell_rise_mu : 0.248686081;
+        racorr_cell_rise_t0 : 8.341406999;
+        racorr_cell_rise_a : 9.901179946;
+        racorr_cell_rise_mu : 0.2485150151;
         racorr_cell_rise_sigma : 0.01623892052;
-        racorr_rise_transition_t0 : 14.75189849;
-        racorr_rise_transition_a : 1.8294588;
-        racorr_rise_transition_mu : 0.4961435784;
+        racorr_rise_transition_t0 : 14.75701318;
+        racorr_rise_transition_a : 1.826828083;
+        racorr_rise_transition_mu : 0.496320636;
         racorr_rise_transition_sigma : 0.01490590535;
-        racorr_cell_fall_t0 : -121.2410092;
-        racorr_cell_fall_a : 450.2699395;
-        racorr_cell_fall_mu : -2.362395018;
+        racorr_cell_fall_t0 : -121.6751811;
+        racorr_cell_fall_a : 452.6453757;
+        racorr_cell_fall_mu : -2.369487023;
         racorr_cell_fall_sigma : 0.0112593374;
-        racorr_fall_transition_t0 : 14.60297185;
-        racorr_fall_transition_a : 1.18468269;
-        racorr_fall_transition_mu : 0.4698142642;
+        racorr_fall_transition_t0 : 14.45004631;
+        racorr_fall_transition_a : 1.250603861;
+        racorr_fall_transition_mu : 0.4640175806;
         racorr_fall_transition_sigma : 0.01170034548;
         cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.32004, 8.14536, 11.7034, 18.7302, 32.7998, 61.1432, 117.741", \
-            "7.58853, 9.41227, 12.9981, 20.0653, 34.0444, 62.1495, 118.598", \
-            "9.90047, 12.0166, 15.6362, 22.7246, 36.7778, 64.6648, 121.02", \
-            "13.1333, 15.9213, 20.5757, 28.0799, 42.1833, 70.2188, 126.913", \
-            "17.7565, 21.4353, 27.6049, 37.5144, 52.9785, 81.0736, 137.49", \
-            "24.4588, 29.349, 37.5144, 50.6723, 71.2604, 102.743, 159.015", \
-            "34.3266, 40.9088, 51.8223, 69.316, 96.6907, 138.685, 202.261" \
+            "6.32003, 8.14535, 11.7034, 18.7302, 32.7998, 61.1432, 117.741", \
+            "7.58809, 9.41197, 12.998, 20.0652, 34.0443, 62.1495, 118.598", \
+            "9.89906, 12.0157, 15.6358, 22.7244, 36.7778, 64.6648, 121.02", \
+            "13.127, 15.9162, 20.5718, 28.0773, 42.1826, 70.2183, 126.913", \
+            "17.7384, 21.4201, 27.5928, 37.5067, 52.9765, 81.0723, 137.49", \
+            "24.4387, 29.3279, 37.4917, 50.6517, 71.2421, 102.731, 159.012", \
+            "34.3138, 40.8814, 51.7787, 69.2664, 96.6328, 138.648, 202.252" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.54757, 12.4637, 20.4437, 36.3879, 68.3196, 132.13, 259.574", \
-            "9.30639, 13.0183, 20.6782, 36.4138, 68.3091, 132.133, 259.619", \
-            "11.4722, 14.8898, 22.1117, 37.1981, 68.4286, 132.137, 259.642", \
-            "15.8701, 19.552, 26.2447, 40.4278, 70.2731, 132.459, 259.612", \
-            "22.6722, 27.3453, 35.2777, 48.8599, 76.9853, 136.483, 260.233", \
-            "32.9393, 39.7901, 49.9789, 66.5748, 94.2523, 150.152, 268.311", \
-            "49.6022, 58.301, 72.8242, 95.0905, 128.845, 184.809, 295.9" \
+            "8.54559, 12.4622, 20.4435, 36.3877, 68.3196, 132.13, 259.574", \
+            "9.30535, 13.0175, 20.6779, 36.4135, 68.3089, 132.133, 259.619", \
+            "11.4722, 14.8897, 22.1115, 37.1978, 68.4284, 132.137, 259.642", \
+            "15.8492, 19.5392, 26.2446, 40.4262, 70.2678, 132.454, 259.612", \
+            "22.613, 27.3094, 35.2777, 48.8565, 76.9742, 136.473, 260.233", \
+            "32.8965, 39.7643, 49.9789, 66.5716, 94.2431, 150.145, 268.31", \
+            "49.6022, 58.301, 72.8242, 95.088, 128.838, 184.803, 295.897" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.26038, 6.91575, 10.1287, 16.4784, 29.1142, 54.6343, 105.468", \
-            "5.66796, 7.44614, 10.7432, 17.1859, 29.8635, 55.1972, 106.266", \
-            "5.81533, 7.94198, 11.6869, 18.333, 31.2141, 56.6099, 107.468", \
-            "5.37569, 8.04295, 12.5059, 20.1177, 33.4877, 59.2169, 110.231", \
-            "3.06967, 6.64717, 12.4082, 21.6471, 36.9853, 63.8061, 115.434", \
-            "-3.57975, 1.28147, 9.06081, 21.1406, 39.9655, 70.859, 124.401", \
-            "-19.7302, -13.1095, -2.51743, 13.8528, 38.6072, 76.6458, 138.331" \
+            "5.2596, 6.91478, 10.1274, 16.4764, 29.1108, 54.6287, 105.459", \
+            "5.66717, 7.44519, 10.742, 17.1837, 29.8591, 55.1922, 106.261", \
+            "5.81461, 7.94113, 11.6858, 18.3302, 31.2082, 56.6052, 107.468", \
+            "5.37285, 8.04018, 12.5031, 20.1142, 33.4829, 59.2105, 110.222", \
+            "3.0618, 6.64001, 12.4017, 21.6424, 36.9829, 63.7966, 115.411", \
+            "-3.58818, 1.27272, 9.05152, 21.1314, 39.9563, 70.8465, 124.383", \
+            "-19.7349, -13.1181, -2.53037, 13.8347, 38.5823, 76.6283, 138.323" \
           );
         }
         fall_transition (delay_template_7x7_0) {
@@ -279,12 +279,12 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "6.96503, 10.4517, 17.5625, 31.8253, 60.3473, 117.406, 231.576", \
-            "7.63048, 10.9855, 17.8853, 31.9212, 60.3508, 117.399, 231.586", \
-            "9.33521, 12.519, 19.0686, 32.7273, 60.7267, 117.409, 231.538", \
-            "12.4762, 16.1115, 22.5601, 35.4081, 62.4613, 118.268, 231.584", \
+            "7.63048, 10.9847, 17.8828, 31.919, 60.3508, 117.397, 231.577", \
+            "9.33521, 12.5173, 19.0634, 32.7228, 60.7267, 117.404, 231.522", \
+            "12.4762, 16.1105, 22.557, 35.4057, 62.4613, 118.266, 231.576", \
             "17.9773, 22.2719, 29.4934, 42.6052, 68.0995, 121.921, 233.107", \
-            "27.8974, 32.9793, 41.6954, 56.3493, 82.5939, 133.605, 240.334", \
-            "44.4799, 51.128, 62.2174, 80.0496, 109.686, 162.458, 263.509" \
+            "27.8974, 32.9793, 41.6954, 56.3493, 82.5939, 133.59, 240.278", \
+            "44.4799, 51.128, 62.2174, 80.0496, 109.686, 162.422, 263.389" \
           );
         }
       }
@@ -292,33 +292,33 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 8.061248156;
-        racorr_cell_rise_a : 10.14079322;
-        racorr_cell_rise_mu : 0.2274798683;
+        racorr_cell_rise_t0 : 8.047623964;
+        racorr_cell_rise_a : 10.15179982;
+        racorr_cell_rise_mu : 0.2272671113;
         racorr_cell_rise_sigma : 0.0164234113;
-        racorr_rise_transition_t0 : 14.6201295;
-        racorr_rise_transition_a : 1.572909265;
-        racorr_rise_transition_mu : 0.489021346;
+        racorr_rise_transition_t0 : 14.61191434;
+        racorr_rise_transition_a : 1.575876122;
+        racorr_rise_transition_mu : 0.4888560575;
         racorr_rise_transition_sigma : 0.01645966805;
-        racorr_cell_fall_t0 : -0.01317051176;
-        racorr_cell_fall_a : 17.48963322;
-        racorr_cell_fall_mu : 0.04747772335;
+        racorr_cell_fall_t0 : -0.01178330409;
+        racorr_cell_fall_a : 17.48505332;
+        racorr_cell_fall_mu : 0.04761483054;
         racorr_cell_fall_sigma : 0.01289747595;
-        racorr_fall_transition_t0 : 17.03281291;
-        racorr_fall_transition_a : 0.6347830839;
-        racorr_fall_transition_mu : 0.50947784;
+        racorr_fall_transition_t0 : 16.92130107;
+        racorr_fall_transition_a : 0.6718103066;
+        racorr_fall_transition_mu : 0.5048945451;
         racorr_fall_transition_sigma : 0.01015862741;
         cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.67977, 7.58087, 11.2275, 18.3165, 32.4245, 60.766, 117.366", \
-            "6.90492, 8.77668, 12.4472, 19.5912, 33.6392, 61.7878, 118.299", \
-            "8.85905, 11.2179, 14.9959, 22.1752, 36.3208, 64.2795, 120.669", \
-            "11.5187, 14.6327, 19.6449, 27.4323, 41.6164, 69.7591, 126.511", \
-            "15.2582, 19.4073, 26.0794, 36.4667, 52.3028, 80.499, 137.019", \
-            "20.4492, 26.04, 34.9757, 48.8702, 70.0867, 102.034, 158.441", \
-            "27.5239, 35.1554, 47.2784, 66.0086, 94.4729, 137.32, 201.492" \
+            "5.67969, 7.58082, 11.2274, 18.3165, 32.4245, 60.766, 117.366", \
+            "6.90432, 8.77627, 12.447, 19.5911, 33.6392, 61.7878, 118.299", \
+            "8.85729, 11.2167, 14.9954, 22.1749, 36.3208, 64.2794, 120.669", \
+            "11.5139, 14.6285, 19.6413, 27.43, 41.6158, 69.7586, 126.511", \
+            "15.2463, 19.396, 26.0685, 36.4597, 52.301, 80.4978, 137.019", \
+            "20.4371, 26.0259, 34.9591, 48.8545, 70.0718, 102.024, 158.439", \
+            "27.5197, 35.1413, 47.2535, 65.9741, 94.4263, 137.29, 201.484" \
           );
         }
         rise_transition (delay_template_7x7_0) {
@@ -326,38 +326,38 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "7.0742, 11.0539, 19.0243, 34.9698, 66.8599, 130.621, 258.075", \
-            "7.93433, 11.5656, 19.1832, 34.9648, 66.8623, 130.648, 258.062", \
-            "10.2944, 13.5684, 20.6615, 35.6611, 66.8867, 130.656, 258.125", \
-            "14.508, 18.4031, 24.905, 38.9215, 68.7625, 130.918, 258.112", \
-            "20.935, 25.8353, 34.0154, 47.5922, 75.4914, 134.933, 258.695", \
-            "31.0215, 37.8039, 48.3881, 65.2355, 93.0549, 148.568, 266.714", \
-            "47.0922, 56.4891, 71.1761, 93.57, 127.91, 183.752, 294.444" \
+            "7.93433, 11.5655, 19.1828, 34.9645, 66.8623, 130.648, 258.062", \
+            "10.2944, 13.5681, 20.6608, 35.6605, 66.8867, 130.656, 258.125", \
+            "14.508, 18.403, 24.9046, 38.9201, 68.7586, 130.914, 258.112", \
+            "20.935, 25.8353, 34.0154, 47.5896, 75.4828, 134.925, 258.695", \
+            "31.0215, 37.8039, 48.3881, 65.2313, 93.0428, 148.558, 266.714", \
+            "47.0922, 56.4891, 71.1761, 93.5631, 127.891, 183.739, 294.444" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.07845, 6.72973, 9.94713, 16.2829, 28.9823, 54.4532, 105.314", \
-            "5.91882, 7.64669, 10.8879, 17.2615, 29.8766, 55.253, 106.058", \
-            "6.52746, 8.93084, 12.7896, 19.2178, 31.9034, 57.0933, 107.829", \
-            "6.66622, 9.85794, 14.9714, 22.9335, 35.88, 61.1627, 111.868", \
-            "5.28943, 9.57237, 16.4202, 27.0315, 43.2012, 69.1815, 119.984", \
-            "0.160091, 5.94064, 15.1622, 29.4537, 51.1325, 83.7524, 135.856", \
-            "-13.4228, -5.60543, 6.92184, 26.2256, 55.4828, 99.3529, 164.885" \
+            "5.07837, 6.72956, 9.94682, 16.2822, 28.9807, 54.4495, 105.305", \
+            "5.91826, 7.64626, 10.8876, 17.2609, 29.8754, 55.2498, 106.05", \
+            "6.52591, 8.92988, 12.7894, 19.2175, 31.9027, 57.0907, 107.822", \
+            "6.66303, 9.85511, 14.9689, 22.9317, 35.8791, 61.1605, 111.863", \
+            "5.28279, 9.56535, 16.4125, 27.0266, 43.1999, 69.1797, 119.981", \
+            "0.1531, 5.93185, 15.1511, 29.4431, 51.1223, 83.7448, 135.853", \
+            "-13.4264, -5.6147, 6.90611, 26.2032, 55.4516, 99.3326, 164.88" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.00498, 10.4379, 17.5675, 31.8193, 60.3418, 117.415, 231.574", \
-            "8.02567, 11.2777, 18.0012, 31.9024, 60.3475, 117.399, 231.585", \
-            "10.4419, 13.553, 19.9052, 33.1285, 60.7867, 117.389, 231.523", \
-            "14.3859, 18.2739, 24.7932, 37.183, 63.4276, 118.424, 231.528", \
-            "20.324, 25.0355, 33.1356, 46.9213, 71.7912, 124.02, 233.375", \
-            "30.2888, 36.617, 46.6256, 63.0744, 90.8284, 140.965, 244.775", \
-            "46.3005, 55.2762, 68.8941, 89.7992, 123.242, 178.521, 278.69" \
+            "7.00498, 10.4374, 17.5658, 31.8177, 60.3418, 117.415, 231.574", \
+            "8.02387, 11.2754, 17.9977, 31.8992, 60.3475, 117.397, 231.575", \
+            "10.4372, 13.5481, 19.8994, 33.1237, 60.7867, 117.384, 231.503", \
+            "14.3828, 18.2683, 24.7835, 37.1703, 63.4092, 118.404, 231.518", \
+            "20.324, 25.0293, 33.119, 46.8964, 71.7504, 123.984, 233.375", \
+            "30.2866, 36.6111, 46.614, 63.0431, 90.7608, 140.901, 244.735", \
+            "46.2937, 55.2722, 68.8941, 89.7579, 123.129, 178.409, 278.599" \
           );
         }
       }
@@ -420,62 +420,62 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -338.3999367;
-        racorr_cell_rise_a : 1159.216697;
-        racorr_cell_rise_mu : -2.002992855;
+        racorr_cell_rise_t0 : -342.9665942;
+        racorr_cell_rise_a : 1181.891981;
+        racorr_cell_rise_mu : -2.026829743;
         racorr_cell_rise_sigma : 0.01405227929;
-        racorr_rise_transition_t0 : 31.78631578;
-        racorr_rise_transition_a : 5.968607486;
-        racorr_rise_transition_mu : 0.3797176277;
+        racorr_rise_transition_t0 : 33.61759099;
+        racorr_rise_transition_a : 4.79969644;
+        racorr_rise_transition_mu : 0.4143748328;
         racorr_rise_transition_sigma : 0.01079895758;
-        racorr_cell_fall_t0 : -262.0787056;
-        racorr_cell_fall_a : 835.8287031;
-        racorr_cell_fall_mu : -1.719644644;
+        racorr_cell_fall_t0 : -264.7972322;
+        racorr_cell_fall_a : 848.3324928;
+        racorr_cell_fall_mu : -1.73666567;
         racorr_cell_fall_sigma : 0.02326013179;
-        racorr_fall_transition_t0 : 41.12715208;
-        racorr_fall_transition_a : 0.1246661978;
-        racorr_fall_transition_mu : 0.5861670481;
+        racorr_fall_transition_t0 : 41.39023185;
+        racorr_fall_transition_a : 0.06375641281;
+        racorr_fall_transition_mu : 0.6233778142;
         racorr_fall_transition_sigma : 0.01369025823;
         cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.19407, 11.7427, 18.6591, 32.3407, 59.7124, 114.601, 224.373", \
-            "9.23149, 12.788, 19.7616, 33.4917, 60.7707, 115.481, 225.203", \
-            "11.3483, 15.0366, 22.0113, 35.8112, 63.1662, 117.651, 227.012", \
-            "13.9232, 18.8594, 26.6614, 40.4665, 67.9174, 122.533, 231.421", \
-            "16.9195, 23.5019, 33.8782, 49.8974, 77.3834, 132.117, 241.222", \
-            "19.6762, 28.5625, 42.4956, 63.851, 96.2696, 151.212, 260.553", \
-            "20.5934, 32.6855, 51.5759, 80.4035, 123.841, 189.026, 298.837", \
-            "15.9751, 32.5291, 58.3405, 97.5036, 156.211, 243.685, 374.578" \
+            "8.19372, 11.7424, 18.659, 32.3398, 59.7096, 114.596, 224.364", \
+            "9.23023, 12.7872, 19.7615, 33.4912, 60.769, 115.477, 225.195", \
+            "11.3451, 15.0347, 22.0113, 35.811, 63.1656, 117.649, 227.005", \
+            "13.9177, 18.8546, 26.6575, 40.4639, 67.9169, 122.532, 231.416", \
+            "16.9096, 23.4908, 33.8654, 49.8897, 77.3831, 132.116, 241.22", \
+            "19.6648, 28.5504, 42.4824, 63.8372, 96.2546, 151.201, 260.548", \
+            "20.5843, 32.6771, 51.5681, 80.3778, 123.792, 188.993, 298.828", \
+            "15.9498, 32.5133, 58.3347, 97.4612, 156.124, 243.616, 374.533" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.6793, 20.3712, 35.7663, 66.5521, 128.1, 251.265, 497.515", \
-            "13.159, 20.5165, 35.7619, 66.5364, 128.129, 251.24, 497.568", \
-            "15.2184, 22.0929, 36.5481, 66.5945, 128.128, 251.223, 497.541", \
-            "20.1366, 26.4388, 40.0204, 68.665, 128.473, 251.269, 497.507", \
-            "27.2098, 35.2496, 48.7099, 75.8355, 132.853, 252.146, 497.564", \
-            "38.466, 48.5929, 65.3694, 93.2618, 147.48, 261.365, 499.447", \
-            "57.1542, 70.2959, 93.1332, 125.914, 182.05, 290.79, 518.108", \
-            "86.5587, 105.81, 134.242, 178.388, 247.345, 360.197, 577.587" \
+            "12.6793, 20.3708, 35.765, 66.5509, 128.1, 251.265, 497.515", \
+            "13.159, 20.5163, 35.7613, 66.5358, 128.129, 251.237, 497.555", \
+            "15.2184, 22.0929, 36.5481, 66.5945, 128.128, 251.216, 497.516", \
+            "20.1366, 26.4388, 40.0204, 68.665, 128.473, 251.265, 497.492", \
+            "27.2098, 35.2496, 48.7099, 75.8355, 132.853, 252.145, 497.56", \
+            "38.466, 48.442, 64.9594, 92.968, 147.48, 261.364, 499.445", \
+            "57.1542, 69.8638, 91.9971, 125.126, 182.05, 290.79, 518.108", \
+            "86.5587, 105.81, 134.242, 178.388, 247.345, 360.157, 577.458" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.60204, 9.37161, 14.7702, 25.4723, 46.8552, 89.6904, 175.388", \
-            "7.41602, 10.1973, 15.6387, 26.3565, 47.6901, 90.4243, 176.08", \
-            "8.51504, 11.8765, 17.3847, 28.1547, 49.4963, 92.0691, 177.535", \
-            "9.20108, 13.5853, 20.5781, 31.7574, 53.1766, 95.7848, 180.847", \
-            "8.73363, 14.4859, 23.673, 37.9812, 60.4996, 103.204, 188.347", \
-            "5.1287, 12.7948, 24.929, 43.7888, 72.7759, 117.966, 203.289", \
-            "-5.89157, 4.4496, 20.7101, 45.7558, 84.0513, 142.366, 232.934", \
-            "-33.1723, -19.1891, 2.77817, 36.4469, 87.4026, 164.473, 281.566" \
+            "6.60192, 9.37152, 14.7702, 25.4723, 46.8552, 89.6904, 175.388", \
+            "7.41531, 10.1968, 15.6385, 26.3564, 47.69, 90.4242, 176.08", \
+            "8.51312, 11.8752, 17.3842, 28.1544, 49.4962, 92.069, 177.535", \
+            "9.193, 13.5793, 20.5748, 31.7551, 53.176, 95.7843, 180.847", \
+            "8.71118, 14.4692, 23.6631, 37.9747, 60.498, 103.203, 188.347", \
+            "5.10181, 12.7677, 24.9011, 43.7669, 72.7617, 117.957, 203.287", \
+            "-5.9164, 4.40443, 20.641, 45.6987, 84.0082, 142.338, 232.928", \
+            "-33.1982, -19.237, 2.70545, 36.3354, 87.2422, 164.366, 281.533" \
           );
         }
         fall_transition (delay_template_8x7_1) {
@@ -483,13 +483,13 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "8.89362, 14.6362, 26.1405, 49.1661, 95.193, 187.3, 371.418", \
-            "9.7347, 15.1051, 26.234, 49.1742, 95.2125, 187.273, 371.486", \
-            "12.1834, 17.0921, 27.6276, 49.6922, 95.2241, 187.242, 371.443", \
-            "16.7654, 22.1686, 31.9468, 52.7807, 96.6089, 187.306, 371.406", \
-            "23.9211, 30.7635, 41.9319, 61.6997, 103.043, 190.391, 371.576", \
-            "35.3177, 44.2201, 58.6624, 81.4239, 121.214, 203.731, 377.978", \
+            "9.7347, 15.1051, 26.234, 49.1742, 95.2125, 187.267, 371.462", \
+            "12.1834, 17.0921, 27.6276, 49.6922, 95.2241, 187.23, 371.395", \
+            "16.7543, 22.1663, 31.9468, 52.7807, 96.6089, 187.3, 371.382", \
+            "23.9192, 30.7433, 41.9319, 61.6997, 103.043, 190.391, 371.576", \
+            "35.2945, 44.2199, 58.6624, 81.4239, 121.214, 203.731, 377.978", \
             "53.3995, 65.731, 84.6349, 114.079, 160.441, 240.379, 404.934", \
-            "82.7866, 101.154, 126.034, 165.216, 225.338, 318.436, 478.519" \
+            "82.7866, 101.154, 126.034, 165.189, 225.323, 318.382, 478.519" \
           );
         }
       }
@@ -542,72 +542,72 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -21.09703893;
-        racorr_cell_rise_a : 43.56987988;
-        racorr_cell_rise_mu : -0.05770687895;
+        racorr_cell_rise_t0 : -21.28892986;
+        racorr_cell_rise_a : 43.82940078;
+        racorr_cell_rise_mu : -0.05968496106;
         racorr_cell_rise_sigma : 0.01448100926;
-        racorr_rise_transition_t0 : 8.84224832;
-        racorr_rise_transition_a : 3.535895217;
-        racorr_rise_transition_mu : 0.4241790648;
+        racorr_rise_transition_t0 : 8.80079713;
+        racorr_rise_transition_a : 3.5560349;
+        racorr_rise_transition_mu : 0.4235020888;
         racorr_rise_transition_sigma : 0.01628127463;
-        racorr_cell_fall_t0 : 1.287205493;
-        racorr_cell_fall_a : 17.13005144;
-        racorr_cell_fall_mu : 0.2203823134;
+        racorr_cell_fall_t0 : 1.617843137;
+        racorr_cell_fall_a : 16.79975896;
+        racorr_cell_fall_mu : 0.2252349571;
         racorr_cell_fall_sigma : 0.01485778033;
-        racorr_fall_transition_t0 : 9.967291491;
-        racorr_fall_transition_a : 1.714436166;
-        racorr_fall_transition_mu : 0.4547992152;
+        racorr_fall_transition_t0 : 9.979766594;
+        racorr_fall_transition_a : 1.707769615;
+        racorr_fall_transition_mu : 0.4553161074;
         racorr_fall_transition_sigma : 0.01483457912;
         cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.281, 14.4274, 18.3043, 25.6254, 40.0613, 68.9061, 125.826", \
-            "13.1739, 15.3433, 19.2859, 26.7012, 41.1166, 69.6388, 126.352", \
-            "14.5728, 16.7869, 20.7871, 28.3053, 42.7547, 70.8885, 127.423", \
-            "15.5335, 17.86, 22.0311, 29.8747, 44.813, 73.7049, 130.516", \
-            "15.1534, 17.5687, 21.8343, 29.8012, 45.2015, 75.0429, 133.018", \
-            "10.9695, 13.6039, 18.0736, 26.2032, 41.8175, 72.4375, 131.769", \
-            "-2.41862, 0.588477, 5.49302, 13.9448, 29.9087, 61.1601, 121.893" \
+            "12.281, 14.4274, 18.3042, 25.6253, 40.0612, 68.9055, 125.824", \
+            "13.1737, 15.3427, 19.2848, 26.7002, 41.1158, 69.6357, 126.343", \
+            "14.5722, 16.7854, 20.7844, 28.3031, 42.7531, 70.8824, 127.407", \
+            "15.5221, 17.8478, 22.0177, 29.862, 44.8006, 73.6933, 130.507", \
+            "15.1174, 17.5332, 21.7986, 29.7682, 45.17, 75.0224, 133.018", \
+            "10.9182, 13.5522, 18.0207, 26.152, 41.7662, 72.3921, 131.73", \
+            "-2.49146, 0.511494, 5.41118, 13.86, 29.8182, 61.0645, 121.784" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.26576, 12.0035, 19.6457, 35.2171, 66.7525, 130.149, 257.184", \
-            "8.29373, 12.0263, 19.6334, 35.2247, 66.7437, 130.104, 257.149", \
-            "8.51567, 12.1684, 19.7332, 35.262, 66.745, 130.133, 257.194", \
-            "9.42345, 12.9981, 20.3511, 35.704, 67.0126, 130.257, 257.21", \
+            "8.25766, 11.997, 19.6439, 35.2155, 66.7525, 130.149, 257.184", \
+            "8.28967, 12.0227, 19.6314, 35.2228, 66.7432, 130.103, 257.149", \
+            "8.51567, 12.1677, 19.7309, 35.2598, 66.7441, 130.132, 257.194", \
+            "9.42345, 12.9977, 20.35, 35.7029, 67.0121, 130.257, 257.21", \
             "10.7592, 14.2285, 21.3451, 36.4711, 67.4887, 130.75, 257.368", \
-            "12.8939, 16.353, 23.2006, 37.6523, 68.3436, 131.222, 257.612", \
-            "16.4511, 19.9701, 26.6017, 40.4448, 70.1057, 132.333, 258.147" \
+            "12.8939, 16.353, 23.2006, 37.6523, 68.3436, 131.221, 257.609", \
+            "16.4511, 19.9701, 26.6017, 40.4448, 70.1057, 132.332, 258.141" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.6961, 14.5876, 17.8437, 23.7447, 35.1883, 58.0695, 103.029", \
-            "13.8689, 15.7793, 19.0888, 25.073, 36.5033, 59.1534, 103.665", \
-            "16.2, 18.1273, 21.4662, 27.5044, 38.9445, 61.2226, 105.481", \
-            "19.5401, 21.6211, 25.147, 31.3865, 43.0728, 65.6502, 110.253", \
-            "23.6837, 25.9471, 29.6875, 36.176, 48.2842, 71.6575, 117.268", \
-            "28.3693, 30.9019, 34.9738, 41.7802, 54.0992, 78.0208, 124.613", \
-            "32.6122, 35.517, 40.1328, 47.5189, 60.2655, 84.5227, 131.903" \
+            "12.6961, 14.5876, 17.8437, 23.7446, 35.1883, 58.0681, 103.024", \
+            "13.8689, 15.7793, 19.0888, 25.0725, 36.5019, 59.1516, 103.663", \
+            "16.2, 18.1273, 21.4662, 27.5031, 38.9413, 61.2203, 105.481", \
+            "19.525, 21.6064, 25.1323, 31.3716, 43.0569, 65.6336, 110.235", \
+            "23.6334, 25.8987, 29.6402, 36.1329, 48.2442, 71.6167, 117.223", \
+            "28.3158, 30.85, 34.923, 41.7327, 54.0541, 77.9753, 124.564", \
+            "32.5779, 35.4812, 40.0952, 47.4776, 60.2196, 84.4731, 131.845" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.23805, 10.1252, 15.8155, 27.2535, 50.5601, 97.668, 192.231", \
-            "7.28382, 10.1616, 15.8075, 27.2373, 50.5049, 97.6545, 192.216", \
-            "7.51255, 10.3177, 15.8852, 27.2992, 50.5575, 97.6465, 192.099", \
-            "8.56811, 11.3394, 16.7034, 27.7565, 50.7411, 97.7469, 192.172", \
-            "9.97908, 12.8047, 18.2174, 29.0694, 51.7365, 98.4948, 192.401", \
-            "12.1586, 15.108, 20.465, 31.0485, 53.1077, 99.3201, 192.985", \
-            "15.6932, 18.8783, 24.4748, 34.7222, 55.9387, 101.055, 193.763" \
+            "7.23805, 10.1216, 15.8043, 27.2438, 50.5601, 97.668, 192.231", \
+            "7.28382, 10.1599, 15.8019, 27.2324, 50.5049, 97.6544, 192.215", \
+            "7.51255, 10.3177, 15.8852, 27.2992, 50.5575, 97.6463, 192.099", \
+            "8.55994, 11.3217, 16.6665, 27.7244, 50.7374, 97.7433, 192.171", \
+            "9.95967, 12.7645, 18.1376, 29.0026, 51.7291, 98.4876, 192.4", \
+            "12.1466, 15.0834, 20.4183, 31.0116, 53.104, 99.3165, 192.984", \
+            "15.6932, 18.8765, 24.47, 34.7188, 55.9387, 101.055, 193.763" \
           );
         }
       }

@@ -213,72 +213,72 @@ library (racorr_L_early_ff_0p77v_0c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -579.6885506;
-        racorr_cell_rise_a : 11320.90542;
-        racorr_cell_rise_mu : -17.96733815;
+        racorr_cell_rise_t0 : -596.4859668;
+        racorr_cell_rise_a : 11952.41818;
+        racorr_cell_rise_mu : -18.47745169;
         racorr_cell_rise_sigma : 0.01537231352;
-        racorr_rise_transition_t0 : 14.24210133;
-        racorr_rise_transition_a : 0.2747195574;
-        racorr_rise_transition_mu : 0.610863015;
+        racorr_rise_transition_t0 : 14.19109582;
+        racorr_rise_transition_a : 0.2862113785;
+        racorr_rise_transition_mu : 0.6089641057;
         racorr_rise_transition_sigma : 0.0134563529;
-        racorr_cell_fall_t0 : -192.389547;
-        racorr_cell_fall_a : 1350.535062;
-        racorr_cell_fall_mu : -5.477911332;
+        racorr_cell_fall_t0 : -194.9662269;
+        racorr_cell_fall_a : 1382.167331;
+        racorr_cell_fall_mu : -5.548926194;
         racorr_cell_fall_sigma : 0.01281100679;
-        racorr_fall_transition_t0 : 14.723574;
-        racorr_fall_transition_a : 0.7521685863;
-        racorr_fall_transition_mu : 0.3939450396;
+        racorr_fall_transition_t0 : 15.27647199;
+        racorr_fall_transition_a : 0.3799077459;
+        racorr_fall_transition_mu : 0.5074982594;
         racorr_fall_transition_sigma : 0.01157785626;
         cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "4.03363, 5.27008, 7.66579, 12.3388, 21.6322, 40.2835, 77.4249", \
-            "4.80606, 6.26034, 8.6449, 13.3434, 22.5684, 41.1011, 78.2744", \
-            "5.74734, 7.53, 10.5177, 15.3892, 24.6683, 43.05, 79.9836", \
-            "7.01656, 9.25775, 12.9805, 19.059, 28.8813, 47.3146, 84.2007", \
-            "8.49448, 11.4382, 16.2199, 23.8845, 36.1628, 55.8572, 92.7411", \
-            "9.82894, 13.806, 20.1544, 30.1034, 45.6791, 70.3657, 109.734", \
-            "10.2342, 15.5688, 24.1746, 37.4754, 57.8219, 89.2729, 138.714" \
+            "4.03346, 5.26995, 7.66571, 12.3387, 21.6321, 40.2835, 77.4249", \
+            "4.80522, 6.25972, 8.64454, 13.3431, 22.5683, 41.101, 78.2744", \
+            "5.74502, 7.52833, 10.5168, 15.3885, 24.6681, 43.0498, 79.9836", \
+            "7.01423, 9.25542, 12.9782, 19.0571, 28.8799, 47.3136, 84.2005", \
+            "8.49342, 11.435, 16.2142, 23.8795, 36.1587, 55.8545, 92.7404", \
+            "9.82792, 13.8028, 20.1489, 30.0967, 45.6711, 70.3587, 109.728", \
+            "10.2342, 15.5681, 24.1731, 37.4672, 57.8058, 89.2566, 138.697" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.19399, 7.71805, 12.9572, 23.7449, 45.3128, 88.4608, 174.763", \
-            "6.3005, 8.63939, 13.6237, 24.0097, 45.321, 88.4337, 174.765", \
-            "8.70102, 11.0512, 15.6191, 25.496, 46.094, 88.6204, 174.686", \
-            "12.0767, 15.1545, 20.4869, 29.6252, 49.2295, 90.3186, 174.958", \
+            "5.19284, 7.71717, 12.9572, 23.7449, 45.3128, 88.4608, 174.763", \
+            "6.29513, 8.63468, 13.6206, 24.0069, 45.321, 88.4337, 174.765", \
+            "8.68815, 11.0407, 15.6122, 25.4902, 46.094, 88.6203, 174.686", \
+            "12.0678, 15.1473, 20.4874, 29.622, 49.2295, 90.3186, 174.958", \
             "17.5794, 21.7007, 28.1859, 39.131, 57.6135, 96.7032, 178.36", \
-            "26.3779, 31.7973, 40.4807, 54.2804, 76.2927, 113.804, 190.962", \
-            "41.2952, 48.4575, 59.9292, 78.4445, 106.319, 150.584, 224.887" \
+            "26.3779, 31.7973, 40.4807, 54.2804, 76.2927, 113.801, 190.954", \
+            "41.2952, 48.4575, 59.9292, 78.4445, 106.319, 150.584, 224.868" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "3.9986, 5.22907, 7.608, 12.296, 21.6748, 40.4708, 77.9569", \
-            "4.50314, 6.05728, 8.48819, 13.1969, 22.4925, 41.207, 78.6617", \
-            "4.86014, 6.77475, 9.94677, 15.0009, 24.3512, 42.9119, 80.1991", \
-            "4.86664, 7.30989, 11.3295, 17.7915, 28.0438, 46.6497, 83.9062", \
-            "3.71531, 6.9197, 12.136, 20.4376, 33.5185, 54.1023, 91.4649", \
-            "-0.245863, 4.00362, 10.8871, 21.7524, 38.643, 64.9718, 106.224", \
-            "-10.446, -4.78119, 4.34914, 18.725, 40.9348, 75.0906, 127.949" \
+            "3.99845, 5.22892, 7.60783, 12.2958, 21.6744, 40.4701, 77.9553", \
+            "4.50241, 6.05671, 8.4878, 13.1965, 22.4922, 41.2061, 78.6595", \
+            "4.85816, 6.7733, 9.94595, 15.0003, 24.3507, 42.9108, 80.1963", \
+            "4.86483, 7.30813, 11.3277, 17.7899, 28.0424, 46.6481, 83.9042", \
+            "3.71496, 6.91776, 12.1322, 20.434, 33.515, 54.0998, 91.464", \
+            "-0.246186, 4.00175, 10.8835, 21.7479, 38.6373, 64.9664, 106.219", \
+            "-10.446, -4.78152, 4.34845, 18.7203, 40.9251, 75.0789, 127.934" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.80663, 8.36191, 13.6182, 24.4312, 46.131, 89.564, 176.516", \
-            "7.00338, 9.39654, 14.4281, 24.7989, 46.1336, 89.5956, 176.473", \
-            "9.44225, 11.8248, 16.5546, 26.4792, 47.0668, 89.7325, 176.536", \
-            "12.3496, 15.6466, 21.3728, 30.8729, 50.641, 91.6663, 176.81", \
+            "5.80094, 8.35638, 13.6136, 24.4265, 46.1291, 89.5589, 176.503", \
+            "6.99828, 9.39234, 14.4257, 24.7954, 46.1284, 89.5888, 176.467", \
+            "9.43769, 11.822, 16.5546, 26.4768, 47.0581, 89.7242, 176.536", \
+            "12.3466, 15.6447, 21.3728, 30.8715, 50.6364, 91.6621, 176.81", \
             "17.6894, 21.6517, 28.4625, 39.8656, 59.4062, 98.9645, 180.547", \
-            "26.9334, 31.9302, 40.3395, 54.0565, 77.0411, 116.858, 194.87", \
-            "42.8807, 49.5586, 60.3643, 77.582, 105.731, 151.004, 230.03" \
+            "26.8893, 31.9046, 40.3395, 54.0565, 77.0411, 116.858, 194.87", \
+            "42.7343, 49.4762, 60.3643, 77.582, 105.731, 151.004, 230.03" \
           );
         }
       }
@@ -386,72 +386,72 @@ library (racorr_L_early_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -62.66751083;
-        racorr_cell_rise_a : 160.5870138;
-        racorr_cell_rise_mu : -0.971678932;
+        racorr_cell_rise_t0 : -63.84915067;
+        racorr_cell_rise_a : 164.4931606;
+        racorr_cell_rise_mu : -0.9914693496;
         racorr_cell_rise_sigma : 0.01511799191;
-        racorr_rise_transition_t0 : 9.133681929;
-        racorr_rise_transition_a : 1.572230967;
-        racorr_rise_transition_mu : 0.475271059;
+        racorr_rise_transition_t0 : 9.155881811;
+        racorr_rise_transition_a : 1.55813526;
+        racorr_rise_transition_mu : 0.476692809;
         racorr_rise_transition_sigma : 0.01563634465;
-        racorr_cell_fall_t0 : -34.11314961;
-        racorr_cell_fall_a : 77.63691864;
-        racorr_cell_fall_mu : -0.4369191221;
+        racorr_cell_fall_t0 : -34.72659288;
+        racorr_cell_fall_a : 78.97129971;
+        racorr_cell_fall_mu : -0.4460661022;
         racorr_cell_fall_sigma : 0.01435113768;
-        racorr_fall_transition_t0 : 9.955387246;
-        racorr_fall_transition_a : 0.674020619;
-        racorr_fall_transition_mu : 0.527939475;
+        racorr_fall_transition_t0 : 9.964213303;
+        racorr_fall_transition_a : 0.6693222905;
+        racorr_fall_transition_mu : 0.5288624497;
         racorr_fall_transition_sigma : 0.01637556837;
         cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.99068, 10.429, 13.0175, 17.8619, 27.3075, 46.1475, 83.7303", \
-            "9.72389, 11.1615, 13.7668, 18.6618, 28.1471, 46.8364, 83.9122", \
-            "10.519, 12.0116, 14.6949, 19.6688, 29.276, 48.0815, 85.0839", \
-            "10.9844, 12.5105, 15.2264, 20.3011, 30.1223, 49.3018, 86.9178", \
-            "10.336, 11.9499, 14.7493, 19.8642, 29.7528, 49.277, 87.5466", \
-            "6.56432, 8.33027, 11.3317, 16.6153, 26.6378, 46.3966, 85.2656", \
-            "-4.58812, -2.6075, 0.731585, 6.3748, 16.7044, 36.869, 76.3808" \
+            "8.99068, 10.429, 13.0175, 17.8619, 27.3075, 46.147, 83.7287", \
+            "9.72237, 11.16, 13.7653, 18.6598, 28.144, 46.8314, 83.9032", \
+            "10.5145, 12.0074, 14.6908, 19.6635, 29.2685, 48.0706, 85.0664", \
+            "10.9755, 12.5016, 15.2171, 20.291, 30.1105, 49.2853, 86.8919", \
+            "10.3181, 11.931, 14.7291, 19.8445, 29.7329, 49.2505, 87.5076", \
+            "6.54433, 8.30941, 11.3098, 16.594, 26.6168, 46.3716, 85.2332", \
+            "-4.60293, -2.62286, 0.715563, 6.35828, 16.687, 36.8519, 76.363" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.89534, 8.37527, 13.459, 23.9097, 45.1259, 87.8919, 173.714", \
-            "5.94927, 8.41874, 13.4901, 23.914, 45.1296, 87.8752, 173.694", \
+            "5.89309, 8.37358, 13.4587, 23.9094, 45.1259, 87.8919, 173.714", \
+            "5.94814, 8.4179, 13.49, 23.9139, 45.1296, 87.8752, 173.694", \
             "6.38543, 8.78167, 13.7357, 24.0659, 45.2009, 87.9323, 173.689", \
-            "7.03807, 9.40682, 14.3251, 24.467, 45.4682, 88.0918, 173.712", \
+            "7.03807, 9.40682, 14.3251, 24.467, 45.4682, 88.0917, 173.712", \
             "8.21243, 10.5837, 15.2376, 25.1308, 45.8792, 88.3312, 173.968", \
-            "10.048, 12.5467, 17.1967, 26.6209, 46.8289, 88.8754, 174.238", \
-            "12.7779, 15.5333, 20.4323, 29.5598, 49.0425, 90.364, 175.267" \
+            "10.048, 12.5467, 17.1967, 26.6201, 46.8263, 88.8729, 174.238", \
+            "12.7779, 15.5333, 20.4323, 29.5582, 49.0371, 90.3591, 175.267" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.18405, 10.5846, 13.0253, 17.4717, 26.0249, 43.0632, 77.0831", \
-            "10.1082, 11.5077, 13.9681, 18.4586, 27.0574, 43.9834, 77.5627", \
-            "11.4989, 12.9674, 15.4978, 20.055, 28.7339, 45.6872, 79.1578", \
-            "13.1004, 14.6336, 17.2648, 21.9754, 30.8539, 48.1661, 82.1321", \
-            "14.7497, 16.3863, 19.1497, 23.9668, 32.9598, 50.5924, 85.1615", \
-            "15.6257, 17.4243, 20.4309, 25.5033, 34.6644, 52.4763, 87.5862", \
-            "13.7487, 15.7689, 19.1429, 24.6975, 34.2997, 52.438, 87.9719" \
+            "9.18405, 10.5846, 13.0253, 17.4716, 26.0248, 43.0624, 77.0807", \
+            "10.1063, 11.5059, 13.9663, 18.4566, 27.0549, 43.9785, 77.5527", \
+            "11.4932, 12.9622, 15.4929, 20.0498, 28.7278, 45.6769, 79.1389", \
+            "13.0923, 14.6256, 17.2568, 21.9671, 30.8447, 48.1516, 82.1071", \
+            "14.7373, 16.3732, 19.1356, 23.9526, 32.9448, 50.5702, 85.1263", \
+            "15.6143, 17.4123, 20.4182, 25.4908, 34.6519, 52.4586, 87.5602", \
+            "13.7478, 15.768, 19.1419, 24.6966, 34.2989, 52.4358, 87.9678" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.44282, 7.59053, 11.9358, 20.7476, 38.7187, 75.097, 148.202", \
-            "5.50395, 7.65738, 11.9681, 20.7744, 38.7216, 75.084, 148.198", \
+            "5.44282, 7.58925, 11.9318, 20.7441, 38.7187, 75.097, 148.202", \
+            "5.50395, 7.65674, 11.9661, 20.7726, 38.7216, 75.084, 148.198", \
             "5.9941, 8.06791, 12.2701, 20.9345, 38.7879, 75.1393, 148.235", \
-            "6.65501, 8.7955, 12.9891, 21.5005, 39.1847, 75.3236, 148.305", \
-            "7.81349, 10.0102, 14.0678, 22.3702, 39.7949, 75.7174, 148.555", \
-            "9.63023, 11.9553, 16.155, 24.1623, 41.0015, 76.4517, 148.885", \
-            "12.4659, 14.881, 19.2957, 27.5713, 43.6072, 78.1404, 149.92" \
+            "6.64298, 8.78756, 12.9891, 21.4991, 39.1795, 75.3187, 148.305", \
+            "7.78543, 9.99239, 14.0678, 22.3673, 39.7845, 75.7074, 148.555", \
+            "9.61284, 11.9447, 16.155, 24.1573, 40.9841, 76.4353, 148.885", \
+            "12.4659, 14.881, 19.2957, 27.5698, 43.5817, 78.1172, 149.92" \
           );
         }
       }

@@ -46,16 +46,16 @@ library (racorr_L_late_ss_0p63v_100c) {
     voltage : 0.63;
   }
   default_operating_conditions : PVT_0P63V_100C;
-  lu_table_template (delay_template_8x7_0) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-  }
-  lu_table_template (delay_template_9x7_1) {
+  lu_table_template (delay_template_9x7_0) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
+  lu_table_template (delay_template_8x7_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
   cell (NOR3xp33_ASAP7_75t_L) {
@@ -115,6 +115,87 @@ library (racorr_L_late_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A * !B * !C)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -211.2115561;
+        racorr_cell_rise_a : 411.7159333;
+        racorr_cell_rise_mu : -0.7295421871;
+        racorr_cell_rise_sigma : 0.009247269779;
+        racorr_rise_transition_t0 : 42.94626083;
+        racorr_rise_transition_a : 5.99192601;
+        racorr_rise_transition_mu : 0.4052084676;
+        racorr_rise_transition_sigma : 0.008630466491;
+        racorr_cell_fall_t0 : -422.0840776;
+        racorr_cell_fall_a : 1571.927074;
+        racorr_cell_fall_mu : -2.477236561;
+        racorr_cell_fall_sigma : 0.01598990634;
+        racorr_fall_transition_t0 : 40.5762677;
+        racorr_fall_transition_a : 0.02131763926;
+        racorr_fall_transition_mu : 0.5865214378;
+        racorr_fall_transition_sigma : 0.008456559306;
+        cell_rise (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "18.523, 24.5844, 36.5165, 60.1577, 107.301, 201.736, 390.463", \
+            "19.4341, 25.5124, 37.4984, 61.199, 108.331, 202.37, 391.199", \
+            "21.0987, 27.1034, 39.0506, 62.792, 110.01, 204.079, 392.18", \
+            "24.2305, 30.1507, 41.8588, 65.3911, 112.55, 206.755, 394.882", \
+            "28.7897, 35.5408, 47.9308, 70.9824, 117.561, 211.412, 399.685", \
+            "37.1942, 44.7872, 58.5034, 83.3112, 129.202, 221.605, 408.825", \
+            "52.8354, 61.9382, 77.799, 105.461, 154.964, 246.114, 430.12", \
+            "79.6121, 91.1917, 110.99, 143.991, 199.96, 298.55, 480.243", \
+            "126.082, 141.152, 166.744, 208.552, 276.42, 389.13, 586.589" \
+          );
+        }
+        rise_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "28.424, 41.3488, 67.2485, 119.077, 222.746, 430.125, 844.871", \
+            "28.4281, 41.3502, 67.2435, 119.073, 222.747, 430.12, 844.877", \
+            "28.8586, 41.4951, 67.2559, 119.074, 222.755, 430.117, 844.879", \
+            "31.2134, 43.4052, 68.4692, 119.431, 222.76, 430.125, 844.881", \
+            "38.785, 49.609, 73.0716, 122.575, 224.051, 430.135, 844.88", \
+            "54.4424, 64.9924, 87.3325, 132.988, 230.99, 433.27, 844.948", \
+            "86.1838, 96.6676, 117.858, 161.357, 252.822, 447.948, 851.775", \
+            "148.729, 158.382, 179.657, 221.425, 308.955, 491.939, 881.731", \
+            "282.431, 287.177, 303.47, 345.836, 432.619, 604.217, 970.733" \
+          );
+        }
+        cell_fall (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.2319, 12.9948, 18.3344, 28.7943, 49.6663, 91.5624, 175.223", \
+            "11.7436, 14.5336, 19.92, 30.4126, 51.1051, 92.6998, 176.343", \
+            "14.8753, 17.6777, 23.099, 33.6714, 54.4823, 95.7129, 178.726", \
+            "20.9207, 24.081, 29.5309, 40.1337, 61.0572, 102.499, 184.896", \
+            "30.0601, 34.4721, 41.7407, 53.1519, 74.0898, 115.717, 198.499", \
+            "44.0157, 50.0852, 60.2118, 76.1877, 100.276, 141.913, 224.984", \
+            "66.3694, 74.5658, 88.4091, 110.599, 144.461, 194.303, 277.46", \
+            "104.079, 114.974, 133.542, 163.725, 210.556, 280.543, 382.137", \
+            "170.753, 185.032, 209.595, 249.912, 313.416, 410.024, 552.595" \
+          );
+        }
+        fall_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "14.2284, 19.513, 30.041, 51.0958, 93.1945, 177.274, 345.518", \
+            "14.274, 19.4974, 30.0554, 51.1099, 93.1698, 177.345, 345.585", \
+            "15.4912, 20.3526, 30.4039, 51.1185, 93.1702, 177.36, 345.462", \
+            "19.9407, 23.6105, 31.7056, 52.2568, 93.3926, 177.374, 345.631", \
+            "30.4084, 34.4456, 41.7535, 56.8519, 97.0079, 178.045, 345.625", \
+            "49.171, 54.1071, 62.7092, 77.8071, 106.946, 185.395, 347.324", \
+            "83.783, 90.2765, 101.101, 119.134, 149.913, 207.647, 364.203", \
+            "148.906, 157.455, 171.861, 194.778, 231.702, 293.468, 409.511", \
+            "277.129, 285.985, 304.245, 334.634, 382.033, 456.765, 581.723" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -219,76 +300,153 @@ library (racorr_L_late_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -191.6950858;
-        racorr_cell_rise_a : 480.9990314;
-        racorr_cell_rise_mu : -1.099816627;
+        racorr_cell_rise_t0 : -193.9334754;
+        racorr_cell_rise_a : 488.0180675;
+        racorr_cell_rise_mu : -1.11104392;
         racorr_cell_rise_sigma : 0.01437226868;
-        racorr_rise_transition_t0 : 43.77799103;
-        racorr_rise_transition_a : 0.2252416843;
-        racorr_rise_transition_mu : 0.5491206296;
+        racorr_rise_transition_t0 : 43.848158;
+        racorr_rise_transition_a : 0.2118599887;
+        racorr_rise_transition_mu : 0.5519594389;
         racorr_rise_transition_sigma : 0.01059741062;
-        racorr_cell_fall_t0 : -401.6681806;
-        racorr_cell_fall_a : 1316.010158;
-        racorr_cell_fall_mu : -2.123571034;
+        racorr_cell_fall_t0 : -403.1422763;
+        racorr_cell_fall_a : 1323.041304;
+        racorr_cell_fall_mu : -2.129770664;
         racorr_cell_fall_sigma : 0.0122121356;
         racorr_fall_transition_t0 : 34.35476651;
         racorr_fall_transition_a : 0.4207075035;
         racorr_fall_transition_mu : 0.5121459627;
         racorr_fall_transition_sigma : 0.01018831769;
-        cell_rise (delay_template_8x7_0) {
+        cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.4703, 13.861, 20.505, 33.6233, 59.9619, 112.819, 218.508", \
-            "11.8891, 15.306, 22.0058, 35.2091, 61.3917, 113.984, 219.621", \
-            "14.9354, 18.3313, 25.0459, 38.3205, 64.6244, 116.947, 222.028", \
-            "20.7086, 24.6037, 31.2931, 44.5579, 70.9625, 123.469, 228.044", \
-            "29.3943, 34.7449, 43.4766, 57.2539, 83.6041, 136.236, 241.131", \
-            "43.2663, 50.2889, 62.0861, 80.7956, 109.17, 161.674, 266.792", \
-            "66.9804, 75.9916, 91.2842, 116.344, 155.284, 212.991, 317.901", \
-            "109.257, 120.865, 140.495, 172.827, 224.566, 303.96, 420.717" \
+            "10.4704, 13.8611, 20.5051, 33.6233, 59.9619, 112.819, 218.508", \
+            "11.8895, 15.3062, 22.0059, 35.2092, 61.3918, 113.984, 219.621", \
+            "14.9365, 18.332, 25.0461, 38.3207, 64.6245, 116.947, 222.028", \
+            "20.7152, 24.6086, 31.2963, 44.5601, 70.9631, 123.469, 228.044", \
+            "29.414, 34.7599, 43.4864, 57.2603, 83.6059, 136.237, 241.131", \
+            "43.287, 50.31, 62.1083, 80.8148, 109.186, 161.685, 266.794", \
+            "66.9915, 76.0206, 91.3334, 116.392, 155.332, 213.023, 317.908", \
+            "109.26, 120.881, 140.524, 172.907, 224.707, 304.056, 420.754" \
           );
         }
-        rise_transition (delay_template_8x7_0) {
+        rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.0465, 22.3352, 36.9314, 66.0992, 124.394, 240.905, 473.922", \
-            "15.1469, 22.3394, 36.9252, 66.0857, 124.402, 240.919, 473.916", \
-            "16.6343, 23.3069, 37.2531, 66.0946, 124.396, 240.934, 473.885", \
-            "21.1378, 27.0899, 39.9285, 67.298, 124.463, 240.957, 473.889", \
-            "30.3922, 36.96, 48.3666, 73.5092, 127.673, 241.302, 473.961", \
-            "43.831, 52.0384, 66.5303, 90.8857, 140.533, 247.909, 474.582", \
-            "73.5202, 81.5327, 96.2342, 126.494, 176.493, 274.83, 489.612", \
-            "126.111, 137.518, 157.379, 181.992, 250.83, 347.625, 544.606" \
+            "15.0477, 22.3363, 36.932, 66.0998, 124.394, 240.905, 473.922", \
+            "15.151, 22.3427, 36.926, 66.0865, 124.403, 240.919, 473.916", \
+            "16.6423, 23.3127, 37.2541, 66.0956, 124.396, 240.934, 473.885", \
+            "21.1588, 27.1119, 39.9538, 67.3189, 124.464, 240.958, 473.889", \
+            "30.437, 37.0114, 48.4291, 73.5554, 127.675, 241.304, 473.961", \
+            "43.8823, 52.4091, 67.3945, 91.4904, 140.609, 247.975, 474.586", \
+            "73.5764, 82.5282, 98.6136, 128.124, 176.69, 274.98, 489.62", \
+            "126.111, 137.536, 157.422, 182.022, 250.845, 347.709, 544.825" \
           );
         }
-        cell_fall (delay_template_8x7_0) {
+        cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.69293, 11.6039, 17.337, 28.7814, 51.6761, 97.8054, 190.014", \
-            "9.80001, 12.7029, 18.4578, 29.9013, 52.7615, 98.4994, 190.74", \
-            "11.9716, 14.8801, 20.563, 31.9699, 54.8437, 100.491, 191.996", \
-            "15.352, 18.8971, 25.0377, 36.2422, 58.8761, 104.468, 195.781", \
-            "20.3462, 25.0647, 32.705, 45.2593, 67.6223, 112.723, 203.912", \
-            "27.5297, 33.9893, 44.2805, 60.2243, 85.7401, 130.44, 220.394", \
-            "38.4331, 47.114, 61.1128, 82.7012, 115.43, 166.77, 256.075", \
-            "55.2279, 66.8928, 85.8424, 115.255, 159.581, 225.78, 328.967" \
+            "8.6951, 11.6074, 17.3429, 28.79, 51.6899, 97.8305, 190.061", \
+            "9.80177, 12.706, 18.4631, 29.9102, 52.7781, 98.5271, 190.789", \
+            "11.9724, 14.8824, 20.5674, 31.9799, 54.8647, 100.523, 192.047", \
+            "15.3547, 18.9007, 25.0427, 36.2514, 58.893, 104.498, 195.84", \
+            "20.3531, 25.0708, 32.7101, 45.2665, 67.6328, 112.754, 203.984", \
+            "27.5371, 33.9969, 44.2885, 60.2349, 85.7546, 130.47, 220.451", \
+            "38.4371, 47.122, 61.1253, 82.7173, 115.451, 166.794, 256.106", \
+            "55.2305, 66.8991, 85.8527, 115.276, 159.614, 225.811, 328.993" \
           );
         }
-        fall_transition (delay_template_8x7_0) {
+        fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.9923, 16.9678, 28.9399, 52.8685, 100.755, 196.544, 388.011", \
-            "11.1963, 17.0331, 28.9441, 52.8928, 100.743, 196.52, 388.106", \
-            "12.4177, 17.9875, 29.5163, 53.0138, 100.763, 196.518, 388.079", \
-            "16.185, 21.2545, 31.8128, 54.5201, 101.31, 196.539, 388.112", \
-            "24.4286, 29.1889, 39.1745, 59.7859, 104.637, 197.869, 388.144", \
-            "39.8641, 45.3063, 55.2019, 74.9767, 116.01, 204.956, 391.022", \
-            "67.1522, 74.1708, 86.3819, 106.832, 146.558, 228.371, 405.589", \
-            "118.458, 126.487, 141.758, 167.619, 210.692, 289.689, 453.297" \
+            "10.9947, 16.9715, 28.9462, 52.8799, 100.776, 196.584, 388.089", \
+            "11.1975, 17.0354, 28.9488, 52.9027, 100.764, 196.56, 388.183", \
+            "12.4177, 17.9885, 29.5194, 53.0221, 100.784, 196.558, 388.155", \
+            "16.185, 21.2551, 31.8145, 54.5276, 101.332, 196.578, 388.181", \
+            "24.4286, 29.1889, 39.1745, 59.793, 104.661, 197.908, 388.206", \
+            "39.8663, 45.3076, 55.2019, 74.9874, 116.042, 205.006, 391.104", \
+            "67.1594, 74.1748, 86.3819, 106.849, 146.606, 228.437, 405.693", \
+            "118.476, 126.497, 141.758, 167.642, 210.751, 289.747, 453.346" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -207.0745937;
+        racorr_cell_rise_a : 535.5734835;
+        racorr_cell_rise_mu : -1.204324726;
+        racorr_cell_rise_sigma : 0.01452156006;
+        racorr_rise_transition_t0 : 42.53219724;
+        racorr_rise_transition_a : 0.1830496977;
+        racorr_rise_transition_mu : 0.5481466471;
+        racorr_rise_transition_sigma : 0.01125842711;
+        racorr_cell_fall_t0 : -346.0817566;
+        racorr_cell_fall_a : 1079.552996;
+        racorr_cell_fall_mu : -1.900196584;
+        racorr_cell_fall_sigma : 0.01229582334;
+        racorr_fall_transition_t0 : 22.3500269;
+        racorr_fall_transition_a : 14.76750971;
+        racorr_fall_transition_mu : -0.1281610983;
+        racorr_fall_transition_sigma : 0.01004559178;
+        cell_rise (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.53582, 13.0751, 19.8508, 33.0646, 59.4524, 112.289, 217.989", \
+            "10.8381, 14.3884, 21.2435, 34.5774, 60.8635, 113.504, 219.14", \
+            "13.814, 17.2813, 24.1335, 37.5689, 64.0123, 116.43, 221.561", \
+            "19.0204, 23.3402, 30.2387, 43.6467, 70.2158, 122.859, 227.532", \
+            "26.7521, 32.6601, 42.0015, 56.1865, 82.6895, 135.484, 240.52", \
+            "39.1644, 46.9797, 59.6425, 79.1549, 108.089, 160.769, 266.053", \
+            "60.0958, 70.3774, 87.0986, 113.477, 153.48, 211.886, 316.968", \
+            "96.6725, 110.295, 132.327, 167.172, 221.082, 301.959, 419.54" \
+          );
+        }
+        rise_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "12.7394, 20.0128, 34.5683, 63.6937, 121.929, 238.41, 471.292", \
+            "12.7614, 20.0102, 34.5713, 63.6861, 121.918, 238.383, 471.361", \
+            "14.4112, 20.9444, 34.8167, 63.6902, 121.927, 238.376, 471.311", \
+            "19.2905, 24.9598, 37.5313, 64.7938, 121.924, 238.411, 471.304", \
+            "28.3116, 35.2225, 46.3395, 71.071, 125.069, 238.659, 471.319", \
+            "40.7224, 50.5079, 65.9099, 89.3787, 138.06, 245.198, 472.009", \
+            "69.5401, 77.8357, 94.9331, 126.966, 174.759, 272.394, 486.93", \
+            "119.76, 131.545, 152.559, 180.613, 249.291, 345.899, 542.286" \
+          );
+        }
+        cell_fall (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.56246, 11.5664, 17.3878, 28.8504, 51.8194, 97.9348, 190.167", \
+            "9.80631, 12.8414, 18.7318, 30.2759, 53.1344, 98.9912, 191.187", \
+            "12.5473, 15.5578, 21.4689, 33.0936, 56.0647, 101.706, 193.345", \
+            "16.5957, 20.7055, 27.1417, 38.7619, 61.8234, 107.644, 198.847", \
+            "22.5112, 28.0706, 36.8982, 50.3507, 73.3731, 119.31, 210.793", \
+            "31.3801, 38.8261, 50.7763, 69.1672, 96.6739, 142.593, 234.267", \
+            "45.1829, 55.0918, 71.1148, 96.051, 133.717, 189.306, 281.023", \
+            "67.5329, 80.6886, 102.027, 135.5, 186.495, 262.663, 374.599" \
+          );
+        }
+        fall_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.9944, 16.9776, 28.9492, 52.8808, 100.773, 196.582, 388.086", \
+            "11.1455, 16.8917, 28.9305, 52.8899, 100.772, 196.548, 388.174", \
+            "13.2748, 18.2737, 29.4913, 52.877, 100.805, 196.541, 388.114", \
+            "18.4601, 23.0893, 32.6895, 54.4667, 101.007, 196.558, 388.09", \
+            "26.7335, 32.251, 42.6344, 61.6791, 105.217, 197.287, 388.191", \
+            "42.2225, 48.8427, 60.2631, 81.0612, 120.056, 205.88, 389.954", \
+            "70.0599, 78.9553, 93.3794, 116.106, 158.107, 236.626, 408.431", \
+            "121.442, 132.844, 152.009, 182.022, 229.901, 312.159, 470.034" \
           );
         }
       }
@@ -347,168 +505,6 @@ library (racorr_L_late_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -368.7299859;
-        racorr_cell_rise_a : 1057.439729;
-        racorr_cell_rise_mu : -1.671202504;
-        racorr_cell_rise_sigma : 0.01280926741;
-        racorr_rise_transition_t0 : 46.456471;
-        racorr_rise_transition_a : 3.768346418;
-        racorr_rise_transition_mu : 0.4322842974;
-        racorr_rise_transition_sigma : 0.01270723021;
-        racorr_cell_fall_t0 : -185.6659258;
-        racorr_cell_fall_a : 485.430156;
-        racorr_cell_fall_mu : -1.099348311;
-        racorr_cell_fall_sigma : 0.02302093;
-        racorr_fall_transition_t0 : 51.71443061;
-        racorr_fall_transition_a : 0.3204213153;
-        racorr_fall_transition_mu : 0.5268057063;
-        racorr_fall_transition_sigma : 0.02154500893;
-        cell_rise (delay_template_9x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "13.8299, 20.0303, 32.3843, 57.2012, 106.875, 206.179, 404.784", \
-            "14.9924, 21.214, 33.5329, 58.1435, 108.016, 207.036, 405.64", \
-            "17.1714, 23.3486, 35.6904, 60.261, 109.587, 209.32, 407.005", \
-            "21.2193, 27.6476, 39.8341, 64.321, 113.394, 211.833, 410.9", \
-            "27.145, 35.1204, 48.59, 72.753, 121.517, 219.497, 416.526", \
-            "36.5038, 46.3721, 62.903, 90.2706, 138.608, 235.777, 431.567", \
-            "51.9878, 64.4311, 85.0066, 118.681, 173.985, 270.325, 464.623", \
-            "77.3503, 93.5349, 119.983, 162.283, 230.353, 341.031, 533.976", \
-            "120.052, 141.453, 176.243, 230.91, 316.864, 453.799, 676.17" \
-          );
-        }
-        rise_transition (delay_template_9x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "21.7235, 35.2614, 62.3521, 116.49, 224.861, 441.497, 874.773", \
-            "21.7562, 35.2805, 62.338, 116.489, 224.887, 441.586, 874.894", \
-            "22.7273, 35.7736, 62.3997, 116.542, 224.832, 441.6, 875.063", \
-            "26.112, 38.386, 64.0904, 117.039, 224.937, 441.572, 874.816", \
-            "34.5905, 46.3137, 70.0686, 120.928, 226.449, 441.677, 874.939", \
-            "51.4162, 62.6321, 86.2704, 133.413, 234.71, 445.21, 875.178", \
-            "84.5854, 95.9224, 118.069, 165.562, 260.5, 462.253, 882.515", \
-            "146.445, 159.214, 183.545, 229.229, 324.14, 513.61, 917.169", \
-            "278.588, 284.793, 310.273, 360.445, 452.182, 641.447, 1020.94" \
-          );
-        }
-        cell_fall (delay_template_9x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "14.1001, 19.7679, 30.9573, 53.5416, 98.9538, 189.544, 370.701", \
-            "15.6743, 21.4138, 32.6507, 54.9412, 100.382, 190.756, 371.915", \
-            "18.9365, 24.7278, 36.0854, 58.4432, 102.979, 192.651, 374.393", \
-            "25.7241, 31.4953, 42.9046, 65.4499, 110.03, 199.031, 378.147", \
-            "37.6477, 44.9462, 56.7116, 79.2749, 124.178, 213.216, 391.129", \
-            "56.6169, 66.7209, 82.7378, 107.129, 152.056, 241.608, 419.647", \
-            "88.3502, 102.052, 124.053, 157.948, 208.014, 297.595, 476.526", \
-            "143.999, 162.216, 191.866, 238.195, 308.031, 409.689, 588.694", \
-            "244.86, 269.127, 308.495, 370.786, 466.261, 608.056, 813.299" \
-          );
-        }
-        fall_transition (delay_template_9x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "19.971, 31.218, 53.6866, 98.5201, 188.33, 367.743, 726.5", \
-            "19.9649, 31.2004, 53.6891, 98.524, 188.319, 367.702, 726.461", \
-            "20.5628, 31.3586, 53.6801, 98.5302, 188.291, 367.731, 726.32", \
-            "22.8652, 33.2958, 54.6187, 98.5939, 188.305, 367.747, 726.531", \
-            "33.1951, 40.1807, 60.0243, 101.404, 188.732, 367.782, 726.544", \
-            "52.332, 60.8124, 74.7471, 112.615, 194.879, 368.892, 726.594", \
-            "87.4397, 98.3908, 116.523, 143.762, 219.325, 381.786, 728.835", \
-            "152.438, 166.688, 189.826, 226.43, 281.973, 431.042, 756.321", \
-            "278.749, 294.832, 324.722, 372.87, 448.312, 558.572, 857.242" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -680.4782088;
-        racorr_cell_rise_a : 3307.273641;
-        racorr_cell_rise_mu : -3.634030113;
-        racorr_cell_rise_sigma : 0.01355510336;
-        racorr_rise_transition_t0 : 46.44714657;
-        racorr_rise_transition_a : 4.887142887;
-        racorr_rise_transition_mu : 0.4036469064;
-        racorr_rise_transition_sigma : 0.0111106839;
-        racorr_cell_fall_t0 : -253.8602098;
-        racorr_cell_fall_a : 755.5934924;
-        racorr_cell_fall_mu : -1.541642243;
-        racorr_cell_fall_sigma : 0.02317757384;
-        racorr_fall_transition_t0 : 49.33383559;
-        racorr_fall_transition_a : 0.3321487362;
-        racorr_fall_transition_mu : 0.5191908377;
-        racorr_fall_transition_sigma : 0.02249886243;
-        cell_rise (delay_template_9x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "13.8545, 20.1626, 32.5598, 57.4018, 107.109, 206.43, 405.041", \
-            "14.9426, 21.3289, 33.771, 58.4431, 108.284, 207.382, 405.992", \
-            "17.4282, 23.8176, 36.3625, 61.068, 110.236, 209.091, 407.926", \
-            "22.5234, 29.1164, 41.6337, 66.4549, 115.657, 213.852, 411.405", \
-            "29.8814, 38.6912, 52.6115, 77.3329, 126.697, 224.828, 421.031", \
-            "41.4951, 52.6076, 70.9223, 99.5225, 148.727, 247.129, 443.194", \
-            "60.9361, 74.8795, 97.9705, 135.397, 193.42, 291.502, 488.082", \
-            "94.0345, 112.071, 141.424, 188.613, 264.272, 380.79, 577.094", \
-            "152.3, 176.004, 214.134, 274.271, 369.881, 522.019, 756.36" \
-          );
-        }
-        rise_transition (delay_template_9x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "21.7388, 35.2746, 62.362, 116.496, 224.855, 441.49, 874.764", \
-            "21.7012, 35.248, 62.3371, 116.486, 224.847, 441.58, 874.886", \
-            "23.0045, 35.7055, 62.3357, 116.504, 224.809, 441.403, 875.05", \
-            "27.704, 39.2102, 64.1461, 116.644, 224.871, 441.468, 874.808", \
-            "38.0365, 49.0794, 71.7664, 121.017, 225.74, 441.579, 874.796", \
-            "52.0936, 66.9367, 91.7462, 136.832, 235.12, 443.312, 874.958", \
-            "84.2283, 95.3436, 126.269, 176.559, 267.149, 463.215, 879.922", \
-            "141.388, 157.509, 182.322, 241.881, 345.623, 527.236, 919.04", \
-            "255.129, 271.908, 309.301, 356.377, 479.165, 683.989, 1048.45" \
-          );
-        }
-        cell_fall (delay_template_9x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "13.4088, 19.2123, 30.4999, 53.1372, 98.505, 189.104, 370.265", \
-            "14.8131, 20.7366, 32.1291, 54.5359, 99.5688, 190.37, 371.538", \
-            "17.8815, 23.8549, 35.4047, 57.9337, 102.59, 192.349, 374.039", \
-            "24.4822, 30.4094, 42.0119, 64.7707, 109.527, 198.648, 377.862", \
-            "35.4438, 43.3861, 55.5851, 78.3718, 123.489, 212.713, 390.749", \
-            "53.0796, 64.0448, 80.9397, 105.975, 151.133, 240.912, 419.142", \
-            "82.5614, 97.5845, 120.917, 155.911, 206.823, 296.653, 475.821", \
-            "133.762, 154.198, 186.112, 234.503, 305.847, 408.457, 587.729", \
-            "225.841, 253.495, 296.776, 363.04, 461.543, 605.52, 811.942" \
-          );
-        }
-        fall_transition (delay_template_9x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "17.1614, 28.3663, 50.7614, 95.6297, 185.279, 364.635, 723.345", \
-            "17.1588, 28.3714, 50.757, 95.6198, 185.317, 364.556, 723.288", \
-            "17.6229, 28.4179, 50.7672, 95.6295, 185.32, 364.663, 723.11", \
-            "20.4159, 30.4693, 51.5778, 95.622, 185.334, 364.704, 723.395", \
-            "30.525, 37.813, 57.0025, 98.2411, 185.67, 364.73, 723.451", \
-            "48.4926, 57.5681, 72.3499, 109.784, 191.45, 365.723, 723.505", \
-            "80.6724, 92.7621, 112.1, 141.245, 216.233, 378.385, 725.606", \
-            "139.174, 155.334, 180.95, 220.072, 279.131, 427.793, 752.879", \
-            "252.174, 270.374, 303.654, 357.008, 438.223, 555.611, 854.154" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -558,76 +554,76 @@ library (racorr_L_late_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -279.2432798;
-        racorr_cell_rise_a : 619.4432473;
-        racorr_cell_rise_mu : -1.036269669;
+        racorr_cell_rise_t0 : -280.478565;
+        racorr_cell_rise_a : 622.0467783;
+        racorr_cell_rise_mu : -1.037731405;
         racorr_cell_rise_sigma : 0.01620268833;
         racorr_rise_transition_t0 : 17.18013852;
         racorr_rise_transition_a : 3.764101931;
         racorr_rise_transition_mu : 0.3862817543;
         racorr_rise_transition_sigma : 0.01617990929;
-        racorr_cell_fall_t0 : -247.0451249;
-        racorr_cell_fall_a : 514.8602862;
-        racorr_cell_fall_mu : -0.8772329751;
+        racorr_cell_fall_t0 : -249.0169493;
+        racorr_cell_fall_a : 518.6023435;
+        racorr_cell_fall_mu : -0.8794743526;
         racorr_cell_fall_sigma : 0.01478823253;
-        racorr_fall_transition_t0 : 18.87236824;
-        racorr_fall_transition_a : 1.340591474;
-        racorr_fall_transition_mu : 0.4551469726;
+        racorr_fall_transition_t0 : 18.76780826;
+        racorr_fall_transition_a : 1.366514332;
+        racorr_fall_transition_mu : 0.4541638667;
         racorr_fall_transition_sigma : 0.01476638138;
-        cell_rise (delay_template_8x7_0) {
+        cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "21.5092, 25.029, 31.6195, 44.5576, 70.7576, 123.748, 229.926", \
-            "23.0133, 26.526, 33.0941, 45.9846, 72.0143, 124.761, 230.825", \
-            "26.1663, 29.6452, 36.1604, 49.0018, 75.0042, 127.293, 232.355", \
-            "32.6527, 36.0681, 42.4396, 54.9821, 80.4377, 132.1, 236.418", \
-            "43.9061, 47.3858, 53.6818, 65.8155, 90.5186, 141.517, 245.412", \
-            "61.4029, 65.1106, 71.4932, 83.3749, 107.366, 156.538, 258.517", \
-            "89.5128, 93.6959, 100.544, 112.499, 135.892, 183.53, 281.815", \
-            "136.562, 141.381, 149.189, 161.905, 185.366, 232.272, 327.642" \
+            "21.5358, 25.0477, 31.6279, 44.5665, 70.767, 123.76, 229.938", \
+            "23.0326, 26.5394, 33.1003, 45.9949, 72.0326, 124.782, 230.843", \
+            "26.1751, 29.6516, 36.1639, 49.0147, 75.0343, 127.324, 232.38", \
+            "32.6683, 36.0815, 42.451, 55.0031, 80.4752, 132.145, 236.473", \
+            "43.9349, 47.4134, 53.7088, 65.8516, 90.5695, 141.583, 245.509", \
+            "61.4507, 65.1586, 71.5422, 83.4315, 107.435, 156.633, 258.661", \
+            "89.596, 93.7838, 100.638, 112.595, 135.993, 183.679, 282.045", \
+            "136.641, 141.463, 149.277, 161.998, 185.468, 232.381, 327.768" \
           );
         }
-        rise_transition (delay_template_8x7_0) {
+        rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.1838, 21.0515, 35.2169, 63.9266, 121.839, 238.059, 470.699", \
-            "14.1934, 21.0661, 35.2173, 63.9219, 121.823, 238.06, 470.678", \
-            "14.2183, 21.1049, 35.2387, 63.9338, 121.838, 238.047, 470.687", \
-            "14.6699, 21.4551, 35.4576, 64.0498, 121.89, 238.053, 470.674", \
-            "16.2345, 22.8324, 36.4656, 64.6867, 122.212, 238.146, 470.649", \
-            "18.8724, 24.9592, 38.2379, 65.9853, 123.019, 238.678, 470.856", \
-            "23.9352, 29.202, 41.9439, 68.8263, 125.096, 239.965, 471.656", \
-            "31.7063, 37.3051, 49.0363, 75.2949, 130.862, 244.347, 474.719" \
+            "14.1867, 21.0546, 35.2203, 63.9298, 121.839, 238.059, 470.699", \
+            "14.2013, 21.0727, 35.22, 63.9244, 121.823, 238.06, 470.678", \
+            "14.2314, 21.1151, 35.2408, 63.9357, 121.838, 238.047, 470.687", \
+            "14.6872, 21.4678, 35.4586, 64.0508, 121.89, 238.054, 470.674", \
+            "16.2581, 22.8485, 36.4656, 64.6867, 122.212, 238.146, 470.649", \
+            "18.9543, 25.0172, 38.2531, 65.9981, 123.019, 238.679, 470.856", \
+            "24.1062, 29.3195, 41.9779, 68.8533, 125.096, 239.965, 471.656", \
+            "31.9784, 37.5995, 49.3789, 75.549, 130.87, 244.355, 474.719" \
           );
         }
-        cell_fall (delay_template_8x7_0) {
+        cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "23.7949, 27.0193, 32.6232, 42.954, 63.4908, 105.122, 189.105", \
-            "25.1716, 28.3962, 33.9973, 44.3077, 64.6815, 106.151, 190.162", \
-            "28.1853, 31.3917, 36.9782, 47.277, 67.7092, 109.014, 192.464", \
-            "34.5486, 37.7268, 43.2615, 53.4627, 73.6089, 114.497, 197.073", \
-            "46.0362, 49.3314, 54.9075, 64.9097, 84.5126, 124.741, 206.883", \
-            "63.6158, 67.1819, 73.0732, 83.201, 102.457, 141.315, 221.784", \
-            "92.6522, 96.6034, 103.006, 113.583, 132.669, 170.401, 247.926", \
-            "143.419, 147.911, 155.163, 166.798, 186.703, 224.366, 299.67" \
+            "23.8166, 27.0371, 32.6366, 42.965, 63.4974, 105.132, 189.124", \
+            "25.1881, 28.4098, 34.0078, 44.3183, 64.6928, 106.169, 190.193", \
+            "28.1949, 31.4001, 36.9854, 47.2879, 67.7269, 109.041, 192.51", \
+            "34.5713, 37.7476, 43.2808, 53.4863, 73.6401, 114.546, 197.155", \
+            "46.0859, 49.3778, 54.9513, 64.9574, 84.5679, 124.823, 207.019", \
+            "63.6688, 67.2324, 73.1218, 83.252, 102.513, 141.412, 221.955", \
+            "92.6908, 96.6446, 103.05, 113.628, 132.717, 170.525, 248.161", \
+            "143.422, 147.915, 155.166, 166.801, 186.705, 224.397, 299.737" \
           );
         }
-        fall_transition (delay_template_8x7_0) {
+        fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.5724, 17.4657, 27.4617, 47.8369, 89.2855, 172.809, 340.598", \
-            "12.5891, 17.4672, 27.4611, 47.8416, 89.2643, 172.777, 340.555", \
-            "12.6223, 17.5134, 27.4963, 47.8603, 89.2557, 172.838, 340.667", \
-            "12.7026, 17.6311, 27.6519, 47.9647, 89.335, 172.827, 340.675", \
-            "14.732, 19.3932, 29.1409, 48.9769, 89.8617, 173.043, 340.675", \
-            "18.4843, 22.458, 31.4626, 50.8358, 91.334, 173.978, 341.216", \
-            "24.5918, 28.0994, 35.8103, 53.8813, 93.8669, 175.729, 342.252", \
-            "33.2158, 37.0862, 44.2017, 59.9792, 99.8859, 180.571, 345.521" \
+            "12.5762, 17.4707, 27.4692, 47.8436, 89.2861, 172.81, 340.598", \
+            "12.5911, 17.4712, 27.4688, 47.8487, 89.2659, 172.779, 340.555", \
+            "12.6227, 17.5162, 27.5042, 47.8678, 89.2582, 172.84, 340.668", \
+            "12.7447, 17.6633, 27.6633, 47.975, 89.337, 172.829, 340.675", \
+            "14.8308, 19.4622, 29.1566, 48.9903, 89.8634, 173.045, 340.676", \
+            "18.5443, 22.4981, 31.4712, 50.8464, 91.3473, 173.991, 341.217", \
+            "24.5918, 28.0994, 35.8103, 53.8889, 93.8926, 175.753, 342.253", \
+            "33.3429, 37.2187, 44.3496, 60.1021, 99.9534, 180.631, 345.521" \
           );
         }
       }

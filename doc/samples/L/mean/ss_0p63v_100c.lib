@@ -394,67 +394,6 @@ library (racorr_L_mean_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_rise (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.24038, 11.2635, 17.0712, 28.4308, 51.0841, 96.4802, 187.264", \
-            "9.40873, 12.4308, 18.2929, 29.7315, 52.3091, 97.5104, 188.245", \
-            "11.9862, 14.9959, 20.8358, 32.3329, 55.0186, 100.015, 190.344", \
-            "15.5485, 19.7005, 26.2214, 37.6618, 60.4143, 105.568, 195.42", \
-            "20.5686, 26.0751, 34.9367, 48.5869, 71.2969, 116.54, 206.679", \
-            "27.7821, 35.0804, 46.8884, 65.3571, 93.2128, 138.606, 228.771", \
-            "38.3372, 48.0965, 63.8219, 88.3959, 126.072, 182.437, 273.166", \
-            "54.0963, 67.2211, 88.2715, 121.061, 171.366, 247.481, 360.517" \
-          );
-        }
-        rise_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "11.1976, 17.5853, 30.3567, 55.9043, 106.989, 209.194, 413.599", \
-            "11.5208, 17.6269, 30.3528, 55.9001, 107.014, 209.218, 413.614", \
-            "13.6634, 19.222, 31.1177, 55.9842, 107.012, 209.231, 413.588", \
-            "19.2499, 24.0455, 34.8801, 58.2715, 107.564, 209.203, 413.638", \
-            "27.4467, 34.1921, 44.8757, 66.2889, 112.61, 210.742, 413.639", \
-            "40.7267, 49.5074, 63.9258, 86.4961, 129.06, 221.249, 416.973", \
-            "63.1815, 74.6369, 93.3368, 123.168, 169.307, 254.713, 438.902", \
-            "102.289, 117.384, 141.961, 180.88, 241.677, 335.581, 506.281" \
-          );
-        }
-        cell_fall (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.62611, 10.2937, 15.4723, 25.6826, 46.1467, 87.1848, 169.338", \
-            "8.7175, 11.4014, 16.6333, 26.8985, 47.2581, 88.1301, 170.19", \
-            "10.8514, 13.7758, 19.0127, 29.3394, 49.7778, 90.4359, 172.123", \
-            "13.4918, 17.4852, 23.8508, 34.2585, 54.7517, 95.5355, 176.811", \
-            "16.7657, 22.096, 30.6253, 43.8155, 64.7615, 105.634, 187.076", \
-            "20.4534, 27.61, 39.0862, 56.8639, 83.742, 125.79, 207.328", \
-            "23.9239, 33.5344, 48.9699, 72.9212, 109.23, 163.561, 247.761", \
-            "25.6218, 38.464, 59.1871, 91.4537, 140.511, 213.942, 323.023" \
-          );
-        }
-        fall_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.2116, 15.7114, 26.7263, 48.7645, 92.8423, 181.008, 357.242", \
-            "10.677, 15.8854, 26.7292, 48.7669, 92.815, 180.94, 357.332", \
-            "12.9009, 17.6329, 27.749, 48.9664, 92.7975, 180.93, 357.275", \
-            "18.0592, 22.5684, 31.6767, 51.5609, 93.633, 180.974, 357.167", \
-            "25.6527, 31.5392, 41.7965, 59.9646, 99.3235, 182.944, 357.139", \
-            "39.3665, 46.628, 58.8737, 79.779, 116.608, 194.789, 361.591", \
-            "63.2472, 72.9532, 88.5156, 113.671, 155.523, 229.786, 385.891", \
-            "104.972, 118.33, 139.404, 171.951, 223.124, 307.241, 456.25" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -510,6 +449,71 @@ library (racorr_L_mean_ss_0p63v_100c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "12.3271, 17.7658, 28.6083, 50.3339, 93.8782, 180.892, 354.916", \
+            "13.2833, 18.7842, 29.6089, 51.2311, 94.8212, 181.631, 355.709", \
+            "14.9351, 20.466, 31.4009, 53.0184, 96.3265, 183.648, 356.974", \
+            "17.3951, 23.6776, 34.7039, 56.4502, 99.684, 186.172, 360.773", \
+            "20.2823, 27.9346, 40.8965, 63.161, 106.494, 192.819, 365.706", \
+            "23.4352, 33.0841, 49.0481, 75.4635, 120.205, 206.643, 379.163", \
+            "25.7168, 38.3263, 58.7404, 91.4262, 144.657, 234.379, 407.072", \
+            "24.0012, 40.789, 67.6935, 109.833, 176.208, 283.322, 462.63", \
+            "11.6556, 34.12, 70.0526, 126.088, 212.186, 345.772, 560.158" \
+          );
+        }
+        rise_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "19.7899, 31.9995, 56.4191, 105.41, 203.388, 399.192, 790.785", \
+            "19.8765, 32.0391, 56.4686, 105.447, 203.478, 399.195, 790.505", \
+            "21.1593, 32.8545, 56.7465, 105.457, 203.353, 399.153, 790.592", \
+            "25.0082, 35.8835, 58.9547, 106.441, 203.525, 399.154, 790.695", \
+            "33.7193, 44.5898, 65.73, 111.329, 205.872, 399.631, 790.941", \
+            "48.5582, 60.7888, 83.2433, 125.444, 215.835, 404.551, 791.768", \
+            "73.8701, 88.3465, 114.109, 159.925, 244.808, 424.995, 801.894", \
+            "117.84, 136.399, 167.444, 220.71, 313.777, 484.006, 842.672", \
+            "197.431, 220.51, 259.794, 325.441, 433.925, 619.823, 960.234" \
+          );
+        }
+        cell_fall (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.1233, 15.5859, 24.4161, 42.1967, 77.8979, 149.174, 291.736", \
+            "12.4192, 16.9265, 25.7507, 43.3189, 78.783, 150.194, 292.787", \
+            "15.1203, 19.6522, 28.559, 46.1394, 81.1982, 152.05, 294.818", \
+            "20.1471, 25.2316, 34.1334, 51.8105, 86.8527, 156.861, 298.49", \
+            "27.2971, 34.1165, 45.0862, 63.1063, 98.3547, 168.254, 308.367", \
+            "37.7507, 46.8504, 61.6507, 84.7904, 121.128, 191.388, 331.13", \
+            "53.5791, 65.6803, 85.4072, 116.34, 163.644, 237.079, 377.491", \
+            "78.5137, 94.5341, 120.688, 161.967, 225.583, 322.042, 468.966", \
+            "119.52, 140.734, 175.449, 230.348, 315.192, 443.849, 637.209" \
+          );
+        }
+        fall_transition (delay_template_9x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "16.3908, 25.619, 44.0545, 80.8487, 154.167, 301.295, 596.261", \
+            "16.5231, 25.6314, 44.0751, 80.9292, 154.383, 301.614, 595.781", \
+            "18.025, 26.562, 44.3976, 81.0252, 154.659, 301.678, 595.771", \
+            "22.5471, 30.252, 46.8466, 81.9892, 154.592, 301.811, 595.927", \
+            "32.1884, 40.0493, 54.9626, 87.4854, 157.173, 301.801, 596.574", \
+            "48.2296, 58.1703, 74.7513, 104.478, 169.153, 307.397, 596.22", \
+            "75.8281, 88.5008, 109.351, 144.026, 203.939, 331.921, 608.063", \
+            "124.047, 141.279, 168.865, 212.179, 282.54, 402.269, 657.719", \
+            "210.398, 234.662, 271.767, 328.809, 417.044, 558.427, 799.063" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;

@@ -36,12 +36,6 @@ library (racorr_L_mean_tt_0p70v_25c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_8x7_1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-  }
   cell (NOR3xp33_ASAP7_75t_L) {
     area : 0.0729;
     cell_leakage_power : 265.442;
@@ -221,67 +215,6 @@ library (racorr_L_mean_tt_0p70v_25c) {
           );
         }
       }
-      timing () {
-        related_pin : "C";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_rise (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "11.3629, 14.8546, 21.6831, 35.1702, 61.994, 115.895, 223.517", \
-            "12.0739, 15.5848, 22.477, 36.0371, 62.8732, 116.381, 223.967", \
-            "13.3321, 16.8187, 23.708, 37.3466, 64.3381, 117.876, 225.906", \
-            "14.9377, 18.8629, 26.1115, 39.6797, 66.7207, 120.539, 227.576", \
-            "17.5816, 21.991, 29.9767, 44.5184, 71.5149, 125.289, 232.664", \
-            "21.9493, 27.2139, 36.3952, 52.523, 81.538, 135.316, 242.377", \
-            "28.3537, 35.0896, 46.4746, 65.4764, 97.9765, 155.878, 262.996", \
-            "36.9377, 45.8228, 60.6589, 84.7498, 123.71, 188.986, 304.594" \
-          );
-        }
-        rise_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "17.1957, 24.7131, 39.7818, 69.9312, 130.276, 250.963, 492.486", \
-            "17.2965, 24.7573, 39.807, 69.9581, 130.276, 250.984, 492.508", \
-            "18.306, 25.5289, 40.2453, 70.0062, 130.278, 250.985, 492.465", \
-            "21.231, 27.9008, 42.075, 71.2877, 130.692, 251.002, 492.363", \
-            "27.1585, 34.1252, 47.5787, 75.3672, 133.393, 252.011, 492.272", \
-            "38.3777, 45.511, 59.5947, 87.1015, 142.008, 257.659, 494.816", \
-            "58.2266, 66.1817, 81.2243, 109.937, 165.234, 275.473, 506.406", \
-            "94.1348, 103.261, 120.491, 151.988, 210.365, 321.876, 542.144" \
-          );
-        }
-        cell_fall (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.60352, 8.2501, 11.4074, 17.5721, 29.8567, 54.4997, 103.767", \
-            "7.82564, 9.48512, 12.6797, 18.858, 31.0178, 55.4701, 104.771", \
-            "10.1128, 11.9817, 15.2164, 21.4506, 33.674, 57.94, 106.899", \
-            "13.1508, 15.64, 19.8293, 26.5899, 38.8963, 63.2723, 111.678", \
-            "17.0114, 20.3136, 25.9234, 34.9964, 49.1815, 73.722, 122.318", \
-            "21.8106, 26.1875, 33.6559, 45.8584, 65.0029, 94.2968, 143.356", \
-            "27.6981, 33.4601, 43.3666, 59.6079, 85.3018, 124.726, 184.148", \
-            "34.8996, 42.417, 55.3516, 76.772, 110.894, 163.695, 243.99" \
-          );
-        }
-        fall_transition (delay_template_8x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.02783, 12.1789, 18.6289, 31.4676, 57.1551, 108.584, 211.683", \
-            "9.69849, 12.6957, 18.8727, 31.4652, 57.136, 108.597, 211.602", \
-            "11.81, 14.5441, 20.2995, 32.308, 57.3914, 108.609, 211.452", \
-            "16.4162, 19.3197, 24.592, 35.7108, 59.4648, 109.314, 211.627", \
-            "24.1132, 27.6309, 33.8713, 44.8168, 66.7471, 113.936, 213.237", \
-            "37.4431, 41.9078, 49.6314, 62.823, 85.4006, 128.814, 222.817", \
-            "60.887, 66.8869, 76.8927, 93.2258, 120.448, 166.243, 253.186", \
-            "103.372, 111.588, 124.892, 146.246, 180.237, 235.371, 327.906" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -335,67 +268,6 @@ library (racorr_L_mean_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_rise (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "5.58257, 8.0803, 12.944, 22.5304, 41.7456, 80.4142, 157.718", \
-            "6.89465, 9.37518, 14.2705, 23.9104, 43.0187, 81.4108, 158.7", \
-            "9.03919, 12.0439, 16.9579, 26.6457, 45.8472, 83.9922, 160.728", \
-            "12.0021, 16.0204, 22.2353, 32.1229, 51.4084, 89.6977, 165.866", \
-            "16.2587, 21.5919, 29.9383, 42.6168, 62.4468, 100.896, 177.383", \
-            "22.5154, 29.5907, 40.6967, 57.7647, 83.3755, 123.117, 199.863", \
-            "31.897, 41.4006, 56.191, 78.8876, 113.38, 164.875, 244.371", \
-            "46.3652, 59.1327, 78.9936, 109.294, 155.291, 224.595, 327.725" \
-          );
-        }
-        rise_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "7.63924, 12.9629, 23.8057, 45.5051, 88.8827, 175.614, 349.205", \
-            "8.51153, 13.4709, 23.9427, 45.5024, 88.9144, 175.678, 349.114", \
-            "10.8529, 15.3757, 25.1883, 45.9802, 88.8936, 175.729, 349.233", \
-            "15.179, 20.1628, 29.1282, 48.6549, 90.0082, 175.689, 349.26", \
-            "21.5708, 28.0962, 38.5454, 56.6717, 95.5965, 178.019, 349.353", \
-            "32.0129, 40.3723, 53.9402, 75.2614, 111.746, 189.358, 354.187", \
-            "49.5345, 60.5193, 78.001, 105.547, 148.539, 221.812, 377.184", \
-            "79.968, 94.5456, 117.404, 153.049, 208.89, 295.597, 442.544" \
-          );
-        }
-        cell_fall (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "4.98452, 7.09347, 11.195, 19.3055, 35.5876, 68.3526, 133.887", \
-            "6.19532, 8.3151, 12.4559, 20.6083, 36.7829, 69.2511, 134.589", \
-            "7.80244, 10.6163, 14.9775, 23.1845, 39.4245, 71.5818, 136.539", \
-            "9.81088, 13.6117, 19.4462, 28.3019, 44.6328, 76.9522, 141.309", \
-            "12.1583, 17.2727, 25.1829, 37.092, 54.939, 87.5392, 152.306", \
-            "14.5319, 21.4344, 32.1241, 48.3153, 72.395, 108.248, 173.343", \
-            "16.1399, 25.4565, 39.9173, 61.8163, 94.5643, 142.976, 214.747", \
-            "15.1187, 27.6644, 47.1951, 76.8243, 121.176, 186.955, 284.002" \
-          );
-        }
-        fall_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
-          values ( \
-            "6.09557, 10.2074, 18.769, 35.8653, 70.0884, 138.499, 275.403", \
-            "7.0247, 10.8605, 19.0177, 35.8935, 70.1021, 138.556, 275.349", \
-            "9.49792, 12.917, 20.4765, 36.5957, 70.1681, 138.587, 275.442", \
-            "13.3366, 17.6072, 24.7615, 39.7179, 71.7975, 138.743, 275.606", \
-            "19.8068, 25.1183, 33.8684, 48.431, 78.2497, 142.239, 276.028", \
-            "30.6904, 37.6353, 48.6459, 66.4884, 95.9022, 155.309, 282.837", \
-            "49.2154, 58.719, 73.2412, 95.7686, 131.603, 190.75, 309.483", \
-            "81.3808, 94.6506, 114.618, 144.399, 189.824, 262.042, 380.483" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;

@@ -95,59 +95,59 @@ library (racorr_R_early_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 4.491486366;
-        racorr_cell_rise_a : 14.73006975;
-        racorr_cell_rise_mu : 0.1365078377;
+        racorr_cell_rise_t0 : 4.487678714;
+        racorr_cell_rise_a : 14.73431609;
+        racorr_cell_rise_mu : 0.1364289668;
         racorr_cell_rise_sigma : 0.01055403402;
-        racorr_rise_transition_t0 : 14.84789877;
-        racorr_rise_transition_a : 1.360725878;
-        racorr_rise_transition_mu : 0.5264871279;
+        racorr_rise_transition_t0 : 14.84161419;
+        racorr_rise_transition_a : 1.36353231;
+        racorr_rise_transition_mu : 0.5262590238;
         racorr_rise_transition_sigma : 0.01055471199;
-        racorr_cell_fall_t0 : 0.8606650882;
-        racorr_cell_fall_a : 19.31266238;
-        racorr_cell_fall_mu : 0.01747059911;
+        racorr_cell_fall_t0 : 0.8565877065;
+        racorr_cell_fall_a : 19.31820114;
+        racorr_cell_fall_mu : 0.01737435322;
         racorr_cell_fall_sigma : 0.01120659088;
-        racorr_fall_transition_t0 : 15.55489646;
-        racorr_fall_transition_a : 0.2883107505;
-        racorr_fall_transition_mu : 0.6185495235;
+        racorr_fall_transition_t0 : 15.55301752;
+        racorr_fall_transition_a : 0.288800412;
+        racorr_fall_transition_mu : 0.6184418923;
         racorr_fall_transition_sigma : 0.01119714364;
         cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "4.59694, 6.46096, 10.0798, 17.2038, 31.4762, 60.3371, 118.003", \
-            "5.8742, 7.77797, 11.4361, 18.614, 32.8016, 61.3366, 119.017", \
-            "7.62273, 10.1905, 14.1368, 21.3832, 35.6694, 63.986, 121.036", \
-            "9.90801, 13.4576, 18.8124, 26.8517, 41.2498, 69.7523, 126.324", \
-            "12.6844, 17.6202, 25.0781, 36.0454, 52.2662, 81.0266, 137.957", \
-            "15.7536, 22.5824, 32.9588, 48.2793, 70.5033, 103.089, 160.581", \
-            "18.4886, 27.9159, 42.266, 63.5926, 94.6779, 139.415, 204.744" \
+            "4.59694, 6.46095, 10.0798, 17.2038, 31.4762, 60.3371, 118.003", \
+            "5.87407, 7.77789, 11.4361, 18.614, 32.8016, 61.3366, 119.017", \
+            "7.62232, 10.1903, 14.1368, 21.3832, 35.6694, 63.986, 121.036", \
+            "9.90622, 13.4563, 18.8118, 26.8513, 41.2498, 69.7523, 126.324", \
+            "12.6793, 17.6165, 25.076, 36.0441, 52.266, 81.0265, 137.957", \
+            "15.7482, 22.5767, 32.9525, 48.2746, 70.5005, 103.087, 160.58", \
+            "18.4864, 27.9074, 42.2503, 63.58, 94.6689, 139.409, 204.743" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "5.95703, 9.86226, 17.97, 34.291, 66.9837, 132.345, 263.014", \
-            "6.99209, 10.5529, 18.3043, 34.3224, 66.954, 132.333, 263.054", \
-            "9.31888, 12.7293, 19.7928, 35.1568, 67.1454, 132.304, 263.033", \
-            "13.0651, 17.1994, 24.0772, 38.376, 68.9233, 132.759, 263.064", \
-            "18.4263, 23.9945, 32.7767, 46.9137, 75.4131, 136.502, 263.661", \
-            "27.1644, 34.4851, 46.0579, 64.0044, 92.6483, 149.777, 271.259", \
-            "41.5809, 51.1814, 66.5193, 90.116, 126.545, 184.107, 298.404" \
+            "5.957, 9.86223, 17.97, 34.291, 66.9837, 132.345, 263.014", \
+            "6.99177, 10.5526, 18.3042, 34.3223, 66.954, 132.333, 263.054", \
+            "9.31808, 12.7287, 19.7926, 35.1566, 67.1454, 132.304, 263.033", \
+            "13.0646, 17.199, 24.0771, 38.3757, 68.9225, 132.758, 263.064", \
+            "18.4263, 23.9945, 32.7767, 46.9132, 75.4114, 136.5, 263.661", \
+            "27.1644, 34.4825, 46.0509, 63.9992, 92.6473, 149.774, 271.253", \
+            "41.5809, 51.1736, 66.4988, 90.1022, 126.545, 184.103, 298.39" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "4.26359, 5.92836, 9.15142, 15.5158, 28.2842, 54.0714, 105.65", \
-            "5.35054, 7.1515, 10.4208, 16.8263, 29.5082, 55.038, 106.589", \
-            "6.68163, 9.15472, 12.9268, 19.4047, 32.1644, 57.4857, 108.549", \
-            "8.18496, 11.5938, 16.7473, 24.449, 37.3587, 62.8205, 113.418", \
-            "9.52592, 14.2305, 21.3738, 31.9211, 47.469, 73.2931, 124.157", \
-            "9.88205, 16.3734, 26.2479, 40.9058, 62.271, 93.4989, 145.156", \
-            "7.34312, 16.3209, 29.9529, 50.2458, 79.9468, 122.921, 185.57" \
+            "4.26358, 5.92836, 9.15142, 15.5158, 28.2842, 54.0714, 105.65", \
+            "5.35045, 7.15144, 10.4208, 16.8263, 29.5082, 55.038, 106.589", \
+            "6.68133, 9.15454, 12.9268, 19.4047, 32.1644, 57.4857, 108.549", \
+            "8.18373, 11.5929, 16.7468, 24.4487, 37.3586, 62.8205, 113.418", \
+            "9.52245, 14.2279, 21.3722, 31.9201, 47.4688, 73.293, 124.157", \
+            "9.87725, 16.3684, 26.2425, 40.9019, 62.2689, 93.4976, 145.156", \
+            "7.33713, 16.3111, 29.9386, 50.235, 79.94, 122.917, 185.569" \
           );
         }
         fall_transition (delay_template_7x7_0) {
@@ -155,12 +155,12 @@ library (racorr_R_early_ff_0p77v_0c) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "5.05969, 8.28733, 15.0419, 28.7304, 56.1128, 110.803, 220.359", \
-            "6.05759, 9.06307, 15.4487, 28.7942, 56.1186, 110.866, 220.209", \
-            "8.3018, 11.1986, 17.113, 29.7952, 56.3335, 110.894, 220.336", \
-            "11.5864, 15.3304, 21.5257, 33.2644, 58.491, 111.308, 220.406", \
-            "17.0247, 21.773, 29.4566, 42.0371, 65.6171, 115.719, 221.714", \
-            "25.7813, 32.2362, 42.0723, 57.7212, 83.1128, 130.184, 230.922", \
-            "39.8549, 48.9528, 62.5916, 82.6453, 114.249, 165.274, 259.553" \
+            "6.05759, 9.06305, 15.4487, 28.7941, 56.1186, 110.866, 220.209", \
+            "8.3018, 11.1985, 17.1128, 29.7951, 56.3335, 110.894, 220.336", \
+            "11.5864, 15.3304, 21.5256, 33.2641, 58.4901, 111.307, 220.406", \
+            "17.0247, 21.773, 29.4566, 42.0365, 65.6151, 115.717, 221.714", \
+            "25.7813, 32.2362, 42.0723, 57.7206, 83.111, 130.182, 230.92", \
+            "39.8549, 48.9528, 62.5916, 82.6447, 114.247, 165.272, 259.549" \
           );
         }
       }
@@ -270,76 +270,76 @@ library (racorr_R_early_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -298.5025465;
-        racorr_cell_rise_a : 971.1904352;
-        racorr_cell_rise_mu : -1.799042355;
+        racorr_cell_rise_t0 : -302.6314353;
+        racorr_cell_rise_a : 991.6645421;
+        racorr_cell_rise_mu : -1.824860575;
         racorr_cell_rise_sigma : 0.01107148008;
-        racorr_rise_transition_t0 : 30.31748915;
-        racorr_rise_transition_a : 2.199856272;
-        racorr_rise_transition_mu : 0.4962004668;
+        racorr_rise_transition_t0 : 29.97817279;
+        racorr_rise_transition_a : 2.314635891;
+        racorr_rise_transition_mu : 0.4935881781;
         racorr_rise_transition_sigma : 0.01071394042;
-        racorr_cell_fall_t0 : -258.3602195;
-        racorr_cell_fall_a : 894.9394641;
-        racorr_cell_fall_mu : -1.841233954;
+        racorr_cell_fall_t0 : -260.4999033;
+        racorr_cell_fall_a : 905.7733597;
+        racorr_cell_fall_mu : -1.856447618;
         racorr_cell_fall_sigma : 0.01822999104;
-        racorr_fall_transition_t0 : 63.92396722;
-        racorr_fall_transition_a : 39.88793501;
-        racorr_fall_transition_mu : 2.313288372;
+        racorr_fall_transition_t0 : 23.95200251;
+        racorr_fall_transition_a : 11.32576588;
+        racorr_fall_transition_mu : -0.03177318922;
         racorr_fall_transition_sigma : 0.008986711876;
         cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.7511, 9.37908, 14.5235, 24.7277, 45.0589, 86.1616, 168.239", \
-            "7.65488, 10.3259, 15.5607, 25.8317, 46.1859, 86.8609, 168.974", \
-            "8.92886, 12.0078, 17.375, 27.8079, 48.3404, 89.0055, 171.212", \
-            "10.4498, 14.2113, 20.5429, 31.4313, 52.2333, 93.2812, 176.129", \
-            "11.8932, 16.8002, 24.7083, 37.6272, 59.5049, 101.098, 183.118", \
-            "12.2402, 18.9374, 29.4058, 45.7339, 71.8313, 115.708, 198.803", \
-            "9.17713, 18.5066, 32.8842, 54.6148, 87.7533, 140.251, 228.058", \
-            "-2.5347, 10.545, 30.6565, 60.6656, 105.048, 171.845, 277.037" \
+            "6.75078, 9.37858, 14.5227, 24.7263, 45.0561, 86.1574, 168.233", \
+            "7.65461, 10.3254, 15.5598, 25.83, 46.1824, 86.857, 168.971", \
+            "8.92873, 12.0073, 17.3739, 27.8057, 48.3359, 89.0018, 171.212", \
+            "10.4461, 14.2082, 20.5406, 31.4283, 52.2289, 93.276, 176.122", \
+            "11.8805, 16.7912, 24.7035, 37.6227, 59.5005, 101.09, 183.103", \
+            "12.2285, 18.9269, 29.3964, 45.7244, 71.8215, 115.697, 198.787", \
+            "9.17677, 18.4974, 32.865, 54.5947, 87.7316, 140.232, 228.043", \
+            "-2.53563, 10.5423, 30.6519, 60.6358, 104.988, 171.804, 277.018" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.75409, 15.503, 27.0427, 50.1404, 96.3307, 188.748, 373.521", \
-            "10.247, 15.8006, 27.1214, 50.1467, 96.3091, 188.732, 373.56", \
-            "11.6918, 16.9733, 27.9471, 50.4849, 96.3465, 188.716, 373.533", \
-            "15.1819, 20.3374, 30.5718, 52.2887, 97.1781, 188.716, 373.544", \
-            "20.9462, 26.7283, 37.5079, 57.8512, 101.006, 190.545, 373.603", \
-            "30.6168, 37.5781, 49.6323, 71.5136, 112.487, 198.417, 377.401", \
-            "45.8309, 55.1309, 70.5064, 95.2737, 139.48, 221.784, 393.474", \
-            "70.1245, 82.9069, 103.309, 135.823, 186.564, 275.448, 440.477" \
+            "9.75409, 15.5029, 27.0424, 50.1385, 96.3242, 188.735, 373.494", \
+            "10.247, 15.8005, 27.1213, 50.1458, 96.3058, 188.722, 373.533", \
+            "11.6918, 16.9733, 27.9471, 50.4849, 96.3465, 188.71, 373.508", \
+            "15.1819, 20.3336, 30.5601, 52.276, 97.1685, 188.702, 373.527", \
+            "20.9462, 26.7184, 37.4797, 57.8235, 100.986, 190.524, 373.594", \
+            "30.6168, 37.5673, 49.6034, 71.4892, 112.476, 198.406, 377.396", \
+            "45.8309, 55.1285, 70.4777, 95.254, 139.48, 221.784, 393.474", \
+            "70.1245, 82.9069, 103.309, 135.823, 186.564, 275.377, 440.248" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.69537, 9.07046, 13.7105, 22.9161, 41.3599, 78.4342, 152.582", \
-            "7.79401, 10.1843, 14.8669, 24.0998, 42.4413, 79.3187, 153.396", \
-            "9.73171, 12.4442, 17.1665, 26.4572, 44.8689, 81.5182, 155.236", \
-            "12.127, 15.699, 21.5343, 31.126, 49.6334, 86.4084, 159.662", \
-            "14.8112, 19.558, 27.3356, 39.5852, 59.0218, 95.9501, 169.453", \
-            "17.3234, 23.6233, 33.9711, 50.3686, 75.5859, 114.822, 188.624", \
-            "18.463, 26.9163, 40.6919, 62.5155, 96.3213, 147.524, 226.376", \
-            "15.4731, 26.8422, 45.3, 74.4366, 119.462, 188.084, 291.378" \
+            "6.69534, 9.07044, 13.7105, 22.9161, 41.3599, 78.4342, 152.582", \
+            "7.79385, 10.1842, 14.8669, 24.0998, 42.4413, 79.3187, 153.396", \
+            "9.73128, 12.4439, 17.1664, 26.4572, 44.8688, 81.5182, 155.236", \
+            "12.1226, 15.6961, 21.5331, 31.1252, 49.6333, 86.4083, 159.662", \
+            "14.7972, 19.5488, 27.3318, 39.5829, 59.0213, 95.9498, 169.453", \
+            "17.2966, 23.5983, 33.9476, 50.3528, 75.5798, 114.818, 188.624", \
+            "18.4101, 26.8545, 40.6191, 62.4672, 96.3017, 147.512, 226.373", \
+            "15.4052, 26.7478, 45.1758, 74.3202, 119.352, 188.017, 291.366" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.03651, 13.9122, 23.8076, 43.5958, 83.202, 162.392, 320.768", \
-            "9.73529, 14.3687, 23.962, 43.6053, 83.1836, 162.402, 320.711", \
-            "11.7662, 16.1105, 25.1762, 44.1108, 83.2123, 162.393, 320.764", \
-            "15.8216, 20.4824, 29.0114, 46.9096, 84.5038, 162.402, 320.776", \
+            "9.03434, 13.9104, 23.8071, 43.5953, 83.2019, 162.392, 320.768", \
+            "9.73416, 14.3678, 23.9617, 43.605, 83.1834, 162.401, 320.71", \
+            "11.7662, 16.1105, 25.1762, 44.1107, 83.2122, 162.393, 320.764", \
+            "15.8216, 20.4824, 29.0114, 46.9095, 84.5037, 162.402, 320.776", \
             "22.2245, 27.8791, 37.6184, 54.8556, 90.3651, 165.192, 321.003", \
-            "32.2367, 39.751, 51.7988, 71.7922, 106.499, 177.419, 326.952", \
-            "48.0954, 58.4835, 75.0175, 99.4846, 140.06, 209.916, 351.141", \
-            "73.4911, 87.6028, 110.244, 144.012, 194.839, 276.694, 416.499" \
+            "32.2367, 39.7417, 51.7745, 71.7647, 106.467, 177.391, 326.952", \
+            "48.0954, 58.4742, 74.9482, 99.4081, 139.976, 209.852, 351.141", \
+            "73.4911, 87.6028, 110.244, 144.011, 194.832, 276.689, 416.499" \
           );
         }
       }
@@ -392,45 +392,45 @@ library (racorr_R_early_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -19.09540735;
-        racorr_cell_rise_a : 45.34474169;
-        racorr_cell_rise_mu : -0.09928492003;
+        racorr_cell_rise_t0 : -19.154203;
+        racorr_cell_rise_a : 45.43945182;
+        racorr_cell_rise_mu : -0.1001198153;
         racorr_cell_rise_sigma : 0.01188467554;
-        racorr_rise_transition_t0 : 8.987093595;
-        racorr_rise_transition_a : 1.925035916;
-        racorr_rise_transition_mu : 0.5023642726;
+        racorr_rise_transition_t0 : 8.857183043;
+        racorr_rise_transition_a : 1.990213628;
+        racorr_rise_transition_mu : 0.498211544;
         racorr_rise_transition_sigma : 0.01257065333;
-        racorr_cell_fall_t0 : -12.41563376;
-        racorr_cell_fall_a : 34.7447071;
-        racorr_cell_fall_mu : 0.01532329384;
+        racorr_cell_fall_t0 : -12.44471331;
+        racorr_cell_fall_a : 34.78027579;
+        racorr_cell_fall_mu : 0.01502757986;
         racorr_cell_fall_sigma : 0.01156783458;
-        racorr_fall_transition_t0 : 8.40106365;
-        racorr_fall_transition_a : 1.618736399;
-        racorr_fall_transition_mu : 0.4877318228;
+        racorr_fall_transition_t0 : 8.63020241;
+        racorr_fall_transition_a : 1.483667149;
+        racorr_fall_transition_mu : 0.5005170911;
         racorr_fall_transition_sigma : 0.0125712628;
         cell_rise (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.7655, 12.4212, 15.3699, 20.8941, 31.795, 53.6621, 96.5603", \
-            "11.8835, 13.5613, 16.563, 22.1671, 32.9911, 54.4214, 97.0604", \
-            "13.7683, 15.4777, 18.5127, 24.1572, 34.9678, 56.1172, 98.4808", \
-            "15.9457, 17.7309, 20.8883, 26.7606, 37.9528, 59.6391, 102.415", \
-            "18.0604, 19.94, 23.1703, 29.0923, 40.5234, 62.9173, 106.373", \
-            "18.9614, 21.0476, 24.4656, 30.5057, 41.9916, 64.665, 109.076", \
-            "15.9143, 18.3862, 22.2328, 28.5682, 40.2368, 63.0688, 107.97" \
+            "10.7649, 12.4209, 15.3697, 20.8939, 31.7948, 53.6614, 96.5588", \
+            "11.8829, 13.5609, 16.5628, 22.1666, 32.99, 54.4189, 97.0548", \
+            "13.7677, 15.4771, 18.5122, 24.1561, 34.9654, 56.1124, 98.4706", \
+            "15.9403, 17.7258, 20.8833, 26.7553, 37.9468, 59.6307, 102.402", \
+            "18.0441, 19.9244, 23.1553, 29.0786, 40.5107, 62.9028, 106.354", \
+            "18.9326, 21.0186, 24.4362, 30.4766, 41.9619, 64.6349, 109.043", \
+            "15.8614, 18.3302, 22.1732, 28.5056, 40.1699, 63.0062, 107.909" \
           );
         }
         rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.54403, 9.37254, 15.1577, 26.9709, 50.802, 98.9178, 195.191", \
-            "6.54307, 9.39993, 15.1538, 26.9439, 50.8134, 98.8297, 195.178", \
-            "6.82697, 9.56765, 15.2915, 26.9892, 50.8203, 98.8079, 195.098", \
-            "7.59915, 10.3162, 15.874, 27.4136, 51.1569, 98.9529, 195.14", \
-            "8.77436, 11.428, 16.7996, 28.104, 51.704, 99.5856, 195.501", \
-            "10.7171, 13.395, 18.5122, 29.3452, 52.3918, 100.036, 195.698", \
+            "6.53684, 9.36737, 15.1577, 26.9709, 50.802, 98.9177, 195.191", \
+            "6.53947, 9.39674, 15.1518, 26.9421, 50.8133, 98.8297, 195.178", \
+            "6.82697, 9.56644, 15.2876, 26.9857, 50.8203, 98.8079, 195.098", \
+            "7.59915, 10.3107, 15.8571, 27.3967, 51.1491, 98.9454, 195.14", \
+            "8.77436, 11.4175, 16.7682, 28.073, 51.6882, 99.5705, 195.501", \
+            "10.7171, 13.3889, 18.4951, 29.3292, 52.3838, 100.028, 195.698", \
             "13.7932, 16.6315, 21.5994, 32.0265, 54.186, 101.072, 196.158" \
           );
         }
@@ -438,26 +438,26 @@ library (racorr_R_early_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.1047, 12.704, 15.4542, 20.466, 30.2605, 49.8951, 88.4488", \
-            "12.3383, 13.9569, 16.7726, 21.8839, 31.6572, 51.0056, 89.1736", \
-            "14.6204, 16.2617, 19.0995, 24.2409, 33.9762, 52.9914, 90.9114", \
-            "17.674, 19.4361, 22.443, 27.8004, 37.8463, 57.2554, 95.4986", \
-            "21.3173, 23.2197, 26.3756, 31.8866, 42.213, 62.2745, 101.306", \
-            "24.9944, 27.1301, 30.5583, 36.2958, 46.7339, 67.0687, 106.861", \
-            "27.2777, 29.7738, 33.6429, 39.8346, 50.5652, 71.0597, 111.255" \
+            "11.1047, 12.7039, 15.454, 20.4657, 30.2599, 49.8941, 88.4471", \
+            "12.3381, 13.9567, 16.7723, 21.8836, 31.6569, 51.0043, 89.1701", \
+            "14.6197, 16.2611, 19.099, 24.2406, 33.9762, 52.9896, 90.9058", \
+            "17.6673, 19.4296, 22.4366, 27.7947, 37.8412, 57.2452, 95.4783", \
+            "21.2967, 23.1999, 26.3562, 31.8694, 42.1978, 62.2494, 101.264", \
+            "24.965, 27.101, 30.5292, 36.2684, 46.7077, 67.0358, 106.816", \
+            "27.2365, 29.731, 33.5981, 39.7886, 50.517, 71.0133, 111.208" \
           );
         }
         fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.02077, 8.45743, 13.3523, 23.1553, 43.1246, 83.415, 164.354", \
-            "6.05899, 8.48867, 13.3227, 23.1528, 43.0728, 83.4985, 164.33", \
+            "6.02077, 8.45743, 13.3523, 23.155, 43.1236, 83.4141, 164.354", \
+            "6.05899, 8.48867, 13.3227, 23.1526, 43.0723, 83.498, 164.33", \
             "6.29653, 8.656, 13.4599, 23.2421, 43.1688, 83.4797, 164.215", \
             "7.20782, 9.5228, 14.1536, 23.7368, 43.3717, 83.4684, 164.297", \
             "8.37172, 10.7336, 15.3985, 24.6912, 44.2541, 84.3772, 164.642", \
-            "10.1383, 12.5692, 17.1144, 26.2551, 45.4643, 85.1576, 165.067", \
-            "13.2034, 15.7117, 20.1878, 29.2045, 47.4997, 86.4047, 165.721" \
+            "10.1383, 12.5692, 17.1144, 26.2551, 45.4643, 85.1545, 165.056", \
+            "13.2034, 15.7117, 20.1878, 29.2045, 47.4997, 86.3985, 165.697" \
           );
         }
       }

@@ -95,35 +95,35 @@ library (racorr_R_early_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -513.1317285;
-        racorr_cell_rise_a : 2348.005815;
-        racorr_cell_rise_mu : -3.212182485;
+        racorr_cell_rise_t0 : -514.9072682;
+        racorr_cell_rise_a : 2361.450461;
+        racorr_cell_rise_mu : -3.222988207;
         racorr_cell_rise_sigma : 0.01043287337;
-        racorr_rise_transition_t0 : 44.32810208;
-        racorr_rise_transition_a : 1.926629663;
-        racorr_rise_transition_mu : 0.4689485089;
+        racorr_rise_transition_t0 : 44.30961455;
+        racorr_rise_transition_a : 1.93039834;
+        racorr_rise_transition_mu : 0.4688824701;
         racorr_rise_transition_sigma : 0.01018563418;
-        racorr_cell_fall_t0 : -923.5679021;
-        racorr_cell_fall_a : 6516.272694;
-        racorr_cell_fall_mu : -5.772003574;
+        racorr_cell_fall_t0 : -925.6924119;
+        racorr_cell_fall_a : 6543.200312;
+        racorr_cell_fall_mu : -5.785069109;
         racorr_cell_fall_sigma : 0.01111827819;
-        racorr_fall_transition_t0 : 40.2034196;
-        racorr_fall_transition_a : 0.2803939047;
-        racorr_fall_transition_mu : 0.5357670651;
+        racorr_fall_transition_t0 : 40.20589956;
+        racorr_fall_transition_a : 0.2798459336;
+        racorr_fall_transition_mu : 0.5358727735;
         racorr_fall_transition_sigma : 0.01086654779;
         cell_rise (delay_template_9x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "8.99755, 13.4062, 22.0417, 39.1722, 73.5411, 142.556, 280.536", \
-            "10.3493, 14.7844, 23.484, 40.6797, 74.8911, 143.604, 281.618", \
+            "10.3493, 14.7843, 23.484, 40.6797, 74.8911, 143.604, 281.618", \
             "13.1752, 17.6022, 26.3411, 43.6288, 77.9581, 146.327, 283.731", \
-            "17.4592, 23.1992, 32.1, 49.4445, 83.9146, 152.502, 289.221", \
-            "22.5091, 30.8944, 43.0429, 61.0905, 95.6476, 164.469, 301.576", \
-            "27.6411, 39.8184, 57.5924, 82.6648, 119.053, 188.039, 325.576", \
-            "31.1246, 48.4917, 74.2304, 110.894, 161.878, 235.008, 372.852", \
-            "28.8815, 53.2828, 89.8564, 142.872, 217.448, 320.284, 466.899", \
-            "11.9409, 45.8768, 97.1537, 172.448, 280.173, 430.518, 637.079" \
+            "17.4579, 23.1984, 32.0999, 49.4443, 83.9145, 152.502, 289.221", \
+            "22.5052, 30.892, 43.0423, 61.0901, 95.6475, 164.469, 301.576", \
+            "27.6322, 39.8109, 57.5866, 82.6611, 119.053, 188.038, 325.576", \
+            "31.1049, 48.4727, 74.2118, 110.882, 161.875, 235.007, 372.852", \
+            "28.862, 53.2579, 89.8249, 142.844, 217.424, 320.269, 466.895", \
+            "11.9361, 45.8485, 97.0991, 172.383, 280.097, 430.47, 637.069" \
           );
         }
         rise_transition (delay_template_9x7_0) {
@@ -133,12 +133,12 @@ library (racorr_R_early_ss_0p63v_100c) {
             "13.2186, 22.8088, 41.9903, 80.3577, 157.071, 310.511, 617.397", \
             "13.4497, 22.8101, 41.9913, 80.3441, 157.084, 310.508, 617.409", \
             "15.3364, 23.9542, 42.2842, 80.3562, 157.071, 310.547, 617.371", \
-            "20.7573, 28.3303, 45.147, 81.3641, 157.073, 310.533, 617.437", \
-            "30.4625, 39.3904, 54.3831, 87.6396, 159.581, 310.521, 617.468", \
-            "44.5493, 57.2041, 76.0364, 106.544, 172.688, 316.077, 617.503", \
-            "65.9625, 83.7335, 110.365, 149.22, 210.925, 342.788, 628.953", \
-            "99.9098, 124.451, 161.81, 216.782, 295.539, 419.433, 683.266", \
-            "155.831, 189.499, 241.033, 317.796, 429.188, 588.31, 836.88" \
+            "20.7573, 28.33, 45.146, 81.3632, 157.073, 310.533, 617.437", \
+            "30.4625, 39.3896, 54.3808, 87.6377, 159.581, 310.521, 617.468", \
+            "44.5493, 57.2035, 76.0347, 106.531, 172.65, 316.041, 617.503", \
+            "65.9625, 83.7334, 110.365, 149.188, 210.833, 342.712, 628.953", \
+            "99.9098, 124.444, 161.793, 216.747, 295.475, 419.359, 683.172", \
+            "155.831, 189.479, 240.982, 317.761, 429.186, 588.23, 836.655" \
           );
         }
         cell_fall (delay_template_9x7_0) {
@@ -146,14 +146,14 @@ library (racorr_R_early_ss_0p63v_100c) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "7.52469, 10.9393, 17.6259, 30.9025, 57.5781, 111.252, 218.565", \
-            "8.96918, 12.4151, 19.1615, 32.4956, 58.9979, 112.352, 219.67", \
-            "11.8711, 15.3967, 22.1881, 35.6064, 62.2285, 115.213, 221.896", \
-            "16.0083, 20.9504, 28.2565, 41.7311, 68.4912, 121.685, 227.619", \
-            "21.3608, 28.5565, 39.0055, 53.9762, 80.8254, 134.251, 240.614", \
-            "27.8418, 38.2758, 53.5048, 75.0547, 105.411, 159, 265.791", \
-            "34.8336, 49.8368, 71.9152, 103.32, 147.128, 208.287, 315.332", \
-            "40.5172, 61.8632, 93.5454, 139.053, 202.894, 291.252, 414.022", \
-            "40.5344, 70.5413, 115.524, 180.812, 273.302, 402.023, 579.452" \
+            "8.96916, 12.4151, 19.1615, 32.4956, 58.9979, 112.352, 219.67", \
+            "11.871, 15.3967, 22.1881, 35.6064, 62.2284, 115.213, 221.896", \
+            "16.0076, 20.95, 28.2564, 41.7311, 68.4912, 121.685, 227.619", \
+            "21.3587, 28.5553, 39.0052, 53.976, 80.8254, 134.251, 240.614", \
+            "27.8366, 38.2717, 53.5018, 75.0529, 105.411, 158.999, 265.791", \
+            "34.8213, 49.826, 71.9056, 103.314, 147.127, 208.286, 315.331", \
+            "40.5021, 61.846, 93.5254, 139.037, 202.882, 291.244, 414.021", \
+            "40.5205, 70.5142, 115.482, 180.771, 273.263, 401.999, 579.447" \
           );
         }
         fall_transition (delay_template_9x7_0) {
@@ -163,12 +163,12 @@ library (racorr_R_early_ss_0p63v_100c) {
             "9.46544, 16.3304, 30.0765, 57.564, 112.527, 222.508, 442.401", \
             "9.77721, 16.3802, 30.0718, 57.5543, 112.532, 222.486, 442.434", \
             "11.595, 17.6055, 30.5353, 57.5639, 112.518, 222.517, 442.406", \
-            "16.3483, 21.8207, 33.5035, 58.9463, 112.656, 222.478, 442.299", \
-            "24.6257, 31.4584, 42.4142, 65.4294, 115.791, 222.862, 442.412", \
-            "37.811, 47.0657, 61.3295, 83.6829, 129.314, 229.65, 443.224", \
-            "59.3405, 72.402, 91.8859, 121.044, 166.253, 257.246, 457.407", \
-            "94.9197, 113.806, 141.415, 181.418, 240.594, 331.462, 512.923", \
-            "152.095, 181.391, 222.382, 279.313, 360.581, 479.579, 662.019" \
+            "16.3483, 21.8195, 33.5035, 58.9463, 112.656, 222.478, 442.299", \
+            "24.6202, 31.4549, 42.4142, 65.4294, 115.791, 222.862, 442.412", \
+            "37.8057, 47.0624, 61.3295, 83.6829, 129.314, 229.65, 443.224", \
+            "59.3371, 72.3999, 91.8859, 121.044, 166.253, 257.246, 457.407", \
+            "94.917, 113.796, 141.394, 181.393, 240.563, 331.441, 512.923", \
+            "152.095, 181.382, 222.316, 279.236, 360.489, 479.518, 662.019" \
           );
         }
       }
@@ -223,76 +223,76 @@ library (racorr_R_early_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -545.7400522;
-        racorr_cell_rise_a : 2543.139831;
-        racorr_cell_rise_mu : -3.336113973;
+        racorr_cell_rise_t0 : -548.7223113;
+        racorr_cell_rise_a : 2566.459094;
+        racorr_cell_rise_mu : -3.35395206;
         racorr_cell_rise_sigma : 0.01242354435;
-        racorr_rise_transition_t0 : 42.37331867;
-        racorr_rise_transition_a : 1.05065793;
-        racorr_rise_transition_mu : 0.5012957599;
+        racorr_rise_transition_t0 : 42.35269119;
+        racorr_rise_transition_a : 1.052449017;
+        racorr_rise_transition_mu : 0.5014013023;
         racorr_rise_transition_sigma : 0.010807098;
-        racorr_cell_fall_t0 : -703.7393101;
-        racorr_cell_fall_a : 3271.056738;
-        racorr_cell_fall_mu : -3.498394421;
+        racorr_cell_fall_t0 : -704.6383604;
+        racorr_cell_fall_a : 3277.94675;
+        racorr_cell_fall_mu : -3.502401299;
         racorr_cell_fall_sigma : 0.009432213703;
-        racorr_fall_transition_t0 : 32.56053038;
-        racorr_fall_transition_a : 1.279718911;
-        racorr_fall_transition_mu : 0.4747496924;
+        racorr_fall_transition_t0 : 32.58073983;
+        racorr_fall_transition_a : 1.272816385;
+        racorr_fall_transition_mu : 0.4752075699;
         racorr_fall_transition_sigma : 0.01050224327;
         cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.91283, 13.1499, 19.4986, 32.057, 57.263, 107.884, 209.093", \
-            "11.2446, 14.5095, 20.9092, 33.5346, 58.5933, 108.954, 210.13", \
-            "14.0159, 17.2843, 23.7185, 36.4172, 61.5939, 111.686, 212.331", \
-            "18.629, 22.737, 29.3905, 42.1277, 67.423, 117.686, 217.85", \
-            "24.2824, 30.1819, 39.5074, 53.587, 78.9435, 129.407, 229.88", \
-            "30.5611, 38.9599, 52.3628, 72.5735, 101.942, 152.544, 253.367", \
-            "36.411, 48.1541, 67.0999, 96.0685, 138.404, 198.601, 299.736", \
-            "39.0683, 55.3384, 81.6664, 122.468, 183.081, 269.869, 391.844" \
+            "9.91277, 13.1499, 19.4986, 32.057, 57.263, 107.884, 209.093", \
+            "11.2445, 14.5095, 20.9091, 33.5346, 58.5933, 108.954, 210.13", \
+            "14.0158, 17.2842, 23.7185, 36.4172, 61.5939, 111.686, 212.331", \
+            "18.6274, 22.736, 29.3901, 42.1274, 67.423, 117.686, 217.85", \
+            "24.2772, 30.1786, 39.5062, 53.5862, 78.9434, 129.407, 229.88", \
+            "30.5446, 38.946, 52.3516, 72.5663, 101.94, 152.543, 253.366", \
+            "36.3679, 48.1146, 67.0637, 96.0458, 138.398, 198.597, 299.736", \
+            "39.0218, 55.2746, 81.5824, 122.405, 183.04, 269.844, 391.84" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.1182, 21.1889, 35.3314, 63.5979, 120.074, 233.012, 458.748", \
-            "14.3038, 21.2083, 35.329, 63.581, 120.09, 232.983, 458.822", \
-            "16.0168, 22.4436, 35.8591, 63.6043, 120.092, 233.006, 458.777", \
-            "21.1094, 26.869, 39.1417, 65.3642, 120.299, 233.021, 458.752", \
-            "30.7409, 37.5339, 48.8941, 72.8391, 124.55, 233.696, 458.86", \
-            "44.7595, 54.3089, 69.4362, 92.9504, 140.283, 242.889, 460.592", \
-            "66.0161, 79.279, 100.393, 132.663, 181.093, 275.33, 479.609", \
-            "99.9356, 118.055, 147.096, 191.987, 258.52, 357.025, 545.306" \
+            "14.118, 21.1887, 35.3314, 63.5979, 120.074, 233.011, 458.748", \
+            "14.3037, 21.2082, 35.3289, 63.5809, 120.09, 232.983, 458.822", \
+            "16.0168, 22.4435, 35.8589, 63.6042, 120.092, 233.006, 458.777", \
+            "21.106, 26.866, 39.1395, 65.3622, 120.299, 233.021, 458.752", \
+            "30.7311, 37.526, 48.8888, 72.835, 124.55, 233.696, 458.86", \
+            "44.7521, 54.3028, 69.4319, 92.9475, 140.283, 242.889, 460.592", \
+            "66.0157, 79.278, 100.391, 132.661, 181.093, 275.33, 479.608", \
+            "99.9189, 118.045, 147.096, 191.984, 258.512, 357.009, 545.275" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.4803, 12.607, 18.7518, 30.9495, 55.4657, 104.772, 203.377", \
-            "10.6967, 13.8878, 20.1301, 32.4145, 56.83, 105.709, 204.441", \
-            "12.7779, 16.0557, 22.4138, 34.8791, 59.4959, 108.339, 206.073", \
-            "15.6223, 19.6632, 26.6093, 39.2958, 64.1941, 113.45, 211.11", \
-            "19.2723, 24.5472, 33.1984, 47.6029, 73.031, 122.793, 221.251", \
-            "22.8868, 30.3935, 42.0841, 60.28, 89.5233, 140.47, 239.959", \
-            "24.7947, 35.6216, 52.2802, 77.0547, 114.294, 173.405, 275.457", \
-            "21.7414, 37.0756, 60.833, 96.0494, 147.078, 222.599, 341.12" \
+            "9.47945, 12.606, 18.7506, 30.947, 55.4601, 104.764, 203.364", \
+            "10.6958, 13.8864, 20.1279, 32.4111, 56.8241, 105.702, 204.434", \
+            "12.7768, 16.0536, 22.4101, 34.8743, 59.4891, 108.333, 206.073", \
+            "15.6208, 19.661, 26.6062, 39.2909, 64.1855, 113.441, 211.1", \
+            "19.2704, 24.5458, 33.1974, 47.5976, 73.0189, 122.778, 221.23", \
+            "22.8803, 30.3877, 42.0791, 60.2727, 89.5127, 140.453, 239.93", \
+            "24.777, 35.6053, 52.2652, 77.0447, 114.29, 173.385, 275.414", \
+            "21.7301, 37.0573, 60.8069, 96.0268, 147.059, 222.579, 341.098" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.8671, 18.3032, 31.1785, 56.9348, 108.425, 211.467, 417.454", \
-            "11.9142, 18.3178, 31.1837, 56.9321, 108.434, 211.438, 417.513", \
-            "12.7972, 18.9396, 31.4591, 56.9334, 108.454, 211.411, 417.478", \
-            "15.7872, 21.4248, 33.3312, 58.0406, 108.645, 211.424, 417.442", \
-            "22.1569, 28.3193, 39.4128, 62.5023, 111.214, 212.126, 417.466", \
-            "33.7869, 41.3143, 53.7589, 76.0615, 121.09, 217.838, 419.098", \
-            "54.8554, 64.4837, 79.6363, 104.805, 149.323, 238.577, 431.051", \
-            "90.3198, 103.261, 124.05, 155.28, 206.647, 296.075, 473.642" \
+            "11.8658, 18.3016, 31.1764, 56.932, 108.422, 211.461, 417.442", \
+            "11.9136, 18.3169, 31.1825, 56.9304, 108.431, 211.431, 417.496", \
+            "12.7972, 18.9395, 31.4587, 56.9326, 108.452, 211.404, 417.457", \
+            "15.7872, 21.4247, 33.331, 58.0401, 108.644, 211.416, 417.415", \
+            "22.1569, 28.3193, 39.4128, 62.5023, 111.214, 212.117, 417.433", \
+            "33.7869, 41.3143, 53.7589, 76.0609, 121.089, 217.831, 419.075", \
+            "54.8554, 64.4837, 79.6363, 104.804, 149.319, 238.571, 431.039", \
+            "90.3198, 103.24, 123.854, 155.157, 206.647, 296.074, 473.639" \
           );
         }
       }
@@ -300,34 +300,34 @@ library (racorr_R_early_ss_0p63v_100c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -496.83849;
-        racorr_cell_rise_a : 2197.374516;
-        racorr_cell_rise_mu : -3.088221274;
+        racorr_cell_rise_t0 : -499.3613362;
+        racorr_cell_rise_a : 2215.787755;
+        racorr_cell_rise_mu : -3.103440781;
         racorr_cell_rise_sigma : 0.01264180842;
-        racorr_rise_transition_t0 : 42.21132036;
-        racorr_rise_transition_a : 0.8472739965;
-        racorr_rise_transition_mu : 0.4988803741;
+        racorr_rise_transition_t0 : 42.25268602;
+        racorr_rise_transition_a : 0.8350085021;
+        racorr_rise_transition_mu : 0.4999459721;
         racorr_rise_transition_sigma : 0.0117800798;
-        racorr_cell_fall_t0 : -570.2493021;
-        racorr_cell_fall_a : 2502.200603;
-        racorr_cell_fall_mu : -3.148056799;
+        racorr_cell_fall_t0 : -572.7278089;
+        racorr_cell_fall_a : 2520.561005;
+        racorr_cell_fall_mu : -3.161589855;
         racorr_cell_fall_sigma : 0.01008968389;
-        racorr_fall_transition_t0 : 37.2382138;
-        racorr_fall_transition_a : 1.264806176;
-        racorr_fall_transition_mu : 0.4505089728;
+        racorr_fall_transition_t0 : 37.85221496;
+        racorr_fall_transition_a : 1.039343882;
+        racorr_fall_transition_mu : 0.4684261673;
         racorr_fall_transition_sigma : 0.008712292271;
         cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "9.18518, 12.513, 18.9333, 31.5482, 56.7965, 107.386, 208.593", \
-            "10.4272, 13.7885, 20.2839, 32.9786, 58.11, 108.515, 209.677", \
-            "13.1355, 16.4614, 22.9917, 35.7919, 61.0476, 111.207, 211.904", \
-            "17.0851, 21.6204, 28.5541, 41.3968, 66.7899, 117.13, 217.371", \
-            "21.6952, 28.2141, 38.1692, 52.7279, 78.1949, 128.766, 229.325", \
-            "26.4568, 35.7289, 50.0434, 71.0683, 101.06, 151.792, 252.731", \
-            "29.9799, 42.9804, 63.2554, 93.4416, 136.772, 197.679, 298.968", \
-            "28.8371, 46.9053, 75.2332, 117.903, 180.105, 268.106, 390.877" \
+            "10.4271, 13.7885, 20.2839, 32.9786, 58.11, 108.515, 209.677", \
+            "13.1353, 16.4613, 22.9917, 35.7919, 61.0476, 111.207, 211.904", \
+            "17.083, 21.6191, 28.5537, 41.3965, 66.7899, 117.13, 217.371", \
+            "21.6888, 28.21, 38.1679, 52.7271, 78.1948, 128.766, 229.325", \
+            "26.4426, 35.7166, 50.0331, 71.0616, 101.058, 151.79, 252.731", \
+            "29.949, 42.9492, 63.2233, 93.4211, 136.766, 197.675, 298.968", \
+            "28.809, 46.8583, 75.1645, 117.849, 180.069, 268.083, 390.873" \
           );
         }
         rise_transition (delay_template_8x7_1) {
@@ -337,39 +337,39 @@ library (racorr_R_early_ss_0p63v_100c) {
             "12.3605, 19.4089, 33.5173, 61.7318, 118.164, 231.043, 456.724", \
             "12.4591, 19.4101, 33.5194, 61.7352, 118.155, 231.02, 456.775", \
             "14.34, 20.5943, 33.9182, 61.7402, 118.174, 230.995, 456.745", \
-            "19.8763, 25.247, 37.2818, 63.3946, 118.321, 230.983, 456.696", \
-            "29.1931, 36.2377, 47.3013, 70.9326, 122.436, 231.675, 456.767", \
-            "42.6679, 52.5375, 67.9944, 91.3717, 138.365, 240.732, 458.365", \
-            "63.6041, 77.1837, 98.6922, 131.244, 179.526, 273.28, 477.322", \
-            "97.3635, 116.025, 145.534, 190.658, 257.501, 355.609, 543.258" \
+            "19.8763, 25.247, 37.2818, 63.3945, 118.321, 230.983, 456.696", \
+            "29.1931, 36.2377, 47.3013, 70.9325, 122.436, 231.675, 456.767", \
+            "42.6653, 52.5359, 67.9944, 91.3716, 138.365, 240.732, 458.365", \
+            "63.5963, 77.179, 98.6922, 131.244, 179.526, 273.28, 477.321", \
+            "97.331, 116.005, 145.534, 190.656, 257.496, 355.596, 543.229" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.09059, 12.2708, 18.464, 30.7118, 55.2531, 104.565, 203.17", \
-            "10.2933, 13.5201, 19.7871, 32.1045, 56.5387, 105.586, 204.152", \
-            "12.8665, 16.1073, 22.4289, 34.8431, 59.3901, 108.205, 206.258", \
-            "16.4891, 20.9239, 27.7955, 40.272, 64.9638, 113.993, 211.539", \
-            "20.9137, 27.1462, 36.785, 51.1942, 75.9765, 125.215, 223.15", \
-            "25.6938, 34.4835, 48.1049, 68.3629, 97.9392, 147.374, 245.697", \
-            "29.5199, 41.8888, 61.1155, 89.7938, 131.44, 191.369, 290.205", \
-            "29.1706, 46.4956, 73.5164, 114.022, 173.051, 257.549, 378.187" \
+            "9.0905, 12.2705, 18.4634, 30.71, 55.2486, 104.557, 203.157", \
+            "10.2932, 13.5199, 19.7866, 32.1032, 56.5353, 105.58, 204.139", \
+            "12.8664, 16.1072, 22.4287, 34.8423, 59.3879, 108.199, 206.245", \
+            "16.4878, 20.923, 27.795, 40.2712, 64.9623, 113.988, 211.528", \
+            "20.9097, 27.1435, 36.784, 51.1935, 75.9761, 125.211, 223.141", \
+            "25.6866, 34.477, 48.0991, 68.3589, 97.9376, 147.371, 245.691", \
+            "29.5068, 41.8737, 61.0979, 89.7822, 131.435, 191.366, 290.204", \
+            "29.158, 46.4747, 73.4861, 113.995, 173.028, 257.534, 378.185" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.8728, 18.3051, 31.1775, 56.929, 108.432, 211.469, 417.46", \
-            "11.9444, 18.3116, 31.1847, 56.9367, 108.424, 211.442, 417.516", \
-            "13.5776, 19.3938, 31.5909, 56.9257, 108.456, 211.409, 417.471", \
-            "18.3454, 23.4353, 34.6311, 58.5082, 108.598, 211.421, 417.424", \
-            "26.2489, 32.785, 43.3892, 65.344, 112.439, 212.06, 417.509", \
-            "39.0685, 47.4271, 61.1737, 83.5259, 126.857, 220.374, 418.834", \
-            "60.6506, 71.8402, 89.7016, 117.931, 163.458, 249.91, 436.387", \
-            "95.3915, 112.096, 136.777, 173.956, 231.453, 323.796, 496.32" \
+            "11.8728, 18.3046, 31.1759, 56.9266, 108.428, 211.462, 417.447", \
+            "11.9444, 18.3104, 31.1808, 56.932, 108.42, 211.434, 417.503", \
+            "13.5776, 19.392, 31.5848, 56.9186, 108.45, 211.4, 417.459", \
+            "18.3454, 23.4343, 34.6279, 58.5014, 108.583, 211.403, 417.41", \
+            "26.2489, 32.785, 43.3892, 65.3372, 112.415, 212.033, 417.492", \
+            "39.0685, 47.4271, 61.1737, 83.5175, 126.831, 220.337, 418.782", \
+            "60.6506, 71.8402, 89.7016, 117.92, 163.426, 249.859, 436.297", \
+            "95.3915, 111.911, 136.323, 173.665, 231.453, 323.796, 496.32" \
           );
         }
       }
@@ -432,50 +432,50 @@ library (racorr_R_early_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -85.68601278;
-        racorr_cell_rise_a : 156.1483817;
-        racorr_cell_rise_mu : -0.1910106638;
+        racorr_cell_rise_t0 : -84.80180863;
+        racorr_cell_rise_a : 154.5771581;
+        racorr_cell_rise_mu : -0.1865455045;
         racorr_cell_rise_sigma : 0.009851596223;
-        racorr_rise_transition_t0 : 40.11625467;
-        racorr_rise_transition_a : 7.397608735;
-        racorr_rise_transition_mu : 0.426235819;
+        racorr_rise_transition_t0 : 39.81365439;
+        racorr_rise_transition_a : 7.512418083;
+        racorr_rise_transition_mu : 0.4247839182;
         racorr_rise_transition_sigma : 0.009857002606;
-        racorr_cell_fall_t0 : 19.18875278;
-        racorr_cell_fall_a : 41.10702805;
-        racorr_cell_fall_mu : 0.1570793462;
+        racorr_cell_fall_t0 : 19.16160515;
+        racorr_cell_fall_a : 41.12979588;
+        racorr_cell_fall_mu : 0.1569651507;
         racorr_cell_fall_sigma : 0.01909080402;
-        racorr_fall_transition_t0 : 44.59117055;
-        racorr_fall_transition_a : 2.368698662;
-        racorr_fall_transition_mu : 0.4809062425;
+        racorr_fall_transition_t0 : 44.59657081;
+        racorr_fall_transition_a : 2.366795946;
+        racorr_fall_transition_mu : 0.4809753508;
         racorr_fall_transition_sigma : 0.0180731581;
         cell_rise (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.3421, 20.7141, 33.3907, 58.8601, 109.856, 211.761, 415.541", \
-            "15.5582, 22.0045, 34.6914, 59.9242, 110.797, 212.725, 416.509", \
-            "17.5166, 24.0919, 36.9695, 62.3014, 113.196, 215.463, 418.175", \
-            "20.5975, 27.7367, 40.8225, 66.5194, 117.248, 218.405, 422.555", \
-            "23.6529, 32.7834, 47.8958, 74.1323, 125.496, 226.835, 429.175", \
-            "25.2994, 37.5072, 56.9054, 87.9841, 140.724, 243.239, 445.939", \
-            "21.9322, 38.8405, 64.9765, 105.101, 168.096, 273.838, 478.834", \
-            "5.30972, 29.1527, 65.5602, 119.924, 201.594, 328.582, 540.121", \
-            "-42.6725, -8.90543, 42.641, 118.736, 229.843, 394.684, 649.246" \
+            "14.3416, 20.7131, 33.3888, 58.8567, 109.85, 211.749, 415.516", \
+            "15.5575, 22.0033, 34.6891, 59.9214, 110.793, 212.715, 416.487", \
+            "17.5156, 24.0903, 36.9665, 62.2991, 113.196, 215.458, 418.155", \
+            "20.5954, 27.7342, 40.8192, 66.5151, 117.242, 218.392, 422.526", \
+            "23.6485, 32.7792, 47.8919, 74.1244, 125.481, 226.811, 429.133", \
+            "25.2849, 37.4918, 56.8883, 87.9678, 140.708, 243.212, 445.888", \
+            "21.8944, 38.7988, 64.9294, 105.067, 168.079, 273.804, 478.768", \
+            "5.27322, 29.1105, 65.5107, 119.871, 201.536, 328.521, 540.055", \
+            "-42.679, -8.92231, 42.6123, 118.651, 229.688, 394.569, 649.182" \
           );
         }
         rise_transition (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "22.5909, 36.6221, 64.6718, 120.766, 233.018, 457.44, 906.288", \
-            "22.6167, 36.633, 64.6608, 120.759, 233.001, 457.449, 906.311", \
-            "23.3854, 36.9734, 64.6932, 120.797, 233.027, 457.308, 906.304", \
-            "26.4658, 39.3979, 66.1654, 121.08, 233.03, 457.457, 905.863", \
-            "35.0348, 46.7959, 71.82, 124.64, 234.074, 457.274, 906.324", \
-            "49.8559, 63.6933, 88.171, 137.129, 241.806, 460.14, 906.313", \
+            "22.5907, 36.6216, 64.6707, 120.763, 233.008, 457.418, 906.237", \
+            "22.616, 36.632, 64.6596, 120.756, 232.994, 457.435, 906.285", \
+            "23.3841, 36.972, 64.6921, 120.795, 233.021, 457.303, 906.304", \
+            "26.4651, 39.3958, 66.1603, 121.074, 233.027, 457.448, 905.839", \
+            "35.0348, 46.7928, 71.8104, 124.631, 234.074, 457.262, 906.276", \
+            "49.8559, 63.6912, 88.1652, 137.124, 241.806, 460.134, 906.289", \
             "73.6073, 90.7236, 120.176, 170.53, 267.762, 476.185, 911.93", \
-            "112.24, 134.23, 170.748, 232.13, 334.738, 529.453, 945.502", \
-            "173.486, 206.843, 254.439, 330.933, 455.519, 663.047, 1051.71" \
+            "112.24, 134.209, 170.693, 232.093, 334.738, 529.452, 945.497", \
+            "173.486, 206.779, 254.278, 330.827, 455.519, 663.043, 1051.7" \
           );
         }
         cell_fall (delay_template_9x7_2) {
@@ -485,27 +485,27 @@ library (racorr_R_early_ss_0p63v_100c) {
             "11.5548, 16.2168, 25.4584, 44.0933, 81.4355, 156.046, 305.241", \
             "12.9119, 17.6268, 26.8653, 45.2421, 82.3709, 157.066, 306.261", \
             "15.6748, 20.438, 29.7656, 48.1504, 84.8487, 158.925, 308.342", \
-            "20.814, 26.079, 35.4844, 54.032, 90.7238, 164.037, 313.035", \
-            "27.7647, 35.1668, 46.7209, 65.5679, 102.504, 175.812, 322.406", \
-            "36.5617, 46.9517, 63.2304, 87.6703, 125.661, 199.492, 346.073", \
-            "47.2316, 61.664, 84.439, 118.898, 169.337, 245.913, 393.455", \
-            "59.1653, 79.0868, 110.669, 158.847, 229.951, 332.567, 486.427", \
-            "70.2698, 97.7184, 141.241, 207.959, 307.311, 451.959, 658.999" \
+            "20.8128, 26.0782, 35.4841, 54.0318, 90.7238, 164.037, 313.035", \
+            "27.7607, 35.1642, 46.72, 65.5673, 102.504, 175.812, 322.406", \
+            "36.5425, 46.9373, 63.2213, 87.6645, 125.66, 199.491, 346.072", \
+            "47.1746, 61.6204, 84.4098, 118.88, 169.332, 245.91, 393.455", \
+            "59.0757, 78.9992, 110.582, 158.78, 229.907, 332.539, 486.42", \
+            "70.1306, 97.5397, 141.017, 207.774, 307.17, 451.87, 658.978" \
           );
         }
         fall_transition (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "16.8524, 26.5538, 45.9179, 84.699, 162.05, 316.842, 626.365", \
-            "16.948, 26.5406, 45.9176, 84.7117, 162.103, 316.972, 626.498", \
-            "18.2586, 27.3123, 46.1252, 84.7223, 162.159, 316.81, 626.701", \
-            "22.5382, 30.8038, 48.4122, 85.5707, 162.161, 316.957, 625.864", \
-            "32.0609, 40.3509, 56.2417, 90.672, 164.349, 316.935, 626.52", \
-            "47.446, 58.2637, 75.8931, 107.402, 175.474, 321.789, 626.517", \
-            "72.7059, 86.9912, 110.141, 146.73, 209.718, 345.282, 636.65", \
-            "112.308, 134.136, 165.42, 213.354, 287.971, 414.272, 684.65", \
-            "176.886, 208.125, 254.749, 321.728, 419.079, 570.376, 823.497" \
+            "16.8524, 26.5538, 45.9178, 84.699, 162.05, 316.842, 626.365", \
+            "16.948, 26.5405, 45.9174, 84.7115, 162.103, 316.972, 626.498", \
+            "18.2586, 27.3122, 46.1248, 84.7219, 162.159, 316.81, 626.701", \
+            "22.5382, 30.8038, 48.412, 85.5705, 162.161, 316.957, 625.864", \
+            "32.0609, 40.3509, 56.2417, 90.672, 164.348, 316.935, 626.52", \
+            "47.4321, 58.2538, 75.8894, 107.4, 175.474, 321.789, 626.517", \
+            "72.6637, 86.9615, 110.13, 146.723, 209.718, 345.282, 636.65", \
+            "112.299, 134.027, 165.198, 213.21, 287.971, 414.272, 684.65", \
+            "176.886, 208.085, 254.53, 321.311, 419.079, 570.376, 823.497" \
           );
         }
       }
@@ -513,47 +513,47 @@ library (racorr_R_early_ss_0p63v_100c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 8.590964901;
-        racorr_cell_rise_a : 46.67871697;
-        racorr_cell_rise_mu : 0.1571630475;
+        racorr_cell_rise_t0 : 8.489465765;
+        racorr_cell_rise_a : 46.76384383;
+        racorr_cell_rise_mu : 0.1567872778;
         racorr_cell_rise_sigma : 0.01080480761;
-        racorr_rise_transition_t0 : 42.6290667;
-        racorr_rise_transition_a : 7.795143378;
-        racorr_rise_transition_mu : 0.4119647856;
+        racorr_rise_transition_t0 : 42.6607655;
+        racorr_rise_transition_a : 7.780459161;
+        racorr_rise_transition_mu : 0.4121823877;
         racorr_rise_transition_sigma : 0.009129726124;
-        racorr_cell_fall_t0 : 14.85461468;
-        racorr_cell_fall_a : 45.58905374;
-        racorr_cell_fall_mu : 0.1250109718;
+        racorr_cell_fall_t0 : 14.82066769;
+        racorr_cell_fall_a : 45.6193738;
+        racorr_cell_fall_mu : 0.124865063;
         racorr_cell_fall_sigma : 0.019229038;
-        racorr_fall_transition_t0 : 44.08698795;
-        racorr_fall_transition_a : 2.043511472;
-        racorr_fall_transition_mu : 0.4804761422;
+        racorr_fall_transition_t0 : 44.08809069;
+        racorr_fall_transition_a : 2.043118566;
+        racorr_fall_transition_mu : 0.4804928278;
         racorr_fall_transition_sigma : 0.01908933711;
         cell_rise (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.2161, 20.6416, 33.3534, 58.8282, 109.804, 211.701, 415.471", \
-            "15.2362, 21.7419, 34.4688, 59.7735, 110.63, 212.529, 416.289", \
-            "17.4256, 23.9881, 36.835, 62.1609, 113.085, 214.26, 418.077", \
-            "21.5575, 28.616, 41.5302, 67.0296, 117.576, 218.502, 423.355", \
-            "25.9533, 35.8318, 50.9781, 76.6326, 127.459, 228.346, 430.118", \
-            "29.2147, 43.0762, 64.1765, 95.4982, 146.807, 248.315, 450.017", \
-            "27.7406, 47.2367, 76.9616, 120.704, 184.441, 287.185, 489.969", \
-            "13.5076, 40.85, 82.6022, 144.32, 233.687, 362.298, 568", \
-            "-30.5091, 7.59287, 66.1094, 152.976, 279.169, 459.662, 718.047" \
+            "14.2157, 20.6406, 33.3512, 58.8243, 109.796, 211.688, 415.446", \
+            "15.2358, 21.7412, 34.4676, 59.7715, 110.626, 212.52, 416.268", \
+            "17.4253, 23.9878, 36.835, 62.1609, 113.085, 214.256, 418.06", \
+            "21.5542, 28.6139, 41.5296, 67.0292, 117.576, 218.497, 423.334", \
+            "25.9435, 35.8255, 50.9763, 76.6315, 127.459, 228.34, 430.095", \
+            "29.2019, 43.0632, 64.1629, 95.4894, 146.805, 248.309, 450.003", \
+            "27.725, 47.2099, 76.9207, 120.677, 184.434, 287.181, 489.969", \
+            "13.4837, 40.8199, 82.5641, 144.278, 233.64, 362.266, 567.99", \
+            "-30.5451, 7.5703, 66.1013, 152.908, 279.026, 459.566, 718.015" \
           );
         }
         rise_transition (delay_template_9x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "22.6097, 36.6385, 64.6815, 120.769, 233.017, 457.439, 906.288", \
-            "22.6146, 36.6402, 64.6621, 120.767, 233.002, 457.446, 906.312", \
-            "23.7534, 37.0634, 64.69, 120.801, 232.943, 457.413, 906.304", \
-            "28.3788, 40.6005, 66.6069, 121.038, 233.023, 457.446, 905.936", \
-            "39.1331, 50.4747, 74.391, 125.715, 233.879, 457.324, 906.309", \
-            "54.3792, 69.7165, 94.6705, 142.319, 244.299, 459.698, 906.332", \
+            "22.6083, 36.6374, 64.6815, 120.766, 233.006, 457.415, 906.236", \
+            "22.6125, 36.6377, 64.6597, 120.764, 232.997, 457.435, 906.286", \
+            "23.7504, 37.0596, 64.6852, 120.796, 232.943, 457.413, 906.304", \
+            "28.377, 40.5985, 66.6045, 121.035, 233.023, 457.439, 905.909", \
+            "39.1331, 50.4747, 74.391, 125.715, 233.879, 457.31, 906.255", \
+            "54.3792, 69.7165, 94.6705, 142.319, 244.299, 459.691, 906.305", \
             "77.9096, 97.9446, 130.548, 182.582, 277.899, 481.342, 911.452", \
             "117.359, 143.413, 185.434, 252.481, 357.969, 549.511, 955.145", \
             "180.702, 218.957, 273.934, 360.379, 495.88, 708.401, 1091.85" \
@@ -564,14 +564,14 @@ library (racorr_R_early_ss_0p63v_100c) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "11.0995, 15.8073, 25.0741, 43.7319, 81.0253, 155.632, 304.824", \
-            "12.3727, 17.1705, 26.4683, 44.9021, 82.0603, 156.707, 305.903", \
-            "15.0147, 19.8624, 29.2963, 47.7575, 84.5179, 158.642, 308.012", \
-            "19.7231, 25.3861, 34.8802, 53.5379, 90.3234, 163.708, 312.685", \
-            "25.7415, 33.7574, 45.8764, 64.9422, 102.006, 175.401, 322.077", \
-            "33.1683, 44.4291, 61.5578, 86.7016, 125.021, 198.984, 345.663", \
-            "41.6092, 57.3659, 81.4554, 117.031, 168.286, 245.255, 392.938", \
-            "49.5555, 71.5455, 105.216, 155.223, 227.823, 331.434, 485.743", \
-            "53.1442, 83.5793, 130.562, 200.634, 302.778, 449.409, 657.732" \
+            "12.3727, 17.1704, 26.4683, 44.9021, 82.0603, 156.707, 305.903", \
+            "15.0144, 19.8622, 29.2963, 47.7574, 84.5179, 158.642, 308.012", \
+            "19.7213, 25.385, 34.8798, 53.5377, 90.3234, 163.708, 312.685", \
+            "25.7361, 33.7539, 45.8754, 64.9415, 102.006, 175.401, 322.077", \
+            "33.1514, 44.416, 61.5489, 86.6959, 125.02, 198.983, 345.663", \
+            "41.5653, 57.3297, 81.4274, 117.013, 168.282, 245.252, 392.937", \
+            "49.5022, 71.4875, 105.152, 155.172, 227.786, 331.41, 485.737", \
+            "53.0968, 83.4862, 130.418, 200.504, 302.661, 449.336, 657.713" \
           );
         }
         fall_transition (delay_template_9x7_2) {
@@ -583,10 +583,10 @@ library (racorr_R_early_ss_0p63v_100c) {
             "16.0538, 25.0826, 43.9369, 82.5599, 159.909, 314.549, 624.434", \
             "20.562, 28.5818, 46.117, 83.2635, 159.895, 314.622, 623.557", \
             "29.9873, 38.3304, 53.969, 88.2717, 161.89, 314.759, 624.114", \
-            "44.7676, 55.8972, 73.8336, 104.953, 173.09, 319.217, 624.1", \
-            "69.13, 84.1279, 107.514, 144.468, 207.368, 342.768, 633.998", \
-            "108.05, 130.537, 162.391, 210.859, 285.921, 411.818, 682.062", \
-            "171.121, 203.6, 252.763, 318.266, 417.388, 568.264, 821.135" \
+            "44.7448, 55.883, 73.8336, 104.953, 173.09, 319.217, 624.1", \
+            "69.0603, 84.0851, 107.514, 144.468, 207.368, 342.768, 633.998", \
+            "108.037, 130.181, 161.574, 210.326, 285.921, 411.818, 682.061", \
+            "171.121, 203.395, 250.259, 316.664, 417.388, 568.264, 821.135" \
           );
         }
       }
@@ -639,76 +639,76 @@ library (racorr_R_early_ss_0p63v_100c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : -469.9377129;
-        racorr_cell_rise_a : 1345.857224;
-        racorr_cell_rise_mu : -1.700879751;
+        racorr_cell_rise_t0 : -474.3612725;
+        racorr_cell_rise_a : 1365.893736;
+        racorr_cell_rise_mu : -1.7175956;
         racorr_cell_rise_sigma : 0.0129156267;
-        racorr_rise_transition_t0 : 13.22496343;
-        racorr_rise_transition_a : 6.366813396;
-        racorr_rise_transition_mu : 0.3850225598;
+        racorr_rise_transition_t0 : 13.14775563;
+        racorr_rise_transition_a : 6.401717856;
+        racorr_rise_transition_mu : 0.3844091198;
         racorr_rise_transition_sigma : 0.01282789059;
-        racorr_cell_fall_t0 : -256.8737376;
-        racorr_cell_fall_a : 531.6784729;
-        racorr_cell_fall_mu : -0.8253964156;
+        racorr_cell_fall_t0 : -260.0751003;
+        racorr_cell_fall_a : 540.652054;
+        racorr_cell_fall_mu : -0.8371037023;
         racorr_cell_fall_sigma : 0.01218758259;
-        racorr_fall_transition_t0 : 15.14102917;
-        racorr_fall_transition_a : 3.40177027;
-        racorr_fall_transition_mu : 0.4193754271;
+        racorr_fall_transition_t0 : 15.15018161;
+        racorr_fall_transition_a : 3.397549554;
+        racorr_fall_transition_mu : 0.4195174806;
         racorr_fall_transition_sigma : 0.01335020432;
         cell_rise (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "20.848, 24.636, 31.5125, 44.537, 70.1346, 121.303, 223.439", \
-            "22.1884, 25.9977, 32.9291, 46.0253, 71.5614, 122.501, 224.542", \
-            "24.8895, 28.7261, 35.7412, 49.0096, 74.7847, 125.524, 226.587", \
-            "29.8717, 33.7691, 40.903, 54.3865, 80.4026, 131.139, 231.171", \
-            "36.4579, 40.5843, 48.024, 61.9977, 88.7744, 140.777, 242.204", \
-            "44.11, 48.5306, 56.1958, 70.5396, 98.1566, 151.576, 255.467", \
-            "51.3745, 56.3946, 64.5606, 79.1691, 107.246, 162.223, 268.831", \
-            "54.0794, 60.2243, 69.5531, 84.8999, 113.548, 169.661, 279.069" \
+            "20.848, 24.636, 31.5125, 44.5369, 70.1343, 121.301, 223.433", \
+            "22.1884, 25.9977, 32.9291, 46.0241, 71.5577, 122.496, 224.532", \
+            "24.8895, 28.7261, 35.7412, 49.0069, 74.7769, 125.513, 226.573", \
+            "29.87, 33.7673, 40.9011, 54.3787, 80.3849, 131.115, 231.136", \
+            "36.4525, 40.5788, 48.0183, 61.9806, 88.7402, 140.733, 242.141", \
+            "44.085, 48.5053, 56.1697, 70.5045, 98.1083, 151.515, 255.38", \
+            "51.3026, 56.3223, 64.4871, 79.0966, 107.171, 162.131, 268.704", \
+            "53.9634, 60.1022, 69.4241, 84.7647, 113.403, 169.514, 278.908" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.2474, 20.9613, 34.5986, 62.3013, 118.271, 230.743, 456.092", \
-            "14.2667, 20.9693, 34.6082, 62.3019, 118.252, 230.736, 456.112", \
+            "14.2474, 20.9603, 34.5954, 62.2984, 118.271, 230.743, 456.092", \
+            "14.2667, 20.9688, 34.6066, 62.3005, 118.252, 230.736, 456.112", \
             "14.2966, 20.9934, 34.6071, 62.2838, 118.262, 230.763, 456.046", \
-            "14.6389, 21.2103, 34.7241, 62.3354, 118.243, 230.72, 455.989", \
-            "16.511, 22.6621, 35.6859, 62.8684, 118.49, 230.806, 456.115", \
-            "19.729, 25.6129, 37.9903, 64.4017, 119.368, 231.28, 456.132", \
-            "24.8097, 30.7154, 42.471, 67.515, 121.197, 232.179, 456.783", \
-            "32.6481, 38.9113, 50.4097, 74.0919, 125.439, 234.523, 457.934" \
+            "14.6389, 21.2099, 34.7227, 62.3342, 118.243, 230.72, 455.989", \
+            "16.511, 22.6612, 35.6831, 62.8659, 118.49, 230.806, 456.115", \
+            "19.729, 25.5982, 37.9452, 64.3621, 119.366, 231.278, 456.132", \
+            "24.8096, 30.6816, 42.3758, 67.4357, 121.192, 232.175, 456.783", \
+            "32.6481, 38.9113, 50.4097, 74.0919, 125.439, 234.522, 457.933" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "23.1332, 26.4998, 32.2821, 42.7323, 62.8042, 102.538, 181.931", \
-            "24.3791, 27.7614, 33.5848, 44.0933, 64.0845, 103.682, 183.113", \
-            "26.9749, 30.378, 36.2569, 46.8942, 67.1299, 106.715, 185.622", \
-            "32.1385, 35.5854, 41.559, 52.3541, 72.8196, 112.605, 190.81", \
-            "39.3316, 43.1117, 49.4889, 60.7435, 81.7274, 122.294, 201.311", \
-            "46.7343, 50.9363, 57.7885, 69.6557, 91.5141, 133.371, 214.474", \
-            "51.9797, 56.7973, 64.3721, 76.8768, 99.3544, 142.524, 226.039", \
-            "48.891, 54.6305, 63.3576, 77.0228, 100.434, 144.621, 230.348" \
+            "23.1332, 26.4998, 32.2821, 42.7323, 62.8042, 102.536, 181.926", \
+            "24.3791, 27.7614, 33.5848, 44.0932, 64.0842, 103.68, 183.104", \
+            "26.9749, 30.378, 36.2569, 46.894, 67.1293, 106.711, 185.609", \
+            "32.1358, 35.5828, 41.5562, 52.3475, 72.8069, 112.585, 190.777", \
+            "39.3231, 43.1035, 49.4807, 60.7251, 81.6943, 122.251, 201.249", \
+            "46.6905, 50.8926, 57.7444, 69.6047, 91.4524, 133.299, 214.381", \
+            "51.8526, 56.6708, 64.2451, 76.7556, 99.2364, 142.397, 225.891", \
+            "48.7309, 54.4636, 63.1828, 76.8433, 100.246, 144.429, 230.14" \
           );
         }
         fall_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.5551, 17.5067, 27.241, 46.8177, 86.4852, 166.704, 328.029", \
-            "12.5705, 17.5228, 27.2421, 46.8156, 86.4747, 166.684, 328.043", \
-            "12.6125, 17.5465, 27.2753, 46.7912, 86.4795, 166.617, 327.963", \
-            "12.9208, 17.7784, 27.386, 46.8579, 86.4501, 166.655, 327.951", \
-            "15.0886, 19.6156, 28.7115, 47.6963, 86.8183, 166.822, 328.147", \
-            "18.4993, 23.1172, 32.0307, 50.4312, 88.7289, 167.916, 328.534", \
-            "23.0494, 27.9027, 36.9494, 54.7162, 91.9594, 169.877, 329.7", \
-            "30.0961, 35.1736, 44.2805, 61.7719, 97.7277, 173.648, 331.953" \
+            "12.5551, 17.5049, 27.2356, 46.8127, 86.4836, 166.703, 328.029", \
+            "12.5705, 17.5202, 27.2342, 46.8086, 86.4738, 166.684, 328.043", \
+            "12.6125, 17.5432, 27.2651, 46.7822, 86.4793, 166.616, 327.963", \
+            "12.9208, 17.7767, 27.3808, 46.8532, 86.4491, 166.654, 327.951", \
+            "15.0886, 19.6156, 28.7115, 47.6958, 86.8166, 166.821, 328.147", \
+            "18.4968, 23.1157, 32.0307, 50.4215, 88.6945, 167.883, 328.534", \
+            "23.0431, 27.899, 36.9494, 54.6961, 91.8904, 169.813, 329.7", \
+            "30.0961, 35.1736, 44.2805, 61.7345, 97.6064, 173.538, 331.953" \
           );
         }
       }

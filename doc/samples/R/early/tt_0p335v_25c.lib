@@ -117,9 +117,9 @@ library (racorr_R_early_tt_0p335v_25c) {
             "105.323, 125.056, 164.085, 241.675, 396.374, 704.784, 1320.3", \
             "171.262, 196.742, 235.995, 313.726, 468.7, 777.926, 1394.93", \
             "276.011, 320.905, 378.195, 457.854, 613.008, 922.747, 1541.15", \
-            "435.718, 516.709, 617.576, 740.042, 901.574, 1211.55, 1830.82", \
-            "663.27, 812.031, 993.858, 1209.32, 1463.19, 1789.01, 2408.64", \
-            "950.798, 1224.83, 1557.72, 1945.56, 2391.88, 2909.1, 3563.89" \
+            "435.717, 516.708, 617.576, 740.042, 901.574, 1211.55, 1830.82", \
+            "663.231, 812.01, 993.856, 1209.32, 1463.19, 1789.01, 2408.64", \
+            "950.66, 1224.75, 1557.72, 1945.56, 2391.88, 2909.1, 3563.89" \
           );
         }
         rise_transition (delay_template_11x7_0) {
@@ -131,12 +131,12 @@ library (racorr_R_early_tt_0p335v_25c) {
             "50.3545, 87.1349, 160.706, 307.834, 602.118, 1190.59, 2367.59", \
             "50.3513, 87.1366, 160.701, 307.839, 602.114, 1190.66, 2367.61", \
             "50.6727, 87.1392, 160.711, 307.834, 602.096, 1190.67, 2367.75", \
-            "58.2988, 91.0191, 161.262, 307.83, 602.104, 1190.67, 2367.77", \
-            "88.1911, 113.61, 174.649, 311.148, 602.142, 1190.68, 2367.67", \
-            "153.034, 183.374, 228.853, 344.249, 611.876, 1190.73, 2367.75", \
-            "280.036, 325.294, 381.786, 462.748, 685.075, 1213.78, 2367.84", \
-            "563.998, 611.025, 680.466, 778.866, 932.7, 1367.34, 2418.19", \
-            "1063.46, 1180.69, 1261.45, 1399.18, 1579.09, 1873.84, 2732.89" \
+            "58.2988, 91.0189, 161.261, 307.829, 602.104, 1190.67, 2367.77", \
+            "88.1911, 113.61, 174.648, 311.147, 602.142, 1190.68, 2367.67", \
+            "153.034, 183.374, 228.852, 344.249, 611.876, 1190.73, 2367.75", \
+            "280.035, 325.293, 381.786, 462.748, 685.074, 1213.78, 2367.84", \
+            "563.872, 610.957, 680.466, 778.866, 932.699, 1367.34, 2418.19", \
+            "1063.01, 1180.43, 1261.45, 1399.18, 1579.09, 1873.84, 2732.89" \
           );
         }
         cell_fall (delay_template_11x7_0) {
@@ -152,8 +152,8 @@ library (racorr_R_early_tt_0p335v_25c) {
             "171.224, 193.24, 225.374, 288.222, 413.398, 663.008, 1160.7", \
             "284.199, 323.777, 373.468, 439.3, 564.677, 814.866, 1314.06", \
             "463.824, 537.096, 626.482, 732.987, 867.158, 1117.61, 1617.77", \
-            "735.171, 873.408, 1038.88, 1230.45, 1451.45, 1722.87, 2223.47", \
-            "1114.16, 1374.73, 1685.83, 2039.98, 2437.48, 2888.12, 3434.3" \
+            "735.14, 873.391, 1038.88, 1230.45, 1451.45, 1722.87, 2223.47", \
+            "1114.04, 1374.67, 1685.82, 2039.98, 2437.48, 2888.12, 3434.3" \
           );
         }
         fall_transition (delay_template_11x7_0) {
@@ -164,13 +164,13 @@ library (racorr_R_early_tt_0p335v_25c) {
             "39.048, 67.5901, 124.699, 238.876, 467.286, 924.077, 1837.65", \
             "39.0562, 67.6031, 124.703, 238.9, 467.215, 924.082, 1837.64", \
             "39.0596, 67.5949, 124.701, 238.893, 467.288, 923.954, 1837.66", \
-            "39.4751, 67.5981, 124.686, 238.902, 467.256, 924.064, 1837.45", \
-            "46.7397, 71.5344, 125.488, 238.916, 467.295, 924.094, 1837.63", \
-            "74.82, 92.8381, 138.399, 242.658, 467.275, 924.014, 1837.48", \
+            "39.475, 67.598, 124.686, 238.902, 467.256, 924.064, 1837.45", \
+            "46.7397, 71.5344, 125.487, 238.916, 467.295, 924.094, 1837.63", \
+            "74.82, 92.838, 138.399, 242.658, 467.275, 924.014, 1837.48", \
             "133.391, 157.544, 189.422, 274.347, 477.856, 924, 1837.67", \
-            "254.329, 287.638, 330.933, 385.983, 547.742, 948.868, 1837.63", \
-            "500.833, 546.733, 607.056, 678.539, 781.486, 1095.46, 1891.05", \
-            "1005.16, 1080.6, 1156.07, 1254.61, 1379.34, 1573.17, 2191.36" \
+            "254.329, 287.638, 330.933, 385.983, 547.741, 948.868, 1837.63", \
+            "500.833, 546.731, 607.053, 678.537, 781.485, 1095.46, 1891.05", \
+            "1005.16, 1080.59, 1156.06, 1254.6, 1379.34, 1573.17, 2191.36" \
           );
         }
       }
@@ -225,21 +225,21 @@ library (racorr_R_early_tt_0p335v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 3.309511648;
-        racorr_cell_rise_a : 17.9116262;
-        racorr_cell_rise_mu : 0.2560932151;
+        racorr_cell_rise_t0 : 3.310794838;
+        racorr_cell_rise_a : 17.91137501;
+        racorr_cell_rise_mu : 0.2560938756;
         racorr_cell_rise_sigma : 0.01264488153;
-        racorr_rise_transition_t0 : -105.3123123;
-        racorr_rise_transition_a : 26.27068178;
-        racorr_rise_transition_mu : 0.257231663;
+        racorr_rise_transition_t0 : -105.3119962;
+        racorr_rise_transition_a : 26.2706205;
+        racorr_rise_transition_mu : 0.2572317717;
         racorr_rise_transition_sigma : 0.0127924515;
-        racorr_cell_fall_t0 : -25.83946865;
-        racorr_cell_fall_a : 20.1087326;
-        racorr_cell_fall_mu : 0.2683746782;
+        racorr_cell_fall_t0 : -25.53739124;
+        racorr_cell_fall_a : 20.06131098;
+        racorr_cell_fall_mu : 0.2684652061;
         racorr_cell_fall_sigma : 0.007941627183;
-        racorr_fall_transition_t0 : -150.7933343;
-        racorr_fall_transition_a : 28.29071608;
-        racorr_fall_transition_mu : 0.2699467979;
+        racorr_fall_transition_t0 : -149.8424498;
+        racorr_fall_transition_a : 28.14438427;
+        racorr_fall_transition_mu : 0.270141467;
         racorr_fall_transition_sigma : 0.007992823322;
         cell_rise (delay_template_11x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
@@ -254,8 +254,8 @@ library (racorr_R_early_tt_0p335v_25c) {
             "165.408, 184.73, 212.899, 265.255, 369.245, 576.325, 989.061", \
             "264.522, 298.33, 345.376, 407.297, 511.507, 719.033, 1132.89", \
             "413.443, 473.891, 556.688, 663.207, 795.806, 1003.75, 1418.38", \
-            "621.234, 730.801, 879.459, 1067.47, 1296.42, 1572.16, 1988.04", \
-            "874.997, 1072.98, 1342.25, 1680.25, 2084.89, 2561.22, 3124.08" \
+            "621.181, 730.77, 879.452, 1067.46, 1296.42, 1572.16, 1988.04", \
+            "874.801, 1072.87, 1342.23, 1680.24, 2084.89, 2561.22, 3124.08" \
           );
         }
         rise_transition (delay_template_11x7_1) {
@@ -267,12 +267,12 @@ library (racorr_R_early_tt_0p335v_25c) {
             "46.0188, 71.0056, 120.886, 220.46, 419.451, 816.954, 1612.02", \
             "46.0234, 71.0059, 120.881, 220.453, 419.411, 817.094, 1611.85", \
             "46.6406, 71.0974, 120.875, 220.487, 419.455, 816.976, 1612.03", \
-            "55.1212, 76.8825, 123.175, 220.495, 419.395, 817.107, 1612.07", \
-            "86.4664, 103.143, 142.029, 229.855, 420.409, 817.068, 1612.05", \
-            "148.901, 175.309, 206.609, 276.449, 445.024, 820.464, 1612.09", \
-            "274.196, 310.995, 362.475, 419.801, 548.211, 876.417, 1621.13", \
-            "545.803, 586.852, 649.635, 739.281, 850.301, 1093.35, 1739.47", \
-            "1005.73, 1136.1, 1209.4, 1340.76, 1499.71, 1713.49, 2183.96" \
+            "55.1212, 76.8822, 123.174, 220.494, 419.395, 817.107, 1612.07", \
+            "86.4664, 103.142, 142.027, 229.853, 420.409, 817.068, 1612.05", \
+            "148.888, 175.301, 206.608, 276.448, 445.024, 820.464, 1612.09", \
+            "274.146, 310.967, 362.475, 419.801, 548.211, 876.417, 1621.13", \
+            "545.719, 586.807, 649.635, 739.281, 850.301, 1093.35, 1739.47", \
+            "1005.59, 1136.02, 1209.4, 1340.76, 1499.71, 1713.49, 2183.96" \
           );
         }
         cell_fall (delay_template_11x7_1) {
@@ -284,12 +284,12 @@ library (racorr_R_early_tt_0p335v_25c) {
             "58.1242, 78.0626, 117.73, 196.901, 355.104, 671.467, 1309.99", \
             "67.6275, 87.7047, 127.541, 206.912, 365.042, 681.678, 1313.01", \
             "86.14, 106.417, 146.479, 226.093, 384.541, 700.274, 1333.62", \
-            "120.84, 141.532, 182.046, 262.125, 421.319, 738.61, 1370.76", \
-            "186.052, 208.943, 250.619, 331.579, 491.614, 809.861, 1444.36", \
-            "294.313, 328.995, 381.955, 467.054, 629.565, 949.544, 1585.96", \
-            "465.049, 522.463, 605.74, 724.842, 900.518, 1225.08, 1865.27", \
-            "717.148, 821.139, 964.26, 1155, 1406.81, 1763.77, 2415.61", \
-            "1042.34, 1239.54, 1503.27, 1834.83, 2243.17, 2770.19, 3496.64" \
+            "120.84, 141.532, 182.046, 262.124, 421.316, 738.608, 1370.76", \
+            "186.052, 208.943, 250.619, 331.576, 491.606, 809.856, 1444.36", \
+            "294.306, 328.992, 381.955, 467.052, 629.56, 949.51, 1585.86", \
+            "465.024, 522.45, 605.74, 724.842, 900.518, 1224.99, 1865.02", \
+            "717.119, 821.122, 964.255, 1154.94, 1406.67, 1763.62, 2415.44", \
+            "1042.32, 1239.52, 1503.25, 1834.59, 2242.66, 2769.91, 3496.64" \
           );
         }
         fall_transition (delay_template_11x7_1) {
@@ -305,8 +305,8 @@ library (racorr_R_early_tt_0p335v_25c) {
             "73.5796, 105.284, 171.113, 307.612, 587.406, 1147.94, 2269.03", \
             "113.113, 141.906, 199.934, 324.758, 591.37, 1148.08, 2269.03", \
             "205.18, 242.751, 298.372, 400.686, 637.111, 1160.75, 2269.11", \
-            "393.078, 455.046, 529.609, 628.006, 812.786, 1267.76, 2301.45", \
-            "781.936, 887.706, 1009.14, 1135.31, 1306.51, 1644.89, 2528.43" \
+            "393.024, 455.014, 529.609, 628.006, 812.786, 1267.76, 2301.45", \
+            "781.72, 887.585, 1009.14, 1135.31, 1306.51, 1644.89, 2528.43" \
           );
         }
       }
@@ -322,13 +322,13 @@ library (racorr_R_early_tt_0p335v_25c) {
         racorr_rise_transition_a : 25.85758916;
         racorr_rise_transition_mu : 0.2561687137;
         racorr_rise_transition_sigma : 0.01293249779;
-        racorr_cell_fall_t0 : -32.98875022;
-        racorr_cell_fall_a : 20.4867584;
-        racorr_cell_fall_mu : 0.2684135215;
+        racorr_cell_fall_t0 : -32.69210754;
+        racorr_cell_fall_a : 20.44017112;
+        racorr_cell_fall_mu : 0.268500825;
         racorr_cell_fall_sigma : 0.007987596618;
-        racorr_fall_transition_t0 : -150.9103581;
-        racorr_fall_transition_a : 28.30403696;
-        racorr_fall_transition_mu : 0.2699347379;
+        racorr_fall_transition_t0 : -149.9605167;
+        racorr_fall_transition_a : 28.15784252;
+        racorr_fall_transition_mu : 0.2701291643;
         racorr_fall_transition_sigma : 0.007992826898;
         cell_rise (delay_template_11x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
@@ -342,9 +342,9 @@ library (racorr_R_early_tt_0p335v_25c) {
             "101.695, 115.163, 141.585, 193.752, 297.377, 503.775, 914.648", \
             "163.373, 183.626, 212.26, 264.61, 368.563, 575.562, 988.208", \
             "259.082, 294.925, 343.584, 406.466, 510.646, 718.152, 1131.95", \
-            "400.83, 465.612, 551.88, 660.75, 794.724, 1002.68, 1417.32", \
-            "594.023, 712.501, 868.445, 1061.44, 1293.41, 1570.81, 1986.79", \
-            "820.222, 1035.16, 1318.78, 1666.97, 2077.92, 2557.76, 3122.46" \
+            "400.828, 465.611, 551.88, 660.75, 794.724, 1002.68, 1417.32", \
+            "593.947, 712.457, 868.437, 1061.44, 1293.41, 1570.81, 1986.79", \
+            "819.944, 1035.01, 1318.75, 1666.95, 2077.92, 2557.76, 3122.46" \
           );
         }
         rise_transition (delay_template_11x7_1) {
@@ -355,30 +355,30 @@ library (racorr_R_early_tt_0p335v_25c) {
             "43.3685, 68.2013, 117.839, 217.182, 415.766, 813.113, 1607.68", \
             "43.3612, 68.1992, 117.839, 217.167, 415.828, 813.034, 1607.72", \
             "43.369, 68.1941, 117.853, 217.186, 415.832, 813.116, 1607.58", \
-            "43.6664, 68.2095, 117.867, 217.181, 415.841, 813.07, 1607.66", \
-            "51.8807, 73.3683, 119.638, 217.201, 415.802, 813.128, 1607.75", \
-            "83.6109, 99.4875, 137.917, 225.766, 416.568, 813.144, 1607.68", \
-            "143.423, 171.202, 202.441, 271.747, 440.469, 816.133, 1607.79", \
-            "262.619, 303.29, 357.808, 415.12, 542.892, 871.306, 1616.55", \
-            "515.541, 565.948, 639.969, 733.355, 845.267, 1087.55, 1733.84", \
-            "1045.34, 1104.1, 1194.99, 1329.67, 1493.88, 1708.05, 2177.78" \
+            "43.6663, 68.2095, 117.867, 217.181, 415.841, 813.07, 1607.66", \
+            "51.8807, 73.3674, 119.635, 217.198, 415.802, 813.128, 1607.75", \
+            "83.6109, 99.4859, 137.911, 225.761, 416.568, 813.144, 1607.68", \
+            "143.423, 171.201, 202.438, 271.744, 440.468, 816.131, 1607.79", \
+            "262.619, 303.29, 357.808, 415.119, 542.889, 871.303, 1616.55", \
+            "509.875, 562.884, 639.969, 733.354, 845.266, 1087.54, 1733.84", \
+            "1025.74, 1093.2, 1194.99, 1329.67, 1493.88, 1708.05, 2177.78" \
           );
         }
         cell_fall (delay_template_11x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "52.2071, 72.1523, 111.884, 191.407, 350.79, 669.219, 1306.05", \
-            "53.9738, 73.9214, 113.547, 192.599, 351.453, 670.48, 1307.31", \
+            "52.207, 72.1523, 111.884, 191.407, 350.79, 669.219, 1306.05", \
+            "53.9738, 73.9213, 113.547, 192.599, 351.453, 670.48, 1307.31", \
             "57.9484, 78.0421, 117.832, 197.048, 355.089, 672.014, 1310.34", \
             "66.0433, 86.3475, 126.349, 205.786, 364.027, 680.243, 1313.4", \
             "82.4052, 102.97, 143.261, 223.016, 381.722, 698.027, 1330.61", \
             "115.358, 136.246, 176.947, 257.127, 416.364, 733.668, 1366.32", \
             "178.643, 202.855, 244.19, 324.994, 484.9, 803.066, 1437.52", \
-            "279.782, 319.438, 375.753, 459.85, 621.079, 940.429, 1576.47", \
-            "433.604, 501.486, 594.703, 719.225, 891.8, 1213.29, 1851.52", \
-            "653.371, 774.115, 935.384, 1142.34, 1404.17, 1754.31, 2397.69", \
-            "932.339, 1149.63, 1437.32, 1795.87, 2232.36, 2773.55, 3482.2" \
+            "279.776, 319.435, 375.753, 459.85, 621.079, 940.429, 1576.47", \
+            "433.584, 501.476, 594.703, 719.225, 891.8, 1213.29, 1851.52", \
+            "653.269, 774.056, 935.372, 1142.27, 1404.03, 1754.23, 2397.69", \
+            "932.031, 1149.45, 1437.27, 1795.62, 2231.85, 2773.27, 3482.2" \
           );
         }
         fall_transition (delay_template_11x7_1) {
@@ -390,11 +390,11 @@ library (racorr_R_early_tt_0p335v_25c) {
             "61.8507, 96.8895, 166.956, 307.105, 587.324, 1147.91, 2268.95", \
             "61.8514, 96.895, 166.965, 307.089, 587.365, 1147.87, 2269", \
             "61.8588, 96.8934, 166.956, 307.093, 587.384, 1147.9, 2268.95", \
-            "65.0583, 98.174, 166.976, 307.114, 587.396, 1147.93, 2268.86", \
-            "85.8079, 113.998, 176.067, 308.999, 587.411, 1147.89, 2268.98", \
-            "140.684, 167.5, 219.072, 335.707, 595.151, 1147.82, 2268.84", \
-            "256.021, 293.266, 347.094, 437.033, 659.594, 1169.18, 2268.91", \
-            "505.739, 553.809, 617.962, 709.944, 877.717, 1308.4, 2317.88", \
+            "64.9601, 98.0668, 166.872, 307.019, 587.396, 1147.93, 2268.86", \
+            "85.5975, 113.78, 175.86, 308.808, 587.411, 1147.89, 2268.98", \
+            "140.539, 167.369, 218.961, 335.595, 595.091, 1147.76, 2268.84", \
+            "256.021, 293.266, 347.094, 436.998, 659.472, 1169.07, 2268.91", \
+            "505.739, 553.809, 617.962, 709.92, 877.648, 1308.34, 2317.88", \
             "1014.7, 1078.75, 1161.02, 1275.61, 1445.95, 1762.92, 2609.16" \
           );
         }
@@ -503,21 +503,21 @@ library (racorr_R_early_tt_0p335v_25c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 14.61701941;
-        racorr_cell_rise_a : 20.80781261;
-        racorr_cell_rise_mu : 0.274945643;
+        racorr_cell_rise_t0 : 30.49061619;
+        racorr_cell_rise_a : 18.39988317;
+        racorr_cell_rise_mu : 0.2793455508;
         racorr_cell_rise_sigma : 0.01199506559;
-        racorr_rise_transition_t0 : -97.36550146;
-        racorr_rise_transition_a : 24.83951833;
-        racorr_rise_transition_mu : 0.2613440741;
+        racorr_rise_transition_t0 : -95.65338666;
+        racorr_rise_transition_a : 24.52796923;
+        racorr_rise_transition_mu : 0.2618967651;
         racorr_rise_transition_sigma : 0.01173608468;
-        racorr_cell_fall_t0 : -65.99241317;
-        racorr_cell_fall_a : 31.48450543;
-        racorr_cell_fall_mu : 0.2634031561;
+        racorr_cell_fall_t0 : -51.96101344;
+        racorr_cell_fall_a : 29.05197511;
+        racorr_cell_fall_mu : 0.2667573343;
         racorr_cell_fall_sigma : 0.01117461024;
-        racorr_fall_transition_t0 : -97.88200279;
-        racorr_fall_transition_a : 21.82542239;
-        racorr_fall_transition_mu : 0.2689642921;
+        racorr_fall_transition_t0 : -96.70197849;
+        racorr_fall_transition_a : 21.62570258;
+        racorr_fall_transition_mu : 0.2693341226;
         racorr_fall_transition_sigma : 0.01251633308;
         cell_rise (delay_template_11x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
@@ -541,15 +541,15 @@ library (racorr_R_early_tt_0p335v_25c) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "55.0673, 80.5199, 130.839, 229.41, 427.262, 823.982, 1618.26", \
-            "55.0554, 80.5106, 130.791, 229.443, 427.307, 823.982, 1618.26", \
-            "55.0513, 80.5218, 130.794, 229.431, 427.301, 823.983, 1618.21", \
-            "55.0712, 80.5158, 130.794, 229.422, 427.27, 823.909, 1618.27", \
+            "55.0554, 80.5106, 130.791, 229.443, 427.307, 823.981, 1618.25", \
+            "55.0513, 80.5218, 130.794, 229.431, 427.301, 823.979, 1618.2", \
+            "55.0712, 80.5158, 130.794, 229.422, 427.27, 823.908, 1618.26", \
             "55.103, 80.5526, 130.804, 229.425, 427.316, 823.976, 1618.06", \
             "55.1923, 80.6012, 130.86, 229.444, 427.316, 823.967, 1618.17", \
             "55.3291, 80.7411, 130.944, 229.433, 427.274, 823.984, 1618.28", \
-            "58.9144, 82.2621, 131.453, 229.682, 427.348, 823.925, 1618.32", \
-            "78.2091, 98.0981, 140.737, 233.954, 428.585, 824.17, 1618.34", \
-            "127.429, 143.906, 179.466, 261.08, 443.347, 829.755, 1619.97", \
+            "58.9144, 82.2621, 131.453, 229.682, 427.348, 823.921, 1618.3", \
+            "78.2091, 98.0981, 140.737, 233.954, 428.585, 824.16, 1618.31", \
+            "127.429, 143.906, 179.466, 261.08, 443.347, 829.75, 1619.95", \
             "225.412, 253.291, 280.838, 344.473, 502.096, 863.293, 1633.53" \
           );
         }
@@ -566,25 +566,25 @@ library (racorr_R_early_tt_0p335v_25c) {
             "241.714, 258.236, 287.793, 340.405, 437.48, 613.348, 951.941", \
             "356.62, 376.666, 410.847, 471.207, 576.241, 757.815, 1101.08", \
             "527.403, 552.566, 593.874, 672.92, 803.235, 1007.34, 1374.81", \
-            "764.558, 794.819, 842.599, 932.044, 1079.98, 1333.14, 1754.38", \
-            "1050.99, 1089.56, 1146.71, 1242.4, 1402.25, 1717, 2246.62" \
+            "764.527, 794.776, 842.544, 932.015, 1079.98, 1333.14, 1754.38", \
+            "1050.88, 1089.41, 1146.51, 1242.3, 1402.25, 1717, 2246.62" \
           );
         }
         fall_transition (delay_template_11x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280, 2560, 5120");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "53.6732, 74.1296, 112.857, 187.031, 335.678, 634.329, 1234.31", \
-            "53.6679, 74.1008, 112.844, 186.959, 335.6, 634.359, 1234.33", \
-            "53.67, 74.0978, 112.836, 186.997, 335.704, 634.354, 1234.35", \
-            "53.6741, 74.084, 112.813, 186.977, 335.663, 634.452, 1234.28", \
-            "53.7081, 74.119, 112.819, 186.983, 335.633, 634.385, 1234.24", \
-            "53.8011, 74.2096, 112.882, 186.988, 335.678, 634.44, 1234.35", \
-            "53.9963, 74.416, 113.049, 187.067, 335.651, 634.466, 1234.14", \
-            "57.2598, 76.1803, 113.837, 187.412, 335.703, 634.374, 1234.16", \
-            "78.2843, 93.9134, 126.007, 194.547, 338.928, 635.286, 1234.58", \
-            "128.426, 141.299, 168.71, 228.728, 361.988, 647.443, 1239.27", \
-            "223.216, 248.958, 269.502, 315.75, 430.002, 694.06, 1264.63" \
+            "53.6732, 74.1296, 112.857, 187.005, 335.582, 634.236, 1234.31", \
+            "53.6679, 74.1008, 112.844, 186.924, 335.471, 634.235, 1234.33", \
+            "53.67, 74.0978, 112.836, 186.954, 335.543, 634.199, 1234.35", \
+            "53.6741, 74.084, 112.813, 186.952, 335.57, 634.352, 1234.24", \
+            "53.7081, 74.119, 112.819, 186.976, 335.608, 634.339, 1234.15", \
+            "53.8011, 74.2096, 112.882, 186.982, 335.654, 634.406, 1234.31", \
+            "53.9963, 74.416, 113.049, 187.061, 335.629, 634.445, 1234.14", \
+            "57.2598, 76.1803, 113.837, 187.409, 335.692, 634.339, 1234.06", \
+            "78.2843, 93.9134, 126.007, 194.547, 338.928, 635.237, 1234.39", \
+            "128.426, 141.299, 168.71, 228.728, 361.988, 647.363, 1238.95", \
+            "223.216, 248.958, 269.502, 315.75, 430.002, 693.947, 1264.19" \
           );
         }
       }

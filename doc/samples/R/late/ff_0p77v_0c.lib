@@ -58,6 +58,12 @@ library (racorr_R_late_ff_0p77v_0c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
+  lu_table_template (delay_template_8x7_2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+    index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+  }
   cell (INVx1_ASAP7_75t_R) {
     area : 0.04374;
     cell_leakage_power : 25.0799;
@@ -89,33 +95,33 @@ library (racorr_R_late_ff_0p77v_0c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 4.491486366;
-        racorr_cell_rise_a : 14.73006975;
-        racorr_cell_rise_mu : 0.1365078377;
+        racorr_cell_rise_t0 : 4.487678714;
+        racorr_cell_rise_a : 14.73431609;
+        racorr_cell_rise_mu : 0.1364289668;
         racorr_cell_rise_sigma : 0.01055403402;
-        racorr_rise_transition_t0 : 14.84789877;
-        racorr_rise_transition_a : 1.360725878;
-        racorr_rise_transition_mu : 0.5264871279;
+        racorr_rise_transition_t0 : 14.84161419;
+        racorr_rise_transition_a : 1.36353231;
+        racorr_rise_transition_mu : 0.5262590238;
         racorr_rise_transition_sigma : 0.01055471199;
-        racorr_cell_fall_t0 : 0.8606650882;
-        racorr_cell_fall_a : 19.31266238;
-        racorr_cell_fall_mu : 0.01747059911;
+        racorr_cell_fall_t0 : 0.8565877065;
+        racorr_cell_fall_a : 19.31820114;
+        racorr_cell_fall_mu : 0.01737435322;
         racorr_cell_fall_sigma : 0.01120659088;
-        racorr_fall_transition_t0 : 15.55489646;
-        racorr_fall_transition_a : 0.2883107505;
-        racorr_fall_transition_mu : 0.6185495235;
+        racorr_fall_transition_t0 : 15.55301752;
+        racorr_fall_transition_a : 0.288800412;
+        racorr_fall_transition_mu : 0.6184418923;
         racorr_fall_transition_sigma : 0.01119714364;
         cell_rise (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "5.29943, 7.45266, 11.6144, 19.7651, 36.1731, 69.2885, 135.49", \
-            "6.87856, 9.02464, 13.2322, 21.4663, 37.7338, 70.4948, 136.707", \
-            "9.6168, 12.2287, 16.467, 24.7822, 41.19, 73.6604, 139.12", \
-            "13.6312, 17.3436, 22.8204, 31.3488, 47.8844, 80.6189, 145.489", \
-            "19.5252, 24.8776, 32.7356, 43.9877, 61.1154, 94.0944, 159.443", \
-            "28.4896, 35.9655, 47.2639, 63.4659, 86.311, 120.603, 186.477", \
-            "42.9565, 53.0571, 68.7316, 91.9694, 124.925, 170.945, 239.632" \
+            "6.87866, 9.0247, 13.2322, 21.4663, 37.7338, 70.4948, 136.707", \
+            "9.61711, 12.2288, 16.467, 24.7822, 41.19, 73.6604, 139.12", \
+            "13.6331, 17.3449, 22.8209, 31.3492, 47.8845, 80.6189, 145.489", \
+            "19.5312, 24.8816, 32.7374, 43.9888, 61.1156, 94.0945, 159.443", \
+            "28.4959, 35.9722, 47.2712, 63.471, 86.3134, 120.604, 186.477", \
+            "42.9596, 53.0686, 68.7525, 91.9843, 124.933, 170.95, 239.633" \
           );
         }
         rise_transition (delay_template_7x7_0) {
@@ -125,10 +131,10 @@ library (racorr_R_late_ff_0p77v_0c) {
             "6.45766, 10.9775, 20.1279, 38.4354, 75.0689, 148.288, 294.794", \
             "7.03656, 11.3441, 20.2248, 38.4467, 75.0537, 148.321, 294.729", \
             "9.48133, 12.8486, 21.271, 38.7856, 75.0743, 148.309, 294.798", \
-            "13.4621, 17.6263, 24.8491, 41.098, 75.9475, 148.294, 294.82", \
-            "19.8769, 25.4267, 33.9271, 48.5101, 80.9098, 150.413, 294.785", \
-            "29.3641, 37.3827, 49.1302, 66.5018, 95.846, 160.369, 299.012", \
-            "43.6209, 55.2295, 72.1579, 96.4516, 131.724, 190.726, 319.789" \
+            "13.4645, 17.6279, 24.8491, 41.0981, 75.9478, 148.294, 294.82", \
+            "19.8838, 25.4311, 33.9271, 48.5103, 80.9104, 150.413, 294.785", \
+            "29.3912, 37.4006, 49.1318, 66.5031, 95.8468, 160.37, 299.013", \
+            "43.6869, 55.2727, 72.1625, 96.4552, 131.725, 190.727, 319.792" \
           );
         }
         cell_fall (delay_template_7x7_0) {
@@ -136,25 +142,25 @@ library (racorr_R_late_ff_0p77v_0c) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "4.95422, 6.87268, 10.5755, 17.839, 32.4713, 62.0584, 121.209", \
-            "6.45084, 8.37858, 12.1331, 19.4759, 33.9726, 63.1963, 122.359", \
-            "8.81623, 11.3325, 15.2245, 22.6481, 37.2878, 66.2345, 124.626", \
-            "12.2059, 15.768, 21.0363, 28.9251, 43.6914, 72.9, 130.735", \
-            "17.0156, 22.1062, 29.617, 40.4297, 56.3133, 85.7666, 144.076", \
-            "23.9054, 31.0706, 41.8016, 57.2786, 79.1995, 111.081, 169.872", \
-            "34.0468, 43.9768, 59.0639, 81.1414, 112.57, 156.752, 220.637" \
+            "6.45091, 8.37862, 12.1331, 19.4759, 33.9726, 63.1963, 122.359", \
+            "8.81646, 11.3327, 15.2245, 22.6481, 37.2878, 66.2345, 124.626", \
+            "12.2073, 15.769, 21.0366, 28.9254, 43.6914, 72.9, 130.735", \
+            "17.0202, 22.1092, 29.6182, 40.4304, 56.3134, 85.7667, 144.076", \
+            "23.9121, 31.0766, 41.8069, 57.2822, 79.201, 111.082, 169.872", \
+            "34.0561, 43.9889, 59.0794, 81.1521, 112.575, 156.755, 220.637" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "5.39738, 9.07899, 16.6584, 31.8382, 62.2215, 122.911, 244.38", \
-            "6.12289, 9.55161, 16.8245, 31.8571, 62.198, 122.947, 244.296", \
-            "8.34199, 11.2652, 18.0011, 32.3645, 62.2304, 122.937, 244.375", \
-            "11.8401, 15.5315, 21.6885, 34.8926, 63.4032, 123.026, 244.431", \
-            "17.4757, 22.3296, 29.995, 42.5048, 68.8587, 125.6, 244.504", \
-            "25.8682, 33.0618, 43.2754, 58.982, 84.2902, 136.503, 249.956", \
-            "40.7773, 49.1167, 64.225, 85.2537, 116.864, 167.752, 272.397" \
+            "5.39744, 9.07904, 16.6584, 31.8382, 62.2215, 122.911, 244.38", \
+            "6.12292, 9.55164, 16.8245, 31.8571, 62.198, 122.947, 244.296", \
+            "8.34199, 11.2652, 18.0012, 32.3645, 62.2304, 122.937, 244.375", \
+            "11.8401, 15.5319, 21.6897, 34.8936, 63.4034, 123.026, 244.431", \
+            "17.4757, 22.3308, 29.9983, 42.5073, 68.8591, 125.6, 244.504", \
+            "25.9203, 33.0965, 43.2806, 58.9857, 84.2904, 136.503, 249.957", \
+            "40.9384, 49.2189, 64.2334, 85.2593, 116.864, 167.753, 272.4" \
           );
         }
       }
@@ -209,17 +215,17 @@ library (racorr_R_late_ff_0p77v_0c) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        racorr_cell_rise_t0 : 2.17055123;
-        racorr_cell_rise_a : 17.52142404;
-        racorr_cell_rise_mu : 0.04940356065;
+        racorr_cell_rise_t0 : 2.157414169;
+        racorr_cell_rise_a : 17.53876599;
+        racorr_cell_rise_mu : 0.04907984575;
         racorr_cell_rise_sigma : 0.01280733957;
-        racorr_rise_transition_t0 : 13.55046486;
-        racorr_rise_transition_a : 0.748336267;
-        racorr_rise_transition_mu : 0.5585318078;
+        racorr_rise_transition_t0 : 13.54464143;
+        racorr_rise_transition_a : 0.7505795464;
+        racorr_rise_transition_mu : 0.5582463562;
         racorr_rise_transition_sigma : 0.01266863597;
-        racorr_cell_fall_t0 : 0.3514488629;
-        racorr_cell_fall_a : 18.45987264;
-        racorr_cell_fall_mu : 0.05518183163;
+        racorr_cell_fall_t0 : 0.3417802825;
+        racorr_cell_fall_a : 18.47217741;
+        racorr_cell_fall_mu : 0.05497305836;
         racorr_cell_fall_sigma : 0.01020362329;
         racorr_fall_transition_t0 : 16.11066468;
         racorr_fall_transition_a : 0.1775096531;
@@ -229,52 +235,52 @@ library (racorr_R_late_ff_0p77v_0c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.59704, 7.31557, 10.5838, 16.8901, 29.446, 54.7485, 105.263", \
-            "7.13523, 8.84076, 12.1476, 18.5483, 31.0351, 56.0047, 106.214", \
-            "9.94238, 12.0202, 15.3552, 21.8211, 34.4508, 59.2512, 109.375", \
-            "14.1116, 17.0508, 21.5613, 28.4072, 41.1519, 66.2238, 116.484", \
-            "20.4044, 24.6124, 31.0802, 40.5814, 54.5085, 79.7814, 130.344", \
-            "30.2555, 36.1042, 45.3234, 58.9935, 78.5613, 106.692, 157.383", \
-            "46.5416, 54.4633, 67.155, 86.5712, 114.797, 154.534, 211.132" \
+            "5.59706, 7.31559, 10.5838, 16.8901, 29.446, 54.7485, 105.263", \
+            "7.13539, 8.84086, 12.1476, 18.5484, 31.0352, 56.011, 106.236", \
+            "9.94286, 12.0205, 15.3553, 21.8211, 34.4508, 59.2658, 109.425", \
+            "14.1145, 17.0528, 21.5623, 28.4078, 41.1521, 66.2333, 116.513", \
+            "20.4131, 24.6185, 31.0834, 40.5833, 54.5089, 79.7816, 130.344", \
+            "30.2659, 36.1147, 45.3344, 59.0017, 78.5663, 106.695, 157.383", \
+            "46.5504, 54.4821, 67.1848, 86.5946, 114.814, 154.544, 211.134" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.23481, 9.70408, 16.6775, 30.5805, 58.4369, 114.103, 225.531", \
-            "6.67733, 9.99695, 16.7197, 30.6073, 58.4603, 114.166, 225.509", \
-            "9.14612, 11.553, 17.8646, 31.0229, 58.4595, 114.193, 225.531", \
-            "13.0204, 16.2985, 21.592, 33.6169, 59.7047, 114.322, 225.524", \
-            "19.2795, 23.6634, 30.5157, 41.6024, 65.4908, 117.222, 225.899", \
-            "28.4794, 34.8173, 44.4438, 58.9656, 81.5686, 128.914, 231.768", \
-            "42.4401, 51.3956, 65.3619, 85.9878, 115.902, 161.357, 255.493" \
+            "6.23488, 9.70413, 16.6775, 30.5805, 58.4369, 114.103, 225.531", \
+            "6.67737, 9.99698, 16.7197, 30.6073, 58.4603, 114.166, 225.509", \
+            "9.14612, 11.553, 17.8646, 31.0229, 58.4595, 114.194, 225.531", \
+            "13.0204, 16.3003, 21.597, 33.6211, 59.7061, 114.324, 225.524", \
+            "19.2795, 23.6687, 30.5297, 41.613, 65.4937, 117.224, 225.899", \
+            "28.4794, 34.8212, 44.4538, 58.973, 81.5705, 128.917, 231.774", \
+            "42.4401, 51.3956, 65.3619, 85.9878, 115.902, 161.361, 255.506" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.56771, 7.25928, 10.5096, 16.8595, 29.5655, 55.2269, 106.451", \
-            "6.93739, 8.63603, 11.9357, 18.3672, 30.9955, 56.3325, 107.471", \
-            "9.19585, 11.3867, 14.8314, 21.3223, 34.0781, 59.266, 110.269", \
-            "12.3045, 15.3541, 20.0931, 27.2361, 40.0852, 65.4832, 116.487", \
-            "16.6085, 20.8578, 27.5203, 37.4561, 52.0576, 77.639, 128.823", \
-            "22.7002, 28.4966, 37.7224, 51.7194, 72.1558, 101.694, 152.971", \
-            "31.5961, 39.4082, 51.9662, 71.3089, 100.073, 141.552, 201.119" \
+            "5.56775, 7.25943, 10.5099, 16.8602, 29.5669, 55.2297, 106.457", \
+            "6.93756, 8.63622, 11.9359, 18.3677, 30.9966, 56.335, 107.476", \
+            "9.19629, 11.387, 14.8315, 21.3225, 34.0786, 59.2681, 110.275", \
+            "12.3065, 15.3556, 20.094, 27.2368, 40.0857, 65.4849, 116.491", \
+            "16.614, 20.8621, 27.5233, 37.4579, 52.0579, 77.6399, 128.825", \
+            "22.7066, 28.5032, 37.7294, 51.7253, 72.1604, 101.697, 152.973", \
+            "31.6014, 39.4184, 51.982, 71.3241, 100.088, 141.561, 201.121" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.48046, 9.8266, 16.5511, 29.996, 56.87, 110.615, 217.942", \
-            "7.3014, 10.2764, 16.6807, 29.9686, 56.8585, 110.608, 217.896", \
-            "9.91919, 12.2655, 18.0192, 30.6019, 56.8597, 110.605, 217.977", \
-            "12.8792, 16.4791, 22.0525, 33.5265, 58.4502, 110.693, 217.948", \
-            "18.2686, 22.6264, 29.9388, 41.8298, 64.7249, 114.271, 218.395", \
-            "26.646, 32.6157, 42.1205, 57.1177, 81.499, 127.128, 225.278", \
-            "42.658, 48.6082, 61.3626, 81.1649, 111.416, 160.143, 251.304" \
+            "6.49615, 9.83901, 16.5533, 29.9989, 56.8734, 110.623, 217.958", \
+            "7.31527, 10.2864, 16.6818, 29.9713, 56.8649, 110.617, 217.909", \
+            "9.93236, 12.2737, 18.0192, 30.6045, 56.8692, 110.616, 217.987", \
+            "12.8881, 16.4847, 22.0525, 33.5326, 58.4709, 110.718, 217.97", \
+            "18.269, 22.6266, 29.9388, 41.8415, 64.7605, 114.311, 218.429", \
+            "26.6466, 32.6353, 42.1698, 57.1592, 81.5216, 127.154, 225.31", \
+            "42.659, 48.6665, 61.5066, 81.2597, 111.416, 160.153, 251.336" \
           );
         }
       }
@@ -333,6 +339,83 @@ library (racorr_R_late_ff_0p77v_0c) {
       related_ground_pin : VSS;
       function : "(!A * !B)";
       max_capacitance : 23.04;
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -317.0064021;
+        racorr_cell_rise_a : 1150.024251;
+        racorr_cell_rise_mu : -2.101526767;
+        racorr_cell_rise_sigma : 0.01143380225;
+        racorr_rise_transition_t0 : 77.46433518;
+        racorr_rise_transition_a : 47.79742778;
+        racorr_rise_transition_mu : 2.118166431;
+        racorr_rise_transition_sigma : 0.0104577391;
+        racorr_cell_fall_t0 : -254.6429483;
+        racorr_cell_fall_a : 878.1355823;
+        racorr_cell_fall_mu : -1.830568064;
+        racorr_cell_fall_sigma : 0.01839542893;
+        racorr_fall_transition_t0 : 38.14735304;
+        racorr_fall_transition_a : 0.1379036011;
+        racorr_fall_transition_mu : 0.8827812377;
+        racorr_fall_transition_sigma : 0.01064202028;
+        cell_rise (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.81257, 10.9837, 17.1371, 29.2616, 53.576, 102.469, 200.211", \
+            "9.19681, 12.3848, 18.6038, 30.8127, 54.9984, 103.562, 201.304", \
+            "12.1191, 15.3248, 21.5597, 33.859, 58.1804, 106.475, 203.756", \
+            "16.4894, 20.8818, 27.6175, 39.9303, 64.3823, 112.912, 209.422", \
+            "22.7731, 28.9378, 38.3277, 52.2196, 76.695, 125.412, 222.344", \
+            "32.1346, 40.4841, 53.6232, 73.1173, 101.421, 150.198, 247.485", \
+            "47.277, 58.1134, 75.7051, 102.911, 142.752, 199.824, 297.24", \
+            "72.8063, 86.9556, 109.807, 146.032, 201.492, 281.88, 396.612" \
+          );
+        }
+        rise_transition (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "10.8452, 17.3832, 30.4724, 56.6503, 108.991, 213.687, 423.055", \
+            "11.1585, 17.4087, 30.4549, 56.6331, 109.008, 213.676, 423.116", \
+            "13.1442, 18.7149, 30.9973, 56.6388, 108.986, 213.708, 423.056", \
+            "17.9526, 22.9669, 33.9392, 58.1098, 109.147, 213.701, 423.058", \
+            "24.6251, 31.5669, 42.817, 64.5602, 112.658, 214.231, 423.186", \
+            "35.5454, 44.7184, 59.1321, 82.1888, 125.872, 221.477, 424.435", \
+            "52.2126, 65.1672, 84.8125, 114.455, 161.186, 248.59, 439.633", \
+            "79.8346, 91.3814, 123.97, 164.778, 225.005, 318.513, 494.688" \
+          );
+        }
+        cell_fall (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.93148, 11.059, 17.0436, 28.7534, 52.1883, 99.3695, 193.675", \
+            "9.38085, 12.5433, 18.6205, 30.4487, 53.7567, 100.569, 194.891", \
+            "12.5266, 15.6622, 21.7828, 33.7368, 57.2373, 103.744, 197.635", \
+            "17.6618, 21.8375, 28.2765, 40.2854, 63.9643, 110.793, 203.708", \
+            "25.5053, 31.4295, 40.3488, 53.5315, 77.3021, 124.407, 217.917", \
+            "37.6006, 46.0156, 58.7613, 77.2906, 104.061, 151.329, 245.308", \
+            "56.9419, 68.6924, 86.7626, 113.295, 151.142, 205.108, 299.373", \
+            "89.1697, 105.356, 130.473, 168.045, 222.297, 298.808, 407.211" \
+          );
+        }
+        fall_transition (delay_template_8x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.21523, 15.1489, 27.0275, 50.7835, 98.2609, 193.287, 383.235", \
+            "9.35586, 15.1459, 27.0235, 50.7782, 98.2941, 193.237, 383.329", \
+            "10.8349, 16.0826, 27.2983, 50.7785, 98.2644, 193.303, 383.25", \
+            "14.9959, 19.543, 29.5914, 51.7504, 98.3331, 193.281, 383.263", \
+            "21.6159, 27.5383, 37.1944, 56.9818, 101.024, 193.512, 383.392", \
+            "30.8786, 40.04, 52.6392, 72.5927, 112.128, 199.303, 384.048", \
+            "48.2466, 57.1371, 76.6473, 102.779, 143.372, 222.264, 396.365", \
+            "77.5309, 86.2257, 113.508, 149.771, 203.014, 284.863, 443.638" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -378,79 +461,6 @@ library (racorr_R_late_ff_0p77v_0c) {
       related_ground_pin : VSS;
       function : "A";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : -19.09540735;
-        racorr_cell_rise_a : 45.34474169;
-        racorr_cell_rise_mu : -0.09928492003;
-        racorr_cell_rise_sigma : 0.01188467554;
-        racorr_rise_transition_t0 : 8.987093595;
-        racorr_rise_transition_a : 1.925035916;
-        racorr_rise_transition_mu : 0.5023642726;
-        racorr_rise_transition_sigma : 0.01257065333;
-        racorr_cell_fall_t0 : -12.41563376;
-        racorr_cell_fall_a : 34.7447071;
-        racorr_cell_fall_mu : 0.01532329384;
-        racorr_cell_fall_sigma : 0.01156783458;
-        racorr_fall_transition_t0 : 8.40106365;
-        racorr_fall_transition_a : 1.618736399;
-        racorr_fall_transition_mu : 0.4877318228;
-        racorr_fall_transition_sigma : 0.0125712628;
-        cell_rise (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "13.0111, 14.8276, 18.1094, 24.3403, 36.9215, 62.4833, 113.148", \
-            "14.5521, 16.3662, 19.6507, 25.901, 38.3785, 63.578, 113.925", \
-            "17.7317, 19.5296, 22.7989, 29.0096, 41.3046, 65.8564, 115.855", \
-            "23.3586, 25.1797, 28.4256, 34.5447, 46.6343, 70.9925, 120.482", \
-            "31.9049, 33.8228, 37.1317, 43.2413, 55.2432, 79.3938, 128.299", \
-            "44.6935, 46.8372, 50.3258, 56.4373, 68.2605, 91.9746, 140.003", \
-            "64.109, 66.6366, 70.5733, 76.9511, 88.6768, 112.025, 159.183" \
-          );
-        }
-        rise_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.28268, 10.5851, 17.2945, 30.9472, 58.423, 113.846, 224.795", \
-            "7.30319, 10.596, 17.3068, 30.9234, 58.4609, 113.755, 224.797", \
-            "7.39335, 10.6763, 17.3596, 30.9681, 58.4851, 113.829, 224.732", \
-            "8.06358, 11.2368, 17.8031, 31.2817, 58.6636, 113.972, 224.769", \
-            "9.13454, 12.1094, 18.5491, 31.8503, 59.1609, 114.406, 224.968", \
-            "11.3492, 14.0825, 19.8168, 32.7347, 59.7915, 114.849, 225.282", \
-            "15.0696, 17.7677, 22.8289, 34.6117, 61.055, 115.614, 225.589" \
-          );
-        }
-        cell_fall (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "13.5517, 15.3244, 18.3938, 24.0006, 35.2011, 58.0656, 103.453", \
-            "15.1476, 16.9193, 19.9953, 25.646, 36.776, 59.3845, 104.403", \
-            "18.4799, 20.25, 23.3427, 29.0342, 40.1146, 62.1125, 106.672", \
-            "24.6521, 26.4486, 29.5393, 35.1436, 45.9883, 67.7508, 111.954", \
-            "34.1752, 36.1263, 39.3813, 45.0872, 55.9389, 77.5386, 121.475", \
-            "48.5654, 50.7853, 54.3165, 60.1945, 70.9977, 92.2999, 135.345", \
-            "71.2123, 73.7664, 77.7827, 84.1106, 95.0499, 116.077, 158.312" \
-          );
-        }
-        fall_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.69121, 9.44692, 14.9794, 26.1857, 48.9145, 94.8277, 186.771", \
-            "6.7064, 9.46166, 14.9904, 26.1479, 48.9298, 94.7842, 186.749", \
-            "6.75621, 9.52948, 15.0202, 26.2024, 48.9333, 94.7745, 186.796", \
-            "7.38374, 10.1034, 15.5231, 26.603, 49.1727, 94.9763, 186.864", \
-            "8.82723, 11.2654, 16.563, 27.4848, 49.9093, 95.4451, 187.028", \
-            "11.3189, 13.6872, 18.4368, 28.7764, 50.8015, 96.142, 187.441", \
-            "15.319, 17.8154, 22.3119, 31.4777, 52.4705, 97.2904, 187.93" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;

@@ -346,67 +346,6 @@ library (racorr_R_mean_ff_0p77v_0c) {
           );
         }
       }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_rise (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.1489, 10.04, 15.6577, 26.7371, 48.9313, 93.5418, 182.735", \
-            "8.40475, 11.3125, 16.9848, 28.1308, 50.2153, 94.6634, 184.119", \
-            "10.8417, 13.975, 19.6608, 30.886, 53.0787, 97.3935, 186.653", \
-            "14.1147, 18.4375, 25.1257, 36.3771, 58.6826, 103.091, 191.508", \
-            "18.3789, 24.3371, 33.5191, 47.2915, 69.7926, 114.27, 202.738", \
-            "23.7894, 31.9008, 44.6126, 63.6664, 91.6295, 136.68, 225.476", \
-            "30.5898, 41.5135, 58.7772, 85.0559, 123.852, 180.343, 270.4", \
-            "38.6399, 53.4067, 76.6479, 112.291, 165.935, 244.295, 357.463" \
-          );
-        }
-        rise_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "10.2499, 16.378, 28.6256, 53.1302, 102.136, 200.155, 396.135", \
-            "10.7775, 16.5687, 28.6357, 53.1343, 102.097, 200.129, 396.137", \
-            "12.8666, 18.1585, 29.4956, 53.2451, 102.118, 200.09, 396.12", \
-            "17.5853, 22.6395, 33.0118, 55.3719, 102.592, 200.132, 396.303", \
-            "23.703, 30.7161, 42.012, 62.7664, 107.227, 201.358, 396.368", \
-            "33.5924, 42.6676, 57.2315, 80.6513, 122.249, 210.998, 399.208", \
-            "49.4193, 61.3526, 80.414, 110.261, 157.483, 241.348, 418.728", \
-            "75.1644, 91.2123, 116.578, 155.924, 216.437, 311.503, 479.624" \
-          );
-        }
-        cell_fall (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.93425, 9.65953, 14.8872, 25.1518, 45.6672, 86.8878, 169.346", \
-            "8.18625, 10.9327, 16.2353, 26.5769, 47.0001, 88.096, 170.879", \
-            "10.6276, 13.6098, 18.9473, 29.3897, 49.9381, 90.951, 173.6", \
-            "14.0516, 18.1427, 24.4692, 34.9944, 55.6807, 96.8051, 178.551", \
-            "18.7811, 24.3901, 33.0523, 46.0725, 67.0704, 108.277, 190.061", \
-            "25.2636, 32.9422, 44.9074, 62.8774, 89.2735, 131.274, 213.441", \
-            "34.1921, 44.6892, 61.0905, 85.8549, 122.371, 175.651, 259.581", \
-            "46.3979, 60.8075, 83.235, 117.178, 167.724, 241.44, 348.116" \
-          );
-        }
-        fall_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.32046, 13.6658, 24.3736, 45.7925, 88.6578, 174.378, 345.794", \
-            "8.75372, 13.8125, 24.3945, 45.816, 88.6282, 174.37, 345.802", \
-            "10.6648, 15.2592, 25.1598, 45.9411, 88.6746, 174.338, 345.793", \
-            "14.8223, 19.4466, 28.4302, 47.935, 89.1418, 174.389, 345.801", \
-            "20.9727, 26.9954, 36.903, 54.8593, 93.5622, 175.638, 345.787", \
-            "30.7102, 38.6216, 51.3294, 71.781, 107.791, 184.959, 348.834", \
-            "46.3307, 56.9599, 73.7063, 99.8913, 141.242, 213.769, 367.723", \
-            "71.6429, 86.3748, 109.274, 143.945, 197.055, 280.349, 425.802" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;

@@ -190,67 +190,6 @@ library (racorr_R_mean_tt_0p70v_25c) {
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
       timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_rise (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.7537, 10.0066, 14.404, 23.1044, 40.6303, 75.7115, 145.706", \
-            "9.27786, 11.5555, 16.0051, 24.7705, 42.1191, 76.9308, 147.226", \
-            "12.4134, 14.712, 19.195, 28.0133, 45.4245, 80.1395, 150.073", \
-            "17.377, 20.5519, 25.614, 34.4804, 52.0165, 86.8636, 156.109", \
-            "24.3975, 28.9983, 36.2652, 47.2518, 65.0308, 99.9957, 169.418", \
-            "34.144, 40.7847, 51.3786, 67.2944, 90.3436, 126.126, 195.978", \
-            "47.8857, 57.214, 72.3735, 95.4899, 128.987, 176.42, 248.295", \
-            "67.8894, 80.7091, 101.825, 134.651, 183.315, 252.262, 348.279" \
-          );
-        }
-        rise_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "9.89811, 14.6886, 24.2787, 43.4921, 81.875, 158.687, 312.117", \
-            "10.2171, 14.8218, 24.2824, 43.4742, 81.8964, 158.622, 312.185", \
-            "11.9449, 16.1492, 25.0725, 43.6752, 81.9, 158.627, 312.127", \
-            "16.6634, 20.3623, 28.3905, 45.7649, 82.556, 158.691, 312.131", \
-            "24.3564, 29.4279, 37.4964, 53.0758, 87.307, 160.423, 312.204", \
-            "35.89, 43.126, 54.4876, 71.7716, 102.594, 170.414, 315.926", \
-            "52.8223, 63.3971, 79.8028, 104.303, 140.056, 201.806, 336.87", \
-            "78.0482, 93.187, 117.164, 152.768, 203.733, 277.295, 400.498" \
-          );
-        }
-        cell_fall (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.21439, 9.41931, 13.729, 22.4242, 39.9175, 74.6638, 143.478", \
-            "8.392, 10.6283, 15.0179, 23.7202, 41.0559, 74.8854, 143.149", \
-            "10.4081, 12.8629, 17.2894, 26.0183, 43.3018, 76.7019, 144.965", \
-            "13.4272, 16.4356, 21.5772, 30.5525, 47.9271, 81.961, 149.322", \
-            "17.5602, 21.7022, 28.2995, 38.9549, 57.064, 91.7679, 160.681", \
-            "22.4402, 28.5296, 37.8818, 51.925, 73.7119, 110.112, 179.425", \
-            "27.6399, 36.4827, 50.0828, 70.0649, 99.1063, 143.256, 216.187", \
-            "32.4694, 44.9111, 64.3477, 93.1638, 134.503, 193.601, 282.365" \
-          );
-        }
-        fall_transition (delay_template_8x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.42397, 12.9034, 21.8736, 39.8177, 75.6912, 147.45, 290.954", \
-            "8.66364, 13.0313, 21.9018, 39.8009, 75.6824, 147.415, 290.832", \
-            "9.74942, 13.9204, 22.5247, 40.046, 75.6672, 147.399, 290.902", \
-            "12.6147, 16.784, 24.7113, 41.5787, 76.4267, 147.487, 290.979", \
-            "17.8026, 22.4329, 30.8775, 46.5845, 79.7987, 149.229, 291.257", \
-            "27.4201, 32.9419, 42.4387, 59.3932, 90.7608, 156.515, 295.214", \
-            "44.1544, 51.2353, 62.9557, 82.6776, 116.627, 179.214, 310.005", \
-            "70.5764, 80.8414, 97.0905, 122.563, 162.721, 230.808, 355.536" \
-          );
-        }
-      }
-      timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
