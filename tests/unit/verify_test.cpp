@@ -1003,37 +1003,26 @@ TEST(VerifyGridPoints, ParabolaPointTakesItsQuantiles) {
       << result.misses[0];
 
   // A turn of -1 on the lower side: the late entry's parabola runs through the lower run along u
-  // (36.25), the early entry's through the turned one (35.25), and the upper run has no turn.
+  // (36.25), the early entry's through the turned one (35.25). Then the same on the upper side.
+  // Each case passes as written and misses once the turn is taken away.
+  auto written_with_turn = [&](const std::string& key, double lower_run, double upper_run, const LibraryView& judged) {
+    double upper = racorr::model::parabola_quantile(lower_run, 26.25, 35.25, 1 - racorr::model::kLowerTail) - 26.25;
+    double lower = racorr::model::parabola_quantile(35.25, 26.25, upper_run, racorr::model::kLowerTail) - 26.25;
+    value(late, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + upper));
+    value(early, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + lower));
+    for (const LibraryView* library : {&early, &late}) {
+      CheckResult passed = racorr::app::check_grid_points(*library, files, &typical);
+      EXPECT_TRUE(passed.misses.empty()) << key << ": " << passed.misses.front();
+    }
+    point.values[key] = 0;
+    EXPECT_EQ(racorr::app::check_grid_points(judged, files, &typical).misses.size(), 1u) << key;
+  };
   point.values["minus3"] = 35.25;
   point.values["turn_minus3"] = -1;
-  double upper = racorr::model::parabola_quantile(36.25, 26.25, 35.25, 1 - racorr::model::kLowerTail) - 26.25;
-  double lower = racorr::model::parabola_quantile(35.25, 26.25, 35.25, racorr::model::kLowerTail) - 26.25;
-  EXPECT_GT(std::abs(upper - 10.27302), 0.05);
-  value(late, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + upper));
-  value(early, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + lower));
-  for (const LibraryView* library : {&early, &late}) {
-    result = racorr::app::check_grid_points(*library, files, &typical);
-    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
-  }
-  point.values["turn_minus3"] = 0;
-  result = racorr::app::check_grid_points(late, files, &typical);
-  EXPECT_EQ(result.misses.size(), 1u);
-
-  // The same on the upper side: the early entry's parabola runs through the upper run along u.
-  point.values["minus3"] = 35.25;
-  point.values["plus3"] = 35.25;
+  EXPECT_GT(std::abs(racorr::model::parabola_quantile(36.25, 26.25, 35.25, 1 - racorr::model::kLowerTail) - 36.52302), 0.05);
+  written_with_turn("turn_minus3", 36.25, 35.25, late);
   point.values["turn_plus3"] = 1;
-  lower = racorr::model::parabola_quantile(35.25, 26.25, 34.25, racorr::model::kLowerTail) - 26.25;
-  upper = racorr::model::parabola_quantile(35.25, 26.25, 35.25, 1 - racorr::model::kLowerTail) - 26.25;
-  value(late, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + upper));
-  value(early, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + lower));
-  for (const LibraryView* library : {&early, &late}) {
-    result = racorr::app::check_grid_points(*library, files, &typical);
-    EXPECT_TRUE(result.misses.empty()) << result.misses.front();
-  }
-  point.values["turn_plus3"] = 0;
-  result = racorr::app::check_grid_points(early, files, &typical);
-  EXPECT_EQ(result.misses.size(), 1u);
+  written_with_turn("turn_plus3", 35.25, 34.25, early);
 }
 
 TEST(VerifyGridPoints, TurnInsideTheRunAlongTheDirectionFails) {
