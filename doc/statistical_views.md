@@ -54,7 +54,7 @@ Each table is played back at five or six points, placed by the grid alone:
 | `offgrid_inner` | midway in value between the reference row and the next | the same on the load axis |
 | `offgrid_last` | midway in value in the last interval | midway in value in the last interval |
 
-The three mid points are grid points midway between lattice points in both axes, where the direction is interpolated and the entry is its run along that direction. `next_to_corner` is the diagonal neighbour of the slowest-slew, lightest-load corner, which DR-13 asks to be played back; on an odd number of slews it is `mid_slow_light` and is not repeated, and on an even number it lies on a lattice row, midway between lattice columns. The two off-grid points also judge the interpolation between grid points. The plan names four points; `offgrid_inner` is added because the mean check needs two off-grid points, and `next_to_corner` after the second review of the build (`doc/design_review.rst`). At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, then at plus and minus 3 sigma along that point's own directions, and then the point's own probes and turned runs, so a point costs `4 K + 9` transients an output. The written early and late tables, interpolated as static timing does, must agree with those runs plus the point's own turn within 5 % or 2 ps, and a table that misses is left out of that view. The bound is wider than most turns (0.54 ps at the reference point of NOR2xp33 (L) ff_0p77v_0c A fall_transition against 2 ps), so the play-back judges the spread turn only where the turn is large. The angle between the point's own direction and the interpolated one is reported per table.
+The three mid points are grid points midway between lattice points in both axes, where the direction and the turn are interpolated and the entry is its run along that direction plus the spread turn. `next_to_corner` is the diagonal neighbour of the slowest-slew, lightest-load corner, which DR-13 asks to be played back; on an odd number of slews it is `mid_slow_light` and is not repeated, and on an even number it lies on a lattice row, midway between lattice columns. The two off-grid points also judge the interpolation between grid points. The plan names four points; `offgrid_inner` is added because the mean check needs two off-grid points, and `next_to_corner` after the second review of the build (`doc/design_review.rst`). At each point the typical netlist is run with no shift, then at plus and minus each device's sigma, then at plus and minus 3 sigma along that point's own directions, and then the point's own probes and turned runs, so a point costs `4 K + 9` transients an output. The written early and late tables, interpolated as static timing does, must agree with those runs plus the point's own turn within 5 % or 2 ps, and a table that misses is left out of that view. The bound is wider than most turns (0.54 ps at the reference point of NOR2xp33 (L) ff_0p77v_0c A fall_transition against 2 ps), so the play-back judges the spread turn only where the turn is large. The angle between the point's own direction and the interpolated one is reported per table.
 
 ## Pair tails
 
