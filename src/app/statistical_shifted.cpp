@@ -150,8 +150,6 @@ GridModels shifted_runs(Context& context, Lattice& lattice) {
           entry.problem[kEarly] = entry.problem[kLate] = problem;
           continue;
         }
-        entry.addition[kEarly] = entry.model->early() - entry.scale;
-        entry.addition[kLate] = entry.model->late() - entry.scale;
         // Outside the model each tail of the parabola also rests on the other side's run, so each
         // side takes its own turned run and the other side's run along u.
         if (entry.model->outside()) {
@@ -160,6 +158,9 @@ GridModels shifted_runs(Context& context, Lattice& lattice) {
           entry.addition[kLate] =
               model::parabola_quantile(entry.along[kEarly], entry.scale, runs[kLate], 1 - model::kLowerTail) -
               entry.scale;
+        } else {
+          entry.addition[kEarly] = entry.model->early() - entry.scale;
+          entry.addition[kLate] = entry.model->late() - entry.scale;
         }
         // A parabola whose vertex lies near zero shift, or a spread below the sixth digit, can put a
         // written 3-sigma entry on or past typical, which the ordering of the views forbids. The
