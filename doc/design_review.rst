@@ -629,17 +629,17 @@ The early and late entries were one run at -3 or +3 sigma along ``u``, and with 
      - One step is not enough on the lower side where the response bends strongly off ``u`` (+0.40 sigma left on ``exp(0.08 z1 + 0.03 z2 + 0.03 z1 z2)``), while on the upper side a converged search overshoots that response by +0.17 sigma and one step is within +0.016.
      - medium
      - Not taken. One step on both sides; a lower table that still misses is left out by the tail check.
-     - the ``project:views:`` rows of ``signoff/pending``
+     - the ``project:views:`` rows and ``project:method:turn-review`` of ``signoff/pending``
    * - 5
      - The tail check is too noisy to judge turned entries, because its control variate runs along ``u`` only: with 100 dies its spread is 0.136 sigma (stack), 0.245 (buffer) and 0.086 (mixed term) against the 0.15 bound. The reviewer's fix is a surrogate quadratic in ``log T'`` from central probes at the reference point.
      - serious
      - Partly taken. The tail dies are centred on each side's turned point where its turn is not 0, and the control variate adds the part of the side's gradient that lies across ``u``, whose exact 3-sigma point comes from quadrature. On NOR2xp33 (L) ff_0p77v_0c A fall_transition the pair seed's upper point is then 38.346 ps against 38.348 +- 0.05 ps from 960 plain dies, where the dies on ``u`` with ``g`` alone gave 38.057 ps. The quadratic surrogate is not built, so a table near the bound can still be left out or kept by chance (6 sides of the CI sample passed before the step and miss after it, by 1.01 to 2.19 of the bound).
-     - ``SweepSpread.*``; ``doc/monte_carlo.md``
+     - ``SweepSpread.*``; ``doc/monte_carlo.md``; ``project:method:turn-review`` on ``signoff/pending``
    * - 6
      - The play-back cannot see the turn, because its bound of ``max(5 %, 2 ps)`` is wider than most turns (0.57 ps at NOR2xp33 (L) ff_0p77v_0c), and the reference point is a lattice point, so no check sees the spread turn.
      - medium
      - Not taken in this build. The play-back compares each point with its own turn, within the bound as before.
-     - ``doc/statistical_views.md`` states the limit
+     - ``doc/statistical_views.md`` states the limit; ``project:method:turn-review`` on ``signoff/pending``
    * - 7
      - Outside the model the parabola's upper tail also rests on the lower node, so an early turn of -2 moves the late entry of nodes (4.5, 0, 5) from 5.452 to 5.020.
      - medium
@@ -649,12 +649,12 @@ The early and late entries were one run at -3 or +3 sigma along ``u``, and with 
      - Where the spread is at the simulator's noise, the clamp at 0 turns the noise into an outward bias of about 0.4 of the noise.
      - minor
      - Not taken.
-     - none
+     - ``project:method:turn-review`` on ``signoff/pending``
    * - 9
      - ``racorr verify`` recomputes each entry from ``minus3`` and ``plus3``, which already hold the spread turn, so a fault in the spreading passes.
      - medium
      - Not taken. The model file carries the turns, and ``doc/statistical_views.md`` says that verify takes them as written.
-     - none
+     - ``project:method:turn-review`` on ``signoff/pending``
    * - 10
      - Probes reach 3.7 to 3.9 sigma along the dominant device, near the pole of NOR3 fall near threshold, so a failed probe leaves out a table that passes today.
      - minor
