@@ -110,7 +110,7 @@ def tail_section(rows):
     if bare:
         out.append(f"{len(bare)} tables at the pair corners lack tail figures, which misses.")
     out.append("")
-    return out
+    return out + views_report.away_section(pairs)
 
 
 def render(rows, command, commit):

@@ -89,10 +89,16 @@ COLUMNS = [("flavour", name), ("cell", name), ("corner", name), ("arc", name), (
            ("mean_check", optional), ("mean_check_samples", sample_range), ("mean_playback", optional),
            ("mean", mean_status)]
 TAILS = ("tail_upper", "tail_lower", "tail_late_error", "tail_early_error", "tail_effective")
+# The tail check at mid_last. A views.tsv written before it holds none of these columns.
+AWAY_COLUMNS = [("away_upper", optional), ("away_lower", optional), ("away_late_error", optional),
+                ("away_early_error", optional)]
+AWAY = tuple(key for key, _ in AWAY_COLUMNS)
 
 
 # READING
-def read_table(path, columns):
+# A group of optional columns is read where the header holds all of them, and its keys are None
+# where it holds none. The row's "absent" names the groups left out.
+def read_table(path, columns, optional_groups=()):
     with open(path, newline="") as handle:
         lines = list(csv.reader(handle, delimiter="\t", quoting=csv.QUOTE_NONE))
     first = 1
@@ -101,9 +107,12 @@ def read_table(path, columns):
     if first > len(lines):
         raise ValueError(f"{path}: no header")
     header = lines[first - 1]
-    missing = [key for key, _ in columns if key not in header]
+    absent = [group for group in optional_groups if not any(key in header for key, _ in group)]
+    present = [column for group in optional_groups if group not in absent for column in group]
+    missing = [key for key, _ in columns + present if key not in header]
     if missing:
         raise ValueError(f"{path}:{first}: no column {', '.join(missing)}")
+    columns = columns + present
     rows = []
     for line, fields in enumerate(lines[first:], start=first + 1):
         if len(fields) != len(header):
@@ -112,7 +121,8 @@ def read_table(path, columns):
         empty = [key for key, _ in columns if text[key] == ""]
         if empty:
             raise ValueError(f"{path}:{line}: no {', '.join(empty)}")
-        row = {"line": line}
+        row = {"line": line, "absent": [group[0][0] for group in absent]}
+        row.update({key: None for group in absent for key, _ in group})
         for key, reader in columns:
             try:
                 row[key] = reader(text[key])
@@ -123,7 +133,7 @@ def read_table(path, columns):
 
 
 def read_views(path):
-    return read_table(path, COLUMNS)
+    return read_table(path, COLUMNS, [AWAY_COLUMNS])
 
 
 BEFORE_COLUMNS = [("flavour", name), ("cell", name), ("corner", name), ("tables", count),
@@ -293,6 +303,39 @@ def tail_section(rows):
     bare = [row for row in pairs if any(row[key] is None for key in TAILS)]
     if bare:
         out.append(f"{len(bare)} tables at the pair corners lack tail figures, which misses.")
+    out.append("")
+    return out + away_section(pairs)
+
+
+# The check seed's tails at mid_last, judged as the pair seed's are at the reference point. char
+# leaves a table without them out of both views, so only a written one misses.
+def away_section(pairs):
+    out = ["### Tails at mid_last\n"]
+    if any("away_upper" in row["absent"] for row in pairs):
+        return out + ["This views.tsv was written before the tail check at mid_last and holds no away figures.", ""]
+    out += ["The away points are the weighted 3-sigma points of the check seed's importance-sampled dies at "
+            "mid_last. Each error compares the distance of a point from the check seed's control-variate mean with "
+            "the distance of the written early or late entry there from the mean, taking the worse of the mean "
+            "entry and that control-variate mean. Errors are shares of 0.15 of the check seed's sigma, and above 1 "
+            "misses.\n",
+            "| cell | corner | table | away lower (ps) | away upper (ps) | away early error | away late error |",
+            "|---|---|---|---|---|---|---|"]
+    for row in pairs:
+        out.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {figure(row['away_lower'])} | "
+                   f"{figure(row['away_upper'])} | {figure(row['away_early_error'])} | "
+                   f"{figure(row['away_late_error'])} |")
+    out.append("")
+    for key, label in (("away_late_error", "late"), ("away_early_error", "early")):
+        found = worst(pairs, key)
+        if found:
+            out.append(f"The largest away {label} error is {found[key]:.2f} of 0.15 sigma, at mid_last of "
+                       f"{where(found)}.")
+    bare = [row for row in pairs if any(row[key] is None for key in AWAY)]
+    written = [row for row in bare if "written" in (row["early"], row["late"])]
+    if bare:
+        out.append(f"{len(bare)} tables at the pair corners have no away figures.")
+    if written:
+        out.append(f"{len(written)} of them are still written in the early or late view, which misses.")
     out.append("")
     return out
 

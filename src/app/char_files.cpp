@@ -20,6 +20,8 @@ void write_model_files(const std::string& folder, const std::string& cell, const
   std::ofstream(folder + "/" + cell + ".meancheck.csv") << statistics.mean_check_csv;
   std::ofstream(folder + "/" + cell + ".meanplayback.csv") << statistics.mean_playback_csv;
   if (!statistics.tail_csv.empty()) std::ofstream(folder + "/" + cell + ".tail.csv") << statistics.tail_csv;
+  if (!statistics.tail_away_csv.empty())
+    std::ofstream(folder + "/" + cell + ".tail_away.csv") << statistics.tail_away_csv;
 }
 
 std::string views_header() {
@@ -27,7 +29,8 @@ std::string views_header() {
          "playback_early\tplayback_late\tplayback_point_early\tplayback_point_late\tangle\tearly\tlate\t"
          "ngspice_seconds\tpeak_mb\tdevices\ttransients\tlattice\tsamples\tfailed\tplain_mean\tplain_sigma\tcv_mean\t"
          "cv_mean_error\tcv_sigma\tmodel_mean\tmodel_sigma\tlate_value\tpair_cv_mean\tpair_cv_sigma\ttail_upper\t"
-         "tail_lower\ttail_late_error\ttail_early_error\ttail_effective\tmean_check\tmean_check_samples\t"
+         "tail_lower\ttail_late_error\ttail_early_error\ttail_effective\taway_upper\taway_lower\taway_late_error\t"
+         "away_early_error\tmean_check\tmean_check_samples\t"
          "mean_playback\tmean\n";
 }
 
@@ -58,7 +61,9 @@ void views_report(std::ostream& out, const std::string& flavour, const std::stri
     }
     out << "\t" << optional(item.has_tail, item.tail_upper) << "\t" << optional(item.has_tail, item.tail_lower) << "\t"
         << optional(item.has_tail, item.tail_error[1]) << "\t" << optional(item.has_tail, item.tail_error[0]) << "\t"
-        << optional(item.has_tail, item.tail_effective);
+        << optional(item.has_tail, item.tail_effective) << "\t" << optional(item.has_away, item.away_point[1]) << "\t"
+        << optional(item.has_away, item.away_point[0]) << "\t" << optional(item.has_away, item.away_error[1]) << "\t"
+        << optional(item.has_away, item.away_error[0]);
     if (!item.has_samples)
       out << "\tnone\tnone\tnone";
     else

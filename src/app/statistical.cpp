@@ -74,7 +74,10 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
     Surrogates surrogates = reference_surrogates(context, lattice, models, sweep);
     reference_monte_carlo(context, lattice, models, surrogates, *monte_carlo, views, monte_carlo_run);
     mean_checks(context, playback, *monte_carlo, views, monte_carlo_run);
-    if (monte_carlo->pair) pair_tails(context, lattice, models, sweep, *monte_carlo, views, monte_carlo_run);
+    if (monte_carlo->pair) {
+      pair_tails(context, lattice, models, sweep, *monte_carlo, views, monte_carlo_run);
+      away_tails(context, playback, models, *monte_carlo, views, monte_carlo_run);
+    }
     order_mean(context, views);
   }
 
@@ -85,6 +88,7 @@ StatisticalResult characterise_statistics(const GridRun& grid, const sim::Device
   result.monte_carlo_csv = monte_carlo_run.monte_carlo_csv;
   result.histogram_csv = monte_carlo_run.histogram_csv;
   result.tail_csv = monte_carlo_run.tail_csv;
+  result.tail_away_csv = monte_carlo_run.tail_away_csv;
   result.mean_check_csv = monte_carlo_run.mean_check_csv;
   result.mean_playback_csv = monte_carlo_run.mean_playback_csv;
   result.lattice_rows = lattice.rows;

@@ -99,6 +99,9 @@ struct ViewSummary {
   double tail_upper = 0, tail_lower = 0;           // weighted 3-sigma points of the pair seed
   double tail_error[2] = {0, 0};                   // early, late, share of 15 % of sigma
   double tail_effective = 0;                       // least effective count of the two sides
+  bool has_away = false;                           // the tail check at mid_last ran
+  double away_error[2] = {0, 0};                   // early, late, share of 15 % of sigma
+  double away_point[2] = {0, 0};                   // the check seed's weighted lower and upper points there
   double mean_check_error = 0;                     // worst over the check points, share of the bound
   double mean_playback_error = 0;                  // worst over the play-back points
   size_t mean_check_least = 0, mean_check_most = 0;  // samples a check point
@@ -116,7 +119,7 @@ struct StatisticalResult {
   bool has_mean = false;
   std::string model_csv;     // t0, A, mu, sigma, sensitivities, sweep, PDF and CDF
   std::string playback_csv;  // the ngspice values at the play-back points
-  std::string samples_csv, monte_carlo_csv, histogram_csv, tail_csv, mean_check_csv, mean_playback_csv;
+  std::string samples_csv, monte_carlo_csv, histogram_csv, tail_csv, tail_away_csv, mean_check_csv, mean_playback_csv;
   std::vector<ViewSummary> summaries;
   std::vector<std::string> left_out;  // "late: Y A cell_rise: reason", each a pending row
   std::vector<size_t> lattice_rows, lattice_columns;  // grid indices of the sensitivity lattice

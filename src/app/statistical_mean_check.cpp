@@ -89,6 +89,8 @@ void mean_checks(Context& context, const Playback& playback, const MonteCarloSet
 
     // JUDGEMENT
     size_t bad = std::count(sample_failed.begin(), sample_failed.end(), true);
+    auto& kept = out.check_statistics[point_name];
+    kept.assign(context.tables.size(), std::nullopt);
     for (size_t t = 0; t < context.tables.size(); ++t) {
       const ArcTable& table = context.tables[t];
       if (!check[t].usable) {
@@ -101,6 +103,7 @@ void mean_checks(Context& context, const Playback& playback, const MonteCarloSet
         continue;
       }
       const model::SampleStatistics& statistics = samples.statistics;
+      if (model::failures_within_limit(bad, count)) kept[t] = statistics;
       mean_check_csv << context.arc_fields(table) << "," << point_name << "," << liberty::format_value(point.slew) << ","
                      << liberty::format_value(point.load) << "," << count << "," << bad << ","
                      << number(statistics.plain_mean) << "," << number(statistics.cv_mean) << ","

@@ -69,7 +69,7 @@ Playback run_playback(Context& context, const Lattice& lattice) {
   playback.zero = context.runner("playback_sensitivity", specs, context.failed);
 
   specs.clear();
-  std::map<std::string, std::array<std::vector<Direction>, 2>> own;
+  auto& own = playback.own;
   for (const auto& base : playback.bases) {
     Spreads spreads = spreads_of(context, base, playback.zero.at(base.tag), playback.zero);
     for (int slew = 0; slew < 2; ++slew)
@@ -77,10 +77,12 @@ Playback run_playback(Context& context, const Lattice& lattice) {
     playback.spreads[base.tag] = spreads;
     add_directed_specs(context, base, own[base.tag], {-3, 3}, specs);
   }
-  Runs ended = context.runner("playback", specs, context.failed);
+  playback.along = context.runner("playback", specs, context.failed);
+  const Runs& ended = playback.along;
   std::vector<TurnPoint> turn_points;
   for (const auto& base : playback.bases) turn_points.push_back({base, own.at(base.tag), playback.spreads.at(base.tag), playback.zero.at(base.tag)});
-  std::map<std::string, Turns> turns = run_turns(context, turn_points, ended, "playback_turn");
+  playback.turns = run_turns(context, turn_points, ended, "playback_turn");
+  const std::map<std::string, Turns>& turns = playback.turns;
 
   // VALUES AND ANGLES
   std::ostringstream csv;

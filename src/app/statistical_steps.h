@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <functional>
 #include <map>
 #include <optional>
 #include <set>
@@ -211,6 +212,9 @@ struct Playback {
   std::vector<PointSpec> bases;          // a point's base of each sequence, "b<point>o<sequence>"
   Runs zero;                             // runs with no shift and the sensitivities
   std::map<std::string, Spreads> spreads;  // by base tag
+  std::map<std::string, std::array<std::vector<Direction>, 2>> own;  // by base tag, [slew][edge]
+  Runs along;                            // -3 and +3 sigma along the own directions
+  std::map<std::string, Turns> turns;    // the own turn, by base tag
   std::vector<std::vector<PlaybackValue>> values;  // [table][point]
   std::string csv;
 };
@@ -228,7 +232,10 @@ PlaybackJudgement judge_playback(const Context& context, const Playback& playbac
 // MONTE CARLO
 struct MonteCarloRun {
   std::vector<ViewSummary> summary;  // [table], Monte Carlo figures only
-  std::string samples_csv, monte_carlo_csv, histogram_csv, tail_csv, mean_check_csv, mean_playback_csv;
+  std::string samples_csv, monte_carlo_csv, histogram_csv, tail_csv, tail_away_csv, mean_check_csv, mean_playback_csv;
+  // The check seed's statistics at each mean check point, by point name, [table]; empty where a
+  // table has none.
+  std::map<std::string, std::vector<std::optional<model::SampleStatistics>>> check_statistics;
 };
 
 // Surrogates of the cell sigma at the reference point: the sweep along the direction and each device
@@ -263,6 +270,47 @@ void reference_monte_carlo(Context& context, const Lattice& lattice, const GridM
 void pair_tails(Context& context, const Lattice& lattice, const GridModels& models, const ReferenceSweep& sweep,
                 const MonteCarloSettings& settings, ViewTables& views, MonteCarloRun& out);
 
+// Importance-sampled dies of the check seed around the own -3 and +3 sigma points at the play-back
+// point mid_last, and the written late and early entries there against their weighted 3-sigma
+// points. Needs the play-back and the mean check at that point.
+void away_tails(Context& context, const Playback& playback, const GridModels& models,
+                const MonteCarloSettings& settings, ViewTables& views, MonteCarloRun& out);
+
+// TAIL DIES
+constexpr size_t kTailDies = 100;  // a side, half on the delay and half on the slew directions
+// One die of one side and sequence: its stream sample, the half of the mixture that centres it
+// (0 on the delay directions, 1 on the slew directions) and its spec's tag.
+struct Die {
+  size_t sample = 0;
+  int half = 0;
+  std::string tag;
+};
+using EdgeCentres = std::vector<std::array<std::vector<double>, 2>>;  // [edge][delay, slew], device sigmas
+struct TailDies {
+  long long seed = 0;
+  std::array<std::vector<EdgeCentres>, 2> centres;    // [side][sequence]
+  std::array<std::vector<std::vector<Die>>, 2> dies;  // [side][sequence]
+  Runs found;
+};
+// The unit vector, in device sigmas, on which the dies of a side, sequence, quantity and edge are
+// centred at 3 sigma.
+using CentreOf = std::function<std::vector<double>(int side, size_t sequence, bool slew, size_t edge)>;
+TailDies run_tail_dies(Context& context, const std::vector<PointSpec>& bases, const CentreOf& centre_of,
+                       long long seed, const std::string& name);
+
+// The weighted 3-sigma point of one side of one table, with the sweep along u (nodes s to T') and
+// the gradient across u as control variate; undecided names why there is none.
+struct SideQuantile {
+  double quantile = 0, effective = 0;  // library units
+  size_t failed = 0;
+  std::string undecided;
+};
+SideQuantile side_quantile(const Context& context, const TailDies& tails, int side, const ArcTable& table,
+                           const GridEntry& entry, const std::vector<double>& unit, const std::vector<double>& across,
+                           const std::map<double, double>& nodes);
+// The part of a side's gradient across u, where the side's turn moved it outward; zero elsewhere.
+std::vector<double> trusted_across(const EdgeTurn& turn, int side, const std::vector<double>& unit);
+
 // The written late minus mean (or mean minus early) against the pair's weighted point, in shares of
 // 15 % of sigma, every figure at its written precision. Both means must hold, because the output
 // can still leave the mean group out by its ordering, and racorr verify then takes the
@@ -278,6 +326,13 @@ struct TailShare {
   double mean = 0;  // the mean that gave it, as written
 };
 TailShare tail_share(const TailFigures& figures);
+// One side of a table against its weighted point; a table with no spread must read typical there.
+struct TailJudgement {
+  double share = 0;
+  std::string text;  // "late minus mean <written> against <weighted>"
+};
+TailJudgement judge_tail(double value, double typical, std::optional<double> mean_entry, double cv_mean,
+                         double paired_mean, double quantile, double sigma, bool spread, int side);
 
 void mean_checks(Context& context, const Playback& playback, const MonteCarloSettings& settings, ViewTables& views,
                  MonteCarloRun& out);

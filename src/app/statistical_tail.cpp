@@ -11,9 +11,8 @@ namespace racorr::app::statistical {
 
 namespace {
 
-constexpr size_t kTailDies = 100;     // a side, half on the delay and half on the slew directions
 constexpr double kTailShare = 0.15;   // of the cell sigma
-// The dies of the tails take samples of the pair seed's stream that no plain sample uses.
+// The tail dies take samples of their seed's stream that no plain sample or check sample uses.
 constexpr size_t kUpperFirstSample = 1000, kLowerFirstSample = 2000;
 
 struct TailSide {
@@ -23,16 +22,6 @@ struct TailSide {
   char tag;
 };
 const TailSide kSides[2] = {{"lower", -1, kLowerFirstSample, 'l'}, {"upper", 1, kUpperFirstSample, 'u'}};
-
-// One die of one side and output: its stream sample, the half of the mixture that centres it,
-// and its spec's tag.
-struct Die {
-  size_t sample = 0;
-  int half = 0;  // 0 on the delay directions, 1 on the slew directions
-  std::string tag;
-};
-
-using EdgeCentres = std::vector<std::array<std::vector<double>, 2>>;  // [edge][delay, slew], device sigmas
 
 std::vector<double> standard_die(const Context& context, long long seed, size_t sample) {
   std::vector<double> z;
@@ -101,51 +90,154 @@ TailShare tail_share(const TailFigures& figures) {
   return worst;
 }
 
+TailJudgement judge_tail(double value, double typical, std::optional<double> mean_entry, double cv_mean,
+                         double paired_mean, double quantile, double sigma, bool spread, int side) {
+  TailJudgement judged;
+  double mean = mean_entry.value_or(cv_mean);
+  if (!spread) {
+    judged.share = std::abs(quantile - typical) <= 1e-9 * std::max(1.0, std::abs(typical)) ? 0 : 2;
+  } else {
+    TailShare share = tail_share({value, mean_entry, cv_mean, paired_mean, quantile, sigma, side == kLate});
+    judged.share = share.share;
+    mean = share.mean;
+  }
+  double written_figure = side == kLate ? value - mean : mean - value;
+  double paired = side == kLate ? quantile - paired_mean : paired_mean - quantile;
+  judged.text = std::string(side == kLate ? "late minus mean " : "mean minus early ") + sim::number(written_figure) +
+                " against " + sim::number(paired);
+  return judged;
+}
+
 // TAIL DIES
-// Around +3 and -3 sigma of the reference point, each edge window centred on its own delay
-// direction for the first half of the dies and on its own slew direction for the second half,
-// the turned direction of that side where its turn is not 0. The likelihood ratio keeps the
+// Around +3 and -3 sigma of a point, each edge window centred on its delay direction for the first
+// half of the dies and on its slew direction for the second half. The likelihood ratio keeps the
 // weighted point unbiased wherever the dies are centred, and a centre near the most probable point
 // keeps the effective count up.
-// A die whose output does not settle after the window doublings counts as above every settled
-// die; a die that still fails otherwise leaves the side undecided, because drawing another die in
-// its place would bias the weighted point wherever the failure depends on the die.
-void pair_tails(Context& context, const Lattice& lattice, const GridModels& models, const ReferenceSweep& sweep,
-                const MonteCarloSettings& settings, ViewTables& views, MonteCarloRun& out) {
-  const GridRun& grid = context.grid;
-  const size_t row = lattice.reference_row, column = lattice.reference_column;
-  const long long seed = settings.pair_seed;
-  std::vector<PointSpec> bases;
-  for (size_t k = 0; k < context.sequences; ++k) bases.push_back(grid.used.at(sim::point_tag(row, column, k)));
-
-  std::array<std::vector<EdgeCentres>, 2> centres;    // [side][sequence]
-  std::array<std::vector<std::vector<Die>>, 2> dies;  // [side][sequence]
+TailDies run_tail_dies(Context& context, const std::vector<PointSpec>& bases, const CentreOf& centre_of,
+                       long long seed, const std::string& name) {
+  TailDies tails;
+  tails.seed = seed;
   std::vector<PointSpec> specs;
   for (int s = 0; s < 2; ++s)
-    for (size_t k = 0; k < context.sequences; ++k) {
+    for (size_t k = 0; k < bases.size(); ++k) {
       EdgeCentres edges;
       for (size_t e = 0; e < context.windows(k); ++e) {
         std::array<std::vector<double>, 2> centre;
         for (int slew = 0; slew < 2; ++slew) {
-          const EdgeTurn& turn = lattice.point_turns.at(bases[k].tag)[slew][e];
-          centre[slew] = turn.problem.empty() && turn.turn[s] != 0 ? turn.unit[s] : lattice.direction(double(row), double(column), k, slew, e).unit;
+          centre[slew] = centre_of(s, k, slew, e);
           centre[slew].resize(context.device_count, 0.0);
           for (double& value : centre[slew]) value *= 3 * kSides[s].sign;
         }
         edges.push_back(centre);
       }
-      centres[s].push_back(edges);
-      dies[s].emplace_back();
+      tails.centres[s].push_back(edges);
+      tails.dies[s].emplace_back();
       for (size_t i = 0; i < kTailDies; ++i) {
         Die die{kSides[s].first_sample + i, i < kTailDies / 2 ? 0 : 1,
                 bases[k].tag + kSides[s].tag + std::to_string(seed) + "s" + std::to_string(i)};
-        dies[s][k].push_back(die);
+        tails.dies[s][k].push_back(die);
         specs.push_back(die_spec(context, bases[k], edges, die, seed));
       }
     }
-  Runs found = context.runner("tail_pair", specs, context.failed);
+  tails.found = context.runner(name, specs, context.failed);
+  return tails;
+}
 
-  // WEIGHTED 3-SIGMA POINTS
+std::vector<double> trusted_across(const EdgeTurn& turn, int side, const std::vector<double>& unit) {
+  return off_direction(turn.problem.empty() && turn.turn[side] != 0 ? turn.gradient[side] : std::vector<double>(), unit);
+}
+
+// WEIGHTED 3-SIGMA POINT
+// A die whose output does not settle after the window doublings counts as above every settled
+// die; a die that still fails otherwise leaves the side undecided, because drawing another die in
+// its place would bias the weighted point wherever the failure depends on the die.
+SideQuantile side_quantile(const Context& context, const TailDies& tails, int s, const ArcTable& table,
+                           const GridEntry& entry, const std::vector<double>& unit, const std::vector<double>& across,
+                           const std::map<double, double>& nodes) {
+  SideQuantile out;
+  std::optional<model::SweepResponse> response;
+  if (entry.direction.spread()) {
+    try {
+      std::vector<double> steps, values;
+      for (const auto& [step, value] : nodes) {
+        steps.push_back(step);
+        values.push_back(value);
+      }
+      response.emplace(steps, values, entry.scale - entry.value);
+    } catch (const std::invalid_argument& error) {
+      out.undecided = std::string("no sweep to serve as control variate: ") + error.what();
+      return out;
+    }
+  }
+  const auto& centre = tails.centres[s][table.sequence][entry.edge];
+  double spread = std::sqrt(dot(across, across));
+  std::vector<double> values, weights, above, responses, response_weights;
+  for (const Die& die : tails.dies[s][table.sequence]) {
+    const EdgeResult* run = &tails.found.at(die.tag)[entry.edge];
+    if (!run->ok && !unsettled(*run)) {
+      ++out.failed;
+      continue;
+    }
+    std::vector<double> z = plus(standard_die(context, tails.seed, die.sample), centre[die.half]);
+    double weight = model::mixture_weight(z, {centre[0], centre[1]});
+    if (response) {
+      responses.push_back((response->at(dot(unit, z)) + dot(across, z)) / context.unit);
+      response_weights.push_back(weight);
+    }
+    if (run->ok) {
+      values.push_back(value_of(*run, table.slew) / context.unit);
+      weights.push_back(weight);
+    } else {
+      above.push_back(weight);
+    }
+  }
+  if (out.failed) {
+    out.undecided = std::to_string(out.failed) + " of " + std::to_string(kTailDies) + " " + kSides[s].name + " tail dies failed";
+    return out;
+  }
+  // The sweep past 3 sigma on this side must be a run, because a log join continued from the
+  // segment below 3 sigma moves the control variate where the response turns up.
+  if (response && !nodes.count(4 * kSides[s].sign)) {
+    out.undecided = std::string("the sweep has no run at ") + (s ? "+4" : "-4") + " sigma";
+    return out;
+  }
+  if (values.empty()) {
+    out.undecided = std::string("no ") + kSides[s].name + " tail die settled";
+    return out;
+  }
+  if (!entry.direction.spread()) {
+    out.quantile = s ? *std::max_element(values.begin(), values.end()) : *std::min_element(values.begin(), values.end());
+    out.effective = model::effective_count(weights);
+    return out;
+  }
+  try {
+    double sweep_point = (spread > 0 ? response->quantile_with_spread(spread, s ? 1 - model::kLowerTail : model::kLowerTail)
+                                     : response->at(3 * kSides[s].sign)) /
+                         context.unit;
+    out.quantile = model::controlled_quantile(values, weights, above, responses, response_weights, sweep_point, s == 1);
+    out.effective = model::effective_count(weights);
+  } catch (const std::domain_error& error) {
+    out.undecided = std::string("the ") + kSides[s].name + " tail dies: " + error.what();
+  }
+  return out;
+}
+
+// PAIR TAILS
+// The pair seed's dies at the reference point, centred on the turned direction of each side where
+// its turn is not 0.
+void pair_tails(Context& context, const Lattice& lattice, const GridModels& models, const ReferenceSweep& sweep,
+                const MonteCarloSettings& settings, ViewTables& views, MonteCarloRun& out) {
+  const GridRun& grid = context.grid;
+  const size_t row = lattice.reference_row, column = lattice.reference_column;
+  std::vector<PointSpec> bases;
+  for (size_t k = 0; k < context.sequences; ++k) bases.push_back(grid.used.at(sim::point_tag(row, column, k)));
+  auto centre_of = [&](int side, size_t sequence, bool slew, size_t edge) {
+    const EdgeTurn& turn = lattice.point_turns.at(bases[sequence].tag)[slew][edge];
+    return turn.problem.empty() && turn.turn[side] != 0 ? turn.unit[side]
+                                                         : lattice.direction(double(row), double(column), sequence, slew, edge).unit;
+  };
+  TailDies tails = run_tail_dies(context, bases, centre_of, settings.pair_seed, "tail_pair");
+
   std::ostringstream csv;
   csv << "pin,related_pin,when,table,seed,side,dies,failed,effective,quantile\n";
   const std::vector<GridEntry>& reference = models.at({row, column});
@@ -153,76 +245,18 @@ void pair_tails(Context& context, const Lattice& lattice, const GridModels& mode
     const ArcTable& table = context.tables[t];
     const GridEntry& entry = reference[t];
     ViewSummary& summary = out.summary[t];
-    double quantile[2] = {0, 0}, effective[2] = {0, 0};
-    std::string undecided;
-    std::optional<model::SweepResponse> response;
-    if (entry.direction.spread()) {
-      try {
-        std::vector<double> steps, values;
-        for (const auto& [step, value] : sweep.nodes[t]) {
-          steps.push_back(step);
-          values.push_back(value);
-        }
-        response.emplace(steps, values, entry.scale - entry.value);
-      } catch (const std::invalid_argument& error) {
-        undecided = std::string("no reference sweep to serve as control variate: ") + error.what();
-      }
-    }
     std::vector<double> unit = lattice.direction(double(row), double(column), table.sequence, table.slew, entry.edge).unit;
     unit.resize(context.device_count, 0.0);
     const EdgeTurn& turn = lattice.point_turns.at(bases[table.sequence].tag)[table.slew][entry.edge];
+    SideQuantile sides[2];
+    std::string undecided;
     for (int s = 0; s < 2; ++s) {
-      const auto& centre = centres[s][table.sequence][entry.edge];
-      // The gradient across u is trusted where the step it gave moved the side outward.
-      std::vector<double> across = off_direction(turn.problem.empty() && turn.turn[s] != 0 ? turn.gradient[s] : std::vector<double>(), unit);
-      double spread = std::sqrt(dot(across, across));
-      std::vector<double> values, weights, above, responses, response_weights;
-      size_t bad = 0;
-      for (const Die& die : dies[s][table.sequence]) {
-        const EdgeResult* run = &found.at(die.tag)[entry.edge];
-        if (!run->ok && !unsettled(*run)) {
-          ++bad;
-          continue;
-        }
-        std::vector<double> z = plus(standard_die(context, seed, die.sample), centre[die.half]);
-        double weight = model::mixture_weight(z, {centre[0], centre[1]});
-        if (response) {
-          responses.push_back((response->at(dot(unit, z)) + dot(across, z)) / context.unit);
-          response_weights.push_back(weight);
-        }
-        if (run->ok) {
-          values.push_back(value_of(*run, table.slew) / context.unit);
-          weights.push_back(weight);
-        } else {
-          above.push_back(weight);
-        }
-      }
-      if (bad && undecided.empty())
-        undecided = std::to_string(bad) + " of " + std::to_string(kTailDies) + " " + kSides[s].name + " tail dies failed";
-      // The sweep past 3 sigma on this side must be a run, because a log join continued from the
-      // segment below 3 sigma moves the control variate where the response turns up.
-      if (response && !sweep.nodes[t].count(4 * kSides[s].sign) && undecided.empty())
-        undecided = std::string("the reference sweep has no run at ") + (s ? "+4" : "-4") + " sigma";
-      if (values.empty() && undecided.empty()) undecided = std::string("no ") + kSides[s].name + " tail die settled";
-      bool decided = undecided.empty();
-      if (decided && entry.direction.spread()) {
-        try {
-          double sweep_point = (spread > 0 ? response->quantile_with_spread(spread, s ? 1 - model::kLowerTail : model::kLowerTail)
-                                           : response->at(3 * kSides[s].sign)) /
-                               context.unit;
-          quantile[s] = model::controlled_quantile(values, weights, above, responses, response_weights, sweep_point, s == 1);
-          effective[s] = model::effective_count(weights);
-        } catch (const std::domain_error& error) {
-          decided = false;
-          if (undecided.empty()) undecided = std::string("the ") + kSides[s].name + " tail dies: " + error.what();
-        }
-      } else if (decided) {
-        quantile[s] = s ? *std::max_element(values.begin(), values.end()) : *std::min_element(values.begin(), values.end());
-        effective[s] = model::effective_count(weights);
-      }
-      csv << context.arc_fields(table) << "," << seed << "," << kSides[s].name << "," << kTailDies << "," << bad << ","
-          << (decided ? liberty::format_value(effective[s]) : "") << ","
-          << (decided ? liberty::format_value(quantile[s]) : "") << "\n";
+      sides[s] = side_quantile(context, tails, s, table, entry, unit, trusted_across(turn, s, unit), sweep.nodes[t]);
+      if (undecided.empty()) undecided = sides[s].undecided;
+      bool decided = sides[s].undecided.empty();
+      csv << context.arc_fields(table) << "," << tails.seed << "," << kSides[s].name << "," << kTailDies << ","
+          << sides[s].failed << "," << (decided ? liberty::format_value(sides[s].effective) : "") << ","
+          << (decided ? liberty::format_value(sides[s].quantile) : "") << "\n";
     }
 
     // CHECK
@@ -239,28 +273,19 @@ void pair_tails(Context& context, const Lattice& lattice, const GridModels& mode
     double typical = entry.value / context.unit;
     std::optional<double> mean_entry;
     if (!views.mean[t].values.empty() && views.mean_problem[t].empty()) mean_entry = views.mean[t].values[row][column];
+    double quantile[2] = {sides[0].quantile, sides[1].quantile};
     summary.has_tail = true;
     summary.tail_lower = quantile[0];
     summary.tail_upper = quantile[1];
-    summary.tail_effective = std::min(effective[0], effective[1]);
+    summary.tail_effective = std::min(sides[0].effective, sides[1].effective);
     for (int side : {kEarly, kLate}) {
       double value = typical + entry.addition[side] / context.unit;
-      double mean = mean_entry.value_or(summary.cv_mean);
-      if (!spread) {
-        summary.tail_error[side] = std::abs(quantile[side] - typical) <= 1e-9 * std::max(1.0, std::abs(typical)) ? 0 : 2;
-      } else {
-        TailShare share =
-            tail_share({value, mean_entry, summary.cv_mean, summary.pair_cv_mean, quantile[side], sigma, side == kLate});
-        summary.tail_error[side] = share.share;
-        mean = share.mean;
-      }
-      double written_figure = side == kLate ? value - mean : mean - value;
-      double paired = side == kLate ? quantile[side] - summary.pair_cv_mean : summary.pair_cv_mean - quantile[side];
-      if (summary.tail_error[side] > 1 && views.problem[t][side].empty())
-        views.problem[t][side] = std::string("pair tail: ") + (side == kLate ? "late minus mean " : "mean minus early ") +
-                                 sim::number(written_figure) + " against " + sim::number(paired) +
-                                 " of the pair seed (" + sim::number(summary.tail_error[side]) + " of 15 % of sigma " +
-                                 sim::number(sigma) + ")";
+      TailJudgement judged = judge_tail(value, typical, mean_entry, summary.cv_mean, summary.pair_cv_mean,
+                                        quantile[side], sigma, spread, side);
+      summary.tail_error[side] = judged.share;
+      if (judged.share > 1 && views.problem[t][side].empty())
+        views.problem[t][side] = "pair tail: " + judged.text + " of the pair seed (" + sim::number(judged.share) +
+                                 " of 15 % of sigma " + sim::number(sigma) + ")";
     }
   }
   out.tail_csv = csv.str();

@@ -19,6 +19,7 @@
 #include "app/verbs.h"
 #include "app/verify_checks.h"
 #include "app/verify_tail.h"
+#include "app/verify_tail_away.h"
 #include "app/verify_views.h"
 
 namespace fs = std::filesystem;
@@ -40,12 +41,12 @@ struct LibraryChecks {
   Located library;
   bool read = false;
   CheckResult ordering, left_out, reference, playback, grid_points, opensta, yosys;
-  CheckResult mean_ordering, mean_points, mean_playback, failed_samples, seed_pair, tail;
+  CheckResult mean_ordering, mean_points, mean_playback, failed_samples, seed_pair, tail, tail_away;
 
   bool mean() const { return library.view == "mean"; }
   std::vector<const CheckResult*> all() const {
     return {&ordering,      &left_out,    &reference,     &playback,       &grid_points, &opensta, &yosys,
-            &mean_ordering, &mean_points, &mean_playback, &failed_samples, &seed_pair,   &tail};
+            &mean_ordering, &mean_points, &mean_playback, &failed_samples, &seed_pair,   &tail,    &tail_away};
   }
 };
 
@@ -55,7 +56,7 @@ po::options_description describe_options() {
       "racorr verify: checks every early and late library under <build>/lib against its typical library,\n"
       "the pending list, its fit attributes, its model files and its play-back runs, every mean library\n"
       "against its typical, early and late libraries, the pending list, its Monte Carlo runs and the\n"
-      "tail samples of the seed pair, and reads each with OpenSTA and Yosys. Options");
+      "tail samples of the seed pair and the check seed, and reads each with OpenSTA and Yosys. Options");
   options.add_options()
       ("help,h", "this text")
       ("build", po::value<std::string>()->default_value("build"), "build folder that racorr char wrote")
@@ -232,14 +233,18 @@ void write_report(const std::string& path, const VerifyOptions& options, const s
       if (mean(item))
         report << "| " << item.library.path << " | " << item.seed_pair.checked << " | " << worst_cell(item.seed_pair)
                << " | " << cell_text(item.seed_pair.worst_where) << " | " << misses(item.seed_pair) << " |\n";
-    report << "\n## Tail\n\n| library | tables | worst error (share of 0.15 sigma) | where | least effective count | "
-              "misses |\n|---|---|---|---|---|---|\n";
-    for (const auto& item : checks)
-      if (mean(item))
-        report << "| " << item.library.path << " | " << item.tail.checked << " | " << worst_cell(item.tail) << " | "
-               << cell_text(item.tail.worst_where) << " | "
-               << (item.tail.summary.empty() ? std::string("-") : item.tail.summary) << " | " << misses(item.tail)
-               << " |\n";
+    for (auto [title, member] :
+         {std::pair{"Tail", &LibraryChecks::tail}, std::pair{"Tail away", &LibraryChecks::tail_away}}) {
+      report << "\n## " << title << "\n\n| library | tables | worst error (share of 0.15 sigma) | where | "
+                "least effective count | misses |\n|---|---|---|---|---|---|\n";
+      for (const auto& item : checks) {
+        const CheckResult& tail = item.*member;
+        if (mean(item))
+          report << "| " << item.library.path << " | " << tail.checked << " | " << worst_cell(tail) << " | "
+                 << cell_text(tail.worst_where) << " | " << (tail.summary.empty() ? std::string("-") : tail.summary)
+                 << " | " << misses(tail) << " |\n";
+      }
+    }
   }
   if (options.tools) {
     report << "\n## OpenSTA\n\n| library | result | misses |\n|---|---|---|\n";
@@ -402,6 +407,14 @@ int verify(const VerifyOptions& options, std::ostream& out) {
       std::string effective = result.tail.summary.empty() ? "" : ", least effective count " + result.tail.summary;
       print(out, "tail: " + item.path + ": " + worst_figures(result.tail, "table", "tables", "0.15 sigma") + effective,
             result.tail);
+      std::map<std::string, TailAwayFile> away;
+      for (const auto& cell : library->cells)
+        away[cell] = read_tail_away(tail_away_path(options.build, item.flavour, item.models, cell), cell);
+      result.tail_away = check_tail_away(*library, typical, early, late, runs, away);
+      effective = result.tail_away.summary.empty() ? "" : ", least effective count " + result.tail_away.summary;
+      print(out, "tail away: " + item.path + ": " +
+                     worst_figures(result.tail_away, "table", "tables", "0.15 sigma") + effective,
+            result.tail_away);
       bool paired = std::any_of(runs.begin(), runs.end(), [](const auto& run) {
         return std::any_of(run.second.rows.begin(), run.second.rows.end(),
                            [](const MonteCarloRow& row) { return row.role == "pair"; });

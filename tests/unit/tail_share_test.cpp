@@ -6,6 +6,9 @@
 
 namespace {
 
+using racorr::app::statistical::judge_tail;
+using racorr::app::statistical::kEarly;
+using racorr::app::statistical::kLate;
 using racorr::app::statistical::tail_share;
 using racorr::app::statistical::TailFigures;
 
@@ -59,6 +62,28 @@ TEST(TailShare, NoSigmaFails) {
   EXPECT_TRUE(std::isinf(tail_share(late).share));
   late.sigma = std::nan("");
   EXPECT_TRUE(std::isinf(tail_share(late).share));
+}
+
+// JUDGEMENT OF ONE SIDE
+// The check away from the reference point passes the check seed's mean as both means where the
+// mean view leaves the table out, so late minus mean reduces to the late entry against the point.
+
+TEST(JudgeTail, WithOneMeanTheEntryMeetsThePointItself) {
+  auto judged = judge_tail(10.5, 10, std::nullopt, 10.2, 10.2, 10.4695, 0.2, true, kLate);
+  EXPECT_NEAR(judged.share, 0.0305 / 0.03, 1e-9);
+  EXPECT_EQ(judged.text, "late minus mean 0.3 against 0.2695");
+  judged = judge_tail(10.5, 10, std::nullopt, 10.2, 10.2, 10.4705, 0.2, true, kLate);
+  EXPECT_LT(judged.share, 1);
+
+  judged = judge_tail(9.5, 10, std::nullopt, 9.8, 9.8, 9.5305, 0.2, true, kEarly);
+  EXPECT_NEAR(judged.share, 0.0305 / 0.03, 1e-9);
+  EXPECT_EQ(judged.text, "mean minus early 0.3 against 0.2695");
+}
+
+TEST(JudgeTail, WithoutSpreadThePointMustBeTypical) {
+  EXPECT_EQ(judge_tail(10, 10, std::nullopt, 10, 10, 10, 0, false, kLate).share, 0);
+  EXPECT_EQ(judge_tail(10, 10, std::nullopt, 10, 10, 10.001, 0, false, kLate).share, 2);
+  EXPECT_EQ(judge_tail(10, 10, std::nullopt, 10, 10, 9.999, 0, false, kEarly).share, 2);
 }
 
 }  // namespace

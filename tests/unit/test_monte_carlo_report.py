@@ -52,6 +52,21 @@ class MonteCarloReport(unittest.TestCase):
                           "Y A cell_rise).", text)
             self.assertIn("The least effective count is 22.0 (NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall).", text)
 
+    def test_away_figures_in_the_tail_section(self):
+        for order in (rows(), rows()[::-1]):
+            text = monte_carlo_report.render(order, "bash tests/check.sh", "abc")
+            tails = text.split("## Tails at the pair corners")[1].split("## Left out of the mean view")[0]
+            self.assertIn("| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 160.40 | 415.20 | 0.25 | 0.60 |", tails)
+            self.assertIn("The largest away late error is 0.60 of 0.15 sigma, at mid_last of NOR3xp33_ASAP7_75t_L "
+                          "tt_0p285v_25c Y A cell_fall.", tails)
+            self.assertIn("The largest away early error is 0.70 of 0.15 sigma, at mid_last of NOR3xp33_ASAP7_75t_L "
+                          "tt_0p285v_25c Y A cell_rise.", tails)
+
+    def test_missing_away_figures_at_a_pair_corner_are_reported(self):
+        bare = dict(rows()[2], away_lower=None, away_early_error=None)
+        self.assertIn("1 tables at the pair corners have no away figures.\n1 of them are still written in the early or "
+                      "late view, which misses.", monte_carlo_report.render([bare], "bash tests/check.sh", "abc"))
+
     def test_missing_tail_at_a_pair_corner_is_reported(self):
         bare = dict(rows()[2], tail_upper=None, tail_lower=None)
         self.assertIsNone(monte_carlo_report.tail_spans(bare))

@@ -47,6 +47,45 @@ class ViewsReport(unittest.TestCase):
                           "Y A cell_rise).", text)
             self.assertIn("The least effective count is 22.0 (NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall).", text)
 
+    def test_away_picks_in_both_orders(self):
+        for order in (rows(), rows()[::-1]):
+            text = views_report.render(order, "bash tests/check.sh", "abc1234")
+            self.assertIn("The largest away late error is 0.60 of 0.15 sigma, at mid_last of NOR3xp33_ASAP7_75t_L "
+                          "tt_0p285v_25c Y A cell_fall.", text)
+            self.assertIn("The largest away early error is 0.70 of 0.15 sigma, at mid_last of NOR3xp33_ASAP7_75t_L "
+                          "tt_0p285v_25c Y A cell_rise.", text)
+
+    def test_away_row_of_a_pair_corner_table(self):
+        text = views_report.render(rows(), "bash tests/check.sh", "abc1234")
+        self.assertIn("### Tails at mid_last", text)
+        self.assertIn("| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 220.75 | 530.50 | 0.70 | 0.35 |", text)
+        self.assertNotIn("no away figures", text)
+
+    def test_written_table_without_away_figures_misses(self):
+        # Both pair corner tables are written in the late view at least.
+        bare = [dict(row, away_upper=None, away_late_error=None) for row in rows()]
+        text = views_report.render(bare, "bash tests/check.sh", "abc1234")
+        self.assertIn("2 tables at the pair corners have no away figures.", text)
+        self.assertIn("2 of them are still written in the early or late view, which misses.", text)
+        left_out = [dict(row, early="left out: tail", late="left out: tail") for row in bare]
+        text = views_report.render(left_out, "bash tests/check.sh", "abc1234")
+        self.assertIn("2 tables at the pair corners have no away figures.", text)
+        self.assertNotIn("which misses", text.split("### Tails at mid_last")[1])
+
+    def test_views_before_the_away_check_are_read(self):
+        old = views_report.read_views(case("no_away.tsv"))
+        self.assertEqual(len(old), 4)
+        self.assertTrue(all(row[key] is None for row in old for key in views_report.AWAY))
+        text = views_report.render(old, "bash tests/check.sh", "abc1234")
+        self.assertIn("This views.tsv was written before the tail check at mid_last and holds no away figures.", text)
+        self.assertIn("The largest late tail error is 0.95 of 0.15 sigma", text)
+
+    def test_some_away_columns_or_a_garbled_away_figure_fail(self):
+        with self.assertRaisesRegex(ValueError, r"partial_away\.tsv:1: no column away_lower"):
+            views_report.read_views(case("partial_away.tsv"))
+        with self.assertRaisesRegex(ValueError, r"garbled_away\.tsv:5: away_late_error 'O\.6' is not a number"):
+            views_report.read_views(case("garbled_away.tsv"))
+
     def test_play_back_row_and_outside_model_count(self):
         text = views_report.render(rows(), "bash tests/check.sh", "abc1234")
         self.assertIn("| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 1.20 | offgrid_inner | 0.80 | "
