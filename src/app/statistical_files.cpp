@@ -7,8 +7,8 @@
 namespace racorr::app::statistical {
 
 // MODEL FILE
-// The model at every grid point, the sensitivities at the lattice points and, at the reference
-// point, the sweep, the model's quality and its closed-form PDF and CDF.
+// The model and the sensitivities at every grid point and, at the reference point, the sweep, the
+// model's quality and its closed-form PDF and CDF.
 std::string model_file(const Context& context, const Lattice& lattice, const GridModels& models,
                        const ReferenceSweep& sweep) {
   const GridRun& grid = context.grid;
@@ -54,9 +54,9 @@ std::string model_file(const Context& context, const Lattice& lattice, const Gri
         }
 
         // SENSITIVITIES
-        bool on_lattice = std::count(lattice.rows.begin(), lattice.rows.end(), i) &&
-                          std::count(lattice.columns.begin(), lattice.columns.end(), j);
-        if (on_lattice) {
+        if (lattice.borrowed.count({table.sequence, size_t(table.slew), entry.edge, i, j}))
+          row("point", "borrowed_direction", 1);
+        {
           const EdgeSpread& spread = lattice.spreads.at(sim::point_tag(i, j, table.sequence))[table.slew][entry.edge];
           if (spread.problem.empty()) {
             Direction own = own_direction(spread, context.device_sigma);

@@ -72,13 +72,16 @@ Direction own_direction(const EdgeSpread& spread, const std::vector<double>& dev
   return direction;
 }
 
-Direction Lattice::direction(double row, double column, size_t sequence, bool slew, size_t edge) const {
+namespace {
+
+Direction field_direction(const std::vector<std::array<std::vector<model::LatticeField>, 2>>& fields, double row,
+                          double column, size_t sequence, bool slew, size_t edge) {
   Direction result;
   std::vector<double> value;
   try {
     value = fields.at(sequence)[slew].at(edge).at(row, column);
   } catch (const model::FitError& error) {
-    result.problem = std::string("no direction from the lattice: ") + error.what();
+    result.problem = std::string("no direction from the sensitivities: ") + error.what();
     return result;
   }
   result.sigma = value.back();
@@ -91,6 +94,31 @@ Direction Lattice::direction(double row, double column, size_t sequence, bool sl
     result.unit.assign(value.size(), 0.0);
   }
   return result;
+}
+
+std::vector<std::array<std::vector<model::LatticeField>, 2>> empty_fields(const Context& context,
+                                                                           const std::vector<size_t>& rows,
+                                                                           const std::vector<size_t>& columns) {
+  std::vector<std::array<std::vector<model::LatticeField>, 2>> fields;
+  for (size_t k = 0; k < context.sequences; ++k) {
+    std::array<std::vector<model::LatticeField>, 2> quantities;
+    for (int slew = 0; slew < 2; ++slew)
+      quantities[slew].assign(context.windows(k), model::LatticeField(rows, columns, context.device_count + 1));
+    fields.push_back(quantities);
+  }
+  return fields;
+}
+
+std::vector<size_t> every_index(size_t n) {
+  std::vector<size_t> indices(n);
+  for (size_t i = 0; i < n; ++i) indices[i] = i;
+  return indices;
+}
+
+}  // namespace
+
+Direction Lattice::direction(double row, double column, size_t sequence, bool slew, size_t edge) const {
+  return field_direction(grid_fields, row, column, sequence, slew, edge);
 }
 
 std::optional<std::array<double, 2>> Lattice::turn_share(double row, double column, size_t sequence, bool slew,
@@ -116,8 +144,9 @@ std::optional<std::array<double, 2>> Lattice::turn_share(double row, double colu
 }
 
 // LATTICE
-// Sensitivities at every lattice point in one session; each quantity's u and sigma go into a
-// field that the grid points interpolate.
+// Sensitivities at every grid point in one session. Each quantity's u and sigma go into a field of
+// the grid points, and those of the lattice points into a field that a grid point without its own
+// sensitivities borrows from.
 Lattice lattice_sensitivities(Context& context) {
   const GridRun& grid = context.grid;
   Lattice lattice;
@@ -126,25 +155,27 @@ Lattice lattice_sensitivities(Context& context) {
   lattice.reference_row = model::reference_index(grid.slews.size());
   lattice.reference_column = model::reference_index(grid.loads.size());
 
-  std::vector<PointSpec> bases, specs;
-  for (size_t i : lattice.rows)
-    for (size_t j : lattice.columns)
-      for (size_t k = 0; k < context.sequences; ++k) bases.push_back(grid.used.at(sim::point_tag(i, j, k)));
-  for (const auto& base : bases) add_sensitivity_specs(context, base, specs);
+  // Every grid point runs its own sensitivities, so each point's runs lie along its own direction.
+  std::vector<PointSpec> specs;
+  for (size_t i = 0; i < grid.slews.size(); ++i)
+    for (size_t j = 0; j < grid.loads.size(); ++j)
+      for (size_t k = 0; k < context.sequences; ++k)
+        add_sensitivity_specs(context, grid.used.at(sim::point_tag(i, j, k)), specs);
   Runs found = context.runner("sensitivity", specs, context.failed);
+  for (size_t i = 0; i < grid.slews.size(); ++i)
+    for (size_t j = 0; j < grid.loads.size(); ++j)
+      for (size_t k = 0; k < context.sequences; ++k) {
+        std::string tag = sim::point_tag(i, j, k);
+        lattice.spreads[tag] = spreads_of(context, grid.used.at(tag), grid.results.at(tag), found);
+      }
 
-  for (size_t k = 0; k < context.sequences; ++k) {
-    std::array<std::vector<model::LatticeField>, 2> quantities;
-    for (int slew = 0; slew < 2; ++slew)
-      quantities[slew].assign(context.windows(k),
-                              model::LatticeField(lattice.rows, lattice.columns, context.device_count + 1));
-    lattice.fields.push_back(quantities);
-  }
+  // LATTICE FIELDS
+  lattice.fields = empty_fields(context, lattice.rows, lattice.columns);
   for (size_t a = 0; a < lattice.rows.size(); ++a)
     for (size_t b = 0; b < lattice.columns.size(); ++b)
       for (size_t k = 0; k < context.sequences; ++k) {
         std::string tag = sim::point_tag(lattice.rows[a], lattice.columns[b], k);
-        Spreads spreads = spreads_of(context, grid.used.at(tag), grid.results.at(tag), found);
+        const Spreads& spreads = lattice.spreads.at(tag);
         for (int slew = 0; slew < 2; ++slew)
           for (size_t e = 0; e < spreads[slew].size(); ++e) {
             Direction own = own_direction(spreads[slew][e], context.device_sigma);
@@ -156,7 +187,27 @@ Lattice lattice_sensitivities(Context& context) {
             value.push_back(own.sigma);
             lattice.fields[k][slew][e].set(a, b, value);
           }
-        lattice.spreads[tag] = spreads;
+      }
+
+  // GRID FIELDS
+  // A grid point whose own sensitivities failed borrows the direction of the lattice around it.
+  lattice.grid_fields = empty_fields(context, every_index(grid.slews.size()), every_index(grid.loads.size()));
+  for (size_t i = 0; i < grid.slews.size(); ++i)
+    for (size_t j = 0; j < grid.loads.size(); ++j)
+      for (size_t k = 0; k < context.sequences; ++k) {
+        const Spreads& spreads = lattice.spreads.at(sim::point_tag(i, j, k));
+        for (int slew = 0; slew < 2; ++slew)
+          for (size_t e = 0; e < spreads[slew].size(); ++e) {
+            Direction own = own_direction(spreads[slew][e], context.device_sigma);
+            if (!own.problem.empty()) {
+              own = field_direction(lattice.fields, double(i), double(j), k, slew, e);
+              if (!own.problem.empty()) continue;
+              lattice.borrowed.insert({k, size_t(slew), e, i, j});
+            }
+            std::vector<double> value = own.unit;
+            value.push_back(own.sigma);
+            lattice.grid_fields[k][slew][e].set(i, j, value);
+          }
       }
   return lattice;
 }

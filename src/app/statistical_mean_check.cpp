@@ -103,7 +103,11 @@ void mean_checks(Context& context, const Playback& playback, const MonteCarloSet
         continue;
       }
       const model::SampleStatistics& statistics = samples.statistics;
-      if (model::failures_within_limit(bad, count)) kept[t] = statistics;
+      if (model::failures_within_limit(bad, count)) {
+        const EdgeSpread& spread = playback.spreads.at(check[t].tag)[table.slew][check[t].edge];
+        kept[t] = model::sample_statistics(samples.values, samples.variates, samples.variates,
+                                           quadratic_variance(spread, context.device_sigma));
+      }
       mean_check_csv << context.arc_fields(table) << "," << point_name << "," << liberty::format_value(point.slew) << ","
                      << liberty::format_value(point.load) << "," << count << "," << bad << ","
                      << number(statistics.plain_mean) << "," << number(statistics.cv_mean) << ","

@@ -18,6 +18,17 @@ std::vector<double> die(const Context& context, long long seed, size_t sample) {
 }
 
 // Sample i of a point is failed where any of its transients failed after the ladder.
+double quadratic_variance(const EdgeSpread& spread, const std::vector<double>& device_sigma) {
+  if (spread.first.size() != device_sigma.size() || spread.second.size() != device_sigma.size())
+    throw std::invalid_argument("the variance of the quadratic variate needs B_k and D_k of every device");
+  double variance = 0;
+  for (size_t k = 0; k < device_sigma.size(); ++k) {
+    double square = device_sigma[k] * device_sigma[k];
+    variance += spread.first[k] * spread.first[k] * square + spread.second[k] * spread.second[k] * square * square / 2;
+  }
+  return variance;
+}
+
 void run_samples(Context& context, const std::vector<PointSpec>& bases, long long seed, size_t first, size_t last,
                  const std::string& name, Runs& results, std::vector<bool>& sample_failed) {
   std::vector<PointSpec> specs;

@@ -107,16 +107,19 @@ struct EdgeTurn {
 struct Lattice {
   std::vector<size_t> rows, columns;  // grid indices
   size_t reference_row = 0, reference_column = 0;
-  std::map<std::string, Spreads> spreads;  // by the typical point tag of each lattice point
+  std::map<std::string, Spreads> spreads;  // by the typical point tag of every grid point
   // u and sigma of each [sequence][slew][edge], u_1 .. u_K then sigma at each lattice point.
   std::vector<std::array<std::vector<model::LatticeField>, 2>> fields;
+  // The same at every grid point: its own, or where its own sensitivities failed, the lattice's.
+  std::vector<std::array<std::vector<model::LatticeField>, 2>> grid_fields;
+  std::set<std::array<size_t, 5>> borrowed;  // [sequence, slew, edge, row, column] on the lattice's direction
   std::map<std::string, std::string> problems;  // lattice point tag and quantity, why it has no direction
   // Each side's turn as a share of T', early then late, of each [sequence][slew][edge].
   std::vector<std::array<std::vector<model::LatticeField>, 2>> turns;
   std::map<std::string, std::vector<std::vector<EdgeTurn>>> point_turns;  // by lattice point tag, [slew][edge]
   std::map<std::array<size_t, 5>, std::string> turn_problems;  // [sequence, slew, edge, row, column] by grid index
 
-  // At a grid point, whole or fractional, interpolated in index space and normalised again.
+  // At a grid point its own; between grid points interpolated in index space and normalised again.
   Direction direction(double row, double column, size_t sequence, bool slew, size_t edge) const;
   // The turn's shares at a grid point; empty with the reason where a lattice point has none.
   std::optional<std::array<double, 2>> turn_share(double row, double column, size_t sequence, bool slew, size_t edge,
@@ -233,8 +236,8 @@ PlaybackJudgement judge_playback(const Context& context, const Playback& playbac
 struct MonteCarloRun {
   std::vector<ViewSummary> summary;  // [table], Monte Carlo figures only
   std::string samples_csv, monte_carlo_csv, histogram_csv, tail_csv, tail_away_csv, mean_check_csv, mean_playback_csv;
-  // The check seed's statistics at each mean check point, by point name, [table]; empty where a
-  // table has none.
+  // The check seed's statistics at each mean check point, by point name, [table], the quadratic
+  // variate serving as the control variate of the sigma too; empty where a table has none.
   std::map<std::string, std::vector<std::optional<model::SampleStatistics>>> check_statistics;
 };
 
@@ -255,6 +258,8 @@ struct TableSamples {
   bool ok = false;
 };
 std::vector<double> die(const Context& context, long long seed, size_t sample);
+// Variance of sum_k B_k dVt_k + sum_k D_k (dVt_k^2 - sigma_k^2) / 2 over independent normal shifts.
+double quadratic_variance(const EdgeSpread& spread, const std::vector<double>& device_sigma);
 void run_samples(Context& context, const std::vector<PointSpec>& bases, long long seed, size_t first, size_t last,
                  const std::string& name, Runs& results, std::vector<bool>& sample_failed);
 TableSamples table_samples(const Context& context, const std::string& base_tag, size_t edge, bool slew,

@@ -17,8 +17,8 @@ const std::vector<double> kAwaySteps = {-4, -2, -1, 1, 2, 4, 5};
 // TAILS AWAY FROM THE REFERENCE POINT
 // The check seed's dies at mid_last, a grid point midway between lattice points in both axes, each
 // side centred on the point's own turned direction where its own turn is not 0. The control variate
-// is the point's own sweep along its own direction, and the mean and sigma are those of the mean
-// check there.
+// is the point's own sweep along its own direction, and the mean and sigma are the control-variate
+// figures of the mean check's samples there.
 void away_tails(Context& context, const Playback& playback, const GridModels& models,
                 const MonteCarloSettings& settings, ViewTables& views, MonteCarloRun& out) {
   size_t p = std::find_if(playback.points.begin(), playback.points.end(),
@@ -78,7 +78,7 @@ void away_tails(Context& context, const Playback& playback, const GridModels& mo
       }
       const EdgeTurn& turn = playback.turns.at(tag)[table.slew][entry.edge];
       cv_mean = statistics[t]->cv_mean / context.unit;
-      sigma = statistics[t]->plain_sigma / context.unit;
+      sigma = (statistics[t]->has_cv_sigma ? statistics[t]->cv_sigma : statistics[t]->plain_sigma) / context.unit;
       for (int s = 0; s < 2; ++s) {
         GridEntry own_entry = entry;
         own_entry.direction = own;

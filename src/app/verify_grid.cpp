@@ -25,7 +25,7 @@ const char* kModelHeader = "record,pin,related_pin,when,table,slew,load,key,valu
 const std::vector<std::string> kModelRecords = {"device", "point", "sensitivity", "sweep", "quality", "pdf", "cdf"};
 const std::vector<std::string> kPointKeys = {"typical", "ramp_delay", "sigma", "minus3", "plus3", "linear",
                                              "outside_model", "t0", "a", "mu", "early_addition", "late_addition",
-                                             "turn_minus3", "turn_plus3"};
+                                             "turn_minus3", "turn_plus3", "borrowed_direction"};
 const std::vector<std::string> kJudgedKeys = {"typical", "ramp_delay", "sigma", "minus3", "plus3", "linear",
                                               "outside_model", "turn_minus3", "turn_plus3"};
 const std::vector<std::string> kSensitivityKeys = {"_b", "_d", "_weight", "_u"};

@@ -6,7 +6,9 @@
 
 namespace {
 
+using racorr::app::statistical::EdgeSpread;
 using racorr::app::statistical::judge_tail;
+using racorr::app::statistical::quadratic_variance;
 using racorr::app::statistical::kEarly;
 using racorr::app::statistical::kLate;
 using racorr::app::statistical::tail_share;
@@ -84,6 +86,28 @@ TEST(JudgeTail, WithoutSpreadThePointMustBeTypical) {
   EXPECT_EQ(judge_tail(10, 10, std::nullopt, 10, 10, 10, 0, false, kLate).share, 0);
   EXPECT_EQ(judge_tail(10, 10, std::nullopt, 10, 10, 10.001, 0, false, kLate).share, 2);
   EXPECT_EQ(judge_tail(10, 10, std::nullopt, 10, 10, 9.999, 0, false, kEarly).share, 2);
+}
+
+// SIGMA AT THE CHECK POINT
+// Two devices of 10 mV: B = 1, 2 ps/mV and D = 0.1, 0 ps/mV^2 give 100 + 400 ps^2 from the linear
+// terms and 0.01 * 10^4 / 2 = 50 ps^2 from the quadratic one.
+
+TEST(QuadraticVariance, HandValue) {
+  EdgeSpread spread;
+  spread.first = {1, 2};
+  spread.second = {0.1, 0};
+  EXPECT_NEAR(quadratic_variance(spread, {10, 10}), 550, 1e-9);
+  spread.second = {0, 0.1};
+  EXPECT_NEAR(quadratic_variance(spread, {10, 10}), 550, 1e-9);
+  spread.second = {0.2, 0};
+  EXPECT_NEAR(quadratic_variance(spread, {10, 10}), 700, 1e-9);
+}
+
+TEST(QuadraticVariance, MissingDeviceFails) {
+  EdgeSpread spread;
+  spread.first = {1};
+  spread.second = {0.1, 0};
+  EXPECT_THROW(quadratic_variance(spread, {10, 10}), std::invalid_argument);
 }
 
 }  // namespace
