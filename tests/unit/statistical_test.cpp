@@ -458,6 +458,23 @@ TEST_F(StatisticalInverter, LateRiseMatchesAHandDeckAtThreeSigma) {
   EXPECT_NEAR(written, hand, std::max(0.02 * hand, 0.5)) << "typical " << base << " ps";
 }
 
+// The same at a grid point between lattice points, (1, 1), which runs its own sensitivities: its
+// runs lie along its own direction, so the hand deck with the PMOS alone at 3 sigma holds there too.
+TEST_F(StatisticalInverter, OffLatticeLateRiseMatchesAHandDeckAtThreeSigma) {
+  const auto& typical = timing(result_.cell);
+  const auto& late = timing(result_.statistics.late);
+  std::string where = racorr::liberty::format_value(typical.cell_rise.index_1[1]) + "," +
+                      racorr::liberty::format_value(typical.cell_rise.index_2[1]) + ",";
+  EXPECT_NE(result_.statistics.model_csv.find("sensitivity,Y,A,,cell_rise," + where), std::string::npos);
+  EXPECT_EQ(result_.statistics.model_csv.find("borrowed_direction"), std::string::npos);
+  std::vector<double> shifts;
+  for (const auto& device : netlist().devices) shifts.push_back(device.polarity == 'p' ? 3 * sigma_.of('p', device.fins) : 0);
+  double hand = hand_delay(shifts, true, typical.cell_rise.index_1[1], typical.cell_rise.index_2[1]);
+  double written = late.cell_rise.values[1][1], base = typical.cell_rise.values[1][1];
+  EXPECT_GT(written - base, 1.0) << "the late addition is too small to tell a factor of 2";
+  EXPECT_NEAR(written, hand, std::max(0.02 * hand, 0.5)) << "typical " << base << " ps";
+}
+
 // A mean table is written only where it lies strictly between early and late at every entry;
 // otherwise it is left out with the entry that crossed.
 TEST_F(StatisticalInverter, MeanViewLiesBetweenEarlyAndLate) {

@@ -82,6 +82,19 @@ TEST(JudgeTail, WithOneMeanTheEntryMeetsThePointItself) {
   EXPECT_EQ(judged.text, "mean minus early 0.3 against 0.2695");
 }
 
+// NOR2xp33 (R) tt_0p70v_25c A rise_transition at mid_last (640 ps, 11.52 fF), racorr char with the
+// check at mid_last: the late entry on the direction interpolated from the lattice, 391.601 ps,
+// misses the check seed's weighted point 392.893 ps (mean entry 373.591, control-variate mean
+// 373.517, plain sigma 5.3117 ps); the run along the point's own direction, 392.5 ps, meets it.
+
+TEST(JudgeTail, InterpolatedDirectionMissesAtMidLast) {
+  auto judged = judge_tail(391.601, 373.253, 373.591, 373.517, 373.517, 392.893, 5.3117, true, kLate);
+  EXPECT_NEAR(judged.share, 1.366 / (0.15 * 5.3117), 1e-3);
+  EXPECT_EQ(judged.text, "late minus mean 18.01 against 19.376");
+  judged = judge_tail(392.5, 373.253, 373.591, 373.517, 373.517, 392.893, 5.3117, true, kLate);
+  EXPECT_NEAR(judged.share, 0.467 / (0.15 * 5.3117), 1e-3);
+}
+
 TEST(JudgeTail, WithoutSpreadThePointMustBeTypical) {
   EXPECT_EQ(judge_tail(10, 10, std::nullopt, 10, 10, 10, 0, false, kLate).share, 0);
   EXPECT_EQ(judge_tail(10, 10, std::nullopt, 10, 10, 10.001, 0, false, kLate).share, 2);

@@ -2,7 +2,7 @@
 
 racorr characterises ASAP7 standard cells from the nominal supply down to the device threshold and writes NLDM Liberty that OpenSTA and Yosys read. Every table entry comes from our own ngspice runs of the kit's extracted cell netlists through `bsimcmg.osdi` and the kit's `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm`. The project then measures how far static timing with those libraries can be trusted against transistor-level Monte Carlo, fresh and after NBTI aging.
 
-This release writes the typical, mean, early and late views, fresh and NBTI-aged. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, runs 200 Monte Carlo samples at the reference point of every cell and corner and a second seed with 200 importance-sampled tail dies at every corner, runs the same views again at two corners of L with every PMOS aged by 10 years of NBTI stress, signs off the typical views (fresh and aged) and the mean views at the kit corners, and checks the mean, early and late views with `racorr verify` (`doc/reports/ci_sample.md`, `doc/reports/views_ci.md`, `doc/reports/monte_carlo_ci.md`, `doc/reports/aging_ci.md` and `doc/reports/aged_views_ci.md` have the latest runs). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). Fall-out, paths and the whole-path check of `racorr verify` are listed in `signoff/pending` until they are built.
+This release writes the typical, mean, early and late views, fresh and NBTI-aged. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, runs 200 Monte Carlo samples at the reference point of every cell and corner and a second seed with 200 importance-sampled tail dies at every corner, and 200 tail dies of a third seed at a second grid point of every table, runs the same views again at two corners of L with every PMOS aged by 10 years of NBTI stress, signs off the typical views (fresh and aged) and the mean views at the kit corners, and checks the mean, early and late views with `racorr verify` (`doc/reports/ci_sample.md`, `doc/reports/views_ci.md`, `doc/reports/monte_carlo_ci.md`, `doc/reports/aging_ci.md` and `doc/reports/aged_views_ci.md` have the latest runs). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). Fall-out, paths and the whole-path check of `racorr verify` are listed in `signoff/pending` until they are built.
 
 ## Set-up
 
@@ -41,7 +41,7 @@ Run the same characterisation with the aged views beside the fresh ones, from NB
 ./build/cmake/racorr age --params tests/cases/aging/nbti.toml --years 10 --signal-prob 0.5 --cells cells/nt.txt --flavours R,L,SL --vdd-steps 6 --temp 25,75,125 --mc 200 --seed 11
 ```
 
-Check the early, late and mean views that a run wrote (ordering, left-out groups on `signoff/pending`, reference entries, grid points, play-back, mean check points, failed samples, the seed pair and its tails, OpenSTA and Yosys), which ends with `racorr verify: pass` or a count of misses and exits 1 on any:
+Check the early, late and mean views that a run wrote (ordering, left-out groups on `signoff/pending`, reference entries, grid points, play-back, mean check points, failed samples, the seed pair and its tails, the tails at `mid_last`, OpenSTA and Yosys), which ends with `racorr verify: pass` or a count of misses and exits 1 on any:
 
 ```
 ./build/cmake/racorr verify --build build
@@ -83,7 +83,7 @@ A normal run writes the corners files that signoff reads under its build folder 
 | `build/lib/<flavour>/{early,late}/<corner>.lib` | early and late views, with the model of the reference point as `define`d attributes of each timing group |
 | `build/lib/<flavour>/mean/<corner>.lib` | mean view |
 | `build/model/<flavour>/<corner>/<cell>.csv`, `.playback.csv` | per table and grid point the runs at -3 and +3 sigma, the model and the additions, the sensitivities at the lattice points, the reference sweep, PDF and CDF; the ngspice values and direction angles at the play-back points |
-| `build/model/<flavour>/<corner>/<cell>.samples.csv`, `.mc.csv`, `.histogram.csv`, `.meancheck.csv`, `.meanplayback.csv`, `.tail.csv` | the Monte Carlo samples, their statistics and histograms at the reference point, the values the mean view is checked against, and the weighted 3-sigma points of the pair's tail dies |
+| `build/model/<flavour>/<corner>/<cell>.samples.csv`, `.mc.csv`, `.histogram.csv`, `.meancheck.csv`, `.meanplayback.csv`, `.tail.csv`, `.tail_away.csv` | the Monte Carlo samples, their statistics and histograms at the reference point, the values the mean view is checked against, and the weighted 3-sigma points of the pair's tail dies and of the check seed's at `mid_last` |
 | `build/report/views.tsv`, `build/report/verify.md` | the model at each reference point with its worst errors; the checks of `racorr verify` |
 | `build/report/char.md` | threshold, corners, time step, slew axis, sessions, time and memory of every cell and corner |
 | `build/lib/<flavour>/aged_{typical,mean,early,late}/<corner>.lib` | the aged views of `racorr age`, with their model files under `build/model/<flavour>/aged/<corner>` and their rows in `build/report/aged_views.tsv` |

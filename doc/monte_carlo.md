@@ -1,6 +1,6 @@
 # Monte Carlo, the mean view and the seed pair
 
-The mean view is the typical table plus the second-order mean addition of the sensitivities at the lattice points of the early and late views (`doc/statistical_views.md`), spread between them as a share of `T'`. Monte Carlo serves three things beside it: the cell sigma and the sample distribution at the reference point, the check of the mean tables at unseen points, and the seed pair. `racorr char --views typical,mean,early,late --mc 200 --seed 11` runs all of it in the session of each cell and corner, after the shifted runs of the early and late views, and `racorr verify` judges what was written. This note gives the method as built. Where it departs from `architecture.md` it says so, and the review of the plan before it was built is in `doc/design_review.rst` ("Review of the Monte Carlo plan").
+The mean view is the typical table plus the second-order mean addition of each grid point's own sensitivities, which the early and late views run (`doc/statistical_views.md`). Monte Carlo serves three things beside it: the cell sigma and the sample distribution at the reference point, the check of the mean tables at unseen points, and the seed pair. `racorr char --views typical,mean,early,late --mc 200 --seed 11` runs all of it in the session of each cell and corner, after the shifted runs of the early and late views, and `racorr verify` judges what was written. This note gives the method as built. Where it departs from `architecture.md` it says so, and the review of the plan before it was built is in `doc/design_review.rst` ("Review of the Monte Carlo plan").
 
 ## Dies
 
@@ -10,7 +10,7 @@ The shift of device `k` in sample `i` is drawn from its own Boost.Random `mt1993
 |---|---|---|
 | `--seed` | the samples at the reference point, the cell sigma and the histograms | 11 |
 | `--pair-seed` | the second run at the reference point of every corner (or those of `--pair-corners`), and its tail dies | 12 |
-| `--check-seed` | the mean check at unseen and off-grid points | 13 |
+| `--check-seed` | the mean check at unseen and off-grid points, and the tail dies at `mid_last` | 13 |
 
 The three must differ, and a run that gives two equal seeds stops before any simulation with an error naming both options. The chain Monte Carlo will need a fourth seed, apart from these three.
 
@@ -45,9 +45,9 @@ A second review of this form found that `h` counts a slowdown twice where `log T
 
 ## Mean view
 
-At each lattice point the mean addition is `sum_k D_k sigma_k^2 / 2` of that point, and its share of `T'` is spread bilinearly in index space and multiplied by `T'` of each grid point. The mean addition needs the sensitivities only, not the fit, so a table whose alpha = 1 fit misses can still have a mean table. Near threshold the second-order addition falls short of the true mean where the delay grows by a factor per sigma: the review of the plan estimated 388.8 ps against 376.0 ps (0.66 of the bound) for NOR2xp33 (L) A fall at the reference point of tt_0p285v_25c. Such a table misses its check and is left out.
+At each grid point the mean addition is `sum_k D_k sigma_k^2 / 2` of that point's own sensitivities. Where a grid point's own sensitivity run failed, the table takes the additions of the lattice points instead, each as a share of `T'` spread bilinearly in index space and multiplied by `T'` of each grid point. The mean addition needs the sensitivities only, not the fit, so a table whose alpha = 1 fit misses can still have a mean table. Near threshold the second-order addition falls short of the true mean where the delay grows by a factor per sigma: the review of the plan estimated 388.8 ps against 376.0 ps (0.66 of the bound) for NOR2xp33 (L) A fall at the reference point of tt_0p285v_25c. Such a table misses its check and is left out.
 
-Every mean table is played back at the five play-back points of the early and late views, against the typical run there plus the mean addition of that point's own sensitivities, which the play-back has already run. This judges the spreading between lattice points with no seed, at points that the four check points do not visit, and costs no run. Each early and late entry is its own run while the mean addition is spread, so where a 3-sigma addition is close to zero the two can cross. A mean entry must therefore lie strictly between the written early and late entries as printed, and a mean table that does not is left out with the entry that crossed (INVx1 (R) at tt_0p70v_25c, fall_transition at 40 ps, 0.72 fF reads 13.6781 ps mean against 13.6734 ps late in `StatisticalInverter.MeanViewLiesBetweenEarlyAndLate`). A table is left out of the mean view where a sensitivity run at a lattice point failed, where its mean play-back or mean check misses or is undecided, or where the cell's failed samples pass 1 in 200. A timing group with any table left out is left out whole, and stands on `signoff/pending` with its figure. The mean libraries go to `build/lib/<flavour>/mean/<corner>.lib`, and carry no model attributes, because `t0`, `A`, `mu` and `sigma` belong to the early and late views.
+Every mean table is played back at the five play-back points of the early and late views, against the typical run there plus the mean addition of that point's own sensitivities, which the play-back has already run. At the play-back points on the grid this repeats the written entry, and at the two off-grid points it judges the interpolation between grid points, with no seed and no extra run. Each early and late entry is its own run along one direction while the mean addition holds the curvature of every device, so where a 3-sigma addition is close to zero the two can cross. A mean entry must therefore lie strictly between the written early and late entries as printed, and a mean table that does not is left out with the entry that crossed (INVx1 (R) at tt_0p70v_25c, fall_transition at 40 ps, 0.72 fF reads 13.6781 ps mean against 13.6734 ps late in `StatisticalInverter.MeanViewLiesBetweenEarlyAndLate`). A table is left out of the mean view where a sensitivity run of a lattice point failed, where its mean play-back or mean check misses or is undecided, or where the cell's failed samples pass 1 in 200. A timing group with any table left out is left out whole, and stands on `signoff/pending` with its figure. The mean libraries go to `build/lib/<flavour>/mean/<corner>.lib`, and carry no model attributes, because `t0`, `A`, `mu` and `sigma` belong to the early and late views.
 
 ## Mean check
 
@@ -73,6 +73,8 @@ The late value is deterministic, so the figures above compare only two means, an
 
 For a linear response the plain weighted 3-sigma point of 100 dies has a standard error of about 0.055 sigma, and where the response has a pole 4.6 to 5 sigma out 0.22 to 0.38 sigma, so a correct design would fail the plain check in half of its upper checks (first review of the build, `doc/design_review.rst`); with the control variate the error falls to that of the part that `S` does not carry (`Importance.ControlledQuantileCutsTheNoiseOfTheWeights`). On synthetic stacks and buffers near threshold the review of the turn found 0.08 to 0.25 sigma left with `g` alone (`doc/design_review.rst`), so a table near the bound can be left out or kept by chance.
 
+The check seed runs the same 200 dies at the play-back point `mid_last` (samples 1000 to 1099 and 2000 to 2099 of `--check-seed`, which no check sample shares), centred on that point's own turned directions, with its own sweep along its own direction at `s` = -4 to +5 (ten runs beside the play-back's runs at 0 and plus and minus 3) and its own gradient across `u` as control variate (`doc/statistical_views.md`, "Tails away from the reference point"). The written entries there are judged against the mean check's control-variate mean and sigma at that point.
+
 ## Histograms and files
 
 Each table's samples at the reference point are counted into 48 bins whose edges are set before any sample runs: the response `g` at `s` = -6 to +6 in steps of 1/4, with the counts below and above reported as two more bins. Edges of equal width about `T` (plus and minus 6 model sigmas) would leave the lower bins empty and put the whole tail past the late point into the overflow near threshold. Where `g` does not rise over that range the edges are `T - 6 S` to `T + 6 S` in steps of `S / 4`, with `T` the typical value and `S` the model sigma. An arc with no spread has one bin at `T`. The fall-out step uses the same edges for the aged samples.
@@ -85,6 +87,7 @@ Each table's samples at the reference point are counted into 48 bins whose edges
 | `<cell>.meancheck.csv` | `pin,related_pin,when,table,point,slew,load,samples,failed,plain_mean,cv_mean,cv_mean_error` |
 | `<cell>.meanplayback.csv` | `pin,related_pin,when,table,point,slew,load,typical,model_mean` |
 | `<cell>.tail.csv` | `pin,related_pin,when,table,seed,side,dies,failed,effective,quantile` |
+| `<cell>.tail_away.csv` | `pin,related_pin,when,table,point,slew,load,seed,side,dies,failed,effective,quantile,cv_mean,sigma` |
 
 `role` is `reference` for `--seed` and `pair` for `--pair-seed`. Times are in the library's time unit, shifts in volts and slews and loads in library units. `samples` counts the samples that ran, `failed` those of them that failed. A figure that has no value (`cv_sigma` where its estimate is not positive, `late` where the late fit has no value at the reference point) is an empty field. The bins of a histogram are numbered from 0, with `below` and `above` for the two outer counts.
 
@@ -98,6 +101,7 @@ Each table's samples at the reference point are counted into 48 bins whose edges
 - A cell in a mean library has no more than 1 in 200 failed samples in any reference row of `<cell>.mc.csv` and any row of `<cell>.meancheck.csv`, and every table of it has a reference row.
 - Where `<cell>.mc.csv` holds pair rows, every table has both rows, on two different seeds and with the same late value, and both figures agree within 15 % of the reference control-variate sigma. An empty control-variate sigma misses. A table without spread (model sigma 0) passes with a note where the two control-variate means agree to print precision. A build with mean libraries and no pair row fails this check.
 - Where `<cell>.mc.csv` holds pair rows, `<cell>.tail.csv` must exist, and every table that the early or late view holds must meet the tail check above on that side; an empty quantile or a failed die misses.
+- Where `<cell>.mc.csv` holds pair rows, `<cell>.tail_away.csv` must exist with both rows of every table at `mid_last`, and every table that the early or late view holds must meet the same check there with the row's `cv_mean` and `sigma`; an empty quantile, mean or sigma, or a failed die misses.
 - A timing group left out of a mean library stands on `signoff/pending` under `project:views:<cell>/<corner>`.
 - OpenSTA and Yosys read every mean library.
 
