@@ -670,3 +670,73 @@ The early and late entries were one run at -3 or +3 sigma along ``u``, and with 
      - minor
      - Stated in ``doc/statistical_views.md``.
      - ``doc/statistical_views.md``
+
+Review of the tails away from the reference point
+-------------------------------------------------
+
+Early and late entries away from the reference point lay inside the 3-sigma points, and no check looked there (issue 31). Two plans were read before they were built, each by a reviewer with no part in it who had the requirements, the plan, the method notes and the earlier reviews. The first plan added a tail check at ``mid_last`` and a correction for the curvature across ``u`` in ``log T'``; its reviewer ran synthetic responses in Python against plain Monte Carlo of 4 million draws (no ngspice, no racorr run). The second plan, written after our own runs showed that the interpolated direction made most of the issue's miss, ran the sensitivities at every grid point; its reviewer used the model and play-back files of those runs. Figures in the first two columns are the reviewers', in units of the true sigma unless stated. The last row records the attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The curvature across ``u`` in ``log T'`` overshoots steep stacks (+0.93 at a delay that doubles a sigma), counts again what the turn found (+0.28 to +0.67 on unequal stacks that pass today), lands on the wrong base outside the alpha = 1 model, and its 1024 fixed draws decide the tail where the across part dominates (-1.82 to +1.61 over eight streams).
+     - serious
+     - Not built. On our own runs the log curvature across ``u`` would move the late rise_transition of NOR2xp33 (R) tt_0p70v_25c by at most 0.2 ps near ``mid_last``, and NAND2xp5 (L) tt_0p285v_25c A cell_fall by about 6 ps.
+     - ``project:method:tail-additions`` on ``signoff/pending``
+   * - 2
+     - The issue's case, NOR2xp33 (R) tt_0p70v_25c A rise_transition at (640 ps, 11.52 fF): the interpolated direction lies 13.6 degrees off the point's own, which makes 0.49 ps of the 0.96 ps by which the late entry lies below the own run plus own turn, and the curvature along the own direction most of the rest.
+     - serious
+     - Every grid point runs its own sensitivities, so its runs lie along its own direction, and a point whose own runs failed borrows the lattice's direction (``borrowed_direction``). The entry reads 392.5 ps against the check seed's weighted point 392.893 ps (0.47 of the bound, 1.71 before).
+     - ``JudgeTail.InterpolatedDirectionMissesAtMidLast``; ``StatisticalInverter.OffLatticeLateRiseMatchesAHandDeckAtThreeSigma``; ``tests/hand/away_tail.py``
+   * - 3
+     - Near threshold the turn, spread as a share of ``T'`` between lattice points two indices apart, switches on and off between them (HB1xp67 (L) A cell_rise: 33.6, 75.9 and 3.56 % of ``T'``), so mid points lie 1.8 to 3.1 bounds off, and NAND2xp5 (L) A rise_transition is written 8 ps inside at (1280 ps, 0.72 fF), where no check runs.
+     - serious
+     - Not taken. Turned runs at every grid point cost ``4 (G - L)`` transients an output, which the reviewer's scaling puts at about 52 minutes of CI.
+     - ``project:method:turn-review`` on ``signoff/pending``
+   * - 4
+     - The weighted points of 100 dies at ``mid_last`` spread by 0.14 to 0.77 sigma on synthetic stacks near threshold, so a correct entry fails in 25 to 86 % of runs there. The mend, the across term in the control variate, rests on the curvature of case 1.
+     - serious
+     - Not taken. At the nominal corner the plain Monte Carlo of 4000 dies of NOR2xp33 (R) at ``mid_last`` agrees with the eight weighted points within 0.25 sigma. Near threshold a table can be left out or kept by the check's noise.
+     - ``tests/hand/away_tail.py``; ``project:method:turn-review`` on ``signoff/pending``
+   * - 5
+     - The plain sigma of the 25 samples of the mean check spreads by 12 to 26 % and sets the bound.
+     - medium
+     - The control-variate sigma with the quadratic variate of the point's own sensitivities.
+     - ``QuadraticVariance.HandValue``
+   * - 6
+     - The worse of the written mean and the control-variate mean brings the mean table's error (up to 0.19 of the bound on our files) into the tail check.
+     - medium
+     - Not taken. The requirement judges late minus mean as written, and the check at ``mid_last`` judges it as the reference point's does.
+     - ``doc/statistical_views.md``
+   * - 7
+     - One point leaves the others unchecked: the INVx1 (L) miss of the issue lay at ``mid_slow_light``.
+     - medium
+     - Not taken (200 dies and 10 sweep runs an output more).
+     - ``project:method:turn-review`` on ``signoff/pending``
+   * - 8
+     - At the play-back points on the grid, the play-back repeats the entry's own runs and judges the spread turn alone.
+     - minor
+     - Stated in ``doc/statistical_views.md``.
+     - ``doc/statistical_views.md``
+   * - 9
+     - A failed sensitivity run of one grid point would leave out a timing group that the lattice's direction could keep.
+     - minor
+     - The point borrows the direction and the mean share of the lattice and is marked in the model file. No unit case makes a sensitivity run fail.
+     - ``borrowed_direction`` in ``doc/statistical_views.md``
+   * - 10
+     - The cost is 23 % more transients on NOR2xp33 (R) at a nominal corner and 33 % on NOR3xp33 (L) near threshold.
+     - medium
+     - Measured in ``racorr age`` of the CI sample at 5ace1fc, with the tails at ``mid_last``: 2821 transients on NOR3xp33 (L) tt_0p285v_25c against 1950 at bba807a, and 2073 on NOR2xp33 (R) tt_0p70v_25c against 1515. The CI time is in ``doc/reports/ci_sample.md``.
+     - ``doc/reports/ci_sample.md``
+   * - Attempt
+     - Entries away from the reference point inside the 3-sigma points (issue 31).
+     - serious
+     - Third attempt: own directions everywhere, tails at ``mid_last``. At 5ace1fc 106 of 624 sides miss at the reference point, 78 at ``mid_last``.
+     - ``project:method:tail-additions``

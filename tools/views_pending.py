@@ -20,6 +20,13 @@ def short_reason(text):
         figure = re.search(r"\(([0-9.]+) of 15 % of sigma", reason)
         side = "late minus mean" if "late minus mean" in reason else "mean minus early"
         return f"pair tail {side} {float(figure.group(1)):.2f} of 15 % of sigma"
+    if reason.startswith("tail at ") and " undecided: " in reason:
+        return reason.split(" undecided: ")[0] + " undecided"
+    if reason.startswith("tail at "):
+        point = reason.split(" ")[2]
+        figure = re.search(r"\(([0-9.]+) of 15 % of sigma", reason)
+        side = "late minus mean" if "late minus mean" in reason else "mean minus early"
+        return f"tail at {point} {side} {float(figure.group(1)):.2f} of 15 % of sigma"
     if reason.startswith("the reference point is "):
         return reason.split(", so")[0]
     for side in ("lower", "upper"):

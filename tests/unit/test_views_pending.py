@@ -49,6 +49,16 @@ class ViewsPending(unittest.TestCase):
         undecided = "left out: pair tail undecided: 3 of 100 upper tail dies failed with no die to stand in"
         self.assertEqual(views_pending.short_reason(undecided), "pair tail undecided")
 
+    def test_tail_at_mid_last_reasons(self):
+        late = ("left out: tail at mid_last (640, 11.52): late minus mean 18.0096418 against 19.3760283 of the check "
+                "seed (1.71445426 of 15 % of sigma 5.31170428)")
+        early = ("left out: tail at mid_last (640, 11.52): mean minus early 0.9 against 0.5 of the check seed "
+                 "(3.2 of 15 % of sigma 0.8)")
+        self.assertEqual(views_pending.short_reason(late), "tail at mid_last late minus mean 1.71 of 15 % of sigma")
+        self.assertEqual(views_pending.short_reason(early), "tail at mid_last mean minus early 3.20 of 15 % of sigma")
+        undecided = "left out: tail at mid_last undecided: 2 of 100 upper tail dies failed"
+        self.assertEqual(views_pending.short_reason(undecided), "tail at mid_last undecided")
+
     def test_ordering_and_reference_reasons(self):
         lower = ("left out: the lower 3-sigma point at (640, 5.76) is not below typical as printed (parabola, addition "
                  "1.2e-06)")

@@ -239,125 +239,52 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.32003, 8.14535, 11.7034, 18.7302, 32.7998, 61.1432, 117.741", \
-            "7.58809, 9.41197, 12.998, 20.0652, 34.0443, 62.1495, 118.598", \
-            "9.89906, 12.0157, 15.6358, 22.7244, 36.7778, 64.6648, 121.02", \
-            "13.127, 15.9162, 20.5718, 28.0773, 42.1826, 70.2183, 126.913", \
-            "17.7384, 21.4201, 27.5928, 37.5067, 52.9765, 81.0723, 137.49", \
-            "24.4387, 29.3279, 37.4917, 50.6517, 71.2421, 102.731, 159.012", \
-            "34.3138, 40.8814, 51.7787, 69.2664, 96.6328, 138.648, 202.252" \
+            "6.32003, 8.14536, 11.7034, 18.7302, 32.7998, 61.1432, 117.741", \
+            "7.5883, 9.41207, 12.998, 20.0652, 34.0443, 62.1495, 118.654", \
+            "9.89906, 12.0158, 15.6358, 22.7244, 36.7778, 64.6648, 121.02", \
+            "13.1317, 15.9195, 20.5735, 28.0783, 42.1829, 70.2184, 126.913", \
+            "17.7384, 21.4199, 27.5928, 37.5093, 52.9765, 81.0728, 137.49", \
+            "24.4304, 29.3194, 37.5049, 50.6732, 71.2513, 102.736, 159.013", \
+            "34.3138, 40.8597, 51.7787, 69.2709, 96.6328, 138.666, 202.252" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.54559, 12.4622, 20.4435, 36.3877, 68.3196, 132.13, 259.574", \
-            "9.30535, 13.0175, 20.6779, 36.4135, 68.3089, 132.133, 259.619", \
-            "11.4722, 14.8897, 22.1115, 37.1978, 68.4284, 132.137, 259.642", \
-            "15.8492, 19.5392, 26.2446, 40.4262, 70.2678, 132.454, 259.612", \
-            "22.613, 27.3094, 35.2777, 48.8565, 76.9742, 136.473, 260.233", \
-            "32.8965, 39.7643, 49.9789, 66.5716, 94.2431, 150.145, 268.31", \
-            "49.6022, 58.301, 72.8242, 95.088, 128.838, 184.803, 295.897" \
+            "8.54559, 12.4624, 20.4435, 36.3879, 68.3196, 132.13, 259.574", \
+            "9.30562, 13.0178, 20.6783, 36.4137, 68.3089, 132.133, 259.619", \
+            "11.4722, 14.8942, 22.1115, 37.1982, 68.4284, 132.137, 259.642", \
+            "15.8357, 19.5127, 26.2248, 40.4007, 70.2677, 132.453, 259.612", \
+            "22.613, 27.2879, 35.2777, 48.9342, 76.9742, 136.473, 260.233", \
+            "33.1316, 39.634, 50.0025, 66.5471, 94.2781, 150.121, 268.309", \
+            "49.6022, 58.4776, 72.8242, 95.1117, 128.838, 184.838, 295.897" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.2596, 6.91478, 10.1274, 16.4764, 29.1108, 54.6287, 105.459", \
-            "5.66717, 7.44519, 10.742, 17.1837, 29.8591, 55.1922, 106.261", \
-            "5.81461, 7.94113, 11.6858, 18.3302, 31.2082, 56.6052, 107.468", \
-            "5.37285, 8.04018, 12.5031, 20.1142, 33.4829, 59.2105, 110.222", \
-            "3.0618, 6.64001, 12.4017, 21.6424, 36.9829, 63.7966, 115.411", \
-            "-3.58818, 1.27272, 9.05152, 21.1314, 39.9563, 70.8465, 124.383", \
-            "-19.7349, -13.1181, -2.53037, 13.8347, 38.5823, 76.6283, 138.323" \
+            "5.2596, 6.91444, 10.1274, 16.4786, 29.1108, 54.6306, 105.459", \
+            "5.66447, 7.44246, 10.7432, 17.1871, 29.8647, 55.2, 106.28", \
+            "5.81461, 7.93902, 11.6858, 18.3293, 31.2082, 56.6153, 107.468", \
+            "5.37416, 8.03591, 12.4968, 20.0951, 33.4816, 59.224, 110.24", \
+            "3.0618, 6.63909, 12.4017, 21.6377, 36.9829, 63.7936, 115.411", \
+            "-3.59442, 1.26705, 9.05364, 21.127, 39.9462, 70.7787, 124.378", \
+            "-19.7349, -13.1237, -2.53037, 13.8327, 38.5823, 76.6146, 138.323" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.96503, 10.4517, 17.5625, 31.8253, 60.3473, 117.406, 231.576", \
-            "7.63048, 10.9847, 17.8828, 31.919, 60.3508, 117.397, 231.577", \
-            "9.33521, 12.5173, 19.0634, 32.7228, 60.7267, 117.404, 231.522", \
-            "12.4762, 16.1105, 22.557, 35.4057, 62.4613, 118.266, 231.576", \
-            "17.9773, 22.2719, 29.4934, 42.6052, 68.0995, 121.921, 233.107", \
-            "27.8974, 32.9793, 41.6954, 56.3493, 82.5939, 133.59, 240.278", \
-            "44.4799, 51.128, 62.2174, 80.0496, 109.686, 162.422, 263.389" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 8.047623964;
-        racorr_cell_rise_a : 10.15179982;
-        racorr_cell_rise_mu : 0.2272671113;
-        racorr_cell_rise_sigma : 0.0164234113;
-        racorr_rise_transition_t0 : 14.61191434;
-        racorr_rise_transition_a : 1.575876122;
-        racorr_rise_transition_mu : 0.4888560575;
-        racorr_rise_transition_sigma : 0.01645966805;
-        racorr_cell_fall_t0 : -0.01178330409;
-        racorr_cell_fall_a : 17.48505332;
-        racorr_cell_fall_mu : 0.04761483054;
-        racorr_cell_fall_sigma : 0.01289747595;
-        racorr_fall_transition_t0 : 16.92130107;
-        racorr_fall_transition_a : 0.6718103066;
-        racorr_fall_transition_mu : 0.5048945451;
-        racorr_fall_transition_sigma : 0.01015862741;
-        cell_rise (delay_template_7x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.67969, 7.58082, 11.2274, 18.3165, 32.4245, 60.766, 117.366", \
-            "6.90432, 8.77627, 12.447, 19.5911, 33.6392, 61.7878, 118.299", \
-            "8.85729, 11.2167, 14.9954, 22.1749, 36.3208, 64.2794, 120.669", \
-            "11.5139, 14.6285, 19.6413, 27.43, 41.6158, 69.7586, 126.511", \
-            "15.2463, 19.396, 26.0685, 36.4597, 52.301, 80.4978, 137.019", \
-            "20.4371, 26.0259, 34.9591, 48.8545, 70.0718, 102.024, 158.439", \
-            "27.5197, 35.1413, 47.2535, 65.9741, 94.4263, 137.29, 201.484" \
-          );
-        }
-        rise_transition (delay_template_7x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.0742, 11.0539, 19.0243, 34.9698, 66.8599, 130.621, 258.075", \
-            "7.93433, 11.5655, 19.1828, 34.9645, 66.8623, 130.648, 258.062", \
-            "10.2944, 13.5681, 20.6608, 35.6605, 66.8867, 130.656, 258.125", \
-            "14.508, 18.403, 24.9046, 38.9201, 68.7586, 130.914, 258.112", \
-            "20.935, 25.8353, 34.0154, 47.5896, 75.4828, 134.925, 258.695", \
-            "31.0215, 37.8039, 48.3881, 65.2313, 93.0428, 148.558, 266.714", \
-            "47.0922, 56.4891, 71.1761, 93.5631, 127.891, 183.739, 294.444" \
-          );
-        }
-        cell_fall (delay_template_7x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "5.07837, 6.72956, 9.94682, 16.2822, 28.9807, 54.4495, 105.305", \
-            "5.91826, 7.64626, 10.8876, 17.2609, 29.8754, 55.2498, 106.05", \
-            "6.52591, 8.92988, 12.7894, 19.2175, 31.9027, 57.0907, 107.822", \
-            "6.66303, 9.85511, 14.9689, 22.9317, 35.8791, 61.1605, 111.863", \
-            "5.28279, 9.56535, 16.4125, 27.0266, 43.1999, 69.1797, 119.981", \
-            "0.1531, 5.93185, 15.1511, 29.4431, 51.1223, 83.7448, 135.853", \
-            "-13.4264, -5.6147, 6.90611, 26.2032, 55.4516, 99.3326, 164.88" \
-          );
-        }
-        fall_transition (delay_template_7x7_0) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.00498, 10.4374, 17.5658, 31.8177, 60.3418, 117.415, 231.574", \
-            "8.02387, 11.2754, 17.9977, 31.8992, 60.3475, 117.397, 231.575", \
-            "10.4372, 13.5481, 19.8994, 33.1237, 60.7867, 117.384, 231.503", \
-            "14.3828, 18.2683, 24.7835, 37.1703, 63.4092, 118.404, 231.518", \
-            "20.324, 25.0293, 33.119, 46.8964, 71.7504, 123.984, 233.375", \
-            "30.2866, 36.6111, 46.614, 63.0431, 90.7608, 140.901, 244.735", \
-            "46.2937, 55.2722, 68.8941, 89.7579, 123.129, 178.409, 278.599" \
+            "6.96503, 10.4514, 17.5625, 31.8262, 60.3473, 117.404, 231.576", \
+            "7.61122, 10.9815, 17.883, 31.9177, 60.3467, 117.392, 231.577", \
+            "9.33521, 12.5148, 19.0634, 32.7203, 60.7267, 117.396, 231.522", \
+            "12.4684, 16.1087, 22.5458, 35.3971, 62.4595, 118.251, 231.571", \
+            "17.9773, 22.1942, 29.4934, 42.6035, 68.0995, 121.906, 233.107", \
+            "27.9354, 32.9489, 41.6591, 56.3027, 82.5848, 133.585, 240.272", \
+            "44.4799, 51.1275, 62.2174, 79.9987, 109.686, 162.298, 263.389" \
           );
         }
       }
@@ -440,42 +367,42 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.19372, 11.7424, 18.659, 32.3398, 59.7096, 114.596, 224.364", \
-            "9.23023, 12.7872, 19.7615, 33.4912, 60.769, 115.477, 225.195", \
-            "11.3451, 15.0347, 22.0113, 35.811, 63.1656, 117.649, 227.005", \
-            "13.9177, 18.8546, 26.6575, 40.4639, 67.9169, 122.532, 231.416", \
-            "16.9096, 23.4908, 33.8654, 49.8897, 77.3831, 132.116, 241.22", \
-            "19.6648, 28.5504, 42.4824, 63.8372, 96.2546, 151.201, 260.548", \
-            "20.5843, 32.6771, 51.5681, 80.3778, 123.792, 188.993, 298.828", \
-            "15.9498, 32.5133, 58.3347, 97.4612, 156.124, 243.616, 374.533" \
+            "8.19372, 11.7421, 18.659, 32.3389, 59.7096, 114.595, 224.364", \
+            "9.23042, 12.7867, 19.7606, 33.4883, 60.7656, 115.472, 225.192", \
+            "11.3451, 15.0354, 22.0113, 35.8098, 63.1656, 117.644, 227.005", \
+            "13.9245, 18.8596, 26.66, 40.4638, 67.9143, 122.521, 231.408", \
+            "16.9096, 23.496, 33.8654, 49.8936, 77.3831, 132.111, 241.22", \
+            "19.6572, 28.5414, 42.5005, 63.858, 96.2635, 151.203, 260.536", \
+            "20.5843, 32.6745, 51.5681, 80.4023, 123.792, 189.01, 298.828", \
+            "15.9498, 32.5336, 58.3347, 97.4382, 156.124, 243.689, 374.533" \
           );
         }
         rise_transition (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.6793, 20.3708, 35.765, 66.5509, 128.1, 251.265, 497.515", \
-            "13.159, 20.5163, 35.7613, 66.5358, 128.129, 251.237, 497.555", \
-            "15.2184, 22.0929, 36.5481, 66.5945, 128.128, 251.216, 497.516", \
-            "20.1366, 26.4388, 40.0204, 68.665, 128.473, 251.265, 497.492", \
-            "27.2098, 35.2496, 48.7099, 75.8355, 132.853, 252.145, 497.56", \
-            "38.466, 48.442, 64.9594, 92.968, 147.48, 261.364, 499.445", \
-            "57.1542, 69.8638, 91.9971, 125.126, 182.05, 290.79, 518.108", \
-            "86.5587, 105.81, 134.242, 178.388, 247.345, 360.157, 577.458" \
+            "12.6793, 20.3709, 35.765, 66.5529, 128.1, 251.265, 497.515", \
+            "13.1585, 20.5233, 35.7637, 66.5396, 128.133, 251.238, 497.56", \
+            "15.2184, 22.0977, 36.5481, 66.6031, 128.128, 251.221, 497.516", \
+            "19.8311, 26.4122, 40.0203, 68.6617, 128.483, 251.284, 497.489", \
+            "27.2098, 35.2598, 48.7099, 75.873, 132.853, 252.166, 497.56", \
+            "38.7594, 49.0321, 65.0539, 92.8996, 147.499, 261.327, 499.476", \
+            "57.1542, 70.7478, 91.9971, 125.239, 182.05, 290.744, 518.108", \
+            "86.5587, 105.709, 134.242, 179.559, 247.345, 359.795, 577.458" \
           );
         }
         cell_fall (delay_template_8x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.60192, 9.37152, 14.7702, 25.4723, 46.8552, 89.6904, 175.388", \
-            "7.41531, 10.1968, 15.6385, 26.3564, 47.69, 90.4242, 176.08", \
-            "8.51312, 11.8752, 17.3842, 28.1544, 49.4962, 92.069, 177.535", \
-            "9.193, 13.5793, 20.5748, 31.7551, 53.176, 95.7843, 180.847", \
-            "8.71118, 14.4692, 23.6631, 37.9747, 60.498, 103.203, 188.347", \
-            "5.10181, 12.7677, 24.9011, 43.7669, 72.7617, 117.957, 203.287", \
-            "-5.9164, 4.40443, 20.641, 45.6987, 84.0082, 142.338, 232.928", \
-            "-33.1982, -19.237, 2.70545, 36.3354, 87.2422, 164.366, 281.533" \
+            "6.60192, 9.37145, 14.7702, 25.4723, 46.8552, 89.6904, 175.388", \
+            "7.41563, 10.197, 15.6386, 26.3564, 47.69, 90.4242, 176.08", \
+            "8.51312, 11.8755, 17.3842, 28.1544, 49.4962, 92.069, 177.535", \
+            "9.19675, 13.5827, 20.5761, 31.7557, 53.1762, 95.7844, 180.847", \
+            "8.71118, 14.4718, 23.6631, 37.9764, 60.498, 103.203, 188.347", \
+            "5.09659, 12.7659, 24.9122, 43.7827, 72.7664, 117.959, 203.287", \
+            "-5.9164, 4.3912, 20.641, 45.7134, 84.0082, 142.346, 232.928", \
+            "-33.1982, -19.2555, 2.70545, 36.3233, 87.2422, 164.411, 281.533" \
           );
         }
         fall_transition (delay_template_8x7_1) {
@@ -483,13 +410,13 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "8.89362, 14.6362, 26.1405, 49.1661, 95.193, 187.3, 371.418", \
-            "9.7347, 15.1051, 26.234, 49.1742, 95.2125, 187.267, 371.462", \
-            "12.1834, 17.0921, 27.6276, 49.6922, 95.2241, 187.23, 371.395", \
-            "16.7543, 22.1663, 31.9468, 52.7807, 96.6089, 187.3, 371.382", \
-            "23.9192, 30.7433, 41.9319, 61.6997, 103.043, 190.391, 371.576", \
-            "35.2945, 44.2199, 58.6624, 81.4239, 121.214, 203.731, 377.978", \
-            "53.3995, 65.731, 84.6349, 114.079, 160.441, 240.379, 404.934", \
-            "82.7866, 101.154, 126.034, 165.189, 225.323, 318.382, 478.519" \
+            "9.73672, 15.105, 26.2341, 49.1742, 95.2125, 187.267, 371.462", \
+            "12.1834, 17.0963, 27.6276, 49.6922, 95.2241, 187.23, 371.395", \
+            "16.7564, 22.1724, 31.9335, 52.7463, 96.609, 187.3, 371.382", \
+            "23.9192, 30.7539, 41.9319, 61.692, 103.043, 190.391, 371.576", \
+            "35.2558, 44.2206, 58.5679, 81.4328, 121.215, 203.682, 377.978", \
+            "53.3995, 65.6438, 84.6349, 114.162, 160.441, 240.297, 404.934", \
+            "82.7866, 101.159, 126.034, 165.395, 225.323, 318.42, 478.519" \
           );
         }
       }
@@ -562,52 +489,52 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.281, 14.4274, 18.3042, 25.6253, 40.0612, 68.9055, 125.824", \
-            "13.1737, 15.3427, 19.2848, 26.7002, 41.1158, 69.6357, 126.343", \
-            "14.5722, 16.7854, 20.7844, 28.3031, 42.7531, 70.8824, 127.407", \
-            "15.5221, 17.8478, 22.0177, 29.862, 44.8006, 73.6933, 130.507", \
-            "15.1174, 17.5332, 21.7986, 29.7682, 45.17, 75.0224, 133.018", \
-            "10.9182, 13.5522, 18.0207, 26.152, 41.7662, 72.3921, 131.73", \
-            "-2.49146, 0.511494, 5.41118, 13.86, 29.8182, 61.0645, 121.784" \
+            "12.281, 14.4283, 18.3042, 25.6258, 40.0612, 68.9093, 125.824", \
+            "13.172, 15.3429, 19.284, 26.7045, 41.1272, 69.6489, 126.35", \
+            "14.5722, 16.7829, 20.7844, 28.3, 42.7531, 70.9001, 127.407", \
+            "15.5248, 17.8439, 22.0164, 29.8474, 44.8127, 73.7302, 130.578", \
+            "15.1174, 17.5337, 21.7986, 29.7588, 45.17, 75.0217, 133.018", \
+            "10.9169, 13.5507, 18.0187, 26.1318, 41.7558, 72.3304, 131.762", \
+            "-2.49146, 0.513063, 5.41118, 13.8624, 29.8182, 61.0001, 121.784" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.25766, 11.997, 19.6439, 35.2155, 66.7525, 130.149, 257.184", \
-            "8.28967, 12.0227, 19.6314, 35.2228, 66.7432, 130.103, 257.149", \
-            "8.51567, 12.1677, 19.7309, 35.2598, 66.7441, 130.132, 257.194", \
-            "9.42345, 12.9977, 20.35, 35.7029, 67.0121, 130.257, 257.21", \
-            "10.7592, 14.2285, 21.3451, 36.4711, 67.4887, 130.75, 257.368", \
-            "12.8939, 16.353, 23.2006, 37.6523, 68.3436, 131.221, 257.609", \
-            "16.4511, 19.9701, 26.6017, 40.4448, 70.1057, 132.332, 258.141" \
+            "8.25766, 11.9975, 19.6439, 35.2156, 66.7525, 130.149, 257.184", \
+            "8.28422, 12.0187, 19.6307, 35.2229, 66.7433, 130.103, 257.149", \
+            "8.51567, 12.17, 19.7309, 35.2594, 66.7441, 130.134, 257.194", \
+            "9.42066, 12.9896, 20.3475, 35.6988, 67.0096, 130.256, 257.21", \
+            "10.7592, 14.238, 21.3451, 36.4428, 67.4887, 130.751, 257.368", \
+            "12.9066, 16.3647, 23.2012, 37.6155, 68.2814, 131.222, 257.613", \
+            "16.4511, 20.0134, 26.6017, 40.4322, 70.1057, 132.347, 258.141" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.6961, 14.5876, 17.8437, 23.7446, 35.1883, 58.0681, 103.024", \
-            "13.8689, 15.7793, 19.0888, 25.0725, 36.5019, 59.1516, 103.663", \
-            "16.2, 18.1273, 21.4662, 27.5031, 38.9413, 61.2203, 105.481", \
-            "19.525, 21.6064, 25.1323, 31.3716, 43.0569, 65.6336, 110.235", \
-            "23.6334, 25.8987, 29.6402, 36.1329, 48.2442, 71.6167, 117.223", \
-            "28.3158, 30.85, 34.923, 41.7327, 54.0541, 77.9753, 124.564", \
-            "32.5779, 35.4812, 40.0952, 47.4776, 60.2196, 84.4731, 131.845" \
+            "12.6961, 14.5906, 17.8437, 23.7469, 35.1883, 58.0709, 103.024", \
+            "13.867, 15.7798, 19.0855, 25.0726, 36.5006, 59.1597, 103.671", \
+            "16.2, 18.1278, 21.4662, 27.5, 38.9413, 61.2272, 105.481", \
+            "19.5332, 21.613, 25.1396, 31.3727, 43.068, 65.656, 110.263", \
+            "23.6334, 25.8988, 29.6402, 36.1277, 48.2442, 71.5932, 117.223", \
+            "28.3149, 30.851, 34.9283, 41.731, 54.0592, 77.9262, 124.558", \
+            "32.5779, 35.4815, 40.0952, 47.481, 60.2196, 84.4348, 131.845" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.23805, 10.1216, 15.8043, 27.2438, 50.5601, 97.668, 192.231", \
-            "7.28382, 10.1599, 15.8019, 27.2324, 50.5049, 97.6544, 192.215", \
-            "7.51255, 10.3177, 15.8852, 27.2992, 50.5575, 97.6463, 192.099", \
-            "8.55994, 11.3217, 16.6665, 27.7244, 50.7374, 97.7433, 192.171", \
-            "9.95967, 12.7645, 18.1376, 29.0026, 51.7291, 98.4876, 192.4", \
-            "12.1466, 15.0834, 20.4183, 31.0116, 53.104, 99.3165, 192.984", \
-            "15.6932, 18.8765, 24.47, 34.7188, 55.9387, 101.055, 193.763" \
+            "7.23805, 10.1233, 15.8043, 27.2382, 50.5601, 97.6686, 192.231", \
+            "7.28361, 10.16, 15.7987, 27.2309, 50.5106, 97.6543, 192.215", \
+            "7.51255, 10.3189, 15.8852, 27.3059, 50.5575, 97.6436, 192.099", \
+            "8.61237, 11.3226, 16.6245, 27.7706, 50.7373, 97.744, 192.171", \
+            "9.95967, 12.7488, 18.1376, 29.019, 51.7291, 98.4849, 192.4", \
+            "12.1569, 15.0532, 20.426, 30.9371, 53.1042, 99.3234, 192.982", \
+            "15.6932, 18.8659, 24.47, 34.6541, 55.9387, 101.086, 193.763" \
           );
         }
       }

@@ -139,56 +139,56 @@ library (racorr_L_aged_late_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.5158, 17.8951, 26.4885, 43.4837, 77.3895, 145.312, 281.086", \
-            "14.6494, 19.0249, 27.6587, 44.7055, 78.5649, 146.341, 282.592", \
-            "17.0464, 21.3384, 29.9131, 46.9917, 80.9498, 148.801, 284.656", \
-            "21.7034, 26.3194, 34.7302, 51.6138, 85.4885, 153.323, 288.656", \
-            "29.3649, 34.994, 44.717, 61.6363, 95.0817, 162.48, 297.616", \
-            "43.1402, 49.9182, 61.6946, 81.5543, 115.605, 182.06, 316.485", \
-            "68.4103, 76.7883, 91.1533, 115.403, 155.756, 223.735, 356.217", \
-            "114.503, 125.345, 143.581, 173.55, 222.916, 303.958, 440.145" \
+            "13.5158, 17.8952, 26.4885, 43.4874, 77.3895, 145.317, 281.086", \
+            "14.6535, 19.0301, 27.6685, 44.724, 78.5827, 146.363, 282.61", \
+            "17.0464, 21.3372, 29.9131, 46.9977, 80.9498, 148.828, 284.656", \
+            "21.729, 26.3373, 34.7368, 51.624, 85.5113, 153.391, 288.721", \
+            "29.3649, 34.9967, 44.717, 61.6399, 95.0817, 162.514, 297.616", \
+            "43.1478, 49.9153, 61.7074, 81.6343, 115.631, 182.098, 316.565", \
+            "68.4103, 76.7979, 91.1533, 115.41, 155.756, 223.776, 356.217", \
+            "114.503, 125.363, 143.581, 173.558, 222.916, 304.101, 440.145" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.8437, 28.7553, 46.6234, 82.3596, 153.886, 296.873, 582.923", \
-            "19.854, 28.7588, 46.6258, 82.3744, 153.884, 296.892, 582.883", \
-            "20.808, 29.33, 46.7262, 82.3709, 153.868, 296.9, 582.897", \
-            "23.6995, 31.721, 48.5314, 83.1356, 153.893, 296.891, 582.903", \
-            "30.6345, 38.6068, 53.9821, 87.0072, 155.805, 296.94, 582.932", \
-            "40.4559, 50.168, 67.3688, 98.4171, 163.795, 300.983, 583.291", \
-            "60.1625, 67.9669, 89.4102, 124.191, 187.218, 317.633, 591.703", \
-            "95.8164, 106.633, 126.418, 162.852, 237.456, 364.467, 625.571" \
+            "19.8437, 28.7568, 46.6234, 82.3619, 153.886, 296.875, 582.923", \
+            "19.8669, 28.7628, 46.6227, 82.3739, 153.883, 296.899, 582.875", \
+            "20.808, 29.3389, 46.7262, 82.3703, 153.868, 296.907, 582.897", \
+            "23.7906, 31.7699, 48.5552, 83.1597, 153.89, 296.883, 582.9", \
+            "30.6345, 38.7656, 53.9821, 87.0248, 155.805, 296.929, 582.932", \
+            "41.5457, 50.6766, 67.4113, 98.4626, 163.942, 301.153, 583.283", \
+            "60.1625, 68.5523, 89.4102, 124.266, 187.218, 317.872, 591.703", \
+            "95.8164, 107.426, 126.418, 166.941, 237.456, 364.407, 625.571" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.09487, 8.88399, 12.3667, 19.2399, 33.0401, 60.8812, 116.562", \
-            "8.51955, 10.34, 13.8789, 20.8002, 34.4669, 62.0404, 117.793", \
-            "11.316, 13.272, 16.8537, 23.8573, 37.6399, 65.0127, 120.18", \
-            "15.391, 18.1527, 22.6395, 29.8832, 43.7978, 71.3583, 125.991", \
-            "20.9773, 24.8689, 31.2244, 41.0301, 55.9462, 83.6829, 138.621", \
-            "28.6501, 34.0602, 42.9848, 56.8878, 77.5912, 108.065, 163.412", \
-            "39.29, 46.7429, 59.119, 78.6039, 107.936, 150.588, 212.281", \
-            "54.274, 64.4668, 81.4378, 108.384, 149.425, 209.803, 296.496" \
+            "7.09487, 8.88411, 12.3667, 19.2399, 33.0401, 60.8813, 116.562", \
+            "8.51972, 10.3398, 13.8789, 20.8002, 34.4669, 62.0425, 117.809", \
+            "11.316, 13.272, 16.8537, 23.8573, 37.6399, 65.0215, 120.18", \
+            "15.3925, 18.1545, 22.6405, 29.8838, 43.7979, 71.3609, 126.008", \
+            "20.9773, 24.8682, 31.2244, 41.0311, 55.9462, 83.6831, 138.621", \
+            "28.6489, 34.0572, 42.9868, 56.8938, 77.5959, 108.069, 163.412", \
+            "39.29, 46.7381, 59.119, 78.601, 107.936, 150.596, 212.281", \
+            "54.274, 64.4603, 81.4378, 108.374, 149.425, 209.818, 296.496" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.33709, 11.8726, 18.9463, 33.1073, 61.4185, 118.125, 231.432", \
-            "8.51476, 12.0262, 19.0036, 33.1142, 61.4641, 118.038, 231.48", \
-            "10.5978, 13.3611, 19.9728, 33.5242, 61.4689, 118.131, 231.349", \
-            "14.8903, 17.9463, 23.5581, 36.0336, 62.7069, 118.244, 231.414", \
-            "22.3963, 25.7241, 32.4197, 43.9678, 68.4053, 121.142, 231.636", \
-            "35.6266, 40.0272, 47.1793, 61.2282, 84.9437, 133.239, 238.17", \
-            "59.0424, 65.4666, 75.7959, 89.7833, 119.153, 166.956, 262.945", \
-            "100.658, 109.801, 124.383, 146.534, 180.35, 232.592, 330.452" \
+            "8.33709, 11.8738, 18.9463, 33.1081, 61.4185, 118.125, 231.432", \
+            "8.71448, 12.0913, 19.0048, 33.1167, 61.4643, 118.039, 231.481", \
+            "10.5978, 13.5175, 19.9728, 33.5277, 61.4689, 118.132, 231.349", \
+            "14.8754, 17.9552, 23.5123, 36.0786, 62.7106, 118.247, 231.416", \
+            "22.3963, 25.8953, 32.4197, 43.8806, 68.4053, 121.146, 231.636", \
+            "35.7151, 40.3335, 48.0788, 61.1973, 84.882, 133.368, 238.184", \
+            "59.0424, 65.4624, 75.7959, 92.2653, 119.153, 166.857, 262.945", \
+            "100.658, 109.789, 124.383, 146.535, 180.35, 234.863, 330.452" \
           );
         }
       }
@@ -316,125 +316,52 @@ library (racorr_L_aged_late_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.25064, 10.6423, 15.307, 24.4742, 42.901, 79.9771, 154.063", \
-            "9.87884, 12.2864, 16.9993, 26.253, 44.5482, 81.2867, 154.963", \
-            "13.3136, 15.7018, 20.4242, 29.7445, 48.166, 84.6802, 158.423", \
-            "19.435, 22.4679, 27.4094, 36.733, 55.244, 91.9763, 166.101", \
-            "29.1009, 33.3449, 40.2417, 50.8326, 69.3699, 106.255, 180.248", \
-            "45.1359, 50.8659, 60.4136, 75.3674, 97.609, 134.617, 208.63", \
-            "73.4805, 80.9251, 93.5948, 114.117, 145.477, 191.066, 265.316" \
+            "8.25064, 10.6423, 15.307, 24.4742, 42.901, 79.9772, 154.063", \
+            "9.87936, 12.2867, 16.9995, 26.2531, 44.5483, 81.2867, 154.849", \
+            "13.3136, 15.7019, 20.4242, 29.7446, 48.166, 84.6803, 158.423", \
+            "19.4411, 22.4722, 27.4118, 36.7354, 55.2447, 91.9768, 166.101", \
+            "29.1009, 33.3447, 40.2417, 50.8353, 69.3699, 106.256, 180.248", \
+            "45.1275, 50.8575, 60.43, 75.3982, 97.6211, 134.63, 208.633", \
+            "73.4805, 80.9065, 93.5948, 114.122, 145.477, 191.087, 265.316" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.6728, 15.672, 25.6826, 45.7273, 85.7743, 165.927, 326.077", \
-            "10.8855, 15.7276, 25.6892, 45.7215, 85.7944, 165.884, 326.092", \
-            "12.3905, 16.8453, 26.2493, 45.7935, 85.8147, 165.89, 326.043", \
-            "16.6128, 20.4989, 28.9198, 47.3495, 86.1675, 165.96, 326.094", \
-            "24.0449, 29.0153, 37.0436, 53.5155, 89.9865, 166.928, 326.056", \
-            "33.8145, 41.8608, 53.1428, 70.297, 102.887, 174.752, 328.07", \
-            "54.5543, 59.3265, 76.9772, 101.047, 136.742, 201.351, 344.599" \
+            "10.6728, 15.6724, 25.6826, 45.728, 85.7743, 165.928, 326.077", \
+            "10.8955, 15.7353, 25.69, 45.7225, 85.7944, 165.885, 326.092", \
+            "12.3905, 16.856, 26.2493, 45.795, 85.8147, 165.89, 326.043", \
+            "16.6674, 20.4608, 29.0737, 47.4655, 86.1695, 165.962, 326.094", \
+            "24.0449, 29.0135, 37.0436, 53.7006, 89.9865, 166.933, 326.056", \
+            "34.7772, 42.0721, 53.19, 70.2986, 103.021, 175.03, 328.082", \
+            "54.5543, 60.4286, 76.9772, 101.122, 136.742, 201.52, 344.599" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.27448, 8.19212, 11.9754, 19.5119, 34.5936, 65.0926, 125.951", \
-            "7.28011, 9.18324, 12.9601, 20.4909, 35.5292, 66.5094, 126.951", \
-            "8.90114, 11.0851, 14.9318, 22.4038, 37.4176, 67.5888, 128.616", \
-            "11.1742, 13.9426, 18.5565, 26.4192, 41.2575, 71.229, 131.877", \
-            "13.8993, 17.7543, 23.8696, 33.4909, 49.4244, 78.9766, 139.017", \
-            "16.7908, 22.154, 30.6569, 43.5936, 63.3469, 95.3863, 154.493", \
-            "19.5711, 26.843, 38.5197, 56.4249, 83.1235, 123.103, 187.345" \
+            "6.27448, 8.19178, 11.9754, 19.5169, 34.5936, 65.096, 125.951", \
+            "7.28015, 9.18241, 12.962, 20.5016, 35.548, 66.5403, 126.971", \
+            "8.90114, 11.0857, 14.9318, 22.4028, 37.4176, 67.6172, 128.616", \
+            "11.1776, 13.9512, 18.5639, 26.4245, 41.2564, 71.2658, 131.919", \
+            "13.8993, 17.7535, 23.8696, 33.4982, 49.4244, 78.9738, 139.017", \
+            "16.7856, 22.1492, 30.66, 43.6169, 63.3696, 95.4231, 154.489", \
+            "19.5711, 26.8378, 38.5197, 56.423, 83.1235, 123.138, 187.345" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.60117, 11.6001, 19.6274, 35.6724, 67.8207, 132.126, 260.638", \
-            "8.06397, 11.9386, 19.788, 35.7043, 67.8224, 132.145, 260.622", \
-            "9.67552, 13.1289, 20.6756, 36.2758, 67.9286, 132.131, 260.603", \
-            "12.7876, 16.3946, 23.5881, 38.3254, 69.2331, 132.58, 260.566", \
-            "19.3467, 22.8638, 29.9849, 44.5343, 73.6714, 135.233, 261.33", \
-            "31.0267, 35.3602, 42.7884, 57.411, 86.3243, 144.381, 266.409", \
-            "51.0061, 56.7773, 66.6073, 82.2789, 112.096, 169.979, 284.938" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 8.047623964;
-        racorr_cell_rise_a : 10.15179982;
-        racorr_cell_rise_mu : 0.2272671113;
-        racorr_cell_rise_sigma : 0.0164234113;
-        racorr_rise_transition_t0 : 14.61191434;
-        racorr_rise_transition_a : 1.575876122;
-        racorr_rise_transition_mu : 0.4888560575;
-        racorr_rise_transition_sigma : 0.01645966805;
-        racorr_cell_fall_t0 : -0.01178330409;
-        racorr_cell_fall_a : 17.48505332;
-        racorr_cell_fall_mu : 0.04761483054;
-        racorr_cell_fall_sigma : 0.01289747595;
-        racorr_fall_transition_t0 : 16.92130107;
-        racorr_fall_transition_a : 0.6718103066;
-        racorr_fall_transition_mu : 0.5048945451;
-        racorr_fall_transition_sigma : 0.01015862741;
-        cell_rise (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.33877, 9.86291, 14.6614, 23.9386, 42.4053, 79.4962, 153.589", \
-            "8.87735, 11.3805, 16.2337, 25.6323, 44.0283, 80.8231, 154.581", \
-            "12.24, 14.6995, 19.5209, 28.9916, 47.5474, 84.1676, 157.981", \
-            "17.6872, 21.1121, 26.3946, 35.8214, 54.4973, 91.3574, 165.575", \
-            "26.4173, 31.2045, 38.6808, 49.796, 68.4593, 105.508, 179.633", \
-            "41.1202, 47.5849, 57.9467, 73.6594, 96.503, 133.685, 207.866", \
-            "67.0943, 75.6924, 89.5978, 111.288, 143.608, 189.913, 264.389" \
-          );
-        }
-        rise_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "8.83086, 13.8414, 23.8488, 43.8797, 83.9268, 164.025, 324.084", \
-            "9.06123, 13.8592, 23.8539, 43.863, 83.9148, 164.007, 324.117", \
-            "10.7539, 15.0724, 24.3537, 43.8861, 83.915, 164.001, 324.082", \
-            "15.3659, 19.0025, 27.1891, 45.445, 84.2049, 164.001, 324.121", \
-            "22.2486, 27.5108, 35.6849, 51.7806, 88.0454, 164.896, 324.082", \
-            "31.1592, 39.9843, 51.571, 68.9711, 101.101, 172.837, 326.019", \
-            "51.3754, 56.5951, 75.0266, 99.5752, 135.547, 199.669, 342.635" \
-          );
-        }
-        cell_fall (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.16958, 8.15882, 12.0043, 19.5534, 34.6939, 65.1448, 126.036", \
-            "7.41678, 9.42241, 13.3206, 20.9365, 35.983, 66.2037, 127.001", \
-            "9.52773, 12.011, 15.9798, 23.6657, 38.8185, 68.8493, 129.508", \
-            "12.1894, 15.6018, 20.9398, 29.1126, 44.3559, 74.5743, 135.224", \
-            "15.5627, 20.2258, 27.6163, 38.7628, 55.3804, 85.7417, 146.541", \
-            "19.7475, 26.012, 36.0668, 51.5093, 74.3727, 107.934, 168.752", \
-            "24.7499, 33.1284, 46.6012, 67.6219, 99.3169, 145.606, 213.139" \
-          );
-        }
-        fall_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.58181, 11.5979, 19.6313, 35.6758, 67.8177, 132.124, 260.637", \
-            "8.35516, 11.9591, 19.6668, 35.6844, 67.8085, 132.082, 260.619", \
-            "11.1961, 14.0135, 21.002, 36.2067, 67.8586, 132.065, 260.62", \
-            "14.5652, 18.7387, 25.2149, 39.1759, 69.2214, 132.149, 260.629", \
-            "20.9918, 25.5244, 33.9512, 47.8288, 75.5825, 135.335, 260.909", \
-            "32.6055, 37.9677, 47.3235, 64.5956, 92.9901, 148.402, 267.122", \
-            "53.0564, 60.5188, 72.5479, 91.0956, 126.346, 183.372, 293.571" \
+            "7.60117, 11.5988, 19.6274, 35.6738, 67.8207, 132.122, 260.638", \
+            "8.08943, 11.9352, 19.7875, 35.7034, 67.8175, 132.138, 260.569", \
+            "9.67552, 13.1569, 20.6756, 36.2677, 67.9286, 132.113, 260.603", \
+            "12.7831, 16.4054, 23.572, 38.3299, 69.2042, 132.556, 260.56", \
+            "19.3467, 22.9751, 29.9849, 44.5267, 73.6714, 135.199, 261.33", \
+            "31.079, 35.4366, 43.1158, 57.3369, 86.4576, 144.388, 266.4", \
+            "51.0061, 56.7798, 66.6073, 83.0903, 112.096, 170.147, 284.938" \
           );
         }
       }
@@ -517,56 +444,56 @@ library (racorr_L_aged_late_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.5312, 15.0261, 23.9001, 41.5683, 76.8871, 147.96, 289.949", \
-            "11.8594, 16.3404, 25.245, 42.9357, 78.2478, 148.702, 290.86", \
-            "14.524, 18.9257, 27.7643, 45.461, 80.8265, 151.282, 292.269", \
-            "19.339, 24.2374, 32.9641, 50.4566, 85.7029, 156.213, 297.178", \
-            "26.9845, 33.2193, 43.4721, 61.0293, 95.8384, 166.14, 307.293", \
-            "39.6417, 47.7143, 60.8375, 81.8462, 117.171, 186.514, 326.955", \
-            "61.9876, 72.3941, 89.2981, 116.223, 158.895, 229.492, 368.028", \
-            "101.938, 115.669, 137.737, 172.55, 227.182, 312.748, 454.163" \
+            "10.5312, 15.0274, 23.9001, 41.5749, 76.8871, 147.962, 289.949", \
+            "11.8619, 16.3461, 25.257, 42.963, 78.2622, 148.74, 290.855", \
+            "14.524, 18.924, 27.7643, 45.4747, 80.8265, 151.307, 292.269", \
+            "19.3554, 24.2511, 32.9654, 50.4714, 85.7424, 156.326, 297.33", \
+            "26.9845, 33.2252, 43.4721, 61.0272, 95.8384, 166.209, 307.293", \
+            "39.6355, 47.7128, 60.866, 81.9273, 117.175, 186.566, 327.108", \
+            "61.9876, 72.3933, 89.2981, 116.254, 158.895, 229.495, 368.028", \
+            "101.938, 115.682, 137.737, 172.539, 227.182, 312.895, 454.163" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.0973, 24.4274, 43.1, 80.4427, 155.129, 304.529, 603.291", \
-            "15.1784, 24.4365, 43.104, 80.4456, 155.138, 304.522, 603.316", \
-            "16.1847, 25.0789, 43.293, 80.4496, 155.145, 304.506, 603.316", \
-            "19.2156, 27.4811, 44.9801, 81.1536, 155.148, 304.52, 603.307", \
-            "25.472, 34.157, 50.389, 84.9129, 156.854, 304.582, 603.267", \
-            "37.2635, 45.9891, 63.9589, 96.4138, 164.803, 308.352, 603.615", \
-            "61.091, 67.8232, 87.6917, 123.327, 188.094, 324.708, 611.272", \
-            "102.203, 114.314, 135.332, 166.767, 241.114, 371.392, 644.484" \
+            "15.0973, 24.4282, 43.1, 80.4464, 155.129, 304.529, 603.291", \
+            "15.1773, 24.434, 43.0963, 80.4386, 155.141, 304.52, 603.323", \
+            "16.1847, 25.0793, 43.293, 80.4374, 155.145, 304.508, 603.316", \
+            "19.2894, 27.5006, 44.9885, 81.1464, 155.139, 304.505, 603.302", \
+            "25.472, 34.1562, 50.389, 84.9206, 156.854, 304.552, 603.267", \
+            "38.4325, 46.2794, 64.0042, 96.5069, 164.852, 308.39, 603.581", \
+            "61.091, 71.0731, 87.6917, 123.417, 188.094, 324.803, 611.272", \
+            "102.203, 114.285, 135.332, 167.689, 241.114, 371.706, 644.484" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.99209, 13.7605, 21.1486, 35.7876, 65.1599, 124.299, 242.465", \
-            "11.492, 15.293, 22.7432, 37.4555, 66.6654, 125.39, 243.602", \
-            "14.5951, 18.4097, 25.9046, 40.7098, 70.0719, 128.461, 245.877", \
-            "20.3815, 24.7483, 32.276, 47.1348, 76.6386, 135.295, 252.032", \
-            "28.9829, 35.1317, 44.7599, 60.0142, 89.5861, 148.481, 265.718", \
-            "41.7851, 50.401, 64.0289, 84.4953, 115.489, 174.488, 292.147", \
-            "61.7322, 73.5245, 92.4842, 121.42, 163.794, 226.422, 344.251", \
-            "94.4114, 110.236, 135.92, 176.017, 235.957, 322.275, 448.282" \
+            "9.99209, 13.7605, 21.1486, 35.7877, 65.1599, 124.299, 242.465", \
+            "11.4923, 15.2931, 22.7432, 37.4555, 66.6654, 125.39, 243.602", \
+            "14.5951, 18.4098, 25.9046, 40.7098, 70.0719, 128.461, 245.877", \
+            "20.3855, 24.7512, 32.2772, 47.1358, 76.6388, 135.295, 252.032", \
+            "28.9829, 35.1332, 44.7599, 60.0157, 89.5861, 148.481, 265.718", \
+            "41.7832, 50.4046, 64.0478, 84.5161, 115.494, 174.493, 292.148", \
+            "61.7322, 73.4979, 92.4842, 121.441, 163.794, 226.431, 344.251", \
+            "94.4114, 110.191, 135.92, 176.004, 235.957, 322.328, 448.282" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.1418, 20.5313, 35.3289, 64.9039, 124.068, 242.364, 478.902", \
-            "13.2468, 20.5338, 35.3263, 64.9158, 124.077, 242.329, 478.952", \
-            "14.5017, 21.3014, 35.524, 64.9158, 124.071, 242.367, 478.91", \
-            "18.5898, 24.5063, 37.5857, 65.6494, 124.086, 242.347, 478.84", \
-            "26.3264, 33.1778, 44.8795, 70.5261, 126.08, 242.388, 478.967", \
-            "38.7279, 46.7894, 61.6613, 86.122, 136.386, 246.712, 478.967", \
-            "65.79, 75.3236, 91.1446, 118.636, 167.587, 268.249, 488.535", \
-            "111.226, 124.341, 144.947, 167.277, 234.162, 331.244, 533.176" \
+            "13.1418, 20.5319, 35.3289, 64.9045, 124.068, 242.364, 478.902", \
+            "13.2719, 20.5534, 35.3266, 64.9172, 124.076, 242.329, 478.952", \
+            "14.5017, 21.3382, 35.524, 64.9176, 124.071, 242.367, 478.91", \
+            "18.6569, 24.4944, 37.7703, 65.7615, 124.086, 242.348, 478.84", \
+            "26.3264, 33.1756, 44.8795, 70.8307, 126.08, 242.39, 478.967", \
+            "40.4342, 47.0199, 62.6751, 86.1373, 136.848, 247.125, 478.969", \
+            "65.79, 76.2314, 91.1446, 120.815, 167.587, 269.089, 488.535", \
+            "111.226, 124.34, 144.947, 177.131, 234.162, 330.597, 533.176" \
           );
         }
       }
@@ -639,52 +566,52 @@ library (racorr_L_aged_late_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.8763, 18.3994, 23.1013, 32.2589, 50.7171, 87.9409, 162.149", \
-            "17.3272, 19.8336, 24.4986, 33.617, 51.9632, 88.9602, 163.009", \
-            "20.3266, 22.7902, 27.4046, 36.4591, 54.6651, 91.1086, 164.843", \
-            "25.9238, 28.352, 32.8391, 41.5882, 59.3011, 95.3882, 168.812", \
-            "34.2726, 36.7785, 41.2521, 49.8198, 66.9918, 102.307, 175.032", \
-            "46.4139, 49.104, 53.6796, 62.044, 78.7535, 112.938, 183.323", \
-            "64.3686, 67.4389, 72.3876, 80.8714, 97.1991, 130.295, 198.206" \
+            "15.8763, 18.4038, 23.1013, 32.2607, 50.7171, 87.9541, 162.149", \
+            "17.3247, 19.8338, 24.5014, 33.6334, 51.9964, 89.0206, 163.026", \
+            "20.3266, 22.7921, 27.4046, 36.4553, 54.6651, 91.1512, 164.843", \
+            "25.9314, 28.3645, 32.844, 41.5832, 59.3239, 95.5433, 169.004", \
+            "34.2726, 36.7808, 41.2521, 49.8256, 66.9918, 102.305, 175.032", \
+            "46.4141, 49.1115, 53.6849, 62.0898, 78.7763, 112.947, 183.384", \
+            "64.3686, 67.4411, 72.3876, 80.886, 97.1991, 130.3, 198.206" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.87334, 14.647, 24.367, 44.0861, 83.8694, 163.659, 323.414", \
-            "9.90385, 14.6652, 24.3866, 44.1034, 83.8578, 163.698, 323.451", \
-            "9.96502, 14.7305, 24.4211, 44.114, 83.862, 163.703, 323.458", \
-            "10.6621, 15.2956, 24.8629, 44.3825, 83.9822, 163.75, 323.472", \
-            "11.7003, 16.1708, 25.6187, 44.9756, 84.4402, 164.012, 323.443", \
-            "13.8285, 17.8623, 26.8298, 45.8252, 85.0987, 164.475, 323.857", \
-            "17.739, 21.2911, 29.4333, 47.7844, 86.4125, 165.493, 324.348" \
+            "9.87334, 14.6474, 24.367, 44.0857, 83.8694, 163.659, 323.414", \
+            "9.90458, 14.6596, 24.3856, 44.1016, 83.8566, 163.698, 323.451", \
+            "9.96502, 14.7301, 24.4211, 44.1146, 83.862, 163.703, 323.458", \
+            "10.7027, 15.3184, 24.859, 44.3788, 83.9829, 163.749, 323.471", \
+            "11.7003, 16.2025, 25.6187, 44.9685, 84.4402, 164.011, 323.443", \
+            "13.8024, 17.83, 26.8403, 45.8634, 85.1423, 164.475, 323.86", \
+            "17.739, 21.2843, 29.4333, 47.8545, 86.4125, 165.499, 324.348" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "17.1467, 19.339, 23.097, 29.9126, 43.5137, 71.407, 127.242", \
-            "18.7555, 20.948, 24.7126, 31.5356, 44.9999, 72.6863, 128.074", \
-            "22.2066, 24.3957, 28.1696, 35.0429, 48.5759, 75.8229, 130.856", \
-            "29.2575, 31.4371, 35.1855, 41.9628, 55.1633, 81.8198, 136.524", \
-            "41.3204, 43.6757, 47.5885, 54.4077, 67.4134, 93.6838, 147.753", \
-            "60.5373, 63.1804, 67.4241, 74.458, 87.4215, 113.154, 165.668", \
-            "93.3574, 96.3611, 101.131, 108.676, 121.763, 147.037, 198.144" \
+            "17.1467, 19.347, 23.097, 29.9206, 43.5137, 71.4221, 127.242", \
+            "18.7524, 20.9494, 24.7075, 31.5364, 45.0093, 72.7341, 128.112", \
+            "22.2066, 24.4002, 28.1696, 35.0487, 48.5759, 75.8407, 130.856", \
+            "29.2679, 31.45, 35.1957, 41.9764, 55.18, 81.8852, 136.658", \
+            "41.3204, 43.6764, 47.5885, 54.4123, 67.4134, 93.6604, 147.753", \
+            "60.5378, 63.186, 67.4352, 74.4979, 87.4508, 113.21, 165.697", \
+            "93.3574, 96.3615, 101.131, 108.685, 121.763, 147.041, 198.144" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.52383, 11.7828, 18.4633, 32.164, 59.9915, 116.118, 228.93", \
-            "8.53325, 11.7747, 18.4737, 32.1853, 60.0091, 116.204, 228.887", \
-            "8.56855, 11.8145, 18.5109, 32.1805, 59.978, 116.198, 228.968", \
-            "8.8886, 12.1615, 18.82, 32.3752, 60.1549, 116.273, 228.985", \
-            "10.715, 13.7177, 20.1707, 33.374, 60.8158, 116.703, 229.042", \
-            "13.8934, 16.678, 22.3289, 34.8624, 61.9677, 117.374, 229.418", \
-            "18.7605, 21.6439, 27.0142, 37.9298, 63.7389, 118.766, 230.083" \
+            "8.52383, 11.7832, 18.4633, 32.1779, 59.9915, 116.117, 228.93", \
+            "8.53208, 11.7677, 18.4745, 32.1887, 59.9991, 116.202, 228.888", \
+            "8.56855, 11.8128, 18.5109, 32.1882, 59.978, 116.202, 228.968", \
+            "9.0244, 12.3037, 18.8795, 32.3715, 60.1559, 116.273, 228.984", \
+            "10.715, 13.6763, 20.1707, 33.4106, 60.8158, 116.702, 229.042", \
+            "13.91, 16.7001, 22.2554, 34.9436, 61.9704, 117.398, 229.422", \
+            "18.7605, 21.6982, 27.0142, 37.8131, 63.7389, 118.758, 230.083" \
           );
         }
       }

@@ -36,7 +36,13 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_7x7_1) {
+  lu_table_template (delay_template_8x7_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (delay_template_7x7_2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -107,56 +113,117 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.2523, 15.3271, 23.2197, 38.6863, 69.4344, 130.995, 254.017", \
-            "12.2072, 16.2674, 24.2117, 39.7689, 70.4869, 132.191, 256.162", \
-            "14.6599, 18.6083, 26.4823, 42.0868, 72.9364, 134.865, 259.438", \
-            "19.1631, 23.7625, 31.5623, 47.027, 77.9, 139.698, 262.896", \
-            "25.8952, 31.7253, 41.5112, 57.5413, 88.1438, 149.516, 272.003", \
-            "36.6187, 44.0189, 56.556, 76.9985, 109.542, 170.443, 292.82", \
-            "54.4195, 63.9107, 79.879, 106.02, 147.823, 213.569, 335.027", \
-            "84.7814, 97.1984, 117.816, 151.232, 204.889, 289.593, 421.434" \
+            "11.2523, 15.3289, 23.2197, 38.6728, 69.4344, 130.975, 254.017", \
+            "12.2081, 16.265, 24.2078, 39.762, 70.4758, 131.847, 254.86", \
+            "14.6599, 18.6072, 26.4823, 42.0893, 72.9364, 134.165, 259.438", \
+            "19.1556, 23.7474, 31.56, 47.0213, 77.8918, 139.29, 261.529", \
+            "25.8952, 31.7242, 41.5112, 57.5429, 88.1438, 149.553, 272.003", \
+            "36.6279, 44.0356, 56.5714, 76.972, 109.52, 170.418, 292.831", \
+            "54.4195, 63.9193, 79.879, 106.05, 147.823, 213.489, 335.027", \
+            "84.7814, 97.1793, 117.816, 151.268, 204.889, 289.496, 421.434" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "18.7376, 27.0647, 43.7162, 77.0128, 143.634, 276.872, 543.354", \
-            "18.765, 27.0288, 43.7103, 77.0341, 143.667, 276.893, 543.251", \
-            "20.3442, 28.0212, 43.9883, 77.0382, 143.688, 276.905, 543.197", \
-            "24.3855, 31.6001, 46.6686, 78.178, 143.655, 276.92, 543.334", \
-            "31.426, 39.8205, 54.0551, 83.9628, 146.64, 277.166, 543.452", \
-            "40.842, 51.0456, 68.9884, 98.886, 158.516, 283.436, 544.218", \
-            "57.405, 69.4474, 90.6178, 126.961, 188.192, 307.72, 557.507", \
-            "86.0854, 101.035, 126.499, 169.844, 243.214, 367.171, 606.11" \
+            "18.7376, 27.0647, 43.7162, 77.042, 143.634, 276.893, 543.354", \
+            "18.7578, 27.0343, 43.7201, 77.0153, 143.651, 276.868, 543.466", \
+            "20.3442, 28.0163, 43.9883, 77.0078, 143.688, 276.884, 543.197", \
+            "24.3683, 31.5761, 46.6395, 78.2021, 143.715, 276.882, 543.354", \
+            "31.426, 39.7831, 54.0551, 83.9477, 146.64, 277.111, 543.452", \
+            "40.871, 51.0135, 68.9261, 98.793, 158.539, 283.552, 544.03", \
+            "57.405, 69.529, 90.6178, 126.951, 188.192, 307.711, 557.507", \
+            "86.0854, 100.829, 126.499, 170.056, 243.214, 367.005, 606.11" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.68766, 7.29352, 10.3912, 16.4907, 28.709, 53.2884, 102.464", \
-            "6.88043, 8.50805, 11.6578, 17.7948, 29.9177, 54.4003, 103.81", \
-            "8.60803, 10.7457, 14.1343, 20.3473, 32.5439, 56.9602, 106.284", \
-            "10.4873, 13.453, 18.1641, 25.372, 37.6788, 62.1921, 110.793", \
-            "12.2143, 16.2992, 22.8443, 32.8317, 47.715, 72.4011, 121.007", \
-            "12.8381, 18.4859, 27.5431, 41.4458, 62.1126, 92.4736, 141.815", \
-            "10.1569, 17.9761, 30.5305, 49.8138, 78.5864, 120.638, 181.736", \
-            "-0.56083, 10.2188, 27.5453, 54.2667, 94.2196, 152.746, 237.648" \
+            "5.68766, 7.2919, 10.3912, 16.4837, 28.709, 53.2722, 102.464", \
+            "6.88395, 8.50676, 11.6524, 17.7883, 29.9034, 54.3074, 103.41", \
+            "8.60803, 10.7398, 14.1343, 20.3471, 32.5439, 56.7122, 106.284", \
+            "10.4934, 13.4503, 18.1517, 25.3499, 37.7055, 62.0421, 110.312", \
+            "12.2143, 16.3026, 22.8443, 32.8333, 47.715, 72.4109, 121.007", \
+            "12.8423, 18.4931, 27.5533, 41.4623, 62.1818, 92.3966, 141.781", \
+            "10.1569, 17.9935, 30.5305, 49.8337, 78.5864, 120.634, 181.736", \
+            "-0.56083, 10.1558, 27.5453, 54.2816, 94.2196, 152.801, 237.648" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.44309, 9.63312, 16.0474, 28.8663, 54.5197, 105.821, 208.305", \
-            "7.16218, 10.1011, 16.2336, 28.8522, 54.518, 105.722, 208.104", \
-            "9.44755, 12.0369, 17.6987, 29.7245, 54.6971, 105.629, 207.783", \
-            "13.4316, 16.6617, 22.0944, 33.0793, 56.7913, 106.406, 207.895", \
-            "20.0151, 24.0349, 30.8713, 42.3336, 64.0294, 110.917, 209.866", \
-            "31.1573, 36.4655, 45.2034, 59.5012, 82.8633, 126.173, 219.307", \
-            "49.8621, 57.2985, 69.0336, 87.4497, 116.627, 163.92, 250.394", \
-            "81.1523, 92.0088, 108.774, 133.956, 171.973, 231.212, 325.824" \
+            "6.44309, 9.64507, 16.0474, 28.8702, 54.5197, 105.705, 208.305", \
+            "7.15362, 10.1072, 16.2415, 28.8796, 54.5186, 105.807, 208.189", \
+            "9.44755, 12.0308, 17.6987, 29.6963, 54.6971, 105.818, 207.783", \
+            "13.4219, 16.6091, 22.0893, 33.1134, 56.7213, 106.395, 208.418", \
+            "20.0151, 24.0338, 30.8713, 42.3185, 64.0294, 110.893, 209.866", \
+            "31.0791, 36.4254, 45.157, 59.4564, 82.5837, 126.186, 219.368", \
+            "49.8621, 57.1898, 69.0336, 87.4372, 116.627, 163.819, 250.394", \
+            "81.1523, 91.8465, 108.774, 133.949, 171.973, 231.053, 325.824" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "12.4541, 16.4279, 24.2316, 39.6435, 70.3717, 131.936, 254.999", \
+            "13.4462, 17.4487, 25.3067, 40.7948, 71.4861, 132.813, 255.899", \
+            "15.464, 19.4297, 27.2931, 42.8612, 73.6965, 134.963, 259.655", \
+            "18.909, 23.4589, 31.4406, 46.9682, 77.8759, 139.358, 261.732", \
+            "24.5298, 29.9103, 39.3109, 55.6083, 86.3985, 147.947, 270.6", \
+            "34.0067, 40.6841, 52.0966, 71.32, 104.076, 165.333, 288.025", \
+            "49.9048, 58.464, 72.8748, 96.5673, 135.539, 201.133, 323.348", \
+            "76.6378, 87.9524, 106.725, 137.005, 185.506, 264.085, 395.351" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "18.7349, 27.0522, 43.7042, 77.0044, 143.678, 276.869, 543.376", \
+            "18.8003, 27.0652, 43.7168, 77.0358, 143.702, 276.892, 543.407", \
+            "19.9413, 27.8569, 44.0053, 77.0239, 143.643, 276.911, 543.187", \
+            "23.1745, 30.5642, 46.0538, 78.1328, 143.776, 276.877, 543.368", \
+            "29.8666, 37.7582, 51.9952, 82.526, 146.229, 277.276, 543.385", \
+            "39.964, 48.8062, 65.1283, 94.7449, 155.502, 282.482, 544.529", \
+            "56.9262, 67.3742, 85.8876, 119.548, 180.133, 301.321, 554.818", \
+            "85.3625, 98.3186, 120.585, 159.568, 228.238, 350.128, 593.143" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.21517, 7.79885, 10.8817, 16.9787, 29.2071, 53.8083, 103.044", \
+            "7.41978, 9.02722, 12.155, 18.2788, 30.3923, 54.8078, 103.972", \
+            "9.43939, 11.3871, 14.6571, 20.8499, 33.0332, 57.2085, 107.151", \
+            "11.8329, 14.5247, 18.9309, 25.9017, 38.2204, 62.5593, 110.851", \
+            "14.3246, 18.028, 24.1332, 33.7238, 48.3005, 72.9578, 121.565", \
+            "16.2223, 21.2719, 29.6983, 42.9587, 63.097, 93.0306, 142.377", \
+            "15.791, 22.6969, 34.2132, 52.4623, 80.3248, 121.711, 182.43", \
+            "9.28116, 18.6991, 34.3794, 59.3397, 97.6536, 154.879, 238.875" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.5982, 10.7776, 17.2065, 30.0667, 55.8205, 107.285, 210.258", \
+            "8.2728, 11.2714, 17.4389, 30.0767, 55.7766, 107.323, 210.165", \
+            "10.431, 13.14, 18.8799, 30.9464, 56.0154, 107.272, 210.068", \
+            "14.6933, 17.8019, 23.2197, 34.3483, 58.0903, 107.932, 210.259", \
+            "21.6351, 25.4732, 32.1585, 43.5083, 65.4032, 112.458, 211.825", \
+            "33.2474, 38.2863, 46.964, 60.8222, 84.077, 127.702, 221.235", \
+            "52.8275, 59.8912, 71.1746, 89.1614, 118.16, 165.265, 252.342", \
+            "86.2652, 96.2101, 112.068, 136.511, 173.771, 232.565, 327.494" \
           );
         }
       }
@@ -168,56 +235,56 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.7957, 16.7844, 24.5961, 40.0208, 70.6824, 132.349, 255.445", \
-            "13.747, 17.7603, 25.6363, 41.1375, 71.8404, 132.608, 254.845", \
-            "15.481, 19.4615, 27.3459, 42.953, 73.8195, 134.296, 256.263", \
-            "18.241, 22.6051, 30.5778, 46.1476, 77.1207, 138.284, 259.559", \
-            "22.5806, 27.5137, 36.4433, 52.6802, 83.5057, 145.151, 268.06", \
-            "29.9496, 35.8607, 46.1966, 64.3968, 96.9402, 158.291, 281.106", \
-            "42.4981, 50.0498, 62.7777, 84.0748, 120.674, 185.7, 307.898", \
-            "63.3142, 73.29, 89.8251, 116.578, 160.072, 233.474, 363.202" \
+            "12.7957, 16.792, 24.5961, 40.0196, 70.6824, 132.353, 255.445", \
+            "13.7478, 17.7568, 25.6482, 41.1517, 71.8349, 133.008, 256.19", \
+            "15.481, 19.4603, 27.3459, 42.9497, 73.8195, 135.071, 256.263", \
+            "18.2141, 22.5868, 30.5835, 46.1566, 77.1306, 138.71, 261.087", \
+            "22.5806, 27.4793, 36.4433, 52.6717, 83.5057, 145.138, 268.06", \
+            "29.9049, 35.8576, 46.2275, 64.4018, 96.9295, 158.243, 281.164", \
+            "42.4981, 50.0469, 62.7777, 84.1026, 120.674, 185.611, 307.898", \
+            "63.3142, 73.277, 89.8251, 116.574, 160.072, 233.506, 363.202" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "18.7444, 27.062, 43.7153, 77.0517, 143.699, 276.971, 543.385", \
-            "18.7769, 27.0641, 43.7181, 77.029, 143.667, 276.941, 543.434", \
-            "19.5085, 27.5596, 43.8934, 77.0249, 143.64, 276.911, 543.432", \
-            "21.7987, 29.4497, 45.3517, 77.8331, 143.74, 276.917, 543.427", \
-            "27.3448, 35.0777, 49.9042, 81.1461, 145.768, 277.271, 543.354", \
-            "37.6083, 45.6399, 61.2663, 91.2624, 153.075, 281.697, 544.453", \
-            "55.2984, 64.2653, 81.1484, 113.065, 173.6, 296.725, 553.364", \
-            "85.3819, 96.0965, 115.743, 150.928, 215.798, 337.989, 583.985" \
+            "18.7444, 27.0543, 43.7153, 77.0131, 143.699, 276.877, 543.385", \
+            "18.7728, 27.0757, 43.6949, 77.0369, 143.679, 276.902, 543.392", \
+            "19.5085, 27.5618, 43.8934, 77.0329, 143.64, 276.919, 543.432", \
+            "21.8351, 29.4756, 45.3644, 77.8148, 143.729, 276.844, 543.346", \
+            "27.3448, 35.1534, 49.9042, 81.1759, 145.768, 277.473, 543.354", \
+            "37.709, 45.645, 61.2098, 91.1136, 153.014, 281.65, 544.376", \
+            "55.2984, 64.2001, 81.1484, 112.996, 173.6, 296.71, 553.364", \
+            "85.3819, 96.2051, 115.743, 150.999, 215.798, 337.619, 583.985" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.52144, 8.17151, 11.3324, 17.4971, 29.7801, 54.4389, 103.709", \
-            "7.74268, 9.4064, 12.6045, 18.787, 30.9504, 55.5158, 105.142", \
-            "9.97627, 11.8687, 15.123, 21.3677, 33.6012, 58.1439, 107.699", \
-            "12.7799, 15.3463, 19.6239, 26.4529, 38.7886, 63.3474, 112.128", \
-            "15.9074, 19.398, 25.2576, 34.5753, 48.9384, 73.5559, 122.195", \
-            "18.8726, 23.5764, 31.5397, 44.3528, 64.1159, 93.8202, 143.058", \
-            "20.5647, 26.8559, 37.5475, 54.9259, 82.0546, 122.868, 183.203", \
-            "18.2712, 26.7006, 41.0316, 64.3546, 101.074, 157, 240.194" \
+            "6.52144, 8.17054, 11.3324, 17.4971, 29.7801, 54.4484, 103.709", \
+            "7.74414, 9.40669, 12.6024, 18.7903, 30.9572, 55.404, 104.609", \
+            "9.97627, 11.8626, 15.123, 21.3731, 33.6012, 57.8053, 107.699", \
+            "12.7806, 15.3452, 19.6057, 26.4535, 38.7988, 63.1674, 111.463", \
+            "15.9074, 19.406, 25.2576, 34.5747, 48.9384, 73.5871, 122.195", \
+            "18.8989, 23.5931, 31.5666, 44.3657, 64.1015, 93.7429, 143.044", \
+            "20.5647, 26.7777, 37.5475, 54.9604, 82.0546, 122.86, 183.203", \
+            "18.2712, 26.6682, 41.0316, 64.3972, 101.074, 157.062, 240.194" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.80337, 11.9716, 18.3849, 31.2206, 56.8806, 108.322, 211.393", \
-            "9.45214, 12.4677, 18.6136, 31.1974, 56.8793, 108.332, 211.496", \
-            "11.5346, 14.2763, 20.0353, 32.0671, 57.1221, 108.42, 211.28", \
-            "15.99, 18.9928, 24.3274, 35.4803, 59.1845, 109.06, 211.498", \
-            "23.2733, 26.9717, 33.4574, 44.6295, 66.5741, 113.72, 212.966", \
-            "35.4846, 40.271, 48.4521, 62.2174, 85.2151, 128.808, 222.662", \
-            "56.2602, 62.7121, 73.5144, 91.0216, 119.548, 166.3, 253.471", \
-            "92.5991, 101.677, 116.363, 139.489, 175.986, 234.208, 328.538" \
+            "8.80337, 11.9594, 18.3849, 31.2065, 56.8806, 108.414, 211.393", \
+            "9.43856, 12.4525, 18.6206, 31.2498, 56.9278, 108.408, 211.331", \
+            "11.5346, 14.2828, 20.0353, 32.12, 57.1221, 108.334, 211.28", \
+            "15.9919, 18.9776, 24.3357, 35.5077, 59.2436, 109.094, 211.327", \
+            "23.2733, 26.9852, 33.4574, 44.6253, 66.5741, 113.58, 212.966", \
+            "35.4702, 40.3182, 48.5237, 62.2002, 85.2668, 128.771, 222.362", \
+            "56.2602, 62.9812, 73.5144, 91.0313, 119.548, 166.319, 253.471", \
+            "92.5991, 101.515, 116.363, 139.588, 175.986, 233.997, 328.538" \
           );
         }
       }
@@ -274,6 +341,67 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "6.16071, 8.92855, 14.2931, 24.8535, 46.0399, 88.6819, 173.939", \
+            "7.624, 10.377, 15.7885, 26.4225, 47.4689, 89.8041, 175.04", \
+            "10.375, 13.403, 18.8033, 29.5033, 50.6786, 92.7103, 177.323", \
+            "14.4043, 18.5957, 24.9312, 35.6603, 56.9421, 99.1975, 183.159", \
+            "20.4583, 26.2121, 34.9857, 47.9604, 69.3754, 111.816, 196.216", \
+            "29.9212, 37.7103, 49.7513, 67.7335, 93.9927, 136.785, 221.541", \
+            "45.3143, 55.8138, 72.102, 96.7575, 133.213, 186.056, 271.637", \
+            "71.2892, 85.4779, 107.449, 140.819, 190.798, 264.153, 370.178" \
+          );
+        }
+        rise_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.1939, 14.0637, 25.8506, 49.4147, 96.5309, 190.836, 379.337", \
+            "8.87247, 14.3556, 25.8728, 49.4093, 96.5453, 190.802, 379.409", \
+            "10.9726, 15.9687, 26.7813, 49.5778, 96.5599, 190.78, 379.365", \
+            "15.4496, 20.3454, 30.2389, 51.6847, 97.075, 190.86, 379.336", \
+            "21.9622, 28.6686, 39.0767, 58.7878, 101.516, 192.118, 379.402", \
+            "32.076, 41.052, 55.0542, 76.4148, 115.889, 201.162, 382.025", \
+            "48.488, 60.4175, 79.1343, 107.793, 151.137, 230.216, 400.592", \
+            "75.8874, 91.8328, 116.924, 155.246, 213.324, 300.505, 458.851" \
+          );
+        }
+        cell_fall (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "4.99181, 7.09318, 11.188, 19.2878, 35.5714, 68.3229, 133.873", \
+            "6.18154, 8.31638, 12.451, 20.59, 36.7523, 69.3035, 135.138", \
+            "7.72618, 10.5726, 14.9568, 23.1639, 39.4019, 71.6955, 136.766", \
+            "9.44568, 13.3827, 19.3193, 28.2359, 44.5929, 77.0231, 141.581", \
+            "10.9906, 16.4106, 24.6423, 36.7973, 54.7923, 87.4288, 152.245", \
+            "11.4897, 18.9047, 30.2598, 47.1387, 71.7465, 107.886, 173.09", \
+            "8.94016, 19.0705, 34.6326, 57.9143, 92.1106, 141.626, 214.084", \
+            "-0.969786, 12.8226, 34.0901, 66.0093, 113.193, 182.037, 281.366" \
+          );
+        }
+        fall_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "6.09328, 10.2293, 18.7733, 35.8721, 70.0968, 138.559, 275.397", \
+            "7.0304, 10.8638, 19.0067, 35.8766, 70.1265, 138.525, 275.48", \
+            "9.50619, 12.9474, 20.4767, 36.599, 70.1462, 138.58, 275.394", \
+            "13.3728, 17.684, 24.8363, 39.7777, 71.807, 138.785, 275.429", \
+            "19.6561, 25.1771, 34.0419, 48.639, 78.3844, 142.154, 276.051", \
+            "29.9979, 37.2958, 48.7206, 66.779, 96.3301, 155.687, 283.065", \
+            "47.1789, 57.1513, 72.4996, 95.8076, 132.367, 191.507, 309.941", \
+            "76.1961, 90.28, 111.415, 142.723, 189.972, 263.427, 382.282" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -325,56 +453,113 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.16669, 9.22859, 13.2517, 21.261, 37.3054, 69.344, 133", \
-            "8.62128, 10.6927, 14.7563, 22.7907, 38.6916, 70.3634, 133.909", \
-            "11.589, 13.7383, 17.8007, 25.8324, 41.7124, 73.215, 136.855", \
-            "16.2141, 19.1408, 23.9478, 32.0314, 47.9825, 79.6551, 143.727", \
-            "23.3119, 27.2471, 33.7846, 44.1088, 60.5007, 92.3018, 156.094", \
-            "34.7054, 39.9371, 48.7255, 62.7942, 84.3052, 117.464, 181.175", \
-            "53.9237, 60.873, 72.5152, 91.288, 120.56, 164.609, 231.337" \
+            "7.16669, 9.23111, 13.2517, 21.1742, 37.3054, 69.0666, 133", \
+            "8.62393, 10.6956, 14.756, 22.7405, 38.5157, 70.2425, 135.21", \
+            "11.589, 13.7406, 17.8007, 25.8339, 41.7124, 73.2083, 136.855", \
+            "16.2138, 19.1309, 23.9251, 32.03, 47.9963, 79.6769, 143.717", \
+            "23.3119, 27.2529, 33.7846, 44.0732, 60.5007, 92.3064, 156.094", \
+            "34.711, 39.9514, 48.7298, 62.779, 84.2336, 117.434, 181.176", \
+            "53.9237, 60.8694, 72.5152, 91.3035, 120.56, 164.472, 231.337" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.41864, 13.8271, 22.6741, 40.3709, 75.7536, 146.457, 287.88", \
-            "9.92684, 14.1026, 22.7098, 40.3539, 75.7544, 146.489, 287.814", \
-            "11.8111, 15.6505, 23.7735, 40.7331, 75.7261, 146.481, 287.849", \
-            "16.2276, 19.8843, 27.3306, 43.225, 76.7775, 146.472, 287.844", \
-            "22.9706, 27.9057, 36.0637, 50.7094, 82.1794, 148.976, 287.985", \
-            "33.3425, 39.9841, 50.8564, 68.2249, 97.6489, 160.214, 292.936", \
-            "50.2355, 58.8832, 73.3667, 96.4382, 132.154, 191.326, 315.606" \
+            "9.41864, 13.8262, 22.6741, 40.3673, 75.7536, 146.455, 287.88", \
+            "9.93156, 14.1151, 22.7226, 40.359, 75.7543, 146.494, 287.94", \
+            "11.8111, 15.657, 23.7735, 40.7568, 75.7261, 146.501, 287.849", \
+            "16.2707, 19.8967, 27.3316, 43.1348, 76.8458, 146.543, 287.888", \
+            "22.9706, 27.9043, 36.0637, 50.7289, 82.1794, 149.048, 287.985", \
+            "33.4602, 39.9887, 50.9047, 68.1736, 97.6604, 160.149, 292.845", \
+            "50.2355, 58.8554, 73.3667, 96.4167, 132.154, 191.432, 315.606" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.74871, 7.51943, 10.9814, 17.8608, 31.5883, 59.344, 114.699", \
-            "6.49012, 8.29457, 11.8068, 18.7303, 32.4588, 59.9432, 115.78", \
-            "7.34942, 9.50946, 13.3086, 20.2936, 34.109, 61.5761, 116.836", \
-            "8.24295, 10.9687, 15.5198, 23.2776, 37.2315, 64.849, 120.096", \
-            "8.43361, 12.1435, 18.081, 27.5322, 43.1871, 71.1793, 126.54", \
-            "6.56641, 11.6514, 19.762, 32.2699, 51.5878, 83.0931, 139.031", \
-            "-0.0617067, 6.83031, 17.9262, 34.9831, 60.6634, 99.7288, 162.768" \
+            "5.74871, 7.51867, 10.9814, 17.8694, 31.5883, 59.3421, 114.699", \
+            "6.48771, 8.29041, 11.808, 18.7307, 32.4607, 59.9425, 114.8", \
+            "7.34942, 9.50567, 13.3086, 20.2926, 34.109, 61.5815, 116.836", \
+            "8.24358, 10.9659, 15.5135, 23.2662, 37.2804, 64.8469, 120.048", \
+            "8.43361, 12.1395, 18.081, 27.5279, 43.1871, 71.1468, 126.54", \
+            "6.57663, 11.659, 19.7818, 32.2629, 51.5789, 83.0699, 138.983", \
+            "-0.0617067, 6.8409, 17.9262, 35.0262, 60.6634, 99.717, 162.768" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.24183, 10.9826, 18.5081, 33.5932, 63.7156, 124.021, 244.627", \
-            "7.80347, 11.3988, 18.7202, 33.5624, 63.6205, 123.954, 244.645", \
-            "9.53225, 12.7489, 19.7488, 34.231, 63.7818, 123.848, 244.641", \
-            "12.5745, 16.1843, 22.931, 36.553, 65.313, 124.543, 244.66", \
-            "18.4213, 22.3779, 29.6727, 43.3721, 70.418, 127.755, 245.669", \
-            "28.96, 33.5904, 41.7947, 56.6792, 84.2649, 138.132, 251.801", \
-            "46.2809, 52.3978, 62.9548, 80.4595, 110.749, 165.619, 272.67" \
+            "7.24183, 10.9722, 18.5081, 33.5533, 63.7156, 124.059, 244.627", \
+            "7.79584, 11.3895, 18.74, 33.5829, 63.7121, 124.037, 244.614", \
+            "9.53225, 12.7658, 19.7488, 34.2872, 63.7818, 124.059, 244.641", \
+            "12.555, 16.196, 22.9773, 36.6284, 65.514, 124.741, 244.572", \
+            "18.4213, 22.3209, 29.6727, 43.3736, 70.418, 127.746, 245.669", \
+            "28.903, 33.514, 41.8272, 56.7092, 84.1543, 138.174, 251.763", \
+            "46.2809, 52.579, 62.9548, 80.3802, 110.749, 165.494, 272.67" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "6.41057, 8.5748, 12.706, 20.7063, 36.72, 68.6436, 132.584", \
+            "7.8019, 9.94468, 14.1137, 22.2005, 38.0612, 69.8362, 134.764", \
+            "10.5177, 12.909, 17.0469, 25.1899, 41.1907, 72.7728, 136.467", \
+            "14.5341, 17.8115, 22.9848, 31.2663, 47.3505, 79.1538, 143.258", \
+            "20.7421, 25.1849, 32.2502, 43.0363, 59.7355, 91.657, 155.564", \
+            "30.7214, 36.6882, 46.2549, 61.0382, 83.1065, 116.639, 180.525", \
+            "47.3108, 55.3641, 68.2618, 88.2612, 118.543, 163.244, 230.516" \
+          );
+        }
+        rise_transition (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.81772, 12.2324, 21.0744, 38.7297, 74.0643, 144.756, 286.157", \
+            "8.35941, 12.4771, 21.0912, 38.7567, 74.0918, 144.781, 286.222", \
+            "10.4335, 14.1337, 22.1422, 39.0751, 74.1177, 144.798, 286.105", \
+            "14.8733, 18.643, 25.8396, 41.4946, 75.1082, 144.866, 286.08", \
+            "21.2362, 26.4433, 34.8139, 49.2543, 80.5227, 147.261, 286.274", \
+            "31.2146, 38.135, 49.2661, 66.908, 96.2417, 158.427, 291.036", \
+            "47.6289, 56.8091, 71.6895, 94.965, 131.071, 190.013, 313.909" \
+          );
+        }
+        cell_fall (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "5.58139, 7.38957, 10.8848, 17.772, 31.5576, 59.258, 114.618", \
+            "6.66151, 8.48048, 12.0213, 18.9455, 32.6543, 60.1856, 115.785", \
+            "8.00852, 10.4581, 14.3084, 21.2917, 35.0722, 62.4312, 117.605", \
+            "9.39534, 12.6989, 17.9322, 25.9632, 39.8394, 67.3301, 122.484", \
+            "10.3982, 14.8506, 21.9555, 32.8533, 49.2248, 76.9332, 132.219", \
+            "9.96624, 15.9506, 25.5368, 40.3874, 62.6691, 95.7414, 151.318", \
+            "5.7186, 13.8013, 26.7623, 46.8384, 77.1691, 122.294, 188.807" \
+          );
+        }
+        fall_transition (delay_template_7x7_2) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "7.23087, 10.9662, 18.5055, 33.5591, 63.7216, 124.065, 244.589", \
+            "8.16276, 11.5849, 18.739, 33.5778, 63.7107, 124.033, 244.591", \
+            "10.7639, 13.7478, 20.3687, 34.4778, 63.8747, 124.032, 244.675", \
+            "14.4124, 18.4608, 24.9605, 38.0165, 65.9952, 124.478, 244.69", \
+            "20.4164, 25.2422, 33.4729, 47.2868, 73.4822, 129.042, 245.623", \
+            "30.7221, 36.8867, 46.8721, 63.7105, 91.8289, 144.2, 254.598", \
+            "48.2079, 56.4061, 69.5381, 90.501, 124.344, 180.702, 285.182" \
           );
         }
       }
@@ -434,6 +619,67 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
       function : "(!A * !B)";
       max_capacitance : 23.04;
       timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "9.39752, 13.3359, 21.0981, 36.5261, 67.3461, 129.414, 253.39", \
+            "10.5247, 14.4891, 22.3188, 37.8027, 68.615, 130.165, 254.276", \
+            "12.6513, 16.6492, 24.5016, 40.0784, 70.9949, 132.57, 255.729", \
+            "15.8762, 20.6378, 28.8393, 44.4416, 75.48, 137.226, 261.05", \
+            "20.6706, 26.6494, 36.5596, 53.2159, 84.2836, 146.239, 269.65", \
+            "27.7926, 35.6001, 48.1773, 68.4383, 101.979, 164.006, 287.686", \
+            "38.422, 48.854, 65.4002, 91.2741, 132.257, 199.525, 323.383", \
+            "54.2218, 68.3752, 90.6768, 124.937, 177.494, 259.943, 394.65" \
+          );
+        }
+        rise_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "13.7579, 22.1783, 39.0305, 72.7291, 140.145, 274.91, 544.532", \
+            "13.9678, 22.2259, 39.0292, 72.7306, 140.128, 274.921, 544.508", \
+            "15.1335, 23.0905, 39.424, 72.7365, 140.134, 274.958, 544.495", \
+            "18.5982, 25.8688, 41.4421, 73.8307, 140.262, 274.933, 544.515", \
+            "25.0843, 32.9694, 47.5449, 78.2864, 142.71, 275.302, 544.593", \
+            "36.2455, 45.218, 61.4015, 91.0048, 152.049, 280.479, 545.502", \
+            "54.5239, 65.7151, 84.877, 118.119, 177.792, 299.544, 556.023", \
+            "84.8833, 99.536, 123.874, 163.751, 231.419, 351.206, 594.534" \
+          );
+        }
+        cell_fall (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "8.26364, 11.405, 17.5651, 29.7882, 54.3008, 103.545, 202.005", \
+            "9.45961, 12.6211, 18.827, 31.0881, 55.4811, 104.472, 202.914", \
+            "11.8559, 15.1065, 21.3371, 33.6657, 58.1282, 106.867, 204.836", \
+            "15.2846, 19.5307, 26.393, 38.7654, 63.3253, 112.194, 209.64", \
+            "19.5587, 25.2939, 34.54, 48.8753, 73.6086, 122.652, 220.333", \
+            "24.6922, 32.3609, 44.8484, 64.3141, 93.7907, 143.279, 241.281", \
+            "30.4787, 40.6784, 57.3542, 83.6209, 123.699, 183.561, 282.618", \
+            "36.0902, 49.6926, 71.8974, 106.931, 160.972, 242.401, 363.064" \
+          );
+        }
+        fall_transition (delay_template_8x7_0) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
+          values ( \
+            "11.3767, 17.7582, 30.5629, 56.1761, 107.399, 209.804, 414.566", \
+            "11.8567, 17.9755, 30.5856, 56.1863, 107.408, 209.783, 414.644", \
+            "13.7228, 19.417, 31.4141, 56.3378, 107.376, 209.822, 414.587", \
+            "18.3074, 23.6887, 34.7674, 58.3693, 107.921, 209.83, 414.56", \
+            "25.7658, 32.4312, 43.7184, 65.5699, 112.377, 211.019, 414.697", \
+            "37.7889, 46.2964, 60.3988, 83.6281, 127.266, 220.395, 417.336", \
+            "57.5151, 68.7763, 86.9863, 116.175, 163.497, 250.586, 436.363", \
+            "90.7068, 106.145, 130.251, 168.104, 227.7, 323.055, 497.417" \
+          );
+        }
+      }
+      timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
@@ -441,56 +687,56 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.23527, 13.2504, 21.0654, 36.5064, 67.4006, 129.395, 253.355", \
-            "10.4273, 14.4635, 22.3436, 37.8554, 68.6415, 130.376, 254.31", \
-            "13.0813, 17.0703, 24.9607, 40.5578, 71.457, 132.925, 256.361", \
-            "17.2103, 22.2961, 30.3986, 45.9851, 76.9926, 138.634, 261.496", \
-            "23.0935, 29.8678, 40.5338, 57.0777, 88.0373, 149.847, 273.037", \
-            "31.7363, 40.7175, 55.0477, 77.085, 110.454, 172.158, 295.551", \
-            "44.8861, 56.8308, 75.8688, 105.344, 149.995, 217.205, 340.379", \
-            "65.3179, 81.3491, 106.699, 145.874, 205.945, 296.127, 430.577" \
+            "9.23527, 13.2503, 21.0654, 36.5035, 67.4006, 129.395, 253.355", \
+            "10.4281, 14.4622, 22.3452, 37.8544, 68.6375, 130.378, 254.334", \
+            "13.0813, 17.0657, 24.9607, 40.5559, 71.457, 132.947, 256.361", \
+            "17.2027, 22.2735, 30.3974, 45.9819, 76.9861, 138.644, 261.532", \
+            "23.0935, 29.8682, 40.5338, 57.072, 88.0373, 149.852, 273.037", \
+            "31.7547, 40.7568, 55.0691, 77.0296, 110.431, 172.158, 295.593", \
+            "44.8861, 56.8444, 75.8688, 105.367, 149.995, 217.146, 340.379", \
+            "65.3179, 81.3316, 106.699, 145.964, 205.945, 295.9, 430.577" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.7608, 22.1795, 39.0283, 72.7351, 140.149, 274.967, 544.533", \
-            "13.9888, 22.1743, 39.0315, 72.7267, 140.135, 274.925, 544.526", \
-            "15.7965, 23.3825, 39.4209, 72.719, 140.115, 274.869, 544.482", \
-            "20.4931, 27.3696, 42.2431, 73.9259, 140.141, 274.947, 544.544", \
-            "27.7935, 36.4257, 50.439, 80.0294, 143.141, 275.115, 544.596", \
-            "39.0619, 49.7826, 67.5128, 96.7334, 155.717, 281.384, 544.896", \
-            "57.8057, 71.4144, 93.7243, 129.864, 188.883, 307.025, 558.151", \
-            "89.2019, 107.177, 135.839, 181.455, 254.179, 373.438, 609.197" \
+            "13.7608, 22.1822, 39.0283, 72.7253, 140.149, 274.906, 544.533", \
+            "13.9947, 22.1949, 39.0304, 72.7407, 140.12, 274.936, 544.499", \
+            "15.7965, 23.3612, 39.4209, 72.7486, 140.115, 274.982, 544.482", \
+            "20.4857, 27.3561, 42.2633, 73.9964, 140.184, 274.907, 544.565", \
+            "27.7935, 36.4334, 50.439, 80.0715, 143.141, 275.094, 544.596", \
+            "39.0756, 49.7678, 67.5047, 96.5784, 155.749, 281.491, 545.322", \
+            "57.8057, 71.456, 93.7243, 129.66, 188.883, 306.992, 558.151", \
+            "89.2019, 107.166, 135.839, 181.55, 254.179, 373.19, 609.197" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.7602, 10.9652, 17.1727, 29.4315, 53.9698, 103.167, 201.619", \
-            "8.87217, 12.1085, 18.3849, 30.7016, 55.1388, 104.154, 202.539", \
-            "11.0874, 14.4954, 20.814, 33.222, 57.7406, 106.511, 204.528", \
-            "13.93, 18.5784, 25.7794, 38.233, 62.876, 111.784, 209.254", \
-            "17.3756, 23.6281, 33.4063, 48.2735, 73.0595, 122.189, 219.939", \
-            "21.1782, 29.605, 42.8685, 63.1055, 93.2075, 142.741, 240.799", \
-            "24.56, 35.977, 53.9155, 81.2537, 122.266, 183.066, 282.038", \
-            "25.4166, 40.9366, 65.2546, 102.295, 158.076, 240.756, 362.201" \
+            "7.7602, 10.9659, 17.1727, 29.4324, 53.9698, 103.171, 201.619", \
+            "8.87533, 12.1099, 18.3879, 30.7056, 55.1393, 104.162, 202.564", \
+            "11.0874, 14.5017, 20.814, 33.2216, 57.7406, 106.528, 204.528", \
+            "13.931, 18.5579, 25.7482, 38.229, 62.8782, 111.804, 209.297", \
+            "17.3756, 23.6352, 33.4063, 48.185, 73.0595, 122.194, 219.939", \
+            "21.191, 29.6279, 42.8906, 63.04, 93.0556, 142.719, 240.813", \
+            "24.56, 35.9879, 53.9155, 81.3097, 122.266, 182.772, 282.038", \
+            "25.4166, 40.9288, 65.2546, 102.342, 158.076, 240.757, 362.201" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.87684, 16.2668, 29.0693, 54.6575, 105.834, 208.168, 412.967", \
-            "10.2705, 16.3772, 29.0829, 54.6816, 105.843, 208.233, 412.885", \
-            "12.2569, 17.8487, 29.8204, 54.7665, 105.858, 208.271, 412.986", \
-            "16.9519, 22.2821, 33.2126, 56.7432, 106.251, 208.187, 413.086", \
-            "23.9954, 30.9175, 42.3089, 63.9837, 110.698, 209.233, 413.07", \
-            "35.5291, 44.4033, 58.8965, 82.4092, 125.543, 218.508, 415.237", \
-            "54.6297, 66.3654, 85.0085, 114.628, 162.027, 248.816, 434.644", \
-            "86.4738, 102.722, 127.77, 166.213, 226.282, 322.437, 495.801" \
+            "9.87684, 16.2719, 29.0693, 54.6679, 105.834, 208.244, 412.967", \
+            "10.282, 16.3825, 29.0669, 54.6503, 105.865, 208.215, 413.03", \
+            "12.2569, 17.8471, 29.8204, 54.7666, 105.858, 208.208, 412.986", \
+            "16.9133, 22.2499, 33.1897, 56.738, 106.289, 208.267, 412.929", \
+            "23.9954, 30.8763, 42.3089, 63.9635, 110.698, 209.403, 413.07", \
+            "35.5562, 44.3631, 58.7761, 82.2291, 125.685, 218.684, 415.701", \
+            "54.6297, 66.37, 85.0085, 114.602, 162.027, 249.015, 434.644", \
+            "86.4738, 102.708, 127.77, 166.231, 226.282, 321.787, 495.801" \
           );
         }
       }
@@ -543,56 +789,56 @@ library (racorr_L_aged_mean_tt_0p70v_25c) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.8922, 16.2261, 20.4671, 28.5638, 44.6721, 77.0271, 141.186", \
-            "15.0648, 17.3969, 21.6668, 29.8154, 45.8767, 77.97, 141.912", \
-            "17.3624, 19.6862, 23.9527, 32.1101, 48.0881, 79.6976, 143.349", \
-            "20.6469, 23.0372, 27.3884, 35.6001, 51.7025, 83.4826, 147.169", \
-            "24.465, 26.9304, 31.3104, 39.5823, 55.8265, 87.9026, 151.768", \
-            "28.3038, 30.9676, 35.4878, 43.7584, 59.9187, 92.1478, 156.053", \
-            "30.6032, 33.6392, 38.5498, 47.037, 63.233, 95.3865, 159.396" \
+            "13.8922, 16.2212, 20.4671, 28.5704, 44.6721, 77.042, 141.186", \
+            "15.0607, 17.3956, 21.6726, 29.8348, 45.8833, 77.9574, 141.906", \
+            "17.3624, 19.6796, 23.9527, 32.119, 48.0881, 79.7023, 143.349", \
+            "20.6345, 23.0304, 27.3703, 35.584, 51.6589, 83.4921, 147.055", \
+            "24.465, 26.9402, 31.3104, 39.5723, 55.8265, 87.8933, 151.768", \
+            "28.3307, 30.9935, 35.5084, 43.773, 59.9597, 92.151, 156.089", \
+            "30.6032, 33.6177, 38.5498, 47.0539, 63.233, 95.4803, 159.396" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.95781, 13.119, 21.6472, 38.994, 73.9767, 144.386, 285.356", \
-            "8.95636, 13.1378, 21.6659, 38.9722, 73.9673, 144.38, 285.328", \
-            "9.09553, 13.2418, 21.7273, 39.0273, 74.0245, 144.383, 285.326", \
-            "9.99479, 13.9913, 22.2737, 39.3718, 74.167, 144.433, 285.286", \
-            "11.2469, 15.0923, 23.1144, 40.0515, 74.6882, 144.791, 285.376", \
-            "13.3212, 17.0135, 24.5624, 40.9828, 75.3907, 145.254, 285.735", \
-            "16.7073, 20.4339, 27.6913, 43.3345, 76.859, 146.097, 286.32" \
+            "8.95781, 13.1402, 21.6472, 38.9838, 73.9767, 144.399, 285.356", \
+            "8.97781, 13.1303, 21.6364, 38.9838, 73.9897, 144.373, 285.365", \
+            "9.09553, 13.2394, 21.7273, 39.0193, 74.0245, 144.354, 285.326", \
+            "9.89405, 13.9397, 22.1927, 39.3327, 74.1988, 144.49, 285.368", \
+            "11.2469, 15.0495, 23.1144, 39.9897, 74.6882, 144.874, 285.376", \
+            "13.3017, 16.8808, 24.7163, 41.1777, 75.3769, 145.295, 285.794", \
+            "16.7073, 20.2156, 27.6913, 43.3913, 76.859, 146.664, 286.32" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.6054, 16.6545, 20.1583, 26.4999, 38.8895, 63.9104, 113.488", \
-            "15.9968, 18.0487, 21.5788, 27.971, 40.3307, 65.1864, 114.249", \
-            "18.9582, 21.0086, 24.5616, 31.0266, 43.4156, 67.7984, 116.53", \
-            "24.3393, 26.4689, 30.0728, 36.5412, 48.892, 73.1636, 121.848", \
-            "32.2941, 34.6105, 38.4468, 45.122, 57.6696, 82.3095, 131.369", \
-            "44.2939, 46.8847, 51.0396, 57.9672, 70.6055, 95.4139, 144.546", \
-            "63.1868, 66.1347, 70.8016, 78.2821, 91.2349, 116.006, 165.206" \
+            "14.6054, 16.6496, 20.1583, 26.5007, 38.8895, 64.0146, 113.488", \
+            "16.0002, 18.0472, 21.5748, 27.9796, 40.3487, 65.1627, 114.276", \
+            "18.9582, 21.0114, 24.5616, 31.0233, 43.4156, 67.7849, 116.53", \
+            "24.3198, 26.4415, 30.0443, 36.5116, 48.8479, 73.1244, 121.86", \
+            "32.2941, 34.6204, 38.4468, 45.1286, 57.6696, 82.2869, 131.369", \
+            "44.363, 46.9239, 51.0851, 58.0219, 70.7032, 95.448, 144.629", \
+            "63.1868, 66.103, 70.8016, 78.3002, 91.2349, 116.054, 165.206" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.79571, 10.8203, 16.946, 29.3796, 54.5871, 105.544, 207.784", \
-            "7.84018, 10.907, 16.9853, 29.3979, 54.6364, 105.582, 207.751", \
-            "7.94443, 11.0077, 17.0254, 29.4098, 54.6208, 105.645, 207.789", \
-            "8.80576, 11.6891, 17.5685, 29.697, 54.8237, 105.642, 207.845", \
-            "10.4269, 13.2667, 18.9789, 30.8208, 55.5873, 106.145, 207.914", \
-            "12.9354, 15.7377, 21.2915, 32.6161, 56.9929, 107.135, 208.437", \
-            "16.6607, 19.6071, 25.0695, 35.9812, 59.245, 108.744, 209.149" \
+            "7.79571, 10.8866, 16.946, 29.3077, 54.5871, 105.442, 207.784", \
+            "7.82995, 10.8617, 16.9266, 29.3019, 54.5261, 105.517, 207.74", \
+            "7.94443, 10.9316, 17.0254, 29.3911, 54.6208, 105.44, 207.789", \
+            "8.7762, 11.7415, 17.5389, 29.7358, 54.6479, 105.686, 207.821", \
+            "10.4269, 13.3514, 18.9789, 30.8664, 55.5873, 106.249, 207.914", \
+            "12.6849, 15.8242, 21.1577, 32.7524, 56.8132, 106.865, 208.451", \
+            "16.6607, 19.5577, 25.0695, 35.8174, 59.245, 108.313, 209.149" \
           );
         }
       }

@@ -233,52 +233,52 @@ library (racorr_L_early_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.77826, 7.46279, 10.7551, 17.2683, 30.3011, 56.5201, 108.882", \
-            "6.88466, 8.56205, 11.8706, 18.4056, 31.3604, 57.3737, 109.679", \
-            "8.61573, 10.6832, 14.1585, 20.6973, 33.6899, 59.9431, 111.692", \
-            "10.8695, 13.5167, 18.0126, 25.3468, 38.3511, 64.2792, 116.37", \
-            "13.8203, 17.2362, 23.0242, 32.5238, 47.6542, 73.6313, 125.737", \
-            "17.5264, 22.0109, 29.5264, 41.8004, 61.4279, 92.1944, 144.312", \
-            "21.8254, 27.7929, 37.7403, 53.803, 79.2244, 119.185, 181.229" \
+            "5.77826, 7.4628, 10.7551, 17.2683, 30.3011, 56.5201, 108.882", \
+            "6.88497, 8.56223, 11.8707, 18.4056, 31.3604, 57.3737, 109.679", \
+            "8.61573, 10.6833, 14.1585, 20.6974, 33.6899, 59.5405, 111.692", \
+            "10.874, 13.5207, 18.0153, 25.3482, 38.3515, 64.2794, 116.37", \
+            "13.8203, 17.2331, 23.0242, 32.5277, 47.6542, 73.6321, 125.737", \
+            "17.5169, 21.9932, 29.5275, 41.8188, 61.4416, 92.2006, 144.314", \
+            "21.8254, 27.7807, 37.7403, 53.7892, 79.2244, 119.211, 181.229" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.11054, 11.721, 19.1195, 34.0537, 63.876, 123.581, 242.913", \
-            "9.01076, 12.4486, 19.5517, 34.1426, 63.8916, 123.535, 242.883", \
-            "11.3707, 14.5525, 21.2218, 35.221, 64.2911, 123.544, 242.926", \
-            "15.7547, 19.4755, 25.8033, 38.8763, 66.6511, 124.46, 242.927", \
-            "22.4283, 27.3022, 35.2092, 48.2301, 74.2339, 129.471, 244.505", \
-            "33.0241, 39.5489, 49.8612, 66.5085, 93.12, 144.84, 254.5", \
-            "49.7302, 58.9173, 72.763, 94.687, 129.179, 182.434, 285.244" \
+            "8.11054, 11.7219, 19.1195, 34.0539, 63.876, 123.581, 242.913", \
+            "9.00802, 12.4478, 19.5524, 34.143, 63.8916, 123.535, 242.883", \
+            "11.3707, 14.5656, 21.2218, 35.2213, 64.2911, 123.544, 242.926", \
+            "15.8224, 19.479, 25.7965, 38.8623, 66.6513, 124.459, 242.927", \
+            "22.4283, 27.3839, 35.2092, 48.2531, 74.2339, 129.472, 244.505", \
+            "33.1564, 39.5611, 49.9634, 66.5776, 93.1194, 144.776, 254.501", \
+            "49.7302, 58.9626, 72.763, 94.8647, 129.179, 182.512, 285.244" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.25352, 6.91467, 10.1354, 16.4918, 29.1293, 54.6474, 105.48", \
-            "5.66886, 7.44751, 10.7487, 17.1959, 29.8779, 55.2113, 106.281", \
-            "5.89628, 8.00124, 11.7275, 18.3606, 31.2469, 56.6715, 107.49", \
-            "5.73461, 8.33375, 12.7146, 20.2527, 33.5749, 59.2741, 110.27", \
-            "4.1735, 7.59714, 13.1643, 22.1852, 37.328, 64.01, 115.542", \
-            "-0.713081, 3.84834, 11.2474, 22.8619, 41.1817, 71.6121, 124.835", \
-            "-13.106, -6.96439, 2.95768, 18.4887, 42.245, 79.2103, 139.916" \
+            "5.25352, 6.91432, 10.1354, 16.494, 29.1293, 54.6491, 105.48", \
+            "5.66639, 7.4449, 10.7498, 17.1993, 29.8834, 55.2191, 106.291", \
+            "5.89628, 7.99934, 11.7275, 18.3597, 31.2469, 56.6345, 107.49", \
+            "5.73526, 8.32956, 12.7091, 20.2351, 33.5742, 59.2873, 110.288", \
+            "4.1735, 7.59623, 13.1643, 22.1812, 37.328, 64.0078, 115.542", \
+            "-0.718951, 3.84142, 11.2458, 22.854, 41.1731, 71.55, 124.831", \
+            "-13.106, -6.96763, 2.95768, 18.4866, 42.245, 79.1984, 139.916" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.96691, 10.454, 17.5642, 31.8234, 60.3416, 117.417, 231.578", \
-            "7.64001, 10.9878, 17.8847, 31.9168, 60.3416, 117.38, 231.577", \
-            "9.3462, 12.5231, 19.06, 32.7169, 60.7099, 117.411, 231.519", \
-            "12.5188, 16.1053, 22.5687, 35.4032, 62.4054, 118.268, 231.575", \
-            "18.1279, 22.2419, 29.5136, 42.6275, 68.0225, 121.874, 233.091", \
-            "28.2633, 33.0908, 41.5642, 56.3341, 82.6025, 133.379, 240.193", \
-            "45.101, 51.5294, 62.1511, 79.9409, 109.86, 162.421, 263.174" \
+            "6.96691, 10.4535, 17.5642, 31.8243, 60.3416, 117.416, 231.578", \
+            "7.61691, 10.9851, 17.8848, 31.9153, 60.3377, 117.375, 231.577", \
+            "9.3462, 12.5217, 19.06, 32.7146, 60.7099, 117.404, 231.519", \
+            "12.5025, 16.1077, 22.5237, 35.3773, 62.3976, 118.252, 231.571", \
+            "18.1279, 22.2161, 29.5136, 42.567, 68.0225, 121.856, 233.091", \
+            "28.3148, 33.0487, 41.618, 56.3258, 82.4871, 133.437, 240.186", \
+            "45.101, 51.5343, 62.1511, 80.0766, 109.86, 162.132, 263.174" \
           );
         }
       }
@@ -306,13 +306,13 @@ library (racorr_L_early_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.20927, 6.95567, 10.3206, 16.8891, 29.9401, 56.1723, 108.531", \
-            "6.28688, 7.99573, 11.3741, 17.9738, 30.9889, 57.0404, 109.4", \
-            "7.60406, 9.89805, 13.5915, 20.2046, 33.2736, 59.5821, 111.374", \
-            "9.3055, 12.2578, 17.0906, 24.7498, 37.853, 63.859, 116.005", \
-            "11.3332, 15.2051, 21.4856, 31.4589, 46.9904, 73.1195, 125.308", \
-            "13.3242, 18.5114, 26.8324, 39.8811, 60.1813, 91.4559, 143.765", \
-            "14.3151, 21.3435, 32.5739, 49.9703, 76.648, 117.622, 180.363" \
+            "5.20927, 6.95567, 10.3206, 16.889, 29.9401, 56.1723, 108.531", \
+            "6.28729, 7.99603, 11.3742, 17.9738, 30.9889, 57.0404, 109.4", \
+            "7.60406, 9.89846, 13.5915, 20.2047, 33.2736, 59.1716, 111.374", \
+            "9.30745, 12.2612, 17.0932, 24.7511, 37.8535, 63.8592, 116.005", \
+            "11.3332, 15.2022, 21.4856, 31.463, 46.9904, 73.1202, 125.308", \
+            "13.3184, 18.4974, 26.8291, 39.8928, 60.1922, 91.4616, 143.767", \
+            "14.3151, 21.3369, 32.5739, 49.9599, 76.648, 117.642, 180.363" \
           );
         }
         rise_transition (delay_template_7x7_0) {
@@ -320,38 +320,38 @@ library (racorr_L_early_tt_0p70v_25c) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "6.73193, 10.3535, 17.7927, 32.7233, 62.5537, 122.221, 241.504", \
-            "7.75647, 11.0957, 18.1386, 32.712, 62.549, 122.196, 241.487", \
-            "10.2201, 13.3058, 19.8731, 33.8038, 62.8381, 122.205, 241.487", \
-            "14.4545, 18.2602, 24.5468, 37.4787, 65.2241, 122.991, 241.489", \
-            "20.9108, 25.8391, 33.8522, 46.9508, 72.8529, 128.04, 243.027", \
-            "31.2215, 37.709, 48.404, 65.1236, 91.8058, 143.39, 253", \
-            "47.0996, 56.7611, 71.1534, 93.4096, 127.54, 181.279, 284.009" \
+            "7.72699, 11.0872, 18.1387, 32.712, 62.549, 122.196, 241.487", \
+            "10.2201, 13.3162, 19.8731, 33.8039, 62.8381, 122.205, 241.487", \
+            "14.4592, 18.2416, 24.5497, 37.4758, 65.2239, 122.99, 241.489", \
+            "20.9108, 25.8405, 33.8522, 46.9541, 72.8529, 128.04, 243.027", \
+            "31.0799, 37.7331, 48.4502, 65.1411, 91.8443, 143.409, 253.001", \
+            "47.0996, 56.7535, 71.1534, 93.3618, 127.54, 181.253, 284.009" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "5.06547, 6.72279, 9.94994, 16.2941, 28.9983, 54.4684, 105.326", \
-            "5.92654, 7.64903, 10.8922, 17.2713, 29.8923, 55.2693, 106.069", \
-            "6.65312, 9.00865, 12.8301, 19.2479, 31.9294, 57.1179, 107.844", \
-            "7.17626, 10.2418, 15.2112, 23.0644, 35.9554, 61.2187, 111.906", \
-            "6.729, 10.7815, 17.3309, 27.6075, 43.5165, 69.3695, 120.104", \
-            "3.68365, 9.0982, 17.8252, 31.4412, 52.3755, 84.4282, 136.248", \
-            "-5.43841, 1.85362, 13.5323, 31.7658, 59.6309, 101.94, 166.287" \
+            "5.06547, 6.72278, 9.94994, 16.2938, 28.9983, 54.4673, 105.326", \
+            "5.92697, 7.64927, 10.8922, 17.2709, 29.8915, 55.266, 106.066", \
+            "6.65312, 9.00903, 12.8301, 19.248, 31.9294, 57.1131, 107.844", \
+            "7.17625, 10.2435, 15.213, 23.0651, 35.9556, 61.2159, 111.903", \
+            "6.729, 10.7786, 17.3309, 27.6108, 43.5165, 69.3698, 120.104", \
+            "3.68015, 9.08884, 17.8212, 31.4464, 52.3841, 84.4309, 136.249", \
+            "-5.43841, 1.84958, 13.5323, 31.7582, 59.6309, 101.955, 166.287" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.00998, 10.4385, 17.5664, 31.8145, 60.3355, 117.426, 231.576", \
-            "8.03938, 11.2796, 17.9972, 31.8952, 60.3419, 117.384, 231.577", \
-            "10.4353, 13.5352, 19.8761, 33.1053, 60.7789, 117.384, 231.505", \
-            "14.3561, 18.2484, 24.6127, 37.1104, 63.3916, 118.386, 231.519", \
-            "20.3135, 25.0371, 33.0326, 46.6153, 71.5748, 123.905, 233.35", \
-            "30.2811, 36.5452, 46.6354, 62.9536, 90.3383, 140.35, 244.552", \
-            "46.8727, 55.4054, 68.9594, 89.8739, 122.987, 177.652, 277.868" \
+            "7.00998, 10.4404, 17.5664, 31.8145, 60.3355, 117.425, 231.576", \
+            "8.0238, 11.2883, 18.002, 31.9035, 60.3433, 117.384, 231.575", \
+            "10.4353, 13.5271, 19.8761, 33.1166, 60.7789, 117.385, 231.505", \
+            "14.2852, 18.2202, 24.5257, 37.1115, 63.3915, 118.387, 231.527", \
+            "20.3135, 25.1153, 33.0326, 46.5439, 71.5748, 123.903, 233.35", \
+            "30.2986, 36.6036, 46.7996, 62.9602, 90.3316, 140.499, 244.561", \
+            "46.8727, 55.4229, 68.9594, 90.2552, 122.987, 177.676, 277.868" \
           );
         }
       }
@@ -479,52 +479,52 @@ library (racorr_L_early_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.614, 13.6121, 17.2146, 24.0123, 37.4271, 64.1835, 116.894", \
-            "12.512, 14.5238, 18.1802, 25.0452, 38.401, 64.7934, 117.228", \
-            "13.9109, 15.9658, 19.6579, 26.5873, 39.9407, 65.9206, 118.148", \
-            "15.069, 17.2122, 21.0476, 28.2482, 42.0278, 68.7428, 121.321", \
-            "15.3342, 17.5862, 21.5121, 28.7936, 42.898, 70.4237, 124.088", \
-            "12.779, 15.2562, 19.4193, 26.8813, 41.1665, 69.2651, 124.036", \
-            "3.13315, 5.95377, 10.57, 18.4148, 33.0562, 61.7331, 117.548" \
+            "11.614, 13.6139, 17.2146, 24.0123, 37.4271, 64.1867, 116.894", \
+            "12.5106, 14.524, 18.1782, 25.0472, 38.4095, 64.8042, 117.235", \
+            "13.9109, 15.9648, 19.6579, 26.5829, 39.9407, 65.9311, 118.148", \
+            "15.0739, 17.2133, 21.0498, 28.2376, 42.0337, 68.7701, 121.387", \
+            "15.3342, 17.5866, 21.5121, 28.7865, 42.898, 70.4052, 124.088", \
+            "12.7697, 15.2463, 19.408, 26.8551, 41.1475, 69.1935, 124.027", \
+            "3.13315, 5.95488, 10.57, 18.4175, 33.0562, 61.6878, 117.548" \
           );
         }
         rise_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.88186, 11.3639, 18.4842, 32.9854, 62.4637, 121.754, 240.55", \
-            "7.9193, 11.4024, 18.4753, 32.9956, 62.4516, 121.741, 240.532", \
-            "8.23109, 11.6038, 18.6231, 33.0532, 62.471, 121.74, 240.444", \
-            "9.16876, 12.4915, 19.2799, 33.5019, 62.7455, 121.783, 240.497", \
-            "10.5386, 13.8038, 20.3923, 34.3504, 63.2878, 122.344, 240.743", \
-            "12.7864, 16.0618, 22.4718, 35.8267, 64.1774, 122.995, 241.003", \
-            "16.3621, 19.8469, 26.4079, 38.9681, 66.4521, 124.303, 241.665" \
+            "7.88186, 11.365, 18.4842, 32.9846, 62.4637, 121.754, 240.55", \
+            "7.91426, 11.3935, 18.4691, 32.9963, 62.4517, 121.741, 240.532", \
+            "8.23109, 11.609, 18.6231, 33.0539, 62.471, 121.741, 240.444", \
+            "9.14976, 12.4962, 19.2699, 33.5114, 62.7532, 121.783, 240.497", \
+            "10.5386, 13.8031, 20.3923, 34.364, 63.2878, 122.344, 240.743", \
+            "12.8655, 16.1648, 22.4354, 35.7994, 64.3023, 122.991, 241.005", \
+            "16.3621, 19.8368, 26.4079, 38.9082, 66.4521, 124.296, 241.665" \
           );
         }
         cell_fall (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "12.0843, 13.9476, 17.178, 23.0604, 34.486, 57.3144, 102.173", \
-            "13.1037, 14.9849, 18.2659, 24.2195, 35.6459, 58.1737, 102.756", \
-            "15.0029, 16.9093, 20.2193, 26.2267, 37.619, 59.8123, 104.126", \
-            "17.2874, 19.3397, 22.8477, 29.1087, 40.8169, 63.4702, 108.045", \
-            "19.6254, 21.8248, 25.516, 31.9832, 44.0723, 67.4901, 113.095", \
-            "21.1134, 23.5424, 27.5297, 34.2905, 46.5986, 70.4961, 117.084", \
-            "19.4283, 22.163, 26.6366, 33.9285, 46.6861, 71.0129, 118.412" \
+            "12.0843, 13.9495, 17.178, 23.0606, 34.486, 57.3184, 102.173", \
+            "13.1024, 14.9853, 18.2636, 24.2197, 35.6501, 58.1845, 102.764", \
+            "15.0029, 16.9092, 20.2193, 26.2225, 37.619, 59.8189, 104.126", \
+            "17.297, 19.3471, 22.8562, 29.1079, 40.8299, 63.5012, 108.104", \
+            "19.6254, 21.8249, 25.516, 31.9787, 44.0723, 67.4732, 113.095", \
+            "21.0941, 23.5235, 27.5126, 34.2623, 46.5796, 70.424, 117.07", \
+            "19.4283, 22.1628, 26.6366, 33.9289, 46.6861, 70.9704, 118.412" \
           );
         }
         fall_transition (delay_template_7x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.13444, 9.97133, 15.6307, 27.0934, 50.3957, 97.5311, 192.162", \
-            "7.15181, 10.0197, 15.6684, 27.1014, 50.4093, 97.5358, 192.167", \
-            "7.52807, 10.2636, 15.8004, 27.2243, 50.4704, 97.6006, 192.082", \
-            "8.51581, 11.3065, 16.6903, 27.7962, 50.7455, 97.5818, 192.133", \
-            "9.8803, 12.681, 18.0431, 29.0377, 51.6132, 98.3675, 192.448", \
-            "12.115, 15.0004, 20.3148, 30.852, 53.1106, 99.2906, 192.951", \
-            "15.6707, 18.6663, 24.387, 34.6529, 55.8329, 101.041, 193.784" \
+            "7.13444, 9.97137, 15.6307, 27.1021, 50.3957, 97.5334, 192.162", \
+            "7.15458, 10.0162, 15.6634, 27.1001, 50.4106, 97.5368, 192.167", \
+            "7.52807, 10.2628, 15.8004, 27.2246, 50.4704, 97.6006, 192.082", \
+            "8.53997, 11.2882, 16.6745, 27.777, 50.7424, 97.5879, 192.135", \
+            "9.8803, 12.6499, 18.0431, 29.0422, 51.6132, 98.3662, 192.448", \
+            "12.1007, 15.0809, 20.3162, 30.823, 53.0999, 99.2972, 192.95", \
+            "15.6707, 18.7569, 24.387, 34.5312, 55.8329, 101.031, 193.784" \
           );
         }
       }

@@ -52,7 +52,13 @@ library (racorr_L_late_tt_0p70v_25c) {
     index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
     index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
   }
-  lu_table_template (delay_template_7x7_1) {
+  lu_table_template (delay_template_8x7_1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (delay_template_7x7_2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
@@ -139,56 +145,56 @@ library (racorr_L_late_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.8661, 15.6473, 23.0663, 37.7529, 67.0469, 125.714, 243", \
-            "12.82, 16.5924, 24.0428, 38.7646, 68.0349, 126.423, 243.785", \
-            "14.8844, 18.5764, 25.9524, 40.6687, 69.9717, 128.356, 245.998", \
-            "18.4243, 22.6742, 30.1546, 44.6721, 73.8423, 132.205, 249.561", \
-            "24.5043, 29.4848, 38.2742, 53.4965, 82.2136, 140.233, 256.779", \
-            "35.6775, 41.5536, 51.8718, 69.6553, 100.314, 157.379, 273.031", \
-            "55.4932, 62.8958, 75.5167, 96.7591, 132.793, 194.067, 307.851", \
-            "90.7234, 100.416, 116.683, 143.156, 186.505, 258.939, 381.805" \
+            "11.8661, 15.6475, 23.0663, 37.7574, 67.0469, 125.717, 243", \
+            "12.8221, 16.5949, 24.0499, 38.7795, 68.0484, 126.449, 243.799", \
+            "14.8844, 18.576, 25.9524, 40.6726, 69.9717, 128.381, 245.998", \
+            "18.4461, 22.6996, 30.1656, 44.6813, 73.8585, 132.265, 248.611", \
+            "24.5043, 29.4835, 38.2742, 53.5065, 82.2136, 140.254, 256.779", \
+            "35.6938, 41.5692, 51.8703, 69.7079, 100.354, 157.418, 273.086", \
+            "55.4932, 62.9066, 75.5167, 96.7575, 132.793, 194.137, 307.851", \
+            "90.7234, 100.428, 116.683, 143.185, 186.505, 259.011, 381.805" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "18.0416, 26.018, 42.0123, 74.0326, 138.072, 266.186, 522.383", \
-            "18.1232, 26.0409, 42.0105, 74.0203, 138.081, 266.165, 522.404", \
-            "19.4858, 27.0218, 42.4879, 74.0478, 138.087, 266.153, 522.384", \
-            "23.0854, 29.9742, 44.7205, 75.4089, 138.298, 266.2, 522.401", \
-            "29.7858, 37.4047, 51.1381, 80.1871, 141.278, 266.888, 522.42", \
-            "40.5064, 48.393, 63.9049, 93.2161, 151.079, 272.801, 523.913", \
-            "64.8242, 72.878, 87.944, 117.324, 177.115, 292.927, 536.055", \
-            "108.951, 117.478, 134.609, 161.101, 226.158, 344.891, 576.301" \
+            "18.0416, 26.0189, 42.0123, 74.0372, 138.072, 266.193, 522.383", \
+            "18.1283, 26.0506, 42.0106, 74.0186, 138.08, 266.165, 522.412", \
+            "19.4858, 27.0339, 42.4879, 74.0478, 138.087, 266.148, 522.384", \
+            "23.2474, 29.9792, 44.7485, 75.4373, 138.296, 266.196, 522.401", \
+            "29.7858, 37.4316, 51.1381, 80.2089, 141.278, 266.889, 522.42", \
+            "41.4608, 48.2989, 64.6724, 93.4297, 151.173, 272.936, 523.913", \
+            "64.8242, 73.1532, 87.944, 118.58, 177.115, 292.996, 536.055", \
+            "108.951, 117.468, 134.609, 165.427, 226.158, 345.203, 576.301" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.14255, 8.93587, 12.424, 19.3015, 33.1034, 60.9408, 116.621", \
-            "8.55899, 10.3826, 13.927, 20.8546, 34.5256, 62.0638, 117.718", \
-            "11.3819, 13.3242, 16.9023, 23.9095, 37.6954, 65.0101, 120.268", \
-            "15.6104, 18.313, 22.7445, 29.9574, 43.8645, 71.3579, 127.026", \
-            "21.7648, 25.477, 31.6193, 41.2602, 56.0844, 83.79, 138.712", \
-            "30.9991, 36.0394, 44.4611, 57.8127, 78.0838, 108.331, 163.6", \
-            "45.3122, 52.1565, 63.6007, 81.8949, 109.952, 151.63, 212.816", \
-            "68.4297, 77.6711, 93.1565, 118.011, 156.377, 214.025, 298.591" \
+            "7.14255, 8.93586, 12.424, 19.3015, 33.1034, 60.9409, 116.621", \
+            "8.55927, 10.3827, 13.9271, 20.8546, 34.5256, 62.0638, 117.718", \
+            "11.3819, 13.3243, 16.9023, 23.9095, 37.6954, 65.0132, 120.268", \
+            "15.6112, 18.3142, 22.746, 29.9584, 43.8648, 71.3581, 125.895", \
+            "21.7648, 25.4759, 31.6193, 41.2615, 56.0844, 83.7904, 138.712", \
+            "30.998, 36.0361, 44.46, 57.8158, 78.089, 108.337, 163.601", \
+            "45.3122, 52.1556, 63.6007, 81.8903, 109.952, 151.639, 212.816", \
+            "68.4297, 77.6683, 93.1565, 118.005, 156.377, 214.029, 298.591" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.47389, 12.0149, 19.0987, 33.249, 61.5874, 118.269, 231.566", \
-            "8.65697, 12.1694, 19.1467, 33.2568, 61.617, 118.169, 231.63", \
-            "10.7345, 13.4798, 20.1241, 33.6623, 61.6257, 118.295, 231.555", \
-            "15.2222, 18.1295, 23.4321, 36.0928, 62.8563, 118.418, 231.587", \
-            "23.4485, 26.8365, 32.8738, 43.6011, 68.4758, 121.251, 231.788", \
-            "38.1957, 42.5345, 49.8617, 62.2687, 84.0379, 133.058, 238.277", \
-            "64.6055, 70.6589, 80.4008, 95.9541, 121.423, 165.048, 262.664", \
-            "112.862, 121.388, 135.007, 155.964, 188.043, 233.901, 329.084" \
+            "8.47389, 12.0155, 19.0987, 33.2498, 61.5874, 118.27, 231.566", \
+            "8.85526, 12.2289, 19.147, 33.2591, 61.6172, 118.169, 231.63", \
+            "10.7345, 13.668, 20.1241, 33.6655, 61.6257, 118.296, 231.555", \
+            "15.2114, 18.0955, 23.5899, 36.1847, 62.8592, 118.42, 231.587", \
+            "23.4485, 26.8492, 32.8738, 43.7439, 68.4758, 121.255, 231.788", \
+            "38.2065, 42.5771, 49.9359, 62.3406, 84.4124, 133.245, 238.287", \
+            "64.6055, 70.6975, 80.4008, 95.9339, 121.423, 166.017, 262.664", \
+            "112.862, 121.417, 135.007, 155.969, 188.043, 239.677, 329.084" \
           );
         }
       }
@@ -245,6 +251,83 @@ library (racorr_L_late_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "!A";
       max_capacitance : 46.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        racorr_cell_rise_t0 : -200.3922188;
+        racorr_cell_rise_a : 549.6140989;
+        racorr_cell_rise_mu : -1.260831335;
+        racorr_cell_rise_sigma : 0.01189051271;
+        racorr_rise_transition_t0 : 30.7860811;
+        racorr_rise_transition_a : 2.414990413;
+        racorr_rise_transition_mu : 0.38887525;
+        racorr_rise_transition_sigma : 0.009927519789;
+        racorr_cell_fall_t0 : -237.6843264;
+        racorr_cell_fall_a : 684.6296552;
+        racorr_cell_fall_mu : -1.488391095;
+        racorr_cell_fall_sigma : 0.01289752664;
+        racorr_fall_transition_t0 : 33.85717407;
+        racorr_fall_transition_a : 0.0004162392403;
+        racorr_fall_transition_mu : 0.6673945162;
+        racorr_fall_transition_sigma : 0.0103923016;
+        cell_rise (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "6.16891, 8.9333, 14.2998, 24.8661, 46.0479, 88.7271, 174.012", \
+            "7.63254, 10.3884, 15.8003, 26.4416, 47.5025, 89.8258, 175.146", \
+            "10.3985, 13.4188, 18.8252, 29.5329, 50.7168, 92.7647, 177.383", \
+            "14.4697, 18.6469, 24.9912, 35.698, 56.992, 99.2529, 183.265", \
+            "20.7636, 26.38, 35.0979, 48.0642, 69.4438, 111.887, 196.286", \
+            "31.1269, 38.4659, 50.1309, 67.9653, 94.2047, 136.954, 221.725", \
+            "48.8684, 58.5223, 73.7924, 97.609, 133.694, 186.484, 271.908", \
+            "80.2196, 93.0635, 113.176, 144.409, 192.546, 265.118, 371.009" \
+          );
+        }
+        rise_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "8.17803, 14.071, 25.8553, 49.4302, 96.5867, 190.928, 379.53", \
+            "8.87165, 14.3689, 25.8654, 49.438, 96.5751, 190.903, 379.593", \
+            "10.9778, 15.9806, 26.7852, 49.5968, 96.6085, 190.87, 379.557", \
+            "15.6032, 20.4744, 30.2467, 51.7178, 97.0588, 190.945, 379.543", \
+            "22.2345, 28.9918, 39.3699, 58.8192, 101.566, 192.091, 379.516", \
+            "33.3671, 41.5508, 55.722, 77.0635, 115.951, 201.295, 382.173", \
+            "53.9507, 63.6548, 80.0764, 109.104, 152.332, 230.205, 400.795", \
+            "92.0278, 104.018, 124.103, 156.858, 215.937, 303.098, 459.178" \
+          );
+        }
+        cell_fall (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "5.53596, 7.86924, 12.3985, 21.3326, 39.2815, 75.4768, 147.81", \
+            "6.92808, 9.27397, 13.8529, 22.85, 40.672, 76.5365, 148.876", \
+            "9.26635, 12.1239, 16.7506, 25.8197, 43.7505, 79.3443, 151.054", \
+            "12.515, 16.4577, 22.4094, 31.7052, 49.7501, 85.5368, 156.672", \
+            "17.1738, 22.559, 30.7927, 42.9674, 61.6169, 97.5936, 169.075", \
+            "24.0306, 31.3115, 42.5628, 59.4296, 84.0738, 121.457, 193.301", \
+            "34.4567, 44.2671, 59.4997, 82.5443, 116.686, 166.272, 241.062", \
+            "50.9579, 64.0775, 84.5804, 115.807, 162.465, 231.16, 330.615" \
+          );
+        }
+        fall_transition (delay_template_8x7_1) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
+          index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+          values ( \
+            "6.45186, 11.0177, 20.2643, 38.7445, 75.7281, 149.663, 297.558", \
+            "7.20494, 11.4102, 20.353, 38.7575, 75.7231, 149.675, 297.459", \
+            "9.52198, 13.1552, 21.4521, 39.0923, 75.7326, 149.682, 297.551", \
+            "13.418, 17.7301, 25.168, 41.58, 76.6506, 149.652, 297.597", \
+            "20.5301, 25.5002, 34.1485, 49.2627, 81.8419, 151.794, 297.462", \
+            "32.8031, 39.2554, 49.4703, 67.043, 97.4283, 162.454, 301.72", \
+            "54.4492, 63.135, 76.5674, 97.4829, 132.733, 193.839, 323.452", \
+            "93.7789, 105.406, 123.634, 151.282, 193.47, 264.574, 386.849" \
+          );
+        }
+      }
     }
     pin (A) {
       direction : input;
@@ -292,79 +375,6 @@ library (racorr_L_late_tt_0p70v_25c) {
       related_ground_pin : VSS;
       function : "(!A) + (!B)";
       max_capacitance : 23.04;
-      timing () {
-        related_pin : "B";
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        racorr_cell_rise_t0 : 4.886656854;
-        racorr_cell_rise_a : 13.23222207;
-        racorr_cell_rise_mu : 0.1242437446;
-        racorr_cell_rise_sigma : 0.01608802575;
-        racorr_rise_transition_t0 : 15.26159177;
-        racorr_rise_transition_a : 1.234269168;
-        racorr_rise_transition_mu : 0.4803126291;
-        racorr_rise_transition_sigma : 0.0159884373;
-        racorr_cell_fall_t0 : 0.8479137135;
-        racorr_cell_fall_a : 16.42940666;
-        racorr_cell_fall_mu : 0.06708894312;
-        racorr_cell_fall_sigma : 0.01272172569;
-        racorr_fall_transition_t0 : 16.75508477;
-        racorr_fall_transition_a : 0.7034558981;
-        racorr_fall_transition_mu : 0.5045817542;
-        racorr_fall_transition_sigma : 0.009992163637;
-        cell_rise (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.56508, 8.78527, 13.0222, 21.216, 37.5575, 70.3336, 135.892", \
-            "7.98652, 10.1874, 14.4657, 22.7588, 39.0207, 71.5693, 136.875", \
-            "10.8504, 13.2336, 17.4718, 25.8296, 42.2323, 74.6041, 139.881", \
-            "15.1497, 18.4484, 23.6518, 32.0586, 48.551, 81.1499, 146.485", \
-            "21.9902, 26.4061, 33.5108, 44.3549, 61.2703, 93.9797, 159.508", \
-            "33.4654, 39.265, 48.7131, 63.5054, 85.7236, 119.636, 185.141", \
-            "53.383, 61.07, 73.5318, 93.2095, 123.521, 168.441, 236.496" \
-          );
-        }
-        rise_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.9854, 12.4945, 21.5119, 39.5696, 75.6724, 147.888, 292.212", \
-            "8.3435, 12.6344, 21.5209, 39.5488, 75.6737, 147.876, 292.204", \
-            "10.4599, 14.1258, 22.4492, 39.8094, 75.652, 147.871, 292.216", \
-            "15.0618, 18.8155, 26.0067, 42.117, 76.5392, 147.815, 292.208", \
-            "21.5612, 26.8292, 35.2637, 49.6774, 81.5968, 149.994, 292.19", \
-            "31.5511, 37.909, 48.5863, 67.5662, 96.9476, 160.639, 296.434", \
-            "56.2412, 63.5361, 75.7042, 93.6123, 132.751, 191.686, 318.2" \
-          );
-        }
-        cell_fall (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "6.13976, 8.14068, 12.002, 19.5643, 34.7142, 65.1661, 126.06", \
-            "7.38871, 9.39585, 13.3056, 20.9368, 35.9961, 66.2247, 127.024", \
-            "9.54932, 12.0105, 15.9722, 23.6628, 38.8263, 68.8672, 129.529", \
-            "12.4726, 15.7707, 21.0147, 29.1447, 44.3843, 74.5967, 135.251", \
-            "16.685, 21.0519, 28.1092, 39.0094, 55.4975, 85.8184, 146.595", \
-            "22.9044, 28.6739, 38.0249, 52.6973, 74.9606, 108.221, 168.931", \
-            "32.3626, 39.9803, 52.3731, 71.8558, 101.859, 146.898, 213.772" \
-          );
-        }
-        fall_transition (delay_template_7x7_1) {
-          index_1 ("5, 10, 20, 40, 80, 160, 320");
-          index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
-          values ( \
-            "7.58154, 11.6004, 19.6319, 35.6802, 67.8241, 132.133, 260.64", \
-            "8.37353, 11.9693, 19.673, 35.686, 67.8076, 132.096, 260.624", \
-            "11.1619, 13.9933, 21.0071, 36.2104, 67.8577, 132.084, 260.623", \
-            "14.6751, 18.6417, 25.2312, 39.1319, 69.2466, 132.13, 260.632", \
-            "21.7515, 25.7893, 33.7477, 47.7503, 75.4753, 135.325, 260.906", \
-            "34.6048, 39.7887, 48.265, 64.1571, 92.8367, 147.928, 267.027", \
-            "57.7516, 64.7988, 76.1364, 93.4903, 125.118, 182.525, 292.945" \
-          );
-        }
-      }
     }
     pin (A) {
       direction : input;
@@ -485,56 +495,56 @@ library (racorr_L_late_tt_0p70v_25c) {
         racorr_fall_transition_a : 1.632197703;
         racorr_fall_transition_mu : 0.4530390835;
         racorr_fall_transition_sigma : 0.01524577591;
-        cell_rise (delay_template_7x7_1) {
+        cell_rise (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.9686, 17.2339, 21.398, 29.4737, 45.7948, 78.8346, 144.525", \
-            "16.4182, 18.6744, 22.8251, 30.8736, 47.0537, 79.7943, 145.249", \
-            "19.443, 21.6764, 25.7871, 33.7727, 49.7416, 81.8187, 146.87", \
-            "25.0592, 27.278, 31.3124, 39.068, 54.6558, 86.3325, 150.984", \
-            "33.6301, 35.9451, 40.0181, 47.6758, 62.9403, 94.0859, 157.914", \
-            "46.8164, 49.3259, 53.5458, 61.1075, 76.0447, 106.419, 168.446", \
-            "67.9244, 70.7648, 75.3974, 83.1953, 97.9849, 127.701, 188.021" \
+            "14.9686, 17.2405, 21.398, 29.4738, 45.7948, 78.8461, 144.525", \
+            "16.416, 18.6747, 22.8242, 30.88, 47.0789, 79.8398, 145.267", \
+            "19.443, 21.6785, 25.7871, 33.7697, 49.7416, 81.847, 146.87", \
+            "25.0683, 27.2917, 31.3208, 39.0748, 54.6658, 86.4255, 151.158", \
+            "33.6301, 35.9466, 40.0181, 47.6814, 62.9403, 94.0679, 157.914", \
+            "46.8068, 49.3199, 53.5384, 61.1277, 76.0491, 106.433, 168.447", \
+            "67.9244, 70.7662, 75.3974, 83.2067, 97.9849, 127.708, 188.021" \
           );
         }
-        rise_transition (delay_template_7x7_1) {
+        rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.12707, 13.3559, 22.0735, 39.804, 75.5729, 147.409, 291.438", \
-            "9.14643, 13.3839, 22.0869, 39.8042, 75.5714, 147.47, 291.417", \
-            "9.23264, 13.4786, 22.1224, 39.8061, 75.5531, 147.49, 291.397", \
-            "9.99212, 14.1087, 22.6203, 40.1659, 75.6943, 147.55, 291.399", \
-            "11.1443, 15.0844, 23.42, 40.7604, 76.1773, 147.827, 291.504", \
-            "13.4606, 16.9344, 24.911, 41.8035, 76.9703, 148.349, 291.796", \
-            "17.1238, 20.5252, 28.0377, 44.3707, 78.7844, 149.647, 292.521" \
+            "9.12707, 13.3581, 22.0735, 39.8074, 75.5729, 147.409, 291.438", \
+            "9.13186, 13.3842, 22.0827, 39.8039, 75.571, 147.47, 291.417", \
+            "9.23264, 13.4628, 22.1224, 39.8064, 75.5531, 147.491, 291.397", \
+            "9.96633, 14.1182, 22.6409, 40.1708, 75.7003, 147.55, 291.399", \
+            "11.1443, 15.0951, 23.42, 40.7821, 76.1773, 147.827, 291.504", \
+            "13.4594, 16.9673, 24.8803, 41.8435, 76.9484, 148.376, 291.801", \
+            "17.1238, 20.5406, 28.0377, 44.4284, 78.7844, 149.65, 292.521" \
           );
         }
-        cell_fall (delay_template_7x7_1) {
+        cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.8343, 17.9834, 21.7231, 28.6174, 42.3541, 70.3563, 126.208", \
-            "17.3137, 19.4618, 23.2035, 30.0954, 43.7335, 71.5468, 127.092", \
-            "20.4798, 22.6187, 26.362, 33.2782, 46.8739, 74.1635, 129.238", \
-            "26.6611, 28.7955, 32.4977, 39.2711, 52.5167, 79.3083, 134.077", \
-            "36.4828, 38.7831, 42.6514, 49.4898, 62.5501, 88.9832, 143.17", \
-            "52.1863, 54.6846, 58.8037, 65.7488, 78.7038, 104.549, 157.226", \
-            "79.1988, 81.979, 86.5243, 93.917, 106.978, 132.383, 183.615" \
+            "15.8343, 17.9888, 21.7231, 28.6192, 42.3541, 70.3717, 126.208", \
+            "17.3121, 19.4628, 23.2011, 30.0962, 43.7524, 71.5907, 127.12", \
+            "20.4798, 22.6211, 26.362, 33.2785, 46.8739, 74.1783, 129.238", \
+            "26.6752, 28.8122, 32.5116, 39.2862, 52.5383, 79.394, 134.221", \
+            "36.4828, 38.7837, 42.6514, 49.4961, 62.5501, 88.9657, 143.17", \
+            "52.1699, 54.6714, 58.7923, 65.7616, 78.7087, 104.563, 157.233", \
+            "79.1988, 81.9789, 86.5243, 93.9226, 106.978, 132.385, 183.615" \
           );
         }
-        fall_transition (delay_template_7x7_1) {
+        fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.26069, 11.5533, 18.2928, 31.9851, 59.8829, 116.078, 228.896", \
-            "8.27127, 11.5795, 18.3099, 31.9986, 59.8419, 116.068, 228.868", \
-            "8.31969, 11.619, 18.3354, 32.0216, 59.9073, 116.109, 228.89", \
-            "8.94653, 12.2076, 18.8206, 32.3125, 60.0466, 116.227, 228.936", \
-            "10.6541, 13.6556, 20.034, 33.3356, 60.7337, 116.731, 228.936", \
-            "13.6249, 16.2427, 21.9505, 34.6016, 61.8099, 117.449, 229.41", \
-            "17.96, 20.6386, 25.8653, 37.1936, 63.808, 118.769, 230.212" \
+            "8.26069, 11.5544, 18.2928, 31.9917, 59.8829, 116.079, 228.896", \
+            "8.28167, 11.5794, 18.3053, 32.0082, 59.8428, 116.068, 228.869", \
+            "8.31969, 11.6105, 18.3354, 32.0302, 59.9073, 116.107, 228.89", \
+            "9.02736, 12.2959, 18.8778, 32.3794, 60.0585, 116.233, 228.936", \
+            "10.6541, 13.5728, 20.034, 33.3696, 60.7337, 116.731, 228.936", \
+            "13.6269, 16.3657, 21.9343, 34.7548, 61.8089, 117.447, 229.417", \
+            "17.96, 20.7252, 25.8653, 37.3374, 63.808, 118.787, 230.212" \
           );
         }
       }

@@ -162,56 +162,56 @@ library (racorr_R_early_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.97658, 9.00526, 12.9592, 20.6869, 36.4437, 67.7768, 131.071", \
-            "8.35394, 10.3995, 14.3991, 22.2176, 37.678, 68.9655, 132.138", \
+            "6.97658, 9.00526, 12.9592, 20.6846, 36.4437, 67.7763, 131.071", \
+            "8.35394, 10.3995, 14.3991, 22.217, 37.6738, 68.9634, 132.138", \
             "11.0179, 13.2382, 17.262, 25.1906, 40.8494, 71.8741, 134.399", \
-            "14.7166, 17.8352, 22.8522, 30.9866, 46.7545, 78.0071, 140.048", \
-            "19.4402, 23.8692, 30.9717, 41.8015, 58.4196, 89.8769, 152.311", \
-            "25.0754, 31.3079, 41.3961, 56.8317, 79.532, 113.265, 176.06", \
-            "31.207, 39.8978, 54.0342, 75.9116, 108.315, 154.879, 222.881", \
-            "36.6132, 48.5657, 68.1399, 98.7145, 144.577, 211.088, 305.529" \
+            "14.7175, 17.8358, 22.8525, 30.9867, 46.7545, 78.0071, 140.048", \
+            "19.4402, 23.8695, 30.9717, 41.8018, 58.4196, 89.877, 152.311", \
+            "25.0855, 31.3186, 41.4043, 56.8362, 79.5332, 113.266, 176.06", \
+            "31.207, 39.8888, 54.0342, 75.9225, 108.315, 154.882, 222.881", \
+            "36.6132, 48.5382, 68.1399, 98.735, 144.577, 211.103, 305.529" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.03822, 13.4087, 22.1872, 39.7291, 74.8277, 144.978, 285.294", \
-            "9.60278, 13.7523, 22.2644, 39.7381, 74.8206, 145.004, 285.259", \
-            "11.6423, 15.4228, 23.4243, 40.2212, 74.8133, 144.996, 285.311", \
-            "16.3849, 20.123, 27.3813, 42.9989, 76.1399, 144.965, 285.32", \
-            "23.416, 28.5983, 36.9774, 51.4337, 82.145, 147.995, 285.499", \
-            "33.8644, 41.0811, 52.5425, 70.3357, 99.4601, 160.733, 291.983", \
-            "49.9955, 59.7751, 75.6117, 100.12, 136.82, 195.824, 317.546", \
-            "75.7396, 89.1135, 110.801, 144.321, 195.056, 269.901, 387.967" \
+            "9.03822, 13.4089, 22.1872, 39.7292, 74.8277, 144.979, 285.294", \
+            "9.60297, 13.7523, 22.2647, 39.7382, 74.8206, 145.004, 285.259", \
+            "11.6423, 15.4243, 23.4243, 40.2213, 74.8133, 144.996, 285.311", \
+            "16.4311, 20.1282, 27.3817, 42.9766, 76.14, 144.965, 285.32", \
+            "23.416, 28.6029, 36.9774, 51.3963, 82.145, 147.995, 285.499", \
+            "33.8815, 41.0792, 52.5225, 70.3046, 99.4787, 160.661, 291.983", \
+            "49.9955, 59.7937, 75.6117, 100.115, 136.82, 195.829, 317.546", \
+            "75.7396, 89.0492, 110.801, 144.306, 195.056, 269.869, 387.967" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "6.70524, 8.7434, 12.7115, 20.6357, 36.4773, 68.2013, 131.815", \
-            "7.69961, 9.79193, 13.8633, 21.8307, 37.5602, 69.0379, 132.913", \
-            "9.14035, 11.566, 15.8126, 23.9455, 39.9116, 71.4302, 136.535", \
-            "11.0155, 14.006, 19.0779, 27.7903, 44.0242, 75.9283, 138.965", \
-            "12.9515, 17.0289, 23.5486, 34.0787, 51.7319, 84.2072, 147.928", \
-            "13.7815, 19.6649, 28.7692, 42.6037, 64.1021, 99.6575, 164.549", \
-            "11.4383, 19.8464, 32.8493, 52.2071, 80.6508, 124.178, 195.429", \
-            "1.493, 13.3273, 31.7644, 59.2392, 99.1375, 156.848, 244.289" \
+            "6.70524, 8.74355, 12.7115, 20.6442, 36.4773, 68.1987, 131.815", \
+            "7.69939, 9.79226, 13.8652, 21.8327, 37.5621, 69.0201, 132.753", \
+            "9.14035, 11.5635, 15.8126, 23.9473, 39.9116, 71.3607, 136.535", \
+            "11.0128, 13.9943, 19.0684, 27.7843, 44.0296, 75.9226, 138.841", \
+            "12.9515, 17.0286, 23.5486, 34.066, 51.7319, 84.2155, 147.928", \
+            "13.7898, 19.6706, 28.7721, 42.5769, 64.0721, 99.6242, 164.57", \
+            "11.4383, 19.8447, 32.8493, 52.212, 80.6508, 124.128, 195.429", \
+            "1.493, 13.3184, 31.7644, 59.2456, 99.1375, 156.835, 244.289" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.99767, 12.211, 20.655, 37.5232, 71.3106, 138.883, 273.964", \
-            "8.33292, 12.4207, 20.6926, 37.5546, 71.3042, 138.873, 273.995", \
-            "9.5323, 13.4087, 21.4537, 37.9199, 71.3132, 138.869, 273.836", \
-            "12.5485, 16.4994, 23.911, 39.6356, 72.293, 138.918, 274.013", \
-            "17.7081, 22.3649, 30.3898, 45.228, 76.1678, 141.188, 274.397", \
-            "27.0153, 32.7781, 42.1582, 58.3983, 88.039, 149.405, 278.703", \
-            "43.5739, 50.9047, 62.7378, 81.6419, 114.442, 173.708, 295.778", \
-            "70.3828, 80.3595, 96.5099, 121.073, 160.377, 226.559, 345.414" \
+            "7.99767, 12.2119, 20.655, 37.5245, 71.3106, 138.884, 273.964", \
+            "8.32403, 12.4151, 20.6893, 37.5521, 71.3045, 138.871, 273.994", \
+            "9.5323, 13.4094, 21.4537, 37.9199, 71.3132, 138.866, 273.836", \
+            "12.5471, 16.46, 23.9101, 39.6249, 72.293, 138.911, 274.007", \
+            "17.7081, 22.3758, 30.3898, 45.2277, 76.1678, 141.192, 274.397", \
+            "27.0453, 32.7899, 42.2128, 58.4347, 87.9853, 149.402, 278.691", \
+            "43.5739, 50.8259, 62.7378, 81.646, 114.442, 173.747, 295.778", \
+            "70.3828, 80.358, 96.5099, 120.903, 160.377, 226.633, 345.414" \
           );
         }
       }
@@ -294,60 +294,60 @@ library (racorr_R_early_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.4788, 13.4241, 21.1965, 36.66, 67.5528, 129.79, 254.093", \
-            "10.577, 14.5773, 22.4329, 37.9692, 68.8566, 130.561, 254.992", \
-            "12.5116, 16.6063, 24.5708, 40.2409, 71.2728, 132.999, 256.519", \
-            "14.9556, 20.0019, 28.5318, 44.4231, 75.7268, 137.762, 261.164", \
-            "17.6899, 24.2246, 34.8367, 52.319, 84.0822, 146.602, 270.665", \
-            "19.59, 28.5847, 42.5809, 64.5107, 99.8624, 163.332, 288.349", \
-            "18.1306, 30.8316, 50.1919, 79.2674, 123.778, 194.939, 321.913", \
-            "7.49107, 25.5803, 52.9707, 93.3402, 152.68, 242.542, 385.088", \
-            "-25.2159, 0.5434, 39.6941, 97.022, 179.657, 299.526, 479.725" \
+            "9.4788, 13.4244, 21.1965, 36.6624, 67.5528, 129.792, 254.093", \
+            "10.5776, 14.5786, 22.4351, 37.9735, 68.8606, 130.572, 255.012", \
+            "12.5116, 16.6056, 24.5708, 40.2448, 71.2728, 133.01, 256.519", \
+            "14.9511, 19.9909, 28.5317, 44.4287, 75.7364, 137.773, 261.186", \
+            "17.6899, 24.2231, 34.8367, 52.3149, 84.0822, 146.62, 270.665", \
+            "19.6159, 28.6007, 42.584, 64.4704, 99.8528, 163.353, 288.386", \
+            "18.1306, 30.8348, 50.1919, 79.274, 123.778, 194.914, 321.913", \
+            "7.47073, 25.543, 52.9835, 93.389, 152.699, 242.386, 385.037", \
+            "-25.2159, 0.531065, 39.6941, 97.0362, 179.657, 299.566, 479.725" \
           );
         }
         rise_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.967, 22.4815, 39.5316, 73.6173, 141.816, 278.184, 550.931", \
-            "14.1558, 22.5224, 39.5328, 73.6316, 141.806, 278.189, 550.929", \
-            "15.299, 23.3577, 39.8902, 73.6405, 141.806, 278.187, 550.94", \
-            "18.7579, 26.1617, 41.947, 74.7235, 141.898, 278.147, 550.95", \
-            "25.6561, 33.6289, 48.2776, 79.2878, 144.365, 278.551, 550.904", \
-            "36.8168, 46.3204, 63.0338, 92.7081, 154.085, 283.842, 551.837", \
-            "54.7311, 66.6697, 86.937, 121.479, 181.428, 303.786, 562.561", \
-            "83.8031, 99.6814, 125.367, 167.563, 238.043, 358.936, 603.305", \
-            "128.704, 153.949, 188.46, 242.426, 328.907, 470.958, 713.856" \
+            "13.967, 22.4818, 39.5316, 73.6173, 141.816, 278.184, 550.931", \
+            "14.1526, 22.5154, 39.5284, 73.6303, 141.806, 278.192, 550.927", \
+            "15.299, 23.3568, 39.8902, 73.6366, 141.806, 278.19, 550.94", \
+            "18.6713, 26.1582, 41.9418, 74.7086, 141.886, 278.135, 550.954", \
+            "25.6561, 33.6337, 48.2776, 79.279, 144.365, 278.539, 550.904", \
+            "36.7733, 46.275, 63.0881, 92.6688, 154.087, 283.792, 551.811", \
+            "54.7311, 66.6902, 86.937, 121.502, 181.428, 303.756, 562.561", \
+            "83.8882, 99.6808, 125.436, 167.699, 238.142, 358.948, 603.262", \
+            "128.704, 153.98, 188.46, 242.542, 328.907, 471.06, 713.856" \
           );
         }
         cell_fall (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.53084, 11.7785, 18.1478, 30.7891, 56.1357, 107.064, 208.897", \
+            "8.53084, 11.7786, 18.1478, 30.7891, 56.1357, 107.064, 208.897", \
             "9.77342, 13.0448, 19.4623, 32.1452, 57.3613, 108.033, 209.818", \
             "12.3016, 15.6145, 22.0667, 34.819, 60.1216, 110.527, 211.833", \
-            "15.9784, 20.331, 27.2981, 40.095, 65.5201, 116.079, 216.853", \
-            "20.492, 26.5051, 36.0312, 50.6333, 76.1451, 126.899, 227.979", \
-            "25.524, 33.7928, 46.9967, 67.1544, 97.2318, 148.21, 249.631", \
-            "30.2297, 41.5497, 59.6874, 87.618, 129.254, 190.361, 292.365", \
-            "32.3733, 47.8425, 72.6145, 110.919, 168.595, 253.286, 376.553", \
-            "26.6631, 47.8235, 81.6598, 134.109, 213.211, 330.464, 501.424" \
+            "15.979, 20.3314, 27.2982, 40.0951, 65.5201, 116.079, 216.853", \
+            "20.492, 26.5057, 36.0312, 50.6334, 76.1451, 126.899, 227.979", \
+            "25.534, 33.8017, 47.0018, 67.1574, 97.2324, 148.211, 249.631", \
+            "30.2297, 41.5483, 59.6874, 87.6265, 129.254, 190.362, 292.365", \
+            "32.366, 47.8343, 72.646, 110.974, 168.621, 253.301, 376.556", \
+            "26.6631, 47.7668, 81.6598, 134.136, 213.211, 330.513, 501.424" \
           );
         }
         fall_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.6923, 18.3241, 31.5984, 58.157, 111.22, 217.418, 429.694", \
-            "12.0819, 18.4744, 31.6065, 58.1481, 111.248, 217.39, 429.747", \
-            "13.8503, 19.8054, 32.2937, 58.2357, 111.236, 217.389, 429.704", \
-            "18.4177, 23.9447, 35.492, 60.0805, 111.576, 217.43, 429.617", \
-            "25.8709, 32.7241, 44.2827, 66.984, 115.611, 218.256, 429.775", \
-            "37.7238, 46.5986, 61.1507, 84.8695, 130.065, 226.868, 431.667", \
-            "56.8672, 68.6495, 87.5708, 117.731, 166.075, 256.257, 449.215", \
-            "86.4383, 104.528, 129.84, 169.243, 230.82, 328.175, 508.57", \
-            "133.49, 158.782, 196.887, 252.077, 332.474, 456.934, 652.525" \
+            "11.6923, 18.3242, 31.5984, 58.157, 111.22, 217.418, 429.694", \
+            "12.0832, 18.4754, 31.6065, 58.1483, 111.248, 217.39, 429.747", \
+            "13.8503, 19.8069, 32.2937, 58.2359, 111.236, 217.389, 429.704", \
+            "18.2993, 23.9518, 35.4937, 60.0803, 111.576, 217.43, 429.617", \
+            "25.8709, 32.726, 44.2827, 66.987, 115.611, 218.256, 429.775", \
+            "37.7442, 46.5954, 61.1162, 84.8938, 130.066, 226.853, 431.667", \
+            "56.8672, 68.6452, 87.5708, 117.695, 166.075, 256.259, 449.215", \
+            "86.4656, 104.591, 129.838, 169.2, 230.733, 328.256, 508.574", \
+            "133.49, 158.806, 196.887, 252.083, 332.474, 456.682, 652.525" \
           );
         }
       }
@@ -375,30 +375,30 @@ library (racorr_R_early_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.29019, 13.2811, 21.0817, 36.5463, 67.5153, 129.672, 253.955", \
-            "10.4227, 14.452, 22.3216, 37.8483, 68.7064, 130.623, 254.884", \
-            "12.8521, 16.8779, 24.7962, 40.4149, 71.3734, 133.04, 256.842", \
-            "16.1126, 21.4659, 29.8168, 45.5006, 76.614, 138.459, 261.719", \
-            "19.7477, 27.1992, 38.5674, 55.6882, 86.9074, 149.002, 272.603", \
-            "22.6861, 33.1773, 49.1446, 72.7063, 107.435, 169.732, 293.77", \
-            "22.4385, 37.1923, 59.7049, 92.9047, 140.964, 210.913, 335.382", \
-            "13.3237, 34.0399, 65.6786, 112.504, 180.34, 277.419, 417.884", \
-            "-16.8515, 12.1054, 56.5209, 122.381, 218.077, 355.188, 550.391" \
+            "9.29019, 13.2809, 21.0817, 36.5461, 67.5153, 129.672, 253.955", \
+            "10.4223, 14.4514, 22.3208, 37.8465, 68.7043, 130.619, 254.881", \
+            "12.8521, 16.878, 24.7962, 40.414, 71.3734, 133.036, 256.842", \
+            "16.1138, 21.4663, 29.8171, 45.499, 76.6114, 138.449, 261.711", \
+            "19.7477, 27.2013, 38.5674, 55.6887, 86.9074, 148.997, 272.603", \
+            "22.6973, 33.1941, 49.1544, 72.7083, 107.437, 169.727, 293.759", \
+            "22.4385, 37.1914, 59.7049, 92.9226, 140.964, 210.916, 335.382", \
+            "13.3221, 34.0101, 65.6923, 112.572, 180.384, 277.427, 417.889", \
+            "-16.8515, 12.1194, 56.5209, 122.387, 218.077, 355.276, 550.391" \
           );
         }
         rise_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "13.9659, 22.4892, 39.5351, 73.62, 141.815, 278.183, 550.931", \
-            "14.1784, 22.496, 39.5264, 73.6277, 141.809, 278.189, 550.926", \
-            "15.9858, 23.7166, 39.9451, 73.6293, 141.809, 278.186, 550.936", \
-            "20.98, 27.9158, 42.9645, 74.9891, 141.822, 278.142, 550.946", \
-            "28.6965, 37.583, 51.723, 81.5173, 145.091, 278.3, 550.856", \
-            "40.0422, 51.3202, 69.722, 99.3075, 158.599, 285.273, 551.382", \
-            "58.5274, 72.9766, 96.471, 133.951, 194.207, 312.924, 565.787", \
-            "89.0056, 108.026, 138.49, 186.703, 262.59, 384.256, 621.557", \
-            "136.284, 166.115, 206.668, 269.501, 367.368, 519.991, 764.036" \
+            "13.9659, 22.4896, 39.5351, 73.6198, 141.815, 278.183, 550.931", \
+            "14.1811, 22.4915, 39.5274, 73.6304, 141.808, 278.19, 550.923", \
+            "15.9858, 23.7212, 39.9451, 73.6336, 141.809, 278.187, 550.936", \
+            "20.7298, 27.8867, 42.962, 74.9898, 141.831, 278.15, 550.951", \
+            "28.6965, 37.5829, 51.723, 81.5242, 145.091, 278.315, 550.856", \
+            "40.0503, 51.2968, 69.6816, 99.2981, 158.584, 285.275, 551.415", \
+            "58.5274, 72.9816, 96.471, 133.866, 194.207, 312.885, 565.787", \
+            "89.0166, 108.064, 138.5, 186.678, 262.357, 384.288, 621.622", \
+            "136.284, 166.19, 206.668, 269.532, 367.368, 519.522, 764.036" \
           );
         }
         cell_fall (delay_template_9x7_1) {
@@ -406,14 +406,14 @@ library (racorr_R_early_tt_0p70v_25c) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "8.03552, 11.3373, 17.7469, 30.4193, 55.7944, 106.678, 208.511", \
-            "9.19654, 12.5392, 19.0214, 31.749, 57.011, 107.717, 209.467", \
+            "9.1966, 12.5392, 19.0214, 31.749, 57.011, 107.717, 209.467", \
             "11.5607, 15.0137, 21.5456, 34.369, 59.7295, 110.183, 211.53", \
-            "14.6453, 19.3876, 26.6695, 39.5622, 65.0655, 115.684, 216.51", \
-            "18.3052, 24.8637, 34.9337, 49.9859, 75.5956, 126.436, 227.581", \
-            "22.0884, 31.1335, 45.1084, 65.9424, 96.5331, 147.658, 249.162", \
-            "24.7354, 37.2232, 56.5342, 85.4921, 127.94, 189.62, 291.802", \
-            "23.1636, 40.4329, 67.0813, 107.12, 166.183, 251.861, 375.78", \
-            "10.4227, 34.2952, 71.1763, 126.572, 208.281, 327.532, 499.803" \
+            "14.6462, 19.3883, 26.6697, 39.5623, 65.0655, 115.684, 216.51", \
+            "18.3052, 24.8649, 34.9337, 49.9861, 75.5956, 126.436, 227.581", \
+            "22.0951, 31.142, 45.1132, 65.9454, 96.5337, 147.659, 249.162", \
+            "24.7354, 37.2234, 56.5342, 85.5, 127.94, 189.621, 291.802", \
+            "23.1546, 40.4217, 67.0982, 107.162, 166.203, 251.874, 375.782", \
+            "10.4227, 34.2636, 71.1763, 126.59, 208.281, 327.574, 499.803" \
           );
         }
         fall_transition (delay_template_9x7_1) {
@@ -421,14 +421,14 @@ library (racorr_R_early_tt_0p70v_25c) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "10.2381, 16.8675, 30.1334, 56.6579, 109.734, 215.889, 428.139", \
-            "10.547, 16.9198, 30.1399, 56.6715, 109.711, 215.87, 428.175", \
-            "12.4429, 18.2802, 30.7334, 56.6728, 109.747, 215.817, 428.147", \
-            "17.1146, 22.55, 33.9459, 58.447, 110.017, 215.896, 428.058", \
-            "24.276, 31.326, 42.8939, 65.4358, 114.007, 216.693, 428.193", \
-            "35.7216, 44.8604, 59.6625, 83.5036, 128.462, 225.219, 430.053", \
-            "54.4023, 66.5663, 85.8524, 116.279, 164.755, 254.597, 447.475", \
-            "83.4131, 101.828, 127.558, 167.442, 229.521, 326.979, 506.869", \
-            "129.955, 156.133, 195.458, 249.722, 331.337, 455.981, 651.506" \
+            "10.5469, 16.9197, 30.1399, 56.6715, 109.711, 215.87, 428.175", \
+            "12.4429, 18.2799, 30.7334, 56.6728, 109.747, 215.817, 428.147", \
+            "17.1158, 22.5616, 33.9466, 58.4465, 110.017, 215.896, 428.058", \
+            "24.276, 31.3093, 42.8939, 65.4382, 114.007, 216.693, 428.193", \
+            "35.7214, 44.8552, 59.6263, 83.5437, 128.474, 225.205, 430.053", \
+            "54.4023, 66.5663, 85.8524, 116.206, 164.755, 254.617, 447.475", \
+            "83.4095, 101.855, 127.559, 167.419, 229.379, 327.039, 506.938", \
+            "129.955, 156.173, 195.458, 249.724, 331.337, 455.691, 651.506" \
           );
         }
       }
@@ -501,52 +501,52 @@ library (racorr_R_early_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "14.4969, 16.8855, 21.1842, 29.2867, 45.2748, 77.3761, 141.116", \
-            "15.7513, 18.1609, 22.5137, 30.7098, 46.6742, 78.5078, 142.111", \
-            "18.2126, 20.6466, 25.0627, 33.38, 49.432, 80.8036, 143.113", \
-            "21.8273, 24.3829, 28.9526, 37.4748, 53.864, 85.7103, 148.041", \
-            "25.9874, 28.6493, 33.3433, 42.1303, 59.0655, 91.9097, 155.546", \
-            "29.9523, 32.851, 37.7243, 46.6301, 63.8039, 97.5509, 163.096", \
-            "31.4859, 34.8614, 40.1786, 49.3122, 66.6568, 100.86, 167.856" \
+            "14.4969, 16.8878, 21.1842, 29.2867, 45.2748, 77.3796, 141.116", \
+            "15.7494, 18.1618, 22.5116, 30.7092, 46.676, 78.5114, 142.115", \
+            "18.2126, 20.6457, 25.0627, 33.3787, 49.432, 80.8118, 143.113", \
+            "21.8271, 24.3784, 28.9517, 37.4713, 53.8853, 85.7275, 148.117", \
+            "25.9874, 28.6487, 33.3433, 42.1189, 59.0655, 91.9227, 155.546", \
+            "29.9646, 32.8601, 37.733, 46.6163, 63.7965, 97.5057, 163.124", \
+            "31.4859, 34.8619, 40.1786, 49.3115, 66.6568, 100.821, 167.856" \
           );
         }
         rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.09311, 13.2308, 21.6756, 38.8001, 73.5074, 143.287, 283.154", \
-            "9.12244, 13.2571, 21.6874, 38.812, 73.524, 143.218, 283.148", \
-            "9.17884, 13.3088, 21.6974, 38.8275, 73.498, 143.24, 283.089", \
-            "9.93745, 13.8693, 22.0803, 38.9755, 73.6162, 143.327, 282.996", \
-            "11.4613, 15.1505, 23.1318, 39.7745, 74.0682, 143.622, 283.132", \
-            "13.8503, 17.5072, 24.9904, 41.0496, 74.9047, 144.116, 283.765", \
-            "17.556, 21.2926, 28.4719, 43.6537, 76.3912, 145.131, 284.197" \
+            "9.09311, 13.2315, 21.6756, 38.7989, 73.5074, 143.287, 283.154", \
+            "9.12309, 13.2582, 21.6874, 38.8121, 73.5238, 143.218, 283.148", \
+            "9.17884, 13.3098, 21.6974, 38.8283, 73.498, 143.24, 283.089", \
+            "9.90273, 13.8519, 22.0643, 38.9688, 73.6158, 143.328, 282.996", \
+            "11.4613, 15.1524, 23.1318, 39.7718, 74.0682, 143.622, 283.132", \
+            "13.8073, 17.5041, 25.0152, 41.0293, 74.8976, 144.119, 283.764", \
+            "17.556, 21.293, 28.4719, 43.7161, 76.3912, 145.132, 284.197" \
           );
         }
         cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.3603, 17.573, 21.3889, 28.3203, 41.8006, 68.854, 122.673", \
-            "16.6577, 18.8859, 22.7502, 29.7636, 43.2366, 70.116, 123.848", \
-            "19.3216, 21.5745, 25.4985, 32.6571, 46.3102, 72.8942, 125.717", \
-            "23.7647, 26.1439, 30.1921, 37.4839, 51.297, 78.0354, 130.554", \
-            "29.2162, 31.7919, 36.1075, 43.7587, 58.0863, 85.7307, 139.423", \
-            "35.0591, 37.9405, 42.5933, 50.5333, 65.1618, 93.6129, 148.83", \
-            "39.5426, 42.9008, 48.1245, 56.5368, 71.4893, 100.331, 156.833" \
+            "15.3603, 17.5754, 21.3889, 28.3205, 41.8006, 68.8562, 122.673", \
+            "16.6558, 18.8865, 22.748, 29.7635, 43.2373, 70.1175, 123.854", \
+            "19.3216, 21.575, 25.4985, 32.6536, 46.3102, 72.9072, 125.717", \
+            "23.7658, 26.1437, 30.1934, 37.4822, 51.307, 78.0462, 130.587", \
+            "29.2162, 31.7918, 36.1075, 43.7483, 58.0863, 85.7183, 139.423", \
+            "35.0864, 37.9646, 42.617, 50.5349, 65.1688, 93.5627, 148.829", \
+            "39.5426, 42.8996, 48.1245, 56.5405, 71.4893, 100.29, 156.833" \
           );
         }
         fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.20198, 11.5212, 18.1138, 31.4392, 58.4345, 112.971, 222.539", \
-            "8.21587, 11.5256, 18.1346, 31.4358, 58.348, 112.878, 222.513", \
-            "8.27168, 11.5901, 18.1293, 31.4119, 58.3402, 112.908, 222.593", \
-            "9.06993, 12.1701, 18.5446, 31.5905, 58.5252, 112.968, 222.585", \
-            "10.7846, 13.8789, 20.0954, 32.7945, 59.2511, 113.41, 222.568", \
-            "13.0769, 16.3388, 22.428, 34.8105, 60.7363, 114.416, 223.637", \
-            "16.5238, 19.8346, 26.0031, 38.0186, 63.2291, 116.068, 224.379" \
+            "8.20198, 11.5211, 18.1138, 31.4418, 58.4345, 112.971, 222.539", \
+            "8.21054, 11.5268, 18.1337, 31.4367, 58.3457, 112.877, 222.513", \
+            "8.27168, 11.5899, 18.1293, 31.4129, 58.3402, 112.908, 222.593", \
+            "9.01904, 12.1579, 18.5253, 31.5932, 58.5255, 112.968, 222.585", \
+            "10.7846, 13.8998, 20.0954, 32.7949, 59.2511, 113.401, 222.568", \
+            "12.9854, 16.2956, 22.4655, 34.8173, 60.7693, 114.438, 223.636", \
+            "16.5238, 19.7609, 26.0031, 38.0968, 63.2291, 116.068, 224.379" \
           );
         }
       }

@@ -162,56 +162,56 @@ library (racorr_R_late_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.71141, 11.258, 16.2324, 26.0155, 45.7037, 85.4088, 164.736", \
-            "10.3795, 12.9535, 17.9844, 27.8709, 47.4192, 86.7458, 166.026", \
-            "13.8374, 16.4134, 21.4783, 31.4483, 51.136, 90.1943, 168.777", \
-            "20.1211, 23.3112, 28.5281, 38.5436, 58.3684, 97.6681, 175.747", \
-            "29.5652, 34.286, 41.675, 52.7592, 72.6799, 112.212, 190.726", \
-            "43.6015, 50.6453, 61.6736, 77.9296, 101.197, 140.91, 219.869", \
-            "64.9949, 75.1645, 91.4547, 115.741, 150.142, 198.024, 277.427", \
-            "99.4666, 113.45, 136.499, 172.04, 223.423, 294.378, 391.617" \
+            "8.71141, 11.258, 16.2324, 26.0209, 45.7037, 85.4109, 164.736", \
+            "10.3796, 12.9536, 17.9845, 27.8724, 47.4276, 86.7501, 166.026", \
+            "13.8374, 16.4135, 21.4783, 31.4483, 51.136, 90.1944, 168.777", \
+            "20.1221, 23.312, 28.5284, 38.5438, 58.3684, 97.6681, 175.747", \
+            "29.5652, 34.2863, 41.675, 52.7595, 72.6799, 112.212, 190.726", \
+            "43.6138, 50.6578, 61.6837, 77.9375, 101.198, 140.911, 219.869", \
+            "64.9949, 75.1557, 91.4547, 115.752, 150.142, 198.026, 277.427", \
+            "99.4666, 113.425, 136.499, 172.061, 223.423, 294.396, 391.617" \
           );
         }
         rise_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.9904, 16.3057, 26.9668, 48.29, 90.9207, 176.115, 346.605", \
-            "11.1025, 16.3137, 26.9606, 48.2815, 90.9284, 176.159, 346.542", \
-            "12.4369, 17.2496, 27.332, 48.2996, 90.9281, 176.183, 346.577", \
-            "16.6398, 20.7806, 29.8634, 49.5985, 91.1316, 176.177, 346.611", \
-            "24.9669, 29.8842, 38.0223, 55.5964, 94.4865, 176.856, 346.696", \
-            "37.8875, 44.982, 55.9257, 72.7727, 107.088, 183.981, 348.134", \
-            "57.2707, 67.9997, 84.1437, 107.766, 142.323, 210.3, 363.491", \
-            "85.7982, 102.137, 126.827, 162.089, 211.298, 281.677, 417.869" \
+            "10.9904, 16.306, 26.9668, 48.2906, 90.9207, 176.115, 346.605", \
+            "11.1116, 16.3203, 26.9611, 48.2823, 90.9285, 176.16, 346.557", \
+            "12.4369, 17.257, 27.332, 48.3004, 90.9281, 176.183, 346.577", \
+            "16.8012, 20.796, 29.9827, 49.6665, 91.1317, 176.178, 346.611", \
+            "24.9669, 29.8884, 38.0223, 55.7616, 94.4865, 176.857, 346.696", \
+            "37.8824, 44.9796, 55.9278, 72.6823, 107.44, 184.231, 348.135", \
+            "57.2707, 67.9862, 84.1437, 107.766, 142.323, 210.822, 363.491", \
+            "85.7982, 102.142, 126.827, 162.084, 211.298, 281.589, 417.869" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.77746, 10.1813, 14.9019, 24.3323, 43.3854, 81.4077, 157.386", \
-            "9.12125, 11.529, 16.2871, 25.7506, 44.7437, 82.2224, 158.304", \
-            "11.6761, 14.1346, 18.8558, 28.3044, 47.1943, 84.6797, 161.17", \
-            "15.8527, 18.8684, 24.0773, 33.4512, 52.2185, 89.8603, 164.855", \
-            "22.2551, 26.4395, 33.0858, 43.8407, 62.6287, 100.016, 175.287", \
-            "31.2995, 37.5736, 47.1266, 61.3177, 83.3564, 121.02, 195.641", \
-            "44.0387, 53.4104, 67.6442, 88.2697, 117.811, 162.406, 237.739", \
-            "63.4434, 76.7049, 97.3239, 127.631, 170.5, 230.7, 320.577" \
+            "7.77746, 10.1815, 14.9019, 24.3398, 43.3854, 81.4111, 157.386", \
+            "9.1211, 11.5295, 16.2929, 25.762, 44.5932, 82.2429, 158.44", \
+            "11.6761, 14.1339, 18.8558, 28.3075, 47.1943, 84.7496, 161.17", \
+            "15.8556, 18.8774, 24.0797, 33.4488, 52.2309, 89.9083, 164.993", \
+            "22.2551, 26.44, 33.0858, 43.8456, 62.6287, 100.033, 175.287", \
+            "31.3111, 37.5832, 47.1343, 61.3513, 83.3743, 121.013, 195.681", \
+            "44.0387, 53.4085, 67.6442, 88.2772, 117.811, 162.437, 237.739", \
+            "63.4434, 76.6965, 97.3239, 127.639, 170.5, 230.733, 320.577" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.93293, 13.7326, 23.3238, 42.5375, 80.9386, 157.742, 311.361", \
-            "9.11844, 13.8011, 23.3432, 42.5276, 80.9449, 157.744, 311.297", \
-            "10.0857, 14.5844, 23.841, 42.6801, 80.9471, 157.769, 311.39", \
-            "12.6517, 17.2123, 25.7593, 43.9842, 81.487, 157.789, 311.31", \
-            "17.9452, 22.4798, 31.5659, 48.497, 84.4426, 159.03, 311.246", \
-            "27.6969, 33.0534, 42.7774, 60.4756, 94.1019, 165.395, 314.317", \
-            "44.6069, 51.7363, 63.7362, 83.5599, 119.039, 185.588, 327.557", \
-            "72.9008, 83.4044, 99.6083, 125.012, 165.363, 235.599, 369.15" \
+            "8.93293, 13.7338, 23.3238, 42.5404, 80.9386, 157.744, 311.361", \
+            "9.11554, 13.8013, 23.3418, 42.5249, 80.9477, 157.74, 311.377", \
+            "10.0857, 14.5833, 23.841, 42.6801, 80.9471, 157.764, 311.39", \
+            "12.7651, 17.2161, 25.7662, 43.9875, 81.4871, 157.78, 311.3", \
+            "17.9452, 22.6216, 31.5659, 48.4979, 84.4426, 159.033, 311.246", \
+            "27.8309, 33.0663, 42.789, 60.6487, 94.2699, 165.425, 314.295", \
+            "44.6069, 51.6792, 63.7362, 83.5733, 119.039, 185.684, 327.557", \
+            "72.9008, 83.3778, 99.6083, 124.983, 165.363, 235.742, 369.15" \
           );
         }
       }
@@ -239,14 +239,14 @@ library (racorr_R_late_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.8505, 10.516, 15.5968, 25.4695, 45.2222, 84.8914, 164.229", \
-            "9.42154, 12.0966, 17.2506, 27.249, 46.8778, 86.2773, 165.53", \
-            "12.8186, 15.4509, 20.6205, 30.7202, 50.5225, 89.6683, 168.237", \
-            "18.4429, 22.0526, 27.5523, 37.6774, 57.6375, 97.0625, 175.221", \
-            "26.8182, 32.1847, 40.2007, 51.7623, 71.806, 111.483, 190.11", \
-            "39.2567, 47.2473, 59.2389, 76.3103, 100.19, 140.043, 219.13", \
-            "58.412, 69.871, 87.5401, 113.074, 148.43, 196.981, 276.548", \
-            "89.6027, 105.346, 130.343, 167.7, 220.59, 292.613, 390.543" \
+            "7.8505, 10.516, 15.5968, 25.4713, 45.2222, 84.8851, 164.229", \
+            "9.42178, 12.0967, 17.2506, 27.2495, 46.8816, 86.2836, 165.565", \
+            "12.8186, 15.451, 20.6205, 30.7202, 50.5225, 89.6864, 168.237", \
+            "18.4444, 22.0538, 27.5528, 37.6778, 57.6376, 97.0673, 175.257", \
+            "26.8182, 32.1857, 40.2007, 51.7628, 71.806, 111.483, 190.11", \
+            "39.2652, 47.2593, 59.2481, 76.3188, 100.191, 140.045, 219.13", \
+            "58.412, 69.8655, 87.5401, 113.087, 148.43, 196.984, 276.548", \
+            "89.6027, 105.323, 130.343, 167.721, 220.59, 292.63, 390.543" \
           );
         }
         rise_transition (delay_template_8x7_0) {
@@ -254,41 +254,41 @@ library (racorr_R_late_tt_0p70v_25c) {
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
             "9.40222, 14.7179, 25.3745, 46.6651, 89.2606, 174.47, 344.842", \
-            "9.50952, 14.7263, 25.3645, 46.6808, 89.2662, 174.446, 344.863", \
-            "11.0319, 15.6945, 25.7056, 46.6645, 89.2872, 174.477, 344.811", \
-            "15.7108, 19.4872, 28.1621, 47.8607, 89.4435, 174.519, 344.841", \
-            "23.7166, 28.8253, 36.7833, 53.7446, 92.7358, 175.155, 344.954", \
-            "36.1141, 43.5529, 54.7526, 71.6474, 105.501, 182.185, 346.314", \
-            "54.6238, 65.9713, 82.6577, 106.558, 141.248, 208.612, 361.731", \
-            "82.088, 99.2234, 124.723, 160.498, 210.103, 280.563, 416.266" \
+            "9.51119, 14.7279, 25.3645, 46.6808, 89.2662, 174.446, 344.843", \
+            "11.0319, 15.6956, 25.7056, 46.6645, 89.2872, 174.477, 344.811", \
+            "15.7264, 19.4639, 28.4542, 48.0393, 89.4435, 174.519, 344.841", \
+            "23.7166, 28.8369, 36.7833, 54.2172, 92.7358, 175.155, 344.954", \
+            "36.1227, 43.595, 54.795, 71.6003, 105.842, 182.458, 346.315", \
+            "54.6238, 65.9412, 82.6577, 106.547, 141.248, 209.227, 361.731", \
+            "82.088, 99.1488, 124.723, 160.494, 210.103, 280.427, 416.266" \
           );
         }
         cell_fall (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "7.57734, 10.0601, 14.8571, 24.2765, 43.1746, 81.2649, 157.388", \
-            "9.02111, 11.5395, 16.4083, 25.9265, 44.7113, 82.4402, 158.559", \
-            "12.0521, 14.6152, 19.5199, 29.1321, 48.0641, 85.5741, 160.962", \
-            "16.642, 20.2841, 25.8653, 35.5162, 54.5797, 92.34, 167.286", \
-            "23.3012, 28.5462, 36.5448, 48.3253, 67.5243, 105.496, 180.897", \
-            "32.8755, 40.4306, 52.0011, 68.9193, 93.1478, 131.552, 207.31", \
-            "46.9727, 57.6261, 74.2095, 98.69, 133.591, 182.764, 259.597", \
-            "68.4988, 83.247, 106.481, 141.424, 191.946, 262.853, 361.958" \
+            "7.57734, 10.0603, 14.8571, 24.276, 43.1746, 81.2682, 157.388", \
+            "9.02136, 11.5396, 16.4081, 25.9256, 44.7096, 82.4374, 158.558", \
+            "12.0521, 14.6154, 19.5199, 29.1318, 48.0641, 85.5726, 160.962", \
+            "16.6433, 20.2858, 25.866, 35.5165, 54.5791, 92.3372, 167.282", \
+            "23.3012, 28.5469, 36.5448, 48.3262, 67.5243, 105.495, 180.897", \
+            "32.8768, 40.4351, 52.0077, 68.928, 93.1503, 131.554, 207.307", \
+            "46.9727, 57.6213, 74.2095, 98.6991, 133.591, 182.768, 259.597", \
+            "68.4988, 83.2362, 106.481, 141.434, 191.946, 262.869, 361.958" \
           );
         }
         fall_transition (delay_template_8x7_0) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "8.94383, 13.7321, 23.3249, 42.5398, 80.9363, 157.698, 311.357", \
-            "9.09357, 13.7074, 23.3327, 42.5144, 80.9484, 157.744, 311.271", \
-            "11.0394, 14.9458, 23.8867, 42.5733, 80.9525, 157.764, 311.34", \
-            "15.2907, 19.1524, 26.9129, 44.2526, 81.1965, 157.728, 311.363", \
-            "21.5597, 26.8172, 35.6727, 50.9804, 85.2138, 158.652, 311.433", \
-            "32.2371, 39.0928, 50.138, 67.9864, 99.1475, 167.152, 313.663", \
-            "49.2277, 59.0405, 73.93, 96.8917, 133.064, 195.475, 331.342", \
-            "76.1881, 90.503, 111.989, 143.593, 190.411, 263.194, 388.768" \
+            "8.94383, 13.7307, 23.3249, 42.5409, 80.9363, 157.706, 311.357", \
+            "9.15261, 13.7522, 23.3446, 42.523, 80.9468, 157.741, 311.395", \
+            "11.0394, 14.978, 23.8867, 42.583, 80.9525, 157.762, 311.34", \
+            "15.3054, 19.4242, 26.929, 44.3084, 81.213, 157.759, 311.357", \
+            "21.5597, 26.8069, 35.6727, 50.9811, 85.2138, 158.689, 311.433", \
+            "32.2503, 39.0883, 50.1101, 68.067, 99.2078, 167.253, 313.71", \
+            "49.2277, 58.996, 73.93, 96.8932, 133.064, 195.746, 331.342", \
+            "76.1881, 90.789, 111.989, 143.626, 190.411, 263.171, 388.768" \
           );
         }
       }
@@ -371,60 +371,60 @@ library (racorr_R_late_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.3747, 16.2369, 25.8588, 45.0143, 83.3724, 160.501, 314.624", \
-            "12.8007, 17.6668, 27.328, 46.5211, 84.8451, 161.349, 315.698", \
-            "15.5555, 20.3728, 30.0073, 49.2474, 87.6405, 164.151, 318.955", \
-            "20.666, 25.8585, 35.369, 54.479, 92.8503, 169.486, 322.533", \
-            "28.5432, 35.2612, 46.2156, 65.2898, 103.384, 179.97, 333.325", \
-            "39.8435, 49.4478, 64.0917, 86.7658, 125.091, 201.039, 354.123", \
-            "56.0368, 69.9212, 90.9287, 121.6, 167.88, 244.667, 396.52", \
-            "81.4458, 100.278, 129.814, 173.546, 236.547, 329.946, 483.853", \
-            "123.128, 148.278, 188.311, 249.67, 339.364, 466.54, 654.474" \
+            "11.3747, 16.2377, 25.8588, 45.0197, 83.3724, 160.504, 314.624", \
+            "12.8037, 17.6725, 27.3367, 46.5409, 84.8553, 161.396, 315.779", \
+            "15.5555, 20.3719, 30.0073, 49.2575, 87.6405, 164.22, 318.955", \
+            "20.6692, 25.8594, 35.3692, 54.4959, 92.881, 169.6, 322.672", \
+            "28.5432, 35.2632, 46.2156, 65.2866, 103.384, 180.019, 333.325", \
+            "39.8803, 49.488, 64.1137, 86.7983, 125.086, 201.094, 354.232", \
+            "56.0368, 69.9248, 90.9287, 121.627, 167.88, 244.654, 396.52", \
+            "81.4476, 100.258, 129.83, 173.675, 236.626, 330.109, 483.83", \
+            "123.128, 148.29, 188.311, 249.686, 339.364, 466.682, 654.474" \
           );
         }
         rise_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "16.2231, 26.2621, 46.3514, 86.5185, 166.888, 327.612, 649.026", \
-            "16.2415, 26.266, 46.3502, 86.5349, 166.871, 327.611, 649.083", \
-            "17.0695, 26.7216, 46.4194, 86.5367, 166.894, 327.599, 649.054", \
-            "19.8448, 28.906, 47.8622, 86.9923, 166.89, 327.615, 649.059", \
-            "26.4124, 35.563, 52.9884, 90.333, 168.101, 327.611, 648.981", \
-            "38.2153, 48.3702, 66.5345, 101.161, 175.356, 330.452, 649.105", \
-            "59.6511, 71.9636, 92.6238, 129.148, 198.469, 345.562, 654.933", \
-            "93.9971, 111.535, 138.578, 181.285, 254.337, 391.601, 685.841", \
-            "144.765, 171.827, 212.222, 270.587, 358.132, 504.66, 780.762" \
+            "16.2231, 26.2628, 46.3514, 86.5184, 166.888, 327.612, 649.026", \
+            "16.2427, 26.2636, 46.3461, 86.5332, 166.871, 327.615, 649.079", \
+            "17.0695, 26.7203, 46.4194, 86.5325, 166.894, 327.604, 649.054", \
+            "19.8713, 28.9188, 47.8599, 86.9856, 166.876, 327.597, 649.065", \
+            "26.4124, 35.5726, 52.9884, 90.3257, 168.101, 327.594, 648.981", \
+            "38.2433, 48.264, 66.7886, 101.471, 175.384, 330.447, 649.078", \
+            "59.6511, 71.9827, 92.6238, 129.364, 198.469, 345.601, 654.933", \
+            "93.9375, 111.566, 138.626, 181.164, 254.576, 392.5, 685.888", \
+            "144.765, 171.871, 212.222, 270.637, 358.132, 504.915, 780.762" \
           );
         }
         cell_fall (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "11.8772, 16.3961, 25.2679, 42.8395, 78.1248, 149.207, 291.146", \
+            "11.8772, 16.3962, 25.2679, 42.8396, 78.1248, 149.207, 291.146", \
             "13.5824, 18.1427, 27.0842, 44.7566, 79.8408, 150.402, 292.456", \
             "17.0891, 21.6776, 30.681, 48.4614, 83.7416, 153.895, 294.972", \
-            "24.2377, 28.873, 37.9048, 55.7627, 91.208, 161.694, 301.998", \
-            "36.2417, 42.6181, 52.481, 70.3688, 105.92, 176.69, 317.586", \
-            "54.9972, 64.3859, 78.6994, 99.6847, 135.292, 206.23, 347.63", \
-            "84.6349, 98.4772, 119.627, 150.363, 193.957, 265.14, 406.835", \
-            "132.716, 152.78, 183.874, 229.364, 293.386, 382.377, 524.8", \
-            "214.215, 242.488, 287.16, 353.726, 448.479, 579.253, 759.138" \
+            "24.2382, 28.8735, 37.905, 55.7628, 91.208, 161.694, 301.998", \
+            "36.2417, 42.6184, 52.481, 70.369, 105.92, 176.69, 317.586", \
+            "55.007, 64.3942, 78.7037, 99.6879, 135.293, 206.231, 347.63", \
+            "84.6349, 98.4759, 119.627, 150.37, 193.957, 265.141, 406.835", \
+            "132.707, 152.77, 183.908, 229.422, 293.409, 382.394, 524.803", \
+            "214.215, 242.421, 287.16, 353.754, 448.479, 579.294, 759.138" \
           );
         }
         fall_transition (delay_template_9x7_1) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 640, 1280");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "15.3036, 23.9831, 41.3389, 76.0324, 145.419, 284.132, 561.512", \
-            "15.3077, 23.981, 41.3351, 76.0408, 145.429, 284.117, 561.574", \
-            "15.9345, 24.2106, 41.3363, 76.043, 145.427, 284.166, 561.512", \
-            "18.8618, 26.3539, 42.4314, 76.1383, 145.415, 284.127, 561.572", \
-            "26.7615, 33.4527, 47.7835, 79.1254, 145.914, 284.18, 561.543", \
-            "40.0545, 48.8884, 62.9888, 90.746, 152.672, 285.477, 561.609", \
-            "61.196, 73.7198, 92.9099, 122.342, 177.162, 299.815, 564.623", \
-            "94.1774, 112.884, 140.381, 180.795, 240.926, 349.434, 594.037", \
-            "144.388, 173.112, 214.423, 273.251, 356.308, 478.126, 695.145" \
+            "15.3036, 23.9835, 41.3389, 76.0328, 145.419, 284.132, 561.512", \
+            "15.3134, 23.9846, 41.3351, 76.0413, 145.43, 284.117, 561.574", \
+            "15.9345, 24.2168, 41.3363, 76.0436, 145.427, 284.166, 561.512", \
+            "18.7233, 26.3996, 42.4393, 76.1448, 145.415, 284.127, 561.572", \
+            "26.7615, 33.4326, 47.7835, 79.1419, 145.914, 284.181, 561.543", \
+            "40.0562, 48.8874, 63.0088, 90.8179, 152.766, 285.531, 561.61", \
+            "61.196, 73.7275, 92.9099, 122.391, 177.162, 299.975, 564.623", \
+            "94.3735, 112.956, 140.377, 180.818, 240.979, 349.594, 594.49", \
+            "144.388, 173.501, 214.423, 273.213, 356.308, 478.078, 695.145" \
           );
         }
       }
@@ -497,52 +497,52 @@ library (racorr_R_late_tt_0p70v_25c) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "18.3343, 21.048, 26.054, 35.7509, 55.3614, 95.1858, 174.84", \
-            "20.0041, 22.7174, 27.7203, 37.4135, 56.8788, 96.3756, 175.97", \
-            "23.4383, 26.1273, 31.1051, 40.8143, 60.3515, 99.4403, 177.958", \
-            "30.3851, 33.0409, 37.9321, 47.4338, 66.5141, 105.192, 183.368", \
-            "42.2325, 44.9717, 49.874, 59.2028, 77.872, 116.038, 193.996", \
-            "60.6243, 63.5881, 68.5952, 77.7921, 96.1025, 133.213, 209.383", \
-            "89.0256, 92.5399, 98.0024, 107.298, 125.189, 161.303, 235.254" \
+            "18.3343, 21.0552, 26.054, 35.751, 55.3614, 95.2009, 174.84", \
+            "20.0011, 22.7199, 27.7182, 37.4159, 56.8935, 96.4261, 175.982", \
+            "23.4383, 26.1329, 31.1051, 40.8134, 60.3515, 99.4684, 177.958", \
+            "30.3868, 33.0453, 37.9326, 47.4321, 66.5642, 105.364, 183.617", \
+            "42.2325, 44.9728, 49.874, 59.2043, 77.872, 116.059, 193.996", \
+            "60.6384, 63.607, 68.6114, 77.8412, 96.1251, 133.214, 209.428", \
+            "89.0256, 92.5407, 98.0024, 107.308, 125.189, 161.329, 235.254" \
           );
         }
         rise_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "10.6508, 15.735, 26.0689, 47.0658, 89.322, 174.285, 344.354", \
-            "10.6582, 15.7417, 26.0773, 47.0658, 89.3573, 174.244, 344.365", \
-            "10.6878, 15.7628, 26.0996, 47.0374, 89.3258, 174.26, 344.31", \
-            "11.0738, 16.0653, 26.2853, 47.1778, 89.4071, 174.345, 344.253", \
-            "12.2706, 17.0963, 27.1281, 47.7575, 89.7259, 174.421, 344.373", \
-            "14.4984, 18.869, 28.4358, 48.68, 90.4084, 174.902, 344.743", \
-            "19.2152, 22.9222, 31.2144, 50.4106, 91.5622, 175.696, 345.232" \
+            "10.6508, 15.7391, 26.0689, 47.0665, 89.322, 174.285, 344.354", \
+            "10.6597, 15.7451, 26.0772, 47.0661, 89.3576, 174.244, 344.365", \
+            "10.6878, 15.7664, 26.0996, 47.0364, 89.3258, 174.259, 344.31", \
+            "11.1056, 16.0745, 26.277, 47.1757, 89.4081, 174.344, 344.253", \
+            "12.2706, 17.0993, 27.1281, 47.7598, 89.7259, 174.42, 344.373", \
+            "14.4221, 18.8639, 28.4897, 48.7149, 90.4132, 174.898, 344.744", \
+            "19.2152, 22.8576, 31.2144, 50.5495, 91.5622, 175.696, 345.232" \
           );
         }
         cell_fall (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "19.7502, 22.2991, 26.7391, 34.9417, 51.3413, 84.8086, 152.091", \
-            "21.399, 23.9517, 28.3971, 36.6213, 52.8682, 86.022, 153.337", \
-            "24.8562, 27.396, 31.838, 40.081, 56.4569, 89.5074, 156.138", \
-            "31.9652, 34.4931, 38.9124, 47.1058, 63.2333, 95.8604, 161.336", \
-            "44.4871, 47.1528, 51.6617, 59.7532, 75.5494, 107.674, 172.972", \
-            "63.4763, 66.4485, 71.2652, 79.498, 95.1212, 126.413, 190.649", \
-            "92.0151, 95.5507, 101.001, 109.693, 125.222, 155.744, 218.11" \
+            "19.7502, 22.3057, 26.7391, 34.9433, 51.3413, 84.8273, 152.091", \
+            "21.3962, 23.9535, 28.3944, 36.6217, 52.8738, 86.0718, 153.352", \
+            "24.8562, 27.4011, 31.838, 40.0833, 56.4569, 89.5385, 156.138", \
+            "31.9668, 34.4962, 38.9136, 47.1067, 63.2565, 95.9504, 161.477", \
+            "44.4871, 47.1538, 51.6617, 59.7553, 75.5494, 107.659, 172.972", \
+            "63.5061, 66.4821, 71.2978, 79.5587, 95.1597, 126.441, 190.666", \
+            "92.0151, 95.5497, 101.001, 109.706, 125.222, 155.759, 218.11" \
           );
         }
         fall_transition (delay_template_7x7_2) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04");
           values ( \
-            "9.60766, 13.5379, 21.4983, 37.6335, 70.3476, 136.192, 268.414", \
-            "9.62139, 13.54, 21.5155, 37.6147, 70.3338, 136.232, 268.436", \
-            "9.65691, 13.5878, 21.5143, 37.6266, 70.3189, 136.169, 268.383", \
-            "9.86765, 13.7724, 21.6873, 37.7672, 70.3704, 136.289, 268.506", \
-            "11.411, 15.1856, 22.8407, 38.5856, 70.9335, 136.477, 268.595", \
-            "14.0611, 17.5117, 24.6765, 40.0312, 72.0349, 137.28, 269.05", \
-            "19.2507, 22.3697, 28.6632, 42.6847, 73.918, 138.581, 269.883" \
+            "9.60766, 13.5381, 21.4983, 37.6379, 70.3476, 136.191, 268.414", \
+            "9.62231, 13.5396, 21.5147, 37.616, 70.3303, 136.232, 268.436", \
+            "9.65691, 13.5877, 21.5143, 37.6289, 70.3189, 136.168, 268.383", \
+            "9.90352, 13.7729, 21.6824, 37.7659, 70.3595, 136.289, 268.506", \
+            "11.411, 15.1848, 22.8407, 38.5688, 70.9335, 136.475, 268.595", \
+            "14.0728, 17.4729, 24.8517, 40.2232, 72.0723, 137.304, 269.04", \
+            "19.2507, 22.5001, 28.6632, 42.8761, 73.918, 138.58, 269.883" \
           );
         }
       }
