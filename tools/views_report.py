@@ -278,6 +278,23 @@ def left_out_section(rows):
     return out
 
 
+# Lower, upper, early error and late error of a prefix, then any extra (key, digits) columns.
+def pair_rows(pairs, prefix, extra=()):
+    columns = [(f"{prefix}_{name}", 2) for name in ("lower", "upper", "early_error", "late_error")] + list(extra)
+    return [f"| {row['cell']} | {row['corner']} | {row['arc']} | "
+            + " | ".join(figure(row[key], digits) for key, digits in columns) + " |" for row in pairs]
+
+
+def largest_errors(pairs, prefix, sentence):
+    out = []
+    for label in ("late", "early"):
+        key = f"{prefix}_{label}_error"
+        found = worst(pairs, key)
+        if found:
+            out.append(sentence.format(label=label, error=found[key], where=where(found)))
+    return out
+
+
 def tail_section(rows):
     out = ["## Tails at the pair corners\n"]
     pairs = paired(rows)
@@ -288,15 +305,9 @@ def tail_section(rows):
             "the two sides.\n",
             "| cell | corner | table | lower (ps) | upper (ps) | early error | late error | effective count |",
             "|---|---|---|---|---|---|---|---|"]
-    for row in pairs:
-        out.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {figure(row['tail_lower'])} | "
-                   f"{figure(row['tail_upper'])} | {figure(row['tail_early_error'])} | "
-                   f"{figure(row['tail_late_error'])} | {figure(row['tail_effective'], 1)} |")
+    out += pair_rows(pairs, "tail", [("tail_effective", 1)])
     out.append("")
-    for key, label in (("tail_late_error", "late"), ("tail_early_error", "early")):
-        found = worst(pairs, key)
-        if found:
-            out.append(f"The largest {label} tail error is {found[key]:.2f} of 0.15 sigma ({where(found)}).")
+    out += largest_errors(pairs, "tail", "The largest {label} tail error is {error:.2f} of 0.15 sigma ({where}).")
     found = least(pairs, "tail_effective")
     if found:
         out.append(f"The least effective count is {found['tail_effective']:.1f} ({where(found)}).")
@@ -320,16 +331,10 @@ def away_section(pairs):
             "misses.\n",
             "| cell | corner | table | away lower (ps) | away upper (ps) | away early error | away late error |",
             "|---|---|---|---|---|---|---|"]
-    for row in pairs:
-        out.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {figure(row['away_lower'])} | "
-                   f"{figure(row['away_upper'])} | {figure(row['away_early_error'])} | "
-                   f"{figure(row['away_late_error'])} |")
+    out += pair_rows(pairs, "away")
     out.append("")
-    for key, label in (("away_late_error", "late"), ("away_early_error", "early")):
-        found = worst(pairs, key)
-        if found:
-            out.append(f"The largest away {label} error is {found[key]:.2f} of 0.15 sigma, at mid_last of "
-                       f"{where(found)}.")
+    out += largest_errors(pairs, "away",
+                          "The largest away {label} error is {error:.2f} of 0.15 sigma, at mid_last of {where}.")
     bare = [row for row in pairs if any(row[key] is None for key in AWAY)]
     written = [row for row in bare if "written" in (row["early"], row["late"])]
     if bare:

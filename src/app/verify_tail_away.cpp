@@ -6,6 +6,7 @@
 #include <tuple>
 #include <utility>
 
+#include "app/verify_tail_steps.h"
 #include "model/lattice.h"
 
 namespace racorr::app {
@@ -17,12 +18,6 @@ using csv::format;
 const char* kTailAwayHeader =
     "pin,related_pin,when,table,point,slew,load,seed,side,dies,failed,effective,quantile,cv_mean,sigma";
 const char* kAwayPoint = "mid_last";
-
-struct Side {
-  const char* name;  // upper or lower
-  const char* view;  // late or early
-  const LibraryView* library;
-};
 
 const model::Table* table_of(const LibraryView* library, const Arc& arc, const std::string& kind) {
   if (!library) return nullptr;
@@ -70,7 +65,7 @@ Judged judge(bool upper, double entry, double quantile, double cv_mean, std::opt
     double written = upper ? entry - mean : mean - entry;
     double sampled = upper ? quantile - cv_mean : cv_mean - quantile;
     double off = std::abs(written - sampled);
-    double share = off == 0 ? 0 : limit > 0 ? off / limit : std::numeric_limits<double>::infinity();
+    double share = limit_share(off, limit);
     if (share > worst.share) worst = {share, written, sampled, off, library};
   }
   return worst;
@@ -86,24 +81,11 @@ std::string tail_away_path(const std::string& build, const std::string& flavour,
 TailAwayFile parse_tail_away(std::istream& input, const std::string& path, const std::string& cell) {
   return csv::parse_rows<TailAwayFile>(input, path, kTailAwayHeader, [&](csv::RowReader& reader, TailAwayRow& row) {
     csv::read_point_fields(reader, row, cell, {kAwayPoint}, "tail point");
-    row.side = reader.text(8);
-    auto key = std::make_tuple(row.arc, row.table, row.side);
-    if (row.side != "upper" && row.side != "lower") reader.problem("side '" + row.side + "' is neither upper nor lower");
-    row.seed = static_cast<long long>(reader.count(7));
-    row.dies = reader.count(9);
-    row.failed = reader.count(10);
-    if (!csv::trim(reader.text(11)).empty()) row.effective = reader.not_negative(11);
-    row.quantile = reader.optional_number(12);
+    read_tail_fields(reader, row, 7);
     row.cv_mean = reader.optional_number(13);
     if (!csv::trim(reader.text(14)).empty()) row.sigma = reader.not_negative(14);
-    if (!reader.good()) return key;
-    if (row.dies == 0) reader.problem("dies is 0");
-    if (row.failed > row.dies)
-      reader.problem("failed " + std::to_string(row.failed) + " is more than dies " + std::to_string(row.dies));
-    double dies = static_cast<double>(row.dies);
-    if (row.effective && *row.effective > dies + print_precision(dies))
-      reader.problem("effective " + format(*row.effective) + " is more than dies " + std::to_string(row.dies));
-    return key;
+    if (reader.good()) check_dies(reader, row.dies, row.failed, row.effective);
+    return std::make_tuple(row.arc, row.table, row.side);
   });
 }
 
@@ -115,73 +97,36 @@ CheckResult check_tail_away(const LibraryView& mean, const LibraryView* typical,
                             const LibraryView* late, const std::map<std::string, MonteCarloFile>& runs,
                             const std::map<std::string, TailAwayFile>& tails) {
   CheckResult result;
-  std::string head = "verify: miss: tail away: ";
-  const std::vector<Side> sides = {{"upper", "late", late}, {"lower", "early", early}};
-  for (const auto& side : sides)
-    if (!side.library)
-      result.notes.push_back("verify: note: " + mean.path + ": no " + side.view + " library read from " +
-                             view_path(mean.path, side.view) + ", so the " + side.name + " tails at " + kAwayPoint +
-                             " are not judged");
+  const TailCheck check{"tail away", std::string(" at ") + kAwayPoint, tail_sides(early, late), false};
+  note_absent_views(check, mean, result);
   double least_effective = std::numeric_limits<double>::infinity();
 
   for (const auto& cell : mean.cells) {
-    // The seed pair check names a missing or garbled mc file, and the tail check a cell without
-    // the pair.
-    auto run = runs.find(cell);
-    if (run == runs.end() || !run->second.found) continue;
-    const MonteCarloFile& runs_file = run->second;
-    std::map<std::pair<Arc, std::string>, const MonteCarloRow*> pair;
-    for (const auto& row : runs_file.rows)
-      if (row.role == "pair") pair[{row.arc, row.table}] = &row;
+    // The tail check names a cell without the pair.
+    auto rows = tail_cell(check, mean, cell, runs, tails, result);
+    if (!rows) continue;
+    const TailAwayFile& file = *rows->file;
 
-    auto tail = tails.find(cell);
-    bool found = tail != tails.end() && tail->second.found;
-    if (pair.empty()) {
-      if (found)
-        result.notes.push_back("verify: note: " + tail->second.path + ": " + runs_file.path +
-                               " holds no pair row, so the tail away file is not read");
-      continue;
-    }
-    if (!found) {
-      result.misses.push_back(head + mean.path + ": cell " + cell + " has pair rows in " + runs_file.path +
-                              " and no tail away file" + (tail == tails.end() ? std::string() : " " + tail->second.path));
-      continue;
-    }
-    const TailAwayFile& file = tail->second;
-    for (const auto& problem : file.problems) result.misses.push_back(head + problem);
-
-    std::map<std::tuple<Arc, std::string, std::string>, const TailAwayRow*> rows;
-    for (const auto& row : file.rows) {
-      rows[{row.arc, row.table, row.side}] = &row;
-      if (!pair.count({row.arc, row.table}))
-        result.misses.push_back(head + file.path + ":" + std::to_string(row.line) + ": " + row.arc.label() + " " +
-                                row.table + ": no pair row in " + runs_file.path);
-    }
-
-    for (const auto& [key, pair_row] : pair) {
+    for (const auto& [key, pair_row] : rows->pair) {
       const auto& [arc, kind] = key;
       std::string name = arc.label() + " " + kind;
       ++result.checked;
       const model::Table* typical_table = table_of(typical, arc, kind);
       const model::Table* mean_table = table_of(&mean, arc, kind);
 
-      for (const auto& side : sides) {
+      for (const auto& side : check.sides) {
         // A side is judged where its view holds the table, since char leaves a table out where its
         // tail is undecided or misses.
         if (!side.library) continue;
         const model::Table* table = table_of(side.library, arc, kind);
         if (!table) {
-          result.notes.push_back("verify: note: " + side.library->path + ": " + name + " is left out, so its " +
-                                 side.name + " tail at " + kAwayPoint + " is not judged");
+          note_left_out(check, side, name, result);
           continue;
         }
-        auto found_row = rows.find({arc, kind, side.name});
-        if (found_row == rows.end()) {
-          result.misses.push_back(head + mean.path + ": " + name + ": no " + side.name + " row in " + file.path);
-          continue;
-        }
-        const TailAwayRow& row = *found_row->second;
-        std::string where = head + file.path + ":" + std::to_string(row.line) + ": " + name + " " + side.name + ": ";
+        const TailAwayRow* found_row = rows->side_row(check, mean, arc, kind, side, result);
+        if (!found_row) continue;
+        const TailAwayRow& row = *found_row;
+        std::string where = tail_where(check, file.path, row.line, name, side);
 
         // POINT
         auto point = mid_last(*table);
@@ -199,15 +144,7 @@ CheckResult check_tail_away(const LibraryView& mean, const LibraryView* typical,
         double entry = *grid_entry(table, point->first, point->second);
 
         // DIES AND STATISTICS
-        if (row.failed > 0) {
-          result.misses.push_back(where + std::to_string(row.failed) + " of " + std::to_string(row.dies) +
-                                  " dies failed");
-          continue;
-        }
-        if (!row.quantile) {
-          result.misses.push_back(where + "no quantile, so the weight of the dies does not reach the tail");
-          continue;
-        }
+        if (!dies_judged(row, where, result)) continue;
         if (!row.cv_mean || !row.sigma) {
           result.misses.push_back(where + "no " + (row.cv_mean ? "sigma" : "control-variate mean") +
                                   ", so the mean check at " + kAwayPoint + " has no statistics");
@@ -222,7 +159,7 @@ CheckResult check_tail_away(const LibraryView& mean, const LibraryView* typical,
         bool spread = pair_row->model_sigma != 0;
         if (typical_entry) {
           spread = false;
-          for (const auto& other : sides) {
+          for (const auto& other : check.sides) {
             auto held = grid_entry(table_of(other.library, arc, kind), point->first, point->second);
             if (held && *held != *typical_entry) spread = true;
           }

@@ -17,15 +17,13 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from nor2_late_slews import (CheckError, edge_values, group_body, library_header, measurements,  # noqa: E402
                              numbers, read_sigmas, read_text, timing_groups)
-from nor3_aged_typical import read_netlist  # noqa: E402
+from nor3_aged_typical import read_netlist, read_pdk_files  # noqa: E402
 
 CELL = "NOR2xp33_ASAP7_75t_R"
 FLAVOUR = "R"
 CORNER = "tt_0p70v_25c"
 VDD, TEMPERATURE = 0.70, 25.0  # volts, C
 NETLIST = "asap7/netlist/asap7sc7p5t_28_R.sp"
-MODEL_CARD = "asap7/models/ngspice/7nm_TT.pm"
-OSDI = "asap7/models/osdi/bsimcmg.osdi"
 KIT_LIBRARY = "platforms/asap7/lib/NLDM/asap7sc7p5t_SIMPLE_RVT_TT_nldm_*.lib*"
 PORTS = ("VSS", "VDD", "A", "B", "Y")
 OUTPUT, RELATED, SIDE = "Y", "A", "B"
@@ -168,14 +166,7 @@ def read_inputs(build):
     for name in ("PDK_ROOT", "FLOW_HOME"):
         if not os.environ.get(name):
             raise CheckError(f"{name} is not set")
-    root = os.environ["PDK_ROOT"]
-    netlist = read_netlist(read_text(os.path.join(root, NETLIST)), CELL)
-    if tuple(netlist["ports"]) != PORTS:
-        raise CheckError(f"{CELL} has ports {' '.join(netlist['ports'])}, not {' '.join(PORTS)}")
-    model_card, osdi = os.path.join(root, MODEL_CARD), os.path.join(root, OSDI)
-    read_text(model_card)
-    if not os.path.isfile(osdi):
-        raise CheckError(f"missing {osdi}")
+    netlist, model_card, osdi = read_pdk_files(CELL, PORTS, NETLIST)
     library_path, library = kit_library()
     header = library_header(library)
     inputs = {"netlist": netlist, "header": header, "model_card": model_card, "osdi": osdi,

@@ -176,6 +176,20 @@ def cell_text(netlist, cell, shift):
 
 
 # STEP 1: INPUTS
+# The netlist path is below PDK_ROOT, which the caller has checked. The TT model card and OSDI file
+# serve every hand check at tt_0p70v_25c.
+def read_pdk_files(cell, ports, netlist_path):
+    root = os.environ["PDK_ROOT"]
+    netlist = read_netlist(read_text(os.path.join(root, netlist_path)), cell)
+    if tuple(netlist["ports"]) != ports:
+        raise CheckError(f"{cell} has ports {' '.join(netlist['ports'])}, not {' '.join(ports)}")
+    model_card, osdi = os.path.join(root, MODEL_CARD), os.path.join(root, OSDI)
+    read_text(model_card)
+    if not os.path.isfile(osdi):
+        raise CheckError(f"missing {osdi}")
+    return netlist, model_card, osdi
+
+
 def read_inputs(build, params):
     constants = read_constants(read_text(params), params)
     aged_text = read_text(os.path.join(build, "lib", FLAVOUR, "aged_typical", CORNER + ".lib"))
@@ -191,14 +205,7 @@ def read_inputs(build, params):
 
     if not os.environ.get("PDK_ROOT"):
         raise CheckError("PDK_ROOT is not set")
-    root = os.environ["PDK_ROOT"]
-    netlist = read_netlist(read_text(os.path.join(root, NETLIST)), CELL)
-    if tuple(netlist["ports"]) != PORTS:
-        raise CheckError(f"{CELL} has ports {' '.join(netlist['ports'])}, not {' '.join(PORTS)}")
-    model_card, osdi = os.path.join(root, MODEL_CARD), os.path.join(root, OSDI)
-    read_text(model_card)
-    if not os.path.isfile(osdi):
-        raise CheckError(f"missing {osdi}")
+    netlist, model_card, osdi = read_pdk_files(CELL, PORTS, NETLIST)
     return {"constants": constants, "header": header, "aged": aged, "fresh": fresh, "netlist": netlist,
             "model_card": model_card, "osdi": osdi}
 
