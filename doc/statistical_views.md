@@ -12,7 +12,7 @@ A shifted run takes the window, time step and method with which the typical run 
 
 Every grid point runs each device at plus and minus its own sigma in every window (two transients a device and output), and central differences give `B_k` and `D_k` of every delay and every slew of every edge. Device sigma is set per polarity on the flavour's three-fin reference device: 3 sigma is the gate shift at which that device loses 10 % of its drain current at |Vgs| = |Vds| = the nominal supply, TT, 25 C (NBTI-Aware Statistical Circuit Delay Assessment, section "Effect of NBTI Aging On Statistical Circuit Delay"). The CI run of `tests/check.sh` at commit 9ba989d gives one sigma of 14.43 mV (NMOS) and 13.61 mV (PMOS) in L and 11.23 mV (NMOS) and 10.56 mV (PMOS) in R (its `build/report/char.md`). A device of `n` fins takes the reference sigma times `sqrt(3 / n)` (`DeviceSigma`).
 
-For each delay and each slew of each edge a grid point has its own direction `u_k = B_k sigma_k / S` in units of device sigma and its effective sigma `S / sum |B_j|`, with `S = sqrt(sum B_k^2 sigma_k^2)`. Where `u` is the zero vector the point has no spread, and its early and late entries equal typical. Between grid points (the off-grid play-back points) both are interpolated bilinearly in index space from the four grid points around, and `u` is normalised again. The direction turns fast with the slew and the load, so a direction interpolated between points two indices apart puts the run inside the 3-sigma point. In a development run of `racorr char` at a1fa012 the interpolated direction of NOR2xp33 (R) tt_0p70v_25c A rise_transition at (640 ps, 11.52 fF) lay 13.6 degrees off the point's own, and the late entry 0.96 ps below the run along the own direction plus its own turn, where 15 % of that table's sigma is 0.80 ps.
+For each delay and each slew of each edge a grid point has its own direction `u_k = B_k sigma_k / S` in units of device sigma and its effective sigma `S / sum |B_j|`, with `S = sqrt(sum B_k^2 sigma_k^2)`. Where `u` is the zero vector the point has no spread, and its early and late entries equal typical. Between grid points (the off-grid play-back points) both are interpolated bilinearly in index space from the four grid points around, and `u` is normalised again. Every grid point runs its own sensitivities because the direction turns fast with the slew and the load, and a run along a direction interpolated between points two indices apart lies inside the 3-sigma point by more than 15 % of sigma.
 
 The lattice holds every second index of each axis, the last always included (a 7-point axis gives 0, 2, 4, 6 and an 8-point axis 0, 2, 4, 6, 7), so the four table corners are on it and every grid point is a lattice point or next to one. It carries the turn (below). Where a grid point's own sensitivity run failed, the point borrows the direction and the effective sigma interpolated from the lattice points around it, and the model file marks it with `borrowed_direction`. Where those failed too, its tables are left out.
 
@@ -66,7 +66,7 @@ At every corner of the run (`--pair-corners` names fewer) the pair seed also run
 
 Wherever the pair runs, the check seed (`--check-seed`) also runs 200 importance-sampled dies at the play-back point `mid_last`, a grid point midway between lattice points in both axes (index 5 of a 7-point axis), in the same way as the pair's dies at the reference point: centred on the point's own turned directions, with the point's own sweep along its own direction (-4 to +5 sigma) and its gradient across `u` as control variate. The written late minus mean and mean minus early at that point must agree with the weighted points less the check seed's control-variate mean there within 15 % of sigma, with both means as at the reference point. Sigma is the control-variate sigma of the mean check's samples at that point, `sqrt(s^2(T) - s^2(Q) + Var(Q))`, with `Q` the quadratic variate of the point's own sensitivities and `Var(Q) = sum_k B_k^2 sigma_k^2 + sum_k D_k^2 sigma_k^4 / 2`. A table that misses is left out of that view.
 
-These two checks compare the early and late entries with the distribution they bound, at two grid points of each table. The play-back compares the tables with runs of the same construction at its other points. A direction interpolated between lattice points made the late rise_transition of NOR2xp33 (R) at tt_0p70v_25c miss at `mid_last` (late minus mean 18.0096 ps against 19.3760 ps of the check seed, 1.71 of the bound) where it passed at the reference point, in a development run at a1fa012 with this check added. On its own direction it reads 0.47 of the bound there.
+These two checks compare the early and late entries with the distribution they bound, at two grid points of each table. The play-back compares the tables with runs of the same construction at its other points.
 
 ## What is written
 
