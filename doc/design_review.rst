@@ -718,7 +718,7 @@ Early and late entries away from the reference point lay inside the 3-sigma poin
    * - 7
      - One point leaves the others unchecked: the INVx1 (L) miss of the issue lay at ``mid_slow_light``.
      - medium
-     - Not taken (200 dies and 10 sweep runs an output more).
+     - Not taken (200 dies and 14 sweep runs an output more).
      - ``project:method:turn-review`` on ``signoff/pending``
    * - 8
      - At the play-back points on the grid, the play-back repeats the entry's own runs and judges the spread turn alone.

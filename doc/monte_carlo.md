@@ -73,7 +73,7 @@ The late value is deterministic, so the figures above compare only two means, an
 
 For a linear response the plain weighted 3-sigma point of 100 dies has a standard error of about 0.055 sigma, and where the response has a pole 4.6 to 5 sigma out 0.22 to 0.38 sigma, so a correct design would fail the plain check in half of its upper checks (first review of the build, `doc/design_review.rst`); with the control variate the error falls to that of the part that `S` does not carry (`Importance.ControlledQuantileCutsTheNoiseOfTheWeights`). On synthetic stacks and buffers near threshold the review of the turn found 0.08 to 0.25 sigma left with `g` alone (`doc/design_review.rst`), so a table near the bound can be left out or kept by chance.
 
-The check seed runs the same 200 dies at the play-back point `mid_last` (samples 1000 to 1099 and 2000 to 2099 of `--check-seed`, which no check sample shares), centred on that point's own turned directions, with its own sweep along its own direction at `s` = -4 to +5 (ten runs beside the play-back's runs at 0 and plus and minus 3) and its own gradient across `u` as control variate (`doc/statistical_views.md`, "Tails away from the reference point"). The written entries there are judged against the mean check's control-variate mean and sigma at that point.
+The check seed runs the same 200 dies at the play-back point `mid_last` (samples 1000 to 1099 and 2000 to 2099 of `--check-seed`, which no check sample shares), centred on that point's own turned directions, with its own sweep along its own direction at `s` = -4, -2, -1, +1, +2, +4 and +5 (fourteen runs beside the play-back's runs at 0 and plus and minus 3) and its own gradient across `u` as control variate (`doc/statistical_views.md`, "Tails away from the reference point"). The written entries there are judged against the mean check's control-variate mean and sigma at that point.
 
 ## Histograms and files
 
