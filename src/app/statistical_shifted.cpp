@@ -85,6 +85,42 @@ void turn_lattice(Context& context, Lattice& lattice,
 
 }  // namespace
 
+// MODEL OF ONE GRID ENTRY
+void model_entry(GridEntry& entry, const std::string& where, double unit) {
+  double runs[2] = {entry.along[kEarly] + entry.turn[kEarly], entry.along[kLate] + entry.turn[kLate]};
+  try {
+    entry.model = model::three_point(runs[kEarly], entry.scale, runs[kLate], entry.direction.sigma);
+  } catch (const model::FitError& error) {
+    entry.problem[kEarly] = entry.problem[kLate] = std::string("model at ") + where + ": " + error.what();
+    return;
+  }
+  // Outside the model each tail of the parabola also rests on the other side's run, so each
+  // side takes its own turned run and the other side's run along u.
+  if (entry.model->outside()) {
+    entry.addition[kEarly] =
+        model::parabola_quantile(runs[kEarly], entry.scale, entry.along[kLate], model::kLowerTail) - entry.scale;
+    entry.addition[kLate] =
+        model::parabola_quantile(entry.along[kEarly], entry.scale, runs[kLate], 1 - model::kLowerTail) -
+        entry.scale;
+  } else {
+    entry.addition[kEarly] = entry.model->early() - entry.scale;
+    entry.addition[kLate] = entry.model->late() - entry.scale;
+  }
+  // A parabola whose vertex lies near zero shift, or a spread below the sixth digit, can put a
+  // written 3-sigma entry on or past typical, which the ordering of the views forbids. The
+  // entries are compared as the library prints them.
+  auto printed = [&](double seconds) { return std::stod(liberty::format_value(seconds / unit)); };
+  double typical = printed(entry.value);
+  if (!(printed(entry.value + entry.addition[kEarly]) < typical))
+    entry.problem[kEarly] = "the lower 3-sigma point at " + where + " is not below typical as printed (" +
+                            (entry.model->outside() ? "parabola, " : "") + "addition " +
+                            sim::number(entry.addition[kEarly] / unit) + ")";
+  if (!(printed(entry.value + entry.addition[kLate]) > typical))
+    entry.problem[kLate] = "the upper 3-sigma point at " + where + " is not above typical as printed (" +
+                           (entry.model->outside() ? "parabola, " : "") + "addition " +
+                           sim::number(entry.addition[kLate] / unit) + ")";
+}
+
 // SHIFTED RUNS
 // Four transients a grid point and output: -3 and +3 sigma on the delay and on the slew directions,
 // then the turn at the lattice points.
@@ -121,60 +157,24 @@ GridModels shifted_runs(Context& context, Lattice& lattice) {
         std::string problem = entry.direction.problem;
         if (problem.empty() && !entry.direction.spread()) continue;
 
-        double runs[2] = {0, 0};
         for (int side : {kEarly, kLate}) {
           std::string run_tag = tag + (table.slew ? "t" : "d") + (side == kLate ? "p3" : "n3");
           const EdgeResult& run = found.at(run_tag)[entry.edge];
           if (!run.ok && problem.empty())
             problem = "the run at " + std::string(side == kLate ? "+" : "-") + "3 sigma at " + where(context, i, j) +
                       " failed: " + run.problem;
-          runs[side] = value_of(run, table.slew) + offset;
-          entry.along[side] = runs[side];
+          entry.along[side] = value_of(run, table.slew) + offset;
         }
         std::string turn_problem;
         auto share = lattice.turn_share(double(i), double(j), table.sequence, table.slew, entry.edge, turn_problem);
         if (problem.empty() && !share) problem = "at " + where(context, i, j) + ": " + turn_problem;
-        for (int side : {kEarly, kLate})
-          if (share) {
-            entry.turn[side] = (*share)[side] * entry.scale;
-            runs[side] += entry.turn[side];
-          }
-        if (problem.empty()) {
-          try {
-            entry.model = model::three_point(runs[kEarly], entry.scale, runs[kLate], entry.direction.sigma);
-          } catch (const model::FitError& error) {
-            problem = std::string("model at ") + where(context, i, j) + ": " + error.what();
-          }
-        }
+        if (share)
+          for (int side : {kEarly, kLate}) entry.turn[side] = (*share)[side] * entry.scale;
         if (!problem.empty()) {
           entry.problem[kEarly] = entry.problem[kLate] = problem;
           continue;
         }
-        // Outside the model each tail of the parabola also rests on the other side's run, so each
-        // side takes its own turned run and the other side's run along u.
-        if (entry.model->outside()) {
-          entry.addition[kEarly] =
-              model::parabola_quantile(runs[kEarly], entry.scale, entry.along[kLate], model::kLowerTail) - entry.scale;
-          entry.addition[kLate] =
-              model::parabola_quantile(entry.along[kEarly], entry.scale, runs[kLate], 1 - model::kLowerTail) -
-              entry.scale;
-        } else {
-          entry.addition[kEarly] = entry.model->early() - entry.scale;
-          entry.addition[kLate] = entry.model->late() - entry.scale;
-        }
-        // A parabola whose vertex lies near zero shift, or a spread below the sixth digit, can put a
-        // written 3-sigma entry on or past typical, which the ordering of the views forbids. The
-        // entries are compared as the library prints them.
-        auto printed = [&](double seconds) { return std::stod(liberty::format_value(seconds / context.unit)); };
-        double typical = printed(entry.value);
-        if (!(printed(entry.value + entry.addition[kEarly]) < typical))
-          entry.problem[kEarly] = "the lower 3-sigma point at " + where(context, i, j) + " is not below typical as printed (" +
-                                  (entry.model->outside() ? "parabola, " : "") + "addition " +
-                                  sim::number(entry.addition[kEarly] / context.unit) + ")";
-        if (!(printed(entry.value + entry.addition[kLate]) > typical))
-          entry.problem[kLate] = "the upper 3-sigma point at " + where(context, i, j) + " is not above typical as printed (" +
-                                 (entry.model->outside() ? "parabola, " : "") + "addition " +
-                                 sim::number(entry.addition[kLate] / context.unit) + ")";
+        model_entry(entry, where(context, i, j), context.unit);
       }
     }
   return models;

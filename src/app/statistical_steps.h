@@ -178,6 +178,10 @@ std::map<std::string, Turns> run_turns(Context& context, const std::vector<TurnP
                                        const std::string& name);
 
 GridModels shifted_runs(Context& context, Lattice& lattice);
+// The model of one grid entry from its runs along u, its turns, T' and typical: the three-point
+// model through the turned runs, each side's addition, and the reason a side has no entry
+// (`where` names the point in it; unit is the library's time unit in seconds).
+void model_entry(GridEntry& entry, const std::string& where, double unit);
 
 // The reference point along its own directions at s = -4, -2, -1, +1, +2, +4 and +5, joined with
 // the three runs of the model; quality is the model's worst residual at s = -2, -1, +1, +2 in

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <limits>
+#include <string>
 
 #include "app/statistical_steps.h"
 
@@ -9,7 +10,9 @@ namespace {
 
 using racorr::app::statistical::kEarly;
 using racorr::app::statistical::kLate;
+using racorr::app::statistical::GridEntry;
 using racorr::app::statistical::Lattice;
+using racorr::app::statistical::model_entry;
 using racorr::app::statistical::outer_part;
 using racorr::app::statistical::turned_units;
 using racorr::model::LatticeField;
@@ -163,6 +166,103 @@ TEST(Turn, ShareIsSpreadBilinearlyInTheLastIntervalAndMissesWithoutACorner) {
   EXPECT_FALSE(lattice.turn_share(4.25, 2.5, 0, true, 0, problem).has_value());
   EXPECT_NE(problem.find("no turn from the lattice"), std::string::npos);
   EXPECT_NE(problem.find("(the probe of N1 at +3 sigma failed)"), std::string::npos) << problem;
+}
+
+
+// GRID ENTRY
+// The three-point model of one grid entry from its runs along u and its turns, in seconds, with
+// the ordering rule as the library prints the entries (six significant digits of picoseconds).
+
+const double ps = 1e-12;
+const double kUpper = 1 - racorr::model::kLowerTail;
+
+GridEntry entry_of(double typical, double minus, double plus, double turn_minus, double turn_plus) {
+  GridEntry entry;
+  entry.value = entry.scale = typical * ps;
+  entry.direction.sigma = 0.01;
+  entry.along[kEarly] = minus * ps;
+  entry.along[kLate] = plus * ps;
+  entry.turn[kEarly] = turn_minus * ps;
+  entry.turn[kLate] = turn_plus * ps;
+  return entry;
+}
+
+// INVx1 (R) tt_0p335v_25c, Y A fall_transition at (5120 ps, 0.72 fF), from the model file of
+// racorr age of the CI sample at 5ace1fc: typical 1039.9 ps, the runs along u at -3 and +3 sigma
+// 1015.08 and 1006.343 ps, the turn at +3 sigma 8.767 ps (its turned run 1015.11 ps), effective
+// sigma 0.00770596 V. The slew has its maximum near zero shift. The parabola through the runs
+// along u has its vertex at s = -b / 2c with b = (1006.343 - 1015.08) / 6 = -1.456167 and
+// c = (1006.343 + 1015.08 - 2 x 1039.9) / 18 = -3.243167, at 1039.9 - b^2 / 4c = 1040.06345 ps,
+// and its upper 3-sigma point lies within 1e-4 ps of that vertex.
+TEST(GridEntry, LateEntryOfASlewWithItsMaximumNearZeroShiftLiesAboveTypical) {
+  GridEntry entry = entry_of(1039.9, 1015.08, 1006.343, 0, 8.767);
+  entry.direction.sigma = 0.00770596;
+  model_entry(entry, "(5120, 0.72)", ps);
+  ASSERT_TRUE(entry.model);
+  EXPECT_TRUE(entry.model->outside());
+  EXPECT_EQ(entry.problem[kLate], "");
+  EXPECT_NEAR(entry.addition[kLate] / ps, 0.16345, 2e-4);
+  EXPECT_EQ(entry.problem[kEarly], "");
+  EXPECT_NEAR(entry.addition[kEarly],
+              racorr::model::parabola_quantile(1015.08 * ps, 1039.9 * ps, 1006.343 * ps, racorr::model::kLowerTail) -
+                  1039.9 * ps,
+              1e-18);
+}
+
+// Outside the model the turn moves a side's entry out from typical and never in: each side takes
+// the farther of the quantiles of the parabola through the runs along u and of the parabola
+// through its own turned run. Each side in both orders.
+TEST(GridEntry, OutsideTheModelEachSideTakesTheFartherQuantile) {
+  using racorr::model::kLowerTail;
+  using racorr::model::parabola_quantile;
+  // Upper side: the turned run is farther (a parabola that opens upward), then the run along u
+  // (a maximum inside, the turn raising the +3 run towards typical).
+  GridEntry entry = entry_of(100, 105, 104, 0, 3);
+  model_entry(entry, "(1, 1)", ps);
+  EXPECT_NEAR(entry.addition[kLate], parabola_quantile(105 * ps, 100 * ps, 107 * ps, kUpper) - 100 * ps, 1e-18);
+  EXPECT_GT(parabola_quantile(105, 100, 107, kUpper), parabola_quantile(105, 100, 104, kUpper));
+  entry = entry_of(100, 95, 90, 0, 6);
+  model_entry(entry, "(1, 1)", ps);
+  EXPECT_NEAR(entry.addition[kLate], parabola_quantile(95 * ps, 100 * ps, 90 * ps, kUpper) - 100 * ps, 1e-18);
+  EXPECT_GT(parabola_quantile(95, 100, 90, kUpper), parabola_quantile(95, 100, 96, kUpper));
+  // Lower side: the turned run is farther, then the run along u.
+  entry = entry_of(100, 104, 105, -3, 0);
+  model_entry(entry, "(1, 1)", ps);
+  EXPECT_NEAR(entry.addition[kEarly], parabola_quantile(101 * ps, 100 * ps, 105 * ps, kLowerTail) - 100 * ps, 1e-18);
+  EXPECT_LT(parabola_quantile(101, 100, 105, kLowerTail), parabola_quantile(104, 100, 105, kLowerTail));
+  entry = entry_of(100, 105, 104, -0.5, 0);
+  model_entry(entry, "(1, 1)", ps);
+  EXPECT_NEAR(entry.addition[kEarly], parabola_quantile(105 * ps, 100 * ps, 104 * ps, kLowerTail) - 100 * ps, 1e-18);
+  EXPECT_LT(parabola_quantile(105, 100, 104, kLowerTail), parabola_quantile(104.5, 100, 104, kLowerTail));
+}
+
+// An entry that prints as typical is left out, with its point named; one that prints a digit off
+// typical is written. Inside the model the entries are the turned runs themselves.
+TEST(GridEntry, EntryPrintedAsTypicalIsLeftOutJustPastTheLastDigit) {
+  GridEntry entry = entry_of(100, 99.99996, 100.0004, 0, 0);
+  model_entry(entry, "(5, 0.72)", ps);
+  ASSERT_TRUE(entry.model);
+  EXPECT_FALSE(entry.model->outside());
+  EXPECT_NE(entry.problem[kEarly].find("the lower 3-sigma point at (5, 0.72) is not below typical as printed"),
+            std::string::npos)
+      << entry.problem[kEarly];
+  EXPECT_NE(entry.problem[kLate].find("the upper 3-sigma point at (5, 0.72) is not above typical as printed"),
+            std::string::npos)
+      << entry.problem[kLate];
+  entry = entry_of(100, 99.99994, 100.0006, 0, 0);
+  model_entry(entry, "(5, 0.72)", ps);
+  EXPECT_EQ(entry.problem[kEarly], "");
+  EXPECT_EQ(entry.problem[kLate], "");
+}
+
+// A run that is not finite is a miss of both sides, never an entry.
+TEST(GridEntry, RunThatIsNotFiniteLeavesBothSidesOut) {
+  GridEntry entry = entry_of(100, std::numeric_limits<double>::quiet_NaN(), 110, 0, 0);
+  model_entry(entry, "(5, 0.72)", ps);
+  EXPECT_FALSE(entry.model);
+  EXPECT_NE(entry.problem[kEarly].find("model at (5, 0.72): three-point model: a run is not finite"), std::string::npos)
+      << entry.problem[kEarly];
+  EXPECT_EQ(entry.problem[kLate], entry.problem[kEarly]);
 }
 
 }  // namespace
