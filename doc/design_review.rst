@@ -740,3 +740,48 @@ Early and late entries away from the reference point lay inside the 3-sigma poin
      - serious
      - Third attempt: own directions everywhere, tails at ``mid_last``. At 5ace1fc 106 of 624 sides miss at the reference point, 78 at ``mid_last``.
      - ``project:method:tail-additions``
+
+Review of the farther point outside the model
+---------------------------------------------
+
+Outside the alpha = 1 model each side's entry now takes the farther from ``T'(0)`` of the points of the parabola along ``u`` and of the parabola through the side's own turned run. The rule was read by a reviewer with no part in it, who had the requirements, the rule, the method notes and the model files of the CI sample at 5ace1fc, and ran synthetic responses in Python against plain Monte Carlo of 1 to 4 million draws (no ngspice, no racorr run). Figures are the reviewer's, in bounds of 15 % of the true sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - On quadratic and exponential-of-quadratic responses (412 cases outside the model, 2 to 4 devices, maxima and minima inside, terms across ``u``) both rules give the same entries, so these families do not test the rule.
+     - minor
+     - Cubic responses were run as well (case 2).
+     - ``GridEntry.OutsideTheModelEachSideTakesTheFartherQuantile``
+   * - 2
+     - With a cubic part along ``u`` the rules differ in 151 of 312 entries. The farther point lies closer to the true point by more than a tenth of the bound in 104, and farther in 21, up to 2.4 bounds past it on the shape of the issue's point.
+     - serious
+     - Not built. No run at a grid point measures the cubic part.
+     - ``project:method:turn-review`` on ``signoff/pending``
+   * - 3
+     - Where the true late point lies below typical (the issue's shape with four devices, -0.09 ps), the farther point writes +0.08 to +1.34 ps where the turned parabola left the group out. Both rules put an entry on the wrong side of typical in five random cases, and with a saddle off ``u`` both leave out a group whose true late point lies 4.4 to 39.3 ps above typical (four cases).
+     - medium
+     - Not built, with case 2.
+     - ``project:method:turn-review`` on ``signoff/pending``
+   * - 4
+     - The 11 entries of the CI sample that change all move towards the true point of a quadratic from their own sensitivities, although that quadratic does not reproduce the printed runs. At the issue's point the true point of a response fitted to the runs is +0.083 ps, the farther point +0.163 ps.
+     - minor
+     - None needed.
+     - ``GridEntry.LateEntryOfASlewWithItsMaximumNearZeroShiftLiesAboveTypical``
+   * - 5
+     - ``racorr verify`` recomputes the rule from the printed values within 0.72 of its tolerance at every one of the 428 points outside the model. Near a tie between the two points its tolerance could understate the error.
+     - minor
+     - None. No point of the CI sample lies near a tie.
+     - ``VerifyGridPoints.ParabolaPointTakesItsQuantiles``
+   * - Attempt
+     - Late group of INVx1 (R) tt_0p335v_25c left out, its upper parabola point printed as typical (issue 32).
+     - minor
+     - Farther parabola point, first attempt: the group is written (+0.163 ps), no listed miss worse.
+     - ``GridEntry.*``

@@ -94,14 +94,11 @@ void model_entry(GridEntry& entry, const std::string& where, double unit) {
     entry.problem[kEarly] = entry.problem[kLate] = std::string("model at ") + where + ": " + error.what();
     return;
   }
-  // Outside the model each tail of the parabola also rests on the other side's run, so each
-  // side takes its own turned run and the other side's run along u.
   if (entry.model->outside()) {
     entry.addition[kEarly] =
-        model::parabola_quantile(runs[kEarly], entry.scale, entry.along[kLate], model::kLowerTail) - entry.scale;
+        model::outside_early(entry.along[kEarly], entry.scale, entry.along[kLate], runs[kEarly]) - entry.scale;
     entry.addition[kLate] =
-        model::parabola_quantile(entry.along[kEarly], entry.scale, runs[kLate], 1 - model::kLowerTail) -
-        entry.scale;
+        model::outside_late(entry.along[kEarly], entry.scale, entry.along[kLate], runs[kLate]) - entry.scale;
   } else {
     entry.addition[kEarly] = entry.model->early() - entry.scale;
     entry.addition[kLate] = entry.model->late() - entry.scale;

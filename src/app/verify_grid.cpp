@@ -1,8 +1,8 @@
 #include "app/verify_views.h"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
-#include <functional>
 #include <limits>
 #include <set>
 #include <tuple>
@@ -205,37 +205,32 @@ ExpectedEntry expected_entry(const ModelPoint& point, bool early, double picosec
     result.rule = "no spread, typical";
     return result;
   }
-  double minus = *point.value("minus3"), plus = *point.value("plus3");
-  double minus_rounding = print_precision(minus), plus_rounding = print_precision(plus);
-  std::function<double(double, double, double)> addition;
-  if (*point.value("outside_model") != 0) {
-    // Each side's parabola takes the other side's run along u, without its turn.
-    if (early) {
-      plus_rounding += print_precision(*point.value("turn_plus3"));
-      plus -= *point.value("turn_plus3");
-    } else {
-      minus_rounding += print_precision(*point.value("turn_minus3"));
-      minus -= *point.value("turn_minus3");
-    }
-  }
-  if (*point.value("outside_model") == 0) {
-    addition = [early](double low, double zero, double high) { return (early ? low : high) - zero; };
+  // Inside the model the entry is this side's turned run. Outside it each side takes the farther
+  // of the parabola along u and the parabola through its own turned run, as char does.
+  bool outside = *point.value("outside_model") != 0;
+  double unit = picoseconds * 1e-12;
+  auto entry_of = [&](const std::array<double, 5>& values) {
+    auto [minus, ramp, plus, turn_minus, turn_plus] = values;
+    if (!outside) return (early ? minus : plus) - ramp;
+    double along_minus = (minus - turn_minus) * unit, along_plus = (plus - turn_plus) * unit;
+    double point = early ? model::outside_early(along_minus, ramp * unit, along_plus, minus * unit)
+                         : model::outside_late(along_minus, ramp * unit, along_plus, plus * unit);
+    return point / unit - ramp;
+  };
+  std::array<double, 5> values = {*point.value("minus3"), ramp, *point.value("plus3"), *point.value("turn_minus3"),
+                                  *point.value("turn_plus3")};
+  if (!outside)
     result.rule = early ? "typical + minus3 - ramp_delay" : "typical + plus3 - ramp_delay";
-  } else {
-    // The runs go to parabola_quantile in seconds, as char passes them.
-    double unit = picoseconds * 1e-12;
-    double probability = early ? model::kLowerTail : 1 - model::kLowerTail;
-    addition = [unit, probability](double low, double zero, double high) {
-      return model::parabola_quantile(low * unit, zero * unit, high * unit, probability) / unit - zero;
-    };
-    result.rule = std::string("typical + the ") + (early ? "lower" : "upper") +
-                  " 3-sigma quantile of the parabola through this side's turned run - ramp_delay";
-  }
-  double nominal = addition(minus, ramp, plus);
+  else
+    result.rule = std::string("typical + the farther ") + (early ? "lower" : "upper") +
+                  " 3-sigma quantile of the parabolas along u and through this side's turned run - ramp_delay";
+  double nominal = entry_of(values);
   result.entry = typical + nominal;
-  result.tolerance += std::abs(addition(minus + minus_rounding, ramp, plus) - nominal) +
-                      std::abs(addition(minus, ramp + print_precision(ramp), plus) - nominal) +
-                      std::abs(addition(minus, ramp, plus + plus_rounding) - nominal);
+  for (size_t k = 0; k < values.size(); ++k) {
+    std::array<double, 5> rounded = values;
+    rounded[k] += print_precision(values[k]);
+    result.tolerance += std::abs(entry_of(rounded) - nominal);
+  }
   return result;
 }
 

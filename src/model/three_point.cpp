@@ -151,4 +151,13 @@ double parabola_quantile(double minus, double zero, double plus, double probabil
   return high;
 }
 
+double outside_early(double minus, double zero, double plus, double turned_minus) {
+  return std::min(parabola_quantile(minus, zero, plus, kLowerTail), parabola_quantile(turned_minus, zero, plus, kLowerTail));
+}
+
+double outside_late(double minus, double zero, double plus, double turned_plus) {
+  return std::max(parabola_quantile(minus, zero, plus, 1 - kLowerTail),
+                  parabola_quantile(minus, zero, turned_plus, 1 - kLowerTail));
+}
+
 }  // namespace racorr::model

@@ -38,4 +38,11 @@ ThreePoint three_point(double minus, double zero, double plus, double sigma);
 double parabola_cdf(double minus, double zero, double plus, double value);
 double parabola_quantile(double minus, double zero, double plus, double probability);
 
+// The 3-sigma points of a point outside the model, from the runs along u (minus, plus), T' with no
+// shift and one side's turned run. Each is the farther from zero of the quantiles of the parabola
+// along u and of the parabola through the turned run and the other side's run along u. A turn
+// moves an entry out and never in, where a parabola with its vertex inside would move it in.
+double outside_early(double minus, double zero, double plus, double turned_minus);
+double outside_late(double minus, double zero, double plus, double turned_plus);
+
 }  // namespace racorr::model

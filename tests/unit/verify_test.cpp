@@ -997,32 +997,39 @@ TEST(VerifyGridPoints, ParabolaPointTakesItsQuantiles) {
   value(late, "cell_rise", 1, 1) = 29;
   result = racorr::app::check_grid_points(late, files, &typical);
   ASSERT_EQ(result.misses.size(), 1u);
-  EXPECT_NE(result.misses[0].find("written 29, typical + the upper 3-sigma quantile of the parabola through this side's turned run - "
-                                    "ramp_delay 30.27301"),
+  EXPECT_NE(result.misses[0].find("written 29, typical + the farther upper 3-sigma quantile of the parabolas along u and "
+                                    "through this side's turned run - ramp_delay 30.27301"),
             std::string::npos)
       << result.misses[0];
 
-  // A turn of -1 on the lower side: the late entry's parabola runs through the lower run along u
-  // (36.25), the early entry's through the turned one (35.25). Then the same on the upper side.
-  // Each case passes as written and misses once the turn is taken away.
-  auto written_with_turn = [&](const std::string& key, double lower_run, double upper_run, const LibraryView& judged) {
-    double upper = racorr::model::parabola_quantile(lower_run, 26.25, 35.25, 1 - racorr::model::kLowerTail) - 26.25;
-    double lower = racorr::model::parabola_quantile(35.25, 26.25, upper_run, racorr::model::kLowerTail) - 26.25;
-    value(late, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + upper));
-    value(early, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + lower));
+  // Each side takes the farther of the parabola along u and the parabola through its own turned
+  // run. A turn of -1 on the lower side (turned run 35.25, run along u 36.25): the early entry
+  // takes the parabola along u, whose vertex lies below the turned parabola's. Then a turn of +1
+  // on the upper side (turned run 35.25, run along u 34.25): the late entry takes the turned
+  // parabola, the early entry the parabola along u. Each case passes as written, and the early
+  // view misses once the turn is taken away.
+  auto quantile = [](double lower_run, double upper_run, double probability) {
+    return racorr::model::parabola_quantile(lower_run, 26.25, upper_run, probability) - 26.25;
+  };
+  const double lower = racorr::model::kLowerTail, upper = 1 - racorr::model::kLowerTail;
+  auto written_with_turn = [&](const std::string& key, double late_addition, double early_addition) {
+    value(late, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + late_addition));
+    value(early, "cell_rise", 1, 1) = std::stod(racorr::liberty::format_value(20 + early_addition));
     for (const LibraryView* library : {&early, &late}) {
       CheckResult passed = racorr::app::check_grid_points(*library, files, &typical);
       EXPECT_TRUE(passed.misses.empty()) << key << ": " << passed.misses.front();
     }
     point.values[key] = 0;
-    EXPECT_EQ(racorr::app::check_grid_points(judged, files, &typical).misses.size(), 1u) << key;
+    EXPECT_EQ(racorr::app::check_grid_points(early, files, &typical).misses.size(), 1u) << key;
   };
   point.values["minus3"] = 35.25;
   point.values["turn_minus3"] = -1;
-  EXPECT_GT(std::abs(racorr::model::parabola_quantile(36.25, 26.25, 35.25, 1 - racorr::model::kLowerTail) - 36.52302), 0.05);
-  written_with_turn("turn_minus3", 36.25, 35.25, late);
+  EXPECT_LT(quantile(36.25, 35.25, lower), quantile(35.25, 35.25, lower) - 0.005);
+  written_with_turn("turn_minus3", quantile(36.25, 35.25, upper), quantile(36.25, 35.25, lower));
   point.values["turn_plus3"] = 1;
-  written_with_turn("turn_plus3", 35.25, 34.25, early);
+  EXPECT_GT(quantile(35.25, 35.25, upper), quantile(35.25, 34.25, upper) + 0.05);
+  EXPECT_LT(quantile(35.25, 34.25, lower), quantile(35.25, 35.25, lower) - 0.005);
+  written_with_turn("turn_plus3", quantile(35.25, 35.25, upper), quantile(35.25, 34.25, lower));
 }
 
 TEST(VerifyGridPoints, TurnInsideTheRunAlongTheDirectionFails) {

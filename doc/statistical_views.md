@@ -37,7 +37,7 @@ Each turn is stored as a share of `T'` of its lattice point and spread bilinearl
 
 With `T'` the delay from the start of the input ramp (the slew itself for slews), the model's three values at a grid point are its run at `-3 u` plus the early turn, `T'(0)`, and its run at `+3 u` plus the late turn. With `d1 = T'(0) - T'(-3 sigma)`, `d2 = T'(+3 sigma) - T'(0)` and `r = d2 / d1` on these values, they fix `T' = t0 + A / (Vgs - mu - x)` exactly. The pole lies at `Vgs - mu = 3 sigma (r + 1) / (r - 1)`, above `+3 sigma` for a response that bends up (`r > 1`) and below `-3 sigma` for one that flattens (`r < 1`), and both branches are kept. Where `|r - 1|` is below 1e-6 the model is the straight line through the runs, and the point's `t0`, `A` and `mu` are not written, because they have no finite value there. The bend is computed as `(d2 - d1) / ((d2 + d1) 3 sigma)`, which is the closed form without `r`, so a tiny `d1` does not overflow.
 
-Where `d1` and `d2` are not both positive (a slew at a slow input ramp can turn over in the shift), the point is outside the alpha = 1 model. Its early and late entries are then the 0.135 % and 99.865 % points of a parabola `T'(0) + b s + c s^2` over a standard normal `s`, from the parabola's closed-form CDF by bisection, and the model file marks the point with `outside_model`. Each tail of a parabola also rests on the run of the other side, so the late entry takes the parabola through the lower run along `u` and the upper turned value, and the early entry the one through the lower turned value and the upper run along `u`. Where that puts the lower point above typical or the upper point below it (a parabola whose vertex lies within a few thousandths of a sigma of zero), the table is left out of that view, because every written early entry must lie below typical and every late entry above it.
+Where `d1` and `d2` are not both positive (a slew at a slow input ramp can turn over in the shift), the point is outside the alpha = 1 model. Its early and late entries are then the 0.135 % and 99.865 % points of a parabola `T'(0) + b s + c s^2` over a standard normal `s`, from the parabola's closed-form CDF by bisection, and the model file marks the point with `outside_model`. Each tail of a parabola also rests on the run of the other side, so each side takes the farther from `T'(0)` of two points: that of the parabola through the runs along `u`, and that of the parabola through its own turned value and the other side's run along `u`. The turn is the part of the response past the run along `u`, and it moves an entry out from typical. Taken alone, the turned parabola can move it in where the response has its maximum (late) or minimum (early) between zero shift and the other side's run, because the turned value then moves the vertex towards zero. Where the farther point still puts the lower point above typical or the upper point below it (a parabola whose vertex lies within a few thousandths of a sigma of zero), the table is left out of that view, because every written early entry must lie below typical and every late entry above it.
 
 The late addition at a grid point is its run at `+3 sigma` plus the late turn less `T'(0)`, and the early addition its run at `-3 sigma` plus the early turn less `T'(0)`, or the parabolas' points outside the model. The late and early tables are typical plus these additions, so a static timer interpolates between the grid points as it does in the typical table. The written `t0`, `A` and `mu` of the reference point belong to the model through the turned values, and `sigma` stays the effective sigma along `u`. A negative typical delay keeps a finite addition, because `T'` is measured from the start of the input ramp.
 
@@ -81,7 +81,7 @@ A timing group with any table left out of a view is left out of that view whole,
 | `build/model/<flavour>/<corner>/<cell>.tail_away.csv` | where the pair runs, the same of the check seed's dies at `mid_last`, with the check seed's control-variate mean and sigma there |
 | `build/report/views.tsv` | per table at the reference point: `t0`, `A`, `mu`, sigma, `Vgs - mu - 3 sigma`, the quality, the grid points outside the model, the worst play-back of each view with its point, the largest angle, the tail figures at the reference point and at `mid_last` (`away_upper`, `away_lower`, `away_late_error`, `away_early_error`) and the session cost |
 
-`racorr verify` reads these files. It requires early < typical < late at every entry (equality only where the table's sigma is 0), compares the reference entry with the typical entry plus `A / (Vgs - mu -+ 3 sigma) - A / (Vgs - mu)` from the written attributes to print precision, recomputes every grid point's entry from its values in the model file to print precision (the parabolas' points where the point is marked, each with the other side's turn taken off), taking the turns as written without spreading them again, repeats the play-back from the written libraries and the play-back files, judges the tail figures at the pair corners, at the reference point and at `mid_last`, and runs OpenSTA and Yosys on every early and late library.
+`racorr verify` reads these files. It requires early < typical < late at every entry (equality only where the table's sigma is 0), compares the reference entry with the typical entry plus `A / (Vgs - mu -+ 3 sigma) - A / (Vgs - mu)` from the written attributes to print precision, recomputes every grid point's entry from its values in the model file to print precision (where the point is marked, the farther of the parabola along `u`, with both turns taken off, and the parabola through the side's own turned value), taking the turns as written without spreading them again, repeats the play-back from the written libraries and the play-back files, judges the tail figures at the pair corners, at the reference point and at `mid_last`, and runs OpenSTA and Yosys on every early and late library.
 
 Every cell and timing group of the typical library that a view leaves out must stand on `signoff/pending` under the key `project:views:<cell>/<corner>`, with its measured error, or verify fails (`--pending` names another list). signoff simulates one netlist a cell and corner, so it cannot judge these tables, and `signoff/pending` holds the two views as `tool:` rows that name `racorr verify`.
 
