@@ -206,7 +206,7 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "27.9828, 36.6, 55.4087, 95.4153, 178.706, 346.962, 683.81", \
             "47.1739, 54.3143, 69.1536, 104.229, 181.685, 346.917, 683.489", \
             "70.5203, 95.4327, 110.638, 137.208, 203.279, 355.592, 683.68", \
-            "156.17, 165.079, 195.414, 225.669, 275.366, 402.661, 703.52", \
+            "156.161, 165.079, 195.414, 225.669, 275.366, 402.661, 703.52", \
             "287.222, 322.064, 349.804, 398.365, 457.765, 552.894, 801.861", \
             "509.323, 563.905, 633.536, 730.648, 805.849, 923.056, 1109.77", \
             "856.128, 959.985, 1096.47, 1254.61, 1424.4, 1621.13, 1854.82", \
@@ -299,7 +299,7 @@ library (racorr_L_aged_early_tt_0p285v_25c) {
             "29.6937, 38.4319, 57.2634, 97.2451, 180.695, 349.256, 686.421", \
             "48.7858, 56.1425, 71.2868, 106.294, 183.915, 349.245, 686.276", \
             "70.258, 97.4233, 112.728, 139.524, 205.783, 357.934, 686.617", \
-            "157.216, 167.336, 197.747, 228.131, 278.053, 405.313, 706.353", \
+            "157.192, 167.336, 197.747, 228.131, 278.053, 405.313, 706.353", \
             "293.171, 320.559, 358.416, 401.012, 460.63, 555.862, 805.297", \
             "509.447, 564.063, 633.53, 717.043, 808.834, 926.45, 1113.24", \
             "856.24, 959.885, 1096.56, 1255.31, 1426.01, 1624.44, 1858.61", \

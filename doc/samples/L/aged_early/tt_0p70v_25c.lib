@@ -414,7 +414,7 @@ library (racorr_L_aged_early_tt_0p70v_25c) {
             "12.1834, 17.0963, 27.6276, 49.6922, 95.2241, 187.23, 371.395", \
             "16.7564, 22.1724, 31.9335, 52.7463, 96.609, 187.3, 371.382", \
             "23.9192, 30.7539, 41.9319, 61.692, 103.043, 190.391, 371.576", \
-            "35.2558, 44.2206, 58.5679, 81.4328, 121.215, 203.682, 377.978", \
+            "35.2558, 44.2205, 58.5679, 81.4328, 121.215, 203.682, 377.978", \
             "53.3995, 65.6438, 84.6349, 114.162, 160.441, 240.297, 404.934", \
             "82.7866, 101.159, 126.034, 165.395, 225.323, 318.42, 478.519" \
           );

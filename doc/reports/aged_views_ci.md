@@ -1,8 +1,8 @@
 # Aged early and late views of the CI sample
 
-The report below is `build/report/aged_views.md` of the clean-clone CI run at commit e8e50c3 (`doc/reports/ci_sample.md`), written by `tools/views_report.py` from `build/report/aged_views.tsv`, with its own title dropped. `doc/reports/aging_ci.md` sets these views beside the fresh ones. The aged libraries hold 9 of the 18 timing groups in the early view, 4 in the late (none at tt_0p285v_25c) and 16 in the mean.
+The report below is `build/report/aged_views.md` of a run of the CI sample's `racorr age` command of `tests/check.sh` at commit ad0e2ed, outside the checkout, written by `tools/views_report.py` from `build/report/aged_views.tsv` with its own title dropped. The last clean-clone CI run is in `doc/reports/ci_sample.md`. `doc/reports/aging_ci.md` sets these views beside the fresh ones. The aged libraries hold 9 of the 18 timing groups in the early view, 4 in the late (none at tt_0p285v_25c) and 16 in the mean.
 
-`bash tests/check.sh` at commit e8e50c3. Every figure below is from its `build/report/aged_views.tsv`.
+`racorr age` at commit ad0e2ed. Every figure below is from its `build/report/aged_views.tsv`.
 
 ## Model at the reference point
 
@@ -66,10 +66,6 @@ Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 m
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 8.80 | 3.556 | 0.424 | 16.28 | 0.228 | 0.01 | 0 of 49 |
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 1.62 | 16.800 | 0.225 | 14.86 | 0.430 | 0.01 | 0 of 49 |
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 9.98 | 1.708 | 0.455 | 14.83 | 0.200 | 0.02 | 0 of 49 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -216.67 | 636.928 | -1.412 | 12.40 | 2.074 | 0.00 | 0 of 56 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 29.36 | 3.185 | 0.371 | 9.92 | 0.300 | 0.01 | 5 of 56 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -267.78 | 820.552 | -1.696 | 13.36 | 2.356 | 0.00 | 0 of 56 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 32.20 | 0.385 | 0.493 | 10.01 | 0.177 | 0.02 | 10 of 56 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 80.64 | 42.033 | 0.208 | 8.18 | 0.053 | 0.01 | 0 of 84 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -141.86 | 41.934 | 0.219 | 7.94 | 0.042 | 0.17 | 0 of 84 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 193.24 | 23.602 | 0.183 | 17.47 | 0.049 | 0.65 | 0 of 84 |
@@ -82,6 +78,10 @@ Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 m
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C rise_transition | -195.23 | 47.898 | 0.216 | 7.95 | 0.046 | 0.11 | 0 of 84 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_fall | 199.72 | 21.842 | 0.190 | 17.01 | 0.044 | 0.62 | 0 of 84 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C fall_transition | 74.46 | 4.374 | 0.224 | 17.14 | 0.010 | 4.85 | 7 of 84 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -216.67 | 636.928 | -1.412 | 12.40 | 2.074 | 0.00 | 0 of 56 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 29.36 | 3.185 | 0.371 | 9.92 | 0.300 | 0.01 | 5 of 56 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -267.78 | 820.552 | -1.696 | 13.36 | 2.356 | 0.00 | 0 of 56 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 32.20 | 0.385 | 0.493 | 10.01 | 0.177 | 0.02 | 10 of 56 |
 
 ## Play-back
 
@@ -145,10 +145,6 @@ The play-back error is the worst over the five or six play-back points of the ta
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.03 | offgrid_inner | 0.04 | offgrid_inner | 1.9 | written | written |
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.14 | offgrid_last | 0.05 | offgrid_inner | 1.5 | written | written |
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.06 | offgrid_inner | 0.04 | offgrid_inner | 0.7 | written | written |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.53 | offgrid_inner | 0.46 | offgrid_inner | 0.6 | written | written |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.32 | next_to_corner | 0.22 | offgrid_last | 7.3 | written | written |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.73 | offgrid_last | 0.58 | offgrid_inner | 0.3 | written | written |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.32 | offgrid_inner | 0.31 | offgrid_inner | 4.3 | left out | left out |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 0.55 | offgrid_last | 0.02 | offgrid_last | 0.5 | written | left out |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 0.34 | offgrid_last | 0.29 | offgrid_last | 2.3 | written | left out |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 0.86 | offgrid_last | 0.00 | offgrid_inner | 0.0 | written | written |
@@ -161,6 +157,10 @@ The play-back error is the worst over the five or six play-back points of the ta
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C rise_transition | 0.41 | offgrid_last | 0.19 | offgrid_last | 1.4 | written | left out |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_fall | 0.84 | offgrid_last | 0.01 | offgrid_inner | 0.0 | written | written |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C fall_transition | 0.35 | offgrid_last | 0.35 | mid_last | 8.1 | written | left out |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.53 | offgrid_inner | 0.46 | offgrid_inner | 0.6 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.32 | next_to_corner | 0.22 | offgrid_last | 7.3 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.73 | offgrid_last | 0.58 | offgrid_inner | 0.3 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.32 | offgrid_inner | 0.31 | offgrid_inner | 4.3 | left out | left out |
 
 The worst late play-back of a written table is 0.95 of the bound, at mid_slow_light (NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B rise_transition).
 The worst early play-back of a written table is 0.86 of the bound, at offgrid_last (NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall).
@@ -198,8 +198,6 @@ The worst model quality is 7.07 of the bound (NOR2xp33_ASAP7_75t_L tt_0p285v_25c
 - NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y B fall_transition, late: pair tail: late minus mean 0.90199 against 0.8724155 of the pair seed (1.04065589 of 15 % of sigma 0.189624202)
 - INVx1_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, late: the upper 3-sigma point at (1280, 0.72) is not above typical as printed (parabola, addition 1.56170824e-05)
 - INVx1_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: tail at mid_last (2560, 23.04): late minus mean 1910.84624 against 1863.72564 of the check seed (1.09043458 of 15 % of sigma 288.141545)
-- INVx1_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, early: pair tail: mean minus early 0.2217 against 0.239646074 of the pair seed (1.12336986 of 15 % of sigma 0.106227808)
-- INVx1_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, late: pair tail: late minus mean 0.31543 against 0.331588186 of the pair seed (1.0166811 of 15 % of sigma 0.106227808)
 - NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_rise, late: pair tail: late minus mean 236.91 against 266.83487 of the pair seed (3.07218952 of 15 % of sigma 64.9374084)
 - NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A rise_transition, late: pair tail: late minus mean 331.1851 against 386.779941 of the pair seed (3.99796057 of 15 % of sigma 92.705611)
 - NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: tail at mid_last (2560, 11.52): late minus mean 2207.51495 against 2146.24037 of the check seed (1.67468888 of 15 % of sigma 243.90638)
@@ -209,6 +207,8 @@ The worst model quality is 7.07 of the bound (NOR2xp33_ASAP7_75t_L tt_0p285v_25c
 - NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C cell_rise, late: pair tail: late minus mean 226.4077 against 246.454364 of the pair seed (2.03975726 of 15 % of sigma 65.5176118)
 - NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C rise_transition, late: pair tail: late minus mean 332.2514 against 395.846305 of the pair seed (4.53754124 of 15 % of sigma 93.4368248)
 - NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y C fall_transition, late: tail at mid_last (2560, 11.52): late minus mean 2237.90393 against 2168.50941 of the check seed (1.90378205 of 15 % of sigma 242.989545)
+- INVx1_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, early: pair tail: mean minus early 0.2217 against 0.239646074 of the pair seed (1.12336986 of 15 % of sigma 0.106227808)
+- INVx1_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, late: pair tail: late minus mean 0.31543 against 0.331588186 of the pair seed (1.0166811 of 15 % of sigma 0.106227808)
 
 ## Tails at the pair corners
 
@@ -272,10 +272,6 @@ The 3-sigma points are weighted quantiles of the importance-sampled dies. The ea
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 19.74 | 24.42 | 0.16 | 0.11 | 2.1 |
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 21.48 | 28.20 | 0.09 | 0.17 | 1.4 |
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 15.92 | 18.53 | 0.74 | 0.44 | 1.4 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 29.74 | 40.37 | 0.03 | 0.02 | 2.4 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 38.24 | 39.98 | 0.50 | 0.32 | 2.4 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 19.03 | 30.50 | 0.15 | 0.15 | 2.5 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 33.81 | 34.38 | 1.12 | 1.02 | 2.5 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 297.38 | 709.47 | 0.34 | 3.07 | 10.5 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 334.10 | 912.47 | 0.56 | 4.00 | 10.5 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 146.31 | 470.88 | 0.05 | 0.18 | 4.0 |
@@ -288,6 +284,10 @@ The 3-sigma points are weighted quantiles of the importance-sampled dies. The ea
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C rise_transition | 323.92 | 920.93 | 0.34 | 4.54 | 7.8 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_fall | 149.07 | 493.58 | 0.04 | 0.13 | 2.2 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C fall_transition | 112.72 | 529.92 | 0.17 | 0.19 | 2.2 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 29.74 | 40.37 | 0.03 | 0.02 | 2.4 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 38.24 | 39.98 | 0.50 | 0.32 | 2.4 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 19.03 | 30.50 | 0.15 | 0.15 | 2.5 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 33.81 | 34.38 | 1.12 | 1.02 | 2.5 |
 
 The largest late tail error is 20.23 of 0.15 sigma (NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A cell_fall).
 The largest early tail error is 3.59 of 0.15 sigma (NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition).
@@ -355,10 +355,6 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 131.21 | 164.49 | 0.02 | 0.03 |
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 77.94 | 113.64 | 0.03 | 0.49 |
 | HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 99.28 | 117.37 | 0.18 | 0.15 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 122.73 | 153.13 | 0.03 | 0.02 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 188.93 | 217.62 | 0.13 | 0.12 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 95.63 | 121.26 | 0.01 | 0.01 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 150.89 | 162.57 | 0.42 | 0.29 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 1991.94 | 4520.36 | 0.28 | 2.52 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 2263.17 | 6427.58 | 0.35 | 9.04 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 1048.65 | 3135.06 | 0.14 | 0.19 |
@@ -371,6 +367,10 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C rise_transition | 2203.68 | 6311.72 | 0.41 | 7.39 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C cell_fall | 1054.21 | 3156.69 | 0.12 | 0.33 |
 | NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | Y C fall_transition | 925.39 | 3318.56 | 0.11 | 1.90 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 122.73 | 153.13 | 0.03 | 0.02 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 188.93 | 217.62 | 0.13 | 0.12 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 95.63 | 121.26 | 0.01 | 0.01 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 150.89 | 162.57 | 0.42 | 0.29 |
 
 The largest away late error is 9.04 of 0.15 sigma, at mid_last of NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A rise_transition.
 The largest away early error is 1.11 of 0.15 sigma, at mid_last of NAND2xp5_ASAP7_75t_L tt_0p70v_25c Y B fall_transition.
@@ -381,14 +381,14 @@ Seconds are the ngspice time of the whole cell and corner, the typical grid incl
 
 | cell | corner | devices | lattice | grid points | transients | plan's count | ngspice (s) | peak (MB) |
 |---|---|---|---|---|---|---|---|---|
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 77 | 2799 | 579 | 608 | 161 |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 6 | 5x4 | 56 | 2395 | 563 | 1200 | 180 |
-| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 77 | 2745 | 579 | 442 | 198 |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | 4 | 7x4 | 84 | 3980 | 639 | 1908 | 198 |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | 4 | 4x4 | 49 | 1862 | 403 | 134 | 211 |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | 4 | 5x4 | 56 | 2015 | 463 | 245 | 217 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | 2 | 6x4 | 77 | 1934 | 463 | 136 | 220 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | 4 | 4x4 | 49 | 1857 | 403 | 92 | 221 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | 2 | 5x4 | 56 | 1650 | 363 | 42 | 221 |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 6 | 7x4 | 84 | 2995 | 771 | 2515 | 221 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 77 | 2799 | 579 | 678 | 160 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 6 | 5x4 | 56 | 2395 | 563 | 1127 | 179 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 77 | 2745 | 579 | 371 | 199 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | 4 | 7x4 | 84 | 3980 | 639 | 1815 | 199 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | 4 | 4x4 | 49 | 1862 | 403 | 110 | 211 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | 4 | 5x4 | 56 | 2015 | 463 | 197 | 217 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | 2 | 6x4 | 77 | 1934 | 463 | 128 | 219 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | 4 | 4x4 | 49 | 1857 | 403 | 94 | 219 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 6 | 7x4 | 84 | 2995 | 771 | 2328 | 219 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | 2 | 5x4 | 56 | 1650 | 363 | 45 | 221 |
 

@@ -1,10 +1,10 @@
 # Monte Carlo and the mean view of the CI sample
 
-The report below is `build/report/monte_carlo.md` of the clean-clone CI run at commit e8e50c3 (`doc/reports/ci_sample.md`), written by `tools/monte_carlo_report.py` with its own title dropped.
+The report below is `build/report/monte_carlo.md` of a run of the CI sample's `racorr age` command of `tests/check.sh` at commit ad0e2ed, outside the checkout, written by `tools/monte_carlo_report.py` with its own title dropped. The last clean-clone CI run is in `doc/reports/ci_sample.md`.
 
-The mean addition is now each grid point's own second-order term. In that run 232 of the 240 mean tables passed every check (217 at bba807a), and the mean libraries hold 53 of the 60 timing groups. The seed pair and the tails ran at every corner. The tails at `mid_last` take the control-variate sigma of the mean check's samples there, with the quadratic variate of the point's own sensitivities as control; against the plain sigma of 4000 dies of NOR2xp33 (R) tt_0p70v_25c at that point it reads 3.171 ps against 3.336 ps (fall_transition) and 21.545 ps against 21.649 ps (cell_fall) (`tests/hand/away_tail.py`).
+The mean addition is each grid point's own second-order term. In this run 232 of the 240 mean tables passed every check, and the mean libraries hold 53 of the 60 timing groups. The seed pair and the tails ran at every corner. The tails at `mid_last` take the control-variate sigma of the mean check's samples there, with the quadratic variate of the point's own sensitivities as control; against the plain sigma of 4000 dies of NOR2xp33 (R) tt_0p70v_25c at that point it reads 3.171 ps against 3.336 ps (fall_transition) and 21.545 ps against 21.649 ps (cell_fall) (`tests/hand/away_tail.py`).
 
-`bash tests/check.sh` at commit e8e50c3. Every figure below is from its `build/report/views.tsv`. Times are in ps. The control-variate mean is given with its standard error. The mean check is the worst error of the mean table against the control-variate mean of a new seed at its four check points, the mean play-back the worst against the model mean at the five or six play-back points, both as shares of max(5 %, 2 ps).
+`racorr age` at commit ad0e2ed. Every figure below is from its `build/report/views.tsv`. Times are in ps. The control-variate mean is given with its standard error. The mean check is the worst error of the mean table against the control-variate mean of a new seed at its four check points, the mean play-back the worst against the model mean at the five or six play-back points, both as shares of max(5 %, 2 ps).
 
 ## At the reference point
 
@@ -106,14 +106,6 @@ The mean addition is now each grid point's own second-order term. In that run 23
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 200 (0) | 78.54 | 1.40 | 78.47 ± 0.004 | 1.52 | 78.45 | 1.48 | 0.21 | 25-25 | 0.21 | written |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 200 (0) | 54.94 | 3.56 | 55.28 ± 0.004 | 3.38 | 55.28 | 3.35 | 0.27 | 25-25 | 0.27 | written |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 200 (0) | 57.85 | 2.03 | 58.01 ± 0.004 | 1.95 | 58.00 | 1.89 | 0.28 | 25-25 | 0.27 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 200 (0) | 429.36 | 53.17 | 427.61 ± 0.276 | 59.73 | 427.52 | 55.35 | 0.07 | 25-25 | 0.03 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 200 (0) | 468.71 | 81.09 | 464.75 ± 0.430 | 89.28 | 464.40 | 82.25 | 0.22 | 25-25 | 0.31 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 200 (0) | 430.80 | 129.52 | 442.63 ± 1.152 | 169.51 | 442.18 | 130.26 | 0.21 | 25-25 | 0.02 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 200 (0) | 448.10 | 204.08 | 467.18 ± 1.823 | 267.95 | 466.17 | 204.16 | 0.31 | 25-25 | 0.29 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 200 (0) | 427.95 | 56.03 | 424.63 ± 0.279 | 60.77 | 424.51 | 56.57 | 0.06 | 25-25 | 0.02 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 200 (0) | 468.75 | 81.09 | 464.80 ± 0.443 | 89.15 | 464.53 | 82.12 | 0.26 | 25-25 | 0.36 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 200 (0) | 433.17 | 167.93 | 442.06 ± 2.438 | 166.13 | 439.05 | 128.46 | 0.12 | 25-25 | 0.02 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 200 (0) | 445.82 | 261.89 | 459.28 ± 3.857 | 259.70 | 454.07 | 198.56 | 0.50 | 25-25 | 0.29 | written |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 200 (0) | 15.99 | 0.71 | 16.05 ± 0.000 | 0.68 | 16.05 | 0.68 | 0.20 | 25-25 | 0.20 | written |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 200 (0) | 22.37 | 0.50 | 22.42 ± 0.002 | 0.48 | 22.40 | 0.47 | 0.17 | 25-25 | 0.17 | written |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 200 (0) | 13.34 | 0.53 | 13.32 ± 0.000 | 0.53 | 13.33 | 0.53 | 0.26 | 25-25 | 0.26 | written |
@@ -122,6 +114,14 @@ The mean addition is now each grid point's own second-order term. In that run 23
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 200 (0) | 20.89 | 0.40 | 20.91 ± 0.001 | 0.42 | 20.91 | 0.41 | 0.18 | 25-25 | 0.17 | written |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 200 (0) | 14.38 | 0.54 | 14.32 ± 0.000 | 0.52 | 14.32 | 0.52 | 0.36 | 25-25 | 0.36 | written |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 200 (0) | 20.38 | 0.19 | 20.37 ± 0.001 | 0.19 | 20.36 | 0.18 | 0.14 | 25-25 | 0.14 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 200 (0) | 429.36 | 53.17 | 427.61 ± 0.276 | 59.73 | 427.52 | 55.35 | 0.07 | 25-25 | 0.03 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 200 (0) | 468.71 | 81.09 | 464.75 ± 0.430 | 89.28 | 464.40 | 82.25 | 0.22 | 25-25 | 0.31 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 200 (0) | 430.80 | 129.52 | 442.63 ± 1.152 | 169.51 | 442.18 | 130.26 | 0.21 | 25-25 | 0.02 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 200 (0) | 448.10 | 204.08 | 467.18 ± 1.823 | 267.95 | 466.17 | 204.16 | 0.31 | 25-25 | 0.29 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 200 (0) | 427.95 | 56.03 | 424.63 ± 0.279 | 60.77 | 424.51 | 56.57 | 0.06 | 25-25 | 0.02 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 200 (0) | 468.75 | 81.09 | 464.80 ± 0.443 | 89.15 | 464.53 | 82.12 | 0.26 | 25-25 | 0.36 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 200 (0) | 433.17 | 167.93 | 442.06 ± 2.438 | 166.13 | 439.05 | 128.46 | 0.12 | 25-25 | 0.02 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 200 (0) | 445.82 | 261.89 | 459.28 ± 3.857 | 259.70 | 454.07 | 198.56 | 0.50 | 25-25 | 0.29 | written |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 200 (0) | 30.31 | 2.15 | 30.35 ± 0.005 | 2.21 | 30.35 | 2.20 | 0.40 | 25-25 | 0.38 | written |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 200 (0) | 45.84 | 0.58 | 45.80 ± 0.004 | 0.55 | 45.80 | 0.54 | 0.14 | 25-25 | 0.15 | written |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 200 (0) | 35.54 | 3.47 | 35.09 ± 0.004 | 3.21 | 35.09 | 3.21 | 0.48 | 25-25 | 0.46 | written |
@@ -138,10 +138,6 @@ The mean addition is now each grid point's own second-order term. In that run 23
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 200 (0) | 15.97 | 0.15 | 15.98 ± 0.003 | 0.16 | 15.96 | 0.16 | 0.13 | 25-25 | 0.12 | written |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 200 (0) | 11.32 | 0.47 | 11.27 ± 0.000 | 0.45 | 11.27 | 0.45 | 0.53 | 25-25 | 0.53 | written |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 200 (0) | 16.73 | 0.07 | 16.73 ± 0.001 | 0.07 | 16.73 | 0.06 | 0.07 | 25-25 | 0.07 | written |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 200 (0) | 333.64 | 82.43 | 337.07 ± 0.997 | 97.89 | 337.17 | 77.72 | 0.28 | 25-200 | 0.13 | written |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 200 (0) | 252.78 | 57.82 | 253.62 ± 0.354 | 64.17 | 253.47 | 58.19 | 0.25 | 25-200 | 0.02 | written |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 200 (0) | 342.48 | 79.81 | 347.44 ± 0.572 | 86.78 | 346.43 | 74.74 | 0.12 | 25-200 | 0.14 | written |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 200 (0) | 248.93 | 68.99 | 250.57 ± 0.391 | 80.76 | 250.28 | 71.07 | 0.08 | 25-200 | 0.03 | written |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 200 (0) | 36.20 | 1.81 | 36.27 ± 0.001 | 1.78 | 36.27 | 1.78 | 0.49 | 25-25 | 0.49 | written |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 200 (0) | 37.49 | 0.16 | 37.50 ± 0.002 | 0.16 | 37.50 | 0.15 | 0.19 | 25-25 | 0.19 | written |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 200 (0) | 28.14 | 1.49 | 28.30 ± 0.001 | 1.59 | 28.30 | 1.59 | 0.43 | 25-25 | 0.42 | written |
@@ -150,6 +146,10 @@ The mean addition is now each grid point's own second-order term. In that run 23
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 200 (0) | 36.51 | 0.12 | 36.52 ± 0.003 | 0.11 | 36.51 | 0.11 | 0.20 | 25-25 | 0.20 | written |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 200 (0) | 31.70 | 1.60 | 31.82 ± 0.001 | 1.57 | 31.82 | 1.56 | 0.54 | 25-25 | 0.54 | written |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 200 (0) | 35.16 | 0.14 | 35.18 ± 0.002 | 0.16 | 35.18 | 0.16 | 0.30 | 25-25 | 0.30 | written |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 200 (0) | 333.64 | 82.43 | 337.07 ± 0.997 | 97.89 | 337.17 | 77.72 | 0.28 | 25-200 | 0.13 | written |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 200 (0) | 252.78 | 57.82 | 253.62 ± 0.354 | 64.17 | 253.47 | 58.19 | 0.25 | 25-200 | 0.02 | written |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 200 (0) | 342.48 | 79.81 | 347.44 ± 0.572 | 86.78 | 346.43 | 74.74 | 0.12 | 25-200 | 0.14 | written |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 200 (0) | 248.93 | 68.99 | 250.57 ± 0.391 | 80.76 | 250.28 | 71.07 | 0.08 | 25-200 | 0.03 | written |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 200 (0) | 14.66 | 0.46 | 14.67 ± 0.001 | 0.46 | 14.67 | 0.46 | 0.31 | 25-25 | 0.31 | written |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 200 (0) | 18.26 | 0.25 | 18.26 ± 0.003 | 0.25 | 18.25 | 0.25 | 0.19 | 25-25 | 0.19 | written |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 200 (0) | 12.71 | 0.36 | 12.75 ± 0.000 | 0.38 | 12.75 | 0.38 | 0.28 | 25-25 | 0.28 | written |
@@ -158,18 +158,6 @@ The mean addition is now each grid point's own second-order term. In that run 23
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 200 (0) | 17.10 | 0.22 | 17.10 ± 0.004 | 0.21 | 17.09 | 0.21 | 0.20 | 25-25 | 0.20 | written |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 200 (0) | 13.65 | 0.37 | 13.68 ± 0.000 | 0.37 | 13.68 | 0.37 | 0.40 | 25-25 | 0.40 | written |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 200 (0) | 17.63 | 0.10 | 17.65 ± 0.000 | 0.11 | 17.64 | 0.11 | 0.13 | 25-25 | 0.14 | written |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 200 (0) | 153.47 | 30.83 | 155.84 ± 0.095 | 34.45 | 155.85 | 31.66 | 0.06 | 25-25 | 0.06 | written |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 200 (0) | 205.75 | 49.13 | 209.54 ± 0.158 | 55.00 | 209.56 | 50.34 | 0.49 | 25-25 | 0.42 | written |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 200 (0) | 129.86 | 34.67 | 130.01 ± 0.266 | 32.75 | 129.58 | 29.07 | 0.14 | 25-25 | 0.12 | written |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 200 (0) | 156.52 | 54.74 | 156.72 ± 0.433 | 51.65 | 155.98 | 45.53 | 0.42 | 25-25 | 0.50 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 200 (0) | 40.49 | 1.73 | 40.52 ± 0.002 | 1.89 | 40.51 | 1.90 | 0.43 | 25-25 | 0.44 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 200 (0) | 50.37 | 0.77 | 50.29 ± 0.001 | 0.79 | 50.29 | 0.78 | 0.15 | 25-25 | 0.16 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 200 (0) | 44.06 | 2.47 | 44.16 ± 0.001 | 2.74 | 44.16 | 2.74 | 0.52 | 25-25 | 0.52 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 200 (0) | 45.28 | 0.47 | 45.32 ± 0.002 | 0.55 | 45.33 | 0.51 | 0.12 | 25-25 | 0.13 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 200 (0) | 44.28 | 1.77 | 44.07 ± 0.001 | 1.84 | 44.07 | 1.84 | 0.55 | 25-25 | 0.55 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 200 (0) | 53.21 | 0.51 | 53.21 ± 0.002 | 0.56 | 53.21 | 0.55 | 0.13 | 25-25 | 0.13 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 200 (0) | 42.78 | 2.89 | 43.07 ± 0.001 | 2.74 | 43.06 | 2.74 | 0.52 | 25-25 | 0.53 | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 200 (0) | 43.67 | 0.47 | 43.70 ± 0.002 | 0.45 | 43.71 | 0.42 | 0.12 | 25-25 | 0.12 | written |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 200 (0) | 22.21 | 1.84 | 22.28 ± 0.005 | 1.89 | 22.28 | 1.88 | 0.37 | 25-25 | 0.35 | written |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 200 (0) | 36.33 | 0.28 | 36.32 ± 0.006 | 0.29 | 36.30 | 0.25 | 0.12 | 25-25 | 0.08 | written |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 200 (0) | 27.67 | 2.90 | 27.30 ± 0.005 | 2.69 | 27.30 | 2.68 | 0.48 | 25-25 | 0.47 | written |
@@ -178,6 +166,22 @@ The mean addition is now each grid point's own second-order term. In that run 23
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 200 (0) | 39.74 | 0.25 | 39.75 ± 0.005 | 0.24 | 39.74 | 0.24 | 0.26 | 25-25 | 0.26 | written |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 200 (0) | 25.66 | 2.69 | 25.89 ± 0.004 | 2.70 | 25.88 | 2.70 | 0.50 | 25-25 | 0.50 | written |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 200 (0) | 35.93 | 0.10 | 35.93 ± 0.005 | 0.08 | 35.92 | 0.04 | 0.23 | 25-25 | 0.23 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 200 (0) | 40.49 | 1.73 | 40.52 ± 0.002 | 1.89 | 40.51 | 1.90 | 0.43 | 25-25 | 0.44 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 200 (0) | 50.37 | 0.77 | 50.29 ± 0.001 | 0.79 | 50.29 | 0.78 | 0.15 | 25-25 | 0.16 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 200 (0) | 44.06 | 2.47 | 44.16 ± 0.001 | 2.74 | 44.16 | 2.74 | 0.52 | 25-25 | 0.52 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 200 (0) | 45.28 | 0.47 | 45.32 ± 0.002 | 0.55 | 45.33 | 0.51 | 0.12 | 25-25 | 0.13 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 200 (0) | 44.28 | 1.77 | 44.07 ± 0.001 | 1.84 | 44.07 | 1.84 | 0.55 | 25-25 | 0.55 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 200 (0) | 53.21 | 0.51 | 53.21 ± 0.002 | 0.56 | 53.21 | 0.55 | 0.13 | 25-25 | 0.13 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 200 (0) | 42.78 | 2.89 | 43.07 ± 0.001 | 2.74 | 43.06 | 2.74 | 0.52 | 25-25 | 0.53 | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 200 (0) | 43.67 | 0.47 | 43.70 ± 0.002 | 0.45 | 43.71 | 0.42 | 0.12 | 25-25 | 0.12 | written |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 200 (0) | 153.47 | 30.83 | 155.84 ± 0.095 | 34.45 | 155.85 | 31.66 | 0.06 | 25-25 | 0.06 | written |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 200 (0) | 205.75 | 49.13 | 209.54 ± 0.158 | 55.00 | 209.56 | 50.34 | 0.49 | 25-25 | 0.42 | written |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 200 (0) | 129.86 | 34.67 | 130.01 ± 0.266 | 32.75 | 129.58 | 29.07 | 0.14 | 25-25 | 0.12 | written |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 200 (0) | 156.52 | 54.74 | 156.72 ± 0.433 | 51.65 | 155.98 | 45.53 | 0.42 | 25-25 | 0.50 | written |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 200 (0) | 22.59 | 0.97 | 22.61 ± 0.001 | 1.02 | 22.60 | 1.02 | 0.10 | 25-25 | 0.10 | written |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 200 (0) | 20.10 | 0.58 | 20.12 ± 0.002 | 0.58 | 20.10 | 0.58 | 0.03 | 25-25 | 0.03 | written |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 200 (0) | 23.08 | 1.04 | 23.13 ± 0.001 | 1.02 | 23.13 | 1.01 | 0.09 | 25-25 | 0.09 | written |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 200 (0) | 16.86 | 0.43 | 16.87 ± 0.002 | 0.42 | 16.86 | 0.43 | 0.03 | 25-25 | 0.04 | left out |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 200 (0) | 29.53 | 1.47 | 29.57 ± 0.002 | 1.62 | 29.57 | 1.63 | 0.41 | 25-25 | 0.42 | written |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 200 (0) | 38.38 | 0.33 | 38.34 ± 0.002 | 0.33 | 38.35 | 0.32 | 0.14 | 25-25 | 0.14 | written |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 200 (0) | 34.30 | 2.15 | 34.39 ± 0.002 | 2.39 | 34.39 | 2.40 | 0.48 | 25-25 | 0.48 | written |
@@ -202,10 +206,6 @@ The mean addition is now each grid point's own second-order term. In that run 23
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 200 (0) | 32.68 | 1.06 | 32.72 ± 0.005 | 1.06 | 32.79 | 1.05 | 0.05 | 25-25 | 0.04 | written |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 200 (0) | 44.58 | 3.38 | 44.72 ± 0.008 | 3.37 | 44.72 | 3.36 | 0.23 | 25-25 | 0.22 | written |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 200 (0) | 26.59 | 0.69 | 26.60 ± 0.003 | 0.68 | 26.62 | 0.66 | 0.06 | 25-25 | 0.07 | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 200 (0) | 22.59 | 0.97 | 22.61 ± 0.001 | 1.02 | 22.60 | 1.02 | 0.10 | 25-25 | 0.10 | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 200 (0) | 20.10 | 0.58 | 20.12 ± 0.002 | 0.58 | 20.10 | 0.58 | 0.03 | 25-25 | 0.03 | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 200 (0) | 23.08 | 1.04 | 23.13 ± 0.001 | 1.02 | 23.13 | 1.01 | 0.09 | 25-25 | 0.09 | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 200 (0) | 16.86 | 0.43 | 16.87 ± 0.002 | 0.42 | 16.86 | 0.43 | 0.03 | 25-25 | 0.04 | left out |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 200 (0) | 204.66 | 34.03 | 206.90 ± 0.104 | 38.22 | 207.06 | 36.24 | 0.07 | 25-25 | 0.01 | written |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 200 (0) | 281.98 | 54.51 | 285.59 ± 0.173 | 61.36 | 285.85 | 58.04 | 0.20 | 25-25 | 0.28 | written |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 200 (0) | 199.53 | 47.70 | 201.78 ± 0.309 | 47.91 | 201.86 | 44.16 | 0.15 | 25-25 | 0.01 | written |
@@ -214,10 +214,6 @@ The mean addition is now each grid point's own second-order term. In that run 23
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 200 (0) | 39.30 | 1.32 | 39.30 ± 0.001 | 1.38 | 39.30 | 1.38 | 0.04 | 25-25 | 0.05 | written |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 200 (0) | 58.37 | 2.96 | 58.53 ± 0.003 | 3.05 | 58.53 | 3.04 | 0.27 | 25-25 | 0.27 | written |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 200 (0) | 31.37 | 0.94 | 31.36 ± 0.002 | 1.05 | 31.35 | 1.04 | 0.02 | 25-25 | 0.03 | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 200 (0) | 27.89 | 0.96 | 27.91 ± 0.001 | 1.00 | 27.91 | 0.99 | 0.11 | 25-25 | 0.10 | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 200 (0) | 23.62 | 0.69 | 23.62 ± 0.002 | 0.73 | 23.61 | 0.72 | 0.03 | 25-25 | 0.03 | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 200 (0) | 28.39 | 1.01 | 28.44 ± 0.001 | 1.05 | 28.43 | 1.04 | 0.12 | 25-25 | 0.13 | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 200 (0) | 19.62 | 0.51 | 19.61 ± 0.002 | 0.56 | 19.59 | 0.54 | 0.05 | 25-25 | 0.05 | written |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 200 (0) | 20.57 | 0.69 | 20.59 ± 0.001 | 0.71 | 20.60 | 0.71 | 0.11 | 25-25 | 0.11 | written |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 200 (0) | 16.20 | 0.33 | 16.19 ± 0.002 | 0.34 | 16.19 | 0.33 | 0.05 | 25-25 | 0.04 | written |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 200 (0) | 21.11 | 0.69 | 21.14 ± 0.001 | 0.71 | 21.14 | 0.71 | 0.11 | 25-25 | 0.10 | written |
@@ -226,30 +222,34 @@ The mean addition is now each grid point's own second-order term. In that run 23
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 200 (0) | 50.93 | 0.50 | 50.97 ± 0.001 | 0.53 | 50.97 | 0.54 | 0.19 | 25-25 | 0.18 | written |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 200 (0) | 33.57 | 2.21 | 33.60 ± 0.002 | 2.12 | 33.60 | 2.12 | 0.57 | 25-25 | 0.57 | written |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 200 (0) | 41.32 | 0.05 | 41.32 ± 0.002 | 0.05 | 41.32 | 0.04 | 0.21 | 25-25 | 0.21 | written |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 200 (0) | 17.06 | 0.76 | 17.06 ± 0.001 | 0.80 | 17.06 | 0.80 | 0.09 | 25-25 | 0.09 | written |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 200 (0) | 14.47 | 0.29 | 14.48 ± 0.001 | 0.29 | 14.48 | 0.28 | 0.02 | 25-25 | 0.03 | left out |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 200 (0) | 17.71 | 0.78 | 17.75 ± 0.001 | 0.76 | 17.74 | 0.76 | 0.10 | 25-25 | 0.10 | written |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 200 (0) | 12.75 | 0.20 | 12.75 ± 0.001 | 0.20 | 12.75 | 0.19 | 0.04 | 25-25 | 0.04 | written |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 200 (0) | 13.06 | 0.39 | 13.09 ± 0.000 | 0.41 | 13.09 | 0.41 | 0.31 | 25-25 | 0.31 | written |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 200 (0) | 18.95 | 0.17 | 18.96 ± 0.001 | 0.19 | 18.97 | 0.18 | 0.15 | 25-25 | 0.17 | written |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 200 (0) | 11.80 | 0.47 | 11.81 ± 0.000 | 0.45 | 11.81 | 0.45 | 0.45 | 25-25 | 0.45 | written |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 200 (0) | 16.61 | 0.09 | 16.61 ± 0.003 | 0.09 | 16.62 | 0.09 | 0.12 | 25-25 | 0.13 | written |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 200 (0) | 29.84 | 1.64 | 29.94 ± 0.002 | 1.70 | 29.94 | 1.70 | 0.50 | 25-25 | 0.50 | written |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 200 (0) | 38.53 | 0.26 | 38.54 ± 0.002 | 0.27 | 38.55 | 0.28 | 0.28 | 25-25 | 0.28 | written |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 200 (0) | 25.16 | 1.92 | 25.18 ± 0.002 | 1.84 | 25.18 | 1.84 | 0.59 | 25-25 | 0.59 | written |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 200 (0) | 33.87 | 0.06 | 33.88 ± 0.003 | 0.06 | 33.87 | 0.06 | 0.32 | 25-25 | 0.32 | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 200 (0) | 27.89 | 0.96 | 27.91 ± 0.001 | 1.00 | 27.91 | 0.99 | 0.11 | 25-25 | 0.10 | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 200 (0) | 23.62 | 0.69 | 23.62 ± 0.002 | 0.73 | 23.61 | 0.72 | 0.03 | 25-25 | 0.03 | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 200 (0) | 28.39 | 1.01 | 28.44 ± 0.001 | 1.05 | 28.43 | 1.04 | 0.12 | 25-25 | 0.13 | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 200 (0) | 19.62 | 0.51 | 19.61 ± 0.002 | 0.56 | 19.59 | 0.54 | 0.05 | 25-25 | 0.05 | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 200 (0) | 13.06 | 0.39 | 13.09 ± 0.000 | 0.41 | 13.09 | 0.41 | 0.31 | 25-25 | 0.31 | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 200 (0) | 18.95 | 0.17 | 18.96 ± 0.001 | 0.19 | 18.97 | 0.18 | 0.15 | 25-25 | 0.17 | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 200 (0) | 11.80 | 0.47 | 11.81 ± 0.000 | 0.45 | 11.81 | 0.45 | 0.45 | 25-25 | 0.45 | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 200 (0) | 16.61 | 0.09 | 16.61 ± 0.003 | 0.09 | 16.62 | 0.09 | 0.12 | 25-25 | 0.13 | written |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 200 (0) | 15.23 | 0.37 | 15.25 ± 0.000 | 0.39 | 15.25 | 0.39 | 0.16 | 25-25 | 0.16 | written |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 200 (0) | 20.43 | 0.22 | 20.44 ± 0.001 | 0.24 | 20.44 | 0.24 | 0.20 | 25-25 | 0.20 | written |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 200 (0) | 14.01 | 0.39 | 14.03 ± 0.000 | 0.38 | 14.03 | 0.38 | 0.27 | 25-25 | 0.27 | written |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 200 (0) | 17.47 | 0.15 | 17.47 ± 0.002 | 0.15 | 17.48 | 0.15 | 0.19 | 25-25 | 0.21 | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 200 (0) | 37.78 | 1.42 | 37.86 ± 0.001 | 1.47 | 37.86 | 1.47 | 0.55 | 25-25 | 0.55 | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 200 (0) | 40.81 | 0.16 | 40.83 ± 0.001 | 0.17 | 40.84 | 0.16 | 0.23 | 25-25 | 0.23 | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 200 (0) | 34.08 | 1.64 | 34.18 ± 0.001 | 1.57 | 34.18 | 1.57 | 0.56 | 25-25 | 0.56 | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 200 (0) | 34.81 | 0.04 | 34.82 ± 0.001 | 0.04 | 34.82 | 0.03 | 0.20 | 25-25 | 0.20 | written |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 200 (0) | 47.90 | 1.59 | 47.99 ± 0.001 | 1.66 | 47.99 | 1.66 | 0.49 | 25-25 | 0.49 | written |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 200 (0) | 56.29 | 0.72 | 56.33 ± 0.001 | 0.77 | 56.33 | 0.76 | 0.25 | 25-25 | 0.25 | written |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 200 (0) | 44.17 | 1.84 | 44.29 ± 0.000 | 1.77 | 44.29 | 1.77 | 0.52 | 25-25 | 0.52 | written |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 200 (0) | 43.20 | 0.38 | 43.22 ± 0.001 | 0.38 | 43.22 | 0.38 | 0.21 | 25-25 | 0.20 | written |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 200 (0) | 17.06 | 0.76 | 17.06 ± 0.001 | 0.80 | 17.06 | 0.80 | 0.09 | 25-25 | 0.09 | written |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 200 (0) | 14.47 | 0.29 | 14.48 ± 0.001 | 0.29 | 14.48 | 0.28 | 0.02 | 25-25 | 0.03 | left out |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 200 (0) | 17.71 | 0.78 | 17.75 ± 0.001 | 0.76 | 17.74 | 0.76 | 0.10 | 25-25 | 0.10 | written |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 200 (0) | 12.75 | 0.20 | 12.75 ± 0.001 | 0.20 | 12.75 | 0.19 | 0.04 | 25-25 | 0.04 | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 200 (0) | 37.78 | 1.42 | 37.86 ± 0.001 | 1.47 | 37.86 | 1.47 | 0.55 | 25-25 | 0.55 | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 200 (0) | 40.81 | 0.16 | 40.83 ± 0.001 | 0.17 | 40.84 | 0.16 | 0.23 | 25-25 | 0.23 | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 200 (0) | 34.08 | 1.64 | 34.18 ± 0.001 | 1.57 | 34.18 | 1.57 | 0.56 | 25-25 | 0.56 | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 200 (0) | 34.81 | 0.04 | 34.82 ± 0.001 | 0.04 | 34.82 | 0.03 | 0.20 | 25-25 | 0.20 | written |
 
 ## Seed pair
 
@@ -353,14 +353,6 @@ Differences between the two seeds are shares of 15 % of the reference control-va
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 1.52 | 1.52 | 0.01 | 5.05 | 5.05 | 0.02 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 3.38 | 3.38 | 0.01 | 11.50 | 11.50 | 0.00 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 1.95 | 1.95 | 0.02 | 8.22 | 8.23 | 0.01 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 59.73 | 59.82 | 0.01 | 228.14 | 227.57 | 0.06 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 89.28 | 89.48 | 0.01 | 352.97 | 352.24 | 0.05 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 169.51 | 169.06 | 0.02 | 1110.91 | 1107.68 | 0.13 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 267.95 | 267.86 | 0.00 | 1794.42 | 1789.24 | 0.13 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 60.77 | 60.77 | 0.00 | 238.73 | 238.21 | 0.06 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 89.15 | 89.26 | 0.01 | 352.81 | 351.98 | 0.06 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 166.13 | 166.35 | 0.01 | 1090.38 | 1093.01 | 0.11 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 259.70 | 259.80 | 0.00 | 1734.18 | 1738.42 | 0.11 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.68 | 0.68 | 0.00 | 2.20 | 2.20 | 0.00 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.48 | 0.48 | 0.03 | 1.72 | 1.72 | 0.03 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.53 | 0.53 | 0.01 | 1.61 | 1.61 | 0.01 |
@@ -369,6 +361,14 @@ Differences between the two seeds are shares of 15 % of the reference control-va
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 0.42 | 0.42 | 0.03 | 1.53 | 1.53 | 0.03 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 0.52 | 0.52 | 0.01 | 1.65 | 1.65 | 0.01 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 0.19 | 0.19 | 0.02 | 0.64 | 0.64 | 0.06 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 59.73 | 59.82 | 0.01 | 228.14 | 227.57 | 0.06 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 89.28 | 89.48 | 0.01 | 352.97 | 352.24 | 0.05 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 169.51 | 169.06 | 0.02 | 1110.91 | 1107.68 | 0.13 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 267.95 | 267.86 | 0.00 | 1794.42 | 1789.24 | 0.13 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 60.77 | 60.77 | 0.00 | 238.73 | 238.21 | 0.06 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 89.15 | 89.26 | 0.01 | 352.81 | 351.98 | 0.06 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 166.13 | 166.35 | 0.01 | 1090.38 | 1093.01 | 0.11 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 259.70 | 259.80 | 0.00 | 1734.18 | 1738.42 | 0.11 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 2.21 | 2.21 | 0.02 | 6.61 | 6.61 | 0.02 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.55 | 0.54 | 0.06 | 1.89 | 1.89 | 0.00 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 3.21 | 3.21 | 0.00 | 9.90 | 9.91 | 0.01 |
@@ -385,10 +385,6 @@ Differences between the two seeds are shares of 15 % of the reference control-va
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 0.16 | 0.16 | 0.06 | 0.58 | 0.58 | 0.01 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 0.45 | 0.45 | 0.02 | 1.33 | 1.33 | 0.01 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 0.07 | 0.07 | 0.11 | 0.21 | 0.22 | 0.31 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 97.89 | 97.49 | 0.03 | 578.89 | 574.88 | 0.27 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 64.17 | 64.00 | 0.02 | 297.99 | 296.58 | 0.15 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 86.78 | 86.47 | 0.02 | 387.37 | 388.41 | 0.08 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 80.76 | 80.66 | 0.01 | 421.87 | 421.92 | 0.00 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 1.78 | 1.79 | 0.00 | 5.41 | 5.41 | 0.00 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.16 | 0.16 | 0.02 | 0.52 | 0.52 | 0.05 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 1.59 | 1.59 | 0.00 | 4.79 | 4.79 | 0.00 |
@@ -397,6 +393,10 @@ Differences between the two seeds are shares of 15 % of the reference control-va
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 0.11 | 0.12 | 0.29 | 0.27 | 0.26 | 0.09 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 1.57 | 1.57 | 0.00 | 4.72 | 4.72 | 0.00 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 0.16 | 0.16 | 0.03 | 0.49 | 0.49 | 0.04 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 97.89 | 97.49 | 0.03 | 578.89 | 574.88 | 0.27 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 64.17 | 64.00 | 0.02 | 297.99 | 296.58 | 0.15 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 86.78 | 86.47 | 0.02 | 387.37 | 388.41 | 0.08 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 80.76 | 80.66 | 0.01 | 421.87 | 421.92 | 0.00 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 0.46 | 0.46 | 0.00 | 1.45 | 1.45 | 0.01 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.25 | 0.25 | 0.01 | 0.89 | 0.89 | 0.15 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.38 | 0.38 | 0.00 | 1.14 | 1.14 | 0.00 |
@@ -405,18 +405,6 @@ Differences between the two seeds are shares of 15 % of the reference control-va
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 0.21 | 0.21 | 0.01 | 0.77 | 0.77 | 0.11 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 0.37 | 0.37 | 0.00 | 1.15 | 1.15 | 0.01 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 0.11 | 0.11 | 0.06 | 0.37 | 0.37 | 0.01 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 34.45 | 34.40 | 0.01 | 165.67 | 165.45 | 0.04 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 55.00 | 54.95 | 0.01 | 268.15 | 267.77 | 0.05 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 32.75 | 32.85 | 0.02 | 171.94 | 172.45 | 0.10 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 51.65 | 51.71 | 0.01 | 275.79 | 276.64 | 0.11 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 1.89 | 1.90 | 0.03 | 5.70 | 5.70 | 0.01 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.79 | 0.79 | 0.02 | 2.70 | 2.70 | 0.03 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 2.74 | 2.74 | 0.01 | 8.32 | 8.32 | 0.00 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.55 | 0.55 | 0.01 | 2.46 | 2.46 | 0.03 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 1.84 | 1.84 | 0.00 | 5.54 | 5.54 | 0.00 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 0.56 | 0.56 | 0.01 | 1.86 | 1.86 | 0.01 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 2.74 | 2.74 | 0.01 | 8.29 | 8.29 | 0.00 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 0.45 | 0.46 | 0.11 | 2.13 | 2.13 | 0.03 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 1.89 | 1.90 | 0.01 | 5.61 | 5.62 | 0.02 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.29 | 0.28 | 0.27 | 1.11 | 1.11 | 0.10 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 2.69 | 2.69 | 0.01 | 8.34 | 8.34 | 0.01 |
@@ -425,6 +413,22 @@ Differences between the two seeds are shares of 15 % of the reference control-va
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 0.24 | 0.25 | 0.05 | 0.93 | 0.93 | 0.11 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 2.70 | 2.69 | 0.02 | 8.35 | 8.35 | 0.01 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 0.08 | 0.09 | 0.55 | 0.54 | 0.54 | 0.37 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 1.89 | 1.90 | 0.03 | 5.70 | 5.70 | 0.01 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.79 | 0.79 | 0.02 | 2.70 | 2.70 | 0.03 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 2.74 | 2.74 | 0.01 | 8.32 | 8.32 | 0.00 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.55 | 0.55 | 0.01 | 2.46 | 2.46 | 0.03 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 1.84 | 1.84 | 0.00 | 5.54 | 5.54 | 0.00 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 0.56 | 0.56 | 0.01 | 1.86 | 1.86 | 0.01 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 2.74 | 2.74 | 0.01 | 8.29 | 8.29 | 0.00 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 0.45 | 0.46 | 0.11 | 2.13 | 2.13 | 0.03 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 34.45 | 34.40 | 0.01 | 165.67 | 165.45 | 0.04 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 55.00 | 54.95 | 0.01 | 268.15 | 267.77 | 0.05 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 32.75 | 32.85 | 0.02 | 171.94 | 172.45 | 0.10 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 51.65 | 51.71 | 0.01 | 275.79 | 276.64 | 0.11 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 1.02 | 1.02 | 0.00 | 3.18 | 3.18 | 0.00 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.58 | 0.58 | 0.02 | 2.01 | 2.00 | 0.03 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 1.02 | 1.01 | 0.04 | 3.24 | 3.24 | 0.01 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.42 | 0.41 | 0.05 | 1.47 | 1.47 | 0.00 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 1.62 | 1.64 | 0.06 | 4.91 | 4.92 | 0.01 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.33 | 0.32 | 0.01 | 1.11 | 1.11 | 0.01 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 2.39 | 2.40 | 0.01 | 7.31 | 7.31 | 0.00 |
@@ -449,10 +453,6 @@ Differences between the two seeds are shares of 15 % of the reference control-va
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 1.06 | 1.05 | 0.01 | 3.75 | 3.76 | 0.08 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 3.37 | 3.34 | 0.04 | 10.23 | 10.23 | 0.00 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 0.68 | 0.69 | 0.03 | 2.56 | 2.56 | 0.08 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 1.02 | 1.02 | 0.00 | 3.18 | 3.18 | 0.00 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.58 | 0.58 | 0.02 | 2.01 | 2.00 | 0.03 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 1.02 | 1.01 | 0.04 | 3.24 | 3.24 | 0.01 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.42 | 0.41 | 0.05 | 1.47 | 1.47 | 0.00 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 38.22 | 38.21 | 0.00 | 168.03 | 167.86 | 0.03 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 61.36 | 61.35 | 0.00 | 272.13 | 271.85 | 0.03 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 47.91 | 47.93 | 0.00 | 230.44 | 230.25 | 0.03 |
@@ -461,10 +461,6 @@ Differences between the two seeds are shares of 15 % of the reference control-va
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 1.38 | 1.39 | 0.01 | 4.76 | 4.76 | 0.00 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 3.05 | 3.04 | 0.01 | 9.33 | 9.33 | 0.01 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 1.05 | 1.05 | 0.00 | 3.73 | 3.73 | 0.00 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 1.00 | 1.00 | 0.00 | 3.20 | 3.20 | 0.00 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.73 | 0.72 | 0.02 | 2.48 | 2.47 | 0.04 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 1.05 | 1.05 | 0.00 | 3.40 | 3.40 | 0.01 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.56 | 0.56 | 0.01 | 1.90 | 1.90 | 0.03 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 0.71 | 0.71 | 0.01 | 2.21 | 2.21 | 0.01 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.34 | 0.35 | 0.05 | 1.17 | 1.17 | 0.00 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.71 | 0.71 | 0.00 | 2.20 | 2.20 | 0.00 |
@@ -473,30 +469,34 @@ Differences between the two seeds are shares of 15 % of the reference control-va
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 0.53 | 0.53 | 0.01 | 1.89 | 1.89 | 0.02 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 2.12 | 2.12 | 0.01 | 6.43 | 6.43 | 0.01 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 0.05 | 0.05 | 0.18 | 0.14 | 0.14 | 0.30 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.80 | 0.80 | 0.00 | 2.44 | 2.44 | 0.00 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.29 | 0.29 | 0.00 | 1.00 | 1.00 | 0.00 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.76 | 0.76 | 0.04 | 2.35 | 2.35 | 0.00 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.20 | 0.20 | 0.00 | 0.70 | 0.70 | 0.02 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.41 | 0.41 | 0.00 | 1.28 | 1.28 | 0.01 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.19 | 0.19 | 0.00 | 0.62 | 0.62 | 0.04 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.45 | 0.45 | 0.00 | 1.34 | 1.34 | 0.01 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.09 | 0.09 | 0.02 | 0.34 | 0.33 | 0.53 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 1.70 | 1.70 | 0.00 | 5.16 | 5.16 | 0.02 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.27 | 0.27 | 0.01 | 0.83 | 0.82 | 0.06 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 1.84 | 1.84 | 0.01 | 5.61 | 5.61 | 0.01 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.06 | 0.06 | 0.09 | 0.27 | 0.27 | 0.38 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 1.00 | 1.00 | 0.00 | 3.20 | 3.20 | 0.00 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.73 | 0.72 | 0.02 | 2.48 | 2.47 | 0.04 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 1.05 | 1.05 | 0.00 | 3.40 | 3.40 | 0.01 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.56 | 0.56 | 0.01 | 1.90 | 1.90 | 0.03 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.41 | 0.41 | 0.00 | 1.28 | 1.28 | 0.01 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.19 | 0.19 | 0.00 | 0.62 | 0.62 | 0.04 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.45 | 0.45 | 0.00 | 1.34 | 1.34 | 0.01 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.09 | 0.09 | 0.02 | 0.34 | 0.33 | 0.53 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 0.39 | 0.39 | 0.00 | 1.21 | 1.21 | 0.00 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.24 | 0.24 | 0.01 | 0.83 | 0.83 | 0.01 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.38 | 0.38 | 0.01 | 1.19 | 1.19 | 0.00 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 0.15 | 0.15 | 0.05 | 0.53 | 0.53 | 0.07 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 1.47 | 1.47 | 0.01 | 4.45 | 4.45 | 0.00 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.17 | 0.17 | 0.11 | 0.63 | 0.63 | 0.08 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 1.57 | 1.58 | 0.01 | 4.75 | 4.75 | 0.00 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.04 | 0.04 | 0.07 | 0.06 | 0.06 | 0.08 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 1.66 | 1.65 | 0.01 | 5.01 | 5.01 | 0.00 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 0.77 | 0.77 | 0.02 | 2.76 | 2.76 | 0.00 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 1.77 | 1.77 | 0.01 | 5.32 | 5.32 | 0.00 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 0.38 | 0.38 | 0.01 | 1.54 | 1.53 | 0.01 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.80 | 0.80 | 0.00 | 2.44 | 2.44 | 0.00 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.29 | 0.29 | 0.00 | 1.00 | 1.00 | 0.00 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.76 | 0.76 | 0.04 | 2.35 | 2.35 | 0.00 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.20 | 0.20 | 0.00 | 0.70 | 0.70 | 0.02 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 1.47 | 1.47 | 0.01 | 4.45 | 4.45 | 0.00 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.17 | 0.17 | 0.11 | 0.63 | 0.63 | 0.08 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 1.57 | 1.58 | 0.01 | 4.75 | 4.75 | 0.00 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.04 | 0.04 | 0.07 | 0.06 | 0.06 | 0.08 |
 
 The largest seed-pair difference of the cell sigma is 0.55 of 15 % of sigma (NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y B fall_transition).
 The largest seed-pair difference of the late minus mean is 0.73 of 15 % of sigma (NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition).
@@ -603,14 +603,6 @@ The lower and upper points are the weighted 3-sigma points of the importance-sam
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 78.47 | 74.47 | 4.00 | 83.67 | 5.20 | 0.34 | 0.67 | 1.4 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 55.28 | 45.88 | 9.40 | 66.78 | 11.50 | 0.01 | 0.01 | 2.2 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 58.01 | 53.95 | 4.06 | 66.23 | 8.22 | 0.10 | 0.07 | 2.2 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 428.18 | 297.83 | 130.35 | 684.43 | 256.25 | 0.21 | 3.14 | 1.5 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 465.47 | 276.73 | 188.74 | 849.35 | 383.88 | 0.05 | 2.31 | 1.5 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 445.87 | 221.01 | 224.87 | 1545.83 | 1099.96 | 0.15 | 0.45 | 1.9 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 472.37 | 150.86 | 321.50 | 2256.89 | 1784.52 | 0.16 | 0.27 | 1.9 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 425.15 | 293.59 | 131.56 | 677.93 | 252.77 | 0.28 | 1.54 | 1.5 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 465.64 | 282.97 | 182.66 | 845.09 | 379.45 | 0.19 | 1.99 | 1.5 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 439.44 | 220.59 | 218.85 | 1530.45 | 1091.01 | 0.10 | 0.10 | 2.2 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 455.04 | 146.64 | 308.40 | 2192.77 | 1737.73 | 0.10 | 0.09 | 2.2 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 16.05 | 14.16 | 1.89 | 18.25 | 2.20 | 0.01 | 0.01 | 1.4 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 22.42 | 21.23 | 1.19 | 24.13 | 1.71 | 0.12 | 0.27 | 1.4 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 13.32 | 11.73 | 1.59 | 14.95 | 1.62 | 0.08 | 0.21 | 8.6 |
@@ -619,6 +611,14 @@ The lower and upper points are the weighted 3-sigma points of the importance-sam
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 20.92 | 19.87 | 1.05 | 22.44 | 1.53 | 0.15 | 0.17 | 5.4 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 14.32 | 12.83 | 1.49 | 15.98 | 1.65 | 0.03 | 0.08 | 2.5 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 20.37 | 19.88 | 0.49 | 21.02 | 0.65 | 0.14 | 0.50 | 2.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 428.18 | 297.83 | 130.35 | 684.43 | 256.25 | 0.21 | 3.14 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 465.47 | 276.73 | 188.74 | 849.35 | 383.88 | 0.05 | 2.31 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 445.87 | 221.01 | 224.87 | 1545.83 | 1099.96 | 0.15 | 0.45 | 1.9 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 472.37 | 150.86 | 321.50 | 2256.89 | 1784.52 | 0.16 | 0.27 | 1.9 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 425.15 | 293.59 | 131.56 | 677.93 | 252.77 | 0.28 | 1.54 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 465.64 | 282.97 | 182.66 | 845.09 | 379.45 | 0.19 | 1.99 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 439.44 | 220.59 | 218.85 | 1530.45 | 1091.01 | 0.10 | 0.10 | 2.2 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 455.04 | 146.64 | 308.40 | 2192.77 | 1737.73 | 0.10 | 0.09 | 2.2 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 30.34 | 23.89 | 6.46 | 36.99 | 6.65 | 0.39 | 0.13 | 2.7 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 45.80 | 44.47 | 1.33 | 47.75 | 1.95 | 0.64 | 0.71 | 2.7 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 35.09 | 25.78 | 9.30 | 45.00 | 9.91 | 0.10 | 0.01 | 1.9 |
@@ -635,10 +635,6 @@ The lower and upper points are the weighted 3-sigma points of the importance-sam
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 15.98 | 15.61 | 0.37 | 16.56 | 0.58 | 0.75 | 0.98 | 5.5 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 11.27 | 9.96 | 1.31 | 12.61 | 1.34 | 0.21 | 0.01 | 2.1 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 16.73 | 16.56 | 0.17 | 16.95 | 0.22 | 0.47 | 1.00 | 2.1 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 341.07 | 179.69 | 161.38 | 990.85 | 649.78 | 0.38 | 4.84 | 4.3 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 255.02 | 132.22 | 122.80 | 563.66 | 308.63 | 0.01 | 1.11 | 4.3 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 346.41 | 185.41 | 161.00 | 747.24 | 400.84 | 0.23 | 1.03 | 1.3 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 250.51 | 112.53 | 137.98 | 669.70 | 419.19 | 0.04 | 0.24 | 1.3 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 36.27 | 30.98 | 5.29 | 41.67 | 5.41 | 0.03 | 0.01 | 3.8 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 37.50 | 36.97 | 0.53 | 38.02 | 0.52 | 0.44 | 0.09 | 3.8 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 28.30 | 23.55 | 4.75 | 33.09 | 4.79 | 0.00 | 0.03 | 2.7 |
@@ -647,6 +643,10 @@ The lower and upper points are the weighted 3-sigma points of the importance-sam
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 36.52 | 36.05 | 0.47 | 36.79 | 0.27 | 2.02 | 0.32 | 3.9 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 31.82 | 27.16 | 4.66 | 36.56 | 4.73 | 0.01 | 0.06 | 2.8 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 35.18 | 34.71 | 0.47 | 35.67 | 0.49 | 2.00 | 0.06 | 2.8 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 341.07 | 179.69 | 161.38 | 990.85 | 649.78 | 0.38 | 4.84 | 4.3 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 255.02 | 132.22 | 122.80 | 563.66 | 308.63 | 0.01 | 1.11 | 4.3 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 346.41 | 185.41 | 161.00 | 747.24 | 400.84 | 0.23 | 1.03 | 1.3 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 250.51 | 112.53 | 137.98 | 669.70 | 419.19 | 0.04 | 0.24 | 1.3 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 14.67 | 13.37 | 1.31 | 16.12 | 1.45 | 0.04 | 0.04 | 4.7 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 18.26 | 17.63 | 0.62 | 19.15 | 0.89 | 0.20 | 0.28 | 4.7 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 12.75 | 11.60 | 1.15 | 13.90 | 1.14 | 0.09 | 0.15 | 1.6 |
@@ -655,10 +655,14 @@ The lower and upper points are the weighted 3-sigma points of the importance-sam
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 17.09 | 16.54 | 0.55 | 17.87 | 0.78 | 0.11 | 0.34 | 4.7 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 13.68 | 12.62 | 1.06 | 14.83 | 1.15 | 0.16 | 0.02 | 8.3 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 17.65 | 17.36 | 0.28 | 18.01 | 0.37 | 1.19 | 0.58 | 8.3 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 156.06 | 90.54 | 65.52 | 321.33 | 165.27 | 0.05 | 0.08 | 2.4 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 209.91 | 108.01 | 101.90 | 477.52 | 267.61 | 0.05 | 0.06 | 2.4 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 129.50 | 72.74 | 56.76 | 301.82 | 172.32 | 0.08 | 0.08 | 2.1 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 155.87 | 71.26 | 84.61 | 432.46 | 276.60 | 0.09 | 0.10 | 2.1 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 22.27 | 16.66 | 5.61 | 27.95 | 5.68 | 0.25 | 0.23 | 2.5 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 36.32 | 35.66 | 0.66 | 37.52 | 1.21 | 1.75 | 2.27 | 2.5 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 27.29 | 19.52 | 7.78 | 35.65 | 8.35 | 0.03 | 0.04 | 3.3 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 37.46 | 37.23 | 0.22 | 38.35 | 0.89 | 3.84 | 1.58 | 3.3 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | 26.80 | 21.23 | 5.56 | 32.34 | 5.55 | 0.22 | 0.02 | 2.5 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 39.74 | 39.15 | 0.60 | 40.71 | 0.97 | 1.03 | 0.98 | 2.5 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 25.88 | 18.02 | 7.86 | 34.29 | 8.41 | 0.03 | 0.16 | 5.9 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 35.92 | 35.75 | 0.17 | 36.50 | 0.58 | 9.60 | 3.12 | 5.9 |
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 40.51 | 34.85 | 5.66 | 46.35 | 5.84 | 0.06 | 0.48 | 2.3 |
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 50.29 | 48.28 | 2.01 | 53.00 | 2.71 | 0.01 | 0.10 | 2.3 |
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 44.16 | 36.05 | 8.11 | 52.48 | 8.32 | 0.05 | 0.01 | 1.9 |
@@ -667,14 +671,14 @@ The lower and upper points are the weighted 3-sigma points of the importance-sam
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 53.21 | 51.68 | 1.53 | 55.18 | 1.97 | 0.52 | 1.26 | 1.5 |
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 43.07 | 34.94 | 8.13 | 51.36 | 8.29 | 0.00 | 0.01 | 2.2 |
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 43.70 | 42.85 | 0.84 | 45.83 | 2.13 | 0.55 | 0.17 | 2.2 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 22.27 | 16.66 | 5.61 | 27.95 | 5.68 | 0.25 | 0.23 | 2.5 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 36.32 | 35.66 | 0.66 | 37.52 | 1.21 | 1.75 | 2.27 | 2.5 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 27.29 | 19.52 | 7.78 | 35.65 | 8.35 | 0.03 | 0.04 | 3.3 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 37.46 | 37.23 | 0.22 | 38.35 | 0.89 | 3.84 | 1.58 | 3.3 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | 26.80 | 21.23 | 5.56 | 32.34 | 5.55 | 0.22 | 0.02 | 2.5 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 39.74 | 39.15 | 0.60 | 40.71 | 0.97 | 1.03 | 0.98 | 2.5 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 25.88 | 18.02 | 7.86 | 34.29 | 8.41 | 0.03 | 0.16 | 5.9 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 35.92 | 35.75 | 0.17 | 36.50 | 0.58 | 9.67 | 3.12 | 5.9 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 156.06 | 90.54 | 65.52 | 321.33 | 165.27 | 0.05 | 0.08 | 2.4 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 209.91 | 108.01 | 101.90 | 477.52 | 267.61 | 0.05 | 0.06 | 2.4 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 129.50 | 72.74 | 56.76 | 301.82 | 172.32 | 0.08 | 0.08 | 2.1 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 155.87 | 71.26 | 84.61 | 432.46 | 276.60 | 0.09 | 0.10 | 2.1 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 22.61 | 19.71 | 2.90 | 25.87 | 3.26 | 0.34 | 0.53 | 1.9 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 20.12 | 18.64 | 1.48 | 22.15 | 2.03 | 0.15 | 0.26 | 1.9 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 23.13 | 20.26 | 2.87 | 26.44 | 3.32 | 0.29 | 0.54 | 1.5 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 16.87 | 15.81 | 1.06 | 18.36 | 1.49 | 0.21 | 0.41 | 1.5 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 29.57 | 24.70 | 4.87 | 34.51 | 4.94 | 0.01 | 0.10 | 1.5 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 38.34 | 37.50 | 0.85 | 39.45 | 1.10 | 0.42 | 0.15 | 1.5 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 34.39 | 27.39 | 7.00 | 41.70 | 7.31 | 0.18 | 0.01 | 4.0 |
@@ -699,10 +703,6 @@ The lower and upper points are the weighted 3-sigma points of the importance-sam
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 32.71 | 30.05 | 2.66 | 36.45 | 3.74 | 0.45 | 0.44 | 1.6 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 44.72 | 34.85 | 9.87 | 55.06 | 10.34 | 0.22 | 0.22 | 1.4 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 26.59 | 24.95 | 1.64 | 29.15 | 2.56 | 0.14 | 0.21 | 1.4 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 22.61 | 19.71 | 2.90 | 25.87 | 3.26 | 0.34 | 0.53 | 1.9 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 20.12 | 18.64 | 1.48 | 22.15 | 2.03 | 0.15 | 0.26 | 1.9 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 23.13 | 20.26 | 2.87 | 26.44 | 3.32 | 0.29 | 0.54 | 1.5 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 16.87 | 15.81 | 1.06 | 18.36 | 1.49 | 0.21 | 0.41 | 1.5 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 207.06 | 128.15 | 78.92 | 374.73 | 167.67 | 0.03 | 0.06 | 4.7 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 285.86 | 160.71 | 125.15 | 557.52 | 271.66 | 0.03 | 0.05 | 4.7 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 201.97 | 112.27 | 89.70 | 431.99 | 230.01 | 0.03 | 0.06 | 2.0 |
@@ -711,10 +711,6 @@ The lower and upper points are the weighted 3-sigma points of the importance-sam
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 39.30 | 35.68 | 3.62 | 44.06 | 4.76 | 0.03 | 0.04 | 2.5 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 58.53 | 49.58 | 8.94 | 67.87 | 9.34 | 0.23 | 0.03 | 1.3 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 31.36 | 28.75 | 2.61 | 35.09 | 3.73 | 0.23 | 0.03 | 1.3 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 27.91 | 25.07 | 2.84 | 31.11 | 3.20 | 0.07 | 0.08 | 2.4 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 23.63 | 21.71 | 1.92 | 26.09 | 2.46 | 0.08 | 0.24 | 2.4 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 28.44 | 25.52 | 2.91 | 31.88 | 3.45 | 0.15 | 0.29 | 1.1 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 19.61 | 18.14 | 1.48 | 21.50 | 1.89 | 0.18 | 0.44 | 1.1 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 20.59 | 18.51 | 2.08 | 22.80 | 2.21 | 0.08 | 0.11 | 2.4 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 16.19 | 15.26 | 0.93 | 17.36 | 1.17 | 0.67 | 0.09 | 2.4 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 21.14 | 19.12 | 2.03 | 23.39 | 2.25 | 0.15 | 0.48 | 1.1 |
@@ -723,30 +719,34 @@ The lower and upper points are the weighted 3-sigma points of the importance-sam
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 50.97 | 49.62 | 1.35 | 52.86 | 1.89 | 0.52 | 0.11 | 2.4 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 33.60 | 27.34 | 6.27 | 40.03 | 6.43 | 0.08 | 0.01 | 2.6 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 41.32 | 41.22 | 0.10 | 41.61 | 0.29 | 0.27 | 19.33 | 2.6 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 17.06 | 14.74 | 2.33 | 19.54 | 2.48 | 0.37 | 0.34 | 1.6 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 14.48 | 13.75 | 0.74 | 15.48 | 0.99 | 0.26 | 0.13 | 1.6 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 17.75 | 15.52 | 2.23 | 20.11 | 2.36 | 0.19 | 0.10 | 1.3 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 12.75 | 12.28 | 0.48 | 13.46 | 0.70 | 0.25 | 0.19 | 1.3 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 13.09 | 11.86 | 1.22 | 14.37 | 1.28 | 0.04 | 0.07 | 2.3 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 18.96 | 18.48 | 0.49 | 19.59 | 0.63 | 0.47 | 0.39 | 2.3 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 11.81 | 10.48 | 1.33 | 13.15 | 1.34 | 0.03 | 0.01 | 2.1 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 16.61 | 16.39 | 0.22 | 16.94 | 0.33 | 1.53 | 0.65 | 2.1 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 29.94 | 24.96 | 4.98 | 35.11 | 5.17 | 0.23 | 0.04 | 2.4 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 38.55 | 37.88 | 0.66 | 39.37 | 0.82 | 0.29 | 0.12 | 2.4 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 25.19 | 19.73 | 5.46 | 30.79 | 5.61 | 0.01 | 0.01 | 2.1 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 33.88 | 33.84 | 0.04 | 34.15 | 0.28 | 3.29 | 0.66 | 2.1 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 27.91 | 25.07 | 2.84 | 31.11 | 3.20 | 0.07 | 0.08 | 2.4 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 23.63 | 21.71 | 1.92 | 26.09 | 2.46 | 0.08 | 0.24 | 2.4 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 28.44 | 25.52 | 2.91 | 31.88 | 3.45 | 0.15 | 0.29 | 1.1 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 19.61 | 18.14 | 1.48 | 21.50 | 1.89 | 0.18 | 0.44 | 1.1 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 13.09 | 11.86 | 1.22 | 14.37 | 1.28 | 0.04 | 0.07 | 2.3 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 18.96 | 18.48 | 0.49 | 19.59 | 0.63 | 0.47 | 0.39 | 2.3 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 11.81 | 10.48 | 1.33 | 13.15 | 1.34 | 0.03 | 0.01 | 2.1 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 16.61 | 16.39 | 0.22 | 16.94 | 0.33 | 1.53 | 0.65 | 2.1 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 15.25 | 14.14 | 1.12 | 16.47 | 1.21 | 0.02 | 0.02 | 4.7 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 20.44 | 19.79 | 0.65 | 21.27 | 0.83 | 0.15 | 0.16 | 4.7 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 14.03 | 12.93 | 1.10 | 15.22 | 1.19 | 0.04 | 0.04 | 2.0 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 17.47 | 17.11 | 0.36 | 18.00 | 0.53 | 0.38 | 0.32 | 2.0 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 37.86 | 33.47 | 4.39 | 42.31 | 4.45 | 0.03 | 0.03 | 4.8 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 40.83 | 40.35 | 0.47 | 41.46 | 0.63 | 0.73 | 0.42 | 4.8 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 34.18 | 29.48 | 4.70 | 38.94 | 4.76 | 0.01 | 0.04 | 1.9 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 34.82 | 34.64 | 0.18 | 34.90 | 0.08 | 4.94 | 4.74 | 1.9 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 47.99 | 43.05 | 4.94 | 53.00 | 5.01 | 0.02 | 0.01 | 4.7 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 56.33 | 54.39 | 1.95 | 59.09 | 2.76 | 0.04 | 0.05 | 4.7 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 44.29 | 39.01 | 5.28 | 49.62 | 5.33 | 0.01 | 0.03 | 2.0 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 43.22 | 42.41 | 0.81 | 44.75 | 1.53 | 0.08 | 0.16 | 2.0 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 17.06 | 14.74 | 2.33 | 19.54 | 2.48 | 0.37 | 0.34 | 1.6 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 14.48 | 13.75 | 0.74 | 15.48 | 0.99 | 0.26 | 0.13 | 1.6 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 17.75 | 15.52 | 2.23 | 20.11 | 2.36 | 0.19 | 0.10 | 1.3 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 12.75 | 12.28 | 0.48 | 13.46 | 0.70 | 0.25 | 0.19 | 1.3 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 37.86 | 33.47 | 4.39 | 42.31 | 4.45 | 0.03 | 0.03 | 4.8 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 40.83 | 40.35 | 0.47 | 41.46 | 0.63 | 0.73 | 0.42 | 4.8 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 34.18 | 29.48 | 4.70 | 38.94 | 4.76 | 0.01 | 0.04 | 1.9 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 34.82 | 34.64 | 0.18 | 34.90 | 0.08 | 4.94 | 4.74 | 1.9 |
 
 The largest late tail error is 20.17 of 0.15 sigma (NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A cell_fall).
 The largest early tail error is 23.24 of 0.15 sigma (NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition).
@@ -854,14 +854,6 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 549.09 | 613.36 | 0.17 | 0.18 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 331.57 | 486.45 | 0.06 | 0.02 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 411.41 | 493.08 | 0.33 | 0.15 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 2114.50 | 4668.11 | 0.15 | 2.20 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 2038.90 | 6137.97 | 0.10 | 2.84 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 1659.57 | 10375.12 | 0.21 | 0.39 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 1155.44 | 15831.96 | 0.21 | 0.26 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 2092.63 | 4674.69 | 0.12 | 1.34 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 2071.45 | 6063.41 | 0.12 | 2.16 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 1658.46 | 10344.02 | 0.12 | 0.24 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 1147.51 | 15743.90 | 0.12 | 0.08 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 92.27 | 120.47 | 0.13 | 0.03 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 144.86 | 162.42 | 0.58 | 0.24 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 71.71 | 95.82 | 0.31 | 0.16 |
@@ -870,6 +862,14 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 143.47 | 160.75 | 0.34 | 0.16 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 84.47 | 108.24 | 0.07 | 0.01 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 140.65 | 148.38 | 0.80 | 1.33 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 2114.50 | 4668.11 | 0.15 | 2.20 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 2038.90 | 6137.97 | 0.10 | 2.84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 1659.57 | 10375.12 | 0.21 | 0.39 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 1155.44 | 15831.96 | 0.21 | 0.26 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 2092.63 | 4674.69 | 0.12 | 1.34 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 2071.45 | 6063.41 | 0.12 | 2.16 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 1658.46 | 10344.02 | 0.12 | 0.24 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 1147.51 | 15743.90 | 0.12 | 0.08 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 125.40 | 161.34 | 0.39 | 0.17 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 241.51 | 278.76 | 0.15 | 0.24 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 119.11 | 174.67 | 0.01 | 0.02 |
@@ -886,10 +886,6 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 113.82 | 119.83 | 0.63 | 0.94 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 65.04 | 85.58 | 0.14 | 0.04 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 116.66 | 119.53 | 3.20 | 0.89 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 1392.98 | 3525.64 | 1.20 | 1.78 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 829.58 | 3770.49 | 0.29 | 0.21 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 1344.03 | 3971.60 | 0.05 | 3.12 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 647.17 | 4537.35 | 0.05 | 0.04 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 113.26 | 140.91 | 0.00 | 0.01 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 160.65 | 184.22 | 0.04 | 0.04 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 99.68 | 121.02 | 0.12 | 0.02 |
@@ -898,6 +894,10 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 159.22 | 182.45 | 0.08 | 0.07 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 109.14 | 131.60 | 0.00 | 0.08 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 154.61 | 167.34 | 0.10 | 0.28 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 1392.98 | 3525.64 | 1.20 | 1.78 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 829.58 | 3770.49 | 0.29 | 0.21 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 1344.03 | 3971.60 | 0.05 | 3.12 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 647.17 | 4537.35 | 0.05 | 0.04 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 87.77 | 107.49 | 0.01 | 0.01 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 121.61 | 130.21 | 0.14 | 0.16 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 72.09 | 89.71 | 0.04 | 0.19 |
@@ -906,18 +906,6 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 120.51 | 129.01 | 0.08 | 0.18 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 84.59 | 101.71 | 0.06 | 0.01 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 122.83 | 127.20 | 0.27 | 0.33 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 1409.09 | 3169.67 | 0.11 | 0.17 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 1214.09 | 3539.16 | 0.10 | 0.54 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 1271.02 | 3055.73 | 0.06 | 0.39 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 988.14 | 3202.50 | 0.12 | 1.40 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 242.77 | 330.52 | 0.18 | 0.20 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 358.92 | 392.89 | 0.03 | 0.47 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 253.24 | 382.38 | 0.02 | 0.00 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 327.89 | 349.78 | 0.81 | 0.40 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 277.79 | 363.72 | 0.18 | 0.03 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 384.26 | 409.49 | 0.12 | 0.19 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 252.23 | 381.12 | 0.12 | 0.01 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 327.04 | 348.03 | 0.01 | 1.06 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 90.66 | 116.94 | 0.28 | 0.31 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 178.46 | 196.54 | 0.53 | 0.78 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 93.92 | 133.32 | 0.02 | 0.05 |
@@ -926,6 +914,22 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 183.75 | 198.90 | 0.36 | 0.50 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 93.27 | 132.59 | 0.05 | 0.01 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 165.87 | 183.00 | 0.13 | 0.15 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 242.77 | 330.52 | 0.18 | 0.20 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 358.92 | 392.89 | 0.03 | 0.47 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 253.24 | 382.38 | 0.02 | 0.00 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 327.89 | 349.78 | 0.81 | 0.40 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 277.79 | 363.72 | 0.18 | 0.03 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 384.26 | 409.49 | 0.12 | 0.19 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 252.23 | 381.12 | 0.12 | 0.01 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 327.04 | 348.03 | 0.01 | 1.06 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 1409.09 | 3169.67 | 0.11 | 0.17 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 1214.09 | 3539.16 | 0.10 | 0.54 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 1271.02 | 3055.73 | 0.06 | 0.39 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 988.14 | 3202.50 | 0.12 | 1.40 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 69.53 | 106.81 | 0.36 | 0.41 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 122.99 | 148.34 | 0.02 | 0.08 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 70.43 | 105.17 | 0.07 | 0.72 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 99.29 | 117.34 | 0.11 | 0.23 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 115.75 | 140.20 | 0.13 | 0.11 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 198.42 | 220.62 | 0.15 | 0.26 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 114.84 | 152.12 | 0.02 | 0.01 |
@@ -950,10 +954,6 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 187.53 | 238.62 | 0.01 | 0.06 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 98.36 | 141.86 | 0.66 | 0.42 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 137.56 | 174.10 | 0.19 | 0.15 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 69.53 | 106.81 | 0.36 | 0.41 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 122.99 | 148.34 | 0.02 | 0.08 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 70.43 | 105.17 | 0.07 | 0.72 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 99.29 | 117.34 | 0.11 | 0.23 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 1788.79 | 3583.71 | 0.10 | 0.13 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 1367.31 | 4136.03 | 0.11 | 0.12 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 1722.62 | 4001.33 | 0.18 | 0.31 |
@@ -962,10 +962,6 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 231.23 | 293.94 | 0.03 | 0.00 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 133.42 | 179.40 | 0.13 | 0.26 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 167.83 | 216.57 | 0.04 | 0.02 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 97.47 | 133.23 | 0.03 | 0.02 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 144.12 | 174.89 | 0.10 | 0.10 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 93.66 | 126.45 | 0.16 | 0.06 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 114.39 | 137.30 | 0.14 | 0.07 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 64.72 | 92.11 | 0.17 | 0.06 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 100.15 | 114.68 | 0.44 | 1.09 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 67.08 | 92.49 | 0.12 | 0.16 |
@@ -974,30 +970,34 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 263.67 | 311.13 | 0.03 | 0.10 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 124.22 | 160.79 | 0.00 | 0.00 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 196.91 | 227.10 | 0.08 | 0.10 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 46.49 | 76.63 | 0.23 | 0.22 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 88.93 | 101.81 | 0.28 | 0.18 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 52.50 | 81.03 | 0.15 | 0.27 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 76.42 | 85.71 | 0.09 | 0.08 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 85.73 | 105.41 | 0.02 | 0.08 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 139.25 | 147.83 | 0.31 | 0.14 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 74.52 | 95.63 | 0.02 | 0.05 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 124.66 | 128.79 | 1.67 | 1.50 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 110.71 | 136.98 | 0.05 | 0.04 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 180.60 | 201.28 | 0.21 | 0.15 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 96.10 | 121.46 | 0.01 | 0.00 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 150.61 | 162.41 | 0.14 | 0.15 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 97.47 | 133.23 | 0.03 | 0.02 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 144.12 | 174.89 | 0.10 | 0.10 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 93.66 | 126.45 | 0.16 | 0.06 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 114.39 | 137.30 | 0.14 | 0.07 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 85.73 | 105.41 | 0.02 | 0.08 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 139.25 | 147.83 | 0.31 | 0.14 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 74.52 | 95.63 | 0.02 | 0.05 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 124.66 | 128.79 | 1.67 | 1.50 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 103.12 | 120.61 | 0.12 | 0.05 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 149.75 | 160.47 | 0.24 | 0.22 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 93.51 | 111.08 | 0.03 | 0.03 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 130.14 | 136.63 | 0.27 | 0.46 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 135.20 | 161.83 | 0.03 | 0.03 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 203.45 | 230.89 | 0.04 | 0.10 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 119.59 | 144.48 | 0.03 | 0.05 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 163.93 | 182.18 | 0.23 | 0.29 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 320.18 | 398.46 | 0.06 | 0.03 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 419.44 | 454.22 | 0.03 | 0.02 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 291.26 | 374.87 | 0.01 | 0.01 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 331.28 | 348.21 | 0.55 | 0.24 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 46.49 | 76.63 | 0.23 | 0.22 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 88.93 | 101.81 | 0.28 | 0.18 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 52.50 | 81.03 | 0.15 | 0.27 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 76.42 | 85.71 | 0.09 | 0.08 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 135.20 | 161.83 | 0.03 | 0.03 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 203.45 | 230.89 | 0.04 | 0.10 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 119.59 | 144.48 | 0.03 | 0.05 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 163.93 | 182.18 | 0.23 | 0.29 |
 
 The largest away late error is 8.15 of 0.15 sigma, at mid_last of NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A rise_transition.
 The largest away early error is 7.70 of 0.15 sigma, at mid_last of NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y C fall_transition.

@@ -1,12 +1,12 @@
 # Early and late views of the CI sample
 
-The report below is `build/report/views.md` of the clean-clone CI run at commit e8e50c3 (`doc/reports/ci_sample.md`), written by `tools/views_report.py` with its own title dropped. The samples, the `project:views:` rows of `signoff/pending` and the OpenSTA golden output come from a run of the CI sample's `racorr age` command at 5ace1fc, whose product code is that of e8e50c3 and whose `views.tsv` and `aged_views.tsv` equal this run's apart from session seconds and peak memory.
+The report below is `build/report/views.md` of a run of the CI sample's `racorr age` command of `tests/check.sh` at commit ad0e2ed, outside the checkout, written by `tools/views_report.py` with its own title dropped. The samples, the `project:views:` rows of `signoff/pending` and the OpenSTA golden output come from the same run. The last clean-clone CI run is in `doc/reports/ci_sample.md`.
 
-Every grid point runs its own sensitivities, so each early and late entry is the run at -3 or +3 sigma along the point's own direction, moved out by the turn of the lattice points spread as a share of `T'` (`doc/statistical_views.md`). The tail check runs at the reference point with the pair seed and at `mid_last` with the check seed, at every corner. 203 of 240 early, 166 of 240 late and 232 of 240 mean tables passed every check (206, 176 and 217 at 433cc8b). A timing group with any table left out is left out whole, so the written libraries hold fewer: 33 of the 60 timing groups in the early libraries (132 tables), 21 in the late (84 tables) and 53 in the mean (212 tables). The late libraries at tt_0p285v_25c (L) and tt_0p335v_25c (R) hold no timing group. At the reference point the tail check misses 80 of 480 judged sides (29 early, 51 late), as at 433cc8b, and at `mid_last` 54 (12 early, 42 late), 15 of them sides that pass at the reference point. The issue's NOR2xp33 (R) tt_0p70v_25c A rise_transition late reads 0.47 of the bound at `mid_last` on its own direction, where the direction interpolated from the lattice gave 1.71 in a development run at 9277c35.
+Every grid point runs its own sensitivities, so each early and late entry is the run at -3 or +3 sigma along the point's own direction, moved out by the turn of the lattice points spread as a share of `T'` (`doc/statistical_views.md`). The tail check runs at the reference point with the pair seed and at `mid_last` with the check seed, at every corner. 203 of 240 early, 167 of 240 late and 232 of 240 mean tables passed every check. A timing group with any table left out is left out whole, so the written libraries hold fewer: 33 of the 60 timing groups in the early libraries (132 tables), 22 in the late (88 tables) and 53 in the mean (212 tables). The late library at tt_0p285v_25c (L) holds no timing group, and the one at tt_0p335v_25c (R) holds that of INVx1 (R) alone, whose late fall_transition entry at (5120 ps, 0.72 fF) lies outside the alpha = 1 model, 0.163 ps above typical. At the reference point the tail check misses 80 of 480 judged sides (29 early, 51 late), and at `mid_last` 54 (12 early, 42 late), 15 of them sides that pass at the reference point. NOR2xp33 (R) tt_0p70v_25c A rise_transition late reads 0.47 of the bound at `mid_last`.
 
 The plain Monte Carlo of `tests/hand/away_tail.py` (4000 dies of NOR2xp33 (R) tt_0p70v_25c at `mid_last`, run against the build of a development run at 5ace1fc, whose `tail_away.csv` of that cell equals this run's) puts the eight weighted points of the check seed within 0.25 sigma of its own: rise_transition upper 392.893 ps against 393.487 +- 0.688 ps, lower 358.924 against 359.275 +- 0.420 ps. Near threshold the weighted points are less certain: for NAND2xp5 (L) tt_0p285v_25c A cell_fall the pair seed's upper point is 342.999 ps, while 4000 plain samples a seed of `racorr char` at a1fa012 (the same entry, 257.769 ps) give 266.1 ps (seed 11) and 297.8 ps (seed 12).
 
-`bash tests/check.sh` at commit e8e50c3. Every figure below is from its `build/report/views.tsv`.
+`racorr age` at commit ad0e2ed. Every figure below is from its `build/report/views.tsv`.
 
 ## Model at the reference point
 
@@ -110,14 +110,6 @@ Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 m
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 42.66 | 7.780 | 0.412 | 9.13 | 0.190 | 0.01 | 1 of 63 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 14.82 | 45.619 | 0.125 | 19.23 | 0.447 | 0.07 | 0 of 63 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 44.09 | 2.043 | 0.480 | 19.09 | 0.092 | 0.06 | 4 of 63 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 133.45 | 39.757 | 0.253 | 9.13 | 0.055 | 0.04 | 0 of 84 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -165.90 | 44.592 | 0.262 | 9.25 | 0.045 | 0.15 | 0 of 84 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 168.22 | 34.579 | 0.256 | 19.15 | 0.022 | 1.90 | 0 of 84 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -180.71 | 44.485 | 0.259 | 19.31 | 0.018 | 3.18 | 6 of 84 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 136.93 | 38.718 | 0.254 | 9.37 | 0.053 | 0.04 | 0 of 84 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | -144.69 | 42.100 | 0.264 | 9.25 | 0.044 | 0.19 | 1 of 84 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 170.39 | 34.545 | 0.255 | 19.31 | 0.022 | 1.88 | 0 of 84 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | -178.28 | 43.955 | 0.258 | 19.44 | 0.019 | 3.14 | 5 of 84 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 4.38 | 13.735 | 0.131 | 15.95 | 0.521 | 0.00 | 0 of 49 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 15.31 | 1.523 | 0.485 | 14.17 | 0.172 | 0.01 | 6 of 49 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -91.12 | 285.086 | -1.738 | 11.13 | 2.405 | 0.01 | 0 of 49 |
@@ -126,6 +118,14 @@ Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 m
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 15.26 | 1.234 | 0.480 | 15.99 | 0.172 | 0.00 | 7 of 49 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 0.85 | 16.429 | 0.067 | 12.72 | 0.595 | 0.00 | 0 of 49 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 16.76 | 0.703 | 0.505 | 9.99 | 0.165 | 0.01 | 0 of 49 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 133.45 | 39.757 | 0.253 | 9.13 | 0.055 | 0.04 | 0 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -165.90 | 44.592 | 0.262 | 9.25 | 0.045 | 0.15 | 0 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 168.22 | 34.579 | 0.256 | 19.15 | 0.022 | 1.90 | 0 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -180.71 | 44.485 | 0.259 | 19.31 | 0.018 | 3.18 | 6 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 136.93 | 38.718 | 0.254 | 9.37 | 0.053 | 0.04 | 0 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | -144.69 | 42.100 | 0.264 | 9.25 | 0.044 | 0.19 | 1 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 170.39 | 34.545 | 0.255 | 19.31 | 0.022 | 1.88 | 0 of 84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | -178.28 | 43.955 | 0.258 | 19.44 | 0.019 | 3.14 | 5 of 84 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -323.04 | 990.049 | -1.755 | 13.38 | 2.415 | 0.00 | 0 of 56 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 38.06 | 1.639 | 0.486 | 14.63 | 0.170 | 0.01 | 4 of 56 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -193.41 | 538.962 | -1.236 | 22.28 | 1.869 | 0.00 | 0 of 56 |
@@ -142,10 +142,6 @@ Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 m
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 14.19 | 0.286 | 0.609 | 13.46 | 0.121 | 0.02 | 7 of 49 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | -194.97 | 1382.170 | -5.549 | 12.81 | 6.280 | 0.00 | 0 of 49 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 15.28 | 0.380 | 0.507 | 11.58 | 0.228 | 0.00 | 0 of 49 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 30.49 | 18.400 | 0.279 | 12.00 | 0.020 | 0.12 | 0 of 77 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -95.65 | 24.528 | 0.262 | 11.74 | 0.038 | 0.33 | 1 of 77 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | -51.96 | 29.052 | 0.267 | 11.17 | 0.035 | 0.12 | 0 of 77 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -96.70 | 21.626 | 0.269 | 12.52 | 0.028 | 0.77 | 1 of 77 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -314.94 | 1109.880 | -2.066 | 12.30 | 2.730 | 0.00 | 0 of 56 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 246.68 | 1818.850 | 9.395 | 7.24 | -8.717 | 0.02 | 0 of 56 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | -551.33 | 2543.360 | -3.340 | 10.20 | 4.009 | 0.00 | 0 of 56 |
@@ -154,6 +150,10 @@ Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 m
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 37.79 | 0.130 | 0.803 | 8.87 | -0.129 | 0.01 | 1 of 56 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | -386.10 | 1453.850 | -2.407 | 10.38 | 3.076 | 0.00 | 0 of 56 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 28.72 | 2.255 | 0.351 | 8.19 | 0.324 | 0.02 | 3 of 56 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 30.49 | 18.400 | 0.279 | 12.00 | 0.020 | 0.12 | 0 of 77 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -95.65 | 24.528 | 0.262 | 11.74 | 0.038 | 0.33 | 1 of 77 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | -51.96 | 29.052 | 0.267 | 11.17 | 0.035 | 0.12 | 0 of 77 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | -96.70 | 21.626 | 0.269 | 12.52 | 0.028 | 0.77 | 1 of 77 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 2.54 | 16.580 | 0.097 | 12.53 | 0.636 | 0.00 | 0 of 49 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 14.00 | 0.812 | 0.579 | 10.98 | 0.158 | 0.02 | 1 of 49 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 485.56 | 4888.390 | 11.390 | 8.82 | -10.646 | 0.00 | 0 of 49 |
@@ -162,18 +162,6 @@ Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 m
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 13.54 | 0.751 | 0.558 | 12.67 | 0.174 | 0.02 | 1 of 49 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 0.34 | 18.472 | 0.055 | 10.20 | 0.684 | 0.00 | 0 of 49 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 16.11 | 0.178 | 0.654 | 7.83 | 0.093 | 0.00 | 2 of 49 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 15.93 | 15.600 | 0.200 | 13.55 | 0.044 | 0.30 | 0 of 77 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -77.63 | 22.776 | 0.203 | 13.61 | 0.041 | 0.43 | 4 of 77 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 31.27 | 11.072 | 0.207 | 14.40 | 0.035 | 0.54 | 0 of 77 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -56.67 | 15.021 | 0.211 | 14.43 | 0.031 | 0.91 | 1 of 77 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -553.84 | 2329.430 | -2.915 | 10.64 | 3.583 | 0.00 | 0 of 63 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 36.47 | 2.678 | 0.506 | 10.78 | 0.162 | 0.01 | 1 of 63 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | -505.97 | 2487.180 | -3.444 | 18.93 | 4.088 | 0.01 | 0 of 63 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 42.19 | 0.310 | 0.599 | 15.39 | 0.055 | 0.04 | 4 of 63 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | -518.52 | 2321.690 | -3.090 | 11.38 | 3.756 | 0.00 | 0 of 63 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 40.90 | 2.489 | 0.497 | 9.06 | 0.176 | 0.00 | 1 of 63 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | -598.30 | 3341.190 | -4.133 | 19.13 | 4.775 | 0.01 | 0 of 63 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 41.43 | 0.225 | 0.598 | 17.06 | 0.051 | 0.04 | 5 of 63 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -615.09 | 3337.640 | -4.086 | 13.30 | 4.816 | 0.00 | 0 of 56 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 34.39 | 0.167 | 0.680 | 11.75 | 0.055 | 0.02 | 0 of 56 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -114.58 | 280.300 | -0.691 | 20.45 | 1.400 | 0.00 | 0 of 56 |
@@ -182,6 +170,22 @@ Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 m
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 37.07 | 0.323 | 0.646 | 11.40 | 0.089 | 0.03 | 3 of 56 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | -142.75 | 366.671 | -0.908 | 20.72 | 1.615 | 0.00 | 0 of 56 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 0.00 | 0.000 | 0.000 | 0.00 | 0.000 | 0.01 | 7 of 56 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -553.84 | 2329.430 | -2.915 | 10.64 | 3.583 | 0.00 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 36.47 | 2.678 | 0.506 | 10.78 | 0.162 | 0.01 | 1 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | -505.97 | 2487.180 | -3.444 | 18.93 | 4.088 | 0.01 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 42.19 | 0.310 | 0.599 | 15.39 | 0.055 | 0.04 | 4 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | -518.52 | 2321.690 | -3.090 | 11.38 | 3.756 | 0.00 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 40.90 | 2.489 | 0.497 | 9.06 | 0.176 | 0.00 | 1 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | -598.30 | 3341.190 | -4.133 | 19.13 | 4.775 | 0.01 | 0 of 63 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 41.43 | 0.225 | 0.598 | 17.06 | 0.051 | 0.04 | 5 of 63 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 15.93 | 15.600 | 0.200 | 13.55 | 0.044 | 0.30 | 0 of 77 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | -77.63 | 22.776 | 0.203 | 13.61 | 0.041 | 0.43 | 4 of 77 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 31.27 | 11.072 | 0.207 | 14.40 | 0.035 | 0.54 | 0 of 77 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | -56.67 | 15.021 | 0.211 | 14.43 | 0.031 | 0.91 | 1 of 77 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -23.60 | 49.888 | -0.150 | 14.77 | 0.806 | 0.00 | 0 of 49 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 9.45 | 3.250 | 0.395 | 16.30 | 0.256 | 0.01 | 0 of 49 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -7.18 | 25.873 | 0.095 | 14.42 | 0.562 | 0.01 | 0 of 49 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 10.22 | 1.632 | 0.453 | 15.25 | 0.201 | 0.01 | 1 of 49 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | -302.63 | 991.665 | -1.825 | 11.07 | 2.562 | 0.00 | 0 of 56 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 29.98 | 2.315 | 0.494 | 10.71 | 0.244 | 0.01 | 6 of 56 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | -260.50 | 905.773 | -1.856 | 18.23 | 2.572 | 0.00 | 0 of 56 |
@@ -206,10 +210,6 @@ Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 m
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 17.18 | 3.764 | 0.386 | 16.18 | 0.195 | 0.02 | 0 of 56 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | -249.02 | 518.602 | -0.879 | 14.79 | 1.465 | 0.01 | 0 of 56 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 18.77 | 1.367 | 0.454 | 14.77 | 0.132 | 0.02 | 1 of 56 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -23.60 | 49.888 | -0.150 | 14.77 | 0.806 | 0.00 | 0 of 49 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 9.45 | 3.250 | 0.395 | 16.30 | 0.256 | 0.01 | 0 of 49 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -7.18 | 25.873 | 0.095 | 14.42 | 0.562 | 0.01 | 0 of 49 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 10.22 | 1.632 | 0.453 | 15.25 | 0.201 | 0.01 | 1 of 49 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | -5.93 | 20.328 | 0.256 | 10.54 | 0.047 | 0.18 | 0 of 77 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | -123.18 | 30.849 | 0.258 | 10.56 | 0.045 | 0.22 | 5 of 77 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | -5.27 | 17.188 | 0.266 | 11.22 | 0.035 | 0.42 | 0 of 77 |
@@ -218,10 +218,6 @@ Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 m
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 13.15 | 6.402 | 0.384 | 12.83 | 0.207 | 0.01 | 0 of 56 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | -260.07 | 540.652 | -0.837 | 12.19 | 1.431 | 0.01 | 0 of 56 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 15.15 | 3.398 | 0.420 | 13.35 | 0.170 | 0.01 | 0 of 56 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -0.59 | 18.667 | 0.244 | 11.15 | 0.422 | 0.01 | 0 of 49 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 7.93 | 4.159 | 0.434 | 12.20 | 0.229 | 0.01 | 0 of 49 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 5.83 | 13.020 | 0.329 | 11.10 | 0.338 | 0.01 | 0 of 49 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 7.53 | 3.152 | 0.439 | 12.00 | 0.225 | 0.01 | 0 of 49 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | -19.15 | 45.440 | -0.100 | 11.88 | 0.834 | 0.00 | 0 of 49 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 8.86 | 1.990 | 0.498 | 12.57 | 0.234 | 0.01 | 0 of 49 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | -12.44 | 34.780 | 0.015 | 11.57 | 0.720 | 0.00 | 0 of 49 |
@@ -230,30 +226,34 @@ Errors are shares of the bound, max(5 %, 2 ps) of the table value, and above 1 m
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 43.69 | 1.084 | 0.480 | 10.56 | 0.118 | 0.01 | 4 of 56 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | -366.09 | 1272.370 | -2.200 | 13.34 | 2.790 | 0.00 | 0 of 56 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 41.00 | 0.032 | 0.522 | 12.94 | 0.069 | 0.00 | 6 of 56 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -63.85 | 164.493 | -0.991 | 15.12 | 1.716 | 0.00 | 0 of 49 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 9.16 | 1.558 | 0.477 | 15.64 | 0.246 | 0.00 | 1 of 49 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -34.73 | 78.971 | -0.446 | 14.35 | 1.173 | 0.00 | 0 of 49 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 9.96 | 0.669 | 0.529 | 16.38 | 0.192 | 0.00 | 4 of 49 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -18.25 | 59.185 | -0.580 | 12.85 | 1.312 | 0.01 | 0 of 49 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 15.31 | 0.884 | 0.527 | 12.16 | 0.207 | 0.01 | 6 of 49 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -636.80 | 13490.300 | -19.636 | 13.75 | 20.364 | 0.00 | 0 of 49 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 15.81 | 0.097 | 0.645 | 13.11 | 0.086 | 0.01 | 7 of 49 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | -200.39 | 549.614 | -1.261 | 11.89 | 1.925 | 0.00 | 0 of 56 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 30.79 | 2.415 | 0.389 | 9.93 | 0.281 | 0.03 | 7 of 56 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | -237.68 | 684.630 | -1.488 | 12.90 | 2.150 | 0.00 | 0 of 56 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 33.86 | 0.000 | 0.667 | 10.39 | 0.001 | 0.07 | 7 of 56 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -0.59 | 18.667 | 0.244 | 11.15 | 0.422 | 0.01 | 0 of 49 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 7.93 | 4.159 | 0.434 | 12.20 | 0.229 | 0.01 | 0 of 49 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 5.83 | 13.020 | 0.329 | 11.10 | 0.338 | 0.01 | 0 of 49 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 7.53 | 3.152 | 0.439 | 12.00 | 0.225 | 0.01 | 0 of 49 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -18.25 | 59.185 | -0.580 | 12.85 | 1.312 | 0.01 | 0 of 49 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 15.31 | 0.884 | 0.527 | 12.16 | 0.207 | 0.01 | 6 of 49 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -636.80 | 13490.300 | -19.636 | 13.75 | 20.364 | 0.00 | 0 of 49 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 15.81 | 0.097 | 0.645 | 13.11 | 0.086 | 0.01 | 7 of 49 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 4.49 | 14.734 | 0.136 | 10.55 | 0.602 | 0.00 | 0 of 49 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 14.84 | 1.364 | 0.526 | 10.55 | 0.212 | 0.01 | 0 of 49 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.86 | 19.318 | 0.017 | 11.21 | 0.719 | 0.00 | 0 of 49 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 15.55 | 0.289 | 0.618 | 11.20 | 0.118 | 0.01 | 3 of 49 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -445.91 | 1994.840 | -3.037 | 10.32 | 3.706 | 0.00 | 0 of 56 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 37.61 | 0.478 | 0.551 | 8.17 | 0.124 | 0.02 | 0 of 56 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | -614.88 | 3422.430 | -4.196 | 11.03 | 4.863 | 0.00 | 0 of 56 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 34.94 | 0.004 | 0.739 | 8.23 | -0.064 | 0.02 | 2 of 56 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | -514.91 | 2361.450 | -3.223 | 10.43 | 3.822 | 0.01 | 0 of 63 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 44.31 | 1.930 | 0.469 | 10.19 | 0.131 | 0.00 | 0 of 63 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | -925.69 | 6543.200 | -5.785 | 11.12 | 6.382 | 0.00 | 0 of 63 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 40.21 | 0.280 | 0.536 | 10.87 | 0.062 | 0.01 | 2 of 63 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | -63.85 | 164.493 | -0.991 | 15.12 | 1.716 | 0.00 | 0 of 49 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 9.16 | 1.558 | 0.477 | 15.64 | 0.246 | 0.00 | 1 of 49 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | -34.73 | 78.971 | -0.446 | 14.35 | 1.173 | 0.00 | 0 of 49 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 9.96 | 0.669 | 0.529 | 16.38 | 0.192 | 0.00 | 4 of 49 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | -445.91 | 1994.840 | -3.037 | 10.32 | 3.706 | 0.00 | 0 of 56 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 37.61 | 0.478 | 0.551 | 8.17 | 0.124 | 0.02 | 0 of 56 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | -614.88 | 3422.430 | -4.196 | 11.03 | 4.863 | 0.00 | 0 of 56 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 34.94 | 0.004 | 0.739 | 8.23 | -0.064 | 0.02 | 2 of 56 |
 
 ## Play-back
 
@@ -357,14 +357,6 @@ The play-back error is the worst over the five or six play-back points of the ta
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 0.16 | offgrid_inner | 0.24 | offgrid_last | 5.3 | written | written |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 0.55 | offgrid_last | 0.03 | offgrid_last | 0.2 | written | written |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 0.19 | offgrid_inner | 0.26 | offgrid_inner | 5.5 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 0.37 | offgrid_last | 0.04 | offgrid_last | 1.1 | written | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 0.43 | offgrid_last | 0.23 | next_to_corner | 1.3 | written | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 0.49 | offgrid_last | 0.00 | offgrid_inner | 0.0 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 2.29 | mid_slow_light | 2.15 | mid_slow_light | 0.0 | left out | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 0.38 | offgrid_last | 0.01 | offgrid_last | 0.8 | written | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 0.43 | offgrid_last | 0.17 | offgrid_last | 1.8 | written | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 0.49 | offgrid_last | 0.01 | offgrid_inner | 0.0 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 1.59 | next_to_corner | 9.25 | mid_slow_light | 0.0 | left out | left out |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.36 | offgrid_last | 0.06 | offgrid_last | 0.4 | written | written |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.29 | mid_slow_light | 0.18 | offgrid_last | 4.5 | written | written |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.35 | offgrid_last | 0.16 | offgrid_last | 2.0 | written | written |
@@ -373,6 +365,14 @@ The play-back error is the worst over the five or six play-back points of the ta
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 0.40 | mid_slow_light | 0.19 | offgrid_last | 4.1 | written | written |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 0.50 | offgrid_last | 0.19 | offgrid_last | 0.6 | written | written |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 0.10 | offgrid_last | 0.19 | offgrid_last | 8.4 | written | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 0.37 | offgrid_last | 0.04 | offgrid_last | 1.1 | written | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 0.43 | offgrid_last | 0.23 | next_to_corner | 1.3 | written | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 0.49 | offgrid_last | 0.00 | offgrid_inner | 0.0 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 2.29 | mid_slow_light | 2.15 | mid_slow_light | 0.0 | left out | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 0.38 | offgrid_last | 0.01 | offgrid_last | 0.8 | written | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 0.43 | offgrid_last | 0.17 | offgrid_last | 1.8 | written | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 0.49 | offgrid_last | 0.01 | offgrid_inner | 0.0 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 1.59 | next_to_corner | 9.25 | mid_slow_light | 0.0 | left out | left out |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.41 | offgrid_last | 0.33 | offgrid_inner | 1.6 | written | written |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.32 | mid_slow_light | 0.16 | offgrid_last | 6.2 | written | written |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.54 | offgrid_last | 0.38 | offgrid_inner | 0.4 | written | written |
@@ -389,10 +389,6 @@ The play-back error is the worst over the five or six play-back points of the ta
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 0.09 | offgrid_last | 0.18 | offgrid_last | 13.9 | written | written |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 0.60 | offgrid_last | 0.45 | offgrid_last | 0.8 | written | written |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 0.03 | offgrid_inner | 0.12 | offgrid_inner | 13.0 | left out | left out |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 0.44 | offgrid_last | 0.76 | mid_reference | 0.7 | left out | left out |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 0.08 | offgrid_last | 0.07 | mid_slow_light | 0.9 | written | left out |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 0.55 | offgrid_last | 0.88 | offgrid_inner | 1.0 | written | left out |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 0.11 | offgrid_last | 0.03 | mid_reference | 0.6 | written | written |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 0.57 | offgrid_last | 0.44 | offgrid_inner | 0.2 | written | written |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.32 | offgrid_inner | 0.28 | offgrid_last | 8.8 | written | written |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.44 | offgrid_last | 0.37 | offgrid_inner | 2.0 | written | written |
@@ -401,6 +397,10 @@ The play-back error is the worst over the five or six play-back points of the ta
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 0.36 | offgrid_inner | 0.28 | offgrid_last | 6.4 | left out | written |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 0.62 | offgrid_last | 0.49 | offgrid_inner | 0.5 | written | written |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 0.35 | offgrid_inner | 0.26 | offgrid_inner | 8.7 | left out | written |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 0.44 | offgrid_last | 0.76 | mid_reference | 0.7 | left out | left out |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 0.08 | offgrid_last | 0.07 | mid_slow_light | 0.9 | written | left out |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 0.55 | offgrid_last | 0.88 | offgrid_inner | 1.0 | written | left out |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 0.11 | offgrid_last | 0.03 | mid_reference | 0.6 | written | written |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 0.43 | offgrid_last | 0.18 | offgrid_last | 0.2 | written | written |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.15 | offgrid_last | 0.21 | offgrid_last | 5.8 | written | written |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.35 | offgrid_last | 0.21 | offgrid_last | 2.1 | written | written |
@@ -409,18 +409,6 @@ The play-back error is the worst over the five or six play-back points of the ta
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 0.15 | offgrid_last | 0.23 | offgrid_last | 7.5 | written | written |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 0.51 | offgrid_last | 0.28 | offgrid_last | 0.4 | written | written |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 0.11 | offgrid_inner | 0.20 | offgrid_last | 10.1 | left out | written |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 0.57 | offgrid_last | 0.01 | offgrid_inner | 0.0 | written | written |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 0.42 | offgrid_last | 0.19 | offgrid_last | 0.1 | written | written |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 0.61 | offgrid_last | 0.01 | offgrid_inner | 0.0 | written | written |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 0.29 | offgrid_inner | 1.42 | mid_slow_light | 0.2 | written | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 0.52 | offgrid_last | 0.35 | offgrid_last | 1.7 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.10 | offgrid_inner | 0.18 | offgrid_inner | 6.6 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.63 | offgrid_last | 0.33 | offgrid_last | 0.2 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.16 | offgrid_last | 0.26 | offgrid_last | 4.7 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 0.66 | offgrid_last | 0.42 | offgrid_last | 0.8 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 0.06 | offgrid_last | 0.24 | offgrid_inner | 6.4 | written | left out |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 0.64 | offgrid_last | 0.33 | offgrid_last | 0.2 | written | written |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 0.17 | offgrid_last | 0.28 | offgrid_inner | 4.9 | written | left out |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.43 | offgrid_last | 0.29 | offgrid_inner | 1.6 | written | written |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.16 | offgrid_inner | 0.16 | offgrid_last | 4.2 | left out | left out |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.51 | offgrid_last | 0.40 | offgrid_inner | 0.6 | written | written |
@@ -429,6 +417,22 @@ The play-back error is the worst over the five or six play-back points of the ta
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 0.33 | offgrid_inner | 0.18 | offgrid_inner | 17.6 | left out | written |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 0.56 | offgrid_last | 0.43 | offgrid_inner | 0.4 | written | written |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 0.00 | none | 0.00 | none | 70.1 | left out | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 0.52 | offgrid_last | 0.35 | offgrid_last | 1.7 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.10 | offgrid_inner | 0.18 | offgrid_inner | 6.6 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.63 | offgrid_last | 0.33 | offgrid_last | 0.2 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.16 | offgrid_last | 0.26 | offgrid_last | 4.7 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 0.66 | offgrid_last | 0.42 | offgrid_last | 0.8 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 0.06 | offgrid_last | 0.24 | offgrid_inner | 6.4 | written | left out |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 0.64 | offgrid_last | 0.33 | offgrid_last | 0.2 | written | written |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 0.17 | offgrid_last | 0.28 | offgrid_inner | 4.9 | written | left out |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 0.57 | offgrid_last | 0.01 | offgrid_inner | 0.0 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 0.42 | offgrid_last | 0.19 | offgrid_last | 0.1 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 0.61 | offgrid_last | 0.01 | offgrid_inner | 0.0 | written | written |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 0.29 | offgrid_inner | 1.42 | mid_slow_light | 0.2 | written | left out |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.14 | offgrid_last | 0.04 | offgrid_inner | 1.4 | written | written |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.03 | offgrid_inner | 0.04 | offgrid_inner | 1.7 | written | written |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.14 | offgrid_last | 0.05 | offgrid_inner | 1.5 | written | written |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.05 | offgrid_inner | 0.06 | offgrid_inner | 1.4 | written | written |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 0.42 | offgrid_inner | 0.37 | offgrid_inner | 1.7 | written | written |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.24 | next_to_corner | 0.16 | offgrid_last | 5.3 | written | written |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.56 | offgrid_last | 0.42 | offgrid_inner | 0.3 | written | written |
@@ -453,22 +457,14 @@ The play-back error is the worst over the five or six play-back points of the ta
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 0.08 | offgrid_inner | 0.04 | offgrid_inner | 0.5 | written | written |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 0.29 | offgrid_inner | 0.20 | offgrid_inner | 1.8 | written | written |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 0.05 | offgrid_last | 0.03 | offgrid_last | 2.5 | written | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.14 | offgrid_last | 0.04 | offgrid_inner | 1.4 | written | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.03 | offgrid_inner | 0.04 | offgrid_inner | 1.7 | written | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.14 | offgrid_last | 0.05 | offgrid_inner | 1.5 | written | written |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.05 | offgrid_inner | 0.06 | offgrid_inner | 1.4 | written | written |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 0.07 | offgrid_last | 0.00 | offgrid_inner | 0.0 | written | written |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 0.47 | offgrid_last | 0.03 | offgrid_last | 0.0 | written | written |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 0.09 | offgrid_last | 0.01 | offgrid_inner | 0.0 | written | written |
-| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 0.54 | offgrid_last | 0.00 | none | 0.0 | written | left out |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 0.54 | offgrid_last | 0.04 | mid_slow_light | 0.0 | written | written |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 0.23 | offgrid_inner | 0.14 | offgrid_inner | 1.5 | written | written |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 0.05 | offgrid_inner | 0.05 | offgrid_inner | 0.8 | written | written |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 0.31 | offgrid_inner | 0.20 | offgrid_inner | 1.4 | written | written |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 0.02 | offgrid_last | 0.03 | offgrid_inner | 2.0 | written | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 0.16 | offgrid_last | 0.03 | offgrid_inner | 1.1 | written | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.04 | offgrid_inner | 0.03 | offgrid_inner | 0.8 | written | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.18 | offgrid_last | 0.06 | offgrid_last | 1.2 | written | written |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.04 | offgrid_inner | 0.05 | mid_slow_light | 0.4 | written | written |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 0.14 | offgrid_last | 0.06 | offgrid_last | 1.4 | written | written |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.02 | offgrid_inner | 0.03 | offgrid_inner | 4.5 | written | left out |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.15 | offgrid_last | 0.07 | offgrid_last | 1.5 | written | written |
@@ -477,30 +473,34 @@ The play-back error is the worst over the five or six play-back points of the ta
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 0.19 | next_to_corner | 0.28 | next_to_corner | 4.2 | written | written |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 0.65 | offgrid_inner | 0.50 | offgrid_inner | 0.3 | written | written |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 0.24 | offgrid_inner | 0.25 | offgrid_last | 20.2 | written | left out |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.15 | offgrid_last | 0.08 | offgrid_inner | 1.5 | written | written |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.02 | offgrid_last | 0.02 | offgrid_last | 1.0 | written | written |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.12 | offgrid_last | 0.08 | offgrid_inner | 1.6 | written | written |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.04 | mid_slow_light | 0.04 | offgrid_last | 2.6 | written | written |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.41 | offgrid_last | 0.19 | offgrid_last | 0.6 | written | written |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.00 | none | 0.18 | offgrid_last | 7.9 | left out | written |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.54 | offgrid_last | 0.34 | offgrid_last | 0.5 | written | written |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.07 | offgrid_last | 0.19 | offgrid_last | 15.6 | left out | left out |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 0.56 | offgrid_last | 0.47 | offgrid_inner | 0.7 | written | written |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 0.30 | mid_slow_light | 0.21 | offgrid_last | 7.0 | written | written |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.66 | offgrid_last | 0.52 | offgrid_inner | 0.5 | written | written |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.34 | offgrid_inner | 0.24 | offgrid_inner | 14.6 | left out | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 0.16 | offgrid_last | 0.03 | offgrid_inner | 1.1 | written | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.04 | offgrid_inner | 0.03 | offgrid_inner | 0.8 | written | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.18 | offgrid_last | 0.06 | offgrid_last | 1.2 | written | written |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.04 | offgrid_inner | 0.05 | mid_slow_light | 0.4 | written | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.41 | offgrid_last | 0.19 | offgrid_last | 0.6 | written | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.00 | none | 0.18 | offgrid_last | 7.9 | left out | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.54 | offgrid_last | 0.34 | offgrid_last | 0.5 | written | written |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.07 | offgrid_last | 0.19 | offgrid_last | 15.6 | left out | left out |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 0.25 | offgrid_last | 0.08 | offgrid_last | 0.2 | written | written |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 0.18 | offgrid_last | 0.21 | offgrid_last | 4.9 | written | written |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 0.39 | offgrid_last | 0.15 | offgrid_last | 0.1 | written | written |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 0.16 | offgrid_last | 0.20 | offgrid_last | 9.0 | written | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 0.60 | offgrid_inner | 0.49 | offgrid_inner | 0.3 | written | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.19 | offgrid_last | 0.25 | offgrid_last | 6.7 | written | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.62 | offgrid_inner | 0.50 | offgrid_inner | 0.2 | written | written |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.30 | offgrid_inner | 0.26 | offgrid_last | 9.4 | left out | left out |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 0.63 | offgrid_last | 0.32 | offgrid_last | 0.3 | written | written |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 0.16 | offgrid_inner | 0.28 | offgrid_last | 10.7 | written | written |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 0.63 | offgrid_last | 0.38 | offgrid_last | 0.2 | written | written |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 0.05 | offgrid_inner | 0.31 | offgrid_inner | 8.5 | written | written |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 0.15 | offgrid_last | 0.08 | offgrid_inner | 1.5 | written | written |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 0.02 | offgrid_last | 0.02 | offgrid_last | 1.0 | written | written |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 0.12 | offgrid_last | 0.08 | offgrid_inner | 1.6 | written | written |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 0.04 | mid_slow_light | 0.04 | offgrid_last | 2.6 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 0.60 | offgrid_inner | 0.49 | offgrid_inner | 0.3 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 0.19 | offgrid_last | 0.25 | offgrid_last | 6.7 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.62 | offgrid_inner | 0.50 | offgrid_inner | 0.2 | written | written |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.30 | offgrid_inner | 0.26 | offgrid_last | 9.4 | left out | left out |
 
 The worst late play-back of a written table is 0.54 of the bound, at offgrid_last (NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A cell_fall).
 The worst early play-back of a written table is 0.82 of the bound, at offgrid_last (NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A cell_fall).
@@ -559,6 +559,8 @@ The worst model quality is 4.50 of the bound (NOR2xp33_ASAP7_75t_L tt_0p285v_25c
 - NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y A fall_transition, early: pair tail: mean minus early 1.33896 against 1.55920602 of the pair seed (1.46945035 of 15 % of sigma 0.999013006)
 - NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y A fall_transition, late: pair tail: late minus mean 5.07995 against 4.91623437 of the pair seed (1.09307887 of 15 % of sigma 0.999013006)
 - NOR2xp33_ASAP7_75t_L ss_0p63v_100c Y B rise_transition, late: pair tail: late minus mean 3.60573 against 3.79575208 of the pair seed (1.18265113 of 15 % of sigma 1.07104436)
+- NAND2xp5_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, late: pair tail: late minus mean 0.9123 against 0.953498393 of the pair seed (1.01995851 of 15 % of sigma 0.269292159)
+- NAND2xp5_ASAP7_75t_L tt_0p70v_25c Y B fall_transition, late: tail at mid_last (160, 11.52): late minus mean 4.27115147 against 4.52014628 of the check seed (1.33327979 of 15 % of sigma 1.24504513)
 - NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, late: pair tail: late minus mean 228.1367 against 256.253731 of the pair seed (3.13810182 of 15 % of sigma 59.7324559)
 - NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, late: pair tail: late minus mean 352.9673 against 383.882066 of the pair seed (2.30843123 of 15 % of sigma 89.284345)
 - NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, early: play-back at mid_slow_light (2560, 0.72): 520.759523 against 588.0062 (2.28727782 of the bound)
@@ -567,8 +569,6 @@ The worst model quality is 4.50 of the bound (NOR2xp33_ASAP7_75t_L tt_0p285v_25c
 - NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B rise_transition, late: pair tail: late minus mean 352.8141 against 379.453447 of the pair seed (1.99198614 of 15 % of sigma 89.1539408)
 - NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B fall_transition, early: play-back at next_to_corner (5120, 0.72): 1085.35552 against 1179.288 (1.59303714 of the bound)
 - NOR2xp33_ASAP7_75t_R tt_0p335v_25c Y B fall_transition, late: play-back at mid_slow_light (2560, 0.72): 662.108997 against 1231.953 (9.25106726 of the bound)
-- NAND2xp5_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, late: pair tail: late minus mean 0.9123 against 0.953498393 of the pair seed (1.01995851 of 15 % of sigma 0.269292159)
-- NAND2xp5_ASAP7_75t_L tt_0p70v_25c Y B fall_transition, late: tail at mid_last (160, 11.52): late minus mean 4.27115147 against 4.52014628 of the check seed (1.33327979 of 15 % of sigma 1.24504513)
 - NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, early: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
 - NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, late: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
 - NOR2xp33_ASAP7_75t_L tt_0p70v_25c Y B fall_transition, early: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
@@ -579,18 +579,15 @@ The worst model quality is 4.50 of the bound (NOR2xp33_ASAP7_75t_L tt_0p285v_25c
 - NAND2xp5_ASAP7_75t_L ff_0p77v_0c Y A fall_transition, late: pair tail: late minus mean 0.38631 against 0.405433051 of the pair seed (1.14993127 of 15 % of sigma 0.111310888)
 - NAND2xp5_ASAP7_75t_L ff_0p77v_0c Y B fall_transition, early: tail at mid_last (160, 11.52): mean minus early 0.9213 against 1.17305536 of the check seed (3.19971964 of 15 % of sigma 0.525045548)
 - NAND2xp5_ASAP7_75t_L ff_0p77v_0c Y B fall_transition, late: pair tail: late minus mean 0.21223 against 0.222285462 of the pair seed (1.00101291 of 15 % of sigma 0.0672652043)
+- NAND2xp5_ASAP7_75t_R tt_0p70v_25c Y B rise_transition, early: pair tail: mean minus early 0.4314 against 0.466055955 of the pair seed (2.02456905 of 15 % of sigma 0.114262769)
+- NAND2xp5_ASAP7_75t_R tt_0p70v_25c Y B fall_transition, early: pair tail: mean minus early 0.41978 against 0.46657612 of the pair seed (1.99544629 of 15 % of sigma 0.156356133)
 - HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, early: tail at mid_last (2560, 11.52): mean minus early 768.249 against 835.715162 of the check seed (1.19619155 of 15 % of sigma 375.971465)
 - HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A cell_rise, late: pair tail: late minus mean 578.7839 against 649.781964 of the pair seed (4.83530329 of 15 % of sigma 97.8869767)
 - HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A rise_transition, late: pair tail: late minus mean 297.9913 against 308.631934 of the pair seed (1.10541833 of 15 % of sigma 64.1748484)
 - HB1xp67_ASAP7_75t_R tt_0p335v_25c Y A cell_fall, late: pair tail: late minus mean 387.3735 against 400.835943 of the pair seed (1.03417296 of 15 % of sigma 86.7810797)
-- NAND2xp5_ASAP7_75t_R tt_0p70v_25c Y B rise_transition, early: pair tail: mean minus early 0.4314 against 0.466055955 of the pair seed (2.02456905 of 15 % of sigma 0.114262769)
-- NAND2xp5_ASAP7_75t_R tt_0p70v_25c Y B fall_transition, early: pair tail: mean minus early 0.41978 against 0.46657612 of the pair seed (1.99544629 of 15 % of sigma 0.156356133)
 - NAND2xp5_ASAP7_75t_R ff_0p77v_0c Y A fall_transition, early: pair tail: mean minus early 0.39802 against 0.455244719 of the pair seed (2.14812687 of 15 % of sigma 0.177518832)
 - NAND2xp5_ASAP7_75t_R ff_0p77v_0c Y A fall_transition, late: pair tail: late minus mean 0.65482 against 0.590380983 of the pair seed (2.41852046 of 15 % of sigma 0.177518832)
 - NAND2xp5_ASAP7_75t_R ff_0p77v_0c Y B fall_transition, early: pair tail: mean minus early 0.26516 against 0.28443297 of the pair seed (1.19118523 of 15 % of sigma 0.107456007)
-- INVx1_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: play-back at mid_slow_light (2560, 1.44): 694.307937 against 648.3112 (1.41897093 of the bound)
-- NOR2xp33_ASAP7_75t_R tt_0p70v_25c Y B rise_transition, late: pair tail: late minus mean 1.86351 against 1.96895738 of the pair seed (1.2600069 of 15 % of sigma 0.558198364)
-- NOR2xp33_ASAP7_75t_R tt_0p70v_25c Y B fall_transition, late: tail at mid_last (640, 11.52): late minus mean 13.7966117 against 14.2751711 of the check seed (1.06491646 of 15 % of sigma 2.99240595)
 - NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y A rise_transition, early: pair tail: mean minus early 0.58281 against 0.658099347 of the pair seed (1.7516068 of 15 % of sigma 0.286593955)
 - NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y A rise_transition, late: pair tail: late minus mean 1.10882 against 1.2063455 of the pair seed (2.27034295 of 15 % of sigma 0.286593955)
 - NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y A fall_transition, early: pair tail: mean minus early 0.15016 against 0.22415714 of the pair seed (3.83840273 of 15 % of sigma 0.128352115)
@@ -598,6 +595,9 @@ The worst model quality is 4.50 of the bound (NOR2xp33_ASAP7_75t_L tt_0p285v_25c
 - NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y B rise_transition, early: pair tail: mean minus early 0.63544 against 0.597643972 of the pair seed (1.02984928 of 15 % of sigma 0.244695847)
 - NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y B fall_transition, early: the lower 3-sigma point at (40, 0.72) is not below typical as printed (parabola, addition -3.65204022e-05)
 - NOR2xp33_ASAP7_75t_L ff_0p77v_0c Y B fall_transition, late: the reference point is outside the alpha = 1 model, so it has no t0, A and mu to write
+- NOR2xp33_ASAP7_75t_R tt_0p70v_25c Y B rise_transition, late: pair tail: late minus mean 1.86351 against 1.96895738 of the pair seed (1.2600069 of 15 % of sigma 0.558198364)
+- NOR2xp33_ASAP7_75t_R tt_0p70v_25c Y B fall_transition, late: tail at mid_last (640, 11.52): late minus mean 13.7966117 against 14.2751711 of the check seed (1.06491646 of 15 % of sigma 2.99240595)
+- INVx1_ASAP7_75t_L tt_0p285v_25c Y A fall_transition, late: play-back at mid_slow_light (2560, 1.44): 694.307937 against 648.3112 (1.41897093 of the bound)
 - NOR2xp33_ASAP7_75t_R ff_0p77v_0c Y A fall_transition, late: pair tail: late minus mean 0.44982 against 0.480071306 of the pair seed (1.29115282 of 15 % of sigma 0.1559334)
 - NOR2xp33_ASAP7_75t_R ff_0p77v_0c Y B rise_transition, early: pair tail: mean minus early 0.84882 against 0.791316892 of the pair seed (1.41264278 of 15 % of sigma 0.271358995)
 - NOR2xp33_ASAP7_75t_R ff_0p77v_0c Y B fall_transition, early: pair tail: mean minus early 0.45781 against 0.528556164 of the pair seed (3.49588197 of 15 % of sigma 0.135015913)
@@ -611,14 +611,13 @@ The worst model quality is 4.50 of the bound (NOR2xp33_ASAP7_75t_L tt_0p285v_25c
 - NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y C rise_transition, late: pair tail: late minus mean 1.35324 against 1.29088852 of the pair seed (1.30288391 of 15 % of sigma 0.318780038)
 - NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y C fall_transition, early: pair tail: mean minus early 0.61619 against 0.72062205 of the pair seed (2.04052315 of 15 % of sigma 0.341089186)
 - NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y C fall_transition, late: tail at mid_last (160, 11.52): late minus mean 1.64624178 against 1.27842012 of the check seed (6.30637829 of 15 % of sigma 0.387966518)
-- INVx1_ASAP7_75t_R tt_0p335v_25c Y A fall_transition, late: the upper 3-sigma point at (5120, 0.72) is not above typical as printed (parabola, addition -5.77254525e-06)
 - HB1xp67_ASAP7_75t_R ff_0p77v_0c Y A rise_transition, late: tail at mid_last (160, 11.52): late minus mean 8.37372781 against 7.95706318 of the check seed (1.08897045 of 15 % of sigma 2.5528683)
 - HB1xp67_ASAP7_75t_R ff_0p77v_0c Y A fall_transition, late: pair tail: late minus mean 0.91879 against 0.87488386 of the pair seed (1.1200151 of 15 % of sigma 0.261306396)
 - INVx1_ASAP7_75t_L ss_0p63v_100c Y A fall_transition, late: pair tail: late minus mean 0.14079 against 0.288522243 of the pair seed (19.3257574 of 15 % of sigma 0.0509509624)
-- INVx1_ASAP7_75t_L ff_0p77v_0c Y A rise_transition, early: the lower 3-sigma point at (40, 0.72) is not below typical as printed (parabola, addition -3.76892536e-06)
+- INVx1_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, early: pair tail: mean minus early 0.0047 against 0.035852746 of the pair seed (3.28744607 of 15 % of sigma 0.0632709744)
+- INVx1_ASAP7_75t_L ff_0p77v_0c Y A rise_transition, early: the lower 3-sigma point at (40, 0.72) is not below typical as printed (parabola, addition -2.1231504e-05)
 - INVx1_ASAP7_75t_L ff_0p77v_0c Y A fall_transition, early: pair tail: mean minus early 0.20413 against 0.224388454 of the pair seed (1.52602263 of 15 % of sigma 0.0886836839)
 - INVx1_ASAP7_75t_L ff_0p77v_0c Y A fall_transition, late: tail at mid_last (160, 23.04): late minus mean 2.72674109 against 2.58175467 of the check seed (1.49684867 of 15 % of sigma 0.65025517)
-- INVx1_ASAP7_75t_L tt_0p70v_25c Y A fall_transition, early: pair tail: mean minus early 0.0047 against 0.035852746 of the pair seed (3.28744607 of 15 % of sigma 0.0632709744)
 - INVx1_ASAP7_75t_R tt_0p70v_25c Y A fall_transition, early: pair tail: mean minus early 0.1519 against 0.179491688 of the pair seed (4.93721155 of 15 % of sigma 0.0372679806)
 - INVx1_ASAP7_75t_R tt_0p70v_25c Y A fall_transition, late: pair tail: late minus mean 0.05481 against 0.0812201519 of the pair seed (4.74043862 of 15 % of sigma 0.0372679806)
 
@@ -724,14 +723,6 @@ The 3-sigma points are weighted quantiles of the importance-sampled dies. The ea
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 74.47 | 83.67 | 0.34 | 0.67 | 1.4 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 45.88 | 66.78 | 0.01 | 0.01 | 2.2 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 53.95 | 66.23 | 0.10 | 0.07 | 2.2 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 297.83 | 684.43 | 0.21 | 3.14 | 1.5 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 276.73 | 849.35 | 0.05 | 2.31 | 1.5 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 221.01 | 1545.83 | 0.15 | 0.45 | 1.9 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 150.86 | 2256.89 | 0.16 | 0.27 | 1.9 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 293.59 | 677.93 | 0.28 | 1.54 | 1.5 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 282.97 | 845.09 | 0.19 | 1.99 | 1.5 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 220.59 | 1530.45 | 0.10 | 0.10 | 2.2 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 146.64 | 2192.77 | 0.10 | 0.09 | 2.2 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 14.16 | 18.25 | 0.01 | 0.01 | 1.4 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 21.23 | 24.13 | 0.12 | 0.27 | 1.4 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 11.73 | 14.95 | 0.08 | 0.21 | 8.6 |
@@ -740,6 +731,14 @@ The 3-sigma points are weighted quantiles of the importance-sampled dies. The ea
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 19.87 | 22.44 | 0.15 | 0.17 | 5.4 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 12.83 | 15.98 | 0.03 | 0.08 | 2.5 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 19.88 | 21.02 | 0.14 | 0.50 | 2.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 297.83 | 684.43 | 0.21 | 3.14 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 276.73 | 849.35 | 0.05 | 2.31 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 221.01 | 1545.83 | 0.15 | 0.45 | 1.9 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 150.86 | 2256.89 | 0.16 | 0.27 | 1.9 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 293.59 | 677.93 | 0.28 | 1.54 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 282.97 | 845.09 | 0.19 | 1.99 | 1.5 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 220.59 | 1530.45 | 0.10 | 0.10 | 2.2 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 146.64 | 2192.77 | 0.10 | 0.09 | 2.2 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 23.89 | 36.99 | 0.39 | 0.13 | 2.7 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 44.47 | 47.75 | 0.64 | 0.71 | 2.7 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 25.78 | 45.00 | 0.10 | 0.01 | 1.9 |
@@ -756,10 +755,6 @@ The 3-sigma points are weighted quantiles of the importance-sampled dies. The ea
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 15.61 | 16.56 | 0.75 | 0.98 | 5.5 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 9.96 | 12.61 | 0.21 | 0.01 | 2.1 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 16.56 | 16.95 | 0.47 | 1.00 | 2.1 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 179.69 | 990.85 | 0.38 | 4.84 | 4.3 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 132.22 | 563.66 | 0.01 | 1.11 | 4.3 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 185.41 | 747.24 | 0.23 | 1.03 | 1.3 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 112.53 | 669.70 | 0.04 | 0.24 | 1.3 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 30.98 | 41.67 | 0.03 | 0.01 | 3.8 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 36.97 | 38.02 | 0.44 | 0.09 | 3.8 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 23.55 | 33.09 | 0.00 | 0.03 | 2.7 |
@@ -768,6 +763,10 @@ The 3-sigma points are weighted quantiles of the importance-sampled dies. The ea
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 36.05 | 36.79 | 2.02 | 0.32 | 3.9 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 27.16 | 36.56 | 0.01 | 0.06 | 2.8 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 34.71 | 35.67 | 2.00 | 0.06 | 2.8 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 179.69 | 990.85 | 0.38 | 4.84 | 4.3 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 132.22 | 563.66 | 0.01 | 1.11 | 4.3 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 185.41 | 747.24 | 0.23 | 1.03 | 1.3 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 112.53 | 669.70 | 0.04 | 0.24 | 1.3 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 13.37 | 16.12 | 0.04 | 0.04 | 4.7 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 17.63 | 19.15 | 0.20 | 0.28 | 4.7 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 11.60 | 13.90 | 0.09 | 0.15 | 1.6 |
@@ -776,10 +775,14 @@ The 3-sigma points are weighted quantiles of the importance-sampled dies. The ea
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 16.54 | 17.87 | 0.11 | 0.34 | 4.7 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 12.62 | 14.83 | 0.16 | 0.02 | 8.3 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 17.36 | 18.01 | 1.19 | 0.58 | 8.3 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 90.54 | 321.33 | 0.05 | 0.08 | 2.4 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 108.01 | 477.52 | 0.05 | 0.06 | 2.4 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 72.74 | 301.82 | 0.08 | 0.08 | 2.1 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 71.26 | 432.46 | 0.09 | 0.10 | 2.1 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 16.66 | 27.95 | 0.25 | 0.23 | 2.5 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 35.66 | 37.52 | 1.75 | 2.27 | 2.5 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 19.52 | 35.65 | 0.03 | 0.04 | 3.3 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 37.23 | 38.35 | 3.84 | 1.58 | 3.3 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | 21.23 | 32.34 | 0.22 | 0.02 | 2.5 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 39.15 | 40.71 | 1.03 | 0.98 | 2.5 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 18.02 | 34.29 | 0.03 | 0.16 | 5.9 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 35.75 | 36.50 | 9.60 | 3.12 | 5.9 |
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 34.85 | 46.35 | 0.06 | 0.48 | 2.3 |
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 48.28 | 53.00 | 0.01 | 0.10 | 2.3 |
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 36.05 | 52.48 | 0.05 | 0.01 | 1.9 |
@@ -788,14 +791,14 @@ The 3-sigma points are weighted quantiles of the importance-sampled dies. The ea
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 51.68 | 55.18 | 0.52 | 1.26 | 1.5 |
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 34.94 | 51.36 | 0.00 | 0.01 | 2.2 |
 | NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 42.85 | 45.83 | 0.55 | 0.17 | 2.2 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 16.66 | 27.95 | 0.25 | 0.23 | 2.5 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 35.66 | 37.52 | 1.75 | 2.27 | 2.5 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 19.52 | 35.65 | 0.03 | 0.04 | 3.3 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 37.23 | 38.35 | 3.84 | 1.58 | 3.3 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_rise | 21.23 | 32.34 | 0.22 | 0.02 | 2.5 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 39.15 | 40.71 | 1.03 | 0.98 | 2.5 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 18.02 | 34.29 | 0.03 | 0.16 | 5.9 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 35.75 | 36.50 | 9.67 | 3.12 | 5.9 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 90.54 | 321.33 | 0.05 | 0.08 | 2.4 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 108.01 | 477.52 | 0.05 | 0.06 | 2.4 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 72.74 | 301.82 | 0.08 | 0.08 | 2.1 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 71.26 | 432.46 | 0.09 | 0.10 | 2.1 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 19.71 | 25.87 | 0.34 | 0.53 | 1.9 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 18.64 | 22.15 | 0.15 | 0.26 | 1.9 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 20.26 | 26.44 | 0.29 | 0.54 | 1.5 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 15.81 | 18.36 | 0.21 | 0.41 | 1.5 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 24.70 | 34.51 | 0.01 | 0.10 | 1.5 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 37.50 | 39.45 | 0.42 | 0.15 | 1.5 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 27.39 | 41.70 | 0.18 | 0.01 | 4.0 |
@@ -820,10 +823,6 @@ The 3-sigma points are weighted quantiles of the importance-sampled dies. The ea
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 30.05 | 36.45 | 0.45 | 0.44 | 1.6 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 34.85 | 55.06 | 0.22 | 0.22 | 1.4 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 24.95 | 29.15 | 0.14 | 0.21 | 1.4 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 19.71 | 25.87 | 0.34 | 0.53 | 1.9 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 18.64 | 22.15 | 0.15 | 0.26 | 1.9 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 20.26 | 26.44 | 0.29 | 0.54 | 1.5 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 15.81 | 18.36 | 0.21 | 0.41 | 1.5 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 128.15 | 374.73 | 0.03 | 0.06 | 4.7 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 160.71 | 557.52 | 0.03 | 0.05 | 4.7 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 112.27 | 431.99 | 0.03 | 0.06 | 2.0 |
@@ -832,10 +831,6 @@ The 3-sigma points are weighted quantiles of the importance-sampled dies. The ea
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 35.68 | 44.06 | 0.03 | 0.04 | 2.5 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 49.58 | 67.87 | 0.23 | 0.03 | 1.3 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 28.75 | 35.09 | 0.23 | 0.03 | 1.3 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 25.07 | 31.11 | 0.07 | 0.08 | 2.4 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 21.71 | 26.09 | 0.08 | 0.24 | 2.4 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 25.52 | 31.88 | 0.15 | 0.29 | 1.1 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 18.14 | 21.50 | 0.18 | 0.44 | 1.1 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 18.51 | 22.80 | 0.08 | 0.11 | 2.4 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 15.26 | 17.36 | 0.67 | 0.09 | 2.4 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 19.12 | 23.39 | 0.15 | 0.48 | 1.1 |
@@ -844,30 +839,34 @@ The 3-sigma points are weighted quantiles of the importance-sampled dies. The ea
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 49.62 | 52.86 | 0.52 | 0.11 | 2.4 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 27.34 | 40.03 | 0.08 | 0.01 | 2.6 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 41.22 | 41.61 | 0.27 | 19.33 | 2.6 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 14.74 | 19.54 | 0.37 | 0.34 | 1.6 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 13.75 | 15.48 | 0.26 | 0.13 | 1.6 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 15.52 | 20.11 | 0.19 | 0.10 | 1.3 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 12.28 | 13.46 | 0.25 | 0.19 | 1.3 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 11.86 | 14.37 | 0.04 | 0.07 | 2.3 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 18.48 | 19.59 | 0.47 | 0.39 | 2.3 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 10.48 | 13.15 | 0.03 | 0.01 | 2.1 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 16.39 | 16.94 | 1.53 | 0.65 | 2.1 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 24.96 | 35.11 | 0.23 | 0.04 | 2.4 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 37.88 | 39.37 | 0.29 | 0.12 | 2.4 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 19.73 | 30.79 | 0.01 | 0.01 | 2.1 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 33.84 | 34.15 | 3.29 | 0.66 | 2.1 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 25.07 | 31.11 | 0.07 | 0.08 | 2.4 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 21.71 | 26.09 | 0.08 | 0.24 | 2.4 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 25.52 | 31.88 | 0.15 | 0.29 | 1.1 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 18.14 | 21.50 | 0.18 | 0.44 | 1.1 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 11.86 | 14.37 | 0.04 | 0.07 | 2.3 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 18.48 | 19.59 | 0.47 | 0.39 | 2.3 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 10.48 | 13.15 | 0.03 | 0.01 | 2.1 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 16.39 | 16.94 | 1.53 | 0.65 | 2.1 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 14.14 | 16.47 | 0.02 | 0.02 | 4.7 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 19.79 | 21.27 | 0.15 | 0.16 | 4.7 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 12.93 | 15.22 | 0.04 | 0.04 | 2.0 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 17.11 | 18.00 | 0.38 | 0.32 | 2.0 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 33.47 | 42.31 | 0.03 | 0.03 | 4.8 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 40.35 | 41.46 | 0.73 | 0.42 | 4.8 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 29.48 | 38.94 | 0.01 | 0.04 | 1.9 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 34.64 | 34.90 | 4.94 | 4.74 | 1.9 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 43.05 | 53.00 | 0.02 | 0.01 | 4.7 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 54.39 | 59.09 | 0.04 | 0.05 | 4.7 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 39.01 | 49.62 | 0.01 | 0.03 | 2.0 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 42.41 | 44.75 | 0.08 | 0.16 | 2.0 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 14.74 | 19.54 | 0.37 | 0.34 | 1.6 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 13.75 | 15.48 | 0.26 | 0.13 | 1.6 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 15.52 | 20.11 | 0.19 | 0.10 | 1.3 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 12.28 | 13.46 | 0.25 | 0.19 | 1.3 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 33.47 | 42.31 | 0.03 | 0.03 | 4.8 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 40.35 | 41.46 | 0.73 | 0.42 | 4.8 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 29.48 | 38.94 | 0.01 | 0.04 | 1.9 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 34.64 | 34.90 | 4.94 | 4.74 | 1.9 |
 
 The largest late tail error is 20.17 of 0.15 sigma (NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y A cell_fall).
 The largest early tail error is 23.24 of 0.15 sigma (NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y A fall_transition).
@@ -975,14 +974,6 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B rise_transition | 549.09 | 613.36 | 0.17 | 0.18 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B cell_fall | 331.57 | 486.45 | 0.06 | 0.02 |
 | NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | Y B fall_transition | 411.41 | 493.08 | 0.33 | 0.15 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 2114.50 | 4668.11 | 0.15 | 2.20 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 2038.90 | 6137.97 | 0.10 | 2.84 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 1659.57 | 10375.12 | 0.21 | 0.39 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 1155.44 | 15831.96 | 0.21 | 0.26 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 2092.63 | 4674.69 | 0.12 | 1.34 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 2071.45 | 6063.41 | 0.12 | 2.16 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 1658.46 | 10344.02 | 0.12 | 0.24 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 1147.51 | 15743.90 | 0.12 | 0.08 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 92.27 | 120.47 | 0.13 | 0.03 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 144.86 | 162.42 | 0.58 | 0.24 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 71.71 | 95.82 | 0.31 | 0.16 |
@@ -991,6 +982,14 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B rise_transition | 143.47 | 160.75 | 0.34 | 0.16 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B cell_fall | 84.47 | 108.24 | 0.07 | 0.01 |
 | NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | Y B fall_transition | 140.65 | 148.38 | 0.80 | 1.33 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 2114.50 | 4668.11 | 0.15 | 2.20 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 2038.90 | 6137.97 | 0.10 | 2.84 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 1659.57 | 10375.12 | 0.21 | 0.39 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 1155.44 | 15831.96 | 0.21 | 0.26 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_rise | 2092.63 | 4674.69 | 0.12 | 1.34 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B rise_transition | 2071.45 | 6063.41 | 0.12 | 2.16 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B cell_fall | 1658.46 | 10344.02 | 0.12 | 0.24 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | Y B fall_transition | 1147.51 | 15743.90 | 0.12 | 0.08 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 125.40 | 161.34 | 0.39 | 0.17 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 241.51 | 278.76 | 0.15 | 0.24 |
 | NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 119.11 | 174.67 | 0.01 | 0.02 |
@@ -1007,10 +1006,6 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 113.82 | 119.83 | 0.63 | 0.94 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 65.04 | 85.58 | 0.14 | 0.04 |
 | NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 116.66 | 119.53 | 3.20 | 0.89 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 1392.98 | 3525.64 | 1.20 | 1.78 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 829.58 | 3770.49 | 0.29 | 0.21 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 1344.03 | 3971.60 | 0.05 | 3.12 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 647.17 | 4537.35 | 0.05 | 0.04 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 113.26 | 140.91 | 0.00 | 0.01 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 160.65 | 184.22 | 0.04 | 0.04 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 99.68 | 121.02 | 0.12 | 0.02 |
@@ -1019,6 +1014,10 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 159.22 | 182.45 | 0.08 | 0.07 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 109.14 | 131.60 | 0.00 | 0.08 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 154.61 | 167.34 | 0.10 | 0.28 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 1392.98 | 3525.64 | 1.20 | 1.78 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 829.58 | 3770.49 | 0.29 | 0.21 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 1344.03 | 3971.60 | 0.05 | 3.12 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | Y A fall_transition | 647.17 | 4537.35 | 0.05 | 0.04 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 87.77 | 107.49 | 0.01 | 0.01 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 121.61 | 130.21 | 0.14 | 0.16 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 72.09 | 89.71 | 0.04 | 0.19 |
@@ -1027,18 +1026,6 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B rise_transition | 120.51 | 129.01 | 0.08 | 0.18 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B cell_fall | 84.59 | 101.71 | 0.06 | 0.01 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | Y B fall_transition | 122.83 | 127.20 | 0.27 | 0.33 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 1409.09 | 3169.67 | 0.11 | 0.17 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 1214.09 | 3539.16 | 0.10 | 0.54 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 1271.02 | 3055.73 | 0.06 | 0.39 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 988.14 | 3202.50 | 0.12 | 1.40 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 242.77 | 330.52 | 0.18 | 0.20 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 358.92 | 392.89 | 0.03 | 0.47 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 253.24 | 382.38 | 0.02 | 0.00 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 327.89 | 349.78 | 0.81 | 0.40 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 277.79 | 363.72 | 0.18 | 0.03 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 384.26 | 409.49 | 0.12 | 0.19 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 252.23 | 381.12 | 0.12 | 0.01 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 327.04 | 348.03 | 0.01 | 1.06 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 90.66 | 116.94 | 0.28 | 0.31 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 178.46 | 196.54 | 0.53 | 0.78 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 93.92 | 133.32 | 0.02 | 0.05 |
@@ -1047,6 +1034,22 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B rise_transition | 183.75 | 198.90 | 0.36 | 0.50 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B cell_fall | 93.27 | 132.59 | 0.05 | 0.01 |
 | NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | Y B fall_transition | 165.87 | 183.00 | 0.13 | 0.15 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 242.77 | 330.52 | 0.18 | 0.20 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 358.92 | 392.89 | 0.03 | 0.47 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 253.24 | 382.38 | 0.02 | 0.00 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 327.89 | 349.78 | 0.81 | 0.40 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_rise | 277.79 | 363.72 | 0.18 | 0.03 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B rise_transition | 384.26 | 409.49 | 0.12 | 0.19 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B cell_fall | 252.23 | 381.12 | 0.12 | 0.01 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | Y B fall_transition | 327.04 | 348.03 | 0.01 | 1.06 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_rise | 1409.09 | 3169.67 | 0.11 | 0.17 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A rise_transition | 1214.09 | 3539.16 | 0.10 | 0.54 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A cell_fall | 1271.02 | 3055.73 | 0.06 | 0.39 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | Y A fall_transition | 988.14 | 3202.50 | 0.12 | 1.40 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 69.53 | 106.81 | 0.36 | 0.41 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 122.99 | 148.34 | 0.02 | 0.08 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 70.43 | 105.17 | 0.07 | 0.72 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 99.29 | 117.34 | 0.11 | 0.23 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 115.75 | 140.20 | 0.13 | 0.11 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 198.42 | 220.62 | 0.15 | 0.26 |
 | NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 114.84 | 152.12 | 0.02 | 0.01 |
@@ -1071,10 +1074,6 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 187.53 | 238.62 | 0.01 | 0.06 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 98.36 | 141.86 | 0.66 | 0.42 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 137.56 | 174.10 | 0.19 | 0.15 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 69.53 | 106.81 | 0.36 | 0.41 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 122.99 | 148.34 | 0.02 | 0.08 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 70.43 | 105.17 | 0.07 | 0.72 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 99.29 | 117.34 | 0.11 | 0.23 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_rise | 1788.79 | 3583.71 | 0.10 | 0.13 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A rise_transition | 1367.31 | 4136.03 | 0.11 | 0.12 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | Y A cell_fall | 1722.62 | 4001.33 | 0.18 | 0.31 |
@@ -1083,10 +1082,6 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 231.23 | 293.94 | 0.03 | 0.00 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 133.42 | 179.40 | 0.13 | 0.26 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 167.83 | 216.57 | 0.04 | 0.02 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 97.47 | 133.23 | 0.03 | 0.02 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 144.12 | 174.89 | 0.10 | 0.10 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 93.66 | 126.45 | 0.16 | 0.06 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 114.39 | 137.30 | 0.14 | 0.07 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 64.72 | 92.11 | 0.17 | 0.06 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 100.15 | 114.68 | 0.44 | 1.09 |
 | HB1xp67_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 67.08 | 92.49 | 0.12 | 0.16 |
@@ -1095,30 +1090,34 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A rise_transition | 263.67 | 311.13 | 0.03 | 0.10 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A cell_fall | 124.22 | 160.79 | 0.00 | 0.00 |
 | INVx1_ASAP7_75t_L | ss_0p63v_100c | Y A fall_transition | 196.91 | 227.10 | 0.08 | 0.10 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 46.49 | 76.63 | 0.23 | 0.22 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 88.93 | 101.81 | 0.28 | 0.18 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 52.50 | 81.03 | 0.15 | 0.27 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 76.42 | 85.71 | 0.09 | 0.08 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 85.73 | 105.41 | 0.02 | 0.08 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 139.25 | 147.83 | 0.31 | 0.14 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 74.52 | 95.63 | 0.02 | 0.05 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 124.66 | 128.79 | 1.67 | 1.50 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_rise | 110.71 | 136.98 | 0.05 | 0.04 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A rise_transition | 180.60 | 201.28 | 0.21 | 0.15 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 96.10 | 121.46 | 0.01 | 0.00 |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 150.61 | 162.41 | 0.14 | 0.15 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 97.47 | 133.23 | 0.03 | 0.02 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 144.12 | 174.89 | 0.10 | 0.10 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 93.66 | 126.45 | 0.16 | 0.06 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 114.39 | 137.30 | 0.14 | 0.07 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 85.73 | 105.41 | 0.02 | 0.08 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 139.25 | 147.83 | 0.31 | 0.14 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 74.52 | 95.63 | 0.02 | 0.05 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 124.66 | 128.79 | 1.67 | 1.50 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_rise | 103.12 | 120.61 | 0.12 | 0.05 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A rise_transition | 149.75 | 160.47 | 0.24 | 0.22 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A cell_fall | 93.51 | 111.08 | 0.03 | 0.03 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | Y A fall_transition | 130.14 | 136.63 | 0.27 | 0.46 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 135.20 | 161.83 | 0.03 | 0.03 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 203.45 | 230.89 | 0.04 | 0.10 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 119.59 | 144.48 | 0.03 | 0.05 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 163.93 | 182.18 | 0.23 | 0.29 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_rise | 320.18 | 398.46 | 0.06 | 0.03 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A rise_transition | 419.44 | 454.22 | 0.03 | 0.02 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A cell_fall | 291.26 | 374.87 | 0.01 | 0.01 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | Y A fall_transition | 331.28 | 348.21 | 0.55 | 0.24 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_rise | 46.49 | 76.63 | 0.23 | 0.22 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A rise_transition | 88.93 | 101.81 | 0.28 | 0.18 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A cell_fall | 52.50 | 81.03 | 0.15 | 0.27 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | Y A fall_transition | 76.42 | 85.71 | 0.09 | 0.08 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_rise | 135.20 | 161.83 | 0.03 | 0.03 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A rise_transition | 203.45 | 230.89 | 0.04 | 0.10 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 119.59 | 144.48 | 0.03 | 0.05 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 163.93 | 182.18 | 0.23 | 0.29 |
 
 The largest away late error is 8.15 of 0.15 sigma, at mid_last of NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A rise_transition.
 The largest away early error is 7.70 of 0.15 sigma, at mid_last of NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y C fall_transition.
@@ -1127,7 +1126,7 @@ The largest away early error is 7.70 of 0.15 sigma, at mid_last of NOR3xp33_ASAP
 
 Each count is the written tables of a view out of the tables of the cell at the corner. The 34207cc counts are derived from the `project:views:` rows of `signoff/pending` at that commit. The last rows add up each corner and the whole sample.
 
-| cell | corner | early 34207cc | early e8e50c3 | late 34207cc | late e8e50c3 | mean 34207cc | mean e8e50c3 |
+| cell | corner | early 34207cc | early ad0e2ed | late 34207cc | late ad0e2ed | mean 34207cc | mean ad0e2ed |
 |---|---|---|---|---|---|---|---|
 | NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 11 of 12 | 8 of 12 | 7 of 12 | 10 of 12 | 12 of 12 | 12 of 12 |
 | NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | 11 of 12 | 6 of 12 | 8 of 12 | 8 of 12 | 12 of 12 | 12 of 12 |
@@ -1152,7 +1151,7 @@ Each count is the written tables of a view out of the tables of the cell at the 
 | INVx1_ASAP7_75t_R | tt_0p70v_25c | 4 of 4 | 3 of 4 | 4 of 4 | 3 of 4 | 4 of 4 | 4 of 4 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
 | INVx1_ASAP7_75t_R | ss_0p63v_100c | 4 of 4 | 4 of 4 | 3 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
-| INVx1_ASAP7_75t_R | tt_0p335v_25c | 0 of 4 | 4 of 4 | 0 of 4 | 3 of 4 | 4 of 4 | 4 of 4 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | 0 of 4 | 4 of 4 | 0 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
 | NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 8 of 8 | 6 of 8 | 6 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | 8 of 8 | 6 of 8 | 8 of 8 | 7 of 8 | 8 of 8 | 8 of 8 |
 | NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
@@ -1169,8 +1168,8 @@ Each count is the written tables of a view out of the tables of the cell at the 
 | all | ff_0p77v_0c | 55 of 60 | 41 of 60 | 49 of 60 | 45 of 60 | 60 of 60 | 59 of 60 |
 | all | ss_0p63v_100c | 47 of 60 | 56 of 60 | 40 of 60 | 52 of 60 | 60 of 60 | 59 of 60 |
 | all | tt_0p285v_25c | 0 of 36 | 35 of 36 | 0 of 36 | 10 of 36 | 31 of 36 | 33 of 36 |
-| all | tt_0p335v_25c | 0 of 24 | 21 of 24 | 0 of 24 | 8 of 24 | 20 of 24 | 22 of 24 |
-| all | all | 156 of 240 | 203 of 240 | 136 of 240 | 166 of 240 | 231 of 240 | 232 of 240 |
+| all | tt_0p335v_25c | 0 of 24 | 21 of 24 | 0 of 24 | 9 of 24 | 20 of 24 | 22 of 24 |
+| all | all | 156 of 240 | 203 of 240 | 136 of 240 | 167 of 240 | 231 of 240 | 232 of 240 |
 
 ## Cost
 
@@ -1178,40 +1177,40 @@ Seconds are the ngspice time of the whole cell and corner, the typical grid incl
 
 | cell | corner | devices | lattice | grid points | transients | plan's count | ngspice (s) | peak (MB) |
 |---|---|---|---|---|---|---|---|---|
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 70 | 2618 | 551 | 399 | 160 |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | 6 | 5x4 | 63 | 2462 | 591 | 1059 | 169 |
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 6 | 5x4 | 56 | 2399 | 563 | 1093 | 167 |
-| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | 4 | 6x4 | 77 | 2312 | 579 | 560 | 170 |
-| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 70 | 2649 | 551 | 287 | 180 |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 6 | 6x4 | 77 | 2821 | 695 | 1612 | 180 |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 77 | 4175 | 579 | 1673 | 285 |
-| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | 4 | 5x4 | 63 | 2076 | 491 | 156 | 197 |
-| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | 4 | 5x4 | 56 | 2014 | 463 | 199 | 197 |
-| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | 4 | 5x4 | 56 | 2014 | 463 | 231 | 198 |
-| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | 4 | 5x4 | 63 | 2076 | 491 | 159 | 207 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | 4 | 7x4 | 84 | 3268 | 639 | 974 | 211 |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | 4 | 4x4 | 49 | 1860 | 403 | 142 | 211 |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | 4 | 5x4 | 56 | 2022 | 463 | 236 | 217 |
-| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | 4 | 4x4 | 49 | 1858 | 403 | 109 | 217 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | 4 | 6x4 | 77 | 2838 | 579 | 406 | 217 |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 4 | 5x4 | 56 | 2022 | 463 | 204 | 218 |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | 4 | 4x4 | 49 | 1861 | 403 | 114 | 218 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | 2 | 6x4 | 77 | 1950 | 463 | 101 | 220 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | 4 | 5x4 | 63 | 2073 | 491 | 268 | 218 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | 4 | 5x4 | 56 | 2015 | 463 | 181 | 220 |
-| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | 4 | 5x4 | 56 | 2014 | 463 | 189 | 220 |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | 6 | 5x4 | 56 | 2399 | 563 | 1273 | 220 |
-| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | 4 | 5x4 | 56 | 2014 | 463 | 120 | 220 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | 4 | 4x4 | 49 | 1857 | 403 | 93 | 221 |
-| INVx1_ASAP7_75t_R | tt_0p335v_25c | 2 | 6x4 | 77 | 1906 | 463 | 136 | 221 |
-| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | 4 | 5x4 | 56 | 2014 | 463 | 142 | 221 |
-| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | 4 | 4x4 | 49 | 1857 | 403 | 87 | 221 |
-| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | 4 | 4x4 | 49 | 1857 | 403 | 72 | 221 |
-| INVx1_ASAP7_75t_L | ss_0p63v_100c | 2 | 5x4 | 56 | 1650 | 363 | 50 | 221 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | 4 | 4x4 | 49 | 1857 | 403 | 109 | 221 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | 2 | 4x4 | 49 | 1545 | 319 | 26 | 221 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | 2 | 5x4 | 56 | 1650 | 363 | 38 | 221 |
-| INVx1_ASAP7_75t_R | ff_0p77v_0c | 2 | 4x4 | 49 | 1545 | 319 | 29 | 221 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | 2 | 5x4 | 56 | 1650 | 363 | 43 | 221 |
-| INVx1_ASAP7_75t_R | ss_0p63v_100c | 2 | 5x4 | 63 | 1689 | 391 | 63 | 221 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 70 | 2618 | 551 | 475 | 160 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | 6 | 5x4 | 63 | 2462 | 591 | 1109 | 169 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 6 | 5x4 | 56 | 2399 | 563 | 1127 | 169 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | 4 | 6x4 | 77 | 2312 | 579 | 501 | 169 |
+| HB1xp67_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 70 | 2649 | 551 | 258 | 179 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 6 | 6x4 | 77 | 2821 | 695 | 1572 | 179 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | 4 | 6x4 | 77 | 4175 | 579 | 1627 | 285 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | 4 | 5x4 | 63 | 2076 | 491 | 119 | 197 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | 4 | 5x4 | 56 | 2014 | 463 | 175 | 197 |
+| NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | 4 | 5x4 | 56 | 2014 | 463 | 185 | 199 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | 4 | 5x4 | 63 | 2076 | 491 | 130 | 208 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | 4 | 4x4 | 49 | 1860 | 403 | 104 | 211 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | 4 | 7x4 | 84 | 3268 | 639 | 843 | 211 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | 4 | 5x4 | 56 | 2022 | 463 | 184 | 217 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | 4 | 4x4 | 49 | 1858 | 403 | 92 | 217 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 4 | 5x4 | 56 | 2022 | 463 | 150 | 217 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | 4 | 6x4 | 77 | 2838 | 579 | 328 | 217 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | 4 | 4x4 | 49 | 1861 | 403 | 95 | 217 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | 4 | 5x4 | 56 | 2015 | 463 | 147 | 217 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | 4 | 5x4 | 63 | 2073 | 491 | 224 | 217 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | 2 | 6x4 | 77 | 1950 | 463 | 91 | 218 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | 4 | 4x4 | 49 | 1857 | 403 | 79 | 219 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | 4 | 5x4 | 56 | 2014 | 463 | 185 | 219 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | 6 | 5x4 | 56 | 2399 | 563 | 1118 | 219 |
+| HB1xp67_ASAP7_75t_L | ss_0p63v_100c | 4 | 5x4 | 56 | 2014 | 463 | 120 | 219 |
+| INVx1_ASAP7_75t_R | tt_0p335v_25c | 2 | 6x4 | 77 | 1906 | 463 | 134 | 219 |
+| HB1xp67_ASAP7_75t_R | ss_0p63v_100c | 4 | 5x4 | 56 | 2014 | 463 | 161 | 219 |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | 4 | 4x4 | 49 | 1857 | 403 | 74 | 219 |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | 2 | 5x4 | 56 | 1650 | 363 | 58 | 219 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | 2 | 5x4 | 56 | 1650 | 363 | 43 | 221 |
+| HB1xp67_ASAP7_75t_R | tt_0p70v_25c | 4 | 4x4 | 49 | 1857 | 403 | 109 | 221 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | 2 | 4x4 | 49 | 1545 | 319 | 30 | 221 |
+| INVx1_ASAP7_75t_R | ff_0p77v_0c | 2 | 4x4 | 49 | 1545 | 319 | 27 | 221 |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | 2 | 5x4 | 63 | 1689 | 391 | 72 | 221 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | 4 | 4x4 | 49 | 1857 | 403 | 120 | 221 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | 2 | 5x4 | 56 | 1650 | 363 | 42 | 221 |
 
