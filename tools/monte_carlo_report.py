@@ -147,9 +147,10 @@ def render(rows, command, commit):
         for key, label in (("mean_check", "mean check"), ("mean_playback", "mean play-back")):
             row = views_report.worst(written, key)
             if row:
-                out.append(f"The worst {label} of a written table is {row[key]:.2f} of the bound "
+                out.append(f"The worst {label} of a table that passed its checks is {row[key]:.2f} of the bound "
                            f"({views_report.where(row)}).")
-        out.append(f"{len(written)} of {len(rows)} mean tables are written.\n")
+        out.append(f"{len(written)} of {len(rows)} mean tables passed their checks, and the mean libraries hold "
+                   f"{len(views_report.held(rows, 'mean'))} of them.\n")
     return "\n".join(out)
 
 

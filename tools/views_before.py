@@ -149,6 +149,12 @@ def left_out(source, cells, tables):
 
 
 # COUNTS
+# A timing group with any table left out of a view is left out of that view's library whole, so a
+# table is counted as written only where every table of its group is.
+def group_of(table):
+    return table.rsplit(" ", 1)[0]
+
+
 def count_rows(source):
     cells = read_cells(source)
     tables = cell_tables(source, cells)
@@ -161,7 +167,8 @@ def count_rows(source):
                 total = len(tables[cell])
                 counts = []
                 for side in SIDES:
-                    out = sum(1 for own, _ in entries if own == side)
+                    groups = {group_of(arc) for own, arc in entries if own == side}
+                    out = sum(1 for table in tables[cell] if group_of(table) in groups)
                     counts += [total - out, out]
                 rows.append([flavour, cell, corner, total] + counts)
     return rows, runs
@@ -169,7 +176,7 @@ def count_rows(source):
 
 def render(source, rows, runs):
     command = f"tools/views_before.py --commit {source.commit}" + (f" --tree {source.tree}" if source.tree else "")
-    lines = [f"# {command}: tables of the CI sample written and left out at that commit, from the project:views: rows "
+    lines = [f"# {command}: tables of the CI sample that the written libraries hold and leave out at that commit, from the project:views: rows "
              f"of {PENDING} (written from the CI sample run at {', '.join(runs) or 'none'}), {CELLS} and "
              f"doc/samples/<flavour>/typical/*.lib",
              "flavour\tcell\tcorner\ttables\tearly_written\tearly_left_out\tlate_written\tlate_left_out\t"
@@ -179,8 +186,8 @@ def render(source, rows, runs):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Written and left-out early, late and mean tables of the CI sample "
-                                                 "at a commit, from its pending rows.")
+    parser = argparse.ArgumentParser(description="Early, late and mean tables of the CI sample that the written "
+                                                 "libraries hold and leave out at a commit, from its pending rows.")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--tree", help="read the files under this folder instead of the commit")
     arguments = parser.parse_args()

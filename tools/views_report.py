@@ -209,6 +209,15 @@ def paired(rows):
     return [row for row in rows if row["pair_cv_mean"] is not None or any(row[key] is not None for key in TAILS)]
 
 
+# A timing group with any table left out of a view is left out of that view's library whole, so the
+# library holds a table only where every table of its group passed.
+def held(rows, side):
+    def group(row):
+        return row["flavour"], row["cell"], row["corner"], row["arc"].rsplit(" ", 1)[0]
+    out = {group(row) for row in rows if row[side] != "written"}
+    return [row for row in rows if group(row) not in out]
+
+
 def by_cell(rows):
     groups = {}
     for row in rows:
@@ -252,7 +261,7 @@ def playback_section(rows):
     for side in ("late", "early"):
         found = worst([row for row in rows if row[side] == "written"], f"playback_{side}")
         if found:
-            out.append(f"The worst {side} play-back of a written table is {found[f'playback_{side}']:.2f} of the bound, "
+            out.append(f"The worst {side} play-back of a table that passed its checks is {found[f'playback_{side}']:.2f} of the bound, "
                        f"at {found[f'playback_point_{side}'] or 'no point'} ({where(found)}).")
     found = worst(rows, "angle")
     if found:
@@ -348,15 +357,16 @@ def away_section(pairs):
 def counts_now(group, side):
     if side == "mean" and all(row["mean"] == "not asked" for row in group):
         return None
-    return sum(row[side] == "written" for row in group), len(group)
+    return len(held(group, side)), len(group)
 
 
 def before_section(rows, commit, before):
     before_commit, counts = before
-    out = [f"## Written tables against {before_commit}\n",
-           f"Each count is the written tables of a view out of the tables of the cell at the corner. The {before_commit} "
-           f"counts are derived from the `project:views:` rows of `signoff/pending` at that commit. The last rows add "
-           f"up each corner and the whole sample.\n",
+    out = [f"## Tables in the written libraries against {before_commit}\n",
+           f"Each count is the tables that a view's library holds out of the tables of the cell at the corner. A timing "
+           f"group with any table left out is left out whole, so these are fewer than the tables that passed their "
+           f"checks. The {before_commit} counts are derived from the `project:views:` rows of `signoff/pending` at that "
+           f"commit. The last rows add up each corner and the whole sample.\n",
            f"| cell | corner | early {before_commit} | early {commit} | late {before_commit} | late {commit} | "
            f"mean {before_commit} | mean {commit} |",
            "|---|---|---|---|---|---|---|---|"]

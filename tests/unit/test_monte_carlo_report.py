@@ -76,7 +76,7 @@ class MonteCarloReport(unittest.TestCase):
     def test_worst_mean_check_in_both_orders(self):
         for order in (rows(), rows()[::-1]):
             text = monte_carlo_report.render(order, "bash tests/check.sh", "abc")
-            self.assertIn("The worst mean check of a written table is 0.62 of the bound (NOR3xp33_ASAP7_75t_L "
+            self.assertIn("The worst mean check of a table that passed its checks is 0.62 of the bound (NOR3xp33_ASAP7_75t_L "
                           "tt_0p70v_25c Y A cell_fall)", text)
 
     def test_missing_sigma_is_reported_as_a_failure(self):
@@ -86,8 +86,10 @@ class MonteCarloReport(unittest.TestCase):
                       monte_carlo_report.render([bare], "bash tests/check.sh", "abc"))
 
     def test_left_out_table_is_listed(self):
-        self.assertIn("- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall: mean check at mid_last (160, 11.52)",
-                      monte_carlo_report.render(rows(), "bash tests/check.sh", "abc"))
+        text = monte_carlo_report.render(rows(), "bash tests/check.sh", "abc")
+        self.assertIn("- NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall: mean check at mid_last (160, 11.52)", text)
+        # The cell_fall left out at tt_0p285v_25c takes cell_rise of its group Y A out of the library.
+        self.assertIn("3 of 4 mean tables passed their checks, and the mean libraries hold 2 of them.", text)
 
     def test_missing_column_garbled_number_and_run_without_mean_fail(self):
         with self.assertRaisesRegex(ValueError, r"missing_tail\.tsv:1: no column tail_effective"):

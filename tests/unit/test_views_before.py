@@ -30,14 +30,15 @@ class ViewsBefore(unittest.TestCase):
         shutil.copy(os.path.join(CASES, "before_faults", fault), os.path.join(self.tree, path))
 
     def test_counts_by_hand(self):
-        # NOR2xp33 (L) has groups A and B, 8 tables; INVx1 (R) has one group, 4 tables.
+        # NOR2xp33 (L) has groups A and B, 8 tables; INVx1 (R) has one group, 4 tables. A table left
+        # out takes the other tables of its group out of that view's library.
         found, runs = counts(TREE)
         self.assertEqual(runs, ["abc1234"])
         self.assertEqual(len(found), 8)
         self.assertEqual(found[("NOR2xp33_ASAP7_75t_L", "tt_0p70v_25c")], [8, 8, 0, 8, 0, 8, 0])
-        self.assertEqual(found[("NOR2xp33_ASAP7_75t_L", "ss_0p63v_100c")], [8, 7, 1, 6, 2, 8, 0])
-        self.assertEqual(found[("NOR2xp33_ASAP7_75t_L", "tt_0p285v_25c")], [8, 8, 0, 8, 0, 7, 1])
-        self.assertEqual(found[("INVx1_ASAP7_75t_R", "tt_0p335v_25c")], [4, 3, 1, 3, 1, 3, 1])
+        self.assertEqual(found[("NOR2xp33_ASAP7_75t_L", "ss_0p63v_100c")], [8, 4, 4, 0, 8, 8, 0])
+        self.assertEqual(found[("NOR2xp33_ASAP7_75t_L", "tt_0p285v_25c")], [8, 8, 0, 8, 0, 4, 4])
+        self.assertEqual(found[("INVx1_ASAP7_75t_R", "tt_0p335v_25c")], [4, 0, 4, 0, 4, 0, 4])
         self.assertNotIn(("INVx1_ASAP7_75t_R", "tt_0p285v_25c"), found)
 
     def test_when_condition_names_the_table(self):

@@ -32,7 +32,7 @@ class ViewsReport(unittest.TestCase):
             self.assertEqual(views_report.where(views_report.worst(order, "playback_late")),
                              "NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall")
             text = views_report.render(order, "bash tests/check.sh", "abc1234")
-            self.assertIn("The worst early play-back of a written table is 0.70 of the bound, at mid_reference "
+            self.assertIn("The worst early play-back of a table that passed its checks is 0.70 of the bound, at mid_reference "
                           "(NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y A cell_fall).", text)
             self.assertIn("The largest angle is 12.0 degrees (NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_rise).", text)
             self.assertIn("The worst model quality is 0.55 of the bound (NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y A cell_fall).",
@@ -99,10 +99,12 @@ class ViewsReport(unittest.TestCase):
         self.assertEqual(before[0], "abc1234")
         text = views_report.render(rows(), "bash tests/check.sh", "def5678", before)
         self.assertIn("| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 1 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 |", text)
-        self.assertIn("| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 0 of 2 | 1 of 2 | 0 of 2 | 2 of 2 | 1 of 2 | 1 of 2 |", text)
+        # At tt_0p285v_25c the early cell_rise and one mean table are left out, and each takes the
+        # other table of its group Y A out of that view's library.
+        self.assertIn("| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 0 of 2 | 0 of 2 | 0 of 2 | 2 of 2 | 1 of 2 | 0 of 2 |", text)
         self.assertIn("| INVx1_ASAP7_75t_L | tt_0p70v_25c | 4 of 4 | not run | 3 of 4 | not run | 4 of 4 | not run |", text)
         self.assertIn("| all | tt_0p70v_25c | 5 of 6 | 2 of 2 | 5 of 6 | 2 of 2 | 6 of 6 | 2 of 2 |", text)
-        self.assertIn("| all | all | 5 of 8 | 3 of 4 | 5 of 8 | 4 of 4 | 7 of 8 | 3 of 4 |", text)
+        self.assertIn("| all | all | 5 of 8 | 2 of 4 | 5 of 8 | 4 of 4 | 7 of 8 | 2 of 4 |", text)
 
     def test_missing_column_fails_naming_file_and_line(self):
         with self.assertRaisesRegex(ValueError, r"missing_column\.tsv:1: no column angle"):

@@ -162,8 +162,8 @@ The play-back error is the worst over the five or six play-back points of the ta
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A cell_fall | 0.73 | offgrid_last | 0.58 | offgrid_inner | 0.3 | written | written |
 | INVx1_ASAP7_75t_L | tt_0p70v_25c | Y A fall_transition | 0.32 | offgrid_inner | 0.31 | offgrid_inner | 4.3 | left out | left out |
 
-The worst late play-back of a written table is 0.95 of the bound, at mid_slow_light (NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B rise_transition).
-The worst early play-back of a written table is 0.86 of the bound, at offgrid_last (NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall).
+The worst late play-back of a table that passed its checks is 0.95 of the bound, at mid_slow_light (NAND2xp5_ASAP7_75t_L tt_0p285v_25c Y B rise_transition).
+The worst early play-back of a table that passed its checks is 0.86 of the bound, at offgrid_last (NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A cell_fall).
 The largest angle is 24.6 degrees (NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y B fall_transition).
 The worst model quality is 7.07 of the bound (NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y B fall_transition).
 122 of 4844 grid points lie outside the alpha = 1 model, in 28 of 72 tables.

@@ -4,7 +4,7 @@ The tables below are `build/report/aging.md` of a run of the CI sample's `racorr
 
 - Every PMOS of the sample's L cells has a duty factor of 0.5 at these inputs, the internal net of HB1xp67 included, so every PMOS is aged by 40.0 mV at 0.70 V and 17.4 mV at 0.285 V. No NMOS carries a shift. The DC lifetime is 3.3 years at 0.70 V and 487 years at 0.285 V.
 - The aged rise delays at the reference point are 5.9 % (HB1xp67) to 21.7 % (NOR3xp33 C) slower at 0.70 V and 20.5 % to 38.6 % slower at 0.285 V. The fall delays of the single-stage cells move by -2.6 % to +0.2 %, and the two-stage HB1xp67 falls 6.2 % and 19.4 % slower because its first stage rises.
-- The aged views passed every check with 30 of 36 early, 31 of 36 late and 36 of 36 mean tables at 0.70 V, and 33, 11 and 33 of 36 at 0.285 V. The seed pair and the tails run at both aged corners: the tail check at the reference point left out 3 early and 17 late tables and the one at `mid_last` 1 early and 4 more late tables, while 3 early and 6 late tables miss their play-back first, most of them at 0.285 V (`signoff/pending`, rows `project:views:<cell>/aged_<corner>`). A timing group with any table left out goes whole, so the aged libraries hold 9 of the 18 timing groups in the early view, 4 in the late (none at 0.285 V) and 16 in the mean. The worst play-back of a written aged late table is 0.95 of the bound.
+- The aged libraries hold 12 of 36 early, 16 of 36 late and 36 of 36 mean tables at 0.70 V, and 24, 0 and 28 of 36 at 0.285 V (9 of the 18 timing groups in the early view, 4 in the late and 16 in the mean), so the aged late library at 0.285 V holds no timing group. A timing group with any table left out goes whole. 30, 31 and 36 tables passed every check at 0.70 V, and 33, 11 and 33 at 0.285 V. The seed pair and the tails run at both aged corners: the tail check at the reference point left out 3 early and 17 late tables and the one at `mid_last` 1 early and 4 more late tables, while 3 early and 6 late tables miss their play-back first, most of them at 0.285 V (`signoff/pending`, rows `project:views:<cell>/aged_<corner>`). The worst play-back of a written aged late table is 0.95 of the bound.
 - The first document's closed form, the fresh model at the aged effective shift, is within 0.14 of the bound of the aged typical runs and within 0.21 of the aged late entries at 0.70 V. At 0.285 V it stays within 0.60 of the bound for the typical entries, but reads the late entry up to 6.9 bounds too slow (NAND2xp5 A rise_transition), because the aged shift plus 3 sigma lies past 4 sigma of the fresh model, where it bends towards its pole (DR-26). These figures are printed, and no table is written from the closed form.
 - The aged views cost 24,232 transients against 24,001 for the fresh views at the same ten cells and corners, and 6,894 s of ngspice against 5,560 s for the fresh ones in this run (the ngspice seconds of each whole cell and corner).
 

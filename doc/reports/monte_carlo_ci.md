@@ -1013,7 +1013,7 @@ The largest away early error is 7.70 of 0.15 sigma, at mid_last of NOR3xp33_ASAP
 - HB1xp67_ASAP7_75t_L tt_0p70v_25c Y A fall_transition: the mean entry at (320, 1.44) is not above early: 24.2866 against 24.387
 - HB1xp67_ASAP7_75t_L ff_0p77v_0c Y A rise_transition: the mean entry at (160, 0.72) is not above early: 12.5463 against 12.5481
 
-The worst mean check of a written table is 0.68 of the bound (NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition).
-The worst mean play-back of a written table is 0.63 of the bound (NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A cell_fall).
-232 of 240 mean tables are written.
+The worst mean check of a table that passed its checks is 0.68 of the bound (NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition).
+The worst mean play-back of a table that passed its checks is 0.63 of the bound (NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A cell_fall).
+232 of 240 mean tables passed their checks, and the mean libraries hold 212 of them.
 

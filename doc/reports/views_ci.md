@@ -502,8 +502,8 @@ The play-back error is the worst over the five or six play-back points of the ta
 | INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A cell_fall | 0.62 | offgrid_inner | 0.50 | offgrid_inner | 0.2 | written | written |
 | INVx1_ASAP7_75t_R | tt_0p70v_25c | Y A fall_transition | 0.30 | offgrid_inner | 0.26 | offgrid_last | 9.4 | left out | left out |
 
-The worst late play-back of a written table is 0.54 of the bound, at offgrid_last (NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A cell_fall).
-The worst early play-back of a written table is 0.82 of the bound, at offgrid_last (NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A cell_fall).
+The worst late play-back of a table that passed its checks is 0.54 of the bound, at offgrid_last (NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A cell_fall).
+The worst early play-back of a table that passed its checks is 0.82 of the bound, at offgrid_last (NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y A cell_fall).
 The largest angle is 81.0 degrees (NOR3xp33_ASAP7_75t_L tt_0p70v_25c Y C fall_transition).
 The worst model quality is 4.50 of the bound (NOR2xp33_ASAP7_75t_L tt_0p285v_25c Y A fall_transition).
 306 of 14616 grid points lie outside the alpha = 1 model, in 83 of 240 tables.
@@ -1122,54 +1122,54 @@ The away points are the weighted 3-sigma points of the check seed's importance-s
 The largest away late error is 8.15 of 0.15 sigma, at mid_last of NOR3xp33_ASAP7_75t_L tt_0p285v_25c Y A rise_transition.
 The largest away early error is 7.70 of 0.15 sigma, at mid_last of NOR3xp33_ASAP7_75t_L ff_0p77v_0c Y C fall_transition.
 
-## Written tables against 34207cc
+## Tables in the written libraries against 34207cc
 
-Each count is the written tables of a view out of the tables of the cell at the corner. The 34207cc counts are derived from the `project:views:` rows of `signoff/pending` at that commit. The last rows add up each corner and the whole sample.
+Each count is the tables that a view's library holds out of the tables of the cell at the corner. A timing group with any table left out is left out whole, so these are fewer than the tables that passed their checks. The 34207cc counts are derived from the `project:views:` rows of `signoff/pending` at that commit. The last rows add up each corner and the whole sample.
 
 | cell | corner | early 34207cc | early ad0e2ed | late 34207cc | late ad0e2ed | mean 34207cc | mean ad0e2ed |
 |---|---|---|---|---|---|---|---|
-| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 11 of 12 | 8 of 12 | 7 of 12 | 10 of 12 | 12 of 12 | 12 of 12 |
-| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | 11 of 12 | 6 of 12 | 8 of 12 | 8 of 12 | 12 of 12 | 12 of 12 |
-| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | 9 of 12 | 9 of 12 | 6 of 12 | 8 of 12 | 12 of 12 | 12 of 12 |
-| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 0 of 12 | 12 of 12 | 0 of 12 | 3 of 12 | 11 of 12 | 12 of 12 |
-| INVx1_ASAP7_75t_L | tt_0p70v_25c | 4 of 4 | 3 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
-| INVx1_ASAP7_75t_L | ff_0p77v_0c | 3 of 4 | 2 of 4 | 3 of 4 | 3 of 4 | 4 of 4 | 4 of 4 |
-| INVx1_ASAP7_75t_L | ss_0p63v_100c | 4 of 4 | 4 of 4 | 3 of 4 | 3 of 4 | 4 of 4 | 4 of 4 |
-| INVx1_ASAP7_75t_L | tt_0p285v_25c | 0 of 4 | 4 of 4 | 0 of 4 | 3 of 4 | 4 of 4 | 4 of 4 |
-| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | 8 of 8 | 8 of 8 | 8 of 8 | 6 of 8 | 8 of 8 | 8 of 8 |
-| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | 8 of 8 | 5 of 8 | 8 of 8 | 5 of 8 | 8 of 8 | 8 of 8 |
-| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | 6 of 8 | 8 of 8 | 6 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | 0 of 8 | 7 of 8 | 0 of 8 | 2 of 8 | 8 of 8 | 8 of 8 |
-| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | 5 of 8 | 6 of 8 | 4 of 8 | 6 of 8 | 8 of 8 | 8 of 8 |
-| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | 5 of 8 | 4 of 8 | 4 of 8 | 5 of 8 | 8 of 8 | 8 of 8 |
-| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | 4 of 8 | 7 of 8 | 2 of 8 | 5 of 8 | 8 of 8 | 7 of 8 |
-| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | 0 of 8 | 8 of 8 | 0 of 8 | 2 of 8 | 4 of 8 | 5 of 8 |
-| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 3 of 4 |
-| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 3 of 4 |
+| NOR3xp33_ASAP7_75t_L | tt_0p70v_25c | 8 of 12 | 0 of 12 | 0 of 12 | 4 of 12 | 12 of 12 | 12 of 12 |
+| NOR3xp33_ASAP7_75t_L | ff_0p77v_0c | 8 of 12 | 0 of 12 | 0 of 12 | 4 of 12 | 12 of 12 | 12 of 12 |
+| NOR3xp33_ASAP7_75t_L | ss_0p63v_100c | 0 of 12 | 0 of 12 | 0 of 12 | 0 of 12 | 12 of 12 | 12 of 12 |
+| NOR3xp33_ASAP7_75t_L | tt_0p285v_25c | 0 of 12 | 12 of 12 | 0 of 12 | 0 of 12 | 8 of 12 | 12 of 12 |
+| INVx1_ASAP7_75t_L | tt_0p70v_25c | 4 of 4 | 0 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| INVx1_ASAP7_75t_L | ff_0p77v_0c | 0 of 4 | 0 of 4 | 0 of 4 | 0 of 4 | 4 of 4 | 4 of 4 |
+| INVx1_ASAP7_75t_L | ss_0p63v_100c | 4 of 4 | 4 of 4 | 0 of 4 | 0 of 4 | 4 of 4 | 4 of 4 |
+| INVx1_ASAP7_75t_L | tt_0p285v_25c | 0 of 4 | 4 of 4 | 0 of 4 | 0 of 4 | 4 of 4 | 4 of 4 |
+| NAND2xp5_ASAP7_75t_L | tt_0p70v_25c | 8 of 8 | 8 of 8 | 8 of 8 | 0 of 8 | 8 of 8 | 8 of 8 |
+| NAND2xp5_ASAP7_75t_L | ff_0p77v_0c | 8 of 8 | 0 of 8 | 8 of 8 | 0 of 8 | 8 of 8 | 8 of 8 |
+| NAND2xp5_ASAP7_75t_L | ss_0p63v_100c | 0 of 8 | 8 of 8 | 0 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| NAND2xp5_ASAP7_75t_L | tt_0p285v_25c | 0 of 8 | 4 of 8 | 0 of 8 | 0 of 8 | 8 of 8 | 8 of 8 |
+| NOR2xp33_ASAP7_75t_L | tt_0p70v_25c | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 | 8 of 8 | 8 of 8 |
+| NOR2xp33_ASAP7_75t_L | ff_0p77v_0c | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 | 8 of 8 | 8 of 8 |
+| NOR2xp33_ASAP7_75t_L | ss_0p63v_100c | 0 of 8 | 4 of 8 | 0 of 8 | 0 of 8 | 8 of 8 | 4 of 8 |
+| NOR2xp33_ASAP7_75t_L | tt_0p285v_25c | 0 of 8 | 8 of 8 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
+| HB1xp67_ASAP7_75t_L | tt_0p70v_25c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 0 of 4 |
+| HB1xp67_ASAP7_75t_L | ff_0p77v_0c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 0 of 4 |
 | HB1xp67_ASAP7_75t_L | ss_0p63v_100c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
 | HB1xp67_ASAP7_75t_L | tt_0p285v_25c | 0 of 4 | 4 of 4 | 0 of 4 | 0 of 4 | 4 of 4 | 4 of 4 |
-| INVx1_ASAP7_75t_R | tt_0p70v_25c | 4 of 4 | 3 of 4 | 4 of 4 | 3 of 4 | 4 of 4 | 4 of 4 |
+| INVx1_ASAP7_75t_R | tt_0p70v_25c | 4 of 4 | 0 of 4 | 4 of 4 | 0 of 4 | 4 of 4 | 4 of 4 |
 | INVx1_ASAP7_75t_R | ff_0p77v_0c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
-| INVx1_ASAP7_75t_R | ss_0p63v_100c | 4 of 4 | 4 of 4 | 3 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
+| INVx1_ASAP7_75t_R | ss_0p63v_100c | 4 of 4 | 4 of 4 | 0 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
 | INVx1_ASAP7_75t_R | tt_0p335v_25c | 0 of 4 | 4 of 4 | 0 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
-| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 8 of 8 | 6 of 8 | 6 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | 8 of 8 | 6 of 8 | 8 of 8 | 7 of 8 | 8 of 8 | 8 of 8 |
+| NAND2xp5_ASAP7_75t_R | tt_0p70v_25c | 8 of 8 | 4 of 8 | 0 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| NAND2xp5_ASAP7_75t_R | ff_0p77v_0c | 8 of 8 | 0 of 8 | 8 of 8 | 4 of 8 | 8 of 8 | 8 of 8 |
 | NAND2xp5_ASAP7_75t_R | ss_0p63v_100c | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | 0 of 8 | 8 of 8 | 0 of 8 | 2 of 8 | 8 of 8 | 6 of 8 |
-| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | 6 of 8 | 8 of 8 | 6 of 8 | 6 of 8 | 8 of 8 | 8 of 8 |
-| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | 8 of 8 | 6 of 8 | 6 of 8 | 7 of 8 | 8 of 8 | 8 of 8 |
-| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | 4 of 8 | 8 of 8 | 4 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | 0 of 8 | 6 of 8 | 0 of 8 | 2 of 8 | 4 of 8 | 8 of 8 |
+| NAND2xp5_ASAP7_75t_R | tt_0p335v_25c | 0 of 8 | 8 of 8 | 0 of 8 | 0 of 8 | 8 of 8 | 0 of 8 |
+| NOR2xp33_ASAP7_75t_R | tt_0p70v_25c | 0 of 8 | 8 of 8 | 0 of 8 | 4 of 8 | 8 of 8 | 8 of 8 |
+| NOR2xp33_ASAP7_75t_R | ff_0p77v_0c | 8 of 8 | 4 of 8 | 0 of 8 | 4 of 8 | 8 of 8 | 8 of 8 |
+| NOR2xp33_ASAP7_75t_R | ss_0p63v_100c | 0 of 8 | 8 of 8 | 0 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| NOR2xp33_ASAP7_75t_R | tt_0p335v_25c | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 | 8 of 8 |
 | HB1xp67_ASAP7_75t_R | tt_0p70v_25c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
-| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | 4 of 4 | 4 of 4 | 4 of 4 | 2 of 4 | 4 of 4 | 4 of 4 |
+| HB1xp67_ASAP7_75t_R | ff_0p77v_0c | 4 of 4 | 4 of 4 | 4 of 4 | 0 of 4 | 4 of 4 | 4 of 4 |
 | HB1xp67_ASAP7_75t_R | ss_0p63v_100c | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 | 4 of 4 |
-| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | 0 of 4 | 3 of 4 | 0 of 4 | 1 of 4 | 4 of 4 | 4 of 4 |
-| all | tt_0p70v_25c | 54 of 60 | 50 of 60 | 47 of 60 | 51 of 60 | 60 of 60 | 59 of 60 |
-| all | ff_0p77v_0c | 55 of 60 | 41 of 60 | 49 of 60 | 45 of 60 | 60 of 60 | 59 of 60 |
-| all | ss_0p63v_100c | 47 of 60 | 56 of 60 | 40 of 60 | 52 of 60 | 60 of 60 | 59 of 60 |
-| all | tt_0p285v_25c | 0 of 36 | 35 of 36 | 0 of 36 | 10 of 36 | 31 of 36 | 33 of 36 |
-| all | tt_0p335v_25c | 0 of 24 | 21 of 24 | 0 of 24 | 9 of 24 | 20 of 24 | 22 of 24 |
-| all | all | 156 of 240 | 203 of 240 | 136 of 240 | 167 of 240 | 231 of 240 | 232 of 240 |
+| HB1xp67_ASAP7_75t_R | tt_0p335v_25c | 0 of 4 | 0 of 4 | 0 of 4 | 0 of 4 | 4 of 4 | 4 of 4 |
+| all | tt_0p70v_25c | 40 of 60 | 28 of 60 | 24 of 60 | 28 of 60 | 60 of 60 | 56 of 60 |
+| all | ff_0p77v_0c | 44 of 60 | 16 of 60 | 28 of 60 | 20 of 60 | 60 of 60 | 56 of 60 |
+| all | ss_0p63v_100c | 24 of 60 | 44 of 60 | 16 of 60 | 36 of 60 | 60 of 60 | 56 of 60 |
+| all | tt_0p285v_25c | 0 of 36 | 32 of 36 | 0 of 36 | 0 of 36 | 24 of 36 | 28 of 36 |
+| all | tt_0p335v_25c | 0 of 24 | 12 of 24 | 0 of 24 | 4 of 24 | 16 of 24 | 16 of 24 |
+| all | all | 108 of 240 | 132 of 240 | 68 of 240 | 88 of 240 | 220 of 240 | 212 of 240 |
 
 ## Cost
 
