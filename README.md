@@ -2,7 +2,7 @@
 
 racorr characterises ASAP7 standard cells from the nominal supply down to the device threshold and writes NLDM Liberty that OpenSTA and Yosys read. Every table entry comes from our own ngspice runs of the kit's extracted cell netlists through `bsimcmg.osdi` and the kit's `7nm_TT.pm`, `7nm_FF.pm` and `7nm_SS.pm`. The project then measures how far static timing with those libraries can be trusted against transistor-level Monte Carlo, fresh and after NBTI aging.
 
-This release writes the typical, mean, early and late views, fresh and NBTI-aged. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, runs 200 Monte Carlo samples at the reference point of every cell and corner and a second seed with 200 importance-sampled tail dies at every corner, and 200 tail dies of a third seed at a second grid point of every table, runs the same views again at two corners of L with every PMOS aged by 10 years of NBTI stress, signs off the typical views (fresh and aged) and the mean views at the kit corners, and checks the mean, early and late views with `racorr verify` (`doc/reports/ci_sample.md`, `doc/reports/views_ci.md`, `doc/reports/monte_carlo_ci.md`, `doc/reports/aging_ci.md` and `doc/reports/aged_views_ci.md` have the latest runs). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). Fall-out, paths and the whole-path check of `racorr verify` are listed in `signoff/pending` until they are built.
+This release writes the typical, mean, early and late views, fresh and NBTI-aged. CI characterises NOR3xp33 and the chain cells (INVx1, NAND2xp5, NOR2xp33, HB1xp67) in L and the chain cells in R at four corners a flavour, runs 200 Monte Carlo samples at the reference point of every cell and corner and a second seed with 200 importance-sampled tail dies at every corner, and 200 tail dies of a third seed at a second grid point of every table, runs the same views again at two corners of L with every PMOS aged by 10 years of NBTI stress, signs off the typical views (fresh and aged) and the mean views at the kit corners, and checks the mean, early and late views with `racorr verify` (`doc/reports/ci_sample.md`, `doc/reports/views_ci.md`, `doc/reports/monte_carlo_ci.md`, `doc/reports/aging_ci.md` and `doc/reports/aged_views_ci.md` have the latest runs). A timing group with a table that misses a check is left out of that view whole, so in the sample the late libraries at tt_0p285v_25c of L, fresh and aged, hold no timing group, while every other library of the sample holds some (`doc/reports/views_ci.md` counts the tables each holds). One run of the first list over its 56 corners a flavour is reported in `doc/reports/typical_first_list.md`. FAx1 is not written, because the kit times its SN output from its CON output and no Liberty form of that reads into OpenSTA without a warning (`signoff/pending` has the figures). Fall-out, paths and the whole-path check of `racorr verify` are listed in `signoff/pending` until they are built.
 
 ## Set-up
 
@@ -74,7 +74,7 @@ A normal run writes the corners files that signoff reads under its build folder 
 - The maximum time step is the coarsest whose delays and slews lie within a tenth of the arc bound (5 % or 2 ps) of a 1 ps run at the middle grid point, read on the first rise and fall of each output. Every other point takes that step scaled by its response time against the middle point's, from a sixteenth (not below 0.5 ps) up to 16 times; the scaled step is run at the slowest grid point against the rule's own step, and the cap halves until the two agree. Both figures are recorded in the run report. Wherever the output slews pass the last kit index (below nominal supply, and at the heavy loads of the small cells at every corner) the slew axis gains doubling points until it covers the largest output slew.
 - Every transient integrates with Gear, because trapezoidal integration could creep forward in femtosecond steps without ever stopping. Failed points are retried with an absolute current tolerance of 1e-10 A and twice the window, then also with half the step. A point that still fails is never defaulted: the cell is left out of that corner's library and named in `build/report/char.md`.
 - Sessions are cached under `build/cache` (`--cache` names another folder) by a SHA-256 of the deck text, the included files, the OSDI binary and the ngspice version. A deck includes its cell netlist by a name relative to its run folder, so a copy of the project and its build folder reads the same cache.
-- With `--views typical,mean,early,late` the same run folder then runs the sensitivities of the early and late views at a lattice of every second index of each axis, runs every grid point at -3 and +3 sigma along its direction interpolated from that lattice, with the gate sources changed between edge windows, takes the alpha = 1 model through the three runs and writes the tables as typical plus the run's difference. Five play-back points a table are run along their own directions. `doc/statistical_views.md` describes the method, and a table that misses its bound is left out of that view with its reason.
+- With `--views typical,mean,early,late` the same run folder then runs the sensitivities of the early and late views at every grid point, runs each grid point at -3 and +3 sigma along its own direction, with the gate sources changed between edge windows, moves each run out by the turn off the direction taken at a lattice of every second index of each axis, takes the alpha = 1 model through the three runs and writes the tables as typical plus the run's difference. Five or six play-back points a table are run along their own directions. `doc/statistical_views.md` describes the method. A table that misses its bound is left out of that view with its reason, and its timing group goes with it.
 - The mean view adds the second-order mean addition of the sensitivities. Its Monte Carlo runs `--mc` samples at the reference point with `--seed`, a check of every mean table at four points on `--check-seed`, and a second run on `--pair-seed` at every corner of the run (`--pair-corners` names fewer), with 200 importance-sampled dies around -3 and +3 sigma that judge the early and late values against the distribution they bound; `racorr verify` fails a corner whose early or late library holds a cell without that pair. Shifts are drawn with Boost.Random, keyed by seed, instance path (`X0`), cell, device and sample. `doc/monte_carlo.md` describes the estimators and the checks.
 
 | output | contents |

@@ -60,13 +60,13 @@ The three mid points are grid points midway between lattice points in both axes,
 
 ## Pair tails
 
-At every corner of the run (`--pair-corners` names fewer) the pair seed also runs 200 importance-sampled dies at the reference point (`doc/monte_carlo.md`), and the written late minus mean and mean minus early must agree with the weighted 3-sigma points of those dies within 15 % of the cell sigma. A table that misses is left out of that view. `racorr verify` fails a corner whose early or late library holds a cell that has no pair. One step off the direction does not reach every 3-sigma point (a symmetric stack near threshold, whose gradient at `+3 u` lies along `u`, and a lower tail that turns over near zero shift), and those tables are left out (`project:method:tail-additions` on `signoff/pending`).
+At every corner of the run (`--pair-corners` names fewer) the pair seed also runs 200 importance-sampled dies at the reference point (`doc/monte_carlo.md`), and the written late minus mean and mean minus early must agree with the weighted 3-sigma points of those dies within 15 % of the cell sigma. This check judges the reference entry of each table alone. A table that misses is left out of that view. `racorr verify` fails a corner whose early or late library holds a cell that has no pair. One step off the direction does not reach every 3-sigma point (a symmetric stack near threshold, whose gradient at `+3 u` lies along `u`, and a lower tail that turns over near zero shift), and those tables are left out (`project:method:tail-additions` on `signoff/pending`).
 
 ## Tails away from the reference point
 
 Wherever the pair runs, the check seed (`--check-seed`) also runs 200 importance-sampled dies at the play-back point `mid_last`, a grid point midway between lattice points in both axes (index 5 of a 7-point axis), in the same way as the pair's dies at the reference point: centred on the point's own turned directions, with the point's own sweep along its own direction (-4 to +5 sigma) and its gradient across `u` as control variate. The written late minus mean and mean minus early at that point must agree with the weighted points less the check seed's control-variate mean there within 15 % of sigma, with both means as at the reference point. Sigma is the control-variate sigma of the mean check's samples at that point, `sqrt(s^2(T) - s^2(Q) + Var(Q))`, with `Q` the quadratic variate of the point's own sensitivities and `Var(Q) = sum_k B_k^2 sigma_k^2 + sum_k D_k^2 sigma_k^4 / 2`. A table that misses is left out of that view.
 
-These two checks compare the early and late entries with the distribution they bound, at two grid points of each table. The play-back compares the tables with runs of the same construction at its other points.
+These two checks compare the early and late entries with the distribution they bound, at two grid points of each table. Every other entry is compared only with runs of the same construction, by the play-back at its other points and by `racorr verify` at the grid points.
 
 ## What is written
 
